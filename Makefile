@@ -1,0 +1,47 @@
+# Adsteer PAM4 transmitter lane: every step of the project.
+# `make help` lists the targets. The two commands of the README are `make lane`
+# (runs the lane at the typical corner and draws its far-end eye) and
+# `make test` (the unit tests and the whole sign-off); each sets up the Python
+# environment it needs on first use.
+
+SHELL := /bin/bash
+VENV := build/venv
+PY := $(VENV)/bin/python3
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+CORNER ?= tt_1v80_25C
+CORNERS := tt_1v80_25C ss_1v71_85C ff_1v89_0C
+
+.PHONY: help setup test unit signoff lane channel blocks clean
+
+help:            ## this list
+	@grep -E '^[a-z-]+:.*## ' $(MAKEFILE_LIST) | sed -e 's/:.*## /\t/' | expand -t 17
+
+setup: $(PY)     ## the Python environment (numpy, matplotlib, pytest), once
+
+$(PY): requirements.txt
+	python3 -m venv $(VENV)
+	$(PY) -m pip install -q --disable-pip-version-check -r requirements.txt
+	touch $(PY)
+
+test: unit signoff   ## unit tests (generated files among them), then `signoff run` whole (about 30 min)
+
+unit: $(PY)      ## unit tests of the measurements, the bench script and the channel (under a minute)
+	$(PY) -m pytest -q tests
+
+signoff: $(PY)   ## `signoff run signoff/lane.toml`, whole, then the pending list (about 25 min)
+	@echo "== signoff/pending: what is not met yet =="; cat signoff/pending
+	signoff run signoff/lane.toml
+
+lane: $(PY)      ## the whole transistor lane at CORNER (default typical) and its far-end eye PNG (about 15 min)
+	$(PY) benches/lane.py lane --corner $(CORNER) --plot docs/eye_$(CORNER).png
+
+channel: $(PY)   ## regenerate benches/channel.sp and docs/channel_loss.png (under a minute)
+	$(PY) benches/channel_gen.py
+	$(PY) benches/plot_channel.py
+
+blocks: $(PY)    ## every block bench at CORNER, one after another (about 10 min)
+	@set -e; for d in benches/blocks/*_tb.sp; do echo "== $$d"; \
+	  $(PY) benches/run_block.py $$d $(CORNER); done
+
+clean:           ## remove build/
+	rm -rf build

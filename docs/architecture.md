@@ -1,0 +1,81 @@
+# Adsteer lane: architecture, timing plan and block contracts
+
+This page is the one place that lists the pins, the timing plan and the loads each
+block is designed for. Ports are the `.subckt` order; names are the same in SPICE,
+RTL, model and datasheet. The technique follows "Design of a DAC-based Cryo-CMOS
+51.2 Gb/s PAM4 Wireline Transmitter" (N. Fakkel, MSc thesis, TU Delft, 2021):
+latch-less CMOS serialiser on quadrature clocks (chapter 5), retimers, 25 % pulse
+generator and direct 4:1 CML multiplexer (chapter 6), current-steering DAC with
+cascoded tails (chapter 7).
+
+```
+ word[63:0] @125 MHz -> RTL: Gray PAM4 map, 2:1 -> tx_data[31:0] @250 MHz (ld)
+   -> 8 x ser4 (latch-less 4:1, 250 MHz quadrature) -> 8 x retime (1 GHz phase q)
+   -> 4 x cmlmux4 (25 % pulses p0..p3) -> icell x2 (MSB 8 mA), icell x1 (LSB 4 mA),
+                                          postcell (MSB+LSB sub-cells, 0..4 mA)
+   -> term (50 ohm res_generic_po to vdd) -> padp/padn -> channel -> far end
+ ck1g_0..270 -> ckbuf -> dcc (trim[4:0]) -> pulsegen -> p0..p3 ; rck for retime
+                                    '-> dutydet -> dd_up -> logic (duty loop)
+```
+
+## Conventions
+- Supply `vdd` 1.8 V +/- 5 %, `vss` 0 V; 0 to 85 C. Corners tt_1v80_25C,
+  ss_1v71_85C, ff_1v89_0C.
+- Devices: `sky130_fd_pr__nfet_01v8`, `sky130_fd_pr__pfet_01v8` (and `_lvt` where
+  speed needs it), `sky130_fd_pr__res_high_po` / `res_xhigh_po` / `res_generic_po`,
+  `sky130_fd_pr__cap_mim_m3_1`, called as subcircuits (`X...`). Sizes in um.
+  Every MOSFET carries junction areas and perimeters of a single finger with end
+  contacts: `ad = as = 0.29*W`, `pd = ps = 2*(W + 0.29)`; parallel devices use `m`.
+- No ideal source, switch, delay, amplifier or behavioural element inside a block
+  or between blocks. Estimated wire loads are plain capacitors named `cw_*` on the
+  nets between blocks, in `txout.sp` and `lane.sp` only; a drawn layout replaces them.
+- Polarity: every data path is non-inverting. A 1 on an MSB or LSB drive raises
+  `padp - padn`. In `cmlmux4`, `dk` high during pulse `pk` makes `outp - outn` > 0.
+  In `icell`, `inp` high steers the tail into `outn` (pulling `padn` down), so
+  `outp` goes to `padp`.
+- Gray code: bits (g1 g0) 00, 01, 11, 10 are levels -3, -1, +1, +3. MSB drive = g1,
+  LSB drive = g1 xor g0. Symbol s of a 4 ns load period: `tx_data[s]` MSB,
+  `tx_data[16+s]` LSB, symbol 0 first on the line. MSB serialiser q takes
+  `d0..d3` = MSB drives of symbols q, q+4, q+8, q+12; LSB serialiser q likewise.
+
+## Timing plan (times at the block pins, relative to the rising edge of corrected phase 0)
+- 1 GHz phases k = 0..3 rise at k x 250 ps (UI = 250 ps). Pulse `pk` = phase k AND
+  phase k+1 (mod 4) is high from (k+1) x 250 to (k+2) x 250 ps, plus the pulse
+  generator's delay Dp.
+- `ser4` emits one 1 Gb/s stream; its four 1 ns windows are cut by the edges of the
+  250 MHz phases. All eight `ser4` share the windows. The bench places the 250 MHz
+  phases so that `ser4` outputs change midway between retimer samples 3 and 0,
+  about 125 ps before phase 0 rises: the retimers then sample each bit with about
+  125 ps of setup (stream 0) and 125 ps of hold (stream 3) to spare.
+- `retime` q (MSB and LSB) is clocked by corrected 1 GHz phase q and holds stream q
+  from q x 250 + Tcq for 1 ns.
+- Main MSB and LSB `cmlmux4`: input k takes stream k and is switched by `pk`.
+  Post MSB and LSB `cmlmux4`: input k takes stream k-1 (mod 4) with its two wires
+  swapped, so the post cell subtracts the previous symbol. Each stream is then
+  steady from 250 + Dp - Tcq before to 250 + Tcq - Dp after its pulse (or the
+  other way round for the post muxes).
+
+## Blocks: ports, what drives them, what they drive
+| block | ports | driven by | drives (design load) |
+|---|---|---|---|
+| ckbuf | `in out vdd vss` | bench source, 50 ohm, 50 ps edges | largest: the `ld` net of 8 `ser4` (32 flop clocks) plus wire, design for 120 fF |
+| dcc | `in out t0 t1 t2 t3 t4 vdd vss` | ckbuf | pulsegen (2 gate inputs), 2 retimer clocks, dutydet input, wire: design for 40 fF |
+| dutydet | `ckp ckn clk up vdd vss` | ckp = corrected phase 0, ckn = corrected phase 180, clk = buffered 125 MHz word clock | `up` to the logic: one CMOS gate (5 fF) |
+| pulsegen | `ck0 ck90 ck180 ck270 p0 p1 p2 p3 vdd vss` | corrected phases | each `pk`: the tail switches of input k of four `cmlmux4` plus wire |
+| ser4 | `d0 d1 d2 d3 ld ck0 ck90 ck180 ck270 q vdd vss` | bus through bench source impedance; buffered `ld` and 250 MHz phases | one retimer `d` plus wire (10 fF) |
+| retime | `d ck q qb vdd vss` | ser4 `q`; corrected phase | `q`, `qb`: one data gate of a main mux and one of a post mux plus wire |
+| cmlmux4 | `d0 d0b d1 d1b d2 d2b d3 d3b p0 p1 p2 p3 outp outn vbm vdd vss` | retimers, pulses | main MSB: two `icell` inputs; main LSB: one; post: the post cell's sub-cell |
+| icell | `inp inn outp outn vbn vbc vss` | a `cmlmux4` | the pads |
+| postcell | `mp mn lp ln outp outn t0 ... t14 vbn vbc vss` | post MSB mux (`mp mn`), post LSB mux (`lp ln`), thermometer code | the pads |
+| term | `padp padn vdd` | | 50 ohm from each pad to vdd |
+| bias | `iref vbn vbc vbm vdd vss` | bench reference current into `iref` | gates of all tails and cascodes |
+
+The duty detector compares the average of corrected phase 0 with the average of the
+complement of corrected phase 180. With all four phases carrying the same duty error
+(a rise and fall imbalance in a shared clock path, which is what one shared DCC code
+can correct), phase 0 is high D of the period and the complement of phase 180 is
+high 1 - D, so the difference of the averages is (2D - 1) x vdd.
+
+Levels above: `spice/txout.sp` (four `cmlmux4`, three `icell`, `postcell`, `term`,
+`cw_*` wire loads) and `spice/lane.sp` (a `ckbuf` on every bench clock, four `dcc`,
+`dutydet`, `pulsegen`, eight `ser4`, eight `retime`, `bias`, `txout`).
