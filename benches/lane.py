@@ -4,6 +4,7 @@ pads and channel to the far-end slicer.
     python3 benches/lane.py lane                      # under signoff (bench lane)
     python3 benches/lane.py lane --corner tt_1v80_25C  # outside signoff, build/lane/CORNER
     python3 benches/lane.py lane --standin             # whole-transmitter stand-in (tests)
+    python3 benches/lane.py lane --frontend-standin    # transistor output stage and bias only
 
 Under signoff the script reads $SIGNOFF_HEADER (models of the corner),
 $SIGNOFF_NETLIST (the leaf cells), $SIGNOFF_VDD and works in $SIGNOFF_DIR.
@@ -24,6 +25,13 @@ The stand-in (--standin) replaces the whole transmitter by two Thevenin sources
 (vdd - I x 50 ohm behind 50 ohm, PWL with 40 ps edges, a fixed latency): it
 proves the deck, the channel, the slicer, the alignment and the compare without
 transistors. It is a bench and test fixture, never part of the IP.
+
+The front-end stand-in (--frontend-standin) keeps the transistor output stage
+(spice/txout.sp) and bias, and replaces what drives them (serialisers, retimers,
+pulse generator, clock path) by PWL sources through 100 ohm with 40 ps edges,
+timed as the timing plan says: stream q changes at q x 250 ps within each 1 ns,
+pulse k is high from (k+1) x 250 ps. It is the step between the two, used to
+choose the post-tap code on the real output stage.
 """
 import argparse
 import os
@@ -50,16 +58,16 @@ IREF = 100e-6             # A, reference current into the iref pin
 # outputs change midway between the samples of retimers 3 and 0, and ld so that
 # the serialiser's second rank reads a settled first rank (spice/ser4.sp).
 T1G_0 = 1.0e-9
-T250_0 = 1.0e-9
-TLD = 3.5e-9
+T250_0 = 0.975e-9
+TLD = 2.28e-9
 TDATA = 2.0e-9            # s after ld rising: the bus changes (as the logic's flops would)
 TW_0 = 0.5e-9             # s, rising edge of the 125 MHz word clock
 POST_CODE = 12            # post-tap code 0..15, chosen for the channel (see README)
 DCC_CODE = 16             # DCC code, 16 = no correction
 # Run length: symbols sent, the compared window and the latency search
-SETTLE = 24e-9            # s, far-end time at which the compared window starts
-NCOMPARE = 160            # symbols compared (320 bits, at least 254)
-LAT_MAX = 24e-9           # s, the largest latency searched, sources to far end
+SETTLE = 16e-9            # s, far-end time at which the compared window starts
+NCOMPARE = 128            # symbols compared (256 bits, at least 254)
+LAT_MAX = 16e-9           # s, the largest latency searched, sources to far end
 TAIL = 3e-9               # s simulated after the compared window
 TSTEP_MAX = 5e-12         # s, largest transient step
 
@@ -101,20 +109,61 @@ def trim_bits(code):
     return [(code >> i) & 1 for i in range(5)]
 
 
-def deck(header, netlist, vdd, tend, symbols, standin=False, post=None):
+def frontend_standin(vdd, symbols, post):
+    """Sources standing in for the lane's front end, driving txout directly."""
+    s = []
+    t_base = 4e-9          # stream q of 1 ns slot n changes at t_base + n ns + q x 250 ps
+    e = 40e-12
+    nslot = len(symbols) // 4
+
+    def src(name, node, vals, t_first, period):
+        pts = [(0.0, vdd * vals[0])]
+        for k in range(1, len(vals)):
+            if vals[k] != vals[k - 1]:
+                t = t_first + k * period
+                pts += [(t, vdd * vals[k - 1]), (t + e, vdd * vals[k])]
+        body = " ".join(f"{t:.6e} {x:.4g}" for t, x in pts)
+        return f"V{name} {name}_s 0 pwl({body})\nR{name} {name}_s {node} 100\n"
+    for q in range(4):
+        msb = [pam4.drives(symbols[4 * n + q])[0] for n in range(nslot)]
+        lsb = [pam4.drives(symbols[4 * n + q])[1] for n in range(nslot)]
+        t0 = t_base + q * UI
+        s.append(src(f"m{q}", f"m{q}", msb, t0, T1G))
+        s.append(src(f"m{q}b", f"m{q}b", [1 - b for b in msb], t0, T1G))
+        s.append(src(f"l{q}", f"l{q}", lsb, t0, T1G))
+        s.append(src(f"l{q}b", f"l{q}b", [1 - b for b in lsb], t0, T1G))
+    for k in range(4):
+        # 25 % pulses at the 50 % crossings: pw + edge = UI
+        s.append(f"Vp{k} p{k}_s 0 pulse(0 {vdd} {t_base + (k + 1) * UI:.6e} {e:.3e} {e:.3e} "
+                 f"{UI - e:.6e} {T1G:.6e})\nRp{k} p{k}_s p{k} 100\n")
+    for i, v in enumerate(therm(post)):
+        s.append(f"Vt{i} t{i}_s 0 {vdd * v}\nRt{i} t{i}_s t{i} {RCTL}\n")
+    s.append(f"Iref 0 iref {IREF}\nXbias iref vbn vbc vbm vdd 0 bias\n")
+    ms = " ".join(f"m{q} m{q}b" for q in range(4))
+    ls = " ".join(f"l{q} l{q}b" for q in range(4))
+    t = " ".join(f"t{i}" for i in range(15))
+    s.append(f"Xtx {ms} {ls}\n+ p0 p1 p2 p3 {t}\n+ vbn vbc vbm padp padn vdd 0 txout\n")
+    s.append("Vdu dd_up 0 0\n")
+    return "".join(s)
+
+
+def deck(header, netlist, vdd, tend, symbols, standin=False, post=None, frontend=False):
     post = POST_CODE if post is None else post
     inc = lambda p: f".include {p}\n"   # noqa: E731
     s = ["* Adsteer lane bench: PRBS7 at 4 GBd through pads and channel\n",
          inc(header)]
     if not standin:
-        s += [inc(netlist), inc(os.path.join(ROOT, "spice", "txout.sp")),
-              inc(os.path.join(ROOT, "spice", "lane.sp"))]
+        s += [inc(netlist), inc(os.path.join(ROOT, "spice", "txout.sp"))]
+    if not standin and not frontend:
+        s.append(inc(os.path.join(ROOT, "spice", "lane.sp")))
     s += [inc(os.path.join(HERE, "channel.sp")), inc(os.path.join(HERE, "farend.sp"))]
     s.append(f".param vsup={vdd}\n")
     s.append("* supplies: the lane's own, the far end's, the bench's\n")
     s.append(f"Vdd vdd 0 {vdd}\nVtt vtt 0 {vdd}\nVbench vbench 0 {vdd}\n")
     words = pam4.bus_words(symbols)
-    if standin:
+    if frontend:
+        s.append(frontend_standin(vdd, symbols, post))
+    elif standin:
         # Thevenin of the current cells behind the on-chip 50 ohm terminations:
         # each pad at vdd - I_pad x 50 ohm behind 50 ohm. The 12 mA main cells put
         # 12 mA x (L + 3)/6 into padn for level L; the post cell puts
@@ -246,6 +295,7 @@ def main():
     ap.add_argument("--corner", default=None)
     ap.add_argument("--dir", default=None)
     ap.add_argument("--standin", action="store_true")
+    ap.add_argument("--frontend-standin", action="store_true")
     ap.add_argument("--plot", default=None, help="write the far-end eye PNG here")
     ap.add_argument("--timeout", type=float, default=3000)
     ap.add_argument("--post", type=int, default=None, help="post-tap code (default POST_CODE)")
@@ -259,7 +309,8 @@ def main():
         corner = os.environ.get("SIGNOFF_CORNER", "?")
     else:
         corner = a.corner or "tt_1v80_25C"
-        work = a.dir or os.path.join(ROOT, "build", "lane", corner + ("_standin" if a.standin else ""))
+        tag = "_standin" if a.standin else "_frontend" if a.frontend_standin else ""
+        work = a.dir or os.path.join(ROOT, "build", "lane", corner + tag)
         os.makedirs(work, exist_ok=True)
         header = os.path.join(work, "header.spice")
         with open(header, "w") as f:
@@ -278,7 +329,8 @@ def main():
     _, symbols = sent_symbols(nsym)
     path = os.path.join(work, "lane.sp")
     with open(path, "w") as f:
-        f.write(deck(header, netlist, vdd, tend, symbols, a.standin, a.post))
+        f.write(deck(header, netlist, vdd, tend, symbols, a.standin, a.post,
+                     a.frontend_standin))
     with open(os.path.join(work, ".spiceinit"), "w") as f:
         f.write("set num_threads=1\n")
     wave = os.path.join(work, "wave.txt")

@@ -1,0 +1,205 @@
+* dcc bench: duty out against trim code for 45, 50 and 55 % input duty at 1 GHz
+* cells: ckbuf dcc
+*
+* Three copies of the lane's phase path run side by side, one per input duty:
+* a 50 ohm source (50 ps edges) -> ckbuf -> dcc -> 40 fF load (6 kit inverters
+* Wn = 1 um, Wp = 2 um, 23 fF, standing for the pulse generator, retimer and
+* detector inputs, plus 17 fF wire). The three dcc share the trim t4..t0, stepped
+* over all 32 codes by the control loop (one transient a code). Duty is high time
+* over period at vdd/2, taken on the dcc pins over periods 6 to 8.
+* Printed figures: duty_in_*_pct (dcc input pins), d50_cNN_pct (output at 50 %
+* input, each code), the code-16 error, range, steps, monotonic violations, the
+* best code and its duty for 45 and 55 % input, delays and input capacitance.
+
+* ---- parameters
+.param per = 1n
+.param tedge = 50p
+.param td = 200p
+.param cwire = 17f
+.param nload = 6
+.param tstop = {td + 9*per}
+
+* ---- sources
+vsup vdd 0 {vdd}
+* the three dcc copies draw from their own supply source, to read their current
+vsupd vdc 0 {vdd}
+vc45 s45 0 pulse(0 {vdd} {td} {tedge} {tedge} {0.45*per - tedge} {per})
+vc50 s50 0 pulse(0 {vdd} {td} {tedge} {tedge} {0.50*per - tedge} {per})
+vc55 s55 0 pulse(0 {vdd} {td} {tedge} {tedge} {0.55*per - tedge} {per})
+r45 s45 b45 50
+r50 s50 b50 50
+r55 s55 b55 50
+* trim bits, set by the control loop (0 or vdd)
+vt0 t0 0 dc 0
+vt1 t1 0 dc 0
+vt2 t2 0 dc 0
+vt3 t3 0 dc 0
+vt4 t4 0 dc 0
+
+* ---- DUT and its loads
+* input drivers: the lane's clock buffer
+xb45 b45 i45 vdd 0 ckbuf
+xb50 b50 i50s vdd 0 ckbuf
+xb55 b55 i55 vdd 0 ckbuf
+* a 0 V sense source on the 50 % copy to integrate the charge into the dcc input
+vsin i50s i50 0
+xd45 i45 o45 t0 t1 t2 t3 t4 vdc 0 dcc
+xd50 i50 o50 t0 t1 t2 t3 t4 vdc 0 dcc
+xd55 i55 o55 t0 t1 t2 t3 t4 vdc 0 dcc
+xln45 ld45 o45 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 m={nload} ad=0.29 as=0.29 pd=2.58 ps=2.58
+xlp45 ld45 o45 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 m={nload} ad=0.58 as=0.58 pd=4.58 ps=4.58
+cw45 o45 0 {cwire}
+xln50 ld50 o50 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 m={nload} ad=0.29 as=0.29 pd=2.58 ps=2.58
+xlp50 ld50 o50 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 m={nload} ad=0.58 as=0.58 pd=4.58 ps=4.58
+cw50 o50 0 {cwire}
+xln55 ld55 o55 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 m={nload} ad=0.29 as=0.29 pd=2.58 ps=2.58
+xlp55 ld55 o55 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 m={nload} ad=0.58 as=0.58 pd=4.58 ps=4.58
+cw55 o55 0 {cwire}
+
+* ---- analysis and measures: one transient a code
+.tran 2p {tstop}
+.control
+set wr_singlescale
+let code = 0
+let nonmono = 0
+let prev = -1
+let stepmax = 0
+let stepmin = 100
+let best45 = 100
+let best55 = 100
+let code45 = -1
+let code55 = -1
+let d50_c0 = 0
+let d50_c16 = 0
+let d50_c31 = 0
+let vsupv = 0
+let v0 = 0
+let v1 = 0
+let v2 = 0
+let v3 = 0
+let v4 = 0
+let duty_in_45 = 0
+let duty_in_50 = 0
+let duty_in_55 = 0
+let tr_ps = 0
+let tf_ps = 0
+let tr_o_ps = 0
+let tf_o_ps = 0
+let cin = 0
+let isup_ua = 0
+* thresholds from the corner's supply, kept as strings (a vector lives in its plot)
+op
+let vsupv = op1.v(vdd)
+let vhv = vsupv/2
+let v20v = 0.2*vsupv
+let v80v = 0.8*vsupv
+set vh = "$&vhv"
+set v20 = "$&v20v"
+set v80 = "$&v80v"
+setplot const
+while code < 32
+  let b0 = code - 2*floor(code/2)
+  let b1 = floor(code/2) - 2*floor(code/4)
+  let b2 = floor(code/4) - 2*floor(code/8)
+  let b3 = floor(code/8) - 2*floor(code/16)
+  let b4 = floor(code/16)
+  let v0 = b0*vsupv
+  let v1 = b1*vsupv
+  let v2 = b2*vsupv
+  let v3 = b3*vsupv
+  let v4 = b4*vsupv
+  alter vt0 dc = $&v0
+  alter vt1 dc = $&v1
+  alter vt2 dc = $&v2
+  alter vt3 dc = $&v3
+  alter vt4 dc = $&v4
+  run
+  meas tran hi50 trig v(o50) val=$vh rise=6 targ v(o50) val=$vh fall=6
+  meas tran pe50 trig v(o50) val=$vh rise=6 targ v(o50) val=$vh rise=8
+  meas tran hi45 trig v(o45) val=$vh rise=6 targ v(o45) val=$vh fall=6
+  meas tran pe45 trig v(o45) val=$vh rise=6 targ v(o45) val=$vh rise=8
+  meas tran hi55 trig v(o55) val=$vh rise=6 targ v(o55) val=$vh fall=6
+  meas tran pe55 trig v(o55) val=$vh rise=6 targ v(o55) val=$vh rise=8
+  let d50 = 200*hi50/pe50
+  let d45 = 200*hi45/pe45
+  let d55 = 200*hi55/pe55
+  echo "d50_pct_c$&code = $&d50"
+  if abs(d45 - 50) < abs(best45 - 50)
+    let best45 = d45
+    let code45 = code
+  end
+  if abs(d55 - 50) < abs(best55 - 50)
+    let best55 = d55
+    let code55 = code
+  end
+  if code = 0
+    let d50_c0 = d50
+  end
+  if code = 16
+    let d50_c16 = d50
+    meas tran tpd_rise trig v(i50) val=$vh rise=6 targ v(o50) val=$vh rise=6
+    meas tran tpd_fall trig v(i50) val=$vh fall=6 targ v(o50) val=$vh fall=6
+    meas tran hin45 trig v(i45) val=$vh rise=6 targ v(i45) val=$vh fall=6
+    meas tran pin45 trig v(i45) val=$vh rise=6 targ v(i45) val=$vh rise=8
+    meas tran hin50 trig v(i50) val=$vh rise=6 targ v(i50) val=$vh fall=6
+    meas tran pin50 trig v(i50) val=$vh rise=6 targ v(i50) val=$vh rise=8
+    meas tran hin55 trig v(i55) val=$vh rise=6 targ v(i55) val=$vh fall=6
+    meas tran pin55 trig v(i55) val=$vh rise=6 targ v(i55) val=$vh rise=8
+    meas tran tr_o trig v(o50) val=$v20 rise=6 targ v(o50) val=$v80 rise=6
+    meas tran tf_o trig v(o50) val=$v80 fall=6 targ v(o50) val=$v20 fall=6
+    meas tran qin integ i(vsin) from=5.18n to=5.68n
+    meas tran isup avg i(vsupd) from=5.2n to=7.2n
+    let duty_in_45 = 200*hin45/pin45
+    let duty_in_50 = 200*hin50/pin50
+    let duty_in_55 = 200*hin55/pin55
+    let tr_ps = tpd_rise*1e12
+    let tf_ps = tpd_fall*1e12
+    let tr_o_ps = tr_o*1e12
+    let tf_o_ps = tf_o*1e12
+    let cin = qin/vsupv*1e15
+    let isup_ua = -isup*1e6/3
+  end
+  if code = 31
+    let d50_c31 = d50
+  end
+  if prev > 0
+    let st = d50 - prev
+    if st < 0.0
+      let nonmono = nonmono + 1
+    end
+    if st > stepmax
+      let stepmax = st
+    end
+    if st < stepmin
+      let stepmin = st
+    end
+  end
+  let prev = d50
+  let code = code + 1
+end
+let err16 = d50_c16 - duty_in_50
+let rng_up = d50_c31 - d50_c16
+let rng_dn = d50_c16 - d50_c0
+echo "duty_in_45_pct = $&duty_in_45"
+echo "duty_in_50_pct = $&duty_in_50"
+echo "duty_in_55_pct = $&duty_in_55"
+echo "code16_error_pct = $&err16"
+echo "range_up_pct = $&rng_up"
+echo "range_down_pct = $&rng_dn"
+echo "step_max_pct = $&stepmax"
+echo "step_min_pct = $&stepmin"
+echo "nonmonotonic_steps = $&nonmono"
+echo "best_code_45 = $&code45"
+echo "best_duty_45_pct = $&best45"
+echo "best_code_55 = $&code55"
+echo "best_duty_55_pct = $&best55"
+echo "tpd_rise_c16_ps = $&tr_ps"
+echo "tpd_fall_c16_ps = $&tf_ps"
+echo "tr_out_c16_ps = $&tr_o_ps"
+echo "tf_out_c16_ps = $&tf_o_ps"
+echo "cin_ff = $&cin"
+echo "isup_per_dcc_ua = $&isup_ua"
+.endc
+
+* ---- measures: printed by the control loop above
+.end

@@ -1,0 +1,144 @@
+* dutydet bench: decision at 49, 50 and 51 % duty on all phases, filter settling, offset
+* cells: ckbuf dutydet
+*
+* Three detectors run side by side, one per duty D = 49, 50, 51 %. For each, a
+* pair of 1 GHz 50 ohm sources (50 ps edges) of duty D, 500 ps apart (phase 0
+* and phase 180, both carrying the same error), each through a ckbuf, feed ckp
+* and ckn. The 125 MHz word clock comes from a 50 ohm source through a ckbuf and
+* is shared. up drives one CMOS gate (inverter Wn = 1 um, Wp = 2 um) plus 1 fF.
+* Filter nodes start where the DC operating point puts them (ckp low, ckn low
+* at t = 0, so vp = 0 and vn = vdd): the run shows the full settling.
+* Printed: up_DD (average of up over the last 40 ns, in units of vdd; 0 or 1
+* when it is steady), up_DD_min / _max (over the last 100 ns), vdiff_DD_mv
+* (vp - vn, mean over 20 ns) at 100, 200 and 290 ns, the duty at the pins, the
+* expected (2D - 1) vdd, and the offset of the 50 % detector in mV and in % duty.
+
+* ---- parameters
+.param per = 1n
+.param tedge = 50p
+.param td = 200p
+.param perw = 8n
+.param tdw = 2.6n
+.param tstop = 300n
+
+* ---- sources
+vsup vdd 0 {vdd}
+* the three detectors draw from their own supply source, to read their current
+vsupd vdt 0 {vdd}
+vp49 sp49 0 pulse(0 {vdd} {td} {tedge} {tedge} {0.49*per - tedge} {per})
+vn49 sn49 0 pulse(0 {vdd} {td + 0.5*per} {tedge} {tedge} {0.49*per - tedge} {per})
+vp50 sp50 0 pulse(0 {vdd} {td} {tedge} {tedge} {0.50*per - tedge} {per})
+vn50 sn50 0 pulse(0 {vdd} {td + 0.5*per} {tedge} {tedge} {0.50*per - tedge} {per})
+vp51 sp51 0 pulse(0 {vdd} {td} {tedge} {tedge} {0.51*per - tedge} {per})
+vn51 sn51 0 pulse(0 {vdd} {td + 0.5*per} {tedge} {tedge} {0.51*per - tedge} {per})
+vw sw 0 pulse(0 {vdd} {tdw} {tedge} {tedge} {0.5*perw - tedge} {perw})
+rp49 sp49 bp49 50
+rn49 sn49 bn49 50
+rp50 sp50 bp50 50
+rn50 sn50 bn50 50
+rp51 sp51 bp51 50
+rn51 sn51 bn51 50
+rw sw bw 50
+
+* ---- DUT and its loads
+xbp49 bp49 ckp49 vdd 0 ckbuf
+xbn49 bn49 ckn49 vdd 0 ckbuf
+xbp50 bp50 ckp50 vdd 0 ckbuf
+xbn50 bn50 ckn50 vdd 0 ckbuf
+xbp51 bp51 ckp51 vdd 0 ckbuf
+xbn51 bn51 ckn51 vdd 0 ckbuf
+xbw bw clkw vdd 0 ckbuf
+xd49 ckp49 ckn49 clkw up49 vdt 0 dutydet
+xd50 ckp50 ckn50 clkw up50 vdt 0 dutydet
+xd51 ckp51 ckn51 clkw up51 vdt 0 dutydet
+xgn49 g49 up49 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xgp49 g49 up49 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xgn50 g50 up50 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xgp50 g50 up50 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xgn51 g51 up51 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xgp51 g51 up51 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+cw49 up49 0 1f
+cw50 up50 0 1f
+cw51 up51 0 1f
+
+* ---- analysis
+.tran 5p {tstop}
+
+* ---- measures
+* up: mean over the last 40 ns and extremes over the last 100 ns
+.meas tran upm49 avg v(up49) from={tstop - 40n} to={tstop}
+.meas tran upm50 avg v(up50) from={tstop - 40n} to={tstop}
+.meas tran upm51 avg v(up51) from={tstop - 40n} to={tstop}
+.meas tran up_49 param='upm49/vdd'
+.meas tran up_50 param='upm50/vdd'
+.meas tran up_51 param='upm51/vdd'
+.meas tran upmin49 min v(up49) from={tstop - 100n} to={tstop}
+.meas tran upmax49 max v(up49) from={tstop - 100n} to={tstop}
+.meas tran upmin51 min v(up51) from={tstop - 100n} to={tstop}
+.meas tran upmax51 max v(up51) from={tstop - 100n} to={tstop}
+.meas tran up_49_min param='upmin49/vdd'
+.meas tran up_49_max param='upmax49/vdd'
+.meas tran up_51_min param='upmin51/vdd'
+.meas tran up_51_max param='upmax51/vdd'
+* filter difference vp - vn, mean over 20 ns windows
+.meas tran vd49ap avg v(xd49.vp) from=90n to=110n
+.meas tran vd49an avg v(xd49.vn) from=90n to=110n
+.meas tran vd49a param='vd49ap - vd49an'
+.meas tran vd49bp avg v(xd49.vp) from=190n to=210n
+.meas tran vd49bn avg v(xd49.vn) from=190n to=210n
+.meas tran vd49b param='vd49bp - vd49bn'
+.meas tran vd49cp avg v(xd49.vp) from=280n to=300n
+.meas tran vd49cn avg v(xd49.vn) from=280n to=300n
+.meas tran vd49c param='vd49cp - vd49cn'
+.meas tran vd50ap avg v(xd50.vp) from=90n to=110n
+.meas tran vd50an avg v(xd50.vn) from=90n to=110n
+.meas tran vd50a param='vd50ap - vd50an'
+.meas tran vd50bp avg v(xd50.vp) from=190n to=210n
+.meas tran vd50bn avg v(xd50.vn) from=190n to=210n
+.meas tran vd50b param='vd50bp - vd50bn'
+.meas tran vd50cp avg v(xd50.vp) from=280n to=300n
+.meas tran vd50cn avg v(xd50.vn) from=280n to=300n
+.meas tran vd50c param='vd50cp - vd50cn'
+.meas tran vd51ap avg v(xd51.vp) from=90n to=110n
+.meas tran vd51an avg v(xd51.vn) from=90n to=110n
+.meas tran vd51a param='vd51ap - vd51an'
+.meas tran vd51bp avg v(xd51.vp) from=190n to=210n
+.meas tran vd51bn avg v(xd51.vn) from=190n to=210n
+.meas tran vd51b param='vd51bp - vd51bn'
+.meas tran vd51cp avg v(xd51.vp) from=280n to=300n
+.meas tran vd51cn avg v(xd51.vn) from=280n to=300n
+.meas tran vd51c param='vd51cp - vd51cn'
+.meas tran vdiff_49_100ns_mv param='vd49a*1e3'
+.meas tran vdiff_49_200ns_mv param='vd49b*1e3'
+.meas tran vdiff_49_290ns_mv param='vd49c*1e3'
+.meas tran vdiff_50_100ns_mv param='vd50a*1e3'
+.meas tran vdiff_50_200ns_mv param='vd50b*1e3'
+.meas tran vdiff_50_290ns_mv param='vd50c*1e3'
+.meas tran vdiff_51_100ns_mv param='vd51a*1e3'
+.meas tran vdiff_51_200ns_mv param='vd51b*1e3'
+.meas tran vdiff_51_290ns_mv param='vd51c*1e3'
+* common-mode level and peak-to-peak ripple (kickback spikes included) of one filter node
+.meas tran vp50_mean avg v(xd50.vp) from=280n to=300n
+.meas tran vp50_pp pp v(xd50.vp) from=280n to=300n
+* duty at the detector pins (ckp and ckn of the 49 and 51 % detectors)
+.meas tran hp49 trig v(ckp49) val={vdd/2} rise=250 targ v(ckp49) val={vdd/2} fall=250
+.meas tran hn49 trig v(ckn49) val={vdd/2} rise=250 targ v(ckn49) val={vdd/2} fall=250
+.meas tran hp50 trig v(ckp50) val={vdd/2} rise=250 targ v(ckp50) val={vdd/2} fall=250
+.meas tran hn50 trig v(ckn50) val={vdd/2} rise=250 targ v(ckn50) val={vdd/2} fall=250
+.meas tran hp51 trig v(ckp51) val={vdd/2} rise=250 targ v(ckp51) val={vdd/2} fall=250
+.meas tran hn51 trig v(ckn51) val={vdd/2} rise=250 targ v(ckn51) val={vdd/2} fall=250
+.meas tran duty_ckp_49_pct param='hp49/per*100'
+.meas tran duty_ckn_49_pct param='hn49/per*100'
+.meas tran duty_ckp_51_pct param='hp51/per*100'
+.meas tran duty_ckn_51_pct param='hn51/per*100'
+.meas tran vdiff_expected_51_mv param='(2*0.51 - 1)*vdd*1e3'
+* offset of the 50 % detector: vp - vn less (2 D_pins - 1) vdd, D_pins the mean duty
+* of its ckp and ckn pins; in mV at the comparator input and in % duty
+.meas tran offset_mv param='(vd50c - ((hp50 + hn50)/per - 1)*vdd)*1e3'
+.meas tran offset_duty_pct param='offset_mv*1e-3/(2*vdd)*100'
+* up changes after a clock edge: delay from clkw rising to up rising (51 %, first decision)
+.meas tran tclk_up trig v(clkw) val={vdd/2} rise=1 targ v(up51) val={vdd/2} rise=1
+* supply current of one detector, over the last 16 ns
+.meas tran isup_avg avg i(vsupd) from={tstop - 16n} to={tstop}
+.meas tran isup_per_det_ua param='-isup_avg*1e6/3'
+.end

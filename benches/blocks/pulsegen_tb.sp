@@ -1,0 +1,96 @@
+* pulsegen bench: 25 % pulses from four 1 GHz phases, width, delay, edges, input capacitance
+* cells: pulsegen
+*
+* Four 50 % phases at 1 GHz, k x 250 ps apart, from 50 ohm sources with 50 ps
+* (0-100 %) edges (30 ps 20-80 %). Each output drives 60 fF: the input k tail
+* switches of four cmlmux4 (four kit nfet gates, W = 4 um, L = 0.15 um) plus
+* 40 fF of wire. Figures on the sixth pulse of each output.
+* Dp_k: delay from the later input's rising edge (phase k+1) to p_k rising, at vdd/2.
+* Df_k: delay from phase k falling to p_k falling, at vdd/2.
+
+* ---- parameters
+.param per = 1n
+.param tedge = 50p
+.param td = 200p
+.param cwire = 40f
+.param wtail = 4
+.param t6 = {td + 5*per}
+
+* ---- sources
+vsup vdd 0 {vdd}
+vk0 s0 0 pulse(0 {vdd} {td} {tedge} {tedge} {0.5*per - tedge} {per})
+vk1 s1 0 pulse(0 {vdd} {td + 0.25*per} {tedge} {tedge} {0.5*per - tedge} {per})
+vk2 s2 0 pulse(0 {vdd} {td + 0.50*per} {tedge} {tedge} {0.5*per - tedge} {per})
+vk3 s3 0 pulse(0 {vdd} {td + 0.75*per} {tedge} {tedge} {0.5*per - tedge} {per})
+r0 s0 ck0 50
+r1 s1 ck90s 50
+r2 s2 ck180 50
+r3 s3 ck270 50
+* a 0 V sense source to integrate the charge drawn by pin ck90
+vsin ck90s ck90 0
+
+* ---- DUT and its loads
+xdut ck0 ck90 ck180 ck270 p0 p1 p2 p3 vdd 0 pulsegen
+xl0 0 p0 0 0 sky130_fd_pr__nfet_01v8 w={wtail} l=0.15 m=4 ad={0.29*wtail} as={0.29*wtail} pd={2*(wtail+0.29)} ps={2*(wtail+0.29)}
+xl1 0 p1 0 0 sky130_fd_pr__nfet_01v8 w={wtail} l=0.15 m=4 ad={0.29*wtail} as={0.29*wtail} pd={2*(wtail+0.29)} ps={2*(wtail+0.29)}
+xl2 0 p2 0 0 sky130_fd_pr__nfet_01v8 w={wtail} l=0.15 m=4 ad={0.29*wtail} as={0.29*wtail} pd={2*(wtail+0.29)} ps={2*(wtail+0.29)}
+* p3's load through a 0 V sense source, to integrate the charge it takes
+vsl3 p3 p3l 0
+xl3 0 p3l 0 0 sky130_fd_pr__nfet_01v8 w={wtail} l=0.15 m=4 ad={0.29*wtail} as={0.29*wtail} pd={2*(wtail+0.29)} ps={2*(wtail+0.29)}
+cw0 p0 0 {cwire}
+cw1 p1 0 {cwire}
+cw2 p2 0 {cwire}
+cw3 p3l 0 {cwire}
+
+* ---- analysis
+.tran 1p {td + 8*per}
+
+* ---- measures
+* pulse width at vdd/2
+.meas tran pw0 trig v(p0) val={vdd/2} rise=6 targ v(p0) val={vdd/2} fall=6
+.meas tran pw1 trig v(p1) val={vdd/2} rise=6 targ v(p1) val={vdd/2} fall=6
+.meas tran pw2 trig v(p2) val={vdd/2} rise=6 targ v(p2) val={vdd/2} fall=6
+.meas tran pw3 trig v(p3) val={vdd/2} rise=6 targ v(p3) val={vdd/2} fall=6
+* Dp: later input rising -> pulse rising (p3's later input is ck0 of the next period)
+.meas tran dp0 trig v(ck90) val={vdd/2} rise=6 targ v(p0) val={vdd/2} rise=6
+.meas tran dp1 trig v(ck180) val={vdd/2} rise=6 targ v(p1) val={vdd/2} rise=6
+.meas tran dp2 trig v(ck270) val={vdd/2} rise=6 targ v(p2) val={vdd/2} rise=6
+.meas tran dp3 trig v(ck0) val={vdd/2} rise=7 targ v(p3) val={vdd/2} rise=6
+* Df: earlier input falling -> pulse falling
+.meas tran df0 trig v(ck0) val={vdd/2} fall=6 targ v(p0) val={vdd/2} fall=6
+.meas tran df1 trig v(ck90) val={vdd/2} fall=6 targ v(p1) val={vdd/2} fall=6
+.meas tran df2 trig v(ck180) val={vdd/2} fall=6 targ v(p2) val={vdd/2} fall=6
+.meas tran df3 trig v(ck270) val={vdd/2} fall=6 targ v(p3) val={vdd/2} fall=6
+* 20-80 % edges
+.meas tran tr0 trig v(p0) val={0.2*vdd} rise=6 targ v(p0) val={0.8*vdd} rise=6
+.meas tran tf0 trig v(p0) val={0.8*vdd} fall=6 targ v(p0) val={0.2*vdd} fall=6
+.meas tran tr3 trig v(p3) val={0.2*vdd} rise=6 targ v(p3) val={0.8*vdd} rise=6
+.meas tran tf3 trig v(p3) val={0.8*vdd} fall=6 targ v(p3) val={0.2*vdd} fall=6
+* input edge of the phases at the pins, 20-80 %
+.meas tran tr_in trig v(ck90) val={0.2*vdd} rise=6 targ v(ck90) val={0.8*vdd} rise=6
+* derived figures in ps
+.meas tran pw0_ps param='pw0*1e12'
+.meas tran pw1_ps param='pw1*1e12'
+.meas tran pw2_ps param='pw2*1e12'
+.meas tran pw3_ps param='pw3*1e12'
+.meas tran dp0_ps param='dp0*1e12'
+.meas tran dp1_ps param='dp1*1e12'
+.meas tran dp2_ps param='dp2*1e12'
+.meas tran dp3_ps param='dp3*1e12'
+.meas tran df0_ps param='df0*1e12'
+.meas tran dp_spread_ps param='(max(max(dp0,dp1),max(dp2,dp3)) - min(min(dp0,dp1),min(dp2,dp3)))*1e12'
+.meas tran pw_spread_ps param='(max(max(pw0,pw1),max(pw2,pw3)) - min(min(pw0,pw1),min(pw2,pw3)))*1e12'
+.meas tran tr0_ps param='tr0*1e12'
+.meas tran tf0_ps param='tf0*1e12'
+.meas tran tr3_ps param='tr3*1e12'
+.meas tran tf3_ps param='tf3*1e12'
+.meas tran tr_in_ps param='tr_in*1e12'
+* charge into pin ck90 over its rising half period, and into p3's load over a pulse
+.meas tran qin integ i(vsin) from={t6 + 0.25*per - 20p} to={t6 + 0.75*per - 20p}
+.meas tran cin_ck90_ff param='qin/vdd*1e15'
+.meas tran qload integ i(vsl3) from={t6 + 0.95*per} to={t6 + 1.3*per}
+.meas tran cload_p3_ff param='qload/vdd*1e15'
+* supply current over two periods
+.meas tran isup_avg avg i(vsup) from={t6} to={t6 + 2*per}
+.meas tran isup_ua param='-isup_avg*1e6'
+.end

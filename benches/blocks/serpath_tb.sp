@@ -1,0 +1,275 @@
+* serpath_tb: one ser4 into four retimers on the four 1 GHz phases, bit check and timing margins
+* cells: ser4 retime
+*
+* What it measures
+*   errors_k (k = 0..3)  bits that retimer k (on 1 GHz phase k) got wrong, of bits_k;
+*                        q_k is read 500 ps after its clock edge, qb_k checked opposite
+*   delta_r, delta_f     1 GHz phase 0 rising minus the ser4 q transition just before it
+*                        (q rising / falling, at vdd/2): the setup retimer 0 gets
+*   hold3_r, hold3_f     the next ser4 q transition minus 1 GHz phase 3 rising: the hold
+*                        retimer 3 gets
+*   setup_margin         how much later the 250 MHz phases (with ld and the bus) can move
+*                        before a retimer errs, in 25 ps steps (up to 8)
+*   hold_margin          how much earlier they can move, likewise
+* Clock plan: 1 GHz phase k rises at 0.36 ns + k x 250 ps (+ n ns) at the sources; the
+* 250 MHz phase k at t250 + k ns (+ 4n ns), ld at t250 + ldoff, the bus 2 ns after ld.
+* t250 = 0 puts the ser4 transitions about 125 ps before 1 GHz phase 0 (delta_r, delta_f
+* say how close); t250 nominal is then moved by tcen to balance the setup of retimer 0
+* against the hold of retimer 3.
+* Stand-ins for ckbuf (250 MHz) and dcc (1 GHz): pulse sources, 50 ohm, two inverters.
+*
+* words sent, d0 d1 d2 d3: 0000 0101 0011 1000 0100 0010 0001 1010 1111
+*
+* ---------------------------------------------------------------- parameters
+.param tr=50p
+.param ldoff=1.2n
+.param tcen=0
+.param tsh=0
+.param t250={tcen+tsh}
+*
+* ---------------------------------------------------------------- sources
+Vdd vdd 0 {vdd}
+Vss vss 0 0
+* 250 MHz quadrature phases (ckbuf stand-ins), 40 fF of other loads and wire each
+Vck0 ck0s 0 pulse(0 {vdd} {t250+0*1n} {tr} {tr} {2n-tr} 4n)
+Rck0 ck0s ck0a 50
+Xbck01n bck0m ck0a vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+Xbck01p bck0m ck0a vdd vdd sky130_fd_pr__pfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+Xbck02n ck0 bck0m vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+Xbck02p ck0 bck0m vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+Cck0w ck0 0 40f
+Vck90 ck90s 0 pulse(0 {vdd} {t250+1*1n} {tr} {tr} {2n-tr} 4n)
+Rck90 ck90s ck90a 50
+Xbck901n bck90m ck90a vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+Xbck901p bck90m ck90a vdd vdd sky130_fd_pr__pfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+Xbck902n ck90 bck90m vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+Xbck902p ck90 bck90m vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+Cck90w ck90 0 40f
+Vck180 ck180s 0 pulse(0 {vdd} {t250+2*1n} {tr} {tr} {2n-tr} 4n)
+Rck180 ck180s ck180a 50
+Xbck1801n bck180m ck180a vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+Xbck1801p bck180m ck180a vdd vdd sky130_fd_pr__pfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+Xbck1802n ck180 bck180m vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+Xbck1802p ck180 bck180m vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+Cck180w ck180 0 40f
+Vck270 ck270s 0 pulse(0 {vdd} {t250+3*1n} {tr} {tr} {2n-tr} 4n)
+Rck270 ck270s ck270a 50
+Xbck2701n bck270m ck270a vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+Xbck2701p bck270m ck270a vdd vdd sky130_fd_pr__pfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+Xbck2702n ck270 bck270m vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+Xbck2702p ck270 bck270m vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+Cck270w ck270 0 40f
+* load clock and bus
+Vld lds 0 pulse(0 {vdd} {t250+ldoff} {tr} {tr} {2n-tr} 4n)
+Rld lds lda 50
+Xbld1n bldm lda vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+Xbld1p bldm lda vdd vdd sky130_fd_pr__pfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+Xbld2n ld bldm vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+Xbld2p ld bldm vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+Cldw ld 0 40f
+Vd0 d0s 0 pwl(0 {0*vdd} {t250+ldoff+2n} {0*vdd} {t250+ldoff+2n+tr} {0*vdd} {t250+ldoff+6n} {0*vdd} {t250+ldoff+6n+tr} {0*vdd} {t250+ldoff+10n} {0*vdd} {t250+ldoff+10n+tr} {1*vdd} {t250+ldoff+14n} {1*vdd} {t250+ldoff+14n+tr} {0*vdd} {t250+ldoff+18n} {0*vdd} {t250+ldoff+18n+tr} {0*vdd} {t250+ldoff+22n} {0*vdd} {t250+ldoff+22n+tr} {0*vdd} {t250+ldoff+26n} {0*vdd} {t250+ldoff+26n+tr} {1*vdd} {t250+ldoff+30n} {1*vdd} {t250+ldoff+30n+tr} {1*vdd})
+Rd0 d0s d0a 50
+Xbd01n bd0m d0a vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xbd01p bd0m d0a vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xbd02n d0 bd0m vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xbd02p d0 bd0m vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Vd1 d1s 0 pwl(0 {0*vdd} {t250+ldoff+2n} {0*vdd} {t250+ldoff+2n+tr} {1*vdd} {t250+ldoff+6n} {1*vdd} {t250+ldoff+6n+tr} {0*vdd} {t250+ldoff+10n} {0*vdd} {t250+ldoff+10n+tr} {0*vdd} {t250+ldoff+14n} {0*vdd} {t250+ldoff+14n+tr} {1*vdd} {t250+ldoff+18n} {1*vdd} {t250+ldoff+18n+tr} {0*vdd} {t250+ldoff+22n} {0*vdd} {t250+ldoff+22n+tr} {0*vdd} {t250+ldoff+26n} {0*vdd} {t250+ldoff+26n+tr} {0*vdd} {t250+ldoff+30n} {0*vdd} {t250+ldoff+30n+tr} {1*vdd})
+Rd1 d1s d1a 50
+Xbd11n bd1m d1a vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xbd11p bd1m d1a vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xbd12n d1 bd1m vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xbd12p d1 bd1m vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Vd2 d2s 0 pwl(0 {0*vdd} {t250+ldoff+2n} {0*vdd} {t250+ldoff+2n+tr} {0*vdd} {t250+ldoff+6n} {0*vdd} {t250+ldoff+6n+tr} {1*vdd} {t250+ldoff+10n} {1*vdd} {t250+ldoff+10n+tr} {0*vdd} {t250+ldoff+14n} {0*vdd} {t250+ldoff+14n+tr} {0*vdd} {t250+ldoff+18n} {0*vdd} {t250+ldoff+18n+tr} {1*vdd} {t250+ldoff+22n} {1*vdd} {t250+ldoff+22n+tr} {0*vdd} {t250+ldoff+26n} {0*vdd} {t250+ldoff+26n+tr} {1*vdd} {t250+ldoff+30n} {1*vdd} {t250+ldoff+30n+tr} {1*vdd})
+Rd2 d2s d2a 50
+Xbd21n bd2m d2a vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xbd21p bd2m d2a vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xbd22n d2 bd2m vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xbd22p d2 bd2m vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Vd3 d3s 0 pwl(0 {0*vdd} {t250+ldoff+2n} {0*vdd} {t250+ldoff+2n+tr} {1*vdd} {t250+ldoff+6n} {1*vdd} {t250+ldoff+6n+tr} {1*vdd} {t250+ldoff+10n} {1*vdd} {t250+ldoff+10n+tr} {0*vdd} {t250+ldoff+14n} {0*vdd} {t250+ldoff+14n+tr} {0*vdd} {t250+ldoff+18n} {0*vdd} {t250+ldoff+18n+tr} {0*vdd} {t250+ldoff+22n} {0*vdd} {t250+ldoff+22n+tr} {1*vdd} {t250+ldoff+26n} {1*vdd} {t250+ldoff+26n+tr} {0*vdd} {t250+ldoff+30n} {0*vdd} {t250+ldoff+30n+tr} {1*vdd})
+Rd3 d3s d3a 50
+Xbd31n bd3m d3a vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xbd31p bd3m d3a vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xbd32n d3 bd3m vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xbd32p d3 bd3m vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* 1 GHz phases (dcc stand-ins, ~30 ps edges), 30 fF of other loads and wire each
+Vg0 g0s 0 pulse(0 {vdd} {0.36n+0*0.25n} {tr} {tr} {0.5n-tr} 1n)
+Rg0 g0s g0a 50
+Xbg01n bg0m g0a vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xbg01p bg0m g0a vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xbg02n g0 bg0m vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+Xbg02p g0 bg0m vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
+Cg0w g0 0 30f
+Vg1 g1s 0 pulse(0 {vdd} {0.36n+1*0.25n} {tr} {tr} {0.5n-tr} 1n)
+Rg1 g1s g1a 50
+Xbg11n bg1m g1a vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xbg11p bg1m g1a vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xbg12n g1 bg1m vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+Xbg12p g1 bg1m vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
+Cg1w g1 0 30f
+Vg2 g2s 0 pulse(0 {vdd} {0.36n+2*0.25n} {tr} {tr} {0.5n-tr} 1n)
+Rg2 g2s g2a 50
+Xbg21n bg2m g2a vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xbg21p bg2m g2a vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xbg22n g2 bg2m vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+Xbg22p g2 bg2m vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
+Cg2w g2 0 30f
+Vg3 g3s 0 pulse(0 {vdd} {0.36n+3*0.25n} {tr} {tr} {0.5n-tr} 1n)
+Rg3 g3s g3a 50
+Xbg31n bg3m g3a vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xbg31p bg3m g3a vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xbg32n g3 bg3m vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+Xbg32p g3 bg3m vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
+Cg3w g3 0 30f
+*
+* ---------------------------------------------------------------- DUT and loads
+Xser d0 d1 d2 d3 ld ck0 ck90 ck180 ck270 s vdd vss ser4
+* ser4 q: four retimer inputs here (one in the lane) plus 6 fF of wire
+Csw s 0 6f
+Xrt0 s g0 q0 qb0 vdd vss retime
+Xrt1 s g1 q1 qb1 vdd vss retime
+Xrt2 s g2 q2 qb2 vdd vss retime
+Xrt3 s g3 q3 qb3 vdd vss retime
+* each q / qb: two mux data gates (nfet 2 um in a pair) plus 13 fF of wire, 20 fF in all
+Vtail tail 0 0.6
+Vlda lda2 0 1.5
+Xq0l1 lda2 q0 tail vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xq0l2 lda2 q0 tail vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Cq0w q0 0 13f
+Xqb0l1 lda2 qb0 tail vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xqb0l2 lda2 qb0 tail vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Cqb0w qb0 0 13f
+Xq1l1 lda2 q1 tail vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xq1l2 lda2 q1 tail vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Cq1w q1 0 13f
+Xqb1l1 lda2 qb1 tail vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xqb1l2 lda2 qb1 tail vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Cqb1w qb1 0 13f
+Xq2l1 lda2 q2 tail vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xq2l2 lda2 q2 tail vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Cq2w q2 0 13f
+Xqb2l1 lda2 qb2 tail vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xqb2l2 lda2 qb2 tail vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Cqb2w qb2 0 13f
+Xq3l1 lda2 q3 tail vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xq3l2 lda2 q3 tail vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Cq3w q3 0 13f
+Xqb3l1 lda2 qb3 tail vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xqb3l2 lda2 qb3 tail vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Cqb3w qb3 0 13f
+*
+* ---------------------------------------------------------------- analysis and measures
+.control
+set noaskquit
+set expbits = ( 0 0 0 0 0 1 0 1 0 0 1 1 1 0 0 0 0 1 0 0 0 0 1 0 0 0 0 1 1 0 1 0 1 1 1 1 )
+* stream bit j leaves ser4 near 4 + j ns and is taken by 1 GHz phase k near 4.3 + j + k/4 ns
+* ---- 1: find tcen (the offset that balances the setup of retimer 0 against the hold of
+* retimer 3), from the timing at t250 = 0
+tran 5p 12n
+meas tran vsup FIND v(vdd) AT=1n
+let vh = vsup/2
+set vhs = "$&vh"
+meas tran te_r WHEN v(g0)=$&vh RISE=1 FROM=9n TO=10n
+meas tran ts_r WHEN v(s)=$&vh RISE=1 FROM=8.5n TO=$&te_r
+meas tran te_f WHEN v(g0)=$&vh RISE=1 FROM=10n TO=11n
+meas tran ts_f WHEN v(s)=$&vh FALL=1 FROM=9.5n TO=$&te_f
+let d0r = te_r - ts_r
+let d0f = te_f - ts_f
+* the retimer window (retime_tb at this corner would give it; here the tt figures,
+* tsu 20 ps, th 58 ps): balanced when delta - tsu = (250 ps - delta) - th
+let dmin = d0r
+if d0f < dmin
+  let dmin = d0f
+end
+let tc = dmin - (250p + 20p - 58p)/2
+set tcs = "$&tc"
+alterparam tcen = $tcs
+* ---- 2: the nominal run
+reset
+tran 5p 41.6n
+meas tran te_r WHEN v(g0)=$vhs RISE=1 FROM=9n TO=10.2n
+meas tran ts_r WHEN v(s)=$vhs RISE=1 FROM=8.5n TO=$&te_r
+meas tran te_f WHEN v(g0)=$vhs RISE=1 FROM=10n TO=11.2n
+meas tran ts_f WHEN v(s)=$vhs FALL=1 FROM=9.5n TO=$&te_f
+meas tran t3_r WHEN v(g3)=$vhs RISE=1 FROM=$&te_r TO=11n
+meas tran tn_r WHEN v(s)=$vhs CROSS=1 FROM=$&t3_r TO=11.5n
+meas tran t3_f WHEN v(g3)=$vhs RISE=1 FROM=$&te_f TO=12n
+meas tran tn_f WHEN v(s)=$vhs CROSS=1 FROM=$&t3_f TO=12.5n
+let delta_r = te_r - ts_r
+let delta_f = te_f - ts_f
+let hold3_r = tn_r - t3_r
+let hold3_f = tn_f - t3_f
+meas tran tg0 WHEN v(g0)=$vhs RISE=1 FROM=4n TO=5n
+let tcen = $tcs
+echo "tcen = $&tcen"
+echo "delta_r = $&delta_r"
+echo "delta_f = $&delta_f"
+echo "hold3_r = $&hold3_r"
+echo "hold3_f = $&hold3_f"
+set tg0s = "$&tg0"
+linearize v(q0) v(q1) v(q2) v(q3) v(qb0) v(qb1) v(qb2) v(qb3)
+let nb = 36
+foreach k 0 1 2 3
+  let nerr = 0
+  let j = 0
+  foreach b $expbits
+    let idx = floor(($tg0s + j*1n + $k*250p + 500p)/5p + 0.5)
+    let vq = v(q$k)[idx]
+    let vqb = v(qb$k)[idx]
+    if (($b = 1) & ((vq < $vhs) | (vqb > $vhs))) | (($b = 0) & ((vq > $vhs) | (vqb < $vhs)))
+      let nerr = nerr + 1
+    end
+    let j = j + 1
+  end
+  echo "errors_$k = $&nerr"
+  echo "bits_$k = $&nb"
+end
+* ---- 3: margins, 250 MHz side moved in 25 ps steps until some retimer errs
+foreach dir 1 -1
+  set okrun = 1
+  set last = "0"
+  let n = 1
+  set ns = 1
+  repeat 8
+    if $okrun = 1
+      let sh = $dir*$ns*25p
+      set shs = "$&sh"
+      alterparam tsh = $shs
+      reset
+      tran 5p 41.6n
+      meas tran tg0 WHEN v(g0)=$vhs RISE=1 FROM=4n TO=5n
+      set tg0s = "$&tg0"
+      linearize v(q0) v(q1) v(q2) v(q3) v(qb0) v(qb1) v(qb2) v(qb3)
+      let nerr = 0
+      foreach k 0 1 2 3
+        let j = 0
+        foreach b $expbits
+          let idx = floor(($tg0s + j*1n + $k*250p + 500p)/5p + 0.5)
+          let vq = v(q$k)[idx]
+          let vqb = v(qb$k)[idx]
+          if (($b = 1) & ((vq < $vhs) | (vqb > $vhs))) | (($b = 0) & ((vq > $vhs) | (vqb < $vhs)))
+            let nerr = nerr + 1
+          end
+          let j = j + 1
+        end
+      end
+      if nerr = 0
+        let absh = $ns*25p
+        set last = "$&absh"
+        let nn = $ns + 1
+        set ns = "$&nn"
+      else
+        set okrun = 0
+      end
+    end
+  end
+  if $dir = 1
+    set sm = "$last"
+  else
+    set hm = "$last"
+  end
+end
+alterparam tsh = 0
+echo "setup_margin = $sm"
+echo "hold_margin = $hm"
+.endc
+.end

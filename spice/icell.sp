@@ -1,0 +1,88 @@
+* icell: 4 mA unit current cell of the PAM4 DAC (current steering, CML)
+*
+* What it does: steers a 4 mA tail into one of the two pads. inp high steers
+* the tail into outn (pulls padn down), so a 1 raises padp - padn. The MSB is two
+* icell units in parallel (8 mA), the LSB one (4 mA): binary 2:1.
+*
+* Topology: an LVT NMOS switch pair on a cascoded NMOS tail. The tail is 15 equal
+* unit legs of 266.7 uA (cascode over tail device); the post cell uses the same
+* leg, so one vbn/vbc pair biases both. The legs are identical, so their middle
+* nodes are joined and each device group is one instance with m = 15 x fingers.
+*
+*        outn          outp
+*         |             |
+*   inp -| xswn   xswp |- inn        switch pair, LVT, 12 x 3 um / 0.15 um
+*         '-----+-------'
+*               cs
+*   vbc -------| xcas                cascode, 15 legs x 3 x 4 um / 0.15 um
+*               mid
+*   vbn -------| xtail               tail, 15 legs x 6 x 4 um / 0.5 um
+*               |
+*              vss
+*
+* Ports
+*   inp, inn    in     CML from a cmlmux4: high = vdd, low = vdd - 0.45..0.55 V
+*   outp, outn  out    current into the pads (1.3 V .. vdd), 0 or 4 mA each
+*   vbn         in     tail gate bias from bias (about 0.83 V)
+*   vbc         in     cascode gate bias from bias (about 1.2 V)
+*   vss         ground 0 V (also the bulk of every device)
+*
+* Sizing (tt unless said; k' = mu_n Cox, about 250 uA/V^2 for the kit nfet)
+*   I_unit = 15 x 266.7 uA = 4 mA, so I_MSB = 8 mA, I_LSB = 4 mA, and 12 mA into
+*     25 ohm (50 ohm term || 50 ohm far end) gives +-0.3 V at the pad.
+*   tail, Vov ~ 0.19 V: W/L = 2 I / (k' Vov^2) = 2 x 266.7u / (250u x 0.19^2) = 59
+*     -> 6 fingers of 4 um at L = 0.5 um (W/L = 48; the model gives
+*     Vdsat = 0.19 V at 266.7 uA). L = 0.5 um for mismatch and output resistance.
+*   cascode: 3 fingers of 4 um at L = 0.15 um a leg, Vov ~ 0.2 V; vbc holds the
+*     tail at Vds = 0.33 V (tt) .. 0.37 V (ss), above its Vdsat.
+*   switch pair, eq. (6.1) of the reference (section 6.4): the cell switches fully
+*     when the CML swing exceeds sqrt(2 I / (k' W/L)) = sqrt(2 x 4m / (250u x 240))
+*     = 0.37 V for W/L = 36 / 0.15; the bench finds 99 % steering at 0.38 V.
+*     LVT keeps the switch Vgs at about 1.0 V at 111 uA/um, so the common source
+*     sits at 0.77 V (tt) / 0.62 V (ss), which leaves room for cascode and tail.
+*   headroom: the pads reach 1.71 - 16 mA x 27.5 ohm = 1.27 V at ss (61 ohm term
+*     || 50 ohm far end, code 15); the bench checks the devices at vdd - 0.45 V.
+*   output resistance for the RLM (reference, section 7.2.2): a pad loaded by
+*     n units sees R_L || (r_o / n); the single-ended INL is about N R_L / (4 r_o)
+*     with N = 3 units and R_L = 25 ohm, and RLM ~ 1 - 3 INL >= 0.92 needs
+*     INL <= 2.7 %, so r_o >= 3 x 25 / (4 x 0.027) = 0.7 kohm per unit. (Between the
+*     two pads the first-order term cancels, so this is a safe bound.) The switch
+*     acts as a second cascode over cascode and L = 0.5 um tail.
+*   input capacitance: 0.8 fF per um of LVT switch, 18..35 fF small-signal a side
+*     (on / off), 49 fF effective over a full CML edge (from the mux edges).
+*
+* Measured (icell_tb, schematic; tt / ss / ff):
+*   unit current 3.94 / 3.91 / 3.98 mA (262 / 260 / 265 uA a leg);
+*   r_o between vdd - 0.45 V and vdd: 68 / 29 / 69 kohm (need >= 0.7 kohm);
+*   at the lowest pad voltage (vdd - 0.45 V) Vds - Vdsat of tail 148 / 149 / 168 mV,
+*   cascode 319 / 97 / 495 mV, switch 339 / 347 / 295 mV;
+*   99 % steering at a 384 / 448 / 352 mV input step (the mux gives 493 / 512 /
+*   437 mV). RLM at the pad with the whole stage (txout_tb): 0.966 / 0.956 / 0.970.
+*
+* Bench: benches/blocks/icell_tb.sp (current per unit with the lane's pad loads,
+* output resistance, steering against input swing, saturation margins).
+
+.subckt icell inp inn outp outn vbn vbc vss
+* unit leg (shared with the post cell)
+.param nleg = 15
+.param lt = 0.5
+.param wt = 4
+.param mt = 6
+.param lc = 0.15
+.param wc = 4
+.param mc = 3
+* switch pair
+.param lsw = 0.15
+.param wsw = 3
+.param nsw = 12
+
+* switch pair: inp high steers the tail into outn
+xswn outn inp cs vss sky130_fd_pr__nfet_01v8_lvt w={wsw} l={lsw} m={nsw} mult={nsw} ad={0.29*wsw} as={0.29*wsw} pd={2*(wsw+0.29)} ps={2*(wsw+0.29)}
+xswp outp inn cs vss sky130_fd_pr__nfet_01v8_lvt w={wsw} l={lsw} m={nsw} mult={nsw} ad={0.29*wsw} as={0.29*wsw} pd={2*(wsw+0.29)} ps={2*(wsw+0.29)}
+
+* cascodes of the 15 legs (mult = m: the kit's mismatch term sees the whole area)
+xcas cs vbc mid vss sky130_fd_pr__nfet_01v8 w={wc} l={lc} m={nleg*mc} mult={nleg*mc} ad={0.29*wc} as={0.29*wc} pd={2*(wc+0.29)} ps={2*(wc+0.29)}
+
+* tail devices of the 15 legs
+xtail mid vbn vss vss sky130_fd_pr__nfet_01v8 w={wt} l={lt} m={nleg*mt} mult={nleg*mt} ad={0.29*wt} as={0.29*wt} pd={2*(wt+0.29)} ps={2*(wt+0.29)}
+.ends icell

@@ -1,0 +1,109 @@
+* retime: 1 GHz retiming flip-flop with complementary, aligned outputs
+*
+* What it does
+*   Samples d on the rising edge of ck (one corrected 1 GHz phase) and holds the
+*   bit for one period on q, with its complement on qb. q and qb drive the two
+*   gates of a differential pair (one main and one post cmlmux4 input each), so
+*   both are driven by the same decision and cross near vdd/2 at the same time.
+*
+* Topology: sense-amplifier flip-flop (no ck complement needed)
+*
+*        vdd   pc(ck)  cp x2 (cross)  pc(ck)  vdd        s = not sb,  r = not rb
+*          sb +------------------------+ rb              q : pull-up P(sb),  pull-down N(r)
+*             cn1 (gate rb)    cn2 (gate sb)             qb: pull-up P(rb),  pull-down N(s)
+*          a  +                        + b   pc(ck)      weak cross-coupled inverters
+*             in1 (gate d)     in2 (gate db)             q <-> qb hold the bit while the
+*               +------- t ---------+                    sense stage precharges
+*                    tail (gate ck)
+*
+*   ck low: sb, rb, a, b precharged high; s = r = 0, every output driver off, the
+*   keeper holds q/qb. ck rising: the side whose input is high discharges (sb for
+*   d = 1) and the cross-coupled pair latches it. sb falling turns on q's pull-up
+*   at once, and one inverter later s turns on qb's pull-down (an NMOS, faster than
+*   the PMOS), so the two outputs cross together for either bit. db = not d comes
+*   from a local inverter. The sense devices are LVT NMOS: the aperture is the time
+*   the sense stage needs to decide, and LVT cuts it from ~85 to ~78 ps (tt).
+*   After the decision the losing side is held high by its cross PMOS; the winning
+*   side stays low for the rest of the high phase even if d changes (it then floats
+*   low for < 500 ps, with the output held by the keeper and the drivers).
+*
+* Ports
+*   d    in   1.8 V CMOS, 1 Gb/s data (one ser4 stream); 4.2 fF
+*   ck   in   1.8 V CMOS, 1 GHz corrected phase (rail to rail, ~30 ps edges), rising
+*             edge samples; 8.5 fF
+*   q    out  1.8 V CMOS, retimed data, design load 20 fF (a main and a post mux data
+*             gate plus wire)
+*   qb   out  1.8 V CMOS, complement of q, design load 20 fF
+*   vdd  supply 1.8 V
+*   vss  ground 0 V
+*
+* Sizing (L = 0.15 um; keeper L = 0.3 um)
+*   Output drivers into C = 20 fF + ~5 fF own drain and keeper: pull-down Wn = 2.5 um,
+*   R ~ 2.7 kohm.um / 2.5 um ~ 1.1 kohm, tau ~ 27 ps (fall 20-80 % 28 ps); pull-up
+*   Wp = 3 um (not 2.2 x Wn) because sb leads s by one inverter: the PMOS starts
+*   first and is made slower so the q and qb crossings meet at ~vdd/2 (0.93 V, skew
+*   2.5 ps at tt).
+*   Sense stage: tail 4 um and pair 2 um so sb reaches vdd/2 ~45 ps after ck at tt
+*   with ~12 fF on sb (s inverter, output PMOS, cross pair, precharge).
+*   Keeper 0.42 um at L = 0.3 um: weak enough that the drivers overpower it at once.
+*   Measured at tt: Tcq 104 ps (q rising) / 109 ps (q falling), setup 20 ps,
+*   hold 58 ps (10 % clock-to-q push-out), window 78 ps.
+*   Devices: 25.
+*
+* Benches: benches/blocks/retime_tb.sp (Tcq, setup, hold, q/qb crossing and skew,
+*   edges, input capacitance); benches/blocks/serpath_tb.sp (behind ser4, four phases).
+*
+.subckt retime d ck q qb vdd vss
+.param rt_l=0.15
+.param rt_wdb=0.5
+.param rt_wt=4.0
+.param rt_wi=2.0
+.param rt_wcn=2.0
+.param rt_wcp=0.84
+.param rt_wpc=0.84
+.param rt_wpi=0.42
+.param rt_wsr=0.6
+.param rt_wdp=3.0
+.param rt_wdn=2.5
+.param rt_wkn=0.42
+.param rt_wkp=0.42
+.param rt_lk=0.3
+
+* local data complement db = not d
+Xdbn db d vss vss sky130_fd_pr__nfet_01v8 w={rt_wdb} l={rt_l} ad={0.29*rt_wdb} as={0.29*rt_wdb} pd={2*(rt_wdb+0.29)} ps={2*(rt_wdb+0.29)}
+Xdbp db d vdd vdd sky130_fd_pr__pfet_01v8 w={rt_wdb*2} l={rt_l} ad={0.29*rt_wdb*2} as={0.29*rt_wdb*2} pd={2*(rt_wdb*2+0.29)} ps={2*(rt_wdb*2+0.29)}
+
+* sense stage: clocked tail, input pair, cross-coupled pair; sb falls when d = 1, rb when d = 0
+Xtl t ck vss vss sky130_fd_pr__nfet_01v8_lvt w={rt_wt} l={rt_l} ad={0.29*rt_wt} as={0.29*rt_wt} pd={2*(rt_wt+0.29)} ps={2*(rt_wt+0.29)}
+Xin1 a d t vss sky130_fd_pr__nfet_01v8_lvt w={rt_wi} l={rt_l} ad={0.29*rt_wi} as={0.29*rt_wi} pd={2*(rt_wi+0.29)} ps={2*(rt_wi+0.29)}
+Xin2 b db t vss sky130_fd_pr__nfet_01v8_lvt w={rt_wi} l={rt_l} ad={0.29*rt_wi} as={0.29*rt_wi} pd={2*(rt_wi+0.29)} ps={2*(rt_wi+0.29)}
+Xcn1 sb rb a vss sky130_fd_pr__nfet_01v8_lvt w={rt_wcn} l={rt_l} ad={0.29*rt_wcn} as={0.29*rt_wcn} pd={2*(rt_wcn+0.29)} ps={2*(rt_wcn+0.29)}
+Xcn2 rb sb b vss sky130_fd_pr__nfet_01v8_lvt w={rt_wcn} l={rt_l} ad={0.29*rt_wcn} as={0.29*rt_wcn} pd={2*(rt_wcn+0.29)} ps={2*(rt_wcn+0.29)}
+Xcp1 sb rb vdd vdd sky130_fd_pr__pfet_01v8 w={rt_wcp} l={rt_l} ad={0.29*rt_wcp} as={0.29*rt_wcp} pd={2*(rt_wcp+0.29)} ps={2*(rt_wcp+0.29)}
+Xcp2 rb sb vdd vdd sky130_fd_pr__pfet_01v8 w={rt_wcp} l={rt_l} ad={0.29*rt_wcp} as={0.29*rt_wcp} pd={2*(rt_wcp+0.29)} ps={2*(rt_wcp+0.29)}
+
+* precharge while ck is low: outputs and the inner nodes (no memory from the last decision)
+Xpc1 sb ck vdd vdd sky130_fd_pr__pfet_01v8 w={rt_wpc} l={rt_l} ad={0.29*rt_wpc} as={0.29*rt_wpc} pd={2*(rt_wpc+0.29)} ps={2*(rt_wpc+0.29)}
+Xpc2 rb ck vdd vdd sky130_fd_pr__pfet_01v8 w={rt_wpc} l={rt_l} ad={0.29*rt_wpc} as={0.29*rt_wpc} pd={2*(rt_wpc+0.29)} ps={2*(rt_wpc+0.29)}
+Xpc3 a ck vdd vdd sky130_fd_pr__pfet_01v8 w={rt_wpi} l={rt_l} ad={0.29*rt_wpi} as={0.29*rt_wpi} pd={2*(rt_wpi+0.29)} ps={2*(rt_wpi+0.29)}
+Xpc4 b ck vdd vdd sky130_fd_pr__pfet_01v8 w={rt_wpi} l={rt_l} ad={0.29*rt_wpi} as={0.29*rt_wpi} pd={2*(rt_wpi+0.29)} ps={2*(rt_wpi+0.29)}
+
+* active-high set and reset: s = not sb, r = not rb
+Xsn s sb vss vss sky130_fd_pr__nfet_01v8 w={rt_wsr} l={rt_l} ad={0.29*rt_wsr} as={0.29*rt_wsr} pd={2*(rt_wsr+0.29)} ps={2*(rt_wsr+0.29)}
+Xsp s sb vdd vdd sky130_fd_pr__pfet_01v8 w={rt_wsr*2} l={rt_l} ad={0.29*rt_wsr*2} as={0.29*rt_wsr*2} pd={2*(rt_wsr*2+0.29)} ps={2*(rt_wsr*2+0.29)}
+Xrn r rb vss vss sky130_fd_pr__nfet_01v8 w={rt_wsr} l={rt_l} ad={0.29*rt_wsr} as={0.29*rt_wsr} pd={2*(rt_wsr+0.29)} ps={2*(rt_wsr+0.29)}
+Xrp r rb vdd vdd sky130_fd_pr__pfet_01v8 w={rt_wsr*2} l={rt_l} ad={0.29*rt_wsr*2} as={0.29*rt_wsr*2} pd={2*(rt_wsr*2+0.29)} ps={2*(rt_wsr*2+0.29)}
+
+* output drivers: each output is pulled up by its active-low decision and pulled
+* down by the other side's active-high one, so q and qb move together
+Xdqp q sb vdd vdd sky130_fd_pr__pfet_01v8 w={rt_wdp} l={rt_l} ad={0.29*rt_wdp} as={0.29*rt_wdp} pd={2*(rt_wdp+0.29)} ps={2*(rt_wdp+0.29)}
+Xdqn q r vss vss sky130_fd_pr__nfet_01v8 w={rt_wdn} l={rt_l} ad={0.29*rt_wdn} as={0.29*rt_wdn} pd={2*(rt_wdn+0.29)} ps={2*(rt_wdn+0.29)}
+Xdbqp qb rb vdd vdd sky130_fd_pr__pfet_01v8 w={rt_wdp} l={rt_l} ad={0.29*rt_wdp} as={0.29*rt_wdp} pd={2*(rt_wdp+0.29)} ps={2*(rt_wdp+0.29)}
+Xdbqn qb s vss vss sky130_fd_pr__nfet_01v8 w={rt_wdn} l={rt_l} ad={0.29*rt_wdn} as={0.29*rt_wdn} pd={2*(rt_wdn+0.29)} ps={2*(rt_wdn+0.29)}
+
+* keeper: weak cross-coupled inverters hold q/qb while the sense stage precharges
+Xkn1 qb q vss vss sky130_fd_pr__nfet_01v8 w={rt_wkn} l={rt_lk} ad={0.29*rt_wkn} as={0.29*rt_wkn} pd={2*(rt_wkn+0.29)} ps={2*(rt_wkn+0.29)}
+Xkp1 qb q vdd vdd sky130_fd_pr__pfet_01v8 w={rt_wkp} l={rt_lk} ad={0.29*rt_wkp} as={0.29*rt_wkp} pd={2*(rt_wkp+0.29)} ps={2*(rt_wkp+0.29)}
+Xkn2 q qb vss vss sky130_fd_pr__nfet_01v8 w={rt_wkn} l={rt_lk} ad={0.29*rt_wkn} as={0.29*rt_wkn} pd={2*(rt_wkn+0.29)} ps={2*(rt_wkn+0.29)}
+Xkp2 q qb vdd vdd sky130_fd_pr__pfet_01v8 w={rt_wkp} l={rt_lk} ad={0.29*rt_wkp} as={0.29*rt_wkp} pd={2*(rt_wkp+0.29)} ps={2*(rt_wkp+0.29)}
+.ends retime
