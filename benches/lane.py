@@ -5,6 +5,7 @@ pads and channel to the far-end slicer.
     python3 benches/lane.py lane --corner tt_1v80_25C  # outside signoff, build/lane/CORNER
     python3 benches/lane.py lane --standin             # whole-transmitter stand-in (tests)
     python3 benches/lane.py lane --frontend-standin    # transistor output stage and bias only
+    python3 benches/lane.py lane --dir D --remeasure   # measure and plot the wave of an earlier run in D
 
 Under signoff the script reads $SIGNOFF_HEADER (models of the corner),
 $SIGNOFF_NETLIST (the leaf cells), $SIGNOFF_VDD and works in $SIGNOFF_DIR.
@@ -286,7 +287,13 @@ def plot_eye(r, path, title):
     ax.set_ylabel("far-end differential voltage (mV)")
     ax.set_title(title, fontsize=9)
     fig.tight_layout()
-    fig.savefig(path)
+    # a 64-colour palette keeps the committed PNG small
+    import io
+    from PIL import Image
+    buf = io.BytesIO()
+    fig.savefig(buf, format="png")
+    buf.seek(0)
+    Image.open(buf).convert("RGB").quantize(64).save(path, optimize=True)
 
 
 def main():
@@ -299,7 +306,11 @@ def main():
     ap.add_argument("--plot", default=None, help="write the far-end eye PNG here")
     ap.add_argument("--timeout", type=float, default=3000)
     ap.add_argument("--post", type=int, default=None, help="post-tap code (default POST_CODE)")
+    ap.add_argument("--remeasure", action="store_true",
+                    help="measure (and plot) the wave.txt of an earlier run in --dir, without ngspice")
     a = ap.parse_args()
+    if a.remeasure and not a.dir:
+        sys.exit("lane bench: --remeasure needs the --dir of the earlier run")
 
     if os.environ.get("SIGNOFF_DIR") and not a.corner:
         work = os.environ["SIGNOFF_DIR"]
@@ -328,12 +339,22 @@ def main():
     nsym += (-nsym) % 16
     _, symbols = sent_symbols(nsym)
     path = os.path.join(work, "lane.sp")
+    wave = os.path.join(work, "wave.txt")
+    if a.remeasure:
+        if not os.path.exists(wave):
+            sys.exit(f"lane bench: no {wave} to measure")
+        run_and_report(a, work, wave, vdd, symbols, corner, simulate=False)
+        return
     with open(path, "w") as f:
         f.write(deck(header, netlist, vdd, tend, symbols, a.standin, a.post,
                      a.frontend_standin))
     with open(os.path.join(work, ".spiceinit"), "w") as f:
         f.write("set num_threads=1\n")
-    wave = os.path.join(work, "wave.txt")
+    run_and_report(a, work, wave, vdd, symbols, corner, simulate=True)
+
+
+def simulate_deck(a, work, wave):
+    """Run ngspice on work/lane.sp; exit non-zero when it fails."""
     if os.path.exists(wave):
         os.remove(wave)
     try:
@@ -349,6 +370,11 @@ def main():
         for l in bad[:20]:
             print("ngspice:", l, file=sys.stderr)
         sys.exit(f"lane bench: ngspice failed (exit {p.returncode}), see {work}/ngspice.log")
+
+
+def run_and_report(a, work, wave, vdd, symbols, corner, simulate):
+    if simulate:
+        simulate_deck(a, work, wave)
     try:
         r = measure(wave, vdd, symbols, a.standin)
     except (spicedata.DataError, eye.EyeError, ValueError) as e:
@@ -367,8 +393,8 @@ def main():
           + "; level means (mV) " + ", ".join(f"{1e3 * m:.1f}" for m in r["means"]))
     if a.plot:
         kind = "stand-in transmitter" if a.standin else "transistor lane, schematic with wire loads"
-        plot_eye(r, a.plot, f"far-end eye, bench lane, {corner}, {kind}; "
-                 f"{r['bits']} bits, {r['errors']} errors")
+        plot_eye(r, a.plot, f"far-end eye, bench lane, {corner}, post-tap code {a.post if a.post is not None else POST_CODE}\n"
+                 f"{kind}; {r['bits']} bits, {r['errors']} errors")
 
 
 if __name__ == "__main__":

@@ -19,12 +19,22 @@
 * Sizing (tt, L = 0.15 um; kit currents at vgs = vds = 1.8 V: nfet 0.48 mA/um,
 * pfet 0.18 mA/um; gate charge of an inverter 1.26 fF per um of Wn + Wp)
 *   output stage: a 20-80 % edge into C = 120 fF takes about C * 0.6 vdd / (0.8 Id):
-*     Wn = 12 um -> 120f * 1.08 / (0.8 * 0.48m * 12) = 28 ps (target <= 50 ps)
+*     Wn = 14 um -> 120f * 1.08 / (0.8 * 0.48m * 14) = 24 ps (target <= 50 ps);
+*     measured 42 ps rise, 34 ps fall: the estimate leaves out the stage's own
+*     drain capacitance and the finite edge at its gate
 *   P/N ratio rp = wp/wn = 2.4 (set by simulation so that the rise and fall
 *     delays of the chain match; the kit ratio of currents is 2.6)
-*   input stage: Wn + Wp = 0.7 + 1.7 = 2.4 um -> Cin = 2.4 * 1.26 fF = 3 fF
-*   taper: stage widths 1 : 2.8 : 7 : 17 (multipliers m2, m3, m4 of the unit
-*     finger), fanout per stage (120 fF / 3 fF)^(1/4) = 2.5
+*   input stage: Wn + Wp = 0.7 + 1.9 = 2.6 um -> Cin = 2.6 * 1.26 fF = 3.3 fF
+*   taper: nfet widths 0.7, 2, 5, 14 um = 1 : 2.9 : 7.1 : 20 (multipliers m2, m3,
+*     m4 of the 1 / 2.4 um unit finger); fan-out per stage about 2.5, as
+*     (120 fF / 3.3 fF)^(1/4) = 2.5; the output stage's gate is 60 fF, so it
+*     drives 2 x its own input
+*   Devices: 8.
+*
+* Measured (benches/blocks/ckbuf_tb.sp, tt_1v80_25C, 1 GHz, 50 % duty, 120 fF):
+*   delay 183.8 ps rising, 184.0 ps falling (skew -0.1 ps); duty distortion
+*   +0.01 %; output edges 20-80 % 41.9 ps rise, 33.9 ps fall; input 3.2 fF; load
+*   seen 119.4 fF; supply 570 uA at 1 GHz.
 *
 * Bench: benches/blocks/ckbuf_tb.sp (1 GHz, 50 ps edges through 50 ohm,
 * 120 fF load of inverter gates and wire) measures edges, delays, duty

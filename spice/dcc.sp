@@ -1,4 +1,106 @@
-* dcc: duty-cycle corrector (header written after sizing)
+* dcc: duty-cycle corrector for one 1 GHz phase, 5-bit trim, code 16 = no correction
+*
+* What it does
+*   Passes one buffered 1 GHz phase, non-inverting, and moves its duty cycle by a
+*   5-bit code t4..t0 (code = 16 t4 + 8 t3 + 4 t2 + 2 t1 + t0). Code 16 leaves the
+*   duty as it came in; a higher code lengthens the high time, a lower one
+*   shortens it, by about 0.5 % of the period a code. The four dcc of the lane
+*   (one a phase) share the code, which the duty loop sets from dutydet's up.
+*
+* Topology: current-starved inverter with binary-weighted mirrored legs, then three
+* restoring inverters
+*
+*                     vdd
+*                      |
+*        pull-up legs: 36 + (31 - code) pfet units   (vbp mirrors, switches on t_k)
+*                      |
+*                      sp
+*                      |
+*         in --+--- xcp 6.7 um
+*              |       |
+*              |       +----- a ----|>o-- b --|>o-- c --|>o-- out
+*              |       |      |       x1        x2        x5
+*              +--- xcn 2 um  |
+*                      |     === MIM 62 fF
+*                      sn     |
+*                      |     vss
+*        pull-down legs: 36 + code nfet units        (vbn mirrors, switches on t_k)
+*                      |
+*                     vss
+*
+*   x1, x2, x5: multiples of a 1 / 2.4 um inverter.
+*   Reference: vdd - xhigh_po 0.69 x 19 um - nfet diode (2 units) = vbn; a 2-unit
+*   nfet copies Iref into the pfet diode (2 units) = vbp. One leg unit is a mirror
+*   device (nfet 0.42 / 0.6 um, pfet 1 / 0.5 um) in series with a switch
+*   (0.42 / 0.15 um). Leg k = 0..4 has 2^k units on each side: its nfet switch
+*   (gate t_k) conducts for t_k = 1, its pfet switch (gate t_k) for t_k = 0, and 36
+*   base units a side are always on. So the pull-down has 36 + code units and the
+*   pull-up 36 + 31 - code: the two strengths move in opposite directions and are
+*   nearly equal (52 / 51) at code 16.
+*   in rising: a falls at the pull-down current and out rises when a crosses the
+*   first inverter's threshold; in falling: a rises at the pull-up current and out
+*   falls. A higher code makes a fall faster and rise slower, so out rises earlier
+*   and falls later: longer high time.
+*
+* Ports
+*   in      in   1.8 V CMOS, 1 GHz phase from a ckbuf (~40 ps edges); 9.3 fF
+*   out     out  1.8 V CMOS, corrected phase, same polarity as in; design load 40 fF
+*                (pulsegen inputs, two retimer clocks, the dutydet input, wire)
+*   t0..t4  in   1.8 V CMOS, static trim code, t4 the MSB; t_k drives the gates of
+*                2^k nfet and 2^k pfet switches (0.42 / 0.15 um each)
+*   vdd     supply 1.8 V;  vss ground
+*
+* Sizing (tt; L = 0.15 um except the mirrors)
+*   Reference: R = 59.9 kohm (kit value at tt, probed alone), vbn = 0.91 V,
+*     Iref = 14.5 uA, vbp = 0.56 V; static supply 29 uA (Iref and its copy).
+*     One leg unit carries Iref / 2 = 7.3 uA. Long mirror devices (0.6 / 0.5 um)
+*     for matching between units and for output resistance.
+*   Code 16: 52 pull-down and 51 pull-up units, about 0.38 mA a side at the DC
+*     bias (more while a moves, as the bias lines bounce, below).
+*   Node a: MIM 5.4 x 5.4 um = 62 fF (kit value at tt) plus ~8 fF of gates and
+*     drains, ~70 fF; 0.38 mA / 70 fF = 5.4 V/ns, so a 20-80 % ramp of ~200 ps;
+*     measured 167 ps falling, 203 ps rising. The MIM dominates node a, so the ramp
+*     time follows the leg current.
+*   Step: one unit changes a side's current by ~1/52, so each ramp to vdd/2
+*     (~105 ps from the input edge, probe run) moves by ~2 ps, and the two move in opposite
+*     directions: ~4 ps of high time, 0.4 % a code; measured 0.40 % at code 16,
+*     rising to 0.68 % at the ends of the range, where the weaker side's ramp time
+*     goes as 1 / units (36 units at code 0 or 31).
+*   Base units 36: the trim's +/-16 units then span 36 .. 67 units a side, about
+*     +/-7.5 % of duty at 1 GHz, which covers a +/-5 % input error with margin.
+*   Headroom: when a crosses vdd/2, sn = 0.31 V and the nfet mirror drains are at
+*     0.28 V (vgs 0.91 V); sp = 1.46 V and the pfet mirror drains at 1.56 V
+*     (vsd 0.24 V, vsg 1.24 V). The mirrors run near the edge of saturation, one
+*     reason the step is not constant over the code. The bias lines carry no
+*     decoupling capacitor: over a period vbn moves 0.89 .. 0.97 V and vbp
+*     0.51 .. 0.58 V (coupling from the leg drains).
+*   Core inverter 2 / 6.7 um: when a crosses vdd/2 the nfet has 0.59 V across it
+*     (a 0.9 V, sn 0.31 V) with its gate at vdd, so the legs, not the core
+*     device, set the current; its gates (9.3 fF) are the input load.
+*   Restoring inverters 1 / 2.4, 2 x (1 / 2.4) and 5 x (1 / 2.4) um: the first is
+*     small, so it adds ~4 fF to node a against the 62 fF MIM; then a fan-out of
+*     2 to 2.5 a stage into 40 fF. Output 20-80 % edges 39 ps rise, 32 ps fall.
+*   Delay: input to a at vdd/2 ~106 ps, a to out ~174 ps (the first inverter
+*     switches on a slow ramp; this split is from a probe run of the bench's
+*     setup at code 16, not printed by the bench); 281 ps in all.
+*   Devices: 35 MOSFETs (3 reference, 2 core, 24 leg, 6 restoring), 1 resistor,
+*     1 MIM capacitor.
+*
+* Measured (benches/blocks/dcc_tb.sp, tt_1v80_25C, 1 GHz, input through a ckbuf,
+* 40 fF load; the code-16 internal figures above are printed by the same bench):
+*   code 16, 50.01 % at the input pin: out 49.94 % (error -0.07 %)
+*   code 0 .. 31: 42.05 .. 57.21 % (-7.90 / +7.26 % around code 16); steps
+*     0.40 .. 0.68 % a code, 0.49 % on average; monotonic (no step below 0)
+*   45 % in: best code 28, 49.77 %;  55 % in: best code 4, 50.19 %
+*   delay 281.0 ps rising, 280.2 ps falling (code 16); input 9.3 fF; supply
+*     320 uA per dcc at 1 GHz (code 16)
+*   Not measured: mismatch between the four dcc copies or between the legs (no
+*   mismatch run), jitter and supply sensitivity; other corners, if run, are in
+*   the block report.
+*
+* Bench: benches/blocks/dcc_tb.sp (duty against code at 45 / 50 / 55 % input,
+*   range, steps, monotonicity, delays, edges, input capacitance, bias and
+*   headroom at code 16).
 
 .subckt dcc in out t0 t1 t2 t3 t4 vdd vss
 .param lch = 0.15

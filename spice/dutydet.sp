@@ -1,4 +1,93 @@
-* dutydet: duty detector (header completed after sizing)
+* dutydet: duty detector, up = 1 when phase 0 is high longer than half the period
+*
+* What it does
+*   Compares the average of corrected phase 0 (ckp) with the average of the
+*   complement of corrected phase 180 (ckn), once per rising edge of the 125 MHz
+*   word clock clk, and holds the decision on up. With the same duty D on every
+*   phase (a rise / fall imbalance of the shared clock path, what one shared dcc
+*   code corrects), ckp is high D of the period and not(ckn) is high 1 - D, so
+*   vp - vn = (2D - 1) vdd: 36 mV per 1 % of duty. Polarity: up = 1 when D > 50 %
+*   (vp > vn), up = 0 when D < 50 %. A higher dcc code lengthens the high time, so
+*   the duty loop lowers the code while up = 1 and raises it while up = 0.
+*
+* Topology
+*
+*   ckp -[TG, always on]- pb1 -|>o- pb2 -|>o- pd -[R 44 k]-+- vp
+*                                                          = C 0.5 pF
+*   ckn ------|>o-------- nb1 -|>o- nb2 -|>o- nd -[R 44 k]-+- vn
+*                                                          = C 0.5 pF
+*                 vp, vn -> StrongARM comparator (evaluates while clk is high)
+*                        oa, ob -> isolation inverters sa, sb -> SR latch (NOR2 pair)
+*                        q, qb -> up = not(qb); a dummy inverter on q
+*
+*   ckp path: an always-on transmission gate stands in for the ckn path's first
+*   inverter (same position, similar delay and edge), so both paths have three
+*   stages of the same devices and the same filter; vp averages ckp and vn the
+*   complement of ckn. Both filtered nodes ripple in phase (ckp and not(ckn) are
+*   high in the same half period), so the ripple is common to vp and vn.
+*   StrongARM: clk -> two inverters -> cki. cki low: oa, ob, xa, xb precharged to
+*   vdd, the SR latch holds. cki high: the tail turns on; vp > vn discharges xa
+*   first, oa falls, sa rises and sets q = 1 (qb = 0), so up = 1; vn > vp resets
+*   it. The isolation inverters give the comparator the same load whatever the
+*   latch holds; the dummy inverter on q matches the load of qb's output inverter.
+*
+* Ports
+*   ckp  in   1.8 V CMOS, corrected phase 0 (a dcc output), 1 GHz; the TG's
+*             diffusion and, through it, a 0.84 / 2.0 um inverter gate (not measured)
+*   ckn  in   1.8 V CMOS, corrected phase 180 (a dcc output); one 0.84 / 1.8 um
+*             inverter gate, about 3 fF (estimated, not measured)
+*   clk  in   1.8 V CMOS, buffered 125 MHz word clock, rising edge decides; one
+*             0.84 / 2.0 um inverter gate, about 3.6 fF (estimated)
+*   up   out  1.8 V CMOS, held between clock edges; design load one CMOS gate (5 fF)
+*   vdd  supply 1.8 V;  vss ground
+*
+* Sizing (tt, L = 0.15 um unless stated)
+*   Filters: xhigh_po 0.69 x 14 um = 44.1 kohm and MIM 15.7 x 15.7 um = 502 fF
+*     (kit values at tt, probed alone), RC = 22 ns, 22 periods of the 1 GHz
+*     clock; with the driving inverter (0.84 / 2.0 um) and the comparator's
+*     kickback the bench's settling gives an effective 25 .. 28 ns (error of
+*     vp - vn ~42 mV at 100 ns, 0.8 .. 1.2 mV at 200 ns).
+*     Ripple at 1 GHz: vdd D (1 - D) T / tau ~ 20 mV peak-to-peak on each node,
+*     common to vp and vn. Settling of vp - vn to 0.5 mV after a one-code step
+*     (0.5 % of duty, 18 mV): ln(18 / 0.5) x 27 ns ~ 100 ns, about twelve
+*     word-clock periods; from power-up (vp = 0, vn = vdd) about 200 ns (bench).
+*   The resolution needed: one dcc code is 0.40 .. 0.68 % of duty, 14 .. 24 mV at
+*     the comparator, so the offset must stay well under 14 mV.
+*   Input pair: 4 fingers of 4 / 1 um a side (16 um^2 of gate each), long and wide
+*     for a low random offset; the gates sit at the filters' level, ~0.89 V
+*     (vdd / 2, the bench's vp50_mean), which leaves room for the nfet pair
+*     over the nfet tail. Tail 4 / 0.15 um; cross-coupled latch 2 / 0.3 um (nfet and pfet),
+*     precharge pfets 1 / 0.15 um. One decision every 8 ns leaves 4 ns to
+*     evaluate and 4 ns to precharge; speed is not a constraint.
+*   Path stages 0.84 / 1.8 .. 2.0 um: small, so the ckp and ckn pins load the
+*     corrected phases little; equal in both paths so their duty distortion
+*     cancels in vp - vn (systematic offset 0.18 mV, below).
+*   SR latch, isolation and output inverters 0.84 / 0.84 um (output pfet 2 x),
+*     static logic at 125 MHz.
+*   Devices: 43 MOSFETs, 2 resistors, 2 MIM capacitors.
+*
+* Measured (benches/blocks/dutydet_tb.sp, tt_1v80_25C, three detectors at 49, 50,
+* 51 % source duty, 49.06 / 50.06 / 51.06 % at the pins through a ckbuf each):
+*   49 %: up = 0 steady over the last 100 ns; vp - vn = -34.07 mV at 290 ns
+*     (expected (2 D_pins - 1) vdd = -33.84 mV, D_pins the mean of the two pins)
+*   51 %: up = 1 steady; vp - vn = +38.59 mV (expected +38.08 mV)
+*   50 %: up = 1 (the pins are at 50.06 %, +2.06 mV expected); vp - vn = +2.24 mV
+*   systematic offset (vp - vn less the expected value, the bench's offset_mv
+*     on the 50 % detector): +0.18 mV = 0.005 % of duty; the same residual is
+*     -0.23 mV at 49 % and +0.51 mV at 51 % (from the printed figures), under
+*     0.015 % of duty
+*   settling from power-up: vp - vn of the 49 % detector -74 mV at 100 ns, -35.0 mV
+*     at 200 ns, -34.1 mV at 290 ns; the 51 % detector first gives up = 1 on the
+*     clk edge at 106.8 ns, up rising 0.59 ns after that edge (a near-zero input,
+*     so a slow decision)
+*   ripple on vp (50 % detector, 280 .. 300 ns): 88 mV peak-to-peak with the
+*     comparator's kickback spikes; mean 0.893 V
+*   supply 87 uA per detector.
+*   Not measured: random offset (no mismatch run on this bench); the detector at
+*   ss and ff (if run, see the block report); the decision delay at a large input.
+*
+* Bench: benches/blocks/dutydet_tb.sp (decisions at 49 / 50 / 51 %, filter
+*   settling, systematic offset, supply current).
 
 .subckt dutydet ckp ckn clk up vdd vss
 .param lch = 0.15

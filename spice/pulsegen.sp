@@ -1,6 +1,60 @@
 * pulsegen: 25 % pulse generator, p_k = phase k AND phase k+1 (mod 4)
 *
-* (header completed after sizing)
+* What it does
+*   From the four corrected 1 GHz quadrature phases makes four 250 ps pulses,
+*   one per UI: p_k is high while phase k and phase k+1 (mod 4) are both high,
+*   from (k+1) x 250 to (k+2) x 250 ps after phase 0 rises, plus the delay Dp. The
+*   pulses switch the tails of the four cmlmux4 inputs (technique: "Design of a
+*   DAC-based Cryo-CMOS 51.2 Gb/s PAM4 Wireline Transmitter", N. Fakkel, TU Delft,
+*   2021, chapter 6: 25 % pulses select the inputs of a direct 4:1 CML multiplexer).
+*
+* Topology: four identical slices, a symmetric NAND2 then three inverters (AND)
+*
+*   ck_k   --+--[ symmetric  ]-- nq_k --|>o-- b_k --|>o-- c_k --|>o-- p_k
+*   ck_k+1 --+--[ NAND2      ]          x1          x3          x9
+*
+*   symmetric NAND2: two parallel nfet stacks, ck_k on top in one and at the
+*   bottom in the other (ck_k+1 likewise), two parallel pfets. Either input then
+*   sees the same pull-down, so the rising edge of p_k (set by the later input,
+*   phase k+1) has the same delay whichever slice it is, and every phase pin sees
+*   the same load: each phase drives the first input of its own slice and the
+*   second input of the slice before it.
+*   p_k rises Dp after phase k+1 rises; it falls Df after phase k falls. With
+*   50 % phases the width is 250 ps + Df - Dp.
+*
+* Ports
+*   ck0 ck90 ck180 ck270  in  1.8 V CMOS, corrected 1 GHz phases (dcc outputs),
+*                 phase k rises k x 250 ps after ck0; 8.1 fF each
+*   p0 p1 p2 p3   out 1.8 V CMOS, 25 % pulses; design load 60 fF each (the input k
+*                 tail switches of four cmlmux4, four nfet gates 4 / 0.15 um, and
+*                 40 fF of wire)
+*   vdd  supply 1.8 V;  vss ground
+*
+* Sizing (tt, L = 0.15 um; inverter unit finger 1 / 2.4 um, gate 1.26 fF per um
+* of Wn + Wp)
+*   NAND2: nfets 0.65 um (each input drives two: one top, one bottom), pfets
+*     2 x 1.1 um; per input 3.5 um of gate, two slices a pin: 7 um -> 8.8 fF
+*     estimated, 8.1 fF measured.
+*   Buffer: multipliers 1, 3, 9 (3.4, 10.2, 30.6 um of gate), fan-out 3 a stage;
+*     the output stage (Wn 9 um, Wp 21.6 um, 39 fF of gate) drives 60 fF, a 20-80 %
+*     edge of about 60f * 1.08 / (0.8 * 0.48m * 9) = 19 ps plus its own drain,
+*     measured 35 ps rise, 30 ps fall (the 30 ps input edges and the NAND's
+*     stack slow the chain). Three inverters, not one, so that the NAND sees
+*     a 3.4 um gate and the 60 fF is reached by a taper of 3.
+*   P/N 2.4 as in ckbuf: rise and fall delays match, Dp - Df = 0.2 ps.
+*   Devices: 4 slices x (6 NAND + 6 buffer) = 48.
+*
+* Measured (benches/blocks/pulsegen_tb.sp, tt_1v80_25C, 1 GHz phases with 50 ps
+* (0-100 %) edges through 50 ohm, 60 fF a pulse):
+*   width 249.8 ps on all four pulses (spread < 0.001 ps); Dp 181.7 ps (later
+*   input rising to p_k rising), Df 181.5 ps (earlier input falling to p_k
+*   falling); output edges 20-80 % 35.2 ps rise, 30.3 ps fall; input 8.1 fF (ck90);
+*   load seen 60.2 fF (p3); supply 1.14 mA for the four slices at 1 GHz.
+*   The bench phases are ideal (exact 250 ps steps, 50 % duty); the width follows
+*   any phase skew or duty error one for one, which this bench does not exercise.
+*
+* Bench: benches/blocks/pulsegen_tb.sp (width, delays Dp and Df, edges, input
+*   and load capacitance, supply current).
 
 .subckt pulsegen ck0 ck90 ck180 ck270 p0 p1 p2 p3 vdd vss
 .param lch = 0.15

@@ -42,16 +42,21 @@
 *   Selector delay: phase edge (50 ps) through a 3-high stack, R ~ 3 x 2.7 kohm.um /
 *   1.5 um ~ 5.4 kohm into y (~12 fF: four branch drains and the output gate),
 *   tau ~ 65 ps, then the output inverter (1.5/3 um) into 10 fF + its own drain:
-*   measured 173..191 ps from the opening phase edge to q at vdd/2 (tt), 20-80 %
-*   edges 53..55 ps. PMOS stacks 2.5 x the NMOS width to match rise and fall.
+*   measured 173..192 ps from the opening phase edge to q at vdd/2, 20-80 % edges
+*   53..55 ps (ser4_tb, tt_1v80_25C). PMOS stacks 2.5 x the NMOS width to match rise
+*   and fall.
 *   Rank-2 flop: Tcq ~ 0.2 ns, so e_k settles 1.2 ns after its window closes.
 *   ld window: t_ld + Tcq(rank 1) must lie in (1 ns + hold, 2 ns - setup) of the
-*   rank-2 flops; measured 0.75 .. 1.68 ns at tt, centre 1.21 ns.
+*   rank-2 flops; measured 0.75 .. 1.68 ns, centre 1.21 ns (ser4_tb, tt_1v80_25C).
 *   Latency ld -> first bit (d0 at vdd/2 on q): 4 ns - t_ld + selector delay,
-*   2.98 ns at t_ld = 1.2 ns (tt).
+*   measured 2.88 ns at t_ld = 1.29 ns (ser4_tb, tt_1v80_25C).
 *   Flops at 250 MHz use minimum devices (0.42 / 0.84 um); local clock inverters
 *   0.6 / 1.2 um keep the ld pin at one gate (2.3 fF).
 *   Devices: 8 flops x 16 + 12 clock inverter devices + 24 selector + 2 output = 166.
+*   Also measured (ser4_tb, tt_1v80_25C): 0 errors in 64 bits, worst excursion at a
+*   boundary where the bit does not change 7 mV, input capacitance d0 4.5 fF, ck0
+*   15.8 fF. Behind four retimer inputs (23 fF, serpath_tb, tt_1v80_25C) the selector
+*   delay grows to 202..234 ps.
 *
 * Benches: benches/blocks/ser4_tb.sp (bits, glitches, edges, clock-to-q, input
 *   capacitance, ld window); benches/blocks/serpath_tb.sp (into four retimers).

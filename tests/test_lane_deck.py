@@ -63,3 +63,26 @@ def test_standin_transmitter_through_channel(tmp_path):
     assert int(figs["prbs_errors"]) == 0
     assert float(figs["eye_height_mv"]) > 20
     assert 0.2 < float(figs["eye_width_ui"]) <= 1.0
+    # measuring the same wave again gives the same figures, without ngspice
+    lane_py = os.path.join(ROOT, "benches", "lane.py")
+    base = [sys.executable, lane_py, "lane", "--standin", "--corner", "tt_1v80_25C",
+            "--dir", str(tmp_path), "--remeasure"]
+    q = subprocess.run(base, capture_output=True, text=True, timeout=120)
+    assert q.returncode == 0, q.stderr
+    assert q.stdout == p.stdout
+    # a garbled wave fails, and so does a missing one
+    wave = tmp_path / "wave.txt"
+    lines = wave.read_text().splitlines()
+    lines[len(lines) // 2] = "garbled line"
+    wave.write_text("\n".join(lines) + "\n")
+    q = subprocess.run(base, capture_output=True, text=True, timeout=120)
+    assert q.returncode != 0 and "prbs_errors" not in q.stdout
+    wave.unlink()
+    q = subprocess.run(base, capture_output=True, text=True, timeout=120)
+    assert q.returncode != 0 and "no " in q.stderr
+
+
+def test_remeasure_needs_a_run_folder():
+    p = subprocess.run([sys.executable, os.path.join(ROOT, "benches", "lane.py"), "lane",
+                        "--remeasure"], capture_output=True, text=True, timeout=60)
+    assert p.returncode != 0 and "--dir" in p.stderr

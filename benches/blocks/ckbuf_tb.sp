@@ -5,6 +5,15 @@
 * 1 GHz. The load is the ld net: 21 kit inverters (Wn = 1 um, Wp = 2 um, about
 * 3.8 fF each, 80 fF; stands for the 32 flop clock pins) plus 40 fF of wire.
 * Figures are taken on the sixth period and after (the start-up has settled).
+* Printed (derived figures; the raw .meas values, in s, A and C, print too):
+*   tpd_rise_ps, tpd_fall_ps  input pin to output at vdd/2, rising and falling
+*   tpd_skew_ps               tpd_rise - tpd_fall
+*   tr_out_ps, tf_out_ps      20-80 % output edges into the load
+*   duty_in_pct, duty_out_pct, duty_dist_pct  duty at the input pin and the output
+*                             at vdd/2, and their difference (the duty distortion)
+*   cin_ff                    charge into the input pin over a rising half period / vdd
+*   cload_ff                  charge into the load over the same half period / vdd
+*   isup_ua                   mean supply current at 1 GHz
 
 * ---- parameters
 .param per = 1n
@@ -36,8 +45,8 @@ cwire out 0 {cwire}
 
 * ---- measures
 * delays, input rise -> output rise and input fall -> output fall, at vdd/2
-.meas tran tpd_rise_ps trig v(in) val={vdd/2} rise=6 targ v(out) val={vdd/2} rise=6
-.meas tran tpd_fall_ps trig v(in) val={vdd/2} fall=6 targ v(out) val={vdd/2} fall=6
+.meas tran tpd_rise trig v(in) val={vdd/2} rise=6 targ v(out) val={vdd/2} rise=6
+.meas tran tpd_fall trig v(in) val={vdd/2} fall=6 targ v(out) val={vdd/2} fall=6
 * 20-80 % output edges
 .meas tran tr_out trig v(out) val={0.2*vdd} rise=6 targ v(out) val={0.8*vdd} rise=6
 .meas tran tf_out trig v(out) val={0.8*vdd} fall=6 targ v(out) val={0.2*vdd} fall=6
@@ -49,7 +58,9 @@ cwire out 0 {cwire}
 .meas tran duty_in_pct param='100*hi_in/per_in'
 .meas tran duty_out_pct param='100*hi_out/per_out'
 .meas tran duty_dist_pct param='duty_out_pct - duty_in_pct'
-.meas tran tpd_skew_ps param='(tpd_rise_ps - tpd_fall_ps)*1e12'
+.meas tran tpd_rise_ps param='tpd_rise*1e12'
+.meas tran tpd_fall_ps param='tpd_fall*1e12'
+.meas tran tpd_skew_ps param='(tpd_rise - tpd_fall)*1e12'
 * charge into the input pin and into the load over the rising half period
 .meas tran qin integ i(vsin) from={t6 - 20p} to={t6 + 0.5*per - 20p}
 .meas tran cin_ff param='qin/vdd*1e15'

@@ -7,9 +7,25 @@
 * detector inputs, plus 17 fF wire). The three dcc share the trim t4..t0, stepped
 * over all 32 codes by the control loop (one transient a code). Duty is high time
 * over period at vdd/2, taken on the dcc pins over periods 6 to 8.
-* Printed figures: duty_in_*_pct (dcc input pins), d50_cNN_pct (output at 50 %
-* input, each code), the code-16 error, range, steps, monotonic violations, the
-* best code and its duty for 45 and 55 % input, delays and input capacitance.
+* Printed figures (echo lines):
+*   d50_pct_cNN       output duty at 50 % input, one line per code NN = 0..31
+*   duty_in_45/50/55_pct  duty at the three dcc input pins (code 16 run)
+*   code16_error_pct  output minus input duty at code 16, 50 % copy
+*   range_up_pct, range_down_pct  d50 at code 31 less code 16, code 16 less code 0
+*   step_max_pct, step_min_pct, nonmonotonic_steps  over the 31 code steps
+*   best_code_45/55, best_duty_45/55_pct  the code nearest 50 % and its duty
+*   tpd_rise/fall_c16_ps  input pin to output at vdd/2; tr/tf_out_c16_ps 20-80 %
+*   cin_ff            charge into the 50 % copy's input over a rising half period / vdd
+*   isup_per_dcc_ua   mean supply current of one dcc at 1 GHz, code 16
+*   iref_ua, vbn_v, vbp_v  reference current (static supply / 6: each of the three
+*                     copies carries Iref and its copy into vbp) and bias voltages, at
+*                     the DC operating point (input low)
+*   a_fall/rise_c16_ps  20-80 % ramp of the starved node a (50 % copy, code 16)
+*   vsn/vsp_mid_v, vmn/vmp_mid_v  starved rails sn, sp and the base mirror drains
+*                     mnb, mpb when a crosses vdd/2 (headroom of the mirrors)
+*   vbn_min/max_v, vbp_min/max_v  bias-line bounce over two periods at code 16
+* The measure lines of each run (hi50, pe50, ... with their trig/targ times) are
+* printed too; they are the raw values behind the echo lines.
 
 * ---- parameters
 .param per = 1n
@@ -87,9 +103,25 @@ let tr_o_ps = 0
 let tf_o_ps = 0
 let cin = 0
 let isup_ua = 0
+let a_f_ps = 0
+let a_r_ps = 0
+let vsn_mid = 0
+let vmn_mid = 0
+let vsp_mid = 0
+let vmp_mid = 0
+let vbn_min = 0
+let vbn_max = 0
+let vbp_min = 0
+let vbp_max = 0
+let iref = 0
+let vbnv = 0
+let vbpv = 0
 * thresholds from the corner's supply, kept as strings (a vector lives in its plot)
 op
 let vsupv = op1.v(vdd)
+let iref = -op1.i(vsupd)/6*1e6
+let vbnv = op1.v(xd50.vbn)
+let vbpv = op1.v(xd50.vbp)
 let vhv = vsupv/2
 let v20v = 0.2*vsupv
 let v80v = 0.8*vsupv
@@ -149,6 +181,26 @@ while code < 32
     meas tran tf_o trig v(o50) val=$v80 fall=6 targ v(o50) val=$v20 fall=6
     meas tran qin integ i(vsin) from=5.18n to=5.68n
     meas tran isup avg i(vsupd) from=5.2n to=7.2n
+    meas tran a_f trig v(xd50.a) val=$v80 fall=6 targ v(xd50.a) val=$v20 fall=6
+    meas tran a_r trig v(xd50.a) val=$v20 rise=6 targ v(xd50.a) val=$v80 rise=6
+    meas tran vsn_m find v(xd50.sn) when v(xd50.a)=$vh fall=6
+    meas tran vmn_m find v(xd50.mnb) when v(xd50.a)=$vh fall=6
+    meas tran vsp_m find v(xd50.sp) when v(xd50.a)=$vh rise=6
+    meas tran vmp_m find v(xd50.mpb) when v(xd50.a)=$vh rise=6
+    meas tran vbn_lo min v(xd50.vbn) from=5.2n to=7.2n
+    meas tran vbn_hi max v(xd50.vbn) from=5.2n to=7.2n
+    meas tran vbp_lo min v(xd50.vbp) from=5.2n to=7.2n
+    meas tran vbp_hi max v(xd50.vbp) from=5.2n to=7.2n
+    let a_f_ps = a_f*1e12
+    let a_r_ps = a_r*1e12
+    let vsn_mid = vsn_m
+    let vmn_mid = vmn_m
+    let vsp_mid = vsp_m
+    let vmp_mid = vmp_m
+    let vbn_min = vbn_lo
+    let vbn_max = vbn_hi
+    let vbp_min = vbp_lo
+    let vbp_max = vbp_hi
     let duty_in_45 = 200*hin45/pin45
     let duty_in_50 = 200*hin50/pin50
     let duty_in_55 = 200*hin55/pin55
@@ -199,6 +251,19 @@ echo "tr_out_c16_ps = $&tr_o_ps"
 echo "tf_out_c16_ps = $&tf_o_ps"
 echo "cin_ff = $&cin"
 echo "isup_per_dcc_ua = $&isup_ua"
+echo "iref_ua = $&iref"
+echo "vbn_v = $&vbnv"
+echo "vbp_v = $&vbpv"
+echo "a_fall_c16_ps = $&a_f_ps"
+echo "a_rise_c16_ps = $&a_r_ps"
+echo "vsn_mid_v = $&vsn_mid"
+echo "vmn_mid_v = $&vmn_mid"
+echo "vsp_mid_v = $&vsp_mid"
+echo "vmp_mid_v = $&vmp_mid"
+echo "vbn_min_v = $&vbn_min"
+echo "vbn_max_v = $&vbn_max"
+echo "vbp_min_v = $&vbp_min"
+echo "vbp_max_v = $&vbp_max"
 .endc
 
 * ---- measures: printed by the control loop above

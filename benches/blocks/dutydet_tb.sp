@@ -8,10 +8,22 @@
 * is shared. up drives one CMOS gate (inverter Wn = 1 um, Wp = 2 um) plus 1 fF.
 * Filter nodes start where the DC operating point puts them (ckp low, ckn low
 * at t = 0, so vp = 0 and vn = vdd): the run shows the full settling.
-* Printed: up_DD (average of up over the last 40 ns, in units of vdd; 0 or 1
-* when it is steady), up_DD_min / _max (over the last 100 ns), vdiff_DD_mv
-* (vp - vn, mean over 20 ns) at 100, 200 and 290 ns, the duty at the pins, the
-* expected (2D - 1) vdd, and the offset of the 50 % detector in mV and in % duty.
+* Printed (derived figures; the raw .meas values print too):
+*   up_49, up_50, up_51   mean of up over the last 40 ns in units of vdd (0 or 1
+*                         when steady; up = 1 means the duty is above 50 %)
+*   up_49_min/_max, up_51_min/_max  extremes of up over the last 100 ns, vdd units
+*   vdiff_DD_100ns_mv, _200ns_mv, _290ns_mv  vp - vn, mean over 20 ns windows
+*                         centred on 100 and 200 ns and over 280 .. 300 ns
+*   vp50_mean, vp50_pp    level and peak-to-peak ripple (kickback included) of vp,
+*                         50 % detector, 280 .. 300 ns
+*   duty_ckp_49/51_pct, duty_ckn_49/51_pct  duty at the detector pins
+*   vdiff_expected_51_mv  (2 x 0.51 - 1) vdd, the source duty's ideal vp - vn
+*   offset_mv, offset_duty_pct  50 % detector: vp - vn at 290 ns less
+*                         (2 D_pins - 1) vdd, D_pins the mean duty of its two pins
+*   tclk_up               from the first clkw rising edge to the first rise of
+*                         up_51: the filter's settling from power-up plus the
+*                         decision, not a clock-to-output delay
+*   isup_per_det_ua       mean supply current of one detector, last 16 ns
 
 * ---- parameters
 .param per = 1n
@@ -136,7 +148,8 @@ cw51 up51 0 1f
 * of its ckp and ckn pins; in mV at the comparator input and in % duty
 .meas tran offset_mv param='(vd50c - ((hp50 + hn50)/per - 1)*vdd)*1e3'
 .meas tran offset_duty_pct param='offset_mv*1e-3/(2*vdd)*100'
-* up changes after a clock edge: delay from clkw rising to up rising (51 %, first decision)
+* first clkw rising edge to the first rise of up51 (51 %): settling from power-up
+* plus the first decision that sees vp > vn
 .meas tran tclk_up trig v(clkw) val={vdd/2} rise=1 targ v(up51) val={vdd/2} rise=1
 * supply current of one detector, over the last 16 ns
 .meas tran isup_avg avg i(vsupd) from={tstop - 16n} to={tstop}

@@ -7,6 +7,14 @@
 * 40 fF of wire. Figures on the sixth pulse of each output.
 * Dp_k: delay from the later input's rising edge (phase k+1) to p_k rising, at vdd/2.
 * Df_k: delay from phase k falling to p_k falling, at vdd/2.
+* Printed (derived figures; the raw .meas values, in s, C and A, print too):
+*   pw0_ps .. pw3_ps      pulse width at vdd/2;  pw_spread_ps  max - min of the four
+*   dp0_ps .. dp3_ps      Dp_k;  dp_spread_ps  max - min of the four;  df0_ps  Df_0
+*   tr0_ps, tf0_ps, tr3_ps, tf3_ps  20-80 % edges of p0 and p3
+*   tr_in_ps              20-80 % edge of the phase at pin ck90
+*   cin_ck90_ff           charge into pin ck90 over its rising half period / vdd
+*   cload_p3_ff           charge into p3's load over one pulse / vdd
+*   isup_ua               mean supply current of the four slices at 1 GHz
 
 * ---- parameters
 .param per = 1n

@@ -8,6 +8,8 @@
 *   vx_lo, vx_hi     lowest and highest voltage at which q and qb cross
 *   q_rise2080, q_fall2080   20-80 % edges of q into its load
 *   ck_rise2080      20-80 % edge of the clock at the DUT pin (stand-in check)
+*   tsense_1, tsense_0   ck rising to the falling sense node at vdd/2: sb for d = 1
+*                    (edge 3), rb for d = 0 (edge 4); the sense stage's decision time
 *   tsu_r, tsu_f     setup time for a rising / falling d: the d-to-ck time at
 *                    which clock-to-q has grown 10 % over its value with ample setup
 *   th_r, th_f       hold time for a d that rises / falls after ck: the ck-to-d
@@ -113,6 +115,11 @@ let tcq_r = tq_r - tck3
 let tcq_f = tq_f - tck4
 let tcqb_f = tqb_f - tck3
 let tcqb_r = tqb_r - tck4
+* sense stage: sb falls after edge 3 (d = 1), rb after edge 4 (d = 0)
+meas tran tsb WHEN v(xdut.sb)=$&vh FALL=1 FROM=$&tck3 TO=$&tck4
+meas tran trb WHEN v(xdut.rb)=$&vh FALL=1 FROM=$&tck4 TO=6n
+let tsense_1 = tsb - tck3
+let tsense_0 = trb - tck4
 let sk1 = abs(tq_r - tqb_f)
 let sk2 = abs(tq_f - tqb_r)
 let skew_max = sk1
@@ -153,6 +160,8 @@ echo "tcq_r = $&tcq_r"
 echo "tcq_f = $&tcq_f"
 echo "tcqb_r = $&tcqb_r"
 echo "tcqb_f = $&tcqb_f"
+echo "tsense_1 = $&tsense_1"
+echo "tsense_0 = $&tsense_0"
 echo "skew_max = $&skew_max"
 echo "vx_lo = $&vx_lo"
 echo "vx_hi = $&vx_hi"

@@ -13,7 +13,7 @@
 *   ck_edge2080, ld_edge2080   20-80 % edges of the bench clocks at the pins
 *   cin_d0, cin_ld, cin_ck0    charge through the pin over a full swing / vdd
 *   ld_min, ld_max    earliest and latest ld phase (ld rising minus ck0 rising)
-*                     with every bit right, by bisection (7 steps, 16 ps)
+*                     with every bit right, by bisection (7 steps over 1 ns, 8 ps)
 * The word clock plan: ld rises at ldoff after ck0 (ldoff = 1.3 ns nominal); the
 * bus changes 2 ns after ld rises; word n appears on q from 4 (n+1) ns + the
 * selector delay, bit k in the k-th ns.

@@ -1,22 +1,36 @@
 * serpath_tb: one ser4 into four retimers on the four 1 GHz phases, bit check and timing margins
 * cells: ser4 retime
 *
-* What it measures
+* What it measures (vdd/2 crossings at the block pins)
 *   errors_k (k = 0..3)  bits that retimer k (on 1 GHz phase k) got wrong, of bits_k;
 *                        q_k is read 500 ps after its clock edge, qb_k checked opposite
-*   delta_r, delta_f     1 GHz phase 0 rising minus the ser4 q transition just before it
-*                        (q rising / falling, at vdd/2): the setup retimer 0 gets
-*   hold3_r, hold3_f     the next ser4 q transition minus 1 GHz phase 3 rising: the hold
-*                        retimer 3 gets
-*   setup_margin         how much later the 250 MHz phases (with ld and the bus) can move
-*                        before a retimer errs, in 25 ps steps (up to 8)
+*   setup_min, setup_max  1 GHz phase 0 rising minus the ser4 q transition just before it,
+*                        over the 15 transitions of the stream (all four windows, both
+*                        directions): the setup retimer 0 gets (retimer k gets k x 250 ps more)
+*   hold_min, hold_max   the ser4 q transition minus the 1 GHz phase 3 edge just before it,
+*                        over the same transitions: the hold retimer 3 gets (retimer k gets
+*                        (3 - k) x 250 ps more)
+*   setup_slack, hold_slack  setup_min - tsu and hold_min - th, with the retimer's tsu and th
+*                        from retime_tb at tt (20 ps and 56 ps; set below as tsurt, thrt)
+*   tsel_min, tsel_max   ser4 selector delay here: the 250 MHz phase edge that opens a window
+*                        to the q transition (ser4 q carries four retimer inputs here)
+*   tcen                 the 250 MHz offset that balances setup_slack against hold_slack,
+*                        found from a first run at t250 = 0
+*   setup_margin         how much later the 250 MHz phases (with ld and the bus) can move from
+*                        the balanced point before a retimer errs (bisection, 6 steps, 4 ps)
 *   hold_margin          how much earlier they can move, likewise
+*   off_pin, off_pin_min, off_pin_max   250 MHz phase 0 rising at the ser4 ck0 pin minus
+*                        1 GHz phase 0 rising at the retimer 0 ck pin (modulo 1 ns, in
+*                        -0.5 .. 0.5 ns): at the balanced point and at the two error limits
+*   off_src, off_src_min, off_src_max   the same offset at this bench's sources (250 MHz phase
+*                        0 source edge minus 1 GHz phase 0 source edge)
 * Clock plan: 1 GHz phase k rises at 0.36 ns + k x 250 ps (+ n ns) at the sources; the
 * 250 MHz phase k at t250 + k ns (+ 4n ns), ld at t250 + ldoff, the bus 2 ns after ld.
-* t250 = 0 puts the ser4 transitions about 125 ps before 1 GHz phase 0 (delta_r, delta_f
-* say how close); t250 nominal is then moved by tcen to balance the setup of retimer 0
-* against the hold of retimer 3.
+* t250 = 0 puts the ser4 transitions about 120 ps before 1 GHz phase 0; t250 nominal is
+* then moved by tcen to balance the setup of retimer 0 against the hold of retimer 3.
 * Stand-ins for ckbuf (250 MHz) and dcc (1 GHz): pulse sources, 50 ohm, two inverters.
+* The ser4 output carries four retimers (23 fF with wire; 7 fF in the lane), so tsel here
+* is longer than in the lane and the offsets above apply to this load.
 *
 * words sent, d0 d1 d2 d3: 0000 0101 0011 1000 0100 0010 0001 1010 1111
 *
@@ -161,50 +175,96 @@ Cqb3w qb3 0 13f
 .control
 set noaskquit
 set expbits = ( 0 0 0 0 0 1 0 1 0 0 1 1 1 0 0 0 0 1 0 0 0 0 1 0 0 0 0 1 1 0 1 0 1 1 1 1 )
-* stream bit j leaves ser4 near 4 + j ns and is taken by 1 GHz phase k near 4.3 + j + k/4 ns
-* ---- 1: find tcen (the offset that balances the setup of retimer 0 against the hold of
-* retimer 3), from the timing at t250 = 0
-tran 5p 12n
-meas tran vsup FIND v(vdd) AT=1n
-let vh = vsup/2
-set vhs = "$&vh"
-meas tran te_r WHEN v(g0)=$&vh RISE=1 FROM=9n TO=10n
-meas tran ts_r WHEN v(s)=$&vh RISE=1 FROM=8.5n TO=$&te_r
-meas tran te_f WHEN v(g0)=$&vh RISE=1 FROM=10n TO=11n
-meas tran ts_f WHEN v(s)=$&vh FALL=1 FROM=9.5n TO=$&te_f
-let d0r = te_r - ts_r
-let d0f = te_f - ts_f
-* the retimer window (retime_tb at this corner would give it; here the tt figures,
-* tsu 20 ps, th 58 ps): balanced when delta - tsu = (250 ps - delta) - th
-let dmin = d0r
-if d0f < dmin
-  let dmin = d0f
+* stream bit j leaves ser4 near 4 + j ns (window j mod 4, opened by the 250 MHz phase
+* edge near 4 + j ns) and is taken by 1 GHz phase k near 4.46 + j + k/4 ns
+* transitions of the stream: the bits j that differ from bit j - 1
+set trlist = ( 5 6 7 8 10 13 17 18 22 23 27 29 30 31 32 )
+* retimer setup and hold, retime_tb at tt_1v80_25C (max of rising and falling d)
+set tsurt = "20e-12"
+set thrt = "56e-12"
+* ---- 1: t250 = 0 (first pass), then the balanced point t250 = tcen (second pass)
+foreach stage 1 2
+  if $stage = 2
+    alterparam tcen = $tcs
+    reset
+  end
+  tran 5p 41.6n
+  if $stage = 1
+    meas tran vsup FIND v(vdd) AT=1n
+    let vh = vsup/2
+    set vhs = "$&vh"
+  end
+  meas tran tg0 WHEN v(g0)=$vhs RISE=1 FROM=4n TO=5n
+  let tt = tg0 + 1n
+  meas tran tg3 WHEN v(g3)=$vhs RISE=1 FROM=$&tg0 TO=$&tt
+  meas tran tc0p WHEN v(ck0)=$vhs RISE=1 FROM=3.5n TO=4.5n
+  let sumin = 1
+  let sumax = -1
+  let homin = 1
+  let homax = -1
+  let tsmin = 1
+  let tsmax = -1
+  foreach j $trlist
+    let fr = tg0 + $j*1n - 600p
+    let to = tg0 + $j*1n + 300p
+    meas tran tx WHEN v(s)=$vhs CROSS=1 FROM=$&fr TO=$&to
+    let su = tg0 + $j*1n - tx
+    let ho = tx - (tg3 + ($j - 1)*1n)
+    let ts = tx - (tc0p + $j*1n)
+    if su < sumin
+      let sumin = su
+    end
+    if su > sumax
+      let sumax = su
+    end
+    if ho < homin
+      let homin = ho
+    end
+    if ho > homax
+      let homax = ho
+    end
+    if ts < tsmin
+      let tsmin = ts
+    end
+    if ts > tsmax
+      let tsmax = ts
+    end
+  end
+  if $stage = 1
+    * later 250 MHz phases take setup from retimer 0 and give hold to retimer 3
+    let tc = ((sumin - $tsurt) - (homin - $thrt))/2
+    set tcs = "$&tc"
+  end
 end
-let tc = dmin - (250p + 20p - 58p)/2
-set tcs = "$&tc"
-alterparam tcen = $tcs
-* ---- 2: the nominal run
-reset
-tran 5p 41.6n
-meas tran te_r WHEN v(g0)=$vhs RISE=1 FROM=9n TO=10.2n
-meas tran ts_r WHEN v(s)=$vhs RISE=1 FROM=8.5n TO=$&te_r
-meas tran te_f WHEN v(g0)=$vhs RISE=1 FROM=10n TO=11.2n
-meas tran ts_f WHEN v(s)=$vhs FALL=1 FROM=9.5n TO=$&te_f
-meas tran t3_r WHEN v(g3)=$vhs RISE=1 FROM=$&te_r TO=11n
-meas tran tn_r WHEN v(s)=$vhs CROSS=1 FROM=$&t3_r TO=11.5n
-meas tran t3_f WHEN v(g3)=$vhs RISE=1 FROM=$&te_f TO=12n
-meas tran tn_f WHEN v(s)=$vhs CROSS=1 FROM=$&t3_f TO=12.5n
-let delta_r = te_r - ts_r
-let delta_f = te_f - ts_f
-let hold3_r = tn_r - t3_r
-let hold3_f = tn_f - t3_f
-meas tran tg0 WHEN v(g0)=$vhs RISE=1 FROM=4n TO=5n
+* ---- 2: the balanced point: timing and bits
 let tcen = $tcs
+let setup_min = sumin
+let setup_max = sumax
+let hold_min = homin
+let hold_max = homax
+let setup_slack = sumin - $tsurt
+let hold_slack = homin - $thrt
+let tsel_min = tsmin
+let tsel_max = tsmax
+let ofs = tc0p - tg0
+let off_pin = ofs - 1n*floor(ofs/1n + 0.5)
+let ofs = tcen - 0.36n
+let off_src = ofs - 1n*floor(ofs/1n + 0.5)
 echo "tcen = $&tcen"
-echo "delta_r = $&delta_r"
-echo "delta_f = $&delta_f"
-echo "hold3_r = $&hold3_r"
-echo "hold3_f = $&hold3_f"
+echo "setup_min = $&setup_min"
+echo "setup_max = $&setup_max"
+echo "hold_min = $&hold_min"
+echo "hold_max = $&hold_max"
+echo "setup_slack = $&setup_slack"
+echo "hold_slack = $&hold_slack"
+echo "tsel_min = $&tsel_min"
+echo "tsel_max = $&tsel_max"
+echo "off_pin = $&off_pin"
+echo "off_src = $&off_src"
+set offpins = "$&off_pin"
+set offsrcs = "$&off_src"
+set sumins = "$&sumin"
+set homins = "$&homin"
 set tg0s = "$&tg0"
 linearize v(q0) v(q1) v(q2) v(q3) v(qb0) v(qb1) v(qb2) v(qb3)
 let nb = 36
@@ -223,53 +283,64 @@ foreach k 0 1 2 3
   echo "errors_$k = $&nerr"
   echo "bits_$k = $&nb"
 end
-* ---- 3: margins, 250 MHz side moved in 25 ps steps until some retimer errs
+* ---- 3: margins: the 250 MHz side (phases, ld, bus) moved from the balanced point,
+* bisection between a pass (0) and a fail (256 ps) on each side, 6 steps (4 ps)
 foreach dir 1 -1
-  set okrun = 1
-  set last = "0"
-  let n = 1
-  set ns = 1
-  repeat 8
-    if $okrun = 1
-      let sh = $dir*$ns*25p
-      set shs = "$&sh"
-      alterparam tsh = $shs
-      reset
-      tran 5p 41.6n
-      meas tran tg0 WHEN v(g0)=$vhs RISE=1 FROM=4n TO=5n
-      set tg0s = "$&tg0"
-      linearize v(q0) v(q1) v(q2) v(q3) v(qb0) v(qb1) v(qb2) v(qb3)
-      let nerr = 0
-      foreach k 0 1 2 3
-        let j = 0
-        foreach b $expbits
-          let idx = floor(($tg0s + j*1n + $k*250p + 500p)/5p + 0.5)
-          let vq = v(q$k)[idx]
-          let vqb = v(qb$k)[idx]
-          if (($b = 1) & ((vq < $vhs) | (vqb > $vhs))) | (($b = 0) & ((vq > $vhs) | (vqb < $vhs)))
-            let nerr = nerr + 1
-          end
-          let j = j + 1
+  set pass = "0"
+  set fail = "256e-12"
+  repeat 6
+    let mid = ($pass + $fail)/2
+    set mids = "$&mid"
+    let sh = $dir*mid
+    set shs = "$&sh"
+    alterparam tsh = $shs
+    reset
+    tran 5p 41.6n
+    meas tran tg0 WHEN v(g0)=$vhs RISE=1 FROM=4n TO=5n
+    set tg0s = "$&tg0"
+    linearize v(q0) v(q1) v(q2) v(q3) v(qb0) v(qb1) v(qb2) v(qb3)
+    let nerr = 0
+    foreach k 0 1 2 3
+      let j = 0
+      foreach b $expbits
+        let idx = floor(($tg0s + j*1n + $k*250p + 500p)/5p + 0.5)
+        let vq = v(q$k)[idx]
+        let vqb = v(qb$k)[idx]
+        if (($b = 1) & ((vq < $vhs) | (vqb > $vhs))) | (($b = 0) & ((vq > $vhs) | (vqb < $vhs)))
+          let nerr = nerr + 1
         end
+        let j = j + 1
       end
-      if nerr = 0
-        let absh = $ns*25p
-        set last = "$&absh"
-        let nn = $ns + 1
-        set ns = "$&nn"
-      else
-        set okrun = 0
-      end
+    end
+    if nerr = 0
+      set pass = "$mids"
+    else
+      set fail = "$mids"
     end
   end
   if $dir = 1
-    set sm = "$last"
+    set sm = "$pass"
   else
-    set hm = "$last"
+    set hm = "$pass"
   end
 end
 alterparam tsh = 0
-echo "setup_margin = $sm"
-echo "hold_margin = $hm"
+let setup_margin = $sm
+let hold_margin = $hm
+let off_pin_min = $offpins - hold_margin
+let off_pin_max = $offpins + setup_margin
+let off_src_min = $offsrcs - hold_margin
+let off_src_max = $offsrcs + setup_margin
+* the setup and hold the retimers had at the two error limits (in-circuit need)
+let setup_at_limit = $sumins - setup_margin
+let hold_at_limit = $homins - hold_margin
+echo "setup_margin = $&setup_margin"
+echo "hold_margin = $&hold_margin"
+echo "off_pin_min = $&off_pin_min"
+echo "off_pin_max = $&off_pin_max"
+echo "off_src_min = $&off_src_min"
+echo "off_src_max = $&off_src_max"
+echo "setup_at_limit = $&setup_at_limit"
+echo "hold_at_limit = $&hold_at_limit"
 .endc
 .end
