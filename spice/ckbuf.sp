@@ -35,6 +35,9 @@
 *   delay 183.8 ps rising, 184.0 ps falling (skew -0.1 ps); duty distortion
 *   +0.01 %; output edges 20-80 % 41.9 ps rise, 33.9 ps fall; input 3.2 fF; load
 *   seen 119.4 fF; supply 570 uA at 1 GHz.
+*   Same bench, other corners (run once for the record): ss_1v71_85C delay
+*   235.9 / 231.9 ps, duty distortion -0.40 %, edges 49.6 / 44.6 ps;
+*   ff_1v89_0C delay 150.3 / 153.2 ps, duty distortion +0.28 %, edges 36.9 / 28.1 ps.
 *
 * Bench: benches/blocks/ckbuf_tb.sp (1 GHz, 50 ps edges through 50 ohm,
 * 120 fF load of inverter gates and wire) measures edges, delays, duty

@@ -62,12 +62,13 @@
 *     measured 167 ps falling, 203 ps rising. The MIM dominates node a, so the ramp
 *     time follows the leg current.
 *   Step: one unit changes a side's current by ~1/52, so each ramp to vdd/2
-*     (~105 ps from the input edge, probe run) moves by ~2 ps, and the two move in opposite
-*     directions: ~4 ps of high time, 0.4 % a code; measured 0.40 % at code 16,
+*     (~105 ps from the input edge, probe run) moves by ~2 ps, and the two move
+*     in opposite directions: ~4 ps of high time, 0.4 % a code; measured 0.40 % at code 16,
 *     rising to 0.68 % at the ends of the range, where the weaker side's ramp time
 *     goes as 1 / units (36 units at code 0 or 31).
 *   Base units 36: the trim's +/-16 units then span 36 .. 67 units a side, about
-*     +/-7.5 % of duty at 1 GHz, which covers a +/-5 % input error with margin.
+*     +/-7.5 % of duty at 1 GHz at tt, which covers a +/-5 % input error with
+*     margin there (not at ff: notes/clk-dcc-range-ff.md).
 *   Headroom: when a crosses vdd/2, sn = 0.31 V and the nfet mirror drains are at
 *     0.28 V (vgs 0.91 V); sp = 1.46 V and the pfet mirror drains at 1.56 V
 *     (vsd 0.24 V, vsg 1.24 V). The mirrors run near the edge of saturation, one
@@ -94,9 +95,18 @@
 *   45 % in: best code 28, 49.77 %;  55 % in: best code 4, 50.19 %
 *   delay 281.0 ps rising, 280.2 ps falling (code 16); input 9.3 fF; supply
 *     320 uA per dcc at 1 GHz (code 16)
+*   Same bench, other corners (run once for the record; input duty at the pins
+*   differs by the ckbuf's distortion):
+*     ss_1v71_85C: code 16 error -0.54 %; codes 0 .. 31 35.73 .. 61.88 %
+*       (-13.2 / +12.9 %); steps 0.71 .. 1.15 %, monotonic; 45 % -> code 26,
+*       49.72 %; 55 % -> code 8, 50.06 %; delay 378 / 372 ps
+*     ff_1v89_0C: code 16 error -0.64 %; codes 0 .. 31 45.49 .. 53.48 %
+*       (-4.21 / +3.79 %); steps 0.21 .. 0.36 %, monotonic; 45 % (45.34 % at
+*       the pin) -> code 31, 48.31 %; 55 % (55.34 %) -> code 0, 50.64 %: both at
+*       the end of the range, so at ff the range does not cover a +/-5 % error
+*       (see notes/clk-dcc-range-ff.md); delay 211 / 204 ps
 *   Not measured: mismatch between the four dcc copies or between the legs (no
-*   mismatch run), jitter and supply sensitivity; other corners, if run, are in
-*   the block report.
+*   mismatch run), jitter and supply sensitivity.
 *
 * Bench: benches/blocks/dcc_tb.sp (duty against code at 45 / 50 / 55 % input,
 *   range, steps, monotonicity, delays, edges, input capacitance, bias and

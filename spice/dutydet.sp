@@ -56,8 +56,8 @@
 *   Input pair: 4 fingers of 4 / 1 um a side (16 um^2 of gate each), long and wide
 *     for a low random offset; the gates sit at the filters' level, ~0.89 V
 *     (vdd / 2, the bench's vp50_mean), which leaves room for the nfet pair
-*     over the nfet tail. Tail 4 / 0.15 um; cross-coupled latch 2 / 0.3 um (nfet and pfet),
-*     precharge pfets 1 / 0.15 um. One decision every 8 ns leaves 4 ns to
+*     over the nfet tail. Tail 4 / 0.15 um; cross-coupled latch 2 / 0.3 um
+*     (nfet and pfet), precharge pfets 1 / 0.15 um. One decision every 8 ns leaves 4 ns to
 *     evaluate and 4 ns to precharge; speed is not a constraint.
 *   Path stages 0.84 / 1.8 .. 2.0 um: small, so the ckp and ckn pins load the
 *     corrected phases little; equal in both paths so their duty distortion
@@ -83,8 +83,13 @@
 *   ripple on vp (50 % detector, 280 .. 300 ns): 88 mV peak-to-peak with the
 *     comparator's kickback spikes; mean 0.893 V
 *   supply 87 uA per detector.
-*   Not measured: random offset (no mismatch run on this bench); the detector at
-*   ss and ff (if run, see the block report); the decision delay at a large input.
+*   Same bench, other corners (run once for the record): ss_1v71_85C, pins at
+*     48.57 / 49.56 / 50.57 %: up = 0 / 0 / 1 (correct), systematic offset
+*     -5.1 mV (-0.15 % of duty), slower filter (effective tau ~34 ns);
+*     ff_1v89_0C, pins at 49.37 / 50.37 / 51.37 %: up = 0 / 1 / 1 (correct),
+*     offset +3.4 mV (+0.09 %).
+*   Not measured: random offset (no mismatch run on this bench); the decision
+*   delay at a large input.
 *
 * Bench: benches/blocks/dutydet_tb.sp (decisions at 49 / 50 / 51 %, filter
 *   settling, systematic offset, supply current).

@@ -50,6 +50,9 @@
 *   input rising to p_k rising), Df 181.5 ps (earlier input falling to p_k
 *   falling); output edges 20-80 % 35.2 ps rise, 30.3 ps fall; input 8.1 fF (ck90);
 *   load seen 60.2 fF (p3); supply 1.14 mA for the four slices at 1 GHz.
+*   Same bench, other corners (run once for the record): ss_1v71_85C width
+*   242.7 ps, Dp 237.1 ps, Df 229.9 ps, edges 43.3 / 39.7 ps; ff_1v89_0C width
+*   253.2 ps, Dp 146.6 ps, Df 149.9 ps, edges 30.5 / 25.1 ps (width = 250 + Df - Dp).
 *   The bench phases are ideal (exact 250 ps steps, 50 % duty); the width follows
 *   any phase skew or duty error one for one, which this bench does not exercise.
 *

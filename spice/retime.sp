@@ -22,7 +22,8 @@
 *   at once, and one inverter later s turns on qb's pull-down (an NMOS, faster than
 *   the PMOS), so the two outputs cross together for either bit. db = not d comes
 *   from a local inverter. The sense devices are LVT NMOS: the aperture is the time
-*   the sense stage needs to decide, and LVT cuts it from ~85 to ~78 ps (tt).
+*   the sense stage needs to decide, and LVT cuts it from 87 to 76 ps (retime_tb,
+*   tt_1v80_25C; the 87 ps with the five sense devices swapped to nfet_01v8).
 *   After the decision the losing side is held high by its cross PMOS; the winning
 *   side stays low for the rest of the high phase even if d changes (it then floats
 *   low for < 500 ps, with the output held by the keeper and the drivers).
@@ -39,15 +40,20 @@
 *
 * Sizing (L = 0.15 um; keeper L = 0.3 um)
 *   Output drivers into C = 20 fF + ~5 fF own drain and keeper: pull-down Wn = 2.5 um,
-*   R ~ 2.7 kohm.um / 2.5 um ~ 1.1 kohm, tau ~ 27 ps (fall 20-80 % 28 ps); pull-up
-*   Wp = 3 um (not 2.2 x Wn) because sb leads s by one inverter: the PMOS starts
-*   first and is made slower so the q and qb crossings meet at ~vdd/2 (0.93 V, skew
-*   2.5 ps at tt).
-*   Sense stage: tail 4 um and pair 2 um so sb reaches vdd/2 ~45 ps after ck at tt
-*   with ~12 fF on sb (s inverter, output PMOS, cross pair, precharge).
+*   R ~ 2.7 kohm.um / 2.5 um ~ 1.1 kohm, tau ~ 27 ps (fall 20-80 % 28 ps, rise 70 ps);
+*   pull-up Wp = 3 um (not 2.2 x Wn) because sb leads s by one inverter: the PMOS
+*   starts first and is made slower so the q and qb crossings meet at ~vdd/2 (0.93 V,
+*   skew 2.5 ps; retime_tb, tt_1v80_25C).
+*   Sense stage: tail 4 um and pair 2 um so the falling side (sb or rb) reaches vdd/2
+*   35 ps (sb) / 38 ps (rb) after ck (retime_tb, tt_1v80_25C) with ~12 fF on sb
+*   (s inverter, output PMOS, cross pair, precharge).
 *   Keeper 0.42 um at L = 0.3 um: weak enough that the drivers overpower it at once.
-*   Measured at tt: Tcq 104 ps (q rising) / 109 ps (q falling), setup 20 ps,
-*   hold 58 ps (10 % clock-to-q push-out), window 78 ps.
+*   Measured (retime_tb, tt_1v80_25C): Tcq 104 ps (q rising) / 109 ps (q falling),
+*   setup 15 ps (d rising) / 20 ps (d falling), hold 28 ps (d rising) / 56 ps
+*   (d falling) (10 % clock-to-q push-out), window 76 ps.
+*   Behind one ser4 on four phases (serpath_tb, tt_1v80_25C) the retimer still takes
+*   the right bit with d up to ~20 ps after the ck edge, at a clock-to-q of ~250 ps:
+*   the functional limit lies beyond the 10 % push-out setup above.
 *   Devices: 25.
 *
 * Benches: benches/blocks/retime_tb.sp (Tcq, setup, hold, q/qb crossing and skew,

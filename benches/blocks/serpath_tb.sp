@@ -3,7 +3,8 @@
 *
 * What it measures (vdd/2 crossings at the block pins)
 *   errors_k (k = 0..3)  bits that retimer k (on 1 GHz phase k) got wrong, of bits_k;
-*                        q_k is read 500 ps after its clock edge, qb_k checked opposite
+*                        q_k and qb_k are read 250 ps and 950 ps after its clock edge
+*                        (250 ps: pulse pk of the cmlmux4 starts 250 ps + Dp after phase k)
 *   setup_min, setup_max  1 GHz phase 0 rising minus the ser4 q transition just before it,
 *                        over the 15 transitions of the stream (all four windows, both
 *                        directions): the setup retimer 0 gets (retimer k gets k x 250 ps more)
@@ -24,6 +25,13 @@
 *                        -0.5 .. 0.5 ns): at the balanced point and at the two error limits
 *   off_src, off_src_min, off_src_max   the same offset at this bench's sources (250 MHz phase
 *                        0 source edge minus 1 GHz phase 0 source edge)
+*   setup_at_limit, tcq0_at_limit   at the last passing shift on the setup side: the
+*                        smallest setup of retimer 0 (negative: d moved after the ck edge)
+*                        and its largest clock-to-q
+*   hold_at_limit        at the last passing shift on the hold side: the smallest hold of
+*                        retimer 3
+*   The error limits are functional (the bit is right 250 ps after the edge); they lie
+*   beyond the 10 % push-out setup and hold of retime_tb, which the slacks use.
 * Clock plan: 1 GHz phase k rises at 0.36 ns + k x 250 ps (+ n ns) at the sources; the
 * 250 MHz phase k at t250 + k ns (+ 4n ns), ld at t250 + ldoff, the bus 2 ns after ld.
 * t250 = 0 puts the ser4 transitions about 120 ps before 1 GHz phase 0; t250 nominal is
@@ -182,6 +190,11 @@ set trlist = ( 5 6 7 8 10 13 17 18 22 23 27 29 30 31 32 )
 * retimer setup and hold, retime_tb at tt_1v80_25C (max of rising and falling d)
 set tsurt = "20e-12"
 set thrt = "56e-12"
+* a bit is right when q_k and qb_k are both right 250 ps and 950 ps after the clock edge
+* of retimer k: the main cmlmux4 switches input k with pulse pk, which rises 250 ps + Dp
+* after phase k (Dp, the pulsegen delay, ~180 ps at tt, is left as slack), and the bit
+* must still be there just before the next edge
+set tchk = ( 250e-12 950e-12 )
 * ---- 1: t250 = 0 (first pass), then the balanced point t250 = tcen (second pass)
 foreach stage 1 2
   if $stage = 2
@@ -272,12 +285,16 @@ foreach k 0 1 2 3
   let nerr = 0
   let j = 0
   foreach b $expbits
-    let idx = floor(($tg0s + j*1n + $k*250p + 500p)/5p + 0.5)
-    let vq = v(q$k)[idx]
-    let vqb = v(qb$k)[idx]
-    if (($b = 1) & ((vq < $vhs) | (vqb > $vhs))) | (($b = 0) & ((vq > $vhs) | (vqb < $vhs)))
-      let nerr = nerr + 1
+    let bad = 0
+    foreach tcx $tchk
+      let idx = floor(($tg0s + j*1n + $k*250p + $tcx)/5p + 0.5)
+      let vq = v(q$k)[idx]
+      let vqb = v(qb$k)[idx]
+      if (($b = 1) & ((vq < $vhs) | (vqb > $vhs))) | (($b = 0) & ((vq > $vhs) | (vqb < $vhs)))
+        let bad = 1
+      end
     end
+    let nerr = nerr + bad
     let j = j + 1
   end
   echo "errors_$k = $&nerr"
@@ -285,6 +302,9 @@ foreach k 0 1 2 3
 end
 * ---- 3: margins: the 250 MHz side (phases, ld, bus) moved from the balanced point,
 * bisection between a pass (0) and a fail (256 ps) on each side, 6 steps (4 ps)
+set sulim = "0"
+set tqlim = "0"
+set holim = "0"
 foreach dir 1 -1
   set pass = "0"
   set fail = "256e-12"
@@ -298,22 +318,52 @@ foreach dir 1 -1
     tran 5p 41.6n
     meas tran tg0 WHEN v(g0)=$vhs RISE=1 FROM=4n TO=5n
     set tg0s = "$&tg0"
+    * timing of this run (kept if it passes): setup of retimer 0, hold of retimer 3;
+    * measured before linearize, whose new plot holds only q and qb
+    let tt = tg0 + 1n
+    meas tran tg3 WHEN v(g3)=$vhs RISE=1 FROM=$&tg0 TO=$&tt
+    let sumin = 1
+    let homin = 1
+    foreach j $trlist
+      let fr = tg0 + $j*1n - 600p
+      let to = tg0 + $j*1n + 300p
+      meas tran tx WHEN v(s)=$vhs CROSS=1 FROM=$&fr TO=$&to
+      let su = tg0 + $j*1n - tx
+      let ho = tx - (tg3 + ($j - 1)*1n)
+      if su < sumin
+        let sumin = su
+      end
+      if ho < homin
+        let homin = ho
+      end
+    end
+    set rsu = "$&sumin"
+    set rho = "$&homin"
     linearize v(q0) v(q1) v(q2) v(q3) v(qb0) v(qb1) v(qb2) v(qb3)
     let nerr = 0
     foreach k 0 1 2 3
       let j = 0
       foreach b $expbits
-        let idx = floor(($tg0s + j*1n + $k*250p + 500p)/5p + 0.5)
-        let vq = v(q$k)[idx]
-        let vqb = v(qb$k)[idx]
-        if (($b = 1) & ((vq < $vhs) | (vqb > $vhs))) | (($b = 0) & ((vq > $vhs) | (vqb < $vhs)))
-          let nerr = nerr + 1
+        let bad = 0
+        foreach tcx $tchk
+          let idx = floor(($tg0s + j*1n + $k*250p + $tcx)/5p + 0.5)
+          let vq = v(q$k)[idx]
+          let vqb = v(qb$k)[idx]
+          if (($b = 1) & ((vq < $vhs) | (vqb > $vhs))) | (($b = 0) & ((vq > $vhs) | (vqb < $vhs)))
+            let bad = 1
+          end
         end
+        let nerr = nerr + bad
         let j = j + 1
       end
     end
     if nerr = 0
       set pass = "$mids"
+      if $dir = 1
+        set sulim = "$rsu"
+      else
+        set holim = "$rho"
+      end
     else
       set fail = "$mids"
     end
@@ -324,6 +374,23 @@ foreach dir 1 -1
     set hm = "$pass"
   end
 end
+* clock-to-q of retimer 0 at the last passing shift on the setup side (a run of its own:
+* in a failing run q0 may not move, and a failed measure would stop the bench)
+alterparam tsh = $sm
+reset
+tran 5p 41.6n
+meas tran tg0 WHEN v(g0)=$vhs RISE=1 FROM=4n TO=5n
+let tqmax = 0
+foreach j $trlist
+  let te = tg0 + $j*1n
+  let te2 = te + 600p
+  meas tran tq0 WHEN v(q0)=$vhs CROSS=1 FROM=$&te TO=$&te2
+  let tq = tq0 - te
+  if tq > tqmax
+    let tqmax = tq
+  end
+end
+set tqlim = "$&tqmax"
 alterparam tsh = 0
 let setup_margin = $sm
 let hold_margin = $hm
@@ -331,9 +398,11 @@ let off_pin_min = $offpins - hold_margin
 let off_pin_max = $offpins + setup_margin
 let off_src_min = $offsrcs - hold_margin
 let off_src_max = $offsrcs + setup_margin
-* the setup and hold the retimers had at the two error limits (in-circuit need)
-let setup_at_limit = $sumins - setup_margin
-let hold_at_limit = $homins - hold_margin
+* measured at the last passing shift of each side: the setup retimer 0 had and its
+* largest clock-to-q, and the hold retimer 3 had (what the retimers need in circuit)
+let setup_at_limit = $sulim
+let tcq0_at_limit = $tqlim
+let hold_at_limit = $holim
 echo "setup_margin = $&setup_margin"
 echo "hold_margin = $&hold_margin"
 echo "off_pin_min = $&off_pin_min"
@@ -341,6 +410,7 @@ echo "off_pin_max = $&off_pin_max"
 echo "off_src_min = $&off_src_min"
 echo "off_src_max = $&off_src_max"
 echo "setup_at_limit = $&setup_at_limit"
+echo "tcq0_at_limit = $&tcq0_at_limit"
 echo "hold_at_limit = $&hold_at_limit"
 .endc
 .end

@@ -38,6 +38,12 @@ the specification's; "met" is signoff's verdict on that row.
 | energy, all lane supply current over the compared bits at 8 Gb/s | at most 24 pJ/bit at tt (`energy`); stretch 12 | 3.98 pJ/bit | 3.47 | 4.43 | met (stretch too) |
 | duty detector output `dd_up` at DCC code 16 | printed, no row | 0 | 0 | 0 | printed |
 
+`dd_up` is the duty detector's output at the end of the run (1 when corrected
+phase 0 is high longer than half the period). The run lasts 51 ns and the
+detector's filters need about 200 ns from power-up to settle (its block bench,
+`benches/blocks/dutydet_tb.sp`, tt_1v80_25C), so in the lane run it shows the
+detector loading its phase and clocking, not yet a duty decision.
+
 256 bits without an error show that the lane carries data at each corner in this
 run; they prove no error rate. The eye figures are the smallest of the three eyes
 over those 256 bits, at the slicer's best phase, on a noiseless simulation.
