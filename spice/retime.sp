@@ -41,7 +41,7 @@
 * Sizing (L = 0.15 um; keeper L = 0.3 um)
 *   Output drivers into C = 20 fF + ~5 fF own drain and keeper: pull-down Wn = 2.5 um,
 *   R ~ 2.7 kohm.um / 2.5 um ~ 1.1 kohm, tau ~ 27 ps (fall 20-80 % 28 ps, rise 70 ps);
-*   pull-up Wp = 3 um (not 2.2 x Wn) because sb leads s by one inverter: the PMOS
+*   pull-up Wp = 3 um (not 2.2 x Wn) because sb is one inverter ahead of s: the PMOS
 *   starts first and is made slower so the q and qb crossings meet at ~vdd/2 (0.93 V,
 *   skew 2.5 ps; retime_tb, tt_1v80_25C).
 *   Sense stage: tail 4 um and pair 2 um so the falling side (sb or rb) reaches vdd/2
@@ -51,9 +51,10 @@
 *   Measured (retime_tb, tt_1v80_25C): Tcq 104 ps (q rising) / 109 ps (q falling),
 *   setup 15 ps (d rising) / 20 ps (d falling), hold 28 ps (d rising) / 56 ps
 *   (d falling) (10 % clock-to-q push-out), window 76 ps.
-*   Behind one ser4 on four phases (serpath_tb, tt_1v80_25C) the retimer still takes
-*   the right bit with d up to ~20 ps after the ck edge, at a clock-to-q of ~250 ps:
-*   the functional limit lies beyond the 10 % push-out setup above.
+*   Behind one ser4 on four phases (serpath_tb, tt_1v80_25C) the retimer still gives
+*   the right bit 250 ps after the edge with d changing up to 21 ps after the ck edge
+*   (clock-to-q then 248 ps) and with 50 ps of hold: the functional limits lie beyond
+*   the 10 % push-out setup and hold above.
 *   Devices: 25.
 *
 * Benches: benches/blocks/retime_tb.sp (Tcq, setup, hold, q/qb crossing and skew,

@@ -44,9 +44,16 @@ cascoded tails (chapter 7).
   generator's delay Dp.
 - `ser4` emits one 1 Gb/s stream; its four 1 ns windows are cut by the edges of the
   250 MHz phases. All eight `ser4` share the windows. The bench places the 250 MHz
-  phases so that `ser4` outputs change midway between retimer samples 3 and 0,
-  about 125 ps before phase 0 rises: the retimers then sample each bit with about
-  125 ps of setup (stream 0) and 125 ps of hold (stream 3) to spare.
+  phases so that the `ser4` outputs change between retimer samples 3 and 0, before
+  phase 0 rises. The four `ser4` windows do not open at exactly equal delays (33 ps
+  apart, `benches/blocks/serpath_tb.sp`, tt_1v80_25C), so even at the balanced
+  point the retimers see about 90 ps of setup (stream 0) and 127 ps of hold
+  (stream 3). In the lane, with the bench offsets of `benches/lane.py`, an estimate
+  from the block delays (not a lane measurement) puts it at about 64 ps of setup
+  and 167 ps of hold at tt. The block benches show the 250 MHz side may move about
+  116 ps later and 80 ps earlier than serpath_tb's balanced point before a bit
+  errs (tt), 96 / 40 ps at ss_1v71_85C, 112 / 100 ps at ff_1v89_0C; see
+  `notes/lane-retimer-sampling-collision.md`.
 - `retime` q (MSB and LSB) is clocked by corrected 1 GHz phase q and holds stream q
   from q x 250 + Tcq for 1 ns.
 - Main MSB and LSB `cmlmux4`: input k takes stream k and is switched by `pk`.

@@ -21,10 +21,15 @@ clocks, than the plan assumed: on top of the sampling edge of retimer 3.
 
 ## Fix
 The bench moves the 250 MHz phases (and `ld` with them) so that the serialiser
-outputs change midway between the samples of retimers 3 and 0: phase 0 of the
+outputs change between the samples of retimers 3 and 0: phase 0 of the
 250 MHz set now rises at 0.975 ns and `ld` at 2.28 ns (`T250_0`, `TLD` in
 `benches/lane.py`); `ld` then still lies in the serialiser's load window
-(0.75 to 1.68 ns after its phase 0). No block was changed.
+(0.75 to 1.68 ns after its phase 0). No block was changed. With these offsets
+the whole lane carries PRBS7 without an error at all three corners (bench lane,
+256 bits a corner). An estimate from the block delays, not a lane measurement,
+puts the serialiser edges about 64 ps before the phase-0 sample at tt (setup) and
+167 ps after the phase-270 sample (hold): inside the window, not at its middle;
+the block bench `serpath_tb` finds the balanced point about 35 ps earlier.
 In a product the two clock trees come from one divider on the chip, so this
 offset is a design constant of the clock plan, set once from the block delays;
 it is written in `docs/architecture.md` with the margins.

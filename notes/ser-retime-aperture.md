@@ -14,8 +14,10 @@ setup and hold taken at a 10 % clock-to-q push-out.
 | sense-amplifier flop, standard sizes | hold 80 ps, window 100 ps | with d falling after the edge, the input device of the winning side turns off and sb stops halfway; q's pull-up (gate sb) is then only half on |
 
 Fix: the sense stage decides faster with LVT NMOS (tail, pair, cross pair) and
-less load on sb/rb (s/r inverters 0.6 um, output pull-up 3 um): hold 58 ps,
-setup 20 ps, window 78 ps at tt. Two other fixes were tried and dropped:
+less load on sb/rb (s/r inverters 0.6 um, output pull-up 3 um): hold 56 ps,
+setup 20 ps, window 76 ps at tt (worst of d rising and d falling; the
+first figures taken on this fix were 58 and 78 ps, before the bench split the
+two directions). Two other fixes were tried and dropped:
 - an always-on NMOS between the pair's drains (so the winning side keeps a path
   through either input device): it also lets the losing side discharge early, and
   hold got worse (86 ps);
@@ -23,6 +25,6 @@ setup 20 ps, window 78 ps at tt. Two other fixes were tried and dropped:
   db inverter delays the complement: setup for a rising d grew from 15 to 52 ps
   while hold fell by only 9 ps.
 
-The aperture left is the time the sense stage needs to decide (~45 ps to vdd/2
-on sb at tt) plus the db inverter; at ss_1v71_85C it is 102 ps (see the results
-in the block report), over the 80 ps asked for at tt only.
+The aperture left is the time the sense stage needs to decide (35 ps to vdd/2 on
+sb, 38 ps on rb, at tt) plus the db inverter; at ss_1v71_85C it is 101 ps (retime_tb,
+ss_1v71_85C), over the 80 ps asked for at tt only.
