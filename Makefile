@@ -23,12 +23,12 @@ $(PY): requirements.txt
 	$(PY) -m pip install -q --disable-pip-version-check -r requirements.txt
 	touch $(PY)
 
-test: unit signoff   ## unit tests (generated files among them), then `signoff run` whole (about 30 min)
+test: unit signoff   ## unit tests (generated files among them), then `signoff run` whole (about 17 min with three free cores)
 
 unit: $(PY)      ## unit tests of the measurements, the bench script and the channel (under a minute)
 	$(PY) -m pytest -q tests
 
-signoff: $(PY)   ## `signoff run signoff/lane.toml`, whole, then the pending list (about 25 min)
+signoff: $(PY)   ## the pending list, then `signoff run signoff/lane.toml`, whole (about 17 min, the three corners in parallel)
 	@echo "== signoff/pending: what is not met yet =="; cat signoff/pending
 	signoff run signoff/lane.toml
 
@@ -39,7 +39,7 @@ channel: $(PY)   ## regenerate benches/channel.sp and docs/channel_loss.png (und
 	$(PY) benches/channel_gen.py
 	$(PY) benches/plot_channel.py
 
-blocks: $(PY)    ## every block bench at CORNER, one after another (about 10 min)
+blocks: $(PY)    ## every block bench at CORNER, one after another (half an hour or more)
 	@set -e; for d in benches/blocks/*_tb.sp; do echo "== $$d"; \
 	  $(PY) benches/run_block.py $$d $(CORNER); done
 

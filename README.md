@@ -89,7 +89,7 @@ On a fresh machine with the kit and tools of this workplace (`$PDK_ROOT`
 holding sky130A, ngspice, and the sign-off command `signoff` on PATH):
 
     make lane    # the whole transistor lane at the typical corner, PRBS7 to the far end, and its eye PNG (about 15 min)
-    make test    # the unit tests, then `signoff run signoff/lane.toml`, whole (about 30 min)
+    make test    # the unit tests, then `signoff run signoff/lane.toml`, whole (about 17 min with three free cores)
 
 Each sets up its own Python environment (`build/venv`, from `requirements.txt`)
 on first use. `.ci/run` installs the system packages it needs and calls
