@@ -11,7 +11,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CORNER ?= tt_1v80_25C
 CORNERS := tt_1v80_25C ss_1v71_85C ff_1v89_0C
 
-.PHONY: help setup test unit signoff lane channel blocks clean
+.PHONY: help setup test unit signoff lane model levels taps rtl channel blocks sweep-post clean
 
 help:            ## this list
 	@grep -E '^[a-z-]+:.*## ' $(MAKEFILE_LIST) | sed -e 's/:.*## /\t/' | expand -t 17
@@ -34,6 +34,24 @@ signoff: $(PY)   ## the pending list, then `signoff run signoff/lane.toml`, whol
 
 lane: $(PY)      ## the whole transistor lane at CORNER (default typical) and its far-end eye PNG (about 15 min)
 	$(PY) benches/lane.py lane --corner $(CORNER) --plot docs/eye_$(CORNER).png
+
+model: $(PY)     ## bench model at CORNER: block simulations, then the logic trains on the model (a few minutes)
+	$(PY) benches/lane.py model --corner $(CORNER)
+
+sweep-post: $(PY) ## far-end eye at every post-tap code 0..15, output stage with its front end stood in, at CORNER (about 1 h)
+	@set -e; for c in $$(seq 0 15); do echo "== post-tap code $$c"; \
+	  $(PY) benches/lane.py lane --frontend-standin --corner $(CORNER) --dcc 16 --post $$c \
+	    --dir build/sweep-post/$(CORNER)/post$$c | grep -E '^(eye_height_mv|eye_width_ui|prbs_errors) '; done
+
+levels: $(PY)    ## bench levels (RLM at the pad, post tap off) at CORNER, outside signoff (under a minute)
+	$(PY) benches/txout_bench.py levels --corner $(CORNER)
+
+taps: $(PY)      ## bench taps (de-emphasis at every post-tap code) at CORNER, outside signoff (about a minute)
+	$(PY) benches/txout_bench.py taps --corner $(CORNER)
+
+rtl: $(PY)       ## the logic: Verilator lint and unit checks in Icarus, then the Icarus reset test (seconds)
+	$(PY) -m pytest -q tests/test_rtl.py
+	tb/reset_tb.sh
 
 channel: $(PY)   ## regenerate benches/channel.sp and docs/channel_loss.png (under a minute)
 	$(PY) benches/channel_gen.py

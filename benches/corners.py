@@ -1,6 +1,7 @@
 """Model headers for the three corners of the specification, for decks run
 outside signoff (block benches, make targets). Inside signoff, the bench reads
-$SIGNOFF_HEADER instead. The include list is the kit's combined model set
+$SIGNOFF_HEADER instead. The corners are read from signoff/lane.limits.toml (benches/config.py). The
+include list is the kit's combined model set
 ($PDK_ROOT/sky130A/libs.tech/combined), loaded file by file, which is faster than
 the kit's .lib call.
 
@@ -9,18 +10,20 @@ the kit's .lib call.
 import os
 import sys
 
-CORNERS = {
-    # name: (process, vdd_v, temp_c, res, cap)
-    "tt_1v80_25C": ("tt", 1.80, 25, "typical", "typical"),
-    "ss_1v71_85C": ("ss", 1.71, 85, "high", "high"),
-    "ff_1v89_0C": ("ff", 1.89, 0, "low", "low"),
-}
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+
+import config  # noqa: E402
+
+# name: (process, vdd_v, temp_c, res, cap), from signoff/lane.limits.toml
+CORNERS = config.corners()
 
 _NOM = {"typical": "nom", "high": "high", "low": "low"}
 
 
-def header(corner, seed=1):
-    """Return the model header text of one corner; raise KeyError on an unknown one."""
+def header(corner, seed=1, mismatch=False):
+    """Return the model header text of one corner; raise KeyError on an unknown
+    one. mismatch=True switches the kit's device mismatch on (MC_MM_SWITCH), drawn
+    from the fixed seed, as signoff's samples do."""
     if corner not in CORNERS:
         raise KeyError(f"unknown corner {corner!r}; known: {', '.join(CORNERS)}")
     proc, vdd, temp, res, cap = CORNERS[corner]
@@ -32,7 +35,7 @@ def header(corner, seed=1):
         raise RuntimeError(f"kit models not found: {comb}")
     lines = [
         f"* {corner}",
-        ".param MC_MM_SWITCH=0",
+        f".param MC_MM_SWITCH={1 if mismatch else 0}",
         ".param MC_PR_SWITCH=0",
         ".param corner_factor=1",
         ".param process_mc_factor=1",

@@ -5,7 +5,8 @@
 The deck holds no models and no cells: this script writes the corner's model
 header (benches/corners.py), the spice/ files that the deck's '* cells: a b' line names (else every
 spice/*.sp file), and then the deck, into
-DIR/deck.sp, runs ngspice in batch mode with one thread, and prints every
+DIR/deck.sp, runs it through benches/spicerun.py (the project's one ngspice
+runner and its error rule: batch mode, one thread), and prints every
 'name = value' line that the deck's measures and echoes gave. It exits non-zero
 when ngspice fails, prints an error, or a measure fails.
 """
@@ -13,13 +14,13 @@ import argparse
 import glob
 import os
 import re
-import subprocess
 import sys
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.dirname(HERE)
 sys.path.insert(0, HERE)
 import corners  # noqa: E402
+import spicerun  # noqa: E402
 
 FIG = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)")
 
@@ -46,17 +47,6 @@ def build(deck_path, corner, workdir):
     return out
 
 
-def run(deck, workdir, timeout_s):
-    with open(os.path.join(workdir, ".spiceinit"), "w") as f:
-        f.write("set num_threads=1\n")
-    p = subprocess.run(["ngspice", "-b", os.path.basename(deck)], cwd=workdir,
-                       capture_output=True, text=True, timeout=timeout_s)
-    log = p.stdout + p.stderr
-    with open(os.path.join(workdir, "run.log"), "w") as f:
-        f.write(log)
-    return p.returncode, log
-
-
 def main():
     ap = argparse.ArgumentParser()
     ap.add_argument("deck")
@@ -67,17 +57,16 @@ def main():
     name = os.path.splitext(os.path.basename(a.deck))[0]
     workdir = a.dir or os.path.join(ROOT, "build", "blocks", name, a.corner)
     deck = build(a.deck, a.corner, workdir)
-    rc, log = run(deck, workdir, a.timeout)
-    bad = [l for l in log.splitlines()
-           if re.search(r"\berror\b|failed|no such|singular|timestep too small", l, re.I)]
-    figs = [l.strip() for l in log.splitlines() if FIG.match(l)]
-    for l in figs:
-        print(l)
-    if rc != 0 or bad:
-        for l in bad[:20]:
-            print("ngspice:", l, file=sys.stderr)
-        print(f"FAILED: {deck} (exit {rc}); log in {workdir}/run.log", file=sys.stderr)
+    with open(deck) as f:
+        text = f.read()
+    try:
+        log = spicerun.run(text, workdir, name="deck.sp", timeout_s=a.timeout)
+    except spicerun.SpiceError as e:
+        print(f"FAILED: {e}", file=sys.stderr)
         sys.exit(1)
+    for l in log.splitlines():
+        if FIG.match(l):
+            print(l.strip())
 
 
 if __name__ == "__main__":

@@ -57,3 +57,24 @@ def test_read_wrdata_missing_file_and_vector(tmp_path):
     p.write_text(" time v(a)\n 0 1\n 1 2\n 2 3\n")
     with pytest.raises(spicedata.DataError):
         spicedata.read_wrdata(p, need=["v(b)"])
+
+
+def test_farend_share_known_value_and_sign():
+    from lanemeas import energy
+    t = np.linspace(0, 10e-9, 1001)
+    # each pad at 1.5 V, each far-end node at 1.6 V below a 1.8 V supply through
+    # 50 ohm: 4 mA a leg, 2 x 1.5 V x 4 mA = 12 mW, / 8 Gb/s = 1.5 pJ/bit
+    one = np.ones_like(t)
+    e = energy.farend_share_pj_per_bit(t, 1.5 * one, 1.5 * one, 1.6 * one, 1.6 * one,
+                                       1.8, 50.0, 1e-9, 9e-9)
+    assert abs(e - 1.5) < 1e-9
+    # unequal legs in both orders give the same sum
+    a = energy.farend_share_pj_per_bit(t, 1.5 * one, 1.4 * one, 1.6 * one, 1.7 * one, 1.8, 50.0, 1e-9, 9e-9)
+    b = energy.farend_share_pj_per_bit(t, 1.4 * one, 1.5 * one, 1.7 * one, 1.6 * one, 1.8, 50.0, 1e-9, 9e-9)
+    assert abs(a - b) < 1e-12 and abs(a - (1.5 * 4e-3 + 1.4 * 2e-3) / 8e9 * 1e12) < 1e-9
+    # current flowing the wrong way (far end above its own supply) is refused
+    import pytest
+    with pytest.raises(ValueError):
+        energy.farend_share_pj_per_bit(t, 1.5 * one, 1.5 * one, 1.9 * one, 1.9 * one, 1.8, 50.0, 1e-9, 9e-9)
+    with pytest.raises(ValueError):
+        energy.farend_share_pj_per_bit(t, 1.5 * one, 1.5 * one, 1.6 * one, 1.6 * one, 1.8, 50.0, 9e-9, 20e-9)

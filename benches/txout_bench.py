@@ -1,0 +1,309 @@
+"""Transistor benches of the output stage at the pad: `levels` (RLM) and `taps`
+(de-emphasis at each post-tap code).
+
+    python3 benches/txout_bench.py levels                      # under signoff
+    python3 benches/txout_bench.py taps --corner ss_1v71_85C   # outside, build/bench/taps/CORNER
+    python3 benches/txout_bench.py levels --corner tt_1v80_25C --seed 3   # mismatch sample 3
+
+Under signoff the script reads $SIGNOFF_HEADER (the corner's models; for a
+mismatch sample the kit's mismatch section and the seed), $SIGNOFF_NETLIST (the
+listed leaf cells), $SIGNOFF_VDD, and works in $SIGNOFF_DIR. Outside signoff it
+writes the header with benches/corners.py (with --seed N: the kit's mismatch
+switch MC_MM_SWITCH = 1 and `.option seed=N`) and the leaf cells that
+signoff/lane.toml lists, from spice/, into build/bench/MODE/CORNER[_seedN].
+
+The deck, one ngspice transient a mode (benches/spicerun.py: one thread):
+- models and cells, spice/txout.sp (four cmlmux4, three icell, postcell, term,
+  cw_* wire loads), spice/bias.sp fed by a 100 uA bench reference current;
+- the pads loaded as in the lane: benches/channel.sp's `channel` (200 fF pads at
+  both ends) into benches/farend.sp's 50 ohm to a far-end supply at vdd;
+- the 16 stream pins driven by bench PWL sources through 100 ohm with 40 ps
+  edges, timed as the lane's retimers deliver them: stream q of 1 ns slot j
+  changes at T_BASE + j ns + q x 250 ps + TCQ, TCQ = 107 ps (retime's Tcq,
+  retime_tb, tt_1v80_25C);
+- the four 25 % pulses from bench sources of the same kind (100 ohm, 40 ps
+  edges), timed as pulsegen delivers them (pulsegen_tb, tt_1v80_25C): pk rises
+  at T_BASE + (k+1) x 250 ps + DP and falls at T_BASE + (k+2) x 250 ps + DF,
+  DP = 166.5 ps, DF = 187.4 ps, so adjacent pulses overlap by DF - DP = 21 ps at
+  each handover, and each stream leads its pulse by 250 + DP - TCQ = 309.5 ps
+  (the tt delays at every corner: they set only where in each stream's 1 ns
+  steady window its pulse falls). Bench pulses rather than the real clock path
+  (4 ckbuf -> 4 dcc at code 16 with dccbias -> pulsegen) for cost: that path is
+  212 kit-device instances, more than the 193 of the output stage and bias, all
+  switching at 1 GHz, for a pulse shape that pulsegen_tb already measures; the
+  DCC at code 16 applies no correction, and bench pulses with pulsegen's
+  measured timing stand for it (they follow spice/pulsegen.sp only through
+  DP and DF, which are to be renewed when its measured delays change);
+- the post-tap thermometer t0..t14 from bench sources through 1 kohm: code 0 for
+  `levels`; for `taps` stepped 0, 1, ..., 15 in one run, one code a block.
+
+Patterns (levels held in whole UI; symbol n goes out on pulse n mod 4):
+- levels: a preamble +3, +1, -1 (10 UI each), then -3 x 12, -1, +1, +3 (10 UI
+  each) read as V0 .. V3, each over its last 2 UI before its next edge, so each
+  read level follows a one-level step; then -3 x 10 (read again, printed) and
+  -1 x 4. The channel's slow tail (skin and dielectric loss) keeps a level
+  moving by a few mV for many UI, so the step that led to a level matters.
+- taps: a preamble block at code 0, then for each code c = 0..15 a block of
+  -3 x 12 (the code steps at its start) then +3 x 10; a closing -3 x 12. DE(c)
+  from the -3 -> +3 step of block c, every read block after one like it.
+Measurements: benches/lanemeas/levels.py (edges found on the waveform; the
+settled window ends where the next edge starts).
+
+Prints `name = value` lines: levels: rlm, level_v0_mv .. level_v3_mv,
+level_v0_after_v3_mv; taps: deemph_range_db, monotonic_steps, de_code00_db ..
+de_code15_db, vpeak_code00_mv .., vsettled_code00_mv ... Exits non-zero when
+ngspice fails, prints an error, or a figure can't be read.
+"""
+import argparse
+import os
+import sys
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+ROOT = os.path.dirname(HERE)
+sys.path.insert(0, HERE)
+
+import config  # noqa: E402
+import corners  # noqa: E402
+from lanemeas import levels as lv  # noqa: E402
+from lanemeas import pam4, spicedata  # noqa: E402
+from spicerun import SpiceError, run  # noqa: E402
+
+# ---- parameters of the bench -------------------------------------------------
+UI = 250e-12              # s, 4 GBd
+T1G = 1e-9                # s, one 1 ns slot: four symbols, one per stream
+EDGE = 40e-12             # s, 0-100 % edge of the stream, pulse and code sources
+RSRC = 100.0              # ohm, source impedance of the stream and pulse sources
+RCTL = 1e3                # ohm, source impedance of the thermometer code inputs
+IREF = 100e-6             # A, reference current into bias's iref
+TCQ = 107e-12             # s, retimer clock-to-q (retime_tb, tt_1v80_25C, mean of q rise/fall)
+DP = 166.5e-12            # s, pulse generator delay to p_k rising (pulsegen_tb, tt_1v80_25C)
+DF = 187.4e-12            # s, pulse generator delay to p_k falling (pulsegen_tb, tt_1v80_25C)
+T_BASE = 1e-9             # s, the first 1 ns slot starts here
+LAT_MAX = 2 * UI          # s, bound on pulse-to-pad delay of an edge
+TSTEP_MAX = 5e-12         # s, largest transient step
+TAIL = 0.5e-9             # s simulated after the last edge's window
+
+# levels: a falling staircase as preamble, then the rising staircase that is
+# read (V0 .. V3 at runs LEVEL_READ), then -3 again after the full-scale step
+LEVEL_RUNS = [(3, 10), (1, 10), (-1, 10),
+              (-3, 12), (-1, 10), (1, 10), (3, 10), (-3, 10), (-1, 4)]
+LEVEL_READ = (3, 4, 5, 6)
+LEVEL_V0_AGAIN = 7
+TAP_LOW_UI = 12           # -3 hold of each taps block (the code steps at its start)
+TAP_HIGH_UI = 10          # +3 hold after the step
+TAP_CODES = [0] + list(range(16))   # block 0 is a preamble at code 0, not read
+
+
+def taps_runs():
+    runs = []
+    for _ in TAP_CODES:
+        runs += [(-3, TAP_LOW_UI), (3, TAP_HIGH_UI)]
+    runs.append((-3, TAP_LOW_UI))
+    return runs
+
+
+def symbols_of(runs):
+    """Level of every symbol of a pattern, padded with its last level to whole
+    1 ns slots."""
+    syms = []
+    for lvl, n in runs:
+        syms += [lvl] * n
+    syms += [syms[-1]] * ((-len(syms)) % 4)
+    return syms
+
+
+def t_pad(n):
+    """Nominal time of symbol n at the pad (the start of its pulse)."""
+    return T_BASE + (n + 1) * UI + DP
+
+
+def pwl(name, node, vals, times, vdd, rsrc):
+    """A bench source stepping to vals[k] at times[k] (40 ps edges) through rsrc."""
+    pts = [(0.0, vdd * vals[0])]
+    for k in range(1, len(vals)):
+        if vals[k] != vals[k - 1]:
+            pts += [(times[k], vdd * vals[k - 1]), (times[k] + EDGE, vdd * vals[k])]
+    body = " ".join(f"{t:.6e} {x:.4g}" for t, x in pts)
+    return f"V{name} {name}_s 0 pwl({body})\nR{name} {name}_s {node} {rsrc}\n"
+
+
+def stream_sources(vdd, syms):
+    s = []
+    nslot = len(syms) // 4
+    for q in range(4):
+        dr = [pam4.drives(pam4.level_bits(syms[4 * j + q])) for j in range(nslot)]
+        times = [T_BASE + j * T1G + q * UI + TCQ for j in range(nslot)]
+        msb = [d[0] for d in dr]
+        lsb = [d[1] for d in dr]
+        s.append(pwl(f"m{q}", f"m{q}", msb, times, vdd, RSRC))
+        s.append(pwl(f"m{q}b", f"m{q}b", [1 - b for b in msb], times, vdd, RSRC))
+        s.append(pwl(f"l{q}", f"l{q}", lsb, times, vdd, RSRC))
+        s.append(pwl(f"l{q}b", f"l{q}b", [1 - b for b in lsb], times, vdd, RSRC))
+    return "".join(s)
+
+
+def pulse_sources(vdd):
+    s = []
+    width = UI + DF - DP            # at the 50 % crossings, as pulsegen gives it
+    for k in range(4):
+        t0 = T_BASE + (k + 1) * UI + DP - EDGE / 2
+        s.append(f"Vp{k} p{k}_s 0 pulse(0 {vdd} {t0:.6e} {EDGE:.3e} {EDGE:.3e} "
+                 f"{width - EDGE:.6e} {T1G:.6e})\nRp{k} p{k}_s p{k} {RSRC}\n")
+    return "".join(s)
+
+
+def code_sources(vdd, codes, times):
+    """Thermometer t_i = 1 for i < code; code k from times[k] on."""
+    for c in codes:
+        if not 0 <= c <= 15:
+            raise ValueError("post-tap code is 0..15")
+    return "".join(pwl(f"t{i}", f"t{i}", [1 if i < c else 0 for c in codes], times, vdd, RCTL)
+                   for i in range(15))
+
+
+def deck(header, netlist, vdd, runs, codes, code_times, tend):
+    syms = symbols_of(runs)
+    inc = lambda p: f".include {p}\n"   # noqa: E731
+    ms = " ".join(f"m{q} m{q}b" for q in range(4))
+    ls = " ".join(f"l{q} l{q}b" for q in range(4))
+    t = " ".join(f"t{i}" for i in range(15))
+    return "".join([
+        "* Adsteer output stage at the pad: txout, bias, channel and far end\n",
+        "* ---- models and cells\n",
+        inc(header), inc(netlist), inc(os.path.join(ROOT, "spice", "txout.sp")),
+        inc(os.path.join(HERE, "channel.sp")), inc(os.path.join(HERE, "farend.sp")),
+        "* ---- supplies: the stage's own, the far end's\n",
+        f"Vdd vdd 0 {vdd}\nVtt vtt 0 {vdd}\n",
+        "* ---- sources: streams and pulses as the retimers and pulsegen deliver them\n",
+        stream_sources(vdd, syms), pulse_sources(vdd),
+        "* ---- post-tap code through 1 kohm\n",
+        code_sources(vdd, codes, code_times),
+        f"* ---- reference current and bias\nIref 0 iref {IREF}\n",
+        "Xbias iref vbn vbc vbm vdd 0 bias\n",
+        f"* ---- the output stage and its loads\nXtx {ms} {ls}\n+ p0 p1 p2 p3 {t}\n"
+        f"+ vbn vbc vbm padp padn vdd 0 txout\n",
+        "Xch padp padn fp fn 0 channel\nXfe fp fn vtt farend\n",
+        f"""* ---- analysis
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+tran 1p {tend:.6e} 0 {TSTEP_MAX:.3e}
+wrdata wave.txt v(padp) v(padn)
+quit
+.endc
+.end
+"""])
+
+
+def plan(mode):
+    """(runs, codes, code change times, end time) of a mode."""
+    if mode == "levels":
+        runs = LEVEL_RUNS
+        codes, times = [0], [0.0]
+    else:
+        runs = taps_runs()
+        codes = list(TAP_CODES)
+        # each block's code from the start of its -3 run, at the stream sources
+        times, n = [], 0
+        for _ in codes:
+            times.append(T_BASE + n * UI)
+            n += TAP_LOW_UI + TAP_HIGH_UI
+        times[0] = 0.0
+    nsym = sum(n for _, n in runs)
+    tend = t_pad(nsym) + LAT_MAX + TAIL
+    return runs, codes, times, tend
+
+
+def setup(mode, corner, seed, workdir):
+    """(header, netlist, vdd, workdir, corner) for a run under or outside signoff."""
+    if os.environ.get("SIGNOFF_DIR") and not corner:
+        try:
+            return (os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
+                    float(os.environ["SIGNOFF_VDD"]), os.environ["SIGNOFF_DIR"],
+                    os.environ.get("SIGNOFF_CORNER", "?"))
+        except (KeyError, ValueError) as e:
+            raise SystemExit(f"txout bench: signoff environment incomplete: {e}")
+    corner = corner or "tt_1v80_25C"
+    tag = corner + (f"_seed{seed}" if seed is not None else "")
+    work = workdir or os.path.join(ROOT, "build", "bench", mode, tag)
+    os.makedirs(work, exist_ok=True)
+    if seed is None:
+        text = corners.header(corner)
+    else:
+        text = corners.header(corner, seed=seed, mismatch=True)
+    header = os.path.join(work, "header.spice")
+    with open(header, "w") as f:
+        f.write(text)
+    netlist = os.path.join(work, "cells.spice")
+    with open(netlist, "w") as f:
+        for c in config.cells():
+            with open(os.path.join(ROOT, "spice", c + ".sp")) as g:
+                f.write(g.read() + "\n")
+    return header, netlist, corners.CORNERS[corner][1], work, corner
+
+
+def report_levels(res):
+    v = [res[r]["v_settled"] for r in LEVEL_READ]
+    v0_again = res[LEVEL_V0_AGAIN]["v_settled"]
+    print(f"rlm = {lv.rlm(v):.5f}")
+    for k, x in enumerate(v):
+        print(f"level_v{k}_mv = {1e3 * x:.3f}")
+    # the -3 level read a second time, 10 UI after the full-scale step from +3
+    # (V0 above follows a one-level step, like V1 .. V3): the channel's slow tail
+    print(f"level_v0_after_v3_mv = {1e3 * v0_again:.3f}")
+
+
+def report_taps(res):
+    de, pk, st = [], [], []
+    first = len(TAP_CODES) - 16          # blocks before code 0's read block
+    for c in range(16):
+        hi = res[2 * (first + c) + 1]
+        pk.append(hi["v_peak"])
+        st.append(hi["v_settled"])
+        de.append(lv.deemphasis_db(hi["v_peak"], hi["v_settled"]))
+    print(f"deemph_range_db = {lv.deemph_range_db(de):.4f}")
+    print(f"monotonic_steps = {lv.monotonic_steps(de)}")
+    for c in range(16):
+        print(f"de_code{c:02d}_db = {de[c]:.4f}")
+    for c in range(16):
+        print(f"vpeak_code{c:02d}_mv = {1e3 * pk[c]:.3f}")
+        print(f"vsettled_code{c:02d}_mv = {1e3 * st[c]:.3f}")
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser()
+    ap.add_argument("mode", choices=["levels", "taps"])
+    ap.add_argument("--corner", default=None, help="run outside signoff at this corner")
+    ap.add_argument("--seed", type=int, default=None,
+                    help="outside signoff: a mismatch sample with this seed")
+    ap.add_argument("--dir", default=None)
+    ap.add_argument("--timeout", type=float, default=1800)
+    a = ap.parse_args(argv)
+    if a.seed is not None and not a.corner:
+        a.corner = "tt_1v80_25C" if not os.environ.get("SIGNOFF_DIR") else None
+        if a.corner is None:
+            sys.exit("txout bench: --seed is for runs outside signoff (give --corner)")
+    header, netlist, vdd, work, corner = setup(a.mode, a.corner, a.seed, a.dir)
+    runs, codes, times, tend = plan(a.mode)
+    wave = os.path.join(work, "wave.txt")
+    if os.path.exists(wave):
+        os.remove(wave)
+    try:
+        run(deck(header, netlist, vdd, runs, codes, times, tend), work,
+            name="txout_bench.sp", timeout_s=a.timeout)
+        w = spicedata.read_wrdata(wave, need=["v(padp)", "v(padn)"])
+        res = lv.measure_runs(w["time"], w["v(padp)"] - w["v(padn)"], runs, t_pad(0), UI,
+                              LAT_MAX)
+        if a.mode == "levels":
+            report_levels(res)
+        else:
+            report_taps(res)
+    except (SpiceError, spicedata.DataError, lv.LevelError) as e:
+        sys.exit(f"txout bench {a.mode} ({corner}): {e}")
+    print(f"# bench {a.mode}, corner {corner}, schematic with cw_* wire loads; run in {work}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,196 @@
+// adsteer_tx: the logic of the Adsteer PAM4 transmitter lane (top). The port names
+// are the pin names of the whole project (listed in docs/registers.md).
+//
+// Clocks: clk_word 125 MHz; clk_load 250 MHz from the same source, rising edges
+// aligned with clk_word's. Reset: rst_n asserts asynchronously and is released
+// through two clk_word flops (rst_word_q); the load domain gets its reset through one
+// clk_load register (rst_load_q) of a twin of that synchronised reset (rst_copy_q), so
+// rst_n reaches only word-domain flops. The load domain enters reset at the first
+// clk_load edge after rst_n falls and leaves it one clk_load period after the word
+// domain.
+// Data path: word -> word_q -> line word (word_q, or PRBS7 while CTRL.prbs_en or a
+// training runs) -> pam4_map (Gray map, drv_q on clk_word, 2:1 on clk_load) -> tx_data.
+// The PRBS7 checker watches word_q when CTRL.chk_en is set.
+// dd_up is asynchronous: two clk_word flops. Every output but reg_rdata is a
+// register output; reg_rdata is the combinational read of reg_addr.
+module adsteer_tx #(
+  parameter int unsigned DUTY_SETTLE   = 32,    // word clocks after a DCC code change
+  parameter int unsigned STEP          = 4,     // post search offset step, mV
+  parameter int unsigned REQ_TIMEOUT   = 64,    // word clocks for one far-end answer
+  parameter int unsigned TRAIN_TIMEOUT = 8000   // word clocks for the whole training
+) (
+  input  logic        clk_word,     // 125 MHz word clock
+  input  logic        clk_load,     // 250 MHz load clock, aligned rising edges
+  input  logic        rst_n,        // reset, active low: asynchronous assert, synchronous release
+  input  logic [63:0] word,         // data word, clk_word; bit 0 first on the line
+  input  logic [5:0]  reg_addr,     // register bus, clk_word
+  input  logic [15:0] reg_wdata,
+  input  logic        reg_we,
+  output logic [15:0] reg_rdata,    // combinational read of reg_addr
+  output logic [31:0] tx_data,      // clk_load: [s] MSB drive, [16+s] LSB drive of symbol s
+  output logic [4:0]  dcc_trim,     // DCC trim code, clk_word
+  output logic [14:0] post_therm,   // post-tap thermometer: post_therm[i] = (i < code), clk_word
+  input  logic        dd_up,        // duty detector, asynchronous
+  output logic        train_done,   // clk_word, held until restart
+  output logic        train_fail    // clk_word, held until restart
+);
+
+  // ---------------------------------------------------------------- resets
+  logic [1:0] rst_word_q;   // word-domain synchroniser; rst_word_q[1] is the reset
+  logic       rst_word_n;
+  logic       rst_copy_q;   // twin of rst_word_q[1], the data of the load-domain register
+  logic       rst_load_q;   // load-domain reset register
+  logic       rst_load_n;
+
+  // The twin keeps the word domain's reset net a reset only (never flop data).
+  always_ff @(posedge clk_word or negedge rst_n) begin
+    if (!rst_n) begin
+      rst_word_q <= 2'b00;
+      rst_copy_q <= 1'b0;
+    end else begin
+      rst_word_q <= {rst_word_q[0], 1'b1};
+      rst_copy_q <= rst_word_q[0];
+    end
+  end
+  assign rst_word_n = rst_word_q[1];
+
+  always_ff @(posedge clk_load) begin
+    rst_load_q <= rst_copy_q;
+  end
+  assign rst_load_n = rst_load_q;
+
+  // ---------------------------------------------------------------- control and status wires
+  logic        train_en, restart, dcc_ovr, post_ovr, prbs_en, chk_en, chk_clr;
+  logic [4:0]  dcc_ovr_code, dcc_code;
+  logic [3:0]  post_ovr_code, post_code;
+  logic        fe_ack, fe_req;
+  logic [14:0] fe_count;
+  logic [7:0]  fe_offset, margin;
+  logic [15:0] train_cycles, chk_err;
+  logic        training, seq_done, seq_fail, duty_done, post_done;
+  logic [1:0]  fail_cause;
+  logic [3:0]  state;
+
+  // ---------------------------------------------------------------- word-domain registers
+  logic [63:0] word_q;
+  logic [1:0]  dd_up_q;            // synchroniser: dd_up_q[1] is dd_up on clk_word
+  logic [4:0]  dcc_trim_q;
+  logic [14:0] post_therm_d, post_therm_q;
+  logic [3:0]  post_code_q;
+
+  always_comb begin
+    for (int i = 0; i < 15; i++) begin
+      post_therm_d[i] = (4'(i) < post_code);
+    end
+  end
+
+  always_ff @(posedge clk_word or negedge rst_word_n) begin
+    if (!rst_word_n) begin
+      word_q       <= '0;
+      dd_up_q      <= 2'b00;
+      dcc_trim_q   <= 5'd16;
+      post_therm_q <= '0;
+      post_code_q  <= 4'd0;
+    end else begin
+      word_q       <= word;
+      dd_up_q      <= {dd_up_q[0], dd_up};
+      dcc_trim_q   <= dcc_code;
+      post_therm_q <= post_therm_d;
+      post_code_q  <= post_code;
+    end
+  end
+
+  // ---------------------------------------------------------------- blocks
+  logic [63:0] prbs_word, line_word;
+  assign line_word = (prbs_en || training) ? prbs_word : word_q;
+
+  prbs7 u_prbs7 (
+    .clk_i      (clk_word),
+    .rst_ni     (rst_word_n),
+    .gen_word_o (prbs_word),
+    .chk_word_i (word_q),
+    .chk_en_i   (chk_en),
+    .chk_clr_i  (chk_clr),
+    .chk_err_o  (chk_err)
+  );
+
+  pam4_map u_pam4_map (
+    .clk_word_i  (clk_word),
+    .clk_load_i  (clk_load),
+    .rst_word_ni (rst_word_n),
+    .rst_load_ni (rst_load_n),
+    .word_i      (line_word),
+    .tx_data_o   (tx_data)
+  );
+
+  train_seq #(
+    .DUTY_SETTLE   (DUTY_SETTLE),
+    .STEP          (STEP),
+    .REQ_TIMEOUT   (REQ_TIMEOUT),
+    .TRAIN_TIMEOUT (TRAIN_TIMEOUT)
+  ) u_train_seq (
+    .clk_i           (clk_word),
+    .rst_ni          (rst_word_n),
+    .train_en_i      (train_en),
+    .restart_i       (restart),
+    .dcc_ovr_i       (dcc_ovr),
+    .post_ovr_i      (post_ovr),
+    .dcc_ovr_code_i  (dcc_ovr_code),
+    .post_ovr_code_i (post_ovr_code),
+    .dd_up_i         (dd_up_q[1]),
+    .fe_ack_i        (fe_ack),
+    .fe_count_i      (fe_count),
+    .fe_req_o        (fe_req),
+    .fe_offset_o     (fe_offset),
+    .dcc_code_o      (dcc_code),
+    .post_code_o     (post_code),
+    .margin_o        (margin),
+    .train_cycles_o  (train_cycles),
+    .training_o      (training),
+    .train_done_o    (seq_done),
+    .train_fail_o    (seq_fail),
+    .fail_cause_o    (fail_cause),
+    .duty_done_o     (duty_done),
+    .post_done_o     (post_done),
+    .state_o         (state)
+  );
+
+  regs u_regs (
+    .clk_i           (clk_word),
+    .rst_ni          (rst_word_n),
+    .reg_addr_i      (reg_addr),
+    .reg_wdata_i     (reg_wdata),
+    .reg_we_i        (reg_we),
+    .reg_rdata_o     (reg_rdata),
+    .train_en_o      (train_en),
+    .restart_o       (restart),
+    .dcc_ovr_o       (dcc_ovr),
+    .post_ovr_o      (post_ovr),
+    .prbs_en_o       (prbs_en),
+    .chk_en_o        (chk_en),
+    .dcc_ovr_code_o  (dcc_ovr_code),
+    .post_ovr_code_o (post_ovr_code),
+    .fe_ack_o        (fe_ack),
+    .fe_count_o      (fe_count),
+    .chk_clr_o       (chk_clr),
+    .train_done_i    (seq_done),
+    .train_fail_i    (seq_fail),
+    .fail_cause_i    (fail_cause),
+    .duty_done_i     (duty_done),
+    .post_done_i     (post_done),
+    .state_i         (state),
+    .dcc_code_i      (dcc_trim_q),
+    .post_code_i     (post_code_q),
+    .fe_req_i        (fe_req),
+    .fe_offset_i     (fe_offset),
+    .margin_i        (margin),
+    .train_cycles_i  (train_cycles),
+    .chk_err_i       (chk_err)
+  );
+
+  assign dcc_trim   = dcc_trim_q;
+  assign post_therm = post_therm_q;
+  assign train_done = seq_done;
+  assign train_fail = seq_fail;
+
+endmodule

@@ -1,0 +1,142 @@
+// regs: the register block of adsteer_tx, 16-bit registers at 6-bit addresses, on
+// the word clock. Writes land at the rising edge when reg_we_i is high; reads are
+// combinational from reg_addr_i. The map is in docs/registers.md.
+//   0x00 CTRL  RW reset 0x0011: [0] train_en [1] restart (write 1, reads 0)
+//              [2] dcc_ovr [3] post_ovr [4] prbs_en [5] chk_en
+//   0x01 STATUS RO   0x02 DCC_CODE RO   0x03 DCC_OVR RW [4:0] reset 16
+//   0x04 POST_CODE RO   0x05 POST_OVR RW [3:0] reset 0   0x06 FE_CMD RO
+//   0x07 FE_STAT RW [15] ack [14:0] count   0x08 MARGIN RO   0x09 TRAIN_CYCLES RO
+//   0x0A CHK_ERR RO, a write clears it   0x0B ID RO 0xAD57; other addresses read 0
+module regs #(
+  parameter logic [15:0] ID = 16'hAD57
+) (
+  input  logic        clk_i,            // word clock
+  input  logic        rst_ni,           // word-domain reset, active low
+  // bus
+  input  logic [5:0]  reg_addr_i,
+  input  logic [15:0] reg_wdata_i,
+  input  logic        reg_we_i,
+  output logic [15:0] reg_rdata_o,      // combinational read of reg_addr_i
+  // control to the lane logic
+  output logic        train_en_o,
+  output logic        restart_o,        // one word clock after a write of CTRL with bit 1 set
+  output logic        dcc_ovr_o,
+  output logic        post_ovr_o,
+  output logic        prbs_en_o,
+  output logic        chk_en_o,
+  output logic [4:0]  dcc_ovr_code_o,
+  output logic [3:0]  post_ovr_code_o,
+  output logic        fe_ack_o,         // FE_STAT[15]
+  output logic [14:0] fe_count_o,       // FE_STAT[14:0]
+  output logic        chk_clr_o,        // one word clock after a write of CHK_ERR
+  // status from the lane logic
+  input  logic        train_done_i,
+  input  logic        train_fail_i,
+  input  logic [1:0]  fail_cause_i,
+  input  logic        duty_done_i,
+  input  logic        post_done_i,
+  input  logic [3:0]  state_i,
+  input  logic [4:0]  dcc_code_i,       // code on dcc_trim
+  input  logic [3:0]  post_code_i,      // code decoded on post_therm
+  input  logic        fe_req_i,
+  input  logic [7:0]  fe_offset_i,
+  input  logic [7:0]  margin_i,
+  input  logic [15:0] train_cycles_i,
+  input  logic [15:0] chk_err_i
+);
+
+  localparam logic [5:0] AddrCtrl        = 6'h00;
+  localparam logic [5:0] AddrStatus      = 6'h01;
+  localparam logic [5:0] AddrDccCode     = 6'h02;
+  localparam logic [5:0] AddrDccOvr      = 6'h03;
+  localparam logic [5:0] AddrPostCode    = 6'h04;
+  localparam logic [5:0] AddrPostOvr     = 6'h05;
+  localparam logic [5:0] AddrFeCmd       = 6'h06;
+  localparam logic [5:0] AddrFeStat      = 6'h07;
+  localparam logic [5:0] AddrMargin      = 6'h08;
+  localparam logic [5:0] AddrTrainCycles = 6'h09;
+  localparam logic [5:0] AddrChkErr      = 6'h0A;
+  localparam logic [5:0] AddrId          = 6'h0B;
+
+  // CTRL bits kept in storage: [5:2] and [0]; bit 1 (restart) is a pulse
+  logic [5:0]  ctrl_d, ctrl_q;
+  logic [4:0]  dcc_ovr_d, dcc_ovr_q;
+  logic [3:0]  post_ovr_d, post_ovr_q;
+  logic [15:0] fe_stat_d, fe_stat_q;
+  logic        restart_d, restart_q;
+  logic        chk_clr_d, chk_clr_q;
+
+  always_comb begin
+    // defaults: hold, no pulse
+    ctrl_d     = ctrl_q;
+    dcc_ovr_d  = dcc_ovr_q;
+    post_ovr_d = post_ovr_q;
+    fe_stat_d  = fe_stat_q;
+    restart_d  = 1'b0;
+    chk_clr_d  = 1'b0;
+    if (reg_we_i) begin
+      unique case (reg_addr_i)
+        AddrCtrl: begin
+          ctrl_d    = {reg_wdata_i[5:2], 1'b0, reg_wdata_i[0]};
+          restart_d = reg_wdata_i[1];
+        end
+        AddrDccOvr:  dcc_ovr_d  = reg_wdata_i[4:0];
+        AddrPostOvr: post_ovr_d = reg_wdata_i[3:0];
+        AddrFeStat:  fe_stat_d  = reg_wdata_i;
+        AddrChkErr:  chk_clr_d  = 1'b1;
+        default: ;  // read-only or unused address: the write is ignored
+      endcase
+    end
+  end
+
+  always_ff @(posedge clk_i or negedge rst_ni) begin
+    if (!rst_ni) begin
+      ctrl_q     <= 6'h11;
+      dcc_ovr_q  <= 5'd16;
+      post_ovr_q <= 4'd0;
+      fe_stat_q  <= '0;
+      restart_q  <= 1'b0;
+      chk_clr_q  <= 1'b0;
+    end else begin
+      ctrl_q     <= ctrl_d;
+      dcc_ovr_q  <= dcc_ovr_d;
+      post_ovr_q <= post_ovr_d;
+      fe_stat_q  <= fe_stat_d;
+      restart_q  <= restart_d;
+      chk_clr_q  <= chk_clr_d;
+    end
+  end
+
+  always_comb begin
+    reg_rdata_o = '0;
+    unique case (reg_addr_i)
+      AddrCtrl:        reg_rdata_o = {10'd0, ctrl_q};
+      AddrStatus:      reg_rdata_o = {4'd0, state_i, 2'd0, post_done_i, duty_done_i,
+                                      fail_cause_i, train_fail_i, train_done_i};
+      AddrDccCode:     reg_rdata_o = {11'd0, dcc_code_i};
+      AddrDccOvr:      reg_rdata_o = {11'd0, dcc_ovr_q};
+      AddrPostCode:    reg_rdata_o = {12'd0, post_code_i};
+      AddrPostOvr:     reg_rdata_o = {12'd0, post_ovr_q};
+      AddrFeCmd:       reg_rdata_o = {fe_req_i, 7'd0, fe_offset_i};
+      AddrFeStat:      reg_rdata_o = fe_stat_q;
+      AddrMargin:      reg_rdata_o = {8'd0, margin_i};
+      AddrTrainCycles: reg_rdata_o = train_cycles_i;
+      AddrChkErr:      reg_rdata_o = chk_err_i;
+      AddrId:          reg_rdata_o = ID;
+      default:         reg_rdata_o = '0;
+    endcase
+  end
+
+  assign train_en_o      = ctrl_q[0];
+  assign dcc_ovr_o       = ctrl_q[2];
+  assign post_ovr_o      = ctrl_q[3];
+  assign prbs_en_o       = ctrl_q[4];
+  assign chk_en_o        = ctrl_q[5];
+  assign restart_o       = restart_q;
+  assign chk_clr_o       = chk_clr_q;
+  assign dcc_ovr_code_o  = dcc_ovr_q;
+  assign post_ovr_code_o = post_ovr_q;
+  assign fe_ack_o        = fe_stat_q[15];
+  assign fe_count_o      = fe_stat_q[14:0];
+
+endmodule

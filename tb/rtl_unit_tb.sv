@@ -1,0 +1,277 @@
+// rtl_unit_tb: unit bench of the logic, run by tests/test_rtl.py with Icarus. One case
+// a run, chosen by +case=NAME; the bench prints `name = value` lines (and, for the
+// map and line cases, one line a clock edge) that the Python test compares with the
+// project's reference (benches/lanemeas/prbs.py and pam4.py) and with the values that
+// docs/registers.md gives.
+//   gen       first four words of a stand-alone prbs7 from seed 0x7F
+//   map       words from +words=FILE through adsteer_tx, tx_data at each clk_load edge
+//   line      CTRL.prbs_en: tx_data at each clk_load edge
+//   regs      register reads and writes, overrides on the pins
+//   checker   PRBS7 words from +words=FILE with CTRL.chk_en, one flipped bit at a time
+//   checker_rand  +nwords=N words from +words=FILE (cycled) between zero words, chk_en
+//   train     training against a bench far end and duty plant:
+//             +fe=nominal|closed|none, +duty=flip|stuck, +restart=1
+// The bench far end answers each toggle of FE_CMD.req 10 word clocks later (64 + 256
+// symbols) with FE_STAT = {req, count}: count 7 when the offset is above the margin
+// of the post code on post_therm (margins in fe_margin), else 0. The duty plant gives
+// dd_up = (dcc_trim > 12) (flip) or dd_up = 1 (stuck).
+`timescale 1ns / 1ps
+module rtl_unit_tb;
+
+  parameter int unsigned TRAIN_TIMEOUT = 8000;
+
+  logic        clk_word = 1'b0;
+  logic        clk_load = 1'b1;   // starts high so that its rising edges fall on clk_word's
+  logic        rst_n    = 1'b0;
+  logic [63:0] word     = '0;
+  logic [5:0]  reg_addr = '0;
+  logic [15:0] reg_wdata = '0;
+  logic        reg_we   = 1'b0;
+  logic        dd_up    = 1'b0;
+  logic [15:0] reg_rdata;
+  logic [31:0] tx_data;
+  logic [4:0]  dcc_trim;
+  logic [14:0] post_therm;
+  logic        train_done, train_fail;
+
+  always #2 clk_load = ~clk_load;   // 250 MHz
+  always #4 clk_word = ~clk_word;   // 125 MHz: rising at 4, 12, 20 ns, on clk_load rising edges
+
+  adsteer_tx #(.TRAIN_TIMEOUT(TRAIN_TIMEOUT)) dut (
+    .clk_word, .clk_load, .rst_n, .word, .reg_addr, .reg_wdata, .reg_we, .reg_rdata,
+    .tx_data, .dcc_trim, .post_therm, .dd_up, .train_done, .train_fail
+  );
+
+  // stand-alone generator for the gen case
+  logic [63:0] gen_word, gen_chk_unused_w;
+  logic [15:0] gen_err_unused;
+  prbs7 u_gen (
+    .clk_i (clk_word), .rst_ni (rst_n), .gen_word_o (gen_word),
+    .chk_word_i (64'd0), .chk_en_i (1'b0), .chk_clr_i (1'b0), .chk_err_o (gen_err_unused)
+  );
+
+  // ---------------------------------------------------------------- bus, on the falling edge
+  logic bus_busy = 1'b0;
+
+  task automatic wr(input logic [5:0] a, input logic [15:0] d);
+    @(negedge clk_word);
+    reg_addr = a; reg_wdata = d; reg_we = 1'b1;
+    @(negedge clk_word);
+    reg_we = 1'b0;
+  endtask
+
+  task automatic rd(input logic [5:0] a, output logic [15:0] d);
+    @(negedge clk_word);
+    reg_addr = a;
+    #1 d = reg_rdata;
+  endtask
+
+  task automatic show(input string name, input logic [5:0] a);
+    logic [15:0] d;
+    rd(a, d);
+    $display("%s = %0d", name, d);
+  endtask
+
+  // ---------------------------------------------------------------- edge counters and logs
+  int  wedge = 0, ledge = 0;
+  bit  log_tx = 1'b0;
+  always @(posedge clk_word) begin
+    if (log_tx) $display("word %0d %h", wedge, word);
+    wedge <= wedge + 1;
+  end
+  always @(posedge clk_load) begin
+    #1;
+    if (log_tx) $display("tx %0d %h", ledge, tx_data);
+    ledge = ledge + 1;
+  end
+
+  // ---------------------------------------------------------------- duty plant and far end
+  string duty_mode = "flip";
+  string fe_mode   = "nominal";
+  bit    duty_stuck = 1'b0;
+  int    fe_margin [16] = '{-1, 5, 10, 18, 25, 30, 33, 35, 37, 36, 34, 30, 26, 20, 12, 5};
+  int    fe_requests = 0;
+
+  always @(*) begin
+    if (duty_stuck) dd_up = 1'b1;
+    else dd_up = (dcc_trim > 5'd12);
+  end
+
+  function automatic int therm_code(input logic [14:0] t);
+    int c = 0;
+    for (int i = 0; i < 15; i++) c += int'(t[i]);
+    return c;
+  endfunction
+
+  task automatic far_end(input int clocks);
+    logic [15:0] cmd, last_req;
+    int margin, count;
+    last_req = 16'd0;
+    repeat (clocks) begin
+      rd(6'h06, cmd);
+      if (cmd[15] != last_req[0]) begin
+        last_req = {15'd0, cmd[15]};
+        fe_requests++;
+        repeat (10) @(negedge clk_word);
+        margin = (fe_mode == "closed") ? -1 : fe_margin[therm_code(post_therm)];
+        count = (int'(cmd[7:0]) > margin) ? 7 : 0;
+        if (fe_mode != "none") wr(6'h07, {cmd[15], 15'(count)});
+      end
+      if (train_done || train_fail) break;
+    end
+  endtask
+
+  // ---------------------------------------------------------------- cases
+  string       tcase;
+  string       wfile;
+  logic [63:0] words [64];
+  logic [15:0] d;
+  int          restart;
+  int          widx = 0;
+  int          nwords;
+
+  task automatic reset_release();
+    repeat (4) @(posedge clk_word);
+    @(negedge clk_word) rst_n = 1'b1;
+  endtask
+
+  // the bus is ignored until the word domain leaves reset, two word clocks after rst_n
+  task automatic bus_ready();
+    repeat (2) @(negedge clk_word);
+  endtask
+
+  task automatic summary();
+    show("status", 6'h01);
+    show("dcc_code", 6'h02);
+    show("post_code", 6'h04);
+    show("margin", 6'h08);
+    show("train_cycles", 6'h09);
+    $display("train_done = %0d", train_done);
+    $display("train_fail = %0d", train_fail);
+    $display("dcc_trim = %0d", dcc_trim);
+    $display("post_therm = %0d", post_therm);
+    $display("fe_requests = %0d", fe_requests);
+  endtask
+
+  initial begin
+    if (!$value$plusargs("case=%s", tcase)) $fatal(1, "rtl_unit_tb: no +case");
+    void'($value$plusargs("duty=%s", duty_mode));
+    duty_stuck = (duty_mode == "stuck");
+    void'($value$plusargs("fe=%s", fe_mode));
+    if (!$value$plusargs("restart=%d", restart)) restart = 0;
+    if (!$value$plusargs("nwords=%d", nwords)) nwords = 64;
+    if ($value$plusargs("words=%s", wfile)) $readmemh(wfile, words);
+
+    if (tcase == "gen") begin
+      reset_release();               // the generator's first word until the next edge
+      for (int k = 0; k < 4; k++) begin
+        #1 $display("gen %0d %h", k, gen_word);
+        @(negedge clk_word);
+      end
+    end else if (tcase == "map") begin
+      reset_release();
+      bus_ready();
+      wr(6'h00, 16'h000E);          // dcc_ovr, post_ovr, restart: training ends at once
+      repeat (2) @(negedge clk_word);
+      log_tx = 1'b1;
+      for (int k = 0; k < 64; k++) begin
+        @(negedge clk_word) word = words[k];
+      end
+      repeat (4) @(negedge clk_word);
+      log_tx = 1'b0;
+    end else if (tcase == "line") begin
+      reset_release();
+      bus_ready();
+      wr(6'h00, 16'h001E);          // prbs_en with both overrides and a restart
+      repeat (4) @(negedge clk_word);
+      log_tx = 1'b1;
+      repeat (20) @(negedge clk_word);
+      log_tx = 1'b0;
+    end else if (tcase == "regs") begin
+      reset_release();
+      bus_ready();
+      show("id", 6'h0B);
+      show("ctrl_reset", 6'h00);
+      show("dcc_ovr_reset", 6'h03);
+      show("post_ovr_reset", 6'h05);
+      wr(6'h03, 16'hFFF5);  show("dcc_ovr_w", 6'h03);
+      wr(6'h05, 16'hFFFB);  show("post_ovr_w", 6'h05);
+      wr(6'h0B, 16'h1234);  show("id_after_write", 6'h0B);
+      wr(6'h07, 16'h8123);  show("fe_stat_w", 6'h07);
+      show("unused_0x20", 6'h20);
+      wr(6'h00, 16'hFFFF);  show("ctrl_w", 6'h00);
+      repeat (3) @(negedge clk_word);
+      show("dcc_code", 6'h02);
+      show("post_code", 6'h04);
+      show("status", 6'h01);
+      show("train_cycles", 6'h09);
+      $display("dcc_trim = %0d", dcc_trim);
+      $display("post_therm = %0d", post_therm);
+      $display("train_done = %0d", train_done);
+      $display("train_fail = %0d", train_fail);
+    end else if (tcase == "checker") begin
+      word = words[0];
+      reset_release();
+      bus_ready();
+      fork
+        begin
+          for (widx = 1; widx < 64; widx++) begin
+            @(negedge clk_word);
+            word = words[widx];
+            if (widx == 20) word[20] = ~word[20];   // one flipped bit inside a word
+            if (widx == 40) word[62] = ~word[62];   // one flipped bit next to a word edge
+            if (widx == 55) word[5] = ~word[5];     // not counted: chk_en is off by then
+          end
+        end
+        begin
+          wr(6'h00, 16'h003D);       // chk_en with the reset's bits
+          while (widx < 16) @(negedge clk_word);
+          show("chk_err_clean", 6'h0A);
+          while (widx < 28) @(negedge clk_word);
+          show("chk_err_flip1", 6'h0A);
+          wr(6'h0A, 16'h0000);
+          show("chk_err_cleared", 6'h0A);
+          while (widx < 50) @(negedge clk_word);
+          show("chk_err_flip2", 6'h0A);
+          wr(6'h00, 16'h001D);       // chk_en off: a flip is not counted
+          while (widx < 63) @(negedge clk_word);
+          show("chk_err_disabled", 6'h0A);
+        end
+      join
+    end else if (tcase == "checker_rand") begin
+      reset_release();
+      bus_ready();
+      wr(6'h00, 16'h003D);           // chk_en with the reset's bits; word stays 0
+      repeat (2) @(negedge clk_word);
+      for (int k = 0; k < nwords; k++) begin
+        @(negedge clk_word) word = words[k % 64];
+      end
+      @(negedge clk_word) word = '0;
+      repeat (10) @(negedge clk_word);
+      show("chk_err_rand", 6'h0A);
+    end else if (tcase == "train") begin
+      reset_release();
+      bus_ready();
+      far_end(TRAIN_TIMEOUT + 200);
+      repeat (4) @(negedge clk_word);
+      summary();
+      if (restart != 0) begin
+        fe_requests = 0;
+        wr(6'h00, 16'h0013);
+        @(negedge clk_word);
+        $display("after_restart_done = %0d", train_done);
+        $display("after_restart_fail = %0d", train_fail);
+        far_end(TRAIN_TIMEOUT + 200);
+        repeat (4) @(negedge clk_word);
+        show("restart_status", 6'h01);
+        show("restart_post_code", 6'h04);
+        show("restart_train_cycles", 6'h09);
+      end
+    end else begin
+      $fatal(1, "rtl_unit_tb: unknown case %s", tcase);
+    end
+    $display("end = 1");
+    $finish;
+  end
+
+endmodule

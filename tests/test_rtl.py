@@ -1,0 +1,270 @@
+"""The logic (rtl/): Verilator lint, and unit checks of adsteer_tx in Icarus
+(tb/rtl_unit_tb.sv) against the project's reference (benches/lanemeas/prbs.py and
+pam4.py) and the register map of docs/registers.md. Each check fails, never skips,
+when a tool is missing."""
+import os
+import random
+import re
+import shutil
+import subprocess
+
+import pytest
+
+from lanemeas import pam4, prbs
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+RTL = [os.path.join(ROOT, "rtl", f) for f in
+       ("prbs7.sv", "pam4_map.sv", "regs.sv", "train_seq.sv", "adsteer_tx.sv")]
+BENCH = os.path.join(ROOT, "tb", "rtl_unit_tb.sv")
+RUN = os.path.join(ROOT, "build", "rtl", "unit")
+# margins of the bench far end, mV, per post code (tb/rtl_unit_tb.sv, fe_margin)
+FE_MARGIN = [-1, 5, 10, 18, 25, 30, 33, 35, 37, 36, 34, 30, 26, 20, 12, 5]
+STEP = 4
+
+
+def tool(name):
+    path = shutil.which(name)
+    assert path, f"{name} is not on PATH: the logic checks need it"
+    return path
+
+
+def word_int(bits):
+    return sum(b << i for i, b in enumerate(bits))
+
+
+def int_bits(v, n):
+    return [(v >> i) & 1 for i in range(n)]
+
+
+@pytest.fixture(scope="module")
+def sim():
+    """Compile the bench once (and once more with TRAIN_TIMEOUT = 300); return a
+    runner of one case that gives the bench's lines."""
+    tool("iverilog")
+    tool("vvp")
+    os.makedirs(RUN, exist_ok=True)
+    images = {}
+    for tag, extra in (("default", []), ("tt300", ["-Prtl_unit_tb.TRAIN_TIMEOUT=300"])):
+        out = os.path.join(RUN, f"rtl_unit_{tag}.vvp")
+        subprocess.run(["iverilog", "-g2012", "-Wno-timescale", "-s", "rtl_unit_tb",
+                        "-o", out, *extra, *RTL, BENCH],
+                       check=True, capture_output=True, text=True)
+        images[tag] = out
+
+    def run(*args, image="default"):
+        p = subprocess.run(["vvp", "-n", images[image], *args],
+                           capture_output=True, text=True, timeout=300)
+        assert p.returncode == 0, p.stdout + p.stderr
+        lines = p.stdout.splitlines()
+        assert "end = 1" in lines, "the bench did not reach its end:\n" + p.stdout
+        return lines
+    return run
+
+
+def figures(lines):
+    out = {}
+    for ln in lines:
+        m = re.fullmatch(r"(\w+) = (-?\d+)", ln.strip())
+        if m:
+            out[m.group(1)] = int(m.group(2))
+    return out
+
+
+def logged(lines, tag):
+    out = {}
+    for ln in lines:
+        w = ln.split()
+        if len(w) == 3 and w[0] == tag:
+            out[int(w[1])] = int(w[2], 16)
+    return out
+
+
+def halves(word_bits):
+    """The two 32-bit bus words of one 64-bit word, from the Python reference."""
+    return [word_int(b) for b in pam4.bus_words(pam4.bits_to_symbols(word_bits))]
+
+
+def bus_bits(tx):
+    """Line bits of one bus word: symbol s = (g1, g0) with g1 = MSB, g0 = MSB ^ LSB."""
+    bits = []
+    for s in range(16):
+        msb, lsb = (tx >> s) & 1, (tx >> (16 + s)) & 1
+        bits += [msb, msb ^ lsb]
+    return bits
+
+
+def test_verilator_lint_clean():
+    tool("verilator")
+    p = subprocess.run(["verilator", "--lint-only", "-Wall", "--top-module", "adsteer_tx", *RTL],
+                       capture_output=True, text=True)
+    assert p.returncode == 0 and "%Warning" not in p.stderr, p.stderr
+
+
+def test_generator_matches_reference(sim):
+    gen = logged(sim("+case=gen"), "gen")
+    bits = []
+    for k in range(4):
+        bits += int_bits(gen[k], 64)
+    assert bits[:254] == prbs.prbs7(254)
+    assert bits[:7] == [1] * 7       # the seed 0x7F comes out first
+
+
+def test_word_maps_to_tx_data(sim, tmp_path):
+    rng = random.Random(7)
+    words = [rng.getrandbits(64) for _ in range(60)]
+    # symbol j of word 0 has level index j % 4 and word 1 is all one level: each
+    # position and each Gray pair is distinguishable
+    pairs = [(0, 0), (0, 1), (1, 1), (1, 0)]
+    words[0] = word_int([b for j in range(32) for b in pairs[j % 4]])
+    words[1] = word_int([0, 1] * 32)
+    words += [0] * 4
+    f = tmp_path / "words.hex"
+    f.write_text("".join(f"{w:016x}\n" for w in words))
+    lines = sim("+case=map", f"+words={f}")
+    wlog, txlog = logged(lines, "word"), logged(lines, "tx")
+    checked = 0
+    for k, w in wlog.items():
+        if w == 0 or 2 * k + 4 not in txlog:
+            continue
+        first, second = halves(int_bits(w, 64))
+        # the word sampled at word edge k is on tx_data after load edges 2k+3 and 2k+4
+        assert txlog[2 * k + 3] == first, f"word edge {k}: first half"
+        assert txlog[2 * k + 4] == second, f"word edge {k}: second half"
+        checked += 1
+    assert checked >= 50
+    # known answers, by hand: word 0 has symbols 00 01 11 10 ... (MSB 0 0 1 1, LSB
+    # 0 1 0 1 a group of four); word 1 is all 01 (level -1: MSB 0, LSB 1)
+    k0 = next(k for k, w in wlog.items() if w == words[0])
+    assert txlog[2 * k0 + 3] == txlog[2 * k0 + 4] == 0xAAAACCCC
+    assert txlog[2 * k0 + 5] == txlog[2 * k0 + 6] == 0xFFFF0000
+
+
+def test_line_carries_prbs7_in_order(sim):
+    txlog = logged(sim("+case=line"), "tx")
+    bits = []
+    for e in sorted(txlog):
+        bits += bus_bits(txlog[e])
+    assert len(bits) >= 254
+    assert prbs.check_prbs7(bits) == 0
+    ref = prbs.prbs7(127)
+    offsets = [o for o in range(127) if all(bits[i] == ref[(i + o) % 127] for i in range(len(bits)))]
+    assert len(offsets) == 1
+
+
+def test_register_reads_and_writes(sim):
+    f = figures(sim("+case=regs"))
+    assert f["id"] == 0xAD57 and f["id_after_write"] == 0xAD57
+    assert f["ctrl_reset"] == 0x0011
+    assert f["dcc_ovr_reset"] == 16 and f["post_ovr_reset"] == 0
+    assert f["dcc_ovr_w"] == 0x15 and f["post_ovr_w"] == 0xB
+    assert f["fe_stat_w"] == 0x8123
+    assert f["unused_0x20"] == 0
+    assert f["ctrl_w"] == 0x3D             # restart reads 0
+    # both overrides and a restart: trained at once with the override codes on the pins
+    assert f["dcc_code"] == 0x15 and f["dcc_trim"] == 0x15
+    assert f["post_code"] == 0xB and f["post_therm"] == (1 << 11) - 1
+    assert f["train_done"] == 1 and f["train_fail"] == 0
+    assert f["status"] == (8 << 8) | 0x31
+    assert f["train_cycles"] == 1          # both overrides: done at the start edge
+
+
+def test_checker_counts_an_injected_error(sim, tmp_path):
+    b = prbs.prbs7(64 * 64)
+    f = tmp_path / "prbs.hex"
+    f.write_text("".join(f"{word_int(b[64 * k:64 * k + 64]):016x}\n" for k in range(64)))
+    r = figures(sim("+case=checker", f"+words={f}"))
+    assert r["chk_err_clean"] == 0
+    assert r["chk_err_flip1"] == 3        # one flipped bit breaks three relations
+    assert r["chk_err_cleared"] == 0
+    assert r["chk_err_flip2"] == 3        # across the word edge too
+    assert r["chk_err_disabled"] == 3     # not counted with chk_en off
+
+
+@pytest.mark.parametrize("nwords", [20, 2600])
+def test_checker_counts_random_words(sim, tmp_path, nwords):
+    """Random words between zero words: CHK_ERR is the number of broken relations
+    of the whole bit stream (benches/lanemeas/prbs.check_prbs7), saturated at 0xFFFF
+    (2600 words carry about 83000)."""
+    rng = random.Random(11)
+    words = [rng.getrandbits(64) for _ in range(64)]
+    f = tmp_path / "rand.hex"
+    f.write_text("".join(f"{w:016x}\n" for w in words))
+    r = figures(sim("+case=checker_rand", f"+words={f}", f"+nwords={nwords}"))
+    stream = [0] * 64
+    for k in range(nwords):
+        stream += int_bits(words[k % 64], 64)
+    stream += [0] * 64 * 11
+    expect = min(prbs.check_prbs7(stream), 0xFFFF)
+    assert (expect == 0xFFFF) == (nwords > 2000)
+    assert r["chk_err_rand"] == expect
+
+
+def expected_post_search(margins):
+    """(code, margin) that the post search of docs/registers.md must choose."""
+    best = None
+    for c, m in enumerate(margins):
+        off = best[1] + STEP if best else 0
+        while off <= m:
+            best = (c, off)
+            off += STEP
+    return best
+
+
+def test_expected_post_search_helper():
+    assert expected_post_search(FE_MARGIN) == (8, 36)
+    # the first of two equal margins is kept, in both orders
+    assert expected_post_search([-1, 9, 8]) == (1, 8)
+    assert expected_post_search([-1, 8, 9]) == (1, 8)
+    assert expected_post_search([-1, 8, 12]) == (2, 12)
+    assert expected_post_search([-1] * 16) is None
+
+
+def status(done, fail, cause, duty, post, state):
+    return (state << 8) | (post << 5) | (duty << 4) | (cause << 2) | (fail << 1) | done
+
+
+def test_training_nominal(sim):
+    f = figures(sim("+case=train"))
+    code, margin = expected_post_search(FE_MARGIN)
+    assert f["train_done"] == 1 and f["train_fail"] == 0
+    assert f["dcc_code"] == 12 and f["dcc_trim"] == 12   # first code whose dd_up is 0
+    assert f["post_code"] == code and f["margin"] == margin
+    assert f["post_therm"] == (1 << code) - 1
+    assert f["status"] == status(1, 0, 0, 1, 1, 8)
+    assert 0 < f["train_cycles"] < 4000
+
+
+def test_training_restart(sim):
+    f = figures(sim("+case=train", "+restart=1"))
+    assert f["after_restart_done"] == 0 and f["after_restart_fail"] == 0
+    assert f["restart_status"] == status(1, 0, 0, 1, 1, 8)
+    assert f["restart_post_code"] == f["post_code"]
+    assert f["restart_train_cycles"] == f["train_cycles"]
+
+
+def test_training_closed_channel_fails_cause_2(sim):
+    f = figures(sim("+case=train", "+fe=closed"))
+    assert f["train_done"] == 0 and f["train_fail"] == 1
+    assert f["status"] == status(0, 1, 2, 1, 0, 9)
+    assert f["fe_requests"] == 16            # one request a code, then the flag
+    assert f["train_cycles"] < 8000          # flagged before the time-out
+
+
+def test_training_duty_end_of_range_fails_cause_1(sim):
+    f = figures(sim("+case=train", "+duty=stuck"))
+    assert f["train_fail"] == 1 and f["train_done"] == 0
+    assert f["status"] == status(0, 1, 1, 0, 0, 9)
+    assert f["dcc_code"] == 0
+    assert f["train_cycles"] == 17 * 32 + 1  # readings at codes 16..0, DUTY_SETTLE each
+
+
+def test_training_request_timeout_fails_cause_3(sim):
+    f = figures(sim("+case=train", "+fe=none"))
+    assert f["train_fail"] == 1 and f["status"] == status(0, 1, 3, 1, 0, 9)
+    assert f["fe_requests"] == 1
+
+
+def test_training_timeout_counts_train_timeout(sim):
+    f = figures(sim("+case=train", image="tt300"))
+    assert f["train_fail"] == 1 and f["status"] & 0xF == 0b1110   # fail, cause 3
+    assert f["train_cycles"] == 300
