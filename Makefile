@@ -11,7 +11,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CORNER ?= tt_1v80_25C
 CORNERS := tt_1v80_25C ss_1v71_85C ff_1v89_0C
 
-.PHONY: help setup test unit signoff lane model levels taps rtl channel blocks sweep-post clean
+.PHONY: help setup test unit signoff lane model levels taps rtl logic energy channel blocks sweep-post sweep-cross clean
 
 help:            ## this list
 	@grep -E '^[a-z-]+:.*## ' $(MAKEFILE_LIST) | sed -e 's/:.*## /\t/' | expand -t 17
@@ -53,9 +53,18 @@ rtl: $(PY)       ## the logic: Verilator lint and unit checks in Icarus, then th
 	$(PY) -m pytest -q tests/test_rtl.py
 	tb/reset_tb.sh
 
-channel: $(PY)   ## regenerate benches/channel.sp and docs/channel_loss.png (under a minute)
-	$(PY) benches/channel_gen.py
-	$(PY) benches/plot_channel.py
+sweep-cross: $(PY) ## cmlmux4 swing against the icell's 99 % steering step, three corners and two cross corners (about a minute)
+	$(PY) benches/crosscorner.py
+
+logic: $(PY)     ## bench logic: the self-checking logic bench on the model (Verilator) and the Icarus reset test (about a CPU minute)
+	$(PY) benches/logic.py
+
+energy: $(PY)    ## the energy budget block by block at CORNER, beside bench lane's figure (about 1 min)
+	$(PY) model/energy.py --corner $(CORNER)
+
+channel: $(PY)   ## regenerate benches/channel/channel.sp and docs/channel_loss.png (under a minute)
+	$(PY) benches/channel/channel_gen.py
+	$(PY) benches/channel/plot_channel.py
 
 blocks: $(PY)    ## every block bench at CORNER, one after another (half an hour or more)
 	@set -e; for d in benches/blocks/*_tb.sp; do echo "== $$d"; \

@@ -26,7 +26,14 @@ def header(corner, seed=1, mismatch=False):
     from the fixed seed, as signoff's samples do."""
     if corner not in CORNERS:
         raise KeyError(f"unknown corner {corner!r}; known: {', '.join(CORNERS)}")
-    proc, vdd, temp, res, cap = CORNERS[corner]
+    return header_of(corner, *CORNERS[corner], seed=seed, mismatch=mismatch)
+
+
+def header_of(title, proc, vdd, temp, res, cap, seed=1, mismatch=False):
+    """The model header of any combination of device process, supply,
+    temperature and resistor / capacitor corner (a cross corner too)."""
+    if res not in _NOM or cap not in _NOM:
+        raise KeyError(f"unknown res / cap corner {res!r} / {cap!r}")
     root = os.environ.get("PDK_ROOT")
     if not root:
         raise RuntimeError("PDK_ROOT is not set")
@@ -34,7 +41,7 @@ def header(corner, seed=1, mismatch=False):
     if not os.path.isdir(comb):
         raise RuntimeError(f"kit models not found: {comb}")
     lines = [
-        f"* {corner}",
+        f"* {title}: devices {proc}, res {res}, cap {cap}, {vdd:g} V, {temp:g} C",
         f".param MC_MM_SWITCH={1 if mismatch else 0}",
         ".param MC_PR_SWITCH=0",
         ".param corner_factor=1",
@@ -52,8 +59,8 @@ def header(corner, seed=1, mismatch=False):
         f".include {comb}/rescap/res_{res}__cap_{cap}.spice",
         f".include {comb}/rescap/res_{res}__cap_{cap}__lin.spice",
         f".option seed={seed}",
-        f".temp {temp}",
-        f".param vdd={vdd}",
+        f".temp {temp:g}",
+        f".param vdd={vdd:g}",
     ]
     return "\n".join(lines) + "\n"
 

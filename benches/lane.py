@@ -1,26 +1,55 @@
-"""The lane bench: the whole transistor lane carrying PRBS7 at 4 GBd through
-pads and channel to the far-end slicer.
+"""The lane and model benches: one script, a mode a bench.
 
-    python3 benches/lane.py lane                      # under signoff (bench lane)
+    python3 benches/lane.py model                     # bench model, under signoff
+    python3 benches/lane.py lane                      # bench lane, under signoff
     python3 benches/lane.py lane --corner tt_1v80_25C  # outside signoff, build/lane/CORNER
+    python3 benches/lane.py lane --corner C --dcc 16 --post 12   # at given codes, no training
     python3 benches/lane.py lane --standin             # whole-transmitter stand-in (tests)
     python3 benches/lane.py lane --frontend-standin    # transistor output stage and bias only
     python3 benches/lane.py lane --dir D --remeasure   # measure and plot the wave of an earlier run in D
 
-Under signoff the script reads $SIGNOFF_HEADER (models of the corner),
+Each mode reads as inputs, deck, simulate, measure, report.
+
+Inputs. Under signoff the script reads $SIGNOFF_HEADER (models of the corner),
 $SIGNOFF_NETLIST (the leaf cells), $SIGNOFF_VDD and works in $SIGNOFF_DIR.
-Outside signoff it writes the header with benches/corners.py and takes the cells
-from spice/. It builds one deck (models, cells, spice/txout.sp, spice/lane.sp,
-benches/channel.sp, benches/farend.sp, the sources), runs ngspice once with one
-thread, reads the far-end differential voltage, the lane's supply current and
-the reference pin, and prints the figures:
+Outside signoff it writes the header with benches/corners.py and takes the
+cells that signoff/lane.toml lists from spice/.
+
+Model (both modes). The block simulations of benches/model.py run at the corner
+on the same cells, the real RTL trains on the real-number model with their
+parameters, and the codes it found (DCC trim, post tap) are printed with the
+word clocks it took (model.train_cycles) and whether it flagged the closed
+channel (model.closed_channel_flagged).
+
+Lane (mode lane). One ngspice deck: models, cells, spice/txout.sp,
+spice/lane.sp, the channel and the far end, the bench sources; the lane runs
+at the codes the logic found. ngspice runs once with one thread and saves only
+the vectors the measurement reads: the far-end differential voltage, the pads,
+the lane's supply current, the reference pin, dd_up, the eight serialiser
+outputs, the four corrected 1 GHz phases, the eight retimed streams and the
+four pulses. Figures:
 
     prbs_bits, prbs_errors        PRBS7 bits compared at the far end, and errors
     eye_height_mv, eye_width_ui   smallest of the three eyes at the slicer's phase
     energy_pj_per_bit             lane supply and reference power / 8 Gb/s
+    energy_farend_pj_per_bit      power the far-end termination supply delivers
+                                  into the pads / 8 Gb/s (no row; an estimate)
+    setup_margin_ps, hold_margin_ps   worst over the eight retimers: serialiser
+                                  output against the rising corrected phase
+    mux_setup_ps                  worst over the main mux inputs: stream k settled
+                                  before pulse pk rises
+    post_hold_ps                  worst over the post mux inputs: stream k-1 held
+                                  after pulse pk falls (the tightest, by the plan)
     dd_up                         the duty detector's output at the end (0 or 1)
+    model_error_pct               the model's eye height against the lane's
+    model_eye_height_mv           the model's eye on the same bits (no row)
+    model_pd_eye_height_mv        the model's worst-case eye by peak distortion of
+                                  its pulse response (no row)
 
-It exits non-zero when ngspice fails or anything it needs cannot be read.
+Then the model plays the same bits at the same codes on the same channel, and
+its far-end wave is measured by the same eye code. The figures are printed and
+written to figures.txt beside the wave; the script exits non-zero when ngspice
+fails or anything it needs cannot be read.
 
 The stand-in (--standin) replaces the whole transmitter by two Thevenin sources
 (vdd - I x 50 ohm behind 50 ohm, PWL with 40 ps edges, a fixed latency): it
@@ -31,12 +60,11 @@ The front-end stand-in (--frontend-standin) keeps the transistor output stage
 (spice/txout.sp) and bias, and replaces what drives them (serialisers, retimers,
 pulse generator, clock path) by PWL sources through 100 ohm with 40 ps edges,
 timed as the timing plan says: stream q changes at q x 250 ps within each 1 ns,
-pulse k is high from (k+1) x 250 ps. It is the step between the two, used to
-choose the post-tap code on the real output stage.
+pulse k is high from (k+1) x 250 ps. It is the step between the two; `make
+sweep-post` runs it at every post-tap code.
 """
 import argparse
 import os
-import subprocess
 import sys
 
 HERE = os.path.dirname(os.path.abspath(__file__))
@@ -44,7 +72,9 @@ ROOT = os.path.dirname(HERE)
 sys.path.insert(0, HERE)
 
 import corners  # noqa: E402
-from lanemeas import eye, energy, pam4, prbs, spicedata  # noqa: E402
+from lanemeas import eye, energy, pam4, prbs, spicedata, timing  # noqa: E402
+import config  # noqa: E402
+import spicerun  # noqa: E402
 
 # ---- parameters of the bench -------------------------------------------------
 UI = 250e-12              # s, 4 GBd
@@ -72,6 +102,8 @@ NCOMPARE = 128            # symbols compared (256 bits, at least 254)
 LAT_MAX = 16e-9           # s, the largest latency searched, sources to far end
 TAIL = 3e-9               # s simulated after the compared window
 TSTEP_MAX = 5e-12         # s, largest transient step
+TIMING_FROM = 8e-9        # s, retimer setup / hold measured from here to the end
+R_FAREND = 50.0           # ohm, each far-end termination resistor (benches/farend.sp)
 
 
 def pulse(name, node, v, t0, period, duty=0.5):
@@ -149,8 +181,17 @@ def frontend_standin(vdd, symbols, post):
     return "".join(s)
 
 
-def deck(header, netlist, vdd, tend, symbols, standin=False, post=None, frontend=False):
+SER = ("sm0", "sl0", "sm1", "sl1", "sm2", "sl2", "sm3", "sl3")   # serialiser outputs
+KPH = ("k0", "k90", "k180", "k270")                               # corrected 1 GHz phases
+RET = ("m0", "l0", "m1", "l1", "m2", "l2", "m3", "l3")           # retimer outputs (streams)
+PUL = ("p0", "p1", "p2", "p3")                                   # 25 % pulses
+
+
+def deck(header, netlist, vdd, tend, symbols, standin=False, post=None, frontend=False,
+         dcc=None):
+    """The lane deck at post-tap code post and DCC code dcc (defaults POST_CODE, DCC_CODE)."""
     post = POST_CODE if post is None else post
+    dcc = DCC_CODE if dcc is None else dcc
     inc = lambda p: f".include {p}\n"   # noqa: E731
     s = ["* Adsteer lane bench: PRBS7 at 4 GBd through pads and channel\n",
          inc(header)]
@@ -158,7 +199,7 @@ def deck(header, netlist, vdd, tend, symbols, standin=False, post=None, frontend
         s += [inc(netlist), inc(os.path.join(ROOT, "spice", "txout.sp"))]
     if not standin and not frontend:
         s.append(inc(os.path.join(ROOT, "spice", "lane.sp")))
-    s += [inc(os.path.join(HERE, "channel.sp")), inc(os.path.join(HERE, "farend.sp"))]
+    s += [inc(os.path.join(HERE, "channel", "channel.sp")), inc(os.path.join(HERE, "farend.sp"))]
     s.append(f".param vsup={vdd}\n")
     s.append("* supplies: the lane's own, the far end's, the bench's\n")
     s.append(f"Vdd vdd 0 {vdd}\nVtt vtt 0 {vdd}\nVbench vbench 0 {vdd}\n")
@@ -207,7 +248,7 @@ def deck(header, netlist, vdd, tend, symbols, standin=False, post=None, frontend
             col = [w[b] for w in words]
             s.append(pwl_bits(f"d{b}", f"d{b}", vdd, col, TLD + TDATA, T250))
         s.append("* static controls through 1 kohm: DCC code and post-tap code\n")
-        for i, v in enumerate(trim_bits(DCC_CODE)):
+        for i, v in enumerate(trim_bits(dcc)):
             s.append(f"Vtrim{i} trim{i}_s 0 {vdd * v}\nRtrim{i} trim{i}_s trim{i} {RCTL}\n")
         for i, v in enumerate(therm(post)):
             s.append(f"Vt{i} t{i}_s 0 {vdd * v}\nRt{i} t{i}_s t{i} {RCTL}\n")
@@ -222,15 +263,21 @@ def deck(header, netlist, vdd, tend, symbols, standin=False, post=None, frontend
                  f"+ ck1g_0 ck1g_90 ck1g_180 ck1g_270 clkw {tr}\n+ {t}\n"
                  f"+ dd_up iref padp padn vdd 0 lane\n")
     s.append("* channel and far end\nXch padp padn fp fn 0 channel\nXfe fp fn vtt farend\n")
-    probes = "v(fp) v(fn) v(padp) v(padn)" + ("" if standin else " i(vdd) v(iref) v(dd_up)")
-    s.append(f"""* analysis
+    probes = ["v(fp)", "v(fn)", "v(padp)", "v(padn)"]
+    if not standin:
+        probes += ["i(vdd)", "v(iref)", "v(dd_up)"]
+    if not standin and not frontend:
+        probes += [f"v(xlane.{n})" for n in SER + KPH + RET + PUL]
+    pr = " ".join(probes)
+    s.append(f"""* analysis: only the vectors the measurement reads are kept
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
+save {pr}
 tran 1p {tend:.6e} 0 {TSTEP_MAX:.3e}
-wrdata wave.txt {probes}
+wrdata wave.txt {pr}
 quit
 .endc
 .end
@@ -238,8 +285,13 @@ quit
     return "".join(s)
 
 
-def measure(wavefile, vdd, symbols, standin=False):
-    need = ["v(fp)", "v(fn)"] + ([] if standin else ["i(vdd)", "v(iref)", "v(dd_up)"])
+def measure(wavefile, vdd, symbols, standin=False, frontend=False):
+    need = ["v(fp)", "v(fn)", "v(padp)", "v(padn)"]
+    if not standin:
+        need += ["i(vdd)", "v(iref)", "v(dd_up)"]
+    lane_probes = not standin and not frontend
+    if lane_probes:
+        need += [f"v(xlane.{n})" for n in SER + KPH + RET + PUL]
     w = spicedata.read_wrdata(wavefile, need=need)
     t = w["time"]
     v = w["v(fp)"] - w["v(fn)"]
@@ -261,7 +313,37 @@ def measure(wavefile, vdd, symbols, standin=False):
         # i(vdd) is the current into the source's + node: the lane draws -i(vdd)
         r["energy_pj_per_bit"] = energy.energy_pj_per_bit(
             t, -w["i(vdd)"], vdd, w["v(iref)"], IREF, t1, t2)
+        r["energy_farend_pj_per_bit"] = energy.farend_share_pj_per_bit(
+            t, w["v(padp)"], w["v(padn)"], w["v(fp)"], w["v(fn)"], vdd, R_FAREND, t1, t2)
         r["dd_up"] = 1 if w["v(dd_up)"][-1] > vdd / 2 else 0
+    if lane_probes:
+        # retimer q (MSB and LSB) samples its serialiser's output on corrected phase q
+        su, ho = [], []
+        tw1, tw2 = TIMING_FROM, t[-1] - T1G
+        for n in SER:
+            q = int(n[2])
+            s_, h_, _ = timing.setup_hold(t, w[f"v(xlane.{n})"], w[f"v(xlane.{KPH[q]})"],
+                                          vdd / 2, tw1, tw2, T1G)
+            su.append((s_, n))
+            ho.append((h_, n))
+        r["setup_margin_ps"], r["setup_worst"] = min(su)[0] * 1e12, min(su)[1]
+        r["hold_margin_ps"], r["hold_worst"] = min(ho)[0] * 1e12, min(ho)[1]
+        # the muxes: main input k is stream k, switched by pulse pk; its data must
+        # have settled before pk rises (setup against pk's rising edge). Post input
+        # k is stream k-1 (mod 4), which must hold until pk has fallen (hold
+        # against pk's falling edge: the rising edge of vdd - v(pk)). Times at vdd/2.
+        ms, ph = [], []
+        for k in range(4):
+            pk = w[f"v(xlane.p{k})"]
+            for kind in ("m", "l"):
+                s_, _, _ = timing.setup_hold(t, w[f"v(xlane.{kind}{k})"], pk, vdd / 2,
+                                             tw1, tw2, T1G)
+                ms.append((s_, f"{kind}{k}/p{k}"))
+                _, h_, _ = timing.setup_hold(t, w[f"v(xlane.{kind}{(k - 1) % 4})"], vdd - pk,
+                                             vdd / 2, tw1, tw2, T1G)
+                ph.append((h_, f"{kind}{(k - 1) % 4}/p{k}"))
+        r["mux_setup_ps"], r["mux_setup_worst"] = min(ms)[0] * 1e12, min(ms)[1]
+        r["post_hold_ps"], r["post_hold_worst"] = min(ph)[0] * 1e12, min(ph)[1]
     r["t"], r["v"] = t, v
     return r
 
@@ -297,105 +379,266 @@ def plot_eye(r, path, title):
     Image.open(buf).convert("RGB").quantize(64).save(path, optimize=True)
 
 
+class Run:
+    """Where a bench run works and what it simulates: corner, supply, model
+    header, cell netlist, run folder."""
+
+    def __init__(self, corner, vdd, header, netlist, work, signoff):
+        self.corner, self.vdd, self.header, self.netlist = corner, vdd, header, netlist
+        self.work, self.signoff = work, signoff
+
+
+def say(msg):
+    """Progress on stderr (signoff keeps it in the bench's log)."""
+    print(f"lane bench: {msg}", file=sys.stderr, flush=True)
+
+
+def inputs(a):
+    """The run's corner, models and cells: signoff's, or written here outside it."""
+    if os.environ.get("SIGNOFF_DIR") and not a.corner:
+        return Run(os.environ.get("SIGNOFF_CORNER", "?"), float(os.environ["SIGNOFF_VDD"]),
+                   os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
+                   os.environ["SIGNOFF_DIR"], True)
+    corner = a.corner or "tt_1v80_25C"
+    tag = "_standin" if a.standin else "_frontend" if a.frontend_standin else ""
+    work = os.path.abspath(a.dir or os.path.join(ROOT, "build", "lane", corner + tag))
+    os.makedirs(work, exist_ok=True)
+    header = os.path.join(work, "header.spice")
+    if not a.remeasure:
+        with open(header, "w") as f:
+            f.write(corners.header(corner))
+    netlist = os.path.join(work, "cells.spice")
+    if not a.remeasure:
+        with open(netlist, "w") as f:
+            for c in config.cells():
+                with open(os.path.join(ROOT, "spice", c + ".sp")) as g:
+                    f.write(g.read() + "\n")
+    return Run(corner, corners.CORNERS[corner][1], header, netlist, work, False)
+
+
+def model_stage(run, closed):
+    """Block simulations at the corner on the same cells, then the real RTL trains
+    on the model: the nominal channel, and with closed the channel that no code
+    opens. Returns (model module, executable, params path, figures, comment lines,
+    params)."""
+    import model as rnm
+    mdir = os.path.join(run.work, "model")
+    say(f"block simulations for the model at {run.corner} (in {mdir})")
+    p = rnm.all_params(run.header, run.netlist, run.vdd, mdir)
+    params_path = os.path.join(mdir, "params.txt")
+    rnm.write_params(p, params_path, f"model parameters of {run.corner}, written by "
+                     "benches/lane.py from this run's block simulations")
+    say("building the model and the logic (Verilator)")
+    exe = rnm.build(os.path.join(mdir, "obj"))
+    say("the logic trains on the model: nominal channel")
+    figs, lines = rnm.train_nominal(exe, params_path, os.path.join(mdir, "train"), run.corner)
+    if closed:
+        say("the logic trains on the model: the closed channel")
+        f, l = rnm.train_closed(exe, params_path, p, os.path.join(mdir, "closed"))
+        figs.update(f)
+        lines += l
+    return rnm, exe, params_path, figs, lines, p
+
+
+def report(lines, run):
+    """Print the figures and keep them in figures.txt in the run folder."""
+    for l in lines:
+        print(l)
+    with open(os.path.join(run.work, "figures.txt"), "w") as f:
+        f.write("\n".join(lines) + "\n")
+    say(f"figures in {run.work}/figures.txt")
+
+
+def model_lines(figs, lines):
+    out = [f"{k} = {v}" for k, v in figs.items()]
+    return out + lines
+
+
 def main():
     ap = argparse.ArgumentParser()
-    ap.add_argument("mode", choices=["lane"])
+    ap.add_argument("mode", choices=["lane", "model", "duty"])
+    ap.add_argument("--duty", type=float, default=None,
+                    help="duty mode outside signoff: injected duty of the 1 GHz phases, %%")
     ap.add_argument("--corner", default=None)
     ap.add_argument("--dir", default=None)
     ap.add_argument("--standin", action="store_true")
     ap.add_argument("--frontend-standin", action="store_true")
     ap.add_argument("--plot", default=None, help="write the far-end eye PNG here")
     ap.add_argument("--timeout", type=float, default=3000)
-    ap.add_argument("--post", type=int, default=None, help="post-tap code (default POST_CODE)")
+    ap.add_argument("--post", type=int, default=None,
+                    help="post-tap code; outside signoff only, with --dcc: no training")
+    ap.add_argument("--dcc", type=int, default=None,
+                    help="DCC code; outside signoff only, with --post: no training")
     ap.add_argument("--remeasure", action="store_true",
                     help="measure (and plot) the wave.txt of an earlier run in --dir, without ngspice")
     a = ap.parse_args()
     if a.remeasure and not a.dir:
         sys.exit("lane bench: --remeasure needs the --dir of the earlier run")
+    run = inputs(a)
+    if run.signoff and (a.post is not None or a.dcc is not None):
+        sys.exit("lane bench: under signoff the codes come from the logic, not from options")
+    if a.mode == "duty":
+        duty_bench(run, a)
+        return
 
-    if os.environ.get("SIGNOFF_DIR") and not a.corner:
-        work = os.environ["SIGNOFF_DIR"]
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-        vdd = float(os.environ["SIGNOFF_VDD"])
-        corner = os.environ.get("SIGNOFF_CORNER", "?")
-    else:
-        corner = a.corner or "tt_1v80_25C"
-        tag = "_standin" if a.standin else "_frontend" if a.frontend_standin else ""
-        work = a.dir or os.path.join(ROOT, "build", "lane", corner + tag)
-        os.makedirs(work, exist_ok=True)
-        header = os.path.join(work, "header.spice")
-        with open(header, "w") as f:
-            f.write(corners.header(corner))
-        netlist = os.path.join(work, "cells.spice")
-        with open(netlist, "w") as f:
-            for c in ("ckbuf", "dcc", "dutydet", "pulsegen", "ser4", "retime",
-                      "cmlmux4", "icell", "postcell", "term", "bias"):
-                with open(os.path.join(ROOT, "spice", c + ".sp")) as g:
-                    f.write(g.read() + "\n")
-        vdd = corners.CORNERS[corner][1]
+    # ---- model: block simulations, then training on the model
+    lines, trained = [], None
+    stand = a.standin or a.frontend_standin
+    fixed = a.post is not None and a.dcc is not None
+    if a.mode == "model" or not (stand or fixed or a.remeasure):
+        import model as rnm
+        try:
+            trained = model_stage(run, closed=(a.mode == "model"))
+        except (spicerun.SpiceError, rnm.ModelError, eye.EyeError, spicedata.DataError) as e:
+            sys.exit(f"lane bench: the model stage failed: {e}")
+        lines += model_lines(trained[3], trained[4])
+        if a.mode == "model":
+            report(lines, run)
+            return
+    if trained and not trained[3]["train_done"]:
+        say("training did not end with train_done: the lane runs at the codes the logic left")
+    dcc = trained[3]["dcc_code"] if trained else (a.dcc if a.dcc is not None else DCC_CODE)
+    post = trained[3]["post_code"] if trained else (a.post if a.post is not None else POST_CODE)
 
+    # ---- lane: deck, simulate, measure
     tend = SETTLE + NCOMPARE * UI + TAIL
     nsym = int(tend / UI) + 16
     nsym += (-nsym) % 16
     _, symbols = sent_symbols(nsym)
-    path = os.path.join(work, "lane.sp")
-    wave = os.path.join(work, "wave.txt")
+    wave = os.path.join(run.work, "wave.txt")
     if a.remeasure:
         if not os.path.exists(wave):
             sys.exit(f"lane bench: no {wave} to measure")
-        run_and_report(a, work, wave, vdd, symbols, corner, simulate=False)
-        return
-    with open(path, "w") as f:
-        f.write(deck(header, netlist, vdd, tend, symbols, a.standin, a.post,
-                     a.frontend_standin))
-    with open(os.path.join(work, ".spiceinit"), "w") as f:
-        f.write("set num_threads=1\n")
-    run_and_report(a, work, wave, vdd, symbols, corner, simulate=True)
-
-
-def simulate_deck(a, work, wave):
-    """Run ngspice on work/lane.sp; exit non-zero when it fails."""
-    if os.path.exists(wave):
-        os.remove(wave)
+    else:
+        text = deck(run.header, run.netlist, run.vdd, tend, symbols, a.standin, post,
+                    a.frontend_standin, dcc)
+        if os.path.exists(wave):
+            os.remove(wave)
+        say(f"ngspice on the lane deck at {run.corner}, DCC code {dcc}, post-tap code {post} "
+            f"(in {run.work}; the whole transistor lane takes about 15 min)")
+        try:
+            spicerun.run(text, run.work, name="lane.sp", timeout_s=a.timeout, progress_s=120)
+        except spicerun.SpiceError as e:
+            sys.exit(f"lane bench: {e}")
+        if not os.path.exists(wave):
+            sys.exit(f"lane bench: ngspice wrote no {wave}")
     try:
-        p = subprocess.run(["ngspice", "-b", "lane.sp"], cwd=work, capture_output=True,
-                           text=True, timeout=a.timeout)
-    except subprocess.TimeoutExpired:
-        sys.exit(f"lane bench: ngspice timed out after {a.timeout} s")
-    with open(os.path.join(work, "ngspice.log"), "w") as f:
-        f.write(p.stdout + p.stderr)
-    bad = [l for l in (p.stdout + p.stderr).splitlines()
-           if "error" in l.lower() and "no error" not in l.lower()]
-    if p.returncode != 0 or bad or not os.path.exists(wave):
-        for l in bad[:20]:
-            print("ngspice:", l, file=sys.stderr)
-        sys.exit(f"lane bench: ngspice failed (exit {p.returncode}), see {work}/ngspice.log")
-
-
-def run_and_report(a, work, wave, vdd, symbols, corner, simulate):
-    if simulate:
-        simulate_deck(a, work, wave)
-    try:
-        r = measure(wave, vdd, symbols, a.standin)
-    except (spicedata.DataError, eye.EyeError, ValueError) as e:
+        r = measure(wave, run.vdd, symbols, a.standin, a.frontend_standin)
+    except (spicedata.DataError, eye.EyeError, timing.TimingError, ValueError) as e:
         sys.exit(f"lane bench: {e}")
-    print(f"prbs_bits = {r['bits']}")
-    print(f"prbs_errors = {r['errors']}")
-    print(f"eye_height_mv = {1e3 * r['eye_height']:.3f}")
-    print(f"eye_width_ui = {r['eye_width_ui']:.3f}")
-    if not a.standin:
-        print(f"energy_pj_per_bit = {r['energy_pj_per_bit']:.3f}")
-        print(f"dd_up = {r['dd_up']}")
-    print(f"# corner {corner}; latency {r['delay']} UI past the search start, slicer phase "
-          f"{r['phase'] * 1e12:.0f} ps; eye heights (mV) "
-          + ", ".join(f"{1e3 * h:.1f}" for h in r["heights"])
-          + "; widths (UI) " + ", ".join(f"{w:.2f}" for w in r["widths"])
-          + "; level means (mV) " + ", ".join(f"{1e3 * m:.1f}" for m in r["means"]))
+
+    # ---- the model's agreement: the same bits at the same codes on the same channel
+    if trained:
+        rnm, exe, params_path = trained[:3]
+        say("the model plays the lane's bits at the same codes")
+        first_symbol = int(round(SETTLE / UI)) - r["delay"]
+        # the same PRBS7 from the same seed, longer than the lane ran, so that the
+        # model's own latency search has room; its first symbols are the lane's
+        levels = rnm.prbs_levels(first_symbol + NCOMPARE + 3 * 64 + 32)
+        if levels[:len(symbols)] != [pam4.gray_level(x) for x in symbols]:
+            sys.exit("lane bench: the model's PRBS7 is not the lane's")
+        try:
+            m = rnm.play_symbols(exe, params_path, os.path.join(run.work, "model", "play"),
+                                 levels, first_symbol, NCOMPARE, post, dcc)
+        except (rnm.ModelError, spicedata.DataError, eye.EyeError) as e:
+            sys.exit(f"lane bench: the model's eye could not be measured: {e}")
+        r["model_eye_height"] = m["eye_height_mv"] / 1e3
+        # beside it, the worst case by peak distortion of the model's pulse response
+        h_far, _ = rnm.read_response(trained[5]["resp_nominal_file"])
+        r["model_pd_eye_height"] = rnm.pd_eye(trained[5], h_far, post)[0]
+        r["model_error_pct"] = 100 * abs(r["model_eye_height"] - r["eye_height"]) / r["eye_height"]
+
+    # ---- report
+    lines += lane_lines(r, a, run.corner, dcc, post)
+    report(lines, run)
     if a.plot:
         kind = "stand-in transmitter" if a.standin else "transistor lane, schematic with wire loads"
-        plot_eye(r, a.plot, f"far-end eye, bench lane, {corner}, post-tap code {a.post if a.post is not None else POST_CODE}\n"
+        plot_eye(r, a.plot, f"far-end eye, bench lane, {run.corner}, DCC code {dcc}, post-tap code {post}\n"
                  f"{kind}; {r['bits']} bits, {r['errors']} errors")
+
+
+def duty_bench(run, a):
+    """Bench duty: a bench-injected duty error on the four 1 GHz phases.
+
+    1. The block simulations of the model at the corner with that duty injected:
+       the transistor clock path (benches/clockpath.py: ckbuf, dccbias, dcc,
+       dutydet, pulsegen with their loads) gives the DCC's shift at each code and
+       the detector's offset and time constant; the output stage and channel give
+       the rest of the model's parameters.
+    2. The real RTL trains on the model with the same injected duty: its duty
+       loop finds the DCC code from the model's detector.
+    3. The same clock-path deck runs at that code (the same netlist, so a mismatch
+       sample draws the same devices), and corrected_pct is the duty of the
+       corrected phase farthest from 50 %, high time over period at vdd/2 at the
+       pulse generator's inputs over 10 periods after settling."""
+    import clockpath
+    import model as rnm
+    if run.signoff:
+        if "SIGNOFF_DUTY_IN_PCT" not in os.environ:
+            sys.exit("lane bench: bench duty needs SIGNOFF_DUTY_IN_PCT")
+        duty_in = float(os.environ["SIGNOFF_DUTY_IN_PCT"])
+    else:
+        if a.duty is None:
+            sys.exit("lane bench: duty mode outside signoff needs --duty")
+        duty_in = a.duty
+    mdir = os.path.join(run.work, "model")
+    try:
+        say(f"block simulations at {run.corner} with {duty_in:g} % duty injected (in {mdir})")
+        p = rnm.all_params(run.header, run.netlist, run.vdd, mdir, duty_in_pct=duty_in)
+        params_path = os.path.join(mdir, "params.txt")
+        rnm.write_params(p, params_path, f"model parameters of {run.corner}, {duty_in:g} % duty "
+                         "injected, written by benches/lane.py duty from this run's block simulations")
+        exe = rnm.build(os.path.join(mdir, "obj"))
+        say("the logic's duty loop runs on the model")
+        figs, lines = rnm.train_nominal(exe, params_path, os.path.join(mdir, "train"),
+                                        run.corner, duty_in)
+        code = figs["dcc_code"]
+        say(f"the transistor clock path at the code the logic found, {code}")
+        chk = clockpath.check(run.header, run.netlist, run.vdd, duty_in, code,
+                              os.path.join(run.work, "check"))
+    except (spicerun.SpiceError, rnm.ModelError, clockpath.MeasureError, ValueError) as e:
+        sys.exit(f"lane bench: bench duty failed: {e}")
+    pred = duty_in + p[f"dcc_shift_pct_{code}"]
+    out = [f"corrected_pct = {chk['worst_pct']:.3f}",
+           f"dcc_code = {code}",
+           f"duty_in_pct = {duty_in:g}",
+           f"model_corrected_pct = {pred:.3f}",
+           f"duty_loop_done = {figs['train_done']}",
+           f"# {run.corner}, {duty_in:g} % injected: the duty loop on the model found code {code} "
+           f"(train_done {figs['train_done']}, train_fail {figs['train_fail']}, cause "
+           f"{figs['fail_cause']}); transistor clock path at that code: k0 / k90 / k180 / k270 = "
+           + " / ".join(f"{d:.2f}" for d in chk["duty_pct"])
+           + f" %; the model's shift table gave {pred:.2f} %"]
+    report(out + lines, run)
+
+
+def lane_lines(r, a, corner, dcc, post):
+    out = [f"prbs_bits = {r['bits']}",
+           f"prbs_errors = {r['errors']}",
+           f"eye_height_mv = {1e3 * r['eye_height']:.3f}",
+           f"eye_width_ui = {r['eye_width_ui']:.3f}"]
+    if not a.standin:
+        out += [f"energy_pj_per_bit = {r['energy_pj_per_bit']:.3f}",
+                f"energy_farend_pj_per_bit = {r['energy_farend_pj_per_bit']:.3f}",
+                f"dd_up = {r['dd_up']}"]
+    if "setup_margin_ps" in r:
+        out += [f"setup_margin_ps = {r['setup_margin_ps']:.1f}",
+                f"hold_margin_ps = {r['hold_margin_ps']:.1f}",
+                f"mux_setup_ps = {r['mux_setup_ps']:.1f}",
+                f"post_hold_ps = {r['post_hold_ps']:.1f}"]
+    if "model_error_pct" in r:
+        out += [f"model_eye_height_mv = {1e3 * r['model_eye_height']:.3f}",
+                f"model_error_pct = {r['model_error_pct']:.2f}",
+                f"model_pd_eye_height_mv = {1e3 * r['model_pd_eye_height']:.3f}"]
+    out.append(f"# corner {corner}; DCC code {dcc}, post-tap code {post}; latency {r['delay']} UI "
+               f"past the search start, slicer phase {r['phase'] * 1e12:.0f} ps; eye heights (mV) "
+               + ", ".join(f"{1e3 * h:.1f}" for h in r["heights"])
+               + "; widths (UI) " + ", ".join(f"{w:.2f}" for w in r["widths"])
+               + "; level means (mV) " + ", ".join(f"{1e3 * m:.1f}" for m in r["means"])
+               + (f"; retimers: worst setup {r['setup_worst']}, worst hold {r['hold_worst']}; "
+                  f"muxes: worst main setup {r['mux_setup_worst']}, worst post hold "
+                  f"{r['post_hold_worst']}" if "setup_worst" in r else ""))
+    return out
 
 
 if __name__ == "__main__":

@@ -15,7 +15,7 @@ signoff/lane.toml lists, from spice/, into build/bench/MODE/CORNER[_seedN].
 The deck, one ngspice transient a mode (benches/spicerun.py: one thread):
 - models and cells, spice/txout.sp (four cmlmux4, three icell, postcell, term,
   cw_* wire loads), spice/bias.sp fed by a 100 uA bench reference current;
-- the pads loaded as in the lane: benches/channel.sp's `channel` (200 fF pads at
+- the pads loaded as in the lane: benches/channel/channel.sp's `channel` (200 fF pads at
   both ends) into benches/farend.sp's 50 ohm to a far-end supply at vdd;
 - the 16 stream pins driven by bench PWL sources through 100 ohm with 40 ps
   edges, timed as the lane's retimers deliver them: stream q of 1 ns slot j
@@ -171,7 +171,7 @@ def deck(header, netlist, vdd, runs, codes, code_times, tend):
         "* Adsteer output stage at the pad: txout, bias, channel and far end\n",
         "* ---- models and cells\n",
         inc(header), inc(netlist), inc(os.path.join(ROOT, "spice", "txout.sp")),
-        inc(os.path.join(HERE, "channel.sp")), inc(os.path.join(HERE, "farend.sp")),
+        inc(os.path.join(HERE, "channel", "channel.sp")), inc(os.path.join(HERE, "farend.sp")),
         "* ---- supplies: the stage's own, the far end's\n",
         f"Vdd vdd 0 {vdd}\nVtt vtt 0 {vdd}\n",
         "* ---- sources: streams and pulses as the retimers and pulsegen deliver them\n",

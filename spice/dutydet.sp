@@ -51,8 +51,9 @@
 *     common to vp and vn. Settling of vp - vn to 0.5 mV after a one-code step
 *     (0.5 % of duty, 18 mV): ln(18 / 0.5) x 27 ns ~ 100 ns, about twelve
 *     word-clock periods; from power-up (vp = 0, vn = vdd) about 200 ns (bench).
-*   The resolution needed: one dcc code is 0.40 .. 0.68 % of duty, 14 .. 24 mV at
-*     the comparator, so the offset must stay well under 14 mV.
+*   The resolution needed: one dcc code is 0.33 .. 1.2 % of duty over the corners
+*     (dcc header), 12 .. 43 mV at the comparator, so the offset must stay well
+*     under 12 mV.
 *   Input pair: 4 fingers of 4 / 1 um a side (16 um^2 of gate each), long and wide
 *     for a low random offset; the gates sit at the filters' level, ~0.89 V
 *     (vdd / 2, the bench's vp50_mean), which leaves room for the nfet pair
@@ -64,6 +65,8 @@
 *     cancels in vp - vn (systematic offset 0.18 mV, below).
 *   SR latch, isolation and output inverters 0.84 / 0.84 um (output pfet 2 x),
 *     static logic at 125 MHz.
+*   Multi-finger devices (input pair, clock and output inverters) carry mult = m
+*     (the kit's mismatch scales as 1 / sqrt(l w mult); notes/clk-dcc-mismatch-mult.md).
 *   Devices: 43 MOSFETs, 2 resistors, 2 MIM capacitors.
 *
 * Measured (benches/blocks/dutydet_tb.sp, tt_1v80_25C, three detectors at 49, 50,
@@ -88,8 +91,19 @@
 *     -5.1 mV (-0.15 % of duty), slower filter (effective tau ~34 ns);
 *     ff_1v89_0C, pins at 49.37 / 50.37 / 51.37 %: up = 0 / 1 / 1 (correct),
 *     offset +3.4 mV (+0.09 %).
-*   Not measured: random offset (no mismatch run on this bench); the decision
-*   delay at a large input.
+*   In the lane's clock path (benches/clockpath.py, schematic, the detector on
+*     corrected phases 0 and 180 of four dcc, the 125 MHz word clock through a
+*     ckbuf; its filter nodes started by .ic and vp - vn swept through the
+*     threshold): decision threshold at Dm = 50 % + offset, Dm the mean duty of
+*     ckp and ckn, offset +0.29 % (bounds 0.10 .. 0.49 %, one decision either
+*     side) sweeping down and +0.15 % (0.01 .. 0.30 %) sweeping up at tt;
+*     bounds 0.12 .. 0.55 / 0.03 .. 0.29 % at ss_1v71_85C, 0.04 .. 0.57 /
+*     -0.31 .. 0.18 % at ff_1v89_0C; time constant of vp - vn 25 .. 27 ns (tt),
+*     27 .. 30 ns (ss), 24 .. 30 ns (ff).
+*   The lane also holds a dummy dutydet on phases 90 and 270 with clk tied to
+*     vss (it never evaluates), so the four corrected phases carry equal loads.
+*   Not measured: random offset on this block bench (no mismatch run); the
+*   decision delay at a large input.
 *
 * Bench: benches/blocks/dutydet_tb.sp (decisions at 49 / 50 / 51 %, filter
 *   settling, systematic offset, supply current).
@@ -150,15 +164,15 @@ xcn vn vss sky130_fd_pr__cap_mim_m3_1 w={wcf} l={wcf}
 * clock buffer: two inverters, ck_i high = evaluate
 xnc1 ckb clk vss vss sky130_fd_pr__nfet_01v8 w={wcn} l={lch} ad={0.29*wcn} as={0.29*wcn} pd={2*(wcn+0.29)} ps={2*(wcn+0.29)}
 xpc1 ckb clk vdd vdd sky130_fd_pr__pfet_01v8 w={wcp} l={lch} ad={0.29*wcp} as={0.29*wcp} pd={2*(wcp+0.29)} ps={2*(wcp+0.29)}
-xnc2 cki ckb vss vss sky130_fd_pr__nfet_01v8 w={wcn} l={lch} m=2 ad={0.29*wcn} as={0.29*wcn} pd={2*(wcn+0.29)} ps={2*(wcn+0.29)}
-xpc2 cki ckb vdd vdd sky130_fd_pr__pfet_01v8 w={wcp} l={lch} m=2 ad={0.29*wcp} as={0.29*wcp} pd={2*(wcp+0.29)} ps={2*(wcp+0.29)}
+xnc2 cki ckb vss vss sky130_fd_pr__nfet_01v8 w={wcn} l={lch} m=2 mult=2 ad={0.29*wcn} as={0.29*wcn} pd={2*(wcn+0.29)} ps={2*(wcn+0.29)}
+xpc2 cki ckb vdd vdd sky130_fd_pr__pfet_01v8 w={wcp} l={lch} m=2 mult=2 ad={0.29*wcp} as={0.29*wcp} pd={2*(wcp+0.29)} ps={2*(wcp+0.29)}
 
 * StrongARM comparator: vp > vn discharges xa first, so oa falls and ob stays high
 * tail
 xtail tl cki vss vss sky130_fd_pr__nfet_01v8 w={wt} l={lch} ad={0.29*wt} as={0.29*wt} pd={2*(wt+0.29)} ps={2*(wt+0.29)}
 * input pair, large for a low offset
-xinp xa vp tl vss sky130_fd_pr__nfet_01v8 w={wi} l={li} m={mi} ad={0.29*wi} as={0.29*wi} pd={2*(wi+0.29)} ps={2*(wi+0.29)}
-xinn xb vn tl vss sky130_fd_pr__nfet_01v8 w={wi} l={li} m={mi} ad={0.29*wi} as={0.29*wi} pd={2*(wi+0.29)} ps={2*(wi+0.29)}
+xinp xa vp tl vss sky130_fd_pr__nfet_01v8 w={wi} l={li} m={mi} mult={mi} ad={0.29*wi} as={0.29*wi} pd={2*(wi+0.29)} ps={2*(wi+0.29)}
+xinn xb vn tl vss sky130_fd_pr__nfet_01v8 w={wi} l={li} m={mi} mult={mi} ad={0.29*wi} as={0.29*wi} pd={2*(wi+0.29)} ps={2*(wi+0.29)}
 * cross-coupled latch
 xlna oa ob xa vss sky130_fd_pr__nfet_01v8 w={wln} l={lla} ad={0.29*wln} as={0.29*wln} pd={2*(wln+0.29)} ps={2*(wln+0.29)}
 xlnb ob oa xb vss sky130_fd_pr__nfet_01v8 w={wln} l={lla} ad={0.29*wln} as={0.29*wln} pd={2*(wln+0.29)} ps={2*(wln+0.29)}
@@ -189,7 +203,7 @@ xsb4 q qb nb vdd sky130_fd_pr__pfet_01v8 w={wsp} l={lch} ad={0.29*wsp} as={0.29*
 
 * output: up = not(qb); a matching inverter on q keeps the latch loads equal
 xnu up qb vss vss sky130_fd_pr__nfet_01v8 w={wsn} l={lch} ad={0.29*wsn} as={0.29*wsn} pd={2*(wsn+0.29)} ps={2*(wsn+0.29)}
-xpu up qb vdd vdd sky130_fd_pr__pfet_01v8 w={wsp} l={lch} m=2 ad={0.29*wsp} as={0.29*wsp} pd={2*(wsp+0.29)} ps={2*(wsp+0.29)}
+xpu up qb vdd vdd sky130_fd_pr__pfet_01v8 w={wsp} l={lch} m=2 mult=2 ad={0.29*wsp} as={0.29*wsp} pd={2*(wsp+0.29)} ps={2*(wsp+0.29)}
 xnd qd q vss vss sky130_fd_pr__nfet_01v8 w={wsn} l={lch} ad={0.29*wsn} as={0.29*wsn} pd={2*(wsn+0.29)} ps={2*(wsn+0.29)}
-xpd qd q vdd vdd sky130_fd_pr__pfet_01v8 w={wsp} l={lch} m=2 ad={0.29*wsp} as={0.29*wsp} pd={2*(wsp+0.29)} ps={2*(wsp+0.29)}
+xpd qd q vdd vdd sky130_fd_pr__pfet_01v8 w={wsp} l={lch} m=2 mult=2 ad={0.29*wsp} as={0.29*wsp} pd={2*(wsp+0.29)} ps={2*(wsp+0.29)}
 .ends dutydet

@@ -14,27 +14,35 @@
 *   inp -| xswn   xswp |- inn        switch pair, LVT, 12 x 3 um / 0.15 um
 *         '-----+-------'
 *               cs
-*   vbc -------| xcas                cascode, 15 legs x 3 x 4 um / 0.15 um
+*   vbc -------| xcas                cascode, 15 legs x 6 x 4 um / 0.15 um
 *               mid
-*   vbn -------| xtail               tail, 15 legs x 6 x 4 um / 0.5 um
+*   vbn -------| xtail               tail, 15 legs x 9 x 4 um / 0.5 um
 *               |
 *              vss
 *
 * Ports
-*   inp, inn    in     CML from a cmlmux4: high = vdd, low = vdd - 0.45..0.55 V
+*   inp, inn    in     CML from a cmlmux4: high = vdd, low = vdd - 0.47..0.63 V
 *   outp, outn  out    current into the pads (1.3 V .. vdd), 0 or 4 mA each
-*   vbn         in     tail gate bias from bias (about 0.83 V)
-*   vbc         in     cascode gate bias from bias (about 1.2 V)
+*   vbn         in     tail gate bias from bias (about 0.79 V)
+*   vbc         in     cascode gate bias from bias (1.06 .. 1.15 V)
 *   vss         ground 0 V (also the bulk of every device)
 *
 * Sizing (tt unless said; k' = mu_n Cox, about 250 uA/V^2 for the kit nfet)
 *   I_unit = 15 x 266.7 uA = 4 mA, so I_MSB = 8 mA, I_LSB = 4 mA, and 12 mA into
 *     25 ohm (50 ohm term || 50 ohm far end) gives +-0.3 V at the pad.
-*   tail, Vov ~ 0.19 V: W/L = 2 I / (k' Vov^2) = 2 x 266.7u / (250u x 0.19^2) = 59
-*     -> 6 fingers of 4 um at L = 0.5 um (W/L = 48; the model gives
-*     Vdsat = 0.19 V at 266.7 uA). L = 0.5 um for mismatch and output resistance.
-*   cascode: 3 fingers of 4 um at L = 0.15 um a leg, Vov ~ 0.2 V; vbc holds the
-*     tail at Vds = 0.33 V (tt) .. 0.37 V (ss), above its Vdsat.
+*   tail: W/L = 9 x 4 / 0.5 = 72 a leg, Vov = sqrt(2 I / (k' W/L))
+*     = sqrt(2 x 266.7u / (250u x 72)) = 0.17 V; the model gives Vdsat 0.15 V (tt)
+*     .. 0.18 V (ss) at 266.7 uA. L = 0.5 um for mismatch and output resistance.
+*   cascode: 6 fingers of 4 um at L = 0.15 um a leg (Vdsat 0.12 V at ss, from
+*     icell_tb: Vds 0.32 V, margin 0.20 V).
+*   tail / cascode balance (vbc, from bias): the cascode's drain is the common
+*     source, vdd - Vgs_switch = 0.62 V at ss, and it dips about 110 mV while the
+*     switch pair crosses (both switches half on, their gates at vdd - swing/2).
+*     The tail is therefore held at Vds = 0.27 (tt) .. 0.30 V (ss), 0.1 V above
+*     its Vdsat, and the rest goes to the cascode: at ss its DC margin is 0.20 V,
+*     0.10 V at the bottom of the dip. With the first balance (tail 6 fingers,
+*     cascode 3, tail Vds 0.37 V at ss) the cascode kept 97 mV in DC and went
+*     into triode at each crossing (notes/out-icell.md).
 *   switch pair, eq. (6.1) of the reference (section 6.4): the cell switches fully
 *     when the CML swing exceeds sqrt(2 I / (k' W/L)) = sqrt(2 x 4m / (250u x 240))
 *     = 0.37 V for W/L = 36 / 0.15; the bench finds 99 % steering at 0.38 V.
@@ -52,25 +60,31 @@
 *     (on / off), 49 fF effective over a full CML edge (from the mux edges).
 *
 * Measured (icell_tb, schematic; tt / ss / ff):
-*   unit current 3.94 / 3.91 / 3.98 mA (262 / 260 / 265 uA a leg);
-*   r_o between vdd - 0.45 V and vdd: 68 / 29 / 69 kohm (need >= 0.7 kohm);
-*   at the lowest pad voltage (vdd - 0.45 V) Vds - Vdsat of tail 148 / 149 / 168 mV,
-*   cascode 319 / 97 / 495 mV, switch 339 / 347 / 295 mV;
-*   99 % steering at a 384 / 448 / 352 mV input step (the mux gives 493 / 512 /
-*   437 mV). RLM at the pad with the whole stage (txout_tb): 0.966 / 0.956 / 0.970.
+*   unit current 3.94 / 3.92 / 3.99 mA (263 / 261 / 266 uA a leg);
+*   r_o between vdd - 0.45 V and vdd: 65 / 30 / 68 kohm (need >= 0.7 kohm);
+*   at the lowest pad voltage (vdd - 0.45 V), DC, Vds - Vdsat of tail 118 / 116 /
+*   141 mV, cascode 406 / 199 / 572 mV, switch 340 / 347 / 295 mV;
+*   switching at 4 GBd (0.55 V CML edges of 80 ps through 440 ohm, outputs at
+*   vdd - 0.45 V): common-source dip 133 / 106 / 147 mV, smallest Vds - Vdsat
+*   over the transient: cascode 282 / 98 / 439 mV, tail 105 / 106 / 124 mV;
+*   99 % steering at a 384 / 449 / 352 mV input step; the mux gives 594 / 564 /
+*   591 mV (cmlmux4_tb), and 473 / 629 mV at the cross corners ss devices with
+*   low resistors / ff devices with high resistors (benches/crosscorner.py).
+*   RLM at the pad with the whole stage (txout_tb): 0.965 / 0.953 / 0.972.
 *
 * Bench: benches/blocks/icell_tb.sp (current per unit with the lane's pad loads,
-* output resistance, steering against input swing, saturation margins).
+* output resistance, steering against input swing, saturation margins in DC and
+* through the switching transient).
 
 .subckt icell inp inn outp outn vbn vbc vss
 * unit leg (shared with the post cell)
 .param nleg = 15
 .param lt = 0.5
 .param wt = 4
-.param mt = 6
+.param mt = 9
 .param lc = 0.15
 .param wc = 4
-.param mc = 3
+.param mc = 6
 * switch pair
 .param lsw = 0.15
 .param wsw = 3

@@ -6,8 +6,9 @@
 *   d0..d31 -> 8 x ser4 (input flops on ld, latch-less 4:1 on the 250 MHz phases)
 *           -> 8 x retime (stream q on corrected 1 GHz phase q)
 *           -> txout (4 x cmlmux4 on pulses p0..p3, icell x3, postcell, term) -> padp/padn
-*   ck1g_k -> ckbuf -> dcc (trim0..4, shared code) -> k0..k270 -> pulsegen -> p0..p3
-*                                                          '-> retimers, dutydet -> dd_up
+*   ck1g_k -> ckbuf -> dcc (trim0..4, shared code; shared bias dccbias from vbn) -> k0..k270
+*          -> pulsegen -> p0..p3;  k0..k270 -> retimers;  k0, k180 -> dutydet -> dd_up;
+*          k90, k270 -> a dummy dutydet (clock held low) for equal phase loads
 *   ck250_k, ld, clkw -> ckbuf
 *   iref -> bias -> vbn, vbc, vbm
 *
@@ -38,6 +39,7 @@
 *   retimer outputs to the output stage, 60 um                  -> 9 fF
 *   pulses to the four muxes, 60 um                             -> 9 fF
 *   word clock to the detector, 50 um                           -> 8 fF
+*   dcc bias lines vbnd, vbpd to the four dcc, 100 um           -> 15 fF
 *   bias lines to the output stage, 100 um                      -> 15 fF
 .subckt lane d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 d16 d17 d18 d19 d20 d21 d22 d23 d24 d25 d26 d27 d28 d29 d30 d31 ld ck250_0 ck250_90 ck250_180 ck250_270
 + ck1g_0 ck1g_90 ck1g_180 ck1g_270 clkw trim0 trim1 trim2 trim3 trim4
@@ -55,13 +57,18 @@ Xb250_180 ck250_180 c250_180 vdd vss ckbuf
 Xb250_270 ck250_270 c250_270 vdd vss ckbuf
 Xbld ld cld vdd vss ckbuf
 Xbw clkw cwk vdd vss ckbuf
-* duty-cycle correctors, one a 1 GHz phase, one shared code
-Xdcc_0 b1g_0 k0 trim0 trim1 trim2 trim3 trim4 vdd vss dcc
-Xdcc_90 b1g_90 k90 trim0 trim1 trim2 trim3 trim4 vdd vss dcc
-Xdcc_180 b1g_180 k180 trim0 trim1 trim2 trim3 trim4 vdd vss dcc
-Xdcc_270 b1g_270 k270 trim0 trim1 trim2 trim3 trim4 vdd vss dcc
+* duty-cycle correctors, one a 1 GHz phase, one shared code, one shared bias
+* (dccbias copies the unit-leg tail current of the bias block from vbn)
+Xdccb vbn vbnd vbpd vdd vss dccbias
+Xdcc_0 b1g_0 k0 trim0 trim1 trim2 trim3 trim4 vbnd vbpd vdd vss dcc
+Xdcc_90 b1g_90 k90 trim0 trim1 trim2 trim3 trim4 vbnd vbpd vdd vss dcc
+Xdcc_180 b1g_180 k180 trim0 trim1 trim2 trim3 trim4 vbnd vbpd vdd vss dcc
+Xdcc_270 b1g_270 k270 trim0 trim1 trim2 trim3 trim4 vbnd vbpd vdd vss dcc
 * duty detector on corrected phase 0 and corrected phase 180
 Xdd k0 k180 cwk dd_up vdd vss dutydet
+* its dummy on phases 90 and 270, clock held low (never decides): the four
+* corrected phases then carry equal loads
+Xddm k90 k270 vss dd_upm vdd vss dutydet
 * 25 % pulse generator
 Xpg k0 k90 k180 k270 p0 p1 p2 p3 vdd vss pulsegen
 * serialisers: MSB q on d[q + 4j], LSB q on d[16 + q + 4j]
@@ -127,6 +134,8 @@ cw_p1 p1 vss 9f
 cw_p2 p2 vss 9f
 cw_p3 p3 vss 9f
 cw_cwk cwk vss 8f
+cw_vbnd vbnd vss 15f
+cw_vbpd vbpd vss 15f
 cw_vbn vbn vss 15f
 cw_vbc vbc vss 15f
 cw_vbm vbm vss 15f

@@ -1,17 +1,24 @@
-* pulsegen: 25 % pulse generator, p_k = phase k AND phase k+1 (mod 4)
+* pulsegen: 25 % pulse generator, p_k = phase k AND phase k+1 (mod 4), adjacent pulses overlapping
 *
 * What it does
-*   From the four corrected 1 GHz quadrature phases makes four 250 ps pulses,
-*   one per UI: p_k is high while phase k and phase k+1 (mod 4) are both high,
-*   from (k+1) x 250 to (k+2) x 250 ps after phase 0 rises, plus the delay Dp. The
-*   pulses switch the tails of the four cmlmux4 inputs (technique: "Design of a
+*   From the four corrected 1 GHz quadrature phases makes four pulses, one per
+*   UI: p_k is high while phase k and phase k+1 (mod 4) are both high, from
+*   (k+1) x 250 ps + Dp to (k+2) x 250 ps + Df after phase 0 rises. The pulses
+*   switch the tails of the four cmlmux4 inputs (technique: "Design of a
 *   DAC-based Cryo-CMOS 51.2 Gb/s PAM4 Wireline Transmitter", N. Fakkel, TU Delft,
 *   2021, chapter 6: 25 % pulses select the inputs of a direct 4:1 CML multiplexer).
+*   Df is made about 20 ps longer than Dp, so that adjacent pulses overlap by
+*   about 20 ps: at each handover the tail switch of the pair that ends is still
+*   fully on when that of the next pair is already on, and the mux current is
+*   never interrupted (with abutting pulses both switches are only half on at
+*   the crossing, the mux low output rises and the pad dips; see
+*   notes/pulsegen-handover.md and benches/blocks/handover_tb.sp).
 *
 * Topology: four identical slices, a symmetric NAND2 then three inverters (AND)
 *
 *   ck_k   --+--[ symmetric  ]-- nq_k --|>o-- b_k --|>o-- c_k --|>o-- p_k
 *   ck_k+1 --+--[ NAND2      ]          x1          x3          x9
+*                                      skewed      skewed     balanced
 *
 *   symmetric NAND2: two parallel nfet stacks, ck_k on top in one and at the
 *   bottom in the other (ck_k+1 likewise), two parallel pfets. Either input then
@@ -19,15 +26,24 @@
 *   phase k+1) has the same delay whichever slice it is, and every phase pin sees
 *   the same load: each phase drives the first input of its own slice and the
 *   second input of the slice before it.
-*   p_k rises Dp after phase k+1 rises; it falls Df after phase k falls. With
-*   50 % phases the width is 250 ps + Df - Dp.
+*   p_k rises Dp after phase k+1 rises (nq_k falls, b_k rises, c_k falls); it
+*   falls Df after phase k falls (nq_k rises, b_k falls, c_k rises). With 50 %
+*   phases the width is 250 ps + Df - Dp, and the overlap of p_k and p_k+1 is
+*   Df - Dp.
+*   Skew: the first two inverters are sized for an early rise and a late fall of
+*   p_k (b_k pulled up and c_k pulled down by devices ks times the balanced
+*   width, b_k pulled down and c_k pulled up by devices 1/ks of it). The output
+*   inverter stays balanced (P/N = rp), so both output edges stay sharp; the
+*   skew is the same in the four slices, so it does not change which input sets
+*   which edge, nor the equal delay from either input.
 *
 * Ports
 *   ck0 ck90 ck180 ck270  in  1.8 V CMOS, corrected 1 GHz phases (dcc outputs),
 *                 phase k rises k x 250 ps after ck0; 8.1 fF each
-*   p0 p1 p2 p3   out 1.8 V CMOS, 25 % pulses; design load 60 fF each (the input k
-*                 tail switches of four cmlmux4, four nfet gates 4 / 0.15 um, and
-*                 40 fF of wire)
+*   p0 p1 p2 p3   out 1.8 V CMOS, pulses of 271 ps at vdd/2 (tt), adjacent ones
+*                 overlapping by about 20 ps; load: the input-k tail switches of
+*                 the four cmlmux4 (LVT nfets 8 / 0.15 um, their gate charge as
+*                 biased in the mux) and 9 fF of wire, 47 fF by charge at tt
 *   vdd  supply 1.8 V;  vss ground
 *
 * Sizing (tt, L = 0.15 um; inverter unit finger 1 / 2.4 um, gate 1.26 fF per um
@@ -35,29 +51,55 @@
 *   NAND2: nfets 0.65 um (each input drives two: one top, one bottom), pfets
 *     2 x 1.1 um; per input 3.5 um of gate, two slices a pin: 7 um -> 8.8 fF
 *     estimated, 8.1 fF measured.
-*   Buffer: multipliers 1, 3, 9 (3.4, 10.2, 30.6 um of gate), fan-out 3 a stage;
-*     the output stage (Wn 9 um, Wp 21.6 um, 39 fF of gate) drives 60 fF, a 20-80 %
-*     edge of about 60f * 1.08 / (0.8 * 0.48m * 9) = 19 ps plus its own drain,
-*     measured 35 ps rise, 30 ps fall (the 30 ps input edges and the NAND's
-*     stack slow the chain). Three inverters, not one, so that the NAND sees
-*     a 3.4 um gate and the 60 fF is reached by a taper of 3.
-*   P/N 2.4 as in ckbuf: rise and fall delays match, Dp - Df = 0.2 ps.
+*   Buffer: multipliers 1, 3, 9 (3.4, 10.2, 30.6 um of gate balanced), fan-out
+*     3 a stage; the output stage (Wn 9 um, Wp 21.6 um, 39 fF of gate) drives
+*     47 fF, a 20-80 % edge of about 47f * 1.08 / (0.8 * 0.48m * 9) = 15 ps plus
+*     its own drain, measured 31 ps rise, 27 ps fall (the 30 ps input edges and
+*     the NAND's stack slow the chain). Three inverters, not one, so that the
+*     NAND sees a 3.4 um gate and the output load is reached by a taper of 3.
+*   Skew ks = 1.08: inverter 2 Wn = wn / ks = 0.93 um, Wp = wp x ks = 2.59 um;
+*     inverter 3 Wn = 3 x wn x ks = 3 x 1.08 um, Wp = 3 x wp / ks = 3 x 2.22 um.
+*     A stage's delay goes as its load over the width of the device that drives
+*     the edge, so ks shortens the two edges that make p_k rise and lengthens
+*     the two that make it fall; the size of the effect (larger than the two
+*     stages' delays alone suggest, as the slow nq_k edge feeds inverter 2) was
+*     taken from a sweep. The overlap Df - Dp was swept on
+*     pulsegen_tb (tt_1v80_25C): ks = 1.00, 1.06, 1.08, 1.10 gave 3.3, 16.7,
+*     21.0, 25.1 ps (about 2 ps per 0.01 of ks); ks = 1.08 is the middle of the
+*     15..25 ps asked for at all three corners (ss 19.3, ff 21.1 ps): at ss the
+*     skew grows with the slower stages (+22.9 ps from ks) while the balanced
+*     chain alone gives -3.6 ps there; at ff +14.4 ps on +6.7 ps.
+*   P/N 2.4 in the output stage as in ckbuf.
 *   Devices: 4 slices x (6 NAND + 6 buffer) = 48.
 *
-* Measured (benches/blocks/pulsegen_tb.sp, tt_1v80_25C, 1 GHz phases with 50 ps
-* (0-100 %) edges through 50 ohm, 60 fF a pulse):
-*   width 249.8 ps on all four pulses (spread < 0.001 ps); Dp 181.7 ps (later
-*   input rising to p_k rising), Df 181.5 ps (earlier input falling to p_k
-*   falling); output edges 20-80 % 35.2 ps rise, 30.3 ps fall; input 8.1 fF (ck90);
-*   load seen 60.2 fF (p3); supply 1.14 mA for the four slices at 1 GHz.
-*   Same bench, other corners (run once for the record): ss_1v71_85C width
-*   242.7 ps, Dp 237.1 ps, Df 229.9 ps, edges 43.3 / 39.7 ps; ff_1v89_0C width
-*   253.2 ps, Dp 146.6 ps, Df 149.9 ps, edges 30.5 / 25.1 ps (width = 250 + Df - Dp).
+* Measured (benches/blocks/pulsegen_tb.sp, schematic; 1 GHz phases with 50 ps
+* (0-100 %) edges through 50 ohm; each pulse loaded by four cmlmux4 instances
+* and 9 fF; tt_1v80_25C / ss_1v71_85C / ff_1v89_0C):
+*   overlap of p_k and p_k+1 at vdd/2: 21.0 / 19.3 / 21.1 ps (the four
+*   handovers within 0.01 ps of each other);
+*   width 271.0 / 269.3 / 271.0 ps; Dp 166.5 / 218.8 / 133.6 ps (later input
+*   rising to p_k rising), Df 187.4 / 238.2 / 154.6 ps (earlier input falling to
+*   p_k falling), Dp of the four pulses within 0.06 ps; output edges 20-80 %
+*   31.4 / 39.8 / 26.8 ps rise, 26.5 / 35.6 / 21.6 ps fall; input 8.1 / 8.1 /
+*   8.3 fF (ck90); load seen 47.3 / 45.9 / 47.4 fF (p3); supply 1.04 / 1.01 /
+*   1.09 mA for the four slices at 1 GHz.
+*   Mismatch, tt_1v80_25C, the kit's mismatch models on, seeds 1 to 5 (same
+*   bench, a scratch run; every multi-finger device carries mult = m, which
+*   the kit's mismatch reads): overlaps of the four handovers 17.2 to 26.7 ps.
 *   The bench phases are ideal (exact 250 ps steps, 50 % duty); the width follows
 *   any phase skew or duty error one for one, which this bench does not exercise.
+*   The overlap is taken at vdd/2; the LVT tail switches begin to conduct below
+*   vdd/2, so their overlap above threshold is longer (not measured here).
+*   At the pad (benches/blocks/handover_tb.sp, case pg, schematic: txout on
+*   bias, pads 50 ohm to vdd and 200 fF, post tap code 0, levels +3 and -3
+*   held; tt / ss / ff): largest dip of |padp - padn| at a handover 0.7 / 2.4 /
+*   0.6 mV (0.2 / 0.7 / 0.2 % of the settled level), rise of the MSB mux low
+*   output 36 / 55 / 15 mV; with the balanced chain (no skew) the same bench
+*   read 4.6 / 17.7 / 2.5 mV and 143 / 174 / 108 mV (notes/pulsegen-handover.md).
 *
-* Bench: benches/blocks/pulsegen_tb.sp (width, delays Dp and Df, edges, input
-*   and load capacitance, supply current).
+* Bench: benches/blocks/pulsegen_tb.sp (overlap, width, delays Dp and Df, edges,
+*   input and load capacitance, supply current); benches/blocks/handover_tb.sp
+*   and benches/handover.py (the dip at the pad, three corners).
 
 .subckt pulsegen ck0 ck90 ck180 ck270 p0 p1 p2 p3 vdd vss
 .param lch = 0.15
@@ -71,6 +113,14 @@
 .param m2 = 1
 .param m3 = 3
 .param m4 = 9
+* overlap skew: the first two inverters favour the edges that make p_k rise
+* (b_k rising, c_k falling) by ks and slow those that make it fall by 1/ks;
+* the output inverter keeps P/N = rp, so both output edges stay sharp
+.param ks = 1.08
+.param wn2 = {wn/ks}
+.param wp2 = {wp*ks}
+.param wn3 = {wn*ks}
+.param wp3 = {wp/ks}
 
 
 * p0 = ck0 AND ck90: symmetric NAND (stack 1: ck0 on top, stack 2: ck90 on top)
@@ -78,58 +128,58 @@ xna0 nq0 ck0 s1_0 vss sky130_fd_pr__nfet_01v8 w={wnn} l={lch} ad={0.29*wnn} as={
 xnb0 s1_0 ck90 vss vss sky130_fd_pr__nfet_01v8 w={wnn} l={lch} ad={0.29*wnn} as={0.29*wnn} pd={2*(wnn+0.29)} ps={2*(wnn+0.29)}
 xnc0 nq0 ck90 s2_0 vss sky130_fd_pr__nfet_01v8 w={wnn} l={lch} ad={0.29*wnn} as={0.29*wnn} pd={2*(wnn+0.29)} ps={2*(wnn+0.29)}
 xnd0 s2_0 ck0 vss vss sky130_fd_pr__nfet_01v8 w={wnn} l={lch} ad={0.29*wnn} as={0.29*wnn} pd={2*(wnn+0.29)} ps={2*(wnn+0.29)}
-xpa0 nq0 ck0 vdd vdd sky130_fd_pr__pfet_01v8 w={wpn} l={lch} m=2 ad={0.29*wpn} as={0.29*wpn} pd={2*(wpn+0.29)} ps={2*(wpn+0.29)}
-xpb0 nq0 ck90 vdd vdd sky130_fd_pr__pfet_01v8 w={wpn} l={lch} m=2 ad={0.29*wpn} as={0.29*wpn} pd={2*(wpn+0.29)} ps={2*(wpn+0.29)}
-* p0 buffer: three inverters
-xn2_0 b0 nq0 vss vss sky130_fd_pr__nfet_01v8 w={wn} l={lch} m={m2} ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
-xp2_0 b0 nq0 vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l={lch} m={m2} ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
-xn3_0 c0 b0 vss vss sky130_fd_pr__nfet_01v8 w={wn} l={lch} m={m3} ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
-xp3_0 c0 b0 vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l={lch} m={m3} ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
-xn4_0 p0 c0 vss vss sky130_fd_pr__nfet_01v8 w={wn} l={lch} m={m4} ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
-xp4_0 p0 c0 vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l={lch} m={m4} ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+xpa0 nq0 ck0 vdd vdd sky130_fd_pr__pfet_01v8 w={wpn} l={lch} m=2 mult=2 ad={0.29*wpn} as={0.29*wpn} pd={2*(wpn+0.29)} ps={2*(wpn+0.29)}
+xpb0 nq0 ck90 vdd vdd sky130_fd_pr__pfet_01v8 w={wpn} l={lch} m=2 mult=2 ad={0.29*wpn} as={0.29*wpn} pd={2*(wpn+0.29)} ps={2*(wpn+0.29)}
+* p0 buffer: two skewed inverters (early rise, late fall of p0), then a balanced one
+xn2_0 b0 nq0 vss vss sky130_fd_pr__nfet_01v8 w={wn2} l={lch} m={m2} mult={m2} ad={0.29*wn2} as={0.29*wn2} pd={2*(wn2+0.29)} ps={2*(wn2+0.29)}
+xp2_0 b0 nq0 vdd vdd sky130_fd_pr__pfet_01v8 w={wp2} l={lch} m={m2} mult={m2} ad={0.29*wp2} as={0.29*wp2} pd={2*(wp2+0.29)} ps={2*(wp2+0.29)}
+xn3_0 c0 b0 vss vss sky130_fd_pr__nfet_01v8 w={wn3} l={lch} m={m3} mult={m3} ad={0.29*wn3} as={0.29*wn3} pd={2*(wn3+0.29)} ps={2*(wn3+0.29)}
+xp3_0 c0 b0 vdd vdd sky130_fd_pr__pfet_01v8 w={wp3} l={lch} m={m3} mult={m3} ad={0.29*wp3} as={0.29*wp3} pd={2*(wp3+0.29)} ps={2*(wp3+0.29)}
+xn4_0 p0 c0 vss vss sky130_fd_pr__nfet_01v8 w={wn} l={lch} m={m4} mult={m4} ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+xp4_0 p0 c0 vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l={lch} m={m4} mult={m4} ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
 
 * p1 = ck90 AND ck180: symmetric NAND (stack 1: ck90 on top, stack 2: ck180 on top)
 xna1 nq1 ck90 s1_1 vss sky130_fd_pr__nfet_01v8 w={wnn} l={lch} ad={0.29*wnn} as={0.29*wnn} pd={2*(wnn+0.29)} ps={2*(wnn+0.29)}
 xnb1 s1_1 ck180 vss vss sky130_fd_pr__nfet_01v8 w={wnn} l={lch} ad={0.29*wnn} as={0.29*wnn} pd={2*(wnn+0.29)} ps={2*(wnn+0.29)}
 xnc1 nq1 ck180 s2_1 vss sky130_fd_pr__nfet_01v8 w={wnn} l={lch} ad={0.29*wnn} as={0.29*wnn} pd={2*(wnn+0.29)} ps={2*(wnn+0.29)}
 xnd1 s2_1 ck90 vss vss sky130_fd_pr__nfet_01v8 w={wnn} l={lch} ad={0.29*wnn} as={0.29*wnn} pd={2*(wnn+0.29)} ps={2*(wnn+0.29)}
-xpa1 nq1 ck90 vdd vdd sky130_fd_pr__pfet_01v8 w={wpn} l={lch} m=2 ad={0.29*wpn} as={0.29*wpn} pd={2*(wpn+0.29)} ps={2*(wpn+0.29)}
-xpb1 nq1 ck180 vdd vdd sky130_fd_pr__pfet_01v8 w={wpn} l={lch} m=2 ad={0.29*wpn} as={0.29*wpn} pd={2*(wpn+0.29)} ps={2*(wpn+0.29)}
-* p1 buffer: three inverters
-xn2_1 b1 nq1 vss vss sky130_fd_pr__nfet_01v8 w={wn} l={lch} m={m2} ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
-xp2_1 b1 nq1 vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l={lch} m={m2} ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
-xn3_1 c1 b1 vss vss sky130_fd_pr__nfet_01v8 w={wn} l={lch} m={m3} ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
-xp3_1 c1 b1 vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l={lch} m={m3} ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
-xn4_1 p1 c1 vss vss sky130_fd_pr__nfet_01v8 w={wn} l={lch} m={m4} ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
-xp4_1 p1 c1 vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l={lch} m={m4} ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+xpa1 nq1 ck90 vdd vdd sky130_fd_pr__pfet_01v8 w={wpn} l={lch} m=2 mult=2 ad={0.29*wpn} as={0.29*wpn} pd={2*(wpn+0.29)} ps={2*(wpn+0.29)}
+xpb1 nq1 ck180 vdd vdd sky130_fd_pr__pfet_01v8 w={wpn} l={lch} m=2 mult=2 ad={0.29*wpn} as={0.29*wpn} pd={2*(wpn+0.29)} ps={2*(wpn+0.29)}
+* p1 buffer: two skewed inverters (early rise, late fall of p1), then a balanced one
+xn2_1 b1 nq1 vss vss sky130_fd_pr__nfet_01v8 w={wn2} l={lch} m={m2} mult={m2} ad={0.29*wn2} as={0.29*wn2} pd={2*(wn2+0.29)} ps={2*(wn2+0.29)}
+xp2_1 b1 nq1 vdd vdd sky130_fd_pr__pfet_01v8 w={wp2} l={lch} m={m2} mult={m2} ad={0.29*wp2} as={0.29*wp2} pd={2*(wp2+0.29)} ps={2*(wp2+0.29)}
+xn3_1 c1 b1 vss vss sky130_fd_pr__nfet_01v8 w={wn3} l={lch} m={m3} mult={m3} ad={0.29*wn3} as={0.29*wn3} pd={2*(wn3+0.29)} ps={2*(wn3+0.29)}
+xp3_1 c1 b1 vdd vdd sky130_fd_pr__pfet_01v8 w={wp3} l={lch} m={m3} mult={m3} ad={0.29*wp3} as={0.29*wp3} pd={2*(wp3+0.29)} ps={2*(wp3+0.29)}
+xn4_1 p1 c1 vss vss sky130_fd_pr__nfet_01v8 w={wn} l={lch} m={m4} mult={m4} ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+xp4_1 p1 c1 vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l={lch} m={m4} mult={m4} ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
 
 * p2 = ck180 AND ck270: symmetric NAND (stack 1: ck180 on top, stack 2: ck270 on top)
 xna2 nq2 ck180 s1_2 vss sky130_fd_pr__nfet_01v8 w={wnn} l={lch} ad={0.29*wnn} as={0.29*wnn} pd={2*(wnn+0.29)} ps={2*(wnn+0.29)}
 xnb2 s1_2 ck270 vss vss sky130_fd_pr__nfet_01v8 w={wnn} l={lch} ad={0.29*wnn} as={0.29*wnn} pd={2*(wnn+0.29)} ps={2*(wnn+0.29)}
 xnc2 nq2 ck270 s2_2 vss sky130_fd_pr__nfet_01v8 w={wnn} l={lch} ad={0.29*wnn} as={0.29*wnn} pd={2*(wnn+0.29)} ps={2*(wnn+0.29)}
 xnd2 s2_2 ck180 vss vss sky130_fd_pr__nfet_01v8 w={wnn} l={lch} ad={0.29*wnn} as={0.29*wnn} pd={2*(wnn+0.29)} ps={2*(wnn+0.29)}
-xpa2 nq2 ck180 vdd vdd sky130_fd_pr__pfet_01v8 w={wpn} l={lch} m=2 ad={0.29*wpn} as={0.29*wpn} pd={2*(wpn+0.29)} ps={2*(wpn+0.29)}
-xpb2 nq2 ck270 vdd vdd sky130_fd_pr__pfet_01v8 w={wpn} l={lch} m=2 ad={0.29*wpn} as={0.29*wpn} pd={2*(wpn+0.29)} ps={2*(wpn+0.29)}
-* p2 buffer: three inverters
-xn2_2 b2 nq2 vss vss sky130_fd_pr__nfet_01v8 w={wn} l={lch} m={m2} ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
-xp2_2 b2 nq2 vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l={lch} m={m2} ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
-xn3_2 c2 b2 vss vss sky130_fd_pr__nfet_01v8 w={wn} l={lch} m={m3} ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
-xp3_2 c2 b2 vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l={lch} m={m3} ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
-xn4_2 p2 c2 vss vss sky130_fd_pr__nfet_01v8 w={wn} l={lch} m={m4} ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
-xp4_2 p2 c2 vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l={lch} m={m4} ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+xpa2 nq2 ck180 vdd vdd sky130_fd_pr__pfet_01v8 w={wpn} l={lch} m=2 mult=2 ad={0.29*wpn} as={0.29*wpn} pd={2*(wpn+0.29)} ps={2*(wpn+0.29)}
+xpb2 nq2 ck270 vdd vdd sky130_fd_pr__pfet_01v8 w={wpn} l={lch} m=2 mult=2 ad={0.29*wpn} as={0.29*wpn} pd={2*(wpn+0.29)} ps={2*(wpn+0.29)}
+* p2 buffer: two skewed inverters (early rise, late fall of p2), then a balanced one
+xn2_2 b2 nq2 vss vss sky130_fd_pr__nfet_01v8 w={wn2} l={lch} m={m2} mult={m2} ad={0.29*wn2} as={0.29*wn2} pd={2*(wn2+0.29)} ps={2*(wn2+0.29)}
+xp2_2 b2 nq2 vdd vdd sky130_fd_pr__pfet_01v8 w={wp2} l={lch} m={m2} mult={m2} ad={0.29*wp2} as={0.29*wp2} pd={2*(wp2+0.29)} ps={2*(wp2+0.29)}
+xn3_2 c2 b2 vss vss sky130_fd_pr__nfet_01v8 w={wn3} l={lch} m={m3} mult={m3} ad={0.29*wn3} as={0.29*wn3} pd={2*(wn3+0.29)} ps={2*(wn3+0.29)}
+xp3_2 c2 b2 vdd vdd sky130_fd_pr__pfet_01v8 w={wp3} l={lch} m={m3} mult={m3} ad={0.29*wp3} as={0.29*wp3} pd={2*(wp3+0.29)} ps={2*(wp3+0.29)}
+xn4_2 p2 c2 vss vss sky130_fd_pr__nfet_01v8 w={wn} l={lch} m={m4} mult={m4} ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+xp4_2 p2 c2 vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l={lch} m={m4} mult={m4} ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
 
 * p3 = ck270 AND ck0: symmetric NAND (stack 1: ck270 on top, stack 2: ck0 on top)
 xna3 nq3 ck270 s1_3 vss sky130_fd_pr__nfet_01v8 w={wnn} l={lch} ad={0.29*wnn} as={0.29*wnn} pd={2*(wnn+0.29)} ps={2*(wnn+0.29)}
 xnb3 s1_3 ck0 vss vss sky130_fd_pr__nfet_01v8 w={wnn} l={lch} ad={0.29*wnn} as={0.29*wnn} pd={2*(wnn+0.29)} ps={2*(wnn+0.29)}
 xnc3 nq3 ck0 s2_3 vss sky130_fd_pr__nfet_01v8 w={wnn} l={lch} ad={0.29*wnn} as={0.29*wnn} pd={2*(wnn+0.29)} ps={2*(wnn+0.29)}
 xnd3 s2_3 ck270 vss vss sky130_fd_pr__nfet_01v8 w={wnn} l={lch} ad={0.29*wnn} as={0.29*wnn} pd={2*(wnn+0.29)} ps={2*(wnn+0.29)}
-xpa3 nq3 ck270 vdd vdd sky130_fd_pr__pfet_01v8 w={wpn} l={lch} m=2 ad={0.29*wpn} as={0.29*wpn} pd={2*(wpn+0.29)} ps={2*(wpn+0.29)}
-xpb3 nq3 ck0 vdd vdd sky130_fd_pr__pfet_01v8 w={wpn} l={lch} m=2 ad={0.29*wpn} as={0.29*wpn} pd={2*(wpn+0.29)} ps={2*(wpn+0.29)}
-* p3 buffer: three inverters
-xn2_3 b3 nq3 vss vss sky130_fd_pr__nfet_01v8 w={wn} l={lch} m={m2} ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
-xp2_3 b3 nq3 vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l={lch} m={m2} ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
-xn3_3 c3 b3 vss vss sky130_fd_pr__nfet_01v8 w={wn} l={lch} m={m3} ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
-xp3_3 c3 b3 vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l={lch} m={m3} ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
-xn4_3 p3 c3 vss vss sky130_fd_pr__nfet_01v8 w={wn} l={lch} m={m4} ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
-xp4_3 p3 c3 vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l={lch} m={m4} ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+xpa3 nq3 ck270 vdd vdd sky130_fd_pr__pfet_01v8 w={wpn} l={lch} m=2 mult=2 ad={0.29*wpn} as={0.29*wpn} pd={2*(wpn+0.29)} ps={2*(wpn+0.29)}
+xpb3 nq3 ck0 vdd vdd sky130_fd_pr__pfet_01v8 w={wpn} l={lch} m=2 mult=2 ad={0.29*wpn} as={0.29*wpn} pd={2*(wpn+0.29)} ps={2*(wpn+0.29)}
+* p3 buffer: two skewed inverters (early rise, late fall of p3), then a balanced one
+xn2_3 b3 nq3 vss vss sky130_fd_pr__nfet_01v8 w={wn2} l={lch} m={m2} mult={m2} ad={0.29*wn2} as={0.29*wn2} pd={2*(wn2+0.29)} ps={2*(wn2+0.29)}
+xp2_3 b3 nq3 vdd vdd sky130_fd_pr__pfet_01v8 w={wp2} l={lch} m={m2} mult={m2} ad={0.29*wp2} as={0.29*wp2} pd={2*(wp2+0.29)} ps={2*(wp2+0.29)}
+xn3_3 c3 b3 vss vss sky130_fd_pr__nfet_01v8 w={wn3} l={lch} m={m3} mult={m3} ad={0.29*wn3} as={0.29*wn3} pd={2*(wn3+0.29)} ps={2*(wn3+0.29)}
+xp3_3 c3 b3 vdd vdd sky130_fd_pr__pfet_01v8 w={wp3} l={lch} m={m3} mult={m3} ad={0.29*wp3} as={0.29*wp3} pd={2*(wp3+0.29)} ps={2*(wp3+0.29)}
+xn4_3 p3 c3 vss vss sky130_fd_pr__nfet_01v8 w={wn} l={lch} m={m4} mult={m4} ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+xp4_3 p3 c3 vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l={lch} m={m4} mult={m4} ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
 .ends pulsegen

@@ -36,6 +36,14 @@
 *   main LSB mux to one icell unit, 40 um        -> 6 fF on each of lo_p, lo_n
 *   post muxes to the post cell, 40 um           -> 6 fF on each of pm_*, pl_*
 *   cell outputs and termination to the pad, 100 um of 4 um metal 3 -> 40 fF a pad
+*   termination poly to substrate (the kit's res_generic_po model has none), from
+*   term's drawn body, 8 segments of w 4 um x l 32.8 um a pad, and the kit's
+*   poly-over-field figures (cp1f 0.106 fF/um2 area, cp1fsw 0.0864 fF/um fringe):
+*     area 8 x 4 x 32.8 = 1049.6 um2 -> 111.3 fF; perimeter 8 x 2 x (4 + 32.8)
+*     = 588.8 um -> 50.9 fF; 162.2 fF spread along a resistor whose far end is
+*     vdd (AC ground). A uniform RC line shorted at its far end looks like
+*     1/R + j w C/3 from its near end (R C = 8 ps here, far below the UI), so
+*     C/3 = 54 fF a pad, until extraction of the drawn termination replaces it.
 * The pad's own 200 fF and the channel are outside (bench or lane).
 
 .subckt txout m0 m0b m1 m1b m2 m2b m3 m3b l0 l0b l1 l1b l2 l2b l3 l3b
@@ -73,4 +81,6 @@ cw_pl_p pl_p vss 6f
 cw_pl_n pl_n vss 6f
 cw_padp padp vss 40f
 cw_padn padn vss 40f
+cw_termp padp vss 54f
+cw_termn padn vss 54f
 .ends txout

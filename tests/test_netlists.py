@@ -9,9 +9,10 @@ import re
 
 import pytest
 
+import config
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-LEAVES = ["ckbuf", "dcc", "dutydet", "pulsegen", "ser4", "retime",
-          "cmlmux4", "icell", "postcell", "term", "bias"]
+LEAVES = config.cells()        # the leaf cells signoff/lane.toml lists
 LEVELS = ["txout", "lane"]
 KIT = re.compile(r"^sky130_fd_pr__(nfet_01v8|nfet_01v8_lvt|pfet_01v8|pfet_01v8_lvt|"
                  r"pfet_01v8_hvt|res_high_po|res_xhigh_po|res_generic_po|cap_mim_m3_1|"
@@ -57,6 +58,12 @@ def problems(text, own, wire_caps):
                 missing = {"ad", "as", "pd", "ps"} - keys
                 if missing:
                     bad.append(f"MOSFET without {sorted(missing)}: {c}")
+            if KIT.match(model):
+                # the kit's mismatch scales with 1/sqrt(w l mult): m= alone copies
+                # one finger's draw to every copy, so m and mult must agree
+                kv = {w.split("=")[0].lower(): w.split("=", 1)[1] for w in words if "=" in w}
+                if kv.get("m", "1") != kv.get("mult", "1"):
+                    bad.append(f"m and mult differ (the kit's mismatch reads mult): {c}")
         elif kind == "c" and wire_caps and words[0].lower().startswith("cw_"):
             continue
         else:
@@ -110,5 +117,7 @@ def test_the_rules_catch_what_they_forbid():
     assert problems("cw_net net vss 10f\n", own, False)
     assert problems("c1 net vss 10f\n", own, True)
     assert problems("x1 a b vdd vss ckbuf\n", own, False) == []
+    assert problems(ok.replace("ps=2.58", "ps=2.58 m=4"), own, False)
+    assert problems(ok.replace("ps=2.58", "ps=2.58 m=4 mult=4"), own, False) == []
     with pytest.raises(ValueError):
         cards("+ w=1\n")

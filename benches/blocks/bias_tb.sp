@@ -6,7 +6,10 @@
 * the CML levels vdd and vdd - 0.5 V through 440 ohm) and one cmlmux4 held in one
 * state (p0 high, d0 high, the other pulses low; outputs on 440 ohm loads of the mux
 * itself), plus 15 fF of bias wire on each output. Each block has its own supply
-* source, so the bias's own supply current is read alone.
+* source, so the bias's own supply current is read alone. In the held mux state the
+* bench also prints the current source's Vds - Vdsat, the static swing
+* v(mop) - v(mon) (the whole mux current in one load) and the replica voltage V_G
+* that sets vbm.
 
 * ---- parameters
 .param iref_ua = 100
@@ -59,6 +62,12 @@ let i_mux_ma = -i(vsupm)*1e3
 let v_tail_ds = v(xcell.mid)
 let v_mux_cs = v(xmux.cs)
 let i_replica_ua = @m.xdut.xp1.msky130_fd_pr__pfet_01v8[id]*1e6
+* the mux current source's saturation margin and the mux swing this state gives
+let m_mux_cs = @m.xmux.xcs.msky130_fd_pr__nfet_01v8[vds] - @m.xmux.xcs.msky130_fd_pr__nfet_01v8[vdsat]
+let m_mux_cs_mv = m_mux_cs*1e3
+let vdsat_mux_cs_mv = @m.xmux.xcs.msky130_fd_pr__nfet_01v8[vdsat]*1e3
+let swing_mux_mv = (v(mop) - v(mon))*1e3
+let v_g = v(xdut.gg)
 echo "v_iref_v = $&v_iref"
 echo "vbn_v = $&v_vbn"
 echo "vbc_v = $&v_vbc"
@@ -71,5 +80,9 @@ echo "leg_over_iref = $&i_leg_ratio"
 echo "v_tail_ds_v = $&v_tail_ds"
 echo "i_mux_ma = $&i_mux_ma"
 echo "v_mux_cs_v = $&v_mux_cs"
+echo "vdsat_mux_cs_mv = $&vdsat_mux_cs_mv"
+echo "margin_mux_cs_mv = $&m_mux_cs_mv"
+echo "swing_mux_static_mv = $&swing_mux_mv"
+echo "v_replica_g_v = $&v_g"
 .endc
 .end

@@ -1,9 +1,10 @@
-* ckbuf bench: edges, delays, duty distortion and input capacitance into 120 fF
+* ckbuf bench: edges, delays, duty distortion and input capacitance into 156 fF
 * cells: ckbuf
 *
 * The clock comes from a 50 ohm source with 50 ps (0-100 %) edges, 50 % duty at
-* 1 GHz. The load is the ld net: 21 kit inverters (Wn = 1 um, Wp = 2 um, about
-* 3.8 fF each, 80 fF; stands for the 32 flop clock pins) plus 40 fF of wire.
+* 1 GHz. The load is a 250 MHz phase net of the lane, about 156 fF: 33 kit
+* inverters (Wn = 1 um, Wp = 2 um, about 3.8 fF each, 126 fF; they stand for the
+* phase pins of eight ser4) plus the lane's 30 fF wire estimate.
 * Figures are taken on the sixth period and after (the start-up has settled).
 * Printed (derived figures; the raw .meas values, in s, A and C, print too):
 *   tpd_rise_ps, tpd_fall_ps  input pin to output at vdd/2, rising and falling
@@ -20,8 +21,8 @@
 .param tedge = 50p
 .param duty_in = 0.5
 .param td = 200p
-.param cwire = 40f
-.param nload = 21
+.param cwire = 30f
+.param nload = 33
 * start of the measured period (sixth rising edge of the source)
 .param t6 = {td + 5*per}
 

@@ -1,7 +1,9 @@
 * dcc bench: duty out against trim code for 45, 50 and 55 % input duty at 1 GHz
-* cells: ckbuf dcc
+* cells: ckbuf bias dccbias dcc
 *
-* Three copies of the lane's phase path run side by side, one per input duty:
+* Three copies of the lane's phase path run side by side, one per input duty, on
+* one shared bias cell (dccbias, as the lane's four dcc share one), whose vbi
+* comes from the lane's bias block fed 100 uA by the bench, as in the lane:
 * a 50 ohm source (50 ps edges) -> ckbuf -> dcc -> 40 fF load (6 kit inverters
 * Wn = 1 um, Wp = 2 um, 23 fF, standing for the pulse generator, retimer and
 * detector inputs, plus 17 fF wire). The three dcc share the trim t4..t0, stepped
@@ -16,9 +18,10 @@
 *   best_code_45/55, best_duty_45/55_pct  the code nearest 50 % and its duty
 *   tpd_rise/fall_c16_ps  input pin to output at vdd/2; tr/tf_out_c16_ps 20-80 %
 *   cin_ff            charge into the 50 % copy's input over a rising half period / vdd
-*   isup_per_dcc_ua   mean supply current of one dcc at 1 GHz, code 16
-*   iref_ua, vbn_v, vbp_v  reference current (static supply / 6: each of the three
-*                     copies carries Iref and its copy into vbp) and bias voltages, at
+*   isup_per_dcc_ua   mean supply current of one dcc at 1 GHz, code 16 (the
+*                     dccbias static current taken out)
+*   iref_ua, vbn_v, vbp_v  reference current of the shared dccbias (static supply / 2:
+*                     Iref and its copy into vbp) and bias voltages, at
 *                     the DC operating point (input low)
 *   a_fall/rise_c16_ps  20-80 % ramp of the starved node a (50 % copy, code 16)
 *   vsn/vsp_mid_v, vmn/vmp_mid_v  starved rails sn, sp and the base mirror drains
@@ -59,9 +62,15 @@ xb50 b50 i50s vdd 0 ckbuf
 xb55 b55 i55 vdd 0 ckbuf
 * a 0 V sense source on the 50 % copy to integrate the charge into the dcc input
 vsin i50s i50 0
-xd45 i45 o45 t0 t1 t2 t3 t4 vdc 0 dcc
-xd50 i50 o50 t0 t1 t2 t3 t4 vdc 0 dcc
-xd55 i55 o55 t0 t1 t2 t3 t4 vdc 0 dcc
+* the shared bias of the three dcc (the lane's dccbias)
+xbias vbi vbn vbp vdc 0 dccbias
+* the lane's bias block, from the bench reference current, sets vbi (its vbn)
+ibref vdd irefp 100u
+xlb irefp vbi vbc_l vbm_l vdd 0 bias
+cw_vbi vbi 0 15f
+xd45 i45 o45 t0 t1 t2 t3 t4 vbn vbp vdc 0 dcc
+xd50 i50 o50 t0 t1 t2 t3 t4 vbn vbp vdc 0 dcc
+xd55 i55 o55 t0 t1 t2 t3 t4 vbn vbp vdc 0 dcc
 xln45 ld45 o45 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 m={nload} ad=0.29 as=0.29 pd=2.58 ps=2.58
 xlp45 ld45 o45 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 m={nload} ad=0.58 as=0.58 pd=4.58 ps=4.58
 cw45 o45 0 {cwire}
@@ -119,9 +128,9 @@ let vbpv = 0
 * thresholds from the corner's supply, kept as strings (a vector lives in its plot)
 op
 let vsupv = op1.v(vdd)
-let iref = -op1.i(vsupd)/6*1e6
-let vbnv = op1.v(xd50.vbn)
-let vbpv = op1.v(xd50.vbp)
+let iref = -op1.i(vsupd)/2*1e6
+let vbnv = op1.v(vbn)
+let vbpv = op1.v(vbp)
 let vhv = vsupv/2
 let v20v = 0.2*vsupv
 let v80v = 0.8*vsupv
@@ -187,10 +196,10 @@ while code < 32
     meas tran vmn_m find v(xd50.mnb) when v(xd50.a)=$vh fall=6
     meas tran vsp_m find v(xd50.sp) when v(xd50.a)=$vh rise=6
     meas tran vmp_m find v(xd50.mpb) when v(xd50.a)=$vh rise=6
-    meas tran vbn_lo min v(xd50.vbn) from=5.2n to=7.2n
-    meas tran vbn_hi max v(xd50.vbn) from=5.2n to=7.2n
-    meas tran vbp_lo min v(xd50.vbp) from=5.2n to=7.2n
-    meas tran vbp_hi max v(xd50.vbp) from=5.2n to=7.2n
+    meas tran vbn_lo min v(vbn) from=5.2n to=7.2n
+    meas tran vbn_hi max v(vbn) from=5.2n to=7.2n
+    meas tran vbp_lo min v(vbp) from=5.2n to=7.2n
+    meas tran vbp_hi max v(vbp) from=5.2n to=7.2n
     let a_f_ps = a_f*1e12
     let a_r_ps = a_r*1e12
     let vsn_mid = vsn_m
@@ -209,7 +218,7 @@ while code < 32
     let tr_o_ps = tr_o*1e12
     let tf_o_ps = tf_o*1e12
     let cin = qin/vsupv*1e15
-    let isup_ua = -isup*1e6/3
+    let isup_ua = (-isup*1e6 - 2*iref)/3
   end
   if code = 31
     let d50_c31 = d50

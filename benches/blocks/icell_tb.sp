@@ -11,11 +11,18 @@
 *       (Vds - Vdsat) of tail, cascode and switch at the lowest pad voltage.
 *   xc  outputs held at vdd - 0.2 V, inn swept down from vdd: the input swing
 *       at which 99 % of the tail is steered (eq. 6.1 of the reference, section 6.4).
+*   xd  switching at 4 GBd: inp and inn are complementary CML edges (swing vswt,
+*       80 ps ramps, each through the mux's 440 ohm load), both outputs held at the
+*       lowest pad voltage (vdd - 0.45 V); the transient gives the dip of the
+*       common source at each crossing and the smallest Vds - Vdsat of cascode and
+*       tail over the switching (the device's vdsat saved at every time point).
 
 * ---- parameters
 .param vsw = 0.5
 .param rmux = 440
 .param vpadlow = 0.45
+.param vswt = 0.55
+.param tr = 80p
 
 * ---- sources
 vsup vdd 0 {vdd}
@@ -34,6 +41,12 @@ vfp fp 0 {vdd}
 vcp cp 0 {vdd}
 vstep vdd cn 0
 vco co 0 {vdd - 0.2}
+* xd: complementary CML edges, one each 250 ps from 1 ns on, and its output level
+vdp dp_s 0 pulse({vdd} {vdd - vswt} 1n {tr} {tr} {250p - tr} 500p)
+vdn dn_s 0 pulse({vdd - vswt} {vdd} 1n {tr} {tr} {250p - tr} 500p)
+rdp dp_s dp {rmux}
+rdn dn_s dn {rmux}
+vfd fd 0 {vdd - vpadlow}
 
 * ---- DUT and its loads
 xbias iref vbn vbc vbm vdd 0 bias
@@ -52,6 +65,8 @@ xb bp bn fp fo vbn vbc 0 icell
 vscn co con 0
 vscp co cop 0
 xc cp cn cop con vbn vbc 0 icell
+* xd: switching
+xd dp dn fd fd vbn vbc 0 icell
 
 * ---- analysis
 .control
@@ -105,5 +120,22 @@ meas dc frac_at_vsw find frac at=0.5
 echo "dvin_99pct_mv = $&dvin_99_mv"
 echo "dvin_999pct_mv = $&dvin_999_mv"
 echo "steered_at_500mv = $&frac_at_vsw"
+
+* switching: the cascode and tail margins through the transient
+save v(xd.cs) v(xd.mid) @m.xd.xcas.msky130_fd_pr__nfet_01v8[vds] @m.xd.xcas.msky130_fd_pr__nfet_01v8[vdsat] @m.xd.xtail.msky130_fd_pr__nfet_01v8[vds] @m.xd.xtail.msky130_fd_pr__nfet_01v8[vdsat]
+tran 1p 3n
+let mc_t = @m.xd.xcas.msky130_fd_pr__nfet_01v8[vds] - @m.xd.xcas.msky130_fd_pr__nfet_01v8[vdsat]
+let mt_t = @m.xd.xtail.msky130_fd_pr__nfet_01v8[vds] - @m.xd.xtail.msky130_fd_pr__nfet_01v8[vdsat]
+let vcs_t = v(xd.cs)
+meas tran mcas_min min mc_t from=1.5n to=3n
+meas tran mtail_min min mt_t from=1.5n to=3n
+meas tran vcs_min min vcs_t from=1.5n to=3n
+meas tran vcs_max max vcs_t from=1.5n to=3n
+let mcas_min_mv = mcas_min*1e3
+let mtail_min_mv = mtail_min*1e3
+let cs_dip_mv = (vcs_max - vcs_min)*1e3
+echo "tran_margin_cascode_min_mv = $&mcas_min_mv"
+echo "tran_margin_tail_min_mv = $&mtail_min_mv"
+echo "tran_common_source_dip_mv = $&cs_dip_mv"
 .endc
 .end

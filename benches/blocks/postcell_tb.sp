@@ -7,11 +7,18 @@
 * from DC sources t_i = vdd for i < code. The code is stepped by alterparam.
 * xs: code 15, MSB pair on (mp high), LSB pair the other way (ln high), outputs held
 * at vdd - 0.2 V: outn carries the MSB share, outp the LSB share.
+* xq: code 15, only the MSB sub-cell switches: mp/mn complementary CML edges at
+* 4 GBd (swing vswt, 80 ps ramps, each through 440 ohm), the LSB pair held (lp high,
+* ln low, through 440 ohm), both outputs at the lowest pad voltage (vdd - 0.45 V).
+* The LSB share of the tail, from the four switch currents at every time point,
+* shows whether the 2:1 split moves while the MSB sub-cell switches.
 
 * ---- parameters
 .param code = 0
 .param vsw = 0.5
 .param rmux = 440
+.param vswt = 0.55
+.param tr = 80p
 
 * ---- sources
 vsup vdd 0 {vdd}
@@ -38,6 +45,14 @@ vt12 t12 0 {code > 12 ? vdd : 0}
 vt13 t13 0 {code > 13 ? vdd : 0}
 vt14 t14 0 {code > 14 ? vdd : 0}
 vhold hold 0 {vdd - 0.2}
+* xq: MSB edges, LSB held, outputs at the lowest pad voltage
+vqp qp_s 0 pulse({vdd} {vdd - vswt} 1n {tr} {tr} {250p - tr} 500p)
+vqn qn_s 0 pulse({vdd - vswt} {vdd} 1n {tr} {tr} {250p - tr} 500p)
+rqp qp_s qmp {rmux}
+rqn qn_s qmn {rmux}
+rql hi_s qlp {rmux}
+rqm lo_s qln {rmux}
+vqo qo 0 {vdd - 0.45}
 
 * ---- DUT and its loads
 xbias iref vbn vbc vbm vdd 0 bias
@@ -53,6 +68,8 @@ cpn padn 0 200f
 vssp hold xsp 0
 vssn hold xsn 0
 xs hi_s lo_s lo_s hi_s xsp xsn vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vbn vbc 0 postcell
+* xq: the split while only the MSB sub-cell switches
+xq qmp qmn qlp qln qo qo vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vbn vbc 0 postcell
 
 * ---- analysis
 .control
@@ -358,5 +375,27 @@ let ilsb_ma = ilsb2*1e3
 echo "split_msb_ma = $&imsb_ma"
 echo "split_lsb_ma = $&ilsb_ma"
 echo "split_msb_fraction = $&frac_msb"
+
+* split while only the MSB sub-cell switches
+save @m.xq.xmn.msky130_fd_pr__nfet_01v8_lvt[id] @m.xq.xmp.msky130_fd_pr__nfet_01v8_lvt[id] @m.xq.xln.msky130_fd_pr__nfet_01v8_lvt[id] @m.xq.xlp.msky130_fd_pr__nfet_01v8_lvt[id]
+tran 1p 3n
+let iq_l = @m.xq.xln.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xq.xlp.msky130_fd_pr__nfet_01v8_lvt[id]
+let iq_m = @m.xq.xmn.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xq.xmp.msky130_fd_pr__nfet_01v8_lvt[id]
+let share_l = iq_l/(iq_l + iq_m)
+meas tran sh_avg avg share_l from=1.5n to=3n
+meas tran sh_min min share_l from=1.5n to=3n
+meas tran sh_max max share_l from=1.5n to=3n
+meas tran sh_set avg share_l from=1.9n to=2n
+meas tran il_avg avg iq_l from=1.5n to=3n
+meas tran il_min min iq_l from=1.5n to=3n
+meas tran il_max max iq_l from=1.5n to=3n
+let il_ripple_pct = 100*(il_max - il_min)/il_avg
+echo "switching_lsb_current_ripple_pct = $&il_ripple_pct"
+let il_avg_ma = il_avg*1e3
+echo "switching_lsb_share_mean = $&sh_avg"
+echo "switching_lsb_share_min = $&sh_min"
+echo "switching_lsb_share_max = $&sh_max"
+echo "switching_lsb_share_settled = $&sh_set"
+echo "switching_lsb_current_mean_ma = $&il_avg_ma"
 .endc
 .end

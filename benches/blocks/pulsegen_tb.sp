@@ -1,27 +1,33 @@
-* pulsegen bench: 25 % pulses from four 1 GHz phases, width, delay, edges, input capacitance
-* cells: pulsegen
+* pulsegen bench: 25 % pulses from four 1 GHz phases, width, overlap, delay, edges, input capacitance
+* cells: pulsegen cmlmux4 bias
 *
 * Four 50 % phases at 1 GHz, k x 250 ps apart, from 50 ohm sources with 50 ps
-* (0-100 %) edges (30 ps 20-80 %). Each output drives 60 fF: the input k tail
-* switches of four cmlmux4 (four kit nfet gates, W = 4 um, L = 0.15 um) plus
-* 40 fF of wire. Figures on the sixth pulse of each output.
+* (0-100 %) edges (30 ps 20-80 %). Each output drives its lane load: the input-k
+* tail switches of four cmlmux4 (real instances, on vbm from bias fed 100 uA,
+* data pins held at dk = vdd, dkb = 0 by bench sources) and 9 fF of wire (the
+* lane's cw_p*). Figures on the sixth pulse of each output.
 * Dp_k: delay from the later input's rising edge (phase k+1) to p_k rising, at vdd/2.
 * Df_k: delay from phase k falling to p_k falling, at vdd/2.
+* Overlap of handover k -> k+1: time p_k falls through vdd/2 minus time p_(k+1)
+* rises through vdd/2 (a negative overlap is a gap); with exact 250 ps phases it
+* is width - 250 ps = Df - Dp.
 * Printed (derived figures; the raw .meas values, in s, C and A, print too):
 *   pw0_ps .. pw3_ps      pulse width at vdd/2;  pw_spread_ps  max - min of the four
+*   ovl0_ps .. ovl3_ps    overlap of handovers p0 -> p1, p1 -> p2, p2 -> p3, p3 -> p0
+*   ovl_min_ps, ovl_max_ps  smallest and largest of the four
 *   dp0_ps .. dp3_ps      Dp_k;  dp_spread_ps  max - min of the four;  df0_ps  Df_0
 *   tr0_ps, tf0_ps, tr3_ps, tf3_ps  20-80 % edges of p0 and p3
 *   tr_in_ps              20-80 % edge of the phase at pin ck90
 *   cin_ck90_ff           charge into pin ck90 over its rising half period / vdd
 *   cload_p3_ff           charge into p3's load over one pulse / vdd
-*   isup_ua               mean supply current of the four slices at 1 GHz
+*   isup_ua               mean supply current of the four slices at 1 GHz (the
+*                         muxes and bias have their own supply)
 
 * ---- parameters
 .param per = 1n
 .param tedge = 50p
 .param td = 200p
-.param cwire = 40f
-.param wtail = 4
+.param cwire = 9f
 .param t6 = {td + 5*per}
 
 * ---- sources
@@ -39,12 +45,18 @@ vsin ck90s ck90 0
 
 * ---- DUT and its loads
 xdut ck0 ck90 ck180 ck270 p0 p1 p2 p3 vdd 0 pulsegen
-xl0 0 p0 0 0 sky130_fd_pr__nfet_01v8 w={wtail} l=0.15 m=4 ad={0.29*wtail} as={0.29*wtail} pd={2*(wtail+0.29)} ps={2*(wtail+0.29)}
-xl1 0 p1 0 0 sky130_fd_pr__nfet_01v8 w={wtail} l=0.15 m=4 ad={0.29*wtail} as={0.29*wtail} pd={2*(wtail+0.29)} ps={2*(wtail+0.29)}
-xl2 0 p2 0 0 sky130_fd_pr__nfet_01v8 w={wtail} l=0.15 m=4 ad={0.29*wtail} as={0.29*wtail} pd={2*(wtail+0.29)} ps={2*(wtail+0.29)}
-* p3's load through a 0 V sense source, to integrate the charge it takes
+* the four cmlmux4 of the output stage, the load of the pulses; own supply
+vsupl vddl 0 {vdd}
+iref vddl iref 100u
+xbias iref vbn vbc vbm vddl 0 bias
+cwbm vbm 0 15f
+vdh dh 0 {vdd}
+* p3 reaches the muxes through a 0 V sense source, to integrate the charge it takes
 vsl3 p3 p3l 0
-xl3 0 p3l 0 0 sky130_fd_pr__nfet_01v8 w={wtail} l=0.15 m=4 ad={0.29*wtail} as={0.29*wtail} pd={2*(wtail+0.29)} ps={2*(wtail+0.29)}
+xmux0 dh 0 dh 0 dh 0 dh 0 p0 p1 p2 p3l o0p o0n vbm vddl 0 cmlmux4
+xmux1 dh 0 dh 0 dh 0 dh 0 p0 p1 p2 p3l o1p o1n vbm vddl 0 cmlmux4
+xmux2 dh 0 dh 0 dh 0 dh 0 p0 p1 p2 p3l o2p o2n vbm vddl 0 cmlmux4
+xmux3 dh 0 dh 0 dh 0 dh 0 p0 p1 p2 p3l o3p o3n vbm vddl 0 cmlmux4
 cw0 p0 0 {cwire}
 cw1 p1 0 {cwire}
 cw2 p2 0 {cwire}
@@ -64,6 +76,15 @@ cw3 p3l 0 {cwire}
 .meas tran dp1 trig v(ck180) val={vdd/2} rise=6 targ v(p1) val={vdd/2} rise=6
 .meas tran dp2 trig v(ck270) val={vdd/2} rise=6 targ v(p2) val={vdd/2} rise=6
 .meas tran dp3 trig v(ck0) val={vdd/2} rise=7 targ v(p3) val={vdd/2} rise=6
+* overlap at the handovers: p_k falling minus p_(k+1) rising
+.meas tran tf0h when v(p0)={vdd/2} fall=6
+.meas tran tr1h when v(p1)={vdd/2} rise=6
+.meas tran tf1h when v(p1)={vdd/2} fall=6
+.meas tran tr2h when v(p2)={vdd/2} rise=6
+.meas tran tf2h when v(p2)={vdd/2} fall=6
+.meas tran tr3h when v(p3)={vdd/2} rise=6
+.meas tran tf3h when v(p3)={vdd/2} fall=6
+.meas tran tr0h when v(p0)={vdd/2} rise=7
 * Df: earlier input falling -> pulse falling
 .meas tran df0 trig v(ck0) val={vdd/2} fall=6 targ v(p0) val={vdd/2} fall=6
 .meas tran df1 trig v(ck90) val={vdd/2} fall=6 targ v(p1) val={vdd/2} fall=6
@@ -87,6 +108,12 @@ cw3 p3l 0 {cwire}
 .meas tran dp3_ps param='dp3*1e12'
 .meas tran df0_ps param='df0*1e12'
 .meas tran dp_spread_ps param='(max(max(dp0,dp1),max(dp2,dp3)) - min(min(dp0,dp1),min(dp2,dp3)))*1e12'
+.meas tran ovl0_ps param='(tf0h - tr1h)*1e12'
+.meas tran ovl1_ps param='(tf1h - tr2h)*1e12'
+.meas tran ovl2_ps param='(tf2h - tr3h)*1e12'
+.meas tran ovl3_ps param='(tf3h - tr0h)*1e12'
+.meas tran ovl_min_ps param='min(min(tf0h - tr1h, tf1h - tr2h), min(tf2h - tr3h, tf3h - tr0h))*1e12'
+.meas tran ovl_max_ps param='max(max(tf0h - tr1h, tf1h - tr2h), max(tf2h - tr3h, tf3h - tr0h))*1e12'
 .meas tran pw_spread_ps param='(max(max(pw0,pw1),max(pw2,pw3)) - min(min(pw0,pw1),min(pw2,pw3)))*1e12'
 .meas tran tr0_ps param='tr0*1e12'
 .meas tran tf0_ps param='tf0*1e12'

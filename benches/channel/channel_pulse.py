@@ -1,8 +1,8 @@
 """Pulse response of the channel model two ways, and the helpers that read ngspice.
 
-    python3 benches/channel_pulse.py [--dir DIR] [--line]
+    python3 benches/channel/channel_pulse.py [--dir DIR] [--line]
 
-Runs two ngspice decks on `channel` (benches/channel.sp; `--line` for
+Runs two ngspice decks on `channel` (benches/channel/channel.sp; `--line` for
 `channel_line`, the line alone), one leg driven from 50 ohm and loaded with 50 ohm:
   - ac: S21 on a uniform grid 0 .. FMAX_HZ in steps of DF_HZ (S21 = 2 v(far) / v_oc);
   - tran: a one-UI pulse (250 ps between the 50 % points, EDGE_S linear edges)
@@ -29,12 +29,13 @@ raises NgspiceError.
 import argparse
 import math
 import os
-import re
-import subprocess
 import sys
 import tempfile
 
 import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))   # benches/
+import spicerun  # noqa: E402
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 CHANNEL_SP = os.path.join(HERE, "channel.sp")
@@ -59,37 +60,16 @@ class NgspiceError(RuntimeError):
     """An ngspice run failed."""
 
 
-# ---- running ngspice ---------------------------------------------------------------
-_BAD = re.compile(r"\berror\b|failed|no such|singular|timestep too small|"
-                  r"could not find|unknown subckt", re.I)
-
-
+# ---- running ngspice: the project's one runner (benches/spicerun.py) ----------------
 def run_deck(text, workdir, name="deck.sp", timeout_s=300):
-    """Write the deck and a .spiceinit (one thread), run ngspice -b, return its log."""
-    os.makedirs(workdir, exist_ok=True)
-    with open(os.path.join(workdir, ".spiceinit"), "w") as f:
-        f.write("set num_threads=1\n")
-    path = os.path.join(workdir, name)
-    with open(path, "w") as f:
-        f.write(text)
-    p = subprocess.run(["ngspice", "-b", name], cwd=workdir, capture_output=True,
-                       text=True, timeout=timeout_s)
-    log = p.stdout + p.stderr
-    with open(os.path.join(workdir, name + ".log"), "w") as f:
-        f.write(log)
-    bad = [l for l in log.splitlines() if _BAD.search(l)]
-    if p.returncode != 0 or bad:
-        raise NgspiceError(f"ngspice failed on {path} (exit {p.returncode}): "
-                           + "; ".join(bad[:5]))
-    return log
+    """Run one deck through benches/spicerun.py; its error rule raises NgspiceError."""
+    try:
+        return spicerun.run(text, workdir, name=name, timeout_s=timeout_s)
+    except spicerun.SpiceError as e:
+        raise NgspiceError(str(e)) from e
 
 
-def figures(log):
-    """name = value lines of a log, as a dict of floats."""
-    out = {}
-    for m in re.finditer(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)\s*$", log, re.M):
-        out[m.group(1)] = float(m.group(2))
-    return out
+figures = spicerun.figures
 
 
 # ---- reading its output --------------------------------------------------------------

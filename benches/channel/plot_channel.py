@@ -1,9 +1,9 @@
 """Plot the channel model: writes docs/channel_loss.png.
 
-    python3 benches/plot_channel.py [--out docs/channel_loss.png]
+    python3 benches/channel/plot_channel.py [--out docs/channel_loss.png]
 
 What it plots, and from which run: this script runs ngspice itself, in a
-temporary folder, on benches/channel.sp through benches/channel_pulse.py
+temporary folder, on benches/channel/channel.sp through benches/channel/channel_pulse.py
 (run_both: one ac sweep 0 to 40 GHz in 20 MHz steps and one transient of a one-UI
 pulse, 250 ps at 50 %, 30 ps edges, 50 ohm ends), once for `channel_line` (the
 line alone) and once for `channel` (with the 200 fF pads).
@@ -23,8 +23,9 @@ import tempfile
 import numpy as np
 
 HERE = os.path.dirname(os.path.abspath(__file__))
-ROOT = os.path.dirname(HERE)
+ROOT = os.path.dirname(os.path.dirname(HERE))
 sys.path.insert(0, HERE)
+sys.path.insert(0, os.path.dirname(HERE))
 import channel_pulse as cp  # noqa: E402
 
 

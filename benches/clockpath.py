@@ -1,0 +1,655 @@
+"""The duty deck: the lane's transistor clock path with a bench-injected duty error.
+
+    python3 benches/clockpath.py --corner tt_1v80_25C --duty 45            # characterise, search, check
+    python3 benches/clockpath.py --corner tt_1v80_25C --duty 45 --code 24  # check one code
+    python3 benches/clockpath.py --corner tt_1v80_25C --duty 45 --seed 3   # one mismatch sample
+
+The deck holds the clock path exactly as spice/lane.sp has it: a ckbuf on each of
+the four bench 1 GHz phases, the four dcc on their shared dccbias (which copies
+the lane's reference current from the bias block, fed 100 uA as in the
+lane), the pulse generator, the duty detector on corrected phases 0 and 180 with its dummy on 90
+and 270 (clock held low), the 125 MHz word clock through a ckbuf into the
+detector, and the lane's cw_ wire loads on those nets. Each block sees its next
+stage: on each corrected phase the clock-pin gates of its two retimers (the
+devices that ck drives in spice/retime.sp, channels on the rails they switch
+against; deck(retimers="full") puts the eight retime instances there instead,
+with static data, which moved the duties by 0.004 % at tt, code 16, and doubled
+the run time); on each
+pulse the gates of the four cmlmux4 tail switches it drives (kit LVT nfets
+8 / 0.15 um, drain and source on a bench node at 0.25 V, where the tails sit);
+on dd_up one CMOS gate. Bench sources: the four 1 GHz phases and the word clock
+through 50 ohm with 50 ps (0-100 %) edges, each high duty_in_pct of its period
+at its 50 % crossings (the word clock at 50 %); the trim bits are static sources
+through 1 kohm whose values come from the one '.param code = N' line, so that
+decks of two codes differ in that line only and the kit's mismatch models draw
+the same devices in the same order (they draw by device order).
+
+The clock path (every block above, not the loads) draws from its own supply
+source, so its power is read apart from the loads'.
+
+Functions:
+  deck(...)          the deck text
+  measure_duty(...)  high time over period in %, at vdd/2, over whole periods
+  characterise(...)  the figures the real-number model needs (codes, shift table,
+                     detector offset and time constant, clock-path power)
+  check(...)         the four corrected duties at one code and the worst of them
+  search_code(...)   the code at which the detector flips, on the characterisation
+
+Outside signoff the script writes its header with benches/corners.py and takes
+its cells from spice/; under signoff ($SIGNOFF_DIR set and no --corner) it reads
+$SIGNOFF_HEADER, $SIGNOFF_NETLIST, $SIGNOFF_VDD and $SIGNOFF_DUTY_IN_PCT. It exits
+non-zero when a simulation fails or a figure cannot be measured.
+"""
+import argparse
+import math
+import os
+import re
+import sys
+
+import numpy as np
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+ROOT = os.path.dirname(HERE)
+sys.path.insert(0, HERE)
+
+import corners  # noqa: E402
+from spicerun import run, SpiceError  # noqa: E402
+from lanemeas import spicedata  # noqa: E402
+
+# ---- bench parameters ----------------------------------------------------------
+T1G = 1e-9            # s, period of the 1 GHz phases
+TW = 8e-9             # s, period of the 125 MHz word clock
+EDGE = 50e-12         # s, 0-100 % edge of every bench clock
+RSRC = 50.0           # ohm, clock source impedance
+RCTL = 1e3            # ohm, source impedance of the static trim bits
+T1G_0 = 1.0e-9        # s, first 50 % crossing (rising) of bench phase 0
+TW_0 = 0.5e-9         # s, first 50 % crossing (rising) of the word clock
+V_TAIL = 0.25         # V, drain and source of the tail-switch gate loads
+IREF = 100e-6         # A, the lane's reference current into the bias block
+TSTEP_MAX = 10e-12    # s, largest transient step (duty within 0.01 % of a 2 ps run)
+NBITS = 5
+NCODES = 2 ** NBITS
+# Cells the deck needs, in the order they are written outside signoff
+CELLS = ("ckbuf", "bias", "dccbias", "dcc", "dutydet", "pulsegen", "retime")
+# Lane wire loads of the clock path (spice/lane.sp), F
+CW_K = 15e-15         # corrected phases k0..k270
+CW_P = 9e-15          # pulses p0..p3
+CW_CWK = 8e-15        # buffered word clock
+CW_BIAS = 15e-15      # dcc bias lines vbnd, vbpd
+# Measurement plan
+T_SETTLE = 3e-9       # s, the bias lines and edges have settled by then (see check())
+N_PERIODS = 10        # whole periods measured a phase
+MAX_DRIFT_PCT = 0.25  # %, largest duty change between the window's halves that check() takes
+                      # (a quarter of a code step; 0.02 .. 0.13 % seen at the three corners)
+CODES = (0, 8, 16, 24, 31)   # codes characterise() runs, besides the detector run's
+DET_SWEEP_PCT = 1.0   # % of duty: the detector run sweeps vp - vn over +/- this
+DET_TSTOP = 48e-9     # s, length of the detector run
+DET_FIT_T = (12e-9, 26e-9, 40e-9)   # s, centres of the 2 ns means fitted
+PHASES = ("k0", "k90", "k180", "k270")
+# Lines that ngspice prints when one homotopy of the operating point fails and
+# the next one succeeds (seen with mismatch on: an xhigh_po body expression
+# overflows during dynamic gmin stepping, then true gmin stepping completes);
+# let through only when the log also says a stepping completed.
+OP_HOMOTOPY = (r"out of range for \^", r"Dynamic gmin stepping failed")
+
+
+class MeasureError(ValueError):
+    """A waveform could not be measured as asked (too short, garbled, missing)."""
+
+
+def code_bits(code):
+    """The trim bits t0..t4 of a code, t4 the MSB."""
+    if not (isinstance(code, (int, np.integer)) and 0 <= code < NCODES):
+        raise ValueError(f"code must be an integer 0..{NCODES - 1}, not {code!r}")
+    return [(int(code) >> k) & 1 for k in range(NBITS)]
+
+
+def _clock(name, node, vdd, t_cross, period, duty_pct, start_high=False):
+    """A bench clock through RSRC, high duty_pct of the period between its 50 %
+    crossings, a rising crossing at t_cross (edges EDGE, 0-100 %). start_high:
+    the clock is high from t = 0 and falls at t_cross - period + duty x period
+    (t_cross must then be one period after the wave's virtual first rise at 0)."""
+    if not 0 < duty_pct < 100:
+        raise ValueError(f"duty {duty_pct} % is not inside (0, 100)")
+    hi = duty_pct / 100 * period
+    if start_high:
+        t0 = t_cross - period + hi - EDGE / 2
+        if t0 < 0:
+            raise ValueError("a clock that starts high needs t_cross >= period")
+        return (f"V{name} {name}_s 0 pulse({vdd} 0 {t0:.6e} {EDGE:.3e} {EDGE:.3e} "
+                f"{period - hi - EDGE:.6e} {period:.6e})\nR{name} {name}_s {node} {RSRC}\n")
+    t0 = t_cross - EDGE / 2
+    return (f"V{name} {name}_s 0 pulse(0 {vdd} {t0:.6e} {EDGE:.3e} {EDGE:.3e} "
+            f"{hi - EDGE:.6e} {period:.6e})\nR{name} {name}_s {node} {RSRC}\n")
+
+
+def deck(header, netlist, vdd, duty_in_pct, code, tstop, ic=None, probes=None,
+         tstep_max=None, retimers="gates"):
+    """The clock-path deck at one trim code.
+
+    header, netlist: paths of the model header and of the cells (or text to
+    include); vdd in V; duty_in_pct the injected duty of all four 1 GHz phases;
+    code 0..31; tstop in s. ic: optional {node: volts} initial conditions (for
+    the detector's filter nodes, e.g. {'xdd.vp': 0.9, 'xdd.vn': 0.9}); they are
+    '.ic' lines, not devices, so they move no mismatch draw. The deck writes
+    wave.txt (time, the probes) in its run folder."""
+    code_bits(code)
+    if tstop <= 0:
+        raise ValueError("tstop must be positive")
+    s = [f"* clockpath: lane clock path, {duty_in_pct} % injected duty\n",
+         f".include {header}\n", f".include {netlist}\n",
+         "* ---- parameters: the trim code (the only line that differs between codes)\n",
+         f".param code = {int(code)}\n",
+         f".param vsup = {vdd}\n",
+         "* ---- sources\n",
+         "* supply of the loads and of the clock path (read apart)\n",
+         "Vdd vdd 0 {vsup}\n", "Vck vck 0 {vsup}\n",
+         f"Vtail vtail 0 {V_TAIL}\n",
+         f"* the lane's reference current\nIref 0 iref {IREF}\n"]
+    s.append("* 1 GHz phases, periodic from t = 0: phase 0 starts high (it falls at duty x\n"
+             "* period and rises at 1 ns), phases 90, 180, 270 first rise at 0.25, 0.5, 0.75 ns;\n"
+             "* at t = 0 both detector filters are driven high (phase 0 high, phase 180\n"
+             "* low), so vp - vn does not move before the clocks run\n")
+    for k, ph in enumerate(("0", "90", "180", "270")):
+        t_cross = T1G_0 if k == 0 else T1G_0 - T1G + k * T1G / 4
+        s.append(_clock(f"c{ph}", f"ck1g_{ph}", vdd, t_cross, T1G, duty_in_pct,
+                        start_high=(k == 0)))
+    s.append(_clock("w", "clkw", vdd, TW_0, TW, 50.0))
+    s.append("* trim bits t_k = bit k of code, static, through 1 kohm\n")
+    for k in range(NBITS):
+        s.append(f"Vt{k} t{k}_s 0 {{vsup*(floor(code/{2 ** k}) - 2*floor(code/{2 ** (k + 1)}))}}\n"
+                 f"Rt{k} t{k}_s trim{k} {RCTL}\n")
+    s.append("""* ---- the clock path, as spice/lane.sp has it
+Xb1g_0 ck1g_0 b1g_0 vck 0 ckbuf
+Xb1g_90 ck1g_90 b1g_90 vck 0 ckbuf
+Xb1g_180 ck1g_180 b1g_180 vck 0 ckbuf
+Xb1g_270 ck1g_270 b1g_270 vck 0 ckbuf
+Xbw clkw cwk vck 0 ckbuf
+Xdccb vbn vbnd vbpd vck 0 dccbias
+Xdcc_0 b1g_0 k0 trim0 trim1 trim2 trim3 trim4 vbnd vbpd vck 0 dcc
+Xdcc_90 b1g_90 k90 trim0 trim1 trim2 trim3 trim4 vbnd vbpd vck 0 dcc
+Xdcc_180 b1g_180 k180 trim0 trim1 trim2 trim3 trim4 vbnd vbpd vck 0 dcc
+Xdcc_270 b1g_270 k270 trim0 trim1 trim2 trim3 trim4 vbnd vbpd vck 0 dcc
+Xdd k0 k180 cwk dd_up vck 0 dutydet
+Xddm k90 k270 0 dd_upm vck 0 dutydet
+Xpg k0 k90 k180 k270 p0 p1 p2 p3 vck 0 pulsegen
+* the lane's bias block (not the clock path: on the load supply); dccbias copies
+* its unit-leg tail current from vbn
+Xbias iref vbn vbc vbm vdd 0 bias
+* ---- loads: the next stages
+""")
+    if retimers == "full":
+        s.append("""* retimer clock pins: eight spice/retime.sp, MSB retimer data held low, LSB high
+Xrm0 0 k0 m0 m0b vdd 0 retime
+Xrl0 vdd k0 l0 l0b vdd 0 retime
+Xrm1 0 k90 m1 m1b vdd 0 retime
+Xrl1 vdd k90 l1 l1b vdd 0 retime
+Xrm2 0 k180 m2 m2b vdd 0 retime
+Xrl2 vdd k180 l2 l2b vdd 0 retime
+Xrm3 0 k270 m3 m3b vdd 0 retime
+Xrl3 vdd k270 l3 l3b vdd 0 retime
+""")
+    elif retimers == "gates":
+        s.append("* retimer clock pins: the gates that ck drives in two spice/retime.sp a phase\n"
+                 "* (LVT tail 4 um, precharge pfets 2 x 0.84 and 2 x 0.42 um), channels on\n"
+                 "* the rails they switch against\n")
+        for ph in PHASES:
+            s.append(f"Xrt_{ph} 0 {ph} 0 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 m=2 "
+                     f"ad=1.16 as=1.16 pd=8.58 ps=8.58\n"
+                     f"Xrp_{ph} vdd {ph} vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 m=4 "
+                     f"ad=0.2436 as=0.2436 pd=2.26 ps=2.26\n"
+                     f"Xrq_{ph} vdd {ph} vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=4 "
+                     f"ad=0.1218 as=0.1218 pd=1.42 ps=1.42\n")
+    else:
+        raise ValueError(f"retimers must be 'gates' or 'full', not {retimers!r}")
+    s.append("""* each pulse: the tail-switch gates of input k of the four cmlmux4
+""")
+    for k in range(4):
+        s.append(f"Xtsw{k} vtail p{k} vtail 0 sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 m=4 "
+                 f"ad=2.32 as=2.32 pd=16.58 ps=16.58\n")
+    s.append("""* dd_up: one CMOS gate of the logic
+Xgn gup dd_up 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xgp gup dd_up vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* the lane's wire loads
+""")
+    for ph in PHASES:
+        s.append(f"cw_{ph} {ph} 0 {CW_K:.3e}\n")
+    for k in range(4):
+        s.append(f"cw_p{k} p{k} 0 {CW_P:.3e}\n")
+    s.append(f"cw_cwk cwk 0 {CW_CWK:.3e}\ncw_vbnd vbnd 0 {CW_BIAS:.3e}\n"
+             f"cw_vbpd vbpd 0 {CW_BIAS:.3e}\n")
+    for n in ("vbn", "vbc", "vbm"):
+        s.append(f"cw_{n} {n} 0 {CW_BIAS:.3e}\n")
+    if ic:
+        s.append("* initial conditions of the detector's filter nodes\n")
+        s.append(".ic " + " ".join(f"v({n})={v:.6f}" for n, v in ic.items()) + "\n")
+    pr = probes or ["v(k0)", "v(k90)", "v(k180)", "v(k270)", "v(xdd.vp)", "v(xdd.vn)",
+                    "v(dd_up)", "v(clkw)", "i(vck)"]
+    pr = " ".join(pr)
+    s.append(f"""* ---- analysis: only the vectors the measurement reads are kept
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+save {pr}
+tran 1p {tstop:.6e} 0 {tstep_max or TSTEP_MAX:.3e}
+wrdata wave.txt {pr}
+quit
+.endc
+.end
+""")
+    return "".join(s)
+
+
+# ---- measurements -----------------------------------------------------------------
+def crossings(t, v, level):
+    """Times at which v crosses level, rising and falling, by linear
+    interpolation: (rising, falling) arrays."""
+    t = np.asarray(t, float)
+    v = np.asarray(v, float)
+    if t.ndim != 1 or t.shape != v.shape or t.size < 2:
+        raise MeasureError("time and value must be 1-D arrays of one length (>= 2)")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
+        raise MeasureError("non-finite samples")
+    if np.any(np.diff(t) <= 0):
+        raise MeasureError("time does not increase")
+    above = v >= level
+    idx = np.nonzero(above[1:] != above[:-1])[0]
+    tc = t[idx] + (level - v[idx]) * (t[idx + 1] - t[idx]) / (v[idx + 1] - v[idx])
+    rising = above[idx + 1]
+    return tc[rising], tc[~rising]
+
+
+def measure_duty(t, v, vdd, t1, t2, min_periods=N_PERIODS):
+    """High time over period, in %, at vdd/2, over the whole periods inside [t1, t2].
+
+    A period runs from one rising vdd/2 crossing to the next; the periods used
+    are those between the first and the last rising crossing inside the window,
+    each with exactly one falling crossing. Raises MeasureError when fewer than
+    min_periods whole periods lie in the window, when a period holds no falling
+    crossing or more than one (a garbled or glitching signal), when the periods
+    differ by more than 20 % (a missing edge), or on bad input arrays."""
+    if not vdd > 0:
+        raise MeasureError("vdd must be positive")
+    if not t2 > t1:
+        raise MeasureError("empty window")
+    r, f = crossings(t, v, vdd / 2)
+    r = r[(r >= t1) & (r <= t2)]
+    f = f[(f >= t1) & (f <= t2)]
+    n = len(r) - 1
+    if n < min_periods:
+        raise MeasureError(f"{max(n, 0)} whole periods in the window, at least {min_periods} needed")
+    per = np.diff(r)
+    if np.max(per) > 1.2 * np.median(per) or np.min(per) < 0.8 * np.median(per):
+        raise MeasureError("unequal periods: a missing or extra edge")
+    high = 0.0
+    for a, b in zip(r[:-1], r[1:]):
+        inside = f[(f > a) & (f < b)]
+        if len(inside) != 1:
+            raise MeasureError(f"{len(inside)} falling crossings in the period at {a:.4e} s")
+        high += inside[0] - a
+    return 100.0 * high / (r[-1] - r[0])
+
+
+def _window_mean(t, v, t1, t2):
+    """Mean of v over [t1, t2] (trapezoids on the simulator's own time points)."""
+    m = (t >= t1) & (t <= t2)
+    if np.count_nonzero(m) < 2:
+        raise MeasureError(f"no samples in [{t1:.3e}, {t2:.3e}]")
+    tm, vm = t[m], v[m]
+    return float(np.sum((vm[1:] + vm[:-1]) * np.diff(tm)) / 2 / (tm[-1] - tm[0]))
+
+
+def exp_fit3(y0, y1, y2, dt):
+    """Exponential through three equally spaced samples y(t) = yinf + a exp(-t/tau):
+    returns (yinf, tau). Raises MeasureError when the samples are not monotonic
+    and converging."""
+    d1, d2 = y1 - y0, y2 - y1
+    if d1 == 0 or d2 / d1 <= 0 or d2 / d1 >= 1:
+        raise MeasureError("samples do not settle as one exponential")
+    tau = dt / math.log(d1 / d2)
+    yinf = y2 + d2 * (d2 / d1) / (1 - d2 / d1)
+    return yinf, tau
+
+
+# ---- runs -------------------------------------------------------------------------
+def _simulate(header, netlist, vdd, duty_in_pct, code, tstop, workdir, ic=None):
+    text = deck(header, netlist, vdd, duty_in_pct, code, tstop, ic=ic)
+    wave = os.path.join(workdir, "wave.txt")
+    if os.path.exists(wave):
+        os.remove(wave)
+    log = run(text, workdir, allow=OP_HOMOTOPY)
+    if any(re.search(a, l) for a in OP_HOMOTOPY for l in log.splitlines()) and \
+            not re.search(r"gmin stepping completed|source stepping completed", log):
+        raise SpiceError(f"clockpath run in {workdir}: the operating point did not converge")
+    try:
+        return spicedata.read_wrdata(wave, need=["time", "v(k0)", "v(k90)", "v(k180)",
+                                                 "v(k270)", "v(xdd.vp)", "v(xdd.vn)",
+                                                 "v(dd_up)", "v(clkw)", "i(vck)"])
+    except spicedata.DataError as e:
+        raise SpiceError(f"clockpath run in {workdir}: {e}") from e
+
+
+def _duties(w, vdd, t1, t2):
+    t = w["time"]
+    return [measure_duty(t, w[f"v({ph})"], vdd, t1, t2) for ph in PHASES]
+
+
+def _tstop_codes():
+    return T_SETTLE + (N_PERIODS + 1.5) * T1G
+
+
+def _run_code(header, netlist, vdd, duty_in_pct, code, workdir):
+    """One code: the four corrected duties over N_PERIODS whole periods after
+    T_SETTLE, the largest change of a duty between the two halves of that
+    window (settling check) and the clock-path power."""
+    w = _simulate(header, netlist, vdd, duty_in_pct, code, _tstop_codes(), workdir)
+    return _code_figures(w, vdd, w["time"][-1])
+
+
+def _code_figures(w, vdd, t2):
+    t = w["time"]
+    d = _duties(w, vdd, T_SETTLE, t2)
+    half = T_SETTLE + (t2 - T_SETTLE) / 2
+    d_a = [measure_duty(t, w[f"v({ph})"], vdd, T_SETTLE, half + 0.6 * T1G, 5) for ph in PHASES]
+    d_b = [measure_duty(t, w[f"v({ph})"], vdd, half - 0.6 * T1G, t2, 5) for ph in PHASES]
+    drift = max(abs(a - b) for a, b in zip(d_a, d_b))
+    # power over whole periods of phase 0
+    r, _ = crossings(t, w["v(k0)"], vdd / 2)
+    r = r[(r >= T_SETTLE) & (r <= t2)]
+    p_mw = -_window_mean(t, w["i(vck)"], r[0], r[-1]) * vdd * 1e3
+    return {"duty_pct": d, "drift_pct": drift, "power_mw": p_mw}
+
+
+def check(header, netlist, vdd, duty_in_pct, code, workdir):
+    """Run the deck at one code; return {'duty_pct': [k0, k90, k180, k270],
+    'worst_pct': the one farthest from 50 %, 'drift_pct': the largest change of a
+    phase's duty between the two halves of the window, 'power_mw'}.
+
+    Each duty is high time over period at vdd/2 at the pulse generator's inputs
+    (k0..k270), over N_PERIODS whole periods after T_SETTLE (3 ns: the dcc bias
+    lines have settled by then; drift_pct shows it). Raises MeasureError when the
+    halves differ by more than MAX_DRIFT_PCT (not settled)."""
+    res = _run_code(header, netlist, vdd, duty_in_pct, code, workdir)
+    if res["drift_pct"] > MAX_DRIFT_PCT:
+        raise MeasureError(f"duty still moving at code {code}: {res['drift_pct']:.3f} % "
+                           "between the two halves of the window")
+    res["worst_pct"] = worst(res["duty_pct"])
+    res["code"] = code
+    return res
+
+
+def worst(duties):
+    """The duty farthest from 50 % (the first of equals)."""
+    if not duties:
+        raise MeasureError("no duties")
+    return max(duties, key=lambda d: abs(d - 50.0))
+
+
+def interpolate_table(codes, values):
+    """Linear interpolation of values measured at increasing codes to every code
+    0..31 (the codes must include 0 and 31)."""
+    codes = list(codes)
+    if codes[0] != 0 or codes[-1] != NCODES - 1 or any(b <= a for a, b in zip(codes, codes[1:])):
+        raise ValueError("codes must increase from 0 to 31")
+    return [float(x) for x in np.interp(np.arange(NCODES), codes, values)]
+
+
+def characterise(header, netlist, vdd, duty_in_pct, workdir, codes=CODES):
+    """The figures the real-number model takes from the transistor clock path.
+
+    Runs the deck at each code of `codes` (default 0, 8, 16, 24, 31) and once
+    more for the detector, at a code near the flip, whose corrected duties join
+    the measured codes; returns a dict:
+      codes               the codes measured (`codes` and the detector run's)
+      duty_pct[c]         the four corrected duties (k0, k90, k180, k270) at code c
+      dcc_shift_pct[c]    c = 0..31: mean of the four corrected duties minus
+                          duty_in_pct, measured at `codes` and linearly
+                          interpolated between them (only those codes are measured)
+      det_shift_pct[c]    the same for the detector's own view, the mean of the
+                          duties of k0 and k180
+      det_offset_pct      the detector's decision threshold in % of duty: up = 1
+                          when Dm > 50 + det_offset_pct, Dm = (D(k0) + D(k180)) / 2
+                          the mean of the duties of the two phases it reads (the
+                          duty of k0 and of the complement of k180 then average to
+                          Dm and 1 - Dm; vp - vn = (2 Dm - 1) vdd + Vf). It is
+                          100 (Vc - Vf) / (2 vdd), with Vc the vp - vn at which
+                          the comparator flips and Vf the filters' own offset
+                          (settled vp - vn less (2 Dm - 1) vdd)
+      det_offset_bounds_pct  the interval the flip was seen in (one word-clock
+                          decision either side)
+      det_tau_ns          time constant of the settling of vp - vn
+      det_filter_offset_mv, det_comparator_mv   Vf and Vc
+      power_mw            mean power of the clock path at code 16 (five ckbuf,
+                          dccbias, four dcc, pulsegen, two dutydet; not the loads)
+      max_drift_pct       largest change of a duty between the halves of a window
+    The detector run: at the code whose interpolated Dm lies nearest
+    50 - DET_SWEEP_PCT (or 50 + DET_SWEEP_PCT when no code reaches below 50), its
+    filter nodes start (.ic) with vp - vn = +2 vdd DET_SWEEP_PCT / 100 (or minus
+    that) about their estimated common level; vp - vn then settles through zero
+    to about the opposite value, crossing the comparator's threshold after about
+    0.7 time constants, and every 8 ns decision is read against the mean vp - vn
+    over the 1 ns before its clock edge. The window covers thresholds within
+    about +/- DET_SWEEP_PCT of duty; one decision moves vp - vn by about
+    0.3 DET_SWEEP_PCT there, the resolution of the offset (its bounds say it).
+    vp - vn is fitted by one exponential through its 2 ns means at 12, 26 and
+    40 ns (tau and the settled value).
+    The code runs take 3 + 11.5 ns each (T_SETTLE, N_PERIODS); the detector
+    run DET_TSTOP = 48 ns, whose code's corrected duties join the table (a
+    measured code near the flip)."""
+    os.makedirs(workdir, exist_ok=True)
+    per_code = {}
+    for c in codes:
+        per_code[c] = _run_code(header, netlist, vdd, duty_in_pct, c,
+                                os.path.join(workdir, f"code{c:02d}"))
+
+    def tables():
+        cs = sorted(per_code)
+        mean4 = [float(np.mean(per_code[c]["duty_pct"])) - duty_in_pct for c in cs]
+        mean2 = [float(np.mean([per_code[c]["duty_pct"][0], per_code[c]["duty_pct"][2]]))
+                 - duty_in_pct for c in cs]
+        return cs, interpolate_table(cs, mean4), interpolate_table(cs, mean2)
+
+    _, _, det_table = tables()
+    det = detector(header, netlist, vdd, duty_in_pct, det_table, os.path.join(workdir, "detector"))
+    # the detector run measures the corrected duties at its code too (near the flip)
+    per_code.setdefault(det["det_code_run"], det.pop("run"))
+    det.pop("run", None)
+    cs, dcc_table, det_table = tables()
+    out = {
+        "codes": cs,
+        "duty_in_pct": duty_in_pct,
+        "duty_pct": {c: per_code[c]["duty_pct"] for c in cs},
+        "dcc_shift_pct": dcc_table,
+        "det_shift_pct": det_table,
+        "power_mw": per_code[16]["power_mw"] if 16 in per_code else
+        float(np.mean([p["power_mw"] for p in per_code.values()])),
+        "max_drift_pct": max(p["drift_pct"] for p in per_code.values()),
+    }
+    out.update(det)
+    return out
+
+
+def detector(header, netlist, vdd, duty_in_pct, det_shift_pct, workdir):
+    """The detector run of characterise(); see its docstring."""
+    dm = [duty_in_pct + x for x in det_shift_pct]
+    # sweep down (start above the threshold) at a code whose Dm is near 49 %, or
+    # up at one near 51 % when no code brings Dm that low
+    if min(dm) <= 50.0 - DET_SWEEP_PCT / 2:
+        sign = +1
+    elif max(dm) >= 50.0 + DET_SWEEP_PCT / 2:
+        sign = -1
+    else:
+        raise MeasureError("the code range moves the detector's duty by less than "
+                           f"{DET_SWEEP_PCT} %: no sweep possible")
+    target = 50.0 - sign * DET_SWEEP_PCT
+    c_det = min(range(NCODES), key=lambda c: abs(dm[c] - target))
+    a = 2 * vdd * DET_SWEEP_PCT / 100          # V: vp - vn starts at +a (or -a)
+    # common level of vp and vn: vdd D(k0) and vdd (1 - D(k180)) average to about vdd / 2
+    cm = vdd / 2
+    vp0 = cm + sign * a / 2
+    vn0 = cm - sign * a / 2
+    w = _simulate(header, netlist, vdd, duty_in_pct, c_det, DET_TSTOP, workdir,
+                  ic={"xdd.vp": vp0, "xdd.vn": vn0})
+    t = w["time"]
+    run_figs = _code_figures(w, vdd, T_SETTLE + (N_PERIODS + 1.5) * T1G)
+    vd = w["v(xdd.vp)"] - w["v(xdd.vn)"]
+    dm_run = (measure_duty(t, w["v(k0)"], vdd, T_SETTLE, t[-1]) +
+              measure_duty(t, w["v(k180)"], vdd, T_SETTLE, t[-1])) / 2
+    # vp - vn settling: three equally spaced 2 ns means
+    ts = DET_FIT_T
+    ys = [_window_mean(t, vd, x - 1e-9, x + 1e-9) for x in ts]
+    vinf, tau = exp_fit3(ys[0], ys[1], ys[2], ts[1] - ts[0])
+    vf = vinf - (2 * dm_run / 100 - 1) * vdd
+    # decisions: up just before the next clock edge, vp - vn over the 1 ns before the edge
+    rw, _ = crossings(t, w["v(clkw)"], vdd / 2)
+    dec = []
+    for k, te in enumerate(rw):
+        if te - t[0] < 0.3e-9:
+            continue
+        t_read = rw[k + 1] - 0.2e-9 if k + 1 < len(rw) else t[-1]
+        if t_read > t[-1] or t_read - te < 1e-9:
+            break
+        up = float(np.interp(t_read, t, w["v(dd_up)"])) > vdd / 2
+        dec.append((te, _window_mean(t, vd, max(t[0], te - T1G), te), up))
+    v_before, v_after, polarity = flip_bracket(dec, sweep_down=sign > 0, allow_inverted=True)
+    vc = (v_before + v_after) / 2
+    to_pct = 100 / (2 * vdd)
+    lo, hi = sorted(((v_before - vf) * to_pct, (v_after - vf) * to_pct))
+    return {
+        "det_code_run": c_det,
+        "det_polarity": polarity,
+        "det_dm_run_pct": dm_run,
+        "det_offset_pct": (vc - vf) * to_pct,
+        "det_offset_bounds_pct": [lo, hi],
+        "det_tau_ns": tau * 1e9,
+        "det_filter_offset_mv": vf * 1e3,
+        "det_comparator_mv": vc * 1e3,
+        "det_decisions": [(te, v, int(u)) for te, v, u in dec],
+        "run": run_figs,
+    }
+
+
+def flip_bracket(dec, sweep_down, allow_inverted=False):
+    """The two vp - vn values between which the comparator flipped.
+
+    dec: the decisions in time order, each (time, vp - vn before it, up). A
+    downward sweep starts with up = 1 and must end with up = 0 (an upward one the
+    other way), flipping once. Returns (vd of the last decision before the flip,
+    vd of the first after it). Raises MeasureError on fewer than three
+    decisions, a wrong first decision, no flip, a flip back, or vd not moving
+    in the sweep's direction.
+
+    With allow_inverted, a sweep that starts with the other decision and flips
+    exactly once is a detector of inverted polarity (up = 1 when vp < vn), and
+    the result is (vd before, vd after, polarity) with polarity +1 or -1; a sweep
+    with no flip still raises (its threshold lies outside the window)."""
+    if len(dec) < 3:
+        raise MeasureError("fewer than three detector decisions in the run")
+    expected = bool(sweep_down)
+    first = bool(dec[0][2])
+    if first != expected and not allow_inverted:
+        raise MeasureError(f"detector gave up = {int(dec[0][2])} at vp - vn = "
+                           f"{dec[0][1] * 1e3:.1f} mV: its threshold lies outside the swept window")
+    flip = next((k for k, x in enumerate(dec) if bool(x[2]) != first), None)
+    if flip is None:
+        raise MeasureError(f"detector kept up = {int(first)} to vp - vn = {dec[-1][1] * 1e3:.1f} mV: "
+                           "its threshold lies outside the swept window")
+    if any(bool(x[2]) == first for x in dec[flip:]):
+        raise MeasureError("detector decisions went back after flipping (noisy or garbled)")
+    v_before, v_after = dec[flip - 1][1], dec[flip][1]
+    if (v_after - v_before) * (1 if not sweep_down else -1) <= 0:
+        raise MeasureError("vp - vn did not move in the sweep's direction across the flip")
+    if allow_inverted:
+        return v_before, v_after, (1 if first == expected else -1)
+    return v_before, v_after
+
+
+def search_code(char):
+    """The code at which the detector flips, on the characterisation: with the
+    detector's duty Dm(c) = duty_in + det_shift_pct[c] (rising with c), up(c) = 1
+    when Dm(c) > 50 + det_offset_pct. The duty loop settles between the last code
+    with up = 0 and the first with up = 1; of the two, this returns the one whose
+    Dm lies nearer the threshold (0 or 31 when up never changes)."""
+    thr = 50.0 + char["det_offset_pct"]
+    dm = [char["duty_in_pct"] + s for s in char["det_shift_pct"]]
+    ups = [x > thr for x in dm]
+    if all(ups):
+        return 0
+    if not any(ups):
+        return NCODES - 1
+    c1 = ups.index(True)
+    if c1 == 0:
+        return 0
+    return c1 if abs(dm[c1] - thr) <= abs(dm[c1 - 1] - thr) else c1 - 1
+
+
+# ---- command line -------------------------------------------------------------------
+def _setup(corner, work, seed=None):
+    """Header and cells outside signoff; seed: the kit's mismatch on, drawn from it."""
+    work = os.path.abspath(work)
+    os.makedirs(work, exist_ok=True)
+    header = os.path.join(work, "header.spice")
+    with open(header, "w") as f:
+        f.write(corners.header(corner) if seed is None else
+                corners.header(corner, seed=seed, mismatch=True))
+    netlist = os.path.join(work, "cells.spice")
+    with open(netlist, "w") as f:
+        for c in CELLS:
+            with open(os.path.join(ROOT, "spice", c + ".sp")) as g:
+                f.write(g.read() + "\n")
+    return header, netlist, corners.CORNERS[corner][1]
+
+
+def main():
+    ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    ap.add_argument("--corner", default=None)
+    ap.add_argument("--duty", type=float, default=None, help="injected duty, %")
+    ap.add_argument("--code", type=int, default=None,
+                    help="check this code only (default: characterise, search, check)")
+    ap.add_argument("--dir", default=None)
+    ap.add_argument("--seed", type=int, default=None,
+                    help="outside signoff: switch the kit's mismatch on, drawn from this seed")
+    a = ap.parse_args()
+    if os.environ.get("SIGNOFF_DIR") and not a.corner:
+        work = os.environ["SIGNOFF_DIR"]
+        header = os.environ["SIGNOFF_HEADER"]
+        netlist = os.environ["SIGNOFF_NETLIST"]
+        vdd = float(os.environ["SIGNOFF_VDD"])
+        duty = a.duty if a.duty is not None else float(os.environ["SIGNOFF_DUTY_IN_PCT"])
+    else:
+        corner = a.corner or "tt_1v80_25C"
+        duty = 45.0 if a.duty is None else a.duty
+        tag = "" if a.seed is None else f"_mm{a.seed}"
+        work = a.dir or os.path.join(ROOT, "build", "clk", "clockpath", f"{corner}_{duty:g}{tag}")
+        header, netlist, vdd = _setup(corner, work, a.seed)
+    try:
+        if a.code is None:
+            ch = characterise(header, netlist, vdd, duty, os.path.join(work, "char"))
+            for c in ch["codes"]:
+                print(f"duty_c{c:02d}_pct = " + ", ".join(f"{x:.3f}" for x in ch["duty_pct"][c]))
+                print(f"shift_c{c:02d}_pct = {ch['dcc_shift_pct'][c]:.3f}")
+            for k in ("det_offset_pct", "det_tau_ns", "det_filter_offset_mv",
+                      "det_comparator_mv", "det_code_run", "power_mw", "max_drift_pct"):
+                print(f"{k} = {ch[k]:.4f}")
+            lo, hi = ch["det_offset_bounds_pct"]
+            print(f"det_offset_lo_pct = {lo:.4f}\ndet_offset_hi_pct = {hi:.4f}")
+            code = search_code(ch)
+            print(f"search_code = {code}")
+        else:
+            code = a.code
+        res = check(header, netlist, vdd, duty, code, os.path.join(work, f"check{code:02d}"))
+    except (SpiceError, MeasureError, ValueError) as e:
+        print(f"clockpath: {e}", file=sys.stderr)
+        sys.exit(1)
+    print(f"code = {code}")
+    for ph, d in zip(PHASES, res["duty_pct"]):
+        print(f"duty_{ph}_pct = {d:.3f}")
+    print(f"corrected_pct = {res['worst_pct']:.3f}")
+    print(f"drift_pct = {res['drift_pct']:.4f}")
+    print(f"clock_power_mw = {res['power_mw']:.4f}")
+
+
+if __name__ == "__main__":
+    main()

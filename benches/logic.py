@@ -1,0 +1,217 @@
+"""Bench logic (no corner): the self-checking logic bench and the Icarus reset test.
+
+    python3 benches/logic.py            # build, run both channels, reset test, figures
+    python3 benches/logic.py --dir D    # run folder D instead of build/logic/run
+
+What it does:
+  1. verilates tb/logic_tb.sv with the real RTL (rtl/) and the real-number models
+     of the lane (model/*.sv but the harness model/tb_rnm.sv), as benches/model.py
+     builds the model harness (Verilator --binary --timing), with --assert;
+  2. runs it twice on model/params_tt.txt (the committed typical params): with
+     +channel=nominal (cases 1 nominal, 7 restart, 5 registers, 6 checker, 2 and 3
+     injected duty) and with +channel=closed (case 4, the calibration that cannot
+     succeed: channel_rnm reads one channel a run);
+  3. runs tb/reset_tb.sh (Icarus);
+  4. prints each case line, then `failures = N` (both runs added), `cases = M`,
+     `reset_unknowns = K`.
+
+It works in $SIGNOFF_DIR/logic under signoff, else in build/logic/run. It exits
+non-zero when a build or a run fails or a line of the figures is missing or garbled;
+not because a figure is bad (failures > 0, reset_unknowns > 0): signoff judges the
+figures. Every wait of the bench is bounded by a count of word clocks.
+"""
+import argparse
+import os
+import re
+import shutil
+import subprocess
+import sys
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+ROOT = os.path.dirname(HERE)
+RTL_FILES = ("prbs7", "pam4_map", "regs", "train_seq", "adsteer_tx")
+HARNESS = "tb_rnm.sv"          # the model's own harness: not part of this bench
+BENCH = os.path.join("tb", "logic_tb.sv")
+PARAMS = os.path.join("model", "params_tt.txt")
+RESET_TB = os.path.join("tb", "reset_tb.sh")
+CHANNELS = ("nominal", "closed")
+
+FIG_LINE = re.compile(r"^(failures|cases|reset_unknowns) = (\d+)$")
+CASE_LINE = re.compile(r"^case (\d+) ([A-Za-z0-9_]+): (pass|FAIL)(?:\s.*)?$")
+
+
+class LogicBenchError(RuntimeError):
+    """The bench could not be built or run, or its output could not be read."""
+
+
+# ---- parsing ---------------------------------------------------------------------------
+def _figure(text, name):
+    """The value of the one `name = N` line of text; LogicBenchError when it is missing,
+    given twice, or garbled (a line that starts with the name but does not match)."""
+    vals = []
+    for line in text.splitlines():
+        s = line.strip()
+        if not s.startswith(name):
+            continue
+        rest = s[len(name):]
+        if rest and not rest.lstrip().startswith("="):
+            continue                      # another word that starts with the name
+        m = FIG_LINE.match(s)
+        if not m or m.group(1) != name:
+            raise LogicBenchError(f"garbled line {line!r}")
+        vals.append(int(m.group(2)))
+    if not vals:
+        raise LogicBenchError(f"no `{name} = N` line")
+    if len(vals) > 1:
+        raise LogicBenchError(f"`{name} = N` given {len(vals)} times")
+    return vals[0]
+
+
+def parse_bench(text):
+    """The output of one run of tb/logic_tb.sv: {'failures', 'cases', 'lines'} with the
+    case lines in order. Raises LogicBenchError when failures or cases is missing or
+    garbled, a case line is garbled, the case lines do not number `cases`, or a case
+    says FAIL while failures is 0."""
+    failures = _figure(text, "failures")
+    cases = _figure(text, "cases")
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("case "):
+            m = CASE_LINE.match(line)
+            if not m:
+                raise LogicBenchError(f"garbled case line {line!r}")
+            lines.append((int(m.group(1)), m.group(2), m.group(3), line))
+    if len(lines) != cases:
+        raise LogicBenchError(f"cases = {cases} but {len(lines)} case lines")
+    if failures == 0 and any(r == "FAIL" for _, _, r, _ in lines):
+        raise LogicBenchError("a case says FAIL but failures = 0")
+    return {"failures": failures, "cases": cases, "lines": [l for *_, l in lines]}
+
+
+def parse_reset(text):
+    """reset_unknowns from the output of tb/reset_tb.sh."""
+    return _figure(text, "reset_unknowns")
+
+
+# ---- build and run ---------------------------------------------------------------------
+def sources(root):
+    """RTL first, then the model package and blocks (model/*.sv but the harness), then
+    the bench."""
+    rtl = [os.path.join(root, "rtl", f + ".sv") for f in RTL_FILES]
+    mdir = os.path.join(root, "model")
+    blocks = sorted(f for f in os.listdir(mdir) if f.endswith(".sv") and f != HARNESS)
+    if "rnm_pkg.sv" not in blocks:
+        raise LogicBenchError("model/rnm_pkg.sv is missing")
+    blocks.remove("rnm_pkg.sv")
+    model = [os.path.join(mdir, f) for f in ["rnm_pkg.sv"] + blocks]
+    srcs = rtl + model + [os.path.join(root, BENCH)]
+    miss = [s for s in srcs if not os.path.isfile(s)]
+    if miss:
+        raise LogicBenchError("sources missing: " + ", ".join(miss))
+    return srcs
+
+
+def build(root, builddir):
+    """Verilate the bench into builddir; return the executable's path."""
+    if not shutil.which("verilator"):
+        raise LogicBenchError("verilator is not on PATH: the logic bench needs it")
+    os.makedirs(builddir, exist_ok=True)
+    args = ["verilator", "--binary", "--timing", "--assert", "-Wno-fatal", "-Wno-lint",
+            "-Wno-style", "--top-module", "logic_tb", "-Mdir", builddir, "-o", "logic_tb",
+            "-O2", "--build-jobs", "1", "--timescale", "1ps/1ps"]  # the RTL has no timescale
+    p = subprocess.run(args + sources(root), capture_output=True, text=True)
+    with open(os.path.join(builddir, "build.log"), "w") as f:
+        f.write(p.stdout + p.stderr)
+    exe = os.path.join(builddir, "logic_tb")
+    if p.returncode != 0 or not os.path.isfile(exe):
+        err = [l for l in (p.stdout + p.stderr).splitlines() if "%Error" in l][:5]
+        raise LogicBenchError(f"build failed (exit {p.returncode}): " + "; ".join(err)
+                              + f"; log {builddir}/build.log")
+    return exe
+
+
+def resolved_params(root, src, dst):
+    """A copy of the params file with its relative *_file names made absolute (the
+    committed file names them from the project root)."""
+    out = []
+    with open(src) as f:
+        for line in f:
+            a = line.split()
+            if len(a) == 2 and a[0].endswith("_file") and not os.path.isabs(a[1]):
+                line = f"{a[0]} {os.path.join(root, a[1])}\n"
+            out.append(line)
+    with open(dst, "w") as f:
+        f.write("".join(out))
+    return dst
+
+
+def run_bench(exe, params, channel, workdir):
+    """One run of the bench on one channel; returns its parsed output. A run that
+    exits non-zero is accepted only when its figures are readable and count failures."""
+    os.makedirs(workdir, exist_ok=True)
+    p = subprocess.run([exe, f"+params={params}", f"+channel={channel}"],
+                       capture_output=True, text=True, cwd=workdir)
+    log = p.stdout + p.stderr
+    with open(os.path.join(workdir, "run.log"), "w") as f:
+        f.write(log)
+    try:
+        r = parse_bench(p.stdout)
+    except LogicBenchError as e:
+        raise LogicBenchError(f"{channel} run (exit {p.returncode}): {e}; log {workdir}/run.log")
+    if p.returncode != 0 and r["failures"] == 0:
+        raise LogicBenchError(f"{channel} run exited {p.returncode} with failures = 0; "
+                              f"log {workdir}/run.log")
+    return r
+
+
+def run_reset(root, workdir):
+    """tb/reset_tb.sh; returns reset_unknowns. Its non-zero exit on unknowns > 0 is not
+    an error here (the figure says it); a missing line is."""
+    if not shutil.which("iverilog"):
+        raise LogicBenchError("iverilog is not on PATH: the reset test needs it")
+    p = subprocess.run(["bash", os.path.join(root, RESET_TB), root],
+                       capture_output=True, text=True)
+    log = p.stdout + p.stderr
+    with open(os.path.join(workdir, "reset_tb.log"), "w") as f:
+        f.write(log)
+    try:
+        k = parse_reset(p.stdout)
+    except LogicBenchError as e:
+        raise LogicBenchError(f"reset test (exit {p.returncode}): {e}; log {workdir}/reset_tb.log")
+    if p.returncode != 0 and k == 0:
+        raise LogicBenchError(f"reset test exited {p.returncode} with reset_unknowns = 0")
+    return k
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description="bench logic: the self-checking logic bench "
+                                             "around the model, and the reset test")
+    ap.add_argument("--dir", help="run folder (default $SIGNOFF_DIR/logic, else build/logic/run)")
+    a = ap.parse_args(argv)
+    if a.dir:
+        work = os.path.abspath(a.dir)
+    elif os.environ.get("SIGNOFF_DIR"):
+        work = os.path.join(os.environ["SIGNOFF_DIR"], "logic")
+    else:
+        work = os.path.join(ROOT, "build", "logic", "run")
+    try:
+        os.makedirs(work, exist_ok=True)
+        exe = build(ROOT, os.path.join(work, "obj"))
+        params = resolved_params(ROOT, os.path.join(ROOT, PARAMS),
+                                 os.path.join(work, "params_resolved.txt"))
+        runs = [run_bench(exe, params, ch, os.path.join(work, ch)) for ch in CHANNELS]
+        unknowns = run_reset(ROOT, work)
+    except (LogicBenchError, OSError) as e:
+        print(f"logic: {e}", file=sys.stderr)
+        return 2
+    for r in runs:
+        for line in r["lines"]:
+            print(line)
+    print(f"failures = {sum(r['failures'] for r in runs)}")
+    print(f"cases = {sum(r['cases'] for r in runs)}")
+    print(f"reset_unknowns = {unknowns}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

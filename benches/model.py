@@ -1,0 +1,1061 @@
+"""The real-number model of the lane: its block simulations and its driver.
+
+    python3 benches/model.py --corner tt_1v80_25C train       # characterise, build, train
+    python3 benches/model.py --corner tt_1v80_25C play        # characterise, build, play PRBS7
+    python3 benches/model.py --corner tt_1v80_25C closed      # train on the closed channel
+    python3 benches/model.py --corner tt_1v80_25C sweep       # played eye at every post code
+    python3 benches/model.py --corner tt_1v80_25C model       # train, then closed (bench model)
+    python3 benches/model.py --corner tt_1v80_25C --write-typical   # model/params_tt.txt
+    python3 benches/model.py model                            # under signoff (bench model)
+
+Under signoff ($SIGNOFF_DIR set, no --corner) the script reads $SIGNOFF_HEADER,
+$SIGNOFF_NETLIST and $SIGNOFF_VDD and works in $SIGNOFF_DIR; outside it writes the
+corner's header with benches/corners.py and takes the cells from spice/, and works
+in build/model/CORNER.
+
+What it does:
+  characterise(header, netlist, vdd, workdir)
+      short ngspice decks of the output stage (spice/txout.sp with bias; streams,
+      pulses and codes from bench sources through 100 ohm / 1 kohm with 40 ps
+      edges; pads loaded with 50 ohm and 200 fF), an ac run of the pad, and the
+      channel's step response from the pad current to the far end (with the pad
+      resistance and capacitance that the ac run measured); returns the params
+      dict (SI units, names with unit suffixes) and writes the response files.
+  write_params(params, path) / read_params(path)
+      the params text file that the SystemVerilog models read (+params=FILE).
+  build(builddir)      verilate the harness (model/tb_rnm.sv) once.
+  run(params, mode, workdir, ...)
+      mode 'train': reset, the logic trains on the model; returns the figures
+      and writes the trace of codes and counts against word clocks.
+      mode 'play': fixed DCC and post codes, a symbol list through the data
+      path; the far-end differential waveform at 10 ps is written for a window.
+  peak_distortion_eye(pulse, ...)
+      worst-case eye height by peak distortion from the pulse response.
+
+Sources of the equations are cited where they are used; the technique follows
+"Design of a DAC-based Cryo-CMOS 51.2 Gb/s PAM4 Wireline Transmitter" (N. Fakkel,
+MSc thesis, TU Delft, 2021).
+"""
+import argparse
+import math
+import os
+import shutil
+import subprocess
+import sys
+import time
+
+import numpy as np
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+ROOT = os.path.dirname(HERE)
+sys.path.insert(0, HERE)
+sys.path.insert(0, os.path.join(HERE, "channel"))
+
+import channel_gen  # noqa: E402
+import corners  # noqa: E402
+from lanemeas import eye, pam4, prbs, spicedata  # noqa: E402
+from spicerun import SpiceError, figures, run as spice_run  # noqa: E402,F401
+
+MODEL_DIR = os.path.join(ROOT, "model")
+CELLS = ("ckbuf", "dcc", "dutydet", "pulsegen", "ser4", "retime",
+         "cmlmux4", "icell", "postcell", "term", "bias")
+
+# ---- bench constants of the characterisation ---------------------------------
+UI_S = 250e-12            # one PAM4 symbol at 4 GBd
+DT_S = 10e-12             # time step of the model's analog signals (UI / 25)
+EDGE_S = 40e-12           # 0-100 % edge of the bench stream and pulse sources
+RSRC_OHM = 100.0          # source impedance of the stream and pulse sources
+RCTL_OHM = 1e3            # source impedance of the thermometer code inputs
+IREF_A = 100e-6           # reference current into bias
+RFAR_OHM = 50.0           # DC load of each pad in the characterisation (far end)
+CPAD_F = 200e-15          # pad and ESD capacitance at each pad in the characterisation
+T_BASE_S = 4e-9           # bias settling before the first symbol
+HOLD_UI = 12              # UI each level is held in the level runs
+CODE_HOLD_S = 1.25e-9     # time each post-tap code is held in the code ramp
+RESP_LEN_S = 8e-9         # length of the channel responses kept for the model
+T_STEP_S = 100e-12        # start of the current step of the channel deck
+CLOSED_FACTOR = 2.5       # the closed channel: this many times the nominal line
+TIMEOUT_CYCLES = 8000     # the logic's TRAIN_TIMEOUT (word clocks)
+
+
+class ModelError(RuntimeError):
+    """The characterisation, the build or a model run failed or gave garbage."""
+
+
+# ---- characterisation decks -----------------------------------------------------
+def _pwl(name, node, vals, t_first, period, vdd, r=RSRC_OHM, edge=EDGE_S):
+    """A bench source: 0/vdd levels vals[k] from t_first + k period, edges of 'edge'
+    centred on the change times, behind r."""
+    pts = [(0.0, vdd * vals[0])]
+    for k in range(1, len(vals)):
+        if vals[k] != vals[k - 1]:
+            t = t_first + k * period
+            pts += [(t - edge / 2, vdd * vals[k - 1]), (t + edge / 2, vdd * vals[k])]
+    body = " ".join(f"{t:.6e} {x:.4g}" for t, x in pts)
+    return f"V{name} {name}_s 0 pwl({body})\nR{name} {name}_s {node} {r:g}\n"
+
+
+def level_symbols():
+    """Symbol levels of the level and step runs: -3, -1, +1, +3, -3, +3, each
+    HOLD_UI, and the index of the -3 -> +3 step."""
+    runs = (-3, -1, 1, 3, -3, 3)
+    lv = [L for L in runs for _ in range(HOLD_UI)]
+    return lv, 5 * HOLD_UI
+
+
+def tran_deck(header, netlist, vdd):
+    """The output stage at 4 GBd: level runs, a full-scale step, then the post-tap
+    code ramp 0..15 with level +3 held (the post muxes then carry -3)."""
+    lv, _ = level_symbols()
+    ncode = 16
+    n_ramp = int(round(ncode * CODE_HOLD_S / UI_S))
+    lv = lv + [3] * (n_ramp + 8)
+    nslot = (len(lv) + 3) // 4
+    lv += [3] * (4 * nslot - len(lv))
+    syms = [pam4.level_bits(L) for L in lv]
+    t_ramp = T_BASE_S + (len(level_symbols()[0]) + 4) * UI_S
+    s = ["* model characterisation: output stage (txout + bias), levels, edges, post codes\n",
+         "* ---- models and cells\n",
+         f".include {header}\n.include {netlist}\n",
+         f".include {os.path.join(ROOT, 'spice', 'txout.sp')}\n",
+         "* ---- sources\n",
+         f"Vdd vdd 0 {vdd}\nIref 0 iref {IREF_A:g}\n"]
+    # stream q of 1 ns slot n carries symbol 4n + q; it changes at T_BASE + n ns +
+    # q UI and is sent during pulse q, from T_BASE + n ns + (q+1) UI
+    for q in range(4):
+        msb = [pam4.drives(syms[4 * n + q])[0] for n in range(nslot)]
+        lsb = [pam4.drives(syms[4 * n + q])[1] for n in range(nslot)]
+        t0 = T_BASE_S + q * UI_S
+        s.append(_pwl(f"m{q}", f"m{q}", msb, t0, 4 * UI_S, vdd))
+        s.append(_pwl(f"m{q}b", f"m{q}b", [1 - b for b in msb], t0, 4 * UI_S, vdd))
+        s.append(_pwl(f"l{q}", f"l{q}", lsb, t0, 4 * UI_S, vdd))
+        s.append(_pwl(f"l{q}b", f"l{q}b", [1 - b for b in lsb], t0, 4 * UI_S, vdd))
+    for k in range(4):
+        # 25 % pulses: 50 % points UI apart (pw + edge = UI)
+        s.append(f"Vp{k} p{k}_s 0 pulse(0 {vdd} {T_BASE_S + (k + 1) * UI_S - EDGE_S / 2:.6e} "
+                 f"{EDGE_S:.3e} {EDGE_S:.3e} {UI_S - EDGE_S:.6e} {4 * UI_S:.6e})\n"
+                 f"Rp{k} p{k}_s p{k} {RSRC_OHM:g}\n")
+    # thermometer code: 0 through the level runs, then code c from t_ramp + c hold
+    for i in range(15):
+        vals = [0] + [1 if c > i else 0 for c in range(ncode)]
+        s.append(_pwl(f"t{i}", f"t{i}", vals, t_ramp - CODE_HOLD_S, CODE_HOLD_S, vdd,
+                      r=RCTL_OHM))
+    ms = " ".join(f"m{q} m{q}b" for q in range(4))
+    ls = " ".join(f"l{q} l{q}b" for q in range(4))
+    t = " ".join(f"t{i}" for i in range(15))
+    tend = t_ramp + ncode * CODE_HOLD_S
+    s.append("* ---- device under test and its loads\n"
+             "Xbias iref vbn vbc vbm vdd 0 bias\n"
+             f"Xtx {ms} {ls}\n+ p0 p1 p2 p3 {t}\n+ vbn vbc vbm padp padn vdd 0 txout\n"
+             f"Rfp padp vdd {RFAR_OHM:g}\nRfn padn vdd {RFAR_OHM:g}\n"
+             f"Cpp padp 0 {CPAD_F:g}\nCpn padn 0 {CPAD_F:g}\n")
+    s.append(f"""* ---- analysis
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+tran 1p {tend:.6e} 0 5p
+wrdata tran.txt v(padp) v(padn) v(xtx.mo_p) v(xtx.mo_n) v(p1)
+quit
+.endc
+.end
+""")
+    return s, t_ramp, ncode
+
+
+def ac_deck(header, netlist, vdd):
+    """The pad seen from outside: txout at a static level (+3 on pulse p0, code 0),
+    a differential ac current into the pads; the termination alone at 1 mA DC; the
+    bias voltages."""
+    s = ["* model characterisation: pad impedance, termination, bias\n",
+         f".include {header}\n.include {netlist}\n",
+         f".include {os.path.join(ROOT, 'spice', 'txout.sp')}\n",
+         f"Vdd vdd 0 {vdd}\nIref 0 iref {IREF_A:g}\n"]
+    for q in range(4):
+        for nm, v in ((f"m{q}", 1), (f"m{q}b", 0), (f"l{q}", 1), (f"l{q}b", 0)):
+            s.append(f"V{nm} {nm}_s 0 {vdd * v}\nR{nm} {nm}_s {nm} {RSRC_OHM:g}\n")
+    for k in range(4):
+        s.append(f"Vp{k} p{k}_s 0 {vdd if k == 0 else 0}\nRp{k} p{k}_s p{k} {RSRC_OHM:g}\n")
+    for i in range(15):
+        s.append(f"Vt{i} t{i}_s 0 0\nRt{i} t{i}_s t{i} {RCTL_OHM:g}\n")
+    ms = " ".join(f"m{q} m{q}b" for q in range(4))
+    ls = " ".join(f"l{q} l{q}b" for q in range(4))
+    t = " ".join(f"t{i}" for i in range(15))
+    s.append("Xbias iref vbn vbc vbm vdd 0 bias\n"
+             f"Xtx {ms} {ls}\n+ p0 p1 p2 p3 {t}\n+ vbn vbc vbm padp padn vdd 0 txout\n"
+             "* pads held at their DC level by 50 ohm through 1 H (open at ac)\n"
+             f"Lfp padp fpx 1\nRfp fpx vdd {RFAR_OHM:g}\nLfn padn fnx 1\nRfn fnx vdd {RFAR_OHM:g}\n"
+             "Iap 0 padp dc 0 ac 1\nIan padn 0 dc 0 ac 1\n"
+             "* the termination alone, 1 mA out of each pad\n"
+             "Xterm2 tp tn vdd term\nItp tp 0 1m\nItn tn 0 1m\n")
+    s.append(f""".control
+set num_threads=1
+op
+let r_term = (v(vdd) - v(tp))/1e-3
+echo "r_term_ohm = $&r_term"
+let vbn_v = v(vbn)
+let vbc_v = v(vbc)
+let vbm_v = v(vbm)
+echo "vbn_v = $&vbn_v"
+echo "vbc_v = $&vbc_v"
+echo "vbm_v = $&vbm_v"
+ac lin 3 100e6 4.1e9
+let zse = (v(padp) - v(padn))/2
+let yse = 1/zse
+let g0 = real(yse[0])
+let c1 = imag(yse[1])/(2*3.14159265358979*2.05e9)
+echo "g_pad_s = $&g0"
+echo "c_pad_f = $&c1"
+quit
+.endc
+.end
+""")
+    return "".join(s)
+
+
+def channel_deck(channel_sp, r_pad, c_pad, tend):
+    """Step response of the passive network from the pad current to the far end:
+    each pad r_pad to vdd (0 V here: the network is linear) and c_pad, both as
+    measured at the pad; the channel with its 200 fF pads; 50 ohm far end."""
+    return f"""* model characterisation: channel step response from a differential pad current
+.include {channel_sp}
+.include {os.path.join(HERE, 'farend.sp')}
+* ---- the pad side: measured pad resistance and capacitance (bench equivalent)
+Rpp padp 0 {r_pad:.6g}
+Rpn padn 0 {r_pad:.6g}
+Cpp padp 0 {c_pad:.6g}
+Cpn padn 0 {c_pad:.6g}
+* ---- source: 1 mA drawn from padn, a 10 ps edge (a pad current step I_n - I_p)
+Istep padn 0 pwl(0 0 {T_STEP_S:.4e} 0 {T_STEP_S + 10e-12:.4e} 1m)
+* ---- channel and far end
+Xch padp padn fp fn 0 channel
+Xfe fp fn 0 farend
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+tran 1p {tend:.6e} 0 2p
+wrdata step.txt v(fp) v(fn) v(padp) v(padn)
+quit
+.endc
+.end
+"""
+
+
+def closed_channel_sp(path):
+    """Write the closed channel: the project's ladder generator (benches/channel/channel_gen.py)
+    with the line CLOSED_FACTOR times as long: delay, loss at 2 GHz and sections
+    all scaled, so that the ladder stays as fine a section as the nominal one."""
+    saved = (channel_gen.TD_S, channel_gen.NSEC, channel_gen.IL0_DB)
+    try:
+        channel_gen.TD_S = saved[0] * CLOSED_FACTOR
+        channel_gen.NSEC = int(round(saved[1] * CLOSED_FACTOR))
+        channel_gen.IL0_DB = saved[2] * CLOSED_FACTOR
+        d = channel_gen.design(channel_gen.IL0_DB)
+        text = channel_gen.netlist(d)
+    finally:
+        channel_gen.TD_S, channel_gen.NSEC, channel_gen.IL0_DB = saved
+    with open(path, "w") as f:
+        f.write(text)
+    return saved[2] * CLOSED_FACTOR
+
+
+# ---- measurements of the characterisation ---------------------------------------
+def rise_2080(t, v, lo, hi, t_from):
+    """(20-80 % rise time, 50 % crossing time) of v from lo to hi, first crossings
+    after t_from; ModelError when a crossing is missing."""
+    a, b = lo + 0.2 * (hi - lo), lo + 0.8 * (hi - lo)
+    sel = t >= t_from
+    ts, vs = t[sel], v[sel]
+
+    def cross(x):
+        i = np.nonzero(vs >= x)[0]
+        if len(i) == 0 or i[0] == 0:
+            raise ModelError("rise_2080: the signal does not cross its 20/80 % points")
+        j = i[0]
+        return ts[j - 1] + (x - vs[j - 1]) * (ts[j] - ts[j - 1]) / (vs[j] - vs[j - 1])
+    return cross(b) - cross(a), cross(lo + 0.5 * (hi - lo))
+
+
+def window_mean(t, v, t1, t2):
+    sel = (t >= t1) & (t <= t2)
+    if np.count_nonzero(sel) < 3:
+        raise ModelError(f"window {t1:.3e}..{t2:.3e} s holds no samples")
+    return float(np.mean(v[sel]))
+
+
+def fit_levels(i_lv):
+    """Main-cell currents from the four level currents I(L), L = -3, -1, +1, +3
+    (differential pad current I_n - I_p at DC). Model: I = i0 + s_m i_m + s_l i_l +
+    s_m s_l i_x, with s = +-1 the MSB and LSB drives (binary: -3 = (-,-), -1 = (-,+),
+    +1 = (+,-), +3 = (+,+)); four equations, four unknowns, solved exactly. i_x is
+    the interaction of the two main cells on one pad (both into one pad at +-3);
+    i_0 and i_x are applied at the pad node (term_rnm), i_m and i_l by the cells."""
+    s = np.array([[1, -1, -1, 1], [1, -1, 1, -1], [1, 1, -1, -1], [1, 1, 1, 1]], float)
+    return np.linalg.solve(s, np.asarray(i_lv, float))
+
+
+def characterise(header, netlist, vdd, workdir, closed=True):
+    """Run the block simulations of the model at one corner; return the params."""
+    os.makedirs(workdir, exist_ok=True)
+    p = {"vdd_v": vdd, "ui_s": UI_S, "dt_s": DT_S}
+    # 1. pad impedance, termination, biases
+    log = spice_run(ac_deck(header, netlist, vdd), os.path.join(workdir, "ac"))
+    f = figures(log)
+    for k in ("r_term_ohm", "vbn_v", "vbc_v", "vbm_v", "g_pad_s", "c_pad_f"):
+        if k not in f:
+            raise ModelError(f"characterisation: {k} missing from the ac run")
+    if not (20 < f["r_term_ohm"] < 100 and f["g_pad_s"] > 0 and 10e-15 < f["c_pad_f"] < 2e-12):
+        raise ModelError(f"characterisation: pad figures out of range: {f}")
+    p["r_term_ohm"] = f["r_term_ohm"]
+    p["r_pad_ohm"] = 1.0 / f["g_pad_s"]            # termination || cell output resistance
+    p["r_cell_out_ohm"] = 1.0 / max(f["g_pad_s"] - 1.0 / f["r_term_ohm"], 1e-9)
+    p["c_pad_f"] = f["c_pad_f"]                    # cells, termination, wire (no 200 fF pad)
+    for k in ("vbn_v", "vbc_v", "vbm_v"):
+        p[k] = f[k]
+    # 2. the output stage in transient
+    deck, t_ramp, ncode = tran_deck(header, netlist, vdd)
+    td = os.path.join(workdir, "tran")
+    spice_run("".join(deck), td)
+    w = spicedata.read_wrdata(os.path.join(td, "tran.txt"),
+                              need=["v(padp)", "v(padn)", "v(xtx.mo_p)", "v(xtx.mo_n)"])
+    t = w["time"]
+    vp = w["v(padp)"] - w["v(padn)"]
+    vm = w["v(xtx.mo_p)"] - w["v(xtx.mo_n)"]
+    lv, istep = level_symbols()
+    t_step = T_BASE_S + (istep + 1) * UI_S        # nominal start of the +3 symbol
+    # the pad's delay from the pulse: zero crossing of the full-scale step
+    sel = t > t_step - UI_S
+    iz = np.nonzero((vp[sel][:-1] < 0) & (vp[sel][1:] >= 0))[0]
+    if len(iz) == 0:
+        raise ModelError("characterisation: the full-scale step never crosses zero")
+    t_zero = t[sel][iz[0]]
+    delay = t_zero - t_step
+    r_dc = 1.0 / (1.0 / p["r_pad_ohm"] + 1.0 / RFAR_OHM)
+    p["r_dc_char_ohm"] = r_dc
+    v_lv = []
+    for r in range(4):
+        t_end = T_BASE_S + (r * HOLD_UI + HOLD_UI + 1) * UI_S + delay
+        v_lv.append(window_mean(t, vp, t_end - 2 * UI_S, t_end))
+    for r, L in enumerate((0, 1, 2, 3)):
+        p[f"v_level_char_v_{L}"] = v_lv[r]
+    i_lv = [v / r_dc for v in v_lv]
+    for r in range(4):
+        p[f"i_level_a_{r}"] = i_lv[r]
+    i0, im, il, ix = fit_levels(i_lv)
+    p["i_offset_a"], p["i_msb_a"], p["i_lsb_a"], p["i_cross_a"] = i0, im, il, ix
+    e = [v_lv[1] - v_lv[0], v_lv[2] - v_lv[1], v_lv[3] - v_lv[2]]
+    p["rlm_char"] = 3 * min(e) / (v_lv[3] - v_lv[0])
+    # the full-scale step: pad edge, mux swing and edge (mux settles before the pad)
+    v_lo = window_mean(t, vp, t_step - 2 * UI_S + delay, t_step + delay)
+    v_hi = window_mean(t, vp, t_step + 4 * UI_S + delay, t_step + 6 * UI_S + delay)
+    tr_pad, _ = rise_2080(t, vp, v_lo, v_hi, t_step - UI_S)
+    m_lo = window_mean(t, vm, t_step - 2 * UI_S, t_step)
+    m_hi = window_mean(t, vm, t_step + 4 * UI_S, t_step + 6 * UI_S)
+    tr_mux, t_mux50 = rise_2080(t, vm, m_lo, m_hi, t_step - UI_S)
+    p["t_pad_rise_2080_s"] = tr_pad
+    p["t_mux_rise_2080_s"] = tr_mux
+    p["vswing_mux_v"] = (m_hi - m_lo) / 2          # differential peak of the mux
+    p["t_pad_delay_s"] = delay
+    p["t_mux_delay_s"] = t_mux50 - t_step
+    # handover dip of the mux output at a held level (+3 run, the last 8 UI)
+    t_h = T_BASE_S + (3 * HOLD_UI + 4) * UI_S
+    sel = (t >= t_h) & (t <= t_h + 8 * UI_S)
+    p["mux_dip_ratio"] = float(np.min(vm[sel]) / np.mean(vm[sel]))
+    # the post code ramp: level +3 held, post cell on -3 (its whole current into padp)
+    v_code = []
+    for c in range(ncode):
+        t2 = t_ramp + (c + 1) * CODE_HOLD_S
+        v_code.append(window_mean(t, vp, t2 - 0.5e-9, t2))
+    for c in range(ncode):
+        p[f"i_post_a_{c}"] = (v_code[0] - v_code[c]) / r_dc
+    if not all(p[f"i_post_a_{c}"] < p[f"i_post_a_{c+1}"] for c in range(ncode - 1)):
+        raise ModelError("characterisation: post-tap current not monotonic in the code: "
+                         + ", ".join(f"{p[f'i_post_a_{c}']:.3e}" for c in range(ncode)))
+    for k, (lo, hi) in {"i_msb_a": (4e-3, 12e-3), "i_lsb_a": (2e-3, 6e-3),
+                        "vswing_mux_v": (0.1, 1.0), "t_mux_rise_2080_s": (5e-12, 200e-12),
+                        "i_post_a_15": (2e-3, 6e-3)}.items():
+        if not lo < p[k] < hi:
+            raise ModelError(f"characterisation: {k} = {p[k]:.4g} outside {lo:g}..{hi:g}")
+    # 3. the channel responses, nominal and closed
+    chans = {"nominal": os.path.join(HERE, "channel", "channel.sp")}
+    if closed:
+        cp = os.path.join(workdir, "closed_channel.sp")
+        p["closed_loss_db"] = closed_channel_sp(cp)
+        chans["closed"] = cp
+    for name, sp in chans.items():
+        cd = os.path.join(workdir, "chan_" + name)
+        spice_run(channel_deck(sp, p["r_pad_ohm"], p["c_pad_f"], T_STEP_S + RESP_LEN_S + 50e-12), cd)
+        wr = spicedata.read_wrdata(os.path.join(cd, "step.txt"),
+                                   need=["v(fp)", "v(fn)", "v(padp)", "v(padn)"])
+        tt = wr["time"] - (T_STEP_S + 5e-12)          # from the middle of the edge
+        n = int(round(RESP_LEN_S / DT_S))
+        tk = np.arange(n + 1) * DT_S
+        s_far = np.interp(tk, tt, (wr["v(fp)"] - wr["v(fn)"]) / 1e-3, left=0.0)
+        s_near = np.interp(tk, tt, (wr["v(padp)"] - wr["v(padn)"]) / 1e-3, left=0.0)
+        # the model holds the current for one step: h[k] = s[k+1] - s[k] (ohm)
+        h_far = np.diff(s_far)
+        h_near = np.diff(s_near)
+        path = os.path.join(workdir, f"response_{name}.txt")
+        write_response(path, h_far, h_near, name)
+        p[f"resp_{name}_file"] = path
+        p[f"resp_{name}_dc_far_ohm"] = float(s_far[-1])
+    p["resp_len"] = int(round(RESP_LEN_S / DT_S))
+    return p
+
+
+def write_response(path, h_far, h_near, name):
+    with open(path, "w") as f:
+        f.write(f"# channel response '{name}': pad current step response increments,\n"
+                f"# one line a model step of {DT_S:g} s: k h_far_ohm h_near_ohm\n"
+                f"# (far-end and near-end differential voltage per ampere of I_n - I_p)\n")
+        for k, (a, b) in enumerate(zip(h_far, h_near)):
+            f.write(f"{k} {a:.9e} {b:.9e}\n")
+
+
+def read_response(path):
+    """(h_far, h_near) of a response file; raises ModelError on a garbled one."""
+    rows = []
+    try:
+        with open(path) as f:
+            for i, l in enumerate(f, 1):
+                if not l.strip() or l.startswith("#"):
+                    continue
+                parts = l.split()
+                if len(parts) != 3 or int(parts[0]) != len(rows):
+                    raise ModelError(f"{path}:{i}: garbled response line")
+                vals = [float(x) for x in parts[1:]]
+                if not all(math.isfinite(x) for x in vals):
+                    raise ModelError(f"{path}:{i}: non-finite value")
+                rows.append(vals)
+    except (OSError, ValueError) as e:
+        raise ModelError(f"cannot read response {path}: {e}") from e
+    if len(rows) < 10:
+        raise ModelError(f"{path}: too few response samples")
+    a = np.array(rows)
+    return a[:, 0], a[:, 1]
+
+
+# ---- the params file --------------------------------------------------------------
+def write_params(p, path, first_line=None):
+    with open(path, "w") as f:
+        if first_line:
+            f.write(f"# {first_line}\n")
+        f.write("# Adsteer real-number model parameters: name value, SI units, unit in the name\n")
+        for k in sorted(p):
+            v = p[k]
+            if isinstance(v, str):
+                f.write(f"{k} {v}\n")
+            elif isinstance(v, (int, np.integer)) and not isinstance(v, bool):
+                f.write(f"{k} {int(v)}\n")
+            else:
+                if not math.isfinite(float(v)):
+                    raise ModelError(f"params: {k} is not finite")
+                f.write(f"{k} {float(v):.9e}\n")
+
+
+def read_params(path):
+    """The params dict of a params file; ModelError on a garbled line."""
+    out = {}
+    try:
+        with open(path) as f:
+            for i, l in enumerate(f, 1):
+                s = l.strip()
+                if not s or s.startswith("#"):
+                    continue
+                parts = s.split()
+                if len(parts) != 2:
+                    raise ModelError(f"{path}:{i}: expected 'name value'")
+                k, v = parts
+                if k.endswith("_file"):
+                    out[k] = v
+                    continue
+                try:
+                    x = float(v)
+                except ValueError:
+                    raise ModelError(f"{path}:{i}: not a number: {v!r}") from None
+                if not math.isfinite(x):
+                    raise ModelError(f"{path}:{i}: non-finite value")
+                out[k] = x
+    except OSError as e:
+        raise ModelError(f"cannot read params {path}: {e}") from e
+    return out
+
+
+# ---- clock path parameters (benches/clockpath.py) ---------------------------------
+# Placeholders of the right form, used only when the clock-path bench is not run
+# (--no-clockpath, or the unit tests): a linear DCC table of 0.49 % a code about
+# code 16 (the spread of the dcc block bench at tt, notes/clk-dcc-range-ff.md), a
+# detector offset of 0.05 % of duty (a comparator always has one; the model's duty
+# moves on a 0.1 % grid, the 1 ps edge grid over 1 ns, so 0.05 % never ties with it:
+# notes/model-dutydet.md), a 60 ns detector time constant. The params file says
+# which (clockpath_placeholder 1).
+PLACEHOLDER_SHIFT_PCT_PER_CODE = 0.49
+PLACEHOLDER_DET_TAU_S = 60e-9
+PLACEHOLDER_DET_OFFSET_PCT = 0.05
+
+
+def clock_params(header, netlist, vdd, duty_in_pct, workdir, run_clockpath=True):
+    """dcc_shift_pct_<c>, dutydet_offset_pct, dutydet_tau_s, dutydet_polarity for the params file."""
+    out = {}
+    if run_clockpath:
+        import clockpath
+        try:
+            r = clockpath.characterise(header, netlist, vdd, duty_in_pct, workdir)
+        except Exception as e:       # its own MeasureError, SpiceError, ValueError ...
+            raise ModelError(f"clock path (benches/clockpath.py) failed: {type(e).__name__}: "
+                             f"{e}") from e
+        shift = r["dcc_shift_pct"]
+        if len(shift) != 32:
+            raise ModelError("clock path: the DCC shift table has not 32 codes")
+        out["dutydet_offset_pct"] = float(r["det_offset_pct"])
+        out["dutydet_tau_s"] = float(r["det_tau_ns"]) * 1e-9
+        out["dutydet_polarity"] = int(r["det_polarity"])
+        out["clockpath_placeholder"] = 0
+    else:
+        shift = [(c - 16) * PLACEHOLDER_SHIFT_PCT_PER_CODE for c in range(32)]
+        out["dutydet_offset_pct"] = PLACEHOLDER_DET_OFFSET_PCT
+        out["dutydet_tau_s"] = PLACEHOLDER_DET_TAU_S
+        out["dutydet_polarity"] = 1
+        out["clockpath_placeholder"] = 1
+    for c in range(32):
+        out[f"dcc_shift_pct_{c}"] = float(shift[c])
+    out["duty_in_pct"] = duty_in_pct
+    return out
+
+
+# ---- fits of the mux and cell shapes (the same equations as the SV models) ----------
+def mux_wave(tau_s, tail_exp, signs, vswing, edge_s=EDGE_S, dt=DT_S):
+    """cmlmux4_rnm's differential output for one sign a UI (pulse k = symbol k mod
+    4), on the model's step: the equations of model/cmlmux4_rnm.sv."""
+    n_ui = int(round(UI_S / dt))
+    alpha = 1.0 - math.exp(-dt / tau_s)
+    v, out = 0.0, []
+    for n in range(len(signs) * n_ui):
+        targ = 0.0
+        t = n * dt
+        for j in (n // n_ui - 1, n // n_ui):
+            if j < 0:
+                continue
+            # the pulse of symbol j: on from j UI, off from (j + 1) UI
+            on = min(max((t - j * UI_S) / edge_s, 0.0), 1.0)
+            off = min(max((t - (j + 1) * UI_S) / edge_s, 0.0), 1.0)
+            w = on - off
+            if w > 0:
+                targ += vswing * w ** tail_exp * signs[j]
+        v += (targ - v) * alpha
+        out.append(v)
+    return np.arange(len(out)) * dt, np.array(out)
+
+
+def _edge_and_dip(tau_s, tail_exp, vswing):
+    signs = [-1] * 8 + [1] * 16
+    t, v = mux_wave(tau_s, tail_exp, signs, vswing)
+    sel = (t >= 14 * UI_S) & (t < 22 * UI_S)
+    lo = float(np.mean(v[(t >= 2 * UI_S) & (t < 8 * UI_S)]))
+    hi = float(np.mean(v[sel]))
+    tr, _ = rise_2080(t, v, lo, hi, 8 * UI_S - 2 * DT_S)
+    return tr, float(np.min(v[sel]) / hi)
+
+
+def fit_mux(t_rise_s, dip_ratio, vswing):
+    """(mux_tau_s, mux_tail_exp) whose model edge and handover dip match the
+    transistor mux's: a grid search, fixed count, on the relative errors."""
+    best = None
+    for a in np.linspace(1.0, 4.0, 31):
+        for tau in np.linspace(5e-12, 80e-12, 31):
+            try:
+                tr, dip = _edge_and_dip(tau, a, vswing)
+            except ModelError:
+                continue                  # a shape whose dip hides the edge
+            err = ((tr - t_rise_s) / t_rise_s) ** 2 + ((dip - dip_ratio) / dip_ratio) ** 2
+            if best is None or err < best[0]:
+                best = (err, tau, a, tr, dip)
+    return best[1], best[2], best[3], best[4]
+
+
+def steer(v, vk, vswing):
+    """icell_rnm's steering, 2 f - 1: tanh(v / vk) / tanh(vswing / vk), clipped."""
+    return np.clip(np.tanh(np.asarray(v) / vk) / math.tanh(vswing / vk), -1.0, 1.0)
+
+
+def pad_rise(vk, tau_s, tail_exp, vswing, tau_pad_s):
+    """20-80 % rise of the model's pad for the full-scale step into the
+    characterisation's pad load (r_dc || 50 ohm and its capacitance: one pole)."""
+    signs = [-1] * 8 + [1] * 16
+    t, v = mux_wave(tau_s, tail_exp, signs, vswing)
+    x = steer(v, vk, vswing)
+    alpha = 1.0 - math.exp(-DT_S / tau_pad_s)
+    y, out = x[0], []
+    for xi in x:
+        y += (xi - y) * alpha
+        out.append(y)
+    out = np.array(out)
+    lo = float(np.mean(out[(t >= 2 * UI_S) & (t < 8 * UI_S)]))
+    hi = float(np.mean(out[(t >= 14 * UI_S) & (t < 22 * UI_S)]))
+    tr, _ = rise_2080(t, out, lo, hi, 8 * UI_S - 2 * DT_S)
+    return tr
+
+
+def fit_vk(t_pad_s, tau_s, tail_exp, vswing, tau_pad_s):
+    """vk_cell_v whose model pad edge matches the transistor pad's (bisection on
+    log vk, fixed count; the edge rises with vk). Clamped to the range's ends."""
+    lo, hi = math.log(0.01), math.log(1.0)
+    for _ in range(30):
+        mid = (lo + hi) / 2
+        if pad_rise(math.exp(mid), tau_s, tail_exp, vswing, tau_pad_s) > t_pad_s:
+            hi = mid
+        else:
+            lo = mid
+    return math.exp((lo + hi) / 2)
+
+
+def shape_params(p):
+    """The mux, cell and pulse shape parameters fitted from the characterisation."""
+    tau, a, tr, dip = fit_mux(p["t_mux_rise_2080_s"], p["mux_dip_ratio"], p["vswing_mux_v"])
+    c_tot = p["c_pad_f"] + CPAD_F
+    tau_pad = p["r_dc_char_ohm"] * c_tot
+    vk = fit_vk(p["t_pad_rise_2080_s"], tau, a, p["vswing_mux_v"], tau_pad)
+    return {"mux_tau_s": tau, "mux_tail_exp": a, "mux_fit_rise_2080_s": tr,
+            "mux_fit_dip_ratio": dip, "vk_cell_v": vk, "pulse_edge_s": EDGE_S,
+            "r_chan_dc_ohm": channel_gen.RDC_OHM,
+            "pad_fit_rise_2080_s": pad_rise(vk, tau, a, p["vswing_mux_v"], tau_pad)}
+
+
+# ---- peak distortion ---------------------------------------------------------------
+def peak_distortion_eye(cursors, main_index):
+    """Worst-case height of each PAM4 eye by peak distortion: symbols a_k in
+    {-3, -1, +1, +3}, cursors p_k the response to a = 1 sampled once a UI. Adjacent
+    levels lie 2 p_main apart; the worst interference on either side is
+    3 sum_{k != main} |p_k|, so the eye is 2 p_main - 2 x 3 sum |p_k| (it can be
+    negative: closed). Raises ValueError on an empty list or a bad index."""
+    c = np.asarray(cursors, dtype=float)
+    if c.ndim != 1 or len(c) == 0 or not 0 <= main_index < len(c):
+        raise ValueError("peak distortion: need cursors and a main index inside them")
+    if not np.all(np.isfinite(c)):
+        raise ValueError("peak distortion: non-finite cursor")
+    isi = float(np.sum(np.abs(c))) - abs(c[main_index])
+    return 2.0 * c[main_index] - 6.0 * isi
+
+
+def model_pulse(p, h_far, post_code):
+    """The far-end response to one symbol of a = 1 on the model's step (V): the
+    mux and cell shape of a lone +3 symbol among -3 (mux_wave, tanh steering) less
+    that of -3 held, its
+    current change over 6 (a: -3 -> +3), the post tap subtracting
+    i_post(code) / i_fs of it one UI later, convolved with the channel response."""
+    n_ui = int(round(UI_S / DT_S))
+    signs = [-1] * 8 + [1] + [-1] * 8
+    shape = lambda sg: steer(mux_wave(p["mux_tau_s"], p["mux_tail_exp"], sg,  # noqa: E731
+                                      p["vswing_mux_v"], p["pulse_edge_s"])[1],
+                             p["vk_cell_v"], p["vswing_mux_v"])
+    i_fs = p["i_msb_a"] + p["i_lsb_a"]
+    # change from the held -3 level (whose own handover dips are not the pulse's)
+    di = i_fs * (shape(signs) - shape([-1] * len(signs)))
+    pulse_i = di / 6.0
+    k_post = p[f"i_post_a_{post_code}"] / i_fs
+    pulse_i = pulse_i - k_post * np.concatenate([np.zeros(n_ui), pulse_i[:-n_ui]])
+    return np.convolve(pulse_i, h_far)[: len(pulse_i) + len(h_far) - 1]
+
+
+def pd_eye(p, h_far, post_code):
+    """(eye_v, phase index) of the best of the 25 phases a UI, by peak distortion."""
+    y = model_pulse(p, h_far, post_code)
+    n_ui = int(round(UI_S / DT_S))
+    ipk = int(np.argmax(y))
+    best = None
+    for ph in range(n_ui):
+        start = ipk - n_ui // 2 + ph
+        idx = np.arange(start % n_ui, len(y), n_ui)
+        cur = y[idx]
+        main = int(np.argmin(np.abs(idx - start)))
+        e = peak_distortion_eye(cur, main)
+        if best is None or e > best[0]:
+            best = (e, ph)
+    return best
+
+
+# ---- build and run the SystemVerilog model ------------------------------------------
+SV_BLOCKS = ("rnm_pkg", "ckbuf_rnm", "dcc_rnm", "dutydet_rnm", "pulsegen_rnm", "ser4_rnm",
+             "retime_rnm", "cmlmux4_rnm", "icell_rnm", "postcell_rnm", "term_rnm",
+             "channel_rnm", "farend_rnm", "bias_rnm", "tb_rnm")
+RTL_FILES = ("prbs7", "pam4_map", "regs", "train_seq", "adsteer_tx")
+
+
+def build(builddir, with_rtl=True):
+    """Verilate the harness once into builddir; return the executable's path."""
+    os.makedirs(builddir, exist_ok=True)
+    srcs = [os.path.join(MODEL_DIR, b + ".sv") for b in SV_BLOCKS]
+    args = ["verilator", "--binary", "--timing", "-Wno-fatal", "-Wno-lint", "-Wno-style",
+            "--top-module", "tb_rnm", "-Mdir", builddir, "-o", "tb_rnm", "-O2",
+            "--timescale", "1ps/1ps"]   # the RTL carries no timescale of its own
+    if with_rtl:
+        rtl = [os.path.join(ROOT, "rtl", f + ".sv") for f in RTL_FILES]
+        miss = [f for f in rtl if not os.path.isfile(f)]
+        if miss:
+            raise ModelError("build: RTL missing: " + ", ".join(miss))
+        args.append("+define+ADSTEER_RTL")
+        srcs = rtl + srcs
+    p = subprocess.run(args + srcs, capture_output=True, text=True)
+    with open(os.path.join(builddir, "build.log"), "w") as f:
+        f.write(p.stdout + p.stderr)
+    exe = os.path.join(builddir, "tb_rnm")
+    if p.returncode != 0 or not os.path.isfile(exe):
+        err = [l for l in (p.stdout + p.stderr).splitlines() if "%Error" in l][:5]
+        raise ModelError(f"build failed (exit {p.returncode}): " + "; ".join(err))
+    return exe
+
+
+def run(exe, params_path, mode, workdir, channel="nominal", duty_in_pct=50.0, dcc=16,
+        post=0, symbols=None, wave_from_s=None, wave_to_s=None, near=False,
+        max_cycles=TIMEOUT_CYCLES + 200, timeout_s=600):
+    """Run the model once; return {figure: value} and the paths of its files."""
+    exe, params_path, workdir = (os.path.abspath(x) for x in (exe, params_path, workdir))
+    os.makedirs(workdir, exist_ok=True)
+    # file entries named relative to the project root (the committed typical file)
+    # are resolved into a copy in the run folder, since the model runs there
+    pr = read_params(params_path)
+    rel = {k: v for k, v in pr.items() if k.endswith("_file") and not os.path.isabs(v)}
+    if rel:
+        pr.update({k: os.path.join(ROOT, v) for k, v in rel.items()})
+        params_path = os.path.join(workdir, "params_resolved.txt")
+        write_params(pr, params_path, "a copy of a params file with its file names resolved")
+    args = [exe, f"+params={params_path}", f"+mode={mode}", f"+channel={channel}",
+            f"+duty_in_pct={duty_in_pct:g}", f"+max_cycles={max_cycles}"]
+    out = {}
+    if mode == "train":
+        out["trace"] = os.path.join(workdir, "trace.txt")
+        out["fe_trace"] = os.path.join(workdir, "fe_trace.txt")
+        args += [f"+trace={out['trace']}", f"+fe_trace={out['fe_trace']}"]
+    elif mode == "play":
+        if symbols is None or wave_from_s is None or wave_to_s is None:
+            raise ModelError("play needs symbols and a wave window")
+        sp = os.path.join(workdir, "symbols.txt")
+        with open(sp, "w") as f:
+            f.write("# levels, symbol 0 first\n")
+            f.write("".join(f"{int(L)}\n" for L in symbols))
+        out["wave"] = os.path.join(workdir, "wave.txt")
+        args += [f"+dcc={dcc}", f"+post={post}", f"+symbols={sp}", f"+wave={out['wave']}",
+                 f"+wave_from_ps={wave_from_s * 1e12:.0f}", f"+wave_to_ps={wave_to_s * 1e12:.0f}"]
+        if near:
+            args.append("+near")
+    else:
+        raise ModelError(f"unknown mode {mode!r}")
+    c0 = os.times()
+    p = subprocess.run(args, capture_output=True, text=True, cwd=workdir, timeout=timeout_s)
+    c1 = os.times()
+    log = p.stdout + p.stderr
+    with open(os.path.join(workdir, "run.log"), "w") as f:
+        f.write(log)
+    if p.returncode != 0 or "%Error" in log or "%Fatal" in log:
+        bad = [l for l in log.splitlines() if "Error" in l or "Fatal" in l][:5]
+        raise ModelError(f"model run failed (exit {p.returncode}): " + "; ".join(bad)
+                         + f"; log {workdir}/run.log")
+    out.update(figures(log))
+    # the model's own CPU time: the child process's user and system time
+    out["cpu_s"] = (c1.children_user - c0.children_user) + (c1.children_system - c0.children_system)
+    return out
+
+
+def read_fe_trace(path):
+    """[(word_clock, offset_mv, errors, phase, eye_mv)] of a far-end trace."""
+    rows = []
+    with open(path) as f:
+        for l in f:
+            if l.startswith("#") or not l.strip():
+                continue
+            a = l.split()
+            if len(a) != 5:
+                raise ModelError(f"{path}: garbled far-end trace line {l!r}")
+            rows.append((int(a[0]), int(a[1]), int(a[2]), int(a[3]), float(a[4])))
+    return rows
+
+
+def codes_failing(trace_path, fe_path):
+    """Post codes whose first far-end measurement (offset 0) of the post search gave
+    errors, from the two traces of a train run: each far-end row is matched to the
+    post code in use at its word clock."""
+    steps = []
+    with open(trace_path) as f:
+        for l in f:
+            if l.startswith("#") or not l.strip():
+                continue
+            a = [int(x) for x in l.split()]
+            steps.append((a[0], a[2]))
+    def code_at(w):
+        c = 0
+        for ws, pc in steps:
+            if ws <= w:
+                c = pc
+        return c
+    seen, fails = set(), set()
+    for w, off, err, _, _ in read_fe_trace(fe_path):
+        c = code_at(w)
+        if off == 0 and c not in seen:
+            seen.add(c)
+            if err > 0:
+                fails.add(c)
+    return seen, fails
+
+
+# ---- the whole flow of one corner ------------------------------------------------------
+def corner_setup(corner, work):
+    """Header and cells of a corner outside signoff (paths), and its vdd."""
+    os.makedirs(work, exist_ok=True)
+    header = os.path.join(work, "header.spice")
+    with open(header, "w") as f:
+        f.write(corners.header(corner))
+    netlist = os.path.join(work, "cells.spice")
+    with open(netlist, "w") as f:
+        for c in CELLS + ("dccbias",):
+            path = os.path.join(ROOT, "spice", c + ".sp")
+            if os.path.isfile(path):
+                with open(path) as g:
+                    f.write(g.read() + "\n")
+    return header, netlist, corners.CORNERS[corner][1]
+
+
+def all_params(header, netlist, vdd, workdir, duty_in_pct=50.0, run_clockpath=True):
+    """characterise() + the fitted shapes + the clock-path figures, as one dict."""
+    p = characterise(header, netlist, vdd, os.path.join(workdir, "char"))
+    p.update(shape_params(p))
+    p.update(clock_params(header, netlist, vdd, duty_in_pct, os.path.join(workdir, "clockpath"),
+                          run_clockpath))
+    return p
+
+
+def play_eye(exe, params_path, workdir, levels, t0, nsym, post, dcc=16, channel="nominal",
+             duty_in_pct=50.0, max_delay=64, near=False):
+    """Play a level list through the model and measure the far-end eye with
+    lanemeas/eye.py over nsym symbols from far-end time t0 (the lane's own
+    measurement: alignment by correlation within max_delay symbols, slicer at the
+    phase of the largest smallest eye, thresholds midway between the level means)."""
+    if int(round(t0 / UI_S)) - max_delay < 0 or len(levels) < int(round(t0 / UI_S)) + nsym + 8:
+        raise ModelError("play: the level list does not cover the compared window")
+    r = run(exe, params_path, "play", workdir, channel=channel, duty_in_pct=duty_in_pct,
+            dcc=dcc, post=post, symbols=levels, wave_from_s=t0 - 2e-9,
+            wave_to_s=t0 + (nsym + 4) * UI_S, near=near)
+    w = spicedata.read_wrdata(r["wave"], need=["v_far"])
+    first = int(round(t0 / UI_S)) - max_delay
+    ref = levels[first: first + max_delay + nsym]
+    m = eye.measure(w["time"], w["v_far"], ref, t0, UI_S, nsym, max_delay, steps=25)
+    r.update(eye_height_mv=1e3 * m["eye_height"], eye_width_ui=m["eye_width_ui"],
+             prbs_bits=m["bits"], prbs_errors=m["errors"], heights=m["heights"],
+             means=m["means"], delay_ui=m["delay"])
+    return r
+
+
+def play_symbols(exe, params_path, workdir, levels, first_symbol, nsym, post, dcc=16,
+                 channel="nominal", duty_in_pct=50.0, max_delay=64):
+    """The far-end eye over the symbols levels[first_symbol : first_symbol + nsym]
+    exactly (the same bits as another bench compares): one run whose waveform
+    covers them, a first measurement for the model's latency k (symbols), then the
+    measurement whose window starts at far-end time (first_symbol + k) UI."""
+    t_end = (first_symbol + nsym + 2 * max_delay + 8) * UI_S
+    if len(levels) < int(t_end / UI_S) + 16:
+        raise ModelError("play: the level list is shorter than the run")
+    if first_symbol < 0 or nsym < 8:
+        raise ModelError("play: bad symbol window")
+    r = run(exe, params_path, "play", workdir, channel=channel, duty_in_pct=duty_in_pct,
+            dcc=dcc, post=post, symbols=levels, wave_from_s=0.0, wave_to_s=t_end)
+    w = spicedata.read_wrdata(r["wave"], need=["v_far"])
+
+    def measure(t0, search):
+        first = int(round(t0 / UI_S)) - search
+        ref = levels[first: first + search + nsym]
+        return eye.measure(w["time"], w["v_far"], ref, t0, UI_S, nsym, search, steps=25)
+    # first the model's latency k (symbols), from a window late enough for the
+    # whole search; then the window of exactly those symbols
+    t_guess = (first_symbol + max_delay) * UI_S
+    k = measure(t_guess, max_delay)["delay"]          # the model's latency, symbols
+    t0 = (first_symbol + k) * UI_S
+    # the second search must still reach k, and its list must not start before
+    # symbol 0: it reaches back at most to the window's first slot
+    search = min(max_delay, int(round(t0 / UI_S)))
+    if t0 - UI_S < 0 or search < k:
+        raise ModelError("play: the window starts before the run")
+    m = measure(t0, search)
+    if int(round(t0 / UI_S)) - m["delay"] != first_symbol:
+        raise ModelError("play: the latency moved between the two measurements")
+    r.update(eye_height_mv=1e3 * m["eye_height"], eye_width_ui=m["eye_width_ui"],
+             prbs_bits=m["bits"], prbs_errors=m["errors"], heights=m["heights"],
+             means=m["means"], delay_ui=m["delay"], first_symbol=first_symbol)
+    return r
+
+
+def prbs_levels(nsym):
+    """PRBS7 (benches/lanemeas/prbs.py, seed 0x7F) as Gray PAM4 levels."""
+    return [pam4.gray_level(s) for s in pam4.bits_to_symbols(prbs.prbs7(2 * nsym))]
+
+
+def play_prbs(exe, params_path, workdir, post, dcc=16, channel="nominal", nsym=508,
+              duty_in_pct=50.0, near=False):
+    """PRBS7 through the model, nsym symbols compared from 40 ns."""
+    t0 = 40e-9
+    return play_eye(exe, params_path, workdir, prbs_levels(int(t0 / UI_S) + nsym + 64), t0,
+                    nsym, post, dcc, channel, duty_in_pct, near=near)
+
+
+def code_sweep(exe, params_path, p, workdir, channel, dcc=16, duty_in_pct=50.0):
+    """{code: (played PRBS7 eye mV, errors, peak-distortion eye mV)} for codes 0..15."""
+    h_far, _ = read_response(p[f"resp_{channel}_file"])
+    out = {}
+    for c in range(16):
+        r = play_prbs(exe, params_path, os.path.join(workdir, f"code{c:02d}"), c, dcc, channel,
+                      duty_in_pct=duty_in_pct)
+        out[c] = (r["eye_height_mv"], r["prbs_errors"], 1e3 * pd_eye(p, h_far, c)[0])
+    return out
+
+
+def train_nominal(exe, params_path, workdir, corner, duty_in_pct=50.0):
+    """The logic trains on the model on the nominal channel: ({figure: value},
+    comment lines). train_cycles is the word clocks from reset release to
+    train_done; when training ends in train_fail or times out it is the time-out
+    count (above 4000), so that the train_cycles row is missed, and a line says so."""
+    r = run(exe, params_path, "train", workdir, duty_in_pct=duty_in_pct)
+    lines = [f"# train on the nominal channel ({corner}, duty in {duty_in_pct:g} %): "
+             + ", ".join(f"{k} {int(r[k])}" for k in ("train_done", "train_fail", "fail_cause",
+                                                       "dcc_code", "post_code", "margin_mv",
+                                                       "train_cycles_reg", "train_timed_out"))]
+    figs = {"train_cycles": int(r["train_cycles"])}
+    if r["train_timed_out"] or r["train_fail"] or not r["train_done"]:
+        lines.append(f"# training did not end with train_done: the count printed is the "
+                     f"time-out count ({TIMEOUT_CYCLES} word clocks or more)")
+        figs["train_cycles"] = max(int(r["train_cycles"]), TIMEOUT_CYCLES + 1)
+    lines.append(f"# model run cpu {r['cpu_s']:.1f} s; traces {r['trace']}, {r['fe_trace']}")
+    for k in ("dcc_code", "post_code", "margin_mv", "train_done", "train_fail", "fail_cause"):
+        figs[k] = int(r[k])
+    return figs, lines
+
+
+def train_closed(exe, params_path, p, workdir, duty_in_pct=50.0, sweep=True):
+    """The logic trains on the model on the closed channel: ({figure: value},
+    comment lines). closed_channel_flagged = 1 when training ends with train_fail
+    before its time-out, for the reason that no post-tap code opens the eye
+    (fail cause 2). With sweep, PRBS7 is also played at every post code on
+    that channel, to show that the model finds every code fails there."""
+    rc = run(exe, params_path, "train", os.path.join(workdir, "train"), channel="closed",
+             duty_in_pct=duty_in_pct)
+    seen, fails = codes_failing(rc["trace"], rc["fe_trace"])
+    # flagged for the right reason: the post search found no code that opens the
+    # eye (fail cause 2), before the time-out; a duty-loop failure is not a flag
+    flagged = int(rc["train_fail"] == 1 and rc["fail_cause"] == 2 and not rc["train_timed_out"]
+                  and rc["train_cycles"] < TIMEOUT_CYCLES)
+    figs = {"closed_channel_flagged": flagged, "closed_codes_measured": len(seen),
+            "closed_codes_failing": len(fails)}
+    lines = [f"# closed channel ({p.get('closed_loss_db', 0):.1f} dB at 2 GHz, the nominal "
+             f"ladder {CLOSED_FACTOR:g} x as long): train_fail {int(rc['train_fail'])}, "
+             f"fail_cause {int(rc['fail_cause'])}, after {int(rc['train_cycles'])} word clocks; "
+             f"codes measured at offset 0: {len(seen)}, failing: {len(fails)}"]
+    if sweep:
+        sw = code_sweep(exe, params_path, p, os.path.join(workdir, "sweep"), "closed",
+                        duty_in_pct=duty_in_pct)
+        figs["closed_best_play_eye_mv"] = max(v[0] for v in sw.values())
+        figs["closed_codes_with_errors"] = sum(1 for v in sw.values() if v[1] > 0)
+        lines.append("# closed channel, PRBS7 played at each post code (508 symbols, eye mV / "
+                     "bit errors / peak-distortion eye mV): "
+                     + "; ".join(f"{c}: {v[0]:.1f} / {v[1]} / {v[2]:.0f}" for c, v in sw.items()))
+    return figs, lines
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description="Adsteer real-number model: characterise, build, run")
+    ap.add_argument("mode", nargs="?", default="model", choices=["model", "train", "play", "closed", "sweep"])
+    ap.add_argument("--corner", default=None)
+    ap.add_argument("--dir", default=None)
+    ap.add_argument("--duty", type=float, default=None, help="injected duty of the 1 GHz phases, %%")
+    ap.add_argument("--post", type=int, default=None, help="play: post-tap code (default: trained)")
+    ap.add_argument("--dcc", type=int, default=16, help="play: DCC code")
+    ap.add_argument("--params", default=None, help="use this params file, skip the characterisation")
+    ap.add_argument("--no-clockpath", action="store_true",
+                    help="placeholder DCC table and detector (no clock-path simulation)")
+    ap.add_argument("--write-typical", action="store_true",
+                    help="write model/params_tt.txt from a characterisation at tt_1v80_25C")
+    a = ap.parse_args(argv)
+    cpu0 = time.process_time()
+    if os.environ.get("SIGNOFF_DIR") and not a.corner:
+        work = os.environ["SIGNOFF_DIR"]
+        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+        vdd = float(os.environ["SIGNOFF_VDD"])
+        corner = os.environ.get("SIGNOFF_CORNER", "?")
+        duty = float(os.environ.get("SIGNOFF_DUTY_IN_PCT", a.duty or 50.0))
+    else:
+        corner = a.corner or "tt_1v80_25C"
+        work = os.path.abspath(a.dir or os.path.join(ROOT, "build", "model", corner))
+        header, netlist, vdd = corner_setup(corner, work)
+        duty = a.duty if a.duty is not None else 50.0
+    try:
+        if a.write_typical:
+            if corner != "tt_1v80_25C":
+                raise ModelError("--write-typical is the typical corner's file")
+            p = all_params(header, netlist, vdd, work, duty, not a.no_clockpath)
+            # the response files go beside the committed file, named relative to it
+            for name in ("nominal", "closed"):
+                dst = os.path.join(MODEL_DIR, f"response_{name}_tt.txt")
+                shutil.copyfile(p[f"resp_{name}_file"], dst)
+                p[f"resp_{name}_file"] = os.path.relpath(dst, ROOT)
+            out = os.path.join(MODEL_DIR, "params_tt.txt")
+            cmd = "python3 benches/model.py --corner tt_1v80_25C --write-typical" + (
+                " --no-clockpath" if a.no_clockpath else "")
+            write_params(p, out, f"GENERATED by `{cmd}` (block simulations at tt_1v80_25C, "
+                         f"duty in {duty:g} %); do not edit. Run from the project root (the "
+                         "response files are named from it)."
+                         + (" The clock-path figures are placeholders (clockpath_placeholder 1)."
+                            if a.no_clockpath else ""))
+            print(f"wrote {out}")
+            return 0
+        if a.params:
+            params_path = os.path.abspath(a.params)
+            p = read_params(params_path)
+        else:
+            p = all_params(header, netlist, vdd, work, duty, not a.no_clockpath)
+            params_path = os.path.join(work, "params.txt")
+            write_params(p, params_path, f"model parameters of {corner}, duty in {duty:g} %, "
+                         "written by benches/model.py")
+        exe = build(os.path.join(work, "obj"))
+        figs = {}
+        if a.mode in ("model", "train") or (a.mode == "play" and a.post is None):
+            f, lines = train_nominal(exe, params_path, os.path.join(work, "train"), corner, duty)
+            figs.update(f)
+            print("\n".join(lines))
+        if a.mode in ("model", "closed"):
+            f, lines = train_closed(exe, params_path, p, os.path.join(work, "closed"), duty)
+            figs.update(f)
+            print("\n".join(lines))
+        if a.mode == "sweep":
+            sw = code_sweep(exe, params_path, p, os.path.join(work, "sweep_nominal"), "nominal",
+                            a.dcc, duty)
+            print("# nominal channel, PRBS7 played at each post code (508 symbols, eye mV / "
+                  "bit errors / peak-distortion eye mV): "
+                  + "; ".join(f"{c}: {v[0]:.1f} / {v[1]} / {v[2]:.0f}" for c, v in sw.items()))
+            best = max(sw, key=lambda c: sw[c][0])
+            figs["sweep_best_code"] = best
+            figs["sweep_best_eye_mv"] = sw[best][0]
+        if a.mode == "play":
+            post = a.post if a.post is not None else int(figs.get("post_code", 0))
+            dcc = a.dcc if a.post is not None else int(figs.get("dcc_code", 16))
+            r = play_prbs(exe, params_path, os.path.join(work, "play"), post, dcc, duty_in_pct=duty)
+            h_far, _ = read_response(p["resp_nominal_file"])
+            e_pd, _ = pd_eye(p, h_far, post)
+            figs.update(play_eye_height_mv=r["eye_height_mv"], play_eye_width_ui=r["eye_width_ui"],
+                        play_prbs_bits=r["prbs_bits"], play_prbs_errors=r["prbs_errors"],
+                        pd_eye_height_mv=1e3 * e_pd)
+            print(f"# play: PRBS7 at post code {post}, DCC code {dcc}; eye heights (mV) "
+                  + ", ".join(f"{1e3 * h:.1f}" for h in r["heights"])
+                  + "; peak-distortion eye from the model's pulse response (worst case, "
+                  "noiseless)")
+        for k, v in figs.items():
+            print(f"{k} = {v:.6g}" if isinstance(v, float) else f"{k} = {v}")
+        ch = os.times()
+        print(f"# cpu of this command {time.process_time() - cpu0:.1f} s, of its child processes "
+              f"(ngspice, Verilator, the model) {ch.children_user + ch.children_system:.1f} s")
+    except (ModelError, SpiceError, eye.EyeError, spicedata.DataError, OSError) as e:
+        print(f"model bench: {e}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

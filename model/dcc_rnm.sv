@@ -1,0 +1,45 @@
+// dcc_rnm: model of spice/dcc.sp, the duty-cycle corrector of one 1 GHz phase.
+//
+// Ports: in (in, CMOS 1 GHz phase from ckbuf), out (out, corrected phase),
+// t0..t4 (in, CMOS trim code, t0 the LSB, code 16 = no correction), vdd, vss
+// (in, supply, V).
+// Model: the output duty is the input duty plus shift_pct(code), the DCC's shift
+// table dcc_shift_pct_<c> (c = 0..31, corrected minus injected duty, %) measured by
+// the clock-path bench at the run's corner and injected duty. Both edges move by
+// half the shift, about a fixed delay T_BASE_PS (a latency, not characterised):
+//   t_rise_ps = T_BASE_PS - shift_pct / 100 x T_PS / 2
+//   t_fall_ps = T_BASE_PS + shift_pct / 100 x T_PS / 2
+// Hazard: T_BASE_PS must exceed the largest half shift (8 % of 1 ns / 2 = 40 ps)
+// so that no delay goes negative; checked at start.
+`timescale 1ps/1ps
+module dcc_rnm #(parameter real T_BASE_PS = 100.0, parameter real T_PS = 1000.0) (
+  input  logic in,
+  output logic out,
+  input  logic t0, t1, t2, t3, t4,
+  input  real  vdd,
+  input  real  vss
+);
+  real shift_pct[32];
+  real d_rise_ps, d_fall_ps;
+  logic [4:0] code;
+  assign code = {t4, t3, t2, t1, t0};
+
+  initial begin
+    out = 1'b0;
+    for (int c = 0; c < 32; c++) begin
+      shift_pct[c] = rnm_pkg::geti("dcc_shift_pct", c);
+      rnm_pkg::check_range($sformatf("dcc_shift_pct_%0d", c), shift_pct[c], -25.0, 25.0);
+      if (shift_pct[c] / 100.0 * T_PS / 2.0 >= T_BASE_PS)
+        $fatal(1, "dcc_rnm: shift of code %0d exceeds the base delay", c);
+    end
+  end
+
+  always @(posedge in) begin
+    d_rise_ps = T_BASE_PS - shift_pct[code] / 100.0 * T_PS / 2.0;
+    out <= #(d_rise_ps) 1'b1;
+  end
+  always @(negedge in) begin
+    d_fall_ps = T_BASE_PS + shift_pct[code] / 100.0 * T_PS / 2.0;
+    out <= #(d_fall_ps) 1'b0;
+  end
+endmodule

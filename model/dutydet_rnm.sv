@@ -1,0 +1,63 @@
+// dutydet_rnm: model of spice/dutydet.sp, the untrimmed duty detector.
+//
+// Ports: ckp (in, corrected phase 0), ckn (in, corrected phase 180), clk (in,
+// 125 MHz word clock), up (out, CMOS: 1 when ckp is high longer than half the
+// period), vdd, vss (in, supply, V).
+// Model (docs/architecture.md, the duty detector): the block compares the average
+// of ckp with the average of the complement of ckn, whose difference is
+// (D_p + D_n - 1) x vdd. Each period's duty is taken from the edge times (exact:
+// sampling the clock on the 10 ps grid would quantise the duty to 1 %):
+//   d_p = t_high_p / t_period_p,  d_n likewise
+//   e = (d_p + d_n) / 2 - 0.5                 (duty error, fraction)
+//   x += (e - x) (1 - exp(-T / tau_s))         (the detector's averaging, once a period)
+//   up = (x x 100 > offset_pct), sampled on the rising edge of clk, for
+//        polarity +1; up = (x x 100 < offset_pct) for polarity -1 (a detector
+//        that the clock-path bench found inverted: up = 1 when vp < vn)
+// tau_s (dutydet_tau_s), offset_pct (dutydet_offset_pct, % of duty) and polarity
+// (dutydet_polarity) come from the clock-path bench at the run's corner. Hazard:
+// tau_s > 0, checked at start; polarity is +1 or -1.
+`timescale 1ps/1ps
+module dutydet_rnm (
+  input  logic ckp,
+  input  logic ckn,
+  input  logic clk,
+  output logic up,
+  input  real  vdd,
+  input  real  vss
+);
+  real tau_s, offset_pct, polarity;
+  real rise_p, rise_n, last_rise_p, last_rise_n, dp, dn, x;
+  initial begin
+    tau_s = rnm_pkg::get("dutydet_tau_s");
+    offset_pct = rnm_pkg::get("dutydet_offset_pct");
+    polarity = rnm_pkg::get("dutydet_polarity");
+    if (polarity != 1.0 && polarity != -1.0)
+      $fatal(1, "dutydet_rnm: dutydet_polarity must be +1 or -1, not %f", polarity);
+    rnm_pkg::check_range("dutydet_tau_s", tau_s, 1e-10, 1e-5);
+    rnm_pkg::check_range("dutydet_offset_pct", offset_pct, -10.0, 10.0);
+    up = 1'b0; x = 0.0; dp = 0.5; dn = 0.5;
+    rise_p = -1.0; rise_n = -1.0; last_rise_p = -1.0; last_rise_n = -1.0;
+  end
+  always @(posedge ckp) begin
+    last_rise_p = rise_p;
+    rise_p = $realtime;
+  end
+  always @(posedge ckn) begin
+    last_rise_n = rise_n;
+    rise_n = $realtime;
+  end
+  // at each falling edge: this period's high time over the last period
+  always @(negedge ckp) begin
+    if (last_rise_p >= 0.0 && rise_p > last_rise_p) begin
+      dp = ($realtime - rise_p) / (rise_p - last_rise_p);
+      x = x + ((dp + dn) / 2.0 - 0.5 - x)
+              * rnm_pkg::lag_alpha((rise_p - last_rise_p) * 1e-12, tau_s);
+    end
+  end
+  always @(negedge ckn) begin
+    if (last_rise_n >= 0.0 && rise_n > last_rise_n)
+      dn = ($realtime - rise_n) / (rise_n - last_rise_n);
+  end
+  always @(posedge clk) up <= (polarity > 0.0) ? (x * 100.0 > offset_pct)
+                                               : (x * 100.0 < offset_pct);
+endmodule

@@ -1,0 +1,349 @@
+// tb_rnm: the harness of the real-number model: bench clocks and sources, the logic
+// (the real RTL adsteer_tx when compiled with +define+ADSTEER_RTL), and the block
+// models of the lane from the bus to the far end.
+//
+// Plusargs:
+//   +params=FILE      the params file (benches/model.py writes it)   [all blocks]
+//   +mode=train|play  train: reset, the logic trains on the model; play: fixed
+//                     codes, a symbol list through the data path
+//   +channel=NAME     nominal or closed (channel_rnm)
+//   +duty_in_pct=D    duty of the bench's 1 GHz phases, % (default 50)
+//   +max_cycles=N     word clocks after reset release before the harness stops
+//   +trace=FILE       train: codes, dd_up and flags against word clocks
+//   +fe_trace=FILE    train: every far-end measurement (farend_rnm)
+//   +dcc=C +post=C    play: the DCC and post-tap codes
+//   +symbols=FILE     play: one level (-3, -1, 1, 3) a line, symbol 0 first
+//   +wave=FILE +wave_from_ps=T +wave_to_ps=T   play: far-end waveform, each step
+//   +near             also compute and write the near-end (pad) waveform
+// The bench clocks (ps): the 1 GHz phases k rise at k x 250 + n x 1000 (from 1 ns) with the
+// injected duty; clk_load and clk_word rise together at 4000 + n x 4000 / 8000;
+// ld = not clk_load (rises mid-period, when tx_data is settled); the 250 MHz phases
+// j rise at 975 + j x 1000 + n x 4000, so that the serialiser windows change
+// between the samples of retimers 3 and 0 (the corrected phases lag the bench's by
+// the DCC's 100 ps base delay): the timing plan of docs/architecture.md.
+// In play mode the harness maps the symbols to tx_data itself, exactly as the
+// interface says (tx_data[s] MSB, tx_data[16+s] LSB of symbol s, symbols 0..15 of a
+// load period, MSB = g1, LSB = g1 xor g0), so play does not depend on the
+// logic's register state.
+`timescale 1ps/1ps
+module tb_rnm;
+  // ---- plusargs
+  string mode, symfile, wavefile, tracefile;
+  real   duty_in_pct, wave_from_ps, wave_to_ps, vdd_v;
+  int    dcc_fix, post_fix, max_cycles;
+  bit    play, near_on;
+
+  // ---- the analog step and the bench clocks
+  logic tick = 1'b0;
+  always #5 tick = ~tick;                       // 10 ps step (1/25 UI)
+  logic [3:0] ck1g, ck250;
+  logic clk_word = 1'b0, clk_load = 1'b0, ld;
+  real  vdd, vss, iref;
+  assign ld = ~clk_load;
+
+  initial begin
+    if (!$value$plusargs("mode=%s", mode)) mode = "train";
+    play = (mode == "play");
+    if (!play && mode != "train") $fatal(1, "tb_rnm: unknown mode %s", mode);
+    if (!$value$plusargs("duty_in_pct=%f", duty_in_pct)) duty_in_pct = 50.0;
+    rnm_pkg::check_range("duty_in_pct", duty_in_pct, 30.0, 70.0);
+    if (!$value$plusargs("max_cycles=%d", max_cycles)) max_cycles = 9000;
+    if (!$value$plusargs("dcc=%d", dcc_fix)) dcc_fix = 16;
+    if (!$value$plusargs("post=%d", post_fix)) post_fix = 0;
+    near_on = $test$plusargs("near");
+    vdd_v = rnm_pkg::get("vdd_v");
+    rnm_pkg::check_range("vdd_v", vdd_v, 1.6, 2.0);
+  end
+  assign vdd = vdd_v;
+  assign vss = 0.0;
+  assign iref = 100e-6;
+
+  for (genvar k = 0; k < 4; k++) begin : g_ck1g
+    initial begin
+      real high_ps;
+      ck1g[k] = 1'b0;
+      #1;
+      high_ps = duty_in_pct * 10.0;
+      #(1000 + k * 250 - 1);             // phase k rises at k x 250 ps + n x 1 ns
+      forever begin
+        ck1g[k] = 1'b1; #(high_ps);
+        ck1g[k] = 1'b0; #(1000.0 - high_ps);
+      end
+    end
+    initial begin
+      ck250[k] = 1'b0;
+      #(975 + k * 1000);
+      forever begin
+        ck250[k] = 1'b1; #2000;
+        ck250[k] = 1'b0; #2000;
+      end
+    end
+  end
+  initial begin
+    #4000;
+    forever begin clk_load = 1'b1; #2000; clk_load = 1'b0; #2000; end
+  end
+  initial begin
+    #4000;
+    forever begin clk_word = 1'b1; #4000; clk_word = 1'b0; #4000; end
+  end
+
+  // ---- reset: asserted at start, released between word clock edges
+  logic rst_n = 1'b0;
+  localparam int T_RST_PS = 202000;
+  initial #(T_RST_PS) rst_n = 1'b1;
+
+  // ---- register bus: the far end is the master; the harness reads at the end
+  logic [5:0]  reg_addr, fe_addr, h_addr;
+  logic [15:0] reg_wdata, fe_wdata, reg_rdata;
+  logic        reg_we, fe_we, bus_en;
+  assign reg_addr  = bus_en ? fe_addr : h_addr;
+  assign reg_wdata = bus_en ? fe_wdata : 16'h0;
+  assign reg_we    = bus_en ? fe_we : 1'b0;
+
+  // ---- the logic
+  logic [31:0] tx_data, tx_rtl, tx_pat;
+  logic [63:0] word;
+  logic [4:0]  dcc_trim, dcc_rtl;
+  logic [14:0] post_therm, post_rtl;
+  logic        dd_up, train_done, train_fail;
+  assign word = '0;
+`ifdef ADSTEER_RTL
+  adsteer_tx u_tx (
+    .clk_word, .clk_load, .rst_n, .word,
+    .reg_addr, .reg_wdata, .reg_we, .reg_rdata,
+    .tx_data(tx_rtl), .dcc_trim(dcc_rtl), .post_therm(post_rtl),
+    .dd_up, .train_done, .train_fail
+  );
+`else
+  // no RTL compiled: train mode cannot run (checked below)
+  assign tx_rtl = '0;
+  assign dcc_rtl = 5'd16;
+  assign post_rtl = '0;
+  assign reg_rdata = '0;
+  assign train_done = 1'b0;
+  assign train_fail = 1'b0;
+  initial if (!play) $fatal(1, "tb_rnm: train mode needs the RTL (+define+ADSTEER_RTL)");
+`endif
+  assign tx_data    = play ? tx_pat : tx_rtl;
+  assign dcc_trim   = play ? 5'(dcc_fix) : dcc_rtl;
+  assign post_therm = play ? 15'((1 << post_fix) - 1) : post_rtl;
+
+  // ---- play: the symbol list mapped to tx_data (the interface's map)
+  int sym_q[$];
+  int sp;
+  initial begin
+    int fd, v, r;
+    string line;
+    tx_pat = '0;
+    sp = 0;
+    if (play) begin
+      if (!$value$plusargs("symbols=%s", symfile)) $fatal(1, "tb_rnm: play needs +symbols");
+      fd = $fopen(symfile, "r");
+      if (fd == 0) $fatal(1, "tb_rnm: cannot open %s", symfile);
+      while ($fgets(line, fd) > 0) begin
+        if (line.len() < 2 || line[0] == "#") continue;
+        r = $sscanf(line, "%d", v);
+        if (r != 1 || !(v == -3 || v == -1 || v == 1 || v == 3))
+          $fatal(1, "tb_rnm: %s: not a level: %s", symfile, line);
+        sym_q.push_back(v);
+      end
+      $fclose(fd);
+    end
+  end
+  always @(posedge clk_load) begin
+    logic [31:0] w;
+    int lv;
+    logic g1, g0;
+    w = '0;
+    if (play) begin
+      for (int s = 0; s < 16; s++) begin
+        lv = (sp + s < sym_q.size()) ? sym_q[sp + s] : -3;
+        g1 = (lv > 0);
+        g0 = (lv == -1 || lv == 1);
+        w[s] = g1;
+        w[16 + s] = g1 ^ g0;
+      end
+      sp = sp + 16;
+    end
+    tx_pat <= w;
+  end
+
+  // ---- clock path: ckbuf on every bench phase, dcc, pulse generator, detector
+  logic [3:0] ckb, ckc, pp;
+  logic [3:0] ck250b;
+  logic ldb, clkwb;
+  for (genvar k = 0; k < 4; k++) begin : g_clk
+    ckbuf_rnm u_ckbuf  (.in(ck1g[k]), .out(ckb[k]), .vdd, .vss);
+    dcc_rnm   u_dcc    (.in(ckb[k]), .out(ckc[k]), .t0(dcc_trim[0]), .t1(dcc_trim[1]),
+                        .t2(dcc_trim[2]), .t3(dcc_trim[3]), .t4(dcc_trim[4]), .vdd, .vss);
+    ckbuf_rnm u_ckb250 (.in(ck250[k]), .out(ck250b[k]), .vdd, .vss);
+  end
+  ckbuf_rnm u_ckbld (.in(ld), .out(ldb), .vdd, .vss);
+  ckbuf_rnm u_ckbw  (.in(clk_word), .out(clkwb), .vdd, .vss);
+  pulsegen_rnm u_pulsegen (.ck0(ckc[0]), .ck90(ckc[1]), .ck180(ckc[2]), .ck270(ckc[3]),
+                           .p0(pp[0]), .p1(pp[1]), .p2(pp[2]), .p3(pp[3]), .vdd, .vss);
+  dutydet_rnm u_dutydet (.ckp(ckc[0]), .ckn(ckc[2]), .clk(clkwb), .up(dd_up), .vdd, .vss);
+
+  // ---- serialisers and retimers: MSB stream q (m), LSB stream q (l)
+  logic [3:0] sm, sl, m, mb, l, lb;
+  for (genvar q = 0; q < 4; q++) begin : g_ser
+    ser4_rnm u_ser_m (.d0(tx_data[q]), .d1(tx_data[q + 4]), .d2(tx_data[q + 8]),
+                      .d3(tx_data[q + 12]), .ld(ldb), .ck0(ck250b[0]), .ck90(ck250b[1]),
+                      .ck180(ck250b[2]), .ck270(ck250b[3]), .q(sm[q]), .vdd, .vss);
+    ser4_rnm u_ser_l (.d0(tx_data[16 + q]), .d1(tx_data[16 + q + 4]), .d2(tx_data[16 + q + 8]),
+                      .d3(tx_data[16 + q + 12]), .ld(ldb), .ck0(ck250b[0]), .ck90(ck250b[1]),
+                      .ck180(ck250b[2]), .ck270(ck250b[3]), .q(sl[q]), .vdd, .vss);
+    retime_rnm u_rt_m (.d(sm[q]), .ck(ckc[q]), .q(m[q]), .qb(mb[q]), .vdd, .vss);
+    retime_rnm u_rt_l (.d(sl[q]), .ck(ckc[q]), .q(l[q]), .qb(lb[q]), .vdd, .vss);
+  end
+
+  // ---- output stage (spice/txout.sp): four muxes, three units, post cell, term
+  real vbn, vbc, vbm;
+  bias_rnm u_bias (.iref, .vbn, .vbc, .vbm, .vdd, .vss);
+  real mo_p, mo_n, lo_p, lo_n, pm_p, pm_n, pl_p, pl_n;
+  // main muxes: input k = stream k on pulse pk
+  cmlmux4_rnm u_mux_m (.d0(m[0]), .d0b(mb[0]), .d1(m[1]), .d1b(mb[1]), .d2(m[2]), .d2b(mb[2]),
+                       .d3(m[3]), .d3b(mb[3]), .p0(pp[0]), .p1(pp[1]), .p2(pp[2]), .p3(pp[3]),
+                       .outp(mo_p), .outn(mo_n), .vbm, .vdd, .vss, .tick);
+  cmlmux4_rnm u_mux_l (.d0(l[0]), .d0b(lb[0]), .d1(l[1]), .d1b(lb[1]), .d2(l[2]), .d2b(lb[2]),
+                       .d3(l[3]), .d3b(lb[3]), .p0(pp[0]), .p1(pp[1]), .p2(pp[2]), .p3(pp[3]),
+                       .outp(lo_p), .outn(lo_n), .vbm, .vdd, .vss, .tick);
+  // post muxes: input k = stream k-1 (mod 4), wires swapped
+  cmlmux4_rnm u_mux_pm (.d0(mb[3]), .d0b(m[3]), .d1(mb[0]), .d1b(m[0]), .d2(mb[1]), .d2b(m[1]),
+                        .d3(mb[2]), .d3b(m[2]), .p0(pp[0]), .p1(pp[1]), .p2(pp[2]), .p3(pp[3]),
+                        .outp(pm_p), .outn(pm_n), .vbm, .vdd, .vss, .tick);
+  cmlmux4_rnm u_mux_pl (.d0(lb[3]), .d0b(l[3]), .d1(lb[0]), .d1b(l[0]), .d2(lb[1]), .d2b(l[1]),
+                        .d3(lb[2]), .d3b(l[2]), .p0(pp[0]), .p1(pp[1]), .p2(pp[2]), .p3(pp[3]),
+                        .outp(pl_p), .outn(pl_n), .vbm, .vdd, .vss, .tick);
+  real ip_m0, in_m0, ip_m1, in_m1, ip_l, in_l, ip_post, in_post;
+  icell_rnm #(.I_NAME("i_msb_a"), .SCALE(0.5)) u_cell_m0
+    (.inp(mo_p), .inn(mo_n), .outp(ip_m0), .outn(in_m0), .vbn, .vbc, .vss);
+  icell_rnm #(.I_NAME("i_msb_a"), .SCALE(0.5)) u_cell_m1
+    (.inp(mo_p), .inn(mo_n), .outp(ip_m1), .outn(in_m1), .vbn, .vbc, .vss);
+  icell_rnm #(.I_NAME("i_lsb_a"), .SCALE(1.0)) u_cell_l
+    (.inp(lo_p), .inn(lo_n), .outp(ip_l), .outn(in_l), .vbn, .vbc, .vss);
+  postcell_rnm u_post (.mp(pm_p), .mn(pm_n), .lp(pl_p), .ln(pl_n), .outp(ip_post),
+                       .outn(in_post), .t(post_therm), .vbn, .vbc, .vss);
+  // the pad nodes: every cell's current drawn from padp (padn) summed here
+  real i_padp, i_padn, padp, padn, i_drive, vnear, vfar;
+  assign i_padp = ip_m0 + ip_m1 + ip_l + ip_post;
+  assign i_padn = in_m0 + in_m1 + in_l + in_post;
+  // the main cells' own differential currents, for the level correction of term
+  real i_msb_d, i_lsb_d;
+  assign i_msb_d = in_m0 + in_m1 - ip_m0 - ip_m1;
+  assign i_lsb_d = in_l - ip_l;
+  term_rnm u_term (.padp, .padn, .vdd, .i_padp, .i_padn, .i_msb_d, .i_lsb_d, .vnear, .i_drive);
+  channel_rnm u_chan (.i_drive, .vnear, .vfar, .tick);
+
+  // ---- far end
+  int  fe_phase;
+  real fe_eye_mv;
+  farend_rnm u_fe (.vfar, .tick, .clk_word, .rst_n, .bus_en, .reg_addr(fe_addr),
+                   .reg_wdata(fe_wdata), .reg_we(fe_we), .reg_rdata, .phase_o(fe_phase),
+                   .eye_mv_o(fe_eye_mv));
+
+  // ---- train: count word clocks, trace, read the registers at the end
+  int  cycles, end_cycles, fd_tr;
+  bit  ended, timed_out;
+  logic [4:0]  last_dcc;
+  logic [14:0] last_post;
+  logic        last_up;
+  initial begin
+    bus_en = 1'b0; h_addr = 6'h0b; cycles = 0; ended = 0; timed_out = 0; fd_tr = 0;
+    if (!play) begin
+      bus_en = 1'b1;
+      if ($value$plusargs("trace=%s", tracefile)) begin
+        fd_tr = $fopen(tracefile, "w");
+        $fwrite(fd_tr, "# word_clock dcc_code post_code dd_up train_done train_fail\n");
+      end
+    end
+  end
+  always @(posedge clk_word) begin
+    if (!play && rst_n && !ended) begin
+      cycles++;
+      if (fd_tr != 0 && (dcc_trim != last_dcc || post_therm != last_post || dd_up != last_up
+                         || train_done || train_fail))
+        $fwrite(fd_tr, "%0d %0d %0d %0d %0d %0d\n", cycles, dcc_trim, $countones(post_therm),
+                dd_up, train_done, train_fail);
+      last_dcc <= dcc_trim; last_post <= post_therm; last_up <= dd_up;
+      if (train_done || train_fail) begin
+        ended = 1; end_cycles = cycles;
+      end else if (cycles >= max_cycles) begin
+        ended = 1; timed_out = 1; end_cycles = cycles;
+      end
+      if (ended) fork report(); join_none
+    end
+  end
+
+  task automatic read_reg(input logic [5:0] a, output logic [15:0] v);
+    @(negedge clk_word);
+    h_addr = a;
+    #1;
+    v = reg_rdata;
+  endtask
+
+  task automatic report();
+    logic [15:0] st, dc, pc, mg, tc;
+    // the far end finishes any request first; then the harness takes the bus
+    repeat (4) @(posedge clk_word);
+    bus_en = 1'b0;
+    read_reg(6'h01, st);
+    read_reg(6'h02, dc);
+    read_reg(6'h04, pc);
+    read_reg(6'h08, mg);
+    read_reg(6'h09, tc);
+    $display("train_cycles = %0d", end_cycles);
+    $display("train_timed_out = %0d", timed_out);
+    $display("train_done = %0d", train_done);
+    $display("train_fail = %0d", train_fail);
+    $display("fail_cause = %0d", st[3:2]);
+    $display("dcc_code = %0d", dc[4:0]);
+    $display("post_code = %0d", pc[3:0]);
+    $display("margin_mv = %0d", mg[7:0]);
+    $display("train_cycles_reg = %0d", tc);
+    $display("farend_eye_mv = %.2f", fe_eye_mv);
+    $display("farend_phase = %0d", fe_phase);
+    if (fd_tr != 0) $fclose(fd_tr);
+    $finish;
+  endtask
+
+  // ---- +debug_from_ps=T: print the data path each step for 2 ns from T (diagnosis)
+  initial begin
+    real t_dbg;
+    if ($value$plusargs("debug_from_ps=%f", t_dbg)) begin
+      #(t_dbg);
+      repeat (200) begin
+        @(posedge tick);
+        #1;
+        $display("dbg %0t pp=%b ckc=%b m=%b l=%b mux_m=%.3f mux_l=%.3f idrive=%.5f",
+                 $time, pp, ckc, m, l, mo_p - mo_n, lo_p - lo_n, i_drive);
+      end
+    end
+  end
+
+  // ---- play: write the waveform of the window, then stop
+  initial begin
+    int fd_w;
+    if (play) begin
+      if (!$value$plusargs("wave=%s", wavefile)) $fatal(1, "tb_rnm: play needs +wave");
+      if (!$value$plusargs("wave_from_ps=%f", wave_from_ps)) $fatal(1, "tb_rnm: +wave_from_ps");
+      if (!$value$plusargs("wave_to_ps=%f", wave_to_ps)) $fatal(1, "tb_rnm: +wave_to_ps");
+      fd_w = $fopen(wavefile, "w");
+      if (fd_w == 0) $fatal(1, "tb_rnm: cannot write %s", wavefile);
+      if (near_on) $fwrite(fd_w, "time v_far v_near\n");
+      else $fwrite(fd_w, "time v_far\n");
+      #(wave_from_ps);
+      while ($realtime <= wave_to_ps) begin
+        @(posedge tick);
+        #1;
+        if (near_on) $fwrite(fd_w, "%.6e %.7e %.7e\n", ($realtime - 1) * 1e-12, vfar, vnear);
+        else $fwrite(fd_w, "%.6e %.7e\n", ($realtime - 1) * 1e-12, vfar);
+      end
+      $fclose(fd_w);
+      $display("farend_eye_mv = %.2f", fe_eye_mv);
+      $display("farend_phase = %0d", fe_phase);
+      $finish;
+    end
+  end
+endmodule

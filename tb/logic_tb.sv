@@ -1,0 +1,657 @@
+// logic_tb: the self-checking logic bench (bench `logic`). The real RTL adsteer_tx
+// closes its two loops around the real-number model of the lane: the duty loop on
+// the model's duty detector (dutydet_rnm) through the DCC model (dcc_rnm), and the
+// post-tap search against the model's far end (farend_rnm), which counts errors on
+// the model's channel (channel_rnm) and writes them back over the register bus.
+//
+// Structure: the block instances and bench clocks of the model harness
+// (model/tb_rnm.sv, train mode), copied, with three additions: the injected duty of
+// the 1 GHz phases is a variable (changed between cases), the word input carries
+// PRBS7 from the bench, and a second far end (u_fe_chk) on a bench-side bus lets the
+// bench measure each post code's margin on the model itself. The register bus is
+// shared: the far end u_fe is its master, and the bench takes it for one word clock
+// at a time, only when the far end is not writing (u_fe is told with bus_en).
+//
+// Plusargs:
+//   +params=FILE            the model's params (model/params_tt.txt)   [every block]
+//   +channel=nominal|closed channel_rnm's response; it also picks the cases:
+//     nominal: 1 nominal, 7 restart, 5 registers, 6 checker, 2 duty 45 %, 3 duty 55 %
+//     closed : 4 closed channel (the calibration that cannot succeed)
+//   channel_rnm reads its channel from the plusarg, so one run holds one channel;
+//   benches/logic.py runs both and adds the two runs' counts.
+//
+// Output: one line a case, `case N NAME: pass|FAIL  details`, a `  FAIL ...` line for
+// each failed check, then exactly `failures = N` and `cases = M`; the run exits
+// non-zero ($fatal) when N > 0. Every wait is bounded by a count of word clocks.
+`timescale 1ps/1ps
+module logic_tb;
+  // ---- limits of the cases (word clocks)
+  localparam int NominalLimit = 4000;     // case 1: train_done within this
+  localparam int TrainTimeout = 8000;     // adsteer_tx's TRAIN_TIMEOUT default
+  localparam int EndLimit     = TrainTimeout + 200;
+  localparam int SettleDcc    = 40;       // detector settling per code in the sweep (5 tau)
+  localparam int Step         = 4;        // adsteer_tx's STEP, mV
+  localparam int ReqLimit     = 100;      // word clocks for one bench far-end answer
+
+  // ---- register addresses (docs/registers.md)
+  localparam logic [5:0] ACtrl = 6'h00, AStatus = 6'h01, ADccCode = 6'h02, ADccOvr = 6'h03,
+                         APostCode = 6'h04, APostOvr = 6'h05, AMargin = 6'h08,
+                         ACycles = 6'h09, AChkErr = 6'h0A, AId = 6'h0B;
+
+  string channel;
+  bit    closed_run;
+  real   duty_pct, vdd_v;
+  initial begin
+    if (!$value$plusargs("channel=%s", channel)) channel = "nominal";
+    if (channel != "nominal" && channel != "closed")
+      $fatal(1, "logic_tb: unknown channel %s", channel);
+    closed_run = (channel == "closed");
+    duty_pct = 50.0;
+    vdd_v = rnm_pkg::get("vdd_v");
+    rnm_pkg::check_range("vdd_v", vdd_v, 1.6, 2.0);
+  end
+
+  // ---- the analog step and the bench clocks (as model/tb_rnm.sv)
+  logic tick = 1'b0;
+  always #5 tick = ~tick;                       // 10 ps step (1/25 UI)
+  logic [3:0] ck1g, ck250;
+  logic clk_word = 1'b0, clk_load = 1'b0, ld;
+  real  vdd, vss, iref;
+  assign ld = ~clk_load;
+  assign vdd = vdd_v;
+  assign vss = 0.0;
+  assign iref = 100e-6;
+
+  for (genvar k = 0; k < 4; k++) begin : g_ck1g
+    // phase k rises at 1000 + k x 250 + n x 1000 ps; its high time is the injected
+    // duty, read again each period (a case changes it)
+    initial begin
+      real high_ps;
+      ck1g[k] = 1'b0;
+      #(1000 + k * 250);
+      forever begin
+        high_ps = duty_pct * 10.0;
+        ck1g[k] = 1'b1; #(high_ps);
+        ck1g[k] = 1'b0; #(1000.0 - high_ps);
+      end
+    end
+    initial begin
+      ck250[k] = 1'b0;
+      #(975 + k * 1000);
+      forever begin
+        ck250[k] = 1'b1; #2000;
+        ck250[k] = 1'b0; #2000;
+      end
+    end
+  end
+  initial begin
+    #4000;
+    forever begin clk_load = 1'b1; #2000; clk_load = 1'b0; #2000; end
+  end
+  initial begin
+    #4000;
+    forever begin clk_word = 1'b1; #4000; clk_word = 1'b0; #4000; end
+  end
+
+  // ---- reset, driven by the cases
+  logic rst_n = 1'b0;
+
+  // ---- the word input: PRBS7 in line order, 64 bits a word clock (benches/lanemeas/prbs.py,
+  // seed 0x7F, seed bit 6 first); flip_bit >= 0 flips that bit of the next word only
+  logic [63:0] word = '0;
+  logic [6:0]  wgen = 7'h7F;
+  int          flip_bit = -1;
+  always @(negedge clk_word) begin
+    logic [63:0] w;
+    logic b;
+    for (int i = 0; i < 64; i++) begin
+      b = wgen[6];                          // the oldest bit is the next one out
+      w[i] = b;
+      wgen = {wgen[5:0], wgen[6] ^ wgen[5]};
+    end
+    if (flip_bit >= 0) begin
+      w[flip_bit] = ~w[flip_bit];
+      flip_bit = -1;
+    end
+    word <= w;
+  end
+
+  // ---- register bus: the far end u_fe, or the bench for one word clock
+  logic [5:0]  reg_addr, fe_addr, h_addr = '0;
+  logic [15:0] reg_wdata, fe_wdata, reg_rdata, h_wdata = '0;
+  logic        reg_we, fe_we, h_we = 1'b0, h_own = 1'b0, fe_bus_en;
+  assign reg_addr  = h_own ? h_addr : fe_addr;
+  assign reg_wdata = h_own ? h_wdata : fe_wdata;
+  assign reg_we    = h_own ? h_we : fe_we;
+  assign fe_bus_en = ~h_own;
+
+  // ---- the logic
+  logic [31:0] tx_data;
+  logic [4:0]  dcc_trim;
+  logic [14:0] post_therm;
+  logic        dd_up, train_done, train_fail;
+  adsteer_tx u_tx (
+    .clk_word, .clk_load, .rst_n, .word,
+    .reg_addr, .reg_wdata, .reg_we, .reg_rdata,
+    .tx_data, .dcc_trim, .post_therm,
+    .dd_up, .train_done, .train_fail
+  );
+
+  // ---- clock path: ckbuf on every bench phase, dcc, pulse generator, detector
+  logic [3:0] ckb, ckc, pp;
+  logic [3:0] ck250b;
+  logic ldb, clkwb;
+  for (genvar k = 0; k < 4; k++) begin : g_clk
+    ckbuf_rnm u_ckbuf  (.in(ck1g[k]), .out(ckb[k]), .vdd, .vss);
+    dcc_rnm   u_dcc    (.in(ckb[k]), .out(ckc[k]), .t0(dcc_trim[0]), .t1(dcc_trim[1]),
+                        .t2(dcc_trim[2]), .t3(dcc_trim[3]), .t4(dcc_trim[4]), .vdd, .vss);
+    ckbuf_rnm u_ckb250 (.in(ck250[k]), .out(ck250b[k]), .vdd, .vss);
+  end
+  ckbuf_rnm u_ckbld (.in(ld), .out(ldb), .vdd, .vss);
+  ckbuf_rnm u_ckbw  (.in(clk_word), .out(clkwb), .vdd, .vss);
+  pulsegen_rnm u_pulsegen (.ck0(ckc[0]), .ck90(ckc[1]), .ck180(ckc[2]), .ck270(ckc[3]),
+                           .p0(pp[0]), .p1(pp[1]), .p2(pp[2]), .p3(pp[3]), .vdd, .vss);
+  dutydet_rnm u_dutydet (.ckp(ckc[0]), .ckn(ckc[2]), .clk(clkwb), .up(dd_up), .vdd, .vss);
+
+  // ---- serialisers and retimers: MSB stream q (m), LSB stream q (l)
+  logic [3:0] sm, sl, m, mb, l, lb;
+  for (genvar q = 0; q < 4; q++) begin : g_ser
+    ser4_rnm u_ser_m (.d0(tx_data[q]), .d1(tx_data[q + 4]), .d2(tx_data[q + 8]),
+                      .d3(tx_data[q + 12]), .ld(ldb), .ck0(ck250b[0]), .ck90(ck250b[1]),
+                      .ck180(ck250b[2]), .ck270(ck250b[3]), .q(sm[q]), .vdd, .vss);
+    ser4_rnm u_ser_l (.d0(tx_data[16 + q]), .d1(tx_data[16 + q + 4]), .d2(tx_data[16 + q + 8]),
+                      .d3(tx_data[16 + q + 12]), .ld(ldb), .ck0(ck250b[0]), .ck90(ck250b[1]),
+                      .ck180(ck250b[2]), .ck270(ck250b[3]), .q(sl[q]), .vdd, .vss);
+    retime_rnm u_rt_m (.d(sm[q]), .ck(ckc[q]), .q(m[q]), .qb(mb[q]), .vdd, .vss);
+    retime_rnm u_rt_l (.d(sl[q]), .ck(ckc[q]), .q(l[q]), .qb(lb[q]), .vdd, .vss);
+  end
+
+  // ---- output stage (spice/txout.sp): four muxes, three units, post cell, term
+  real vbn, vbc, vbm;
+  bias_rnm u_bias (.iref, .vbn, .vbc, .vbm, .vdd, .vss);
+  real mo_p, mo_n, lo_p, lo_n, pm_p, pm_n, pl_p, pl_n;
+  cmlmux4_rnm u_mux_m (.d0(m[0]), .d0b(mb[0]), .d1(m[1]), .d1b(mb[1]), .d2(m[2]), .d2b(mb[2]),
+                       .d3(m[3]), .d3b(mb[3]), .p0(pp[0]), .p1(pp[1]), .p2(pp[2]), .p3(pp[3]),
+                       .outp(mo_p), .outn(mo_n), .vbm, .vdd, .vss, .tick);
+  cmlmux4_rnm u_mux_l (.d0(l[0]), .d0b(lb[0]), .d1(l[1]), .d1b(lb[1]), .d2(l[2]), .d2b(lb[2]),
+                       .d3(l[3]), .d3b(lb[3]), .p0(pp[0]), .p1(pp[1]), .p2(pp[2]), .p3(pp[3]),
+                       .outp(lo_p), .outn(lo_n), .vbm, .vdd, .vss, .tick);
+  // post muxes: input k = stream k-1 (mod 4), wires swapped
+  cmlmux4_rnm u_mux_pm (.d0(mb[3]), .d0b(m[3]), .d1(mb[0]), .d1b(m[0]), .d2(mb[1]), .d2b(m[1]),
+                        .d3(mb[2]), .d3b(m[2]), .p0(pp[0]), .p1(pp[1]), .p2(pp[2]), .p3(pp[3]),
+                        .outp(pm_p), .outn(pm_n), .vbm, .vdd, .vss, .tick);
+  cmlmux4_rnm u_mux_pl (.d0(lb[3]), .d0b(l[3]), .d1(lb[0]), .d1b(l[0]), .d2(lb[1]), .d2b(l[1]),
+                        .d3(lb[2]), .d3b(l[2]), .p0(pp[0]), .p1(pp[1]), .p2(pp[2]), .p3(pp[3]),
+                        .outp(pl_p), .outn(pl_n), .vbm, .vdd, .vss, .tick);
+  real ip_m0, in_m0, ip_m1, in_m1, ip_l, in_l, ip_post, in_post;
+  icell_rnm #(.I_NAME("i_msb_a"), .SCALE(0.5)) u_cell_m0
+    (.inp(mo_p), .inn(mo_n), .outp(ip_m0), .outn(in_m0), .vbn, .vbc, .vss);
+  icell_rnm #(.I_NAME("i_msb_a"), .SCALE(0.5)) u_cell_m1
+    (.inp(mo_p), .inn(mo_n), .outp(ip_m1), .outn(in_m1), .vbn, .vbc, .vss);
+  icell_rnm #(.I_NAME("i_lsb_a"), .SCALE(1.0)) u_cell_l
+    (.inp(lo_p), .inn(lo_n), .outp(ip_l), .outn(in_l), .vbn, .vbc, .vss);
+  postcell_rnm u_post (.mp(pm_p), .mn(pm_n), .lp(pl_p), .ln(pl_n), .outp(ip_post),
+                       .outn(in_post), .t(post_therm), .vbn, .vbc, .vss);
+  real i_padp, i_padn, padp, padn, i_drive, vnear, vfar;
+  assign i_padp = ip_m0 + ip_m1 + ip_l + ip_post;
+  assign i_padn = in_m0 + in_m1 + in_l + in_post;
+  real i_msb_d, i_lsb_d;
+  assign i_msb_d = in_m0 + in_m1 - ip_m0 - ip_m1;
+  assign i_lsb_d = in_l - ip_l;
+  term_rnm u_term (.padp, .padn, .vdd, .i_padp, .i_padn, .i_msb_d, .i_lsb_d, .vnear, .i_drive);
+  channel_rnm u_chan (.i_drive, .vnear, .vfar, .tick);
+
+  // ---- far end of the logic (master of the logic's register bus)
+  int  fe_phase;
+  real fe_eye_mv;
+  farend_rnm u_fe (.vfar, .tick, .clk_word, .rst_n, .bus_en(fe_bus_en), .reg_addr(fe_addr),
+                   .reg_wdata(fe_wdata), .reg_we(fe_we), .reg_rdata, .phase_o(fe_phase),
+                   .eye_mv_o(fe_eye_mv));
+
+  // ---- the bench's own far end, on a bench-side bus: FE_CMD = {req, offset}, FE_STAT
+  // written back; the bench measures a code's margin with it
+  logic [5:0]  c_addr;
+  logic [15:0] c_wdata, c_rdata;
+  logic        c_we, c_req = 1'b0, c_ack = 1'b0;
+  logic [7:0]  c_off = '0;
+  logic [14:0] c_count = '0;
+  int          c_phase;
+  real         c_eye_mv;
+  assign c_rdata = (c_addr == 6'h06) ? {c_req, 7'd0, c_off} : 16'h0;
+  always @(posedge clk_word) begin
+    if (c_we && c_addr == 6'h07) begin
+      c_ack   <= c_wdata[15];
+      c_count <= c_wdata[14:0];
+    end
+  end
+  farend_rnm u_fe_chk (.vfar, .tick, .clk_word, .rst_n, .bus_en(1'b1), .reg_addr(c_addr),
+                       .reg_wdata(c_wdata), .reg_we(c_we), .reg_rdata(c_rdata),
+                       .phase_o(c_phase), .eye_mv_o(c_eye_mv));
+
+  // ---- failure counter, cases
+  int    failures = 0, cases = 0, case_fail0 = 0, case_no = 0;
+  string case_name = "";
+
+  function automatic void check(bit ok, string what);
+    a_check: assert (ok) else begin
+      failures++;
+      $display("  FAIL case %0d %s: %s", case_no, case_name, what);
+    end
+  endfunction
+
+  task automatic case_begin(int n, string name);
+    cases++;
+    case_no = n;
+    case_name = name;
+    case_fail0 = failures;
+  endtask
+
+  task automatic case_end(string detail);
+    $display("case %0d %s: %s  %s", case_no, case_name,
+             (failures == case_fail0) ? "pass" : "FAIL", detail);
+  endtask
+
+  // ---- concurrent assertions, over the whole run
+  // exactly one of train_done and train_fail once training ends: never both
+  a_done_fail: assert property (@(posedge clk_word) disable iff (!rst_n)
+                                !(train_done && train_fail))
+    else begin failures++; $display("  FAIL assertion a_done_fail at %0t", $time); end
+  // post_therm is a thermometer code (ones from bit 0 up, then zeros)
+  a_therm: assert property (@(posedge clk_word) disable iff (!rst_n)
+                            (post_therm & 15'(post_therm + 15'd1)) == 15'd0)
+    else begin failures++; $display("  FAIL assertion a_therm at %0t", $time); end
+
+  // ---- bus tasks
+  // A write: the bench holds the bus over one rising edge, when the far end is not
+  // writing (its write would be lost).
+  task automatic wr(input logic [5:0] a, input logic [15:0] d);
+    int n;
+    @(negedge clk_word);
+    n = 0;
+    while (fe_we && n < 16) begin @(negedge clk_word); n++; end
+    check(!fe_we, "the far end held the bus for 16 word clocks");
+    h_own = 1'b1; h_addr = a; h_wdata = d; h_we = 1'b1;
+    @(negedge clk_word);
+    h_we = 1'b0; h_own = 1'b0;
+  endtask
+
+  // A read: between two edges (reg_rdata is combinational), the far end does not see it.
+  task automatic rd(input logic [5:0] a, output logic [15:0] v);
+    @(negedge clk_word);
+    h_own = 1'b1; h_addr = a; h_we = 1'b0;
+    #1;
+    v = reg_rdata;
+    h_own = 1'b0;
+  endtask
+
+  task automatic clocks(input int n);
+    repeat (n) @(negedge clk_word);
+  endtask
+
+  // Reset the logic: rst_n low for 4 word clocks, released between edges.
+  task automatic lane_reset();
+    @(negedge clk_word);
+    rst_n = 1'b0;
+    clocks(4);
+    #1000;
+    rst_n = 1'b1;
+  endtask
+
+  // Count clk_word rising edges until train_done or train_fail is seen high after one
+  // (n: the edge where it rose, counted from the first edge after the call), at most limit.
+  task automatic wait_end(input int limit, output int n);
+    n = 0;
+    do begin
+      @(posedge clk_word);
+      n++;
+      @(negedge clk_word);
+    end while (!(train_done || train_fail) && n < limit);
+  endtask
+
+  // One count of the bench's far end at an offset (mV): the number of errors, or -1
+  // when no answer came.
+  task automatic fe_count(input int off_mv, output int cnt);
+    int n;
+    @(negedge clk_word);
+    c_off = 8'(off_mv);
+    c_req = ~c_req;
+    n = 0;
+    while (c_ack != c_req && n < ReqLimit) begin @(negedge clk_word); n++; end
+    cnt = (c_ack == c_req) ? int'(c_count) : -1;
+    check(cnt >= 0, $sformatf("the bench far end gave no answer at offset %0d mV", off_mv));
+  endtask
+
+  // The margin of the code now on the pins, measured as the sequencer defines it: the
+  // largest multiple of STEP at which the count is 0 (-1: errors at offset 0).
+  task automatic code_margin(output int mgn);
+    int off, cnt;
+    mgn = -1;
+    off = 0;
+    forever begin
+      fe_count(off, cnt);
+      if (cnt != 0) break;
+      mgn = off;
+      off += Step;
+      if (off > 255) break;
+    end
+  endtask
+
+  // The duty of the corrected phases 0 and 180 (the ones the detector compares), in %,
+  // each averaged over 16 periods, edge times from the model.
+  task automatic corrected_duty(output real d0, output real d2);
+    real tr, tf, tr2, s0, s2;
+    s0 = 0.0; s2 = 0.0;
+    for (int i = 0; i < 16; i++) begin
+      @(posedge ckc[0]); tr = $realtime;
+      @(negedge ckc[0]); tf = $realtime;
+      @(posedge ckc[0]); tr2 = $realtime;
+      s0 += 100.0 * (tf - tr) / (tr2 - tr);
+      @(posedge ckc[2]); tr = $realtime;
+      @(negedge ckc[2]); tf = $realtime;
+      @(posedge ckc[2]); tr2 = $realtime;
+      s2 += 100.0 * (tf - tr) / (tr2 - tr);
+    end
+    d0 = s0 / 16.0;
+    d2 = s2 / 16.0;
+  endtask
+
+  // The largest step of the DCC's shift table next to code c (% of duty).
+  function automatic real dcc_step_pct(int c);
+    real s, a, b;
+    s = 0.0;
+    if (c > 0) begin
+      a = rnm_pkg::geti("dcc_shift_pct", c); b = rnm_pkg::geti("dcc_shift_pct", c - 1);
+      if (a - b > s) s = a - b;
+      if (b - a > s) s = b - a;
+    end
+    if (c < 31) begin
+      a = rnm_pkg::geti("dcc_shift_pct", c); b = rnm_pkg::geti("dcc_shift_pct", c + 1);
+      if (a - b > s) s = a - b;
+      if (b - a > s) s = b - a;
+    end
+    return s;
+  endfunction
+
+  // How a training ended, from STATUS.
+  function automatic string ended(logic [15:0] st);
+    if (st[0] && !st[1]) return "train_done";
+    if (st[1] && !st[0]) return $sformatf("train_fail cause %0d", st[3:2]);
+    return $sformatf("STATUS 0x%04h", st);
+  endfunction
+
+  function automatic real abs_r(real x);
+    return (x < 0.0) ? -x : x;
+  endfunction
+
+  // ---- results kept between cases
+  int nom_dcc, nom_post, nom_margin, nom_best;
+  int code_mgn[16];                 // case 1: the bench's margin of each post code, mV
+
+  // Read the end of a training: STATUS, codes, margin, cycles.
+  task automatic read_result(output logic [15:0] st, output int dcc, output int post,
+                             output int mgn, output int cyc);
+    logic [15:0] v;
+    rd(AStatus, st);
+    rd(ADccCode, v);  dcc = int'(v[4:0]);
+    rd(APostCode, v); post = int'(v[3:0]);
+    rd(AMargin, v);   mgn = int'(v[7:0]);
+    rd(ACycles, v);   cyc = int'(v);
+  endtask
+
+  // ---- case 1: nominal channel
+  task automatic case_nominal();
+    logic [15:0] st, v;
+    int n, dcc, post, mgn, cyc, up_at[32], k_flip, n_flip, best;
+    real d0, d2, dstep;
+    string mlist;
+    case_begin(1, "nominal");
+    lane_reset();
+    wait_end(EndLimit, n);
+    read_result(st, dcc, post, mgn, cyc);
+    check(train_done && !train_fail, $sformatf("training did not end with train_done (done %0d fail %0d cause %0d)",
+                                               train_done, train_fail, st[3:2]));
+    check(n <= NominalLimit, $sformatf("train_done after %0d word clocks, above %0d", n, NominalLimit));
+    check(cyc == n - 2, $sformatf("TRAIN_CYCLES %0d, the bench counted %0d", cyc, n - 2));
+    check(st[5:4] == 2'b11, "STATUS: duty loop or post search not flagged done");
+    check(int'(dcc_trim) == dcc, "DCC_CODE differs from dcc_trim");
+    nom_dcc = dcc; nom_post = post; nom_margin = mgn;
+    // the corrected duty at the code found
+    corrected_duty(d0, d2);
+    dstep = dcc_step_pct(dcc);
+    check(abs_r(d0 - 50.0) <= dstep && abs_r(d2 - 50.0) <= dstep,
+          $sformatf("corrected duty %.2f / %.2f %% not within one code step (%.2f %%) of 50 %%", d0, d2, dstep));
+    // the detector's flip on the model: codes dcc-2 .. dcc+2 held, dd_up read at each
+    wr(ADccOvr, 16'(dcc));
+    wr(ACtrl, 16'h0015);             // train_en, dcc_ovr, prbs_en
+    for (int c = dcc - 2; c <= dcc + 2; c++) begin
+      if (c < 0 || c > 31) continue;
+      wr(ADccOvr, 16'(c));
+      clocks(SettleDcc);
+      up_at[c] = int'(dd_up);
+    end
+    // k_flip: the lowest code whose reading is 1 after a 0 (the detector's boundary);
+    // a loop from below stops at k_flip, one from above at k_flip - 1
+    k_flip = -1; n_flip = 0;
+    for (int c = dcc - 1; c <= dcc + 2; c++) begin
+      if (c < 1 || c > 31) continue;
+      if (up_at[c] != up_at[c - 1]) begin
+        n_flip++;
+        if (up_at[c] == 1 && up_at[c - 1] == 0) k_flip = c;
+      end
+    end
+    check(n_flip == 1 && k_flip >= 0, $sformatf("the detector shows %0d flips around code %0d", n_flip, dcc));
+    check(k_flip >= 0 && (dcc - k_flip <= 1) && (k_flip - dcc <= 1),
+          $sformatf("DCC code %0d, the detector flips at %0d", dcc, k_flip));
+    wr(ADccOvr, 16'(dcc));
+    // every post code's margin on the model, by the bench's own far end
+    wr(ACtrl, 16'h001D);             // train_en, dcc_ovr, post_ovr, prbs_en
+    best = -1; mlist = "";
+    for (int c = 0; c < 16; c++) begin
+      wr(APostOvr, 16'(c));
+      clocks(2);
+      code_margin(code_mgn[c]);
+      if (code_mgn[c] > best) best = code_mgn[c];
+      mlist = {mlist, $sformatf(" %0d", code_mgn[c])};
+    end
+    check(best >= 0, "no post code has a margin on the bench's far end");
+    // Resolution: one STEP. A count window (256 symbols) is shorter than the period of
+    // PRBS7 against the four mux slots (508 symbols), so a code's margin read in two
+    // windows can differ by a STEP; codes within a STEP of each other are a tie that
+    // the window decides (notes/logic-bench-margin-ties.md).
+    check(code_mgn[post] >= best - Step,
+          $sformatf("post code %0d has margin %0d mV, the largest is %0d mV", post, code_mgn[post], best));
+    check(mgn >= code_mgn[post] - Step && mgn <= code_mgn[post] + Step,
+          $sformatf("MARGIN %0d mV, the bench measured %0d mV at code %0d", mgn, code_mgn[post], post));
+    nom_best = best;
+    // back to the trained codes
+    wr(APostOvr, 16'h0000);
+    wr(ADccOvr, 16'd16);
+    wr(ACtrl, 16'h0011);
+    clocks(2);
+    check(int'(dcc_trim) == dcc && int'($countones(post_therm)) == post,
+          "the trained codes did not return after the overrides");
+    case_end($sformatf("%s in %0d word clocks (TRAIN_CYCLES %0d), DCC %0d (detector flips at %0d, corrected duty %.2f / %.2f %%), post %0d margin %0d mV; bench margins by code (mV, -1 none):%s",
+                       ended(st), n - 2, cyc, dcc, k_flip, d0, d2, post, mgn, mlist));
+  endtask
+
+  // ---- cases 2 and 3: injected duty error
+  task automatic case_duty(int n_case, real din);
+    logic [15:0] st;
+    int n, dcc, post, mgn, cyc;
+    real d0, d2, dstep;
+    bit up_way;
+    case_begin(n_case, $sformatf("duty_%0d", int'(din)));
+    duty_pct = din;
+    lane_reset();
+    wait_end(EndLimit, n);
+    read_result(st, dcc, post, mgn, cyc);
+    check(train_done && !train_fail, $sformatf("training did not end with train_done (done %0d fail %0d cause %0d)",
+                                               train_done, train_fail, st[3:2]));
+    up_way = (din < 50.0);
+    check(up_way ? (dcc > 16) : (dcc < 16),
+          $sformatf("%.0f %% in: DCC code %0d, expected %s 16", din, dcc, up_way ? "above" : "below"));
+    corrected_duty(d0, d2);
+    dstep = dcc_step_pct(dcc);
+    check(abs_r(d0 - 50.0) <= dstep && abs_r(d2 - 50.0) <= dstep,
+          $sformatf("corrected duty %.2f / %.2f %% not within one code step (%.2f %%) of 50 %%", d0, d2, dstep));
+    case_end($sformatf("%.0f %% in: %s in %0d word clocks, DCC %0d, corrected duty %.2f / %.2f %% (one code step %.2f %%), post %0d margin %0d mV",
+                       din, ended(st), cyc, dcc, d0, d2, dstep, post, mgn));
+    duty_pct = 50.0;
+  endtask
+
+  // ---- case 4: the closed channel (the calibration that cannot succeed)
+  task automatic case_closed();
+    logic [15:0] st;
+    int n, dcc, post, mgn, cyc, cnt, nfail;
+    case_begin(4, "closed_channel");
+    lane_reset();
+    wait_end(EndLimit, n);
+    read_result(st, dcc, post, mgn, cyc);
+    check(train_fail && !train_done, $sformatf("training did not end with train_fail (done %0d fail %0d)",
+                                               train_done, train_fail));
+    check(st[3:2] == 2'd2, $sformatf("fail cause %0d, expected 2", st[3:2]));
+    check(cyc < TrainTimeout, $sformatf("failed after %0d word clocks, not before the time-out %0d",
+                                        cyc, TrainTimeout));
+    // the bench's own far end: every post code has errors at offset 0
+    wr(ADccOvr, 16'(dcc));
+    wr(ACtrl, 16'h001D);
+    nfail = 0;
+    for (int c = 0; c < 16; c++) begin
+      wr(APostOvr, 16'(c));
+      clocks(2);
+      fe_count(0, cnt);
+      if (cnt > 0) nfail++;
+    end
+    check(nfail == 16, $sformatf("only %0d of 16 post codes fail at offset 0 on the bench far end", nfail));
+    case_end($sformatf("%s after %0d word clocks (time-out %0d), DCC %0d; bench far end: %0d of 16 codes fail at offset 0",
+                       ended(st), cyc, TrainTimeout, dcc, nfail));
+  endtask
+
+  // ---- case 5: register reads and writes, overrides on the pins
+  task automatic case_registers();
+    logic [15:0] v;
+    int nbad_therm, dcc0, post0;
+    case_begin(5, "registers");
+    dcc0 = int'(dcc_trim);           // the trained codes, to come back to
+    post0 = int'($countones(post_therm));
+    rd(AId, v);
+    check(v == 16'hAD57, $sformatf("ID reads 0x%04h", v));
+    wr(AId, 16'h1234);
+    rd(AId, v);
+    check(v == 16'hAD57, $sformatf("ID reads 0x%04h after a write", v));
+    // round trips; unused bits read 0, restart reads 0 (not written here: it would train)
+    wr(ACtrl, 16'h003D); rd(ACtrl, v);
+    check(v == 16'h003D, $sformatf("CTRL wrote 0x003D, reads 0x%04h", v));
+    wr(ACtrl, 16'hFFD1); rd(ACtrl, v);
+    check(v == 16'h0011, $sformatf("CTRL wrote 0xFFD1, reads 0x%04h (expected 0x0011)", v));
+    wr(ADccOvr, 16'h0005); rd(ADccOvr, v);
+    check(v == 16'h0005, $sformatf("DCC_OVR wrote 0x0005, reads 0x%04h", v));
+    wr(ADccOvr, 16'hFFEA); rd(ADccOvr, v);
+    check(v == 16'h000A, $sformatf("DCC_OVR wrote 0xFFEA, reads 0x%04h (expected 0x000A)", v));
+    wr(APostOvr, 16'h0009); rd(APostOvr, v);
+    check(v == 16'h0009, $sformatf("POST_OVR wrote 0x0009, reads 0x%04h", v));
+    wr(APostOvr, 16'hFFF6); rd(APostOvr, v);
+    check(v == 16'h0006, $sformatf("POST_OVR wrote 0xFFF6, reads 0x%04h (expected 0x0006)", v));
+    // overrides reach the pins: dcc_trim, and post_therm as a thermometer
+    wr(ADccOvr, 16'd5);
+    wr(APostOvr, 16'd9);
+    wr(ACtrl, 16'h001D);
+    clocks(2);
+    check(dcc_trim == 5'd5, $sformatf("DCC_OVR 5: dcc_trim %0d", dcc_trim));
+    check(post_therm == 15'h01FF, $sformatf("POST_OVR 9: post_therm 0x%04h", post_therm));
+    rd(ADccCode, v);
+    check(v == 16'd5, $sformatf("DCC_CODE reads %0d under DCC_OVR 5", v));
+    rd(APostCode, v);
+    check(v == 16'd9, $sformatf("POST_CODE reads %0d under POST_OVR 9", v));
+    nbad_therm = 0;
+    for (int c = 0; c < 16; c++) begin
+      wr(APostOvr, 16'(c));
+      clocks(1);
+      if (post_therm != 15'((1 << c) - 1)) nbad_therm++;
+    end
+    check(nbad_therm == 0, $sformatf("%0d of 16 post codes gave a wrong thermometer", nbad_therm));
+    wr(ADccOvr, 16'd0);  clocks(1);
+    check(dcc_trim == 5'd0, $sformatf("DCC_OVR 0: dcc_trim %0d", dcc_trim));
+    wr(ADccOvr, 16'd31); clocks(1);
+    check(dcc_trim == 5'd31, $sformatf("DCC_OVR 31: dcc_trim %0d", dcc_trim));
+    // back to the trained codes
+    wr(APostOvr, 16'h0000);
+    wr(ADccOvr, 16'd16);
+    wr(ACtrl, 16'h0011);
+    clocks(2);
+    check(int'(dcc_trim) == dcc0 && int'($countones(post_therm)) == post0,
+          $sformatf("the trained codes %0d / %0d did not return after the overrides", dcc0, post0));
+    case_end("CTRL, DCC_OVR, POST_OVR round trips, ID 0xAD57, overrides on dcc_trim and post_therm");
+  endtask
+
+  // ---- case 6: an injected error on the PRBS7 checker
+  task automatic case_checker();
+    logic [15:0] v0, v1, v2;
+    case_begin(6, "checker");
+    wr(ACtrl, 16'h0031);             // train_en, prbs_en, chk_en
+    clocks(8);
+    wr(AChkErr, 16'h0000);           // clear what enabling it counted
+    clocks(8);
+    rd(AChkErr, v0);
+    check(v0 == 16'd0, $sformatf("CHK_ERR %0d on clean PRBS7 words", v0));
+    @(posedge clk_word);
+    flip_bit = 20;                   // one bit of the next word
+    clocks(10);
+    rd(AChkErr, v1);
+    check(v1 == 16'd3, $sformatf("CHK_ERR %0d after one flipped bit, the checker counts 3", v1));
+    wr(AChkErr, 16'h5A5A);           // any value clears it
+    clocks(2);
+    rd(AChkErr, v2);
+    check(v2 == 16'd0, $sformatf("CHK_ERR %0d after the clearing write", v2));
+    wr(ACtrl, 16'h0011);
+    case_end($sformatf("CHK_ERR %0d clean, %0d after one flipped bit, %0d after the write", v0, v1, v2));
+  endtask
+
+  // ---- case 7: restart trains again to the same codes
+  task automatic case_restart();
+    logic [15:0] st;
+    int n, dcc, post, mgn, cyc;
+    bit cleared, tie;
+    case_begin(7, "restart");
+    wr(ACtrl, 16'h0013);             // restart with the reset's bits
+    @(posedge clk_word);             // the start edge
+    @(negedge clk_word);
+    cleared = !train_done && !train_fail;
+    check(cleared, "train_done or train_fail still set after the start edge");
+    wait_end(EndLimit, n);
+    n = n + 1;                       // the start edge counts too
+    read_result(st, dcc, post, mgn, cyc);
+    check(train_done && !train_fail, $sformatf("training did not end with train_done (done %0d fail %0d cause %0d)",
+                                               train_done, train_fail, st[3:2]));
+    check(cyc == n, $sformatf("TRAIN_CYCLES %0d, the bench counted %0d", cyc, n));
+    // the same codes; another post code only in a tie: both of the largest margin
+    // that the bench measured in case 1, at the same MARGIN
+    tie = (post != nom_post) && (code_mgn[post] == nom_best) && (code_mgn[nom_post] == nom_best)
+          && (mgn == nom_margin);
+    check(dcc == nom_dcc && (post == nom_post || tie) && mgn == nom_margin,
+          $sformatf("restart found DCC %0d post %0d margin %0d, the first training %0d / %0d / %0d",
+                    dcc, post, mgn, nom_dcc, nom_post, nom_margin));
+    case_end({$sformatf("%s again in %0d word clocks, DCC %0d post %0d margin %0d mV (first training %0d / %0d / %0d)",
+                        ended(st), cyc, dcc, post, mgn, nom_dcc, nom_post, nom_margin),
+              tie ? "; another code of the same largest margin (a tie)" : ""});
+  endtask
+
+  // ---- the run
+  initial begin
+    clocks(2);
+    if (closed_run) begin
+      case_closed();
+    end else begin
+      case_nominal();
+      case_restart();
+      case_registers();
+      case_checker();
+      case_duty(2, 45.0);
+      case_duty(3, 55.0);
+    end
+    $display("failures = %0d", failures);
+    $display("cases = %0d", cases);
+    if (failures > 0) $fatal(1, "logic_tb: %0d failed checks", failures);
+    $finish;
+  end
+endmodule

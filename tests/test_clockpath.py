@@ -1,0 +1,248 @@
+"""Unit tests of the duty deck's measurements (benches/clockpath.py): signals
+of known duty, both edge orders, missing or garbled inputs, the deck text and
+the code search. No simulation runs here."""
+import os
+import re
+import sys
+
+import numpy as np
+import pytest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+sys.path.insert(0, os.path.join(ROOT, "tests"))
+
+import clockpath as cp  # noqa: E402
+
+VDD = 1.8
+PER = 1e-9
+
+
+def clock(duty_pct, n_periods=14, t_first=0.3e-9, edge=30e-12, dt=2e-12, start_high=False):
+    """A trapezoid clock of known duty at its 50 % crossings; when start_high the
+    wave starts high (a falling edge comes first in the window)."""
+    t = np.arange(0, (n_periods + 1) * PER, dt)
+    ph = (t - t_first) % PER
+    hi = duty_pct / 100 * PER
+    v = np.where(ph < hi, VDD, 0.0)
+    # linear edges centred on the 50 % crossings
+    up = np.clip((ph + edge / 2) / edge, 0, 1)
+    dn = np.clip((hi + edge / 2 - ph) / edge, 0, 1)
+    v = VDD * np.minimum(up, dn)
+    v = np.where(ph > PER - edge / 2, VDD * np.clip((ph - PER + edge / 2) / edge, 0, 1), v)
+    if start_high:
+        v = VDD - v            # complement: duty 100 - d, falling edge first
+    return t, v
+
+
+@pytest.mark.parametrize("duty", [40.0, 55.0])
+def test_known_duty(duty):
+    t, v = clock(duty)
+    d = cp.measure_duty(t, v, VDD, 1e-9, 13.5e-9)
+    assert abs(d - duty) < 0.05
+
+
+@pytest.mark.parametrize("duty", [40.0, 55.0])
+def test_both_edge_orders(duty):
+    # window starting on a high level (falling edge first) and on a low level
+    t, v = clock(100 - duty, start_high=True)
+    d1 = cp.measure_duty(t, v, VDD, 0.05e-9, 13.5e-9)
+    d2 = cp.measure_duty(t, v, VDD, 0.6e-9, 13.9e-9)
+    assert abs(d1 - duty) < 0.05 and abs(d2 - duty) < 0.05
+
+
+def test_catches_a_factor_of_two_and_a_swapped_edge():
+    t, v = clock(40.0)
+    d = cp.measure_duty(t, v, VDD, 1e-9, 13.5e-9)
+    assert abs(d - 40) < 0.05
+    assert abs(d - 20) > 5 and abs(d - 80) > 5      # not high time over 2 periods, nor x 2
+    inv = cp.measure_duty(t, VDD - v, VDD, 1e-9, 13.5e-9)
+    assert abs(inv - 60) < 0.05                       # the complement reads 100 - d
+
+
+def test_threshold_is_vdd_over_two():
+    # a slow ramp edge: the duty at vdd/2 differs from the duty at another level
+    t, v = clock(50.0, edge=200e-12)
+    v = np.clip(v * 1.2, 0, VDD)                      # crossings move off the 50 % points
+    d = cp.measure_duty(t, v, VDD, 1e-9, 13.5e-9)
+    assert d > 50.5
+
+
+def test_too_few_periods_raise():
+    t, v = clock(50.0, n_periods=8)
+    with pytest.raises(cp.MeasureError):
+        cp.measure_duty(t, v, VDD, 0, 9e-9)
+
+
+def test_missing_or_garbled_input_raises():
+    t, v = clock(45.0)
+    with pytest.raises(cp.MeasureError):
+        cp.measure_duty(t, np.zeros_like(t), VDD, 0, 14e-9)        # no edge at all
+    with pytest.raises(cp.MeasureError):
+        cp.measure_duty(t[:10], v[:10], VDD, 0, 14e-9)              # cut short
+    with pytest.raises(cp.MeasureError):
+        cp.measure_duty(t, v[:-5], VDD, 0, 14e-9)                   # lengths differ
+    bad = v.copy()
+    bad[100] = np.nan
+    with pytest.raises(cp.MeasureError):
+        cp.measure_duty(t, bad, VDD, 0, 14e-9)                      # not a number
+    glitch = v.copy()
+    k = np.searchsorted(t, 5.5e-9)
+    glitch[k:k + 5] = 0.0                                           # a runt low inside a high
+    with pytest.raises(cp.MeasureError):
+        cp.measure_duty(t, glitch, VDD, 1e-9, 13.5e-9)
+    gap = v.copy()
+    k0, k1 = np.searchsorted(t, [5.0e-9, 6.9e-9])
+    gap[k0:k1] = 0.0                                                # a missing pulse
+    with pytest.raises(cp.MeasureError):
+        cp.measure_duty(t, gap, VDD, 1e-9, 13.5e-9)
+    with pytest.raises(cp.MeasureError):
+        cp.measure_duty(t[::-1], v, VDD, 0, 14e-9)                  # time backwards
+
+
+def test_worst_picks_farthest_from_50_in_both_orders():
+    assert cp.worst([49.0, 52.5, 50.1, 48.0]) == 52.5
+    assert cp.worst([52.5, 49.0, 48.0, 50.1]) == 52.5
+    assert cp.worst([50.2, 47.0, 51.0, 50.0]) == 47.0
+    assert cp.worst([47.0, 50.2, 51.0, 50.0]) == 47.0
+    with pytest.raises(cp.MeasureError):
+        cp.worst([])
+
+
+def test_exp_fit3_recovers_tau_and_final_value():
+    tau, yinf, a = 27e-9, -0.02, 0.05
+    ys = [yinf + a * np.exp(-x / tau) for x in (14e-9, 30e-9, 46e-9)]
+    y, t = cp.exp_fit3(*ys, 16e-9)
+    assert abs(t - tau) / tau < 1e-6 and abs(y - yinf) < 1e-9
+    with pytest.raises(cp.MeasureError):
+        cp.exp_fit3(0.0, 0.01, 0.03, 16e-9)           # growing, not settling
+    with pytest.raises(cp.MeasureError):
+        cp.exp_fit3(0.0, 0.0, 0.0, 16e-9)
+
+
+def test_interpolate_table():
+    tab = cp.interpolate_table([0, 16, 31], [-8.0, 0.0, 7.5])
+    assert len(tab) == 32 and tab[0] == -8.0 and tab[16] == 0.0 and tab[31] == 7.5
+    assert abs(tab[8] + 4.0) < 1e-12
+    with pytest.raises(ValueError):
+        cp.interpolate_table([0, 16], [0.0, 1.0])
+    with pytest.raises(ValueError):
+        cp.interpolate_table([16, 0, 31], [0.0, 1.0, 2.0])
+
+
+def _char(shift, offset=0.0, duty_in=45.0):
+    return {"duty_in_pct": duty_in, "det_shift_pct": shift, "det_offset_pct": offset}
+
+
+def test_search_code_finds_the_flip():
+    # the detector's duty rises 0.5 % a code from 41 % at code 0: 50 % at code 18
+    shift = [-4.0 + 0.5 * c for c in range(32)]
+    assert cp.search_code(_char(shift)) == 18
+    # a positive detector offset moves the flip up, a negative one down
+    assert cp.search_code(_char(shift, offset=+1.1)) == 20
+    assert cp.search_code(_char(shift, offset=-1.1)) == 16
+    # the nearer of the two straddling codes
+    assert cp.search_code(_char(shift, offset=0.2)) == 18
+    assert cp.search_code(_char(shift, offset=0.3)) == 19
+    # out of range: the loop runs to an end of the code
+    assert cp.search_code(_char([x - 20 for x in shift])) == 31
+    assert cp.search_code(_char([x + 20 for x in shift])) == 0
+
+
+def test_code_bits():
+    assert cp.code_bits(0) == [0, 0, 0, 0, 0]
+    assert cp.code_bits(22) == [0, 1, 1, 0, 1]
+    for bad in (-1, 32, 3.5):
+        with pytest.raises(ValueError):
+            cp.code_bits(bad)
+
+
+def test_deck_differs_between_codes_only_in_the_code_line():
+    a = cp.deck("h.spice", "c.spice", VDD, 45.0, 3, 20e-9).splitlines()
+    b = cp.deck("h.spice", "c.spice", VDD, 45.0, 27, 20e-9).splitlines()
+    diff = [(x, y) for x, y in zip(a, b) if x != y]
+    assert len(a) == len(b) and diff == [(".param code = 3", ".param code = 27")]
+
+
+def test_deck_sources_have_impedance_and_duty():
+    text = cp.deck("h.spice", "c.spice", VDD, 45.0, 16, 20e-9)
+    # four 1 GHz phases and the word clock, each behind 50 ohm
+    for ph in ("0", "90", "180", "270"):
+        assert re.search(rf"^Rc{ph} c{ph}_s ck1g_{ph} 50\.0$", text, re.M)
+    assert re.search(r"^Rw w_s clkw 50\.0$", text, re.M)
+    # phase 90: high width = duty x period - edge: 0.45 ns - 50 ps = 0.4 ns
+    m = re.search(r"^Vc90 c90_s 0 pulse\(0 1.8 (\S+) \S+ \S+ (\S+) (\S+)\)", text, re.M)
+    assert abs(float(m.group(2)) - 0.40e-9) < 1e-15 and abs(float(m.group(3)) - 1e-9) < 1e-15
+    t90 = float(m.group(1)) + 25e-12                   # its first rising 50 % crossing
+    # phase 0 starts high; its low width is 0.55 ns - 50 ps, its rising crossing
+    # 250 ps before phase 90's
+    m = re.search(r"^Vc0 c0_s 0 pulse\(1.8 0 (\S+) \S+ \S+ (\S+) (\S+)\)", text, re.M)
+    assert abs(float(m.group(2)) - 0.50e-9) < 1e-15
+    t0_rise = float(m.group(1)) + 50e-12 + float(m.group(2)) + 25e-12
+    assert abs((t90 - t0_rise - 250e-12) % 1e-9) < 1e-15 or \
+        abs((t90 - t0_rise - 250e-12) % 1e-9 - 1e-9) < 1e-15
+    assert abs(float(m.group(1)) + 25e-12 - 0.45e-9) < 1e-15   # it falls at 0.45 ns
+    # the trim bits through 1 kohm, from the one code parameter
+    for k in range(5):
+        assert re.search(rf"^Rt{k} t{k}_s trim{k} 1000\.0$", text, re.M)
+        assert re.search(rf"^Vt{k} t{k}_s 0 \{{vsup\*\(floor\(code/{2 ** k}\)", text, re.M)
+    # the four dcc share one bias, the detector and its dummy, eight retimers
+    assert len(re.findall(r"^Xdcc_\d+ .* vbnd vbpd vck 0 dcc$", text, re.M)) == 4
+    assert re.search(r"^Xddm k90 k270 0 ", text, re.M)
+    # the retimers' clock pins: their gates (default) or eight retime instances
+    assert len(re.findall(r"^Xr[tpq]_k\d+ .* k\d+ ", text, re.M)) == 12
+    full = cp.deck("h.spice", "c.spice", VDD, 45.0, 16, 20e-9, retimers="full")
+    assert len(re.findall(r"^Xr[ml]\d .* retime$", full, re.M)) == 8
+    with pytest.raises(ValueError):
+        cp.deck("h", "c", VDD, 45.0, 32, 20e-9)
+    with pytest.raises(ValueError):
+        cp.deck("h", "c", VDD, 0.0, 16, 20e-9)
+
+
+def test_dccbias_follows_the_netlist_rules():
+    # dccbias is a leaf cell of the clock path; the rules of tests/test_netlists.py
+    import test_netlists as tn
+    text = open(os.path.join(ROOT, "spice", "dccbias.sp")).read()
+    assert tn.problems(text, tn.own_subckts(), wire_caps=False) == []
+    assert text.split(".subckt")[0].count("\n*") >= 10
+    ports = re.search(r"^\.subckt dccbias (.*)$", text, re.M).group(1).split()
+    assert ports == ["vbi", "vbn", "vbp", "vdd", "vss"]
+    dcc = open(os.path.join(ROOT, "spice", "dcc.sp")).read()
+    ports = re.search(r"^\.subckt dcc (.*)$", dcc, re.M).group(1).split()
+    assert ports == ["in", "out", "t0", "t1", "t2", "t3", "t4", "vbn", "vbp", "vdd", "vss"]
+
+
+def test_flip_bracket_both_directions():
+    down = [(0.5e-9, 0.036, 1), (8.5e-9, 0.012, 1), (16.5e-9, -0.004, 0), (24.5e-9, -0.015, 0)]
+    assert cp.flip_bracket(down, sweep_down=True) == (0.012, -0.004)
+    up = [(0.5e-9, -0.036, 0), (8.5e-9, -0.010, 0), (16.5e-9, 0.006, 1), (24.5e-9, 0.02, 1)]
+    assert cp.flip_bracket(up, sweep_down=False) == (-0.010, 0.006)
+
+
+def test_flip_bracket_finds_an_inverted_detector():
+    # sweeping down, an inverted detector says 0 first and flips to 1 once
+    inv = [(0.5e-9, 0.036, 0), (8.5e-9, 0.012, 0), (16.5e-9, -0.004, 1), (24.5e-9, -0.015, 1)]
+    assert cp.flip_bracket(inv, True, allow_inverted=True) == (0.012, -0.004, -1)
+    ok = [(0.5e-9, 0.036, 1), (8.5e-9, 0.012, 1), (16.5e-9, -0.004, 0), (24.5e-9, -0.015, 0)]
+    assert cp.flip_bracket(ok, True, allow_inverted=True) == (0.012, -0.004, 1)
+    up_inv = [(0.5e-9, -0.036, 1), (8.5e-9, -0.010, 1), (16.5e-9, 0.006, 0), (24.5e-9, 0.02, 0)]
+    assert cp.flip_bracket(up_inv, False, allow_inverted=True) == (-0.010, 0.006, -1)
+    with pytest.raises(cp.MeasureError):      # no flip: still outside the window
+        cp.flip_bracket([(0, 0.03, 0), (1, 0.0, 0), (2, -0.01, 0)], True, allow_inverted=True)
+    with pytest.raises(cp.MeasureError):      # without the option an inverted sweep fails
+        cp.flip_bracket(inv, True)
+
+
+def test_flip_bracket_rejects_bad_sweeps():
+    with pytest.raises(cp.MeasureError):
+        cp.flip_bracket([(0, 0.03, 1), (1, 0.0, 0)], True)                   # too few
+    with pytest.raises(cp.MeasureError):
+        cp.flip_bracket([(0, 0.03, 0), (1, 0.0, 0), (2, -0.01, 0)], True)    # threshold above
+    with pytest.raises(cp.MeasureError):
+        cp.flip_bracket([(0, 0.03, 1), (1, 0.0, 1), (2, -0.01, 1)], True)    # never flips
+    with pytest.raises(cp.MeasureError):
+        cp.flip_bracket([(0, 0.03, 1), (1, 0.0, 0), (2, -0.01, 1)], True)    # flips back
+    with pytest.raises(cp.MeasureError):
+        cp.flip_bracket([(0, 0.03, 1), (1, 0.0, 1), (2, 0.01, 0)], True)     # vd moved up
+    with pytest.raises(cp.MeasureError):
+        cp.flip_bracket([(0, -0.03, 1), (1, 0.0, 0), (2, 0.01, 0)], False)   # wrong first

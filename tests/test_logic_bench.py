@@ -1,0 +1,94 @@
+"""Bench logic (benches/logic.py): the reader of the bench's output on known text (a
+missing, doubled or garbled line must fail), the reader of the reset test's line, and
+the script's exit when Verilator is missing (it must fail, never skip). The bench
+itself (tb/logic_tb.sv) is not run here: its build and two runs take about a CPU
+minute; `python3 benches/logic.py` runs it."""
+import os
+import subprocess
+import sys
+
+import pytest
+
+import logic
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+
+GOOD = """\
+case 1 nominal: pass  train_done in 560 word clocks, DCC 17, post 12 margin 36 mV
+case 7 restart: pass  train_done again in 564 word clocks
+- logic_tb.sv:612: Verilog $finish
+failures = 0
+cases = 2
+"""
+
+FAILED = """\
+  FAIL case 1 nominal: training did not end with train_done (done 0 fail 1 cause 1)
+case 1 nominal: FAIL  train_fail
+  FAIL assertion a_therm at 1000
+failures = 2
+cases = 1
+%Fatal: logic_tb.sv:616: logic_tb: 2 failed checks
+"""
+
+
+def test_reads_good_output():
+    r = logic.parse_bench(GOOD)
+    assert r["failures"] == 0 and r["cases"] == 2
+    assert r["lines"][0].startswith("case 1 nominal: pass")
+    assert len(r["lines"]) == 2
+
+
+def test_reads_failures_as_a_figure():
+    r = logic.parse_bench(FAILED)
+    assert r["failures"] == 2 and r["cases"] == 1
+
+
+@pytest.mark.parametrize("bad", [
+    GOOD.replace("failures = 0\n", ""),                    # missing
+    GOOD.replace("cases = 2\n", ""),                       # missing
+    GOOD.replace("failures = 0", "failures = none"),       # garbled
+    GOOD.replace("failures = 0", "failures = 0.5"),        # not a count
+    GOOD.replace("cases = 2", "cases = -2"),               # not a count
+    GOOD.replace("cases = 2", "cases=2 extra"),            # garbled
+    GOOD + "failures = 0\n",                               # given twice
+    GOOD.replace("cases = 2", "cases = 3"),                # case lines do not add up
+    GOOD.replace("case 7 restart: pass", "case 7 restart: ok"),     # garbled case line
+    GOOD.replace("case 7 restart: pass", "case 7 restart: FAIL"),   # FAIL with failures 0
+    "",
+])
+def test_rejects_missing_or_garbled(bad):
+    with pytest.raises(logic.LogicBenchError):
+        logic.parse_bench(bad)
+
+
+def test_other_words_starting_with_a_name_are_not_figures():
+    r = logic.parse_bench(GOOD.replace("case 1", "cases_note: none\ncase 1"))
+    assert r["cases"] == 2
+
+
+def test_reset_line():
+    assert logic.parse_reset("x\nreset_unknowns = 0\n") == 0
+    assert logic.parse_reset("reset_unknowns = 7\n") == 7
+    for bad in ("", "reset_unknowns = \n", "reset_unknowns = x\n",
+                "reset_unknowns = 0\nreset_unknowns = 0\n"):
+        with pytest.raises(logic.LogicBenchError):
+            logic.parse_reset(bad)
+
+
+def test_sources_put_the_package_first_and_leave_the_harness_out():
+    srcs = [os.path.relpath(s, ROOT) for s in logic.sources(ROOT)]
+    models = [s for s in srcs if s.startswith("model" + os.sep)]
+    assert models[0] == os.path.join("model", "rnm_pkg.sv")
+    assert os.path.join("model", "tb_rnm.sv") not in srcs
+    assert srcs[-1] == os.path.join("tb", "logic_tb.sv")
+    assert os.path.join("rtl", "adsteer_tx.sv") in srcs
+
+
+def test_fails_without_verilator(tmp_path):
+    env = dict(os.environ, PATH=str(tmp_path / "empty"))
+    env.pop("SIGNOFF_DIR", None)
+    p = subprocess.run([sys.executable, os.path.join(ROOT, "benches", "logic.py"),
+                        "--dir", str(tmp_path / "run")], capture_output=True, text=True, env=env)
+    assert p.returncode != 0
+    assert "verilator is not on PATH" in p.stderr
+    assert "failures =" not in p.stdout

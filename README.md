@@ -59,7 +59,7 @@ schematic with wire loads); the specification judges them on benches `levels` an
 
 The far-end eye at the typical corner, from the same bench (`make lane`;
 `benches/lane.py` draws it), and the channel's loss (`make channel`;
-`benches/plot_channel.py`):
+`benches/channel/plot_channel.py`):
 
 ![far-end eye, tt_1v80_25C](docs/eye_tt_1v80_25C.png)
 ![channel loss](docs/channel_loss.png)
@@ -71,7 +71,7 @@ code of largest far-end eye height, from a sweep on the transistor output stage
 and bias with their front end stood in by timed sources (`benches/lane.py lane
 --frontend-standin --post N`, tt_1v80_25C, schematic with wire loads): smallest
 eye height 63.5 mV at code 8, 73.7 at 10, 78.7 at 12, 76.6 at 14, 76.2 at 15.
-The channel's one-UI pulse response gives the reason (`benches/channel_pulse.py`,
+The channel's one-UI pulse response gives the reason (`benches/channel/channel_pulse.py`,
 with pads, 50 ohm ends; cursors as fractions of the DC gain): main cursor 0.626,
 first post-cursor 0.134, second 0.063. The post tap subtracts a scaled copy of
 the previous symbol, which cancels part of that post-cursor (0.134 / 0.626 = 0.21

@@ -40,17 +40,22 @@ cascoded tails (chapter 7).
 
 ## Timing plan (times at the block pins, relative to the rising edge of corrected phase 0)
 - 1 GHz phases k = 0..3 rise at k x 250 ps (UI = 250 ps). Pulse `pk` = phase k AND
-  phase k+1 (mod 4) is high from (k+1) x 250 to (k+2) x 250 ps, plus the pulse
-  generator's delay Dp.
+  phase k+1 (mod 4) is high from (k+1) x 250 ps + Dp to (k+2) x 250 ps + Df, Dp
+  from phase k+1 rising, Df from phase k falling. Df - Dp is about 20 ps by design,
+  so adjacent pulses overlap by 21.0 / 19.3 / 21.1 ps at tt / ss / ff
+  (`benches/blocks/pulsegen_tb.sp`, schematic) and the mux current is not
+  interrupted at a handover (`notes/pulsegen-handover.md`); a duty error of the
+  corrected phases moves the overlap one for one (1 % = 10 ps). Dp / Df are
+  166.5 / 187.4 ps (tt), 218.8 / 238.2 ps (ss), 133.6 / 154.6 ps (ff).
 - `ser4` emits one 1 Gb/s stream; its four 1 ns windows are cut by the edges of the
   250 MHz phases. All eight `ser4` share the windows. The bench places the 250 MHz
   phases so that the `ser4` outputs change between retimer samples 3 and 0, before
   phase 0 rises. The four `ser4` windows do not open at exactly equal delays (33 ps
   apart, `benches/blocks/serpath_tb.sp`, tt_1v80_25C), so even at the balanced
   point the retimers see about 90 ps of setup (stream 0) and 127 ps of hold
-  (stream 3). In the lane, with the bench offsets of `benches/lane.py`, an estimate
-  from the block delays (not a lane measurement) puts it at about 64 ps of setup
-  and 167 ps of hold at tt. The block benches show the 250 MHz side may move about
+  (stream 3). In the lane, bench lane measures them (`setup_margin_ps`,
+  `hold_margin_ps`, serialiser output against the rising corrected phase at vdd/2,
+  worst of eight; the README has the last run's figures). The block benches show the 250 MHz side may move about
   116 ps later and 80 ps earlier than serpath_tb's balanced point before a bit
   errs (tt), 96 / 40 ps at ss_1v71_85C, 112 / 100 ps at ff_1v89_0C; see
   `notes/lane-retimer-sampling-collision.md`.
@@ -58,15 +63,23 @@ cascoded tails (chapter 7).
   from q x 250 + Tcq for 1 ns.
 - Main MSB and LSB `cmlmux4`: input k takes stream k and is switched by `pk`.
   Post MSB and LSB `cmlmux4`: input k takes stream k-1 (mod 4) with its two wires
-  swapped, so the post cell subtracts the previous symbol. Each stream is then
-  steady from 250 + Dp - Tcq before to 250 + Tcq - Dp after its pulse (or the
-  other way round for the post muxes).
+  swapped, so the post cell subtracts the previous symbol. From the plan, each
+  main-mux stream is steady from 250 + Dp - Tcq before its pulse rises to
+  500 + Tcq - Df after it falls; each post-mux stream (stream k-1 on pulse k) from
+  500 + Dp - Tcq before to only 250 + Tcq - Df after. The post-mux hold is the
+  tightest margin of the data path: with Tcq = 107 ps (retime_tb, tt) about
+  170 ps at tt. Bench lane measures it in the whole transistor lane at each corner
+  (`post_hold_ps`: stream k-1 against pulse pk's falling edge at vdd/2, worst of
+  eight), beside the main-mux setup (`mux_setup_ps`) and the retimers' setup and
+  hold against the corrected phases (`setup_margin_ps`, `hold_margin_ps`); the
+  README gives the figures of the last run.
 
 ## Blocks: ports, what drives them, what they drive
 | block | ports | driven by | drives (design load) |
 |---|---|---|---|
-| ckbuf | `in out vdd vss` | bench source, 50 ohm, 50 ps edges | largest: the `ld` net of 8 `ser4` (32 flop clocks) plus wire, design for 120 fF |
-| dcc | `in out t0 t1 t2 t3 t4 vdd vss` | ckbuf | pulsegen (2 gate inputs), 2 retimer clocks, dutydet input, wire: design for 40 fF |
+| ckbuf | `in out vdd vss` | bench source, 50 ohm, 50 ps edges | largest: a 250 MHz phase net (phase pins of 8 `ser4`) plus 30 fF wire, design for 156 fF |
+| dcc | `in out t0 t1 t2 t3 t4 vbn vbp vdd vss` | ckbuf; `vbn`, `vbp` from dccbias | pulsegen (2 gate inputs), 2 retimer clocks, a dutydet input (the detector or its dummy), wire: design for 40 fF |
+| dccbias | `vbi vbn vbp vdd vss` | `vbi` = bias `vbn` (one gate) | the leg mirror gates of the four dcc, decoupled by two 30 x 30 um MIMs |
 | dutydet | `ckp ckn clk up vdd vss` | ckp = corrected phase 0, ckn = corrected phase 180, clk = buffered 125 MHz word clock | `up` to the logic: one CMOS gate (5 fF) |
 | pulsegen | `ck0 ck90 ck180 ck270 p0 p1 p2 p3 vdd vss` | corrected phases | each `pk`: the tail switches of input k of four `cmlmux4` plus wire |
 | ser4 | `d0 d1 d2 d3 ld ck0 ck90 ck180 ck270 q vdd vss` | bus through bench source impedance; buffered `ld` and 250 MHz phases | one retimer `d` plus wire (10 fF) |
@@ -82,6 +95,12 @@ complement of corrected phase 180. With all four phases carrying the same duty e
 (a rise and fall imbalance in a shared clock path, which is what one shared DCC code
 can correct), phase 0 is high D of the period and the complement of phase 180 is
 high 1 - D, so the difference of the averages is (2D - 1) x vdd.
+
+## Levels above: ports
+| level | ports | holds |
+|---|---|---|
+| txout | `m0 m0b m1 m1b m2 m2b m3 m3b l0 l0b l1 l1b l2 l2b l3 l3b p0 p1 p2 p3 t0 ... t14 vbn vbc vbm padp padn vdd vss` | four `cmlmux4`, three `icell`, `postcell`, `term`, `cw_*` wire loads |
+| lane | `d0 ... d31 ld ck250_0 ck250_90 ck250_180 ck250_270 ck1g_0 ck1g_90 ck1g_180 ck1g_270 clkw trim0 ... trim4 t0 ... t14 dd_up iref padp padn vdd vss` | everything: the clock path, serialisers, retimers, bias, `txout` |
 
 Levels above: `spice/txout.sp` (four `cmlmux4`, three `icell`, `postcell`, `term`,
 `cw_*` wire loads) and `spice/lane.sp` (a `ckbuf` on every bench clock, four `dcc`,

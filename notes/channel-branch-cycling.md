@@ -1,6 +1,6 @@
 # Channel model: one loss branch a section, taken in turn, failed
 
-Bench side, `benches/channel_gen.py`. Figures from the generator's own ABCD
+Bench side, `benches/channel/channel_gen.py`. Figures from the generator's own ABCD
 cascade of the ladder, compared with the distributed line of the same R, L, G, C
 (the comparison the generator still prints).
 

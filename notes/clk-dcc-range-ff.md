@@ -52,3 +52,12 @@ at tt and ss, 5 .. 10 ps more delay, and a larger code-16 error at tt (+0.30 %).
 A change of `an` and `ap` alters the lane's clock path, so it needs a new lane
 run; a 6-bit code (or a reference current that tracks the ramp) would keep the
 fine step and the range, at the cost of a port-list change.
+
+## Applied (after the shared bias)
+The fix that went in is not base 30 alone: the four dcc now share one bias cell
+whose current is a copy of the lane's reference current (flat within 5 % over
+the corners instead of 1.66 x), which takes most of the corner spread out of
+the ramp, and the base units are an = 33 (pull-down), ap = 27 (pull-up), with
+the pull-up unit 1 / 1.08 of the pull-down one, which moves the middle of the
+range up where the lane's clock path shortens the high time (at ff). See
+`notes/clk-dcc-shared-bias.md` and the figures in the dcc header.

@@ -1,0 +1,84 @@
+# pulsegen: abutting pulses interrupted the mux current at every handover
+
+Benches `benches/blocks/pulsegen_tb.sp` (the pulses on their lane load: four
+cmlmux4 instances and 9 fF a pulse) and `benches/blocks/handover_tb.sp` (the
+output stage `txout` on `bias`, pads 50 ohm to vdd and 200 fF, post tap at code
+0, full-scale levels +3 and -3 held), both schematic, run by
+`benches/handover.py` at the three corners. Dip: the settled |padp - padn| just
+before a handover minus its lowest value after it, the largest of eight
+handovers (the bench header defines it).
+
+## What failed
+The pulses p_k = phase k AND phase k+1 were designed to abut: p_k falls while
+p_k+1 rises, both at vdd/2 at the same time (overlap 3.1 / -3.8 / 6.5 ps at
+tt_1v80_25C / ss_1v71_85C / ff_1v89_0C, pulsegen_tb, the netlist before this
+change). Near the crossing both tail switches of the mux are only half on, the
+mux current drops for some tens of ps, the low output of each mux rises, the
+mux differential falls below what the current cells need for full steering,
+and the pad dips once a UI. handover_tb, pulse generator before the change:
+
+| | tt_1v80_25C | ss_1v71_85C | ff_1v89_0C |
+|---|---|---|---|
+| overlap at vdd/2 | 3.2 ps | -3.6 ps | 6.5 ps |
+| dip at the pad | 4.6 mV (1.5 %) | 17.7 mV (5.4 %) | 2.5 mV (0.9 %) |
+| rise of the MSB mux low output | 143 mV | 174 mV | 108 mV |
+
+With bench pulses (same bench) a 20 ps gap gives 22.3 / 31.2 / 25.1 mV and a
+20 ps overlap 0.7 / 0.5 / 0.9 mV, so the dip is set by the overlap at the
+handover, and the slow corner, whose pulses came out 4 ps short of abutting,
+was the worst. (These figures are on the cmlmux4, icell and bias of the working
+tree of the same session; with the cmlmux4 of the last commit the same bench
+read 15.1 mV at tt for the pulse generator and 11.6 mV for abutting bench
+pulses.)
+
+## Cause
+The width is 250 ps + Df - Dp, and the design set Df = Dp (balanced P/N in
+every stage), that is zero overlap by intent; the corner moved it by a few ps
+either way.
+
+## Fix
+The first two inverters of each slice are skewed by ks = 1.08 (the edges that
+make p_k rise are driven by devices ks times the balanced width, those that
+make it fall by 1/ks), and the output inverter stays balanced. Df - Dp, and so
+the overlap, becomes 21.0 / 19.3 / 21.1 ps (pulsegen_tb); the pulse centre
+stays within 1 ps (Dp 9 ps earlier, Df 9 ps later at tt). handover_tb with the
+pulse generator after the change:
+
+| | tt_1v80_25C | ss_1v71_85C | ff_1v89_0C |
+|---|---|---|---|
+| overlap at vdd/2 | 21.0 ps | 19.3 ps | 21.0 ps |
+| dip at the pad | 0.7 mV (0.2 %) | 2.4 mV (0.7 %) | 0.6 mV (0.2 %) |
+| rise of the MSB mux low output | 36 mV | 55 mV | 15 mV |
+
+With the kit's mismatch models on (pulsegen_tb, tt, seeds 1 to 5, a scratch
+run, with mult = m on every multi-finger device) the four overlaps lie
+between 17.2 and 26.7 ps: none becomes a gap.
+
+## Two attempts that failed on the way
+- ks = 1.5 in both skewed inverters gave 96 / 119 / 82 ps of overlap: the
+  skew is much stronger than the two stages' own delays suggest (the slow edge
+  of the NAND output feeds the first skewed inverter); about 2 ps per 0.01 of
+  ks at tt (ks 1.00, 1.06, 1.08, 1.10: 3.3, 16.7, 21.0, 25.1 ps).
+- ks = 2.5 asked for a 0.4 um nfet, under the kit model's smallest width
+  (ngspice: "could not find a valid modelname").
+
+## Bench pitfall
+In ngspice's `.control`, `vector(n)` holds 0 .. n-1, not zeros: a case table
+built as `let dwl = vector(6)` and filled in part gave every case after the
+first a pulse-driver selector of 1 to 5. The bench builds its tables as
+`0*vector(6)`. Also, a `meas` inside a `repeat` loop nested in `foreach` read
+`$&wa` as an unevaluated expression ("from=vexprint9 ... failed"): the eight
+handover windows are written out one by one.
+
+## What is open
+- The overlap is measured at vdd/2. The LVT tail switches start to conduct
+  below vdd/2, so their overlap above threshold is longer; not measured.
+- The phases in pulsegen_tb and handover_tb are ideal (exact 250 ps apart, 50 %
+  duty). A duty or skew error of the corrected phases moves the overlap one for
+  one (1 % of duty = 10 ps): a phase duty 2 % low would take the overlap to
+  about 0 and bring back the dip of the abutting case. A duty error the other
+  way is harmless for the dip: bench pulses overlapping by 40 ps read 1.6 mV at
+  each corner (handover_tb, case wp40s0). The dcc header gives code-16 errors
+  of +1.5 / +2.2 / +0.1 % (tt / ss / ff), which would put the lane's overlap
+  at about 36 / 41 / 22 ps at DCC code 16; an estimate from the block figures,
+  not a lane measurement.
