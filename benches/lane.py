@@ -440,13 +440,21 @@ def model_stage(run, closed):
     return rnm, exe, params_path, figs, lines, p
 
 
-def report(lines, run):
-    """Print the figures and keep them in figures.txt in the run folder."""
+def figures_of(path):
+    """The name = value lines of an earlier run's figures.txt ({} when there is none)."""
+    if not os.path.exists(path):
+        return {}
+    return spicerun.figures(open(path).read())
+
+
+def report(lines, run, name="figures.txt"):
+    """Print the figures and keep them in a file in the run folder (figures.txt,
+    or another name for a measurement of an earlier run)."""
     for l in lines:
         print(l)
-    with open(os.path.join(run.work, "figures.txt"), "w") as f:
+    with open(os.path.join(run.work, name), "w") as f:
         f.write("\n".join(lines) + "\n")
-    say(f"figures in {run.work}/figures.txt")
+    say(f"figures in {run.work}/{name}")
 
 
 def model_lines(figs, lines):
@@ -499,6 +507,10 @@ def main():
         say("training did not end with train_done: the lane runs at the codes the logic left")
     dcc = trained[3]["dcc_code"] if trained else (a.dcc if a.dcc is not None else DCC_CODE)
     post = trained[3]["post_code"] if trained else (a.post if a.post is not None else POST_CODE)
+    if a.remeasure and a.dcc is None and a.post is None:
+        # the codes of the run being measured again, from its own figures
+        got = figures_of(os.path.join(run.work, "figures.txt"))
+        dcc, post = int(got.get("dcc_code", dcc)), int(got.get("post_code", post))
 
     # ---- lane: deck, simulate, measure
     tend = SETTLE + NCOMPARE * UI + TAIL
@@ -550,7 +562,7 @@ def main():
 
     # ---- report
     lines += lane_lines(r, a, run.corner, dcc, post)
-    report(lines, run)
+    report(lines, run, "figures_remeasured.txt" if a.remeasure else "figures.txt")
     if a.plot:
         kind = "stand-in transmitter" if a.standin else "transistor lane, schematic with wire loads"
         plot_eye(r, a.plot, f"far-end eye, bench lane, {run.corner}, DCC code {dcc}, post-tap code {post}\n"

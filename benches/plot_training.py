@@ -71,8 +71,10 @@ def plot(trace, fe, figs, path, title):
     ax[2].set_ylabel("far-end errors", color="tab:red")
     ax2.set_ylabel("slicer offset (mV)", color="tab:purple")
     ax[2].set_xlabel("word clocks (125 MHz) from reset release")
+    from matplotlib.ticker import MaxNLocator
     for a in ax:
         a.axvline(end, color="k", lw=0.6, ls="--")
+        a.yaxis.set_major_locator(MaxNLocator(integer=True))
     ax[0].set_title(title, fontsize=9)
     fig.tight_layout()
     buf = io.BytesIO()

@@ -4,15 +4,20 @@
 // t0..t4 (in, CMOS trim code, t0 the LSB, code 16 = no correction), vdd, vss
 // (in, supply, V).
 // Model: the output duty is the input duty plus shift_pct(code), the DCC's shift
-// table dcc_shift_pct_<c> (c = 0..31, corrected minus injected duty, %) measured by
-// the clock-path bench at the run's corner and injected duty. Both edges move by
+// table of this copy, dcc_shift_pct_k<PHASE>_<c> (PHASE = 0..3 the copy on 1 GHz
+// phase 0, 90, 180, 270; c = 0..31; corrected minus injected duty, %), measured on
+// that phase by the clock-path bench at the run's corner and injected duty, so a
+// mismatch sample's copies differ in the model as in the transistors (the
+// detector reads phases 0 and 180 only). PHASE = -1 takes the mean of the four,
+// dcc_shift_pct_<c>. Both edges move by
 // half the shift, about a fixed delay T_BASE_PS (a latency, not characterised):
 //   t_rise_ps = T_BASE_PS - shift_pct / 100 x T_PS / 2
 //   t_fall_ps = T_BASE_PS + shift_pct / 100 x T_PS / 2
-// Hazard: T_BASE_PS must exceed the largest half shift (8 % of 1 ns / 2 = 40 ps)
+// Hazard: T_BASE_PS must exceed the largest half shift (20 % of 1 ns / 2 = 100 ps)
 // so that no delay goes negative; checked at start.
 `timescale 1ps/1ps
-module dcc_rnm #(parameter real T_BASE_PS = 100.0, parameter real T_PS = 1000.0) (
+module dcc_rnm #(parameter real T_BASE_PS = 150.0, parameter real T_PS = 1000.0,
+                 parameter int PHASE = -1) (
   input  logic in,
   output logic out,
   input  logic t0, t1, t2, t3, t4,
@@ -27,7 +32,8 @@ module dcc_rnm #(parameter real T_BASE_PS = 100.0, parameter real T_PS = 1000.0)
   initial begin
     out = 1'b0;
     for (int c = 0; c < 32; c++) begin
-      shift_pct[c] = rnm_pkg::geti("dcc_shift_pct", c);
+      shift_pct[c] = (PHASE < 0) ? rnm_pkg::geti("dcc_shift_pct", c)
+                                 : rnm_pkg::geti($sformatf("dcc_shift_pct_k%0d", PHASE), c);
       rnm_pkg::check_range($sformatf("dcc_shift_pct_%0d", c), shift_pct[c], -25.0, 25.0);
       if (shift_pct[c] / 100.0 * T_PS / 2.0 >= T_BASE_PS)
         $fatal(1, "dcc_rnm: shift of code %0d exceeds the base delay", c);

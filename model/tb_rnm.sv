@@ -175,7 +175,7 @@ module tb_rnm;
   logic ldb, clkwb;
   for (genvar k = 0; k < 4; k++) begin : g_clk
     ckbuf_rnm u_ckbuf  (.in(ck1g[k]), .out(ckb[k]), .vdd, .vss);
-    dcc_rnm   u_dcc    (.in(ckb[k]), .out(ckc[k]), .t0(dcc_trim[0]), .t1(dcc_trim[1]),
+    dcc_rnm #(.PHASE(k)) u_dcc (.in(ckb[k]), .out(ckc[k]), .t0(dcc_trim[0]), .t1(dcc_trim[1]),
                         .t2(dcc_trim[2]), .t3(dcc_trim[3]), .t4(dcc_trim[4]), .vdd, .vss);
     ckbuf_rnm u_ckb250 (.in(ck250[k]), .out(ck250b[k]), .vdd, .vss);
   end

@@ -8,7 +8,9 @@
 // at the first code F whose reading differs from the first reading. Check: settle at
 // the code before F and read, settle at F again and read; the two readings must
 // differ. Reaching code 0 (reading 1) or 31 (reading 0) without a flip, or a failed
-// check: fail cause 1. The code left in use is F.
+// check: fail cause 1. The code left in use is the one of F and the code before it
+// that reads dd_up = 0 (F when the loop came down from above, the code before F
+// when it came up from below).
 // Post search: for code c = 0..15 request a far-end count at offset = best margin +
 // STEP (0 while no code has passed); while it returns 0 errors, keep (c, offset) as
 // the best and ask again at offset + STEP; on errors go to the next code. No code
@@ -181,6 +183,12 @@ module train_seq #(
         if (tmr_q == SettleLast) begin
           tmr_d = '0;
           if (dd_up_i != prev_rd_q) begin
+            // of the two codes either side of the flip, keep the one that reads
+            // dd_up = 0: the detector's threshold sits above 50 % (its systematic
+            // offset is positive at every corner), so ending on its low side
+            // centres the duty; from below (first reading 0) that is the code
+            // before the flip, from above the flip code itself
+            if (dd_up_i) dcc_d = first_q ? dcc_q + 5'd1 : dcc_q - 5'd1;
             duty_done_d = 1'b1;
             go_post     = 1'b1;
           end else begin

@@ -3,14 +3,19 @@
 * What it does
 *   Passes one buffered 1 GHz phase, non-inverting, and moves its duty cycle by a
 *   5-bit code t4..t0 (code = 16 t4 + 8 t3 + 4 t2 + 2 t1 + t0). A higher code
-*   lengthens the high time, a lower one shortens it, by about 0.5 .. 1 % of the
-*   period a code (corner and code dependent, below). The four dcc of the lane
-*   (one a phase) share the code, which the duty loop sets from dutydet's up, and
-*   one bias cell (dccbias), whose current is a copy of the lane's reference
-*   current. Code 16 is near the middle of the range, not exactly "no correction":
-*   the base units are set so that the range covers the lane's clock path at
-*   every corner (with equal base units that path sat about 1 % short at code 16
-*   at ff, notes/clk-dcc-shared-bias.md).
+*   lengthens the high time, a lower one shortens it, by about 0.45 .. 1.6 % of
+*   the period a code (corner and code dependent, below). The four dcc of the
+*   lane (one a phase) share the code, which the duty loop sets from dutydet's
+*   up, and one bias cell (dccbias), whose current is a copy of the lane's
+*   reference current. Code 16 is the no-correction code ("5-bit trim, code 16 =
+*   no correction", blocks.md): a 50 % input leaves the lane's clock path at
+*   50.41 % at tt, 49.41 % at ss and 49.58 % at ff at code 16 (benches/clockpath.py,
+*   below; the path's own rise / fall imbalance moves with the corner, so one
+*   sizing centres tt and leaves ss and ff within 0.6 %).
+*   The technique, a trimmed rise / fall imbalance in the shared clock path
+*   ahead of the 25 % pulse generator, answers the clock-duty sensitivity of the
+*   latch-less quarter-rate multiplexing of "Design of a DAC-based Cryo-CMOS
+*   51.2 Gb/s PAM4 Wireline Transmitter" (N. Fakkel, TU Delft, 2021), section 3.1.
 *
 * Topology: current-starved inverter with binary-weighted mirrored legs, then three
 * restoring inverters; the mirror gates come from dccbias (vbn, vbp)
@@ -25,7 +30,7 @@
 *              |       |
 *              |       +----- a ----|>o-- b --|>o-- c --|>o-- out
 *              |       |      |       x1        x2        x5
-*              +--- xcn 2 um  |
+*              +--- xcn 2 um  |     (4 / 9.6)  (2 x 1 / 2.4)  (5 x 1 / 2.4)
 *                      |     === MIM 62 fF
 *                      sn     |
 *                      |     vss
@@ -33,103 +38,129 @@
 *                      |
 *                     vss
 *
-*   x1, x2, x5: multiples of a 1 / 2.4 um inverter.
 *   One leg unit is a mirror device (nfet 0.42 / 0.6 um on vbn, pfet 1 / 0.5 um on
 *   vbp) in series with a switch (0.42 / 0.15 um). Leg k = 0..4 has 2^k units on
 *   each side: its nfet switch (gate t_k) conducts for t_k = 1, its pfet switch
-*   (gate t_k) for t_k = 0, and an = 33 pull-down and ap = 27 pull-up base units
-*   are always on. So the pull-down has 33 + code units and the pull-up
-*   27 + 31 - code: the two strengths move in opposite directions.
+*   (gate t_k) for t_k = 0, and an = 29 pull-down and ap = 26 pull-up base units
+*   are always on. So the pull-down has 29 + code units and the pull-up
+*   26 + 31 - code: the two strengths move in opposite directions.
 *   in rising: a falls at the pull-down current and out rises when a crosses the
 *   first inverter's threshold; in falling: a rises at the pull-up current and out
 *   falls. A higher code makes a fall faster and rise slower, so out rises earlier
 *   and falls later: longer high time.
 *
 * Ports
-*   in      in   1.8 V CMOS, 1 GHz phase from a ckbuf (~40 ps edges); 9 fF
+*   in      in   1.8 V CMOS, 1 GHz phase from a ckbuf (~40 ps edges); 8.6 fF (tt)
 *   out     out  1.8 V CMOS, corrected phase, same polarity as in; design load 40 fF
 *                (pulsegen inputs, two retimer clocks, a dutydet input (the
 *                detector or its dummy), wire)
 *   t0..t4  in   1.8 V CMOS, static trim code, t4 the MSB; t_k drives the gates of
 *                2^k nfet and 2^k pfet switches (0.42 / 0.15 um each)
 *   vbn     in   analog, nfet leg mirror gate from dccbias, about 0.96 V at tt
-*                (gates of an + 31 = 64 units, 0.42 / 0.6 um)
-*   vbp     in   analog, pfet leg mirror gate from dccbias, about 0.50 V at tt
-*                (gates of ap + 31 = 58 units, 1 / 0.5 um)
+*                (gates of an + 31 = 60 units, 0.42 / 0.6 um)
+*   vbp     in   analog, pfet leg mirror gate from dccbias, about 0.48 V at tt
+*                (gates of ap + 31 = 57 units, 1 / 0.5 um)
 *   vdd     supply 1.8 V;  vss ground
 *
 * Sizing (tt; L = 0.15 um except the mirrors)
-*   Leg unit current: dccbias makes Iu = Iref / nd = 60.6 uA / 6 = 10.1 uA for a
-*     pull-down unit and Iu / 1.08 = 9.3 uA for a pull-up unit (dccbias's rdp);
-*     Iref is a copy of the lane's reference current, so Iu moves little over the
-*     corners (Iref 60.6 / 59.3 / 62.0 uA at tt / ss / ff; the old resistor
-*     reference in each dcc moved 14.5 / 11.4 / 18.9 uA). Long mirror devices
-*     (0.6 / 0.5 um) for matching between units and for output resistance.
-*   Base units an = 33, ap = 27 (was 36 and 36): fewer units make each code a
-*     larger fraction of the leg current, so the range covers the ff corner
-*     (notes/clk-dcc-range-ff.md); more pull-down than pull-up base units, and
-*     the weaker pull-up unit (rdp = 1.08), move the middle of the range up by
-*     about 1 % of duty, where the lane's clock path sits at ff (a 45 % input
-*     needs the upper end there, benches/clockpath.py).
-*   Node a: MIM 5.4 x 5.4 um = 62 fF (kit value at tt) plus ~8 fF of gates and
-*     drains, ~70 fF; at code 16 the pull-down has 49 units: 49 x 10.1 uA = 0.49 mA
-*     -> 7 V/ns, a 20-80 % ramp of ~150 ps by the DC current; measured
-*     165 ps falling, 224 ps rising (the mirrors leave saturation
-*     during the ramp: sn at 0.30 V when a crosses vdd/2). The MIM dominates
-*     node a, so the ramp time follows the leg current.
-*   Step: one code moves one unit on each side, ~1/49 and ~1/42 of the two
-*     currents at code 16, so each ramp to vdd/2 moves by ~2 ps, in opposite
-*     directions: ~4 ps of high time, 0.4 % a code; measured 0.48 .. 1.01 % (tt),
+*   Leg unit current: dccbias makes Iu = Iref / nd = 60.3 uA / 6 = 10.1 uA for a
+*     saturated pull-down unit and Iu / rdp = Iu / 0.94 = 10.7 uA for a saturated
+*     pull-up unit (dccbias's rdp); Iref is a copy of the lane's reference current,
+*     so Iu moves little over the corners (Iref 60.3 / 59.0 / 61.8 uA at tt / ss /
+*     ff, dcc_tb). The legs work at the edge of saturation (headroom below), so
+*     the real unit currents also follow the rail voltages sn and sp.
+*   Base units an = 29, ap = 26 and rdp = 0.94 (the previous pass had 33, 27,
+*     1.08, which put code 16 at +1.38 % in the lane's clock path at tt): the
+*     centre was set in the clock path with a 50 % input at code 16, where one
+*     more pull-down base unit moves the duty by about +0.22 %, one more pull-up
+*     base unit by about -0.35 %, and rdp by about +0.036 % per +0.01 (benches/clockpath.py
+*     decks at tt, code 16, run folders build/clk2/). Fewer base units than
+*     36 / 36 make each code a larger fraction of the leg current, so the range
+*     covers a 45 % and a 55 % input at ff with codes to spare
+*     (notes/clk-dcc-range-ff.md); 29 / 26 leave four codes at the top end at ff
+*     (45 % in settles at code 27), where 32 / 29 left none (code 29 gave 49.57 %).
+*   Node a: MIM 5.4 x 5.4 um = 62 fF (kit value at tt) plus ~25 fF of gates and
+*     drains (the first restoring inverter's 13.6 um of gate about 18 fF of it),
+*     ~87 fF; at code 16 the pull-down has 45 units: 45 x 10.1 uA = 0.45 mA
+*     -> 5.2 V/ns, a 20-80 % ramp of ~210 ps by the DC current; measured
+*     216 ps falling, 264 ps rising (the mirrors leave saturation during the
+*     ramp: sn at 0.34 V when a crosses vdd/2).
+*   Step: one code moves one unit on each side, ~1/45 and ~1/41 of the two
+*     currents at code 16, so each ramp to vdd/2 moves by ~2.5 ps, in opposite
+*     directions: ~5 ps of high time, 0.5 % a code; measured 0.61 .. 1.19 % (tt),
 *     larger towards the ends of the range, where the weaker side's ramp time
-*     goes as 1 / units.
-*   Headroom: when a crosses vdd/2, sn = 0.30 V and the nfet mirror drains are
-*     at 0.27 V; sp = 1.43 V and the pfet mirror drains at 1.54 V (tt).
+*     goes as 1 / units; at the codes where the loop settles in the clock path
+*     (6 and 25 at tt) it is 0.80 .. 0.81 %, at ss (8 and 25) 0.94 .. 1.12 %.
+*   Headroom: when a crosses vdd/2, sn = 0.34 V and the nfet mirror drains are
+*     at 0.31 V; sp = 1.42 V and the pfet mirror drains at 1.53 V (tt).
 *     The mirrors run near the edge of saturation, one reason the step is not
 *     constant over the code.
 *   Bias lines: dccbias decouples vbn and vbp with 30 x 30 um MIMs; over a
-*     period at code 16 vbn moves 0.963 .. 0.977 V and vbp 0.489 .. 0.506 V (tt, three dcc on
-*     the bias in dcc_tb), against 0.89 .. 0.97 and 0.51 .. 0.58 V when each dcc
-*     had its own undecoupled reference.
+*     period at code 16 vbn moves 0.962 .. 0.976 V and vbp 0.468 .. 0.485 V (tt,
+*     three dcc on the bias in dcc_tb).
 *   Core inverter 2 / 6.7 um: its gates (9 fF) are the input load; the legs,
 *     not the core device, set the current.
-*   Restoring inverters 1 / 2.4, 2 x (1 / 2.4) and 5 x (1 / 2.4) um: the first is
-*     small, so it adds ~4 fF to node a against the 62 fF MIM; then a fan-out of
-*     2 to 2.5 a stage into 40 fF. Output 20-80 % edges 39 ps rise, 32 ps fall.
+*   Restoring inverters 4 / 9.6, 2 x (1 / 2.4) and 5 x (1 / 2.4) um. The first
+*     one's switching threshold decides when out moves on the slow ramp of
+*     node a (5.2 V/ns), so its threshold mismatch is a duty error between the
+*     four copies: at 4 / 9.6 um (4 x the area of the 1 / 2.4 um it was) the
+*     spread the four dcc add in a mismatch sample fell from 2.07 % to 1.34 %
+*     (notes/clk-dcc-centre-matching.md). Larger or longer first inverters
+*     load node a more, slow the ramp and widened the spread again. Output
+*     20-80 % edges 38 ps rise, 32 ps fall (tt, 40 fF).
 *   Mismatch: every multi-finger device carries mult = m, since the kit's
 *     mismatch scales as 1 / sqrt(l w mult) and m alone would give m fingers the
-*     error of one (notes/clk-dcc-mismatch-mult.md).
+*     error of one (notes/clk-dcc-mismatch-mult.md). What moves the duty of one
+*     copy against the others most, by a sample (tt, seed 5): the ramp of node
+*     a (leg switches, pfet leg mirrors and core devices, each a part; the nfet
+*     leg mirrors not measurably) and the first restoring inverter's threshold;
+*     notes/clk-dcc-centre-matching.md gives the runs.
 *   Devices: 32 MOSFETs (2 core, 24 leg, 6 restoring), 1 MIM capacitor.
 *
 * Measured (benches/blocks/dcc_tb.sp, schematic, 1 GHz, input through a ckbuf,
 * 40 fF load, three dcc on one dccbias fed from the lane's bias block at 100 uA):
-*   tt_1v80_25C: code 16 error +1.53 % (50 % in: 49.93 % at the pins);
-*     codes 0 .. 31: 42.99 .. 61.68 % (-8.47 / +10.22 % around code 16);
-*     steps 0.48 .. 1.01 % a code; monotonic; 45 % in: best code 23, 49.68 %;
-*     55 % in: best code 2, 50.01 %; delay 277.6 ps rising, 292.9 ps falling;
-*     input 9.1 fF; supply 291 uA per dcc at 1 GHz (code 16, bias apart)
-*   ss_1v71_85C: code 16 error +2.19 %; codes 0 .. 31 39.99 .. 66.10 %
-*     (-11.66 / +14.44 %); steps 0.68 .. 1.38 %; monotonic; 45 % (44.46 % at the pins)
-*     -> 23, 50.37 %; 55 % (54.47 %) -> 4, 50.01 %; delay 366.5 / 388.4 ps
-*   ff_1v89_0C: code 16 error +0.12 %; codes 0 .. 31 44.42 .. 57.60 %
-*     (-5.93 / +7.24 %); steps 0.33 .. 0.74 %; monotonic; 45 % (45.23 % at the pins)
-*     -> 27, 49.78 %; 55 % (55.23 %) -> 1, 50.16 %; delay 214.9 / 216.1 ps
+*   tt_1v80_25C: code 16 error +0.58 % (50 % in: 49.93 % at the pins);
+*     codes 0 .. 31: 38.23 .. 62.69 % (-12.29 / +12.18 % around code 16);
+*     steps 0.61 .. 1.19 % a code; monotonic; 45 % in (44.93 % at the pins): best
+*     code 24, 49.75 %; 55 % in (54.93 %): best code 6, 50.23 %; delay 258.7 ps
+*     rising, 264.5 ps falling; output edges 38.4 / 31.5 ps; input 8.6 fF;
+*     supply 325 uA per dcc at 1 GHz (code 16, bias apart)
+*   ss_1v71_85C: code 16 error -0.04 %; codes 0 .. 31 33.65 .. 66.41 %
+*     (-15.78 / +16.98 %); steps 0.87 .. 1.57 %; monotonic; 45 % (44.45 % at the
+*     pins) -> 25, 50.26 %; 55 % (54.47 %) -> 8, 50.22 %; delay 336.3 / 335.9 ps;
+*     edges 45.8 / 41.5 ps; 310 uA
+*   ff_1v89_0C: code 16 error -0.51 %; codes 0 .. 31 40.35 .. 58.95 %
+*     (-9.37 / +9.22 %); steps 0.45 .. 0.94 %; monotonic; 45 % (45.23 % at the
+*     pins) -> 27, 50.15 %; 55 % (55.23 %) -> 5, 49.80 %; delay 203.6 / 198.5 ps;
+*     edges 34.0 / 26.2 ps; 344 uA
 * In the lane's clock path (benches/clockpath.py, schematic: ckbuf, dcc on
 * dccbias, pulsegen, detector and dummy, the retimers' clock gates and the
-* lane's wire loads), the code the detector flips at and the four corrected
-* duties there (the one farthest from 50 %):
-*   tt_1v80_25C: 45 % in: code 24, 50.27 %;  55 % in: code 3, 50.48 %
-*   ss_1v71_85C: 45 % in: code 23, 50.38 %;  55 % in: code 4, 50.08 %
-*   ff_1v89_0C:  45 % in: code 28, 50.22 %;  55 % in: code 1, 50.03 %
-*   (at ff, code 16 gives 45.02 % for a 45 % input: the path's own shift there
-*   is about 0, where the dcc bench's lighter load gives +0.12 %)
-*   Mismatch samples (kit mismatch on, benches/clockpath.py --seed N; the code
-*   the detector flips at, then k0 / k90 / k180 / k270): ss_1v71_85C 55 % seed 4:
-*   code 4, 49.05 / 48.95 / 50.42 / 50.57 %; ss_1v71_85C 45 % seed 6: code 22,
-*   50.26 / 48.45 / 49.82 / 48.80 %; tt_1v80_25C 45 % seed 5: code 23,
-*   51.25 / 48.78 / 49.11 / 49.17 %; ff_1v89_0C 45 % seed 3: code 26,
-*   50.16 / 49.65 / 49.49 / 49.09 %. Every phase inside 48 .. 52 %, the worst
-*   0.45 % from the limit: the four dcc differ by up to 2.5 % among themselves,
-*   and one shared code centres only what the detector sees (phases 0 and 180).
+* lane's wire loads), code 16 with a 50 % input (--duty 50 --code 16; the four
+* corrected duties, k0 / k180): tt 50.41 / 50.39 %, ss 49.47 / 49.41 %, ff
+* 49.58 / 49.58 %; the code the detector flips at (clockpath.py's search) and the
+* corrected duty farthest from 50 % there:
+*   tt_1v80_25C: 45 % in: code 25, 50.47 %;  55 % in: code 6, 50.10 %
+*   ss_1v71_85C: 45 % in: code 25, 50.25 %;  55 % in: code 8, 50.31 %
+*   ff_1v89_0C:  45 % in: code 27, 50.00 %;  55 % in: code 6, 50.25 %
+*   clock-path power (five ckbuf, dccbias, four dcc, pulsegen, two dutydet) at
+*   code 16, 50 % in: 7.33 / 6.71 / 8.14 mW at tt / ss / ff (7.09 / 6.53 / 7.76
+*   mW before this pass).
+*   Mismatch samples (kit mismatch on, benches/clockpath.py --seed N, tt_1v80_25C;
+*   the code the detector flips at, then k0 / k90 / k180 / k270, and the spread):
+*   45 % in: seed 1: 25, 50.64 / 50.49 / 49.96 / 49.36 % (1.29 %); seed 2: 24,
+*   50.25 / 49.79 / 50.01 / 48.93 % (1.32 %); seed 3: 24, 50.36 / 50.25 / 49.87 /
+*   50.03 % (0.49 %); seed 4: 25, 49.65 / 49.97 / 50.70 / 50.98 % (1.33 %);
+*   seed 5: 25, 51.65 / 50.06 / 50.16 / 49.62 % (2.02 %).
+*   55 % in: seed 1: 6, 50.84 / 50.67 / 50.44 / 49.81 % (1.03 %); seed 2: 6,
+*   50.58 / 50.29 / 50.23 / 49.14 % (1.44 %); seed 3: 5, 50.07 / 50.11 / 49.87 /
+*   50.14 % (0.27 %); seed 4: 7, 50.03 / 50.50 / 51.21 / 51.47 % (1.44 %);
+*   seed 5: 6, 51.47 / 49.93 / 49.73 / 49.36 % (2.10 %).
+*   Every phase inside 48 .. 52 %; the worst 51.65 % (seed 5, 45 % in), 0.35 %
+*   from the limit; 6 of the 10 samples keep every phase 1 % inside (49 .. 51 %),
+*   4 do not (seed 2 45 %: 48.93; seed 4 55 %: 51.47; seed 5: 51.65, 51.47 %).
+*   Seed 5 at 45 % in before this pass: code 23, 51.25 / 48.78 / 49.11 / 49.17 %
+*   (2.47 %). Part of each spread is the ckbufs' (0.5 .. 1.0 % between the four
+*   dcc inputs, seeds 1 .. 5), and the detector centres only k0 and k180.
 *   Not measured: jitter and supply sensitivity.
 *
 * Bench: benches/blocks/dcc_tb.sp (duty against code at 45 / 50 / 55 % input,
@@ -154,7 +185,7 @@
 .param wcp = 6.7
 * node a capacitor (MIM, square side in um)
 .param wcap = 5.4
-* restoring stages
+* restoring stages: the first one 4 x the area of the others' unit, for matching (header)
 .param wn2 = 4
 .param wp2 = 9.6
 .param wn = 1

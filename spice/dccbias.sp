@@ -35,15 +35,18 @@
 *             (2 x 4 / 0.5 um), no DC current
 *   vbn  out  analog bias, about 0.96 V at tt: gate of every nfet leg mirror unit
 *             (0.42 / 0.6 um) of the four dcc
-*   vbp  out  analog bias, about 0.50 V at tt (vdd - 1.30 V): gate of every pfet
+*   vbp  out  analog bias, about 0.48 V at tt (vdd - 1.32 V): gate of every pfet
 *             leg mirror unit (1 / 0.5 um) of the four dcc
 *   vdd  supply 1.8 V;  vss ground
 *
 * Sizing (tt)
 *   Current: mci = 2 tail fingers on vbi; at the diode's drain voltage (about
-*     0.5 V, above the 0.35 V of the tails it copies) they carry Iref = 60.6 uA
-*     (dcc_tb): a leg unit then carries Iref / nd = 10.1 uA (pull-down) and
-*     Iref / (nd rdp) = 9.3 uA (pull-up), nd = 6, rdp = 1.08. Why a copy of the
+*     0.5 V, above the 0.35 V of the tails it copies) they carry Iref = 60.3 uA
+*     (dcc_tb): a saturated leg unit then carries Iref / nd = 10.1 uA (pull-down)
+*     and Iref / (nd rdp) = 10.7 uA (pull-up), nd = 6, rdp = 0.94. rdp is one of
+*     the three numbers (with the dcc's base units an, ap) that put the dcc's
+*     code 16 at no correction in the lane's clock path (it was 1.08, which with
+*     an = 33, ap = 27 left code 16 at +1.38 % at tt; spice/dcc.sp). Why a copy of the
 *     reference current, not a resistor: the trim range in % of the period
 *     follows the ramp time of the dcc's node a, i.e. 1 / leg current; a
 *     resistor reference ((vdd - Vgs) / R) moved 1.66 x between ss and ff and
@@ -65,12 +68,12 @@
 *
 * Measured (benches/blocks/dcc_tb.sp, schematic, three dcc on this cell, the
 * bias block at 100 uA; DC operating point, and bounce over two periods at code 16):
-*   tt_1v80_25C: Iref 60.6 uA; vbn 0.964 V, vbp 0.503 V; vbn 0.963 .. 0.977 V,
-*     vbp 0.489 .. 0.506 V over a period (a dcc with its own reference and no
+*   tt_1v80_25C: Iref 60.3 uA; vbn 0.963 V, vbp 0.482 V; vbn 0.962 .. 0.976 V,
+*     vbp 0.468 .. 0.485 V over a period (a dcc with its own reference and no
 *     capacitor: 0.89 .. 0.97 and 0.51 .. 0.58 V)
-*   ss_1v71_85C: Iref 59.3 uA; vbn 1.010 V, vbp 0.464 V; vbn 1.010 .. 1.022 V,
-*     vbp 0.451 .. 0.466 V
-*   ff_1v89_0C: Iref 62.0 uA; vbn 0.923 V, vbp 0.586 V; vbn 0.922 .. 0.938 V, vbp 0.571 .. 0.590 V
+*   ss_1v71_85C: Iref 59.0 uA; vbn 1.008 V, vbp 0.439 V; vbn 1.008 .. 1.020 V,
+*     vbp 0.427 .. 0.442 V
+*   ff_1v89_0C: Iref 61.8 uA; vbn 0.922 V, vbp 0.568 V; vbn 0.921 .. 0.937 V, vbp 0.552 .. 0.572 V
 *   supply: 2 x Iref, 121 uA static at tt (0.22 mW).
 *   Not measured: the mismatch of this cell alone.
 *

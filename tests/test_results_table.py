@@ -1,0 +1,68 @@
+"""The README's results-table generator on a small known run."""
+import os
+import sys
+
+import pytest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "docs"))
+import results_table  # noqa: E402
+
+LIMITS = '''kind = "models"
+[[corner]]
+name = "tt_1v80_25C"
+process = "tt"
+vdd = 1.8
+temp = 25
+[[corner]]
+name = "ss_1v71_85C"
+process = "ss"
+vdd = 1.71
+temp = 85
+[[spec]]
+name = "rlm"
+figure = "levels.rlm"
+min = 0.92
+about = "ratio of level mismatch"
+[[spec]]
+name = "energy"
+figure = "lane.energy_pj_per_bit"
+max = 24
+unit = "pJ/bit"
+about = "lane energy"
+'''
+
+
+def write_run(tmp_path, csv_text, table_text):
+    spec = tmp_path / "run" / "spec"
+    spec.mkdir(parents=True)
+    (spec / "values.csv").write_text(csv_text)
+    (spec / "table.md").write_text(table_text)
+    (tmp_path / "limits.toml").write_text(LIMITS)
+    return str(tmp_path / "run"), str(tmp_path / "limits.toml")
+
+
+def test_table_of_a_known_run(tmp_path):
+    run, lim = write_run(
+        tmp_path,
+        "row,where,value,unit,netlist\nrlm,tt_1v80_25C,0.98,,schematic\nrlm,ss_1v71_85C,0.95,,schematic\n"
+        "energy,tt_1v80_25C,4.3,pJ/bit,schematic\n",
+        "| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |\n|---|---|---|---|---|---|---|---|\n"
+        "| ratio of level mismatch | at least 0.92 | 0.95 |  | ss | 0.95 | 0.98 | met on the schematic |\n")
+    t = results_table.table(run, lim).splitlines()
+    assert t[2] == "| `rlm` | at least 0.92 | 0.98 | 0.95 | met on the schematic | schematic |"
+    assert t[3].startswith("| `energy` | at most 24 pJ/bit | 4.3 | - | not in this run |")
+
+
+def test_samples_give_their_range_and_garbage_fails(tmp_path):
+    run, lim = write_run(
+        tmp_path,
+        "row,where,value,unit,netlist\nrlm,tt_1v80_25C sample 1,0.97,,schematic\nrlm,tt_1v80_25C sample 2,0.99,,schematic\n",
+        "")
+    assert "0.97 .. 0.99 (2 values)" in results_table.table(run, lim)
+    (tmp_path / "run" / "spec" / "values.csv").write_text("garbled,header\n1,2\n")
+    with pytest.raises(ValueError):
+        results_table.table(run, lim)
+    os.remove(tmp_path / "run" / "spec" / "values.csv")
+    with pytest.raises(OSError):
+        results_table.table(run, lim)

@@ -161,8 +161,11 @@ carries PRBS7.
    code + 1. Stop at the first code F whose reading differs from the first reading.
    Check: settle at the previous code and read, then settle at F again and read:
    the two readings must differ, else fail cause 1. Reaching code 0 with
-   `dd_up` = 1 or code 31 with `dd_up` = 0 without a flip: fail cause 1. F stays
-   in use. The `dd_up` value read at a code was sampled at the pin 29 word clocks
+   `dd_up` = 1 or code 31 with `dd_up` = 0 without a flip: fail cause 1. Of F and
+   the code before it, the one that reads `dd_up` = 0 stays in use (F when the loop
+   came down from above, the code before F when it came up from below): the
+   detector's threshold sits above 50 % by its systematic offset at every corner,
+   so ending on its low side centres the duty (`notes/logic-duty-loop-end.md`). The `dd_up` value read at a code was sampled at the pin 29 word clocks
    (232 ns at the default `DUTY_SETTLE`) after `dcc_trim` took that code (one
    clock for the registered pin, two for the synchroniser).
 2. Post search (skipped with `CTRL.post_ovr`): best = none; for code c = 0..15:

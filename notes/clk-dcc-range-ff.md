@@ -61,3 +61,6 @@ the ramp, and the base units are an = 33 (pull-down), ap = 27 (pull-up), with
 the pull-up unit 1 / 1.08 of the pull-down one, which moves the middle of the
 range up where the lane's clock path shortens the high time (at ff). See
 `notes/clk-dcc-shared-bias.md` and the figures in the dcc header.
+
+Since then the base units are an = 29, ap = 26 with rdp = 0.94, and code 16
+is the no-correction code again: `notes/clk-dcc-centre-matching.md`.

@@ -65,3 +65,8 @@ shorten the high time there by about 1 % more than the dcc bench's 40 fF);
   (no narrower spread). Not tried: larger leg mirror units (0.84 / 1.2 um for
   0.42 / 0.6 um) and larger leg switches, the next candidates; a change of
   either moves the range and the delay and needs the benches rerun.
+
+## Since then
+The base units and rdp were changed again (an = 29, ap = 26, rdp = 0.94) to
+put code 16 at no correction, and the first restoring inverter was enlarged
+for matching: `notes/clk-dcc-centre-matching.md`.
