@@ -10,8 +10,10 @@ PY := $(VENV)/bin/python3
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CORNER ?= tt_1v80_25C
 CORNERS := tt_1v80_25C ss_1v71_85C ff_1v89_0C
+DCC ?= 16
+POST ?= 12
 
-.PHONY: help setup test unit signoff lane model levels taps rtl logic energy channel blocks sweep-post sweep-cross clean
+.PHONY: help setup test unit signoff lane lane-dcc model levels taps rtl logic energy channel blocks sweep-post sweep-cross clean
 
 help:            ## this list
 	@grep -E '^[a-z-]+:.*## ' $(MAKEFILE_LIST) | sed -e 's/:.*## /\t/' | expand -t 17
@@ -23,22 +25,26 @@ $(PY): requirements.txt
 	$(PY) -m pip install -q --disable-pip-version-check -r requirements.txt
 	touch $(PY)
 
-test: unit signoff   ## unit tests (generated files among them), then `signoff run` whole (about 17 min with three free cores)
+test: unit signoff   ## unit tests (generated files among them), then `signoff run` whole (about 23 min on 8 cores)
 
 unit: $(PY)      ## unit tests of the measurements, the bench script and the channel (under a minute)
 	$(PY) -m pytest -q tests
 
-signoff: $(PY)   ## the pending list, then `signoff run signoff/lane.toml`, whole (about 17 min, the three corners in parallel)
+signoff: $(PY)   ## the pending list, then `signoff run signoff/lane.toml`, whole (about 22 min on 8 cores)
 	@echo "== signoff/pending: what is not met yet =="; cat signoff/pending
 	signoff run signoff/lane.toml
 
-lane: $(PY)      ## the whole transistor lane at CORNER (default typical) and its far-end eye PNG (about 15 min)
+lane: $(PY)      ## at CORNER (default typical): block simulations, training on the model, the whole transistor lane at the codes found, its far-end eye PNG (about 17 min)
 	$(PY) benches/lane.py lane --corner $(CORNER) --plot docs/eye_$(CORNER).png
+
+lane-dcc: $(PY)  ## the whole transistor lane at CORNER with fixed codes DCC (default 16) and POST (default 12), no training (about 15 min)
+	$(PY) benches/lane.py lane --corner $(CORNER) --dcc $(DCC) --post $(POST) \
+	  --dir build/lane-dcc/$(CORNER)_dcc$(DCC)_post$(POST)
 
 model: $(PY)     ## bench model at CORNER: block simulations, then the logic trains on the model (a few minutes)
 	$(PY) benches/lane.py model --corner $(CORNER)
 
-sweep-post: $(PY) ## far-end eye at every post-tap code 0..15, output stage with its front end stood in, at CORNER (about 1 h)
+sweep-post: $(PY) ## far-end eye at every post-tap code 0..15, output stage with its front end stood in, at CORNER (16 runs; not timed in this tree)
 	@set -e; for c in $$(seq 0 15); do echo "== post-tap code $$c"; \
 	  $(PY) benches/lane.py lane --frontend-standin --corner $(CORNER) --dcc 16 --post $$c \
 	    --dir build/sweep-post/$(CORNER)/post$$c | grep -E '^(eye_height_mv|eye_width_ui|prbs_errors) '; done

@@ -695,7 +695,7 @@ def pd_eye(p, h_far, post_code):
 # ---- build and run the SystemVerilog model ------------------------------------------
 SV_BLOCKS = ("rnm_pkg", "ckbuf_rnm", "dcc_rnm", "dutydet_rnm", "pulsegen_rnm", "ser4_rnm",
              "retime_rnm", "cmlmux4_rnm", "icell_rnm", "postcell_rnm", "term_rnm",
-             "channel_rnm", "farend_rnm", "bias_rnm", "tb_rnm")
+             "channel_rnm", "farend_rnm", "bias_rnm", "lane_rnm", "tb_rnm")
 RTL_FILES = ("prbs7", "pam4_map", "regs", "train_seq", "adsteer_tx")
 
 
@@ -774,31 +774,39 @@ def run(exe, params_path, mode, workdir, channel="nominal", duty_in_pct=50.0, dc
     return out
 
 
-def read_fe_trace(path):
-    """[(word_clock, offset_mv, errors, phase, eye_mv)] of a far-end trace."""
+def _trace_rows(path, ncols, what, allow_empty=False):
+    """The rows of a trace file of a train run, each split into ncols fields."""
     rows = []
     with open(path) as f:
         for l in f:
             if l.startswith("#") or not l.strip():
                 continue
             a = l.split()
-            if len(a) != 5:
-                raise ModelError(f"{path}: garbled far-end trace line {l!r}")
-            rows.append((int(a[0]), int(a[1]), int(a[2]), int(a[3]), float(a[4])))
+            if len(a) != ncols:
+                raise ModelError(f"{path}: garbled {what} line {l!r}")
+            rows.append(a)
+    if not rows and not allow_empty:
+        raise ModelError(f"{path}: no {what} rows")
     return rows
+
+
+def read_fe_trace(path):
+    """[(word_clock, offset_mv, errors, phase, eye_mv)] of a far-end trace."""
+    return [(int(a[0]), int(a[1]), int(a[2]), int(a[3]), float(a[4]))
+            for a in _trace_rows(path, 5, "far-end trace", allow_empty=True)]
+
+
+def read_trace(path):
+    """[(word_clock, dcc_code, post_code, dd_up, train_done, train_fail)] of a train run."""
+    return [tuple(int(x) for x in a) for a in _trace_rows(path, 6, "trace")]
 
 
 def codes_failing(trace_path, fe_path):
     """Post codes whose first far-end measurement (offset 0) of the post search gave
     errors, from the two traces of a train run: each far-end row is matched to the
     post code in use at its word clock."""
-    steps = []
-    with open(trace_path) as f:
-        for l in f:
-            if l.startswith("#") or not l.strip():
-                continue
-            a = [int(x) for x in l.split()]
-            steps.append((a[0], a[2]))
+    steps = [(r[0], r[2]) for r in read_trace(trace_path)]
+
     def code_at(w):
         c = 0
         for ws, pc in steps:

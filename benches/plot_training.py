@@ -23,22 +23,6 @@ sys.path.insert(0, HERE)
 import model as rnm  # noqa: E402
 
 
-def read_trace(path):
-    """[(word_clock, dcc_code, post_code, dd_up, train_done, train_fail)] of a train run."""
-    rows = []
-    with open(path) as f:
-        for l in f:
-            if l.startswith("#") or not l.strip():
-                continue
-            a = l.split()
-            if len(a) != 6:
-                raise rnm.ModelError(f"{path}: garbled trace line {l!r}")
-            rows.append(tuple(int(x) for x in a))
-    if not rows:
-        raise rnm.ModelError(f"{path}: no trace rows")
-    return rows
-
-
 def steps(rows, col, end):
     """x, y of a step plot of column col, held to word clock end."""
     xs, ys = [], []
@@ -92,7 +76,7 @@ def main():
     try:
         exe = rnm.build(os.path.join(a.dir, "obj"))
         figs, lines = rnm.train_nominal(exe, a.params, os.path.join(a.dir, "train"), "tt_1v80_25C")
-        trace = read_trace(os.path.join(a.dir, "train", "trace.txt"))
+        trace = rnm.read_trace(os.path.join(a.dir, "train", "trace.txt"))
         fe = rnm.read_fe_trace(os.path.join(a.dir, "train", "fe_trace.txt"))
     except (rnm.ModelError, OSError) as e:
         sys.exit(f"plot_training: {e}")

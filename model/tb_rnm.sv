@@ -169,72 +169,11 @@ module tb_rnm;
     tx_pat <= w;
   end
 
-  // ---- clock path: ckbuf on every bench phase, dcc, pulse generator, detector
-  logic [3:0] ckb, ckc, pp;
-  logic [3:0] ck250b;
-  logic ldb, clkwb;
-  for (genvar k = 0; k < 4; k++) begin : g_clk
-    ckbuf_rnm u_ckbuf  (.in(ck1g[k]), .out(ckb[k]), .vdd, .vss);
-    dcc_rnm #(.PHASE(k)) u_dcc (.in(ckb[k]), .out(ckc[k]), .t0(dcc_trim[0]), .t1(dcc_trim[1]),
-                        .t2(dcc_trim[2]), .t3(dcc_trim[3]), .t4(dcc_trim[4]), .vdd, .vss);
-    ckbuf_rnm u_ckb250 (.in(ck250[k]), .out(ck250b[k]), .vdd, .vss);
-  end
-  ckbuf_rnm u_ckbld (.in(ld), .out(ldb), .vdd, .vss);
-  ckbuf_rnm u_ckbw  (.in(clk_word), .out(clkwb), .vdd, .vss);
-  pulsegen_rnm u_pulsegen (.ck0(ckc[0]), .ck90(ckc[1]), .ck180(ckc[2]), .ck270(ckc[3]),
-                           .p0(pp[0]), .p1(pp[1]), .p2(pp[2]), .p3(pp[3]), .vdd, .vss);
-  dutydet_rnm u_dutydet (.ckp(ckc[0]), .ckn(ckc[2]), .clk(clkwb), .up(dd_up), .vdd, .vss);
-
-  // ---- serialisers and retimers: MSB stream q (m), LSB stream q (l)
-  logic [3:0] sm, sl, m, mb, l, lb;
-  for (genvar q = 0; q < 4; q++) begin : g_ser
-    ser4_rnm u_ser_m (.d0(tx_data[q]), .d1(tx_data[q + 4]), .d2(tx_data[q + 8]),
-                      .d3(tx_data[q + 12]), .ld(ldb), .ck0(ck250b[0]), .ck90(ck250b[1]),
-                      .ck180(ck250b[2]), .ck270(ck250b[3]), .q(sm[q]), .vdd, .vss);
-    ser4_rnm u_ser_l (.d0(tx_data[16 + q]), .d1(tx_data[16 + q + 4]), .d2(tx_data[16 + q + 8]),
-                      .d3(tx_data[16 + q + 12]), .ld(ldb), .ck0(ck250b[0]), .ck90(ck250b[1]),
-                      .ck180(ck250b[2]), .ck270(ck250b[3]), .q(sl[q]), .vdd, .vss);
-    retime_rnm u_rt_m (.d(sm[q]), .ck(ckc[q]), .q(m[q]), .qb(mb[q]), .vdd, .vss);
-    retime_rnm u_rt_l (.d(sl[q]), .ck(ckc[q]), .q(l[q]), .qb(lb[q]), .vdd, .vss);
-  end
-
-  // ---- output stage (spice/txout.sp): four muxes, three units, post cell, term
-  real vbn, vbc, vbm;
-  bias_rnm u_bias (.iref, .vbn, .vbc, .vbm, .vdd, .vss);
-  real mo_p, mo_n, lo_p, lo_n, pm_p, pm_n, pl_p, pl_n;
-  // main muxes: input k = stream k on pulse pk
-  cmlmux4_rnm u_mux_m (.d0(m[0]), .d0b(mb[0]), .d1(m[1]), .d1b(mb[1]), .d2(m[2]), .d2b(mb[2]),
-                       .d3(m[3]), .d3b(mb[3]), .p0(pp[0]), .p1(pp[1]), .p2(pp[2]), .p3(pp[3]),
-                       .outp(mo_p), .outn(mo_n), .vbm, .vdd, .vss, .tick);
-  cmlmux4_rnm u_mux_l (.d0(l[0]), .d0b(lb[0]), .d1(l[1]), .d1b(lb[1]), .d2(l[2]), .d2b(lb[2]),
-                       .d3(l[3]), .d3b(lb[3]), .p0(pp[0]), .p1(pp[1]), .p2(pp[2]), .p3(pp[3]),
-                       .outp(lo_p), .outn(lo_n), .vbm, .vdd, .vss, .tick);
-  // post muxes: input k = stream k-1 (mod 4), wires swapped
-  cmlmux4_rnm u_mux_pm (.d0(mb[3]), .d0b(m[3]), .d1(mb[0]), .d1b(m[0]), .d2(mb[1]), .d2b(m[1]),
-                        .d3(mb[2]), .d3b(m[2]), .p0(pp[0]), .p1(pp[1]), .p2(pp[2]), .p3(pp[3]),
-                        .outp(pm_p), .outn(pm_n), .vbm, .vdd, .vss, .tick);
-  cmlmux4_rnm u_mux_pl (.d0(lb[3]), .d0b(l[3]), .d1(lb[0]), .d1b(l[0]), .d2(lb[1]), .d2b(l[1]),
-                        .d3(lb[2]), .d3b(l[2]), .p0(pp[0]), .p1(pp[1]), .p2(pp[2]), .p3(pp[3]),
-                        .outp(pl_p), .outn(pl_n), .vbm, .vdd, .vss, .tick);
-  real ip_m0, in_m0, ip_m1, in_m1, ip_l, in_l, ip_post, in_post;
-  icell_rnm #(.I_NAME("i_msb_a"), .SCALE(0.5)) u_cell_m0
-    (.inp(mo_p), .inn(mo_n), .outp(ip_m0), .outn(in_m0), .vbn, .vbc, .vss);
-  icell_rnm #(.I_NAME("i_msb_a"), .SCALE(0.5)) u_cell_m1
-    (.inp(mo_p), .inn(mo_n), .outp(ip_m1), .outn(in_m1), .vbn, .vbc, .vss);
-  icell_rnm #(.I_NAME("i_lsb_a"), .SCALE(1.0)) u_cell_l
-    (.inp(lo_p), .inn(lo_n), .outp(ip_l), .outn(in_l), .vbn, .vbc, .vss);
-  postcell_rnm u_post (.mp(pm_p), .mn(pm_n), .lp(pl_p), .ln(pl_n), .outp(ip_post),
-                       .outn(in_post), .t(post_therm), .vbn, .vbc, .vss);
-  // the pad nodes: every cell's current drawn from padp (padn) summed here
-  real i_padp, i_padn, padp, padn, i_drive, vnear, vfar;
-  assign i_padp = ip_m0 + ip_m1 + ip_l + ip_post;
-  assign i_padn = in_m0 + in_m1 + in_l + in_post;
-  // the main cells' own differential currents, for the level correction of term
-  real i_msb_d, i_lsb_d;
-  assign i_msb_d = in_m0 + in_m1 - ip_m0 - ip_m1;
-  assign i_lsb_d = in_l - ip_l;
-  term_rnm u_term (.padp, .padn, .vdd, .i_padp, .i_padn, .i_msb_d, .i_lsb_d, .vnear, .i_drive);
-  channel_rnm u_chan (.i_drive, .vnear, .vfar, .tick);
+  // ---- the lane's blocks (model/lane_rnm.sv)
+  logic [3:0] ckc, pp;
+  real vnear, vfar;
+  lane_rnm u_lane (.ck1g, .ck250, .ld, .clk_word, .tx_data, .dcc_trim, .post_therm, .iref,
+                   .vdd, .vss, .tick, .dd_up, .ckc, .pp, .vnear, .vfar);
 
   // ---- far end
   int  fe_phase;
@@ -317,7 +256,8 @@ module tb_rnm;
         @(posedge tick);
         #1;
         $display("dbg %0t pp=%b ckc=%b m=%b l=%b mux_m=%.3f mux_l=%.3f idrive=%.5f",
-                 $time, pp, ckc, m, l, mo_p - mo_n, lo_p - lo_n, i_drive);
+                 $time, pp, ckc, u_lane.m, u_lane.l, u_lane.mo_p - u_lane.mo_n,
+                 u_lane.lo_p - u_lane.lo_n, u_lane.i_drive);
       end
     end
   end

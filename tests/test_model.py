@@ -161,12 +161,12 @@ def test_training_trace_reader(tmp_path):
     import plot_training
     p = tmp_path / "trace.txt"
     p.write_text("# word_clock dcc_code post_code dd_up train_done train_fail\n1 16 0 1 0 0\n37 15 0 1 0 0\n")
-    rows = plot_training.read_trace(str(p))
+    rows = model.read_trace(str(p))
     assert rows == [(1, 16, 0, 1, 0, 0), (37, 15, 0, 1, 0, 0)]
     assert plot_training.steps(rows, 1, 100) == ([1, 37, 100], [16, 15, 15])
     p.write_text("1 16 0 1 0\n")
     with pytest.raises(Exception):
-        plot_training.read_trace(str(p))
+        model.read_trace(str(p))
     p.write_text("# nothing\n")
     with pytest.raises(Exception):
-        plot_training.read_trace(str(p))
+        model.read_trace(str(p))

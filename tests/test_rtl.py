@@ -268,3 +268,17 @@ def test_training_timeout_counts_train_timeout(sim):
     f = figures(sim("+case=train", image="tt300"))
     assert f["train_fail"] == 1 and f["status"] & 0xF == 0b1110   # fail, cause 3
     assert f["train_cycles"] == 300
+
+
+def test_yosys_reads_and_synthesises_the_logic():
+    """Yosys's built-in SystemVerilog reader takes the RTL and a generic
+    synthesis of adsteer_tx leaves cells and every top-level port."""
+    tool("yosys")
+    p = subprocess.run(["yosys", "-p", "read_slang " + " ".join(RTL)
+                        + "; hierarchy -top adsteer_tx; synth -top adsteer_tx; stat"],
+                       capture_output=True, text=True)
+    assert p.returncode == 0, p.stdout[-2000:] + p.stderr
+    m = re.findall(r"^\s+(\d+) cells$", p.stdout, re.M)
+    assert m and int(m[-1]) > 500, "synthesis left too few cells"
+    ports = re.findall(r"^\s+(\d+) ports$", p.stdout, re.M)
+    assert ports and int(ports[-1]) == 14    # the 14 ports of adsteer_tx

@@ -12,6 +12,10 @@
 * Levels: each level held 10 UI, read as the mean over its last 2 UI (symbols
 * 8, 9 of the run): V0 from the second -3 run, V1, V2, V3 from the first runs.
 * rlm = 3 min(V3 - V2, V2 - V1, V1 - V0) / (V3 - V0), at code 0.
+* Its windows reach into the next transition (notes/txout-levels-taps-bench.md:
+* 0.907 against 0.980 on the same wave), so its rlm and de-emphasis are a quick
+* look only; the specification's figures are bench levels and bench taps
+* (benches/txout_bench.py), whose settled windows end before the next edge.
 * De-emphasis at code c: DE(c) = 20 log10(V_peak / V_settled) for the -3 -> +3 step
 * at symbol 50, V_peak the largest padp - padn in the first UI after the step (from
 * its zero crossing), V_settled the mean over the last 2 UI of the 10 UI +3 hold.

@@ -2,8 +2,10 @@
 
 One SystemVerilog model a block of `spice/` (`BLOCK_rnm.sv`), the channel
 (`channel_rnm.sv`), the far end (`farend_rnm.sv`), the shared helpers
-(`rnm_pkg.sv`) and the harness `tb_rnm.sv`, which connects the real logic
-(`rtl/adsteer_tx.sv`) to them. It runs in Verilator (`--binary --timing`,
+(`rnm_pkg.sv`), the lane `lane_rnm.sv` (the blocks wired as `spice/lane.sp` and
+`spice/txout.sp` wire the transistors) and the harness `tb_rnm.sv`, which connects
+the real logic (`rtl/adsteer_tx.sv`) to the lane and the far end; the logic bench
+(`tb/logic_tb.sv`) instantiates the same `lane_rnm`. It runs in Verilator (`--binary --timing`,
 timescale 1 ps); the analog signals move on a 10 ps step (1/25 UI).
 `benches/model.py` characterises it, builds it and runs it.
 
@@ -12,7 +14,7 @@ timescale 1 ps); the analog signals move on a 10 ps step (1/25 UI).
 ```
  adsteer_tx.tx_data -> 8 x ser4_rnm -> 8 x retime_rnm -> 4 x cmlmux4_rnm (real, V)
    -> icell_rnm x3, postcell_rnm (real, A drawn from each pad)
-   -> sum at the pad nodes (tb_rnm: i_padp, i_padn) -> term_rnm (level correction)
+   -> sum at the pad nodes (lane_rnm: i_padp, i_padn) -> term_rnm (level correction)
    -> channel_rnm (FIR of the measured pad-to-far-end response) -> farend_rnm
  bench 1 GHz phases -> ckbuf_rnm -> dcc_rnm (shift table) -> pulsegen_rnm, retimers
                                               '-> dutydet_rnm -> dd_up -> adsteer_tx
@@ -22,7 +24,7 @@ timescale 1 ps); the analog signals move on a 10 ps step (1/25 UI).
 - Ports are plain `real` (volts, or amperes where a current is passed) and
   `logic`; the block ports keep the names of `shared/blocks.md`.
 - The pad is the one node where currents sum: each cell model outputs the current
-  it draws from `padp` and `padn`; the harness adds them into `i_padp`, `i_padn`,
+  it draws from `padp` and `padn`; `lane_rnm` adds them into `i_padp`, `i_padn`,
   the explicit current inputs of `term_rnm`. Everything passive behind the pad
   (termination in parallel with the cells' output resistance, the pad
   capacitance, the channel with its 200 fF pads, the 50 ohm far end) is one
@@ -44,7 +46,7 @@ in the same run:
 | `mux_tau_s`, `mux_tail_exp`, `vk_cell_v` | fitted to the three figures above (the model's own equations) |
 | `r_pad_ohm`, `c_pad_f`, `r_term_ohm`, `vbn_v`, `vbc_v`, `vbm_v` | ac and op run of the output stage and of `term` alone |
 | `resp_nominal_file`, `resp_closed_file` | ngspice step response of the pad network, channel and far end |
-| `dcc_shift_pct_*`, `dutydet_offset_pct`, `dutydet_tau_s` | `benches/clockpath.py` (or placeholders with `clockpath_placeholder 1`) |
+| `dcc_shift_pct_k<phase>_<code>` (each copy), `dcc_shift_pct_<code>` (their mean), `dutydet_offset_pct`, `dutydet_tau_s`, `dutydet_polarity` | `benches/clockpath.py` on the transistor clock path at the run's injected duty (or placeholders with `clockpath_placeholder 1`, `--no-clockpath`) |
 
 `model/params_tt.txt` (with `response_*_tt.txt`) is the generated typical file for
 the logic bench; its first line names the command that wrote it.
@@ -54,7 +56,8 @@ the logic bench; its first line names the command that wrote it.
 Delays of the clock buffers, serialisers and retimers (they move the latency
 only; the far end and the eye measurement align themselves), noise and jitter
 (the model is noiseless: an error count from it proves no error rate), the
-post cell's MSB share (taken as the design's 2/3), and mismatch.
+post cell's MSB share (taken as the design's 2/3), and mismatch except in the
+clock path, whose four DCC copies and detector take this run's sample.
 
 ## The far end's reading of its window
 
@@ -64,34 +67,19 @@ the window before it; between requests its running phase and thresholds follow t
 previous window. With the literal previous window the sequencer's check of its
 chosen code at the margin it found failed by a few errors (`notes/model-farend.md`).
 
-## Figures of the runs made here
+## Figures of the last run
 
-`python3 benches/model.py --corner C model --no-clockpath` (block simulations of
-that corner in the same run, schematic netlists of `spice/` as they were at the
-time of the run; clock-path figures are placeholders, since `benches/clockpath.py`
-did not complete: see below), then `play --post 12 --dcc 16` and `sweep` on the same
-params file. Model eyes are on a noiseless model: they prove no error rate.
+Bench model of the whole `signoff run signoff/lane.toml` (`.ci/run` on a clean
+clone, 2026-12-19): block simulations of the same corner in the same run,
+schematic netlists of `spice/` with wire loads, the measured clock path. Model
+eyes are on a noiseless model: they prove no error rate.
 
 | figure | tt_1v80_25C | ss_1v71_85C | ff_1v89_0C |
 |---|---|---|---|
-| train_cycles (nominal channel, word clocks to train_done) | 559 | 596 | 574 |
-| code found: DCC / post / margin | 17 / 12 / 36 mV | 17 / 14 / 40 mV | 17 / 13 / 36 mV |
-| closed_channel_flagged (20 dB line, train_fail cause 2) | 1 (509 clocks) | 1 (499) | 1 (475) |
-| closed channel: codes failing at offset 0 in training / in play | 16 / 16 | 16 / 16 | 16 / 16 |
-| played PRBS7 eye at post 12, 508 symbols | 74.2 mV, 0.40 UI | 74.9 mV, 0.40 UI | 73.1 mV, 0.40 UI |
-| the same, symbols 45..172 (the lane bench's window) | 74.2 mV | 74.9 mV | 73.1 mV |
-| transistor output stage, same symbols (`benches/lane.py lane --frontend-standin --post 12`, schematic) | 80.3 mV | 82.7 mV | 76.1 mV |
-| model minus transistor | -7.6 % | -9.4 % | -3.9 % |
-| peak-distortion (worst-case) eye at post 12 | 37.7 mV | 35.6 mV | 36.8 mV |
-
-The transistor comparison row stands in the front end (serialisers, retimers,
-pulse generator, clock path) by timed sources, as the model's front end is ideal
-too; it is not the whole transistor lane. With injected duty 45 % and 55 %
-(model/params_tt.txt, placeholder clock path) the duty loop ended at DCC codes 27
-and 5 and training with train_done (897 and 850 word clocks).
-
-`benches/clockpath.py` was run once through `characterise()` at tt_1v80_25C, 50 %:
-it stopped with "detector gave up = 0 at vp - vn = -69.3 mV: its threshold lies
-outside the swept window" (and, before that, needed `np.trapz`, which numpy 2
-removed; the model shims it), so no run here used measured DCC and detector
-figures.
+| train_cycles (nominal channel, word clocks to train_done) | 551 | 671 | 584 |
+| code found: DCC / post / margin | 15 / 12 / 36 mV | 19 / 14 / 40 mV | 17 / 14 / 36 mV |
+| closed_channel_flagged (20 dB line, train_fail cause 2) | 1 (532 clocks) | 1 (603) | 1 (531) |
+| closed channel: post codes whose PRBS7 run has bit errors | 16 of 16 | 16 of 16 | 16 of 16 |
+| bench lane: model eye on the lane's bits and codes / transistor lane | 74.2 / 78.2 mV | 83.9 / 77.8 mV | 76.0 / 74.8 mV |
+| model_error_pct | 5.1 | 7.8 | 1.7 |
+| peak-distortion (worst-case) eye at the code found | 37.7 mV | 50.9 mV | 42.8 mV |
