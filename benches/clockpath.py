@@ -69,7 +69,8 @@ IREF = 100e-6         # A, the lane's reference current into the bias block
 TSTEP_MAX = 10e-12    # s, largest transient step (duty within 0.01 % of a 2 ps run)
 NBITS = 5
 NCODES = 2 ** NBITS
-# Cells the deck needs, in the order they are written outside signoff
+# The cells this deck needs (a subset of signoff/lane.toml's list; outside signoff
+# only these are written, in this order)
 CELLS = ("ckbuf", "bias", "dccbias", "dcc", "dutydet", "pulsegen", "retime")
 # Lane wire loads of the clock path (spice/lane.sp), F
 CW_K = 15e-15         # corrected phases k0..k270

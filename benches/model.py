@@ -52,13 +52,13 @@ sys.path.insert(0, HERE)
 sys.path.insert(0, os.path.join(HERE, "channel"))
 
 import channel_gen  # noqa: E402
+import config  # noqa: E402
 import corners  # noqa: E402
 from lanemeas import eye, pam4, prbs, spicedata  # noqa: E402
 from spicerun import SpiceError, figures, run as spice_run  # noqa: E402,F401
 
 MODEL_DIR = os.path.join(ROOT, "model")
-CELLS = ("ckbuf", "dcc", "dutydet", "pulsegen", "ser4", "retime",
-         "cmlmux4", "icell", "postcell", "term", "bias")
+CELLS = tuple(config.cells())    # the leaf cells signoff/lane.toml lists
 
 # ---- bench constants of the characterisation ---------------------------------
 UI_S = 250e-12            # one PAM4 symbol at 4 GBd
@@ -832,11 +832,10 @@ def corner_setup(corner, work):
         f.write(corners.header(corner))
     netlist = os.path.join(work, "cells.spice")
     with open(netlist, "w") as f:
-        for c in CELLS + ("dccbias",):
+        for c in CELLS:
             path = os.path.join(ROOT, "spice", c + ".sp")
-            if os.path.isfile(path):
-                with open(path) as g:
-                    f.write(g.read() + "\n")
+            with open(path) as g:            # a missing cell file fails here
+                f.write(g.read() + "\n")
     return header, netlist, corners.CORNERS[corner][1]
 
 

@@ -66,6 +66,22 @@ def verdicts(path):
     return out
 
 
+def source(row, netlists):
+    """Where a row's figure comes from: the row's own words in the limits file
+    ("(transistors)", "(model)") with the netlists signoff names for its runs."""
+    nets = ", ".join(sorted(netlists))
+    if not nets:
+        return "-"
+    bench = row["figure"].split(".")[0]
+    if "(model)" in row["about"]:
+        return f"model, its block simulations on the {nets}"
+    if bench == "logic":
+        return "the RTL on the typical-corner model"
+    if row["name"] == "model_agreement":
+        return f"model against transistors ({nets})"
+    return f"transistors, {nets} with wire loads" if nets == "schematic" else f"transistors, {nets}"
+
+
 def table(run_dir, limits_path):
     rows, corners = limits(limits_path)
     vals = values(os.path.join(run_dir, "spec", "values.csv"))
@@ -88,7 +104,7 @@ def table(run_dir, limits_path):
         name = f"`{r['name']}`" + (" (stretch)" if r["stretch"] else "")
         out.append("| " + " | ".join([name, r["limit"]] + cells
                                      + [ver.get(r["about"], "not in this run"),
-                                        ", ".join(sorted(srcs)) or "-"]) + " |")
+                                        source(r, srcs)]) + " |")
     return "\n".join(out)
 
 

@@ -30,6 +30,11 @@ figure = "lane.energy_pj_per_bit"
 max = 24
 unit = "pJ/bit"
 about = "lane energy"
+[[spec]]
+name = "train_cycles"
+figure = "model.train_cycles"
+max = 4000
+about = "word clocks to train_done (model)"
 '''
 
 
@@ -46,12 +51,14 @@ def test_table_of_a_known_run(tmp_path):
     run, lim = write_run(
         tmp_path,
         "row,where,value,unit,netlist\nrlm,tt_1v80_25C,0.98,,schematic\nrlm,ss_1v71_85C,0.95,,schematic\n"
-        "energy,tt_1v80_25C,4.3,pJ/bit,schematic\n",
+        "energy,tt_1v80_25C,4.3,pJ/bit,schematic\ntrain_cycles,tt_1v80_25C,551,cycles,schematic\n",
         "| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |\n|---|---|---|---|---|---|---|---|\n"
         "| ratio of level mismatch | at least 0.92 | 0.95 |  | ss | 0.95 | 0.98 | met on the schematic |\n")
     t = results_table.table(run, lim).splitlines()
-    assert t[2] == "| `rlm` | at least 0.92 | 0.98 | 0.95 | met on the schematic | schematic |"
+    assert t[2] == ("| `rlm` | at least 0.92 | 0.98 | 0.95 | met on the schematic | "
+                    "transistors, schematic with wire loads |")
     assert t[3].startswith("| `energy` | at most 24 pJ/bit | 4.3 | - | not in this run |")
+    assert t[4].endswith("| model, its block simulations on the schematic |")
 
 
 def test_samples_give_their_range_and_garbage_fails(tmp_path):
