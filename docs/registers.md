@@ -142,9 +142,14 @@ symbols, counts over `FE_WINDOW` = 256 symbols the symbols whose far-end sample,
 sliced with every threshold moved by +offset and by -offset, does not give the
 expected level both times, and writes FE_STAT = {req, count}. Zero errors at offset
 X means every sample is at least X mV from every threshold. Expected levels come
-from its own self-synchronising PRBS7 checker on the zero-offset decisions. It
-samples once a UI at the phase that maximises the smallest eye over the previous
-window, thresholds midway between the level means of that window.
+from its own self-synchronising PRBS7 checker on the zero-offset decisions. For a
+request's count it samples once a UI at the phase that maximises the smallest eye
+over the counted window itself, thresholds midway between the level means of that
+window (the samples are recorded and sliced after the window); between requests
+it follows the previous window. With the previous window's phase and thresholds
+the sequencer's check of its chosen code at the margin it found failed by a few
+errors, since the margin has less than one STEP of slack
+(`notes/model-farend.md`).
 
 A request is answered when FE_STAT.ack equals FE_CMD.req; the sequencer reads the
 count of that answer. A late answer to an older request never matches, since req
