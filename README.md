@@ -171,8 +171,8 @@ a rising slicer offset for each code and keeps the code of largest margin.
   `benches/crosscorner.py`, schematic): margin 210 / 116 / 239 mV at tt / ss /
   ff, 24 mV at ss devices with low resistors and 277 mV at ff devices with high
   ones (the swing tracks the load through a res_high_po replica in `bias`).
-- DCC (`benches/blocks/dcc_tb.sp`): code 16 leaves a 50 % input at +0.58 /
-  -0.04 / -0.51 %; range -12.3 / +12.2 % (tt), -15.8 / +17.0 % (ss), -9.4 / +9.2 %
+- DCC (`benches/blocks/dcc_tb.sp`, schematic, one dcc on its dccbias): code 16
+  leaves a 50 % input at +0.58 / -0.04 / -0.51 % (tt / ss / ff); range -12.3 / +12.2 % (tt), -15.8 / +17.0 % (ss), -9.4 / +9.2 %
   (ff); a step 0.61 .. 1.19 % (tt), 0.87 .. 1.57 % (ss), 0.45 .. 0.94 % (ff),
   monotonic at every corner.
 
