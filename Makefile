@@ -12,8 +12,17 @@ CORNER ?= tt_1v80_25C
 CORNERS := tt_1v80_25C ss_1v71_85C ff_1v89_0C
 DCC ?= 16
 POST ?= 12
+# EXTRACTED: the output stage that benches lane, model, levels and taps take
+# outside signoff. The default is its extraction, build/extracted/txout.spice,
+# remade from layout/txout.tcl when the script or the schematics change (as
+# signoff simulates it); EXTRACTED= (empty) runs the schematic spice/txout.sp.
+EXTRACTED ?= build/extracted/txout.spice
+XTX := $(if $(EXTRACTED),--extracted $(EXTRACTED))
+XDEP := $(filter build/extracted/txout.spice,$(EXTRACTED))
+TXOUT_SRC := layout/txout.tcl spice/txout.sp spice/cmlmux4.sp spice/icell.sp spice/postcell.sp spice/term.sp
+MAGICRC = $$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: help setup test unit signoff lane lane-dcc model levels taps rtl logic energy channel blocks sweep-post sweep-cross clean
+.PHONY: help setup test unit signoff layout extract layout-png lane lane-dcc model levels taps rtl logic energy channel blocks sweep-post sweep-cross clean
 
 help:            ## this list
 	@grep -E '^[a-z-]+:.*## ' $(MAKEFILE_LIST) | sed -e 's/:.*## /\t/' | expand -t 17
@@ -25,35 +34,53 @@ $(PY): requirements.txt
 	$(PY) -m pip install -q --disable-pip-version-check -r requirements.txt
 	touch $(PY)
 
-test: unit signoff   ## unit tests (generated files among them), then `signoff run` whole (about 23 min on 8 cores)
+test: unit signoff   ## unit tests (generated files among them), then the layout and both `signoff run`s, whole (about 23 min on 8 cores)
 
 unit: $(PY)      ## unit tests of the measurements, the bench script and the channel (under a minute)
 	$(PY) -m pytest -q tests
 
-signoff: $(PY)   ## the pending list, then `signoff run signoff/lane.toml`, whole (about 22 min on 8 cores)
+signoff: $(PY) layout  ## the layout, the pending list, then `signoff run` whole on signoff/txout.toml (DRC, LVS, bench rlm) and on signoff/lane.toml (about 22 min on 8 cores); fails if either fails
 	@echo "== signoff/pending: what is not met yet =="; cat signoff/pending
-	signoff run signoff/lane.toml
+	@rc=0; \
+	echo "== signoff run signoff/txout.toml"; signoff run signoff/txout.toml || rc=1; \
+	echo "== signoff run signoff/lane.toml"; signoff run signoff/lane.toml || rc=1; \
+	exit $$rc
 
-lane: $(PY)      ## at CORNER (default typical): block simulations, training on the model, the whole transistor lane at the codes found, its far-end eye PNG (about 17 min)
-	$(PY) benches/lane.py lane --corner $(CORNER) --plot docs/eye_$(CORNER).png
+layout:          ## draw the output stage: Magic runs layout/txout.tcl, writes build/layout/txout.mag, its device subcells and txout.gds (about 10 s)
+	@test -f layout/txout.tcl || { echo "make layout: layout/txout.tcl is not written yet" >&2; exit 1; }
+	rm -f build/layout/txout.mag
+	mkdir -p build/layout && cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/txout.tcl < /dev/null
+	@test -s build/layout/txout.mag || { echo "make layout: magic wrote no build/layout/txout.mag" >&2; exit 1; }
 
-lane-dcc: $(PY)  ## the whole transistor lane at CORNER with fixed codes DCC (default 16) and POST (default 12), no training (about 15 min)
-	$(PY) benches/lane.py lane --corner $(CORNER) --dcc $(DCC) --post $(POST) \
-	  --dir build/lane-dcc/$(CORNER)_dcc$(DCC)_post$(POST)
+extract: layout  ## the layout, then `signoff extract signoff/txout.toml txout`: build/extracted/txout.spice, the benches' default EXTRACTED (about 20 s)
+	signoff extract signoff/txout.toml txout
 
-model: $(PY)     ## bench model at CORNER: block simulations, then the logic trains on the model (a few minutes)
-	$(PY) benches/lane.py model --corner $(CORNER)
+build/extracted/txout.spice: $(TXOUT_SRC)
+	$(MAKE) extract
+
+layout-png: layout ## docs/layout_txout.png from build/layout/txout.gds (KLayout's Python module, under PYTHON_EXE)
+	$${PYTHON_EXE:?PYTHON_EXE must name the Python that has KLayout's module} docs/plot_layout.py
+
+lane: $(PY) $(XDEP)      ## at CORNER (default typical): block simulations, training on the model, the whole transistor lane at the codes found, its far-end eye PNG (about 17 min)
+	$(PY) benches/lane.py lane --corner $(CORNER) $(XTX) --plot docs/eye_$(CORNER).png
+
+lane-dcc: $(PY) $(XDEP)  ## the whole transistor lane at CORNER with fixed codes DCC (default 16) and POST (default 12), no training (about 15 min)
+	$(PY) benches/lane.py lane --corner $(CORNER) --dcc $(DCC) --post $(POST) $(XTX) \
+	  --dir build/lane-dcc/$(CORNER)_dcc$(DCC)_post$(POST)$(if $(EXTRACTED),_extracted)
+
+model: $(PY) $(XDEP)     ## bench model at CORNER: block simulations, then the logic trains on the model (a few minutes)
+	$(PY) benches/lane.py model --corner $(CORNER) $(XTX)
 
 sweep-post: $(PY) ## far-end eye at every post-tap code 0..15, output stage with its front end stood in, at CORNER (16 runs; not timed in this tree)
 	@set -e; for c in $$(seq 0 15); do echo "== post-tap code $$c"; \
 	  $(PY) benches/lane.py lane --frontend-standin --corner $(CORNER) --dcc 16 --post $$c \
 	    --dir build/sweep-post/$(CORNER)/post$$c | grep -E '^(eye_height_mv|eye_width_ui|prbs_errors) '; done
 
-levels: $(PY)    ## bench levels (RLM at the pad, post tap off) at CORNER, outside signoff (under a minute)
-	$(PY) benches/txout_bench.py levels --corner $(CORNER)
+levels: $(PY) $(XDEP)    ## bench levels (RLM at the pad, post tap off) at CORNER, outside signoff (under a minute)
+	$(PY) benches/txout_bench.py levels --corner $(CORNER) $(XTX)
 
-taps: $(PY)      ## bench taps (de-emphasis at every post-tap code) at CORNER, outside signoff (about a minute)
-	$(PY) benches/txout_bench.py taps --corner $(CORNER)
+taps: $(PY) $(XDEP)      ## bench taps (de-emphasis at every post-tap code) at CORNER, outside signoff (about a minute)
+	$(PY) benches/txout_bench.py taps --corner $(CORNER) $(XTX)
 
 rtl: $(PY)       ## the logic: Verilator lint and unit checks in Icarus, then the Icarus reset test (seconds)
 	$(PY) -m pytest -q tests/test_rtl.py

@@ -7,13 +7,23 @@
     python3 benches/lane.py lane --standin             # whole-transmitter stand-in (tests)
     python3 benches/lane.py lane --frontend-standin    # transistor output stage and bias only
     python3 benches/lane.py lane --dir D --remeasure   # measure and plot the wave of an earlier run in D
+    python3 benches/lane.py lane --corner C --extracted build/extracted/txout.spice   # drawn txout
 
 Each mode reads as inputs, deck, simulate, measure, report.
 
 Inputs. Under signoff the script reads $SIGNOFF_HEADER (models of the corner),
-$SIGNOFF_NETLIST (the leaf cells), $SIGNOFF_VDD and works in $SIGNOFF_DIR.
-Outside signoff it writes the header with benches/corners.py and takes the
-cells that signoff/lane.toml lists from spice/.
+$SIGNOFF_NETLIST, $SIGNOFF_VDD and works in $SIGNOFF_DIR. Benches lane, model and
+duty name the leaf cells they instantiate and txout (signoff/lane.toml), so the
+output stage comes from $SIGNOFF_NETLIST alone: the extraction of the drawn
+stage (capacitance only), or with `signoff sim --schematic` spice/txout.sp with
+its children; no deck of this script includes a spice/ file of txout's.
+Outside signoff it writes the header with benches/corners.py and the cell
+netlist with benches/config.py (write_netlist()): every leaf cell of
+signoff/lane.toml from spice/, then txout once, from spice/txout.sp
+(schematic), or with --extracted PATH from that extracted netlist (for example
+build/extracted/txout.spice, written by `make extract`) in its place. Every run
+prints a comment line `# txout netlist: schematic` or `# txout netlist:
+extracted ...` (not a figure: the figure parsers skip '#' lines).
 
 Model (both modes). The block simulations of benches/model.py run at the corner
 on the same cells, the real RTL trains on the real-number model with their
@@ -21,8 +31,8 @@ parameters, and the codes it found (DCC trim, post tap) are printed with the
 word clocks it took (model.train_cycles) and whether it flagged the closed
 channel (model.closed_channel_flagged).
 
-Lane (mode lane). One ngspice deck: models, cells, spice/txout.sp,
-spice/lane.sp, the channel and the far end, the bench sources; the lane runs
+Lane (mode lane). One ngspice deck: models, the cell netlist (txout among its
+cells), spice/lane.sp, the channel and the far end, the bench sources; the lane runs
 at the codes the logic found. ngspice runs once with one thread and saves only
 the vectors the measurement reads: the far-end differential voltage, the pads,
 the lane's supply current, the reference pin, dd_up, the eight serialiser
@@ -57,7 +67,7 @@ proves the deck, the channel, the slicer, the alignment and the compare without
 transistors. It is a bench and test fixture, never part of the IP.
 
 The front-end stand-in (--frontend-standin) keeps the transistor output stage
-(spice/txout.sp) and bias, and replaces what drives them (serialisers, retimers,
+(txout from the cell netlist) and bias, and replaces what drives them (serialisers, retimers,
 pulse generator, clock path) by PWL sources through 100 ohm with 40 ps edges,
 timed as the timing plan says: stream q changes at q x 250 ps within each 1 ns,
 pulse k is high from (k+1) x 250 ps. It is the step between the two; `make
@@ -196,7 +206,8 @@ def deck(header, netlist, vdd, tend, symbols, standin=False, post=None, frontend
     s = ["* Adsteer lane bench: PRBS7 at 4 GBd through pads and channel\n",
          inc(header)]
     if not standin:
-        s += [inc(netlist), inc(os.path.join(ROOT, "spice", "txout.sp"))]
+        # the cell netlist holds txout: $SIGNOFF_NETLIST, or the one inputs() wrote
+        s.append(inc(netlist))
     if not standin and not frontend:
         s.append(inc(os.path.join(ROOT, "spice", "lane.sp")))
     s += [inc(os.path.join(HERE, "channel", "channel.sp")), inc(os.path.join(HERE, "farend.sp"))]
@@ -383,9 +394,9 @@ class Run:
     """Where a bench run works and what it simulates: corner, supply, model
     header, cell netlist, run folder."""
 
-    def __init__(self, corner, vdd, header, netlist, work, signoff):
+    def __init__(self, corner, vdd, header, netlist, work, signoff, txout="schematic"):
         self.corner, self.vdd, self.header, self.netlist = corner, vdd, header, netlist
-        self.work, self.signoff = work, signoff
+        self.work, self.signoff, self.txout = work, signoff, txout
 
 
 def say(msg):
@@ -396,11 +407,20 @@ def say(msg):
 def inputs(a):
     """The run's corner, models and cells: signoff's, or written here outside it."""
     if os.environ.get("SIGNOFF_DIR") and not a.corner:
+        if a.extracted:
+            sys.exit("lane bench: under signoff txout comes from $SIGNOFF_NETLIST; "
+                     "--extracted is for runs outside it")
+        try:
+            netlist, kind = config.bench_netlist(os.environ["SIGNOFF_NETLIST"],
+                                                 os.environ["SIGNOFF_DIR"])
+        except (OSError, config.ConfigError) as e:
+            sys.exit(f"lane bench: {e}")
         return Run(os.environ.get("SIGNOFF_CORNER", "?"), float(os.environ["SIGNOFF_VDD"]),
-                   os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
-                   os.environ["SIGNOFF_DIR"], True)
+                   os.environ["SIGNOFF_HEADER"], netlist, os.environ["SIGNOFF_DIR"], True,
+                   f"{kind}, from $SIGNOFF_NETLIST")
     corner = a.corner or "tt_1v80_25C"
-    tag = "_standin" if a.standin else "_frontend" if a.frontend_standin else ""
+    tag = ("_standin" if a.standin else "_frontend" if a.frontend_standin else "") + (
+        "_extracted" if a.extracted else "")
     work = os.path.abspath(a.dir or os.path.join(ROOT, "build", "lane", corner + tag))
     os.makedirs(work, exist_ok=True)
     header = os.path.join(work, "header.spice")
@@ -408,12 +428,19 @@ def inputs(a):
         with open(header, "w") as f:
             f.write(corners.header(corner))
     netlist = os.path.join(work, "cells.spice")
+    kind = "schematic"
+    if a.standin:
+        kind = "none (the stand-in transmitter)"
     if not a.remeasure:
-        with open(netlist, "w") as f:
-            for c in config.cells():
-                with open(os.path.join(ROOT, "spice", c + ".sp")) as g:
-                    f.write(g.read() + "\n")
-    return Run(corner, corners.CORNERS[corner][1], header, netlist, work, False)
+        try:
+            label = config.write_netlist(netlist, a.extracted)
+        except (config.ConfigError, OSError) as e:
+            sys.exit(f"lane bench: {e}")
+        kind = kind if a.standin else label
+    elif os.path.exists(netlist):
+        with open(netlist) as f:
+            kind = kind if a.standin else config.netlist_kind(f.read())
+    return Run(corner, corners.CORNERS[corner][1], header, netlist, work, False, kind)
 
 
 def model_stage(run, closed):
@@ -479,10 +506,16 @@ def main():
                     help="DCC code; outside signoff only, with --post: no training")
     ap.add_argument("--remeasure", action="store_true",
                     help="measure (and plot) the wave.txt of an earlier run in --dir, without ngspice")
+    ap.add_argument("--extracted", default=None, metavar="PATH",
+                    help="outside signoff: this extracted txout netlist (e.g. "
+                         "build/extracted/txout.spice) in place of spice/txout.sp")
     a = ap.parse_args()
     if a.remeasure and not a.dir:
         sys.exit("lane bench: --remeasure needs the --dir of the earlier run")
+    if a.extracted and a.standin:
+        sys.exit("lane bench: the stand-in transmitter holds no txout, so --extracted does not apply")
     run = inputs(a)
+    print(f"# txout netlist: {run.txout}", flush=True)
     if run.signoff and (a.post is not None or a.dcc is not None):
         sys.exit("lane bench: under signoff the codes come from the logic, not from options")
     if a.mode == "duty":
@@ -564,7 +597,7 @@ def main():
     lines += lane_lines(r, a, run.corner, dcc, post)
     report(lines, run, "figures_remeasured.txt" if a.remeasure else "figures.txt")
     if a.plot:
-        kind = "stand-in transmitter" if a.standin else "transistor lane, schematic with wire loads"
+        kind = "stand-in transmitter" if a.standin else f"transistor lane, txout {run.txout}"
         plot_eye(r, a.plot, f"far-end eye, bench lane, {run.corner}, DCC code {dcc}, post-tap code {post}\n"
                  f"{kind}; {r['bits']} bits, {r['errors']} errors")
 

@@ -9,13 +9,20 @@
     python3 benches/model.py model                            # under signoff (bench model)
 
 Under signoff ($SIGNOFF_DIR set, no --corner) the script reads $SIGNOFF_HEADER,
-$SIGNOFF_NETLIST and $SIGNOFF_VDD and works in $SIGNOFF_DIR; outside it writes the
-corner's header with benches/corners.py and takes the cells from spice/, and works
-in build/model/CORNER.
+$SIGNOFF_NETLIST and $SIGNOFF_VDD and works in $SIGNOFF_DIR; the output stage
+txout is one of the bench's cells there (signoff/lane.toml): its extraction, or
+with `signoff sim --schematic` spice/txout.sp with its children, and no deck
+here includes a spice/ file of txout's. Outside signoff it writes the corner's
+header with benches/corners.py and the cell netlist with benches/config.py
+(write_netlist(): every leaf cell from spice/, then txout once, from
+spice/txout.sp or with --extracted PATH from that extracted netlist in its
+place), and works in build/model/CORNER. Each run prints the comment line
+`# txout netlist: schematic` or `# txout netlist: extracted ...`.
 
 What it does:
   characterise(header, netlist, vdd, workdir)
-      short ngspice decks of the output stage (spice/txout.sp with bias; streams,
+      short ngspice decks of the output stage (txout from the cell netlist, with
+      bias; streams,
       pulses and codes from bench sources through 100 ohm / 1 kohm with 40 ps
       edges; pads loaded with 50 ohm and 200 fF), an ac run of the pad, and the
       channel's step response from the pad current to the far end (with the pad
@@ -58,7 +65,6 @@ from lanemeas import eye, pam4, prbs, spicedata  # noqa: E402
 from spicerun import SpiceError, figures, run as spice_run  # noqa: E402,F401
 
 MODEL_DIR = os.path.join(ROOT, "model")
-CELLS = tuple(config.cells())    # the leaf cells signoff/lane.toml lists
 
 # ---- bench constants of the characterisation ---------------------------------
 UI_S = 250e-12            # one PAM4 symbol at 4 GBd
@@ -117,7 +123,6 @@ def tran_deck(header, netlist, vdd):
     s = ["* model characterisation: output stage (txout + bias), levels, edges, post codes\n",
          "* ---- models and cells\n",
          f".include {header}\n.include {netlist}\n",
-         f".include {os.path.join(ROOT, 'spice', 'txout.sp')}\n",
          "* ---- sources\n",
          f"Vdd vdd 0 {vdd}\nIref 0 iref {IREF_A:g}\n"]
     # stream q of 1 ns slot n carries symbol 4n + q; it changes at T_BASE + n ns +
@@ -166,11 +171,13 @@ quit
 
 def ac_deck(header, netlist, vdd):
     """The pad seen from outside: txout at a static level (+3 on pulse p0, code 0),
-    a differential ac current into the pads; the termination alone at 1 mA DC; the
-    bias voltages."""
+    a differential ac current into the pads; the termination alone at 1 mA DC (a
+    second txout with every input, bias and tail off, so that the drawn
+    termination is the one measured once txout is extracted: term is not a cell
+    of its own in the netlist then); the bias voltages."""
     s = ["* model characterisation: pad impedance, termination, bias\n",
+         "* ---- models and cells (txout from the cell netlist)\n",
          f".include {header}\n.include {netlist}\n",
-         f".include {os.path.join(ROOT, 'spice', 'txout.sp')}\n",
          f"Vdd vdd 0 {vdd}\nIref 0 iref {IREF_A:g}\n"]
     for q in range(4):
         for nm, v in ((f"m{q}", 1), (f"m{q}b", 0), (f"l{q}", 1), (f"l{q}b", 0)):
@@ -187,8 +194,10 @@ def ac_deck(header, netlist, vdd):
              "* pads held at their DC level by 50 ohm through 1 H (open at ac)\n"
              f"Lfp padp fpx 1\nRfp fpx vdd {RFAR_OHM:g}\nLfn padn fnx 1\nRfn fnx vdd {RFAR_OHM:g}\n"
              "Iap 0 padp dc 0 ac 1\nIan padn 0 dc 0 ac 1\n"
-             "* the termination alone, 1 mA out of each pad\n"
-             "Xterm2 tp tn vdd term\nItp tp 0 1m\nItn tn 0 1m\n")
+             "* the termination alone, 1 mA out of each pad: a second output stage with\n"
+             "* its streams, pulses, code, biases (so every mux and cell tail) at 0 V\n"
+             "Xtx2 " + " ".join(["0"] * 38) + "\n+ tp tn vdd 0 txout\n"
+             "Itp tp 0 1m\nItn tn 0 1m\n")
     s.append(f""".control
 set num_threads=1
 op
@@ -824,19 +833,21 @@ def codes_failing(trace_path, fe_path):
 
 
 # ---- the whole flow of one corner ------------------------------------------------------
-def corner_setup(corner, work):
-    """Header and cells of a corner outside signoff (paths), and its vdd."""
+def corner_setup(corner, work, extracted=None):
+    """Header and cells of a corner outside signoff (paths), its vdd, and which
+    txout netlist the cells hold: every leaf cell from spice/, then txout once
+    (benches/config.py, write_netlist()): spice/txout.sp, or the extracted
+    netlist at 'extracted' in its place. A missing file raises."""
     os.makedirs(work, exist_ok=True)
     header = os.path.join(work, "header.spice")
     with open(header, "w") as f:
         f.write(corners.header(corner))
     netlist = os.path.join(work, "cells.spice")
-    with open(netlist, "w") as f:
-        for c in CELLS:
-            path = os.path.join(ROOT, "spice", c + ".sp")
-            with open(path) as g:            # a missing cell file fails here
-                f.write(g.read() + "\n")
-    return header, netlist, corners.CORNERS[corner][1]
+    try:
+        label = config.write_netlist(netlist, extracted)
+    except config.ConfigError as e:
+        raise ModelError(str(e))
+    return header, netlist, corners.CORNERS[corner][1], label
 
 
 def all_params(header, netlist, vdd, workdir, duty_in_pct=50.0, run_clockpath=True):
@@ -995,19 +1006,32 @@ def main(argv=None):
                     help="placeholder DCC table and detector (no clock-path simulation)")
     ap.add_argument("--write-typical", action="store_true",
                     help="write model/params_tt.txt from a characterisation at tt_1v80_25C")
+    ap.add_argument("--extracted", default=None, metavar="PATH",
+                    help="outside signoff: this extracted txout netlist (e.g. "
+                         "build/extracted/txout.spice) in place of spice/txout.sp")
     a = ap.parse_args(argv)
     cpu0 = time.process_time()
-    if os.environ.get("SIGNOFF_DIR") and not a.corner:
-        work = os.environ["SIGNOFF_DIR"]
-        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-        vdd = float(os.environ["SIGNOFF_VDD"])
-        corner = os.environ.get("SIGNOFF_CORNER", "?")
-        duty = float(os.environ.get("SIGNOFF_DUTY_IN_PCT", a.duty or 50.0))
-    else:
-        corner = a.corner or "tt_1v80_25C"
-        work = os.path.abspath(a.dir or os.path.join(ROOT, "build", "model", corner))
-        header, netlist, vdd = corner_setup(corner, work)
-        duty = a.duty if a.duty is not None else 50.0
+    try:
+        if os.environ.get("SIGNOFF_DIR") and not a.corner:
+            if a.extracted:
+                raise ModelError("under signoff txout comes from $SIGNOFF_NETLIST; --extracted "
+                                 "is for runs outside it")
+            work = os.environ["SIGNOFF_DIR"]
+            header = os.environ["SIGNOFF_HEADER"]
+            netlist, txout = config.bench_netlist(os.environ["SIGNOFF_NETLIST"], work)
+            txout += ", from $SIGNOFF_NETLIST"
+            vdd = float(os.environ["SIGNOFF_VDD"])
+            corner = os.environ.get("SIGNOFF_CORNER", "?")
+            duty = float(os.environ.get("SIGNOFF_DUTY_IN_PCT", a.duty or 50.0))
+        else:
+            corner = a.corner or "tt_1v80_25C"
+            work = os.path.abspath(a.dir or os.path.join(ROOT, "build", "model", corner))
+            header, netlist, vdd, txout = corner_setup(corner, work, a.extracted)
+            duty = a.duty if a.duty is not None else 50.0
+    except (ModelError, config.ConfigError, OSError, KeyError, ValueError) as e:
+        print(f"model bench: {e}", file=sys.stderr)
+        return 1
+    print(f"# txout netlist: {txout}", flush=True)
     try:
         if a.write_typical:
             if corner != "tt_1v80_25C":
@@ -1020,10 +1044,12 @@ def main(argv=None):
                 p[f"resp_{name}_file"] = os.path.relpath(dst, ROOT)
             out = os.path.join(MODEL_DIR, "params_tt.txt")
             cmd = "python3 benches/model.py --corner tt_1v80_25C --write-typical" + (
-                " --no-clockpath" if a.no_clockpath else "")
+                " --no-clockpath" if a.no_clockpath else "") + (
+                f" --extracted {os.path.relpath(os.path.abspath(a.extracted), ROOT)}"
+                if a.extracted else "")
             write_params(p, out, f"GENERATED by `{cmd}` (block simulations at tt_1v80_25C, "
-                         f"duty in {duty:g} %); do not edit. Run from the project root (the "
-                         "response files are named from it)."
+                         f"duty in {duty:g} %, txout netlist: {txout}); do not edit. Run from "
+                         "the project root (the response files are named from it)."
                          + (" The clock-path figures are placeholders (clockpath_placeholder 1)."
                             if a.no_clockpath else ""))
             print(f"wrote {out}")

@@ -1,20 +1,33 @@
 """Transistor benches of the output stage at the pad: `levels` (RLM) and `taps`
-(de-emphasis at each post-tap code).
+(de-emphasis at each post-tap code), and the generator of the plain RLM deck of
+signoff/txout.toml.
 
     python3 benches/txout_bench.py levels                      # under signoff
     python3 benches/txout_bench.py taps --corner ss_1v71_85C   # outside, build/bench/taps/CORNER
     python3 benches/txout_bench.py levels --corner tt_1v80_25C --seed 3   # mismatch sample 3
+    python3 benches/txout_bench.py levels --corner tt_1v80_25C --extracted build/extracted/txout.spice
+    python3 benches/txout_bench.py rlm-deck                    # writes benches/txout_rlm.sp
 
-Under signoff the script reads $SIGNOFF_HEADER (the corner's models; for a
-mismatch sample the kit's mismatch section and the seed), $SIGNOFF_NETLIST (the
-listed leaf cells), $SIGNOFF_VDD, and works in $SIGNOFF_DIR. Outside signoff it
-writes the header with benches/corners.py (with --seed N: the kit's mismatch
-switch MC_MM_SWITCH = 1 and `.option seed=N`) and the leaf cells that
-signoff/lane.toml lists, from spice/, into build/bench/MODE/CORNER[_seedN].
+Which netlist of the output stage a run uses:
+- Under signoff the script reads $SIGNOFF_HEADER (the corner's models; for a
+  mismatch sample the kit's mismatch section and the seed), $SIGNOFF_NETLIST,
+  $SIGNOFF_VDD, and works in $SIGNOFF_DIR. Benches levels and taps name bias and
+  txout as their cells (signoff/lane.toml), so txout comes from $SIGNOFF_NETLIST
+  alone: the extraction of the drawn stage (capacitance only), or with
+  `signoff sim --schematic` spice/txout.sp with its children. The deck includes
+  no spice/ file of its own.
+- Outside signoff it writes the header with benches/corners.py (with --seed N:
+  the kit's mismatch switch MC_MM_SWITCH = 1 and `.option seed=N`) and the cell
+  netlist (benches/config.py, write_netlist()): every leaf cell of
+  signoff/lane.toml from spice/, then txout once, from spice/txout.sp
+  (schematic), or with --extracted PATH from that extracted netlist in its place,
+  into build/bench/MODE/CORNER[_seedN][_extracted].
+Each run prints a comment line `# txout netlist: schematic` or `# txout netlist:
+extracted ...` (not a figure; the figure parsers skip '#' lines).
 
 The deck, one ngspice transient a mode (benches/spicerun.py: one thread):
-- models and cells, spice/txout.sp (four cmlmux4, three icell, postcell, term,
-  cw_* wire loads), spice/bias.sp fed by a 100 uA bench reference current;
+- models and the cell netlist: txout (four cmlmux4, three icell, postcell,
+  term) and bias fed by a 100 uA bench reference current;
 - the pads loaded as in the lane: benches/channel/channel.sp's `channel` (200 fF pads at
   both ends) into benches/farend.sp's 50 ohm to a far-end supply at vdd;
 - the 16 stream pins driven by bench PWL sources through 100 ohm with 40 ps
@@ -49,8 +62,17 @@ Patterns (levels held in whole UI; symbol n goes out on pulse n mod 4):
 Measurements: benches/lanemeas/levels.py (edges found on the waveform; the
 settled window ends where the next edge starts).
 
+The plain deck benches/txout_rlm.sp (rlm-deck, rlm_deck()): the same stage,
+drive, load and levels pattern, with `{vdd}` for the supply, bias, channel and
+far end included through $ROOT, and the four levels averaged over fixed windows
+(rlm_windows(): each ends where the next level's pulse source starts to rise);
+it prints rlm = number for the row of signoff/txout.toml.
+
 Prints `name = value` lines: levels: rlm, level_v0_mv .. level_v3_mv,
-level_v0_after_v3_mv; taps: deemph_range_db, monotonic_steps, de_code00_db ..
+level_v0_after_v3_mv, and the main MSB mux's differential output inside txout
+(v(xtx.mo_p) - v(xtx.mo_n), a net of both the schematic and the extraction):
+mux_swing_mv, mux_rise_ps, mux_fall_ps (20-80 %, benches/lanemeas/swing.py);
+taps: deemph_range_db, monotonic_steps, de_code00_db ..
 de_code15_db, vpeak_code00_mv .., vsettled_code00_mv ... Exits non-zero when
 ngspice fails, prints an error, or a figure can't be read.
 """
@@ -66,6 +88,7 @@ import config  # noqa: E402
 import corners  # noqa: E402
 from lanemeas import levels as lv  # noqa: E402
 from lanemeas import pam4, spicedata  # noqa: E402
+from lanemeas import swing as sw  # noqa: E402
 from spicerun import SpiceError, run  # noqa: E402
 
 # ---- parameters of the bench -------------------------------------------------
@@ -117,13 +140,21 @@ def t_pad(n):
     return T_BASE + (n + 1) * UI + DP
 
 
+def level(vdd, x):
+    """Source value x (0 or 1) times the supply: a number, or with vdd a
+    parameter name (the plain deck's 'vdd') the expression {vdd}."""
+    if isinstance(vdd, str):
+        return "0" if x == 0 else "{" + vdd + "}" if x == 1 else "{" + f"{x:g}*{vdd}" + "}"
+    return f"{vdd * x:.4g}"
+
+
 def pwl(name, node, vals, times, vdd, rsrc):
     """A bench source stepping to vals[k] at times[k] (40 ps edges) through rsrc."""
-    pts = [(0.0, vdd * vals[0])]
+    pts = [(0.0, vals[0])]
     for k in range(1, len(vals)):
         if vals[k] != vals[k - 1]:
-            pts += [(times[k], vdd * vals[k - 1]), (times[k] + EDGE, vdd * vals[k])]
-    body = " ".join(f"{t:.6e} {x:.4g}" for t, x in pts)
+            pts += [(times[k], vals[k - 1]), (times[k] + EDGE, vals[k])]
+    body = " ".join(f"{t:.6e} {level(vdd, x)}" for t, x in pts)
     return f"V{name} {name}_s 0 pwl({body})\nR{name} {name}_s {node} {rsrc}\n"
 
 
@@ -147,7 +178,7 @@ def pulse_sources(vdd):
     width = UI + DF - DP            # at the 50 % crossings, as pulsegen gives it
     for k in range(4):
         t0 = T_BASE + (k + 1) * UI + DP - EDGE / 2
-        s.append(f"Vp{k} p{k}_s 0 pulse(0 {vdd} {t0:.6e} {EDGE:.3e} {EDGE:.3e} "
+        s.append(f"Vp{k} p{k}_s 0 pulse(0 {level(vdd, 1)} {t0:.6e} {EDGE:.3e} {EDGE:.3e} "
                  f"{width - EDGE:.6e} {T1G:.6e})\nRp{k} p{k}_s p{k} {RSRC}\n")
     return "".join(s)
 
@@ -161,19 +192,18 @@ def code_sources(vdd, codes, times):
                    for i in range(15))
 
 
-def deck(header, netlist, vdd, runs, codes, code_times, tend):
+def stage(vdd, runs, codes, code_times):
+    """Supplies, bench sources, bias, the output stage and its loads (channel and
+    far end) of a pattern: the part every deck of this bench shares. vdd is the
+    supply in volts, or the name of the parameter that holds it."""
     syms = symbols_of(runs)
-    inc = lambda p: f".include {p}\n"   # noqa: E731
     ms = " ".join(f"m{q} m{q}b" for q in range(4))
     ls = " ".join(f"l{q} l{q}b" for q in range(4))
     t = " ".join(f"t{i}" for i in range(15))
+    sup = level(vdd, 1)
     return "".join([
-        "* Adsteer output stage at the pad: txout, bias, channel and far end\n",
-        "* ---- models and cells\n",
-        inc(header), inc(netlist), inc(os.path.join(ROOT, "spice", "txout.sp")),
-        inc(os.path.join(HERE, "channel", "channel.sp")), inc(os.path.join(HERE, "farend.sp")),
         "* ---- supplies: the stage's own, the far end's\n",
-        f"Vdd vdd 0 {vdd}\nVtt vtt 0 {vdd}\n",
+        f"Vdd vdd 0 {sup}\nVtt vtt 0 {sup}\n",
         "* ---- sources: streams and pulses as the retimers and pulsegen deliver them\n",
         stream_sources(vdd, syms), pulse_sources(vdd),
         "* ---- post-tap code through 1 kohm\n",
@@ -182,7 +212,19 @@ def deck(header, netlist, vdd, runs, codes, code_times, tend):
         "Xbias iref vbn vbc vbm vdd 0 bias\n",
         f"* ---- the output stage and its loads\nXtx {ms} {ls}\n+ p0 p1 p2 p3 {t}\n"
         f"+ vbn vbc vbm padp padn vdd 0 txout\n",
-        "Xch padp padn fp fn 0 channel\nXfe fp fn vtt farend\n",
+        "Xch padp padn fp fn 0 channel\nXfe fp fn vtt farend\n"])
+
+
+def deck(header, netlist, vdd, runs, codes, code_times, tend):
+    """The bench's own deck: the model header, the cell netlist (txout among its
+    cells: $SIGNOFF_NETLIST, or the one setup() wrote), channel, far end, stage()."""
+    inc = lambda p: f".include {p}\n"   # noqa: E731
+    return "".join([
+        "* Adsteer output stage at the pad: txout, bias, channel and far end\n",
+        "* ---- models and cells (txout from the cell netlist, never from spice/ here)\n",
+        inc(header), inc(netlist),
+        inc(os.path.join(HERE, "channel", "channel.sp")), inc(os.path.join(HERE, "farend.sp")),
+        stage(vdd, runs, codes, code_times),
         f"""* ---- analysis
 .control
 set num_threads=1
@@ -190,11 +232,111 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=7
 tran 1p {tend:.6e} 0 {TSTEP_MAX:.3e}
-wrdata wave.txt v(padp) v(padn)
+wrdata wave.txt v(padp) v(padn) v(xtx.mo_p) v(xtx.mo_n)
 quit
 .endc
 .end
 """])
+
+
+# ---- the plain RLM deck of signoff/txout.toml (benches/txout_rlm.sp) ---------
+RLM_DECK = os.path.join(HERE, "txout_rlm.sp")
+RLM_GENERATOR = "python3 benches/txout_bench.py rlm-deck"
+RLM_TAIL = 50e-12         # s simulated after the last window
+
+
+def rlm_windows():
+    """[(level, t_from, t_to)] of the four read levels -3, -1, +1, +3 of the
+    levels pattern, fixed times for a deck that can't search for edges.
+
+    Run r of LEVEL_RUNS starts at symbol n_r (the UI of the runs before it); its
+    last symbol ends where run r+1's first symbol n_(r+1) begins. That symbol's
+    pulse is high from t_pad(n_(r+1)) on, at its 50 % crossing, and its bench
+    source starts to rise EDGE/2 earlier. Nothing that the pad's next level
+    rests on moves before that, so each window ends there,
+    t_to = t_pad(n_(r+1)) - EDGE/2, and reads the last WINDOW_UI before it."""
+    starts = [0]
+    for _, n in LEVEL_RUNS:
+        starts.append(starts[-1] + n)
+    out = []
+    for r in LEVEL_READ:
+        lvl, n = LEVEL_RUNS[r]
+        if n < lv.MIN_HOLD_UI:
+            raise ValueError(f"run {r} is held {n} UI, under the {lv.MIN_HOLD_UI} UI a read needs")
+        t_to = t_pad(starts[r + 1]) - EDGE / 2
+        out.append((lvl, t_to - lv.WINDOW_UI * UI, t_to))
+    if [w[0] for w in out] != [-3, -1, 1, 3]:
+        raise ValueError("the read runs of LEVEL_RUNS are not -3, -1, +1, +3")
+    return out
+
+
+def rlm_deck():
+    """Text of the plain ngspice deck benches/txout_rlm.sp: bench levels' drive,
+    load and pattern (post tap off), the four settled levels averaged over the
+    fixed windows of rlm_windows(), and rlm = 3 min(gap) / (V3 - V0)."""
+    runs, codes, times, _ = plan("levels")
+    win = rlm_windows()
+    tend = win[-1][2] + RLM_TAIL
+    names = ["v0", "v1", "v2", "v3"]
+    wtxt = "\n".join(f"*   {nm} (level {lvl:+d}): {a * 1e9:.4f} .. {b * 1e9:.4f} ns"
+                     for nm, (lvl, a, b) in zip(names, win))
+    meas = "let vpad = v(padp) - v(padn)\n" + "".join(
+        f"meas tran {nm} avg vpad from={a:.6e} to={b:.6e}\n"
+                   for nm, (_, a, b) in zip(names, win))
+    return "".join([
+        "* txout RLM at the pad, post tap off: the output stage alone on bench levels' drive and load\n",
+        f"* GENERATED by `{RLM_GENERATOR}` (benches/txout_bench.py, rlm_deck()); do not\n",
+        "* edit: change the generator and run it again (tests/test_txout_plumbing.py checks\n",
+        "* that this file equals a fresh generation).\n",
+        "*\n",
+        "* Bench rlm of signoff/txout.toml, kind analog: signoff supplies the models, the\n",
+        "* corner's {vdd} and txout (the extraction of build/layout/txout.mag, or with\n",
+        "* --schematic spice/txout.sp and its children). bias is not a cell of that\n",
+        "* configuration: its schematic, the lane's channel and the far end come in by\n",
+        "* $ROOT, which signoff sets to the project's root.\n",
+        "*\n",
+        "* The drive, load and pattern are bench levels' (benches/txout_bench.py): streams\n",
+        f"* and pulses from bench PWL sources through {RSRC:g} ohm with {EDGE * 1e12:g} ps edges, timed by\n",
+        f"* TCQ = {TCQ * 1e12:g} ps, DP = {DP * 1e12:g} ps, DF = {DF * 1e12:g} ps (the typical corner's retimer and\n",
+        f"* pulse generator); t0..t14 low through {RCTL / 1e3:g} kohm (post tap off); {IREF * 1e6:g} uA into\n",
+        "* bias's iref; the pads into benches/channel/channel.sp and benches/farend.sp. The\n",
+        "* pattern is bench levels' (+3, +1, -1 as a preamble, then -3 x 12, -1, +1, +3 x 10\n",
+        "* UI, ...); the run stops after the +3 window.\n",
+        "*\n",
+        "* Windows: this deck can't search for edges, so each level is read over fixed\n",
+        f"* times. Symbol n's pulse crosses 50 % at t_pad(n) = {T_BASE * 1e9:g} ns + (n + 1) x {UI * 1e12:g} ps +\n",
+        "* DP; its bench source starts to rise EDGE/2 before that, and nothing the next\n",
+        "* level rests on moves earlier. A level held from symbol a to symbol b - 1 is\n",
+        "* read over the 2 UI that end at t_pad(b) - EDGE/2 (each level is held 10 or 12\n",
+        "* UI, at least the 8 UI of the figure's definition). Bench levels ends each\n",
+        "* window at the next edge's start found on the waveform instead, a pad\n",
+        "* latency later; the two figures compare. Windows (differential pad voltage):\n",
+        wtxt + "\n",
+        "* RLM = 3 x min(V3 - V2, V2 - V1, V1 - V0) / (V3 - V0).\n",
+        "\n",
+        "* ---- the cells that are not signoff's: bias, and the bench's channel and far end\n",
+        ".include $ROOT/spice/bias.sp\n",
+        ".include $ROOT/benches/channel/channel.sp\n",
+        ".include $ROOT/benches/farend.sp\n",
+        stage("vdd", runs, codes, times),
+        "* ---- analysis and figures; an inverted or dead stage (V3 <= V0), whose gaps\n",
+        "* and span are all negative, would read a high ratio: it prints rlm = -1\n",
+        ".control\n",
+        "set num_threads=1\n",
+        f"tran 1p {tend:.6e} 0 {TSTEP_MAX:.3e}\n",
+        meas,
+        "let g1 = v1 - v0\n",
+        "let g2 = v2 - v1\n",
+        "let g3 = v3 - v2\n",
+        "let gmin = g1\n",
+        "if g2 < gmin\n  let gmin = g2\nend\n",
+        "if g3 < gmin\n  let gmin = g3\nend\n",
+        "let span = v3 - v0\n",
+        "if span > 0\n  let rlm = 3 * gmin / span\nelse\n  let rlm = -1\nend\n",
+        'echo "rlm = $&rlm"\n',
+        "quit\n",
+        ".endc\n",
+        ".end\n"])
 
 
 def plan(mode):
@@ -216,17 +358,25 @@ def plan(mode):
     return runs, codes, times, tend
 
 
-def setup(mode, corner, seed, workdir):
-    """(header, netlist, vdd, workdir, corner) for a run under or outside signoff."""
+def setup(mode, corner, seed, workdir, extracted=None):
+    """(header, netlist, vdd, workdir, corner, txout) for a run under or outside
+    signoff; txout says which netlist of the output stage the run uses."""
     if os.environ.get("SIGNOFF_DIR") and not corner:
+        if extracted:
+            raise SystemExit("txout bench: under signoff txout comes from $SIGNOFF_NETLIST; "
+                             "--extracted is for runs outside it")
         try:
-            return (os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
+            netlist, kind = config.bench_netlist(os.environ["SIGNOFF_NETLIST"],
+                                                 os.environ["SIGNOFF_DIR"])
+            return (os.environ["SIGNOFF_HEADER"], netlist,
                     float(os.environ["SIGNOFF_VDD"]), os.environ["SIGNOFF_DIR"],
-                    os.environ.get("SIGNOFF_CORNER", "?"))
-        except (KeyError, ValueError) as e:
+                    os.environ.get("SIGNOFF_CORNER", "?"), f"{kind}, from $SIGNOFF_NETLIST")
+        except (KeyError, ValueError, OSError) as e:
             raise SystemExit(f"txout bench: signoff environment incomplete: {e}")
+        except config.ConfigError as e:
+            raise SystemExit(f"txout bench: {e}")
     corner = corner or "tt_1v80_25C"
-    tag = corner + (f"_seed{seed}" if seed is not None else "")
+    tag = corner + (f"_seed{seed}" if seed is not None else "") + ("_extracted" if extracted else "")
     work = workdir or os.path.join(ROOT, "build", "bench", mode, tag)
     os.makedirs(work, exist_ok=True)
     if seed is None:
@@ -237,11 +387,11 @@ def setup(mode, corner, seed, workdir):
     with open(header, "w") as f:
         f.write(text)
     netlist = os.path.join(work, "cells.spice")
-    with open(netlist, "w") as f:
-        for c in config.cells():
-            with open(os.path.join(ROOT, "spice", c + ".sp")) as g:
-                f.write(g.read() + "\n")
-    return header, netlist, corners.CORNERS[corner][1], work, corner
+    try:
+        kind = config.write_netlist(netlist, extracted)
+    except (config.ConfigError, OSError) as e:
+        raise SystemExit(f"txout bench: {e}")
+    return header, netlist, corners.CORNERS[corner][1], work, corner, kind
 
 
 def report_levels(res):
@@ -253,6 +403,21 @@ def report_levels(res):
     # the -3 level read a second time, 10 UI after the full-scale step from +3
     # (V0 above follows a one-level step, like V1 .. V3): the channel's slow tail
     print(f"level_v0_after_v3_mv = {1e3 * v0_again:.3f}")
+
+
+def report_mux(t, v):
+    """The main MSB mux's differential output (mo_p - mo_n inside txout): its
+    swing and mean 20-80 % rise and fall times (benches/lanemeas/swing.py), after
+    the preamble (from the first read run on), so schematic and extraction
+    can be compared."""
+    keep = t >= t_pad(sum(n for _, n in LEVEL_RUNS[:LEVEL_READ[0]]))
+    s, edges = sw.swing_and_edges(t[keep], v[keep])
+    rise, fall = sw.mean_edges(edges)
+    print(f"mux_swing_mv = {1e3 * s:.2f}")
+    if rise is None or fall is None:
+        raise sw.SwingError("the mux output has no complete rise or no complete fall")
+    print(f"mux_rise_ps = {1e12 * rise:.2f}")
+    print(f"mux_fall_ps = {1e12 * fall:.2f}")
 
 
 def report_taps(res):
@@ -274,18 +439,29 @@ def report_taps(res):
 
 def main(argv=None):
     ap = argparse.ArgumentParser()
-    ap.add_argument("mode", choices=["levels", "taps"])
+    ap.add_argument("mode", choices=["levels", "taps", "rlm-deck"])
     ap.add_argument("--corner", default=None, help="run outside signoff at this corner")
     ap.add_argument("--seed", type=int, default=None,
                     help="outside signoff: a mismatch sample with this seed")
     ap.add_argument("--dir", default=None)
     ap.add_argument("--timeout", type=float, default=1800)
+    ap.add_argument("--extracted", default=None, metavar="PATH",
+                    help="outside signoff: this extracted txout netlist (e.g. "
+                         "build/extracted/txout.spice) in place of spice/txout.sp")
+    ap.add_argument("--out", default=RLM_DECK, help="rlm-deck: where to write the deck")
     a = ap.parse_args(argv)
+    if a.mode == "rlm-deck":
+        with open(a.out, "w") as f:
+            f.write(rlm_deck())
+        print(f"wrote {a.out}")
+        return
     if a.seed is not None and not a.corner:
         a.corner = "tt_1v80_25C" if not os.environ.get("SIGNOFF_DIR") else None
         if a.corner is None:
             sys.exit("txout bench: --seed is for runs outside signoff (give --corner)")
-    header, netlist, vdd, work, corner = setup(a.mode, a.corner, a.seed, a.dir)
+    header, netlist, vdd, work, corner, txout = setup(a.mode, a.corner, a.seed, a.dir,
+                                                      a.extracted)
+    print(f"# txout netlist: {txout}")
     runs, codes, times, tend = plan(a.mode)
     wave = os.path.join(work, "wave.txt")
     if os.path.exists(wave):
@@ -293,16 +469,18 @@ def main(argv=None):
     try:
         run(deck(header, netlist, vdd, runs, codes, times, tend), work,
             name="txout_bench.sp", timeout_s=a.timeout)
-        w = spicedata.read_wrdata(wave, need=["v(padp)", "v(padn)"])
+        w = spicedata.read_wrdata(wave, need=["v(padp)", "v(padn)", "v(xtx.mo_p)",
+                                              "v(xtx.mo_n)"])
         res = lv.measure_runs(w["time"], w["v(padp)"] - w["v(padn)"], runs, t_pad(0), UI,
                               LAT_MAX)
         if a.mode == "levels":
             report_levels(res)
+            report_mux(w["time"], w["v(xtx.mo_p)"] - w["v(xtx.mo_n)"])
         else:
             report_taps(res)
-    except (SpiceError, spicedata.DataError, lv.LevelError) as e:
+    except (SpiceError, spicedata.DataError, lv.LevelError, sw.SwingError) as e:
         sys.exit(f"txout bench {a.mode} ({corner}): {e}")
-    print(f"# bench {a.mode}, corner {corner}, schematic with cw_* wire loads; run in {work}")
+    print(f"# bench {a.mode}, corner {corner}, txout {txout}; run in {work}")
 
 
 if __name__ == "__main__":

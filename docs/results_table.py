@@ -73,13 +73,21 @@ def source(row, netlists):
     if not nets:
         return "-"
     bench = row["figure"].split(".")[0]
+    # signoff's word "extracted" means the drawn cell (txout) came from its
+    # layout; the lane's other blocks stay schematics with spice/lane.sp's
+    # wire-load estimates
+    words = {"schematic": "schematic with wire loads",
+             "extracted": "output stage extracted (C only), other blocks schematic"}
+    said = ", ".join(words.get(n, n) for n in sorted(netlists))
     if "(model)" in row["about"]:
-        return f"model, its block simulations on the {nets}"
+        return f"model, its block simulations ({said})"
     if bench == "logic":
         return "the RTL on the typical-corner model"
     if row["name"] == "model_agreement":
-        return f"model against transistors ({nets})"
-    return f"transistors, {nets} with wire loads" if nets == "schematic" else f"transistors, {nets}"
+        return f"model against transistors ({said})"
+    if bench == "duty":
+        return "transistors, the clock path (schematic; no drawn block in its deck)"
+    return f"transistors, {said}"
 
 
 def table(run_dir, limits_path):

@@ -36,8 +36,11 @@ but add no line of their own to P_lane, which would count term's current twice.
 Where the currents come from. Five short ngspice transients at the corner, run
 one after another, each a slice of the lane built at run time from the instance
 lines of spice/lane.sp and spice/txout.sp (so the counts, port lists and loads
-are the lane's), with every counted block kind on its own supply source so its
-mean current is read apart. Instances that a slice holds only as the load of a
+are the lane's; txout's schematic holds no wire load, since the extraction of
+the drawn stage replaces its estimates under signoff, so the output slice
+carries lane.sp's cw_* loads alone and reads txout as its schematic), with
+every counted block kind on its own supply source so its mean current is read
+apart. Instances that a slice holds only as the load of a
 counted block stand on a load supply that is not read there.
 
   clock    counted: ckbuf on the four 1 GHz phases, dccbias, the four dcc at the
@@ -746,7 +749,8 @@ def report(b, n, corner, post, dcc, lane_pj=None, lane_corner=None, flow_power=N
     p_lane = sum(l.p_w for l in lines)
     e_lane = energy_pj_per_bit(p_lane)
     e_fe = energy_pj_per_bit(b["p_fe"])
-    out = [f"Adsteer energy budget at {corner} (schematic, wire-load estimates; post-tap "
+    out = [f"Adsteer energy budget at {corner} (schematic, lane.sp's wire-load estimates, "
+           f"none inside txout; post-tap "
            f"code {post}, DCC code {dcc}; E = P / 8 Gb/s)",
            "Currents: model/energy.py's ngspice slices of spice/lane.sp at this corner "
            "(build/energy/" + corner + "/SLICE/deck.sp; slice of each line in budget.csv).",

@@ -6,17 +6,19 @@
 *
 * Topology: an LVT NMOS switch pair on a cascoded NMOS tail. The tail is 15 equal
 * unit legs of 266.7 uA (cascode over tail device); the post cell uses the same
-* leg, so one vbn/vbc pair biases both. The legs are identical, so their middle
-* nodes are joined and each device group is one instance with m = 15 x fingers.
+* leg, so one vbn/vbc pair biases both. Each leg is its own stack with its own
+* middle node (mid0 .. mid14), as drawn: the layout interleaves the legs of the
+* three units and the post cell's slices over one array (layout/txout.tcl), so a
+* leg's cascode sits over its own tail and no wire joins the middle nodes.
 *
 *        outn          outp
 *         |             |
 *   inp -| xswn   xswp |- inn        switch pair, LVT, 12 x 3 um / 0.15 um
 *         '-----+-------'
 *               cs
-*   vbc -------| xcas                cascode, 15 legs x 6 x 4 um / 0.15 um
-*               mid
-*   vbn -------| xtail               tail, 15 legs x 9 x 4 um / 0.5 um
+*   vbc -------| xcas0..14           cascode, 15 legs x 6 x 4 um / 0.15 um
+*               mid0..14
+*   vbn -------| xtail0..14          tail, 15 legs x 9 x 4 um / 0.5 um
 *               |
 *              vss
 *
@@ -78,7 +80,6 @@
 
 .subckt icell inp inn outp outn vbn vbc vss
 * unit leg (shared with the post cell)
-.param nleg = 15
 .param lt = 0.5
 .param wt = 4
 .param mt = 9
@@ -94,9 +95,36 @@
 xswn outn inp cs vss sky130_fd_pr__nfet_01v8_lvt w={wsw} l={lsw} m={nsw} mult={nsw} ad={0.29*wsw} as={0.29*wsw} pd={2*(wsw+0.29)} ps={2*(wsw+0.29)}
 xswp outp inn cs vss sky130_fd_pr__nfet_01v8_lvt w={wsw} l={lsw} m={nsw} mult={nsw} ad={0.29*wsw} as={0.29*wsw} pd={2*(wsw+0.29)} ps={2*(wsw+0.29)}
 
-* cascodes of the 15 legs (mult = m: the kit's mismatch term sees the whole area)
-xcas cs vbc mid vss sky130_fd_pr__nfet_01v8 w={wc} l={lc} m={nleg*mc} mult={nleg*mc} ad={0.29*wc} as={0.29*wc} pd={2*(wc+0.29)} ps={2*(wc+0.29)}
-
-* tail devices of the 15 legs
-xtail mid vbn vss vss sky130_fd_pr__nfet_01v8 w={wt} l={lt} m={nleg*mt} mult={nleg*mt} ad={0.29*wt} as={0.29*wt} pd={2*(wt+0.29)} ps={2*(wt+0.29)}
+* the 15 legs, each a cascode over a tail (mult = m: the kit's mismatch term sees
+* each device's whole area)
+xcas0 cs vbc mid0 vss sky130_fd_pr__nfet_01v8 w={wc} l={lc} m={mc} mult={mc} ad={0.29*wc} as={0.29*wc} pd={2*(wc+0.29)} ps={2*(wc+0.29)}
+xtail0 mid0 vbn vss vss sky130_fd_pr__nfet_01v8 w={wt} l={lt} m={mt} mult={mt} ad={0.29*wt} as={0.29*wt} pd={2*(wt+0.29)} ps={2*(wt+0.29)}
+xcas1 cs vbc mid1 vss sky130_fd_pr__nfet_01v8 w={wc} l={lc} m={mc} mult={mc} ad={0.29*wc} as={0.29*wc} pd={2*(wc+0.29)} ps={2*(wc+0.29)}
+xtail1 mid1 vbn vss vss sky130_fd_pr__nfet_01v8 w={wt} l={lt} m={mt} mult={mt} ad={0.29*wt} as={0.29*wt} pd={2*(wt+0.29)} ps={2*(wt+0.29)}
+xcas2 cs vbc mid2 vss sky130_fd_pr__nfet_01v8 w={wc} l={lc} m={mc} mult={mc} ad={0.29*wc} as={0.29*wc} pd={2*(wc+0.29)} ps={2*(wc+0.29)}
+xtail2 mid2 vbn vss vss sky130_fd_pr__nfet_01v8 w={wt} l={lt} m={mt} mult={mt} ad={0.29*wt} as={0.29*wt} pd={2*(wt+0.29)} ps={2*(wt+0.29)}
+xcas3 cs vbc mid3 vss sky130_fd_pr__nfet_01v8 w={wc} l={lc} m={mc} mult={mc} ad={0.29*wc} as={0.29*wc} pd={2*(wc+0.29)} ps={2*(wc+0.29)}
+xtail3 mid3 vbn vss vss sky130_fd_pr__nfet_01v8 w={wt} l={lt} m={mt} mult={mt} ad={0.29*wt} as={0.29*wt} pd={2*(wt+0.29)} ps={2*(wt+0.29)}
+xcas4 cs vbc mid4 vss sky130_fd_pr__nfet_01v8 w={wc} l={lc} m={mc} mult={mc} ad={0.29*wc} as={0.29*wc} pd={2*(wc+0.29)} ps={2*(wc+0.29)}
+xtail4 mid4 vbn vss vss sky130_fd_pr__nfet_01v8 w={wt} l={lt} m={mt} mult={mt} ad={0.29*wt} as={0.29*wt} pd={2*(wt+0.29)} ps={2*(wt+0.29)}
+xcas5 cs vbc mid5 vss sky130_fd_pr__nfet_01v8 w={wc} l={lc} m={mc} mult={mc} ad={0.29*wc} as={0.29*wc} pd={2*(wc+0.29)} ps={2*(wc+0.29)}
+xtail5 mid5 vbn vss vss sky130_fd_pr__nfet_01v8 w={wt} l={lt} m={mt} mult={mt} ad={0.29*wt} as={0.29*wt} pd={2*(wt+0.29)} ps={2*(wt+0.29)}
+xcas6 cs vbc mid6 vss sky130_fd_pr__nfet_01v8 w={wc} l={lc} m={mc} mult={mc} ad={0.29*wc} as={0.29*wc} pd={2*(wc+0.29)} ps={2*(wc+0.29)}
+xtail6 mid6 vbn vss vss sky130_fd_pr__nfet_01v8 w={wt} l={lt} m={mt} mult={mt} ad={0.29*wt} as={0.29*wt} pd={2*(wt+0.29)} ps={2*(wt+0.29)}
+xcas7 cs vbc mid7 vss sky130_fd_pr__nfet_01v8 w={wc} l={lc} m={mc} mult={mc} ad={0.29*wc} as={0.29*wc} pd={2*(wc+0.29)} ps={2*(wc+0.29)}
+xtail7 mid7 vbn vss vss sky130_fd_pr__nfet_01v8 w={wt} l={lt} m={mt} mult={mt} ad={0.29*wt} as={0.29*wt} pd={2*(wt+0.29)} ps={2*(wt+0.29)}
+xcas8 cs vbc mid8 vss sky130_fd_pr__nfet_01v8 w={wc} l={lc} m={mc} mult={mc} ad={0.29*wc} as={0.29*wc} pd={2*(wc+0.29)} ps={2*(wc+0.29)}
+xtail8 mid8 vbn vss vss sky130_fd_pr__nfet_01v8 w={wt} l={lt} m={mt} mult={mt} ad={0.29*wt} as={0.29*wt} pd={2*(wt+0.29)} ps={2*(wt+0.29)}
+xcas9 cs vbc mid9 vss sky130_fd_pr__nfet_01v8 w={wc} l={lc} m={mc} mult={mc} ad={0.29*wc} as={0.29*wc} pd={2*(wc+0.29)} ps={2*(wc+0.29)}
+xtail9 mid9 vbn vss vss sky130_fd_pr__nfet_01v8 w={wt} l={lt} m={mt} mult={mt} ad={0.29*wt} as={0.29*wt} pd={2*(wt+0.29)} ps={2*(wt+0.29)}
+xcas10 cs vbc mid10 vss sky130_fd_pr__nfet_01v8 w={wc} l={lc} m={mc} mult={mc} ad={0.29*wc} as={0.29*wc} pd={2*(wc+0.29)} ps={2*(wc+0.29)}
+xtail10 mid10 vbn vss vss sky130_fd_pr__nfet_01v8 w={wt} l={lt} m={mt} mult={mt} ad={0.29*wt} as={0.29*wt} pd={2*(wt+0.29)} ps={2*(wt+0.29)}
+xcas11 cs vbc mid11 vss sky130_fd_pr__nfet_01v8 w={wc} l={lc} m={mc} mult={mc} ad={0.29*wc} as={0.29*wc} pd={2*(wc+0.29)} ps={2*(wc+0.29)}
+xtail11 mid11 vbn vss vss sky130_fd_pr__nfet_01v8 w={wt} l={lt} m={mt} mult={mt} ad={0.29*wt} as={0.29*wt} pd={2*(wt+0.29)} ps={2*(wt+0.29)}
+xcas12 cs vbc mid12 vss sky130_fd_pr__nfet_01v8 w={wc} l={lc} m={mc} mult={mc} ad={0.29*wc} as={0.29*wc} pd={2*(wc+0.29)} ps={2*(wc+0.29)}
+xtail12 mid12 vbn vss vss sky130_fd_pr__nfet_01v8 w={wt} l={lt} m={mt} mult={mt} ad={0.29*wt} as={0.29*wt} pd={2*(wt+0.29)} ps={2*(wt+0.29)}
+xcas13 cs vbc mid13 vss sky130_fd_pr__nfet_01v8 w={wc} l={lc} m={mc} mult={mc} ad={0.29*wc} as={0.29*wc} pd={2*(wc+0.29)} ps={2*(wc+0.29)}
+xtail13 mid13 vbn vss vss sky130_fd_pr__nfet_01v8 w={wt} l={lt} m={mt} mult={mt} ad={0.29*wt} as={0.29*wt} pd={2*(wt+0.29)} ps={2*(wt+0.29)}
+xcas14 cs vbc mid14 vss sky130_fd_pr__nfet_01v8 w={wc} l={lc} m={mc} mult={mc} ad={0.29*wc} as={0.29*wc} pd={2*(wc+0.29)} ps={2*(wc+0.29)}
+xtail14 mid14 vbn vss vss sky130_fd_pr__nfet_01v8 w={wt} l={lt} m={mt} mult={mt} ad={0.29*wt} as={0.29*wt} pd={2*(wt+0.29)} ps={2*(wt+0.29)}
 .ends icell

@@ -37,8 +37,8 @@
 *   substrate capacitance: the installed res_generic_po model has none. The drawn
 *     body (8 x 4 um x 32.8 um a pad) gives 111 fF of area and 51 fF of fringe
 *     capacitance to substrate (kit poly-over-field figures), 162 fF spread along
-*     each termination, 54 fF seen at the pad (C/3 of a line shorted at vdd); that
-*     estimate stands in spice/txout.sp as cw_termp / cw_termn until extraction.
+*     each termination, 54 fF seen at the pad (C/3 of a line shorted at vdd); the
+*     extraction of the drawn output stage (txout) carries it in its place.
 *
 * Bench: benches/blocks/term_tb.sp (DC resistance of each pad at 16 mA and at
 * 1 mA, and the segment current density).

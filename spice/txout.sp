@@ -1,7 +1,13 @@
 * txout: the output stage of the Adsteer lane, from the retimed streams to the pads
 *
-* A level above the leaf blocks (not a listed cell): the benches .include it after
-* the cells. It holds only instances and estimated wire loads.
+* The one level above the leaf blocks that is drawn, whole, in Magic
+* (layout/txout.tcl, build/layout/txout.mag), and so a listed cell of
+* signoff/lane.toml with its schematic given as this file and its children's
+* (cmlmux4, icell, postcell, term); signoff/txout.toml judges its DRC, LVS and
+* one row on it alone. It holds only instances. Under signoff the benches take
+* txout from $SIGNOFF_NETLIST (its extraction); outside signoff they write it
+* after the leaf cells, from this file or from an extracted netlist
+* (benches/config.py, write_netlist()).
 *
 * What it does: four direct 4:1 CML muxes turn the eight retimed 1 Gb/s streams
 * into four 4 Gb/s CML signals; these steer the binary DAC cells (MSB = two icell
@@ -28,23 +34,19 @@
 *                          full scale into the 50 ohm far end
 *   vdd, vss          supply 1.8 V and ground
 *
-* Wire loads (cw_*): plain capacitors, estimated at 0.15 fF/um for a minimum-width
-* metal 2/3 line (as in lane.sp) and 0.4 fF/um for the 4 um wide metal 3 output
-* lines that carry up to 16 mA, over a floor plan in which the four muxes stand in
-* a row beside the cells and the cells beside the pads:
-*   main MSB mux to two icell units, 60 um       -> 9 fF on each of mo_p, mo_n
-*   main LSB mux to one icell unit, 40 um        -> 6 fF on each of lo_p, lo_n
-*   post muxes to the post cell, 40 um           -> 6 fF on each of pm_*, pl_*
-*   cell outputs and termination to the pad, 100 um of 4 um metal 3 -> 40 fF a pad
-*   termination poly to substrate (the kit's res_generic_po model has none), from
-*   term's drawn body, 8 segments of w 4 um x l 32.8 um a pad, and the kit's
-*   poly-over-field figures (cp1f 0.106 fF/um2 area, cp1fsw 0.0864 fF/um fringe):
-*     area 8 x 4 x 32.8 = 1049.6 um2 -> 111.3 fF; perimeter 8 x 2 x (4 + 32.8)
-*     = 588.8 um -> 50.9 fF; 162.2 fF spread along a resistor whose far end is
-*     vdd (AC ground). A uniform RC line shorted at its far end looks like
-*     1/R + j w C/3 from its near end (R C = 8 ps here, far below the UI), so
-*     C/3 = 54 fF a pad, until extraction of the drawn termination replaces it.
+* Wire loads: none in this schematic (LVS refuses ideal elements). The
+* extraction of the drawn stage (capacitance only: wires, the termination poly
+* over substrate, the devices' own diffusion and overlaps) replaces the earlier
+* wire-load estimates wherever a bench simulates txout under signoff; a run on
+* this schematic (signoff sim --schematic, or outside signoff without
+* --extracted) has no wire load inside txout.
 * The pad's own 200 fF and the channel are outside (bench or lane).
+*
+* Benches: levels and taps of signoff/lane.toml (benches/txout_bench.py), and
+* rlm of signoff/txout.toml (benches/txout_rlm.sp, fixed windows). RLM at the
+* pad, post tap off, tt_1v80_25C, this schematic without wire loads: 0.9799
+* (bench levels, signoff sim --schematic) and 0.9785 (bench rlm, signoff sim
+* --schematic).
 
 .subckt txout m0 m0b m1 m1b m2 m2b m3 m3b l0 l0b l1 l1b l2 l2b l3 l3b
 + p0 p1 p2 p3 t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14
@@ -70,17 +72,4 @@ xpost pm_p pm_n pl_p pl_n padp padn t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t1
 * terminations
 xterm padp padn vdd term
 
-* estimated wire loads
-cw_mo_p mo_p vss 9f
-cw_mo_n mo_n vss 9f
-cw_lo_p lo_p vss 6f
-cw_lo_n lo_n vss 6f
-cw_pm_p pm_p vss 6f
-cw_pm_n pm_n vss 6f
-cw_pl_p pl_p vss 6f
-cw_pl_n pl_n vss 6f
-cw_padp padp vss 40f
-cw_padn padn vss 40f
-cw_termp padp vss 54f
-cw_termn padn vss 54f
 .ends txout

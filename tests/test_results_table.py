@@ -58,7 +58,19 @@ def test_table_of_a_known_run(tmp_path):
     assert t[2] == ("| `rlm` | at least 0.92 | 0.98 | 0.95 | met on the schematic | "
                     "transistors, schematic with wire loads |")
     assert t[3].startswith("| `energy` | at most 24 pJ/bit | 4.3 | - | not in this run |")
-    assert t[4].endswith("| model, its block simulations on the schematic |")
+    assert t[4].endswith("| model, its block simulations (schematic with wire loads) |")
+
+
+def test_extracted_rows_say_which_block_was_extracted(tmp_path):
+    run, lim = write_run(
+        tmp_path,
+        "row,where,value,unit,netlist\nrlm,tt_1v80_25C,0.979,,extracted\n"
+        "train_cycles,tt_1v80_25C,551,cycles,extracted\n",
+        "")
+    t = results_table.table(run, lim).splitlines()
+    assert t[2].endswith("| transistors, output stage extracted (C only), other blocks schematic |")
+    assert t[4].endswith("| model, its block simulations (output stage extracted (C only), "
+                         "other blocks schematic) |")
 
 
 def test_samples_give_their_range_and_garbage_fails(tmp_path):

@@ -83,14 +83,14 @@ echo "i_leg_ua = $&i_leg_ua"
 echo "i_off_side_ua = $&i_off_ua"
 echo "v_padn_v = $&v_padn"
 * margins of xb at the lowest pad voltage
-let m_tail = @m.xb.xtail.msky130_fd_pr__nfet_01v8[vds] - @m.xb.xtail.msky130_fd_pr__nfet_01v8[vdsat]
+let m_tail = @m.xb.xtail0.msky130_fd_pr__nfet_01v8[vds] - @m.xb.xtail0.msky130_fd_pr__nfet_01v8[vdsat]
 let m_tail = m_tail*1e3
-let m_cas = @m.xb.xcas.msky130_fd_pr__nfet_01v8[vds] - @m.xb.xcas.msky130_fd_pr__nfet_01v8[vdsat]
+let m_cas = @m.xb.xcas0.msky130_fd_pr__nfet_01v8[vds] - @m.xb.xcas0.msky130_fd_pr__nfet_01v8[vdsat]
 let m_sw = @m.xb.xswn.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xb.xswn.msky130_fd_pr__nfet_01v8_lvt[vdsat]
 let m_cas = m_cas*1e3
 let m_sw = m_sw*1e3
 let v_cs = v(xb.cs)
-let v_mid = v(xb.mid)
+let v_mid = v(xb.mid0)
 echo "margin_tail_mv = $&m_tail"
 echo "margin_cascode_mv = $&m_cas"
 echo "margin_switch_mv = $&m_sw"
@@ -122,10 +122,10 @@ echo "dvin_999pct_mv = $&dvin_999_mv"
 echo "steered_at_500mv = $&frac_at_vsw"
 
 * switching: the cascode and tail margins through the transient
-save v(xd.cs) v(xd.mid) @m.xd.xcas.msky130_fd_pr__nfet_01v8[vds] @m.xd.xcas.msky130_fd_pr__nfet_01v8[vdsat] @m.xd.xtail.msky130_fd_pr__nfet_01v8[vds] @m.xd.xtail.msky130_fd_pr__nfet_01v8[vdsat]
+save v(xd.cs) v(xd.mid0) @m.xd.xcas0.msky130_fd_pr__nfet_01v8[vds] @m.xd.xcas0.msky130_fd_pr__nfet_01v8[vdsat] @m.xd.xtail0.msky130_fd_pr__nfet_01v8[vds] @m.xd.xtail0.msky130_fd_pr__nfet_01v8[vdsat]
 tran 1p 3n
-let mc_t = @m.xd.xcas.msky130_fd_pr__nfet_01v8[vds] - @m.xd.xcas.msky130_fd_pr__nfet_01v8[vdsat]
-let mt_t = @m.xd.xtail.msky130_fd_pr__nfet_01v8[vds] - @m.xd.xtail.msky130_fd_pr__nfet_01v8[vdsat]
+let mc_t = @m.xd.xcas0.msky130_fd_pr__nfet_01v8[vds] - @m.xd.xcas0.msky130_fd_pr__nfet_01v8[vdsat]
+let mt_t = @m.xd.xtail0.msky130_fd_pr__nfet_01v8[vds] - @m.xd.xtail0.msky130_fd_pr__nfet_01v8[vdsat]
 let vcs_t = v(xd.cs)
 meas tran mcas_min min mc_t from=1.5n to=3n
 meas tran mtail_min min mt_t from=1.5n to=3n

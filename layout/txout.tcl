@@ -1,0 +1,824 @@
+# txout.tcl: the Adsteer output stage (txout) drawn in Magic from the kit's
+# device generators, placed and wired at coordinates computed here.
+#
+#   cd build/layout && magic -dnull -noconsole \
+#       -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc ../../layout/txout.tcl
+#   (make layout does this) writes build/layout/txout.mag, the generated device
+#   cells beside it, and txout.gds for the plot. Nothing here is committed output.
+#
+# It matches spice/txout.sp with its children spice/cmlmux4.sp, icell.sp,
+# postcell.sp and term.sp (signoff's LVS, signoff/txout.toml).
+#
+# Floor plan (x to the right, y up; um; origin at the array's lower-left; the
+# cell is 241.0 x 203.5 um, 0.049 mm2):
+#
+#   y 180..201  input lines, metal 4: vss, vbm, vss, p0..p3 (pins at the left
+#               edge), vss, then four tracks of stream pairs (m_k m_kb over the
+#               two MSB muxes, l_k l_kb over the two LSB muxes) with a vss line
+#               between pairs; each stream's pin at the top edge on a metal 3 stub
+#   y 140..180  mux row: cmlmux4 x 4 (main MSB, post MSB, main LSB, post LSB),
+#               vdd rail on top
+#   y 135..137  gate lines, metal 4: each mux's two outputs, over its own width
+#   y 128..134  padp line, metal 5 -----------------------> termp (x 179..213)
+#   y 122..127  switch row: the 20 switch halves of the DAC, under their muxes
+#   y 115..121  padn line, metal 5 -----------------------> termn (x 179..213)
+#   y 101..113  common-source lines, metal 3: A, B, C (icell units), post MSB, LSB
+#   y   0..101  current array: 4 rows x 17 columns of unit legs (2 dummy columns)
+#   x -19..-1   spines, metal 4: vss (4 um), vbn, vbc, and the five common sources
+#   x 218..222  vdd spine, metal 5
+#
+# Current array. One leg is a cascode over a tail (4 um fingers: tail 9 x
+# L 0.5 um, cascode 6 x L 0.15 um, 266.7 uA); a post slice is the same leg split
+# 2/3 : 1/3 onto its MSB and LSB common sources, with an enable device (t_j)
+# between tail and cascode. 45 icell legs (units A, B: the MSB; C: the LSB) and
+# 15 post slices fill a 4 x 15 array in which every column holds one leg of
+# each of A, B, C and P, so a gradient along x moves every unit alike. The rows
+# (LEGS below) come from a seeded random search over the columns' permutations
+# (200000 trials, seed 1) that minimised, in this order, the largest distance
+# of a unit's mean row from the array's centre row 1.5, then |A + B - 45|, then
+# the x-y cross moment: each unit's mean row is 1.5 +- 1/30 and A and B
+# together sit exactly on 1.5, so a gradient along y leaves the 2:1 weight of
+# MSB to LSB and the three level steps equal to within 1/30 of a row pitch
+# (0.8 um) times the gradient. Post slice j sits in column j, so the
+# thermometer steps walk across the array. A dummy leg (every terminal on vss)
+# closes each end of each row. The legs' common sources leave each row on five
+# metal 3 buses and climb the spines at the left edge.
+#
+# Switch row. Each icell switch (12 x 3 um) and post switch (8 and 4 x 3 um) is
+# split in two halves, and each mux's halves sit under it, in an order that
+# gives each unit's n and p halves one centroid: under the main MSB mux
+#   An Bn Ap Bp Bp Ap Bn An   (A and B share that mux's outputs)
+# and Cn Cp Cp Cn, Mn Mp Mp Mn, Ln Lp Lp Ln under the other three. The level
+# weights are set by the current array (the switches only steer its currents
+# and sit under cascodes), so the switch row is ordered for short gate wiring:
+# each mux output runs about 40 um to its switches, not the row's length.
+#
+# Pad lines. padp above the switch row and padn below it are mirror images
+# about the switch row's centre line: the same layer (metal 5), width, length
+# and drain connections (10 each), each ending at its termination (termp above,
+# termn below, mirror images too). Width: the kit's technology LEF gives a DC
+# limit of 6.8 mA/um for metal 3 and 4 (Iavg, Tj 90 C) and 0.48 mA a via2 or
+# via3 cut; the rule used here is half of that, 3.4 mA/um, and every via array
+# on a path sized for its current at half the cut's limit. A pad line carries
+# at most 16 mA (code 15, all units steered to one pad): 16 / 3.4 = 4.7 um; the
+# metal 5 lines are 6 um wide (metal 5 is thicker still). The common-source
+# lines (4 mA) are 1.5 um of metal 3; a switch half's drain (up to 2 mA) climbs
+# through a via array along its whole strap.
+#
+# Bias and pulses. vbn and vbc run along each array row on metal 1 (the tail
+# and cascode gate bars joined) and up the spines at the left edge, far from
+# the pulse lines, which stay in the mux row. vbm is the mux tails' gate bar,
+# brought to its input line by one riser at the mux row's left end between two
+# vss risers; its input line has a vss line on either side, between it and the
+# pulse lines.
+#
+# Ties. A substrate tap strip under every array row's vss rail, under both mux
+# tail rows and beside the switch row, each on vss. No n-well (every device is
+# an nfet or a poly resistor).
+#
+# Generators: every device comes from magic::gencell sky130::..., guard ring
+# off (the taps above tie the substrate); a MOSFET is one device of nf fingers
+# (the schematic's per-finger w with m), its source/drain stripes strapped here
+# on metal 2 (even stripes low, odd stripes high in the device), its gate
+# contacts joined by metal 1 bars top and bottom and a side link.
+
+units microns
+cellname rename (UNNAMED) txout
+load txout
+snap internal
+drc off
+
+# ---------------------------------------------------------------- helpers
+proc q {v} { return [expr {round($v * 200.0) / 200.0}] }
+
+proc R {layer x1 y1 x2 y2} {
+    box [q $x1] [q $y1] [q $x2] [q $y2]
+    paint $layer
+}
+
+# via between metal n and n+1 over a region, both metals grown around it
+set VMIN {0 0.26 0.28 0.32 1.18}
+proc V {n x1 y1 x2 y2} {
+    set vt [lindex {x via1 via2 via3 via4} $n]
+    set mb [lindex {x metal1 metal2 metal3 metal4} $n]
+    set mt [lindex {x metal2 metal3 metal4 metal5} $n]
+    # metal grown around the via: enclosure, and for a lone via the upper
+    # metal's minimum area (0.24 um2 on metal 3 and 4)
+    set g [lindex {0 0.07 0.11 0.09 0.14} $n]
+    R $mb [expr {$x1 - $g}] [expr {$y1 - $g}] [expr {$x2 + $g}] [expr {$y2 + $g}]
+    R $mt [expr {$x1 - $g}] [expr {$y1 - $g}] [expr {$x2 + $g}] [expr {$y2 + $g}]
+    R $vt $x1 $y1 $x2 $y2
+}
+# a minimum via at a point
+proc Vp {n x y} {
+    global VMIN
+    set h [expr {[lindex $VMIN $n] / 2.0}]
+    V $n [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+}
+# a stack of minimum vias from metal a up to metal b at a point
+proc Stack {a b x y} {
+    for {set n $a} {$n < $b} {incr n} { Vp $n $x $y }
+}
+# wires: horizontal and vertical, by centre line and width
+proc H {layer x1 x2 y w} { R $layer $x1 [expr {$y - $w / 2.0}] $x2 [expr {$y + $w / 2.0}] }
+proc Vt {layer x y1 y2 w} { R $layer [expr {$x - $w / 2.0}] $y1 [expr {$x + $w / 2.0}] $y2 }
+
+# substrate tap strip (p+ tap, li, mcon, metal 1) centred on y from x1 to x2
+proc Tap {x1 x2 y} {
+    R psd [expr {$x1 - 0.12}] [expr {$y - 0.085}] [expr {$x2 + 0.12}] [expr {$y + 0.085}]
+    R locali [expr {$x1 - 0.08}] [expr {$y - 0.085}] [expr {$x2 + 0.08}] [expr {$y + 0.085}]
+    R psc $x1 [expr {$y - 0.085}] $x2 [expr {$y + 0.085}]
+    R metal1 [expr {$x1 - 0.06}] [expr {$y - 0.2}] [expr {$x2 + 0.06}] [expr {$y + 0.2}]
+    R mcon $x1 [expr {$y - 0.085}] $x2 [expr {$y + 0.085}]
+}
+
+# ---------------------------------------------------------------- MOSFETs
+# dev NAME TYPE W L NF XC YC: a generated device centred near (XC, YC). Stores
+# its centre, finger pitch and size in D(NAME,...).
+proc dev {name type w l nf xc yc} {
+    global D
+    # the generator's box: nf x pitch + 0.29 wide, w + 0.88 high
+    set pitch [expr {$l < 0.26 ? $l + 0.33 : $l + 0.29}]
+    set bw [expr {$nf * $pitch + 0.29}]
+    set bh [expr {$w + 0.88}]
+    set x0 [q [expr {$xc - $bw / 2.0}]]
+    set y0 [q [expr {$yc - $bh / 2.0}]]
+    box $x0 $y0 $x0 $y0
+    magic::gencell sky130::sky130_fd_pr__$type $name w $w l $l nf $nf m 1 guard 0
+    select cell $name
+    lassign [box values] bx1 by1 bx2 by2
+    select clear
+    set D($name,xc) [expr {($bx1 + $bx2) / 2.0}]
+    set D($name,yc) [expr {($by1 + $by2) / 2.0}]
+    set D($name,pitch) [expr {($bx2 - $bx1 - 0.29) / $nf}]
+    set D($name,nf) $nf
+    set D($name,w) $w
+    set D($name,l) $l
+    set D($name,box) [list $bx1 $by1 $bx2 $by2]
+}
+# x of stripe i (0 .. nf) of a device
+proc sx {name i} {
+    global D
+    return [expr {$D($name,xc) + ($i - $D($name,nf) / 2.0) * $D($name,pitch)}]
+}
+# the metal 2 strap over the stripes of one parity, low or high in the device;
+# returns {x1 x2 y1 y2} of the strap
+proc strap {name parity where} {
+    global D
+    set yc $D($name,yc)
+    set hw [expr {$D($name,w) / 2.0}]
+    if {$where eq "lo"} {
+        set y1 [expr {$yc - $hw + 0.25}]; set y2 [expr {$yc - 0.25}]
+    } else {
+        set y1 [expr {$yc + 0.25}]; set y2 [expr {$yc + $hw - 0.25}]
+    }
+    set first [expr {$parity eq "even" ? 0 : 1}]
+    set xs {}
+    for {set i $first} {$i <= $D($name,nf)} {incr i 2} {
+        set x [sx $name $i]
+        lappend xs $x
+        # via1 on the stripe, metal 1 grown along the stripe only (nf = 1
+        # devices put the two stripes 0.44 um apart)
+        R metal1 [expr {$x - 0.13}] [expr {$y1 - 0.07}] [expr {$x + 0.13}] [expr {$y2 + 0.07}]
+        R via1 [expr {$x - 0.13}] $y1 [expr {$x + 0.13}] $y2
+    }
+    set x1 [expr {[lindex $xs 0] - 0.13}]
+    set x2 [expr {[lindex $xs end] + 0.13}]
+    R metal2 $x1 [expr {$y1 - 0.07}] $x2 [expr {$y2 + 0.07}]
+    return [list $x1 $x2 [expr {$y1 - 0.07}] [expr {$y2 + 0.07}]]
+}
+# gate bars: metal 1 over the gate contacts top and bottom, joined by a side
+# link left (or right) of the device; returns the side link's x
+proc gate {name {side left} {bars {top bot}} {xa ""} {xb ""}} {
+    global D
+    set yc $D($name,yc)
+    set hw [expr {$D($name,w) / 2.0}]
+    set x1 [expr {[sx $name 0] - 0.115}]
+    set x2 [expr {[sx $name $D($name,nf)] + 0.115}]
+    if {$side eq "left"} {
+        set xl [expr {$x1 - 0.565 + 0.115}]
+    } else {
+        set xl [expr {$x2 + 0.565 - 0.115}]
+    }
+    set bx1 [expr {min($x1, $xl - 0.15)}]
+    set bx2 [expr {max($x2, $xl + 0.15)}]
+    if {$xa ne ""} { set bx1 [expr {min($bx1, $xa)}] }
+    if {$xb ne ""} { set bx2 [expr {max($bx2, $xb)}] }
+    if {"top" in $bars} { R metal1 $bx1 [expr {$yc + $hw + 0.16}] $bx2 [expr {$yc + $hw + 0.39}] }
+    if {"bot" in $bars} { R metal1 $bx1 [expr {$yc - $hw - 0.39}] $bx2 [expr {$yc - $hw - 0.16}] }
+    if {[llength $bars] == 2} {
+        R metal1 [expr {$xl - 0.15}] [expr {$yc - $hw - 0.39}] [expr {$xl + 0.15}] [expr {$yc + $hw + 0.39}]
+    }
+    return $xl
+}
+# y of a device's top or bottom gate bar centre
+proc bary {name which} {
+    global D
+    set hw [expr {$D($name,w) / 2.0}]
+    if {$which eq "top"} { return [expr {$D($name,yc) + $hw + 0.275}] }
+    return [expr {$D($name,yc) - $hw - 0.275}]
+}
+
+set NF nfet_01v8
+set NL nfet_01v8_lvt
+set NFT sky130_fd_pr__nfet_01v8
+set NLT sky130_fd_pr__nfet_01v8_lvt
+
+# ================================================================ current array
+set CP 10.0          ;# column pitch
+set RP 25.0          ;# row pitch
+set NCOL 17          ;# 15 legs + a dummy at each end
+# LEGS(r): the unit of each of the 15 leg columns in row r (A, B: MSB units;
+# C: LSB unit; P: post slice of that column)
+set LEGS(3) {C B A C A A P P C A P B B C A}
+set LEGS(2) {P A C B P P C B B P A C C P P}
+set LEGS(1) {B P B P B C B A A B B A A B C}
+set LEGS(0) {A C P A C B A C P C C P P A B}
+# the row's common-source bus of each unit: A B C PM PL
+set BUSK(A) 0; set BUSK(B) 1; set BUSK(C) 2; set BUSK(Pm) 3; set BUSK(Pl) 4
+proc busy {r k} { global RP; return [expr {$r * $RP + 18.6 + $k * 1.3}] }
+
+set XSP_VSS -17.0     ;# 4 um wide: the stage's whole current, about 24 mA
+set WSP_VSS 4.0
+set XSP_VBN -12.8
+set XSP_VBC -11.3
+set XSP_CS(0) -9.5    ;# 1.2 um wide: a unit's 4 mA
+set XSP_CS(1) -7.5
+set XSP_CS(2) -5.5
+set XSP_CS(3) -3.5
+set XSP_CS(4) -1.5
+# a via array of n x m cuts' worth between two metals, centred on (x, y)
+proc Va {n x y w h} {
+    V $n [expr {$x - $w / 2.0}] [expr {$y - $h / 2.0}] [expr {$x + $w / 2.0}] [expr {$y + $h / 2.0}]
+}
+set XRIGHT [expr {$NCOL * $CP}]
+
+set legcount(A) 0; set legcount(B) 0; set legcount(C) 0
+for {set r 0} {$r < 4} {incr r} {
+    set yB [expr {$r * $RP}]
+    set yt [expr {$yB + 4.04}]
+    set ye [expr {$yB + 9.52}]
+    set yk [expr {$yB + 15.0}]
+    # vss rail and tap strip
+    # 2 um of metal 2: a row's 4 mA at 2.8 mA/um
+    H metal2 $XSP_VSS $XRIGHT [expr {$yB + 0.5}] 2.0
+    Tap 0.5 [expr {$XRIGHT - 0.5}] [expr {$yB + 0.5}]
+    for {set x 1.0} {$x < $XRIGHT - 1.0} {set x [expr {$x + 2.0}]} {
+        V 1 $x [expr {$yB + 0.37}] [expr {$x + 0.6}] [expr {$yB + 0.63}]
+    }
+    # row common-source buses (metal 3), from their spines across the row
+    for {set k 0} {$k < 5} {incr k} {
+        H metal3 [expr {$XSP_CS($k) - 0.4}] [expr {$XRIGHT - $CP}] [busy $r $k] 0.8
+        Va 3 $XSP_CS($k) [busy $r $k] 0.8 0.8
+    }
+    for {set c 0} {$c < $NCOL} {incr c} {
+        set xL [expr {$c * $CP}]
+        set xm [expr {$xL + 5.0}]
+        if {$c == 0 || $c == $NCOL - 1} {
+            # dummy leg: tail and cascode, every terminal on vss
+            set t d_t_${r}_$c
+            set k d_k_${r}_$c
+            dev $t $NF 4 0.5 9 $xm $yt
+            dev $k $NF 4 0.15 6 $xm $yk
+            foreach d [list $t $k] {
+                set s1 [strap $d even lo]
+                set s2 [strap $d odd hi]
+                set xg [gate $d left]
+                # one metal 2 plate over both straps, the gate link into it
+                R metal2 [lindex $s1 0] [lindex $s1 2] [lindex $s1 1] [lindex $s2 3]
+                Vp 1 $xg $D($d,yc)
+                R metal2 [expr {$xg - 0.2}] [expr {$D($d,yc) - 0.2}] [expr {$xm}] [expr {$D($d,yc) + 0.2}]
+            }
+            # the tail's join down to the vss rail on metal 2; the cascode's on
+            # metal 3 (it crosses the vbn and vbc lines' metal 2 hops)
+            R metal2 [expr {$xm - 0.4}] [expr {$yB + 0.5}] [expr {$xm + 0.4}] $D($t,yc)
+            set x3 [expr {$xm + 1.2}]
+            R metal2 [expr {$xm}] [expr {$D($k,yc) - 0.2}] [expr {$x3 + 0.2}] [expr {$D($k,yc) + 0.2}]
+            Vp 2 $x3 $D($k,yc)
+            Vt metal3 $x3 [expr {$yB + 0.3}] $D($k,yc) 0.4
+            Vp 2 $x3 [expr {$yB + 0.5}]
+            continue
+        }
+        set j [expr {$c - 1}]
+        set u [lindex $LEGS($r) $j]
+        if {$u ne "P"} {
+            set n $legcount($u)
+            incr legcount($u)
+            set t ${u}_t$n
+            set k ${u}_k$n
+            dev $t $NF 4 0.5 9 $xm $yt
+            dev $k $NF 4 0.15 6 $xm $yk
+            # tail: even stripes vss (low), odd stripes mid (high)
+            set sv [strap $t even lo]
+            set sm [strap $t odd hi]
+            R metal2 [expr {$xm - 0.4}] [expr {$yB + 0.5}] [expr {$xm + 0.4}] [lindex $sv 3]
+            # cascode: even stripes mid (low), odd stripes cs (high)
+            set km [strap $k even lo]
+            set kc [strap $k odd hi]
+            R metal2 [expr {$xm - 0.4}] [lindex $sm 2] [expr {$xm + 0.4}] [lindex $km 3]
+            # cs riser to the unit's row bus
+            set yb [busy $r $BUSK($u)]
+            R metal2 [expr {$xm - 0.2}] [lindex $kc 2] [expr {$xm + 0.2}] [expr {$yb + 0.2}]
+            Vp 2 $xm $yb
+            # tail gate bar is the row's vbn line; cascode bars and side link
+            gate $t left top
+            gate $k left
+        } else {
+            # post slice j: MSB 2/3 (tail 6, enable 2, cascode 4 fingers) over
+            # the left, LSB 1/3 (3, 1, 2) over the right
+            set xa [expr {$xL + 0.6 + 2.515}]
+            set xb [expr {$xL + 0.6 + 5.03 + 0.7 + 1.33}]
+            dev P_tm$j $NF 4 0.5 6 $xa $yt
+            dev P_tl$j $NF 4 0.5 3 $xb $yt
+            dev P_em$j $NF 4 0.15 2 $xa $ye
+            dev P_el$j $NF 4 0.15 1 $xb $ye
+            dev P_cm$j $NF 4 0.15 4 $xa $yk
+            dev P_cl$j $NF 4 0.15 2 $xb $yk
+            foreach s {m l} x [list $xa $xb] {
+                set sv [strap P_t$s$j even lo]
+                set sb [strap P_t$s$j odd hi]
+                R metal2 [expr {$x - 0.4}] [expr {$yB + 0.5}] [expr {$x + 0.4}] [lindex $sv 3]
+                set eb [strap P_e$s$j even lo]
+                set ea [strap P_e$s$j odd hi]
+                set ka [strap P_c$s$j even lo]
+                set kc [strap P_c$s$j odd hi]
+                # tail drain -> enable source, enable drain -> cascode source
+                set ex1 [lindex $eb 0]; set ex2 [expr {min([lindex $eb 1], $ex1 + 0.8)}]
+                if {$s eq "m"} { set ex1 [expr {$x - 0.4}]; set ex2 [expr {$x + 0.4}] }
+                R metal2 $ex1 [lindex $sb 2] $ex2 [lindex $eb 3]
+                set ax1 [lindex $ea 0]; set ax2 [lindex $ea 1]
+                R metal2 $ax1 [lindex $ea 2] $ax2 [lindex $ka 3]
+                set yb [busy $r $BUSK(P$s)]
+                set xr [expr {([lindex $kc 0] + [lindex $kc 1]) / 2.0}]
+                R metal2 [expr {$xr - 0.13}] [lindex $kc 2] [expr {$xr + 0.13}] [expr {$yb + 0.2}]
+                Vp 2 $xr $yb
+                gate P_t$s$j left top
+                gate P_c$s$j left
+            }
+            # enable gates: one pair of bars over both devices, one side link
+            set xg [gate P_em$j left {top bot} "" [expr {[sx P_el$j 1] + 0.115}]]
+            # t_j: metal 4 from the side link down to the array's lower edge
+            Stack 1 4 $xg $ye
+            Vt metal4 $xg -3.0 [expr {$ye + 0.3}] 0.4
+            set TX($j) $xg
+        }
+    }
+    # vbn line (tail top bars) and vbc line (cascode bottom bars), metal 1,
+    # over columns 1 .. 15; hopped over the left dummy on metal 2 to the spines
+    set yvbn [expr {$yt + 2.275}]
+    set yvbc [expr {$yk - 2.275}]
+    H metal1 [expr {$CP - 0.8}] [expr {$XRIGHT - $CP - 0.1}] $yvbn 0.23
+    H metal1 [expr {$CP - 0.8}] [expr {$XRIGHT - $CP - 0.1}] $yvbc 0.23
+    Vp 1 [expr {$CP - 0.5}] $yvbn
+    Vp 1 [expr {$CP - 0.5}] $yvbc
+    H metal2 $XSP_VBN [expr {$CP - 0.3}] $yvbn 0.28
+    H metal2 $XSP_VBC [expr {$CP - 0.3}] $yvbc 0.28
+    Stack 2 4 $XSP_VBN $yvbn
+    Stack 2 4 $XSP_VBC $yvbc
+    Va 2 $XSP_VSS [expr {$yB + 0.5}] 3.6 1.6
+    Va 3 $XSP_VSS [expr {$yB + 0.5}] 3.6 1.6
+}
+set YTOP_ARRAY [expr {4 * $RP}]
+# a tap strip along the array's top edge (the top row's cascodes are 15 um
+# from their own row's strip), on metal 1 to the vss spine
+Tap 0.5 [expr {$XRIGHT - 0.5}] [expr {$YTOP_ARRAY + 0.5}]
+H metal1 $XSP_VSS 0.5 [expr {$YTOP_ARRAY + 0.5}] 0.4
+Stack 1 4 $XSP_VSS [expr {$YTOP_ARRAY + 0.5}]
+
+# ================================================================ common-source lines
+# five lines (metal 3) above the array, fed by the spines
+set YCS(0) 102.0
+set YCS(1) 104.5
+set YCS(2) 107.0
+set YCS(3) 109.5
+set YCS(4) 112.0
+proc cslines {} {
+    global XSP_CS YCS CSXMAX
+    for {set k 0} {$k < 5} {incr k} {
+        H metal3 [expr {$XSP_CS($k) - 0.75}] [expr {$CSXMAX($k) + 0.75}] $YCS($k) 1.5
+        Va 3 $XSP_CS($k) $YCS($k) 1.2 1.4
+        # spine k: metal 4 from row 0's bus to its line
+        Vt metal4 $XSP_CS($k) [expr {[busy 0 $k] - 0.5}] [expr {$YCS($k) + 0.8}] 1.2
+    }
+}
+# spines of vss, vbn, vbc
+Vt metal4 $XSP_VSS 0.0 [expr {140.0 + 40.0 + 0.25}] $WSP_VSS
+Vt metal4 $XSP_VBN -3.0 [expr {3 * $RP + 7.0}] 1.0
+Vt metal4 $XSP_VBC -3.0 [expr {3 * $RP + 13.0}] 1.0
+
+# ================================================================ pad lines and switch row
+set YPADN1 115.0; set YPADN2 121.0
+set YSW 124.44                      ;# switch row centre
+set YPADP1 [expr {2 * $YSW - $YPADN2}]
+set YPADP2 [expr {2 * $YSW - $YPADN1}]
+set XPAD2 214.0
+
+# the muxes' places (drawn below): mux i starts at MX0(i); the main MSB mux,
+# which feeds 8 switch halves, has 2 um more on each side for them
+set WM 36.0
+set XMR 15.05
+set MUXN {m pm l pl}
+set MUXE(m) 2.0; set MUXE(l) 0.0; set MUXE(pm) 0.0; set MUXE(pl) 0.0
+set x $XMR
+foreach mn $MUXN {
+    set MX0($mn) [expr {$x + $MUXE($mn)}]
+    set x [expr {$MX0($mn) + $WM + $MUXE($mn) + 1.0}]
+}
+set XMEND $x
+# each mux's outputs come down on metal 3 at its two edges
+foreach mn $MUXN {
+    set XDN($mn,p) [expr {$MX0($mn) + 0.8 - $MUXE($mn)}]
+    set XDN($mn,n) [expr {$MX0($mn) + 35.2 + $MUXE($mn)}]
+}
+
+# gate lines (metal 4): each mux's two outputs on two lines that span only
+# that mux's width, the p output below the n output
+set YG(0) [expr {$YPADP2 + 1.6}]
+set YG(1) [expr {$YPADP2 + 2.8}]
+foreach mn $MUXN {
+    foreach lv {0 1} {
+        H metal4 [expr {$XDN($mn,p) - 0.3}] [expr {$XDN($mn,n) + 0.3}] $YG($lv) 0.6
+    }
+}
+
+# the switch halves under each mux, in an order that gives each unit's n and
+# p halves one centroid: unit, side (n: drain padn, gate the mux's p output)
+set SWSEQ(m)  {{A n} {B n} {A p} {B p} {B p} {A p} {B n} {A n}}
+set SWSEQ(l)  {{C n} {C p} {C p} {C n}}
+set SWSEQ(pm) {{M n} {M p} {M p} {M n}}
+set SWSEQ(pl) {{L n} {L p} {L p} {L n}}
+set SWNF(A) 6; set SWNF(B) 6; set SWNF(C) 6; set SWNF(M) 4; set SWNF(L) 2
+set SWK(A) 0; set SWK(B) 1; set SWK(C) 2; set SWK(M) 3; set SWK(L) 4
+set XSWP 4.3
+set i 0
+set XSWMIN 1e9; set XSWMAX -1e9
+foreach mn $MUXN {
+    set nsw [llength $SWSEQ($mn)]
+    set j 0
+    foreach h $SWSEQ($mn) {
+        lassign $h u sd
+        set nm sw_${u}${sd}$i
+        set xc [expr {$MX0($mn) + 18.0 + ($j - ($nsw - 1) / 2.0) * $XSWP}]
+        set XSWMIN [expr {min($XSWMIN, $xc)}]; set XSWMAX [expr {max($XSWMAX, $xc)}]
+        set k $SWK($u)
+        if {![info exists CSXMAX($k)] || $xc > $CSXMAX($k)} { set CSXMAX($k) $xc }
+        dev $nm $NL 3 0.15 $SWNF($u) $xc $YSW
+        # sources: even stripes, low; drains: odd stripes, high
+        set ss [strap $nm even lo]
+        set sd2 [strap $nm odd hi]
+        set xg [gate $nm left]
+        # source drop (metal 2) to the unit's common-source line
+        set k $SWK($u)
+        R metal2 [expr {$xc - 0.4}] [expr {$YCS($k) - 0.6}] [expr {$xc + 0.4}] [lindex $ss 3]
+        Va 2 $xc $YCS($k) 0.8 1.2
+        # drain: via2 along the strap, metal 3 to the pad line
+        set dx1 [lindex $sd2 0]; set dx2 [lindex $sd2 1]
+        set dy1 [lindex $sd2 2]; set dy2 [lindex $sd2 3]
+        if {$dx2 - $dx1 < 0.42} { set dx1 [expr {$xc - 0.21}]; set dx2 [expr {$xc + 0.21}] }
+        V 2 [expr {$dx1 + 0.07}] [expr {$dy1 + 0.07}] [expr {$dx2 - 0.07}] [expr {$dy2 - 0.07}]
+        # landing on the pad line: 1.2 um of metal 3 with a 3 x 7 via3 array
+        # for a half that carries 2 mA (nf 6), 0.6 um and 1 x 7 for the post
+        # LSB halves (0.67 mA), whose gate riser is 1 um away
+        set hw [expr {$SWNF($u) >= 4 ? 0.6 : 0.3}]
+        if {$sd eq "p"} {
+            R metal3 [expr {$xc - 0.3}] $dy1 [expr {$xc + 0.3}] [expr {$YPADP1 + 3.6}]
+            V 3 [expr {$xc - $hw}] [expr {$YPADP1 + 0.5}] [expr {$xc + $hw}] [expr {$YPADP1 + 3.4}]
+            V 4 [expr {$xc - 0.59}] [expr {$YPADP1 + 0.4}] [expr {$xc + 0.59}] [expr {$YPADP1 + 3.5}]
+        } else {
+            R metal3 [expr {$xc - 0.3}] [expr {$YPADN2 - 3.6}] [expr {$xc + 0.3}] $dy2
+            V 3 [expr {$xc - $hw}] [expr {$YPADN2 - 3.4}] [expr {$xc + $hw}] [expr {$YPADN2 - 0.5}]
+            V 4 [expr {$xc - 0.59}] [expr {$YPADN2 - 3.5}] [expr {$xc + 0.59}] [expr {$YPADN2 - 0.4}]
+        }
+        # gate: up on metal 3 from the side link to its gate line (n halves:
+        # the mux's p output, line 0; p halves: its n output, line 1)
+        set lv [expr {$sd eq "n" ? 0 : 1}]
+        foreach dn [list $XDN($mn,p) $XDN($mn,n)] {
+            if {abs($dn - $xg) < 1.5} { error "switch gate riser at $xg too near a mux output at $dn" }
+        }
+        Stack 1 3 $xg [bary $nm top]
+        Vt metal3 $xg [bary $nm top] [expr {$YG($lv) + 0.2}] 0.3
+        Vp 3 $xg $YG($lv)
+        incr i
+        incr j
+    }
+}
+# the common-source lines, as far as their last switch; the pad lines from
+# the first switch to the terminations
+cslines
+set XPAD1 [expr {$XSWMIN - 3.0}]
+R metal5 $XPAD1 $YPADN1 $XPAD2 $YPADN2
+R metal5 $XPAD1 $YPADP1 $XPAD2 $YPADP2
+
+# tap strip beside the switch row, on vss through metal 1 to the spine
+set YSWTAP [expr {$YSW - 1.94 - 0.45 - 0.6}]
+Tap [expr {$XSWMIN - 3.0}] [expr {$XSWMAX + 3.0}] $YSWTAP
+H metal1 $XSP_VSS [expr {$XSWMIN - 3.0}] $YSWTAP 0.4
+Stack 1 4 $XSP_VSS $YSWTAP
+
+# ================================================================ muxes
+# cmlmux4 x 4, each 36 um wide; outputs down on metal 3 at the mux's edges
+set YM 140.0
+set MUXES {
+    {m {m0 m0b m1 m1b m2 m2b m3 m3b} mo_p mo_n}
+    {pm {m3b m3 m0b m0 m1b m1 m2b m2} pm_p pm_n}
+    {l {l0 l0b l1 l1b l2 l2b l3 l3b} lo_p lo_n}
+    {pl {l3b l3 l0b l0 l1b l1 l2b l2} pl_p pl_n}
+}
+# input lines (metal 4), bottom to top: vbm and the pulses over the whole
+# row, pins at the left edge; then the eight stream pairs, each pair's two
+# lines (q and its complement, driven by one retimer at one time) between vss
+# lines, so that no stream line runs beside another retimer's: the retimers
+# hold their outputs with a weak keeper for half of each period, and two
+# unshielded lines driven at different times disturbed each other (notes). The
+# MSB streams feed only the main and post MSB muxes and the LSB streams only
+# the two LSB muxes, which stand side by side, so each stream line spans two
+# muxes, and an MSB and an LSB stream share a track.
+set INS {vss_a vbm vss_b p0 p1 p2 p3 vss_c g0 g0b vss_d g1 g1b vss_e g2 g2b vss_f g3 g3b vss_g}
+set YIN0 [expr {$YM + 40.0}]
+set i 0
+foreach n $INS {
+    set YI($n) [expr {$YIN0 + $i * 1.0}]
+    incr i
+}
+for {set k 0} {$k < 4} {incr k} {
+    foreach g {m l} {
+        set YI($g$k) $YI(g$k)
+        set YI($g${k}b) $YI(g${k}b)
+    }
+}
+set XIN1 -11.0
+set XIN2 $XMEND
+foreach n {vbm p0 p1 p2 p3} { H metal4 $XIN1 $XIN2 $YI($n) 0.5 }
+set XG_M1 [expr {$MX0(m) - $MUXE(m) + 0.3}]
+set XG_M2 [expr {$MX0(pm) + $WM - 0.3}]
+set XG_L1 [expr {$MX0(l) + 0.3}]
+set XG_L2 [expr {$MX0(pl) + $WM - 0.3}]
+for {set k 0} {$k < 4} {incr k} {
+    foreach sfx {"" b} {
+        H metal4 $XG_M1 $XG_M2 $YI(m$k$sfx) 0.5
+        H metal4 $XG_L1 $XG_L2 $YI(l$k$sfx) 0.5
+    }
+}
+# the vss lines run from the vss spine (which ends at the lowest) over the
+# whole row, joined on metal 3 at the spine's x
+set VSSI {vss_a vss_b vss_c vss_d vss_e vss_f vss_g}
+foreach n $VSSI {
+    H metal4 [expr {$XSP_VSS - 0.5}] $XIN2 $YI($n) 0.5
+    Vp 3 $XSP_VSS $YI($n)
+}
+Vt metal3 $XSP_VSS $YI(vss_a) $YI(vss_g) 0.4
+set YTOP_IN [expr {$YI(vss_g) + 1.5}]
+# each stream's pin: a metal 3 stub from its line up to the top edge, in the
+# free slot at 7.3 um into each pair column of a mux it feeds
+set STUBS(m) {m0 m1 m2 m3}
+set STUBS(pm) {m0b m1b m2b m3b}
+set STUBS(l) {l0 l1 l2 l3}
+set STUBS(pl) {l0b l1b l2b l3b}
+foreach mn $MUXN {
+    for {set k 0} {$k < 4} {incr k} {
+        set nn [lindex $STUBS($mn) $k]
+        set xs [expr {$MX0($mn) + 2.0 + 8.0 * $k + 7.3}]
+        Vp 3 $xs $YI($nn)
+        Vt metal3 $xs [expr {$YI($nn) - 0.2}] $YTOP_IN 0.3
+        set XPIN($nn) $xs
+    }
+}
+
+set YMV1 [expr {$YM + 0.5}]          ;# vss rail 1 (1.6 um: 4 mA)
+set YMT1 [expr {$YM + 4.04}]         ;# tail row 1
+set YMT2 [expr {$YM + 9.52}]         ;# tail row 2
+set YMV2 [expr {$YM + 12.9}]         ;# vss rail 2 (1.3 um and its tap strip)
+set YMCS [expr {$YM + 14.3}]         ;# cs line
+set YMP  [expr {$YM + 17.74}]        ;# pulse row
+set YMD  [expr {$YM + 23.74}]        ;# data row
+set YOP  [expr {$YM + 27.8}]         ;# outp line
+set YON  [expr {$YM + 29.5}]         ;# outn line
+set YML  [expr {$YM + 33.99}]        ;# loads
+set YMVDD [expr {$YM + 39.25}]       ;# vdd rail (2.9 um: the four loads, 7.6 mA)
+
+H metal2 $XSP_VSS $XMEND $YMV1 1.6
+H metal2 $XSP_VSS $XMEND $YMV2 1.3
+Tap [expr {$XMR + 0.5}] [expr {$XMEND - 0.5}] $YMV1
+Tap [expr {$XMR + 0.5}] [expr {$XMEND - 0.5}] $YMV2
+for {set x [expr {$XMR + 1.0}]} {$x < $XMEND - 1.0} {set x [expr {$x + 2.0}]} {
+    V 1 $x [expr {$YMV2 - 0.13}] [expr {$x + 0.6}] [expr {$YMV2 + 0.13}]
+}
+Va 2 $XSP_VSS $YMV1 3.6 1.2
+Va 3 $XSP_VSS $YMV1 3.6 1.2
+Va 2 $XSP_VSS $YMV2 3.6 1.0
+Va 3 $XSP_VSS $YMV2 3.6 1.0
+for {set x [expr {$XMR + 1.0}]} {$x < $XMEND - 1.0} {set x [expr {$x + 2.0}]} {
+    V 1 $x [expr {$YMV1 - 0.13}] [expr {$x + 0.6}] [expr {$YMV1 + 0.13}]
+}
+H metal2 $XMR 221.0 $YMVDD 2.9
+
+set mi 0
+foreach mx $MUXES {
+    lassign $mx mn ins op on
+    set x0 $MX0($mn)
+    set e $MUXE($mn)
+    # tails: 2 rows x 2 devices of 16 fingers (64 x 4 um / 0.5 um)
+    foreach row {1 2} yy [list $YMT1 $YMT2] {
+        foreach col {0 1} {
+            set nm mx_${mn}_t$row$col
+            set xc [expr {$x0 + 18.0 + ($col == 0 ? -6.865 : 6.865)}]
+            dev $nm $NF 4 0.5 16 $xc $yy
+            if {$row == 1} {
+                set sv [strap $nm even lo]
+                set sc [strap $nm odd hi]
+                R metal2 [expr {$xc - 0.5}] $YMV1 [expr {$xc + 0.5}] [lindex $sv 3]
+                set C1($col) $sc
+            } else {
+                set sc [strap $nm even lo]
+                set sv [strap $nm odd hi]
+                R metal2 [expr {$xc - 0.5}] [lindex $sv 2] [expr {$xc + 0.5}] $YMV2
+                # join the two rows' cs straps, riser to the cs line
+                R metal2 [expr {$xc - 0.5}] [lindex $C1($col) 2] [expr {$xc + 0.5}] [lindex $sc 3]
+                # riser (metal 3, 0.8 um) from row 2's cs strap to the cs line,
+                # 2 x 3 and 2 x 2 via2 arrays: the two tails' 0.95 mA
+                set xr [expr {$xc + 3.0}]
+                set yr [expr {([lindex $sc 2] + [lindex $sc 3]) / 2.0}]
+                Va 2 $xr $yr 0.8 1.2
+                Vt metal3 $xr [expr {$yr - 0.6}] [expr {$YMCS + 0.45}] 0.8
+                Va 2 $xr $YMCS 0.8 0.7
+            }
+        }
+    }
+    # cs line
+    H metal2 [expr {$x0 + 2.0}] [expr {$x0 + 34.0}] $YMCS 0.8
+    # the four pairs
+    for {set k 0} {$k < 4} {incr k} {
+        set xk [expr {$x0 + 2.0 + 8.0 * $k}]
+        set da mx_${mn}_d$k
+        set db mx_${mn}_d${k}b
+        set ps mx_${mn}_s$k
+        dev $da $NL 5 0.15 1 [expr {$xk + 1.5}] $YMD
+        dev $db $NL 5 0.15 1 [expr {$xk + 6.5}] $YMD
+        dev $ps $NL 4 0.15 2 [expr {$xk + 4.0}] $YMP
+        # pulse switch: sources (even, low) to the cs line, drain s_k (odd, high)
+        set pc [strap $ps even lo]
+        set pd [strap $ps odd hi]
+        R metal2 [expr {$xk + 4.0 - 0.3}] [expr {$YMCS}] [expr {$xk + 4.0 + 0.3}] [lindex $pc 3]
+        # data pair: stripe 0 (low) s_k, stripe 1 (high) the drain
+        set sa [strap $da even lo]
+        set sb [strap $db even lo]
+        set ha [strap $da odd hi]
+        set hb [strap $db odd hi]
+        R metal2 [lindex $sa 0] [lindex $sa 2] [lindex $sb 1] [lindex $sa 3]
+        R metal2 [expr {$xk + 4.0 - 0.13}] [lindex $pd 2] [expr {$xk + 4.0 + 0.13}] [lindex $sa 3]
+        # d_kb drain -> outp (metal 2 straight up); d_k drain -> outn (metal 3)
+        set xdb [sx $db 1]
+        R metal2 [expr {$xdb - 0.13}] [lindex $hb 2] [expr {$xdb + 0.13}] [expr {$YOP + 0.4}]
+        set xda [sx $da 1]
+        Va 2 $xda [expr {[lindex $ha 3] - 0.6}] 0.28 1.0
+        Vt metal3 $xda [expr {[lindex $ha 3] - 1.1}] [expr {$YON + 0.35}] 0.3
+        Va 2 $xda $YON 0.28 0.7
+        # gates up to the input lines
+        set ga [gate $da left]
+        set gb [gate $db left]
+        set gp [gate $ps left]
+        foreach gx [list $ga $gb $gp] gd [list $da $db $ps] \
+                net [list [lindex $ins [expr {2 * $k}]] [lindex $ins [expr {2 * $k + 1}]] p$k] {
+            set gy [bary $gd top]
+            Stack 1 3 $gx $gy
+            Vt metal3 $gx $gy [expr {$YI($net) + 0.2}] 0.3
+            Vp 3 $gx $YI($net)
+        }
+    }
+    # output lines and loads
+    H metal2 [expr {$x0 + 0.4 - $e}] [expr {$x0 + 35.6 + $e}] $YOP 0.8
+    H metal2 [expr {$x0 + 0.4 - $e}] [expr {$x0 + 35.6 + $e}] $YON 0.8
+    box [expr {$x0 + 12.0 - 1.425}] [expr {$YML - 3.385}] [expr {$x0 + 12.0 - 1.425}] [expr {$YML - 3.385}]
+    magic::gencell sky130::sky130_fd_pr__res_high_po_2p85 mx_${mn}_rp w 2.85 l 2.61 m 1 nx 1 guard 0
+    box [expr {$x0 + 24.0 - 1.425}] [expr {$YML - 3.385}] [expr {$x0 + 24.0 - 1.425}] [expr {$YML - 3.385}]
+    magic::gencell sky130::sky130_fd_pr__res_high_po_2p85 mx_${mn}_rn w 2.85 l 2.61 m 1 nx 1 guard 0
+    foreach rn {rp rn} xr [list [expr {$x0 + 12.0}] [expr {$x0 + 24.0}]] yl [list $YOP $YON] {
+        select cell mx_${mn}_$rn
+        lassign [box values] rx1 ry1 rx2 ry2
+        select clear
+        set rc [expr {($rx1 + $rx2) / 2.0}]
+        set ryc [expr {($ry1 + $ry2) / 2.0}]
+        # bottom contact down on metal 1 to its line, top contact up to vdd
+        R metal1 [expr {$rc - 1.0}] [expr {$yl - 0.4}] [expr {$rc + 1.0}] [expr {$ryc - 1.6}]
+        V 1 [expr {$rc - 0.9}] [expr {$yl - 0.3}] [expr {$rc + 0.9}] [expr {$yl + 0.3}]
+        R metal1 [expr {$rc - 1.0}] [expr {$ryc + 1.6}] [expr {$rc + 1.0}] [expr {$YMVDD}]
+        V 1 [expr {$rc - 0.9}] [expr {$YMVDD - 1.0}] [expr {$rc + 0.9}] [expr {$YMVDD - 0.4}]
+    }
+    # outputs down to their gate lines
+    set xo $XDN($mn,p)
+    Vp 2 $xo $YOP
+    Vt metal3 $xo [expr {$YG(0) - 0.2}] $YOP 0.4
+    Vp 3 $xo $YG(0)
+    set xo $XDN($mn,n)
+    Vp 2 $xo $YON
+    Vt metal3 $xo [expr {$YG(1) - 0.2}] $YON 0.4
+    Vp 3 $xo $YG(1)
+    incr mi
+}
+# vbm: the tails' top bars joined along the mux row, one riser between two
+# vss risers at the left end
+set XVBM [expr {$XMR - 1.5}]
+foreach yy [list $YMT1 $YMT2] {
+    H metal1 [expr {$XVBM - 0.2}] [expr {$XMEND - 1.0}] [expr {$yy + 2.275}] 0.23
+}
+Vt metal1 $XVBM [expr {$YMT1 + 2.1}] [expr {$YMT2 + 2.45}] 0.3
+Stack 1 3 $XVBM [expr {$YMT2 + 2.275}]
+Vt metal3 $XVBM [expr {$YMT2 + 2.275}] [expr {$YI(vbm) + 0.2}] 0.3
+Vp 3 $XVBM $YI(vbm)
+foreach dx {-1.0 1.0} {
+    set xs [expr {$XVBM + $dx}]
+    Vp 2 $xs $YMV2
+    Vt metal3 $xs $YMV2 [expr {$YI(vss_b) + 0.2}] 0.3
+    Vp 3 $xs $YI(vss_b)
+}
+
+# ================================================================ terminations
+# 8 segments of 4 um x 32.8 um (res_generic_po) a pad, mirror images about the
+# switch row's centre line: termp above padp, termn below padn
+set XT 196.0
+set TH 37.1
+foreach nm {termp termn} {
+    if {$nm eq "termp"} {
+        set yc [expr {$YPADP2 + 1.5 + $TH / 2.0}]
+    } else {
+        set yc [expr {$YPADN1 - 1.5 - $TH / 2.0}]
+    }
+    box [expr {$XT - 16.84}] [expr {$yc - $TH / 2.0}] [expr {$XT - 16.84}] [expr {$yc - $TH / 2.0}]
+    magic::gencell sky130::sky130_fd_pr__res_generic_po $nm w 4 l 32.8 m 1 nx 8 guard 0
+    select cell $nm
+    lassign [box values] tx1 ty1 tx2 ty2
+    select clear
+    set tyc [expr {($ty1 + $ty2) / 2.0}]
+    set ytop1 [expr {$tyc + 16.5}]; set ytop2 [expr {$tyc + 18.45}]
+    set ybot1 [expr {$tyc - 18.45}]; set ybot2 [expr {$tyc - 16.5}]
+    set bx1 [expr {$tx1 + 0.2}]; set bx2 [expr {$tx2 - 0.2}]
+    R metal1 $bx1 $ytop1 $bx2 $ytop2
+    R metal1 $bx1 $ybot1 $bx2 $ybot2
+    if {$nm eq "termp"} {
+        set padend [list $ybot1 $ybot2]; set vddend [list $ytop1 $ytop2]
+    } else {
+        set padend [list $ytop1 $ytop2]; set vddend [list $ybot1 $ybot2]
+    }
+    # pad end: via arrays up to metal 5, which reaches the pad line
+    lassign $padend ya yb
+    for {set n 1} {$n <= 3} {incr n} {
+        V $n [expr {$bx1 + 0.3}] [expr {$ya + 0.3}] [expr {$bx2 - 0.3}] [expr {$yb - 0.3}]
+    }
+    V 4 [expr {$bx1 + 0.4}] [expr {$ya + 0.35}] [expr {$bx2 - 0.4}] [expr {$yb - 0.35}]
+    if {$nm eq "termp"} {
+        R metal5 $bx1 $YPADP1 $bx2 $yb
+    } else {
+        R metal5 $bx1 $ya $bx2 $YPADN2
+    }
+    # vdd end: via arrays up to metal 5 and across to the vdd spine
+    lassign $vddend ya yb
+    for {set n 1} {$n <= 3} {incr n} {
+        V $n [expr {$bx1 + 0.3}] [expr {$ya + 0.3}] [expr {$bx2 - 0.3}] [expr {$yb - 0.3}]
+    }
+    V 4 [expr {$bx1 + 0.4}] [expr {$ya + 0.35}] [expr {$bx2 - 0.4}] [expr {$yb - 0.35}]
+    R metal5 $bx1 $ya 222.0 $yb
+}
+# vdd spine (metal 5) at the right edge, joined to the mux row's vdd rail
+set XVDD 220.0
+R metal5 [expr {$XVDD - 2.0}] 70.0 [expr {$XVDD + 2.0}] [expr {$YMVDD + 2.0}]
+Va 2 $XVDD $YMVDD 3.0 2.5
+Va 3 $XVDD $YMVDD 3.0 2.5
+Va 4 $XVDD $YMVDD 3.0 2.5
+
+# ================================================================ pins
+# in the order of spice/txout.sp's port list
+proc pin {name layer x1 y1 x2 y2 n cls use} {
+    box [q $x1] [q $y1] [q $x2] [q $y2]
+    label $name c $layer
+    port make $n
+    port class $cls
+    port use $use
+}
+set n 1
+foreach s {m0 m0b m1 m1b m2 m2b m3 m3b l0 l0b l1 l1b l2 l2b l3 l3b} {
+    pin $s metal3 [expr {$XPIN($s) - 0.15}] [expr {$YTOP_IN - 0.5}] [expr {$XPIN($s) + 0.15}] $YTOP_IN $n input signal
+    incr n
+}
+foreach s {p0 p1 p2 p3} {
+    pin $s metal4 $XIN1 [expr {$YI($s) - 0.25}] [expr {$XIN1 + 1.0}] [expr {$YI($s) + 0.25}] $n input signal
+    incr n
+}
+for {set j 0} {$j < 15} {incr j} {
+    pin t$j metal4 [expr {$TX($j) - 0.2}] -3.0 [expr {$TX($j) + 0.2}] -2.0 $n input signal
+    incr n
+}
+pin vbn metal4 [expr {$XSP_VBN - 0.5}] -3.0 [expr {$XSP_VBN + 0.5}] -2.0 $n input signal; incr n
+pin vbc metal4 [expr {$XSP_VBC - 0.5}] -3.0 [expr {$XSP_VBC + 0.5}] -2.0 $n input signal; incr n
+pin vbm metal4 $XIN1 [expr {$YI(vbm) - 0.25}] [expr {$XIN1 + 1.0}] [expr {$YI(vbm) + 0.25}] $n input signal; incr n
+pin padp metal5 [expr {$XPAD2 - 1.0}] $YPADP1 $XPAD2 $YPADP2 $n output signal; incr n
+pin padn metal5 [expr {$XPAD2 - 1.0}] $YPADN1 $XPAD2 $YPADN2 $n output signal; incr n
+pin vdd metal5 [expr {$XVDD - 2.0}] 70.0 [expr {$XVDD + 2.0}] 71.0 $n inout power; incr n
+pin vss metal4 [expr {$XSP_VSS - 2.0}] 0.0 [expr {$XSP_VSS + 2.0}] 1.0 $n inout ground; incr n
+
+# ================================================================ write
+select top cell
+box values 0 0 0 0
+writeall force
+gds write txout.gds
+puts "txout: written, bounding box [box values]"
+quit -noprompt

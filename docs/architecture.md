@@ -28,7 +28,9 @@ cascoded tails (chapter 7).
   contacts: `ad = as = 0.29*W`, `pd = ps = 2*(W + 0.29)`; parallel devices use `m`.
 - No ideal source, switch, delay, amplifier or behavioural element inside a block
   or between blocks. Estimated wire loads are plain capacitors named `cw_*` on the
-  nets between blocks, in `txout.sp` and `lane.sp` only; a drawn layout replaces them.
+  nets between blocks, in `lane.sp` only. The output stage `txout` is drawn
+  (`layout/txout.tcl`); its extraction (capacitance only) replaces its estimates,
+  and `txout.sp` holds none (LVS refuses ideal elements).
 - Polarity: every data path is non-inverting. A 1 on an MSB or LSB drive raises
   `padp - padn`. In `cmlmux4`, `dk` high during pulse `pk` makes `outp - outn` > 0.
   In `icell`, `inp` high steers the tail into `outn` (pulling `padn` down), so
@@ -99,9 +101,9 @@ high 1 - D, so the difference of the averages is (2D - 1) x vdd.
 ## Levels above: ports
 | level | ports | holds |
 |---|---|---|
-| txout | `m0 m0b m1 m1b m2 m2b m3 m3b l0 l0b l1 l1b l2 l2b l3 l3b p0 p1 p2 p3 t0 ... t14 vbn vbc vbm padp padn vdd vss` | four `cmlmux4`, three `icell`, `postcell`, `term`, `cw_*` wire loads |
+| txout | `m0 m0b m1 m1b m2 m2b m3 m3b l0 l0b l1 l1b l2 l2b l3 l3b p0 p1 p2 p3 t0 ... t14 vbn vbc vbm padp padn vdd vss` | four `cmlmux4`, three `icell`, `postcell`, `term`; drawn whole (`layout/txout.tcl`), a listed cell |
 | lane | `d0 ... d31 ld ck250_0 ck250_90 ck250_180 ck250_270 ck1g_0 ck1g_90 ck1g_180 ck1g_270 clkw trim0 ... trim4 t0 ... t14 dd_up iref padp padn vdd vss` | everything: the clock path, serialisers, retimers, bias, `txout` |
 
-Levels above: `spice/txout.sp` (four `cmlmux4`, three `icell`, `postcell`, `term`,
-`cw_*` wire loads) and `spice/lane.sp` (a `ckbuf` on every bench clock, four `dcc`,
+Levels above: `spice/txout.sp` (four `cmlmux4`, three `icell`, `postcell`, `term`;
+drawn in Magic, so its extraction stands in for it under signoff) and `spice/lane.sp` (a `ckbuf` on every bench clock, four `dcc`,
 `dutydet`, `pulsegen`, eight `ser4`, eight `retime`, `bias`, `txout`).
