@@ -105,6 +105,11 @@ T_BASE = 1e-9             # s, the first 1 ns slot starts here
 LAT_MAX = 2 * UI          # s, bound on pulse-to-pad delay of an edge
 TSTEP_MAX = 5e-12         # s, largest transient step
 TAIL = 0.5e-9             # s simulated after the last edge's window
+PADS = ["v(padp)", "v(padn)"]
+# the main MSB mux's outputs inside txout (levels only): nets of the schematic
+# and of the extraction alike, but not of an extraction under a layout fault,
+# where only the top cell's labels keep their names
+MUX = ["v(xtx.mo_p)", "v(xtx.mo_n)"]
 
 # levels: a falling staircase as preamble, then the rising staircase that is
 # read (V0 .. V3 at runs LEVEL_READ), then -3 again after the full-scale step
@@ -215,7 +220,7 @@ def stage(vdd, runs, codes, code_times):
         "Xch padp padn fp fn 0 channel\nXfe fp fn vtt farend\n"])
 
 
-def deck(header, netlist, vdd, runs, codes, code_times, tend):
+def deck(header, netlist, vdd, runs, codes, code_times, tend, probes=PADS):
     """The bench's own deck: the model header, the cell netlist (txout among its
     cells: $SIGNOFF_NETLIST, or the one setup() wrote), channel, far end, stage()."""
     inc = lambda p: f".include {p}\n"   # noqa: E731
@@ -232,7 +237,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=7
 tran 1p {tend:.6e} 0 {TSTEP_MAX:.3e}
-wrdata wave.txt v(padp) v(padn) v(xtx.mo_p) v(xtx.mo_n)
+wrdata wave.txt {' '.join(probes)}
 quit
 .endc
 .end
@@ -377,7 +382,7 @@ def setup(mode, corner, seed, workdir, extracted=None):
             raise SystemExit(f"txout bench: {e}")
     corner = corner or "tt_1v80_25C"
     tag = corner + (f"_seed{seed}" if seed is not None else "") + ("_extracted" if extracted else "")
-    work = workdir or os.path.join(ROOT, "build", "bench", mode, tag)
+    work = os.path.abspath(workdir or os.path.join(ROOT, "build", "bench", mode, tag))
     os.makedirs(work, exist_ok=True)
     if seed is None:
         text = corners.header(corner)
@@ -467,10 +472,10 @@ def main(argv=None):
     if os.path.exists(wave):
         os.remove(wave)
     try:
-        run(deck(header, netlist, vdd, runs, codes, times, tend), work,
+        probes = PADS + (MUX if a.mode == "levels" else [])
+        run(deck(header, netlist, vdd, runs, codes, times, tend, probes), work,
             name="txout_bench.sp", timeout_s=a.timeout)
-        w = spicedata.read_wrdata(wave, need=["v(padp)", "v(padn)", "v(xtx.mo_p)",
-                                              "v(xtx.mo_n)"])
+        w = spicedata.read_wrdata(wave, need=probes)
         res = lv.measure_runs(w["time"], w["v(padp)"] - w["v(padn)"], runs, t_pad(0), UI,
                               LAT_MAX)
         if a.mode == "levels":

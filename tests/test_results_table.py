@@ -85,3 +85,30 @@ def test_samples_give_their_range_and_garbage_fails(tmp_path):
     os.remove(tmp_path / "run" / "spec" / "values.csv")
     with pytest.raises(OSError):
         results_table.table(run, lim)
+
+
+def test_bench_logs_name_the_output_stage_netlist(tmp_path):
+    run, lim = write_run(
+        tmp_path,
+        "row,where,value,unit,netlist\nrlm,tt_1v80_25C,0.979,,schematic\n"
+        "rlm,ss_1v71_85C,0.975,,schematic\n",
+        "")
+    for corner, line in (("tt_1v80_25C", "# txout netlist: extracted; 1481 MOSFET fingers merged"),
+                         ("ss_1v71_85C", "# txout netlist: extracted, from $SIGNOFF_NETLIST")):
+        d = tmp_path / "run" / "spec" / "levels" / corner
+        d.mkdir(parents=True)
+        (d / "command.log").write_text("some line\n" + line + "\nrlm = 0.979\n")
+    assert results_table.bench_netlists(run, "levels") == {"extracted"}
+    t = results_table.table(run, lim).splitlines()
+    # signoff's column said schematic; the benches' own lines say extracted
+    assert t[2].endswith("| transistors, output stage extracted (C only), other blocks schematic |")
+    # a bench with no such line keeps signoff's word
+    assert results_table.bench_netlists(run, "taps") == set()
+    # one run that says both or neither: the schematic run is reported too
+    d = tmp_path / "run" / "spec" / "levels" / "ff_1v89_0C"
+    d.mkdir()
+    (d / "command.log").write_text("# txout netlist: schematic\n")
+    assert results_table.bench_netlists(run, "levels") == {"extracted", "schematic"}
+    (d / "command.log").write_text("# txout netlist: garbled words\n")
+    with pytest.raises(ValueError):
+        results_table.bench_netlists(run, "levels")
