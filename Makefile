@@ -22,7 +22,7 @@ XDEP := $(filter build/extracted/txout.spice,$(EXTRACTED))
 TXOUT_SRC := layout/txout.tcl spice/txout.sp spice/cmlmux4.sp spice/icell.sp spice/postcell.sp spice/term.sp
 MAGICRC = $$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: help setup test unit signoff layout extract layout-png lane lane-dcc model levels taps rtl logic energy channel blocks sweep-post sweep-cross clean
+.PHONY: help setup test unit signoff layout extract layout-png datasheet lane lane-dcc model levels taps rtl logic energy channel blocks sweep-post sweep-cross clean
 
 help:            ## this list
 	@grep -E '^[a-z-]+:.*## ' $(MAKEFILE_LIST) | sed -e 's/:.*## /\t/' | expand -t 17
@@ -49,14 +49,18 @@ signoff: $(PY) layout  ## the layout, the pending list, then `signoff run` whole
 layout:          ## draw the output stage: Magic runs layout/txout.tcl, writes build/layout/txout.mag, its device subcells and txout.gds (about 10 s)
 	@test -f layout/txout.tcl || { echo "make layout: layout/txout.tcl is not written yet" >&2; exit 1; }
 	rm -f build/layout/txout.mag
-	mkdir -p build/layout && cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/txout.tcl < /dev/null
-	@test -s build/layout/txout.mag || { echo "make layout: magic wrote no build/layout/txout.mag" >&2; exit 1; }
+	mkdir -p build/layout && cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/txout.tcl < /dev/null > magic.log 2>&1 || { tail -20 magic.log >&2; exit 1; }
+	@test -s build/layout/txout.mag || { tail -20 build/layout/magic.log >&2; echo "make layout: magic wrote no build/layout/txout.mag (build/layout/magic.log)" >&2; exit 1; }
+	@tail -1 build/layout/magic.log
 
 extract: layout  ## the layout, then `signoff extract signoff/txout.toml txout`: build/extracted/txout.spice, the benches' default EXTRACTED (about 20 s)
 	signoff extract signoff/txout.toml txout
 
 build/extracted/txout.spice: $(TXOUT_SRC)
 	$(MAKE) extract
+
+datasheet: $(PY)  ## docs/datasheet.md from the last whole signoff runs (build/signoff/lane, txout), make train-channels and make ber (seconds; fails when one is missing)
+	$(PY) docs/datasheet.py
 
 layout-png: layout ## docs/layout_txout.png from build/layout/txout.gds (KLayout's Python module, under PYTHON_EXE)
 	$${PYTHON_EXE:?PYTHON_EXE must name the Python that has KLayout's module} docs/plot_layout.py
@@ -70,6 +74,10 @@ lane-dcc: $(PY) $(XDEP)  ## the whole transistor lane at CORNER with fixed codes
 
 model: $(PY) $(XDEP)     ## bench model at CORNER: block simulations, then the logic trains on the model (a few minutes)
 	$(PY) benches/lane.py model --corner $(CORNER) $(XTX)
+
+.PHONY: ber
+ber: $(PY) $(XDEP)       ## BER ESTIMATE from the model with the noise (.noise of the output stage) and jitter (clock path) it assumes, tt, ss, ff one after another; docs/bathtub.png (about 9 min)
+	$(PY) benches/ber.py $(XTX) --plot docs/bathtub.png
 
 sweep-post: $(PY) ## far-end eye at every post-tap code 0..15, output stage with its front end stood in, at CORNER (16 runs; not timed in this tree)
 	@set -e; for c in $$(seq 0 15); do echo "== post-tap code $$c"; \
@@ -92,6 +100,10 @@ sweep-cross: $(PY) ## cmlmux4 swing against the icell's 99 % steering step, thre
 logic: $(PY)     ## bench logic: the self-checking logic bench on the model (Verilator) and the Icarus reset test (about a CPU minute)
 	$(PY) benches/logic.py
 
+.PHONY: flow
+flow: $(PY)      ## bench flow alone: the logic through the stock OpenROAD flow (sky130hd, one CPU), judged at the slow and fast Liberty corners with the 5 % derate, and its power (build/flow/work; about 9 min, one core)
+	$(PY) benches/flow.py
+
 energy: $(PY)    ## the energy budget block by block at CORNER, beside bench lane's figure (about 1 min)
 	$(PY) model/energy.py --corner $(CORNER)
 
@@ -102,6 +114,20 @@ channel: $(PY)   ## regenerate benches/channel/channel.sp and docs/channel_loss.
 blocks: $(PY)    ## every block bench at CORNER, one after another (half an hour or more)
 	@set -e; for d in benches/blocks/*_tb.sp; do echo "== $$d"; \
 	  $(PY) benches/run_block.py $$d $(CORNER); done
+
+.PHONY: train-channels lane-channel
+CHANNEL ?= 12db
+train-channels: $(PY) $(XDEP) ## the channel family written and checked (build/channels), then at each corner the model's block simulations and the logic trains on the model on each channel; build/train_channels/table.md, docs/training_channels_tt.png (about 6 min, one core)
+	$(PY) benches/channel/channel_family.py --dir build/channels
+	@rc=0; for c in $(CORNERS); do echo "== $$c"; \
+	  $(PY) benches/train_channels.py --corner $$c $(XTX) || rc=1; done; \
+	$(PY) benches/train_channels.py table || rc=1; \
+	$(PY) benches/train_channels.py plot || rc=1; exit $$rc
+
+lane-channel: $(PY) $(XDEP) ## the whole transistor lane at CORNER on family channel CHANNEL (default 12db) at the codes the logic finds on the model there, its far-end eye PNG (about 16 min, one core)
+	$(PY) benches/lane.py lane --corner $(CORNER) --channel $(CHANNEL) $(XTX) \
+	  --dir build/lane-channel/$(CORNER)_$(CHANNEL)$(if $(EXTRACTED),_extracted) \
+	  --plot docs/eye_$(CORNER)_$(CHANNEL).png
 
 clean:           ## remove build/
 	rm -rf build

@@ -8,6 +8,7 @@
     python3 benches/lane.py lane --frontend-standin    # transistor output stage and bias only
     python3 benches/lane.py lane --dir D --remeasure   # measure and plot the wave of an earlier run in D
     python3 benches/lane.py lane --corner C --extracted build/extracted/txout.spice   # drawn txout
+    python3 benches/lane.py lane --corner C --channel 12db   # another channel of the family
 
 Each mode reads as inputs, deck, simulate, measure, report.
 
@@ -60,6 +61,15 @@ Then the model plays the same bits at the same codes on the same channel, and
 its far-end wave is measured by the same eye code. The figures are printed and
 written to figures.txt beside the wave; the script exits non-zero when ngspice
 fails or anything it needs cannot be read.
+
+The channel (--channel NAME, outside signoff only). By default the lane deck and the
+model stage use the nominal channel, benches/channel/channel.sp. With --channel NAME,
+a member of benches/channel/channel_gen.py's FAMILY (4db, nominal, 12db, step60,
+closed), the generator writes that member into the run folder (channel_NAME.sp, the
+same subcircuit `channel`); the lane deck includes it in place of channel.sp, the model
+stage adds its step response (model.add_channel()) and the logic trains on the model
+on that channel (so the lane runs at the codes found there), and the model plays the
+lane's bits on it. Nothing else changes; the run folder's name ends in _NAME.
 
 The stand-in (--standin) replaces the whole transmitter by two Thevenin sources
 (vdd - I x 50 ohm behind 50 ohm, PWL with 40 ps edges, a fixed latency): it
@@ -198,8 +208,9 @@ PUL = ("p0", "p1", "p2", "p3")                                   # 25 % pulses
 
 
 def deck(header, netlist, vdd, tend, symbols, standin=False, post=None, frontend=False,
-         dcc=None):
-    """The lane deck at post-tap code post and DCC code dcc (defaults POST_CODE, DCC_CODE)."""
+         dcc=None, channel_sp=None):
+    """The lane deck at post-tap code post and DCC code dcc (defaults POST_CODE, DCC_CODE),
+    on the channel netlist channel_sp (default benches/channel/channel.sp)."""
     post = POST_CODE if post is None else post
     dcc = DCC_CODE if dcc is None else dcc
     inc = lambda p: f".include {p}\n"   # noqa: E731
@@ -210,7 +221,8 @@ def deck(header, netlist, vdd, tend, symbols, standin=False, post=None, frontend
         s.append(inc(netlist))
     if not standin and not frontend:
         s.append(inc(os.path.join(ROOT, "spice", "lane.sp")))
-    s += [inc(os.path.join(HERE, "channel", "channel.sp")), inc(os.path.join(HERE, "farend.sp"))]
+    s += [inc(channel_sp or os.path.join(HERE, "channel", "channel.sp")),
+          inc(os.path.join(HERE, "farend.sp"))]
     s.append(f".param vsup={vdd}\n")
     s.append("* supplies: the lane's own, the far end's, the bench's\n")
     s.append(f"Vdd vdd 0 {vdd}\nVtt vtt 0 {vdd}\nVbench vbench 0 {vdd}\n")
@@ -419,8 +431,9 @@ def inputs(a):
                    os.environ["SIGNOFF_HEADER"], netlist, os.environ["SIGNOFF_DIR"], True,
                    f"{kind}, from $SIGNOFF_NETLIST")
     corner = a.corner or "tt_1v80_25C"
+    channel = getattr(a, "channel", None)
     tag = ("_standin" if a.standin else "_frontend" if a.frontend_standin else "") + (
-        "_extracted" if a.extracted else "")
+        "_extracted" if a.extracted else "") + (f"_{channel}" if channel else "")
     work = os.path.abspath(a.dir or os.path.join(ROOT, "build", "lane", corner + tag))
     os.makedirs(work, exist_ok=True)
     header = os.path.join(work, "header.spice")
@@ -443,15 +456,28 @@ def inputs(a):
     return Run(corner, corners.CORNERS[corner][1], header, netlist, work, False, kind)
 
 
-def model_stage(run, closed):
+def channel_netlist(run, name):
+    """--channel NAME: the family member written into the run folder; its path."""
+    import model as rnm
+    path = os.path.join(run.work, f"channel_{name}.sp")
+    rnm.family_channel_sp(name, path)
+    return path
+
+
+def model_stage(run, closed, channel=None, channel_sp=None):
     """Block simulations at the corner on the same cells, then the real RTL trains
-    on the model: the nominal channel, and with closed the channel that no code
+    on the model: the nominal channel (or with channel the family member of that name,
+    whose netlist is channel_sp), and with closed the channel that no code
     opens. Returns (model module, executable, params path, figures, comment lines,
     params)."""
     import model as rnm
     mdir = os.path.join(run.work, "model")
     say(f"block simulations for the model at {run.corner} (in {mdir})")
     p = rnm.all_params(run.header, run.netlist, run.vdd, mdir)
+    if channel:
+        say(f"the step response of channel {channel} for the model")
+        rnm.add_channel(p, channel, channel_sp, os.path.join(mdir, "char"))
+        return _model_stage_channel(rnm, run, mdir, p, channel, closed)
     params_path = os.path.join(mdir, "params.txt")
     rnm.write_params(p, params_path, f"model parameters of {run.corner}, written by "
                      "benches/lane.py from this run's block simulations")
@@ -459,6 +485,32 @@ def model_stage(run, closed):
     exe = rnm.build(os.path.join(mdir, "obj"))
     say("the logic trains on the model: nominal channel")
     figs, lines = rnm.train_nominal(exe, params_path, os.path.join(mdir, "train"), run.corner)
+    if closed:
+        say("the logic trains on the model: the closed channel")
+        f, l = rnm.train_closed(exe, params_path, p, os.path.join(mdir, "closed"))
+        figs.update(f)
+        lines += l
+    return rnm, exe, params_path, figs, lines, p
+
+
+def _model_stage_channel(rnm, run, mdir, p, channel, closed):
+    """model_stage() on a named channel: the logic trains on the model on it; the
+    figures carry the names of train_nominal()'s (train_cycles, dcc_code, post_code,
+    margin_mv, train_done, train_fail, fail_cause), from the run on that channel."""
+    params_path = os.path.join(mdir, "params.txt")
+    rnm.write_params(p, params_path, f"model parameters of {run.corner} with channel {channel}, "
+                     "written by benches/lane.py from this run's block simulations")
+    say("building the model and the logic (Verilator)")
+    exe = rnm.build(os.path.join(mdir, "obj"))
+    say(f"the logic trains on the model: channel {channel}")
+    r = rnm.train_channel(exe, params_path, os.path.join(mdir, f"train_{channel}"), channel)
+    figs = {k: int(r[k]) for k in ("train_cycles", "dcc_code", "post_code", "margin_mv",
+                                   "train_done", "train_fail", "fail_cause")}
+    lines = [f"# train on channel {channel} ({run.corner}): "
+             + ", ".join(f"{k} {int(r[k])}" for k in ("train_done", "train_fail", "fail_cause",
+                                                       "dcc_code", "post_code", "margin_mv",
+                                                       "train_cycles", "train_timed_out"))
+             + f"; traces {r['trace']}, {r['fe_trace']}"]
     if closed:
         say("the logic trains on the model: the closed channel")
         f, l = rnm.train_closed(exe, params_path, p, os.path.join(mdir, "closed"))
@@ -509,7 +561,17 @@ def main():
     ap.add_argument("--extracted", default=None, metavar="PATH",
                     help="outside signoff: this extracted txout netlist (e.g. "
                          "build/extracted/txout.spice) in place of spice/txout.sp")
+    ap.add_argument("--channel", default=None, metavar="NAME",
+                    help="outside signoff: this member of the channel family "
+                         "(benches/channel/channel_gen.py FAMILY) in the lane deck and the "
+                         "model stage in place of the nominal channel")
     a = ap.parse_args()
+    if a.channel:
+        sys.path.insert(0, os.path.join(HERE, "channel"))
+        import channel_gen
+        if a.channel not in channel_gen.FAMILY:
+            sys.exit(f"lane bench: no channel {a.channel!r} in the family: "
+                     + ", ".join(channel_gen.FAMILY))
     if a.remeasure and not a.dir:
         sys.exit("lane bench: --remeasure needs the --dir of the earlier run")
     if a.extracted and a.standin:
@@ -518,6 +580,12 @@ def main():
     print(f"# txout netlist: {run.txout}", flush=True)
     if run.signoff and (a.post is not None or a.dcc is not None):
         sys.exit("lane bench: under signoff the codes come from the logic, not from options")
+    if run.signoff and a.channel:
+        sys.exit("lane bench: under signoff the channel is the nominal one; --channel is for "
+                 "runs outside it")
+    if a.mode == "duty" and a.channel:
+        sys.exit("lane bench: bench duty runs on the nominal channel; --channel is for lane and model")
+    channel_sp = channel_netlist(run, a.channel) if a.channel else None
     if a.mode == "duty":
         duty_bench(run, a)
         return
@@ -529,7 +597,8 @@ def main():
     if a.mode == "model" or not (stand or fixed or a.remeasure):
         import model as rnm
         try:
-            trained = model_stage(run, closed=(a.mode == "model"))
+            trained = model_stage(run, closed=(a.mode == "model"), channel=a.channel,
+                                  channel_sp=channel_sp)
         except (spicerun.SpiceError, rnm.ModelError, eye.EyeError, spicedata.DataError) as e:
             sys.exit(f"lane bench: the model stage failed: {e}")
         lines += model_lines(trained[3], trained[4])
@@ -556,7 +625,7 @@ def main():
             sys.exit(f"lane bench: no {wave} to measure")
     else:
         text = deck(run.header, run.netlist, run.vdd, tend, symbols, a.standin, post,
-                    a.frontend_standin, dcc)
+                    a.frontend_standin, dcc, channel_sp)
         if os.path.exists(wave):
             os.remove(wave)
         say(f"ngspice on the lane deck at {run.corner}, DCC code {dcc}, post-tap code {post} "
@@ -584,22 +653,27 @@ def main():
             sys.exit("lane bench: the model's PRBS7 is not the lane's")
         try:
             m = rnm.play_symbols(exe, params_path, os.path.join(run.work, "model", "play"),
-                                 levels, first_symbol, NCOMPARE, post, dcc)
+                                 levels, first_symbol, NCOMPARE, post, dcc,
+                                 channel=a.channel or "nominal")
         except (rnm.ModelError, spicedata.DataError, eye.EyeError) as e:
             sys.exit(f"lane bench: the model's eye could not be measured: {e}")
         r["model_eye_height"] = m["eye_height_mv"] / 1e3
         # beside it, the worst case by peak distortion of the model's pulse response
-        h_far, _ = rnm.read_response(trained[5]["resp_nominal_file"])
+        h_far, _ = rnm.read_response(trained[5][f"resp_{a.channel or 'nominal'}_file"])
         r["model_pd_eye_height"] = rnm.pd_eye(trained[5], h_far, post)[0]
         r["model_error_pct"] = 100 * abs(r["model_eye_height"] - r["eye_height"]) / r["eye_height"]
 
     # ---- report
     lines += lane_lines(r, a, run.corner, dcc, post)
+    if a.channel:
+        lines.append(f"# channel {a.channel} (benches/channel/channel_gen.py FAMILY, "
+                     f"{channel_sp}) in the lane deck and the model stage")
     report(lines, run, "figures_remeasured.txt" if a.remeasure else "figures.txt")
     if a.plot:
         kind = "stand-in transmitter" if a.standin else f"transistor lane, txout {run.txout}"
         plot_eye(r, a.plot, f"far-end eye, bench lane, {run.corner}, DCC code {dcc}, post-tap code {post}\n"
-                 f"{kind}; {r['bits']} bits, {r['errors']} errors")
+                 + (f"channel {a.channel}; " if a.channel else "")
+                 + f"{kind}; {r['bits']} bits, {r['errors']} errors")
 
 
 def duty_bench(run, a):

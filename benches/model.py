@@ -38,6 +38,11 @@ What it does:
       path; the far-end differential waveform at 10 ps is written for a window.
   peak_distortion_eye(pulse, ...)
       worst-case eye height by peak distortion from the pulse response.
+  family_channel_sp(name, path), add_channel(p, name, channel_sp, workdir),
+  train_channel(exe, params_path, workdir, name)
+      a named member of the channel family (benches/channel/channel_gen.py FAMILY):
+      its netlist, its response through the same step-response deck (params entry
+      resp_NAME_file, which the model's +channel=NAME reads), and training on it.
 
 Sources of the equations are cited where they are used; the technique follows
 "Design of a DAC-based Cryo-CMOS 51.2 Gb/s PAM4 Wireline Transmitter" (N. Fakkel,
@@ -269,6 +274,47 @@ def closed_channel_sp(path):
     with open(path, "w") as f:
         f.write(text)
     return saved[2] * CLOSED_FACTOR
+
+
+# ---- a named channel of the family (benches/channel/channel_gen.py FAMILY) -----------
+def family_channel_sp(name, path):
+    """Write the family member 'name' of benches/channel/channel_gen.py (FAMILY) to path;
+    return its loss target at 2 GHz (dB, the line alone, before any impedance step)."""
+    _, text = channel_gen.member(name)
+    with open(path, "w") as f:
+        f.write(text)
+    return channel_gen.member_loss_target_db(name)
+
+
+def add_channel(p, name, channel_sp, workdir):
+    """One more channel response for the params: the step response deck of
+    characterise() (the pad's measured r_pad_ohm and c_pad_f, the channel with its
+    200 fF pads, the 50 ohm far end) on channel_sp, written as workdir/response_NAME.txt;
+    sets p['resp_NAME_file'] and p['resp_NAME_dc_far_ohm'] (the model's +channel=NAME
+    reads that file), and returns the file's path."""
+    cd = os.path.join(workdir, "chan_" + name)
+    spice_run(channel_deck(channel_sp, p["r_pad_ohm"], p["c_pad_f"],
+                           T_STEP_S + RESP_LEN_S + 50e-12), cd)
+    wr = spicedata.read_wrdata(os.path.join(cd, "step.txt"),
+                               need=["v(fp)", "v(fn)", "v(padp)", "v(padn)"])
+    tt = wr["time"] - (T_STEP_S + 5e-12)
+    n = int(round(RESP_LEN_S / DT_S))
+    tk = np.arange(n + 1) * DT_S
+    s_far = np.interp(tk, tt, (wr["v(fp)"] - wr["v(fn)"]) / 1e-3, left=0.0)
+    s_near = np.interp(tk, tt, (wr["v(padp)"] - wr["v(padn)"]) / 1e-3, left=0.0)
+    path = os.path.join(workdir, f"response_{name}.txt")
+    write_response(path, np.diff(s_far), np.diff(s_near), name)
+    p[f"resp_{name}_file"] = path
+    p[f"resp_{name}_dc_far_ohm"] = float(s_far[-1])
+    return path
+
+
+def train_channel(exe, params_path, workdir, channel, duty_in_pct=50.0):
+    """The logic trains on the model on the channel named 'channel' (its params entry
+    resp_CHANNEL_file): the model's figures (train_done, train_fail, fail_cause,
+    dcc_code, post_code, margin_mv, train_cycles, train_timed_out, ...) and the two
+    trace files, unchanged; nothing is replaced by a time-out count here."""
+    return run(exe, params_path, "train", workdir, channel=channel, duty_in_pct=duty_in_pct)
 
 
 # ---- measurements of the characterisation ---------------------------------------

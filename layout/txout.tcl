@@ -817,8 +817,9 @@ pin vss metal4 [expr {$XSP_VSS - 2.0}] 0.0 [expr {$XSP_VSS + 2.0}] 1.0 $n inout 
 
 # ================================================================ write
 select top cell
-box values 0 0 0 0
+set bb [box values]
+select clear
 writeall force
 gds write txout.gds
-puts "txout: written, bounding box [box values]"
+puts "txout: written, bounding box $bb (um)"
 quit -noprompt

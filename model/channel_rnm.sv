@@ -12,7 +12,8 @@
 //   vfar(n) = sum_{k=0}^{N-1} h_far[k] i(n - k),   vnear likewise with h_near
 // (a causal FIR; the response is N dt = 8 ns long, after which the step response
 // is flat to within its last increments). The channel is chosen by the plusarg
-// +channel=NAME (nominal or closed): the params entry resp_NAME_file names its
+// +channel=NAME (nominal, closed, or a channel of the family that the params name,
+//   benches/channel/channel_gen.py FAMILY): the params entry resp_NAME_file names its
 // response file. The near-end sum runs only with +near (it costs as much again).
 `timescale 1ps/1ps
 module channel_rnm (

@@ -1,7 +1,7 @@
 """Energy budget of the Adsteer lane, block by block, from short ngspice runs.
 
     python3 model/energy.py --corner tt_1v80_25C [--lane-pj 3.98] [--post 12] [--dcc 16]
-                            [--flow-power FILE]
+                            [--flow-power FILE | --logic-power-mw X]
 
 prints the budget table and writes build/energy/CORNER/budget.csv.
 
@@ -22,9 +22,10 @@ line a quantity:
     P_fe     = I_fe x V_pad                    W   (estimate of the power the far
                                                     end's termination supply
                                                     delivers into the pads)
-    P_logic  = total power of the flow's power report, W (when given)
+    P_logic  = the logic's power from the flow, W (when given)
     E_lane   = P_lane / R_b;  with the far end (P_lane + P_fe) / R_b;
-               with the logic (P_lane + P_logic) / R_b
+               with the logic (P_lane + P_logic) / R_b and
+               (P_lane + P_logic + P_fe) / R_b
 
 V_k is the supply (the corner's vdd) for every block with a vdd pin; the bias
 block's reference line takes V = mean v(iref) and I = the reference current.
@@ -74,10 +75,15 @@ its slice, after a settling time. A slice's current of n instances is divided by
 n for the one-block figure I_k. The slices are not the whole lane run: the figure
 is a budget beside bench lane's, not a replacement for it.
 
-The logic's power is not simulated here: the stock OpenROAD flow's power report
-of the logic is read when --flow-power names it (a report_power text with a
-'Total' line, or a flow metrics JSON with a power total); without it the budget
-says plainly that the logic is not included.
+The logic's power is not simulated here: it comes from the stock OpenROAD flow.
+--flow-power names a file: bench flow's report (benches/flow.py writes
+<work>/logic_power.txt, one line `logic_power_mw = X`: report_power of the final
+netlist at the typical Liberty with the activity that bench states), an
+OpenSTA report_power text with a 'Total' line, or a flow metrics JSON with a
+power total; --logic-power-mw X gives the figure itself. The logic's power is
+then one more line beside the blocks, and the totals with and without the far
+end's share are printed with it. Without either the budget says plainly that
+the logic is not included.
 
 Failures: a run that ngspice fails, a figure missing or not a finite number, a
 current of the wrong sign, or a flow report that cannot be read raise
@@ -242,13 +248,23 @@ def read_flow_power_w(path):
     """Total power, in W, from the stock OpenROAD flow's power report of the logic:
     either OpenSTA's report_power text (the line 'Total  internal switching
     leakage total  percent', total the fourth number, in W) or a flow metrics
-    JSON with a key ending in 'power__total'. BudgetError when neither reads."""
+    JSON with a key ending in 'power__total', or bench flow's report file with one
+    line 'logic_power_mw = X' (mW). BudgetError when none reads."""
     try:
         with open(path) as f:
             text = f.read()
     except OSError as e:
         raise BudgetError(f"flow power report {path} cannot be read: {e}")
-    if path.endswith(".json"):
+    mw = re.findall(r"^\s*logic_power_mw\s*=\s*(.*?)\s*$", text, re.M)
+    if mw:
+        if len(mw) != 1:
+            raise BudgetError(f"flow power report {path}: {len(mw)} 'logic_power_mw' lines, expected 1")
+        try:
+            p = float(mw[0]) * 1e-3
+        except ValueError:
+            raise BudgetError(f"flow power report {path}: garbled 'logic_power_mw = {mw[0]}'")
+        p = _finite(p, f"logic_power_mw of {path}")
+    elif path.endswith(".json"):
         try:
             data = json.loads(text)
         except ValueError as e:
@@ -742,8 +758,10 @@ def budget(figs, vdd, n, corner, iref_a=lanebench.IREF):
                 p_fe=p_fe, i_vtt_check=figure(out, "i_vtt_check_a"))
 
 
-def report(b, n, corner, post, dcc, lane_pj=None, lane_corner=None, flow_power=None):
-    """The printed table and the CSV rows."""
+def report(b, n, corner, post, dcc, lane_pj=None, lane_corner=None, flow_power=None,
+           logic_power_mw=None):
+    """The printed table and the CSV rows. The logic's power comes from the file
+    flow_power names (read_flow_power_w) or from logic_power_mw, not both."""
     lines = b["lines"]
     sh = shares_pct(lines)
     p_lane = sum(l.p_w for l in lines)
@@ -790,17 +808,34 @@ def report(b, n, corner, post, dcc, lane_pj=None, lane_corner=None, flow_power=N
     rows.append(dict(block="farend_estimate", count="", v_v="", i_one_ma=f"{i_fe * 1e3:.5f}",
                      p_mw=f"{b['p_fe'] * 1e3:.4f}", e_pj_per_bit=f"{e_fe:.5f}", share_pct="",
                      source=f"estimate from I_dac, I_term, pad voltages, {corner}"))
-    if flow_power is None:
+    if flow_power is not None and logic_power_mw is not None:
+        raise BudgetError("give the logic's power once: a report file or --logic-power-mw")
+    if flow_power is None and logic_power_mw is None:
         out.append("logic: not included, the flow's power report is not there yet")
         e_logic = None
     else:
-        p_logic = read_flow_power_w(flow_power)
+        if flow_power is not None:
+            p_logic = read_flow_power_w(flow_power)
+            source = f"the flow's power report {flow_power}"
+        else:
+            p_logic = _finite(logic_power_mw, "--logic-power-mw") * 1e-3
+            if p_logic <= 0:
+                raise BudgetError("--logic-power-mw must be positive")
+            source = "--logic-power-mw (bench flow's logic_power_mw)"
         e_logic = energy_pj_per_bit(p_logic)
-        out.append(f"logic: {p_logic * 1e3:.3f} mW, {e_logic:.4f} pJ/bit, from the flow's power "
-                   f"report {flow_power}")
+        out.append(f"logic: {p_logic * 1e3:.3f} mW, {e_logic:.4f} pJ/bit, from {source}")
         out.append(f"lane and logic, without the far end's share: {e_lane + e_logic:.4f} pJ/bit")
+        out.append(f"lane and logic, with the far end's share:    {e_lane + e_logic + e_fe:.4f} pJ/bit")
         rows.append(dict(block="logic", count="", v_v="", i_one_ma="", p_mw=f"{p_logic * 1e3:.4f}",
-                         e_pj_per_bit=f"{e_logic:.5f}", share_pct="", source=flow_power))
+                         e_pj_per_bit=f"{e_logic:.5f}", share_pct="", source=source))
+        rows.append(dict(block="lane_logic_total", count="", v_v="", i_one_ma="",
+                         p_mw=f"{(p_lane + p_logic) * 1e3:.4f}",
+                         e_pj_per_bit=f"{e_lane + e_logic:.5f}", share_pct="",
+                         source=f"lane sum and logic, {corner}"))
+        rows.append(dict(block="lane_logic_farend_total", count="", v_v="", i_one_ma="",
+                         p_mw=f"{(p_lane + p_logic + b['p_fe']) * 1e3:.4f}",
+                         e_pj_per_bit=f"{e_lane + e_logic + e_fe:.5f}", share_pct="",
+                         source=f"lane sum, logic and the far end's estimate, {corner}"))
     if lane_pj is not None:
         lp = _finite(lane_pj, "--lane-pj")
         if lp <= 0:
@@ -832,7 +867,10 @@ def main(argv=None):
     ap.add_argument("--post", type=int, default=lanebench.POST_CODE, help="post-tap code 0..15")
     ap.add_argument("--dcc", type=int, default=lanebench.DCC_CODE, help="DCC code 0..31")
     ap.add_argument("--flow-power", default=None,
-                    help="the flow's power report of the logic (report_power text or metrics JSON)")
+                    help="the flow's power of the logic: bench flow's logic_power.txt, "
+                         "a report_power text or a metrics JSON")
+    ap.add_argument("--logic-power-mw", type=float, default=None,
+                    help="the logic's power in mW (bench flow's logic_power_mw)")
     ap.add_argument("--dir", default=None, help="run folder (default build/energy/CORNER)")
     a = ap.parse_args(argv)
     work = a.dir or os.path.join(ROOT, "build", "energy", a.corner)
@@ -842,7 +880,10 @@ def main(argv=None):
         n = counts()
         figs = simulate(a.corner, a.post, a.dcc, work)
         b = budget(figs, corners.CORNERS[a.corner][1], n, a.corner)
-        text, rows = report(b, n, a.corner, a.post, a.dcc, a.lane_pj, a.lane_corner, a.flow_power)
+        if a.flow_power is not None and a.logic_power_mw is not None:
+            raise BudgetError("give --flow-power or --logic-power-mw, not both")
+        text, rows = report(b, n, a.corner, a.post, a.dcc, a.lane_pj, a.lane_corner, a.flow_power,
+                            a.logic_power_mw)
     except (BudgetError, ValueError) as e:
         print(f"energy budget FAILED: {e}", file=sys.stderr)
         return 1

@@ -6,7 +6,7 @@
 //   +params=FILE      the params file (benches/model.py writes it)   [all blocks]
 //   +mode=train|play  train: reset, the logic trains on the model; play: fixed
 //                     codes, a symbol list through the data path
-//   +channel=NAME     nominal or closed (channel_rnm)
+//   +channel=NAME     nominal, closed, or a family channel the params name (channel_rnm)
 //   +duty_in_pct=D    duty of the bench's 1 GHz phases, % (default 50)
 //   +max_cycles=N     word clocks after reset release before the harness stops
 //   +trace=FILE       train: codes, dd_up and flags against word clocks

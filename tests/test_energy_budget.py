@@ -198,3 +198,33 @@ def test_ck250_load_needs_the_pin_charge():
     text = energy._src_ck250(1.8, 12, 16, {"ser4": dict(q, n_ser4=2)})
     # eight ser4 pins on a phase net, 1e-14 C each at 1.8 V: 44.4 fF
     assert "Cser_c250_0 c250_0 0 4.444444e-14" in text
+
+
+def test_logic_power_added_beside_the_lane(tmp_path):
+    # 8 mW of logic is 1 pJ/bit at 8 Gb/s; the lane's sum of _figs() is 42.558 mW
+    # (5.31975 pJ/bit), the far end's estimate 12.16 mW (1.52 pJ/bit)
+    b = energy.budget(_figs(), 1.8, COUNTS, "tt_1v80_25C")
+    text, rows = energy.report(b, COUNTS, "tt_1v80_25C", 12, 16, lane_pj=3.98, logic_power_mw=8.0)
+    assert "logic: 8.000 mW, 1.0000 pJ/bit" in text
+    assert "lane and logic, without the far end's share: 6.3198 pJ/bit" in text
+    assert "lane and logic, with the far end's share:    7.8398 pJ/bit" in text
+    assert "bench lane's figure: 3.980 pJ/bit" in text
+    by = {r["block"]: r for r in rows}
+    assert float(by["lane_logic_total"]["p_mw"]) == pytest.approx(42.558 + 8.0)
+    assert float(by["lane_logic_farend_total"]["p_mw"]) == pytest.approx(42.558 + 8.0 + 12.16)
+    # the same figure from bench flow's report file
+    f = tmp_path / "logic_power.txt"
+    f.write_text("# the logic's power from bench flow\nlogic_power_mw = 8.000000\n")
+    text2, _ = energy.report(b, COUNTS, "tt_1v80_25C", 12, 16, flow_power=str(f))
+    assert "lane and logic, with the far end's share:    7.8398 pJ/bit" in text2
+    # garbled, twice, not positive, or given both ways: refused
+    for bad in ("logic_power_mw = 8.0.0\n", "logic_power_mw = 8\nlogic_power_mw = 9\n",
+                "logic_power_mw = -1\n"):
+        f.write_text(bad)
+        with pytest.raises(energy.BudgetError):
+            energy.read_flow_power_w(str(f))
+    with pytest.raises(energy.BudgetError):
+        energy.report(b, COUNTS, "tt_1v80_25C", 12, 16, logic_power_mw=0.0)
+    f.write_text("logic_power_mw = 8\n")
+    with pytest.raises(energy.BudgetError):
+        energy.report(b, COUNTS, "tt_1v80_25C", 12, 16, flow_power=str(f), logic_power_mw=8.0)

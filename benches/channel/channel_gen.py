@@ -2,6 +2,7 @@
 
     python3 benches/channel/channel_gen.py            # writes benches/channel/channel.sp, prints the design
     python3 benches/channel/channel_gen.py --check    # prints the design, writes nothing
+    python3 benches/channel/channel_gen.py --family build/channels   # every member of FAMILY
 
 The channel is bench side (not IP): two identical, uncoupled single-ended legs
 (np -> fp, nn -> fn), each an RLGC ladder with skin loss and dielectric loss, 50 ohm
@@ -178,6 +179,8 @@ def ladder(d):
     parts: list of (kind, value) with kind 'l', 'r', 'rl' (r_sk || l_sk as a pair),
     'c', 'rc' (r_dk + c_dk in series, a pair)."""
     n = d["nsec"]
+    if d.get("step"):
+        return _ladder_step(d)
     lad = [("shunt", [("c", d["c_inf"] / (4 * n))])]
     for s in range(n):
         loss = [("l", d["l_ext"] / (2 * n)), ("r", d["rdc"] / n)]
@@ -189,6 +192,36 @@ def ladder(d):
         lad.append(("series", [("l", d["l_ext"] / (2 * n))]))
         last = s == n - 1
         lad.append(("shunt", [("c", d["c_inf"] / ((4 if last else 2) * n))]))
+    return lad
+
+
+def section_ratio(d, s):
+    """Impedance ratio zr of section s (0-based): Z0_step / Z0 inside the step, else 1."""
+    st = d.get("step")
+    if st and st[0] <= s < st[1]:
+        return st[2] / Z0_OHM
+    return 1.0
+
+
+def _ladder_step(d):
+    """ladder() of a line whose sections step[0] .. step[1] - 1 (0-based) are at
+    Z0_step = step[2]: every series element of such a section times zr = Z0_step / Z0,
+    every shunt admittance divided by zr, so that its delay and loss per section
+    (sqrt(Z Y)) stay those of the line and only its impedance (sqrt(Z / Y)) moves.
+    A node between two sections carries a quarter cell of each (c_inf / (4 nsec) / zr)."""
+    n = d["nsec"]
+    q = [d["c_inf"] / (4 * n) / section_ratio(d, s) for s in range(n)]
+    lad = [("shunt", [("c", q[0])])]
+    for s in range(n):
+        zr = section_ratio(d, s)
+        loss = [("l", d["l_ext"] / (2 * n) * zr), ("r", d["rdc"] / n * zr)]
+        loss += [("rl", (d["rk"][k] / n * zr, d["lk"][k] / n * zr)) for k in range(len(d["rk"]))]
+        lad.append(("series", loss))
+        mid = [("c", d["c_inf"] / (2 * n) / zr)]
+        mid += [("rc", (n / d["gk"][k] * zr, d["ck"][k] / n / zr)) for k in range(len(d["gk"]))]
+        lad.append(("shunt", mid))
+        lad.append(("series", [("l", d["l_ext"] / (2 * n) * zr)]))
+        lad.append(("shunt", [("c", q[s] + (q[s + 1] if s < n - 1 else 0.0))]))
     return lad
 
 
@@ -258,6 +291,8 @@ def fmt(x):
 
 def leg_netlist(d):
     """channel_leg: the element list of ladder(), written with named parameters."""
+    if d.get("step"):
+        return _leg_netlist_step(d)
     n = d["nsec"]
     ks, kd = len(d["rk"]), len(d["gk"])
     w = []
@@ -286,6 +321,46 @@ def leg_netlist(d):
             w.append(f"cu{s} {v} vss {{c_inf/(2*nsec)}}")
     w.append("* end node b: a quarter of a section's lossless capacitance")
     w.append(f"cq{n} b vss {{c_inf/(4*nsec)}}")
+    w.append(".ends channel_leg")
+    return w
+
+
+def _leg_netlist_step(d):
+    """channel_leg of a line with an impedance step (_ladder_step): the sections of
+    the step carry the factor zr on every series element and 1 / zr on every shunt one."""
+    n = d["nsec"]
+    ks, kd = len(d["rk"]), len(d["gk"])
+    zs = lambda s: "*zr" if section_ratio(d, s - 1) != 1.0 else ""          # noqa: E731
+    ys = lambda s: "/zr" if section_ratio(d, s - 1) != 1.0 else ""          # noqa: E731
+    qn = lambda s: "1/zr" if section_ratio(d, s - 1) != 1.0 else "1"        # noqa: E731
+    w = []
+    w.append(".subckt channel_leg a b vss")
+    w.append("* end node a: a quarter of a section's lossless capacitance")
+    w.append(f"cq0 a vss {{c_inf/(4*nsec){ys(1)}}}")
+    for s in range(1, n + 1):
+        u = "a" if s == 1 else f"u{s-1}"
+        v = "b" if s == n else f"u{s}"
+        m = f"m{s}"
+        z, y = zs(s), ys(s)
+        tag = " (impedance step: series x zr, shunt / zr)" if z else ""
+        w.append(f"* section {s}{tag}: first cell, its series branch carries the section's loss")
+        w.append(f"la{s} {u} x{s} {{l_ext/(2*nsec){z}}}")
+        w.append(f"rdc{s} x{s} s{s}_0 {{r_dc/nsec{z}}}")
+        for k in range(1, ks + 1):
+            right = m if k == ks else f"s{s}_{k}"
+            w.append(f"rs{s}_{k} s{s}_{k-1} {right} {{r_s{k}/nsec{z}}}")
+            w.append(f"ls{s}_{k} s{s}_{k-1} {right} {{l_s{k}/nsec{z}}}")
+        w.append(f"* section {s}: middle node, lossless capacitance and dielectric branches")
+        w.append(f"cm{s} {m} vss {{c_inf/(2*nsec){y}}}")
+        for k in range(1, kd + 1):
+            w.append(f"rd{s}_{k} {m} d{s}_{k} {{r_d{k}*nsec{z}}}")
+            w.append(f"cd{s}_{k} d{s}_{k} vss {{c_d{k}/nsec{y}}}")
+        w.append(f"* section {s}: second cell")
+        w.append(f"lb{s} {m} {v} {{l_ext/(2*nsec){z}}}")
+        if s < n:
+            w.append(f"cu{s} {v} vss {{c_inf/(4*nsec)*({qn(s)}+{qn(s+1)})}}")
+    w.append("* end node b: a quarter of a section's lossless capacitance")
+    w.append(f"cq{n} b vss {{c_inf/(4*nsec){ys(n)}}}")
     w.append(".ends channel_leg")
     return w
 
@@ -336,11 +411,26 @@ def netlist(d):
       f"factor {d['scale']:.4f});")
     w(f"*   largest fit error {FIT_BAND_HZ[0]/1e6:g} MHz to {FIT_BAND_HZ[1]/1e9:g} GHz: "
       f"skin {d['skin_fit_err']*100:.1f} %, dielectric {d['diel_fit_err']*100:.1f} %")
+    if d.get("member"):
+        w(f"* Family member '{d['member']}' (benches/channel/channel_gen.py FAMILY): "
+          f"{FAMILY[d['member']]['what']}")
+    if d.get("step"):
+        st = d["step"]
+        w(f"* Impedance step: sections {st[0] + 1} to {st[1]} of {n} "
+          f"({st[0] * d['td'] / n * 1e9:.3g} to {st[1] * d['td'] / n * 1e9:.3g} ns from the near "
+          f"end) at Z0 = {st[2]:g} ohm: their series")
+        w("*   elements times zr = Z0_step / Z0, their shunt admittances / zr (same delay and loss")
+        w("*   a section, sqrt(Z Y); impedance sqrt(Z / Y) times zr); a node between a stepped and")
+        w("*   a plain section carries a quarter cell of each. The other elements are the nominal")
+        w(f"*   line's; with the step its loss at 2 GHz, line alone, is {member_loss_db(d):.2f} dB "
+          f"(ABCD cascade).")
     w("")
     w(f".param nsec = {n}")
     w(f".param l_ext = {fmt(d['l_ext'])}    $ H, lossless inductance of one leg")
     w(f".param c_inf = {fmt(d['c_inf'])}    $ F, lossless capacitance of one leg")
     w(f".param r_dc = {fmt(d['rdc'])}    $ ohm, DC resistance of one leg")
+    if d.get("step"):
+        w(f".param zr = {fmt(d['step'][2] / Z0_OHM)}    $ impedance ratio of the step sections")
     w("* skin branch k (one leg): r_sk || l_sk, corner f_k = r_sk / (2 pi l_sk)")
     for k in range(len(d["rk"])):
         w(f".param r_s{k+1} = {fmt(d['rk'][k])} l_s{k+1} = {fmt(d['lk'][k])}"
@@ -412,11 +502,85 @@ def report(d):
     print(f"loss_pads_2g_db = {ilp:.4f}")
 
 
+# ---- the family: the same line at other lengths, and one with an impedance step ------
+# Each member is the nominal design (eq. 1 to 10) with the line 'length' times as long:
+# delay, loss at f0 and sections all scaled (the section stays td / nsec = 20 ps, as fine
+# as the nominal one), the loss solved again (eq. 9) to IL0_DB x length. 'step' puts
+# sections step[0] .. step[1] - 1 (0-based) at another Z0 (_ladder_step). The closed
+# member is the line of benches/model.py closed_channel_sp() (CLOSED_FACTOR 2.5).
+FAMILY = {
+    "4db": dict(length=0.5, what="the line half as long, 4 dB at 2 GHz"),
+    "nominal": dict(length=1.0, what="the nominal line, 8 dB at 2 GHz (channel.sp)"),
+    "12db": dict(length=1.5, what="the line 1.5 x as long, 12 dB at 2 GHz"),
+    "step60": dict(length=1.0, step=(7, 12, 60.0),
+                   what="the nominal line with a quarter of it (sections 8 to 12 of 20) "
+                        "at 60 ohm, as a connector or via field would give"),
+    "closed": dict(length=2.5, what="the line 2.5 x as long, 20 dB at 2 GHz (closed)"),
+}
+
+
+def member_loss_target_db(name):
+    """The loss at f0 of a member's line alone that the design solves to (eq. 9) before
+    any step: IL0_DB x length. The step adds its mismatch loss on top."""
+    return IL0_DB * FAMILY[name]["length"]
+
+
+def member(name):
+    """(design dict, netlist text) of a family member. The module's design inputs are
+    scaled for the call and put back (the nominal design is left as it was)."""
+    if name not in FAMILY:
+        raise KeyError(f"no channel {name!r} in the family: {', '.join(FAMILY)}")
+    m = FAMILY[name]
+    g = globals()
+    saved = (g["TD_S"], g["NSEC"], g["IL0_DB"])
+    try:
+        g["TD_S"] = saved[0] * m["length"]
+        g["NSEC"] = int(round(saved[1] * m["length"]))
+        g["IL0_DB"] = saved[2] * m["length"]
+        d = design(g["IL0_DB"])
+        if name != "nominal" and name != "closed":
+            d["member"] = name           # the closed text stays model.closed_channel_sp()'s
+        if "step" in m:
+            d["step"] = m["step"]
+        text = netlist(d)
+    finally:
+        g["TD_S"], g["NSEC"], g["IL0_DB"] = saved
+    return d, text
+
+
+def member_loss_db(d, cpad=0.0):
+    """The ladder's own loss at f0 (ABCD cascade of the netlist's elements)."""
+    return -20 * math.log10(abs(s21_ladder(d, [F0_HZ], cpad)[0]))
+
+
+def write_family(outdir, names=None):
+    """Write each member's netlist as outdir/NAME.sp; return {name: (path, design)}."""
+    os.makedirs(outdir, exist_ok=True)
+    out = {}
+    for name in names or FAMILY:
+        d, text = member(name)
+        path = os.path.join(outdir, f"{name}.sp")
+        with open(path, "w") as f:
+            f.write(text)
+        out[name] = (path, d)
+    return out
+
+
 def main():
     ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     ap.add_argument("--check", action="store_true", help="print the design, write nothing")
     ap.add_argument("--out", default=OUT)
+    ap.add_argument("--family", default=None, metavar="DIR",
+                    help="write every member of FAMILY as DIR/NAME.sp (the nominal one too), "
+                         "print each one's loss, and write nothing else")
     a = ap.parse_args()
+    if a.family:
+        for name, (path, d) in write_family(a.family).items():
+            print(f"{name}: td = {d['td']*1e9:g} ns, nsec = {d['nsec']}, loss target "
+                  f"{member_loss_target_db(name):.2f} dB, ladder loss at 2 GHz "
+                  f"{member_loss_db(d):.4f} dB (line alone), {member_loss_db(d, CPAD_F):.4f} dB "
+                  f"(pads); wrote {path}")
+        return 0
     d = design()
     report(d)
     if not a.check:

@@ -1,0 +1,301 @@
+"""Bench flow (no corner): the logic through the stock OpenROAD flow, then judged.
+
+    python3 benches/flow.py                 # flow and judge (build/flow/work outside signoff)
+    python3 benches/flow.py --judge-only    # judge the flow's result already in the work folder
+    python3 benches/flow.py --work D        # work folder D
+
+What it does:
+  1. runs `make -f $FLOW_HOME/Makefile DESIGN_CONFIG=<root>/flow/config.mk
+     WORK_HOME=<work> finish` out of tree (sky130hd, slow and fast repair
+     corners, one CPU: NUM_CORES = 1 in flow/config.mk);
+  2. judges its 6_final.odb one corner a session (flow/judge.tcl): the slow
+     Liberty (sky130_fd_sc_hd__ss_100C_1v60) with the kit's OpenRCX max rules,
+     then the fast one (ff_n40C_1v95) with the min rules: the route DRC count
+     (before extraction), unrouted signal nets, extraction, flow/adsteer_tx.sdc,
+     propagated clocks, the 5 % derate early and late on cells and nets, worst
+     setup and hold slack, and the derate read back from the clock arrivals;
+  3. a third session at the typical Liberty (tt_025C_1v80, nominal rules) gives
+     the logic's power with the activity of flow/judge.tcl, written to
+     <work>/logic_power.txt;
+  4. prints `route_violations`, `setup_slack_slow_ns`, `hold_slack_slow_ns`,
+     `setup_slack_fast_ns`, `hold_slack_fast_ns`, `derate_pct`, `cell_count`,
+     `core_area_um2`, `logic_power_mw`.
+
+It works in $SIGNOFF_DIR/flow under signoff, else in build/flow/work. It exits
+non-zero when the flow or a judge session fails, or a report or a value is
+missing or garbled; not because a figure is bad: signoff judges the figures.
+"""
+import argparse
+import os
+import re
+import shutil
+import subprocess
+import sys
+import time
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+ROOT = os.path.dirname(HERE)
+FLOW_DIR = os.path.join(ROOT, "flow")
+CONFIG = os.path.join(FLOW_DIR, "config.mk")
+SDC = os.path.join(FLOW_DIR, "adsteer_tx.sdc")
+JUDGE = os.path.join(FLOW_DIR, "judge.tcl")
+DESIGN = "adsteer_tx"
+PLATFORM = "sky130hd"
+DERATE_PCT = 5.0            # what flow/judge.tcl sets; the printed figure is read back
+
+# session tag -> (Liberty corner, OpenRCX rules, mode)
+SESSIONS = {
+    "slow": ("ss_100C_1v60", "max", "timing"),
+    "fast": ("ff_n40C_1v95", "min", "timing"),
+    "typical": ("tt_025C_1v80", "nom", "power"),
+}
+POWER_SESSION = "typical"
+
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+FIG_LINE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = (" + NUMBER + r")$")
+
+
+class FlowBenchError(RuntimeError):
+    """The flow or a judge session failed, or its output could not be read."""
+
+
+# ---- parsing ---------------------------------------------------------------------------
+def parse_figures(text, names):
+    """{name: float} for each of names, from the one `name = number` line of text.
+
+    FlowBenchError when a name is missing, given twice, or its line is garbled (a
+    line that starts with `name =` but does not hold one finite number)."""
+    found = {}
+    for line in text.splitlines():
+        s = line.strip()
+        for name in names:
+            if not re.match(re.escape(name) + r"\s*=", s):
+                continue
+            m = FIG_LINE.match(s)
+            if not m or m.group(1) != name:
+                raise FlowBenchError("garbled line for %s: %r" % (name, s))
+            if name in found:
+                raise FlowBenchError("%s given twice" % name)
+            val = float(m.group(2))
+            if val != val or val in (float("inf"), float("-inf")):
+                raise FlowBenchError("%s is not finite: %r" % (name, s))
+            found[name] = val
+    missing = [n for n in names if n not in found]
+    if missing:
+        raise FlowBenchError("missing: " + ", ".join(missing))
+    return found
+
+
+def count_drc_markers(text):
+    """Markers of a detailed-router DRC report (drt::check_drc -output_file):
+    one `violation type:` line each; an empty report is 0. Anything else that is
+    not part of a marker's record fails."""
+    count = 0
+    for line in text.splitlines():
+        s = line.strip()
+        if not s:
+            continue
+        if s.startswith("violation type:"):
+            count += 1
+        elif count == 0:
+            raise FlowBenchError("DRC report: line before the first marker: %r" % s)
+        elif not re.match(r"^(srcs:|congestion information:|bbox\s*=|comment:)", s):
+            raise FlowBenchError("DRC report: unknown line %r" % s)
+    return count
+
+
+def parse_power_total_w(text):
+    """Total power in W from OpenSTA's report_power table (the `Total` row's fourth
+    number: internal, switching, leakage, total)."""
+    rows = [ln.split() for ln in text.splitlines() if ln.strip().startswith("Total")]
+    rows = [r for r in rows if len(r) >= 5 and r[0] == "Total"]
+    if len(rows) != 1:
+        raise FlowBenchError("power report: %d Total rows, expected 1" % len(rows))
+    if "(Watts)" not in text:
+        raise FlowBenchError("power report: no (Watts) unit in the header")
+    try:
+        internal, switching, leakage, total = (float(v) for v in rows[0][1:5])
+    except ValueError:
+        raise FlowBenchError("power report: garbled Total row %r" % " ".join(rows[0]))
+    if total < 0 or abs(internal + switching + leakage - total) > 0.02 * max(total, 1e-12):
+        raise FlowBenchError("power report: Total row does not add up: %r" % " ".join(rows[0]))
+    return total
+
+
+def worst(values, side):
+    """The worst of values: side 'min' for slacks and a derate read back, 'max'
+    for violation counts."""
+    values = list(values)
+    if not values:
+        raise FlowBenchError("no value to pick the worst of")
+    return min(values) if side == "min" else max(values)
+
+
+TIMING_NAMES = ("signal_nets", "unrouted_nets", "setup_slack_ns", "hold_slack_ns",
+                "derate_pins", "derate_late_pct", "derate_early_pct", "cell_count",
+                "core_area_um2", "instances")
+
+
+def judge(sessions, drc_counts, power_w):
+    """The bench's figures from the parsed sessions.
+
+    sessions: {"slow": figures, "fast": figures} (parse_figures of TIMING_NAMES);
+    drc_counts: {"slow": n, "fast": n} markers of each session's check_drc;
+    power_w: the typical session's total power in W."""
+    for tag in ("slow", "fast"):
+        if tag not in sessions or tag not in drc_counts:
+            raise FlowBenchError("session %s missing" % tag)
+    s, f = sessions["slow"], sessions["fast"]
+    if s["cell_count"] != f["cell_count"] or s["unrouted_nets"] != f["unrouted_nets"]:
+        raise FlowBenchError("the two sessions read different layouts")
+    if s["signal_nets"] < 1 or s["cell_count"] < 1:
+        raise FlowBenchError("empty layout")
+    violations = worst([drc_counts["slow"], drc_counts["fast"]], "max") \
+        + worst([s["unrouted_nets"], f["unrouted_nets"]], "max")
+    derate = worst([s["derate_late_pct"], s["derate_early_pct"],
+                    f["derate_late_pct"], f["derate_early_pct"]], "min")
+    if power_w <= 0:
+        raise FlowBenchError("logic power not positive: %g W" % power_w)
+    return {
+        "route_violations": int(violations),
+        "setup_slack_slow_ns": s["setup_slack_ns"],
+        "hold_slack_slow_ns": s["hold_slack_ns"],
+        "setup_slack_fast_ns": f["setup_slack_ns"],
+        "hold_slack_fast_ns": f["hold_slack_ns"],
+        "derate_pct": round(derate, 2),
+        "cell_count": int(s["cell_count"]),
+        "core_area_um2": s["core_area_um2"],
+        "logic_power_mw": power_w * 1e3,
+    }
+
+
+def format_figures(fig):
+    out = ["route_violations = %d" % fig["route_violations"]]
+    for n in ("setup_slack_slow_ns", "hold_slack_slow_ns", "setup_slack_fast_ns",
+              "hold_slack_fast_ns"):
+        out.append("%s = %.4f" % (n, fig[n]))
+    out.append("derate_pct = %.2f" % fig["derate_pct"])
+    out.append("cell_count = %d" % fig["cell_count"])
+    out.append("core_area_um2 = %.1f" % fig["core_area_um2"])
+    out.append("logic_power_mw = %.4f" % fig["logic_power_mw"])
+    return "\n".join(out)
+
+
+# ---- running ---------------------------------------------------------------------------
+def _env(name):
+    val = os.environ.get(name)
+    if not val:
+        raise FlowBenchError("$%s is not set" % name)
+    return val
+
+
+def run_flow(work, log):
+    flow_home = _env("FLOW_HOME")
+    cmd = ["make", "-f", os.path.join(flow_home, "Makefile"),
+           "DESIGN_CONFIG=" + CONFIG, "FLOW_DIR=" + FLOW_DIR, "WORK_HOME=" + work,
+           "finish"]
+    with open(log, "w") as fh:
+        fh.write(" ".join(cmd) + "\n")
+        fh.flush()
+        try:
+            rc = subprocess.call(cmd, stdout=fh, stderr=subprocess.STDOUT, cwd=ROOT)
+        except OSError as exc:
+            raise FlowBenchError("the flow cannot run: %s" % exc)
+    if rc != 0:
+        raise FlowBenchError("the flow failed (exit %d), see %s" % (rc, log))
+
+
+def run_session(tag, odb, out):
+    lib_corner, rules, mode = SESSIONS[tag]
+    pdk = _env("PDK_ROOT")
+    lib = os.path.join(pdk, "sky130A", "libs.ref", "sky130_fd_sc_hd", "lib",
+                       "sky130_fd_sc_hd__%s.lib" % lib_corner)
+    rcx = os.path.join(pdk, "sky130A", "libs.tech", "openlane",
+                       "rules.openrcx.sky130A.%s.calibre" % rules)
+    for path in (lib, rcx, odb, SDC, JUDGE):
+        if not os.path.isfile(path):
+            raise FlowBenchError("missing: " + path)
+    env = dict(os.environ, ADSTEER_LIB=lib, ADSTEER_ODB=odb, ADSTEER_RCX=rcx,
+               ADSTEER_SDC=SDC, ADSTEER_OUT=out, ADSTEER_TAG=tag, ADSTEER_MODE=mode)
+    log = os.path.join(out, "judge_%s.log" % tag)
+    with open(log, "w") as fh:
+        try:
+            rc = subprocess.call(["openroad", "-no_init", "-no_splash", "-threads", "1",
+                                  "-exit", JUDGE],
+                                 stdout=fh, stderr=subprocess.STDOUT, cwd=ROOT, env=env)
+        except OSError as exc:
+            raise FlowBenchError("judge session %s cannot run: %s" % (tag, exc))
+    with open(log) as fh:
+        text = fh.read()
+    if rc != 0 or re.search(r"^\[ERROR|^Error:", text, re.M):
+        raise FlowBenchError("judge session %s failed (exit %d), see %s" % (tag, rc, log))
+    return text
+
+
+def _read(path):
+    if not os.path.isfile(path):
+        raise FlowBenchError("missing report: " + path)
+    with open(path) as fh:
+        return fh.read()
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("--work", help="work folder (default $SIGNOFF_DIR/flow or build/flow/work)")
+    ap.add_argument("--judge-only", action="store_true",
+                    help="judge the flow result already in the work folder")
+    args = ap.parse_args(argv)
+    if args.work:
+        work = os.path.abspath(args.work)
+    elif os.environ.get("SIGNOFF_DIR"):
+        work = os.path.join(os.path.abspath(os.environ["SIGNOFF_DIR"]), "flow")
+    else:
+        work = os.path.join(ROOT, "build", "flow", "work")
+    t0 = time.time()
+    c0 = os.times()
+    if not args.judge_only:
+        if os.path.isdir(work):
+            shutil.rmtree(work)     # nothing of an older run is reused
+        os.makedirs(work)
+        run_flow(work, os.path.join(work, "flow.log"))
+    t1 = time.time()
+    odb = os.path.join(work, "results", PLATFORM, DESIGN, "base", "6_final.odb")
+    if not os.path.isfile(odb):
+        raise FlowBenchError("the flow left no 6_final.odb in " + work)
+    out = os.path.join(work, "judge")
+    os.makedirs(out, exist_ok=True)
+    sessions, drc = {}, {}
+    for tag in ("slow", "fast"):
+        text = run_session(tag, odb, out)
+        sessions[tag] = parse_figures(text, TIMING_NAMES)
+        drc[tag] = count_drc_markers(_read(os.path.join(out, "drc_%s.rpt" % tag)))
+    run_session(POWER_SESSION, odb, out)
+    power_w = parse_power_total_w(_read(os.path.join(out, "power_%s.rpt" % POWER_SESSION)))
+    fig = judge(sessions, drc, power_w)
+    with open(os.path.join(work, "logic_power.txt"), "w") as fh:
+        fh.write("# the logic's power from bench flow: report_power of 6_final.odb at "
+                 "sky130_fd_sc_hd__tt_025C_1v80, OpenRCX nominal rules, activity of "
+                 "flow/judge.tcl (word random at 0.0625 transitions/ns a bit, bus quiet, "
+                 "clocks at 125 and 250 MHz)\n")
+        fh.write("logic_power_mw = %.6f\n" % fig["logic_power_mw"])
+    c1 = os.times()
+    cpu = (c1.children_user + c1.children_system) - (c0.children_user + c0.children_system)
+    print("# work folder: %s" % work)
+    print("# flow wall time %.0f s, judge %.0f s, CPU time of flow and judge %.0f s"
+          % (t1 - t0, time.time() - t1, cpu))
+    for tag in ("slow", "fast"):
+        print("# %s: DRC markers %d, unrouted nets %d of %d signal nets, derate read "
+              "back late %.4f %% early %.4f %% on %d clock pins"
+              % (tag, drc[tag], sessions[tag]["unrouted_nets"], sessions[tag]["signal_nets"],
+                 sessions[tag]["derate_late_pct"], sessions[tag]["derate_early_pct"],
+                 sessions[tag]["derate_pins"]))
+    print(format_figures(fig))
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except FlowBenchError as exc:
+        print("flow bench: %s" % exc, file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,104 @@
+"""docs/datasheet.py on a small run written here: every section present, the
+figures copied as the runs gave them (with their units and corners), the
+energy sums right, and a missing or garbled input stops it."""
+import json
+import os
+import sys
+
+import pytest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "docs"))
+
+import datasheet  # noqa: E402
+
+CORNERS = ("tt_1v80_25C", "ss_1v71_85C", "ff_1v89_0C")
+LANE_FIGS = {"prbs_bits": 256, "prbs_errors": 0, "dcc_code": 15, "post_code": 13,
+             "train_cycles": 552, "eye_height_mv": 74.091, "eye_width_ui": 0.46,
+             "model_eye_height_mv": 74.054, "model_error_pct": 0.05,
+             "energy_pj_per_bit": 4.523, "energy_farend_pj_per_bit": 1.51,
+             "setup_margin_ps": 92.5, "hold_margin_ps": 129.6, "mux_setup_ps": 257.7,
+             "post_hold_ps": 174.1}
+FLOW_FIGS = {"route_violations": 0, "setup_slack_slow_ns": 0.8672, "hold_slack_slow_ns": 0.0886,
+             "setup_slack_fast_ns": 2.6192, "hold_slack_fast_ns": 0.0606, "derate_pct": 5.0,
+             "logic_power_mw": 8.0}
+
+
+def write(path, text):
+    os.makedirs(os.path.dirname(path), exist_ok=True)
+    with open(path, "w") as f:
+        f.write(text)
+
+
+def make_run(tmp_path, lane_figs=LANE_FIGS, flow=True):
+    lane = tmp_path / "lane"
+    rows = "row,where,value,unit,netlist\n" + "".join(
+        f"rlm,{c},0.97{i},,schematic\n" for i, c in enumerate(CORNERS))
+    write(str(lane / "spec" / "values.csv"), rows)
+    write(str(lane / "spec" / "table.md"), "| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |\n")
+    for c in CORNERS:
+        write(str(lane / "spec" / "lane" / c / "figures.txt"),
+              "# a comment\n" + "".join(f"{k} = {v}\n" for k, v in lane_figs.items()))
+    if flow:
+        write(str(lane / "spec" / "flow" / "no_corner" / "figures.txt"),
+              "".join(f"{k} = {v}\n" for k, v in FLOW_FIGS.items()))
+    txout = tmp_path / "txout"
+    write(str(txout / "report.json"), json.dumps({
+        "verdict": "pass", "figures": {"txout.area_um2": 49044.0},
+        "checks": {n: {"status": "pass", "items": [{}]} for n in ("drc", "lvs", "pex", "spec", "faults")}}))
+    write(str(txout / "spec" / "values.csv"), "row,where,value,unit,netlist\n" + "".join(
+        f"rlm,{c},0.9{7 + i}01,,extracted\n" for i, c in enumerate(CORNERS)))
+    write(str(tmp_path / "train.md"), "| channel | corner |\n|---|---|\n| nominal | tt_1v80_25C |\n")
+    ber = []
+    for c in CORNERS:
+        for k, v in (("sigma_n_mv", 0.17), ("dj_duty_ps", 1.1), ("dj_skew_ps", 3.0), ("dj_supply_ps", 12.0),
+                     ("dj_ps", 16.1), ("rj_ps", 1.0), ("model_symbols", 100000),
+                     ("ber_estimate_log10", -852.5), ("eye_width_ber1e12_ui", 0.341)):
+            ber.append(f"{k}_{c} = {v}\n")
+    write(str(tmp_path / "ber.txt"), "# estimate\n" + "".join(ber))
+    return ["--lane-run", str(lane), "--txout-run", str(txout), "--train", str(tmp_path / "train.md"),
+            "--ber", str(tmp_path / "ber.txt"), "--out", str(tmp_path / "datasheet.md")]
+
+
+def test_sections_and_figures(tmp_path):
+    args = make_run(tmp_path)
+    assert datasheet.main(args) == 0
+    text = (tmp_path / "datasheet.md").read_text()
+    for head in ("## What the IP is", "## Pins", "## Register map", "## Operating conditions",
+                 "## Specification rows", "## Bench lane at every corner", "## Energy",
+                 "## The logic's flow", "## Training across a family of channels",
+                 "## Bit-error rate: an estimate from the model", "## Plots", "## What is not verified"):
+        assert head in text, head
+    assert "| smallest eye height / width | 74.1 mV / 0.46 UI |" in text
+    assert "| setup slack, slow corner | +0.867 ns |" in text
+    assert "| hold slack, fast corner | +0.061 ns |" in text
+    assert "area (signoff's `txout.area_um2`): 49044 um2" in text
+    # txout's rlm at tt / ss / ff, in that order
+    assert "0.9701 / 0.9801 / 0.9901 at tt / ss / ff" in text
+    # 8 mW at 8 Gb/s is 1.00 pJ/bit; 4.523 + 1.000, and + 1.51 more
+    assert "the logic\n1.00 pJ/bit (8.00 mW at 8 Gb/s, bench flow): 5.52 pJ/bit" in text
+    assert "7.03 pJ/bit with both" in text
+    assert "| eye width at BER 1e-12 (estimate) | 0.341 UI | 0.341 UI | 0.341 UI |" in text
+    assert "| `0x0B` |" not in text and "| 0x0B | ID |" in text      # the register table copied
+
+
+def test_missing_inputs_fail(tmp_path, capsys):
+    args = make_run(tmp_path, flow=False)
+    assert datasheet.main(args) == 1
+    assert "bench flow did not run" in capsys.readouterr().err
+    args = make_run(tmp_path)
+    os.remove(tmp_path / "ber.txt")
+    assert datasheet.main(args) == 1
+    assert not (tmp_path / "datasheet.md").exists()
+
+
+def test_a_missing_figure_or_garbled_line_fails(tmp_path, capsys):
+    figs = dict(LANE_FIGS)
+    del figs["eye_width_ui"]
+    assert datasheet.main(make_run(tmp_path, lane_figs=figs)) == 1
+    assert "no figure eye_width_ui" in capsys.readouterr().err
+    args = make_run(tmp_path)
+    with open(tmp_path / "ber.txt", "a") as f:
+        f.write("this is not a figure\n")
+    assert datasheet.main(args) == 1
+    assert "unread line" in capsys.readouterr().err

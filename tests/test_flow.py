@@ -1,0 +1,189 @@
+"""Bench flow's parsing and judging (benches/flow.py) on known-answer report snippets
+typed into tests/cases/flow/, and the flow's configuration files."""
+import os
+import re
+
+import pytest
+
+import flow
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+CASES = os.path.join(ROOT, "tests", "cases", "flow")
+
+
+def _case(name):
+    with open(os.path.join(CASES, name)) as fh:
+        return fh.read()
+
+
+def _sessions():
+    return {tag: flow.parse_figures(_case("judge_%s.log" % tag), flow.TIMING_NAMES)
+            for tag in ("slow", "fast")}
+
+
+# ---- name = number lines ----------------------------------------------------------------
+def test_figures_known_answer():
+    fig = flow.parse_figures(_case("judge_slow.log"), flow.TIMING_NAMES)
+    assert fig["setup_slack_ns"] == pytest.approx(0.912)
+    assert fig["hold_slack_ns"] == pytest.approx(0.271)
+    assert fig["unrouted_nets"] == 0
+    assert fig["cell_count"] == 1985
+    assert fig["derate_early_pct"] == pytest.approx(4.999998)
+    # setup_slack_readback_ns starts with setup_slack but is its own name
+    assert "setup_slack_readback_ns" not in fig
+
+
+@pytest.mark.parametrize("case", ["judge_garbled.log", "judge_missing.log", "judge_nan.log"])
+def test_figures_bad_input_fails(case):
+    with pytest.raises(flow.FlowBenchError):
+        flow.parse_figures(_case(case), flow.TIMING_NAMES)
+
+
+def test_figures_twice_fails():
+    text = _case("judge_slow.log") + "hold_slack_ns = 0.3\n"
+    with pytest.raises(flow.FlowBenchError):
+        flow.parse_figures(text, flow.TIMING_NAMES)
+
+
+def test_figures_empty_fails():
+    with pytest.raises(flow.FlowBenchError):
+        flow.parse_figures("", flow.TIMING_NAMES)
+
+
+# ---- route DRC --------------------------------------------------------------------------
+def test_drc_markers_known_answer():
+    assert flow.count_drc_markers(_case("drc_two.rpt")) == 2
+    assert flow.count_drc_markers(_case("drc_empty.rpt")) == 0
+
+
+def test_drc_garbled_fails():
+    with pytest.raises(flow.FlowBenchError):
+        flow.count_drc_markers(_case("drc_garbled.rpt"))
+    with pytest.raises(flow.FlowBenchError):
+        flow.count_drc_markers("no violation here\n")
+
+
+# ---- power ------------------------------------------------------------------------------
+def test_power_known_answer():
+    assert flow.parse_power_total_w(_case("power_tt.rpt")) == pytest.approx(5.00e-3)
+
+
+@pytest.mark.parametrize("case", ["power_garbled.rpt", "power_sum_wrong.rpt",
+                                  "power_no_total.rpt"])
+def test_power_bad_input_fails(case):
+    with pytest.raises(flow.FlowBenchError):
+        flow.parse_power_total_w(_case(case))
+
+
+# ---- the judge --------------------------------------------------------------------------
+def test_judge_known_answer():
+    fig = flow.judge(_sessions(), {"slow": 0, "fast": 0}, 5.0e-3)
+    assert fig["route_violations"] == 0
+    assert fig["setup_slack_slow_ns"] == pytest.approx(0.912)
+    assert fig["hold_slack_slow_ns"] == pytest.approx(0.271)
+    assert fig["setup_slack_fast_ns"] == pytest.approx(2.680)
+    assert fig["hold_slack_fast_ns"] == pytest.approx(0.130)
+    assert fig["derate_pct"] == pytest.approx(5.0)
+    assert fig["logic_power_mw"] == pytest.approx(5.0)
+    assert fig["cell_count"] == 1985
+    text = flow.format_figures(fig)
+    names = [ln.split(" = ")[0] for ln in text.splitlines()]
+    for row in ("route_violations", "setup_slack_slow_ns", "hold_slack_slow_ns",
+                "setup_slack_fast_ns", "hold_slack_fast_ns", "derate_pct", "logic_power_mw"):
+        assert names.count(row) == 1
+
+
+def test_judge_picks_the_worst_in_both_orders():
+    s = _sessions()
+    # DRC markers: the larger count, whichever session has it; unrouted nets add
+    assert flow.judge(s, {"slow": 3, "fast": 1}, 1e-3)["route_violations"] == 3
+    assert flow.judge(s, {"slow": 1, "fast": 3}, 1e-3)["route_violations"] == 3
+    for a, b in ((4.0, 5.0), (5.0, 4.0)):
+        s["slow"]["derate_late_pct"], s["fast"]["derate_early_pct"] = a, b
+        assert flow.judge(s, {"slow": 0, "fast": 0}, 1e-3)["derate_pct"] == pytest.approx(4.0)
+    s = _sessions()
+    s["slow"]["unrouted_nets"] = s["fast"]["unrouted_nets"] = 2
+    assert flow.judge(s, {"slow": 0, "fast": 0}, 1e-3)["route_violations"] == 2
+    assert flow.worst([0.3, -0.1], "min") == -0.1
+    assert flow.worst([-0.1, 0.3], "min") == -0.1
+    assert flow.worst([2, 7], "max") == 7 and flow.worst([7, 2], "max") == 7
+
+
+def test_judge_missing_or_inconsistent_fails():
+    s = _sessions()
+    with pytest.raises(flow.FlowBenchError):
+        flow.judge({"slow": s["slow"]}, {"slow": 0, "fast": 0}, 1e-3)
+    with pytest.raises(flow.FlowBenchError):
+        flow.judge(s, {"slow": 0}, 1e-3)
+    with pytest.raises(flow.FlowBenchError):
+        flow.judge(s, {"slow": 0, "fast": 0}, 0.0)
+    s["fast"]["cell_count"] += 1
+    with pytest.raises(flow.FlowBenchError):
+        flow.judge(s, {"slow": 0, "fast": 0}, 1e-3)
+    with pytest.raises(flow.FlowBenchError):
+        flow.worst([], "min")
+
+
+# ---- the flow's files -------------------------------------------------------------------
+def _config():
+    with open(os.path.join(ROOT, "flow", "config.mk")) as fh:
+        return fh.read()
+
+
+def test_config_deviations():
+    text = _config()
+    assigned = dict(re.findall(r"^export\s+(\w+)\s*:?=\s*(.*)$", text, re.M))
+    assert assigned["DESIGN_NAME"] == "adsteer_tx"
+    assert assigned["PLATFORM"] == "sky130hd"
+    assert assigned["CORNERS"].split() == ["slow", "fast"]
+    assert assigned["SLOW_LIB_FILES"].endswith("sky130_fd_sc_hd__ss_100C_1v60.lib")
+    assert assigned["FAST_LIB_FILES"].endswith("sky130_fd_sc_hd__ff_n40C_1v95.lib")
+    assert assigned["NUM_CORES"] == "1"
+    assert float(assigned["HOLD_SLACK_MARGIN"]) > 0
+    # every export has its reason in a comment right above it (or above its group)
+    lines = text.splitlines()
+    for i, line in enumerate(lines):
+        if line.startswith("export "):
+            j = i - 1
+            while j >= 0 and lines[j].startswith("export "):
+                j -= 1
+            assert j >= 0 and lines[j].startswith("#"), line
+    for name in ("prbs7", "pam4_map", "regs", "train_seq", "adsteer_tx"):
+        assert os.path.isfile(os.path.join(ROOT, "rtl", name + ".sv"))
+        assert "rtl/%s.sv" % name in text
+
+
+def test_sdc_periods_and_ports():
+    with open(os.path.join(ROOT, "flow", "adsteer_tx.sdc")) as fh:
+        sdc = fh.read()
+    # the flow's synthesis takes the first `set clk_period` or literal -period
+    first = re.search(r"^set\s+clk_period\s+(\S+)|-period\s+(\d\S*)", sdc, re.M)
+    assert first and float(first.group(1) or first.group(2)) == 8
+    assert re.search(r"create_clock -name clk_word -period \$clk_period \[get_ports clk_word\]", sdc)
+    assert re.search(r"create_clock -name clk_load -period 4 \[get_ports clk_load\]", sdc)
+    assert "set_timing_derate -early 0.95" in sdc and "set_timing_derate -late 1.05" in sdc
+    # every non-clock port of adsteer_tx has a budget
+    with open(os.path.join(ROOT, "rtl", "adsteer_tx.sv")) as fh:
+        rtl = fh.read()
+    ports = re.findall(r"^\s*(?:input|output)\s+logic\s+(?:\[[^\]]+\]\s*)?(\w+)", rtl, re.M)
+    assert len(ports) == 14
+    for port in ports:
+        if port.startswith("clk_"):
+            continue
+        assert re.search(r"\b%s\b" % re.escape(port), sdc), port
+
+
+def test_missing_tools_fail(tmp_path, monkeypatch):
+    # no 6_final.odb in the work folder: the judge refuses before any session
+    with pytest.raises(flow.FlowBenchError):
+        flow.main(["--judge-only", "--work", str(tmp_path)])
+    # the flow's home unset: the flow cannot run
+    monkeypatch.delenv("FLOW_HOME", raising=False)
+    with pytest.raises(flow.FlowBenchError):
+        flow.run_flow(str(tmp_path), str(tmp_path / "flow.log"))
+    # no openroad on PATH: a judge session cannot run
+    odb = tmp_path / "6_final.odb"
+    odb.write_text("")
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(flow.FlowBenchError):
+        flow.run_session("slow", str(odb), str(tmp_path))

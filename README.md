@@ -163,13 +163,19 @@ serialisers, retimers, bias, the output stage; not the bench's sources, the far
 end or the logic) over the compared window. The far end's share beside it is
 `v(pad) x (vtt - v(far end)) / 50 ohm` on each leg, averaged: in this DC-coupled
 current-mode driver about half of the 15 mA DAC current flows from the far
-end's termination supply. The logic's power is not in either figure (the flow
-that gives it is not built yet). The energy budget block by block
-(`model/energy.py --corner tt_1v80_25C --dcc 15 --post 12`, the codes of bench lane at tt; short ngspice runs of each block with
-its lane activity and load, schematic) gives 4.45 pJ/bit against the lane's 4.33
-(+2.8 %): the output stage's muxes 1.20 pJ/bit and the DAC current from vdd
-1.72, the four 1 GHz clock buffers 0.31, the four DCCs 0.30, the pulse generator
-0.23, bias 0.22, retimers 0.14, serialisers 0.10, the rest under 0.14.
+end's termination supply. The logic's power is in neither figure: bench flow
+gives it, 7.02 mW (the flow's power report of the routed netlist at the typical
+Liberty, with the activity `flow/judge.tcl` sets: the word random at 0.0625
+transitions/ns a bit, the register bus quiet), 0.88 pJ/bit. The energy budget
+block by block (`model/energy.py --corner tt_1v80_25C --dcc 15 --post 13
+--flow-power build/flow/work/logic_power.txt`, the codes of bench lane at tt;
+short ngspice runs of each block with its lane activity and load, on the
+schematic without wire loads inside the output stage; run in this tree after
+the CI run above) gives 4.48 pJ/bit against the lane's 4.52 (-0.9 %): the output
+stage's muxes 1.20 pJ/bit and the DAC current from vdd 1.75, the four 1 GHz clock
+buffers 0.31, the four DCCs 0.30, the pulse generator 0.23, bias 0.22, retimers
+0.14, serialisers 0.10, the rest under 0.14; with the logic 5.36 pJ/bit, and
+6.86 pJ/bit with the far end's share too.
 
 The timing margins are measured in the same transient at vdd/2 crossings, the
 worst of eight streams (`benches/lanemeas/timing.py`); the post-mux hold (stream
@@ -215,6 +221,81 @@ a rising slicer offset for each code and keeps the code of largest margin.
 
 ![training on the model, tt](docs/training_tt.png)
 
+### Training across a family of channels
+
+`make train-channels` (`benches/train_channels.py`) trains the real RTL on the
+model on five of the project's own ladders (`benches/channel/channel_gen.py`
+FAMILY: the nominal line half as long (4 dB at 2 GHz), the nominal (8 dB), 1.5 x
+as long (12 dB), 2.5 x (the closed channel, 20 dB), and the nominal with
+sections 8 to 12 of 20 at 60 ohm (an impedance step 0.14 to 0.24 ns from the
+near end)), at each corner, the model's block simulations on the extracted
+output stage (run in this tree after the CI run above, 5 min 34 s). Search
+margin: the MARGIN register; model eye: PRBS7 played through the model at the
+codes found, 508 symbols (the model is noiseless):
+
+| channel | loss at 2 GHz, line / with pads (dB) | corner | training ends | word clocks | DCC | post | search margin (mV) | model eye at the code, PRBS7 (mV, errors / bits) | peak-distortion eye (mV) |
+|---|---|---|---|---|---|---|---|---|---|
+| 4db | 4.00 / 4.04 | tt_1v80_25C | train_done | 612 | 15 | 6 | 56 | 115.2, 0 / 1016 | 96.7 |
+| 4db | 4.00 / 4.04 | ss_1v71_85C | train_done | 708 | 19 | 7 | 56 | 116.4, 0 / 1016 | 102.8 |
+| 4db | 4.00 / 4.04 | ff_1v89_0C | train_done | 629 | 17 | 5 | 52 | 109.0, 0 / 1016 | 85.1 |
+| nominal | 8.00 / 8.03 | tt_1v80_25C | train_done | 552 | 15 | 13 | 36 | 74.0, 0 / 1016 | 39.8 |
+| nominal | 8.00 / 8.03 | ss_1v71_85C | train_done | 666 | 19 | 14 | 36 | 72.8, 0 / 1016 | 45.1 |
+| nominal | 8.00 / 8.03 | ff_1v89_0C | train_done | 619 | 17 | 14 | 36 | 74.7, 0 / 1016 | 44.7 |
+| 12db | 12.00 / 12.03 | tt_1v80_25C | train_done | 479 | 15 | 15 | 8 | 22.2, 0 / 1016 | -38.3 |
+| 12db | 12.00 / 12.03 | ss_1v71_85C | train_fail, cause 2 (no post code opens the eye) | 528 | 19 | 15 | 0 | - | - |
+| 12db | 12.00 / 12.03 | ff_1v89_0C | train_done | 525 | 17 | 15 | 12 | 26.9, 0 / 1016 | -31.0 |
+| step60 | 8.11 / 8.11 | tt_1v80_25C | train_done | 572 | 15 | 13 | 36 | 73.1, 0 / 1016 | 37.7 |
+| step60 | 8.11 / 8.11 | ss_1v71_85C | train_done | 675 | 19 | 14 | 36 | 72.4, 0 / 1016 | 42.4 |
+| step60 | 8.11 / 8.11 | ff_1v89_0C | train_done | 581 | 17 | 11 | 32 | 64.8, 0 / 1016 | 23.8 |
+| closed | 20.00 / 20.03 | tt_1v80_25C | train_fail, cause 2 (no post code opens the eye) | 532 | 15 | 15 | 0 | - | - |
+| closed | 20.00 / 20.03 | ss_1v71_85C | train_fail, cause 2 (no post code opens the eye) | 600 | 19 | 15 | 0 | - | - |
+| closed | 20.00 / 20.03 | ff_1v89_0C | train_fail, cause 2 (no post code opens the eye) | 555 | 17 | 15 | 0 | - | - |
+
+The closed channel is flagged at every corner. The 12 dB ladder trains at tt
+and ff to the end of the tap range (post 15, 8 / 12 mV of search margin) and
+ends in train_fail at ss, although the model's own PRBS7 play at post 15 is open
+there (6.6 mV, 0 errors in 1016 bits): the model's far end does not acquire an
+eye of about 12 mV or less once the windows before were closed
+(`notes/model-farend-small-eye.md`; not mended). The transistor lane on the
+12 dB ladder at tt (`make lane-channel CHANNEL=12db`, extracted output stage, at
+the codes the logic found there on the model, DCC 15 / post 15; 16 min) carried
+PRBS7: 256 bits, 0 errors, smallest eye 34.3 mV, 0.30 UI; the model on the same
+bits gave 22.2 mV, 35.3 % low, outside the 20 % that the nominal channel's row
+allows (`notes/model-channel-12db.md`: the same codes on the nominal line agree
+within 6.9 %; the cause is not isolated).
+
+![training across the channel family, tt](docs/training_channels_tt.png)
+![far-end eye on the 12 dB ladder, tt](docs/eye_tt_1v80_25C_12db.png)
+
+### Bit-error rate: an estimate from the model
+
+`make ber` (`benches/ber.py`, 8 min 18 s, run in this tree after the CI run
+above) plays 100000 PRBS7 symbols through the model at each corner, at the codes
+the logic found, and turns the far end's sample distributions into a bathtub
+with the noise and jitter below. It is an ESTIMATE: the transistor runs stay the
+256 bits simulated. Two inputs are assumptions, not simulations: 20 mV
+peak-to-peak supply noise and 1 ps rms random jitter. PRBS7 repeats every 127
+symbols, so the ISI has 127 contexts.
+
+| estimate | tt_1v80_25C | ss_1v71_85C | ff_1v89_0C |
+|---|---|---|---|
+| noise at the far end, worst level (`.noise` of the extracted output stage, 1 MHz .. 100 GHz, first-order 4 GHz band) | 0.173 mV rms | 0.180 mV rms | 0.159 mV rms |
+| duty error of the corrected phases (clock-path deck at the code found), as time | 1.13 ps | 10.80 ps | 0.25 ps |
+| pulse skew against the 250 ps grid | 3.01 ps | 4.38 ps | 1.93 ps |
+| supply: pulse-edge delay per mV x 20 mV | 12.03 ps | 17.30 ps | 7.79 ps |
+| deterministic jitter, dual-Dirac peak-to-peak (sum of the three) | 16.2 ps | 32.5 ps | 10.0 ps |
+| random jitter (assumed) | 1.0 ps rms | 1.0 ps rms | 1.0 ps rms |
+| eye width at BER 1e-12 | 0.341 UI | 0.222 UI | 0.401 UI |
+| the same with noise only, no jitter | 0.506 UI | 0.467 UI | 0.521 UI |
+
+The log10 BER at the best phase comes out at -852 / -291 / -1371: the Gaussian
+tails this far out say only that these noise and jitter figures do not close
+the eye; the width at 1e-12 is the useful figure. At ss the duty loop's code
+leaves the corrected phases at 52.16 %, which costs 0.05 UI of it
+(`notes/ber.md`).
+
+![bathtub estimate, three corners](docs/bathtub.png)
+
 ### Block figures not judged by a row
 
 - Pulse handover (`benches/handover.py`: `benches/blocks/pulsegen_tb.sp` and
@@ -249,10 +330,17 @@ bench lane's own waves), and the channel's loss (`make channel`):
   on the layout: antennas, density, electromigration by a tool (the current
   paths were sized by hand against the kit's technology LEF, in
   `layout/txout.tcl`), and LVS of the lane above the output stage.
-- No flow: the logic has not been through the OpenROAD flow in a bench, so its
-  slack rows and its power are open.
+- The logic's power is the flow's power report at the activity its script
+  sets, not a simulation of the gates.
 - Mismatch is simulated at the typical corner only (the rows' `samples`), five
-  samples; noise and jitter are not simulated.
+  samples.
+- Noise and jitter are in no transient run. `make ber` gives a bit-error-rate
+  estimate from the model with the noise of a `.noise` run and the jitter of the
+  clock path's edges, and two assumptions (supply noise, random jitter); it is
+  not a measured rate (`notes/ber.md`).
+- The model agrees with the transistors within 5 % on the nominal channel but
+  not on the 12 dB ladder of the channel family (35 %), and its far end does not
+  lock on eyes of about 12 mV or less (the training section above).
 - Benches levels and taps drive the output stage with bench streams and pulses
   whose delays are the typical corner's retimer and pulse-generator figures, at
   every corner; bench lane and bench duty use the transistor clock path.
@@ -295,9 +383,10 @@ extracted output stage (`EXTRACTED=` empty runs its schematic); `make layout`,
 | `rtl/` | the logic: `adsteer_tx` (top), `pam4_map`, `prbs7`, `regs`, `train_seq`; pins, registers and training in `docs/registers.md` |
 | `model/` | one real-number SystemVerilog model a block (`BLOCK_rnm.sv`), `channel_rnm.sv`, `farend_rnm.sv`, the harness `tb_rnm.sv`, the typical-corner parameters `params_tt.txt` (generated by `benches/model.py --write-typical`), the energy budget `energy.py` |
 | `benches/` | `lane.py` (benches model, lane and duty), `model.py` (the model's block simulations and driver), `txout_bench.py` (levels, taps, and the generator of `txout_rlm.sp`, the plain deck of `signoff/txout.toml`), `clockpath.py` (the duty deck), `logic.py` (bench logic), `spicerun.py` (the one ngspice runner), `config.py` (cells, corners, the netlist a run includes), `mergefingers.py` (the extraction's parallel fingers merged), `channel/` (the channel's generator, netlist, ac deck and pulse check), `farend.sp`, `lanemeas/` (PRBS, PAM4 map, slicer and eye, levels, timing, energy, swing and edges), `blocks/` (a bench deck a block) |
+| `flow/` | the logic's stock OpenROAD flow: `config.mk`, `adsteer_tx.sdc`, `post_cts.tcl`, `judge.tcl` (run by `benches/flow.py`, `make flow`) |
 | `tb/` | the logic bench `logic_tb.sv`, the Icarus reset test `reset_tb.sh`, the logic's unit bench |
 | `tests/` | unit tests of every measurement, generator and script; `tests/faults/`, the planted faults |
-| `docs/` | `architecture.md` (pins, timing plan, loads), `registers.md`, plots and their generators |
+| `docs/` | `datasheet.md` (generated by `datasheet.py`, `make datasheet`), `architecture.md` (pins, timing plan, loads), `registers.md`, plots and their generators |
 | `notes/` | each design failure met, with its cause and fix |
 | `signoff/` | the configurations (`lane.toml`, kind models, the whole lane; `txout.toml`, kind analog, the drawn output stage alone), the locked limits, `pending` |
 

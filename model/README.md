@@ -45,7 +45,7 @@ in the same run:
 | `vswing_mux_v`, `t_mux_rise_2080_s`, `mux_dip_ratio`, `t_pad_rise_2080_s` | the same run, main MSB mux output and pad |
 | `mux_tau_s`, `mux_tail_exp`, `vk_cell_v` | fitted to the three figures above (the model's own equations) |
 | `r_pad_ohm`, `c_pad_f`, `r_term_ohm`, `vbn_v`, `vbc_v`, `vbm_v` | ac and op run of the output stage and of `term` alone |
-| `resp_nominal_file`, `resp_closed_file` | ngspice step response of the pad network, channel and far end |
+| `resp_nominal_file`, `resp_closed_file` (and `resp_NAME_file` for each family channel that `benches/train_channels.py` or `lane.py --channel` adds) | ngspice step response of the pad network, channel and far end |
 | `dcc_shift_pct_k<phase>_<code>` (each copy), `dcc_shift_pct_<code>` (their mean), `dutydet_offset_pct`, `dutydet_tau_s`, `dutydet_polarity` | `benches/clockpath.py` on the transistor clock path at the run's injected duty (or placeholders with `clockpath_placeholder 1`, `--no-clockpath`) |
 
 `model/params_tt.txt` (with `response_*_tt.txt`) is the generated typical file for
@@ -70,16 +70,17 @@ chosen code at the margin it found failed by a few errors (`notes/model-farend.m
 ## Figures of the last run
 
 Bench model of the whole `signoff run signoff/lane.toml` (`.ci/run` on a clean
-clone, 2026-12-19): block simulations of the same corner in the same run,
-schematic netlists of `spice/` with wire loads, the measured clock path. Model
-eyes are on a noiseless model: they prove no error rate.
+clone, 2026-12-19): block simulations of the same corner in the same run, the
+output stage extracted from its layout (capacitance only), the other blocks
+schematics of `spice/`, the measured clock path. Model eyes are on a noiseless
+model: they prove no error rate.
 
 | figure | tt_1v80_25C | ss_1v71_85C | ff_1v89_0C |
 |---|---|---|---|
-| train_cycles (nominal channel, word clocks to train_done) | 551 | 671 | 584 |
-| code found: DCC / post / margin | 15 / 12 / 36 mV | 19 / 14 / 40 mV | 17 / 14 / 36 mV |
-| closed_channel_flagged (20 dB line, train_fail cause 2) | 1 (532 clocks) | 1 (603) | 1 (531) |
+| train_cycles (nominal channel, word clocks to train_done) | 552 | 666 | 619 |
+| code found: DCC / post / margin | 15 / 13 / 36 mV | 19 / 14 / 36 mV | 17 / 14 / 36 mV |
+| closed_channel_flagged (20 dB line, train_fail cause 2) | 1 (532 clocks) | 1 (600) | 1 (555) |
 | closed channel: post codes whose PRBS7 run has bit errors | 16 of 16 | 16 of 16 | 16 of 16 |
-| bench lane: model eye on the lane's bits and codes / transistor lane | 74.2 / 78.2 mV | 83.9 / 77.8 mV | 76.0 / 74.8 mV |
-| model_error_pct | 5.1 | 7.8 | 1.7 |
-| peak-distortion (worst-case) eye at the code found | 37.7 mV | 50.9 mV | 42.8 mV |
+| bench lane: model eye on the lane's bits and codes / transistor lane | 74.1 / 74.1 mV | 72.8 / 72.1 mV | 74.7 / 71.5 mV |
+| model_error_pct | 0.05 | 0.93 | 4.5 |
+| peak-distortion (worst-case) eye at the code found | 39.8 mV | 45.1 mV | 44.7 mV |
