@@ -91,6 +91,20 @@ def figures(path):
     return out
 
 
+def log_figures(path):
+    """{name: value} of the 'name = number' lines of a bench's command.log (its
+    other lines are the bench's progress and comments); DatasheetError when it
+    holds none."""
+    out = {}
+    for l in _read(path).splitlines():
+        m = re.match(r"^([A-Za-z_][\w]*) = ([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)$", l.strip())
+        if m:
+            out[m.group(1)] = float(m.group(2))
+    if not out:
+        raise DatasheetError(f"{os.path.relpath(path, ROOT)}: no figure line")
+    return out
+
+
 def need(figs, name, where):
     if name not in figs:
         raise DatasheetError(f"{where}: no figure {name}")
@@ -163,12 +177,13 @@ def lane_figures_table(run):
 
 
 def flow_section(run):
-    """Bench flow's figures and the logic's power (figures.txt of its run)."""
+    """Bench flow's figures and the logic's power (the figure lines of its run's
+    command.log)."""
     import glob
-    paths = sorted(glob.glob(os.path.join(run, "spec", "flow", "*", "figures.txt")))
+    paths = sorted(glob.glob(os.path.join(run, "spec", "flow", "*", "command.log")))
     if not paths:
-        raise DatasheetError("build/signoff/lane/spec/flow/*/figures.txt: bench flow did not run")
-    f = figures(paths[0])
+        raise DatasheetError("build/signoff/lane/spec/flow/*/command.log: bench flow did not run")
+    f = log_figures(paths[0])
     names = [("route_violations", "route DRC violations and unrouted nets", "{:.0f}"),
              ("setup_slack_slow_ns", "setup slack, slow corner", "{:+.3f} ns"),
              ("hold_slack_slow_ns", "hold slack, slow corner", "{:+.3f} ns"),

@@ -107,6 +107,8 @@ def source(row, netlists):
         return f"model, its block simulations ({said})"
     if bench == "logic":
         return "the RTL on the typical-corner model"
+    if bench == "flow":
+        return "the logic through the stock OpenROAD flow (sky130hd), timed at its slow and fast Liberty corners"
     if row["name"] == "model_agreement":
         return f"model against transistors ({said})"
     if bench == "duty":

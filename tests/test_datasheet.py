@@ -40,8 +40,9 @@ def make_run(tmp_path, lane_figs=LANE_FIGS, flow=True):
         write(str(lane / "spec" / "lane" / c / "figures.txt"),
               "# a comment\n" + "".join(f"{k} = {v}\n" for k, v in lane_figs.items()))
     if flow:
-        write(str(lane / "spec" / "flow" / "no_corner" / "figures.txt"),
-              "".join(f"{k} = {v}\n" for k, v in FLOW_FIGS.items()))
+        write(str(lane / "spec" / "flow" / "tt_1v80_25C" / "command.log"),
+              "flow bench: the stock flow runs\n"
+              + "".join(f"{k} = {v}\n" for k, v in FLOW_FIGS.items()) + "# done\n")
     txout = tmp_path / "txout"
     write(str(txout / "report.json"), json.dumps({
         "verdict": "pass", "figures": {"txout.area_um2": 49044.0},

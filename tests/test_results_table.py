@@ -112,3 +112,16 @@ def test_bench_logs_name_the_output_stage_netlist(tmp_path):
     (d / "command.log").write_text("# txout netlist: garbled words\n")
     with pytest.raises(ValueError):
         results_table.bench_netlists(run, "levels")
+
+
+def test_flow_rows_name_the_flow(tmp_path):
+    lim = tmp_path / "limits.toml"
+    lim.write_text(LIMITS + '[[spec]]\nname = "route_violations"\nfigure = "flow.route_violations"\n'
+                   'max = 0\nabout = "routing violations"\n')
+    spec = tmp_path / "run" / "spec"
+    spec.mkdir(parents=True)
+    (spec / "values.csv").write_text("row,where,value,unit,netlist\nroute_violations,tt_1v80_25C,0.0,,configured\n")
+    (spec / "table.md").write_text("")
+    t = results_table.table(str(tmp_path / "run"), str(lim))
+    assert ("| `route_violations` | at most 0 | 0 | - | not in this run | the logic through the stock "
+            "OpenROAD flow (sky130hd), timed at its slow and fast Liberty corners |") in t

@@ -38,8 +38,9 @@ whole lane) and `signoff/txout.toml` (kind analog, the drawn output stage alone)
 made by `.ci/run` (`make test`) on a clean clone of this tree (empty HOME,
 nothing beside it), 2026-12-19. `signoff/txout.toml` ended `SIGNOFF PASS`: DRC
 (the kit's KLayout deck and Magic's full rules), LVS, extraction, its one row and
-its two faults. `signoff/lane.toml` ended `SIGNOFF OPEN`, 19 of 25 rows met, the
-six rows of the logic's OpenROAD flow open in `signoff/pending` (not built yet).
+its two faults. `signoff/lane.toml` ended `SIGNOFF PASS`: all 25 rows met, its
+four faults caught; `signoff/pending` is empty. The datasheet,
+`docs/datasheet.md`, is generated from these runs (`make datasheet`).
 Every bench that holds the output stage (lane, model, levels, taps) simulated
 its extraction (capacitance only) from `$SIGNOFF_NETLIST`, as each run's log
 says (`# txout netlist: extracted`); the other blocks (clock path, serialisers,
@@ -49,7 +50,8 @@ schematic" for these rows, since every bench of this configuration also holds
 blocks that are not drawn; the source column says what the benches ran. Model
 figures come from the real-number model with the block simulations of the same
 bench at the same corner; the logic rows from the RTL on the typical-corner
-model. Each row's figure is `BENCH.NAME` in `signoff/lane.limits.toml`.
+model; the six flow rows from bench flow (the logic through the stock OpenROAD
+flow). Each row's figure is `BENCH.NAME` in `signoff/lane.limits.toml`.
 The planted faults (`tests/faults/`), each caught in that run: in
 `signoff/txout.toml`, the post muxes' input wires drawn unswapped in the layout
 and the current cell's switch gates crossed in its schematic, both by LVS; in
@@ -82,12 +84,12 @@ time-out count).
 | `logic_failures` | at most 0 | 0 | - | - | met | the RTL on the typical-corner model |
 | `logic_cases` | at least 2 | 7 | - | - | met | the RTL on the typical-corner model |
 | `reset_unknowns` | at most 0 bits | 0 | - | - | met | the RTL on the typical-corner model |
-| `route_violations` | at most 0 | - | - | - | not measured | - |
-| `setup_slack_slow` | at least 0 ns | - | - | - | not measured | - |
-| `hold_slack_slow` | at least 0 ns | - | - | - | not measured | - |
-| `setup_slack_fast` | at least 0 ns | - | - | - | not measured | - |
-| `hold_slack_fast` | at least 0 ns | - | - | - | not measured | - |
-| `flow_derate` | at least 5 % | - | - | - | not measured | - |
+| `route_violations` | at most 0 | 0 | - | - | met | the logic through the stock OpenROAD flow (sky130hd), timed at its slow and fast Liberty corners |
+| `setup_slack_slow` | at least 0 ns | 0.8672 | - | - | met | the logic through the stock OpenROAD flow (sky130hd), timed at its slow and fast Liberty corners |
+| `hold_slack_slow` | at least 0 ns | 0.0886 | - | - | met | the logic through the stock OpenROAD flow (sky130hd), timed at its slow and fast Liberty corners |
+| `setup_slack_fast` | at least 0 ns | 2.619 | - | - | met | the logic through the stock OpenROAD flow (sky130hd), timed at its slow and fast Liberty corners |
+| `hold_slack_fast` | at least 0 ns | 0.0606 | - | - | met | the logic through the stock OpenROAD flow (sky130hd), timed at its slow and fast Liberty corners |
+| `flow_derate` | at least 5 % | 5 | - | - | met | the logic through the stock OpenROAD flow (sky130hd), timed at its slow and fast Liberty corners |
 <!-- end of the results table -->
 
 ### The output stage drawn
@@ -132,6 +134,29 @@ The extraction slows the mux outputs by about 45 % (each output now carries
 best slicer phase and narrows the slow corner's eye; the rows keep their
 margins. The retimers' streams carry 27 fF each inside the stage, under 1 fF of
 it to another retimer's line (`notes/layout-txout.md`, item 8).
+
+### The logic's flow
+
+Bench flow (`benches/flow.py`, `flow/`, `make flow`): the stock OpenROAD flow on
+sky130hd (`$FLOW_HOME`), repair at the slow and fast Liberty corners, one CPU;
+then each Liberty corner judged alone on the routed database: route DRC and
+unrouted nets, OpenRCX with the kit's max / min rules, `flow/adsteer_tx.sdc`
+(8 ns word clock, 4 ns load clock, every port budgeted), propagated clocks, 5 %
+derate early and late on cells and nets. Same run as above (about 9 min of one core):
+
+| figure (bench flow) | value |
+|---|---|
+| route DRC violations and unrouted nets | 0 (of 1908 signal nets) |
+| setup / hold slack, slow (ss_100C_1v60, max RC) | +0.867 / +0.089 ns |
+| setup / hold slack, fast (ff_n40C_1v95, min RC) | +2.619 / +0.061 ns |
+| derate applied, read back | 5.00 % |
+| cells / core area | 1796 / 46556 um2 |
+| logic power, typical Liberty, nominal RC | 7.02 mW |
+
+The tightest path is the removal check from the load domain's reset register
+to the `tx_data` flops at the fast corner; the two clock trees are not balanced
+with each other (0.87 against 0.52 ns at slow) and the word-to-load crossing
+still meets timing (`notes/flow.md`).
 
 ### Bench lane at every corner
 
@@ -354,9 +379,8 @@ specification's locked file, included by `signoff/lane.toml`), and judges the
 drawn output stage in `signoff/txout.toml` (DRC, LVS, extraction and its RLM
 row at the same three corners). CI runs both, each whole. Its last line is
 the verdict: only `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means every miss is
-listed in `signoff/pending`; `SIGNOFF FAIL` fails CI. The project ends `SIGNOFF
-OPEN` today: `signoff/pending` lists every row not met and every part of the
-specification not built yet.
+listed in `signoff/pending`; `SIGNOFF FAIL` fails CI. Both configurations ended
+`SIGNOFF PASS` in the last run, and `signoff/pending` holds no row.
 
 ## Two commands
 
