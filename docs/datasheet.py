@@ -199,7 +199,7 @@ def flow_section(run):
 
 def ber_table(path):
     f = figures(path)
-    rows = [("sigma_n at the far end, worst level (.noise of the output stage)", "sigma_n_mv", "{:.3f} mV rms"),
+    rows = [("sigma_n at the far end, worst level (.noise of the output stage)", "sigma_n_mv", "{:.4f} mV rms"),
             ("duty error of the corrected phases, as time", "dj_duty_ps", "{:.2f} ps"),
             ("pulse skew", "dj_skew_ps", "{:.2f} ps"),
             ("supply: delay per mV x 20 mV peak-to-peak (assumed)", "dj_supply_ps", "{:.2f} ps"),
@@ -332,6 +332,11 @@ def build(args):
         "",
         "## Bench lane at every corner",
         "",
+        "Bench lane (`benches/lane.py lane`) of that signoff run at each corner: the",
+        "output stage extracted (capacitance only), the other blocks schematics with",
+        "`spice/lane.sp`'s wire-load estimates, the nominal channel, the codes the logic",
+        "found on the model; 256 bits a corner, noiseless: no error rate.",
+        "",
         lane_tab,
         "",
         "## Energy",
@@ -354,6 +359,12 @@ def build(args):
         train,
         "",
         "## Bit-error rate: an estimate from the model",
+        "",
+        "`make ber` (`benches/ber.py`) at each corner: the model with its block",
+        "simulations on the extracted output stage, at the codes the logic found on",
+        "the nominal channel; noise from a `.noise` run of the extracted stage with",
+        "bias, channel and far end, jitter from the transistor clock path's edges, two",
+        "figures assumed (marked). An estimate, not a measured rate.",
         "",
         ber,
         "",

@@ -304,7 +304,7 @@ symbols, so the ISI has 127 contexts.
 
 | estimate | tt_1v80_25C | ss_1v71_85C | ff_1v89_0C |
 |---|---|---|---|
-| noise at the far end, worst level (`.noise` of the extracted output stage, 1 MHz .. 100 GHz, first-order 4 GHz band) | 0.173 mV rms | 0.180 mV rms | 0.159 mV rms |
+| noise at the far end, worst level (`.noise` of the extracted output stage, 1 MHz .. 100 GHz, first-order 4 GHz band) | 0.1728 mV rms | 0.1795 mV rms | 0.1594 mV rms |
 | duty error of the corrected phases (clock-path deck at the code found), as time | 1.13 ps | 10.80 ps | 0.25 ps |
 | pulse skew against the 250 ps grid | 3.01 ps | 4.38 ps | 1.93 ps |
 | supply: pulse-edge delay per mV x 20 mV | 12.03 ps | 17.30 ps | 7.79 ps |

@@ -136,6 +136,11 @@ signoff/txout.toml (kind analog), last whole run: `SIGNOFF PASS`.
 
 ## Bench lane at every corner
 
+Bench lane (`benches/lane.py lane`) of that signoff run at each corner: the
+output stage extracted (capacitance only), the other blocks schematics with
+`spice/lane.sp`'s wire-load estimates, the nominal channel, the codes the logic
+found on the model; 256 bits a corner, noiseless: no error rate.
+
 | bench lane | tt_1v80_25C | ss_1v71_85C | ff_1v89_0C |
 |---|---|---|---|
 | PRBS7 bits / errors | 256 / 0 | 256 / 0 | 256 / 0 |
@@ -195,9 +200,15 @@ Training on the real-number model (benches/train_channels.py); output stage: ext
 
 ## Bit-error rate: an estimate from the model
 
+`make ber` (`benches/ber.py`) at each corner: the model with its block
+simulations on the extracted output stage, at the codes the logic found on
+the nominal channel; noise from a `.noise` run of the extracted stage with
+bias, channel and far end, jitter from the transistor clock path's edges, two
+figures assumed (marked). An estimate, not a measured rate.
+
 | ESTIMATE (`make ber`) | tt_1v80_25C | ss_1v71_85C | ff_1v89_0C |
 |---|---|---|---|
-| sigma_n at the far end, worst level (.noise of the output stage) | 0.173 mV rms | 0.179 mV rms | 0.159 mV rms |
+| sigma_n at the far end, worst level (.noise of the output stage) | 0.1728 mV rms | 0.1795 mV rms | 0.1594 mV rms |
 | duty error of the corrected phases, as time | 1.13 ps | 10.80 ps | 0.25 ps |
 | pulse skew | 3.01 ps | 4.38 ps | 1.93 ps |
 | supply: delay per mV x 20 mV peak-to-peak (assumed) | 12.03 ps | 17.30 ps | 7.79 ps |
