@@ -132,30 +132,29 @@
 *   Supply 85.4 uA (tt) / 78.9 uA (ss) per detector (87.3 / 82.2 uA without the
 *     preamplifier).
 *   In the lane's clock path (benches/clockpath.py, schematic, the detector on
-*     corrected phases 0 and 180 of four dcc, the word clock through a ckbuf;
-*     its filter nodes started by .ic and vp - vn swept down through the
-*     threshold; the fit over word-clock means, settling_fit), 50 % injected,
-*     bench duty under signoff (`signoff sim signoff/lane.toml duty --corner C
-*     --at duty_in_pct=50 --samples 0`; model/clockpath/detector/detector.txt):
-*       tt_1v80_25C: offset +0.16 % (bounds 0.02 .. 0.30 %), tau 29.5 ns =
-*         1.33 x the filters' RC of 22.2 ns, residual 0.11 mV rms (0.23 % of the
-*         50 mV step, 19 points), polarity +1; the duty loop's code 15 leaves
-*         the corrected phases at 49.77 .. 49.80 %
-*       ss_1v71_85C: offset +0.29 % (0.19 .. 0.38 %), tau 37.3 ns = 1.30 x
-*         28.8 ns, residual 0.09 mV rms (0.21 % of 46 mV, 25 points), polarity
-*         +1; code 16, corrected 49.40 .. 49.46 %
-*       ff_1v89_0C: offset -0.09 % (-0.23 .. +0.05 %), tau 22.7 ns = 1.37 x
-*         16.6 ns, residual 0.08 mV rms (0.18 % of 43 mV, 15 points), polarity
-*         +1; code 16, corrected 49.58 % on all four phases
-*     The same bench at 45 / 55 % injected (the duty row's points): offset
-*       +0.08 / +0.29 % (tt), +0.35 / +0.22 % (ss), +0.05 / +0.04 % (ff); tau
-*       1.29 / 1.38 (tt), 1.27 / 1.33 (ss), 1.32 / 1.46 (ff) x RC; residual at
-*       most 0.47 % of the step; polarity +1; codes 24 / 6 (tt), 24 / 7 (ss),
-*       26 / 5 (ff), worst corrected phase 49.64 / 50.10, 49.05 / 49.30,
-*       49.32 / 49.67 %.
+*     corrected phases 0 and 180 of four dcc, the word clock through a ckbuf):
+*     two settlings at one code, the filter nodes forced to a start and
+*     released at t = 0, one from vp - vn above the comparator's threshold and
+*     one from its mirror image below, each over one time constant at 1.6 x
+*     the filters' RC, fitted jointly over word-clock means with one final
+*     value and one tau (bracket_fit; notes/clk-dutydet-settling-fit.md);
+*     50 % injected, bench duty under signoff (`signoff sim signoff/lane.toml
+*     duty --corner C --at duty_in_pct=50 --samples 0`;
+*     model/clockpath/detector/detector.txt):
+*       tt_1v80_25C: offset +0.181 % (bounds +0.043 .. +0.320 %), tau
+*         27.94 ns = 1.260 x the filters' RC; duty loop code 13, corrected
+*         49.793 %
+*       ss_1v71_85C: offset +0.177 % (+0.073 .. +0.281 %), tau 35.37 ns =
+*         1.229 x RC; code 17, corrected 49.780 %
+*       ff_1v89_0C: offset -0.112 % (-0.252 .. +0.028 %), tau 21.65 ns =
+*         1.306 x RC; code 15, corrected 49.580 %
+*     Residual 0.10 .. 0.21 mV rms (0.18 .. 0.34 % of the step) in those runs
+*     and at 45 / 55 % injected at tt (codes 21 / 5, corrected 49.508 /
+*     50.230 %); polarity +1.
 *     With the comparator's inputs swapped (tests/faults/dutydet_inputs_swapped.patch
 *       applied to a copy; `python3 benches/clockpath.py --corner tt_1v80_25C
-*       --duty 50`): polarity -1, the same offset magnitude and fit.
+*       --duty 50`, run with the earlier single-settling fit): polarity -1, the
+*       same offset magnitude and fit.
 *   The lane also holds a dummy dutydet on phases 90 and 270 with clk tied to
 *     vss (it never evaluates), so the four corrected phases carry equal loads.
 *   Not measured: random offset on this block bench (no mismatch run); the

@@ -36,13 +36,16 @@ University of Technology, 2021), chapters 5 to 7.
 Figures of the last whole `signoff run` of `signoff/lane.toml` (kind models, the
 whole lane) and `signoff/txout.toml` (kind analog, the drawn output stage alone),
 made by `.ci/run` (`make test`) on a clean clone of this tree (empty HOME,
-nothing beside it), 2026-12-19; it exited 0. `signoff/txout.toml` ended `SIGNOFF
+nothing beside it), 2026-12-20; it exited 0. `signoff/txout.toml` ended `SIGNOFF
 PASS`: DRC (the kit's KLayout deck and Magic's full rules), LVS, extraction, its
 one row and its two faults. `signoff/lane.toml` ended `SIGNOFF OPEN`: 30 of its
-40 rows met, every row met before still met, its four faults caught; the ten
+46 rows met, every row met before still met, its four faults caught; the 16
 rows not met are the ones not built yet (the 12 dB channel's training and lane,
-the flow's SPEF read-back, return loss and NRZ), each listed in
-`signoff/pending` with that reason and shown as "not measured" below. The datasheet,
+the flow's SPEF read-back, return loss, NRZ, the four phases' slot widths and
+overlap under mismatch, duty after a temperature change and at the hot fast
+corner, the drawn stage's ground drop and current density), each listed in
+`signoff/pending` with that reason and shown as "not measured" below, or with
+its figure where a bench already prints one (`duty_hot_fast`). The datasheet,
 `docs/datasheet.md`, is generated from these runs (`make datasheet`).
 Every bench that holds the output stage (lane, model, levels, taps) simulated
 its extraction (capacitance only) from `$SIGNOFF_NETLIST`, as each run's log
@@ -107,6 +110,12 @@ time-out count).
 | `nrz_bits` | at least 254 bits | - | - | - | not measured | - |
 | `nrz_eye_height` | at least 150 mV | - | - | - | not measured | - |
 | `nrz_model_eye` | at least 150 mV | - | - | - | not measured | - |
+| `slot_skew_mismatch` | at most 6 ps | - | - | - | not measured | - |
+| `overlap_mismatch` | at least 10 ps | - | - | - | not measured | - |
+| `duty_retemp` | at least 48 and at most 52 % | - | - | - | not measured | - |
+| `duty_hot_fast` | at least 48 and at most 52 % | - | - | 47.03 .. 49.78 (2 values) | missed on the schematic | transistors, the clock path (schematic; no drawn block in its deck) |
+| `ground_drop` | at most 3 mV | - | - | - | not measured | - |
+| `em_density` | at most 50 % | - | - | - | not measured | - |
 <!-- end of the results table -->
 
 ### The output stage drawn
@@ -298,28 +307,28 @@ drawn geometry is 0.863 mV (1.213 mV at the LEF's maximum sheet resistance;
 `make ground-drop`), and the mux clears the current cell's 99 % step by 110.1 mV
 at its worst cross corner (`make sweep-cross`); both in the block figures below.
 
-**Cost of a sign-off:** the clean-clone CI run above took 1 h 24 min of wall time on this
-8-core machine, with two `make dutylane` runs, `make ber` and `make
-train-channels` of this README running beside it, and 20731 s user + 353 s
-system CPU (`/usr/bin/time -v bash .ci/run`): **351 core-minutes, over the
-200 core-minutes the project aims at** (a 2-core machine would need about three
-hours, past CI's 120 minutes). What was cut: the lane deck runs on KLU with an
-8 ps step (1170 -> 707 CPU s at tt, every figure within 1 %,
-`notes/sim-lane-cost.md`), and the Verilator builds compile through ccache
-(65 s -> 3.5 s a build after the first). Cut since that run, not yet measured
-in a whole CI run: bench duty runs the clock path's block simulations and the
-duty loop alone (the model's output-stage and channel simulations, their fits
-and the post search left out, about 89 CPU s of each of its 21 runs: 711 -> 533
-CPU s for its two runs at tt_1v80_25C with 45 % injected, at 25 and 85 C, the
-same figures), and `serpath_tb` left bench dutylane for `make serpath` (about
-850 s of each of its two runs; bench dutylane at ss with 45 % then took 1048
-CPU s and printed the CI run's figures, less serpath_tb's). What is left is structural: 21 bench
-duty runs (five mismatch samples of two duties, nine nominal runs and two at ff
-and 85 C), each with
-its own clock-path characterisation (about 4 min of CPU a run, nearly all of
-it, the detector run that must span four time constants the largest part), five
-whole transistor lanes (about 11 CPU min of lane deck each, plus their block
-simulations); this is open (`notes/sim-lane-cost.md`).
+**Cost of a sign-off:** the clean-clone CI run above (`env -i` with an empty
+HOME, `/usr/bin/time -v bash .ci/run`, nothing else running on this 8-core
+machine) exited 0 in 28 min 39 s of wall time with 7548 s user and 241 s system
+CPU: **130 core-minutes**, inside the 200 the project aims at (on a 2-core
+machine about 65 min if both cores stay busy, under CI's 120). Of it, from the
+runs' own lines: bench duty's 21 runs 84 .. 108 CPU s each (2029 s, 34
+core-minutes), each whole-lane deck 469 .. 478 CPU s (bench lane, 256 compared
+bits: 1.83 .. 1.87 s a bit) and 453 .. 459 s (bench dutylane, 1.77 .. 1.79 s a
+bit). A process's CPU seconds grow when other
+simulations share the cores, so the figure holds for CI alone on the machine. What was cut, each change compared on one run at
+tt against the run before (`notes/sim-lane-cost.md`): the lane deck on KLU with
+an 8 ps step (every figure within 1 %); the Verilator builds through ccache;
+bench duty runs the clock path's block simulations and the duty loop alone; the
+clock path's characterisation in one ngspice process, four periods a code run
+and a detector run of two short settlings from both sides fitted together
+(`notes/clk-dutydet-settling-fit.md`; every code and corrected duty unchanged);
+`serpath_tb` out of bench dutylane (`make serpath`); bench flow's pin access
+once, metal 1 derated at global route and no final GDS merge (every flow
+figure unchanged); bench rlm of
+`signoff/txout.toml` on the extraction with its fingers merged (rlm within
+0.003 %). Tried and left out: ngspice's HSPICE mode and device bypass
+(`notes/sim-hspice-mode.md`).
 
 ### Duty correction, the model and the training
 
@@ -548,7 +557,7 @@ holding sky130A; ngspice, Magic, Icarus, Verilator, Yosys and the sign-off
 command `signoff` on PATH):
 
     make lane    # draws and extracts the output stage, then the whole lane at the typical corner: block simulations, the logic trains on the model, the transistor lane at the codes found, PRBS7 to the far end, its eye PNG (about 21 min: bench lane's wall time at tt in the CI run)
-    make test    # the unit tests, then the layout and `signoff run` whole on signoff/txout.toml and on signoff/lane.toml (the last run took 1 h 24 min on 8 cores, 351 core-minutes)
+    make test    # the unit tests, then the layout and `signoff run` whole on signoff/txout.toml and on signoff/lane.toml (the last clean-clone run took 28 min 39 s on 8 cores, 130 core-minutes)
 
 Each sets up its own Python environment (`build/venv`, from `requirements.txt`)
 on first use. `.ci/run` installs the system packages it needs and calls

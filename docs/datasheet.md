@@ -136,6 +136,12 @@ verdict and the source of the figure:
 | `nrz_bits` | at least 254 bits | - | - | - | not measured | - |
 | `nrz_eye_height` | at least 150 mV | - | - | - | not measured | - |
 | `nrz_model_eye` | at least 150 mV | - | - | - | not measured | - |
+| `slot_skew_mismatch` | at most 6 ps | - | - | - | not measured | - |
+| `overlap_mismatch` | at least 10 ps | - | - | - | not measured | - |
+| `duty_retemp` | at least 48 and at most 52 % | - | - | - | not measured | - |
+| `duty_hot_fast` | at least 48 and at most 52 % | - | - | 47.03 .. 49.78 (2 values) | missed on the schematic | transistors, the clock path (schematic; no drawn block in its deck) |
+| `ground_drop` | at most 3 mV | - | - | - | not measured | - |
+| `em_density` | at most 50 % | - | - | - | not measured | - |
 
 The drawn output stage on its own:
 
@@ -146,7 +152,7 @@ signoff/txout.toml (kind analog), last whole run: `SIGNOFF PASS`.
 - spec: pass, 2 item(s)
 - faults: pass, 2 item(s)
 - area (signoff's `txout.area_um2`): 49766 um2
-- row `rlm` (txout alone, extracted, bench rlm `benches/txout_rlm.sp`): at least 0.92; 0.9784 / 0.9748 / 0.9810 at tt / ss / ff
+- row `rlm` (txout alone, extracted, bench rlm `benches/txout_rlm.sp`): at least 0.92; 0.9784 / 0.9749 / 0.9810 at tt / ss / ff
 
 ## Bench lane at every corner
 

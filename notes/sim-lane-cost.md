@@ -391,3 +391,26 @@ hold +0.272 / +0.260 ns (slow) and +0.139 / +0.141 ns (fast); once the judge
 reads the SPEF the flow rows will move with the routing. Not cut: the judge's
 route DRC, run in both its slow and fast sessions on the same database (about
 14 s each); placement density or cell padding (they move the placement).
+
+## The whole CI, measured again
+
+`env -i PATH=... PDK_ROOT=/opt/pdk HOME=<empty folder> LANG=C.UTF-8
+/usr/bin/time -v bash .ci/run` on a clean clone of the tree with every cut
+above, 2026-12-20, this 8-core machine with nothing else running (the apt
+packages patch and ccache installed by the run itself): exit 0, 28 min 39 s of
+wall time, 7548 s user and 241 s system CPU, **130 core-minutes**, 453 % of a
+core on average; largest resident set 2.16 GB. `signoff/txout.toml` SIGNOFF
+PASS; `signoff/lane.toml` SIGNOFF OPEN, 30 of 46 rows met (every row met
+before, each with the figure of the README's table), the 16 rows of
+`signoff/pending` open, its four faults caught (291 s). The spec check took
+1170 s of wall time; the last ten minutes were the two bench dutylane runs and
+nothing else.
+
+From the runs' own lines: bench duty's 21 runs took 84 .. 108 CPU s each, 2029
+s in all (about 34 core-minutes); the five whole-lane decks 469 / 472 / 478 s
+(bench lane at ss / tt / ff, 1.83 .. 1.87 s a compared bit) and 453 / 459 s
+(bench dutylane at ss, 45 / 55 %). The earlier measurement of this note (351
+core-minutes) had other simulations beside CI: a process's CPU seconds grow
+when others share the cores, so compare only runs made alone. On 2 cores the
+130 core-minutes are about 65 minutes of wall time if both stay busy, and the
+longest single bench run (a dutylane run, about 18 minutes) sets the floor.
