@@ -414,3 +414,10 @@ core-minutes) had other simulations beside CI: a process's CPU seconds grow
 when others share the cores, so compare only runs made alone. On 2 cores the
 130 core-minutes are about 65 minutes of wall time if both stay busy, and the
 longest single bench run (a dutylane run, about 18 minutes) sets the floor.
+
+A second clean-clone run the same way, on the tree with the README and
+datasheet written from the first (only docs, notes and comment lines
+changed): exit 0, 26 min 03 s of wall time, 6878 s user and 211 s system CPU,
+118 core-minutes; every row's status and text in `signoff/lane.toml`'s report
+the same as the first run's; txout SIGNOFF PASS. The README gives the first
+run's 130 core-minutes, the larger of the two.
