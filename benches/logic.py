@@ -7,10 +7,16 @@ What it does:
   1. verilates tb/logic_tb.sv with the real RTL (rtl/) and the real-number models
      of the lane (model/*.sv but the harness model/tb_rnm.sv), as benches/model.py
      builds the model harness (Verilator --binary --timing), with --assert;
-  2. runs it twice on model/params_tt.txt (the committed typical params): with
-     +channel=nominal (cases 1 nominal, 7 restart, 5 registers, 6 checker, 2 and 3
-     injected duty, 8 the noisy duty detector) and with +channel=closed (case 4, the
-     calibration that cannot succeed: channel_rnm reads one channel a run);
+  2. runs it three times on model/params_tt.txt (the committed typical params): with
+     +channel=nominal (cases 1 nominal, 7 restart, 5 registers, 6 checker, 14 far end
+     silent, 10 late answer refused, 9 far end never locks, 11 count that varies,
+     2 and 3 injected duty, 8 the noisy duty detector), with +channel=closed (case 4,
+     the calibration that cannot succeed: channel_rnm reads one channel a run) and
+     with +channel=12db (case 12, the near-threshold channel: the 12 dB member of the
+     channel family, its response made here by one ngspice step response of the
+     passive channel with params_tt.txt's pad resistance and capacitance, as
+     benches/train_channels.py makes it at each corner); each run ends with case 13,
+     the RTL's assertions (Verilator --assert; their failures count in failures);
   3. runs tb/reset_tb.sh (Icarus);
   4. prints each case line, then `failures = N` (both runs added), `cases = M`,
      `reset_unknowns = K`, and case 8's `noisy_duty_trials = T` and
@@ -41,7 +47,10 @@ HARNESS = "tb_rnm.sv"          # the model's own harness: not part of this bench
 BENCH = os.path.join("tb", "logic_tb.sv")
 PARAMS = os.path.join("model", "params_tt.txt")
 RESET_TB = os.path.join("tb", "reset_tb.sh")
-CHANNELS = ("nominal", "closed")
+CHANNELS = ("nominal", "closed", "12db")
+NEAR = "12db"                  # the near-threshold channel, a member of the channel family
+# an RTL assertion's $error must not stop the run: the bench counts the failures
+ERROR_LIMIT_ARG = "+verilator+error+limit+1000000"
 
 FIG_LINE = re.compile(r"^(failures|cases|reset_unknowns|noisy_duty_trials|noisy_duty_successes)"
                       r" = (\d+)$")
@@ -173,7 +182,7 @@ def run_bench(exe, params, channel, workdir):
     """One run of the bench on one channel; returns its parsed output. A run that
     exits non-zero is accepted only when its figures are readable and count failures."""
     os.makedirs(workdir, exist_ok=True)
-    p = subprocess.run([exe, f"+params={params}", f"+channel={channel}"],
+    p = subprocess.run([exe, f"+params={params}", f"+channel={channel}", ERROR_LIMIT_ARG],
                        capture_output=True, text=True, cwd=workdir)
     log = p.stdout + p.stderr
     with open(os.path.join(workdir, "run.log"), "w") as f:
@@ -186,6 +195,26 @@ def run_bench(exe, params, channel, workdir):
         raise LogicBenchError(f"{channel} run exited {p.returncode} with failures = 0; "
                               f"log {workdir}/run.log")
     return r
+
+
+def near_params(params, workdir, name=NEAR):
+    """A copy of the resolved params with the response of family channel 'name' added
+    (benches/model.py add_channel(): the channel's step response with the params' own
+    pad resistance and capacitance, one ngspice run); returns the copy's path."""
+    import model as rnm
+    from spicerun import SpiceError
+    try:
+        p = rnm.read_params(params)
+        os.makedirs(workdir, exist_ok=True)
+        sp = os.path.join(workdir, f"{name}.sp")
+        rnm.family_channel_sp(name, sp)
+        rnm.add_channel(p, name, sp, workdir)
+        out = os.path.join(workdir, f"params_{name}.txt")
+        rnm.write_params(p, out, f"{PARAMS} with the response of channel {name}, written by "
+                         "benches/logic.py")
+    except (rnm.ModelError, SpiceError, KeyError) as e:
+        raise LogicBenchError(f"the {name} channel's response: {e}")
+    return out
 
 
 def run_reset(root, workdir):
@@ -223,7 +252,9 @@ def main(argv=None):
         exe = build(ROOT, os.path.join(work, "obj"))
         params = resolved_params(ROOT, os.path.join(ROOT, PARAMS),
                                  os.path.join(work, "params_resolved.txt"))
-        runs = [run_bench(exe, params, ch, os.path.join(work, ch)) for ch in CHANNELS]
+        pnear = near_params(params, os.path.join(work, "channel_" + NEAR))
+        runs = [run_bench(exe, pnear if ch == NEAR else params, ch, os.path.join(work, ch))
+                for ch in CHANNELS]
         try:
             noisy = parse_noisy(runs[CHANNELS.index("nominal")]["text"])
         except LogicBenchError as e:

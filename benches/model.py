@@ -870,9 +870,13 @@ def _trace_rows(path, ncols, what, allow_empty=False):
 
 
 def read_fe_trace(path):
-    """[(word_clock, offset_mv, errors, phase, eye_mv)] of a far-end trace."""
-    return [(int(a[0]), int(a[1]), int(a[2]), int(a[3]), float(a[4]))
-            for a in _trace_rows(path, 5, "far-end trace", allow_empty=True)]
+    """[(word_clock, offset_mv, errors, phase, eye_mv, locked)] of a far-end trace."""
+    rows = []
+    for a in _trace_rows(path, 6, "far-end trace", allow_empty=True):
+        if a[5] not in ("0", "1"):
+            raise ModelError(f"{path}: garbled far-end trace line (locked {a[5]!r})")
+        rows.append((int(a[0]), int(a[1]), int(a[2]), int(a[3]), float(a[4]), int(a[5])))
+    return rows
 
 
 def read_trace(path):
@@ -893,7 +897,7 @@ def codes_failing(trace_path, fe_path):
                 c = pc
         return c
     seen, fails = set(), set()
-    for w, off, err, _, _ in read_fe_trace(fe_path):
+    for w, off, err, _, _, _ in read_fe_trace(fe_path):
         c = code_at(w)
         if off == 0 and c not in seen:
             seen.add(c)

@@ -49,7 +49,7 @@ def plot(trace, fe, figs, path, title):
     ax[1].step(x, y, where="post", color="tab:green")
     ax[1].set_ylabel("post-tap code")
     w = [r[0] for r in fe]
-    ax[2].plot(w, [r[2] for r in fe], "o", ms=3, color="tab:red", label="errors in 256 symbols")
+    ax[2].plot(w, [r[2] for r in fe], "o", ms=3, color="tab:red", label="errors in a window of 508 symbols")
     ax2 = ax[2].twinx()
     ax2.plot(w, [r[1] for r in fe], "s", ms=3, color="tab:purple", label="slicer offset (mV)")
     ax[2].set_ylabel("far-end errors", color="tab:red")

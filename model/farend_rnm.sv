@@ -5,39 +5,45 @@
 // clk_word (in, 125 MHz), rst_n (in), bus_en (in, the harness hands the register
 // bus to the far end), reg_addr[5:0], reg_wdata[15:0], reg_we (out, register bus
 // master), reg_rdata[15:0] (in, combinational read of reg_addr), phase_o (out,
-// slicer phase in steps of UI / 25), eye_mv_o (out, smallest eye of the last
-// window at that phase, mV).
-// What it does (the interface of the logic and the model, docs/registers.md):
-//  - samples vfar once a tick, NPH = 25 phases a UI; once a UI, half a UI after the
-//    sample at phase pb, it slices that sample with the three thresholds of that
-//    phase (midway between the level
-//    means of the previous window) and feeds the Gray-decoded bits to a
-//    self-synchronising PRBS7 checker (x^7 + x^6 + 1: expected b[n] = b[n-7] xor
-//    b[n-6] of the received bits), whose expected bits give the expected level;
-//  - over each window of FE_WINDOW symbols it keeps, for every phase and expected
-//    level, the mean, the lowest and the highest sample; at the window's end each
-//    phase gets new thresholds and an eye (smallest of the three: lowest sample of
-//    the upper level minus highest of the lower), and pb becomes the phase of the
-//    largest eye. The first window only bootstraps: thresholds 0 and +-mean|v|,
-//    pb the phase of the largest mean |v|; a window in which no phase has four
-//    ordered level means (a still line at start-up, or a closed eye) bootstraps again;
-//    the first SYNC_SYMBOLS symbols after a bootstrap feed the checker but not the
-//    statistics: their expected levels still come from bits decided before it
-//    (notes/logic-bench-farend-sync.md);
-//  - polls FE_CMD (0x06); when req toggles it waits FE_SETTLE symbols, then counts
-//    over FE_WINDOW symbols those whose sample, sliced with every threshold moved
-//    by +offset and by -offset (1 mV/LSB), does not give the expected level both
-//    times; then writes FE_STAT (0x07) = {req, count} (count saturating at 15 bits).
-//    The count's phase and thresholds are those of the counted window itself
-//    (recorded; its expected levels made again at that phase from the checker's
-//    state at the window's start; then sliced): with the window before it, a count
-//    taken just after
-//    a code change used the previous code's thresholds, and the training's check of
-//    its chosen code at the margin it found failed by a few errors
-//    (notes/model-farend.md). Every other window (between requests) still updates
-//    the running phase and thresholds as above.
+// slicer phase of the last window, in steps of UI / 25), eye_mv_o (out, smallest
+// eye of the last window at that phase, mV; -1e9 when not locked), lock_o (out, the
+// last window locked).
+// What it does (the interface of the logic and the model, docs/registers.md, "The
+// far end over the bus"):
+//  - samples vfar once a tick, NPH = 25 phases a UI, and records windows of
+//    FE_WINDOW symbols, every phase of every symbol (a free-running frame of 25
+//    ticks a symbol);
+//  - judges each window on its own, each phase on its own decisions (judge_window):
+//    thresholds first at 0 and +-mean|v| of that phase, then DD_PASSES
+//    decision-directed passes (each threshold midway between the means of the
+//    samples decided at the two levels beside it); then the phase's decisions are
+//    aligned with PRBS7 (x^7 + x^6 + 1; every one of its 127 symbol shifts tried,
+//    the shift that agrees with the most decisions kept), so that the expected
+//    level of each symbol comes from the pattern itself, not from decisions that
+//    may be wrong; a phase is locked when at least LOCK_AGREE_NUM / LOCK_AGREE_DEN
+//    of its decisions agree with the aligned pattern and its level means, taken by
+//    expected level, are in order; its thresholds are then midway between those
+//    means and its eye is the smallest of the three (lowest sample of the upper
+//    level minus highest of the lower). The window's phase is the locked phase of
+//    the largest eye; the window is locked when any phase is;
+//  - polls FE_CMD (0x06); when its request id [15:12] changes it waits FE_SETTLE
+//    symbols, records FE_WINDOW symbols, judges them, and counts the symbols whose
+//    sample at the window's phase, sliced with every threshold moved by +offset and
+//    by -offset (FE_CMD[7:0], 1 mV/LSB), does not give the expected level both
+//    times; then writes FE_STAT (0x07) = {id, lock, count} (count saturating at 11
+//    bits; a window that did not lock counts every symbol). Between requests the
+//    windows run on and only set phase_o, eye_mv_o and lock_o.
+// FE_WINDOW is at least one period of what the far end sees (PRBS7's 127 symbols
+// against the four mux slots of 1 ns: 508 symbols), so every count window holds
+// every pattern of the period: two windows of one code count alike
+// (notes/logic-bench-margin-ties.md was the effect of a 256-symbol window).
+// Bench controls (test stimulus, set hierarchically by a bench; off by default):
+// lock_off (every window reads not locked: a far end that never locks), vary_mv and
+// vary_seed (each request's count taken at its offset plus a seeded draw uniform in
+// 0 .. vary_mv: a count that varies from window to window, as a receiver's noise
+// would make it).
 `timescale 1ps/1ps
-module farend_rnm #(parameter int FE_SETTLE = 64, parameter int FE_WINDOW = 256) (
+module farend_rnm #(parameter int FE_SETTLE = 64, parameter int FE_WINDOW = 508) (
   input  real         vfar,
   input  logic        tick,
   input  logic        clk_word,
@@ -48,31 +54,57 @@ module farend_rnm #(parameter int FE_SETTLE = 64, parameter int FE_WINDOW = 256)
   output logic        reg_we,
   input  logic [15:0] reg_rdata,
   output int          phase_o,
-  output real         eye_mv_o
+  output real         eye_mv_o,
+  output logic        lock_o
 );
-  localparam int NPH = 25;
-  localparam int SYNC_SYMBOLS = 4;   // the checker looks 7 bits back: 4 symbols to fill
+  localparam int NPH = 25;             // phases a UI (10 ps steps of 250 ps)
+  localparam int PERIOD = 127;         // PRBS7: 127 bits, 127 symbols of two bits
+  localparam int PATTERN_SYMBOLS = 4 * PERIOD;  // against the four mux slots: 508
+  localparam int DD_PASSES = 3;        // decision-directed threshold passes a phase
+  localparam int LOCK_AGREE_NUM = 1, LOCK_AGREE_DEN = 2;  // locked: half the decisions
+  localparam int COUNT_MAX = 2047;     // FE_STAT[10:0]
   localparam logic [5:0] A_FE_CMD = 6'h06, A_FE_STAT = 6'h07;
 
-  real s[NPH];
-  real th[NPH][3];
-  real sm[NPH][4], mn[NPH][4], mx[NPH][4], absum[NPH];
-  int  cnt[NPH][4];
-  int  ph, win_n, pb, to_next, sync_left;
-  bit  boot_done;
-  logic [6:0] hist, hist_before;
+  initial if (FE_WINDOW < PATTERN_SYMBOLS)
+    $fatal(1, "farend_rnm: FE_WINDOW %0d is shorter than the pattern's period of %0d symbols",
+           FE_WINDOW, PATTERN_SYMBOLS);
+
+  // ---- bench controls
+  bit  lock_off = 1'b0;
+  real vary_mv = 0.0;
+  int  vary_seed = 32'h5EED_FE01;
+
+  // ---- the pattern: level index (0..3 = -3 -1 +1 +3) of symbol m of PRBS7's period
+  int  pat[PERIOD];
+  initial begin
+    logic [6:0] r;
+    logic b[2 * PERIOD];
+    r = 7'h7F;
+    for (int n = 0; n < 2 * PERIOD; n++) begin
+      b[n] = r[6];
+      r = {r[5:0], r[6] ^ r[5]};
+    end
+    for (int m = 0; m < PERIOD; m++) pat[m] = gray_index(b[2 * m], b[2 * m + 1]);
+  end
+
+  // ---- tick side: sampling and windows
+  real s[NPH];                   // the samples of the current symbol
+  real cs[FE_WINDOW][NPH];       // the window's samples, every phase
+  int  ph, rec_n;
+  // the window's judgement
+  int  w_phase, w_shift;
+  bit  w_lock;
+  real w_eye, w_th[3];
   // request, tick side
   bit  start_seen, done_tgl, start_tgl;
-  int  settle_left, count_left, err_cnt, offset_mv;
+  bit  in_request;
+  int  settle_left, err_cnt, offset_mv;
   real off_v;
-  real cs[FE_WINDOW][NPH];       // the count window's samples, every phase
-  int  ce[FE_WINDOW];            // and their expected levels
-  int  cj;
-  logic [6:0] hist0;             // the checker's history at the window's start
   // bus side
   typedef enum logic [1:0] {S_POLL, S_WAIT, S_WRITE} bus_e;
   bus_e bstate;
-  logic last_req, done_seen;
+  logic [3:0] last_id;
+  logic       done_seen;
   int   n_word, fd_trace;
   logic [7:0] req_off;
 
@@ -89,215 +121,145 @@ module farend_rnm #(parameter int FE_SETTLE = 64, parameter int FE_WINDOW = 256)
     return g0 ? 2 : 3;
   endfunction
 
-  task automatic clear_stats();
-    for (int p = 0; p < NPH; p++) begin
-      absum[p] = 0.0;
-      for (int e = 0; e < 4; e++) begin
-        sm[p][e] = 0.0; cnt[p][e] = 0; mn[p][e] = 1e9; mx[p][e] = -1e9;
-      end
-    end
-  endtask
-
-  // Move the slicer to phase bp: the next decision instant moves by the signed
-  // shift (-12 .. 12 steps), so no symbol is skipped or taken twice.
-  task automatic set_phase(int bp);
-    int d;
-    d = bp - pb;
-    if (d > NPH / 2) d -= NPH;
-    if (d < -(NPH / 2)) d += NPH;
-    to_next = NPH + d;
-    pb = bp;
-    phase_o = pb;
-  endtask
-
-  task automatic end_window();
-    real best, eye, m[4];
-    int bp;
-    bit ok;
-    best = -1e9; bp = pb;
-    for (int p = 0; p < NPH; p++) begin
-      ok = 1;
-      for (int e = 0; e < 4; e++) if (cnt[p][e] == 0) ok = 0;
-      if (!ok) continue;
-      for (int e = 0; e < 4; e++) m[e] = sm[p][e] / cnt[p][e];
-      if (!(m[0] < m[1] && m[1] < m[2] && m[2] < m[3])) continue;
-      for (int i = 0; i < 3; i++) th[p][i] = (m[i] + m[i + 1]) / 2.0;
-      eye = 1e9;
-      for (int i = 0; i < 3; i++) if (mn[p][i + 1] - mx[p][i] < eye) eye = mn[p][i + 1] - mx[p][i];
-      if (eye > best) begin best = eye; bp = p; end
-    end
-    set_phase(bp);
-    if (best > -1e8) eye_mv_o = best * 1e3;
-    else begin
-      // no phase had four ordered level means: the labels are not the data's
-      // (a bootstrap on a still line, or a closed eye); bootstrap again
-      boot_done = 0;
-      eye_mv_o = -1e9;
-    end
-  endtask
-
-  // The count of a request, over the window just recorded: the slicer's phase and
-  // thresholds are taken from that same window (the phase of the largest smallest
-  // eye, thresholds midway between its level means), then every symbol is sliced
-  // at that phase with the thresholds moved by +offset and by -offset. The window
-  // then becomes the far end's running state.
-  task automatic window_phase(output int bp, output real best);
-    real smw[NPH][4], mnw[NPH][4], mxw[NPH][4], m[4], eye, v;
-    int  cnw[NPH][4];
+  // Judge the recorded window: every phase on its own decisions (see the header);
+  // sets w_phase, w_th, w_eye (V), w_shift and w_lock.
+  task automatic judge_window();
+    real th[3], sm[4], mn[4], mx[4], m[4], v, a, eye, best;
+    int  cn[4], hist[PERIOD][4], d, agree, best_agree, shift, e;
     bit  ok;
-    for (int p = 0; p < NPH; p++)
-      for (int k = 0; k < 4; k++) begin
-        smw[p][k] = 0.0; cnw[p][k] = 0; mnw[p][k] = 1e9; mxw[p][k] = -1e9;
-      end
-    for (int j = 0; j < FE_WINDOW; j++)
-      for (int p = 0; p < NPH; p++) begin
-        v = cs[j][p];
-        smw[p][ce[j]] += v;
-        cnw[p][ce[j]]++;
-        if (v < mnw[p][ce[j]]) mnw[p][ce[j]] = v;
-        if (v > mxw[p][ce[j]]) mxw[p][ce[j]] = v;
-      end
-    best = -1e9; bp = pb;
+    best = -1e9;
+    w_lock = 1'b0;
+    w_phase = phase_o;
+    w_shift = 0;
     for (int p = 0; p < NPH; p++) begin
-      ok = 1;
-      for (int k = 0; k < 4; k++) if (cnw[p][k] == 0) ok = 0;
-      if (!ok) continue;
-      for (int k = 0; k < 4; k++) m[k] = smw[p][k] / cnw[p][k];
+      // start: 0 and +-mean|v| (equal levels -3 -1 +1 +3: mean|v| is level 2's)
+      a = 0.0;
+      for (int j = 0; j < FE_WINDOW; j++) a += (cs[j][p] < 0.0) ? -cs[j][p] : cs[j][p];
+      a = a / FE_WINDOW;
+      th[0] = -a; th[1] = 0.0; th[2] = a;
+      // decision-directed passes
+      for (int k = 0; k < DD_PASSES; k++) begin
+        for (int l = 0; l < 4; l++) begin sm[l] = 0.0; cn[l] = 0; end
+        for (int j = 0; j < FE_WINDOW; j++) begin
+          d = slice(cs[j][p], th[0], th[1], th[2]);
+          sm[d] += cs[j][p];
+          cn[d]++;
+        end
+        ok = 1'b1;
+        for (int l = 0; l < 4; l++) if (cn[l] == 0) ok = 1'b0;
+        if (!ok) break;                 // a level never decided: keep these thresholds
+        for (int l = 0; l < 4; l++) m[l] = sm[l] / cn[l];
+        if (!(m[0] < m[1] && m[1] < m[2] && m[2] < m[3])) break;
+        for (int i = 0; i < 3; i++) th[i] = (m[i] + m[i + 1]) / 2.0;
+      end
+      // align the decisions with the pattern: hist[r][l] counts the symbols j with
+      // j mod PERIOD = r decided at level l; shift sh agrees on sum_r hist[r][pat[r + sh]]
+      for (int r = 0; r < PERIOD; r++) for (int l = 0; l < 4; l++) hist[r][l] = 0;
+      for (int j = 0; j < FE_WINDOW; j++) hist[j % PERIOD][slice(cs[j][p], th[0], th[1], th[2])]++;
+      best_agree = -1; shift = 0;
+      for (int sh = 0; sh < PERIOD; sh++) begin
+        agree = 0;
+        for (int r = 0; r < PERIOD; r++) agree += hist[r][pat[(r + sh) % PERIOD]];
+        if (agree > best_agree) begin best_agree = agree; shift = sh; end
+      end
+      if (best_agree * LOCK_AGREE_DEN < FE_WINDOW * LOCK_AGREE_NUM) continue;
+      // the samples by expected level: means, lowest and highest
+      for (int l = 0; l < 4; l++) begin sm[l] = 0.0; cn[l] = 0; mn[l] = 1e9; mx[l] = -1e9; end
+      for (int j = 0; j < FE_WINDOW; j++) begin
+        e = pat[(j + shift) % PERIOD];
+        v = cs[j][p];
+        sm[e] += v;
+        cn[e]++;
+        if (v < mn[e]) mn[e] = v;
+        if (v > mx[e]) mx[e] = v;
+      end
+      for (int l = 0; l < 4; l++) m[l] = sm[l] / cn[l];   // every level is in the window
       if (!(m[0] < m[1] && m[1] < m[2] && m[2] < m[3])) continue;
       eye = 1e9;
-      for (int i = 0; i < 3; i++) if (mnw[p][i + 1] - mxw[p][i] < eye) eye = mnw[p][i + 1] - mxw[p][i];
+      for (int i = 0; i < 3; i++) if (mn[i + 1] - mx[i] < eye) eye = mn[i + 1] - mx[i];
       if (eye > best) begin
-        best = eye; bp = p;
-        for (int i = 0; i < 3; i++) th[p][i] = (m[i] + m[i + 1]) / 2.0;
+        best = eye;
+        w_lock = 1'b1;
+        w_phase = p;
+        w_shift = shift;
+        for (int i = 0; i < 3; i++) w_th[i] = (m[i] + m[i + 1]) / 2.0;
       end
     end
+    if (lock_off) w_lock = 1'b0;
+    w_eye = w_lock ? best : -1e9;
   endtask
 
-  // Decisions and expected levels of the recorded window again, at phase bp with
-  // its thresholds, from the checker's history at the window's start.
-  task automatic relabel(input int bp);
-    logic [6:0] h;
-    logic g1, g0, e1, e0;
-    int lvl;
-    h = hist0;
-    for (int j = 0; j < FE_WINDOW; j++) begin
-      lvl = slice(cs[j][bp], th[bp][0], th[bp][1], th[bp][2]);
-      g1 = (lvl >= 2);
-      g0 = (lvl == 1 || lvl == 2);
-      e1 = h[6] ^ h[5];
-      h = {h[5:0], g1};
-      e0 = h[6] ^ h[5];
-      h = {h[5:0], g0};
-      ce[j] = gray_index(e1, e0);
-    end
-  endtask
-
-  task automatic count_window();
-    real best, v;
-    int  bp;
-    // pass 1 on the live labels (made with the previous window's phase), then the
-    // labels again at the window's own phase and pass 2 on them
-    window_phase(bp, best);
-    if (best > -1e8) begin
-      relabel(bp);
-      window_phase(bp, best);
-    end
+  // The count of a request on the judged window: the symbols whose sample at the
+  // window's phase, sliced with the thresholds moved by +off and by -off, does not
+  // give the expected level both times; every symbol when the window did not lock.
+  task automatic count_window(input real off);
+    int e;
+    real v;
     err_cnt = 0;
-    if (best <= -1e8) begin
-      err_cnt = FE_WINDOW;          // no level order at any phase: nothing sliced right
+    if (!w_lock) begin
+      err_cnt = FE_WINDOW;
     end else begin
       for (int j = 0; j < FE_WINDOW; j++) begin
-        v = cs[j][bp];
-        if (slice(v, th[bp][0] + off_v, th[bp][1] + off_v, th[bp][2] + off_v) != ce[j] ||
-            slice(v, th[bp][0] - off_v, th[bp][1] - off_v, th[bp][2] - off_v) != ce[j])
+        e = pat[(j + w_shift) % PERIOD];
+        v = cs[j][w_phase];
+        if (slice(v, w_th[0] + off, w_th[1] + off, w_th[2] + off) != e ||
+            slice(v, w_th[0] - off, w_th[1] - off, w_th[2] - off) != e)
           err_cnt++;
       end
-      eye_mv_o = best * 1e3;
-      set_phase(bp);
     end
+  endtask
+
+  task automatic publish();
+    phase_o = w_phase;
+    eye_mv_o = w_lock ? w_eye * 1e3 : -1e9;
+    lock_o = w_lock;
   endtask
 
   initial begin
     string fn;
-    ph = 0; win_n = 0; sync_left = 0; pb = 12; boot_done = 0; hist = '0; to_next = NPH;
-    start_seen = 0; done_tgl = 0; settle_left = 0; count_left = 0; err_cnt = 0;
-    offset_mv = 0; off_v = 0.0; eye_mv_o = -1e9; phase_o = 12;
-    for (int p = 0; p < NPH; p++) begin th[p][0] = -0.1; th[p][1] = 0.0; th[p][2] = 0.1; end
-    clear_stats();
+    ph = 0; rec_n = 0; in_request = 0;
+    start_seen = 0; start_tgl = 0; done_tgl = 0; settle_left = 0; err_cnt = 0;
+    offset_mv = 0; off_v = 0.0; eye_mv_o = -1e9; phase_o = 12; lock_o = 1'b0;
+    w_phase = 12; w_lock = 1'b0; w_eye = -1e9; w_shift = 0;
+    for (int i = 0; i < 3; i++) w_th[i] = 0.0;
     fd_trace = 0;
     if ($value$plusargs("fe_trace=%s", fn)) begin
       fd_trace = $fopen(fn, "w");
-      $fwrite(fd_trace, "# far end: word_clock offset_mv errors slicer_phase eye_mv\n");
+      $fwrite(fd_trace, "# far end: word_clock offset_mv errors slicer_phase eye_mv locked\n");
     end
   end
 
-  // ---- tick side: sampling, slicing, checker, statistics, error count
+  // ---- tick side: sampling, windows, the request's count
   always @(posedge tick) begin
     s[ph] = vfar;
-    to_next--;
-    if (to_next <= 0) begin
-      // a symbol: the last NPH samples lie within half a UI of the decision
-      // instant pb (taken 12 steps ago), so every phase is labelled with the
-      // symbol nearest to it in time
-      to_next = NPH;
-      if (!boot_done) begin
-        for (int p = 0; p < NPH; p++) absum[p] += (s[p] < 0.0) ? -s[p] : s[p];
-        win_n++;
-        if (win_n == FE_WINDOW) begin
-          real best;
-          int bp;
-          best = -1.0;
-          bp = pb;
-          for (int p = 0; p < NPH; p++) begin
-            th[p][0] = -absum[p] / FE_WINDOW; th[p][1] = 0.0; th[p][2] = absum[p] / FE_WINDOW;
-            if (absum[p] > best) begin best = absum[p]; bp = p; end
-          end
-          set_phase(bp);
-          boot_done = 1; win_n = 0; clear_stats();
-          sync_left = SYNC_SYMBOLS;
+    if (ph == NPH - 1) begin
+      // a symbol's 25 samples: start a request's settle, or record
+      if (start_tgl != start_seen) begin
+        start_seen = start_tgl;
+        in_request = 1'b1;
+        settle_left = FE_SETTLE;
+        rec_n = 0;                       // the running window is dropped
+        off_v = offset_mv * 1e-3;
+        if (vary_mv > 0.0) begin
+          // a seeded draw (a linear congruential step, 1001 values 0 .. vary_mv)
+          vary_seed = vary_seed * 69069 + 1;
+          off_v += 1e-3 * vary_mv * real'(((vary_seed >>> 8) & 32'hFFFF) % 1001) / 1000.0;
         end
+      end else if (in_request && settle_left > 0) begin
+        settle_left--;
       end else begin
-        int lvl, e;
-        logic g1, g0, e1, e0;
-        lvl = slice(s[pb], th[pb][0], th[pb][1], th[pb][2]);
-        g1 = (lvl >= 2);
-        g0 = (lvl == 1 || lvl == 2);
-        hist_before = hist;
-        e1 = hist[6] ^ hist[5];
-        hist = {hist[5:0], g1};
-        e0 = hist[6] ^ hist[5];
-        hist = {hist[5:0], g0};
-        e = gray_index(e1, e0);
-        if (sync_left > 0) begin
-          sync_left--;                 // the checker is still filling: e is not known yet
-        end else begin
-          for (int p = 0; p < NPH; p++) begin
-            sm[p][e] += s[p];
-            cnt[p][e]++;
-            if (s[p] < mn[p][e]) mn[p][e] = s[p];
-            if (s[p] > mx[p][e]) mx[p][e] = s[p];
-          end
-        end
-        // the request's count, at the slicer's phase
-        if (start_tgl != start_seen) begin
-          start_seen = start_tgl;
-          settle_left = FE_SETTLE; count_left = FE_WINDOW; err_cnt = 0;
-          off_v = offset_mv * 1e-3;
-        end else if (settle_left > 0) begin
-          settle_left--;
-        end else if (count_left > 0) begin
-          cj = FE_WINDOW - count_left;
-          if (cj == 0) hist0 = hist_before;
-          for (int p = 0; p < NPH; p++) cs[cj][p] = s[p];
-          ce[cj] = e;
-          count_left--;
-          if (count_left == 0) begin
-            count_window();
+        for (int p = 0; p < NPH; p++) cs[rec_n][p] = s[p];
+        rec_n++;
+        if (rec_n == FE_WINDOW) begin
+          rec_n = 0;
+          judge_window();
+          publish();
+          if (in_request) begin
+            count_window(off_v);
+            in_request = 1'b0;
             done_tgl = ~done_tgl;
           end
         end
-        win_n++;
-        if (win_n == FE_WINDOW) begin end_window(); win_n = 0; clear_stats(); end
       end
     end
     ph = (ph + 1) % NPH;
@@ -307,7 +269,7 @@ module farend_rnm #(parameter int FE_SETTLE = 64, parameter int FE_WINDOW = 256)
   always @(posedge clk_word or negedge rst_n) begin
     if (!rst_n) begin
       bstate <= S_POLL; reg_addr <= A_FE_CMD; reg_wdata <= '0; reg_we <= 1'b0;
-      last_req <= 1'b0; n_word <= 0;
+      last_id <= 4'd0; n_word <= 0;
       done_seen <= done_tgl;
     end else begin
       n_word <= n_word + 1;
@@ -316,8 +278,8 @@ module farend_rnm #(parameter int FE_SETTLE = 64, parameter int FE_WINDOW = 256)
           S_POLL: begin
             reg_we <= 1'b0;
             reg_addr <= A_FE_CMD;
-            if (reg_addr == A_FE_CMD && !reg_we && reg_rdata[15] != last_req) begin
-              last_req <= reg_rdata[15];
+            if (reg_addr == A_FE_CMD && !reg_we && reg_rdata[15:12] != last_id) begin
+              last_id <= reg_rdata[15:12];
               req_off = reg_rdata[7:0];
               offset_mv = int'(req_off);
               start_tgl = ~start_tgl;
@@ -329,11 +291,12 @@ module farend_rnm #(parameter int FE_SETTLE = 64, parameter int FE_WINDOW = 256)
             if (done_tgl != done_seen) begin
               done_seen <= done_tgl;
               reg_addr <= A_FE_STAT;
-              reg_wdata <= {last_req, (err_cnt > 32767) ? 15'h7fff : 15'(err_cnt)};
+              reg_wdata <= {last_id, w_lock, (err_cnt > COUNT_MAX) ? 11'(COUNT_MAX) : 11'(err_cnt)};
               reg_we <= 1'b1;
               bstate <= S_WRITE;
               if (fd_trace != 0)
-                $fwrite(fd_trace, "%0d %0d %0d %0d %.2f\n", n_word, offset_mv, err_cnt, pb, eye_mv_o);
+                $fwrite(fd_trace, "%0d %0d %0d %0d %.2f %0d\n", n_word, offset_mv, err_cnt,
+                        w_phase, w_lock ? w_eye * 1e3 : -1e9, w_lock);
             end
           end
           default: begin

@@ -193,18 +193,20 @@ module tb_rnm #(parameter bit CLOCK_PATH_ONLY = 1'b0);
                    .vdd, .vss, .tick, .dd_up, .ckc, .pp, .vnear, .vfar);
 
   // ---- far end (none in the clock-path build)
-  int  fe_phase;
-  real fe_eye_mv;
+  int   fe_phase;
+  real  fe_eye_mv;
+  logic fe_lock;
   if (!CLOCK_PATH_ONLY) begin : g_fe
     farend_rnm u_fe (.vfar, .tick, .clk_word, .rst_n, .bus_en, .reg_addr(fe_addr),
                      .reg_wdata(fe_wdata), .reg_we(fe_we), .reg_rdata, .phase_o(fe_phase),
-                     .eye_mv_o(fe_eye_mv));
+                     .eye_mv_o(fe_eye_mv), .lock_o(fe_lock));
   end else begin : g_no_fe
     assign fe_addr = 6'h00;
     assign fe_wdata = 16'h0;
     assign fe_we = 1'b0;
     assign fe_phase = 0;
     assign fe_eye_mv = 0.0;
+    assign fe_lock = 1'b0;
   end
 
   // ---- train: count word clocks, trace, read the registers at the end
@@ -232,7 +234,7 @@ module tb_rnm #(parameter bit CLOCK_PATH_ONLY = 1'b0);
         $fwrite(fd_tr, "%0d %0d %0d %0d %0d %0d\n", cycles, dcc_trim, $countones(post_therm),
                 dd_up, train_done, train_fail);
       last_dcc <= dcc_trim; last_post <= post_therm; last_up <= dd_up;
-      if (train_done || train_fail || (duty && reg_rdata[4])) begin
+      if (train_done || train_fail || (duty && reg_rdata[5])) begin   // STATUS[5] duty loop done
         ended = 1; end_cycles = cycles;
       end else if (cycles >= max_cycles) begin
         ended = 1; timed_out = 1; end_cycles = cycles;
@@ -262,16 +264,17 @@ module tb_rnm #(parameter bit CLOCK_PATH_ONLY = 1'b0);
     $display("train_timed_out = %0d", timed_out);
     $display("train_done = %0d", train_done);
     $display("train_fail = %0d", train_fail);
-    $display("fail_cause = %0d", st[3:2]);
+    $display("fail_cause = %0d", st[4:2]);
     $display("dcc_code = %0d", dc[4:0]);
     $display("post_code = %0d", pc[3:0]);
     $display("margin_mv = %0d", mg[7:0]);
     $display("train_cycles_reg = %0d", tc);
-    $display("duty_done = %0d", st[4]);
-    $display("post_done = %0d", st[5]);
+    $display("duty_done = %0d", st[5]);
+    $display("post_done = %0d", st[6]);
     if (!CLOCK_PATH_ONLY) begin
       $display("farend_eye_mv = %.2f", fe_eye_mv);
       $display("farend_phase = %0d", fe_phase);
+      $display("farend_lock = %0d", fe_lock);
     end
     if (fd_tr != 0) $fclose(fd_tr);
     $finish;
@@ -313,6 +316,7 @@ module tb_rnm #(parameter bit CLOCK_PATH_ONLY = 1'b0);
       $fclose(fd_w);
       $display("farend_eye_mv = %.2f", fe_eye_mv);
       $display("farend_phase = %0d", fe_phase);
+      $display("farend_lock = %0d", fe_lock);
       $finish;
     end
   end

@@ -63,12 +63,13 @@ module adsteer_tx #(
   logic        train_en, restart, dcc_ovr, post_ovr, prbs_en, chk_en, chk_clr;
   logic [4:0]  dcc_ovr_code, dcc_code;
   logic [3:0]  post_ovr_code, post_code;
-  logic        fe_ack, fe_req;
-  logic [14:0] fe_count;
+  logic        fe_new, fe_lock;
+  logic [3:0]  fe_id, fe_req_id;
+  logic [10:0] fe_count;
   logic [7:0]  fe_offset, margin;
   logic [15:0] train_cycles, chk_err;
   logic        training, seq_done, seq_fail, duty_done, post_done;
-  logic [1:0]  fail_cause;
+  logic [2:0]  fail_cause;
   logic [3:0]  state;
 
   // ---------------------------------------------------------------- word-domain registers
@@ -138,9 +139,11 @@ module adsteer_tx #(
     .dcc_ovr_code_i  (dcc_ovr_code),
     .post_ovr_code_i (post_ovr_code),
     .dd_up_i         (dd_up_q[1]),
-    .fe_ack_i        (fe_ack),
+    .fe_new_i        (fe_new),
+    .fe_id_i         (fe_id),
+    .fe_lock_i       (fe_lock),
     .fe_count_i      (fe_count),
-    .fe_req_o        (fe_req),
+    .fe_id_o         (fe_req_id),
     .fe_offset_o     (fe_offset),
     .dcc_code_o      (dcc_code),
     .post_code_o     (post_code),
@@ -170,7 +173,9 @@ module adsteer_tx #(
     .chk_en_o        (chk_en),
     .dcc_ovr_code_o  (dcc_ovr_code),
     .post_ovr_code_o (post_ovr_code),
-    .fe_ack_o        (fe_ack),
+    .fe_new_o        (fe_new),
+    .fe_id_o         (fe_id),
+    .fe_lock_o       (fe_lock),
     .fe_count_o      (fe_count),
     .chk_clr_o       (chk_clr),
     .train_done_i    (seq_done),
@@ -181,7 +186,7 @@ module adsteer_tx #(
     .state_i         (state),
     .dcc_code_i      (dcc_trim_q),
     .post_code_i     (post_code_q),
-    .fe_req_i        (fe_req),
+    .fe_req_id_i     (fe_req_id),
     .fe_offset_i     (fe_offset),
     .margin_i        (margin),
     .train_cycles_i  (train_cycles),

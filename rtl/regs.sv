@@ -4,8 +4,10 @@
 //   0x00 CTRL  RW reset 0x0011: [0] train_en [1] restart (write 1, reads 0)
 //              [2] dcc_ovr [3] post_ovr [4] prbs_en [5] chk_en
 //   0x01 STATUS RO   0x02 DCC_CODE RO   0x03 DCC_OVR RW [4:0] reset 16
-//   0x04 POST_CODE RO   0x05 POST_OVR RW [3:0] reset 0   0x06 FE_CMD RO
-//   0x07 FE_STAT RW [15] ack [14:0] count   0x08 MARGIN RO   0x09 TRAIN_CYCLES RO
+//   0x04 POST_CODE RO   0x05 POST_OVR RW [3:0] reset 0
+//   0x06 FE_CMD RO [15:12] request id [7:0] offset
+//   0x07 FE_STAT RW [15:12] id answered [11] lock [10:0] count
+//   0x08 MARGIN RO   0x09 TRAIN_CYCLES RO
 //   0x0A CHK_ERR RO, a write clears it   0x0B ID RO 0xAD57; other addresses read 0
 module regs #(
   parameter logic [15:0] ID = 16'hAD57
@@ -26,19 +28,21 @@ module regs #(
   output logic        chk_en_o,
   output logic [4:0]  dcc_ovr_code_o,
   output logic [3:0]  post_ovr_code_o,
-  output logic        fe_ack_o,         // FE_STAT[15]
-  output logic [14:0] fe_count_o,       // FE_STAT[14:0]
+  output logic        fe_new_o,         // FE_STAT was written at the last rising edge
+  output logic [3:0]  fe_id_o,          // FE_STAT[15:12]
+  output logic        fe_lock_o,        // FE_STAT[11]
+  output logic [10:0] fe_count_o,       // FE_STAT[10:0]
   output logic        chk_clr_o,        // one word clock after a write of CHK_ERR
   // status from the lane logic
   input  logic        train_done_i,
   input  logic        train_fail_i,
-  input  logic [1:0]  fail_cause_i,
+  input  logic [2:0]  fail_cause_i,
   input  logic        duty_done_i,
   input  logic        post_done_i,
   input  logic [3:0]  state_i,
   input  logic [4:0]  dcc_code_i,       // code on dcc_trim
   input  logic [3:0]  post_code_i,      // code decoded on post_therm
-  input  logic        fe_req_i,
+  input  logic [3:0]  fe_req_id_i,      // FE_CMD[15:12]
   input  logic [7:0]  fe_offset_i,
   input  logic [7:0]  margin_i,
   input  logic [15:0] train_cycles_i,
@@ -65,6 +69,10 @@ module regs #(
   logic [15:0] fe_stat_d, fe_stat_q;
   logic        restart_d, restart_q;
   logic        chk_clr_d, chk_clr_q;
+  logic        fe_new_d, fe_new_q;
+
+  // an answer of the far end: a write of FE_STAT (train_seq takes it the clock after)
+  assign fe_new_d = reg_we_i && (reg_addr_i == AddrFeStat);
 
   always_comb begin
     // defaults: hold, no pulse
@@ -97,6 +105,7 @@ module regs #(
       fe_stat_q  <= '0;
       restart_q  <= 1'b0;
       chk_clr_q  <= 1'b0;
+      fe_new_q   <= 1'b0;
     end else begin
       ctrl_q     <= ctrl_d;
       dcc_ovr_q  <= dcc_ovr_d;
@@ -104,6 +113,7 @@ module regs #(
       fe_stat_q  <= fe_stat_d;
       restart_q  <= restart_d;
       chk_clr_q  <= chk_clr_d;
+      fe_new_q   <= fe_new_d;
     end
   end
 
@@ -111,13 +121,13 @@ module regs #(
     reg_rdata_o = '0;
     unique case (reg_addr_i)
       AddrCtrl:        reg_rdata_o = {10'd0, ctrl_q};
-      AddrStatus:      reg_rdata_o = {4'd0, state_i, 2'd0, post_done_i, duty_done_i,
+      AddrStatus:      reg_rdata_o = {4'd0, state_i, 1'd0, post_done_i, duty_done_i,
                                       fail_cause_i, train_fail_i, train_done_i};
       AddrDccCode:     reg_rdata_o = {11'd0, dcc_code_i};
       AddrDccOvr:      reg_rdata_o = {11'd0, dcc_ovr_q};
       AddrPostCode:    reg_rdata_o = {12'd0, post_code_i};
       AddrPostOvr:     reg_rdata_o = {12'd0, post_ovr_q};
-      AddrFeCmd:       reg_rdata_o = {fe_req_i, 7'd0, fe_offset_i};
+      AddrFeCmd:       reg_rdata_o = {fe_req_id_i, 4'd0, fe_offset_i};
       AddrFeStat:      reg_rdata_o = fe_stat_q;
       AddrMargin:      reg_rdata_o = {8'd0, margin_i};
       AddrTrainCycles: reg_rdata_o = train_cycles_i;
@@ -136,7 +146,40 @@ module regs #(
   assign chk_clr_o       = chk_clr_q;
   assign dcc_ovr_code_o  = dcc_ovr_q;
   assign post_ovr_code_o = post_ovr_q;
-  assign fe_ack_o        = fe_stat_q[15];
-  assign fe_count_o      = fe_stat_q[14:0];
+  assign fe_new_o        = fe_new_q;
+  assign fe_id_o         = fe_stat_q[15:12];
+  assign fe_lock_o       = fe_stat_q[11];
+  assign fe_count_o      = fe_stat_q[10:0];
+
+`ifndef SYNTHESIS
+  // ---------------------------------------------------------------- assertions
+  // a_fe_new: fe_new_o is set exactly the clock after a write of FE_STAT, FE_STAT
+  // then holds the written value (the answer train_seq takes), and it changes only
+  // by such a write; counts as in train_seq (sva_fail_n failures, sva_fe_new_n
+  // writes checked)
+  int unsigned sva_fail_n, sva_fe_new_n;
+  logic        sva_we_q;
+  logic [15:0] sva_wdata_q, sva_stat_q;
+  initial begin
+    sva_fail_n = 0; sva_fe_new_n = 0; sva_we_q = 1'b0; sva_wdata_q = '0; sva_stat_q = '0;
+  end
+  always @(posedge clk_i or negedge rst_ni) begin
+    if (!rst_ni) begin
+      sva_we_q <= 1'b0;
+    end else if (rst_ni === 1'b1) begin   // (not while the reset is still unknown)
+      if (fe_new_q) sva_fe_new_n <= sva_fe_new_n + 1;
+      a_fe_new: assert ((fe_new_q == sva_we_q) && (!fe_new_q || fe_stat_q == sva_wdata_q)
+                        && (fe_new_q || fe_stat_q == sva_stat_q))
+        else begin
+          $error("regs: fe_new %0d after a write %0d, FE_STAT 0x%04h written 0x%04h",
+                 fe_new_q, sva_we_q, fe_stat_q, sva_wdata_q);
+          sva_fail_n <= sva_fail_n + 1;
+        end
+      sva_we_q    <= reg_we_i && (reg_addr_i == AddrFeStat);
+      sva_wdata_q <= reg_wdata_i;
+    end
+    sva_stat_q <= fe_stat_q;
+  end
+`endif
 
 endmodule

@@ -41,13 +41,30 @@
 // correlated over the time constant, is kT/C of 0.5 pF a node, 0.13 .. 0.14 mV rms
 // on vp - vn (25 .. 85 C), about 1 % of the smallest one-code step (12 mV).
 // Post search: for code c = 0..15 request a far-end count at offset = best margin +
-// STEP (0 while no code has passed); while it returns 0 errors, keep (c, offset) as
-// the best and ask again at offset + STEP; on errors go to the next code. No code
-// with 0 errors at offset 0: fail cause 2. Then set the best code and ask again at
-// its margin: 0 errors, or fail cause 2.
-// A request toggles fe_req_o with fe_offset_o set; it is answered when fe_ack_i
-// equals fe_req_o, and fails with cause 3 after REQ_TIMEOUT word clocks. The whole
-// training fails with cause 3 on its TRAIN_TIMEOUT-th word clock.
+// STEP (0 while no code has passed); while it returns 0 errors from a locked far end,
+// keep (c, offset) as the best and ask again at offset + STEP; on errors (or an
+// answer that is not locked) go to the next code. No code with 0 errors at offset 0:
+// fail cause 2 when some answer of the search was locked, else cause 4 (the far end
+// never locked: its eye reading says nothing). Then set the best code and check it at
+// its margin less CHECK_GUARD (0 when the margin is smaller): 0 errors, locked, or
+// fail cause 2 (4 when not locked). Every count is the far end's over FE_WINDOW
+// symbols, at least one period of its pattern (508 symbols): the far end's windows
+// of one code count alike, so the search and the check see the same worst case.
+// Why CHECK_GUARD = 2 STEP: the margin found is the largest multiple of STEP that
+// passed, so the eye's edge lies anywhere from it to one STEP above; a check at the
+// margin itself has no slack and a count a fraction of a mV worse fails it (the
+// check failed so at ff with 256-symbol windows, notes/logic-train-check-margin.md).
+// One STEP below leaves 0 .. STEP of slack; the second STEP covers a count that
+// varies from window to window by up to a STEP (a receiver's noise; the logic
+// bench's case 11 varies it by 6 mV), so the check fails only on a code whose eye
+// really shrank. It costs nothing on an eye that opens: MARGIN keeps the margin found.
+// Handshake: a request increments the 4-bit id fe_id_o (FE_CMD[15:12]) with
+// fe_offset_o set; it is answered by a write of FE_STAT (fe_new_i, the clock after
+// the write) whose id fe_id_i is that id. The id is never reset by a start, so an
+// answer to a request of an earlier training (a restart while it was outstanding)
+// carries an older id and is refused. No answer within REQ_TIMEOUT word clocks:
+// fail cause 3. The whole training fails with cause 3 on its TRAIN_TIMEOUT-th word
+// clock.
 // train_done_o / train_fail_o: exactly one is set when training ends, both held
 // until the next start (restart). train_cycles_o counts the word clock edges from
 // the start edge to the ending edge, both included (saturating at 0xFFFF).
@@ -58,6 +75,7 @@ module train_seq #(
   parameter int unsigned DUTY_GAP          = 1,   // word clocks between two readings, >= 1
   parameter int unsigned DUTY_RETRIES      = 7,   // failed checks retried before fail cause 1
   parameter int unsigned STEP              = 4,   // slicer offset step, mV (1 mV/LSB)
+  parameter int unsigned CHECK_GUARD       = 8,   // the check's offset below the margin, mV
   parameter int unsigned REQ_TIMEOUT       = 64,  // word clocks for one far-end answer
   parameter int unsigned TRAIN_TIMEOUT     = 8000 // word clocks for the whole training, < 65536
 ) (
@@ -70,9 +88,11 @@ module train_seq #(
   input  logic [4:0]  dcc_ovr_code_i,   // DCC_OVR, also the duty loop's first code
   input  logic [3:0]  post_ovr_code_i,  // POST_OVR
   input  logic        dd_up_i,          // duty detector, synchronised to the word clock
-  input  logic        fe_ack_i,         // FE_STAT[15]
-  input  logic [14:0] fe_count_i,       // FE_STAT[14:0], errors of the answered window
-  output logic        fe_req_o,         // FE_CMD[15], toggled for each request
+  input  logic        fe_new_i,         // FE_STAT was written by the clock before
+  input  logic [3:0]  fe_id_i,          // FE_STAT[15:12], id of the request answered
+  input  logic        fe_lock_i,        // FE_STAT[11], the far end locked on its window
+  input  logic [10:0] fe_count_i,       // FE_STAT[10:0], errors of the answered window
+  output logic [3:0]  fe_id_o,          // FE_CMD[15:12], incremented for each request
   output logic [7:0]  fe_offset_o,      // FE_CMD[7:0], slicer offset, mV
   output logic [4:0]  dcc_code_o,       // code in use (override or loop), combinational
   output logic [3:0]  post_code_o,      // code in use (override or search), combinational
@@ -81,7 +101,7 @@ module train_seq #(
   output logic        training_o,       // a training is running (forces PRBS7 on the line)
   output logic        train_done_o,
   output logic        train_fail_o,
-  output logic [1:0]  fail_cause_o,     // 0 none, 1 duty loop, 2 post search, 3 time-out
+  output logic [2:0]  fail_cause_o,     // 0 none, 1 duty, 2 post search, 3 time-out, 4 not locked
   output logic        duty_done_o,      // duty loop ended with its check passed, or skipped
   output logic        post_done_o,      // post search ended with its check passed, or skipped
   output logic [3:0]  state_o
@@ -103,21 +123,22 @@ module train_seq #(
   localparam logic [RtW-1:0]  RetriesMax  = RtW'(DUTY_RETRIES);
   localparam logic [15:0]     TrainLast   = 16'(TRAIN_TIMEOUT - 1);
   localparam logic [8:0]      Step9       = 9'(STEP);
-  localparam logic [7:0]      Step8       = 8'(STEP);
+  localparam logic [7:0]      Guard8      = 8'(CHECK_GUARD);
 
-  localparam logic [1:0] CauseNone = 2'd0;
-  localparam logic [1:0] CauseDuty = 2'd1;
-  localparam logic [1:0] CausePost = 2'd2;
-  localparam logic [1:0] CauseTime = 2'd3;
+  localparam logic [2:0] CauseNone = 3'd0;
+  localparam logic [2:0] CauseDuty = 3'd1;
+  localparam logic [2:0] CausePost = 3'd2;
+  localparam logic [2:0] CauseTime = 3'd3;
+  localparam logic [2:0] CauseLock = 3'd4;
 
   typedef enum logic [3:0] {
     StIdle      = 4'd0,  // no training: after reset with train_en low, until a restart
     StDuty      = 4'd1,  // duty loop: judge dcc_q, step or stop at a flip
     StDutyPrev  = 4'd2,  // duty check: judge the code before the flip again
     StDutyFlip  = 4'd3,  // duty check: judge the flip code again and compare
-    StPostReq   = 4'd4,  // post search: toggle the request for (post_q, off_q)
+    StPostReq   = 4'd4,  // post search: request (post_q, off_q) with a new id
     StPostWait  = 4'd5,  // post search: wait for the far end's answer
-    StCheckReq  = 4'd6,  // final check: toggle the request for (best code, its margin - STEP)
+    StCheckReq  = 4'd6,  // final check: request (best code, its margin - CHECK_GUARD)
     StCheckWait = 4'd7,  // final check: wait for the far end's answer
     StDone      = 4'd8,  // trained: train_done held until a restart
     StFail      = 4'd9   // failed: train_fail and the cause held until a restart
@@ -136,18 +157,19 @@ module train_seq #(
   logic            prev_rd_d, prev_rd_q;  // check: the judgement of the code before the flip
   logic [3:0]      post_d, post_q;        // post code under test, then the chosen one
   logic [7:0]      off_d, off_q;          // offset of the request, mV
-  logic            req_d, req_q;
+  logic [3:0]      req_id_d, req_id_q;    // id of the last request (never reset by a start)
+  logic            lock_seen_d, lock_seen_q;  // an answer of this search came locked
   logic            best_vld_d, best_vld_q;
   logic [3:0]      best_code_d, best_code_q;
   logic [7:0]      best_mgn_d, best_mgn_q;
   logic            done_d, done_q;
   logic            fail_d, fail_q;
-  logic [1:0]      cause_d, cause_q;
+  logic [2:0]      cause_d, cause_q;
   logic            duty_done_d, duty_done_q;
   logic            post_done_d, post_done_q;
 
   // decisions of this clock, resolved after the state case
-  logic            start, active, answered;
+  logic            start, active, answered, passed;
   logic            duty_st;               // a duty state: readings are taken
   logic            rd_now;                // a reading of dd_up this clock
   logic [RdW-1:0]  ones_sum;              // readings of 1 with this one
@@ -158,8 +180,9 @@ module train_seq #(
   logic            go_post;               // the duty part is over: begin the post part
   logic            go_next;               // leave the current post code
   logic            fin_ok, fin_fail;
-  logic [1:0]      fin_cause;
+  logic [2:0]      fin_cause;
   logic            nx_vld;                // best so far, as go_next must see it
+  logic            nx_lock;               // lock seen so far, as go_next must see it
   logic [7:0]      nx_mgn;
   logic [8:0]      off_next9, start_off9;
 
@@ -178,7 +201,8 @@ module train_seq #(
     prev_rd_d   = prev_rd_q;
     post_d      = post_q;
     off_d       = off_q;
-    req_d       = req_q;
+    req_id_d    = req_id_q;
+    lock_seen_d = lock_seen_q;
     best_vld_d  = best_vld_q;
     best_code_d = best_code_q;
     best_mgn_d  = best_mgn_q;
@@ -196,12 +220,15 @@ module train_seq #(
     fin_cause   = CauseNone;
     nx_vld      = best_vld_q;
     nx_mgn      = best_mgn_q;
+    nx_lock     = lock_seen_q;
     off_next9   = {1'b0, off_q} + Step9;
     start_off9  = '0;
 
     start    = restart_i | (boot_q & train_en_i);
     active   = (state_q != StIdle) && (state_q != StDone) && (state_q != StFail);
-    answered = (fe_ack_i == req_q);
+    // an answer: FE_STAT written after the request, with the request's id
+    answered = fe_new_i && (fe_id_i == req_id_q);
+    passed   = fe_lock_i && (fe_count_i == 11'd0);
 
     if (active) begin
       if (tmr_q != '0) tmr_d = tmr_q - 1'b1;
@@ -280,14 +307,16 @@ module train_seq #(
       end
 
       StPostReq: begin
-        req_d   = ~req_q;
+        req_id_d = req_id_q + 4'd1;
         tmr_d   = ReqLast;
         state_d = StPostWait;
       end
 
       StPostWait: begin
         if (answered) begin
-          if (fe_count_i == 15'd0) begin
+          lock_seen_d = lock_seen_q | fe_lock_i;
+          nx_lock     = lock_seen_d;
+          if (passed) begin
             best_vld_d  = 1'b1;
             best_code_d = post_q;
             best_mgn_d  = off_q;
@@ -309,19 +338,19 @@ module train_seq #(
       end
 
       StCheckReq: begin
-        req_d   = ~req_q;
+        req_id_d = req_id_q + 4'd1;
         tmr_d   = ReqLast;
         state_d = StCheckWait;
       end
 
       StCheckWait: begin
         if (answered) begin
-          if (fe_count_i == 15'd0) begin
+          if (passed) begin
             post_done_d = 1'b1;
             fin_ok      = 1'b1;
           end else begin
-            fin_fail  = 1'b1;  // the chosen code failed at its margin
-            fin_cause = CausePost;
+            fin_fail  = 1'b1;  // the chosen code failed its check, or the far end lost lock
+            fin_cause = fe_lock_i ? CausePost : CauseLock;
           end
         end else if (tmr_q == '0) begin
           fin_fail  = 1'b1;
@@ -358,6 +387,7 @@ module train_seq #(
         best_vld_d  = 1'b0;
         best_code_d = 4'd0;
         best_mgn_d  = 8'd0;
+        lock_seen_d = 1'b0;
         state_d     = StPostReq;
       end
     end
@@ -367,17 +397,16 @@ module train_seq #(
       start_off9 = nx_vld ? ({1'b0, nx_mgn} + Step9) : 9'd0;
       if ((post_q == 4'd15) || start_off9[8]) begin
         if (nx_vld) begin
-          // the check asks for one STEP less than the margin found: that margin is
-          // the largest offset that passed in one count window, with under one STEP
-          // of slack, and another window's worst case may lie a mV or two lower, so a
-          // check at the margin itself fails by a few errors on a code that opens
-          // the eye (notes/logic-train-check-margin.md); MARGIN keeps the margin found
+          // the check asks for CHECK_GUARD less than the margin found (the guard
+          // band, see the header); MARGIN keeps the margin found
           post_d  = best_code_d;
-          off_d   = (nx_mgn >= Step8) ? nx_mgn - Step8 : 8'd0;
+          off_d   = (nx_mgn >= Guard8) ? nx_mgn - Guard8 : 8'd0;
           state_d = StCheckReq;
         end else begin
-          fin_fail  = 1'b1;  // no code gives 0 errors at offset 0
-          fin_cause = CausePost;
+          // no code gives 0 errors at offset 0: the eye is closed when the far end
+          // locked on some code, else the far end never locked
+          fin_fail  = 1'b1;
+          fin_cause = nx_lock ? CausePost : CauseLock;
         end
       end else begin
         post_d  = post_q + 4'd1;
@@ -418,6 +447,7 @@ module train_seq #(
       best_vld_d  = 1'b0;
       best_code_d = 4'd0;
       best_mgn_d  = 8'd0;
+      lock_seen_d = 1'b0;
       done_d      = 1'b0;
       fail_d      = 1'b0;
       cause_d     = CauseNone;
@@ -452,7 +482,8 @@ module train_seq #(
       prev_rd_q   <= 1'b0;
       post_q      <= 4'd0;
       off_q       <= 8'd0;
-      req_q       <= 1'b0;
+      req_id_q    <= 4'd0;
+      lock_seen_q <= 1'b0;
       best_vld_q  <= 1'b0;
       best_code_q <= 4'd0;
       best_mgn_q  <= 8'd0;
@@ -475,7 +506,8 @@ module train_seq #(
       prev_rd_q   <= prev_rd_d;
       post_q      <= post_d;
       off_q       <= off_d;
-      req_q       <= req_d;
+      req_id_q    <= req_id_d;
+      lock_seen_q <= lock_seen_d;
       best_vld_q  <= best_vld_d;
       best_code_q <= best_code_d;
       best_mgn_q  <= best_mgn_d;
@@ -487,7 +519,7 @@ module train_seq #(
     end
   end
 
-  assign fe_req_o       = req_q;
+  assign fe_id_o        = req_id_q;
   assign fe_offset_o    = off_q;
   assign dcc_code_o     = dcc_ovr_i ? dcc_ovr_code_i : dcc_q;
   assign post_code_o    = post_ovr_i ? post_ovr_code_i : post_q;
@@ -500,5 +532,103 @@ module train_seq #(
   assign duty_done_o    = duty_done_q;
   assign post_done_o    = post_done_q;
   assign state_o        = state_q;
+
+`ifndef SYNTHESIS
+  // ---------------------------------------------------------------- assertions
+  // Checked at every rising edge out of reset (immediate assertions in a clocked
+  // block, so that Verilator with --assert and Icarus both run them). Each failure
+  // prints an error and adds to sva_fail_n, which a bench reads; the sva_*_n
+  // counts show that each assertion was reached (docs/registers.md, "Assertions").
+  int unsigned sva_fail_n;     // failed assertions
+  int unsigned sva_taken_n;    // answers taken (a_answer_id)
+  int unsigned sva_refused_n;  // FE_STAT writes refused while waiting: another id
+  int unsigned sva_state_n;    // edges whose state and step were checked
+  int unsigned sva_wait_n;     // clocks in the current wait for an answer
+  int unsigned sva_wait_max;   // longest wait seen (a_req_bound)
+  int unsigned sva_req_tmo_n;  // requests that ran to their time-out
+  int unsigned sva_train_max;  // longest training seen, word clocks (a_train_bound)
+  initial begin
+    sva_fail_n = 0; sva_taken_n = 0; sva_refused_n = 0; sva_state_n = 0;
+    sva_wait_n = 0; sva_wait_max = 0; sva_req_tmo_n = 0; sva_train_max = 0;
+  end
+  logic        sva_wait;
+  logic        sva_step_ok;
+
+  assign sva_wait = (state_q == StPostWait) || (state_q == StCheckWait);
+
+  // the successors of each state (a start may lead anywhere a start leads)
+  always_comb begin
+    unique case (state_q)
+      StIdle:      sva_step_ok = (state_d == StIdle);
+      StDuty:      sva_step_ok = (state_d == StDuty) || (state_d == StDutyPrev)
+                                 || (state_d == StPostReq) || (state_d == StDone)
+                                 || (state_d == StFail);
+      StDutyPrev:  sva_step_ok = (state_d == StDutyPrev) || (state_d == StDutyFlip)
+                                 || (state_d == StFail);
+      StDutyFlip:  sva_step_ok = (state_d == StDutyFlip) || (state_d == StDuty)
+                                 || (state_d == StPostReq) || (state_d == StDone)
+                                 || (state_d == StFail);
+      StPostReq:   sva_step_ok = (state_d == StPostWait) || (state_d == StFail);
+      StPostWait:  sva_step_ok = (state_d == StPostWait) || (state_d == StPostReq)
+                                 || (state_d == StCheckReq) || (state_d == StFail);
+      StCheckReq:  sva_step_ok = (state_d == StCheckWait) || (state_d == StFail);
+      StCheckWait: sva_step_ok = (state_d == StCheckWait) || (state_d == StDone)
+                                 || (state_d == StFail);
+      StDone:      sva_step_ok = (state_d == StDone);
+      StFail:      sva_step_ok = (state_d == StFail);
+      default:     sva_step_ok = 1'b0;
+    endcase
+    if (start) sva_step_ok = (state_d == StDuty) || (state_d == StPostReq) || (state_d == StDone);
+  end
+
+  always @(posedge clk_i or negedge rst_ni) begin
+    if (!rst_ni) begin
+      sva_wait_n <= 0;
+    end else if (rst_ni === 1'b1) begin   // (not while the reset is still unknown)
+      sva_state_n <= sva_state_n + 1;
+      // a_answer_id: an answer is taken only from a write of FE_STAT made after the
+      // request, carrying the current request's id (a late answer is refused)
+      if (sva_wait && answered) sva_taken_n <= sva_taken_n + 1;
+      if (sva_wait && fe_new_i && (fe_id_i != req_id_q)) sva_refused_n <= sva_refused_n + 1;
+      a_answer_id: assert (!(sva_wait && answered) || (fe_new_i && fe_id_i == fe_id_o))
+        else begin
+          $error("train_seq: answer taken with FE_STAT id %0d, request id %0d", fe_id_i, fe_id_o);
+          sva_fail_n <= sva_fail_n + 1;
+        end
+      // a_state_legal: the state is one of the ten, and done / fail agree with it
+      a_state_legal: assert ((state_q <= StFail) && (done_q == (state_q == StDone))
+                             && (fail_q == (state_q == StFail)))
+        else begin
+          $error("train_seq: state %0d with done %0d fail %0d", state_q, done_q, fail_q);
+          sva_fail_n <= sva_fail_n + 1;
+        end
+      // a_state_step: every step is one the sequence allows
+      a_state_step: assert (sva_step_ok)
+        else begin
+          $error("train_seq: step from state %0d to %0d", state_q, state_d);
+          sva_fail_n <= sva_fail_n + 1;
+        end
+      // a_req_bound: no wait for an answer lasts more than REQ_TIMEOUT word clocks
+      if (sva_wait) begin
+        if (sva_wait_n + 1 > sva_wait_max) sva_wait_max <= sva_wait_n + 1;
+        if (!answered && (tmr_q == '0)) sva_req_tmo_n <= sva_req_tmo_n + 1;
+      end
+      sva_wait_n <= (sva_wait && (state_d == state_q)) ? sva_wait_n + 1 : 0;
+      a_req_bound: assert (!sva_wait || (sva_wait_n < REQ_TIMEOUT))
+        else begin
+          $error("train_seq: %0d word clocks waiting for an answer", sva_wait_n + 1);
+          sva_fail_n <= sva_fail_n + 1;
+        end
+      // a_train_bound: a training ends by its TRAIN_TIMEOUT-th word clock
+      // (cyc_q + 1: the word clocks of the training with this one, TRAIN_CYCLES if it ends here)
+      if (active && (32'(cyc_q) + 1 > sva_train_max)) sva_train_max <= 32'(cyc_q) + 1;
+      a_train_bound: assert (!active || (32'(cyc_q) + 1 <= TRAIN_TIMEOUT))
+        else begin
+          $error("train_seq: training still running at word clock %0d", cyc_q);
+          sva_fail_n <= sva_fail_n + 1;
+        end
+    end
+  end
+`endif
 
 endmodule

@@ -14,12 +14,27 @@
 //
 // Plusargs:
 //   +params=FILE            the model's params (model/params_tt.txt)   [every block]
-//   +channel=nominal|closed channel_rnm's response; it also picks the cases:
-//     nominal: 1 nominal, 7 restart, 5 registers, 6 checker, 2 duty 45 %, 3 duty 55 %,
-//              8 noisy duty detector
-//     closed : 4 closed channel (the calibration that cannot succeed)
+//   +channel=nominal|closed|12db channel_rnm's response; it also picks the cases:
+//     nominal: 1 nominal, 7 restart, 5 registers, 6 checker, 14 far end silent,
+//              10 late answer refused, 9 far end never locks, 11 count that varies,
+//              2 duty 45 %, 3 duty 55 %, 8 noisy duty detector, 13 assertions
+//     closed : 4 closed channel (the calibration that cannot succeed), 13 assertions
+//     12db   : 12 near-threshold channel (the 12 dB member of the channel family:
+//              small eyes at the top of the tap range), 13 assertions
 //   channel_rnm reads its channel from the plusarg, so one run holds one channel;
-//   benches/logic.py runs both and adds the two runs' counts.
+//   benches/logic.py runs the three and adds the runs' counts.
+//
+// Cases 9 to 14 test the post search and its handshake with the far end
+// (docs/registers.md, "The far end over the bus"): 9 the far end never locks
+// (u_fe.lock_off): fail cause 4, not 2; 10 CTRL.dcc_ovr set and a restart while a
+// request is outstanding: its late answer carries the old id and is refused, the
+// training ends as case 1's did; 11 the far end's count varies from window to window
+// (u_fe.vary_mv = 6: each count taken as if its offset were up to 6 mV larger): the
+// check's guard band (CHECK_GUARD, 8 mV) still passes the chosen code; 12 small eyes
+// (5 to 25 mV at the far end); 14 the far end never answers (the bus withheld): fail
+// cause 3 after REQ_TIMEOUT. Case 13 reads the RTL's assertions (rtl/train_seq.sv,
+// rtl/regs.sv, run by Verilator's --assert): their failures count in `failures`, and
+// their counts show that each was reached.
 //
 // Case 8 (noisy duty detector): the model's detector decides wrong with probability
 // NoiseP within NoiseBandPct of its threshold (dutydet_rnm's noise, fixed seed
@@ -39,6 +54,7 @@ module logic_tb;
   // ---- limits of the cases (word clocks)
   localparam int NominalLimit = 4000;     // case 1: train_done within this
   localparam int TrainTimeout = 8000;     // adsteer_tx's TRAIN_TIMEOUT default
+  localparam int ReqTimeout   = 64;       // adsteer_tx's REQ_TIMEOUT default
   localparam int EndLimit     = TrainTimeout + 200;
   localparam int SettleDcc    = 40;       // detector settling per code in the sweep (5 tau)
   localparam int Step         = 4;        // adsteer_tx's STEP, mV
@@ -62,13 +78,14 @@ module logic_tb;
                          ACycles = 6'h09, AChkErr = 6'h0A, AId = 6'h0B;
 
   string channel;
-  bit    closed_run;
+  bit    closed_run, near_run;
   real   duty_pct, vdd_v;
   initial begin
     if (!$value$plusargs("channel=%s", channel)) channel = "nominal";
-    if (channel != "nominal" && channel != "closed")
+    if (channel != "nominal" && channel != "closed" && channel != "12db")
       $fatal(1, "logic_tb: unknown channel %s", channel);
     closed_run = (channel == "closed");
+    near_run = (channel == "12db");
     duty_pct = 50.0;
     vdd_v = rnm_pkg::get("vdd_v");
     rnm_pkg::check_range("vdd_v", vdd_v, 1.6, 2.0);
@@ -154,7 +171,8 @@ module logic_tb;
   assign reg_addr  = h_own ? h_addr : fe_addr;
   assign reg_wdata = h_own ? h_wdata : fe_wdata;
   assign reg_we    = h_own ? h_we : fe_we;
-  assign fe_bus_en = ~h_own;
+  bit          fe_mute = 1'b0;       // case 14: the far end never gets the bus (no answer)
+  assign fe_bus_en = ~h_own & ~fe_mute;
 
   // ---- the logic
   logic [31:0] tx_data;
@@ -175,31 +193,35 @@ module logic_tb;
                    .vdd, .vss, .tick, .dd_up, .ckc, .pp, .vnear, .vfar);
 
   // ---- far end of the logic (master of the logic's register bus)
-  int  fe_phase;
-  real fe_eye_mv;
+  int   fe_phase;
+  real  fe_eye_mv;
+  logic fe_lock;
   farend_rnm u_fe (.vfar, .tick, .clk_word, .rst_n, .bus_en(fe_bus_en), .reg_addr(fe_addr),
                    .reg_wdata(fe_wdata), .reg_we(fe_we), .reg_rdata, .phase_o(fe_phase),
-                   .eye_mv_o(fe_eye_mv));
+                   .eye_mv_o(fe_eye_mv), .lock_o(fe_lock));
 
-  // ---- the bench's own far end, on a bench-side bus: FE_CMD = {req, offset}, FE_STAT
-  // written back; the bench measures a code's margin with it
+  // ---- the bench's own far end, on a bench-side bus: FE_CMD = {id, offset}, FE_STAT =
+  // {id, lock, count} written back; the bench measures a code's margin with it
   logic [5:0]  c_addr;
   logic [15:0] c_wdata, c_rdata;
-  logic        c_we, c_req = 1'b0, c_ack = 1'b0;
+  logic        c_we, c_lock = 1'b0;
+  logic [3:0]  c_id = 4'd0, c_ans = 4'd0;
   logic [7:0]  c_off = '0;
-  logic [14:0] c_count = '0;
+  logic [10:0] c_count = '0;
   int          c_phase;
   real         c_eye_mv;
-  assign c_rdata = (c_addr == 6'h06) ? {c_req, 7'd0, c_off} : 16'h0;
+  logic        c_lock_o;
+  assign c_rdata = (c_addr == 6'h06) ? {c_id, 4'd0, c_off} : 16'h0;
   always @(posedge clk_word) begin
     if (c_we && c_addr == 6'h07) begin
-      c_ack   <= c_wdata[15];
-      c_count <= c_wdata[14:0];
+      c_ans   <= c_wdata[15:12];
+      c_lock  <= c_wdata[11];
+      c_count <= c_wdata[10:0];
     end
   end
   farend_rnm u_fe_chk (.vfar, .tick, .clk_word, .rst_n, .bus_en(1'b1), .reg_addr(c_addr),
                        .reg_wdata(c_wdata), .reg_we(c_we), .reg_rdata(c_rdata),
-                       .phase_o(c_phase), .eye_mv_o(c_eye_mv));
+                       .phase_o(c_phase), .eye_mv_o(c_eye_mv), .lock_o(c_lock_o));
 
   // ---- failure counter, cases
   int    failures = 0, cases = 0, case_fail0 = 0, case_no = 0;
@@ -281,16 +303,16 @@ module logic_tb;
     end while (!(train_done || train_fail) && n < limit);
   endtask
 
-  // One count of the bench's far end at an offset (mV): the number of errors, or -1
-  // when no answer came.
+  // One count of the bench's far end at an offset (mV): the number of errors (a window
+  // that did not lock counts every symbol), or -1 when no answer came.
   task automatic fe_count(input int off_mv, output int cnt);
     int n;
     @(negedge clk_word);
     c_off = 8'(off_mv);
-    c_req = ~c_req;
+    c_id = c_id + 4'd1;
     n = 0;
-    while (c_ack != c_req && n < ReqLimit) begin @(negedge clk_word); n++; end
-    cnt = (c_ack == c_req) ? int'(c_count) : -1;
+    while (c_ans != c_id && n < ReqLimit) begin @(negedge clk_word); n++; end
+    cnt = (c_ans == c_id) ? int'(c_count) : -1;
     check(cnt >= 0, $sformatf("the bench far end gave no answer at offset %0d mV", off_mv));
   endtask
 
@@ -348,7 +370,7 @@ module logic_tb;
   // How a training ended, from STATUS.
   function automatic string ended(logic [15:0] st);
     if (st[0] && !st[1]) return "train_done";
-    if (st[1] && !st[0]) return $sformatf("train_fail cause %0d", st[3:2]);
+    if (st[1] && !st[0]) return $sformatf("train_fail cause %0d", st[4:2]);
     return $sformatf("STATUS 0x%04h", st);
   endfunction
 
@@ -375,7 +397,7 @@ module logic_tb;
   // ---- case 1: nominal channel
   task automatic case_nominal();
     logic [15:0] st, v;
-    int n, dcc, post, mgn, cyc, up_at[32], k_flip, n_flip, best;
+    int n, dcc, post, mgn, cyc, up_at[32], k_flip, n_flip, best, first_best;
     real d0, d2, dstep;
     string mlist;
     case_begin(1, "nominal");
@@ -383,10 +405,10 @@ module logic_tb;
     wait_end(EndLimit, n);
     read_result(st, dcc, post, mgn, cyc);
     check(train_done && !train_fail, $sformatf("training did not end with train_done (done %0d fail %0d cause %0d)",
-                                               train_done, train_fail, st[3:2]));
+                                               train_done, train_fail, st[4:2]));
     check(n <= NominalLimit, $sformatf("train_done after %0d word clocks, above %0d", n, NominalLimit));
     check(cyc == n - 2, $sformatf("TRAIN_CYCLES %0d, the bench counted %0d", cyc, n - 2));
-    check(st[5:4] == 2'b11, "STATUS: duty loop or post search not flagged done");
+    check(st[6:5] == 2'b11, "STATUS: duty loop or post search not flagged done");
     check(int'(dcc_trim) == dcc, "DCC_CODE differs from dcc_trim");
     nom_dcc = dcc; nom_post = post; nom_margin = mgn;
     // the corrected duty at the code found
@@ -429,13 +451,16 @@ module logic_tb;
       mlist = {mlist, $sformatf(" %0d", code_mgn[c])};
     end
     check(best >= 0, "no post code has a margin on the bench's far end");
-    // Resolution: one STEP. A count window (256 symbols) is shorter than the period of
-    // PRBS7 against the four mux slots (508 symbols), so a code's margin read in two
-    // windows can differ by a STEP; codes within a STEP of each other are a tie that
-    // the window decides (notes/logic-bench-margin-ties.md).
-    check(code_mgn[post] >= best - Step,
-          $sformatf("post code %0d has margin %0d mV, the largest is %0d mV", post, code_mgn[post], best));
-    check(mgn >= code_mgn[post] - Step && mgn <= code_mgn[post] + Step,
+    // A count window (508 symbols) holds one whole period of PRBS7 against the four mux
+    // slots, so the bench's far end reads a code's margin as the sequencer's did: the
+    // chosen code is the first of the largest margin, and MARGIN is its margin (with
+    // 256-symbol windows two reads could differ by a STEP, notes/logic-bench-margin-ties.md).
+    first_best = -1;
+    for (int c = 15; c >= 0; c--) if (code_mgn[c] == best) first_best = c;
+    check(post == first_best && code_mgn[post] == best,
+          $sformatf("post code %0d has margin %0d mV; the first code of the largest, %0d mV, is %0d",
+                    post, code_mgn[post], best, first_best));
+    check(mgn == code_mgn[post],
           $sformatf("MARGIN %0d mV, the bench measured %0d mV at code %0d", mgn, code_mgn[post], post));
     nom_best = best;
     // back to the trained codes
@@ -461,7 +486,7 @@ module logic_tb;
     wait_end(EndLimit, n);
     read_result(st, dcc, post, mgn, cyc);
     check(train_done && !train_fail, $sformatf("training did not end with train_done (done %0d fail %0d cause %0d)",
-                                               train_done, train_fail, st[3:2]));
+                                               train_done, train_fail, st[4:2]));
     up_way = (din < 50.0);
     check(up_way ? (dcc > 16) : (dcc < 16),
           $sformatf("%.0f %% in: DCC code %0d, expected %s 16", din, dcc, up_way ? "above" : "below"));
@@ -484,7 +509,7 @@ module logic_tb;
     read_result(st, dcc, post, mgn, cyc);
     check(train_fail && !train_done, $sformatf("training did not end with train_fail (done %0d fail %0d)",
                                                train_done, train_fail));
-    check(st[3:2] == 2'd2, $sformatf("fail cause %0d, expected 2", st[3:2]));
+    check(st[4:2] == 3'd2, $sformatf("fail cause %0d, expected 2", st[4:2]));
     check(cyc < TrainTimeout, $sformatf("failed after %0d word clocks, not before the time-out %0d",
                                         cyc, TrainTimeout));
     // the bench's own far end: every post code has errors at offset 0
@@ -597,7 +622,7 @@ module logic_tb;
     n = n + 1;                       // the start edge counts too
     read_result(st, dcc, post, mgn, cyc);
     check(train_done && !train_fail, $sformatf("training did not end with train_done (done %0d fail %0d cause %0d)",
-                                               train_done, train_fail, st[3:2]));
+                                               train_done, train_fail, st[4:2]));
     check(cyc == n, $sformatf("TRAIN_CYCLES %0d, the bench counted %0d", cyc, n));
     // the same codes; another post code only in a tie: both of the largest margin
     // that the bench measured in case 1, at the same MARGIN
@@ -648,7 +673,7 @@ module logic_tb;
         end else begin
           n_done_off++;
         end
-      end else if (st[1] && st[3:2] == 2'd1) begin
+      end else if (st[1] && st[4:2] == 3'd1) begin
         n_fail1++;
       end else begin
         n_other++;
@@ -666,23 +691,208 @@ module logic_tb;
                        u_lane.u_dutydet.noise_near - near0, u_lane.u_dutydet.noise_flips - flips0));
   endtask
 
+  // ---- the post search and its handshake (cases 9 to 14)
+  // A training with CTRL.dcc_ovr set at the DCC code of case 1 (the post search alone):
+  // restart, then wait for its end.
+  task automatic train_post_only(output logic [15:0] st, output int post, output int mgn,
+                                 output int cyc);
+    int n, dcc;
+    wr(ADccOvr, 16'(nom_dcc));
+    wr(ACtrl, 16'h0017);              // restart: train_en, dcc_ovr, prbs_en
+    @(posedge clk_word);              // the start edge
+    @(negedge clk_word);
+    wait_end(EndLimit, n);
+    read_result(st, dcc, post, mgn, cyc);
+  endtask
+
+  // back to the reset's CTRL and DCC_OVR, and train again as after reset (so the next
+  // case starts from the trained lane)
+  task automatic back_to_trained();
+    logic [15:0] st;
+    int n, dcc, post, mgn, cyc;
+    wr(ADccOvr, 16'd16);
+    wr(ACtrl, 16'h0013);
+    @(posedge clk_word);
+    @(negedge clk_word);
+    wait_end(EndLimit, n);
+    read_result(st, dcc, post, mgn, cyc);
+    check(st[0] && dcc == nom_dcc && post == nom_post,
+          $sformatf("training again after the case: %s, DCC %0d post %0d", ended(st), dcc, post));
+  endtask
+
+  // case 9: a far end that never locks: every code fails, and the cause says why
+  task automatic case_never_locks();
+    logic [15:0] st;
+    int post, mgn, cyc;
+    case_begin(9, "farend_never_locks");
+    u_fe.lock_off = 1'b1;
+    train_post_only(st, post, mgn, cyc);
+    u_fe.lock_off = 1'b0;
+    check(train_fail && !train_done, $sformatf("training ended %s, expected train_fail", ended(st)));
+    check(st[4:2] == 3'd4, $sformatf("fail cause %0d, expected 4 (far end not locked)", st[4:2]));
+    check(cyc < TrainTimeout, $sformatf("failed after %0d word clocks, not before the time-out", cyc));
+    back_to_trained();
+    case_end($sformatf("%s after %0d word clocks (the post search alone, DCC %0d), post %0d left",
+                       ended(st), cyc, nom_dcc, post));
+  endtask
+
+  // case 10: CTRL.dcc_ovr set, and a restart while the third request is outstanding:
+  // its answer comes after the restart with the old id and must be refused
+  task automatic case_late_answer();
+    logic [15:0] st;
+    int n, dcc, post, mgn, cyc, refused0, nreq;
+    logic [3:0] id0;
+    case_begin(10, "late_answer_refused");
+    refused0 = u_tx.u_train_seq.sva_refused_n;
+    wr(ADccOvr, 16'(nom_dcc));
+    wr(ACtrl, 16'h0017);              // restart: the post search alone
+    id0 = u_tx.u_train_seq.req_id_q;
+    nreq = 0;
+    n = 0;
+    // the third request: the id has moved on by 3 from the one before the restart
+    while (4'(u_tx.u_train_seq.req_id_q - id0) < 4'd3 && n < 200) begin @(negedge clk_word); n++; end
+    check(n < 200, "the third request of the post search was not made");
+    clocks(5);                        // the far end is counting its window
+    check(int'(u_fe.bstate) != 0, "the far end was not busy with the request (S_POLL)");
+    wr(ACtrl, 16'h0017);              // restart again, the request still outstanding
+    @(posedge clk_word);
+    @(negedge clk_word);
+    wait_end(EndLimit, n);
+    read_result(st, dcc, post, mgn, cyc);
+    check(u_tx.u_train_seq.sva_refused_n - refused0 == 1,
+          $sformatf("%0d answers refused, expected the one late answer",
+                    u_tx.u_train_seq.sva_refused_n - refused0));
+    check(train_done && !train_fail, $sformatf("training ended %s, expected train_done", ended(st)));
+    check(post == nom_post && mgn == nom_margin,
+          $sformatf("post %0d margin %0d mV after the restart, case 1 found %0d / %0d",
+                    post, mgn, nom_post, nom_margin));
+    back_to_trained();
+    case_end($sformatf("restart with request %0d outstanding: %0d late answer refused; %s in %0d word clocks, post %0d margin %0d mV (case 1: %0d / %0d)",
+                       id0 + 4'd3, u_tx.u_train_seq.sva_refused_n - refused0, ended(st), cyc,
+                       post, mgn, nom_post, nom_margin));
+  endtask
+
+  // case 11: the far end's count varies from window to window by up to VaryMv
+  localparam int VaryMv = 6;
+  task automatic case_varying_count();
+    logic [15:0] st;
+    int post, mgn, cyc;
+    case_begin(11, "count_varies");
+    u_fe.vary_mv = real'(VaryMv);
+    train_post_only(st, post, mgn, cyc);
+    u_fe.vary_mv = 0.0;
+    check(train_done && !train_fail, $sformatf("training ended %s, expected train_done", ended(st)));
+    // each count reads the eye up to VaryMv smaller: the margin found is at most the
+    // bench's, at least two STEPs under it, and the chosen code's margin is at least
+    // two STEPs under the largest
+    check(mgn <= code_mgn[post] && mgn >= code_mgn[post] - 2 * Step,
+          $sformatf("MARGIN %0d mV, the bench measured %0d mV at code %0d", mgn, code_mgn[post], post));
+    check(code_mgn[post] >= nom_best - 2 * Step,
+          $sformatf("post code %0d has margin %0d mV, the largest is %0d mV", post, code_mgn[post], nom_best));
+    back_to_trained();
+    case_end($sformatf("counts taken up to %0d mV worse, seeded: %s in %0d word clocks, post %0d margin %0d mV (bench: %0d mV at that code, largest %0d), check at %0d mV",
+                       VaryMv, ended(st), cyc, post, mgn, code_mgn[post], nom_best,
+                       (mgn >= 8) ? mgn - 8 : 0));
+  endtask
+
+  // case 12: the near-threshold channel (12 dB): small eyes, the check clamped at 0
+  task automatic case_near_threshold();
+    logic [15:0] st;
+    int n, dcc, post, mgn, cyc, cm[16], best, first_best;
+    string mlist;
+    case_begin(12, "near_threshold");
+    lane_reset();
+    wait_end(EndLimit, n);
+    read_result(st, dcc, post, mgn, cyc);
+    check(train_done && !train_fail, $sformatf("training ended %s, expected train_done", ended(st)));
+    check(n <= NominalLimit, $sformatf("train_done after %0d word clocks, above %0d", n, NominalLimit));
+    // every post code's margin on the bench's far end
+    wr(ADccOvr, 16'(dcc));
+    wr(ACtrl, 16'h001D);
+    best = -1; mlist = "";
+    for (int c = 0; c < 16; c++) begin
+      wr(APostOvr, 16'(c));
+      clocks(2);
+      code_margin(cm[c]);
+      if (cm[c] > best) best = cm[c];
+      mlist = {mlist, $sformatf(" %0d", cm[c])};
+    end
+    first_best = -1;
+    for (int c = 15; c >= 0; c--) if (cm[c] == best) first_best = c;
+    check(best >= 0 && best <= 24, $sformatf("largest margin %0d mV: not a near-threshold channel", best));
+    check(post == first_best && mgn == cm[post],
+          $sformatf("post %0d MARGIN %0d mV; the bench: %0d mV at that code, the first of the largest (%0d mV) is %0d",
+                    post, mgn, cm[post], best, first_best));
+    wr(APostOvr, 16'h0000);
+    wr(ADccOvr, 16'd16);
+    wr(ACtrl, 16'h0011);
+    case_end($sformatf("%s in %0d word clocks, DCC %0d, post %0d margin %0d mV, check at %0d mV; far-end eye %.2f mV; bench margins by code (mV, -1 none):%s",
+                       ended(st), cyc, dcc, post, mgn, (mgn >= 8) ? mgn - 8 : 0, c_eye_mv, mlist));
+  endtask
+
+  // case 14: the far end never answers (it never gets the bus): fail cause 3 after
+  // REQ_TIMEOUT word clocks of the first request
+  task automatic case_far_end_silent();
+    logic [15:0] st;
+    int post, mgn, cyc, tmo0;
+    case_begin(14, "farend_silent");
+    tmo0 = u_tx.u_train_seq.sva_req_tmo_n;
+    fe_mute = 1'b1;
+    train_post_only(st, post, mgn, cyc);
+    fe_mute = 1'b0;
+    check(train_fail && st[4:2] == 3'd3, $sformatf("training ended %s, expected train_fail cause 3", ended(st)));
+    check(cyc == 2 + ReqTimeout, $sformatf("failed after %0d word clocks, expected %0d (the start, the request, REQ_TIMEOUT)",
+                                           cyc, 2 + ReqTimeout));
+    check(u_tx.u_train_seq.sva_req_tmo_n - tmo0 == 1, "the request's time-out bound was not reached");
+    back_to_trained();
+    case_end($sformatf("%s after %0d word clocks (REQ_TIMEOUT %0d)", ended(st), cyc, ReqTimeout));
+  endtask
+
+  // case 13: the RTL's assertions over the run (their failures count in failures)
+  task automatic case_assertions();
+    int f_seq, f_regs;
+    case_begin(13, "assertions");
+    f_seq = int'(u_tx.u_train_seq.sva_fail_n);
+    f_regs = int'(u_tx.u_regs.sva_fail_n);
+    failures += f_seq + f_regs;
+    if (f_seq + f_regs > 0)
+      $display("  FAIL case 13 assertions: %0d RTL assertions failed (train_seq %0d, regs %0d)",
+               f_seq + f_regs, f_seq, f_regs);
+    check(u_tx.u_train_seq.sva_taken_n > 0 && u_tx.u_train_seq.sva_state_n > 0
+          && u_tx.u_regs.sva_fe_new_n > 0, "an assertion was never reached");
+    check(u_tx.u_train_seq.sva_wait_max <= ReqTimeout && u_tx.u_train_seq.sva_train_max <= TrainTimeout,
+          "a bound was passed");
+    case_end($sformatf("%0d failed (train_seq %0d, regs %0d); answers taken %0d, late answers refused %0d, FE_STAT writes %0d, edges checked %0d, longest wait %0d of REQ_TIMEOUT %0d (%0d requests timed out), longest training %0d of TRAIN_TIMEOUT %0d",
+                       f_seq + f_regs, f_seq, f_regs, u_tx.u_train_seq.sva_taken_n,
+                       u_tx.u_train_seq.sva_refused_n, u_tx.u_regs.sva_fe_new_n,
+                       u_tx.u_train_seq.sva_state_n, u_tx.u_train_seq.sva_wait_max, ReqTimeout,
+                       u_tx.u_train_seq.sva_req_tmo_n, u_tx.u_train_seq.sva_train_max, TrainTimeout));
+  endtask
+
   // ---- the run
   initial begin
     clocks(2);
     if (closed_run) begin
       case_closed();
+    end else if (near_run) begin
+      case_near_threshold();
     end else begin
       case_nominal();
       case_restart();
       case_registers();
       case_checker();
+      case_far_end_silent();
+      case_late_answer();
+      case_never_locks();
+      case_varying_count();
       case_duty(2, 45.0);
       case_duty(3, 55.0);
       case_noisy_duty();
     end
+    case_assertions();
     $display("failures = %0d", failures);
     $display("cases = %0d", cases);
-    if (!closed_run) begin
+    if (!closed_run && !near_run) begin
       $display("noisy_duty_trials = %0d", noisy_trials);
       $display("noisy_duty_successes = %0d", noisy_successes);
     end

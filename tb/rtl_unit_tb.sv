@@ -10,12 +10,18 @@
 //   checker   PRBS7 words from +words=FILE with CTRL.chk_en, one flipped bit at a time
 //   checker_rand  +nwords=N words from +words=FILE (cycled) between zero words, chk_en
 //   train     training against a bench far end and duty plant:
-//             +fe=nominal|closed|none|recount, +duty=PLANT, +restart=1, +settle_age=A
-// The bench far end answers each toggle of FE_CMD.req 10 word clocks later (64 + 256
-// symbols) with FE_STAT = {req, count}: count 7 when the offset is above the margin
-// of the post code on post_therm (margins in fe_margin), else 0. With +fe=recount a
-// code visited again (the final check) counts with its margin 2 mV lower, as another
-// count window's worst case may lie (notes/logic-train-check-margin.md). The duty plant gives
+//             +fe=nominal|closed|none|recount|nolock, +recount_mv=R, +fe_delay=D,
+//             +duty=PLANT, +restart=1, +settle_age=A, +dcc_ovr=1, +stale_at=K
+// The bench far end sees each new request id of FE_CMD[15:12], counts at once for the
+// post code on post_therm (count 7 when the offset is above that code's margin, in
+// fe_margin, else 0) and answers D word clocks later (default 10) with FE_STAT =
+// {id, lock, count}, lock 1. With +fe=recount a code visited again (the final check)
+// counts with its margin R mV lower (default 2), as a count that varies from window
+// to window would; with +fe=nolock every answer says not locked (count 508). With
+// +dcc_ovr=1 the bench restarts at once with CTRL.dcc_ovr set (the post search alone).
+// With +stale_at=K the bench restarts (CTRL.dcc_ovr set) 5 word clocks after the
+// far end saw its K-th request, before that request's answer: the answer then comes
+// late, with the old id, and must be refused. The duty plant gives
 // dd_up = (dcc_trim > 12) (flip) or dd_up = 1 (stuck), or the flip plant with a
 // deliberate error:
 //   minority  at codes 12 and 13, dd_up is wrong on READS / 2 word clocks of every
@@ -100,6 +106,10 @@ module rtl_unit_tb;
   // ---------------------------------------------------------------- duty plant and far end
   string duty_mode = "flip";
   string fe_mode   = "nominal";
+  int    recount_mv = 2;
+  int    fe_delay = 10;
+  int    dcc_ovr_run = 0;
+  int    stale_at = 0;
   bit    duty_stuck = 1'b0;
   int    settle_age = 0;
   int    trim_age = 0;             // rising edges since dcc_trim last changed
@@ -147,20 +157,32 @@ module rtl_unit_tb;
     return c;
   endfunction
 
+  logic [3:0] fe_last_id = 4'd0;   // the far end's last request id seen (FE_CMD[15:12])
+  int         fe_stale_answers = 0;
+
   task automatic far_end(input int clocks);
-    logic [15:0] cmd, last_req;
+    logic [15:0] cmd;
     int margin, count;
-    last_req = 16'd0;
+    bit lock;
     repeat (clocks) begin
       rd(6'h06, cmd);
-      if (cmd[15] != last_req[0]) begin
-        last_req = {15'd0, cmd[15]};
+      if (cmd[15:12] != fe_last_id) begin
+        fe_last_id = cmd[15:12];
         fe_requests++;
-        repeat (10) @(negedge clk_word);
         margin = (fe_mode == "closed") ? -1 : fe_margin[therm_code(post_therm)];
-        if (fe_mode == "recount" && post_visits[therm_code(post_therm)] > 1) margin -= 2;
+        if (fe_mode == "recount" && post_visits[therm_code(post_therm)] > 1) margin -= recount_mv;
         count = (int'(cmd[7:0]) > margin) ? 7 : 0;
-        if (fe_mode != "none") wr(6'h07, {cmd[15], 15'(count)});
+        lock = (fe_mode != "nolock");
+        if (!lock) count = 508;
+        for (int k = 0; k < fe_delay; k++) begin
+          @(negedge clk_word);
+          if (stale_at != 0 && fe_requests == stale_at && k == 4) begin
+            wr(6'h00, 16'h0017);   // restart, dcc_ovr: this request's answer comes late
+            fe_stale_answers++;
+            k++;
+          end
+        end
+        if (fe_mode != "none") wr(6'h07, {cmd[15:12], lock, 11'(count)});
       end
       if (train_done || train_fail) break;
     end
@@ -196,6 +218,17 @@ module rtl_unit_tb;
     $display("dcc_trim = %0d", dcc_trim);
     $display("post_therm = %0d", post_therm);
     $display("fe_requests = %0d", fe_requests);
+    $display("fe_stale_answers = %0d", fe_stale_answers);
+    // the sequencer's assertions (rtl/train_seq.sv, rtl/regs.sv): failures, and the
+    // counts that show each was reached
+    $display("sva_fail = %0d", dut.u_train_seq.sva_fail_n + dut.u_regs.sva_fail_n);
+    $display("sva_taken = %0d", dut.u_train_seq.sva_taken_n);
+    $display("sva_refused = %0d", dut.u_train_seq.sva_refused_n);
+    $display("sva_states = %0d", dut.u_train_seq.sva_state_n);
+    $display("sva_wait_max = %0d", dut.u_train_seq.sva_wait_max);
+    $display("sva_req_timeouts = %0d", dut.u_train_seq.sva_req_tmo_n);
+    $display("sva_train_max = %0d", dut.u_train_seq.sva_train_max);
+    $display("sva_fe_writes = %0d", dut.u_regs.sva_fe_new_n);
   endtask
 
   initial begin
@@ -204,6 +237,10 @@ module rtl_unit_tb;
     duty_stuck = (duty_mode == "stuck");
     void'($value$plusargs("fe=%s", fe_mode));
     void'($value$plusargs("settle_age=%d", settle_age));
+    void'($value$plusargs("recount_mv=%d", recount_mv));
+    void'($value$plusargs("fe_delay=%d", fe_delay));
+    void'($value$plusargs("dcc_ovr=%d", dcc_ovr_run));
+    void'($value$plusargs("stale_at=%d", stale_at));
     if (duty_mode != "flip" && duty_mode != "stuck" && duty_mode != "minority"
         && duty_mode != "settle" && duty_mode != "retry" && duty_mode != "flaky")
       $fatal(1, "rtl_unit_tb: unknown duty plant %s", duty_mode);
@@ -301,6 +338,7 @@ module rtl_unit_tb;
     end else if (tcase == "train") begin
       reset_release();
       bus_ready();
+      if (dcc_ovr_run != 0 || stale_at != 0) wr(6'h00, 16'h0017);   // restart, dcc_ovr
       far_end(TRAIN_TIMEOUT + 200);
       repeat (4) @(negedge clk_word);
       summary();

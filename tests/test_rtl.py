@@ -20,6 +20,7 @@ RUN = os.path.join(ROOT, "build", "rtl", "unit")
 # margins of the bench far end, mV, per post code (tb/rtl_unit_tb.sv, fe_margin)
 FE_MARGIN = [-1, 5, 10, 18, 25, 30, 33, 35, 37, 36, 34, 30, 26, 20, 12, 5]
 STEP = 4
+CHECK_GUARD = 8   # mV, train_seq's CHECK_GUARD: the final check's offset below the margin
 # the duty loop's defaults (rtl/train_seq.sv, docs/registers.md): word clocks from a
 # code change to its first reading, the same for the start code, readings a code
 DUTY_SETTLE, DUTY_SETTLE_START, DUTY_READS, DUTY_GAP, DUTY_RETRIES = 32, 54, 9, 1, 7
@@ -169,7 +170,8 @@ def test_register_reads_and_writes(sim):
     assert f["dcc_code"] == 0x15 and f["dcc_trim"] == 0x15
     assert f["post_code"] == 0xB and f["post_therm"] == (1 << 11) - 1
     assert f["train_done"] == 1 and f["train_fail"] == 0
-    assert f["status"] == (8 << 8) | 0x31
+    assert f["status"] == status(1, 0, 0, 1, 1, 8)
+    assert f["status"] == (8 << 8) | 0x61  # done [0], duty done [5], post done [6], state 8
     assert f["train_cycles"] == 1          # both overrides: done at the start edge
 
 
@@ -225,11 +227,33 @@ def test_expected_post_search_helper():
 
 
 def status(done, fail, cause, duty, post, state):
-    return (state << 8) | (post << 5) | (duty << 4) | (cause << 2) | (fail << 1) | done
+    """STATUS of docs/registers.md: [0] train_done, [1] train_fail, [4:2] fail cause,
+    [5] duty loop done, [6] post search done, [11:8] state."""
+    return (state << 8) | (post << 6) | (duty << 5) | (cause << 2) | (fail << 1) | done
+
+
+def test_status_helper_known_answers():
+    assert status(1, 0, 0, 1, 1, 8) == 0x0861
+    assert status(0, 1, 4, 1, 0, 9) == 0x0932     # cause 4 needs the third cause bit
+    assert status(0, 1, 3, 0, 0, 9) == 0x090E
+    assert status(0, 1, 1, 0, 0, 9) != status(0, 1, 2, 0, 0, 9)
+
+
+def assertions_clean(f):
+    """The sequencer's and the register block's assertions ran and none failed."""
+    assert f["sva_fail"] == 0, f
+    assert f["sva_states"] > 0, f
 
 
 def test_training_nominal(sim):
     f = figures(sim("+case=train"))
+    assertions_clean(f)
+    assert f["sva_taken"] == f["fe_requests"] == f["sva_fe_writes"]   # every answer taken
+    assert f["sva_refused"] == 0 and f["sva_req_timeouts"] == 0
+    # the far end reads FE_CMD, answers 10 clocks later (a write of two clocks), and
+    # the sequencer takes the answer the clock after the write
+    assert f["sva_wait_max"] == 13
+    assert f["sva_train_max"] == f["train_cycles"]
     code, margin = expected_post_search(FE_MARGIN)
     assert f["train_done"] == 1 and f["train_fail"] == 0
     assert f["dcc_code"] == 12 and f["dcc_trim"] == 12   # first code whose dd_up is 0
@@ -247,19 +271,64 @@ def test_training_restart(sim):
     assert f["restart_train_cycles"] == f["train_cycles"]
 
 
-def test_training_check_is_one_step_below_the_margin(sim):
-    """A far end whose count of a code visited again (the final check) finds 2 mV
-    less margin, as another count window may: the check asks for the margin less one
-    STEP, so the training still ends with train_done and MARGIN keeps the margin
-    found; a check at the margin itself would fail it with cause 2."""
-    f = figures(sim("+case=train", "+fe=recount"))
+@pytest.mark.parametrize("less_mv", [2, 6])
+def test_training_check_has_a_guard_band(sim, less_mv):
+    """A far end whose count of a code visited again (the final check) finds 2 or
+    6 mV less margin, as a count that varies from window to window may: the check
+    asks for the margin less CHECK_GUARD (8 mV), so the training still ends with
+    train_done and MARGIN keeps the margin found (36 mV, the chosen code's margin
+    37 mV); a check one STEP below the margin (32 mV) would fail at 6 mV less."""
+    f = figures(sim("+case=train", "+fe=recount", f"+recount_mv={less_mv}"))
     code, margin = expected_post_search(FE_MARGIN)
+    assert FE_MARGIN[code] - less_mv < margin - STEP if less_mv == 6 else True
+    assert FE_MARGIN[code] - less_mv >= margin - CHECK_GUARD
+    assertions_clean(f)
     assert f["train_done"] == 1 and f["train_fail"] == 0
     assert f["status"] == status(1, 0, 0, 1, 1, 8)
     assert f["post_code"] == code and f["margin"] == margin
     nominal = figures(sim("+case=train"))
     assert f["train_cycles"] == nominal["train_cycles"]
     assert f["fe_requests"] == nominal["fe_requests"]
+
+
+def test_training_check_fails_beyond_the_guard_band(sim):
+    """The chosen code's eye shrank by 10 mV at the check (37 - 10 = 27 mV, under
+    the check's 36 - 8 = 28 mV): the check fails with cause 2, the far end locked."""
+    f = figures(sim("+case=train", "+fe=recount", "+recount_mv=10"))
+    assertions_clean(f)
+    assert f["train_done"] == 0 and f["train_fail"] == 1
+    assert f["status"] == status(0, 1, 2, 1, 0, 9)
+    nominal = figures(sim("+case=train"))
+    assert f["fe_requests"] == nominal["fe_requests"]
+
+
+def test_training_far_end_never_locked_fails_cause_4(sim):
+    """Every answer says not locked: no code passes, and since no answer of the
+    search came from a locked far end the cause is 4, not 2 (eye closed)."""
+    f = figures(sim("+case=train", "+fe=nolock"))
+    assertions_clean(f)
+    assert f["train_done"] == 0 and f["train_fail"] == 1
+    assert f["status"] == status(0, 1, 4, 1, 0, 9)
+    assert f["fe_requests"] == 16            # one request a code, then the flag
+    assert f["train_cycles"] < 8000
+
+
+def test_training_refuses_a_late_answer_after_a_restart(sim):
+    """With CTRL.dcc_ovr set, a restart while the third request is outstanding:
+    that request's answer comes after the restart with the old id and is refused, so
+    the new training takes only its own answers and ends as a training without the
+    restart does (the signed-off tree took the old answer as code 0's)."""
+    ref = figures(sim("+case=train", "+dcc_ovr=1", "+fe_delay=20"))
+    f = figures(sim("+case=train", "+dcc_ovr=1", "+fe_delay=20", "+stale_at=3"))
+    assertions_clean(ref)
+    assertions_clean(f)
+    assert ref["train_done"] == 1 and ref["sva_refused"] == 0
+    assert f["fe_stale_answers"] == 1
+    assert f["sva_refused"] == 1              # the late answer, refused
+    assert f["train_done"] == 1 and f["status"] == status(1, 0, 0, 1, 1, 8)
+    assert (f["post_code"], f["margin"]) == (ref["post_code"], ref["margin"])
+    assert f["fe_requests"] == 3 + ref["fe_requests"]
+    assert f["sva_taken"] == 2 + ref["sva_taken"]    # two answered before the restart
 
 
 def test_training_closed_channel_fails_cause_2(sim):
@@ -335,12 +404,16 @@ def test_training_request_timeout_fails_cause_3(sim):
     f = figures(sim("+case=train", "+fe=none"))
     assert f["train_fail"] == 1 and f["status"] == status(0, 1, 3, 1, 0, 9)
     assert f["fe_requests"] == 1
+    assertions_clean(f)                      # the request's bound reached, not passed
+    assert f["sva_req_timeouts"] == 1 and f["sva_wait_max"] == 64
 
 
 def test_training_timeout_counts_train_timeout(sim):
     f = figures(sim("+case=train", image="tt300"))
-    assert f["train_fail"] == 1 and f["status"] & 0xF == 0b1110   # fail, cause 3
+    assert f["train_fail"] == 1 and f["status"] & 0x1F == 0b01110   # fail, cause 3
     assert f["train_cycles"] == 300
+    assertions_clean(f)                      # the training's bound reached, not passed
+    assert f["sva_train_max"] == 300
 
 
 def test_yosys_reads_and_synthesises_the_logic():
