@@ -51,7 +51,8 @@ CHANNELS = ("4db", "nominal", "12db", "step60", "closed")
 CORNERS = ("tt_1v80_25C", "ss_1v71_85C", "ff_1v89_0C")
 BASE = os.path.join(ROOT, "build", "train_channels")
 PLOT = os.path.join(ROOT, "docs", "training_channels_tt.png")
-CAUSES = {0: "none", 1: "duty loop", 2: "no post code opens the eye", 3: "time-out"}
+CAUSES = {0: "none", 1: "duty loop", 2: "no post code opens the eye", 3: "time-out",
+          4: "far end not locked"}
 ROW_KEYS = ("channel", "corner", "loss_line_2g_db", "loss_pads_2g_db", "train_done",
             "train_fail", "fail_cause", "train_timed_out", "train_cycles", "dcc_code",
             "post_code", "margin_mv", "model_eye_mv", "model_errors", "model_bits",

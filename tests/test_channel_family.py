@@ -185,6 +185,10 @@ def test_table_known_input(tmp_path):
     assert tc.closed_flagged(rows)
     assert not tc.closed_flagged([r for r in rows if r["channel"] != "closed"])
     assert not tc.closed_flagged([dict(r, fail_cause=3) for r in rows])
+    # a far end that never locked is not a closed eye: not flagged, and said so
+    assert not tc.closed_flagged([dict(r, fail_cause=4) for r in rows])
+    closed4 = dict([r for r in rows if r["channel"] == "closed"][0], fail_cause=4)
+    assert tc.outcome(closed4) == "train_fail, cause 4 (far end not locked)"
 
 
 def test_table_corners_in_order(tmp_path):

@@ -120,3 +120,22 @@ def test_fails_without_verilator(tmp_path):
     assert p.returncode != 0
     assert "verilator is not on PATH" in p.stderr
     assert "failures =" not in p.stdout
+
+
+def test_near_threshold_params_fail_on_a_garbled_or_missing_file(tmp_path):
+    """The 12 dB run's params (benches/logic.py near_params()): a params file that
+    cannot be read, or one without the pad's figures, stops the bench."""
+    bad = tmp_path / "bad.txt"
+    bad.write_text("vdd_v x\n")
+    with pytest.raises(logic.LogicBenchError):
+        logic.near_params(str(bad), str(tmp_path / "w1"))
+    nopad = tmp_path / "nopad.txt"
+    nopad.write_text("vdd_v 1.8\n")
+    with pytest.raises(logic.LogicBenchError):
+        logic.near_params(str(nopad), str(tmp_path / "w2"))
+    with pytest.raises(logic.LogicBenchError):
+        logic.near_params(str(tmp_path / "missing.txt"), str(tmp_path / "w3"))
+
+
+def test_the_bench_runs_three_channels():
+    assert logic.CHANNELS == ("nominal", "closed", "12db") and logic.NEAR in logic.CHANNELS

@@ -170,3 +170,23 @@ def test_training_trace_reader(tmp_path):
     p.write_text("# nothing\n")
     with pytest.raises(Exception):
         model.read_trace(str(p))
+
+
+def test_far_end_trace_reader_and_codes_failing(tmp_path):
+    """The far end's trace (model/farend_rnm.sv): six columns, the last the lock
+    bit; an old five-column line or a lock that is not 0 / 1 fails. codes_failing()
+    matches each offset-0 count to the post code in use at its word clock."""
+    fe = tmp_path / "fe_trace.txt"
+    fe.write_text("# far end: word_clock offset_mv errors slicer_phase eye_mv locked\n"
+                  "284 0 36 6 -26.66 1\n306 0 0 6 10.68 1\n328 4 0 6 10.68 0\n")
+    rows = model.read_fe_trace(str(fe))
+    assert rows[0] == (284, 0, 36, 6, -26.66, 1) and rows[2][5] == 0
+    tr = tmp_path / "trace.txt"
+    tr.write_text("# word_clock dcc_code post_code dd_up train_done train_fail\n"
+                  "1 16 0 1 0 0\n290 13 1 0 0 0\n")
+    seen, fails = model.codes_failing(str(tr), str(fe))
+    assert seen == {0, 1} and fails == {0}        # code 0: 36 errors; code 1: none
+    for bad in ("284 0 36 6 -26.66\n", "284 0 36 6 -26.66 2\n"):
+        fe.write_text(bad)
+        with pytest.raises(model.ModelError):
+            model.read_fe_trace(str(fe))

@@ -388,30 +388,36 @@ codes found, 508 symbols (the model is noiseless):
 
 | channel | loss at 2 GHz, line / with pads (dB) | corner | training ends | word clocks | DCC | post | search margin (mV) | model eye at the code, PRBS7 (mV, errors / bits) | peak-distortion eye (mV) |
 |---|---|---|---|---|---|---|---|---|---|
-| 4db | 4.00 / 4.04 | tt_1v80_25C | train_done | 746 | 13 | 6 | 56 | 116.2, 0 / 1016 | 98.1 |
-| 4db | 4.00 / 4.04 | ss_1v71_85C | train_done | 721 | 17 | 7 | 60 | 120.7, 0 / 1016 | 105.7 |
-| 4db | 4.00 / 4.04 | ff_1v89_0C | train_done | 666 | 15 | 6 | 56 | 113.6, 0 / 1016 | 93.2 |
-| nominal | 8.00 / 8.03 | tt_1v80_25C | train_done | 723 | 13 | 13 | 36 | 75.1, 0 / 1016 | 41.8 |
-| nominal | 8.00 / 8.03 | ss_1v71_85C | train_done | 659 | 17 | 14 | 36 | 76.6, 0 / 1016 | 46.9 |
-| nominal | 8.00 / 8.03 | ff_1v89_0C | train_done | 610 | 15 | 12 | 36 | 71.7, 0 / 1016 | 36.8 |
-| 12db | 12.00 / 12.03 | tt_1v80_25C | train_done | 629 | 13 | 15 | 8 | 23.6, 0 / 1016 | -37.3 |
-| 12db | 12.00 / 12.03 | ss_1v71_85C | train_done | 593 | 17 | 15 | 4 | 11.6, 0 / 1016 | -52.8 |
-| 12db | 12.00 / 12.03 | ff_1v89_0C | train_done | 558 | 15 | 15 | 12 | 28.5, 0 / 1016 | -30.9 |
-| step60 | 8.11 / 8.11 | tt_1v80_25C | train_done | 705 | 13 | 14 | 36 | 76.9, 0 / 1016 | 44.1 |
-| step60 | 8.11 / 8.11 | ss_1v71_85C | train_done | 667 | 17 | 14 | 36 | 76.8, 0 / 1016 | 44.3 |
-| step60 | 8.11 / 8.11 | ff_1v89_0C | train_done | 642 | 15 | 13 | 36 | 72.0, 0 / 1016 | 37.1 |
-| closed | 20.00 / 20.03 | tt_1v80_25C | train_fail, cause 2 (no post code opens the eye) | 645 | 13 | 15 | 0 | - | - |
-| closed | 20.00 / 20.03 | ss_1v71_85C | train_fail, cause 2 (no post code opens the eye) | 595 | 17 | 15 | 0 | - | - |
-| closed | 20.00 / 20.03 | ff_1v89_0C | train_fail, cause 2 (no post code opens the eye) | 557 | 15 | 15 | 0 | - | - |
+| 4db | 4.00 / 4.04 | tt_1v80_25C | train_done | 970 | 13 | 6 | 56 | 116.2, 0 / 1016 | 98.1 |
+| 4db | 4.00 / 4.04 | ss_1v71_85C | train_done | 952 | 17 | 7 | 60 | 120.7, 0 / 1016 | 105.7 |
+| 4db | 4.00 / 4.04 | ff_1v89_0C | train_done | 890 | 15 | 6 | 56 | 113.6, 0 / 1016 | 93.2 |
+| nominal | 8.00 / 8.03 | tt_1v80_25C | train_done | 860 | 13 | 13 | 36 | 75.1, 0 / 1016 | 41.8 |
+| nominal | 8.00 / 8.03 | ss_1v71_85C | train_done | 820 | 17 | 14 | 36 | 76.6, 0 / 1016 | 46.9 |
+| nominal | 8.00 / 8.03 | ff_1v89_0C | train_done | 780 | 15 | 12 | 36 | 71.7, 0 / 1016 | 36.8 |
+| 12db | 12.00 / 12.03 | tt_1v80_25C | train_done | 706 | 13 | 15 | 8 | 23.6, 0 / 1016 | -37.3 |
+| 12db | 12.00 / 12.03 | ss_1v71_85C | train_done | 644 | 17 | 15 | 4 | 11.6, 0 / 1016 | -52.8 |
+| 12db | 12.00 / 12.03 | ff_1v89_0C | train_done | 648 | 15 | 15 | 12 | 28.5, 0 / 1016 | -30.9 |
+| step60 | 8.11 / 8.11 | tt_1v80_25C | train_done | 860 | 13 | 14 | 36 | 76.9, 0 / 1016 | 44.1 |
+| step60 | 8.11 / 8.11 | ss_1v71_85C | train_done | 820 | 17 | 14 | 36 | 76.8, 0 / 1016 | 44.3 |
+| step60 | 8.11 / 8.11 | ff_1v89_0C | train_done | 780 | 15 | 13 | 36 | 72.0, 0 / 1016 | 37.1 |
+| closed | 20.00 / 20.03 | tt_1v80_25C | train_fail, cause 2 (no post code opens the eye) | 618 | 13 | 15 | 0 | - | - |
+| closed | 20.00 / 20.03 | ss_1v71_85C | train_fail, cause 2 (no post code opens the eye) | 578 | 17 | 15 | 0 | - | - |
+| closed | 20.00 / 20.03 | ff_1v89_0C | train_fail, cause 2 (no post code opens the eye) | 538 | 15 | 15 | 0 | - | - |
 
-The closed channel is flagged at every corner. The 12 dB ladder trains at every
-corner to the end of the tap range (post 15; 8 / 4 / 12 mV of search margin at
-tt / ss / ff); at ss the final check now asks one STEP below the margin found
-(`notes/logic-train-check-margin.md`), where the earlier tree's check at the
-margin itself ended in train_fail. The model's far end still does not acquire
-an eye of about 12 mV or less once the windows before were closed
-(`notes/model-farend-small-eye.md`; not mended): the 4 mV margin at ss is that
-limit. The transistor lane on the 12 dB ladder at tt (`make lane-channel
+The closed channel is flagged at every corner (fail cause 2: the far end locked at
+every code, and no code opens the eye). The 12 dB ladder trains at every corner to
+the end of the tap range (post 15; 8 / 4 / 12 mV of search margin at tt / ss / ff,
+the check then at 0 / 0 / 4 mV, the margin less the 8 mV guard band). The far end
+now judges each 508-symbol window on its own, each phase on its own decisions, and
+locks on any eye the slicer can open (`notes/model-farend-small-eye.md`): at ss its
+eye at post 15 reads 13.2 mV against the played 11.6 mV, so the 4 mV margin is
+the eye's own (the next STEP, 8 mV, would need about a 16 mV eye). The codes and margins
+are those of the signed-off tree at every corner and channel; the trainings are
+longer (860 against 723 word clocks on the nominal channel at tt) since each far-end
+count now takes 22 word clocks (a 508-symbol window) instead of about 12. This table is
+from `make train-channels` on this tree (2026-12-20; docs/datasheet.md still holds
+the earlier run's until it is regenerated from the next whole sign-off).
+The transistor lane on the 12 dB ladder at tt (`make lane-channel
 CHANNEL=12db`, extracted output stage, DCC 15 / post 15; 16 min) was run on an
 earlier tree, before the DCC, detector, pulse generator, retimer and output
 stage changes of this tree, and not again: it carried 256 bits with 0 errors,
@@ -518,8 +524,9 @@ bench lane's own waves), and the channel's loss (`make channel`):
 - The model agrees with the transistors within 3.0 / 7.4 / 10.3 % (ff / tt / ss)
   on the nominal channel in the CI run (16.2 % in bench dutylane at ss with 55 %
   injected, not a row), but not on the 12 dB ladder of the channel family (35 %,
-  an earlier tree), and its far end does not lock on eyes of about 12 mV or less
-  (the training section above).
+  an earlier tree). Its far end now locks on the 12 dB ladder's small eyes (11.6 mV
+  at ss, the training section above); the far end is a model of a receiver, not a
+  receiver's design.
 - The supply mesh's drop is computed from the drawn geometry and the LEF's sheet
   resistances (`make ground-drop`), not simulated: the extraction holds no wire
   resistance, so no bench sees it.

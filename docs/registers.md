@@ -46,6 +46,7 @@ always has these defaults):
 | `DUTY_READS` | 9 | readings | readings of `dd_up` a code; odd; their majority is the code's reading |
 | `DUTY_GAP` | 1 | word clocks | between two readings of one code (at least 1) |
 | `DUTY_RETRIES` | 7 | checks | failed duty checks retried before fail cause 1 |
+| `CHECK_GUARD` | 8 | mV | guard band: the post search checks its chosen code at its margin less this |
 
 How the duty loop's waits follow from the detector (spice/dutydet.sp, an RC
 filter of 44 kohm and 0.5 pF a phase, RC = 22 ns). Its measured time constant of
@@ -76,7 +77,10 @@ A code takes `DUTY_SETTLE` + (`DUTY_READS` - 1) x `DUTY_GAP` = 40 word clocks at
 defaults (the start code 62).
 
 The far end's own constants (not RTL parameters): `FE_SETTLE` = 64 symbols and
-`FE_WINDOW` = 256 symbols, 10 word clocks together.
+`FE_WINDOW` = 508 symbols (one period of PRBS7's 127 symbols against the four mux
+slots), 572 symbols together, 17.9 word clocks; with the far end's poll and its
+write an answer comes 22 word clocks after the request on the model, well inside
+`REQ_TIMEOUT`.
 
 ## Reset and clocks
 - `rst_n` low clears every word-domain flop at once. The word domain leaves reset
@@ -140,13 +144,13 @@ addresses read 0.
 | addr | name | access | reset | bits |
 |---|---|---|---|---|
 | 0x00 | CTRL | RW | 0x0011 | [0] `train_en` (training starts at reset release when 1), [1] `restart` (write 1: start training again; reads 0), [2] `dcc_ovr` (DCC_OVR on `dcc_trim`, skip the duty loop), [3] `post_ovr` (POST_OVR on `post_therm`, skip the post search), [4] `prbs_en` (line carries PRBS7; the sequencer forces PRBS7 while training), [5] `chk_en` (PRBS7 checker on the word input) |
-| 0x01 | STATUS | RO | 0x0000 | [0] train_done, [1] train_fail, [3:2] fail cause (0 none, 1 duty loop: end of range reached or its check failed, 2 no post-tap code opens the eye or the chosen code failed its check, 3 time-out), [4] duty loop done, [5] post search done, [11:8] state |
+| 0x01 | STATUS | RO | 0x0000 | [0] train_done, [1] train_fail, [4:2] fail cause (0 none, 1 duty loop: end of range reached or its check failed, 2 no post-tap code opens the eye or the chosen code failed its check, the far end locked, 3 time-out, 4 far end not locked: no answer of the post search came locked, or the check's answer did not), [5] duty loop done, [6] post search done, [11:8] state |
 | 0x02 | DCC_CODE | RO | 16 | [4:0] code in use (the value on `dcc_trim`) |
 | 0x03 | DCC_OVR | RW | 16 | [4:0] override code, and the duty loop's first code |
 | 0x04 | POST_CODE | RO | 0 | [3:0] code in use (the code decoded on `post_therm`) |
 | 0x05 | POST_OVR | RW | 0 | [3:0] override code |
-| 0x06 | FE_CMD | RO | 0x0000 | set by train_seq: [15] req, toggled for each new request, [7:0] slicer offset, 1 mV/LSB |
-| 0x07 | FE_STAT | RW | 0x0000 | written by the far end over the bus: [15] ack (= req of the request answered), [14:0] error count of that window (saturating) |
+| 0x06 | FE_CMD | RO | 0x0000 | set by train_seq: [15:12] request id, one more (mod 16) for each new request and never reset by a start, [7:0] slicer offset, 1 mV/LSB |
+| 0x07 | FE_STAT | RW | 0x0000 | written by the far end over the bus: [15:12] id of the request answered, [11] lock (1: the far end locked on the window it counted), [10:0] error count of that window (saturating at 2047; every symbol of the window when not locked) |
 | 0x08 | MARGIN | RO | 0 | [7:0] margin (mV) found at the chosen code |
 | 0x09 | TRAIN_CYCLES | RO | 0 | word clocks from reset release (or restart) to train_done/train_fail, saturating; definition below |
 | 0x0A | CHK_ERR | RO, write clears | 0 | errors of the PRBS7 checker on the word input, saturating |
@@ -154,7 +158,7 @@ addresses read 0.
 
 - A write of CTRL with bit 1 set at edge m starts training at edge m+1 (whatever
   `train_en` is); the other CTRL bits take the written value at edge m.
-- STATUS[4] and [5] are also set when the part is skipped by its override.
+- STATUS[5] and [6] are also set when the part is skipped by its override.
 - DCC_CODE and POST_CODE show the registered codes on the pins: one word clock
   after the sequencer or an override changes them.
 
@@ -166,32 +170,59 @@ addresses read 0.
 | 1 | duty | duty loop: judge the code (settle, `DUTY_READS` readings, their majority), step or stop at a flip |
 | 2 | duty check, previous | judge the code before the flip again |
 | 3 | duty check, flip | judge the flip code again, compare; a failed check goes back to 1 (retry) or to 9 |
-| 4 | post request | toggle FE_CMD.req for (post code, offset) |
+| 4 | post request | a new FE_CMD id for (post code, offset) |
 | 5 | post wait | wait for the far end's answer |
-| 6 | check request | toggle FE_CMD.req for (best code, its margin) |
+| 6 | check request | a new FE_CMD id for (best code, its margin less `CHECK_GUARD`) |
 | 7 | check wait | wait for the far end's answer |
 | 8 | done | `train_done` held until a restart |
 | 9 | fail | `train_fail` and the cause held until a restart |
 
 ## The far end over the bus
 The far end is a bus master (`model/farend_rnm.sv` in the model; a receiver's
-sideband in a system). It polls FE_CMD; when `req` toggles it waits `FE_SETTLE` = 64
-symbols, counts over `FE_WINDOW` = 256 symbols the symbols whose far-end sample,
+sideband in a system). It polls FE_CMD; when the request id [15:12] changes it waits
+`FE_SETTLE` = 64 symbols, records `FE_WINDOW` = 508 symbols (25 samples a UI, every
+phase), judges the window, counts the symbols whose sample at the window's phase,
 sliced with every threshold moved by +offset and by -offset, does not give the
-expected level both times, and writes FE_STAT = {req, count}. Zero errors at offset
-X means every sample is at least X mV from every threshold. Expected levels come
-from its own self-synchronising PRBS7 checker on the zero-offset decisions. For a
-request's count it samples once a UI at the phase that maximises the smallest eye
-over the counted window itself, thresholds midway between the level means of that
-window (the samples are recorded and sliced after the window); between requests
-it follows the previous window. With the previous window's phase and thresholds
-the sequencer's check of its chosen code at the margin it found failed by a few
-errors, since the margin has less than one STEP of slack
-(`notes/model-farend.md`).
+expected level both times, and writes FE_STAT = {id, lock, count}. Zero errors at
+offset X means every sample is at least X mV from every threshold.
 
-A request is answered when FE_STAT.ack equals FE_CMD.req; the sequencer reads the
-count of that answer. A late answer to an older request never matches, since req
-has toggled since.
+How it judges a window (each window on its own, nothing carried from the one
+before):
+1. Each of the 25 phases on its own decisions: thresholds first at 0 and +-mean|v|
+   of that phase's samples (the middle of four equal levels and the mean magnitude),
+   then three decision-directed passes, each threshold midway between the means of
+   the samples decided at the two levels beside it.
+2. The phase's decisions are aligned with PRBS7 (x^7 + x^6 + 1): every one of the
+   pattern's 127 symbol shifts is tried and the one that agrees with the most
+   decisions kept. The expected level of each symbol is that of the aligned pattern,
+   so a wrong decision does not spoil the labels of the symbols after it, as the
+   earlier self-synchronising checker's did (`notes/model-farend-small-eye.md`).
+3. A phase is locked when at least half of its decisions agree with the aligned
+   pattern (a wrong alignment agrees on about a quarter) and its level means, taken
+   by expected level, are in order. Its thresholds are then midway between those
+   means and its eye the smallest of the three (lowest sample of the upper level
+   minus highest of the lower).
+4. The window's phase is the locked phase of the largest eye; the window is locked
+   when any phase is. A window that did not lock answers lock = 0 with every symbol
+   counted.
+`FE_WINDOW` holds one whole period of what the far end sees (PRBS7's 127 symbols
+against the four mux slots of 1 ns, whose pulses differ: 508 symbols), so two
+windows of one code hold the same patterns and count alike on the noiseless model;
+the earlier 256-symbol window read a code's margin a STEP apart in two windows
+(`notes/logic-bench-margin-ties.md`). Between requests the windows run on and only
+set the far end's reading of phase, eye and lock (the model's `farend_eye_mv`,
+`farend_phase`, `farend_lock`).
+
+The handshake. A request sets the offset and a new id on FE_CMD (one more, mod 16;
+the first after reset is 1, since FE_STAT resets to id 0). The sequencer takes an
+answer only from a write of FE_STAT (the register block flags it for the clock after
+the write) whose id is that of its current request. The id is not reset by a start,
+so the answer to a request of an earlier training (a restart while it was
+outstanding, with or without `dcc_ovr`) carries an older id and is refused; the far
+end then sees the new id and answers it. On the signed-off tree, whose answer was
+only "ack equals req" with a toggle that a restart did not resynchronise, a restart
+with `dcc_ovr` set while a request was outstanding took the old FE_STAT within 4
+clocks (`notes/logic-handshake-late-answer.md`).
 
 ## Training sequence (`train_seq`)
 It starts at the first word clock after reset release when `CTRL.train_en` = 1
@@ -224,20 +255,32 @@ carries PRBS7.
    from `notes/logic-duty-loop-noisy-detector.md`.
 2. Post search (skipped with `CTRL.post_ovr`): best = none; for code c = 0..15:
    set c, request a count at offset = best margin + `STEP` (0 while no code has
-   passed). While it returns 0 errors: best = (c, offset), request again at
-   offset + `STEP`; on errors go to the next code. A code never beats the best by
-   equalling it: of two codes with the same margin the first is kept. An offset
-   that would pass 255 mV ends that code (and the search, when the next start
-   would). No code with 0 errors at offset 0: fail cause 2. Then set the best code
-   and check it at its margin less one `STEP` (at 0 when the margin is 0): 0
-   errors, or fail cause 2. MARGIN holds the best margin. The margin found has
-   under one `STEP` of slack in the window that found it, and another window's
-   worst case may lie a mV or two lower (`notes/logic-bench-margin-ties.md`), so a
-   check at the margin itself failed by a few errors on a code that opens the eye
-   (`notes/logic-train-check-margin.md`). The post code reaches `post_therm` at the same edge as the request's
-   toggle of FE_CMD.req; the far end's `FE_SETTLE` covers the change.
+   passed). While it returns 0 errors with lock = 1: best = (c, offset), request
+   again at offset + `STEP`; on errors, or an answer that is not locked, go to the
+   next code. A code never beats the best by equalling it: of two codes with the
+   same margin the first is kept. An offset that would pass 255 mV ends that code
+   (and the search, when the next start would). No code with 0 errors at offset 0:
+   fail cause 2 when some answer of the search came locked (the eye is closed), else
+   fail cause 4 (the far end never locked: its counts say nothing of the eye). Then
+   set the best code and check it at its margin less `CHECK_GUARD` = 8 mV (at 0 when
+   the margin is smaller): 0 errors and locked, or fail cause 2 (cause 4 when the
+   check's answer is not locked). MARGIN holds the best margin.
+   The guard band. The margin found is the largest multiple of `STEP` that passed,
+   so the eye's edge lies anywhere from it to one `STEP` above; a check at the
+   margin itself has no slack, and a count a fraction of a mV worse fails it: with
+   256-symbol windows the check at the margin failed at ff
+   (`notes/logic-train-check-margin.md`), and the check one STEP below it failed on
+   an easy channel at ff (`notes/logic-train-check-guard.md`). One STEP below leaves
+   0 .. 4 mV of slack; the second STEP covers a count that varies from window to
+   window by up to a STEP (a receiver's noise; the logic bench's case 11 varies it
+   by up to 6 mV and trains). On the model every window is a whole period, so the
+   check's count equals the search's at the same offset; the band costs nothing on
+   an eye that opens (MARGIN keeps the margin found) and fails the check only on a
+   code whose eye shrank by more than 8 mV less its slack (unit bench case recount
+   at 10 mV). The post code reaches `post_therm` at the same edge as the request's
+   new id; the far end's `FE_SETTLE` covers the change.
 3. Time-outs: each far-end request fails with cause 3 when no answer came within
-   `REQ_TIMEOUT` word clocks of its toggle; the whole training fails with cause 3
+   `REQ_TIMEOUT` word clocks of its request; the whole training fails with cause 3
    on its `TRAIN_TIMEOUT`-th word clock (TRAIN_CYCLES then reads `TRAIN_TIMEOUT`).
 
 On success `train_done` = 1, on failure `train_fail` = 1 and STATUS holds the
@@ -256,13 +299,20 @@ in use (for cause 2 that is post code 15, the last one tried).
 - With both overrides set, a start ends at once: `train_done` at the start edge,
   TRAIN_CYCLES = 1.
 - Figures from the unit bench (`tb/rtl_unit_tb.sv`, a duty plant `dd_up` =
-  (code > 12) and a bench far end answering 10 word clocks after each toggle, with
+  (code > 12) and a bench far end answering 10 word clocks after each new request id, with
   fixed margins per code; not the model): nominal case trained in 681 word clocks
   with DCC code 12, post code 8, margin 36 mV in 27 requests; a channel that no code
   opens failed with cause 2 after 16 requests and 527 word clocks; a far end that
   never answers failed with cause 3 after 368; a far end that counts a code
-  visited again (the final check) with 2 mV less margin still trained in 681
-  word clocks, 27 requests (case `recount`); a detector stuck at 1 failed with
+  visited again (the final check) with 2 or 6 mV less margin still trained in 681
+  word clocks, 27 requests (case `recount`: the check at 36 - 8 = 28 mV, the code's
+  margin 37 mV; a check one STEP below, at 32 mV, would fail at 6 mV less), with
+  10 mV less it failed its check, cause 2; a far end whose every answer says not
+  locked failed with cause 4 after 16 requests and 527 word clocks (`nolock`); with `dcc_ovr` set, a far
+  end answering 20 word clocks after each request and a restart while the third
+  request was outstanding, the late answer was refused and the training ended at
+  the post code and margin of the same training without the restart (post 8,
+  36 mV; `stale_at`); a detector stuck at 1 failed with
   cause 1 at code 0 after 703 (the start edge, 62 clocks at the start code 16, 40 at
   each of codes 15 .. 0). Duty plants with deliberate errors: four wrong readings in
   every nine at the two codes either side of the flip give the nominal training
@@ -277,10 +327,50 @@ in use (for cause 2 that is post code 15, the last one tried).
   model/params_tt.txt; `python3 benches/logic.py`): see its case lines; case 8 (a
   detector deciding wrong with probability 0.3 within 1 % of duty of its threshold,
   fixed seed, 200 trainings) prints `noisy_duty_trials` and `noisy_duty_successes`.
+  The run of this page's post search (bench logic, params_tt.txt, the RTL and
+  model of this tree): case 1 nominal train_done in 857 word clocks, DCC 13, post 13,
+  margin 36 mV (the bench's own far end: 36 mV at codes 13 to 15, so the chosen code
+  is the first of the largest, MARGIN its margin); case 14 a far end that never
+  gets the bus: cause 3 after 66 word clocks (the start, the request, `REQ_TIMEOUT`);
+  case 10 restart with `dcc_ovr` and request 5 outstanding: 1 late answer refused,
+  train_done at post 13, 36 mV; case 9 a far end that never locks: cause 4 after
+  353 word clocks (the post search alone); case 11 counts up to 6 mV worse, seeded:
+  train_done at post 14, 36 mV, check at 28 mV; case 12 the 12 dB channel: train_done
+  in 703 word clocks, post 15, margin 8 mV, check at 0 mV, far-end eye 23.8 mV;
+  case 4 closed channel: cause 2 after 615 word clocks.
+
+### Assertions
+`rtl/train_seq.sv` and `rtl/regs.sv` carry immediate assertions in clocked blocks
+inside `ifndef SYNTHESIS` (Yosys's readers and the flow define SYNTHESIS and never
+see them; Verilator with `--assert` and Icarus run them), checked at every rising
+edge while the reset is released:
+- `a_answer_id` (train_seq): an answer is taken only from a write of FE_STAT made
+  after the request and carrying the current request's id;
+- `a_fe_new` (regs): the answer flag is set exactly the clock after a write of
+  FE_STAT, FE_STAT then holds the written value and changes only by a write;
+- `a_state_legal` (train_seq): the state is one of the ten above, and train_done /
+  train_fail agree with states 8 / 9;
+- `a_state_step` (train_seq): every step is one the sequence allows (a start leads
+  to states 1, 4 or 8 only);
+- `a_req_bound`, `a_train_bound` (train_seq): no wait for an answer lasts more than
+  `REQ_TIMEOUT` word clocks, no training more than `TRAIN_TIMEOUT`.
+Each failure prints an error and adds to a count that the benches read (the logic
+bench's case 13 adds it to `failures`; it runs with `+verilator+error+limit`, since
+Verilator stops at the first `$error` otherwise); counts of answers taken, late
+answers refused, FE_STAT writes, edges checked, the longest wait and the longest
+training show that each was reached. Bench logic of this tree: 0 failed; nominal
+run 288 answers taken, 1 late answer refused (case 10), 290 FE_STAT writes,
+82660 edges, longest wait 64 of 64 (case 14's time-out), longest training 1217 of
+8000; the unit bench reaches the training's bound (`TRAIN_TIMEOUT` = 300: the
+longest training 300 of 300, cause 3) and the request's (64 of 64). Yosys's
+generic synthesis of `adsteer_tx` gives the same cell count with the assertion
+blocks and with them cut out of the sources (2152 cells with `read_slang`, 2117
+with `read_verilog -sv`; 2072 and 2064 on the signed-off tree, the difference being
+the request id, the lock and the wider cause).
 
 ## Running the checks
 - `build/venv/bin/python3 -m pytest -q tests/test_rtl.py`: Verilator lint of
-  `rtl/` (`verilator --lint-only -Wall`, clean), and the unit bench in Icarus: the
+  `rtl/` (`verilator --lint-only -Wall`, clean, the assertions included), and the unit bench in Icarus: the
   generator against `prbs7(254)`, the map of 60 words against
   `benches/lanemeas/pam4.py` with the latency above, PRBS7 on `tx_data` in line
   order, register reads and writes, an injected checker error, and the training
@@ -289,5 +379,9 @@ in use (for cause 2 that is post code 15, the last one tried).
   `reset_unknowns = N`, exits non-zero on any X or Z output bit.
 - `tests/faults/logic_duty_step_reversed.patch`: a planted slip in the duty loop's
   step direction, for `patch -p1` on a copy.
+- `tests/faults/logic_handshake_id_ignored.patch`: a planted slip in the handshake
+  (any write of FE_STAT taken as the answer, the id not compared): bench logic's
+  case 10 and the assertions (case 13, 28 failures of `a_answer_id`) fail it,
+  `failures = 31` in a run of this tree with the patch.
 - Yosys reads the RTL with `read_slang` and with `read_verilog -sv`
   (`hierarchy -top adsteer_tx; synth -top adsteer_tx`).

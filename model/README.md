@@ -75,11 +75,18 @@ clock path, whose four DCC copies and detector take this run's sample.
 
 ## The far end's reading of its window
 
-For a request's count the far end takes the phase and the thresholds from the
-counted window itself (recorded, relabelled at that phase, then sliced), not from
-the window before it; between requests its running phase and thresholds follow the
-previous window. With the literal previous window the sequencer's check of its
-chosen code at the margin it found failed by a few errors (`notes/model-farend.md`).
+The far end judges every window of `FE_WINDOW` = 508 symbols (one period of PRBS7
+against the four mux slots) on its own: each of the 25 phases on its own decisions
+(thresholds from 0 and +-mean|v|, three decision-directed passes), those decisions
+aligned with PRBS7 (the best of its 127 shifts) for the expected levels, a phase
+locked when half of its decisions agree with the aligned pattern, the window's phase
+the locked phase of the largest eye; a request's count is made on its own window
+(docs/registers.md, "The far end over the bus"). Nothing is carried from one window
+to the next, so a closed window before does not keep it from locking on a small eye
+(`notes/model-farend-small-eye.md`). The harness prints `farend_lock` beside
+`farend_eye_mv` and `farend_phase`; the far-end trace (`+fe_trace`) has a column
+`locked`. Bench controls of the logic bench (off by default): `lock_off` (a far end
+that never locks) and `vary_mv` (a count that varies from window to window).
 
 ## Figures of the last run
 

@@ -22,3 +22,12 @@ STEP of the largest the bench measured, and MARGIN must lie within one STEP of t
 bench's margin at that code. The restart case asks for the same codes, and accepts
 another post code only when the bench measured both codes at the largest margin and
 MARGIN is unchanged (reported as a tie).
+
+## Since then
+The far end's window is 508 symbols, one whole period (notes/model-farend-small-eye.md,
+docs/registers.md "The far end over the bus"), so two windows of one code hold the
+same patterns and count alike on the noiseless model. Case 1 now asks for equality:
+the chosen code is the first of the largest margin the bench measured and MARGIN is
+its margin (bench logic on params_tt.txt: post 13, 36 mV; the bench's margins of
+codes 13, 14, 15 are 36, 36, 36 mV). A count that varies from window to window, as
+a receiver's noise makes it, is case 11's (up to 6 mV).

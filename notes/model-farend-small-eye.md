@@ -28,9 +28,24 @@ code 13 (5.8 mV played) was still counted with 0 errors after code 12, so the
 history decides; a cold start was not tried at every code.
 
 ## Fix
-None made here (the far end's model and the sequencer are not in this change). What
-would show it: the far end bootstrapping its phase from the largest mean |v| (as at
-start-up) when a window's every eye is negative, then a training rerun at ss on
-`12db`. The transistor lane at tt on 12db gave 12 mV more eye than the model
-(notes/model-channel-12db.md), so the ss failure is on the model and its far end, not
-a transistor result.
+`model/farend_rnm.sv` judges each window on its own, nothing carried from the one
+before (docs/registers.md, "The far end over the bus"): each of the 25 phases on its
+own decisions (thresholds from 0 and +-mean|v|, three decision-directed passes),
+those decisions aligned with PRBS7 (the best of its 127 shifts) so that the expected
+levels come from the pattern and not from decisions that may be wrong, a phase
+locked when half of its decisions agree with the aligned pattern, the window's
+phase the locked phase of the largest eye. The window is 508 symbols (one period of
+the pattern against the four mux slots) instead of 256. FE_STAT carries the lock
+bit (and the request's id), and the sequencer fails with cause 4 (far end not
+locked) when no answer of its search came locked, so "far end not locked" and "eye
+closed" no longer look the same.
+
+With it, on the model (params_tt.txt, the 12 dB response made from its pad figures,
+`benches/model.py` train): the far end locks at every post code of the 12 dB
+channel from code 0 (eye -90 mV, 152 errors of 508) to 15 (eye 23.8 mV); training
+ends train_done at post 15, margin 8 mV, check at 0 mV, 706 word clocks. On the
+closed channel it locks at every code with errors (156 to 248 of 508) and the
+training still ends train_fail cause 2. The nominal channel keeps its codes on
+params_tt.txt (DCC 13, post 13, margin 36 mV, as before). The corners and the
+channel family: `make train-channels`, table in docs/datasheet.md and README.md
+(see notes/logic-train-check-guard.md for the runs of this change).
