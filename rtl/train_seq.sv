@@ -556,7 +556,7 @@ module train_seq #(
 
   assign sva_wait = (state_q == StPostWait) || (state_q == StCheckWait);
 
-  // the successors of each state (a start may lead anywhere a start leads)
+  // the successors of each state; a start goes to the duty loop, the post search or done
   always_comb begin
     unique case (state_q)
       StIdle:      sva_step_ok = (state_d == StIdle);

@@ -232,7 +232,7 @@ def status(done, fail, cause, duty, post, state):
     return (state << 8) | (post << 6) | (duty << 5) | (cause << 2) | (fail << 1) | done
 
 
-def test_status_helper_known_answers():
+def test_status_word_known_answers():
     assert status(1, 0, 0, 1, 1, 8) == 0x0861
     assert status(0, 1, 4, 1, 0, 9) == 0x0932     # cause 4 needs the third cause bit
     assert status(0, 1, 3, 0, 0, 9) == 0x090E
