@@ -414,7 +414,7 @@ eye at post 15 reads 13.2 mV against the played 11.6 mV, so the 4 mV margin is
 the eye's own (the next STEP, 8 mV, would need about a 16 mV eye). The codes and margins
 are those of the signed-off tree at every corner and channel; the trainings are
 longer (860 against 723 word clocks on the nominal channel at tt) since each far-end
-count now takes 22 word clocks (a 508-symbol window) instead of about 12. This table is
+request now takes 22 word clocks (a 508-symbol window) instead of about 12. This table is
 from `make train-channels` on this tree (2026-12-20; docs/datasheet.md still holds
 the earlier run's until it is regenerated from the next whole sign-off).
 The transistor lane on the 12 dB ladder at tt (`make lane-channel

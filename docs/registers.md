@@ -79,8 +79,8 @@ defaults (the start code 62).
 The far end's own constants (not RTL parameters): `FE_SETTLE` = 64 symbols and
 `FE_WINDOW` = 508 symbols (one period of PRBS7's 127 symbols against the four mux
 slots), 572 symbols together, 17.9 word clocks; with the far end's poll and its
-write an answer comes 22 word clocks after the request on the model, well inside
-`REQ_TIMEOUT`.
+write the sequencer waits 21 word clocks for an answer on the model (a request every
+22), well inside `REQ_TIMEOUT`.
 
 ## Reset and clocks
 - `rst_n` low clears every word-domain flop at once. The word domain leaves reset

@@ -24,7 +24,7 @@ looked like a fresh answer.
   (`fe_new_o`); the sequencer takes an answer only from such a write whose id is
   that of its current request. A late answer carries an older id and is refused;
   the far end then sees the new id and answers it (it serves one request at a time:
-  the new request waits for the old window, 22 word clocks at most on the model,
+  the new request waits for the old window, 21 word clocks at most on the model,
   inside REQ_TIMEOUT).
 - Assertions (`ifndef SYNTHESIS`): `a_answer_id` in train_seq (an answer taken only
   from a fresh write with the current id), `a_fe_new` in regs (the flag follows
@@ -45,3 +45,12 @@ looked like a fresh answer.
   `tests/faults/logic_handshake_id_ignored.patch` (the id compare removed) makes
   case 10 (train_fail cause 2, post 13 at 40 mV) and case 13 (28 assertion failures)
   fail: `failures = 31`.
+
+## Cost
+Bench flow (`make flow`, the stock OpenROAD flow, sky130hd) on this tree: 1972 cells
+(1919 before), core 49153 um2 (47746), 410 clock pins (404: the id's three more
+bits, the lock seen, the cause's third bit, the answer flag), logic power 7.23 mW
+(7.06); route violations 0; setup / hold slack +1.020 / +0.136 ns at the slow
+corner (+1.089 / +0.176 before), +2.619 / +0.087 ns at the fast (+2.618 / +0.110).
+Yosys's generic synthesis counts the same cells with and without the assertion
+blocks.

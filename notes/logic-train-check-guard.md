@@ -53,7 +53,7 @@ ISI patterns spread widely. And an answer carried only a count: "locked, errors"
   ss_1v71_85C 820, 17 / 14, 36 mV, flagged 1 (578); ff_1v89_0C 780, 15 / 12, 36 mV,
   flagged 1 (538). The codes are those of the signed-off tree (13 / 13, 17 / 14,
   15 / 12, margin 36 mV at each); the trainings are longer (723 / 659 / 610 there)
-  since a count now takes 22 word clocks instead of about 12.
+  since a request now takes 22 word clocks instead of about 12.
 - `make train-channels` (the same netlist, 2026-12-20): every channel and corner
   ends with the signed-off tree's codes and margins; the 12 dB ladder train_done at
   post 15 with 8 / 4 / 12 mV (tt / ss / ff), the check at 0 / 0 / 4 mV; the closed
