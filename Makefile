@@ -25,7 +25,7 @@ MAGICRC = $$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc
 .PHONY: help setup test unit signoff layout extract layout-png datasheet lane lane-dcc model levels taps rtl logic energy channel blocks sweep-post sweep-cross clean
 
 help:            ## this list
-	@grep -E '^[a-z-]+:.*## ' $(MAKEFILE_LIST) | sed -e 's/:.*## /\t/' | expand -t 17
+	@grep -E '^[a-z0-9-]+:.*## ' $(MAKEFILE_LIST) | sed -e 's/:.*## /\t/' | expand -t 17
 
 setup: $(PY)     ## the Python environment (numpy, matplotlib, pytest), once
 
@@ -89,7 +89,7 @@ dutylane: $(PY) $(XDEP)  ## bench dutylane at CORNER with DUTY (45 or 55, defaul
 serpath: $(PY)   ## serpath_tb at CORNER (one ser4 into four retimers, schematics): the retimers' setup and hold limits that the README sets beside bench dutylane's margins (16 to 18 min of one core); build/serpath/CORNER
 	$(PY) benches/serpath.py --corner $(CORNER)
 
-model: $(PY) $(XDEP)     ## bench model at CORNER: block simulations, then the logic trains on the model (a few minutes)
+model: $(PY) $(XDEP)     ## bench model at CORNER: block simulations, then the logic trains on the model on the nominal, the closed and the 12 dB channel (a few minutes)
 	$(PY) benches/lane.py model --corner $(CORNER) $(XTX)
 
 .PHONY: ber
@@ -132,8 +132,8 @@ blocks: $(PY)    ## every block bench at CORNER, one after another (half an hour
 	@set -e; for d in benches/blocks/*_tb.sp; do echo "== $$d"; \
 	  $(PY) benches/run_block.py $$d $(CORNER); done
 
-.PHONY: train-channels lane-channel
-CHANNEL ?= 12db
+.PHONY: train-channels lane-channel lane12
+CHANNEL ?= 4db
 train-channels: $(PY) $(XDEP) ## the channel family written and checked (build/channels), then at each corner the model's block simulations and the logic trains on the model on each channel; build/train_channels/table.md, docs/training_channels_tt.png (about 6 min, one core)
 	$(PY) benches/channel/channel_family.py --dir build/channels
 	@rc=0; for c in $(CORNERS); do echo "== $$c"; \
@@ -141,10 +141,14 @@ train-channels: $(PY) $(XDEP) ## the channel family written and checked (build/c
 	$(PY) benches/train_channels.py table || rc=1; \
 	$(PY) benches/train_channels.py plot || rc=1; exit $$rc
 
-lane-channel: $(PY) $(XDEP) ## the whole transistor lane at CORNER on family channel CHANNEL (default 12db) at the codes the logic finds on the model there, its far-end eye PNG (about 16 min, one core)
+lane-channel: $(PY) $(XDEP) ## the whole transistor lane at CORNER on family channel CHANNEL (default 4db; 12db is make lane12) at the codes the logic finds on the model there, its far-end eye PNG (about 16 min, one core)
+	@test "$(CHANNEL)" != 12db || { echo "make lane-channel: the 12 dB channel is bench lane12's: make lane12" >&2; exit 1; }
 	$(PY) benches/lane.py lane --corner $(CORNER) --channel $(CHANNEL) $(XTX) \
 	  --dir build/lane-channel/$(CORNER)_$(CHANNEL)$(if $(EXTRACTED),_extracted) \
 	  --plot docs/eye_$(CORNER)_$(CHANNEL).png
+
+lane12: $(PY) $(XDEP)    ## bench lane12 at CORNER outside signoff: block simulations, training on the model on the 12 dB channel, the whole transistor lane on it at the codes found, its far-end eye PNG (about 17 min, one core); build/lane12/CORNER
+	$(PY) benches/lane.py lane12 --corner $(CORNER) $(XTX) --plot docs/eye_$(CORNER)_12db.png
 
 clean:           ## remove build/
 	rm -rf build

@@ -2,13 +2,15 @@
 
     python3 benches/lane.py model                     # bench model, under signoff
     python3 benches/lane.py lane                      # bench lane, under signoff
+    python3 benches/lane.py lane12                    # bench lane12, under signoff
     python3 benches/lane.py lane --corner tt_1v80_25C  # outside signoff, build/lane/CORNER
     python3 benches/lane.py lane --corner C --dcc 16 --post 12   # at given codes, no training
     python3 benches/lane.py lane --standin             # whole-transmitter stand-in (tests)
     python3 benches/lane.py lane --frontend-standin    # transistor output stage and bias only
     python3 benches/lane.py lane --dir D --remeasure   # measure and plot the wave of an earlier run in D
     python3 benches/lane.py lane --corner C --extracted build/extracted/txout.spice   # drawn txout
-    python3 benches/lane.py lane --corner C --channel 12db   # another channel of the family
+    python3 benches/lane.py lane --corner C --channel 4db    # another channel of the family
+    python3 benches/lane.py lane12 --corner C          # bench lane12 outside signoff, build/lane12/CORNER
 
 Each mode reads as inputs, deck, simulate, measure, report.
 
@@ -31,6 +33,18 @@ on the same cells, the real RTL trains on the real-number model with their
 parameters, and the codes it found (DCC trim, post tap) are printed with the
 word clocks it took (model.train_cycles) and whether it flagged the closed
 channel (model.closed_channel_flagged).
+
+Bench model also trains the logic on the 12 dB channel (LANE12_CHANNEL, the
+nominal line 1.5 x as long): the generator writes that member into the run
+folder (channel_12db.sp), the model stage adds its step response through the
+same deck as the nominal channel's, and the logic trains on the model on it with
+the same block simulations. train_12db_done is 1 when that training ended in
+train_done, 0 when it ended in train_fail (the logic's own time-out is a
+train_fail, cause 3); beside it, with no row, the codes it left and its fail
+cause (dcc_code_12db, post_code_12db, fail_cause_12db, margin_12db_mv,
+train_cycles_12db). A run that printed no verdict (a figure missing, both bits
+set, the harness's limit reached with the logic still training) fails the
+bench, as does a crash: no 0 is printed for a training that did not run.
 
 Lane (mode lane). One ngspice deck: models, the cell netlist (txout among its
 cells), spice/lane.sp, the channel and the far end, the bench sources; the lane runs
@@ -62,11 +76,20 @@ its far-end wave is measured by the same eye code. The figures are printed and
 written to figures.txt beside the wave; the script exits non-zero when ngspice
 fails or anything it needs cannot be read.
 
+Bench lane12 (mode lane12) is mode lane on the 12 dB channel, LANE12_CHANNEL, under
+signoff too: the logic trains on the model on that channel at the corner (its figures
+carry train_nominal()'s names: dcc_code, post_code, train_done, ...), the whole
+transistor lane runs on it at the codes found, and the model plays the same bits on it
+(model_error_pct). Its figures are bench lane's. Outside signoff its run folder is
+build/lane12/CORNER (with _extracted, _standin, ... as for mode lane); every option of
+mode lane but --channel applies.
+
 The channel (--channel NAME, outside signoff only). By default the lane deck and the
 model stage use the nominal channel, benches/channel/channel.sp. With --channel NAME,
 a member of benches/channel/channel_gen.py's FAMILY (4db, nominal, 12db, step60,
 closed), the generator writes that member into the run folder (channel_NAME.sp, the
-same subcircuit `channel`); the lane deck includes it in place of channel.sp, the model
+same subcircuit `channel`, checked before use: channel_sp_checked()); the lane deck
+includes it in place of channel.sp, the model
 stage adds its step response (model.add_channel()) and the logic trains on the model
 on that channel (so the lane runs at the codes found there), and the model plays the
 lane's bits on it. Nothing else changes; the run folder's name ends in _NAME.
@@ -136,6 +159,9 @@ TAIL = 3e-9               # s simulated after the compared window
 TSTEP_MAX = 8e-12         # s, largest transient step
 TIMING_FROM = 8e-9        # s, retimer setup / hold measured from here to the end
 R_FAREND = 50.0           # ohm, each far-end termination resistor (benches/farend.sp)
+# The 12 dB member of the channel family (benches/channel/channel_gen.py FAMILY, the
+# nominal line 1.5 x as long): bench lane12's channel and bench model's train_12db_done.
+LANE12_CHANNEL = "12db"
 
 
 def pulse(name, node, v, t0, period, duty=0.5):
@@ -456,9 +482,12 @@ def inputs(a):
                    f"{kind}, from $SIGNOFF_NETLIST")
     corner = a.corner or "tt_1v80_25C"
     channel = getattr(a, "channel", None)
+    # bench lane12's folder is its own; its channel is in its name, not the folder's
+    lane12 = getattr(a, "mode", None) == "lane12"
     tag = ("_standin" if a.standin else "_frontend" if a.frontend_standin else "") + (
-        "_extracted" if a.extracted else "") + (f"_{channel}" if channel else "")
-    work = os.path.abspath(a.dir or os.path.join(ROOT, "build", "lane", corner + tag))
+        "_extracted" if a.extracted else "") + (f"_{channel}" if channel and not lane12 else "")
+    work = os.path.abspath(a.dir or os.path.join(ROOT, "build", "lane12" if lane12 else "lane",
+                                                 corner + tag))
     os.makedirs(work, exist_ok=True)
     header = os.path.join(work, "header.spice")
     if not a.remeasure:
@@ -480,67 +509,133 @@ def inputs(a):
     return Run(corner, corners.CORNERS[corner][1], header, netlist, work, False, kind)
 
 
-def channel_netlist(run, name):
-    """--channel NAME: the family member written into the run folder; its path."""
-    import model as rnm
-    path = os.path.join(run.work, f"channel_{name}.sp")
-    rnm.family_channel_sp(name, path)
+CHANNEL_PORTS = ("np", "nn", "fp", "fn", "vss")   # subcircuit channel's, as the decks connect it
+
+
+def channel_sp_checked(path, name):
+    """path, once the channel netlist there is read: its subcircuits each closed by
+    `.ends` before the next begins, one of them `.subckt channel np nn fp fn vss`
+    (the ports the lane deck and the model's step-response deck connect; parameters
+    may follow) with at least one element inside. Raises ValueError on a missing,
+    empty or garbled file, so that no deck runs on a channel that is not there."""
+    try:
+        with open(path) as f:
+            lines = [l.split() for l in f if l.strip() and not l.lstrip().startswith("*")]
+    except OSError as e:
+        raise ValueError(f"channel {name}: cannot read {path}: {e}") from e
+    inside, found = None, 0
+    for t in lines:
+        key = t[0].lower()
+        if key == ".subckt":
+            if inside is not None or len(t) < 2:
+                raise ValueError(f"channel {name}: {path}: a .subckt inside another or unnamed")
+            inside, body = t[1], 0
+            if t[1] == "channel":
+                ports = tuple(x for x in t[2:] if x.lower() != "params:" and "=" not in x)
+                if ports != CHANNEL_PORTS:
+                    raise ValueError(f"channel {name}: {path}: subcircuit channel has ports "
+                                     f"{' '.join(ports)}, not {' '.join(CHANNEL_PORTS)}")
+                found += 1
+        elif key == ".ends":
+            if inside is None:
+                raise ValueError(f"channel {name}: {path}: .ends outside a subcircuit")
+            if inside == "channel" and body == 0:
+                raise ValueError(f"channel {name}: {path}: subcircuit channel is empty")
+            inside = None
+        elif inside is not None and not key.startswith((".", "+")):
+            body += 1
+    if inside is not None:
+        raise ValueError(f"channel {name}: {path}: subcircuit {inside} is not closed by .ends")
+    if found != 1:
+        raise ValueError(f"channel {name}: {path} holds {found} subcircuits channel, not one")
     return path
 
 
-def model_stage(run, closed, channel=None, channel_sp=None):
+def channel_netlist(run, name):
+    """A member of the channel family (--channel NAME, bench lane12, bench model's
+    12 dB training): written into the run folder by the generator and checked
+    (channel_sp_checked()); its path. Raises ValueError when it cannot be written
+    or read back."""
+    import model as rnm
+    path = os.path.join(run.work, f"channel_{name}.sp")
+    if os.path.exists(path):
+        os.remove(path)
+    try:
+        rnm.family_channel_sp(name, path)
+    except (KeyError, OSError) as e:
+        raise ValueError(f"channel {name}: the generator wrote no netlist: {e}") from e
+    return channel_sp_checked(path, name)
+
+
+def model_stage(run, closed, channel=None, channel_sp=None, train_12db=False):
     """Block simulations at the corner on the same cells, then the real RTL trains
     on the model: the nominal channel (or with channel the family member of that name,
-    whose netlist is channel_sp), and with closed the channel that no code
-    opens. Returns (model module, executable, params path, figures, comment lines,
-    params)."""
+    whose netlist is channel_sp), with closed the channel that no code opens, and
+    with train_12db the 12 dB channel as well (train_12db_done and its codes,
+    train_on_channel()). Returns (model module, executable, params path, figures,
+    comment lines, params)."""
     import model as rnm
     mdir = os.path.join(run.work, "model")
     say(f"block simulations for the model at {run.corner} (in {mdir})")
     p = rnm.all_params(run.header, run.netlist, run.vdd, mdir)
-    if channel:
-        say(f"the step response of channel {channel} for the model")
-        rnm.add_channel(p, channel, channel_sp, os.path.join(mdir, "char"))
-        return _model_stage_channel(rnm, run, mdir, p, channel, closed)
+    extra = [(channel, channel_sp)] if channel else []
+    if train_12db and channel != LANE12_CHANNEL:
+        extra.append((LANE12_CHANNEL, channel_netlist(run, LANE12_CHANNEL)))
+    for name, sp in extra:
+        say(f"the step response of channel {name} for the model")
+        rnm.add_channel(p, name, sp, os.path.join(mdir, "char"))
     params_path = os.path.join(mdir, "params.txt")
-    rnm.write_params(p, params_path, f"model parameters of {run.corner}, written by "
-                     "benches/lane.py from this run's block simulations")
+    rnm.write_params(p, params_path, f"model parameters of {run.corner}"
+                     + "".join(f" with channel {n}" for n, _ in extra)
+                     + ", written by benches/lane.py from this run's block simulations")
     say("building the model and the logic (Verilator)")
     exe = rnm.build(os.path.join(mdir, "obj"))
-    say("the logic trains on the model: nominal channel")
-    figs, lines = rnm.train_nominal(exe, params_path, os.path.join(mdir, "train"), run.corner)
+    if channel:
+        # the figures carry train_nominal()'s names, from the run on that channel
+        f, lines = train_on_channel(rnm, exe, params_path, mdir, run.corner, channel)
+        figs = {k: f[k] for k in ("train_cycles", "dcc_code", "post_code", "margin_mv",
+                                  "train_done", "train_fail", "fail_cause")}
+    else:
+        say("the logic trains on the model: nominal channel")
+        figs, lines = rnm.train_nominal(exe, params_path, os.path.join(mdir, "train"),
+                                        run.corner)
     if closed:
         say("the logic trains on the model: the closed channel")
         f, l = rnm.train_closed(exe, params_path, p, os.path.join(mdir, "closed"))
         figs.update(f)
         lines += l
+    if train_12db:
+        f, l = train_on_channel(rnm, exe, params_path, mdir, run.corner, LANE12_CHANNEL)
+        figs.update(train_12db_figures(f))
+        lines += l
     return rnm, exe, params_path, figs, lines, p
 
 
-def _model_stage_channel(rnm, run, mdir, p, channel, closed):
-    """model_stage() on a named channel: the logic trains on the model on it; the
-    figures carry the names of train_nominal()'s (train_cycles, dcc_code, post_code,
-    margin_mv, train_done, train_fail, fail_cause), from the run on that channel."""
-    params_path = os.path.join(mdir, "params.txt")
-    rnm.write_params(p, params_path, f"model parameters of {run.corner} with channel {channel}, "
-                     "written by benches/lane.py from this run's block simulations")
-    say("building the model and the logic (Verilator)")
-    exe = rnm.build(os.path.join(mdir, "obj"))
+def train_on_channel(rnm, exe, params_path, mdir, corner, channel):
+    """The logic trains on the model on the named channel (its response already in
+    the params): (model.channel_train_figures(), comment lines). Raises
+    model.ModelError on a run that did not train."""
     say(f"the logic trains on the model: channel {channel}")
-    r = rnm.train_channel(exe, params_path, os.path.join(mdir, f"train_{channel}"), channel)
-    figs = {k: int(r[k]) for k in ("train_cycles", "dcc_code", "post_code", "margin_mv",
-                                   "train_done", "train_fail", "fail_cause")}
-    lines = [f"# train on channel {channel} ({run.corner}): "
+    wd = os.path.join(mdir, f"train_{channel}")
+    r = rnm.train_channel(exe, params_path, wd, channel)
+    f = rnm.channel_train_figures(r, channel, wd)
+    lines = [f"# train on channel {channel} ({corner}): "
              + ", ".join(f"{k} {int(r[k])}" for k in ("train_done", "train_fail", "fail_cause",
                                                        "dcc_code", "post_code", "margin_mv",
                                                        "train_cycles", "train_timed_out"))
              + f"; traces {r['trace']}, {r['fe_trace']}"]
-    if closed:
-        say("the logic trains on the model: the closed channel")
-        f, l = rnm.train_closed(exe, params_path, p, os.path.join(mdir, "closed"))
-        figs.update(f)
-        lines += l
-    return rnm, exe, params_path, figs, lines, p
+    return f, lines
+
+
+def train_12db_figures(f):
+    """Bench model's figures of its training on the 12 dB channel, from
+    model.channel_train_figures()'s f: train_12db_done (1 on train_done, 0 on
+    train_fail, whatever its cause) and, with no row, the codes the logic left, its
+    fail cause, its margin and its word clocks."""
+    return {"train_12db_done": 1 if f["train_done"] else 0,
+            "dcc_code_12db": f["dcc_code"], "post_code_12db": f["post_code"],
+            "fail_cause_12db": f["fail_cause"], "margin_12db_mv": f["margin_mv"],
+            "train_cycles_12db": f["train_cycles"]}
 
 
 def figures_of(path):
@@ -567,7 +662,7 @@ def model_lines(figs, lines):
 
 def main():
     ap = argparse.ArgumentParser()
-    ap.add_argument("mode", choices=["lane", "model", "duty", "dutylane"])
+    ap.add_argument("mode", choices=["lane", "lane12", "model", "duty", "dutylane"])
     ap.add_argument("--duty", type=float, default=None,
                     help="duty and dutylane modes outside signoff: injected duty of the "
                          "1 GHz phases, %%")
@@ -591,6 +686,12 @@ def main():
                          "(benches/channel/channel_gen.py FAMILY) in the lane deck and the "
                          "model stage in place of the nominal channel")
     a = ap.parse_args()
+    if a.mode == "lane12":
+        # bench lane12: mode lane on the 12 dB channel, under signoff too
+        if a.channel:
+            sys.exit(f"lane bench: bench lane12 runs on channel {LANE12_CHANNEL}; --channel is "
+                     "for mode lane")
+        a.channel = LANE12_CHANNEL
     if a.channel:
         sys.path.insert(0, os.path.join(HERE, "channel"))
         import channel_gen
@@ -623,12 +724,15 @@ def main():
         return
     if run.signoff and (a.post is not None or a.dcc is not None):
         sys.exit("lane bench: under signoff the codes come from the logic, not from options")
-    if run.signoff and a.channel:
-        sys.exit("lane bench: under signoff the channel is the nominal one; --channel is for "
-                 "runs outside it")
+    if run.signoff and a.channel and a.mode != "lane12":
+        sys.exit("lane bench: under signoff the channel is the nominal one (bench lane12's the "
+                 f"{LANE12_CHANNEL} one); --channel is for runs outside it")
     if a.mode == "duty" and a.channel:
         sys.exit("lane bench: bench duty runs on the nominal channel; --channel is for lane and model")
-    channel_sp = channel_netlist(run, a.channel) if a.channel else None
+    try:
+        channel_sp = channel_netlist(run, a.channel) if a.channel else None
+    except ValueError as e:
+        sys.exit(f"lane bench: {e}")
     if a.mode == "duty":
         duty_bench(run, a)
         return
@@ -641,8 +745,9 @@ def main():
         import model as rnm
         try:
             trained = model_stage(run, closed=(a.mode == "model"), channel=a.channel,
-                                  channel_sp=channel_sp)
-        except (spicerun.SpiceError, rnm.ModelError, eye.EyeError, spicedata.DataError) as e:
+                                  channel_sp=channel_sp, train_12db=(a.mode == "model"))
+        except (spicerun.SpiceError, rnm.ModelError, eye.EyeError, spicedata.DataError,
+                ValueError) as e:
             sys.exit(f"lane bench: the model stage failed: {e}")
         lines += model_lines(trained[3], trained[4])
         if a.mode == "model":
@@ -722,7 +827,7 @@ def main():
     report(lines, run, "figures_remeasured.txt" if a.remeasure else "figures.txt")
     if a.plot:
         kind = "stand-in transmitter" if a.standin else f"transistor lane, txout {run.txout}"
-        plot_eye(r, a.plot, f"far-end eye, bench lane, {run.corner}, DCC code {dcc}, post-tap code {post}\n"
+        plot_eye(r, a.plot, f"far-end eye, bench {a.mode}, {run.corner}, DCC code {dcc}, post-tap code {post}\n"
                  + (f"channel {a.channel}; " if a.channel else "")
                  + f"{kind}; {r['bits']} bits, {r['errors']} errors")
 

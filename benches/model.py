@@ -45,7 +45,9 @@ What it does:
   train_channel(exe, params_path, workdir, name)
       a named member of the channel family (benches/channel/channel_gen.py FAMILY):
       its netlist, its response through the same step-response deck (params entry
-      resp_NAME_file, which the model's +channel=NAME reads), and training on it.
+      resp_NAME_file, which the model's +channel=NAME reads), and training on it;
+      channel_train_figures(r, name, workdir) reads that training's verdict and
+      codes, and raises on a run that did not train (benches lane12 and model).
 
 Sources of the equations are cited where they are used; the technique follows
 "Design of a DAC-based Cryo-CMOS 51.2 Gb/s PAM4 Wireline Transmitter" (N. Fakkel,
@@ -319,6 +321,33 @@ def train_channel(exe, params_path, workdir, channel, duty_in_pct=50.0):
     dcc_code, post_code, margin_mv, train_cycles, train_timed_out, ...) and the two
     trace files, unchanged; nothing is replaced by a time-out count here."""
     return run(exe, params_path, "train", workdir, channel=channel, duty_in_pct=duty_in_pct)
+
+
+CHANNEL_NEED = ("train_done", "train_fail", "fail_cause", "dcc_code", "post_code", "margin_mv",
+                "train_cycles", "train_timed_out")
+
+
+def channel_train_figures(r, channel, workdir):
+    """{train_done, train_fail, fail_cause, dcc_code, post_code, margin_mv,
+    train_cycles} (integers) of a train run on the channel named 'channel' (its
+    figures r, train_channel()'s). Training has ended when the logic set train_done
+    or train_fail (its own time-out is train_fail, fail cause 3). Anything else
+    raises ModelError, so that no verdict is given for a run that did not train: a
+    figure missing from the report, train_done and train_fail both set, or the
+    harness's word-clock limit reached with the logic still training."""
+    miss = [k for k in CHANNEL_NEED if k not in r]
+    if miss:
+        raise ModelError(f"training on channel {channel}: the model run printed no "
+                         + ", ".join(miss) + f"; log {workdir}/run.log")
+    figs = {k: int(r[k]) for k in CHANNEL_NEED if k != "train_timed_out"}
+    if figs["train_done"] and figs["train_fail"]:
+        raise ModelError(f"training on channel {channel}: both train_done and train_fail set; "
+                         f"log {workdir}/run.log")
+    if r["train_timed_out"] or not (figs["train_done"] or figs["train_fail"]):
+        raise ModelError(f"training on channel {channel}: the model run ended after "
+                         f"{figs['train_cycles']} word clocks with the logic still training (no "
+                         f"train_done, no train_fail): no verdict; log {workdir}/run.log")
+    return figs
 
 
 # ---- measurements of the characterisation ---------------------------------------
