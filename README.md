@@ -118,6 +118,11 @@ time-out count).
 | `em_density` | at most 50 % | - | - | - | not measured | - |
 <!-- end of the results table -->
 
+Built after that run: bench model's `train_12db_done` and bench lane12 (the rows
+`train_12db`, `lane12_errors`, `lane12_bits`, `model_agreement_12db`). Their figures
+from `signoff sim` runs of this tree are in the training section below; the table
+above stays the whole run's.
+
 ### The output stage drawn
 
 `layout/txout.tcl` draws the output stage (four `cmlmux4`, three `icell`
@@ -328,7 +333,10 @@ once, metal 1 derated at global route and no final GDS merge (every flow
 figure unchanged); bench rlm of
 `signoff/txout.toml` on the extraction with its fingers merged (rlm within
 0.003 %). Tried and left out: ngspice's HSPICE mode and device bypass
-(`notes/sim-hspice-mode.md`).
+(`notes/sim-hspice-mode.md`). Built after that run, bench lane12 adds one whole
+lane run, at tt alone (the corner of its rows): 469 CPU s with nothing beside it
+(the lane deck 369 s), about 8 core-minutes; bench model's 12 dB training adds a
+channel deck and a model run of a few seconds a corner.
 
 ### Duty correction, the model and the training
 
@@ -411,13 +419,25 @@ tt / ss / ff); at ss the final check now asks one STEP below the margin found
 margin itself ended in train_fail. The model's far end still does not acquire
 an eye of about 12 mV or less once the windows before were closed
 (`notes/model-farend-small-eye.md`; not mended): the 4 mV margin at ss is that
-limit. The transistor lane on the 12 dB ladder at tt (`make lane-channel
-CHANNEL=12db`, extracted output stage, DCC 15 / post 15; 16 min) was run on an
-earlier tree, before the DCC, detector, pulse generator, retimer and output
-stage changes of this tree, and not again: it carried 256 bits with 0 errors,
-smallest eye 34.3 mV, 0.30 UI; the model on the same bits gave 22.2 mV, 35.3 %
-low (`notes/model-channel-12db.md`; the cause is not isolated). Its plot below
-is of that run.
+limit.
+
+Bench model now trains on the 12 dB ladder too (`train_12db_done`, with the codes and
+fail cause beside it), and bench lane12 runs the whole transistor lane on it; run in
+this tree after the CI run above, each with `signoff sim` (output stage extracted,
+capacitance only, from `$SIGNOFF_NETLIST`; the other blocks schematic):
+
+| run | training on 12db (model) | DCC / post | transistor lane: bits / errors | smallest eye, width | model on the same bits | model_error_pct |
+|---|---|---|---|---|---|---|
+| bench model, tt_1v80_25C | train_done, 629 word clocks, margin 8 mV | 13 / 15 | - | - | - | - |
+| bench model, ss_1v71_85C | train_done, 593 word clocks, margin 4 mV | 17 / 15 | - | - | - | - |
+| bench model, ff_1v89_0C | train_done, 558 word clocks, margin 12 mV | 15 / 15 | - | - | - | - |
+| bench lane12, tt_1v80_25C (its rows' one corner; 7 min 56 s, 469 CPU s) | train_done, 629 word clocks, margin 8 mV | 13 / 15 | 256 / 0 | 32.1 mV (47.1 / 35.2 / 32.1), 0.32 UI | 23.6 mV, 0.24 UI | 26.64 (over the 20 of `model_agreement_12db`) |
+
+Rows `train_12db` (every corner), `lane12_errors` and `lane12_bits` are met in these
+runs; `model_agreement_12db` is missed and stays in `signoff/pending`: the model is
+8.5 mV low on the 12 dB line, most of it in the outer levels
+(`notes/model-channel-12db.md`; the cause is not isolated). `make lane12` runs the
+bench outside signoff and draws the plot below, which is of the bench lane12 run above.
 
 ![training across the channel family, tt](docs/training_channels_tt.png)
 ![far-end eye on the 12 dB ladder, tt](docs/eye_tt_1v80_25C_12db.png)
@@ -517,9 +537,9 @@ bench lane's own waves), and the channel's loss (`make channel`):
   not a measured rate (`notes/ber.md`).
 - The model agrees with the transistors within 3.0 / 7.4 / 10.3 % (ff / tt / ss)
   on the nominal channel in the CI run (16.2 % in bench dutylane at ss with 55 %
-  injected, not a row), but not on the 12 dB ladder of the channel family (35 %,
-  an earlier tree), and its far end does not lock on eyes of about 12 mV or less
-  (the training section above).
+  injected, not a row), but not on the 12 dB ladder of the channel family (26.64 %
+  in bench lane12 at tt, `signoff sim`, after the CI run), and its far end does not
+  lock on eyes of about 12 mV or less (the training section above).
 - The supply mesh's drop is computed from the drawn geometry and the LEF's sheet
   resistances (`make ground-drop`), not simulated: the extraction holds no wire
   resistance, so no bench sees it.
@@ -561,7 +581,7 @@ command `signoff` on PATH):
 
 Each sets up its own Python environment (`build/venv`, from `requirements.txt`)
 on first use. `.ci/run` installs the system packages it needs and calls
-`make test`. `make help` lists every target; `make model`, `make logic`, `make
+`make test`. `make help` lists every target; `make model`, `make lane12`, `make logic`, `make
 levels`, `make taps`, `make rtl`, `make energy` run one part at `CORNER`, on the
 extracted output stage (`EXTRACTED=` empty runs its schematic); `make layout`,
 `make extract` and `make layout-png` draw it, extract it and plot it.
@@ -574,7 +594,7 @@ extracted output stage (`EXTRACTED=` empty runs its schematic); `make layout`,
 | `layout/` | `txout.tcl`: the output stage drawn in Magic (its header gives the floor plan and the rules used), and the supply network it writes beside the drawing; `ground_drop.py`, the worst source offset from that network (`make ground-drop`); `make layout` writes `build/layout/` |
 | `rtl/` | the logic: `adsteer_tx` (top), `pam4_map`, `prbs7`, `regs`, `train_seq`; pins, registers and training in `docs/registers.md` |
 | `model/` | one real-number SystemVerilog model a block (`BLOCK_rnm.sv`), `channel_rnm.sv`, `farend_rnm.sv`, the harness `tb_rnm.sv`, the typical-corner parameters `params_tt.txt` (generated by `benches/model.py --write-typical`), the energy budget `energy.py` |
-| `benches/` | `lane.py` (benches model, lane, duty and dutylane), `model.py` (the model's block simulations and driver), `serpath.py` (serpath_tb's retimer limits at a corner, `make serpath`), `txout_bench.py` (levels, taps, and bench rlm of `signoff/txout.toml`: the deck `txout_rlm.sp`, its generator and its run on the extraction with merged fingers), `clockpath.py` (the duty deck), `logic.py` (bench logic), `spicerun.py` (the one ngspice runner), `config.py` (cells, corners, the netlist a run includes), `mergefingers.py` (the extraction's parallel fingers merged), `channel/` (the channel's generator, netlist, ac deck and pulse check), `farend.sp`, `lanemeas/` (PRBS, PAM4 map, slicer and eye, levels, timing, energy, swing and edges), `blocks/` (a bench deck a block) |
+| `benches/` | `lane.py` (benches model, lane, lane12, duty and dutylane), `model.py` (the model's block simulations and driver), `serpath.py` (serpath_tb's retimer limits at a corner, `make serpath`), `txout_bench.py` (levels, taps, and bench rlm of `signoff/txout.toml`: the deck `txout_rlm.sp`, its generator and its run on the extraction with merged fingers), `clockpath.py` (the duty deck), `logic.py` (bench logic), `spicerun.py` (the one ngspice runner), `config.py` (cells, corners, the netlist a run includes), `mergefingers.py` (the extraction's parallel fingers merged), `channel/` (the channel's generator, netlist, ac deck and pulse check), `farend.sp`, `lanemeas/` (PRBS, PAM4 map, slicer and eye, levels, timing, energy, swing and edges), `blocks/` (a bench deck a block) |
 | `flow/` | the logic's stock OpenROAD flow: `config.mk`, `adsteer_tx.sdc`, `post_cts.tcl`, `judge.tcl` (run by `benches/flow.py`, `make flow`) |
 | `tb/` | the logic bench `logic_tb.sv`, the Icarus reset test `reset_tb.sh`, the logic's unit bench |
 | `tests/` | unit tests of every measurement, generator and script; `tests/faults/`, the planted faults |
@@ -592,7 +612,7 @@ true themselves. Each is a script that builds its ngspice decks from
 mismatch sample the kit's mismatch with a fixed seed) and `$SIGNOFF_NETLIST`
 (every leaf block as `signoff/lane.toml` lists it), and reads every figure from
 those runs. The output stage `txout` is a listed cell drawn whole (`[[cell]]` in
-`signoff/lane.toml`): benches lane, model, duty, levels and taps name it in their
+`signoff/lane.toml`): benches lane, lane12, model, duty, levels and taps name it in their
 cell lists and take its extraction (capacitance only) from `$SIGNOFF_NETLIST`,
 with its parallel fingers merged into m-multiplied instances
 (`benches/mergefingers.py`: exact for the kit's BSIM4 models, checked by a

@@ -1,33 +1,44 @@
-# Model against transistors on the 12 dB channel: 35 % apart
+# Model against transistors on the 12 dB channel: 27 % apart
 
-Bench lane on the 12 dB member of the channel family (`make lane-channel`,
-`benches/lane.py lane --channel 12db`, tt_1v80_25C, extracted output stage
-`build/extracted/txout.spice`), at the codes the logic found on the model there.
+Bench lane12 (`signoff sim signoff/lane.toml lane12`, which signoff ran at
+tt_1v80_25C alone, the corner of its rows; `benches/lane.py lane12`): the output
+stage extracted (capacitance only, from `$SIGNOFF_NETLIST`, fingers merged), the
+other blocks schematic, on the 12 dB member of the channel family (the nominal line
+1.5 x as long), at the codes the logic found by training on the model on that
+channel with the run's own block simulations: train_done after 629 word clocks,
+DCC 13, post 15 (the end of the tap range), search margin 8 mV.
 
 ## What failed
-- Transistor lane, 12db, DCC 15 / post 15: 256 bits, 0 errors, smallest eye
-  34.3 mV (eyes 48.9 / 39.1 / 34.3 mV), width 0.30 UI; level means -129.4, -39.7,
-  44.6, 127.9 mV.
-- The model on the same bits, codes and channel: 22.2 mV (37.6 / 25.8 / 22.2),
-  width 0.24 UI; level means -125.2, -39.9, 45.7, 120.2 mV. model_error_pct 35.3, above
-  the 20 % that the nominal lane's row allows.
-- Not the post code: the nominal channel at the same codes, DCC 15 / post 15
-  (`make lane-dcc DCC=15 POST=15`, extracted, tt), gave 73.3 mV on transistors and
-  78.3 mV on the model at the same bits (6.9 %). The model is 5.0 mV high on the
-  8 dB line and 12.1 mV low on the 12 dB one.
-- At 12 dB the eye moves about 10 mV a post code on the model (post 13 / 14 / 15:
-  5.8 / 12.3 / 22.2 mV), so 12 mV is about one code of equalisation; at the nominal
-  optimum the eye moves little with the code, which hides an error of this kind.
+- Transistor lane: 256 bits, 0 errors (rows lane12_errors and lane12_bits met);
+  smallest eye 32.1 mV (eyes 47.1 / 35.2 / 32.1 mV), width 0.32 UI; level means
+  -129.3, -39.0, 43.2, 125.7 mV.
+- The model on the same bits, codes and channel: 23.6 mV (39.5 / 27.1 / 23.6 mV),
+  width 0.24 UI; level means -125.6, -40.1, 45.4, 120.2 mV. model_error_pct 26.64,
+  above the 20 % of row model_agreement_12db.
+- On the nominal channel the same bench script agrees within 3.0 to 10.3 % (bench
+  lane, CI run), and an earlier tree at DCC 15 / post 15 on the nominal channel
+  (`make lane-dcc`) gave 73.3 mV on transistors against 78.3 mV on the model
+  (6.9 %, the model high). On 12 dB the model is low: an earlier tree's run
+  (`make lane-channel CHANNEL=12db`, extracted, DCC 15 / post 15) gave 34.3 mV on
+  transistors against 22.2 mV on the model (35.3 %); this tree's 32.1 against
+  23.6 mV.
+- At 12 dB the model's eye moves about 10 mV a post code (an earlier tree's model,
+  post 13 / 14 / 15: 5.8 / 12.3 / 22.2 mV), so 8.5 mV is less than one code of
+  equalisation; at the nominal optimum the eye moves little with the code, which
+  hides an error of this kind.
 
 ## Cause (as far as it was run)
-Not isolated. The outer level means are where the two differ most (4 to 8 mV larger
-on transistors), the inner ones agree: the transistor pulse carries more of its
-energy in the main cursor than the model's after 12 dB. The pulse shape terms
-(mux_tau_s, mux_tail_exp, vk_cell_v, fitted to a full-scale step into a 50 ohm
-pad load) and the pad network (r_pad_ohm, c_pad_f from the ac run at 2.05 GHz) are
-the model's parts a longer channel weighs differently; neither was swept.
+Not isolated. The outer level means are where the two differ most (3.7 and 5.5 mV
+larger on transistors), the inner ones agree within 2.2 mV: the transistor pulse
+carries more of its energy in the main cursor after 12 dB than the model's. The
+pulse shape terms (mux_tau_s, mux_tail_exp, vk_cell_v, fitted to a full-scale step
+into a 50 ohm pad load) and the pad network (r_pad_ohm, c_pad_f from the ac run at
+2.05 GHz) are the model's parts a longer channel weighs differently; neither was
+swept.
 
 ## Fix
-None made. Runs that would isolate it: the transistor lane on 12db at post 14 (is the
-slope 10 mV a code?), and the model's pulse response on 12db against a transistor
-single-symbol response through the same channel.
+None made; row model_agreement_12db stays in signoff/pending with this figure.
+Runs that would isolate it: the transistor lane on 12db at post 14 (`make lane-dcc`
+has no channel option; `benches/lane.py lane12 --dcc 13 --post 14`), and the model's
+pulse response on 12db against a transistor single-symbol response through the same
+channel.

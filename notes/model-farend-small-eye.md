@@ -34,3 +34,12 @@ start-up) when a window's every eye is negative, then a training rerun at ss on
 `12db`. The transistor lane at tt on 12db gave 12 mV more eye than the model
 (notes/model-channel-12db.md), so the ss failure is on the model and its far end, not
 a transistor result.
+
+## Since
+With the final check one STEP below the margin found (notes/logic-train-check-margin.md),
+training on 12db at ss_1v71_85C ends in train_done: bench model (`signoff sim
+signoff/lane.toml model --corner ss_1v71_85C`, output stage extracted) printed
+train_12db_done 1, DCC 17, post 15, search margin 4 mV, after 593 word clocks (tt: DCC
+13, post 15, 8 mV, 629; ff: DCC 15, post 15, 12 mV, 558), so row train_12db is met at
+every corner. The far end's acquisition of a small eye from a closed state is not
+mended: the 4 mV margin at ss is still that limit.

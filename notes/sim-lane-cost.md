@@ -421,3 +421,18 @@ changed): exit 0, 26 min 03 s of wall time, 6878 s user and 211 s system CPU,
 118 core-minutes; every row's status and text in `signoff/lane.toml`'s report
 the same as the first run's; txout SIGNOFF PASS. The README gives the first
 run's 130 core-minutes, the larger of the two.
+
+## Bench lane12 and bench model's 12 dB training: what they add
+
+Bench lane12's rows (lane12_errors, lane12_bits, model_agreement_12db) are at
+tt_1v80_25C alone, and signoff runs a command bench at the corners of its rows:
+`signoff sim signoff/lane.toml lane12 -j 1` (no `--corner`) ran it at
+tt_1v80_25C alone. That run, nothing else on the machine: 7 min 56 s of wall
+time, 469 s user and 8 s system CPU (its own cost line: the lane deck 369 s, 1.44 s
+a compared bit), about 8 core-minutes: one whole lane more a sign-off run (its
+model stage repeats bench lane's block simulations at tt, under the rule that
+benches share no results). Bench model's training on the 12 dB channel adds, a
+corner, one step-response deck (about 1 s) and one model run (about 3.5 s of
+wall at ff, from the run's file times); bench model took 2 min 49 s / 2 min 23 s /
+1 min 56 s of wall at tt / ss / ff under `signoff sim`, run one after another.
+The CI run above has neither; a new clean-clone measurement was not made.
