@@ -254,10 +254,11 @@ PROSE_NOT_VERIFIED = """- The transistor runs are noiseless and short: 256 PRBS7
   timed at the typical corner's figures, at every corner.
 - The model does not model the serialisers' and retimers' delays beyond their
   latency, noise, jitter or mismatch outside the clock path. On the 12 dB
-  ladder of the channel family it differs from the transistor lane by 35 % on
-  the eye (the nominal channel: within 5 %), and its far end fails to lock on
-  eyes of about 12 mV or less, which ends training on that ladder at the slow
-  corner in train_fail (see the training table).
+  ladder of the channel family it differs from the transistor lane by 26.6 % on
+  the eye (bench lane12 at the typical corner; the nominal channel: within
+  10.3 %), and its far end fails to lock on eyes of about 12 mV or less from a
+  closed state, which leaves training on that ladder at the slow corner 4 mV of
+  search margin (see the training table).
 - The logic's power comes from the flow's power report at the activity its
   script sets, not from a simulation of the gates."""
 
