@@ -49,3 +49,6 @@ training still ends train_fail cause 2. The nominal channel keeps its codes on
 params_tt.txt (DCC 13, post 13, margin 36 mV, as before). The corners and the
 channel family: `make train-channels`, table in docs/datasheet.md and README.md
 (see notes/logic-train-check-guard.md for the runs of this change).
+
+Bench model trains on 12db at every corner as well (`train_12db_done`, row
+train_12db); its figures are in the README's results table.
