@@ -60,7 +60,7 @@ module adsteer_tx #(
   assign rst_load_n = rst_load_q;
 
   // ---------------------------------------------------------------- control and status wires
-  logic        train_en, restart, dcc_ovr, post_ovr, prbs_en, chk_en, chk_clr;
+  logic        train_en, restart, dcc_ovr, post_ovr, prbs_en, chk_en, chk_clr, chk_lock;
   logic [4:0]  dcc_ovr_code, dcc_code;
   logic [3:0]  post_ovr_code, post_code;
   logic        fe_ack, fe_req;
@@ -111,7 +111,8 @@ module adsteer_tx #(
     .chk_word_i (word_q),
     .chk_en_i   (chk_en),
     .chk_clr_i  (chk_clr),
-    .chk_err_o  (chk_err)
+    .chk_err_o  (chk_err),
+    .chk_lock_o (chk_lock)
   );
 
   pam4_map u_pam4_map (
@@ -185,12 +186,66 @@ module adsteer_tx #(
     .fe_offset_i     (fe_offset),
     .margin_i        (margin),
     .train_cycles_i  (train_cycles),
-    .chk_err_i       (chk_err)
+    .chk_err_i       (chk_err),
+    .chk_lock_i      (chk_lock)
   );
 
   assign dcc_trim   = dcc_trim_q;
   assign post_therm = post_therm_q;
   assign train_done = seq_done;
   assign train_fail = seq_fail;
+
+`ifndef SYNTHESIS
+  // ---------------------------------------------------------------- assertions
+  // Not synthesised (the flow's Yosys defines SYNTHESIS). Checked at the rising edges
+  // of each domain out of its reset; a_*_hits counts the checks that passed (a bench
+  // reads them to see that each was reached and compiled in), a_*_fails those that
+  // failed (assert_fails: their sum). The checks of unknown bits see X and Z in a
+  // four-state simulator (Icarus: tb/reset_tb.sv, tb/rtl_unit_tb.sv); in a two-state
+  // one (Verilator) they always hold.
+  int unsigned a_therm_hits, a_known_word_hits, a_known_load_hits;
+  int unsigned a_therm_fails, a_known_word_fails, a_known_load_fails;
+  /* verilator lint_off UNUSEDSIGNAL */
+  int unsigned assert_fails;  // read by the benches
+  /* verilator lint_on UNUSEDSIGNAL */
+  initial begin
+    a_therm_hits = 0; a_known_word_hits = 0; a_known_load_hits = 0;
+    a_therm_fails = 0; a_known_word_fails = 0; a_known_load_fails = 0;
+  end
+  assign assert_fails = a_therm_fails + a_known_word_fails + a_known_load_fails;
+
+  always @(posedge clk_word or negedge rst_word_n) begin
+    if (rst_word_n) begin  // an unknown reset (before the first one) checks nothing
+      // post_therm is the thermometer of POST_CODE: ones from bit 0, as many as the code
+      a_therm: assert (post_therm_q == 15'((16'd1 << post_code_q) - 16'd1))
+        a_therm_hits <= a_therm_hits + 1;
+      else begin
+        a_therm_fails <= a_therm_fails + 1;
+        $error("adsteer_tx: post_therm 0x%04h is not the thermometer of POST_CODE %0d",
+               post_therm_q, post_code_q);
+      end
+      // no output of the word domain is unknown (reg_rdata: the read of a known address)
+      // (one $isunknown a signal: Icarus 13 gave 1 for a known concatenation of them)
+      a_known_word: assert (!($isunknown(dcc_trim) || $isunknown(post_therm) || $isunknown(train_done)
+                              || $isunknown(train_fail) || $isunknown(reg_rdata)))
+        a_known_word_hits <= a_known_word_hits + 1;
+      else begin
+        a_known_word_fails <= a_known_word_fails + 1;
+        $error("adsteer_tx: an unknown bit on dcc_trim %b, post_therm %b, train_done %b, train_fail %b or reg_rdata %b",
+               dcc_trim, post_therm, train_done, train_fail, reg_rdata);
+      end
+    end
+  end
+
+  always @(posedge clk_load or negedge rst_load_n) begin
+    if (rst_load_n) begin
+      a_known_load: assert (!$isunknown(tx_data)) a_known_load_hits <= a_known_load_hits + 1;
+      else begin
+        a_known_load_fails <= a_known_load_fails + 1;
+        $error("adsteer_tx: an unknown bit on tx_data %b", tx_data);
+      end
+    end
+  end
+`endif
 
 endmodule

@@ -6,7 +6,13 @@
 //   0x01 STATUS RO   0x02 DCC_CODE RO   0x03 DCC_OVR RW [4:0] reset 16
 //   0x04 POST_CODE RO   0x05 POST_OVR RW [3:0] reset 0   0x06 FE_CMD RO
 //   0x07 FE_STAT RW [15] ack [14:0] count   0x08 MARGIN RO   0x09 TRAIN_CYCLES RO
-//   0x0A CHK_ERR RO, a write clears it   0x0B ID RO 0xAD57; other addresses read 0
+//   0x0A CHK_ERR RO, a write clears it   0x0B ID RO 0xAD57
+//   0x0C REG_ERR RO, a write clears it: [0] CTRL [1] DCC_OVR [2] POST_OVR, sticky
+//   0x0D CHK_STAT RO: [0] lock of the PRBS7 checker; other addresses read 0
+// A write to CTRL, DCC_OVR or POST_OVR with a bit set outside the field's bits (its
+// range: CTRL [5:0], DCC_OVR 0..31, POST_OVR 0..15) is refused whole: the register
+// keeps its value (a CTRL write does not restart either) and the field's REG_ERR bit
+// is set.
 module regs #(
   parameter logic [15:0] ID = 16'hAD57
 ) (
@@ -42,7 +48,8 @@ module regs #(
   input  logic [7:0]  fe_offset_i,
   input  logic [7:0]  margin_i,
   input  logic [15:0] train_cycles_i,
-  input  logic [15:0] chk_err_i
+  input  logic [15:0] chk_err_i,
+  input  logic        chk_lock_i        // lock of the PRBS7 checker
 );
 
   localparam logic [5:0] AddrCtrl        = 6'h00;
@@ -57,6 +64,18 @@ module regs #(
   localparam logic [5:0] AddrTrainCycles = 6'h09;
   localparam logic [5:0] AddrChkErr      = 6'h0A;
   localparam logic [5:0] AddrId          = 6'h0B;
+  localparam logic [5:0] AddrRegErr      = 6'h0C;
+  localparam logic [5:0] AddrChkStat     = 6'h0D;
+
+  // The bits each RW field takes, its range: a write with a bit set outside them is
+  // refused. Each field takes bits [w-1:0], so its mask is also its largest value.
+  // FE_STAT and the clearing writes take any value.
+  localparam logic [15:0] CtrlBits    = 16'h003F;  // CTRL [5:0]
+  localparam logic [15:0] DccOvrBits  = 16'h001F;  // DCC_OVR 0..31
+  localparam logic [15:0] PostOvrBits = 16'h000F;  // POST_OVR 0..15
+  // REG_ERR: the bit of each field
+  localparam int unsigned ErrCtrl = 0, ErrDccOvr = 1, ErrPostOvr = 2;
+  localparam int unsigned ErrBits = 3;
 
   // CTRL bits kept in storage: [5:2] and [0]; bit 1 (restart) is a pulse
   logic [5:0]  ctrl_d, ctrl_q;
@@ -65,6 +84,7 @@ module regs #(
   logic [15:0] fe_stat_d, fe_stat_q;
   logic        restart_d, restart_q;
   logic        chk_clr_d, chk_clr_q;
+  logic [ErrBits-1:0] reg_err_d, reg_err_q;  // REG_ERR, sticky
 
   always_comb begin
     // defaults: hold, no pulse
@@ -72,18 +92,30 @@ module regs #(
     dcc_ovr_d  = dcc_ovr_q;
     post_ovr_d = post_ovr_q;
     fe_stat_d  = fe_stat_q;
+    reg_err_d  = reg_err_q;
     restart_d  = 1'b0;
     chk_clr_d  = 1'b0;
     if (reg_we_i) begin
       unique case (reg_addr_i)
         AddrCtrl: begin
-          ctrl_d    = {reg_wdata_i[5:2], 1'b0, reg_wdata_i[0]};
-          restart_d = reg_wdata_i[1];
+          if ((reg_wdata_i & ~CtrlBits) != '0) begin
+            reg_err_d[ErrCtrl] = 1'b1;          // refused, no restart either
+          end else begin
+            ctrl_d    = {reg_wdata_i[5:2], 1'b0, reg_wdata_i[0]};
+            restart_d = reg_wdata_i[1];
+          end
         end
-        AddrDccOvr:  dcc_ovr_d  = reg_wdata_i[4:0];
-        AddrPostOvr: post_ovr_d = reg_wdata_i[3:0];
+        AddrDccOvr: begin
+          if ((reg_wdata_i & ~DccOvrBits) != '0) reg_err_d[ErrDccOvr] = 1'b1;
+          else                                   dcc_ovr_d = reg_wdata_i[4:0];
+        end
+        AddrPostOvr: begin
+          if ((reg_wdata_i & ~PostOvrBits) != '0) reg_err_d[ErrPostOvr] = 1'b1;
+          else                                    post_ovr_d = reg_wdata_i[3:0];
+        end
         AddrFeStat:  fe_stat_d  = reg_wdata_i;
         AddrChkErr:  chk_clr_d  = 1'b1;
+        AddrRegErr:  reg_err_d  = '0;          // any value clears it
         default: ;  // read-only or unused address: the write is ignored
       endcase
     end
@@ -95,6 +127,7 @@ module regs #(
       dcc_ovr_q  <= 5'd16;
       post_ovr_q <= 4'd0;
       fe_stat_q  <= '0;
+      reg_err_q  <= '0;
       restart_q  <= 1'b0;
       chk_clr_q  <= 1'b0;
     end else begin
@@ -102,6 +135,7 @@ module regs #(
       dcc_ovr_q  <= dcc_ovr_d;
       post_ovr_q <= post_ovr_d;
       fe_stat_q  <= fe_stat_d;
+      reg_err_q  <= reg_err_d;
       restart_q  <= restart_d;
       chk_clr_q  <= chk_clr_d;
     end
@@ -123,6 +157,8 @@ module regs #(
       AddrTrainCycles: reg_rdata_o = train_cycles_i;
       AddrChkErr:      reg_rdata_o = chk_err_i;
       AddrId:          reg_rdata_o = ID;
+      AddrRegErr:      reg_rdata_o = {{(16-ErrBits){1'b0}}, reg_err_q};
+      AddrChkStat:     reg_rdata_o = {15'd0, chk_lock_i};
       default:         reg_rdata_o = '0;
     endcase
   end
@@ -138,5 +174,110 @@ module regs #(
   assign post_ovr_code_o = post_ovr_q;
   assign fe_ack_o        = fe_stat_q[15];
   assign fe_count_o      = fe_stat_q[14:0];
+
+`ifndef SYNTHESIS
+  // ---------------------------------------------------------------- assertions
+  // Not synthesised (the flow's Yosys defines SYNTHESIS). At each rising edge out of
+  // reset after one where a write landed, the written field and REG_ERR are compared
+  // with the register map's rule: a write within the field's range is taken, one
+  // outside it leaves the field as it was and sets the field's REG_ERR bit; REG_ERR
+  // falls only by its own write. a_*_hits counts the checks that passed (a bench reads
+  // them to see that each was reached and compiled in), a_*_fails those that
+  // failed (assert_fails: their sum).
+  int unsigned a_refused_hits, a_taken_hits, a_reg_err_hits;
+  int unsigned a_refused_fails, a_taken_fails, a_reg_err_fails;
+  /* verilator lint_off UNUSEDSIGNAL */
+  int unsigned assert_fails;  // read by the benches
+  /* verilator lint_on UNUSEDSIGNAL */
+  initial begin
+    a_refused_hits = 0; a_taken_hits = 0; a_reg_err_hits = 0;
+    a_refused_fails = 0; a_taken_fails = 0; a_reg_err_fails = 0;
+  end
+  assign assert_fails = a_refused_fails + a_taken_fails + a_reg_err_fails;
+  logic               a_we_q;         // a write landed at the previous edge
+  logic [5:0]         a_addr_q;
+  logic [15:0]        a_wdata_q;
+  logic [5:0]         a_ctrl_q;       // the registers before that write
+  logic [4:0]         a_dcc_q;
+  logic [3:0]         a_post_q;
+  logic [ErrBits-1:0] a_err_q;
+  logic               a_field, a_out;  // the write was to a field; outside its range
+  logic               a_kept, a_took;   // the field kept its value; took the written one
+  logic [ErrBits-1:0] a_err_exp;
+
+  always_comb begin
+    a_field   = 1'b1;
+    a_out     = 1'b0;
+    a_kept    = 1'b1;
+    a_took    = 1'b1;
+    a_err_exp = a_err_q;
+    if (!a_we_q) begin
+      a_field = 1'b0;
+    end else case (a_addr_q)
+      AddrCtrl: begin
+        a_out   = a_wdata_q > CtrlBits;
+        a_kept  = ctrl_q == a_ctrl_q && !restart_q;
+        a_took = ctrl_q == {a_wdata_q[5:2], 1'b0, a_wdata_q[0]} && restart_q == a_wdata_q[1];
+        if (a_out) a_err_exp[ErrCtrl] = 1'b1;
+      end
+      AddrDccOvr: begin
+        a_out   = a_wdata_q > DccOvrBits;
+        a_kept  = dcc_ovr_q == a_dcc_q;
+        a_took = dcc_ovr_q == a_wdata_q[4:0];
+        if (a_out) a_err_exp[ErrDccOvr] = 1'b1;
+      end
+      AddrPostOvr: begin
+        a_out   = a_wdata_q > PostOvrBits;
+        a_kept  = post_ovr_q == a_post_q;
+        a_took = post_ovr_q == a_wdata_q[3:0];
+        if (a_out) a_err_exp[ErrPostOvr] = 1'b1;
+      end
+      AddrRegErr: begin
+        a_field   = 1'b0;
+        a_err_exp = '0;
+      end
+      default: a_field = 1'b0;
+    endcase
+  end
+
+  always @(posedge clk_i or negedge rst_ni) begin
+    if (rst_ni) begin  // an unknown reset (before the first one) checks nothing
+      if (a_we_q) begin
+        if (a_field && a_out) begin
+          a_refused: assert (a_kept) a_refused_hits <= a_refused_hits + 1;
+          else begin
+            a_refused_fails <= a_refused_fails + 1;
+            $error("regs: a write of 0x%04h to 0x%02h, outside the field's range, was taken",
+                   a_wdata_q, a_addr_q);
+          end
+        end
+        if (a_field && !a_out) begin
+          a_taken: assert (a_took) a_taken_hits <= a_taken_hits + 1;
+          else begin
+            a_taken_fails <= a_taken_fails + 1;
+            $error("regs: a write of 0x%04h to 0x%02h, within the field's range, was not taken",
+                   a_wdata_q, a_addr_q);
+          end
+        end
+      end
+      a_reg_err: assert (reg_err_q == a_err_exp) begin
+        if (a_we_q) a_reg_err_hits <= a_reg_err_hits + 1;
+      end else begin
+        a_reg_err_fails <= a_reg_err_fails + 1;
+        $error("regs: REG_ERR 0x%0h, the register map gives 0x%0h", reg_err_q, a_err_exp);
+      end
+      a_we_q    <= reg_we_i;
+      a_addr_q  <= reg_addr_i;
+      a_wdata_q <= reg_wdata_i;
+      a_ctrl_q  <= ctrl_q;
+      a_dcc_q   <= dcc_ovr_q;
+      a_post_q  <= post_ovr_q;
+      a_err_q   <= reg_err_q;
+    end else begin
+      a_we_q    <= 1'b0;
+      a_err_q   <= reg_err_q;
+    end
+  end
+`endif
 
 endmodule

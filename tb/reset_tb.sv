@@ -5,6 +5,11 @@
 // through every register address (so each register's read is looked at). An output
 // bit that is X or Z at any of these looks counts once. The test prints
 // `reset_unknowns = N` and ends with $fatal (non-zero exit) when N > 0.
+// The RTL's own checks of unknown outputs (adsteer_tx's a_known_word, a_known_load,
+// compiled in: Icarus does not define SYNTHESIS) run beside it: the test prints
+// `reset_known_checks = C` (their passed checks) and `reset_assert_fails = F` (every
+// failed assertion of the RTL) and ends with $fatal when C = 0 (not compiled in, or
+// never reached) or F > 0.
 `timescale 1ns / 1ps
 module reset_tb;
 
@@ -61,8 +66,17 @@ module reset_tb;
       n += int'(bad[i]);
     end
     $display("reset_unknowns = %0d", n);
+    $display("reset_known_checks = %0d", dut.a_known_word_hits + dut.a_known_load_hits);
+    $display("reset_assert_fails = %0d", dut.assert_fails + dut.u_regs.assert_fails
+                                         + dut.u_prbs7.assert_fails);
     if (n != 0) begin
       $fatal(1, "reset_tb: %0d output bits of adsteer_tx were X or Z after reset", n);
+    end
+    if (dut.a_known_word_hits == 0 || dut.a_known_load_hits == 0) begin
+      $fatal(1, "reset_tb: the RTL's checks of unknown outputs did not run");
+    end
+    if (dut.assert_fails + dut.u_regs.assert_fails + dut.u_prbs7.assert_fails != 0) begin
+      $fatal(1, "reset_tb: an assertion of the RTL failed");
     end
     $finish;
   end

@@ -6,9 +6,15 @@
 //   gen       first four words of a stand-alone prbs7 from seed 0x7F
 //   map       words from +words=FILE through adsteer_tx, tx_data at each clk_load edge
 //   line      CTRL.prbs_en: tx_data at each clk_load edge
-//   regs      register reads and writes, overrides on the pins
-//   checker   PRBS7 words from +words=FILE with CTRL.chk_en, one flipped bit at a time
-//   checker_rand  +nwords=N words from +words=FILE (cycled) between zero words, chk_en
+//   regs      register reads and writes, overrides on the pins, writes out of range
+//             refused with their REG_ERR bits
+//   checker   +nwords=N words from +words=FILE (PRBS7 with flipped bits and a run of
+//             zero words, written by the test): CTRL.chk_en set, CHK_ERR cleared,
+//             chk_en off and on, CHK_ERR and CHK_STAT read at fixed words
+//   checker_rand  +nwords=N words from +words=FILE between zero words, chk_en set
+// The checker cases log each clk_word edge as `chk EDGE EN CLR WORD` (the checker's
+// inputs sampled at that edge) and each read with its edge (`NAME_edge = E`: the
+// last edge before the read), for the test's reference of the checker.
 //   train     training against a bench far end and duty plant:
 //             +fe=nominal|closed|none|recount, +duty=PLANT, +restart=1, +settle_age=A
 // The bench far end answers each toggle of FE_CMD.req 10 word clocks later (64 + 256
@@ -55,11 +61,13 @@ module rtl_unit_tb;
   );
 
   // stand-alone generator for the gen case
-  logic [63:0] gen_word, gen_chk_unused_w;
+  logic [63:0] gen_word;
   logic [15:0] gen_err_unused;
+  logic        gen_lock_unused;
   prbs7 u_gen (
     .clk_i (clk_word), .rst_ni (rst_n), .gen_word_o (gen_word),
-    .chk_word_i (64'd0), .chk_en_i (1'b0), .chk_clr_i (1'b0), .chk_err_o (gen_err_unused)
+    .chk_word_i (64'd0), .chk_en_i (1'b0), .chk_clr_i (1'b0), .chk_err_o (gen_err_unused),
+    .chk_lock_o (gen_lock_unused)
   );
 
   // ---------------------------------------------------------------- bus, on the falling edge
@@ -86,9 +94,11 @@ module rtl_unit_tb;
 
   // ---------------------------------------------------------------- edge counters and logs
   int  wedge = 0, ledge = 0;
-  bit  log_tx = 1'b0;
+  bit  log_tx = 1'b0, log_chk = 1'b0;
   always @(posedge clk_word) begin
     if (log_tx) $display("word %0d %h", wedge, word);
+    if (log_chk) $display("chk %0d %0d %0d %h", wedge, dut.u_prbs7.chk_en_i,
+                          dut.u_prbs7.chk_clr_i, dut.u_prbs7.chk_word_i);
     wedge <= wedge + 1;
   end
   always @(posedge clk_load) begin
@@ -96,6 +106,14 @@ module rtl_unit_tb;
     if (log_tx) $display("tx %0d %h", ledge, tx_data);
     ledge = ledge + 1;
   end
+
+  // a read with the index of the last clk_word edge before it (edges counted by wedge)
+  task automatic show_edge(input string name, input logic [5:0] a);
+    logic [15:0] d;
+    rd(a, d);
+    $display("%s = %0d", name, d);
+    $display("%s_edge = %0d", name, wedge - 1);
+  endtask
 
   // ---------------------------------------------------------------- duty plant and far end
   string duty_mode = "flip";
@@ -169,7 +187,7 @@ module rtl_unit_tb;
   // ---------------------------------------------------------------- cases
   string       tcase;
   string       wfile;
-  logic [63:0] words [64];
+  logic [63:0] words [4096];
   logic [15:0] d;
   int          restart;
   int          widx = 0;
@@ -243,12 +261,17 @@ module rtl_unit_tb;
       show("ctrl_reset", 6'h00);
       show("dcc_ovr_reset", 6'h03);
       show("post_ovr_reset", 6'h05);
-      wr(6'h03, 16'hFFF5);  show("dcc_ovr_w", 6'h03);
-      wr(6'h05, 16'hFFFB);  show("post_ovr_w", 6'h05);
+      show("reg_err_reset", 6'h0C);
+      show("chk_stat_reset", 6'h0D);
+      // writes within range, to RW fields and to read-only or unused addresses
+      wr(6'h03, 16'h0015);  show("dcc_ovr_w", 6'h03);
+      wr(6'h05, 16'h000B);  show("post_ovr_w", 6'h05);
       wr(6'h0B, 16'h1234);  show("id_after_write", 6'h0B);
       wr(6'h07, 16'h8123);  show("fe_stat_w", 6'h07);
+      wr(6'h0D, 16'hFFFF);  show("chk_stat_after_write", 6'h0D);
       show("unused_0x20", 6'h20);
-      wr(6'h00, 16'hFFFF);  show("ctrl_w", 6'h00);
+      show("reg_err_in_range", 6'h0C);
+      wr(6'h00, 16'h003F);  show("ctrl_w", 6'h00);
       repeat (3) @(negedge clk_word);
       show("dcc_code", 6'h02);
       show("post_code", 6'h04);
@@ -258,46 +281,79 @@ module rtl_unit_tb;
       $display("post_therm = %0d", post_therm);
       $display("train_done = %0d", train_done);
       $display("train_fail = %0d", train_fail);
+      // out of range: refused, the field's REG_ERR bit set, the pins unchanged
+      wr(6'h03, 16'd32);    show("dcc_ovr_32", 6'h03);   show("reg_err_dcc_32", 6'h0C);
+      wr(6'h0C, 16'h0000);  show("reg_err_cleared", 6'h0C);
+      wr(6'h03, 16'd40);    show("dcc_ovr_40", 6'h03);   show("reg_err_dcc_40", 6'h0C);
+      $display("dcc_trim_40 = %0d", dcc_trim);
+      wr(6'h0C, 16'hFFFF);  show("reg_err_cleared_ffff", 6'h0C);
+      wr(6'h03, 16'h8000);  show("dcc_ovr_8000", 6'h03); show("reg_err_dcc_8000", 6'h0C);
+      wr(6'h05, 16'd16);    show("post_ovr_16", 6'h05);  show("reg_err_post_16", 6'h0C);
+      $display("post_therm_16 = %0d", post_therm);
+      // CTRL with an unused bit, restart and train_en set, both overrides clear: a
+      // taken write would start a training with the duty loop
+      wr(6'h00, 16'h0053);  show("ctrl_0053", 6'h00);    show("reg_err_ctrl_0053", 6'h0C);
+      repeat (3) @(negedge clk_word);
+      show("status_0053", 6'h01);
+      show("train_cycles_0053", 6'h09);
+      wr(6'h0C, 16'h0001);  show("reg_err_cleared_0001", 6'h0C);
+      // the ends of the ranges are taken
+      wr(6'h03, 16'd31);    show("dcc_ovr_31", 6'h03);
+      wr(6'h03, 16'd0);     show("dcc_ovr_0", 6'h03);
+      wr(6'h05, 16'd15);    show("post_ovr_15", 6'h05);
+      wr(6'h00, 16'h002D);  show("ctrl_002d", 6'h00);
+      show("reg_err_ends", 6'h0C);
     end else if (tcase == "checker") begin
       word = words[0];
       reset_release();
       bus_ready();
+      log_chk = 1'b1;
       fork
         begin
-          for (widx = 1; widx < 64; widx++) begin
+          for (widx = 1; widx < nwords; widx++) begin
             @(negedge clk_word);
             word = words[widx];
-            if (widx == 20) word[20] = ~word[20];   // one flipped bit inside a word
-            if (widx == 40) word[62] = ~word[62];   // one flipped bit next to a word edge
-            if (widx == 55) word[5] = ~word[5];     // not counted: chk_en is off by then
           end
         end
         begin
           wr(6'h00, 16'h003D);       // chk_en with the reset's bits
           while (widx < 16) @(negedge clk_word);
-          show("chk_err_clean", 6'h0A);
+          show_edge("chk_err_clean", 6'h0A);
+          show_edge("chk_lock_clean", 6'h0D);
           while (widx < 28) @(negedge clk_word);
-          show("chk_err_flip1", 6'h0A);
+          show_edge("chk_err_flip1", 6'h0A);
           wr(6'h0A, 16'h0000);
-          show("chk_err_cleared", 6'h0A);
+          show_edge("chk_err_cleared", 6'h0A);
           while (widx < 50) @(negedge clk_word);
-          show("chk_err_flip2", 6'h0A);
-          wr(6'h00, 16'h001D);       // chk_en off: a flip is not counted
-          while (widx < 63) @(negedge clk_word);
-          show("chk_err_disabled", 6'h0A);
+          show_edge("chk_err_flip2", 6'h0A);
+          wr(6'h00, 16'h001D);       // chk_en off: a flip is not counted, the lock drops
+          show_edge("chk_lock_off", 6'h0D);
+          while (widx < 58) @(negedge clk_word);
+          show_edge("chk_err_disabled", 6'h0A);
+          wr(6'h00, 16'h003D);       // on again: it locks on the next PRBS7 word
+          while (widx < 68) @(negedge clk_word);
+          show_edge("chk_err_relocked", 6'h0A);
+          show_edge("chk_lock_relocked", 6'h0D);
+          while (widx < 80) @(negedge clk_word);
+          show_edge("chk_lock_zeros", 6'h0D);
+          while (widx < 100) @(negedge clk_word);
+          show_edge("chk_err_zeros", 6'h0A);
+          show_edge("chk_lock_regained", 6'h0D);
         end
       join
     end else if (tcase == "checker_rand") begin
       reset_release();
       bus_ready();
+      log_chk = 1'b1;
       wr(6'h00, 16'h003D);           // chk_en with the reset's bits; word stays 0
       repeat (2) @(negedge clk_word);
       for (int k = 0; k < nwords; k++) begin
-        @(negedge clk_word) word = words[k % 64];
+        @(negedge clk_word) word = words[k];
       end
       @(negedge clk_word) word = '0;
       repeat (10) @(negedge clk_word);
-      show("chk_err_rand", 6'h0A);
+      show_edge("chk_err_rand", 6'h0A);
+      show_edge("chk_lock_rand", 6'h0D);
     end else if (tcase == "train") begin
       reset_release();
       bus_ready();
@@ -319,6 +375,18 @@ module rtl_unit_tb;
     end else begin
       $fatal(1, "rtl_unit_tb: unknown case %s", tcase);
     end
+    // the RTL's assertions (compiled in: Icarus does not define SYNTHESIS)
+    $display("assert_fails = %0d", dut.assert_fails + dut.u_regs.assert_fails
+                                   + dut.u_prbs7.assert_fails + u_gen.assert_fails);
+    $display("a_therm_hits = %0d", dut.a_therm_hits);
+    $display("a_known_word_hits = %0d", dut.a_known_word_hits);
+    $display("a_known_load_hits = %0d", dut.a_known_load_hits);
+    $display("a_refused_hits = %0d", dut.u_regs.a_refused_hits);
+    $display("a_taken_hits = %0d", dut.u_regs.a_taken_hits);
+    $display("a_reg_err_hits = %0d", dut.u_regs.a_reg_err_hits);
+    $display("a_lock_seq_hits = %0d", dut.u_prbs7.a_lock_seq_hits);
+    $display("a_zero_word_hits = %0d", dut.u_prbs7.a_zero_word_hits);
+    $display("a_lock_acq_hits = %0d", dut.u_prbs7.a_lock_acq_hits);
     $display("end = 1");
     $finish;
   end

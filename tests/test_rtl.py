@@ -62,6 +62,11 @@ def sim():
         assert p.returncode == 0, p.stdout + p.stderr
         lines = p.stdout.splitlines()
         assert "end = 1" in lines, "the bench did not reach its end:\n" + p.stdout
+        # the RTL's assertions are compiled in and none failed
+        f = figures(lines)
+        assert f.get("assert_fails") == 0, "an assertion of the RTL failed:\n" + "\n".join(
+            ln for ln in (p.stdout + p.stderr).splitlines() if "ERROR" in ln)[:3000]
+        assert f.get("a_known_word_hits", 0) > 0, "the RTL's assertions did not run"
         return lines
     return run
 
@@ -161,9 +166,12 @@ def test_register_reads_and_writes(sim):
     assert f["id"] == 0xAD57 and f["id_after_write"] == 0xAD57
     assert f["ctrl_reset"] == 0x0011
     assert f["dcc_ovr_reset"] == 16 and f["post_ovr_reset"] == 0
+    assert f["reg_err_reset"] == 0 and f["chk_stat_reset"] == 0
     assert f["dcc_ovr_w"] == 0x15 and f["post_ovr_w"] == 0xB
     assert f["fe_stat_w"] == 0x8123
+    assert f["chk_stat_after_write"] == 0      # read-only: the write is ignored
     assert f["unused_0x20"] == 0
+    assert f["reg_err_in_range"] == 0          # no error bit for writes in range or to RO
     assert f["ctrl_w"] == 0x3D             # restart reads 0
     # both overrides and a restart: trained at once with the override codes on the pins
     assert f["dcc_code"] == 0x15 and f["dcc_trim"] == 0x15
@@ -173,35 +181,243 @@ def test_register_reads_and_writes(sim):
     assert f["train_cycles"] == 1          # both overrides: done at the start edge
 
 
-def test_checker_counts_an_injected_error(sim, tmp_path):
-    b = prbs.prbs7(64 * 64)
+# REG_ERR bits (docs/registers.md, register map)
+ERR_CTRL, ERR_DCC_OVR, ERR_POST_OVR = 1 << 0, 1 << 1, 1 << 2
+
+
+def test_register_writes_out_of_range_are_refused(sim):
+    """A write with a bit outside a field's range leaves the field and its pins as
+    they were and sets the field's REG_ERR bit, which stays until a write of
+    REG_ERR (any value) clears it; the ends of each range are taken."""
+    f = figures(sim("+case=regs"))
+    # DCC_OVR 0..31: 32, 40 (the old cut drove code 8) and bit 15 alone are refused
+    assert f["dcc_ovr_32"] == 0x15 and f["reg_err_dcc_32"] == ERR_DCC_OVR
+    assert f["reg_err_cleared"] == 0
+    assert f["dcc_ovr_40"] == 0x15 and f["reg_err_dcc_40"] == ERR_DCC_OVR
+    assert f["dcc_trim_40"] == 0x15
+    assert f["reg_err_cleared_ffff"] == 0
+    assert f["dcc_ovr_8000"] == 0x15 and f["reg_err_dcc_8000"] == ERR_DCC_OVR
+    # POST_OVR 0..15: 16 (the old cut read 0 and turned the post tap off) is refused;
+    # the bits are sticky, one a field
+    assert f["post_ovr_16"] == 0xB and f["post_therm_16"] == (1 << 11) - 1
+    assert f["reg_err_post_16"] == ERR_DCC_OVR | ERR_POST_OVR
+    # CTRL [5:0]: bit 6 refuses the whole write, its restart too (no training starts)
+    assert f["ctrl_0053"] == 0x3D
+    assert f["reg_err_ctrl_0053"] == ERR_DCC_OVR | ERR_POST_OVR | ERR_CTRL
+    assert f["status_0053"] == f["status"] and f["train_cycles_0053"] == 1
+    assert f["reg_err_cleared_0001"] == 0
+    # the ends of the ranges
+    assert f["dcc_ovr_31"] == 31 and f["dcc_ovr_0"] == 0 and f["post_ovr_15"] == 15
+    assert f["ctrl_002d"] == 0x2D and f["reg_err_ends"] == 0
+    # the register assertions were reached: refused and taken writes, REG_ERR
+    assert f["a_refused_hits"] == 5 and f["a_taken_hits"] >= 7 and f["a_reg_err_hits"] > 0
+
+
+# ---- the PRBS7 checker against its reference (benches/lanemeas/prbs.lock_check_prbs7)
+with open(os.path.join(ROOT, "rtl", "prbs7.sv")) as _f:
+    _m = re.search(r"localparam int unsigned LossErrs = (\d+);", _f.read())
+assert _m, "rtl/prbs7.sv: no LossErrs"
+LOSS_ERRS = int(_m.group(1))     # set in the RTL, read here
+# edges from a word checked to CHK_ERR holding it: the word at the checker's input
+# at edge k is in CHK_ERR after edge k+4 (docs/registers.md, PRBS7)
+CHK_LATENCY = 4
+
+
+def checker_log(lines):
+    """{edge: (en, clr, word)} of the bench's `chk` lines."""
+    out = {}
+    for ln in lines:
+        w = ln.split()
+        if len(w) == 5 and w[0] == "chk":
+            out[int(w[1])] = (int(w[2]), int(w[3]), int(w[4], 16))
+    assert out, "the bench logged no checker input"
+    return out
+
+
+def checker_reference(log, read_edge):
+    """(CHK_ERR, lock) that a read after edge read_edge gives by the reference: the
+    checker runs over each stretch of edges with chk_en, a clear at edge e drops
+    every word checked up to e, and CHK_ERR holds the words up to read_edge - 4,
+    saturated at 0xFFFF."""
+    edges = sorted(log)
+    assert edges == list(range(edges[0], edges[-1] + 1)), "the log misses an edge"
+    runs, run = [], []
+    for e in edges:
+        if log[e][0]:
+            run.append(e)
+        elif run:
+            runs.append(run)
+            run = []
+    if run:
+        runs.append(run)
+    per_edge, lock = {}, False
+    for run in runs:
+        assert run[0] - 1 in log, "the log starts with chk_en set: no tail for the checker"
+        counts, locks = prbs.lock_check_prbs7([log[k][2] for k in run], LOSS_ERRS,
+                                              prev=log[run[0] - 1][2])
+        per_edge.update(zip(run, counts))
+        if run[0] <= read_edge <= run[-1]:
+            lock = locks[read_edge - run[0]]
+        elif run[-1] < read_edge:
+            lock = False                          # chk_en fell since: the lock dropped
+    clears = [e for e in edges if log[e][1] and e <= read_edge]
+    first = clears[-1] + 1 if clears else edges[0]
+    total = sum(n for k, n in per_edge.items() if first <= k <= read_edge - CHK_LATENCY)
+    return min(total, 0xFFFF), lock
+
+
+def check_reads(lines, names):
+    """Each read of names against the reference; returns the figures."""
+    f = figures(lines)
+    log = checker_log(lines)
+    for name in names:
+        err, lock = checker_reference(log, f[name + "_edge"])
+        if name.startswith("chk_lock"):
+            assert f[name] == int(lock), f"{name}: CHK_STAT {f[name]}, the reference {int(lock)}"
+        else:
+            assert f[name] == err, f"{name}: CHK_ERR {f[name]}, the reference {err}"
+    return f
+
+
+def prbs_words(n, start=0):
+    b = prbs.prbs7(64 * (start + n))
+    return [word_int(b[64 * k:64 * k + 64]) for k in range(start, start + n)]
+
+
+def write_words(path, words):
+    path.write_text("".join(f"{w:016x}\n" for w in words))
+
+
+def test_reference_checker_known_answers():
+    clean = prbs_words(10)
+    counts, locks = prbs.lock_check_prbs7(clean, 16, prev=0)
+    # the first word cannot continue a zero tail; the second locks
+    assert counts == [64] + [0] * 9 and locks == [False] + [True] * 9
+    counts, _ = prbs.lock_check_prbs7(clean[1:], 16, prev=clean[0])
+    assert counts == [0] * 9
+    one = list(clean)
+    one[5] ^= 1 << 20
+    assert prbs.lock_check_prbs7(one, 16)[0] == [64, 0, 0, 0, 0, 1, 0, 0, 0, 0]
+    two = list(clean)
+    two[5] ^= (1 << 3) | (1 << 60)
+    assert sum(prbs.lock_check_prbs7(two, 16)[0]) == 64 + 2
+    # all-zero words never lock and count every bit
+    assert prbs.lock_check_prbs7([0] * 5, 16) == ([64] * 5, [False] * 5)
+    # zeros after lock: the first zero word drops it, three more are still compared
+    # (their ones), then 64 each; the first PRBS7 word after them (zero tail) counts
+    # 64, the next locks again
+    z = clean[:4] + [0] * 8 + clean[4:]
+    counts, locks = prbs.lock_check_prbs7(z, 16)
+    ones = [bin(w).count("1") for w in clean[4:8]]
+    assert counts[4:8] == ones and counts[8:12] == [64] * 4
+    assert counts[12] == 64 and counts[13] == 0
+    assert locks[6] and not locks[7] and not locks[12] and locks[13]
+    # the loss threshold, both sides: 15 errors keep the lock, 16 drop it
+    for nbad, lost in ((15, False), (16, True)):
+        w = list(clean)
+        w[4] ^= (1 << nbad) - 1
+        _, lk = prbs.lock_check_prbs7(w, 16)
+        assert (not lk[7]) == lost
+    with pytest.raises(ValueError):
+        prbs.lock_check_prbs7([1 << 64], 16)
+    with pytest.raises(ValueError):
+        prbs.lock_check_prbs7(clean, 0)
+
+
+def test_checker_lock_and_single_count(sim, tmp_path):
+    """PRBS7 words with one flipped bit at words 20, 40 (next to a word edge) and 55
+    (chk_en off), and zero words 70..81: one flipped bit counts 1; chk_en off drops
+    the lock, on again it locks on the next PRBS7 word and counts nothing; zero words
+    lose the lock and count errors; PRBS7 again regains it. Every read against the
+    reference, known answers by hand beside it."""
+    words = prbs_words(120)
+    words[20] ^= 1 << 20
+    words[40] ^= 1 << 62
+    words[55] ^= 1 << 5
+    for k in range(70, 82):
+        words[k] = 0
     f = tmp_path / "prbs.hex"
-    f.write_text("".join(f"{word_int(b[64 * k:64 * k + 64]):016x}\n" for k in range(64)))
-    r = figures(sim("+case=checker", f"+words={f}"))
-    assert r["chk_err_clean"] == 0
-    assert r["chk_err_flip1"] == 3        # one flipped bit breaks three relations
+    write_words(f, words)
+    names = ["chk_err_clean", "chk_lock_clean", "chk_err_flip1", "chk_err_cleared",
+             "chk_err_flip2", "chk_lock_off", "chk_err_disabled", "chk_err_relocked",
+             "chk_lock_relocked", "chk_lock_zeros", "chk_err_zeros", "chk_lock_regained"]
+    r = check_reads(sim("+case=checker", f"+words={f}", "+nwords=120"), names)
+    assert r["chk_err_clean"] == 0 and r["chk_lock_clean"] == 1
+    assert r["chk_err_flip1"] == 1        # one flipped bit counts once
     assert r["chk_err_cleared"] == 0
-    assert r["chk_err_flip2"] == 3        # across the word edge too
-    assert r["chk_err_disabled"] == 3     # not counted with chk_en off
+    assert r["chk_err_flip2"] == 1        # across the word edge too
+    assert r["chk_lock_off"] == 0
+    assert r["chk_err_disabled"] == 1     # not counted with chk_en off
+    assert r["chk_err_relocked"] == 1 and r["chk_lock_relocked"] == 1
+    assert r["chk_lock_zeros"] == 0
+    # twelve zero words and the PRBS7 word after them: at least the 8 unlocked zero
+    # words and that word at 64 each
+    assert r["chk_err_zeros"] >= 1 + 9 * 64
+    assert r["chk_lock_regained"] == 1
+    assert r["a_lock_acq_hits"] == 3 and r["a_lock_seq_hits"] > 0 and r["a_zero_word_hits"] >= 12
 
 
-@pytest.mark.parametrize("nwords", [20, 2600])
-def test_checker_counts_random_words(sim, tmp_path, nwords):
-    """Random words between zero words: CHK_ERR is the number of broken relations
-    of the whole bit stream (benches/lanemeas/prbs.check_prbs7), saturated at 0xFFFF
-    (2600 words carry about 83000)."""
+def test_checker_counts_zero_words(sim, tmp_path):
+    """All-zero words from the start: no lock, 64 errors a word checked."""
+    f = tmp_path / "zeros.hex"
+    write_words(f, [0] * 20)
+    lines = sim("+case=checker_rand", f"+words={f}", "+nwords=20")
+    r = check_reads(lines, ["chk_err_rand", "chk_lock_rand"])
+    log = checker_log(lines)
+    checked = [e for e, (en, _, _) in log.items() if en and e <= r["chk_err_rand_edge"] - CHK_LATENCY]
+    assert len(checked) >= 20
+    assert r["chk_err_rand"] == 64 * len(checked) and r["chk_lock_rand"] == 0
+    assert r["a_zero_word_hits"] >= len(checked) and r["a_lock_acq_hits"] == 0
+
+
+def mixed_words(rng, n):
+    """PRBS7 stretches (some with flipped bits), random words and zero runs."""
+    out = []
+    pos = 0
+    b = prbs.prbs7(64 * 2000)
+    while len(out) < n:
+        kind = rng.random()
+        if kind < 0.6:
+            for _ in range(rng.randint(4, 40)):
+                w = word_int(b[64 * (pos % 1900):64 * (pos % 1900) + 64])
+                pos += 1
+                if rng.random() < 0.15:
+                    for _ in range(rng.choice([1, 1, 2, 3, 20])):
+                        w ^= 1 << rng.randrange(64)
+                out.append(w)
+        elif kind < 0.8:
+            out += [rng.getrandbits(64) for _ in range(rng.randint(1, 6))]
+        else:
+            out += [0] * rng.randint(1, 8)
+            pos += rng.randint(0, 127)       # another phase after the zeros
+    return out[:n]
+
+
+def test_checker_counts_mixed_words(sim, tmp_path):
+    """Seeded mixed words (PRBS7 with flipped bits, random words, zero runs): CHK_ERR
+    and the lock equal the reference, and the words made the checker lock and lose
+    its lock many times."""
     rng = random.Random(11)
-    words = [rng.getrandbits(64) for _ in range(64)]
+    words = mixed_words(rng, 600)
+    f = tmp_path / "mixed.hex"
+    write_words(f, words)
+    r = check_reads(sim("+case=checker_rand", f"+words={f}", "+nwords=600"),
+                    ["chk_err_rand", "chk_lock_rand"])
+    _, locks = prbs.lock_check_prbs7(words, LOSS_ERRS)
+    rises = sum(1 for a, b in zip([False] + locks, locks) if b and not a)
+    assert rises >= 10, rises
+    assert 0 < r["chk_err_rand"] < 0xFFFF
+    assert r["a_lock_acq_hits"] == rises
+
+
+def test_checker_saturates(sim, tmp_path):
+    """2600 random words never lock: 64 errors each, CHK_ERR saturates at 0xFFFF."""
+    rng = random.Random(5)
     f = tmp_path / "rand.hex"
-    f.write_text("".join(f"{w:016x}\n" for w in words))
-    r = figures(sim("+case=checker_rand", f"+words={f}", f"+nwords={nwords}"))
-    stream = [0] * 64
-    for k in range(nwords):
-        stream += int_bits(words[k % 64], 64)
-    stream += [0] * 64 * 11
-    expect = min(prbs.check_prbs7(stream), 0xFFFF)
-    assert (expect == 0xFFFF) == (nwords > 2000)
-    assert r["chk_err_rand"] == expect
+    write_words(f, [rng.getrandbits(64) for _ in range(2600)])
+    r = check_reads(sim("+case=checker_rand", f"+words={f}", "+nwords=2600"),
+                    ["chk_err_rand", "chk_lock_rand"])
+    assert r["chk_err_rand"] == 0xFFFF and r["chk_lock_rand"] == 0
 
 
 def expected_post_search(margins):
@@ -343,15 +559,61 @@ def test_training_timeout_counts_train_timeout(sim):
     assert f["train_cycles"] == 300
 
 
-def test_yosys_reads_and_synthesises_the_logic():
-    """Yosys's built-in SystemVerilog reader takes the RTL and a generic
-    synthesis of adsteer_tx leaves cells and every top-level port."""
+# Yosys's readers of the RTL: slang (it defines SYNTHESIS unless told not to), slang
+# with the stock flow's own arguments for it (its synth_preamble.tcl with
+# SYNTH_HDL_FRONTEND = slang, flow/config.mk), and Yosys's own reader, which defines
+# SYNTHESIS too
+YOSYS_READERS = {
+    "slang": "read_slang",
+    "slang_flow": "read_slang -D SYNTHESIS --keep-hierarchy --compat=vcs --ignore-assertions",
+    "verilog": "read_verilog -sv",
+}
+SYNTH = "; hierarchy -top adsteer_tx; synth -top adsteer_tx; flatten; stat"
+
+
+def yosys(script):
     tool("yosys")
-    p = subprocess.run(["yosys", "-p", "read_slang " + " ".join(RTL)
-                        + "; hierarchy -top adsteer_tx; synth -top adsteer_tx; stat"],
-                       capture_output=True, text=True)
+    p = subprocess.run(["yosys", "-p", script], capture_output=True, text=True)
     assert p.returncode == 0, p.stdout[-2000:] + p.stderr
-    m = re.findall(r"^\s+(\d+) cells$", p.stdout, re.M)
+    return p.stdout
+
+
+@pytest.mark.parametrize("reader", sorted(YOSYS_READERS))
+def test_yosys_reads_and_synthesises_the_logic(reader):
+    """Each reader takes the RTL and a generic synthesis of adsteer_tx leaves cells
+    and every top-level port."""
+    out = yosys(YOSYS_READERS[reader] + " " + " ".join(RTL) + SYNTH)
+    m = re.findall(r"^\s+(\d+) cells$", out, re.M)
     assert m and int(m[-1]) > 500, "synthesis left too few cells"
-    ports = re.findall(r"^\s+(\d+) ports$", p.stdout, re.M)
+    ports = re.findall(r"^\s+(\d+) ports$", out, re.M)
     assert ports and int(ports[-1]) == 14    # the 14 ports of adsteer_tx
+
+
+def _last_stat(out):
+    """The cell lines of the last `stat` of a Yosys log."""
+    tail = out[out.rindex("Printing statistics"):]
+    return [ln.strip() for ln in tail.splitlines() if re.match(r"^\s+\d+\s+(cells|\$\S+)$", ln)]
+
+
+def test_synthesis_does_not_see_the_assertions(tmp_path):
+    """The assertions stand inside `ifndef SYNTHESIS blocks: the flow's slang
+    arguments give the same netlist from the RTL as from the RTL with those blocks
+    cut out; and the stock flow passes -D SYNTHESIS to slang."""
+    cut = []
+    for f in RTL:
+        with open(f) as fh:
+            text = fh.read()
+        bare = re.sub(r"^`ifndef SYNTHESIS\n.*?^`endif\n", "", text, flags=re.M | re.S)
+        if bare != text:
+            cut.append(os.path.basename(f))
+        (tmp_path / os.path.basename(f)).write_text(bare)
+    assert {"adsteer_tx.sv", "prbs7.sv", "regs.sv"} <= set(cut), cut
+    read = YOSYS_READERS["slang_flow"] + " "
+    full = _last_stat(yosys(read + " ".join(RTL) + SYNTH))
+    bare = _last_stat(yosys(read + " ".join(str(tmp_path / os.path.basename(f)) for f in RTL)
+                            + SYNTH))
+    assert full and full == bare
+    flow_home = os.environ.get("FLOW_HOME")
+    assert flow_home, "FLOW_HOME is not set: the stock flow's scripts are needed"
+    with open(os.path.join(flow_home, "scripts", "synth_preamble.tcl")) as f:
+        assert "-D SYNTHESIS" in f.read(), "the stock flow no longer defines SYNTHESIS for slang"
