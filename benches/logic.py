@@ -6,11 +6,15 @@
 What it does:
   1. verilates tb/logic_tb.sv with the real RTL (rtl/) and the real-number models
      of the lane (model/*.sv but the harness model/tb_rnm.sv), as benches/model.py
-     builds the model harness (Verilator --binary --timing), with --assert;
+     builds the model harness (Verilator --binary --timing), with --assert: the
+     RTL's assertions (outside synthesis) are compiled in;
   2. runs it twice on model/params_tt.txt (the committed typical params): with
-     +channel=nominal (cases 1 nominal, 7 restart, 5 registers, 6 checker, 2 and 3
-     injected duty, 8 the noisy duty detector) and with +channel=closed (case 4, the
-     calibration that cannot succeed: channel_rnm reads one channel a run);
+     +channel=nominal (cases 1 nominal, 7 restart, 5 registers, 6 checker, 9 register
+     ranges, 2 and 3 injected duty, 8 the noisy duty detector, 10 the assertions) and
+     with +channel=closed (case 4, the calibration that cannot succeed: channel_rnm
+     reads one channel a run, and 10); each run with Verilator's error limit raised
+     (ERROR_LIMIT), so that a failed assertion's $error does not stop it before case
+     10 counts it in failures;
   3. runs tb/reset_tb.sh (Icarus);
   4. prints each case line, then `failures = N` (both runs added), `cases = M`,
      `reset_unknowns = K`, and case 8's `noisy_duty_trials = T` and
@@ -42,6 +46,10 @@ BENCH = os.path.join("tb", "logic_tb.sv")
 PARAMS = os.path.join("model", "params_tt.txt")
 RESET_TB = os.path.join("tb", "reset_tb.sh")
 CHANNELS = ("nominal", "closed")
+# $error messages (failed assertions of the RTL) a run may print before Verilator stops
+# it; the bench counts them in failures at its end. A run stopped at the limit prints
+# no figures and fails the bench.
+ERROR_LIMIT = 100000
 
 FIG_LINE = re.compile(r"^(failures|cases|reset_unknowns|noisy_duty_trials|noisy_duty_successes)"
                       r" = (\d+)$")
@@ -169,12 +177,18 @@ def resolved_params(root, src, dst):
     return dst
 
 
+def run_args(exe, params, channel):
+    """The command line of one run of the bench."""
+    return [exe, f"+params={params}", f"+channel={channel}",
+            f"+verilator+error+limit+{ERROR_LIMIT}"]
+
+
 def run_bench(exe, params, channel, workdir):
     """One run of the bench on one channel; returns its parsed output. A run that
     exits non-zero is accepted only when its figures are readable and count failures."""
     os.makedirs(workdir, exist_ok=True)
-    p = subprocess.run([exe, f"+params={params}", f"+channel={channel}"],
-                       capture_output=True, text=True, cwd=workdir)
+    p = subprocess.run(run_args(exe, params, channel), capture_output=True, text=True,
+                       cwd=workdir)
     log = p.stdout + p.stderr
     with open(os.path.join(workdir, "run.log"), "w") as f:
         f.write(log)

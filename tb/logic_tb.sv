@@ -15,9 +15,9 @@
 // Plusargs:
 //   +params=FILE            the model's params (model/params_tt.txt)   [every block]
 //   +channel=nominal|closed channel_rnm's response; it also picks the cases:
-//     nominal: 1 nominal, 7 restart, 5 registers, 6 checker, 2 duty 45 %, 3 duty 55 %,
-//              8 noisy duty detector
-//     closed : 4 closed channel (the calibration that cannot succeed)
+//     nominal: 1 nominal, 7 restart, 5 registers, 6 checker, 9 register ranges,
+//              2 duty 45 %, 3 duty 55 %, 8 noisy duty detector, 10 assertions
+//     closed : 4 closed channel (the calibration that cannot succeed), 10 assertions
 //   channel_rnm reads its channel from the plusarg, so one run holds one channel;
 //   benches/logic.py runs both and adds the two runs' counts.
 //
@@ -30,7 +30,13 @@
 // only that the trainings ran and the noise was live (no bar on S). The case pauses
 // the 10 ps analog step (tick): the clock path, the DCC and the detector models run on
 // clock edges and do not use it, while the output stage, the channel and the far ends
-// (idle with the post search skipped) do; the case is the last of its run.
+// (idle with the post search skipped) do; only case 10, which simulates nothing,
+// comes after it.
+// Case 10 (assertions), the last of each run: the RTL's assertions (rtl/*.sv, outside
+// synthesis) count their passed and failed checks; every failed one adds to failures,
+// and in the nominal run each assertion must have passed at least once (one compiled
+// out or never reached fails the case). The run is started with Verilator's error
+// limit raised (benches/logic.py) so that a failed assertion's $error does not stop it.
 // Output: one line a case, `case N NAME: pass|FAIL  details`, a `  FAIL ...` line for
 // each failed check, then exactly `failures = N` and `cases = M`; the run exits
 // non-zero ($fatal) when N > 0. Every wait is bounded by a count of word clocks.
@@ -59,7 +65,8 @@ module logic_tb;
   // ---- register addresses (docs/registers.md)
   localparam logic [5:0] ACtrl = 6'h00, AStatus = 6'h01, ADccCode = 6'h02, ADccOvr = 6'h03,
                          APostCode = 6'h04, APostOvr = 6'h05, AMargin = 6'h08,
-                         ACycles = 6'h09, AChkErr = 6'h0A, AId = 6'h0B;
+                         ACycles = 6'h09, AChkErr = 6'h0A, AId = 6'h0B, ARegErr = 6'h0C,
+                         AChkStat = 6'h0D;
 
   string channel;
   bit    closed_run;
@@ -128,10 +135,12 @@ module logic_tb;
   logic rst_n = 1'b0;
 
   // ---- the word input: PRBS7 in line order, 64 bits a word clock (benches/lanemeas/prbs.py,
-  // seed 0x7F, seed bit 6 first); flip_bit >= 0 flips that bit of the next word only
+  // seed 0x7F, seed bit 6 first); flip_bit >= 0 flips that bit of the next word only;
+  // zero_words > 0 makes the next that many words all zero (the sequence runs on)
   logic [63:0] word = '0;
   logic [6:0]  wgen = 7'h7F;
   int          flip_bit = -1;
+  int          zero_words = 0;
   always @(negedge clk_word) begin
     logic [63:0] w;
     logic b;
@@ -143,6 +152,10 @@ module logic_tb;
     if (flip_bit >= 0) begin
       w[flip_bit] = ~w[flip_bit];
       flip_bit = -1;
+    end
+    if (zero_words > 0) begin
+      w = '0;
+      zero_words--;
     end
     word <= w;
   end
@@ -515,18 +528,19 @@ module logic_tb;
     rd(AId, v);
     check(v == 16'hAD57, $sformatf("ID reads 0x%04h after a write", v));
     // round trips; unused bits read 0, restart reads 0 (not written here: it would train)
+    // (writes out of range: case 9)
     wr(ACtrl, 16'h003D); rd(ACtrl, v);
     check(v == 16'h003D, $sformatf("CTRL wrote 0x003D, reads 0x%04h", v));
-    wr(ACtrl, 16'hFFD1); rd(ACtrl, v);
-    check(v == 16'h0011, $sformatf("CTRL wrote 0xFFD1, reads 0x%04h (expected 0x0011)", v));
+    wr(ACtrl, 16'h0011); rd(ACtrl, v);
+    check(v == 16'h0011, $sformatf("CTRL wrote 0x0011, reads 0x%04h", v));
     wr(ADccOvr, 16'h0005); rd(ADccOvr, v);
     check(v == 16'h0005, $sformatf("DCC_OVR wrote 0x0005, reads 0x%04h", v));
-    wr(ADccOvr, 16'hFFEA); rd(ADccOvr, v);
-    check(v == 16'h000A, $sformatf("DCC_OVR wrote 0xFFEA, reads 0x%04h (expected 0x000A)", v));
+    wr(ADccOvr, 16'h000A); rd(ADccOvr, v);
+    check(v == 16'h000A, $sformatf("DCC_OVR wrote 0x000A, reads 0x%04h", v));
     wr(APostOvr, 16'h0009); rd(APostOvr, v);
     check(v == 16'h0009, $sformatf("POST_OVR wrote 0x0009, reads 0x%04h", v));
-    wr(APostOvr, 16'hFFF6); rd(APostOvr, v);
-    check(v == 16'h0006, $sformatf("POST_OVR wrote 0xFFF6, reads 0x%04h (expected 0x0006)", v));
+    wr(APostOvr, 16'h0006); rd(APostOvr, v);
+    check(v == 16'h0006, $sformatf("POST_OVR wrote 0x0006, reads 0x%04h", v));
     // overrides reach the pins: dcc_trim, and post_therm as a thermometer
     wr(ADccOvr, 16'd5);
     wr(APostOvr, 16'd9);
@@ -559,13 +573,16 @@ module logic_tb;
     case_end("CTRL, DCC_OVR, POST_OVR round trips, ID 0xAD57, overrides on dcc_trim and post_therm");
   endtask
 
-  // ---- case 6: an injected error on the PRBS7 checker
+  // ---- case 6: the PRBS7 checker: its lock, an injected error, zero words
+  localparam int ZeroWords = 8;
   task automatic case_checker();
-    logic [15:0] v0, v1, v2;
+    logic [15:0] v0, v1, v2, v3, v4, lk0, lk1, lk2;
     case_begin(6, "checker");
     wr(ACtrl, 16'h0031);             // train_en, prbs_en, chk_en
     clocks(8);
-    wr(AChkErr, 16'h0000);           // clear what enabling it counted
+    rd(AChkStat, lk0);
+    check(lk0 == 16'd1, $sformatf("CHK_STAT %0d on PRBS7 words: the checker did not lock", lk0));
+    wr(AChkErr, 16'h0000);           // clear (the word that locks counts none)
     clocks(8);
     rd(AChkErr, v0);
     check(v0 == 16'd0, $sformatf("CHK_ERR %0d on clean PRBS7 words", v0));
@@ -573,13 +590,118 @@ module logic_tb;
     flip_bit = 20;                   // one bit of the next word
     clocks(10);
     rd(AChkErr, v1);
-    check(v1 == 16'd3, $sformatf("CHK_ERR %0d after one flipped bit, the checker counts 3", v1));
+    check(v1 == 16'd1, $sformatf("CHK_ERR %0d after one flipped bit, expected 1", v1));
     wr(AChkErr, 16'h5A5A);           // any value clears it
     clocks(2);
     rd(AChkErr, v2);
     check(v2 == 16'd0, $sformatf("CHK_ERR %0d after the clearing write", v2));
+    // zero words: the first drops the lock, three more are still compared with the
+    // expected words, the others and the PRBS7 word after them count 64 each; the
+    // next PRBS7 word locks again
+    @(posedge clk_word);
+    zero_words = ZeroWords;
+    clocks(ZeroWords);
+    rd(AChkStat, lk1);
+    clocks(12);
+    rd(AChkErr, v3);
+    rd(AChkStat, lk2);
+    check(lk1 == 16'd0, $sformatf("CHK_STAT %0d at the end of %0d zero words: the lock held", lk1, ZeroWords));
+    check(lk2 == 16'd1, $sformatf("CHK_STAT %0d after PRBS7 words again: no lock", lk2));
+    check(int'(v3) >= (ZeroWords - 3) * 64 && int'(v3) <= (ZeroWords + 1) * 64,
+          $sformatf("CHK_ERR %0d after %0d zero words, expected %0d .. %0d", v3, ZeroWords,
+                    (ZeroWords - 3) * 64, (ZeroWords + 1) * 64));
+    wr(AChkErr, 16'h0000);
+    clocks(8);
+    rd(AChkErr, v4);
+    check(v4 == 16'd0, $sformatf("CHK_ERR %0d on clean PRBS7 words after the lock came back", v4));
     wr(ACtrl, 16'h0011);
-    case_end($sformatf("CHK_ERR %0d clean, %0d after one flipped bit, %0d after the write", v0, v1, v2));
+    case_end($sformatf("CHK_STAT lock %0d, CHK_ERR %0d clean, %0d after one flipped bit, %0d after the write; %0d zero words: lock %0d, CHK_ERR %0d, lock again %0d, then %0d clean",
+                       lk0, v0, v1, v2, ZeroWords, lk1, v3, lk2, v4));
+  endtask
+
+  // ---- case 9: register writes out of range: refused, REG_ERR says which field
+  task automatic case_register_ranges();
+    logic [15:0] v, e, st;
+    int dcc0, post0;
+    case_begin(9, "register_ranges");
+    dcc0 = int'(dcc_trim);           // the trained codes, to come back to
+    post0 = int'($countones(post_therm));
+    wr(ARegErr, 16'h0000);
+    rd(ARegErr, e);
+    check(e == 16'h0000, $sformatf("REG_ERR 0x%04h after a clearing write", e));
+    // overrides on the pins at known codes
+    wr(ADccOvr, 16'd5);
+    wr(APostOvr, 16'd9);
+    wr(ACtrl, 16'h001D);             // train_en, dcc_ovr, post_ovr, prbs_en
+    clocks(2);
+    // DCC_OVR 0..31: 40 (the old cut drove code 8) and 32 are refused
+    wr(ADccOvr, 16'd40); clocks(1);
+    rd(ADccOvr, v); rd(ARegErr, e);
+    check(v == 16'd5 && dcc_trim == 5'd5,
+          $sformatf("DCC_OVR <- 40: DCC_OVR %0d, dcc_trim %0d, expected both 5", v, dcc_trim));
+    check(e == 16'h0002, $sformatf("DCC_OVR <- 40: REG_ERR 0x%04h, expected 0x0002", e));
+    wr(ARegErr, 16'h1234);
+    rd(ARegErr, e);
+    check(e == 16'h0000, $sformatf("REG_ERR 0x%04h after a write of 0x1234", e));
+    wr(ADccOvr, 16'd32); clocks(1);
+    rd(ADccOvr, v); rd(ARegErr, e);
+    check(v == 16'd5 && e == 16'h0002,
+          $sformatf("DCC_OVR <- 32: DCC_OVR %0d, REG_ERR 0x%04h, expected 5 and 0x0002", v, e));
+    // POST_OVR 0..15: 16 (the old cut read 0 and turned the post tap off) is refused
+    wr(APostOvr, 16'd16); clocks(1);
+    rd(APostOvr, v); rd(ARegErr, e);
+    check(v == 16'd9 && post_therm == 15'h01FF,
+          $sformatf("POST_OVR <- 16: POST_OVR %0d, post_therm 0x%04h, expected 9 and 0x01FF", v, post_therm));
+    check(e == 16'h0006, $sformatf("POST_OVR <- 16: REG_ERR 0x%04h, expected 0x0006 (sticky)", e));
+    // CTRL [5:0]: bit 6 refuses the whole write, its restart too
+    wr(ACtrl, 16'h0053); clocks(3);
+    rd(ACtrl, v); rd(ARegErr, e); rd(AStatus, st);
+    check(v == 16'h001D, $sformatf("CTRL <- 0x0053: CTRL 0x%04h, expected 0x001D", v));
+    check(e == 16'h0007, $sformatf("CTRL <- 0x0053: REG_ERR 0x%04h, expected 0x0007", e));
+    check(st[11:8] == 4'd8 && st[0], $sformatf("CTRL <- 0x0053 started a training: STATUS 0x%04h", st));
+    // the ends of the ranges are taken, no bit set
+    wr(ARegErr, 16'hFFFF);
+    wr(ADccOvr, 16'd31);
+    wr(APostOvr, 16'd15);
+    wr(ACtrl, 16'h003D);
+    clocks(2);
+    rd(ARegErr, e);
+    check(e == 16'h0000 && dcc_trim == 5'd31 && post_therm == 15'h7FFF,
+          $sformatf("DCC_OVR 31, POST_OVR 15, CTRL 0x003D: REG_ERR 0x%04h, dcc_trim %0d, post_therm 0x%04h",
+                    e, dcc_trim, post_therm));
+    // back to the trained codes
+    wr(APostOvr, 16'h0000);
+    wr(ADccOvr, 16'd16);
+    wr(ACtrl, 16'h0011);
+    clocks(2);
+    check(int'(dcc_trim) == dcc0 && int'($countones(post_therm)) == post0,
+          $sformatf("the trained codes %0d / %0d did not return after the overrides", dcc0, post0));
+    case_end("DCC_OVR 40 and 32, POST_OVR 16, CTRL 0x0053 refused with REG_ERR 0x2, 0x2, 0x6, 0x7 and the pins unchanged; 31, 15, 0x003D taken");
+  endtask
+
+  // ---- case 10: the RTL's assertions, reached and none failed
+  task automatic case_assertions();
+    int nfail, nzero;
+    string hits;
+    case_begin(10, "assertions");
+    nfail = int'(u_tx.assert_fails + u_tx.u_regs.assert_fails + u_tx.u_prbs7.assert_fails);
+    hits = $sformatf("a_therm %0d, a_known_word %0d, a_known_load %0d, a_refused %0d, a_taken %0d, a_reg_err %0d, a_lock_seq %0d, a_zero_word %0d, a_lock_acq %0d",
+                     u_tx.a_therm_hits, u_tx.a_known_word_hits, u_tx.a_known_load_hits,
+                     u_tx.u_regs.a_refused_hits, u_tx.u_regs.a_taken_hits,
+                     u_tx.u_regs.a_reg_err_hits, u_tx.u_prbs7.a_lock_seq_hits,
+                     u_tx.u_prbs7.a_zero_word_hits, u_tx.u_prbs7.a_lock_acq_hits);
+    if (nfail > 0) begin
+      failures += nfail;
+      $display("  FAIL case %0d %s: %0d failed checks of the RTL's assertions", case_no, case_name, nfail);
+    end
+    nzero = 0;
+    if (!closed_run) begin
+      // each assertion passed at least once: compiled in and reached
+      foreach (assert_hits[i]) if (assert_hits[i] == 0) nzero++;
+      check(nzero == 0, $sformatf("%0d of the RTL's assertions never passed a check (compiled out or not reached): %s",
+                                  nzero, hits));
+    end
+    case_end($sformatf("%0d failed; passed checks: %s", nfail, hits));
   endtask
 
   // ---- case 7: restart trains again to the same codes
@@ -666,6 +788,20 @@ module logic_tb;
                        u_lane.u_dutydet.noise_near - near0, u_lane.u_dutydet.noise_flips - flips0));
   endtask
 
+  // the passed checks of each RTL assertion, for case 10
+  int unsigned assert_hits[9];
+  always_comb begin
+    assert_hits[0] = u_tx.a_therm_hits;
+    assert_hits[1] = u_tx.a_known_word_hits;
+    assert_hits[2] = u_tx.a_known_load_hits;
+    assert_hits[3] = u_tx.u_regs.a_refused_hits;
+    assert_hits[4] = u_tx.u_regs.a_taken_hits;
+    assert_hits[5] = u_tx.u_regs.a_reg_err_hits;
+    assert_hits[6] = u_tx.u_prbs7.a_lock_seq_hits;
+    assert_hits[7] = u_tx.u_prbs7.a_zero_word_hits;
+    assert_hits[8] = u_tx.u_prbs7.a_lock_acq_hits;
+  end
+
   // ---- the run
   initial begin
     clocks(2);
@@ -676,10 +812,12 @@ module logic_tb;
       case_restart();
       case_registers();
       case_checker();
+      case_register_ranges();
       case_duty(2, 45.0);
       case_duty(3, 55.0);
       case_noisy_duty();
     end
+    case_assertions();
     $display("failures = %0d", failures);
     $display("cases = %0d", cases);
     if (!closed_run) begin
