@@ -623,6 +623,7 @@ module logic_tb;
   task automatic case_register_ranges();
     logic [15:0] v, e, st;
     int dcc0, post0;
+    string seen;
     case_begin(9, "register_ranges");
     dcc0 = int'(dcc_trim);           // the trained codes, to come back to
     post0 = int'($countones(post_therm));
@@ -640,6 +641,7 @@ module logic_tb;
     check(v == 16'd5 && dcc_trim == 5'd5,
           $sformatf("DCC_OVR <- 40: DCC_OVR %0d, dcc_trim %0d, expected both 5", v, dcc_trim));
     check(e == 16'h0002, $sformatf("DCC_OVR <- 40: REG_ERR 0x%04h, expected 0x0002", e));
+    seen = $sformatf("DCC_OVR <- 40: reads %0d, dcc_trim %0d, REG_ERR 0x%0h", v, dcc_trim, e);
     wr(ARegErr, 16'h1234);
     rd(ARegErr, e);
     check(e == 16'h0000, $sformatf("REG_ERR 0x%04h after a write of 0x1234", e));
@@ -647,18 +649,21 @@ module logic_tb;
     rd(ADccOvr, v); rd(ARegErr, e);
     check(v == 16'd5 && e == 16'h0002,
           $sformatf("DCC_OVR <- 32: DCC_OVR %0d, REG_ERR 0x%04h, expected 5 and 0x0002", v, e));
+    seen = {seen, $sformatf("; <- 32: %0d, 0x%0h", v, e)};
     // POST_OVR 0..15: 16 (the old cut read 0 and turned the post tap off) is refused
     wr(APostOvr, 16'd16); clocks(1);
     rd(APostOvr, v); rd(ARegErr, e);
     check(v == 16'd9 && post_therm == 15'h01FF,
           $sformatf("POST_OVR <- 16: POST_OVR %0d, post_therm 0x%04h, expected 9 and 0x01FF", v, post_therm));
     check(e == 16'h0006, $sformatf("POST_OVR <- 16: REG_ERR 0x%04h, expected 0x0006 (sticky)", e));
+    seen = {seen, $sformatf("; POST_OVR <- 16: reads %0d, post_therm 0x%0h, REG_ERR 0x%0h", v, post_therm, e)};
     // CTRL [5:0]: bit 6 refuses the whole write, its restart too
     wr(ACtrl, 16'h0053); clocks(3);
     rd(ACtrl, v); rd(ARegErr, e); rd(AStatus, st);
     check(v == 16'h001D, $sformatf("CTRL <- 0x0053: CTRL 0x%04h, expected 0x001D", v));
     check(e == 16'h0007, $sformatf("CTRL <- 0x0053: REG_ERR 0x%04h, expected 0x0007", e));
     check(st[11:8] == 4'd8 && st[0], $sformatf("CTRL <- 0x0053 started a training: STATUS 0x%04h", st));
+    seen = {seen, $sformatf("; CTRL <- 0x0053: reads 0x%04h, REG_ERR 0x%0h, STATUS 0x%04h", v, e, st)};
     // the ends of the ranges are taken, no bit set
     wr(ARegErr, 16'hFFFF);
     wr(ADccOvr, 16'd31);
@@ -669,6 +674,7 @@ module logic_tb;
     check(e == 16'h0000 && dcc_trim == 5'd31 && post_therm == 15'h7FFF,
           $sformatf("DCC_OVR 31, POST_OVR 15, CTRL 0x003D: REG_ERR 0x%04h, dcc_trim %0d, post_therm 0x%04h",
                     e, dcc_trim, post_therm));
+    seen = {seen, $sformatf("; DCC_OVR 31, POST_OVR 15, CTRL 0x003D: REG_ERR 0x%0h", e)};
     // back to the trained codes
     wr(APostOvr, 16'h0000);
     wr(ADccOvr, 16'd16);
@@ -676,7 +682,7 @@ module logic_tb;
     clocks(2);
     check(int'(dcc_trim) == dcc0 && int'($countones(post_therm)) == post0,
           $sformatf("the trained codes %0d / %0d did not return after the overrides", dcc0, post0));
-    case_end("DCC_OVR 40 and 32, POST_OVR 16, CTRL 0x0053 refused with REG_ERR 0x2, 0x2, 0x6, 0x7 and the pins unchanged; 31, 15, 0x003D taken");
+    case_end(seen);
   endtask
 
   // ---- case 10: the RTL's assertions, reached and none failed

@@ -120,3 +120,13 @@ def test_fails_without_verilator(tmp_path):
     assert p.returncode != 0
     assert "verilator is not on PATH" in p.stderr
     assert "failures =" not in p.stdout
+
+
+def test_runs_with_the_error_limit_raised():
+    """A failed assertion of the RTL calls $error, which stops a Verilator run at the
+    first one unless the error limit is raised: the bench must reach case 10, which
+    counts the failures."""
+    args = logic.run_args("/x/logic_tb", "/x/params.txt", "nominal")
+    assert args[0] == "/x/logic_tb" and "+channel=nominal" in args
+    limit = [a for a in args if a.startswith("+verilator+error+limit+")]
+    assert len(limit) == 1 and int(limit[0].rsplit("+", 1)[1]) == logic.ERROR_LIMIT > 1000

@@ -120,22 +120,70 @@ The far end's own constants (not RTL parameters): `FE_SETTLE` = 64 symbols and
   the first word after reset is bits 0..63 of `prbs7`, the next 64..127, and so on.
   The line carries it instead of `word` while `CTRL.prbs_en` is set or a training
   runs (the far end checks PRBS7 and synchronises itself).
-- Checker: on the registered `word` input, self-synchronising (each bit against the
-  two bits 7 and 6 before it, across word edges too). A single flipped bit counts
-  3 errors. With `CTRL.chk_en` set, the errors of the word sampled on the `word`
-  pins at edge k are in `CHK_ERR` after edge k+5 (the pin register, a count in
-  eight groups of 8, two sums of four groups, their sum, the add to a running
-  count split in two bytes, the saturated copy that CHK_ERR reads); the count
-  saturates at 0xFFFF. A write of any value to `CHK_ERR` at edge m clears it after
-  edge m+1 and drops the counts of the words still in the pipeline then.
+- Checker: on the registered `word` input (`word_q`), with a lock. Words are
+  checked while `CTRL.chk_en` is set: the word on the `word` pins at edge k is
+  checked at edge k+1 (edge numbers as in the rest of this section).
+  - Lock: a checker without lock locks on a word that is not all zero and whose
+    64 bits all keep the recurrence, each bit against the two bits 7 and 6 before
+    it, the previous word's last seven bits included (that word need not have been
+    checked). Those 71 bits are then a stretch of PRBS7, and nothing else keeps
+    the recurrence but all zeros. The word that locks counts no error; the next
+    word is expected to be the next 64 bits of that sequence, and the expected word
+    runs on by itself from then on, 64 bits a word clock, whatever comes in.
+    `CHK_STAT[0]` reads 1 after the edge where the word that locks is checked.
+  - Errors: locked, each bit that differs from the expected word counts one
+    error, so a single flipped bit counts 1. A word checked without lock counts
+    all 64 of its bits: an all-zero input, a non-PRBS7 input, or PRBS7 with
+    errors in every word never reads 0 errors, however long it lasts.
+  - Loss of lock: a word compared with the expected word with 16 errors or more
+    (a quarter of its bits; `LossErrs` in `rtl/prbs7.sv`) drops the lock when its
+    count is known: for the word on the pins at edge k, `CHK_STAT[0]` reads 0 after
+    edge k+4. The three words on the pins at edges k+1 .. k+3 are still compared
+    with the expected word (they count their differences and cannot drop the lock
+    again); from the word at edge k+4 on the checker runs without lock until a
+    word locks it again. A word of random bits has 32 errors on average (fewer
+    than 16 once in about 10^5 words), a link worth checking none or a few.
+    Clearing `CTRL.chk_en` drops the lock too (after the edge after the write), so
+    setting it again always starts without lock; clearing CHK_ERR does not.
+  - The error count: the errors of the word on the pins at edge k are in
+    `CHK_ERR` after edge k+5 (the pin register, a count in eight groups of 8, two
+    sums of four groups, their sum, the add to a running count split in two bytes,
+    the saturated copy that CHK_ERR reads); the count saturates at 0xFFFF. A write
+    of any value to `CHK_ERR` at edge m clears it after edge m+1 and drops the
+    counts of the words still in the pipeline then.
+  - The expected word is a 64-bit register of its own, so that the first stage is
+    one XOR and one OR deep before the count, as the recurrence's three-input XOR
+    of the first cut was (`notes/logic-prbs7-checker-depth.md`,
+    `notes/logic-prbs7-checker-lock.md`).
+- The reference: `benches/lanemeas/prbs.lock_check_prbs7(words, loss_errs, prev)`
+  gives the errors each word adds and the lock after it, for words checked at
+  consecutive word clocks; the unit bench's checker cases are compared with it
+  read against the bench's log of the checker's inputs at every edge
+  (`tests/test_rtl.py`, `checker_reference`, with `LossErrs` read from the RTL).
+  `check_prbs7` stays the plain self-synchronising count of broken relations (a
+  flipped bit breaks up to three), used where a stream is checked whole.
 - From outside: feed PRBS7 words on `word`, set `CTRL.chk_en` (write 0x0031 or
-  0x003D), flip one bit of one word, read `CHK_ERR` = 3 (unit bench case `checker`;
-  case `checker_rand` compares the count of random words, and its saturation,
-  with `check_prbs7`).
+  0x003D), read `CHK_STAT` = 1, flip one bit of one word, read `CHK_ERR` = 1.
+- Unit bench figures (`tb/rtl_unit_tb.sv` in Icarus, `tests/test_rtl.py`):
+  - case `checker` (120 PRBS7 words, a flipped bit in words 20, 40 and 55, zero
+    words 70 .. 81): CHK_ERR 0 and lock 1 on clean words, 1 after the flipped bit
+    in word 20, 0 after the clearing write, 1 after the flipped bit next to the
+    word edge (word 40, bit 62), lock 0 with `chk_en` cleared and the flip of word
+    55 not counted (still 1), lock 1 again and CHK_ERR still 1 after `chk_en` is set
+    again, lock 0 at the end of the zero words, CHK_ERR 705 after them (1, plus 128
+    for the four zero words compared with the expected words, 8 x 64 for the zero
+    words checked without lock and 64 for the first PRBS7 word after them, whose
+    previous word is zero) and lock 1 again;
+  - case `checker_rand` on 20 zero words: 30 words checked (the zero words before
+    and after them included), CHK_ERR 1920 = 30 x 64, lock 0; on 600 seeded mixed
+    words (PRBS7 stretches with flipped bits, random words, zero runs): the
+    checker locked 16 times, CHK_ERR 3326 as the reference gives; on 2600 random
+    words: CHK_ERR 0xFFFF, lock 0.
 
 ## Register map (16-bit registers, 6-bit addresses)
 Unused bits read 0; writes to read-only or unused addresses are ignored; unused
-addresses read 0.
+addresses read 0. A write to a RW field with a bit set outside the field's range is
+refused (below) and flagged in REG_ERR.
 
 | addr | name | access | reset | bits |
 |---|---|---|---|---|
@@ -151,9 +199,23 @@ addresses read 0.
 | 0x09 | TRAIN_CYCLES | RO | 0 | word clocks from reset release (or restart) to train_done/train_fail, saturating; definition below |
 | 0x0A | CHK_ERR | RO, write clears | 0 | errors of the PRBS7 checker on the word input, saturating |
 | 0x0B | ID | RO | 0xAD57 | identification |
+| 0x0C | REG_ERR | RO, write clears | 0x0000 | sticky, one bit a field: [0] a write to CTRL refused, [1] a write to DCC_OVR refused, [2] a write to POST_OVR refused; a write of any value clears all of them |
+| 0x0D | CHK_STAT | RO | 0x0000 | [0] `chk_lock`: the PRBS7 checker is locked (definition in PRBS7 above) |
 
 - A write of CTRL with bit 1 set at edge m starts training at edge m+1 (whatever
   `train_en` is); the other CTRL bits take the written value at edge m.
+- Writes out of range are refused, the same for every RW field: the range of
+  CTRL is bits [5:0] (any of bits [15:6] set), of DCC_OVR 0 .. 31 (bits [4:0]), of
+  POST_OVR 0 .. 15 (bits [3:0]). A write at edge m with a bit outside them leaves
+  the whole register as it was (a refused CTRL write does not restart either) and
+  sets the field's REG_ERR bit after edge m. Refused, not saturated: a saturated
+  code is one the writer did not ask for (DCC_OVR 40 would drive code 31, the end
+  of the range, and CTRL has no order to saturate in), while a refused write leaves
+  the lane as it was and says so; before the refusal the bits above were cut
+  silently (POST_OVR <- 16 read 0 and turned the post tap off, DCC_OVR <- 40 drove
+  code 8; `notes/logic-regs-write-range.md`). FE_STAT (16 bits, all used) and the
+  clearing writes of CHK_ERR and REG_ERR take any value; writes to read-only or
+  unused addresses are ignored and set no bit.
 - STATUS[4] and [5] are also set when the part is skipped by its override.
 - DCC_CODE and POST_CODE show the registered codes on the pins: one word clock
   after the sequencer or an override changes them.
@@ -277,17 +339,76 @@ in use (for cause 2 that is post code 15, the last one tried).
   model/params_tt.txt; `python3 benches/logic.py`): see its case lines; case 8 (a
   detector deciding wrong with probability 0.3 within 1 % of duty of its threshold,
   fixed seed, 200 trainings) prints `noisy_duty_trials` and `noisy_duty_successes`.
+  Case 6 (the checker on the bench's PRBS7 words): lock 1, CHK_ERR 0 clean and 1
+  after one flipped bit; 8 zero words: lock 0, CHK_ERR 450, lock 1 again on the
+  PRBS7 words after them. Case 9: DCC_OVR <- 40 and 32, POST_OVR <- 16 and CTRL <-
+  0x0053 refused (REG_ERR 0x2, 0x2, 0x6, 0x7, pins and STATUS unchanged), 31, 15
+  and 0x003D taken. Case 10: every assertion of the RTL passed checks in the
+  nominal run (`make logic`, this tree: `a_refused` 4, `a_lock_acq` 4, `a_zero_word`
+  8, the others hundreds or more), none failed in either run.
+
+## Assertions in the RTL
+Immediate assertions in clocked blocks at the end of `rtl/adsteer_tx.sv`,
+`rtl/regs.sv` and `rtl/prbs7.sv`, inside `` `ifndef SYNTHESIS ``. Each is checked at
+the rising edges of its domain out of reset where its condition holds; it counts its
+passed checks in `a_NAME_hits` and its failed ones in `a_NAME_fails` (each module's
+`assert_fails` is their sum), and a failed one calls `$error`. Immediate rather than
+concurrent assertions because Icarus 13 takes no concurrent ones
+(`notes/logic-rtl-assertions.md`); so both simulators run every one of them.
+
+| assertion | module | checks |
+|---|---|---|
+| `a_therm` | adsteer_tx | `post_therm` is the thermometer of POST_CODE (`post_code_q`): bits 0 .. code-1 set, the others clear |
+| `a_known_word` | adsteer_tx | no bit of `dcc_trim`, `post_therm`, `train_done`, `train_fail`, `reg_rdata` is X or Z at a `clk_word` edge out of reset (four-state simulators only: in Verilator it always holds) |
+| `a_known_load` | adsteer_tx | no bit of `tx_data` is X or Z at a `clk_load` edge out of the load domain's reset (idem) |
+| `a_refused` | regs | after a write out of a field's range, the field (and CTRL's restart) is as before the write |
+| `a_taken` | regs | after a write within range, the field holds the written value |
+| `a_reg_err` | regs | REG_ERR, at every edge, equals the register map's rule: the bits before, the refused write's bit added, all clear after a write of REG_ERR |
+| `a_lock_seq` | prbs7 | a locked checker's expected word is not all zero |
+| `a_zero_word` | prbs7 | an all-zero word checked counts errors, with lock or without |
+| `a_lock_acq` | prbs7 | the lock is taken only on a word that continues PRBS7 from the previous word's last seven bits and is not all zero |
+
+Where they run:
+- Unit bench (Icarus, `tests/test_rtl.py`): every case prints `assert_fails` and
+  each `a_NAME_hits`; a case fails when `assert_fails` is not 0 or `a_known_word`
+  never ran. The register case reaches `a_refused` 5 times; case `checker`
+  `a_lock_acq` 3 times.
+- Reset test (Icarus, `tb/reset_tb.sh`): prints `reset_known_checks` (the passed
+  checks of `a_known_word` and `a_known_load`, 186) and `reset_assert_fails`, and
+  exits non-zero when either check of unknown bits never ran or any assertion
+  failed.
+- Logic bench (Verilator with `--assert`): case 10 of each run adds every failed
+  check to `failures` and, in the nominal run, fails when an assertion never
+  passed a check (compiled out or not reached); the run starts with
+  `+verilator+error+limit+100000` so that `$error` does not stop it first.
+- Synthesis never sees them: the stock flow reads the RTL with slang and `-D
+  SYNTHESIS --ignore-assertions` (`synth_preamble.tcl` of the flow,
+  `SYNTH_HDL_FRONTEND = slang` in `flow/config.mk`); `read_slang` also defines
+  SYNTHESIS by itself unless given `--no-synthesis-define`, and so does Yosys's
+  `read_verilog`. `tests/test_rtl.py` checks that the flow's slang arguments give
+  the same generic netlist (`synth`, every cell type counted) from the RTL as from
+  the RTL with the `` `ifndef SYNTHESIS `` blocks cut out, and that the flow's
+  script still passes `-D SYNTHESIS`. The flow itself was not run on this RTL
+  here (bench flow's figures are those of the RTL before the lock).
 
 ## Running the checks
 - `build/venv/bin/python3 -m pytest -q tests/test_rtl.py`: Verilator lint of
-  `rtl/` (`verilator --lint-only -Wall`, clean), and the unit bench in Icarus: the
-  generator against `prbs7(254)`, the map of 60 words against
-  `benches/lanemeas/pam4.py` with the latency above, PRBS7 on `tx_data` in line
-  order, register reads and writes, an injected checker error, and the training
-  cases above. Each check fails when its tool is missing.
+  `rtl/` (`verilator --lint-only -Wall`, clean, the assertions included), and the
+  unit bench in Icarus: the generator against `prbs7(254)`, the map of 60 words
+  against `benches/lanemeas/pam4.py` with the latency above, PRBS7 on `tx_data` in
+  line order, register reads and writes, writes out of range (refused, REG_ERR),
+  the checker's lock and counts against its reference, and the training cases
+  above; every case with the RTL's assertions. Each check fails when its tool is
+  missing.
 - `tb/reset_tb.sh`: the Icarus reset test (`iverilog -g2012`, then `vvp`), prints
-  `reset_unknowns = N`, exits non-zero on any X or Z output bit.
+  `reset_unknowns = N`, `reset_known_checks` and `reset_assert_fails`, exits
+  non-zero on any X or Z output bit, a failed assertion, or checks of unknown
+  bits that never ran.
 - `tests/faults/logic_duty_step_reversed.patch`: a planted slip in the duty loop's
-  step direction, for `patch -p1` on a copy.
-- Yosys reads the RTL with `read_slang` and with `read_verilog -sv`
-  (`hierarchy -top adsteer_tx; synth -top adsteer_tx`).
+  step direction; `tests/faults/logic_post_ovr_range.patch`: POST_OVR's range
+  check takes DCC_OVR's bits (16 is taken as 0, REG_ERR silent); each for `patch
+  -p1` on a copy, each a `[[fault]]` of `signoff/lane.toml` that bench logic must
+  catch.
+- Yosys reads the RTL with `read_slang` (as it is, and with the flow's arguments)
+  and with `read_verilog -sv` (`hierarchy -top adsteer_tx; synth -top
+  adsteer_tx`).

@@ -34,3 +34,6 @@
   k+5); the count is exact and saturates at 0xFFFF (unit bench cases `checker` and
   `checker_rand`, the latter against `check_prbs7` on random words, 20 and 2600 of
   them).
+- The lock (`notes/logic-prbs7-checker-lock.md`) replaced the recurrence's breaks in the
+  first stage by the differences from a registered expected word, one XOR and one
+  OR deep before the groups of 8.
