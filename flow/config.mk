@@ -69,6 +69,12 @@ export PRE_GLOBAL_ROUTE_TCL = $(FLOW_DIR)/pre_global_route.tcl
 # detail_route.tcl's own for this platform (DETAILED_ROUTE_ARGS replaces them).
 export DETAILED_ROUTE_ARGS = -droute_end_iter $(DETAILED_ROUTE_END_ITERATION) -verbose 1 -drc_report_iter_step 5 -no_pin_access
 
+# Detailed route's hook (flow/pre_detail_route.tcl): when the antenna repair after
+# detailed route inserts diodes and routes again, that run computes the access
+# points again (one a pin), since the new diodes have none
+# (notes/flow-antenna-diode-pin-access.md).
+export PRE_DETAIL_ROUTE_TCL = $(FLOW_DIR)/pre_detail_route.tcl
+
 # The flow's own metric reports at each stage (report_metrics: TNS, WNS, power,
 # ... at every corner, about 3 to 4 CPU s a stage) are read by nothing here: the
 # judge times 6_final.odb itself (flow/judge.tcl). Give SKIP_REPORT_METRICS=0 on

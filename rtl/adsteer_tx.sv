@@ -60,13 +60,14 @@ module adsteer_tx #(
   assign rst_load_n = rst_load_q;
 
   // ---------------------------------------------------------------- control and status wires
-  logic        train_en, restart, dcc_ovr, post_ovr, prbs_en, chk_en, chk_clr, chk_lock;
+  logic        train_en, restart, dcc_ovr, post_ovr, prbs_en, chk_en, chk_clr;
   logic [4:0]  dcc_ovr_code, dcc_code;
   logic [3:0]  post_ovr_code, post_code;
   logic        fe_ack, fe_req;
   logic [14:0] fe_count;
   logic [7:0]  fe_offset, margin;
   logic [15:0] train_cycles, chk_err;
+  logic        chk_lock;
   logic        training, seq_done, seq_fail, duty_done, post_done;
   logic [1:0]  fail_cause;
   logic [3:0]  state;
@@ -182,12 +183,12 @@ module adsteer_tx #(
     .state_i         (state),
     .dcc_code_i      (dcc_trim_q),
     .post_code_i     (post_code_q),
+    .chk_lock_i      (chk_lock),
     .fe_req_i        (fe_req),
     .fe_offset_i     (fe_offset),
     .margin_i        (margin),
     .train_cycles_i  (train_cycles),
-    .chk_err_i       (chk_err),
-    .chk_lock_i      (chk_lock)
+    .chk_err_i       (chk_err)
   );
 
   assign dcc_trim   = dcc_trim_q;

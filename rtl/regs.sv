@@ -44,12 +44,12 @@ module regs #(
   input  logic [3:0]  state_i,
   input  logic [4:0]  dcc_code_i,       // code on dcc_trim
   input  logic [3:0]  post_code_i,      // code decoded on post_therm
+  input  logic        chk_lock_i,       // lock of the PRBS7 checker
   input  logic        fe_req_i,
   input  logic [7:0]  fe_offset_i,
   input  logic [7:0]  margin_i,
   input  logic [15:0] train_cycles_i,
-  input  logic [15:0] chk_err_i,
-  input  logic        chk_lock_i        // lock of the PRBS7 checker
+  input  logic [15:0] chk_err_i
 );
 
   localparam logic [5:0] AddrCtrl        = 6'h00;
@@ -98,26 +98,31 @@ module regs #(
     if (reg_we_i) begin
       unique case (reg_addr_i)
         AddrCtrl: begin
-          if ((reg_wdata_i & ~CtrlBits) != '0) begin
-            reg_err_d[ErrCtrl] = 1'b1;          // refused, no restart either
-          end else begin
-            ctrl_d    = {reg_wdata_i[5:2], 1'b0, reg_wdata_i[0]};
-            restart_d = reg_wdata_i[1];
-          end
+          ctrl_d    = {reg_wdata_i[5:2], 1'b0, reg_wdata_i[0]};
+          restart_d = reg_wdata_i[1];
         end
-        AddrDccOvr: begin
-          if ((reg_wdata_i & ~DccOvrBits) != '0) reg_err_d[ErrDccOvr] = 1'b1;
-          else                                   dcc_ovr_d = reg_wdata_i[4:0];
-        end
-        AddrPostOvr: begin
-          if ((reg_wdata_i & ~PostOvrBits) != '0) reg_err_d[ErrPostOvr] = 1'b1;
-          else                                    post_ovr_d = reg_wdata_i[3:0];
-        end
+        AddrDccOvr:  dcc_ovr_d  = reg_wdata_i[4:0];
+        AddrPostOvr: post_ovr_d = reg_wdata_i[3:0];
         AddrFeStat:  fe_stat_d  = reg_wdata_i;
         AddrChkErr:  chk_clr_d  = 1'b1;
         AddrRegErr:  reg_err_d  = '0;          // any value clears it
         default: ;  // read-only or unused address: the write is ignored
       endcase
+      // a write with a bit outside its field's range is refused whole (the field
+      // keeps its value, a CTRL write does not restart) and sets the field's bit
+      if (reg_addr_i == AddrCtrl && (reg_wdata_i & ~CtrlBits) != '0) begin
+        ctrl_d             = ctrl_q;
+        restart_d          = 1'b0;
+        reg_err_d[ErrCtrl] = 1'b1;
+      end
+      if (reg_addr_i == AddrDccOvr && (reg_wdata_i & ~DccOvrBits) != '0) begin
+        dcc_ovr_d            = dcc_ovr_q;
+        reg_err_d[ErrDccOvr] = 1'b1;
+      end
+      if (reg_addr_i == AddrPostOvr && (reg_wdata_i & ~PostOvrBits) != '0) begin
+        post_ovr_d            = post_ovr_q;
+        reg_err_d[ErrPostOvr] = 1'b1;
+      end
     end
   end
 

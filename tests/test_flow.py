@@ -2,6 +2,8 @@
 typed into tests/cases/flow/, and the flow's configuration files."""
 import os
 import re
+import shutil
+import subprocess
 
 import pytest
 
@@ -210,3 +212,29 @@ def test_missing_tools_fail(tmp_path, monkeypatch):
     monkeypatch.setenv("PATH", str(tmp_path))
     with pytest.raises(flow.FlowBenchError):
         flow.run_session("slow", str(odb), str(tmp_path))
+
+
+def test_detail_route_hook_computes_pin_access_after_an_antenna_repair(tmp_path):
+    """The detailed-route hook leaves the first detailed_route as the config gives it
+    (global route's access points) and makes every later one, after the antenna
+    repair inserted diodes, compute the access points again, one a pin."""
+    assigned = dict(re.findall(r"^export\s+(\w+)\s*:?=\s*(.*)$", _config(), re.M))
+    hook = assigned["PRE_DETAIL_ROUTE_TCL"].replace("$(FLOW_DIR)", os.path.join(ROOT, "flow"))
+    assert os.path.isfile(hook)
+    tclsh = shutil.which("tclsh")
+    assert tclsh, "tclsh is not on PATH: the hook's test needs it"
+    script = tmp_path / "stub.tcl"
+    script.write_text('proc detailed_route {args} { puts "STOCK $args" }\n'
+                      f'source {{{hook}}}\n'
+                      'detailed_route -droute_end_iter 64 -verbose 1 -no_pin_access\n'
+                      'detailed_route -droute_end_iter 64 -verbose 1 -no_pin_access\n'
+                      'detailed_route -droute_end_iter 64 -verbose 1 -no_pin_access\n')
+    p = subprocess.run([tclsh, str(script)], capture_output=True, text=True)
+    assert p.returncode == 0, p.stderr
+    calls = [ln.split()[1:] for ln in p.stdout.splitlines() if ln.startswith("STOCK")]
+    assert calls[0] == ["-droute_end_iter", "64", "-verbose", "1", "-no_pin_access"]
+    for later in calls[1:]:
+        assert "-no_pin_access" not in later
+        assert later[later.index("-min_access_points") + 1] == "1"
+        assert later[:4] == ["-droute_end_iter", "64", "-verbose", "1"]
+    assert len(calls) == 3

@@ -388,8 +388,9 @@ Where they run:
   `read_verilog`. `tests/test_rtl.py` checks that the flow's slang arguments give
   the same generic netlist (`synth`, every cell type counted) from the RTL as from
   the RTL with the `` `ifndef SYNTHESIS `` blocks cut out, and that the flow's
-  script still passes `-D SYNTHESIS`. The flow itself was not run on this RTL
-  here (bench flow's figures are those of the RTL before the lock).
+  script still passes `-D SYNTHESIS`. Bench flow on this RTL (`signoff sim
+  signoff/lane.toml flow --corner tt_1v80_25C`): route_violations 0, setup slack
+  +0.7485 ns at the slow corner, 2470 cells (`notes/flow.md`, run 6).
 
 ## Running the checks
 - `build/venv/bin/python3 -m pytest -q tests/test_rtl.py`: Verilator lint of

@@ -132,6 +132,20 @@ cause and fix. Figures of the runs are in the last section.
   gave the same databases (odb sha1 of each stage the same), and so did a run
   like run 4 with the flow's metric reports still on (491 CPU s at load 4.7).
 
+- Run 6 (`signoff sim signoff/lane.toml flow --corner tt_1v80_25C`, the RTL with
+  the PRBS7 checker's lock, REG_ERR, CHK_STAT and the assertions outside
+  synthesis, and the detailed-route hook, notes/flow-antenna-diode-pin-access.md):
+  flow 290 s and judge 19 s of wall time, 309 CPU s; route_violations 0,
+  setup / hold +0.7485 / +0.0707 ns at slow, +2.6188 / +0.0501 ns at fast,
+  derate 5 %, 2470 cells, core 59019 um2, logic power 7.74 mW; flow_unannotated
+  not measured as before. Against run 5: 551 cells and 11273 um2 more (the
+  checker's expected word, 64 flops, and its XOR tree), setup slack at slow 0.34
+  ns less. Global route's timing repair started from -0.358 ns (worst at
+  `u_train_seq.dcc_q[3]`, then `reg_rdata`) on the flow's own estimate and ended
+  at +0.009 ns after 14 resizes. Before the write decode took its present form,
+  a run of the same RTL otherwise stopped in detailed route after an antenna
+  repair (the note above).
+
 CPU s of each stage (user + system, from each stage log's `Elapsed time`
 line; the CI run's folder, run 3, run 4, run 5):
 
