@@ -6,19 +6,22 @@
 What it does:
   1. verilates tb/logic_tb.sv with the real RTL (rtl/) and the real-number models
      of the lane (model/*.sv but the harness model/tb_rnm.sv), as benches/model.py
-     builds the model harness (Verilator --binary --timing), with --assert;
+     builds the model harness (Verilator --binary --timing), with --assert: the
+     RTL's assertions (outside synthesis) are compiled in;
   2. runs it three times on model/params_tt.txt (the committed typical params): with
-     +channel=nominal (cases 1 nominal, 7 restart, 5 registers, 6 checker, 14 far end
-     silent, 10 late answer refused, 9 far end never locks, 11 count that varies,
-     2 and 3 injected duty, 8 the noisy duty detector), with +channel=closed (case 4,
-     the calibration that cannot succeed: channel_rnm reads one channel a run) and
-     with +channel=12db (case 12, the near-threshold channel: the 12 dB member of the
-     channel family, its response made here by one ngspice step response of the
-     passive channel with params_tt.txt's pad resistance and capacitance, as
-     benches/train_channels.py makes it at each corner); each run ends with case 13,
-     the RTL's assertions (Verilator --assert; their failures count in failures);
+     +channel=nominal (cases 1 nominal, 7 restart, 5 registers, 6 checker, 15 register
+     ranges, 14 far end silent, 10 late answer refused, 9 far end never locks, 11 count
+     that varies, 2 and 3 injected duty, 8 the noisy duty detector), with
+     +channel=closed (case 4, the calibration that cannot succeed: channel_rnm reads
+     one channel a run) and with +channel=12db (case 12, the near-threshold channel:
+     the 12 dB member of the channel family, its response made here by one ngspice
+     step response of the passive channel with params_tt.txt's pad resistance and
+     capacitance, as benches/train_channels.py makes it at each corner); each run ends
+     with case 13, the RTL's assertions (their failures count in failures); each run
+     with Verilator's error limit raised (ERROR_LIMIT), so that a failed assertion's
+     $error does not stop it before case 13 counts it in failures;
   3. runs tb/reset_tb.sh (Icarus);
-  4. prints each case line, then `failures = N` (both runs added), `cases = M`,
+  4. prints each case line, then `failures = N` (the three runs added), `cases = M`,
      `reset_unknowns = K`, and case 8's `noisy_duty_trials = T` and
      `noisy_duty_successes = S` (trainings of the duty loop with the model's detector
      deciding wrong with a fixed probability near its flip, and those that ended
@@ -49,8 +52,10 @@ PARAMS = os.path.join("model", "params_tt.txt")
 RESET_TB = os.path.join("tb", "reset_tb.sh")
 CHANNELS = ("nominal", "closed", "12db")
 NEAR = "12db"                  # the near-threshold channel, a member of the channel family
-# an RTL assertion's $error must not stop the run: the bench counts the failures
-ERROR_LIMIT_ARG = "+verilator+error+limit+1000000"
+# $error messages (failed assertions of the RTL) a run may print before Verilator stops
+# it; the bench counts them in failures at its end. A run stopped at the limit prints
+# no figures and fails the bench.
+ERROR_LIMIT = 100000
 
 FIG_LINE = re.compile(r"^(failures|cases|reset_unknowns|noisy_duty_trials|noisy_duty_successes)"
                       r" = (\d+)$")
@@ -178,12 +183,18 @@ def resolved_params(root, src, dst):
     return dst
 
 
+def run_args(exe, params, channel):
+    """The command line of one run of the bench."""
+    return [exe, f"+params={params}", f"+channel={channel}",
+            f"+verilator+error+limit+{ERROR_LIMIT}"]
+
+
 def run_bench(exe, params, channel, workdir):
     """One run of the bench on one channel; returns its parsed output. A run that
     exits non-zero is accepted only when its figures are readable and count failures."""
     os.makedirs(workdir, exist_ok=True)
-    p = subprocess.run([exe, f"+params={params}", f"+channel={channel}", ERROR_LIMIT_ARG],
-                       capture_output=True, text=True, cwd=workdir)
+    p = subprocess.run(run_args(exe, params, channel), capture_output=True, text=True,
+                       cwd=workdir)
     log = p.stdout + p.stderr
     with open(os.path.join(workdir, "run.log"), "w") as f:
         f.write(log)
