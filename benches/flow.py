@@ -15,18 +15,30 @@ What it does:
      Liberty (sky130_fd_sc_hd__ss_100C_1v60) with the kit's OpenRCX max rules,
      then the fast one (ff_n40C_1v95) with the min rules: the route DRC count
      (before extraction), unrouted signal nets, extraction, flow/adsteer_tx.sdc,
-     propagated clocks, the 5 % derate early and late on cells and nets, worst
-     setup and hold slack, and the derate read back from the clock arrivals;
+     the extraction written as SPEF and read back into the timer, propagated
+     clocks, the 5 % derate early and late on cells and nets, worst setup and
+     hold slack, and the derate read back from the clock arrivals; the parasitic
+     annotation report, the loads of every driver pin's net and the
+     unconstrained endpoints;
   3. a third session at the typical Liberty (tt_025C_1v80, nominal rules) gives
      the logic's power with the activity of flow/judge.tcl, written to
      <work>/logic_power.txt;
   4. prints `route_violations`, `setup_slack_slow_ns`, `hold_slack_slow_ns`,
-     `setup_slack_fast_ns`, `hold_slack_fast_ns`, `derate_pct`, `cell_count`,
-     `core_area_um2`, `logic_power_mw`.
+     `setup_slack_fast_ns`, `hold_slack_fast_ns`, `derate_pct`,
+     `unannotated_drivers`, `cell_count`, `core_area_um2`, `logic_power_mw`.
+
+`unannotated_drivers`: driver pins that report_parasitic_annotation
+-report_unannotated lists (unannotated or partially annotated) and whose net has
+at least one load, summed over the slow and fast sessions; an output that drives
+no net with a load (a clock-tree dummy load, a tie cell's unused output, an
+adder's unused sum) is not counted.
 
 It works in $SIGNOFF_DIR/flow under signoff, else in build/flow/work. It exits
 non-zero when the flow or a judge session fails, or a report or a value is
-missing or garbled; not because a figure is bad: signoff judges the figures.
+missing or garbled, and when a slack is not a timed path's: OpenSTA's no-path
+value (1e30 s, printed as about 1e39 ns), a path report with no path or an
+unconstrained one, or an endpoint that no check reaches. It does not fail
+because a figure is bad: signoff judges the figures.
 """
 import argparse
 import os
@@ -54,6 +66,10 @@ SESSIONS = {
     "typical": ("tt_025C_1v80", "nom", "power"),
 }
 POWER_SESSION = "typical"
+
+# |slack| from here on is no path: OpenSTA's no-path slack is 1e30 s, 1e39 ns as
+# worst_slack prints it; no path of this logic is a millisecond long.
+NO_PATH_NS = 1.0e6
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 FIG_LINE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = (" + NUMBER + r")$")
@@ -126,6 +142,157 @@ def parse_power_total_w(text):
     return total
 
 
+def check_slack(name, value):
+    """value, a worst slack in ns; FlowBenchError when it is OpenSTA's no-path
+    value (either sign) rather than a path's slack."""
+    if not abs(value) < NO_PATH_NS:
+        raise FlowBenchError("%s = %g ns: no path was timed (OpenSTA's no-path slack)"
+                             % (name, value))
+    return value
+
+
+def check_path_report(text, what):
+    """A report_checks report of the worst path (what names it): FlowBenchError when
+    it is empty, finds no path, reports an unconstrained path, or gives no slack."""
+    if not text.strip():
+        raise FlowBenchError("%s: empty path report" % what)
+    if re.search(r"No paths found", text):
+        raise FlowBenchError("%s: no path found" % what)
+    if re.search(r"\(Path is unconstrained\)|^Path Group: unconstrained", text, re.M):
+        raise FlowBenchError("%s: the worst path is unconstrained" % what)
+    if not re.search(r"^\s*" + NUMBER + r"\s+slack \((?:MET|VIOLATED)\)\s*$", text, re.M):
+        raise FlowBenchError("%s: no slack line in the path report" % what)
+
+
+def report_slack(text):
+    """The slack of the first path of a report_checks report, in ns (a report that
+    check_path_report has passed)."""
+    m = re.search(r"^\s*(" + NUMBER + r")\s+slack \((?:MET|VIOLATED)\)\s*$", text, re.M)
+    if not m:
+        raise FlowBenchError("no slack line in the path report")
+    return check_slack("path report slack", float(m.group(1)))
+
+
+UNCONSTRAINED = re.compile(r"^Warning: There (?:are (\d+) unconstrained endpoints|is (1) "
+                           r"unconstrained endpoint)\.$")
+
+
+def count_unconstrained(text):
+    """Endpoints in check_setup -verbose -unconstrained_endpoints: an empty report
+    is 0; else its warning line and one indented endpoint a line, as many as it
+    says. Anything else fails."""
+    lines = [ln for ln in text.splitlines() if ln.strip()]
+    if not lines:
+        return 0
+    m = UNCONSTRAINED.match(lines[0].strip())
+    if not m:
+        raise FlowBenchError("unconstrained endpoints: unknown line %r" % lines[0])
+    n = int(m.group(1) or m.group(2))
+    names = lines[1:]
+    if len(names) != n or not all(re.match(r"^\s+\S+$", ln) for ln in names):
+        raise FlowBenchError("unconstrained endpoints: %d announced, %d listed"
+                             % (n, len(names)))
+    return n
+
+
+def _unescape(name):
+    """A pin name as report_parasitic_annotation prints it (brackets escaped with a
+    backslash) in the form get_full_name gives it."""
+    return re.sub(r"\\(.)", r"\1", name)
+
+
+ANNOTATION_HEAD = re.compile(r"^Found (\d+) (unannotated|partially unannotated) drivers\.$")
+
+
+def parse_unannotated(text):
+    """The driver pins of report_parasitic_annotation -report_unannotated: its
+    unannotated drivers and its partially unannotated ones (a driver line is
+    indented by one space; a partially annotated driver's loads, indented
+    deeper, are not drivers). Both sections must be there, in that order, each
+    with as many drivers as its count line says."""
+    sections = {}
+    order = []
+    current = None
+    for line in text.splitlines():
+        if not line.strip():
+            continue
+        m = ANNOTATION_HEAD.match(line.strip())
+        if m:
+            current = m.group(2)
+            if current in sections:
+                raise FlowBenchError("annotation report: %s given twice" % current)
+            sections[current] = (int(m.group(1)), [])
+            order.append(current)
+        elif current is None:
+            raise FlowBenchError("annotation report: line before the first count: %r" % line)
+        elif re.match(r"^ \S+$", line):
+            sections[current][1].append(_unescape(line.strip()))
+        elif current == "partially unannotated" and re.match(r"^  +\S+$", line):
+            continue
+        else:
+            raise FlowBenchError("annotation report: unknown line %r" % line)
+    if order != ["unannotated", "partially unannotated"]:
+        raise FlowBenchError("annotation report: sections %s, expected the unannotated "
+                             "and the partially unannotated drivers" % (order or "none"))
+    pins = []
+    for kind in order:
+        n, names = sections[kind]
+        if len(names) != n:
+            raise FlowBenchError("annotation report: %d %s drivers announced, %d listed"
+                                 % (n, kind, len(names)))
+        pins += names
+    return pins
+
+
+def parse_driver_loads(text):
+    """{pin: loads on its net} from the judge's drivers_TAG.txt: `pin loads` lines
+    between comment lines, closed by `# end: N driver pins` with N the number of
+    lines. A duplicate, a garbled line or a missing end fails."""
+    loads = {}
+    end = None
+    for line in text.splitlines():
+        s = line.strip()
+        if not s:
+            continue
+        if end is not None:
+            raise FlowBenchError("drivers: line after the end line: %r" % s)
+        m = re.match(r"^# end: (\d+) driver pins$", s)
+        if m:
+            end = int(m.group(1))
+            continue
+        if s.startswith("#"):
+            continue
+        parts = s.rsplit(None, 1)
+        if len(parts) != 2 or not parts[1].isdigit():
+            raise FlowBenchError("drivers: garbled line %r" % s)
+        if parts[0] in loads:
+            raise FlowBenchError("drivers: %s given twice" % parts[0])
+        loads[parts[0]] = int(parts[1])
+    if end is None:
+        raise FlowBenchError("drivers: no end line (the list is cut short)")
+    if end != len(loads):
+        raise FlowBenchError("drivers: end line says %d, %d listed" % (end, len(loads)))
+    if not loads:
+        raise FlowBenchError("drivers: no driver pin")
+    return loads
+
+
+def count_unannotated(annotation_text, drivers_text):
+    """(counted, left out): the drivers the annotation report lists whose net has at
+    least one load, and those whose net has none. A listed pin that the drivers'
+    list lacks fails."""
+    loads = parse_driver_loads(drivers_text)
+    counted = left = 0
+    for pin in parse_unannotated(annotation_text):
+        if pin not in loads:
+            raise FlowBenchError("annotation report names %s, which the drivers' list lacks" % pin)
+        if loads[pin] > 0:
+            counted += 1
+        else:
+            left += 1
+    return counted, left
+
+
 def worst(values, side):
     """The worst of values: side 'min' for slacks and a derate read back, 'max'
     for violation counts."""
@@ -140,15 +307,18 @@ TIMING_NAMES = ("signal_nets", "unrouted_nets", "setup_slack_ns", "hold_slack_ns
                 "core_area_um2", "instances")
 
 
-def judge(sessions, drc_counts, power_w):
+def judge(sessions, drc_counts, unannotated, power_w):
     """The bench's figures from the parsed sessions.
 
     sessions: {"slow": figures, "fast": figures} (parse_figures of TIMING_NAMES);
     drc_counts: {"slow": n, "fast": n} markers of each session's check_drc;
+    unannotated: {"slow": n, "fast": n} unannotated drivers of nets with a load;
     power_w: the typical session's total power in W."""
     for tag in ("slow", "fast"):
-        if tag not in sessions or tag not in drc_counts:
+        if tag not in sessions or tag not in drc_counts or tag not in unannotated:
             raise FlowBenchError("session %s missing" % tag)
+        for name in ("setup_slack_ns", "hold_slack_ns"):
+            check_slack("%s (%s)" % (name, tag), sessions[tag][name])
     s, f = sessions["slow"], sessions["fast"]
     if s["cell_count"] != f["cell_count"] or s["unrouted_nets"] != f["unrouted_nets"]:
         raise FlowBenchError("the two sessions read different layouts")
@@ -167,6 +337,7 @@ def judge(sessions, drc_counts, power_w):
         "setup_slack_fast_ns": f["setup_slack_ns"],
         "hold_slack_fast_ns": f["hold_slack_ns"],
         "derate_pct": round(derate, 2),
+        "unannotated_drivers": int(unannotated["slow"] + unannotated["fast"]),
         "cell_count": int(s["cell_count"]),
         "core_area_um2": s["core_area_um2"],
         "logic_power_mw": power_w * 1e3,
@@ -179,6 +350,7 @@ def format_figures(fig):
               "hold_slack_fast_ns"):
         out.append("%s = %.4f" % (n, fig[n]))
     out.append("derate_pct = %.2f" % fig["derate_pct"])
+    out.append("unannotated_drivers = %d" % fig["unannotated_drivers"])
     out.append("cell_count = %d" % fig["cell_count"])
     out.append("core_area_um2 = %.1f" % fig["core_area_um2"])
     out.append("logic_power_mw = %.4f" % fig["logic_power_mw"])
@@ -274,14 +446,29 @@ def main(argv=None):
         raise FlowBenchError("the flow left no 6_final.odb in " + work)
     out = os.path.join(work, "judge")
     os.makedirs(out, exist_ok=True)
-    sessions, drc = {}, {}
+    sessions, drc, unann, left, paths = {}, {}, {}, {}, {}
     for tag in ("slow", "fast"):
         text = run_session(tag, odb, out)
         sessions[tag] = parse_figures(text, TIMING_NAMES)
         drc[tag] = count_drc_markers(_read(os.path.join(out, "drc_%s.rpt" % tag)))
+        for kind in ("setup_path", "hold_path"):
+            check_path_report(_read(os.path.join(out, "%s_%s.rpt" % (kind, tag))),
+                              "%s %s" % (tag, kind))
+        n = count_unconstrained(_read(os.path.join(out, "unconstrained_%s.rpt" % tag)))
+        if n:
+            raise FlowBenchError("%s: %d unconstrained endpoints (%s)"
+                                 % (tag, n, os.path.join(out, "unconstrained_%s.rpt" % tag)))
+        unann[tag], left[tag] = count_unannotated(
+            _read(os.path.join(out, "annotation_%s.rpt" % tag)),
+            _read(os.path.join(out, "drivers_%s.txt" % tag)))
+        paths[tag] = {}
+        for kind in ("tx_setup", "tx_hold", "cross_setup", "cross_hold"):
+            rpt = _read(os.path.join(out, "%s_%s.rpt" % (kind, tag)))
+            check_path_report(rpt, "%s %s" % (tag, kind))
+            paths[tag][kind] = report_slack(rpt)
     run_session(POWER_SESSION, odb, out)
     power_w = parse_power_total_w(_read(os.path.join(out, "power_%s.rpt" % POWER_SESSION)))
-    fig = judge(sessions, drc, power_w)
+    fig = judge(sessions, drc, unann, power_w)
     with open(os.path.join(work, "logic_power.txt"), "w") as fh:
         fh.write("# the logic's power from bench flow: report_power of 6_final.odb at "
                  "sky130_fd_sc_hd__tt_025C_1v80, OpenRCX nominal rules, activity of "
@@ -299,6 +486,11 @@ def main(argv=None):
               % (tag, drc[tag], sessions[tag]["unrouted_nets"], sessions[tag]["signal_nets"],
                  sessions[tag]["derate_late_pct"], sessions[tag]["derate_early_pct"],
                  sessions[tag]["derate_pins"]))
+        print("# %s: worst slack to tx_data (falling edge of clk_load) setup %+.4f hold %+.4f "
+              "ns; word-to-load crossing setup %+.4f hold %+.4f ns; %d unannotated drivers "
+              "of nets with a load, %d more that drive no load"
+              % (tag, paths[tag]["tx_setup"], paths[tag]["tx_hold"], paths[tag]["cross_setup"],
+                 paths[tag]["cross_hold"], unann[tag], left[tag]))
     print(format_figures(fig))
     return 0
 
