@@ -13,6 +13,15 @@ set clk_period 8
 create_clock -name clk_word -period $clk_period [get_ports clk_word]
 create_clock -name clk_load -period 4 [get_ports clk_load]
 
+# Uncertainty on both clocks, for the paths each captures (the word-to-load
+# crossing is captured by clk_load): 0.2 ns for setup (the period jitter of the
+# chip's clock source and the skew between the two clock ports' buffers, which the
+# timer does not see), 0.05 ns for hold.
+set clk_uncertainty_setup 0.2
+set clk_uncertainty_hold 0.05
+set_clock_uncertainty -setup $clk_uncertainty_setup [get_clocks {clk_word clk_load}]
+set_clock_uncertainty -hold $clk_uncertainty_hold [get_clocks {clk_word clk_load}]
+
 # ------------------------------------------------------------------ drivers and loads
 # Every input, clocks too, is driven by a sky130_fd_sc_hd__buf_4 (drive 4): a
 # buffer of the chip around the lane. Every output drives 10 fF: one gate of the
@@ -67,10 +76,29 @@ set word_outputs [get_ports {reg_rdata[*] dcc_trim[*] post_therm[*] train_done t
 set_output_delay {*}$word_clk -max 2.0 $word_outputs
 set_output_delay {*}$word_clk -min 0.0 $word_outputs
 
-# tx_data: the bus to the eight serialisers, loaded at the 250 MHz load edge
-# (docs/architecture.md: ser4 takes d0..d3 at its buffered ld). -max 1.0 ns =
-# 25 % of the 4 ns load period for the bus route and the load buffer's skew;
-# -min 0.0 ns.
+# tx_data: the bus to the eight serialisers. Each serialiser takes d0..d3 on the
+# rising edge of its ld (spice/ser4.sp, "Ports"), and the lane's ld is the
+# complement of clk_load (the model harness and the logic bench drive
+# ld = ~clk_load; bench lane applies the bus 2 ns after ld rises): the bus is
+# captured at clk_load's falling edge, half a load period after the rising edge
+# that launches tx_data (rtl/pam4_map.sv), so the budgets count from the falling
+# edge (-clock_fall). In the lane ld passes the load buffer (a ckbuf, spice/lane.sp)
+# and two inverters in each serialiser before it clocks the input flops, whose d
+# pins the bus reaches directly: at the lane's pins the flops' setup is negative
+# and their hold longer than the flops' own. benches/blocks/ser4in_tb.sp
+# (schematic, the lane's ld net: load buffer, 30 fF of wire, eight ld pins)
+# measured at the pins, rising / falling data:
+#   corner        load buffer   setup            hold
+#   tt_1v80_25C   179 ps        -220 / -180 ps   210 / 190 ps
+#   ss_1v71_85C   231 ps        -290 / -230 ps   260 / 240 ps
+#   ff_1v89_0C    146 ps        -180 / -150 ps   170 / 150 ps
+# -max 0.3 ns: the worst setup, -0.15 ns, plus 0.45 ns for the bus's route to the
+# serialiser column and the spread of the buffered ld along its 200 um, which
+# the bench does not hold.
+# -min -0.5 ns: the bus holds 0.5 ns after the ld pin's edge: the worst hold,
+# 0.26 ns, plus 0.24 ns for the same route and spread.
+set tx_setup_ns 0.3
+set tx_hold_ns 0.5
 set load_outputs [get_ports {tx_data[*]}]
-set_output_delay {*}$load_clk -max 1.0 $load_outputs
-set_output_delay {*}$load_clk -min 0.0 $load_outputs
+set_output_delay {*}$load_clk -clock_fall -max $tx_setup_ns $load_outputs
+set_output_delay {*}$load_clk -clock_fall -min [expr {-$tx_hold_ns}] $load_outputs

@@ -58,8 +58,18 @@
 *   15.8 fF. Behind four retimer inputs (23 fF, serpath_tb, tt_1v80_25C) the selector
 *   delay grows to 202..234 ps.
 *
+*   Input flops at the lane's pins (benches/blocks/ser4in_tb.sp, schematic: the
+*   lane's load buffer on ld, its 30 fF of wire and eight ld pins), rising /
+*   falling data, against the ld pin's rising edge: setup -220 / -180 ps, hold
+*   210 / 190 ps at tt_1v80_25C (load buffer 179 ps); -290 / -230 and 260 / 240 ps
+*   at ss_1v71_85C (231 ps); -180 / -150 and 170 / 150 ps at ff_1v89_0C (146 ps).
+*   The capture follows ld by the load buffer and this cell's two inverters, so
+*   the bus may settle after the ld pin's edge and must hold longer than it.
+*
 * Benches: benches/blocks/ser4_tb.sp (bits, glitches, edges, clock-to-q, input
-*   capacitance, ld window); benches/blocks/serpath_tb.sp (into four retimers).
+*   capacitance, ld window); benches/blocks/serpath_tb.sp (into four retimers);
+*   benches/blocks/ser4in_tb.sp (setup and hold of the input flops at the lane's
+*   pins).
 *
 * positive-edge master-slave flop: transmission gates and clocked keepers, static
 * ck and ckb come from the parent (shared); q = d after the rising edge of ck

@@ -73,6 +73,15 @@ cascoded tails (chapter 7).
   116 ps later and 80 ps earlier than serpath_tb's balanced point before a bit
   errs (tt), 96 / 40 ps at ss_1v71_85C, 112 / 100 ps at ff_1v89_0C; see
   `notes/lane-retimer-sampling-collision.md`.
+- The bus `d0..d31` is launched by the logic on the rising edge of its 250 MHz
+  load clock and taken by the serialisers on the rising edge of `ld`, its
+  complement, half a load period later. At the lane's pins the input flops need
+  the bus from 150 ps after the `ld` edge (setup -150 ps, the worst of rising and
+  falling data at ff_1v89_0C) until 260 ps after it (hold, ss_1v71_85C), because
+  `ld` reaches them through the load buffer and two inverters
+  (`benches/blocks/ser4in_tb.sp`, schematic; all corners in the `spice/ser4.sp`
+  header). The flow's budgets for `tx_data` (`flow/adsteer_tx.sdc`) start from
+  these figures.
 - `retime` q (MSB and LSB) is clocked by corrected 1 GHz phase q and holds stream q
   from q x 250 + Tcq for 1 ns.
 - Main MSB and LSB `cmlmux4`: input k takes stream k and is switched by `pk`.

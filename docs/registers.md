@@ -19,7 +19,7 @@ named clock and was checked in Icarus on the unit bench `tb/rtl_unit_tb.sv` (run
 | `reg_wdata` | in | 16 | `clk_word` | write data |
 | `reg_we` | in | 1 | `clk_word` | write strobe: the write lands at the rising edge where it is high |
 | `reg_rdata` | out | 16 | comb. | read data of `reg_addr`, combinational (the one output that is not a flop) |
-| `tx_data` | out | 32 | `clk_load` | bus to the serialisers: `tx_data[s]` MSB drive, `tx_data[16+s]` LSB drive of symbol s |
+| `tx_data` | out | 32 | `clk_load` | bus to the serialisers: `tx_data[s]` MSB drive, `tx_data[16+s]` LSB drive of symbol s; launched on `clk_load`'s rising edge, loaded by the serialisers on the rising edge of `ld` = not `clk_load` |
 | `dcc_trim` | out | 5 | `clk_word` | DCC trim code (`t0..t4` of the lane), code 16 = no correction |
 | `post_therm` | out | 15 | `clk_word` | post-tap thermometer (`t0..t14`): `post_therm[i] = 1` for i < post code |
 | `dd_up` | in | 1 | async | duty detector output; two `clk_word` flops synchronise it |
@@ -104,14 +104,28 @@ The far end's own constants (not RTL parameters): `FE_SETTLE` = 64 symbols and
   from `clk_load` edge 2k+3 (symbols 0..15) and 2k+4 (symbols 16..31), that is 12
   and 16 ns after edge k (`word` -> `word_q` -> `drv_q` -> `tx_data`).
 - How the 2:1 finds its half: `drv_q` and a toggle `tog_q` change at each
-  `clk_word` edge. At each `clk_load` edge a load-domain register `first_q` is set
-  for the next load edge: to 1 (symbols 0..15) when `tog_q` still equals its own
-  load-domain sample (an aligned edge, so the next is the middle one), to 0
-  (symbols 16..31) when they differ (a middle edge). The middle edge takes symbols
-  0..15, 4 ns after `drv_q` changed; the next (aligned) one takes symbols 16..31
-  before `drv_q` changes. Only `drv_q` through a 2:1 and `tog_q` through an XOR
-  cross the domains; they are timed as synchronous paths: 4 ns for setup, hold at
-  the aligned edge.
+  `clk_word` edge. A load-domain register takes `tog_q` at each falling edge of
+  `clk_load` (`tog_fall_q`), midway between word edges, and at each `clk_load`
+  rising edge a register `first_q` is set for the next load edge: to 1 (symbols
+  0..15) when `tog_fall_q` equals its own sample at the load edge before (an
+  aligned edge, so the next is the middle one), to 0 (symbols 16..31) when they
+  differ (a middle edge). The middle edge takes the whole word, 4 ns after `drv_q`
+  changed: symbols 0..15 onto `tx_data`, symbols 16..31 into a load-domain register
+  (`second_q`); the next (aligned) edge puts `second_q` on `tx_data`.
+- The crossing from the word domain: `drv_q` is used only at a middle edge, 4 ns
+  after it changed and 4 ns before it changes again (through the 2:1 into
+  `tx_data`, and into `second_q`); `tog_q` only at a falling edge of `clk_load`,
+  2 ns either side. No word-domain output is used at an aligned edge, where both
+  clocks rise together, so the logic does not rest on a zero-cycle hold between
+  the two clock trees. The timer still checks `drv_q` into `tx_data` and
+  `second_q` at the aligned edge (a hold check of a value that is not used
+  there), so its hold figures stay on the safe side.
+- `tx_data` is launched on the rising edge of `clk_load`; the serialisers load it
+  on the rising edge of `ld` = not `clk_load`, half a load period later
+  (`spice/ser4.sp`; the model harness `model/tb_rnm.sv` and the logic bench
+  `tb/logic_tb.sv` drive `ld = ~clk_load`, bench lane applies its bus 2 ns after
+  `ld` rises). The flow times `tx_data` against the falling edge of `clk_load`
+  (`flow/adsteer_tx.sdc`).
 
 ## PRBS7
 - Polynomial x^7 + x^6 + 1: b[n] = b[n-7] xor b[n-6]; seed 0x7F with seed bit 6
