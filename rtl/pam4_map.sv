@@ -19,8 +19,8 @@
 // clk_load, 2 ns after it changed and 2 ns before it changes again. No word-domain
 // output is used at an aligned edge, where both clocks rise together, so no path
 // between the two clock trees needs a zero-cycle hold to work. (The timer still
-// checks drv_q into tx_data_q and second_q at the aligned edge, where those
-// registers take a value that is never used.)
+// checks drv_q into tx_data_q and second_q at the aligned edge: there the 2:1
+// passes second_q, not drv_q, and second_q's own sample is never used.)
 // tx_data_q is launched on clk_load's rising edge, 2 ns before the serialisers
 // load the bus on the rising edge of ld = not clk_load.
 module pam4_map (

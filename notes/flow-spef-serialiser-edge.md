@@ -102,9 +102,9 @@ In run C the worst setup at slow is `reg_rdata[1]` (+0.139 ns, an output of the
 word domain, now with the 0.2 ns uncertainty), then `tog_q` into `tog_fall_q`
 (+0.152 ns) and `tx_data[10]` (+0.193 ns); the worst hold at both corners is the
 removal check of word-domain registers in `train_seq` (+0.079 ns at fast).
-Hold into the load domain at the aligned edge (`drv_q` into `tx_data_q` and
-`second_q`, which take values that are not used there) is still checked: +1.010
-ns at slow, +0.301 ns at fast.
+The timer still checks hold from `drv_q` into `tx_data_q` and `second_q` at the
+aligned edge, though there the 2:1 passes `second_q` and `second_q`'s own sample
+is not used: +1.010 ns at slow, +0.301 ns at fast.
 
 The logic's power (typical session) now counts the wires: 7.06 mW on run A's
 layout as published, 8.30 mW on the same layout with the SPEF read back, 9.05 mW

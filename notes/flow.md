@@ -31,7 +31,9 @@ cause and fix. Figures of the runs are in the last section.
   and 0.52 ns to the clk_load registers. The word-to-load crossing (`drv_q` through
   the 2:1, `tog_q` through the XOR) still meets setup and hold with the derate
   (worst clk_load setup +1.18 ns at slow, on `first_q` through the 2:1 into
-  `tx_data_o`).
+  `tx_data_o`). Later found to rest on a zero-cycle hold at the load edge
+  aligned with the word edge, and the judge's timer had no wires; both fixed
+  (`notes/flow-spef-serialiser-edge.md`).
 - Seen: bench flow took 1143 CPU s in the clean-clone CI run (flow 1078 s of
   stages, judge 32 s): pin access 4 min 11 s in global route and 4 min 41 s again
   at the start of detailed route, and detailed route's own iterations about 7
@@ -83,7 +85,13 @@ cause and fix. Figures of the runs are in the last section.
   (`define_process_corner`, `write_spef`, `read_spef`; 47 drivers still
   unannotated; not committed) gave on run 3's / run 4's 6_final.odb: setup
   +0.288 / +0.540 ns and hold +0.272 / +0.260 ns at slow, setup +2.564 /
-  +2.566 ns and hold +0.139 / +0.141 ns at fast.
+  +2.566 ns and hold +0.139 / +0.141 ns at fast. Fixed since: the judge writes
+  the SPEF and reads it back, and bench flow prints `unannotated_drivers`
+  (`notes/flow-spef-serialiser-edge.md`).
+- Seen: the SDC budgeted `tx_data` against the rising edge of `clk_load`, while
+  the serialisers load it on `ld` = `~clk_load`; with a falling-edge register
+  in the load domain the derate read back fell to 1.39 %. Causes and fixes:
+  `notes/flow-spef-serialiser-edge.md`.
 
 ## Runs
 
@@ -131,6 +139,21 @@ cause and fix. Figures of the runs are in the last section.
   met3 11620 um) against 51190 um (met1 22303, met3 4387 um). Runs 4 and 5
   gave the same databases (odb sha1 of each stage the same), and so did a run
   like run 4 with the flow's metric reports still on (491 CPU s at load 4.7).
+
+- Run 6 (`signoff sim signoff/lane.toml flow --corner tt_1v80_25C`, load 4 to 6
+  on 8 cores), the tree with the SPEF read back in the judge, `tx_data` budgeted
+  against `clk_load`'s falling edge and the 2:1 of
+  `notes/flow-spef-serialiser-edge.md`: flow 257 s and judge 20 s of wall time,
+  278 CPU s; every printed figure the same to every digit as that note's run C.
+  signoff: the seven flow rows met: route_violations 0 (0 DRC markers, 0
+  unrouted of 2133 signal nets), setup_slack_slow +0.1391 ns, hold_slack_slow
+  +0.2205 ns, setup_slack_fast +1.0819 ns, hold_slack_fast +0.0792 ns,
+  flow_derate 5 % (read back on 437 clock pins), flow_unannotated 0 (53
+  unannotated drivers at each corner, none with a load: 43 clock-tree dummy
+  loads, two tie cells' unused outputs, eight half adders' unused sums); 2026 cells, core 50068.0 um2, logic
+  power 9.05 mW. Worst slack to `tx_data` against the falling edge: setup
+  +0.1932 / +1.0819 ns, hold +2.4576 / +1.7843 ns (slow / fast); word-to-load
+  crossing: setup +0.1524 / +1.2794 ns, hold +1.0098 / +0.3008 ns.
 
 CPU s of each stage (user + system, from each stage log's `Elapsed time`
 line; the CI run's folder, run 3, run 4, run 5):
