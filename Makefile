@@ -118,7 +118,7 @@ logic: $(PY)     ## bench logic: the self-checking logic bench on the model (Ver
 	$(PY) benches/logic.py
 
 .PHONY: flow
-flow: $(PY)      ## bench flow alone: the logic through the stock OpenROAD flow (sky130hd, one CPU), judged at the slow and fast Liberty corners with the 5 % derate, and its power (build/flow/work; about 6.5 min, one core)
+flow: $(PY)      ## bench flow alone: the logic through the stock OpenROAD flow (sky130hd, one CPU), judged at the slow and fast Liberty corners on its extracted wires (SPEF read back) with the 5 % derate, and its power (build/flow/work; about 5 min, one core)
 	$(PY) benches/flow.py
 
 energy: $(PY)    ## the energy budget block by block at CORNER, beside bench lane's figure (about 1 min)

@@ -12,7 +12,8 @@
 *                     the old bit (the same vernier from 600 ps after ld to
 *                     10 ps); the bit is read on the flop's output 1.5 ns after ld
 *   ldbuf_ps          ld pin to the load buffer's output (cld), rising, at vdd/2
-*   setup_found, hold_found   1 when every vernier found its limit inside its range
+*   setup_found, hold_found   1 when every vernier found its limit inside its range;
+*                     0 fails the run (an error line)
 * The lane's ld path as in spice/lane.sp: one ckbuf (Xbld) drives cld, which
 * carries 30 fF of wire and the ld pins of eight ser4: one here, whose d0..d3
 * take the four verniers (setup rising, setup falling, hold falling, hold
@@ -147,5 +148,12 @@ echo "hold_rise_ps = $&hold_rise_ps"
 echo "hold_fall_ps = $&hold_fall_ps"
 echo "setup_found = $&setup_found"
 echo "hold_found = $&hold_found"
+* a limit outside its vernier's range is no figure: the run fails (the runner's error rule)
+if setup_found < 1
+  echo "error: ser4in_tb: a setup vernier found no limit inside its range"
+end
+if hold_found < 1
+  echo "error: ser4in_tb: a hold vernier found no limit inside its range"
+end
 .endc
 .end
