@@ -154,6 +154,9 @@ cause and fix. Figures of the runs are in the last section.
   power 9.05 mW. Worst slack to `tx_data` against the falling edge: setup
   +0.1932 / +1.0819 ns, hold +2.4576 / +1.7843 ns (slow / fast); word-to-load
   crossing: setup +0.1524 / +1.2794 ns, hold +1.0098 / +0.3008 ns.
+  Run 7 (`make flow`, outside signoff, after a change to comments of
+  rtl/pam4_map.sv only): flow 230 s and judge 25 s of wall time, 256 CPU s;
+  every printed figure the same to every digit as run 6's.
 
 CPU s of each stage (user + system, from each stage log's `Elapsed time`
 line; the CI run's folder, run 3, run 4, run 5):
