@@ -492,9 +492,9 @@ Where they run:
   `read_verilog`. `tests/test_rtl.py` checks that the flow's slang arguments give
   the same generic netlist (`synth`, every cell type counted) from the RTL as from
   the RTL with the `` `ifndef SYNTHESIS `` blocks cut out, and that the flow's
-  script still passes `-D SYNTHESIS`. Bench flow on this RTL (`signoff sim
-  signoff/lane.toml flow --corner tt_1v80_25C`): route_violations 0, setup slack
-  +0.7485 ns at the slow corner, 2470 cells (`notes/flow.md`, run 6).
+  script still passes `-D SYNTHESIS`. Bench flow on this RTL (`make flow`,
+  `notes/flow.md` run 9): route_violations 0, setup slack +0.1097 ns at the slow
+  corner, 2518 cells.
 
 ## Running the checks
 - `build/venv/bin/python3 -m pytest -q tests/test_rtl.py`: Verilator lint of

@@ -170,6 +170,17 @@ cause and fix. Figures of the runs are in the last section.
   Run 8 (`make flow`, outside signoff, after a change to comments of
   rtl/pam4_map.sv only): flow 230 s and judge 25 s of wall time, 256 CPU s;
   every printed figure the same to every digit as run 7's.
+- Run 9 (`make flow`, outside signoff, with other simulations on the machine), the
+  three changes together: the far end's request id and fail cause 4 (run 5's
+  handshake), the checker's lock, REG_ERR and the assertions (run 6), the SPEF
+  round trip, the falling-edge `tx_data` budgets and the 2:1 of run 7: flow 431 s
+  and judge 24 s of wall time, 456 CPU s; route_violations 0 (0 DRC markers, 0
+  unrouted of 2595 signal nets), setup / hold +0.1097 / +0.2321 ns at slow,
+  +1.0944 / +0.0931 ns at fast, derate 5 % (514 clock pins), unannotated_drivers 0
+  (56 more at each corner that drive no load), 2518 cells, core 60583.1 um2, logic
+  power 9.72 mW. The worst slow setup is now the word-to-load crossing (+0.1097
+  ns); `tx_data` against the falling edge: setup +0.2297 / +1.0944 ns, hold
+  +2.4396 / +1.7768 ns (slow / fast).
 
 CPU s of each stage (user + system, from each stage log's `Elapsed time`
 line; the CI run's folder, run 3, run 4, run 5):
