@@ -55,7 +55,8 @@ four pulses. Figures:
     model_error_pct               the model's eye height against the lane's
     model_eye_height_mv           the model's eye on the same bits (no row)
     model_pd_eye_height_mv        the model's worst-case eye by peak distortion of
-                                  its pulse response (no row)
+                                  its own single-symbol response (a run of the
+                                  SystemVerilog model, model.sv_pulse(); no row)
 
 Then the model plays the same bits at the same codes on the same channel, and
 its far-end wave is measured by the same eye code. The figures are printed and
@@ -567,7 +568,7 @@ def model_lines(figs, lines):
 
 def main():
     ap = argparse.ArgumentParser()
-    ap.add_argument("mode", choices=["lane", "model", "duty", "dutylane"])
+    ap.add_argument("mode", choices=["lane", "model", "duty", "dutylane", "pulse"])
     ap.add_argument("--duty", type=float, default=None,
                     help="duty and dutylane modes outside signoff: injected duty of the "
                          "1 GHz phases, %%")
@@ -586,6 +587,12 @@ def main():
     ap.add_argument("--extracted", default=None, metavar="PATH",
                     help="outside signoff: this extracted txout netlist (e.g. "
                          "build/extracted/txout.spice) in place of spice/txout.sp")
+    ap.add_argument("--params", default=None, metavar="FILE",
+                    help="mode pulse: the model's params file of an earlier run (with the "
+                         "channel's response), in place of this run's block simulations")
+    ap.add_argument("--reuse-wave", action="store_true",
+                    help="mode pulse: the transistor wave of an earlier pulse run in --dir, "
+                         "without ngspice")
     ap.add_argument("--channel", default=None, metavar="NAME",
                     help="outside signoff: this member of the channel family "
                          "(benches/channel/channel_gen.py FAMILY) in the lane deck and the "
@@ -616,6 +623,12 @@ def main():
             a.dir = os.path.join(ROOT, "build", "dutylane",
                                  f"{a.corner or 'tt_1v80_25C'}_duty{duty_in:g}"
                                  + ("_extracted" if a.extracted else ""))
+    if (a.params or a.reuse_wave) and a.mode != "pulse":
+        sys.exit("lane bench: --params and --reuse-wave are for mode pulse")
+    if a.mode == "pulse" and not a.dir and a.dcc is not None and a.post is not None:
+        a.dir = os.path.join(ROOT, "build", "pulse",
+                             f"{a.corner or 'tt_1v80_25C'}_{a.channel or 'nominal'}_dcc{a.dcc}"
+                             f"_post{a.post}" + ("_extracted" if a.extracted else ""))
     run = inputs(a)
     print(f"# txout netlist: {run.txout}", flush=True)
     if a.mode == "dutylane":
@@ -631,6 +644,9 @@ def main():
     channel_sp = channel_netlist(run, a.channel) if a.channel else None
     if a.mode == "duty":
         duty_bench(run, a)
+        return
+    if a.mode == "pulse":
+        pulse_bench(run, a, channel_sp)
         return
 
     # ---- model: block simulations, then training on the model
@@ -709,9 +725,14 @@ def main():
         except (rnm.ModelError, spicedata.DataError, eye.EyeError) as e:
             sys.exit(f"lane bench: the model's eye could not be measured: {e}")
         r["model_eye_height"] = m["eye_height_mv"] / 1e3
-        # beside it, the worst case by peak distortion of the model's pulse response
-        h_far, _ = rnm.read_response(trained[5][f"resp_{a.channel or 'nominal'}_file"])
-        r["model_pd_eye_height"] = rnm.pd_eye(trained[5], h_far, post)[0]
+        # beside it, the worst case by peak distortion of the model's own
+        # single-symbol response at the same codes on the same channel
+        try:
+            r["model_pd_eye_height"] = rnm.pd_eye_sv(
+                exe, params_path, os.path.join(run.work, "model", "pulse"), post, dcc,
+                channel=a.channel or "nominal")
+        except (rnm.ModelError, spicedata.DataError) as e:
+            sys.exit(f"lane bench: the model's single-symbol run failed: {e}")
         r["model_error_pct"] = 100 * abs(r["model_eye_height"] - r["eye_height"]) / r["eye_height"]
 
     # ---- report
@@ -725,6 +746,120 @@ def main():
         plot_eye(r, a.plot, f"far-end eye, bench lane, {run.corner}, DCC code {dcc}, post-tap code {post}\n"
                  + (f"channel {a.channel}; " if a.channel else "")
                  + f"{kind}; {r['bits']} bits, {r['errors']} errors")
+
+
+def pulse_bench(run, a, channel_sp):
+    """Bench pulse (outside signoff): the single-symbol response at the far end of
+    the whole transistor lane and of the model, at the same codes on the same channel.
+
+    1. The lane deck of mode lane (deck()) at --dcc and --post, on --channel (or the
+       nominal channel), twice: level model.PULSE_HELD held (folder held/), and the
+       same with one symbol of model.PULSE_LONE at model.PULSE_SYMBOL
+       (model.pulse_levels(), folder lone/), each until model.PULSE_END_S (36 ns;
+       about 5 min of one core each at tt). With --reuse-wave a run whose wave.txt
+       an earlier pulse run left in --dir is measured again without ngspice.
+    2. The model: this run's block simulations at the corner on the same cells (or
+       --params FILE, an earlier run's), the channel's response, the SystemVerilog
+       model built, and its own single-symbol run at the same codes on the same
+       channel (model.sv_pulse()).
+    3. Both measured by benches/lanemeas/pulseresp.py: the lone run less the held
+       run over a = 6 (the two must agree until the lone symbol's word is on the
+       bus: the lane's bus word is applied at TLD + TDATA + n x 4 ns, the model's at
+       its load clock), the main cursor at its peak and the first pre and post
+       cursors, and the peak-distortion eye over the main cursor and 20 post
+       cursors (the span both waves hold).
+    Figures: pulse_main_mv, pulse_pre1_mv, pulse_post1_mv, pulse_post2_mv,
+    pulse_pd_eye_mv (transistors), the same with model_ in front, and each cursor's
+    model-minus-transistor difference as a share of the transistor main cursor."""
+    import model as rnm
+    from lanemeas import pulseresp
+    if a.dcc is None or a.post is None:
+        sys.exit("lane bench: mode pulse needs --dcc and --post")
+    if run.signoff:
+        sys.exit("lane bench: mode pulse runs outside signoff (--corner)")
+    channel = a.channel or "nominal"
+    nsym = int(round(rnm.PULSE_END_S / UI)) + 32
+    nsym += (-nsym) % 16
+    waves, cpu_s = {}, 0.0
+    for kind, levels in (("held", [rnm.PULSE_HELD] * nsym), ("lone", rnm.pulse_levels(nsym))):
+        wd = os.path.join(run.work, kind)
+        os.makedirs(wd, exist_ok=True)
+        wave = os.path.join(wd, "wave.txt")
+        if a.reuse_wave and os.path.exists(wave):
+            say(f"the {kind} run's wave of an earlier run: {wave}")
+        else:
+            symbols = [pam4.level_bits(L) for L in levels]
+            text = deck(run.header, run.netlist, run.vdd, rnm.PULSE_END_S, symbols, post=a.post,
+                        dcc=a.dcc, channel_sp=channel_sp)
+            if os.path.exists(wave):
+                os.remove(wave)
+            say(f"ngspice on the lane deck, {kind} run, at {run.corner}, DCC code {a.dcc}, "
+                f"post-tap code {a.post}, channel {channel} (in {wd})")
+            try:
+                cpu_s += spicerun.run(text, wd, name="lane.sp", timeout_s=a.timeout,
+                                      progress_s=120).cpu_s
+            except spicerun.SpiceError as e:
+                sys.exit(f"lane bench: {e}")
+        waves[kind] = wave
+    n_pd = 20
+    try:
+        wl = spicedata.read_wrdata(waves["lone"], need=["v(fp)", "v(fn)"])
+        wh = spicedata.read_wrdata(waves["held"], need=["v(fp)", "v(fn)"])
+        t_ce = TLD + TDATA + (rnm.PULSE_SYMBOL // 16) * T250
+        t, y = pulseresp.response(wl["time"], wl["v(fp)"] - wl["v(fn)"], t_ce,
+                                  rnm.PULSE_PERIOD_S, rnm.PULSE_LONE - rnm.PULSE_HELD,
+                                  ref=(wh["time"], wh["v(fp)"] - wh["v(fn)"]))
+        tr = rnm.pulse_figures(t, y, t_ce, n_post_pd=n_pd)
+    except (spicedata.DataError, pulseresp.PulseError) as e:
+        sys.exit(f"lane bench: the transistor single-symbol response: {e}")
+    mdir = os.path.join(run.work, "model")
+    try:
+        if a.params:
+            params_path = os.path.abspath(a.params)
+            if f"resp_{channel}_file" not in rnm.read_params(params_path):
+                sys.exit(f"lane bench: {params_path} has no response of channel {channel}")
+        else:
+            say(f"block simulations for the model at {run.corner} (in {mdir})")
+            p = rnm.all_params(run.header, run.netlist, run.vdd, mdir)
+            if a.channel:
+                rnm.add_channel(p, a.channel, channel_sp, os.path.join(mdir, "char"))
+            params_path = os.path.join(mdir, "params.txt")
+            rnm.write_params(p, params_path, f"model parameters of {run.corner}, written by "
+                             "benches/lane.py pulse from this run's block simulations")
+        exe = rnm.build(os.path.join(mdir, "obj"))
+        md = rnm.sv_pulse(exe, params_path, os.path.join(mdir, "pulse"), a.post, a.dcc,
+                          channel, n_post_pd=n_pd)
+    except (spicerun.SpiceError, rnm.ModelError, spicedata.DataError) as e:
+        sys.exit(f"lane bench: the model stage of bench pulse failed: {e}")
+    keys = (("main", "main"), ("pre_1", "pre1"), ("post_1", "post1"), ("post_2", "post2"))
+    out = [f"pulse_{n}_mv = {1e3 * tr[k]:.3f}" for k, n in keys]
+    out.append(f"pulse_pd_eye_mv = {1e3 * tr['pd_eye_v']:.3f}")
+    out += [f"model_pulse_{n}_mv = {1e3 * md[k]:.3f}" for k, n in keys]
+    out.append(f"model_pulse_pd_eye_mv = {1e3 * md['pd_eye_v']:.3f}")
+    out += [f"model_pulse_{n}_err_pct = {100 * (md[k] - tr[k]) / tr['main']:.2f}"
+            for k, n in keys]
+    out.append(f"# bench pulse, {run.corner}, channel {channel}, DCC code {a.dcc}, post-tap "
+               f"code {a.post}, txout {run.txout}; the response to a = 1 (mV), level "
+               f"{rnm.PULSE_HELD} held, one {rnm.PULSE_LONE} at symbol {rnm.PULSE_SYMBOL}; "
+               f"cursors UI apart from the peak (transistors at {tr['t_peak_s'] * 1e9:.3f} ns, "
+               f"the model at {md['t_peak_s'] * 1e9:.3f} ns); err_pct: model minus "
+               f"transistors over the transistor main cursor; peak-distortion eyes over "
+               f"the main and {n_pd} post cursors, best phase "
+               f"{tr['pd_phase_s'] * 1e12:+.0f} / {md['pd_phase_s'] * 1e12:+.0f} ps from the "
+               "peak (transistors / model)")
+    out.append(f"# model params {params_path}")
+    if cpu_s:
+        out.append(f"# cpu {cpu_s:.0f} s of ngspice on the two lane decks of this run")
+    # the two responses, side by side on the model's 10 ps grid, for plots
+    import numpy as np
+    tg = np.arange(-2, 12 * 25) * 10e-12
+    with open(os.path.join(run.work, "pulse_responses.txt"), "w") as f:
+        f.write("# written by benches/lane.py pulse: time from each peak (s), the transistor "
+                "and the model response to a = 1 (V)\n")
+        for x in tg:
+            f.write(f"{x:.4e} {np.interp(tr['t_peak_s'] + x, t, y):.6e} "
+                    f"{np.interp(md['t_peak_s'] + x, md['t'], md['y']):.6e}\n")
+    report(out, run, "figures_pulse.txt")
 
 
 def duty_bench(run, a):
@@ -914,8 +1049,9 @@ def dutylane_bench(run, a, duty_in):
         m = rnm.play_symbols(exe, params_path, os.path.join(run.work, "model", "play"),
                              levels, first_symbol, NCOMPARE, post, dcc, channel="nominal",
                              duty_in_pct=duty_in)
-        h_far, _ = rnm.read_response(p["resp_nominal_file"])
-        r["model_pd_eye_height"] = rnm.pd_eye(p, h_far, post)[0]
+        r["model_pd_eye_height"] = rnm.pd_eye_sv(
+            exe, params_path, os.path.join(run.work, "model", "pulse"), post, dcc,
+            channel="nominal", duty_in_pct=duty_in)
     except (rnm.ModelError, spicedata.DataError, eye.EyeError, OSError, KeyError) as e:
         sys.exit(f"lane bench: the model's eye could not be measured: {e}")
     r["model_eye_height"] = m["eye_height_mv"] / 1e3

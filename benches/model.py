@@ -39,8 +39,10 @@ What it does:
       path; the far-end differential waveform at 10 ps is written for a window.
       mode 'duty': as train, but the run ends when the logic's duty loop has
       ended (bench duty: duty_params(), train_duty()).
-  peak_distortion_eye(pulse, ...)
-      worst-case eye height by peak distortion from the pulse response.
+  sv_pulse(exe, params_path, workdir, post, dcc, channel), pd_eye_sv(...)
+      the SystemVerilog model's own single-symbol response at the far end (one
+      play run: a held level with one lone symbol), its cursors and its
+      worst-case eye by peak distortion (benches/lanemeas/pulseresp.py).
   family_channel_sp(name, path), add_channel(p, name, channel_sp, workdir),
   train_channel(exe, params_path, workdir, name)
       a named member of the channel family (benches/channel/channel_gen.py FAMILY):
@@ -70,7 +72,7 @@ import channel_gen  # noqa: E402
 import config  # noqa: E402
 import vcache  # noqa: E402
 import corners  # noqa: E402
-from lanemeas import eye, pam4, prbs, spicedata  # noqa: E402
+from lanemeas import eye, pam4, prbs, pulseresp, spicedata  # noqa: E402
 from spicerun import SpiceError, figures, run as spice_run  # noqa: E402,F401
 
 MODEL_DIR = os.path.join(ROOT, "model")
@@ -118,18 +120,57 @@ def level_symbols():
     return lv, 5 * HOLD_UI
 
 
-def tran_deck(header, netlist, vdd):
-    """The output stage at 4 GBd: level runs, a full-scale step, then the post-tap
-    code ramp 0..15 with level +3 held (the post muxes then carry -3)."""
+# The transient post-tap run: the same PRBS7 segment twice, at code 0 (after the
+# level runs) and at code 15 (after the code ramp), each after +3 held; the two
+# differ by the post cell's current alone, as it is used (switching every UI).
+PRBS_SEG_UI = 64          # symbols of each PRBS7 segment (a multiple of 4)
+PRBS_LEAD_UI = 8          # +3 held before each segment
+PRBS_SKIP_UI = 4          # symbols of each segment left out of the fit (its start)
+
+
+def prbs_segment():
+    """The PRBS7 levels of the transient post-tap run (benches/lanemeas/prbs.py, seed
+    0x7F, Gray PAM4)."""
+    return prbs_levels(PRBS_SEG_UI)
+
+
+def tran_layout():
+    """The symbol plan of the characterisation transient: (levels, {mark: symbol
+    index}): the level runs (level_symbols()), +3 for PRBS_LEAD_UI, PRBS segment A
+    (code 0), +3 for 4 UI, the code ramp 0..15 with +3 held, +3 for PRBS_LEAD_UI,
+    PRBS segment B (code 15), +3 for 8 UI; padded to whole 1 ns slots. Marks:
+    'seg_a', 'ramp', 'seg_b' (first symbol of each), 'end'."""
     lv, _ = level_symbols()
+    lv = lv + [3] * PRBS_LEAD_UI
+    marks = {"seg_a": len(lv)}
+    lv = lv + prbs_segment() + [3] * 4
+    marks["ramp"] = len(lv)
+    n_ramp = int(round(16 * CODE_HOLD_S / UI_S))
+    lv = lv + [3] * (n_ramp + PRBS_LEAD_UI)
+    marks["seg_b"] = len(lv)
+    lv = lv + prbs_segment() + [3] * 8
+    lv += [3] * ((-len(lv)) % 4)
+    marks["end"] = len(lv)
+    if (marks["seg_b"] - marks["seg_a"]) % 4:
+        raise ModelError("tran_layout: the two PRBS segments sit on different pulse slots")
+    return lv, marks
+
+
+MUXES = ("m", "l", "pm", "pl")           # main MSB, main LSB, post MSB, post LSB
+MUX_NODES = {"m": "mo", "l": "lo", "pm": "pm", "pl": "pl"}
+
+
+def tran_deck(header, netlist, vdd):
+    """The output stage at 4 GBd: level runs, a full-scale step, PRBS7 at code 0, the
+    post-tap code ramp 0..15 with level +3 held (the post muxes then carry -3), PRBS7
+    at code 15 (tran_layout()). Saves the pads and the four mux outputs."""
+    lv, marks = tran_layout()
     ncode = 16
-    n_ramp = int(round(ncode * CODE_HOLD_S / UI_S))
-    lv = lv + [3] * (n_ramp + 8)
-    nslot = (len(lv) + 3) // 4
-    lv += [3] * (4 * nslot - len(lv))
+    nslot = len(lv) // 4
     syms = [pam4.level_bits(L) for L in lv]
-    t_ramp = T_BASE_S + (len(level_symbols()[0]) + 4) * UI_S
-    s = ["* model characterisation: output stage (txout + bias), levels, edges, post codes\n",
+    t_ramp = T_BASE_S + marks["ramp"] * UI_S
+    s = ["* model characterisation: output stage (txout + bias), levels, edges, PRBS7 at\n",
+         "* post codes 0 and 15, the post code ramp\n",
          "* ---- models and cells\n",
          f".include {header}\n.include {netlist}\n",
          "* ---- sources\n",
@@ -149,7 +190,8 @@ def tran_deck(header, netlist, vdd):
         s.append(f"Vp{k} p{k}_s 0 pulse(0 {vdd} {T_BASE_S + (k + 1) * UI_S - EDGE_S / 2:.6e} "
                  f"{EDGE_S:.3e} {EDGE_S:.3e} {UI_S - EDGE_S:.6e} {4 * UI_S:.6e})\n"
                  f"Rp{k} p{k}_s p{k} {RSRC_OHM:g}\n")
-    # thermometer code: 0 through the level runs, then code c from t_ramp + c hold
+    # thermometer code: 0 through the level runs and segment A, then code c from
+    # t_ramp + c hold; code 15 stays to the end (segment B)
     for i in range(15):
         vals = [0] + [1 if c > i else 0 for c in range(ncode)]
         s.append(_pwl(f"t{i}", f"t{i}", vals, t_ramp - CODE_HOLD_S, CODE_HOLD_S, vdd,
@@ -157,7 +199,9 @@ def tran_deck(header, netlist, vdd):
     ms = " ".join(f"m{q} m{q}b" for q in range(4))
     ls = " ".join(f"l{q} l{q}b" for q in range(4))
     t = " ".join(f"t{i}" for i in range(15))
-    tend = t_ramp + ncode * CODE_HOLD_S
+    tend = T_BASE_S + (marks["end"] + 1) * UI_S
+    probes = "v(padp) v(padn) " + " ".join(f"v(xtx.{MUX_NODES[x]}_p) v(xtx.{MUX_NODES[x]}_n)"
+                                            for x in MUXES)
     s.append("* ---- device under test and its loads\n"
              "Xbias iref vbn vbc vbm vdd 0 bias\n"
              f"Xtx {ms} {ls}\n+ p0 p1 p2 p3 {t}\n+ vbn vbc vbm padp padn vdd 0 txout\n"
@@ -169,13 +213,104 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
+save {probes}
 tran 1p {tend:.6e} 0 5p
-wrdata tran.txt v(padp) v(padn) v(xtx.mo_p) v(xtx.mo_n) v(p1)
+wrdata tran.txt {probes}
 quit
 .endc
 .end
 """)
     return s, t_ramp, ncode
+
+
+# The pulse generator's timing: four bench phases at 50 % into spice/pulsegen.sp,
+# its pulses on their lane load (the output stage's pulse pins, txout from the
+# cell netlist with its drawn lines when extracted, and the lane wire cw_p of
+# spice/lane.sp); Dp and Df of each pulse at vdd/2 on the sixth period.
+PG_EDGE_S = 50e-12        # 0-100 % edge of the bench phases (the lane bench's clocks)
+PG_RSRC_OHM = 50.0        # their source impedance
+PG_T0_S = 2e-9            # first rising 50 % crossing of phase 0
+PG_CW_F = 9e-15           # lane wire of each pulse (spice/lane.sp cw_p*)
+PG_PERIOD = 6             # the period measured
+
+
+def pulsegen_deck(header, netlist, vdd):
+    """Dp_k (phase k+1 rising to p_k rising) and Df_k (phase k falling to p_k
+    falling) at vdd/2, k = 0..3, of the transistor pulse generator on its lane load."""
+    s = ["* model characterisation: pulse generator timing on its lane load\n",
+         f".include {header}\n.include {netlist}\n",
+         f"Vdd vdd 0 {vdd}\nIref 0 iref {IREF_A:g}\n"]
+    for k, ph in enumerate(("0", "90", "180", "270")):
+        t50 = PG_T0_S + k * UI_S
+        s.append(f"Vc{ph} c{ph}_s 0 pulse(0 {vdd} {t50 - PG_EDGE_S / 2:.6e} {PG_EDGE_S:.3e} "
+                 f"{PG_EDGE_S:.3e} {0.5e-9 - PG_EDGE_S:.6e} 1e-9)\n"
+                 f"Rc{ph} c{ph}_s ck{ph} {PG_RSRC_OHM:g}\n")
+    s.append("Xpg ck0 ck90 ck180 ck270 p0 p1 p2 p3 vdd 0 pulsegen\n")
+    s.append("".join(f"cw_p{k} p{k} 0 {PG_CW_F:g}\n" for k in range(4)))
+    # the output stage as the pulses' load: data and codes static, its bias on
+    for q in range(4):
+        for nm, v in ((f"m{q}", 1), (f"m{q}b", 0), (f"l{q}", 0), (f"l{q}b", 1)):
+            s.append(f"V{nm} {nm}_s 0 {vdd * v}\nR{nm} {nm}_s {nm} {RSRC_OHM:g}\n")
+    for i in range(15):
+        s.append(f"Vt{i} t{i}_s 0 0\nRt{i} t{i}_s t{i} {RCTL_OHM:g}\n")
+    ms = " ".join(f"m{q} m{q}b" for q in range(4))
+    ls = " ".join(f"l{q} l{q}b" for q in range(4))
+    t = " ".join(f"t{i}" for i in range(15))
+    s.append("Xbias iref vbn vbc vbm vdd 0 bias\n"
+             f"Xtx {ms} {ls}\n+ p0 p1 p2 p3 {t}\n+ vbn vbc vbm padp padn vdd 0 txout\n"
+             f"Rfp padp vdd {RFAR_OHM:g}\nRfn padn vdd {RFAR_OHM:g}\n")
+    n = PG_PERIOD
+    nxt = ("90", "180", "270", "0")
+    meas = []
+    for k, ph in enumerate(("0", "90", "180", "270")):
+        # p3's later input is phase 0 of the next period
+        rise_in = n + 1 if k == 3 else n
+        meas.append(f"meas tran dp{k} trig v(ck{nxt[k]}) val={vdd / 2:.4f} rise={rise_in} "
+                    f"targ v(p{k}) val={vdd / 2:.4f} rise={n}")
+        meas.append(f"meas tran df{k} trig v(ck{ph}) val={vdd / 2:.4f} fall={n} "
+                    f"targ v(p{k}) val={vdd / 2:.4f} fall={n}")
+    body = "\n".join(meas)
+    echo = "\n".join(f'echo "pg_dp{k}_s = $&dp{k}"\necho "pg_df{k}_s = $&df{k}"'
+                     for k in range(4))
+    s.append(f""".control
+set num_threads=1
+tran 1p {PG_T0_S + (n + 2) * 1e-9:.6e} 0 5p
+{body}
+{echo}
+quit
+.endc
+.end
+""")
+    return "".join(s)
+
+
+# The pad's admittance is fitted as G + j w C over the band the lane's signal
+# uses: from 100 MHz to 4 GHz (PAM4 at 4 GBd has its Nyquist frequency at 2 GHz;
+# the 40 to 60 ps edges of the muxes carry the rest up to about 4 GHz), on an ac
+# run of PAD_FIT_POINTS linear points; the fit's largest relative error over the
+# band is printed (pad_fit_err_pct) and bounded.
+PAD_FIT_F_LO_HZ = 100e6
+PAD_FIT_F_HI_HZ = 4e9
+PAD_FIT_POINTS = 40
+PAD_FIT_MAX_ERR_PCT = 10.0
+
+
+def fit_pad_admittance(f_hz, y_re, y_im):
+    """(g_s, c_f, largest relative error of |Y| over the band, %) of the least-squares
+    fit Y(f) = G + j 2 pi f C to the pad's admittance samples (real and imaginary
+    parts fitted apart: G the mean of Re Y, C from Im Y through the origin)."""
+    f = np.asarray(f_hz, float)
+    yr, yi = np.asarray(y_re, float), np.asarray(y_im, float)
+    if f.ndim != 1 or len(f) < 3 or f.shape != yr.shape or f.shape != yi.shape:
+        raise ModelError("pad fit: need at least three frequencies with Re and Im of Y")
+    if not (np.all(np.isfinite(f)) and np.all(np.isfinite(yr)) and np.all(np.isfinite(yi))):
+        raise ModelError("pad fit: non-finite admittance samples")
+    w = 2 * math.pi * f
+    g = float(np.mean(yr))
+    c = float(np.sum(w * yi) / np.sum(w * w))
+    fit = g + 1j * w * c
+    err = float(np.max(np.abs(fit - (yr + 1j * yi)) / np.abs(yr + 1j * yi))) * 100
+    return g, c, err
 
 
 def ac_deck(header, netlist, vdd):
@@ -218,13 +353,15 @@ let vbm_v = v(vbm)
 echo "vbn_v = $&vbn_v"
 echo "vbc_v = $&vbc_v"
 echo "vbm_v = $&vbm_v"
-ac lin 3 100e6 4.1e9
+ac lin {PAD_FIT_POINTS} {PAD_FIT_F_LO_HZ:g} {PAD_FIT_F_HI_HZ:g}
 let zse = (v(padp) - v(padn))/2
 let yse = 1/zse
-let g0 = real(yse[0])
-let c1 = imag(yse[1])/(2*3.14159265358979*2.05e9)
-echo "g_pad_s = $&g0"
-echo "c_pad_f = $&c1"
+let y_re = real(yse)
+let y_im = imag(yse)
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+wrdata pad_y.txt y_re y_im
 quit
 .endc
 .end
@@ -256,6 +393,12 @@ set wr_vecnames
 option numdgt=7
 tran 1p {tend:.6e} 0 2p
 wrdata step.txt v(fp) v(fn) v(padp) v(padn)
+* the network's own DC transfer (the step response's final value)
+dc Istep 1e-3 1e-3 1e-3
+let dc_far = (v(fp) - v(fn))/1e-3
+let dc_near = (v(padp) - v(padn))/1e-3
+echo "dc_far_ohm = $&dc_far"
+echo "dc_near_ohm = $&dc_near"
 quit
 .endc
 .end
@@ -290,27 +433,70 @@ def family_channel_sp(name, path):
     return channel_gen.member_loss_target_db(name)
 
 
-def add_channel(p, name, channel_sp, workdir):
-    """One more channel response for the params: the step response deck of
-    characterise() (the pad's measured r_pad_ohm and c_pad_f, the channel with its
-    200 fF pads, the 50 ohm far end) on channel_sp, written as workdir/response_NAME.txt;
-    sets p['resp_NAME_file'] and p['resp_NAME_dc_far_ohm'] (the model's +channel=NAME
-    reads that file), and returns the file's path."""
+def response_tail(s_end, h_last, s_dc, what):
+    """(a_ohm, r) of the exponential tail that carries a step response from its last
+    kept sample s_end to its DC value s_dc: increments h[k] = a r^(k - N) past the
+    kept N, with the last kept increment's slope (h_last) at the joint, so that
+    a = h_last and sum of the tail = s_dc - s_end. No tail (0, 0) when the
+    remainder is under 0.1 % of s_dc; ModelError when it and the slope disagree in
+    sign (a response still swinging at its end)."""
+    rem = s_dc - s_end
+    if abs(rem) <= 1e-3 * abs(s_dc):
+        return 0.0, 0.0
+    if h_last == 0 or (rem > 0) != (h_last > 0) or abs(h_last) >= abs(rem):
+        raise ModelError(f"channel response {what}: {rem:.4g} ohm short of its DC value "
+                         f"{s_dc:.4g} ohm at its end with a last increment of {h_last:.4g} "
+                         "ohm: no decaying tail joins the two (lengthen RESP_LEN_S)")
+    r = 1.0 - h_last / rem
+    return float(h_last), float(r)
+
+
+def channel_response(p, name, channel_sp, workdir):
+    """The step response deck on channel_sp (the pad's measured r_pad_ohm and
+    c_pad_f, the channel with its 200 fF pads, the 50 ohm far end) in
+    workdir/chan_NAME; writes workdir/response_NAME.txt (RESP_LEN_S of increments on
+    the model's step) and sets p['resp_NAME_file'], p['resp_NAME_dc_far_ohm'] (the
+    network's DC transfer, from a dc run of the same deck) and the exponential tail
+    past the kept increments, p['resp_NAME_tail_far_a_ohm'], ['..._tail_far_r'] and
+    likewise _near_ (response_tail(); model/channel_rnm.sv adds it), so that the
+    model's far-end level settles at the network's DC value, not at the response's
+    value at RESP_LEN_S. Returns the file's path."""
     cd = os.path.join(workdir, "chan_" + name)
-    spice_run(channel_deck(channel_sp, p["r_pad_ohm"], p["c_pad_f"],
-                           T_STEP_S + RESP_LEN_S + 50e-12), cd)
+    log = spice_run(channel_deck(channel_sp, p["r_pad_ohm"], p["c_pad_f"],
+                                 T_STEP_S + RESP_LEN_S + 50e-12), cd)
+    f = figures(log)
+    for k in ("dc_far_ohm", "dc_near_ohm"):
+        if k not in f:
+            raise ModelError(f"channel response {name}: {k} missing from the dc run")
     wr = spicedata.read_wrdata(os.path.join(cd, "step.txt"),
                                need=["v(fp)", "v(fn)", "v(padp)", "v(padn)"])
-    tt = wr["time"] - (T_STEP_S + 5e-12)
+    tt = wr["time"] - (T_STEP_S + 5e-12)          # from the middle of the edge
     n = int(round(RESP_LEN_S / DT_S))
-    tk = np.arange(n + 1) * DT_S
+    tk = np.arange(n) * DT_S
     s_far = np.interp(tk, tt, (wr["v(fp)"] - wr["v(fn)"]) / 1e-3, left=0.0)
     s_near = np.interp(tk, tt, (wr["v(padp)"] - wr["v(padn)"]) / 1e-3, left=0.0)
+    # the model holds the current for one step: h[0] = s[0], h[k] = s[k] - s[k-1]
+    # (ohm), so that the FIR's step response is s itself (its first sample kept: the
+    # near end's fast rise, 9 % of its level at the first sample)
+    h_far = np.diff(np.concatenate([[0.0], s_far]))
+    h_near = np.diff(np.concatenate([[0.0], s_near]))
     path = os.path.join(workdir, f"response_{name}.txt")
-    write_response(path, np.diff(s_far), np.diff(s_near), name)
+    write_response(path, h_far, h_near, name)
     p[f"resp_{name}_file"] = path
-    p[f"resp_{name}_dc_far_ohm"] = float(s_far[-1])
+    p[f"resp_{name}_dc_far_ohm"] = f["dc_far_ohm"]
+    p[f"resp_{name}_end_far_ohm"] = float(s_far[-1])
+    for side, s_, h_ in (("far", s_far, h_far), ("near", s_near, h_near)):
+        a_, r_ = response_tail(float(s_[-1]), float(h_[-1]), f[f"dc_{side}_ohm"],
+                               f"{name} ({side} end)")
+        p[f"resp_{name}_tail_{side}_a_ohm"] = a_
+        p[f"resp_{name}_tail_{side}_r"] = r_
     return path
+
+
+def add_channel(p, name, channel_sp, workdir):
+    """One more channel response for the params (channel_response(), whose entries
+    the model's +channel=NAME reads); returns the response file's path."""
+    return channel_response(p, name, channel_sp, workdir)
 
 
 def train_channel(exe, params_path, workdir, channel, duty_in_pct=50.0):
@@ -356,33 +542,83 @@ def fit_levels(i_lv):
     return np.linalg.solve(s, np.asarray(i_lv, float))
 
 
+def edge_2080(t, v, t_edge, rising):
+    """(20-80 % edge time, 50 % crossing time, settled value before, after) of the
+    edge of v that starts at t_edge: settled values over the 2 UI before t_edge and
+    over 4 .. 6 UI after it; a falling edge is measured on -v."""
+    lo = window_mean(t, v, t_edge - 2 * UI_S, t_edge)
+    hi = window_mean(t, v, t_edge + 4 * UI_S, t_edge + 6 * UI_S)
+    if rising:
+        tr, t50 = rise_2080(t, v, lo, hi, t_edge - UI_S)
+    else:
+        tr, t50 = rise_2080(t, -v, -lo, -hi, t_edge - UI_S)
+    return tr, t50, lo, hi
+
+
+def dip_ratio(v):
+    """The handover dip of a held level: the smallest |v| over its mean (the sign
+    of the held level taken out)."""
+    v = np.asarray(v, float)
+    sgn = 1.0 if np.mean(v) >= 0 else -1.0
+    return float(np.min(sgn * v) / np.mean(sgn * v))
+
+
+# Each mux's rising and falling full-scale edges in the level runs (level_symbols():
+# -3, -1, +1, +3, -3, +3, HOLD_UI each): symbol index of the edge. The main muxes
+# carry the symbol, the post muxes the previous symbol inverted (one UI later).
+MUX_EDGES = {"m": (5 * HOLD_UI, 4 * HOLD_UI), "l": (5 * HOLD_UI, 4 * HOLD_UI),
+             "pm": (4 * HOLD_UI + 1, 5 * HOLD_UI + 1), "pl": (4 * HOLD_UI + 1, 5 * HOLD_UI + 1)}
+
+
 def characterise(header, netlist, vdd, workdir, closed=True):
     """Run the block simulations of the model at one corner; return the params."""
     os.makedirs(workdir, exist_ok=True)
     p = {"vdd_v": vdd, "ui_s": UI_S, "dt_s": DT_S}
-    # 1. pad impedance, termination, biases
-    log = spice_run(ac_deck(header, netlist, vdd), os.path.join(workdir, "ac"))
+    # 1. pad impedance over the band, termination, biases
+    acd = os.path.join(workdir, "ac")
+    log = spice_run(ac_deck(header, netlist, vdd), acd)
     f = figures(log)
-    for k in ("r_term_ohm", "vbn_v", "vbc_v", "vbm_v", "g_pad_s", "c_pad_f"):
+    for k in ("r_term_ohm", "vbn_v", "vbc_v", "vbm_v"):
         if k not in f:
             raise ModelError(f"characterisation: {k} missing from the ac run")
-    if not (20 < f["r_term_ohm"] < 100 and f["g_pad_s"] > 0 and 10e-15 < f["c_pad_f"] < 2e-12):
-        raise ModelError(f"characterisation: pad figures out of range: {f}")
+    ya = spicedata.read_wrdata(os.path.join(acd, "pad_y.txt"), need=["y_re", "y_im"])
+    g_pad, c_pad, err = fit_pad_admittance(ya["frequency"], ya["y_re"], ya["y_im"])
+    if not (20 < f["r_term_ohm"] < 100 and g_pad > 0 and 10e-15 < c_pad < 2e-12):
+        raise ModelError(f"characterisation: pad figures out of range: {f}, g {g_pad:.4g} S, "
+                         f"c {c_pad:.4g} F")
+    if err > PAD_FIT_MAX_ERR_PCT:
+        raise ModelError(f"characterisation: the pad's G + jwC fit misses its ac run by "
+                         f"{err:.1f} % over {PAD_FIT_F_LO_HZ:g} .. {PAD_FIT_F_HI_HZ:g} Hz")
     p["r_term_ohm"] = f["r_term_ohm"]
-    p["r_pad_ohm"] = 1.0 / f["g_pad_s"]            # termination || cell output resistance
-    p["r_cell_out_ohm"] = 1.0 / max(f["g_pad_s"] - 1.0 / f["r_term_ohm"], 1e-9)
-    p["c_pad_f"] = f["c_pad_f"]                    # cells, termination, wire (no 200 fF pad)
+    p["r_pad_ohm"] = 1.0 / g_pad                   # termination || cell output resistance
+    p["r_cell_out_ohm"] = 1.0 / max(g_pad - 1.0 / f["r_term_ohm"], 1e-9)
+    p["c_pad_f"] = c_pad                           # cells, termination, wire (no 200 fF pad)
+    p["pad_fit_err_pct"] = err
     for k in ("vbn_v", "vbc_v", "vbm_v"):
         p[k] = f[k]
-    # 2. the output stage in transient
+    # 2. the pulse generator's Df - Dp on its lane load
+    pg = figures(spice_run(pulsegen_deck(header, netlist, vdd), os.path.join(workdir, "pulsegen")))
+    miss = [k for k in (f"pg_{x}{k}_s" for x in ("dp", "df") for k in range(4)) if k not in pg]
+    if miss:
+        raise ModelError("characterisation: the pulse generator run printed no " + ", ".join(miss))
+    dp = [pg[f"pg_dp{k}_s"] for k in range(4)]
+    df = [pg[f"pg_df{k}_s"] for k in range(4)]
+    if not all(20e-12 < x < 600e-12 for x in dp + df):
+        raise ModelError(f"characterisation: pulse generator delays out of range: Dp {dp}, Df {df}")
+    p["pulse_dp_s"] = float(np.mean(dp))
+    p["pulse_df_s"] = float(np.mean(df))
+    p["pulse_df_dp_s"] = p["pulse_df_s"] - p["pulse_dp_s"]
+    # 3. the output stage in transient
     deck, t_ramp, ncode = tran_deck(header, netlist, vdd)
     td = os.path.join(workdir, "tran")
     spice_run("".join(deck), td)
-    w = spicedata.read_wrdata(os.path.join(td, "tran.txt"),
-                              need=["v(padp)", "v(padn)", "v(xtx.mo_p)", "v(xtx.mo_n)"])
+    need = ["v(padp)", "v(padn)"] + [f"v(xtx.{MUX_NODES[x]}_{s_})" for x in MUXES
+                                     for s_ in ("p", "n")]
+    w = spicedata.read_wrdata(os.path.join(td, "tran.txt"), need=need)
     t = w["time"]
     vp = w["v(padp)"] - w["v(padn)"]
-    vm = w["v(xtx.mo_p)"] - w["v(xtx.mo_n)"]
+    vmux = {x: w[f"v(xtx.{MUX_NODES[x]}_p)"] - w[f"v(xtx.{MUX_NODES[x]}_n)"] for x in MUXES}
+    vm = vmux["m"]
     lv, istep = level_symbols()
     t_step = T_BASE_S + (istep + 1) * UI_S        # nominal start of the +3 symbol
     # the pad's delay from the pulse: zero crossing of the full-scale step
@@ -407,35 +643,56 @@ def characterise(header, netlist, vdd, workdir, closed=True):
     p["i_offset_a"], p["i_msb_a"], p["i_lsb_a"], p["i_cross_a"] = i0, im, il, ix
     e = [v_lv[1] - v_lv[0], v_lv[2] - v_lv[1], v_lv[3] - v_lv[2]]
     p["rlm_char"] = 3 * min(e) / (v_lv[3] - v_lv[0])
-    # the full-scale step: pad edge, mux swing and edge (mux settles before the pad)
+    # the full-scale step at the pad
     v_lo = window_mean(t, vp, t_step - 2 * UI_S + delay, t_step + delay)
     v_hi = window_mean(t, vp, t_step + 4 * UI_S + delay, t_step + 6 * UI_S + delay)
     tr_pad, _ = rise_2080(t, vp, v_lo, v_hi, t_step - UI_S)
-    m_lo = window_mean(t, vm, t_step - 2 * UI_S, t_step)
-    m_hi = window_mean(t, vm, t_step + 4 * UI_S, t_step + 6 * UI_S)
-    tr_mux, t_mux50 = rise_2080(t, vm, m_lo, m_hi, t_step - UI_S)
     p["t_pad_rise_2080_s"] = tr_pad
-    p["t_mux_rise_2080_s"] = tr_mux
-    p["vswing_mux_v"] = (m_hi - m_lo) / 2          # differential peak of the mux
     p["t_pad_delay_s"] = delay
-    p["t_mux_delay_s"] = t_mux50 - t_step
-    # handover dip of the mux output at a held level (+3 run, the last 8 UI)
-    t_h = T_BASE_S + (3 * HOLD_UI + 4) * UI_S
-    sel = (t >= t_h) & (t <= t_h + 8 * UI_S)
-    p["mux_dip_ratio"] = float(np.min(vm[sel]) / np.mean(vm[sel]))
+    # each mux's own rising and falling edge, swing and handover dip (its own load)
+    t_h = T_BASE_S + (3 * HOLD_UI + 4) * UI_S      # +3 held: the last 8 UI of its run
+    held = (t >= t_h) & (t <= t_h + 8 * UI_S)
+    for x in MUXES:
+        i_r, i_f = MUX_EDGES[x]
+        tr, t50, lo, hi = edge_2080(t, vmux[x], T_BASE_S + (i_r + 1) * UI_S, True)
+        tf, _, hi_f, lo_f = edge_2080(t, vmux[x], T_BASE_S + (i_f + 1) * UI_S, False)
+        p[f"mux_{x}_rise_2080_s"] = tr
+        p[f"mux_{x}_fall_2080_s"] = tf
+        p[f"mux_{x}_vswing_v"] = (hi - lo + hi_f - lo_f) / 4     # differential peak
+        p[f"mux_{x}_delay_s"] = t50 - (T_BASE_S + (i_r + 1) * UI_S)
+        p[f"mux_{x}_dip_ratio"] = dip_ratio(vmux[x][held])
+    p["t_mux_delay_s"] = p["mux_m_delay_s"]
     # the post code ramp: level +3 held, post cell on -3 (its whole current into padp)
     v_code = []
     for c in range(ncode):
         t2 = t_ramp + (c + 1) * CODE_HOLD_S
         v_code.append(window_mean(t, vp, t2 - 0.5e-9, t2))
     for c in range(ncode):
-        p[f"i_post_a_{c}"] = (v_code[0] - v_code[c]) / r_dc
-    if not all(p[f"i_post_a_{c}"] < p[f"i_post_a_{c+1}"] for c in range(ncode - 1)):
+        p[f"i_post_dc_a_{c}"] = (v_code[0] - v_code[c]) / r_dc
+    if not all(p[f"i_post_dc_a_{c}"] < p[f"i_post_dc_a_{c+1}"] for c in range(ncode - 1)):
         raise ModelError("characterisation: post-tap current not monotonic in the code: "
-                         + ", ".join(f"{p[f'i_post_a_{c}']:.3e}" for c in range(ncode)))
+                         + ", ".join(f"{p[f'i_post_dc_a_{c}']:.3e}" for c in range(ncode)))
+    # the post cell in transient: segment B (code 15) less segment A (code 0), the
+    # same PRBS7; what the post cell draws as it is used (fitted in shape_params())
+    _, marks = tran_layout()
+    t_a = T_BASE_S + marks["seg_a"] * UI_S
+    t_b = T_BASE_S + marks["seg_b"] * UI_S
+    n_seg = PRBS_SEG_UI * int(round(UI_S / DT_S))
+    # from the time segment A's first symbol is sent (its pulse, one UI after its
+    # stream changes), as post_shapes() lays the model's segment out
+    tk = t_a + UI_S + np.arange(n_seg) * DT_S
+    post_wave = np.interp(tk + (t_b - t_a), t, vp) - np.interp(tk, t, vp)
+    p["_post_wave_v"] = post_wave                  # on the model's step from t_a; not written
+    # the main cells: from the first level run's first symbol to segment A's end
+    # (held levels and PRBS7, code 0), on the model's step
+    n_main = (marks["seg_a"] + PRBS_SEG_UI) * int(round(UI_S / DT_S))
+    p["_main_wave_v"] = np.interp(T_BASE_S + UI_S + np.arange(n_main) * DT_S, t, vp)
     for k, (lo, hi) in {"i_msb_a": (4e-3, 12e-3), "i_lsb_a": (2e-3, 6e-3),
-                        "vswing_mux_v": (0.1, 1.0), "t_mux_rise_2080_s": (5e-12, 200e-12),
-                        "i_post_a_15": (2e-3, 6e-3)}.items():
+                        "mux_m_vswing_v": (0.1, 1.0), "mux_l_vswing_v": (0.1, 1.0),
+                        "mux_pm_vswing_v": (0.1, 1.0), "mux_pl_vswing_v": (0.1, 1.0),
+                        "mux_m_rise_2080_s": (5e-12, 300e-12),
+                        "mux_m_fall_2080_s": (5e-12, 300e-12),
+                        "i_post_dc_a_15": (2e-3, 6e-3)}.items():
         if not lo < p[k] < hi:
             raise ModelError(f"characterisation: {k} = {p[k]:.4g} outside {lo:g}..{hi:g}")
     # 3. the channel responses, nominal and closed
@@ -445,22 +702,7 @@ def characterise(header, netlist, vdd, workdir, closed=True):
         p["closed_loss_db"] = closed_channel_sp(cp)
         chans["closed"] = cp
     for name, sp in chans.items():
-        cd = os.path.join(workdir, "chan_" + name)
-        spice_run(channel_deck(sp, p["r_pad_ohm"], p["c_pad_f"], T_STEP_S + RESP_LEN_S + 50e-12), cd)
-        wr = spicedata.read_wrdata(os.path.join(cd, "step.txt"),
-                                   need=["v(fp)", "v(fn)", "v(padp)", "v(padn)"])
-        tt = wr["time"] - (T_STEP_S + 5e-12)          # from the middle of the edge
-        n = int(round(RESP_LEN_S / DT_S))
-        tk = np.arange(n + 1) * DT_S
-        s_far = np.interp(tk, tt, (wr["v(fp)"] - wr["v(fn)"]) / 1e-3, left=0.0)
-        s_near = np.interp(tk, tt, (wr["v(padp)"] - wr["v(padn)"]) / 1e-3, left=0.0)
-        # the model holds the current for one step: h[k] = s[k+1] - s[k] (ohm)
-        h_far = np.diff(s_far)
-        h_near = np.diff(s_near)
-        path = os.path.join(workdir, f"response_{name}.txt")
-        write_response(path, h_far, h_near, name)
-        p[f"resp_{name}_file"] = path
-        p[f"resp_{name}_dc_far_ohm"] = float(s_far[-1])
+        channel_response(p, name, sp, workdir)
     p["resp_len"] = int(round(RESP_LEN_S / DT_S))
     return p
 
@@ -508,6 +750,8 @@ def write_params(p, path, first_line=None):
             f.write(f"# {first_line}\n")
         f.write("# Adsteer real-number model parameters: name value, SI units, unit in the name\n")
         for k in sorted(p):
+            if k.startswith("_"):
+                continue                      # a characterisation's own array, not a param
             v = p[k]
             if isinstance(v, str):
                 f.write(f"{k} {v}\n")
@@ -601,14 +845,18 @@ def clock_params(header, netlist, vdd, duty_in_pct, workdir, run_clockpath=True)
 
 
 # ---- fits of the mux and cell shapes (the same equations as the SV models) ----------
-def mux_wave(tau_s, tail_exp, signs, vswing, edge_s=EDGE_S, dt=DT_S):
+def mux_wave(tau_rise_s, tau_fall_s, tail_exp, signs, vswing, edge_s=EDGE_S, dt=DT_S):
     """cmlmux4_rnm's differential output for one sign a UI (pulse k = symbol k mod
-    4), on the model's step: the equations of model/cmlmux4_rnm.sv."""
+    4; the bench's abutting pulses of the characterisation), on the model's step:
+    the equations of model/cmlmux4_rnm.sv (the switches' drives g = w^tail_exp
+    shared out of one source, never more than its whole current; the rising lag
+    tau_rise_s, the falling one tau_fall_s)."""
     n_ui = int(round(UI_S / dt))
-    alpha = 1.0 - math.exp(-dt / tau_s)
-    v, out = 0.0, []
-    for n in range(len(signs) * n_ui):
-        targ = 0.0
+    a_r = 1.0 - math.exp(-dt / tau_rise_s)
+    a_f = 1.0 - math.exp(-dt / tau_fall_s)
+    v, out = 0.0, np.empty(len(signs) * n_ui)
+    for n in range(len(out)):
+        g_sum = gs_sum = 0.0
         t = n * dt
         for j in (n // n_ui - 1, n // n_ui):
             if j < 0:
@@ -618,36 +866,83 @@ def mux_wave(tau_s, tail_exp, signs, vswing, edge_s=EDGE_S, dt=DT_S):
             off = min(max((t - (j + 1) * UI_S) / edge_s, 0.0), 1.0)
             w = on - off
             if w > 0:
-                targ += vswing * w ** tail_exp * signs[j]
-        v += (targ - v) * alpha
-        out.append(v)
-    return np.arange(len(out)) * dt, np.array(out)
+                g = w ** tail_exp
+                g_sum += g
+                gs_sum += g * signs[j]
+        targ = vswing * gs_sum / max(g_sum, 1.0)
+        v += (targ - v) * (a_r if targ > v else a_f)
+        out[n] = v
+    return np.arange(len(out)) * dt, out
 
 
-def _edge_and_dip(tau_s, tail_exp, vswing):
-    signs = [-1] * 8 + [1] * 16
-    t, v = mux_wave(tau_s, tail_exp, signs, vswing)
-    sel = (t >= 14 * UI_S) & (t < 22 * UI_S)
-    lo = float(np.mean(v[(t >= 2 * UI_S) & (t < 8 * UI_S)]))
-    hi = float(np.mean(v[sel]))
-    tr, _ = rise_2080(t, v, lo, hi, 8 * UI_S - 2 * DT_S)
-    return tr, float(np.min(v[sel]) / hi)
+EDGE_SIGNS = [-1] * 8 + [1] * 16 + [-1] * 16     # a rising and a falling full-scale edge
 
 
-def fit_mux(t_rise_s, dip_ratio, vswing):
-    """(mux_tau_s, mux_tail_exp) whose model edge and handover dip match the
-    transistor mux's: a grid search, fixed count, on the relative errors."""
-    best = None
-    for a in np.linspace(1.0, 4.0, 31):
-        for tau in np.linspace(5e-12, 80e-12, 31):
+def mux_shape(tau_rise_s, tau_fall_s, tail_exp, vswing):
+    """(20-80 % rise, 20-80 % fall, handover dip ratio) of mux_wave() on EDGE_SIGNS,
+    measured as characterise() measures the transistor mux."""
+    t, v = mux_wave(tau_rise_s, tau_fall_s, tail_exp, EDGE_SIGNS, vswing)
+    tr, _, _, _ = edge_2080(t, v, 8 * UI_S, True)
+    tf, _, _, _ = edge_2080(t, v, 24 * UI_S, False)
+    held = (t >= 14 * UI_S) & (t < 22 * UI_S)
+    return tr, tf, dip_ratio(v[held])
+
+
+# The fit grids. A best value on a grid's first or last point is a failed fit: the
+# transistor mux lies outside what the grid can reach (ModelError).
+TAU_GRID_S = np.geomspace(4e-12, 400e-12, 81)
+TAIL_EXP_GRID = np.linspace(0.6, 12.0, 58)
+FIT_ROUNDS = 4
+
+
+REFINE_POINTS = 21        # points of the refinement between a best point's neighbours
+
+
+def _grid_best(grid, cost, what):
+    """The grid point of least cost, then refined on REFINE_POINTS points between its
+    two neighbours; ModelError when the grid's best is its first or last point."""
+    def costs_of(xs):
+        out = []
+        for x in xs:
             try:
-                tr, dip = _edge_and_dip(tau, a, vswing)
+                out.append(cost(x))
             except ModelError:
-                continue                  # a shape whose dip hides the edge
-            err = ((tr - t_rise_s) / t_rise_s) ** 2 + ((dip - dip_ratio) / dip_ratio) ** 2
-            if best is None or err < best[0]:
-                best = (err, tau, a, tr, dip)
-    return best[1], best[2], best[3], best[4]
+                out.append(math.inf)        # a shape whose dip hides an edge
+        return out
+    costs = costs_of(grid)
+    i = int(np.argmin(costs))
+    if not math.isfinite(costs[i]):
+        raise ModelError(f"fit of {what}: no point of the grid gives a measurable shape")
+    if i == 0 or i == len(grid) - 1:
+        raise ModelError(f"fit of {what}: the best value {grid[i]:.4g} is at its grid's edge "
+                         f"({grid[0]:.4g} .. {grid[-1]:.4g}): the transistor figure lies "
+                         "outside what the grid reaches")
+    fine = np.linspace(grid[i - 1], grid[i + 1], REFINE_POINTS)
+    return float(fine[int(np.argmin(costs_of(fine)))])
+
+
+def fit_mux(t_rise_s, t_fall_s, dip_ratio_, vswing, what="mux"):
+    """(tau_rise_s, tau_fall_s, tail_exp, fitted rise, fall, dip) whose model edges
+    and handover dip match the transistor mux's: a fixed number of rounds, each a
+    grid search of one parameter with the others held, on the sum of the squared
+    relative errors of the rise, the fall and the dip. A best value on a grid's
+    edge raises ModelError."""
+    for x, nm in ((t_rise_s, "rise"), (t_fall_s, "fall"), (dip_ratio_, "dip")):
+        if not (isinstance(x, (int, float, np.floating)) and math.isfinite(x) and x > 0):
+            raise ModelError(f"fit of {what}: the transistor {nm} {x!r} is not a positive number")
+    def cost(tau_r, tau_f, a):
+        tr, tf, dip = mux_shape(tau_r, tau_f, a, vswing)
+        return (((tr - t_rise_s) / t_rise_s) ** 2 + ((tf - t_fall_s) / t_fall_s) ** 2
+                + ((dip - dip_ratio_) / dip_ratio_) ** 2)
+    taus = [t_rise_s / 1.6, t_fall_s / 1.6]          # a start near the answer
+    a = 2.0
+    for _ in range(FIT_ROUNDS):
+        a = _grid_best(TAIL_EXP_GRID, lambda x: cost(taus[0], taus[1], x),
+                       f"{what} tail exponent")
+        taus[0] = _grid_best(TAU_GRID_S, lambda x: cost(x, taus[1], a), f"{what} rising lag")
+        taus[1] = _grid_best(TAU_GRID_S, lambda x: cost(taus[0], x, a), f"{what} falling lag")
+    tr, tf, dip = mux_shape(taus[0], taus[1], a, vswing)
+    return taus[0], taus[1], a, tr, tf, dip
 
 
 def steer(v, vk, vswing):
@@ -655,100 +950,353 @@ def steer(v, vk, vswing):
     return np.clip(np.tanh(np.asarray(v) / vk) / math.tanh(vswing / vk), -1.0, 1.0)
 
 
-def pad_rise(vk, tau_s, tail_exp, vswing, tau_pad_s):
-    """20-80 % rise of the model's pad for the full-scale step into the
-    characterisation's pad load (r_dc || 50 ohm and its capacitance: one pole)."""
-    signs = [-1] * 8 + [1] * 16
-    t, v = mux_wave(tau_s, tail_exp, signs, vswing)
-    x = steer(v, vk, vswing)
-    alpha = 1.0 - math.exp(-DT_S / tau_pad_s)
-    y, out = x[0], []
-    for xi in x:
+def one_pole(x, tau_s, dt=DT_S):
+    """x through a one-pole low-pass of time constant tau_s on the step dt, from x[0]."""
+    alpha = 1.0 - math.exp(-dt / tau_s)
+    y, out = x[0], np.empty(len(x))
+    for i, xi in enumerate(x):
         y += (xi - y) * alpha
-        out.append(y)
-    out = np.array(out)
+        out[i] = y
+    return out
+
+
+def _mux_of(sh, x, signs):
+    return mux_wave(sh[f"mux_{x}_tau_rise_s"], sh[f"mux_{x}_tau_fall_s"], sh[f"mux_{x}_tail_exp"],
+                    signs, sh[f"mux_{x}_vswing_v"])
+
+
+def pad_rise(vk, p, sh, tau_pad_s):
+    """20-80 % rise of the model's pad for the full-scale step into the
+    characterisation's pad load (r_dc || 50 ohm and its capacitance: one pole): the
+    two MSB cells and the LSB cell, each on its own mux (sh: the muxes' fits)."""
+    signs = [-1] * 8 + [1] * 16
+    t, vmm = _mux_of(sh, "m", signs)
+    _, vml = _mux_of(sh, "l", signs)
+    x = (p["i_msb_a"] * steer(vmm, vk, sh["mux_m_vswing_v"])
+         + p["i_lsb_a"] * steer(vml, vk, sh["mux_l_vswing_v"])) / (p["i_msb_a"] + p["i_lsb_a"])
+    out = one_pole(x, tau_pad_s)
     lo = float(np.mean(out[(t >= 2 * UI_S) & (t < 8 * UI_S)]))
     hi = float(np.mean(out[(t >= 14 * UI_S) & (t < 22 * UI_S)]))
     tr, _ = rise_2080(t, out, lo, hi, 8 * UI_S - 2 * DT_S)
     return tr
 
 
-def fit_vk(t_pad_s, tau_s, tail_exp, vswing, tau_pad_s):
+def fit_vk(t_pad_s, p, sh, tau_pad_s):
     """vk_cell_v whose model pad edge matches the transistor pad's (bisection on
-    log vk, fixed count; the edge rises with vk). Clamped to the range's ends."""
-    lo, hi = math.log(0.01), math.log(1.0)
+    log vk, fixed count; the edge rises with vk). An answer at either end of the
+    bracket (0.01 .. 1 V) raises ModelError."""
+    lo0, hi0 = math.log(0.01), math.log(1.0)
+    lo, hi = lo0, hi0
     for _ in range(30):
         mid = (lo + hi) / 2
-        if pad_rise(math.exp(mid), tau_s, tail_exp, vswing, tau_pad_s) > t_pad_s:
+        if pad_rise(math.exp(mid), p, sh, tau_pad_s) > t_pad_s:
             hi = mid
         else:
             lo = mid
+    if hi - lo0 < 1e-3 or hi0 - lo < 1e-3:
+        raise ModelError(f"fit of vk_cell_v: the pad's edge {t_pad_s:.4g} s lies outside what "
+                         "0.01 .. 1 V reaches")
     return math.exp((lo + hi) / 2)
 
 
+def post_shapes(p, sh, vk, tau_pad_s):
+    """The model's post-cell currents over the transient post-tap segment with its
+    lead-in (the post muxes carry the previous symbol inverted), through the pad's
+    pole, as voltages at the pad per ampere of each sub-cell (x r_dc): (u_msb,
+    u_lsb), each r_dc x steer(mux output); vk is the post cell's own steering."""
+    lv = [3] * PRBS_LEAD_UI + prbs_segment()
+    drv = [pam4.drives(pam4.level_bits(L)) for L in lv]
+    # the post muxes during symbol j carry symbol j-1 inverted: -1 for a drive of 1
+    sg_m = [-(2 * drv[max(j - 1, 0)][0] - 1) for j in range(len(lv))]
+    sg_l = [-(2 * drv[max(j - 1, 0)][1] - 1) for j in range(len(lv))]
+    _, vm = _mux_of(sh, "pm", sg_m)
+    _, vl = _mux_of(sh, "pl", sg_l)
+    r_dc = p["r_dc_char_ohm"]
+    return [r_dc * one_pole(steer(vm, vk, sh["mux_pm_vswing_v"]), tau_pad_s),
+            r_dc * one_pole(steer(vl, vk, sh["mux_pl_vswing_v"]), tau_pad_s)]
+
+
+def main_levels():
+    """The symbols of the main cells' transient fit: the level runs, the lead-in
+    and segment A (tran_layout())."""
+    lv, marks = tran_layout()
+    return lv[: marks["seg_a"] + PRBS_SEG_UI]
+
+
+MAIN_SKIP_UI = 4          # symbols at the start of the main fit left out (the model's
+                          # mux starts from 0 V)
+
+
+def main_shapes(p, sh, vk, tau_pad_s):
+    """The model's main-cell steering over main_levels(), through the pad's pole,
+    as voltages at the pad per ampere (x r_dc): (u_msb, u_lsb, u_cross, u_one) for
+    the main MSB cells, the LSB cell, term_rnm's cross term (s_m s_l) and its
+    offset, the four terms of the levels' model (fit_levels()); vk is the main
+    cells' steering."""
+    drv = [pam4.drives(pam4.level_bits(L)) for L in main_levels()]
+    _, vm = _mux_of(sh, "m", [2 * d[0] - 1 for d in drv])
+    _, vl = _mux_of(sh, "l", [2 * d[1] - 1 for d in drv])
+    sm = steer(vm, vk, sh["mux_m_vswing_v"])
+    sl = steer(vl, vk, sh["mux_l_vswing_v"])
+    return [p["r_dc_char_ohm"] * one_pole(x, tau_pad_s)
+            for x in (sm, sl, sm * sl, np.ones_like(sm))]
+
+
+def droop(u, k, tau_s, dt=DT_S):
+    """term_rnm's droop of the cells' current: u - k x (u through a one-pole lag of
+    tau_s from 0), so that a held current settles at (1 - k) of its first value."""
+    u = np.asarray(u, float)
+    if k == 0:
+        return u
+    alpha = 1.0 - math.exp(-dt / tau_s)
+    lp, out = 0.0, np.empty(len(u))
+    for i, x in enumerate(u):
+        lp += (x - lp) * alpha
+        out[i] = x - k * lp
+    return out
+
+
+SHIFT_STEPS = range(-10, 21)         # delays of the model's shapes tried (x 10 ps)
+VK_GRID_V = np.geomspace(0.02, 1.0, 41)
+
+
+def shifted(u, k):
+    """u delayed by k samples (k < 0: advanced), its end values held."""
+    u = np.asarray(u)
+    if k >= 0:
+        return np.concatenate([np.full(k, u[0]), u])[: len(u)]
+    return np.concatenate([u[-k:], np.full(-k, u[-1])])
+
+
+def _lstsq(cols, w, n0, n_skip, k):
+    """(coefficients, rms residual / rms wave) of w on the columns delayed by k
+    samples, from sample n0 + n_skip of the columns and n_skip of w."""
+    c = [shifted(u, k)[n0:] for u in cols]
+    n = min(len(c[0]), len(w))
+    A = np.stack([x[n_skip:n] for x in c], axis=1)
+    y = w[n_skip:n]
+    coef, *_ = np.linalg.lstsq(A, y, rcond=None)
+    return coef, float(np.sqrt(np.mean((A @ coef - y) ** 2)) / np.sqrt(np.mean(y ** 2)))
+
+
+def _check_edge(grid, i, what, name, unit):
+    if i in (0, len(grid) - 1):
+        raise ModelError(f"fit of {what}: the best {name} {grid[i]:.4g} {unit} is at its grid's "
+                         f"edge ({grid[0]:.4g} .. {grid[-1]:.4g} {unit})")
+
+
+def fit_transient(shapes, wave, what, lead_ui=PRBS_LEAD_UI, skip_ui=PRBS_SKIP_UI,
+                  droop_kt=None):
+    """Least squares of a transient pad wave on the model's shapes over the vk grid
+    (VK_GRID_V) and the delay grid (SHIFT_STEPS): shapes(vk) gives the model's
+    shapes with their lead-in (lead_ui symbols); the wave starts where the lead-in
+    ends, on the model's step; its first skip_ui symbols are left out. droop_kt =
+    (k, tau_s) puts droop() on every shape. Returns (coefficients, vk, delay_s,
+    rms residual / rms wave); a best vk or delay on its grid's edge, or a missing or
+    garbled wave, raises ModelError."""
+    w = np.asarray(wave, float)
+    n_ui = int(round(UI_S / DT_S))
+    n0, n_skip = lead_ui * n_ui, skip_ui * n_ui
+    if w.ndim != 1 or len(w) <= 2 * n_skip or not np.all(np.isfinite(w)):
+        raise ModelError(f"fit of {what}: the transient wave is missing or garbled")
+    best, res_vk = None, []
+    for vk in VK_GRID_V:
+        us = shapes(float(vk))
+        if droop_kt is not None:
+            us = [droop(u, *droop_kt) for u in us]
+        best_vk = None
+        for k in SHIFT_STEPS:
+            coef, res = _lstsq(us, w, n0, n_skip, k)
+            if best_vk is None or res < best_vk[3]:
+                best_vk = (coef, float(vk), k, res)
+        res_vk.append(best_vk[3])
+        if best is None or best_vk[3] < best[3]:
+            best = best_vk
+    _check_edge(VK_GRID_V, int(np.argmin(res_vk)), what, "steering vk", "V")
+    if best[2] in (SHIFT_STEPS[0], SHIFT_STEPS[-1]):
+        raise ModelError(f"fit of {what}: the best delay {best[2] * DT_S:.3g} s is at its grid's "
+                         "edge")
+    return [float(c) for c in best[0]], best[1], best[2] * DT_S, best[3]
+
+
+# The cells' droop: a held current settles at (1 - k) of the current the cells give
+# as they switch, with the lag tau (term_rnm). Grids of its fit (fit_droop()).
+DROOP_K_GRID = np.linspace(-0.1, 0.3, 41)
+DROOP_TAU_GRID_S = np.geomspace(0.1e-9, 30e-9, 31)
+
+
+def fit_droop(shapes_vk, wave, vk, delay_s, what):
+    """(k, tau_s, rms residual / rms wave) of the droop (droop()) that fits the main
+    cells' wave (held levels and PRBS7) best with the steering vk and delay of the
+    fit without it; a best value on either grid's edge raises ModelError (with a
+    best k of 0 the time constant means nothing and the grid's middle is returned)."""
+    w = np.asarray(wave, float)
+    n_ui = int(round(UI_S / DT_S))
+    k_sh = int(round(delay_s / DT_S))
+    us = shapes_vk
+    res = np.empty((len(DROOP_K_GRID), len(DROOP_TAU_GRID_S)))
+    for i, kk in enumerate(DROOP_K_GRID):
+        for j, tau in enumerate(DROOP_TAU_GRID_S):
+            _, res[i, j] = _lstsq([droop(u, kk, tau) for u in us], w, 0, MAIN_SKIP_UI * n_ui,
+                                  k_sh)
+    i, j = np.unravel_index(int(np.argmin(res)), res.shape)
+    _check_edge(DROOP_K_GRID, i, what, "droop", "")
+    if abs(DROOP_K_GRID[i]) < 1e-12:
+        # no droop: every time constant fits alike; the grid's middle stands for none
+        j = len(DROOP_TAU_GRID_S) // 2
+    else:
+        _check_edge(DROOP_TAU_GRID_S, j, what, "droop time constant", "s")
+    return float(DROOP_K_GRID[i]), float(DROOP_TAU_GRID_S[j]), float(res[i, j])
+
+
+def fit_post(p, sh, tau_pad_s, post_wave, droop_kt=None):
+    """(i_msb_a, i_lsb_a, vk_v, delay_s, residual) of the post cell's two sub-cells at
+    code 15 as it is used: the transient post wave (segment B less segment A) on the
+    model's post-cell shapes (fit_transient(), with the cells' droop droop_kt). The
+    sign convention is the DC table's (a post cell carrying -3 lowers padp - padn
+    by i r_dc)."""
+    (i_m, i_l), vk, d_s, res = fit_transient(lambda vk: post_shapes(p, sh, vk, tau_pad_s),
+                                             post_wave, "the post cell", droop_kt=droop_kt)
+    if not (i_m > 0 and i_l > 0):
+        raise ModelError(f"fit of the post cell: sub-cell currents {i_m:.3g}, {i_l:.3g} A are not "
+                         "both positive")
+    return i_m, i_l, vk, d_s, res
+
+
+def fit_main(p, sh, tau_pad_s, wave):
+    """(i_offset_a, i_msb_a, i_lsb_a, i_cross_a, vk_v, delay_s, droop_k, droop_tau_s,
+    residual): the four terms of the levels' model, the main cells' steering and
+    the cells' droop fitted, as the cells are used, to the pad wave of the level
+    runs and the PRBS7 segment A (code 0): first without droop (fit_transient() on
+    main_shapes()), then the droop at that vk and delay (fit_droop()), then the
+    vk, delay and currents again with it. The DC level fit (fit_levels()) is the
+    same model on the held levels alone."""
+    shapes = lambda vk: main_shapes(p, sh, vk, tau_pad_s)  # noqa: E731
+    _, vk, d_s, _ = fit_transient(shapes, wave, "the main cells", 0, MAIN_SKIP_UI)
+    k, tau, _ = fit_droop(shapes(vk), wave, vk, d_s, "the main cells' droop")
+    (im, il, ix, i0), vk, d_s, res = fit_transient(shapes, wave, "the main cells", 0,
+                                                   MAIN_SKIP_UI, droop_kt=(k, tau))
+    if not (im > 0 and il > 0):
+        raise ModelError(f"fit of the main cells: currents {im:.3g}, {il:.3g} A are not both "
+                         "positive")
+    return i0, im, il, ix, vk, d_s, k, tau, res
+
+
 def shape_params(p):
-    """The mux, cell and pulse shape parameters fitted from the characterisation."""
-    tau, a, tr, dip = fit_mux(p["t_mux_rise_2080_s"], p["mux_dip_ratio"], p["vswing_mux_v"])
+    """The mux, cell, pulse and post-cell parameters fitted from the characterisation."""
+    sh = {"pulse_edge_s": EDGE_S, "r_chan_dc_ohm": channel_gen.RDC_OHM}
+    for x in MUXES:
+        tr_, tf_, a, tr, tf, dip = fit_mux(p[f"mux_{x}_rise_2080_s"], p[f"mux_{x}_fall_2080_s"],
+                                           p[f"mux_{x}_dip_ratio"], p[f"mux_{x}_vswing_v"],
+                                           f"mux {x}")
+        sh.update({f"mux_{x}_tau_rise_s": tr_, f"mux_{x}_tau_fall_s": tf_,
+                   f"mux_{x}_tail_exp": a, f"mux_{x}_fit_rise_2080_s": tr,
+                   f"mux_{x}_fit_fall_2080_s": tf, f"mux_{x}_fit_dip_ratio": dip,
+                   f"mux_{x}_vswing_v": p[f"mux_{x}_vswing_v"]})
     c_tot = p["c_pad_f"] + CPAD_F
     tau_pad = p["r_dc_char_ohm"] * c_tot
-    vk = fit_vk(p["t_pad_rise_2080_s"], tau, a, p["vswing_mux_v"], tau_pad)
-    return {"mux_tau_s": tau, "mux_tail_exp": a, "mux_fit_rise_2080_s": tr,
-            "mux_fit_dip_ratio": dip, "vk_cell_v": vk, "pulse_edge_s": EDGE_S,
-            "r_chan_dc_ohm": channel_gen.RDC_OHM,
-            "pad_fit_rise_2080_s": pad_rise(vk, tau, a, p["vswing_mux_v"], tau_pad)}
+    # the main cells as they are used (PRBS7, code 0): currents, cross term, steering
+    i0, im, il, ix, vk, d_m, dk, dtau, res_m = fit_main(p, sh, tau_pad, p["_main_wave_v"])
+    sh.update({"i_offset_a": i0, "i_msb_a": im, "i_lsb_a": il, "i_cross_a": ix,
+               "vk_cell_v": vk, "main_fit_delay_s": d_m, "main_fit_residual": res_m,
+               "cell_droop_k": dk, "cell_droop_tau_s": dtau,
+               "main_tran_scale": (im + il) / (p["i_msb_a"] + p["i_lsb_a"])})
+    sh["pad_fit_rise_2080_s"] = pad_rise(vk, dict(p, i_msb_a=im, i_lsb_a=il), sh, tau_pad)
+    # the post cell as it is used (PRBS7, code 15 less code 0)
+    i_m, i_l, vk_p, d_s, res = fit_post(p, sh, tau_pad, p["_post_wave_v"], (dk, dtau))
+    i_dc = p["i_post_dc_a_15"]
+    sh["vk_post_v"] = vk_p
+    sh["post_msb_share"] = i_m / (i_m + i_l)
+    sh["post_tran_scale"] = (i_m + i_l) / i_dc
+    sh["post_fit_delay_s"] = d_s
+    sh["post_fit_residual"] = res
+    for c in range(16):
+        sh[f"i_post_a_{c}"] = p[f"i_post_dc_a_{c}"] * sh["post_tran_scale"]
+    # the post path's delay beyond the main path's, put on the muxes of the later one
+    extra = d_s - d_m
+    for x in MUXES:
+        later = (x in ("pm", "pl")) == (extra > 0)
+        sh[f"mux_{x}_extra_delay_s"] = abs(extra) if later else 0.0
+    return sh
 
 
-# ---- peak distortion ---------------------------------------------------------------
-def peak_distortion_eye(cursors, main_index):
-    """Worst-case height of each PAM4 eye by peak distortion: symbols a_k in
-    {-3, -1, +1, +3}, cursors p_k the response to a = 1 sampled once a UI. Adjacent
-    levels lie 2 p_main apart; the worst interference on either side is
-    3 sum_{k != main} |p_k|, so the eye is 2 p_main - 2 x 3 sum |p_k| (it can be
-    negative: closed). Raises ValueError on an empty list or a bad index."""
-    c = np.asarray(cursors, dtype=float)
-    if c.ndim != 1 or len(c) == 0 or not 0 <= main_index < len(c):
-        raise ValueError("peak distortion: need cursors and a main index inside them")
-    if not np.all(np.isfinite(c)):
-        raise ValueError("peak distortion: non-finite cursor")
-    isi = float(np.sum(np.abs(c))) - abs(c[main_index])
-    return 2.0 * c[main_index] - 6.0 * isi
+# ---- the single-symbol run and peak distortion ------------------------------------
+# The model's worst-case eye comes from its own pulse: a single-symbol run of the
+# SystemVerilog model (mode play: level PULSE_HELD held, one symbol of PULSE_LONE at
+# PULSE_SYMBOL, less a run of PULSE_HELD alone), measured by
+# benches/lanemeas/pulseresp.py, the same code that measures a transistor
+# single-symbol run (benches/lane.py pulse).
+PULSE_SYMBOL = 80         # index of the lone symbol (the first of a load word)
+PULSE_HELD = -3           # the level held before and after it
+PULSE_LONE = 3            # the lone symbol's level
+PULSE_END_S = 36e-9       # end of the single-symbol runs (far-end time)
+PULSE_PERIOD_S = 1e-9     # the held level's ripple repeats once a 1 GHz period
+peak_distortion_eye = pulseresp.peak_distortion_eye
 
 
-def model_pulse(p, h_far, post_code):
-    """The far-end response to one symbol of a = 1 on the model's step (V): the
-    mux and cell shape of a lone +3 symbol among -3 (mux_wave, tanh steering) less
-    that of -3 held, its
-    current change over 6 (a: -3 -> +3), the post tap subtracting
-    i_post(code) / i_fs of it one UI later, convolved with the channel response."""
-    n_ui = int(round(UI_S / DT_S))
-    signs = [-1] * 8 + [1] + [-1] * 8
-    shape = lambda sg: steer(mux_wave(p["mux_tau_s"], p["mux_tail_exp"], sg,  # noqa: E731
-                                      p["vswing_mux_v"], p["pulse_edge_s"])[1],
-                             p["vk_cell_v"], p["vswing_mux_v"])
-    i_fs = p["i_msb_a"] + p["i_lsb_a"]
-    # change from the held -3 level (whose own handover dips are not the pulse's)
-    di = i_fs * (shape(signs) - shape([-1] * len(signs)))
-    pulse_i = di / 6.0
-    k_post = p[f"i_post_a_{post_code}"] / i_fs
-    pulse_i = pulse_i - k_post * np.concatenate([np.zeros(n_ui), pulse_i[:-n_ui]])
-    return np.convolve(pulse_i, h_far)[: len(pulse_i) + len(h_far) - 1]
+def pulse_levels(n):
+    """The single-symbol run's level list, n symbols: PULSE_HELD, one PULSE_LONE at
+    PULSE_SYMBOL."""
+    if n <= PULSE_SYMBOL + 16:
+        raise ModelError("pulse: the level list ends before the lone symbol is sent")
+    lv = [PULSE_HELD] * n
+    lv[PULSE_SYMBOL] = PULSE_LONE
+    return lv
 
 
-def pd_eye(p, h_far, post_code):
-    """(eye_v, phase index) of the best of the 25 phases a UI, by peak distortion."""
-    y = model_pulse(p, h_far, post_code)
-    n_ui = int(round(UI_S / DT_S))
-    ipk = int(np.argmax(y))
-    best = None
-    for ph in range(n_ui):
-        start = ipk - n_ui // 2 + ph
-        idx = np.arange(start % n_ui, len(y), n_ui)
-        cur = y[idx]
-        main = int(np.argmin(np.abs(idx - start)))
-        e = peak_distortion_eye(cur, main)
-        if best is None or e > best[0]:
-            best = (e, ph)
-    return best
+def model_causal_end_s():
+    """The time the model's harness loads the lone symbol's word (tb_rnm.sv: the
+    load clock rises at 4 ns + n x 4 ns and takes symbols 16 n .. 16 n + 15): no
+    path of the model brings that symbol to the far end before it."""
+    return 4e-9 * (1 + PULSE_SYMBOL // pam4.SYMBOLS_PER_WORD)
+
+
+def pulse_figures(t, y, t_causal_end, n_post_pd=None):
+    """{main, pre_1, pre_2, post_1 .. post_3 (V a unit of a), t_peak_s, pd_eye_v,
+    pd_phase_s} of a pulse response (t, y) (benches/lanemeas/pulseresp.py);
+    n_post_pd limits the peak-distortion sum to that many post cursors."""
+    c = pulseresp.cursors(t, y, t_causal_end, UI_S)
+    t, y = np.asarray(t), np.asarray(y)
+    if n_post_pd is not None:
+        keep = t <= c["t_peak"] + (n_post_pd + 0.5) * UI_S
+        t, y = t[keep], y[keep]
+    e, off, _, _ = pulseresp.pd_eye(t, y, t_causal_end, UI_S)
+    out = {"main": c["main"], "t_peak_s": c["t_peak"], "pd_eye_v": e, "pd_phase_s": off}
+    out.update({f"pre_{k + 1}": v for k, v in enumerate(c["pre"])})
+    out.update({f"post_{k + 1}": v for k, v in enumerate(c["post"])})
+    return out
+
+
+def sv_pulse(exe, params_path, workdir, post, dcc=16, channel="nominal", duty_in_pct=50.0,
+             n_post_pd=None):
+    """The SystemVerilog model's own single-symbol response at the far end: two play
+    runs at the codes given on the channel named, PULSE_HELD held (workdir/held)
+    and pulse_levels() (workdir/lone), their difference over a = 6; returns
+    pulse_figures() with the response itself ('t', 'y', V a unit of a)."""
+    n = int(round(PULSE_END_S / UI_S)) + 32
+    n += (-n) % pam4.SYMBOLS_PER_WORD
+    wv = {}
+    for kind, levels in (("held", [PULSE_HELD] * n), ("lone", pulse_levels(n))):
+        r = run(exe, params_path, "play", os.path.join(workdir, kind), channel=channel,
+                duty_in_pct=duty_in_pct, dcc=dcc, post=post, symbols=levels, wave_from_s=0.0,
+                wave_to_s=PULSE_END_S)
+        wv[kind] = (r["wave"], spicedata.read_wrdata(r["wave"], need=["v_far"]))
+    t_ce = model_causal_end_s()
+    try:
+        (_, wl), (_, wh) = wv["lone"], wv["held"]
+        t, y = pulseresp.response(wl["time"], wl["v_far"], t_ce, PULSE_PERIOD_S,
+                                  PULSE_LONE - PULSE_HELD, ref=(wh["time"], wh["v_far"]))
+        out = pulse_figures(t, y, t_ce, n_post_pd)
+    except pulseresp.PulseError as e:
+        raise ModelError(f"the model's single-symbol run: {e}; wave {wv['lone'][0]}") from e
+    out.update(t=t, y=y, wave=wv["lone"][0])
+    return out
+
+
+def pd_eye_sv(exe, params_path, workdir, post, dcc=16, channel="nominal", duty_in_pct=50.0):
+    """The model's worst-case eye by peak distortion (V) at the codes given: that of
+    the SystemVerilog model's own single-symbol response (sv_pulse())."""
+    return sv_pulse(exe, params_path, workdir, post, dcc, channel, duty_in_pct)["pd_eye_v"]
 
 
 # ---- build and run the SystemVerilog model ------------------------------------------
@@ -924,6 +1472,8 @@ def all_params(header, netlist, vdd, workdir, duty_in_pct=50.0, run_clockpath=Tr
     """characterise() + the fitted shapes + the clock-path figures, as one dict."""
     p = characterise(header, netlist, vdd, os.path.join(workdir, "char"))
     p.update(shape_params(p))
+    p.pop("_post_wave_v")
+    p.pop("_main_wave_v")
     p.update(clock_params(header, netlist, vdd, duty_in_pct, os.path.join(workdir, "clockpath"),
                           run_clockpath))
     return p
@@ -1003,12 +1553,13 @@ def play_prbs(exe, params_path, workdir, post, dcc=16, channel="nominal", nsym=5
 
 def code_sweep(exe, params_path, p, workdir, channel, dcc=16, duty_in_pct=50.0):
     """{code: (played PRBS7 eye mV, errors, peak-distortion eye mV)} for codes 0..15."""
-    h_far, _ = read_response(p[f"resp_{channel}_file"])
     out = {}
     for c in range(16):
-        r = play_prbs(exe, params_path, os.path.join(workdir, f"code{c:02d}"), c, dcc, channel,
-                      duty_in_pct=duty_in_pct)
-        out[c] = (r["eye_height_mv"], r["prbs_errors"], 1e3 * pd_eye(p, h_far, c)[0])
+        d = os.path.join(workdir, f"code{c:02d}")
+        r = play_prbs(exe, params_path, d, c, dcc, channel, duty_in_pct=duty_in_pct)
+        e_pd = pd_eye_sv(exe, params_path, os.path.join(d, "pulse"), c, dcc, channel,
+                         duty_in_pct)
+        out[c] = (r["eye_height_mv"], r["prbs_errors"], 1e3 * e_pd)
     return out
 
 
@@ -1213,15 +1764,15 @@ def main(argv=None):
             post = a.post if a.post is not None else int(figs.get("post_code", 0))
             dcc = a.dcc if a.post is not None else int(figs.get("dcc_code", 16))
             r = play_prbs(exe, params_path, os.path.join(work, "play"), post, dcc, duty_in_pct=duty)
-            h_far, _ = read_response(p["resp_nominal_file"])
-            e_pd, _ = pd_eye(p, h_far, post)
+            e_pd = pd_eye_sv(exe, params_path, os.path.join(work, "play", "pulse"), post, dcc,
+                             duty_in_pct=duty)
             figs.update(play_eye_height_mv=r["eye_height_mv"], play_eye_width_ui=r["eye_width_ui"],
                         play_prbs_bits=r["prbs_bits"], play_prbs_errors=r["prbs_errors"],
                         pd_eye_height_mv=1e3 * e_pd)
             print(f"# play: PRBS7 at post code {post}, DCC code {dcc}; eye heights (mV) "
                   + ", ".join(f"{1e3 * h:.1f}" for h in r["heights"])
-                  + "; peak-distortion eye from the model's pulse response (worst case, "
-                  "noiseless)")
+                  + "; peak-distortion eye from the model's own single-symbol run (worst "
+                  "case, noiseless)")
         for k, v in figs.items():
             print(f"{k} = {v:.6g}" if isinstance(v, float) else f"{k} = {v}")
         ch = os.times()

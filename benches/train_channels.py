@@ -21,7 +21,8 @@ One corner (mode run, the default), in build/train_channels/CORNER:
   4. where training ended with train_done, PRBS7 played through the model at the codes
      found on the same channel (508 symbols compared, benches/model.py play_prbs()):
      the model's far-end eye (lanemeas/eye.py) and its bit errors; beside it the
-     worst-case eye by peak distortion of the model's pulse response at that post code.
+     worst-case eye by peak distortion of the model's own single-symbol response at
+     those codes (a play run of the SystemVerilog model, model.pd_eye_sv()).
 It writes rows.json (one object a channel) and the training traces under train_NAME/.
 
 Mode table reads each corner's rows.json (a missing or garbled file, or a row without
@@ -105,8 +106,9 @@ def run_corner(corner, extracted, base=BASE, channels=CHANNELS):
                               row["post_code"], row["dcc_code"], name)
             row.update(model_eye_mv=round(float(m["eye_height_mv"]), 2),
                        model_errors=int(m["prbs_errors"]), model_bits=int(m["prbs_bits"]))
-            h_far, _ = rnm.read_response(p[f"resp_{name}_file"])
-            row["pd_eye_mv"] = round(1e3 * rnm.pd_eye(p, h_far, row["post_code"])[0], 2)
+            e_pd = rnm.pd_eye_sv(exe, params_path, os.path.join(work, f"pulse_{name}"),
+                                 row["post_code"], row["dcc_code"], name)
+            row["pd_eye_mv"] = round(1e3 * e_pd, 2)
         rows.append(row)
         print(f"# {corner} {name}: " + ", ".join(f"{k} {row[k]}" for k in ROW_KEYS[4:16]),
               flush=True)

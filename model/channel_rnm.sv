@@ -10,8 +10,14 @@
 // on the model's step, h[k] = s((k+1) dt) - s(k dt) (ohm). With the current held
 // over each step,
 //   vfar(n) = sum_{k=0}^{N-1} h_far[k] i(n - k),   vnear likewise with h_near
-// (a causal FIR; the response is N dt = 8 ns long, after which the step response
-// is flat to within its last increments). The channel is chosen by the plusarg
+// (a causal FIR of the response's first N dt = 8 ns), plus the rest of the response
+// as an exponential tail that takes the step response on to the network's DC
+// value (benches/model.py response_tail(): increments a r^(k - N) for k >= N, so
+// the tail sums to the DC value less the step response at N dt):
+//   vtail(n) = r vtail(n-1) + a i(n - N),   vfar(n) += vtail(n)
+// with resp_NAME_tail_far_a_ohm, resp_NAME_tail_far_r (near likewise; a = r = 0:
+// no tail). Without it a lossy line's levels settled 3.5 % short at the far end
+// (the 12 dB line, notes/model-channel-tail.md). The channel is chosen by the plusarg
 // +channel=NAME (nominal, closed, or a channel of the family that the params name,
 //   benches/channel/channel_gen.py FAMILY): the params entry resp_NAME_file names its
 // response file. The near-end sum runs only with +near (it costs as much again).
@@ -29,6 +35,7 @@ module channel_rnm (
   int  n_taps, head;
   bit  near_on;
   real acc_f, acc_n;
+  real tail_a_f, tail_r_f, tail_a_n, tail_r_n, tail_f, tail_n, i_old;
 
   initial begin
     string ch, fn, line;
@@ -53,6 +60,15 @@ module channel_rnm (
     end
     $fclose(fd);
     if (n_taps < 100) $fatal(1, "channel_rnm: %s holds only %0d samples", fn, n_taps);
+    tail_a_f = rnm_pkg::get({"resp_", ch, "_tail_far_a_ohm"});
+    tail_r_f = rnm_pkg::get({"resp_", ch, "_tail_far_r"});
+    tail_a_n = rnm_pkg::get({"resp_", ch, "_tail_near_a_ohm"});
+    tail_r_n = rnm_pkg::get({"resp_", ch, "_tail_near_r"});
+    // hazard: a pole at or outside the unit circle would not decay
+    rnm_pkg::check_range({"resp_", ch, "_tail_far_r"}, tail_r_f, 0.0, 0.9999);
+    rnm_pkg::check_range({"resp_", ch, "_tail_near_r"}, tail_r_n, 0.0, 0.9999);
+    tail_f = 0.0;
+    tail_n = 0.0;
     for (int i = 0; i < NMAX; i++) ibuf[i] = 0.0;
     head = 0;
     vfar = 0.0;
@@ -62,7 +78,10 @@ module channel_rnm (
   always @(posedge tick) begin
     int j;
     head = (head + 1) % n_taps;
+    i_old = ibuf[head];                       // i(n - N), leaving the FIR
     ibuf[head] = i_drive;
+    tail_f = tail_r_f * tail_f + tail_a_f * i_old;
+    if (near_on) tail_n = tail_r_n * tail_n + tail_a_n * i_old;
     acc_f = 0.0;
     acc_n = 0.0;
     j = head;
@@ -71,7 +90,7 @@ module channel_rnm (
       if (near_on) acc_n += h_near[k] * ibuf[j];
       j = (j == 0) ? n_taps - 1 : j - 1;
     end
-    vfar <= acc_f;
-    vnear <= acc_n;
+    vfar <= acc_f + tail_f;
+    vnear <= acc_n + tail_n;
   end
 endmodule

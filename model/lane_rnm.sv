@@ -74,24 +74,24 @@ module lane_rnm #(parameter bit OUTPUT_STAGE = 1'b1) (
   if (OUTPUT_STAGE) begin : g_out
     bias_rnm u_bias (.iref, .vbn, .vbc, .vbm, .vdd, .vss);
     // main muxes: input k = stream k on pulse pk
-    cmlmux4_rnm u_mux_m (.d0(m[0]), .d0b(mb[0]), .d1(m[1]), .d1b(mb[1]), .d2(m[2]), .d2b(mb[2]),
+    cmlmux4_rnm #(.NAME("m")) u_mux_m (.d0(m[0]), .d0b(mb[0]), .d1(m[1]), .d1b(mb[1]), .d2(m[2]), .d2b(mb[2]),
                          .d3(m[3]), .d3b(mb[3]), .p0(pp[0]), .p1(pp[1]), .p2(pp[2]), .p3(pp[3]),
                          .outp(mo_p), .outn(mo_n), .vbm, .vdd, .vss, .tick);
-    cmlmux4_rnm u_mux_l (.d0(l[0]), .d0b(lb[0]), .d1(l[1]), .d1b(lb[1]), .d2(l[2]), .d2b(lb[2]),
+    cmlmux4_rnm #(.NAME("l")) u_mux_l (.d0(l[0]), .d0b(lb[0]), .d1(l[1]), .d1b(lb[1]), .d2(l[2]), .d2b(lb[2]),
                          .d3(l[3]), .d3b(lb[3]), .p0(pp[0]), .p1(pp[1]), .p2(pp[2]), .p3(pp[3]),
                          .outp(lo_p), .outn(lo_n), .vbm, .vdd, .vss, .tick);
     // post muxes: input k = stream k-1 (mod 4), wires swapped
-    cmlmux4_rnm u_mux_pm (.d0(mb[3]), .d0b(m[3]), .d1(mb[0]), .d1b(m[0]), .d2(mb[1]), .d2b(m[1]),
+    cmlmux4_rnm #(.NAME("pm")) u_mux_pm (.d0(mb[3]), .d0b(m[3]), .d1(mb[0]), .d1b(m[0]), .d2(mb[1]), .d2b(m[1]),
                           .d3(mb[2]), .d3b(m[2]), .p0(pp[0]), .p1(pp[1]), .p2(pp[2]), .p3(pp[3]),
                           .outp(pm_p), .outn(pm_n), .vbm, .vdd, .vss, .tick);
-    cmlmux4_rnm u_mux_pl (.d0(lb[3]), .d0b(l[3]), .d1(lb[0]), .d1b(l[0]), .d2(lb[1]), .d2b(l[1]),
+    cmlmux4_rnm #(.NAME("pl")) u_mux_pl (.d0(lb[3]), .d0b(l[3]), .d1(lb[0]), .d1b(l[0]), .d2(lb[1]), .d2b(l[1]),
                           .d3(lb[2]), .d3b(l[2]), .p0(pp[0]), .p1(pp[1]), .p2(pp[2]), .p3(pp[3]),
                           .outp(pl_p), .outn(pl_n), .vbm, .vdd, .vss, .tick);
-    icell_rnm #(.I_NAME("i_msb_a"), .SCALE(0.5)) u_cell_m0
+    icell_rnm #(.I_NAME("i_msb_a"), .SCALE(0.5), .MUX("m")) u_cell_m0
       (.inp(mo_p), .inn(mo_n), .outp(ip_m0), .outn(in_m0), .vbn, .vbc, .vss);
-    icell_rnm #(.I_NAME("i_msb_a"), .SCALE(0.5)) u_cell_m1
+    icell_rnm #(.I_NAME("i_msb_a"), .SCALE(0.5), .MUX("m")) u_cell_m1
       (.inp(mo_p), .inn(mo_n), .outp(ip_m1), .outn(in_m1), .vbn, .vbc, .vss);
-    icell_rnm #(.I_NAME("i_lsb_a"), .SCALE(1.0)) u_cell_l
+    icell_rnm #(.I_NAME("i_lsb_a"), .SCALE(1.0), .MUX("l")) u_cell_l
       (.inp(lo_p), .inn(lo_n), .outp(ip_l), .outn(in_l), .vbn, .vbc, .vss);
     postcell_rnm u_post (.mp(pm_p), .mn(pm_n), .lp(pl_p), .ln(pl_n), .outp(ip_post),
                          .outn(in_post), .t(post_therm), .vbn, .vbc, .vss);
@@ -101,7 +101,8 @@ module lane_rnm #(parameter bit OUTPUT_STAGE = 1'b1) (
     // the main cells' own differential currents, for the level correction of term
     assign i_msb_d = in_m0 + in_m1 - ip_m0 - ip_m1;
     assign i_lsb_d = in_l - ip_l;
-    term_rnm u_term (.padp, .padn, .vdd, .i_padp, .i_padn, .i_msb_d, .i_lsb_d, .vnear, .i_drive);
+    term_rnm u_term (.padp, .padn, .vdd, .i_padp, .i_padn, .i_msb_d, .i_lsb_d, .vnear, .i_drive,
+                     .tick);
     channel_rnm u_chan (.i_drive, .vnear, .vfar, .tick);
   end else begin : g_no_out
     assign vnear = 0.0;

@@ -19,6 +19,13 @@
 //   the pad (termination r_term_ohm in parallel with the cells' output resistance,
 //   r_pad_ohm, and the pad capacitance c_pad_f) is inside the network whose
 //   response channel_rnm convolves.
+//   The cells' droop (benches/model.py fit_main(): the transient fit of the level
+//   runs and PRBS7 of the characterisation): the cells give more current as they
+//   switch than once a level is held, settling with the lag cell_droop_tau_s to
+//   (1 - cell_droop_k) of it; once a step of dt_s,
+//     i_lp     += (i_fast - i_lp) (1 - exp(-dt_s / cell_droop_tau_s))
+//     i_drive   = i_fast - cell_droop_k x i_lp,
+//   i_fast the corrected current above (every cell's, the post cell's too).
 //   padp = vcm + vnear / 2, padn = vcm - vnear / 2,
 //   vcm = vdd - (i_padp + i_padn) / 2 x r_cm_ohm, r_cm_ohm = r_pad || (r_chan_dc + 50)
 `timescale 1ps/1ps
@@ -31,9 +38,10 @@ module term_rnm (
   input  real i_msb_d,
   input  real i_lsb_d,
   input  real vnear,
-  output real i_drive
+  output real i_drive,
+  input  logic tick
 );
-  real i_off_a, i_x_a, i_m_a, i_l_a, r_cm_ohm, i_d, vcm;
+  real i_off_a, i_x_a, i_m_a, i_l_a, r_cm_ohm, i_d, vcm, i_fast, i_lp, k_droop, a_droop;
   initial begin
     i_m_a = rnm_pkg::get("i_msb_a");
     i_l_a = rnm_pkg::get("i_lsb_a");
@@ -47,10 +55,18 @@ module term_rnm (
                       + 1.0 / (rnm_pkg::get("r_chan_dc_ohm") + 50.0));
     rnm_pkg::check_range("r_term_ohm", rnm_pkg::get("r_term_ohm"), 30.0, 80.0);
     rnm_pkg::check_range("i_offset_a", i_off_a, -1e-3, 1e-3);
+    k_droop = rnm_pkg::get("cell_droop_k");
+    rnm_pkg::check_range("cell_droop_k", k_droop, -0.5, 0.5);
+    // hazard: a zero time constant would divide by zero; the exact lag form is stable
+    rnm_pkg::check_range("cell_droop_tau_s", rnm_pkg::get("cell_droop_tau_s"), 1e-12, 1e-6);
+    a_droop = rnm_pkg::lag_alpha(rnm_pkg::get("dt_s"), rnm_pkg::get("cell_droop_tau_s"));
+    i_lp = 0.0;
   end
+  always @(posedge tick) i_lp <= i_lp + (i_fast - i_lp) * a_droop;
   always_comb begin
     i_d = i_padn - i_padp;
-    i_drive = i_d + i_off_a + i_x_a * (i_msb_d / i_m_a) * (i_lsb_d / i_l_a);
+    i_fast = i_d + i_off_a + i_x_a * (i_msb_d / i_m_a) * (i_lsb_d / i_l_a);
+    i_drive = i_fast - k_droop * i_lp;
     vcm = vdd - (i_padp + i_padn) / 2.0 * r_cm_ohm;
     padp = vcm + vnear / 2.0;
     padn = vcm - vnear / 2.0;

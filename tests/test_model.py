@@ -1,6 +1,8 @@
 """Unit tests of the model's own measurements and files (benches/model.py): the
-peak-distortion eye, the level fit, the 20-80 % edge, the params and response
-readers, and the closed channel's generator. No ngspice and no Verilator here."""
+peak-distortion eye, the level fit, the 20-80 % edge, each mux's edge fit and its
+grid-edge failure, the pad's admittance fit, the response's tail, the transient
+fits of the cells and their droop, the params and response readers, and the
+closed channel's generator. No ngspice and no Verilator here."""
 import math
 import os
 
@@ -69,18 +71,137 @@ def test_rise_2080_falling_signal_fails():
         model.rise_2080(t, 1.0 - t / 1e-9, 0.0, 1.0, 0.0)
 
 
-# ---- the mux shape fit recovers a known tau and exponent
-def test_fit_mux_recovers_its_own_shape():
-    tr, dip = model._edge_and_dip(40e-12, 2.0, 0.45)
-    tau, a, _, _ = model.fit_mux(tr, dip, 0.45)
-    assert tau == pytest.approx(40e-12, rel=0.1)
-    assert a == pytest.approx(2.0, rel=0.1)
+# ---- the mux shape fit recovers a known rise, fall and exponent, in both orders
+@pytest.mark.parametrize("tau_r,tau_f", [(30e-12, 60e-12), (60e-12, 30e-12)])
+def test_fit_mux_recovers_its_own_shape(tau_r, tau_f):
+    tr, tf, dip = model.mux_shape(tau_r, tau_f, 3.0, 0.5)
+    assert (tr < tf) == (tau_r < tau_f)                 # the edges follow their own lags
+    got_r, got_f, a, _, _, _ = model.fit_mux(tr, tf, dip, 0.5)
+    assert got_r == pytest.approx(tau_r, rel=0.08)
+    assert got_f == pytest.approx(tau_f, rel=0.08)
+    assert a == pytest.approx(3.0, rel=0.1)
 
 
 def test_mux_dip_deepens_with_exponent():
-    _, d1 = model._edge_and_dip(40e-12, 1.0, 0.45)
-    _, d3 = model._edge_and_dip(40e-12, 3.0, 0.45)
+    _, _, d1 = model.mux_shape(40e-12, 40e-12, 1.0, 0.45)
+    _, _, d3 = model.mux_shape(40e-12, 40e-12, 3.0, 0.45)
     assert d3 < d1 <= 1.0 + 1e-9
+
+
+def test_mux_overlap_shares_the_current():
+    # two switches fully on at once pass the source's current once, not twice
+    t, v = model.mux_wave(20e-12, 20e-12, 2.0, [1] * 12, 0.5)
+    assert float(np.max(v)) <= 0.5 * (1 + 1e-9)
+
+
+@pytest.mark.parametrize("rise,fall", [(1e-9, 90e-12), (90e-12, 1e-9), (1e-12, 90e-12)])
+def test_fit_mux_on_its_grid_edge_fails(rise, fall):
+    # an edge far slower (or faster) than the lag grid reaches: a failed fit
+    with pytest.raises(model.ModelError, match="grid's edge"):
+        model.fit_mux(rise, fall, 0.8, 0.5)
+
+
+@pytest.mark.parametrize("bad", [float("nan"), -1e-12, None])
+def test_fit_mux_garbled_input_fails(bad):
+    with pytest.raises(model.ModelError):
+        model.fit_mux(bad, 90e-12, 0.8, 0.5)
+
+
+def test_grid_best_edge_is_a_failure():
+    grid = np.linspace(0.0, 1.0, 11)
+    assert model._grid_best(grid, lambda x: (x - 0.42) ** 2, "t") == pytest.approx(0.42, abs=0.01)
+    with pytest.raises(model.ModelError, match="grid's edge"):
+        model._grid_best(grid, lambda x: (x - 2.0) ** 2, "t")
+    with pytest.raises(model.ModelError, match="grid's edge"):
+        model._grid_best(grid, lambda x: (x + 1.0) ** 2, "t")
+
+
+# ---- the pad's admittance over the band: known G and C, garbled input fails
+def test_fit_pad_admittance_known():
+    f = np.linspace(1e8, 4e9, 40)
+    g, c = 1 / 49.0, 260e-15
+    g_fit, c_fit, err = model.fit_pad_admittance(f, np.full_like(f, g), 2 * np.pi * f * c)
+    assert g_fit == pytest.approx(g, rel=1e-9) and c_fit == pytest.approx(c, rel=1e-9)
+    assert err < 1e-6
+    # a real part rising over the band shows as an error, not as a silent fit
+    _, _, err2 = model.fit_pad_admittance(f, g * (1 + f / 4e9 * 0.2), 2 * np.pi * f * c)
+    assert 5.0 < err2 < 15.0
+
+
+@pytest.mark.parametrize("bad", [([1e9, 2e9], [0.02, 0.02], [1e-3, 2e-3]),
+                                 ([1e9, 2e9, 3e9], [0.02, float("nan"), 0.02], [1, 2, 3]),
+                                 ([1e9, 2e9, 3e9], [0.02, 0.02], [1, 2, 3])])
+def test_fit_pad_admittance_garbled_fails(bad):
+    with pytest.raises(model.ModelError):
+        model.fit_pad_admittance(*(np.asarray(x) for x in bad))
+
+
+# ---- the response's exponential tail: it sums to the DC value; a bad end fails
+def test_response_tail_sums_to_dc():
+    a, r = model.response_tail(23.4, 2e-3, 24.2, "t")
+    assert a == pytest.approx(2e-3)
+    assert a / (1 - r) == pytest.approx(24.2 - 23.4, rel=1e-9)
+    assert model.response_tail(24.2, 1e-6, 24.2, "t") == (0.0, 0.0)
+
+
+@pytest.mark.parametrize("h_last", [-2e-3, 0.0, 1.0])
+def test_response_tail_that_cannot_join_fails(h_last):
+    with pytest.raises(model.ModelError):
+        model.response_tail(23.4, h_last, 24.2, "t")
+
+
+# ---- the transient fits recover known currents, in both orders
+def _shape_params_fixture():
+    p = {"r_dc_char_ohm": 24.7}
+    sh = {}
+    for x in model.MUXES:
+        sh.update({f"mux_{x}_tau_rise_s": 40e-12, f"mux_{x}_tau_fall_s": 40e-12,
+                   f"mux_{x}_tail_exp": 3.0, f"mux_{x}_vswing_v": 0.54})
+    return p, sh
+
+
+@pytest.mark.parametrize("i_m,i_l", [(2.7e-3, 1.3e-3), (1.3e-3, 2.7e-3)])
+def test_fit_post_recovers_known_currents(i_m, i_l):
+    p, sh = _shape_params_fixture()
+    tau, vk, k = 10e-12, 0.3, 3
+    um, ul = (model.shifted(u, k)[model.PRBS_LEAD_UI * 25:]
+              for u in model.post_shapes(p, sh, vk, tau))
+    wave = i_m * um + i_l * ul
+    got_m, got_l, got_vk, d, res = model.fit_post(p, sh, tau, wave)
+    assert got_m == pytest.approx(i_m, rel=0.02) and got_l == pytest.approx(i_l, rel=0.02)
+    assert got_vk == pytest.approx(vk, rel=0.1)
+    assert d == pytest.approx(k * model.DT_S) and res < 0.02
+
+
+def test_fit_post_garbled_wave_fails():
+    p, sh = _shape_params_fixture()
+    with pytest.raises(model.ModelError):
+        model.fit_post(p, sh, 10e-12, np.full(100, np.nan))
+    with pytest.raises(model.ModelError):
+        model.fit_post(p, sh, 10e-12, np.zeros(10))
+
+
+@pytest.mark.parametrize("k,tau", [(0.1, 0.3e-9), (0.05, 2e-9)])
+def test_droop_settles_at_one_less_k(k, tau):
+    u = np.ones(4000)
+    d = model.droop(u, k, tau)
+    assert d[0] == pytest.approx(1 - k * (1 - math.exp(-model.DT_S / tau)))
+    assert d[-1] == pytest.approx(1 - k, rel=1e-3)
+
+
+def test_fit_droop_recovers_a_known_droop():
+    p, sh = _shape_params_fixture()
+    tau_pad, vk = 10e-12, 0.25
+    us = model.main_shapes(p, sh, vk, tau_pad)
+    coef = (8.4e-3, 4.1e-3, 2e-5, 1e-5)
+    k, tau = 0.08, 0.5e-9
+    wave = sum(c * model.droop(u, k, tau) for c, u in zip(coef, us))
+    got_k, got_tau, res = model.fit_droop(us, wave, vk, 0.0, "t")
+    assert got_k == pytest.approx(k, abs=0.011)
+    assert got_tau == pytest.approx(tau, rel=0.25)
+    # no droop at all lies inside the grid too (k = 0)
+    got_k0, _, _ = model.fit_droop(us, sum(c * u for c, u in zip(coef, us)), vk, 0.0, "t")
+    assert abs(got_k0) < 0.011
 
 
 # ---- params and response files: round trip, garbled and missing input fail
@@ -143,9 +264,17 @@ def test_params_tt_is_generated_and_complete():
         first = f.readline()
     assert first.startswith("# GENERATED by `python3 benches/model.py --corner tt_1v80_25C")
     p = model.read_params(path)
-    for k in ("i_msb_a", "i_lsb_a", "vswing_mux_v", "mux_tau_s", "vk_cell_v", "c_pad_f",
-              "r_pad_ohm", "dutydet_tau_s", "resp_nominal_file", "resp_closed_file"):
+    for k in ("i_msb_a", "i_lsb_a", "vk_cell_v", "vk_post_v", "c_pad_f", "r_pad_ohm",
+              "dutydet_tau_s", "resp_nominal_file", "resp_closed_file", "pulse_df_dp_s",
+              "cell_droop_k", "cell_droop_tau_s", "post_msb_share"):
         assert k in p, k
+    for x in model.MUXES:
+        for q in ("vswing_v", "tau_rise_s", "tau_fall_s", "tail_exp", "extra_delay_s"):
+            assert f"mux_{x}_{q}" in p, (x, q)
+        # each mux's fit lies inside its grid, never on its edges
+        for q in ("tau_rise_s", "tau_fall_s"):
+            assert model.TAU_GRID_S[0] < p[f"mux_{x}_{q}"] < model.TAU_GRID_S[-1]
+    assert 20e-12 < p["pulse_df_dp_s"] < 60e-12             # the designed overlap at 50 %
     assert all(f"i_post_a_{c}" in p for c in range(16))
     assert all(f"dcc_shift_pct_{c}" in p for c in range(32))
     assert 6e-3 < p["i_msb_a"] < 10e-3 and 3e-3 < p["i_lsb_a"] < 5e-3
@@ -155,6 +284,10 @@ def test_params_tt_is_generated_and_complete():
         h_far, _ = model.read_response(os.path.join(os.path.dirname(model.MODEL_DIR),
                                                     p[f"resp_{name}_file"]))
         assert 15.0 < float(np.sum(h_far)) < 30.0            # ohm: r_pad || (2 + 50)
+        # the kept response and its tail reach the network's DC value
+        a, r = p[f"resp_{name}_tail_far_a_ohm"], p[f"resp_{name}_tail_far_r"]
+        total = float(np.sum(h_far)) + (a / (1 - r) if a else 0.0)
+        assert total == pytest.approx(p[f"resp_{name}_dc_far_ohm"], rel=2e-3)
 
 
 def test_training_trace_reader(tmp_path):

@@ -48,7 +48,7 @@ def test_train_closed_is_flagged(exe, tmp_path):
 
 def test_garbled_params_stop_the_model(exe, tmp_path):
     bad = tmp_path / "bad.txt"
-    text = open(PARAMS).read().replace("vswing_mux_v ", "vswing_mux_v x")
+    text = open(PARAMS).read().replace("mux_m_vswing_v ", "mux_m_vswing_v x")
     bad.write_text(text)
     with pytest.raises(model.ModelError):
         model.run(exe, str(bad), "train", str(tmp_path / "g"))
@@ -65,7 +65,8 @@ def test_missing_param_stops_the_sv_model(exe, tmp_path):
 
 def test_out_of_range_param_stops_the_sv_model(exe, tmp_path):
     bad = tmp_path / "range.txt"
-    lines = [("mux_tau_s 5.0e-9\n" if l.startswith("mux_tau_s ") else l) for l in open(PARAMS)]
+    lines = [("mux_pl_tau_fall_s 5.0e-9\n" if l.startswith("mux_pl_tau_fall_s ") else l)
+             for l in open(PARAMS)]
     bad.write_text("".join(lines))
     with pytest.raises(model.ModelError, match="failed"):
         model.run(exe, str(bad), "train", str(tmp_path / "r"))
@@ -77,3 +78,67 @@ def test_play_symbols_compares_the_given_window(exe, tmp_path):
     assert r["first_symbol"] == 64 and r["prbs_bits"] == 256
     assert r["prbs_errors"] == 0
     assert 40.0 < r["eye_height_mv"] < 130.0
+
+
+# ---- the model's own single-symbol run (the README's worst-case eye comes from it)
+def test_sv_pulse_known_range_and_post_tap(exe, tmp_path):
+    r12 = model.sv_pulse(exe, PARAMS, str(tmp_path / "p12"), post=12)
+    r0 = model.sv_pulse(exe, PARAMS, str(tmp_path / "p0"), post=0)
+    # a = 1 is a sixth of the full-scale step: tens of mV after the nominal channel
+    assert 0.03 < r12["main"] < 0.09
+    assert r12["main"] == pytest.approx(r0["main"], rel=0.05)  # the tap acts a UI later
+    # the tap takes out most of the first post cursor, and opens the worst-case eye
+    assert abs(r12["post_1"]) < 0.5 * abs(r0["post_1"])
+    assert r12["pd_eye_v"] > r0["pd_eye_v"] + 0.01
+    assert abs(r12["pre_1"]) < 0.2 * r12["main"]
+
+
+def _with(tmp_path, name, **vals):
+    out = tmp_path / name
+    lines = []
+    for l in open(PARAMS):
+        k = l.split()[0] if l.strip() and not l.startswith("#") else None
+        lines.append(f"{k} {vals[k]!r}\n" if k in vals else l)
+    out.write_text("".join(lines))
+    return str(out)
+
+
+def test_pulse_overlap_changes_the_handover(exe, tmp_path):
+    # abutting pulses (no overlap) dip at every handover of a held level; the
+    # designed overlap does not: the held level's ripple shrinks with it
+    import numpy as np
+    from lanemeas import spicedata
+    rip = {}
+    for name, ovl in (("abut", -10e-12), ("designed", 38e-12)):
+        path = _with(tmp_path, name + ".txt", pulse_df_dp_s=ovl)
+        r = model.run(exe, path, "play", str(tmp_path / name), post=0,
+                      symbols=[3] * 400, wave_from_s=60e-9, wave_to_s=70e-9, near=False)
+        v = spicedata.read_wrdata(r["wave"], need=["v_far"])["v_far"]
+        rip[name] = float(np.max(v) - np.min(v))
+    assert rip["designed"] < 0.5 * rip["abut"]
+
+
+def test_missing_overlap_stops_the_sv_model(exe, tmp_path):
+    bad = tmp_path / "no_ovl.txt"
+    bad.write_text("".join(l for l in open(PARAMS) if not l.startswith("pulse_df_dp_s ")))
+    with pytest.raises(model.ModelError, match="failed"):
+        model.run(exe, str(bad), "play", str(tmp_path / "o"), symbols=[3] * 100,
+                  wave_from_s=1e-9, wave_to_s=2e-9)
+
+
+def test_channel_tail_brings_the_held_level_to_dc(exe, tmp_path):
+    # a held level at the far end settles at the network's DC transfer (the tail of
+    # the response past its kept 8 ns), within a few per mille
+    import numpy as np
+    from lanemeas import spicedata
+    p = model.read_params(PARAMS)
+    r = model.run(exe, PARAMS, "play", str(tmp_path / "h"), post=0, symbols=[3] * 600,
+                  wave_from_s=120e-9, wave_to_s=140e-9)
+    v = float(np.mean(spicedata.read_wrdata(r["wave"], need=["v_far"])["v_far"]))
+    notail = _with(tmp_path, "nt.txt", resp_nominal_tail_far_a_ohm=0.0, resp_nominal_tail_far_r=0.0)
+    r2 = model.run(exe, notail, "play", str(tmp_path / "n"), post=0, symbols=[3] * 600,
+                   wave_from_s=120e-9, wave_to_s=140e-9)
+    v2 = float(np.mean(spicedata.read_wrdata(r2["wave"], need=["v_far"])["v_far"]))
+    ratio = p["resp_nominal_dc_far_ohm"] / p["resp_nominal_end_far_ohm"]
+    assert v / v2 == pytest.approx(ratio, rel=3e-3)
+    assert ratio > 1.005                                  # the tail is not nothing
