@@ -146,5 +146,9 @@ lane-channel: $(PY) $(XDEP) ## the whole transistor lane at CORNER on family cha
 	  --dir build/lane-channel/$(CORNER)_$(CHANNEL)$(if $(EXTRACTED),_extracted) \
 	  --plot docs/eye_$(CORNER)_$(CHANNEL).png
 
+.PHONY: pulse-channel
+pulse-channel: $(PY) $(XDEP) ## bench pulse: the single-symbol response (main, first pre and post cursors, peak-distortion eye) of the whole transistor lane and of the model at CORNER on family channel CHANNEL at DCC and POST (two 36 ns lane decks, about 5 min of one core each at tt, then the model's block simulations); build/pulse/CORNER_CHANNEL_dccDCC_postPOST
+	$(PY) benches/lane.py pulse --corner $(CORNER) --channel $(CHANNEL) --dcc $(DCC) --post $(POST) $(XTX)
+
 clean:           ## remove build/
 	rm -rf build

@@ -9,6 +9,8 @@
     python3 benches/lane.py lane --dir D --remeasure   # measure and plot the wave of an earlier run in D
     python3 benches/lane.py lane --corner C --extracted build/extracted/txout.spice   # drawn txout
     python3 benches/lane.py lane --corner C --channel 12db   # another channel of the family
+    python3 benches/lane.py pulse --corner C --channel 12db --dcc 13 --post 15   # bench pulse:
+                      # single-symbol response of the transistor lane and of the model
 
 Each mode reads as inputs, deck, simulate, measure, report.
 
@@ -71,6 +73,14 @@ same subcircuit `channel`); the lane deck includes it in place of channel.sp, th
 stage adds its step response (model.add_channel()) and the logic trains on the model
 on that channel (so the lane runs at the codes found there), and the model plays the
 lane's bits on it. Nothing else changes; the run folder's name ends in _NAME.
+
+Bench pulse (mode pulse, outside signoff, pulse_bench()): the lane deck twice at
+the given codes on the given channel, a held level and the same with one lone
+symbol, and the model's own single-symbol run (model.sv_pulse()) at the same
+codes; both responses measured by benches/lanemeas/pulseresp.py (main cursor,
+first pre and post cursors, peak-distortion eye), in build/pulse/ (make
+pulse-channel). It is how the model's pulse is checked against the transistors
+off the nominal channel.
 
 The stand-in (--standin) replaces the whole transmitter by two Thevenin sources
 (vdd - I x 50 ohm behind 50 ohm, PWL with 40 ps edges, a fixed latency): it

@@ -236,7 +236,8 @@ PG_PERIOD = 6             # the period measured
 
 def pulsegen_deck(header, netlist, vdd):
     """Dp_k (phase k+1 rising to p_k rising) and Df_k (phase k falling to p_k
-    falling) at vdd/2, k = 0..3, of the transistor pulse generator on its lane load."""
+    falling) at vdd/2, and the 20-80 % rise and fall of p_k, k = 0..3, of the
+    transistor pulse generator on its lane load."""
     s = ["* model characterisation: pulse generator timing on its lane load\n",
          f".include {header}\n.include {netlist}\n",
          f"Vdd vdd 0 {vdd}\nIref 0 iref {IREF_A:g}\n"]
@@ -269,8 +270,14 @@ def pulsegen_deck(header, netlist, vdd):
                     f"targ v(p{k}) val={vdd / 2:.4f} rise={n}")
         meas.append(f"meas tran df{k} trig v(ck{ph}) val={vdd / 2:.4f} fall={n} "
                     f"targ v(p{k}) val={vdd / 2:.4f} fall={n}")
+    for k in range(4):
+        meas.append(f"meas tran tr{k} trig v(p{k}) val={0.2 * vdd:.4f} rise={n} "
+                    f"targ v(p{k}) val={0.8 * vdd:.4f} rise={n}")
+        meas.append(f"meas tran tf{k} trig v(p{k}) val={0.8 * vdd:.4f} fall={n} "
+                    f"targ v(p{k}) val={0.2 * vdd:.4f} fall={n}")
     body = "\n".join(meas)
-    echo = "\n".join(f'echo "pg_dp{k}_s = $&dp{k}"\necho "pg_df{k}_s = $&df{k}"'
+    echo = "\n".join(f'echo "pg_dp{k}_s = $&dp{k}"\necho "pg_df{k}_s = $&df{k}"\n'
+                     f'echo "pg_tr{k}_s = $&tr{k}"\necho "pg_tf{k}_s = $&tf{k}"'
                      for k in range(4))
     s.append(f""".control
 set num_threads=1
@@ -598,7 +605,8 @@ def characterise(header, netlist, vdd, workdir, closed=True):
         p[k] = f[k]
     # 2. the pulse generator's Df - Dp on its lane load
     pg = figures(spice_run(pulsegen_deck(header, netlist, vdd), os.path.join(workdir, "pulsegen")))
-    miss = [k for k in (f"pg_{x}{k}_s" for x in ("dp", "df") for k in range(4)) if k not in pg]
+    miss = [k for k in (f"pg_{x}{k}_s" for x in ("dp", "df", "tr", "tf") for k in range(4))
+            if k not in pg]
     if miss:
         raise ModelError("characterisation: the pulse generator run printed no " + ", ".join(miss))
     dp = [pg[f"pg_dp{k}_s"] for k in range(4)]
@@ -608,6 +616,11 @@ def characterise(header, netlist, vdd, workdir, closed=True):
     p["pulse_dp_s"] = float(np.mean(dp))
     p["pulse_df_s"] = float(np.mean(df))
     p["pulse_df_dp_s"] = p["pulse_df_s"] - p["pulse_dp_s"]
+    edges = [pg[f"pg_{x}{k}_s"] for x in ("tr", "tf") for k in range(4)]
+    if not all(5e-12 < x < 200e-12 for x in edges):
+        raise ModelError(f"characterisation: pulse generator edges out of range: {edges}")
+    p["pulse_rise_2080_s"] = float(np.mean(edges[:4]))
+    p["pulse_fall_2080_s"] = float(np.mean(edges[4:]))
     # 3. the output stage in transient
     deck, t_ramp, ncode = tran_deck(header, netlist, vdd)
     td = os.path.join(workdir, "tran")
@@ -1184,7 +1197,10 @@ def fit_main(p, sh, tau_pad_s, wave):
 
 def shape_params(p):
     """The mux, cell, pulse and post-cell parameters fitted from the characterisation."""
-    sh = {"pulse_edge_s": EDGE_S, "r_chan_dc_ohm": channel_gen.RDC_OHM}
+    # the muxes are fitted on the bench's pulses (EDGE_S, mux_wave()); in the lane
+    # they take the pulse generator's own edges: its 20-80 % edge as a 0-100 % ramp
+    sh = {"pulse_edge_s": (p["pulse_rise_2080_s"] + p["pulse_fall_2080_s"]) / 2 / 0.6,
+          "r_chan_dc_ohm": channel_gen.RDC_OHM}
     for x in MUXES:
         tr_, tf_, a, tr, tf, dip = fit_mux(p[f"mux_{x}_rise_2080_s"], p[f"mux_{x}_fall_2080_s"],
                                            p[f"mux_{x}_dip_ratio"], p[f"mux_{x}_vswing_v"],

@@ -169,8 +169,12 @@ def stub_stages(monkeypatch, tmp_path, train_done=1):
     monkeypatch.setattr(model, "build", lambda d: "exe")
     monkeypatch.setattr(model, "train_nominal", train_nominal)
     monkeypatch.setattr(model, "play_symbols", play_symbols)
-    monkeypatch.setattr(model, "read_response", lambda path: ([0.0], [0.0]))
-    monkeypatch.setattr(model, "pd_eye", lambda p, h, post: (0.08,))
+    def pd_eye_sv(exe, params_path, workdir, post, dcc=16, channel="nominal",
+                  duty_in_pct=50.0):
+        calls["pd_eye_sv"] = (dcc, post, channel, duty_in_pct)
+        return 0.08
+
+    monkeypatch.setattr(model, "pd_eye_sv", pd_eye_sv)
     monkeypatch.setattr(spicerun, "run", spice)
     monkeypatch.setattr(lane, "measure", measure)
     # lane_lines is bench lane's; here only that dutylane passes it the codes
@@ -187,6 +191,8 @@ def test_dutylane_stages_get_the_duty_and_the_codes(monkeypatch, tmp_path, capsy
     lane.dutylane_bench(run, Args(), 55.0)
     assert calls["all_params"] == 55.0 and calls["train_nominal"] == 55.0
     assert calls["play"] == (55.0, 7, 11, "nominal")
+    # the worst-case eye: the model's own single-symbol run at the same codes and duty
+    assert calls["pd_eye_sv"] == (7, 11, "nominal", 55.0)
     assert calls["runs"] == ["lane.sp"]              # one ngspice run: no serpath_tb
     src = sources(calls["lane_deck"])
     for p in PH:

@@ -40,12 +40,14 @@ in the same run:
 
 | params | from |
 |---|---|
-| `i_level_a_*`, `i_msb_a`, `i_lsb_a`, `i_offset_a`, `i_cross_a`, `rlm_char` | transient of `spice/txout.sp` + bias, levels held 12 UI, pads 50 ohm + 200 fF |
-| `i_post_a_0..15` | the same run, post code stepped 0..15 with +3 held (every code measured) |
-| `vswing_mux_v`, `t_mux_rise_2080_s`, `mux_dip_ratio`, `t_pad_rise_2080_s` | the same run, main MSB mux output and pad |
-| `mux_tau_s`, `mux_tail_exp`, `vk_cell_v` | fitted to the three figures above (the model's own equations) |
-| `r_pad_ohm`, `c_pad_f`, `r_term_ohm`, `vbn_v`, `vbc_v`, `vbm_v` | ac and op run of the output stage and of `term` alone |
-| `resp_nominal_file`, `resp_closed_file` (and `resp_NAME_file` for each family channel that `benches/train_channels.py` or `lane.py --channel` adds) | ngspice step response of the pad network, channel and far end |
+| `i_level_a_*`, `rlm_char`, `i_post_dc_a_0..15` | transient of `spice/txout.sp` + bias, pads 50 ohm + 200 fF: levels held 12 UI, the post code stepped 0..15 with +3 held (the DC readings, kept as records) |
+| `mux_<m,l,pm,pl>_rise_2080_s`, `_fall_2080_s`, `_dip_ratio`, `_vswing_v`, `t_pad_rise_2080_s` | the same run: each of the four muxes' own output (main MSB, main LSB, post MSB, post LSB, each on its own load) on a full-scale rising and falling edge of the level runs, and its handover dip at +3 held |
+| `mux_<m,l,pm,pl>_tau_rise_s`, `_tau_fall_s`, `_tail_exp` | fitted per mux to its rise, fall and dip (`fit_mux()`, the model's own equations); a best value on its grid's first or last point fails the characterisation |
+| `i_msb_a`, `i_lsb_a`, `i_offset_a`, `i_cross_a`, `vk_cell_v`, `cell_droop_k`, `cell_droop_tau_s` | the same run: the level runs and a PRBS7 segment at code 0 fitted as the cells are used (`fit_main()`: least squares on the model's shapes, steering and delay on grids, then the cells' droop, `term_rnm`) |
+| `i_post_a_0..15`, `post_msb_share`, `vk_post_v`, `mux_pm_extra_delay_s`, `mux_pl_extra_delay_s` (and `_m`, `_l`) | the same run: the same PRBS7 segment at code 15 less the one at code 0, the post cell as it is used (`fit_post()`); the DC table scaled by the transient current at code 15 |
+| `pulse_dp_s`, `pulse_df_s`, `pulse_df_dp_s` | `spice/pulsegen.sp` on its lane load (the output stage's pulse pins, the lane wire), bench phases at 50 % (`pulsegen_deck()`) |
+| `r_pad_ohm`, `c_pad_f`, `pad_fit_err_pct`, `r_term_ohm`, `vbn_v`, `vbc_v`, `vbm_v` | ac and op run of the output stage and of `term` alone; the pad's admittance fitted as G + j w C from 100 MHz to 4 GHz (`fit_pad_admittance()`) |
+| `resp_nominal_file`, `resp_closed_file` (and `resp_NAME_file` for each family channel that `benches/train_channels.py` or `lane.py --channel` adds), `resp_NAME_dc_far_ohm`, `resp_NAME_tail_far_a_ohm`, `resp_NAME_tail_far_r` (and `_near_`) | ngspice step response of the pad network, channel and far end (8 ns kept) and a dc run of the same deck: the exponential tail from the kept response to the DC value (`channel_response()`) |
 | `dcc_shift_pct_k<phase>_<code>` (each copy), `dcc_shift_pct_<code>` (their mean), `dutydet_offset_pct`, `dutydet_tau_s`, `dutydet_polarity` | `benches/clockpath.py` on the transistor clock path at the run's injected duty (or placeholders with `clockpath_placeholder 1`, `--no-clockpath`) |
 
 `model/params_tt.txt` (with `response_*_tt.txt`) is the generated typical file for
@@ -70,8 +72,23 @@ CPU against 7 to 12 s for the whole training.
 Delays of the clock buffers, serialisers and retimers (they move the latency
 only; the far end and the eye measurement align themselves), noise and jitter
 (the model is noiseless: an error count from it proves no error rate), the
-post cell's MSB share (taken as the design's 2/3), and mismatch except in the
-clock path, whose four DCC copies and detector take this run's sample.
+pulse generator's own edge shape in the lane (the muxes ramp each tail over the
+characterisation's 40 ps bench edge; the designed overlap, Df - Dp, is
+modelled), the dependence of the cells' currents on the pad voltage beyond the
+level fit and the droop, and mismatch except in the clock path, whose four DCC
+copies and detector take this run's sample.
+
+## The model's worst-case eye and its pulse
+
+The worst-case eye by peak distortion that benches lane, dutylane and
+train_channels print (`model_pd_eye_height_mv`, `pd_eye_mv`) comes from the
+SystemVerilog model's own single-symbol run (`benches/model.py` `sv_pulse()`: two
+runs of mode play at the bench's codes on its channel, -3 held and the same with
+one +3, their difference over 6; `benches/lanemeas/pulseresp.py` takes the
+cursors a UI apart and the best of 25 phases a UI). Bench pulse (`make
+pulse-channel`, `benches/lane.py pulse`) runs the same measurement on the whole
+transistor lane at the same codes and prints the two side by side
+(`notes/model-transient-fits.md`).
 
 ## The far end's reading of its window
 
