@@ -48,7 +48,7 @@ module lane_rnm #(parameter bit OUTPUT_STAGE = 1'b1) (
   end
   ckbuf_rnm u_ckbld (.in(ld), .out(ldb), .vdd, .vss);
   ckbuf_rnm u_ckbw  (.in(clk_word), .out(clkwb), .vdd, .vss);
-  pulsegen_rnm u_pulsegen (.ck0(ckc[0]), .ck90(ckc[1]), .ck180(ckc[2]), .ck270(ckc[3]),
+  pulsegen_rnm #(.WITH_OVERLAP(OUTPUT_STAGE)) u_pulsegen (.ck0(ckc[0]), .ck90(ckc[1]), .ck180(ckc[2]), .ck270(ckc[3]),
                            .p0(pp[0]), .p1(pp[1]), .p2(pp[2]), .p3(pp[3]), .vdd, .vss);
   dutydet_rnm u_dutydet (.ckp(ckc[0]), .ckn(ckc[2]), .clk(clkwb), .up(dd_up), .vdd, .vss);
 

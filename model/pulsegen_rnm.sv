@@ -15,8 +15,10 @@
 // each handover in the mux model (cmlmux4_rnm). The pulse edge shape is taken by
 // the mux model, which ramps each tail over pulse_edge_s.
 // Hazard: T_DELAY_PS + pulse_df_dp_s must stay positive (checked at start).
+// WITH_OVERLAP = 0 (the clock-path build, lane_rnm OUTPUT_STAGE = 0, where no mux
+// takes the pulses) reads no pulse_df_dp_s and abuts the pulses.
 `timescale 1ps/1ps
-module pulsegen_rnm #(parameter real T_DELAY_PS = 20.0) (
+module pulsegen_rnm #(parameter real T_DELAY_PS = 20.0, parameter bit WITH_OVERLAP = 1'b1) (
   input  logic ck0, ck90, ck180, ck270,
   output logic p0, p1, p2, p3,
   input  real  vdd,
@@ -31,8 +33,11 @@ module pulsegen_rnm #(parameter real T_DELAY_PS = 20.0) (
   initial begin
     real df_dp_s;
     p0 = 0; p1 = 0; p2 = 0; p3 = 0;
-    df_dp_s = rnm_pkg::get("pulse_df_dp_s");
-    rnm_pkg::check_range("pulse_df_dp_s", df_dp_s, -15e-12, 150e-12);
+    df_dp_s = 0.0;
+    if (WITH_OVERLAP) begin
+      df_dp_s = rnm_pkg::get("pulse_df_dp_s");
+      rnm_pkg::check_range("pulse_df_dp_s", df_dp_s, -15e-12, 150e-12);
+    end
     t_fall_ps = T_DELAY_PS + df_dp_s * 1e12;
   end
   always @(posedge a0) p0 <= #(T_DELAY_PS) 1'b1;
