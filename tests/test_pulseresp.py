@@ -98,3 +98,28 @@ def test_garbled_input_fails(case):
         return
     with pytest.raises(pulseresp.PulseError):
         pulseresp.response(t, v, **kw)
+
+
+def test_bench_pulse_needs_its_codes_and_runs_outside_signoff(tmp_path, monkeypatch):
+    import lane
+    import spicerun
+
+    class A:
+        dcc, post, channel, reuse_wave, params, timeout = None, 15, "12db", False, None, 60
+
+    run = lane.Run("tt_1v80_25C", 1.8, "h", "n", str(tmp_path), False)
+    with pytest.raises(SystemExit, match="needs --dcc and --post"):
+        lane.pulse_bench(run, A(), None)
+    A.dcc = 13
+    under = lane.Run("tt_1v80_25C", 1.8, "h", "n", str(tmp_path), True)
+    with pytest.raises(SystemExit, match="outside signoff"):
+        lane.pulse_bench(under, A(), None)
+
+    # an earlier run's wave asked for but missing: the bench simulates, and a
+    # simulation that fails stops it (nothing is measured from no wave)
+    def fail(*a, **k):
+        raise spicerun.SpiceError("no ngspice here")
+    monkeypatch.setattr(spicerun, "run", fail)
+    A.reuse_wave = True
+    with pytest.raises(SystemExit, match="no ngspice here"):
+        lane.pulse_bench(run, A(), str(tmp_path / "ch.sp"))

@@ -411,13 +411,19 @@ tt / ss / ff); at ss the final check now asks one STEP below the margin found
 margin itself ended in train_fail. The model's far end still does not acquire
 an eye of about 12 mV or less once the windows before were closed
 (`notes/model-farend-small-eye.md`; not mended): the 4 mV margin at ss is that
-limit. The transistor lane on the 12 dB ladder at tt (`make lane-channel
-CHANNEL=12db`, extracted output stage, DCC 15 / post 15; 16 min) was run on an
-earlier tree, before the DCC, detector, pulse generator, retimer and output
-stage changes of this tree, and not again: it carried 256 bits with 0 errors,
-smallest eye 34.3 mV, 0.30 UI; the model on the same bits gave 22.2 mV, 35.3 %
-low (`notes/model-channel-12db.md`; the cause is not isolated). Its plot below
-is of that run.
+limit. The transistor lane on the 12 dB ladder at tt (`benches/lane.py lane
+--corner tt_1v80_25C --channel 12db --extracted build/extracted/txout.spice`, as
+`make lane-channel CHANNEL=12db`; run in this tree after the CI run above,
+twice: before and after the model's fits off the nominal channel,
+`notes/model-transient-fits.md`) trained on the model to DCC 13 / post 15 both
+times and carried 256 bits with 0 errors, smallest eye 32.1 mV, 0.32 UI (eyes
+47.1 / 35.2 / 32.1 mV). The model on the same bits gave 23.6 mV before (26.6 %
+low) and 32.0 mV after (model_error_pct 0.41, the row `model_agreement_12db`'s
+figure once bench lane12 exists); bench pulse (`make pulse-channel DCC=13
+POST=15`, the single-symbol response of the transistor lane and of the model)
+gives the main cursor 42.84 mV on transistors, 41.43 mV on the model before and
+44.42 mV after, the first post cursor 1.64 / 3.74 / 1.76 mV. The plot below is of
+that lane run.
 
 ![training across the channel family, tt](docs/training_channels_tt.png)
 ![far-end eye on the 12 dB ladder, tt](docs/eye_tt_1v80_25C_12db.png)

@@ -1,4 +1,4 @@
-# Model against transistors on the 12 dB channel: 35 % apart
+# Model against transistors on the 12 dB channel: 35 % apart (mended: 0.4 %)
 
 Bench lane on the 12 dB member of the channel family (`make lane-channel`,
 `benches/lane.py lane --channel 12db`, tt_1v80_25C, extracted output stage
@@ -27,7 +27,19 @@ energy in the main cursor than the model's after 12 dB. The pulse shape terms
 pad load) and the pad network (r_pad_ohm, c_pad_f from the ac run at 2.05 GHz) are
 the model's parts a longer channel weighs differently; neither was swept.
 
-## Fix
-None made. Runs that would isolate it: the transistor lane on 12db at post 14 (is the
-slope 10 mV a code?), and the model's pulse response on 12db against a transistor
-single-symbol response through the same channel.
+## Fix (a later tree: `notes/model-transient-fits.md`)
+The runs asked for above were made on the tree before that change (its DCC,
+detector, pulse generator, retimer and output stage as signed off): bench lane
+on 12db at tt, extracted, trained to DCC 13 / post 15, transistors 32.14 mV (eyes
+47.1 / 35.2 / 32.1 mV, level means -129.3, -39.0, 43.2, 125.7 mV), the model 23.58 mV
+(26.6 %); and bench pulse (`benches/lane.py pulse`, the single-symbol response of
+the transistor lane and of the model at the same codes). The model's pulse
+had a 3 % low main cursor, a first post cursor twice the transistors' and the
+outer levels short: each mux took the main MSB mux's edges (the post muxes are 2.4
+times as fast), the model's pulses abutted where the lane's overlap by 38 ps, the
+cells give 14 % more current as they switch than held levels show (a droop the
+model now has), the post table was read before the code had settled, and the
+channel's response was cut at 8 ns (`notes/model-channel-tail.md`). With the fits
+made as the stage is used, the same bench lane run (tt, 12db, extracted, DCC 13 /
+post 15 found again on the model): transistors 32.14 mV, the model 32.01 mV,
+model_error_pct 0.41.
