@@ -21,13 +21,20 @@ place), and works in build/model/CORNER. Each run prints the comment line
 
 What it does:
   characterise(header, netlist, vdd, workdir)
-      short ngspice decks of the output stage (txout from the cell netlist, with
-      bias; streams,
-      pulses and codes from bench sources through 100 ohm / 1 kohm with 40 ps
-      edges; pads loaded with 50 ohm and 200 fF), an ac run of the pad, and the
-      channel's step response from the pad current to the far end (with the pad
-      resistance and capacitance that the ac run measured); returns the params
-      dict (SI units, names with unit suffixes) and writes the response files.
+      short ngspice decks: the output stage (txout from the cell netlist, with
+      bias; streams, pulses and codes from bench sources through 100 ohm / 1 kohm
+      with 40 ps edges; pads loaded with 50 ohm and 200 fF: level runs, each mux's
+      full-scale edges, PRBS7 at post codes 0 and 15, the post code ramp), an ac
+      run of the pad over the band, the pulse generator on its lane load (Df - Dp
+      and its edges), and the channel's step response from the pad current to the
+      far end (with the pad resistance and capacitance of the ac run's fit) with
+      its DC transfer; returns the params dict (SI units, names with unit
+      suffixes) and writes the response files.
+  shape_params(p)
+      the fits of the model's own equations to those runs: each mux's rise, fall
+      and dip (fit_mux(); a best value on a grid's edge fails), the main cells'
+      currents, steering and droop and the post cell's as they are used
+      (fit_main(), fit_post(), on the PRBS7 segments).
   write_params(params, path) / read_params(path)
       the params text file that the SystemVerilog models read (+params=FILE).
   build(builddir)      verilate the harness (model/tb_rnm.sv) once; with

@@ -190,7 +190,7 @@ training on the model at that corner. Same run as above.
 | PRBS7 bits compared / bit errors | 256 / 0 | 256 / 0 | 256 / 0 |
 | smallest eye height / width, far end | 70.0 mV / 0.44 UI | 69.4 mV / 0.40 UI | 69.6 mV / 0.44 UI |
 | model on the same bits and codes: eye height, error | 75.1 mV, 7.4 % | 76.6 mV, 10.3 % | 71.7 mV, 3.0 % |
-| model's worst-case eye by peak distortion of its pulse response | 41.8 mV | 46.9 mV | 36.8 mV |
+| model's worst-case eye by peak distortion of its own single-symbol run (this tree's model at the codes above, see below) | 45.9 mV | 51.4 mV | 43.0 mV |
 | energy: lane supply and reference current / 8 Gb/s | 4.67 pJ/bit | 4.07 pJ/bit | 5.34 pJ/bit |
 | power the far-end termination supply delivers into the pads / 8 Gb/s (estimate) | 1.50 pJ/bit | 1.56 pJ/bit | 1.46 pJ/bit |
 | both together | 6.17 pJ/bit | 5.63 pJ/bit | 6.80 pJ/bit |
@@ -199,6 +199,16 @@ training on the model at that corner. Same run as above.
 | symbol slots set by the pulses, p0 / p1 / p2 / p3 (ps) | 250.06 / 250.01 / 250.03 / 249.91 | 250.47 / 250.05 / 249.75 / 249.73 | 249.95 / 250.17 / 249.86 / 250.02 |
 | slot skew, largest minus smallest (row `slot_skew`, at most 6 ps) | 0.15 ps | 0.74 ps | 0.31 ps |
 | ngspice CPU of the lane deck (the `# cpu` line of each run's figures) | 638 s, 2.49 s a compared bit | 636 s, 2.49 s a bit | 683 s, 2.67 s a bit |
+
+The model changed after that run (`notes/model-transient-fits.md`: each mux's own
+edge fit, the designed pulse overlap, the cells' and the post cell's currents as
+they switch, the channel's response to DC); its worst-case eye row above is this
+tree's model at the codes of the table (`benches/model.py --corner C play --dcc D
+--post P --extracted build/extracted/txout.spice`). Bench lane in this tree with
+it (`benches/lane.py lane --corner C --extracted build/extracted/txout.spice`;
+codes found on the model 13 / 11, 17 / 12, 15 / 11): transistors 71.1 / 72.6 /
+69.6 mV, the model 76.5 / 75.1 / 73.9 mV, model_error_pct 7.6 / 3.4 / 6.1 % at tt /
+ss / ff, 256 bits and 0 errors each.
 
 `energy_pj_per_bit` (the row) is what `figures.md` defines: the mean power
 drawn from the lane's own supply and the reference current (every IP block:
@@ -388,30 +398,37 @@ codes found, 508 symbols (the model is noiseless):
 
 | channel | loss at 2 GHz, line / with pads (dB) | corner | training ends | word clocks | DCC | post | search margin (mV) | model eye at the code, PRBS7 (mV, errors / bits) | peak-distortion eye (mV) |
 |---|---|---|---|---|---|---|---|---|---|
-| 4db | 4.00 / 4.04 | tt_1v80_25C | train_done | 746 | 13 | 6 | 56 | 116.2, 0 / 1016 | 98.1 |
-| 4db | 4.00 / 4.04 | ss_1v71_85C | train_done | 721 | 17 | 7 | 60 | 120.7, 0 / 1016 | 105.7 |
-| 4db | 4.00 / 4.04 | ff_1v89_0C | train_done | 666 | 15 | 6 | 56 | 113.6, 0 / 1016 | 93.2 |
-| nominal | 8.00 / 8.03 | tt_1v80_25C | train_done | 723 | 13 | 13 | 36 | 75.1, 0 / 1016 | 41.8 |
-| nominal | 8.00 / 8.03 | ss_1v71_85C | train_done | 659 | 17 | 14 | 36 | 76.6, 0 / 1016 | 46.9 |
-| nominal | 8.00 / 8.03 | ff_1v89_0C | train_done | 610 | 15 | 12 | 36 | 71.7, 0 / 1016 | 36.8 |
-| 12db | 12.00 / 12.03 | tt_1v80_25C | train_done | 629 | 13 | 15 | 8 | 23.6, 0 / 1016 | -37.3 |
-| 12db | 12.00 / 12.03 | ss_1v71_85C | train_done | 593 | 17 | 15 | 4 | 11.6, 0 / 1016 | -52.8 |
-| 12db | 12.00 / 12.03 | ff_1v89_0C | train_done | 558 | 15 | 15 | 12 | 28.5, 0 / 1016 | -30.9 |
-| step60 | 8.11 / 8.11 | tt_1v80_25C | train_done | 705 | 13 | 14 | 36 | 76.9, 0 / 1016 | 44.1 |
-| step60 | 8.11 / 8.11 | ss_1v71_85C | train_done | 667 | 17 | 14 | 36 | 76.8, 0 / 1016 | 44.3 |
-| step60 | 8.11 / 8.11 | ff_1v89_0C | train_done | 642 | 15 | 13 | 36 | 72.0, 0 / 1016 | 37.1 |
-| closed | 20.00 / 20.03 | tt_1v80_25C | train_fail, cause 2 (no post code opens the eye) | 645 | 13 | 15 | 0 | - | - |
-| closed | 20.00 / 20.03 | ss_1v71_85C | train_fail, cause 2 (no post code opens the eye) | 595 | 17 | 15 | 0 | - | - |
-| closed | 20.00 / 20.03 | ff_1v89_0C | train_fail, cause 2 (no post code opens the eye) | 557 | 15 | 15 | 0 | - | - |
+| 4db | 4.00 / 4.04 | tt_1v80_25C | train_fail, cause 2 (no post code opens the eye) | 776 | 13 | 5 | 64 | - | - |
+| 4db | 4.00 / 4.04 | ss_1v71_85C | train_fail, cause 2 (no post code opens the eye) | 735 | 17 | 6 | 64 | - | - |
+| 4db | 4.00 / 4.04 | ff_1v89_0C | train_done | 680 | 15 | 5 | 60 | 122.5, 0 / 1016 | 102.5 |
+| nominal | 8.00 / 8.03 | tt_1v80_25C | train_done | 695 | 13 | 11 | 36 | 76.8, 0 / 1016 | 41.2 |
+| nominal | 8.00 / 8.03 | ss_1v71_85C | train_done | 656 | 17 | 12 | 36 | 75.0, 0 / 1016 | 44.3 |
+| nominal | 8.00 / 8.03 | ff_1v89_0C | train_done | 605 | 15 | 11 | 36 | 74.2, 0 / 1016 | 39.7 |
+| 12db | 12.00 / 12.03 | tt_1v80_25C | train_done | 650 | 13 | 15 | 16 | 31.9, 0 / 1016 | -18.8 |
+| 12db | 12.00 / 12.03 | ss_1v71_85C | train_fail, cause 2 (no post code opens the eye) | 527 | 17 | 15 | 0 | - | - |
+| 12db | 12.00 / 12.03 | ff_1v89_0C | train_fail, cause 2 (no post code opens the eye) | 462 | 15 | 15 | 0 | - | - |
+| step60 | 8.11 / 8.11 | tt_1v80_25C | train_done | 686 | 13 | 11 | 36 | 76.2, 0 / 1016 | 40.2 |
+| step60 | 8.11 / 8.11 | ss_1v71_85C | train_done | 682 | 17 | 13 | 40 | 79.9, 0 / 1016 | 49.9 |
+| step60 | 8.11 / 8.11 | ff_1v89_0C | train_done | 591 | 15 | 10 | 32 | 67.8, 0 / 1016 | 26.9 |
+| closed | 20.00 / 20.03 | tt_1v80_25C | train_fail, cause 2 (no post code opens the eye) | 637 | 13 | 15 | 0 | - | - |
+| closed | 20.00 / 20.03 | ss_1v71_85C | train_fail, cause 2 (no post code opens the eye) | 618 | 17 | 15 | 0 | - | - |
+| closed | 20.00 / 20.03 | ff_1v89_0C | train_fail, cause 2 (no post code opens the eye) | 572 | 15 | 15 | 0 | - | - |
 
-The closed channel is flagged at every corner. The 12 dB ladder trains at every
-corner to the end of the tap range (post 15; 8 / 4 / 12 mV of search margin at
-tt / ss / ff); at ss the final check now asks one STEP below the margin found
-(`notes/logic-train-check-margin.md`), where the earlier tree's check at the
-margin itself ended in train_fail. The model's far end still does not acquire
-an eye of about 12 mV or less once the windows before were closed
-(`notes/model-farend-small-eye.md`; not mended): the 4 mV margin at ss is that
-limit. The transistor lane on the 12 dB ladder at tt (`benches/lane.py lane
+The closed channel is flagged at every corner. The table is of the model with
+its fits made as the stage is used (`notes/model-transient-fits.md`; `make
+train-channels` in this tree, after the CI run above; before that change the 4 dB
+ladder trained at every corner and the 12 dB ladder too). Now the 12 dB ladder
+trains at tt only (post 15, 16 mV of search margin) and ends train_fail cause 2 at
+ss and ff, and the 4 dB ladder ends train_fail cause 2 at tt and ss, each on a far
+end that lost its eye: PRBS7 played through the same model at ss is open there
+(12db at post 15: 18.9 mV, 0 errors in 1016 bits; 4db at post 6: 132.8 mV, at
+post 15: 90.1 mV). On 12db the far end's windows are closed from the first code
+on (`notes/model-farend-small-eye.md`: it does not acquire a small eye from a
+closed state); on 4db the search reaches a 64 mV margin, its further trials at
+68 mV err at every code, the far end's slicer phase walks away meanwhile and the
+final check at 60 mV fails at the code found (`notes/model-farend-4db-check.md`).
+Neither is mended here: the far end's model and the sequencer are not in this
+change. The transistor lane on the 12 dB ladder at tt (`benches/lane.py lane
 --corner tt_1v80_25C --channel 12db --extracted build/extracted/txout.spice`, as
 `make lane-channel CHANNEL=12db`; run in this tree after the CI run above,
 twice: before and after the model's fits off the nominal channel,
@@ -523,9 +540,12 @@ bench lane's own waves), and the channel's loss (`make channel`):
   not a measured rate (`notes/ber.md`).
 - The model agrees with the transistors within 3.0 / 7.4 / 10.3 % (ff / tt / ss)
   on the nominal channel in the CI run (16.2 % in bench dutylane at ss with 55 %
-  injected, not a row), but not on the 12 dB ladder of the channel family (35 %,
-  an earlier tree), and its far end does not lock on eyes of about 12 mV or less
-  (the training section above).
+  injected, not a row). With its fits made as the stage is used (this tree, after
+  the CI run; `notes/model-transient-fits.md`) bench lane gave 6.1 / 7.6 / 3.4 %
+  (ff / tt / ss) on the nominal channel and 0.4 % on the 12 dB ladder at tt, where
+  the tree before gave 26.6 %; its main cursor after the 12 dB line is still 3.7 %
+  above the transistors'. Its far end does not lock on small eyes, nor after a
+  search at large offsets on the 4 dB ladder (the training section above).
 - The supply mesh's drop is computed from the drawn geometry and the LEF's sheet
   resistances (`make ground-drop`), not simulated: the extraction holds no wire
   resistance, so no bench sees it.

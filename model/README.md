@@ -114,4 +114,12 @@ model: they prove no error rate.
 | closed channel: post codes whose PRBS7 run has bit errors | 16 of 16 | 16 of 16 | 16 of 16 |
 | bench lane: model eye on the lane's bits and codes / transistor lane | 74.1 / 74.1 mV | 72.8 / 72.1 mV | 74.7 / 71.5 mV |
 | model_error_pct | 0.05 | 0.93 | 4.5 |
-| peak-distortion (worst-case) eye at the code found | 39.8 mV | 45.1 mV | 44.7 mV |
+| peak-distortion (worst-case) eye at the code found (that tree's Python rebuild of the pulse, replaced since by the model's own single-symbol run) | 39.8 mV | 45.1 mV | 44.7 mV |
+
+The model's fits changed after that run (`notes/model-transient-fits.md`): its
+worst-case eye by peak distortion now comes from its own single-symbol run. This
+tree's model (`benches/model.py --corner C play --dcc D --post P --extracted
+build/extracted/txout.spice`, its block simulations at each corner, the codes of
+the CI run's bench lane: 13 / 13, 17 / 14, 15 / 12): 45.9 / 51.4 / 43.0 mV at tt /
+ss / ff, PRBS7 played at those codes 78.6 mV at tt. The bench lane runs of this
+tree are in `notes/model-transient-fits.md`.

@@ -112,7 +112,30 @@ chose the fixes.
 
 ## Runs of this tree
 
-RUNS_AFTER
+Bench lane (`benches/lane.py lane --corner C [--channel 12db] --extracted
+build/extracted/txout.spice`: block simulations at the corner, the logic trains on
+the model, the whole transistor lane at the codes found, the extracted output
+stage and the other blocks schematics, then the model on the same bits), after
+this change; "before" is the same bench on the tree before (12db: this tree's run
+of it; nominal: the CI run of the README, codes 13 / 13, 17 / 14, 15 / 12):
+
+| corner, channel | codes found: DCC / post | transistors | model | model_error_pct | before |
+|---|---|---|---|---|---|
+| tt_1v80_25C, 12db | 13 / 15 | 32.14 mV | 32.01 mV | 0.41 | 26.64 |
+| tt_1v80_25C, nominal | 13 / 11 | 71.07 mV | 76.49 mV | 7.62 | 7.36 |
+| ss_1v71_85C, nominal | 17 / 12 | 72.62 mV | 75.07 mV | 3.37 | 10.3 |
+| ff_1v89_0C, nominal | 15 / 11 | 69.64 mV | 73.89 mV | 6.10 | 3.04 |
+
+Every run: 256 bits, 0 errors on transistors. The model's worst-case eyes by peak
+distortion of its own single-symbol run at those codes: -18.8 / 41.2 / 44.3 / 39.7
+mV (this time over the whole response it holds, not 20 post cursors). The nominal
+rows stay under the row `model_agreement`'s 20 %; the 12db row is the row
+`model_agreement_12db`'s figure once bench lane12 runs it under signoff.
+
+Training across the channel family on this model (`make train-channels`): the
+nominal and step60 ladders train at every corner, the closed one is flagged; the
+12 dB ladder trains at tt only and the 4 dB ladder fails at tt and ss, on the far
+end's model (`notes/model-farend-small-eye.md`, `notes/model-farend-4db-check.md`).
 
 ## Still open
 
