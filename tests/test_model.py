@@ -303,3 +303,18 @@ def test_training_trace_reader(tmp_path):
     p.write_text("# nothing\n")
     with pytest.raises(Exception):
         model.read_trace(str(p))
+
+
+# ---- the pulse generator's deck: every pulse's Dp, Df and edges measured, p3's
+# later input the next period's phase 0
+def test_pulsegen_deck_measures_every_pulse():
+    text = model.pulsegen_deck("h.spice", "c.spice", 1.8)
+    for k in range(4):
+        for x in ("dp", "df", "tr", "tf"):
+            assert f"meas tran {x}{k} " in text and f'echo "pg_{x}{k}_s = $&{x}{k}"' in text
+    n = model.PG_PERIOD
+    assert f"meas tran dp3 trig v(ck0) val=0.9000 rise={n + 1} targ v(p3) val=0.9000 rise={n}" in text
+    assert f"meas tran dp0 trig v(ck90) val=0.9000 rise={n} targ v(p0)" in text
+    assert f"meas tran df0 trig v(ck0) val=0.9000 fall={n} targ v(p0) val=0.9000 fall={n}" in text
+    # the pulses drive the output stage's pulse pins (their lane load) and the lane wire
+    assert "+ p0 p1 p2 p3 " in text and "cw_p3 p3 0 9e-15" in text
