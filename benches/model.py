@@ -988,7 +988,9 @@ def _mux_of(sh, x, signs):
 def pad_rise(vk, p, sh, tau_pad_s):
     """20-80 % rise of the model's pad for the full-scale step into the
     characterisation's pad load (r_dc || 50 ohm and its capacitance: one pole): the
-    two MSB cells and the LSB cell, each on its own mux (sh: the muxes' fits)."""
+    two MSB cells and the LSB cell, each on its own mux (sh: the muxes' fits). A
+    record beside the transistor pad's t_pad_rise_2080_s (pad_fit_rise_2080_s); vk
+    itself comes from the transient fit (fit_main())."""
     signs = [-1] * 8 + [1] * 16
     t, vmm = _mux_of(sh, "m", signs)
     _, vml = _mux_of(sh, "l", signs)
@@ -999,24 +1001,6 @@ def pad_rise(vk, p, sh, tau_pad_s):
     hi = float(np.mean(out[(t >= 14 * UI_S) & (t < 22 * UI_S)]))
     tr, _ = rise_2080(t, out, lo, hi, 8 * UI_S - 2 * DT_S)
     return tr
-
-
-def fit_vk(t_pad_s, p, sh, tau_pad_s):
-    """vk_cell_v whose model pad edge matches the transistor pad's (bisection on
-    log vk, fixed count; the edge rises with vk). An answer at either end of the
-    bracket (0.01 .. 1 V) raises ModelError."""
-    lo0, hi0 = math.log(0.01), math.log(1.0)
-    lo, hi = lo0, hi0
-    for _ in range(30):
-        mid = (lo + hi) / 2
-        if pad_rise(math.exp(mid), p, sh, tau_pad_s) > t_pad_s:
-            hi = mid
-        else:
-            lo = mid
-    if hi - lo0 < 1e-3 or hi0 - lo < 1e-3:
-        raise ModelError(f"fit of vk_cell_v: the pad's edge {t_pad_s:.4g} s lies outside what "
-                         "0.01 .. 1 V reaches")
-    return math.exp((lo + hi) / 2)
 
 
 def post_shapes(p, sh, vk, tau_pad_s):
@@ -1155,10 +1139,12 @@ def fit_droop(shapes_vk, wave, vk, delay_s, what):
     k_sh = int(round(delay_s / DT_S))
     us = shapes_vk
     res = np.empty((len(DROOP_K_GRID), len(DROOP_TAU_GRID_S)))
-    for i, kk in enumerate(DROOP_K_GRID):
-        for j, tau in enumerate(DROOP_TAU_GRID_S):
-            _, res[i, j] = _lstsq([droop(u, kk, tau) for u in us], w, 0, MAIN_SKIP_UI * n_ui,
-                                  k_sh)
+    for j, tau in enumerate(DROOP_TAU_GRID_S):
+        # droop(u, k, tau) = u - k x lag(u): the lag once a time constant
+        lags = [u - droop(u, 1.0, tau) for u in us]
+        for i, kk in enumerate(DROOP_K_GRID):
+            _, res[i, j] = _lstsq([u - kk * g for u, g in zip(us, lags)], w, 0,
+                                  MAIN_SKIP_UI * n_ui, k_sh)
     i, j = np.unravel_index(int(np.argmin(res)), res.shape)
     _check_edge(DROOP_K_GRID, i, what, "droop", "")
     if abs(DROOP_K_GRID[i]) < 1e-12:
