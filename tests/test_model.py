@@ -318,3 +318,26 @@ def test_pulsegen_deck_measures_every_pulse():
     assert f"meas tran df0 trig v(ck0) val=0.9000 fall={n} targ v(p0) val=0.9000 fall={n}" in text
     # the pulses drive the output stage's pulse pins (their lane load) and the lane wire
     assert "+ p0 p1 p2 p3 " in text and "cw_p3 p3 0 9e-15" in text
+
+
+@pytest.mark.parametrize("coef", [(8.4e-3, 4.1e-3), (4.1e-3, 8.4e-3)])
+def test_fit_main_recovers_known_cells_and_droop(coef):
+    p, sh = _shape_params_fixture()
+    tau_pad, vk, k, tau = 10e-12, 0.25, 0.08, 0.3e-9
+    us = model.main_shapes(p, sh, vk, tau_pad)
+    full = (coef[0], coef[1], 3e-5, -2e-5)
+    wave = sum(c * model.droop(u, k, tau) for c, u in zip(full, us))
+    i0, im, il, ix, got_vk, d, got_k, got_tau, res = model.fit_main(p, sh, tau_pad, wave)
+    assert (im, il) == (pytest.approx(coef[0], rel=0.02), pytest.approx(coef[1], rel=0.02))
+    assert got_vk == pytest.approx(vk, rel=0.1) and d == pytest.approx(0.0, abs=1e-15)
+    assert got_k == pytest.approx(k, abs=0.011) and res < 0.02
+
+
+def test_fit_transient_delay_beyond_its_grid_fails():
+    p, sh = _shape_params_fixture()
+    um, ul = model.post_shapes(p, sh, 0.3, 10e-12)
+    k = model.SHIFT_STEPS[-1] + 5                       # later than the grid reaches
+    n0 = model.PRBS_LEAD_UI * 25
+    wave = 2.7e-3 * model.shifted(um, k)[n0:] + 1.3e-3 * model.shifted(ul, k)[n0:]
+    with pytest.raises(model.ModelError, match="grid's edge"):
+        model.fit_post(p, sh, 10e-12, wave)

@@ -137,6 +137,14 @@ nominal and step60 ladders train at every corner, the closed one is flagged; the
 12 dB ladder trains at tt only and the 4 dB ladder fails at tt and ss, on the far
 end's model (`notes/model-farend-small-eye.md`, `notes/model-farend-4db-check.md`).
 
+## Cost
+The characterisation grew by the pulse generator's deck (10 s at tt), the PRBS7
+segments in the output stage's transient (47 s against about 28 s) and the fits
+(13 s of Python for the four muxes, the cells, the droop and the post cell); the
+model's own runs by the tail's recursion (a few multiplies a step). The worst-case
+eye is two short play runs of the model (36 ns each) where it was a convolution in
+Python.
+
 ## Still open
 
 - The main cursor after the 12 dB line is 3.7 % high (44.42 against 42.84 mV):
