@@ -44,11 +44,12 @@ mV (9 % of it the near-end response's lost first sample, below), the model after
    bench sources); the model still fits and uses each apart.
 2. **Fits on their grid's edge.** The tail exponent sat at its grid's top (4.0, a
    fitted dip of 0.812 against 0.778 measured) at tt, and at ss, in the run of the
-   tree before, the lag at its top (80 ps: a fitted edge of 103.5 ps against 111.2 ps). The lags now lie on 4 ..
-   400 ps (81 points, then refined between the best point's neighbours), the
-   exponent on 0.6 .. 12; a best value on a grid's first or last point fails the
-   characterisation (`_grid_best()`, `tests/test_model.py`). At ss the main MSB
-   mux now fits 90.2 / 89.2 ps (rise / fall lag) to 109.8 / 108.8 ps.
+   tree before, the lag at its top (80 ps: a fitted edge of 103.5 ps against 111.2
+   ps). The lags now lie on 4 .. 400 ps (81 points, then refined between the best
+   point's neighbours), the exponent on 0.6 .. 12; a best value on a grid's first
+   or last point fails the characterisation (`_grid_best()`, `tests/test_model.py`).
+   At ss the main MSB mux now fits 90.2 / 89.2 ps (rise / fall lag) to 109.8 /
+   108.8 ps (transistors 109.4 / 109.1 ps).
 3. **Abutting pulses.** `pulsegen_rnm` abutted its pulses, so the model's mux dipped
    at every handover as it does on the characterisation's bench pulses (dip ratio
    0.78 at +3 held), while the lane's pulse generator overlaps them by Df - Dp =
@@ -74,8 +75,9 @@ mV (9 % of it the near-end response's lost first sample, below), the model after
    the one at code 0 is the post cell as it is used: fitted with its own steering
    (vk 0.38 V against the main cells' 0.25 V) and the droop, its current at code 15
    is 1.15 times the DC table's (the table is scaled by it), its MSB share 0.668
-   (the design's 2/3, now measured), and its path 20 ps later than the main
-   cells' (`mux_pm_extra_delay_s`, `mux_pl_extra_delay_s`).
+   (the design's 2/3, now measured), and its path 10 ps later than the main
+   cells' (the fits' delays 20 and 10 ps: `mux_pm_extra_delay_s`,
+   `mux_pl_extra_delay_s`). The fit's residual is 8.7 % of the wave's rms.
 6. **The pad network at one frequency.** r_pad and c_pad came from the ac run's
    2.05 GHz point. Fitted as G + j w C from 100 MHz to 4 GHz (40 points): 48.9 ohm
    and 261 fF at tt (272 fF at 2.05 GHz), largest error 4.3 % of |Y| (5.5 % at ss):
