@@ -45,7 +45,7 @@ in the same run:
 | `mux_<m,l,pm,pl>_tau_rise_s`, `_tau_fall_s`, `_tail_exp` | fitted per mux to its rise, fall and dip (`fit_mux()`, the model's own equations); a best value on its grid's first or last point fails the characterisation |
 | `i_msb_a`, `i_lsb_a`, `i_offset_a`, `i_cross_a`, `vk_cell_v`, `cell_droop_k`, `cell_droop_tau_s` | the same run: the level runs and a PRBS7 segment at code 0 fitted as the cells are used (`fit_main()`: least squares on the model's shapes, steering and delay on grids, then the cells' droop, `term_rnm`) |
 | `i_post_a_0..15`, `post_msb_share`, `vk_post_v`, `mux_pm_extra_delay_s`, `mux_pl_extra_delay_s` (and `_m`, `_l`) | the same run: the same PRBS7 segment at code 15 less the one at code 0, the post cell as it is used (`fit_post()`); the DC table scaled by the transient current at code 15 |
-| `pulse_dp_s`, `pulse_df_s`, `pulse_df_dp_s` | `spice/pulsegen.sp` on its lane load (the output stage's pulse pins, the lane wire), bench phases at 50 % (`pulsegen_deck()`) |
+| `pulse_dp_s`, `pulse_df_s`, `pulse_df_dp_s`, `pulse_rise_2080_s`, `pulse_fall_2080_s`, `pulse_edge_s` | `spice/pulsegen.sp` on its lane load (the output stage's pulse pins, the lane wire), bench phases at 50 % (`pulsegen_deck()`); `pulse_edge_s`, the muxes' tail ramp in the lane, is its mean 20-80 % edge over 0.6 |
 | `r_pad_ohm`, `c_pad_f`, `pad_fit_err_pct`, `r_term_ohm`, `vbn_v`, `vbc_v`, `vbm_v` | ac and op run of the output stage and of `term` alone; the pad's admittance fitted as G + j w C from 100 MHz to 4 GHz (`fit_pad_admittance()`) |
 | `resp_nominal_file`, `resp_closed_file` (and `resp_NAME_file` for each family channel that `benches/train_channels.py` or `lane.py --channel` adds), `resp_NAME_dc_far_ohm`, `resp_NAME_tail_far_a_ohm`, `resp_NAME_tail_far_r` (and `_near_`) | ngspice step response of the pad network, channel and far end (8 ns kept) and a dc run of the same deck: the exponential tail from the kept response to the DC value (`channel_response()`) |
 | `dcc_shift_pct_k<phase>_<code>` (each copy), `dcc_shift_pct_<code>` (their mean), `dutydet_offset_pct`, `dutydet_tau_s`, `dutydet_polarity` | `benches/clockpath.py` on the transistor clock path at the run's injected duty (or placeholders with `clockpath_placeholder 1`, `--no-clockpath`) |
