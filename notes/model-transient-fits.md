@@ -134,6 +134,27 @@ mV (this time over the whole response it holds, not 20 post cursors). The nomina
 rows stay under the row `model_agreement`'s 20 %; the 12db row is the row
 `model_agreement_12db`'s figure once bench lane12 runs it under signoff.
 
+Two more transistor lanes at fixed codes (`benches/lane.py lane --corner C
+--channel NAME --dcc D --post P --extracted build/extracted/txout.spice`: no
+training, so the bench prints no model figure), the model replayed on their bits
+at the same codes with the params of `make train-channels` at the corner (its
+block simulations of this tree):
+
+| corner, channel, codes | transistors | model | error |
+|---|---|---|---|
+| ss_1v71_85C, 12db, DCC 17 / post 15 (the codes training left there) | 20.27 mV | 19.64 mV | 3.1 % |
+| tt_1v80_25C, 4db, DCC 13 / post 5 (the code the search found there) | 112.14 mV | 129.40 mV | 15.4 % |
+
+On the 4 dB ladder the model is 15 % high: its level means lie 5 % beyond the
+transistors' (-240.7, -79.0, 80.2, 238.3 against -229.1, -73.9, 75.6, 226.9 mV),
+where they lie 3 % beyond on the nominal line and 4 % on the 12 dB one: the
+excess grows with the content the line lets through, as the steeper edges of the
+model's pad pulse say (below). With the tail exponents of all four muxes at 2
+(not fitted) the three tt errors were 13.9 / 5.6 / 5.1 % (4db / nominal / 12db),
+at 3 14.9 / 7.1 / 3.2 %: not the term that sets it. The lane's 15 fF bias-line
+wires and the DCC bias's load on vbn in the characterisation moved no fit (the
+droop 0.09 / 0.12 ns again).
+
 Training across the channel family on this model (`make train-channels`): the
 nominal and step60 ladders train at every corner, the closed one is flagged; the
 12 dB ladder trains at tt only and the 4 dB ladder fails at tt and ss, on the far
@@ -151,7 +172,10 @@ Python.
 
 - The main cursor after the 12 dB line is 3.7 % high (44.42 against 42.84 mV):
   the model's pad pulse has the transistors' flat top but steeper edges (it
-  reaches 98 mV 50 ps after its half-rise, the transistors 75 ps).
+  reaches 98 mV 50 ps after its half-rise, the transistors 75 ps). On the 4 dB
+  ladder the model's eye is 15.4 % high at tt (above): within the 20 % that the
+  rows allow elsewhere, but the margin the model's search finds there is larger
+  than the transistors would give.
 - The droop has no slower part: the model's held level on the 12 dB line settles
   3 % beyond the transistor lane's (`notes/model-channel-tail.md`).
 - Single-symbol runs were made at tt on the 12 dB line only.
