@@ -428,7 +428,10 @@ closed state); on 4db the search reaches a 64 mV margin, its further trials at
 68 mV err at every code, the far end's slicer phase walks away meanwhile and the
 final check at 60 mV fails at the code found (`notes/model-farend-4db-check.md`).
 Neither is mended here: the far end's model and the sequencer are not in this
-change. The transistor lane on the 12 dB ladder at tt (`benches/lane.py lane
+change. The transistor lane at the codes left there is open too (`benches/lane.py
+lane --channel NAME --dcc D --post P`, extracted): 12db at ss, DCC 17 / post 15,
+20.3 mV with 0 errors in 256 bits (the model on the same bits 19.6 mV); 4db at tt,
+DCC 13 / post 5, 112.1 mV (the model 129.4 mV, 15 % high on that short line). The transistor lane on the 12 dB ladder at tt (`benches/lane.py lane
 --corner tt_1v80_25C --channel 12db --extracted build/extracted/txout.spice`, as
 `make lane-channel CHANNEL=12db`; run in this tree after the CI run above,
 twice: before and after the model's fits off the nominal channel,

@@ -20,6 +20,11 @@ stage is used (`notes/model-transient-fits.md`).
   far end's slicer phase walks from 15 to 5 (of 25); back at post 5, the final
   check at 60 mV counts 203 errors at phase 22 with an eye estimate of -474 mV.
 
+- The transistor lane at tt on 4db at DCC 13 / post 5 (`benches/lane.py lane
+  --corner tt_1v80_25C --channel 4db --dcc 13 --post 5 --extracted
+  build/extracted/txout.spice`): 256 bits, 0 errors, smallest eye 112.1 mV; the
+  model on the same bits 129.4 mV (15.4 % high, `notes/model-transient-fits.md`).
+
 ## Cause (as far as it was run)
 The model's eye on the short line is larger now (its cells' current as they
 switch, 14 % above the held levels'), so the search climbs to offsets where every
