@@ -150,5 +150,9 @@ lane-channel: $(PY) $(XDEP) ## the whole transistor lane at CORNER on family cha
 lane12: $(PY) $(XDEP)    ## bench lane12 at CORNER outside signoff: block simulations, training on the model on the 12 dB channel, the whole transistor lane on it at the codes found, its far-end eye PNG (about 17 min, one core); build/lane12/CORNER
 	$(PY) benches/lane.py lane12 --corner $(CORNER) $(XTX) --plot docs/eye_$(CORNER)_12db.png
 
+.PHONY: pulse-channel
+pulse-channel: $(PY) $(XDEP) ## bench pulse: the single-symbol response (main, first pre and post cursors, peak-distortion eye) of the whole transistor lane and of the model at CORNER on family channel CHANNEL at DCC and POST (two 36 ns lane decks, about 5 min of one core each at tt, then the model's block simulations); build/pulse/CORNER_CHANNEL_dccDCC_postPOST
+	$(PY) benches/lane.py pulse --corner $(CORNER) --channel $(CHANNEL) --dcc $(DCC) --post $(POST) $(XTX)
+
 clean:           ## remove build/
 	rm -rf build
