@@ -173,7 +173,11 @@ def stub(monkeypatch, tmp_path, train=None, nominal_post=13):
     monkeypatch.setattr(model, "train_closed", train_closed)
     monkeypatch.setattr(model, "play_symbols", play_symbols)
     monkeypatch.setattr(model, "read_response", read_response)
-    monkeypatch.setattr(model, "pd_eye", lambda p, h, post: (0.02,))
+    def pd_eye_sv(exe, params_path, workdir, post, dcc=16, channel="nominal", **kw):
+        calls["pd_eye_sv"] = (channel, dcc, post)
+        return 0.02
+
+    monkeypatch.setattr(model, "pd_eye_sv", pd_eye_sv)
     monkeypatch.setattr(spicerun, "run", spice)
     monkeypatch.setattr(lane, "measure", lambda wave, vdd, symbols, standin=False,
                         frontend=False: dict(MEASURED))
@@ -198,7 +202,7 @@ def test_lane12_under_signoff_runs_the_12db_channel_everywhere(monkeypatch, tmp_
     assert calls["train_channel"] == ["12db"] and "train_nominal" not in calls
     assert "train_closed" not in calls
     assert calls["play"] == ("12db", 7, 15)
-    assert calls["read_response"] == "response_12db.txt"
+    assert calls["pd_eye_sv"] == ("12db", 7, 15)     # the model's own single-symbol run
     # ... and so is the lane deck, at the codes found there
     deck = calls["lane_deck"]
     assert sp in included(deck) and NOMINAL_SP not in included(deck)
