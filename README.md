@@ -406,53 +406,62 @@ codes found, 508 symbols (the model is noiseless):
 
 | channel | loss at 2 GHz, line / with pads (dB) | corner | training ends | word clocks | DCC | post | search margin (mV) | model eye at the code, PRBS7 (mV, errors / bits) | peak-distortion eye (mV) |
 |---|---|---|---|---|---|---|---|---|---|
-| 4db | 4.00 / 4.04 | tt_1v80_25C | train_done | 970 | 13 | 6 | 56 | 116.2, 0 / 1016 | 98.1 |
-| 4db | 4.00 / 4.04 | ss_1v71_85C | train_done | 952 | 17 | 7 | 60 | 120.7, 0 / 1016 | 105.7 |
-| 4db | 4.00 / 4.04 | ff_1v89_0C | train_done | 890 | 15 | 6 | 56 | 113.6, 0 / 1016 | 93.2 |
-| nominal | 8.00 / 8.03 | tt_1v80_25C | train_done | 860 | 13 | 13 | 36 | 75.1, 0 / 1016 | 41.8 |
-| nominal | 8.00 / 8.03 | ss_1v71_85C | train_done | 820 | 17 | 14 | 36 | 76.6, 0 / 1016 | 46.9 |
-| nominal | 8.00 / 8.03 | ff_1v89_0C | train_done | 780 | 15 | 12 | 36 | 71.7, 0 / 1016 | 36.8 |
-| 12db | 12.00 / 12.03 | tt_1v80_25C | train_done | 706 | 13 | 15 | 8 | 23.6, 0 / 1016 | -37.3 |
-| 12db | 12.00 / 12.03 | ss_1v71_85C | train_done | 644 | 17 | 15 | 4 | 11.6, 0 / 1016 | -52.8 |
-| 12db | 12.00 / 12.03 | ff_1v89_0C | train_done | 648 | 15 | 15 | 12 | 28.5, 0 / 1016 | -30.9 |
-| step60 | 8.11 / 8.11 | tt_1v80_25C | train_done | 860 | 13 | 14 | 36 | 76.9, 0 / 1016 | 44.1 |
-| step60 | 8.11 / 8.11 | ss_1v71_85C | train_done | 820 | 17 | 14 | 36 | 76.8, 0 / 1016 | 44.3 |
-| step60 | 8.11 / 8.11 | ff_1v89_0C | train_done | 780 | 15 | 13 | 36 | 72.0, 0 / 1016 | 37.1 |
+| 4db | 4.00 / 4.04 | tt_1v80_25C | train_done | 1014 | 13 | 5 | 64 | 129.6, 0 / 1016 | 107.7 |
+| 4db | 4.00 / 4.04 | ss_1v71_85C | train_done | 974 | 17 | 6 | 64 | 132.8, 0 / 1016 | 113.4 |
+| 4db | 4.00 / 4.04 | ff_1v89_0C | train_done | 912 | 15 | 5 | 60 | 122.5, 0 / 1016 | 102.5 |
+| nominal | 8.00 / 8.03 | tt_1v80_25C | train_done | 860 | 13 | 11 | 36 | 76.8, 0 / 1016 | 41.2 |
+| nominal | 8.00 / 8.03 | ss_1v71_85C | train_done | 820 | 17 | 12 | 36 | 75.0, 0 / 1016 | 44.3 |
+| nominal | 8.00 / 8.03 | ff_1v89_0C | train_done | 780 | 15 | 11 | 36 | 74.2, 0 / 1016 | 39.7 |
+| 12db | 12.00 / 12.03 | tt_1v80_25C | train_done | 750 | 13 | 15 | 16 | 31.9, 0 / 1016 | -18.8 |
+| 12db | 12.00 / 12.03 | ss_1v71_85C | train_done | 666 | 17 | 15 | 8 | 18.9, 0 / 1016 | -34.0 |
+| 12db | 12.00 / 12.03 | ff_1v89_0C | train_done | 670 | 15 | 15 | 16 | 31.8, 0 / 1016 | -18.7 |
+| step60 | 8.11 / 8.11 | tt_1v80_25C | train_done | 860 | 13 | 11 | 36 | 76.2, 0 / 1016 | 40.2 |
+| step60 | 8.11 / 8.11 | ss_1v71_85C | train_done | 842 | 17 | 13 | 40 | 79.9, 0 / 1016 | 49.9 |
+| step60 | 8.11 / 8.11 | ff_1v89_0C | train_done | 758 | 15 | 10 | 32 | 67.8, 0 / 1016 | 26.9 |
 | closed | 20.00 / 20.03 | tt_1v80_25C | train_fail, cause 2 (no post code opens the eye) | 618 | 13 | 15 | 0 | - | - |
 | closed | 20.00 / 20.03 | ss_1v71_85C | train_fail, cause 2 (no post code opens the eye) | 578 | 17 | 15 | 0 | - | - |
 | closed | 20.00 / 20.03 | ff_1v89_0C | train_fail, cause 2 (no post code opens the eye) | 538 | 15 | 15 | 0 | - | - |
 
-The closed channel is flagged at every corner (fail cause 2: the far end locked at
-every code, and no code opens the eye). The 12 dB ladder trains at every corner to
-the end of the tap range (post 15; 8 / 4 / 12 mV of search margin at tt / ss / ff,
-the check then at 0 / 0 / 4 mV, the margin less the 8 mV guard band). The far end
-now judges each 508-symbol window on its own, each phase on its own decisions, and
-locks on any eye the slicer can open (`notes/model-farend-small-eye.md`): at ss its
-eye at post 15 reads 13.2 mV against the played 11.6 mV, so the 4 mV margin is
-the eye's own (the next STEP, 8 mV, would need about a 16 mV eye). The codes and margins
-are those of the signed-off tree at every corner and channel; the trainings are
-longer (860 against 723 word clocks on the nominal channel at tt) since each far-end
-request now takes 22 word clocks (a 508-symbol window) instead of about 12. This table is
-from `make train-channels` on this tree (2026-12-20; docs/datasheet.md still holds
-the earlier run's until it is regenerated from the next whole sign-off).
+Every open channel trains at every corner, and the closed channel is flagged at
+every corner (fail cause 2: the far end locked at every code, and no code opens
+the eye). The 12 dB ladder trains to the end of the tap range (post 15; 16 / 8 /
+16 mV of search margin at tt / ss / ff, the final check then at 8 / 0 / 8 mV, the
+margin less the 8 mV guard band). Two changes made this so, each in its note:
+- the far end judges each 508-symbol window on its own, each phase on its own
+  decisions, and locks on any eye the slicer can open; FE_STAT carries its lock and
+  the request's id, and a search whose answers never came locked ends in fail cause
+  4, not 2 (`notes/model-farend-small-eye.md`, `notes/logic-train-check-guard.md`,
+  `notes/logic-handshake-late-answer.md`);
+- the model is fitted as the stage is used: each mux's own edges, the designed
+  pulse overlap, the cells' currents and the post cell in transient, the pad's
+  admittance over the band and the channel response's tail
+  (`notes/model-transient-fits.md`). With these fits but the earlier far end, the
+  4 dB ladder ended train_fail at tt and ss (its final check at the margin found
+  itself, after the far end's phase had walked away) and the 12 dB ladder at ss and
+  ff (`notes/model-farend-4db-check.md`); with the far end above every one trains.
 
-Bench model now trains on the 12 dB ladder too (`train_12db_done`, with the codes and
-fail cause beside it), and bench lane12 runs the whole transistor lane on it; run in
-this tree after the CI run above, each with `signoff sim` (output stage extracted,
-capacitance only, from `$SIGNOFF_NETLIST`; the other blocks schematic):
+The nominal channel's post codes moved with the fits (11 / 12 / 11 at tt / ss / ff,
+13 / 14 / 12 before); the DCC codes did not. The trainings are longer than before
+(860 against 723 word clocks on the nominal channel at tt) since each far-end request
+now takes 22 word clocks (a 508-symbol window) instead of about 12. This table is
+from `make train-channels` in this tree (2026-12-20, extracted output stage, the
+model's block simulations at each corner).
 
-| run | training on 12db (model) | DCC / post | transistor lane: bits / errors | smallest eye, width | model on the same bits | model_error_pct |
-|---|---|---|---|---|---|---|
-| bench model, tt_1v80_25C | train_done, 629 word clocks, margin 8 mV | 13 / 15 | - | - | - | - |
-| bench model, ss_1v71_85C | train_done, 593 word clocks, margin 4 mV | 17 / 15 | - | - | - | - |
-| bench model, ff_1v89_0C | train_done, 558 word clocks, margin 12 mV | 15 / 15 | - | - | - | - |
-| bench lane12, tt_1v80_25C (its rows' one corner; 7 min 56 s, 469 CPU s) | train_done, 629 word clocks, margin 8 mV | 13 / 15 | 256 / 0 | 32.1 mV (47.1 / 35.2 / 32.1), 0.32 UI | 23.6 mV, 0.24 UI | 26.64 (over the 20 of `model_agreement_12db`) |
-
-Rows `train_12db` (every corner), `lane12_errors` and `lane12_bits` are met in these
-runs; `model_agreement_12db` is missed and stays in `signoff/pending`: the model is
-8.5 mV low on the 12 dB line, most of it in the outer levels
-(`notes/model-channel-12db.md`; the cause is not isolated). `make lane12` runs the
-bench outside signoff and draws the plot below, which is of the bench lane12 run above.
+Bench model trains on the 12 dB ladder too (`train_12db_done`, row `train_12db` at
+every corner, with the codes and fail cause beside it), and bench lane12 runs the
+whole transistor lane on it at the codes found there (`signoff sim
+signoff/lane.toml lane12 --corner tt_1v80_25C` in this tree, output stage extracted,
+capacitance only, the other blocks schematic): train_done in 750 word clocks, DCC
+13 / post 15, margin 16 mV; 256 bits, 0 errors; smallest eye 32.142 mV, 0.32 UI; the
+model on the same bits and codes 32.009 mV, model_error_pct 0.41 (row
+`model_agreement_12db`, at most 20; the earlier model was 26.64 % low there). Bench
+pulse (`make pulse-channel DCC=13 POST=15`, the single-symbol response of the
+transistor lane and of the model on the 12 dB ladder at tt) gives the main cursor
+42.84 mV on transistors, 41.43 mV on the earlier model and 44.42 mV on this one,
+the first post cursor 1.64 / 3.74 / 1.76 mV (`notes/model-transient-fits.md`). The
+eye plot below is of `benches/lane.py lane --channel 12db` at tt at those codes on
+this model (the same transistor eye, 32.14 mV). `make lane12` runs bench lane12
+outside signoff and redraws it.
 
 ![training across the channel family, tt](docs/training_channels_tt.png)
 ![far-end eye on the 12 dB ladder, tt](docs/eye_tt_1v80_25C_12db.png)
@@ -556,8 +565,10 @@ bench lane's own waves), and the channel's loss (`make channel`):
   the CI run; `notes/model-transient-fits.md`) bench lane gave 6.1 / 7.6 / 3.4 %
   (ff / tt / ss) on the nominal channel and 0.4 % on the 12 dB ladder at tt, where
   the tree before gave 26.6 %; its main cursor after the 12 dB line is still 3.7 %
-  above the transistors'. Its far end does not lock on small eyes, nor after a
-  search at large offsets on the 4 dB ladder (the training section above).
+  above the transistors', and it reads 15.4 % high on the 4 dB ladder at tt (DCC
+  13 / post 5, `benches/lane.py lane --channel 4db`; no row covers that channel).
+  Its far end, a model of a receiver and not a receiver's design, now locks on
+  every channel of the family at every corner (the training section above).
 - The supply mesh's drop is computed from the drawn geometry and the LEF's sheet
   resistances (`make ground-drop`), not simulated: the extraction holds no wire
   resistance, so no bench sees it.

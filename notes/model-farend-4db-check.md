@@ -39,3 +39,13 @@ None made here: the far end's model and the sequencer are not in this change. Wh
 would show it: the final check counted after the far end has taken its phase from a
 window at offset 0 (or the far end bootstrapping its phase from the largest mean
 |v| when a window's every eye is negative), then `make train-channels` again.
+
+## Since
+The far end that judges each window on its own (`notes/model-farend-small-eye.md`:
+each phase on its own decisions, nothing carried from the window before) and the
+final check 8 mV below the margin found (`notes/logic-train-check-guard.md`) came
+together with these fits in one tree. `make train-channels` there (2026-12-20,
+extracted output stage): the 4 dB ladder ends train_done at every corner (post 5 /
+6 / 5, search margin 64 / 64 / 60 mV at tt / ss / ff, 1014 / 974 / 912 word
+clocks), the 12 dB ladder too (post 15, 16 / 8 / 16 mV), every other open channel
+train_done and the closed one train_fail cause 2 (the README's training table).
