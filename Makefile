@@ -34,12 +34,12 @@ $(PY): requirements.txt
 	$(PY) -m pip install -q --disable-pip-version-check -r requirements.txt
 	touch $(PY)
 
-test: unit signoff   ## unit tests (generated files among them), then the layout and both `signoff run`s, whole (28 min 39 s on 8 cores in the last clean-clone run, 130 core-minutes)
+test: unit signoff   ## unit tests (generated files among them), then the layout and both `signoff run`s, whole (34 min 25 s on 8 cores in the last clean-clone run, 157 core-minutes)
 
 unit: $(PY)      ## unit tests of the measurements, the bench script and the channel (under a minute)
 	$(PY) -m pytest -q tests
 
-signoff: $(PY) layout  ## the layout, the pending list, then `signoff run` whole on signoff/txout.toml (DRC, LVS, bench rlm) and on signoff/lane.toml (about 80 min on 8 cores in the last run); fails if either fails
+signoff: $(PY) layout  ## the layout, the pending list, then `signoff run` whole on signoff/txout.toml (DRC, LVS, bench rlm) and on signoff/lane.toml (about 31 min on 8 cores in the last clean-clone run); fails if either fails
 	@echo "== signoff/pending: what is not met yet =="; cat signoff/pending
 	@rc=0; \
 	echo "== signoff run signoff/txout.toml"; signoff run signoff/txout.toml || rc=1; \

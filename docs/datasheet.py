@@ -253,12 +253,12 @@ PROSE_NOT_VERIFIED = """- The transistor runs are noiseless and short: 256 PRBS7
 - Benches levels and taps drive the output stage with bench streams and pulses
   timed at the typical corner's figures, at every corner.
 - The model does not model the serialisers' and retimers' delays beyond their
-  latency, noise, jitter or mismatch outside the clock path. On the 12 dB
-  ladder of the channel family it differs from the transistor lane by 26.6 % on
-  the eye (bench lane12 at the typical corner; the nominal channel: within
-  10.3 %), and its far end fails to lock on eyes of about 12 mV or less from a
-  closed state, which leaves training on that ladder at the slow corner 4 mV of
-  search margin (see the training table).
+  latency, noise, jitter or mismatch outside the clock path. Its agreement with
+  the transistor lane is judged on the nominal channel at every corner and on the
+  12 dB ladder at the typical corner (rows model_agreement and
+  model_agreement_12db above); on the 4 dB ladder, which no row judges, it read
+  15.4 % high in one run at the typical corner (benches/lane.py lane --channel
+  4db, DCC 13 / post 5, extracted output stage).
 - The logic's power comes from the flow's power report at the activity its
   script sets, not from a simulation of the gates."""
 

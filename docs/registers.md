@@ -403,17 +403,18 @@ in use (for cause 2 that is post code 15, the last one tried).
   model/params_tt.txt; `python3 benches/logic.py`): see its case lines; case 8 (a
   detector deciding wrong with probability 0.3 within 1 % of duty of its threshold,
   fixed seed, 200 trainings) prints `noisy_duty_trials` and `noisy_duty_successes`.
-  The run of this page's post search (bench logic, params_tt.txt, the RTL and
-  model of this tree): case 1 nominal train_done in 857 word clocks, DCC 13, post 13,
-  margin 36 mV (the bench's own far end: 36 mV at codes 13 to 15, so the chosen code
-  is the first of the largest, MARGIN its margin); case 14 a far end that never
-  gets the bus: cause 3 after 66 word clocks (the start, the request, `REQ_TIMEOUT`);
-  case 10 restart with `dcc_ovr` and request 5 outstanding: 1 late answer refused,
-  train_done at post 13, 36 mV; case 9 a far end that never locks: cause 4 after
-  353 word clocks (the post search alone); case 11 counts up to 6 mV worse, seeded:
-  train_done at post 14, 36 mV, check at 28 mV; case 12 the 12 dB channel: train_done
-  in 703 word clocks, post 15, margin 8 mV, check at 0 mV, far-end eye 23.8 mV;
-  case 4 closed channel: cause 2 after 615 word clocks.
+  The run of this page's post search (bench logic in the CI run of this tree,
+  params_tt.txt, the RTL and model of this tree): case 1 nominal train_done in 857
+  word clocks, DCC 13, post 11, margin 36 mV (the bench's own far end: 36 mV at
+  codes 11 to 15, so the chosen code is the first of the largest, MARGIN its
+  margin); case 14 a far end that never gets the bus: cause 3 after 66 word clocks
+  (the start, the request, `REQ_TIMEOUT`); case 10 restart with `dcc_ovr` and
+  request 5 outstanding: 1 late answer refused, train_done at post 11, 36 mV; case
+  9 a far end that never locks: cause 4 after 353 word clocks (the post search
+  alone); case 11 counts up to 6 mV worse, seeded: train_done at post 11, 36 mV;
+  case 12 the 12 dB channel: train_done in 747 word clocks, post 15, margin 16 mV,
+  check at 8 mV, far-end eye 33.1 mV; case 4 closed channel: cause 2 after 615
+  word clocks.
 
 ### Assertions
 `rtl/train_seq.sv` and `rtl/regs.sv` carry immediate assertions in clocked blocks
@@ -443,7 +444,7 @@ synthesis of `adsteer_tx` gives the same netlist with the assertion blocks as wi
 them cut out (`tests/test_rtl.py`, below).
 
   Case 6 (the checker on the bench's PRBS7 words): lock 1, CHK_ERR 0 clean and 1
-  after one flipped bit; 8 zero words: lock 0, CHK_ERR 450, lock 1 again on the
+  after one flipped bit; 8 zero words: lock 0, CHK_ERR 448 (the CI run), lock 1 again on the
   PRBS7 words after them. Case 15: DCC_OVR <- 40 and 32, POST_OVR <- 16 and CTRL <-
   0x0053 refused (REG_ERR 0x2, 0x2, 0x6, 0x7, pins and STATUS unchanged), 31, 15
   and 0x003D taken. Case 13: every a_* assertion of the RTL passed checks in the
