@@ -491,7 +491,7 @@ outside signoff and redraws it.
 
 ### Bit-error rate: an estimate from the model
 
-`make ber` (`benches/ber.py`, run in this tree after the CI run above) plays 100000 PRBS7 symbols through the model at each corner, at the codes
+`make ber` (`benches/ber.py`, run in the CI clone after the CI run above) plays 100000 PRBS7 symbols through the model at each corner, at the codes
 the logic found, and turns the far end's sample distributions into a bathtub
 with the noise and jitter below. It is an ESTIMATE: the transistor runs stay the
 256 bits simulated. Two inputs are assumptions, not simulations: 20 mV
@@ -500,16 +500,16 @@ symbols, so the ISI has 127 contexts.
 
 | estimate | tt_1v80_25C | ss_1v71_85C | ff_1v89_0C |
 |---|---|---|---|
-| noise at the far end, worst level (`.noise` of the extracted output stage, 1 MHz .. 100 GHz, first-order 4 GHz band) | 0.1729 mV rms | 0.1814 mV rms | 0.1664 mV rms |
+| noise at the far end, worst level (`.noise` of the extracted output stage, 1 MHz .. 100 GHz, first-order 4 GHz band) | 0.1804 mV rms | 0.1889 mV rms | 0.1699 mV rms |
 | duty error of the corrected phases (clock-path deck at the code found), as time | 1.04 ps | 1.10 ps | 2.10 ps |
 | pulse skew against the 250 ps grid | 2.94 ps | 4.64 ps | 1.94 ps |
 | supply: pulse-edge delay per mV x 20 mV | 12.17 ps | 17.46 ps | 8.47 ps |
 | deterministic jitter, dual-Dirac peak-to-peak (sum of the three) | 16.1 ps | 23.2 ps | 12.5 ps |
 | random jitter (assumed) | 1.0 ps rms | 1.0 ps rms | 1.0 ps rms |
-| eye width at BER 1e-12 | 0.344 UI | 0.286 UI | 0.374 UI |
-| the same with noise only, no jitter | 0.498 UI | 0.488 UI | 0.515 UI |
+| eye width at BER 1e-12 | 0.351 UI | 0.294 UI | 0.384 UI |
+| the same with noise only, no jitter | 0.479 UI | 0.457 UI | 0.506 UI |
 
-The log10 BER at the best phase comes out at -763 / -516 / -977: the Gaussian
+The log10 BER at the best phase comes out at -892 / -637 / -1260: the Gaussian
 tails this far out say only that these noise and jitter figures do not close
 the eye; the width at 1e-12 is the useful figure. At ss the corrected phases now
 sit at 49.78 % (they sat at 52.16 % with the earlier detector's bad fit, which
@@ -582,16 +582,22 @@ bench lane's own waves), and the channel's loss (`make channel`):
   estimate from the model with the noise of a `.noise` run and the jitter of the
   clock path's edges, and two assumptions (supply noise, random jitter); it is
   not a measured rate (`notes/ber.md`).
-- The model agrees with the transistors within 3.0 / 7.4 / 10.3 % (ff / tt / ss)
-  on the nominal channel in the CI run (16.2 % in bench dutylane at ss with 55 %
-  injected, not a row). With its fits made as the stage is used (this tree, after
-  the CI run; `notes/model-transient-fits.md`) bench lane gave 6.1 / 7.6 / 3.4 %
-  (ff / tt / ss) on the nominal channel and 0.4 % on the 12 dB ladder at tt, where
-  the tree before gave 26.6 %; its main cursor after the 12 dB line is still 3.7 %
-  above the transistors', and it reads 15.4 % high on the 4 dB ladder at tt (DCC
-  13 / post 5, `benches/lane.py lane --channel 4db`; no row covers that channel).
-  Its far end, a model of a receiver and not a receiver's design, now locks on
-  every channel of the family at every corner (the training section above).
+- The model agrees with the transistors within 6.1 / 7.6 / 3.4 % (ff / tt / ss)
+  on the nominal channel and 0.41 % on the 12 dB ladder at tt in the CI run
+  (12.8 and 14.2 % in bench dutylane at ss with 45 and 55 % injected, not a
+  row); its main cursor after the 12 dB
+  line is still 3.7 % above the transistors' (bench pulse), and it read 15.4 % high
+  on the 4 dB ladder at tt in one run (DCC 13 / post 5, `benches/lane.py lane
+  --channel 4db`; no row covers that channel). Its far end, a model of a receiver
+  and not a receiver's design, locks on every channel of the family at every
+  corner (the training section above).
+- The logic's timing margins at the slow corner are thin: +0.110 ns on the
+  word-to-load crossing, +0.230 ns on `tx_data` against `clk_load`'s falling
+  edge. The `tx_data` budgets start from the serialiser's input window at its pins
+  (`benches/blocks/ser4in_tb.sp`); the route and `ld` spread added to them is an
+  estimate, not an extraction of the lane's bus. The load domain's reset register
+  still takes the word domain's reset at the aligned edge: a race there would
+  misload one edge at reset release only (`notes/flow-spef-serialiser-edge.md`).
 - The supply mesh's drop is computed from the drawn geometry and the LEF's sheet
   resistances (`make ground-drop`), not simulated: the extraction holds no wire
   resistance, so no bench sees it.

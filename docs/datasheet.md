@@ -53,7 +53,7 @@ The logic `adsteer_tx` (`rtl/`):
 | `reg_wdata` | in | 16 | `clk_word` | write data |
 | `reg_we` | in | 1 | `clk_word` | write strobe: the write lands at the rising edge where it is high |
 | `reg_rdata` | out | 16 | comb. | read data of `reg_addr`, combinational (the one output that is not a flop) |
-| `tx_data` | out | 32 | `clk_load` | bus to the serialisers: `tx_data[s]` MSB drive, `tx_data[16+s]` LSB drive of symbol s |
+| `tx_data` | out | 32 | `clk_load` | bus to the serialisers: `tx_data[s]` MSB drive, `tx_data[16+s]` LSB drive of symbol s; launched on `clk_load`'s rising edge, loaded by the serialisers on the rising edge of `ld` = not `clk_load` |
 | `dcc_trim` | out | 5 | `clk_word` | DCC trim code (`t0..t4` of the lane), code 16 = no correction |
 | `post_therm` | out | 15 | `clk_word` | post-tap thermometer (`t0..t14`): `post_therm[i] = 1` for i < post code |
 | `dd_up` | in | 1 | async | duty detector output; two `clk_word` flops synchronise it |
@@ -65,17 +65,19 @@ The logic `adsteer_tx` (`rtl/`):
 | addr | name | access | reset | bits |
 |---|---|---|---|---|
 | 0x00 | CTRL | RW | 0x0011 | [0] `train_en` (training starts at reset release when 1), [1] `restart` (write 1: start training again; reads 0), [2] `dcc_ovr` (DCC_OVR on `dcc_trim`, skip the duty loop), [3] `post_ovr` (POST_OVR on `post_therm`, skip the post search), [4] `prbs_en` (line carries PRBS7; the sequencer forces PRBS7 while training), [5] `chk_en` (PRBS7 checker on the word input) |
-| 0x01 | STATUS | RO | 0x0000 | [0] train_done, [1] train_fail, [3:2] fail cause (0 none, 1 duty loop: end of range reached or its check failed, 2 no post-tap code opens the eye or the chosen code failed its check, 3 time-out), [4] duty loop done, [5] post search done, [11:8] state |
+| 0x01 | STATUS | RO | 0x0000 | [0] train_done, [1] train_fail, [4:2] fail cause (0 none, 1 duty loop: end of range reached or its check failed, 2 no post-tap code opens the eye or the chosen code failed its check, the far end locked, 3 time-out, 4 far end not locked: no answer of the post search came locked, or the check's answer did not), [5] duty loop done, [6] post search done, [11:8] state |
 | 0x02 | DCC_CODE | RO | 16 | [4:0] code in use (the value on `dcc_trim`) |
 | 0x03 | DCC_OVR | RW | 16 | [4:0] override code, and the duty loop's first code |
 | 0x04 | POST_CODE | RO | 0 | [3:0] code in use (the code decoded on `post_therm`) |
 | 0x05 | POST_OVR | RW | 0 | [3:0] override code |
-| 0x06 | FE_CMD | RO | 0x0000 | set by train_seq: [15] req, toggled for each new request, [7:0] slicer offset, 1 mV/LSB |
-| 0x07 | FE_STAT | RW | 0x0000 | written by the far end over the bus: [15] ack (= req of the request answered), [14:0] error count of that window (saturating) |
+| 0x06 | FE_CMD | RO | 0x0000 | set by train_seq: [15:12] request id, one more (mod 16) for each new request and never reset by a start, [7:0] slicer offset, 1 mV/LSB |
+| 0x07 | FE_STAT | RW | 0x0000 | written by the far end over the bus: [15:12] id of the request answered, [11] lock (1: the far end locked on the window it counted), [10:0] error count of that window (saturating at 2047; every symbol of the window when not locked) |
 | 0x08 | MARGIN | RO | 0 | [7:0] margin (mV) found at the chosen code |
 | 0x09 | TRAIN_CYCLES | RO | 0 | word clocks from reset release (or restart) to train_done/train_fail, saturating; definition below |
 | 0x0A | CHK_ERR | RO, write clears | 0 | errors of the PRBS7 checker on the word input, saturating |
 | 0x0B | ID | RO | 0xAD57 | identification |
+| 0x0C | REG_ERR | RO, write clears | 0x0000 | sticky, one bit a field: [0] a write to CTRL refused, [1] a write to DCC_OVR refused, [2] a write to POST_OVR refused; a write of any value clears all of them |
+| 0x0D | CHK_STAT | RO | 0x0000 | [0] `chk_lock`: the PRBS7 checker is locked (definition in PRBS7 above) |
 
 ## Operating conditions
 
@@ -99,38 +101,38 @@ verdict and the source of the figure:
 | `prbs_tt_bits` | at least 254 bits | 256 | - | - | met on the schematic | transistors, output stage extracted (C only), other blocks schematic |
 | `prbs_errors` | at most 0 bits | 0 | 0 | 0 | met on the schematic | transistors, output stage extracted (C only), other blocks schematic |
 | `prbs_bits` | at least 254 bits | 256 | 256 | 256 | met on the schematic | transistors, output stage extracted (C only), other blocks schematic |
-| `eye_height` | at least 30 mV | - | 69.42 | - | met on the schematic | transistors, output stage extracted (C only), other blocks schematic |
-| `eye_width` | at least 0.3 UI | - | 0.4 | - | met on the schematic | transistors, output stage extracted (C only), other blocks schematic |
-| `eye_height_stretch` (stretch) | at least 45 mV | - | 69.42 | - | met on the schematic (stretch) | transistors, output stage extracted (C only), other blocks schematic |
+| `eye_height` | at least 30 mV | - | 72.62 | - | met on the schematic | transistors, output stage extracted (C only), other blocks schematic |
+| `eye_width` | at least 0.3 UI | - | 0.36 | - | met on the schematic | transistors, output stage extracted (C only), other blocks schematic |
+| `eye_height_stretch` (stretch) | at least 45 mV | - | 72.62 | - | met on the schematic (stretch) | transistors, output stage extracted (C only), other blocks schematic |
 | `rlm` | at least 0.92 | 0.9812 | 0.9778 | 0.9835 | met on the schematic | transistors, output stage extracted (C only), other blocks schematic |
 | `rlm_mismatch` | at least 0.92 | 0.9801 .. 0.9846 (5 values) | - | - | met on the schematic | transistors, output stage extracted (C only), other blocks schematic |
 | `deemph_range` | at least 5 dB | 6.051 | 6.152 | 5.808 | met on the schematic | transistors, output stage extracted (C only), other blocks schematic |
 | `deemph_steps` | at least 12 steps | 15 | 15 | 15 | met on the schematic | transistors, output stage extracted (C only), other blocks schematic |
 | `duty` | at least 48 and at most 52 % | 49.51 .. 50.23 (2 values) | 49.68 .. 49.84 (2 values) | 49.67 .. 49.71 (2 values) | met on the schematic | transistors, the clock path (schematic; no drawn block in its deck) |
 | `duty_mismatch` | at least 48 and at most 52 % | 48.05 .. 50.83 (10 values) | - | - | met on the schematic | transistors, the clock path (schematic; no drawn block in its deck) |
-| `energy` | at most 24 pJ/bit | 4.672 | - | - | met on the schematic | transistors, output stage extracted (C only), other blocks schematic |
-| `energy_stretch` (stretch) | at most 12 pJ/bit | 4.672 | - | - | met on the schematic (stretch) | transistors, output stage extracted (C only), other blocks schematic |
-| `train_cycles` | at most 4000 cycles | 723 | 659 | 610 | met on the schematic | model, its block simulations (output stage extracted (C only), other blocks schematic) |
+| `energy` | at most 24 pJ/bit | 4.612 | - | - | met on the schematic | transistors, output stage extracted (C only), other blocks schematic |
+| `energy_stretch` (stretch) | at most 12 pJ/bit | 4.612 | - | - | met on the schematic (stretch) | transistors, output stage extracted (C only), other blocks schematic |
+| `train_cycles` | at most 4000 cycles | 860 | 820 | 780 | met on the schematic | model, its block simulations (output stage extracted (C only), other blocks schematic) |
 | `closed_channel` | at least 1 | 1 | 1 | 1 | met on the schematic | model, its block simulations (output stage extracted (C only), other blocks schematic) |
-| `model_agreement` | at most 20 % | 7.36 | 10.3 | 3.04 | met on the schematic | model against transistors (output stage extracted (C only), other blocks schematic) |
+| `model_agreement` | at most 20 % | 7.62 | 3.37 | 6.1 | met on the schematic | model against transistors (output stage extracted (C only), other blocks schematic) |
 | `logic_failures` | at most 0 | 0 | - | - | met | the RTL on the typical-corner model |
-| `logic_cases` | at least 2 | 8 | - | - | met | the RTL on the typical-corner model |
+| `logic_cases` | at least 2 | 17 | - | - | met | the RTL on the typical-corner model |
 | `reset_unknowns` | at most 0 bits | 0 | - | - | met | the RTL on the typical-corner model |
 | `route_violations` | at most 0 | 0 | - | - | met | the logic through the stock OpenROAD flow (sky130hd), timed at its slow and fast Liberty corners |
-| `setup_slack_slow` | at least 0 ns | 1.089 | - | - | met | the logic through the stock OpenROAD flow (sky130hd), timed at its slow and fast Liberty corners |
-| `hold_slack_slow` | at least 0 ns | 0.1764 | - | - | met | the logic through the stock OpenROAD flow (sky130hd), timed at its slow and fast Liberty corners |
-| `setup_slack_fast` | at least 0 ns | 2.618 | - | - | met | the logic through the stock OpenROAD flow (sky130hd), timed at its slow and fast Liberty corners |
-| `hold_slack_fast` | at least 0 ns | 0.1103 | - | - | met | the logic through the stock OpenROAD flow (sky130hd), timed at its slow and fast Liberty corners |
+| `setup_slack_slow` | at least 0 ns | 0.1097 | - | - | met | the logic through the stock OpenROAD flow (sky130hd), timed at its slow and fast Liberty corners |
+| `hold_slack_slow` | at least 0 ns | 0.2321 | - | - | met | the logic through the stock OpenROAD flow (sky130hd), timed at its slow and fast Liberty corners |
+| `setup_slack_fast` | at least 0 ns | 1.094 | - | - | met | the logic through the stock OpenROAD flow (sky130hd), timed at its slow and fast Liberty corners |
+| `hold_slack_fast` | at least 0 ns | 0.0931 | - | - | met | the logic through the stock OpenROAD flow (sky130hd), timed at its slow and fast Liberty corners |
 | `flow_derate` | at least 5 % | 5 | - | - | met | the logic through the stock OpenROAD flow (sky130hd), timed at its slow and fast Liberty corners |
 | `duty_nominal` | at least 48 and at most 52 % | 49.79 | 49.78 | 49.58 | met on the schematic | transistors, the clock path (schematic; no drawn block in its deck) |
 | `duty_lane_errors` | at most 0 bits | - | 0 .. 0 (2 values) | - | met on the schematic | transistors, output stage extracted (C only), other blocks schematic |
 | `duty_lane_bits` | at least 254 bits | - | 256 .. 256 (2 values) | - | met on the schematic | transistors, output stage extracted (C only), other blocks schematic |
-| `slot_skew` | at most 6 ps | 0.15 | 0.74 | 0.31 | met on the schematic | transistors, output stage extracted (C only), other blocks schematic |
-| `train_12db` | at least 1 | - | - | - | not measured | - |
-| `lane12_errors` | at most 0 bits | - | - | - | not measured | - |
-| `lane12_bits` | at least 254 bits | - | - | - | not measured | - |
-| `model_agreement_12db` | at most 20 % | - | - | - | not measured | - |
-| `flow_unannotated` | at most 0 | - | - | - | not measured | - |
+| `slot_skew` | at most 6 ps | 0.13 | 0.73 | 0.3 | met on the schematic | transistors, output stage extracted (C only), other blocks schematic |
+| `train_12db` | at least 1 | 1 | 1 | 1 | met on the schematic | model, its block simulations (output stage extracted (C only), other blocks schematic) |
+| `lane12_errors` | at most 0 bits | 0 | - | - | met on the schematic | transistors, output stage extracted (C only), other blocks schematic |
+| `lane12_bits` | at least 254 bits | 256 | - | - | met on the schematic | transistors, output stage extracted (C only), other blocks schematic |
+| `model_agreement_12db` | at most 20 % | 0.41 | - | - | met on the schematic | transistors, output stage extracted (C only), other blocks schematic |
+| `flow_unannotated` | at most 0 | 0 | - | - | met | the logic through the stock OpenROAD flow (sky130hd), timed at its slow and fast Liberty corners |
 | `return_loss` | at least 10 dB | - | - | - | not measured | - |
 | `nrz_errors` | at most 0 bits | - | - | - | not measured | - |
 | `nrz_bits` | at least 254 bits | - | - | - | not measured | - |
@@ -164,33 +166,33 @@ found on the model; 256 bits a corner, noiseless: no error rate.
 | bench lane | tt_1v80_25C | ss_1v71_85C | ff_1v89_0C |
 |---|---|---|---|
 | PRBS7 bits / errors | 256 / 0 | 256 / 0 | 256 / 0 |
-| codes found on the model: DCC / post | 13 / 13 | 17 / 14 | 15 / 12 |
-| training, word clocks | 723 | 659 | 610 |
-| smallest eye height / width | 70.0 mV / 0.44 UI | 69.4 mV / 0.40 UI | 69.5 mV / 0.44 UI |
-| model eye on the same bits, error | 75.1 mV, 7.36 % | 76.6 mV, 10.30 % | 71.7 mV, 3.04 % |
-| energy, lane supply and reference | 4.67 pJ/bit | 4.07 pJ/bit | 5.34 pJ/bit |
-| far-end termination supply's share (estimate) | 1.50 pJ/bit | 1.56 pJ/bit | 1.46 pJ/bit |
-| retimer setup / hold | 82.4 / 139.8 ps | 66.5 / 129.7 ps | 82.5 / 146.1 ps |
+| codes found on the model: DCC / post | 13 / 11 | 17 / 12 | 15 / 11 |
+| training, word clocks | 860 | 820 | 780 |
+| smallest eye height / width | 71.1 mV / 0.40 UI | 72.6 mV / 0.36 UI | 69.6 mV / 0.42 UI |
+| model eye on the same bits, error | 76.5 mV, 7.62 % | 75.1 mV, 3.37 % | 73.9 mV, 6.10 % |
+| energy, lane supply and reference | 4.61 pJ/bit | 4.02 pJ/bit | 5.31 pJ/bit |
+| far-end termination supply's share (estimate) | 1.46 pJ/bit | 1.51 pJ/bit | 1.44 pJ/bit |
+| retimer setup / hold | 82.4 / 139.8 ps | 62.0 / 129.7 ps | 82.5 / 146.1 ps |
 | main-mux setup / post-mux hold | 250.9 / 164.6 ps | 264.1 / 145.2 ps | 244.2 / 179.7 ps |
 
 ## Energy
 
-Lane supply and reference current 4.67 pJ/bit at tt (the row); the far-end
-termination supply's share 1.50 pJ/bit more (an estimate); the logic
-0.88 pJ/bit (7.06 mW at 8 Gb/s, bench flow): 5.55 pJ/bit
-with the logic, 7.06 pJ/bit with both.
+Lane supply and reference current 4.61 pJ/bit at tt (the row); the far-end
+termination supply's share 1.46 pJ/bit more (an estimate); the logic
+1.22 pJ/bit (9.72 mW at 8 Gb/s, bench flow): 5.83 pJ/bit
+with the logic, 7.28 pJ/bit with both.
 
 ## The logic's flow (bench flow, sky130hd, stock OpenROAD flow)
 
 | figure (bench flow) | value |
 |---|---|
 | route DRC violations and unrouted nets | 0 |
-| setup slack, slow corner | +1.089 ns |
-| hold slack, slow corner | +0.176 ns |
-| setup slack, fast corner | +2.618 ns |
-| hold slack, fast corner | +0.110 ns |
+| setup slack, slow corner | +0.110 ns |
+| hold slack, slow corner | +0.232 ns |
+| setup slack, fast corner | +1.094 ns |
+| hold slack, fast corner | +0.093 ns |
 | on-chip-variation derate applied (read back) | 5.00 % |
-| logic power (flow's power report, typical) | 7.06 mW |
+| logic power (flow's power report, typical) | 9.72 mW |
 
 ## Training across a family of channels (model)
 
@@ -200,21 +202,21 @@ corner on the extracted output stage, on the project's own ladders
 
 | channel | loss at 2 GHz, line / with pads (dB) | corner | training ends | word clocks | DCC | post | search margin (mV) | model eye at the code, PRBS7 (mV, errors / bits) | peak-distortion eye (mV) |
 |---|---|---|---|---|---|---|---|---|---|
-| 4db | 4.00 / 4.04 | tt_1v80_25C | train_done | 746 | 13 | 6 | 56 | 116.2, 0 / 1016 | 98.1 |
-| 4db | 4.00 / 4.04 | ss_1v71_85C | train_done | 721 | 17 | 7 | 60 | 120.7, 0 / 1016 | 105.7 |
-| 4db | 4.00 / 4.04 | ff_1v89_0C | train_done | 666 | 15 | 6 | 56 | 113.6, 0 / 1016 | 93.2 |
-| nominal | 8.00 / 8.03 | tt_1v80_25C | train_done | 723 | 13 | 13 | 36 | 75.1, 0 / 1016 | 41.8 |
-| nominal | 8.00 / 8.03 | ss_1v71_85C | train_done | 659 | 17 | 14 | 36 | 76.6, 0 / 1016 | 46.9 |
-| nominal | 8.00 / 8.03 | ff_1v89_0C | train_done | 610 | 15 | 12 | 36 | 71.7, 0 / 1016 | 36.8 |
-| 12db | 12.00 / 12.03 | tt_1v80_25C | train_done | 629 | 13 | 15 | 8 | 23.6, 0 / 1016 | -37.3 |
-| 12db | 12.00 / 12.03 | ss_1v71_85C | train_done | 593 | 17 | 15 | 4 | 11.6, 0 / 1016 | -52.8 |
-| 12db | 12.00 / 12.03 | ff_1v89_0C | train_done | 558 | 15 | 15 | 12 | 28.5, 0 / 1016 | -30.9 |
-| step60 | 8.11 / 8.11 | tt_1v80_25C | train_done | 705 | 13 | 14 | 36 | 76.9, 0 / 1016 | 44.1 |
-| step60 | 8.11 / 8.11 | ss_1v71_85C | train_done | 667 | 17 | 14 | 36 | 76.8, 0 / 1016 | 44.3 |
-| step60 | 8.11 / 8.11 | ff_1v89_0C | train_done | 642 | 15 | 13 | 36 | 72.0, 0 / 1016 | 37.1 |
-| closed | 20.00 / 20.03 | tt_1v80_25C | train_fail, cause 2 (no post code opens the eye) | 645 | 13 | 15 | 0 | - | - |
-| closed | 20.00 / 20.03 | ss_1v71_85C | train_fail, cause 2 (no post code opens the eye) | 595 | 17 | 15 | 0 | - | - |
-| closed | 20.00 / 20.03 | ff_1v89_0C | train_fail, cause 2 (no post code opens the eye) | 557 | 15 | 15 | 0 | - | - |
+| 4db | 4.00 / 4.04 | tt_1v80_25C | train_done | 1014 | 13 | 5 | 64 | 129.6, 0 / 1016 | 107.7 |
+| 4db | 4.00 / 4.04 | ss_1v71_85C | train_done | 974 | 17 | 6 | 64 | 132.8, 0 / 1016 | 113.4 |
+| 4db | 4.00 / 4.04 | ff_1v89_0C | train_done | 912 | 15 | 5 | 60 | 122.5, 0 / 1016 | 102.5 |
+| nominal | 8.00 / 8.03 | tt_1v80_25C | train_done | 860 | 13 | 11 | 36 | 76.8, 0 / 1016 | 41.2 |
+| nominal | 8.00 / 8.03 | ss_1v71_85C | train_done | 820 | 17 | 12 | 36 | 75.0, 0 / 1016 | 44.3 |
+| nominal | 8.00 / 8.03 | ff_1v89_0C | train_done | 780 | 15 | 11 | 36 | 74.2, 0 / 1016 | 39.7 |
+| 12db | 12.00 / 12.03 | tt_1v80_25C | train_done | 750 | 13 | 15 | 16 | 31.9, 0 / 1016 | -18.8 |
+| 12db | 12.00 / 12.03 | ss_1v71_85C | train_done | 666 | 17 | 15 | 8 | 18.9, 0 / 1016 | -34.0 |
+| 12db | 12.00 / 12.03 | ff_1v89_0C | train_done | 670 | 15 | 15 | 16 | 31.8, 0 / 1016 | -18.7 |
+| step60 | 8.11 / 8.11 | tt_1v80_25C | train_done | 860 | 13 | 11 | 36 | 76.2, 0 / 1016 | 40.2 |
+| step60 | 8.11 / 8.11 | ss_1v71_85C | train_done | 842 | 17 | 13 | 40 | 79.9, 0 / 1016 | 49.9 |
+| step60 | 8.11 / 8.11 | ff_1v89_0C | train_done | 758 | 15 | 10 | 32 | 67.8, 0 / 1016 | 26.9 |
+| closed | 20.00 / 20.03 | tt_1v80_25C | train_fail, cause 2 (no post code opens the eye) | 618 | 13 | 15 | 0 | - | - |
+| closed | 20.00 / 20.03 | ss_1v71_85C | train_fail, cause 2 (no post code opens the eye) | 578 | 17 | 15 | 0 | - | - |
+| closed | 20.00 / 20.03 | ff_1v89_0C | train_fail, cause 2 (no post code opens the eye) | 538 | 15 | 15 | 0 | - | - |
 
 Training on the real-number model (benches/train_channels.py); output stage: extracted build/extracted/txout.spice; 1513 MOSFET fingers merged into 244 instances (benches/mergefingers.py). Search margin: the MARGIN register, the slicer offset the post search reached with 0 errors at the chosen code. Model eye: PRBS7 played through the model at the codes found, 508 symbols compared (noiseless: no error rate). Codes on a failed training are those the logic left (post 15, the last tried).
 
@@ -228,15 +230,15 @@ figures assumed (marked). An estimate, not a measured rate.
 
 | ESTIMATE (`make ber`) | tt_1v80_25C | ss_1v71_85C | ff_1v89_0C |
 |---|---|---|---|
-| sigma_n at the far end, worst level (.noise of the output stage) | 0.1729 mV rms | 0.1814 mV rms | 0.1664 mV rms |
+| sigma_n at the far end, worst level (.noise of the output stage) | 0.1804 mV rms | 0.1889 mV rms | 0.1699 mV rms |
 | duty error of the corrected phases, as time | 1.04 ps | 1.10 ps | 2.10 ps |
 | pulse skew | 2.94 ps | 4.64 ps | 1.94 ps |
 | supply: delay per mV x 20 mV peak-to-peak (assumed) | 12.17 ps | 17.46 ps | 8.47 ps |
 | deterministic jitter, dual-Dirac peak-to-peak | 16.15 ps | 23.20 ps | 12.51 ps |
 | random jitter (assumed) | 1.00 ps rms | 1.00 ps rms | 1.00 ps rms |
 | model symbols in the statistics | 100000 | 100000 | 100000 |
-| log10 BER estimate at the best phase | -762.5 | -515.8 | -977.1 |
-| eye width at BER 1e-12 (estimate) | 0.344 UI | 0.286 UI | 0.374 UI |
+| log10 BER estimate at the best phase | -892.4 | -637.1 | -1260.4 |
+| eye width at BER 1e-12 (estimate) | 0.351 UI | 0.294 UI | 0.384 UI |
 
 ## Plots
 
@@ -266,10 +268,11 @@ figures assumed (marked). An estimate, not a measured rate.
 - Benches levels and taps drive the output stage with bench streams and pulses
   timed at the typical corner's figures, at every corner.
 - The model does not model the serialisers' and retimers' delays beyond their
-  latency, noise, jitter or mismatch outside the clock path. On the 12 dB
-  ladder of the channel family it differs from the transistor lane by 35 % on
-  the eye (the nominal channel: within 5 %), and its far end fails to lock on
-  eyes of about 12 mV or less, which ends training on that ladder at the slow
-  corner in train_fail (see the training table).
+  latency, noise, jitter or mismatch outside the clock path. Its agreement with
+  the transistor lane is judged on the nominal channel at every corner and on the
+  12 dB ladder at the typical corner (rows model_agreement and
+  model_agreement_12db above); on the 4 dB ladder, which no row judges, it read
+  15.4 % high in one run at the typical corner (benches/lane.py lane --channel
+  4db, DCC 13 / post 5, extracted output stage).
 - The logic's power comes from the flow's power report at the activity its
   script sets, not from a simulation of the gates.
