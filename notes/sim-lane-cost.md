@@ -436,3 +436,19 @@ corner, one step-response deck (about 1 s) and one model run (about 3.5 s of
 wall at ff, from the run's file times); bench model took 2 min 49 s / 2 min 23 s /
 1 min 56 s of wall at tt / ss / ff under `signoff sim`, run one after another.
 The CI run above has neither; a new clean-clone measurement was not made.
+
+## The clean-clone CI run with the 12 dB rows, the far end's windows and the transient fits
+
+`.ci/run` on a clean clone of the tree with bench lane12, bench model's and bench
+logic's 12 dB training, the far end's 508-symbol windows, the model's transient
+fits and the logic timed on its wires (the same command as above: `env -i` PATH,
+PDK_ROOT, an empty HOME, LANG; `/usr/bin/time -v`; nothing else running on this
+8-core machine): exit 0, 34 min 25 s of wall time, 9145 s user and 257 s system
+CPU, **157 core-minutes** (130 before), largest resident set 2.16 GB. From the
+runs' own lines: each whole-lane deck 453 .. 488 CPU s (lane, lane12), 460 .. 469 s
+(dutylane); bench flow 475 CPU s of flow and judge (2518 cells, 2595 signal nets;
+about 300 s on the tree before); bench logic three model runs and one channel
+deck. The 27 core-minutes more are lane12's whole lane (about 8), the model's
+transient fits in every bench that characterises the model (about 40 s a corner a
+bench), the larger flow and the longer trainings. On a 2-core machine the same
+work is about 79 min if both cores stay busy, under CI's 120.
