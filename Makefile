@@ -72,7 +72,7 @@ ground-drop: $(PY) layout ## the layout, then the worst source offset of its sup
 	$(PY) layout/ground_drop.py --lef $(TLEF)__max.tlef --limit 3
 	$(PY) layout/ground_drop.py --lef $(TLEF)__nom.tlef --tie first
 
-lane: $(PY) $(XDEP)      ## at CORNER (default typical): block simulations, training on the model, the whole transistor lane at the codes found, its far-end eye PNG (about 17 min)
+lane: $(PY) $(XDEP)      ## at CORNER (default typical): block simulations, training on the model, the whole transistor lane at the codes found, its far-end eye PNG (about 11 min)
 	$(PY) benches/lane.py lane --corner $(CORNER) $(XTX) --plot docs/eye_$(CORNER).png
 
 lane-dcc: $(PY) $(XDEP)  ## the whole transistor lane at CORNER with fixed codes DCC (default 16) and POST (default 12), no training (about 15 min)
@@ -147,7 +147,7 @@ lane-channel: $(PY) $(XDEP) ## the whole transistor lane at CORNER on family cha
 	  --dir build/lane-channel/$(CORNER)_$(CHANNEL)$(if $(EXTRACTED),_extracted) \
 	  --plot docs/eye_$(CORNER)_$(CHANNEL).png
 
-lane12: $(PY) $(XDEP)    ## bench lane12 at CORNER outside signoff: block simulations, training on the model on the 12 dB channel, the whole transistor lane on it at the codes found, its far-end eye PNG (about 17 min, one core); build/lane12/CORNER
+lane12: $(PY) $(XDEP)    ## bench lane12 at CORNER outside signoff: block simulations, training on the model on the 12 dB channel, the whole transistor lane on it at the codes found, its far-end eye PNG (about 8 to 11 min, one core); build/lane12/CORNER
 	$(PY) benches/lane.py lane12 --corner $(CORNER) $(XTX) --plot docs/eye_$(CORNER)_12db.png
 
 .PHONY: pulse-channel

@@ -634,7 +634,7 @@ On a fresh machine with the kit and tools of this workplace (`$PDK_ROOT`
 holding sky130A; ngspice, Magic, Icarus, Verilator, Yosys and the sign-off
 command `signoff` on PATH):
 
-    make lane    # draws and extracts the output stage, then the whole lane at the typical corner: block simulations, the logic trains on the model, the transistor lane at the codes found, PRBS7 to the far end, its eye PNG (about 21 min: bench lane's wall time at tt in the CI run)
+    make lane    # draws and extracts the output stage, then the whole lane at the typical corner: block simulations, the logic trains on the model, the transistor lane at the codes found, PRBS7 to the far end, its eye PNG (about 11 min: bench lane's wall time at tt in the CI run, 10 min 27 s)
     make test    # the unit tests, then the layout and `signoff run` whole on signoff/txout.toml and on signoff/lane.toml (the last clean-clone run took 34 min 25 s on 8 cores, 157 core-minutes)
 
 Each sets up its own Python environment (`build/venv`, from `requirements.txt`)
