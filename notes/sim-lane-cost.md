@@ -452,3 +452,9 @@ deck. The 27 core-minutes more are lane12's whole lane (about 8), the model's
 transient fits in every bench that characterises the model (about 40 s a corner a
 bench), the larger flow and the longer trainings. On a 2-core machine the same
 work is about 79 min if both cores stay busy, under CI's 120.
+A second clean-clone run, of the tree after it (6b2f19b: only docs, notes, help
+text, the datasheet generator's text and the regenerated datasheet and plots
+changed), alone, the same command: exit 0, 33 min 25 s of wall time, 8716 s user
+and 257 s system CPU, 150 core-minutes; every row's and every fault's status and
+text in `signoff/lane.toml`'s report the same as the first run's; txout SIGNOFF
+PASS. The README gives the first run's 157 core-minutes, the larger of the two.
