@@ -71,9 +71,10 @@ ROOT = os.path.dirname(HERE)
 sys.path.insert(0, HERE)
 
 import corners  # noqa: E402
+import mergefingers  # noqa: E402
 import spicerun  # noqa: E402
 from spicerun import run, SpiceError  # noqa: E402
-from lanemeas import spicedata  # noqa: E402
+from lanemeas import spicedata, timing  # noqa: E402
 
 # ---- bench parameters ----------------------------------------------------------
 T1G = 1e-9            # s, period of the 1 GHz phases
@@ -100,8 +101,10 @@ CW_CWK = 8e-15        # buffered word clock
 CW_BIAS = 15e-15      # dcc bias lines vbnd, vbpd
 # Measurement plan
 T_SETTLE = 3e-9       # s, the bias lines and edges have settled by then (see check())
-N_PERIODS = 8         # whole periods check() measures a phase (10 before: the duties of the
-                      # same waves over 8 periods differ by 0.02 % at most, tt and ss)
+N_PERIODS = 10        # whole periods check() measures a phase and the pulses' handovers (the
+                      # duty and slot figures are defined over at least 10 periods after
+                      # settling; 8 were used for a while: the duties of the same waves
+                      # over 8 periods differed by 0.02 % at most, tt and ss)
 CHAR_PERIODS = 4      # whole periods each code run of characterise() measures (the duties
                       # of the code runs of every baseline bench duty folder over 4 periods
                       # differ from those over 8 by 0.014 % at most: notes/sim-lane-cost.md)
@@ -158,7 +161,8 @@ FORCED_OP_SINGULAR = (r"singular matrix", )
 TRAN_START = "Initial Transient Solution"
 # The vectors every run keeps and writes
 PROBES = ("v(k0)", "v(k90)", "v(k180)", "v(k270)", "v(xdd.vp)", "v(xdd.vn)", "v(dd_up)",
-          "v(clkw)", "i(vck)")
+          "v(clkw)", "i(vck)", "v(p0)", "v(p1)", "v(p2)", "v(p3)")
+PULSES = ("p0", "p1", "p2", "p3")
 # The sources that set the detector run's start: name -> filter node
 FORCED_NODES = {"Ifp": "xdd.vp", "Ifn": "xdd.vn"}
 # The analysis settings of every run (the deck's .control block, or a session's first commands)
@@ -199,6 +203,79 @@ def _clock(name, node, vdd, t_cross, period, duty_pct, start_high=False):
     t0 = t_cross - EDGE / 2
     return (f"V{name} {name}_s 0 pulse(0 {vdd} {t0:.6e} {EDGE:.3e} {EDGE:.3e} "
             f"{hi - EDGE:.6e} {period:.6e})\nR{name} {name}_s {node} {RSRC}\n")
+
+
+def pulse_line_caps(netlist):
+    """The drawn pulse lines' wire capacitance, from the capacitance-only
+    extraction of txout that the netlist file holds (the capacitors of its
+    '.subckt txout' with a pulse net p0..p3 on one terminal): {pulse: {other
+    terminal: farads}}, the other terminal being vss, vdd, another pulse net, or
+    'other' for the output stage's remaining nets (the mux data pins, tails,
+    sources and outputs, vbm: held or moving by a CML swing only, so the deck takes
+    them to ground, as the pulse generator's block bench does). None when the
+    netlist holds no txout or a txout with no capacitor on a pulse net (the
+    schematic, whose wire loads are left out for LVS); ValueError on a capacitor
+    line that cannot be read."""
+    if not isinstance(netlist, str) or not os.path.isfile(netlist):
+        return None
+    caps, inside = {}, False
+    with open(netlist) as f:
+        for line in f:
+            w = line.split()
+            if not w:
+                continue
+            key = w[0].lower()
+            if key == ".subckt":
+                inside = len(w) > 1 and w[1] == "txout"
+                continue
+            if key == ".ends":
+                inside = False
+                continue
+            if not inside or key[0] != "c":
+                continue
+            if len(w) < 4:
+                raise ValueError(f"txout's extraction: capacitor line not read: {line.strip()}")
+            a, b = w[1], w[2]
+            try:
+                c_f = mergefingers.number(w[3])
+            except ValueError:
+                raise ValueError(f"txout's extraction: capacitor value not read: "
+                                 f"{line.strip()}") from None
+            for x, y in ((a, b), (b, a)):
+                if x in PULSES:
+                    other = y if y in PULSES + ("vss", "vdd") else "other"
+                    caps.setdefault(x, {}).setdefault(other, 0.0)
+                    caps[x][other] += c_f
+    if not caps:
+        return None
+    if set(caps) != set(PULSES):
+        raise ValueError("txout's extraction has wire capacitance on "
+                         + ", ".join(sorted(caps)) + " only, not on every pulse line")
+    return caps
+
+
+def pulse_line_text(caps):
+    """Deck lines of the drawn pulse lines' capacitance (pulse_line_caps()): each
+    line's capacitance to vss, to vdd and to the other nets of the output stage
+    (taken to ground), and between two pulse lines once; a comment alone when caps
+    is None."""
+    if caps is None:
+        return ("* the drawn pulse lines: not loaded (the netlist holds no extraction of\n"
+                "* txout); check() then gives no slot or overlap figures\n")
+    s = ["* the drawn pulse lines inside the output stage: their wire capacitance in the\n"
+         "* extraction of txout that the netlist holds (to vss, to vdd, to the stage's\n"
+         "* other nets taken to ground, and between pulse lines)\n"]
+    for k in PULSES:
+        gnd = caps[k].get("vss", 0.0) + caps[k].get("other", 0.0)
+        s.append(f"cx_{k}_g {k} 0 {gnd:.5e}\n")
+        if caps[k].get("vdd", 0.0) > 0:
+            s.append(f"cx_{k}_d {k} vdd {caps[k]['vdd']:.5e}\n")
+    for i, a in enumerate(PULSES):
+        for b in PULSES[i + 1:]:
+            c_ab = caps[a].get(b, 0.0)
+            if c_ab > 0:
+                s.append(f"cx_{a}_{b} {a} {b} {c_ab:.5e}\n")
+    return "".join(s)
 
 
 def deck(header, netlist, vdd, duty_in_pct, code, tstop, ic=None, probes=None,
@@ -296,6 +373,7 @@ Xgp gup dd_up vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58
         s.append(f"cw_{ph} {ph} 0 {CW_K:.3e}\n")
     for k in range(4):
         s.append(f"cw_p{k} p{k} 0 {CW_P:.3e}\n")
+    s.append(pulse_line_text(pulse_line_caps(netlist)))
     s.append(f"cw_cwk cwk 0 {CW_CWK:.3e}\ncw_vbnd vbnd 0 {CW_BIAS:.3e}\n"
              f"cw_vbpd vbpd 0 {CW_BIAS:.3e}\n")
     for n in ("vbn", "vbc", "vbm"):
@@ -932,19 +1010,45 @@ def _code_figures(w, vdd, t2, n_periods=N_PERIODS):
 def check(header, netlist, vdd, duty_in_pct, code, workdir):
     """Run the deck at one code; return {'duty_pct': [k0, k90, k180, k270],
     'worst_pct': the one farthest from 50 %, 'drift_pct': the largest change of a
-    phase's duty between the two halves of the window, 'power_mw'}.
+    phase's duty between the two halves of the window, 'power_mw', and, when the
+    pulses carry the drawn pulse lines (pulse_line_caps() found txout's extraction
+    in the netlist), 'slot_widths_ps' and 'slot_skew_ps' (lanemeas.timing.slot_skew())
+    and 'overlaps_ps' (pulse_overlaps(), k -> k+1) of the pulse generator's
+    outputs p0..p3; 'pulse_lines' says whether they were loaded so}.
 
     Each duty is high time over period at vdd/2 at the pulse generator's inputs
     (k0..k270), over N_PERIODS whole periods after T_SETTLE (3 ns: the dcc bias
-    lines have settled by then; drift_pct shows it). Raises MeasureError when the
-    halves differ by more than MAX_DRIFT_PCT (not settled)."""
-    res = _run_code(header, netlist, vdd, duty_in_pct, code, workdir)
+    lines have settled by then; drift_pct shows it); the handovers are averaged
+    over the same window. Raises MeasureError when the halves differ by more than
+    MAX_DRIFT_PCT (not settled) or the pulses cannot be measured."""
+    w = _simulate(header, netlist, vdd, duty_in_pct, code, _tstop_codes(), workdir)
+    res = _code_figures(w, vdd, w["time"][-1])
     if res["drift_pct"] > MAX_DRIFT_PCT:
         raise MeasureError(f"duty still moving at code {code}: {res['drift_pct']:.3f} % "
                            "between the two halves of the window")
     res["worst_pct"] = worst(res["duty_pct"])
     res["code"] = code
+    res["pulse_lines"] = pulse_line_caps(netlist) is not None
+    if res["pulse_lines"]:
+        res.update(pulse_figures(w, vdd, T_SETTLE, w["time"][-1]))
     return res
+
+
+def pulse_figures(w, vdd, t1, t2):
+    """Slot widths, slot skew and overlaps of the pulses p0..p3 of wave w over
+    [t1, t2] (lanemeas.timing): {'slot_widths_ps', 'slot_skew_ps', 'overlaps_ps'}.
+    Raises MeasureError on a pulse that is missing or cannot be measured."""
+    miss = [f"v({k})" for k in PULSES if f"v({k})" not in w]
+    if miss:
+        raise MeasureError("the wave holds no " + ", ".join(miss))
+    t = w["time"]
+    p = [w[f"v({k})"] for k in PULSES]
+    try:
+        skew, widths = timing.slot_skew(t, *p, vdd, t1, t2, T1G)
+        ov = timing.pulse_overlaps(t, *p, vdd, t1, t2, T1G)
+    except timing.TimingError as e:
+        raise MeasureError(f"the pulses: {e}") from e
+    return {"slot_widths_ps": widths, "slot_skew_ps": skew, "overlaps_ps": ov}
 
 
 def worst(duties):
@@ -1238,8 +1342,10 @@ def search_code(char):
 
 
 # ---- command line -------------------------------------------------------------------
-def _setup(corner, work, seed=None):
-    """Header and cells outside signoff; seed: the kit's mismatch on, drawn from it."""
+def _setup(corner, work, seed=None, extracted=None):
+    """Header and cells outside signoff; seed: the kit's mismatch on, drawn from it;
+    extracted: a file of txout's extraction, appended to the cells (the deck does not
+    instantiate txout; its pulse lines' capacitance loads the pulses)."""
     work = os.path.abspath(work)
     os.makedirs(work, exist_ok=True)
     header = os.path.join(work, "header.spice")
@@ -1250,6 +1356,9 @@ def _setup(corner, work, seed=None):
     with open(netlist, "w") as f:
         for c in CELLS:
             with open(os.path.join(ROOT, "spice", c + ".sp")) as g:
+                f.write(g.read() + "\n")
+        if extracted:
+            with open(extracted) as g:
                 f.write(g.read() + "\n")
     return header, netlist, corners.CORNERS[corner][1]
 
@@ -1263,6 +1372,9 @@ def main():
     ap.add_argument("--dir", default=None)
     ap.add_argument("--seed", type=int, default=None,
                     help="outside signoff: switch the kit's mismatch on, drawn from this seed")
+    ap.add_argument("--extracted", default=None, metavar="PATH",
+                    help="outside signoff: txout's extraction (e.g. build/extracted/txout.spice), "
+                         "whose drawn pulse lines then load the pulses")
     a = ap.parse_args()
     if os.environ.get("SIGNOFF_DIR") and not a.corner:
         work = os.environ["SIGNOFF_DIR"]
@@ -1275,7 +1387,7 @@ def main():
         duty = 45.0 if a.duty is None else a.duty
         tag = "" if a.seed is None else f"_mm{a.seed}"
         work = a.dir or os.path.join(ROOT, "build", "clk", "clockpath", f"{corner}_{duty:g}{tag}")
-        header, netlist, vdd = _setup(corner, work, a.seed)
+        header, netlist, vdd = _setup(corner, work, a.seed, a.extracted)
     try:
         if a.code is None:
             ch = characterise(header, netlist, vdd, duty, os.path.join(work, "char"))
@@ -1307,6 +1419,11 @@ def main():
     print(f"corrected_pct = {res['worst_pct']:.3f}")
     print(f"drift_pct = {res['drift_pct']:.4f}")
     print(f"clock_power_mw = {res['power_mw']:.4f}")
+    if res["pulse_lines"]:
+        print(f"slot_skew_ps = {res['slot_skew_ps']:.3f}")
+        print(f"pulse_overlap_ps = {min(res['overlaps_ps']):.3f}")
+        for k, (wd, ov) in enumerate(zip(res["slot_widths_ps"], res["overlaps_ps"])):
+            print(f"slot_p{k}_ps = {wd:.3f}\noverlap_p{k}_ps = {ov:.3f}")
 
 
 if __name__ == "__main__":

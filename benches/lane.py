@@ -649,6 +649,25 @@ def train_12db_figures(f):
             "train_cycles_12db": f["train_cycles"]}
 
 
+# The logic's fail causes (STATUS cause, rtl/train_seq.sv), for the one line a
+# bench prints when training did not end where it should
+FAIL_CAUSES = {1: "the duty loop found no flip in the DCC's code range (or its check failed "
+                  "on every retry)",
+               2: "no post-tap code opened the eye at the far end",
+               3: "a far-end answer or the whole training timed out",
+               4: "the far end never locked on its window"}
+
+
+def training_failed(what, figs):
+    """The one line a bench exits with when training ended in train_fail (or not
+    at all): what, the fail cause with its meaning, and the codes it left."""
+    cause = int(figs.get("fail_cause", 0))
+    return (f"lane bench: {what}: training did not end in train_done (train_fail "
+            f"{int(figs.get('train_fail', 0))}, fail cause {cause}: "
+            f"{FAIL_CAUSES.get(cause, 'no cause given')}); codes left: DCC "
+            f"{figs.get('dcc_code', '?')}, post {figs.get('post_code', '?')}")
+
+
 def figures_of(path):
     """The name = value lines of an earlier run's figures.txt ({} when there is none)."""
     if not os.path.exists(path):
@@ -780,7 +799,7 @@ def main():
             report(lines, run)
             return
     if trained and not trained[3]["train_done"]:
-        say("training did not end with train_done: the lane runs at the codes the logic left")
+        sys.exit(training_failed(f"bench {a.mode} at {run.corner}", trained[3]))
     dcc = trained[3]["dcc_code"] if trained else (a.dcc if a.dcc is not None else DCC_CODE)
     post = trained[3]["post_code"] if trained else (a.post if a.post is not None else POST_CODE)
     if a.remeasure and a.dcc is None and a.post is None:
@@ -1032,6 +1051,9 @@ def duty_bench(run, a):
         figs, lines = rnm.train_duty(exe, params_path, os.path.join(mdir, "duty"), run.corner,
                                      duty_in)
         code = figs["dcc_code"]
+        if not figs["duty_loop_done"]:
+            sys.exit(training_failed(f"bench duty at {run.corner}, {duty_in:g} % injected",
+                                     dict(figs, post_code="not reached")))
         say(f"the transistor clock path at the code the logic found, {code}")
         chk = clockpath.check(run.header, run.netlist, run.vdd, duty_in, code,
                               os.path.join(run.work, "check"))
@@ -1051,10 +1073,39 @@ def duty_bench(run, a):
            "that code: k0 / k90 / k180 / k270 = "
            + " / ".join(f"{d:.2f}" for d in chk["duty_pct"])
            + f" %; the model's shift table gave {pred:.2f} %"]
+    out += duty_detector_lines(p, run.corner)
+    if chk["pulse_lines"]:
+        out[1:1] = [f"slot_skew_ps = {chk['slot_skew_ps']:.3f}",
+                    f"pulse_overlap_ps = {min(chk['overlaps_ps']):.3f}"]
+        out.append("# the pulse generator's outputs on their lane load (four cmlmux4's tail-switch "
+                   "gates, the lane wire and the drawn pulse line's capacitance from txout's "
+                   "extraction), same check run, averaged over "
+                   f"{clockpath.N_PERIODS} periods: slot widths p0 / p1 / p2 / p3 = "
+                   + " / ".join(f"{x:.2f}" for x in chk["slot_widths_ps"])
+                   + " ps; overlaps p0-p1 / p1-p2 / p2-p3 / p3-p0 = "
+                   + " / ".join(f"{x:.2f}" for x in chk["overlaps_ps"]) + " ps")
+    else:
+        out.append("# no slot or overlap figures: the netlist holds no extraction of txout, so "
+                   "the pulses do not carry the drawn pulse lines")
     cpu_s = time.process_time() - cpu0 + ch.children_user + ch.children_system
     lines.append(f"# cpu of this run {cpu_s:.0f} s (this script, ngspice, the Verilator "
                  "build and the model)")
     report(out + lines, run)
+
+
+def duty_detector_lines(p, corner):
+    """Comment lines of the detector's figures that this run's clock-path
+    characterisation gave the model (model.clock_params()): offset, time
+    constant, its ratio to the filters' RC and the fit's residual."""
+    d = p.get("_det", {})
+    line = (f"# detector ({corner}, this run's clock-path characterisation): offset "
+            f"{p['dutydet_offset_pct']:+.3f} % of duty, time constant "
+            f"{p['dutydet_tau_s'] * 1e9:.1f} ns, polarity {int(p['dutydet_polarity']):+d}")
+    if d:
+        line += (f"; filters' RC {d['det_rc_ns']:.1f} ns (ratio {d['det_tau_ratio']:.2f}), fit "
+                 f"residual {d['det_fit_rms_mv']:.3f} mV rms ({100 * d['det_fit_rms_rel']:.1f} % "
+                 "of the step)")
+    return [line]
 
 
 # ---- bench dutylane ----------------------------------------------------------
@@ -1121,7 +1172,7 @@ def dutylane_bench(run, a, duty_in):
             ValueError) as e:
         sys.exit(f"lane bench: the model stage of bench dutylane failed: {e}")
     if not figs["train_done"]:
-        say("training did not end with train_done: the lane runs at the codes the logic left")
+        sys.exit(training_failed(f"bench dutylane at {run.corner}, {duty_in:g} % injected", figs))
     dcc, post = figs["dcc_code"], figs["post_code"]
 
     tend = SETTLE + NCOMPARE * UI + TAIL

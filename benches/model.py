@@ -870,6 +870,10 @@ def clock_params(header, netlist, vdd, duty_in_pct, workdir, run_clockpath=True)
         out["dutydet_tau_s"] = float(r["det_tau_ns"]) * 1e-9
         out["dutydet_polarity"] = int(r["det_polarity"])
         out["clockpath_placeholder"] = 0
+        # the detector run's own figures, for the benches' comment lines (a key
+        # with a leading underscore: write_params() leaves it out of the file)
+        out["_det"] = {k: r[k] for k in ("det_rc_ns", "det_tau_ratio", "det_fit_rms_mv",
+                                         "det_fit_rms_rel")}
     else:
         shift = [(c - 16) * PLACEHOLDER_SHIFT_PCT_PER_CODE for c in range(32)]
         out["dutydet_offset_pct"] = PLACEHOLDER_DET_OFFSET_PCT

@@ -739,3 +739,105 @@ def test_session_lets_a_singular_matrix_through_only_in_a_completed_operating_po
         else:
             with pytest.raises(cp.SpiceError, match="singular"):
                 s.send(["echo canned"], allow_in_op=cp.FORCED_OP_SINGULAR)
+
+
+# ---- the drawn pulse lines on the pulses, and the check's slot figures ----------
+EXTRACTION = """* cells
+.subckt pulsegen a b
+C1 p0 vss 1f
+.ends pulsegen
+.subckt txout m0 p0 p1 p2 p3 vdd vss
+Cw1 p0 vss 30f
+Cw2 vss p0 8.5f
+Cw3 p0 vdd 4.5f
+Cw4 p0 p1 0.5f
+Cw5 m0 p0 2f
+Cw6 p1 vss 31f
+Cw7 p2 vss 32f
+Cw8 p3 vss 33f
+Cw9 p3 p1 0.25f
+X0 vss p0 n1 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15
+.ends txout
+"""
+
+
+def test_pulse_line_caps_sums_each_lines_capacitance_by_its_other_net(tmp_path):
+    f = tmp_path / "cells.spice"
+    f.write_text(EXTRACTION)
+    c = cp.pulse_line_caps(str(f))
+    assert c["p0"]["vss"] == pytest.approx(38.5e-15)          # both orders of terminals
+    assert c["p0"]["vdd"] == pytest.approx(4.5e-15)
+    assert c["p0"]["p1"] == pytest.approx(0.5e-15) and c["p1"]["p0"] == pytest.approx(0.5e-15)
+    assert c["p0"]["other"] == pytest.approx(2e-15)
+    assert c["p3"]["p1"] == pytest.approx(0.25e-15)
+    assert c["p1"]["vss"] == pytest.approx(31e-15)            # not the pulsegen's C1
+    text = cp.pulse_line_text(c)
+    assert "cx_p0_g p0 0 4.05000e-14" in text                 # vss and other to ground
+    assert "cx_p0_d p0 vdd 4.50000e-15" in text
+    assert "cx_p0_p1 p0 p1 5.00000e-16" in text and "cx_p1_p3 p1 p3 2.50000e-16" in text
+    assert text.count("cx_p0_p1") == 1                        # a coupling once
+
+
+def test_pulse_line_caps_of_the_schematic_is_none_and_says_so(tmp_path):
+    f = tmp_path / "cells.spice"
+    f.write_text(".subckt txout p0 p1 p2 p3 vdd vss\nX0 vss p0 n1 vss nfet w=4 l=0.15\n.ends\n")
+    assert cp.pulse_line_caps(str(f)) is None
+    assert cp.pulse_line_caps(str(tmp_path / "missing.spice")) is None
+    assert "not loaded" in cp.pulse_line_text(None)
+
+
+def test_pulse_line_caps_refuses_a_garbled_or_partial_extraction(tmp_path):
+    f = tmp_path / "cells.spice"
+    f.write_text(EXTRACTION.replace("Cw7 p2 vss 32f", "Cw7 p2 vss 3x2f"))
+    with pytest.raises(ValueError):
+        cp.pulse_line_caps(str(f))
+    f.write_text(EXTRACTION.replace("Cw7 p2 vss 32f\n", ""))
+    with pytest.raises(ValueError, match="every pulse line"):
+        cp.pulse_line_caps(str(f))
+
+
+def test_the_deck_loads_the_pulses_with_the_extracted_lines(tmp_path):
+    f = tmp_path / "cells.spice"
+    f.write_text(EXTRACTION)
+    text = cp.deck("h.spice", str(f), 1.8, 45.0, 16, 1e-9)
+    assert "cx_p2_g p2 0 3.20000e-14" in text
+    assert "v(p0)" in text and "v(p3)" in text                # the pulses are written
+
+
+def _pulse_wave(widths, overlaps, t0=2e-9, step=1e-12, end=20e-9, vdd=1.8, edge=30e-12):
+    t = np.arange(0, end, step)
+    h = np.cumsum(widths) * 1e-12
+    w = {"time": t}
+    for k in range(4):
+        v = np.zeros_like(t)
+        for n in range(-1, int(end / 1e-9) + 2):
+            def hand(j):
+                m, jj = divmod(j, 4)
+                return t0 + (n + m) * 1e-9 + h[jj]
+            tr = hand(k - 1) - overlaps[(k - 1) % 4] * 0.5e-12
+            tf = hand(k) + overlaps[k] * 0.5e-12
+            up = np.clip((t - (tr - edge / 2)) / edge, 0, 1)
+            dn = np.clip(((tf + edge / 2) - t) / edge, 0, 1)
+            v = np.maximum(v, vdd * np.minimum(up, dn))
+        w[f"v(p{k})"] = v
+    return w
+
+
+def test_pulse_figures_known_widths_and_overlaps():
+    w = _pulse_wave([255.0, 246.0, 254.0, 245.0], [44, 20, 33, 28])
+    f = cp.pulse_figures(w, 1.8, 3e-9, 18e-9)
+    assert f["slot_widths_ps"] == pytest.approx([255.0, 246.0, 254.0, 245.0], abs=0.1)
+    assert f["slot_skew_ps"] == pytest.approx(10.0, abs=0.1)
+    assert f["overlaps_ps"] == pytest.approx([44.0, 20.0, 33.0, 28.0], abs=0.1)
+
+
+def test_pulse_figures_fail_on_a_missing_or_swapped_pulse():
+    w = _pulse_wave([250.0] * 4, [20] * 4)
+    gone = dict(w)
+    del gone["v(p2)"]
+    with pytest.raises(cp.MeasureError, match="p2"):
+        cp.pulse_figures(gone, 1.8, 3e-9, 18e-9)
+    swapped = dict(w)
+    swapped["v(p1)"], swapped["v(p2)"] = w["v(p2)"], w["v(p1)"]
+    with pytest.raises(cp.MeasureError):
+        cp.pulse_figures(swapped, 1.8, 3e-9, 18e-9)

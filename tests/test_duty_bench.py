@@ -123,7 +123,7 @@ class Args:
     duty = 45.0
 
 
-def stub_stages(monkeypatch, tmp_path, train_duty=None):
+def stub_stages(monkeypatch, tmp_path, train_duty=None, check=None):
     calls = {}
 
     def no_whole_model(*a, **k):
@@ -132,7 +132,10 @@ def stub_stages(monkeypatch, tmp_path, train_duty=None):
     def duty_params(header, netlist, vdd, workdir, duty_in_pct=50.0):
         calls["duty_params"] = duty_in_pct
         os.makedirs(workdir, exist_ok=True)
-        return {"vdd_v": vdd, **{f"dcc_shift_pct_{c}": 0.25 * (c - 16) for c in range(32)}}
+        return {"vdd_v": vdd, **{f"dcc_shift_pct_{c}": 0.25 * (c - 16) for c in range(32)},
+                "dutydet_offset_pct": 0.19, "dutydet_tau_s": 28.8e-9, "dutydet_polarity": 1,
+                "_det": {"det_rc_ns": 22.2, "det_tau_ratio": 1.30, "det_fit_rms_mv": 0.031,
+                         "det_fit_rms_rel": 0.0009}}
 
     def build(builddir, with_rtl=True, clock_path_only=False):
         calls["build"] = clock_path_only
@@ -143,16 +146,18 @@ def stub_stages(monkeypatch, tmp_path, train_duty=None):
         return ({"dcc_code": 21, "duty_loop_done": 1, "train_fail": 0, "fail_cause": 0,
                  "duty_cycles": 386}, ["# duty loop on the model"])
 
-    def check(header, netlist, vdd, duty_in_pct, code, workdir):
+    def default_check(header, netlist, vdd, duty_in_pct, code, workdir):
         calls["check"] = (duty_in_pct, code)
-        return {"worst_pct": 49.508, "duty_pct": [49.53, 49.53, 49.51, 49.508]}
+        return {"worst_pct": 49.508, "duty_pct": [49.53, 49.53, 49.51, 49.508],
+                "pulse_lines": True, "slot_widths_ps": [255.1, 246.3, 254.0, 244.6],
+                "slot_skew_ps": 10.5, "overlaps_ps": [43.7, 19.6, 33.0, 27.6]}
 
     for name in ("all_params", "characterise", "train_nominal", "add_channel", "shape_params"):
         monkeypatch.setattr(model, name, no_whole_model)
     monkeypatch.setattr(model, "duty_params", duty_params)
     monkeypatch.setattr(model, "build", build)
     monkeypatch.setattr(model, "train_duty", train_duty or default_train_duty)
-    monkeypatch.setattr(clockpath, "check", check)
+    monkeypatch.setattr(clockpath, "check", check or default_check)
     run = lane.Run("tt_1v80_25C", 1.8, "header.spice", "cells.spice", str(tmp_path), False)
     return calls, run
 
@@ -184,3 +189,52 @@ def test_duty_bench_fails_when_the_duty_loop_did_not_end(monkeypatch, tmp_path, 
     assert "check" not in calls
     assert "dcc_code" not in capsys.readouterr().out
     assert not (tmp_path / "figures.txt").exists()
+
+
+def test_duty_bench_prints_the_check_runs_slot_figures(monkeypatch, tmp_path, capsys):
+    calls, run = stub_stages(monkeypatch, tmp_path)
+    lane.duty_bench(run, Args())
+    out = capsys.readouterr().out
+    figs = spicerun.figures(out)
+    # the check's own slot skew, and the smallest of its four overlaps
+    assert figs["slot_skew_ps"] == pytest.approx(10.5)
+    assert figs["pulse_overlap_ps"] == pytest.approx(19.6)
+    assert "255.10 / 246.30 / 254.00 / 244.60" in out
+    # the detector's figures of this run, as comment lines
+    assert "offset +0.190 % of duty, time constant 28.8 ns" in out and "ratio 1.30" in out
+
+
+def test_duty_bench_picks_the_smallest_overlap_in_either_order(monkeypatch, tmp_path, capsys):
+    for ov, want in (([12.0, 30.0, 25.0, 40.0], 12.0), ([40.0, 25.0, 30.0, 11.0], 11.0)):
+        def chk(header, netlist, vdd, duty_in_pct, code, workdir, ov=ov):
+            return {"worst_pct": 50.1, "duty_pct": [50.1] * 4, "pulse_lines": True,
+                    "slot_widths_ps": [250.0] * 4, "slot_skew_ps": 0.0, "overlaps_ps": ov}
+        calls, run = stub_stages(monkeypatch, tmp_path, check=chk)
+        lane.duty_bench(run, Args())
+        assert spicerun.figures(capsys.readouterr().out)["pulse_overlap_ps"] == want
+
+
+def test_duty_bench_gives_no_slot_figures_without_the_drawn_pulse_lines(monkeypatch, tmp_path,
+                                                                        capsys):
+    def chk(header, netlist, vdd, duty_in_pct, code, workdir):
+        return {"worst_pct": 50.1, "duty_pct": [50.1] * 4, "pulse_lines": False}
+    calls, run = stub_stages(monkeypatch, tmp_path, check=chk)
+    lane.duty_bench(run, Args())
+    out = capsys.readouterr().out
+    figs = spicerun.figures(out)
+    assert "slot_skew_ps" not in figs and "pulse_overlap_ps" not in figs
+    assert "no slot or overlap figures" in out
+
+
+def test_duty_bench_exits_with_the_cause_when_the_duty_loop_failed(monkeypatch, tmp_path, capsys):
+    def failed(exe, params_path, workdir, corner, duty_in_pct=50.0):
+        return ({"dcc_code": 31, "duty_loop_done": 0, "train_fail": 1, "fail_cause": 1,
+                 "duty_cycles": 1500}, ["# duty loop on the model"])
+    calls, run = stub_stages(monkeypatch, tmp_path, train_duty=failed)
+    with pytest.raises(SystemExit) as e:
+        lane.duty_bench(run, Args())
+    msg = str(e.value)
+    assert "fail cause 1" in msg and "duty loop found no flip" in msg and "DCC 31" in msg
+    assert "\n" not in msg                                  # one line
+    assert "check" not in calls                              # no transistor check at that code
+    assert "corrected_pct" not in capsys.readouterr().out

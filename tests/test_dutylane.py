@@ -245,3 +245,19 @@ def test_make_dutylane_passes_corner_and_duty():
     q = subprocess.run(["make", "dutylane", "DUTY=50", "EXTRACTED="], cwd=ROOT,
                        capture_output=True, text=True, timeout=60)
     assert q.returncode != 0 and "45 or 55" in q.stderr
+
+
+def test_dutylane_exits_with_the_cause_when_training_ends_in_train_fail(monkeypatch, tmp_path,
+                                                                        capsys):
+    calls, run = stub_stages(monkeypatch, tmp_path, train_done=0)
+
+    def failed(exe, params_path, workdir, corner, duty_in_pct=50.0):
+        return ({"train_cycles": 1200, "dcc_code": 31, "post_code": 0, "margin_mv": 0,
+                 "train_done": 0, "train_fail": 1, "fail_cause": 1}, ["# trained"])
+    monkeypatch.setattr(model, "train_nominal", failed)
+    with pytest.raises(SystemExit) as e:
+        lane.dutylane_bench(run, Args(), 45.0)
+    msg = str(e.value)
+    assert "fail cause 1" in msg and "45 % injected" in msg and "\n" not in msg
+    assert "runs" not in calls                      # no lane deck at the codes left
+    assert "prbs_errors" not in capsys.readouterr().out

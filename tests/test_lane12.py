@@ -390,3 +390,26 @@ def test_make_lane12_passes_the_corner():
     assert q.returncode != 0 and "make lane12" in q.stderr
     h = subprocess.run(["make", "help"], cwd=ROOT, capture_output=True, text=True, timeout=60)
     assert re.search(r"^lane12 +bench lane12", h.stdout, re.M)
+
+
+def test_lane12_exits_with_the_cause_when_training_ends_in_train_fail(monkeypatch, tmp_path,
+                                                                       capsys):
+    # a training that ends in train_fail (the post search found no code): no lane deck
+    calls, _ = stub(monkeypatch, tmp_path,
+                    train={"12db": train_figs(done=0, fail=1, cause=2, dcc=9, post=0)})
+    with pytest.raises(SystemExit) as e:
+        run_main(monkeypatch, "lane12")
+    msg = str(e.value)
+    assert "fail cause 2" in msg and "no post-tap code opened the eye" in msg
+    assert "DCC 9, post 0" in msg and "\n" not in msg
+    assert calls["runs"] == []
+    assert "prbs_errors" not in capsys.readouterr().out
+
+
+def test_training_failed_names_each_cause_apart():
+    lines = {c: lane.training_failed("bench lane at tt_1v80_25C",
+                                     {"train_fail": 1, "fail_cause": c, "dcc_code": 3,
+                                      "post_code": 4}) for c in (1, 2, 3, 4)}
+    assert len(set(lines.values())) == 4
+    assert "duty loop" in lines[1] and "post-tap" in lines[2]
+    assert "timed out" in lines[3] and "never locked" in lines[4]

@@ -228,3 +228,39 @@ def test_lane_prints_the_slot_skew_and_the_four_widths():
     assert "slot_skew_ps = 7.00" in out
     com = [x for x in out if x.startswith("# slot widths")]
     assert len(com) == 1 and com[0].endswith("p0 / p1 / p2 / p3: 246.00 / 252.00 / 249.00 / 253.00")
+
+
+# ---- pulse_overlaps: falling p_k less rising p_(k+1), from the same handovers
+
+def test_overlaps_of_known_unequal_values_are_recovered():
+    t = tgrid()
+    ov = timing.pulse_overlaps(t, *ramp_pulses(t, [246.0, 252.0, 249.0, 253.0],
+                                               [30, 10, 45, 20]), VDD, 8e-9, 36e-9, T)
+    assert ov == pytest.approx([30.0, 10.0, 45.0, 20.0], abs=0.1)
+
+
+def test_a_gap_reads_negative_and_a_factor_of_two_shows():
+    t = tgrid()
+    ov = timing.pulse_overlaps(t, *ramp_pulses(t, [250.0] * 4, [-6, 12, 24, 48]),
+                               VDD, 8e-9, 36e-9, T)
+    assert ov == pytest.approx([-6.0, 12.0, 24.0, 48.0], abs=0.1)
+
+
+def test_overlaps_do_not_depend_on_the_slot_widths():
+    t = tgrid()
+    a = timing.pulse_overlaps(t, *ramp_pulses(t, [250.0] * 4, [20] * 4), VDD, 8e-9, 36e-9, T)
+    b = timing.pulse_overlaps(t, *ramp_pulses(t, [240.0, 260.0, 245.0, 255.0], [20] * 4),
+                              VDD, 8e-9, 36e-9, T)
+    assert a == pytest.approx([20.0] * 4, abs=0.1)
+    assert b == pytest.approx([20.0] * 4, abs=0.1)
+
+
+def test_overlaps_fail_on_swapped_or_missing_pulses():
+    t = tgrid()
+    p = ramp_pulses(t, [250.0] * 4, [20] * 4)
+    with pytest.raises(timing.TimingError):
+        timing.pulse_overlaps(t, p[1], p[0], p[2], p[3], VDD, 8e-9, 36e-9, T)
+    with pytest.raises(timing.TimingError):
+        timing.pulse_overlaps(t, p[0], np.zeros_like(t), p[2], p[3], VDD, 8e-9, 36e-9, T)
+    with pytest.raises(timing.TimingError):
+        timing.pulse_overlaps(t[:10], *[x[:10] for x in p], VDD, 8e-9, 36e-9, T)

@@ -32,6 +32,11 @@ runs from handover k-1 to handover k:
 
 and the four widths add up to one period. The slot skew is the widest slot minus
 the narrowest.
+
+The overlap of adjacent pulses (pulse_overlaps()), from the same pairs of
+crossings: overlap k is the mean of (falling crossing of p_k - rising crossing
+of p_(k+1)) at vdd/2 over the handovers in the window; positive while both pulses
+are above vdd/2 at once, negative for a gap.
 """
 import numpy as np
 
@@ -83,19 +88,11 @@ def setup_hold(t, d, ck, vth, t1, t2, period):
     return min(setups), min(holds), len(tc)
 
 
-def slot_skew(t, p0, p1, p2, p3, vdd, t1, t2, period):
-    """(skew_ps, widths_ps) of the four symbol slots set by pulses p0..p3 over
-    the handovers in [t1, t2]: widths_ps[k] is slot k (pulse pk's, from handover
-    p(k-1) -> pk to pk -> p(k+1)), skew_ps the widest minus the narrowest, in ps.
-
-    Raises TimingError when the window, the period or vdd is not valid, the
-    waves do not cover the window, a wave is garbled (timing.crossings()), a
-    falling crossing of p_k has no rising crossing of p_(k+1) within an eighth of
-    the period (an inverted, swapped or missing pulse), a handover strays more
-    than a twentieth of the period from its mean, a rising crossing of p_(k+1) in
-    the window pairs with no falling one of p_k, a handover has fewer than two
-    crossing pairs in the window or a different count from the others, or the
-    four slots do not add up to one period (handovers out of pulse order)."""
+def _handovers(t, p0, p1, p2, p3, vdd, t1, t2, period):
+    """The handovers of pulses p0..p3 in [t1, t2]: for k = 0..3 the pairs
+    (falling crossing of p_k, nearest rising crossing of p_(k+1)) at vdd/2 whose
+    midpoints lie in the window, as two arrays (tf, tr). Raises TimingError as
+    slot_skew() says."""
     if not (np.isfinite(t1) and np.isfinite(t2) and t1 < t2) or not period > 0:
         raise TimingError("the window must be t1 < t2 and the period positive")
     if not vdd > 0:
@@ -108,7 +105,7 @@ def slot_skew(t, p0, p1, p2, p3, vdd, t1, t2, period):
     q = period / 8
     rises = [crossings(t, p, vth, rising=True) for p in pulses]
     falls = [crossings(t, p, vth, rising=False) for p in pulses]
-    means, counts = [], []
+    pairs, counts = [], []
     for k in range(4):
         tf, tr = falls[k], rises[(k + 1) % 4]
         tf = tf[(tf >= t1 - q) & (tf <= t2 + q)]
@@ -131,9 +128,32 @@ def slot_skew(t, p0, p1, p2, p3, vdd, t1, t2, period):
         if any(i not in used for i in inner):
             raise TimingError(f"a rising crossing of p{(k + 1) % 4} in the window pairs "
                               f"with no falling crossing of p{k}")
-        mid = mid[sel]
-        if len(mid) < 2:
+        if np.count_nonzero(sel) < 2:
             raise TimingError(f"fewer than two handovers p{k} -> p{(k + 1) % 4} in the window")
+        pairs.append((tf[sel], near[sel]))
+        counts.append(int(np.count_nonzero(sel)))
+    if max(counts) - min(counts) > 1:
+        raise TimingError("the four handovers have different counts in the window: "
+                          + " / ".join(str(c) for c in counts))
+    return pairs
+
+
+def slot_skew(t, p0, p1, p2, p3, vdd, t1, t2, period):
+    """(skew_ps, widths_ps) of the four symbol slots set by pulses p0..p3 over
+    the handovers in [t1, t2]: widths_ps[k] is slot k (pulse pk's, from handover
+    p(k-1) -> pk to pk -> p(k+1)), skew_ps the widest minus the narrowest, in ps.
+
+    Raises TimingError when the window, the period or vdd is not valid, the
+    waves do not cover the window, a wave is garbled (timing.crossings()), a
+    falling crossing of p_k has no rising crossing of p_(k+1) within an eighth of
+    the period (an inverted, swapped or missing pulse), a handover strays more
+    than a twentieth of the period from its mean, a rising crossing of p_(k+1) in
+    the window pairs with no falling one of p_k, a handover has fewer than two
+    crossing pairs in the window or a different count from the others, or the
+    four slots do not add up to one period (handovers out of pulse order)."""
+    means = []
+    for k, (tf, tr) in enumerate(_handovers(t, p0, p1, p2, p3, vdd, t1, t2, period)):
+        mid = 0.5 * (tf + tr)
         # circular mean of the times modulo the period, about the first
         d = np.mod(mid - mid[0] + period / 2, period) - period / 2
         if np.max(np.abs(d - np.mean(d))) > period / 20:
@@ -141,13 +161,26 @@ def slot_skew(t, p0, p1, p2, p3, vdd, t1, t2, period):
                               f"{1e12 * np.max(np.abs(d - np.mean(d))):.0f} ps from its mean: "
                               "an edge is early or late")
         means.append(np.mod(mid[0] + np.mean(d), period))
-        counts.append(len(mid))
-    if max(counts) - min(counts) > 1:
-        raise TimingError("the four handovers have different counts in the window: "
-                          + " / ".join(str(c) for c in counts))
     widths = [np.mod(means[k] - means[(k - 1) % 4], period) for k in range(4)]
     if abs(sum(widths) - period) > 1e-6 * period:
         raise TimingError("the four slots do not add up to one period: the handovers are "
                           "not in pulse order")
     w_ps = [float(x * 1e12) for x in widths]
     return max(w_ps) - min(w_ps), w_ps
+
+
+def pulse_overlaps(t, p0, p1, p2, p3, vdd, t1, t2, period):
+    """Overlaps of adjacent pulses, in ps: overlap k is the mean, over the
+    handovers p_k -> p_(k+1) whose midpoints lie in [t1, t2], of p_k's falling
+    crossing of vdd/2 less p_(k+1)'s rising crossing (positive: both pulses are
+    above vdd/2 for that long; negative: a gap). Returns the four overlaps
+    (k = 0..3). Raises TimingError as slot_skew() does, and when one overlap
+    strays more than a twentieth of the period from its mean."""
+    out = []
+    for k, (tf, tr) in enumerate(_handovers(t, p0, p1, p2, p3, vdd, t1, t2, period)):
+        ov = tf - tr
+        if np.max(np.abs(ov - np.mean(ov))) > period / 20:
+            raise TimingError(f"the overlap p{k} -> p{(k + 1) % 4} strays "
+                              f"{1e12 * np.max(np.abs(ov - np.mean(ov))):.0f} ps from its mean")
+        out.append(float(np.mean(ov) * 1e12))
+    return out
