@@ -85,6 +85,10 @@ dutylane: $(PY) $(XDEP)  ## bench dutylane at CORNER with DUTY (45 or 55, defaul
 	@case "$(DUTY)" in 45|55) ;; *) echo "make dutylane: DUTY must be 45 or 55, not '$(DUTY)'" >&2; exit 1;; esac
 	$(PY) benches/lane.py dutylane --corner $(CORNER) --duty $(DUTY) $(XTX)
 
+.PHONY: dutytemp
+dutytemp: $(PY) $(XDEP)  ## bench dutytemp at CORNER: the duty loop trained on the model at the corner's temperature with 50 % injected, then at 0 C and 85 C 20 000 word clocks of mission mode on the model and the transistor clock path at the code held; build/dutytemp/CORNER
+	$(PY) benches/lane.py dutytemp --corner $(CORNER) $(XTX)
+
 .PHONY: serpath
 serpath: $(PY)   ## serpath_tb at CORNER (one ser4 into four retimers, schematics): the retimers' setup and hold limits that the README sets beside bench dutylane's margins (16 to 18 min of one core); build/serpath/CORNER
 	$(PY) benches/serpath.py --corner $(CORNER)

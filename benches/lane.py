@@ -692,7 +692,8 @@ def model_lines(figs, lines):
 
 def main():
     ap = argparse.ArgumentParser()
-    ap.add_argument("mode", choices=["lane", "lane12", "model", "duty", "dutylane", "pulse"])
+    ap.add_argument("mode", choices=["lane", "lane12", "model", "duty", "dutytemp", "dutylane",
+                                     "pulse"])
     ap.add_argument("--duty", type=float, default=None,
                     help="duty and dutylane modes outside signoff: injected duty of the "
                          "1 GHz phases, %%")
@@ -753,6 +754,9 @@ def main():
             a.dir = os.path.join(ROOT, "build", "dutylane",
                                  f"{a.corner or 'tt_1v80_25C'}_duty{duty_in:g}"
                                  + ("_extracted" if a.extracted else ""))
+    if a.mode == "dutytemp" and not a.dir and not os.environ.get("SIGNOFF_DIR"):
+        a.dir = os.path.join(ROOT, "build", "dutytemp", (a.corner or "tt_1v80_25C")
+                             + ("_extracted" if a.extracted else ""))
     if (a.params or a.reuse_wave) and a.mode != "pulse":
         sys.exit("lane bench: --params and --reuse-wave are for mode pulse")
     if a.mode == "pulse" and not a.dir and a.dcc is not None and a.post is not None:
@@ -769,14 +773,18 @@ def main():
     if run.signoff and a.channel and a.mode != "lane12":
         sys.exit("lane bench: under signoff the channel is the nominal one (bench lane12's the "
                  f"{LANE12_CHANNEL} one); --channel is for runs outside it")
-    if a.mode == "duty" and a.channel:
-        sys.exit("lane bench: bench duty runs on the nominal channel; --channel is for lane and model")
+    if a.mode in ("duty", "dutytemp") and a.channel:
+        sys.exit(f"lane bench: bench {a.mode} runs on the nominal channel; --channel is for lane "
+                 "and model")
     try:
         channel_sp = channel_netlist(run, a.channel) if a.channel else None
     except ValueError as e:
         sys.exit(f"lane bench: {e}")
     if a.mode == "duty":
         duty_bench(run, a)
+        return
+    if a.mode == "dutytemp":
+        dutytemp_bench(run, a)
         return
     if a.mode == "pulse":
         pulse_bench(run, a, channel_sp)
@@ -1106,6 +1114,108 @@ def duty_detector_lines(p, corner):
                  f"residual {d['det_fit_rms_mv']:.3f} mV rms ({100 * d['det_fit_rms_rel']:.1f} % "
                  "of the step)")
     return [line]
+
+
+# ---- bench dutytemp ----------------------------------------------------------
+DUTYTEMP_TEMPS_C = (0.0, 85.0)   # the two ends of the specification's temperature range
+DUTYTEMP_DUTY_PCT = 50.0         # duty injected on the bench's 1 GHz phases
+DUTYTEMP_CYCLES = 20000          # word clocks of mission mode on the model at each temperature
+
+
+def header_at_temp(header, temp_c, path):
+    """A copy of the model header file with its one '.temp' line set to temp_c,
+    written to path: the same devices, supply and resistor and capacitor corner at
+    another temperature. ValueError when the header holds no '.temp' line or more
+    than one."""
+    with open(header) as f:
+        text = f.read()
+    lines = text.splitlines(keepends=True)
+    at = [i for i, ln in enumerate(lines) if re.match(r"^\s*\.temp\b", ln, re.I)]
+    if len(at) != 1:
+        raise ValueError(f"the model header {header} holds {len(at)} '.temp' lines, not one")
+    lines[at[0]] = f".temp {temp_c:g}\n"
+    with open(path, "w") as f:
+        f.write(f"* {os.path.basename(header)} at {temp_c:g} C (benches/lane.py dutytemp)\n")
+        f.write("".join(lines))
+    return path
+
+
+def dutytemp_bench(run, a):
+    """Bench dutytemp: the duty after training, when the temperature moves.
+
+    1. As bench duty at the corner (its own temperature, 25 C at tt) with 50 %
+       injected: the clock path's block simulations give the model the DCC's
+       shift tables and the detector, and the logic's duty loop trains on the
+       model (train_done with the post search skipped: the duty-loop build has no
+       output stage, channel or far end).
+    2. For each of 0 C and 85 C: the same clock path's block simulations with the
+       header's '.temp' set to it (the same devices, supply and injected duty)
+       give the model its clock path there; the logic goes on from its trained
+       state, without a restart, for 20 000 word clocks of mission mode on that
+       model (model.track_duty(): its duty tracking moves the code or holds it);
+       the transistor clock path then runs at that temperature at the code the
+       logic holds (clockpath.check()).
+    corrected_pct is the phase farthest from 50 % over both temperatures; each
+    temperature's figure is printed beside it as a comment. Exits non-zero with
+    one line when training or the mission-mode run does not end as it should."""
+    import clockpath
+    import model as rnm
+    cpu0 = time.process_time()
+    duty_in = DUTYTEMP_DUTY_PCT
+    mdir = os.path.join(run.work, "model")
+    out, lines, worst_t = [], [], None
+    try:
+        say(f"the clock path's block simulations at {run.corner} with {duty_in:g} % injected")
+        pa = rnm.duty_params(run.header, run.netlist, run.vdd, os.path.join(mdir, "trained"),
+                             duty_in)
+        pa_path = os.path.join(mdir, "params_trained.txt")
+        rnm.write_params(pa, pa_path, f"duty-loop model parameters of {run.corner}, "
+                         f"{duty_in:g} % injected, written by benches/lane.py dutytemp")
+        say("building the model's duty-loop build and the logic (Verilator)")
+        exe = rnm.build(os.path.join(mdir, "obj"), clock_path_only=True)
+        per_t = {}
+        for temp_c in DUTYTEMP_TEMPS_C:
+            tdir = os.path.join(run.work, f"t{temp_c:g}C")
+            os.makedirs(tdir, exist_ok=True)
+            hdr = header_at_temp(run.header, temp_c, os.path.join(tdir, "header.spice"))
+            say(f"the clock path's block simulations at {temp_c:g} C")
+            pb = rnm.duty_params(hdr, run.netlist, run.vdd, os.path.join(tdir, "model"), duty_in)
+            pb_path = os.path.join(tdir, "params.txt")
+            rnm.write_params(pb, pb_path, f"duty-loop model parameters of {run.corner} at "
+                             f"{temp_c:g} C, {duty_in:g} % injected, written by "
+                             "benches/lane.py dutytemp")
+            say(f"the logic trains at the corner's temperature, then {DUTYTEMP_CYCLES} word "
+                f"clocks of mission mode on the model at {temp_c:g} C")
+            figs, tl = rnm.track_duty(exe, pa_path, pb_path, os.path.join(tdir, "track"),
+                                      run.corner, duty_in, cycles=DUTYTEMP_CYCLES)
+            if not figs.get("train_done"):
+                sys.exit(training_failed(f"bench dutytemp at {run.corner}", figs))
+            code = int(figs["dcc_code"])
+            say(f"the transistor clock path at {temp_c:g} C at the code the logic holds, {code}")
+            chk = clockpath.check(hdr, run.netlist, run.vdd, duty_in, code,
+                                  os.path.join(tdir, "check"))
+            per_t[temp_c] = (figs, chk)
+            lines += tl
+    except (spicerun.SpiceError, rnm.ModelError, clockpath.MeasureError, ValueError,
+            OSError) as e:
+        sys.exit(f"lane bench: bench dutytemp failed: {e}")
+    worst_t = max(per_t, key=lambda t: abs(per_t[t][1]["worst_pct"] - 50.0))
+    out.append(f"corrected_pct = {per_t[worst_t][1]['worst_pct']:.3f}")
+    for temp_c, (figs, chk) in per_t.items():
+        out.append(f"# {temp_c:g} C: code held {int(figs['dcc_code'])} after "
+                   f"{DUTYTEMP_CYCLES} word clocks of mission mode ("
+                   + ", ".join(f"{k} {figs[k]}" for k in sorted(figs)
+                               if k not in ("dcc_code",))
+                   + "); transistor clock path at that code and temperature: k0 / k90 / k180 / "
+                   "k270 = " + " / ".join(f"{d:.2f}" for d in chk["duty_pct"])
+                   + f" %, worst {chk['worst_pct']:.3f} %")
+    out.append(f"# trained at {run.corner}'s own temperature with {duty_in:g} % injected; the "
+               f"worst of the two temperatures is at {worst_t:g} C")
+    ch = os.times()
+    cpu_s = time.process_time() - cpu0 + ch.children_user + ch.children_system
+    lines.append(f"# cpu of this run {cpu_s:.0f} s (this script, ngspice, the Verilator "
+                 "build and the model)")
+    report(out + lines, run)
 
 
 # ---- bench dutylane ----------------------------------------------------------
