@@ -739,3 +739,173 @@ def test_session_lets_a_singular_matrix_through_only_in_a_completed_operating_po
         else:
             with pytest.raises(cp.SpiceError, match="singular"):
                 s.send(["echo canned"], allow_in_op=cp.FORCED_OP_SINGULAR)
+
+
+# ---- the worst phase, near 50 % on both sides, and ties ---------------------------
+def test_worst_of_close_phases_on_both_sides_in_both_orders():
+    # 0.1 % apart in distance from 50 %: a centre off by 0.1 % or more, or a pick
+    # of the highest or the lowest, reads the other one
+    for duties, want in (([49.2, 50.7], 49.2), ([49.3, 50.8], 50.8),
+                         ([50.05, 49.2, 50.7, 49.9], 49.2), ([49.3, 50.1, 49.95, 50.8], 50.8)):
+        assert cp.worst(duties) == want
+        assert cp.worst(duties[::-1]) == want
+    # equal distances: the first of them, as the docstring says
+    assert cp.worst([48.0, 52.0]) == 48.0 and cp.worst([52.0, 48.0]) == 52.0
+
+
+# ---- check(): the four corrected duties of one wave, the drift guard, the worst -----
+def check_wave(duty_pct, step_pct=(0.0, 0.0, 0.0, 0.0), step_from=8e-9, vdd=VDD,
+               i_ck=-2e-3, dt=1e-12):
+    """A wave of the check run (time, the four corrected phases, i(vck)): phase q
+    rises at 0.13 ns + q x 250 ps + n ns and is high duty_pct[q] % of its period,
+    plus step_pct[q] for the periods that start at step_from or later; 20 ps
+    linear edges, crossings at their centres."""
+    tstop = cp._tstop_codes()
+    t = np.arange(0, tstop + dt / 2, dt)
+    w = {"time": t, "i(vck)": np.full_like(t, i_ck)}
+    e = 20e-12
+    for q, ph in enumerate(cp.PHASES):
+        xs, ys = [0.0], [0.0]
+        for n in range(-1, int(tstop / cp.T1G) + 2):
+            r = 0.13e-9 + q * 0.25e-9 + n * cp.T1G
+            d = duty_pct[q] + (step_pct[q] if r >= step_from else 0.0)
+            f = r + d / 100 * cp.T1G
+            if r - e / 2 <= 0:
+                continue
+            xs += [r - e / 2, r + e / 2, f - e / 2, f + e / 2]
+            ys += [0.0, vdd, vdd, 0.0]
+        w[f"v({ph})"] = np.interp(t, xs, ys)
+    return w
+
+
+def stub_simulate(monkeypatch, wave):
+    seen = {}
+
+    def simulate(header, netlist, vdd, duty_in_pct, code, tstop, workdir, ic=None):
+        seen.update(code=code, tstop=tstop, duty=duty_in_pct)
+        return wave
+    monkeypatch.setattr(cp, "_simulate", simulate)
+    return seen
+
+
+@pytest.mark.parametrize("duties, want", [([49.4, 50.7, 49.1, 50.3], 49.1),
+                                          ([50.9, 49.3, 50.2, 49.6], 50.9)])
+def test_check_reads_the_four_duties_and_the_worst(monkeypatch, tmp_path, duties, want):
+    seen = stub_simulate(monkeypatch, check_wave(duties))
+    res = cp.check("h", "c", VDD, 45.0, 21, str(tmp_path))
+    assert seen == {"code": 21, "tstop": cp._tstop_codes(), "duty": 45.0}
+    assert res["duty_pct"] == pytest.approx(duties, abs=1e-6)
+    assert res["worst_pct"] == pytest.approx(want, abs=1e-6) and res["code"] == 21
+    assert res["drift_pct"] < 1e-6
+    assert res["power_mw"] == pytest.approx(2e-3 * VDD * 1e3, rel=1e-6)   # 2 mA from vck
+
+
+@pytest.mark.parametrize("step, refused", [(0.2, False), (0.4, True), (1.0, True),
+                                           (-0.4, True)])
+def test_check_refuses_a_phase_whose_duty_drifts_between_the_halves(monkeypatch, tmp_path,
+                                                                     step, refused):
+    # phase k90 steps by `step` % from the period at 8.38 ns on: the window's first
+    # half (periods from 3.38 to 6.38 ns) reads none of it, the second half (7.38
+    # to 11.38 ns) four periods of five: a drift of 0.8 x step
+    stub_simulate(monkeypatch, check_wave([49.6, 50.4, 49.8, 50.2], (0.0, step, 0.0, 0.0)))
+    assert cp.MAX_DRIFT_PCT == 0.25
+    if refused:
+        with pytest.raises(cp.MeasureError, match="still moving"):
+            cp.check("h", "c", VDD, 45.0, 16, str(tmp_path))
+    else:
+        res = cp.check("h", "c", VDD, 45.0, 16, str(tmp_path))
+        assert res["drift_pct"] == pytest.approx(0.8 * abs(step), abs=1e-6)
+        assert res["worst_pct"] == pytest.approx(res["duty_pct"][1], abs=1e-9)
+
+
+def test_check_guard_at_its_limit_in_both_directions(monkeypatch, tmp_path):
+    # the guard on the figure itself: a drift just under the limit passes, just
+    # over it fails (a factor of two either way moves one of them)
+    def run_code(drift):
+        return lambda *a: {"duty_pct": [50.3, 49.2, 50.1, 49.9], "drift_pct": drift,
+                           "power_mw": 1.0, "rise_s": [0.0] * 4}
+    monkeypatch.setattr(cp, "_run_code", run_code(0.24))
+    res = cp.check("h", "c", VDD, 45.0, 16, str(tmp_path))
+    assert res["worst_pct"] == 49.2 and res["drift_pct"] == 0.24
+    for drift in (0.26, 0.4):
+        monkeypatch.setattr(cp, "_run_code", run_code(drift))
+        with pytest.raises(cp.MeasureError, match="still moving"):
+            cp.check("h", "c", VDD, 45.0, 16, str(tmp_path))
+
+
+def test_check_fails_on_a_phase_missing_from_its_wave(monkeypatch, tmp_path):
+    w = check_wave([50.0] * 4)
+    w["v(k180)"] = np.zeros_like(w["time"])                  # k180 never rises
+    stub_simulate(monkeypatch, w)
+    with pytest.raises(cp.MeasureError):
+        cp.check("h", "c", VDD, 45.0, 16, str(tmp_path))
+
+
+# ---- the detector run through _Runner, its waves read from the files it writes -----
+class FileSession:
+    """Stands in for _Session under a real _Runner: it answers the operating
+    points the forcing asks for (each filter node at FREE_V less R x the current
+    drawn from it) and writes each transient's wave to the file its wrdata
+    names, in wrdata's format (a header of vector names, time first), the
+    vectors of that wrdata line less `drop`; the waves are FakeRunner's for the
+    start the forcing left."""
+    FREE_V = 1.3
+
+    def __init__(self, workdir, source, r_ohm, drop=()):
+        self.workdir, self.source, self.r, self.drop = workdir, source, r_ohm, drop
+        self.i = {n.lower(): 0.0 for n in cp.FORCED_NODES}
+        self.tstop = None
+
+    def nodes(self):
+        return [self.FREE_V - self.r * self.i[n.lower()] for n in cp.FORCED_NODES]
+
+    def send(self, commands, allow=(), allow_in_op=()):
+        out = []
+        for c in commands:
+            m = re.match(r"alter (if[pn]) dc = (\S+)$", c)
+            if m:
+                self.i[m.group(1)] = float(m.group(2))
+            elif c.startswith("print v("):
+                out += [f"v({node}) = {v:.9e}"
+                        for node, v in zip(cp.FORCED_NODES.values(), self.nodes())]
+            elif c.startswith("tran "):
+                self.tstop = float(c.split()[2])
+            elif c.startswith("wrdata "):
+                name, *vecs = c.split()[1:]
+                w, _ = self.source.settle(0, self.tstop, tuple(self.nodes()), name)
+                cols = ["time"] + [v for v in vecs if v not in self.drop]
+                with open(os.path.join(self.workdir, name), "w") as f:
+                    f.write(" " + " ".join(cols) + "\n")
+                    np.savetxt(f, np.column_stack([w[c] for c in cols]), fmt="%.9e")
+        return "\n".join(out) + "\n"
+
+
+def file_runner(tmp_path, source, drop=()):
+    run = cp._Runner.__new__(cp._Runner)
+    run.vdd, run.r_ohm, run.tmax, run.workdir = VDD, 44.1e3, cp.TSTEP_MAX, str(tmp_path)
+    run.session = FileSession(str(tmp_path), source, run.r_ohm, drop)
+    return run
+
+
+def test_detector_run_reads_its_waves_from_the_files(tmp_path):
+    # the same known answers as FakeRunner's own test, through the files
+    vf, vc = -5e-3, 2e-3
+    vinf = (2 * 0.49 - 1) * VDD + vf
+    r = _detector(file_runner(tmp_path, FakeRunner(vinf, 29e-9, vc)), tmp_path)
+    lo, hi = r["det_offset_bounds_pct"]
+    assert lo <= 100 * (vc - vf) / (2 * VDD) <= hi
+    assert abs(r["det_tau_ns"] - 29.0) < 0.3 and abs(r["det_filter_offset_mv"] + 5.0) < 0.3
+    assert os.path.exists(tmp_path / "wave_det_a.txt") and os.path.exists(tmp_path / "wave_det_b.txt")
+
+
+@pytest.mark.parametrize("vec", ["v(dd_up)", "v(clkw)", "v(k0)", "v(xdd.vn)", "i(vck)"])
+def test_detector_run_fails_on_a_vector_absent_from_its_wave_file(tmp_path, vec):
+    vinf = (2 * 0.49 - 1) * VDD - 5e-3
+    with pytest.raises(cp.SpiceError, match=re.escape(repr(vec)) + " missing"):
+        _detector(file_runner(tmp_path, FakeRunner(vinf), drop=(vec,)), tmp_path)
+
+
+def test_code_run_fails_on_a_vector_absent_from_its_wave_file(tmp_path):
+    run = file_runner(tmp_path, FakeRunner(-0.041), drop=("v(k270)",))
+    with pytest.raises(cp.SpiceError, match="missing"):
+        run.code(16, cp._tstop_codes(cp.CHAR_PERIODS), "wave_code16.txt")

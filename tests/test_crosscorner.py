@@ -153,3 +153,72 @@ def test_main_prints_the_worst_corner(monkeypatch, capsys):
     crosscorner.main()
     out = capsys.readouterr().out
     assert "swing_margin_worst_mv = 111.3  (slow)" in out
+
+
+# ---- build(): the deck text at a cross corner, no ngspice ---------------------------
+ROOT = crosscorner.ROOT
+
+
+def _deck(tmp_path, cells_line="* cells: term bias"):
+    p = tmp_path / "tiny_tb.sp"
+    p.write_text("* tiny bench: two cells\n" + (cells_line + "\n" if cells_line else "")
+                 + "Vd vdd 0 {vdd}\n.end\n")
+    return str(p)
+
+
+def _cell(name):
+    with open(f"{ROOT}/spice/{name}.sp") as f:
+        return f.read()
+
+
+@pytest.mark.parametrize("corner, dev, vdd, temp, rc, other_temp, other_rc", [
+    ("ff_1v89_85C_rhigh", "ff", "1.89", "85", "high", "0", "low"),
+    ("ff_1v89_0C_rhigh", "ff", "1.89", "0", "high", "85", "low"),
+    ("ss_1v71_0C_rlow", "ss", "1.71", "0", "low", "85", "high"),
+    ("ss_1v71_85C_rlow", "ss", "1.71", "85", "low", "0", "high")])
+def test_build_writes_the_cross_corner_header_cells_and_deck(tmp_path, corner, dev, vdd, temp,
+                                                              rc, other_temp, other_rc):
+    text = crosscorner.build(_deck(tmp_path), corner)
+    head = text[:text.index(_cell("term"))]        # the title and the model header
+    lines = head.splitlines()
+    assert lines[0] == f"* block bench tiny_tb.sp at {corner}"
+    # the header: the base corner's devices and supply, the flipped res / cap
+    # corner, the cross corner's own temperature
+    assert lines[1] == f"* {corner}: devices {dev}, res {rc}, cap {rc}, {vdd} V, {temp} C"
+    assert f"/continuous/parameters_fet_{dev}.spice" in head
+    assert f"/corners/{dev}.spice" in head and f"/corners/{dev}/specialized_cells.spice" in head
+    assert f"/continuous/parameters_res_{rc}.spice" in head
+    assert f"/continuous/parameters_cap_{rc}.spice" in head
+    assert f"/rescap/res_{rc}__cap_{rc}.spice" in head
+    assert f"res_{other_rc}" not in head and f"cap_{other_rc}" not in head
+    other_dev = "ss" if dev == "ff" else "ff"
+    assert f"parameters_fet_{other_dev}" not in head and "parameters_fet_tt" not in head
+    assert f".temp {temp}" in lines and f".temp {other_temp}" not in lines
+    assert f".param vdd={vdd}" in lines
+    assert head == lines[0] + "\n" + crosscorner.header(corner)
+    # the cells the '* cells:' line names, in its order, then the deck less its
+    # title line
+    i_term, i_bias = text.index(_cell("term")), text.index(_cell("bias"))
+    assert i_term == len(head) < i_bias
+    assert text.endswith("* cells: term bias\nVd vdd 0 {vdd}\n.end\n")
+    assert "* tiny bench: two cells" not in text
+
+
+def test_build_of_the_cross_corner_mux_bench():
+    deck = f"{ROOT}/benches/blocks/cmlmux4_tb.sp"
+    text = crosscorner.build(deck, "ss_1v71_85C_rlow")
+    for cell in ("cmlmux4", "icell", "bias", "term"):
+        assert text.count(f".subckt {cell} ") == 1
+    assert "res_low__cap_low" in text and ".temp 85\n" in text and "parameters_fet_ss" in text
+    assert crosscorner.build(deck, "ss_1v71_85C") != text   # the base corner: res high
+
+
+def test_build_refuses_a_deck_without_cells_an_unknown_cell_or_corner(tmp_path):
+    with pytest.raises(ValueError, match="cells"):
+        crosscorner.build(_deck(tmp_path, cells_line=None), "ff_1v89_85C_rhigh")
+    with pytest.raises(OSError):
+        crosscorner.build(_deck(tmp_path, "* cells: term nosuchcell"), "ff_1v89_85C_rhigh")
+    with pytest.raises(KeyError):
+        crosscorner.build(_deck(tmp_path), "ff_1v89_85C_rlow")
+    with pytest.raises(OSError):
+        crosscorner.build(str(tmp_path / "none.sp"), "ff_1v89_85C_rhigh")

@@ -123,8 +123,12 @@ class Args:
     duty = 45.0
 
 
-def stub_stages(monkeypatch, tmp_path, train_duty=None):
+def stub_stages(monkeypatch, tmp_path, train_duty=None, checked=None, shift=None):
+    """The bench's stages stubbed: the clock path's shift table (shift(c), default
+    0.25 % a code from code 16), the duty loop's code 21, the check's result
+    (checked, default the four phases of 49.53 / 49.53 / 49.51 / 49.508 %)."""
     calls = {}
+    shift = shift or (lambda c: 0.25 * (c - 16))
 
     def no_whole_model(*a, **k):
         raise AssertionError("bench duty ran the output stage's or channel's simulations")
@@ -132,7 +136,7 @@ def stub_stages(monkeypatch, tmp_path, train_duty=None):
     def duty_params(header, netlist, vdd, workdir, duty_in_pct=50.0):
         calls["duty_params"] = duty_in_pct
         os.makedirs(workdir, exist_ok=True)
-        return {"vdd_v": vdd, **{f"dcc_shift_pct_{c}": 0.25 * (c - 16) for c in range(32)}}
+        return {"vdd_v": vdd, **{f"dcc_shift_pct_{c}": shift(c) for c in range(32)}}
 
     def build(builddir, with_rtl=True, clock_path_only=False):
         calls["build"] = clock_path_only
@@ -145,7 +149,7 @@ def stub_stages(monkeypatch, tmp_path, train_duty=None):
 
     def check(header, netlist, vdd, duty_in_pct, code, workdir):
         calls["check"] = (duty_in_pct, code)
-        return {"worst_pct": 49.508, "duty_pct": [49.53, 49.53, 49.51, 49.508]}
+        return dict(checked or {"worst_pct": 49.508, "duty_pct": [49.53, 49.53, 49.51, 49.508]})
 
     for name in ("all_params", "characterise", "train_nominal", "add_channel", "shape_params"):
         monkeypatch.setattr(model, name, no_whole_model)
@@ -184,3 +188,26 @@ def test_duty_bench_fails_when_the_duty_loop_did_not_end(monkeypatch, tmp_path, 
     assert "check" not in calls
     assert "dcc_code" not in capsys.readouterr().out
     assert not (tmp_path / "figures.txt").exists()
+
+
+@pytest.mark.parametrize("duties, worst, shift_21", [
+    ([50.42, 50.61, 49.47, 50.2], 50.61, -1.2),     # the check above 50 %, the model below
+    ([50.3, 49.9, 49.35, 50.5], 49.35, +9.6),       # the check below 50 %, the model above
+])
+def test_duty_bench_prints_the_check_s_worst_not_the_model_s(monkeypatch, tmp_path, capsys,
+                                                              duties, worst, shift_21):
+    # corrected_pct is the transistor check's worst phase (clockpath.check()'s
+    # worst_pct), never the model's prediction from its shift table nor phase k0;
+    # the figures are read by name, so lines added beside them change nothing
+    calls, run = stub_stages(monkeypatch, tmp_path,
+                             checked={"worst_pct": worst, "duty_pct": duties},
+                             shift=lambda c: shift_21 if c == 21 else 0.0)
+    lane.duty_bench(run, Args())
+    figs = spicerun.figures(capsys.readouterr().out)
+    pred = 45.0 + shift_21
+    assert figs["corrected_pct"] == pytest.approx(worst, abs=5e-4)
+    assert figs["model_corrected_pct"] == pytest.approx(pred, abs=5e-4)
+    assert abs(pred - worst) > 0.5 and abs(duties[0] - worst) > 0.1
+    assert spicerun.figures((tmp_path / "figures.txt").read_text())["corrected_pct"] == \
+        pytest.approx(worst, abs=5e-4)
+    assert calls["check"] == (45.0, 21)

@@ -1,0 +1,217 @@
+"""Bench lane's measurement wiring (benches/lane.py measure()): which vectors of
+the lane's wave go to which measurement. A synthetic wave in the lane deck's
+wrdata format (its columns, in the deck's order, parsed from deck()'s own wrdata
+line) carries known answers (tests/cases/lane_measure/known.toml): four pulses of
+unequal slot widths, serialiser outputs and retimed streams with a known setup
+and hold against their own clock, each stream in turn the worst, a far end of
+known latency and eye, a constant supply current. A constant figure, a stream
+paired with another stream's clock or pulse, or the pulses passed in another
+order reads other figures; a vector left out of the file fails with the
+reader's error."""
+import os
+import tomllib
+
+import numpy as np
+import pytest
+
+import lane
+from lanemeas import pam4, spicedata
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+with open(os.path.join(ROOT, "tests", "cases", "lane_measure", "known.toml"), "rb") as _f:
+    K = tomllib.load(_f)
+VDD = K["vdd_v"]
+PS = 1e-12
+TEND = lane.SETTLE + lane.NCOMPARE * lane.UI + lane.TAIL
+
+
+def bench_symbols():
+    """The symbols bench lane sends for its run length (as main() counts them)."""
+    nsym = int(TEND / lane.UI) + 16
+    nsym += (-nsym) % 16
+    return lane.sent_symbols(nsym)[1]
+
+
+def deck_columns():
+    """The vectors the lane deck writes, in its order (its wrdata line)."""
+    text = lane.deck("header.spice", "cells.spice", VDD, TEND, bench_symbols())
+    line = [l for l in text.splitlines() if l.startswith("wrdata wave.txt ")]
+    assert len(line) == 1
+    return line[0].split()[2:]
+
+
+def edges(times, edge, v0, v1):
+    """Knots of a signal that goes from v0 to v1 at each of times (50 %
+    crossings, linear edges of `edge`), alternating, starting at v0."""
+    pts, level = [(0.0, v0)], v0
+    for x in sorted(times):
+        if x - edge / 2 <= 0 or x + edge / 2 >= TEND:
+            continue
+        nxt = v1 if level == v0 else v0
+        pts += [(x - edge / 2, level), (x + edge / 2, nxt)]
+        level = nxt
+    pts.append((TEND, level))
+    return pts
+
+
+def pulse_knots(rises, falls, edge):
+    """Knots of a 0..VDD pulse train, high from each rise to the next fall."""
+    pts = [(0.0, 0.0)]
+    for r, f in zip(rises, falls):
+        if r - edge / 2 <= 0 or f + edge / 2 >= TEND:
+            continue
+        pts += [(r - edge / 2, 0.0), (r + edge / 2, VDD), (f - edge / 2, VDD),
+                (f + edge / 2, 0.0)]
+    pts.append((TEND, 0.0))
+    return pts
+
+
+def rotated(values, shift):
+    """values[(s - shift) mod 8] for s = 0..7: the smallest at position shift."""
+    return [values[(s - shift) % 8] for s in range(8)]
+
+
+def signals(case):
+    """{vector name: knots} of the synthetic lane wave of case 0..7."""
+    n_per = range(-1, int(TEND / 1e-9) + 2)
+    sig = {}
+    # corrected phases
+    kp = K["phases"]
+    rise_k = [kp["first_rise_ps"] * PS + q * 250 * PS for q in range(4)]
+    for q, name in enumerate(lane.KPH):
+        rs = [rise_k[q] + n * 1e-9 for n in n_per]
+        sig[f"v(xlane.{name})"] = pulse_knots(rs, [r + 0.5e-9 for r in rs], kp["edge_ps"] * PS)
+    # serialiser outputs: setup and hold against their retimer's phase
+    kr = K["retimers"]
+    su = rotated(kr["setup_ps"], case)
+    ho = rotated(kr["hold_ps"], (case + kr["hold_shift"]) % 8)
+    for s, name in enumerate(lane.SER):
+        q = int(name[2])
+        ts = []
+        for n in n_per:
+            r = rise_k[q] + n * 1e-9
+            ts += [r - su[s] * PS, r + ho[s] * PS]
+        sig[f"v(xlane.{name})"] = edges(ts, kr["edge_ps"] * PS, 0.0, VDD)
+    # pulses: handover k ends slot k
+    kq = K["pulses"]
+    w, ov = kq["slot_widths_ps"], kq["overlaps_ps"]
+    hand = [kq["handover3_ps"] * PS + sum(w[:k + 1]) * PS for k in range(4)]   # h0..h3
+    hand_prev = [kq["handover3_ps"] * PS] + hand[:3]                          # h(k-1)
+    p_rise = [hand_prev[k] - ov[(k - 1) % 4] / 2 * PS for k in range(4)]
+    p_fall = [hand[k] + ov[k] / 2 * PS for k in range(4)]
+    for k, name in enumerate(lane.PUL):
+        sig[f"v(xlane.{name})"] = pulse_knots([p_rise[k] + n * 1e-9 for n in n_per],
+                                              [p_fall[k] + n * 1e-9 for n in n_per],
+                                              kq["edge_ps"] * PS)
+    # retimed streams: setup against pk rising, hold after p(k+1) falling
+    km = K["muxes"]
+    msu = rotated(km["setup_ps"], case)
+    mho = rotated(km["hold_ps"], (case + km["hold_shift"]) % 8)
+    for s, name in enumerate(lane.RET):
+        k = int(name[1])
+        ts = []
+        for n in n_per:
+            ts += [p_rise[k] + n * 1e-9 - msu[s] * PS,
+                   p_fall[(k + 1) % 4] + n * 1e-9 + mho[s] * PS]
+        sig[f"v(xlane.{name})"] = edges(ts, km["edge_ps"] * PS, 0.0, VDD)
+    # the far end: symbol m from (m + delay) UI, so that the slots of the
+    # compared window start at its edges and one latency alone reads it whole
+    kf = K["farend"]
+    levels = [pam4.gray_level(x) for x in bench_symbols()]
+    t0 = kf["delay_ui"] * lane.UI
+    e = kf["edge_ps"] * PS
+    vd = [(0.0, levels[0] * kf["half_step_mv"] * 1e-3)]
+    for m in range(1, len(levels)):
+        x = t0 + m * lane.UI
+        if x + e / 2 >= TEND:
+            break
+        vd += [(x - e / 2, levels[m - 1] * kf["half_step_mv"] * 1e-3),
+               (x + e / 2, levels[m] * kf["half_step_mv"] * 1e-3)]
+    vd.append((TEND, vd[-1][1]))
+    sig["v(fp)"] = [(x, kf["common_v"] + y / 2) for x, y in vd]
+    sig["v(fn)"] = [(x, kf["common_v"] - y / 2) for x, y in vd]
+    ks = K["supply"]
+    flat = lambda v: [(0.0, v), (TEND, v)]   # noqa: E731
+    sig["v(padp)"] = flat(kf["pads_v"])
+    sig["v(padn)"] = flat(kf["pads_v"])
+    sig["i(vdd)"] = flat(ks["i_vdd_a"])
+    sig["v(iref)"] = flat(ks["v_iref"])
+    sig["v(dd_up)"] = [(0.0, 0.0), (TEND / 2, 0.0), (TEND / 2 + 50 * PS, ks["dd_up_end_v"]),
+                       (TEND, ks["dd_up_end_v"])]
+    return sig
+
+
+def write_wave(path, case, drop=()):
+    """The synthetic wave of case in the deck's columns (less those in drop):
+    a time point at every corner of every signal."""
+    sig = signals(case)
+    cols = [c for c in deck_columns() if c not in drop]
+    assert set(deck_columns()) == set(sig), "the deck writes vectors this test does not make"
+    t = np.unique(np.round(np.concatenate([[x for x, _ in sig[c]] for c in cols]), 16))
+    data = [t] + [np.interp(t, [x for x, _ in sig[c]], [y for _, y in sig[c]]) for c in cols]
+    with open(path, "w") as f:
+        f.write(" time " + " ".join(cols) + "\n")
+        np.savetxt(f, np.column_stack(data), fmt="%.10e")
+    return path
+
+
+@pytest.mark.parametrize("case", range(8))
+def test_measure_reads_each_vector_for_its_own_figure(tmp_path, case):
+    r = lane.measure(write_wave(str(tmp_path / "wave.txt"), case), VDD, bench_symbols())
+    kr, km = K["retimers"], K["muxes"]
+    # retimers: serialiser output s against its own retimer's phase, the worst of eight
+    assert r["setup_margin_ps"] == pytest.approx(min(kr["setup_ps"]), abs=1e-3)
+    assert r["setup_worst"] == lane.SER[case]
+    assert r["hold_margin_ps"] == pytest.approx(min(kr["hold_ps"]), abs=1e-3)
+    assert r["hold_worst"] == lane.SER[(case + kr["hold_shift"]) % 8]
+    # muxes: stream k against pk rising (main), stream k-1 against pk falling (post)
+    s = lane.RET[case]
+    assert r["mux_setup_ps"] == pytest.approx(min(km["setup_ps"]), abs=1e-3)
+    assert r["mux_setup_worst"] == f"{s}/p{s[1]}"
+    h = lane.RET[(case + km["hold_shift"]) % 8]
+    assert r["post_hold_ps"] == pytest.approx(min(km["hold_ps"]), abs=1e-3)
+    assert r["post_hold_worst"] == f"{h}/p{(int(h[1]) + 1) % 4}"
+    # the slots at the muxes' pulse inputs, in pulse order
+    kq = K["pulses"]
+    assert r["slot_widths_ps"] == pytest.approx(kq["slot_widths_ps"], abs=1e-3)
+    assert r["slot_skew_ps"] == pytest.approx(kq["slot_skew_ps"], abs=1e-3)
+    # the far end, the supply and dd_up
+    kf, ks = K["farend"], K["supply"]
+    assert r["delay"] == kf["delay_ui"]
+    assert r["bits"] == 2 * lane.NCOMPARE and r["errors"] == 0
+    assert 1e3 * r["eye_height"] == pytest.approx(kf["eye_height_mv"], abs=1e-6)
+    assert r["energy_pj_per_bit"] == pytest.approx(ks["energy_pj_per_bit"], rel=1e-9)
+    assert r["energy_farend_pj_per_bit"] == pytest.approx(ks["energy_farend_pj_per_bit"],
+                                                          rel=1e-9)
+    assert r["dd_up"] == 1
+
+
+def test_measure_wiring_reaches_the_printed_lines(tmp_path):
+    # the figures measure() found are the ones bench lane prints, by name
+    import types
+    import spicerun
+    r = lane.measure(write_wave(str(tmp_path / "wave.txt"), 2), VDD, bench_symbols())
+    figs = spicerun.figures("\n".join(
+        lane.lane_lines(r, types.SimpleNamespace(standin=False), "tt_1v80_25C", 16, 12)))
+    assert figs["setup_margin_ps"] == pytest.approx(300.0)
+    assert figs["hold_margin_ps"] == pytest.approx(150.0)
+    assert figs["mux_setup_ps"] == pytest.approx(200.0)
+    assert figs["post_hold_ps"] == pytest.approx(100.0)
+    assert figs["slot_skew_ps"] == pytest.approx(7.0)
+    assert figs["prbs_errors"] == 0 and figs["dd_up"] == 1
+
+
+@pytest.mark.parametrize("vec", ["v(xlane.p2)", "v(xlane.k90)", "v(xlane.sl3)", "v(xlane.m0)",
+                                 "v(fp)", "i(vdd)", "v(dd_up)"])
+def test_a_vector_missing_from_the_wave_fails(tmp_path, vec):
+    path = write_wave(str(tmp_path / "wave.txt"), 0, drop=(vec,))
+    with pytest.raises(spicedata.DataError, match="missing"):
+        lane.measure(path, VDD, bench_symbols())
+
+
+def test_the_synthetic_wave_has_the_deck_s_columns(tmp_path):
+    # the file's header is the deck's wrdata list, time first, in the deck's order
+    path = write_wave(str(tmp_path / "wave.txt"), 0)
+    header = open(path).readline().split()
+    assert header == ["time"] + deck_columns()
+    assert "v(xlane.p0)" in header and "v(xlane.sm0)" in header and "v(xlane.k270)" in header
