@@ -152,7 +152,7 @@ TLD = 2.28e-9
 TDATA = 2.0e-9            # s after ld rising: the bus changes (as the logic's flops would)
 TW_0 = 0.5e-9             # s, rising edge of the 125 MHz word clock
 POST_CODE = 12            # post-tap code 0..15, chosen for the channel (see README)
-DCC_CODE = 16             # DCC code, 16 = no correction
+DCC_CODE = 16             # DCC code: 16, the reset code, the middle of the range
 # Run length: symbols sent, the compared window and the latency search
 SETTLE = 16e-9            # s, far-end time at which the compared window starts
 NCOMPARE = 128            # symbols compared (256 bits, at least 254)

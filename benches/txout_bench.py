@@ -46,10 +46,13 @@ The deck, one ngspice transient a mode (benches/spicerun.py: one thread):
   steady window its pulse falls). Bench pulses rather than the real clock path
   (4 ckbuf -> 4 dcc at code 16 with dccbias -> pulsegen) for cost: that path is
   212 kit-device instances, more than the 193 of the output stage and bias, all
-  switching at 1 GHz, for a pulse shape that pulsegen_tb already measures; the
-  DCC at code 16 applies no correction, and bench pulses with pulsegen's
-  measured timing stand for it (they follow spice/pulsegen.sp only through
-  DP and DF, which are to be renewed when its measured delays change);
+  switching at 1 GHz, for a pulse shape that pulsegen_tb already measures.
+  Code 16 (the reset code, the middle of the range) is no zero-shift code (it
+  moves a 50 % input by +1.80 % on dcc_tb at tt), so the bench pulses, with
+  pulsegen's measured timing at 50 % phases, stand for corrected phases at
+  50 %, where the duty loop aims them, not for the path at code 16 (they follow
+  spice/pulsegen.sp only through DP and DF, which are to be renewed when its
+  measured delays change);
 - the post-tap thermometer t0..t14 from bench sources through 1 kohm: code 0 for
   `levels`; for `taps` stepped 0, 1, ..., 15 in one run, one code a block.
 

@@ -1,7 +1,8 @@
 // dcc_rnm: model of spice/dcc.sp, the duty-cycle corrector of one 1 GHz phase.
 //
 // Ports: in (in, CMOS 1 GHz phase from ckbuf), out (out, corrected phase),
-// t0..t4 (in, CMOS trim code, t0 the LSB, code 16 = no correction), vdd, vss
+// t0..t4 (in, CMOS trim code, t0 the LSB; code 16 the reset code, the middle of
+// the range: its shift is the table's, not zero), vdd, vss
 // (in, supply, V).
 // Model: the output duty is the input duty plus shift_pct(code), the DCC's shift
 // table of this copy, dcc_shift_pct_k<PHASE>_<c> (PHASE = 0..3 the copy on 1 GHz

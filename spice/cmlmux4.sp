@@ -67,8 +67,8 @@
 *     the current is the largest there and the devices the slowest; with 5 um data
 *     devices the source kept -14 mV (in triode, 1.20 mA instead of 1.46 mA, swing
 *     463 mV static), which is what set the data device width.
-*   data devices: W = 8 um LVT, L = 0.15 um (layout/txout.tcl still draws 5 um:
-*     the drawn stage matches this netlist only once it is redrawn). Their Vgs
+*   data devices: W = 8 um LVT, L = 0.15 um (layout/txout.tcl draws each as 2
+*     fingers of 4 um, which LVS merges to this one 8 um device). Their Vgs
 *     sets how much of vdd is left under them; by the square law, Vov = sqrt(2 I / (k' W / L)) falls by
 *     sqrt(5 / 8) = 0.79 from 5 to 8 um. In a DC probe of one mux held in the
 *     state of bias_tb on bias (schematic), the on device's source rises

@@ -18,7 +18,7 @@
 *   ck250_0..270   in   250 MHz quadrature phases (CMOS, 1 ns apart)
 *   ck1g_0..270    in   1 GHz quadrature phases (CMOS, 250 ps apart)
 *   clkw           in   125 MHz word clock (CMOS), clocks the duty detector
-*   trim0..trim4   in   DCC code, binary, trim4 the MSB; code 16 = no correction
+*   trim0..trim4   in   DCC code, binary, trim4 the MSB; code 16 the reset code, the middle of the range
 *   t0..t14        in   post-tap thermometer code (t_i = 1 for i < code)
 *   dd_up          out  duty detector: 1 when corrected phase 0 is high longer than half the period
 *   iref           in   reference current, 100 uA into the pin

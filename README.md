@@ -275,8 +275,10 @@ The ss run that the old three-point fit got wrong (offset 2.61 %, 134 ns, code 1
 (majority), waits 28 word clocks from a code change to the decision (5.6 time
 constants at the 40 ns it is designed for) and retries a failed check: with the
 model's detector deciding wrong with probability 0.30 within 1 % of its
-threshold, 193 of 200 trainings (bench logic case 8, fixed seed, in the CI run)
-ended at the flip (192 at the noiseless code) and none in train_fail (`notes/logic-duty-loop-noisy-detector.md`).
+threshold, 193 of 200 trainings (bench logic case 8, fixed seed; in the CI run,
+and the same in a run of `python3 benches/logic.py` on this tree) ended at the
+flip (192 at the noiseless code 13, 1 at the other code of the flip), 7 at
+another code and none in train_fail (`notes/logic-duty-loop-noisy-detector.md`).
 
 **The lane at the codes the loop picks** (rows `duty_lane_errors`,
 `duty_lane_bits`; bench dutylane: the whole transistor lane with 45 % or 55 %
@@ -316,9 +318,12 @@ that bench, printed the same: at ss every one of these figures in both of the
 CI run's runs, at tt and ff the two limits from this tree's `make dutylane`.
 
 **Slot widths** (row `slot_skew`, bench lane above): 0.15 / 0.74 / 0.31 ps of
-skew at tt / ss / ff, under the 6 ps limit; 8.1 ps before the vss shields
-between the pulse lines (the drawn lines coupled 16.2 fF, now 0.48 fF;
-`notes/pulsegen-slot-skew.md`). Adjacent pulses overlap by at least 17.9 ps with
+skew at tt / ss / ff, under the 6 ps limit. An earlier tree's bench lane at tt
+read 8.1 ps, on the drawn stage before the vss shields between the pulse lines
+(adjacent lines coupled 16.2 fF, now 0.48 fF); the shields came in the same
+tree as the supply mesh and the wider mux data devices, and no run took them
+apart, so the 8.1 ps is no measure of the shields alone
+(`notes/pulsegen-slot-skew.md`). Adjacent pulses overlap by at least 17.9 ps with
 the phases at 48 % and at most 60.1 ps at 52 % (pulsegen_tb, the block figures
 below).
 
@@ -519,13 +524,16 @@ cost 0.05 UI; `notes/ber.md`).
 
 ### Block figures not judged by a row
 
-- Pulse handover (`benches/handover.py`: `benches/blocks/pulsegen_tb.sp` and
-  `benches/blocks/handover_tb.sp`, post tap at code 0, a full-scale level held):
-  adjacent pulses overlap at vdd/2 by 17.9 / 18.1 / 18.3 ps (tt / ss / ff) with
-  the 1 GHz phases at 48 %, 38.3 / 39.4 / 38.6 ps at 50 %, 58.4 / 60.1 / 58.4 ps
-  at 52 % (pulsegen_tb, schematic, on the drawn pulse lines' extracted load;
-  row `pulse_overlap` of `signoff/lane.toml` asks at least 10 ps at 48 %;
-  `notes/pulsegen-line-load.md`). On the drawn stage's extraction (case pg,
+- Pulse overlap (bench pulsegen, `signoff sim signoff/lane.toml pulsegen
+  --corner C --at duty=0.48,0.50,0.52`: `benches/blocks/pulsegen_tb.sp`,
+  schematic, on the drawn pulse lines' extracted load): adjacent pulses overlap
+  at vdd/2 by 17.9 / 18.1 / 18.3 ps (tt / ss / ff) with the 1 GHz phases at
+  48 %, 38.3 / 39.4 / 38.6 ps at 50 %, 58.4 / 60.1 / 58.4 ps at 52 % (row
+  `pulse_overlap` of `signoff/lane.toml` asks at least 10 ps at 48 %;
+  `notes/pulsegen-line-load.md`).
+- Pulse handover (`benches/handover.py --case pg --duty D --extracted
+  build/extracted/txout.spice`: `benches/blocks/handover_tb.sp`, post tap at
+  code 0, a full-scale level held). On the drawn stage's extraction (case pg,
   the pulse generator before its resize for the drawn lines) the
   largest dip of |padp - padn| at a handover is 9.1 / 6.2 / 4.8 mV at tt,
   10.4 / 6.3 / 4.6 mV at ss and 9.0 / 6.1 / 5.3 mV at ff with the phases at

@@ -20,7 +20,7 @@ named clock and was checked in Icarus on the unit bench `tb/rtl_unit_tb.sv` (run
 | `reg_we` | in | 1 | `clk_word` | write strobe: the write lands at the rising edge where it is high |
 | `reg_rdata` | out | 16 | comb. | read data of `reg_addr`, combinational (the one output that is not a flop) |
 | `tx_data` | out | 32 | `clk_load` | bus to the serialisers: `tx_data[s]` MSB drive, `tx_data[16+s]` LSB drive of symbol s; launched on `clk_load`'s rising edge, loaded by the serialisers on the rising edge of `ld` = not `clk_load` |
-| `dcc_trim` | out | 5 | `clk_word` | DCC trim code (`t0..t4` of the lane), code 16 = no correction |
+| `dcc_trim` | out | 5 | `clk_word` | DCC trim code (`t0..t4` of the lane); code 16, the reset code, is the middle of the range |
 | `post_therm` | out | 15 | `clk_word` | post-tap thermometer (`t0..t14`): `post_therm[i] = 1` for i < post code |
 | `dd_up` | in | 1 | async | duty detector output; two `clk_word` flops synchronise it |
 | `train_done` | out | 1 | `clk_word` | training ended with success; held until a restart |

@@ -35,3 +35,11 @@ code, 0 train_fail cause 1 (`noisy_duty_trials` = 200, `noisy_duty_successes` =
 (mean 249, max 823). Both run under `signoff sim signoff/lane.toml logic`. The
 case reports the count and sets no bar on it. The fault
 `logic_duty_step_reversed` was regenerated against the new loop.
+
+Those are runs of an earlier tree. On the present one (`model/params_tt.txt`
+regenerated from the fits of the stage as used, the logic bench with its cases
+renumbered), `python3 benches/logic.py` reads: 193 train_done at the flip (192
+at the noiseless code 13, 1 at the other code of the flip), 7 train_done at
+another code, 0 train_fail cause 1 (`noisy_duty_successes` = 193; word clocks
+mean 343, max 903). Which of the changes moved it by one training was not run
+apart.
