@@ -161,8 +161,10 @@ FORCED_OP_SINGULAR = (r"singular matrix", )
 TRAN_START = "Initial Transient Solution"
 # The vectors every run keeps and writes
 PROBES = ("v(k0)", "v(k90)", "v(k180)", "v(k270)", "v(xdd.vp)", "v(xdd.vn)", "v(dd_up)",
-          "v(clkw)", "i(vck)", "v(p0)", "v(p1)", "v(p2)", "v(p3)")
+          "v(clkw)", "i(vck)")
 PULSES = ("p0", "p1", "p2", "p3")
+# check()'s run keeps the pulses as well (slot widths and overlaps)
+CHECK_PROBES = PROBES + tuple(f"v({p})" for p in PULSES)
 # The sources that set the detector run's start: name -> filter node
 FORCED_NODES = {"Ifp": "xdd.vp", "Ifn": "xdd.vn"}
 # The analysis settings of every run (the deck's .control block, or a session's first commands)
@@ -731,9 +733,9 @@ def _read_wave(path, where):
         raise SpiceError(f"clockpath run in {where}: {e}") from e
 
 
-def _simulate(header, netlist, vdd, duty_in_pct, code, tstop, workdir, ic=None):
+def _simulate(header, netlist, vdd, duty_in_pct, code, tstop, workdir, ic=None, probes=None):
     """One batch run of the deck (check() and the command line's --code)."""
-    text = deck(header, netlist, vdd, duty_in_pct, code, tstop, ic=ic)
+    text = deck(header, netlist, vdd, duty_in_pct, code, tstop, ic=ic, probes=probes)
     wave = os.path.join(workdir, "wave.txt")
     if os.path.exists(wave):
         os.remove(wave)
@@ -980,12 +982,17 @@ def _tstop_codes(n_periods=N_PERIODS):
     return T_SETTLE + (n_periods + 1.5) * T1G
 
 
-def _run_code(header, netlist, vdd, duty_in_pct, code, workdir):
+def _run_code(header, netlist, vdd, duty_in_pct, code, workdir, pulses=False):
     """One code: the four corrected duties over N_PERIODS whole periods after
     T_SETTLE, the largest change of a duty between the two halves of that
-    window (settling check) and the clock-path power."""
-    w = _simulate(header, netlist, vdd, duty_in_pct, code, _tstop_codes(), workdir)
-    return _code_figures(w, vdd, w["time"][-1])
+    window (settling check) and the clock-path power; with pulses, the pulses'
+    slot widths, slot skew and overlaps over the same window (pulse_figures())."""
+    w = _simulate(header, netlist, vdd, duty_in_pct, code, _tstop_codes(), workdir,
+                  probes=CHECK_PROBES if pulses else None)
+    res = _code_figures(w, vdd, w["time"][-1])
+    if pulses:
+        res.update(pulse_figures(w, vdd, T_SETTLE, w["time"][-1]))
+    return res
 
 
 def _code_figures(w, vdd, t2, n_periods=N_PERIODS):
@@ -1021,16 +1028,14 @@ def check(header, netlist, vdd, duty_in_pct, code, workdir):
     lines have settled by then; drift_pct shows it); the handovers are averaged
     over the same window. Raises MeasureError when the halves differ by more than
     MAX_DRIFT_PCT (not settled) or the pulses cannot be measured."""
-    w = _simulate(header, netlist, vdd, duty_in_pct, code, _tstop_codes(), workdir)
-    res = _code_figures(w, vdd, w["time"][-1])
+    lines = pulse_line_caps(netlist) is not None
+    res = _run_code(header, netlist, vdd, duty_in_pct, code, workdir, lines)
     if res["drift_pct"] > MAX_DRIFT_PCT:
         raise MeasureError(f"duty still moving at code {code}: {res['drift_pct']:.3f} % "
                            "between the two halves of the window")
     res["worst_pct"] = worst(res["duty_pct"])
     res["code"] = code
-    res["pulse_lines"] = pulse_line_caps(netlist) is not None
-    if res["pulse_lines"]:
-        res.update(pulse_figures(w, vdd, T_SETTLE, w["time"][-1]))
+    res["pulse_lines"] = lines
     return res
 
 
