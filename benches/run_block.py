@@ -1,6 +1,7 @@
 """Run one block bench deck outside signoff, at one corner, in its own folder.
 
     python3 benches/run_block.py benches/blocks/cmlmux4_tb.sp tt_1v80_25C [--dir DIR]
+        [--mismatch SEED]
 
 The deck holds no models and no cells: this script writes the corner's model
 header (benches/corners.py), the spice/ files that the deck's '* cells: a b' line names (else every
@@ -8,7 +9,10 @@ spice/*.sp file), and then the deck, into
 DIR/deck.sp, runs it through benches/spicerun.py (the project's one ngspice
 runner and its error rule: batch mode, one thread), and prints every
 'name = value' line that the deck's measures and echoes gave. It exits non-zero
-when ngspice fails, prints an error, or a measure fails.
+when ngspice fails, prints an error, or a measure fails. With --mismatch SEED
+the header switches the kit's device mismatch on, drawn from that fixed seed
+(corners.header(corner, seed=SEED, mismatch=True)), and the default folder is
+named by the sample (CORNER_mmSEED).
 """
 import argparse
 import glob
@@ -25,10 +29,16 @@ import spicerun  # noqa: E402
 FIG = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)")
 
 
-def build(deck_path, corner, workdir):
+def build(deck_path, corner, workdir, seed=None):
+    """Write DIR/deck.sp; seed (an int) switches the kit's mismatch on with it."""
     os.makedirs(workdir, exist_ok=True)
-    parts = [f"* block bench {os.path.basename(deck_path)} at {corner}\n",
-             corners.header(corner)]
+    title = f"* block bench {os.path.basename(deck_path)} at {corner}"
+    if seed is None:
+        head = corners.header(corner)
+    else:
+        title += f", mismatch seed {seed}"
+        head = corners.header(corner, seed=seed, mismatch=True)
+    parts = [title + "\n", head]
     with open(deck_path) as f:
         body = f.read()
     m = re.search(r"^\*\s*cells:\s*(.+)$", body, re.M)
@@ -53,10 +63,13 @@ def main():
     ap.add_argument("corner")
     ap.add_argument("--dir", default=None)
     ap.add_argument("--timeout", type=float, default=3600)
+    ap.add_argument("--mismatch", type=int, default=None, metavar="SEED",
+                    help="switch the kit's device mismatch on, drawn from SEED")
     a = ap.parse_args()
     name = os.path.splitext(os.path.basename(a.deck))[0]
-    workdir = a.dir or os.path.join(ROOT, "build", "blocks", name, a.corner)
-    deck = build(a.deck, a.corner, workdir)
+    folder = a.corner if a.mismatch is None else f"{a.corner}_mm{a.mismatch}"
+    workdir = a.dir or os.path.join(ROOT, "build", "blocks", name, folder)
+    deck = build(a.deck, a.corner, workdir, seed=a.mismatch)
     with open(deck) as f:
         text = f.read()
     try:
