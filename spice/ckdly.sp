@@ -8,8 +8,9 @@
 *   logic closes from a quadrature detector: it moves the phase's edges, and so
 *   the handovers of the 25 % pulses, without touching its duty (the dcc after
 *   it corrects the duty of what it gets).
-*   Range and step, sized from the mismatch of the open-loop clock paths: on
-*   the duty bench's ten mismatch samples at tt the four symbol slots differ by
+*   Range and step, sized from the mismatch of the open-loop clock paths: in
+*   bench duty's ten mismatch samples at tt_1v80_25C (the lane without this
+*   block; the figures quoted, not rerun here) the four symbol slots differ by
 *   4.0 .. 16.9 ps (slot skew, widest minus narrowest slot), so single
 *   handovers sit up to about +-8.5 ps off, and the four phases' needs spread
 *   by up to about 17 ps. Only the differences between the four phases' delays
@@ -59,19 +60,24 @@
 *     follow the inverters' delay, ss / ff = 1.56 on the ckbuf (248 / 159 ps),
 *     times the kit's MIM corner (2.0 fF/um^2 +-11.5 %): a range of 18 ps at ff
 *     would come with steps of about 18 x 1.56 x 1.26 / 15 = 2.4 ps at ss (an
-*     estimate from those figures, not simulated). An nfet capacitor holds its
-*     channel only above Vtn, so the charge it takes falls with a lower vdd and
-*     a higher Vtn, as the driver's current does: on ckdly_tb the range moves
-*     only 19.4 / 20.0 / 21.3 ps (ff / tt / ss) where the delay at code 0 moves
-*     153 / 191 / 250 ps (rising).
+*     estimate from those figures, not simulated); and the smallest MIM that
+*     the rules allow (1 x 1 um, capm.1) holds about 1.5 fF with the kit's
+*     width loss, 2.5 times the unit these drivers need. An nfet capacitor
+*     holds its channel only above Vtn, so the charge it takes falls with a
+*     lower vdd and a higher Vtn, as the driver's current does: on ckdly_tb
+*     the range moves only 19.4 / 20.0 / 21.3 ps (ff / tt / ss) where the
+*     delay at code 0 moves 153 / 191 / 250 ps (rising).
 *   Why two banks, a and b: a falling node (vdd -> vdd/2) keeps the nfet
 *     capacitor in inversion all the way and sees its whole charge,
 *     Cox W L vdd/2; a rising node (0 -> vdd/2) sees it only from Vtn up,
 *     Cox W L (vdd/2 - Vtn). a falls when b rises and rises when b falls, so
 *     each input edge sees one bank whole and the other in part: both edges
-*     move alike (duty change over the 16 codes -0.01 .. +0.05 %, below; one
-*     bank alone would move one edge about twice the other). x1 and x2 are one
-*     size so that a unit of bank A and a unit of bank B add the same delay.
+*     move alike (duty change over the 16 codes -0.01 .. +0.05 %, below). One
+*     bank alone (bank A of units twice as wide, no bank B; an exploration
+*     run of ckdly_tb at tt, the deck not kept) moved the rising edge 18.6 ps
+*     and the falling one 7.9 ps over the codes: a duty change of -1.08 %,
+*     twice the aim of 0.5 %. x1 and x2 are one size so that a unit of
+*     bank A and a unit of bank B add the same delay.
 *   Unit capacitor 0.42 x 0.165 um (0.069 um^2, Cox about 8.4 fF/um^2 ->
 *     0.58 fF of gate): the step in ps is the unit's charge over the driver's
 *     current, set by simulation: with L = 0.15 um the range at ff was 18.7 ps,
@@ -80,8 +86,9 @@
 *     19.4 ps at ff and 1.45 ps at ss, the middle of the window that the two
 *     aims leave (at ff range >= 18 ps, at ss step <= 1.5 ps: the ss step is
 *     0.074 of the ff range, so the ff range must lie within 18 .. 20.1 ps).
-*   Switch 0.42 / 0.15 um per unit: its on-resistance (a few kohm) with the
-*     unit's 0.58 fF is a few ps, short against the node's 50 .. 90 ps ramps.
+*   Switch 0.42 / 0.15 um per unit: its on-resistance (about 1 kohm at
+*     vgs = 1.8 V, an estimate) with the unit's 0.58 fF is under 1 ps, short
+*     against the ramps of the inner nodes.
 *   x1, x2: Wn = 0.84 um, Wp = rp Wn = 2.0 um (rp = 2.4, the ckbuf's ratio):
 *     x1 sets the input load, (0.84 + 2.0) x 1.26 fF/um = 3.6 fF (3.5 fF
 *     measured), and with x2 the delay per unit. At 1 / 2.4 um the current at
@@ -91,11 +98,12 @@
 *     a fan-out of 3.
 *   x4: m4 = 3 fingers of 1 / 2.4 um into about 28 fF (dcc input and wire)
 *     plus its own drains: a fan-out of about 2.5; output edges 41.6 / 35.6 ps
-*     (tt), the ckbuf's 43.5 / 34.8 ps. With 1.15 / 2.76 um fingers they were
-*     38.9 / 33.7 ps for about 5 uA more.
+*     (tt), the ckbuf's 43.5 / 34.8 ps. With 1.15 / 2.76 um fingers (and
+*     1 / 2.4 um drivers, an exploration run at tt) they were 38.9 / 33.7 ps.
 *   The ckdly's current is mostly its own output's charge: about 28 fF of dcc
 *     input and wire plus x4's drains, 35 fF x 1.8 V x 1 GHz = 63 uA of the
-*     143 uA at code 8; x4's gate (node c) about 30 uA more.
+*     143 uA at code 8; in the stage split of an earlier draft
+*     (notes/clk-ckdly-sizing.md) x4 drew 67 uA and x3, on x4's gates, 32 uA.
 *   Fixed skew: the rising delay is 8.3 ps shorter than the falling one at
 *     every code at tt (7.4 .. 7.9 ps at ss, 8.3 ps at ff), a fixed duty shift
 *     of +0.8 % that the dcc after it takes out with the rest of the phase's
@@ -126,7 +134,23 @@
 *     180.71 ps; range 19.45 / 19.42 ps; code 8 less code 0 10.45 / 10.31 ps;
 *     steps 1.279 .. 1.315 ps; monotonic; duty change -0.006 %; edges 36.6 /
 *     29.6 ps; input 3.65 fF; supply 145.1 / 150.9 / 156.0 uA.
-*   Mismatch: not run yet.
+*   Mismatch (the same bench with the kit's mismatch on, seeds 1 .. 5, tt;
+*   python3 benches/run_block.py benches/blocks/ckdly_tb.sp tt_1v80_25C
+*   --mismatch N; the ckbuf and dcc drawn too, the delay taken from the ckdly's
+*   own input pin): at code 8 rising 199.52 / 201.69 / 201.58 / 198.24 /
+*   204.20 ps (spread 5.96 ps, sample sd 2.3 ps), falling 205.88 / 209.26 /
+*   212.25 / 212.13 / 209.25 ps (spread 6.37 ps, sd 2.6 ps); the mean of the
+*   two edges spreads 4.2 ps. That spread adds to what the trim must cover:
+*   with the 17 ps of the open-loop paths, the four phases could need up to
+*   about 17 + 6 = 23 ps if the worst cases add, more than the 19.4 ps range
+*   at ff (about 18 ps if they add as independent parts,
+*   sqrt(17^2 + 6^2)); the lane with the trim and mismatch has not been run.
+*   Over the codes, per sample: range 19.09 .. 20.66 ps; steps 1.19 ..
+*   1.60 ps (largest step 1.48 / 1.60 / 1.45 / 1.40 / 1.53 ps, against
+*   1.35 ps without mismatch: the units' own mismatch, at a binary bank's
+*   major transitions (7 -> 8 in samples 2 and 5, 3 -> 4 in 1) or on the LSB's
+*   steps (3, 4); two of the five samples pass 1.5 ps at tt); monotonic in
+*   all five; duty change -0.07 .. +0.10 %.
 *
 * Bench: benches/blocks/ckdly_tb.sp (delays of both edges at every code,
 * steps, range, monotonicity, duty change, output edges, input capacitance,

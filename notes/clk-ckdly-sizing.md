@@ -41,3 +41,25 @@ place of `spice/ckdly.sp`; the drafts are not kept in the tree.
 The range is smallest at ff and the step largest at ss; on these drafts the
 largest ss step came to 0.074 of the ff range, so range >= 18 ps at ff and
 step <= 1.5 ps at ss hold together only for an ff range of 18 .. 20.1 ps.
+
+## Not fixed: the step and the range under the kit's mismatch
+- What: the committed block on `ckdly_tb` with mismatch on, seeds 1 .. 5 at
+  tt (`python3 benches/run_block.py benches/blocks/ckdly_tb.sp tt_1v80_25C
+  --mismatch N`): largest step 1.48 / 1.60 / 1.45 / 1.40 / 1.53 ps against
+  1.35 ps without mismatch, so two of five samples pass the 1.5 ps aim at tt
+  (the ss margin is smaller still: 1.45 ps without mismatch); every sample
+  monotonic. The delay at code 8 spreads 6.0 ps (rising) and 6.4 ps
+  (falling) over the five samples, which adds to the 17 ps the trim must
+  cover for the open-loop paths: 23 ps if the worst cases add, more than the
+  19.4 ps range at ff.
+- Cause: the units are small (0.42 x 0.165 um capacitor, 0.42 / 0.15 um
+  switch) and each finger draws its own mismatch; a binary bank's error peaks
+  at its major transitions (7 -> 8 in samples 2 and 5) or on its LSB. The
+  inverters' own mismatch moves the whole delay.
+- Ways out, not tried: larger units with drivers as much stronger (the
+  step stays, the mismatch falls as 1 / sqrt(area), the current and input
+  load grow with the drivers); a thermometer-coded MSB pair (three equal
+  segments of four units, decoded inside the block); a fifth bit, which lets
+  the range grow past 20 ps at ff without a coarser step. With four bits the
+  two aims leave an ff range of 18 .. 20.1 ps (above), so a wider range
+  costs the 1.5 ps step.
