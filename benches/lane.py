@@ -1202,12 +1202,15 @@ def dutytemp_bench(run, a):
     worst_t = max(per_t, key=lambda t: abs(per_t[t][1]["worst_pct"] - 50.0))
     out.append(f"corrected_pct = {per_t[worst_t][1]['worst_pct']:.3f}")
     for temp_c, (figs, chk) in per_t.items():
+        model_txt = (f"; the model's duty there {figs['duty_worst_pct']:.2f} %"
+                     if "duty_worst_pct" in figs else "")
         out.append(f"# {temp_c:g} C: code held {int(figs['dcc_code'])} after "
-                   f"{DUTYTEMP_CYCLES} word clocks of mission mode ("
-                   + ", ".join(f"{k} {figs[k]}" for k in sorted(figs)
-                               if k not in ("dcc_code",))
-                   + "); transistor clock path at that code and temperature: k0 / k90 / k180 / "
-                   "k270 = " + " / ".join(f"{d:.2f}" for d in chk["duty_pct"])
+                   f"{DUTYTEMP_CYCLES} word clocks of mission mode (code "
+                   f"{figs.get('switch_dcc_code', '?')} when the temperature moved, "
+                   f"{figs.get('track_steps', '?')} tracking steps, track_limit "
+                   f"{figs.get('track_limit', '?')}{model_txt}); transistor clock path at that "
+                   "code and temperature: k0 / k90 / k180 / k270 = "
+                   + " / ".join(f"{d:.2f}" for d in chk["duty_pct"])
                    + f" %, worst {chk['worst_pct']:.3f} %")
     out.append(f"# trained at {run.corner}'s own temperature with {duty_in:g} % injected; the "
                f"worst of the two temperatures is at {worst_t:g} C")
