@@ -11,7 +11,9 @@ What it does:
   2. runs it three times on model/params_tt.txt (the committed typical params): with
      +channel=nominal (cases 1 nominal, 7 restart, 5 registers, 6 checker, 15 register
      ranges, 14 far end silent, 10 late answer refused, 9 far end never locks, 11 count
-     that varies, 2 and 3 injected duty, 8 the noisy duty detector), with
+     that varies, 2 and 3 injected duty, 8 the noisy duty detector, 16 to 19 the duty
+     tracking of mission mode: a drift of the DCC's tables by +-2 %, the data path
+     while tracking steps, a detector stuck at 1 and at 0, tracking off), with
      +channel=closed (case 4, the calibration that cannot succeed: channel_rnm reads
      one channel a run) and with +channel=12db (case 12, the near-threshold channel:
      the 12 dB member of the channel family, its response made here by one ngspice

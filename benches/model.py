@@ -46,6 +46,9 @@ What it does:
       path; the far-end differential waveform at 10 ps is written for a window.
       mode 'duty': as train, but the run ends when the logic's duty loop has
       ended (bench duty: duty_params(), train_duty()).
+      mode 'track': as train, then at a word clock the clock path's parameters
+      are read again from a second params file (a change of temperature, the
+      logic not reset) and the run goes on in mission mode (track_duty()).
   sv_pulse(exe, params_path, workdir, post, dcc, channel), pd_eye_sv(...)
       the SystemVerilog model's own single-symbol response at the far end (one
       play run: a held level with one lone symbol), its cursors and its
@@ -1375,23 +1378,33 @@ def build(builddir, with_rtl=True, clock_path_only=False):
     return exe
 
 
+def _resolved(params_path, workdir, name):
+    """params_path, or a copy in workdir (file name `name`) with the file entries that
+    are named relative to the project root (the committed typical file) resolved,
+    since the model runs in the run folder."""
+    pr = read_params(params_path)
+    rel = {k: v for k, v in pr.items() if k.endswith("_file") and not os.path.isabs(v)}
+    if not rel:
+        return params_path
+    pr.update({k: os.path.join(ROOT, v) for k, v in rel.items()})
+    out = os.path.join(workdir, name)
+    write_params(pr, out, "a copy of a params file with its file names resolved")
+    return out
+
+
 def run(exe, params_path, mode, workdir, channel="nominal", duty_in_pct=50.0, dcc=16,
         post=0, symbols=None, wave_from_s=None, wave_to_s=None, near=False,
-        max_cycles=TIMEOUT_CYCLES + 200, timeout_s=600, dd_noise=None):
+        max_cycles=TIMEOUT_CYCLES + 200, timeout_s=600, dd_noise=None,
+        params_b=None, switch_at=None, track_cycles=None):
     """Run the model once; return {figure: value} and the paths of its files.
     dd_noise: None (the detector decides without noise), or (p, band_pct, seed): its
     decisions within band_pct of its threshold are wrong with probability p, from a
-    seeded draw (model/dutydet_rnm.sv)."""
+    seeded draw (model/dutydet_rnm.sv). Mode 'track' needs params_b (the clock path's
+    parameters read at the switch), switch_at and track_cycles (word clocks; see
+    track_duty())."""
     exe, params_path, workdir = (os.path.abspath(x) for x in (exe, params_path, workdir))
     os.makedirs(workdir, exist_ok=True)
-    # file entries named relative to the project root (the committed typical file)
-    # are resolved into a copy in the run folder, since the model runs there
-    pr = read_params(params_path)
-    rel = {k: v for k, v in pr.items() if k.endswith("_file") and not os.path.isabs(v)}
-    if rel:
-        pr.update({k: os.path.join(ROOT, v) for k, v in rel.items()})
-        params_path = os.path.join(workdir, "params_resolved.txt")
-        write_params(pr, params_path, "a copy of a params file with its file names resolved")
+    params_path = _resolved(params_path, workdir, "params_resolved.txt")
     args = [exe, f"+params={params_path}", f"+mode={mode}", f"+channel={channel}",
             f"+duty_in_pct={duty_in_pct:g}", f"+max_cycles={max_cycles}"]
     if dd_noise is not None:
@@ -1409,6 +1422,13 @@ def run(exe, params_path, mode, workdir, channel="nominal", duty_in_pct=50.0, dc
         # the run ends when the duty loop has ended: no far-end request was made
         out["trace"] = os.path.join(workdir, "trace.txt")
         args.append(f"+trace={out['trace']}")
+    elif mode == "track":
+        if params_b is None or switch_at is None or track_cycles is None:
+            raise ModelError("track needs params_b, switch_at and track_cycles")
+        pb = _resolved(os.path.abspath(params_b), workdir, "params_b_resolved.txt")
+        out["trace"] = os.path.join(workdir, "trace.txt")
+        args += [f"+trace={out['trace']}", f"+params_b={pb}", f"+switch_at={int(switch_at)}",
+                 f"+track_cycles={int(track_cycles)}"]
     elif mode == "play":
         if symbols is None or wave_from_s is None or wave_to_s is None:
             raise ModelError("play needs symbols and a wave window")
@@ -1424,7 +1444,11 @@ def run(exe, params_path, mode, workdir, channel="nominal", duty_in_pct=50.0, dc
     else:
         raise ModelError(f"unknown mode {mode!r}")
     c0 = os.times()
-    p = subprocess.run(args, capture_output=True, text=True, cwd=workdir, timeout=timeout_s)
+    try:
+        p = subprocess.run(args, capture_output=True, text=True, cwd=workdir, timeout=timeout_s)
+    except subprocess.TimeoutExpired as e:
+        raise ModelError(f"model run ({mode}) timed out after {timeout_s} s; run folder "
+                         f"{workdir}") from e
     c1 = os.times()
     log = p.stdout + p.stderr
     with open(os.path.join(workdir, "run.log"), "w") as f:
@@ -1680,6 +1704,86 @@ def train_duty(exe, params_path, workdir, corner, duty_in_pct=50.0):
              f"{figs['train_fail']}, fail_cause {figs['fail_cause']}, dcc_code "
              f"{figs['dcc_code']}, after {figs['duty_cycles']} word clocks (train_cycles_reg "
              f"{int(r['train_cycles_reg'])})",
+             f"# model run cpu {r['cpu_s']:.1f} s; trace {r['trace']}"]
+    return figs, lines
+
+
+TRACK_SWITCH_AT = 4000     # the train_cycles row's bound: training has ended by then
+TRACK_NEED = ("switch_train_done", "switch_train_fail", "switch_dcc_code", "train_cycles",
+              "train_done", "train_fail", "fail_cause", "dcc_code", "post_code", "track_on",
+              "track_limit",
+              "track_up", "track_steps", "track_code_changes", "track_code_min",
+              "track_code_max", "track_training_seen", "duty_k0_pct", "duty_k1_pct",
+              "duty_k2_pct", "duty_k3_pct", "duty_worst_pct")
+
+
+def track_duty(exe, params_a, params_b, workdir, corner, duty_in_pct=50.0, cycles=20000,
+               switch_at=TRACK_SWITCH_AT, timeout_s=1800):
+    """The logic's duty tracking across a change of temperature, on the model: one run
+    of mode 'track' (model/tb_rnm.sv). Returns ({figure: value}, comment lines).
+
+    What it needs:
+      exe       the harness built by build(builddir, clock_path_only=True) (the duty
+                loop's build: no output stage, no far end; training skips the post
+                search, see tb_rnm's header) or build(builddir) (the full build: the
+                post search runs against the far end on the nominal channel).
+      params_a  the params file the logic trains on from reset (e.g. duty_params() at
+                25 C written with write_params(); for the full build a full params
+                file such as model/params_tt.txt).
+      params_b  the params file of the clock path at the other temperature: it must
+                give all of dcc_shift_pct_k0_<c> .. dcc_shift_pct_k3_<c> (c = 0..31),
+                dutydet_tau_s, dutydet_offset_pct and dutydet_polarity (clock_params()
+                gives them; the run stops on a missing one). Nothing else is read
+                from it.
+      workdir   the run folder (created); corner: a name for the comment lines only.
+      duty_in_pct  the duty injected on the bench's 1 GHz phases, the whole run.
+      cycles    word clocks of mission mode after the switch (20 000 for row
+                duty_retemp).
+      switch_at the word clock (counted from reset release) of the switch; training
+                must have ended with train_done by then (the default, 4000, is the
+                train_cycles row's bound).
+    The DUT is never reset at the switch: the logic goes on from its trained state.
+
+    Figures (every one an int but the duties, %):
+      dcc_code          the code the logic holds at the end (DCC_CODE)
+      post_code         the post code at the end (0 with the clock-path build: skipped)
+      switch_dcc_code   the code it held at the switch
+      track_steps       tracking steps since training (TRACK[15:8], saturating at 255)
+      track_limit       TRACK's sticky bit: tracking asked for a step past 0 or 31
+      track_on          tracking was on at the end
+      track_code_min, track_code_max, track_code_changes   dcc_trim after the switch
+      train_done, train_fail, fail_cause   at the end (tracking never changes them)
+      train_cycles      word clocks from reset release to train_done
+      track_training_seen   word clocks after the switch with a training running (0)
+      duty_k0_pct .. duty_k3_pct   the model's corrected duty of each phase at the end:
+                        duty_in_pct + params_b's dcc_shift_pct_k<PHASE>_<dcc_code>
+      duty_worst_pct    the one of the four farthest from 50 %
+    Raises ModelError when the run fails or times out (timeout_s), prints no figures,
+    or training had not ended with train_done at the switch."""
+    if cycles < 1 or switch_at < 1:
+        raise ModelError(f"track_duty: cycles {cycles} and switch_at {switch_at} must be >= 1")
+    r = run(exe, params_a, "track", workdir, duty_in_pct=duty_in_pct, params_b=params_b,
+            switch_at=switch_at, track_cycles=cycles, timeout_s=timeout_s)
+    miss = [k for k in TRACK_NEED if k not in r]
+    if miss:
+        raise ModelError("track_duty: the model run printed no " + ", ".join(miss)
+                         + f"; log {workdir}/run.log")
+    if int(r["switch_train_done"]) != 1 or int(r["switch_train_fail"]) != 0:
+        raise ModelError(f"track_duty: training had not ended with train_done at word clock "
+                         f"{switch_at} (train_done {int(r['switch_train_done'])}, train_fail "
+                         f"{int(r['switch_train_fail'])}); log {workdir}/run.log")
+    figs = {k: (float(r[k]) if k.startswith("duty_") else int(r[k])) for k in TRACK_NEED}
+    lines = [f"# duty tracking on the model ({corner}, duty in {duty_in_pct:g} %): trained on "
+             f"{params_a} (train_done after {figs['train_cycles']} word clocks, code "
+             f"{figs['switch_dcc_code']} at the switch), clock path from {params_b} at word "
+             f"clock {switch_at}, then {cycles} word clocks: code {figs['dcc_code']} "
+             f"(range {figs['track_code_min']} .. {figs['track_code_max']}), "
+             f"{figs['track_steps']} steps, track_limit {figs['track_limit']}, train_done "
+             f"{figs['train_done']}",
+             "# corrected duty at the end (duty in + the shift table of the second file at "
+             "the code held): " + ", ".join(f"phase {k} {figs[f'duty_k{k}_pct']:.2f} %"
+                                             for k in range(4))
+             + f"; worst {figs['duty_worst_pct']:.2f} %",
              f"# model run cpu {r['cpu_s']:.1f} s; trace {r['trace']}"]
     return figs, lines
 

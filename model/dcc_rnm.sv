@@ -29,8 +29,9 @@ module dcc_rnm #(parameter real T_BASE_PS = 150.0, parameter real T_PS = 1000.0,
   logic [4:0] code;
   assign code = {t4, t3, t2, t1, t0};
 
-  initial begin
-    out = 1'b0;
+  // the shift table from the params (again after rnm_pkg::reload(): the model
+  // harness's mode track calls it for a change of temperature mid-run)
+  function automatic void load_params();
     for (int c = 0; c < 32; c++) begin
       shift_pct[c] = (PHASE < 0) ? rnm_pkg::geti("dcc_shift_pct", c)
                                  : rnm_pkg::geti($sformatf("dcc_shift_pct_k%0d", PHASE), c);
@@ -38,6 +39,11 @@ module dcc_rnm #(parameter real T_BASE_PS = 150.0, parameter real T_PS = 1000.0,
       if (shift_pct[c] / 100.0 * T_PS / 2.0 >= T_BASE_PS)
         $fatal(1, "dcc_rnm: shift of code %0d exceeds the base delay", c);
     end
+  endfunction
+
+  initial begin
+    out = 1'b0;
+    load_params();
   end
 
   always @(posedge in) begin

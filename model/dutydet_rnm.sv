@@ -38,6 +38,18 @@ module dutydet_rnm (
   real noise_p, noise_band_pct;
   logic [31:0] noise_state;
   int  noise_near, noise_flips, seed_arg;
+  // tau, offset and polarity from the params (again after rnm_pkg::reload(): the
+  // model harness's mode track; the filter's state x carries on)
+  function automatic void load_params();
+    tau_s = rnm_pkg::get("dutydet_tau_s");
+    offset_pct = rnm_pkg::get("dutydet_offset_pct");
+    polarity = rnm_pkg::get("dutydet_polarity");
+    if (polarity != 1.0 && polarity != -1.0)
+      $fatal(1, "dutydet_rnm: dutydet_polarity must be +1 or -1, not %f", polarity);
+    rnm_pkg::check_range("dutydet_tau_s", tau_s, 1e-10, 1e-5);
+    rnm_pkg::check_range("dutydet_offset_pct", offset_pct, -10.0, 10.0);
+  endfunction
+
   initial begin
     if (!$value$plusargs("dd_noise_p=%f", noise_p)) noise_p = 0.0;
     if (!$value$plusargs("dd_noise_band_pct=%f", noise_band_pct)) noise_band_pct = 1.0;
@@ -47,13 +59,7 @@ module dutydet_rnm (
     if (seed_arg == 0) $fatal(1, "dutydet_rnm: dd_noise_seed must be nonzero");
     noise_state = 32'(seed_arg);
     noise_near = 0; noise_flips = 0;
-    tau_s = rnm_pkg::get("dutydet_tau_s");
-    offset_pct = rnm_pkg::get("dutydet_offset_pct");
-    polarity = rnm_pkg::get("dutydet_polarity");
-    if (polarity != 1.0 && polarity != -1.0)
-      $fatal(1, "dutydet_rnm: dutydet_polarity must be +1 or -1, not %f", polarity);
-    rnm_pkg::check_range("dutydet_tau_s", tau_s, 1e-10, 1e-5);
-    rnm_pkg::check_range("dutydet_offset_pct", offset_pct, -10.0, 10.0);
+    load_params();
     up = 1'b0; x = 0.0; dp = 0.5; dn = 0.5;
     rise_p = -1.0; rise_n = -1.0; last_rise_p = -1.0; last_rise_n = -1.0;
   end

@@ -5,21 +5,21 @@
 // comments, arrays as name_<i>. The file is written by benches/model.py from the
 // block simulations of the run's corner (or model/params_tt.txt, generated). A
 // missing name, a missing file or a garbled line stops the simulation ($fatal):
-// a model never runs on a silent default.
+// a model never runs on a silent default. reload() reads a second file mid-run.
 `timescale 1ps/1ps
 package rnm_pkg;
   real   tab_q[string];
   string stab_q[string];
   bit    loaded_q = 1'b0;
 
-  // Load the params file once (first call of any getter).
-  function automatic void load();
+  bit    reload_q[string];   // the names the last reload() read
+
+  // Read a params file into the table: each name read replaces its value.
+  function automatic void read_file(string fn, bit is_reload);
     int fd;
-    string fn, line, key, sval;
+    string line, key, sval;
     real v;
     int n, lineno;
-    if (loaded_q) return;
-    if (!$value$plusargs("params=%s", fn)) $fatal(1, "rnm: no +params=FILE given");
     fd = $fopen(fn, "r");
     if (fd == 0) $fatal(1, "rnm: cannot open params file %s", fn);
     lineno = 0;
@@ -29,13 +29,37 @@ package rnm_pkg;
       n = $sscanf(line, "%s %s", key, sval);
       if (n != 2) $fatal(1, "rnm: %s:%0d: expected 'name value'", fn, lineno);
       stab_q[key] = sval;
+      if (is_reload) reload_q[key] = 1'b1;
       if (key.len() > 5 && key.substr(key.len() - 5, key.len() - 1) == "_file") continue;
       n = $sscanf(sval, "%f", v);
       if (n != 1) $fatal(1, "rnm: %s:%0d: not a number: %s", fn, lineno, sval);
       tab_q[key] = v;
     end
     $fclose(fd);
+  endfunction
+
+  // Load the params file once (first call of any getter).
+  function automatic void load();
+    string fn;
+    if (loaded_q) return;
+    if (!$value$plusargs("params=%s", fn)) $fatal(1, "rnm: no +params=FILE given");
+    read_file(fn, 1'b0);
     loaded_q = 1'b1;
+  endfunction
+
+  // A second params file read in the middle of a run (the model harness's mode track):
+  // its names replace the first file's values; the blocks that read them must be told
+  // to read them again (their load_params()). reloaded(name) says whether this file
+  // gave the name, so that a caller can refuse a file that lacks one (a value kept
+  // from the first file would be a silent default).
+  function automatic void reload(string fn);
+    load();
+    reload_q.delete();
+    read_file(fn, 1'b1);
+  endfunction
+
+  function automatic bit reloaded(string name);
+    return reload_q.exists(name);
   endfunction
 
   // A real parameter by name.

@@ -4,10 +4,15 @@
 //
 // Plusargs:
 //   +params=FILE      the params file (benches/model.py writes it)   [all blocks]
-//   +mode=train|play|duty  train: reset, the logic trains on the model; play: fixed
-//                     codes, a symbol list through the data path; duty: reset, the
-//                     logic trains, and the run ends when its duty loop has ended
-//                     (STATUS duty loop done, or train_fail), before the post search
+//   +mode=train|play|duty|track  train: reset, the logic trains on the model; play:
+//                     fixed codes, a symbol list through the data path; duty: reset,
+//                     the logic trains, and the run ends when its duty loop has ended
+//                     (STATUS duty loop done, or train_fail), before the post search;
+//                     track: reset, the logic trains on +params, then at word clock
+//                     +switch_at=N the clock path's parameters are read again from
+//                     +params_b=FILE (a change of temperature; the logic is not reset)
+//                     and the run goes on for +track_cycles=M word clocks of mission
+//                     mode (the logic's duty tracking), then prints its figures
 //   +channel=NAME     nominal, closed, or a family channel the params name (channel_rnm)
 //   +duty_in_pct=D    duty of the bench's 1 GHz phases, % (default 50)
 //   +max_cycles=N     word clocks after reset release before the harness stops
@@ -35,15 +40,36 @@
 // search, whose first far-end request comes after the duty loop has ended.
 // CLOCK_PATH_ONLY = 1 (verilator -GCLOCK_PATH_ONLY=1, benches/model.py build()) is
 // the duty loop's build: lane_rnm without its output stage and channel
-// (OUTPUT_STAGE = 0), no far end, no 10 ps step; only mode duty runs, and the
-// params file needs vdd_v and the clock path's entries only.
+// (OUTPUT_STAGE = 0), no far end, no 10 ps step; only modes duty and track run, and
+// the params file needs vdd_v and the clock path's entries only.
+// Mode track: the clock path's parameters are the four DCC shift tables
+// (dcc_shift_pct_k<PHASE>_<c>, c = 0..31) and the detector's dutydet_tau_s,
+// dutydet_offset_pct and dutydet_polarity (benches/model.py clock_params()); +params_b
+// must give every one of them (a name it lacks stops the run: a value kept from
+// +params would be a silent default), and the DCC and detector models read them again
+// at the switch (load_params()); the detector's filter state carries on, as the
+// transistors' would. Nothing else is read again (the output stage's pulse_df_dp_s,
+// from its own characterisation, stays). In the full build the far end trains the post
+// tap as in mode train; in the clock-path build there is no far end, so the harness
+// writes CTRL = 0x0019 (train_en, post_ovr, prbs_en) at word clock 4, long before the
+// duty loop ends: the post search is skipped and training ends train_done (or
+// train_fail) when the duty loop does, with the duty loop of mode duty. The figures:
+//   switch_train_done, switch_train_fail, switch_dcc_code   at the switch
+//   train_cycles      word clocks from reset release to train_done (0: none)
+//   train_done, train_fail, fail_cause, dcc_code, post_code, train_cycles_reg   at the end
+//   track_on, track_limit, track_up, track_steps   the TRACK register at the end
+//   track_code_changes, track_code_min, track_code_max   dcc_trim after the switch
+//   track_training_seen   word clocks after the switch with a training running
+//   duty_k0_pct .. duty_k3_pct   the model's corrected duty of each phase at the end:
+//                     duty_in_pct + dcc_shift_pct_k<PHASE>_<dcc_code> of +params_b
+//   duty_worst_pct    the one of the four farthest from 50 %
 `timescale 1ps/1ps
 module tb_rnm #(parameter bit CLOCK_PATH_ONLY = 1'b0);
   // ---- plusargs
-  string mode, symfile, wavefile, tracefile;
+  string mode, symfile, wavefile, tracefile, params_b;
   real   duty_in_pct, wave_from_ps, wave_to_ps, vdd_v;
-  int    dcc_fix, post_fix, max_cycles;
-  bit    play, duty, near_on;
+  int    dcc_fix, post_fix, max_cycles, switch_at, track_cycles;
+  bit    play, duty, track, near_on;
 
   // ---- the analog step and the bench clocks
   logic tick = 1'b0;
@@ -59,9 +85,18 @@ module tb_rnm #(parameter bit CLOCK_PATH_ONLY = 1'b0);
     if (!$value$plusargs("mode=%s", mode)) mode = "train";
     play = (mode == "play");
     duty = (mode == "duty");
-    if (!play && !duty && mode != "train") $fatal(1, "tb_rnm: unknown mode %s", mode);
-    if (CLOCK_PATH_ONLY && !duty)
-      $fatal(1, "tb_rnm: the clock-path build runs mode duty only, not %s", mode);
+    track = (mode == "track");
+    if (!play && !duty && !track && mode != "train") $fatal(1, "tb_rnm: unknown mode %s", mode);
+    if (CLOCK_PATH_ONLY && !duty && !track)
+      $fatal(1, "tb_rnm: the clock-path build runs modes duty and track only, not %s", mode);
+    if (track) begin
+      if (!$value$plusargs("params_b=%s", params_b)) $fatal(1, "tb_rnm: track needs +params_b");
+      if (!$value$plusargs("switch_at=%d", switch_at)) $fatal(1, "tb_rnm: track needs +switch_at");
+      if (!$value$plusargs("track_cycles=%d", track_cycles))
+        $fatal(1, "tb_rnm: track needs +track_cycles");
+      if (switch_at < 1 || track_cycles < 1)
+        $fatal(1, "tb_rnm: +switch_at and +track_cycles must be at least 1");
+    end
     if (!$value$plusargs("duty_in_pct=%f", duty_in_pct)) duty_in_pct = 50.0;
     rnm_pkg::check_range("duty_in_pct", duty_in_pct, 30.0, 70.0);
     if (!$value$plusargs("max_cycles=%d", max_cycles)) max_cycles = 9000;
@@ -112,11 +147,11 @@ module tb_rnm #(parameter bit CLOCK_PATH_ONLY = 1'b0);
 
   // ---- register bus: the far end is the master; the harness reads at the end
   logic [5:0]  reg_addr, fe_addr, h_addr;
-  logic [15:0] reg_wdata, fe_wdata, reg_rdata;
-  logic        reg_we, fe_we, bus_en;
+  logic [15:0] reg_wdata, fe_wdata, reg_rdata, h_wdata;
+  logic        reg_we, fe_we, bus_en, h_we;
   assign reg_addr  = bus_en ? fe_addr : h_addr;
-  assign reg_wdata = bus_en ? fe_wdata : 16'h0;
-  assign reg_we    = bus_en ? fe_we : 1'b0;
+  assign reg_wdata = bus_en ? fe_wdata : h_wdata;
+  assign reg_we    = bus_en ? fe_we : h_we;
 
   // ---- the logic
   logic [31:0] tx_data, tx_rtl, tx_pat;
@@ -214,12 +249,53 @@ module tb_rnm #(parameter bit CLOCK_PATH_ONLY = 1'b0);
   bit  ended, timed_out;
   logic [4:0]  last_dcc;
   logic [14:0] last_post;
-  logic        last_up;
+  logic        last_up, last_done, last_fail;
+  // mode track: the switch and the figures of the run after it
+  int          done_cycle = 0, trk_changes = 0, trk_min = 99, trk_max = -1, trk_training = 0;
+  bit          sw_done, sw_fail;
+  logic [4:0]  sw_dcc, sw_last_dcc;
+
+  // a training running in the logic (it forces PRBS7 on the line)
+  function automatic bit train_busy();
+`ifdef ADSTEER_RTL
+    return u_tx.training;
+`else
+    return 1'b0;
+`endif
+  endfunction
+
+  // the clock-path build: skip the post search (no far end), before the duty loop ends
+  task automatic ctrl_skip_post();
+    @(negedge clk_word);
+    h_addr = 6'h00; h_wdata = 16'h0019; h_we = 1'b1;
+    @(negedge clk_word);
+    h_we = 1'b0; h_addr = 6'h0b;
+  endtask
+
+  // the switch: the clock path's parameters from +params_b, the logic running on
+  task automatic switch_params();
+    sw_done = train_done; sw_fail = train_fail; sw_dcc = dcc_trim; sw_last_dcc = dcc_trim;
+    rnm_pkg::reload(params_b);
+    for (int k = 0; k < 4; k++)
+      for (int c = 0; c < 32; c++)
+        if (!rnm_pkg::reloaded($sformatf("dcc_shift_pct_k%0d_%0d", k, c)))
+          $fatal(1, "tb_rnm: %s gives no dcc_shift_pct_k%0d_%0d", params_b, k, c);
+    if (!rnm_pkg::reloaded("dutydet_tau_s") || !rnm_pkg::reloaded("dutydet_offset_pct")
+        || !rnm_pkg::reloaded("dutydet_polarity"))
+      $fatal(1, "tb_rnm: %s lacks a detector parameter (dutydet_tau_s, dutydet_offset_pct, dutydet_polarity)",
+             params_b);
+    u_lane.g_clk[0].u_dcc.load_params();
+    u_lane.g_clk[1].u_dcc.load_params();
+    u_lane.g_clk[2].u_dcc.load_params();
+    u_lane.g_clk[3].u_dcc.load_params();
+    u_lane.u_dutydet.load_params();
+  endtask
   initial begin
-    bus_en = 1'b0; h_addr = 6'h0b; cycles = 0; ended = 0; timed_out = 0; fd_tr = 0;
+    bus_en = 1'b0; h_addr = 6'h0b; h_wdata = 16'h0; h_we = 1'b0;
+    cycles = 0; ended = 0; timed_out = 0; fd_tr = 0;
     if (duty) h_addr = 6'h01;          // STATUS, read at each word clock below
     if (!play) begin
-      bus_en = !duty;
+      bus_en = !duty && !(track && CLOCK_PATH_ONLY);
       if ($value$plusargs("trace=%s", tracefile)) begin
         fd_tr = $fopen(tracefile, "w");
         $fwrite(fd_tr, "# word_clock dcc_code post_code dd_up train_done train_fail\n");
@@ -230,16 +306,33 @@ module tb_rnm #(parameter bit CLOCK_PATH_ONLY = 1'b0);
     if (!play && rst_n && !ended) begin
       cycles++;
       if (fd_tr != 0 && (dcc_trim != last_dcc || post_therm != last_post || dd_up != last_up
-                         || train_done || train_fail))
+                         || (!track && (train_done || train_fail))
+                         || (track && (train_done != last_done || train_fail != last_fail))))
         $fwrite(fd_tr, "%0d %0d %0d %0d %0d %0d\n", cycles, dcc_trim, $countones(post_therm),
                 dd_up, train_done, train_fail);
       last_dcc <= dcc_trim; last_post <= post_therm; last_up <= dd_up;
-      if (train_done || train_fail || (duty && reg_rdata[5])) begin   // STATUS[5] duty loop done
+      last_done <= train_done; last_fail <= train_fail;
+      if (track) begin
+        if (train_done && done_cycle == 0) done_cycle = cycles;
+        if (CLOCK_PATH_ONLY && cycles == 4) fork ctrl_skip_post(); join_none
+        if (cycles == switch_at) fork switch_params(); join_none
+        if (cycles > switch_at) begin
+          if (dcc_trim != sw_last_dcc) trk_changes++;
+          if (int'(dcc_trim) < trk_min) trk_min = int'(dcc_trim);
+          if (int'(dcc_trim) > trk_max) trk_max = int'(dcc_trim);
+          sw_last_dcc = dcc_trim;
+          if (train_busy()) trk_training++;
+        end
+        if (cycles >= switch_at + track_cycles) begin
+          ended = 1; end_cycles = cycles;
+          fork report_track(); join_none
+        end
+      end else if (train_done || train_fail || (duty && reg_rdata[5])) begin   // STATUS[5] duty loop done
         ended = 1; end_cycles = cycles;
       end else if (cycles >= max_cycles) begin
         ended = 1; timed_out = 1; end_cycles = cycles;
       end
-      if (ended) fork report(); join_none
+      if (ended && !track) fork report(); join_none
     end
   end
 
@@ -248,6 +341,51 @@ module tb_rnm #(parameter bit CLOCK_PATH_ONLY = 1'b0);
     h_addr = a;
     #1;
     v = reg_rdata;
+  endtask
+
+  // mode track: the figures at the end (the harness takes the bus as report() does)
+  task automatic report_track();
+    logic [15:0] st, dc, pc, tk, tc;
+    real d[4], w, dw;
+    repeat (4) @(posedge clk_word);
+    bus_en = 1'b0;
+    read_reg(6'h01, st);
+    read_reg(6'h02, dc);
+    read_reg(6'h04, pc);
+    read_reg(6'h0E, tk);
+    read_reg(6'h09, tc);
+    $display("switch_at = %0d", switch_at);
+    $display("track_cycles = %0d", track_cycles);
+    $display("switch_train_done = %0d", sw_done);
+    $display("switch_train_fail = %0d", sw_fail);
+    $display("switch_dcc_code = %0d", sw_dcc);
+    $display("train_cycles = %0d", done_cycle);
+    $display("train_done = %0d", train_done);
+    $display("train_fail = %0d", train_fail);
+    $display("fail_cause = %0d", st[4:2]);
+    $display("train_cycles_reg = %0d", tc);
+    $display("dcc_code = %0d", dc[4:0]);
+    $display("post_code = %0d", pc[3:0]);
+    $display("track_on = %0d", tk[0]);
+    $display("track_limit = %0d", tk[1]);
+    $display("track_up = %0d", tk[2]);
+    $display("track_steps = %0d", tk[15:8]);
+    $display("track_code_changes = %0d", trk_changes);
+    $display("track_code_min = %0d", trk_min);
+    $display("track_code_max = %0d", trk_max);
+    $display("track_training_seen = %0d", trk_training);
+    w = 50.0; dw = -1.0;
+    for (int k = 0; k < 4; k++) begin
+      d[k] = duty_in_pct + rnm_pkg::get($sformatf("dcc_shift_pct_k%0d_%0d", k, dc[4:0]));
+      $display("duty_k%0d_pct = %.4f", k, d[k]);
+      if ((d[k] - 50.0 > dw) || (50.0 - d[k] > dw)) begin
+        dw = (d[k] > 50.0) ? d[k] - 50.0 : 50.0 - d[k];
+        w = d[k];
+      end
+    end
+    $display("duty_worst_pct = %.4f", w);
+    if (fd_tr != 0) $fclose(fd_tr);
+    $finish;
   endtask
 
   task automatic report();

@@ -11,13 +11,19 @@
 // Data path: word -> word_q -> line word (word_q, or PRBS7 while CTRL.prbs_en or a
 // training runs) -> pam4_map (Gray map, drv_q on clk_word, 2:1 on clk_load) -> tx_data.
 // The PRBS7 checker watches word_q when CTRL.chk_en is set.
+// Duty tracking: after train_done, train_seq goes on judging dd_up and steps
+// dcc_trim by one code at most every TRACK_PERIOD x TRACK_AGREE word clocks (off
+// with CTRL.dcc_ovr or CTRL.track_off); it never sets training, so the line word
+// stays the user's (docs/registers.md, "Duty tracking").
 // dd_up is asynchronous: two clk_word flops. Every output but reg_rdata is a
 // register output; reg_rdata is the combinational read of reg_addr.
 module adsteer_tx #(
   parameter int unsigned DUTY_SETTLE   = 32,    // word clocks after a DCC code change
   parameter int unsigned STEP          = 4,     // post search offset step, mV
   parameter int unsigned REQ_TIMEOUT   = 64,    // word clocks for one far-end answer
-  parameter int unsigned TRAIN_TIMEOUT = 8000   // word clocks for the whole training
+  parameter int unsigned TRAIN_TIMEOUT = 8000,  // word clocks for the whole training
+  parameter int unsigned TRACK_PERIOD  = 64,    // tracking: word clocks between judgements
+  parameter int unsigned TRACK_AGREE   = 4      // tracking: judgements in a row for a step
 ) (
   input  logic        clk_word,     // 125 MHz word clock
   input  logic        clk_load,     // 250 MHz load clock, aligned rising edges
@@ -60,7 +66,9 @@ module adsteer_tx #(
   assign rst_load_n = rst_load_q;
 
   // ---------------------------------------------------------------- control and status wires
-  logic        train_en, restart, dcc_ovr, post_ovr, prbs_en, chk_en, chk_clr;
+  logic        train_en, restart, dcc_ovr, post_ovr, prbs_en, chk_en, chk_clr, track_off;
+  logic        track_on, track_limit, track_up;
+  logic [7:0]  track_steps;
   logic [4:0]  dcc_ovr_code, dcc_code;
   logic [3:0]  post_ovr_code, post_code;
   logic        fe_new, fe_lock;
@@ -130,7 +138,9 @@ module adsteer_tx #(
     .DUTY_SETTLE   (DUTY_SETTLE),
     .STEP          (STEP),
     .REQ_TIMEOUT   (REQ_TIMEOUT),
-    .TRAIN_TIMEOUT (TRAIN_TIMEOUT)
+    .TRAIN_TIMEOUT (TRAIN_TIMEOUT),
+    .TRACK_PERIOD  (TRACK_PERIOD),
+    .TRACK_AGREE   (TRACK_AGREE)
   ) u_train_seq (
     .clk_i           (clk_word),
     .rst_ni          (rst_word_n),
@@ -138,6 +148,7 @@ module adsteer_tx #(
     .restart_i       (restart),
     .dcc_ovr_i       (dcc_ovr),
     .post_ovr_i      (post_ovr),
+    .track_off_i     (track_off),
     .dcc_ovr_code_i  (dcc_ovr_code),
     .post_ovr_code_i (post_ovr_code),
     .dd_up_i         (dd_up_q[1]),
@@ -157,7 +168,11 @@ module adsteer_tx #(
     .fail_cause_o    (fail_cause),
     .duty_done_o     (duty_done),
     .post_done_o     (post_done),
-    .state_o         (state)
+    .state_o         (state),
+    .track_on_o      (track_on),
+    .track_limit_o   (track_limit),
+    .track_up_o      (track_up),
+    .track_steps_o   (track_steps)
   );
 
   regs u_regs (
@@ -173,6 +188,7 @@ module adsteer_tx #(
     .post_ovr_o      (post_ovr),
     .prbs_en_o       (prbs_en),
     .chk_en_o        (chk_en),
+    .track_off_o     (track_off),
     .dcc_ovr_code_o  (dcc_ovr_code),
     .post_ovr_code_o (post_ovr_code),
     .fe_new_o        (fe_new),
@@ -189,6 +205,10 @@ module adsteer_tx #(
     .dcc_code_i      (dcc_trim_q),
     .post_code_i     (post_code_q),
     .chk_lock_i      (chk_lock),
+    .track_on_i      (track_on),
+    .track_limit_i   (track_limit),
+    .track_up_i      (track_up),
+    .track_steps_i   (track_steps),
     .fe_req_id_i     (fe_req_id),
     .fe_offset_i     (fe_offset),
     .margin_i        (margin),

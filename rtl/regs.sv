@@ -2,7 +2,7 @@
 // the word clock. Writes land at the rising edge when reg_we_i is high; reads are
 // combinational from reg_addr_i. The map is in docs/registers.md.
 //   0x00 CTRL  RW reset 0x0011: [0] train_en [1] restart (write 1, reads 0)
-//              [2] dcc_ovr [3] post_ovr [4] prbs_en [5] chk_en
+//              [2] dcc_ovr [3] post_ovr [4] prbs_en [5] chk_en [6] track_off
 //   0x01 STATUS RO   0x02 DCC_CODE RO   0x03 DCC_OVR RW [4:0] reset 16
 //   0x04 POST_CODE RO   0x05 POST_OVR RW [3:0] reset 0
 //   0x06 FE_CMD RO [15:12] request id [7:0] offset
@@ -10,9 +10,11 @@
 //   0x08 MARGIN RO   0x09 TRAIN_CYCLES RO
 //   0x0A CHK_ERR RO, a write clears it   0x0B ID RO 0xAD57
 //   0x0C REG_ERR RO, a write clears it: [0] CTRL [1] DCC_OVR [2] POST_OVR, sticky
-//   0x0D CHK_STAT RO: [0] lock of the PRBS7 checker; other addresses read 0
+//   0x0D CHK_STAT RO: [0] lock of the PRBS7 checker
+//   0x0E TRACK RO: [0] track_on [1] track_limit (sticky) [2] last step up
+//              [15:8] tracking steps since the last start; other addresses read 0
 // A write to CTRL, DCC_OVR or POST_OVR with a bit set outside the field's bits (its
-// range: CTRL [5:0], DCC_OVR 0..31, POST_OVR 0..15) is refused whole: the register
+// range: CTRL [6:0], DCC_OVR 0..31, POST_OVR 0..15) is refused whole: the register
 // keeps its value (a CTRL write does not restart either) and the field's REG_ERR bit
 // is set.
 module regs #(
@@ -32,6 +34,7 @@ module regs #(
   output logic        post_ovr_o,
   output logic        prbs_en_o,
   output logic        chk_en_o,
+  output logic        track_off_o,      // CTRL.track_off: no tracking after train_done
   output logic [4:0]  dcc_ovr_code_o,
   output logic [3:0]  post_ovr_code_o,
   output logic        fe_new_o,         // FE_STAT was written at the last rising edge
@@ -49,6 +52,10 @@ module regs #(
   input  logic [4:0]  dcc_code_i,       // code on dcc_trim
   input  logic [3:0]  post_code_i,      // code decoded on post_therm
   input  logic        chk_lock_i,       // lock of the PRBS7 checker
+  input  logic        track_on_i,       // tracking now
+  input  logic        track_limit_i,    // tracking reached an end of the range (sticky)
+  input  logic        track_up_i,       // the last tracking step was up
+  input  logic [7:0]  track_steps_i,    // tracking steps since the last start
   input  logic [3:0]  fe_req_id_i,      // FE_CMD[15:12]
   input  logic [7:0]  fe_offset_i,
   input  logic [7:0]  margin_i,
@@ -70,19 +77,20 @@ module regs #(
   localparam logic [5:0] AddrId          = 6'h0B;
   localparam logic [5:0] AddrRegErr      = 6'h0C;
   localparam logic [5:0] AddrChkStat     = 6'h0D;
+  localparam logic [5:0] AddrTrack       = 6'h0E;
 
   // The bits each RW field takes, its range: a write with a bit set outside them is
   // refused. Each field takes bits [w-1:0], so its mask is also its largest value.
   // FE_STAT and the clearing writes take any value.
-  localparam logic [15:0] CtrlBits    = 16'h003F;  // CTRL [5:0]
+  localparam logic [15:0] CtrlBits    = 16'h007F;  // CTRL [6:0]
   localparam logic [15:0] DccOvrBits  = 16'h001F;  // DCC_OVR 0..31
   localparam logic [15:0] PostOvrBits = 16'h000F;  // POST_OVR 0..15
   // REG_ERR: the bit of each field
   localparam int unsigned ErrCtrl = 0, ErrDccOvr = 1, ErrPostOvr = 2;
   localparam int unsigned ErrBits = 3;
 
-  // CTRL bits kept in storage: [5:2] and [0]; bit 1 (restart) is a pulse
-  logic [5:0]  ctrl_d, ctrl_q;
+  // CTRL bits kept in storage: [6:2] and [0]; bit 1 (restart) is a pulse
+  logic [6:0]  ctrl_d, ctrl_q;
   logic [4:0]  dcc_ovr_d, dcc_ovr_q;
   logic [3:0]  post_ovr_d, post_ovr_q;
   logic [15:0] fe_stat_d, fe_stat_q;
@@ -107,7 +115,7 @@ module regs #(
     if (reg_we_i) begin
       unique case (reg_addr_i)
         AddrCtrl: begin
-          ctrl_d    = {reg_wdata_i[5:2], 1'b0, reg_wdata_i[0]};
+          ctrl_d    = {reg_wdata_i[6:2], 1'b0, reg_wdata_i[0]};
           restart_d = reg_wdata_i[1];
         end
         AddrDccOvr:  dcc_ovr_d  = reg_wdata_i[4:0];
@@ -137,7 +145,7 @@ module regs #(
 
   always_ff @(posedge clk_i or negedge rst_ni) begin
     if (!rst_ni) begin
-      ctrl_q     <= 6'h11;
+      ctrl_q     <= 7'h11;
       dcc_ovr_q  <= 5'd16;
       post_ovr_q <= 4'd0;
       fe_stat_q  <= '0;
@@ -160,7 +168,7 @@ module regs #(
   always_comb begin
     reg_rdata_o = '0;
     unique case (reg_addr_i)
-      AddrCtrl:        reg_rdata_o = {10'd0, ctrl_q};
+      AddrCtrl:        reg_rdata_o = {9'd0, ctrl_q};
       AddrStatus:      reg_rdata_o = {4'd0, state_i, 1'd0, post_done_i, duty_done_i,
                                       fail_cause_i, train_fail_i, train_done_i};
       AddrDccCode:     reg_rdata_o = {11'd0, dcc_code_i};
@@ -175,6 +183,8 @@ module regs #(
       AddrId:          reg_rdata_o = ID;
       AddrRegErr:      reg_rdata_o = {{(16-ErrBits){1'b0}}, reg_err_q};
       AddrChkStat:     reg_rdata_o = {15'd0, chk_lock_i};
+      AddrTrack:       reg_rdata_o = {track_steps_i, 5'd0, track_up_i, track_limit_i,
+                                      track_on_i};
       default:         reg_rdata_o = '0;
     endcase
   end
@@ -184,6 +194,7 @@ module regs #(
   assign post_ovr_o      = ctrl_q[3];
   assign prbs_en_o       = ctrl_q[4];
   assign chk_en_o        = ctrl_q[5];
+  assign track_off_o     = ctrl_q[6];
   assign restart_o       = restart_q;
   assign chk_clr_o       = chk_clr_q;
   assign dcc_ovr_code_o  = dcc_ovr_q;
@@ -246,7 +257,7 @@ module regs #(
   logic               a_we_q;         // a write landed at the previous edge
   logic [5:0]         a_addr_q;
   logic [15:0]        a_wdata_q;
-  logic [5:0]         a_ctrl_q;       // the registers before that write
+  logic [6:0]         a_ctrl_q;       // the registers before that write
   logic [4:0]         a_dcc_q;
   logic [3:0]         a_post_q;
   logic [ErrBits-1:0] a_err_q;
@@ -266,7 +277,7 @@ module regs #(
       AddrCtrl: begin
         a_out   = a_wdata_q > CtrlBits;
         a_kept  = ctrl_q == a_ctrl_q && !restart_q;
-        a_took = ctrl_q == {a_wdata_q[5:2], 1'b0, a_wdata_q[0]} && restart_q == a_wdata_q[1];
+        a_took = ctrl_q == {a_wdata_q[6:2], 1'b0, a_wdata_q[0]} && restart_q == a_wdata_q[1];
         if (a_out) a_err_exp[ErrCtrl] = 1'b1;
       end
       AddrDccOvr: begin

@@ -40,6 +40,37 @@
 // at any DUTY_GAP of one clock or more; the filters' thermal noise, which is
 // correlated over the time constant, is kT/C of 0.5 pF a node, 0.13 .. 0.14 mV rms
 // on vp - vn (25 .. 85 C), about 1 % of the smallest one-code step (12 mV).
+// Tracking (mission mode): after a training that ends in train_done, the duty loop
+// goes on while state is StDone, CTRL.dcc_ovr is clear and CTRL.track_off is clear,
+// without touching anything but the DCC code: training_o stays low (the line keeps
+// the user's words), the post code, the margin, the flags and the counts stay as
+// training left them. Every TRACK_PERIOD word clocks it judges the code in use as
+// the loop does (DUTY_READS readings of dd_up, DUTY_GAP apart, a majority; the last
+// reading of a judgement TRACK_PERIOD word clocks after the last reading of the one
+// before). A judgement of 1 says down (code - 1), of 0 says up (code + 1); the code
+// moves one step only when TRACK_AGREE judgements in a row say the same direction
+// (one contrary judgement starts the count again at 1), and each step starts a new
+// count. At code 0 (down) or 31 (up) it holds and sets track_limit, sticky until the
+// next start. Clearing CTRL.dcc_ovr or CTRL.track_off starts a new period with a
+// full settle wait and a count of 0; a start (restart) ends tracking until the next
+// train_done and clears the steps and track_limit. A one-bit detector read at the
+// code in use alone cannot tell a centred code from one that is a code low, so at
+// rest the code alternates between the two codes either side of the detector's
+// flip, each held TRACK_AGREE judgements (one code step of duty, about 0.6 % at tt).
+// Why TRACK_PERIOD = 64 and TRACK_AGREE = 4. After a step the first reading of the
+// next judgement comes TRACK_PERIOD - (DUTY_READS - 1) x DUTY_GAP = 56 word clocks
+// later, so it carries the comparator's decision taken 52 word clocks (416 ns) after
+// dcc_trim took the code: 10.4 time constants at the 40 ns the loop's waits are
+// designed for (above), against the 5.6 of DUTY_SETTLE, so a one-code step (at most
+// 43 mV of vp - vn) has settled to far under 0.01 mV before it is judged, and a
+// judgement never mixes two codes (TRACK_PERIOD - (DUTY_READS - 1) x DUTY_GAP must
+// exceed DUTY_SETTLE, checked at elaboration). TRACK_AGREE = 4 asks for four
+// judgements over 2 us: a wrong majority near the flip (the logic bench's noisy
+// detector gives about one in ten) moves the code only with four in a row, about
+// 1e-4. A step takes TRACK_AGREE x TRACK_PERIOD = 256 word clocks (2.05 us): the six
+// codes a change of temperature from 25 C to 0 C or 85 C asks for take 1536 word
+// clocks, 8 % of 20 000, and the whole range (31 codes) 7936. Temperature moves in
+// milliseconds, so the loop follows it with a wide margin.
 // Post search: for code c = 0..15 request a far-end count at offset = best margin +
 // STEP (0 while no code has passed); while it returns 0 errors from a locked far end,
 // keep (c, offset) as the best and ask again at offset + STEP; on errors (or an
@@ -77,7 +108,9 @@ module train_seq #(
   parameter int unsigned STEP              = 4,   // slicer offset step, mV (1 mV/LSB)
   parameter int unsigned CHECK_GUARD       = 8,   // the check's offset below the margin, mV
   parameter int unsigned REQ_TIMEOUT       = 64,  // word clocks for one far-end answer
-  parameter int unsigned TRAIN_TIMEOUT     = 8000 // word clocks for the whole training, < 65536
+  parameter int unsigned TRAIN_TIMEOUT     = 8000, // word clocks for the whole training, < 65536
+  parameter int unsigned TRACK_PERIOD      = 64,  // tracking: word clocks between two judgements
+  parameter int unsigned TRACK_AGREE       = 4    // tracking: judgements in a row for one step
 ) (
   input  logic        clk_i,            // word clock, 125 MHz
   input  logic        rst_ni,           // word-domain reset, active low
@@ -85,6 +118,7 @@ module train_seq #(
   input  logic        restart_i,        // start again (one-clock pulse)
   input  logic        dcc_ovr_i,        // CTRL.dcc_ovr: skip the duty loop, use DCC_OVR
   input  logic        post_ovr_i,       // CTRL.post_ovr: skip the post search, use POST_OVR
+  input  logic        track_off_i,      // CTRL.track_off: no tracking after train_done
   input  logic [4:0]  dcc_ovr_code_i,   // DCC_OVR, also the duty loop's first code
   input  logic [3:0]  post_ovr_code_i,  // POST_OVR
   input  logic        dd_up_i,          // duty detector, synchronised to the word clock
@@ -104,13 +138,20 @@ module train_seq #(
   output logic [2:0]  fail_cause_o,     // 0 none, 1 duty, 2 post search, 3 time-out, 4 not locked
   output logic        duty_done_o,      // duty loop ended with its check passed, or skipped
   output logic        post_done_o,      // post search ended with its check passed, or skipped
-  output logic [3:0]  state_o
+  output logic [3:0]  state_o,
+  output logic        track_on_o,       // tracking now: train_done, no dcc_ovr, no track_off
+  output logic        track_limit_o,    // tracking asked for a step past code 0 or 31 (sticky)
+  output logic        track_up_o,       // direction of the last tracking step: 1 up, 0 down
+  output logic [7:0]  track_steps_o     // tracking steps since the last start (saturating)
 );
 
   // the one timer counts down: settle and gap waits, and the far-end time-out
   localparam int unsigned TmrMax0 = (DUTY_SETTLE > REQ_TIMEOUT) ? DUTY_SETTLE : REQ_TIMEOUT;
   localparam int unsigned TmrMax1 = (DUTY_SETTLE_START > DUTY_GAP) ? DUTY_SETTLE_START : DUTY_GAP;
-  localparam int unsigned TmrMax  = (TmrMax0 > TmrMax1) ? TmrMax0 : TmrMax1;
+  localparam int unsigned TrackWait = TRACK_PERIOD - (DUTY_READS - 1) * DUTY_GAP;
+  localparam int unsigned TmrMax2 = (TmrMax0 > TmrMax1) ? TmrMax0 : TmrMax1;
+  localparam int unsigned TmrMax  = (TmrMax2 > TrackWait) ? TmrMax2 : TrackWait;
+  localparam int unsigned AgW     = $clog2(TRACK_AGREE + 1);
   localparam int unsigned TmrW    = $clog2(TmrMax + 1);
   localparam int unsigned RdW     = $clog2(DUTY_READS + 1);
   localparam int unsigned RtW     = $clog2(DUTY_RETRIES + 1);
@@ -118,12 +159,23 @@ module train_seq #(
   localparam logic [TmrW-1:0] StartLast   = TmrW'(DUTY_SETTLE_START - 1);
   localparam logic [TmrW-1:0] GapLast     = TmrW'(DUTY_GAP - 1);
   localparam logic [TmrW-1:0] ReqLast     = TmrW'(REQ_TIMEOUT - 1);
+  localparam logic [TmrW-1:0] TrackLast   = TmrW'(TrackWait - 1);
+  localparam logic [AgW-1:0]  AgreeLast   = AgW'(TRACK_AGREE - 1);
   localparam logic [RdW-1:0]  ReadsLast   = RdW'(DUTY_READS - 1);
   localparam logic [RdW-1:0]  ReadsHalf   = RdW'(DUTY_READS / 2);
   localparam logic [RtW-1:0]  RetriesMax  = RtW'(DUTY_RETRIES);
   localparam logic [15:0]     TrainLast   = 16'(TRAIN_TIMEOUT - 1);
   localparam logic [8:0]      Step9       = 9'(STEP);
   localparam logic [7:0]      Guard8      = 8'(CHECK_GUARD);
+
+  // a tracking judgement must see a settled code (see the header)
+  if (TRACK_PERIOD < (DUTY_READS - 1) * DUTY_GAP + DUTY_SETTLE + 1) begin : g_bad_track_period
+    $error("train_seq: TRACK_PERIOD %0d leaves no DUTY_SETTLE wait before a judgement",
+           TRACK_PERIOD);
+  end
+  if (TRACK_AGREE < 1) begin : g_bad_track_agree
+    $error("train_seq: TRACK_AGREE must be at least 1");
+  end
 
   localparam logic [2:0] CauseNone = 3'd0;
   localparam logic [2:0] CauseDuty = 3'd1;
@@ -167,6 +219,11 @@ module train_seq #(
   logic [2:0]      cause_d, cause_q;
   logic            duty_done_d, duty_done_q;
   logic            post_done_d, post_done_q;
+  logic [AgW-1:0]  agree_d, agree_q;      // tracking: judgements in a row of direction tup_q
+  logic            tup_d, tup_q;          // tracking: direction of that run, 1 up
+  logic            last_up_d, last_up_q;  // tracking: direction of the last step
+  logic [7:0]      steps_d, steps_q;      // tracking: steps since the last start
+  logic            limit_d, limit_q;      // tracking: a step past the range was asked for
 
   // decisions of this clock, resolved after the state case
   logic            start, active, answered, passed;
@@ -185,6 +242,9 @@ module train_seq #(
   logic            nx_lock;               // lock seen so far, as go_next must see it
   logic [7:0]      nx_mgn;
   logic [8:0]      off_next9, start_off9;
+  logic            trk_on;                // tracking this clock
+  logic            trk_dir;               // the judgement's direction, 1 up (a reading of 0)
+  logic [AgW-1:0]  trk_cnt;               // judgements in a row of trk_dir, this one with them
 
   always_comb begin
     // defaults: hold every register, no decision
@@ -211,6 +271,13 @@ module train_seq #(
     cause_d     = cause_q;
     duty_done_d = duty_done_q;
     post_done_d = post_done_q;
+    agree_d     = agree_q;
+    tup_d       = tup_q;
+    last_up_d   = last_up_q;
+    steps_d     = steps_q;
+    limit_d     = limit_q;
+    trk_dir     = 1'b0;
+    trk_cnt     = '0;
     go_post     = 1'b0;
     chk_fail    = 1'b0;
     resume      = dcc_q;
@@ -230,15 +297,19 @@ module train_seq #(
     answered = fe_new_i && (fe_id_i == req_id_q);
     passed   = fe_lock_i && (fe_count_i == 11'd0);
 
+    // tracking: trained, and neither CTRL.dcc_ovr nor CTRL.track_off
+    trk_on   = (state_q == StDone) && !dcc_ovr_i && !track_off_i;
+
     if (active) begin
       if (tmr_q != '0) tmr_d = tmr_q - 1'b1;
       cyc_d = (cyc_q == 16'hFFFF) ? cyc_q : cyc_q + 16'd1;
     end
+    if (trk_on && (tmr_q != '0)) tmr_d = tmr_q - 1'b1;
 
     // readings: when the wait is over, one reading every DUTY_GAP clocks; the last
     // of DUTY_READS gives the judgement (a majority) and clears the counts
     duty_st  = (state_q == StDuty) || (state_q == StDutyPrev) || (state_q == StDutyFlip);
-    rd_now   = duty_st && (tmr_q == '0);
+    rd_now   = (duty_st || trk_on) && (tmr_q == '0);
     ones_sum = ones_q + RdW'(dd_up_i);
     judged   = rd_now && (rdn_q == ReadsLast);
     jdg      = (ones_sum > ReadsHalf);
@@ -254,7 +325,34 @@ module train_seq #(
     end
 
     unique case (state_q)
-      StIdle, StDone, StFail: ;  // wait for a start
+      StIdle, StFail: ;  // wait for a start
+
+      StDone: begin
+        if (!trk_on) begin
+          // no tracking: hold a fresh period, so that tracking, when it resumes,
+          // waits a whole settle for the code it finds
+          tmr_d   = TrackLast;
+          rdn_d   = '0;
+          ones_d  = '0;
+          agree_d = '0;
+        end else if (judged) begin
+          tmr_d   = TrackLast;
+          trk_dir = !jdg;  // a reading of 1: the phase is high too long, code - 1
+          trk_cnt = ((agree_q != '0) && (tup_q == trk_dir)) ? agree_q + 1'b1 : AgW'(1);
+          tup_d   = trk_dir;
+          agree_d = trk_cnt;
+          if (trk_cnt > AgreeLast) begin
+            agree_d = '0;  // TRACK_AGREE in a row: one step, or the end of the range
+            if (trk_dir ? (dcc_q == 5'd31) : (dcc_q == 5'd0)) begin
+              limit_d = 1'b1;
+            end else begin
+              dcc_d     = trk_dir ? dcc_q + 5'd1 : dcc_q - 5'd1;
+              last_up_d = trk_dir;
+              steps_d   = (steps_q == 8'hFF) ? steps_q : steps_q + 8'd1;
+            end
+          end
+        end
+      end
 
       StDuty: begin
         if (judged) begin
@@ -424,6 +522,10 @@ module train_seq #(
     if (fin_ok) begin
       done_d  = 1'b1;
       state_d = StDone;
+      tmr_d   = TrackLast;  // tracking's first judgement comes a whole period later
+      rdn_d   = '0;
+      ones_d  = '0;
+      agree_d = '0;
     end
     if (fin_fail) begin
       fail_d  = 1'b1;
@@ -453,6 +555,11 @@ module train_seq #(
       cause_d     = CauseNone;
       duty_done_d = 1'b0;
       post_done_d = 1'b0;
+      agree_d     = '0;
+      tup_d       = 1'b0;
+      last_up_d   = 1'b0;
+      steps_d     = 8'd0;
+      limit_d     = 1'b0;
       state_d     = StDuty;
       if (dcc_ovr_i) begin
         duty_done_d = 1'b1;
@@ -492,6 +599,11 @@ module train_seq #(
       cause_q     <= CauseNone;
       duty_done_q <= 1'b0;
       post_done_q <= 1'b0;
+      agree_q     <= '0;
+      tup_q       <= 1'b0;
+      last_up_q   <= 1'b0;
+      steps_q     <= 8'd0;
+      limit_q     <= 1'b0;
     end else begin
       state_q     <= state_d;
       tmr_q       <= tmr_d;
@@ -516,6 +628,11 @@ module train_seq #(
       cause_q     <= cause_d;
       duty_done_q <= duty_done_d;
       post_done_q <= post_done_d;
+      agree_q     <= agree_d;
+      tup_q       <= tup_d;
+      last_up_q   <= last_up_d;
+      steps_q     <= steps_d;
+      limit_q     <= limit_d;
     end
   end
 
@@ -532,6 +649,10 @@ module train_seq #(
   assign duty_done_o    = duty_done_q;
   assign post_done_o    = post_done_q;
   assign state_o        = state_q;
+  assign track_on_o     = trk_on;
+  assign track_limit_o  = limit_q;
+  assign track_up_o     = last_up_q;
+  assign track_steps_o  = steps_q;
 
 `ifndef SYNTHESIS
   // ---------------------------------------------------------------- assertions
@@ -547,10 +668,23 @@ module train_seq #(
   int unsigned sva_wait_max;   // longest wait seen (a_req_bound)
   int unsigned sva_req_tmo_n;  // requests that ran to their time-out
   int unsigned sva_train_max;  // longest training seen, word clocks (a_train_bound)
+  int unsigned sva_trk_judged_n;  // tracking judgements
+  int unsigned sva_trk_steps_n;   // tracking steps checked (a_track_rate, a_track_step)
+  int unsigned sva_trk_held_n;    // edges of StDone without tracking checked (a_track_quiet)
+  int unsigned sva_trk_gap;       // word clocks since the last tracking step (or the start)
+  int unsigned sva_trk_gap_min;   // shortest gap seen between two tracking steps
   initial begin
     sva_fail_n = 0; sva_taken_n = 0; sva_refused_n = 0; sva_state_n = 0;
     sva_wait_n = 0; sva_wait_max = 0; sva_req_tmo_n = 0; sva_train_max = 0;
+    sva_trk_judged_n = 0; sva_trk_steps_n = 0; sva_trk_held_n = 0;
+    sva_trk_gap = TRACK_PERIOD; sva_trk_gap_min = 32'hFFFF_FFFF;
   end
+  logic        sva_trk_step;   // a tracking step at this edge
+  logic        sva_trk_moved;  // the code or the post part changed in StDone (no start)
+  assign sva_trk_moved = (state_q == StDone) && !start
+                         && ((dcc_d != dcc_q) || (post_d != post_q) || (off_d != off_q)
+                             || (best_mgn_d != best_mgn_q) || (state_d != StDone));
+  assign sva_trk_step  = (state_q == StDone) && !start && (dcc_d != dcc_q);
   logic        sva_wait;
   logic        sva_step_ok;
 
@@ -625,6 +759,44 @@ module train_seq #(
       a_train_bound: assert (!active || (32'(cyc_q) + 1 <= TRAIN_TIMEOUT))
         else begin
           $error("train_seq: training still running at word clock %0d", cyc_q);
+          sva_fail_n <= sva_fail_n + 1;
+        end
+      // tracking (mission mode): a_track_rate, at most one step a TRACK_PERIOD;
+      // a_track_step, a step moves the code by one within 0..31 (never a wrap) and
+      // touches nothing of the post part; a_track_quiet, no step and no change of the
+      // codes while training runs (the duty loop's own steps aside), after a
+      // train_fail, or in StDone with CTRL.dcc_ovr or CTRL.track_off set, and tracking
+      // never sets training_o
+      if (trk_on && judged) sva_trk_judged_n <= sva_trk_judged_n + 1;
+      if (start) sva_trk_gap <= TRACK_PERIOD;
+      else if (sva_trk_step) sva_trk_gap <= 1;
+      else if (sva_trk_gap < 32'hFFFF_FFFF) sva_trk_gap <= sva_trk_gap + 1;
+      if (sva_trk_step) begin
+        sva_trk_steps_n <= sva_trk_steps_n + 1;
+        if (sva_trk_gap < sva_trk_gap_min) sva_trk_gap_min <= sva_trk_gap;
+      end
+      a_track_rate: assert (!sva_trk_step || (sva_trk_gap >= TRACK_PERIOD))
+        else begin
+          $error("train_seq: tracking step %0d word clocks after the last one", sva_trk_gap);
+          sva_fail_n <= sva_fail_n + 1;
+        end
+      a_track_step: assert (!sva_trk_step
+                            || (trk_on && ((32'(dcc_d) == 32'(dcc_q) + 1)
+                                           || (32'(dcc_d) + 1 == 32'(dcc_q)))
+                                && (post_d == post_q) && (off_d == off_q)
+                                && (state_d == StDone) && !training_o))
+        else begin
+          $error("train_seq: tracking step from code %0d to %0d (post %0d to %0d)",
+                 dcc_q, dcc_d, post_q, post_d);
+          sva_fail_n <= sva_fail_n + 1;
+        end
+      if ((state_q == StDone) && !trk_on && !start) sva_trk_held_n <= sva_trk_held_n + 1;
+      a_track_quiet: assert (start || !((state_q == StDone) && !trk_on && sva_trk_moved)
+                             && !((state_q == StFail) && (dcc_d != dcc_q))
+                             && !(trk_on && training_o))
+        else begin
+          $error("train_seq: code %0d to %0d in state %0d without tracking (dcc_ovr %0d, track_off %0d)",
+                 dcc_q, dcc_d, state_q, dcc_ovr_i, track_off_i);
           sva_fail_n <= sva_fail_n + 1;
         end
     end

@@ -18,7 +18,8 @@
 //     nominal: 1 nominal, 7 restart, 5 registers, 6 checker, 15 register ranges,
 //              14 far end silent, 10 late answer refused, 9 far end never locks,
 //              11 count that varies, 2 duty 45 %, 3 duty 55 %, 8 noisy duty detector,
-//              13 assertions
+//              16 tracking a drift, 17 data path while tracking, 18 stuck detector
+//              in mission mode, 19 tracking off, 13 assertions
 //     closed : 4 closed channel (the calibration that cannot succeed), 13 assertions
 //     12db   : 12 near-threshold channel (the 12 dB member of the channel family:
 //              small eyes at the top of the tap range), 13 assertions
@@ -49,6 +50,21 @@
 // clock edges and do not use it, while the output stage, the channel and the far ends
 // (idle with the post search skipped) do; only case 13, which simulates nothing,
 // comes after it.
+// Cases 16 to 19 test the duty tracking of mission mode (docs/registers.md, "Duty
+// tracking"), each from a training of the duty loop alone (a restart with CTRL.post_ovr
+// at case 1's post code) with the analog step paused as in case 8, but case 17's
+// far-end counts: 16 the four DCC tables shifted by +2 % (the DCC's centre moved, as
+// at another temperature), DriftCycles word clocks, then by -2 % from the trained
+// tables, DriftCycles more: the code moves the way the shift asks, one code a step and
+// steps at least TRACK_PERIOD apart, and the corrected duty (measured on the model's
+// edges) is back within 48 .. 52 % and two code steps of 50 %; 17 the line carries the
+// bench's PRBS7 words (CTRL.prbs_en clear) while the tables drift by -2 %: the bench's
+// far end counts 0 errors at offset 0 on every window of DataCycles word clocks, no
+// training runs, the line word is the user's, CHK_ERR stays 0; 18 dd_up held at 1
+// (dd_force): the code walks to 0 and TRACK's sticky limit bit is set, then at 0 up to
+// 31, STATUS (train_done) unchanged; a restart trains again and clears TRACK; 19
+// CTRL.track_off holds the code while the tables drift, CTRL.dcc_ovr holds DCC_OVR's
+// code, and with both clear tracking resumes from the loop's code and follows.
 // Case 13 (assertions), the last of each run: the RTL's assertions (rtl/*.sv, outside
 // synthesis) count their passed and failed checks; every failed one adds to failures,
 // and in the nominal run each a_* assertion must have passed at least once (one compiled
@@ -84,7 +100,7 @@ module logic_tb;
   localparam logic [5:0] ACtrl = 6'h00, AStatus = 6'h01, ADccCode = 6'h02, ADccOvr = 6'h03,
                          APostCode = 6'h04, APostOvr = 6'h05, AMargin = 6'h08,
                          ACycles = 6'h09, AChkErr = 6'h0A, AId = 6'h0B, ARegErr = 6'h0C,
-                         AChkStat = 6'h0D;
+                         AChkStat = 6'h0D, ATrack = 6'h0E;
 
   string channel;
   bit    closed_run, near_run;
@@ -193,7 +209,10 @@ module logic_tb;
   logic [31:0] tx_data;
   logic [4:0]  dcc_trim;
   logic [14:0] post_therm;
-  logic        dd_up, train_done, train_fail;
+  logic        dd_up, dd_up_lane, train_done, train_fail;
+  bit          dd_force = 1'b0;       // case 18: dd_up held at dd_force_val
+  bit          dd_force_val = 1'b0;
+  assign dd_up = dd_force ? dd_force_val : dd_up_lane;
   adsteer_tx u_tx (
     .clk_word, .clk_load, .rst_n, .word,
     .reg_addr, .reg_wdata, .reg_we, .reg_rdata,
@@ -205,7 +224,7 @@ module logic_tb;
   logic [3:0] ckc, pp;
   real vnear, vfar;
   lane_rnm u_lane (.ck1g, .ck250, .ld, .clk_word, .tx_data, .dcc_trim, .post_therm, .iref,
-                   .vdd, .vss, .tick, .dd_up, .ckc, .pp, .vnear, .vfar);
+                   .vdd, .vss, .tick, .dd_up(dd_up_lane), .ckc, .pp, .vnear, .vfar);
 
   // ---- far end of the logic (master of the logic's register bus)
   int   fe_phase;
@@ -392,6 +411,294 @@ module logic_tb;
   function automatic real abs_r(real x);
     return (x < 0.0) ? -x : x;
   endfunction
+
+  // ---- tracking (cases 16 to 19)
+  localparam int TrackPeriod = 64;        // adsteer_tx's TRACK_PERIOD default
+  localparam int TrackAgree  = 4;         // adsteer_tx's TRACK_AGREE default
+  localparam real DriftPct   = 2.0;       // case 16: the DCC tables shifted by +-2 %
+  localparam int DriftCycles = 3000;      // case 16: word clocks given to each drift
+  localparam int DataCycles  = 1600;      // case 17: word clocks of far-end counts
+  localparam int StuckCycles = 9000;      // case 18: word clocks for a walk to an end
+  localparam int OffCycles   = 1500;      // case 19: word clocks held with tracking off
+  real drift_now = 0.0;                   // the shift the DCC tables carry now, %
+
+  // Shift every DCC copy's table by d % (as a params file of another temperature
+  // would give them: the DCC's centre moved); the model reads its table at each edge.
+  task automatic shift_tables(real d);
+    for (int c = 0; c < 32; c++) begin
+      u_lane.g_clk[0].u_dcc.shift_pct[c] += d;
+      u_lane.g_clk[1].u_dcc.shift_pct[c] += d;
+      u_lane.g_clk[2].u_dcc.shift_pct[c] += d;
+      u_lane.g_clk[3].u_dcc.shift_pct[c] += d;
+    end
+    drift_now += d;
+  endtask
+
+  // the code on dcc_trim watched while trk_mon is set: each change must be one code,
+  // at least TRACK_PERIOD word clocks after the one before, and none with a training
+  // running; training_o and a line word other than the user's are counted too
+  int wclk = 0;                           // word clocks since the start of the run
+  always @(posedge clk_word) wclk++;
+  bit trk_mon = 1'b0;
+  int trk_changes = 0, trk_bad_step = 0, trk_bad_gap = 0, trk_training = 0, trk_gap_min = 0;
+  int trk_gap = 1 << 30, trk_line_other = 0, trk_min = 99, trk_max = -1;
+  logic [4:0] trk_last;
+  task automatic trk_mon_start();
+    trk_changes = 0; trk_bad_step = 0; trk_bad_gap = 0; trk_training = 0;
+    trk_gap = 1 << 30; trk_gap_min = 1 << 30; trk_line_other = 0;
+    trk_min = int'(dcc_trim); trk_max = int'(dcc_trim);
+    trk_last = dcc_trim;
+    trk_mon = 1'b1;
+  endtask
+  always @(posedge clk_word) begin
+    #1;
+    if (trk_mon) begin
+      trk_gap++;
+      if (dcc_trim != trk_last) begin
+        trk_changes++;
+        if (!(int'(dcc_trim) == int'(trk_last) + 1 || int'(dcc_trim) + 1 == int'(trk_last)))
+          trk_bad_step++;
+        if (trk_gap < TrackPeriod) trk_bad_gap++;
+        if (trk_gap < trk_gap_min) trk_gap_min = trk_gap;
+        trk_gap = 0;
+      end
+      if (int'(dcc_trim) < trk_min) trk_min = int'(dcc_trim);
+      if (int'(dcc_trim) > trk_max) trk_max = int'(dcc_trim);
+      trk_last = dcc_trim;
+      if (u_tx.training) trk_training++;
+      if (!u_tx.prbs_en && u_tx.line_word != u_tx.word_q) trk_line_other++;
+    end
+  end
+
+  // Train the duty loop again (a restart from DCC_OVR's 16, the post search skipped
+  // with CTRL.post_ovr at case 1's post code) with the analog step paused, as case 8
+  // does: the clock path, the DCC and the detector run on clock edges; the caller's
+  // checks start from the trained lane with tracking on (the tick stays off).
+  task automatic trained_duty(output logic [15:0] st, output int dcc);
+    int n, post, mgn, cyc;
+    tick_on = 1'b0;
+    wr(ADccOvr, 16'd16);
+    wr(APostOvr, 16'(nom_post));
+    wr(ACtrl, 16'h001B);              // restart: train_en, post_ovr, prbs_en
+    @(posedge clk_word);              // the start edge
+    @(negedge clk_word);
+    wait_end(EndLimit, n);
+    read_result(st, dcc, post, mgn, cyc);
+    check(train_done && !train_fail && dcc == nom_dcc,
+          $sformatf("the duty loop ended %s at code %0d (case 1: %0d)", ended(st), dcc, nom_dcc));
+  endtask
+
+  // the model as the params give it, the analog step on, CTRL's reset value and
+  // POST_OVR 0 (the tracking cases come last but case 13, which simulates nothing:
+  // no training again)
+  task automatic track_case_end();
+    shift_tables(-drift_now);
+    dd_force = 1'b0;
+    tick_on = 1'b1;
+    wr(APostOvr, 16'd0);
+    wr(ACtrl, 16'h0011);
+  endtask
+
+  // ---- case 16: the DCC's tables drift by +2 % and then by -2 % from the trained
+  // state: tracking brings the corrected duty back, one code a step
+  task automatic case_track_drift();
+    logic [15:0] st0, st, tk;
+    int dcc0, dcc_p, dcc_m, steps_p, steps_m;
+    real d0, d2, dp0, dp2, dm0, dm2, bp0, bm0, dstep;
+    case_begin(16, "track_drift");
+    trained_duty(st0, dcc0);
+    // +2 %: the duty now runs high, the code must come down
+    shift_tables(DriftPct);
+    corrected_duty(bp0, d2);
+    trk_mon_start();
+    clocks(DriftCycles);
+    trk_mon = 1'b0;
+    rd(ADccCode, tk); dcc_p = int'(tk[4:0]);
+    rd(ATrack, tk); steps_p = int'(tk[15:8]);
+    corrected_duty(dp0, dp2);
+    dstep = dcc_step_pct(dcc_p);
+    check(dcc_p < dcc0, $sformatf("+%.0f %%: code %0d, not below the trained %0d", DriftPct, dcc_p, dcc0));
+    check(dp0 >= 48.0 && dp0 <= 52.0 && dp2 >= 48.0 && dp2 <= 52.0,
+          $sformatf("+%.0f %%: corrected duty %.2f / %.2f %% outside 48 .. 52 %%", DriftPct, dp0, dp2));
+    check(abs_r(dp0 - 50.0) <= 2.0 * dstep && abs_r(dp2 - 50.0) <= 2.0 * dstep,
+          $sformatf("+%.0f %%: corrected duty %.2f / %.2f %% not within two code steps (%.2f %%) of 50 %%",
+                    DriftPct, dp0, dp2, dstep));
+    check(trk_bad_step == 0 && trk_bad_gap == 0 && trk_training == 0,
+          $sformatf("+%.0f %%: %0d steps not of one code, %0d closer than TRACK_PERIOD, %0d clocks training",
+                    DriftPct, trk_bad_step, trk_bad_gap, trk_training));
+    // -2 % from there: back through the trained code and beyond, the code must rise
+    shift_tables(-2.0 * DriftPct);
+    corrected_duty(bm0, d2);
+    trk_mon_start();
+    clocks(DriftCycles);
+    trk_mon = 1'b0;
+    rd(ADccCode, tk); dcc_m = int'(tk[4:0]);
+    rd(ATrack, tk); steps_m = int'(tk[15:8]);
+    rd(AStatus, st);
+    corrected_duty(dm0, dm2);
+    dstep = dcc_step_pct(dcc_m);
+    check(dcc_m > dcc0, $sformatf("-%.0f %%: code %0d, not above the trained %0d", DriftPct, dcc_m, dcc0));
+    check(dm0 >= 48.0 && dm0 <= 52.0 && dm2 >= 48.0 && dm2 <= 52.0,
+          $sformatf("-%.0f %%: corrected duty %.2f / %.2f %% outside 48 .. 52 %%", DriftPct, dm0, dm2));
+    check(abs_r(dm0 - 50.0) <= 2.0 * dstep && abs_r(dm2 - 50.0) <= 2.0 * dstep,
+          $sformatf("-%.0f %%: corrected duty %.2f / %.2f %% not within two code steps (%.2f %%) of 50 %%",
+                    DriftPct, dm0, dm2, dstep));
+    check(trk_bad_step == 0 && trk_bad_gap == 0 && trk_training == 0,
+          $sformatf("-%.0f %%: %0d steps not of one code, %0d closer than TRACK_PERIOD, %0d clocks training",
+                    DriftPct, trk_bad_step, trk_bad_gap, trk_training));
+    check(st == st0, $sformatf("STATUS 0x%04h after tracking, 0x%04h after training", st, st0));
+    check(tk[0] == 1'b1 && tk[1] == 1'b0, $sformatf("TRACK 0x%04h: tracking not on, or the limit set", tk));
+    track_case_end();
+    case_end($sformatf("trained at %0d; +%.0f %%: duty %.2f -> %.2f / %.2f %% at code %0d in %0d word clocks (%0d steps); -%.0f %% from there: duty %.2f -> %.2f / %.2f %% at code %0d (%0d steps in all, codes %0d .. %0d in the second run, shortest gap %0d word clocks)",
+                       dcc0, DriftPct, bp0, dp0, dp2, dcc_p, DriftCycles, steps_p, DriftPct, bm0, dm0, dm2,
+                       dcc_m, steps_m, trk_min, trk_max, trk_gap_min));
+  endtask
+
+  // ---- case 17: the data path while tracking steps: the line carries the user's
+  // words (PRBS7 from the bench, CTRL.prbs_en clear), the bench's far end counts
+  // errors at offset 0 on window after window while the tables drift by -2 %
+  task automatic case_track_data();
+    logic [15:0] st0, st, tk, e;
+    int dcc0, dcc1, cnt, nwin, nerr, nfail, n0;
+    case_begin(17, "track_data");
+    trained_duty(st0, dcc0);
+    wr(ACtrl, 16'h0029);              // train_en, post_ovr, chk_en: the user's words on the line
+    tick_on = 1'b1;
+    clocks(64);
+    fe_count(0, cnt);                 // a first window, after the analog step resumed
+    check(cnt == 0, $sformatf("the far end counted %0d errors before any step", cnt));
+    wr(AChkErr, 16'h0000);
+    shift_tables(-DriftPct);
+    trk_mon_start();
+    nwin = 0; nerr = 0; nfail = 0;
+    n0 = 0;
+    n0 = wclk;
+    while (wclk - n0 < DataCycles) begin
+      fe_count(0, cnt);
+      nwin++;
+      if (cnt < 0) nfail++;
+      else nerr += cnt;
+    end
+    trk_mon = 1'b0;
+    rd(ADccCode, tk); dcc1 = int'(tk[4:0]);
+    rd(AChkErr, e);
+    rd(AStatus, st);
+    check(trk_changes >= 2, $sformatf("%0d code steps while the far end counted", trk_changes));
+    check(nerr == 0 && nfail == 0, $sformatf("the far end counted %0d errors in %0d windows (%0d without an answer)",
+                                             nerr, nwin, nfail));
+    check(e == 16'd0, $sformatf("CHK_ERR %0d on the user's words", e));
+    check(trk_training == 0 && trk_line_other == 0,
+          $sformatf("%0d clocks with a training running, %0d line words not the user's", trk_training, trk_line_other));
+    check(trk_bad_step == 0 && trk_bad_gap == 0, "a step of more than one code, or too early");
+    check(st == st0, $sformatf("STATUS 0x%04h after tracking, 0x%04h after training", st, st0));
+    track_case_end();
+    case_end($sformatf("-%.0f %%: code %0d -> %0d in %0d steps over %0d far-end windows at offset 0: %0d errors; CHK_ERR %0d; %0d clocks training",
+                       DriftPct, dcc0, dcc1, trk_changes, nwin, nerr, e, trk_training));
+  endtask
+
+  // ---- case 18: the detector stuck in mission mode: at 1 the code walks down to 0,
+  // at 0 up to 31; each end holds and sets TRACK's sticky limit bit; training's result
+  // is not changed; a restart clears the limit and trains again
+  task automatic case_track_stuck();
+    logic [15:0] st0, st1, st2, tk1, tk2, tk3, v;
+    int dcc0, dcc1, dcc2, steps1, steps2, n, d3, post, mgn, cyc, lim_at, c1;
+    case_begin(18, "track_stuck");
+    trained_duty(st0, dcc0);
+    dd_force_val = 1'b1; dd_force = 1'b1;
+    trk_mon_start();
+    lim_at = -1;
+    for (int i = 0; i < StuckCycles && lim_at < 0; i += 64) begin
+      clocks(64);
+      if (u_tx.u_train_seq.limit_q) lim_at = i + 64;
+    end
+    clocks(4 * TrackPeriod * TrackAgree);        // held at the end
+    trk_mon = 1'b0;
+    c1 = trk_changes;
+    rd(ADccCode, v); dcc1 = int'(v[4:0]);
+    rd(ATrack, tk1); rd(AStatus, st1);
+    check(dcc1 == 0 && tk1[1] == 1'b1, $sformatf("dd_up at 1: code %0d, TRACK 0x%04h (expected code 0, limit set)", dcc1, tk1));
+    check(c1 == dcc0, $sformatf("dd_up at 1: %0d steps from %0d to 0", c1, dcc0));
+    check(st1 == st0 && train_done && !train_fail,
+          $sformatf("STATUS 0x%04h after the walk, 0x%04h after training", st1, st0));
+    check(trk_bad_step == 0 && trk_bad_gap == 0 && trk_training == 0, "a step of more than one code, too early, or training");
+    // stuck at 0: up to 31
+    dd_force_val = 1'b0;
+    trk_mon_start();
+    for (int i = 0; i < StuckCycles && dcc_trim != 5'd31; i += 64) clocks(64);
+    clocks(4 * TrackPeriod * TrackAgree);
+    trk_mon = 1'b0;
+    rd(ADccCode, v); dcc2 = int'(v[4:0]);
+    rd(ATrack, tk2); rd(AStatus, st2);
+    check(dcc2 == 31 && tk2[1] == 1'b1 && tk2[2] == 1'b1,
+          $sformatf("dd_up at 0: code %0d, TRACK 0x%04h (expected code 31, limit set, last step up)", dcc2, tk2));
+    check(trk_changes == 31, $sformatf("dd_up at 0: %0d steps from 0 to 31", trk_changes));
+    check(st2 == st0 && train_done && !train_fail,
+          $sformatf("STATUS 0x%04h after the walk, 0x%04h after training", st2, st0));
+    check(trk_bad_step == 0 && trk_bad_gap == 0 && trk_training == 0, "a step of more than one code, too early, or training");
+    // the detector back: a restart trains again and clears the limit and the steps
+    dd_force = 1'b0;
+    wr(ACtrl, 16'h001B);
+    @(posedge clk_word);
+    @(negedge clk_word);
+    wait_end(EndLimit, n);
+    read_result(v, d3, post, mgn, cyc);
+    rd(ATrack, tk3);
+    check(train_done && d3 == dcc0 && tk3[1] == 1'b0 && tk3[15:8] == 8'd0,
+          $sformatf("after a restart: %s, code %0d (first training %0d), TRACK 0x%04h", ended(v), d3, dcc0, tk3));
+    track_case_end();
+    case_end($sformatf("trained at %0d; dd_up at 1: code 0 after %0d steps, limit set by word clock %0d, TRACK 0x%04h; dd_up at 0: code %0d after %0d steps, TRACK 0x%04h; STATUS 0x%04h kept; restart: %s at %0d, TRACK 0x%04h",
+                       dcc0, c1, lim_at, tk1, dcc2, trk_changes, tk2, st2, ended(v), d3, tk3));
+  endtask
+
+  // ---- case 19: tracking off (CTRL.track_off), and CTRL.dcc_ovr: the code holds
+  // while the tables drift; clearing them, tracking resumes
+  task automatic case_track_off();
+    logic [15:0] st0, tk0, tk1, tk2, tk3, v;
+    int dcc0, dcc1, dcc2, dcc3, s0, c_off, c_ovr;
+    case_begin(19, "track_off");
+    trained_duty(st0, dcc0);
+    rd(ATrack, tk0);
+    wr(ACtrl, 16'h0059);              // train_en, post_ovr, prbs_en, track_off
+    rd(ACtrl, v);
+    check(v == 16'h0059, $sformatf("CTRL wrote 0x0059, reads 0x%04h", v));
+    shift_tables(DriftPct);
+    trk_mon_start();
+    clocks(OffCycles);
+    trk_mon = 1'b0;
+    c_off = trk_changes;
+    rd(ADccCode, v); dcc1 = int'(v[4:0]);
+    rd(ATrack, tk1);
+    check(c_off == 0 && dcc1 == dcc0 && tk1[0] == 1'b0 && tk1[15:8] == tk0[15:8],
+          $sformatf("track_off: code %0d -> %0d, %0d changes, TRACK 0x%04h -> 0x%04h", dcc0, dcc1, c_off, tk0, tk1));
+    // CTRL.dcc_ovr: the override code stays on the pins, tracking off
+    wr(ADccOvr, 16'd20);
+    wr(ACtrl, 16'h001D);              // train_en, dcc_ovr, post_ovr, prbs_en
+    clocks(2);                        // DCC_OVR on the pins
+    trk_mon_start();
+    clocks(OffCycles);
+    trk_mon = 1'b0;
+    c_ovr = trk_changes;
+    rd(ADccCode, v); dcc2 = int'(v[4:0]);
+    rd(ATrack, tk2);
+    check(c_ovr == 0 && dcc2 == 20 && dcc_trim == 5'd20 && tk2[0] == 1'b0,
+          $sformatf("dcc_ovr 20: code %0d on the pins %0d, %0d changes, TRACK 0x%04h", dcc2, dcc_trim, c_ovr, tk2));
+    // both cleared: tracking resumes from the trained code and follows the drift
+    wr(ADccOvr, 16'd16);
+    wr(ACtrl, 16'h0019);              // train_en, post_ovr, prbs_en
+    clocks(2);                        // the loop's code back on the pins
+    check(int'(dcc_trim) == dcc0, $sformatf("dcc_ovr cleared: code %0d on the pins, the loop held %0d",
+                                            dcc_trim, dcc0));
+    trk_mon_start();
+    clocks(DriftCycles);
+    trk_mon = 1'b0;
+    rd(ADccCode, v); dcc3 = int'(v[4:0]);
+    rd(ATrack, tk3);
+    check(tk3[0] == 1'b1 && dcc3 < dcc0 && trk_bad_step == 0 && trk_bad_gap == 0,
+          $sformatf("tracking on again: code %0d -> %0d, TRACK 0x%04h", dcc0, dcc3, tk3));
+    track_case_end();
+    case_end($sformatf("+%.0f %%: track_off held code %0d for %0d word clocks (TRACK 0x%04h); dcc_ovr held 20 for %0d (TRACK 0x%04h); on again: code %0d -> %0d (TRACK 0x%04h)",
+                       DriftPct, dcc1, OffCycles, tk1, OffCycles, tk2, dcc0, dcc3, tk3));
+  endtask
 
   // ---- results kept between cases
   int nom_dcc, nom_post, nom_margin, nom_best;
@@ -684,13 +991,13 @@ module logic_tb;
           $sformatf("POST_OVR <- 16: POST_OVR %0d, post_therm 0x%04h, expected 9 and 0x01FF", v, post_therm));
     check(e == 16'h0006, $sformatf("POST_OVR <- 16: REG_ERR 0x%04h, expected 0x0006 (sticky)", e));
     seen = {seen, $sformatf("; POST_OVR <- 16: reads %0d, post_therm 0x%0h, REG_ERR 0x%0h", v, post_therm, e)};
-    // CTRL [5:0]: bit 6 refuses the whole write, its restart too
-    wr(ACtrl, 16'h0053); clocks(3);
+    // CTRL [6:0]: bit 7 refuses the whole write, its restart too
+    wr(ACtrl, 16'h0093); clocks(3);
     rd(ACtrl, v); rd(ARegErr, e); rd(AStatus, st);
-    check(v == 16'h001D, $sformatf("CTRL <- 0x0053: CTRL 0x%04h, expected 0x001D", v));
-    check(e == 16'h0007, $sformatf("CTRL <- 0x0053: REG_ERR 0x%04h, expected 0x0007", e));
-    check(st[11:8] == 4'd8 && st[0], $sformatf("CTRL <- 0x0053 started a training: STATUS 0x%04h", st));
-    seen = {seen, $sformatf("; CTRL <- 0x0053: reads 0x%04h, REG_ERR 0x%0h, STATUS 0x%04h", v, e, st)};
+    check(v == 16'h001D, $sformatf("CTRL <- 0x0093: CTRL 0x%04h, expected 0x001D", v));
+    check(e == 16'h0007, $sformatf("CTRL <- 0x0093: REG_ERR 0x%04h, expected 0x0007", e));
+    check(st[11:8] == 4'd8 && st[0], $sformatf("CTRL <- 0x0093 started a training: STATUS 0x%04h", st));
+    seen = {seen, $sformatf("; CTRL <- 0x0093: reads 0x%04h, REG_ERR 0x%0h, STATUS 0x%04h", v, e, st)};
     // the ends of the ranges are taken, no bit set
     wr(ARegErr, 16'hFFFF);
     wr(ADccOvr, 16'd31);
@@ -972,6 +1279,14 @@ module logic_tb;
           && u_tx.u_regs.sva_fe_new_n > 0, "an assertion was never reached");
     check(u_tx.u_train_seq.sva_wait_max <= ReqTimeout && u_tx.u_train_seq.sva_train_max <= TrainTimeout,
           "a bound was passed");
+    // tracking's assertions (a_track_rate, a_track_step, a_track_quiet) were reached:
+    // steps checked, and edges of StDone with tracking off checked
+    if (!closed_run && !near_run)
+      check(u_tx.u_train_seq.sva_trk_steps_n > 0 && u_tx.u_train_seq.sva_trk_held_n > 0
+            && u_tx.u_train_seq.sva_trk_gap_min >= TrackPeriod,
+            $sformatf("tracking's assertions: %0d steps, %0d edges held, shortest gap %0d",
+                      u_tx.u_train_seq.sva_trk_steps_n, u_tx.u_train_seq.sva_trk_held_n,
+                      u_tx.u_train_seq.sva_trk_gap_min));
     hits = $sformatf("a_therm %0d, a_known_word %0d, a_known_load %0d, a_refused %0d, a_taken %0d, a_reg_err %0d, a_lock_seq %0d, a_zero_word %0d, a_lock_acq %0d",
                      u_tx.a_therm_hits, u_tx.a_known_word_hits, u_tx.a_known_load_hits,
                      u_tx.u_regs.a_refused_hits, u_tx.u_regs.a_taken_hits,
@@ -983,12 +1298,13 @@ module logic_tb;
       check(nzero == 0, $sformatf("%0d of the RTL's a_* assertions never passed a check (compiled out or not reached): %s",
                                   nzero, hits));
     end
-    case_end($sformatf("%0d failed (train_seq %0d, regs %0d, a_* %0d); answers taken %0d, late answers refused %0d, FE_STAT writes %0d, edges checked %0d, longest wait %0d of REQ_TIMEOUT %0d (%0d requests timed out), longest training %0d of TRAIN_TIMEOUT %0d; passed checks: %s",
+    case_end($sformatf("%0d failed (train_seq %0d, regs %0d, a_* %0d); answers taken %0d, late answers refused %0d, FE_STAT writes %0d, edges checked %0d, longest wait %0d of REQ_TIMEOUT %0d (%0d requests timed out), longest training %0d of TRAIN_TIMEOUT %0d; tracking: %0d judgements, %0d steps checked (shortest gap %0d word clocks), %0d edges held checked; passed checks: %s",
                        f_seq + f_regs + f_a, f_seq, f_regs, f_a, u_tx.u_train_seq.sva_taken_n,
                        u_tx.u_train_seq.sva_refused_n, u_tx.u_regs.sva_fe_new_n,
                        u_tx.u_train_seq.sva_state_n, u_tx.u_train_seq.sva_wait_max, ReqTimeout,
                        u_tx.u_train_seq.sva_req_tmo_n, u_tx.u_train_seq.sva_train_max, TrainTimeout,
-                       hits));
+                       u_tx.u_train_seq.sva_trk_judged_n, u_tx.u_train_seq.sva_trk_steps_n,
+                       u_tx.u_train_seq.sva_trk_gap_min, u_tx.u_train_seq.sva_trk_held_n, hits));
   endtask
 
   // the passed checks of each RTL assertion, for case 13
@@ -1025,6 +1341,10 @@ module logic_tb;
       case_duty(2, 45.0);
       case_duty(3, 55.0);
       case_noisy_duty();
+      case_track_drift();
+      case_track_data();
+      case_track_stuck();
+      case_track_off();
     end
     case_assertions();
     $display("failures = %0d", failures);

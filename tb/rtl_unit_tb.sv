@@ -17,7 +17,12 @@
 // last edge before the read), for the test's reference of the checker.
 //   train     training against a bench far end and duty plant:
 //             +fe=nominal|closed|none|recount|nolock, +recount_mv=R, +fe_delay=D,
-//             +duty=PLANT, +restart=1, +settle_age=A, +dcc_ovr=1, +stale_at=K
+//             +duty=PLANT, +restart=1, +settle_age=A, +dcc_ovr=1, +stale_at=K,
+//             +track=N: after the training, N word clocks of mission-mode tracking,
+//             with +track_flip=C (the plant's flip moves from code 12 to C at the
+//             training's end), +track_stuck=1 (dd_up stuck at 1 from then on) or
+//             +track_off=1 (CTRL.track_off written then); each change of dcc_trim is
+//             logged as `trk EDGE CODE`, then TRACK and the tracking assertions' counts
 // The bench far end sees each new request id of FE_CMD[15:12], counts at once for the
 // post code on post_therm (count 7 when the offset is above that code's margin, in
 // fe_margin, else 0) and answers D word clocks later (default 10) with FE_STAT =
@@ -107,6 +112,15 @@ module rtl_unit_tb;
                           dut.u_prbs7.chk_clr_i, dut.u_prbs7.chk_word_i);
     wedge <= wedge + 1;
   end
+  int trk_training_seen = 0;       // edges of the tracking run with training_o set
+  bit log_trk = 1'b0;
+  logic [4:0] trk_last = 5'd16;
+  always @(posedge clk_word) begin
+    #0.5;
+    if (log_trk && dcc_trim != trk_last) $display("trk %0d %0d", wedge, dcc_trim);
+    if (log_trk && dut.training) trk_training_seen++;
+    trk_last = dcc_trim;
+  end
   always @(posedge clk_load) begin
     #1;
     if (log_tx) $display("tx %0d %h", ledge, tx_data);
@@ -130,6 +144,8 @@ module rtl_unit_tb;
   int    stale_at = 0;
   bit    duty_stuck = 1'b0;
   int    settle_age = 0;
+  int    flip_code = 12;           // the flip plant: dd_up = (dcc_trim > flip_code)
+  int    track_n = 0, track_flip = -1, track_stuck = 0, track_off = 0;
   int    trim_age = 0;             // rising edges since dcc_trim last changed
   int    visits [32];              // visits of each code
   logic [4:0] trim_last = 5'd16;
@@ -159,7 +175,7 @@ module rtl_unit_tb;
 
   always @(*) begin
     logic ideal;
-    ideal = (dcc_trim > 5'd12);
+    ideal = (int'(dcc_trim) > flip_code);
     if (duty_stuck) dd_up = 1'b1;
     else if (duty_mode == "minority" && (dcc_trim == 5'd12 || dcc_trim == 5'd13)
              && (wedge % READS < READS / 2)) dd_up = ~ideal;
@@ -259,6 +275,10 @@ module rtl_unit_tb;
     void'($value$plusargs("fe_delay=%d", fe_delay));
     void'($value$plusargs("dcc_ovr=%d", dcc_ovr_run));
     void'($value$plusargs("stale_at=%d", stale_at));
+    void'($value$plusargs("track=%d", track_n));
+    void'($value$plusargs("track_flip=%d", track_flip));
+    void'($value$plusargs("track_stuck=%d", track_stuck));
+    void'($value$plusargs("track_off=%d", track_off));
     if (duty_mode != "flip" && duty_mode != "stuck" && duty_mode != "minority"
         && duty_mode != "settle" && duty_mode != "retry" && duty_mode != "flaky")
       $fatal(1, "rtl_unit_tb: unknown duty plant %s", duty_mode);
@@ -329,10 +349,10 @@ module rtl_unit_tb;
       $display("post_therm_16 = %0d", post_therm);
       // CTRL with an unused bit, restart and train_en set, both overrides clear: a
       // taken write would start a training with the duty loop
-      wr(6'h00, 16'h0053);  show("ctrl_0053", 6'h00);    show("reg_err_ctrl_0053", 6'h0C);
+      wr(6'h00, 16'h0093);  show("ctrl_0093", 6'h00);    show("reg_err_ctrl_0093", 6'h0C);
       repeat (3) @(negedge clk_word);
-      show("status_0053", 6'h01);
-      show("train_cycles_0053", 6'h09);
+      show("status_0093", 6'h01);
+      show("train_cycles_0093", 6'h09);
       wr(6'h0C, 16'h0001);  show("reg_err_cleared_0001", 6'h0C);
       // the ends of the ranges are taken
       wr(6'h03, 16'd31);    show("dcc_ovr_31", 6'h03);
@@ -398,6 +418,33 @@ module rtl_unit_tb;
       far_end(TRAIN_TIMEOUT + 200);
       repeat (4) @(negedge clk_word);
       summary();
+      if (track_n > 0) begin
+        int trk_edge0;
+        logic [15:0] st0, st1;
+        rd(6'h01, st0);
+        if (track_flip >= 0) flip_code = track_flip;
+        if (track_stuck != 0) duty_stuck = 1'b1;
+        if (track_off != 0) wr(6'h00, 16'h0051);   // train_en, prbs_en, track_off
+        show("track_start", 6'h0E);
+        trk_edge0 = wedge;
+        $display("track_edge0 = %0d", trk_edge0);
+        trk_last = dcc_trim;
+        log_trk = 1'b1;
+        repeat (track_n) @(negedge clk_word);
+        log_trk = 1'b0;
+        show("track_end", 6'h0E);
+        show("track_dcc_code", 6'h02);
+        rd(6'h01, st1);
+        $display("track_status_same = %0d", st1 == st0);
+        show("track_post_code", 6'h04);
+        show("track_train_cycles", 6'h09);
+        $display("track_training_seen = %0d", trk_training_seen);
+        $display("sva_trk_judged = %0d", dut.u_train_seq.sva_trk_judged_n);
+        $display("sva_trk_steps = %0d", dut.u_train_seq.sva_trk_steps_n);
+        $display("sva_trk_held = %0d", dut.u_train_seq.sva_trk_held_n);
+        $display("sva_trk_gap_min = %0d", dut.u_train_seq.sva_trk_gap_min);
+        $display("sva_fail_end = %0d", dut.u_train_seq.sva_fail_n + dut.u_regs.sva_fail_n);
+      end
       if (restart != 0) begin
         fe_requests = 0;
         wr(6'h00, 16'h0013);

@@ -142,3 +142,65 @@ def test_channel_tail_brings_the_held_level_to_dc(exe, tmp_path):
     ratio = p["resp_nominal_dc_far_ohm"] / p["resp_nominal_end_far_ohm"]
     assert v / v2 == pytest.approx(ratio, rel=3e-3)
     assert ratio > 1.005                                  # the tail is not nothing
+
+
+# ---- mode track: a change of the clock path's parameters mid-run (track_duty())
+@pytest.fixture(scope="module")
+def exe_cp(tmp_path_factory):
+    if not shutil.which("verilator"):
+        pytest.fail("verilator is not on PATH: the model cannot be built")
+    return model.build(str(tmp_path_factory.mktemp("rnm_cp_obj")), clock_path_only=True)
+
+
+def _shifted(tmp_path, name, d_pct, drop=()):
+    """params_tt.txt with every DCC shift table moved by d_pct (the DCC's centre moved,
+    as at another temperature), names in drop left out."""
+    p = model.read_params(PARAMS)
+    q = {k: (v + d_pct if k.startswith("dcc_shift_pct") else v) for k, v in p.items()
+         if k not in drop}
+    out = str(tmp_path / name)
+    model.write_params(q, out, "test: params_tt.txt with the DCC tables shifted")
+    return out
+
+
+@pytest.mark.parametrize("d_pct, way", [(2.0, -1), (-2.0, 1)])
+def test_track_duty_follows_a_shifted_table(exe_cp, tmp_path, d_pct, way):
+    pb = _shifted(tmp_path, "b.txt", d_pct)
+    f, lines = model.track_duty(exe_cp, PARAMS, pb, str(tmp_path / "t"), "tt", cycles=6000,
+                                switch_at=1000)
+    assert f["train_done"] == 1 and f["train_fail"] == 0 and f["track_training_seen"] == 0
+    assert f["track_on"] == 1 and f["track_limit"] == 0
+    # the code moved the way the shift asks (about d / 0.6 % codes), the duty back near 50 %
+    assert (f["dcc_code"] - f["switch_dcc_code"]) * way >= 2
+    assert 48.0 <= f["duty_worst_pct"] <= 52.0
+    b = model.read_params(pb)
+    for k in range(4):
+        assert f[f"duty_k{k}_pct"] == pytest.approx(50.0 + b[f"dcc_shift_pct_k{k}_{f['dcc_code']}"],
+                                                   abs=1e-3)
+    assert any("corrected duty at the end" in l for l in lines)
+
+
+def test_track_duty_refuses_a_second_file_without_the_detector(exe_cp, tmp_path):
+    pb = _shifted(tmp_path, "nodet.txt", 1.0, drop=("dutydet_tau_s",))
+    with pytest.raises(model.ModelError, match="failed"):
+        model.track_duty(exe_cp, PARAMS, pb, str(tmp_path / "n"), "tt", cycles=500,
+                         switch_at=1000)
+
+
+def test_track_duty_refuses_a_switch_before_train_done(exe_cp, tmp_path):
+    pb = _shifted(tmp_path, "b.txt", 1.0)
+    with pytest.raises(model.ModelError, match="had not ended"):
+        model.track_duty(exe_cp, PARAMS, pb, str(tmp_path / "e"), "tt", cycles=500,
+                         switch_at=50)
+
+
+def test_track_duty_full_build_keeps_the_post_code(exe, tmp_path):
+    """The whole model: training with the post search, then the switch; tracking
+    moves the DCC code only."""
+    pb = _shifted(tmp_path, "b.txt", -2.0)
+    f, _ = model.track_duty(exe, PARAMS, pb, str(tmp_path / "f"), "tt", cycles=1500,
+                            switch_at=1000)
+    r = model.run(exe, PARAMS, "train", str(tmp_path / "ref"))
+    assert f["train_done"] == 1 and f["train_cycles"] == int(r["train_cycles"])
+    assert f["post_code"] == int(r["post_code"])
+    assert f["dcc_code"] > f["switch_dcc_code"] and f["track_training_seen"] == 0

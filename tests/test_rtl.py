@@ -203,10 +203,10 @@ def test_register_writes_out_of_range_are_refused(sim):
     # the bits are sticky, one a field
     assert f["post_ovr_16"] == 0xB and f["post_therm_16"] == (1 << 11) - 1
     assert f["reg_err_post_16"] == ERR_DCC_OVR | ERR_POST_OVR
-    # CTRL [5:0]: bit 6 refuses the whole write, its restart too (no training starts)
-    assert f["ctrl_0053"] == 0x3D
-    assert f["reg_err_ctrl_0053"] == ERR_DCC_OVR | ERR_POST_OVR | ERR_CTRL
-    assert f["status_0053"] == f["status"] and f["train_cycles_0053"] == 1
+    # CTRL [6:0]: bit 7 refuses the whole write, its restart too (no training starts)
+    assert f["ctrl_0093"] == 0x3D
+    assert f["reg_err_ctrl_0093"] == ERR_DCC_OVR | ERR_POST_OVR | ERR_CTRL
+    assert f["status_0093"] == f["status"] and f["train_cycles_0093"] == 1
     assert f["reg_err_cleared_0001"] == 0
     # the ends of the ranges
     assert f["dcc_ovr_31"] == 31 and f["dcc_ovr_0"] == 0 and f["post_ovr_15"] == 15
@@ -630,6 +630,90 @@ def test_training_timeout_counts_train_timeout(sim):
     assert f["train_cycles"] == 300
     assertions_clean(f)                      # the training's bound reached, not passed
     assert f["sva_train_max"] == 300
+
+
+
+# ---- tracking in mission mode (rtl/train_seq.sv, docs/registers.md "Duty tracking")
+with open(os.path.join(ROOT, "rtl", "train_seq.sv")) as _f:
+    _t = _f.read()
+TRACK_PERIOD = int(re.search(r"parameter int unsigned TRACK_PERIOD\s*= (\d+)", _t).group(1))
+TRACK_AGREE = int(re.search(r"parameter int unsigned TRACK_AGREE\s*= (\d+)", _t).group(1))
+TRACK_STEP = TRACK_PERIOD * TRACK_AGREE      # word clocks from one step to the next
+
+
+def trk_log(lines):
+    """[(edge, code)] of each change of dcc_trim in the tracking part of a train case."""
+    return [(int(w[1]), int(w[2])) for w in (ln.split() for ln in lines)
+            if len(w) == 3 and w[0] == "trk"]
+
+
+def test_tracking_constants():
+    """A judgement's first reading comes after the loop's own settle (so a step has
+    settled), and the six codes of a change of temperature take under half of the
+    20 000 word clocks of row duty_retemp."""
+    assert (TRACK_PERIOD, TRACK_AGREE) == (64, 4)
+    assert TRACK_PERIOD - (DUTY_READS - 1) * DUTY_GAP > DUTY_SETTLE
+    assert 6 * TRACK_STEP < 20000 / 2
+
+
+def check_steps(log, edge0):
+    """Each change is one code, TRACK_STEP word clocks after the one before (the first
+    one a whole number of TRACK_PERIODs after the training's end)."""
+    edges = [e for e, _ in log]
+    assert all(b - a == TRACK_STEP for a, b in zip(edges, edges[1:])), edges
+    codes = [c for _, c in log]
+    assert all(abs(b - a) == 1 for a, b in zip(codes, codes[1:])), codes
+
+
+def test_tracking_follows_a_moved_flip(sim):
+    """The plant's flip moves from code 12 to 16 after training: tracking walks up one
+    code every TRACK_PERIOD x TRACK_AGREE word clocks, then alternates between the
+    two codes either side of the flip (16 reads 0, 17 reads 1); training's result,
+    the post code and TRAIN_CYCLES stay; no training runs; the assertions hold."""
+    lines = sim("+case=train", "+track=3000", "+track_flip=16")
+    f = figures(lines)
+    log = trk_log(lines)
+    check_steps(log, f["track_edge0"])
+    assert [c for _, c in log][:5] == [13, 14, 15, 16, 17]
+    assert set(c for _, c in log[4:]) == {16, 17}
+    assert f["track_dcc_code"] in (16, 17)
+    assert f["track_status_same"] == 1 and f["track_post_code"] == f["post_code"]
+    assert f["track_train_cycles"] == f["train_cycles"] and f["track_training_seen"] == 0
+    assert f["track_end"] & 0x3 == 0x1 and f["track_end"] >> 8 == len(log)
+    assert f["sva_fail_end"] == 0 and f["sva_trk_steps"] == len(log)
+    assert f["sva_trk_gap_min"] == TRACK_STEP
+
+
+def test_tracking_at_rest_alternates_one_code(sim):
+    """The flip where training found it: the code alternates between 12 and 13."""
+    lines = sim("+case=train", "+track=2000")
+    f = figures(lines)
+    log = trk_log(lines)
+    check_steps(log, f["track_edge0"])
+    assert [c for _, c in log] == [13, 12, 13, 12, 13, 12, 13][:len(log)] and len(log) >= 6
+    assert f["sva_fail_end"] == 0
+
+
+def test_tracking_stuck_detector_holds_at_the_end(sim):
+    """dd_up stuck at 1 after training: the code walks down to 0 and holds there with
+    TRACK's sticky limit bit set; STATUS still says train_done."""
+    lines = sim("+case=train", "+track=4000", "+track_stuck=1")
+    f = figures(lines)
+    log = trk_log(lines)
+    check_steps(log, f["track_edge0"])
+    assert [c for _, c in log] == list(range(11, -1, -1))
+    assert f["track_dcc_code"] == 0 and f["track_end"] & 0x7 == 0x3   # on, limit, last down
+    assert f["track_end"] >> 8 == 12 and f["track_status_same"] == 1
+    assert f["sva_fail_end"] == 0
+
+
+def test_tracking_off_holds_the_code(sim):
+    """CTRL.track_off written after training: the flip moves, the code stays."""
+    lines = sim("+case=train", "+track=2000", "+track_flip=16", "+track_off=1")
+    f = figures(lines)
+    assert trk_log(lines) == []
+    assert f["track_dcc_code"] == 12 and f["track_end"] == 0
+    assert f["sva_trk_judged"] == 0 and f["sva_trk_held"] > 1900 and f["sva_fail_end"] == 0
 
 
 # Yosys's readers of the RTL: slang (it defines SYNTHESIS unless told not to), slang

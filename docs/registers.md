@@ -36,6 +36,8 @@ and benches name them the same way:
 | `STEP` | 4 | mV (1 mV/LSB) | step of the slicer offset in the post search |
 | `REQ_TIMEOUT` | 64 | word clocks | time-out of one far-end request |
 | `TRAIN_TIMEOUT` | 8000 | word clocks | time-out of the whole training (at most 65535) |
+| `TRACK_PERIOD` | 64 | word clocks | duty tracking: from one judgement of the code in use to the next |
+| `TRACK_AGREE` | 4 | judgements | duty tracking: judgements in a row of one direction for one step |
 
 Parameters of `train_seq` alone (`adsteer_tx` does not pass them on, so the lane
 always has these defaults):
@@ -205,7 +207,7 @@ refused (below) and flagged in REG_ERR.
 
 | addr | name | access | reset | bits |
 |---|---|---|---|---|
-| 0x00 | CTRL | RW | 0x0011 | [0] `train_en` (training starts at reset release when 1), [1] `restart` (write 1: start training again; reads 0), [2] `dcc_ovr` (DCC_OVR on `dcc_trim`, skip the duty loop), [3] `post_ovr` (POST_OVR on `post_therm`, skip the post search), [4] `prbs_en` (line carries PRBS7; the sequencer forces PRBS7 while training), [5] `chk_en` (PRBS7 checker on the word input) |
+| 0x00 | CTRL | RW | 0x0011 | [0] `train_en` (training starts at reset release when 1), [1] `restart` (write 1: start training again; reads 0), [2] `dcc_ovr` (DCC_OVR on `dcc_trim`, skip the duty loop; no duty tracking while set), [3] `post_ovr` (POST_OVR on `post_therm`, skip the post search), [4] `prbs_en` (line carries PRBS7; the sequencer forces PRBS7 while training), [5] `chk_en` (PRBS7 checker on the word input), [6] `track_off` (no duty tracking after train_done; 0, the reset value: tracking on) |
 | 0x01 | STATUS | RO | 0x0000 | [0] train_done, [1] train_fail, [4:2] fail cause (0 none, 1 duty loop: end of range reached or its check failed, 2 no post-tap code opens the eye or the chosen code failed its check, the far end locked, 3 time-out, 4 far end not locked: no answer of the post search came locked, or the check's answer did not), [5] duty loop done, [6] post search done, [11:8] state |
 | 0x02 | DCC_CODE | RO | 16 | [4:0] code in use (the value on `dcc_trim`) |
 | 0x03 | DCC_OVR | RW | 16 | [4:0] override code, and the duty loop's first code |
@@ -219,11 +221,12 @@ refused (below) and flagged in REG_ERR.
 | 0x0B | ID | RO | 0xAD57 | identification |
 | 0x0C | REG_ERR | RO, write clears | 0x0000 | sticky, one bit a field: [0] a write to CTRL refused, [1] a write to DCC_OVR refused, [2] a write to POST_OVR refused; a write of any value clears all of them |
 | 0x0D | CHK_STAT | RO | 0x0000 | [0] `chk_lock`: the PRBS7 checker is locked (definition in PRBS7 above) |
+| 0x0E | TRACK | RO | 0x0000 | duty tracking (below): [0] `track_on` (tracking now: train_done, `dcc_ovr` and `track_off` clear), [1] `track_limit` (sticky until the next start: tracking asked for a step below code 0 or above 31 and held), [2] direction of the last step (1 up, 0 down; 0 before any), [15:8] steps since the last start, saturating at 255 |
 
 - A write of CTRL with bit 1 set at edge m starts training at edge m+1 (whatever
   `train_en` is); the other CTRL bits take the written value at edge m.
 - Writes out of range are refused, the same for every RW field: the range of
-  CTRL is bits [5:0] (any of bits [15:6] set), of DCC_OVR 0 .. 31 (bits [4:0]), of
+  CTRL is bits [6:0] (any of bits [15:7] set), of DCC_OVR 0 .. 31 (bits [4:0]), of
   POST_OVR 0 .. 15 (bits [3:0]). A write at edge m with a bit outside them leaves
   the whole register as it was (a refused CTRL write does not restart either) and
   sets the field's REG_ERR bit after edge m. Refused, not saturated: a saturated
@@ -236,7 +239,12 @@ refused (below) and flagged in REG_ERR.
   unused addresses are ignored and set no bit.
 - STATUS[5] and [6] are also set when the part is skipped by its override.
 - DCC_CODE and POST_CODE show the registered codes on the pins: one word clock
-  after the sequencer or an override changes them.
+  after the sequencer or an override changes them. DCC_CODE follows tracking's
+  steps too: it is always the code in use.
+- Why `track_off` (reset 0) and not a `track_en` with reset 1: CTRL's reset value
+  stays 0x0011, and the writes that software and the benches already make (0x0011
+  to leave the overrides, 0x0013 to restart, 0x0031 for the checker) keep tracking
+  on; a `track_en` bit would be cleared by every one of them, silently.
 
 ### States (STATUS[11:8])
 
@@ -364,6 +372,54 @@ cause; exactly one of them is set once training ends, both stay until a restart
 clears them (at the restart's start edge). After a failure the codes last set stay
 in use (for cause 2 that is post code 15, the last one tried).
 
+### Duty tracking (mission mode)
+After a training that ends in `train_done`, the duty loop goes on while the line
+carries the user's words: tracking runs while the state is 8 (done), `CTRL.dcc_ovr`
+is clear and `CTRL.track_off` is clear (TRACK[0]). It changes the DCC code only: it
+never starts a training, never sets the sequencer's training flag (so the line keeps
+`word`, or PRBS7 when `CTRL.prbs_en` is set, as before), and leaves the post code,
+MARGIN, STATUS and TRAIN_CYCLES as training left them.
+- Judgement: every `TRACK_PERIOD` (64) word clocks the code in use is judged as the
+  duty loop judges a code: `DUTY_READS` (9) readings of `dd_up`, `DUTY_GAP` (1)
+  apart, their majority. The last reading of a judgement is `TRACK_PERIOD` word
+  clocks after the last reading of the one before; the first judgement after
+  train_done (or after `dcc_ovr` or `track_off` is cleared) ends `TRACK_PERIOD`
+  word clocks after that edge.
+- Step: a judgement of 1 says down (code - 1), of 0 says up (code + 1). The code
+  moves one step, at the edge of the judgement, only when `TRACK_AGREE` (4)
+  judgements in a row say the same direction; one contrary judgement starts the
+  count again at 1, and every step starts a new count. So steps are at least
+  `TRACK_PERIOD` x `TRACK_AGREE` = 256 word clocks (2.05 us) apart and one code
+  each; `dcc_trim` takes the new code at the next edge.
+- Ends: a step below 0 or above 31 is not taken: the code holds and TRACK[1]
+  (`track_limit`) is set, sticky until the next start.
+- Off: with `CTRL.dcc_ovr` set DCC_OVR is on `dcc_trim` and tracking waits (the
+  loop's code stays as it was); with `CTRL.track_off` set the code holds. Clearing
+  either starts a fresh period (a whole settle before the first reading, the count
+  at 0). A start (restart) ends tracking until the next train_done and clears the
+  steps and `track_limit`; after a train_fail there is no tracking.
+- At rest: a one-bit detector judged only at the code in use cannot tell a centred
+  code from one a code low, so the code alternates between the two codes either
+  side of the detector's flip, each held for `TRACK_AGREE` judgements (512 word
+  clocks a cycle); they are one code step apart (about 0.6 % of duty at tt on the
+  model's tables).
+- Why these values. After a step the next judgement's first reading is sampled
+  `TRACK_PERIOD` - (`DUTY_READS` - 1) x `DUTY_GAP` = 56 word clocks later and
+  carries the comparator's decision taken 52 word clocks (416 ns) after `dcc_trim`
+  took the code: 10.4 time constants at the 40 ns that the duty loop's waits are
+  designed for (above), against the loop's own 5.6 (`DUTY_SETTLE`), so a one-code
+  step has settled and a judgement never mixes two codes (`train_seq` refuses at
+  elaboration a `TRACK_PERIOD` that leaves less than `DUTY_SETTLE`). `TRACK_AGREE` =
+  4: a wrong majority near the flip (about one judgement in ten with the logic
+  bench's noisy detector of case 8) moves the code only with four in a row. The
+  six codes that a change from 25 C to 0 C or 85 C asks for take 6 x 256 = 1536
+  word clocks, 8 % of the 20 000 of row duty_retemp; the whole range (31 codes)
+  7936.
+- Figures: unit bench (`tests/test_rtl.py`, the flip plant moved from code 12 to
+  16 after training): steps 13, 14, 15, 16, 17 each 256 word clocks apart, then
+  16 / 17 alternating; `dd_up` stuck at 1: 12 steps down to 0, then `track_limit`;
+  `track_off`: no step. Logic bench cases 16 to 19 (below).
+
 ### Timing of train_done, train_fail and TRAIN_CYCLES
 - Start edge: the third `clk_word` rising edge after `rst_n` rises (the word domain
   leaves reset at the second), or the edge after the one where a restart write
@@ -415,6 +471,18 @@ in use (for cause 2 that is post code 15, the last one tried).
   case 12 the 12 dB channel: train_done in 747 word clocks, post 15, margin 16 mV,
   check at 8 mV, far-end eye 33.1 mV; case 4 closed channel: cause 2 after 615
   word clocks.
+  Tracking (`make logic` on this tree, params_tt.txt; each case from a training of
+  the duty loop alone, DCC 13): case 16, the four DCC tables shifted by +2 %:
+  corrected duty 51.67 % -> 50.00 % at code 10 in 3000 word clocks; then by -2 %
+  from the trained tables: 46.19 % -> 49.60 % at code 16, every step one code and
+  256 word clocks or more apart; case 17, the line carrying the bench's PRBS7 words
+  while the tables drift by -2 %: code 13 -> 17 in 6 steps, the bench's far end 0
+  errors at offset 0 in 77 windows, CHK_ERR 0, no word clock with a training; case
+  18, `dd_up` held at 1: code 0 after 13 steps, `track_limit` set (TRACK 0x0d03),
+  then held at 0: code 31 after 31 steps (TRACK 0x2c07), STATUS 0x0861 (train_done)
+  kept, a restart trains again at 13 and clears TRACK; case 19, `track_off` held
+  code 13 and `dcc_ovr` held DCC_OVR's 20 for 1500 word clocks each with the tables
+  shifted by +2 %, and with both clear tracking went on from 13 down to 10.
 
 ### Assertions
 `rtl/train_seq.sv` and `rtl/regs.sv` carry immediate assertions in clocked blocks
@@ -430,15 +498,23 @@ edge while the reset is released:
 - `a_state_step` (train_seq): every step is one the sequence allows (a start leads
   to states 1, 4 or 8 only);
 - `a_req_bound`, `a_train_bound` (train_seq): no wait for an answer lasts more than
-  `REQ_TIMEOUT` word clocks, no training more than `TRAIN_TIMEOUT`.
+  `REQ_TIMEOUT` word clocks, no training more than `TRAIN_TIMEOUT`;
+- `a_track_rate` (train_seq): at most one tracking step a `TRACK_PERIOD` (steps
+  counted from the last one or the start);
+- `a_track_step` (train_seq): a tracking step moves the code by one within 0 .. 31
+  (never a wrap), only while tracking is on, and touches no part of the post search;
+- `a_track_quiet` (train_seq): in state 8 with `dcc_ovr` or `track_off` set the
+  codes, the margin and the state do not change (but by a start), nor the code in
+  state 9 (failed), and tracking never runs with a training.
 Each failure prints an error and adds to a count that the benches read (the logic
 bench's case 13 adds it to `failures`; it runs with `+verilator+error+limit`, since
 Verilator stops at the first `$error` otherwise); counts of answers taken, late
 answers refused, FE_STAT writes, edges checked, the longest wait and the longest
 training show that each was reached. Bench logic of this tree: 0 failed; nominal
 run 288 answers taken, 1 late answer refused (case 10), 290 FE_STAT writes,
-82660 edges, longest wait 64 of 64 (case 14's time-out), longest training 1217 of
-8000; the unit bench reaches the training's bound (`TRAIN_TIMEOUT` = 300: the
+110386 edges, longest wait 64 of 64 (case 14's time-out), longest training 1217 of
+8000, 380 tracking judgements and 84 tracking steps checked (the shortest gap 256
+word clocks), 5781 edges of state 8 without tracking checked; the unit bench reaches the training's bound (`TRAIN_TIMEOUT` = 300: the
 longest training 300 of 300, cause 3) and the request's (64 of 64). Yosys's generic
 synthesis of `adsteer_tx` gives the same netlist with the assertion blocks as with
 them cut out (`tests/test_rtl.py`, below).
@@ -446,7 +522,7 @@ them cut out (`tests/test_rtl.py`, below).
   Case 6 (the checker on the bench's PRBS7 words): lock 1, CHK_ERR 0 clean and 1
   after one flipped bit; 8 zero words: lock 0, CHK_ERR 448 (the CI run), lock 1 again on the
   PRBS7 words after them. Case 15: DCC_OVR <- 40 and 32, POST_OVR <- 16 and CTRL <-
-  0x0053 refused (REG_ERR 0x2, 0x2, 0x6, 0x7, pins and STATUS unchanged), 31, 15
+  0x0093 refused (0x0053 before bit 6 became `track_off`) (REG_ERR 0x2, 0x2, 0x6, 0x7, pins and STATUS unchanged), 31, 15
   and 0x003D taken. Case 13: every a_* assertion of the RTL passed checks in the
   nominal run (`make logic`, this tree: `a_refused` 4, `a_lock_acq` 4, `a_zero_word`
   8, the others hundreds or more), none failed in either run.
@@ -494,8 +570,8 @@ Where they run:
   the same generic netlist (`synth`, every cell type counted) from the RTL as from
   the RTL with the `` `ifndef SYNTHESIS `` blocks cut out, and that the flow's
   script still passes `-D SYNTHESIS`. Bench flow on this RTL (`make flow`,
-  `notes/flow.md` run 9): route_violations 0, setup slack +0.1097 ns at the slow
-  corner, 2518 cells.
+  `notes/flow.md` run 10): route_violations 0, setup slack +0.0433 ns at the slow
+  corner (the word-to-load crossing), 2639 cells.
 
 ## Running the checks
 - `build/venv/bin/python3 -m pytest -q tests/test_rtl.py`: Verilator lint of

@@ -58,7 +58,7 @@ the logic bench; its first line names the command that wrote it.
 `benches/model.py` `build(..., clock_path_only=True)` verilates the harness with
 `CLOCK_PATH_ONLY = 1`: `lane_rnm` without bias, the output stage and the
 channel (`OUTPUT_STAGE = 0`, `vnear` and `vfar` held at 0), no far end and no
-10 ps step. It runs `+mode=duty` only: the logic starts training from reset as
+10 ps step. It runs `+mode=duty` (and `+mode=track`, below): the logic starts training from reset as
 in mode train, the harness reads STATUS at each word clock, and the run ends
 when the duty loop has ended (duty loop done, or `train_fail`). Its params file
 holds `vdd_v` and the clock path's entries only (`duty_params()`). Bench duty
@@ -66,6 +66,25 @@ uses it: the duty loop reads only `dd_up`, so it walks the same codes as the
 whole model's training up to the loop's end (`tests/test_duty_bench.py`
 compares the two traces on `params_tt.txt` at 45 and 55 %), in about 0.3 s of
 CPU against 7 to 12 s for the whole training.
+
+## A change of temperature mid-run (mode track)
+
+`+mode=track` (both builds; `benches/model.py` `track_duty()`): the logic trains
+from reset on `+params`, and at word clock `+switch_at` the clock path's
+parameters (the four DCC shift tables `dcc_shift_pct_k<phase>_<code>`,
+`dutydet_tau_s`, `dutydet_offset_pct`, `dutydet_polarity`) are read again from
+`+params_b` (`rnm_pkg::reload()`, then each DCC's and the detector's
+`load_params()`); a second file without one of them stops the run. The logic is
+not reset: it goes on from its trained state for `+track_cycles` word clocks of
+mission mode, its duty tracking (docs/registers.md, "Duty tracking") following
+the new clock path; the detector's filter state carries on. In the clock-path
+build the harness writes CTRL = 0x0019 at word clock 4 (the post search skipped:
+there is no far end), so training ends train_done when its duty loop ends. The
+run prints the code held at the end, the tracking register, the code's range
+after the switch, and the model's corrected duty of each phase at the end (the
+injected duty plus the second file's table at that code). A run of the clock-path
+build of 24 000 word clocks takes about 10 s of CPU; of the whole model about
+4 min (`tests/test_model_sv.py`, this tree).
 
 ## Not modelled
 

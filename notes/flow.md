@@ -181,6 +181,18 @@ cause and fix. Figures of the runs are in the last section.
   power 9.72 mW. The worst slow setup is now the word-to-load crossing (+0.1097
   ns); `tx_data` against the falling edge: setup +0.2297 / +1.0944 ns, hold
   +2.4396 / +1.7768 ns (slow / fast).
+- Run 10 (`make flow`, outside signoff, with a model test suite running beside it),
+  the RTL with the duty tracking of mission mode (train_seq's tracking counters,
+  CTRL.track_off, the TRACK register): flow 803 s and judge 54 s of wall time, 603
+  CPU s of flow and judge; route_violations 0 (0 DRC markers, 0 unrouted of 2737
+  signal nets), setup / hold +0.0433 / +0.1924 ns at slow, +1.0960 / +0.0538 ns at
+  fast, derate 5 % (528 clock pins), unannotated_drivers 0 (59 more that drive no
+  load), 2639 cells, core 63425.8 um2, logic power 9.65 mW. The worst slow setup is
+  still the word-to-load crossing, +0.0433 ns (run 9: +0.1097): the placement of
+  121 more cells moved it, not a tracking path (the tracking registers are
+  word-domain only); `tx_data` against the falling edge: setup +0.2342 / +1.0960
+  ns, hold +2.4463 / +1.7800 ns (slow / fast); the crossing's hold +1.1101 /
+  +0.3352 ns.
 
 CPU s of each stage (user + system, from each stage log's `Elapsed time`
 line; the CI run's folder, run 3, run 4, run 5):
