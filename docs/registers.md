@@ -529,7 +529,7 @@ them cut out (`tests/test_rtl.py`, below).
 
 ## Assertions in the RTL
 Beside the sequencer's and the handshake's (`a_answer_id`, `a_fe_new`, `a_state_*`,
-`a_*_bound`, in "Assertions" above), immediate assertions in clocked blocks at the end of `rtl/adsteer_tx.sv`,
+`a_*_bound`, `a_track_*`, in "Assertions" above), immediate assertions in clocked blocks at the end of `rtl/adsteer_tx.sv`,
 `rtl/regs.sv` and `rtl/prbs7.sv`, inside `` `ifndef SYNTHESIS ``. Each is checked at
 the rising edges of its domain out of reset where its condition holds; it counts its
 passed checks in `a_NAME_hits` and its failed ones in `a_NAME_fails` (each module's
@@ -579,8 +579,9 @@ Where they run:
   unit bench in Icarus: the generator against `prbs7(254)`, the map of 60 words
   against `benches/lanemeas/pam4.py` with the latency above, PRBS7 on `tx_data` in
   line order, register reads and writes, writes out of range (refused, REG_ERR),
-  the checker's lock and counts against its reference, and the training cases
-  above; every case with the RTL's assertions. Each check fails when its tool is
+  the checker's lock and counts against its reference, the training cases
+  above, and tracking after training (`+track=N`: the flip moved, the detector
+  stuck, `track_off`); every case with the RTL's assertions. Each check fails when its tool is
   missing.
 - `tb/reset_tb.sh`: the Icarus reset test (`iverilog -g2012`, then `vvp`), prints
   `reset_unknowns = N`, `reset_known_checks` and `reset_assert_fails`, exits
