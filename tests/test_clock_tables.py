@@ -1,0 +1,70 @@
+"""docs/clock_tables.py: the README's clock-phase tables read from bench duty's and
+bench dutytemp's figures.txt (tests/cases/clock_tables/: the lines the benches
+write, typed in the benches' own format)."""
+import os
+import shutil
+import sys
+
+import pytest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "docs"))
+import clock_tables as ct  # noqa: E402
+
+CASES = os.path.join(ROOT, "tests", "cases", "clock_tables")
+
+
+def make_run(tmp_path, folders, temp=True):
+    for name, case in folders.items():
+        d = tmp_path / "spec" / "duty" / name
+        d.mkdir(parents=True)
+        shutil.copy(os.path.join(CASES, case), d / "figures.txt")
+    if temp:
+        d = tmp_path / "spec" / "dutytemp" / "tt_1v80_25C"
+        d.mkdir(parents=True)
+        shutil.copy(os.path.join(CASES, "dutytemp_tt.txt"), d / "figures.txt")
+    return str(tmp_path)
+
+
+def test_a_mismatch_sample_reads_its_four_duties_widths_and_overlaps(tmp_path):
+    run = make_run(tmp_path, {"tt_1v80_25C_duty_in_pct_45.0_sample_1": "duty_tt45_sample1.txt"})
+    runs = ct.duty_runs(run)
+    r = runs[("tt_1v80_25C", 45.0, None, 1)]
+    assert r["code"] == 21 and r["worst"] == pytest.approx(48.623)
+    assert r["duties"] == [50.23, 49.27, 50.19, 48.62]
+    assert r["widths"] == [255.13, 246.35, 253.99, 244.54]
+    assert r["overlaps"] == [43.73, 19.64, 32.95, 27.56]
+    t = ct.mismatch_table(runs)
+    assert "| tt_1v80_25C, 45 %, 1 | 21 | 50.23 / 49.27 / 50.19 / 48.62 |" in t
+    assert "10.59 ps" in t
+    # a mismatch sample is not a corner row
+    assert "48.62 %" not in ct.corner_table(runs)
+
+
+def test_a_corner_and_a_hot_run_are_corner_rows(tmp_path):
+    run = make_run(tmp_path, {"ff_1v89_0C_duty_in_pct_45.0_temp_85.0": "duty_tt45_sample1.txt",
+                              "ff_1v89_0C_duty_in_pct_55.0": "duty_tt45_sample1.txt"})
+    t = ct.corner_table(ct.duty_runs(run))
+    assert "| ff_1v89_0C at 85 C, 45 % | 21 | 48.62 % | 10.59 ps | 19.64 ps |" in t
+    assert "| ff_1v89_0C, 55 % |" in t
+
+
+def test_the_temperature_table_gives_both_ends(tmp_path):
+    run = make_run(tmp_path, {"tt_1v80_25C_duty_in_pct_50.0": "duty_tt45_sample1.txt"})
+    t = ct.dutytemp_table(run)
+    assert "| tt_1v80_25C | 0 C | 13 / 11 | 92 | 49.41 / 49.41 / 49.39 / 49.39 |" in t
+    assert "| tt_1v80_25C | 85 C | 13 / 19 | 92 | 50.22 / 50.22 / 50.18 / 50.18 |" in t
+
+
+def test_an_unfinished_or_garbled_run_fails(tmp_path):
+    run = make_run(tmp_path, {"tt_1v80_25C_duty_in_pct_45.0_sample_1": "duty_tt45_sample1.txt"})
+    (tmp_path / "spec" / "duty" / "tt_1v80_25C_duty_in_pct_55.0").mkdir()
+    with pytest.raises(ct.TableError, match="did not finish"):
+        ct.duty_runs(run)
+    f = tmp_path / "spec" / "duty" / "tt_1v80_25C_duty_in_pct_45.0_sample_1" / "figures.txt"
+    shutil.rmtree(tmp_path / "spec" / "duty" / "tt_1v80_25C_duty_in_pct_55.0")
+    f.write_text(f.read_text().replace("dcc_code = 21", "dcc_code = x"))
+    with pytest.raises(ct.TableError, match="dcc_code"):
+        ct.duty_runs(run)
+    with pytest.raises(SystemExit):
+        ct.main(["--run", str(tmp_path / "nowhere")])
