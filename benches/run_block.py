@@ -1,6 +1,6 @@
 """Run one block bench deck outside signoff, at one corner, in its own folder.
 
-    python3 benches/run_block.py benches/blocks/cmlmux4_tb.sp tt_1v80_25C [--dir DIR]
+    python3 benches/run_block.py benches/blocks/cmlmux4_tb.sp tt_1v80_25C [--dir DIR] [--seed N]
 
 The deck holds no models and no cells: this script writes the corner's model
 header (benches/corners.py), the spice/ files that the deck's '* cells: a b' line names (else every
@@ -8,7 +8,9 @@ spice/*.sp file), and then the deck, into
 DIR/deck.sp, runs it through benches/spicerun.py (the project's one ngspice
 runner and its error rule: batch mode, one thread), and prints every
 'name = value' line that the deck's measures and echoes gave. It exits non-zero
-when ngspice fails, prints an error, or a measure fails.
+when ngspice fails, prints an error, or a measure fails. With --seed N the
+header switches the kit's device mismatch on, drawn from seed N (a mismatch
+sample, as signoff's samples); the default folder then ends in seedN.
 """
 import argparse
 import glob
@@ -25,10 +27,12 @@ import spicerun  # noqa: E402
 FIG = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)")
 
 
-def build(deck_path, corner, workdir):
+def build(deck_path, corner, workdir, seed=None):
     os.makedirs(workdir, exist_ok=True)
-    parts = [f"* block bench {os.path.basename(deck_path)} at {corner}\n",
-             corners.header(corner)]
+    sample = "" if seed is None else f", mismatch seed {seed}"
+    parts = [f"* block bench {os.path.basename(deck_path)} at {corner}{sample}\n",
+             corners.header(corner) if seed is None
+             else corners.header(corner, seed=seed, mismatch=True)]
     with open(deck_path) as f:
         body = f.read()
     m = re.search(r"^\*\s*cells:\s*(.+)$", body, re.M)
@@ -53,10 +57,13 @@ def main():
     ap.add_argument("corner")
     ap.add_argument("--dir", default=None)
     ap.add_argument("--timeout", type=float, default=3600)
+    ap.add_argument("--seed", type=int, default=None,
+                    help="switch the kit's mismatch on, drawn from this seed")
     a = ap.parse_args()
     name = os.path.splitext(os.path.basename(a.deck))[0]
-    workdir = a.dir or os.path.join(ROOT, "build", "blocks", name, a.corner)
-    deck = build(a.deck, a.corner, workdir)
+    folder = a.corner if a.seed is None else f"{a.corner}_seed{a.seed}"
+    workdir = a.dir or os.path.join(ROOT, "build", "blocks", name, folder)
+    deck = build(a.deck, a.corner, workdir, seed=a.seed)
     with open(deck) as f:
         text = f.read()
     try:

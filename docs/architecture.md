@@ -107,6 +107,7 @@ cascoded tails (chapter 7).
 | dcc | `in out t0 t1 t2 t3 t4 vbn vbp vdd vss` | ckbuf; `vbn`, `vbp` from dccbias | pulsegen (2 gate inputs), 2 retimer clocks, a dutydet input (the detector or its dummy), wire: design for 40 fF |
 | dccbias | `vbi vbn vbp vdd vss` | `vbi` = bias `vbn` (one gate) | the leg mirror gates of the four dcc, decoupled by two 30 x 30 um MIMs |
 | dutydet | `ckp ckn clk up vdd vss` | ckp = corrected phase 0, ckn = corrected phase 180, clk = buffered 125 MHz word clock | `up` to the logic: one CMOS gate (5 fF) |
+| qdet | `a b x vdd vss` | a = corrected phase k, b = corrected phase k+1 (not in the lane yet) | `x` (a XOR b) to one dutydet's two input pins (ckp = ckn = x) |
 | pulsegen | `ck0 ck90 ck180 ck270 p0 p1 p2 p3 vdd vss` | corrected phases | each `pk`: the tail switches of input k of four `cmlmux4` plus wire |
 | ser4 | `d0 d1 d2 d3 ld ck0 ck90 ck180 ck270 q vdd vss` | bus through bench source impedance; buffered `ld` and 250 MHz phases | one retimer `d` plus wire (10 fF) |
 | retime | `d ck q qb vdd vss` | ser4 `q`; corrected phase | `q`, `qb`: one data pin of a main mux and one of a post mux plus 9 fF wire (2 x 6.4 + 9 = 21.8 fF at tt, 21.2 / 22.1 fF at ss / ff): design for 23 fF; Tcq 110 / 145 / 87 ps (tt / ss / ff, mean of q rising and falling), q edges 20-80 % 76 / 90 / 65 ps rising, 31 / 40 / 26 ps falling (retime_tb, 23.7 fF) |

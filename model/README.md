@@ -49,6 +49,7 @@ in the same run:
 | `r_pad_ohm`, `c_pad_f`, `pad_fit_err_pct`, `r_term_ohm`, `vbn_v`, `vbc_v`, `vbm_v` | ac and op run of the output stage and of `term` alone; the pad's admittance fitted as G + j w C from 100 MHz to 4 GHz (`fit_pad_admittance()`) |
 | `resp_nominal_file`, `resp_closed_file` (and `resp_NAME_file` for each family channel that `benches/train_channels.py` or `lane.py --channel` adds), `resp_NAME_dc_far_ohm`, `resp_NAME_tail_far_a_ohm`, `resp_NAME_tail_far_r` (and `_near_`) | ngspice step response of the pad network, channel and far end (8 ns kept) and a dc run of the same deck: the exponential tail from the kept response to the DC value (`channel_response()`) |
 | `dcc_shift_pct_k<phase>_<code>` (each copy), `dcc_shift_pct_<code>` (their mean), `dutydet_offset_pct`, `dutydet_tau_s`, `dutydet_polarity` | `benches/clockpath.py` on the transistor clock path at the run's injected duty (or placeholders with `clockpath_placeholder 1`, `--no-clockpath`) |
+| `qdet_bias_ps_k<phase>` (`qdet_rnm`, the spacing detector of the pair that starts at phase k; not in `lane_rnm` yet) | 250 ps less the spacing at which `benches/blocks/qdet_tb.sp`'s up flips (its `bias_ps` with the sign changed); not written by `benches/model.py` yet. `qdet_rnm` keeps a 10 fs time precision so that a sub-ps bias is not rounded away |
 
 `model/params_tt.txt` (with `response_*_tt.txt`) is the generated typical file for
 the logic bench; its first line names the command that wrote it.
