@@ -11,6 +11,11 @@ runner and its error rule: batch mode, one thread), and prints every
 when ngspice fails, prints an error, or a measure fails. With --seed N the
 header switches the kit's device mismatch on, drawn from seed N (a mismatch
 sample, as signoff's samples); the default folder then ends in seedN.
+A deck whose header holds the line '* op: homotopy allowed' (one that starts
+the detector's filter nodes with an .ic) may have its operating point found by
+gmin stepping: the lines ngspice prints when one homotopy fails and the next
+succeeds (benches/clockpath.py's OP_HOMOTOPY and FORCED_OP_SINGULAR) are then let
+through, and only when the log also says a stepping completed.
 """
 import argparse
 import glob
@@ -23,6 +28,7 @@ ROOT = os.path.dirname(HERE)
 sys.path.insert(0, HERE)
 import corners  # noqa: E402
 import spicerun  # noqa: E402
+from clockpath import OP_HOMOTOPY, FORCED_OP_SINGULAR, STEPPING_DONE  # noqa: E402
 
 FIG = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)")
 
@@ -66,10 +72,16 @@ def main():
     deck = build(a.deck, a.corner, workdir, seed=a.seed)
     with open(deck) as f:
         text = f.read()
+    homotopy = re.search(r"^\*\s*op:\s*homotopy allowed\s*$", text, re.M) is not None
+    allow = OP_HOMOTOPY + FORCED_OP_SINGULAR if homotopy else ()
     try:
-        log = spicerun.run(text, workdir, name="deck.sp", timeout_s=a.timeout)
+        log = spicerun.run(text, workdir, name="deck.sp", timeout_s=a.timeout, allow=allow)
     except spicerun.SpiceError as e:
         print(f"FAILED: {e}", file=sys.stderr)
+        sys.exit(1)
+    if homotopy and any(re.search(p, log) for p in allow) and not re.search(STEPPING_DONE, log):
+        print(f"FAILED: an operating point homotopy failed and none completed; "
+              f"log {workdir}/run.log", file=sys.stderr)
         sys.exit(1)
     for l in log.splitlines():
         if FIG.match(l):

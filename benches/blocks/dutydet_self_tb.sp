@@ -1,5 +1,7 @@
 * dutydet_self_tb: the duty detector with both inputs on one corrected phase, per-phase offset
 * cells: ckbuf bias dccbias dcc dutydet
+* op: homotopy allowed
+*   (the .ic on the filter nodes below: the operating point may need gmin stepping)
 *
 * With ckp = ckn = kq the detector compares the average of kq with the average of
 * not(kq) (its ckn path inverts): vp - vn = (2 Dq - 1) vdd, so up says whether
@@ -26,7 +28,9 @@
 *   2. 180 ns: r holds -rpct (0.6 %) to 10 ns, ramps to +rpct at 150 ns and holds. The
 *      filter nodes start (.ic) below the ramp's bottom (vp - vn about -36 mV), so
 *      vp - vn rises through the comparator's threshold once and up flips 0 -> 1
-*      once. At the flip (up crossing vdd/2, t_flip), over the 8 ns (one decision
+*      once (the flip taken is up's last rise: a decision in the first ns, before
+*      the chains have settled, may set up for a while). At the flip (up crossing
+*      vdd/2, t_flip), over the 8 ns (one decision
 *      interval) that end 0.4 ns before it:
 *        vth_q_mv   mean vp - vn: the threshold, vp - vn at the flip (the
 *                   comparator's offset and its sampling of the filters' ripple,
@@ -183,7 +187,7 @@ while q < 4
   set vnq = xd{$&q}.vn
   set pdq = xd{$&q}.pd
   set ndq = xd{$&q}.nd
-  meas tran tfl when v($uq)=$vh rise=1
+  meas tran tfl when v($uq)=$vh rise=last
   let ta = tfl - 8.4e-9
   let tb = tfl - 0.4e-9
   let tc = tfl - 4.4e-9

@@ -1,5 +1,7 @@
 * qdet_tb: spacing detector, qdet (a XOR b) into dutydet(x, x): the spacing at which up flips
 * cells: ckbuf bias dccbias dcc qdet dutydet
+* op: homotopy allowed
+*   (the .ic on the filter nodes below: the operating point may need gmin stepping)
 *
 * Three copies run side by side, one per adjacent pair q -> q+1 of the lane's
 * phases (0 -> 90, 90 -> 180, 180 -> 270), each with its own two chains: a bench
@@ -27,7 +29,8 @@
 *      then o_q = 250 ps - sp_pin_ps_q, so each pair's pins sit 250 ps apart at r = 0.
 *   2. 180 ns: r holds -rps (5 ps) to 10 ns, ramps to +rps at 150 ns and holds. The
 *      filter nodes start (.ic) below the ramp's bottom, so vp - vn rises through
-*      the comparator's threshold once and up flips 0 -> 1 once. At the flip (up
+*      the comparator's threshold once and up flips 0 -> 1 once (the flip taken is up's last rise: a decision in the first ns, before
+*      the chains have settled, may set up for a while). At the flip (up
 *      crossing vdd/2), over the 8 ns (one decision interval) that end 0.4 ns before it:
 *        vth_mv_q     mean vp - vn: the threshold (comparator offset and ripple sampling)
 *        vdrv_mv_q    mean of pd - nd, the filter drivers' difference that vp - vn
@@ -217,7 +220,7 @@ while q < 3
   set vnq = xd{$&q}.vn
   set pdq = xd{$&q}.pd
   set ndq = xd{$&q}.nd
-  meas tran tfl when v($uq)=$vh rise=1
+  meas tran tfl when v($uq)=$vh rise=last
   let ta = tfl - 8.4e-9
   let tb = tfl - 0.4e-9
   let tc = tfl - 4.4e-9
