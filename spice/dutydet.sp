@@ -9,6 +9,12 @@
 *   vp - vn = (2D - 1) vdd: 36 mV per 1 % of duty. Polarity: up = 1 when D > 50 %
 *   (vp > vn), up = 0 when D < 50 %. A higher dcc code lengthens the high time, so
 *   the duty loop lowers the code while up = 1 and raises it while up = 0.
+*   Per-phase use, the same circuit: with both inputs on one phase (ckp = ckn =
+*   kq) vn averages not(kq) (the ckn path inverts), so vp - vn = (2 Dq - 1) vdd
+*   and up says whether phase q alone is above 50 %; with both inputs on the x of
+*   a qdet it says whether a phase spacing is above 250 ps (spice/qdet.sp).
+*   Then vp and not(vn) carry opposite halves of one phase, so the filters'
+*   1 GHz ripple is differential at the comparator, not common.
 *
 * Topology
 *
@@ -155,14 +161,23 @@
 *       applied to a copy; `python3 benches/clockpath.py --corner tt_1v80_25C
 *       --duty 50`, run with the earlier single-settling fit): polarity -1, the
 *       same offset magnitude and fit.
+*   Per-phase use (benches/blocks/dutydet_self_tb.sp, schematic: four copies,
+*     dutydet(kq, kq) on phase q = 0 / 90 / 180 / 270, each kq from ckbuf -> dcc
+*     (code 16) on a 40 fF phase net, the word clock at the clock-path bench's
+*     timing; each pin's duty ramped through 50 %, 0.07 % between decisions;
+*     offset = the pin duty at which up flips less 50 %, from vp - vn at the
+*     flip (vth) and the input paths' offset at the filters (vf)):
+*     (figures below)
 *   The lane also holds a dummy dutydet on phases 90 and 270 with clk tied to
 *     vss (it never evaluates), so the four corrected phases carry equal loads.
-*   Not measured: random offset on this block bench (no mismatch run); the
-*   decision delay at a large input; ff_1v89_0C on the block bench.
+*   Not measured: random offset on dutydet_tb (the per-phase bench has one,
+*   above); the decision delay at a large input; ff_1v89_0C on dutydet_tb.
 *
 * Bench: benches/blocks/dutydet_tb.sp (decisions at 49 / 50 / 51 %, filter
 *   settling, systematic offset, kick on the filter nodes, the preamplifier,
-*   supply current).
+*   supply current); benches/blocks/dutydet_self_tb.sp (per-phase use: the
+*   duty at which up flips, each phase, `python3 benches/run_block.py
+*   benches/blocks/dutydet_self_tb.sp CORNER [--seed N]`).
 
 .subckt dutydet ckp ckn clk up vdd vss
 .param lch = 0.15

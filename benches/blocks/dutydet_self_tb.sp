@@ -25,7 +25,8 @@
 *   1. 12 ns at o_q = 0 and r = 0: the duty of each pin kq at code 16 (from its 8th rise),
 *      d_pin_q_pct; then o_q = 50 % - d_pin_q_pct, so each pin sits at 50 % when
 *      r = 0 (the chain's duty gain is 1: the dcc's falling edge follows its input's).
-*   2. 180 ns: r holds -rpct (0.6 %) to 10 ns, ramps to +rpct at 150 ns and holds. The
+*   2. 180 ns: r holds rlo = -0.6 % to 10 ns, ramps to rhi = +1.4 % at 150 ns and
+*      holds (the range is off centre: the offsets found are all positive). The
 *      filter nodes start (.ic) below the ramp's bottom (vp - vn about -36 mV), so
 *      vp - vn rises through the comparator's threshold once and up flips 0 -> 1
 *      once (the flip taken is up's last rise: a decision in the first ns, before
@@ -42,8 +43,9 @@
 *        offset_q_pct  (vth - vf) / (2 vdd): the pin duty at which up flips, less
 *                   50 %, in % of duty (the detector's offset; > 0 means up needs
 *                   a duty above 50 %)
-*      The ramp moves vp - vn by about 0.31 mV per ns, 2.5 mV between decisions:
-*      the window's mean is within about 1.2 mV of the threshold (0.035 % of duty).
+*      The ramp moves vp - vn by about 0.51 mV per ns, 4.1 mV (0.11 % of duty)
+*      between decisions: the window's mean is within about 2 mV of the
+*      threshold (0.06 % of duty).
 *      Time step 10 ps at most (as the clock-path bench).
 *      upmin_after_q  min of up from 16 ns after the flip to the end (vdd units):
 *                   1 when up stays set (no chatter).
@@ -54,7 +56,8 @@
 .param perw = 8n
 .param tedge = 50p
 .param kedge = 8
-.param rpct = 0.6
+.param rlo = -0.6
+.param rhi = 1.4
 .param tr0 = 10n
 .param tr1 = 150n
 .param tstop = 180n
@@ -72,7 +75,7 @@ vdo1 do1 0 dc 0
 vdo2 do2 0 dc 0
 vdo3 do3 0 dc 0
 vrg rg 0 dc 0
-vrp rp 0 pwl(0 {-rpct} {tr0} {-rpct} {tr1} {rpct} {tstop} {rpct})
+vrp rp 0 pwl(0 {rlo} {tr0} {rlo} {tr1} {rhi} {tstop} {rhi})
 bs0 s0 0 v = {vdd/2}*(1 + tanh({kedge}*(sin(2*pi*(time - ({t0}))/{per}) - cos(pi*(50 + v(do0) + v(rg)*v(rp))/100))))
 bs1 s1 0 v = {vdd/2}*(1 + tanh({kedge}*(sin(2*pi*(time - ({t0 + per/4}))/{per}) - cos(pi*(50 + v(do1) + v(rg)*v(rp))/100))))
 bs2 s2 0 v = {vdd/2}*(1 + tanh({kedge}*(sin(2*pi*(time - ({t0 + per/2}))/{per}) - cos(pi*(50 + v(do2) + v(rg)*v(rp))/100))))
@@ -136,11 +139,11 @@ cu0 up0 0 1f
 cu1 up1 0 1f
 cu2 up2 0 1f
 cu3 up3 0 1f
-* filter nodes start below the ramp's bottom (vp - vn about -2 (rpct + 0.4 %) vdd)
-.ic v(xd0.vp)={vdd*(0.496 - rpct/100)} v(xd0.vn)={vdd*(0.504 + rpct/100)}
-.ic v(xd1.vp)={vdd*(0.496 - rpct/100)} v(xd1.vn)={vdd*(0.504 + rpct/100)}
-.ic v(xd2.vp)={vdd*(0.496 - rpct/100)} v(xd2.vn)={vdd*(0.504 + rpct/100)}
-.ic v(xd3.vp)={vdd*(0.496 - rpct/100)} v(xd3.vn)={vdd*(0.504 + rpct/100)}
+* filter nodes start below the ramp's bottom (vp - vn = -2 x 1 % x vdd, the ramp's bottom -2 x 0.6 % x vdd)
+.ic v(xd0.vp)={vdd*0.49} v(xd0.vn)={vdd*0.51}
+.ic v(xd1.vp)={vdd*0.49} v(xd1.vn)={vdd*0.51}
+.ic v(xd2.vp)={vdd*0.49} v(xd2.vn)={vdd*0.51}
+.ic v(xd3.vp)={vdd*0.49} v(xd3.vn)={vdd*0.51}
 
 * ---- analysis and measures
 .control

@@ -8,6 +8,10 @@
   0, not after it, so qdet_tb's b led its a.
 - At ss_1v71_85C the phase-0 copy's up rose at 9 ns, in the first decisions,
   and fell again later; the bench took that rise as the flip.
+- With mismatch (tt_1v80_25C, --seed 1) the k270 detector's up never rose
+  while the pin duty ramped from 49.4 to 50.6 %: its offset is above +0.6 %
+  (the others of that seed: +0.13 .. +0.30 %). The failed measure kept an old
+  value (ngspice keeps it) and the run stopped on the measure's error.
 - The runs at ff_1v89_0C (dutydet_self_tb) and tt_1v80_25C (qdet_tb) printed
   every figure but failed the runner's error rule: "Dynamic gmin stepping
   failed", then "True gmin stepping completed".
@@ -33,7 +37,8 @@ The supply is stored in the const plot (`setplot const`, `let vsupv =
 op1.v(vdd)`), as benches/blocks/dcc_tb.sp does; each duty is measured from a
 rise to the first fall after it (`when ... from=`); node names are built as
 `xd{$&q}.vp`; every brace expression in a B source is put in parentheses;
-the flip is up's last rise (`rise=last`), and the threshold is read as vp - vn
+the per-phase ramp runs from -0.6 to +1.4 % about 50 % (the offsets are all
+positive); the flip is up's last rise (`rise=last`), and the threshold is read as vp - vn
 at that flip, which does not depend on what came before; a deck may carry the
 line `* op: homotopy allowed`, with which benches/run_block.py lets those lines
 through when a stepping completed (the clock-path bench's rule).
