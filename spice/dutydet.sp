@@ -164,10 +164,43 @@
 *   Per-phase use (benches/blocks/dutydet_self_tb.sp, schematic: four copies,
 *     dutydet(kq, kq) on phase q = 0 / 90 / 180 / 270, each kq from ckbuf -> dcc
 *     (code 16) on a 40 fF phase net, the word clock at the clock-path bench's
-*     timing; each pin's duty ramped through 50 %, 0.07 % between decisions;
+*     timing; each pin's duty ramped through 50 %, 0.11 % between decisions;
 *     offset = the pin duty at which up flips less 50 %, from vp - vn at the
 *     flip (vth) and the input paths' offset at the filters (vf)):
-*     (figures below)
+*     tt_1v80_25C: offset +0.322 / +0.062 / +0.217 / +0.335 %
+*       (k0 / k90 / k180 / k270); vth +2.6 / -2.5 / +0.6 / +2.9 mV,
+*       vf -9.0 / -4.8 / -7.2 / -9.1 mV;
+*       the pins at code 16 from 50 % sources: 51.65 % (mean)
+*     ss_1v71_85C: offset +0.432 / +0.309 / +0.265 / +0.287 %
+*       (k0 / k90 / k180 / k270); vth +2.5 / -1.6 / +1.1 / +1.8 mV,
+*       vf -12.3 / -12.2 / -8.0 / -8.0 mV;
+*       the pins at code 16 from 50 % sources: 49.23 % (mean)
+*     ff_1v89_0C: offset +0.239 / +0.010 / -0.054 / +0.163 %
+*       (k0 / k90 / k180 / k270); vth +3.6 / -1.7 / -3.5 / +0.1 mV,
+*       vf -5.4 / -2.1 / -1.4 / -6.1 mV;
+*       the pins at code 16 from 50 % sources: 49.99 % (mean)
+*     mismatch (the kit's, tt_1v80_25C, --seed 1 .. 5, four detectors a seed),
+*       offset %:
+*       seed 1: +0.315 / +0.285 / +0.235 / +0.779
+*       seed 2: +0.263 / +0.308 / -0.009 / +0.507
+*       seed 3: +0.331 / +0.188 / -0.250 / +0.270
+*       seed 4: +0.338 / -0.001 / +0.294 / +0.063
+*       seed 5: +0.316 / +0.079 / +0.188 / +0.454
+*       mean +0.248 %, sigma 0.214 % over the 20 detectors;
+*       less each phase's tt offset above: sigma 0.196 % (the random offset)
+*     Reading: the systematic offsets lie within -0.05 .. +0.43 %, all but one
+*     positive (up needs the phase that much above 50 %): the input paths' part vf (the ckp
+*     path's transmission gate against the ckn path's inverter, now on one
+*     signal, -1 .. -12 mV) outweighs the comparator's threshold vth (its offset
+*     and its sampling of the differential ripple, which moves with the word
+*     clock's timing against each phase). A duty loop on each phase would
+*     leave it about that much above 50 %, under one dcc code (0.33 .. 1.2 %);
+*     the random offset (sigma 0.2 %) spreads the phases by about as much
+*     again. The same bench at tt_1v80_25C with a ramp of +/- 0.6 % (0.07 %
+*     between decisions) gave +0.306 / +0.155 / +0.092 / +0.166 %: the two runs
+*     differ by up to 0.17 %, more than the decision step, so about +/- 0.1 %
+*     is this reading's uncertainty (the pin duty is taken over one period,
+*     vdrv over eight; not resolved).
 *   The lane also holds a dummy dutydet on phases 90 and 270 with clk tied to
 *     vss (it never evaluates), so the four corrected phases carry equal loads.
 *   Not measured: random offset on dutydet_tb (the per-phase bench has one,

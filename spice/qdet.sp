@@ -62,8 +62,9 @@
 *     the NAND2, its transmission-gate input path added -13 ps of beta
 *     (notes/qdet-detector-drive.md).
 *   Inverter 2's pfet is 2.2 um, not the balanced 2.0 um:
-*     its rise is then about 2 ps faster than its fall, which adds about +1.3 ps
-*     of spacing and centres the detector's own part of the bias (-1.64 /
+*     from 2.0 to 2.2 um its (fall - rise) delay, and so beta, grew by about
+*     2.6 ps (+1.3 ps of spacing), which centres the detector's own part of the
+*     bias (-1.64 /
 *     -2.13 / -0.59 ps at tt / ss / ff with 2.0 um; exploration runs, a 24 ns
 *     transient of this chain read from the detector's filter drivers, the deck
 *     not kept in the tree).
@@ -73,7 +74,50 @@
 * 90 -> 180, 180 -> 270, each through ckbuf -> dcc (code 16) on 40 fF phase nets,
 * into dutydet(x, x) clocked by the word clock; bias = spacing at the pins at
 * which up flips, less 250 ps, the ramp's step 0.57 ps between decisions):
-*   (figures: see below)
+*   tt_1v80_25C: bias -0.11 / +0.40 / -0.20 ps (0 -> 90 / 90 -> 180 / 180 -> 270);
+*     vth +2.6 / +0.7 / +1.3 mV, vf +3.4 / -2.1 / +2.7 mV;
+*     x at delta = 0 (pins 250.1 / 249.8 / 250.0 ps apart):
+*     duty 50.45 / 50.36 / 50.42 %,
+*     beta +4.27 / +4.08 / +4.19 ps; pin a 3.51 fF; supply 211.8 uA a qdet
+*   ss_1v71_85C: bias -0.23 / +1.02 / +0.23 ps (0 -> 90 / 90 -> 180 / 180 -> 270);
+*     vth +0.8 / +4.6 / +0.2 mV, vf +2.4 / -2.4 / -1.3 mV;
+*     x at delta = 0 (pins 250.1 / 249.7 / 249.9 ps apart):
+*     duty 50.82 / 50.75 / 50.73 %,
+*     beta +7.90 / +8.06 / +7.55 ps; pin a 3.57 fF; supply 205.6 uA a qdet
+*   ff_1v89_0C: bias -0.24 / +0.17 / +0.08 ps (0 -> 90 / 90 -> 180 / 180 -> 270);
+*     vth +0.6 / -1.7 / +0.5 mV, vf +2.5 / -3.0 / -0.1 mV;
+*     x at delta = 0 (pins 250.1 / 249.9 / 250.0 ps apart):
+*     duty 50.20 / 50.19 / 50.37 %,
+*     beta +2.26 / +1.86 / +3.05 ps; pin a 3.68 fF; supply 220.0 uA a qdet
+*   mismatch (the kit's, tt_1v80_25C, --seed 1 .. 5, three detectors a seed), bias ps:
+*     seed 1: -0.42 / -2.46 / -0.68
+*     seed 2: +0.45 / -4.78 / -0.11
+*     seed 3: +2.02 / +0.88 / -1.79
+*     seed 4: -1.29 / -0.45 / > +5 (no flip)
+*     seed 5: -2.91 / +1.61 / > +5 (no flip)
+*     mean -0.76 ps, sigma 1.90 ps over the 13 detectors that flipped in the
+*     ramp (+/- 5 ps); 2 more did not flip by +5 ps: the true sigma is larger
+*   Reading: the systematic bias is within -0.24 .. +1.02 ps at the three
+*   corners, under the 1 ps aimed at except the 90 -> 180 copy at ss (+1.02 ps);
+*   that copy's detector samples x's 2 GHz ripple at the opposite phase from
+*   the other two (its vth is the highest at tt and ss). x's own excess beta
+*   (+2 .. +8 ps, 0.2 .. 0.8 % of duty at vdd/2) is what cancels the detector's
+*   own offset on a 2 GHz input; it grows from ff to ss as the detector's part
+*   does. The random bias, sigma about 2 ps at tt (two of the fifteen beyond
+*   +5 ps, both on the 180 -> 270 copy), is far above the aim: three
+*   trimmed slots against three such detectors would leave the fourth slot
+*   several ps off (the slot skew row allows 6 ps). It sits in the paths, not
+*   in the comparator: over the seeds vf spreads by 17.6 mV (sigma, 2.4 ps) and
+*   vth by 1.6 mV. The per-phase detector's random offset (0.2 %, 2 ps of high
+*   time on its one pulse a period) would, on x's two pulses, give about the
+*   same 2 ps: the detector's own 0.84 um input paths may carry most of it;
+*   the qdet's share is not split out here. Not done: larger input-path
+*   devices, an extracted netlist, the word clock's timing swept against the
+*   pairs.
+*   Two runs at tt (.ic 7 ps and 5 ps below the ramp; the first stopped on
+*   the runner's error rule for the operating point's gmin stepping after
+*   printing its figures) gave -0.15 / -0.02 / -0.24 ps and the figures above:
+*   about +/- 0.4 ps is this reading's uncertainty (decision step 0.57 ps).
 *
 * Bench: benches/blocks/qdet_tb.sp (x's duty at delta = 0, the spacing at which
 *   up flips, the pin load and the supply current; `python3

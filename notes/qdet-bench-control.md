@@ -12,6 +12,11 @@
   while the pin duty ramped from 49.4 to 50.6 %: its offset is above +0.6 %
   (the others of that seed: +0.13 .. +0.30 %). The failed measure kept an old
   value (ngspice keeps it) and the run stopped on the measure's error.
+- qdet_tb with mismatch (tt_1v80_25C, --seed 4): the 180 -> 270 copy's up
+  never rose while the spacing ramped from 245 to 255 ps (its bias is above
+  +5 ps); the run stopped on that measure, and its other two copies printed
+  their figures. Not fixed (no run with a wider ramp was made): the header
+  counts it as beyond +5 ps.
 - The runs at ff_1v89_0C (dutydet_self_tb) and tt_1v80_25C (qdet_tb) printed
   every figure but failed the runner's error rule: "Dynamic gmin stepping
   failed", then "True gmin stepping completed".
