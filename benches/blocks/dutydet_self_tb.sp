@@ -26,7 +26,8 @@
 *      d_pin_q_pct; then o_q = 50 % - d_pin_q_pct, so each pin sits at 50 % when
 *      r = 0 (the chain's duty gain is 1: the dcc's falling edge follows its input's).
 *   2. 180 ns: r holds rlo = -0.6 % to 10 ns, ramps to rhi = +1.4 % at 150 ns and
-*      holds (the range is off centre: the offsets found are all positive). The
+*      holds (off centre: the offsets found are mostly positive; a copy outside
+*      the range does not flip and the run stops on that measure). The
 *      filter nodes start (.ic) below the ramp's bottom (vp - vn about -36 mV), so
 *      vp - vn rises through the comparator's threshold once and up flips 0 -> 1
 *      once (the flip taken is up's last rise: a decision in the first ns, before

@@ -29,9 +29,12 @@
 *      then o_q = 250 ps - sp_pin_ps_q, so each pair's pins sit 250 ps apart at r = 0.
 *   2. 180 ns: r holds -rps (5 ps) to 10 ns, ramps to +rps at 150 ns and holds. The
 *      filter nodes start (.ic) below the ramp's bottom, so vp - vn rises through
-*      the comparator's threshold once and up flips 0 -> 1 once (the flip taken is up's last rise: a decision in the first ns, before
-*      the chains have settled, may set up for a while). At the flip (up
-*      crossing vdd/2), over the 8 ns (one decision interval) that end 0.4 ns before it:
+*      the comparator's threshold once and up flips 0 -> 1 once (the flip taken
+*      is up's last rise: a decision in the first ns, before the chains have
+*      settled, may set up for a while). A copy whose bias lies outside the
+*      ramp's +/- 5 ps does not flip, and the run stops on that measure. At the
+*      flip (up crossing vdd/2), over the 8 ns (one decision interval) that end
+*      0.4 ns before it:
 *        vth_mv_q     mean vp - vn: the threshold (comparator offset and ripple sampling)
 *        vdrv_mv_q    mean of pd - nd, the filter drivers' difference that vp - vn
 *                     settles to at that spacing
