@@ -136,7 +136,7 @@
 *     29.6 ps; input 3.65 fF; supply 145.1 / 150.9 / 156.0 uA.
 *   Mismatch (the same bench with the kit's mismatch on, seeds 1 .. 5, tt;
 *   python3 benches/run_block.py benches/blocks/ckdly_tb.sp tt_1v80_25C
-*   --mismatch N; the ckbuf and dcc drawn too, the delay taken from the ckdly's
+*   --seed N; the ckbuf and dcc drawn too, the delay taken from the ckdly's
 *   own input pin): at code 8 rising 199.52 / 201.69 / 201.58 / 198.24 /
 *   204.20 ps (spread 5.96 ps, sample sd 2.3 ps), falling 205.88 / 209.26 /
 *   212.25 / 212.13 / 209.25 ps (spread 6.37 ps, sd 2.6 ps); the mean of the

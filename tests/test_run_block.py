@@ -1,5 +1,5 @@
 """benches/run_block.py writes a block deck: the corner's header, the cells the
-deck's '* cells:' line names, then the deck; --mismatch SEED switches the kit's
+deck's '* cells:' line names, then the deck; --seed N switches the kit's
 mismatch on with that seed (no ngspice run here)."""
 import os
 

@@ -45,7 +45,7 @@ step <= 1.5 ps at ss hold together only for an ff range of 18 .. 20.1 ps.
 ## Not fixed: the step and the range under the kit's mismatch
 - What: the committed block on `ckdly_tb` with mismatch on, seeds 1 .. 5 at
   tt (`python3 benches/run_block.py benches/blocks/ckdly_tb.sp tt_1v80_25C
-  --mismatch N`): largest step 1.48 / 1.60 / 1.45 / 1.40 / 1.53 ps against
+  --seed N`): largest step 1.48 / 1.60 / 1.45 / 1.40 / 1.53 ps against
   1.35 ps without mismatch, so two of five samples pass the 1.5 ps aim at tt
   (the ss margin is smaller still: 1.45 ps without mismatch); every sample
   monotonic. The delay at code 8 spreads 6.0 ps (rising) and 6.4 ps
