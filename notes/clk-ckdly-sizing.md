@@ -46,7 +46,7 @@ step <= 1.5 ps at ss hold together only for an ff range of 18 .. 20.1 ps.
 - What: the committed block on `ckdly_tb` with mismatch on, seeds 1 .. 5 at
   tt (`python3 benches/run_block.py benches/blocks/ckdly_tb.sp tt_1v80_25C
   --seed N`): largest step 1.48 / 1.60 / 1.45 / 1.40 / 1.53 ps against
-  1.35 ps without mismatch, so two of five samples pass the 1.5 ps aim at tt
+  1.35 ps without mismatch, so two of the five samples exceed the 1.5 ps aim at tt
   (the ss margin is smaller still: 1.45 ps without mismatch); every sample
   monotonic. The delay at code 8 spreads 6.0 ps (rising) and 6.4 ps
   (falling) over the five samples, which adds to the 17 ps the trim must
