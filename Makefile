@@ -85,6 +85,18 @@ dutylane: $(PY) $(XDEP)  ## bench dutylane at CORNER with DUTY (45 or 55, defaul
 	@case "$(DUTY)" in 45|55) ;; *) echo "make dutylane: DUTY must be 45 or 55, not '$(DUTY)'" >&2; exit 1;; esac
 	$(PY) benches/lane.py dutylane --corner $(CORNER) --duty $(DUTY) $(XTX)
 
+.PHONY: duty-cross
+DUTY_CROSS := ss_1v71_85C:0 ff_1v89_0C:85
+duty-cross: $(PY) ## bench duty (schematic, no mismatch samples) at ss devices 1.71 V 0 C and ff devices 1.89 V 85 C (each corner's own resistors and capacitors, at that temperature), 45 and 55 % injected: four runs one after another, each in build/duty-cross/CORNER_tTEMP_dutyD, then a table of corrected_pct, dcc_code and duty_loop_done (fails when a run left one of them out; about 40 min of one core)
+	@set -e; mkdir -p build/duty-cross; for ct in $(DUTY_CROSS); do c=$${ct%%:*}; t=$${ct##*:}; for d in 45 55; do \
+	  echo "== bench duty at $$c, $$t C, $$d % injected"; \
+	  signoff sim signoff/lane.toml duty --corner $$c --at duty_in_pct=$$d --at temp=$$t \
+	    --schematic --samples 0 --out build/duty-cross/$${c}_t$${t}_duty$$d \
+	    > build/duty-cross/$${c}_t$${t}_duty$$d.log 2>&1 \
+	    || echo "   signoff sim exited $$? (a row outside its limits, or a failed run: the table says which)"; \
+	done; done
+	$(PY) benches/duty_cross_table.py build/duty-cross
+
 .PHONY: serpath
 serpath: $(PY)   ## serpath_tb at CORNER (one ser4 into four retimers, schematics): the retimers' setup and hold limits that the README sets beside bench dutylane's margins (16 to 18 min of one core); build/serpath/CORNER
 	$(PY) benches/serpath.py --corner $(CORNER)

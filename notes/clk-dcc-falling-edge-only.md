@@ -20,7 +20,8 @@ that half is a code-dependent shift of the sampling instants.
 ## Fix
 spice/dcc.sp now moves only the falling edge (its header has the topology,
 sizes and figures):
-- fixed pull-down (17 mirror units) and fixed pull-up (150 units): the rising
+- fixed pull-down (19 mirror units; 17 in the first version, below) and fixed
+  pull-up (150 units): the rising
   edge of out is made by the fall of node a at a current that no code bit
   touches;
 - the trim is a binary bank of MIM units (2.6 x 2.6 um) on a node x that joins
@@ -110,3 +111,10 @@ it (the logic settles at code 13 to 15 at tt), so no row misses, but a user who
 forces code 16 (`CTRL.dcc_ovr`) gets 51.6 % at tt. Centring tt without losing the
 range at ss and ff needs the corner spread of the ramp itself cut (a pull-up
 mirror kept in saturation, above); not attempted here.
+
+## Since then
+The pull-up of this version ran in triode, so its step and range moved with
+corner and temperature; the dcc now has saturated mirror currents on both
+sides, a bank of MOS accumulation capacitors behind one join switch, and
+other unit counts: note "dcc: the pull-up mirror ran in triode" and the dcc
+header. The figures above are this version's.

@@ -1,0 +1,93 @@
+# dcc: the pull-up mirror ran in triode, so the step and range moved with corner and temperature
+
+## Seen (the previous dcc)
+The previous dcc charged node a and its trim bank through 150 pfet mirror units
+(1 / 0.5 um) behind an always-on series pfet and the 6 um core pfet; the bank
+was 31 MIM units of 2.6 x 2.6 um behind two 4 um join switches in series.
+- Bench duty at ff devices, 1.89 V, 85 C (row duty_hot_fast), 45 % injected:
+  code 27 gave 46.12 %, code 31, the top, 47.03 %; the duty loop ended at the
+  top without the detector flipping. Figures of the clean-clone CI run of the
+  previous tree (the pending list); not rerun here.
+- At ss devices, 1.71 V, 0 C the step was about 1 % a code (code 20: 55.43 %,
+  code 27: 62.26 %, bench duty's characterisation; not rerun here), against
+  0.37 .. 0.57 % at ss_1v71_85C (dcc_tb).
+- Node a rose to about 2.04 V at ff, above the 1.95 V up to which the kit
+  models its 1.8 V devices.
+- `benches/run_block.py benches/blocks/dcc_tb.sp tt_1v80_25C` on the previous
+  netlist gave its header's figures again: code 16 +1.80 %, steps 0.41 ..
+  0.61 %, 360 uA a dcc.
+
+## Cause
+With 0.09 V across it at tt (0.07 V at ss), the pull-up mirror was a
+resistor: the current into node a and the bank was set by the mirror's, the
+series pfet's and the switches' on-resistance, which move with process and
+temperature (hot: higher), not by the reference. The step (one bank unit's
+charge over that current) and the range moved with them; at ff, 85 C the top
+code no longer reached 50 % with 45 % injected. Two more terms came out of the
+same sizing: the MIM units move +20 / -17 % with the kit's capacitor corner,
+which no current follows, and the two series join switches let x lag a by up
+to 0.15 V at the top codes (exploration decks), so the top steps were about
+20 % smaller than the bottom ones.
+
+## Fix (applied; spice/dcc.sp and spice/dccbias.sp, their headers have the sizes)
+- Pull-up: 80 short pfet mirror units (1 / 0.15 um) on vbp, about 0.9 mA while
+  the ramp runs, in saturation: the core pfet xcp (gate in, low) is their
+  cascode, so sp sits at xcp's Vsg (1.41 V at tt) and the mirror has 0.39 V
+  across it (0.31 V at ss_1v71_85C). dccbias holds its pfet diode's drain with a
+  replica of xcp at the same current density, so the copy does not depend on
+  the short unit's drain conductance.
+- Pull-down: the always-on series device is gone and the nfet unit is wider
+  (1 / 0.6 um, 27 units) for a lower overdrive: sn 0.66 V at tt when a crosses
+  vdd/2.
+- Bank: pfet accumulation capacitors (2.2 / 0.5 um a unit, gate on the leg,
+  well, source and drain at vss), which follow the gate oxide (+/- 3.7 %) and
+  not the MIM corner; lvt nfet switches 0.84 um; one 16 um lvt join switch gated
+  by nor(a, c) instead of the two series switches gated by d and b (node d and
+  its inverter are gone).
+- First inverter 6 / 8 um with an lvt pfet: a standard pfet barely on at its
+  threshold on a slow falling ramp made out rise 40 .. 70 ps later at ss than
+  at tt (exploration decks).
+
+## Result
+benches/blocks/dcc_tb.sp, schematic (three dcc on one dccbias, 45 / 50 / 55 %
+in, 32 codes):
+
+| corner | code 16 error | step a code | 45 % in: code | 55 % in: code | rise spread, 50 % copy / worst | largest node voltage | supply a dcc |
+|---|---|---|---|---|---|---|---|
+| tt_1v80_25C (before) | +1.80 % | 0.41 .. 0.61 % | 21 | 4 | 1.22 / 1.91 ps | (not measured) | 360 uA |
+| tt_1v80_25C | +3.77 % | 0.63 .. 0.70 % | 19 | 3 | 2.04 / 8.67 ps | g 2.09 V | 605 uA |
+| ss_1v71_85C | -0.58 % | 0.54 .. 0.56 % | 30 | 8 | 1.43 / 5.44 ps | g 1.97 V | 552 uA |
+| ff_1v89_0C | +3.50 % | 0.58 .. 0.69 % | 18 | 2 | 1.11 / 3.61 ps | g 2.18 V | 654 uA |
+CROSS_ROWS
+
+Bench duty (`signoff sim signoff/lane.toml duty --corner C --at duty_in_pct=D
+[--at temp=T] --schematic --samples 0`):
+
+| corner | injected | dcc_code | corrected_pct | duty_loop_done |
+|---|---|---|---|---|
+| ff_1v89_0C, temp 85 (before, CI run) | 45 % | 31 | 47.03 % | 0 |
+| ff_1v89_0C, temp 85 | 45 % | 25 | 49.876 % | 1 |
+| ff_1v89_0C, temp 85 | 55 % | 5 | 50.249 % | 1 |
+DUTY_ROWS
+
+## What is not met
+- The step is coarser than 0.6 % a code at tt (up to 0.70 %) and ff (0.69 %);
+  it is 0.54 .. 0.56 % at ss_1v71_85C. It follows vdd (the cut voltage) and the
+  gate oxide: about 25 % from ss_1v71_85C to tt and ff. A finer step narrows
+  the range, which at ss_1v71_85C with 45 % in already ends one code from the
+  top (code 30 of 31).
+- The centre moves about 4.4 % between tt and ss_1v71_85C (code 16 +3.77 /
+  -0.58 %): the rising edge (a's fall, the first inverter's pfet, c's nfet, out's
+  pfet) slows more at ss than the falling edge; with 0.54 % steps, the 31 codes
+  cover that and a +/-5 % input with only one code to spare at ss (45 %) and
+  two at ff (55 %).
+- The rising edge moves up to 8.7 ps over the codes for a 55 % input at tt (the
+  top codes: the falling delay reaches 425 ps at code 31 and node a has little
+  of the 450 ps low half left to return to vdd); 1.1 .. 2.0 ps for 50 %.
+- Node g (the nor's output) overshoots to 2.18 V at ff and 2.09 V at tt
+  (xj's gate-drain coupling from a's rise); node a reaches 2.04 V at ff; the
+  input pin (the ckbuf's output) 1.99 V at ff. Above the kit's 1.95 V.
+- Supply 605 uA a dcc at tt (was 360 uA): the bank is larger (31 x about
+  6.6 fF charged to the cut voltage, and the mirror drains). Input 28.6 fF (was
+  17.4 fF).
+- Not run: mismatch samples; tt at 0 and 85 C; the lane (benches/lane.py).
