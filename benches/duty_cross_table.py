@@ -5,8 +5,8 @@
 Each run of `make duty-cross` leaves a folder CORNER_tTEMP_dutyD (signoff sim's
 --out) and beside it that run's printed output, CORNER_tTEMP_dutyD.log. This
 script reads corrected_pct, dcc_code and duty_loop_done of each run from the
-folder's report.json ("figures") and, for a figure missing there, from the
-'name = value' lines of the log, and prints one markdown row a run. It exits
+folder's report.json ("figures"), when there is one, and otherwise from the
+'name=value' figures of the bench's line in the log, and prints one markdown row a run. It exits
 non-zero when a run's folder or one of the three figures is missing.
 """
 import json
@@ -33,9 +33,9 @@ def figures_of(folder):
     if os.path.isfile(log):
         with open(log) as f:
             for line in f:
-                m = re.search(r"\b([a-z_]+)\s*[=:]\s*([-+0-9.eE]+)\b", line)
-                if m and m.group(1) in found and found[m.group(1)] is None:
-                    found[m.group(1)] = float(m.group(2))
+                for m in re.finditer(r"\b([a-z_]+)=([-+0-9.eE]+)", line):
+                    if m.group(1) in found and found[m.group(1)] is None:
+                        found[m.group(1)] = float(m.group(2))
     return found
 
 

@@ -146,20 +146,40 @@
 *     18, 49.87 %; 55 % (55.25 %) -> 2, 49.91 %; delay 261.4 / 296.5 ps; edges
 *     33.8 / 24.7 ps; input 32.0 fF; 654 uA; rising edge 1.11 ps (50 % copy),
 *     3.61 ps worst copy
-*   (SS0_LINES)
-*   (FF85_LINES)
+*   ss_1v71_0C_rlow (crosscorner.py: ss devices, 1.71 V, 0 C, low resistors
+*     and capacitors): code 16 error +2.10 %; codes 0 .. 31 41.16 .. 62.63 %;
+*     steps 0.66 .. 0.73 %; monotonic; 45 % (45.05 %) -> 22, 50.30 %; 55 %
+*     (55.06 %) -> 5, 50.18 %; delay 337.4 / 358.6 ps; input 25.2 fF; 548 uA;
+*     pull-up mirror 0.25 V across it when a crosses vdd/2; rising edge 3.35 ps
+*     (50 % copy), 17.7 ps worst copy (the 55 % one at the top codes)
+*   ff_1v89_85C_rhigh (benches/crosscorner.py: ff devices, 1.89 V, 85 C, high
+*     resistors and capacitors): code 16 error +1.52 %; codes 0 .. 31 43.13 ..
+*     58.54 %; steps 0.46 .. 0.57 %; monotonic; 45 % (44.99 %) -> 24, 50.11 %;
+*     55 % (54.99 %) -> 3, 49.88 %; delay 268.4 / 283.8 ps; input 33.1 fF;
+*     675 uA; Iref 72.2 uA; rising edge 0.80 ps (50 % copy), 1.72 ps worst copy
 *   Node voltages (node_max_v / node_min_v: a, sp, sn, x, g, b, c and out of the
 *     three copies, every code): the largest overshoot is node g (the nor's
-*     output, the join switch's gate), GMAX; node a reaches AMAX.
+*     output, the join switch's gate), 2.19 V at ff_1v89_85C_rhigh,
+*     2.18 V at ff_1v89_0C, 2.09 V at tt, 1.97 V at ss_1v71_85C (code 0, the
+*     55 % copy); node a reaches 2.04 V at ff_1v89_0C, 1.95 V at tt.
 *     The kit models its 1.8 V devices up to 1.95 V: g exceeds it at tt and ff
 *     (xj's gate-drain coupling from a's rise lifts g, which two series pfets
 *     hold only weakly); not fixed. The input pin itself (the ckbuf's output)
-*     reaches INMAX.
+*     reaches 1.99 V at ff_1v89_0C, 1.90 V at tt.
 *   Bias lines over a period at code 16 (tt): vbn 0.846 .. 0.865 V, vbp
 *     0.828 .. 0.839 V.
 *   Against the previous dcc (same bench, tt): code 16 +1.80 %, steps 0.41 ..
 *     0.61 %, delays 249.5 / 267.6 ps, input 17.4 fF, 360 uA.
-*   (DUTY_LINES)
+* Bench duty (signoff sim signoff/lane.toml duty --corner C --at duty_in_pct=D
+* [--at temp=T] --schematic --samples 0; the lane's clock path, the logic's duty
+* loop on the model, a check deck at the code found):
+*   ff_1v89_0C at 85 C (row duty_hot_fast): 45 % in: code 25, corrected 49.876 %,
+*     loop done; 55 % in: code 5, 50.249 %, loop done (before: 45 % in ended at
+*     code 31 with 47.03 %, loop not done)
+*   ss_1v71_85C: 45 % in: code 30, 49.799 %, loop done (one code to spare)
+*   tt_1v80_25C: 50 % in: code 11, 49.886 %, loop done; the same run at 85 C:
+*     code 14, 49.801 %
+*   ss devices 0 C and ff devices 85 C, 45 and 55 % in: make duty-cross
 *   Not measured: mismatch; jitter and supply sensitivity; tt at 0 and 85 C;
 *   the lane's clock path deck alone (benches/clockpath.py) apart from bench
 *   duty's characterisation.

@@ -58,7 +58,8 @@ in, 32 codes):
 | tt_1v80_25C | +3.77 % | 0.63 .. 0.70 % | 19 | 3 | 2.04 / 8.67 ps | g 2.09 V | 605 uA |
 | ss_1v71_85C | -0.58 % | 0.54 .. 0.56 % | 30 | 8 | 1.43 / 5.44 ps | g 1.97 V | 552 uA |
 | ff_1v89_0C | +3.50 % | 0.58 .. 0.69 % | 18 | 2 | 1.11 / 3.61 ps | g 2.18 V | 654 uA |
-CROSS_ROWS
+| ff_1v89_85C_rhigh | +1.52 % | 0.46 .. 0.57 % | 24 | 3 | 0.80 / 1.72 ps | g 2.19 V | 675 uA |
+| ss_1v71_0C_rlow | +2.10 % | 0.66 .. 0.73 % | 22 | 5 | 3.35 / 17.7 ps | g 2.00 V | 548 uA |
 
 Bench duty (`signoff sim signoff/lane.toml duty --corner C --at duty_in_pct=D
 [--at temp=T] --schematic --samples 0`):
@@ -68,11 +69,14 @@ Bench duty (`signoff sim signoff/lane.toml duty --corner C --at duty_in_pct=D
 | ff_1v89_0C, temp 85 (before, CI run) | 45 % | 31 | 47.03 % | 0 |
 | ff_1v89_0C, temp 85 | 45 % | 25 | 49.876 % | 1 |
 | ff_1v89_0C, temp 85 | 55 % | 5 | 50.249 % | 1 |
-DUTY_ROWS
+| ss_1v71_85C | 45 % | 30 | 49.799 % | 1 |
+| tt_1v80_25C | 50 % | 11 | 49.886 % | 1 |
+| tt_1v80_25C, temp 85 (same run) | 50 % | 14 | 49.801 % | 1 |
 
 ## What is not met
-- The step is coarser than 0.6 % a code at tt (up to 0.70 %) and ff (0.69 %);
-  it is 0.54 .. 0.56 % at ss_1v71_85C. It follows vdd (the cut voltage) and the
+- The step is coarser than 0.6 % a code at tt (up to 0.70 %), ff (0.69 %)
+  and ss devices at 0 C (0.73 %, ss_1v71_0C_rlow); it is 0.54 .. 0.56 % at
+  ss_1v71_85C and 0.46 .. 0.57 % at ff_1v89_85C_rhigh. It follows vdd (the cut voltage) and the
   gate oxide: about 25 % from ss_1v71_85C to tt and ff. A finer step narrows
   the range, which at ss_1v71_85C with 45 % in already ends one code from the
   top (code 30 of 31).
@@ -81,9 +85,10 @@ DUTY_ROWS
   pfet) slows more at ss than the falling edge; with 0.54 % steps, the 31 codes
   cover that and a +/-5 % input with only one code to spare at ss (45 %) and
   two at ff (55 %).
-- The rising edge moves up to 8.7 ps over the codes for a 55 % input at tt (the
-  top codes: the falling delay reaches 425 ps at code 31 and node a has little
-  of the 450 ps low half left to return to vdd); 1.1 .. 2.0 ps for 50 %.
+- The rising edge moves up to 8.7 ps (tt) and 17.7 ps (ss devices, 0 C) over
+  the codes for a 55 % input (the top codes, where a 55 % input never settles:
+  the falling delay reaches 425 ps at code 31 and node a has little of the
+  450 ps low half left to return to vdd); 0.8 .. 3.4 ps for 50 %.
 - Node g (the nor's output) overshoots to 2.18 V at ff and 2.09 V at tt
   (xj's gate-drain coupling from a's rise); node a reaches 2.04 V at ff; the
   input pin (the ckbuf's output) 1.99 V at ff. Above the kit's 1.95 V.
