@@ -4,8 +4,8 @@
 *   Passes one buffered 1 GHz phase, non-inverting, and moves the FALLING edge of
 *   its output by a 5-bit code t4..t0 (code = 16 t4 + 8 t3 + 4 t2 + 2 t1 + t0); the
 *   rising edge does not move with the code. A higher code delays the falling
-*   edge and lengthens the high time, by 0.54 .. 0.70 % of the period a code (corner dependent)
-*   (below). The rising edge is the retimers' sampling edge and the edge that
+*   edge and lengthens the high time, by 0.46 .. 0.73 % of the period a code
+*   (corner dependent, below). The rising edge is the retimers' sampling edge and the edge that
 *   starts each 25 % pulse, so their timing does not depend on the code (note
 *   "dcc: the trim code moved the rising edge of the corrected phases").
 *   The four dcc of the lane (one a phase) share the code, which the duty loop
@@ -20,7 +20,7 @@
 *
 * Topology: current-starved inverter whose two currents are saturated mirror
 * copies of dccbias's reference (gates vbn, vbp), a binary bank of MOS
-* capacitors that loads node a only while a rises, then two restoring inverters
+* capacitors that loads node a only while a rises, then three restoring inverters
 *
 *                 vdd                        vdd
 *                  |                          |
@@ -52,7 +52,7 @@
 *   code, linearly, and out falls later. When a's rise crosses the nor's
 *   threshold g falls and cuts the bank off; a ends its swing on its own
 *   capacitance, b falls and xkp ties sp to vdd: a is back at vdd before in
-*   rises again (at the top codes of a 55 % input, only just: rise_spread below).
+*   rises again (at the top codes of a 55 % input not quite: rise_spread below).
 *
 * Ports
 *   in      in   1.8 V CMOS, 1 GHz phase from a ckbuf (~40 ps edges); 28.6 fF (tt)
@@ -86,7 +86,7 @@
 *     source and drain at vss) follows the oxide only. Unit 2.2 / 0.5 um (Cox W L
 *     = 9.1 fF at full accumulation; about 6.6 fF over 0 .. 0.9 V, from the step).
 *   Pull-up: np = 80 units of 1 / 0.15 um on vbp, I_up = np Iref / (6 rdp) =
-*     80 x 63.8 / 5.64 = 905 uA while a ramps. The core pfet xcp (16 um = np x
+*     80 x 63.8 / 5.64 = 905 uA while a ramps (from the ratio; not printed). The core pfet xcp (16 um = np x
 *     0.2 um) is the switch and, with its gate low, the mirror's cascode: sp sits
 *     at xcp's Vsg, 1.41 V at tt when a crosses vdd/2, so the mirror has 0.39 V
 *     across it (0.31 V at ss_1v71_85C), and dccbias's replica of xcp holds its
@@ -106,15 +106,17 @@
 *     the two 4 um switches in series (gates d and b), whose resistance made x
 *     lag a by 0.15 V at the top codes (exploration decks): the top steps were
 *     20 % smaller than the bottom ones. The bank switches are lvt nfets 0.84 um
-*     (more overdrive with the leg at 0.9 V); their RC (a few ps) against xj's
-*     makes the steps nearly equal (0.63 .. 0.70 % at tt, 0.54 .. 0.56 % at ss).
+*     (more overdrive with the leg at 0.9 V); the steps are nearly equal over the
+*     codes (0.63 .. 0.70 % at tt, 0.54 .. 0.56 % at ss).
 *   xrs 6 um (gate in): resets x and the switched-in bank to vss while in is high.
 *   Keepers: xkp 8 um ties sp to vdd once a is high (a then reaches vdd through
 *     xcp before in rises), xkn 2 um ties sn to vss once a is low.
 *   First inverter 6 / 8 um, its pfet lvt (L 0.35 um): at ss the pfet of the
 *     first inverter sees a slow falling ramp near a threshold where a standard
 *     pfet is barely on, which made out rise 40 .. 70 ps later at ss than at tt
-*     (exploration decks); the lvt pfet and the faster pull-down cut that. Then
+*     (exploration decks); with the lvt pfet and the faster pull-down the rising
+*     edge is still 50 ps later at ss (344.2 against 293.9 ps, code 16, dcc_tb),
+*     which is most of code 16's 4.4 % move between tt and ss. Then
 *     4 x (1 / 2.4) to c, 5 x (1 / 2.4) to out. The previous fourth inverter (d,
 *     the join switch's gate) is gone.
 *   Mismatch: every multi-finger device carries mult = m (note "dcc: a
@@ -126,7 +128,7 @@
 * Measured (benches/blocks/dcc_tb.sp, schematic, 1 GHz, input through a ckbuf,
 * 40 fF load, three dcc (45 / 50 / 55 % in) on one dccbias fed from the lane's
 * bias block at 100 uA; codes 0 .. 31, one transient a code; run folders
-* build/final/dcc_tb_CORNER of the worktree this was designed in, not kept):
+* under build/, not committed):
 *   tt_1v80_25C (benches/run_block.py): code 16 error +3.77 % (50 % in: 49.95 %
 *     at the pins); codes 0 .. 31: 42.98 .. 63.18 %; steps 0.63 .. 0.70 % a
 *     code; monotonic; 45 % in (44.95 % at the pins): best code 19, 50.14 %;
