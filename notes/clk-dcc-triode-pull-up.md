@@ -69,9 +69,33 @@ Bench duty (`signoff sim signoff/lane.toml duty --corner C --at duty_in_pct=D
 | ff_1v89_0C, temp 85 (before, CI run) | 45 % | 31 | 47.03 % | 0 |
 | ff_1v89_0C, temp 85 | 45 % | 25 | 49.876 % | 1 |
 | ff_1v89_0C, temp 85 | 55 % | 5 | 50.249 % | 1 |
+| ff_1v89_0C | 55 % | 3 | 49.494 % | 1 |
 | ss_1v71_85C | 45 % | 30 | 49.799 % | 1 |
+| ss_1v71_85C, temp 0 (make duty-cross) | 45 % | 23 | 50.120 % | 1 |
+| ss_1v71_85C, temp 0 (make duty-cross) | 55 % | 6 | 50.119 % | 1 |
+| tt_1v80_25C | 55 % | 3 | 49.618 % | 1 |
+| tt_1v80_25C, temp 85 (same run) | 55 % | 5 | 49.892 % | 1 |
 | tt_1v80_25C | 50 % | 11 | 49.886 % | 1 |
 | tt_1v80_25C, temp 85 (same run) | 50 % | 14 | 49.801 % | 1 |
+
+## Tried on the way (exploration decks: dcc_tb with codes 0, 1, 2, 3, 4, 8, 12, 15, 16, 17, 20, 24, 27 .. 31; not kept)
+- The switch on the mirror's source side (vdd, switch, mirror, a): the mirror's
+  gate-source capacitance (about 0.3 pF for 42 units of 2 / 0.5 um) sat on the
+  switched node, which then never left vdd - 0.3 V, and node a did not fall
+  below 1.48 V.
+- Series join switches (gates d and b) 6 um each with the saturated pull-up:
+  x reached only 0.62 V when a crossed 0.78 V at code 31, and the steps fell
+  from 0.42 % (codes 0 .. 4) to 0.35 % (codes 27 .. 31) at tt.
+- Removing the pull-down's series device with the 0.42 um nfet unit and
+  nd = 20 made the rising edge slower (369 ps at tt); with the 1 um unit and
+  nd = 22 .. 27 it stayed (294 ps at tt, nd = 27).
+- A cascode on dccbias's copy of the lane's tail (lvt, gate vbi) dropped Iref to
+  51.9 uA at tt and spread it 52 .. 61 uA between tt and ff at 85 C; not kept.
+- Between tt and ss_1v71_85C, code 16 moved by -4.5 % (nd = 30, 4 / 8 um first
+  inverter), -6.0 % (nd = 22), -5.1 % (lvt pfet in the first inverter,
+  nd = 27, 2.4 um nor pfets) and -4.4 % (the applied design): the rising
+  edge's part that slows at ss (the first inverter's pfet, c's nfet, out's
+  pfet, a's fall) was not matched by the falling edge's.
 
 ## What is not met
 - The step is coarser than 0.6 % a code at tt (up to 0.70 %), ff (0.69 %)
