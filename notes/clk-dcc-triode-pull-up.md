@@ -44,9 +44,10 @@ to 0.15 V at the top codes (exploration decks), so the top steps were about
   not the MIM corner; lvt nfet switches 0.84 um; one 16 um lvt join switch gated
   by nor(a, c) instead of the two series switches gated by d and b (node d and
   its inverter are gone).
-- First inverter 6 / 8 um with an lvt pfet: a standard pfet barely on at its
-  threshold on a slow falling ramp made out rise 40 .. 70 ps later at ss than
-  at tt (exploration decks).
+- First inverter 6 / 8 um with an lvt pfet, kept from the exploration: a
+  standard pfet barely on at its threshold on a slow falling ramp made out rise
+  40 .. 70 ps later at ss than at tt; the lvt pfet did not narrow code 16's
+  move between tt and ss (below).
 
 ## Result
 benches/blocks/dcc_tb.sp, schematic (three dcc on one dccbias, 45 / 50 / 55 %
@@ -92,8 +93,9 @@ Bench duty (`signoff sim signoff/lane.toml duty --corner C --at duty_in_pct=D
 - A cascode on dccbias's copy of the lane's tail (lvt, gate vbi) dropped Iref to
   51.9 uA at tt and spread it 52 .. 61 uA between tt and ff at 85 C; not kept.
 - Between tt and ss_1v71_85C, code 16 moved by -4.5 % (nd = 30, 4 / 8 um first
-  inverter), -6.0 % (nd = 22), -5.1 % (lvt pfet in the first inverter,
-  nd = 27, 2.4 um nor pfets) and -4.4 % (the applied design): the rising
+  inverter), -6.0 % (nd = 22), -7.5 % (lvt pfet in the first inverter,
+  nd = 27, 2.4 um nor pfets), -4.1 % (5 um nor devices) and -4.4 % (the
+  applied design, 8 um xkp): the rising
   edge's part that slows at ss (the first inverter's pfet, c's nfet, out's
   pfet, a's fall) was not matched by the falling edge's.
 
