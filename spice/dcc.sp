@@ -182,7 +182,8 @@
 *   ss_1v71_85C: 45 % in: code 30, 49.799 %, loop done (one code to spare)
 *   tt_1v80_25C: 50 % in: code 11, 49.886 %, loop done; the same run at 85 C:
 *     code 14, 49.801 %; 55 % in: code 3, 49.618 % (at 85 C: code 5, 49.892 %)
-*   ss_1v71_85C at 0 C (make duty-cross): 45 % in: code 23, 50.120 %; 55 % in:
+*   make duty-cross (ss_1v71_85C at 0 C; ff_1v89_0C at 85 C gave the figures
+*     above again): ss at 0 C, 45 % in: code 23, 50.120 %; 55 % in:
 *     code 6, 50.119 %, both loops done
 *   (not run: ff_1v89_0C 45 %, ss_1v71_85C 55 %, tt 45 % in bench duty)
 *   Not measured: mismatch; jitter and supply sensitivity; tt at 0 and 85 C;
