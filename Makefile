@@ -90,8 +90,8 @@ dutytemp: $(PY) $(XDEP)  ## bench dutytemp at CORNER: the duty loop trained on t
 	$(PY) benches/lane.py dutytemp --corner $(CORNER) $(XTX)
 
 .PHONY: serpath
-serpath: $(PY)   ## serpath_tb at CORNER (one ser4 into four retimers, schematics): the retimers' setup and hold limits that the README sets beside bench dutylane's margins (16 to 18 min of one core); build/serpath/CORNER
-	$(PY) benches/serpath.py --corner $(CORNER)
+serpath: $(PY)   ## serpath_tb at CORNER (one ser4 into four retimers on the lane's clock buffers and DCCs at CODE, default 16; schematics): the retimers' setup and hold limits that the README sets beside bench dutylane's margins (45 to 50 min of one core); build/serpath/CORNER
+	$(PY) benches/serpath.py --corner $(CORNER) $(if $(CODE),--code $(CODE))
 
 model: $(PY) $(XDEP)     ## bench model at CORNER: block simulations, then the logic trains on the model on the nominal, the closed and the 12 dB channel (a few minutes)
 	$(PY) benches/lane.py model --corner $(CORNER) $(XTX)

@@ -1258,9 +1258,9 @@ def dutylane_bench(run, a, duty_in):
        (model_error_pct).
 
     serpath_tb (one ser4 into four retimers: the smallest setup and hold at which
-    the retimers still gave every bit right) no longer runs here: its bench
-    sources stand in for the clock path, so neither the injected duty nor the
-    codes reach it (the CI run's two at ss gave the same limits). It is its own
+    the retimers still gave every bit right) no longer runs here: it runs the
+    lane's clock path from 50 % bench phases at a code of its own, so neither the
+    injected duty nor the codes found reach it. It is its own
     block run a corner (benches/serpath.py, make serpath), whose limits the
     README sets beside this bench's retimer margins; this bench's figures never
     used them."""

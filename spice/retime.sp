@@ -83,6 +83,10 @@
 *   the right bit 250 ps after the edge with d changing up to 21 ps after the ck edge
 *   (clock-to-q then 248 ps) and with 50 ps of hold: the functional limits lie beyond
 *   the 10 % push-out setup and hold above.
+*   With the lane's clocks (serpath_tb on ckbuf and dcc at code 16, schematic, the
+*   present output stage's load): right with d changing up to 14.6 ps after the ck
+*   edge (clock-to-q then 191.1 ps) and with 57.4 ps of hold at tt_1v80_25C; 14.0 ps
+*   (235.8 ps) and 87.8 ps at ss_1v71_85C.
 *   Devices: 25.
 *
 * Benches: benches/blocks/retime_tb.sp (Tcq, setup, hold, q/qb crossing and skew,

@@ -56,7 +56,8 @@
 *   Also measured (ser4_tb, tt_1v80_25C): 0 errors in 64 bits, worst excursion at a
 *   boundary where the bit does not change 7 mV, input capacitance d0 4.5 fF, ck0
 *   15.8 fF. Behind four retimer inputs (23 fF, serpath_tb, tt_1v80_25C) the selector
-*   delay grows to 202..234 ps.
+*   delay grows to 193.9..220.5 ps on the lane's ckbuf phases (202..234 ps on the
+*   bench's former two-inverter stand-ins); 251.1..303.2 ps at ss_1v71_85C.
 *
 *   Input flops at the lane's pins (benches/blocks/ser4in_tb.sp, schematic: the
 *   lane's load buffer on ld, its 30 fF of wire and eight ld pins), rising /

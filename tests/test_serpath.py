@@ -1,7 +1,8 @@
 """serpath_tb's own run (benches/serpath.py, make serpath): its limits read from
 the log with known answers, refused when missing or meaningless, the deck it
-builds (the corner's models, ser4 and retime), and the run's figures and exit
-code with ngspice stubbed."""
+builds (the corner's models, ser4, retime and the lane's clock path, the dcc
+code in its one '.param code' line), and the run's figures and exit code with
+ngspice stubbed."""
 import os
 import subprocess
 
@@ -59,10 +60,13 @@ def test_serpath_run_builds_the_corner_deck_and_writes_its_figures(monkeypatch, 
     assert serpath.main(["--corner", "ss_1v71_85C", "--dir", str(tmp_path)]) == 0
     (text, workdir, name), = calls
     assert workdir == str(tmp_path)
-    # the ss corner's models and temperature, the two cells it names, no other cell
+    # the ss corner's models and temperature, the cells it names (the lane's clock
+    # path with ser4 and retime), no other cell; the default code 16
     assert "parameters_fet_ss.spice" in text and ".temp 85" in text
-    assert ".subckt ser4" in text.lower() and ".subckt retime" in text.lower()
-    assert ".subckt dcc " not in text.lower() and ".subckt txout" not in text.lower()
+    for cell in ("ser4", "retime", "ckbuf", "dcc", "dccbias", "bias", "pulsegen", "dutydet"):
+        assert f".subckt {cell} " in text.lower()
+    assert ".subckt txout" not in text.lower() and ".subckt cmlmux4" not in text.lower()
+    assert serpath.CODE_LINE.findall(text) == [".param code=16"]
     figs = spicerun.figures(capsys.readouterr().out)
     assert figs["setup_limit_ps"] == pytest.approx(-4.1)
     assert figs["hold_limit_ps"] == pytest.approx(82.3)
@@ -89,3 +93,49 @@ def test_make_serpath_passes_the_corner():
     assert p.returncode == 0, p.stderr
     cmd = [l for l in p.stdout.splitlines() if "benches/serpath.py" in l]
     assert cmd and "--corner ff_1v89_0C" in cmd[0]
+
+
+def test_serpath_code_option_sets_the_one_code_line(monkeypatch, tmp_path, capsys):
+    calls = []
+    stub_spice(monkeypatch, serpath_log(), calls)
+    assert serpath.main(["--corner", "tt_1v80_25C", "--code", "21", "--dir", str(tmp_path)]) == 0
+    (text, _, _), = calls
+    assert serpath.CODE_LINE.findall(text) == [".param code=21"]
+    assert "dcc code 21" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("code", ["-1", "32", "x"])
+def test_serpath_refuses_a_code_out_of_range(tmp_path, code):
+    with pytest.raises(SystemExit):
+        serpath.main(["--corner", "tt_1v80_25C", "--code", code, "--dir", str(tmp_path)])
+
+
+def test_set_code_needs_exactly_one_code_line():
+    assert serpath.set_code("x\n.param code=16\ny\n", 5) == "x\n.param code=5\ny\n"
+    for text in ("x\n", ".param code=16\n.param code=16\n"):
+        with pytest.raises(ValueError):
+            serpath.set_code(text, 5)
+    with pytest.raises(ValueError):
+        serpath.set_code(".param code=16\n", 32)
+
+
+def test_the_bench_deck_holds_one_code_line_and_the_lane_clock_path():
+    body = open(os.path.join(ROOT, "benches", "blocks", "serpath_tb.sp")).read()
+    assert serpath.CODE_LINE.findall(body) == [".param code=16"]
+    cells = [l for l in body.splitlines() if l.startswith("* cells:")]
+    assert cells and set(cells[0].split()[2:]) >= {"ser4", "retime", "ckbuf", "dcc", "dccbias",
+                                                    "bias", "pulsegen", "dutydet"}
+    # every bench clock into a ckbuf, every 1 GHz phase then into a dcc
+    inst = [l.split() for l in body.splitlines() if l[:1] in "xX"]
+    assert sum(1 for w in inst if w[-1] == "ckbuf") == 9
+    assert sum(1 for w in inst if w[-1] == "dcc") == 4
+
+
+def test_clock_line_reads_the_clock_figures():
+    log = serpath_log() + ("tpd_1g = 4.27e-10\ntpd_250 = 1.97e-10\ntr_g0 = 4.35e-11\n"
+                           "tf_g0 = 3.66e-11\ntr_ck0 = 4.05e-11\ntf_ck0 = 3.68e-11\n"
+                           "duty_g0 = 0.5166\n")
+    line = serpath.clock_line(log)
+    assert line.startswith("#") and "427.0 ps" in line and "197.0 ps" in line
+    assert "51.66 %" in line
+    assert serpath.clock_line(serpath_log()) is None

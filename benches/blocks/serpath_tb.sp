@@ -1,5 +1,5 @@
 * serpath_tb: one ser4 into four retimers on the four 1 GHz phases, bit check and timing margins
-* cells: ser4 retime
+* cells: ser4 retime ckbuf dcc dccbias bias pulsegen dutydet
 *
 * What it measures (vdd/2 crossings at the block pins)
 *   errors_k (k = 0..3)  bits that retimer k (on 1 GHz phase k) got wrong, of bits_k;
@@ -16,7 +16,7 @@
 *   tsel_min, tsel_max   ser4 selector delay here: the 250 MHz phase edge that opens a window
 *                        to the q transition (ser4 q carries four retimer inputs here)
 *   tcen                 the 250 MHz offset that balances setup_slack against hold_slack,
-*                        found from a first run at t250 = 0
+*                        found from a first run at t250 = t250o
 *   setup_margin         how much later the 250 MHz phases (with ld and the bus) can move from
 *                        the balanced point before a retimer errs (bisection, 6 steps, 4 ps)
 *   hold_margin          how much earlier they can move, likewise
@@ -30,65 +30,111 @@
 *                        and its largest clock-to-q
 *   hold_at_limit        at the last passing shift on the hold side: the smallest hold of
 *                        retimer 3
+*   tpd_1g, tpd_250      at the balanced point: 1 GHz phase 0 from its source (50 % crossing)
+*                        through its ckbuf and dcc to the retimer 0 ck pin, and 250 MHz phase 0
+*                        from its source through its ckbuf to the ser4 ck0 pin (rising edges)
+*   tr_g0, tf_g0, tr_ck0, tf_ck0   20-80 % edges of 1 GHz phase 0 at the retimer 0 ck pin
+*                        and of 250 MHz phase 0 at the ser4 ck0 pin
+*   duty_g0              high time over period of 1 GHz phase 0 at the retimer pin, one period
 *   The error limits are functional (the bit is right 250 ps after the edge); they lie
 *   beyond the 10 % push-out setup and hold of retime_tb, which the slacks use.
-* Clock plan: 1 GHz phase k rises at 0.36 ns + k x 250 ps (+ n ns) at the sources; the
-* 250 MHz phase k at t250 + k ns (+ 4n ns), ld at t250 + ldoff, the bus 2 ns after ld.
-* t250 = 0 puts the ser4 transitions about 120 ps before 1 GHz phase 0; t250 nominal is
-* then moved by tcen to balance the setup of retimer 0 against the hold of retimer 3.
-* Stand-ins for ckbuf (250 MHz) and dcc (1 GHz): pulse sources, 50 ohm, two inverters.
+*
+* Clocks as the lane has them (spice/lane.sp): every bench clock is a 50 ohm source with
+* 50 ps (0-100 %) edges into a ckbuf (Xb250_k, Xbld for the 250 MHz phases and ld; Xb1g_k
+* for the 1 GHz phases); each buffered 1 GHz phase then passes a dcc at the code of the
+* '.param code' line (default 16, the no-correction code; its trim bits static sources
+* through 1 kohm, as the duty deck sets them), the four dcc on one dccbias, which copies
+* its current from the vbn of the lane's bias block, fed 100 uA into iref. The corrected
+* phases g0..g3 are the lane's k0..k270.
+* Loads as the lane gives them:
+*   corrected phase k: 15 fF of wire (cw_k), the ck pin of retimer k (a real instance) and
+*     the clock gates of the lane's second retimer on that phase (the gates ck drives in
+*     spice/retime.sp: LVT tail 4 um, precharge pfets 2 x 0.84 and 2 x 0.42 um, channels
+*     on the rails they switch against, as in the duty deck; there the eight real retimers
+*     moved the duties by 0.004 %), the pulse generator's inputs (a real pulsegen) and
+*     the detector's input pins (two real dutydet: k0 / k180 and k90 / k270; the clock
+*     of both held low, as the lane's dummy has it: the input paths do not see the clock).
+*   each pulse: the input-k tail-switch gates of four cmlmux4 (kit LVT nfets 8 / 0.15 um,
+*     drain and source at 0.25 V, where the tails sit), 9 fF of lane wire (cw_p) and the
+*     drawn pulse line as txout's extraction gives it (fixed capacitors with the values
+*     of pulsegen_tb: to vss with the stage's other nets, to vdd, between pulse lines).
+*   250 MHz phase k: the ser4 under test, 30 fF of wire (cw_c250_k) and the clock gates of
+*     the lane's seven other ser4 (below); ld: the ser4, 30 fF, seven ld pin inverters.
+*   The seven other ser4 stand as the gates each phase pin drives in spice/ser4.sp, seven
+*     times over: per ser4 and phase two selector nfets 1.5 um and two selector pfets
+*     3.75 um, the rank-2 flop's two clock nfets 0.42 um and pfets 0.42 and 0.84 um, the
+*     local inverter 0.6 / 1.2 um (nfets 4.44 um, pfets 9.96 um of gate); channels on the
+*     rails. Seven real ser4 would add about 1200 devices to the 720 of this deck.
+* Clock plan: 1 GHz phase k source rises at t1g + k x 250 ps (+ n ns); the 250 MHz phase k
+* source at t250 + k ns (+ 4n ns), ld at t250 + ldoff, the bus 2 ns after ld;
+* t250 = t250o + tcen + tsh. The 1 GHz path (ckbuf and dcc, 426.8 ps at tt, tpd_1g) is
+* 229.7 ps longer than the 250 MHz path (ckbuf, 197.1 ps, tpd_250): t1g = 0.1 ns puts
+* 1 GHz phase 0 at the retimer pin at 4.55 ns (tt; 4.66 ns at ss) inside the 4 .. 5 ns
+* window the measures use (the stand-ins' 0.36 ns would put it near 5 ns at ss), and
+* t250o = 0.02 ns puts the first pass (t250 = t250o) near the balanced point: a first run
+* at t250o = 0 gave tcen = 17.4 ps at tt; with 0.02 ns, tcen = -4.0 ps at tt and -17.3 ps
+* at ss. t250 nominal is then moved by tcen to balance the setup of retimer 0 against the
+* hold of retimer 3.
 * The ser4 output carries four retimers (23 fF with wire; 7 fF in the lane), so tsel here
 * is longer than in the lane and the offsets above apply to this load.
+*
+* Measured (make serpath, schematics, code 16; limits setup / hold, shifts later / earlier,
+* slacks setup / hold, tcq0_at_limit):
+*   tt_1v80_25C  -14.6 / 57.4 ps, 108 / 72 ps, 73.1 / 72.6 ps, 191.1 ps; tsel 193.9 ..
+*                220.5 ps; g0 edges 43.5 / 36.6 ps, duty 51.66 %; ck0 edges 40.5 / 36.8 ps
+*   ss_1v71_85C  -14.0 / 87.8 ps, 92 / 32 ps, 60.3 / 60.3 ps, 235.8 ps; tsel 251.1 ..
+*                303.2 ps; tpd_1g 538.2 ps, tpd_250 252.1 ps; duty_g0 49.34 %
+*   With the former stand-in clocks (two inverters, ~30 ps edges, fixed wire loads):
+*   tt -19.1 / 51.0 ps, 112 / 80 ps, 68.9 / 69.5 ps; ss -12.4 / 84.0 ps, 96 / 40 ps,
+*   65.9 / 64.5 ps; ff -17.9 / 35.3 ps, 112 / 100 ps, 72.4 / 78.0 ps.
+*   CPU 2929 s at tt, 2719 s at ss (two runs side by side on a shared machine; about
+*   1000 s with the stand-ins).
 *
 * words sent, d0 d1 d2 d3: 0000 0101 0011 1000 0100 0010 0001 1010 1111
 *
 * ---------------------------------------------------------------- parameters
 .param tr=50p
 .param ldoff=1.2n
+.param code=16
+.param t1g=0.1n
+.param t250o=0.02n
 .param tcen=0
 .param tsh=0
-.param t250={tcen+tsh}
+.param t250={t250o+tcen+tsh}
+* read by the analysis below
+.csparam tr={tr}
+.csparam t1g={t1g}
+.csparam t250o={t250o}
+.param iref=100u
 *
 * ---------------------------------------------------------------- sources
 Vdd vdd 0 {vdd}
 Vss vss 0 0
-* 250 MHz quadrature phases (ckbuf stand-ins), 40 fF of other loads and wire each
+* the lane's reference current into the bias block
+Iref 0 iref {iref}
+* trim bits t_k = bit k of code, static, through 1 kohm
+Vt0 t0s 0 {vdd*(floor(code/1) - 2*floor(code/2))}
+Rt0 t0s trim0 1k
+Vt1 t1s 0 {vdd*(floor(code/2) - 2*floor(code/4))}
+Rt1 t1s trim1 1k
+Vt2 t2s 0 {vdd*(floor(code/4) - 2*floor(code/8))}
+Rt2 t2s trim2 1k
+Vt3 t3s 0 {vdd*(floor(code/8) - 2*floor(code/16))}
+Rt3 t3s trim3 1k
+Vt4 t4s 0 {vdd*(floor(code/16) - 2*floor(code/32))}
+Rt4 t4s trim4 1k
+* 250 MHz quadrature phases, each into a ckbuf (Xb250_k in spice/lane.sp)
 Vck0 ck0s 0 pulse(0 {vdd} {t250+0*1n} {tr} {tr} {2n-tr} 4n)
 Rck0 ck0s ck0a 50
-Xbck01n bck0m ck0a vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-Xbck01p bck0m ck0a vdd vdd sky130_fd_pr__pfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-Xbck02n ck0 bck0m vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
-Xbck02p ck0 bck0m vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
-Cck0w ck0 0 40f
 Vck90 ck90s 0 pulse(0 {vdd} {t250+1*1n} {tr} {tr} {2n-tr} 4n)
 Rck90 ck90s ck90a 50
-Xbck901n bck90m ck90a vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-Xbck901p bck90m ck90a vdd vdd sky130_fd_pr__pfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-Xbck902n ck90 bck90m vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
-Xbck902p ck90 bck90m vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
-Cck90w ck90 0 40f
 Vck180 ck180s 0 pulse(0 {vdd} {t250+2*1n} {tr} {tr} {2n-tr} 4n)
 Rck180 ck180s ck180a 50
-Xbck1801n bck180m ck180a vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-Xbck1801p bck180m ck180a vdd vdd sky130_fd_pr__pfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-Xbck1802n ck180 bck180m vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
-Xbck1802p ck180 bck180m vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
-Cck180w ck180 0 40f
 Vck270 ck270s 0 pulse(0 {vdd} {t250+3*1n} {tr} {tr} {2n-tr} 4n)
 Rck270 ck270s ck270a 50
-Xbck2701n bck270m ck270a vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-Xbck2701p bck270m ck270a vdd vdd sky130_fd_pr__pfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-Xbck2702n ck270 bck270m vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
-Xbck2702p ck270 bck270m vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
-Cck270w ck270 0 40f
-* load clock and bus
+* load clock into a ckbuf (Xbld), and the bus (two inverters a bit)
 Vld lds 0 pulse(0 {vdd} {t250+ldoff} {tr} {tr} {2n-tr} 4n)
 Rld lds lda 50
-Xbld1n bldm lda vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-Xbld1p bldm lda vdd vdd sky130_fd_pr__pfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-Xbld2n ld bldm vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
-Xbld2p ld bldm vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
-Cldw ld 0 40f
 Vd0 d0s 0 pwl(0 {0*vdd} {t250+ldoff+2n} {0*vdd} {t250+ldoff+2n+tr} {0*vdd} {t250+ldoff+6n} {0*vdd} {t250+ldoff+6n+tr} {0*vdd} {t250+ldoff+10n} {0*vdd} {t250+ldoff+10n+tr} {1*vdd} {t250+ldoff+14n} {1*vdd} {t250+ldoff+14n+tr} {0*vdd} {t250+ldoff+18n} {0*vdd} {t250+ldoff+18n+tr} {0*vdd} {t250+ldoff+22n} {0*vdd} {t250+ldoff+22n+tr} {0*vdd} {t250+ldoff+26n} {0*vdd} {t250+ldoff+26n+tr} {1*vdd} {t250+ldoff+30n} {1*vdd} {t250+ldoff+30n+tr} {1*vdd})
 Rd0 d0s d0a 50
 Xbd01n bd0m d0a vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -113,36 +159,69 @@ Xbd31n bd3m d3a vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 p
 Xbd31p bd3m d3a vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xbd32n d3 bd3m vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xbd32p d3 bd3m vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* 1 GHz phases (dcc stand-ins, ~30 ps edges), 30 fF of other loads and wire each
-Vg0 g0s 0 pulse(0 {vdd} {0.36n+0*0.25n} {tr} {tr} {0.5n-tr} 1n)
+* 1 GHz quadrature phases, each into a ckbuf (Xb1g_k) and then a dcc (Xdcc_k)
+Vg0 g0s 0 pulse(0 {vdd} {t1g+0*0.25n} {tr} {tr} {0.5n-tr} 1n)
 Rg0 g0s g0a 50
-Xbg01n bg0m g0a vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xbg01p bg0m g0a vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xbg02n g0 bg0m vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-Xbg02p g0 bg0m vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
-Cg0w g0 0 30f
-Vg1 g1s 0 pulse(0 {vdd} {0.36n+1*0.25n} {tr} {tr} {0.5n-tr} 1n)
+Vg1 g1s 0 pulse(0 {vdd} {t1g+1*0.25n} {tr} {tr} {0.5n-tr} 1n)
 Rg1 g1s g1a 50
-Xbg11n bg1m g1a vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xbg11p bg1m g1a vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xbg12n g1 bg1m vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-Xbg12p g1 bg1m vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
-Cg1w g1 0 30f
-Vg2 g2s 0 pulse(0 {vdd} {0.36n+2*0.25n} {tr} {tr} {0.5n-tr} 1n)
+Vg2 g2s 0 pulse(0 {vdd} {t1g+2*0.25n} {tr} {tr} {0.5n-tr} 1n)
 Rg2 g2s g2a 50
-Xbg21n bg2m g2a vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xbg21p bg2m g2a vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xbg22n g2 bg2m vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-Xbg22p g2 bg2m vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
-Cg2w g2 0 30f
-Vg3 g3s 0 pulse(0 {vdd} {0.36n+3*0.25n} {tr} {tr} {0.5n-tr} 1n)
+Vg3 g3s 0 pulse(0 {vdd} {t1g+3*0.25n} {tr} {tr} {0.5n-tr} 1n)
 Rg3 g3s g3a 50
-Xbg31n bg3m g3a vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xbg31p bg3m g3a vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xbg32n g3 bg3m vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-Xbg32p g3 bg3m vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
-Cg3w g3 0 30f
+* drains and sources of the pulse loads' tail-switch gates
+Vtsw vtsw 0 0.25
 *
+* ---------------------------------------------------------------- clock path, as spice/lane.sp
+Xb250_0 ck0a ck0 vdd vss ckbuf
+Xb250_90 ck90a ck90 vdd vss ckbuf
+Xb250_180 ck180a ck180 vdd vss ckbuf
+Xb250_270 ck270a ck270 vdd vss ckbuf
+Xbld lda ld vdd vss ckbuf
+Xb1g_0 g0a b1g0 vdd vss ckbuf
+Xb1g_90 g1a b1g1 vdd vss ckbuf
+Xb1g_180 g2a b1g2 vdd vss ckbuf
+Xb1g_270 g3a b1g3 vdd vss ckbuf
+* bias block from the reference current; dccbias copies its unit-leg tail current from vbn
+Xbias iref vbn vbc vbm vdd vss bias
+Xdccb vbn vbnd vbpd vdd vss dccbias
+Xdcc_0 b1g0 g0 trim0 trim1 trim2 trim3 trim4 vbnd vbpd vdd vss dcc
+Xdcc_90 b1g1 g1 trim0 trim1 trim2 trim3 trim4 vbnd vbpd vdd vss dcc
+Xdcc_180 b1g2 g2 trim0 trim1 trim2 trim3 trim4 vbnd vbpd vdd vss dcc
+Xdcc_270 b1g3 g3 trim0 trim1 trim2 trim3 trim4 vbnd vbpd vdd vss dcc
+* the corrected phases' other blocks: pulse generator, detector and its dummy (clock held low)
+Xpg g0 g1 g2 g3 p0 p1 p2 p3 vdd vss pulsegen
+Xdd g0 g2 vss ddup vdd vss dutydet
+Xddm g1 g3 vss ddupm vdd vss dutydet
+* lane wire loads of the bias lines (cw_vbn, cw_vbc, cw_vbm, cw_vbnd, cw_vbpd)
+cw_vbn vbn vss 15f
+cw_vbc vbc vss 15f
+cw_vbm vbm vss 15f
+cw_vbnd vbnd vss 15f
+cw_vbpd vbpd vss 15f
+* each pulse: the input-k tail-switch gates of the four cmlmux4, 9 fF of lane wire (cw_p),
+* and the drawn pulse line (txout's extraction, as pulsegen_tb carries it)
+Xtsw0 vtsw p0 vtsw vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 m=4 mult=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+Xtsw1 vtsw p1 vtsw vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 m=4 mult=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+Xtsw2 vtsw p2 vtsw vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 m=4 mult=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+Xtsw3 vtsw p3 vtsw vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 m=4 mult=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+cw_p0 p0 vss 9f
+cw_p1 p1 vss 9f
+cw_p2 p2 vss 9f
+cw_p3 p3 vss 9f
+cx_p0_g p0 vss 53.03f
+cx_p1_g p1 vss 53.93f
+cx_p2_g p2 vss 54.72f
+cx_p3_g p3 vss 55.95f
+cx_p0_d p0 vdd 4.69f
+cx_p1_d p1 vdd 3.42f
+cx_p2_d p2 vdd 2.67f
+cx_p3_d p3 vdd 2.46f
+cx_p0_p1 p0 p1 0.479f
+cx_p1_p2 p1 p2 0.479f
+cx_p2_p3 p2 p3 0.479f
+cx_p0_p2 p0 p2 0.269f
+cx_p1_p3 p1 p3 0.269f
+cx_p3_p0 p3 p0 0.268f
 * ---------------------------------------------------------------- DUT and loads
 Xser d0 d1 d2 d3 ld ck0 ck90 ck180 ck270 s vdd vss ser4
 * ser4 q: four retimer inputs here (one in the lane) plus 6 fF of wire
@@ -179,10 +258,67 @@ Cq3w q3 0 19.5f
 Xqb3l1 lda2 qb3 tail vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xqb3l2 lda2 qb3 tail vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Cqb3w qb3 0 19.5f
+* lane loads of the clock nets
+* corrected phase k: 15 fF of wire (cw_k) and the clock gates of the lane's second retimer
+Xr2t_0 vss g0 vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xr2p_0 vdd g0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 m=2 mult=2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xr2q_0 vdd g0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=2 mult=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+cw_k0 g0 vss 15f
+Xr2t_1 vss g1 vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xr2p_1 vdd g1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 m=2 mult=2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xr2q_1 vdd g1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=2 mult=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+cw_k1 g1 vss 15f
+Xr2t_2 vss g2 vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xr2p_2 vdd g2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 m=2 mult=2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xr2q_2 vdd g2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=2 mult=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+cw_k2 g2 vss 15f
+Xr2t_3 vss g3 vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xr2p_3 vdd g3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 m=2 mult=2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xr2q_3 vdd g3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=2 mult=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+cw_k3 g3 vss 15f
+* 250 MHz phase k: 30 fF of wire (cw_c250_k) and the phase gates of seven more ser4
+cw_c250_0 ck0 vss 30f
+Xs7sn_0 vss ck0 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 m=14 mult=14 ad=0.435 as=0.435 pd=3.58 ps=3.58
+Xs7fn_0 vss ck0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=14 mult=14 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xs7cn_0 vss ck0 vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 m=7 mult=7 ad=0.174 as=0.174 pd=1.78 ps=1.78
+Xs7sp_0 vdd ck0 vdd vdd sky130_fd_pr__pfet_01v8 w=3.75 l=0.15 m=14 mult=14 ad=1.0875 as=1.0875 pd=8.08 ps=8.08
+Xs7fp_0 vdd ck0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=7 mult=7 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xs7kp_0 vdd ck0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 m=7 mult=7 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xs7cp_0 vdd ck0 vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 m=7 mult=7 ad=0.348 as=0.348 pd=2.98 ps=2.98
+cw_c250_90 ck90 vss 30f
+Xs7sn_90 vss ck90 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 m=14 mult=14 ad=0.435 as=0.435 pd=3.58 ps=3.58
+Xs7fn_90 vss ck90 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=14 mult=14 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xs7cn_90 vss ck90 vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 m=7 mult=7 ad=0.174 as=0.174 pd=1.78 ps=1.78
+Xs7sp_90 vdd ck90 vdd vdd sky130_fd_pr__pfet_01v8 w=3.75 l=0.15 m=14 mult=14 ad=1.0875 as=1.0875 pd=8.08 ps=8.08
+Xs7fp_90 vdd ck90 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=7 mult=7 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xs7kp_90 vdd ck90 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 m=7 mult=7 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xs7cp_90 vdd ck90 vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 m=7 mult=7 ad=0.348 as=0.348 pd=2.98 ps=2.98
+cw_c250_180 ck180 vss 30f
+Xs7sn_180 vss ck180 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 m=14 mult=14 ad=0.435 as=0.435 pd=3.58 ps=3.58
+Xs7fn_180 vss ck180 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=14 mult=14 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xs7cn_180 vss ck180 vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 m=7 mult=7 ad=0.174 as=0.174 pd=1.78 ps=1.78
+Xs7sp_180 vdd ck180 vdd vdd sky130_fd_pr__pfet_01v8 w=3.75 l=0.15 m=14 mult=14 ad=1.0875 as=1.0875 pd=8.08 ps=8.08
+Xs7fp_180 vdd ck180 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=7 mult=7 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xs7kp_180 vdd ck180 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 m=7 mult=7 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xs7cp_180 vdd ck180 vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 m=7 mult=7 ad=0.348 as=0.348 pd=2.98 ps=2.98
+cw_c250_270 ck270 vss 30f
+Xs7sn_270 vss ck270 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 m=14 mult=14 ad=0.435 as=0.435 pd=3.58 ps=3.58
+Xs7fn_270 vss ck270 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=14 mult=14 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xs7cn_270 vss ck270 vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 m=7 mult=7 ad=0.174 as=0.174 pd=1.78 ps=1.78
+Xs7sp_270 vdd ck270 vdd vdd sky130_fd_pr__pfet_01v8 w=3.75 l=0.15 m=14 mult=14 ad=1.0875 as=1.0875 pd=8.08 ps=8.08
+Xs7fp_270 vdd ck270 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=7 mult=7 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xs7kp_270 vdd ck270 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 m=7 mult=7 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xs7cp_270 vdd ck270 vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 m=7 mult=7 ad=0.348 as=0.348 pd=2.98 ps=2.98
+* ld: 30 fF of wire (cw_ld) and the ld pin inverters of seven more ser4 (0.6 / 1.2 um)
+cw_ld ld vss 30f
+Xs7ln vss ld vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 m=7 mult=7 ad=0.174 as=0.174 pd=1.78 ps=1.78
+Xs7lp vdd ld vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 m=7 mult=7 ad=0.348 as=0.348 pd=2.98 ps=2.98
 *
 * ---------------------------------------------------------------- analysis and measures
 .control
 set noaskquit
+* only the nodes the measures read are kept (each of the 15 transients keeps its plot)
+save v(vdd) v(g0) v(g3) v(ck0) v(s) v(q0) v(q1) v(q2) v(q3) v(qb0) v(qb1) v(qb2) v(qb3)
 set expbits = ( 0 0 0 0 0 1 0 1 0 0 1 1 1 0 0 0 0 1 0 0 0 0 1 0 0 0 0 1 1 0 1 0 1 1 1 1 )
 * stream bit j leaves ser4 near 4 + j ns (window j mod 4, opened by the 250 MHz phase
 * edge near 4 + j ns) and is taken by 1 GHz phase k near 4.46 + j + k/4 ns
@@ -196,7 +332,7 @@ set thrt = "59e-12"
 * after phase k (Dp, the pulsegen delay, ~180 ps at tt, is left as slack), and the bit
 * must still be there just before the next edge
 set tchk = ( 250e-12 950e-12 )
-* ---- 1: t250 = 0 (first pass), then the balanced point t250 = tcen (second pass)
+* ---- 1: t250 = t250o (first pass), then the balanced point t250 = t250o + tcen (second pass)
 foreach stage 1 2
   if $stage = 2
     alterparam tcen = $tcs
@@ -207,6 +343,10 @@ foreach stage 1 2
     meas tran vsup FIND v(vdd) AT=1n
     let vh = vsup/2
     set vhs = "$&vh"
+    let v20 = 0.2*vsup
+    let v80 = 0.8*vsup
+    set v20s = "$&v20"
+    set v80s = "$&v80"
   end
   meas tran tg0 WHEN v(g0)=$vhs RISE=1 FROM=4n TO=5n
   let tt = tg0 + 1n
@@ -262,8 +402,18 @@ let tsel_min = tsmin
 let tsel_max = tsmax
 let ofs = tc0p - tg0
 let off_pin = ofs - 1n*floor(ofs/1n + 0.5)
-let ofs = tcen - 0.36n
+let ofs = t250o + tcen - t1g
 let off_src = ofs - 1n*floor(ofs/1n + 0.5)
+* the clock paths' delays and edges at the balanced point (g0 from its source edge
+* at t1g + 4 ns, ck0 from its source edge at t250 + 4 ns; 50 % crossings)
+let tpd_1g = tg0 - (t1g + tr/2 + 4n)
+let tpd_250 = tc0p - (t250o + tcen + tr/2 + 4n)
+meas tran tr_g0 TRIG v(g0) VAL=$v20s RISE=5 TARG v(g0) VAL=$v80s RISE=5
+meas tran tf_g0 TRIG v(g0) VAL=$v80s FALL=5 TARG v(g0) VAL=$v20s FALL=5
+meas tran tr_ck0 TRIG v(ck0) VAL=$v20s RISE=2 TARG v(ck0) VAL=$v80s RISE=2
+meas tran tf_ck0 TRIG v(ck0) VAL=$v80s FALL=2 TARG v(ck0) VAL=$v20s FALL=2
+meas tran thi_g0 TRIG v(g0) VAL=$vhs RISE=6 TARG v(g0) VAL=$vhs FALL=6
+let duty_g0 = thi_g0/1n
 echo "tcen = $&tcen"
 echo "setup_min = $&setup_min"
 echo "setup_max = $&setup_max"
@@ -275,6 +425,13 @@ echo "tsel_min = $&tsel_min"
 echo "tsel_max = $&tsel_max"
 echo "off_pin = $&off_pin"
 echo "off_src = $&off_src"
+echo "tpd_1g = $&tpd_1g"
+echo "tpd_250 = $&tpd_250"
+echo "tr_g0 = $&tr_g0"
+echo "tf_g0 = $&tf_g0"
+echo "tr_ck0 = $&tr_ck0"
+echo "tf_ck0 = $&tf_ck0"
+echo "duty_g0 = $&duty_g0"
 set offpins = "$&off_pin"
 set offsrcs = "$&off_src"
 set sumins = "$&sumin"

@@ -64,14 +64,15 @@ cascoded tails (chapter 7).
 - `ser4` emits one 1 Gb/s stream; its four 1 ns windows are cut by the edges of the
   250 MHz phases. All eight `ser4` share the windows. The bench places the 250 MHz
   phases so that the `ser4` outputs change between retimer samples 3 and 0, before
-  phase 0 rises. The four `ser4` windows do not open at exactly equal delays (33 ps
-  apart, `benches/blocks/serpath_tb.sp`, tt_1v80_25C), so even at the balanced
-  point the retimers see about 90 ps of setup (stream 0) and 127 ps of hold
-  (stream 3). In the lane, bench lane measures them (`setup_margin_ps`,
+  phase 0 rises. The four `ser4` windows do not open at exactly equal delays (27 ps
+  apart, `benches/blocks/serpath_tb.sp` on the lane's clock buffers and DCCs at
+  code 16, tt_1v80_25C; 52 ps at ss_1v71_85C), so even at the balanced point the
+  retimers see about 93 ps of setup (stream 0) and 132 ps of hold (stream 3). In the lane, bench lane measures them (`setup_margin_ps`,
   `hold_margin_ps`, serialiser output against the rising corrected phase at vdd/2,
   worst of eight; the README has the last run's figures). The block benches show the 250 MHz side may move about
-  116 ps later and 80 ps earlier than serpath_tb's balanced point before a bit
-  errs (tt), 96 / 40 ps at ss_1v71_85C, 112 / 100 ps at ff_1v89_0C; see
+  108 ps later and 72 ps earlier than serpath_tb's balanced point before a bit
+  errs (tt), 92 / 32 ps at ss_1v71_85C (on the lane's clocks; 112 / 100 ps at
+  ff_1v89_0C on the bench's former stand-in clocks); see
   `notes/lane-retimer-sampling-collision.md`.
 - The bus `d0..d31` is launched by the logic on the rising edge of its 250 MHz
   load clock and taken by the serialisers on the rising edge of `ld`, its
