@@ -84,11 +84,13 @@
 *                220.5 ps; g0 edges 43.5 / 36.6 ps, duty 51.66 %; ck0 edges 40.5 / 36.8 ps
 *   ss_1v71_85C  -14.0 / 87.8 ps, 92 / 32 ps, 60.3 / 60.3 ps, 235.8 ps; tsel 251.1 ..
 *                303.2 ps; tpd_1g 538.2 ps, tpd_250 252.1 ps; duty_g0 49.34 %
+*   ff_1v89_0C   -14.8 / 35.2 ps, 112 / 96 ps, 76.7 / 76.6 ps, 155.2 ps; tsel 152.3 ..
+*                171.2 ps; tpd_1g 349.3 ps, tpd_250 161.7 ps; duty_g0 50.05 % (tcen -0.3 ps)
 *   With the former stand-in clocks (two inverters, ~30 ps edges, fixed wire loads):
 *   tt -19.1 / 51.0 ps, 112 / 80 ps, 68.9 / 69.5 ps; ss -12.4 / 84.0 ps, 96 / 40 ps,
 *   65.9 / 64.5 ps; ff -17.9 / 35.3 ps, 112 / 100 ps, 72.4 / 78.0 ps.
-*   CPU 2929 s at tt, 2719 s at ss (two runs side by side on a shared machine; about
-*   1000 s with the stand-ins).
+*   CPU 2929 s at tt, 2719 s at ss, 3056 s at ff (on a shared machine; about 1000 s
+*   with the stand-ins).
 *
 * words sent, d0 d1 d2 d3: 0000 0101 0011 1000 0100 0010 0001 1010 1111
 *

@@ -71,8 +71,7 @@ cascoded tails (chapter 7).
   `hold_margin_ps`, serialiser output against the rising corrected phase at vdd/2,
   worst of eight; the README has the last run's figures). The block benches show the 250 MHz side may move about
   108 ps later and 72 ps earlier than serpath_tb's balanced point before a bit
-  errs (tt), 92 / 32 ps at ss_1v71_85C (on the lane's clocks; 112 / 100 ps at
-  ff_1v89_0C on the bench's former stand-in clocks); see
+  errs (tt), 92 / 32 ps at ss_1v71_85C, 112 / 96 ps at ff_1v89_0C; see
   `notes/lane-retimer-sampling-collision.md`.
 - The bus `d0..d31` is launched by the logic on the rising edge of its 250 MHz
   load clock and taken by the serialisers on the rising edge of `ld`, its
