@@ -8,8 +8,10 @@ corrected duties (k0 / k90 / k180 / k270), the four slot widths and overlaps at
 the pulse generator's outputs, the slot skew and the smallest overlap; and for
 bench dutytemp (spec/dutytemp/CORNER) the code held and the worst duty at each
 temperature. It computes nothing beyond ordering the rows: every figure is the
-bench's. It fails when a folder holds no figures.txt or a line it needs cannot be
-read, so a table never shows a run that did not finish.
+bench's. A run whose bench exited (training not done, say) shows the one line it
+exited with, the last 'lane bench:' line of its command.log. It fails when a folder
+holds neither, or a line it needs cannot be read, so a table never shows a run that
+did not finish as if it had.
 """
 import argparse
 import os
@@ -46,7 +48,14 @@ def duty_run(path):
     pulse lines)."""
     f = os.path.join(path, "figures.txt")
     if not os.path.exists(f):
-        raise TableError(f"{path}: no figures.txt (the run did not finish)")
+        # a bench that exited prints its one line last in its command.log
+        log = os.path.join(path, "command.log")
+        last = [ln.strip() for ln in open(log)] if os.path.exists(log) else []
+        last = [ln for ln in last if ln.startswith("lane bench: ") and "exit" not in ln[:12]]
+        if not last:
+            raise TableError(f"{path}: no figures.txt and no bench line in command.log (the "
+                             "run did not finish)")
+        return {"failed": last[-1][len("lane bench: "):]}
     text = open(f).read()
     r = {"code": int(_figure(text, "dcc_code", f)),
          "worst": _figure(text, "corrected_pct", f),
@@ -87,8 +96,13 @@ def mismatch_table(runs):
     rows = ["| injected, sample | code | duties k0 / k90 / k180 / k270 (%) | slot widths p0 / p1 / "
             "p2 / p3 (ps) | slot skew | overlaps p0-p1 / p1-p2 / p2-p3 / p3-p0 (ps) |",
             "|---|---|---|---|---|---|"]
-    for (corner, duty, temp, sample), r in sorted(runs.items()):
+    for (corner, duty, temp, sample), r in sorted(runs.items(), key=lambda kv: (
+            kv[0][0], kv[0][1], kv[0][3])):
         if sample == 0 or temp is not None:
+            continue
+        if "failed" in r:
+            rows.append(f"| {corner}, {duty:g} %, {sample} | - | the bench exited: {r['failed']} "
+                        "| - | - | - |")
             continue
         widths = _j(r["widths"]) if r["widths"] else "-"
         ovl = _j(r["overlaps"]) if r["overlaps"] else "-"
@@ -106,6 +120,9 @@ def corner_table(runs):
         if sample:
             continue
         where = corner + (f" at {temp:g} C" if temp is not None else "")
+        if "failed" in r:
+            rows.append(f"| {where}, {duty:g} % | - | the bench exited: {r['failed']} | - | - |")
+            continue
         skew = f"{r['skew']:.2f} ps" if r["skew"] is not None else "-"
         ovl = f"{r['overlap']:.2f} ps" if r["overlap"] is not None else "-"
         rows.append(f"| {where}, {duty:g} % | {r['code']} | {r['worst']:.2f} % | {skew} | {ovl} |")

@@ -68,3 +68,15 @@ def test_an_unfinished_or_garbled_run_fails(tmp_path):
         ct.duty_runs(run)
     with pytest.raises(SystemExit):
         ct.main(["--run", str(tmp_path / "nowhere")])
+
+
+def test_a_run_whose_bench_exited_shows_its_line(tmp_path):
+    run = make_run(tmp_path, {"tt_1v80_25C_duty_in_pct_45.0": "duty_tt45_sample1.txt"})
+    d = tmp_path / "spec" / "duty" / "ff_1v89_0C_duty_in_pct_45.0_temp_85.0"
+    d.mkdir()
+    (d / "command.log").write_text("# txout netlist: extracted\nlane bench: the duty loop runs\n"
+                                   "lane bench: bench duty at ff_1v89_0C, 45 % injected: training "
+                                   "did not end in train_done (fail cause 1)\n")
+    t = ct.corner_table(ct.duty_runs(run))
+    assert ("| ff_1v89_0C at 85 C, 45 % | - | the bench exited: bench duty at ff_1v89_0C, 45 % "
+            "injected: training did not end in train_done (fail cause 1) |") in t
