@@ -9,7 +9,8 @@ the pulse generator's outputs, the slot skew and the smallest overlap; and for
 bench dutytemp (spec/dutytemp/CORNER) the code held and the worst duty at each
 temperature. It computes nothing beyond ordering the rows: every figure is the
 bench's. A run whose bench exited (training not done, say) shows the one line it
-exited with, the last 'lane bench:' line of its command.log. It fails when a folder
+exited with, the last line of its command.log that names the bench ('lane bench:
+bench ...'; its progress lines do not). It fails when a folder
 holds neither, or a line it needs cannot be read, so a table never shows a run that
 did not finish as if it had.
 """
@@ -51,7 +52,9 @@ def duty_run(path):
         # a bench that exited prints its one line last in its command.log
         log = os.path.join(path, "command.log")
         last = [ln.strip() for ln in open(log)] if os.path.exists(log) else []
-        last = [ln for ln in last if ln.startswith("lane bench: ") and "exit" not in ln[:12]]
+        # the line a bench exits with names the bench ("lane bench: bench duty at ...",
+        # "lane bench: bench duty failed: ..."); its progress lines do not
+        last = [ln for ln in last if ln.startswith("lane bench: bench ")]
         if not last:
             raise TableError(f"{path}: no figures.txt and no bench line in command.log (the "
                              "run did not finish)")

@@ -80,3 +80,14 @@ def test_a_run_whose_bench_exited_shows_its_line(tmp_path):
     t = ct.corner_table(ct.duty_runs(run))
     assert ("| ff_1v89_0C at 85 C, 45 % | - | the bench exited: bench duty at ff_1v89_0C, 45 % "
             "injected: training did not end in train_done (fail cause 1) |") in t
+
+
+def test_a_run_still_going_is_no_exit(tmp_path):
+    run = make_run(tmp_path, {"tt_1v80_25C_duty_in_pct_45.0": "duty_tt45_sample1.txt"})
+    d = tmp_path / "spec" / "duty" / "tt_1v80_25C_duty_in_pct_55.0_sample_2"
+    d.mkdir()
+    (d / "command.log").write_text("lane bench: the clock path's block simulations at tt\n"
+                                   "lane bench: the transistor clock path at the code the "
+                                   "logic found, 20\n")
+    with pytest.raises(ct.TableError, match="did not finish"):
+        ct.duty_runs(run)
