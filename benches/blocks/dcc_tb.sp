@@ -28,14 +28,8 @@
 *                     Iref and its copy into vbp) and bias voltages, at
 *                     the DC operating point (input low)
 *   a_fall/rise_c16_ps  20-80 % ramp of the starved node a (50 % copy, code 16)
-*   vsn_mid_v, vsp_mid_v  the mirror drains sn (pull-down) and sp (pull-up) when a
-*                     crosses vdd/2 (50 % copy, code 16); vsd_up_mid_v = vdd - sp there,
-*                     the pull-up mirror's source-drain voltage (its headroom)
-*   node_max_v, node_min_v  highest and lowest voltage of any internal node of the
-*                     three dcc (a, sp, sn, x, g, b, c) and of their outputs, over
-*                     periods 2 to 9 of every code; node_max_name, _code: where
-*                     (printed as a comment line, '* node_max at ...')
-*   in_max_v          highest voltage of the three dcc input pins (the ckbuf outputs)
+*   vsn/vsp_mid_v, vmn/vmp_mid_v  starved rails sn, sp and the mirror drains
+*                     mn, mp when a crosses vdd/2 (headroom of the mirrors)
 *   vbn_min/max_v, vbp_min/max_v  bias-line bounce over two periods at code 16
 * The measure lines of each run (hi50, pe50, ... with their trig/targ times) are
 * printed too; they are the raw values behind the echo lines.
@@ -125,7 +119,9 @@ let isup_ua = 0
 let a_f_ps = 0
 let a_r_ps = 0
 let vsn_mid = 0
+let vmn_mid = 0
 let vsp_mid = 0
+let vmp_mid = 0
 let vbn_min = 0
 let vbn_max = 0
 let vbp_min = 0
@@ -140,10 +136,6 @@ let rmax55 = 0
 let fmin50 = 1
 let fmax50 = 0
 let vbnv = 0
-let nmax = -10
-let nmin = 10
-let inmax = -10
-let vsdup = 0
 let vbpv = 0
 * thresholds from the corner's supply, kept as strings (a vector lives in its plot)
 op
@@ -185,258 +177,6 @@ while code < 32
   let d45 = 200*hi45/pe45
   let d55 = 200*hi55/pe55
   echo "d50_pct_c$&code = $&d50"
-  meas tran hx_a45 max v(xd45.a) from=2n to=9n
-  meas tran lx_a45 min v(xd45.a) from=2n to=9n
-  if hx_a45 > nmax
-    let nmax = hx_a45
-    echo "* node_max at xd45.a, code $&code: $&nmax"
-  end
-  if lx_a45 < nmin
-    let nmin = lx_a45
-    echo "* node_min at xd45.a, code $&code: $&nmin"
-  end
-  meas tran hx_sp45 max v(xd45.sp) from=2n to=9n
-  meas tran lx_sp45 min v(xd45.sp) from=2n to=9n
-  if hx_sp45 > nmax
-    let nmax = hx_sp45
-    echo "* node_max at xd45.sp, code $&code: $&nmax"
-  end
-  if lx_sp45 < nmin
-    let nmin = lx_sp45
-    echo "* node_min at xd45.sp, code $&code: $&nmin"
-  end
-  meas tran hx_sn45 max v(xd45.sn) from=2n to=9n
-  meas tran lx_sn45 min v(xd45.sn) from=2n to=9n
-  if hx_sn45 > nmax
-    let nmax = hx_sn45
-    echo "* node_max at xd45.sn, code $&code: $&nmax"
-  end
-  if lx_sn45 < nmin
-    let nmin = lx_sn45
-    echo "* node_min at xd45.sn, code $&code: $&nmin"
-  end
-  meas tran hx_x45 max v(xd45.x) from=2n to=9n
-  meas tran lx_x45 min v(xd45.x) from=2n to=9n
-  if hx_x45 > nmax
-    let nmax = hx_x45
-    echo "* node_max at xd45.x, code $&code: $&nmax"
-  end
-  if lx_x45 < nmin
-    let nmin = lx_x45
-    echo "* node_min at xd45.x, code $&code: $&nmin"
-  end
-  meas tran hx_g45 max v(xd45.g) from=2n to=9n
-  meas tran lx_g45 min v(xd45.g) from=2n to=9n
-  if hx_g45 > nmax
-    let nmax = hx_g45
-    echo "* node_max at xd45.g, code $&code: $&nmax"
-  end
-  if lx_g45 < nmin
-    let nmin = lx_g45
-    echo "* node_min at xd45.g, code $&code: $&nmin"
-  end
-  meas tran hx_b45 max v(xd45.b) from=2n to=9n
-  meas tran lx_b45 min v(xd45.b) from=2n to=9n
-  if hx_b45 > nmax
-    let nmax = hx_b45
-    echo "* node_max at xd45.b, code $&code: $&nmax"
-  end
-  if lx_b45 < nmin
-    let nmin = lx_b45
-    echo "* node_min at xd45.b, code $&code: $&nmin"
-  end
-  meas tran hx_c45 max v(xd45.c) from=2n to=9n
-  meas tran lx_c45 min v(xd45.c) from=2n to=9n
-  if hx_c45 > nmax
-    let nmax = hx_c45
-    echo "* node_max at xd45.c, code $&code: $&nmax"
-  end
-  if lx_c45 < nmin
-    let nmin = lx_c45
-    echo "* node_min at xd45.c, code $&code: $&nmin"
-  end
-  meas tran hx_o45 max v(o45) from=2n to=9n
-  meas tran lx_o45 min v(o45) from=2n to=9n
-  if hx_o45 > nmax
-    let nmax = hx_o45
-    echo "* node_max at o45, code $&code: $&nmax"
-  end
-  if lx_o45 < nmin
-    let nmin = lx_o45
-    echo "* node_min at o45, code $&code: $&nmin"
-  end
-  meas tran hx_i45 max v(i45) from=2n to=9n
-  if hx_i45 > inmax
-    let inmax = hx_i45
-  end
-  meas tran hx_a50 max v(xd50.a) from=2n to=9n
-  meas tran lx_a50 min v(xd50.a) from=2n to=9n
-  if hx_a50 > nmax
-    let nmax = hx_a50
-    echo "* node_max at xd50.a, code $&code: $&nmax"
-  end
-  if lx_a50 < nmin
-    let nmin = lx_a50
-    echo "* node_min at xd50.a, code $&code: $&nmin"
-  end
-  meas tran hx_sp50 max v(xd50.sp) from=2n to=9n
-  meas tran lx_sp50 min v(xd50.sp) from=2n to=9n
-  if hx_sp50 > nmax
-    let nmax = hx_sp50
-    echo "* node_max at xd50.sp, code $&code: $&nmax"
-  end
-  if lx_sp50 < nmin
-    let nmin = lx_sp50
-    echo "* node_min at xd50.sp, code $&code: $&nmin"
-  end
-  meas tran hx_sn50 max v(xd50.sn) from=2n to=9n
-  meas tran lx_sn50 min v(xd50.sn) from=2n to=9n
-  if hx_sn50 > nmax
-    let nmax = hx_sn50
-    echo "* node_max at xd50.sn, code $&code: $&nmax"
-  end
-  if lx_sn50 < nmin
-    let nmin = lx_sn50
-    echo "* node_min at xd50.sn, code $&code: $&nmin"
-  end
-  meas tran hx_x50 max v(xd50.x) from=2n to=9n
-  meas tran lx_x50 min v(xd50.x) from=2n to=9n
-  if hx_x50 > nmax
-    let nmax = hx_x50
-    echo "* node_max at xd50.x, code $&code: $&nmax"
-  end
-  if lx_x50 < nmin
-    let nmin = lx_x50
-    echo "* node_min at xd50.x, code $&code: $&nmin"
-  end
-  meas tran hx_g50 max v(xd50.g) from=2n to=9n
-  meas tran lx_g50 min v(xd50.g) from=2n to=9n
-  if hx_g50 > nmax
-    let nmax = hx_g50
-    echo "* node_max at xd50.g, code $&code: $&nmax"
-  end
-  if lx_g50 < nmin
-    let nmin = lx_g50
-    echo "* node_min at xd50.g, code $&code: $&nmin"
-  end
-  meas tran hx_b50 max v(xd50.b) from=2n to=9n
-  meas tran lx_b50 min v(xd50.b) from=2n to=9n
-  if hx_b50 > nmax
-    let nmax = hx_b50
-    echo "* node_max at xd50.b, code $&code: $&nmax"
-  end
-  if lx_b50 < nmin
-    let nmin = lx_b50
-    echo "* node_min at xd50.b, code $&code: $&nmin"
-  end
-  meas tran hx_c50 max v(xd50.c) from=2n to=9n
-  meas tran lx_c50 min v(xd50.c) from=2n to=9n
-  if hx_c50 > nmax
-    let nmax = hx_c50
-    echo "* node_max at xd50.c, code $&code: $&nmax"
-  end
-  if lx_c50 < nmin
-    let nmin = lx_c50
-    echo "* node_min at xd50.c, code $&code: $&nmin"
-  end
-  meas tran hx_o50 max v(o50) from=2n to=9n
-  meas tran lx_o50 min v(o50) from=2n to=9n
-  if hx_o50 > nmax
-    let nmax = hx_o50
-    echo "* node_max at o50, code $&code: $&nmax"
-  end
-  if lx_o50 < nmin
-    let nmin = lx_o50
-    echo "* node_min at o50, code $&code: $&nmin"
-  end
-  meas tran hx_i50 max v(i50) from=2n to=9n
-  if hx_i50 > inmax
-    let inmax = hx_i50
-  end
-  meas tran hx_a55 max v(xd55.a) from=2n to=9n
-  meas tran lx_a55 min v(xd55.a) from=2n to=9n
-  if hx_a55 > nmax
-    let nmax = hx_a55
-    echo "* node_max at xd55.a, code $&code: $&nmax"
-  end
-  if lx_a55 < nmin
-    let nmin = lx_a55
-    echo "* node_min at xd55.a, code $&code: $&nmin"
-  end
-  meas tran hx_sp55 max v(xd55.sp) from=2n to=9n
-  meas tran lx_sp55 min v(xd55.sp) from=2n to=9n
-  if hx_sp55 > nmax
-    let nmax = hx_sp55
-    echo "* node_max at xd55.sp, code $&code: $&nmax"
-  end
-  if lx_sp55 < nmin
-    let nmin = lx_sp55
-    echo "* node_min at xd55.sp, code $&code: $&nmin"
-  end
-  meas tran hx_sn55 max v(xd55.sn) from=2n to=9n
-  meas tran lx_sn55 min v(xd55.sn) from=2n to=9n
-  if hx_sn55 > nmax
-    let nmax = hx_sn55
-    echo "* node_max at xd55.sn, code $&code: $&nmax"
-  end
-  if lx_sn55 < nmin
-    let nmin = lx_sn55
-    echo "* node_min at xd55.sn, code $&code: $&nmin"
-  end
-  meas tran hx_x55 max v(xd55.x) from=2n to=9n
-  meas tran lx_x55 min v(xd55.x) from=2n to=9n
-  if hx_x55 > nmax
-    let nmax = hx_x55
-    echo "* node_max at xd55.x, code $&code: $&nmax"
-  end
-  if lx_x55 < nmin
-    let nmin = lx_x55
-    echo "* node_min at xd55.x, code $&code: $&nmin"
-  end
-  meas tran hx_g55 max v(xd55.g) from=2n to=9n
-  meas tran lx_g55 min v(xd55.g) from=2n to=9n
-  if hx_g55 > nmax
-    let nmax = hx_g55
-    echo "* node_max at xd55.g, code $&code: $&nmax"
-  end
-  if lx_g55 < nmin
-    let nmin = lx_g55
-    echo "* node_min at xd55.g, code $&code: $&nmin"
-  end
-  meas tran hx_b55 max v(xd55.b) from=2n to=9n
-  meas tran lx_b55 min v(xd55.b) from=2n to=9n
-  if hx_b55 > nmax
-    let nmax = hx_b55
-    echo "* node_max at xd55.b, code $&code: $&nmax"
-  end
-  if lx_b55 < nmin
-    let nmin = lx_b55
-    echo "* node_min at xd55.b, code $&code: $&nmin"
-  end
-  meas tran hx_c55 max v(xd55.c) from=2n to=9n
-  meas tran lx_c55 min v(xd55.c) from=2n to=9n
-  if hx_c55 > nmax
-    let nmax = hx_c55
-    echo "* node_max at xd55.c, code $&code: $&nmax"
-  end
-  if lx_c55 < nmin
-    let nmin = lx_c55
-    echo "* node_min at xd55.c, code $&code: $&nmin"
-  end
-  meas tran hx_o55 max v(o55) from=2n to=9n
-  meas tran lx_o55 min v(o55) from=2n to=9n
-  if hx_o55 > nmax
-    let nmax = hx_o55
-    echo "* node_max at o55, code $&code: $&nmax"
-  end
-  if lx_o55 < nmin
-    let nmin = lx_o55
-    echo "* node_min at o55, code $&code: $&nmin"
-  end
-  meas tran hx_i55 max v(i55) from=2n to=9n
-  if hx_i55 > inmax
-    let inmax = hx_i55
-  end
   meas tran tr50 trig v(i50) val=$vh rise=6 targ v(o50) val=$vh rise=6
   meas tran tf50 trig v(i50) val=$vh fall=6 targ v(o50) val=$vh fall=6
   meas tran tr45 trig v(i45) val=$vh rise=6 targ v(o45) val=$vh rise=6
@@ -497,7 +237,9 @@ while code < 32
     meas tran a_f trig v(xd50.a) val=$v80 fall=6 targ v(xd50.a) val=$v20 fall=6
     meas tran a_r trig v(xd50.a) val=$v20 rise=6 targ v(xd50.a) val=$v80 rise=6
     meas tran vsn_m find v(xd50.sn) when v(xd50.a)=$vh fall=6
+    meas tran vmn_m find v(xd50.mn) when v(xd50.a)=$vh fall=6
     meas tran vsp_m find v(xd50.sp) when v(xd50.a)=$vh rise=6
+    meas tran vmp_m find v(xd50.mp) when v(xd50.a)=$vh rise=6
     meas tran vbn_lo min v(vbn) from=5.2n to=7.2n
     meas tran vbn_hi max v(vbn) from=5.2n to=7.2n
     meas tran vbp_lo min v(vbp) from=5.2n to=7.2n
@@ -505,8 +247,9 @@ while code < 32
     let a_f_ps = a_f*1e12
     let a_r_ps = a_r*1e12
     let vsn_mid = vsn_m
+    let vmn_mid = vmn_m
     let vsp_mid = vsp_m
-    let vsdup = vsupv - vsp_m
+    let vmp_mid = vmp_m
     let vbn_min = vbn_lo
     let vbn_max = vbn_hi
     let vbp_min = vbp_lo
@@ -577,11 +320,9 @@ echo "vbp_v = $&vbpv"
 echo "a_fall_c16_ps = $&a_f_ps"
 echo "a_rise_c16_ps = $&a_r_ps"
 echo "vsn_mid_v = $&vsn_mid"
+echo "vmn_mid_v = $&vmn_mid"
 echo "vsp_mid_v = $&vsp_mid"
-echo "vsd_up_mid_v = $&vsdup"
-echo "node_max_v = $&nmax"
-echo "node_min_v = $&nmin"
-echo "in_max_v = $&inmax"
+echo "vmp_mid_v = $&vmp_mid"
 echo "vbn_min_v = $&vbn_min"
 echo "vbn_max_v = $&vbn_max"
 echo "vbp_min_v = $&vbp_min"

@@ -10,7 +10,9 @@ cell of up to 4 mA, terminated 50 ohm on chip. A duty-cycle corrector with a
 5-bit trim acts on the 1 GHz phases, fed by an untrimmed transistor duty
 detector. The logic (SystemVerilog) maps the word to Gray PAM4, serialises it 2:1
 and trains the lane itself: the duty loop from the detector, then the post-tap
-search against the error count that the far end reports through the registers.
+search against the error count that the far end reports through the registers;
+after training the duty loop goes on in mission mode, one code a step, so the
+duty follows the temperature.
 Every block of the data path is a hand-written SPICE subcircuit of kit devices,
 simulated in ngspice; the output stage (muxes, current cells, terminations) is
 drawn in Magic from the kit's device generators by one script
@@ -27,7 +29,7 @@ University of Technology, 2021), chapters 5 to 7.
                                           postcell (MSB+LSB sub-cells, 0..4 mA)
    -> term (50 ohm res_generic_po to vdd) -> padp/padn -> channel -> far end
  ck1g_0..270 -> ckbuf -> dcc (trim[4:0], shared dccbias) -> pulsegen -> p0..p3 ; retimer clocks
-                                    '-> dutydet -> dd_up -> logic (duty loop)
+                                    '-> dutydet -> dd_up -> logic (duty loop, then tracking)
  far end: error count at a slicer offset -> registers -> logic (post-tap search)
 ```
 
@@ -307,15 +309,22 @@ retime, as in every lane run):
 at the last shift of the 250 MHz side that still gave every bit right (a 4 ps
 bisection); the lane's margins are the same quantities in the lane's own wave,
 so each stands that far beyond the point where a retimer was seen to sample
-wrong. Its bench sources stand in for the clock buffers and the DCC, so no
-injected duty or code reaches it: one run a corner serves every row. `make
-serpath` at ss_1v71_85C gave -12.4 / 84.0 ps, the 250 MHz side free to move
-96 ps later and 40 ps earlier, slacks 65.9 / 64.5 ps against retime_tb's tt
-setup and hold (930 CPU s); at tt_1v80_25C -19.1 / 51.0 ps, 112 / 80 ps,
-68.9 / 69.5 ps (1065 CPU s); at ff_1v89_0C -17.9 / 35.3 ps, 112 / 100 ps,
-72.4 / 78.0 ps (1067 CPU s). The runs inside bench dutylane, before it left
-that bench, printed the same: at ss every one of these figures in both of the
-CI run's runs, at tt and ff the two limits from this tree's `make dutylane`.
+wrong. The bracketed limits in the table came from the bench as it was, on
+stand-in clocks (pulse sources through two inverters, about 30 ps edges). The
+bench now runs on the lane's clocks: every bench clock through a ckbuf, the
+1 GHz phases through a dcc at code 16 on dccbias and the bias block, the
+corrected phases loaded by the pulse generator, the detector and its dummy, a
+second retimer's clock gates and the lane's wire, the 250 MHz phases by the
+clock gates of seven more ser4. `make serpath CORNER=C`, run on the tree before
+the DCC's redesign (its code 16 the previous DCC's; not rerun with this tree's
+DCC), gave:
+
+| serpath_tb on the lane's clocks (DCC code 16) | tt_1v80_25C | ss_1v71_85C | ff_1v89_0C |
+|---|---|---|---|
+| setup / hold limit (before, on stand-in clocks) | -14.6 / 57.4 ps (-19.1 / 51.0) | -14.0 / 87.8 ps (-12.4 / 84.0) | -14.8 / 35.2 ps (-17.9 / 35.3) |
+| the 250 MHz side free to move later / earlier | 108 / 72 ps | 92 / 32 ps | 112 / 96 ps |
+| slacks against retime_tb's tt setup / hold | 73.1 / 72.6 ps | 60.3 / 60.3 ps | 76.7 / 76.6 ps |
+| CPU of the run (two runs side by side on a loaded machine) | 2929 s | 2719 s | 3056 s |
 
 **Slot widths** (row `slot_skew`, bench lane above): 0.15 / 0.74 / 0.31 ps of
 skew at tt / ss / ff, under the 6 ps limit. An earlier tree's bench lane at tt
@@ -609,12 +618,17 @@ bench lane's own waves), and the channel's loss (`make channel`):
 - The supply mesh's drop is computed from the drawn geometry and the LEF's sheet
   resistances (`make ground-drop`), not simulated: the extraction holds no wire
   resistance, so no bench sees it.
-- The pulse overlap under the kit's mismatch was sampled (five seeds, tt and ff)
-  only for the pulse generator before its resize for the drawn lines: 9.55 ps at
-  worst at ff with the phases at 48 %, under the 10 ps that row `pulse_overlap`
-  asks at nominal devices (`notes/pulsegen-overlap-duty.md`); not rerun.
-- The DCC's code 16 is not the no-correction code at tt (+1.80 % on dcc_tb); the
-  duty loop corrects it (`notes/clk-dcc-falling-edge-only.md`).
+- The pulse overlap under the kit's mismatch is now bench duty's (row
+  `overlap_mismatch`, ten samples at tt, the pulses on their lane load); at ff it
+  was sampled only for the pulse generator before its resize for the drawn lines
+  (9.55 ps at worst with the phases at 48 %, `notes/pulsegen-overlap-duty.md`) and
+  not rerun.
+- The DCC's code 16 is not the no-correction code: +3.77 / -0.58 / +3.50 % at
+  tt / ss / ff on dcc_tb (schematic); the duty loop corrects it
+  (`notes/clk-dcc-triode-pull-up.md`).
+- The four phases share one DCC code and have no timing trim in the lane: the
+  slots under mismatch miss their row (the clock phases section above); the
+  timing trim and the detectors that see every phase are built as blocks only.
 - The mux data devices' widening (for the cross corners) raised the delivered mux
   current by 2.3 .. 2.5 % at tt and ff with the bias unchanged (the source's
   output conductance at a higher Vds; `notes/cmlmux4-cross-corner.md`).
@@ -656,7 +670,7 @@ extracted output stage (`EXTRACTED=` empty runs its schematic); `make layout`,
 
 | folder | what |
 |---|---|
-| `spice/` | one block a file (`ckbuf dccbias dcc dutydet pulsegen ser4 retime cmlmux4 icell postcell term bias`), and the levels above, `txout.sp` (drawn) and `lane.sp` |
+| `spice/` | one block a file (`ckbuf dccbias dcc dutydet pulsegen ser4 retime cmlmux4 icell postcell term bias`; `ckdly` and `qdet`, the timing trim and spacing detector, built and characterised alone, not yet in the lane), and the levels above, `txout.sp` (drawn) and `lane.sp` |
 | `layout/` | `txout.tcl`: the output stage drawn in Magic (its header gives the floor plan and the rules used), and the supply network it writes beside the drawing; `ground_drop.py`, the worst source offset from that network (`make ground-drop`); `make layout` writes `build/layout/` |
 | `rtl/` | the logic: `adsteer_tx` (top), `pam4_map`, `prbs7`, `regs`, `train_seq`; pins, registers and training in `docs/registers.md` |
 | `model/` | one real-number SystemVerilog model a block (`BLOCK_rnm.sv`), `channel_rnm.sv`, `farend_rnm.sv`, the harness `tb_rnm.sv`, the typical-corner parameters `params_tt.txt` (generated by `benches/model.py --write-typical`), the energy budget `energy.py` |

@@ -113,8 +113,8 @@ range at ss and ff needs the corner spread of the ramp itself cut (a pull-up
 mirror kept in saturation, above); not attempted here.
 
 ## Since then
-The pull-up of this version ran in triode, so its step and range moved with
-corner and temperature; the dcc now has saturated mirror currents on both
-sides, a bank of MOS accumulation capacitors behind one join switch, and
-other unit counts: note "dcc: the pull-up mirror ran in triode" and the dcc
-header. The figures above are this version's.
+The pull-up of this version runs in triode, so its step and range move with
+corner and temperature (the range runs out at ff devices, 1.89 V, 85 C). A
+redesign with saturated mirror currents and a MOS accumulation-capacitor bank
+met that corner but moved the ss lane's timing and was not kept: note "dcc: the
+pull-up mirror ran in triode". This version is the lane's DCC.

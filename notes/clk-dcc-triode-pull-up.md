@@ -1,5 +1,29 @@
 # dcc: the pull-up mirror ran in triode, so the step and range moved with corner and temperature
 
+## Status: attempt 1 for row duty_hot_fast, not kept in the lane
+This note records a redesign of spice/dcc.sp and spice/dccbias.sp (commit
+8ceafd3 in the project's history, merged and then taken back out). Below, "the
+previous dcc" is the lane's DCC, which is again the one in spice/; "the dcc" is
+the redesign. The redesign met row duty_hot_fast in the block and duty benches
+(bench duty at ff devices, 1.89 V, 85 C: 49.86 % at code 25 with 45 % injected,
+50.23 % at code 5 with 55 %; a clean-clone CI run of the merged tree) and kept
+every bench duty run at the three corners and the ten mismatch samples inside
+48 .. 52 %. It broke the lane at ss_1v71_85C in that same run (bench lane, the
+whole transistor lane): the main muxes' setup against their pulses fell from
+264.1 to 121.8 ps, the retimers' setup / hold moved from 62.0 / 129.7 to
+111.5 / 79.7 ps, the middle eye fell to 50.5 mV (smallest eye 50.47 mV,
+0.300 UI, from 72.6 mV and 0.36 UI) and the model, which does not hold that
+timing, read 75.0 mV: model_error_pct 48.6 % against the 20 % of row
+model_agreement. tt and ff held (72.4 mV / 0.40 UI and 69.2 mV / 0.44 UI,
+model 5.6 % and 6.7 %). Cause, from those figures: the redesign's delay is
+about 50 ps longer at ss than at tt (its header: the rising edge's corner
+spread was not closed), which moves every corrected 1 GHz phase against the
+250 MHz data and the pulses against the retimed streams; the lane's timing plan
+(docs/architecture.md) was set on the previous dcc's delays. Not done: the
+redesign with its ss delay brought back to the previous dcc's, or the timing
+plan moved with it. Its other misses are below (step up to 0.73 % at ss devices
+0 C, node g 2.19 V at ff, 605 uA a copy).
+
 ## Seen (the previous dcc)
 The previous dcc charged node a and its trim bank through 150 pfet mirror units
 (1 / 0.5 um) behind an always-on series pfet and the 6 um core pfet; the bank
