@@ -40,13 +40,14 @@ whole lane) and `signoff/txout.toml` (kind analog, the drawn output stage alone)
 made by `.ci/run` (`make test`) on a clean clone of this tree (empty HOME,
 nothing beside it), 2026-12-20; it exited 0. `signoff/txout.toml` ended `SIGNOFF
 PASS`: DRC (the kit's KLayout deck and Magic's full rules), LVS, extraction, its
-one row and its two faults. `signoff/lane.toml` ended `SIGNOFF OPEN`: 35 of its
-46 rows met, every row met before still met, its six faults caught; the 11
-rows not met are the ones not built yet (return loss, NRZ, the four phases' slot
-widths and overlap under mismatch, duty after a temperature change and at the hot
-fast corner, the drawn stage's ground drop and current density), each listed in
-`signoff/pending` with that reason and shown as "not measured" below, or with
-its figure where a bench already prints one (`duty_hot_fast`). The datasheet,
+one row and its two faults. `signoff/lane.toml` ended `SIGNOFF OPEN`: 37 of its
+50 rows met, every row met before still met, its six faults caught; of the 13
+rows not met, 11 are not built yet (return loss, NRZ, the drawn stage's ground
+drop and current density, the 4 dB channel's lane and the post search's eye
+loss) and 2 are built and missed (`slot_skew_mismatch`, the four slots under
+mismatch with one shared DCC code; `duty_hot_fast`, the DCC's range at ff devices,
+1.89 V, 85 C), each listed in `signoff/pending` with its reason and shown below
+as "not measured" or with its figure. The datasheet,
 `docs/datasheet.md`, is generated from these runs (`make datasheet`).
 Every bench that holds the output stage (lane, model, levels, taps) simulated
 its extraction (capacitance only) from `$SIGNOFF_NETLIST`, as each run's log
@@ -83,7 +84,7 @@ comparator inputs swapped (`train_cycles` 8001, the time-out count).
 | `rlm_mismatch` | at least 0.92 | 0.9801 .. 0.9846 (5 values) | - | - | met on the schematic | transistors, output stage extracted (C only), other blocks schematic |
 | `deemph_range` | at least 5 dB | 6.051 | 6.152 | 5.808 | met on the schematic | transistors, output stage extracted (C only), other blocks schematic |
 | `deemph_steps` | at least 12 steps | 15 | 15 | 15 | met on the schematic | transistors, output stage extracted (C only), other blocks schematic |
-| `duty` | at least 48 and at most 52 % | 49.51 .. 50.23 (2 values) | 49.68 .. 49.84 (2 values) | 49.67 .. 49.71 (2 values) | met on the schematic | transistors, the clock path (schematic; no drawn block in its deck) |
+| `duty` | at least 48 and at most 52 % | 49.51 .. 50.23 (2 values) | 49.68 .. 49.84 (2 values) | 49.73 .. 49.74 (2 values) | met on the schematic | transistors, the clock path (schematic; no drawn block in its deck) |
 | `duty_mismatch` | at least 48 and at most 52 % | 48.05 .. 50.83 (10 values) | - | - | met on the schematic | transistors, the clock path (schematic; no drawn block in its deck) |
 | `energy` | at most 24 pJ/bit | 4.612 | - | - | met on the schematic | transistors, output stage extracted (C only), other blocks schematic |
 | `energy_stretch` (stretch) | at most 12 pJ/bit | 4.612 | - | - | met on the schematic (stretch) | transistors, output stage extracted (C only), other blocks schematic |
@@ -91,15 +92,15 @@ comparator inputs swapped (`train_cycles` 8001, the time-out count).
 | `closed_channel` | at least 1 | 1 | 1 | 1 | met on the schematic | model, its block simulations (output stage extracted (C only), other blocks schematic) |
 | `model_agreement` | at most 20 % | 7.62 | 3.37 | 6.1 | met on the schematic | model against transistors (output stage extracted (C only), other blocks schematic) |
 | `logic_failures` | at most 0 | 0 | - | - | met | the RTL on the typical-corner model |
-| `logic_cases` | at least 2 | 17 | - | - | met | the RTL on the typical-corner model |
+| `logic_cases` | at least 2 | 21 | - | - | met | the RTL on the typical-corner model |
 | `reset_unknowns` | at most 0 bits | 0 | - | - | met | the RTL on the typical-corner model |
 | `route_violations` | at most 0 | 0 | - | - | met | the logic through the stock OpenROAD flow (sky130hd), timed at its slow and fast Liberty corners |
-| `setup_slack_slow` | at least 0 ns | 0.1097 | - | - | met | the logic through the stock OpenROAD flow (sky130hd), timed at its slow and fast Liberty corners |
-| `hold_slack_slow` | at least 0 ns | 0.2321 | - | - | met | the logic through the stock OpenROAD flow (sky130hd), timed at its slow and fast Liberty corners |
-| `setup_slack_fast` | at least 0 ns | 1.094 | - | - | met | the logic through the stock OpenROAD flow (sky130hd), timed at its slow and fast Liberty corners |
-| `hold_slack_fast` | at least 0 ns | 0.0931 | - | - | met | the logic through the stock OpenROAD flow (sky130hd), timed at its slow and fast Liberty corners |
+| `setup_slack_slow` | at least 0 ns | 0.0433 | - | - | met | the logic through the stock OpenROAD flow (sky130hd), timed at its slow and fast Liberty corners |
+| `hold_slack_slow` | at least 0 ns | 0.1924 | - | - | met | the logic through the stock OpenROAD flow (sky130hd), timed at its slow and fast Liberty corners |
+| `setup_slack_fast` | at least 0 ns | 1.096 | - | - | met | the logic through the stock OpenROAD flow (sky130hd), timed at its slow and fast Liberty corners |
+| `hold_slack_fast` | at least 0 ns | 0.0538 | - | - | met | the logic through the stock OpenROAD flow (sky130hd), timed at its slow and fast Liberty corners |
 | `flow_derate` | at least 5 % | 5 | - | - | met | the logic through the stock OpenROAD flow (sky130hd), timed at its slow and fast Liberty corners |
-| `duty_nominal` | at least 48 and at most 52 % | 49.79 | 49.78 | 49.58 | met on the schematic | transistors, the clock path (schematic; no drawn block in its deck) |
+| `duty_nominal` | at least 48 and at most 52 % | 49.79 | 49.78 | 49.6 | met on the schematic | transistors, the clock path (schematic; no drawn block in its deck) |
 | `duty_lane_errors` | at most 0 bits | - | 0 .. 0 (2 values) | - | met on the schematic | transistors, output stage extracted (C only), other blocks schematic |
 | `duty_lane_bits` | at least 254 bits | - | 256 .. 256 (2 values) | - | met on the schematic | transistors, output stage extracted (C only), other blocks schematic |
 | `slot_skew` | at most 6 ps | 0.13 | 0.73 | 0.3 | met on the schematic | transistors, output stage extracted (C only), other blocks schematic |
@@ -113,12 +114,16 @@ comparator inputs swapped (`train_cycles` 8001, the time-out count).
 | `nrz_bits` | at least 254 bits | - | - | - | not measured | - |
 | `nrz_eye_height` | at least 150 mV | - | - | - | not measured | - |
 | `nrz_model_eye` | at least 150 mV | - | - | - | not measured | - |
-| `slot_skew_mismatch` | at most 6 ps | - | - | - | not measured | - |
-| `overlap_mismatch` | at least 10 ps | - | - | - | not measured | - |
-| `duty_retemp` | at least 48 and at most 52 % | - | - | - | not measured | - |
-| `duty_hot_fast` | at least 48 and at most 52 % | - | - | 47.03 .. 49.78 (2 values) | missed on the schematic | transistors, the clock path (schematic; no drawn block in its deck) |
+| `slot_skew_mismatch` | at most 6 ps | 3.938 .. 17.07 (10 values) | - | - | missed on the schematic | transistors, the clock path (schematic; no drawn block in its deck) |
+| `overlap_mismatch` | at least 10 ps | 13.48 .. 35.66 (10 values) | - | - | met on the schematic | transistors, the clock path (schematic; no drawn block in its deck) |
+| `duty_retemp` | at least 48 and at most 52 % | 49.39 | - | - | met on the schematic | transistors, output stage extracted (C only), other blocks schematic |
+| `duty_hot_fast` | at least 48 and at most 52 % | - | - | - | not measured | - |
 | `ground_drop` | at most 3 mV | - | - | - | not measured | - |
 | `em_density` | at most 50 % | - | - | - | not measured | - |
+| `lane4_errors` | at most 0 bits | - | - | - | not measured | - |
+| `lane4_bits` | at least 254 bits | - | - | - | not measured | - |
+| `model_agreement_4db` | at most 10 % | - | - | - | not measured | - |
+| `train_eye_loss` | at most 3 % | - | - | - | not measured | - |
 <!-- end of the results table -->
 
 ### The output stage drawn
@@ -162,21 +167,24 @@ SPEF and read back before timing, `flow/adsteer_tx.sdc` (8 ns word clock, 4 ns
 load clock, 0.2 ns of uncertainty, every port budgeted, `tx_data` against the
 falling edge of `clk_load`, the edge of `ld` that loads the serialisers),
 propagated clocks, 5 % derate early and late on cells and nets. The bench fails
-on a no-path or unconstrained slack. Same CI run as above (475 CPU s of one core):
+on a no-path or unconstrained slack. Same CI run as above:
 
 | figure (bench flow) | value |
 |---|---|
-| route DRC violations and unrouted nets | 0 (of 2595 signal nets) |
-| setup / hold slack, slow (ss_100C_1v60, max RC) | +0.110 / +0.232 ns |
-| setup / hold slack, fast (ff_n40C_1v95, min RC) | +1.094 / +0.093 ns |
-| `tx_data` against `clk_load`'s falling edge: setup / hold, slow / fast | +0.230 / +2.440 ns, +1.094 / +1.777 ns |
-| word-to-load crossing (captured at the middle edge): setup / hold, slow / fast | +0.110 / +1.089 ns, +1.262 / +0.330 ns |
-| unannotated drivers of nets with a load (both corners) | 0 (56 more at each corner drive no load: clock-tree dummy loads, tie cells, unused adder sums) |
-| derate applied, read back | 5.00 % (514 clock pins) |
-| cells / core area | 2518 / 60583 um2 |
-| logic power, typical Liberty, nominal RC | 9.72 mW |
+| route DRC violations and unrouted nets | 0 (of 2737 signal nets) |
+| setup / hold slack, slow (ss_100C_1v60, max RC) | +0.043 / +0.192 ns |
+| setup / hold slack, fast (ff_n40C_1v95, min RC) | +1.096 / +0.054 ns |
+| `tx_data` against `clk_load`'s falling edge: setup / hold, slow / fast | +0.234 / +2.446 ns, +1.096 / +1.780 ns |
+| word-to-load crossing (captured at the middle edge): setup / hold, slow / fast | +0.043 / +1.110 ns, +1.243 / +0.335 ns |
+| unannotated drivers of nets with a load (both corners) | 0 (59 more at each corner drive no load: clock-tree dummy loads, tie cells, unused adder sums) |
+| derate applied, read back | 5.00 % (528 clock pins) |
+| cells / core area | 2639 / 63426 um2 |
+| logic power, typical Liberty, nominal RC | 9.65 mW |
 
-The tightest path at the slow corner is the word-to-load crossing (+0.110 ns).
+The tightest path at the slow corner is the word-to-load crossing (+0.043 ns;
++0.110 ns before the duty tracking's logic was added: 2639 cells against 2518,
+the path itself unchanged, a placement move that was not looked into further;
+`notes/flow.md`).
 The slacks the earlier tree published (+1.089 ns setup at slow) were timed with
 no wires: its judge extracted the parasitics but never read them back (2132
 drivers unannotated). Replayed on that tree's layout with the SPEF read back: setup
@@ -186,8 +194,8 @@ delay buffer the flow had inserted). The present
 2:1 launches and captures as the lane loads it; the SDC's `tx_data` budgets come
 from the serialiser's input window at its pins (`benches/blocks/ser4in_tb.sp`)
 plus an estimated route and `ld` spread (`notes/flow-spef-serialiser-edge.md`).
-The flow's runs and their figures: `notes/flow.md` (run 9 is this tree's, the same
-figures to the digit).
+The flow's runs and their figures: `notes/flow.md` (run 10, `make flow` on this
+tree's logic, gave the figures above to the digit).
 
 ### Bench lane at every corner
 
@@ -213,7 +221,7 @@ training on the model at that corner. Same run as above.
 | muxes: worst main-mux setup / post-mux hold (stream against its pulse) | 250.9 / 164.6 ps | 264.1 / 145.2 ps | 244.2 / 179.7 ps |
 | symbol slots set by the pulses, p0 / p1 / p2 / p3 (ps) | 250.04 / 250.03 / 250.03 / 249.90 | 250.47 / 250.05 / 249.74 / 249.74 | 249.96 / 250.16 / 249.85 / 250.03 |
 | slot skew, largest minus smallest (row `slot_skew`, at most 6 ps) | 0.13 ps | 0.73 ps | 0.30 ps |
-| ngspice CPU of the lane deck (the `# cpu` line of each run's figures) | 453 s, 1.77 s a compared bit | 454 s, 1.78 s a bit | 488 s, 1.91 s a bit |
+| ngspice CPU of the lane deck (the `# cpu` line of each run's figures) | 532 s, 2.08 s a compared bit | 606 s, 2.37 s a bit | 586 s, 2.29 s a bit |
 
 The model is the one fitted as the stage is used (`notes/model-transient-fits.md`:
 each mux's own edge fit, the designed pulse overlap, the cells' and the post cell's
@@ -342,17 +350,20 @@ drawn geometry is 0.863 mV (1.213 mV at the LEF's maximum sheet resistance;
 at its worst cross corner (`make sweep-cross`); both in the block figures below.
 
 **Cost of a sign-off:** the clean-clone CI run above (`env -i` with an empty
-HOME, `/usr/bin/time -v bash .ci/run`, nothing else running on this 8-core
-machine) exited 0 in 34 min 25 s of wall time with 9145 s user and 257 s system
-CPU: **157 core-minutes**, inside the 200 the project aims at (on a 2-core
-machine about 79 min if both cores stay busy, under CI's 120); largest resident
-set 2.16 GB. The earlier tree's run took 130 core-minutes; this one adds bench
-lane12 (one whole lane at tt), bench model's and bench logic's training on the
-12 dB ladder, the far end's 508-symbol windows, the model's transient fits (about
-40 s a corner in every bench that characterises the model) and a larger flow
-(2518 cells against 1919, 475 CPU s of flow and judge). From the runs' own lines,
-each whole-lane deck took 453 .. 488 CPU s (benches lane and lane12, 256 compared
-bits: 1.77 .. 1.91 s a bit) and 460 .. 469 s (bench dutylane). A process's CPU
+HOME, `/usr/bin/time -v bash .ci/run`, this 8-core machine, nothing else running
+until its last fault run, when one `make train-channels` started beside it)
+exited 0 in 53 min 12 s of wall time with 13839 s user and 256 s system CPU:
+**235 core-minutes, over the 200 the project aims at** (`ci_cost` in
+`signoff/pending`; on a 2-core machine about 118 min if both cores stay busy, at
+CI's 120-minute limit); largest resident set 2.16 GB. The earlier tree's run
+took 157 core-minutes (the earlier session's machine); bench lane's deck took 532 / 606 / 586 CPU s at tt / ss / ff against
+453 / 454 / 488 s there, the same deck and figures. What this tree adds: bench
+dutytemp (443 CPU s), bench duty's 21 runs with the pulses kept and 10 periods
+checked (2755 CPU s against 2029 s), and bench logic's tracking cases (about 6
+CPU minutes a run against about 1, in bench logic and in each of its three
+logic faults). From the runs' own lines,
+each whole-lane deck took 525 .. 606 CPU s (benches lane and lane12, 256 compared
+bits: 2.05 .. 2.37 s a bit) and 543 .. 546 s (bench dutylane). A process's CPU
 seconds grow when other simulations share the cores, so the figure holds for CI
 alone on the machine. What was cut before, each change compared on one run at tt
 against the run before (`notes/sim-lane-cost.md`): the lane deck on KLU with an
@@ -367,13 +378,126 @@ unchanged); bench rlm of `signoff/txout.toml` on the extraction with its fingers
 merged (rlm within 0.003 %). Tried and left out: ngspice's HSPICE mode and device
 bypass (`notes/sim-hspice-mode.md`).
 
+### The four clock phases: mismatch, temperature, the hot fast corner
+
+Bench duty's check run (`benches/clockpath.py`, the transistor clock path at the
+code the logic found) now loads each pulse generator output as the lane does: the
+four muxes' tail-switch gates, the lane wire and the drawn pulse line's wire
+capacitance, read from the extraction of txout that the run's netlist holds
+(about 59 fF a line; `notes/clk-duty-check-pulse-load.md`), and gives the four
+slot widths (`slot_skew_ps`, as bench lane measures it) and the four overlaps of
+adjacent pulses (`pulse_overlap_ps`, the smallest), over 10 periods after
+settling, beside the four corrected duties. Figures of the CI run above
+(`docs/clock_tables.py` on its bench duty and dutytemp folders):
+
+| injected, sample | code | duties k0 / k90 / k180 / k270 (%) | slot widths p0 / p1 / p2 / p3 (ps) | slot skew | overlaps p0-p1 / p1-p2 / p2-p3 / p3-p0 (ps) |
+|---|---|---|---|---|---|
+| tt_1v80_25C, 45 %, 1 | 20 | 49.61 / 48.69 / 49.58 / 48.05 | 254.90 / 246.48 / 253.91 / 244.72 | 10.19 ps | 37.36 / 13.49 / 26.66 / 21.61 |
+| tt_1v80_25C, 45 %, 2 | 22 | 50.48 / 49.63 / 49.39 / 50.10 | 249.22 / 246.34 / 247.41 / 257.02 | 10.68 ps | 40.70 / 32.22 / 30.69 / 40.71 |
+| tt_1v80_25C, 45 %, 3 | 21 | 50.14 / 49.98 / 49.42 / 50.27 | 249.67 / 243.96 / 253.05 / 253.33 | 9.37 ps | 31.34 / 40.97 / 31.80 / 29.22 |
+| tt_1v80_25C, 45 %, 4 | 21 | 49.52 / 49.26 / 49.72 / 49.38 | 248.16 / 246.34 / 254.69 / 250.81 | 8.35 ps | 32.93 / 29.05 / 31.19 / 27.74 |
+| tt_1v80_25C, 45 %, 5 | 21 | 49.47 / 48.93 / 49.50 / 48.20 | 249.83 / 256.57 / 240.89 / 252.70 | 15.68 ps | 31.58 / 19.84 / 25.61 / 16.94 |
+| tt_1v80_25C, 55 %, 1 | 4 | 50.17 / 49.71 / 50.29 / 49.07 | 252.38 / 249.02 / 252.19 / 246.41 | 5.96 ps | 43.54 / 24.00 / 33.77 / 32.76 |
+| tt_1v80_25C, 55 %, 2 | 5 | 50.35 / 50.00 / 50.04 / 49.91 | 249.51 / 248.96 / 248.80 / 252.74 | 3.94 ps | 39.66 / 35.66 / 37.22 / 39.13 |
+| tt_1v80_25C, 55 %, 3 | 5 | 50.43 / 50.80 / 50.20 / 50.83 | 248.24 / 246.64 / 252.89 / 252.22 | 6.25 ps | 34.28 / 49.11 / 39.84 / 35.05 |
+| tt_1v80_25C, 55 %, 4 | 4 | 49.55 / 49.90 / 49.67 / 49.75 | 246.21 / 249.62 / 251.07 / 253.10 | 6.90 ps | 33.52 / 35.82 / 30.84 / 31.88 |
+| tt_1v80_25C, 55 %, 5 | 4 | 49.83 / 49.27 / 49.67 / 48.47 | 249.88 / 256.83 / 239.77 / 253.52 | 17.07 ps | 35.53 / 23.29 / 27.39 / 19.97 |
+
+| corner, injected | code | worst corrected phase | slot skew | smallest overlap |
+|---|---|---|---|---|
+| ff_1v89_0C, 45 % | 27 | 49.74 % | 0.04 ps | 31.12 ps |
+| ff_1v89_0C, 50 % | 15 | 49.60 % | 0.25 ps | 29.87 ps |
+| ff_1v89_0C, 55 % | 3 | 49.73 % | 0.09 ps | 30.79 ps |
+| ff_1v89_0C at 85 C, 45 % | - | the bench exited: bench duty at ff_1v89_0C, 45 % injected: training did not end in train_done (train_fail 1, fail cause 1: the duty loop found no flip in the DCC's code range (or its check failed on every retry)); codes left: DCC 31, post not reached | - | - |
+| ff_1v89_0C at 85 C, 55 % | 2 | 49.78 % | 0.07 ps | 28.52 ps |
+| ss_1v71_85C, 45 % | 27 | 49.68 % | 0.78 ps | 30.48 ps |
+| ss_1v71_85C, 50 % | 17 | 49.78 % | 0.82 ps | 31.49 ps |
+| ss_1v71_85C, 55 % | 8 | 49.84 % | 0.85 ps | 32.09 ps |
+| tt_1v80_25C, 45 % | 21 | 49.51 % | 0.43 ps | 27.35 ps |
+| tt_1v80_25C, 50 % | 13 | 49.79 % | 0.35 ps | 30.46 ps |
+| tt_1v80_25C, 55 % | 5 | 50.23 % | 0.31 ps | 34.53 ps |
+
+The overlap holds under mismatch (row `overlap_mismatch`, smallest 13.49 ps
+against 10). The slots do not (row `slot_skew_mismatch`, 3.94 .. 17.07 ps over the ten samples, 8 of them over
+the 6 ps allowed; pending): one DCC code serves the four copies and no timing trim moves a
+phase, so each copy's own delay through its ckbuf, dcc and the pulse generator
+stays in the slots; the same samples' duties spread over 48.05 .. 50.83 %. The
+blocks for each phase's own loops are built and characterised alone, not yet in
+the lane, the model's loops or the logic (`signoff/pending`, `clock_phase_loops`):
+- `spice/ckdly.sp`, a timing trim of both edges of one phase (four inverters, two
+  binary banks of nfet capacitors, 4 bits): range 20.0 / 21.1 / 19.4 ps, steps
+  1.32 .. 1.35 / 1.39 .. 1.45 / 1.28 .. 1.32 ps at tt / ss / ff, duty change over
+  the range under 0.05 %, 143 uA at tt (`benches/blocks/ckdly_tb.sp`, schematic).
+  With the kit's mismatch (five seeds at tt) its own delay spreads 6.0 ps and two
+  samples step 1.53 and 1.60 ps (`notes/clk-ckdly-sizing.md`).
+- The detectors that see every phase: dutydet with both inputs on one phase reads
+  that phase's duty against 50 % (offsets +0.01 .. +0.43 % over the four phases
+  and three corners, random 0.20 % sigma over five seeds at tt;
+  `benches/blocks/dutydet_self_tb.sp`), and `spice/qdet.sp` (two levels of one
+  symmetric NAND2 on two adjacent phases) into a dutydet reads their spacing
+  against 250 ps: bias -0.24 .. +1.02 ps over the three pairs and corners, but
+  1.9 ps sigma under mismatch at tt, more than three trimmed spacings allow
+  (`benches/blocks/qdet_tb.sp`, `notes/qdet-*.md`).
+
+**Temperature after training** (row `duty_retemp`, bench dutytemp: bench duty's
+clock path and duty loop at 25 C with 50 % injected, then at 0 C and at 85 C the
+clock path's block simulations there, 20 000 word clocks of mission mode on that
+model from the trained state, and the transistor clock path at the code the logic
+holds; same CI run):
+
+| corner | temperature | code at the move / held after 20 000 word clocks | tracking steps | transistor duties k0 / k90 / k180 / k270 (%) |
+|---|---|---|---|---|
+| tt_1v80_25C | 0 C | 13 / 11 | 92 | 49.41 / 49.41 / 49.39 / 49.39 |
+| tt_1v80_25C | 85 C | 13 / 19 | 92 | 50.22 / 50.22 / 50.18 / 50.18 |
+
+The duty loop now goes on in mission mode (`rtl/train_seq.sv`, the registers page's
+"Duty tracking"): after `train_done` it judges the code in use every 64 word
+clocks by the loop's nine-reading majority and steps one code after four
+judgements in a row agree, never past 0 .. 31 (sticky `TRACK.track_limit`), off
+with `CTRL.dcc_ovr` or `CTRL.track_off`, and it never starts a training or
+touches the post code: the line keeps the user's data (bench logic case 17: the
+far end counted no error in 77 windows while the code stepped six times). At rest
+it alternates between the two codes either side of the detector's flip (one code,
+0.4 .. 0.6 % of duty at tt), so the code held after a run is either of them
+(`notes/logic-duty-tracking.md`).
+
+**The hot fast corner** (row `duty_hot_fast`, bench duty at ff devices, 1.89 V,
+85 C; same CI run, in the corner table above): not met, pending with its first
+attempt recorded. The DCC's pull-up is a mirror in triode (0.09 V across it at
+tt), so its step follows the switches' resistance and its range runs out there:
+with 45 % injected the duty loop ends at code 31, the top, in train_fail (cause
+1), and bench duty exits with that line; with 55 % it is met. A redesign (commit
+8ceafd3 in the project's history: saturated mirror currents on both ramps, a bank
+of pfet accumulation capacitors that follow the gate oxide only) met the row in a
+clean-clone CI run of the tree that held it (49.86 % at code 25 with 45 %
+injected, 50.23 % at code 5 with 55 %) and `make duty-cross` on the schematic
+gave, on that design:
+
+| redesigned DCC, `make duty-cross` | temperature | injected | corrected | code | duty loop done |
+|---|---|---|---|---|---|
+| ff_1v89_0C | 85 C | 45 % | 49.876 % | 25 | 1 |
+| ff_1v89_0C | 85 C | 55 % | 50.249 % | 5 | 1 |
+| ss_1v71_85C | 0 C | 45 % | 50.120 % | 23 | 1 |
+| ss_1v71_85C | 0 C | 55 % | 50.119 % | 6 | 1 |
+
+It was taken back out of the lane: its delay is about 50 ps longer at ss than at
+tt, and in that same CI run bench lane at ss_1v71_85C read a main-mux setup of
+121.8 ps (264.1 before), a smallest eye of 50.47 mV and 0.300 UI (72.6 mV,
+0.36 UI before) and a model error of 48.6 %, against the 20 % of row
+`model_agreement` (`notes/clk-dcc-triode-pull-up.md`). The lane's DCC is the
+earlier one, so `make duty-cross` on this tree's DCC is not in these runs. The
+DCC's other aims stay open as the project's own rows in `signoff/pending`: a step
+no coarser than about 0.6 % at every corner (`dcc_step`; about 1 % a code at ss
+devices 0 C) and every node within its devices' rating (`dcc_node_rating`; node a
+about 2.04 V at ff).
+
 ### Duty correction, the model and the training
 
 | figure (bench duty; bench model) | tt_1v80_25C | ss_1v71_85C | ff_1v89_0C |
 |---|---|---|---|
-| 45 % injected: code found on the model, worst corrected phase (transistors) | 21, 49.51 % | 27, 49.68 % | 27, 49.71 % |
-| 50 % injected (row `duty_nominal`) | 13, 49.79 % | 17, 49.78 % | 15, 49.58 % |
-| 55 % injected: code found, worst corrected phase | 5, 50.23 % | 8, 49.84 % | 3, 49.67 % |
+| 45 % injected: code found on the model, worst corrected phase (transistors) | 21, 49.51 % | 27, 49.68 % | 27, 49.74 % |
+| 50 % injected (row `duty_nominal`) | 13, 49.79 % | 17, 49.78 % | 15, 49.60 % |
+| 55 % injected: code found, worst corrected phase | 5, 50.23 % | 8, 49.84 % | 3, 49.73 % |
 | the same, five mismatch samples each of 45 % and 55 % (tt only) | 48.05 .. 50.83 % over the ten | - | - |
 | closed channel (the nominal ladder 2.5 x as long, 20.0 dB at 2 GHz): training ends | train_fail, no code opens, after 618 word clocks | after 578 | after 538 |
 | closed channel: post codes whose PRBS7 run on the model has bit errors | 16 of 16 | 16 of 16 | 16 of 16 |
@@ -411,9 +535,13 @@ a rising slicer offset for each code and keeps the code of largest margin.
 
 ![training on the model, tt](docs/training_tt.png)
 
-**The logic's own checks** (bench logic in the CI run: 17 case lines over the
+**The logic's own checks** (bench logic in the CI run: 21 cases over the
 nominal, closed and 12 dB channels, `failures = 0`; `docs/registers.md` has every
-case): the far end answers with the request's id and its lock bit, and the
+case): the duty tracking of mission mode follows DCC tables moved by +2 % and
+-2 % one code a step (case 16), steps six codes while the line carries PRBS7 with
+no error at the far end (case 17), walks to an end of the range and sets the
+sticky `TRACK.track_limit` with a detector stuck at 1 or 0 without touching the
+training's result (case 18), and holds with `CTRL.track_off` or `dcc_ovr` (case 19); the far end answers with the request's id and its lock bit, and the
 sequencer takes an answer only from a fresh FE_STAT write carrying the current id
 (a restart with a request outstanding refused its one late answer, case 10); a far
 end that never locks ends in fail cause 4, not 2 (case 9); the final check of the
@@ -608,8 +736,8 @@ bench lane's own waves), and the channel's loss (`make channel`):
   --channel 4db`; no row covers that channel). Its far end, a model of a receiver
   and not a receiver's design, locks on every channel of the family at every
   corner (the training section above).
-- The logic's timing margins at the slow corner are thin: +0.110 ns on the
-  word-to-load crossing, +0.230 ns on `tx_data` against `clk_load`'s falling
+- The logic's timing margins at the slow corner are thin: +0.043 ns on the
+  word-to-load crossing, +0.234 ns on `tx_data` against `clk_load`'s falling
   edge. The `tx_data` budgets start from the serialiser's input window at its pins
   (`benches/blocks/ser4in_tb.sp`); the route and `ld` spread added to them is an
   estimate, not an extraction of the lane's bus. The load domain's reset register
@@ -657,7 +785,7 @@ holding sky130A; ngspice, Magic, Icarus, Verilator, Yosys and the sign-off
 command `signoff` on PATH):
 
     make lane    # draws and extracts the output stage, then the whole lane at the typical corner: block simulations, the logic trains on the model, the transistor lane at the codes found, PRBS7 to the far end, its eye PNG (about 11 min: bench lane's wall time at tt in the CI run, 10 min 27 s)
-    make test    # the unit tests, then the layout and `signoff run` whole on signoff/txout.toml and on signoff/lane.toml (the last clean-clone run took 34 min 25 s on 8 cores, 157 core-minutes)
+    make test    # the unit tests, then the layout and `signoff run` whole on signoff/txout.toml and on signoff/lane.toml (the last clean-clone run took 53 min 12 s on 8 cores, 235 core-minutes)
 
 Each sets up its own Python environment (`build/venv`, from `requirements.txt`)
 on first use. `.ci/run` installs the system packages it needs and calls
