@@ -65,8 +65,8 @@ The planted faults (`tests/faults/`), each caught in that run: in
 and the current cell's switch gates crossed in its schematic, both by LVS; in
 `signoff/lane.toml`, the same layout slip by bench taps on its extraction
 (`deemph_range` -5.9 to -7.3 dB, `deemph_steps` 0, at every corner), the logic's
-duty step reversed (`logic_failures` 22), the post search taking any write of
-FE_STAT as its answer without the request id (`logic_failures` 30), POST_OVR's
+duty step reversed (`logic_failures` 44), the post search taking any write of
+FE_STAT as its answer without the request id (`logic_failures` 31), POST_OVR's
 range check taking DCC_OVR's bits (`logic_failures` 5) and the duty detector's
 comparator inputs swapped (`train_cycles` 8001, the time-out count).
 
