@@ -458,3 +458,20 @@ changed), alone, the same command: exit 0, 33 min 25 s of wall time, 8716 s user
 and 257 s system CPU, 150 core-minutes; every row's and every fault's status and
 text in `signoff/lane.toml`'s report the same as the first run's; txout SIGNOFF
 PASS. The README gives the first run's 157 core-minutes, the larger of the two.
+
+## The clean-clone CI run of the tree with duty tracking and bench dutytemp (2026-12-20)
+`env -i` with PATH, PDK_ROOT, FLOW_HOME, PYTHON_EXE, LANG and an empty HOME,
+`/usr/bin/time -v bash .ci/run` on a clone of tree d61f603, this session's 8-core
+machine, nothing else running until its last fault run (one `make
+train-channels` then started in another folder): exit 0, 53 min 12 s of wall
+time, 13839 s user and 256 s system: 235 core-minutes, over the 200 aimed at
+(`ci_cost` in signoff/pending). From the runs' own lines: bench duty's 21 runs
+2755 CPU s (2029 s in the earlier tree's run: the check now keeps the four pulses
+and measures 10 periods), bench dutytemp 443 s (new), benches lane 1724 s, lane12
+525 s, dutylane 1089 s; bench logic about 6 CPU minutes a run with the tracking
+cases (about 1 before), four runs of it with its three logic faults. The lane
+deck at tt took 532 CPU s here against 453 s in the earlier tree's run, the same
+deck and figures: this machine is slower, so the two totals are not compared one
+for one. Candidates, not tried: the tracking cases of bench logic on shorter
+mission windows, the logic faults aimed at a bench logic that runs the cases
+they bite alone.
