@@ -633,7 +633,7 @@ outside signoff and redraws it.
 
 ### Bit-error rate: an estimate from the model
 
-`make ber` (`benches/ber.py`, run in the CI clone after the CI run above) plays 100000 PRBS7 symbols through the model at each corner, at the codes
+`make ber` (`benches/ber.py`; the table below is the earlier tree's run in its CI clone: this tree's run, made after its CI run and feeding `docs/bathtub.png` and the datasheet, has its clock-path deck's pulses on the drawn pulse lines, which moved its figures slightly, e.g. the supply term at tt from 12.17 to 12.32 ps; the table was not redone) plays 100000 PRBS7 symbols through the model at each corner, at the codes
 the logic found, and turns the far end's sample distributions into a bathtub
 with the noise and jitter below. It is an ESTIMATE: the transistor runs stay the
 256 bits simulated. Two inputs are assumptions, not simulations: 20 mV

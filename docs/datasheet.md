@@ -54,7 +54,7 @@ The logic `adsteer_tx` (`rtl/`):
 | `reg_we` | in | 1 | `clk_word` | write strobe: the write lands at the rising edge where it is high |
 | `reg_rdata` | out | 16 | comb. | read data of `reg_addr`, combinational (the one output that is not a flop) |
 | `tx_data` | out | 32 | `clk_load` | bus to the serialisers: `tx_data[s]` MSB drive, `tx_data[16+s]` LSB drive of symbol s; launched on `clk_load`'s rising edge, loaded by the serialisers on the rising edge of `ld` = not `clk_load` |
-| `dcc_trim` | out | 5 | `clk_word` | DCC trim code (`t0..t4` of the lane), code 16 = no correction |
+| `dcc_trim` | out | 5 | `clk_word` | DCC trim code (`t0..t4` of the lane); code 16, the reset code, is the middle of the range |
 | `post_therm` | out | 15 | `clk_word` | post-tap thermometer (`t0..t14`): `post_therm[i] = 1` for i < post code |
 | `dd_up` | in | 1 | async | duty detector output; two `clk_word` flops synchronise it |
 | `train_done` | out | 1 | `clk_word` | training ended with success; held until a restart |
@@ -64,7 +64,7 @@ The logic `adsteer_tx` (`rtl/`):
 
 | addr | name | access | reset | bits |
 |---|---|---|---|---|
-| 0x00 | CTRL | RW | 0x0011 | [0] `train_en` (training starts at reset release when 1), [1] `restart` (write 1: start training again; reads 0), [2] `dcc_ovr` (DCC_OVR on `dcc_trim`, skip the duty loop), [3] `post_ovr` (POST_OVR on `post_therm`, skip the post search), [4] `prbs_en` (line carries PRBS7; the sequencer forces PRBS7 while training), [5] `chk_en` (PRBS7 checker on the word input) |
+| 0x00 | CTRL | RW | 0x0011 | [0] `train_en` (training starts at reset release when 1), [1] `restart` (write 1: start training again; reads 0), [2] `dcc_ovr` (DCC_OVR on `dcc_trim`, skip the duty loop; no duty tracking while set), [3] `post_ovr` (POST_OVR on `post_therm`, skip the post search), [4] `prbs_en` (line carries PRBS7; the sequencer forces PRBS7 while training), [5] `chk_en` (PRBS7 checker on the word input), [6] `track_off` (no duty tracking after train_done; 0, the reset value: tracking on) |
 | 0x01 | STATUS | RO | 0x0000 | [0] train_done, [1] train_fail, [4:2] fail cause (0 none, 1 duty loop: end of range reached or its check failed, 2 no post-tap code opens the eye or the chosen code failed its check, the far end locked, 3 time-out, 4 far end not locked: no answer of the post search came locked, or the check's answer did not), [5] duty loop done, [6] post search done, [11:8] state |
 | 0x02 | DCC_CODE | RO | 16 | [4:0] code in use (the value on `dcc_trim`) |
 | 0x03 | DCC_OVR | RW | 16 | [4:0] override code, and the duty loop's first code |
@@ -78,6 +78,7 @@ The logic `adsteer_tx` (`rtl/`):
 | 0x0B | ID | RO | 0xAD57 | identification |
 | 0x0C | REG_ERR | RO, write clears | 0x0000 | sticky, one bit a field: [0] a write to CTRL refused, [1] a write to DCC_OVR refused, [2] a write to POST_OVR refused; a write of any value clears all of them |
 | 0x0D | CHK_STAT | RO | 0x0000 | [0] `chk_lock`: the PRBS7 checker is locked (definition in PRBS7 above) |
+| 0x0E | TRACK | RO | 0x0000 | duty tracking (below): [0] `track_on` (tracking now: train_done, `dcc_ovr` and `track_off` clear), [1] `track_limit` (sticky until the next start: tracking asked for a step below code 0 or above 31 and held), [2] direction of the last step (1 up, 0 down; 0 before any), [15:8] steps since the last start, saturating at 255 |
 
 ## Operating conditions
 
@@ -108,7 +109,7 @@ verdict and the source of the figure:
 | `rlm_mismatch` | at least 0.92 | 0.9801 .. 0.9846 (5 values) | - | - | met on the schematic | transistors, output stage extracted (C only), other blocks schematic |
 | `deemph_range` | at least 5 dB | 6.051 | 6.152 | 5.808 | met on the schematic | transistors, output stage extracted (C only), other blocks schematic |
 | `deemph_steps` | at least 12 steps | 15 | 15 | 15 | met on the schematic | transistors, output stage extracted (C only), other blocks schematic |
-| `duty` | at least 48 and at most 52 % | 49.51 .. 50.23 (2 values) | 49.68 .. 49.84 (2 values) | 49.67 .. 49.71 (2 values) | met on the schematic | transistors, the clock path (schematic; no drawn block in its deck) |
+| `duty` | at least 48 and at most 52 % | 49.51 .. 50.23 (2 values) | 49.68 .. 49.84 (2 values) | 49.73 .. 49.74 (2 values) | met on the schematic | transistors, the clock path (schematic; no drawn block in its deck) |
 | `duty_mismatch` | at least 48 and at most 52 % | 48.05 .. 50.83 (10 values) | - | - | met on the schematic | transistors, the clock path (schematic; no drawn block in its deck) |
 | `energy` | at most 24 pJ/bit | 4.612 | - | - | met on the schematic | transistors, output stage extracted (C only), other blocks schematic |
 | `energy_stretch` (stretch) | at most 12 pJ/bit | 4.612 | - | - | met on the schematic (stretch) | transistors, output stage extracted (C only), other blocks schematic |
@@ -116,15 +117,15 @@ verdict and the source of the figure:
 | `closed_channel` | at least 1 | 1 | 1 | 1 | met on the schematic | model, its block simulations (output stage extracted (C only), other blocks schematic) |
 | `model_agreement` | at most 20 % | 7.62 | 3.37 | 6.1 | met on the schematic | model against transistors (output stage extracted (C only), other blocks schematic) |
 | `logic_failures` | at most 0 | 0 | - | - | met | the RTL on the typical-corner model |
-| `logic_cases` | at least 2 | 17 | - | - | met | the RTL on the typical-corner model |
+| `logic_cases` | at least 2 | 21 | - | - | met | the RTL on the typical-corner model |
 | `reset_unknowns` | at most 0 bits | 0 | - | - | met | the RTL on the typical-corner model |
 | `route_violations` | at most 0 | 0 | - | - | met | the logic through the stock OpenROAD flow (sky130hd), timed at its slow and fast Liberty corners |
-| `setup_slack_slow` | at least 0 ns | 0.1097 | - | - | met | the logic through the stock OpenROAD flow (sky130hd), timed at its slow and fast Liberty corners |
-| `hold_slack_slow` | at least 0 ns | 0.2321 | - | - | met | the logic through the stock OpenROAD flow (sky130hd), timed at its slow and fast Liberty corners |
-| `setup_slack_fast` | at least 0 ns | 1.094 | - | - | met | the logic through the stock OpenROAD flow (sky130hd), timed at its slow and fast Liberty corners |
-| `hold_slack_fast` | at least 0 ns | 0.0931 | - | - | met | the logic through the stock OpenROAD flow (sky130hd), timed at its slow and fast Liberty corners |
+| `setup_slack_slow` | at least 0 ns | 0.0433 | - | - | met | the logic through the stock OpenROAD flow (sky130hd), timed at its slow and fast Liberty corners |
+| `hold_slack_slow` | at least 0 ns | 0.1924 | - | - | met | the logic through the stock OpenROAD flow (sky130hd), timed at its slow and fast Liberty corners |
+| `setup_slack_fast` | at least 0 ns | 1.096 | - | - | met | the logic through the stock OpenROAD flow (sky130hd), timed at its slow and fast Liberty corners |
+| `hold_slack_fast` | at least 0 ns | 0.0538 | - | - | met | the logic through the stock OpenROAD flow (sky130hd), timed at its slow and fast Liberty corners |
 | `flow_derate` | at least 5 % | 5 | - | - | met | the logic through the stock OpenROAD flow (sky130hd), timed at its slow and fast Liberty corners |
-| `duty_nominal` | at least 48 and at most 52 % | 49.79 | 49.78 | 49.58 | met on the schematic | transistors, the clock path (schematic; no drawn block in its deck) |
+| `duty_nominal` | at least 48 and at most 52 % | 49.79 | 49.78 | 49.6 | met on the schematic | transistors, the clock path (schematic; no drawn block in its deck) |
 | `duty_lane_errors` | at most 0 bits | - | 0 .. 0 (2 values) | - | met on the schematic | transistors, output stage extracted (C only), other blocks schematic |
 | `duty_lane_bits` | at least 254 bits | - | 256 .. 256 (2 values) | - | met on the schematic | transistors, output stage extracted (C only), other blocks schematic |
 | `slot_skew` | at most 6 ps | 0.13 | 0.73 | 0.3 | met on the schematic | transistors, output stage extracted (C only), other blocks schematic |
@@ -138,12 +139,16 @@ verdict and the source of the figure:
 | `nrz_bits` | at least 254 bits | - | - | - | not measured | - |
 | `nrz_eye_height` | at least 150 mV | - | - | - | not measured | - |
 | `nrz_model_eye` | at least 150 mV | - | - | - | not measured | - |
-| `slot_skew_mismatch` | at most 6 ps | - | - | - | not measured | - |
-| `overlap_mismatch` | at least 10 ps | - | - | - | not measured | - |
-| `duty_retemp` | at least 48 and at most 52 % | - | - | - | not measured | - |
-| `duty_hot_fast` | at least 48 and at most 52 % | - | - | 47.03 .. 49.78 (2 values) | missed on the schematic | transistors, the clock path (schematic; no drawn block in its deck) |
+| `slot_skew_mismatch` | at most 6 ps | 3.938 .. 17.07 (10 values) | - | - | missed on the schematic | transistors, the clock path (schematic; no drawn block in its deck) |
+| `overlap_mismatch` | at least 10 ps | 13.48 .. 35.66 (10 values) | - | - | met on the schematic | transistors, the clock path (schematic; no drawn block in its deck) |
+| `duty_retemp` | at least 48 and at most 52 % | 49.39 | - | - | met on the schematic | transistors, output stage extracted (C only), other blocks schematic |
+| `duty_hot_fast` | at least 48 and at most 52 % | - | - | - | not measured | - |
 | `ground_drop` | at most 3 mV | - | - | - | not measured | - |
 | `em_density` | at most 50 % | - | - | - | not measured | - |
+| `lane4_errors` | at most 0 bits | - | - | - | not measured | - |
+| `lane4_bits` | at least 254 bits | - | - | - | not measured | - |
+| `model_agreement_4db` | at most 10 % | - | - | - | not measured | - |
+| `train_eye_loss` | at most 3 % | - | - | - | not measured | - |
 
 The drawn output stage on its own:
 
@@ -179,20 +184,20 @@ found on the model; 256 bits a corner, noiseless: no error rate.
 
 Lane supply and reference current 4.61 pJ/bit at tt (the row); the far-end
 termination supply's share 1.46 pJ/bit more (an estimate); the logic
-1.22 pJ/bit (9.72 mW at 8 Gb/s, bench flow): 5.83 pJ/bit
-with the logic, 7.28 pJ/bit with both.
+1.21 pJ/bit (9.65 mW at 8 Gb/s, bench flow): 5.82 pJ/bit
+with the logic, 7.27 pJ/bit with both.
 
 ## The logic's flow (bench flow, sky130hd, stock OpenROAD flow)
 
 | figure (bench flow) | value |
 |---|---|
 | route DRC violations and unrouted nets | 0 |
-| setup slack, slow corner | +0.110 ns |
-| hold slack, slow corner | +0.232 ns |
-| setup slack, fast corner | +1.094 ns |
-| hold slack, fast corner | +0.093 ns |
+| setup slack, slow corner | +0.043 ns |
+| hold slack, slow corner | +0.192 ns |
+| setup slack, fast corner | +1.096 ns |
+| hold slack, fast corner | +0.054 ns |
 | on-chip-variation derate applied (read back) | 5.00 % |
-| logic power (flow's power report, typical) | 9.72 mW |
+| logic power (flow's power report, typical) | 9.65 mW |
 
 ## Training across a family of channels (model)
 
@@ -231,14 +236,14 @@ figures assumed (marked). An estimate, not a measured rate.
 | ESTIMATE (`make ber`) | tt_1v80_25C | ss_1v71_85C | ff_1v89_0C |
 |---|---|---|---|
 | sigma_n at the far end, worst level (.noise of the output stage) | 0.1804 mV rms | 0.1889 mV rms | 0.1699 mV rms |
-| duty error of the corrected phases, as time | 1.04 ps | 1.10 ps | 2.10 ps |
-| pulse skew | 2.94 ps | 4.64 ps | 1.94 ps |
-| supply: delay per mV x 20 mV peak-to-peak (assumed) | 12.17 ps | 17.46 ps | 8.47 ps |
-| deterministic jitter, dual-Dirac peak-to-peak | 16.15 ps | 23.20 ps | 12.51 ps |
+| duty error of the corrected phases, as time | 1.04 ps | 1.09 ps | 1.98 ps |
+| pulse skew | 3.03 ps | 4.49 ps | 2.35 ps |
+| supply: delay per mV x 20 mV peak-to-peak (assumed) | 12.32 ps | 17.68 ps | 8.48 ps |
+| deterministic jitter, dual-Dirac peak-to-peak | 16.38 ps | 23.26 ps | 12.80 ps |
 | random jitter (assumed) | 1.00 ps rms | 1.00 ps rms | 1.00 ps rms |
 | model symbols in the statistics | 100000 | 100000 | 100000 |
-| log10 BER estimate at the best phase | -892.4 | -637.1 | -1260.4 |
-| eye width at BER 1e-12 (estimate) | 0.351 UI | 0.294 UI | 0.384 UI |
+| log10 BER estimate at the best phase | -885.9 | -635.7 | -1239.0 |
+| eye width at BER 1e-12 (estimate) | 0.350 UI | 0.294 UI | 0.383 UI |
 
 ## Plots
 
