@@ -323,9 +323,9 @@ bench now runs on the lane's clocks: every bench clock through a ckbuf, the
 1 GHz phases through a dcc at code 16 on dccbias and the bias block, the
 corrected phases loaded by the pulse generator, the detector and its dummy, a
 second retimer's clock gates and the lane's wire, the 250 MHz phases by the
-clock gates of seven more ser4. `make serpath CORNER=C`, run on the tree before
-the DCC's redesign (its code 16 the previous DCC's; not rerun with this tree's
-DCC), gave:
+clock gates of seven more ser4. `make serpath CORNER=C`, run on this tree's sources for ser4, retime and the
+clock path (before the DCC's redesign was merged and taken back out; the DCC it
+ran is the lane's, spice/dcc.sp unchanged since), gave:
 
 | serpath_tb on the lane's clocks (DCC code 16) | tt_1v80_25C | ss_1v71_85C | ff_1v89_0C |
 |---|---|---|---|
