@@ -159,6 +159,9 @@ OP_HOMOTOPY = (r"out of range for \^", r"Dynamic gmin stepping failed")
 # when a stepping completed
 FORCED_OP_SINGULAR = (r"singular matrix", )
 TRAN_START = "Initial Transient Solution"
+# a question ngspice puts on its console and waits on (e.g. after numparam errors in
+# the netlist: "Run Spice anyway? y/n"): a session fails on it at once
+SESSION_PROMPT = re.compile(r"\? *y/n *\?")
 # The vectors every run keeps and writes
 PROBES = ("v(k0)", "v(k90)", "v(k180)", "v(k270)", "v(xdd.vp)", "v(xdd.vn)", "v(dd_up)",
           "v(clkw)", "i(vck)")
@@ -828,6 +831,14 @@ class _Session:
                     self._p.wait()
                     self._fail(f"ngspice exited (code {self._p.returncode})")
                 self._buf += chunk
+                # a question on the console (its answer would come from stdin, which
+                # holds no answer): it would wait until the time-out
+                if SESSION_PROMPT.search(self._buf.decode(errors="replace")):
+                    self._log.append("\n".join(lines) + "\n" + self._buf.decode(errors="replace"))
+                    err = [l for l in lines if spicerun.bad_lines(l)][-3:]
+                    self._fail("ngspice asks " + repr(SESSION_PROMPT.search(
+                        self._buf.decode(errors="replace")).group(0))
+                        + (" after: " + "; ".join(l.strip() for l in err) if err else ""))
 
     def cpu_so_far(self):
         """CPU seconds of the running ngspice process (Linux /proc; nan elsewhere)."""

@@ -619,7 +619,7 @@ def model_stage(run, closed, channel=None, channel_sp=None, train_12db=False):
         f, l = train_on_channel(rnm, exe, params_path, mdir, run.corner, LANE12_CHANNEL)
         figs.update(train_12db_figures(f))
         lines += l
-    return rnm, exe, params_path, figs, lines, p
+    return rnm, exe, params_path, figs, lines + cache_lines(p), p
 
 
 def train_on_channel(rnm, exe, params_path, mdir, corner, channel):
@@ -1081,7 +1081,7 @@ def duty_bench(run, a):
            "that code: k0 / k90 / k180 / k270 = "
            + " / ".join(f"{d:.2f}" for d in chk["duty_pct"])
            + f" %; the model's shift table gave {pred:.2f} %"]
-    out += duty_detector_lines(p, run.corner)
+    out += duty_detector_lines(p, run.corner) + cache_lines(p)
     if chk["pulse_lines"]:
         out[1:1] = [f"slot_skew_ps = {chk['slot_skew_ps']:.3f}",
                     f"pulse_overlap_ps = {min(chk['overlaps_ps']):.3f}"]
@@ -1099,6 +1099,22 @@ def duty_bench(run, a):
     lines.append(f"# cpu of this run {cpu_s:.0f} s (this script, ngspice, the Verilator "
                  "build and the model)")
     report(out + lines, run)
+
+
+def cache_lines(p):
+    """A comment line for each block simulation of the model that came from the cache
+    (model.characterise_cached() and characterise_clock_path(), benches/simcache.py):
+    where it was run."""
+    out = []
+    for key, what in (("_char_origin", "the output stage's and the channels' block "
+                                       "simulations"),
+                      ("_clockpath_origin", "the clock path's block simulations")):
+        origin, hit = p.get(key, (None, False))
+        if hit:
+            out.append(f"# {what}: the results of the same simulations (same header, cells, "
+                       f"arguments and scripts) run in {origin}, read from "
+                       "benches/simcache.py's store; not run again here")
+    return out
 
 
 def duty_detector_lines(p, corner):
@@ -1171,6 +1187,7 @@ def dutytemp_bench(run, a):
         pa_path = os.path.join(mdir, "params_trained.txt")
         rnm.write_params(pa, pa_path, f"duty-loop model parameters of {run.corner}, "
                          f"{duty_in:g} % injected, written by benches/lane.py dutytemp")
+        lines += cache_lines(pa)
         say("building the model's duty-loop build and the logic (Verilator)")
         exe = rnm.build(os.path.join(mdir, "obj"), clock_path_only=True)
         per_t = {}
@@ -1281,6 +1298,7 @@ def dutylane_bench(run, a, duty_in):
         say(f"the logic trains on the model with {duty_in:g} % injected: nominal channel")
         figs, tlines = rnm.train_nominal(exe, params_path, os.path.join(mdir, "train"),
                                          run.corner, duty_in)
+        tlines += cache_lines(p)
     except (spicerun.SpiceError, rnm.ModelError, eye.EyeError, spicedata.DataError,
             ValueError) as e:
         sys.exit(f"lane bench: the model stage of bench dutylane failed: {e}")

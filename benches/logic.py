@@ -62,6 +62,9 @@ ERROR_LIMIT = 100000
 FIG_LINE = re.compile(r"^(failures|cases|reset_unknowns|noisy_duty_trials|noisy_duty_successes)"
                       r" = (\d+)$")
 NOISY = ("noisy_duty_trials", "noisy_duty_successes")
+# the cases of the nominal run (tb/logic_tb.sv, in the order it runs them); 13, the
+# assertions, ends every run
+NOMINAL_CASES = (1, 7, 5, 6, 14, 10, 9, 11, 15, 2, 3, 8, 16, 17, 18, 19)
 CASE_LINE = re.compile(r"^case (\d+) ([A-Za-z0-9_]+): (pass|FAIL)(?:\s.*)?$")
 
 
@@ -185,17 +188,19 @@ def resolved_params(root, src, dst):
     return dst
 
 
-def run_args(exe, params, channel):
-    """The command line of one run of the bench."""
+def run_args(exe, params, channel, cases=None):
+    """The command line of one run of the bench (cases: the case numbers to run, all
+    when None)."""
     return [exe, f"+params={params}", f"+channel={channel}",
-            f"+verilator+error+limit+{ERROR_LIMIT}"]
+            f"+verilator+error+limit+{ERROR_LIMIT}"] + (
+        [f"+cases={','.join(str(c) for c in cases)}"] if cases else [])
 
 
-def run_bench(exe, params, channel, workdir):
+def run_bench(exe, params, channel, workdir, cases=None):
     """One run of the bench on one channel; returns its parsed output. A run that
     exits non-zero is accepted only when its figures are readable and count failures."""
     os.makedirs(workdir, exist_ok=True)
-    p = subprocess.run(run_args(exe, params, channel), capture_output=True, text=True,
+    p = subprocess.run(run_args(exe, params, channel, cases), capture_output=True, text=True,
                        cwd=workdir)
     log = p.stdout + p.stderr
     with open(os.path.join(workdir, "run.log"), "w") as f:
@@ -249,10 +254,55 @@ def run_reset(root, workdir):
     return k
 
 
+def parse_cases(text):
+    """'1,10,15' -> [1, 10, 15]: case numbers of the nominal run (not 4 or 12, the
+    closed and the near-threshold channel's, nor 13, which always runs)."""
+    try:
+        cases = [int(x) for x in text.split(",")]
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"case numbers N,M,... not {text!r}")
+    bad = [c for c in cases if c not in NOMINAL_CASES]
+    if not cases or bad:
+        raise argparse.ArgumentTypeError(f"cases of the nominal run are {NOMINAL_CASES}, not {bad}")
+    return cases
+
+
+def cases_run(work, cases):
+    """The nominal run with these cases alone (and case 13), for a planted bug's own
+    test (signoff/lane.toml's [[fault]] command): prints the case lines, then
+    `failures = N` and `cases = M`; returns 1 when failures > 0 (the bug was caught),
+    0 when not, 2 when the bench could not be built, run or read, or ran other cases
+    than asked."""
+    try:
+        os.makedirs(work, exist_ok=True)
+        exe = build(ROOT, os.path.join(work, "obj"))
+        params = resolved_params(ROOT, os.path.join(ROOT, PARAMS),
+                                 os.path.join(work, "params_resolved.txt"))
+        r = run_bench(exe, params, "nominal", os.path.join(work, "nominal"), cases)
+        ran = sorted({int(CASE_LINE.match(l).group(1)) for l in r["lines"]} - {13})
+        if ran != sorted(set(cases)):
+            raise LogicBenchError(f"asked for cases {sorted(set(cases))}, ran {ran}")
+    except (LogicBenchError, OSError) as e:
+        print(f"logic: {e}", file=sys.stderr)
+        return 2
+    for line in r["lines"]:
+        print(line)
+    print(f"failures = {r['failures']}")
+    print(f"cases = {r['cases']}")
+    if r["failures"]:
+        print(f"logic: {r['failures']} failed checks in cases {cases} and 13")
+        return 1
+    return 0
+
+
 def main(argv=None):
     ap = argparse.ArgumentParser(description="bench logic: the self-checking logic bench "
                                              "around the model, and the reset test")
     ap.add_argument("--dir", help="run folder (default $SIGNOFF_DIR/logic, else build/logic/run)")
+    ap.add_argument("--cases", type=parse_cases, default=None, metavar="N,M,...",
+                    help="a planted bug's own test: only these cases of the nominal run (and "
+                         "the assertions, case 13), no other channel, no reset test, and exit 1 "
+                         "when a check fails")
     a = ap.parse_args(argv)
     if a.dir:
         work = os.path.abspath(a.dir)
@@ -260,6 +310,8 @@ def main(argv=None):
         work = os.path.join(os.environ["SIGNOFF_DIR"], "logic")
     else:
         work = os.path.join(ROOT, "build", "logic", "run")
+    if a.cases:
+        return cases_run(work, a.cases)
     try:
         os.makedirs(work, exist_ok=True)
         exe = build(ROOT, os.path.join(work, "obj"))

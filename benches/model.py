@@ -856,16 +856,39 @@ PLACEHOLDER_DET_TAU_S = 60e-9
 PLACEHOLDER_DET_OFFSET_PCT = 0.05
 
 
+# modules whose source a cached clock-path characterisation depends on (simcache's key)
+CLOCKPATH_MODULES = ("clockpath.py", "spicerun.py", "simcache.py")
+
+
+def characterise_clock_path(header, netlist, vdd, duty_in_pct, workdir):
+    """clockpath.characterise() through benches/simcache.py: (its result, the folder
+    where it was computed, whether it came from the cache). Benches lane, lane12,
+    model and dutytemp run the same characterisation on the same header and cells at
+    a corner, and bench dutylane the same as bench duty at ss_1v71_85C: the first
+    computes it, the others read its result. The key holds the header's text, the
+    cells' text without comment lines, vdd, the injected duty, the codes run and the
+    source of the modules that compute it, so that any change is a new key."""
+    import clockpath
+    import simcache
+    k = simcache.key("clockpath.characterise", files=[header], cells=[netlist],
+                     args=[float(vdd), float(duty_in_pct), tuple(clockpath.CODES)],
+                     modules=CLOCKPATH_MODULES)
+    return simcache.cached(k, lambda: clockpath.characterise(header, netlist, vdd, duty_in_pct,
+                                                             workdir),
+                           origin=os.path.abspath(workdir))
+
+
 def clock_params(header, netlist, vdd, duty_in_pct, workdir, run_clockpath=True):
     """dcc_shift_pct_<c>, dutydet_offset_pct, dutydet_tau_s, dutydet_polarity for the params file."""
     out = {}
     if run_clockpath:
         import clockpath
         try:
-            r = clockpath.characterise(header, netlist, vdd, duty_in_pct, workdir)
+            r, origin, hit = characterise_clock_path(header, netlist, vdd, duty_in_pct, workdir)
         except Exception as e:       # its own MeasureError, SpiceError, ValueError ...
             raise ModelError(f"clock path (benches/clockpath.py) failed: {type(e).__name__}: "
                              f"{e}") from e
+        out["_clockpath_origin"] = (origin, hit)
         shift = r["dcc_shift_pct"]
         if len(shift) != 32:
             raise ModelError("clock path: the DCC shift table has not 32 codes")
@@ -1538,9 +1561,54 @@ def corner_setup(corner, work, extracted=None):
     return header, netlist, corners.CORNERS[corner][1], label
 
 
+# modules whose source a cached characterise() depends on (simcache's key), besides
+# the channel netlist it reads
+CHAR_MODULES = ("model.py", "channel/channel_gen.py", "spicerun.py", "simcache.py",
+                "lanemeas/spicedata.py", "lanemeas/pam4.py")
+
+
+def characterise_cached(header, netlist, vdd, workdir):
+    """characterise() through benches/simcache.py: (params, origin folder, from the
+    cache). Benches lane, lane12 and model run the same block simulations of the
+    output stage and the channels at a corner on the same header and cells; the
+    first computes them, the others read its result. The response files that the
+    params name (*_file) are kept in the cache entry too and written again into this
+    run's workdir, so no run reads another's folder. The key holds the header's text,
+    the cells' text without comment lines, vdd, the nominal channel's netlist and the
+    source of the modules that compute it."""
+    import simcache
+
+    def compute():
+        p = characterise(header, netlist, vdd, workdir)
+        files = {}
+        for k, v in p.items():
+            if k.endswith("_file"):
+                with open(v) as f:
+                    files[k] = (os.path.basename(v), f.read())
+        return {"p": p, "files": files}
+    try:
+        k = simcache.key("model.characterise", files=[header, os.path.join(HERE, "channel",
+                                                                            "channel.sp")],
+                         cells=[netlist], args=[float(vdd)], modules=CHAR_MODULES)
+    except simcache.CacheError as e:
+        raise ModelError(str(e)) from e
+    e, origin, hit = simcache.cached(k, compute, origin=os.path.abspath(workdir))
+    p = dict(e["p"])
+    if hit:
+        os.makedirs(workdir, exist_ok=True)
+        for key, (name, text) in e["files"].items():
+            path = os.path.join(os.path.abspath(workdir), name)
+            with open(path, "w") as f:
+                f.write(text)
+            p[key] = path
+    return p, origin, hit
+
+
 def all_params(header, netlist, vdd, workdir, duty_in_pct=50.0, run_clockpath=True):
-    """characterise() + the fitted shapes + the clock-path figures, as one dict."""
-    p = characterise(header, netlist, vdd, os.path.join(workdir, "char"))
+    """characterise() + the fitted shapes + the clock-path figures, as one dict
+    (each of the two block simulations through the cache, benches/simcache.py)."""
+    p, origin, hit = characterise_cached(header, netlist, vdd, os.path.join(workdir, "char"))
+    p["_char_origin"] = (origin, hit)
     p.update(shape_params(p))
     p.pop("_post_wave_v")
     p.pop("_main_wave_v")

@@ -89,6 +89,28 @@ module logic_tb;
   real NoiseP       = 0.3;               // probability of a wrong decision near the flip
   real NoiseBandPct = 1.0;               // near: within 1 % of duty of the threshold
   int  NoiseSeed    = 32'h1D5E_C0DE;
+  // +cases=N,M,...: run only these cases of the nominal run (case 13, the
+  // assertions, always runs last): a planted bug's own test runs the cases that
+  // guard it and no others. Without it every case runs.
+  string case_list;
+  bit    case_sel;
+  initial case_sel = $value$plusargs("cases=%s", case_list);
+  function automatic bit case_on(int n);
+    string item;
+    int    v;
+    if (!case_sel) return 1'b1;
+    item = "";
+    for (int i = 0; i <= case_list.len(); i++) begin
+      if (i == case_list.len() || case_list[i] == ",") begin
+        if (item.len() > 0 && item.atoi() == n) return 1'b1;
+        item = "";
+      end else begin
+        item = {item, case_list[i]};
+      end
+    end
+    return 1'b0;
+  endfunction
+
   initial begin
     void'($value$plusargs("noise_p=%f", NoiseP));
     void'($value$plusargs("noise_band_pct=%f", NoiseBandPct));
@@ -1280,8 +1302,9 @@ module logic_tb;
     check(u_tx.u_train_seq.sva_wait_max <= ReqTimeout && u_tx.u_train_seq.sva_train_max <= TrainTimeout,
           "a bound was passed");
     // tracking's assertions (a_track_rate, a_track_step, a_track_quiet) were reached:
-    // steps checked, and edges of StDone with tracking off checked
-    if (!closed_run && !near_run)
+    // steps checked, and edges of StDone with tracking off checked (the whole
+    // nominal run's coverage: not asked of a run of selected cases, +cases)
+    if (!closed_run && !near_run && !case_sel)
       check(u_tx.u_train_seq.sva_trk_steps_n > 0 && u_tx.u_train_seq.sva_trk_held_n > 0
             && u_tx.u_train_seq.sva_trk_gap_min >= TrackPeriod,
             $sformatf("tracking's assertions: %0d steps, %0d edges held, shortest gap %0d",
@@ -1293,7 +1316,7 @@ module logic_tb;
                      u_tx.u_regs.a_reg_err_hits, u_tx.u_prbs7.a_lock_seq_hits,
                      u_tx.u_prbs7.a_zero_word_hits, u_tx.u_prbs7.a_lock_acq_hits);
     nzero = 0;
-    if (!closed_run && !near_run) begin
+    if (!closed_run && !near_run && !case_sel) begin
       foreach (assert_hits[i]) if (assert_hits[i] == 0) nzero++;
       check(nzero == 0, $sformatf("%0d of the RTL's a_* assertions never passed a check (compiled out or not reached): %s",
                                   nzero, hits));
@@ -1329,27 +1352,27 @@ module logic_tb;
     end else if (near_run) begin
       case_near_threshold();
     end else begin
-      case_nominal();
-      case_restart();
-      case_registers();
-      case_checker();
-      case_far_end_silent();
-      case_late_answer();
-      case_never_locks();
-      case_varying_count();
-      case_register_ranges();
-      case_duty(2, 45.0);
-      case_duty(3, 55.0);
-      case_noisy_duty();
-      case_track_drift();
-      case_track_data();
-      case_track_stuck();
-      case_track_off();
+      if (case_on(1))  case_nominal();
+      if (case_on(7))  case_restart();
+      if (case_on(5))  case_registers();
+      if (case_on(6))  case_checker();
+      if (case_on(14)) case_far_end_silent();
+      if (case_on(10)) case_late_answer();
+      if (case_on(9))  case_never_locks();
+      if (case_on(11)) case_varying_count();
+      if (case_on(15)) case_register_ranges();
+      if (case_on(2))  case_duty(2, 45.0);
+      if (case_on(3))  case_duty(3, 55.0);
+      if (case_on(8))  case_noisy_duty();
+      if (case_on(16)) case_track_drift();
+      if (case_on(17)) case_track_data();
+      if (case_on(18)) case_track_stuck();
+      if (case_on(19)) case_track_off();
     end
     case_assertions();
     $display("failures = %0d", failures);
     $display("cases = %0d", cases);
-    if (!closed_run && !near_run) begin
+    if (!closed_run && !near_run && case_on(8)) begin
       $display("noisy_duty_trials = %0d", noisy_trials);
       $display("noisy_duty_successes = %0d", noisy_successes);
     end

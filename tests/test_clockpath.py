@@ -6,6 +6,7 @@ simulation runs here)."""
 import os
 import re
 import sys
+import time
 
 import numpy as np
 import pytest
@@ -1012,3 +1013,24 @@ def test_code_run_fails_on_a_vector_absent_from_its_wave_file(tmp_path):
     run = file_runner(tmp_path, FakeRunner(-0.041), drop=("v(k270)",))
     with pytest.raises(cp.SpiceError, match="missing"):
         run.code(16, cp._tstop_codes(cp.CHAR_PERIODS), "wave_code16.txt")
+
+
+def test_session_fails_at_once_when_ngspice_asks_a_question(tmp_path):
+    # a numparam error in the netlist makes ngspice ask "Run Spice anyway? y/n ?" on
+    # its console and wait for an answer on stdin: the session fails at once, well
+    # before its time-out, and names the question and the error before it
+    bad = """* numparam
+.subckt two a b
+.param w = {nosuchparam * 2}
+R1 a b {w}
+.ends two
+X1 a 0 two
+V1 a 0 1
+.end
+"""
+    t0 = time.monotonic()
+    with pytest.raises(cp.SpiceError, match=r"asks .*y/n") as e:
+        s = cp._Session(bad, str(tmp_path / "ask"), timeout_s=120)
+        s.send(["op"])
+    assert time.monotonic() - t0 < 60
+    assert "nosuchparam" in str(e.value) or "Undefined" in str(e.value)

@@ -149,3 +149,53 @@ def test_runs_with_the_error_limit_raised():
     assert args[0] == "/x/logic_tb" and "+channel=nominal" in args
     limit = [a for a in args if a.startswith("+verilator+error+limit+")]
     assert len(limit) == 1 and int(limit[0].rsplit("+", 1)[1]) == logic.ERROR_LIMIT > 1000
+
+
+# ---- a planted bug's own test: the cases that guard it, run alone ---------------
+def test_parse_cases_known_answers_and_refusals():
+    assert logic.parse_cases("1") == [1]
+    assert logic.parse_cases("1,10") == [1, 10]
+    assert logic.parse_cases("15,1") == [15, 1]
+    for bad in ("", "x", "1,,2", "13", "4", "12", "1,20", "0"):
+        with pytest.raises(Exception):
+            logic.parse_cases(bad)
+
+
+def test_run_args_pass_the_cases_only_when_given():
+    assert not any(a.startswith("+cases") for a in logic.run_args("exe", "p", "nominal"))
+    assert logic.run_args("exe", "p", "nominal", [1, 10])[-1] == "+cases=1,10"
+
+
+def _cases_output(ran, failures):
+    lines = "\n".join(f"case {c} name{c}: {'FAIL' if failures else 'pass'}" for c in ran)
+    return f"{lines}\nfailures = {failures}\ncases = {len(ran)}\n"
+
+
+@pytest.mark.parametrize("ran, failures, rc", [
+    ([1, 10, 13], 0, 0),     # the cases asked, all passed: the clean copy's answer
+    ([1, 10, 13], 31, 1),    # a failed check: the planted bug caught
+    ([1, 13], 0, 2),         # a case asked for did not run: no verdict
+    ([1, 10, 7, 13], 0, 2),  # a case not asked for ran: no verdict
+])
+def test_cases_run_verdicts(monkeypatch, tmp_path, capsys, ran, failures, rc):
+    monkeypatch.setattr(logic, "build", lambda root, d: "exe")
+    monkeypatch.setattr(logic, "resolved_params", lambda root, src, dst: dst)
+    monkeypatch.setattr(logic, "run_bench", lambda exe, params, channel, workdir, cases:
+                        logic.parse_bench(_cases_output(ran, failures)))
+    assert logic.cases_run(str(tmp_path), [1, 10]) == rc
+    out = capsys.readouterr().out
+    assert ("failed checks" in out) == (rc == 1)
+
+
+def test_faults_of_the_logic_run_their_cases_alone():
+    import tomllib
+    root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+    with open(os.path.join(root, "signoff", "lane.toml"), "rb") as f:
+        cfg = tomllib.load(f)
+    got = {f["name"]: f for f in cfg["fault"] if f["name"].startswith("logic_")}
+    assert set(got) == {"logic_duty_step_reversed", "logic_handshake_id_ignored",
+                        "logic_post_ovr_range"}
+    for f in got.values():
+        assert f["command"].startswith("python3 benches/logic.py --cases ")
+        assert f["says"] == "failed checks"
+        logic.parse_cases(f["command"].split("--cases ")[1])
