@@ -24,9 +24,9 @@
 *   (the notes "dcc: the pull-up mirror ran in triode, so the step and range
 *   moved with corner and temperature" for the first, "dcc, attempt 2: a
 *   saturated pull-up with the rising path kept; the bank's join lag still makes
-*   the step follow temperature" for this one). It starts from the previous dcc, not from the
-*   first redesign: that one changed the pull-down and the first inverter and
-*   moved the rising edge by about 50 ps at ss. Here the rising path (pull-down,
+*   the step follow temperature" for this one). It starts from the previous
+*   dcc, not from the first redesign: that one changed the pull-down and the
+*   first inverter and moved the rising edge by about 50 ps at ss. Here the rising path (pull-down,
 *   core nfet, first inverter, restoring chain, the load on a and on b) is the
 *   previous dcc's device for device; only the pull-up side and the bank changed.
 *
@@ -179,17 +179,22 @@
 *     the characterisation's rising-edge spread over codes 0, 8, 16, 24, 31
 *     (dcc_rise_spread_ps) 0.76 ps (ff 85 C 0.47 / 0.54 ps, ss 0 C 1.92 / 6.04 ps
 *     at 45 / 55 %)
-*   Mismatch (the kit's mismatch on, seeds 1 .. 5, tt; a seed's draws are not
-*   the previous dcc's, which has other devices in another order):
+*   Mismatch (the kit's mismatch on, tt; a seed's draws are not the previous
+*   dcc's, which has other devices in another order):
 *     dcc_tb at code 16 (a local copy of the bench over that code only, through
-*     benches/run_block.py --seed N): rising delay over the 15 copies (three a
-*     seed) 244.9 .. 256.4 ps, standard deviation 4.1 ps (the previous dcc
-*     245.1 .. 254.6 ps, 3.5 ps); falling delay of the 50 % copy 252.5 .. 259.0
-*     ps, 2.9 ps (the previous dcc 263.3 .. 268.9 ps, 2.3 ps)
-*     bench duty's deck, 45 % in: seed 1 code 25, 50.276 / 49.577 / 49.618 /
-*     48.867 %; seed 2 code 25, 49.964 / 49.547 / 49.794 / 49.077 %; seed 4
-*     code 25, 49.723 / 50.126 / 49.812 / 50.165 % (the previous dcc, seed 1:
-*     code 21, 50.229 / 49.268 / 50.190 / 48.623 %)
+*     benches/run_block.py --seed N), seeds 1 .. 15: rising delay over the 45
+*     copies (three a seed) 244.1 .. 256.5 ps, standard deviation 3.19 ps (the
+*     previous dcc 242.3 .. 256.6 ps, 3.21 ps); falling delay of the 50 % copy
+*     250.9 .. 259.0 ps, 2.81 ps (the previous dcc 262.4 .. 270.1 ps, 2.46 ps).
+*     Seeds 1 .. 5 alone: rising 4.11 against 3.48 ps, falling 2.88 against
+*     2.29 ps.
+*     bench duty's deck (benches/clockpath.py --seed N), 45 % in, seeds 1 .. 5:
+*     codes 25 / 25 / 24 / 25 / 25, corrected (k0 / k90 / k180 / k270)
+*     50.276 / 49.577 / 49.618 / 48.867 %, 49.964 / 49.547 / 49.794 / 49.077 %,
+*     50.117 / 49.266 / 49.864 / 49.189 %, 49.723 / 50.126 / 49.812 / 50.165 %,
+*     50.460 / 49.375 / 50.201 / 49.265 %: 48.867 .. 50.460 %, the four phases
+*     0.44 .. 1.41 % apart (the previous dcc, same runs: codes 21 / 23 / 22 /
+*     22 / 22, 48.623 .. 51.085 %, 0.44 .. 1.61 % apart)
 *   Not run: bench lane (the whole transistor lane) and signoff with this dcc;
 *   the other corners' duty runs; jitter and supply sensitivity.
 *

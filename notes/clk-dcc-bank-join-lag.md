@@ -10,7 +10,9 @@ with 45 % and 55 % injected (48.93 .. 48.96 % at code 31, 50.04 .. 50.07 % at
 code 2), the supply current (329 against 360 uA a dcc at tt). Not met: the
 step at ss devices, 1.71 V, 0 C (0.61 .. 0.69 % a code), the codes to spare at
 ff devices, 1.89 V, 85 C (45 % needs code 31 of 31: none to spare), node a
-above 1.95 V at ff (2.046 V). Not run: bench lane, signoff, any layout.
+above 1.95 V at ff (2.046 V), the falling edge's mismatch (standard deviation
+2.81 against 2.46 ps over 15 seeds at tt; the rising edge's 3.19 against 3.21
+ps). Not run: bench lane, signoff, any layout.
 
 ## The previous dcc, measured first
 `benches/blocks/dcc_tb.sp`, schematic, 32 codes (the bench now also prints
@@ -59,7 +61,22 @@ header_of(), as above):
 | ss devices, 1.71 V, 0 C | 55 % | 5 | 49.950 / 49.951 / 49.941 / 49.940 % |
 | tt_1v80_25C | 45 % | 26 | 50.252 / 50.251 / 50.233 / 50.227 % |
 
-MISMATCH_SECTION
+Mismatch (the kit's mismatch on, tt; a seed's draws differ between the two
+netlists, which hold other devices in another order):
+
+| run | this dcc | the previous dcc |
+|---|---|---|
+| dcc_tb at code 16, seeds 1 .. 15: rising delay, 45 copies | 244.1 .. 256.5 ps, sd 3.19 ps | 242.3 .. 256.6 ps, sd 3.21 ps |
+| the same: falling delay, 50 % copy, 15 | 250.9 .. 259.0 ps, sd 2.81 ps | 262.4 .. 270.1 ps, sd 2.46 ps |
+| seeds 1 .. 5 only: rising / falling sd | 4.11 / 2.88 ps | 3.48 / 2.29 ps |
+| bench duty's deck, 45 % in, seeds 1 .. 5: codes | 25, 25, 24, 25, 25 | 21, 23, 22, 22, 22 |
+| the same: corrected, all phases | 48.867 .. 50.460 % | 48.623 .. 51.085 % |
+| the same: the four phases apart, per seed | 1.41, 0.89, 0.93, 0.44, 1.20 % | 1.61, 1.11, 0.89, 0.44, 1.34 % |
+
+(seed 1: 50.276 / 49.577 / 49.618 / 48.867 %, k0 / k90 / k180 / k270; the
+others in spice/dcc.sp's header.) The falling edge's spread is 14 % larger over
+15 seeds; the rising edge's is the same. The dcc_tb runs are a local copy of the
+bench over code 16 only, through `benches/run_block.py --seed N`.
 
 ## Tried on the way (exploration decks: dcc_tb over codes 0, 1, 8, 15, 16, 17, 24, 30, 31, or fewer; not kept)
 - MOS units only (pfet 1 / 0.55 um), 40 mirror units, the join as before: the
