@@ -75,13 +75,6 @@
 *     vbp 0.427 .. 0.442 V
 *   ff_1v89_0C: Iref 61.8 uA; vbn 0.922 V, vbp 0.568 V; vbn 0.921 .. 0.937 V, vbp 0.552 .. 0.572 V
 *   supply: 2 x Iref, 121 uA static at tt (0.22 mW).
-*   With the dcc of attempt 2 (60 pull-up units a dcc, near saturation; same bench,
-*   this cell unchanged): tt vbn 0.963 .. 0.971 V, vbp 0.461 .. 0.489 V;
-*   ss_1v71_85C 1.009 .. 1.016 / 0.420 .. 0.444 V; ff_1v89_0C 0.923 .. 0.931 /
-*   0.544 .. 0.576 V. At the cross points (the corner's devices, supply and
-*   resistors / capacitors at the other temperature): ss devices 1.71 V 0 C
-*   Iref 58.0 uA, vbn 0.999 V, vbp 0.341 V; ff devices 1.89 V 85 C Iref 63.7 uA,
-*   vbn 0.925 V, vbp 0.670 V. vbn and vbp stay below 1.02 V at every point.
 *   Not measured: the mismatch of this cell alone.
 *
 * Bench: benches/blocks/dcc_tb.sp (bias voltages, Iref and the bias-line bounce);
