@@ -58,7 +58,7 @@
 * Ports
 *   pa, pb  in   1.8 V CMOS pulse lines (pulsegen outputs, 1 GHz, 25 %), OR side
 *                to vp; each one NOR2 input (one 0.42 um nfet and two 0.84 um
-*                pfet gates, L 0.15 um): 2.0 .. 2.2 fF a pin (bench, below)
+*                pfet gates, L 0.15 um): about 2.2 fF a pin (bench, below)
 *   pc, pd  in   1.8 V CMOS pulse lines, OR side to vn; the same NOR2 input
 *   clk     in   1.8 V CMOS, buffered 125 MHz word clock, rising edge decides;
 *                dutydet's clk pin (one 0.84 / 2.0 um inverter gate, ~3.6 fF)
@@ -72,14 +72,15 @@
 *   in series, two stacks in parallel, pulls up about as one 0.84 um pfet, about
 *   the one 0.42 um nfet's pull-down (mobility ratio ~2). Gate per input
 *   0.42 + 2 x 0.84 = 2.1 um, about 2.6 fF estimated (1.26 fF / um); three
-*   inputs a line: about 8 fF estimated, MEAS_LOAD measured (by charge, below).
-*   Inverters a, b: 0.84 / 1.8 um, dutydet's first inverter's size, so b on the
-*   ckn side and c on the ckp side drive the same gate as dutydet's inv1 sees.
+*   inputs a line: about 8 fF estimated, 6.6 fF measured at tt (by charge, below).
+*   Inverters a, b: 0.84 / 1.8 um, dutydet's first inverter's size, so b
+*   drives about the same gate on both sides (c on the ckp side, dutydet's
+*   inv1 on the ckn side).
 *   TG here: 0.84 / 2.0 um, gates at vdd / vss, dutydet's TG's size.
 *   Inverter c: 0.84 / 1.9 um.
 *   Why 1.9 and not 1.8: the balanced order above leaves -6.8 mV (A) and
 *     -6.4 mV (Q) at the filter drivers at tt, -7.1 / -11.7 mV at ss (the
-*     diagnostic deck below, at a = b = q = 0); a wider c pfet raises orp's
+*     diagnostic variant of the bench below, at a = b = q = 0); a wider c pfet raises orp's
 *     high time on each pulse (+48 mV per um on A, about twice on Q, which has
 *     two pulses a side). 1.9 um spreads the remainder between A and Q: at
 *     1.95 um A was +0.3 mV and Q +7.4 mV at tt (+1.2 / +5.4 mV at ss).
@@ -93,7 +94,54 @@
 * flips, ps of each detector's quantity: a = h2 - h0 - T/2, b = h3 - h1 - T/2,
 * q = (s0 + s2) - (s1 + s3); > 0: up needs that much; one dcc code moves a or b
 * by about 3 ps and q by about 6 ps at tt):
-*   (figures below)
+*   Systematic offset, ps of a / b / q (in % of the period, 2 a / T, 2 b / T,
+*   q / T), with the filters' lag the up-and-down staircase cancelled:
+*     tt_1v80_25C: -0.61 / -0.01 / -0.89 ps (-0.12 / -0.00 / -0.09 %); lag
+*       2.6 / 2.6 / 8.0 ps; 314 CPU s
+*     ss_1v71_85C: -0.21 / +0.03 / +1.13 ps (-0.04 / +0.01 / +0.11 %); lag
+*       3.75 / 3.75 / 9.0 ps; 262 CPU s
+*     ff_1v89_0C:  -2.08 / -0.43 / -0.68 ps (-0.42 / -0.09 / -0.07 %); lag
+*       2.25 / 2.25 / 6.0 ps; 469 CPU s
+*     At most 0.7 of a dcc code (about 3 ps of a or b, 6 ps of q a code at
+*     tt). The four slots that these offsets would leave (solved from a, b, q
+*     and s0 + s1 + s2 + s3 = T): skew 1.06 / 0.78 / 2.50 ps at tt / ss / ff.
+*     A and B differ by 0.6 ps at tt and 1.6 ps at ff though their front
+*     ends are alike: each detector's comparator samples its filters' 1 GHz
+*     ripple at its own phase (A's sides are high with k180 / k0, B's with
+*     k270 / k90), so that part follows the word clock's timing against the
+*     phases (the clock-path bench's timing here; not swept).
+*     The pulse generator's own part on these ideal phases (pulse_x_ps): within
+*     -0.20 .. +0.14 ps of a and b, +0.11 .. +0.32 ps of q.
+*   Random offset (the kit's mismatch, tt_1v80_25C, --seed N; ps of a / b / q;
+*   "above" / "below": up did not change over the staircase, so the flip
+*   point lies beyond the levels reached less the lag):
+*     seed 1: +2.51 / above +7 / above +11 (332 CPU s)
+*     seed 2: not measured: the transient's first time point failed
+*       ("timestep too small", after the operating point needed source
+*       stepping)
+*     seed 3: +0.87 / +7.06 / above +14 (328 CPU s)
+*     seed 4: -2.58 / +4.86 / below -10 (340 CPU s)
+*     seed 5: -3.90 / -2.07 / above +14 (393 CPU s)
+*     Reading: the random offset is far above the systematic one and above
+*     the one-code aim: a spreads over -3.90 .. +2.51 ps (sigma 3.0 ps over
+*     the four samples), b over -2.07 .. above +7 ps, and q lies beyond
+*     +/- 10 ps in every sample (the staircase's range was too narrow for
+*     it). Its share between this front end (0.42 um NOR2 nfets and 0.84 um inverters on
+*     30 .. 60 ps edges, four to five stages a side, twice the edges on Q) and
+*     dutydet's own random offset (sigma 0.2 % of duty in per-phase use, about
+*     1 ps of a, 2 ps of q) was not split out. Not done: larger and longer
+*     front-end devices, a wider staircase for the mismatch samples.
+*   Added pulse-line load (cload_pk_ff, three NOR2 inputs a line, by charge
+*   over the line's rising edge): 6.55 .. 6.82 fF at tt (6.3 .. 6.6 % of the
+*   line's 104 fF), 6.34 .. 6.50 fF at ss, 6.41 .. 7.08 fF at ff; within
+*   0.27 fF of each other at tt (the NOR2s present the same load on all four).
+*   Supply current (isup_x_ua, dutydet's 85 uA included, with 1 GHz pulses):
+*     A and B 182.5 .. 182.7 / 173.6 .. 173.9 / 196.4 .. 196.8 uA, Q 314.7 /
+*     300.8 / 335.2 uA at tt / ss / ff; 680 uA for the three at tt (Q's
+*     front end runs at 2 GHz).
+*   Path balance at the filter drivers (a diagnostic variant of the bench with
+*   the staircase off, not kept in the tree; notes/slotdet-path-balance.md).
+*   Not measured: the decision delay, an extracted netlist, the lane itself.
 *
 * Bench: benches/blocks/slotdet_tb.sp (the three detectors A, B, Q on the real
 *   pulsegen with the lane's pulse-line load, each flip point in ps, the added

@@ -48,7 +48,8 @@
 * (+/- 9 ps; 2.7 mV, 0.15 % of the period at the filters), 2 ps for q (+/- 24
 * ps; 3.6 mV, 0.2 %): wide enough for the ss corner's offset (some -4 ps of a,
 * -11 ps of q, seen with an earlier path order) and the lag below on both
-* sides. Read at each level: each detector's decision (up 3 ns after the
+* sides; too narrow for the kit's mismatch samples (q beyond it in every
+* sample, spice/slotdet.sp). Read at each level: each detector's decision (up 3 ns after the
 * level's decision, vdd units) and the three quantities from one period of
 * the pulse lines (from 2 ns into the level). Resolution: half a step at each
 * change (0.375 ps of a or b, 1 ps of q), about as much again from the

@@ -38,3 +38,16 @@ diagnostic deck gave -6.8 mV (A) / -6.4 mV (Q) at tt and -7.1 / -11.7 mV at ss:
 the tt-to-ss drift fell from +9 .. +14 mV to -0.3 mV (A) and -5.3 mV (Q). A
 small skew of c (pfet 1.9 um) takes the remainder: see spice/slotdet.sp for the
 bench's figures.
+
+## Open: the random offset
+
+With the kit's mismatch (bench slotdet_tb, tt_1v80_25C, seeds 1, 3, 4, 5; seed 2's
+transient did not start) the flip points spread far beyond the systematic
+offsets: a from -3.9 to +2.5 ps, b from -2.1 ps to above +7 ps, q beyond
++/- 10 ps in every sample (the staircase's range, +/- 9 ps of a and b and
++/- 24 ps of q less the filters' lag, was too narrow for these). One dcc code
+moves a or b by about 3 ps and q by about 6 ps, so a slot loop on these
+detectors would leave slots several codes off. Not yet split: the front end's
+share (small NOR2 and inverter devices on 30 .. 60 ps edges) against
+dutydet's own random offset (sigma 0.2 % of duty in per-phase use). Next:
+larger and longer front-end devices, and a wider staircase for the samples.
