@@ -9,7 +9,8 @@
 *   pulsegen (p_k = k_k AND k_k+1, mod 4). Handover h_k = (start_k+1 + end_k) / 2,
 *   the midpoint of p_k+1 rising and p_k falling; slot k = h_k - h_k-1; each
 *   phase's fall (its dcc code) moves its h_k alone, by half the fall's shift.
-*   Three uses in the lane (T = 1 ns):
+*   Three uses in the lane's slot loop (T = 1 ns; built here as a block alone: spice/lane.sp
+*   does not instantiate it yet, notes/clk-slots-rising-edge-mismatch.md):
 *     A = slotdet(p1, p2, p3, p0): avg(p1|p2) - avg(p3|p0) = 2 (h2 - h0 - T/2) / T
 *         up = 1 when slots 1 and 2 together are wider than T/2
 *     B = slotdet(p2, p3, p0, p1): avg(p2|p3) - avg(p0|p1) = 2 (h3 - h1 - T/2) / T
