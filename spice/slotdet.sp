@@ -1,4 +1,5 @@
-* slotdet: slot detector, up = 1 when avg(pa OR pb) > avg(pc OR pd)
+* slotdet: chopped slot detector; up = 1 when avg(pa OR pb) > avg(pc OR pd)
+* (chop = 0), or when avg(pc OR pd) > avg(pa OR pb) (chop = 1)
 *
 * What it does
 *   Compares the average of pa OR pb with the average of pc OR pd, once per
@@ -9,28 +10,48 @@
 *   pulsegen (p_k = k_k AND k_k+1, mod 4). Handover h_k = (start_k+1 + end_k) / 2,
 *   the midpoint of p_k+1 rising and p_k falling; slot k = h_k - h_k-1; each
 *   phase's fall (its dcc code) moves its h_k alone, by half the fall's shift.
+*   Chopping: chop = 1 exchanges the two sides' inputs at the very pins (a
+*   transmission-gate 2:1 selector in front of each NOR2 input), so the
+*   signal's sign at the filters flips while every offset behind the swap (the
+*   NOR2s, inverters, TGs, filters, preamplifier and comparator, systematic
+*   and random) keeps its sign. The logic finds the flip point x0 with chop = 0
+*   and x1 with chop = 1 and takes (x0 + x1) / 2: the offsets behind the swap
+*   cancel; what remains (the residual) is the selector's own mismatch and
+*   the reading's resolution.
 *   Three uses in the lane (T = 1 ns):
 *     A = slotdet(p1, p2, p3, p0): avg(p1|p2) - avg(p3|p0) = 2 (h2 - h0 - T/2) / T
-*         up = 1 when slots 1 and 2 together are wider than T/2
+*         up = 1 (chop = 0) when slots 1 and 2 together are wider than T/2
 *     B = slotdet(p2, p3, p0, p1): avg(p2|p3) - avg(p0|p1) = 2 (h3 - h1 - T/2) / T
-*         up = 1 when slots 2 and 3 together are wider than T/2
+*         up = 1 (chop = 0) when slots 2 and 3 together are wider than T/2
 *     Q = slotdet(p0, p2, p1, p3): avg(p0|p2) - avg(p1|p3) = (W0 + W2 - W1 - W3) / T
 *         = ((s0 + s2) - (s1 + s3)) / T (W_k the width of p_k, s_k slot k)
-*         up = 1 when slots 0 and 2 together are wider than slots 1 and 3
+*         up = 1 (chop = 0) when slots 0 and 2 together are wider than slots 1 and 3
 *   For A and B the two pulses of a side overlap (the handover's overlap), so
 *   each side is one pulse a period; for Q each side is two separate pulses a
 *   period (2 GHz). A, B and Q at zero together mean four equal slots.
 *
 * Topology
 *
-*   pa, pb -[NOR2 sym]- na -|>o a- na1 -|>o b- na2 -|>o c- orp ----------> dutydet ckp
+*            chop = 0      chop = 1
+*   ia  <-  pa [TG]   or   pc [TG]    (selector, one TG on at a time)
+*   ib  <-  pb [TG]   or   pd [TG]
+*   ic  <-  pc [TG]   or   pa [TG]
+*   id  <-  pd [TG]   or   pb [TG]
+*   chop -|>o- chb -|>o- chi  (chb, chi drive the eight TG gates)
+*
+*   ia, ib -[NOR2 sym]- na -|>o a- na1 -|>o b- na2 -|>o c- orp ----------> dutydet ckp
 *                                                     (ckp path: TG, inv, inv -> vp)
-*   pc, pd -[NOR2 sym]- nc -|>o a- nc1 -[TG on]- nc1t -|>o b- nc2 -------> dutydet ckn
+*   ic, id -[NOR2 sym]- nc -|>o a- nc1 -[TG on]- nc1t -|>o b- nc2 -------> dutydet ckn
 *                                                     (ckn path: inv, inv, inv -> vn)
 *   Xdd orp nc2 clk up vdd vss dutydet: RC filters, preamplifier, StrongARM, SR latch
 *
-*   vp averages orp = pa OR pb; dutydet's ckn path inverts, so vn averages
-*   not(nc2) = pc OR pd.
+*   vp averages orp = ia OR ib; dutydet's ckn path inverts, so vn averages
+*   not(nc2) = ic OR id.
+*   Selector: eight equal TGs; each pulse line drives two of them in each
+*   detector (pa: to ia, on with chop = 0, and to ic, on with chop = 1), one on
+*   and one off in either state, so every line sees the same devices in both
+*   states and from each of its three detectors. chb and chi come from two
+*   inverters inside the block: the chop pin sees one small inverter gate.
 *   Path balance. Each stage stretches the low time of what it passes by a few
 *   ps (its rise against its fall, its load), so the two paths cancel only when
 *   they hold the same stages, each on the same polarity of the signal and on
@@ -47,19 +68,25 @@
 *   c and dutydet's inv1 (the same size) both invert the NOR polarity into an
 *   inverter gate or a TG. Other orders were tried (notes/slotdet-path-balance.md):
 *   the TG placed on the NOR polarity left -25 mV at the filters at tt, and
-*   nulling that by a skewed inverter left -3.6 ps at ss.
+*   nulling that by a skewed inverter left -3.6 ps at ss. With chopping the
+*   balance no longer sets the loop's zero; it keeps the raw flip points, and
+*   so both chopped zeros, near the middle of the loop's code range.
 *   NOR2 symmetric: one nfet per input to vss; two parallel series pfet stacks,
-*   stack 1 with pa on top (at vdd) and pb below it, stack 2 with pb on top and
-*   pa below, so both inputs see the same devices (one nfet, one top and one
-*   bottom pfet) and present the same load and delay: every pulse line of the
-*   lane carries three NOR inputs (one in each of A, B, Q), so the four lines
-*   stay loaded alike.
+*   stack 1 with ia on top (at vdd) and ib below it, stack 2 with ib on top and
+*   ia below, so both inputs see the same devices (one nfet, one top and one
+*   bottom pfet) and present the same load and delay.
 *
 * Ports
 *   pa, pb  in   1.8 V CMOS pulse lines (pulsegen outputs, 1 GHz, 25 %), OR side
-*                to vp; each one NOR2 input (one 0.42 um nfet and two 0.84 um
-*                pfet gates, L 0.15 um): about 2.2 fF a pin (bench, below)
-*   pc, pd  in   1.8 V CMOS pulse lines, OR side to vn; the same NOR2 input
+*                to vp with chop = 0, to vn with chop = 1; each pin drives two
+*                selector TGs (one on), and through the on one a NOR2 input:
+*                about 8.2 fF a pin (bench, below)
+*   pc, pd  in   1.8 V CMOS pulse lines, OR side to vn with chop = 0, to vp
+*                with chop = 1; the same load as pa, pb
+*   chop    in   1.8 V CMOS, static, from the logic, changed only between
+*                readings (the filters need some 150 ns after a change:
+*                the bench's hold and first levels); one 0.42 / 0.84 um
+*                inverter gate, about 1.6 fF (estimated)
 *   clk     in   1.8 V CMOS, buffered 125 MHz word clock, rising edge decides;
 *                dutydet's clk pin (one 0.84 / 2.0 um inverter gate, ~3.6 fF)
 *   up      out  1.8 V CMOS, held between clock edges; design load one CMOS gate
@@ -67,91 +94,106 @@
 *
 * Sizing (tt, L = 0.15 um)
 *   The pulse lines carry about 104 fF (four muxes' tail-switch gates and the
-*   wire) with 32 .. 43 ps edges: the NOR inputs must add little. NOR2 nfet
-*   0.42 um (the kit's narrowest), pfets 0.84 um: a stack of two 0.84 um pfets
-*   in series, two stacks in parallel, pulls up about as one 0.84 um pfet, about
-*   the one 0.42 um nfet's pull-down (mobility ratio ~2). Gate per input
-*   0.42 + 2 x 0.84 = 2.1 um, about 2.6 fF estimated (1.26 fF / um); three
-*   inputs a line: about 8 fF estimated, 6.6 fF measured at tt (by charge, below).
+*   wire) with 32 .. 43 ps edges: the inputs must add little.
+*   Selector TGs: nfet 0.5 um, pfet 1.0 um (twice, the mobility ratio ~2).
+*     Each one drives a NOR2 input, 2 x (0.42 + 2 x 0.84) = 4.2 um of gate,
+*     about 5.3 fF (1.26 fF / um, estimated) plus its own diffusion: with
+*     about 2 kohm on (estimated at mid-rail) RC ~ 12 ps, a third of the
+*     line's edge. Its mismatch moves a pulse's width by the difference of its
+*     rise and fall delays: a few % of RC, some 0.3 ps a TG (estimated; the
+*     kit's mismatch on 0.5 x 0.15 um gives sigma Vt ~ 15 .. 20 mV on about
+*     1 V of overdrive); a, b take half a width error, q a whole one on each
+*     of two pulses a side. Larger TGs add line load as fast as they lower
+*     the residual (load ~ W, residual ~ 1 / W^1.5 on a fixed NOR2 load).
+*   NOR2: nfet 0.42 um, pfets 0.84 um, each mr = 2 fingers (mult = 2, the
+*     kit's mismatch scales as 1 / sqrt(mult)): a stack of two 0.84 um pfets
+*     in series, two stacks in parallel, pulls up about as one 0.84 um pfet,
+*     about the one 0.42 um nfet's pull-down (mobility ratio ~2); two fingers
+*     double the drive into inverter a, so na and nc have faster edges and the
+*     stage's random width error falls (each stage's error ~ its edge time x
+*     sigma Vt / vdd). The NOR2 inputs sit behind the TGs but still load
+*     the lines.
 *   Inverters a, b: 0.84 / 1.8 um, dutydet's first inverter's size, so b
-*   drives about the same gate on both sides (c on the ckp side, dutydet's
-*   inv1 on the ckn side).
+*     drives about the same gate on both sides (c on the ckp side, dutydet's
+*     inv1 on the ckn side).
 *   TG here: 0.84 / 2.0 um, gates at vdd / vss, dutydet's TG's size.
 *   Inverter c: 0.84 / 1.9 um.
-*   Why 1.9 and not 1.8: the balanced order above leaves -6.8 mV (A) and
-*     -6.4 mV (Q) at the filter drivers at tt, -7.1 / -11.7 mV at ss (the
-*     diagnostic variant of the bench below, at a = b = q = 0); a wider c pfet raises orp's
-*     high time on each pulse (+48 mV per um on A, about twice on Q, which has
-*     two pulses a side). 1.9 um spreads the remainder between A and Q: at
-*     1.95 um A was +0.3 mV and Q +7.4 mV at tt (+1.2 / +5.4 mV at ss).
-*   Devices: 24 MOSFETs here + dutydet's 45 MOSFETs, 5 resistors, 2 MIM
-*   capacitors. Single fingers here (no mult).
+*   Why 1.9 and not 1.8: the balanced order above left -6.8 mV (A) and
+*     -6.4 mV (Q) at the filter drivers at tt with one-finger NOR2s and no
+*     selector (a diagnostic variant of the bench at a = b = q = 0); a wider c
+*     pfet raises orp's high time on each pulse (+48 mV per um on A, about
+*     twice on Q). Kept at 1.9 um with the selector and the two-finger NOR2s:
+*     the raw flip points below stay within 1.3 ps of a and 1.9 ps of q.
+*   Chop buffer: two 0.42 / 0.84 um inverters (static).
+*   Devices: 44 MOSFETs here (8 selector TGs of 2, 4 chop buffer, 12 NOR2
+*   devices of 2 fingers, 12 path devices) + dutydet's 45 MOSFETs, 5 resistors,
+*   2 MIM capacitors.
 *
 * Measured (benches/blocks/slotdet_tb.sp, schematic; the real pulsegen from
 * ideal 1 GHz phases, the pulse lines loaded as in the lane, the three
-* detectors A, B, Q; `python3 benches/run_block.py benches/blocks/slotdet_tb.sp
-* CORNER [--seed N]`; offset = the imbalance on the pulse lines at which up
-* flips, ps of each detector's quantity: a = h2 - h0 - T/2, b = h3 - h1 - T/2,
-* q = (s0 + s2) - (s1 + s3); > 0: up needs that much; one dcc code moves a or b
-* by about 3 ps and q by about 6 ps at tt):
-*   Systematic offset, ps of a / b / q (in % of the period, 2 a / T, 2 b / T,
-*   q / T), with the filters' lag the up-and-down staircase cancelled:
-*     tt_1v80_25C: -0.61 / -0.01 / -0.89 ps (-0.12 / -0.00 / -0.09 %); lag
-*       2.6 / 2.6 / 8.0 ps; 314 CPU s
-*     ss_1v71_85C: -0.21 / +0.03 / +1.13 ps (-0.04 / +0.01 / +0.11 %); lag
-*       3.75 / 3.75 / 9.0 ps; 262 CPU s
-*     ff_1v89_0C:  -2.08 / -0.43 / -0.68 ps (-0.42 / -0.09 / -0.07 %); lag
-*       2.25 / 2.25 / 6.0 ps; 469 CPU s
-*     At most 0.7 of a dcc code (about 3 ps of a or b, 6 ps of q a code at
-*     tt). The four slots that these offsets would leave (solved from a, b, q
-*     and s0 + s1 + s2 + s3 = T): skew 1.06 / 0.78 / 2.50 ps at tt / ss / ff.
-*     A and B differ by 0.6 ps at tt and 1.6 ps at ff though their front
-*     ends are alike: each detector's comparator samples its filters' 1 GHz
-*     ripple at its own phase (A's sides are high with k180 / k0, B's with
-*     k270 / k90), so that part follows the word clock's timing against the
-*     phases (the clock-path bench's timing here; not swept).
-*     The pulse generator's own part on these ideal phases (pulse_x_ps): within
-*     -0.20 .. +0.14 ps of a and b, +0.11 .. +0.32 ps of q.
-*   Random offset (the kit's mismatch, tt_1v80_25C, --seed N; ps of a / b / q;
-*   "above" / "below": up did not change over the staircase, so the flip
-*   point lies beyond the levels reached less the lag):
-*     seed 1: +2.51 / above +7 / above +11 (332 CPU s)
-*     seed 2: not measured: the transient's first time point failed
-*       ("timestep too small", after the operating point needed source
-*       stepping)
-*     seed 3: +0.87 / +7.06 / above +14 (328 CPU s)
-*     seed 4: -2.58 / +4.86 / below -10 (340 CPU s)
-*     seed 5: -3.90 / -2.07 / above +14 (393 CPU s)
-*     Reading: the random offset is far above the systematic one and above
-*     the one-code aim: a spreads over -3.90 .. +2.51 ps (sigma 3.0 ps over
-*     the four samples), b over -2.07 .. above +7 ps, and q lies beyond
-*     +/- 10 ps in every sample (the staircase's range was too narrow for
-*     it). Its share between this front end (0.42 um NOR2 nfets and 0.84 um inverters on
-*     30 .. 60 ps edges, four to five stages a side, twice the edges on Q) and
-*     dutydet's own random offset (sigma 0.2 % of duty in per-phase use, about
-*     1 ps of a, 2 ps of q) was not split out. Not done: larger and longer
-*     front-end devices, a wider staircase for the mismatch samples.
-*   Added pulse-line load (cload_pk_ff, three NOR2 inputs a line, by charge
-*   over the line's rising edge): 6.55 .. 6.82 fF at tt (6.3 .. 6.6 % of the
-*   line's 104 fF), 6.34 .. 6.50 fF at ss, 6.41 .. 7.08 fF at ff; within
-*   0.27 fF of each other at tt (the NOR2s present the same load on all four).
+* detectors A, B, Q, the staircase in each chop state; `python3
+* benches/run_block.py benches/blocks/slotdet_tb.sp CORNER [--seed N]`;
+* quantities in ps: a = h2 - h0 - T/2, b = h3 - h1 - T/2, q = (s0 + s2) -
+* (s1 + s3); one dcc code moves a or b by about 3 ps and q by about 6 ps at
+* tt). Sign convention: x0 = offset_x_chop0_ps, the quantity on the pulse
+* lines at which up flips with chop = 0 (up = 1 above it); x1 =
+* offset_x_chop1_ps, the same with chop = 1 (up = 1 below it); the residual
+* (x0 + x1) / 2 is the zero a chopped loop settles to (> 0: it leaves the
+* quantity that much above zero); the raw offset (x0 - x1) / 2 is the part
+* that the swap reverses. Reading resolution: half a step at each of the four
+* changes (0.6 ps of a or b, 1.25 ps of q).
+*   Corners, ps of a / b / q (CPU s of the run, this machine, shared):
+*     tt_1v80_25C: x0 -1.27 / -0.03 / -1.07, x1 -0.07 / +0.57 / +2.68;
+*       residual -0.67 / +0.27 / +0.81, raw -0.60 / -0.30 / -1.88;
+*       lag 4.2 .. 4.8 / 8.8 .. 10.0 ps (a, b / q); 523 CPU s
+*     ss_1v71_85C: x0 -0.03 / +0.23 / +0.15, x1 -0.03 / +0.83 / +3.90;
+*       residual -0.03 / +0.53 / +2.03, raw 0.00 / -0.30 / -1.88;
+*       lag 5.4 .. 6.0 / 11.3 .. 12.5 ps; 461 CPU s
+*     ff_1v89_0C: x0 = x1 = -2.08 / +0.43 / -1.48: residual the same, raw
+*       0.00 / 0.00 / 0.00; lag 3.6 / 7.5 ps; 634 CPU s. The runner exits
+*       non-zero on this run (its operating point needed source stepping:
+*       "True gmin stepping failed" before "Source stepping completed"), but
+*       the transient ran in full; figures from its run.log.
+*     Reading: at the corners the raw part is within one reading step (0.6
+*     ps of a, 1.9 ps of q) and the residual is what the unchopped detector
+*     read there before (-0.61 / -0.21 / -2.08 ps of a at tt / ss / ff): that
+*     offset lies ahead of the swap. It is the comparator's sampling of the
+*     filters' 1 GHz ripple (the word clock samples vp - vn at a fixed phase
+*     of the pulses; the ripple is made by the pulses themselves, so it swaps
+*     sides with the signal and chopping keeps it). It follows the word
+*     clock's timing against the phases (the clock-path bench's timing here;
+*     not swept): at most -2.1 ps of a (0.7 of a code) at ff.
+*     The pulse generator's own part on these ideal phases (pulse_x_ps):
+*     -0.28 .. -0.03 ps of a and b, -0.23 .. +1.40 ps of q.
+*   Mismatch samples (tt_1v80_25C, --seed N): not yet run on this netlist.
+*   Added pulse-line load (cload_pk_ff, three detectors a line, by charge
+*   over the line's rising edge, chop = 1): 24.4 .. 24.8 fF at tt (23.5 .. 23.9 %
+*   of the line's 104 fF; 6.6 .. 6.8 fF before the selector and the
+*   two-finger NOR2s), 23.7 .. 24.5 fF at ss, 23.1 .. 25.4 fF at ff; about
+*   8.2 fF a pin and detector.
 *   Supply current (isup_x_ua, dutydet's 85 uA included, with 1 GHz pulses):
-*     A and B 182.5 .. 182.7 / 173.6 .. 173.9 / 196.4 .. 196.8 uA, Q 314.7 /
-*     300.8 / 335.2 uA at tt / ss / ff; 680 uA for the three at tt (Q's
+*     A and B 195.0 .. 195.7 / 186.3 .. 186.8 / 209.9 .. 210.3 uA, Q 336.3 /
+*     322.5 / 357.2 uA at tt / ss / ff; 727 uA for the three at tt (Q's
 *     front end runs at 2 GHz).
-*   Path balance at the filter drivers (a diagnostic variant of the bench with
-*   the staircase off, not kept in the tree; notes/slotdet-path-balance.md).
-*   Not measured: the decision delay, an extracted netlist, the lane itself.
+*   Not measured: the decision delay, the settling after a chop change
+*   beyond the bench's hold, an extracted netlist, the lane itself, the
+*   residual's dependence on the word clock's timing.
 *
 * Bench: benches/blocks/slotdet_tb.sp (the three detectors A, B, Q on the real
-*   pulsegen with the lane's pulse-line load, each flip point in ps, the added
-*   line load, the supply current).
+*   pulsegen with the lane's pulse-line load, each flip point in ps in both
+*   chop states, the residual, the added line load, the supply current).
 
-.subckt slotdet pa pb pc pd clk up vdd vss
+.subckt slotdet pa pb pc pd chop clk up vdd vss
 .param lch = 0.15
-* NOR2: nfet per input, pfets of the two series stacks
+* input swap: transmission gates of the four 2:1 selectors; chop buffer
+.param wsn = 0.5
+.param wsp = 1.0
+.param wcn = 0.42
+.param wcp = 0.84
+* NOR2: nfet per input, pfets of the two series stacks, mr fingers each
 .param wnr = 0.42
 .param wpr = 0.84
+.param mr = 2
 * inverters a, b after each NOR2; ckp side inverter c; ckn side TG
 .param wni = 0.84
 .param wpi = 1.8
@@ -162,23 +204,51 @@
 .param wtn = 0.84
 .param wtp = 2.0
 
-* NOR2 on (pa, pb): na = not(pa or pb); stack 1 pa on top, stack 2 pb on top
-xnra na pa vss vss sky130_fd_pr__nfet_01v8 w={wnr} l={lch} ad={0.29*wnr} as={0.29*wnr} pd={2*(wnr+0.29)} ps={2*(wnr+0.29)}
-xnrb na pb vss vss sky130_fd_pr__nfet_01v8 w={wnr} l={lch} ad={0.29*wnr} as={0.29*wnr} pd={2*(wnr+0.29)} ps={2*(wnr+0.29)}
-xpra1 sa1 pa vdd vdd sky130_fd_pr__pfet_01v8 w={wpr} l={lch} ad={0.29*wpr} as={0.29*wpr} pd={2*(wpr+0.29)} ps={2*(wpr+0.29)}
-xprb1 na pb sa1 vdd sky130_fd_pr__pfet_01v8 w={wpr} l={lch} ad={0.29*wpr} as={0.29*wpr} pd={2*(wpr+0.29)} ps={2*(wpr+0.29)}
-xprb2 sa2 pb vdd vdd sky130_fd_pr__pfet_01v8 w={wpr} l={lch} ad={0.29*wpr} as={0.29*wpr} pd={2*(wpr+0.29)} ps={2*(wpr+0.29)}
-xpra2 na pa sa2 vdd sky130_fd_pr__pfet_01v8 w={wpr} l={lch} ad={0.29*wpr} as={0.29*wpr} pd={2*(wpr+0.29)} ps={2*(wpr+0.29)}
+* chop buffer: chb = not(chop), chi = chop (the chop pin sees one small inverter)
+xcbn chb chop vss vss sky130_fd_pr__nfet_01v8 w={wcn} l={lch} ad={0.29*wcn} as={0.29*wcn} pd={2*(wcn+0.29)} ps={2*(wcn+0.29)}
+xcbp chb chop vdd vdd sky130_fd_pr__pfet_01v8 w={wcp} l={lch} ad={0.29*wcp} as={0.29*wcp} pd={2*(wcp+0.29)} ps={2*(wcp+0.29)}
+xcin chi chb vss vss sky130_fd_pr__nfet_01v8 w={wcn} l={lch} ad={0.29*wcn} as={0.29*wcn} pd={2*(wcn+0.29)} ps={2*(wcn+0.29)}
+xcip chi chb vdd vdd sky130_fd_pr__pfet_01v8 w={wcp} l={lch} ad={0.29*wcp} as={0.29*wcp} pd={2*(wcp+0.29)} ps={2*(wcp+0.29)}
 
-* NOR2 on (pc, pd): nc = not(pc or pd); stack 1 pc on top, stack 2 pd on top
-xnrc nc pc vss vss sky130_fd_pr__nfet_01v8 w={wnr} l={lch} ad={0.29*wnr} as={0.29*wnr} pd={2*(wnr+0.29)} ps={2*(wnr+0.29)}
-xnrd nc pd vss vss sky130_fd_pr__nfet_01v8 w={wnr} l={lch} ad={0.29*wnr} as={0.29*wnr} pd={2*(wnr+0.29)} ps={2*(wnr+0.29)}
-xprc1 sc1 pc vdd vdd sky130_fd_pr__pfet_01v8 w={wpr} l={lch} ad={0.29*wpr} as={0.29*wpr} pd={2*(wpr+0.29)} ps={2*(wpr+0.29)}
-xprd1 nc pd sc1 vdd sky130_fd_pr__pfet_01v8 w={wpr} l={lch} ad={0.29*wpr} as={0.29*wpr} pd={2*(wpr+0.29)} ps={2*(wpr+0.29)}
-xprd2 sc2 pd vdd vdd sky130_fd_pr__pfet_01v8 w={wpr} l={lch} ad={0.29*wpr} as={0.29*wpr} pd={2*(wpr+0.29)} ps={2*(wpr+0.29)}
-xprc2 nc pc sc2 vdd sky130_fd_pr__pfet_01v8 w={wpr} l={lch} ad={0.29*wpr} as={0.29*wpr} pd={2*(wpr+0.29)} ps={2*(wpr+0.29)}
+* input swap, four TG 2:1 selectors: chop = 0 passes pa, pb to the OR side of vp
+* (ia, ib) and pc, pd to the side of vn (ic, id); chop = 1 exchanges the sides.
+* Every input line drives two equal TGs (one on in each state), all eight alike.
+* straight TGs, on when chop = 0 (nfet gate chb, pfet gate chi)
+xsaan ia chb pa vss sky130_fd_pr__nfet_01v8 w={wsn} l={lch} ad={0.29*wsn} as={0.29*wsn} pd={2*(wsn+0.29)} ps={2*(wsn+0.29)}
+xsaap ia chi pa vdd sky130_fd_pr__pfet_01v8 w={wsp} l={lch} ad={0.29*wsp} as={0.29*wsp} pd={2*(wsp+0.29)} ps={2*(wsp+0.29)}
+xsbbn ib chb pb vss sky130_fd_pr__nfet_01v8 w={wsn} l={lch} ad={0.29*wsn} as={0.29*wsn} pd={2*(wsn+0.29)} ps={2*(wsn+0.29)}
+xsbbp ib chi pb vdd sky130_fd_pr__pfet_01v8 w={wsp} l={lch} ad={0.29*wsp} as={0.29*wsp} pd={2*(wsp+0.29)} ps={2*(wsp+0.29)}
+xsccn ic chb pc vss sky130_fd_pr__nfet_01v8 w={wsn} l={lch} ad={0.29*wsn} as={0.29*wsn} pd={2*(wsn+0.29)} ps={2*(wsn+0.29)}
+xsccp ic chi pc vdd sky130_fd_pr__pfet_01v8 w={wsp} l={lch} ad={0.29*wsp} as={0.29*wsp} pd={2*(wsp+0.29)} ps={2*(wsp+0.29)}
+xsddn id chb pd vss sky130_fd_pr__nfet_01v8 w={wsn} l={lch} ad={0.29*wsn} as={0.29*wsn} pd={2*(wsn+0.29)} ps={2*(wsn+0.29)}
+xsddp id chi pd vdd sky130_fd_pr__pfet_01v8 w={wsp} l={lch} ad={0.29*wsp} as={0.29*wsp} pd={2*(wsp+0.29)} ps={2*(wsp+0.29)}
+* swapped TGs, on when chop = 1 (nfet gate chi, pfet gate chb)
+xsacn ia chi pc vss sky130_fd_pr__nfet_01v8 w={wsn} l={lch} ad={0.29*wsn} as={0.29*wsn} pd={2*(wsn+0.29)} ps={2*(wsn+0.29)}
+xsacp ia chb pc vdd sky130_fd_pr__pfet_01v8 w={wsp} l={lch} ad={0.29*wsp} as={0.29*wsp} pd={2*(wsp+0.29)} ps={2*(wsp+0.29)}
+xsbdn ib chi pd vss sky130_fd_pr__nfet_01v8 w={wsn} l={lch} ad={0.29*wsn} as={0.29*wsn} pd={2*(wsn+0.29)} ps={2*(wsn+0.29)}
+xsbdp ib chb pd vdd sky130_fd_pr__pfet_01v8 w={wsp} l={lch} ad={0.29*wsp} as={0.29*wsp} pd={2*(wsp+0.29)} ps={2*(wsp+0.29)}
+xscan ic chi pa vss sky130_fd_pr__nfet_01v8 w={wsn} l={lch} ad={0.29*wsn} as={0.29*wsn} pd={2*(wsn+0.29)} ps={2*(wsn+0.29)}
+xscap ic chb pa vdd sky130_fd_pr__pfet_01v8 w={wsp} l={lch} ad={0.29*wsp} as={0.29*wsp} pd={2*(wsp+0.29)} ps={2*(wsp+0.29)}
+xsdbn id chi pb vss sky130_fd_pr__nfet_01v8 w={wsn} l={lch} ad={0.29*wsn} as={0.29*wsn} pd={2*(wsn+0.29)} ps={2*(wsn+0.29)}
+xsdbp id chb pb vdd sky130_fd_pr__pfet_01v8 w={wsp} l={lch} ad={0.29*wsp} as={0.29*wsp} pd={2*(wsp+0.29)} ps={2*(wsp+0.29)}
 
-* ckp side: three inverters a, b, c; orp = pa OR pb (c drives dutydet's TG)
+* NOR2 on (ia, ib): na = not(ia or ib); stack 1 ia on top, stack 2 ib on top
+xnra na ia vss vss sky130_fd_pr__nfet_01v8 w={wnr} l={lch} m={mr} mult={mr} ad={0.29*wnr} as={0.29*wnr} pd={2*(wnr+0.29)} ps={2*(wnr+0.29)}
+xnrb na ib vss vss sky130_fd_pr__nfet_01v8 w={wnr} l={lch} m={mr} mult={mr} ad={0.29*wnr} as={0.29*wnr} pd={2*(wnr+0.29)} ps={2*(wnr+0.29)}
+xpra1 sa1 ia vdd vdd sky130_fd_pr__pfet_01v8 w={wpr} l={lch} m={mr} mult={mr} ad={0.29*wpr} as={0.29*wpr} pd={2*(wpr+0.29)} ps={2*(wpr+0.29)}
+xprb1 na ib sa1 vdd sky130_fd_pr__pfet_01v8 w={wpr} l={lch} m={mr} mult={mr} ad={0.29*wpr} as={0.29*wpr} pd={2*(wpr+0.29)} ps={2*(wpr+0.29)}
+xprb2 sa2 ib vdd vdd sky130_fd_pr__pfet_01v8 w={wpr} l={lch} m={mr} mult={mr} ad={0.29*wpr} as={0.29*wpr} pd={2*(wpr+0.29)} ps={2*(wpr+0.29)}
+xpra2 na ia sa2 vdd sky130_fd_pr__pfet_01v8 w={wpr} l={lch} m={mr} mult={mr} ad={0.29*wpr} as={0.29*wpr} pd={2*(wpr+0.29)} ps={2*(wpr+0.29)}
+
+* NOR2 on (ic, id): nc = not(ic or id); stack 1 ic on top, stack 2 id on top
+xnrc nc ic vss vss sky130_fd_pr__nfet_01v8 w={wnr} l={lch} m={mr} mult={mr} ad={0.29*wnr} as={0.29*wnr} pd={2*(wnr+0.29)} ps={2*(wnr+0.29)}
+xnrd nc id vss vss sky130_fd_pr__nfet_01v8 w={wnr} l={lch} m={mr} mult={mr} ad={0.29*wnr} as={0.29*wnr} pd={2*(wnr+0.29)} ps={2*(wnr+0.29)}
+xprc1 sc1 ic vdd vdd sky130_fd_pr__pfet_01v8 w={wpr} l={lch} m={mr} mult={mr} ad={0.29*wpr} as={0.29*wpr} pd={2*(wpr+0.29)} ps={2*(wpr+0.29)}
+xprd1 nc id sc1 vdd sky130_fd_pr__pfet_01v8 w={wpr} l={lch} m={mr} mult={mr} ad={0.29*wpr} as={0.29*wpr} pd={2*(wpr+0.29)} ps={2*(wpr+0.29)}
+xprd2 sc2 id vdd vdd sky130_fd_pr__pfet_01v8 w={wpr} l={lch} m={mr} mult={mr} ad={0.29*wpr} as={0.29*wpr} pd={2*(wpr+0.29)} ps={2*(wpr+0.29)}
+xprc2 nc ic sc2 vdd sky130_fd_pr__pfet_01v8 w={wpr} l={lch} m={mr} mult={mr} ad={0.29*wpr} as={0.29*wpr} pd={2*(wpr+0.29)} ps={2*(wpr+0.29)}
+
+* ckp side: three inverters a, b, c; orp = ia OR ib (c drives dutydet's TG)
 xnaa na1 na vss vss sky130_fd_pr__nfet_01v8 w={wni} l={lch} ad={0.29*wni} as={0.29*wni} pd={2*(wni+0.29)} ps={2*(wni+0.29)}
 xpaa na1 na vdd vdd sky130_fd_pr__pfet_01v8 w={wpi} l={lch} ad={0.29*wpi} as={0.29*wpi} pd={2*(wpi+0.29)} ps={2*(wpi+0.29)}
 xnab na2 na1 vss vss sky130_fd_pr__nfet_01v8 w={wnb} l={lch} ad={0.29*wnb} as={0.29*wnb} pd={2*(wnb+0.29)} ps={2*(wnb+0.29)}
@@ -186,7 +256,7 @@ xpab na2 na1 vdd vdd sky130_fd_pr__pfet_01v8 w={wpb} l={lch} ad={0.29*wpb} as={0
 xnio orp na2 vss vss sky130_fd_pr__nfet_01v8 w={wnc} l={lch} ad={0.29*wnc} as={0.29*wnc} pd={2*(wnc+0.29)} ps={2*(wnc+0.29)}
 xpio orp na2 vdd vdd sky130_fd_pr__pfet_01v8 w={wpc} l={lch} ad={0.29*wpc} as={0.29*wpc} pd={2*(wpc+0.29)} ps={2*(wpc+0.29)}
 
-* ckn side: inverter a, an always-on TG, inverter b; nc2 = not(pc or pd), which
+* ckn side: inverter a, an always-on TG, inverter b; nc2 = not(ic or id), which
 * dutydet's ckn path inverts. The TG passes the OR polarity here as dutydet's TG
 * does on the ckp side, and a drives it as c drives dutydet's TG.
 xnca nc1 nc vss vss sky130_fd_pr__nfet_01v8 w={wni} l={lch} ad={0.29*wni} as={0.29*wni} pd={2*(wni+0.29)} ps={2*(wni+0.29)}
@@ -196,6 +266,6 @@ xtgp nc1t vss nc1 vdd sky130_fd_pr__pfet_01v8 w={wtp} l={lch} ad={0.29*wtp} as={
 xncb nc2 nc1t vss vss sky130_fd_pr__nfet_01v8 w={wnb} l={lch} ad={0.29*wnb} as={0.29*wnb} pd={2*(wnb+0.29)} ps={2*(wnb+0.29)}
 xpcb nc2 nc1t vdd vdd sky130_fd_pr__pfet_01v8 w={wpb} l={lch} ad={0.29*wpb} as={0.29*wpb} pd={2*(wpb+0.29)} ps={2*(wpb+0.29)}
 
-* filters and clocked comparison: vp = avg(orp), vn = avg(not nc2) = avg(pc OR pd)
+* filters and clocked comparison: vp = avg(orp), vn = avg(not nc2) = avg(ic OR id)
 xdd orp nc2 clk up vdd vss dutydet
 .ends slotdet

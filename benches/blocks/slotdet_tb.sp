@@ -32,47 +32,57 @@
 * x2 = a/2 + q/8, x3 = b/2 - q/8 and f_k = 2 x_k, a = x2 - x0, b = x3 - x1 and
 * q = 2 (x0 + x2 - x1 - x3) are applied independently (a, b, q the commanded
 * values). The figures use the quantities on the pulse lines: the commanded
-* value plus the pulse generator's own part, pulse_x_ps, the mean over the 49
+* value plus the pulse generator's own part, pulse_x_ps, the mean over the 82
 * levels of measured less commanded (single readings from crossings of one
 * period scatter by pulse_x_rms_ps, 0.2 .. 0.9 ps: the time step's
 * interpolation at a 20 ps largest step). Each phase is a sine compared with a
 * level, vdd/2 (1 + tanh(k (sin(2 pi (t - c) / T) - cos(pi w / T)))), its
 * centre c and high time w set from the edge times, so the edges move without
 * steps.
+* Chop: the three chop pins share one bench source (through 50 ohm, 50 ps
+* edge): chop = 0 over the first staircase, chop = 1 from its end, tch, over
+* the second. With chop = 0 up = 1 is expected above a detector's flip point,
+* with chop = 1 below it.
 * Stepping: each commanded imbalance is a centre (.param acen, bcen, qcen)
-* plus a gain times a shared staircase n(t): n = -12 from 0 to tset = 204.5 ns
-* (the settling), then
-* one step of +1 every lev = 8 ns up to +12 and one step of -1 every 8 ns back
-* down to -12 (the level changes over 1 ns, 4 ns after a word-clock decision,
-* so each level holds one decision). Gains: 0.75 ps a step for a and b
-* (+/- 9 ps; 2.7 mV, 0.15 % of the period at the filters), 2 ps for q (+/- 24
-* ps; 3.6 mV, 0.2 %): wide enough for the ss corner's offset (some -4 ps of a,
-* -11 ps of q, seen with an earlier path order) and the lag below on both
-* sides; too narrow for the kit's mismatch samples (q beyond it in every
-* sample, spice/slotdet.sp). Read at each level: each detector's decision (up 3 ns after the
-* level's decision, vdd units) and the three quantities from one period of
-* the pulse lines (from 2 ns into the level). Resolution: half a step at each
-* change (0.375 ps of a or b, 1 ps of q), about as much again from the
-* up-going change, which comes 3 .. 4 tau after the settling, before the lag
-* is quite steady.
+* plus a gain times a shared staircase n(t): n = -10 from 0 to tset = 204.5 ns
+* (the settling), then one step of +1 every lev = 8 ns up to +10 and one step
+* of -1 every 8 ns back down to -10 (the level changes over 1 ns, 4 ns after
+* a word-clock decision, so each level holds one decision); at tch chop goes
+* to 1, n holds -10 for tset2 = 80 ns (the filters move by twice the raw
+* offset and settle: 2 x 10 steps of 4.3 mV x exp(-(80 + 80) ns / 35 ns) =
+* 0.9 mV at ss by the first change, 0.3 ps of a), and the same staircase runs
+* again. Gains: 1.2 ps a step for a and b (+/- 12 ps; 4.3 mV, 0.24 % of the
+* period at the filters), 2.5 ps for q (+/- 25 ps; 4.5 mV, 0.25 %); the reach
+* of the flip points is the range less the lag below (a: +/- 8 ps at tt,
+* +/- 7 ps at ss; q: +/- 17 / +/- 14 ps). Read at each level: each
+* detector's decision (up 3 ns after the level's decision, vdd units) and the
+* three quantities from one period of the pulse lines (from 2 ns into the
+* level). Resolution: half a step at each change (0.6 ps of a or b, 1.25 ps of
+* q), four changes to a residual.
 * Why up and down: the filters (tau about 27 ns at tt, 35 ns at ss) lag the
-* staircase by its rate x tau (0.094 ps / ns x tau, about 2.5 / 3.3 ps of a;
-* 0.25 ps / ns of q, 6.8 / 8.8 ps);
-* up flips 0 -> 1 that far above the flip point on the way up and 1 -> 0 as far
-* below it on the way down, so the mean of the two is the flip point and their
-* half difference the lag. A settled level at each step (200 ns apiece) would
-* cost some 20 times the transient. Time step: 20 ps at most (5 ps cost twice
-* the CPU); the run takes about 5 CPU minutes.
-* Printed: a_ps_i, b_ps_i, q_ps_i (measured), a_cmd_ps_i, b_cmd_ps_i, q_cmd_ps_i
-* (commanded), upa_i, upb_i, upq_i at each level i = 0..48
-* (i = 0 the settled first level); flips_x (the number of up changes over the
-* levels: 2 expected); flip_up_x_ps, flip_dn_x_ps (the mean of the
-* commanded quantity at the two levels around each change, plus pulse_x_ps);
-* pulse_x_ps, pulse_x_rms_ps; offset_a_ps, offset_b_ps,
-* offset_q_ps (the flip point: the mean of the two) and offset_x_pct (the same
-* as avg(pa|pb) - avg(pc|pd) in % of the period: 2 a / T, 2 b / T, q / T);
-* lag_x_ps (half the difference); cload_pk_ff (the three detectors' charge
-* from line pk over its rising edge / vdd: the added pulse-line load);
+* staircase by its rate x tau (0.15 ps / ns x tau, about 4.0 / 5.3 ps of a;
+* 0.31 ps / ns of q, 8.4 / 11 ps); up changes that far past the flip point on
+* the way up and as far on the way down, so the mean of the two is the flip
+* point and their half difference the lag. A settled level at each step (200 ns
+* apiece) would cost some 20 times the transient. Time step: 20 ps at most
+* (5 ps cost twice the CPU); the run takes about 10 CPU minutes.
+* Printed: a_ps_k, b_ps_k, q_ps_k (measured), a_cmd_ps_k, b_cmd_ps_k,
+* q_cmd_ps_k (commanded), upa_k, upb_k, upq_k at each level, k = i with
+* chop = 0 and k = 41 + i with chop = 1, i = 0..40 (i = 0 the settled first
+* level); flips_x_chop0, flips_x_chop1 (the number of up changes over a
+* staircase: 2 expected); pulse_x_ps, pulse_x_rms_ps (over both staircases);
+* offset_x_chop0_ps, offset_x_chop1_ps: the flip point on the pulse lines in
+* each state (the mean of the commanded quantity at the two levels around the
+* first change of the expected direction on the way up and around the first
+* of the other direction on the way down, the mean of the two, plus
+* pulse_x_ps); lag_x_chop0_ps, lag_x_chop1_ps (half their difference);
+* residual_x_ps = (offset_x_chop0_ps + offset_x_chop1_ps) / 2, the zero a
+* chopped loop settles to (> 0: it leaves the quantity that much above zero);
+* raw_x_ps = (offset_x_chop0_ps - offset_x_chop1_ps) / 2, the part of the
+* flip point that the swap reverses (the front end's, filters' and
+* comparator's offset); each pair printed only when both states gave both
+* changes; cload_pk_ff (the three detectors' charge
+* from line pk over its rising edge / vdd, with chop = 1: the added pulse-line load);
 * isup_x_ua (each detector's supply current over the last 16 ns).
 
 * ---- parameters
@@ -96,13 +106,18 @@
 .param acen = 0
 .param bcen = 0
 .param qcen = 0
-.param gab = 0.75
-.param gq = 2
-.param nhalf = 12
+.param gab = 1.2
+.param gq = 2.5
+.param nhalf = 10
 .param tset = 204.5n
 .param lev = 8n
 .param tramp = 1n
-.param tstop = {tset + 4*nhalf*lev}
+* chop = 0 over the first staircase; chop = 1 from tch (its end), a hold of tset2
+* at the first level, then the same staircase again
+.param tch = {tset + 4*nhalf*lev}
+.param tset2 = 80n
+.param tsb = {tch + tset2}
+.param tstop = {tsb + 4*nhalf*lev}
 
 * ---- sources
 vsup vdd 0 {vdd}
@@ -113,9 +128,9 @@ vsq vdq 0 {vdd}
 * imbalance control, volts = ps: centre + gain x staircase; the staircase
 * counts the levels begun since tset (g, continuous: each step a 1 ns ramp)
 * and folds at 2 nhalf (up, then down)
-bsg sg 0 v = max(time - {tset}, 0)/{lev}
+bsg sg 0 v = min(max(time - {tset}, 0), {4*nhalf*lev})/{lev} + max(time - {tsb}, 0)/{lev}
 bsc sc 0 v = floor(v(sg)) + min(1, (v(sg) - floor(v(sg)))*{lev/tramp})
-bst st 0 v = {nhalf} - abs(v(sc) - {2*nhalf})
+bst st 0 v = {nhalf} - abs(v(sc) - ({4*nhalf})*floor(v(sc)/({4*nhalf})) - ({2*nhalf}))
 bca ca 0 v = {acen} + {gab}*v(st)
 bcb cb 0 v = {bcen} + {gab}*v(st)
 bcq cq 0 v = {qcen} + {gq}*v(st)
@@ -133,6 +148,10 @@ rs0 s0 ck0 50
 rs1 s1 ck90 50
 rs2 s2 ck180 50
 rs3 s3 ck270 50
+* chop: 0 over the first staircase, 1 over the second (the logic's static
+* level; 50 ps edges through 50 ohm)
+vch chs 0 pwl(0 0 {tch} 0 {tch + 50p} {vdd})
+rch chs chop 50
 * word clock: first 50 % crossing (rising) at t0 - 0.5 ns
 vw sw 0 pulse(0 {vdd} {t0 - 0.5n - tedge/2} {tedge} {tedge} {0.5*perw - tedge} {perw})
 rw sw bw 50
@@ -182,9 +201,9 @@ vsn3 p3 pd3 0
 xbw bw clkw vdd 0 ckbuf
 cw_clkw clkw 0 8f
 * the three detectors, wired as in the lane
-xsa pd1 pd2 pd3 pd0 clkw upa vda 0 slotdet
-xsb pd2 pd3 pd0 pd1 clkw upb vdb 0 slotdet
-xsq pd0 pd2 pd1 pd3 clkw upq vdq 0 slotdet
+xsa pd1 pd2 pd3 pd0 chop clkw upa vda 0 slotdet
+xsb pd2 pd3 pd0 pd1 chop clkw upb vdb 0 slotdet
+xsq pd0 pd2 pd1 pd3 chop clkw upq vdq 0 slotdet
 * each up drives one CMOS gate and 1 fF
 xgna ga_o upa 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xgpa ga_o upa vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -207,6 +226,7 @@ cuq upq 0 1f
 vtset ntset 0 dc {tset}
 vtlev ntlev 0 dc {lev}
 vtstop ntstop 0 dc {tstop}
+vtsb ntsb 0 dc {tsb}
 vtnlev nnlev 0 dc {4*nhalf + 1}
 .control
 * the supply and the timing from the operating point, kept in the const plot
@@ -220,214 +240,261 @@ set vh = "$&vhv"
 let tsetv = op1.v(ntset)
 let levv = op1.v(ntlev)
 let tstopv = op1.v(ntstop)
+let tsbv = op1.v(ntsb)
 let nlev = op1.v(nnlev)
 tran 5p $&tstopv 0 20p
-let i = 0
-let fla = 0
-let flb = 0
-let flq = 0
-let pua = 0
-let pub = 0
-let puq = 0
-let pa = 0
-let pb = 0
-let pq = 0
-let pca = 0
-let pcb = 0
-let pcq = 0
-let xua = 0
-let xub = 0
-let xuq = 0
-let xda = 0
-let xdb = 0
-let xdq = 0
-let fua = 0
-let fub = 0
-let fuq = 0
-let fda = 0
-let fdb = 0
-let fdq = 0
+* the sums for the pulse generator's own part, over both staircases
 let sra = 0
 let srb = 0
 let srq = 0
 let s2a = 0
 let s2b = 0
 let s2q = 0
-while i < nlev
-  * level i ends at te (level 0: the settling)
-  let te = tsetv + i*levv
-  let tx = te - levv + 2e-9
-  if i = 0
-    let tx = te - 7e-9
+let ntot = 0
+* state ch = 0 (chop = 0, the first staircase) and ch = 1 (the second)
+let ch = 0
+while ch < 2
+  let tb = tsetv
+  if ch = 1
+    let tb = tsbv
   end
-  * the quantities over one period of the pulse lines
-  meas tran mr0 when v(p0)=$vh rise=1 from=$&tx
-  meas tran mf0 when v(p0)=$vh fall=1 from=$&mr0
-  meas tran mr1 when v(p1)=$vh rise=1 from=$&mr0
-  meas tran mf1 when v(p1)=$vh fall=1 from=$&mr1
-  meas tran mr2 when v(p2)=$vh rise=1 from=$&mr1
-  meas tran mf2 when v(p2)=$vh fall=1 from=$&mr2
-  meas tran mr3 when v(p3)=$vh rise=1 from=$&mr2
-  meas tran mf3 when v(p3)=$vh fall=1 from=$&mr3
-  meas tran mr4 when v(p0)=$vh rise=1 from=$&mr3
-  let h0 = (mr1 + mf0)/2
-  let h1 = (mr2 + mf1)/2
-  let h2 = (mr3 + mf2)/2
-  let h3 = (mr4 + mf3)/2
-  let xa = (h2 - h0 - 0.5e-9)*1e12
-  let xb = (h3 - h1 - 0.5e-9)*1e12
-  let xq = (2*(h0 + h2 - h1 - h3) + 1e-9)*1e12
-  * the decisions, 3 ns after the level's word-clock edge
-  let tu = te - 1e-9
-  meas tran ua find v(upa) at=$&tu
-  meas tran ub find v(upb) at=$&tu
-  meas tran uq find v(upq) at=$&tu
-  meas tran cma find v(ca) at=$&tu
-  meas tran cmb find v(cb) at=$&tu
-  meas tran cmq find v(cq) at=$&tu
-  let ra = xa - cma
-  let rb = xb - cmb
-  let rq = xq - cmq
-  let sra = sra + ra
-  let srb = srb + rb
-  let srq = srq + rq
-  let s2a = s2a + ra*ra
-  let s2b = s2b + rb*rb
-  let s2q = s2q + rq*rq
-  let da = ua gt vhv
-  let db = ub gt vhv
-  let dq = uq gt vhv
-  echo "a_ps_$&i = $&xa"
-  echo "a_cmd_ps_$&i = $&cma"
-  echo "b_ps_$&i = $&xb"
-  echo "b_cmd_ps_$&i = $&cmb"
-  echo "q_ps_$&i = $&xq"
-  echo "q_cmd_ps_$&i = $&cmq"
-  echo "upa_$&i = $&da"
-  echo "upb_$&i = $&db"
-  echo "upq_$&i = $&dq"
-  * the changes of up: the first 0 -> 1 and the first 1 -> 0 after it
-  if i > 0
-    if da <> pua
-      let fla = fla + 1
-      if da = 1
-        if fua = 0
-          let fua = 1
-          let xua = (cma + pca)/2
+  * the change expected on the way up: 0 -> 1 with chop = 0, 1 -> 0 with chop = 1
+  let eup = 1 - ch
+  let nh = (nlev - 1)/2
+  let i = 0
+  let fla = 0
+  let flb = 0
+  let flq = 0
+  let pua = 0
+  let pub = 0
+  let puq = 0
+  let pca = 0
+  let pcb = 0
+  let pcq = 0
+  let xua = 0
+  let xub = 0
+  let xuq = 0
+  let xda = 0
+  let xdb = 0
+  let xdq = 0
+  let fua = 0
+  let fub = 0
+  let fuq = 0
+  let fda = 0
+  let fdb = 0
+  let fdq = 0
+  while i < nlev
+    * level i ends at te (level 0: the settling, or the hold after the swap)
+    let te = tb + i*levv
+    let tx = te - levv + 2e-9
+    if i = 0
+      let tx = te - 7e-9
+    end
+    * the quantities over one period of the pulse lines
+    meas tran mr0 when v(p0)=$vh rise=1 from=$&tx
+    meas tran mf0 when v(p0)=$vh fall=1 from=$&mr0
+    meas tran mr1 when v(p1)=$vh rise=1 from=$&mr0
+    meas tran mf1 when v(p1)=$vh fall=1 from=$&mr1
+    meas tran mr2 when v(p2)=$vh rise=1 from=$&mr1
+    meas tran mf2 when v(p2)=$vh fall=1 from=$&mr2
+    meas tran mr3 when v(p3)=$vh rise=1 from=$&mr2
+    meas tran mf3 when v(p3)=$vh fall=1 from=$&mr3
+    meas tran mr4 when v(p0)=$vh rise=1 from=$&mr3
+    let h0 = (mr1 + mf0)/2
+    let h1 = (mr2 + mf1)/2
+    let h2 = (mr3 + mf2)/2
+    let h3 = (mr4 + mf3)/2
+    let xa = (h2 - h0 - 0.5e-9)*1e12
+    let xb = (h3 - h1 - 0.5e-9)*1e12
+    let xq = (2*(h0 + h2 - h1 - h3) + 1e-9)*1e12
+    * the decisions, 3 ns after the level's word-clock edge
+    let tu = te - 1e-9
+    meas tran ua find v(upa) at=$&tu
+    meas tran ub find v(upb) at=$&tu
+    meas tran uq find v(upq) at=$&tu
+    meas tran cma find v(ca) at=$&tu
+    meas tran cmb find v(cb) at=$&tu
+    meas tran cmq find v(cq) at=$&tu
+    let ra = xa - cma
+    let rb = xb - cmb
+    let rq = xq - cmq
+    let sra = sra + ra
+    let srb = srb + rb
+    let srq = srq + rq
+    let s2a = s2a + ra*ra
+    let s2b = s2b + rb*rb
+    let s2q = s2q + rq*rq
+    let ntot = ntot + 1
+    let da = ua gt vhv
+    let db = ub gt vhv
+    let dq = uq gt vhv
+    let k = ch*nlev + i
+    echo "a_ps_$&k = $&xa"
+    echo "a_cmd_ps_$&k = $&cma"
+    echo "b_ps_$&k = $&xb"
+    echo "b_cmd_ps_$&k = $&cmb"
+    echo "q_ps_$&k = $&xq"
+    echo "q_cmd_ps_$&k = $&cmq"
+    echo "upa_$&k = $&da"
+    echo "upb_$&k = $&db"
+    echo "upq_$&k = $&dq"
+    * the first change of the expected direction on the way up (levels
+    * 1 .. 2 nhalf) and the first of the other direction on the way down
+    if i > 0
+      let dn = i gt nh
+      if da <> pua
+        let fla = fla + 1
+        if dn = 0
+          if da = eup
+            if fua = 0
+              let fua = 1
+              let xua = (cma + pca)/2
+            end
+          end
+        else
+          if da <> eup
+            if fda = 0
+              let fda = 1
+              let xda = (cma + pca)/2
+            end
+          end
         end
-      else
-        if fua = 1
-          if fda = 0
-            let fda = 1
-            let xda = (cma + pca)/2
+      end
+      if db <> pub
+        let flb = flb + 1
+        if dn = 0
+          if db = eup
+            if fub = 0
+              let fub = 1
+              let xub = (cmb + pcb)/2
+            end
+          end
+        else
+          if db <> eup
+            if fdb = 0
+              let fdb = 1
+              let xdb = (cmb + pcb)/2
+            end
+          end
+        end
+      end
+      if dq <> puq
+        let flq = flq + 1
+        if dn = 0
+          if dq = eup
+            if fuq = 0
+              let fuq = 1
+              let xuq = (cmq + pcq)/2
+            end
+          end
+        else
+          if dq <> eup
+            if fdq = 0
+              let fdq = 1
+              let xdq = (cmq + pcq)/2
+            end
           end
         end
       end
     end
-    if db <> pub
-      let flb = flb + 1
-      if db = 1
-        if fub = 0
-          let fub = 1
-          let xub = (cmb + pcb)/2
-        end
-      else
-        if fub = 1
-          if fdb = 0
-            let fdb = 1
-            let xdb = (cmb + pcb)/2
-          end
-        end
-      end
-    end
-    if dq <> puq
-      let flq = flq + 1
-      if dq = 1
-        if fuq = 0
-          let fuq = 1
-          let xuq = (cmq + pcq)/2
-        end
-      else
-        if fuq = 1
-          if fdq = 0
-            let fdq = 1
-            let xdq = (cmq + pcq)/2
-          end
-        end
-      end
-    end
+    let pua = da
+    let pub = db
+    let puq = dq
+    let pca = cma
+    let pcb = cmb
+    let pcq = cmq
+    let i = i + 1
   end
-  let pua = da
-  let pub = db
-  let puq = dq
-  let pa = xa
-  let pca = cma
-  let pb = xb
-  let pcb = cmb
-  let pq = xq
-  let pcq = cmq
-  let i = i + 1
+  echo "flips_a_chop$&ch = $&fla"
+  echo "flips_b_chop$&ch = $&flb"
+  echo "flips_q_chop$&ch = $&flq"
+  * the flip points in commanded values (the pulse generator's part is added
+  * below); oka etc. tell that both changes were seen
+  let oka = fua*fda
+  let okb = fub*fdb
+  let okq = fuq*fdq
+  if ch = 0
+    let ua0 = xua
+    let da0 = xda
+    let ub0 = xub
+    let db0 = xdb
+    let uq0 = xuq
+    let dq0 = xdq
+    let oka0 = oka
+    let okb0 = okb
+    let okq0 = okq
+  else
+    let ua1 = xua
+    let da1 = xda
+    let ub1 = xub
+    let db1 = xdb
+    let uq1 = xuq
+    let dq1 = xdq
+    let oka1 = oka
+    let okb1 = okb
+    let okq1 = okq
+  end
+  let ch = ch + 1
 end
 * the pulse generator's own part: the measured less the commanded quantity,
-* its mean over the levels (the time step's interpolation of the crossings
-* scatters the single readings; see pulse_x_rms_ps)
-let pga = sra/nlev
-let pgb = srb/nlev
-let pgq = srq/nlev
-let rma = sqrt(s2a/nlev - pga*pga)
-let rmb = sqrt(s2b/nlev - pgb*pgb)
-let rmq = sqrt(s2q/nlev - pgq*pgq)
+* its mean over the levels of both staircases (the time step's interpolation
+* of the crossings scatters the single readings; see pulse_x_rms_ps)
+let pga = sra/ntot
+let pgb = srb/ntot
+let pgq = srq/ntot
+let rma = sqrt(s2a/ntot - pga*pga)
+let rmb = sqrt(s2b/ntot - pgb*pgb)
+let rmq = sqrt(s2q/ntot - pgq*pgq)
 echo "pulse_a_ps = $&pga"
 echo "pulse_b_ps = $&pgb"
 echo "pulse_q_ps = $&pgq"
 echo "pulse_a_rms_ps = $&rma"
 echo "pulse_b_rms_ps = $&rmb"
 echo "pulse_q_rms_ps = $&rmq"
-let xua = xua + pga
-let xub = xub + pgb
-let xuq = xuq + pgq
-let xda = xda + pga
-let xdb = xdb + pgb
-let xdq = xdq + pgq
-echo "flips_a = $&fla"
-echo "flips_b = $&flb"
-echo "flips_q = $&flq"
-* the flip points, printed when both changes were seen (else flips_x tells)
-if fua = 1
-  if fda = 1
-    let oa = (xua + xda)/2
-    let la = (xua - xda)/2
-    let oap = 2*oa/10
-    echo "flip_up_a_ps = $&xua"
-    echo "flip_dn_a_ps = $&xda"
-    echo "offset_a_ps = $&oa"
-    echo "offset_a_pct = $&oap"
-    echo "lag_a_ps = $&la"
-  end
+* each state's flip point (the mean of the two changes) and lag (half their
+* difference), on the pulse lines; the residual is the half-sum of the two
+* states' flip points, the front end's part their half-difference
+if oka0*oka1 = 1
+  let o0 = (ua0 + da0)/2 + pga
+  let o1 = (ua1 + da1)/2 + pga
+  let l0 = (ua0 - da0)/2
+  let l1 = (ua1 - da1)/2
+  let rs = (o0 + o1)/2
+  let fe = (o0 - o1)/2
+  echo "offset_a_chop0_ps = $&o0"
+  echo "offset_a_chop1_ps = $&o1"
+  echo "lag_a_chop0_ps = $&l0"
+  echo "lag_a_chop1_ps = $&l1"
+  echo "residual_a_ps = $&rs"
+  echo "raw_a_ps = $&fe"
 end
-if fub = 1
-  if fdb = 1
-    let ob = (xub + xdb)/2
-    let lb = (xub - xdb)/2
-    let obp = 2*ob/10
-    echo "flip_up_b_ps = $&xub"
-    echo "flip_dn_b_ps = $&xdb"
-    echo "offset_b_ps = $&ob"
-    echo "offset_b_pct = $&obp"
-    echo "lag_b_ps = $&lb"
-  end
+if okb0*okb1 = 1
+  let o0 = (ub0 + db0)/2 + pgb
+  let o1 = (ub1 + db1)/2 + pgb
+  let l0 = (ub0 - db0)/2
+  let l1 = (ub1 - db1)/2
+  let rs = (o0 + o1)/2
+  let fe = (o0 - o1)/2
+  echo "offset_b_chop0_ps = $&o0"
+  echo "offset_b_chop1_ps = $&o1"
+  echo "lag_b_chop0_ps = $&l0"
+  echo "lag_b_chop1_ps = $&l1"
+  echo "residual_b_ps = $&rs"
+  echo "raw_b_ps = $&fe"
 end
-if fuq = 1
-  if fdq = 1
-    let oq = (xuq + xdq)/2
-    let lq = (xuq - xdq)/2
-    let oqp = oq/10
-    echo "flip_up_q_ps = $&xuq"
-    echo "flip_dn_q_ps = $&xdq"
-    echo "offset_q_ps = $&oq"
-    echo "offset_q_pct = $&oqp"
-    echo "lag_q_ps = $&lq"
-  end
+if okq0*okq1 = 1
+  let o0 = (uq0 + dq0)/2 + pgq
+  let o1 = (uq1 + dq1)/2 + pgq
+  let l0 = (uq0 - dq0)/2
+  let l1 = (uq1 - dq1)/2
+  let rs = (o0 + o1)/2
+  let fe = (o0 - o1)/2
+  echo "offset_q_chop0_ps = $&o0"
+  echo "offset_q_chop1_ps = $&o1"
+  echo "lag_q_chop0_ps = $&l0"
+  echo "lag_q_chop1_ps = $&l1"
+  echo "residual_q_ps = $&rs"
+  echo "raw_q_ps = $&fe"
 end
 * the added line load, from the detectors' charge over each line's rising edge
 let te = tstopv - 6e-9
