@@ -157,15 +157,42 @@
 *     Reading: at the corners the raw part is within one reading step (0.6
 *     ps of a, 1.9 ps of q) and the residual is what the unchopped detector
 *     read there before (-0.61 / -0.21 / -2.08 ps of a at tt / ss / ff): that
-*     offset lies ahead of the swap. It is the comparator's sampling of the
-*     filters' 1 GHz ripple (the word clock samples vp - vn at a fixed phase
-*     of the pulses; the ripple is made by the pulses themselves, so it swaps
-*     sides with the signal and chopping keeps it). It follows the word
+*     offset is signal-like, it swaps with the signal. The likely cause is the
+*     comparator's sampling of the filters' 1 GHz ripple (the word clock
+*     samples vp - vn at a fixed phase of the pulses; the ripple is made by
+*     the pulses themselves, so it swaps sides with the signal and chopping
+*     keeps it); the lines' edge shapes (the average of a pulse against its
+*     vdd/2 width) are the other candidate ahead of the swap; not split. The
+*     ripple's part would follow the word
 *     clock's timing against the phases (the clock-path bench's timing here;
 *     not swept): at most -2.1 ps of a (0.7 of a code) at ff.
 *     The pulse generator's own part on these ideal phases (pulse_x_ps):
 *     -0.28 .. -0.03 ps of a and b, -0.23 .. +1.40 ps of q.
-*   Mismatch samples (tt_1v80_25C, --seed N): not yet run on this netlist.
+*   Mismatch samples (the kit's mismatch, tt_1v80_25C, --seed N; ps of a / b /
+*   q on the pulse lines: x0, x1, residual; bounds where up did not change
+*   over a state's staircase, from its levels, its lag and pulse_x_ps):
+*     seed 1: a -2.53, +4.67, residual +1.07 (raw -3.60); b: x0 above
+*       +8, x1 below -11 (raw above +9); q: x0 below -30, x1 above +9 (raw
+*       below -19); pulse_q_ps -4.76. 1279 CPU s; the runner exits non-zero
+*       (the operating point's gmin and source stepping reported failures),
+*       the transient ran in full, figures from its run.log
+*     seed 2: a -0.50, +3.70, residual +1.60 (raw -2.10); b: x0 -4.16
+*       (read), x1 beyond the reach (up = 1 throughout, so above about +4);
+*       q: x0 +13.1 (read), x1 about -16.9 (the way-up change only, with
+*       x0's lag of 8.75 ps), so residual about -1.9 and raw about +15.0;
+*       pulse_q_ps +5.64. 626 CPU s; the transient started and the
+*       runner passed (the unchopped netlist's seed 2 had failed at the first
+*       time point; the cause there was not isolated)
+*     seeds 3 .. 5: not run on this netlist (the time)
+*     Reading: the residual of a is +1.07 / +1.60 ps against -0.67 ps without
+*     mismatch, both above the aim of well under a ps: the selector's own
+*     mismatch is larger than estimated, or a part of the pulse generator's
+*     mismatch is signal-like (the lines' edge shapes: the detectors average
+*     the waveform, the bench's quantities use the vdd/2 crossings); not
+*     split. The raw offsets stay large (a 2.1 .. 3.6 ps, b above 8 ps in seed
+*     1, q about 15 and above 19 ps): the two-finger NOR2s did not bring b and q
+*     inside the staircase's reach, and a loop would need both chopped zeros
+*     inside its code range (15 .. 20 ps of q is 2.5 .. 3.5 codes each way).
 *   Added pulse-line load (cload_pk_ff, three detectors a line, by charge
 *   over the line's rising edge, chop = 1): 24.4 .. 24.8 fF at tt (23.5 .. 23.9 %
 *   of the line's 104 fF; 6.6 .. 6.8 fF before the selector and the

@@ -31,12 +31,14 @@ two pulses a period, so its error is four times A's in ps of its quantity.
 
 1. The systematic offset at the three corners does not flip with chop: at
    ff_1v89_0C (no mismatch) a read -2.08 ps in both states, the value the
-   unchopped detector gave there before. It is not a path imbalance but the
-   comparator's sampling of the filters' 1 GHz ripple: each word-clock edge
-   samples vp - vn at a fixed phase of the pulses, and the ripple there is
-   made by the pulses themselves, so it swaps sides with the signal. Chopping
+   unchopped detector gave there before: it swaps with the signal, so it is
+   not a path imbalance. The likely cause is the comparator's sampling of the
+   filters' 1 GHz ripple: each word-clock edge samples vp - vn at a fixed
+   phase of the pulses, and the ripple there is made by the pulses
+   themselves, so it swaps sides with the signal (the lines' edge shapes,
+   also ahead of the swap, are the other candidate; not split). Chopping
    cannot remove it; it stays in the residual (-0.7 / -0.0 / -2.1 ps of a at
-   tt / ss / ff). It follows the word clock's timing against the phases (the
+   tt / ss / ff). Its ripple part would follow the word clock's timing against the phases (the
    clock-path bench's timing here; not swept). Ways out, not tried: more
    filtering ahead of the comparator (a second pole in dutydet or on the
    preamplifier's outputs), or a word clock placed where the ripple's
@@ -59,3 +61,26 @@ two pulses a period, so its error is four times A's in ps of its quantity.
 5. Resolution: the staircase reads each flip point to half a step (0.6 ps of
    a or b, 1.25 ps of q), so a residual carries up to that much reading error;
    the residual's own spread over the seeds is the better figure.
+6. Mismatch samples (tt_1v80_25C, seeds 1 and 2 on this netlist): the
+   residual of a is +1.07 and +1.60 ps (against -0.67 ps without mismatch),
+   above the aim of well under a ps; the raw offsets stay large (a 2.1 ..
+   3.6 ps, b above 9 ps in seed 1, q about 15 and above 19 ps), so b and q
+   left the staircase's reach in at least one state in both seeds. Not
+   split: the selector's own mismatch against a signal-like part of the
+   pulse generator's mismatch (the lines' edge shapes: the detectors average
+   the waveform, the bench's quantities use the vdd/2 crossings; pulse_q_ps
+   was -4.76 and +5.64 ps). Seed 2, whose transient did not start on the
+   unchopped netlist, ran on this one; the cause there was not isolated.
+   Seed 1's operating point reported failed gmin and source stepping (the
+   runner exits non-zero), its transient ran in full.
+
+## Next
+
+- Split the residual: the same bench with the selector's devices alone
+  mismatched is not possible with the kit's switch (all or none); instead a
+  variant with the selector bypassed in one state (straight wiring) against
+  the swap, per seed.
+- Larger raw-offset reduction for b and q (longer NOR2 and inverter devices,
+  more fingers) and a wider staircase for q (or a search in the bench),
+  weighed against the 24 fF line load.
+- The ripple-sampling part of the residual against the word clock's timing.
