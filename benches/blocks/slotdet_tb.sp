@@ -53,8 +53,8 @@
 * 0.9 mV at ss by the first change, 0.3 ps of a), and the same staircase runs
 * again. Gains: 1.2 ps a step for a and b (+/- 12 ps; 4.3 mV, 0.24 % of the
 * period at the filters), 2.5 ps for q (+/- 25 ps; 4.5 mV, 0.25 %); the reach
-* of the flip points is the range less the lag below (a: +/- 8 ps at tt,
-* +/- 7 ps at ss; q: +/- 17 / +/- 14 ps). Read at each level: each
+* of the flip points is the range less the lag below (measured: a about
+* +/- 7.5 ps at tt, +/- 6.5 ps at ss; q +/- 15.5 / +/- 13 ps). Read at each level: each
 * detector's decision (up 3 ns after the level's decision, vdd units) and the
 * three quantities from one period of the pulse lines (from 2 ns into the
 * level). Resolution: half a step at each change (0.6 ps of a or b, 1.25 ps of
@@ -65,7 +65,8 @@
 * the way up and as far on the way down, so the mean of the two is the flip
 * point and their half difference the lag. A settled level at each step (200 ns
 * apiece) would cost some 20 times the transient. Time step: 20 ps at most
-* (5 ps cost twice the CPU); the run takes about 10 CPU minutes.
+* (5 ps cost twice the CPU); the run took 461 .. 634 CPU s at the three
+* corners and 626 .. 1279 CPU s on mismatch samples (a shared machine).
 * Printed: a_ps_k, b_ps_k, q_ps_k (measured), a_cmd_ps_k, b_cmd_ps_k,
 * q_cmd_ps_k (commanded), upa_k, upb_k, upq_k at each level, k = i with
 * chop = 0 and k = 41 + i with chop = 1, i = 0..40 (i = 0 the settled first

@@ -76,10 +76,9 @@ two pulses a period, so its error is four times A's in ps of its quantity.
 
 ## Next
 
-- Split the residual: the same bench with the selector's devices alone
-  mismatched is not possible with the kit's switch (all or none); instead a
-  variant with the selector bypassed in one state (straight wiring) against
-  the swap, per seed.
+- Split the residual: per seed, each line's average against its vdd/2 width
+  (the signal-like part of the pulse generator's mismatch) and the
+  selector TGs' rise and fall delays (their own part).
 - Larger raw-offset reduction for b and q (longer NOR2 and inverter devices,
   more fingers) and a wider staircase for q (or a search in the bench),
   weighed against the 24 fF line load.
