@@ -183,14 +183,26 @@
 *       pulse_q_ps +5.64. 626 CPU s; the transient started and the
 *       runner passed (the unchopped netlist's seed 2 had failed at the first
 *       time point; the cause there was not isolated)
-*     seeds 3 .. 5: not run on this netlist (the time)
-*     Reading: the residual of a is +1.07 / +1.60 ps against -0.67 ps without
-*     mismatch, both above the aim of well under a ps: the selector's own
+*     seed 3: not measured: the operating point's gmin and source stepping
+*       failed and the transient stopped at its first step ("Timestep too
+*       small", time 0.38 ps, "trouble with node chop"; 543 CPU s): the
+*       failure the unchopped netlist met at seed 2; not fixed (a nodeset on
+*       the detectors' latches and the chop node is the next thing to try)
+*     seed 4: a: x0 about -7.2 (the way-up change only, with a lag of 4.2
+*       ps), x1 +6.0 (read), residual about -0.6, raw about -6.6; b -0.21 ..
+*       +0.99: x0 +0.99, x1 -0.21, residual +0.39 (raw +0.60); q: x0 +9.1
+*       (read), x1 about -10.9 (way up only), residual about -0.9, raw about
+*       +10.0; pulse_a / q_ps +1.20 / +6.63. 658 CPU s; runner passed
+*     seed 5: not run (the time)
+*     Reading: the residuals read from both changes in both states: a +1.07
+*     / +1.60 ps (seeds 1, 2; -0.67 ps without mismatch), b +0.39 ps (seed
+*     4); the one-sided ones (about -0.6 of a, -1.9 and -0.9 of q) are
+*     estimates. Those of a lie above the aim of well under a ps: the selector's own
 *     mismatch is larger than estimated, or a part of the pulse generator's
 *     mismatch is signal-like (the lines' edge shapes: the detectors average
 *     the waveform, the bench's quantities use the vdd/2 crossings); not
-*     split. The raw offsets stay large (a 2.1 .. 3.6 ps, b above 8 ps in seed
-*     1, q about 15 and above 19 ps): the two-finger NOR2s did not bring b and q
+*     split. The raw offsets stay large (a 2.1 .. 6.6 ps, b above 9 ps in seed
+*     1, q about 10, 15 and above 19 ps): the two-finger NOR2s did not bring b and q
 *     inside the staircase's reach, and a loop would need both chopped zeros
 *     inside its code range (15 .. 20 ps of q is 2.5 .. 3.5 codes each way).
 *   Added pulse-line load (cload_pk_ff, three detectors a line, by charge

@@ -72,7 +72,15 @@ two pulses a period, so its error is four times A's in ps of its quantity.
    was -4.76 and +5.64 ps). Seed 2, whose transient did not start on the
    unchopped netlist, ran on this one; the cause there was not isolated.
    Seed 1's operating point reported failed gmin and source stepping (the
-   runner exits non-zero), its transient ran in full.
+   runner exits non-zero), its transient ran in full. Seed 3: the same
+   failed stepping, then "Timestep too small" at 0.38 ps with "trouble with
+   node chop": the transient never started (the unchopped netlist's seed 2
+   failure). Cause not isolated: the operating point left by failed source
+   stepping is not a solution, and the first step cannot converge from it.
+   Next to try: a nodeset on each detector's latch nodes and on chop.
+   Seed 4: b read in both states, residual +0.39 ps; a and q one-sided
+   (residual about -0.6 of a, -0.9 of q; raw about -6.6 of a, +10 of q).
+   Seed 5 not run.
 
 ## Next
 
