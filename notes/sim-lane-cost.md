@@ -475,3 +475,28 @@ deck and figures: this machine is slower, so the two totals are not compared one
 for one. Candidates, not tried: the tracking cases of bench logic on shorter
 mission windows, the logic faults aimed at a bench logic that runs the cases
 they bite alone.
+
+## The clean-clone CI run of the tree with the simulation cache and the aimed faults (2026-12-20)
+The same command on a clone of tree b9acf75 (this session's 8-core machine):
+exit 0, 53 min 4 s of wall time, 12854 s user and 260 s system: 219 core-minutes,
+still over the 200 aimed at (`ci_cost` in signoff/pending). It did not run alone:
+for about its first half hour up to three other jobs shared the cores (two
+block-bench ngspice runs of the slot detector, and a flow run and bench-logic
+runs of other work), which raises every process's CPU seconds; the figure is an
+upper bound for this tree on this machine. Every row's figure the same to the
+digit as the run before (the README's results table regenerated from both runs
+is the same). What changed against the run before:
+- benches/simcache.py: the clock path's block simulations
+  (model.characterise_clock_path()) and the output stage's and channels'
+  (model.characterise_cached()) are computed once for one key and read back by
+  the other benches with the same inputs. In this run the lane benches at each
+  corner computed them and bench model read them (its figures say so), bench
+  lane12 and bench dutytemp's 25 C training read bench lane's at tt, bench
+  dutylane read bench duty's clock path at ss_1v71_85C. About 120 CPU s of clock
+  path and about 100 s of output stage and channels saved each time (estimates
+  from the runs' own lines, not timed apart).
+- The three logic faults run their own cases (benches/logic.py --cases) and the
+  duty detector's fault bench duty at one corner: the faults took 424 s of wall
+  time against 905 s.
+- Bench duty's 21 runs took 132 .. 202 CPU s each (their own lines); the larger
+  ones were the mismatch samples while the other jobs ran.
