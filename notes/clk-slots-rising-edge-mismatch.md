@@ -57,6 +57,18 @@ loop) were built beside it and are not in this tree yet: with the slot loop's
 first end rule, bench duty's model loop ended with 6.0 ps of model slot skew
 at tt with 45 % injected (6.36 ps on the transistors at those codes), because
 the three detectors were stepped on shared codes and stopped while one of them
-was still off; the next loop steps each detector on its own code (A on phase
-180's, B on phase 270's, Q on phase 90's, phase 0's the reference) and
-re-centres the four codes' mean on the duty detectors at the end.
+was still off. A second loop, also not in this tree, steps each detector on its
+own code (A on phase 180's, B on phase 270's, Q on phase 90's, phase 0's the
+reference), runs two passes, the slot detectors' inputs swapped in the second
+(chop), keeps the two passes' mean and re-centres the four codes' mean on the
+duty detectors; tracking steps the common mode only when both duty detectors
+agree and judges each slot detector in both chop states. On the model (bench
+logic, typical params, copy 2's rising edge 12 ps late) it ended with 5.61 ps of
+slot skew without detector offsets and 5.54 ps with offsets of +3 / -4 / +12 ps
+on A / B / Q, the codes within one of each other: the offsets cancel, but B and
+Q dither together and leave about 5.6 ps, near the 6 ps of the row. Tracking
+with the offsets held the codes within one code over 20 000 word clocks. The
+logic's slow-corner setup was -0.065 ns on the chop's path into the codes.
+What is left: a loop whose end leaves the slots within about 3 ps, a slot
+detector fit to close it (its chop attempt, "slotdet: chopping the slot
+detector"), and a DCC whose range holds the per-copy offsets at every corner.
