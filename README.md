@@ -37,9 +37,8 @@ University of Technology, 2021), chapters 5 to 7.
 
 Figures of the last whole `signoff run` of `signoff/lane.toml` (kind models, the
 whole lane) and `signoff/txout.toml` (kind analog, the drawn output stage alone),
-made by `.ci/run` (`make test`) on a clean clone of this tree (empty HOME; on
-this 8-core machine with up to three other jobs beside it for part of the run:
-see the cost below), 2026-12-20; it exited 0. `signoff/txout.toml` ended `SIGNOFF
+made by `.ci/run` (`make test`) on a clean clone of this tree (empty HOME,
+nothing beside it), 2026-12-21; it exited 0. `signoff/txout.toml` ended `SIGNOFF
 PASS`: DRC (the kit's KLayout deck and Magic's full rules), LVS, extraction, its
 one row and its two faults. `signoff/lane.toml` ended `SIGNOFF OPEN`: 37 of its
 50 rows met, every row met before still met, its six faults caught; of the 13
@@ -354,17 +353,23 @@ drawn geometry is 0.863 mV (1.213 mV at the LEF's maximum sheet resistance;
 `make ground-drop`), and the mux clears the current cell's 99 % step by 110.1 mV
 at its worst cross corner (`make sweep-cross`); both in the block figures below.
 
-**Cost of a sign-off:** the clean-clone CI run above (`env -i` with an empty
-HOME, `/usr/bin/time -v bash .ci/run`, this 8-core machine) exited 0 in 53 min 4 s
-of wall time with 12854 s user and 260 s system CPU: **219 core-minutes, still over
-the 200 the project aims at** (`ci_cost` in `signoff/pending`); largest resident
-set 2.16 GB. It did not run alone: up to three other jobs (two block-bench
-ngspice runs and a flow and bench-logic run of other work) shared the cores for
-its first half hour, which raises a process's CPU seconds on shared cores; the
-tree before took 235 core-minutes alone. Its spec check took 2118 s of wall time,
-its faults 424 s (905 s before). What this tree cut, each figure unchanged to the
-digit against the run before (the results table above, regenerated from this
-run): the clock path's block simulations and the output stage's and channels'
+**Cost of a sign-off:** `.ci/run` on a clean clone of this tree (`env -i` with an
+empty HOME, `/usr/bin/time -v bash .ci/run`, this 8-core machine, nothing else
+running) exited 0 in 50 min 3 s of wall time with 14019 s user and 270 s system
+CPU: **238 core-minutes, over the 200 the project aims at** (`ci_cost` in
+`signoff/pending`); largest resident set 2.16 GB; txout `SIGNOFF PASS`, lane
+`SIGNOFF OPEN` with the same 37 of 50 rows and six faults as the run that made
+the results above. The machine ran slower than during the tree before's run: the
+same six whole-lane decks took 3802 CPU s against 3338 s (14 % more), bench duty's
+21 runs 141 .. 180 s each against 120 .. 152 s; the tree before took 235
+core-minutes there. Scaled by the lane decks' ratio this run would be about 209
+core-minutes on the earlier speed (an estimate, not a measurement). The run that
+made the results above (tree b9acf75, the same benches) took 219 core-minutes
+with up to three other jobs on the cores for its first half hour. In this run the
+spec check took 1848 s of wall time and the faults 524 s (905 s in the tree
+before's run). What this tree cut, each figure unchanged to the
+digit against the tree before's run (the results table above, regenerated from
+this run, is the same): the clock path's block simulations and the output stage's and channels'
 block simulations are computed once for one set of inputs and read back by every
 other bench that runs the same ones (`benches/simcache.py`: the key is the
 header's and the cells' text, the arguments and the scripts' source; benches lane
@@ -842,7 +847,7 @@ holding sky130A; ngspice, Magic, Icarus, Verilator, Yosys and the sign-off
 command `signoff` on PATH):
 
     make lane    # draws and extracts the output stage, then the whole lane at the typical corner: block simulations, the logic trains on the model, the transistor lane at the codes found, PRBS7 to the far end, its eye PNG (about 11 min: bench lane's wall time at tt in the CI run, 10 min 27 s)
-    make test    # the unit tests, then the layout and `signoff run` whole on signoff/txout.toml and on signoff/lane.toml (the last clean-clone run took 53 min 4 s on 8 cores, 219 core-minutes)
+    make test    # the unit tests, then the layout and `signoff run` whole on signoff/txout.toml and on signoff/lane.toml (the last clean-clone run took 50 min 3 s on 8 cores, 238 core-minutes)
 
 Each sets up its own Python environment (`build/venv`, from `requirements.txt`)
 on first use. `.ci/run` installs the system packages it needs and calls

@@ -500,3 +500,16 @@ is the same). What changed against the run before:
   time against 905 s.
 - Bench duty's 21 runs took 132 .. 202 CPU s each (their own lines); the larger
   ones were the mismatch samples while the other jobs ran.
+
+## The clean-clone CI run of the final tree of that session, alone (2026-12-21)
+The same command on a clone of tree 03ba818 (the tree above with the slot
+detector's chop attempt, a block alone, and docs), nothing else running: exit 0,
+50 min 3 s of wall time, 14019 s user and 270 s system: 238 core-minutes. Every
+row's figure and status the same as in the run above; faults 6 of 6 (524 s of wall
+time). The machine was slower than earlier that day: the six whole-lane decks took
+662 / 594 / 596 (lane), 625 (lane12), 640 / 685 (dutylane) CPU s against 532 /
+606 / 586, 525, 543 / 546 in the run of tree d61f603 (3802 against 3338 s, 14 %
+more), bench duty's runs 141 .. 180 s against 120 .. 152 s. Scaled by the lane
+decks' ratio the run is about 209 core-minutes at the earlier speed (an estimate
+from one ratio, not a measurement). So the cache and the aimed faults cut the
+cost by about a tenth; 200 needs more than that.
