@@ -364,7 +364,7 @@ same six whole-lane decks took 3802 CPU s against 3338 s (14 % more), bench duty
 21 runs 141 .. 180 s each against 120 .. 152 s; the tree before took 235
 core-minutes there. Scaled by the lane decks' ratio this run would be about 209
 core-minutes on the earlier speed (an estimate, not a measurement). The run of
-tree b9acf75 (the same benches, docs aside) took 219 core-minutes
+tree b9acf75 (the same benches; the slot detector's chop attempt, a block alone, and docs came after) took 219 core-minutes
 with up to three other jobs on the cores for its first half hour. In this run the
 spec check took 1848 s of wall time and the faults 524 s (905 s in the tree
 before's run). What this tree cut, each figure unchanged to the
