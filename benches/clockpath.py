@@ -835,7 +835,11 @@ class _Session:
                 # holds no answer): it would wait until the time-out
                 if SESSION_PROMPT.search(self._buf.decode(errors="replace")):
                     self._log.append("\n".join(lines) + "\n" + self._buf.decode(errors="replace"))
-                    err = [l for l in lines if spicerun.bad_lines(l)][-3:]
+                    # the error lines before the question may still be in the buffer,
+                    # unsplit, when they came in the same read as the question
+                    seen = lines + self._buf.decode(errors="replace").split("\n")
+                    err = [l for l in seen if spicerun.bad_lines(l)
+                           and not SESSION_PROMPT.search(l)][-3:]
                     self._fail("ngspice asks " + repr(SESSION_PROMPT.search(
                         self._buf.decode(errors="replace")).group(0))
                         + (" after: " + "; ".join(l.strip() for l in err) if err else ""))
