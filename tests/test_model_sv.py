@@ -72,6 +72,26 @@ def test_out_of_range_param_stops_the_sv_model(exe, tmp_path):
         model.run(exe, str(bad), "train", str(tmp_path / "r"))
 
 
+def _dcc_entry(tmp_path, name, pct):
+    """params_tt.txt with code 31 of every DCC shift table at pct."""
+    out = tmp_path / name
+    out.write_text("".join((f"{l.split()[0]} {pct}\n" if l.startswith("dcc_shift_pct")
+                            and l.split()[0].endswith("_31") else l) for l in open(PARAMS)))
+    return str(out)
+
+
+def test_dcc_table_range_holds_the_cross_corner_and_stops_a_garbled_one(exe, tmp_path):
+    # ss devices, 1.71 V, 0 C shift +26.2 % at code 31 (a real table: the model runs);
+    # 45 % is no DCC's and stops it, as does one the base delay cannot hold (-31 %)
+    r = model.play_prbs(exe, _dcc_entry(tmp_path, "ss0.txt", 26.2), str(tmp_path / "ok"),
+                        post=12)
+    assert r["prbs_errors"] == 0
+    for pct in (45.0, -31.0):
+        with pytest.raises(model.ModelError, match="failed"):
+            model.run(exe, _dcc_entry(tmp_path, f"bad{pct}.txt", pct), "train",
+                      str(tmp_path / f"b{pct}"))
+
+
 def test_play_symbols_compares_the_given_window(exe, tmp_path):
     lv = model.prbs_levels(800)
     r = model.play_symbols(exe, PARAMS, str(tmp_path / "w"), lv, 64, 128, post=12)
