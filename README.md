@@ -547,7 +547,18 @@ tt, and in that same CI run bench lane at ss_1v71_85C read a main-mux setup of
 121.8 ps (264.1 before), a smallest eye of 50.47 mV and 0.300 UI (72.6 mV,
 0.36 UI before) and a model error of 48.6 %, against the 20 % of row
 `model_agreement` (`notes/clk-dcc-triode-pull-up.md`). The lane's DCC is the
-earlier one, so `make duty-cross` on this tree's DCC is not in these runs. The
+earlier one; `make duty-cross` on this tree's DCC (schematic, no mismatch
+samples; the ss point at 55 % rerun alone after the model's fix in
+`notes/model-dcc-shift-range.md`, the other three from the same make run):
+
+| this tree's DCC, `make duty-cross` | temperature | injected | corrected (worst phase) | code | duty loop done |
+|---|---|---|---|---|---|
+| ff_1v89_0C | 85 C | 45 % | none: train_fail, cause 1 (no flip in the code range), bench duty exits 1 | - | 0 |
+| ff_1v89_0C | 85 C | 55 % | 49.785 % | 2 | 1 |
+| ss_1v71_85C | 0 C | 45 % | 49.209 % | 14 | 1 |
+| ss_1v71_85C | 0 C | 55 % | 49.311 % | 4 | 1 |
+
+The
 DCC's other aims stay open as the project's own rows in `signoff/pending`: a step
 no coarser than about 0.6 % at every corner (`dcc_step`; about 1 % a code at ss
 devices 0 C) and every node within its devices' rating (`dcc_node_rating`; node a
