@@ -72,3 +72,37 @@ logic's slow-corner setup was -0.065 ns on the chop's path into the codes.
 What is left: a loop whose end leaves the slots within about 3 ps, a slot
 detector fit to close it (its chop attempt, "slotdet: chopping the slot
 detector"), and a DCC whose range holds the per-copy offsets at every corner.
+
+## The three attempts at row slot_skew_mismatch, and where it stands
+This tree keeps one DCC code for the four copies: 3.94 .. 17.07 ps over the ten
+samples at tt (8 over 6 ps). Three closed loops on per-copy falling-edge codes
+were built and run beside it, each on a tree not merged:
+1. The first slot loop, the three detectors stepping shared codes (branch
+   `int16`): bench duty at tt with 45 % injected, two samples: the model ended
+   at 6.0 ps (6.36 ps on the transistors at those codes) and 9.5 ps; the loop
+   stopped while detector B was still off.
+2. One code a detector (A on phase 180's, B on 270's, Q on 90's), two chopped
+   passes and their mean, a detector settled when its latest step reversed the
+   one before (branch `loop16`, before commit 4cc1d84): the nominal run and
+   sample 1 never ended (train_fail cause 5; note "logic: the slot loop never
+   ended on detectors that read their history at zero"), no figure.
+3. The same with a detector settled when either of its last two steps reversed
+   (branch `loop16`, commit 2edca1a; note "clock path: the per-phase loops
+   closed on the model, measured on the transistor clock path under
+   mismatch"): 0.72 .. 10.43 ps over the 19 samples that reached the check (45
+   and 55 % injected, ten each), 6 over 6 ps, one sample in train_fail cause 6;
+   rows `overlap_mismatch` (2.06 ps) and `duty_mismatch` (47.22 %) missed in one
+   sample, and the nominal runs at 5.29 .. 5.89 ps.
+
+Analysis (from attempt 3's runs): the model's slots lie within about 1 ps of
+the transistors', so the loop gets what its codes promise; a code moves a
+handover by 2.6 .. 3.0 ps at tt, a sign loop ends each handover up to one code
+off its best, and one slot lies between two handovers, so up to 5.1 .. 6.0 ps
+sits in one slot before any detector offset. With the present DCC step a
+sign-detector loop cannot hold 6 ps in every sample; the best integer codes do
+(1.0 .. 2.8 ps on the model). What would: a handover step of about 1.5 ps or
+less (a finer DCC step, or a separate fine trim of each copy's edges), an end
+that keeps the middle of the dither's codes, a rising-edge trim for samples
+like 45 % sample 5, and the detectors' chop in the lane. Row
+`slot_skew_mismatch` stays pending with this tree's figure and attempt 3's best
+(10.43 ps at worst).
