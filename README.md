@@ -489,6 +489,25 @@ source stepping (one transient did not start). Not yet fit to close the loop.
 The lane, the model and the logic still carry one shared code
 (`clock_phase_loops` in `signoff/pending`).
 
+**The closed slot loops, three attempts** (each on a tree not merged; the
+attempts section of `notes/clk-slots-rising-edge-mismatch.md`). The per-phase
+codes, the live k90 / k270 duty detector, the three slot detectors in the lane,
+the model's per-copy clock path, the register map's per-phase codes and the
+logic's slot loop were built together (flow timing met at both corners, bench
+logic's 26 cases pass, bench lane at tt every row met with 0.16 ps of slot
+skew). The third loop (one code a detector, two chopped passes and their mean;
+`notes/clk-slots-closed-loop.md`), bench duty at tt with 45 and 55 % injected,
+ten samples each: slot skew 0.72 .. 10.43 ps over the 19 samples that reached
+the check, 6 of them over 6 ps, one sample in train_fail cause 6; in one sample
+the overlap fell to 2.06 ps and a duty to 47.22 %, rows this tree meets, and the
+nominal runs' slot skew rose to 5.29 .. 5.89 ps. So it stays out. The cause is
+the scale of the trim: a DCC code moves a handover by 2.6 .. 3.0 ps at tt, a
+sign loop ends each handover up to a code off its best, and a slot lies between
+two handovers; codes within one of those found give 1.0 .. 2.8 ps on the model.
+Row `slot_skew_mismatch` stays pending after these three attempts: it needs a
+handover step of about 1.5 ps or less (a finer DCC step or a fine edge trim a
+copy) and an end that keeps the middle of the dither.
+
 **The DCC, attempt 2** for row `duty_hot_fast` (`notes/clk-dcc-bank-join-lag.md`;
 its netlist is commit de319d1, merged and taken back out): a saturated pull-up
 with the rising path kept device for device, the rising delay within 2.5 ps of
