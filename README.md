@@ -520,6 +520,18 @@ Its step at ss devices, 1.71 V, 0 C is 0.61 .. 0.69 % a code (the lane's DCC:
 is 2.81 against 2.46 ps (standard deviation over 15 seeds at tt), and bench lane
 was not run on it: not taken into the lane.
 
+**The DCC, attempt 3** (`notes/clk-dcc-ramp-node.md`, commit a03bef2, not merged):
+the ramp current into a node of its own that carries the bank (nfet capacitors in
+inversion), node a following it through one switch, the rising path kept. At ff
+devices, 1.89 V, 85 C with 45 % injected bench duty's clock-path deck found code
+26 and 50.36 .. 50.39 % (five codes to spare), and the rising delay stays within
+3 ps of the lane's DCC at five points (dcc_tb, schematic); but its ramp node
+reaches 2.07 V at ff, the supply rises from 360 to 489 uA a copy at tt, the input
+from 17 to 35 fF, the rising edge moves 13 .. 36 ps over the codes at ss devices,
+and the deck's operating point failed at ss devices, 1.71 V, 0 C and in the 55 %
+check at ff 85 C. Not taken into the lane; row `duty_hot_fast` stays pending
+after these three attempts, and so do `dcc_step` and `dcc_node_rating`.
+
 **Temperature after training** (row `duty_retemp`, bench dutytemp: bench duty's
 clock path and duty loop at 25 C with 50 % injected, then at 0 C and at 85 C the
 clock path's block simulations there, 20 000 word clocks of mission mode on that
@@ -543,8 +555,9 @@ it alternates between the two codes either side of the detector's flip (one code
 (`notes/logic-duty-tracking.md`).
 
 **The hot fast corner** (row `duty_hot_fast`, bench duty at ff devices, 1.89 V,
-85 C; same CI run, in the corner table above): not met, pending with its first
-attempt recorded. The DCC's pull-up is a mirror in triode (0.09 V across it at
+85 C; same CI run, in the corner table above): not met, pending after three
+recorded attempts (the first below, the second and third after the slot
+detector's paragraphs). The DCC's pull-up is a mirror in triode (0.09 V across it at
 tt), so its step follows the switches' resistance and its range runs out there:
 with 45 % injected the duty loop ends at code 31, the top, in train_fail (cause
 1), and bench duty exits with that line; with 55 % it is met. A redesign (commit
