@@ -556,7 +556,7 @@ it alternates between the two codes either side of the detector's flip (one code
 
 **The hot fast corner** (row `duty_hot_fast`, bench duty at ff devices, 1.89 V,
 85 C; same CI run, in the corner table above): not met, pending after three
-recorded attempts (the first below, the second and third after the slot
+recorded attempts (the first below, the second and third above, after the slot
 detector's paragraphs). The DCC's pull-up is a mirror in triode (0.09 V across it at
 tt), so its step follows the switches' resistance and its range runs out there:
 with 45 % injected the duty loop ends at code 31, the top, in train_fail (cause
