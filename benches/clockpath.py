@@ -93,7 +93,7 @@ NBITS = 5
 NCODES = 2 ** NBITS
 # The cells this deck needs (a subset of signoff/lane.toml's list; outside signoff
 # only these are written, in this order)
-CELLS = ("ckbuf", "bias", "dccbias", "dcc", "dutydet", "pulsegen", "retime")
+CELLS = ("ckbuf", "bias", "dccbias", "dcc", "dutydet", "pulsegen", "slotdet", "retime")
 # Lane wire loads of the clock path (spice/lane.sp), F
 CW_K = 15e-15         # corrected phases k0..k270
 CW_P = 9e-15          # pulses p0..p3
@@ -146,6 +146,7 @@ DET_FORCE_TOL_V = 0.1e-3
 DET_FORCE_ITER = 6
 DET_RELEASE_S = 1e-12
 PHASES = ("k0", "k90", "k180", "k270")
+DETECTORS = ("dd_up", "dd_up90", "sd_a", "sd_b", "sd_q")   # outputs of the lane's detectors
 # Lines that ngspice prints when one homotopy of the operating point fails and
 # the next one succeeds (seen with mismatch on: an xhigh_po body expression
 # overflows during dynamic gmin stepping, then true gmin stepping completes);
@@ -280,25 +281,44 @@ def pulse_line_text(caps):
     return "".join(s)
 
 
+def phase_codes(code):
+    """The four dcc copies' codes (phase 0, 90, 180, 270) from one code (the four
+    alike, as the characterisation runs them) or from four (the check run at the
+    codes the logic found), each checked 0..31."""
+    codes = (code,) * 4 if isinstance(code, (int, np.integer)) else tuple(code)
+    if len(codes) != 4:
+        raise ValueError(f"four codes, one a phase, not {len(codes)}")
+    for c in codes:
+        code_bits(c)
+    return tuple(int(c) for c in codes)
+
+
+def codes_tag(code):
+    """A code or four codes as a folder or report tag: 13, or 12_14_13_13."""
+    codes = phase_codes(code)
+    return f"{codes[0]:02d}" if len(set(codes)) == 1 else "_".join(f"{c:02d}" for c in codes)
+
+
 def deck(header, netlist, vdd, duty_in_pct, code, tstop, ic=None, probes=None,
          tstep_max=None, retimers="gates", control=True):
-    """The clock-path deck at one trim code.
+    """The clock-path deck at one trim code, or at four (one a dcc copy).
 
     header, netlist: paths of the model header and of the cells (or text to
     include); vdd in V; duty_in_pct the injected duty of all four 1 GHz phases;
-    code 0..31; tstop in s. ic: optional {node: volts} initial conditions (for
+    code 0..31, or four codes (phase 0, 90, 180, 270; phase_codes()); tstop in s. ic: optional {node: volts} initial conditions (for
     the detector's filter nodes, e.g. {'xdd.vp': 0.9, 'xdd.vn': 0.9}); they are
     '.ic' lines, not devices, so they move no mismatch draw. The deck writes
     wave.txt (time, the probes) in its run folder. control=False leaves out the
     .control block (the netlist alone, for a session that sends its commands,
     _Session); tstop is then not used."""
-    code_bits(code)
+    codes = phase_codes(code)
     if control and tstop <= 0:
         raise ValueError("tstop must be positive")
     s = [f"* clockpath: lane clock path, {duty_in_pct} % injected duty\n",
          f".include {header}\n", f".include {netlist}\n",
-         "* ---- parameters: the trim code (the only line that differs between codes)\n",
-         f".param code = {int(code)}\n",
+         "* ---- parameters: the trim codes of the four dcc copies (the only lines that\n"
+         "* differ between codes)\n",
+         "".join(f".param code{q} = {c}\n" for q, c in enumerate(codes)),
          f".param vsup = {vdd}\n",
          "* ---- sources\n",
          "* supply of the loads and of the clock path (read apart)\n",
@@ -314,10 +334,12 @@ def deck(header, netlist, vdd, duty_in_pct, code, tstop, ic=None, probes=None,
         s.append(_clock(f"c{ph}", f"ck1g_{ph}", vdd, t_cross, T1G, duty_in_pct,
                         start_high=(k == 0)))
     s.append(_clock("w", "clkw", vdd, TW_0, TW, 50.0))
-    s.append("* trim bits t_k = bit k of code, static, through 1 kohm\n")
-    for k in range(NBITS):
-        s.append(f"Vt{k} t{k}_s 0 {{vsup*(floor(code/{2 ** k}) - 2*floor(code/{2 ** (k + 1)}))}}\n"
-                 f"Rt{k} t{k}_s trim{k} {RCTL}\n")
+    s.append("* trim bits of copy q: tq<q>_k = bit k of code<q>, static, through 1 kohm\n")
+    for q in range(4):
+        for k in range(NBITS):
+            s.append(f"Vt{q}_{k} t{q}_{k}_s 0 "
+                     f"{{vsup*(floor(code{q}/{2 ** k}) - 2*floor(code{q}/{2 ** (k + 1)}))}}\n"
+                     f"Rt{q}_{k} t{q}_{k}_s tq{q}_{k} {RCTL}\n")
     s.append("""* ---- the clock path, as spice/lane.sp has it
 Xb1g_0 ck1g_0 b1g_0 vck 0 ckbuf
 Xb1g_90 ck1g_90 b1g_90 vck 0 ckbuf
@@ -325,13 +347,16 @@ Xb1g_180 ck1g_180 b1g_180 vck 0 ckbuf
 Xb1g_270 ck1g_270 b1g_270 vck 0 ckbuf
 Xbw clkw cwk vck 0 ckbuf
 Xdccb vbn vbnd vbpd vck 0 dccbias
-Xdcc_0 b1g_0 k0 trim0 trim1 trim2 trim3 trim4 vbnd vbpd vck 0 dcc
-Xdcc_90 b1g_90 k90 trim0 trim1 trim2 trim3 trim4 vbnd vbpd vck 0 dcc
-Xdcc_180 b1g_180 k180 trim0 trim1 trim2 trim3 trim4 vbnd vbpd vck 0 dcc
-Xdcc_270 b1g_270 k270 trim0 trim1 trim2 trim3 trim4 vbnd vbpd vck 0 dcc
+Xdcc_0 b1g_0 k0 tq0_0 tq0_1 tq0_2 tq0_3 tq0_4 vbnd vbpd vck 0 dcc
+Xdcc_90 b1g_90 k90 tq1_0 tq1_1 tq1_2 tq1_3 tq1_4 vbnd vbpd vck 0 dcc
+Xdcc_180 b1g_180 k180 tq2_0 tq2_1 tq2_2 tq2_3 tq2_4 vbnd vbpd vck 0 dcc
+Xdcc_270 b1g_270 k270 tq3_0 tq3_1 tq3_2 tq3_3 tq3_4 vbnd vbpd vck 0 dcc
 Xdd k0 k180 cwk dd_up vck 0 dutydet
-Xddm k90 k270 0 dd_upm vck 0 dutydet
+Xdd90 k90 k270 cwk dd_up90 vck 0 dutydet
 Xpg k0 k90 k180 k270 p0 p1 p2 p3 vck 0 pulsegen
+Xsda p1 p2 p3 p0 cwk sd_a vck 0 slotdet
+Xsdb p2 p3 p0 p1 cwk sd_b vck 0 slotdet
+Xsdq p0 p2 p1 p3 cwk sd_q vck 0 slotdet
 * the lane's bias block (not the clock path: on the load supply); dccbias copies
 * its unit-leg tail current from vbn
 Xbias iref vbn vbc vbm vdd 0 bias
@@ -366,11 +391,13 @@ Xrl3 vdd k270 l3 l3b vdd 0 retime
     for k in range(4):
         s.append(f"Xtsw{k} vtail p{k} vtail 0 sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 m=4 "
                  f"ad=2.32 as=2.32 pd=16.58 ps=16.58\n")
-    s.append("""* dd_up: one CMOS gate of the logic
-Xgn gup dd_up 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xgp gup dd_up vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* the lane's wire loads
-""")
+    s.append("* each detector output: one CMOS gate of the logic\n")
+    for n in DETECTORS:
+        s.append(f"Xgn_{n} g_{n} {n} 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 "
+                 "pd=2.58 ps=2.58\n"
+                 f"Xgp_{n} g_{n} {n} vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 "
+                 "pd=4.58 ps=4.58\n")
+    s.append("* the lane's wire loads\n")
     for ph in PHASES:
         s.append(f"cw_{ph} {ph} 0 {CW_K:.3e}\n")
     for k in range(4):
@@ -897,7 +924,8 @@ class _Runner:
         self.session.send(CONTROL_SETUP.format(probes=" ".join(PROBES)).splitlines())
 
     def _trim(self, code):
-        return [f"alter vt{k} dc = {self.vdd if b else 0}" for k, b in enumerate(code_bits(code))]
+        return [f"alter vt{q}_{k} dc = {self.vdd if b else 0}"
+                for q, c in enumerate(phase_codes(code)) for k, b in enumerate(code_bits(c))]
 
     def _force(self, currents):
         """alter commands that draw currents (A, one a forced node) at the
@@ -1372,8 +1400,9 @@ def main():
     ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     ap.add_argument("--corner", default=None)
     ap.add_argument("--duty", type=float, default=None, help="injected duty, %")
-    ap.add_argument("--code", type=int, default=None,
-                    help="check this code only (default: characterise, search, check)")
+    ap.add_argument("--code", default=None,
+                    help="check this code only, or four (phase 0, 90, 180, 270: 12,14,13,13) "
+                         "(default: characterise, search, check)")
     ap.add_argument("--dir", default=None)
     ap.add_argument("--seed", type=int, default=None,
                     help="outside signoff: switch the kit's mismatch on, drawn from this seed")
@@ -1413,12 +1442,14 @@ def main():
             code = search_code(ch)
             print(f"search_code = {code}")
         else:
-            code = a.code
-        res = check(header, netlist, vdd, duty, code, os.path.join(work, f"check{code:02d}"))
+            code = [int(x) for x in a.code.split(",")]
+            code = code[0] if len(code) == 1 else phase_codes(code)
+        res = check(header, netlist, vdd, duty, code, os.path.join(work, f"check{codes_tag(code)}"))
     except (SpiceError, MeasureError, ValueError) as e:
         print(f"clockpath: {e}", file=sys.stderr)
         sys.exit(1)
-    print(f"code = {code}")
+    for ph, c in zip(PHASES, phase_codes(code)):
+        print(f"code_{ph} = {c}")
     for ph, d in zip(PHASES, res["duty_pct"]):
         print(f"duty_{ph}_pct = {d:.3f}")
     print(f"corrected_pct = {res['worst_pct']:.3f}")

@@ -119,6 +119,7 @@ sweep-post` runs it at every post-tap code.
 """
 import argparse
 import math
+import numbers
 import os
 import re
 import sys
@@ -153,6 +154,7 @@ TDATA = 2.0e-9            # s after ld rising: the bus changes (as the logic's f
 TW_0 = 0.5e-9             # s, rising edge of the 125 MHz word clock
 POST_CODE = 12            # post-tap code 0..15, chosen for the channel (see README)
 DCC_CODE = 16             # DCC code: 16, the reset code, the middle of the range
+DETECTORS = ("dd_up", "dd_up90", "sd_a", "sd_b", "sd_q")   # the lane's detector outputs
 # Run length: symbols sent, the compared window and the latency search
 SETTLE = 16e-9            # s, far-end time at which the compared window starts
 NCOMPARE = 128            # symbols compared (256 bits, at least 254)
@@ -212,6 +214,28 @@ def trim_bits(code):
     return [(code >> i) & 1 for i in range(5)]
 
 
+def dcc_codes(dcc):
+    """The four phases' DCC codes (phase 0, 90, 180, 270) from one code (the four
+    alike) or from four; each 0..31."""
+    codes = (int(dcc),) * 4 if isinstance(dcc, numbers.Integral) else tuple(int(c) for c in dcc)
+    if len(codes) != 4:
+        raise ValueError(f"four DCC codes, one a phase, not {len(codes)}")
+    for c in codes:
+        trim_bits(c)
+    return codes
+
+
+def phase_codes(figs):
+    """The four DCC codes that a training left (figures dcc_code_k0 .. dcc_code_k3 of
+    the model's harness); raises KeyError naming the first one missing."""
+    return tuple(int(figs[f"dcc_code_k{q}"]) for q in range(4))
+
+
+def codes_text(codes):
+    """Four DCC codes as the reports write them: k0 / k90 / k180 / k270."""
+    return " / ".join(str(c) for c in codes)
+
+
 def frontend_standin(vdd, symbols, post):
     """Sources standing in for the lane's front end, driving txout directly."""
     s = []
@@ -258,12 +282,13 @@ PUL = ("p0", "p1", "p2", "p3")                                   # 25 % pulses
 
 def deck(header, netlist, vdd, tend, symbols, standin=False, post=None, frontend=False,
          dcc=None, channel_sp=None, duty_pct=50.0):
-    """The lane deck at post-tap code post and DCC code dcc (defaults POST_CODE, DCC_CODE),
+    """The lane deck at post-tap code post and DCC codes dcc (one for the four phases or
+    four, phase 0 first; defaults POST_CODE, DCC_CODE),
     on the channel netlist channel_sp (default benches/channel/channel.sp), the bench's
     four 1 GHz phases high duty_pct % of the period at their 50 % crossings (bench
     dutylane injects 45 or 55; the rising edges stay where they are at 50 %)."""
     post = POST_CODE if post is None else post
-    dcc = DCC_CODE if dcc is None else dcc
+    dcc = dcc_codes(DCC_CODE if dcc is None else dcc)
     inc = lambda p: f".include {p}\n"   # noqa: E731
     s = ["* Adsteer lane bench: PRBS7 at 4 GBd through pads and channel\n",
          inc(header)]
@@ -327,21 +352,27 @@ def deck(header, netlist, vdd, tend, symbols, standin=False, post=None, frontend
         for b in range(32):
             col = [w[b] for w in words]
             s.append(pwl_bits(f"d{b}", f"d{b}", vdd, col, TLD + TDATA, T250))
-        s.append("* static controls through 1 kohm: DCC code and post-tap code\n")
-        for i, v in enumerate(trim_bits(dcc)):
-            s.append(f"Vtrim{i} trim{i}_s 0 {vdd * v}\nRtrim{i} trim{i}_s trim{i} {RCTL}\n")
+        s.append("* static controls through 1 kohm: the four phases' DCC codes ("
+                 + codes_text(dcc) + ") and the post-tap code\n")
+        for q, c in enumerate(dcc):
+            for i, v in enumerate(trim_bits(c)):
+                s.append(f"Vtq{q}_{i} tq{q}_{i}_s 0 {vdd * v}\nRtq{q}_{i} tq{q}_{i}_s tq{q}_{i} {RCTL}\n")
         for i, v in enumerate(therm(post)):
             s.append(f"Vt{i} t{i}_s 0 {vdd * v}\nRt{i} t{i}_s t{i} {RCTL}\n")
         s.append(f"* reference current into iref\nIref 0 iref {IREF}\n")
-        s.append("* the logic's input that reads dd_up: one kit inverter on the bench supply\n")
-        s.append("XLn ddl dd_up 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42\n")
-        s.append("XLp ddl dd_up vbench vbench sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26\n")
+        s.append("* the logic's inputs that read the detectors: one kit inverter each on the bench\n"
+                 "* supply\n")
+        for n in DETECTORS:
+            s.append(f"XLn_{n} {n}_l {n} 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 "
+                     "as=0.1218 pd=1.42 ps=1.42\n"
+                     f"XLp_{n} {n}_l {n} vbench vbench sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 "
+                     "ad=0.2436 as=0.2436 pd=2.26 ps=2.26\n")
         d = " ".join(f"d{i}" for i in range(32))
-        tr = " ".join(f"trim{i}" for i in range(5))
+        tr = "\n+ ".join(" ".join(f"tq{q}_{i}" for i in range(5)) for q in range(4))
         t = " ".join(f"t{i}" for i in range(15))
         s.append(f"* the lane\nXlane {d} ld ck250_0 ck250_90 ck250_180 ck250_270\n"
-                 f"+ ck1g_0 ck1g_90 ck1g_180 ck1g_270 clkw {tr}\n+ {t}\n"
-                 f"+ dd_up iref padp padn vdd 0 lane\n")
+                 f"+ ck1g_0 ck1g_90 ck1g_180 ck1g_270 clkw\n+ {tr}\n+ {t}\n"
+                 f"+ {' '.join(DETECTORS)} iref padp padn vdd 0 lane\n")
     s.append("* channel and far end\nXch padp padn fp fn 0 channel\nXfe fp fn vtt farend\n")
     probes = ["v(fp)", "v(fn)", "v(padp)", "v(padn)"]
     if not standin:

@@ -6,9 +6,10 @@
 *   d0..d31 -> 8 x ser4 (input flops on ld, latch-less 4:1 on the 250 MHz phases)
 *           -> 8 x retime (stream q on corrected 1 GHz phase q)
 *           -> txout (4 x cmlmux4 on pulses p0..p3, icell x3, postcell, term) -> padp/padn
-*   ck1g_k -> ckbuf -> dcc (trim0..4, shared code; shared bias dccbias from vbn) -> k0..k270
-*          -> pulsegen -> p0..p3;  k0..k270 -> retimers;  k0, k180 -> dutydet -> dd_up;
-*          k90, k270 -> a dummy dutydet (clock held low) for equal phase loads
+*   ck1g_k -> ckbuf -> dcc (its own code tq<k>_0..4; shared bias dccbias from vbn) -> k0..k270
+*          -> pulsegen -> p0..p3;  k0..k270 -> retimers;
+*          k0, k180 -> dutydet -> dd_up;  k90, k270 -> dutydet -> dd_up90
+*          p0..p3 -> three slotdet (A, B, Q) -> sd_a, sd_b, sd_q
 *   ck250_k, ld, clkw -> ckbuf
 *   iref -> bias -> vbn, vbc, vbm
 *
@@ -18,9 +19,17 @@
 *   ck250_0..270   in   250 MHz quadrature phases (CMOS, 1 ns apart)
 *   ck1g_0..270    in   1 GHz quadrature phases (CMOS, 250 ps apart)
 *   clkw           in   125 MHz word clock (CMOS), clocks the duty detector
-*   trim0..trim4   in   DCC code, binary, trim4 the MSB; code 16 the reset code, the middle of the range
+*   tq0_0..tq0_4   in   DCC code of phase 0, binary, tq0_4 the MSB; code 16 the reset code,
+*                       the middle of the range; tq1_* phase 90, tq2_* phase 180, tq3_* phase 270
 *   t0..t14        in   post-tap thermometer code (t_i = 1 for i < code)
-*   dd_up          out  duty detector: 1 when corrected phase 0 is high longer than half the period
+*   dd_up          out  duty detector on k0, k180: 1 when their mean duty is above 50 %
+*   dd_up90        out  duty detector on k90, k270: 1 when their mean duty is above 50 %
+*   sd_a           out  slot detector A: 1 when slots 1 and 2 together last longer than half
+*                       the period (handover 2 more than 500 ps after handover 0)
+*   sd_b           out  slot detector B: 1 when slots 2 and 3 together last longer than half
+*                       the period
+*   sd_q           out  slot detector Q: 1 when slots 0 and 2 together last longer than
+*                       slots 1 and 3 (spice/slotdet.sp gives the three equations)
 *   iref           in   reference current, 100 uA into the pin
 *   padp, padn     out  PAM4 differential output, terminated 50 ohm to vdd on chip
 *   vdd, vss       supply 1.8 V and ground
@@ -42,9 +51,11 @@
 *   dcc bias lines vbnd, vbpd to the four dcc, 100 um           -> 15 fF
 *   bias lines to the output stage, 100 um                      -> 15 fF
 .subckt lane d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 d16 d17 d18 d19 d20 d21 d22 d23 d24 d25 d26 d27 d28 d29 d30 d31 ld ck250_0 ck250_90 ck250_180 ck250_270
-+ ck1g_0 ck1g_90 ck1g_180 ck1g_270 clkw trim0 trim1 trim2 trim3 trim4
++ ck1g_0 ck1g_90 ck1g_180 ck1g_270 clkw
++ tq0_0 tq0_1 tq0_2 tq0_3 tq0_4 tq1_0 tq1_1 tq1_2 tq1_3 tq1_4
++ tq2_0 tq2_1 tq2_2 tq2_3 tq2_4 tq3_0 tq3_1 tq3_2 tq3_3 tq3_4
 + t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14
-+ dd_up iref padp padn vdd vss
++ dd_up dd_up90 sd_a sd_b sd_q iref padp padn vdd vss
 
 * clock buffers, one on every bench clock
 Xb1g_0 ck1g_0 b1g_0 vdd vss ckbuf
@@ -57,20 +68,25 @@ Xb250_180 ck250_180 c250_180 vdd vss ckbuf
 Xb250_270 ck250_270 c250_270 vdd vss ckbuf
 Xbld ld cld vdd vss ckbuf
 Xbw clkw cwk vdd vss ckbuf
-* duty-cycle correctors, one a 1 GHz phase, one shared code, one shared bias
-* (dccbias copies the unit-leg tail current of the bias block from vbn)
+* duty-cycle correctors, one a 1 GHz phase, each on its own code (the logic's
+* duty loop moves the four together, its slot loop one at a time), one shared
+* bias (dccbias copies the unit-leg tail current of the bias block from vbn)
 Xdccb vbn vbnd vbpd vdd vss dccbias
-Xdcc_0 b1g_0 k0 trim0 trim1 trim2 trim3 trim4 vbnd vbpd vdd vss dcc
-Xdcc_90 b1g_90 k90 trim0 trim1 trim2 trim3 trim4 vbnd vbpd vdd vss dcc
-Xdcc_180 b1g_180 k180 trim0 trim1 trim2 trim3 trim4 vbnd vbpd vdd vss dcc
-Xdcc_270 b1g_270 k270 trim0 trim1 trim2 trim3 trim4 vbnd vbpd vdd vss dcc
-* duty detector on corrected phase 0 and corrected phase 180
+Xdcc_0 b1g_0 k0 tq0_0 tq0_1 tq0_2 tq0_3 tq0_4 vbnd vbpd vdd vss dcc
+Xdcc_90 b1g_90 k90 tq1_0 tq1_1 tq1_2 tq1_3 tq1_4 vbnd vbpd vdd vss dcc
+Xdcc_180 b1g_180 k180 tq2_0 tq2_1 tq2_2 tq2_3 tq2_4 vbnd vbpd vdd vss dcc
+Xdcc_270 b1g_270 k270 tq3_0 tq3_1 tq3_2 tq3_3 tq3_4 vbnd vbpd vdd vss dcc
+* duty detectors, one on phases 0 and 180, one on phases 90 and 270: every
+* corrected phase carries one detector input
 Xdd k0 k180 cwk dd_up vdd vss dutydet
-* its dummy on phases 90 and 270, clock held low (never decides): the four
-* corrected phases then carry equal loads
-Xddm k90 k270 vss dd_upm vdd vss dutydet
+Xdd90 k90 k270 cwk dd_up90 vdd vss dutydet
 * 25 % pulse generator
 Xpg k0 k90 k180 k270 p0 p1 p2 p3 vdd vss pulsegen
+* slot detectors on the pulses (spice/slotdet.sp): each pulse line carries one
+* input of each, so the four lines stay loaded alike
+Xsda p1 p2 p3 p0 cwk sd_a vdd vss slotdet
+Xsdb p2 p3 p0 p1 cwk sd_b vdd vss slotdet
+Xsdq p0 p2 p1 p3 cwk sd_q vdd vss slotdet
 * serialisers: MSB q on d[q + 4j], LSB q on d[16 + q + 4j]
 Xsm0 d0 d4 d8 d12 cld c250_0 c250_90 c250_180 c250_270 sm0 vdd vss ser4
 Xsl0 d16 d20 d24 d28 cld c250_0 c250_90 c250_180 c250_270 sl0 vdd vss ser4

@@ -349,11 +349,25 @@ def test_code_bits():
             cp.code_bits(bad)
 
 
-def test_deck_differs_between_codes_only_in_the_code_line():
+def test_deck_differs_between_codes_only_in_the_code_lines():
     a = cp.deck("h.spice", "c.spice", VDD, 45.0, 3, 20e-9).splitlines()
     b = cp.deck("h.spice", "c.spice", VDD, 45.0, 27, 20e-9).splitlines()
     diff = [(x, y) for x, y in zip(a, b) if x != y]
-    assert len(a) == len(b) and diff == [(".param code = 3", ".param code = 27")]
+    assert len(a) == len(b)
+    assert diff == [(f".param code{q} = 3", f".param code{q} = 27") for q in range(4)]
+    # four codes: each copy's line carries its own, in phase order
+    c = cp.deck("h.spice", "c.spice", VDD, 45.0, (3, 9, 27, 0), 20e-9).splitlines()
+    diff = [(x, y) for x, y in zip(a, c) if x != y]
+    assert diff == [(".param code1 = 3", ".param code1 = 9"), (".param code2 = 3", ".param code2 = 27"),
+                    (".param code3 = 3", ".param code3 = 0")]
+    for bad in ((1, 2, 3), (1, 2, 3, 32), (1, 2, 3, -1)):
+        with pytest.raises(ValueError):
+            cp.deck("h.spice", "c.spice", VDD, 45.0, bad, 20e-9)
+
+
+def test_codes_tag():
+    assert cp.codes_tag(7) == "07" and cp.codes_tag((7, 7, 7, 7)) == "07"
+    assert cp.codes_tag((12, 14, 3, 13)) == "12_14_03_13"
 
 
 def test_deck_sources_have_impedance_and_duty():
@@ -374,13 +388,25 @@ def test_deck_sources_have_impedance_and_duty():
     assert abs((t90 - t0_rise - 250e-12) % 1e-9) < 1e-15 or \
         abs((t90 - t0_rise - 250e-12) % 1e-9 - 1e-9) < 1e-15
     assert abs(float(m.group(1)) + 25e-12 - 0.45e-9) < 1e-15   # it falls at 0.45 ns
-    # the trim bits through 1 kohm, from the one code parameter
-    for k in range(5):
-        assert re.search(rf"^Rt{k} t{k}_s trim{k} 1000\.0$", text, re.M)
-        assert re.search(rf"^Vt{k} t{k}_s 0 \{{vsup\*\(floor\(code/{2 ** k}\)", text, re.M)
-    # the four dcc share one bias, the detector and its dummy, eight retimers
+    # each copy's trim bits through 1 kohm, from its own code parameter, to its own dcc
+    for q, ph in enumerate(("0", "90", "180", "270")):
+        for k in range(5):
+            assert re.search(rf"^Rt{q}_{k} t{q}_{k}_s tq{q}_{k} 1000\.0$", text, re.M)
+            assert re.search(rf"^Vt{q}_{k} t{q}_{k}_s 0 \{{vsup\*\(floor\(code{q}/{2 ** k}\)",
+                             text, re.M)
+        assert re.search(rf"^Xdcc_{ph} b1g_{ph} k{ph} " + " ".join(f"tq{q}_{k}" for k in range(5))
+                         + " vbnd vbpd vck 0 dcc$", text, re.M)
+    # the four dcc share one bias; both duty detectors decide on the word clock; the
+    # three slot detectors on the pulses, each pulse once in each
     assert len(re.findall(r"^Xdcc_\d+ .* vbnd vbpd vck 0 dcc$", text, re.M)) == 4
-    assert re.search(r"^Xddm k90 k270 0 ", text, re.M)
+    assert re.search(r"^Xdd k0 k180 cwk dd_up vck 0 dutydet$", text, re.M)
+    assert re.search(r"^Xdd90 k90 k270 cwk dd_up90 vck 0 dutydet$", text, re.M)
+    sd = re.findall(r"^Xsd([abq]) (p\d) (p\d) (p\d) (p\d) cwk sd_\1 vck 0 slotdet$", text, re.M)
+    assert [x[0] for x in sd] == ["a", "b", "q"]
+    assert [x[1:] for x in sd] == [("p1", "p2", "p3", "p0"), ("p2", "p3", "p0", "p1"),
+                                   ("p0", "p2", "p1", "p3")]
+    for x in sd:
+        assert sorted(x[1:]) == ["p0", "p1", "p2", "p3"]
     # the retimers' clock pins: their gates (default) or eight retime instances
     assert len(re.findall(r"^Xr[tpq]_k\d+ .* k\d+ ", text, re.M)) == 12
     full = cp.deck("h.spice", "c.spice", VDD, 45.0, 16, 20e-9, retimers="full")
@@ -648,8 +674,12 @@ def test_runner_trim_sets_the_values_the_code_line_gives():
         got = [float(l.split("= ")[1]) for l in run._trim(code)]
         # the deck's source expression, vsup*(floor(code/2^k) - 2*floor(code/2^(k+1)))
         want = [1.71 * ((code // 2 ** k) - 2 * (code // 2 ** (k + 1))) for k in range(5)]
-        assert got == want
-        assert [l.split()[1] for l in run._trim(code)] == [f"vt{k}" for k in range(5)]
+        assert got == want * 4
+        assert [l.split()[1] for l in run._trim(code)] == [f"vt{q}_{k}" for q in range(4)
+                                                          for k in range(5)]
+    # four codes: each copy's five sources take its own
+    got = [float(l.split("= ")[1]) for l in run._trim((1, 2, 4, 31))]
+    assert got == [1.71 * b for b in (1, 0, 0, 0, 0, 0, 1, 0, 0, 0, 0, 0, 1, 0, 0, 1, 1, 1, 1, 1)]
     with pytest.raises(ValueError):
         run._trim(32)
 
