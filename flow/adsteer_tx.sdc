@@ -55,16 +55,16 @@ set word_inputs [get_ports {word[*] reg_addr[*] reg_wdata[*] reg_we}]
 set_input_delay {*}$word_clk -max 2.0 $word_inputs
 set_input_delay {*}$word_clk -min 0.1 $word_inputs
 
-# dd_up (the duty detector) and rst_n are asynchronous to every clock: dd_up
-# enters through two clk_word flops, rst_n asserts the word domain's flops at
-# once and is released through two clk_word flops (docs/registers.md). Their
+# dd_up, dd_up90 (the duty detectors), sd_up[*] (the slot detectors) and rst_n
+# are asynchronous to every clock: the detectors enter through two clk_word
+# flops, rst_n asserts the word domain's flops at once and is released through two clk_word flops (docs/registers.md). Their
 # setup and recovery keep a bound of the same 2.0 ns budget against clk_word.
-set async_inputs [get_ports {dd_up rst_n}]
+set async_inputs [get_ports {dd_up dd_up90 sd_up[*] rst_n}]
 set_input_delay {*}$word_clk -max 2.0 $async_inputs
 set_input_delay {*}$word_clk -min 0.1 $async_inputs
 # Exception: no hold or removal relation exists for an input asynchronous to the
 # clock; the two-flop synchronisers take the metastability, so hold and removal
-# from dd_up and rst_n are not timed (setup and recovery above still are).
+# from the detectors and rst_n are not timed (setup and recovery above still are).
 set_false_path -hold -from $async_inputs
 
 # Outputs captured by clk_word registers outside the logic: the DCC trim, the

@@ -165,12 +165,12 @@ if {$mode eq "timing"} {
 } else {
     # Switching activity (densities in transitions per ns, the Liberty's time
     # unit): the data word random, 0.5 transitions a bit per word clock
-    # (0.0625 /ns); the register bus, dd_up and rst_n quiet (rst_n held high).
+    # (0.0625 /ns); the register bus, the detectors and rst_n quiet (rst_n held high).
     # The clocks take two transitions a period from their own create_clock:
     # both are primary ports, no divided clock, and OpenSTA refuses an
     # activity on a clock port (STA-0310).
     set_power_activity -input -density 0.0625 -duty 0.5
-    set_power_activity -input_ports [get_ports {reg_addr[*] reg_wdata[*] reg_we dd_up}] -density 0.0 -duty 0.0
+    set_power_activity -input_ports [get_ports {reg_addr[*] reg_wdata[*] reg_we dd_up dd_up90 sd_up[*]}] -density 0.0 -duty 0.0
     set_power_activity -input_ports [get_ports rst_n] -density 0.0 -duty 1.0
     report_power > [file join $out power_$tag.rpt]
 }

@@ -15,7 +15,8 @@
 // dcc_trim by one code at most every TRACK_PERIOD x TRACK_AGREE word clocks (off
 // with CTRL.dcc_ovr or CTRL.track_off); it never sets training, so the line word
 // stays the user's (docs/registers.md, "Duty tracking").
-// dd_up is asynchronous: two clk_word flops. Every output but reg_rdata is a
+// dd_up, dd_up90 and sd_up[2:0] (the duty and slot detectors) are asynchronous: two
+// clk_word flops each. dcc_trim[5q+4:5q] is the DCC code of phase q (0/90/180/270). Every output but reg_rdata is a
 // register output; reg_rdata is the combinational read of reg_addr.
 module adsteer_tx #(
   parameter int unsigned DUTY_SETTLE   = 32,    // word clocks after a DCC code change
@@ -34,9 +35,12 @@ module adsteer_tx #(
   input  logic        reg_we,
   output logic [15:0] reg_rdata,    // combinational read of reg_addr
   output logic [31:0] tx_data,      // clk_load: [s] MSB drive, [16+s] LSB drive of symbol s
-  output logic [4:0]  dcc_trim,     // DCC trim code, clk_word
+  output logic [19:0] dcc_trim,     // DCC trim codes, clk_word: [5q+4:5q] the code of phase q
+                                    // (q = 0..3 for the 0/90/180/270 degree phases)
   output logic [14:0] post_therm,   // post-tap thermometer: post_therm[i] = (i < code), clk_word
-  input  logic        dd_up,        // duty detector, asynchronous
+  input  logic        dd_up,        // duty detector on k0, k180, asynchronous
+  input  logic        dd_up90,      // duty detector on k90, k270, asynchronous
+  input  logic [2:0]  sd_up,        // slot detectors A, B, Q, asynchronous
   output logic        train_done,   // clk_word, held until restart
   output logic        train_fail    // clk_word, held until restart
 );
@@ -84,6 +88,8 @@ module adsteer_tx #(
   // ---------------------------------------------------------------- word-domain registers
   logic [63:0] word_q;
   logic [1:0]  dd_up_q;            // synchroniser: dd_up_q[1] is dd_up on clk_word
+  logic [1:0]  dd_up90_q;          // synchroniser of dd_up90
+  logic [2:0]  sd_meta_q, sd_up_q; // synchroniser of sd_up: sd_up_q is sd_up on clk_word
   logic [4:0]  dcc_trim_q;
   logic [14:0] post_therm_d, post_therm_q;
   logic [3:0]  post_code_q;
@@ -98,12 +104,18 @@ module adsteer_tx #(
     if (!rst_word_n) begin
       word_q       <= '0;
       dd_up_q      <= 2'b00;
+      dd_up90_q    <= 2'b00;
+      sd_meta_q    <= 3'b000;
+      sd_up_q      <= 3'b000;
       dcc_trim_q   <= 5'd16;
       post_therm_q <= '0;
       post_code_q  <= 4'd0;
     end else begin
       word_q       <= word;
       dd_up_q      <= {dd_up_q[0], dd_up};
+      dd_up90_q    <= {dd_up90_q[0], dd_up90};
+      sd_meta_q    <= sd_up;
+      sd_up_q      <= sd_meta_q;
       dcc_trim_q   <= dcc_code;
       post_therm_q <= post_therm_d;
       post_code_q  <= post_code;
@@ -216,7 +228,13 @@ module adsteer_tx #(
     .chk_err_i       (chk_err)
   );
 
-  assign dcc_trim   = dcc_trim_q;
+  // one common code on the four phases' DCCs (the per-phase loops come later)
+  assign dcc_trim   = {4{dcc_trim_q}};
+  // dd_up90 and sd_up are synchronised but not judged yet
+  /* verilator lint_off UNUSEDSIGNAL */
+  logic unused_det;
+  assign unused_det = ^{dd_up90_q[1], sd_up_q};
+  /* verilator lint_on UNUSEDSIGNAL */
   assign post_therm = post_therm_q;
   assign train_done = seq_done;
   assign train_fail = seq_fail;

@@ -207,17 +207,19 @@ module logic_tb;
 
   // ---- the logic
   logic [31:0] tx_data;
-  logic [4:0]  dcc_trim;
+  logic [19:0] dcc_trim_all;          // the four phases' codes
+  logic [4:0]  dcc_trim;              // phase 0's code (all four equal until the per-phase loops)
   logic [14:0] post_therm;
   logic        dd_up, dd_up_lane, train_done, train_fail;
+  assign dcc_trim = dcc_trim_all[4:0];
   bit          dd_force = 1'b0;       // case 18: dd_up held at dd_force_val
   bit          dd_force_val = 1'b0;
   assign dd_up = dd_force ? dd_force_val : dd_up_lane;
   adsteer_tx u_tx (
     .clk_word, .clk_load, .rst_n, .word,
     .reg_addr, .reg_wdata, .reg_we, .reg_rdata,
-    .tx_data, .dcc_trim, .post_therm,
-    .dd_up, .train_done, .train_fail
+    .tx_data, .dcc_trim(dcc_trim_all), .post_therm,
+    .dd_up, .dd_up90(dd_up), .sd_up(3'b000), .train_done, .train_fail
   );
 
   // ---- the lane's blocks (model/lane_rnm.sv)

@@ -59,16 +59,19 @@ module rtl_unit_tb;
   logic        dd_up    = 1'b0;
   logic [15:0] reg_rdata;
   logic [31:0] tx_data;
-  logic [4:0]  dcc_trim;
+  logic [19:0] dcc_trim_all;     // the four phases' codes
+  logic [4:0]  dcc_trim;         // phase 0's code (all four equal until the per-phase loops)
   logic [14:0] post_therm;
   logic        train_done, train_fail;
+  assign dcc_trim = dcc_trim_all[4:0];
 
   always #2 clk_load = ~clk_load;   // 250 MHz
   always #4 clk_word = ~clk_word;   // 125 MHz: rising at 4, 12, 20 ns, on clk_load rising edges
 
   adsteer_tx #(.TRAIN_TIMEOUT(TRAIN_TIMEOUT)) dut (
     .clk_word, .clk_load, .rst_n, .word, .reg_addr, .reg_wdata, .reg_we, .reg_rdata,
-    .tx_data, .dcc_trim, .post_therm, .dd_up, .train_done, .train_fail
+    .tx_data, .dcc_trim(dcc_trim_all), .post_therm, .dd_up, .dd_up90(dd_up), .sd_up(3'b000),
+    .train_done, .train_fail
   );
 
   // stand-alone generator for the gen case

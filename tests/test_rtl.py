@@ -743,7 +743,7 @@ def test_yosys_reads_and_synthesises_the_logic(reader):
     m = re.findall(r"^\s+(\d+) cells$", out, re.M)
     assert m and int(m[-1]) > 500, "synthesis left too few cells"
     ports = re.findall(r"^\s+(\d+) ports$", out, re.M)
-    assert ports and int(ports[-1]) == 14    # the 14 ports of adsteer_tx
+    assert ports and int(ports[-1]) == 16    # the 16 ports of adsteer_tx
 
 
 def _last_stat(out):

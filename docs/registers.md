@@ -20,9 +20,11 @@ named clock and was checked in Icarus on the unit bench `tb/rtl_unit_tb.sv` (run
 | `reg_we` | in | 1 | `clk_word` | write strobe: the write lands at the rising edge where it is high |
 | `reg_rdata` | out | 16 | comb. | read data of `reg_addr`, combinational (the one output that is not a flop) |
 | `tx_data` | out | 32 | `clk_load` | bus to the serialisers: `tx_data[s]` MSB drive, `tx_data[16+s]` LSB drive of symbol s; launched on `clk_load`'s rising edge, loaded by the serialisers on the rising edge of `ld` = not `clk_load` |
-| `dcc_trim` | out | 5 | `clk_word` | DCC trim code (`t0..t4` of the lane); code 16, the reset code, is the middle of the range |
+| `dcc_trim` | out | 20 | `clk_word` | DCC trim codes, one a phase: `dcc_trim[5q+4:5q]` is the code of phase q (q = 0..3 for 0/90/180/270; `tq0_0..tq0_4` .. `tq3_0..tq3_4` of the lane); code 16, the reset code, is the middle of the range |
 | `post_therm` | out | 15 | `clk_word` | post-tap thermometer (`t0..t14`): `post_therm[i] = 1` for i < post code |
-| `dd_up` | in | 1 | async | duty detector output; two `clk_word` flops synchronise it |
+| `dd_up` | in | 1 | async | duty detector on k0, k180: 1 when their mean duty is above 50 %; two `clk_word` flops synchronise it |
+| `dd_up90` | in | 1 | async | duty detector on k90, k270 (as `dd_up`); two `clk_word` flops |
+| `sd_up` | in | 3 | async | slot detectors: [0] A (slots 1 + 2 wider than half the period), [1] B (slots 2 + 3), [2] Q (slots 0 + 2 wider than slots 1 + 3); two `clk_word` flops each (`sd_a`, `sd_b`, `sd_q` of the lane) |
 | `train_done` | out | 1 | `clk_word` | training ended with success; held until a restart |
 | `train_fail` | out | 1 | `clk_word` | training ended with a failure; held until a restart |
 
