@@ -44,7 +44,9 @@ Functions:
   deck(...)          the deck text
   measure_duty(...)  high time over period in %, at vdd/2, over whole periods
   characterise(...)  the figures the real-number model needs (codes, shift table,
-                     detector offset and time constant, clock-path power)
+                     detector offset and time constant, clock-path power, each
+                     copy's rising-edge offset and each pulse slice's delays)
+  edge_times(...), edge_offsets(...)   those edge figures from the code runs' waves
   bracket_fit(...)   the detector run's joint fit of two settlings, judged
   check(...)         the four corrected duties at one code and the worst of them
   search_code(...)   the code at which the detector flips, on the characterisation
@@ -163,8 +165,11 @@ TRAN_START = "Initial Transient Solution"
 PROBES = ("v(k0)", "v(k90)", "v(k180)", "v(k270)", "v(xdd.vp)", "v(xdd.vn)", "v(dd_up)",
           "v(clkw)", "i(vck)")
 PULSES = ("p0", "p1", "p2", "p3")
-# check()'s run keeps the pulses as well (slot widths and overlaps)
+# check()'s run keeps the pulses as well (slot widths and overlaps), and so do the
+# runs of characterise() (each copy's rising edge and each pulse slice's delays,
+# edge_offsets())
 CHECK_PROBES = PROBES + tuple(f"v({p})" for p in PULSES)
+CHAR_PROBES = CHECK_PROBES
 # The sources that set the detector run's start: name -> filter node
 FORCED_NODES = {"Ifp": "xdd.vp", "Ifn": "xdd.vn"}
 # The analysis settings of every run (the deck's .control block, or a session's first commands)
@@ -470,6 +475,109 @@ def rise_phase(t, v, vdd, t1, t2, period=T1G):
         raise MeasureError("rising crossings not one period apart: a missing or extra edge")
     off = r - r[0] - np.round((r - r[0]) / period) * period
     return float((r[0] + np.mean(off)) % period)
+
+
+def fall_phase(t, v, vdd, t1, t2, period=T1G):
+    """Mean time of the falling vdd/2 crossings inside [t1, t2], modulo the period,
+    in s (rise_phase() of the complement). Raises MeasureError as rise_phase()."""
+    return rise_phase(t, vdd - np.asarray(v, float), vdd, t1, t2, period)
+
+
+def _wrap(x, period=T1G):
+    """x folded into [-period / 2, period / 2)."""
+    return float(np.mod(x + period / 2, period) - period / 2)
+
+
+# Bounds of edge_offsets(): a copy's rising edge this far from its ideal place, or a
+# pulse slice's delay this far from the four slices' mean, is a swapped or missing
+# phase or pulse, not mismatch (the kit's mismatch moves the copies' rising edges by
+# up to about +-8 ps; a swapped phase moves one by 250 ps)
+RISE_OFFSET_MAX_PS = 50.0
+PG_OFFSET_MAX_PS = 50.0
+# a slice's own start or end delay (Dp, Df: 174 and 213 ps at tt on the lane's pulse
+# load, the pulse lines of txout's extraction among it)
+PG_DELAY_RANGE_PS = (0.0, 400.0)
+
+
+def edge_times(w, vdd, t1, t2, period=T1G):
+    """The edges of one run's wave over [t1, t2], modulo the period (s): {'rise':
+    [k0, k90, k180, k270], 'fall': [...], 'p_rise': [p0 .. p3], 'p_fall': [...]}
+    (rise_phase(), fall_phase() at vdd/2). Raises MeasureError when a probe is
+    missing from the wave or an edge cannot be measured."""
+    names = [f"v({ph})" for ph in PHASES] + [f"v({p})" for p in PULSES]
+    miss = [n for n in names if n not in w]
+    if miss:
+        raise MeasureError("the wave holds no " + ", ".join(miss))
+    t = w["time"]
+    return {
+        "rise": [rise_phase(t, w[f"v({ph})"], vdd, t1, t2, period) for ph in PHASES],
+        "fall": [fall_phase(t, w[f"v({ph})"], vdd, t1, t2, period) for ph in PHASES],
+        "p_rise": [rise_phase(t, w[f"v({p})"], vdd, t1, t2, period) for p in PULSES],
+        "p_fall": [fall_phase(t, w[f"v({p})"], vdd, t1, t2, period) for p in PULSES],
+    }
+
+
+def edge_offsets(edges_by_code, period=T1G):
+    """Each copy's rising-edge offset and each pulse slice's delays, in ps, from
+    edge_times() of the code runs ({code: edge_times()}):
+      dcc_rise_ps[q]   the rise of copy q (phase k_q) less its ideal place, q x T / 4
+                       after copy 0's rise (so dcc_rise_ps[0] = 0 by definition),
+                       folded into +-T / 2, the mean over the codes
+      dcc_rise_code_spread_ps   the largest, over the copies, of that offset's
+                       spread (largest less smallest) over the codes: the DCC moves
+                       only falling edges, so it should be near 0
+      pg_start_ps[k]   p_k's rise less the rise of phase k+1 (mod 4), less the mean
+                       of that delay over the four slices; mean over the codes
+      pg_end_ps[k]     p_k's fall less the fall of phase k, less the four slices' mean
+      pg_start_mean_ps, pg_end_mean_ps   the means taken out (Dp and Df of the
+                       pulse generator on this load; the model keeps its own)
+      pg_code_spread_ps   the largest spread over the codes of any slice's delay
+    Raises MeasureError when no code is given, a copy's offset exceeds
+    RISE_OFFSET_MAX_PS, a slice's delay lies outside PG_DELAY_RANGE_PS or strays
+    more than PG_OFFSET_MAX_PS from the four slices' mean (a swapped or missing
+    phase or pulse)."""
+    codes = sorted(edges_by_code)
+    if not codes:
+        raise MeasureError("edge offsets: no code runs")
+    rise = np.zeros((len(codes), 4))
+    start = np.zeros((len(codes), 4))
+    end = np.zeros((len(codes), 4))
+    for i, c in enumerate(codes):
+        e = edges_by_code[c]
+        for q in range(4):
+            rise[i, q] = _wrap(e["rise"][q] - e["rise"][0] - q * period / 4, period) * 1e12
+            start[i, q] = _wrap(e["p_rise"][q] - e["rise"][(q + 1) % 4], period) * 1e12
+            end[i, q] = _wrap(e["p_fall"][q] - e["fall"][q], period) * 1e12
+    for q in range(4):
+        worst = float(np.max(np.abs(rise[:, q])))
+        if worst > RISE_OFFSET_MAX_PS:
+            raise MeasureError(f"edge offsets: copy {PHASES[q]} rises {worst:.0f} ps from its "
+                               f"place (more than {RISE_OFFSET_MAX_PS:g} ps): a swapped or "
+                               "missing phase")
+    for name, x in (("start", start), ("end", end)):
+        lo, hi = PG_DELAY_RANGE_PS
+        if np.min(x) < lo or np.max(x) > hi:
+            raise MeasureError(f"edge offsets: a pulse slice's {name} delay of {np.min(x):.0f} .. "
+                               f"{np.max(x):.0f} ps, outside {lo:g} .. {hi:g} ps: a swapped or "
+                               "missing pulse")
+        dev = x - np.mean(x, axis=1, keepdims=True)
+        if np.max(np.abs(dev)) > PG_OFFSET_MAX_PS:
+            raise MeasureError(f"edge offsets: a pulse slice's {name} delay strays "
+                               f"{np.max(np.abs(dev)):.0f} ps from the four slices' mean: a "
+                               "swapped or missing pulse")
+    start_dev = start - np.mean(start, axis=1, keepdims=True)
+    end_dev = end - np.mean(end, axis=1, keepdims=True)
+    return {
+        "dcc_rise_ps": [float(x) for x in np.mean(rise, axis=0)],
+        "dcc_rise_code_spread_ps": float(np.max(np.ptp(rise, axis=0))),
+        "pg_start_ps": [float(x) for x in np.mean(start_dev, axis=0)],
+        "pg_end_ps": [float(x) for x in np.mean(end_dev, axis=0)],
+        "pg_start_mean_ps": float(np.mean(start)),
+        "pg_end_mean_ps": float(np.mean(end)),
+        "pg_code_spread_ps": float(max(np.max(np.ptp(start, axis=0)),
+                                       np.max(np.ptp(end, axis=0)))),
+        "edge_codes": codes,
+    }
 
 
 def rise_spread_ps(phases_by_code, period=T1G):
@@ -894,7 +1002,7 @@ class _Runner:
         self.workdir = workdir
         self.session = _Session(deck(header, netlist, vdd, duty_in_pct, code, 0, control=False),
                                 workdir)
-        self.session.send(CONTROL_SETUP.format(probes=" ".join(PROBES)).splitlines())
+        self.session.send(CONTROL_SETUP.format(probes=" ".join(CHAR_PROBES)).splitlines())
 
     def _trim(self, code):
         return [f"alter vt{k} dc = {self.vdd if b else 0}" for k, b in enumerate(code_bits(code))]
@@ -915,7 +1023,7 @@ class _Runner:
         if os.path.exists(path):
             os.remove(path)
         self.session.send([f"tran 1p {tstop:.6e} 0 {self.tmax:.3e}",
-                           f"wrdata {name} " + " ".join(PROBES), "destroy all"],
+                           f"wrdata {name} " + " ".join(CHAR_PROBES), "destroy all"],
                           allow=OP_HOMOTOPY, allow_in_op=allow_in_op)
         return _read_wave(path, f"{self.workdir} ({name})")
 
@@ -1103,6 +1211,13 @@ def characterise(header, netlist, vdd, duty_in_pct, workdir, codes=CODES, tstep_
       dcc_rise_spread_ps  rising-edge spread over the measured codes (rise_spread_ps
                           of the corrected phases: the edge the code must not move)
       cpu_s               CPU seconds of the characterisation's ngspice processes
+      dcc_rise_ps, dcc_rise_code_spread_ps, pg_start_ps, pg_end_ps,
+      pg_start_mean_ps, pg_end_mean_ps, pg_code_spread_ps, edge_codes
+                          edge_offsets() of the code runs of `codes` (not the
+                          detector run's): each copy's rising-edge offset and each
+                          pulse slice's start and end delay less the four slices'
+                          mean, over the window of the duties (the runs save the
+                          pulses p0..p3, CHAR_PROBES, for it)
     The detector run (detector()): at the code whose interpolated Dm lies
     nearest 50 - DET_SWEEP_PCT (or 50 + DET_SWEEP_PCT when no code reaches below
     50), two settlings of vp - vn towards one final value, each from the
@@ -1135,9 +1250,12 @@ def characterise(header, netlist, vdd, duty_in_pct, workdir, codes=CODES, tstep_
     runner = _Runner(header, netlist, vdd, duty_in_pct, codes[0], workdir, rc["r_ohm"], tstep_max)
     try:
         per_code = {}
+        edges = {}
         for c in codes:
             w = runner.code(c, _tstop_codes(CHAR_PERIODS), f"wave_code{c:02d}.txt")
             per_code[c] = _code_figures(w, vdd, w["time"][-1], CHAR_PERIODS)
+            edges[c] = edge_times(w, vdd, T_SETTLE, w["time"][-1])
+        offsets = edge_offsets(edges)
 
         def tables():
             cs = sorted(per_code)
@@ -1168,6 +1286,7 @@ def characterise(header, netlist, vdd, duty_in_pct, workdir, codes=CODES, tstep_
         "dcc_rise_spread_ps": rise_spread_ps({c: per_code[c]["rise_s"] for c in cs}),
         "cpu_s": cpu_s,
     }
+    out.update(offsets)
     out.update(det)
     return out
 

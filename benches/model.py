@@ -45,7 +45,8 @@ What it does:
       mode 'play': fixed DCC and post codes, a symbol list through the data
       path; the far-end differential waveform at 10 ps is written for a window.
       mode 'duty': as train, but the run ends when the logic's duty loop has
-      ended (bench duty: duty_params(), train_duty()).
+      ended (bench duty: duty_params(), train_duty(); duty_codes() for the four
+      phases' codes with the model's duties and slots).
       mode 'track': as train, then at a word clock the clock path's parameters
       are read again from a second params file (a change of temperature, the
       logic not reset) and the run goes on in mission mode (track_duty()).
@@ -856,8 +857,23 @@ PLACEHOLDER_DET_TAU_S = 60e-9
 PLACEHOLDER_DET_OFFSET_PCT = 0.05
 
 
+# The slot detectors' offsets (model/slotdet_rnm.sv), % of the period: 0 from the
+# nominal block until the block's own characterisation fits them (not run yet)
+SLOTDET_NAMES = ("a", "b", "q")
+SLOTDET_OFFSET_PCT = 0.0
+
+
 def clock_params(header, netlist, vdd, duty_in_pct, workdir, run_clockpath=True):
-    """dcc_shift_pct_<c>, dutydet_offset_pct, dutydet_tau_s, dutydet_polarity for the params file."""
+    """The clock path's entries of the params file: dcc_shift_pct_<c> (the four
+    copies' mean) and dcc_shift_pct_k<q>_<c> (each copy's own table), dcc_rise_ps_k<q>
+    (each copy's rising-edge offset, ps; 0 for copy 0 by definition), pg_start_ps_k<k>
+    and pg_end_ps_k<k> (each pulse slice's start and end delay less the four slices'
+    mean, ps), dutydet_offset_pct, dutydet_tau_s, dutydet_polarity (the detector on
+    k0 and k180; the one on k90 and k270 takes the same) and slotdet_offset_pct_a,
+    _b, _q (0: the slot detector's own characterisation is not run yet). All from
+    benches/clockpath.py characterise() (its code runs at codes 0, 8, 16, 24, 31 hold
+    the four copies and the pulses at once); placeholders with run_clockpath False
+    (a linear table, zero offsets; clockpath_placeholder 1)."""
     out = {}
     if run_clockpath:
         import clockpath
@@ -877,7 +893,13 @@ def clock_params(header, netlist, vdd, duty_in_pct, workdir, run_clockpath=True)
         # with a leading underscore: write_params() leaves it out of the file)
         out["_det"] = {k: r[k] for k in ("det_rc_ns", "det_tau_ratio", "det_fit_rms_mv",
                                          "det_fit_rms_rel")}
+        out["_edges"] = {k: r[k] for k in ("dcc_rise_code_spread_ps", "pg_start_mean_ps",
+                                           "pg_end_mean_ps", "pg_code_spread_ps", "edge_codes")}
+        rise_ps, start_ps, end_ps = r["dcc_rise_ps"], r["pg_start_ps"], r["pg_end_ps"]
+        if not (len(rise_ps) == len(start_ps) == len(end_ps) == 4):
+            raise ModelError("clock path: the edge offsets have not four copies and slices")
     else:
+        rise_ps, start_ps, end_ps = [0.0] * 4, [0.0] * 4, [0.0] * 4
         shift = [(c - 16) * PLACEHOLDER_SHIFT_PCT_PER_CODE for c in range(32)]
         out["dutydet_offset_pct"] = PLACEHOLDER_DET_OFFSET_PCT
         out["dutydet_tau_s"] = PLACEHOLDER_DET_TAU_S
@@ -896,8 +918,27 @@ def clock_params(header, netlist, vdd, duty_in_pct, workdir, run_clockpath=True)
             tab = shift
         for c in range(32):
             out[f"dcc_shift_pct_k{ph}_{c}"] = float(tab[c])
+    # each copy's rising edge, each pulse slice's start and end (model/dcc_rnm.sv,
+    # model/pulsegen_rnm.sv), and the slot detectors' offsets (model/slotdet_rnm.sv)
+    for q in range(4):
+        out[f"dcc_rise_ps_k{q}"] = float(rise_ps[q])
+        out[f"pg_start_ps_k{q}"] = float(start_ps[q])
+        out[f"pg_end_ps_k{q}"] = float(end_ps[q])
+    for n in SLOTDET_NAMES:
+        out[f"slotdet_offset_pct_{n}"] = SLOTDET_OFFSET_PCT
     out["duty_in_pct"] = duty_in_pct
     return out
+
+
+def clock_param_names():
+    """The names of the clock path's parameters that mode track reads again at its
+    switch (model/tb_rnm.sv switch_params() checks the same list): every entry of
+    clock_params() but the mean table, duty_in_pct and clockpath_placeholder."""
+    names = [f"dcc_shift_pct_k{q}_{c}" for q in range(4) for c in range(32)]
+    names += [f"{n}_k{q}" for n in ("dcc_rise_ps", "pg_start_ps", "pg_end_ps") for q in range(4)]
+    names += ["dutydet_tau_s", "dutydet_offset_pct", "dutydet_polarity"]
+    names += [f"slotdet_offset_pct_{n}" for n in SLOTDET_NAMES]
+    return names
 
 
 # ---- fits of the mux and cell shapes (the same equations as the SV models) ----------
@@ -1345,7 +1386,8 @@ def pd_eye_sv(exe, params_path, workdir, post, dcc=16, channel="nominal", duty_i
 
 
 # ---- build and run the SystemVerilog model ------------------------------------------
-SV_BLOCKS = ("rnm_pkg", "ckbuf_rnm", "dcc_rnm", "dutydet_rnm", "pulsegen_rnm", "ser4_rnm",
+SV_BLOCKS = ("rnm_pkg", "ckbuf_rnm", "dcc_rnm", "dutydet_rnm", "slotdet_rnm", "pulsegen_rnm",
+             "ser4_rnm",
              "retime_rnm", "cmlmux4_rnm", "icell_rnm", "postcell_rnm", "term_rnm",
              "channel_rnm", "farend_rnm", "bias_rnm", "lane_rnm", "tb_rnm")
 RTL_FILES = ("prbs7", "pam4_map", "regs", "train_seq", "adsteer_tx")
@@ -1396,21 +1438,65 @@ def _resolved(params_path, workdir, name):
     return out
 
 
+def dcc_plusargs(dcc):
+    """The harness's play plusargs of the DCC codes: an int is the code of all four
+    phases (+dcc=C); a sequence of four, or a dict q -> code, each phase's own
+    (+dcc0=.. +dcc3=..). ModelError on a code outside 0..31 or not four of them."""
+    if isinstance(dcc, dict):
+        dcc = [dcc[q] for q in range(4)]
+    if isinstance(dcc, (int, np.integer)):
+        codes, args = [int(dcc)], [f"+dcc={int(dcc)}"]
+    else:
+        codes = [int(c) for c in dcc]
+        if len(codes) != 4:
+            raise ModelError(f"dcc {dcc!r}: one code or four (phase 0, 90, 180, 270)")
+        args = [f"+dcc{q}={c}" for q, c in enumerate(codes)]
+    if any(not 0 <= c <= 31 for c in codes):
+        raise ModelError(f"dcc {dcc!r}: a code outside 0 .. 31")
+    return args
+
+
+def rise_plusargs(rise_ps, prefix="rise_ps"):
+    """+rise_ps_k<q>=X (or prefix rise_b_ps, mode track's switch) for a dict q -> ps:
+    copy q's rising edge moved by X ps on top of its dcc_rise_ps_k<q>."""
+    out = []
+    for q, x in sorted((rise_ps or {}).items()):
+        if int(q) not in range(4) or not math.isfinite(float(x)) or abs(float(x)) > 100.0:
+            raise ModelError(f"{prefix}: copy {q!r}, {x!r} ps (copies 0..3, within +-100 ps)")
+        out.append(f"+{prefix}_k{int(q)}={float(x):g}")
+    return out
+
+
+# STATUS bits that end a run of mode duty (tb_rnm +duty_end_mask): [5] duty loop done
+# (train_duty(), the duty loop's common code); duty_codes() waits for the loops that
+# set the four codes: DUTY_END_MASK_CODES
+DUTY_END_MASK = 0x20
+DUTY_END_MASK_CODES = 0x20
+
+
 def run(exe, params_path, mode, workdir, channel="nominal", duty_in_pct=50.0, dcc=16,
         post=0, symbols=None, wave_from_s=None, wave_to_s=None, near=False,
         max_cycles=TIMEOUT_CYCLES + 200, timeout_s=600, dd_noise=None,
-        params_b=None, switch_at=None, track_cycles=None):
+        params_b=None, switch_at=None, track_cycles=None, rise_ps=None, rise_b_ps=None,
+        duty_end_mask=DUTY_END_MASK):
     """Run the model once; return {figure: value} and the paths of its files.
     dd_noise: None (the detector decides without noise), or (p, band_pct, seed): its
     decisions within band_pct of its threshold are wrong with probability p, from a
     seeded draw (model/dutydet_rnm.sv). Mode 'track' needs params_b (the clock path's
     parameters read at the switch), switch_at and track_cycles (word clocks; see
-    track_duty())."""
+    track_duty()). dcc (play): one code for the four phases or four codes
+    (dcc_plusargs()). rise_ps: {copy q: ps} moves copy q's rising edge (every mode);
+    rise_b_ps: the same set at mode track's switch. duty_end_mask: the STATUS bits
+    that end a run of mode duty."""
     exe, params_path, workdir = (os.path.abspath(x) for x in (exe, params_path, workdir))
     os.makedirs(workdir, exist_ok=True)
     params_path = _resolved(params_path, workdir, "params_resolved.txt")
     args = [exe, f"+params={params_path}", f"+mode={mode}", f"+channel={channel}",
             f"+duty_in_pct={duty_in_pct:g}", f"+max_cycles={max_cycles}"]
+    args += rise_plusargs(rise_ps)
+    if rise_b_ps and mode != "track":
+        raise ModelError("rise_b_ps is mode track's (the switch)")
+    args += rise_plusargs(rise_b_ps, "rise_b_ps")
     if dd_noise is not None:
         p_wrong, band_pct, seed = dd_noise
         if not (0.0 <= p_wrong <= 0.5 and band_pct >= 0.0 and int(seed) != 0):
@@ -1425,7 +1511,7 @@ def run(exe, params_path, mode, workdir, channel="nominal", duty_in_pct=50.0, dc
     elif mode == "duty":
         # the run ends when the duty loop has ended: no far-end request was made
         out["trace"] = os.path.join(workdir, "trace.txt")
-        args.append(f"+trace={out['trace']}")
+        args += [f"+trace={out['trace']}", f"+duty_end_mask={int(duty_end_mask):x}"]
     elif mode == "track":
         if params_b is None or switch_at is None or track_cycles is None:
             raise ModelError("track needs params_b, switch_at and track_cycles")
@@ -1441,7 +1527,7 @@ def run(exe, params_path, mode, workdir, channel="nominal", duty_in_pct=50.0, dc
             f.write("# levels, symbol 0 first\n")
             f.write("".join(f"{int(L)}\n" for L in symbols))
         out["wave"] = os.path.join(workdir, "wave.txt")
-        args += [f"+dcc={dcc}", f"+post={post}", f"+symbols={sp}", f"+wave={out['wave']}",
+        args += dcc_plusargs(dcc) + [f"+post={post}", f"+symbols={sp}", f"+wave={out['wave']}",
                  f"+wave_from_ps={wave_from_s * 1e12:.0f}", f"+wave_to_ps={wave_to_s * 1e12:.0f}"]
         if near:
             args.append("+near")
@@ -1493,9 +1579,15 @@ def read_fe_trace(path):
     return rows
 
 
+TRACE_COLUMNS = ("word_clock", "dcc_code", "post_code", "dd_up", "train_done", "train_fail",
+                 "c0", "c1", "c2", "c3", "dd_up90", "sd_a", "sd_b", "sd_q")
+
+
 def read_trace(path):
-    """[(word_clock, dcc_code, post_code, dd_up, train_done, train_fail)] of a train run."""
-    return [tuple(int(x) for x in a) for a in _trace_rows(path, 6, "trace")]
+    """[(word_clock, dcc_code, post_code, dd_up, train_done, train_fail, c0, c1, c2, c3,
+    dd_up90, sd_a, sd_b, sd_q)] of a train, duty or track run (TRACE_COLUMNS; dcc_code
+    the four phases' codes' mean rounded half up, c0..c3 each phase's code)."""
+    return [tuple(int(x) for x in a) for a in _trace_rows(path, len(TRACE_COLUMNS), "trace")]
 
 
 def codes_failing(trace_path, fe_path):
@@ -1648,6 +1740,13 @@ def train_nominal(exe, params_path, workdir, corner, duty_in_pct=50.0):
         lines.append(f"# training did not end with train_done: the count printed is the "
                      f"time-out count ({TIMEOUT_CYCLES} word clocks or more)")
         figs["train_cycles"] = max(int(r["train_cycles"]), TIMEOUT_CYCLES + 1)
+    c = clock_figures(r)
+    lines.append("# the DCC codes at the end, phase 0 / 90 / 180 / 270: "
+                 + " / ".join(str(c["codes"][q]) for q in range(4))
+                 + " (dcc_code: DCC_CODE, the duty loop's common code); the model's duties "
+                 + " / ".join(f"{c['duty_pct'][q]:.2f}" for q in range(4))
+                 + " %, slots " + " / ".join(f"{x:.1f}" for x in c["slot_widths_ps"])
+                 + f" ps (skew {c['slot_skew_ps']:.1f} ps, on the model's pulses)")
     lines.append(f"# model run cpu {r['cpu_s']:.1f} s; traces {r['trace']}, {r['fe_trace']}")
     for k in ("dcc_code", "post_code", "margin_mv", "train_done", "train_fail", "fail_cause"):
         figs[k] = int(r[k])
@@ -1666,8 +1765,14 @@ def duty_params(header, netlist, vdd, workdir, duty_in_pct=50.0):
     return p
 
 
+# the harness's figures of the model's own clock path (model/tb_rnm.sv, every mode):
+# each phase's code, its corrected duty (the shift table at that code), the worst
+# duty, the slots measured on the model's pulses and their skew
+CLOCK_FIGURES = (tuple(f"dcc_code_k{q}" for q in range(4))
+                 + tuple(f"duty_k{q}_pct" for q in range(4)) + ("duty_worst_pct",)
+                 + tuple(f"slot_p{k}_ps" for k in range(4)) + ("slot_skew_ps",))
 DUTY_NEED = ("duty_done", "train_done", "train_fail", "fail_cause", "dcc_code",
-             "train_cycles", "train_cycles_reg", "train_timed_out")
+             "train_cycles", "train_cycles_reg", "train_timed_out") + CLOCK_FIGURES
 
 
 def duty_loop_figures(r, workdir):
@@ -1693,7 +1798,61 @@ def duty_loop_figures(r, workdir):
                          f"not done; log {workdir}/run.log")
     figs = {"dcc_code": int(r["dcc_code"]), "duty_loop_done": done, "train_fail": fail,
             "fail_cause": cause, "duty_cycles": int(r["train_cycles"])}
+    figs.update(clock_figures(r))
     return figs
+
+
+def clock_figures(r):
+    """The harness's clock-path figures of a run (CLOCK_FIGURES) as a dict: the codes
+    as ints, the duties (%) and slots (ps) as floats, plus 'codes' {q: code},
+    'duty_pct' {q: %} and 'slot_widths_ps' [k = 0..3]. ModelError when one is
+    missing."""
+    miss = [k for k in CLOCK_FIGURES if k not in r]
+    if miss:
+        raise ModelError("the model run printed no " + ", ".join(miss))
+    out = {k: (int(r[k]) if k.startswith("dcc_code_k") else float(r[k])) for k in CLOCK_FIGURES}
+    out["codes"] = {q: out[f"dcc_code_k{q}"] for q in range(4)}
+    out["duty_pct"] = {q: out[f"duty_k{q}_pct"] for q in range(4)}
+    out["slot_widths_ps"] = [out[f"slot_p{k}_ps"] for k in range(4)]
+    return out
+
+
+def duty_codes(exe, params_path, workdir, corner, duty_in_pct=50.0, end_mask=None):
+    """The four DCC codes the logic's loops find on the model, for bench duty's check
+    of the transistors at those codes. One run of mode 'duty' (the duty-loop build,
+    build(clock_path_only=True), or the full build) on params_path (duty_params() at
+    duty_in_pct); the run ends when the STATUS bits end_mask are all set (default
+    DUTY_END_MASK_CODES: the loops that set the codes have ended) or training ends.
+
+    Returns ({figure: value}, comment lines), the figures:
+      codes          {q: code} of phase q = 0..3 (0, 90, 180, 270): dcc_trim[5q+4:5q]
+      dcc_code       DCC_CODE (0x02), the duty loop's common code
+      duty_pct       {q: %}: the model's predicted corrected duty of phase q,
+                     duty_in_pct + dcc_shift_pct_k<q>_<codes[q]>
+      duty_worst_pct the one farthest from 50 %
+      slot_widths_ps [slot 0 .. 3] and slot_skew_ps: measured on the model's pulses
+                     over the 32 periods after the run's end (the model's slots,
+                     with the copies' rising-edge offsets and the pulse slices' offsets
+                     of the params)
+      duty_loop_done, train_fail, fail_cause, duty_cycles   as duty_loop_figures()
+    Raises ModelError as duty_loop_figures() does (no codes from loops still running).
+    train_duty() is the single-code form (the duty loop's common code alone)."""
+    mask = DUTY_END_MASK_CODES if end_mask is None else end_mask
+    r = run(exe, params_path, "duty", workdir, duty_in_pct=duty_in_pct, duty_end_mask=mask)
+    figs = duty_loop_figures(r, workdir)
+    lines = [f"# DCC loops on the model ({corner}, duty in {duty_in_pct:g} %; the run ends at "
+             f"STATUS 0x{mask:02x} or the end of training): codes "
+             + " / ".join(str(figs["codes"][q]) for q in range(4))
+             + f" (phase 0 / 90 / 180 / 270; common code {figs['dcc_code']}) after "
+             f"{figs['duty_cycles']} word clocks, duty_loop_done {figs['duty_loop_done']}, "
+             f"train_fail {figs['train_fail']}, fail_cause {figs['fail_cause']}",
+             "# the model's corrected duties (shift tables at each phase's code): "
+             + " / ".join(f"{figs['duty_pct'][q]:.2f}" for q in range(4))
+             + " %; its slots on its pulses: "
+             + " / ".join(f"{x:.1f}" for x in figs["slot_widths_ps"])
+             + f" ps, skew {figs['slot_skew_ps']:.1f} ps",
+             f"# model run cpu {r['cpu_s']:.1f} s; trace {r['trace']}"]
+    return figs, lines
 
 
 def train_duty(exe, params_path, workdir, corner, duty_in_pct=50.0):
@@ -1717,8 +1876,8 @@ TRACK_NEED = ("switch_train_done", "switch_train_fail", "switch_dcc_code", "trai
               "train_done", "train_fail", "fail_cause", "dcc_code", "post_code", "track_on",
               "track_limit",
               "track_up", "track_steps", "track_code_changes", "track_code_min",
-              "track_code_max", "track_training_seen", "duty_k0_pct", "duty_k1_pct",
-              "duty_k2_pct", "duty_k3_pct", "duty_worst_pct")
+              "track_code_max", "track_training_seen") + tuple(
+              f"switch_dcc_code_k{q}" for q in range(4)) + CLOCK_FIGURES
 
 
 def track_duty(exe, params_a, params_b, workdir, corner, duty_in_pct=50.0, cycles=20000,
@@ -1751,17 +1910,22 @@ def track_duty(exe, params_a, params_b, workdir, corner, duty_in_pct=50.0, cycle
     Figures (every one an int but the duties, %):
       dcc_code          the code the logic holds at the end (DCC_CODE)
       post_code         the post code at the end (0 with the clock-path build: skipped)
-      switch_dcc_code   the code it held at the switch
+      switch_dcc_code   the four phases' codes' mean at the switch (rounded half up),
+      switch_dcc_code_k0 .. _k3   each phase's code at the switch
       track_steps       tracking steps since training (TRACK[15:8], saturating at 255)
       track_limit       TRACK's sticky bit: tracking asked for a step past 0 or 31
       track_on          tracking was on at the end
-      track_code_min, track_code_max, track_code_changes   dcc_trim after the switch
+      track_code_min, track_code_max   the lowest and highest code of any phase after
+                        the switch; track_code_changes: word clocks at which dcc_trim
+                        (any phase) changed after the switch
       train_done, train_fail, fail_cause   at the end (tracking never changes them)
       train_cycles      word clocks from reset release to train_done
       track_training_seen   word clocks after the switch with a training running (0)
+      dcc_code_k0 .. _k3   each phase's code at the end (dcc_trim)
       duty_k0_pct .. duty_k3_pct   the model's corrected duty of each phase at the end:
-                        duty_in_pct + params_b's dcc_shift_pct_k<PHASE>_<dcc_code>
+                        duty_in_pct + params_b's dcc_shift_pct_k<q>_<code of phase q>
       duty_worst_pct    the one of the four farthest from 50 %
+      slot_p0_ps .. slot_p3_ps, slot_skew_ps   the slots on the model's pulses at the end
     Raises ModelError when the run fails or times out (timeout_s), prints no figures,
     or training had not ended with train_done at the switch."""
     if cycles < 1 or switch_at < 1:
@@ -1776,7 +1940,8 @@ def track_duty(exe, params_a, params_b, workdir, corner, duty_in_pct=50.0, cycle
         raise ModelError(f"track_duty: training had not ended with train_done at word clock "
                          f"{switch_at} (train_done {int(r['switch_train_done'])}, train_fail "
                          f"{int(r['switch_train_fail'])}); log {workdir}/run.log")
-    figs = {k: (float(r[k]) if k.startswith("duty_") else int(r[k])) for k in TRACK_NEED}
+    figs = {k: (float(r[k]) if k.startswith(("duty_", "slot_")) else int(r[k]))
+            for k in TRACK_NEED}
     lines = [f"# duty tracking on the model ({corner}, duty in {duty_in_pct:g} %): trained on "
              f"{params_a} (train_done after {figs['train_cycles']} word clocks, code "
              f"{figs['switch_dcc_code']} at the switch), clock path from {params_b} at word "

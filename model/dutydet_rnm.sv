@@ -1,8 +1,11 @@
 // dutydet_rnm: model of spice/dutydet.sp, the untrimmed duty detector.
 //
-// Ports: ckp (in, corrected phase 0), ckn (in, corrected phase 180), clk (in,
-// 125 MHz word clock), up (out, CMOS: 1 when ckp is high longer than half the
-// period), vdd, vss (in, supply, V).
+// Ports: ckp (in, corrected phase 0; 90 in the second instance), ckn (in,
+// corrected phase 180; 270 in the second), clk (in, 125 MHz word clock), up (out,
+// CMOS: 1 when the mean duty of ckp and ckn is above half the period), vdd, vss
+// (in, supply, V). lane_rnm has two: dd_up on k0 / k180 (INDEX 0) and dd_up90 on
+// k90 / k270 (INDEX 1); both read the one detector's parameters below (the
+// clock-path bench characterises the k0 / k180 instance only).
 // Model (docs/architecture.md, the duty detector): the block compares the average
 // of ckp with the average of the complement of ckn, whose difference is
 // (D_p + D_n - 1) x vdd. Each period's duty is taken from the edge times (exact:
@@ -21,11 +24,12 @@
 // noise_p, drawn from a seeded 32-bit xorshift (the same draws in any simulator):
 //   +dd_noise_p=P          0 .. 0.5 (default 0: no noise)
 //   +dd_noise_band_pct=B   % of duty either side of the threshold (default 1)
-//   +dd_noise_seed=S       nonzero 32-bit seed (default 1)
+//   +dd_noise_seed=S       nonzero 32-bit seed (default 1; instance INDEX draws from
+//                          S xor (INDEX x 0x9E3779B9), so the two detectors differ)
 // A bench may also set noise_p, noise_band_pct and noise_state itself between cases.
 // noise_near counts the decisions taken near the flip, noise_flips the inverted ones.
 `timescale 1ps/1ps
-module dutydet_rnm (
+module dutydet_rnm #(parameter int INDEX = 0) (
   input  logic ckp,
   input  logic ckn,
   input  logic clk,
@@ -57,7 +61,8 @@ module dutydet_rnm (
     rnm_pkg::check_range("dd_noise_p", noise_p, 0.0, 0.5);
     rnm_pkg::check_range("dd_noise_band_pct", noise_band_pct, 0.0, 20.0);
     if (seed_arg == 0) $fatal(1, "dutydet_rnm: dd_noise_seed must be nonzero");
-    noise_state = 32'(seed_arg);
+    noise_state = 32'(seed_arg) ^ (32'(INDEX) * 32'h9E3779B9);
+    if (noise_state == 32'h0) $fatal(1, "dutydet_rnm %0d: the noise seed is 0 for this instance", INDEX);
     noise_near = 0; noise_flips = 0;
     load_params();
     up = 1'b0; x = 0.0; dp = 0.5; dn = 0.5;

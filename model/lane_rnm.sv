@@ -1,16 +1,24 @@
 // lane_rnm: the lane's blocks as real-number models, wired as spice/lane.sp and
 // spice/txout.sp wire the transistor blocks: a ckbuf on every bench clock, four dcc
-// (each with its own shift table), the pulse generator and the duty detector, eight
+// (each with its own shift table, rising-edge offset and trim code), the pulse
+// generator, the two duty detectors and the three slot detectors, eight
 // ser4 and eight retime, bias, four cmlmux4 (main MSB and LSB on stream k, post MSB
 // and LSB on stream k-1 with its wires swapped), three icell units, the post cell,
 // term and the channel. The model harness (tb_rnm.sv) and the logic bench
 // (tb/logic_tb.sv) both instantiate it, so the two run one model.
 //
 // Ports: ck1g[3:0], ck250[3:0], ld, clk_word (in, bench clocks), tx_data[31:0],
-// dcc_trim[4:0], post_therm[14:0] (in, the logic's outputs), iref (in, A), vdd, vss
-// (in, V), tick (in, the analog time step); dd_up (out, to the logic), ckc[3:0]
-// (out, the corrected 1 GHz phases), pp[3:0] (out, the 25 % pulses), vnear, vfar
-// (out, V: the near-end pad and far-end differential voltages).
+// dcc_trim[19:0] (bits [5q+4:5q] the code of the dcc on phase q = 0..3, i.e. 0, 90,
+// 180, 270), post_therm[14:0] (in, the logic's outputs), iref (in, A), vdd, vss
+// (in, V), tick (in, the analog time step); dd_up (out, the duty detector on k0 and
+// k180), dd_up90 (out, the one on k90 and k270), sd_up[2:0] (out, the slot
+// detectors A, B, Q: [0] A = slotdet(p1, p2, p3, p0), up when slots 1 and 2 together
+// are wider than half the period; [1] B = slotdet(p2, p3, p0, p1), slots 2 and 3;
+// [2] Q = slotdet(p0, p2, p1, p3), up when slots 0 and 2 together are wider than
+// slots 1 and 3), ckc[3:0] (out, the corrected 1 GHz phases), pp[3:0] (out, the 25 %
+// pulses), vnear, vfar (out, V: the near-end pad and far-end differential
+// voltages). Pins as spice/lane.sp: tq<q>_<b> is dcc_trim[5q+b], sd_a, sd_b, sd_q
+// are sd_up[0], [1], [2].
 // Currents sum at the pad nodes: every cell's current drawn from padp (padn) is
 // added here into i_padp (i_padn), an explicit input of term_rnm.
 // OUTPUT_STAGE = 0 leaves out bias, the output stage (muxes, cells, post cell,
@@ -24,33 +32,46 @@ module lane_rnm #(parameter bit OUTPUT_STAGE = 1'b1) (
   input  logic        ld,
   input  logic        clk_word,
   input  logic [31:0] tx_data,
-  input  logic [4:0]  dcc_trim,
+  input  logic [19:0] dcc_trim,
   input  logic [14:0] post_therm,
   input  real         iref,
   input  real         vdd,
   input  real         vss,
   input  logic        tick,
   output logic        dd_up,
+  output logic        dd_up90,
+  output logic [2:0]  sd_up,
   output logic [3:0]  ckc,
   output logic [3:0]  pp,
   output real         vnear,
   output real         vfar
 );
-  // ---- clock path: ckbuf on every bench phase, dcc, pulse generator, detector
+  // ---- clock path: ckbuf on every bench phase, dcc, pulse generator, detectors
   logic [3:0] ckb;
   logic [3:0] ck250b;
   logic ldb, clkwb;
   for (genvar k = 0; k < 4; k++) begin : g_clk
     ckbuf_rnm u_ckbuf  (.in(ck1g[k]), .out(ckb[k]), .vdd, .vss);
-    dcc_rnm #(.PHASE(k)) u_dcc (.in(ckb[k]), .out(ckc[k]), .t0(dcc_trim[0]), .t1(dcc_trim[1]),
-                        .t2(dcc_trim[2]), .t3(dcc_trim[3]), .t4(dcc_trim[4]), .vdd, .vss);
+    dcc_rnm #(.PHASE(k)) u_dcc (.in(ckb[k]), .out(ckc[k]), .t0(dcc_trim[5 * k]),
+                        .t1(dcc_trim[5 * k + 1]), .t2(dcc_trim[5 * k + 2]),
+                        .t3(dcc_trim[5 * k + 3]), .t4(dcc_trim[5 * k + 4]), .vdd, .vss);
     ckbuf_rnm u_ckb250 (.in(ck250[k]), .out(ck250b[k]), .vdd, .vss);
   end
   ckbuf_rnm u_ckbld (.in(ld), .out(ldb), .vdd, .vss);
   ckbuf_rnm u_ckbw  (.in(clk_word), .out(clkwb), .vdd, .vss);
   pulsegen_rnm #(.WITH_OVERLAP(OUTPUT_STAGE)) u_pulsegen (.ck0(ckc[0]), .ck90(ckc[1]), .ck180(ckc[2]), .ck270(ckc[3]),
                            .p0(pp[0]), .p1(pp[1]), .p2(pp[2]), .p3(pp[3]), .vdd, .vss);
-  dutydet_rnm u_dutydet (.ckp(ckc[0]), .ckn(ckc[2]), .clk(clkwb), .up(dd_up), .vdd, .vss);
+  dutydet_rnm #(.INDEX(0)) u_dutydet   (.ckp(ckc[0]), .ckn(ckc[2]), .clk(clkwb), .up(dd_up),
+                                        .vdd, .vss);
+  dutydet_rnm #(.INDEX(1)) u_dutydet90 (.ckp(ckc[1]), .ckn(ckc[3]), .clk(clkwb), .up(dd_up90),
+                                        .vdd, .vss);
+  // the slot detectors: up = 1 when avg(pa | pb) > avg(pc | pd)
+  slotdet_rnm #(.NAME("a")) u_sd_a (.pa(pp[1]), .pb(pp[2]), .pc(pp[3]), .pd(pp[0]), .clk(clkwb),
+                                    .up(sd_up[0]), .vdd, .vss);
+  slotdet_rnm #(.NAME("b")) u_sd_b (.pa(pp[2]), .pb(pp[3]), .pc(pp[0]), .pd(pp[1]), .clk(clkwb),
+                                    .up(sd_up[1]), .vdd, .vss);
+  slotdet_rnm #(.NAME("q")) u_sd_q (.pa(pp[0]), .pb(pp[2]), .pc(pp[1]), .pd(pp[3]), .clk(clkwb),
+                                    .up(sd_up[2]), .vdd, .vss);
 
   // ---- serialisers and retimers: MSB stream q (m), LSB stream q (l)
   logic [3:0] sm, sl, m, mb, l, lb;

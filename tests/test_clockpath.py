@@ -515,6 +515,9 @@ class FakeRunner:
         w = {"time": t}
         for j, ph in enumerate(cp.PHASES):
             w[f"v({ph})"] = _square(t, cp.T1G, cp.T1G_0 + j * cp.T1G / 4, self.dm)
+        for j, p in enumerate(cp.PULSES):       # p_j = phase j AND phase j+1, 20 ps late
+            w[f"v({p})"] = _square(t, cp.T1G, cp.T1G_0 + (j + 1) * cp.T1G / 4 + 20e-12,
+                                   self.dm - 25.0)
         w["v(clkw)"] = _square(t, cp.TW, cp.TW_0, 50.0)
         vd = self.vd_of(t, vd0, k)
         w["v(xdd.vp)"] = 0.9 + vd / 2
@@ -1012,3 +1015,84 @@ def test_code_run_fails_on_a_vector_absent_from_its_wave_file(tmp_path):
     run = file_runner(tmp_path, FakeRunner(-0.041), drop=("v(k270)",))
     with pytest.raises(cp.SpiceError, match="missing"):
         run.code(16, cp._tstop_codes(cp.CHAR_PERIODS), "wave_code16.txt")
+
+
+# ---- each copy's rising edge and each pulse slice's delays (edge_times, edge_offsets)
+def _clock_path_wave(rise_off_ps, duty_pct, start_ps, end_ps, dp_ps=30.0, df_ps=45.0,
+                     t0=0.2e-9, n_periods=8, dt=1e-12):
+    """A synthetic wave of the four corrected phases (copy q rises at t0 + q T/4 +
+    rise_off_ps[q], duty duty_pct[q]) and the four pulses (p_k rises dp_ps +
+    start_ps[k] after phase k+1 rises, falls df_ps + end_ps[k] after phase k falls)."""
+    t = np.arange(0, n_periods * PER, dt)
+    w = {"time": t}
+    rise = [t0 + q * PER / 4 + rise_off_ps[q] * 1e-12 for q in range(4)]
+    fall = [rise[q] + duty_pct[q] / 100 * PER for q in range(4)]
+    for q, ph in enumerate(cp.PHASES):
+        w[f"v({ph})"] = _square(t, PER, rise[q], duty_pct[q])
+    for k in range(4):
+        r = rise[(k + 1) % 4] + (dp_ps + start_ps[k]) * 1e-12
+        if k == 3:
+            r += PER                     # p3 starts at phase 0's rise of the next period
+        f = fall[k] + (df_ps + end_ps[k]) * 1e-12
+        w[f"v(p{k})"] = _square(t, PER, r, 100 * (f - r) / PER)
+    return w
+
+
+RISE_OFF = [0.0, 6.5, -4.0, 2.5]
+START = [1.5, -2.0, 3.0, -2.5]          # the four slices' mean is 0
+END = [-3.0, 1.0, 0.5, 1.5]
+
+
+def test_edge_offsets_known_answer():
+    by_code = {}
+    for c, duty in ((0, 44.0), (16, 50.0), (31, 57.0)):      # the code moves falls only
+        w = _clock_path_wave(RISE_OFF, [duty, duty + 0.4, duty - 0.3, duty + 0.1], START, END)
+        by_code[c] = cp.edge_times(w, VDD, 1.5e-9, 7.5e-9)
+    off = cp.edge_offsets(by_code)
+    assert off["dcc_rise_ps"] == pytest.approx(RISE_OFF, abs=0.1)
+    assert off["dcc_rise_ps"][0] == 0.0
+    assert off["dcc_rise_code_spread_ps"] < 0.1
+    assert off["pg_start_ps"] == pytest.approx(START, abs=0.1)
+    assert off["pg_end_ps"] == pytest.approx(END, abs=0.1)
+    assert off["pg_start_mean_ps"] == pytest.approx(30.0, abs=0.1)
+    assert off["pg_end_mean_ps"] == pytest.approx(45.0, abs=0.1)
+    assert off["edge_codes"] == [0, 16, 31]
+    # a common shift of the slices' delays is not carried; a copy's rise moving with
+    # the code shows in its spread
+    w = _clock_path_wave([0.0, 9.5, -4.0, 2.5], [50.0] * 4, [x + 5 for x in START], END)
+    off2 = cp.edge_offsets({0: by_code[0], 8: cp.edge_times(w, VDD, 1.5e-9, 7.5e-9)})
+    assert off2["pg_start_ps"] == pytest.approx(START, abs=0.1)
+    assert off2["dcc_rise_ps"][1] == pytest.approx(8.0, abs=0.1)
+    assert off2["dcc_rise_code_spread_ps"] == pytest.approx(3.0, abs=0.1)
+
+
+def test_edge_offsets_fail_on_a_swapped_phase_or_pulse():
+    w = _clock_path_wave(RISE_OFF, [50.0] * 4, START, END)
+    sw = dict(w)
+    sw["v(k90)"], sw["v(k180)"] = w["v(k180)"], w["v(k90)"]
+    with pytest.raises(cp.MeasureError, match="swapped"):
+        cp.edge_offsets({16: cp.edge_times(sw, VDD, 1.5e-9, 7.5e-9)})
+    sp = dict(w)
+    sp["v(p1)"], sp["v(p2)"] = w["v(p2)"], w["v(p1)"]
+    with pytest.raises(cp.MeasureError, match="swapped"):
+        cp.edge_offsets({16: cp.edge_times(sp, VDD, 1.5e-9, 7.5e-9)})
+    with pytest.raises(cp.MeasureError):
+        cp.edge_offsets({})
+
+
+def test_edge_times_fail_on_a_missing_probe_or_edge():
+    w = _clock_path_wave(RISE_OFF, [50.0] * 4, START, END)
+    for gone in ("v(p3)", "v(k270)"):
+        part = dict(w)
+        del part[gone]
+        with pytest.raises(cp.MeasureError, match=re.escape(gone)):
+            cp.edge_times(part, VDD, 1.5e-9, 7.5e-9)
+    flat = dict(w)
+    flat["v(p0)"] = np.zeros_like(w["time"])
+    with pytest.raises(cp.MeasureError):
+        cp.edge_times(flat, VDD, 1.5e-9, 7.5e-9)
+
+
+def test_the_characterisation_runs_save_the_pulses():
+    assert all(f"v(p{k})" in cp.CHAR_PROBES for k in range(4))
+    assert all(f"v({ph})" in cp.CHAR_PROBES for ph in cp.PHASES)

@@ -17,10 +17,16 @@ import spicerun
 PARAMS = os.path.join(model.MODEL_DIR, "params_tt.txt")
 
 
+CLOCK_RUN = {"dcc_code_k0": 21, "dcc_code_k1": 22, "dcc_code_k2": 20, "dcc_code_k3": 21,
+             "duty_k0_pct": 49.9, "duty_k1_pct": 50.2, "duty_k2_pct": 49.7, "duty_k3_pct": 50.0,
+             "duty_worst_pct": 49.7, "slot_p0_ps": 249.0, "slot_p1_ps": 251.0,
+             "slot_p2_ps": 250.5, "slot_p3_ps": 249.5, "slot_skew_ps": 2.0}
+
+
 def duty_run(**over):
     r = {"duty_done": 1, "train_done": 0, "train_fail": 0, "fail_cause": 0, "dcc_code": 21,
          "train_cycles": 386, "train_cycles_reg": 392, "train_timed_out": 0, "cpu_s": 0.3,
-         "trace": "trace.txt"}
+         "trace": "trace.txt", **CLOCK_RUN}
     r.update(over)
     return {k: v for k, v in r.items() if v is not None}
 
@@ -28,8 +34,14 @@ def duty_run(**over):
 # ---- the model's duty-loop run, read --------------------------------------------
 def test_duty_loop_done_known_answer():
     f = model.duty_loop_figures(duty_run(), "w")
-    assert f == {"dcc_code": 21, "duty_loop_done": 1, "train_fail": 0, "fail_cause": 0,
-                 "duty_cycles": 386}
+    assert {k: f[k] for k in ("dcc_code", "duty_loop_done", "train_fail", "fail_cause",
+                              "duty_cycles")} == {"dcc_code": 21, "duty_loop_done": 1,
+                                                  "train_fail": 0, "fail_cause": 0,
+                                                  "duty_cycles": 386}
+    # the four codes, the model's duties and its slots
+    assert f["codes"] == {0: 21, 1: 22, 2: 20, 3: 21}
+    assert f["duty_pct"] == {0: 49.9, 1: 50.2, 2: 49.7, 3: 50.0}
+    assert f["slot_widths_ps"] == [249.0, 251.0, 250.5, 249.5] and f["slot_skew_ps"] == 2.0
 
 
 @pytest.mark.parametrize("cause", [1, 3])
@@ -45,7 +57,8 @@ def test_duty_loop_that_failed_gives_its_code_and_not_done(cause):
     {"duty_done": 0, "train_timed_out": 1},             # the harness's limit reached
     {"duty_done": 1, "train_timed_out": 1},
     {"duty_done": 0, "train_fail": 1, "fail_cause": 2},  # a post failure before the loop ended
-    {"duty_done": None}, {"dcc_code": None}, {"train_fail": None}])
+    {"duty_done": None}, {"dcc_code": None}, {"train_fail": None},
+    {"dcc_code_k2": None}, {"slot_skew_ps": None}])
 def test_duty_loop_not_ended_or_garbled_fails(over):
     with pytest.raises(model.ModelError):
         model.duty_loop_figures(duty_run(**over), "w")
@@ -57,7 +70,10 @@ def clock_only_params(tmp_path):
     path's entries (no output stage, no channel response)."""
     p = model.read_params(PARAMS)
     keep = {k: v for k, v in p.items()
-            if k == "vdd_v" or k.startswith(("dcc_shift_pct", "dutydet_", "clockpath_"))}
+            if k == "vdd_v" or k.startswith(("dcc_shift_pct", "dutydet_", "clockpath_",
+                                             "dcc_rise_ps_", "pg_start_ps_", "pg_end_ps_",
+                                             "slotdet_"))}
+    assert all(k in keep for k in model.clock_param_names())
     path = str(tmp_path / "clock_only.txt")
     model.write_params(keep, path)
     return path
@@ -71,6 +87,17 @@ def exes(tmp_path_factory):
     return (model.build(str(d / "full")), model.build(str(d / "clock"), clock_path_only=True))
 
 
+def _loop_rows(rows):
+    """The trace rows cut to the word clock, the codes, the post code, the duty
+    detectors and the flags, a row only where one of them changed."""
+    out = []
+    for r in rows:
+        x = r[:11]
+        if not out or out[-1][1:] != x[1:]:
+            out.append(x)
+    return out
+
+
 @pytest.mark.parametrize("duty", [45.0, 55.0])
 def test_duty_loop_build_finds_the_code_of_the_whole_training(exes, tmp_path, duty):
     full, clock = exes
@@ -78,9 +105,12 @@ def test_duty_loop_build_finds_the_code_of_the_whole_training(exes, tmp_path, du
     figs, lines = model.train_duty(clock, clock_only_params(tmp_path), str(tmp_path / "duty"),
                                    "tt_1v80_25C", duty)
     assert figs["duty_loop_done"] == 1 and figs["dcc_code"] == int(t["dcc_code"])
-    # the duty loop walked the same codes, word clock for word clock, up to its end
-    rows = model.read_trace(str(tmp_path / "duty" / "trace.txt"))
-    assert rows == model.read_trace(t["trace"])[:len(rows)]
+    # the duty loop walked the same codes, word clock for word clock, up to its end, on
+    # the same duty detectors (the slot detectors' columns left out: the full build's
+    # pulses overlap, so their edges sit elsewhere on the 1 ps grid and a detector
+    # at its zero dithers differently)
+    rows = _loop_rows(model.read_trace(str(tmp_path / "duty" / "trace.txt")))
+    assert rows == _loop_rows(model.read_trace(t["trace"]))[:len(rows)]
     assert rows[-1][2] == 0 and figs["duty_cycles"] < int(t["train_cycles"])
     assert any("the run ends when the duty loop has ended" in l for l in lines)
 

@@ -277,6 +277,12 @@ def test_params_tt_is_generated_and_complete():
     assert 20e-12 < p["pulse_df_dp_s"] < 60e-12             # the designed overlap at 50 %
     assert all(f"i_post_a_{c}" in p for c in range(16))
     assert all(f"dcc_shift_pct_{c}" in p for c in range(32))
+    # the clock path's per-copy entries (clock_params()), always carried
+    assert all(k in p for k in model.clock_param_names())
+    assert p["dcc_rise_ps_k0"] == 0.0
+    assert all(abs(p[f"dcc_rise_ps_k{q}"]) < 10.0 for q in range(4))
+    assert abs(sum(p[f"pg_start_ps_k{k}"] for k in range(4))) < 1e-6
+    assert abs(sum(p[f"pg_end_ps_k{k}"] for k in range(4))) < 1e-6
     assert 6e-3 < p["i_msb_a"] < 10e-3 and 3e-3 < p["i_lsb_a"] < 5e-3
     assert 1.7 < p["i_msb_a"] / p["i_lsb_a"] < 2.3          # the 2:1 of the cells
     assert all(p[f"i_post_a_{c}"] < p[f"i_post_a_{c + 1}"] for c in range(15))
@@ -293,11 +299,13 @@ def test_params_tt_is_generated_and_complete():
 def test_training_trace_reader(tmp_path):
     import plot_training
     p = tmp_path / "trace.txt"
-    p.write_text("# word_clock dcc_code post_code dd_up train_done train_fail\n1 16 0 1 0 0\n37 15 0 1 0 0\n")
+    p.write_text("# " + " ".join(model.TRACE_COLUMNS) + "\n1 16 0 1 0 0 16 16 16 16 1 0 0 0\n"
+                 "37 15 0 1 0 0 14 15 16 15 0 1 0 1\n")
     rows = model.read_trace(str(p))
-    assert rows == [(1, 16, 0, 1, 0, 0), (37, 15, 0, 1, 0, 0)]
+    assert rows == [(1, 16, 0, 1, 0, 0, 16, 16, 16, 16, 1, 0, 0, 0),
+                    (37, 15, 0, 1, 0, 0, 14, 15, 16, 15, 0, 1, 0, 1)]
     assert plot_training.steps(rows, 1, 100) == ([1, 37, 100], [16, 15, 15])
-    p.write_text("1 16 0 1 0\n")
+    p.write_text("1 16 0 1 0 0\n")              # the six columns of the one-code trace
     with pytest.raises(Exception):
         model.read_trace(str(p))
     p.write_text("# nothing\n")
@@ -315,8 +323,8 @@ def test_far_end_trace_reader_and_codes_failing(tmp_path):
     rows = model.read_fe_trace(str(fe))
     assert rows[0] == (284, 0, 36, 6, -26.66, 1) and rows[2][5] == 0
     tr = tmp_path / "trace.txt"
-    tr.write_text("# word_clock dcc_code post_code dd_up train_done train_fail\n"
-                  "1 16 0 1 0 0\n290 13 1 0 0 0\n")
+    tr.write_text("# " + " ".join(model.TRACE_COLUMNS) + "\n"
+                  "1 16 0 1 0 0 16 16 16 16 1 0 0 0\n290 13 1 0 0 0 13 13 13 13 0 0 0 0\n")
     seen, fails = model.codes_failing(str(tr), str(fe))
     assert seen == {0, 1} and fails == {0}        # code 0: 36 errors; code 1: none
     for bad in ("284 0 36 6 -26.66\n", "284 0 36 6 -26.66 2\n"):
@@ -361,3 +369,54 @@ def test_fit_transient_delay_beyond_its_grid_fails():
     wave = 2.7e-3 * model.shifted(um, k)[n0:] + 1.3e-3 * model.shifted(ul, k)[n0:]
     with pytest.raises(model.ModelError, match="grid's edge"):
         model.fit_post(p, sh, 10e-12, wave)
+
+
+# ---- the clock path's entries of the params (clock_params())
+def _char_result():
+    codes = [0, 8, 16, 24, 31]
+    return {"codes": codes, "dcc_shift_pct": [0.5 * (c - 16) for c in range(32)],
+            "duty_pct": {c: [50 + 0.5 * (c - 16) + d for d in (0.0, 0.2, -0.1, 0.3)]
+                         for c in codes},
+            "det_offset_pct": 0.07, "det_tau_ns": 30.0, "det_polarity": 1,
+            "det_rc_ns": 22.0, "det_tau_ratio": 1.3, "det_fit_rms_mv": 0.1,
+            "det_fit_rms_rel": 0.01, "dcc_rise_ps": [0.0, 3.5, -2.0, 6.0],
+            "pg_start_ps": [1.0, -1.0, 0.5, -0.5], "pg_end_ps": [-2.0, 2.0, 0.0, 0.0],
+            "dcc_rise_code_spread_ps": 1.2, "pg_start_mean_ps": 30.0, "pg_end_mean_ps": 45.0,
+            "pg_code_spread_ps": 0.4, "edge_codes": codes}
+
+
+def test_clock_params_carry_each_copys_edges(monkeypatch, tmp_path):
+    import clockpath
+    monkeypatch.setattr(clockpath, "characterise", lambda *a, **k: _char_result())
+    p = model.clock_params("h", "n", 1.8, 50.0, str(tmp_path))
+    assert all(k in p for k in model.clock_param_names())
+    assert [p[f"dcc_rise_ps_k{q}"] for q in range(4)] == [0.0, 3.5, -2.0, 6.0]
+    assert [p[f"pg_start_ps_k{k}"] for k in range(4)] == [1.0, -1.0, 0.5, -0.5]
+    assert [p[f"pg_end_ps_k{k}"] for k in range(4)] == [-2.0, 2.0, 0.0, 0.0]
+    assert all(p[f"slotdet_offset_pct_{n}"] == 0.0 for n in model.SLOTDET_NAMES)
+    assert p["dcc_shift_pct_k1_16"] == pytest.approx(0.2)
+    assert p["_edges"]["dcc_rise_code_spread_ps"] == 1.2
+    # a result without the four copies' edges fails
+    bad = _char_result()
+    bad["dcc_rise_ps"] = [0.0, 1.0]
+    monkeypatch.setattr(clockpath, "characterise", lambda *a, **k: bad)
+    with pytest.raises(model.ModelError, match="four"):
+        model.clock_params("h", "n", 1.8, 50.0, str(tmp_path))
+    # the placeholders carry every name too (zero offsets)
+    q = model.clock_params("h", "n", 1.8, 50.0, str(tmp_path), run_clockpath=False)
+    assert all(k in q for k in model.clock_param_names()) and q["clockpath_placeholder"] == 1
+    assert all(q[f"dcc_rise_ps_k{c}"] == 0.0 for c in range(4))
+
+
+def test_dcc_and_rise_plusargs():
+    assert model.dcc_plusargs(17) == ["+dcc=17"]
+    assert model.dcc_plusargs([1, 2, 3, 31]) == ["+dcc0=1", "+dcc1=2", "+dcc2=3", "+dcc3=31"]
+    assert model.dcc_plusargs({0: 5, 1: 6, 2: 7, 3: 8})[3] == "+dcc3=8"
+    for bad in (32, -1, [1, 2, 3], [1, 2, 3, 40]):
+        with pytest.raises(model.ModelError):
+            model.dcc_plusargs(bad)
+    assert model.rise_plusargs({1: 8.0, 3: -2.5}) == ["+rise_ps_k1=8", "+rise_ps_k3=-2.5"]
+    assert model.rise_plusargs({0: 1}, "rise_b_ps") == ["+rise_b_ps_k0=1"]
+    for bad in ({4: 1.0}, {0: 200.0}, {0: float("nan")}):
+        with pytest.raises(model.ModelError):
+            model.rise_plusargs(bad)

@@ -175,8 +175,8 @@ def test_track_duty_follows_a_shifted_table(exe_cp, tmp_path, d_pct, way):
     assert 48.0 <= f["duty_worst_pct"] <= 52.0
     b = model.read_params(pb)
     for k in range(4):
-        assert f[f"duty_k{k}_pct"] == pytest.approx(50.0 + b[f"dcc_shift_pct_k{k}_{f['dcc_code']}"],
-                                                   abs=1e-3)
+        assert f[f"duty_k{k}_pct"] == pytest.approx(
+            50.0 + b[f"dcc_shift_pct_k{k}_{f[f'dcc_code_k{k}']}"], abs=1e-3)
     assert any("corrected duty at the end" in l for l in lines)
 
 
@@ -204,3 +204,59 @@ def test_track_duty_full_build_keeps_the_post_code(exe, tmp_path):
     assert f["train_done"] == 1 and f["train_cycles"] == int(r["train_cycles"])
     assert f["post_code"] == int(r["post_code"])
     assert f["dcc_code"] > f["switch_dcc_code"] and f["track_training_seen"] == 0
+
+
+# ---- the clock path's own figures: per-phase codes, a copy's rising edge, the slot
+# detectors (play runs; the slots measured on the model's pulses over the window)
+def _play_clock(exe, tmp_path, name, dcc=16, rise_ps=None):
+    r = model.run(exe, PARAMS, "play", str(tmp_path / name), dcc=dcc, post=12,
+                  symbols=[-3, 3] * 400, wave_from_s=100e-9, wave_to_s=180e-9, rise_ps=rise_ps)
+    return r, model.clock_figures(r)
+
+
+def test_play_slots_follow_a_copys_rising_edge(exe, tmp_path):
+    p = model.read_params(PARAMS)
+    _, base = _play_clock(exe, tmp_path, "base")
+    assert base["codes"] == {0: 16, 1: 16, 2: 16, 3: 16}
+    _, moved = _play_clock(exe, tmp_path, "rise", rise_ps={1: 10.0})
+    # phase 90 both edges 10 ps late: p0 starts and p1 ends 10 ps late, so handovers 3
+    # and 1 move 5 ps: slots 0 and 2 narrower by 5 ps, 1 and 3 wider by 5 ps
+    d = [m - b for m, b in zip(moved["slot_widths_ps"], base["slot_widths_ps"])]
+    assert d == pytest.approx([-5.0, 5.0, -5.0, 5.0], abs=1.01)
+    assert sum(base["slot_widths_ps"]) == pytest.approx(1000.0, abs=0.01)
+    # the model's duty of phase 90 is its table's at its code (the move keeps the duty)
+    assert moved["duty_pct"][1] == pytest.approx(50.0 + p["dcc_shift_pct_k1_16"], abs=1e-3)
+
+
+@pytest.mark.parametrize("c2, c3, want", [(19, 13, (1, 0, 1)), (13, 19, (0, 1, 0))])
+def test_play_per_phase_codes_and_the_slot_detectors(exe, tmp_path, c2, c3, want):
+    """A later fall of phase 180 (c2 up) moves handover 2 later, an earlier fall of
+    phase 270 (c3 down) handover 3 earlier: A = 2 (h2 - h0 - T/2) / T up, B = 2 (h3 -
+    h1 - T/2) / T down, Q = ((s0 + s2) - (s1 + s3)) / T up; the mirror case the other
+    way."""
+    p = model.read_params(PARAMS)
+    r, f = _play_clock(exe, tmp_path, f"c{c2}", dcc=[16, 16, c2, c3])
+    assert f["codes"] == {0: 16, 1: 16, 2: c2, 3: c3}
+    assert (int(r["sd_a_end"]), int(r["sd_b_end"]), int(r["sd_q_end"])) == want
+    # each handover moved by half its phase's fall: the table's step times T / 2
+    h2 = (p[f"dcc_shift_pct_k2_{c2}"] - p["dcc_shift_pct_k2_16"]) * 10.0 / 2
+    h3 = (p[f"dcc_shift_pct_k3_{c3}"] - p["dcc_shift_pct_k3_16"]) * 10.0 / 2
+    _, base = _play_clock(exe, tmp_path, f"b{c2}")
+    d = [x - b for x, b in zip(f["slot_widths_ps"], base["slot_widths_ps"])]
+    assert d == pytest.approx([-h3, 0.0, h2, h3 - h2], abs=1.01)
+
+
+def test_track_moves_a_copys_rising_edge_at_the_switch(exe_cp, tmp_path):
+    """+rise_b_ps_k1 at mode track's switch: phase 90 both edges 10 ps late from the
+    switch on; the same file on both sides of the switch keeps everything else."""
+    # 40 word clocks after the switch: shorter than one tracking step (TRACK_PERIOD x
+    # TRACK_AGREE = 256), so the slots are the model's, not a loop's answer to them
+    a, _ = model.track_duty(exe_cp, PARAMS, PARAMS, str(tmp_path / "a"), "tt", cycles=40,
+                            switch_at=1000)
+    r = model.run(exe_cp, PARAMS, "track", str(tmp_path / "b"), params_b=PARAMS,
+                  switch_at=1000, track_cycles=40, rise_b_ps={1: 10.0})
+    b = model.clock_figures(r)
+    d = [x - y for x, y in zip(b["slot_widths_ps"], [a[f"slot_p{k}_ps"] for k in range(4)])]
+    assert d == pytest.approx([-5.0, 5.0, -5.0, 5.0], abs=1.01)
+    with pytest.raises(model.ModelError):
+        model.run(exe_cp, PARAMS, "duty", str(tmp_path / "c"), rise_b_ps={1: 10.0})

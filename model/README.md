@@ -16,8 +16,10 @@ timescale 1 ps); the analog signals move on a 10 ps step (1/25 UI).
    -> icell_rnm x3, postcell_rnm (real, A drawn from each pad)
    -> sum at the pad nodes (lane_rnm: i_padp, i_padn) -> term_rnm (level correction)
    -> channel_rnm (FIR of the measured pad-to-far-end response) -> farend_rnm
- bench 1 GHz phases -> ckbuf_rnm -> dcc_rnm (shift table) -> pulsegen_rnm, retimers
-                                              '-> dutydet_rnm -> dd_up -> adsteer_tx
+ bench 1 GHz phases -> ckbuf_rnm -> 4 x dcc_rnm (its own code, shift table, rise offset)
+   -> kq -> pulsegen_rnm (per-slice offsets) -> p0..p3 -> muxes, 3 x slotdet_rnm -> sd_up[2:0]
+   kq -> retimers;  k0, k180 -> dutydet_rnm -> dd_up;  k90, k270 -> dutydet_rnm -> dd_up90
+   dd_up, dd_up90, sd_up[2:0] -> adsteer_tx -> dcc_trim[19:0] (phase q: bits [5q+4:5q])
  farend_rnm <-> register bus (FE_CMD / FE_STAT) <-> adsteer_tx
 ```
 
@@ -49,10 +51,50 @@ in the same run:
 | `r_pad_ohm`, `c_pad_f`, `pad_fit_err_pct`, `r_term_ohm`, `vbn_v`, `vbc_v`, `vbm_v` | ac and op run of the output stage and of `term` alone; the pad's admittance fitted as G + j w C from 100 MHz to 4 GHz (`fit_pad_admittance()`) |
 | `resp_nominal_file`, `resp_closed_file` (and `resp_NAME_file` for each family channel that `benches/train_channels.py` or `lane.py --channel` adds), `resp_NAME_dc_far_ohm`, `resp_NAME_tail_far_a_ohm`, `resp_NAME_tail_far_r` (and `_near_`) | ngspice step response of the pad network, channel and far end (8 ns kept) and a dc run of the same deck: the exponential tail from the kept response to the DC value (`channel_response()`) |
 | `dcc_shift_pct_k<phase>_<code>` (each copy), `dcc_shift_pct_<code>` (their mean), `dutydet_offset_pct`, `dutydet_tau_s`, `dutydet_polarity` | `benches/clockpath.py` on the transistor clock path at the run's injected duty (or placeholders with `clockpath_placeholder 1`, `--no-clockpath`) |
+| `dcc_rise_ps_k<q>` (each copy's rising edge, ps; 0 for copy 0 by definition), `pg_start_ps_k<k>`, `pg_end_ps_k<k>` (each pulse slice's start and end delay less the four slices' mean, ps) | the same characterisation's code runs (codes 0, 8, 16, 24, 31 on the four copies at once; `clockpath.py` `edge_times()`, `edge_offsets()`): copy q's mean rising edge (vdd/2) less q x 250 ps after copy 0's, the mean over the codes (their spread over the codes, `dcc_rise_code_spread_ps`, should be near 0: the DCC moves only falling edges); p_k's rise less the rise of phase k+1, p_k's fall less the fall of phase k. Always in the file (0 with `clockpath_placeholder 1`) |
+| `slotdet_offset_pct_a`, `_b`, `_q` (`slotdet_rnm`, % of the period) | 0 from the nominal block: the slot detector's own characterisation is not run yet |
 | `qdet_bias_ps_k<phase>` (`qdet_rnm`, the spacing detector of the pair that starts at phase k; not in `lane_rnm` yet) | 250 ps less the spacing at which `benches/blocks/qdet_tb.sp`'s up flips (its `bias_ps` with the sign changed); not written by `benches/model.py` yet. `qdet_rnm` keeps a 10 fs time precision so that a sub-ps bias is not rounded away |
 
 `model/params_tt.txt` (with `response_*_tt.txt`) is the generated typical file for
 the logic bench; its first line names the command that wrote it.
+
+## The clock path's equations
+
+Phase q's copy (`dcc_rnm` PHASE = q, its code `dcc_trim[5q+4:5q]`) moves only its
+falling edge (the real block does: `spice/dcc.sp`), about a latency T_BASE_PS:
+
+    t_rise_ps = T_BASE_PS + dcc_rise_ps_k<q> (+ a bench's +rise_ps_k<q>)
+    t_fall_ps = t_rise_ps + dcc_shift_pct_k<q>_<code> / 100 x 1000 ps
+
+The pulse generator (`pulsegen_rnm`): p_k = k_k AND k_k+1 (mod 4), its start T_DELAY_PS
++ `pg_start_ps_k<k>` after phase k+1 rises, its end T_DELAY_PS + Df - Dp + `pg_end_ps_k<k>`
+after phase k falls. Handover h_k = (start of p_k+1 + end of p_k) / 2; slot k lies
+between h_k-1 and h_k, so phase k's fall (its code) moves h_k alone, by half its
+shift. The detectors: `dutydet_rnm` twice (dd_up on k0 and k180, dd_up90 on k90 and
+k270; up when the two phases' mean duty is above 50 % + `dutydet_offset_pct`, both on
+the one detector's parameters); `slotdet_rnm` three times, up when avg(pa | pb) -
+avg(pc | pd) + `slotdet_offset_pct_<n>` / 100 > 0, each period's high fractions from the
+edge times and averaged with `dutydet_tau_s`, decided on the word clock's rising edge:
+
+| detector | pins (pa, pb, pc, pd) | avg(pa \| pb) - avg(pc \| pd) | up when |
+|---|---|---|---|
+| A, `sd_up[0]` | p1, p2, p3, p0 | 2 (h2 - h0 - T/2) / T | slots 1 + 2 wider than T/2 |
+| B, `sd_up[1]` | p2, p3, p0, p1 | 2 (h3 - h1 - T/2) / T | slots 2 + 3 wider than T/2 |
+| Q, `sd_up[2]` | p0, p2, p1, p3 | ((s0 + s2) - (s1 + s3)) / T | slots 0 + 2 wider than 1 + 3 |
+
+The harness prints, in every mode, each phase's code (`dcc_code_k0` .. `_k3`, from
+`dcc_trim`), its corrected duty (`duty_k<q>_pct` = duty in + the copy's table at its
+code), `duty_worst_pct`, the slots measured on the model's pulses (`slot_p0_ps` ..
+`slot_p3_ps`, `slot_skew_ps`, as `benches/lanemeas/timing.py` `slot_skew()` defines
+them: each edge's circular mean modulo 1 ns over the 32 periods after the run's end, or
+over play's wave window) and the five detectors' outputs at that time (`dd_up_end`,
+`dd_up90_end`, `sd_a_end`, `sd_b_end`, `sd_q_end`); `dcc_code` stays DCC_CODE (0x02),
+the duty loop's common code. The model's edges lie on its 1 ps time grid, so a slot
+is good to about 1 ps. Play takes `+dcc=` (all four) or `+dcc0=` .. `+dcc3=`;
+`+rise_ps_k<q>=X` moves copy q's edges by X ps in any mode, `+rise_b_ps_k<q>=X` at
+mode track's switch. `benches/model.py` `duty_codes()` returns the four codes the
+loops find on the model with the model's duties and slots (bench duty's check at
+four codes); `train_duty()` stays the one-code form.
 
 ## The duty-loop build
 
@@ -72,18 +114,21 @@ CPU against 7 to 12 s for the whole training.
 
 `+mode=track` (both builds; `benches/model.py` `track_duty()`): the logic trains
 from reset on `+params`, and at word clock `+switch_at` the clock path's
-parameters (the four DCC shift tables `dcc_shift_pct_k<phase>_<code>`,
-`dutydet_tau_s`, `dutydet_offset_pct`, `dutydet_polarity`) are read again from
-`+params_b` (`rnm_pkg::reload()`, then each DCC's and the detector's
-`load_params()`); a second file without one of them stops the run. The logic is
+parameters (`benches/model.py` `clock_param_names()`: the four DCC shift tables
+`dcc_shift_pct_k<phase>_<code>`, the rise offsets `dcc_rise_ps_k<q>`, the pulse slices'
+`pg_start_ps_k<k>` and `pg_end_ps_k<k>`, `dutydet_tau_s`, `dutydet_offset_pct`,
+`dutydet_polarity`, `slotdet_offset_pct_a`, `_b`, `_q`) are read again from
+`+params_b` (`rnm_pkg::reload()`, then each DCC's, the pulse generator's and the five
+detectors' `load_params()`); a second file without one of them stops the run. The logic is
 not reset: it goes on from its trained state for `+track_cycles` word clocks of
 mission mode, its duty tracking (docs/registers.md, "Duty tracking") following
 the new clock path; the detector's filter state carries on. In the clock-path
 build the harness writes CTRL = 0x0019 at word clock 4 (the post search skipped:
 there is no far end), so training ends train_done when its duty loop ends. The
-run prints the code held at the end, the tracking register, the code's range
-after the switch, and the model's corrected duty of each phase at the end (the
-injected duty plus the second file's table at that code). A run of the clock-path
+run prints the codes held at the end (each phase's), the tracking register, the
+codes' range after the switch, and the model's corrected duty of each phase at the
+end (the injected duty plus the second file's table at that phase's code) with the
+slots. A run of the clock-path
 build of 24 000 word clocks takes about 10 s of CPU; of the whole model about
 4 min (`tests/test_model_sv.py`, this tree).
 
@@ -96,7 +141,10 @@ pulse generator's own edge shape in the lane (the muxes ramp each tail over the
 characterisation's 40 ps bench edge; the designed overlap, Df - Dp, is
 modelled), the dependence of the cells' currents on the pad voltage beyond the
 level fit and the droop, and mismatch except in the clock path, whose four DCC
-copies and detector take this run's sample.
+copies (tables and rising edges), pulse slices and detector take this run's sample.
+The detector on k90 and k270 takes the k0 / k180 detector's parameters (the bench
+characterises that one only), and the slot detectors' offsets are 0 until their
+block is characterised.
 
 ## The model's worst-case eye and its pulse
 
