@@ -11,15 +11,19 @@
 // Data path: word -> word_q -> line word (word_q, or PRBS7 while CTRL.prbs_en or a
 // training runs) -> pam4_map (Gray map, drv_q on clk_word, 2:1 on clk_load) -> tx_data.
 // The PRBS7 checker watches word_q when CTRL.chk_en is set.
-// Duty tracking: after train_done, train_seq goes on judging dd_up and steps
-// dcc_trim by one code at most every TRACK_PERIOD x TRACK_AGREE word clocks (off
-// with CTRL.dcc_ovr or CTRL.track_off); it never sets training, so the line word
+// Training: the duty loop (the four codes together, on dd_up and dd_up90), the slot
+// loop (one code a step, on sd_up[2:0]) and the post search (rtl/train_seq.sv).
+// Tracking: after train_done, train_seq goes on judging the duty detectors (all four
+// codes by one, at most every TRACK_PERIOD x TRACK_AGREE word clocks) and the slot
+// detectors in turn (one code by one); off with CTRL.dcc_ovr or CTRL.track_off, the
+// slot part also with CTRL.slot_track_off; it never sets training, so the line word
 // stays the user's (docs/registers.md, "Duty tracking").
 // dd_up, dd_up90 and sd_up[2:0] (the duty and slot detectors) are asynchronous: two
 // clk_word flops each. dcc_trim[5q+4:5q] is the DCC code of phase q (0/90/180/270). Every output but reg_rdata is a
 // register output; reg_rdata is the combinational read of reg_addr.
 module adsteer_tx #(
   parameter int unsigned DUTY_SETTLE   = 32,    // word clocks after a DCC code change
+  parameter int unsigned SLOT_STEPS    = 64,    // slot loop: steps before fail cause 5
   parameter int unsigned STEP          = 4,     // post search offset step, mV
   parameter int unsigned REQ_TIMEOUT   = 64,    // word clocks for one far-end answer
   parameter int unsigned TRAIN_TIMEOUT = 8000,  // word clocks for the whole training
@@ -71,9 +75,14 @@ module adsteer_tx #(
 
   // ---------------------------------------------------------------- control and status wires
   logic        train_en, restart, dcc_ovr, post_ovr, prbs_en, chk_en, chk_clr, track_off;
+  logic        slot_track_off, slot_track_on;
   logic        track_on, track_limit, track_up;
   logic [7:0]  track_steps;
-  logic [4:0]  dcc_ovr_code, dcc_code;
+  logic [3:0]  slot_steps;
+  logic [19:0] dcc_ovr_code, dcc_code;
+  /* verilator lint_off UNUSEDSIGNAL */
+  logic [6:0]  dcc_sum;          // c0 + c1 + c2 + c3 + 2 of the next codes ([1:0] unused)
+  /* verilator lint_on UNUSEDSIGNAL */
   logic [3:0]  post_ovr_code, post_code;
   logic        fe_new, fe_lock;
   logic [3:0]  fe_id, fe_req_id;
@@ -81,7 +90,7 @@ module adsteer_tx #(
   logic [7:0]  fe_offset, margin;
   logic [15:0] train_cycles, chk_err;
   logic        chk_lock;
-  logic        training, seq_done, seq_fail, duty_done, post_done;
+  logic        training, seq_done, seq_fail, duty_done, slot_done, post_done;
   logic [2:0]  fail_cause;
   logic [3:0]  state;
 
@@ -90,9 +99,13 @@ module adsteer_tx #(
   logic [1:0]  dd_up_q;            // synchroniser: dd_up_q[1] is dd_up on clk_word
   logic [1:0]  dd_up90_q;          // synchroniser of dd_up90
   logic [2:0]  sd_meta_q, sd_up_q; // synchroniser of sd_up: sd_up_q is sd_up on clk_word
-  logic [4:0]  dcc_trim_q;
+  logic [19:0] dcc_trim_q;
+  logic [4:0]  dcc_mean_q;         // DCC_CODE: the rounded mean of the codes on dcc_trim
   logic [14:0] post_therm_d, post_therm_q;
   logic [3:0]  post_code_q;
+
+  assign dcc_sum = 7'd2 + 7'(dcc_code[4:0]) + 7'(dcc_code[9:5]) + 7'(dcc_code[14:10])
+                   + 7'(dcc_code[19:15]);
 
   always_comb begin
     for (int i = 0; i < 15; i++) begin
@@ -107,7 +120,8 @@ module adsteer_tx #(
       dd_up90_q    <= 2'b00;
       sd_meta_q    <= 3'b000;
       sd_up_q      <= 3'b000;
-      dcc_trim_q   <= 5'd16;
+      dcc_trim_q   <= {4{5'd16}};
+      dcc_mean_q   <= 5'd16;
       post_therm_q <= '0;
       post_code_q  <= 4'd0;
     end else begin
@@ -117,6 +131,7 @@ module adsteer_tx #(
       sd_meta_q    <= sd_up;
       sd_up_q      <= sd_meta_q;
       dcc_trim_q   <= dcc_code;
+      dcc_mean_q   <= dcc_sum[6:2];
       post_therm_q <= post_therm_d;
       post_code_q  <= post_code;
     end
@@ -148,6 +163,7 @@ module adsteer_tx #(
 
   train_seq #(
     .DUTY_SETTLE   (DUTY_SETTLE),
+    .SLOT_STEPS    (SLOT_STEPS),
     .STEP          (STEP),
     .REQ_TIMEOUT   (REQ_TIMEOUT),
     .TRAIN_TIMEOUT (TRAIN_TIMEOUT),
@@ -161,9 +177,12 @@ module adsteer_tx #(
     .dcc_ovr_i       (dcc_ovr),
     .post_ovr_i      (post_ovr),
     .track_off_i     (track_off),
+    .slot_track_off_i (slot_track_off),
     .dcc_ovr_code_i  (dcc_ovr_code),
     .post_ovr_code_i (post_ovr_code),
     .dd_up_i         (dd_up_q[1]),
+    .dd_up90_i       (dd_up90_q[1]),
+    .sd_up_i         (sd_up_q),
     .fe_new_i        (fe_new),
     .fe_id_i         (fe_id),
     .fe_lock_i       (fe_lock),
@@ -179,12 +198,15 @@ module adsteer_tx #(
     .train_fail_o    (seq_fail),
     .fail_cause_o    (fail_cause),
     .duty_done_o     (duty_done),
+    .slot_done_o     (slot_done),
     .post_done_o     (post_done),
     .state_o         (state),
     .track_on_o      (track_on),
+    .slot_track_on_o (slot_track_on),
     .track_limit_o   (track_limit),
     .track_up_o      (track_up),
-    .track_steps_o   (track_steps)
+    .track_steps_o   (track_steps),
+    .slot_steps_o    (slot_steps)
   );
 
   regs u_regs (
@@ -201,6 +223,7 @@ module adsteer_tx #(
     .prbs_en_o       (prbs_en),
     .chk_en_o        (chk_en),
     .track_off_o     (track_off),
+    .slot_track_off_o (slot_track_off),
     .dcc_ovr_code_o  (dcc_ovr_code),
     .post_ovr_code_o (post_ovr_code),
     .fe_new_o        (fe_new),
@@ -212,15 +235,19 @@ module adsteer_tx #(
     .train_fail_i    (seq_fail),
     .fail_cause_i    (fail_cause),
     .duty_done_i     (duty_done),
+    .slot_done_i     (slot_done),
     .post_done_i     (post_done),
     .state_i         (state),
     .dcc_code_i      (dcc_trim_q),
+    .dcc_mean_i      (dcc_mean_q),
     .post_code_i     (post_code_q),
     .chk_lock_i      (chk_lock),
     .track_on_i      (track_on),
     .track_limit_i   (track_limit),
     .track_up_i      (track_up),
     .track_steps_i   (track_steps),
+    .slot_track_on_i (slot_track_on),
+    .slot_steps_i    (slot_steps),
     .fe_req_id_i     (fe_req_id),
     .fe_offset_i     (fe_offset),
     .margin_i        (margin),
@@ -228,13 +255,7 @@ module adsteer_tx #(
     .chk_err_i       (chk_err)
   );
 
-  // one common code on the four phases' DCCs (the per-phase loops come later)
-  assign dcc_trim   = {4{dcc_trim_q}};
-  // dd_up90 and sd_up are synchronised but not judged yet
-  /* verilator lint_off UNUSEDSIGNAL */
-  logic unused_det;
-  assign unused_det = ^{dd_up90_q[1], sd_up_q};
-  /* verilator lint_on UNUSEDSIGNAL */
+  assign dcc_trim   = dcc_trim_q;
   assign post_therm = post_therm_q;
   assign train_done = seq_done;
   assign train_fail = seq_fail;

@@ -2,21 +2,43 @@
 // the word clock. Writes land at the rising edge when reg_we_i is high; reads are
 // combinational from reg_addr_i. The map is in docs/registers.md.
 //   0x00 CTRL  RW reset 0x0011: [0] train_en [1] restart (write 1, reads 0)
-//              [2] dcc_ovr [3] post_ovr [4] prbs_en [5] chk_en [6] track_off
-//   0x01 STATUS RO   0x02 DCC_CODE RO   0x03 DCC_OVR RW [4:0] reset 16
+//              [2] dcc_ovr (DCC_OVR0..3 on the four phases' codes) [3] post_ovr
+//              [4] prbs_en [5] chk_en [6] track_off (no tracking at all)
+//              [7] slot_track_off (no slot tracking; the common tracking goes on)
+//   0x01 STATUS RO: [0] train_done [1] train_fail [4:2] fail cause (1 duty loop,
+//              2 post search, 3 time-out, 4 far end not locked, 5 slot loop: a
+//              detector never settled, 6 slot loop: out of code range) [5] duty
+//              loop done [6] post search done [7] slot loop done [11:8] state
+//   0x02 DCC_CODE RO: [4:0] the common code, the rounded mean of the four codes on
+//              dcc_trim, (c0 + c1 + c2 + c3 + 2) / 4: the duty loop's common code
+//              (the slot loop and the slot tracking keep the sum of the four codes
+//              within 4c - 2 .. 4c + 1 of it, rtl/train_seq.sv)
+//   0x03 DCC_OVR RW [4:0]: the common override: a write of it writes DCC_OVR0..3
+//              all four (range-checked as they are, REG_ERR [1]); it reads DCC_OVR0
 //   0x04 POST_CODE RO   0x05 POST_OVR RW [3:0] reset 0
 //   0x06 FE_CMD RO [15:12] request id [7:0] offset
 //   0x07 FE_STAT RW [15:12] id answered [11] lock [10:0] count
 //   0x08 MARGIN RO   0x09 TRAIN_CYCLES RO
 //   0x0A CHK_ERR RO, a write clears it   0x0B ID RO 0xAD57
-//   0x0C REG_ERR RO, a write clears it: [0] CTRL [1] DCC_OVR [2] POST_OVR, sticky
+//   0x0C REG_ERR RO, a write clears it: [0] CTRL [1] DCC_OVR [2] POST_OVR
+//              [3] .. [6] DCC_OVR0 .. DCC_OVR3, sticky
 //   0x0D CHK_STAT RO: [0] lock of the PRBS7 checker
-//   0x0E TRACK RO: [0] track_on [1] track_limit (sticky) [2] last step up
-//              [15:8] tracking steps since the last start; other addresses read 0
-// A write to CTRL, DCC_OVR or POST_OVR with a bit set outside the field's bits (its
-// range: CTRL [6:0], DCC_OVR 0..31, POST_OVR 0..15) is refused whole: the register
-// keeps its value (a CTRL write does not restart either) and the field's REG_ERR bit
-// is set.
+//   0x0E TRACK RO: [0] track_on [1] track_limit (sticky) [2] last common step up
+//              [3] slot tracking on [7:4] slot tracking steps since the last start
+//              (saturating at 15) [15:8] common tracking steps since the last start
+//   0x10 .. 0x13 DCC_CODE0 .. DCC_CODE3 RO: [4:0] the code of phase 0 / 90 / 180 /
+//              270 on dcc_trim ([5q+4:5q])
+//   0x14 .. 0x17 DCC_OVR0 .. DCC_OVR3 RW [4:0] reset 16: phase q's override (on
+//              dcc_trim with CTRL.dcc_ovr) and the loops' start code for phase q
+//   other addresses read 0
+// A write to CTRL, DCC_OVR, POST_OVR or DCC_OVR0..3 with a bit set outside the
+// field's bits (its range: CTRL [7:0], DCC_OVR and DCC_OVR0..3 0..31, POST_OVR
+// 0..15) is refused whole: the register keeps its value (a CTRL write does not
+// restart either; a DCC_OVR write changes none of the four) and the field's REG_ERR
+// bit is set.
+// Why 0x02 and 0x03 stay: software of the one-code DCC reads DCC_CODE and writes
+// DCC_OVR; with the four codes equal (all overrides written through DCC_OVR) both
+// mean what they meant, and the per-phase registers sit beside them.
 module regs #(
   parameter logic [15:0] ID = 16'hAD57
 ) (
@@ -35,7 +57,8 @@ module regs #(
   output logic        prbs_en_o,
   output logic        chk_en_o,
   output logic        track_off_o,      // CTRL.track_off: no tracking after train_done
-  output logic [4:0]  dcc_ovr_code_o,
+  output logic        slot_track_off_o, // CTRL.slot_track_off: no slot tracking
+  output logic [19:0] dcc_ovr_code_o,   // DCC_OVR0..3, [5q+4:5q] phase q
   output logic [3:0]  post_ovr_code_o,
   output logic        fe_new_o,         // FE_STAT was written at the last rising edge
   output logic [3:0]  fe_id_o,          // FE_STAT[15:12]
@@ -47,15 +70,19 @@ module regs #(
   input  logic        train_fail_i,
   input  logic [2:0]  fail_cause_i,
   input  logic        duty_done_i,
+  input  logic        slot_done_i,
   input  logic        post_done_i,
   input  logic [3:0]  state_i,
-  input  logic [4:0]  dcc_code_i,       // code on dcc_trim
+  input  logic [19:0] dcc_code_i,       // codes on dcc_trim
+  input  logic [4:0]  dcc_mean_i,       // their rounded mean
   input  logic [3:0]  post_code_i,      // code decoded on post_therm
   input  logic        chk_lock_i,       // lock of the PRBS7 checker
   input  logic        track_on_i,       // tracking now
   input  logic        track_limit_i,    // tracking reached an end of the range (sticky)
-  input  logic        track_up_i,       // the last tracking step was up
-  input  logic [7:0]  track_steps_i,    // tracking steps since the last start
+  input  logic        track_up_i,       // the last common tracking step was up
+  input  logic [7:0]  track_steps_i,    // common tracking steps since the last start
+  input  logic        slot_track_on_i,  // slot tracking now
+  input  logic [3:0]  slot_steps_i,     // slot tracking steps since the last start
   input  logic [3:0]  fe_req_id_i,      // FE_CMD[15:12]
   input  logic [7:0]  fe_offset_i,
   input  logic [7:0]  margin_i,
@@ -78,20 +105,29 @@ module regs #(
   localparam logic [5:0] AddrRegErr      = 6'h0C;
   localparam logic [5:0] AddrChkStat     = 6'h0D;
   localparam logic [5:0] AddrTrack       = 6'h0E;
+  localparam logic [5:0] AddrDccCode0    = 6'h10;   // .. 0x13
+  localparam logic [5:0] AddrDccOvr0     = 6'h14;   // .. 0x17
 
   // The bits each RW field takes, its range: a write with a bit set outside them is
   // refused. Each field takes bits [w-1:0], so its mask is also its largest value.
   // FE_STAT and the clearing writes take any value.
-  localparam logic [15:0] CtrlBits    = 16'h007F;  // CTRL [6:0]
-  localparam logic [15:0] DccOvrBits  = 16'h001F;  // DCC_OVR 0..31
+  localparam logic [15:0] CtrlBits    = 16'h00FF;  // CTRL [7:0]
+  localparam logic [15:0] DccOvrBits  = 16'h001F;  // DCC_OVR, DCC_OVR0..3 0..31
   localparam logic [15:0] PostOvrBits = 16'h000F;  // POST_OVR 0..15
-  // REG_ERR: the bit of each field
-  localparam int unsigned ErrCtrl = 0, ErrDccOvr = 1, ErrPostOvr = 2;
-  localparam int unsigned ErrBits = 3;
+  // REG_ERR: the bit of each field (DCC_OVR0..3: ErrDccOvr0 + q)
+  localparam int unsigned ErrCtrl = 0, ErrDccOvr = 1, ErrPostOvr = 2, ErrDccOvr0 = 3;
+  localparam int unsigned ErrBits = 7;
 
-  // CTRL bits kept in storage: [6:2] and [0]; bit 1 (restart) is a pulse
-  logic [6:0]  ctrl_d, ctrl_q;
-  logic [4:0]  dcc_ovr_d, dcc_ovr_q;
+  // the per-phase registers: phase q at base + q
+  logic       is_code_q, is_ovr_q;     // reg_addr_i is one of DCC_CODE0..3, DCC_OVR0..3
+  logic [1:0] addr_ph;                 // its phase
+  assign is_code_q = (reg_addr_i[5:2] == AddrDccCode0[5:2]);
+  assign is_ovr_q  = (reg_addr_i[5:2] == AddrDccOvr0[5:2]);
+  assign addr_ph   = reg_addr_i[1:0];
+
+  // CTRL bits kept in storage: [7:2] and [0]; bit 1 (restart) is a pulse
+  logic [7:0]  ctrl_d, ctrl_q;
+  logic [19:0] dcc_ovr_d, dcc_ovr_q;   // DCC_OVR0..3
   logic [3:0]  post_ovr_d, post_ovr_q;
   logic [15:0] fe_stat_d, fe_stat_q;
   logic        restart_d, restart_q;
@@ -115,15 +151,18 @@ module regs #(
     if (reg_we_i) begin
       unique case (reg_addr_i)
         AddrCtrl: begin
-          ctrl_d    = {reg_wdata_i[6:2], 1'b0, reg_wdata_i[0]};
+          ctrl_d    = {reg_wdata_i[7:2], 1'b0, reg_wdata_i[0]};
           restart_d = reg_wdata_i[1];
         end
-        AddrDccOvr:  dcc_ovr_d  = reg_wdata_i[4:0];
+        AddrDccOvr:  dcc_ovr_d  = {4{reg_wdata_i[4:0]}};   // all four phases
         AddrPostOvr: post_ovr_d = reg_wdata_i[3:0];
         AddrFeStat:  fe_stat_d  = reg_wdata_i;
         AddrChkErr:  chk_clr_d  = 1'b1;
         AddrRegErr:  reg_err_d  = '0;          // any value clears it
-        default: ;  // read-only or unused address: the write is ignored
+        default: begin
+          // DCC_OVR0..3; any other address is read-only or unused: the write is ignored
+          if (is_ovr_q) dcc_ovr_d[5*addr_ph +: 5] = reg_wdata_i[4:0];
+        end
       endcase
       // a write with a bit outside its field's range is refused whole (the field
       // keeps its value, a CTRL write does not restart) and sets the field's bit
@@ -140,13 +179,17 @@ module regs #(
         post_ovr_d            = post_ovr_q;
         reg_err_d[ErrPostOvr] = 1'b1;
       end
+      if (is_ovr_q && (reg_wdata_i & ~DccOvrBits) != '0) begin
+        dcc_ovr_d                        = dcc_ovr_q;
+        reg_err_d[ErrDccOvr0 + int'(addr_ph)] = 1'b1;
+      end
     end
   end
 
   always_ff @(posedge clk_i or negedge rst_ni) begin
     if (!rst_ni) begin
-      ctrl_q     <= 7'h11;
-      dcc_ovr_q  <= 5'd16;
+      ctrl_q     <= 8'h11;
+      dcc_ovr_q  <= {4{5'd16}};
       post_ovr_q <= 4'd0;
       fe_stat_q  <= '0;
       reg_err_q  <= '0;
@@ -168,11 +211,11 @@ module regs #(
   always_comb begin
     reg_rdata_o = '0;
     unique case (reg_addr_i)
-      AddrCtrl:        reg_rdata_o = {9'd0, ctrl_q};
-      AddrStatus:      reg_rdata_o = {4'd0, state_i, 1'd0, post_done_i, duty_done_i,
+      AddrCtrl:        reg_rdata_o = {8'd0, ctrl_q};
+      AddrStatus:      reg_rdata_o = {4'd0, state_i, slot_done_i, post_done_i, duty_done_i,
                                       fail_cause_i, train_fail_i, train_done_i};
-      AddrDccCode:     reg_rdata_o = {11'd0, dcc_code_i};
-      AddrDccOvr:      reg_rdata_o = {11'd0, dcc_ovr_q};
+      AddrDccCode:     reg_rdata_o = {11'd0, dcc_mean_i};
+      AddrDccOvr:      reg_rdata_o = {11'd0, dcc_ovr_q[4:0]};
       AddrPostCode:    reg_rdata_o = {12'd0, post_code_i};
       AddrPostOvr:     reg_rdata_o = {12'd0, post_ovr_q};
       AddrFeCmd:       reg_rdata_o = {fe_req_id_i, 4'd0, fe_offset_i};
@@ -183,9 +226,13 @@ module regs #(
       AddrId:          reg_rdata_o = ID;
       AddrRegErr:      reg_rdata_o = {{(16-ErrBits){1'b0}}, reg_err_q};
       AddrChkStat:     reg_rdata_o = {15'd0, chk_lock_i};
-      AddrTrack:       reg_rdata_o = {track_steps_i, 5'd0, track_up_i, track_limit_i,
-                                      track_on_i};
-      default:         reg_rdata_o = '0;
+      AddrTrack:       reg_rdata_o = {track_steps_i, slot_steps_i, slot_track_on_i, track_up_i,
+                                      track_limit_i, track_on_i};
+      default: begin
+        if (is_code_q)     reg_rdata_o = {11'd0, dcc_code_i[5*addr_ph +: 5]};
+        else if (is_ovr_q) reg_rdata_o = {11'd0, dcc_ovr_q[5*addr_ph +: 5]};
+        else               reg_rdata_o = '0;
+      end
     endcase
   end
 
@@ -195,6 +242,7 @@ module regs #(
   assign prbs_en_o       = ctrl_q[4];
   assign chk_en_o        = ctrl_q[5];
   assign track_off_o     = ctrl_q[6];
+  assign slot_track_off_o = ctrl_q[7];
   assign restart_o       = restart_q;
   assign chk_clr_o       = chk_clr_q;
   assign dcc_ovr_code_o  = dcc_ovr_q;
@@ -257,8 +305,8 @@ module regs #(
   logic               a_we_q;         // a write landed at the previous edge
   logic [5:0]         a_addr_q;
   logic [15:0]        a_wdata_q;
-  logic [6:0]         a_ctrl_q;       // the registers before that write
-  logic [4:0]         a_dcc_q;
+  logic [7:0]         a_ctrl_q;       // the registers before that write
+  logic [19:0]        a_dcc_q;
   logic [3:0]         a_post_q;
   logic [ErrBits-1:0] a_err_q;
   logic               a_field, a_out;  // the write was to a field; outside its range
@@ -277,13 +325,13 @@ module regs #(
       AddrCtrl: begin
         a_out   = a_wdata_q > CtrlBits;
         a_kept  = ctrl_q == a_ctrl_q && !restart_q;
-        a_took = ctrl_q == {a_wdata_q[6:2], 1'b0, a_wdata_q[0]} && restart_q == a_wdata_q[1];
+        a_took = ctrl_q == {a_wdata_q[7:2], 1'b0, a_wdata_q[0]} && restart_q == a_wdata_q[1];
         if (a_out) a_err_exp[ErrCtrl] = 1'b1;
       end
       AddrDccOvr: begin
         a_out   = a_wdata_q > DccOvrBits;
         a_kept  = dcc_ovr_q == a_dcc_q;
-        a_took = dcc_ovr_q == a_wdata_q[4:0];
+        a_took = dcc_ovr_q == {4{a_wdata_q[4:0]}};   // all four phases
         if (a_out) a_err_exp[ErrDccOvr] = 1'b1;
       end
       AddrPostOvr: begin
@@ -296,7 +344,18 @@ module regs #(
         a_field   = 1'b0;
         a_err_exp = '0;
       end
-      default: a_field = 1'b0;
+      default: begin
+        if (a_addr_q[5:2] == AddrDccOvr0[5:2]) begin   // DCC_OVR0..3: that phase alone
+          a_out  = a_wdata_q > DccOvrBits;
+          a_kept = dcc_ovr_q == a_dcc_q;
+          a_took = dcc_ovr_q[5*a_addr_q[1:0] +: 5] == a_wdata_q[4:0];
+          for (int q = 0; q < 4; q++)
+            if (q != int'(a_addr_q[1:0]) && dcc_ovr_q[5*q +: 5] != a_dcc_q[5*q +: 5]) a_took = 1'b0;
+          if (a_out) a_err_exp[ErrDccOvr0 + int'(a_addr_q[1:0])] = 1'b1;
+        end else begin
+          a_field = 1'b0;
+        end
+      end
     endcase
   end
 

@@ -1,21 +1,33 @@
-// train_seq: the training sequencer of adsteer_tx, on the word clock. It closes two
-// loops: the duty loop (DCC trim code from the duty detector's dd_up) and the
-// post-tap search (post code from the error counts that the far end writes back
-// through FE_STAT), each far-end request and the whole training under a time-out.
+// train_seq: the training sequencer of adsteer_tx, on the word clock. It closes three
+// loops: the duty loop (one common DCC code on the four phases from the duty
+// detectors dd_up and dd_up90), the slot loop (the four phases' own codes from the
+// slot detectors A, B and Q) and the post-tap search (post code from the error counts
+// that the far end writes back through FE_STAT), each far-end request and the whole
+// training under a time-out.
 //
-// Duty loop: start at DCC_OVR's code. A code is judged by DUTY_READS readings of
-// dd_up (already synchronised), taken DUTY_GAP word clocks apart, the first one
-// DUTY_SETTLE word clocks after the code change (DUTY_SETTLE_START for the start
-// code); the code reads 1 when more than half of them are 1 (a majority). Walk: a
-// code that reads 1 -> code - 1, 0 -> code + 1; stop at the first code F whose
-// reading differs from the first code's. Check: judge the code before F again, then
-// F again; it passes when the code before F reads as the first code did and F does
-// not. Reaching code 0 (reading 1) or 31 (reading 0) without a flip: fail cause 1. A
-// failed check is retried: the walk resumes at the code before F with fresh
-// readings (it finds the flip again, one code further on or one code back), at most
-// DUTY_RETRIES times; the next failed check is fail cause 1. The code left in use is
-// the one of F and the code before it that reads dd_up = 0 (F when the loop came
-// down from above, the code before F when it came up from below).
+// The codes: c0, c1, c2, c3, the DCC codes of phases 0, 90, 180 and 270 (dcc_code_o
+// [5q+4:5q]), each 0..31. A DCC moves only the falling edge of its phase, a higher
+// code later (about 0.6 % of the period a code at tt), so phase q's code moves
+// handover h_q (the midpoint of p_q+1's rise and p_q's fall) alone, by half its
+// fall's shift. Every step of every loop moves a code by one (the duty loop and the
+// common tracking move all four together, the slot loop and the slot tracking one).
+//
+// Duty loop: start at the four override codes (DCC_OVR0..3, all DCC_OVR's after a
+// write of it) and move all four together. A code is judged by DUTY_READS readings,
+// taken DUTY_GAP word clocks apart, the first one DUTY_SETTLE word clocks after the
+// code change (DUTY_SETTLE_START for the start code); the readings alternate between
+// dd_up (the detector on k0 and k180) and dd_up90 (on k90 and k270), dd_up first, so
+// the nine readings hold five of one and four of the other; the code reads 1 when
+// more than half of them are 1 (a majority). Walk: a code that reads 1 -> code - 1,
+// 0 -> code + 1; stop at the first code F whose reading differs from the first
+// code's. Check: judge the code before F again, then F again; it passes when the code
+// before F reads as the first code did and F does not. Reaching the end of the range
+// (a code at 0 reading 1, or at 31 reading 0) without a flip: fail cause 1. A failed
+// check is retried: the walk resumes at the code before F with fresh readings (it
+// finds the flip again, one code further on or one code back), at most DUTY_RETRIES
+// times; the next failed check is fail cause 1. The code left in use is the one of F
+// and the code before it that reads 0 (F when the loop came down from above, the code
+// before F when it came up from below).
 //
 // Why these waits. The detector (spice/dutydet.sp) averages each phase in an RC
 // filter of 44 kohm and 0.5 pF, RC = 22 ns. Its measured time constant of vp - vn:
@@ -40,23 +52,71 @@
 // at any DUTY_GAP of one clock or more; the filters' thermal noise, which is
 // correlated over the time constant, is kT/C of 0.5 pF a node, 0.13 .. 0.14 mV rms
 // on vp - vn (25 .. 85 C), about 1 % of the smallest one-code step (12 mV).
-// Tracking (mission mode): after a training that ends in train_done, the duty loop
-// goes on while state is StDone, CTRL.dcc_ovr is clear and CTRL.track_off is clear,
-// without touching anything but the DCC code: training_o stays low (the line keeps
+//
+// Slot loop (after the duty loop's check passed): the three slot detectors on the
+// pulses, sd_up[0] A: 1 when avg(p1|p2) > avg(p3|p0), that is h2 - h0 > T/2; sd_up[1]
+// B: h3 - h1 > T/2; sd_up[2] Q: slots 0 + 2 wider than slots 1 + 3, that is
+// h0 + h2 > h1 + h3. All three at their zero make the four slots equal. They are
+// judged in turn, A, B, Q, A, ..., each judgement as a duty code's (DUTY_SETTLE after
+// the last code change, DUTY_READS readings DUTY_GAP apart, a majority), and each
+// judgement steps ONE code by one, the way that moves its detector's quantity
+// towards zero:
+//   A reads 1 -> c2 - 1 or c0 + 1; 0 -> c2 + 1 or c0 - 1
+//   B reads 1 -> c3 - 1 or c1 + 1; 0 -> c3 + 1 or c1 - 1
+//   Q reads 1 -> c0 - 1, c1 + 1, c2 - 1 or c3 + 1; 0 -> the opposite signs
+// Of a detector's candidate codes the step takes the one whose change of the sum of
+// the four codes has the sign opposite to that detector's previous step (A and Q
+// begin with -1, B with +1): successive steps of one direction alternate c2 / c0
+// (A), c3 / c1 (B) and rotate c0, c1, c2, c3 (Q), so a detector's steps cancel in
+// the other detectors' quantities (a step of c2 moves Q as much as A; the next, of
+// c0, moves Q back); and a detector that dithers about its zero moves one code back
+// and forth. Each detector adds 0 or -1 (A, Q), 0 or +1 (B) to the sum of the four
+// codes, so the sum stays within 4c - 2 .. 4c + 1 of the duty loop's common code c:
+// the rounded mean (DCC_CODE) stays c, the mean within half a code of it. The loop
+// ends at a judgement that leaves each of A, B and Q with at least two reversals
+// (a judgement that differs from the same detector's judgement before), so each has
+// crossed its zero and come back (it dithers about its zero); that judgement makes
+// no step. Fail cause 5 (a detector never settled; a stuck detector ends here): a
+// judgement that does not end the loop after SLOT_STEPS steps. Fail cause 6 (out of
+// code range): a step that would take its code past 0 or 31 (the codes hold).
+// Why its waits and bound. The slot detector is the duty detector's filter and
+// comparator on two pulse pairs (the same RC, the model's slotdet_rnm takes
+// dutydet_tau_s), and its one-code step is of the same size (0.6 % of the period),
+// so DUTY_SETTLE and DUTY_READS hold for it as for the duty loop. Under the kit's
+// mismatch the copies' rising edges differ by up to about +-8 ps: A's and B's
+// quantities start up to 2 x 16 ps / 1 ns = 3.2 % from zero, 6 of their own steps;
+// Q starts near zero (a common duty leaves h0 + h2 - h1 - h3 free of the rising
+// offsets). Six steps and two reversals each, three judgements a round: about 27
+// steps; SLOT_STEPS = 64 leaves more than twice that, and its 64 judgements of
+// DUTY_SETTLE + (DUTY_READS - 1) x DUTY_GAP = 40 word clocks (2560) with the duty
+// loop's 780 .. 860 keep a training under the 4000 word clocks the specification
+// allows for both loops.
+//
+// Tracking (mission mode): after a training that ends in train_done, the loops go
+// on while state is StDone, CTRL.dcc_ovr is clear and CTRL.track_off is clear,
+// without touching anything but the DCC codes: training_o stays low (the line keeps
 // the user's words), the post code, the margin, the flags and the counts stay as
-// training left them. Every TRACK_PERIOD word clocks it judges the code in use as
-// the loop does (DUTY_READS readings of dd_up, DUTY_GAP apart, a majority; the last
-// reading of a judgement TRACK_PERIOD word clocks after the last reading of the one
-// before). A judgement of 1 says down (code - 1), of 0 says up (code + 1); the code
-// moves one step only when TRACK_AGREE judgements in a row say the same direction
-// (one contrary judgement starts the count again at 1), and each step starts a new
-// count. At code 0 (down) or 31 (up) it holds and sets track_limit, sticky until the
-// next start. Clearing CTRL.dcc_ovr or CTRL.track_off starts a new period with a
-// full settle wait and a count of 0; a start (restart) ends tracking until the next
-// train_done and clears the steps and track_limit. A one-bit detector read at the
-// code in use alone cannot tell a centred code from one that is a code low, so at
-// rest the code alternates between the two codes either side of the detector's
-// flip, each held TRACK_AGREE judgements (one code step of duty, about 0.6 % at tt).
+// training left them. Every TRACK_PERIOD word clocks it takes DUTY_READS readings
+// DUTY_GAP apart (the last reading of a judgement TRACK_PERIOD word clocks after the
+// last reading of the one before) and makes two judgements of them: the common mode
+// (the readings alternating dd_up and dd_up90, as the duty loop's) and one slot
+// detector, A, B and Q in turn (round robin, one a period). Common mode: a
+// judgement of 1 says down (all four codes - 1), of 0 says up (all + 1); it moves
+// one step only when TRACK_AGREE judgements in a row say the same direction (one
+// contrary judgement starts the count again at 1), and each step starts a new count.
+// Slot detectors: each has its own count of agreeing judgements (its own, every
+// third period); TRACK_AGREE in a row step one code as the slot loop's rule gives
+// (with CTRL.slot_track_off set, or CTRL.track_off, they are judged but never
+// counted). At most one step a period: when both are due in one period the common
+// mode steps and the slot detector's count stays one short, so its next agreeing
+// judgement steps. A step that would take a code past 0 or 31 holds and sets
+// track_limit, sticky until the next start. Clearing CTRL.dcc_ovr or CTRL.track_off
+// starts a new period with a full settle wait and counts of 0; a start (restart)
+// ends tracking until the next train_done and clears the steps and track_limit. A
+// one-bit detector read at the codes in use alone cannot tell a centred code from
+// one that is a code low, so at rest the common code alternates between the two
+// codes either side of the detectors' flip, each held TRACK_AGREE judgements (one
+// code step of duty, about 0.6 % at tt), and each slot detector dithers one code.
 // Why TRACK_PERIOD = 64 and TRACK_AGREE = 4. After a step the first reading of the
 // next judgement comes TRACK_PERIOD - (DUTY_READS - 1) x DUTY_GAP = 56 word clocks
 // later, so it carries the comparator's decision taken 52 word clocks (416 ns) after
@@ -67,10 +127,11 @@
 // exceed DUTY_SETTLE, checked at elaboration). TRACK_AGREE = 4 asks for four
 // judgements over 2 us: a wrong majority near the flip (the logic bench's noisy
 // detector gives about one in ten) moves the code only with four in a row, about
-// 1e-4. A step takes TRACK_AGREE x TRACK_PERIOD = 256 word clocks (2.05 us): the six
-// codes a change of temperature from 25 C to 0 C or 85 C asks for take 1536 word
-// clocks, 8 % of 20 000, and the whole range (31 codes) 7936. Temperature moves in
-// milliseconds, so the loop follows it with a wide margin.
+// 1e-4. A common step takes TRACK_AGREE x TRACK_PERIOD = 256 word clocks (2.05 us):
+// the six codes a change of temperature from 25 C to 0 C or 85 C asks for take 1536
+// word clocks, 8 % of 20 000, and the whole range (31 codes) 7936; a slot step takes
+// three times that (768 word clocks: each detector is judged every third period).
+// Temperature moves in milliseconds, so the loops follow it with a wide margin.
 // Post search: for code c = 0..15 request a far-end count at offset = best margin +
 // STEP (0 while no code has passed); while it returns 0 errors from a locked far end,
 // keep (c, offset) as the best and ask again at offset + STEP; on errors (or an
@@ -105,6 +166,7 @@ module train_seq #(
   parameter int unsigned DUTY_READS        = 9,   // readings a code, odd; the majority decides
   parameter int unsigned DUTY_GAP          = 1,   // word clocks between two readings, >= 1
   parameter int unsigned DUTY_RETRIES      = 7,   // failed checks retried before fail cause 1
+  parameter int unsigned SLOT_STEPS        = 64,  // slot loop: steps in all before fail cause 5
   parameter int unsigned STEP              = 4,   // slicer offset step, mV (1 mV/LSB)
   parameter int unsigned CHECK_GUARD       = 8,   // the check's offset below the margin, mV
   parameter int unsigned REQ_TIMEOUT       = 64,  // word clocks for one far-end answer
@@ -116,33 +178,40 @@ module train_seq #(
   input  logic        rst_ni,           // word-domain reset, active low
   input  logic        train_en_i,       // CTRL.train_en: start at the first clock after reset
   input  logic        restart_i,        // start again (one-clock pulse)
-  input  logic        dcc_ovr_i,        // CTRL.dcc_ovr: skip the duty loop, use DCC_OVR
+  input  logic        dcc_ovr_i,        // CTRL.dcc_ovr: skip the duty and slot loops, use DCC_OVR0..3
   input  logic        post_ovr_i,       // CTRL.post_ovr: skip the post search, use POST_OVR
   input  logic        track_off_i,      // CTRL.track_off: no tracking after train_done
-  input  logic [4:0]  dcc_ovr_code_i,   // DCC_OVR, also the duty loop's first code
+  input  logic        slot_track_off_i, // CTRL.slot_track_off: no slot tracking after train_done
+  input  logic [19:0] dcc_ovr_code_i,   // DCC_OVR0..3 ([5q+4:5q] phase q), also the loops' first codes
   input  logic [3:0]  post_ovr_code_i,  // POST_OVR
-  input  logic        dd_up_i,          // duty detector, synchronised to the word clock
+  input  logic        dd_up_i,          // duty detector on k0, k180, synchronised to the word clock
+  input  logic        dd_up90_i,        // duty detector on k90, k270, synchronised
+  input  logic [2:0]  sd_up_i,          // slot detectors A, B, Q, synchronised
   input  logic        fe_new_i,         // FE_STAT was written by the clock before
   input  logic [3:0]  fe_id_i,          // FE_STAT[15:12], id of the request answered
   input  logic        fe_lock_i,        // FE_STAT[11], the far end locked on its window
   input  logic [10:0] fe_count_i,       // FE_STAT[10:0], errors of the answered window
   output logic [3:0]  fe_id_o,          // FE_CMD[15:12], incremented for each request
   output logic [7:0]  fe_offset_o,      // FE_CMD[7:0], slicer offset, mV
-  output logic [4:0]  dcc_code_o,       // code in use (override or loop), combinational
+  output logic [19:0] dcc_code_o,       // codes in use (overrides or loops), combinational
   output logic [3:0]  post_code_o,      // code in use (override or search), combinational
   output logic [7:0]  margin_o,         // margin found at the chosen code, mV
   output logic [15:0] train_cycles_o,
   output logic        training_o,       // a training is running (forces PRBS7 on the line)
   output logic        train_done_o,
   output logic        train_fail_o,
-  output logic [2:0]  fail_cause_o,     // 0 none, 1 duty, 2 post search, 3 time-out, 4 not locked
+  output logic [2:0]  fail_cause_o,     // 0 none, 1 duty, 2 post search, 3 time-out, 4 not locked,
+                                        // 5 slot loop did not settle, 6 slot loop out of range
   output logic        duty_done_o,      // duty loop ended with its check passed, or skipped
+  output logic        slot_done_o,      // slot loop ended (each detector reversed twice), or skipped
   output logic        post_done_o,      // post search ended with its check passed, or skipped
   output logic [3:0]  state_o,
   output logic        track_on_o,       // tracking now: train_done, no dcc_ovr, no track_off
+  output logic        slot_track_on_o,  // slot tracking now: track_on and no slot_track_off
   output logic        track_limit_o,    // tracking asked for a step past code 0 or 31 (sticky)
-  output logic        track_up_o,       // direction of the last tracking step: 1 up, 0 down
-  output logic [7:0]  track_steps_o     // tracking steps since the last start (saturating)
+  output logic        track_up_o,       // direction of the last common tracking step: 1 up, 0 down
+  output logic [7:0]  track_steps_o,    // common tracking steps since the last start (saturating)
+  output logic [3:0]  slot_steps_o      // slot tracking steps since the last start (saturating)
 );
 
   // the one timer counts down: settle and gap waits, and the far-end time-out
@@ -155,6 +224,7 @@ module train_seq #(
   localparam int unsigned TmrW    = $clog2(TmrMax + 1);
   localparam int unsigned RdW     = $clog2(DUTY_READS + 1);
   localparam int unsigned RtW     = $clog2(DUTY_RETRIES + 1);
+  localparam int unsigned SsW     = $clog2(SLOT_STEPS + 1);
   localparam logic [TmrW-1:0] SettleLast  = TmrW'(DUTY_SETTLE - 1);
   localparam logic [TmrW-1:0] StartLast   = TmrW'(DUTY_SETTLE_START - 1);
   localparam logic [TmrW-1:0] GapLast     = TmrW'(DUTY_GAP - 1);
@@ -164,6 +234,7 @@ module train_seq #(
   localparam logic [RdW-1:0]  ReadsLast   = RdW'(DUTY_READS - 1);
   localparam logic [RdW-1:0]  ReadsHalf   = RdW'(DUTY_READS / 2);
   localparam logic [RtW-1:0]  RetriesMax  = RtW'(DUTY_RETRIES);
+  localparam logic [SsW-1:0]  SlotMax     = SsW'(SLOT_STEPS);
   localparam logic [15:0]     TrainLast   = 16'(TRAIN_TIMEOUT - 1);
   localparam logic [8:0]      Step9       = 9'(STEP);
   localparam logic [7:0]      Guard8      = 8'(CHECK_GUARD);
@@ -176,37 +247,55 @@ module train_seq #(
   if (TRACK_AGREE < 1) begin : g_bad_track_agree
     $error("train_seq: TRACK_AGREE must be at least 1");
   end
+  if (SLOT_STEPS < 1) begin : g_bad_slot_steps
+    $error("train_seq: SLOT_STEPS must be at least 1");
+  end
 
-  localparam logic [2:0] CauseNone = 3'd0;
-  localparam logic [2:0] CauseDuty = 3'd1;
-  localparam logic [2:0] CausePost = 3'd2;
-  localparam logic [2:0] CauseTime = 3'd3;
-  localparam logic [2:0] CauseLock = 3'd4;
+  localparam logic [2:0] CauseNone  = 3'd0;
+  localparam logic [2:0] CauseDuty  = 3'd1;
+  localparam logic [2:0] CausePost  = 3'd2;
+  localparam logic [2:0] CauseTime  = 3'd3;
+  localparam logic [2:0] CauseLock  = 3'd4;
+  localparam logic [2:0] CauseSlot  = 3'd5;   // slot loop: a detector never settled
+  localparam logic [2:0] CauseRange = 3'd6;   // slot loop: out of code range
+
+  // the slot detectors, as indices of sd_up_i and of the slot loop's turn
+  localparam logic [1:0] DetA = 2'd0, DetB = 2'd1, DetQ = 2'd2;
 
   typedef enum logic [3:0] {
     StIdle      = 4'd0,  // no training: after reset with train_en low, until a restart
-    StDuty      = 4'd1,  // duty loop: judge dcc_q, step or stop at a flip
+    StDuty      = 4'd1,  // duty loop: judge the common code, step or stop at a flip
     StDutyPrev  = 4'd2,  // duty check: judge the code before the flip again
     StDutyFlip  = 4'd3,  // duty check: judge the flip code again and compare
     StPostReq   = 4'd4,  // post search: request (post_q, off_q) with a new id
     StPostWait  = 4'd5,  // post search: wait for the far end's answer
     StCheckReq  = 4'd6,  // final check: request (best code, its margin - CHECK_GUARD)
     StCheckWait = 4'd7,  // final check: wait for the far end's answer
-    StDone      = 4'd8,  // trained: train_done held until a restart
-    StFail      = 4'd9   // failed: train_fail and the cause held until a restart
+    StDone      = 4'd8,  // trained: train_done held until a restart; tracking
+    StFail      = 4'd9,  // failed: train_fail and the cause held until a restart
+    StSlot      = 4'd10  // slot loop: judge slot detector sdet_q, step one code or end
   } state_e;
 
   state_e          state_d, state_q;
   logic [TmrW-1:0] tmr_d, tmr_q;          // word clocks left in the current wait
   logic [RdW-1:0]  rdn_d, rdn_q;          // readings taken of the code under judgement
   logic [RdW-1:0]  ones_d, ones_q;        // readings of 1 among them
+  logic [RdW-1:0]  sones_d, sones_q;      // tracking: readings of 1 of the slot detector judged
   logic [RtW-1:0]  retry_d, retry_q;      // failed checks of this training
   logic [15:0]     cyc_d, cyc_q;          // train_cycles
   logic            boot_d, boot_q;        // first clock after reset release
-  logic [4:0]      dcc_d, dcc_q;          // duty loop code
-  logic            first_d, first_q;      // first dd_up reading of the duty loop
+  logic [19:0]     code_d, code_q;        // the four codes, [5q+4:5q] phase q
+  logic            first_d, first_q;      // first reading of the duty loop
   logic            first_vld_d, first_vld_q;
   logic            prev_rd_d, prev_rd_q;  // check: the judgement of the code before the flip
+  logic [1:0]      sdet_d, sdet_q;        // slot loop / slot tracking: the detector of this turn
+  logic [1:0]      srot_d, srot_q;        // Q's rotation: [0] the sign of its next step
+  logic            spar_a_d, spar_a_q;    // A: 1 when its next step raises the code sum
+  logic            spar_b_d, spar_b_q;    // B: the same
+  logic [2:0]      sprev_d, sprev_q;      // slot loop: each detector's last judgement
+  logic [2:0]      sseen_d, sseen_q;      // slot loop: each detector judged once
+  logic [5:0]      srev_d, srev_q;        // slot loop: reversals of each, [2i+1:2i], up to 2
+  logic [SsW-1:0]  ssteps_d, ssteps_q;    // slot loop: steps made
   logic [3:0]      post_d, post_q;        // post code under test, then the chosen one
   logic [7:0]      off_d, off_q;          // offset of the request, mV
   logic [3:0]      req_id_d, req_id_q;    // id of the last request (never reset by a start)
@@ -218,23 +307,33 @@ module train_seq #(
   logic            fail_d, fail_q;
   logic [2:0]      cause_d, cause_q;
   logic            duty_done_d, duty_done_q;
+  logic            slot_done_d, slot_done_q;
   logic            post_done_d, post_done_q;
   logic [AgW-1:0]  agree_d, agree_q;      // tracking: judgements in a row of direction tup_q
   logic            tup_d, tup_q;          // tracking: direction of that run, 1 up
-  logic            last_up_d, last_up_q;  // tracking: direction of the last step
-  logic [7:0]      steps_d, steps_q;      // tracking: steps since the last start
+  logic [3*AgW-1:0] sagree_d, sagree_q;   // slot tracking: each detector's run, [AgW*i +: AgW]
+  logic [2:0]      sdir_d, sdir_q;        // slot tracking: each run's judgement
+  logic            last_up_d, last_up_q;  // tracking: direction of the last common step
+  logic [7:0]      steps_d, steps_q;      // tracking: common steps since the last start
+  logic [3:0]      tsteps_d, tsteps_q;    // tracking: slot steps since the last start
   logic            limit_d, limit_q;      // tracking: a step past the range was asked for
 
   // decisions of this clock, resolved after the state case
   logic            start, active, answered, passed;
-  logic            duty_st;               // a duty state: readings are taken
-  logic            rd_now;                // a reading of dd_up this clock
+  logic            duty_st;               // a duty state: readings of the duty detectors
+  logic            rd_now;                // a reading this clock
+  logic            rd_bit;                // the reading: the detector the state reads
   logic [RdW-1:0]  ones_sum;              // readings of 1 with this one
+  logic [RdW-1:0]  sones_sum;             // tracking: the slot detector's, with this one
   logic            judged;                // the code's last reading: its judgement is ready
   logic            jdg;                   // the judgement: the majority of the readings is 1
+  logic            sjdg;                  // tracking: the slot detector's judgement
   logic            chk_fail;              // the check failed (or a flip left the range)
-  logic [4:0]      resume;                // the code the walk resumes at after a failed check
-  logic            go_post;               // the duty part is over: begin the post part
+  logic [1:0]      cm;                    // common step of the four codes: 0 none, 1 up, 2 down
+  logic [1:0]      resume_cm;             // the common step to the code the walk resumes at
+  logic            code_lo, code_hi;      // some code is at 0, at 31
+  logic            go_post;               // the duty and slot loops are over: the post part
+  logic            go_slot;               // the duty loop's check passed: the slot loop
   logic            go_next;               // leave the current post code
   logic            fin_ok, fin_fail;
   logic [2:0]      fin_cause;
@@ -243,8 +342,53 @@ module train_seq #(
   logic [7:0]      nx_mgn;
   logic [8:0]      off_next9, start_off9;
   logic            trk_on;                // tracking this clock
+  logic            strk_on;               // slot tracking this clock
   logic            trk_dir;               // the judgement's direction, 1 up (a reading of 0)
   logic [AgW-1:0]  trk_cnt;               // judgements in a row of trk_dir, this one with them
+  logic [AgW-1:0]  strk_cnt;              // the same for the slot detector judged
+  logic            trk_step;              // tracking: the common mode steps this period
+  // the slot step of detector sdet_q for a judgement sj (the rule of the header)
+  logic            sj;                    // the judgement the step answers
+  logic [1:0]      s_ph;                  // the phase whose code moves
+  logic            s_inc;                 // 1: + 1, 0: - 1
+  logic [4:0]      s_code;                // that code now
+  logic [5:0]      s_nxt6;                // that code after the step, 6 bits: [5] out of range
+  logic            s_go;                  // apply the slot step this clock
+  logic            s_rev;                 // slot loop: this judgement reverses its detector
+  logic [5:0]      s_rev_n;               // slot loop: the reversals with this judgement
+  logic            s_end;                 // slot loop: each detector reversed twice
+
+  // readings: the duty states and tracking read dd_up and dd_up90 in turn (dd_up at
+  // the even readings), the slot loop its detector of the turn; tracking reads that
+  // slot detector too, at the same clocks, into a count of its own
+  assign rd_bit    = (state_q == StSlot) ? sd_up_i[sdet_q] : (rdn_q[0] ? dd_up90_i : dd_up_i);
+  assign ones_sum  = ones_q + RdW'(rd_bit);
+  assign sones_sum = sones_q + RdW'(sd_up_i[sdet_q]);
+  assign jdg       = (ones_sum > ReadsHalf);
+  assign sjdg      = (sones_sum > ReadsHalf);
+  assign sj        = (state_q == StSlot) ? jdg : sjdg;
+
+  // the slot step's phase and sign for detector sdet_q, judgement sj and the parities
+  always_comb begin
+    s_ph  = 2'd0;
+    s_inc = 1'b0;
+    unique case (sdet_q)
+      DetA: begin
+        s_inc = spar_a_q;
+        s_ph  = (sj ^ spar_a_q) ? 2'd2 : 2'd0;   // 1 at parity 0: c2 - 1; 0 at parity 0: c0 - 1
+      end
+      DetB: begin
+        s_inc = spar_b_q;
+        s_ph  = (sj ^ spar_b_q) ? 2'd3 : 2'd1;   // 1 at parity 0: c3 - 1; 0 at parity 0: c1 - 1
+      end
+      default: begin                              // Q: 1 -> phase srot, 0 -> phase srot ^ 1
+        s_inc = srot_q[0];
+        s_ph  = sj ? srot_q : (srot_q ^ 2'd1);
+      end
+    endcase
+    s_code = code_q[5*s_ph +: 5];
+    s_nxt6 = s_inc ? {1'b0, s_code} + 6'd1 : {1'b0, s_code} - 6'd1;
+  end
 
   always_comb begin
     // defaults: hold every register, no decision
@@ -252,13 +396,22 @@ module train_seq #(
     tmr_d       = tmr_q;
     rdn_d       = rdn_q;
     ones_d      = ones_q;
+    sones_d     = sones_q;
     retry_d     = retry_q;
     cyc_d       = cyc_q;
     boot_d      = 1'b0;
-    dcc_d       = dcc_q;
+    code_d      = code_q;
     first_d     = first_q;
     first_vld_d = first_vld_q;
     prev_rd_d   = prev_rd_q;
+    sdet_d      = sdet_q;
+    srot_d      = srot_q;
+    spar_a_d    = spar_a_q;
+    spar_b_d    = spar_b_q;
+    sprev_d     = sprev_q;
+    sseen_d     = sseen_q;
+    srev_d      = srev_q;
+    ssteps_d    = ssteps_q;
     post_d      = post_q;
     off_d       = off_q;
     req_id_d    = req_id_q;
@@ -270,17 +423,29 @@ module train_seq #(
     fail_d      = fail_q;
     cause_d     = cause_q;
     duty_done_d = duty_done_q;
+    slot_done_d = slot_done_q;
     post_done_d = post_done_q;
     agree_d     = agree_q;
     tup_d       = tup_q;
+    sagree_d    = sagree_q;
+    sdir_d      = sdir_q;
     last_up_d   = last_up_q;
     steps_d     = steps_q;
+    tsteps_d    = tsteps_q;
     limit_d     = limit_q;
     trk_dir     = 1'b0;
     trk_cnt     = '0;
+    strk_cnt    = '0;
+    trk_step    = 1'b0;
+    cm          = 2'd0;
+    resume_cm   = 2'd0;
+    s_go        = 1'b0;
+    s_rev       = 1'b0;
+    s_rev_n     = srev_q;
+    s_end       = 1'b0;
     go_post     = 1'b0;
+    go_slot     = 1'b0;
     chk_fail    = 1'b0;
-    resume      = dcc_q;
     go_next     = 1'b0;
     fin_ok      = 1'b0;
     fin_fail    = 1'b0;
@@ -297,8 +462,18 @@ module train_seq #(
     answered = fe_new_i && (fe_id_i == req_id_q);
     passed   = fe_lock_i && (fe_count_i == 11'd0);
 
-    // tracking: trained, and neither CTRL.dcc_ovr nor CTRL.track_off
+    // some code at an end of the range (a common step there would leave it)
+    code_lo = 1'b0;
+    code_hi = 1'b0;
+    for (int q = 0; q < 4; q++) begin
+      if (code_q[5*q +: 5] == 5'd0)  code_lo = 1'b1;
+      if (code_q[5*q +: 5] == 5'd31) code_hi = 1'b1;
+    end
+
+    // tracking: trained, and neither CTRL.dcc_ovr nor CTRL.track_off; the slot
+    // detectors' part not with CTRL.slot_track_off either
     trk_on   = (state_q == StDone) && !dcc_ovr_i && !track_off_i;
+    strk_on  = trk_on && !slot_track_off_i;
 
     if (active) begin
       if (tmr_q != '0) tmr_d = tmr_q - 1'b1;
@@ -309,18 +484,18 @@ module train_seq #(
     // readings: when the wait is over, one reading every DUTY_GAP clocks; the last
     // of DUTY_READS gives the judgement (a majority) and clears the counts
     duty_st  = (state_q == StDuty) || (state_q == StDutyPrev) || (state_q == StDutyFlip);
-    rd_now   = (duty_st || trk_on) && (tmr_q == '0);
-    ones_sum = ones_q + RdW'(dd_up_i);
+    rd_now   = (duty_st || (state_q == StSlot) || trk_on) && (tmr_q == '0);
     judged   = rd_now && (rdn_q == ReadsLast);
-    jdg      = (ones_sum > ReadsHalf);
     if (rd_now) begin
       if (judged) begin
-        rdn_d  = '0;
-        ones_d = '0;
+        rdn_d   = '0;
+        ones_d  = '0;
+        sones_d = '0;
       end else begin
-        rdn_d  = rdn_q + 1'b1;
-        ones_d = ones_sum;
-        tmr_d  = GapLast;
+        rdn_d   = rdn_q + 1'b1;
+        ones_d  = ones_sum;
+        sones_d = sones_sum;
+        tmr_d   = GapLast;
       end
     end
 
@@ -330,27 +505,55 @@ module train_seq #(
       StDone: begin
         if (!trk_on) begin
           // no tracking: hold a fresh period, so that tracking, when it resumes,
-          // waits a whole settle for the code it finds
-          tmr_d   = TrackLast;
-          rdn_d   = '0;
-          ones_d  = '0;
-          agree_d = '0;
+          // waits a whole settle for the codes it finds
+          tmr_d    = TrackLast;
+          rdn_d    = '0;
+          ones_d   = '0;
+          sones_d  = '0;
+          agree_d  = '0;
+          sagree_d = '0;
         end else if (judged) begin
           tmr_d   = TrackLast;
-          trk_dir = !jdg;  // a reading of 1: the phase is high too long, code - 1
+          // common mode: a reading of 1, the phases high too long: all four codes - 1
+          trk_dir = !jdg;
           trk_cnt = ((agree_q != '0) && (tup_q == trk_dir)) ? agree_q + 1'b1 : AgW'(1);
           tup_d   = trk_dir;
           agree_d = trk_cnt;
           if (trk_cnt > AgreeLast) begin
             agree_d = '0;  // TRACK_AGREE in a row: one step, or the end of the range
-            if (trk_dir ? (dcc_q == 5'd31) : (dcc_q == 5'd0)) begin
+            if (trk_dir ? code_hi : code_lo) begin
               limit_d = 1'b1;
             end else begin
-              dcc_d     = trk_dir ? dcc_q + 5'd1 : dcc_q - 5'd1;
+              trk_step  = 1'b1;
+              cm        = trk_dir ? 2'd1 : 2'd2;
               last_up_d = trk_dir;
               steps_d   = (steps_q == 8'hFF) ? steps_q : steps_q + 8'd1;
             end
           end
+          // the slot detector of this period: its own run of agreeing judgements
+          if (strk_on) begin
+            strk_cnt = ((sagree_q[AgW*sdet_q +: AgW] != '0) && (sdir_q[sdet_q] == sjdg))
+                       ? sagree_q[AgW*sdet_q +: AgW] + 1'b1 : AgW'(1);
+            sdir_d[sdet_q] = sjdg;
+            sagree_d[AgW*sdet_q +: AgW] = strk_cnt;
+            if (strk_cnt > AgreeLast) begin
+              if (trk_step) begin
+                // one step a period: the common mode's goes first, this one's run
+                // stays one short, so its next agreeing judgement steps
+                sagree_d[AgW*sdet_q +: AgW] = AgreeLast;
+              end else if (s_nxt6[5]) begin
+                sagree_d[AgW*sdet_q +: AgW] = '0;
+                limit_d = 1'b1;        // the step would leave 0..31: hold
+              end else begin
+                sagree_d[AgW*sdet_q +: AgW] = '0;
+                s_go     = 1'b1;
+                tsteps_d = (tsteps_q == 4'hF) ? tsteps_q : tsteps_q + 4'd1;
+              end
+            end
+          end else begin
+            sagree_d = '0;
+          end
+          sdet_d = (sdet_q == DetQ) ? DetA : sdet_q + 2'd1;   // round robin
         end
       end
 
@@ -358,20 +561,20 @@ module train_seq #(
         if (judged) begin
           tmr_d = SettleLast;
           if (first_vld_q && (jdg != first_q)) begin
-            if (first_q ? (dcc_q == 5'd31) : (dcc_q == 5'd0)) begin
+            if (first_q ? code_hi : code_lo) begin
               chk_fail = 1'b1;  // a flip whose code before it lies outside the range
             end else begin
-              // flip at dcc_q: check at the code before it first
-              dcc_d   = first_q ? dcc_q + 5'd1 : dcc_q - 5'd1;
+              // flip at these codes: check at the codes before them first
+              cm      = first_q ? 2'd1 : 2'd2;
               state_d = StDutyPrev;
             end
-          end else if (jdg ? (dcc_q == 5'd0) : (dcc_q == 5'd31)) begin
+          end else if (jdg ? code_lo : code_hi) begin
             fin_fail  = 1'b1;  // end of the range without a flip
             fin_cause = CauseDuty;
           end else begin
             first_d     = first_vld_q ? first_q : jdg;
             first_vld_d = 1'b1;
-            dcc_d       = jdg ? dcc_q - 5'd1 : dcc_q + 5'd1;
+            cm          = jdg ? 2'd2 : 2'd1;
           end
         end
       end
@@ -380,7 +583,7 @@ module train_seq #(
         if (judged) begin
           tmr_d     = SettleLast;
           prev_rd_d = jdg;
-          dcc_d     = first_q ? dcc_q - 5'd1 : dcc_q + 5'd1;  // back to the flip code
+          cm        = first_q ? 2'd2 : 2'd1;  // back to the flip codes
           state_d   = StDutyFlip;
         end
       end
@@ -389,17 +592,45 @@ module train_seq #(
         if (judged) begin
           tmr_d = SettleLast;
           if ((prev_rd_q == first_q) && (jdg != first_q)) begin
-            // of the two codes either side of the flip, keep the one that reads
-            // dd_up = 0: the detector's threshold sits above 50 % (its systematic
-            // offset is positive at every corner), so ending on its low side
-            // centres the duty; from below (first reading 0) that is the code
-            // before the flip, from above the flip code itself
-            if (jdg) dcc_d = first_q ? dcc_q + 5'd1 : dcc_q - 5'd1;
+            // of the two codes either side of the flip, keep the one that reads 0:
+            // the detector's threshold sits above 50 % (its systematic offset is
+            // positive at every corner), so ending on its low side centres the duty;
+            // from below (first reading 0) that is the code before the flip, from
+            // above the flip code itself
+            if (jdg) cm = first_q ? 2'd1 : 2'd2;
             duty_done_d = 1'b1;
-            go_post     = 1'b1;
+            go_slot     = 1'b1;
           end else begin
-            chk_fail = 1'b1;  // the check does not show the flip between the two codes
-            resume   = first_q ? dcc_q + 5'd1 : dcc_q - 5'd1;  // the code before the flip
+            chk_fail  = 1'b1;  // the check does not show the flip between the two codes
+            resume_cm = first_q ? 2'd1 : 2'd2;  // the codes before the flip
+          end
+        end
+      end
+
+      StSlot: begin
+        if (judged) begin
+          tmr_d = SettleLast;
+          // a reversal: the detector judged before, and now the other way
+          s_rev = sseen_q[sdet_q] && (sprev_q[sdet_q] != jdg);
+          if (s_rev && (srev_q[2*sdet_q +: 2] != 2'd2))
+            s_rev_n[2*sdet_q +: 2] = srev_q[2*sdet_q +: 2] + 2'd1;
+          s_end = (s_rev_n[1:0] == 2'd2) && (s_rev_n[3:2] == 2'd2) && (s_rev_n[5:4] == 2'd2);
+          srev_d           = s_rev_n;
+          sprev_d[sdet_q]  = jdg;
+          sseen_d[sdet_q]  = 1'b1;
+          sdet_d = (sdet_q == DetQ) ? DetA : sdet_q + 2'd1;   // round robin
+          if (s_end) begin
+            slot_done_d = 1'b1;     // each detector dithers about its zero: no step
+            go_post     = 1'b1;
+          end else if (ssteps_q == SlotMax) begin
+            fin_fail  = 1'b1;       // SLOT_STEPS steps and a detector still not settled
+            fin_cause = CauseSlot;
+          end else if (s_nxt6[5]) begin
+            fin_fail  = 1'b1;       // the step would take its code past 0 or 31
+            fin_cause = CauseRange;
+          end else begin
+            s_go     = 1'b1;
+            ssteps_d = ssteps_q + 1'b1;
           end
         end
       end
@@ -461,7 +692,7 @@ module train_seq #(
       end
     endcase
 
-    // a failed check: the walk resumes at the code before the flip with fresh
+    // a failed check: the walk resumes at the codes before the flip with fresh
     // readings, DUTY_RETRIES times; then fail cause 1
     if (chk_fail) begin
       if (retry_q == RetriesMax) begin
@@ -469,12 +700,38 @@ module train_seq #(
         fin_cause = CauseDuty;
       end else begin
         retry_d = retry_q + 1'b1;
-        dcc_d   = resume;
+        cm      = resume_cm;
         state_d = StDuty;
       end
     end
 
-    // the duty part is over (or skipped): the post search, or the end
+    // the common step: all four codes by one (within range by the checks above)
+    for (int q = 0; q < 4; q++) begin
+      if (cm == 2'd1) code_d[5*q +: 5] = code_q[5*q +: 5] + 5'd1;
+      if (cm == 2'd2) code_d[5*q +: 5] = code_q[5*q +: 5] - 5'd1;
+    end
+
+    // the slot step: one code by one; its detector's parity (rotation) moves on
+    if (s_go) begin
+      code_d[5*s_ph +: 5] = s_nxt6[4:0];
+      unique case (sdet_q)
+        DetA:    spar_a_d = !spar_a_q;
+        DetB:    spar_b_d = !spar_b_q;
+        default: srot_d   = srot_q + 2'd1;
+      endcase
+    end
+
+    // the duty loop's check passed: the slot loop, from A, with fresh counts
+    if (go_slot) begin
+      sdet_d   = DetA;
+      sprev_d  = '0;
+      sseen_d  = '0;
+      srev_d   = '0;
+      ssteps_d = '0;
+      state_d  = StSlot;
+    end
+
+    // the duty and slot loops are over (or skipped): the post search, or the end
     if (go_post) begin
       if (post_ovr_i) begin
         post_done_d = 1'b1;
@@ -520,12 +777,15 @@ module train_seq #(
     end
 
     if (fin_ok) begin
-      done_d  = 1'b1;
-      state_d = StDone;
-      tmr_d   = TrackLast;  // tracking's first judgement comes a whole period later
-      rdn_d   = '0;
-      ones_d  = '0;
-      agree_d = '0;
+      done_d   = 1'b1;
+      state_d  = StDone;
+      tmr_d    = TrackLast;  // tracking's first judgement comes a whole period later
+      rdn_d    = '0;
+      ones_d   = '0;
+      sones_d  = '0;
+      agree_d  = '0;
+      sagree_d = '0;
+      sdet_d   = DetA;
     end
     if (fin_fail) begin
       fail_d  = 1'b1;
@@ -533,17 +793,27 @@ module train_seq #(
       state_d = StFail;
     end
 
-    // a start wins over everything: the duty loop from DCC_OVR's code, or the post part
+    // a start wins over everything: the duty loop from the override codes, or the
+    // post part
     if (start) begin
       tmr_d       = StartLast;
       rdn_d       = '0;
       ones_d      = '0;
+      sones_d     = '0;
       retry_d     = '0;
       cyc_d       = 16'd1;
-      dcc_d       = dcc_ovr_code_i;
+      code_d      = dcc_ovr_code_i;
       first_vld_d = 1'b0;
       first_d     = 1'b0;
       prev_rd_d   = 1'b0;
+      sdet_d      = DetA;
+      srot_d      = 2'd0;
+      spar_a_d    = 1'b0;   // A's and Q's first steps lower the code sum, B's raises it
+      spar_b_d    = 1'b1;
+      sprev_d     = '0;
+      sseen_d     = '0;
+      srev_d      = '0;
+      ssteps_d    = '0;
       post_d      = 4'd0;
       off_d       = 8'd0;
       best_vld_d  = 1'b0;
@@ -554,15 +824,20 @@ module train_seq #(
       fail_d      = 1'b0;
       cause_d     = CauseNone;
       duty_done_d = 1'b0;
+      slot_done_d = 1'b0;
       post_done_d = 1'b0;
       agree_d     = '0;
       tup_d       = 1'b0;
+      sagree_d    = '0;
+      sdir_d      = '0;
       last_up_d   = 1'b0;
       steps_d     = 8'd0;
+      tsteps_d    = 4'd0;
       limit_d     = 1'b0;
       state_d     = StDuty;
       if (dcc_ovr_i) begin
         duty_done_d = 1'b1;
+        slot_done_d = 1'b1;
         if (post_ovr_i) begin
           post_done_d = 1'b1;
           done_d      = 1'b1;
@@ -580,13 +855,22 @@ module train_seq #(
       tmr_q       <= '0;
       rdn_q       <= '0;
       ones_q      <= '0;
+      sones_q     <= '0;
       retry_q     <= '0;
       cyc_q       <= '0;
       boot_q      <= 1'b1;
-      dcc_q       <= 5'd16;
+      code_q      <= {4{5'd16}};
       first_q     <= 1'b0;
       first_vld_q <= 1'b0;
       prev_rd_q   <= 1'b0;
+      sdet_q      <= DetA;
+      srot_q      <= 2'd0;
+      spar_a_q    <= 1'b0;
+      spar_b_q    <= 1'b1;
+      sprev_q     <= '0;
+      sseen_q     <= '0;
+      srev_q      <= '0;
+      ssteps_q    <= '0;
       post_q      <= 4'd0;
       off_q       <= 8'd0;
       req_id_q    <= 4'd0;
@@ -598,24 +882,37 @@ module train_seq #(
       fail_q      <= 1'b0;
       cause_q     <= CauseNone;
       duty_done_q <= 1'b0;
+      slot_done_q <= 1'b0;
       post_done_q <= 1'b0;
       agree_q     <= '0;
       tup_q       <= 1'b0;
+      sagree_q    <= '0;
+      sdir_q      <= '0;
       last_up_q   <= 1'b0;
       steps_q     <= 8'd0;
+      tsteps_q    <= 4'd0;
       limit_q     <= 1'b0;
     end else begin
       state_q     <= state_d;
       tmr_q       <= tmr_d;
       rdn_q       <= rdn_d;
       ones_q      <= ones_d;
+      sones_q     <= sones_d;
       retry_q     <= retry_d;
       cyc_q       <= cyc_d;
       boot_q      <= boot_d;
-      dcc_q       <= dcc_d;
+      code_q      <= code_d;
       first_q     <= first_d;
       first_vld_q <= first_vld_d;
       prev_rd_q   <= prev_rd_d;
+      sdet_q      <= sdet_d;
+      srot_q      <= srot_d;
+      spar_a_q    <= spar_a_d;
+      spar_b_q    <= spar_b_d;
+      sprev_q     <= sprev_d;
+      sseen_q     <= sseen_d;
+      srev_q      <= srev_d;
+      ssteps_q    <= ssteps_d;
       post_q      <= post_d;
       off_q       <= off_d;
       req_id_q    <= req_id_d;
@@ -627,32 +924,39 @@ module train_seq #(
       fail_q      <= fail_d;
       cause_q     <= cause_d;
       duty_done_q <= duty_done_d;
+      slot_done_q <= slot_done_d;
       post_done_q <= post_done_d;
       agree_q     <= agree_d;
       tup_q       <= tup_d;
+      sagree_q    <= sagree_d;
+      sdir_q      <= sdir_d;
       last_up_q   <= last_up_d;
       steps_q     <= steps_d;
+      tsteps_q    <= tsteps_d;
       limit_q     <= limit_d;
     end
   end
 
-  assign fe_id_o        = req_id_q;
-  assign fe_offset_o    = off_q;
-  assign dcc_code_o     = dcc_ovr_i ? dcc_ovr_code_i : dcc_q;
-  assign post_code_o    = post_ovr_i ? post_ovr_code_i : post_q;
-  assign margin_o       = best_mgn_q;
-  assign train_cycles_o = cyc_q;
-  assign training_o     = active;
-  assign train_done_o   = done_q;
-  assign train_fail_o   = fail_q;
-  assign fail_cause_o   = cause_q;
-  assign duty_done_o    = duty_done_q;
-  assign post_done_o    = post_done_q;
-  assign state_o        = state_q;
-  assign track_on_o     = trk_on;
-  assign track_limit_o  = limit_q;
-  assign track_up_o     = last_up_q;
-  assign track_steps_o  = steps_q;
+  assign fe_id_o         = req_id_q;
+  assign fe_offset_o     = off_q;
+  assign dcc_code_o      = dcc_ovr_i ? dcc_ovr_code_i : code_q;
+  assign post_code_o     = post_ovr_i ? post_ovr_code_i : post_q;
+  assign margin_o        = best_mgn_q;
+  assign train_cycles_o  = cyc_q;
+  assign training_o      = active;
+  assign train_done_o    = done_q;
+  assign train_fail_o    = fail_q;
+  assign fail_cause_o    = cause_q;
+  assign duty_done_o     = duty_done_q;
+  assign slot_done_o     = slot_done_q;
+  assign post_done_o     = post_done_q;
+  assign state_o         = state_q;
+  assign track_on_o      = trk_on;
+  assign slot_track_on_o = strk_on;
+  assign track_limit_o   = limit_q;
+  assign track_up_o      = last_up_q;
+  assign track_steps_o   = steps_q;
+  assign slot_steps_o    = tsteps_q;
 
 `ifndef SYNTHESIS
   // ---------------------------------------------------------------- assertions
@@ -672,19 +976,50 @@ module train_seq #(
   int unsigned sva_trk_steps_n;   // tracking steps checked (a_track_rate, a_track_step)
   int unsigned sva_trk_held_n;    // edges of StDone without tracking checked (a_track_quiet)
   int unsigned sva_trk_gap;       // word clocks since the last tracking step (or the start)
-  int unsigned sva_trk_gap_min;   // shortest gap seen between two tracking steps
+  int unsigned sva_trk_gap_min;   // shortest gap seen between two common tracking steps
+  int unsigned sva_slt_steps_n;   // slot tracking steps checked
+  int unsigned sva_any_gap;       // word clocks since the last tracking step of either kind
+  int unsigned sva_any_gap_min;   // shortest gap seen between two tracking steps of any kind
+  int unsigned sva_code_n;        // edges with a code change checked (a_code_step, a_code_range)
+  int unsigned sva_slot_steps_n;  // slot loop steps checked (a_code_count, a_slot_bound)
+  int unsigned sva_slot_max;      // most slot loop steps seen in one training (a_slot_bound)
   initial begin
     sva_fail_n = 0; sva_taken_n = 0; sva_refused_n = 0; sva_state_n = 0;
     sva_wait_n = 0; sva_wait_max = 0; sva_req_tmo_n = 0; sva_train_max = 0;
     sva_trk_judged_n = 0; sva_trk_steps_n = 0; sva_trk_held_n = 0;
     sva_trk_gap = TRACK_PERIOD; sva_trk_gap_min = 32'hFFFF_FFFF;
+    sva_slt_steps_n = 0; sva_any_gap = TRACK_PERIOD; sva_any_gap_min = 32'hFFFF_FFFF;
+    sva_code_n = 0; sva_slot_steps_n = 0; sva_slot_max = 0;
   end
-  logic        sva_trk_step;   // a tracking step at this edge
-  logic        sva_trk_moved;  // the code or the post part changed in StDone (no start)
+  logic        sva_trk_step;   // a tracking step at this edge, of either kind
+  logic        sva_trk_cm;     // a common tracking step (all four codes) at this edge
+  logic        sva_trk_moved;  // the codes or the post part changed in StDone (no start)
+  logic [2:0]  sva_nchg;       // codes that change at this edge
+  logic        sva_far;        // some code changes by more than one (or wraps 0 <-> 31)
+  logic        sva_wrap;       // some code goes from 0 to 31 or from 31 to 0
+  logic        sva_all_up, sva_all_dn;  // all four codes + 1, all four - 1
+  always_comb begin
+    sva_nchg   = '0;
+    sva_far    = 1'b0;
+    sva_wrap   = 1'b0;
+    sva_all_up = 1'b1;
+    sva_all_dn = 1'b1;
+    for (int q = 0; q < 4; q++) begin
+      if (code_d[5*q +: 5] != code_q[5*q +: 5]) sva_nchg = sva_nchg + 3'd1;
+      if (!((32'(code_d[5*q +: 5]) == 32'(code_q[5*q +: 5]))
+            || (32'(code_d[5*q +: 5]) == 32'(code_q[5*q +: 5]) + 1)
+            || (32'(code_d[5*q +: 5]) + 1 == 32'(code_q[5*q +: 5])))) sva_far = 1'b1;
+      if (((code_q[5*q +: 5] == 5'd0) && (code_d[5*q +: 5] == 5'd31))
+          || ((code_q[5*q +: 5] == 5'd31) && (code_d[5*q +: 5] == 5'd0))) sva_wrap = 1'b1;
+      if (32'(code_d[5*q +: 5]) != 32'(code_q[5*q +: 5]) + 1) sva_all_up = 1'b0;
+      if (32'(code_d[5*q +: 5]) + 1 != 32'(code_q[5*q +: 5])) sva_all_dn = 1'b0;
+    end
+  end
   assign sva_trk_moved = (state_q == StDone) && !start
-                         && ((dcc_d != dcc_q) || (post_d != post_q) || (off_d != off_q)
+                         && ((code_d != code_q) || (post_d != post_q) || (off_d != off_q)
                              || (best_mgn_d != best_mgn_q) || (state_d != StDone));
-  assign sva_trk_step  = (state_q == StDone) && !start && (dcc_d != dcc_q);
+  assign sva_trk_step  = (state_q == StDone) && !start && (code_d != code_q);
+  assign sva_trk_cm    = sva_trk_step && (sva_nchg == 3'd4);
   logic        sva_wait;
   logic        sva_step_ok;
 
@@ -700,8 +1035,9 @@ module train_seq #(
       StDutyPrev:  sva_step_ok = (state_d == StDutyPrev) || (state_d == StDutyFlip)
                                  || (state_d == StFail);
       StDutyFlip:  sva_step_ok = (state_d == StDutyFlip) || (state_d == StDuty)
-                                 || (state_d == StPostReq) || (state_d == StDone)
-                                 || (state_d == StFail);
+                                 || (state_d == StSlot) || (state_d == StFail);
+      StSlot:      sva_step_ok = (state_d == StSlot) || (state_d == StPostReq)
+                                 || (state_d == StDone) || (state_d == StFail);
       StPostReq:   sva_step_ok = (state_d == StPostWait) || (state_d == StFail);
       StPostWait:  sva_step_ok = (state_d == StPostWait) || (state_d == StPostReq)
                                  || (state_d == StCheckReq) || (state_d == StFail);
@@ -729,8 +1065,8 @@ module train_seq #(
           $error("train_seq: answer taken with FE_STAT id %0d, request id %0d", fe_id_i, fe_id_o);
           sva_fail_n <= sva_fail_n + 1;
         end
-      // a_state_legal: the state is one of the ten, and done / fail agree with it
-      a_state_legal: assert ((state_q <= StFail) && (done_q == (state_q == StDone))
+      // a_state_legal: the state is one of the eleven, and done / fail agree with it
+      a_state_legal: assert ((state_q <= StSlot) && (done_q == (state_q == StDone))
                              && (fail_q == (state_q == StFail)))
         else begin
           $error("train_seq: state %0d with done %0d fail %0d", state_q, done_q, fail_q);
@@ -761,42 +1097,84 @@ module train_seq #(
           $error("train_seq: training still running at word clock %0d", cyc_q);
           sva_fail_n <= sva_fail_n + 1;
         end
-      // tracking (mission mode): a_track_rate, at most one step a TRACK_PERIOD;
-      // a_track_step, a step moves the code by one within 0..31 (never a wrap) and
-      // touches nothing of the post part; a_track_quiet, no step and no change of the
-      // codes while training runs (the duty loop's own steps aside), after a
-      // train_fail, or in StDone with CTRL.dcc_ovr or CTRL.track_off set, and tracking
-      // never sets training_o
+      // the codes: a_code_step, every code moves by at most one a clock (a start
+      // loads the override codes); a_code_range, no code leaves 0..31 (a wrap from 0
+      // to 31 or back); a_code_count, a clock changes no code, one (the slot loop, a
+      // slot tracking step) or all four by one the same way (the duty loop, a common
+      // tracking step), never two or three
+      if (!start && (code_d != code_q)) sva_code_n <= sva_code_n + 1;
+      a_code_step: assert (start || !sva_far)
+        else begin
+          $error("train_seq: codes 0x%05h to 0x%05h: a code moved by more than one", code_q, code_d);
+          sva_fail_n <= sva_fail_n + 1;
+        end
+      a_code_range: assert (start || !sva_wrap)
+        else begin
+          $error("train_seq: codes 0x%05h to 0x%05h: a code left 0..31", code_q, code_d);
+          sva_fail_n <= sva_fail_n + 1;
+        end
+      a_code_count: assert (start || (sva_nchg == 3'd0)
+                            || ((sva_nchg == 3'd1) && ((state_q == StSlot) || (state_q == StDone)))
+                            || ((sva_all_up || sva_all_dn) && (duty_st || (state_q == StDone))))
+        else begin
+          $error("train_seq: %0d codes changed in state %0d (0x%05h to 0x%05h)",
+                 sva_nchg, state_q, code_q, code_d);
+          sva_fail_n <= sva_fail_n + 1;
+        end
+      // a_slot_bound: the slot loop makes at most SLOT_STEPS steps
+      if ((state_q == StSlot) && !start && (sva_nchg == 3'd1)) begin
+        sva_slot_steps_n <= sva_slot_steps_n + 1;
+        if (32'(ssteps_q) + 1 > sva_slot_max) sva_slot_max <= 32'(ssteps_q) + 1;
+      end
+      a_slot_bound: assert ((32'(ssteps_q) <= SLOT_STEPS)
+                            && !((state_q == StSlot) && !start && (sva_nchg != 3'd0)
+                                 && (32'(ssteps_q) >= SLOT_STEPS)))
+        else begin
+          $error("train_seq: slot loop step %0d, above SLOT_STEPS %0d", ssteps_q + 1'b1, SLOT_STEPS);
+          sva_fail_n <= sva_fail_n + 1;
+        end
+      // tracking (mission mode): a_track_rate, at most one step a TRACK_PERIOD (of
+      // either kind); a_track_step, a step moves all four codes by one the same way
+      // (common) or one code by one (slot, only with slot tracking on), within 0..31,
+      // and touches nothing of the post part; a_track_quiet, no step and no change of
+      // the codes while training runs (the loops' own steps aside), after a
+      // train_fail, or in StDone with CTRL.dcc_ovr or CTRL.track_off set, and
+      // tracking never sets training_o
       if (trk_on && judged) sva_trk_judged_n <= sva_trk_judged_n + 1;
       if (start) sva_trk_gap <= TRACK_PERIOD;
-      else if (sva_trk_step) sva_trk_gap <= 1;
+      else if (sva_trk_cm) sva_trk_gap <= 1;
       else if (sva_trk_gap < 32'hFFFF_FFFF) sva_trk_gap <= sva_trk_gap + 1;
-      if (sva_trk_step) begin
+      if (start) sva_any_gap <= TRACK_PERIOD;
+      else if (sva_trk_step) sva_any_gap <= 1;
+      else if (sva_any_gap < 32'hFFFF_FFFF) sva_any_gap <= sva_any_gap + 1;
+      if (sva_trk_cm) begin
         sva_trk_steps_n <= sva_trk_steps_n + 1;
         if (sva_trk_gap < sva_trk_gap_min) sva_trk_gap_min <= sva_trk_gap;
       end
-      a_track_rate: assert (!sva_trk_step || (sva_trk_gap >= TRACK_PERIOD))
+      if (sva_trk_step && !sva_trk_cm) sva_slt_steps_n <= sva_slt_steps_n + 1;
+      if (sva_trk_step && (sva_any_gap < sva_any_gap_min)) sva_any_gap_min <= sva_any_gap;
+      a_track_rate: assert (!sva_trk_step || (sva_any_gap >= TRACK_PERIOD))
         else begin
-          $error("train_seq: tracking step %0d word clocks after the last one", sva_trk_gap);
+          $error("train_seq: tracking step %0d word clocks after the last one", sva_any_gap);
           sva_fail_n <= sva_fail_n + 1;
         end
       a_track_step: assert (!sva_trk_step
-                            || (trk_on && ((32'(dcc_d) == 32'(dcc_q) + 1)
-                                           || (32'(dcc_d) + 1 == 32'(dcc_q)))
+                            || (trk_on && !sva_far && !sva_wrap
+                                && (sva_all_up || sva_all_dn || ((sva_nchg == 3'd1) && strk_on))
                                 && (post_d == post_q) && (off_d == off_q)
                                 && (state_d == StDone) && !training_o))
         else begin
-          $error("train_seq: tracking step from code %0d to %0d (post %0d to %0d)",
-                 dcc_q, dcc_d, post_q, post_d);
+          $error("train_seq: tracking step from codes 0x%05h to 0x%05h (post %0d to %0d)",
+                 code_q, code_d, post_q, post_d);
           sva_fail_n <= sva_fail_n + 1;
         end
       if ((state_q == StDone) && !trk_on && !start) sva_trk_held_n <= sva_trk_held_n + 1;
       a_track_quiet: assert (start || !((state_q == StDone) && !trk_on && sva_trk_moved)
-                             && !((state_q == StFail) && (dcc_d != dcc_q))
+                             && !((state_q == StFail) && (code_d != code_q))
                              && !(trk_on && training_o))
         else begin
-          $error("train_seq: code %0d to %0d in state %0d without tracking (dcc_ovr %0d, track_off %0d)",
-                 dcc_q, dcc_d, state_q, dcc_ovr_i, track_off_i);
+          $error("train_seq: codes 0x%05h to 0x%05h in state %0d without tracking (dcc_ovr %0d, track_off %0d)",
+                 code_q, code_d, state_q, dcc_ovr_i, track_off_i);
           sva_fail_n <= sva_fail_n + 1;
         end
     end

@@ -42,7 +42,18 @@
 //             (+settle_age=A, counted at the rising edges since the change)
 //   retry     the first visit of code 14 reads 0 (a false flip); later visits read 1
 //   flaky     code 12 reads 0 on its odd visits and 1 on its even ones (every check fails)
-// A visit of a code begins when dcc_trim changes to it.
+// A visit of a code begins when dcc_trim changes to it. Here dcc_trim is the common
+// code, the rounded mean of the four phases' codes (DCC_CODE): the duty plant sees
+// it (dd_up90 = dd_up), below the resolution of the slot trims.
+// The slot plant gives the three slot detectors from the four codes c0..c3:
+// sd_up[0] (A) = (c2 - c0 > slot_ka), sd_up[1] (B) = (c3 - c1 > slot_kb),
+// sd_up[2] (Q) = (c0 + c2 - c1 - c3 > slot_kq) (+slot_ka=K etc., default 0), or a
+// detector held: +slot_stuck=D (0 A, 1 B, 2 Q) at +slot_stuck_val=V. Each change of
+// the four codes while the slot loop runs (or tracks) is logged as `codes EDGE C0 C1
+// C2 C3 STATE`, STATE the sequencer's state when the pins changed (10 the slot loop,
+// 8 tracking). With +track_slot_ka=K the plant's A offset moves to K at the
+// training's end (slot tracking follows). +flip_code=F moves the duty plant's flip
+// from code 12 to F.
 `timescale 1ns / 1ps
 module rtl_unit_tb;
 
@@ -60,17 +71,23 @@ module rtl_unit_tb;
   logic [15:0] reg_rdata;
   logic [31:0] tx_data;
   logic [19:0] dcc_trim_all;     // the four phases' codes
-  logic [4:0]  dcc_trim;         // phase 0's code (all four equal until the per-phase loops)
+  logic [4:0]  dcc_trim;         // the common code: the rounded mean of the four
   logic [14:0] post_therm;
   logic        train_done, train_fail;
-  assign dcc_trim = dcc_trim_all[4:0];
+  logic [2:0]  sd_up;            // the slot plant
+  int          c0, c1, c2, c3;   // the four codes on dcc_trim_all
+  assign c0 = int'(dcc_trim_all[4:0]);
+  assign c1 = int'(dcc_trim_all[9:5]);
+  assign c2 = int'(dcc_trim_all[14:10]);
+  assign c3 = int'(dcc_trim_all[19:15]);
+  assign dcc_trim = 5'((c0 + c1 + c2 + c3 + 2) / 4);
 
   always #2 clk_load = ~clk_load;   // 250 MHz
   always #4 clk_word = ~clk_word;   // 125 MHz: rising at 4, 12, 20 ns, on clk_load rising edges
 
   adsteer_tx #(.TRAIN_TIMEOUT(TRAIN_TIMEOUT)) dut (
     .clk_word, .clk_load, .rst_n, .word, .reg_addr, .reg_wdata, .reg_we, .reg_rdata,
-    .tx_data, .dcc_trim(dcc_trim_all), .post_therm, .dd_up, .dd_up90(dd_up), .sd_up(3'b000),
+    .tx_data, .dcc_trim(dcc_trim_all), .post_therm, .dd_up, .dd_up90(dd_up), .sd_up,
     .train_done, .train_fail
   );
 
@@ -176,6 +193,25 @@ module rtl_unit_tb;
     trim_last = dcc_trim;
   end
 
+  // the slot plant
+  int slot_ka = 0, slot_kb = 0, slot_kq = 0, slot_stuck = -1, slot_stuck_val = 0;
+  int track_slot_ka = -99;
+  always @(*) begin
+    sd_up[0] = (c2 - c0 > slot_ka);
+    sd_up[1] = (c3 - c1 > slot_kb);
+    sd_up[2] = (c0 + c2 - c1 - c3 > slot_kq);
+    if (slot_stuck >= 0 && slot_stuck < 3) sd_up[slot_stuck] = (slot_stuck_val != 0);
+  end
+  logic [19:0] codes_last = {4{5'd16}};
+  always @(posedge clk_word) begin
+    #0.5;
+    if (dcc_trim_all != codes_last
+        && (dut.u_train_seq.state_q == 4'd10 || dut.u_train_seq.state_q == 4'd8))
+      $display("codes %0d %0d %0d %0d %0d %0d", wedge, c0, c1, c2, c3,
+               dut.u_train_seq.state_q);
+    codes_last = dcc_trim_all;
+  end
+
   always @(*) begin
     logic ideal;
     ideal = (int'(dcc_trim) > flip_code);
@@ -266,6 +302,13 @@ module rtl_unit_tb;
     $display("sva_req_timeouts = %0d", dut.u_train_seq.sva_req_tmo_n);
     $display("sva_train_max = %0d", dut.u_train_seq.sva_train_max);
     $display("sva_fe_writes = %0d", dut.u_regs.sva_fe_new_n);
+    $display("sva_code_changes = %0d", dut.u_train_seq.sva_code_n);
+    $display("sva_slot_steps = %0d", dut.u_train_seq.sva_slot_steps_n);
+    $display("sva_slot_max = %0d", dut.u_train_seq.sva_slot_max);
+    $display("c0 = %0d", c0); $display("c1 = %0d", c1);
+    $display("c2 = %0d", c2); $display("c3 = %0d", c3);
+    show("dcc_code0", 6'h10); show("dcc_code1", 6'h11);
+    show("dcc_code2", 6'h12); show("dcc_code3", 6'h13);
   endtask
 
   initial begin
@@ -282,6 +325,13 @@ module rtl_unit_tb;
     void'($value$plusargs("track_flip=%d", track_flip));
     void'($value$plusargs("track_stuck=%d", track_stuck));
     void'($value$plusargs("track_off=%d", track_off));
+    void'($value$plusargs("slot_ka=%d", slot_ka));
+    void'($value$plusargs("slot_kb=%d", slot_kb));
+    void'($value$plusargs("slot_kq=%d", slot_kq));
+    void'($value$plusargs("slot_stuck=%d", slot_stuck));
+    void'($value$plusargs("slot_stuck_val=%d", slot_stuck_val));
+    void'($value$plusargs("track_slot_ka=%d", track_slot_ka));
+    void'($value$plusargs("flip_code=%d", flip_code));
     if (duty_mode != "flip" && duty_mode != "stuck" && duty_mode != "minority"
         && duty_mode != "settle" && duty_mode != "retry" && duty_mode != "flaky")
       $fatal(1, "rtl_unit_tb: unknown duty plant %s", duty_mode);
@@ -352,10 +402,10 @@ module rtl_unit_tb;
       $display("post_therm_16 = %0d", post_therm);
       // CTRL with an unused bit, restart and train_en set, both overrides clear: a
       // taken write would start a training with the duty loop
-      wr(6'h00, 16'h0093);  show("ctrl_0093", 6'h00);    show("reg_err_ctrl_0093", 6'h0C);
+      wr(6'h00, 16'h0113);  show("ctrl_0113", 6'h00);    show("reg_err_ctrl_0113", 6'h0C);
       repeat (3) @(negedge clk_word);
-      show("status_0093", 6'h01);
-      show("train_cycles_0093", 6'h09);
+      show("status_0113", 6'h01);
+      show("train_cycles_0113", 6'h09);
       wr(6'h0C, 16'h0001);  show("reg_err_cleared_0001", 6'h0C);
       // the ends of the ranges are taken
       wr(6'h03, 16'd31);    show("dcc_ovr_31", 6'h03);
@@ -363,6 +413,33 @@ module rtl_unit_tb;
       wr(6'h05, 16'd15);    show("post_ovr_15", 6'h05);
       wr(6'h00, 16'h002D);  show("ctrl_002d", 6'h00);
       show("reg_err_ends", 6'h0C);
+      // CTRL.slot_track_off [7] is taken
+      wr(6'h00, 16'h00AD);  show("ctrl_00ad", 6'h00);
+      show("reg_err_ctrl_00ad", 6'h0C);
+      wr(6'h00, 16'h002D);
+      // the per-phase overrides (CTRL.dcc_ovr set): each reaches its own phase's pins
+      // and DCC_CODE0..3; DCC_CODE is their rounded mean; DCC_OVR reads DCC_OVR0
+      wr(6'h03, 16'd20);
+      show("dcc_ovr0_all", 6'h14); show("dcc_ovr1_all", 6'h15);
+      show("dcc_ovr2_all", 6'h16); show("dcc_ovr3_all", 6'h17);
+      wr(6'h15, 16'd7);     wr(6'h16, 16'd31);    wr(6'h17, 16'd0);
+      repeat (2) @(negedge clk_word);
+      show("dcc_ovr0", 6'h14); show("dcc_ovr1", 6'h15); show("dcc_ovr2", 6'h16); show("dcc_ovr3", 6'h17);
+      show("dcc_code0", 6'h10); show("dcc_code1", 6'h11); show("dcc_code2", 6'h12); show("dcc_code3", 6'h13);
+      show("dcc_code_mean", 6'h02);
+      show("dcc_ovr_reads0", 6'h03);
+      $display("pin_c0 = %0d", c0); $display("pin_c1 = %0d", c1);
+      $display("pin_c2 = %0d", c2); $display("pin_c3 = %0d", c3);
+      // out of range: refused, its own REG_ERR bit ([3 + q])
+      wr(6'h0C, 16'h0000);
+      wr(6'h16, 16'd32);    show("dcc_ovr2_32", 6'h16);  show("reg_err_ovr2_32", 6'h0C);
+      wr(6'h14, 16'h0100);  show("dcc_ovr0_100", 6'h14); show("reg_err_ovr0_100", 6'h0C);
+      $display("pin_c2_32 = %0d", c2);
+      wr(6'h0C, 16'h0000);
+      wr(6'h17, 16'd31);    show("dcc_ovr3_31", 6'h17);  show("reg_err_ovr_ends", 6'h0C);
+      // a write of DCC_OVR out of range changes none of the four
+      wr(6'h03, 16'd33);    show("dcc_ovr1_33", 6'h15);  show("reg_err_dcc_33", 6'h0C);
+      show("unused_0x18", 6'h18);
     end else if (tcase == "checker") begin
       word = words[0];
       reset_release();
@@ -428,6 +505,7 @@ module rtl_unit_tb;
         if (track_flip >= 0) flip_code = track_flip;
         if (track_stuck != 0) duty_stuck = 1'b1;
         if (track_off != 0) wr(6'h00, 16'h0051);   // train_en, prbs_en, track_off
+        if (track_slot_ka != -99) slot_ka = track_slot_ka;
         show("track_start", 6'h0E);
         trk_edge0 = wedge;
         $display("track_edge0 = %0d", trk_edge0);
@@ -446,6 +524,10 @@ module rtl_unit_tb;
         $display("sva_trk_steps = %0d", dut.u_train_seq.sva_trk_steps_n);
         $display("sva_trk_held = %0d", dut.u_train_seq.sva_trk_held_n);
         $display("sva_trk_gap_min = %0d", dut.u_train_seq.sva_trk_gap_min);
+        $display("sva_slt_steps = %0d", dut.u_train_seq.sva_slt_steps_n);
+        $display("sva_any_gap_min = %0d", dut.u_train_seq.sva_any_gap_min);
+        $display("track_c0 = %0d", c0); $display("track_c1 = %0d", c1);
+        $display("track_c2 = %0d", c2); $display("track_c3 = %0d", c3);
         $display("sva_fail_end = %0d", dut.u_train_seq.sva_fail_n + dut.u_regs.sva_fail_n);
       end
       if (restart != 0) begin

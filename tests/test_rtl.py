@@ -179,7 +179,7 @@ def test_register_reads_and_writes(sim):
     assert f["post_code"] == 0xB and f["post_therm"] == (1 << 11) - 1
     assert f["train_done"] == 1 and f["train_fail"] == 0
     assert f["status"] == status(1, 0, 0, 1, 1, 8)
-    assert f["status"] == (8 << 8) | 0x61  # done [0], duty done [5], post done [6], state 8
+    assert f["status"] == (8 << 8) | 0xE1  # done [0], duty [5], post [6], slot [7] done, state 8
     assert f["train_cycles"] == 1          # both overrides: done at the start edge
 
 
@@ -203,16 +203,44 @@ def test_register_writes_out_of_range_are_refused(sim):
     # the bits are sticky, one a field
     assert f["post_ovr_16"] == 0xB and f["post_therm_16"] == (1 << 11) - 1
     assert f["reg_err_post_16"] == ERR_DCC_OVR | ERR_POST_OVR
-    # CTRL [6:0]: bit 7 refuses the whole write, its restart too (no training starts)
-    assert f["ctrl_0093"] == 0x3D
-    assert f["reg_err_ctrl_0093"] == ERR_DCC_OVR | ERR_POST_OVR | ERR_CTRL
-    assert f["status_0093"] == f["status"] and f["train_cycles_0093"] == 1
+    # CTRL [7:0]: bit 8 refuses the whole write, its restart too (no training starts)
+    assert f["ctrl_0113"] == 0x3D
+    assert f["reg_err_ctrl_0113"] == ERR_DCC_OVR | ERR_POST_OVR | ERR_CTRL
+    assert f["status_0113"] == f["status"] and f["train_cycles_0113"] == 1
     assert f["reg_err_cleared_0001"] == 0
     # the ends of the ranges
     assert f["dcc_ovr_31"] == 31 and f["dcc_ovr_0"] == 0 and f["post_ovr_15"] == 15
     assert f["ctrl_002d"] == 0x2D and f["reg_err_ends"] == 0
+    # CTRL.slot_track_off [7] is taken
+    assert f["ctrl_00ad"] == 0xAD and f["reg_err_ctrl_00ad"] == 0
     # the register assertions were reached: refused and taken writes, REG_ERR
-    assert f["a_refused_hits"] == 5 and f["a_taken_hits"] >= 7 and f["a_reg_err_hits"] > 0
+    assert f["a_refused_hits"] == 8 and f["a_taken_hits"] >= 14 and f["a_reg_err_hits"] > 0
+
+
+def ERR_DCC_OVRQ(q):
+    """REG_ERR bit of DCC_OVR0..3 (docs/registers.md): [3 + q]."""
+    return 1 << (3 + q)
+
+
+def test_per_phase_dcc_registers(sim):
+    """DCC_OVR0..3 (0x14..0x17) reach their own phase's code on dcc_trim under
+    CTRL.dcc_ovr and read back in DCC_CODE0..3 (0x10..0x13); a write of DCC_OVR (0x03)
+    writes all four and DCC_OVR reads DCC_OVR0; DCC_CODE (0x02) is the rounded mean
+    of the four; a write out of 0..31 is refused with the phase's own REG_ERR bit."""
+    f = figures(sim("+case=regs"))
+    assert [f[f"dcc_ovr{q}_all"] for q in range(4)] == [20] * 4
+    codes = [20, 7, 31, 0]
+    assert [f[f"dcc_ovr{q}"] for q in range(4)] == codes
+    assert [f[f"dcc_code{q}"] for q in range(4)] == codes
+    assert [f[f"pin_c{q}"] for q in range(4)] == codes
+    assert f["dcc_code_mean"] == (sum(codes) + 2) // 4 == 15
+    assert f["dcc_ovr_reads0"] == 20
+    assert f["dcc_ovr2_32"] == 31 and f["reg_err_ovr2_32"] == ERR_DCC_OVRQ(2)
+    assert f["pin_c2_32"] == 31
+    assert f["dcc_ovr0_100"] == 20 and f["reg_err_ovr0_100"] == ERR_DCC_OVRQ(2) | ERR_DCC_OVRQ(0)
+    assert f["dcc_ovr3_31"] == 31 and f["reg_err_ovr_ends"] == 0
+    assert f["dcc_ovr1_33"] == 7 and f["reg_err_dcc_33"] == ERR_DCC_OVR
+    assert f["unused_0x18"] == 0
 
 
 # ---- the PRBS7 checker against its reference (benches/lanemeas/prbs.lock_check_prbs7)
@@ -442,15 +470,19 @@ def test_expected_post_search_helper():
     assert expected_post_search([-1] * 16) is None
 
 
-def status(done, fail, cause, duty, post, state):
+def status(done, fail, cause, duty, post, state, slot=None):
     """STATUS of docs/registers.md: [0] train_done, [1] train_fail, [4:2] fail cause,
-    [5] duty loop done, [6] post search done, [11:8] state."""
-    return (state << 8) | (post << 6) | (duty << 5) | (cause << 2) | (fail << 1) | done
+    [5] duty loop done, [6] post search done, [7] slot loop done (by default as the
+    duty loop: it follows it, or both are skipped), [11:8] state."""
+    slot = duty if slot is None else slot
+    return ((state << 8) | (slot << 7) | (post << 6) | (duty << 5) | (cause << 2)
+            | (fail << 1) | done)
 
 
 def test_status_word_known_answers():
-    assert status(1, 0, 0, 1, 1, 8) == 0x0861
-    assert status(0, 1, 4, 1, 0, 9) == 0x0932     # cause 4 needs the third cause bit
+    assert status(1, 0, 0, 1, 1, 8) == 0x08E1
+    assert status(0, 1, 4, 1, 0, 9) == 0x09B2     # cause 4 needs the third cause bit
+    assert status(0, 1, 5, 1, 0, 9, slot=0) == 0x0936   # the slot loop failed
     assert status(0, 1, 3, 0, 0, 9) == 0x090E
     assert status(0, 1, 1, 0, 0, 9) != status(0, 1, 2, 0, 0, 9)
 
@@ -695,15 +727,18 @@ def test_tracking_at_rest_alternates_one_code(sim):
 
 
 def test_tracking_stuck_detector_holds_at_the_end(sim):
-    """dd_up stuck at 1 after training: the code walks down to 0 and holds there with
-    TRACK's sticky limit bit set; STATUS still says train_done."""
+    """dd_up stuck at 1 after training: the common code walks down until the lowest
+    of the four codes is at 0 (the slot loop left phase 0 one code under the common
+    code 12, so the common code stops at 1) and holds there with TRACK's sticky limit
+    bit set; STATUS still says train_done."""
     lines = sim("+case=train", "+track=4000", "+track_stuck=1")
     f = figures(lines)
     log = trk_log(lines)
     check_steps(log, f["track_edge0"])
-    assert [c for _, c in log] == list(range(11, -1, -1))
-    assert f["track_dcc_code"] == 0 and f["track_end"] & 0x7 == 0x3   # on, limit, last down
-    assert f["track_end"] >> 8 == 12 and f["track_status_same"] == 1
+    assert [c for _, c in log] == list(range(11, 0, -1))
+    assert f["track_dcc_code"] == 1 and f["track_end"] & 0x7 == 0x3   # on, limit, last down
+    assert f["track_end"] >> 8 == 11 and f["track_status_same"] == 1
+    assert min(f[f"track_c{q}"] for q in range(4)) == 0
     assert f["sva_fail_end"] == 0
 
 
@@ -774,3 +809,154 @@ def test_synthesis_does_not_see_the_assertions(tmp_path):
     assert flow_home, "FLOW_HOME is not set: the stock flow's scripts are needed"
     with open(os.path.join(flow_home, "scripts", "synth_preamble.tcl")) as f:
         assert "-D SYNTHESIS" in f.read(), "the stock flow no longer defines SYNTHESIS for slang"
+
+
+# ---- the slot loop (rtl/train_seq.sv, docs/registers.md "Slot loop") on the unit
+# bench's slot plant: A = (c2 - c0 > ka), B = (c3 - c1 > kb), Q = (c0 + c2 - c1 - c3 > kq)
+SLOT_STEPS = int(re.search(r"parameter int unsigned SLOT_STEPS\s*= (\d+)", _t).group(1))
+
+
+def slot_reference(codes, ka=0, kb=0, kq=0, stuck=None):
+    """The slot loop of docs/registers.md on the bench's plant, from the duty loop's
+    codes: (the code vectors after each step, the number of judgements, the end:
+    'done', 'cause5' or 'cause6')."""
+    c = list(codes)
+    par = {0: 0, 1: 1}   # A's first step lowers the code sum, B's raises it
+    rot = 0
+    prev, seen, rev = [0] * 3, [False] * 3, [0] * 3
+    steps, judged, det, out = 0, 0, 0, []
+    while True:
+        val = [c[2] - c[0] > ka, c[3] - c[1] > kb, c[0] + c[2] - c[1] - c[3] > kq]
+        if stuck is not None:
+            val[stuck[0]] = bool(stuck[1])
+        j = int(val[det])
+        judged += 1
+        if seen[det] and prev[det] != j:
+            rev[det] = min(rev[det] + 1, 2)
+        prev[det], seen[det] = j, True
+        if rev == [2, 2, 2]:
+            return out, judged, "done"
+        if steps == SLOT_STEPS:
+            return out, judged, "cause5"
+        if det == 0:
+            inc = par[0]
+            ph = 2 if j ^ par[0] else 0
+        elif det == 1:
+            inc = par[1]
+            ph = 3 if j ^ par[1] else 1
+        else:
+            inc = rot & 1
+            ph = rot if j else rot ^ 1
+        nxt = c[ph] + (1 if inc else -1)
+        if not 0 <= nxt <= 31:
+            return out, judged, "cause6"
+        c[ph] = nxt
+        out.append(tuple(c))
+        steps += 1
+        if det < 2:
+            par[det] ^= 1
+        else:
+            rot = (rot + 1) % 4
+        det = (det + 1) % 3
+
+
+def slot_log(lines):
+    """[(edge, (c0, c1, c2, c3))] of the pin changes the slot loop made (state 10)."""
+    return [(int(w[1]), tuple(int(x) for x in w[2:6])) for w in (ln.split() for ln in lines)
+            if len(w) == 7 and w[0] == "codes" and w[6] == "10"]
+
+
+def test_slot_reference_known_answers():
+    """The rule by hand: from four equal codes on a plant at its zero each detector
+    takes one step, one back and a third judgement that ends the loop."""
+    out, judged, end = slot_reference([12] * 4)
+    assert out[:3] == [(11, 12, 12, 12), (11, 12, 12, 13), (11, 11, 12, 13)]
+    assert end == "done" and judged == 9 and len(out) == 8
+    # A stuck at 1: c2 down and c0 up in turn, until SLOT_STEPS
+    out, judged, end = slot_reference([12] * 4, stuck=(0, 1))
+    assert end == "cause5" and len(out) == SLOT_STEPS == 64
+
+
+@pytest.mark.parametrize("ka, kb, kq", [(0, 0, 0), (3, -2, 1), (-4, 5, -3)])
+def test_slot_loop_follows_its_stepping_rule(sim, ka, kb, kq):
+    """The slot loop steps one code by one a judgement, by the rule (phase and sign
+    from the detector, its judgement and its parity), ends when each detector has
+    reversed twice, and takes one judgement of 40 word clocks each; the sum of the
+    four codes stays within 4c - 2 .. 4c + 1 of the duty loop's common code 12, so
+    DCC_CODE reads 12."""
+    lines = sim("+case=train", f"+slot_ka={ka}", f"+slot_kb={kb}", f"+slot_kq={kq}")
+    f = figures(lines)
+    ref_out, judged, end = slot_reference([12] * 4, ka, kb, kq)
+    got = [c for _, c in slot_log(lines)]
+    assert end == "done" and got == ref_out
+    assert all(sum(abs(a - b) for a, b in zip(x, y)) == 1
+               for x, y in zip([(12,) * 4] + got, got))
+    assert all(48 - 2 <= sum(v) <= 48 + 1 for v in got)
+    assert f["dcc_code"] == 12 and (f["c0"], f["c1"], f["c2"], f["c3"]) == ref_out[-1]
+    assert [f[f"dcc_code{q}"] for q in range(4)] == list(ref_out[-1])
+    assert f["status"] == status(1, 0, 0, 1, 1, 8)
+    assert f["sva_slot_steps"] == len(ref_out) == f["sva_slot_max"]
+    nominal = figures(sim("+case=train"))
+    _, judged0, _ = slot_reference([12] * 4)
+    assert f["train_cycles"] - nominal["train_cycles"] == (judged - judged0) * JUDGE
+
+
+@pytest.mark.parametrize("det, val", [(0, 0), (0, 1), (1, 0), (1, 1), (2, 0), (2, 1)])
+def test_slot_loop_stuck_detector_fails_cause_5(sim, det, val):
+    """A slot detector held at 0 or 1 never reverses: after SLOT_STEPS steps the next
+    judgement that does not end the loop is fail cause 5; the duty loop's flag stays,
+    the slot loop's is clear; the codes stay in range."""
+    lines = sim("+case=train", f"+slot_stuck={det}", f"+slot_stuck_val={val}")
+    f = figures(lines)
+    ref_out, judged, end = slot_reference([12] * 4, stuck=(det, val))
+    assert end == "cause5"
+    assert [c for _, c in slot_log(lines)] == ref_out
+    assert f["train_fail"] == 1 and f["status"] == status(0, 1, 5, 1, 0, 9, slot=0)
+    assert f["sva_slot_max"] == SLOT_STEPS and f["fe_requests"] == 0
+    # the duty loop judges 16 15 14 13 12 and checks 13 12 (seven judgements), then
+    # the slot loop's judgements; the failing one ends the training
+    assert f["train_cycles"] == 1 + JUDGE_START + (7 + judged - 1) * JUDGE
+
+
+def test_slot_loop_out_of_range_fails_cause_6(sim):
+    """The duty plant's flip at code 2 and A's zero out of reach (c2 - c0 > 40): A's
+    steps lower c2 from 2 (and raise c0); the step that would take c2 below 0 is
+    fail cause 6, and the codes hold."""
+    lines = sim("+case=train", "+flip_code=2", "+slot_ka=-40")
+    f = figures(lines)
+    assert f["dcc_code"] == 2
+    ref_out, judged, end = slot_reference([2] * 4, ka=-40)
+    assert end == "cause6"
+    assert [c for _, c in slot_log(lines)] == ref_out
+    assert (f["c0"], f["c1"], f["c2"], f["c3"]) == ref_out[-1]
+    assert f["train_fail"] == 1 and f["status"] == status(0, 1, 6, 1, 0, 9, slot=0)
+    assert min(ref_out[-1]) == 0
+
+
+def test_slot_tracking_follows_a_moved_zero(sim):
+    """After training, the plant's A zero moves from c2 - c0 = 0 to 3 .. 4: the slot
+    tracking walks c2 - c0 there one code a step and dithers about it; every change
+    of the codes in mission mode is one code by one (slot) or all four by one
+    (common), at least TRACK_PERIOD apart; training's result stays; the common code
+    and its own tracking are not disturbed (DCC_CODE alternates 12 / 13)."""
+    lines = sim("+case=train", "+track=4000", "+track_slot_ka=3")
+    f = figures(lines)
+    edge0 = f["track_edge0"]
+    log = [(int(w[1]), tuple(int(x) for x in w[2:6])) for w in (ln.split() for ln in lines)
+           if len(w) == 7 and w[0] == "codes" and w[6] == "8"]
+    assert log, "no code changed in mission mode"
+    prev = (f["c0"], f["c1"], f["c2"], f["c3"])
+    n_slot = 0
+    for _, c in log:
+        d = [b - a for a, b in zip(prev, c)]
+        assert d in ([1] * 4, [-1] * 4) or sorted(map(abs, d)) == [0, 0, 0, 1], (prev, c)
+        n_slot += sorted(map(abs, d)) == [0, 0, 0, 1]
+        prev = c
+    edges = [e for e, _ in log]
+    assert all(b - a >= TRACK_PERIOD for a, b in zip(edges, edges[1:]))
+    a_late = [c[2] - c[0] for e, c in log if e > edge0 + 2500]
+    assert max(c[2] - c[0] for _, c in log) >= 3 and a_late and all(2 <= a <= 5 for a in a_late)
+    assert n_slot == f["sva_slt_steps"] > 0 and f["track_end"] >> 4 & 0xF == min(n_slot, 15)
+    assert f["sva_any_gap_min"] >= TRACK_PERIOD and f["sva_fail_end"] == 0
+    assert set(c for _, c in trk_log(lines)) <= {12, 13}
+    assert f["track_status_same"] == 1 and f["track_training_seen"] == 0
