@@ -100,7 +100,7 @@ module logic_tb;
   localparam logic [5:0] ACtrl = 6'h00, AStatus = 6'h01, ADccCode = 6'h02, ADccOvr = 6'h03,
                          APostCode = 6'h04, APostOvr = 6'h05, AMargin = 6'h08,
                          ACycles = 6'h09, AChkErr = 6'h0A, AId = 6'h0B, ARegErr = 6'h0C,
-                         AChkStat = 6'h0D, ATrack = 6'h0E;
+                         AChkStat = 6'h0D, ATrack = 6'h0E, ADccCode0 = 6'h10, ADccOvr0 = 6'h14;
 
   string channel;
   bit    closed_run, near_run;
@@ -208,25 +208,35 @@ module logic_tb;
   // ---- the logic
   logic [31:0] tx_data;
   logic [19:0] dcc_trim_all;          // the four phases' codes
-  logic [4:0]  dcc_trim;              // phase 0's code (all four equal until the per-phase loops)
+  logic [4:0]  dcc_trim;              // the common code: the rounded mean of the four (DCC_CODE)
   logic [14:0] post_therm;
   logic        dd_up, dd_up_lane, train_done, train_fail;
-  assign dcc_trim = dcc_trim_all[4:0];
-  bit          dd_force = 1'b0;       // case 18: dd_up held at dd_force_val
+  assign dcc_trim = 5'((int'(dcc_trim_all[4:0]) + int'(dcc_trim_all[9:5]) + int'(dcc_trim_all[14:10])
+                        + int'(dcc_trim_all[19:15]) + 2) / 4);
+  bit          dd_force = 1'b0;       // case 18: dd_up and dd_up90 held at dd_force_val
   bit          dd_force_val = 1'b0;
-  assign dd_up = dd_force ? dd_force_val : dd_up_lane;
+  logic        dd_up90, dd_up90_lane;
+  logic [2:0]  sd_up, sd_up_lane;
+  bit   [2:0]  sd_force = 3'b000;     // case 21: slot detector i held at sd_force_val[i]
+  bit   [2:0]  sd_force_val = 3'b000;
+  assign dd_up   = dd_force ? dd_force_val : dd_up_lane;
+  assign dd_up90 = dd_force ? dd_force_val : dd_up90_lane;
+  for (genvar i = 0; i < 3; i++) begin : g_sd
+    assign sd_up[i] = sd_force[i] ? sd_force_val[i] : sd_up_lane[i];
+  end
   adsteer_tx u_tx (
     .clk_word, .clk_load, .rst_n, .word,
     .reg_addr, .reg_wdata, .reg_we, .reg_rdata,
     .tx_data, .dcc_trim(dcc_trim_all), .post_therm,
-    .dd_up, .dd_up90(dd_up), .sd_up(3'b000), .train_done, .train_fail
+    .dd_up, .dd_up90, .sd_up, .train_done, .train_fail
   );
 
   // ---- the lane's blocks (model/lane_rnm.sv)
   logic [3:0] ckc, pp;
   real vnear, vfar;
   lane_rnm u_lane (.ck1g, .ck250, .ld, .clk_word, .tx_data, .dcc_trim, .post_therm, .iref,
-                   .vdd, .vss, .tick, .dd_up(dd_up_lane), .ckc, .pp, .vnear, .vfar);
+                   .vdd, .vss, .tick, .dd_up(dd_up_lane), .dd_up90(dd_up90_lane),
+                   .sd_up(sd_up_lane), .ckc, .pp, .vnear, .vfar);
 
   // ---- far end of the logic (master of the logic's register bus)
   int   fe_phase;
@@ -414,6 +424,18 @@ module logic_tb;
     return (x < 0.0) ? -x : x;
   endfunction
 
+  // the lowest and the highest of the four codes on dcc_trim
+  function automatic int min_code();
+    int m = 31;
+    for (int q = 0; q < 4; q++) if (int'(dcc_trim_all[5*q +: 5]) < m) m = int'(dcc_trim_all[5*q +: 5]);
+    return m;
+  endfunction
+  function automatic int max_code();
+    int m = 0;
+    for (int q = 0; q < 4; q++) if (int'(dcc_trim_all[5*q +: 5]) > m) m = int'(dcc_trim_all[5*q +: 5]);
+    return m;
+  endfunction
+
   // ---- tracking (cases 16 to 19)
   localparam int TrackPeriod = 64;        // adsteer_tx's TRACK_PERIOD default
   localparam int TrackAgree  = 4;         // adsteer_tx's TRACK_AGREE default
@@ -444,14 +466,31 @@ module logic_tb;
   bit trk_mon = 1'b0;
   int trk_changes = 0, trk_bad_step = 0, trk_bad_gap = 0, trk_training = 0, trk_gap_min = 0;
   int trk_gap = 1 << 30, trk_line_other = 0, trk_min = 99, trk_max = -1;
+  int trk_phase_changes = 0, trk_bad_phase = 0, trk_all_gap = 1 << 30, trk_bad_all_gap = 0;
   logic [4:0] trk_last;
+  logic [19:0] trk_codes_last;
   task automatic trk_mon_start();
     trk_changes = 0; trk_bad_step = 0; trk_bad_gap = 0; trk_training = 0;
     trk_gap = 1 << 30; trk_gap_min = 1 << 30; trk_line_other = 0;
     trk_min = int'(dcc_trim); trk_max = int'(dcc_trim);
     trk_last = dcc_trim;
+    trk_phase_changes = 0; trk_bad_phase = 0; trk_all_gap = 1 << 30; trk_bad_all_gap = 0;
+    trk_codes_last = dcc_trim_all;
     trk_mon = 1'b1;
   endtask
+  // a change of the four codes: one code by one (slot), or all four by one the same way
+  function automatic int code_change(logic [19:0] a, logic [19:0] b);
+    int n1 = 0, nup = 0, ndn = 0, nbig = 0, d;
+    for (int q = 0; q < 4; q++) begin
+      d = int'(b[5*q +: 5]) - int'(a[5*q +: 5]);
+      if (d == 1) nup++;
+      else if (d == -1) ndn++;
+      else if (d != 0) nbig++;
+    end
+    if (nbig == 0 && nup + ndn == 1) return 1;      // a slot step
+    if (nbig == 0 && (nup == 4 || ndn == 4)) return 4;  // a common step
+    return -1;
+  endfunction
   always @(posedge clk_word) begin
     #1;
     if (trk_mon) begin
@@ -464,6 +503,14 @@ module logic_tb;
         if (trk_gap < trk_gap_min) trk_gap_min = trk_gap;
         trk_gap = 0;
       end
+      trk_all_gap++;
+      if (dcc_trim_all != trk_codes_last) begin
+        if (code_change(trk_codes_last, dcc_trim_all) < 0) trk_bad_phase++;
+        if (code_change(trk_codes_last, dcc_trim_all) == 1) trk_phase_changes++;
+        if (trk_all_gap < TrackPeriod) trk_bad_all_gap++;
+        trk_all_gap = 0;
+      end
+      trk_codes_last = dcc_trim_all;
       if (int'(dcc_trim) < trk_min) trk_min = int'(dcc_trim);
       if (int'(dcc_trim) > trk_max) trk_max = int'(dcc_trim);
       trk_last = dcc_trim;
@@ -525,7 +572,7 @@ module logic_tb;
     check(abs_r(dp0 - 50.0) <= 2.0 * dstep && abs_r(dp2 - 50.0) <= 2.0 * dstep,
           $sformatf("+%.0f %%: corrected duty %.2f / %.2f %% not within two code steps (%.2f %%) of 50 %%",
                     DriftPct, dp0, dp2, dstep));
-    check(trk_bad_step == 0 && trk_bad_gap == 0 && trk_training == 0,
+    check(trk_bad_step == 0 && trk_bad_gap == 0 && trk_bad_phase == 0 && trk_bad_all_gap == 0 && trk_training == 0,
           $sformatf("+%.0f %%: %0d steps not of one code, %0d closer than TRACK_PERIOD, %0d clocks training",
                     DriftPct, trk_bad_step, trk_bad_gap, trk_training));
     // -2 % from there: back through the trained code and beyond, the code must rise
@@ -545,7 +592,7 @@ module logic_tb;
     check(abs_r(dm0 - 50.0) <= 2.0 * dstep && abs_r(dm2 - 50.0) <= 2.0 * dstep,
           $sformatf("-%.0f %%: corrected duty %.2f / %.2f %% not within two code steps (%.2f %%) of 50 %%",
                     DriftPct, dm0, dm2, dstep));
-    check(trk_bad_step == 0 && trk_bad_gap == 0 && trk_training == 0,
+    check(trk_bad_step == 0 && trk_bad_gap == 0 && trk_bad_phase == 0 && trk_bad_all_gap == 0 && trk_training == 0,
           $sformatf("-%.0f %%: %0d steps not of one code, %0d closer than TRACK_PERIOD, %0d clocks training",
                     DriftPct, trk_bad_step, trk_bad_gap, trk_training));
     check(st == st0, $sformatf("STATUS 0x%04h after tracking, 0x%04h after training", st, st0));
@@ -591,7 +638,7 @@ module logic_tb;
     check(e == 16'd0, $sformatf("CHK_ERR %0d on the user's words", e));
     check(trk_training == 0 && trk_line_other == 0,
           $sformatf("%0d clocks with a training running, %0d line words not the user's", trk_training, trk_line_other));
-    check(trk_bad_step == 0 && trk_bad_gap == 0, "a step of more than one code, or too early");
+    check(trk_bad_step == 0 && trk_bad_gap == 0 && trk_bad_phase == 0 && trk_bad_all_gap == 0, "a step of more than one code, or too early");
     check(st == st0, $sformatf("STATUS 0x%04h after tracking, 0x%04h after training", st, st0));
     track_case_end();
     case_end($sformatf("-%.0f %%: code %0d -> %0d in %0d steps over %0d far-end windows at offset 0: %0d errors; CHK_ERR %0d; %0d clocks training",
@@ -618,25 +665,29 @@ module logic_tb;
     c1 = trk_changes;
     rd(ADccCode, v); dcc1 = int'(v[4:0]);
     rd(ATrack, tk1); rd(AStatus, st1);
-    check(dcc1 == 0 && tk1[1] == 1'b1, $sformatf("dd_up at 1: code %0d, TRACK 0x%04h (expected code 0, limit set)", dcc1, tk1));
-    check(c1 == dcc0, $sformatf("dd_up at 1: %0d steps from %0d to 0", c1, dcc0));
+    // the common code walks down until the lowest of the four codes is at 0
+    check(min_code() == 0 && dcc1 <= 2 && tk1[1] == 1'b1,
+          $sformatf("dd_up at 1: common code %0d, lowest code %0d, TRACK 0x%04h (expected lowest 0, limit set)",
+                    dcc1, min_code(), tk1));
+    check(c1 == dcc0 - dcc1, $sformatf("dd_up at 1: %0d steps from %0d to %0d", c1, dcc0, dcc1));
     check(st1 == st0 && train_done && !train_fail,
           $sformatf("STATUS 0x%04h after the walk, 0x%04h after training", st1, st0));
-    check(trk_bad_step == 0 && trk_bad_gap == 0 && trk_training == 0, "a step of more than one code, too early, or training");
+    check(trk_bad_step == 0 && trk_bad_gap == 0 && trk_bad_phase == 0 && trk_bad_all_gap == 0 && trk_training == 0, "a step of more than one code, too early, or training");
     // stuck at 0: up to 31
     dd_force_val = 1'b0;
     trk_mon_start();
-    for (int i = 0; i < StuckCycles && dcc_trim != 5'd31; i += 64) clocks(64);
+    for (int i = 0; i < StuckCycles && max_code() != 31; i += 64) clocks(64);
     clocks(4 * TrackPeriod * TrackAgree);
     trk_mon = 1'b0;
     rd(ADccCode, v); dcc2 = int'(v[4:0]);
     rd(ATrack, tk2); rd(AStatus, st2);
-    check(dcc2 == 31 && tk2[1] == 1'b1 && tk2[2] == 1'b1,
-          $sformatf("dd_up at 0: code %0d, TRACK 0x%04h (expected code 31, limit set, last step up)", dcc2, tk2));
-    check(trk_changes == 31, $sformatf("dd_up at 0: %0d steps from 0 to 31", trk_changes));
+    check(max_code() == 31 && dcc2 >= 29 && tk2[1] == 1'b1 && tk2[2] == 1'b1,
+          $sformatf("dd_up at 0: common code %0d, highest code %0d, TRACK 0x%04h (expected highest 31, limit set, last step up)",
+                    dcc2, max_code(), tk2));
+    check(trk_changes == dcc2 - dcc1, $sformatf("dd_up at 0: %0d steps from %0d to %0d", trk_changes, dcc1, dcc2));
     check(st2 == st0 && train_done && !train_fail,
           $sformatf("STATUS 0x%04h after the walk, 0x%04h after training", st2, st0));
-    check(trk_bad_step == 0 && trk_bad_gap == 0 && trk_training == 0, "a step of more than one code, too early, or training");
+    check(trk_bad_step == 0 && trk_bad_gap == 0 && trk_bad_phase == 0 && trk_bad_all_gap == 0 && trk_training == 0, "a step of more than one code, too early, or training");
     // the detector back: a restart trains again and clears the limit and the steps
     dd_force = 1'b0;
     wr(ACtrl, 16'h001B);
@@ -695,11 +746,232 @@ module logic_tb;
     trk_mon = 1'b0;
     rd(ADccCode, v); dcc3 = int'(v[4:0]);
     rd(ATrack, tk3);
-    check(tk3[0] == 1'b1 && dcc3 < dcc0 && trk_bad_step == 0 && trk_bad_gap == 0,
+    check(tk3[0] == 1'b1 && dcc3 < dcc0 && trk_bad_step == 0 && trk_bad_gap == 0 && trk_bad_phase == 0 && trk_bad_all_gap == 0,
           $sformatf("tracking on again: code %0d -> %0d, TRACK 0x%04h", dcc0, dcc3, tk3));
     track_case_end();
     case_end($sformatf("+%.0f %%: track_off held code %0d for %0d word clocks (TRACK 0x%04h); dcc_ovr held 20 for %0d (TRACK 0x%04h); on again: code %0d -> %0d (TRACK 0x%04h)",
                        DriftPct, dcc1, OffCycles, tk1, OffCycles, tk2, dcc0, dcc3, tk3));
+  endtask
+
+  // ---- the slot loop (cases 20 to 23): the handovers and slots on the model's pulses
+  localparam real SlotSkewMaxPs = 6.0;    // cases 20, 23: slot skew after the loop (two handover steps)
+  localparam int  SlotTrackCycles = 4000; // case 23: word clocks given to the slot tracking
+  localparam int  SlotSteps = 64;         // adsteer_tx's SLOT_STEPS default
+  real RiseK2Ps    = 6.0;                 // case 20: copy 2's rising edge moved, ps
+  real RangeRisePs = 150.0;               // case 22: copy 2's rising edge moved, ps
+  real RangeDuty   = 55.0;                // case 22: the injected duty, %
+  real TrackRisePs = 9.0;                 // case 23: copy 2's rising edge moved in mission mode, ps
+  initial begin
+    void'($value$plusargs("rise_k2_ps=%f", RiseK2Ps));
+    void'($value$plusargs("range_rise_ps=%f", RangeRisePs));
+    void'($value$plusargs("range_duty=%f", RangeDuty));
+    void'($value$plusargs("track_rise_ps=%f", TrackRisePs));
+  end
+  real pr[4], pf[4];                      // the last rising and falling edge of each pulse, ps
+  for (genvar k = 0; k < 4; k++) begin : g_pedge
+    always @(posedge pp[k]) pr[k] = $realtime;
+    always @(negedge pp[k]) pf[k] = $realtime;
+  end
+  function automatic real mod_ps(real x);   // x into [0, 1000)
+    while (x < 0.0) x += 1000.0;
+    while (x >= 1000.0) x -= 1000.0;
+    return x;
+  endfunction
+  // The slots s0..s3 (ps) and their skew (widest minus narrowest), averaged over 16
+  // periods: h_k = (start of p_k+1 + end of p_k) / 2, slot k from h_k-1 to h_k.
+  task automatic slot_figures(output real skew, output real s[4]);
+    real h[4], a, b, acc[4], mx, mn;
+    for (int k = 0; k < 4; k++) acc[k] = 0.0;
+    for (int i = 0; i < 16; i++) begin
+      @(posedge ckc[0]); #100;
+      for (int k = 0; k < 4; k++) begin
+        a = pr[(k + 1) % 4];
+        b = pf[k];
+        if (a - b > 500.0) a -= 1000.0;   // the pair of the same handover
+        if (b - a > 500.0) b -= 1000.0;
+        h[k] = (a + b) / 2.0;
+      end
+      for (int k = 0; k < 4; k++) acc[k] += mod_ps(h[k] - h[(k + 3) % 4]);
+    end
+    mx = -1.0; mn = 2000.0;
+    for (int k = 0; k < 4; k++) begin
+      s[k] = acc[k] / 16.0;
+      if (s[k] > mx) mx = s[k];
+      if (s[k] < mn) mn = s[k];
+    end
+    skew = mx - mn;
+  endtask
+  // The duty of each corrected phase, %, over 16 periods.
+  task automatic phase_duties(output real d[4]);
+    real tr, tf, tr2;
+    for (int q = 0; q < 4; q++) begin
+      d[q] = 0.0;
+      for (int i = 0; i < 16; i++) begin
+        @(posedge ckc[q]); tr = $realtime;
+        @(negedge ckc[q]); tf = $realtime;
+        @(posedge ckc[q]); tr2 = $realtime;
+        d[q] += 100.0 * (tf - tr) / (tr2 - tr);
+      end
+      d[q] /= 16.0;
+    end
+  endtask
+  // The four codes from DCC_CODE0..3.
+  task automatic read_codes(output int c[4]);
+    logic [15:0] v;
+    for (int q = 0; q < 4; q++) begin
+      rd(ADccCode0 + 6'(q), v);
+      c[q] = int'(v[4:0]);
+    end
+  endtask
+  function automatic string codes_str(int c[4]);
+    return $sformatf("%0d/%0d/%0d/%0d", c[0], c[1], c[2], c[3]);
+  endfunction
+  function automatic void set_rise_k(int q, real x_ps);
+    case (q)
+      0: u_lane.g_clk[0].u_dcc.set_rise_adj(x_ps);
+      1: u_lane.g_clk[1].u_dcc.set_rise_adj(x_ps);
+      2: u_lane.g_clk[2].u_dcc.set_rise_adj(x_ps);
+      default: u_lane.g_clk[3].u_dcc.set_rise_adj(x_ps);
+    endcase
+  endfunction
+  // A training of the duty and slot loops (the post search skipped at case 1's post
+  // code) with the analog step paused, from DCC_OVR start (all four)
+  task automatic train_loops(input int start, output logic [15:0] st, output int cyc);
+    int n;
+    logic [15:0] v;
+    tick_on = 1'b0;
+    wr(ADccOvr, 16'(start));
+    wr(APostOvr, 16'(nom_post));
+    wr(ACtrl, 16'h001B);              // restart: train_en, post_ovr, prbs_en
+    @(posedge clk_word);
+    @(negedge clk_word);
+    wait_end(EndLimit, n);
+    rd(AStatus, st);
+    rd(ACycles, v); cyc = int'(v);
+  endtask
+
+  // ---- case 20: copy 2's rising edge RiseK2Ps later: the slot loop equalises the slots
+  task automatic case_slot_converge();
+    logic [15:0] st, v;
+    int cyc, c[4], cm;
+    real skew, s[4], skew1, s1[4], d[4];
+    case_begin(20, "slot_converge");
+    set_rise_k(2, RiseK2Ps);
+    train_loops(16, st, cyc);
+    read_codes(c);
+    rd(ADccCode, v); cm = int'(v[4:0]);
+    check(st[0] && !st[1] && st[7:5] == 3'b111,
+          $sformatf("copy 2 +%.1f ps: training ended %s (STATUS 0x%04h)", RiseK2Ps, ended(st), st));
+    check(cyc <= NominalLimit, $sformatf("TRAIN_CYCLES %0d, above %0d", cyc, NominalLimit));
+    slot_figures(skew, s);
+    phase_duties(d);
+    // the one-code state: the four codes at the common code
+    wr(ADccOvr, 16'(cm));
+    wr(ACtrl, 16'h001D);              // train_en, dcc_ovr, post_ovr, prbs_en
+    clocks(SettleDcc);
+    slot_figures(skew1, s1);
+    check(skew <= SlotSkewMaxPs, $sformatf("slot skew %.2f ps after the slot loop, above %.1f ps (slots %.1f %.1f %.1f %.1f)",
+                                           skew, SlotSkewMaxPs, s[0], s[1], s[2], s[3]));
+    check(skew < skew1, $sformatf("slot skew %.2f ps after the slot loop, %.2f ps at the common code", skew, skew1));
+    for (int q = 0; q < 4; q++)
+      check(d[q] >= 48.0 && d[q] <= 52.0, $sformatf("phase %0d duty %.2f %% outside 48 .. 52 %%", q, d[q]));
+    set_rise_k(2, 0.0);
+    wr(ADccOvr, 16'd16);
+    track_case_end();
+    case_end($sformatf("copy 2 +%.1f ps: %s in %0d word clocks, codes %s (DCC_CODE %0d); slots %.1f %.1f %.1f %.1f ps, skew %.2f ps (%.2f ps with all four at %0d); duties %.2f %.2f %.2f %.2f %%",
+                       RiseK2Ps, ended(st), cyc, codes_str(c), cm, s[0], s[1], s[2], s[3], skew, skew1, cm,
+                       d[0], d[1], d[2], d[3]));
+  endtask
+
+  // ---- case 21: each slot detector held at 1 and at 0: fail cause 5 after SLOT_STEPS
+  task automatic case_slot_stuck();
+    logic [15:0] st;
+    int cyc, nok, c[4];
+    string seen;
+    case_begin(21, "slot_stuck");
+    nok = 0; seen = "";
+    for (int i = 0; i < 6; i++) begin
+      sd_force = 3'b000;
+      sd_force[i / 2] = 1'b1;
+      sd_force_val[i / 2] = 1'(i % 2);
+      train_loops(nom_dcc, st, cyc);
+      read_codes(c);
+      check(st[1] && !st[0] && st[4:2] == 3'd5 && st[5] && !st[7],
+            $sformatf("%s held at %0d: %s (STATUS 0x%04h), expected train_fail cause 5",
+                      (i / 2 == 0) ? "A" : (i / 2 == 1) ? "B" : "Q", i % 2, ended(st), st));
+      if (st[1] && st[4:2] == 3'd5) nok++;
+      seen = {seen, $sformatf("%s%s=%0d: %s at %0d, codes %s", (i == 0) ? "" : "; ",
+                              (i / 2 == 0) ? "A" : (i / 2 == 1) ? "B" : "Q", i % 2, ended(st), cyc,
+                              codes_str(c))};
+    end
+    sd_force = 3'b000;
+    check(u_tx.u_train_seq.sva_slot_max <= SlotSteps,
+          $sformatf("%0d slot steps in one training", u_tx.u_train_seq.sva_slot_max));
+    wr(ADccOvr, 16'd16);
+    track_case_end();
+    case_end($sformatf("%0d of 6 train_fail cause 5: %s", nok, seen));
+  endtask
+
+  // ---- case 22: copy 2 RangeRisePs late with RangeDuty % injected (the common code
+  // low, 4 at 55 % in case 3): A's steps take c2 down and B's c1 down towards 0, the
+  // step past 0 is fail cause 6, the codes hold in range
+  task automatic case_slot_range();
+    logic [15:0] st, v;
+    int cyc, c[4];
+    case_begin(22, "slot_range");
+    duty_pct = RangeDuty;
+    set_rise_k(2, RangeRisePs);
+    train_loops(16, st, cyc);
+    read_codes(c);
+    rd(ADccCode, v);
+    check(st[1] && !st[0] && st[4:2] == 3'd6 && st[5] && !st[7],
+          $sformatf("copy 2 +%.0f ps, %.0f %% in: %s (STATUS 0x%04h), expected train_fail cause 6",
+                    RangeRisePs, RangeDuty, ended(st), st));
+    check(min_code() == 0 || max_code() == 31,
+          $sformatf("codes %s: none at an end of the range", codes_str(c)));
+    set_rise_k(2, 0.0);
+    duty_pct = 50.0;
+    wr(ADccOvr, 16'd16);
+    track_case_end();
+    case_end($sformatf("copy 2 +%.0f ps, %.0f %% in: %s after %0d word clocks, codes %s (DCC_CODE %0d)",
+                       RangeRisePs, RangeDuty, ended(st), cyc, codes_str(c), v[4:0]));
+  endtask
+
+  // ---- case 23: copy 2's rising edge moves TrackRisePs later in mission mode: the
+  // slot tracking follows, one code a step, the common tracking undisturbed
+  task automatic case_slot_track();
+    logic [15:0] st0, st, tk0, tk;
+    int cyc, c0[4], c1[4];
+    real skew0, skew1, skew2, s[4];
+    case_begin(23, "slot_track");
+    train_loops(16, st0, cyc);
+    check(st0[0] && !st0[1], $sformatf("training ended %s", ended(st0)));
+    read_codes(c0);
+    rd(ATrack, tk0);
+    slot_figures(skew0, s);
+    set_rise_k(2, TrackRisePs);
+    slot_figures(skew1, s);
+    trk_mon_start();
+    clocks(SlotTrackCycles);
+    trk_mon = 1'b0;
+    slot_figures(skew2, s);
+    read_codes(c1);
+    rd(ATrack, tk); rd(AStatus, st);
+    check(tk[3] && tk[7:4] > tk0[7:4], $sformatf("TRACK 0x%04h -> 0x%04h: no slot tracking step", tk0, tk));
+    check(trk_phase_changes > 0 && trk_bad_phase == 0 && trk_bad_all_gap == 0 && trk_training == 0,
+          $sformatf("%0d slot steps, %0d changes not of one code or of all four, %0d closer than TRACK_PERIOD, %0d clocks training",
+                    trk_phase_changes, trk_bad_phase, trk_bad_all_gap, trk_training));
+    check(skew2 <= SlotSkewMaxPs && skew2 < skew1,
+          $sformatf("slot skew %.2f ps after tracking (%.2f ps at the move, %.2f before it)", skew2, skew1, skew0));
+    check(c1[2] < c0[2] || c1[0] > c0[0] || c1[1] < c0[1] || c1[3] > c0[3],
+          $sformatf("codes %s -> %s: none moved the way copy 2's late edge asks", codes_str(c0), codes_str(c1)));
+    check(st == st0, $sformatf("STATUS 0x%04h after tracking, 0x%04h after training", st, st0));
+    set_rise_k(2, 0.0);
+    wr(ADccOvr, 16'd16);
+    track_case_end();
+    case_end($sformatf("copy 2 +%.1f ps in mission mode: codes %s -> %s in %0d word clocks, %0d slot steps (TRACK 0x%04h), slot skew %.2f -> %.2f -> %.2f ps",
+                       TrackRisePs, codes_str(c0), codes_str(c1), SlotTrackCycles, trk_phase_changes, tk,
+                       skew0, skew1, skew2));
   endtask
 
   // ---- results kept between cases
@@ -993,13 +1265,20 @@ module logic_tb;
           $sformatf("POST_OVR <- 16: POST_OVR %0d, post_therm 0x%04h, expected 9 and 0x01FF", v, post_therm));
     check(e == 16'h0006, $sformatf("POST_OVR <- 16: REG_ERR 0x%04h, expected 0x0006 (sticky)", e));
     seen = {seen, $sformatf("; POST_OVR <- 16: reads %0d, post_therm 0x%0h, REG_ERR 0x%0h", v, post_therm, e)};
-    // CTRL [6:0]: bit 7 refuses the whole write, its restart too
-    wr(ACtrl, 16'h0093); clocks(3);
+    // CTRL [7:0]: bit 8 refuses the whole write, its restart too
+    wr(ACtrl, 16'h0113); clocks(3);
     rd(ACtrl, v); rd(ARegErr, e); rd(AStatus, st);
-    check(v == 16'h001D, $sformatf("CTRL <- 0x0093: CTRL 0x%04h, expected 0x001D", v));
-    check(e == 16'h0007, $sformatf("CTRL <- 0x0093: REG_ERR 0x%04h, expected 0x0007", e));
-    check(st[11:8] == 4'd8 && st[0], $sformatf("CTRL <- 0x0093 started a training: STATUS 0x%04h", st));
-    seen = {seen, $sformatf("; CTRL <- 0x0093: reads 0x%04h, REG_ERR 0x%0h, STATUS 0x%04h", v, e, st)};
+    check(v == 16'h001D, $sformatf("CTRL <- 0x0113: CTRL 0x%04h, expected 0x001D", v));
+    check(e == 16'h0007, $sformatf("CTRL <- 0x0113: REG_ERR 0x%04h, expected 0x0007", e));
+    check(st[11:8] == 4'd8 && st[0], $sformatf("CTRL <- 0x0113 started a training: STATUS 0x%04h", st));
+    seen = {seen, $sformatf("; CTRL <- 0x0113: reads 0x%04h, REG_ERR 0x%0h, STATUS 0x%04h", v, e, st)};
+    // DCC_OVR2 0..31: 32 is refused, its own REG_ERR bit [5]; phase 2's pins keep 5
+    wr(ADccOvr0 + 6'd2, 16'd32); clocks(1);
+    rd(ADccOvr0 + 6'd2, v); rd(ARegErr, e);
+    check(v == 16'd5 && dcc_trim_all[14:10] == 5'd5 && e == 16'h0027,
+          $sformatf("DCC_OVR2 <- 32: DCC_OVR2 %0d, phase 2's code %0d, REG_ERR 0x%04h, expected 5, 5, 0x0027",
+                    v, dcc_trim_all[14:10], e));
+    seen = {seen, $sformatf("; DCC_OVR2 <- 32: reads %0d, REG_ERR 0x%0h", v, e)};
     // the ends of the ranges are taken, no bit set
     wr(ARegErr, 16'hFFFF);
     wr(ADccOvr, 16'd31);
@@ -1347,6 +1626,10 @@ module logic_tb;
       case_track_data();
       case_track_stuck();
       case_track_off();
+      case_slot_converge();
+      case_slot_stuck();
+      case_slot_range();
+      case_slot_track();
     end
     case_assertions();
     $display("failures = %0d", failures);

@@ -209,10 +209,10 @@ refused (below) and flagged in REG_ERR.
 
 | addr | name | access | reset | bits |
 |---|---|---|---|---|
-| 0x00 | CTRL | RW | 0x0011 | [0] `train_en` (training starts at reset release when 1), [1] `restart` (write 1: start training again; reads 0), [2] `dcc_ovr` (DCC_OVR on `dcc_trim`, skip the duty loop; no duty tracking while set), [3] `post_ovr` (POST_OVR on `post_therm`, skip the post search), [4] `prbs_en` (line carries PRBS7; the sequencer forces PRBS7 while training), [5] `chk_en` (PRBS7 checker on the word input), [6] `track_off` (no duty tracking after train_done; 0, the reset value: tracking on) |
-| 0x01 | STATUS | RO | 0x0000 | [0] train_done, [1] train_fail, [4:2] fail cause (0 none, 1 duty loop: end of range reached or its check failed, 2 no post-tap code opens the eye or the chosen code failed its check, the far end locked, 3 time-out, 4 far end not locked: no answer of the post search came locked, or the check's answer did not), [5] duty loop done, [6] post search done, [11:8] state |
-| 0x02 | DCC_CODE | RO | 16 | [4:0] code in use (the value on `dcc_trim`) |
-| 0x03 | DCC_OVR | RW | 16 | [4:0] override code, and the duty loop's first code |
+| 0x00 | CTRL | RW | 0x0011 | [0] `train_en` (training starts at reset release when 1), [1] `restart` (write 1: start training again; reads 0), [2] `dcc_ovr` (DCC_OVR0..3 on the four phases' codes of `dcc_trim`, skip the duty and slot loops; no tracking while set), [3] `post_ovr` (POST_OVR on `post_therm`, skip the post search), [4] `prbs_en` (line carries PRBS7; the sequencer forces PRBS7 while training), [5] `chk_en` (PRBS7 checker on the word input), [6] `track_off` (no tracking after train_done, neither common nor slot; 0, the reset value: tracking on), [7] `slot_track_off` (no slot tracking; the common tracking goes on) |
+| 0x01 | STATUS | RO | 0x0000 | [0] train_done, [1] train_fail, [4:2] fail cause (0 none, 1 duty loop: end of range reached or its check failed, 2 no post-tap code opens the eye or the chosen code failed its check, the far end locked, 3 time-out, 4 far end not locked: no answer of the post search came locked, or the check's answer did not, 5 slot loop: a detector never settled (SLOT_STEPS steps without each detector reversing twice; a stuck detector ends here), 6 slot loop: out of code range (a step would take a code past 0 or 31)), [5] duty loop done, [6] post search done, [7] slot loop done, [11:8] state |
+| 0x02 | DCC_CODE | RO | 16 | [4:0] the common code: the rounded mean of the four codes on `dcc_trim`, (c0 + c1 + c2 + c3 + 2) / 4; the duty loop's common code, which the slot loop and the slot tracking keep (they hold the sum within 4c - 2 .. 4c + 1) |
+| 0x03 | DCC_OVR | RW | 16 | [4:0] the common override: a write writes DCC_OVR0..3 all four (range-checked, REG_ERR [1]); reads DCC_OVR0. Kept so that software of the one-code DCC keeps working |
 | 0x04 | POST_CODE | RO | 0 | [3:0] code in use (the code decoded on `post_therm`) |
 | 0x05 | POST_OVR | RW | 0 | [3:0] override code |
 | 0x06 | FE_CMD | RO | 0x0000 | set by train_seq: [15:12] request id, one more (mod 16) for each new request and never reset by a start, [7:0] slicer offset, 1 mV/LSB |
@@ -221,14 +221,16 @@ refused (below) and flagged in REG_ERR.
 | 0x09 | TRAIN_CYCLES | RO | 0 | word clocks from reset release (or restart) to train_done/train_fail, saturating; definition below |
 | 0x0A | CHK_ERR | RO, write clears | 0 | errors of the PRBS7 checker on the word input, saturating |
 | 0x0B | ID | RO | 0xAD57 | identification |
-| 0x0C | REG_ERR | RO, write clears | 0x0000 | sticky, one bit a field: [0] a write to CTRL refused, [1] a write to DCC_OVR refused, [2] a write to POST_OVR refused; a write of any value clears all of them |
+| 0x0C | REG_ERR | RO, write clears | 0x0000 | sticky, one bit a field: [0] a write to CTRL refused, [1] a write to DCC_OVR refused, [2] a write to POST_OVR refused, [3] .. [6] a write to DCC_OVR0 .. DCC_OVR3 refused; a write of any value clears all of them |
 | 0x0D | CHK_STAT | RO | 0x0000 | [0] `chk_lock`: the PRBS7 checker is locked (definition in PRBS7 above) |
-| 0x0E | TRACK | RO | 0x0000 | duty tracking (below): [0] `track_on` (tracking now: train_done, `dcc_ovr` and `track_off` clear), [1] `track_limit` (sticky until the next start: tracking asked for a step below code 0 or above 31 and held), [2] direction of the last step (1 up, 0 down; 0 before any), [15:8] steps since the last start, saturating at 255 |
+| 0x0E | TRACK | RO | 0x0000 | duty tracking (below): [0] `track_on` (tracking now: train_done, `dcc_ovr` and `track_off` clear), [1] `track_limit` (sticky until the next start: tracking asked for a step below code 0 or above 31 and held), [2] direction of the last common step (1 up, 0 down; 0 before any), [3] slot tracking on (`track_on` and `slot_track_off` clear), [7:4] slot tracking steps since the last start, saturating at 15, [15:8] common steps since the last start, saturating at 255 |
+| 0x10 .. 0x13 | DCC_CODE0 .. DCC_CODE3 | RO | 16 | [4:0] the code of phase 0 / 90 / 180 / 270 on `dcc_trim` (`dcc_trim[5q+4:5q]`) |
+| 0x14 .. 0x17 | DCC_OVR0 .. DCC_OVR3 | RW | 16 | [4:0] phase q's override code (on `dcc_trim` with CTRL.dcc_ovr) and the loops' first code for phase q |
 
 - A write of CTRL with bit 1 set at edge m starts training at edge m+1 (whatever
   `train_en` is); the other CTRL bits take the written value at edge m.
 - Writes out of range are refused, the same for every RW field: the range of
-  CTRL is bits [6:0] (any of bits [15:7] set), of DCC_OVR 0 .. 31 (bits [4:0]), of
+  CTRL is bits [7:0] (any of bits [15:8] set), of DCC_OVR and DCC_OVR0..3 0 .. 31 (bits [4:0]), of
   POST_OVR 0 .. 15 (bits [3:0]). A write at edge m with a bit outside them leaves
   the whole register as it was (a refused CTRL write does not restart either) and
   sets the field's REG_ERR bit after edge m. Refused, not saturated: a saturated
@@ -262,6 +264,7 @@ refused (below) and flagged in REG_ERR.
 | 7 | check wait | wait for the far end's answer |
 | 8 | done | `train_done` held until a restart |
 | 9 | fail | `train_fail` and the cause held until a restart |
+| 10 | slot loop | judge the slot detector of the turn (A, B, Q), step one code or end |
 
 ## The far end over the bus
 The far end is a bus master (`model/farend_rnm.sv` in the model; a receiver's
@@ -315,8 +318,10 @@ It starts at the first word clock after reset release when `CTRL.train_en` = 1
 (the reset value), or after a write of CTRL.restart. While it runs the line
 carries PRBS7.
 
-1. Duty loop (skipped with `CTRL.dcc_ovr`): start at DCC_OVR's value (16). A code
-   is judged by `DUTY_READS` (9) readings of `dd_up` (synchronised), `DUTY_GAP` (1)
+1. Duty loop (skipped with `CTRL.dcc_ovr`): start at the codes of DCC_OVR0..3 (16;
+   all DCC_OVR's after a write of it) and move the four together, one common step a
+   code. A code is judged by `DUTY_READS` (9) readings, `dd_up` and `dd_up90` in turn
+   (`dd_up` first: five of one, four of the other), both synchronised, `DUTY_GAP` (1)
    word clock apart, the first `DUTY_SETTLE` (32) word clocks after the code changed
    (`DUTY_SETTLE_START`, 54, after the start edge for the start code); the code reads
    1 when more than half of the readings are 1. A code that reads 1 (phase high
@@ -338,7 +343,24 @@ carries PRBS7.
    `dcc_trim` took that code (one clock for the registered pin, two for the
    synchroniser); it carries the comparator's decision of the clock before, 28 word
    clocks (224 ns) after the change. The readings, the settle and the retry are
-   from `notes/logic-duty-loop-noisy-detector.md`.
+   from `notes/logic-duty-loop-noisy-detector.md`. A walk ends at the end of the
+   range when any of the four codes is at 0 (stepping down) or 31 (up).
+1b. Slot loop (skipped with `CTRL.dcc_ovr`), after the duty check passed: the slot
+   detectors A (`sd_up[0]`: slots 1 + 2 wider than half the period), B (`sd_up[1]`:
+   slots 2 + 3) and Q (`sd_up[2]`: slots 0 + 2 wider than 1 + 3) are judged in turn,
+   A, B, Q, A, ..., each as a duty code (`DUTY_SETTLE` after the last change, nine
+   readings, a majority); each judgement steps ONE code by one: A 1 -> c2 - 1 or
+   c0 + 1, 0 -> c2 + 1 or c0 - 1; B 1 -> c3 - 1 or c1 + 1, 0 -> c3 + 1 or c1 - 1;
+   Q 1 -> c0 - 1, c1 + 1, c2 - 1 or c3 + 1, 0 -> the opposite signs. Of a detector's
+   candidates the step takes the one whose change of the code sum is opposite to
+   that detector's previous step (A and Q begin with -1, B with +1): steps of one
+   direction alternate c2 / c0 and c3 / c1 and rotate c0..c3 for Q, and a detector
+   dithering about its zero moves one code back and forth; the sum stays within
+   4c - 2 .. 4c + 1, so DCC_CODE keeps the duty loop's common code c. It ends at a
+   judgement that leaves each detector with two reversals (no step then); after
+   `SLOT_STEPS` (64) steps a judgement that does not end it is fail cause 5; a step
+   that would take a code past 0 or 31 is fail cause 6 (the codes hold). The
+   reasons for the waits and the bound are in `rtl/train_seq.sv`'s header.
 2. Post search (skipped with `CTRL.post_ovr`): best = none; for code c = 0..15:
    set c, request a count at offset = best margin + `STEP` (0 while no code has
    passed). While it returns 0 errors with lock = 1: best = (c, offset), request
@@ -393,8 +415,17 @@ MARGIN, STATUS and TRAIN_CYCLES as training left them.
   count again at 1, and every step starts a new count. So steps are at least
   `TRACK_PERIOD` x `TRACK_AGREE` = 256 word clocks (2.05 us) apart and one code
   each; `dcc_trim` takes the new code at the next edge.
-- Ends: a step below 0 or above 31 is not taken: the code holds and TRACK[1]
-  (`track_limit`) is set, sticky until the next start.
+- Four codes: the judgement reads `dd_up` and `dd_up90` in turn (as the duty
+  loop), and a common step moves all four codes by one.
+- Slot tracking: at the same readings each period also judges one slot detector,
+  A, B and Q in turn; each has its own count of `TRACK_AGREE` agreeing judgements
+  (every third period), and its step is one code by the slot loop's rule. At most
+  one step a period: when both are due the common step is taken and the slot
+  detector's count stays one short. A slot step takes at least 3 x 4 x 64 = 768
+  word clocks. Off with `CTRL.slot_track_off` (TRACK[3] clear) or with the common
+  tracking; the slot steps are counted in TRACK[7:4].
+- Ends: a step that would take a code below 0 or above 31 is not taken: the codes
+  hold and TRACK[1] (`track_limit`) is set, sticky until the next start.
 - Off: with `CTRL.dcc_ovr` set DCC_OVR is on `dcc_trim` and tracking waits (the
   loop's code stays as it was); with `CTRL.track_off` set the code holds. Clearing
   either starts a fresh period (a whole settle before the first reading, the count
