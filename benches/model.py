@@ -855,6 +855,7 @@ def read_params(path):
 PLACEHOLDER_SHIFT_PCT_PER_CODE = 0.49
 PLACEHOLDER_DET_TAU_S = 60e-9
 PLACEHOLDER_DET_OFFSET_PCT = 0.05
+PLACEHOLDER_PG_DF_DP_PS = 38.0     # the pulse generator's designed overlap (spice/pulsegen.sp)
 
 
 # The slot detectors' offsets (model/slotdet_rnm.sv), % of the period: 0 from the
@@ -868,7 +869,9 @@ def clock_params(header, netlist, vdd, duty_in_pct, workdir, run_clockpath=True)
     copies' mean) and dcc_shift_pct_k<q>_<c> (each copy's own table), dcc_rise_ps_k<q>
     (each copy's rising-edge offset, ps; 0 for copy 0 by definition), pg_start_ps_k<k>
     and pg_end_ps_k<k> (each pulse slice's start and end delay less the four slices'
-    mean, ps), dutydet_offset_pct, dutydet_tau_s, dutydet_polarity (the detector on
+    mean, ps), pg_df_dp_ps (the mean end less the mean start delay: the pulses'
+    overlap at 50 % in the clock-path build, which has no output-stage
+    characterisation), dutydet_offset_pct, dutydet_tau_s, dutydet_polarity (the detector on
     k0 and k180; the one on k90 and k270 takes the same) and slotdet_offset_pct_a,
     _b, _q (0: the slot detector's own characterisation is not run yet). All from
     benches/clockpath.py characterise() (its code runs at codes 0, 8, 16, 24, 31 hold
@@ -926,6 +929,9 @@ def clock_params(header, netlist, vdd, duty_in_pct, workdir, run_clockpath=True)
         out[f"pg_end_ps_k{q}"] = float(end_ps[q])
     for n in SLOTDET_NAMES:
         out[f"slotdet_offset_pct_{n}"] = SLOTDET_OFFSET_PCT
+    # the pulses' overlap in the clock-path build (Df - Dp on the clock path's deck)
+    out["pg_df_dp_ps"] = (float(r["pg_end_mean_ps"] - r["pg_start_mean_ps"]) if run_clockpath
+                          else PLACEHOLDER_PG_DF_DP_PS)
     out["duty_in_pct"] = duty_in_pct
     return out
 
@@ -938,6 +944,7 @@ def clock_param_names():
     names += [f"{n}_k{q}" for n in ("dcc_rise_ps", "pg_start_ps", "pg_end_ps") for q in range(4)]
     names += ["dutydet_tau_s", "dutydet_offset_pct", "dutydet_polarity"]
     names += [f"slotdet_offset_pct_{n}" for n in SLOTDET_NAMES]
+    names += ["pg_df_dp_ps"]
     return names
 
 
@@ -1471,7 +1478,7 @@ def rise_plusargs(rise_ps, prefix="rise_ps"):
 # (train_duty(), the duty loop's common code); duty_codes() waits for the loops that
 # set the four codes: DUTY_END_MASK_CODES
 DUTY_END_MASK = 0x20
-DUTY_END_MASK_CODES = 0x20
+DUTY_END_MASK_CODES = 0x20 | 0x80          # [7] slot loop done
 
 
 def run(exe, params_path, mode, workdir, channel="nominal", duty_in_pct=50.0, dcc=16,
@@ -1743,7 +1750,7 @@ def train_nominal(exe, params_path, workdir, corner, duty_in_pct=50.0):
     c = clock_figures(r)
     lines.append("# the DCC codes at the end, phase 0 / 90 / 180 / 270: "
                  + " / ".join(str(c["codes"][q]) for q in range(4))
-                 + " (dcc_code: DCC_CODE, the duty loop's common code); the model's duties "
+                 + " (dcc_code: DCC_CODE, their rounded mean); the model's duties "
                  + " / ".join(f"{c['duty_pct'][q]:.2f}" for q in range(4))
                  + " %, slots " + " / ".join(f"{x:.1f}" for x in c["slot_widths_ps"])
                  + f" ps (skew {c['slot_skew_ps']:.1f} ps, on the model's pulses)")
@@ -1826,7 +1833,8 @@ def duty_codes(exe, params_path, workdir, corner, duty_in_pct=50.0, end_mask=Non
 
     Returns ({figure: value}, comment lines), the figures:
       codes          {q: code} of phase q = 0..3 (0, 90, 180, 270): dcc_trim[5q+4:5q]
-      dcc_code       DCC_CODE (0x02), the duty loop's common code
+      dcc_code       DCC_CODE (0x02): the four codes' mean rounded half up, the duty
+                     loop's common code (the slot loop keeps the mean within half a code)
       duty_pct       {q: %}: the model's predicted corrected duty of phase q,
                      duty_in_pct + dcc_shift_pct_k<q>_<codes[q]>
       duty_worst_pct the one farthest from 50 %
@@ -1843,7 +1851,7 @@ def duty_codes(exe, params_path, workdir, corner, duty_in_pct=50.0, end_mask=Non
     lines = [f"# DCC loops on the model ({corner}, duty in {duty_in_pct:g} %; the run ends at "
              f"STATUS 0x{mask:02x} or the end of training): codes "
              + " / ".join(str(figs["codes"][q]) for q in range(4))
-             + f" (phase 0 / 90 / 180 / 270; common code {figs['dcc_code']}) after "
+             + f" (phase 0 / 90 / 180 / 270; DCC_CODE {figs['dcc_code']}) after "
              f"{figs['duty_cycles']} word clocks, duty_loop_done {figs['duty_loop_done']}, "
              f"train_fail {figs['train_fail']}, fail_cause {figs['fail_cause']}",
              "# the model's corrected duties (shift tables at each phase's code): "
@@ -1874,7 +1882,7 @@ def train_duty(exe, params_path, workdir, corner, duty_in_pct=50.0):
 TRACK_SWITCH_AT = 4000     # the train_cycles row's bound: training has ended by then
 TRACK_NEED = ("switch_train_done", "switch_train_fail", "switch_dcc_code", "train_cycles",
               "train_done", "train_fail", "fail_cause", "dcc_code", "post_code", "track_on",
-              "track_limit",
+              "track_limit", "slot_track_on", "slot_track_steps",
               "track_up", "track_steps", "track_code_changes", "track_code_min",
               "track_code_max", "track_training_seen") + tuple(
               f"switch_dcc_code_k{q}" for q in range(4)) + CLOCK_FIGURES
@@ -1908,7 +1916,7 @@ def track_duty(exe, params_a, params_b, workdir, corner, duty_in_pct=50.0, cycle
     The DUT is never reset at the switch: the logic goes on from its trained state.
 
     Figures (every one an int but the duties, %):
-      dcc_code          the code the logic holds at the end (DCC_CODE)
+      dcc_code          DCC_CODE at the end: the four codes' mean rounded half up
       post_code         the post code at the end (0 with the clock-path build: skipped)
       switch_dcc_code   the four phases' codes' mean at the switch (rounded half up),
       switch_dcc_code_k0 .. _k3   each phase's code at the switch

@@ -23,8 +23,12 @@
 // Hazard: every start and end delay must stay positive (checked at each
 // load_params(): at start and after rnm_pkg::reload(), the model harness's mode
 // track). WITH_OVERLAP = 0 (the clock-path build, lane_rnm OUTPUT_STAGE = 0, where
-// no mux takes the pulses) reads no pulse_df_dp_s and abuts the pulses (the slices'
-// offsets stay: the slot detectors read the pulses there).
+// no mux takes the pulses) reads no pulse_df_dp_s, which comes from the output
+// stage's characterisation, but the clock path's own Df - Dp, pg_df_dp_ps (the
+// clock-path bench's mean end less mean start delay of the four slices, ps): the
+// slot detectors OR two adjacent pulses, and abutted pulses would leave a gap at
+// every handover whenever the phases' duty is below 50 % (notes/model-slotdet-gaps.md).
+//   t_end_k_ps   = T_DELAY_PS + pg_df_dp_ps + pg_end_ps_k<k>     (WITH_OVERLAP = 0)
 `timescale 1ps/1ps
 module pulsegen_rnm #(parameter real T_DELAY_PS = 20.0, parameter bit WITH_OVERLAP = 1'b1) (
   input  logic ck0, ck90, ck180, ck270,
@@ -43,6 +47,10 @@ module pulsegen_rnm #(parameter real T_DELAY_PS = 20.0, parameter bit WITH_OVERL
   // the slices' delays from the params (again after rnm_pkg::reload())
   function automatic void load_params();
     real s_ps, e_ps;
+    if (!WITH_OVERLAP) begin
+      df_dp_s = rnm_pkg::get("pg_df_dp_ps") * 1e-12;
+      rnm_pkg::check_range("pg_df_dp_ps", df_dp_s * 1e12, -15.0, 150.0);
+    end
     for (int k = 0; k < 4; k++) begin
       s_ps = rnm_pkg::get($sformatf("pg_start_ps_k%0d", k));
       e_ps = rnm_pkg::get($sformatf("pg_end_ps_k%0d", k));

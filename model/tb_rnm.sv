@@ -28,7 +28,7 @@
 //                     u_lane.g_clk[q].u_dcc.set_rise_adj() mid-run)
 //   +rise_b_ps_k<q>=X track: copy q's move set to X ps at the switch (mid-run)
 //   +duty_end_mask=M  duty: the STATUS bits (hex) that together end the run (default 20,
-//                     [5] duty loop done)
+//                     [5] duty loop done; A0 adds [7] slot loop done: the four codes set)
 //   +symbols=FILE     play: one level (-3, -1, 1, 3) a line, symbol 0 first
 //   +wave=FILE +wave_from_ps=T +wave_to_ps=T   play: far-end waveform, each step
 //   +near             also compute and write the near-end (pad) waveform
@@ -46,7 +46,9 @@
 // period, slot k from handover k-1 to k; the model's edges sit on its 1 ps time grid).
 // dd_up_end, dd_up90_end, sd_a_end, sd_b_end, sd_q_end: the five detectors' outputs
 // at the report (their filters run from the start of the run, whatever the mode).
-// dcc_code (train, duty, track) is DCC_CODE (0x02), the duty loop's common code.
+// dcc_code (train, duty, track) is DCC_CODE (0x02): the four codes' mean rounded half
+// up, (c0 + c1 + c2 + c3 + 2) / 4, the duty loop's common code (the slot loop keeps the
+// mean within half a code of it); the trace's dcc_code column is the same mean.
 // The bench clocks (ps): the 1 GHz phases k rise at k x 250 + n x 1000 (from 1 ns) with the
 // injected duty; clk_load and clk_word rise together at 4000 + n x 4000 / 8000;
 // ld = not clk_load (rises mid-period, when tx_data is settled); the 250 MHz phases
@@ -66,7 +68,8 @@
 // the params file needs vdd_v and the clock path's entries only.
 // Mode track: the clock path's parameters are the four DCC shift tables
 // (dcc_shift_pct_k<PHASE>_<c>, c = 0..31), the copies' rising-edge offsets
-// dcc_rise_ps_k<q>, the pulse slices' pg_start_ps_k<k> and pg_end_ps_k<k>, the
+// dcc_rise_ps_k<q>, the pulse slices' pg_start_ps_k<k> and pg_end_ps_k<k> (and
+// pg_df_dp_ps, the clock-path build's pulse overlap), the
 // detectors' dutydet_tau_s, dutydet_offset_pct, dutydet_polarity and
 // slotdet_offset_pct_a, _b, _q (benches/model.py clock_params(), clock_param_names());
 // +params_b must give every one of them (a name it lacks stops the run: a value kept
@@ -81,7 +84,9 @@
 //   switch_train_done, switch_train_fail, switch_dcc_code   at the switch
 //   train_cycles      word clocks from reset release to train_done (0: none)
 //   train_done, train_fail, fail_cause, dcc_code, post_code, train_cycles_reg   at the end
-//   track_on, track_limit, track_up, track_steps   the TRACK register at the end
+//   track_on, track_limit, track_up, track_steps   the TRACK register at the end (the
+//                     common tracking), slot_track_on, slot_track_steps (its slot tracking:
+//                     TRACK[3], TRACK[7:4], saturating at 15)
 //   track_code_changes, track_code_min, track_code_max   dcc_trim after the switch
 //   track_training_seen   word clocks after the switch with a training running
 //   duty_k0_pct .. duty_k3_pct   the model's corrected duty of each phase at the end:
@@ -405,6 +410,7 @@ module tb_rnm #(parameter bit CLOCK_PATH_ONLY = 1'b0);
     need.push_back("dutydet_polarity");
     need.push_back("slotdet_offset_pct_a"); need.push_back("slotdet_offset_pct_b");
     need.push_back("slotdet_offset_pct_q");
+    need.push_back("pg_df_dp_ps");
     foreach (need[i])
       if (!rnm_pkg::reloaded(need[i]))
         $fatal(1, "tb_rnm: %s gives no %s (a clock-path parameter)", params_b, need[i]);
@@ -517,6 +523,8 @@ module tb_rnm #(parameter bit CLOCK_PATH_ONLY = 1'b0);
     $display("track_limit = %0d", tk[1]);
     $display("track_up = %0d", tk[2]);
     $display("track_steps = %0d", tk[15:8]);
+    $display("slot_track_on = %0d", tk[3]);
+    $display("slot_track_steps = %0d", tk[7:4]);
     $display("track_code_changes = %0d", trk_changes);
     $display("track_code_min = %0d", trk_min);
     $display("track_code_max = %0d", trk_max);

@@ -72,7 +72,7 @@ def clock_only_params(tmp_path):
     keep = {k: v for k, v in p.items()
             if k == "vdd_v" or k.startswith(("dcc_shift_pct", "dutydet_", "clockpath_",
                                              "dcc_rise_ps_", "pg_start_ps_", "pg_end_ps_",
-                                             "slotdet_"))}
+                                             "slotdet_", "pg_df_dp_ps"))}
     assert all(k in keep for k in model.clock_param_names())
     path = str(tmp_path / "clock_only.txt")
     model.write_params(keep, path)

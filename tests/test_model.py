@@ -283,6 +283,7 @@ def test_params_tt_is_generated_and_complete():
     assert all(abs(p[f"dcc_rise_ps_k{q}"]) < 10.0 for q in range(4))
     assert abs(sum(p[f"pg_start_ps_k{k}"] for k in range(4))) < 1e-6
     assert abs(sum(p[f"pg_end_ps_k{k}"] for k in range(4))) < 1e-6
+    assert 20.0 < p["pg_df_dp_ps"] < 60.0                 # the designed overlap at 50 %
     assert 6e-3 < p["i_msb_a"] < 10e-3 and 3e-3 < p["i_lsb_a"] < 5e-3
     assert 1.7 < p["i_msb_a"] / p["i_lsb_a"] < 2.3          # the 2:1 of the cells
     assert all(p[f"i_post_a_{c}"] < p[f"i_post_a_{c + 1}"] for c in range(15))
@@ -393,6 +394,7 @@ def test_clock_params_carry_each_copys_edges(monkeypatch, tmp_path):
     assert [p[f"dcc_rise_ps_k{q}"] for q in range(4)] == [0.0, 3.5, -2.0, 6.0]
     assert [p[f"pg_start_ps_k{k}"] for k in range(4)] == [1.0, -1.0, 0.5, -0.5]
     assert [p[f"pg_end_ps_k{k}"] for k in range(4)] == [-2.0, 2.0, 0.0, 0.0]
+    assert p["pg_df_dp_ps"] == pytest.approx(15.0)          # 45 - 30 ps
     assert all(p[f"slotdet_offset_pct_{n}"] == 0.0 for n in model.SLOTDET_NAMES)
     assert p["dcc_shift_pct_k1_16"] == pytest.approx(0.2)
     assert p["_edges"]["dcc_rise_code_spread_ps"] == 1.2

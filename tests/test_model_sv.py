@@ -167,13 +167,20 @@ def _shifted(tmp_path, name, d_pct, drop=()):
 def test_track_duty_follows_a_shifted_table(exe_cp, tmp_path, d_pct, way):
     pb = _shifted(tmp_path, "b.txt", d_pct)
     f, lines = model.track_duty(exe_cp, PARAMS, pb, str(tmp_path / "t"), "tt", cycles=6000,
-                                switch_at=1000)
+                                switch_at=1500)
     assert f["train_done"] == 1 and f["train_fail"] == 0 and f["track_training_seen"] == 0
     assert f["track_on"] == 1 and f["track_limit"] == 0
-    # the code moved the way the shift asks (about d / 0.6 % codes), the duty back near 50 %
-    assert (f["dcc_code"] - f["switch_dcc_code"]) * way >= 2
-    assert 48.0 <= f["duty_worst_pct"] <= 52.0
+    # the codes went where the shifted table puts the detector's flip (the code whose
+    # mean duty of k0 and k180 is nearest 50 % + the offset), the duty back near 50 %;
+    # the logic's tracking moves the codes between training and the switch too, so
+    # the switch's code is no reference
     b = model.read_params(pb)
+    thr = 50.0 + b["dutydet_offset_pct"]
+    target = min(range(32), key=lambda c: abs(50.0 + (b[f"dcc_shift_pct_k0_{c}"]
+                                                     + b[f"dcc_shift_pct_k2_{c}"]) / 2 - thr))
+    assert abs(f["dcc_code"] - target) <= 2
+    assert (target - f["switch_dcc_code"]) * way >= 1
+    assert 48.0 <= f["duty_worst_pct"] <= 52.0
     for k in range(4):
         assert f[f"duty_k{k}_pct"] == pytest.approx(
             50.0 + b[f"dcc_shift_pct_k{k}_{f[f'dcc_code_k{k}']}"], abs=1e-3)
@@ -199,7 +206,7 @@ def test_track_duty_full_build_keeps_the_post_code(exe, tmp_path):
     moves the DCC code only."""
     pb = _shifted(tmp_path, "b.txt", -2.0)
     f, _ = model.track_duty(exe, PARAMS, pb, str(tmp_path / "f"), "tt", cycles=1500,
-                            switch_at=1000)
+                            switch_at=2500)      # training, its slot loop included, ends by then
     r = model.run(exe, PARAMS, "train", str(tmp_path / "ref"))
     assert f["train_done"] == 1 and f["train_cycles"] == int(r["train_cycles"])
     assert f["post_code"] == int(r["post_code"])
@@ -252,9 +259,9 @@ def test_track_moves_a_copys_rising_edge_at_the_switch(exe_cp, tmp_path):
     # 40 word clocks after the switch: shorter than one tracking step (TRACK_PERIOD x
     # TRACK_AGREE = 256), so the slots are the model's, not a loop's answer to them
     a, _ = model.track_duty(exe_cp, PARAMS, PARAMS, str(tmp_path / "a"), "tt", cycles=40,
-                            switch_at=1000)
+                            switch_at=1500)
     r = model.run(exe_cp, PARAMS, "track", str(tmp_path / "b"), params_b=PARAMS,
-                  switch_at=1000, track_cycles=40, rise_b_ps={1: 10.0})
+                  switch_at=1500, track_cycles=40, rise_b_ps={1: 10.0})
     b = model.clock_figures(r)
     d = [x - y for x, y in zip(b["slot_widths_ps"], [a[f"slot_p{k}_ps"] for k in range(4)])]
     assert d == pytest.approx([-5.0, 5.0, -5.0, 5.0], abs=1.01)

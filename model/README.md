@@ -52,6 +52,7 @@ in the same run:
 | `resp_nominal_file`, `resp_closed_file` (and `resp_NAME_file` for each family channel that `benches/train_channels.py` or `lane.py --channel` adds), `resp_NAME_dc_far_ohm`, `resp_NAME_tail_far_a_ohm`, `resp_NAME_tail_far_r` (and `_near_`) | ngspice step response of the pad network, channel and far end (8 ns kept) and a dc run of the same deck: the exponential tail from the kept response to the DC value (`channel_response()`) |
 | `dcc_shift_pct_k<phase>_<code>` (each copy), `dcc_shift_pct_<code>` (their mean), `dutydet_offset_pct`, `dutydet_tau_s`, `dutydet_polarity` | `benches/clockpath.py` on the transistor clock path at the run's injected duty (or placeholders with `clockpath_placeholder 1`, `--no-clockpath`) |
 | `dcc_rise_ps_k<q>` (each copy's rising edge, ps; 0 for copy 0 by definition), `pg_start_ps_k<k>`, `pg_end_ps_k<k>` (each pulse slice's start and end delay less the four slices' mean, ps) | the same characterisation's code runs (codes 0, 8, 16, 24, 31 on the four copies at once; `clockpath.py` `edge_times()`, `edge_offsets()`): copy q's mean rising edge (vdd/2) less q x 250 ps after copy 0's, the mean over the codes (their spread over the codes, `dcc_rise_code_spread_ps`, should be near 0: the DCC moves only falling edges); p_k's rise less the rise of phase k+1, p_k's fall less the fall of phase k. Always in the file (0 with `clockpath_placeholder 1`) |
+| `pg_df_dp_ps` (the clock-path build's Df - Dp, ps) | the same runs: the four slices' mean end delay less their mean start delay (`pg_end_mean_ps - pg_start_mean_ps`); the duty-loop build's pulses overlap by it (it has no output-stage characterisation and so no `pulse_df_dp_s`), so that the slot detectors' OR of two pulses sees no gap (`notes/model-slotdet-gaps.md`) |
 | `slotdet_offset_pct_a`, `_b`, `_q` (`slotdet_rnm`, % of the period) | 0 from the nominal block: the slot detector's own characterisation is not run yet |
 | `qdet_bias_ps_k<phase>` (`qdet_rnm`, the spacing detector of the pair that starts at phase k; not in `lane_rnm` yet) | 250 ps less the spacing at which `benches/blocks/qdet_tb.sp`'s up flips (its `bias_ps` with the sign changed); not written by `benches/model.py` yet. `qdet_rnm` keeps a 10 fs time precision so that a sub-ps bias is not rounded away |
 
@@ -68,7 +69,8 @@ falling edge (the real block does: `spice/dcc.sp`), about a latency T_BASE_PS:
 
 The pulse generator (`pulsegen_rnm`): p_k = k_k AND k_k+1 (mod 4), its start T_DELAY_PS
 + `pg_start_ps_k<k>` after phase k+1 rises, its end T_DELAY_PS + Df - Dp + `pg_end_ps_k<k>`
-after phase k falls. Handover h_k = (start of p_k+1 + end of p_k) / 2; slot k lies
+after phase k falls (Df - Dp: `pulse_df_dp_s` in the whole model, `pg_df_dp_ps` in the
+duty-loop build). Handover h_k = (start of p_k+1 + end of p_k) / 2; slot k lies
 between h_k-1 and h_k, so phase k's fall (its code) moves h_k alone, by half its
 shift. The detectors: `dutydet_rnm` twice (dd_up on k0 and k180, dd_up90 on k90 and
 k270; up when the two phases' mean duty is above 50 % + `dutydet_offset_pct`, both on
