@@ -1468,8 +1468,9 @@ def rise_plusargs(rise_ps, prefix="rise_ps"):
     copy q's rising edge moved by X ps on top of its dcc_rise_ps_k<q>."""
     out = []
     for q, x in sorted((rise_ps or {}).items()):
-        if int(q) not in range(4) or not math.isfinite(float(x)) or abs(float(x)) > 100.0:
-            raise ModelError(f"{prefix}: copy {q!r}, {x!r} ps (copies 0..3, within +-100 ps)")
+        if int(q) not in range(4) or not math.isfinite(float(x)) or abs(float(x)) > 250.0:
+            raise ModelError(f"{prefix}: copy {q!r}, {x!r} ps (copies 0..3, within +-250 ps: "
+                             "a quarter period)")
         out.append(f"+{prefix}_k{int(q)}={float(x):g}")
     return out
 

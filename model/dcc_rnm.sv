@@ -66,7 +66,8 @@ module dcc_rnm #(parameter real T_BASE_PS = 150.0, parameter real T_PS = 1000.0,
   // a bench's move of this copy's rising (and falling) edge, ps
   function automatic void set_rise_adj(real x_ps);
     rise_adj_ps = x_ps;
-    rnm_pkg::check_range($sformatf("rise_ps_k%0d", PHASE), rise_adj_ps, -100.0, 100.0);
+    // within a quarter period: further, the copies' edges would change order
+    rnm_pkg::check_range($sformatf("rise_ps_k%0d", PHASE), rise_adj_ps, -250.0, 250.0);
     check_delays();
   endfunction
 

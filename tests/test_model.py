@@ -419,6 +419,6 @@ def test_dcc_and_rise_plusargs():
             model.dcc_plusargs(bad)
     assert model.rise_plusargs({1: 8.0, 3: -2.5}) == ["+rise_ps_k1=8", "+rise_ps_k3=-2.5"]
     assert model.rise_plusargs({0: 1}, "rise_b_ps") == ["+rise_b_ps_k0=1"]
-    for bad in ({4: 1.0}, {0: 200.0}, {0: float("nan")}):
+    for bad in ({4: 1.0}, {0: 300.0}, {0: float("nan")}):
         with pytest.raises(model.ModelError):
             model.rise_plusargs(bad)
