@@ -13,7 +13,12 @@ What it does:
      ranges, 14 far end silent, 10 late answer refused, 9 far end never locks, 11 count
      that varies, 2 and 3 injected duty, 8 the noisy duty detector, 16 to 19 the duty
      tracking of mission mode: a drift of the DCC's tables by +-2 %, the data path
-     while tracking steps, a detector stuck at 1 and at 0, tracking off), with
+     while tracking steps, a detector stuck at 1 and at 0, tracking off; 20 to 23
+     the slot loop: 20 copy 2's rising edge 6 ps late, the loop ends train_done with
+     the slots (measured on the model's pulses) within 6 ps, 21 each slot detector
+     held at 1 and at 0 ends train_fail cause 5, 22 copy 2 150 ps late with 55 %
+     injected ends train_fail cause 6, 23 copy 2 moved 9 ps late in mission mode:
+     the slot tracking follows one code a step), with
      +channel=closed (case 4, the calibration that cannot succeed: channel_rnm reads
      one channel a run) and with +channel=12db (case 12, the near-threshold channel:
      the 12 dB member of the channel family, its response made here by one ngspice

@@ -19,7 +19,9 @@
 //              14 far end silent, 10 late answer refused, 9 far end never locks,
 //              11 count that varies, 2 duty 45 %, 3 duty 55 %, 8 noisy duty detector,
 //              16 tracking a drift, 17 data path while tracking, 18 stuck detector
-//              in mission mode, 19 tracking off, 13 assertions
+//              in mission mode, 19 tracking off, 20 slot loop with copy 2 late,
+//              21 slot detectors stuck, 22 slot loop out of range, 23 slot
+//              tracking, 13 assertions
 //     closed : 4 closed channel (the calibration that cannot succeed), 13 assertions
 //     12db   : 12 near-threshold channel (the 12 dB member of the channel family:
 //              small eyes at the top of the tap range), 13 assertions
@@ -65,6 +67,23 @@
 // 31, STATUS (train_done) unchanged; a restart trains again and clears TRACK; 19
 // CTRL.track_off holds the code while the tables drift, CTRL.dcc_ovr holds DCC_OVR's
 // code, and with both clear tracking resumes from the loop's code and follows.
+// Cases 20 to 23 test the slot loop (docs/registers.md, "Training sequence", 1b),
+// each from a training of the duty and slot loops (the post search skipped at case
+// 1's post code, the analog step paused as in case 8: the clock path, the pulses and
+// the detectors run on clock edges). The slots are measured on the model's pulses:
+// handover h_k = (rise of p_k+1 + fall of p_k) / 2, slot k from h_k-1 to h_k, over 16
+// periods; the skew is the widest less the narrowest. A copy's rising edge is moved
+// by the DCC model's set_rise_adj() (the bench's move, rise_adj_ps of dcc_rnm).
+// 20 copy 2 RiseK2Ps (6 ps) late: train_done, STATUS's three loop flags, skew at
+// most SlotSkewMaxPs (6 ps: two handover steps of 3 ps) and below the skew with
+// all four codes at the common code, each phase's duty within 48 .. 52 %; 21 each
+// slot detector held at 1 and at 0 (sd_force): train_fail cause 5, duty loop done,
+// slot loop not; 22 copy 2 RangeRisePs (150 ps) late with RangeDuty (55 %) injected
+// (the common code near 4): train_fail cause 6 with a code at an end of the range;
+// 23 after training copy 2 moves TrackRisePs (9 ps) late in mission mode: over
+// SlotTrackCycles word clocks the slot tracking steps (TRACK[7:4]), each change of
+// the codes one code or all four by one, at least TRACK_PERIOD apart, no training,
+// STATUS kept, the skew back under SlotSkewMaxPs.
 // Case 13 (assertions), the last of each run: the RTL's assertions (rtl/*.sv, outside
 // synthesis) count their passed and failed checks; every failed one adds to failures,
 // and in the nominal run each a_* assertion must have passed at least once (one compiled
@@ -1568,6 +1587,14 @@ module logic_tb;
             $sformatf("tracking's assertions: %0d steps, %0d edges held, shortest gap %0d",
                       u_tx.u_train_seq.sva_trk_steps_n, u_tx.u_train_seq.sva_trk_held_n,
                       u_tx.u_train_seq.sva_trk_gap_min));
+    // the codes' and the slot loop's assertions (a_code_step, a_code_range, a_code_count,
+    // a_slot_bound) were reached: code changes and slot steps checked, within the bound
+    if (!closed_run && !near_run)
+      check(u_tx.u_train_seq.sva_code_n > 0 && u_tx.u_train_seq.sva_slot_steps_n > 0
+            && u_tx.u_train_seq.sva_slot_max <= SlotSteps && u_tx.u_train_seq.sva_slt_steps_n > 0,
+            $sformatf("the codes' assertions: %0d code changes, %0d slot steps (most %0d in one training), %0d slot tracking steps",
+                      u_tx.u_train_seq.sva_code_n, u_tx.u_train_seq.sva_slot_steps_n,
+                      u_tx.u_train_seq.sva_slot_max, u_tx.u_train_seq.sva_slt_steps_n));
     hits = $sformatf("a_therm %0d, a_known_word %0d, a_known_load %0d, a_refused %0d, a_taken %0d, a_reg_err %0d, a_lock_seq %0d, a_zero_word %0d, a_lock_acq %0d",
                      u_tx.a_therm_hits, u_tx.a_known_word_hits, u_tx.a_known_load_hits,
                      u_tx.u_regs.a_refused_hits, u_tx.u_regs.a_taken_hits,
@@ -1579,13 +1606,15 @@ module logic_tb;
       check(nzero == 0, $sformatf("%0d of the RTL's a_* assertions never passed a check (compiled out or not reached): %s",
                                   nzero, hits));
     end
-    case_end($sformatf("%0d failed (train_seq %0d, regs %0d, a_* %0d); answers taken %0d, late answers refused %0d, FE_STAT writes %0d, edges checked %0d, longest wait %0d of REQ_TIMEOUT %0d (%0d requests timed out), longest training %0d of TRAIN_TIMEOUT %0d; tracking: %0d judgements, %0d steps checked (shortest gap %0d word clocks), %0d edges held checked; passed checks: %s",
+    case_end($sformatf("%0d failed (train_seq %0d, regs %0d, a_* %0d); answers taken %0d, late answers refused %0d, FE_STAT writes %0d, edges checked %0d, longest wait %0d of REQ_TIMEOUT %0d (%0d requests timed out), longest training %0d of TRAIN_TIMEOUT %0d; tracking: %0d judgements, %0d steps checked (shortest gap %0d word clocks), %0d edges held checked; passed checks: %s; codes: %0d changes checked, %0d slot steps (most %0d in a training), %0d slot tracking steps",
                        f_seq + f_regs + f_a, f_seq, f_regs, f_a, u_tx.u_train_seq.sva_taken_n,
                        u_tx.u_train_seq.sva_refused_n, u_tx.u_regs.sva_fe_new_n,
                        u_tx.u_train_seq.sva_state_n, u_tx.u_train_seq.sva_wait_max, ReqTimeout,
                        u_tx.u_train_seq.sva_req_tmo_n, u_tx.u_train_seq.sva_train_max, TrainTimeout,
                        u_tx.u_train_seq.sva_trk_judged_n, u_tx.u_train_seq.sva_trk_steps_n,
-                       u_tx.u_train_seq.sva_trk_gap_min, u_tx.u_train_seq.sva_trk_held_n, hits));
+                       u_tx.u_train_seq.sva_trk_gap_min, u_tx.u_train_seq.sva_trk_held_n, hits,
+                       u_tx.u_train_seq.sva_code_n, u_tx.u_train_seq.sva_slot_steps_n,
+                       u_tx.u_train_seq.sva_slot_max, u_tx.u_train_seq.sva_slt_steps_n));
   endtask
 
   // the passed checks of each RTL assertion, for case 13
