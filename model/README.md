@@ -193,6 +193,14 @@ model: they prove no error rate.
 | model_error_pct | 0.05 | 0.93 | 4.5 |
 | peak-distortion (worst-case) eye at the code found (that tree's Python rebuild of the pulse, replaced since by the model's own single-symbol run) | 39.8 mV | 45.1 mV | 44.7 mV |
 
+With the four phases' codes and the slot loop (this tree, `make model
+CORNER=tt_1v80_25C`: its block simulations at tt, txout extracted, 5 min 5 s of one
+core): train_cycles 1420, codes 13 / 13 / 12 / 13 (phase 0 / 90 / 180 / 270; DCC_CODE
+13), post 11, margin 36 mV, the model's slots 249.5 / 250.0 / 247.5 / 253.0 ps (skew
+5.5 ps; 1.0 ps with the four at the duty loop's 13: `notes/model-slot-loop-residual.md`),
+closed channel flagged (cause 2, 1178 word clocks), the 12 dB channel trained (post
+15, margin 12 mV, 1288 word clocks). ss and ff not run with this tree.
+
 The model's fits changed after that run (`notes/model-transient-fits.md`): its
 worst-case eye by peak distortion now comes from its own single-symbol run. This
 tree's model (`benches/model.py --corner C play --dcc D --post P --extracted
