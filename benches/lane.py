@@ -226,8 +226,11 @@ def dcc_codes(dcc):
 
 
 def phase_codes(figs):
-    """The four DCC codes that a training left (figures dcc_code_k0 .. dcc_code_k3 of
-    the model's harness); raises KeyError naming the first one missing."""
+    """The four DCC codes that a training left: the figures dcc_code_k0 .. dcc_code_k3
+    of the model's harness, or model.duty_codes()'s 'codes' {q: code}; raises KeyError
+    naming the first one missing."""
+    if "codes" in figs:
+        return tuple(int(figs["codes"][q]) for q in range(4))
     return tuple(int(figs[f"dcc_code_k{q}"]) for q in range(4))
 
 
@@ -636,7 +639,8 @@ def model_stage(run, closed, channel=None, channel_sp=None, train_12db=False):
         # the figures carry train_nominal()'s names, from the run on that channel
         f, lines = train_on_channel(rnm, exe, params_path, mdir, run.corner, channel)
         figs = {k: f[k] for k in ("train_cycles", "dcc_code", "post_code", "margin_mv",
-                                  "train_done", "train_fail", "fail_cause")}
+                                  "train_done", "train_fail", "fail_cause")
+                + tuple(f"dcc_code_k{q}" for q in range(4))}
     else:
         say("the logic trains on the model: nominal channel")
         figs, lines = rnm.train_nominal(exe, params_path, os.path.join(mdir, "train"),
@@ -686,17 +690,24 @@ FAIL_CAUSES = {1: "the duty loop found no flip in the DCC's code range (or its c
                   "on every retry)",
                2: "no post-tap code opened the eye at the far end",
                3: "a far-end answer or the whole training timed out",
-               4: "the far end never locked on its window"}
+               4: "the far end never locked on its window",
+               5: "the slot loop did not settle within its step bound (a slot detector that "
+                  "never reverses, a stuck one among them)",
+               6: "the slot loop needed a DCC code outside 0..31"}
 
 
 def training_failed(what, figs):
     """The one line a bench exits with when training ended in train_fail (or not
     at all): what, the fail cause with its meaning, and the codes it left."""
     cause = int(figs.get("fail_cause", 0))
+    try:
+        dcc = codes_text(phase_codes(figs)) + " (phase 0 / 90 / 180 / 270)"
+    except (KeyError, TypeError, ValueError):
+        dcc = str(figs.get("dcc_code", "?"))
     return (f"lane bench: {what}: training did not end in train_done (train_fail "
             f"{int(figs.get('train_fail', 0))}, fail cause {cause}: "
             f"{FAIL_CAUSES.get(cause, 'no cause given')}); codes left: DCC "
-            f"{figs.get('dcc_code', '?')}, post {figs.get('post_code', '?')}")
+            f"{dcc}, post {figs.get('post_code', '?')}")
 
 
 def figures_of(path):
@@ -839,12 +850,17 @@ def main():
             return
     if trained and not trained[3]["train_done"]:
         sys.exit(training_failed(f"bench {a.mode} at {run.corner}", trained[3]))
-    dcc = trained[3]["dcc_code"] if trained else (a.dcc if a.dcc is not None else DCC_CODE)
+    dcc = (phase_codes(trained[3]) if trained else
+           dcc_codes(a.dcc if a.dcc is not None else DCC_CODE))
     post = trained[3]["post_code"] if trained else (a.post if a.post is not None else POST_CODE)
     if a.remeasure and a.dcc is None and a.post is None:
         # the codes of the run being measured again, from its own figures
         got = figures_of(os.path.join(run.work, "figures.txt"))
-        dcc, post = int(got.get("dcc_code", dcc)), int(got.get("post_code", post))
+        try:
+            dcc = phase_codes(got)
+        except KeyError:
+            pass
+        post = int(got.get("post_code", post))
 
     # ---- lane: deck, simulate, measure
     tend = SETTLE + NCOMPARE * UI + TAIL
@@ -861,7 +877,7 @@ def main():
                     a.frontend_standin, dcc, channel_sp)
         if os.path.exists(wave):
             os.remove(wave)
-        say(f"ngspice on the lane deck at {run.corner}, DCC code {dcc}, post-tap code {post} "
+        say(f"ngspice on the lane deck at {run.corner}, DCC codes {codes_text(dcc)}, post-tap code {post} "
             f"(in {run.work}; the whole transistor lane takes about 15 min)")
         try:
             cpu_s = spicerun.run(text, run.work, name="lane.sp", timeout_s=a.timeout,
@@ -1039,31 +1055,33 @@ def duty_bench(run, a):
     """Bench duty: a bench-injected duty error on the four 1 GHz phases.
 
     1. The clock path's block simulations at the corner with that duty injected
-       (benches/clockpath.py: ckbuf, dccbias, dcc, dutydet, pulsegen with their
-       loads) give the model the DCC's shift at each code and the detector's
-       offset, time constant and polarity (model.duty_params()).
+       (benches/clockpath.py: ckbuf, dccbias, dcc, dutydet, pulsegen, slotdet with
+       their loads) give the model each dcc copy's shift at each code and its
+       rising edge, each pulse slice's delays, and the duty detector's offset, time
+       constant and polarity (model.duty_params()).
     2. The real RTL trains on the model's duty-loop build with the same injected
-       duty (model.train_duty()), and the run ends when its duty loop has ended:
-       the code it found, and whether the loop ended done (duty_loop_done, the
-       STATUS bit). A run that ends with the loop still running exits non-zero.
-    3. The same clock-path deck runs at that code (the same netlist, so a mismatch
-       sample draws the same devices), and corrected_pct is the duty of the
+       duty (model.duty_codes()): its duty loop finds the common code on both duty
+       detectors, then its slot loop moves single copies' codes on the three slot
+       detectors; the run ends when both have ended. The four codes it left, and
+       whether the loops ended done (duty_loop_done, the STATUS bit; train_fail
+       set by the slot loop's own causes 5 and 6). A run whose loops did not end
+       done exits non-zero with one line.
+    3. The same clock-path deck runs at those four codes (the same netlist, so a
+       mismatch sample draws the same devices): corrected_pct is the duty of the
        corrected phase farthest from 50 %, high time over period at vdd/2 at the
-       pulse generator's inputs over 10 periods after settling.
+       pulse generator's inputs over 10 periods after settling; slot_skew_ps and
+       pulse_overlap_ps are the pulses' slots and overlaps on their lane load in
+       the same run.
 
     What it does not run, and why no figure moves: the model's output-stage and
     channel block simulations (model.characterise(): the ac and op run, the
     transient of txout, the nominal and closed channel responses) and the shape
-    fits, and the post search after the duty loop. The duty loop reads dd_up
-    alone, which the clock path's models make from the bench phases and the DCC
-    code; the output stage, the channel and the far end do not reach it, and the
-    post search never changes the DCC code (rtl/train_seq.sv). So the duty-loop
-    build (tb_rnm's CLOCK_PATH_ONLY: no output stage, channel or far end) walks
-    the same codes as the whole model's training up to the loop's end, and
-    dcc_code, model_corrected_pct (from the same shift table) and corrected_pct
-    (from the same check deck) are unchanged. duty_loop_done is now the loop's own
-    STATUS bit where it was train_done of the whole training: the two differ only
-    when the duty loop passed and the post search then failed."""
+    fits, and the post search after the loops. The duty and slot loops read the
+    clock path's detectors alone, which its models make from the bench phases and
+    the DCC codes; the output stage, the channel and the far end do not reach them,
+    and the post search never changes a DCC code (rtl/train_seq.sv). So the
+    duty-loop build (tb_rnm's CLOCK_PATH_ONLY: no output stage, channel or far end)
+    walks the same codes as the whole model's training up to the loops' end."""
     import clockpath
     import model as rnm
     cpu0 = time.process_time()
@@ -1086,32 +1104,35 @@ def duty_bench(run, a):
                          "benches/lane.py duty from this run's block simulations")
         say("building the model's duty-loop build and the logic (Verilator)")
         exe = rnm.build(os.path.join(mdir, "obj"), clock_path_only=True)
-        say("the logic's duty loop runs on the model")
-        figs, lines = rnm.train_duty(exe, params_path, os.path.join(mdir, "duty"), run.corner,
+        say("the logic's duty loop and slot loop run on the model")
+        figs, lines = rnm.duty_codes(exe, params_path, os.path.join(mdir, "duty"), run.corner,
                                      duty_in)
-        code = figs["dcc_code"]
-        if not figs["duty_loop_done"]:
+        codes = tuple(figs["codes"][q] for q in range(4))
+        if not figs["duty_loop_done"] or figs["train_fail"]:
             sys.exit(training_failed(f"bench duty at {run.corner}, {duty_in:g} % injected",
                                      dict(figs, post_code="not reached")))
-        say(f"the transistor clock path at the code the logic found, {code}")
-        chk = clockpath.check(run.header, run.netlist, run.vdd, duty_in, code,
+        say(f"the transistor clock path at the codes the logic found, {codes_text(codes)}")
+        chk = clockpath.check(run.header, run.netlist, run.vdd, duty_in, codes,
                               os.path.join(run.work, "check"))
     except (spicerun.SpiceError, rnm.ModelError, clockpath.MeasureError, ValueError) as e:
         sys.exit(f"lane bench: bench duty failed: {e}")
-    pred = duty_in + p[f"dcc_shift_pct_{code}"]
+    pred = figs["duty_worst_pct"]
     ch = os.times()
     out = [f"corrected_pct = {chk['worst_pct']:.3f}",
-           f"dcc_code = {code}",
-           f"duty_in_pct = {duty_in:g}",
-           f"model_corrected_pct = {pred:.3f}",
-           f"duty_loop_done = {figs['duty_loop_done']}",
-           f"# {run.corner}, {duty_in:g} % injected: the duty loop on the model found code {code} "
-           f"(duty_loop_done {figs['duty_loop_done']}, train_fail {figs['train_fail']}, cause "
-           f"{figs['fail_cause']}; the clock path's block simulations and the duty loop only: "
-           "no output-stage or channel simulation, no post search); transistor clock path at "
-           "that code: k0 / k90 / k180 / k270 = "
-           + " / ".join(f"{d:.2f}" for d in chk["duty_pct"])
-           + f" %; the model's shift table gave {pred:.2f} %"]
+           f"dcc_code = {figs['dcc_code']}"]
+    out += [f"dcc_code_k{q} = {c}" for q, c in enumerate(codes)]
+    out += [f"duty_in_pct = {duty_in:g}",
+            f"model_corrected_pct = {pred:.3f}",
+            f"duty_loop_done = {figs['duty_loop_done']}",
+            f"# {run.corner}, {duty_in:g} % injected: the duty loop and the slot loop on the "
+            f"model found codes {codes_text(codes)} (phase 0 / 90 / 180 / 270; duty_loop_done "
+            f"{figs['duty_loop_done']}, train_fail {figs['train_fail']}, cause "
+            f"{figs['fail_cause']}; the clock path's block simulations and the loops that set the "
+            "codes only: no output-stage or channel simulation, no post search); transistor "
+            "clock path at those codes: k0 / k90 / k180 / k270 = "
+            + " / ".join(f"{d:.2f}" for d in chk["duty_pct"])
+            + f" %; the model's shift tables gave "
+            + " / ".join(f"{figs['duty_pct'][q]:.2f}" for q in range(4)) + " %"]
     out += duty_detector_lines(p, run.corner)
     if chk["pulse_lines"]:
         out[1:1] = [f"slot_skew_ps = {chk['slot_skew_ps']:.3f}",
@@ -1221,9 +1242,10 @@ def dutytemp_bench(run, a):
                                       run.corner, duty_in, cycles=DUTYTEMP_CYCLES)
             if not figs.get("train_done"):
                 sys.exit(training_failed(f"bench dutytemp at {run.corner}", figs))
-            code = int(figs["dcc_code"])
-            say(f"the transistor clock path at {temp_c:g} C at the code the logic holds, {code}")
-            chk = clockpath.check(hdr, run.netlist, run.vdd, duty_in, code,
+            codes = phase_codes(figs)
+            say(f"the transistor clock path at {temp_c:g} C at the codes the logic holds, "
+                f"{codes_text(codes)}")
+            chk = clockpath.check(hdr, run.netlist, run.vdd, duty_in, codes,
                                   os.path.join(tdir, "check"))
             per_t[temp_c] = (figs, chk)
             lines += tl
@@ -1235,14 +1257,18 @@ def dutytemp_bench(run, a):
     for temp_c, (figs, chk) in per_t.items():
         model_txt = (f"; the model's duty there {figs['duty_worst_pct']:.2f} %"
                      if "duty_worst_pct" in figs else "")
-        out.append(f"# {temp_c:g} C: code held {int(figs['dcc_code'])} after "
-                   f"{DUTYTEMP_CYCLES} word clocks of mission mode (code "
-                   f"{figs.get('switch_dcc_code', '?')} when the temperature moved, "
+        at_switch = " / ".join(str(figs.get(f"switch_dcc_code_k{q}", "?")) for q in range(4))
+        slots = (f"; slot widths p0 / p1 / p2 / p3 = "
+                 + " / ".join(f"{x:.2f}" for x in chk["slot_widths_ps"])
+                 + f" ps, slot skew {chk['slot_skew_ps']:.2f} ps" if chk["pulse_lines"] else "")
+        out.append(f"# {temp_c:g} C: codes held {codes_text(phase_codes(figs))} (phase 0 / 90 / "
+                   f"180 / 270) after {DUTYTEMP_CYCLES} word clocks of mission mode (codes "
+                   f"{at_switch} when the temperature moved, "
                    f"{figs.get('track_steps', '?')} tracking steps, track_limit "
-                   f"{figs.get('track_limit', '?')}{model_txt}); transistor clock path at that "
-                   "code and temperature: k0 / k90 / k180 / k270 = "
+                   f"{figs.get('track_limit', '?')}{model_txt}); transistor clock path at those "
+                   "codes and that temperature: k0 / k90 / k180 / k270 = "
                    + " / ".join(f"{d:.2f}" for d in chk["duty_pct"])
-                   + f" %, worst {chk['worst_pct']:.3f} %")
+                   + f" %, worst {chk['worst_pct']:.3f} %{slots}")
     out.append(f"# trained at {run.corner}'s own temperature with {duty_in:g} % injected; the "
                f"worst of the two temperatures is at {worst_t:g} C")
     ch = os.times()
@@ -1317,7 +1343,7 @@ def dutylane_bench(run, a, duty_in):
         sys.exit(f"lane bench: the model stage of bench dutylane failed: {e}")
     if not figs["train_done"]:
         sys.exit(training_failed(f"bench dutylane at {run.corner}, {duty_in:g} % injected", figs))
-    dcc, post = figs["dcc_code"], figs["post_code"]
+    dcc, post = phase_codes(figs), figs["post_code"]
 
     tend = SETTLE + NCOMPARE * UI + TAIL
     nsym = int(tend / UI) + 16
@@ -1331,7 +1357,7 @@ def dutylane_bench(run, a, duty_in):
         sys.exit(f"lane bench: {e}")
     if os.path.exists(wave):
         os.remove(wave)
-    say(f"ngspice on the lane deck at {run.corner}, {duty_in:g} % injected, DCC code {dcc}, "
+    say(f"ngspice on the lane deck at {run.corner}, {duty_in:g} % injected, DCC codes {codes_text(dcc)}, "
         f"post-tap code {post} (in {run.work}; the whole transistor lane takes about 15 min)")
     try:
         cpu_s = spicerun.run(text, run.work, name="lane.sp", timeout_s=a.timeout,
@@ -1370,8 +1396,8 @@ def dutylane_bench(run, a, duty_in):
     out = model_lines(figs, tlines)
     out.append(f"duty_in_pct = {duty_in:g}")
     out += lane_lines(r, a, run.corner, dcc, post)
-    out.append(f"# {run.corner}, {duty_in:g} % injected on the bench's 1 GHz phases, DCC code "
-               f"{dcc}, post-tap code {post} (found by the logic on the model of this run): "
+    out.append(f"# {run.corner}, {duty_in:g} % injected on the bench's 1 GHz phases, DCC codes "
+               f"{codes_text(dcc)}, post-tap code {post} (found by the logic on the model of this run): "
                f"retimers setup {r['setup_margin_ps']:.1f} ps, hold {r['hold_margin_ps']:.1f} ps; "
                f"muxes: main setup {r['mux_setup_ps']:.1f} ps, post hold {r['post_hold_ps']:.1f} "
                "ps (serpath_tb's limits at the corner: make serpath)")
@@ -1431,7 +1457,7 @@ def lane_lines(r, a, corner, dcc, post):
         out += [f"model_eye_height_mv = {1e3 * r['model_eye_height']:.3f}",
                 f"model_error_pct = {r['model_error_pct']:.2f}",
                 f"model_pd_eye_height_mv = {1e3 * r['model_pd_eye_height']:.3f}"]
-    out.append(f"# corner {corner}; DCC code {dcc}, post-tap code {post}; latency {r['delay']} UI "
+    out.append(f"# corner {corner}; DCC codes {codes_text(dcc_codes(dcc))}, post-tap code {post}; latency {r['delay']} UI "
                f"past the search start, slicer phase {r['phase'] * 1e12:.0f} ps; eye heights (mV) "
                + ", ".join(f"{1e3 * h:.1f}" for h in r["heights"])
                + "; widths (UI) " + ", ".join(f"{w:.2f}" for w in r["widths"])

@@ -528,12 +528,12 @@ def train_channel(exe, params_path, workdir, channel, duty_in_pct=50.0):
 
 
 CHANNEL_NEED = ("train_done", "train_fail", "fail_cause", "dcc_code", "post_code", "margin_mv",
-                "train_cycles", "train_timed_out")
+                "train_cycles", "train_timed_out") + tuple(f"dcc_code_k{q}" for q in range(4))
 
 
 def channel_train_figures(r, channel, workdir):
     """{train_done, train_fail, fail_cause, dcc_code, post_code, margin_mv,
-    train_cycles} (integers) of a train run on the channel named 'channel' (its
+    train_cycles, dcc_code_k0 .. dcc_code_k3} (integers) of a train run on the channel named 'channel' (its
     figures r, train_channel()'s). Training has ended when the logic set train_done
     or train_fail (its own time-out is train_fail, fail cause 3). Anything else
     raises ModelError, so that no verdict is given for a run that did not train: a
@@ -1758,6 +1758,8 @@ def train_nominal(exe, params_path, workdir, corner, duty_in_pct=50.0):
     lines.append(f"# model run cpu {r['cpu_s']:.1f} s; traces {r['trace']}, {r['fe_trace']}")
     for k in ("dcc_code", "post_code", "margin_mv", "train_done", "train_fail", "fail_cause"):
         figs[k] = int(r[k])
+    for q in range(4):
+        figs[f"dcc_code_k{q}"] = c["codes"][q]
     return figs, lines
 
 

@@ -153,9 +153,9 @@ class Args:
     duty = 45.0
 
 
-def stub_stages(monkeypatch, tmp_path, train_duty=None, check=None, checked=None, shift=None):
+def stub_stages(monkeypatch, tmp_path, duty_codes=None, check=None, checked=None, shift=None):
     """The bench's stages stubbed: the clock path's shift table (shift(c), default
-    0.25 % a code from code 16), the duty loop's code 21, the check's result
+    0.25 % a code from code 16), the loops' codes 21 / 22 / 20 / 21, the check's result
     (check, a stand-in for clockpath.check(); or checked, its result; default the
     four phases of 49.53 / 49.53 / 49.51 / 49.508 % with slot figures)."""
     calls = {}
@@ -176,10 +176,15 @@ def stub_stages(monkeypatch, tmp_path, train_duty=None, check=None, checked=None
         calls["build"] = clock_path_only
         return "exe"
 
-    def default_train_duty(exe, params_path, workdir, corner, duty_in_pct=50.0):
-        calls["train_duty"] = duty_in_pct
-        return ({"dcc_code": 21, "duty_loop_done": 1, "train_fail": 0, "fail_cause": 0,
-                 "duty_cycles": 386}, ["# duty loop on the model"])
+    def default_duty_codes(exe, params_path, workdir, corner, duty_in_pct=50.0):
+        calls["duty_codes"] = duty_in_pct
+        codes = {0: 21, 1: 22, 2: 20, 3: 21}
+        duty = {q: duty_in_pct + shift(c) for q, c in codes.items()}
+        return ({"codes": codes, "dcc_code": 21, "duty_pct": duty,
+                 "duty_worst_pct": max(duty.values(), key=lambda d: abs(d - 50)),
+                 "slot_widths_ps": [250.5, 249.5, 250.0, 250.0], "slot_skew_ps": 1.0,
+                 "duty_loop_done": 1, "train_fail": 0, "fail_cause": 0,
+                 "duty_cycles": 986}, ["# DCC loops on the model"])
 
     def default_check(header, netlist, vdd, duty_in_pct, code, workdir):
         calls["check"] = (duty_in_pct, code)
@@ -192,7 +197,7 @@ def stub_stages(monkeypatch, tmp_path, train_duty=None, check=None, checked=None
         monkeypatch.setattr(model, name, no_whole_model)
     monkeypatch.setattr(model, "duty_params", duty_params)
     monkeypatch.setattr(model, "build", build)
-    monkeypatch.setattr(model, "train_duty", train_duty or default_train_duty)
+    monkeypatch.setattr(model, "duty_codes", duty_codes or default_duty_codes)
     monkeypatch.setattr(clockpath, "check", check or default_check)
     run = lane.Run("tt_1v80_25C", 1.8, "header.spice", "cells.spice", str(tmp_path), False)
     return calls, run
@@ -201,15 +206,17 @@ def stub_stages(monkeypatch, tmp_path, train_duty=None, check=None, checked=None
 def test_duty_bench_runs_the_clock_path_and_the_duty_loop_only(monkeypatch, tmp_path, capsys):
     calls, run = stub_stages(monkeypatch, tmp_path)
     lane.duty_bench(run, Args())
-    assert calls["duty_params"] == 45.0 and calls["train_duty"] == 45.0
+    assert calls["duty_params"] == 45.0 and calls["duty_codes"] == 45.0
     assert calls["build"] is True                 # the duty-loop build
-    assert calls["check"] == (45.0, 21)           # the check at the code found
+    assert calls["check"] == (45.0, (21, 22, 20, 21))   # the check at the four codes found
     out = capsys.readouterr().out
     figs = spicerun.figures(out)
     assert figs["corrected_pct"] == pytest.approx(49.508)
     assert figs["dcc_code"] == 21 and figs["duty_in_pct"] == 45 and figs["duty_loop_done"] == 1
-    # the model's shift table at code 21 (+1.25 %) on the injected 45 %
-    assert figs["model_corrected_pct"] == pytest.approx(46.25)
+    assert [figs[f"dcc_code_k{q}"] for q in range(4)] == [21, 22, 20, 21]
+    # the model's worst copy: phase 180's code 20 (+1.0 %) on the injected 45 %
+    assert figs["model_corrected_pct"] == pytest.approx(46.0)
+    assert "found codes 21 / 22 / 20 / 21" in out
     assert "no output-stage or channel simulation, no post search" in out
     assert (tmp_path / "figures.txt").exists()
 
@@ -218,7 +225,7 @@ def test_duty_bench_fails_when_the_duty_loop_did_not_end(monkeypatch, tmp_path, 
     def cut_short(exe, params_path, workdir, corner, duty_in_pct=50.0):
         raise model.ModelError("duty loop: the model run ended after 100 word clocks with "
                                "the duty loop still running")
-    calls, run = stub_stages(monkeypatch, tmp_path, train_duty=cut_short)
+    calls, run = stub_stages(monkeypatch, tmp_path, duty_codes=cut_short)
     with pytest.raises(SystemExit) as e:
         lane.duty_bench(run, Args())
     assert "still running" in str(e.value)
@@ -264,13 +271,15 @@ def test_duty_bench_gives_no_slot_figures_without_the_drawn_pulse_lines(monkeypa
 
 def test_duty_bench_exits_with_the_cause_when_the_duty_loop_failed(monkeypatch, tmp_path, capsys):
     def failed(exe, params_path, workdir, corner, duty_in_pct=50.0):
-        return ({"dcc_code": 31, "duty_loop_done": 0, "train_fail": 1, "fail_cause": 1,
-                 "duty_cycles": 1500}, ["# duty loop on the model"])
-    calls, run = stub_stages(monkeypatch, tmp_path, train_duty=failed)
+        return ({"dcc_code": 31, "codes": {0: 31, 1: 31, 2: 31, 3: 31}, "duty_loop_done": 0,
+                 "train_fail": 1, "fail_cause": 1, "duty_cycles": 1500},
+                ["# duty loop on the model"])
+    calls, run = stub_stages(monkeypatch, tmp_path, duty_codes=failed)
     with pytest.raises(SystemExit) as e:
         lane.duty_bench(run, Args())
     msg = str(e.value)
-    assert "fail cause 1" in msg and "duty loop found no flip" in msg and "DCC 31" in msg
+    assert "fail cause 1" in msg and "duty loop found no flip" in msg
+    assert "DCC 31 / 31 / 31 / 31" in msg
     assert "\n" not in msg                                  # one line
     assert "check" not in calls                              # no transistor check at that code
     assert "corrected_pct" not in capsys.readouterr().out
@@ -287,7 +296,14 @@ def test_duty_bench_prints_the_check_s_worst_not_the_model_s(monkeypatch, tmp_pa
     # the figures are read by name, so lines added beside them change nothing
     calls, run = stub_stages(monkeypatch, tmp_path,
                              checked={"worst_pct": worst, "duty_pct": duties},
-                             shift=lambda c: shift_21 if c == 21 else 0.0)
+                             shift=lambda c: shift_21 if c == 21 else 0.0,
+                             duty_codes=lambda *a, **k: ({
+                                 "codes": {q: 21 for q in range(4)}, "dcc_code": 21,
+                                 "duty_pct": {q: 45.0 + shift_21 for q in range(4)},
+                                 "duty_worst_pct": 45.0 + shift_21,
+                                 "slot_widths_ps": [250.0] * 4, "slot_skew_ps": 0.0,
+                                 "duty_loop_done": 1, "train_fail": 0, "fail_cause": 0,
+                                 "duty_cycles": 900}, []))
     lane.duty_bench(run, Args())
     figs = spicerun.figures(capsys.readouterr().out)
     pred = 45.0 + shift_21
@@ -296,4 +312,17 @@ def test_duty_bench_prints_the_check_s_worst_not_the_model_s(monkeypatch, tmp_pa
     assert abs(pred - worst) > 0.5 and abs(duties[0] - worst) > 0.1
     assert spicerun.figures((tmp_path / "figures.txt").read_text())["corrected_pct"] == \
         pytest.approx(worst, abs=5e-4)
-    assert calls["check"] == (45.0, 21)
+    assert calls["check"] == (45.0, (21, 21, 21, 21))
+
+
+def test_duty_bench_exits_with_the_slot_loops_cause(monkeypatch, tmp_path, capsys):
+    # the duty loop done, the slot loop failed (a stuck slot detector): no check
+    def failed(exe, params_path, workdir, corner, duty_in_pct=50.0):
+        return ({"dcc_code": 20, "codes": {0: 12, 1: 22, 2: 27, 3: 20}, "duty_loop_done": 1,
+                 "train_fail": 1, "fail_cause": 5, "duty_cycles": 3100}, [])
+    calls, run = stub_stages(monkeypatch, tmp_path, duty_codes=failed)
+    with pytest.raises(SystemExit) as e:
+        lane.duty_bench(run, Args())
+    msg = str(e.value)
+    assert "fail cause 5" in msg and "slot loop" in msg and "DCC 12 / 22 / 27 / 20" in msg
+    assert "check" not in calls

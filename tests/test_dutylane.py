@@ -69,8 +69,14 @@ def test_deck_45_and_55_differ_by_100_ps_and_50_is_unchanged():
 
 def test_deck_codes_with_the_injected_duty():
     text = lane_deck(55.0, dcc=7, post=3)
-    trims = dict(re.findall(r"^Vtrim(\d) trim\d_s 0 (\S+)$", text, re.M))
-    assert [float(trims[str(i)]) > 0 for i in range(5)] == [True, True, True, False, False]
+    for q in range(4):
+        trims = dict(re.findall(rf"^Vtq{q}_(\d) tq{q}_\d_s 0 (\S+)$", text, re.M))
+        assert [float(trims[str(i)]) > 0 for i in range(5)] == [True, True, True, False, False]
+    # four codes, one a phase: each copy's five sources carry its own
+    four = lane_deck(55.0, dcc=(7, 8, 16, 31), post=3)
+    for q, c in enumerate((7, 8, 16, 31)):
+        trims = dict(re.findall(rf"^Vtq{q}_(\d) tq{q}_\d_s 0 (\S+)$", four, re.M))
+        assert [float(trims[str(i)]) > 0 for i in range(5)] == [bool(c >> i & 1) for i in range(5)]
     taps = re.findall(r"^Vt(\d+) t\d+_s 0 (\S+)$", text, re.M)
     assert sum(float(v) > 0 for _, v in taps) == 3
 
@@ -144,7 +150,9 @@ def stub_stages(monkeypatch, tmp_path, train_done=1):
     def train_nominal(exe, params_path, workdir, corner, duty_in_pct=50.0):
         calls["train_nominal"] = duty_in_pct
         return ({"train_cycles": 900, "dcc_code": 7, "post_code": 11, "margin_mv": 30,
-                 "train_done": train_done, "train_fail": 0, "fail_cause": 0}, ["# trained"])
+                 "train_done": train_done, "train_fail": 0, "fail_cause": 0,
+                 "dcc_code_k0": 7, "dcc_code_k1": 8, "dcc_code_k2": 6, "dcc_code_k3": 7},
+                ["# trained"])
 
     def play_symbols(exe, params_path, workdir, levels, first_symbol, nsym, post, dcc=16,
                      channel="nominal", duty_in_pct=50.0, max_delay=64):
@@ -190,15 +198,16 @@ def test_dutylane_stages_get_the_duty_and_the_codes(monkeypatch, tmp_path, capsy
     calls, run = stub_stages(monkeypatch, tmp_path)
     lane.dutylane_bench(run, Args(), 55.0)
     assert calls["all_params"] == 55.0 and calls["train_nominal"] == 55.0
-    assert calls["play"] == (55.0, 7, 11, "nominal")
+    assert calls["play"] == (55.0, (7, 8, 6, 7), 11, "nominal")   # the four codes found
     # the worst-case eye: the model's own single-symbol run at the same codes and duty
-    assert calls["pd_eye_sv"] == (7, 11, "nominal", 55.0)
+    assert calls["pd_eye_sv"] == ((7, 8, 6, 7), 11, "nominal", 55.0)
     assert calls["runs"] == ["lane.sp"]              # one ngspice run: no serpath_tb
     src = sources(calls["lane_deck"])
     for p in PH:
         assert high_time(src[p]) == pytest.approx(0.55e-9, abs=1e-15)
-    trims = dict(re.findall(r"^Vtrim(\d) trim\d_s 0 (\S+)$", calls["lane_deck"], re.M))
-    assert [float(trims[str(i)]) > 0 for i in range(5)] == [True, True, True, False, False]
+    for q, c in enumerate((7, 8, 6, 7)):
+        trims = dict(re.findall(rf"^Vtq{q}_(\d) tq{q}_\d_s 0 (\S+)$", calls["lane_deck"], re.M))
+        assert [float(trims[str(i)]) > 0 for i in range(5)] == [bool(c >> i & 1) for i in range(5)]
     out = capsys.readouterr().out
     figs = spicerun.figures(out)
     assert figs["dcc_code"] == 7 and figs["post_code"] == 11 and figs["duty_in_pct"] == 55
@@ -253,7 +262,8 @@ def test_dutylane_exits_with_the_cause_when_training_ends_in_train_fail(monkeypa
 
     def failed(exe, params_path, workdir, corner, duty_in_pct=50.0):
         return ({"train_cycles": 1200, "dcc_code": 31, "post_code": 0, "margin_mv": 0,
-                 "train_done": 0, "train_fail": 1, "fail_cause": 1}, ["# trained"])
+                 "train_done": 0, "train_fail": 1, "fail_cause": 1,
+                 **{f"dcc_code_k{q}": 31 for q in range(4)}}, ["# trained"])
     monkeypatch.setattr(model, "train_nominal", failed)
     with pytest.raises(SystemExit) as e:
         lane.dutylane_bench(run, Args(), 45.0)

@@ -62,7 +62,9 @@ def stub(monkeypatch, tmp_path, worst_by_temp, code_by_temp=None, train_done=1):
     def track_duty(exe, params_a, params_b, workdir, corner, duty_in_pct=50.0, cycles=0):
         tb = model.read_params(params_b)["temp_tag"]
         calls["track"].append((model.read_params(params_a)["temp_tag"], tb, cycles))
-        return ({"dcc_code": code_by_temp[tb], "train_done": train_done,
+        c = code_by_temp[tb]
+        return ({"dcc_code": c, **{f"dcc_code_k{q}": c + (q == 2) for q in range(4)},
+                 "train_done": train_done,
                  "train_fail": 1 - train_done, "fail_cause": 0 if train_done else 1,
                  "track_steps": 3, "track_limit": 0}, [f"# tracked at {tb:g} C"])
 
@@ -70,7 +72,8 @@ def stub(monkeypatch, tmp_path, worst_by_temp, code_by_temp=None, train_done=1):
         t = temp_of(header)
         calls["check"].append((t, code))
         w = worst_by_temp[t]
-        return {"worst_pct": w, "duty_pct": [50.0, w, 50.0, 50.0]}
+        return {"worst_pct": w, "duty_pct": [50.0, w, 50.0, 50.0], "pulse_lines": True,
+                "slot_widths_ps": [250.5, 249.5, 251.0, 249.0], "slot_skew_ps": 2.0}
 
     monkeypatch.setattr(model, "duty_params", duty_params)
     monkeypatch.setattr(model, "build", lambda d, clock_path_only=False: "exe")
@@ -93,10 +96,11 @@ def test_dutytemp_trains_once_tracks_at_each_temperature_and_takes_the_worst(
     # each mission-mode run starts from the 25 C training, 20 000 word clocks
     assert calls["track"] == [(25.0, 0.0, 20000), (25.0, 85.0, 20000)]
     # the check at each temperature at the code held there
-    assert calls["check"] == [(0.0, 11), (85.0, 18)]
+    assert calls["check"] == [(0.0, (11, 11, 12, 11)), (85.0, (18, 18, 19, 18))]
     out = capsys.readouterr().out
     assert spicerun.figures(out)["corrected_pct"] == pytest.approx(want)
-    assert "# 0 C: code held 11" in out and "# 85 C: code held 18" in out
+    assert "# 0 C: codes held 11 / 11 / 12 / 11" in out
+    assert "# 85 C: codes held 18 / 18 / 19 / 18" in out and "slot skew 2.00 ps" in out
 
 
 def test_dutytemp_exits_with_the_cause_when_training_failed(monkeypatch, tmp_path, capsys):

@@ -25,14 +25,16 @@ NOMINAL_SP = os.path.join(ROOT, "benches", "channel", "channel.sp")
 def train_figs(done=1, fail=0, cause=0, dcc=13, post=15, margin=8, cycles=629, timed_out=0):
     return {"train_done": done, "train_fail": fail, "fail_cause": cause, "dcc_code": dcc,
             "post_code": post, "margin_mv": margin, "train_cycles": cycles,
-            "train_timed_out": timed_out, "trace": "trace.txt", "fe_trace": "fe_trace.txt"}
+            "train_timed_out": timed_out, "trace": "trace.txt", "fe_trace": "fe_trace.txt",
+            **{f"dcc_code_k{q}": dcc for q in range(4)}}
 
 
 # ---- the verdict of a training on a named channel ------------------------------
 def test_channel_train_figures_known_answers():
     f = model.channel_train_figures(train_figs(), "12db", "w")
     assert f == {"train_done": 1, "train_fail": 0, "fail_cause": 0, "dcc_code": 13,
-                 "post_code": 15, "margin_mv": 8, "train_cycles": 629}
+                 "post_code": 15, "margin_mv": 8, "train_cycles": 629,
+                 "dcc_code_k0": 13, "dcc_code_k1": 13, "dcc_code_k2": 13, "dcc_code_k3": 13}
     assert lane.train_12db_figures(f) == {
         "train_12db_done": 1, "dcc_code_12db": 13, "post_code_12db": 15, "fail_cause_12db": 0,
         "margin_12db_mv": 8, "train_cycles_12db": 629}
@@ -138,7 +140,8 @@ def stub(monkeypatch, tmp_path, train=None, nominal_post=13):
     def train_nominal(exe, params_path, workdir, corner, duty_in_pct=50.0):
         calls["train_nominal"] = corner
         return ({"train_cycles": 723, "dcc_code": 13, "post_code": nominal_post,
-                 "margin_mv": 36, "train_done": 1, "train_fail": 0, "fail_cause": 0},
+                 "margin_mv": 36, "train_done": 1, "train_fail": 0, "fail_cause": 0,
+                 **{f"dcc_code_k{q}": 13 for q in range(4)}},
                 ["# trained on the nominal channel"])
 
     def train_closed(exe, params_path, p, workdir, duty_in_pct=50.0, sweep=True):
@@ -201,14 +204,15 @@ def test_lane12_under_signoff_runs_the_12db_channel_everywhere(monkeypatch, tmp_
     assert [c[:2] for c in calls["add_channel"]] == [("12db", sp)]
     assert calls["train_channel"] == ["12db"] and "train_nominal" not in calls
     assert "train_closed" not in calls
-    assert calls["play"] == ("12db", 7, 15)
-    assert calls["pd_eye_sv"] == ("12db", 7, 15)     # the model's own single-symbol run
+    assert calls["play"] == ("12db", (7, 7, 7, 7), 15)
+    assert calls["pd_eye_sv"] == ("12db", (7, 7, 7, 7), 15)     # the model's own single-symbol run
     # ... and so is the lane deck, at the codes found there
     deck = calls["lane_deck"]
     assert sp in included(deck) and NOMINAL_SP not in included(deck)
     assert calls["runs"] == ["lane.sp"]
-    trims = dict(re.findall(r"^Vtrim(\d) trim\d_s 0 (\S+)$", deck, re.M))
-    assert [float(trims[str(i)]) > 0 for i in range(5)] == [True, True, True, False, False]
+    for q in range(4):
+        trims = dict(re.findall(rf"^Vtq{q}_(\d) tq{q}_\d_s 0 (\S+)$", deck, re.M))
+        assert [float(trims[str(i)]) > 0 for i in range(5)] == [True, True, True, False, False]
     assert sum(float(v) > 0 for v in re.findall(r"^Vt\d+ t\d+_s 0 (\S+)$", deck, re.M)) == 15
     # the deck and the model read the same generated netlist, the family's 12db member
     assert open(sp).read() == calls["add_channel"][0][2]
@@ -401,7 +405,7 @@ def test_lane12_exits_with_the_cause_when_training_ends_in_train_fail(monkeypatc
         run_main(monkeypatch, "lane12")
     msg = str(e.value)
     assert "fail cause 2" in msg and "no post-tap code opened the eye" in msg
-    assert "DCC 9, post 0" in msg and "\n" not in msg
+    assert "DCC 9 / 9 / 9 / 9 (phase 0 / 90 / 180 / 270), post 0" in msg and "\n" not in msg
     assert calls["runs"] == []
     assert "prbs_errors" not in capsys.readouterr().out
 
