@@ -14,9 +14,9 @@ What it does:
      that varies, 2 and 3 injected duty, 8 the noisy duty detector, 16 to 19 the duty
      tracking of mission mode: a drift of the DCC's tables by +-2 %, the data path
      while tracking steps, a detector stuck at 1 and at 0, tracking off; 20 to 23
-     the slot loop: 20 copy 2's rising edge 6 ps late, the loop ends train_done with
+     the slot loop: 20 copy 2's rising edge 12 ps late, the loop ends train_done with
      the slots (measured on the model's pulses) within 6 ps, 21 each slot detector
-     held at 1 and at 0 ends train_fail cause 5, 22 copy 2 150 ps late with 55 %
+     held at 1 and at 0 ends train_fail cause 5, 22 copy 2 90 ps late with 55 %
      injected ends train_fail cause 6, 23 copy 2 moved 9 ps late in mission mode:
      the slot tracking follows one code a step), with
      +channel=closed (case 4, the calibration that cannot succeed: channel_rnm reads

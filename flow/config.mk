@@ -80,3 +80,13 @@ export PRE_DETAIL_ROUTE_TCL = $(FLOW_DIR)/pre_detail_route.tcl
 # judge times 6_final.odb itself (flow/judge.tcl). Give SKIP_REPORT_METRICS=0 on
 # the make command line to have them when looking into a run.
 export SKIP_REPORT_METRICS = 1
+
+# The two-drive full adder out of the repair's reach: with the four DCC codes'
+# logic, repair_design upsized two sky130_fd_sc_hd__fa_1 to fa_2, and global
+# route's pin access (one access point a pin, flow/pre_global_route.tcl) found no
+# valid pattern for either instance (DRT-0087, then DRT-0085 for them and their
+# neighbours), which stopped the flow (notes/flow-fa2-pin-access.md). The stock
+# floorplan's repair (where that upsizing happened) marks no dont-use cells of
+# its own: the hook marks the list before it.
+export DONT_USE_CELLS += sky130_fd_sc_hd__fa_2
+export PRE_FLOORPLAN_TCL = $(FLOW_DIR)/pre_floorplan.tcl

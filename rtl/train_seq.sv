@@ -75,8 +75,12 @@
 // the rounded mean (DCC_CODE) stays c, the mean within half a code of it. The loop
 // ends at a judgement that leaves each of A, B and Q with at least two reversals
 // (a judgement that differs from the same detector's judgement before), so each has
-// crossed its zero and come back (it dithers about its zero); that judgement makes
-// no step. Fail cause 5 (a detector never settled; a stuck detector ends here): a
+// crossed its zero and come back (it dithers about its zero), and with the latest
+// judgement of each a reversal (each was at its zero at its last turn); that
+// judgement makes no step. A detector's steps move the others' quantities, so the
+// three can dither in a cycle that leaves one of them off its zero when the loop
+// ends (on the typical model: Q two steps off, a slot skew of 8.7 ps;
+// notes/logic-slot-loop-end.md). Fail cause 5 (a detector never settled; a stuck detector ends here): a
 // judgement that does not end the loop after SLOT_STEPS steps. Fail cause 6 (out of
 // code range): a step that would take its code past 0 or 31 (the codes hold).
 // Why its waits and bound. The slot detector is the duty detector's filter and
@@ -295,6 +299,7 @@ module train_seq #(
   logic [2:0]      sprev_d, sprev_q;      // slot loop: each detector's last judgement
   logic [2:0]      sseen_d, sseen_q;      // slot loop: each detector judged once
   logic [5:0]      srev_d, srev_q;        // slot loop: reversals of each, [2i+1:2i], up to 2
+  logic [2:0]      slrev_d, slrev_q;      // slot loop: each detector's latest judgement reversed
   logic [SsW-1:0]  ssteps_d, ssteps_q;    // slot loop: steps made
   logic [3:0]      post_d, post_q;        // post code under test, then the chosen one
   logic [7:0]      off_d, off_q;          // offset of the request, mV
@@ -349,10 +354,12 @@ module train_seq #(
   logic            trk_step;              // tracking: the common mode steps this period
   // the slot step of detector sdet_q for a judgement sj (the rule of the header)
   logic            sj;                    // the judgement the step answers
-  logic [1:0]      s_ph;                  // the phase whose code moves
+  logic [1:0]      s_ph1, s_ph0;          // the phase whose code moves, for a 1 and for a 0
   logic            s_inc;                 // 1: + 1, 0: - 1
-  logic [4:0]      s_code;                // that code now
-  logic [5:0]      s_nxt6;                // that code after the step, 6 bits: [5] out of range
+  logic [5:0]      s_nxt1, s_nxt0;        // that code after the step, 6 bits: [5] out of range
+  logic [19:0]     s_codes1, s_codes0;    // the four codes after the step
+  logic            s_oor;                 // the step of this judgement would leave 0..31
+  logic [19:0]     s_codes;               // the four codes after the step of this judgement
   logic            s_go;                  // apply the slot step this clock
   logic            s_rev;                 // slot loop: this judgement reverses its detector
   logic [5:0]      s_rev_n;               // slot loop: the reversals with this judgement
@@ -368,27 +375,40 @@ module train_seq #(
   assign sjdg      = (sones_sum > ReadsHalf);
   assign sj        = (state_q == StSlot) ? jdg : sjdg;
 
-  // the slot step's phase and sign for detector sdet_q, judgement sj and the parities
+  // the slot step's phase and sign for detector sdet_q and the parities, for both
+  // judgements (s_*1 for a 1, s_*0 for a 0), from registers alone: the judgement of
+  // this clock then only selects one (timing: the word clock's setup at the slow
+  // corner, notes/logic-slot-step-timing.md)
   always_comb begin
-    s_ph  = 2'd0;
+    s_ph1 = 2'd0;
+    s_ph0 = 2'd0;
     s_inc = 1'b0;
     unique case (sdet_q)
       DetA: begin
         s_inc = spar_a_q;
-        s_ph  = (sj ^ spar_a_q) ? 2'd2 : 2'd0;   // 1 at parity 0: c2 - 1; 0 at parity 0: c0 - 1
+        s_ph1 = spar_a_q ? 2'd0 : 2'd2;   // 1: c2 - 1 at parity 0, c0 + 1 at parity 1
+        s_ph0 = spar_a_q ? 2'd2 : 2'd0;   // 0: c0 - 1 at parity 0, c2 + 1 at parity 1
       end
       DetB: begin
         s_inc = spar_b_q;
-        s_ph  = (sj ^ spar_b_q) ? 2'd3 : 2'd1;   // 1 at parity 0: c3 - 1; 0 at parity 0: c1 - 1
+        s_ph1 = spar_b_q ? 2'd1 : 2'd3;   // 1: c3 - 1 at parity 0, c1 + 1 at parity 1
+        s_ph0 = spar_b_q ? 2'd3 : 2'd1;   // 0: c1 - 1 at parity 0, c3 + 1 at parity 1
       end
-      default: begin                              // Q: 1 -> phase srot, 0 -> phase srot ^ 1
+      default: begin                      // Q: 1 -> phase srot, 0 -> phase srot ^ 1
         s_inc = srot_q[0];
-        s_ph  = sj ? srot_q : (srot_q ^ 2'd1);
+        s_ph1 = srot_q;
+        s_ph0 = srot_q ^ 2'd1;
       end
     endcase
-    s_code = code_q[5*s_ph +: 5];
-    s_nxt6 = s_inc ? {1'b0, s_code} + 6'd1 : {1'b0, s_code} - 6'd1;
+    s_nxt1  = s_inc ? {1'b0, code_q[5*s_ph1 +: 5]} + 6'd1 : {1'b0, code_q[5*s_ph1 +: 5]} - 6'd1;
+    s_nxt0  = s_inc ? {1'b0, code_q[5*s_ph0 +: 5]} + 6'd1 : {1'b0, code_q[5*s_ph0 +: 5]} - 6'd1;
+    s_codes1 = code_q;
+    s_codes1[5*s_ph1 +: 5] = s_nxt1[4:0];
+    s_codes0 = code_q;
+    s_codes0[5*s_ph0 +: 5] = s_nxt0[4:0];
   end
+  assign s_oor   = sj ? s_nxt1[5] : s_nxt0[5];   // the step would leave 0..31
+  assign s_codes = sj ? s_codes1 : s_codes0;
 
   always_comb begin
     // defaults: hold every register, no decision
@@ -411,6 +431,7 @@ module train_seq #(
     sprev_d     = sprev_q;
     sseen_d     = sseen_q;
     srev_d      = srev_q;
+    slrev_d     = slrev_q;
     ssteps_d    = ssteps_q;
     post_d      = post_q;
     off_d       = off_q;
@@ -541,7 +562,7 @@ module train_seq #(
                 // one step a period: the common mode's goes first, this one's run
                 // stays one short, so its next agreeing judgement steps
                 sagree_d[AgW*sdet_q +: AgW] = AgreeLast;
-              end else if (s_nxt6[5]) begin
+              end else if (s_oor) begin
                 sagree_d[AgW*sdet_q +: AgW] = '0;
                 limit_d = 1'b1;        // the step would leave 0..31: hold
               end else begin
@@ -614,7 +635,9 @@ module train_seq #(
           s_rev = sseen_q[sdet_q] && (sprev_q[sdet_q] != jdg);
           if (s_rev && (srev_q[2*sdet_q +: 2] != 2'd2))
             s_rev_n[2*sdet_q +: 2] = srev_q[2*sdet_q +: 2] + 2'd1;
-          s_end = (s_rev_n[1:0] == 2'd2) && (s_rev_n[3:2] == 2'd2) && (s_rev_n[5:4] == 2'd2);
+          slrev_d[sdet_q] = s_rev;
+          s_end = (s_rev_n[1:0] == 2'd2) && (s_rev_n[3:2] == 2'd2) && (s_rev_n[5:4] == 2'd2)
+                  && (slrev_d == 3'b111);
           srev_d           = s_rev_n;
           sprev_d[sdet_q]  = jdg;
           sseen_d[sdet_q]  = 1'b1;
@@ -625,7 +648,7 @@ module train_seq #(
           end else if (ssteps_q == SlotMax) begin
             fin_fail  = 1'b1;       // SLOT_STEPS steps and a detector still not settled
             fin_cause = CauseSlot;
-          end else if (s_nxt6[5]) begin
+          end else if (s_oor) begin
             fin_fail  = 1'b1;       // the step would take its code past 0 or 31
             fin_cause = CauseRange;
           end else begin
@@ -713,7 +736,7 @@ module train_seq #(
 
     // the slot step: one code by one; its detector's parity (rotation) moves on
     if (s_go) begin
-      code_d[5*s_ph +: 5] = s_nxt6[4:0];
+      code_d = s_codes;
       unique case (sdet_q)
         DetA:    spar_a_d = !spar_a_q;
         DetB:    spar_b_d = !spar_b_q;
@@ -727,6 +750,7 @@ module train_seq #(
       sprev_d  = '0;
       sseen_d  = '0;
       srev_d   = '0;
+      slrev_d  = '0;
       ssteps_d = '0;
       state_d  = StSlot;
     end
@@ -813,6 +837,7 @@ module train_seq #(
       sprev_d     = '0;
       sseen_d     = '0;
       srev_d      = '0;
+      slrev_d     = '0;
       ssteps_d    = '0;
       post_d      = 4'd0;
       off_d       = 8'd0;
@@ -870,6 +895,7 @@ module train_seq #(
       sprev_q     <= '0;
       sseen_q     <= '0;
       srev_q      <= '0;
+      slrev_q     <= '0;
       ssteps_q    <= '0;
       post_q      <= 4'd0;
       off_q       <= 8'd0;
@@ -912,6 +938,7 @@ module train_seq #(
       sprev_q     <= sprev_d;
       sseen_q     <= sseen_d;
       srev_q      <= srev_d;
+      slrev_q     <= slrev_d;
       ssteps_q    <= ssteps_d;
       post_q      <= post_d;
       off_q       <= off_d;

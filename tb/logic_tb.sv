@@ -74,11 +74,13 @@
 // handover h_k = (rise of p_k+1 + fall of p_k) / 2, slot k from h_k-1 to h_k, over 16
 // periods; the skew is the widest less the narrowest. A copy's rising edge is moved
 // by the DCC model's set_rise_adj() (the bench's move, rise_adj_ps of dcc_rnm).
-// 20 copy 2 RiseK2Ps (6 ps) late: train_done, STATUS's three loop flags, skew at
-// most SlotSkewMaxPs (6 ps: two handover steps of 3 ps) and below the skew with
-// all four codes at the common code, each phase's duty within 48 .. 52 %; 21 each
+// 20 copy 2 RiseK2Ps (12 ps) late: train_done, STATUS's three loop flags, skew at
+// most SlotSkewMaxPs (6 ps: each detector ends on either side of its zero, one
+// code step of 3 ps in a handover, so two handovers can stand 3 ps off each, the
+// opposite ways) and below the skew with all four codes at the common code, each
+// phase's duty within 48 .. 52 %; 21 each
 // slot detector held at 1 and at 0 (sd_force): train_fail cause 5, duty loop done,
-// slot loop not; 22 copy 2 RangeRisePs (150 ps) late with RangeDuty (55 %) injected
+// slot loop not; 22 copy 2 RangeRisePs (90 ps) late with RangeDuty (55 %) injected
 // (the common code near 4): train_fail cause 6 with a code at an end of the range;
 // 23 after training copy 2 moves TrackRisePs (9 ps) late in mission mode: over
 // SlotTrackCycles word clocks the slot tracking steps (TRACK[7:4]), each change of
@@ -253,7 +255,7 @@ module logic_tb;
   // ---- the lane's blocks (model/lane_rnm.sv)
   logic [3:0] ckc, pp;
   real vnear, vfar;
-  lane_rnm u_lane (.ck1g, .ck250, .ld, .clk_word, .tx_data, .dcc_trim, .post_therm, .iref,
+  lane_rnm u_lane (.ck1g, .ck250, .ld, .clk_word, .tx_data, .dcc_trim(dcc_trim_all), .post_therm, .iref,
                    .vdd, .vss, .tick, .dd_up(dd_up_lane), .dd_up90(dd_up90_lane),
                    .sd_up(sd_up_lane), .ckc, .pp, .vnear, .vfar);
 
@@ -776,8 +778,10 @@ module logic_tb;
   localparam real SlotSkewMaxPs = 6.0;    // cases 20, 23: slot skew after the loop (two handover steps)
   localparam int  SlotTrackCycles = 4000; // case 23: word clocks given to the slot tracking
   localparam int  SlotSteps = 64;         // adsteer_tx's SLOT_STEPS default
-  real RiseK2Ps    = 6.0;                 // case 20: copy 2's rising edge moved, ps
-  real RangeRisePs = 150.0;               // case 22: copy 2's rising edge moved, ps
+  real RiseK2Ps    = 12.0;                // case 20: copy 2's rising edge moved, ps (two code steps
+                                          // of its handovers: the loop must move codes)
+  real RangeRisePs = 90.0;                // case 22: copy 2's rising edge moved, ps (the model
+                                          // takes -100 .. 100 ps)
   real RangeDuty   = 55.0;                // case 22: the injected duty, %
   real TrackRisePs = 9.0;                 // case 23: copy 2's rising edge moved in mission mode, ps
   initial begin
@@ -993,7 +997,25 @@ module logic_tb;
                        skew0, skew1, skew2));
   endtask
 
+  // +slot_log=1: each change of the four codes, with the detectors' pins, while a
+  // loop runs (a development aid; no figure reads it)
+  bit slot_log = 1'b0;
+  initial slot_log = $test$plusargs("slot_log");
+  logic [19:0] slot_log_last;
+  always @(posedge clk_word) begin
+    if (slot_log && dcc_trim_all != slot_log_last && u_tx.training)
+      $display("  codes %0d: %0d %0d %0d %0d state %0d dd %0d%0d sd %b", wclk, dcc_trim_all[4:0],
+               dcc_trim_all[9:5], dcc_trim_all[14:10], dcc_trim_all[19:15], u_tx.state, dd_up,
+               dd_up90, sd_up);
+    slot_log_last = dcc_trim_all;
+  end
+
   // ---- results kept between cases
+  int nom_codes[4];                 // case 1: the trained four codes
+  // DCC_OVR0..3 <- c (the four codes under CTRL.dcc_ovr, and the start codes)
+  task automatic wr_codes(input int c[4]);
+    for (int q = 0; q < 4; q++) wr(ADccOvr0 + 6'(q), 16'(c[q]));
+  endtask
   int nom_dcc, nom_post, nom_margin, nom_best;
   int nom_kflip = -1;               // case 1: the detector's flip, the lowest code reading 1
   int code_mgn[16];                 // case 1: the bench's margin of each post code, mV
@@ -1026,11 +1048,17 @@ module logic_tb;
     check(st[6:5] == 2'b11, "STATUS: duty loop or post search not flagged done");
     check(int'(dcc_trim) == dcc, "DCC_CODE differs from dcc_trim");
     nom_dcc = dcc; nom_post = post; nom_margin = mgn;
+    read_codes(nom_codes);
     // the corrected duty at the code found
     corrected_duty(d0, d2);
     dstep = dcc_step_pct(dcc);
-    check(abs_r(d0 - 50.0) <= dstep && abs_r(d2 - 50.0) <= dstep,
-          $sformatf("corrected duty %.2f / %.2f %% not within one code step (%.2f %%) of 50 %%", d0, d2, dstep));
+    // the detector reads the mean of phases 0 and 180: the duty loop leaves it within
+    // one code step of 50 %, and the slot loop keeps c0 + c2 within 2c - 2 .. 2c + 1
+    // (A's steps add 0 or -1 to it, Q's -1 .. +1), one more code step: the mean within
+    // two code steps of 50 %; each phase within the duty rows' 48 .. 52 %
+    check(abs_r((d0 + d2) / 2.0 - 50.0) <= 2.0 * dstep && d0 >= 48.0 && d0 <= 52.0 && d2 >= 48.0 && d2 <= 52.0,
+          $sformatf("corrected duty %.2f / %.2f %%: mean not within two code steps (2 x %.2f %%) of 50 %%, or one outside 48 .. 52 %%",
+                    d0, d2, dstep));
     // the detector's flip on the model: codes dcc-2 .. dcc+2 held, dd_up read at each
     wr(ADccOvr, 16'(dcc));
     wr(ACtrl, 16'h0015);             // train_en, dcc_ovr, prbs_en
@@ -1054,7 +1082,7 @@ module logic_tb;
     check(k_flip >= 0 && (dcc - k_flip <= 1) && (k_flip - dcc <= 1),
           $sformatf("DCC code %0d, the detector flips at %0d", dcc, k_flip));
     nom_kflip = k_flip;
-    wr(ADccOvr, 16'(dcc));
+    wr_codes(nom_codes);             // the trained four codes
     // every post code's margin on the model, by the bench's own far end
     wr(ACtrl, 16'h001D);             // train_en, dcc_ovr, post_ovr, prbs_en
     best = -1; mlist = "";
@@ -1085,8 +1113,8 @@ module logic_tb;
     clocks(2);
     check(int'(dcc_trim) == dcc && int'($countones(post_therm)) == post,
           "the trained codes did not return after the overrides");
-    case_end($sformatf("%s in %0d word clocks (TRAIN_CYCLES %0d), DCC %0d (detector flips at %0d, corrected duty %.2f / %.2f %%), post %0d margin %0d mV; bench margins by code (mV, -1 none):%s",
-                       ended(st), n - 2, cyc, dcc, k_flip, d0, d2, post, mgn, mlist));
+    case_end($sformatf("%s in %0d word clocks (TRAIN_CYCLES %0d), DCC %0d, codes %s (detector flips at %0d, corrected duty %.2f / %.2f %%), post %0d margin %0d mV; bench margins by code (mV, -1 none):%s",
+                       ended(st), n - 2, cyc, dcc, codes_str(nom_codes), k_flip, d0, d2, post, mgn, mlist));
   endtask
 
   // ---- cases 2 and 3: injected duty error
@@ -1107,8 +1135,13 @@ module logic_tb;
           $sformatf("%.0f %% in: DCC code %0d, expected %s 16", din, dcc, up_way ? "above" : "below"));
     corrected_duty(d0, d2);
     dstep = dcc_step_pct(dcc);
-    check(abs_r(d0 - 50.0) <= dstep && abs_r(d2 - 50.0) <= dstep,
-          $sformatf("corrected duty %.2f / %.2f %% not within one code step (%.2f %%) of 50 %%", d0, d2, dstep));
+    // the detector reads the mean of phases 0 and 180: the duty loop leaves it within
+    // one code step of 50 %, and the slot loop keeps c0 + c2 within 2c - 2 .. 2c + 1
+    // (A's steps add 0 or -1 to it, Q's -1 .. +1), one more code step: the mean within
+    // two code steps of 50 %; each phase within the duty rows' 48 .. 52 %
+    check(abs_r((d0 + d2) / 2.0 - 50.0) <= 2.0 * dstep && d0 >= 48.0 && d0 <= 52.0 && d2 >= 48.0 && d2 <= 52.0,
+          $sformatf("corrected duty %.2f / %.2f %%: mean not within two code steps (2 x %.2f %%) of 50 %%, or one outside 48 .. 52 %%",
+                    d0, d2, dstep));
     case_end($sformatf("%.0f %% in: %s in %0d word clocks, DCC %0d, corrected duty %.2f / %.2f %% (one code step %.2f %%), post %0d margin %0d mV",
                        din, ended(st), cyc, dcc, d0, d2, dstep, post, mgn));
     duty_pct = 50.0;
@@ -1409,7 +1442,7 @@ module logic_tb;
   task automatic train_post_only(output logic [15:0] st, output int post, output int mgn,
                                  output int cyc);
     int n, dcc;
-    wr(ADccOvr, 16'(nom_dcc));
+    wr_codes(nom_codes);              // case 1's four codes
     wr(ACtrl, 16'h0017);              // restart: train_en, dcc_ovr, prbs_en
     @(posedge clk_word);              // the start edge
     @(negedge clk_word);
@@ -1456,7 +1489,7 @@ module logic_tb;
     logic [3:0] id0;
     case_begin(10, "late_answer_refused");
     refused0 = u_tx.u_train_seq.sva_refused_n;
-    wr(ADccOvr, 16'(nom_dcc));
+    wr_codes(nom_codes);
     wr(ACtrl, 16'h0017);              // restart: the post search alone
     id0 = u_tx.u_train_seq.req_id_q;
     nreq = 0;
@@ -1510,7 +1543,7 @@ module logic_tb;
   // case 12: the near-threshold channel (12 dB): small eyes, the check clamped at 0
   task automatic case_near_threshold();
     logic [15:0] st;
-    int n, dcc, post, mgn, cyc, cm[16], best, first_best;
+    int n, dcc, post, mgn, cyc, cm[16], best, first_best, cn[4];
     string mlist;
     case_begin(12, "near_threshold");
     lane_reset();
@@ -1518,8 +1551,9 @@ module logic_tb;
     read_result(st, dcc, post, mgn, cyc);
     check(train_done && !train_fail, $sformatf("training ended %s, expected train_done", ended(st)));
     check(n <= NominalLimit, $sformatf("train_done after %0d word clocks, above %0d", n, NominalLimit));
-    // every post code's margin on the bench's far end
-    wr(ADccOvr, 16'(dcc));
+    // every post code's margin on the bench's far end, at the trained four codes
+    read_codes(cn);
+    wr_codes(cn);
     wr(ACtrl, 16'h001D);
     best = -1; mlist = "";
     for (int c = 0; c < 16; c++) begin
@@ -1640,6 +1674,16 @@ module logic_tb;
       case_near_threshold();
     end else begin
       case_nominal();
+      // +slot_only: case 1, then the slot cases alone (a development aid: the run's
+      // figures are then not the bench's)
+      if ($test$plusargs("slot_only")) begin
+        case_slot_converge();
+        case_slot_stuck();
+        case_slot_range();
+        case_slot_track();
+        $display("slot_only run: failures = %0d of cases %0d", failures, cases);
+        $finish;
+      end
       case_restart();
       case_registers();
       case_checker();

@@ -819,11 +819,12 @@ SLOT_STEPS = int(re.search(r"parameter int unsigned SLOT_STEPS\s*= (\d+)", _t).g
 def slot_reference(codes, ka=0, kb=0, kq=0, stuck=None):
     """The slot loop of docs/registers.md on the bench's plant, from the duty loop's
     codes: (the code vectors after each step, the number of judgements, the end:
-    'done', 'cause5' or 'cause6')."""
+    'done', 'cause5' or 'cause6'). It ends at a judgement after which each detector
+    has reversed twice and the latest judgement of each was a reversal."""
     c = list(codes)
     par = {0: 0, 1: 1}   # A's first step lowers the code sum, B's raises it
     rot = 0
-    prev, seen, rev = [0] * 3, [False] * 3, [0] * 3
+    prev, seen, rev, last = [0] * 3, [False] * 3, [0] * 3, [False] * 3
     steps, judged, det, out = 0, 0, 0, []
     while True:
         val = [c[2] - c[0] > ka, c[3] - c[1] > kb, c[0] + c[2] - c[1] - c[3] > kq]
@@ -831,10 +832,11 @@ def slot_reference(codes, ka=0, kb=0, kq=0, stuck=None):
             val[stuck[0]] = bool(stuck[1])
         j = int(val[det])
         judged += 1
-        if seen[det] and prev[det] != j:
+        last[det] = seen[det] and prev[det] != j     # this judgement reverses
+        if last[det]:
             rev[det] = min(rev[det] + 1, 2)
         prev[det], seen[det] = j, True
-        if rev == [2, 2, 2]:
+        if rev == [2, 2, 2] and all(last):            # each reversed twice, and just now
             return out, judged, "done"
         if steps == SLOT_STEPS:
             return out, judged, "cause5"
