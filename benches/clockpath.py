@@ -149,6 +149,10 @@ DET_FORCE_ITER = 6
 DET_RELEASE_S = 1e-12
 PHASES = ("k0", "k90", "k180", "k270")
 DETECTORS = ("dd_up", "dd_up90", "sd_a", "sd_b", "sd_q")   # outputs of the lane's detectors
+# the lane's slot detectors, as spice/lane.sp wires them (the check run's pulse load)
+SLOT_DETECTORS = ("Xsda p1 p2 p3 p0 cwk sd_a vck 0 slotdet\n"
+                  "Xsdb p2 p3 p0 p1 cwk sd_b vck 0 slotdet\n"
+                  "Xsdq p0 p2 p1 p3 cwk sd_q vck 0 slotdet\n")
 # Lines that ngspice prints when one homotopy of the operating point fails and
 # the next one succeeds (seen with mismatch on: an xhigh_po body expression
 # overflows during dynamic gmin stepping, then true gmin stepping completes);
@@ -162,6 +166,9 @@ OP_HOMOTOPY = (r"out of range for \^", r"Dynamic gmin stepping failed")
 # when a stepping completed
 FORCED_OP_SINGULAR = (r"singular matrix", )
 TRAN_START = "Initial Transient Solution"
+# a question ngspice puts on its console and waits on (e.g. after numparam errors in
+# the netlist: "Run Spice anyway? y/n"): a session fails on it at once
+SESSION_PROMPT = re.compile(r"\? *y/n *\?")
 # The vectors every run keeps and writes
 PROBES = ("v(k0)", "v(k90)", "v(k180)", "v(k270)", "v(xdd.vp)", "v(xdd.vn)", "v(dd_up)",
           "v(clkw)", "i(vck)")
@@ -305,7 +312,7 @@ def codes_tag(code):
 
 
 def deck(header, netlist, vdd, duty_in_pct, code, tstop, ic=None, probes=None,
-         tstep_max=None, retimers="gates", control=True):
+         tstep_max=None, retimers="gates", control=True, slot_detectors=False):
     """The clock-path deck at one trim code, or at four (one a dcc copy).
 
     header, netlist: paths of the model header and of the cells (or text to
@@ -359,9 +366,6 @@ Xdcc_270 b1g_270 k270 tq3_0 tq3_1 tq3_2 tq3_3 tq3_4 vbnd vbpd vck 0 dcc
 Xdd k0 k180 cwk dd_up vck 0 dutydet
 Xdd90 k90 k270 cwk dd_up90 vck 0 dutydet
 Xpg k0 k90 k180 k270 p0 p1 p2 p3 vck 0 pulsegen
-Xsda p1 p2 p3 p0 cwk sd_a vck 0 slotdet
-Xsdb p2 p3 p0 p1 cwk sd_b vck 0 slotdet
-Xsdq p0 p2 p1 p3 cwk sd_q vck 0 slotdet
 * the lane's bias block (not the clock path: on the load supply); dccbias copies
 * its unit-leg tail current from vbn
 Xbias iref vbn vbc vbm vdd 0 bias
@@ -396,6 +400,13 @@ Xrl3 vdd k270 l3 l3b vdd 0 retime
     for k in range(4):
         s.append(f"Xtsw{k} vtail p{k} vtail 0 sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 m=4 "
                  f"ad=2.32 as=2.32 pd=16.58 ps=16.58\n")
+    if slot_detectors:
+        s.append("* the lane's three slot detectors on the pulses (spice/lane.sp): their inputs\n"
+                 "* load each pulse line alike\n" + SLOT_DETECTORS)
+    else:
+        s.append("* no slot detectors: the characterisation's runs read the DCC copies and the\n"
+                 "* pulse slices' differences, which the detectors' equal load on the four\n"
+                 "* lines does not move (the check run carries them)\n")
     s.append("* each detector output: one CMOS gate of the logic\n")
     for n in DETECTORS:
         s.append(f"Xgn_{n} g_{n} {n} 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 "
@@ -868,9 +879,11 @@ def _read_wave(path, where):
         raise SpiceError(f"clockpath run in {where}: {e}") from e
 
 
-def _simulate(header, netlist, vdd, duty_in_pct, code, tstop, workdir, ic=None, probes=None):
+def _simulate(header, netlist, vdd, duty_in_pct, code, tstop, workdir, ic=None, probes=None,
+              slot_detectors=False):
     """One batch run of the deck (check() and the command line's --code)."""
-    text = deck(header, netlist, vdd, duty_in_pct, code, tstop, ic=ic, probes=probes)
+    text = deck(header, netlist, vdd, duty_in_pct, code, tstop, ic=ic, probes=probes,
+                slot_detectors=slot_detectors)
     wave = os.path.join(workdir, "wave.txt")
     if os.path.exists(wave):
         os.remove(wave)
@@ -963,6 +976,14 @@ class _Session:
                     self._p.wait()
                     self._fail(f"ngspice exited (code {self._p.returncode})")
                 self._buf += chunk
+                # a question on the console (its answer would come from stdin, which
+                # holds no answer): it would wait until the time-out
+                if SESSION_PROMPT.search(self._buf.decode(errors="replace")):
+                    self._log.append("\n".join(lines) + "\n" + self._buf.decode(errors="replace"))
+                    err = [l for l in lines if spicerun.bad_lines(l)][-3:]
+                    self._fail("ngspice asks " + repr(SESSION_PROMPT.search(
+                        self._buf.decode(errors="replace")).group(0))
+                        + (" after: " + "; ".join(l.strip() for l in err) if err else ""))
 
     def cpu_so_far(self):
         """CPU seconds of the running ngspice process (Linux /proc; nan elsewhere)."""
@@ -1119,12 +1140,13 @@ def _tstop_codes(n_periods=N_PERIODS):
 
 
 def _run_code(header, netlist, vdd, duty_in_pct, code, workdir, pulses=False):
-    """One code: the four corrected duties over N_PERIODS whole periods after
-    T_SETTLE, the largest change of a duty between the two halves of that
+    """One code (or four): the deck with the lane's slot detectors on the pulses (the
+    check run's lane load), the four corrected duties over N_PERIODS whole periods
+    after T_SETTLE, the largest change of a duty between the two halves of that
     window (settling check) and the clock-path power; with pulses, the pulses'
     slot widths, slot skew and overlaps over the same window (pulse_figures())."""
     w = _simulate(header, netlist, vdd, duty_in_pct, code, _tstop_codes(), workdir,
-                  probes=CHECK_PROBES if pulses else None)
+                  probes=CHECK_PROBES if pulses else None, slot_detectors=True)
     res = _code_figures(w, vdd, w["time"][-1])
     if pulses:
         res.update(pulse_figures(w, vdd, T_SETTLE, w["time"][-1]))

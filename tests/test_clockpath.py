@@ -6,6 +6,7 @@ simulation runs here)."""
 import os
 import re
 import sys
+import time
 
 import numpy as np
 import pytest
@@ -401,6 +402,8 @@ def test_deck_sources_have_impedance_and_duty():
     assert len(re.findall(r"^Xdcc_\d+ .* vbnd vbpd vck 0 dcc$", text, re.M)) == 4
     assert re.search(r"^Xdd k0 k180 cwk dd_up vck 0 dutydet$", text, re.M)
     assert re.search(r"^Xdd90 k90 k270 cwk dd_up90 vck 0 dutydet$", text, re.M)
+    assert not re.search(r"^Xsd", text, re.M)        # the characterisation's deck: none
+    text = cp.deck("h.spice", "c.spice", VDD, 45.0, 16, 20e-9, slot_detectors=True)
     sd = re.findall(r"^Xsd([abq]) (p\d) (p\d) (p\d) (p\d) cwk sd_\1 vck 0 slotdet$", text, re.M)
     assert [x[0] for x in sd] == ["a", "b", "q"]
     assert [x[1:] for x in sd] == [("p1", "p2", "p3", "p0"), ("p2", "p3", "p0", "p1"),
@@ -916,8 +919,9 @@ def check_wave(duty_pct, step_pct=(0.0, 0.0, 0.0, 0.0), step_from=8e-9, vdd=VDD,
 def stub_simulate(monkeypatch, wave):
     seen = {}
 
-    def simulate(header, netlist, vdd, duty_in_pct, code, tstop, workdir, ic=None, probes=None):
-        seen.update(code=code, tstop=tstop, duty=duty_in_pct)
+    def simulate(header, netlist, vdd, duty_in_pct, code, tstop, workdir, ic=None, probes=None,
+                 slot_detectors=False):
+        seen.update(code=code, tstop=tstop, duty=duty_in_pct, slot_detectors=slot_detectors)
         return wave
     monkeypatch.setattr(cp, "_simulate", simulate)
     return seen
@@ -928,7 +932,8 @@ def stub_simulate(monkeypatch, wave):
 def test_check_reads_the_four_duties_and_the_worst(monkeypatch, tmp_path, duties, want):
     seen = stub_simulate(monkeypatch, check_wave(duties))
     res = cp.check("h", "c", VDD, 45.0, 21, str(tmp_path))
-    assert seen == {"code": 21, "tstop": cp._tstop_codes(), "duty": 45.0}
+    # the check run carries the lane's slot detectors on its pulses
+    assert seen == {"code": 21, "tstop": cp._tstop_codes(), "duty": 45.0, "slot_detectors": True}
     assert res["duty_pct"] == pytest.approx(duties, abs=1e-6)
     assert res["worst_pct"] == pytest.approx(want, abs=1e-6) and res["code"] == 21
     assert res["drift_pct"] < 1e-6
@@ -1126,3 +1131,24 @@ def test_edge_times_fail_on_a_missing_probe_or_edge():
 def test_the_characterisation_runs_save_the_pulses():
     assert all(f"v(p{k})" in cp.CHAR_PROBES for k in range(4))
     assert all(f"v({ph})" in cp.CHAR_PROBES for ph in cp.PHASES)
+
+
+def test_session_fails_at_once_when_ngspice_asks_a_question(tmp_path):
+    # a numparam error in the netlist makes ngspice ask "Run Spice anyway? y/n ?" on
+    # its console and wait for an answer on stdin: the session fails at once, well
+    # before its time-out, and names the question and the error before it
+    bad = """* numparam
+.subckt two a b
+.param w = {nosuchparam * 2}
+R1 a b {w}
+.ends two
+X1 a 0 two
+V1 a 0 1
+.end
+"""
+    t0 = time.monotonic()
+    with pytest.raises(cp.SpiceError, match=r"asks .*y/n") as e:
+        s = cp._Session(bad, str(tmp_path / "ask"), timeout_s=120)
+        s.send(["op"])
+    assert time.monotonic() - t0 < 60
+    assert "nosuchparam" in str(e.value) or "Undefined" in str(e.value)
