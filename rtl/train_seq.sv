@@ -356,7 +356,9 @@ module train_seq #(
   logic            sj;                    // the judgement the step answers
   logic [1:0]      s_ph1, s_ph0;          // the phase whose code moves, for a 1 and for a 0
   logic            s_inc;                 // 1: + 1, 0: - 1
-  logic [5:0]      s_nxt1, s_nxt0;        // that code after the step, 6 bits: [5] out of range
+  logic            s_oor1, s_oor0;        // that step would leave 0..31
+  logic [19:0]     code_inc, code_dec;    // each code + 1 and - 1 (mod 32)
+  logic [3:0]      code_at0, code_at31;   // each code at 0, at 31
   logic [19:0]     s_codes1, s_codes0;    // the four codes after the step
   logic            s_oor;                 // the step of this judgement would leave 0..31
   logic [19:0]     s_codes;               // the four codes after the step of this judgement
@@ -374,6 +376,13 @@ module train_seq #(
   assign jdg       = (ones_sum > ReadsHalf);
   assign sjdg      = (sones_sum > ReadsHalf);
   assign sj        = (state_q == StSlot) ? jdg : sjdg;
+
+  for (genvar q = 0; q < 4; q++) begin : g_code_pm
+    assign code_inc[5*q +: 5] = code_q[5*q +: 5] + 5'd1;
+    assign code_dec[5*q +: 5] = code_q[5*q +: 5] - 5'd1;
+    assign code_at0[q]        = (code_q[5*q +: 5] == 5'd0);
+    assign code_at31[q]       = (code_q[5*q +: 5] == 5'd31);
+  end
 
   // the slot step's phase and sign for detector sdet_q and the parities, for both
   // judgements (s_*1 for a 1, s_*0 for a 0), from registers alone: the judgement of
@@ -400,14 +409,24 @@ module train_seq #(
         s_ph0 = srot_q ^ 2'd1;
       end
     endcase
-    s_nxt1  = s_inc ? {1'b0, code_q[5*s_ph1 +: 5]} + 6'd1 : {1'b0, code_q[5*s_ph1 +: 5]} - 6'd1;
-    s_nxt0  = s_inc ? {1'b0, code_q[5*s_ph0 +: 5]} + 6'd1 : {1'b0, code_q[5*s_ph0 +: 5]} - 6'd1;
+    // each phase's code + 1 and - 1 are made once (code_inc, code_dec, below) and
+    // chosen here: no adder behind the phase's choice
     s_codes1 = code_q;
-    s_codes1[5*s_ph1 +: 5] = s_nxt1[4:0];
     s_codes0 = code_q;
-    s_codes0[5*s_ph0 +: 5] = s_nxt0[4:0];
+    s_oor1   = 1'b0;
+    s_oor0   = 1'b0;
+    for (int q = 0; q < 4; q++) begin
+      if (s_ph1 == 2'(q)) begin
+        s_codes1[5*q +: 5] = s_inc ? code_inc[5*q +: 5] : code_dec[5*q +: 5];
+        s_oor1 = s_inc ? code_at31[q] : code_at0[q];
+      end
+      if (s_ph0 == 2'(q)) begin
+        s_codes0[5*q +: 5] = s_inc ? code_inc[5*q +: 5] : code_dec[5*q +: 5];
+        s_oor0 = s_inc ? code_at31[q] : code_at0[q];
+      end
+    end
   end
-  assign s_oor   = sj ? s_nxt1[5] : s_nxt0[5];   // the step would leave 0..31
+  assign s_oor   = sj ? s_oor1 : s_oor0;   // the step would leave 0..31
   assign s_codes = sj ? s_codes1 : s_codes0;
 
   always_comb begin
@@ -484,12 +503,8 @@ module train_seq #(
     passed   = fe_lock_i && (fe_count_i == 11'd0);
 
     // some code at an end of the range (a common step there would leave it)
-    code_lo = 1'b0;
-    code_hi = 1'b0;
-    for (int q = 0; q < 4; q++) begin
-      if (code_q[5*q +: 5] == 5'd0)  code_lo = 1'b1;
-      if (code_q[5*q +: 5] == 5'd31) code_hi = 1'b1;
-    end
+    code_lo = |code_at0;
+    code_hi = |code_at31;
 
     // tracking: trained, and neither CTRL.dcc_ovr nor CTRL.track_off; the slot
     // detectors' part not with CTRL.slot_track_off either
@@ -729,10 +744,8 @@ module train_seq #(
     end
 
     // the common step: all four codes by one (within range by the checks above)
-    for (int q = 0; q < 4; q++) begin
-      if (cm == 2'd1) code_d[5*q +: 5] = code_q[5*q +: 5] + 5'd1;
-      if (cm == 2'd2) code_d[5*q +: 5] = code_q[5*q +: 5] - 5'd1;
-    end
+    if (cm == 2'd1) code_d = code_inc;
+    if (cm == 2'd2) code_d = code_dec;
 
     // the slot step: one code by one; its detector's parity (rotation) moves on
     if (s_go) begin

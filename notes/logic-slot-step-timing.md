@@ -9,7 +9,13 @@
   registers (11.40 ns of arrival against 9.0 ns).
 - Cause: the step's phase depended on the judgement of the same clock, so the
   code mux and the adder sat behind the majority.
-- Fix: both candidate steps (for a judgement of 1 and of 0) are made from
+- Fix, first: both candidate steps (for a judgement of 1 and of 0) made from
   registers alone, the four codes after each and their range bits; the judgement
-  only selects one of two 20-bit vectors. The run after the change is in
-  notes/flow.md.
+  only selects one of two 20-bit vectors. The next run (same bench) still missed:
+  -1.5728 ns slow (hold +0.1678; fast +1.0539 / +0.0417), worst path from A's and
+  B's parity register through the phase mux into a +-1 adder that synthesis made
+  as a ripple of four fa_1 (about 0.95 ns each at ss_100C_1v60), into the codes.
+- Fix, second: each code's + 1 and - 1 and its at-0 / at-31 bits are made once
+  from the code registers (an incrementer and a decrementer a phase, shared with
+  the common step); the slot step only chooses among them. The run after this
+  change is in notes/flow.md.
