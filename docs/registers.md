@@ -534,8 +534,13 @@ edge while the reset is released:
   `REQ_TIMEOUT` word clocks, no training more than `TRAIN_TIMEOUT`;
 - `a_track_rate` (train_seq): at most one tracking step a `TRACK_PERIOD` (steps
   counted from the last one or the start);
-- `a_track_step` (train_seq): a tracking step moves the code by one within 0 .. 31
+- `a_track_step` (train_seq): a tracking step moves all four codes by one the same
+  way (common) or one code by one (slot, only with slot tracking on), within 0 .. 31
   (never a wrap), only while tracking is on, and touches no part of the post search;
+- `a_code_step`, `a_code_range`, `a_code_count` (train_seq): every code moves by at
+  most one a clock, never from 0 to 31 or back, and a clock changes no code, one
+  (slot loop, slot tracking) or all four the same way (duty loop, common tracking);
+- `a_slot_bound` (train_seq): the slot loop makes at most `SLOT_STEPS` steps;
 - `a_track_quiet` (train_seq): in state 8 with `dcc_ovr` or `track_off` set the
   codes, the margin and the state do not change (but by a start), nor the code in
   state 9 (failed), and tracking never runs with a training.

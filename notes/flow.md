@@ -193,6 +193,23 @@ cause and fix. Figures of the runs are in the last section.
   word-domain only); `tx_data` against the falling edge: setup +0.2342 / +1.0960
   ns, hold +2.4463 / +1.7800 ns (slow / fast); the crossing's hold +1.1101 /
   +0.3352 ns.
+- Runs 11 and 12 (`python3 benches/flow.py`, outside signoff, with the logic
+  bench or a second flow's neighbour simulations on the machine), the RTL with the
+  four DCC codes, the slot loop, slot tracking and the per-phase registers: both
+  stopped in global route's pin access (DRT-0085 after DRT-0087 on two
+  sky130_fd_sc_hd__fa_2), run 12 after fa_2 was made a dont-use cell, which the
+  floorplan's repair does not mark (notes/flow-fa2-pin-access.md).
+- Run 13 (the same bench; flow/pre_floorplan.tcl marks the dont-use list): flow
+  1098 s of wall time, 1120 CPU s of flow and judge; route_violations 0 (0 of 3614
+  signal nets unrouted), setup / hold -2.3789 / +0.2437 ns at slow, +1.0481 /
+  +0.0868 ns at fast, 3516 cells, core 79128.4 um2, logic power 11.20 mW.
+  The slow setup failed on the slot step (notes/logic-slot-step-timing.md);
+  `tx_data` against the falling edge +0.0640 ns, the crossing +0.0083 ns.
+- Run 14 (the same bench, the slot step's candidates from registers): flow 1849 s
+  of wall time (its detailed route took 28 stubborn-tile iterations, then an
+  antenna diode and the hook's second call), 1908 CPU s; route_violations 0,
+  setup / hold -1.5728 / +0.1678 ns slow, +1.0539 / +0.0417 ns fast, 3630 cells,
+  core 80677.4 um2, logic power 11.20 mW; still the slot step (a ripple +-1 adder).
 
 CPU s of each stage (user + system, from each stage log's `Elapsed time`
 line; the CI run's folder, run 3, run 4, run 5):
