@@ -81,7 +81,7 @@ module adsteer_tx #(
   logic [3:0]  slot_steps;
   logic [19:0] dcc_ovr_code, dcc_code;
   /* verilator lint_off UNUSEDSIGNAL */
-  logic [6:0]  dcc_sum;          // c0 + c1 + c2 + c3 + 2 of the next codes ([1:0] unused)
+  logic [6:0]  dcc_sum;          // c0 + c1 + c2 + c3 + 2 of the codes on dcc_trim ([1:0] unused)
   /* verilator lint_on UNUSEDSIGNAL */
   logic [3:0]  post_ovr_code, post_code;
   logic        fe_new, fe_lock;
@@ -100,12 +100,14 @@ module adsteer_tx #(
   logic [1:0]  dd_up90_q;          // synchroniser of dd_up90
   logic [2:0]  sd_meta_q, sd_up_q; // synchroniser of sd_up: sd_up_q is sd_up on clk_word
   logic [19:0] dcc_trim_q;
-  logic [4:0]  dcc_mean_q;         // DCC_CODE: the rounded mean of the codes on dcc_trim
+  logic [4:0]  dcc_mean_q;         // DCC_CODE: the rounded mean of the codes on dcc_trim, a
+                                   // clock after them (its adder after the pins' register:
+                                   // slow-corner setup, notes/logic-slot-step-timing.md)
   logic [14:0] post_therm_d, post_therm_q;
   logic [3:0]  post_code_q;
 
-  assign dcc_sum = 7'd2 + 7'(dcc_code[4:0]) + 7'(dcc_code[9:5]) + 7'(dcc_code[14:10])
-                   + 7'(dcc_code[19:15]);
+  assign dcc_sum = 7'd2 + 7'(dcc_trim_q[4:0]) + 7'(dcc_trim_q[9:5]) + 7'(dcc_trim_q[14:10])
+                   + 7'(dcc_trim_q[19:15]);
 
   always_comb begin
     for (int i = 0; i < 15; i++) begin

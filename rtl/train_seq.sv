@@ -351,6 +351,8 @@ module train_seq #(
   logic            trk_dir;               // the judgement's direction, 1 up (a reading of 0)
   logic [AgW-1:0]  trk_cnt;               // judgements in a row of trk_dir, this one with them
   logic [AgW-1:0]  strk_cnt;              // the same for the slot detector judged
+  logic [AgW-1:0]  strk_cnt1, strk_cnt0;  // strk_cnt for a judgement of 1, of 0
+  logic            strk_due1, strk_due0;  // that run reaches TRACK_AGREE
   logic            trk_step;              // tracking: the common mode steps this period
   // the slot step of detector sdet_q for a judgement sj (the rule of the header)
   logic            sj;                    // the judgement the step answers
@@ -373,8 +375,18 @@ module train_seq #(
   assign rd_bit    = (state_q == StSlot) ? sd_up_i[sdet_q] : (rdn_q[0] ? dd_up90_i : dd_up_i);
   assign ones_sum  = ones_q + RdW'(rd_bit);
   assign sones_sum = sones_q + RdW'(sd_up_i[sdet_q]);
-  assign jdg       = (ones_sum > ReadsHalf);
-  assign sjdg      = (sones_sum > ReadsHalf);
+  // the majority from the count so far and this reading (no adder behind the
+  // judgement: timing, notes/logic-slot-step-timing.md); the same as ones_sum > half
+  assign jdg       = rd_bit ? (ones_q >= ReadsHalf) : (ones_q > ReadsHalf);
+  assign sjdg      = sd_up_i[sdet_q] ? (sones_q >= ReadsHalf) : (sones_q > ReadsHalf);
+  // slot tracking: the run of agreeing judgements of the detector of this period,
+  // with a judgement of 1 and of 0, from registers
+  assign strk_cnt1 = ((sagree_q[AgW*sdet_q +: AgW] != '0) && sdir_q[sdet_q])
+                     ? sagree_q[AgW*sdet_q +: AgW] + 1'b1 : AgW'(1);
+  assign strk_cnt0 = ((sagree_q[AgW*sdet_q +: AgW] != '0) && !sdir_q[sdet_q])
+                     ? sagree_q[AgW*sdet_q +: AgW] + 1'b1 : AgW'(1);
+  assign strk_due1 = (strk_cnt1 > AgreeLast);
+  assign strk_due0 = (strk_cnt0 > AgreeLast);
   assign sj        = (state_q == StSlot) ? jdg : sjdg;
 
   for (genvar q = 0; q < 4; q++) begin : g_code_pm
@@ -568,11 +580,10 @@ module train_seq #(
           end
           // the slot detector of this period: its own run of agreeing judgements
           if (strk_on) begin
-            strk_cnt = ((sagree_q[AgW*sdet_q +: AgW] != '0) && (sdir_q[sdet_q] == sjdg))
-                       ? sagree_q[AgW*sdet_q +: AgW] + 1'b1 : AgW'(1);
+            strk_cnt = sjdg ? strk_cnt1 : strk_cnt0;
             sdir_d[sdet_q] = sjdg;
             sagree_d[AgW*sdet_q +: AgW] = strk_cnt;
-            if (strk_cnt > AgreeLast) begin
+            if (sjdg ? strk_due1 : strk_due0) begin
               if (trk_step) begin
                 // one step a period: the common mode's goes first, this one's run
                 // stays one short, so its next agreeing judgement steps

@@ -210,6 +210,13 @@ cause and fix. Figures of the runs are in the last section.
   antenna diode and the hook's second call), 1908 CPU s; route_violations 0,
   setup / hold -1.5728 / +0.1678 ns slow, +1.0539 / +0.0417 ns fast, 3630 cells,
   core 80677.4 um2, logic power 11.20 mW; still the slot step (a ripple +-1 adder).
+- Run 15 (the same bench, each code's +-1 made once): flow 702 s of wall time,
+  755 CPU s; route_violations 0 (0 of 3641 unrouted), setup / hold -0.0186 /
+  +0.2328 ns slow, +1.0743 / +0.0658 ns fast, 3530 cells, core 79128.4 um2, logic
+  power 10.30 mW; the slot tracking's judgement. Run 16 (majorities without an
+  adder, the slot tracking's run from registers): 562 s, 614 CPU s;
+  route_violations 0, setup / hold -0.0824 / +0.2638 ns slow, +1.0677 / +0.0962 ns
+  fast, 3484 cells, core 79257.3 um2, 11.40 mW; now DCC_CODE's four-code sum.
 
 CPU s of each stage (user + system, from each stage log's `Elapsed time`
 line; the CI run's folder, run 3, run 4, run 5):

@@ -17,5 +17,13 @@
   as a ripple of four fa_1 (about 0.95 ns each at ss_100C_1v60), into the codes.
 - Fix, second: each code's + 1 and - 1 and its at-0 / at-31 bits are made once
   from the code registers (an incrementer and a decrementer a phase, shared with
-  the common step); the slot step only chooses among them. The run after this
-  change is in notes/flow.md.
+  the common step); the slot step only chooses among them. Next run: -0.0186 ns
+  slow, through the slot tracking's judgement (the reading count's adder, the
+  majority, the detector's run of agreeing judgements and its compare).
+- Fix, third: each majority taken from the count so far and this reading
+  (count >= half with a 1, > half with a 0: no adder behind it), and the slot
+  tracking's run and its TRACK_AGREE compare made for both judgements from
+  registers. Next run: -0.0824 ns slow, now the four-code sum behind DCC_CODE
+  (CTRL.dcc_ovr's mux, then a 4-operand adder of fa_1 into its register).
+- Fix, fourth: DCC_CODE's sum taken from the registered pins (dcc_trim_q), so it
+  reads the mean a clock after the pins change. The runs are in notes/flow.md.
