@@ -217,6 +217,14 @@ cause and fix. Figures of the runs are in the last section.
   adder, the slot tracking's run from registers): 562 s, 614 CPU s;
   route_violations 0, setup / hold -0.0824 / +0.2638 ns slow, +1.0677 / +0.0962 ns
   fast, 3484 cells, core 79257.3 um2, 11.40 mW; now DCC_CODE's four-code sum.
+- Run 17 (the same bench, DCC_CODE's sum from the registered pins; the tree of
+  commit "Slow-corner setup: majorities without an adder ..."): flow 771 s and
+  judge 59 s of wall time, 822 CPU s; route_violations 0 (0 of 3496 signal nets
+  unrouted), setup / hold +0.0492 / +0.1996 ns slow, +1.0751 / +0.0759 ns fast,
+  derate 5 % (640 clock pins), unannotated_drivers 0, 3382 cells, core 78870.6
+  um2, logic power 11.20 mW. The worst slow setup is the word-to-load crossing
+  again (+0.0492 ns; run 10: +0.0433); `tx_data` against the falling edge +0.1628
+  / +1.0751 ns setup (slow / fast).
 
 CPU s of each stage (user + system, from each stage log's `Elapsed time`
 line; the CI run's folder, run 3, run 4, run 5):
