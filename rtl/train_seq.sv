@@ -351,12 +351,16 @@ module train_seq #(
   logic            trk_dir;               // the judgement's direction, 1 up (a reading of 0)
   logic [AgW-1:0]  trk_cnt;               // judgements in a row of trk_dir, this one with them
   logic [AgW-1:0]  strk_cnt;              // the same for the slot detector judged
+  logic [AgW-1:0]  strk_cnt1, strk_cnt0;  // strk_cnt for a judgement of 1, of 0
+  logic            strk_due1, strk_due0;  // that run reaches TRACK_AGREE
   logic            trk_step;              // tracking: the common mode steps this period
   // the slot step of detector sdet_q for a judgement sj (the rule of the header)
   logic            sj;                    // the judgement the step answers
   logic [1:0]      s_ph1, s_ph0;          // the phase whose code moves, for a 1 and for a 0
   logic            s_inc;                 // 1: + 1, 0: - 1
-  logic [5:0]      s_nxt1, s_nxt0;        // that code after the step, 6 bits: [5] out of range
+  logic            s_oor1, s_oor0;        // that step would leave 0..31
+  logic [19:0]     code_inc, code_dec;    // each code + 1 and - 1 (mod 32)
+  logic [3:0]      code_at0, code_at31;   // each code at 0, at 31
   logic [19:0]     s_codes1, s_codes0;    // the four codes after the step
   logic            s_oor;                 // the step of this judgement would leave 0..31
   logic [19:0]     s_codes;               // the four codes after the step of this judgement
@@ -371,9 +375,26 @@ module train_seq #(
   assign rd_bit    = (state_q == StSlot) ? sd_up_i[sdet_q] : (rdn_q[0] ? dd_up90_i : dd_up_i);
   assign ones_sum  = ones_q + RdW'(rd_bit);
   assign sones_sum = sones_q + RdW'(sd_up_i[sdet_q]);
-  assign jdg       = (ones_sum > ReadsHalf);
-  assign sjdg      = (sones_sum > ReadsHalf);
+  // the majority from the count so far and this reading (no adder behind the
+  // judgement: timing, notes/logic-slot-step-timing.md); the same as ones_sum > half
+  assign jdg       = rd_bit ? (ones_q >= ReadsHalf) : (ones_q > ReadsHalf);
+  assign sjdg      = sd_up_i[sdet_q] ? (sones_q >= ReadsHalf) : (sones_q > ReadsHalf);
+  // slot tracking: the run of agreeing judgements of the detector of this period,
+  // with a judgement of 1 and of 0, from registers
+  assign strk_cnt1 = ((sagree_q[AgW*sdet_q +: AgW] != '0) && sdir_q[sdet_q])
+                     ? sagree_q[AgW*sdet_q +: AgW] + 1'b1 : AgW'(1);
+  assign strk_cnt0 = ((sagree_q[AgW*sdet_q +: AgW] != '0) && !sdir_q[sdet_q])
+                     ? sagree_q[AgW*sdet_q +: AgW] + 1'b1 : AgW'(1);
+  assign strk_due1 = (strk_cnt1 > AgreeLast);
+  assign strk_due0 = (strk_cnt0 > AgreeLast);
   assign sj        = (state_q == StSlot) ? jdg : sjdg;
+
+  for (genvar q = 0; q < 4; q++) begin : g_code_pm
+    assign code_inc[5*q +: 5] = code_q[5*q +: 5] + 5'd1;
+    assign code_dec[5*q +: 5] = code_q[5*q +: 5] - 5'd1;
+    assign code_at0[q]        = (code_q[5*q +: 5] == 5'd0);
+    assign code_at31[q]       = (code_q[5*q +: 5] == 5'd31);
+  end
 
   // the slot step's phase and sign for detector sdet_q and the parities, for both
   // judgements (s_*1 for a 1, s_*0 for a 0), from registers alone: the judgement of
@@ -400,14 +421,24 @@ module train_seq #(
         s_ph0 = srot_q ^ 2'd1;
       end
     endcase
-    s_nxt1  = s_inc ? {1'b0, code_q[5*s_ph1 +: 5]} + 6'd1 : {1'b0, code_q[5*s_ph1 +: 5]} - 6'd1;
-    s_nxt0  = s_inc ? {1'b0, code_q[5*s_ph0 +: 5]} + 6'd1 : {1'b0, code_q[5*s_ph0 +: 5]} - 6'd1;
+    // each phase's code + 1 and - 1 are made once (code_inc, code_dec, below) and
+    // chosen here: no adder behind the phase's choice
     s_codes1 = code_q;
-    s_codes1[5*s_ph1 +: 5] = s_nxt1[4:0];
     s_codes0 = code_q;
-    s_codes0[5*s_ph0 +: 5] = s_nxt0[4:0];
+    s_oor1   = 1'b0;
+    s_oor0   = 1'b0;
+    for (int q = 0; q < 4; q++) begin
+      if (s_ph1 == 2'(q)) begin
+        s_codes1[5*q +: 5] = s_inc ? code_inc[5*q +: 5] : code_dec[5*q +: 5];
+        s_oor1 = s_inc ? code_at31[q] : code_at0[q];
+      end
+      if (s_ph0 == 2'(q)) begin
+        s_codes0[5*q +: 5] = s_inc ? code_inc[5*q +: 5] : code_dec[5*q +: 5];
+        s_oor0 = s_inc ? code_at31[q] : code_at0[q];
+      end
+    end
   end
-  assign s_oor   = sj ? s_nxt1[5] : s_nxt0[5];   // the step would leave 0..31
+  assign s_oor   = sj ? s_oor1 : s_oor0;   // the step would leave 0..31
   assign s_codes = sj ? s_codes1 : s_codes0;
 
   always_comb begin
@@ -484,12 +515,8 @@ module train_seq #(
     passed   = fe_lock_i && (fe_count_i == 11'd0);
 
     // some code at an end of the range (a common step there would leave it)
-    code_lo = 1'b0;
-    code_hi = 1'b0;
-    for (int q = 0; q < 4; q++) begin
-      if (code_q[5*q +: 5] == 5'd0)  code_lo = 1'b1;
-      if (code_q[5*q +: 5] == 5'd31) code_hi = 1'b1;
-    end
+    code_lo = |code_at0;
+    code_hi = |code_at31;
 
     // tracking: trained, and neither CTRL.dcc_ovr nor CTRL.track_off; the slot
     // detectors' part not with CTRL.slot_track_off either
@@ -553,11 +580,10 @@ module train_seq #(
           end
           // the slot detector of this period: its own run of agreeing judgements
           if (strk_on) begin
-            strk_cnt = ((sagree_q[AgW*sdet_q +: AgW] != '0) && (sdir_q[sdet_q] == sjdg))
-                       ? sagree_q[AgW*sdet_q +: AgW] + 1'b1 : AgW'(1);
+            strk_cnt = sjdg ? strk_cnt1 : strk_cnt0;
             sdir_d[sdet_q] = sjdg;
             sagree_d[AgW*sdet_q +: AgW] = strk_cnt;
-            if (strk_cnt > AgreeLast) begin
+            if (sjdg ? strk_due1 : strk_due0) begin
               if (trk_step) begin
                 // one step a period: the common mode's goes first, this one's run
                 // stays one short, so its next agreeing judgement steps
@@ -729,10 +755,8 @@ module train_seq #(
     end
 
     // the common step: all four codes by one (within range by the checks above)
-    for (int q = 0; q < 4; q++) begin
-      if (cm == 2'd1) code_d[5*q +: 5] = code_q[5*q +: 5] + 5'd1;
-      if (cm == 2'd2) code_d[5*q +: 5] = code_q[5*q +: 5] - 5'd1;
-    end
+    if (cm == 2'd1) code_d = code_inc;
+    if (cm == 2'd2) code_d = code_dec;
 
     // the slot step: one code by one; its detector's parity (rotation) moves on
     if (s_go) begin
