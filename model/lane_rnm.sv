@@ -15,10 +15,11 @@
 // detectors A, B, Q: [0] A = slotdet(p1, p2, p3, p0), up when slots 1 and 2 together
 // are wider than half the period; [1] B = slotdet(p2, p3, p0, p1), slots 2 and 3;
 // [2] Q = slotdet(p0, p2, p1, p3), up when slots 0 and 2 together are wider than
-// slots 1 and 3), ckc[3:0] (out, the corrected 1 GHz phases), pp[3:0] (out, the 25 %
+// slots 1 and 3), sd_chop (in, the logic's chop pin of the three slot detectors: 1
+// swaps their two sides), ckc[3:0] (out, the corrected 1 GHz phases), pp[3:0] (out, the 25 %
 // pulses), vnear, vfar (out, V: the near-end pad and far-end differential
 // voltages). Pins as spice/lane.sp: tq<q>_<b> is dcc_trim[5q+b], sd_a, sd_b, sd_q
-// are sd_up[0], [1], [2].
+// are sd_up[0], [1], [2], sd_chop is the slot detectors' chop.
 // Currents sum at the pad nodes: every cell's current drawn from padp (padn) is
 // added here into i_padp (i_padn), an explicit input of term_rnm.
 // OUTPUT_STAGE = 0 leaves out bias, the output stage (muxes, cells, post cell,
@@ -41,6 +42,7 @@ module lane_rnm #(parameter bit OUTPUT_STAGE = 1'b1) (
   output logic        dd_up,
   output logic        dd_up90,
   output logic [2:0]  sd_up,
+  input  logic        sd_chop,
   output logic [3:0]  ckc,
   output logic [3:0]  pp,
   output real         vnear,
@@ -66,11 +68,11 @@ module lane_rnm #(parameter bit OUTPUT_STAGE = 1'b1) (
   dutydet_rnm #(.INDEX(1)) u_dutydet90 (.ckp(ckc[1]), .ckn(ckc[3]), .clk(clkwb), .up(dd_up90),
                                         .vdd, .vss);
   // the slot detectors: up = 1 when avg(pa | pb) > avg(pc | pd)
-  slotdet_rnm #(.NAME("a")) u_sd_a (.pa(pp[1]), .pb(pp[2]), .pc(pp[3]), .pd(pp[0]), .clk(clkwb),
+  slotdet_rnm #(.NAME("a")) u_sd_a (.pa(pp[1]), .pb(pp[2]), .pc(pp[3]), .pd(pp[0]), .chop(sd_chop), .clk(clkwb),
                                     .up(sd_up[0]), .vdd, .vss);
-  slotdet_rnm #(.NAME("b")) u_sd_b (.pa(pp[2]), .pb(pp[3]), .pc(pp[0]), .pd(pp[1]), .clk(clkwb),
+  slotdet_rnm #(.NAME("b")) u_sd_b (.pa(pp[2]), .pb(pp[3]), .pc(pp[0]), .pd(pp[1]), .chop(sd_chop), .clk(clkwb),
                                     .up(sd_up[1]), .vdd, .vss);
-  slotdet_rnm #(.NAME("q")) u_sd_q (.pa(pp[0]), .pb(pp[2]), .pc(pp[1]), .pd(pp[3]), .clk(clkwb),
+  slotdet_rnm #(.NAME("q")) u_sd_q (.pa(pp[0]), .pb(pp[2]), .pc(pp[1]), .pd(pp[3]), .chop(sd_chop), .clk(clkwb),
                                     .up(sd_up[2]), .vdd, .vss);
 
   // ---- serialisers and retimers: MSB stream q (m), LSB stream q (l)

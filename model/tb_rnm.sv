@@ -200,19 +200,21 @@ module tb_rnm #(parameter bit CLOCK_PATH_ONLY = 1'b0);
   logic [14:0] post_therm, post_rtl;
   logic        dd_up, dd_up90, train_done, train_fail;
   logic [2:0]  sd_up;
+  logic        sd_chop, sd_chop_rtl;   // the slot detectors' chop pin (0 in play)
   assign word = '0;
 `ifdef ADSTEER_RTL
   adsteer_tx u_tx (
     .clk_word, .clk_load, .rst_n, .word,
     .reg_addr, .reg_wdata, .reg_we, .reg_rdata,
     .tx_data(tx_rtl), .dcc_trim(dcc_rtl), .post_therm(post_rtl),
-    .dd_up, .dd_up90, .sd_up, .train_done, .train_fail
+    .dd_up, .dd_up90, .sd_up, .sd_chop(sd_chop_rtl), .train_done, .train_fail
   );
 `else
   // no RTL compiled: train mode cannot run (checked below)
   assign tx_rtl = '0;
   assign dcc_rtl = {4{5'd16}};
   assign post_rtl = '0;
+  assign sd_chop_rtl = 1'b0;
   assign reg_rdata = '0;
   assign train_done = 1'b0;
   assign train_fail = 1'b0;
@@ -221,6 +223,7 @@ module tb_rnm #(parameter bit CLOCK_PATH_ONLY = 1'b0);
   assign tx_data    = play ? tx_pat : tx_rtl;
   assign dcc_play   = {5'(dcc_fix_k[3]), 5'(dcc_fix_k[2]), 5'(dcc_fix_k[1]), 5'(dcc_fix_k[0])};
   assign dcc_trim   = play ? dcc_play : dcc_rtl;
+  assign sd_chop    = play ? 1'b0 : sd_chop_rtl;
   assign post_therm = play ? 15'((1 << post_fix) - 1) : post_rtl;
 
   // ---- play: the symbol list mapped to tx_data (the interface's map)
@@ -267,7 +270,7 @@ module tb_rnm #(parameter bit CLOCK_PATH_ONLY = 1'b0);
   logic [3:0] ckc, pp;
   real vnear, vfar;
   lane_rnm #(.OUTPUT_STAGE(!CLOCK_PATH_ONLY)) u_lane (.ck1g, .ck250, .ld, .clk_word, .tx_data, .dcc_trim, .post_therm, .iref,
-                   .vdd, .vss, .tick, .dd_up, .dd_up90, .sd_up, .ckc, .pp, .vnear, .vfar);
+                   .vdd, .vss, .tick, .dd_up, .dd_up90, .sd_up, .sd_chop, .ckc, .pp, .vnear, .vfar);
 
   // ---- the model's own duties and slots (the figures in the header)
   // edge channel e: 0..3 the rises of ckc[q], 4..7 their falls, 8..11 the rises of

@@ -19,11 +19,12 @@
 // slot part also with CTRL.slot_track_off; it never sets training, so the line word
 // stays the user's (docs/registers.md, "Duty tracking").
 // dd_up, dd_up90 and sd_up[2:0] (the duty and slot detectors) are asynchronous: two
-// clk_word flops each. dcc_trim[5q+4:5q] is the DCC code of phase q (0/90/180/270). Every output but reg_rdata is a
+// clk_word flops each. sd_chop (the slot detectors' input swap) is a register output,
+// set with dcc_trim's register (the chopped slot loop and tracking, rtl/train_seq.sv). dcc_trim[5q+4:5q] is the DCC code of phase q (0/90/180/270). Every output but reg_rdata is a
 // register output; reg_rdata is the combinational read of reg_addr.
 module adsteer_tx #(
   parameter int unsigned DUTY_SETTLE   = 32,    // word clocks after a DCC code change
-  parameter int unsigned SLOT_STEPS    = 64,    // slot loop: steps before fail cause 5
+  parameter int unsigned SLOT_STEPS    = 32,    // slot loop: steps a pass before fail cause 5
   parameter int unsigned STEP          = 4,     // post search offset step, mV
   parameter int unsigned REQ_TIMEOUT   = 64,    // word clocks for one far-end answer
   parameter int unsigned TRAIN_TIMEOUT = 8000,  // word clocks for the whole training
@@ -45,6 +46,7 @@ module adsteer_tx #(
   input  logic        dd_up,        // duty detector on k0, k180, asynchronous
   input  logic        dd_up90,      // duty detector on k90, k270, asynchronous
   input  logic [2:0]  sd_up,        // slot detectors A, B, Q, asynchronous
+  output logic        sd_chop,      // clk_word: the three slot detectors' chop pin (1: sides swapped)
   output logic        train_done,   // clk_word, held until restart
   output logic        train_fail    // clk_word, held until restart
 );
@@ -79,6 +81,8 @@ module adsteer_tx #(
   logic        track_on, track_limit, track_up;
   logic [7:0]  track_steps;
   logic [3:0]  slot_steps;
+  logic [14:0] slot_p1, slot_p2;
+  logic        sd_chop_d, sd_chop_q;
   logic [19:0] dcc_ovr_code, dcc_code;
   /* verilator lint_off UNUSEDSIGNAL */
   logic [6:0]  dcc_sum;          // c0 + c1 + c2 + c3 + 2 of the codes on dcc_trim ([1:0] unused)
@@ -123,6 +127,7 @@ module adsteer_tx #(
       sd_meta_q    <= 3'b000;
       sd_up_q      <= 3'b000;
       dcc_trim_q   <= {4{5'd16}};
+      sd_chop_q    <= 1'b0;
       dcc_mean_q   <= 5'd16;
       post_therm_q <= '0;
       post_code_q  <= 4'd0;
@@ -133,6 +138,7 @@ module adsteer_tx #(
       sd_meta_q    <= sd_up;
       sd_up_q      <= sd_meta_q;
       dcc_trim_q   <= dcc_code;
+      sd_chop_q    <= sd_chop_d;
       dcc_mean_q   <= dcc_sum[6:2];
       post_therm_q <= post_therm_d;
       post_code_q  <= post_code;
@@ -208,7 +214,10 @@ module adsteer_tx #(
     .track_limit_o   (track_limit),
     .track_up_o      (track_up),
     .track_steps_o   (track_steps),
-    .slot_steps_o    (slot_steps)
+    .slot_steps_o    (slot_steps),
+    .sd_chop_o       (sd_chop_d),
+    .slot_p1_o       (slot_p1),
+    .slot_p2_o       (slot_p2)
   );
 
   regs u_regs (
@@ -250,6 +259,8 @@ module adsteer_tx #(
     .track_steps_i   (track_steps),
     .slot_track_on_i (slot_track_on),
     .slot_steps_i    (slot_steps),
+    .slot_p1_i       (slot_p1),
+    .slot_p2_i       (slot_p2),
     .fe_req_id_i     (fe_req_id),
     .fe_offset_i     (fe_offset),
     .margin_i        (margin),
@@ -258,6 +269,7 @@ module adsteer_tx #(
   );
 
   assign dcc_trim   = dcc_trim_q;
+  assign sd_chop    = sd_chop_q;
   assign post_therm = post_therm_q;
   assign train_done = seq_done;
   assign train_fail = seq_fail;

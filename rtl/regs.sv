@@ -30,6 +30,10 @@
 //              270 on dcc_trim ([5q+4:5q])
 //   0x14 .. 0x17 DCC_OVR0 .. DCC_OVR3 RW [4:0] reset 16: phase q's override (on
 //              dcc_trim with CTRL.dcc_ovr) and the loops' start code for phase q
+//   0x18 SLOT_P1, 0x19 SLOT_P2 RO: the slot loop's end codes of its pass 1 (chop 0)
+//              and pass 2 (chop 1), [4:0] phase 90, [9:5] phase 180, [14:10] phase
+//              270 (0 until the pass ends); P1 - P2 of a phase is twice its
+//              detector's offset in codes (bring-up)
 //   other addresses read 0
 // A write to CTRL, DCC_OVR, POST_OVR or DCC_OVR0..3 with a bit set outside the
 // field's bits (its range: CTRL [7:0], DCC_OVR and DCC_OVR0..3 0..31, POST_OVR
@@ -83,6 +87,8 @@ module regs #(
   input  logic [7:0]  track_steps_i,    // common tracking steps since the last start
   input  logic        slot_track_on_i,  // slot tracking now
   input  logic [3:0]  slot_steps_i,     // slot tracking steps since the last start
+  input  logic [14:0] slot_p1_i,        // slot loop pass 1's end codes of phases 1..3
+  input  logic [14:0] slot_p2_i,        // slot loop pass 2's end codes of phases 1..3
   input  logic [3:0]  fe_req_id_i,      // FE_CMD[15:12]
   input  logic [7:0]  fe_offset_i,
   input  logic [7:0]  margin_i,
@@ -107,6 +113,8 @@ module regs #(
   localparam logic [5:0] AddrTrack       = 6'h0E;
   localparam logic [5:0] AddrDccCode0    = 6'h10;   // .. 0x13
   localparam logic [5:0] AddrDccOvr0     = 6'h14;   // .. 0x17
+  localparam logic [5:0] AddrSlotP1      = 6'h18;
+  localparam logic [5:0] AddrSlotP2      = 6'h19;
 
   // The bits each RW field takes, its range: a write with a bit set outside them is
   // refused. Each field takes bits [w-1:0], so its mask is also its largest value.
@@ -228,6 +236,8 @@ module regs #(
       AddrChkStat:     reg_rdata_o = {15'd0, chk_lock_i};
       AddrTrack:       reg_rdata_o = {track_steps_i, slot_steps_i, slot_track_on_i, track_up_i,
                                       track_limit_i, track_on_i};
+      AddrSlotP1:      reg_rdata_o = {1'b0, slot_p1_i};
+      AddrSlotP2:      reg_rdata_o = {1'b0, slot_p2_i};
       default: begin
         if (is_code_q)     reg_rdata_o = {11'd0, dcc_code_i[5*addr_ph +: 5]};
         else if (is_ovr_q) reg_rdata_o = {11'd0, dcc_ovr_q[5*addr_ph +: 5]};

@@ -56,86 +56,109 @@
 // Slot loop (after the duty loop's check passed): the three slot detectors on the
 // pulses, sd_up[0] A: 1 when avg(p1|p2) > avg(p3|p0), that is h2 - h0 > T/2; sd_up[1]
 // B: h3 - h1 > T/2; sd_up[2] Q: slots 0 + 2 wider than slots 1 + 3, that is
-// h0 + h2 > h1 + h3. All three at their zero make the four slots equal. They are
-// judged in turn, A, B, Q, A, ..., each judgement as a duty code's (DUTY_SETTLE after
-// the last code change, DUTY_READS readings DUTY_GAP apart, a majority), and each
-// judgement steps ONE code by one, the way that moves its detector's quantity
-// towards zero:
-//   A reads 1 -> c2 - 1 or c0 + 1; 0 -> c2 + 1 or c0 - 1
-//   B reads 1 -> c3 - 1 or c1 + 1; 0 -> c3 + 1 or c1 - 1
-//   Q reads 1 -> c0 - 1, c1 + 1, c2 - 1 or c3 + 1; 0 -> the opposite signs
-// Of a detector's candidate codes the step takes the one whose change of the sum of
-// the four codes has the sign opposite to that detector's previous step (A and Q
-// begin with -1, B with +1): successive steps of one direction alternate c2 / c0
-// (A), c3 / c1 (B) and rotate c0, c1, c2, c3 (Q), so a detector's steps cancel in
-// the other detectors' quantities (a step of c2 moves Q as much as A; the next, of
-// c0, moves Q back); and a detector that dithers about its zero moves one code back
-// and forth. Each detector adds 0 or -1 (A, Q), 0 or +1 (B) to the sum of the four
-// codes, so the sum stays within 4c - 2 .. 4c + 1 of the duty loop's common code c:
-// the rounded mean (DCC_CODE) stays c, the mean within half a code of it. The loop
-// ends at a judgement that leaves each of A, B and Q with at least two reversals
-// (a judgement that differs from the same detector's judgement before), so each has
-// crossed its zero and come back (it dithers about its zero), and with the latest
-// judgement of each a reversal (each was at its zero at its last turn); that
-// judgement makes no step. A detector's steps move the others' quantities, so the
-// three can dither in a cycle that leaves one of them off its zero when the loop
-// ends (on the typical model: Q two steps off, a slot skew of 8.7 ps;
-// notes/logic-slot-loop-end.md). Fail cause 5 (a detector never settled; a stuck detector ends here): a
-// judgement that does not end the loop after SLOT_STEPS steps. Fail cause 6 (out of
+// h0 + h2 > h1 + h3. All three at their zero make the four slots equal. Each
+// detector has one code of its own, which moves one handover alone (phase k's fall
+// moves h_k by about 3 ps a code); phase 0's code is the reference and never moves:
+//   A reads 1 -> c2 - 1, 0 -> c2 + 1   (A = 2 (h2 - h0 - T/2))
+//   B reads 1 -> c3 - 1, 0 -> c3 + 1   (B = 2 (h3 - h1 - T/2))
+//   Q reads 1 -> c1 + 1, 0 -> c1 - 1   (Q = 2 ((h0 + h2) - (h1 + h3)); with B holding
+//                                       h3 - h1, h1 and h3 move together, so c1 alone)
+// They are judged in turn, A, B, Q, A, ... (a round: A, B, Q), each judgement as a
+// duty code's (DUTY_SETTLE after the last code change, DUTY_READS readings DUTY_GAP
+// apart, a majority), and each judgement steps its own code by one. A detector has
+// settled when its last two steps went opposite ways. A pass ends at the end of a
+// round (Q's judgement) when all three have settled in this round and in the round
+// before (that judgement makes no step). Why two rounds: Q's steps of c1 move B's
+// quantity (h3 - h1) as much as Q's, so one reversal of B can come from Q's step
+// and not from B's own zero; settled in two rounds in a row, each detector has gone
+// down, up and down (or up, down, up) about its zero while the others dithered
+// about theirs, and the codes left are one code from each detector's flip. Fail
+// cause 5 (a detector never settled; a stuck detector ends here): a judgement that
+// does not end the pass after SLOT_STEPS steps of that pass. Fail cause 6 (out of
 // code range): a step that would take its code past 0 or 31 (the codes hold).
+// Chopping. The detectors have an input swap, sd_chop_o (their chop pin): with chop
+// = 1 their two sides' inputs are exchanged, so the signal's sign flips while the
+// comparator's offset keeps its sign. The loop runs two passes: pass 1 with chop = 0,
+// then pass 2 with chop = 1 from pass 1's codes, the readings inverted (a reading of
+// 0 in chop 1 means what a 1 means in chop 0). A detector's flip point lies at
+// +offset in one state and at -offset in the other, so pass 1 ends about +offset
+// from the zero and pass 2 about -offset: the codes kept are the two passes' mean
+// per phase, rounded to a code: half a code rounds down for phase 90 (Q's code) and
+// up for phases 180 and 270, so that the ties of c1 and c3, which move Q's quantity
+// the same way, do not add up in it (a tie leaves its handover 1.5 ps from the
+// mean, against the +-offset that chopping removes, several codes on a real
+// detector). The mean is set one code by one, one code a clock (state
+// StSlotMean: the codes' one-step assertions hold), then the common mode is
+// re-centred: the duty loop again from the codes there (all four codes moved
+// together, on both duty detectors, with its check and retries), so the mean duty
+// is where the duty loop put it; a common step moves every handover alike and
+// leaves the slots as they are. slot_p1_o / slot_p2_o hold the two passes' end
+// codes of phases 1, 2, 3 (SLOT_P1, SLOT_P2: their difference is each detector's
+// offset in codes, twice over).
 // Why its waits and bound. The slot detector is the duty detector's filter and
 // comparator on two pulse pairs (the same RC, the model's slotdet_rnm takes
 // dutydet_tau_s), and its one-code step is of the same size (0.6 % of the period),
-// so DUTY_SETTLE and DUTY_READS hold for it as for the duty loop. Under the kit's
-// mismatch the copies' rising edges differ by up to about +-8 ps: A's and B's
-// quantities start up to 2 x 16 ps / 1 ns = 3.2 % from zero, 6 of their own steps;
-// Q starts near zero (a common duty leaves h0 + h2 - h1 - h3 free of the rising
-// offsets). Six steps and two reversals each, three judgements a round: about 27
-// steps; SLOT_STEPS = 64 leaves more than twice that, and its 64 judgements of
-// DUTY_SETTLE + (DUTY_READS - 1) x DUTY_GAP = 40 word clocks (2560) with the duty
-// loop's 780 .. 860 keep a training under the 4000 word clocks the specification
-// allows for both loops.
+// so DUTY_SETTLE and DUTY_READS hold for it as for the duty loop; after the chop
+// swap the filters start from the other side, so pass 2's first judgement waits
+// DUTY_SETTLE_START. Under the kit's mismatch the copies' rising edges differ by up
+// to about +-8 ps: A's and B's quantities start up to 2 x 16 ps, 5 of their 6 ps
+// steps, from zero; Q near zero. Five steps and two settled rounds, three
+// judgements a round: about 24 steps a pass; SLOT_STEPS = 32 a pass leaves a third
+// more. Why not more: a stuck detector walks its own code one step a round, so
+// with SLOT_STEPS = 32 it moves 11 codes before fail cause 5; from a common code
+// 11 or more codes from the range's end (the duty loop's code at 50 % in, 13 at tt
+// on the model) it fails by cause 5, nearer to the end by cause 6 (both end the
+// training in train_fail). A training at tt on the model (bench model) takes the duty loop
+// (780 .. 860 word clocks), two passes of 40-clock judgements and the re-centre:
+// train_cycles is reported by bench model against the specification's 4000.
 //
 // Tracking (mission mode): after a training that ends in train_done, the loops go
 // on while state is StDone, CTRL.dcc_ovr is clear and CTRL.track_off is clear,
 // without touching anything but the DCC codes: training_o stays low (the line keeps
 // the user's words), the post code, the margin, the flags and the counts stay as
 // training left them. Every TRACK_PERIOD word clocks it takes DUTY_READS readings
-// DUTY_GAP apart (the last reading of a judgement TRACK_PERIOD word clocks after the
-// last reading of the one before) and makes two judgements of them: the common mode
-// (the readings alternating dd_up and dd_up90, as the duty loop's) and one slot
-// detector, A, B and Q in turn (round robin, one a period). Common mode: a
-// judgement of 1 says down (all four codes - 1), of 0 says up (all + 1); it moves
-// one step only when TRACK_AGREE judgements in a row say the same direction (one
-// contrary judgement starts the count again at 1), and each step starts a new count.
-// Slot detectors: each has its own count of agreeing judgements (its own, every
-// third period); TRACK_AGREE in a row step one code as the slot loop's rule gives
-// (with CTRL.slot_track_off set, or CTRL.track_off, they are judged but never
-// counted). At most one step a period: when both are due in one period the common
-// mode steps and the slot detector's count stays one short, so its next agreeing
-// judgement steps. A step that would take a code past 0 or 31 holds and sets
-// track_limit, sticky until the next start. Clearing CTRL.dcc_ovr or CTRL.track_off
-// starts a new period with a full settle wait and counts of 0; a start (restart)
-// ends tracking until the next train_done and clears the steps and track_limit. A
-// one-bit detector read at the codes in use alone cannot tell a centred code from
-// one that is a code low, so at rest the common code alternates between the two
-// codes either side of the detectors' flip, each held TRACK_AGREE judgements (one
-// code step of duty, about 0.6 % at tt), and each slot detector dithers one code.
-// Why TRACK_PERIOD = 64 and TRACK_AGREE = 4. After a step the first reading of the
-// next judgement comes TRACK_PERIOD - (DUTY_READS - 1) x DUTY_GAP = 56 word clocks
-// later, so it carries the comparator's decision taken 52 word clocks (416 ns) after
-// dcc_trim took the code: 10.4 time constants at the 40 ns the loop's waits are
-// designed for (above), against the 5.6 of DUTY_SETTLE, so a one-code step (at most
-// 43 mV of vp - vn) has settled to far under 0.01 mV before it is judged, and a
-// judgement never mixes two codes (TRACK_PERIOD - (DUTY_READS - 1) x DUTY_GAP must
-// exceed DUTY_SETTLE, checked at elaboration). TRACK_AGREE = 4 asks for four
-// judgements over 2 us: a wrong majority near the flip (the logic bench's noisy
-// detector gives about one in ten) moves the code only with four in a row, about
-// 1e-4. A common step takes TRACK_AGREE x TRACK_PERIOD = 256 word clocks (2.05 us):
-// the six codes a change of temperature from 25 C to 0 C or 85 C asks for take 1536
-// word clocks, 8 % of 20 000, and the whole range (31 codes) 7936; a slot step takes
-// three times that (768 word clocks: each detector is judged every third period).
-// Temperature moves in milliseconds, so the loops follow it with a wide margin.
+// DUTY_GAP apart of both duty detectors and of one slot detector, A, B and Q in
+// turn (round robin, one a period), and judges each by its majority. Common mode:
+// both duty detectors at 1 say down (all four codes - 1), both at 0 say up (all
+// + 1); a disagreement (one 1, one 0) says nothing and ends the run. After the slot
+// loop the two pairs' duties differ on purpose (their handovers moved apart), so at
+// rest the two detectors read differently and the common code holds; the common
+// mode moves one step only when TRACK_AGREE judgements in a row agree on the same
+// direction, and each step starts a new count. Slot detectors: sd_chop_o toggles at
+// every period's judgement, so with three detectors in turn each detector is judged
+// alternately in chop 0 and chop 1 (its readings inverted in chop 1); each has its
+// own run of judgements of the same direction, and TRACK_AGREE (at least 2) in a
+// row, which then cover both chop states, step its own code by one as the slot
+// loop's rule gives. Within +-offset of its zero a detector's judgement follows the
+// chop state (its offset), so it alternates and never reaches TRACK_AGREE: the
+// code holds where the chopped loop put it instead of following the offset. With
+// CTRL.slot_track_off set, or CTRL.track_off, the slot detectors are judged but
+// never counted. At most one step a period: when both are due in one period the
+// common mode steps and the slot detector's count stays one short, so its next
+// agreeing judgement steps. A step that would take a code past 0 or 31 holds and
+// sets track_limit, sticky until the next start. Clearing CTRL.dcc_ovr or
+// CTRL.track_off starts a new period with a full settle wait, counts of 0 and chop
+// 0; a start (restart) ends tracking until the next train_done and clears the
+// steps and track_limit. A one-bit detector read at the codes in use alone cannot
+// tell a centred code from one that is a code low, so at rest the common code may
+// alternate between the two codes either side of the detectors' flips, each held
+// TRACK_AGREE judgements (one code step of duty, about 0.6 % at tt).
+// Why TRACK_PERIOD = 64 and TRACK_AGREE = 4. After a step (or a chop toggle) the
+// first reading of the next judgement comes TRACK_PERIOD - (DUTY_READS - 1) x
+// DUTY_GAP = 56 word clocks later, so it carries the comparator's decision taken 52
+// word clocks (416 ns) after dcc_trim took the code: 10.4 time constants at the 40
+// ns the loop's waits are designed for (above), against the 5.6 of DUTY_SETTLE, so a
+// one-code step (at most 43 mV of vp - vn) has settled to far under 0.01 mV before
+// it is judged, and a judgement never mixes two codes (TRACK_PERIOD - (DUTY_READS -
+// 1) x DUTY_GAP must exceed DUTY_SETTLE, checked at elaboration). TRACK_AGREE = 4
+// asks for four judgements over 2 us: a wrong majority near the flip (the logic
+// bench's noisy detector gives about one in ten) moves the code only with four in a
+// row, about 1e-4. A common step takes TRACK_AGREE x TRACK_PERIOD = 256 word clocks
+// (2.05 us): the six codes a change of temperature from 25 C to 0 C or 85 C asks for
+// take 1536 word clocks, 8 % of 20 000, and the whole range (31 codes) 7936; a slot
+// step takes three times that (768 word clocks: each detector is judged every third
+// period). Temperature moves in milliseconds, so the loops follow it with a wide
+// margin.
 // Post search: for code c = 0..15 request a far-end count at offset = best margin +
 // STEP (0 while no code has passed); while it returns 0 errors from a locked far end,
 // keep (c, offset) as the best and ask again at offset + STEP; on errors (or an
@@ -170,7 +193,7 @@ module train_seq #(
   parameter int unsigned DUTY_READS        = 9,   // readings a code, odd; the majority decides
   parameter int unsigned DUTY_GAP          = 1,   // word clocks between two readings, >= 1
   parameter int unsigned DUTY_RETRIES      = 7,   // failed checks retried before fail cause 1
-  parameter int unsigned SLOT_STEPS        = 64,  // slot loop: steps in all before fail cause 5
+  parameter int unsigned SLOT_STEPS        = 32,  // slot loop: steps a pass before fail cause 5
   parameter int unsigned STEP              = 4,   // slicer offset step, mV (1 mV/LSB)
   parameter int unsigned CHECK_GUARD       = 8,   // the check's offset below the margin, mV
   parameter int unsigned REQ_TIMEOUT       = 64,  // word clocks for one far-end answer
@@ -207,7 +230,7 @@ module train_seq #(
   output logic [2:0]  fail_cause_o,     // 0 none, 1 duty, 2 post search, 3 time-out, 4 not locked,
                                         // 5 slot loop did not settle, 6 slot loop out of range
   output logic        duty_done_o,      // duty loop ended with its check passed, or skipped
-  output logic        slot_done_o,      // slot loop ended (each detector reversed twice), or skipped
+  output logic        slot_done_o,      // slot loop ended (both passes, the mean, the re-centre), or skipped
   output logic        post_done_o,      // post search ended with its check passed, or skipped
   output logic [3:0]  state_o,
   output logic        track_on_o,       // tracking now: train_done, no dcc_ovr, no track_off
@@ -215,7 +238,10 @@ module train_seq #(
   output logic        track_limit_o,    // tracking asked for a step past code 0 or 31 (sticky)
   output logic        track_up_o,       // direction of the last common tracking step: 1 up, 0 down
   output logic [7:0]  track_steps_o,    // common tracking steps since the last start (saturating)
-  output logic [3:0]  slot_steps_o      // slot tracking steps since the last start (saturating)
+  output logic [3:0]  slot_steps_o,     // slot tracking steps since the last start (saturating)
+  output logic        sd_chop_o,        // the slot detectors' chop pin: 1 swaps their two sides
+  output logic [14:0] slot_p1_o,        // slot loop pass 1's end codes of phases 1, 2, 3 ([5(q-1)+4:5(q-1)])
+  output logic [14:0] slot_p2_o         // slot loop pass 2's end codes of phases 1, 2, 3
 );
 
   // the one timer counts down: settle and gap waits, and the far-end time-out
@@ -248,8 +274,9 @@ module train_seq #(
     $error("train_seq: TRACK_PERIOD %0d leaves no DUTY_SETTLE wait before a judgement",
            TRACK_PERIOD);
   end
-  if (TRACK_AGREE < 1) begin : g_bad_track_agree
-    $error("train_seq: TRACK_AGREE must be at least 1");
+  // the slot tracking's run must cover both chop states
+  if (TRACK_AGREE < 2) begin : g_bad_track_agree
+    $error("train_seq: TRACK_AGREE must be at least 2");
   end
   if (SLOT_STEPS < 1) begin : g_bad_slot_steps
     $error("train_seq: SLOT_STEPS must be at least 1");
@@ -277,7 +304,8 @@ module train_seq #(
     StCheckWait = 4'd7,  // final check: wait for the far end's answer
     StDone      = 4'd8,  // trained: train_done held until a restart; tracking
     StFail      = 4'd9,  // failed: train_fail and the cause held until a restart
-    StSlot      = 4'd10  // slot loop: judge slot detector sdet_q, step one code or end
+    StSlot      = 4'd10, // slot loop: judge slot detector sdet_q, step its code or end the pass
+    StSlotMean  = 4'd11  // slot loop: step the codes, one code by one a clock, to the passes' mean
   } state_e;
 
   state_e          state_d, state_q;
@@ -285,6 +313,7 @@ module train_seq #(
   logic [RdW-1:0]  rdn_d, rdn_q;          // readings taken of the code under judgement
   logic [RdW-1:0]  ones_d, ones_q;        // readings of 1 among them
   logic [RdW-1:0]  sones_d, sones_q;      // tracking: readings of 1 of the slot detector judged
+  logic [RdW-1:0]  dones_d, dones_q;      // tracking: readings of 1 of dd_up90 (ones_q: dd_up)
   logic [RtW-1:0]  retry_d, retry_q;      // failed checks of this training
   logic [15:0]     cyc_d, cyc_q;          // train_cycles
   logic            boot_d, boot_q;        // first clock after reset release
@@ -293,14 +322,15 @@ module train_seq #(
   logic            first_vld_d, first_vld_q;
   logic            prev_rd_d, prev_rd_q;  // check: the judgement of the code before the flip
   logic [1:0]      sdet_d, sdet_q;        // slot loop / slot tracking: the detector of this turn
-  logic [1:0]      srot_d, srot_q;        // Q's rotation: [0] the sign of its next step
-  logic            spar_a_d, spar_a_q;    // A: 1 when its next step raises the code sum
-  logic            spar_b_d, spar_b_q;    // B: the same
-  logic [2:0]      sprev_d, sprev_q;      // slot loop: each detector's last judgement
-  logic [2:0]      sseen_d, sseen_q;      // slot loop: each detector judged once
-  logic [5:0]      srev_d, srev_q;        // slot loop: reversals of each, [2i+1:2i], up to 2
-  logic [2:0]      slrev_d, slrev_q;      // slot loop: each detector's latest judgement reversed
-  logic [SsW-1:0]  ssteps_d, ssteps_q;    // slot loop: steps made
+  logic            chop_d, chop_q;        // the slot detectors' chop state (sd_chop_o)
+  logic            recen_d, recen_q;      // the duty loop re-centres after the slot loop
+  logic [2:0]      sprev_d, sprev_q;      // slot loop: each detector's last step, 1 a reading of 1
+  logic [2:0]      sseen_d, sseen_q;      // slot loop: each detector stepped once in this pass
+  logic [2:0]      slrev_d, slrev_q;      // slot loop: each detector's latest step reversed
+  logic            sround_d, sround_q;    // slot loop: the round before was a settled one
+  logic [SsW-1:0]  ssteps_d, ssteps_q;    // slot loop: steps made in this pass
+  logic [14:0]     sp1_d, sp1_q;          // pass 1's end codes of phases 1..3, then the mean
+  logic [14:0]     sp2_d, sp2_q;          // pass 2's end codes of phases 1..3
   logic [3:0]      post_d, post_q;        // post code under test, then the chosen one
   logic [7:0]      off_d, off_q;          // offset of the request, mV
   logic [3:0]      req_id_d, req_id_q;    // id of the last request (never reset by a start)
@@ -330,9 +360,12 @@ module train_seq #(
   logic            rd_bit;                // the reading: the detector the state reads
   logic [RdW-1:0]  ones_sum;              // readings of 1 with this one
   logic [RdW-1:0]  sones_sum;             // tracking: the slot detector's, with this one
+  logic [RdW-1:0]  dones_sum;             // tracking: dd_up90's, with this one
+  logic            djdg;                  // tracking: dd_up90's judgement (jdg: dd_up's)
+  logic            trk_rd;                // tracking: readings of both duty detectors
   logic            judged;                // the code's last reading: its judgement is ready
   logic            jdg;                   // the judgement: the majority of the readings is 1
-  logic            sjdg;                  // tracking: the slot detector's judgement
+  logic            sjdg;                  // tracking: the slot detector's judgement (as read)
   logic            chk_fail;              // the check failed (or a flip left the range)
   logic [1:0]      cm;                    // common step of the four codes: 0 none, 1 up, 2 down
   logic [1:0]      resume_cm;             // the common step to the code the walk resumes at
@@ -355,9 +388,9 @@ module train_seq #(
   logic            strk_due1, strk_due0;  // that run reaches TRACK_AGREE
   logic            trk_step;              // tracking: the common mode steps this period
   // the slot step of detector sdet_q for a judgement sj (the rule of the header)
-  logic            sj;                    // the judgement the step answers
-  logic [1:0]      s_ph1, s_ph0;          // the phase whose code moves, for a 1 and for a 0
-  logic            s_inc;                 // 1: + 1, 0: - 1
+  logic            sj;                    // the judgement the step answers, chop undone
+  logic [1:0]      s_ph;                  // the phase whose code moves (the detector's own)
+  logic            s_inc1;                // a judgement of 1: + 1 (Q), - 1 (A, B)
   logic            s_oor1, s_oor0;        // that step would leave 0..31
   logic [19:0]     code_inc, code_dec;    // each code + 1 and - 1 (mod 32)
   logic [3:0]      code_at0, code_at31;   // each code at 0, at 31
@@ -365,29 +398,39 @@ module train_seq #(
   logic            s_oor;                 // the step of this judgement would leave 0..31
   logic [19:0]     s_codes;               // the four codes after the step of this judgement
   logic            s_go;                  // apply the slot step this clock
-  logic            s_rev;                 // slot loop: this judgement reverses its detector
-  logic [5:0]      s_rev_n;               // slot loop: the reversals with this judgement
-  logic            s_end;                 // slot loop: each detector reversed twice
+  logic            s_rev;                 // slot loop: this step reverses its detector's last
+  logic            s_settled;             // slot loop: a round with all three settled
+  logic            s_end;                 // slot loop: the pass ends (two settled rounds in a row)
+  logic [14:0]     s_mean;                // the passes' mean codes of phases 1..3, rounded up
+  logic [1:0]      mn_ph;                 // StSlotMean: the phase stepped this clock
+  logic            mn_any, mn_up;         // StSlotMean: a code still off its mean; its step + 1
 
-  // readings: the duty states and tracking read dd_up and dd_up90 in turn (dd_up at
-  // the even readings), the slot loop its detector of the turn; tracking reads that
-  // slot detector too, at the same clocks, into a count of its own
-  assign rd_bit    = (state_q == StSlot) ? sd_up_i[sdet_q] : (rdn_q[0] ? dd_up90_i : dd_up_i);
+  // readings: the duty states read dd_up and dd_up90 in turn (dd_up at the even
+  // readings), the slot loop its detector of the turn; tracking reads both duty
+  // detectors (dd_up into ones_q, dd_up90 into dones_q) and the slot detector of the
+  // period (into sones_q) at every reading
+  assign trk_rd    = (state_q == StDone);
+  assign rd_bit    = (state_q == StSlot) ? sd_up_i[sdet_q]
+                     : ((rdn_q[0] && !trk_rd) ? dd_up90_i : dd_up_i);
   assign ones_sum  = ones_q + RdW'(rd_bit);
   assign sones_sum = sones_q + RdW'(sd_up_i[sdet_q]);
+  assign dones_sum = dones_q + RdW'(dd_up90_i);
   // the majority from the count so far and this reading (no adder behind the
   // judgement: timing, notes/logic-slot-step-timing.md); the same as ones_sum > half
   assign jdg       = rd_bit ? (ones_q >= ReadsHalf) : (ones_q > ReadsHalf);
   assign sjdg      = sd_up_i[sdet_q] ? (sones_q >= ReadsHalf) : (sones_q > ReadsHalf);
-  // slot tracking: the run of agreeing judgements of the detector of this period,
-  // with a judgement of 1 and of 0, from registers
+  assign djdg      = dd_up90_i ? (dones_q >= ReadsHalf) : (dones_q > ReadsHalf);
+  // the slot judgement with the chop undone: in chop 1 a reading of 0 means what a 1
+  // means in chop 0
+  assign sj        = ((state_q == StSlot) ? jdg : sjdg) ^ chop_q;
+  // slot tracking: the run of agreeing judgements (chop undone) of the detector of
+  // this period, with a judgement of 1 and of 0, from registers
   assign strk_cnt1 = ((sagree_q[AgW*sdet_q +: AgW] != '0) && sdir_q[sdet_q])
                      ? sagree_q[AgW*sdet_q +: AgW] + 1'b1 : AgW'(1);
   assign strk_cnt0 = ((sagree_q[AgW*sdet_q +: AgW] != '0) && !sdir_q[sdet_q])
                      ? sagree_q[AgW*sdet_q +: AgW] + 1'b1 : AgW'(1);
   assign strk_due1 = (strk_cnt1 > AgreeLast);
   assign strk_due0 = (strk_cnt0 > AgreeLast);
-  assign sj        = (state_q == StSlot) ? jdg : sjdg;
 
   for (genvar q = 0; q < 4; q++) begin : g_code_pm
     assign code_inc[5*q +: 5] = code_q[5*q +: 5] + 5'd1;
@@ -396,30 +439,16 @@ module train_seq #(
     assign code_at31[q]       = (code_q[5*q +: 5] == 5'd31);
   end
 
-  // the slot step's phase and sign for detector sdet_q and the parities, for both
-  // judgements (s_*1 for a 1, s_*0 for a 0), from registers alone: the judgement of
-  // this clock then only selects one (timing: the word clock's setup at the slow
-  // corner, notes/logic-slot-step-timing.md)
+  // the slot step of detector sdet_q for both judgements (s_*1 for a 1, s_*0 for a
+  // 0), from registers alone: the judgement of this clock then only selects one
+  // (timing: the word clock's setup at the slow corner,
+  // notes/logic-slot-step-timing.md). A moves c2, B c3, Q c1; a 1 lowers A's and
+  // B's code and raises Q's.
   always_comb begin
-    s_ph1 = 2'd0;
-    s_ph0 = 2'd0;
-    s_inc = 1'b0;
     unique case (sdet_q)
-      DetA: begin
-        s_inc = spar_a_q;
-        s_ph1 = spar_a_q ? 2'd0 : 2'd2;   // 1: c2 - 1 at parity 0, c0 + 1 at parity 1
-        s_ph0 = spar_a_q ? 2'd2 : 2'd0;   // 0: c0 - 1 at parity 0, c2 + 1 at parity 1
-      end
-      DetB: begin
-        s_inc = spar_b_q;
-        s_ph1 = spar_b_q ? 2'd1 : 2'd3;   // 1: c3 - 1 at parity 0, c1 + 1 at parity 1
-        s_ph0 = spar_b_q ? 2'd3 : 2'd1;   // 0: c1 - 1 at parity 0, c3 + 1 at parity 1
-      end
-      default: begin                      // Q: 1 -> phase srot, 0 -> phase srot ^ 1
-        s_inc = srot_q[0];
-        s_ph1 = srot_q;
-        s_ph0 = srot_q ^ 2'd1;
-      end
+      DetA:    begin s_ph = 2'd2; s_inc1 = 1'b0; end
+      DetB:    begin s_ph = 2'd3; s_inc1 = 1'b0; end
+      default: begin s_ph = 2'd1; s_inc1 = 1'b1; end
     endcase
     // each phase's code + 1 and - 1 are made once (code_inc, code_dec, below) and
     // chosen here: no adder behind the phase's choice
@@ -427,19 +456,43 @@ module train_seq #(
     s_codes0 = code_q;
     s_oor1   = 1'b0;
     s_oor0   = 1'b0;
-    for (int q = 0; q < 4; q++) begin
-      if (s_ph1 == 2'(q)) begin
-        s_codes1[5*q +: 5] = s_inc ? code_inc[5*q +: 5] : code_dec[5*q +: 5];
-        s_oor1 = s_inc ? code_at31[q] : code_at0[q];
-      end
-      if (s_ph0 == 2'(q)) begin
-        s_codes0[5*q +: 5] = s_inc ? code_inc[5*q +: 5] : code_dec[5*q +: 5];
-        s_oor0 = s_inc ? code_at31[q] : code_at0[q];
+    for (int q = 1; q < 4; q++) begin
+      if (s_ph == 2'(q)) begin
+        s_codes1[5*q +: 5] = s_inc1 ? code_inc[5*q +: 5] : code_dec[5*q +: 5];
+        s_codes0[5*q +: 5] = s_inc1 ? code_dec[5*q +: 5] : code_inc[5*q +: 5];
+        s_oor1 = s_inc1 ? code_at31[q] : code_at0[q];
+        s_oor0 = s_inc1 ? code_at0[q] : code_at31[q];
       end
     end
   end
   assign s_oor   = sj ? s_oor1 : s_oor0;   // the step would leave 0..31
   assign s_codes = sj ? s_codes1 : s_codes0;
+
+  // the passes' mean per phase, from registers: (p1 + p2) / 2 for phase 90 (Q's
+  // code: half a code rounds down), (p1 + p2 + 1) / 2 for phases 180 and 270 (half
+  // rounds up): c1 and c3 move Q's quantity the same way, so their ties round
+  // opposite ways and do not add up in it
+  for (genvar q = 1; q < 4; q++) begin : g_mean
+    /* verilator lint_off UNUSEDSIGNAL */
+    logic [5:0] sum6;   // [0] is dropped: the halving
+    /* verilator lint_on UNUSEDSIGNAL */
+    assign sum6 = 6'(sp1_q[5*(q-1) +: 5]) + 6'(sp2_q[5*(q-1) +: 5]) + ((q == 1) ? 6'd0 : 6'd1);
+    assign s_mean[5*(q-1) +: 5] = sum6[5:1];
+  end
+  // StSlotMean: the lowest phase (1, 2, 3) whose code is not yet at its mean and the
+  // way it steps
+  always_comb begin
+    mn_ph  = 2'd1;
+    mn_any = 1'b0;
+    mn_up  = 1'b0;
+    for (int q = 3; q >= 1; q--) begin
+      if (code_q[5*q +: 5] != s_mean[5*(q-1) +: 5]) begin
+        mn_ph  = 2'(q);
+        mn_any = 1'b1;
+        mn_up  = (code_q[5*q +: 5] < s_mean[5*(q-1) +: 5]);
+      end
+    end
+  end
 
   always_comb begin
     // defaults: hold every register, no decision
@@ -448,6 +501,7 @@ module train_seq #(
     rdn_d       = rdn_q;
     ones_d      = ones_q;
     sones_d     = sones_q;
+    dones_d     = dones_q;
     retry_d     = retry_q;
     cyc_d       = cyc_q;
     boot_d      = 1'b0;
@@ -456,14 +510,15 @@ module train_seq #(
     first_vld_d = first_vld_q;
     prev_rd_d   = prev_rd_q;
     sdet_d      = sdet_q;
-    srot_d      = srot_q;
-    spar_a_d    = spar_a_q;
-    spar_b_d    = spar_b_q;
+    chop_d      = chop_q;
+    recen_d     = recen_q;
     sprev_d     = sprev_q;
     sseen_d     = sseen_q;
-    srev_d      = srev_q;
     slrev_d     = slrev_q;
+    sround_d    = sround_q;
     ssteps_d    = ssteps_q;
+    sp1_d       = sp1_q;
+    sp2_d       = sp2_q;
     post_d      = post_q;
     off_d       = off_q;
     req_id_d    = req_id_q;
@@ -493,7 +548,7 @@ module train_seq #(
     resume_cm   = 2'd0;
     s_go        = 1'b0;
     s_rev       = 1'b0;
-    s_rev_n     = srev_q;
+    s_settled   = 1'b0;
     s_end       = 1'b0;
     go_post     = 1'b0;
     go_slot     = 1'b0;
@@ -539,10 +594,12 @@ module train_seq #(
         rdn_d   = '0;
         ones_d  = '0;
         sones_d = '0;
+        dones_d = '0;
       end else begin
         rdn_d   = rdn_q + 1'b1;
         ones_d  = ones_sum;
         sones_d = sones_sum;
+        dones_d = dones_sum;
         tmr_d   = GapLast;
       end
     end
@@ -553,37 +610,45 @@ module train_seq #(
       StDone: begin
         if (!trk_on) begin
           // no tracking: hold a fresh period, so that tracking, when it resumes,
-          // waits a whole settle for the codes it finds
+          // waits a whole settle for the codes it finds, in chop 0
           tmr_d    = TrackLast;
           rdn_d    = '0;
           ones_d   = '0;
           sones_d  = '0;
+          dones_d  = '0;
           agree_d  = '0;
           sagree_d = '0;
+          chop_d   = 1'b0;
         end else if (judged) begin
           tmr_d   = TrackLast;
-          // common mode: a reading of 1, the phases high too long: all four codes - 1
+          // common mode: both duty detectors at 1, the phases high too long: all four
+          // codes - 1; both at 0: + 1; a disagreement ends the run and holds
           trk_dir = !jdg;
-          trk_cnt = ((agree_q != '0) && (tup_q == trk_dir)) ? agree_q + 1'b1 : AgW'(1);
-          tup_d   = trk_dir;
-          agree_d = trk_cnt;
-          if (trk_cnt > AgreeLast) begin
-            agree_d = '0;  // TRACK_AGREE in a row: one step, or the end of the range
-            if (trk_dir ? code_hi : code_lo) begin
-              limit_d = 1'b1;
-            end else begin
-              trk_step  = 1'b1;
-              cm        = trk_dir ? 2'd1 : 2'd2;
-              last_up_d = trk_dir;
-              steps_d   = (steps_q == 8'hFF) ? steps_q : steps_q + 8'd1;
+          if (jdg != djdg) begin
+            agree_d = '0;
+          end else begin
+            trk_cnt = ((agree_q != '0) && (tup_q == trk_dir)) ? agree_q + 1'b1 : AgW'(1);
+            tup_d   = trk_dir;
+            agree_d = trk_cnt;
+            if (trk_cnt > AgreeLast) begin
+              agree_d = '0;  // TRACK_AGREE in a row: one step, or the end of the range
+              if (trk_dir ? code_hi : code_lo) begin
+                limit_d = 1'b1;
+              end else begin
+                trk_step  = 1'b1;
+                cm        = trk_dir ? 2'd1 : 2'd2;
+                last_up_d = trk_dir;
+                steps_d   = (steps_q == 8'hFF) ? steps_q : steps_q + 8'd1;
+              end
             end
           end
-          // the slot detector of this period: its own run of agreeing judgements
+          // the slot detector of this period (chop undone): its own run of agreeing
+          // judgements, alternately in chop 0 and chop 1
           if (strk_on) begin
-            strk_cnt = sjdg ? strk_cnt1 : strk_cnt0;
-            sdir_d[sdet_q] = sjdg;
+            strk_cnt = sj ? strk_cnt1 : strk_cnt0;
+            sdir_d[sdet_q] = sj;
             sagree_d[AgW*sdet_q +: AgW] = strk_cnt;
-            if (sjdg ? strk_due1 : strk_due0) begin
+            if (sj ? strk_due1 : strk_due0) begin
               if (trk_step) begin
                 // one step a period: the common mode's goes first, this one's run
                 // stays one short, so its next agreeing judgement steps
@@ -601,6 +666,7 @@ module train_seq #(
             sagree_d = '0;
           end
           sdet_d = (sdet_q == DetQ) ? DetA : sdet_q + 2'd1;   // round robin
+          chop_d = !chop_q;    // the next detector is judged in the other chop state
         end
       end
 
@@ -646,7 +712,13 @@ module train_seq #(
             // above the flip code itself
             if (jdg) cm = first_q ? 2'd1 : 2'd2;
             duty_done_d = 1'b1;
-            go_slot     = 1'b1;
+            if (recen_q) begin
+              // the re-centre after the slot loop: the loops are done
+              slot_done_d = 1'b1;
+              go_post     = 1'b1;
+            end else begin
+              go_slot = 1'b1;
+            end
           end else begin
             chk_fail  = 1'b1;  // the check does not show the flip between the two codes
             resume_cm = first_q ? 2'd1 : 2'd2;  // the codes before the flip
@@ -657,20 +729,31 @@ module train_seq #(
       StSlot: begin
         if (judged) begin
           tmr_d = SettleLast;
-          // a reversal: the detector judged before, and now the other way
-          s_rev = sseen_q[sdet_q] && (sprev_q[sdet_q] != jdg);
-          if (s_rev && (srev_q[2*sdet_q +: 2] != 2'd2))
-            s_rev_n[2*sdet_q +: 2] = srev_q[2*sdet_q +: 2] + 2'd1;
+          // settled: this step goes the other way from the detector's step before
+          s_rev = sseen_q[sdet_q] && (sprev_q[sdet_q] != sj);
           slrev_d[sdet_q] = s_rev;
-          s_end = (s_rev_n[1:0] == 2'd2) && (s_rev_n[3:2] == 2'd2) && (s_rev_n[5:4] == 2'd2)
-                  && (slrev_d == 3'b111);
-          srev_d           = s_rev_n;
-          sprev_d[sdet_q]  = jdg;
-          sseen_d[sdet_q]  = 1'b1;
+          // the end of a round (Q): a settled round when all three are settled
+          s_settled = (sdet_q == DetQ) && s_rev && slrev_q[DetA] && slrev_q[DetB];
+          s_end     = s_settled && sround_q;
+          if (sdet_q == DetQ) sround_d = s_settled;
           sdet_d = (sdet_q == DetQ) ? DetA : sdet_q + 2'd1;   // round robin
           if (s_end) begin
-            slot_done_d = 1'b1;     // each detector dithers about its zero: no step
-            go_post     = 1'b1;
+            // the pass is over (no step): pass 1 -> pass 2 in chop 1 from these
+            // codes; pass 2 -> the mean of the two passes' codes
+            sdet_d   = DetA;
+            sprev_d  = '0;
+            sseen_d  = '0;
+            slrev_d  = '0;
+            sround_d = 1'b0;
+            ssteps_d = '0;
+            if (!chop_q) begin
+              sp1_d  = code_q[19:5];
+              chop_d = 1'b1;
+              tmr_d  = StartLast;  // the filters start from the other side of zero
+            end else begin
+              sp2_d   = code_q[19:5];
+              state_d = StSlotMean;
+            end
           end else if (ssteps_q == SlotMax) begin
             fin_fail  = 1'b1;       // SLOT_STEPS steps and a detector still not settled
             fin_cause = CauseSlot;
@@ -678,9 +761,31 @@ module train_seq #(
             fin_fail  = 1'b1;       // the step would take its code past 0 or 31
             fin_cause = CauseRange;
           end else begin
-            s_go     = 1'b1;
-            ssteps_d = ssteps_q + 1'b1;
+            s_go             = 1'b1;
+            ssteps_d         = ssteps_q + 1'b1;
+            sprev_d[sdet_q]  = sj;
+            sseen_d[sdet_q]  = 1'b1;
           end
+        end
+      end
+
+      StSlotMean: begin
+        // one code by one a clock to the mean, then the common re-centre: the duty
+        // loop from these codes (its walk, check and retries), then the post part
+        if (mn_any) begin
+          for (int q = 1; q < 4; q++)
+            if (mn_ph == 2'(q))
+              code_d[5*q +: 5] = mn_up ? code_inc[5*q +: 5] : code_dec[5*q +: 5];
+        end else begin
+          recen_d     = 1'b1;
+          first_vld_d = 1'b0;
+          first_d     = 1'b0;
+          prev_rd_d   = 1'b0;
+          retry_d     = '0;
+          rdn_d       = '0;
+          ones_d      = '0;
+          tmr_d       = SettleLast;
+          state_d     = StDuty;
         end
       end
 
@@ -758,24 +863,18 @@ module train_seq #(
     if (cm == 2'd1) code_d = code_inc;
     if (cm == 2'd2) code_d = code_dec;
 
-    // the slot step: one code by one; its detector's parity (rotation) moves on
-    if (s_go) begin
-      code_d = s_codes;
-      unique case (sdet_q)
-        DetA:    spar_a_d = !spar_a_q;
-        DetB:    spar_b_d = !spar_b_q;
-        default: srot_d   = srot_q + 2'd1;
-      endcase
-    end
+    // the slot step: the detector's own code by one
+    if (s_go) code_d = s_codes;
 
     // the duty loop's check passed: the slot loop, from A, with fresh counts
     if (go_slot) begin
       sdet_d   = DetA;
       sprev_d  = '0;
       sseen_d  = '0;
-      srev_d   = '0;
       slrev_d  = '0;
+      sround_d = 1'b0;
       ssteps_d = '0;
+      chop_d   = 1'b0;
       state_d  = StSlot;
     end
 
@@ -831,9 +930,11 @@ module train_seq #(
       rdn_d    = '0;
       ones_d   = '0;
       sones_d  = '0;
+      dones_d  = '0;
       agree_d  = '0;
       sagree_d = '0;
       sdet_d   = DetA;
+      chop_d   = 1'b0;
     end
     if (fin_fail) begin
       fail_d  = 1'b1;
@@ -848,6 +949,7 @@ module train_seq #(
       rdn_d       = '0;
       ones_d      = '0;
       sones_d     = '0;
+      dones_d     = '0;
       retry_d     = '0;
       cyc_d       = 16'd1;
       code_d      = dcc_ovr_code_i;
@@ -855,14 +957,15 @@ module train_seq #(
       first_d     = 1'b0;
       prev_rd_d   = 1'b0;
       sdet_d      = DetA;
-      srot_d      = 2'd0;
-      spar_a_d    = 1'b0;   // A's and Q's first steps lower the code sum, B's raises it
-      spar_b_d    = 1'b1;
+      chop_d      = 1'b0;
+      recen_d     = 1'b0;
       sprev_d     = '0;
       sseen_d     = '0;
-      srev_d      = '0;
       slrev_d     = '0;
+      sround_d    = 1'b0;
       ssteps_d    = '0;
+      sp1_d       = '0;
+      sp2_d       = '0;
       post_d      = 4'd0;
       off_d       = 8'd0;
       best_vld_d  = 1'b0;
@@ -905,6 +1008,7 @@ module train_seq #(
       rdn_q       <= '0;
       ones_q      <= '0;
       sones_q     <= '0;
+      dones_q     <= '0;
       retry_q     <= '0;
       cyc_q       <= '0;
       boot_q      <= 1'b1;
@@ -913,14 +1017,15 @@ module train_seq #(
       first_vld_q <= 1'b0;
       prev_rd_q   <= 1'b0;
       sdet_q      <= DetA;
-      srot_q      <= 2'd0;
-      spar_a_q    <= 1'b0;
-      spar_b_q    <= 1'b1;
+      chop_q      <= 1'b0;
+      recen_q     <= 1'b0;
       sprev_q     <= '0;
       sseen_q     <= '0;
-      srev_q      <= '0;
       slrev_q     <= '0;
+      sround_q    <= 1'b0;
       ssteps_q    <= '0;
+      sp1_q       <= '0;
+      sp2_q       <= '0;
       post_q      <= 4'd0;
       off_q       <= 8'd0;
       req_id_q    <= 4'd0;
@@ -948,6 +1053,7 @@ module train_seq #(
       rdn_q       <= rdn_d;
       ones_q      <= ones_d;
       sones_q     <= sones_d;
+      dones_q     <= dones_d;
       retry_q     <= retry_d;
       cyc_q       <= cyc_d;
       boot_q      <= boot_d;
@@ -956,14 +1062,15 @@ module train_seq #(
       first_vld_q <= first_vld_d;
       prev_rd_q   <= prev_rd_d;
       sdet_q      <= sdet_d;
-      srot_q      <= srot_d;
-      spar_a_q    <= spar_a_d;
-      spar_b_q    <= spar_b_d;
+      chop_q      <= chop_d;
+      recen_q     <= recen_d;
       sprev_q     <= sprev_d;
       sseen_q     <= sseen_d;
-      srev_q      <= srev_d;
       slrev_q     <= slrev_d;
+      sround_q    <= sround_d;
       ssteps_q    <= ssteps_d;
+      sp1_q       <= sp1_d;
+      sp2_q       <= sp2_d;
       post_q      <= post_d;
       off_q       <= off_d;
       req_id_q    <= req_id_d;
@@ -1008,6 +1115,9 @@ module train_seq #(
   assign track_up_o      = last_up_q;
   assign track_steps_o   = steps_q;
   assign slot_steps_o    = tsteps_q;
+  assign sd_chop_o       = chop_q;
+  assign slot_p1_o       = sp1_q;
+  assign slot_p2_o       = sp2_q;
 
 `ifndef SYNTHESIS
   // ---------------------------------------------------------------- assertions
@@ -1086,9 +1196,12 @@ module train_seq #(
       StDutyPrev:  sva_step_ok = (state_d == StDutyPrev) || (state_d == StDutyFlip)
                                  || (state_d == StFail);
       StDutyFlip:  sva_step_ok = (state_d == StDutyFlip) || (state_d == StDuty)
-                                 || (state_d == StSlot) || (state_d == StFail);
-      StSlot:      sva_step_ok = (state_d == StSlot) || (state_d == StPostReq)
+                                 || (state_d == StSlot) || (state_d == StPostReq)
                                  || (state_d == StDone) || (state_d == StFail);
+      StSlot:      sva_step_ok = (state_d == StSlot) || (state_d == StSlotMean)
+                                 || (state_d == StFail);
+      StSlotMean:  sva_step_ok = (state_d == StSlotMean) || (state_d == StDuty)
+                                 || (state_d == StFail);
       StPostReq:   sva_step_ok = (state_d == StPostWait) || (state_d == StFail);
       StPostWait:  sva_step_ok = (state_d == StPostWait) || (state_d == StPostReq)
                                  || (state_d == StCheckReq) || (state_d == StFail);
@@ -1116,8 +1229,8 @@ module train_seq #(
           $error("train_seq: answer taken with FE_STAT id %0d, request id %0d", fe_id_i, fe_id_o);
           sva_fail_n <= sva_fail_n + 1;
         end
-      // a_state_legal: the state is one of the eleven, and done / fail agree with it
-      a_state_legal: assert ((state_q <= StSlot) && (done_q == (state_q == StDone))
+      // a_state_legal: the state is one of the twelve, and done / fail agree with it
+      a_state_legal: assert ((state_q <= StSlotMean) && (done_q == (state_q == StDone))
                              && (fail_q == (state_q == StFail)))
         else begin
           $error("train_seq: state %0d with done %0d fail %0d", state_q, done_q, fail_q);
@@ -1165,7 +1278,8 @@ module train_seq #(
           sva_fail_n <= sva_fail_n + 1;
         end
       a_code_count: assert (start || (sva_nchg == 3'd0)
-                            || ((sva_nchg == 3'd1) && ((state_q == StSlot) || (state_q == StDone)))
+                            || ((sva_nchg == 3'd1) && ((state_q == StSlot) || (state_q == StSlotMean)
+                                                       || (state_q == StDone)))
                             || ((sva_all_up || sva_all_dn) && (duty_st || (state_q == StDone))))
         else begin
           $error("train_seq: %0d codes changed in state %0d (0x%05h to 0x%05h)",

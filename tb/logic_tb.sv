@@ -238,6 +238,7 @@ module logic_tb;
   bit          dd_force_val = 1'b0;
   logic        dd_up90, dd_up90_lane;
   logic [2:0]  sd_up, sd_up_lane;
+  logic        sd_chop;               // the slot detectors' chop pin, from the logic
   bit   [2:0]  sd_force = 3'b000;     // case 21: slot detector i held at sd_force_val[i]
   bit   [2:0]  sd_force_val = 3'b000;
   assign dd_up   = dd_force ? dd_force_val : dd_up_lane;
@@ -249,7 +250,7 @@ module logic_tb;
     .clk_word, .clk_load, .rst_n, .word,
     .reg_addr, .reg_wdata, .reg_we, .reg_rdata,
     .tx_data, .dcc_trim(dcc_trim_all), .post_therm,
-    .dd_up, .dd_up90, .sd_up, .train_done, .train_fail
+    .dd_up, .dd_up90, .sd_up, .sd_chop, .train_done, .train_fail
   );
 
   // ---- the lane's blocks (model/lane_rnm.sv)
@@ -257,7 +258,7 @@ module logic_tb;
   real vnear, vfar;
   lane_rnm u_lane (.ck1g, .ck250, .ld, .clk_word, .tx_data, .dcc_trim(dcc_trim_all), .post_therm, .iref,
                    .vdd, .vss, .tick, .dd_up(dd_up_lane), .dd_up90(dd_up90_lane),
-                   .sd_up(sd_up_lane), .ckc, .pp, .vnear, .vfar);
+                   .sd_up(sd_up_lane), .sd_chop, .ckc, .pp, .vnear, .vfar);
 
   // ---- far end of the logic (master of the logic's register bus)
   int   fe_phase;
@@ -776,15 +777,27 @@ module logic_tb;
 
   // ---- the slot loop (cases 20 to 23): the handovers and slots on the model's pulses
   localparam real SlotSkewMaxPs = 6.0;    // cases 20, 23: slot skew after the loop (two handover steps)
-  localparam int  SlotTrackCycles = 4000; // case 23: word clocks given to the slot tracking
-  localparam int  SlotSteps = 64;         // adsteer_tx's SLOT_STEPS default
+  localparam int  SlotTrackCycles = 6000; // case 23: word clocks given to the slot tracking after the move
+  localparam int  SlotSteps = 32;         // adsteer_tx's SLOT_STEPS default (a pass)
   real RiseK2Ps    = 12.0;                // case 20: copy 2's rising edge moved, ps (two code steps
                                           // of its handovers: the loop must move codes)
   real RangeRisePs = 90.0;                // case 22: copy 2's rising edge moved, ps (the model
                                           // takes -100 .. 100 ps)
   real RangeDuty   = 55.0;                // case 22: the injected duty, %
-  real TrackRisePs = 9.0;                 // case 23: copy 2's rising edge moved in mission mode, ps
+  real TrackRisePs = 18.0;                // case 23: copy 2's rising edge moved in mission mode, ps
+                                          // (three code steps of its handover)
+  localparam int  HoldCycles = 20000;     // case 23: word clocks of tracking held with the offsets
+  localparam real SlotOffTolPs = 3.0;     // case 24: skew with offsets at most this above case 20's
+  // cases 23 and 24: the slot detectors' offsets (slotdet_rnm's offset_ps, ps of each
+  // detector's quantity), the transistor block's random offset in size (A about 3 ps
+  // sigma, Q beyond +-10 ps at tt: spice/slotdet.sp's header)
+  real OffAPs = 3.0, OffBPs = -4.0, OffQPs = 12.0;
+  int  slot20_codes[4];                   // case 20's codes (no offsets), for case 24
+  real slot20_skew = 0.0;
   initial begin
+    void'($value$plusargs("off_a_ps=%f", OffAPs));
+    void'($value$plusargs("off_b_ps=%f", OffBPs));
+    void'($value$plusargs("off_q_ps=%f", OffQPs));
     void'($value$plusargs("rise_k2_ps=%f", RiseK2Ps));
     void'($value$plusargs("range_rise_ps=%f", RangeRisePs));
     void'($value$plusargs("range_duty=%f", RangeDuty));
@@ -898,6 +911,8 @@ module logic_tb;
     check(skew < skew1, $sformatf("slot skew %.2f ps after the slot loop, %.2f ps at the common code", skew, skew1));
     for (int q = 0; q < 4; q++)
       check(d[q] >= 48.0 && d[q] <= 52.0, $sformatf("phase %0d duty %.2f %% outside 48 .. 52 %%", q, d[q]));
+    slot20_codes = c;
+    slot20_skew = skew;
     set_rise_k(2, 0.0);
     wr(ADccOvr, 16'd16);
     track_case_end();
@@ -960,40 +975,110 @@ module logic_tb;
                        RangeRisePs, RangeDuty, ended(st), cyc, codes_str(c), v[4:0]));
   endtask
 
-  // ---- case 23: copy 2's rising edge moves TrackRisePs later in mission mode: the
-  // slot tracking follows, one code a step, the common tracking undisturbed
+  // the slot detectors' offsets, ps (0 for none)
+  task automatic set_offsets(real a, real b, real q);
+    u_lane.u_sd_a.offset_ps = a;
+    u_lane.u_sd_b.offset_ps = b;
+    u_lane.u_sd_q.offset_ps = q;
+  endtask
+  // the largest difference of one code between two sets of four
+  function automatic int code_dist(int a[4], int b[4]);
+    int m = 0;
+    for (int q = 0; q < 4; q++) begin
+      if (a[q] - b[q] > m) m = a[q] - b[q];
+      if (b[q] - a[q] > m) m = b[q] - a[q];
+    end
+    return m;
+  endfunction
+
+  // ---- case 24: case 20's copy 2 late with the detectors' offsets: the chopped loop
+  // ends where it ended without them (the codes within one, the skew within
+  // SlotOffTolPs of case 20's)
+  task automatic case_slot_offsets();
+    logic [15:0] st, p1, p2;
+    int cyc, c[4];
+    real skew, s[4];
+    case_begin(24, "slot_offsets");
+    set_rise_k(2, RiseK2Ps);
+    set_offsets(OffAPs, OffBPs, OffQPs);
+    train_loops(16, st, cyc);
+    read_codes(c);
+    rd(6'h18, p1); rd(6'h19, p2);
+    check(st[0] && !st[1] && st[7:5] == 3'b111,
+          $sformatf("training ended %s (STATUS 0x%04h)", ended(st), st));
+    check(cyc <= NominalLimit, $sformatf("TRAIN_CYCLES %0d, above %0d", cyc, NominalLimit));
+    slot_figures(skew, s);
+    check(code_dist(c, slot20_codes) <= 1,
+          $sformatf("codes %s, case 20's without offsets %s", codes_str(c), codes_str(slot20_codes)));
+    check(skew <= slot20_skew + SlotOffTolPs,
+          $sformatf("slot skew %.2f ps, case 20's %.2f ps + %.1f ps", skew, slot20_skew, SlotOffTolPs));
+    set_offsets(0.0, 0.0, 0.0);
+    set_rise_k(2, 0.0);
+    wr(ADccOvr, 16'd16);
+    track_case_end();
+    case_end($sformatf("copy 2 +%.1f ps, offsets A %.1f B %.1f Q %.1f ps: %s in %0d word clocks, codes %s (case 20: %s); SLOT_P1 %0d/%0d/%0d SLOT_P2 %0d/%0d/%0d; slots %.1f %.1f %.1f %.1f ps, skew %.2f ps (case 20: %.2f ps)",
+                       RiseK2Ps, OffAPs, OffBPs, OffQPs, ended(st), cyc, codes_str(c), codes_str(slot20_codes),
+                       p1[4:0], p1[9:5], p1[14:10], p2[4:0], p2[9:5], p2[14:10],
+                       s[0], s[1], s[2], s[3], skew, slot20_skew));
+  endtask
+
+  // ---- case 23: slot tracking with the detectors' offsets: HoldCycles word clocks
+  // of mission mode hold the codes within one of the trained ones (a detector within
+  // +-offset of its zero reads the chop state and never runs TRACK_AGREE the same
+  // way); then copy 2's rising edge moves TrackRisePs later and the tracking follows,
+  // one code a step, the common tracking undisturbed
   task automatic case_slot_track();
-    logic [15:0] st0, st, tk0, tk;
-    int cyc, c0[4], c1[4];
+    logic [15:0] st0, st, tk0, tk1, tk;
+    int cyc, c0[4], c1[4], c2[4], dmax, steps_hold;
     real skew0, skew1, skew2, s[4];
     case_begin(23, "slot_track");
+    set_offsets(OffAPs, OffBPs, OffQPs);
     train_loops(16, st0, cyc);
     check(st0[0] && !st0[1], $sformatf("training ended %s", ended(st0)));
     read_codes(c0);
     rd(ATrack, tk0);
     slot_figures(skew0, s);
+    // the hold: the codes sampled every 500 word clocks
+    trk_mon_start();
+    dmax = 0;
+    for (int i = 0; i < HoldCycles / 500; i++) begin
+      clocks(500);
+      for (int q = 0; q < 4; q++) c1[q] = int'(dcc_trim_all[5*q +: 5]);
+      if (code_dist(c1, c0) > dmax) dmax = code_dist(c1, c0);
+    end
+    trk_mon = 1'b0;
+    rd(ATrack, tk1);
+    steps_hold = trk_phase_changes;
+    check(dmax <= 1, $sformatf("codes %s after training, %0d codes away during the hold (now %s)",
+                               codes_str(c0), dmax, codes_str(c1)));
+    check(trk_bad_phase == 0 && trk_bad_all_gap == 0 && trk_training == 0,
+          $sformatf("hold: %0d changes not of one code or of all four, %0d closer than TRACK_PERIOD, %0d clocks training",
+                    trk_bad_phase, trk_bad_all_gap, trk_training));
+    // the move
     set_rise_k(2, TrackRisePs);
     slot_figures(skew1, s);
     trk_mon_start();
     clocks(SlotTrackCycles);
     trk_mon = 1'b0;
     slot_figures(skew2, s);
-    read_codes(c1);
+    read_codes(c2);
     rd(ATrack, tk); rd(AStatus, st);
-    check(tk[3] && tk[7:4] > tk0[7:4], $sformatf("TRACK 0x%04h -> 0x%04h: no slot tracking step", tk0, tk));
+    check(tk[3] && tk[7:4] > tk1[7:4], $sformatf("TRACK 0x%04h -> 0x%04h: no slot tracking step after the move", tk1, tk));
     check(trk_phase_changes > 0 && trk_bad_phase == 0 && trk_bad_all_gap == 0 && trk_training == 0,
           $sformatf("%0d slot steps, %0d changes not of one code or of all four, %0d closer than TRACK_PERIOD, %0d clocks training",
                     trk_phase_changes, trk_bad_phase, trk_bad_all_gap, trk_training));
-    check(skew2 <= SlotSkewMaxPs && skew2 < skew1,
-          $sformatf("slot skew %.2f ps after tracking (%.2f ps at the move, %.2f before it)", skew2, skew1, skew0));
-    check(c1[2] < c0[2] || c1[0] > c0[0] || c1[1] < c0[1] || c1[3] > c0[3],
-          $sformatf("codes %s -> %s: none moved the way copy 2's late edge asks", codes_str(c0), codes_str(c1)));
+    check(skew2 < skew1, $sformatf("slot skew %.2f ps after tracking, %.2f ps at the move (%.2f before it)",
+                                   skew2, skew1, skew0));
+    check(c2[1] < c1[1] || c2[3] > c1[3],
+          $sformatf("codes %s -> %s: neither c1 down nor c3 up, as copy 2's late edge asks", codes_str(c1), codes_str(c2)));
     check(st == st0, $sformatf("STATUS 0x%04h after tracking, 0x%04h after training", st, st0));
+    set_offsets(0.0, 0.0, 0.0);
     set_rise_k(2, 0.0);
     wr(ADccOvr, 16'd16);
     track_case_end();
-    case_end($sformatf("copy 2 +%.1f ps in mission mode: codes %s -> %s in %0d word clocks, %0d slot steps (TRACK 0x%04h), slot skew %.2f -> %.2f -> %.2f ps",
-                       TrackRisePs, codes_str(c0), codes_str(c1), SlotTrackCycles, trk_phase_changes, tk,
+    case_end($sformatf("offsets A %.1f B %.1f Q %.1f ps: codes %s held within %0d over %0d word clocks (%0d slot steps, TRACK 0x%04h -> 0x%04h); copy 2 +%.1f ps: codes %s -> %s in %0d word clocks, %0d slot steps (TRACK 0x%04h), slot skew %.2f -> %.2f -> %.2f ps",
+                       OffAPs, OffBPs, OffQPs, codes_str(c0), dmax, HoldCycles, steps_hold, tk0, tk1,
+                       TrackRisePs, codes_str(c1), codes_str(c2), SlotTrackCycles, trk_phase_changes, tk,
                        skew0, skew1, skew2));
   endtask
 
@@ -1681,6 +1766,7 @@ module logic_tb;
         case_slot_stuck();
         case_slot_range();
         case_slot_track();
+        case_slot_offsets();
         $display("slot_only run: failures = %0d of cases %0d", failures, cases);
         $finish;
       end
@@ -1703,6 +1789,7 @@ module logic_tb;
       case_slot_stuck();
       case_slot_range();
       case_slot_track();
+      case_slot_offsets();
     end
     case_assertions();
     $display("failures = %0d", failures);

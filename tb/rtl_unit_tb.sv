@@ -43,15 +43,18 @@
 //   retry     the first visit of code 14 reads 0 (a false flip); later visits read 1
 //   flaky     code 12 reads 0 on its odd visits and 1 on its even ones (every check fails)
 // A visit of a code begins when dcc_trim changes to it. Here dcc_trim is the common
-// code, the rounded mean of the four phases' codes (DCC_CODE): the duty plant sees
-// it (dd_up90 = dd_up), below the resolution of the slot trims.
+// code, phase 0's code c0 (the slot loop's reference: only the duty loop, its
+// re-centre and the common tracking move it, all four codes together): the duty
+// plant sees it (dd_up90 = dd_up), below the resolution of the slot trims.
 // The slot plant gives the three slot detectors from the four codes c0..c3:
 // sd_up[0] (A) = (c2 - c0 > slot_ka), sd_up[1] (B) = (c3 - c1 > slot_kb),
 // sd_up[2] (Q) = (c0 + c2 - c1 - c3 > slot_kq) (+slot_ka=K etc., default 0), or a
-// detector held: +slot_stuck=D (0 A, 1 B, 2 Q) at +slot_stuck_val=V. Each change of
-// the four codes while the slot loop runs (or tracks) is logged as `codes EDGE C0 C1
-// C2 C3 STATE`, STATE the sequencer's state when the pins changed (10 the slot loop,
-// 8 tracking). With +track_slot_ka=K the plant's A offset moves to K at the
+// detector held: +slot_stuck=D (0 A, 1 B, 2 Q) at +slot_stuck_val=V. The plant has
+// no offset: with sd_chop = 1 (the detectors' sides swapped) each detector reads the
+// complement, !(x > K), so that the logic's inversion gives x > K again (a held
+// detector stays held). Each change of the four codes while the slot loop runs (or
+// tracks) is logged as `codes EDGE C0 C1 C2 C3 STATE`, STATE the sequencer's state
+// when the pins changed (10 the slot loop, 11 its mean, 8 tracking). With +track_slot_ka=K the plant's A offset moves to K at the
 // training's end (slot tracking follows). +flip_code=F moves the duty plant's flip
 // from code 12 to F.
 `timescale 1ns / 1ps
@@ -71,16 +74,17 @@ module rtl_unit_tb;
   logic [15:0] reg_rdata;
   logic [31:0] tx_data;
   logic [19:0] dcc_trim_all;     // the four phases' codes
-  logic [4:0]  dcc_trim;         // the common code: the rounded mean of the four
+  logic [4:0]  dcc_trim;         // the common code: phase 0's (the slot loop's reference)
   logic [14:0] post_therm;
   logic        train_done, train_fail;
   logic [2:0]  sd_up;            // the slot plant
+  logic        sd_chop;          // the logic's chop of the slot detectors
   int          c0, c1, c2, c3;   // the four codes on dcc_trim_all
   assign c0 = int'(dcc_trim_all[4:0]);
   assign c1 = int'(dcc_trim_all[9:5]);
   assign c2 = int'(dcc_trim_all[14:10]);
   assign c3 = int'(dcc_trim_all[19:15]);
-  assign dcc_trim = 5'((c0 + c1 + c2 + c3 + 2) / 4);
+  assign dcc_trim = dcc_trim_all[4:0];   // phase 0's code: only common steps move it
 
   always #2 clk_load = ~clk_load;   // 250 MHz
   always #4 clk_word = ~clk_word;   // 125 MHz: rising at 4, 12, 20 ns, on clk_load rising edges
@@ -88,7 +92,7 @@ module rtl_unit_tb;
   adsteer_tx #(.TRAIN_TIMEOUT(TRAIN_TIMEOUT)) dut (
     .clk_word, .clk_load, .rst_n, .word, .reg_addr, .reg_wdata, .reg_we, .reg_rdata,
     .tx_data, .dcc_trim(dcc_trim_all), .post_therm, .dd_up, .dd_up90(dd_up), .sd_up,
-    .train_done, .train_fail
+    .sd_chop, .train_done, .train_fail
   );
 
   // stand-alone generator for the gen case
@@ -197,16 +201,17 @@ module rtl_unit_tb;
   int slot_ka = 0, slot_kb = 0, slot_kq = 0, slot_stuck = -1, slot_stuck_val = 0;
   int track_slot_ka = -99;
   always @(*) begin
-    sd_up[0] = (c2 - c0 > slot_ka);
-    sd_up[1] = (c3 - c1 > slot_kb);
-    sd_up[2] = (c0 + c2 - c1 - c3 > slot_kq);
+    sd_up[0] = (c2 - c0 > slot_ka) ^ sd_chop;
+    sd_up[1] = (c3 - c1 > slot_kb) ^ sd_chop;
+    sd_up[2] = (c0 + c2 - c1 - c3 > slot_kq) ^ sd_chop;
     if (slot_stuck >= 0 && slot_stuck < 3) sd_up[slot_stuck] = (slot_stuck_val != 0);
   end
   logic [19:0] codes_last = {4{5'd16}};
   always @(posedge clk_word) begin
     #0.5;
     if (dcc_trim_all != codes_last
-        && (dut.u_train_seq.state_q == 4'd10 || dut.u_train_seq.state_q == 4'd8))
+        && (dut.u_train_seq.state_q == 4'd10 || dut.u_train_seq.state_q == 4'd11
+            || dut.u_train_seq.state_q == 4'd8))
       $display("codes %0d %0d %0d %0d %0d %0d", wedge, c0, c1, c2, c3,
                dut.u_train_seq.state_q);
     codes_last = dcc_trim_all;

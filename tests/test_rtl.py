@@ -708,7 +708,8 @@ def test_tracking_follows_a_moved_flip(sim):
     check_steps(log, f["track_edge0"])
     assert [c for _, c in log][:5] == [13, 14, 15, 16, 17]
     assert set(c for _, c in log[4:]) == {16, 17}
-    assert f["track_dcc_code"] in (16, 17)
+    # DCC_CODE, the four codes' mean: the slot codes sit about a code from phase 0's
+    assert f["track_dcc_code"] in (15, 16, 17, 18)
     assert f["track_status_same"] == 1 and f["track_post_code"] == f["post_code"]
     assert f["track_train_cycles"] == f["train_cycles"] and f["track_training_seen"] == 0
     assert f["track_end"] & 0x3 == 0x1 and f["track_end"] >> 8 == len(log)
@@ -727,17 +728,18 @@ def test_tracking_at_rest_alternates_one_code(sim):
 
 
 def test_tracking_stuck_detector_holds_at_the_end(sim):
-    """dd_up stuck at 1 after training: the common code walks down until the lowest
-    of the four codes is at 0 (the slot loop left phase 0 one code under the common
-    code 12, so the common code stops at 1) and holds there with TRACK's sticky limit
-    bit set; STATUS still says train_done."""
+    """dd_up stuck at 1 after training: the common code (phase 0's) walks down until
+    the lowest of the four codes is at 0 (the slot codes sit a code either side of
+    phase 0's and dither with the slot tracking, so phase 0 stops at 1 or 0) and
+    holds there with TRACK's sticky limit bit set; STATUS still says train_done."""
     lines = sim("+case=train", "+track=4000", "+track_stuck=1")
     f = figures(lines)
     log = trk_log(lines)
     check_steps(log, f["track_edge0"])
-    assert [c for _, c in log] == list(range(11, 0, -1))
-    assert f["track_dcc_code"] == 1 and f["track_end"] & 0x7 == 0x3   # on, limit, last down
-    assert f["track_end"] >> 8 == 11 and f["track_status_same"] == 1
+    codes = [c for _, c in log]
+    assert codes[-1] in (0, 1) and codes == list(range(11, codes[-1] - 1, -1))
+    assert f["track_end"] & 0x7 == 0x3   # on, limit, last down
+    assert f["track_end"] >> 8 == len(codes) and f["track_status_same"] == 1
     assert min(f[f"track_c{q}"] for q in range(4)) == 0
     assert f["sva_fail_end"] == 0
 
@@ -778,7 +780,7 @@ def test_yosys_reads_and_synthesises_the_logic(reader):
     m = re.findall(r"^\s+(\d+) cells$", out, re.M)
     assert m and int(m[-1]) > 500, "synthesis left too few cells"
     ports = re.findall(r"^\s+(\d+) ports$", out, re.M)
-    assert ports and int(ports[-1]) == 16    # the 16 ports of adsteer_tx
+    assert ports and int(ports[-1]) == 17    # the 17 ports of adsteer_tx
 
 
 def _last_stat(out):
@@ -818,99 +820,99 @@ SLOT_STEPS = int(re.search(r"parameter int unsigned SLOT_STEPS\s*= (\d+)", _t).g
 
 def slot_reference(codes, ka=0, kb=0, kq=0, stuck=None):
     """The slot loop of docs/registers.md on the bench's plant, from the duty loop's
-    codes: (the code vectors after each step, the number of judgements, the end:
-    'done', 'cause5' or 'cause6'). It ends at a judgement after which each detector
-    has reversed twice and the latest judgement of each was a reversal."""
+    codes: (the code vectors after each step of the two passes, the number of
+    judgements, the end: 'done', 'cause5' or 'cause6', the passes' end codes of
+    phases 1..3 and the mean codes). One code a detector (A c2, B c3, Q c1); a pass
+    ends at Q's judgement when all three settled (their latest step reversed the one
+    before) in this round and the round before. Pass 2 runs in chop 1: the plant
+    reads the complement and the logic inverts it back. The mean: (p1 + p2) / 2 for
+    phase 90, (p1 + p2 + 1) / 2 for phases 180 and 270."""
     c = list(codes)
-    par = {0: 0, 1: 1}   # A's first step lowers the code sum, B's raises it
-    rot = 0
-    prev, seen, rev, last = [0] * 3, [False] * 3, [0] * 3, [False] * 3
-    steps, judged, det, out = 0, 0, 0, []
-    while True:
-        val = [c[2] - c[0] > ka, c[3] - c[1] > kb, c[0] + c[2] - c[1] - c[3] > kq]
-        if stuck is not None:
-            val[stuck[0]] = bool(stuck[1])
-        j = int(val[det])
-        judged += 1
-        last[det] = seen[det] and prev[det] != j     # this judgement reverses
-        if last[det]:
-            rev[det] = min(rev[det] + 1, 2)
-        prev[det], seen[det] = j, True
-        if rev == [2, 2, 2] and all(last):            # each reversed twice, and just now
-            return out, judged, "done"
-        if steps == SLOT_STEPS:
-            return out, judged, "cause5"
-        if det == 0:
-            inc = par[0]
-            ph = 2 if j ^ par[0] else 0
-        elif det == 1:
-            inc = par[1]
-            ph = 3 if j ^ par[1] else 1
-        else:
-            inc = rot & 1
-            ph = rot if j else rot ^ 1
-        nxt = c[ph] + (1 if inc else -1)
-        if not 0 <= nxt <= 31:
-            return out, judged, "cause6"
-        c[ph] = nxt
-        out.append(tuple(c))
-        steps += 1
-        if det < 2:
-            par[det] ^= 1
-        else:
-            rot = (rot + 1) % 4
-        det = (det + 1) % 3
+    judged, out, ends = 0, [], []
+    for chop in (0, 1):
+        prev, seen, lrev, sround = [0] * 3, [False] * 3, [False] * 3, False
+        steps, det = 0, 0
+        while True:
+            val = [c[2] - c[0] > ka, c[3] - c[1] > kb, c[0] + c[2] - c[1] - c[3] > kq]
+            raw = [int(v) ^ chop for v in val]
+            if stuck is not None:
+                raw[stuck[0]] = int(bool(stuck[1]))
+            j = raw[det] ^ chop
+            judged += 1
+            rev = seen[det] and prev[det] != j
+            lrev[det] = rev
+            if det == 2:
+                settled = rev and lrev[0] and lrev[1]
+                if settled and sround:
+                    ends.append(tuple(c[1:]))
+                    break
+                sround = settled
+            if steps == SLOT_STEPS:
+                return out, judged, "cause5", ends, None
+            ph, inc = {0: (2, not j), 1: (3, not j), 2: (1, bool(j))}[det]
+            nxt = c[ph] + (1 if inc else -1)
+            if not 0 <= nxt <= 31:
+                return out, judged, "cause6", ends, None
+            c[ph] = nxt
+            out.append(tuple(c))
+            prev[det], seen[det] = j, True
+            steps += 1
+            det = (det + 1) % 3
+    p1, p2 = ends
+    mean = (c[0], (p1[0] + p2[0]) // 2, (p1[1] + p2[1] + 1) // 2, (p1[2] + p2[2] + 1) // 2)
+    return out, judged, "done", ends, mean
 
 
-def slot_log(lines):
-    """[(edge, (c0, c1, c2, c3))] of the pin changes the slot loop made (state 10)."""
+def slot_log(lines, state=10):
+    """[(edge, (c0, c1, c2, c3))] of the pin changes the slot loop made (state 10; 11
+    its mean)."""
     return [(int(w[1]), tuple(int(x) for x in w[2:6])) for w in (ln.split() for ln in lines)
-            if len(w) == 7 and w[0] == "codes" and w[6] == "10"]
+            if len(w) == 7 and w[0] == "codes" and w[6] == str(state)]
 
 
 def test_slot_reference_known_answers():
-    """The rule by hand: from four equal codes on a plant at its zero each detector
-    takes one step, one back and a third judgement that ends the loop."""
-    out, judged, end = slot_reference([12] * 4)
-    assert out[:3] == [(11, 12, 12, 12), (11, 12, 12, 13), (11, 11, 12, 13)]
-    assert end == "done" and judged == 9 and len(out) == 8
-    # A stuck at 1: c2 down and c0 up in turn, until SLOT_STEPS
-    out, judged, end = slot_reference([12] * 4, stuck=(0, 1))
-    assert end == "cause5" and len(out) == SLOT_STEPS == 64
+    """The rule by hand: from four equal codes on a plant at its zero A steps c2 up,
+    B c3 up, Q c1 down; a stuck detector walks its own code until SLOT_STEPS."""
+    out, judged, end, ends, mean = slot_reference([12] * 4)
+    assert out[:3] == [(12, 12, 13, 12), (12, 12, 13, 13), (12, 11, 13, 13)]
+    assert end == "done" and len(ends) == 2 and mean[0] == 12
+    # A stuck at 1: c2 down one code a round, until SLOT_STEPS
+    out, judged, end, _, _ = slot_reference([12] * 4, stuck=(0, 1))
+    assert end == "cause5" and len(out) == SLOT_STEPS == 32
+    assert out[-1][2] == 12 - (SLOT_STEPS + 2) // 3
 
 
 @pytest.mark.parametrize("ka, kb, kq", [(0, 0, 0), (3, -2, 1), (-4, 5, -3)])
 def test_slot_loop_follows_its_stepping_rule(sim, ka, kb, kq):
-    """The slot loop steps one code by one a judgement, by the rule (phase and sign
-    from the detector, its judgement and its parity), ends when each detector has
-    reversed twice, and takes one judgement of 40 word clocks each; the sum of the
-    four codes stays within 4c - 2 .. 4c + 1 of the duty loop's common code 12, so
-    DCC_CODE reads 12."""
+    """The slot loop steps one code by one a judgement, by the rule (the detector's
+    own code, the sign from its judgement), in two passes (chop 0, chop 1), then sets
+    the passes' mean one code a clock and re-centres the common code (the duty
+    loop again, all four by one): the state-10 steps are the reference's, and the codes
+    at the end differ from the reference's mean by one common shift; phase 0's code
+    is the duty plant's 12."""
     lines = sim("+case=train", f"+slot_ka={ka}", f"+slot_kb={kb}", f"+slot_kq={kq}")
     f = figures(lines)
-    ref_out, judged, end = slot_reference([12] * 4, ka, kb, kq)
+    ref_out, judged, end, ends, mean = slot_reference([12] * 4, ka, kb, kq)
     got = [c for _, c in slot_log(lines)]
     assert end == "done" and got == ref_out
     assert all(sum(abs(a - b) for a, b in zip(x, y)) == 1
                for x, y in zip([(12,) * 4] + got, got))
-    assert all(48 - 2 <= sum(v) <= 48 + 1 for v in got)
-    assert f["dcc_code"] == 12 and (f["c0"], f["c1"], f["c2"], f["c3"]) == ref_out[-1]
-    assert [f[f"dcc_code{q}"] for q in range(4)] == list(ref_out[-1])
+    fin = (f["c0"], f["c1"], f["c2"], f["c3"])
+    assert len(set(b - a for a, b in zip(mean, fin))) == 1
+    assert [f[f"dcc_code{q}"] for q in range(4)] == list(fin)
+    assert f["dcc_trim"] == fin[0] == 12     # phase 0's code, re-centred on the duty plant
     assert f["status"] == status(1, 0, 0, 1, 1, 8)
-    assert f["sva_slot_steps"] == len(ref_out) == f["sva_slot_max"]
-    nominal = figures(sim("+case=train"))
-    _, judged0, _ = slot_reference([12] * 4)
-    assert f["train_cycles"] - nominal["train_cycles"] == (judged - judged0) * JUDGE
+    assert f["train_cycles"] <= 4000
 
 
 @pytest.mark.parametrize("det, val", [(0, 0), (0, 1), (1, 0), (1, 1), (2, 0), (2, 1)])
 def test_slot_loop_stuck_detector_fails_cause_5(sim, det, val):
-    """A slot detector held at 0 or 1 never reverses: after SLOT_STEPS steps the next
-    judgement that does not end the loop is fail cause 5; the duty loop's flag stays,
-    the slot loop's is clear; the codes stay in range."""
+    """A slot detector held at 0 or 1 never settles: after SLOT_STEPS steps of pass 1
+    the next judgement that does not end it is fail cause 5; the duty loop's flag
+    stays, the slot loop's is clear; the codes stay in range."""
     lines = sim("+case=train", f"+slot_stuck={det}", f"+slot_stuck_val={val}")
     f = figures(lines)
-    ref_out, judged, end = slot_reference([12] * 4, stuck=(det, val))
+    ref_out, judged, end, _, _ = slot_reference([12] * 4, stuck=(det, val))
     assert end == "cause5"
     assert [c for _, c in slot_log(lines)] == ref_out
     assert f["train_fail"] == 1 and f["status"] == status(0, 1, 5, 1, 0, 9, slot=0)
@@ -922,12 +924,12 @@ def test_slot_loop_stuck_detector_fails_cause_5(sim, det, val):
 
 def test_slot_loop_out_of_range_fails_cause_6(sim):
     """The duty plant's flip at code 2 and A's zero out of reach (c2 - c0 > 40): A's
-    steps lower c2 from 2 (and raise c0); the step that would take c2 below 0 is
+    steps lower c2 from 2; the step that would take c2 below 0 is
     fail cause 6, and the codes hold."""
     lines = sim("+case=train", "+flip_code=2", "+slot_ka=-40")
     f = figures(lines)
-    assert f["dcc_code"] == 2
-    ref_out, judged, end = slot_reference([2] * 4, ka=-40)
+    assert f["dcc_trim"] == 2       # phase 0's code: the duty loop's
+    ref_out, judged, end, _, _ = slot_reference([2] * 4, ka=-40)
     assert end == "cause6"
     assert [c for _, c in slot_log(lines)] == ref_out
     assert (f["c0"], f["c1"], f["c2"], f["c3"]) == ref_out[-1]

@@ -25,6 +25,7 @@ named clock and was checked in Icarus on the unit bench `tb/rtl_unit_tb.sv` (run
 | `dd_up` | in | 1 | async | duty detector on k0, k180: 1 when their mean duty is above 50 %; two `clk_word` flops synchronise it |
 | `dd_up90` | in | 1 | async | duty detector on k90, k270 (as `dd_up`); two `clk_word` flops |
 | `sd_up` | in | 3 | async | slot detectors: [0] A (slots 1 + 2 wider than half the period), [1] B (slots 2 + 3), [2] Q (slots 0 + 2 wider than slots 1 + 3); two `clk_word` flops each (`sd_a`, `sd_b`, `sd_q` of the lane) |
+| `sd_chop` | out | 1 | `clk_word` | the three slot detectors' chop pin (`chop` of slotdet): 1 exchanges each detector's two sides; a register output (the slot loop's pass 2 and the slot tracking's alternate judgements) |
 | `train_done` | out | 1 | `clk_word` | training ended with success; held until a restart |
 | `train_fail` | out | 1 | `clk_word` | training ended with a failure; held until a restart |
 
@@ -210,8 +211,8 @@ refused (below) and flagged in REG_ERR.
 | addr | name | access | reset | bits |
 |---|---|---|---|---|
 | 0x00 | CTRL | RW | 0x0011 | [0] `train_en` (training starts at reset release when 1), [1] `restart` (write 1: start training again; reads 0), [2] `dcc_ovr` (DCC_OVR0..3 on the four phases' codes of `dcc_trim`, skip the duty and slot loops; no tracking while set), [3] `post_ovr` (POST_OVR on `post_therm`, skip the post search), [4] `prbs_en` (line carries PRBS7; the sequencer forces PRBS7 while training), [5] `chk_en` (PRBS7 checker on the word input), [6] `track_off` (no tracking after train_done, neither common nor slot; 0, the reset value: tracking on), [7] `slot_track_off` (no slot tracking; the common tracking goes on) |
-| 0x01 | STATUS | RO | 0x0000 | [0] train_done, [1] train_fail, [4:2] fail cause (0 none, 1 duty loop: end of range reached or its check failed, 2 no post-tap code opens the eye or the chosen code failed its check, the far end locked, 3 time-out, 4 far end not locked: no answer of the post search came locked, or the check's answer did not, 5 slot loop: a detector never settled (SLOT_STEPS steps without each detector reversing twice; a stuck detector ends here), 6 slot loop: out of code range (a step would take a code past 0 or 31)), [5] duty loop done, [6] post search done, [7] slot loop done, [11:8] state |
-| 0x02 | DCC_CODE | RO | 16 | [4:0] the common code: the rounded mean of the four codes on `dcc_trim`, (c0 + c1 + c2 + c3 + 2) / 4; the duty loop's common code, which the slot loop and the slot tracking keep (they hold the sum within 4c - 2 .. 4c + 1) |
+| 0x01 | STATUS | RO | 0x0000 | [0] train_done, [1] train_fail, [4:2] fail cause (0 none, 1 duty loop: end of range reached or its check failed, 2 no post-tap code opens the eye or the chosen code failed its check, the far end locked, 3 time-out, 4 far end not locked: no answer of the post search came locked, or the check's answer did not, 5 slot loop: a detector never settled (`SLOT_STEPS` steps of a pass without all three settled in two rounds in a row; a stuck detector ends here, or in 6 near an end of the range), 6 slot loop: out of code range (a step would take a code past 0 or 31)), [5] duty loop done, [6] post search done, [7] slot loop done, [11:8] state |
+| 0x02 | DCC_CODE | RO | 16 | [4:0] the common code: the rounded mean of the four codes on `dcc_trim`, (c0 + c1 + c2 + c3 + 2) / 4; after the slot loop the common mode is re-centred by the duty loop on both duty detectors, so it is near the duty loop's code, not the codes' exact mean |
 | 0x03 | DCC_OVR | RW | 16 | [4:0] the common override: a write writes DCC_OVR0..3 all four (range-checked, REG_ERR [1]); reads DCC_OVR0. Kept so that software of the one-code DCC keeps working |
 | 0x04 | POST_CODE | RO | 0 | [3:0] code in use (the code decoded on `post_therm`) |
 | 0x05 | POST_OVR | RW | 0 | [3:0] override code |
@@ -226,6 +227,8 @@ refused (below) and flagged in REG_ERR.
 | 0x0E | TRACK | RO | 0x0000 | duty tracking (below): [0] `track_on` (tracking now: train_done, `dcc_ovr` and `track_off` clear), [1] `track_limit` (sticky until the next start: tracking asked for a step below code 0 or above 31 and held), [2] direction of the last common step (1 up, 0 down; 0 before any), [3] slot tracking on (`track_on` and `slot_track_off` clear), [7:4] slot tracking steps since the last start, saturating at 15, [15:8] common steps since the last start, saturating at 255 |
 | 0x10 .. 0x13 | DCC_CODE0 .. DCC_CODE3 | RO | 16 | [4:0] the code of phase 0 / 90 / 180 / 270 on `dcc_trim` (`dcc_trim[5q+4:5q]`) |
 | 0x14 .. 0x17 | DCC_OVR0 .. DCC_OVR3 | RW | 16 | [4:0] phase q's override code (on `dcc_trim` with CTRL.dcc_ovr) and the loops' first code for phase q |
+| 0x18 | SLOT_P1 | RO | 0x0000 | the slot loop's pass 1 (chop 0) end codes: [4:0] phase 90, [9:5] phase 180, [14:10] phase 270 (0 until the pass ends; cleared by a start) |
+| 0x19 | SLOT_P2 | RO | 0x0000 | the same for pass 2 (chop 1); SLOT_P1 - SLOT_P2 of a phase is about twice its detector's offset in codes (Q: phase 90, A: 180, B: 270), for bring-up |
 
 - A write of CTRL with bit 1 set at edge m starts training at edge m+1 (whatever
   `train_en` is); the other CTRL bits take the written value at edge m.
@@ -264,7 +267,8 @@ refused (below) and flagged in REG_ERR.
 | 7 | check wait | wait for the far end's answer |
 | 8 | done | `train_done` held until a restart |
 | 9 | fail | `train_fail` and the cause held until a restart |
-| 10 | slot loop | judge the slot detector of the turn (A, B, Q), step one code or end |
+| 10 | slot loop | judge the slot detector of the turn (A, B, Q), step its code or end the pass (pass 1 chop 0, pass 2 chop 1) |
+| 11 | slot mean | set the two passes' mean codes, one code a clock; then 1 (the common re-centre) |
 
 ## The far end over the bus
 The far end is a bus master (`model/farend_rnm.sv` in the model; a receiver's
@@ -348,19 +352,31 @@ carries PRBS7.
 1b. Slot loop (skipped with `CTRL.dcc_ovr`), after the duty check passed: the slot
    detectors A (`sd_up[0]`: slots 1 + 2 wider than half the period), B (`sd_up[1]`:
    slots 2 + 3) and Q (`sd_up[2]`: slots 0 + 2 wider than 1 + 3) are judged in turn,
-   A, B, Q, A, ..., each as a duty code (`DUTY_SETTLE` after the last change, nine
-   readings, a majority); each judgement steps ONE code by one: A 1 -> c2 - 1 or
-   c0 + 1, 0 -> c2 + 1 or c0 - 1; B 1 -> c3 - 1 or c1 + 1, 0 -> c3 + 1 or c1 - 1;
-   Q 1 -> c0 - 1, c1 + 1, c2 - 1 or c3 + 1, 0 -> the opposite signs. Of a detector's
-   candidates the step takes the one whose change of the code sum is opposite to
-   that detector's previous step (A and Q begin with -1, B with +1): steps of one
-   direction alternate c2 / c0 and c3 / c1 and rotate c0..c3 for Q, and a detector
-   dithering about its zero moves one code back and forth; the sum stays within
-   4c - 2 .. 4c + 1, so DCC_CODE keeps the duty loop's common code c. It ends at a
-   judgement that leaves each detector with two reversals (no step then); after
-   `SLOT_STEPS` (64) steps a judgement that does not end it is fail cause 5; a step
-   that would take a code past 0 or 31 is fail cause 6 (the codes hold). The
-   reasons for the waits and the bound are in `rtl/train_seq.sv`'s header.
+   A, B, Q, A, ... (a round: A, B, Q), each as a duty code (`DUTY_SETTLE` after the
+   last change, nine readings, a majority). One code a detector, phase 0's the
+   reference that never moves: A 1 -> c2 - 1, 0 -> c2 + 1; B 1 -> c3 - 1, 0 -> c3 + 1;
+   Q 1 -> c1 + 1, 0 -> c1 - 1; each judgement steps its own code by one. A detector
+   has settled when its last two steps went opposite ways; a pass ends at the end
+   of a round when all three have settled in that round and in the round before
+   (no step then; why two rounds: Q's steps of c1 move B's quantity too, so one
+   reversal of B can be Q's doing). After `SLOT_STEPS` (32) steps of a pass a
+   judgement that does not end it is fail cause 5; a step that would take a code
+   past 0 or 31 is fail cause 6 (the codes hold). A stuck detector walks its own
+   code one step a round and ends in cause 5, or in cause 6 when its code is within
+   11 codes of an end.
+   Chopping: `sd_chop` (the detectors' chop pin) swaps each detector's two sides,
+   so the signal's sign flips and the comparator's offset keeps its own. Pass 1
+   runs with `sd_chop` = 0, pass 2 with `sd_chop` = 1 from pass 1's codes with the
+   readings inverted (its first judgement after `DUTY_SETTLE_START`). The codes kept
+   are the two passes' mean per phase (phase 90: half a code rounds down; phases 180
+   and 270: up), which cancels each detector's offset to first order; they are set
+   one code by one, a clock each (state 11). Then the common mode is re-centred: the
+   duty loop (1) again from these codes, with its check and retries, so the mean
+   duty is where the duty loop put it (a common step moves the four handovers alike
+   and leaves the slots). STATUS[7] (slot loop done) is set when the re-centre's
+   check has passed. SLOT_P1 and SLOT_P2 read the two passes' end codes: P1 - P2
+   of a phase is about twice its detector's offset in codes. The reasons for the
+   waits and the bound are in `rtl/train_seq.sv`'s header.
 2. Post search (skipped with `CTRL.post_ovr`): best = none; for code c = 0..15:
    set c, request a count at offset = best margin + `STEP` (0 while no code has
    passed). While it returns 0 errors with lock = 1: best = (c, offset), request
@@ -412,14 +428,23 @@ MARGIN, STATUS and TRAIN_CYCLES as training left them.
 - Step: a judgement of 1 says down (code - 1), of 0 says up (code + 1). The code
   moves one step, at the edge of the judgement, only when `TRACK_AGREE` (4)
   judgements in a row say the same direction; one contrary judgement starts the
-  count again at 1, and every step starts a new count. So steps are at least
+  count again at 1, and every step starts a new count (`TRACK_AGREE` is at least
+  2, checked at elaboration). So steps are at least
   `TRACK_PERIOD` x `TRACK_AGREE` = 256 word clocks (2.05 us) apart and one code
   each; `dcc_trim` takes the new code at the next edge.
-- Four codes: the judgement reads `dd_up` and `dd_up90` in turn (as the duty
-  loop), and a common step moves all four codes by one.
+- Four codes: each reading takes both `dd_up` and `dd_up90`, each judged by its own
+  majority; both at 1 say down, both at 0 say up (a common step moves all four
+  codes by one), and a disagreement says nothing and ends the run (holds). After
+  the slot loop the two pairs' duties differ on purpose, so at rest the two
+  detectors read differently and the common code holds instead of drifting.
 - Slot tracking: at the same readings each period also judges one slot detector,
-  A, B and Q in turn; each has its own count of `TRACK_AGREE` agreeing judgements
-  (every third period), and its step is one code by the slot loop's rule. At most
+  A, B and Q in turn; `sd_chop` toggles at every period's judgement, so each
+  detector is judged alternately in chop 0 and chop 1 (readings inverted in chop
+  1). Each has its own count of `TRACK_AGREE` agreeing judgements (every third
+  period; four in a row cover both chop states), and its step is one code, its
+  own, by the slot loop's rule. Within +-offset of its zero a detector's reading
+  follows the chop state, so it never agrees four times in a row: the code holds
+  where the chopped loop left it instead of following the offset. At most
   one step a period: when both are due the common step is taken and the slot
   detector's count stays one short. A slot step takes at least 3 x 4 x 64 = 768
   word clocks. Off with `CTRL.slot_track_off` (TRACK[3] clear) or with the common
@@ -540,7 +565,7 @@ edge while the reset is released:
 - `a_code_step`, `a_code_range`, `a_code_count` (train_seq): every code moves by at
   most one a clock, never from 0 to 31 or back, and a clock changes no code, one
   (slot loop, slot tracking) or all four the same way (duty loop, common tracking);
-- `a_slot_bound` (train_seq): the slot loop makes at most `SLOT_STEPS` steps;
+- `a_slot_bound` (train_seq): each pass of the slot loop makes at most `SLOT_STEPS` steps;
 - `a_track_quiet` (train_seq): in state 8 with `dcc_ovr` or `track_off` set the
   codes, the margin and the state do not change (but by a start), nor the code in
   state 9 (failed), and tracking never runs with a training.
