@@ -17,8 +17,11 @@ What it does:
      the slot loop: 20 copy 2's rising edge 12 ps late, the loop ends train_done with
      the slots (measured on the model's pulses) within 6 ps, 21 each slot detector
      held at 1 and at 0 ends train_fail cause 5, 22 copy 2 90 ps late with 55 %
-     injected ends train_fail cause 6, 23 copy 2 moved 9 ps late in mission mode:
-     the slot tracking follows one code a step), with
+     injected ends train_fail cause 6, 23 with the slot detectors' offsets
+     (A +3, B -4, Q +12 ps) 20 000 word clocks of mission mode hold the codes within
+     one, then copy 2 moved 18 ps late: the slot tracking follows one code a step,
+     24 case 20 with those offsets: the chopped loop ends within one code of case 20's
+     codes), with
      +channel=closed (case 4, the calibration that cannot succeed: channel_rnm reads
      one channel a run) and with +channel=12db (case 12, the near-threshold channel:
      the 12 dB member of the channel family, its response made here by one ngspice

@@ -1836,8 +1836,8 @@ def duty_codes(exe, params_path, workdir, corner, duty_in_pct=50.0, end_mask=Non
 
     Returns ({figure: value}, comment lines), the figures:
       codes          {q: code} of phase q = 0..3 (0, 90, 180, 270): dcc_trim[5q+4:5q]
-      dcc_code       DCC_CODE (0x02): the four codes' mean rounded half up, the duty
-                     loop's common code (the slot loop keeps the mean within half a code)
+      dcc_code       DCC_CODE (0x02): the four codes' mean rounded half up (after the
+                     slot loop the duty loop re-centres the common mode)
       duty_pct       {q: %}: the model's predicted corrected duty of phase q,
                      duty_in_pct + dcc_shift_pct_k<q>_<codes[q]>
       duty_worst_pct the one farthest from 50 %

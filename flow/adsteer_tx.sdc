@@ -69,10 +69,11 @@ set_false_path -hold -from $async_inputs
 
 # Outputs captured by clk_word registers outside the logic: the DCC trim, the
 # post-tap thermometer (static between code changes, DUTY_SETTLE word clocks of
-# settling), the training status and the combinational read data of the bus.
+# settling), the slot detectors' chop pin (a register, as dcc_trim), the training
+# status and the combinational read data of the bus.
 # -max 2.0 ns = 25 % of the word period for the route and the capturing
 # register's setup; -min 0.0 ns (the capturing register's hold, on the same tree).
-set word_outputs [get_ports {reg_rdata[*] dcc_trim[*] post_therm[*] train_done train_fail}]
+set word_outputs [get_ports {reg_rdata[*] dcc_trim[*] sd_chop post_therm[*] train_done train_fail}]
 set_output_delay {*}$word_clk -max 2.0 $word_outputs
 set_output_delay {*}$word_clk -min 0.0 $word_outputs
 

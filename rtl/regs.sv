@@ -10,9 +10,8 @@
 //              detector never settled, 6 slot loop: out of code range) [5] duty
 //              loop done [6] post search done [7] slot loop done [11:8] state
 //   0x02 DCC_CODE RO: [4:0] the common code, the rounded mean of the four codes on
-//              dcc_trim, (c0 + c1 + c2 + c3 + 2) / 4: the duty loop's common code
-//              (the slot loop and the slot tracking keep the sum of the four codes
-//              within 4c - 2 .. 4c + 1 of it, rtl/train_seq.sv)
+//              dcc_trim, (c0 + c1 + c2 + c3 + 2) / 4 (after the slot loop the
+//              common mode is re-centred by the duty loop, rtl/train_seq.sv)
 //   0x03 DCC_OVR RW [4:0]: the common override: a write of it writes DCC_OVR0..3
 //              all four (range-checked as they are, REG_ERR [1]); it reads DCC_OVR0
 //   0x04 POST_CODE RO   0x05 POST_OVR RW [3:0] reset 0

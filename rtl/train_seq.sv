@@ -331,6 +331,7 @@ module train_seq #(
   logic [SsW-1:0]  ssteps_d, ssteps_q;    // slot loop: steps made in this pass
   logic [14:0]     sp1_d, sp1_q;          // pass 1's end codes of phases 1..3, then the mean
   logic [14:0]     sp2_d, sp2_q;          // pass 2's end codes of phases 1..3
+  logic [14:0]     smean_d, smean_q;      // the passes' mean codes of phases 1..3 (StSlotMean)
   logic [3:0]      post_d, post_q;        // post code under test, then the chosen one
   logic [7:0]      off_d, off_q;          // offset of the request, mV
   logic [3:0]      req_id_d, req_id_q;    // id of the last request (never reset by a start)
@@ -468,7 +469,9 @@ module train_seq #(
   assign s_oor   = sj ? s_oor1 : s_oor0;   // the step would leave 0..31
   assign s_codes = sj ? s_codes1 : s_codes0;
 
-  // the passes' mean per phase, from registers: (p1 + p2) / 2 for phase 90 (Q's
+  // the passes' mean per phase, from pass 1's register and pass 2's codes (taken into
+  // smean_q at pass 2's end: no adder behind StSlotMean's steps, the slow corner's
+  // setup): (p1 + p2) / 2 for phase 90 (Q's
   // code: half a code rounds down), (p1 + p2 + 1) / 2 for phases 180 and 270 (half
   // rounds up): c1 and c3 move Q's quantity the same way, so their ties round
   // opposite ways and do not add up in it
@@ -476,7 +479,7 @@ module train_seq #(
     /* verilator lint_off UNUSEDSIGNAL */
     logic [5:0] sum6;   // [0] is dropped: the halving
     /* verilator lint_on UNUSEDSIGNAL */
-    assign sum6 = 6'(sp1_q[5*(q-1) +: 5]) + 6'(sp2_q[5*(q-1) +: 5]) + ((q == 1) ? 6'd0 : 6'd1);
+    assign sum6 = 6'(sp1_q[5*(q-1) +: 5]) + 6'(code_q[5*q +: 5]) + ((q == 1) ? 6'd0 : 6'd1);
     assign s_mean[5*(q-1) +: 5] = sum6[5:1];
   end
   // StSlotMean: the lowest phase (1, 2, 3) whose code is not yet at its mean and the
@@ -486,10 +489,10 @@ module train_seq #(
     mn_any = 1'b0;
     mn_up  = 1'b0;
     for (int q = 3; q >= 1; q--) begin
-      if (code_q[5*q +: 5] != s_mean[5*(q-1) +: 5]) begin
+      if (code_q[5*q +: 5] != smean_q[5*(q-1) +: 5]) begin
         mn_ph  = 2'(q);
         mn_any = 1'b1;
-        mn_up  = (code_q[5*q +: 5] < s_mean[5*(q-1) +: 5]);
+        mn_up  = (code_q[5*q +: 5] < smean_q[5*(q-1) +: 5]);
       end
     end
   end
@@ -519,6 +522,7 @@ module train_seq #(
     ssteps_d    = ssteps_q;
     sp1_d       = sp1_q;
     sp2_d       = sp2_q;
+    smean_d     = smean_q;
     post_d      = post_q;
     off_d       = off_q;
     req_id_d    = req_id_q;
@@ -752,6 +756,7 @@ module train_seq #(
               tmr_d  = StartLast;  // the filters start from the other side of zero
             end else begin
               sp2_d   = code_q[19:5];
+              smean_d = s_mean;
               state_d = StSlotMean;
             end
           end else if (ssteps_q == SlotMax) begin
@@ -966,6 +971,7 @@ module train_seq #(
       ssteps_d    = '0;
       sp1_d       = '0;
       sp2_d       = '0;
+      smean_d     = '0;
       post_d      = 4'd0;
       off_d       = 8'd0;
       best_vld_d  = 1'b0;
@@ -1026,6 +1032,7 @@ module train_seq #(
       ssteps_q    <= '0;
       sp1_q       <= '0;
       sp2_q       <= '0;
+      smean_q     <= '0;
       post_q      <= 4'd0;
       off_q       <= 8'd0;
       req_id_q    <= 4'd0;
@@ -1071,6 +1078,7 @@ module train_seq #(
       ssteps_q    <= ssteps_d;
       sp1_q       <= sp1_d;
       sp2_q       <= sp2_d;
+      smean_q     <= smean_d;
       post_q      <= post_d;
       off_q       <= off_d;
       req_id_q    <= req_id_d;

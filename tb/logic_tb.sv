@@ -21,7 +21,8 @@
 //              16 tracking a drift, 17 data path while tracking, 18 stuck detector
 //              in mission mode, 19 tracking off, 20 slot loop with copy 2 late,
 //              21 slot detectors stuck, 22 slot loop out of range, 23 slot
-//              tracking, 13 assertions
+//              tracking with the detectors' offsets, 24 slot loop with the
+//              detectors' offsets, 13 assertions
 //     closed : 4 closed channel (the calibration that cannot succeed), 13 assertions
 //     12db   : 12 near-threshold channel (the 12 dB member of the channel family:
 //              small eyes at the top of the tap range), 13 assertions
@@ -67,25 +68,32 @@
 // 31, STATUS (train_done) unchanged; a restart trains again and clears TRACK; 19
 // CTRL.track_off holds the code while the tables drift, CTRL.dcc_ovr holds DCC_OVR's
 // code, and with both clear tracking resumes from the loop's code and follows.
-// Cases 20 to 23 test the slot loop (docs/registers.md, "Training sequence", 1b),
+// Cases 20 to 24 test the slot loop (docs/registers.md, "Training sequence", 1b),
 // each from a training of the duty and slot loops (the post search skipped at case
 // 1's post code, the analog step paused as in case 8: the clock path, the pulses and
 // the detectors run on clock edges). The slots are measured on the model's pulses:
 // handover h_k = (rise of p_k+1 + fall of p_k) / 2, slot k from h_k-1 to h_k, over 16
 // periods; the skew is the widest less the narrowest. A copy's rising edge is moved
-// by the DCC model's set_rise_adj() (the bench's move, rise_adj_ps of dcc_rnm).
+// by the DCC model's set_rise_adj() (the bench's move, rise_adj_ps of dcc_rnm); the
+// detectors' offsets by slotdet_rnm's offset_ps (ps of each detector's quantity:
+// OffAPs, OffBPs, OffQPs = +3, -4, +12 ps, the transistor block's random offset in
+// size; +off_a_ps=X etc. change them).
 // 20 copy 2 RiseK2Ps (12 ps) late: train_done, STATUS's three loop flags, skew at
-// most SlotSkewMaxPs (6 ps: each detector ends on either side of its zero, one
-// code step of 3 ps in a handover, so two handovers can stand 3 ps off each, the
+// most SlotSkewMaxPs (6 ps: each detector ends one code from its zero, one code
+// step of 3 ps in a handover, so two handovers can stand 3 ps off each, the
 // opposite ways) and below the skew with all four codes at the common code, each
 // phase's duty within 48 .. 52 %; 21 each
 // slot detector held at 1 and at 0 (sd_force): train_fail cause 5, duty loop done,
 // slot loop not; 22 copy 2 RangeRisePs (90 ps) late with RangeDuty (55 %) injected
 // (the common code near 4): train_fail cause 6 with a code at an end of the range;
-// 23 after training copy 2 moves TrackRisePs (9 ps) late in mission mode: over
-// SlotTrackCycles word clocks the slot tracking steps (TRACK[7:4]), each change of
-// the codes one code or all four by one, at least TRACK_PERIOD apart, no training,
-// STATUS kept, the skew back under SlotSkewMaxPs.
+// 23 with the offsets, after training HoldCycles (20 000) word clocks of mission
+// mode hold the codes within one of the trained ones (sampled every 500), then
+// copy 2 moves TrackRisePs (18 ps) late: over SlotTrackCycles word clocks the slot
+// tracking steps (TRACK[7:4]), c1 down or c3 up, each change of the codes one code
+// or all four by one, at least TRACK_PERIOD apart, no training, STATUS kept, the
+// skew below the skew at the move; 24 case 20 again with the offsets: train_done,
+// the codes within one of case 20's, the skew at most SlotOffTolPs (3 ps) above
+// case 20's (the chopped loop cancels the offsets); SLOT_P1 and SLOT_P2 printed.
 // Case 13 (assertions), the last of each run: the RTL's assertions (rtl/*.sv, outside
 // synthesis) count their passed and failed checks; every failed one adds to failures,
 // and in the nominal run each a_* assertion must have passed at least once (one compiled
@@ -1137,10 +1145,10 @@ module logic_tb;
     // the corrected duty at the code found
     corrected_duty(d0, d2);
     dstep = dcc_step_pct(dcc);
-    // the detector reads the mean of phases 0 and 180: the duty loop leaves it within
-    // one code step of 50 %, and the slot loop keeps c0 + c2 within 2c - 2 .. 2c + 1
-    // (A's steps add 0 or -1 to it, Q's -1 .. +1), one more code step: the mean within
-    // two code steps of 50 %; each phase within the duty rows' 48 .. 52 %
+    // the detector reads the mean of phases 0 and 180: the duty loop's re-centre after
+    // the slot loop leaves it within one code step of 50 %, and A's code c2 stands up
+    // to two codes from c0 (the slots), one more code step of the mean: within two
+    // code steps of 50 %; each phase within the duty rows' 48 .. 52 %
     check(abs_r((d0 + d2) / 2.0 - 50.0) <= 2.0 * dstep && d0 >= 48.0 && d0 <= 52.0 && d2 >= 48.0 && d2 <= 52.0,
           $sformatf("corrected duty %.2f / %.2f %%: mean not within two code steps (2 x %.2f %%) of 50 %%, or one outside 48 .. 52 %%",
                     d0, d2, dstep));
@@ -1220,10 +1228,10 @@ module logic_tb;
           $sformatf("%.0f %% in: DCC code %0d, expected %s 16", din, dcc, up_way ? "above" : "below"));
     corrected_duty(d0, d2);
     dstep = dcc_step_pct(dcc);
-    // the detector reads the mean of phases 0 and 180: the duty loop leaves it within
-    // one code step of 50 %, and the slot loop keeps c0 + c2 within 2c - 2 .. 2c + 1
-    // (A's steps add 0 or -1 to it, Q's -1 .. +1), one more code step: the mean within
-    // two code steps of 50 %; each phase within the duty rows' 48 .. 52 %
+    // the detector reads the mean of phases 0 and 180: the duty loop's re-centre after
+    // the slot loop leaves it within one code step of 50 %, and A's code c2 stands up
+    // to two codes from c0 (the slots), one more code step of the mean: within two
+    // code steps of 50 %; each phase within the duty rows' 48 .. 52 %
     check(abs_r((d0 + d2) / 2.0 - 50.0) <= 2.0 * dstep && d0 >= 48.0 && d0 <= 52.0 && d2 >= 48.0 && d2 <= 52.0,
           $sformatf("corrected duty %.2f / %.2f %%: mean not within two code steps (2 x %.2f %%) of 50 %%, or one outside 48 .. 52 %%",
                     d0, d2, dstep));
