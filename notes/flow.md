@@ -225,6 +225,21 @@ cause and fix. Figures of the runs are in the last section.
   um2, logic power 11.20 mW. The worst slow setup is the word-to-load crossing
   again (+0.0492 ns; run 10: +0.0433); `tx_data` against the falling edge +0.1628
   / +1.0751 ns setup (slow / fast).
+- Run 18 (`make flow`, outside signoff, with the CI's run on most cores), the RTL
+  with the chopped slot loop (one code a detector, two passes, their mean, the
+  common re-centre, SLOT_P1 / SLOT_P2, `sd_chop` among the word-clock outputs of
+  flow/adsteer_tx.sdc): a first try stopped on `sd_chop` unconstrained and showed
+  -0.98 ns of slow setup through the passes' mean adder into code_q (fixed: the
+  mean registered at pass 2's end). The run on that fix (tree of commit "train_seq:
+  the passes' mean taken into a register ..."): flow 987 s and judge 48 s of wall
+  time, 1033 CPU s; route_violations 0 (0 of 3789 signal nets unrouted), setup /
+  hold -0.0646 / +0.1226 ns slow, +1.0717 / +0.0537 ns fast, derate 5 % (681 clock
+  pins), unannotated_drivers 0, 3676 cells, core 83555.1 um2, logic power 11.50 mW.
+  The worst slow setup (VIOLATED, -0.06 ns): state_q -> the reading's mux and
+  count -> the slot judgement -> its chop XOR -> the step's mux -> code_q[14]. Not
+  yet run: the step's two code sets swapped by the chop state from registers (no
+  XOR behind the judgement). `tx_data` against the falling edge +0.1593 / +1.0717
+  ns setup (slow / fast); word-to-load crossing setup +0.0949 ns slow.
 
 CPU s of each stage (user + system, from each stage log's `Elapsed time`
 line; the CI run's folder, run 3, run 4, run 5):
