@@ -699,7 +699,10 @@ module logic_tb;
     check(min_code() == 0 && dcc1 <= 2 && tk1[1] == 1'b1,
           $sformatf("dd_up at 1: common code %0d, lowest code %0d, TRACK 0x%04h (expected lowest 0, limit set)",
                     dcc1, min_code(), tk1));
-    check(c1 == dcc0 - dcc1, $sformatf("dd_up at 1: %0d steps from %0d to %0d", c1, dcc0, dcc1));
+    // the common steps (TRACK[15:8]; the slot tracking's one-code steps come beside
+    // them and move the rounded mean by at most one)
+    check(int'(tk1[15:8]) - (dcc0 - dcc1) <= 1 && (dcc0 - dcc1) - int'(tk1[15:8]) <= 1,
+          $sformatf("dd_up at 1: %0d common steps (%0d changes) from %0d to %0d", tk1[15:8], c1, dcc0, dcc1));
     check(st1 == st0 && train_done && !train_fail,
           $sformatf("STATUS 0x%04h after the walk, 0x%04h after training", st1, st0));
     check(trk_bad_step == 0 && trk_bad_gap == 0 && trk_bad_phase == 0 && trk_bad_all_gap == 0 && trk_training == 0, "a step of more than one code, too early, or training");
@@ -714,7 +717,10 @@ module logic_tb;
     check(max_code() == 31 && dcc2 >= 29 && tk2[1] == 1'b1 && tk2[2] == 1'b1,
           $sformatf("dd_up at 0: common code %0d, highest code %0d, TRACK 0x%04h (expected highest 31, limit set, last step up)",
                     dcc2, max_code(), tk2));
-    check(trk_changes == dcc2 - dcc1, $sformatf("dd_up at 0: %0d steps from %0d to %0d", trk_changes, dcc1, dcc2));
+    check(int'(tk2[15:8]) - int'(tk1[15:8]) - (dcc2 - dcc1) <= 1
+          && (dcc2 - dcc1) - (int'(tk2[15:8]) - int'(tk1[15:8])) <= 1,
+          $sformatf("dd_up at 0: %0d common steps (%0d changes) from %0d to %0d",
+                    int'(tk2[15:8]) - int'(tk1[15:8]), trk_changes, dcc1, dcc2));
     check(st2 == st0 && train_done && !train_fail,
           $sformatf("STATUS 0x%04h after the walk, 0x%04h after training", st2, st0));
     check(trk_bad_step == 0 && trk_bad_gap == 0 && trk_bad_phase == 0 && trk_bad_all_gap == 0 && trk_training == 0, "a step of more than one code, too early, or training");

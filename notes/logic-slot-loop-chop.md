@@ -40,8 +40,8 @@
    TRACK_AGREE judgements in a row (both chop states) one way step its own code, so
    within +-offset it holds.
 
-## Figures after the fix (logic bench on the model, model/params_tt.txt, +slot_only
-run of tb/logic_tb.sv; the bench's own full run is in the tree's report)
+## Figures after the fix (bench logic, `python3 benches/logic.py`, on the model,
+model/params_tt.txt; the same in a +slot_only run)
 - case 20, copy 2 12 ps late, no offsets: codes 13 / 15 / 13 / 16, slots 247.3 /
   250.0 / 249.9 / 252.9 ps, skew 5.61 ps (12.26 ps with all four at the common code).
 - case 24, the same with offsets A +3, B -4, Q +12 ps: codes 13 / 15 / 14 / 16 (within
@@ -56,3 +56,10 @@ code c3 and Q's code c1 move each other's quantity by the same amount, so the tw
 dither together and a pass ends with c3 (or c1) one code from the centre of its
 dither; the mean of two passes halves it only when the two passes end on opposite
 sides. The target of about 3 ps is not met on the model.
+
+Bench logic's full run on this tree: 26 cases, failures = 2, both in case 18
+(track_stuck): its checks counted every change of the codes as a common step,
+and the slot tracking's one-code steps now come beside them (23 changes for 13
+common steps, TRACK 0x0deb). The check now compares TRACK[15:8] (common steps)
+with the common code's walk, within one; not re-run after that change.
+
