@@ -407,8 +407,11 @@ Xrl3 vdd k270 l3 l3b vdd 0 retime
         s.append("* no slot detectors: the characterisation's runs read the DCC copies and the\n"
                  "* pulse slices' differences, which the detectors' equal load on the four\n"
                  "* lines does not move (the check run carries them)\n")
+    # the gate loads of the detectors present only: a gate on an undriven sd_* net
+    # leaves that net floating, and the operating point of a later run of the same
+    # session fails on a singular matrix
     s.append("* each detector output: one CMOS gate of the logic\n")
-    for n in DETECTORS:
+    for n in (DETECTORS if slot_detectors else DETECTORS[:2]):
         s.append(f"Xgn_{n} g_{n} {n} 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 "
                  "pd=2.58 ps=2.58\n"
                  f"Xgp_{n} g_{n} {n} vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 "

@@ -403,7 +403,12 @@ def test_deck_sources_have_impedance_and_duty():
     assert re.search(r"^Xdd k0 k180 cwk dd_up vck 0 dutydet$", text, re.M)
     assert re.search(r"^Xdd90 k90 k270 cwk dd_up90 vck 0 dutydet$", text, re.M)
     assert not re.search(r"^Xsd", text, re.M)        # the characterisation's deck: none
+    # nor their outputs' gate loads: a gate on an undriven net leaves it floating
+    # (a singular matrix at a later run's operating point)
+    assert not re.search(r"^Xg[np]_sd_", text, re.M)
+    assert len(re.findall(r"^Xg[np]_dd_up(90)? ", text, re.M)) == 4
     text = cp.deck("h.spice", "c.spice", VDD, 45.0, 16, 20e-9, slot_detectors=True)
+    assert len(re.findall(r"^Xg[np]_sd_[abq] g_sd_[abq] sd_[abq] ", text, re.M)) == 6
     sd = re.findall(r"^Xsd([abq]) (p\d) (p\d) (p\d) (p\d) cwk sd_\1 vck 0 slotdet$", text, re.M)
     assert [x[0] for x in sd] == ["a", "b", "q"]
     assert [x[1:] for x in sd] == [("p1", "p2", "p3", "p0"), ("p2", "p3", "p0", "p1"),
