@@ -66,13 +66,21 @@
 // They are judged in turn, A, B, Q, A, ... (a round: A, B, Q), each judgement as a
 // duty code's (DUTY_SETTLE after the last code change, DUTY_READS readings DUTY_GAP
 // apart, a majority), and each judgement steps its own code by one. A detector has
-// settled when its last two steps went opposite ways. A pass ends at the end of a
-// round (Q's judgement) when all three have settled in this round and in the round
-// before (that judgement makes no step). Why two rounds: Q's steps of c1 move B's
-// quantity (h3 - h1) as much as Q's, so one reversal of B can come from Q's step
-// and not from B's own zero; settled in two rounds in a row, each detector has gone
-// down, up and down (or up, down, up) about its zero while the others dithered
-// about theirs, and the codes left are one code from each detector's flip. Fail
+// settled in a round when its step of that round or of the round before went the
+// other way from the step before it (a reversal in its last two steps). A pass ends
+// at the end of a round (Q's judgement) when all three have settled in this round
+// and in the two rounds before (that judgement makes no step). Why a reversal in
+// two steps and not in one: a detector whose reading at its zero follows the
+// filters' history (the model's detector on its 1 ps edge grid sits exactly at zero
+// there; a real comparator's hysteresis does the same) walks two steps each way
+// about its zero (up, up, down, down) and reverses only every other round, so a
+// rule on the latest step alone never ends (bench duty at tt on the model, 45 %
+// injected: fail cause 5 with all three dithering so over 20 .. 22). Why three
+// rounds: Q's steps of c1 move B's quantity (h3 - h1) as much as Q's, so one
+// reversal of B can come from Q's step and not from B's own zero; settled in three
+// rounds in a row, each detector has reversed at least twice within its last four
+// steps while the others dithered about theirs, and the codes left are one code
+// from each detector's flip (two codes in the two-step dither). Fail
 // cause 5 (a detector never settled; a stuck detector ends here): a judgement that
 // does not end the pass after SLOT_STEPS steps of that pass. Fail cause 6 (out of
 // code range): a step that would take its code past 0 or 31 (the codes hold).
@@ -102,8 +110,8 @@
 // swap the filters start from the other side, so pass 2's first judgement waits
 // DUTY_SETTLE_START. Under the kit's mismatch the copies' rising edges differ by up
 // to about +-8 ps: A's and B's quantities start up to 2 x 16 ps, 5 of their 6 ps
-// steps, from zero; Q near zero. Five steps and two settled rounds, three
-// judgements a round: about 24 steps a pass; SLOT_STEPS = 32 a pass leaves a third
+// steps, from zero; Q near zero. Five steps and three settled rounds, three
+// judgements a round: about 26 steps a pass; SLOT_STEPS = 32 a pass leaves a fifth
 // more. Why not more: a stuck detector walks its own code one step a round, so
 // with SLOT_STEPS = 32 it moves 11 codes before fail cause 5; from a common code
 // 11 or more codes from the range's end (the duty loop's code at 50 % in, 13 at tt
@@ -327,7 +335,8 @@ module train_seq #(
   logic [2:0]      sprev_d, sprev_q;      // slot loop: each detector's last step, 1 a reading of 1
   logic [2:0]      sseen_d, sseen_q;      // slot loop: each detector stepped once in this pass
   logic [2:0]      slrev_d, slrev_q;      // slot loop: each detector's latest step reversed
-  logic            sround_d, sround_q;    // slot loop: the round before was a settled one
+  logic [2:0]      slrev2_d, slrev2_q;    // slot loop: each detector's step before it reversed
+  logic [1:0]      sround_d, sround_q;    // slot loop: settled rounds in a row before this one (to 2)
   logic [SsW-1:0]  ssteps_d, ssteps_q;    // slot loop: steps made in this pass
   logic [14:0]     sp1_d, sp1_q;          // pass 1's end codes of phases 1..3, then the mean
   logic [14:0]     sp2_d, sp2_q;          // pass 2's end codes of phases 1..3
@@ -357,6 +366,11 @@ module train_seq #(
   // decisions of this clock, resolved after the state case
   logic            start, active, answered, passed;
   logic            duty_st;               // a duty state: readings of the duty detectors
+  // the reading's states as registers of their own, set from state_d (the same as
+  // state_q's decode, a_state_flags): the reading's mux, the majority and the steps
+  // behind it start at a flop, not at the state's decode (the slow corner's setup)
+  logic            duty_st_q;             // state_q is StDuty, StDutyPrev or StDutyFlip
+  logic            slot_st_q;             // state_q is StSlot
   logic            rd_now;                // a reading this clock
   logic            rd_bit;                // the reading: the detector the state reads
   logic [RdW-1:0]  ones_sum;              // readings of 1 with this one
@@ -390,6 +404,7 @@ module train_seq #(
   logic            trk_step;              // tracking: the common mode steps this period
   // the slot step of detector sdet_q for a judgement sj (the rule of the header)
   logic            sj;                    // the judgement the step answers, chop undone
+  logic            sj_raw;                // that judgement as read (chop not undone)
   logic [1:0]      s_ph;                  // the phase whose code moves (the detector's own)
   logic            s_inc1;                // a judgement of 1: + 1 (Q), - 1 (A, B)
   logic            s_oor1, s_oor0;        // that step would leave 0..31
@@ -401,7 +416,7 @@ module train_seq #(
   logic            s_go;                  // apply the slot step this clock
   logic            s_rev;                 // slot loop: this step reverses its detector's last
   logic            s_settled;             // slot loop: a round with all three settled
-  logic            s_end;                 // slot loop: the pass ends (two settled rounds in a row)
+  logic            s_end;                 // slot loop: the pass ends (three settled rounds in a row)
   logic [14:0]     s_mean;                // the passes' mean codes of phases 1..3, rounded up
   logic [1:0]      mn_ph;                 // StSlotMean: the phase stepped this clock
   logic            mn_any, mn_up;         // StSlotMean: a code still off its mean; its step + 1
@@ -410,8 +425,8 @@ module train_seq #(
   // readings), the slot loop its detector of the turn; tracking reads both duty
   // detectors (dd_up into ones_q, dd_up90 into dones_q) and the slot detector of the
   // period (into sones_q) at every reading
-  assign trk_rd    = (state_q == StDone);
-  assign rd_bit    = (state_q == StSlot) ? sd_up_i[sdet_q]
+  assign trk_rd    = done_q;              // state_q is StDone (a_state_legal)
+  assign rd_bit    = slot_st_q ? sd_up_i[sdet_q]
                      : ((rdn_q[0] && !trk_rd) ? dd_up90_i : dd_up_i);
   assign ones_sum  = ones_q + RdW'(rd_bit);
   assign sones_sum = sones_q + RdW'(sd_up_i[sdet_q]);
@@ -423,7 +438,8 @@ module train_seq #(
   assign djdg      = dd_up90_i ? (dones_q >= ReadsHalf) : (dones_q > ReadsHalf);
   // the slot judgement with the chop undone: in chop 1 a reading of 0 means what a 1
   // means in chop 0
-  assign sj        = ((state_q == StSlot) ? jdg : sjdg) ^ chop_q;
+  assign sj_raw    = slot_st_q ? jdg : sjdg;
+  assign sj        = sj_raw ^ chop_q;
   // slot tracking: the run of agreeing judgements (chop undone) of the detector of
   // this period, with a judgement of 1 and of 0, from registers
   assign strk_cnt1 = ((sagree_q[AgW*sdet_q +: AgW] != '0) && sdir_q[sdet_q])
@@ -466,8 +482,10 @@ module train_seq #(
       end
     end
   end
-  assign s_oor   = sj ? s_oor1 : s_oor0;   // the step would leave 0..31
-  assign s_codes = sj ? s_codes1 : s_codes0;
+  // chosen by the judgement as read (sj_raw): the chop state swaps the two sets from
+  // registers, so no XOR stands behind the judgement (the slow corner's setup)
+  assign s_oor   = (sj_raw ^ chop_q) ? s_oor1 : s_oor0;   // the step would leave 0..31
+  assign s_codes = sj_raw ? (chop_q ? s_codes0 : s_codes1) : (chop_q ? s_codes1 : s_codes0);
 
   // the passes' mean per phase, from pass 1's register and pass 2's codes (taken into
   // smean_q at pass 2's end: no adder behind StSlotMean's steps, the slow corner's
@@ -518,6 +536,7 @@ module train_seq #(
     sprev_d     = sprev_q;
     sseen_d     = sseen_q;
     slrev_d     = slrev_q;
+    slrev2_d    = slrev2_q;
     sround_d    = sround_q;
     ssteps_d    = ssteps_q;
     sp1_d       = sp1_q;
@@ -590,8 +609,8 @@ module train_seq #(
 
     // readings: when the wait is over, one reading every DUTY_GAP clocks; the last
     // of DUTY_READS gives the judgement (a majority) and clears the counts
-    duty_st  = (state_q == StDuty) || (state_q == StDutyPrev) || (state_q == StDutyFlip);
-    rd_now   = (duty_st || (state_q == StSlot) || trk_on) && (tmr_q == '0);
+    duty_st  = duty_st_q;
+    rd_now   = (duty_st || slot_st_q || trk_on) && (tmr_q == '0);
     judged   = rd_now && (rdn_q == ReadsLast);
     if (rd_now) begin
       if (judged) begin
@@ -735,11 +754,15 @@ module train_seq #(
           tmr_d = SettleLast;
           // settled: this step goes the other way from the detector's step before
           s_rev = sseen_q[sdet_q] && (sprev_q[sdet_q] != sj);
-          slrev_d[sdet_q] = s_rev;
-          // the end of a round (Q): a settled round when all three are settled
-          s_settled = (sdet_q == DetQ) && s_rev && slrev_q[DetA] && slrev_q[DetB];
-          s_end     = s_settled && sround_q;
-          if (sdet_q == DetQ) sround_d = s_settled;
+          slrev_d[sdet_q]  = s_rev;
+          slrev2_d[sdet_q] = slrev_q[sdet_q];
+          // the end of a round (Q): a settled round when each of the three reversed
+          // at its step of this round or of the round before
+          s_settled = (sdet_q == DetQ) && (s_rev || slrev_q[DetQ])
+                      && (slrev_q[DetA] || slrev2_q[DetA]) && (slrev_q[DetB] || slrev2_q[DetB]);
+          s_end     = s_settled && (sround_q == 2'd2);
+          if (sdet_q == DetQ)
+            sround_d = !s_settled ? 2'd0 : (sround_q == 2'd2) ? 2'd2 : sround_q + 2'd1;
           sdet_d = (sdet_q == DetQ) ? DetA : sdet_q + 2'd1;   // round robin
           if (s_end) begin
             // the pass is over (no step): pass 1 -> pass 2 in chop 1 from these
@@ -748,7 +771,8 @@ module train_seq #(
             sprev_d  = '0;
             sseen_d  = '0;
             slrev_d  = '0;
-            sround_d = 1'b0;
+            slrev2_d = '0;
+            sround_d = '0;
             ssteps_d = '0;
             if (!chop_q) begin
               sp1_d  = code_q[19:5];
@@ -877,7 +901,8 @@ module train_seq #(
       sprev_d  = '0;
       sseen_d  = '0;
       slrev_d  = '0;
-      sround_d = 1'b0;
+      slrev2_d = '0;
+      sround_d = '0;
       ssteps_d = '0;
       chop_d   = 1'b0;
       state_d  = StSlot;
@@ -967,7 +992,8 @@ module train_seq #(
       sprev_d     = '0;
       sseen_d     = '0;
       slrev_d     = '0;
-      sround_d    = 1'b0;
+      slrev2_d    = '0;
+      sround_d    = '0;
       ssteps_d    = '0;
       sp1_d       = '0;
       sp2_d       = '0;
@@ -1010,6 +1036,8 @@ module train_seq #(
   always_ff @(posedge clk_i or negedge rst_ni) begin
     if (!rst_ni) begin
       state_q     <= StIdle;
+      duty_st_q   <= 1'b0;
+      slot_st_q   <= 1'b0;
       tmr_q       <= '0;
       rdn_q       <= '0;
       ones_q      <= '0;
@@ -1028,7 +1056,8 @@ module train_seq #(
       sprev_q     <= '0;
       sseen_q     <= '0;
       slrev_q     <= '0;
-      sround_q    <= 1'b0;
+      slrev2_q    <= '0;
+      sround_q    <= '0;
       ssteps_q    <= '0;
       sp1_q       <= '0;
       sp2_q       <= '0;
@@ -1056,6 +1085,8 @@ module train_seq #(
       limit_q     <= 1'b0;
     end else begin
       state_q     <= state_d;
+      duty_st_q   <= (state_d == StDuty) || (state_d == StDutyPrev) || (state_d == StDutyFlip);
+      slot_st_q   <= (state_d == StSlot);
       tmr_q       <= tmr_d;
       rdn_q       <= rdn_d;
       ones_q      <= ones_d;
@@ -1074,6 +1105,7 @@ module train_seq #(
       sprev_q     <= sprev_d;
       sseen_q     <= sseen_d;
       slrev_q     <= slrev_d;
+      slrev2_q    <= slrev2_d;
       sround_q    <= sround_d;
       ssteps_q    <= ssteps_d;
       sp1_q       <= sp1_d;
@@ -1242,6 +1274,15 @@ module train_seq #(
                              && (fail_q == (state_q == StFail)))
         else begin
           $error("train_seq: state %0d with done %0d fail %0d", state_q, done_q, fail_q);
+          sva_fail_n <= sva_fail_n + 1;
+        end
+      // a_state_flags: the reading's state registers agree with the state
+      a_state_flags: assert ((duty_st_q == ((state_q == StDuty) || (state_q == StDutyPrev)
+                                            || (state_q == StDutyFlip)))
+                             && (slot_st_q == (state_q == StSlot)))
+        else begin
+          $error("train_seq: state %0d with duty_st_q %0d slot_st_q %0d", state_q, duty_st_q,
+                 slot_st_q);
           sva_fail_n <= sva_fail_n + 1;
         end
       // a_state_step: every step is one the sequence allows

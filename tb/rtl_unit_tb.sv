@@ -49,7 +49,9 @@
 // The slot plant gives the three slot detectors from the four codes c0..c3:
 // sd_up[0] (A) = (c2 - c0 > slot_ka), sd_up[1] (B) = (c3 - c1 > slot_kb),
 // sd_up[2] (Q) = (c0 + c2 - c1 - c3 > slot_kq) (+slot_ka=K etc., default 0), or a
-// detector held: +slot_stuck=D (0 A, 1 B, 2 Q) at +slot_stuck_val=V. The plant has
+// detector held: +slot_stuck=D (0 A, 1 B, 2 Q) at +slot_stuck_val=V. With
+// +slot_hyst=1 a detector exactly at its zero (x = K) reads what it read last away
+// from it (a detector whose reading at zero follows the filters' history). The plant has
 // no offset: with sd_chop = 1 (the detectors' sides swapped) each detector reads the
 // complement, !(x > K), so that the logic's inversion gives x > K again (a held
 // detector stays held). Each change of the four codes while the slot loop runs (or
@@ -200,12 +202,26 @@ module rtl_unit_tb;
   // the slot plant
   int slot_ka = 0, slot_kb = 0, slot_kq = 0, slot_stuck = -1, slot_stuck_val = 0;
   int track_slot_ka = -99;
+  int slot_hyst = 0;
+  int slot_x [3];                 // the detectors' quantities, in codes
+  int slot_k [3];                 // their zeros
+  logic [2:0] slot_last = 3'b000; // each one's last reading away from its zero (chop 0)
   always @(*) begin
-    sd_up[0] = (c2 - c0 > slot_ka) ^ sd_chop;
-    sd_up[1] = (c3 - c1 > slot_kb) ^ sd_chop;
-    sd_up[2] = (c0 + c2 - c1 - c3 > slot_kq) ^ sd_chop;
+    slot_x[0] = c2 - c0;
+    slot_x[1] = c3 - c1;
+    slot_x[2] = c0 + c2 - c1 - c3;
+    slot_k[0] = slot_ka;
+    slot_k[1] = slot_kb;
+    slot_k[2] = slot_kq;
+    for (int d = 0; d < 3; d++)
+      sd_up[d] = ((slot_hyst != 0 && slot_x[d] == slot_k[d]) ? slot_last[d]
+                                                               : (slot_x[d] > slot_k[d]))
+                 ^ sd_chop;
     if (slot_stuck >= 0 && slot_stuck < 3) sd_up[slot_stuck] = (slot_stuck_val != 0);
   end
+  always @(posedge clk_word)
+    for (int d = 0; d < 3; d++)
+      if (slot_x[d] != slot_k[d]) slot_last[d] <= (slot_x[d] > slot_k[d]);
   logic [19:0] codes_last = {4{5'd16}};
   always @(posedge clk_word) begin
     #0.5;
@@ -335,6 +351,7 @@ module rtl_unit_tb;
     void'($value$plusargs("slot_kq=%d", slot_kq));
     void'($value$plusargs("slot_stuck=%d", slot_stuck));
     void'($value$plusargs("slot_stuck_val=%d", slot_stuck_val));
+    void'($value$plusargs("slot_hyst=%d", slot_hyst));
     void'($value$plusargs("track_slot_ka=%d", track_slot_ka));
     void'($value$plusargs("flip_code=%d", flip_code));
     if (duty_mode != "flip" && duty_mode != "stuck" && duty_mode != "minority"

@@ -818,35 +818,45 @@ def test_synthesis_does_not_see_the_assertions(tmp_path):
 SLOT_STEPS = int(re.search(r"parameter int unsigned SLOT_STEPS\s*= (\d+)", _t).group(1))
 
 
-def slot_reference(codes, ka=0, kb=0, kq=0, stuck=None):
+def slot_reference(codes, ka=0, kb=0, kq=0, stuck=None, hyst=False):
     """The slot loop of docs/registers.md on the bench's plant, from the duty loop's
     codes: (the code vectors after each step of the two passes, the number of
     judgements, the end: 'done', 'cause5' or 'cause6', the passes' end codes of
     phases 1..3 and the mean codes). One code a detector (A c2, B c3, Q c1); a pass
-    ends at Q's judgement when all three settled (their latest step reversed the one
-    before) in this round and the round before. Pass 2 runs in chop 1: the plant
+    ends at Q's judgement when all three settled (their step of this round or of the
+    round before reversed the step before it) in this round and the two rounds
+    before. Pass 2 runs in chop 1: the plant
     reads the complement and the logic inverts it back. The mean: (p1 + p2) / 2 for
-    phase 90, (p1 + p2 + 1) / 2 for phases 180 and 270."""
+    phase 90, (p1 + p2 + 1) / 2 for phases 180 and 270. hyst: the bench's +slot_hyst
+    plant, a detector exactly at its zero (x = K) reads as it read last away from it."""
     c = list(codes)
     judged, out, ends = 0, [], []
+    hlast = [False] * 3
     for chop in (0, 1):
-        prev, seen, lrev, sround = [0] * 3, [False] * 3, [False] * 3, False
+        prev, seen, lrev, lrev2, sround = [0] * 3, [False] * 3, [False] * 3, [False] * 3, 0
         steps, det = 0, 0
         while True:
-            val = [c[2] - c[0] > ka, c[3] - c[1] > kb, c[0] + c[2] - c[1] - c[3] > kq]
+            x = [c[2] - c[0], c[3] - c[1], c[0] + c[2] - c[1] - c[3]]
+            val = [x[d] > k for d, k in enumerate((ka, kb, kq))]
+            if hyst:
+                for d, k in enumerate((ka, kb, kq)):
+                    if x[d] == k:
+                        val[d] = hlast[d]
+                    else:
+                        hlast[d] = val[d]
             raw = [int(v) ^ chop for v in val]
             if stuck is not None:
                 raw[stuck[0]] = int(bool(stuck[1]))
             j = raw[det] ^ chop
             judged += 1
             rev = seen[det] and prev[det] != j
-            lrev[det] = rev
+            lrev2[det], lrev[det] = lrev[det], rev
             if det == 2:
-                settled = rev and lrev[0] and lrev[1]
-                if settled and sround:
+                settled = all(lrev[d] or lrev2[d] for d in range(3))
+                if settled and sround == 2:
                     ends.append(tuple(c[1:]))
                     break
-                sround = settled
+                sround = min(sround + 1, 2) if settled else 0
             if steps == SLOT_STEPS:
                 return out, judged, "cause5", ends, None
             ph, inc = {0: (2, not j), 1: (3, not j), 2: (1, bool(j))}[det]
@@ -903,6 +913,24 @@ def test_slot_loop_follows_its_stepping_rule(sim, ka, kb, kq):
     assert f["dcc_trim"] == fin[0] == 12     # phase 0's code, re-centred on the duty plant
     assert f["status"] == status(1, 0, 0, 1, 1, 8)
     assert f["train_cycles"] <= 4000
+
+
+@pytest.mark.parametrize("ka, kb, kq", [(0, 0, 0), (-4, 5, -3)])
+def test_slot_loop_ends_on_detectors_that_read_their_history_at_zero(sim, ka, kb, kq):
+    """A detector exactly at its zero reads as it read last away from it (+slot_hyst):
+    each detector walks two steps each way about its zero and reverses every other
+    round, which a rule on the latest step alone never ends (fail cause 5 in every
+    pass on this plant); a reversal in the last two steps over three rounds in a row
+    ends both passes, the steps are the reference's."""
+    lines = sim("+case=train", "+slot_hyst=1", f"+slot_ka={ka}", f"+slot_kb={kb}",
+                f"+slot_kq={kq}")
+    f = figures(lines)
+    ref_out, judged, end, ends, mean = slot_reference([12] * 4, ka, kb, kq, hyst=True)
+    assert end == "done" and len(ends) == 2
+    assert [c for _, c in slot_log(lines)] == ref_out
+    fin = (f["c0"], f["c1"], f["c2"], f["c3"])
+    assert len(set(b - a for a, b in zip(mean, fin))) == 1
+    assert f["status"] == status(1, 0, 0, 1, 1, 8)
 
 
 @pytest.mark.parametrize("det, val", [(0, 0), (0, 1), (1, 0), (1, 1), (2, 0), (2, 1)])

@@ -211,7 +211,7 @@ refused (below) and flagged in REG_ERR.
 | addr | name | access | reset | bits |
 |---|---|---|---|---|
 | 0x00 | CTRL | RW | 0x0011 | [0] `train_en` (training starts at reset release when 1), [1] `restart` (write 1: start training again; reads 0), [2] `dcc_ovr` (DCC_OVR0..3 on the four phases' codes of `dcc_trim`, skip the duty and slot loops; no tracking while set), [3] `post_ovr` (POST_OVR on `post_therm`, skip the post search), [4] `prbs_en` (line carries PRBS7; the sequencer forces PRBS7 while training), [5] `chk_en` (PRBS7 checker on the word input), [6] `track_off` (no tracking after train_done, neither common nor slot; 0, the reset value: tracking on), [7] `slot_track_off` (no slot tracking; the common tracking goes on) |
-| 0x01 | STATUS | RO | 0x0000 | [0] train_done, [1] train_fail, [4:2] fail cause (0 none, 1 duty loop: end of range reached or its check failed, 2 no post-tap code opens the eye or the chosen code failed its check, the far end locked, 3 time-out, 4 far end not locked: no answer of the post search came locked, or the check's answer did not, 5 slot loop: a detector never settled (`SLOT_STEPS` steps of a pass without all three settled in two rounds in a row; a stuck detector ends here, or in 6 near an end of the range), 6 slot loop: out of code range (a step would take a code past 0 or 31)), [5] duty loop done, [6] post search done, [7] slot loop done, [11:8] state |
+| 0x01 | STATUS | RO | 0x0000 | [0] train_done, [1] train_fail, [4:2] fail cause (0 none, 1 duty loop: end of range reached or its check failed, 2 no post-tap code opens the eye or the chosen code failed its check, the far end locked, 3 time-out, 4 far end not locked: no answer of the post search came locked, or the check's answer did not, 5 slot loop: a detector never settled (`SLOT_STEPS` steps of a pass without all three settled in three rounds in a row; a stuck detector ends here, or in 6 near an end of the range), 6 slot loop: out of code range (a step would take a code past 0 or 31)), [5] duty loop done, [6] post search done, [7] slot loop done, [11:8] state |
 | 0x02 | DCC_CODE | RO | 16 | [4:0] the common code: the rounded mean of the four codes on `dcc_trim`, (c0 + c1 + c2 + c3 + 2) / 4; after the slot loop the common mode is re-centred by the duty loop on both duty detectors, so it is near the duty loop's code, not the codes' exact mean |
 | 0x03 | DCC_OVR | RW | 16 | [4:0] the common override: a write writes DCC_OVR0..3 all four (range-checked, REG_ERR [1]); reads DCC_OVR0. Kept so that software of the one-code DCC keeps working |
 | 0x04 | POST_CODE | RO | 0 | [3:0] code in use (the code decoded on `post_therm`) |
@@ -356,10 +356,13 @@ carries PRBS7.
    last change, nine readings, a majority). One code a detector, phase 0's the
    reference that never moves: A 1 -> c2 - 1, 0 -> c2 + 1; B 1 -> c3 - 1, 0 -> c3 + 1;
    Q 1 -> c1 + 1, 0 -> c1 - 1; each judgement steps its own code by one. A detector
-   has settled when its last two steps went opposite ways; a pass ends at the end
-   of a round when all three have settled in that round and in the round before
-   (no step then; why two rounds: Q's steps of c1 move B's quantity too, so one
-   reversal of B can be Q's doing). After `SLOT_STEPS` (32) steps of a pass a
+   has settled in a round when its step of that round or of the round before went
+   the other way from the step before it; a pass ends at the end of a round when
+   all three have settled in that round and in the two rounds before (no step
+   then). Why a reversal in two steps: a detector whose reading at its zero
+   follows its filters' history walks up, up, down, down about it and reverses
+   only every other round. Why three rounds: Q's steps of c1 move B's quantity
+   too, so one reversal of B can be Q's doing. After `SLOT_STEPS` (32) steps of a pass a
    judgement that does not end it is fail cause 5; a step that would take a code
    past 0 or 31 is fail cause 6 (the codes hold). A stuck detector walks its own
    code one step a round and ends in cause 5, or in cause 6 when its code is within
@@ -553,6 +556,8 @@ edge while the reset is released:
   FE_STAT, FE_STAT then holds the written value and changes only by a write;
 - `a_state_legal` (train_seq): the state is one of the ten above, and train_done /
   train_fail agree with states 8 / 9;
+- `a_state_flags` (train_seq): the reading's state flags (a duty state: 1, 2, 3;
+  the slot loop: 10), registers of their own, agree with the state;
 - `a_state_step` (train_seq): every step is one the sequence allows (a start leads
   to states 1, 4 or 8 only);
 - `a_req_bound`, `a_train_bound` (train_seq): no wait for an answer lasts more than

@@ -240,6 +240,28 @@ cause and fix. Figures of the runs are in the last section.
   yet run: the step's two code sets swapped by the chop state from registers (no
   XOR behind the judgement). `tx_data` against the falling edge +0.1593 / +1.0717
   ns setup (slow / fast); word-to-load crossing setup +0.0949 ns slow.
+- Run 19 (`make flow`, outside signoff, with two clock-path simulations beside
+  it), run 18's RTL with the slot step's two code sets swapped by the chop state
+  (`s_codes` chosen by the judgement as read, no XOR behind it): flow 822 s and
+  judge 77 s of wall time, 887 CPU s; route_violations 0 (0 of 3942 signal nets
+  unrouted), setup / hold -0.0405 / +0.2277 ns slow, +1.0662 / +0.0759 ns fast,
+  derate 5 % (681 clock pins), unannotated_drivers 0, 3832 cells, core 85548.3 um2,
+  logic power 11.50 mW. Not met. The worst slow setup (-0.04 ns) was no longer the
+  slot step: state_q -> the state's decode (or3b) -> the reading's mux -> the
+  majority -> the duty loop's flip compare against first_q (a half adder) -> the
+  common step's choice -> code_q[6]; the flow's own repair after global route left
+  -0.193 ns there on its estimate, so no margin of the repair reaches it. Not
+  committed alone: run 20 takes it with the state flags.
+- Run 20 (`make flow`, outside signoff, with two clock-path simulations beside
+  it), run 19's RTL with the slot loop's new end rule (a reversal in a detector's
+  last two steps, three settled rounds in a row) and the reading's states as
+  flags of their own (duty_st_q, slot_st_q, set from state_d; tracking's from
+  done_q): flow 1055 s and judge 67 s of wall time, 1116 CPU s; route_violations
+  0 (0 of 3989 signal nets unrouted), setup / hold +0.0167 / +0.2604 ns slow,
+  +1.0879 / +0.1042 ns fast, derate 5 % (687 clock pins), unannotated_drivers 0,
+  3876 cells, core 85682.2 um2, logic power 10.90 mW. Met at both corners. The
+  worst slow setup is the word-to-load crossing again (+0.0167 ns); `tx_data`
+  against the falling edge +0.2067 / +1.0879 ns setup (slow / fast).
 
 CPU s of each stage (user + system, from each stage log's `Elapsed time`
 line; the CI run's folder, run 3, run 4, run 5):

@@ -27,3 +27,12 @@
   (CTRL.dcc_ovr's mux, then a 4-operand adder of fa_1 into its register).
 - Fix, fourth: DCC_CODE's sum taken from the registered pins (dcc_trim_q), so it
   reads the mean a clock after the pins change. The runs are in notes/flow.md.
+- With the chopped slot loop (flow runs 18 and 19): -0.0646 ns slow through the
+  slot judgement's chop XOR; with the step's two code sets swapped by the chop
+  state instead, -0.0405 ns, now the duty loop's flip compare: state_q's decode
+  (which detector the reading takes) ahead of the majority, the compare against
+  first_q and the common step into code_q.
+- Fix, fifth: the reading's states as flags of their own, set from state_d
+  (duty_st_q, slot_st_q; the tracking state is done_q), so the reading's mux
+  starts at a flop; assertion a_state_flags checks them against state_q. Run 20:
+  +0.0167 ns slow, met.
