@@ -130,7 +130,7 @@ rtl: $(PY)       ## the logic: Verilator lint and unit checks in Icarus, then th
 sweep-cross: $(PY) ## cmlmux4 swing against the icell's 99 % steering step at the three corners and four cross corners; fails under 60 mV (about two minutes)
 	$(PY) benches/crosscorner.py
 
-logic: $(PY)     ## bench logic: the self-checking logic bench on the model (Verilator) and the Icarus reset test (about 10 CPU minutes: 580 s user, 585 s CPU, in a run of this tree)
+logic: $(PY)     ## bench logic: the self-checking logic bench on the model (Verilator) and the Icarus reset test (about 13 CPU minutes: 786 s user, 792 s CPU, in a run of this tree with another simulation beside it)
 	$(PY) benches/logic.py
 
 .PHONY: flow

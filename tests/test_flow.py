@@ -192,7 +192,7 @@ def test_sdc_periods_and_ports():
     with open(os.path.join(ROOT, "rtl", "adsteer_tx.sv")) as fh:
         rtl = fh.read()
     ports = re.findall(r"^\s*(?:input|output)\s+logic\s+(?:\[[^\]]+\]\s*)?(\w+)", rtl, re.M)
-    assert len(ports) == 16
+    assert len(ports) == 17      # sd_chop, the slot detectors' chop, the 17th
     for port in ports:
         if port.startswith("clk_"):
             continue

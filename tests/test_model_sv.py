@@ -167,7 +167,7 @@ def _shifted(tmp_path, name, d_pct, drop=()):
 def test_track_duty_follows_a_shifted_table(exe_cp, tmp_path, d_pct, way):
     pb = _shifted(tmp_path, "b.txt", d_pct)
     f, lines = model.track_duty(exe_cp, PARAMS, pb, str(tmp_path / "t"), "tt", cycles=6000,
-                                switch_at=1500)
+                                switch_at=2500)  # training, its slot loop included, ends by then
     assert f["train_done"] == 1 and f["train_fail"] == 0 and f["track_training_seen"] == 0
     assert f["track_on"] == 1 and f["track_limit"] == 0
     # the codes went where the shifted table puts the detector's flip (the code whose
@@ -259,9 +259,9 @@ def test_track_moves_a_copys_rising_edge_at_the_switch(exe_cp, tmp_path):
     # 40 word clocks after the switch: shorter than one tracking step (TRACK_PERIOD x
     # TRACK_AGREE = 256), so the slots are the model's, not a loop's answer to them
     a, _ = model.track_duty(exe_cp, PARAMS, PARAMS, str(tmp_path / "a"), "tt", cycles=40,
-                            switch_at=1500)
+                            switch_at=2500)
     r = model.run(exe_cp, PARAMS, "track", str(tmp_path / "b"), params_b=PARAMS,
-                  switch_at=1500, track_cycles=40, rise_b_ps={1: 10.0})
+                  switch_at=2500, track_cycles=40, rise_b_ps={1: 10.0})
     b = model.clock_figures(r)
     d = [x - y for x, y in zip(b["slot_widths_ps"], [a[f"slot_p{k}_ps"] for k in range(4)])]
     assert d == pytest.approx([-5.0, 5.0, -5.0, 5.0], abs=1.01)

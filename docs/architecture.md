@@ -107,6 +107,7 @@ cascoded tails (chapter 7).
 | dcc | `in out t0 t1 t2 t3 t4 vbn vbp vdd vss` | ckbuf; `vbn`, `vbp` from dccbias | pulsegen (2 gate inputs), 2 retimer clocks, a dutydet input (the detector or its dummy), wire: design for 40 fF |
 | dccbias | `vbi vbn vbp vdd vss` | `vbi` = bias `vbn` (one gate) | the leg mirror gates of the four dcc, decoupled by two 30 x 30 um MIMs |
 | dutydet | `ckp ckn clk up vdd vss` | ckp = corrected phase 0, ckn = corrected phase 180, clk = buffered 125 MHz word clock | `up` to the logic: one CMOS gate (5 fF) |
+| slotdet | `pa pb pc pd clk up vdd vss` | the four pulses of pulsegen, each once: A p1 p2 p3 p0, B p2 p3 p0 p1, Q p0 p2 p1 p3 (`up` = 1 when avg(pa OR pb) > avg(pc OR pd)); clk = buffered 125 MHz word clock; no chop pin (the logic's `sd_chop` reaches the model's detectors only) | `up` to the logic (sd_up[0..2]): one CMOS gate (5 fF) |
 | qdet | `a b x vdd vss` | a = corrected phase k, b = corrected phase k+1 (not in the lane yet) | `x` (a XOR b) to one dutydet's two input pins (ckp = ckn = x) |
 | pulsegen | `ck0 ck90 ck180 ck270 p0 p1 p2 p3 vdd vss` | corrected phases | each `pk`: the tail switches of input k of four `cmlmux4` plus wire |
 | ser4 | `d0 d1 d2 d3 ld ck0 ck90 ck180 ck270 q vdd vss` | bus through bench source impedance; buffered `ld` and 250 MHz phases | one retimer `d` plus wire (10 fF) |
@@ -130,7 +131,7 @@ lands on the preamplifier's outputs and not on the filters (`spice/dutydet.sp`).
 | level | ports | holds |
 |---|---|---|
 | txout | `m0 m0b m1 m1b m2 m2b m3 m3b l0 l0b l1 l1b l2 l2b l3 l3b p0 p1 p2 p3 t0 ... t14 vbn vbc vbm padp padn vdd vss` | four `cmlmux4`, three `icell`, `postcell`, `term`; drawn whole (`layout/txout.tcl`), a listed cell |
-| lane | `d0 ... d31 ld ck250_0 ck250_90 ck250_180 ck250_270 ck1g_0 ck1g_90 ck1g_180 ck1g_270 clkw trim0 ... trim4 t0 ... t14 dd_up iref padp padn vdd vss` | everything: the clock path, serialisers, retimers, bias, `txout` |
+| lane | `d0 ... d31 ld ck250_0 ck250_90 ck250_180 ck250_270 ck1g_0 ck1g_90 ck1g_180 ck1g_270 clkw tq0_0 tq0_1 tq0_2 tq0_3 tq0_4 tq1_0 tq1_1 tq1_2 tq1_3 tq1_4 tq2_0 tq2_1 tq2_2 tq2_3 tq2_4 tq3_0 tq3_1 tq3_2 tq3_3 tq3_4 t0 ... t14 dd_up dd_up90 sd_a sd_b sd_q iref padp padn vdd vss` | everything: the clock path (tq<q>_0 .. tq<q>_4 the trim bits of dcc copy q, phase 0 / 90 / 180 / 270; the two duty detectors' and three slot detectors' outputs), serialisers, retimers, bias, `txout` |
 
 Levels above: `spice/txout.sp` (four `cmlmux4`, three `icell`, `postcell`, `term`;
 drawn in Magic, so its extraction stands in for it under signoff) and `spice/lane.sp` (a `ckbuf` on every bench clock, four `dcc`,

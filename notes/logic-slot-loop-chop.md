@@ -62,4 +62,10 @@ Bench logic's full run on this tree: 26 cases, failures = 2, both in case 18
 and the slot tracking's one-code steps now come beside them (23 changes for 13
 common steps, TRACK 0x0deb). The check now compares TRACK[15:8] (common steps)
 with the common code's walk, within one; not re-run after that change.
-
+The full run after the slot loop's new end rule (note "logic: the slot loop never
+ended on detectors that read their history at zero") and model/params_tt.txt
+regenerated: 26 cases, failures = 0 (case 18: common walk 14 -> 0 in 16 steps and
+to 30 in 44, TRACK 0x0ddb / 0x2bff); case 20 codes 13 / 15 / 14 / 16, skew 5.58 ps
+(12.25 ps at the common code); case 24 13 / 15 / 13 / 16, SLOT_P1 15 / 12 / 16,
+SLOT_P2 15 / 13 / 15, skew 5.70 ps; case 23 held within one over 20 000 word
+clocks (1 slot step), then 16.00 -> 0.41 ps.

@@ -37,3 +37,6 @@ duty-loop build): nominal train_done, codes 21 / 20 / 21 / 21, the model's slot
 skew 5.1 ps, 1651 word clocks; sample 1 20 / 21 / 20 / 22, 1.1 ps, 1851 word
 clocks. The whole bench duty runs on this fix are in the note on the closed
 slot loops under mismatch ("clock path: the per-phase loops closed ...").
+Bench logic (`python3 benches/logic.py`, model/params_tt.txt regenerated on this
+tree) passes all 26 cases with the new rule: case 20 skew 5.58 ps, case 24 5.70
+ps (case 20's plus the offsets, within its 3 ps), 792 CPU s.
