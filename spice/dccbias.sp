@@ -75,6 +75,14 @@
 *     vbp 0.427 .. 0.442 V
 *   ff_1v89_0C: Iref 61.8 uA; vbn 0.922 V, vbp 0.568 V; vbn 0.921 .. 0.937 V, vbp 0.552 .. 0.572 V
 *   supply: 2 x Iref, 121 uA static at tt (0.22 mW).
+*   With the dcc of spice/dcc.sp (its 60 ramp mirror units on vbp, charging its
+*   node x, notes/clk-dcc-ramp-node.md), the same bench, code 16, bounce over
+*   two periods: tt_1v80_25C vbn 0.965 .. 0.972 V, vbp 0.457 .. 0.499 V;
+*   ss_1v71_85C vbn 1.010 .. 1.017 V, vbp 0.415 .. 0.452 V; ss devices 1.71 V
+*   0 C vbn 1.000 .. 1.006 V, vbp 0.319 .. 0.353 V; ff devices 1.89 V 85 C vbn
+*   0.927 .. 0.937 V, vbp 0.640 .. 0.692 V; Iref 60.3 / 59.0 / 58.0 / 64.3 uA.
+*   This cell's nodes are its pins (vbi, vbn, vbp): within the bench's node
+*   probe, whose largest node is the dcc's x (spice/dcc.sp header).
 *   Not measured: the mismatch of this cell alone.
 *
 * Bench: benches/blocks/dcc_tb.sp (bias voltages, Iref and the bias-line bounce);

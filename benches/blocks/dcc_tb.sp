@@ -28,9 +28,19 @@
 *                     Iref and its copy into vbp) and bias voltages, at
 *                     the DC operating point (input low)
 *   a_fall/rise_c16_ps  20-80 % ramp of the starved node a (50 % copy, code 16)
-*   vsn/vsp_mid_v, vmn/vmp_mid_v  starved rails sn, sp and the mirror drains
-*                     mn, mp when a crosses vdd/2 (headroom of the mirrors)
+*   vsn_mid_v, vmn_mid_v  starved rail sn and the pull-down mirror drain mn when a
+*                     crosses vdd/2 falling (headroom of the pull-down mirror)
+*   vx_mid_v, vpx_mid_v  the timing node x and the ramp mirror's drain px when a
+*                     crosses vdd/2 rising (headroom of the ramp mirror)
+*   tpd_rise_buf_c16_ps, tpd_fall_buf_c16_ps  the same delays as tpd_rise/fall_c16_ps
+*                     but from the ckbuf's input (b50), so that a change of the dcc's
+*                     input capacitance, which moves the ckbuf's delay, is counted
 *   vbn_min/max_v, vbp_min/max_v  bias-line bounce over two periods at code 16
+*   vnode_max_v, vnode_min_v  highest and lowest voltage of any node of the three
+*                     dcc (the internal nodes listed in dccnodes and the in, out,
+*                     vbn, vbp pins) and dccbias's input vbi over every code's whole transient; the node
+*                     is named on the lines vnode_max_at / vnode_min_at (against
+*                     the 1.95 V up to which the kit models its 1.8 V devices)
 * The measure lines of each run (hi50, pe50, ... with their trig/targ times) are
 * printed too; they are the raw values behind the echo lines.
 
@@ -121,7 +131,9 @@ let a_r_ps = 0
 let vsn_mid = 0
 let vmn_mid = 0
 let vsp_mid = 0
-let vmp_mid = 0
+let vpx_mid = 0
+let trb_ps = 0
+let tfb_ps = 0
 let vbn_min = 0
 let vbn_max = 0
 let vbp_min = 0
@@ -149,7 +161,14 @@ let v80v = 0.8*vsupv
 set vh = "$&vhv"
 set v20 = "$&v20v"
 set v80 = "$&v80v"
+* nodes whose extremes are tracked: the internal nodes of the three dcc (the
+* dcc's own node names) and the dcc pins
+set dccnodes = ( xd45.a xd45.b xd45.c xd45.d xd45.sn xd45.sp xd45.mn xd45.px xd45.x xd45.j xd45.jn xd45.gq xd45.inb xd45.l0 xd45.l1 xd45.l2 xd45.l3 xd45.l4 xd50.a xd50.b xd50.c xd50.d xd50.sn xd50.sp xd50.mn xd50.px xd50.x xd50.j xd50.jn xd50.gq xd50.inb xd50.l0 xd50.l1 xd50.l2 xd50.l3 xd50.l4 xd55.a xd55.b xd55.c xd55.d xd55.sn xd55.sp xd55.mn xd55.px xd55.x xd55.j xd55.jn xd55.gq xd55.inb xd55.l0 xd55.l1 xd55.l2 xd55.l3 xd55.l4 i45 i50 i55 o45 o50 o55 vbn vbp vbi )
 setplot const
+let vnmax = -10
+let vnmin = 10
+set vnmax_at = none
+set vnmin_at = none
 while code < 32
   let b0 = code - 2*floor(code/2)
   let b1 = floor(code/2) - 2*floor(code/4)
@@ -173,6 +192,18 @@ while code < 32
   meas tran pe45 trig v(o45) val=$vh rise=6 targ v(o45) val=$vh rise=8
   meas tran hi55 trig v(o55) val=$vh rise=6 targ v(o55) val=$vh fall=6
   meas tran pe55 trig v(o55) val=$vh rise=6 targ v(o55) val=$vh rise=8
+  foreach nn $dccnodes
+    let vx = vecmax(v($nn))
+    let vn = vecmin(v($nn))
+    if vx > vnmax
+      let vnmax = vx
+      set vnmax_at = "$nn"
+    end
+    if vn < vnmin
+      let vnmin = vn
+      set vnmin_at = "$nn"
+    end
+  end
   let d50 = 200*hi50/pe50
   let d45 = 200*hi45/pe45
   let d55 = 200*hi55/pe55
@@ -238,8 +269,10 @@ while code < 32
     meas tran a_r trig v(xd50.a) val=$v20 rise=6 targ v(xd50.a) val=$v80 rise=6
     meas tran vsn_m find v(xd50.sn) when v(xd50.a)=$vh fall=6
     meas tran vmn_m find v(xd50.mn) when v(xd50.a)=$vh fall=6
-    meas tran vsp_m find v(xd50.sp) when v(xd50.a)=$vh rise=6
-    meas tran vmp_m find v(xd50.mp) when v(xd50.a)=$vh rise=6
+    meas tran vsp_m find v(xd50.x) when v(xd50.a)=$vh rise=6
+    meas tran vpx_m find v(xd50.px) when v(xd50.a)=$vh rise=6
+    meas tran tpd_rise_b trig v(b50) val=$vh rise=6 targ v(o50) val=$vh rise=6
+    meas tran tpd_fall_b trig v(b50) val=$vh fall=6 targ v(o50) val=$vh fall=6
     meas tran vbn_lo min v(vbn) from=5.2n to=7.2n
     meas tran vbn_hi max v(vbn) from=5.2n to=7.2n
     meas tran vbp_lo min v(vbp) from=5.2n to=7.2n
@@ -249,7 +282,9 @@ while code < 32
     let vsn_mid = vsn_m
     let vmn_mid = vmn_m
     let vsp_mid = vsp_m
-    let vmp_mid = vmp_m
+    let vpx_mid = vpx_m
+    let trb_ps = tpd_rise_b*1e12
+    let tfb_ps = tpd_fall_b*1e12
     let vbn_min = vbn_lo
     let vbn_max = vbn_hi
     let vbp_min = vbp_lo
@@ -321,12 +356,18 @@ echo "a_fall_c16_ps = $&a_f_ps"
 echo "a_rise_c16_ps = $&a_r_ps"
 echo "vsn_mid_v = $&vsn_mid"
 echo "vmn_mid_v = $&vmn_mid"
-echo "vsp_mid_v = $&vsp_mid"
-echo "vmp_mid_v = $&vmp_mid"
+echo "vx_mid_v = $&vsp_mid"
+echo "vpx_mid_v = $&vpx_mid"
+echo "tpd_rise_buf_c16_ps = $&trb_ps"
+echo "tpd_fall_buf_c16_ps = $&tfb_ps"
 echo "vbn_min_v = $&vbn_min"
 echo "vbn_max_v = $&vbn_max"
 echo "vbp_min_v = $&vbp_min"
 echo "vbp_max_v = $&vbp_max"
+echo "vnode_max_v = $&vnmax"
+echo "vnode_max_at $vnmax_at"
+echo "vnode_min_v = $&vnmin"
+echo "vnode_min_at $vnmin_at"
 .endc
 
 * ---- measures: printed by the control loop above
