@@ -84,8 +84,9 @@
 *     2 um core nfet; first inverter 5 / 4 um; 2 x (1 / 2.4) to c, 5 x (1 / 2.4) to
 *     out, 1 / 2.4 to d; keepers xkp 6 um, xkn 2 um. Node a now carries xcp 3 um
 *     (was 6) and the 10 um lvt join's drain (the previous a-side join switch was
-*     4 um): 3 um less pfet drain for 6 um more nfet drain. With xcp 6 um the
-*     rising edge was +22 ps at tt (exploration deck). b carries the nand's
+*     4 um): 3 um less pfet drain for 6 um more nfet drain. With xcp 6 um (and
+*     the cut through an inverter chain) the rising edge was +22 ps at tt
+*     (exploration deck). b carries the nand's
 *     inputs (0.5 um nfet, 2 um pfet) where the previous dcc had its 4 um gate-b
 *     join switch.
 *   Ramp current I_x: npx = 60 units of 1 / 0.5 um on vbp (a unit carries about
@@ -153,7 +154,8 @@
 *                                               (0.41 .. 0.61) (+1.80)  (21)  (4)    (1.951 a)  (360)
 *   ss_1v71_85C    310.8 (311.1) 13.31 (2.93) 0.06 .. 0.58  -1.18 %  30 49.87  8 49.93  1.880 V x  453 uA
 *                                               (0.37 .. 0.57) (-0.16)  (27)  (8)    (1.851 d)  (334)
-*   ff_1v89_0C     not run
+*   ff_1v89_0C     202.3 (204.8)  1.10 (0.78) 0.31 .. 0.48  -0.50 %  27 50.06  5 50.12  2.070 V x  520 uA
+*                                               (0.32 .. 0.43) (-0.06)  (27)  (3)    (2.039 a)  (370)
 *   ss 1.71 V 0 C  315.5 (316.5) 35.56 (46.5) 0.12 .. 0.68  +1.38 %  23 50.14  2 50.10  1.895 V x  438 uA
 *                                               (0.61 .. 1.20) (+6.60)  (15)  (5)    (1.871 d)  (355)
 *   ff 1.89 V 85 C 203.8 (206.6)  1.26 (0.58) 0.30 .. 0.48  +0.58 %  25 49.85  2 50.05  2.058 V x  553 uA
@@ -174,6 +176,11 @@
 *     ps at codes 0 / 16 / 31; edges 48.4 / 43.7 ps; input 33.3 fF; lowest node
 *     -0.080 V (inb); x 0.91 V, px 1.26 V, sn 0.35 V when a crosses vdd/2; vbn
 *     1.010 .. 1.017 V, vbp 0.415 .. 0.452 V over two periods
+*   ff_1v89_0C: codes 0 .. 31 43.59 .. 56.41 % (50 % in); steps 0.35 % a code over
+*     codes 0 .. 8, 0.44 % over 23 .. 31; falling delay 136.6 / 197.3 / 263.9 ps
+*     at codes 0 / 16 / 31; edges 35.6 / 27.8 ps; input 37.1 fF; lowest node
+*     -0.074 V (j); x 0.97 V, px 1.28 V, sn 0.49 V when a crosses vdd/2; vbn 0.924
+*     .. 0.932 V, vbp 0.541 .. 0.591 V over two periods
 *   ss 1.71 V 0 C: codes 0 .. 31 45.54 .. 60.15 % (50 % in); steps 0.22 % a code
 *     over codes 0 .. 8, 0.60 % over 23 .. 31; falling delay 273.4 / 329.3 / 408.0
 *     ps at codes 0 / 16 / 31; edges 47.3 / 38.3 ps; input 31.7 fF; lowest node
@@ -185,9 +192,13 @@
 *     -0.081 V (j); x 0.97 V, px 1.22 V, sn 0.48 V when a crosses vdd/2; vbn 0.927
 *     .. 0.937 V, vbp 0.640 .. 0.692 V over two periods
 *   Rising delay from the ckbuf's input (tpd_rise_buf_c16_ps, which counts the
-*     ckbuf's extra delay into this dcc's larger input): tt_1v80_25C 425.2 ps (the
-*     previous dcc not run from the ckbuf's input); ss_1v71_85C 538.5 ps (the
-*     previous dcc not run from the ckbuf's input).
+*     ckbuf's extra delay into this dcc's larger input): tt_1v80_25C 425.2 ps
+*     against 422.5 ps for the previous dcc (a local run of this bench at code 16)
+*     (pin to output 248.2 against 249.5 ps); ss_1v71_85C 538.5 ps against 533.8
+*     ps for the previous dcc (a local run of this bench at code 16) (pin to
+*     output 310.8 against 311.1 ps); ff_1v89_0C 346.2 ps against 345.1 ps for the
+*     previous dcc (a local run of this bench at code 16) (pin to output 202.3
+*     against 204.8 ps).
 * Measured in the lane's clock path (benches/clockpath.py outside signoff:
 * characterise, search, check; schematic; the cross points through a local
 * wrapper that adds them to benches/corners.py's table):
@@ -207,9 +218,18 @@
 *     .. k270); rising edge 1.06 ps over the characterised codes
 *   Mismatch (dcc_tb at code 16, the kit's mismatch on, tt, the bench over code 16
 *   only through a local runner):
-*     seeds 1 .. 10: rising delay 243.2 .. 254.3 ps, sd 3.68 ps; falling 250.6
-*     .. 261.0 ps, sd 4.10 ps (the previous dcc, seeds 1 .. 5 / 1 .. 15: rising
+*     seeds 1 .. 15: rising delay 243.2 .. 254.3 ps, sd 3.31 ps; falling 250.6
+*     .. 261.0 ps, sd 3.43 ps (the previous dcc, seeds 1 .. 5 / 1 .. 15: rising
 *     sd 3.48 / 3.21 ps, falling 2.29 / 2.46 ps, the second design's note)
+*   Bench duty's deck, tt_1v80_25C, 45 %, mismatch on:
+*     seed 1: code 27, 50.453 / 50.799 / 49.754 / 49.983 % (phases 1.05 %
+*     apart); seed 2: code 26, 50.512 / 49.295 / 49.779 / 48.674 % (phases 1.84
+*     % apart); seed 3: code 26, 50.019 / 49.943 / 50.205 / 49.942 % (phases
+*     0.26 % apart); seed 4: code 28, 50.651 / 51.562 / 49.762 / 51.792 %
+*     (phases 2.03 % apart); seed 5: code 27, 50.560 / 49.970 / 49.987 / 49.625
+*     % (phases 0.94 % apart); the previous dcc (the second design's runs, seeds
+*     1 .. 5): codes 21, 23, 22, 22, 22, phases 1.61, 1.11, 0.89, 0.44, 1.34 %
+*     apart
 *
 * Not met (notes/clk-dcc-ramp-node.md): node x above 1.95 V at tt (1.985 V) and
 *   ff (2.058 V at ff devices 1.89 V 85 C): in's rising edge puts xsx's channel

@@ -32,8 +32,8 @@ fast devices. Here:
 - the rising path (pull-down, core nfet, first inverter, restoring chain,
   keepers) is the previous dcc's device for device; xcp is 3 um (was 6) because
   node a also carries the wider join's drain.
-The join's gate j is not nand(b, d) (from out's rise until a crosses the first
-inverter's threshold), the previous dcc's d and b conditions in one switch.
+The join's gate j is and(b, d), a nand and an inverter (high from out's rise until a crosses the first
+inverter's threshold): the previous dcc's d and b conditions in one switch.
 
 ## Result (dcc_tb, schematic, 32 codes; the previous dcc in brackets, as notes/clk-dcc-bank-join-lag.md records it on the same bench)
 The cross points are the corner's devices, supply and resistors / capacitors
@@ -45,13 +45,13 @@ header is header_of(); the wrapper is not in the tree.
 |---|---|---|---|---|---|---|---|---|
 | tt_1v80_25C | 248.2 ps (249.5) | 3.84 ps (1.91) | 0.34 .. 0.52 % (0.41 .. 0.61) | +0.68 % (+1.80) | 26, 49.80 % (21) | 3, 49.84 % (4) | 1.985 V (x) (1.951 a) | 489 uA (360) |
 | ss_1v71_85C | 310.8 ps (311.1) | 13.31 ps (2.93) | 0.06 .. 0.58 % (0.37 .. 0.57) | -1.18 % (-0.16) | 30, 49.87 % (27) | 8, 49.93 % (8) | 1.880 V (x) (1.851 d) | 453 uA (334) |
-| ff_1v89_0C | not run | | | | | | | |
+| ff_1v89_0C | 202.3 ps (204.8) | 1.10 ps (0.78) | 0.31 .. 0.48 % (0.32 .. 0.43) | -0.50 % (-0.06) | 27, 50.06 % (27) | 5, 50.12 % (3) | 2.070 V (x) (2.039 a) | 520 uA (370) |
 | ss 1.71 V 0 C | 315.5 ps (316.5) | 35.56 ps (46.5) | 0.12 .. 0.68 % (0.61 .. 1.20) | +1.38 % (+6.60) | 23, 50.14 % (15) | 2, 50.10 % (5) | 1.895 V (x) (1.871 d) | 438 uA (355) |
 | ff 1.89 V 85 C | 203.8 ps (206.6) | 1.26 ps (0.58) | 0.30 .. 0.48 % (0.23 .. 0.29) | +0.58 % (-1.37) | 25, 49.85 % (31 47.18) | 2, 50.05 % (3) | 2.058 V (x) (2.035 a) | 553 uA (368) |
 
 rise c16: input pin to output at vdd/2, 50 % copy, code 16. From the ckbuf's
 input instead (tpd_rise_buf_c16_ps, a probe added to the bench, which counts
-the ckbuf's extra delay into this dcc's larger input): tt_1v80_25C 425.2 ps (the previous dcc not run from the ckbuf's input); ss_1v71_85C 538.5 ps (the previous dcc not run from the ckbuf's input).
+the ckbuf's extra delay into this dcc's larger input): tt_1v80_25C 425.2 ps against 422.5 ps for the previous dcc (a local run of this bench at code 16) (pin to output 248.2 against 249.5 ps); ss_1v71_85C 538.5 ps against 533.8 ps for the previous dcc (a local run of this bench at code 16) (pin to output 310.8 against 311.1 ps); ff_1v89_0C 346.2 ps against 345.1 ps for the previous dcc (a local run of this bench at code 16) (pin to output 202.3 against 204.8 ps).
 Input capacitance 35.1 fF at tt (the previous dcc 17.4 fF), most of it xsx's
 20 um gate.
 
@@ -68,7 +68,8 @@ wrapper):
 | tt_1v80_25C | 45 % | 27 | 50.357 / 50.353 / 50.340 / 50.325 % (dcc_rise_spread_ps 1.06) |
 
 Mismatch (the kit's mismatch on, tt, dcc_tb at code 16, through a local runner;
-a seed's draws differ between this netlist and the previous dcc's): seeds 1 .. 10: rising delay 243.2 .. 254.3 ps, sd 3.68 ps; falling 250.6 .. 261.0 ps, sd 4.10 ps (the previous dcc, seeds 1 .. 5 / 1 .. 15: rising sd 3.48 / 3.21 ps, falling 2.29 / 2.46 ps, the second design's note).
+a seed's draws differ between this netlist and the previous dcc's): seeds 1 .. 15: rising delay 243.2 .. 254.3 ps, sd 3.31 ps; falling 250.6 .. 261.0 ps, sd 3.43 ps (the previous dcc, seeds 1 .. 5 / 1 .. 15: rising sd 3.48 / 3.21 ps, falling 2.29 / 2.46 ps, the second design's note).
+Bench duty's deck at tt_1v80_25C, 45 %, mismatch seeds: seed 1: code 27, 50.453 / 50.799 / 49.754 / 49.983 % (phases 1.05 % apart); seed 2: code 26, 50.512 / 49.295 / 49.779 / 48.674 % (phases 1.84 % apart); seed 3: code 26, 50.019 / 49.943 / 50.205 / 49.942 % (phases 0.26 % apart); seed 4: code 28, 50.651 / 51.562 / 49.762 / 51.792 % (phases 2.03 % apart); seed 5: code 27, 50.560 / 49.970 / 49.987 / 49.625 % (phases 0.94 % apart); the previous dcc (the second design's runs, seeds 1 .. 5): codes 21, 23, 22, 22, 22, phases 1.61, 1.11, 0.89, 0.44, 1.34 % apart.
 
 
 ## What is met, and what is not
@@ -79,12 +80,14 @@ a seed's draws differ between this netlist and the previous dcc's): seeds 1 .. 1
   code 4; the search found code 2), but the deck's check run at code 2 failed
   its error rule (below), so the row's 55 % half is not shown in bench duty's
   deck. The rising edge's delay within 1.3 / 0.3 ps of the previous dcc at tt /
-  ss_1v71_85C (pin to output; ff_1v89_0C: not run). The step at tt (0.34 ..
-  0.52 %) and at ff devices 85 C (0.30 .. 0.48 %). The rising edge's mismatch
-  spread (sd 3.44 ps over the seeds run, 3.48 ps for the previous dcc's
-  seeds 1 .. 5).
+  ss_1v71_85C (pin to output; ff_1v89_0C: 202.3 against 204.8 ps). The step at tt (0.34 ..
+  0.52 %), at ff_1v89_0C (0.31 .. 0.48 %) and at ff devices 85 C (0.30 ..
+  0.48 %). From the ckbuf's input (which counts the ckbuf's extra delay into
+  the larger input) the rising edge is +2.7 / +4.7 / +1.1 ps against the
+  previous dcc at tt / ss_1v71_85C / ff_1v89_0C (425.2 / 538.5 / 346.2 against
+  422.5 / 533.8 / 345.1 ps).
 - Not met:
-  - node x: 1.985 V at tt, 2.058 V at ff devices 85 C (ff_1v89_0C not run). When in rises,
+  - node x: 1.985 V at tt, 2.058 V at ff devices 85 C (2.070 V at ff_1v89_0C). When in rises,
     xsx's 20 um channel charge and gate overlap go into x, which the mirror has
     taken to within 0.1 V of vdd by then (a kick of about 0.17 V at code 31);
     neither a charge-cancelling pfet on inb (inb moves after in) nor a wider
@@ -100,8 +103,9 @@ a seed's draws differ between this netlist and the previous dcc's): seeds 1 .. 1
     the codes, in the 55 % copy at the top codes, where the falling delay
     (373 ps at code 31, ss_1v71_85C) leaves a too little of the 450 ps low half
     to return to vdd through xcp 3 um.
-  - the falling edge's mismatch spread: sd 4.96 ps against 2.29 ps for the
-    previous dcc (seeds 1 .. 5 of the second design's runs; here 10 seeds).
+  - the falling edge's mismatch spread: sd 3.43 ps over seeds 1 .. 15
+    against 2.29 ps (seeds 1 .. 5) and 2.46 ps (1 .. 15) for the previous dcc
+    (the second design's runs; a seed's draws differ between the netlists).
   - bench duty's deck at ss devices, 1.71 V, 0 C (45 and 55 %) and the 55 %
     check at ff devices 85 C: the deck's error rule stopped them (an
     operating point whose dynamic gmin stepping met a singular matrix at the
@@ -129,8 +133,7 @@ exploration (below) did not find one.
 - A cut of x's ramp current after the crossing that does not starve the
   mirror (for the supply and node x), the input capacitance, the ss step and
   range; bench lane, signoff, layout; mismatch at the cross points; bench
-  duty's deck at ss_1v71_85C and ff_1v89_0C; five mismatch seeds of bench
-  duty's deck at tt (run: none).
+  duty's deck at ss_1v71_85C and ff_1v89_0C, and at tt with 55 %.
 
 ## Tried on the way (exploration decks: dcc_tb with the second design's node probes over 3 .. 8 codes, a variant netlist each, through a local runner; not kept)
 Rising delays against the previous dcc's at the same point (dcc_tb, 50 % copy,
