@@ -353,21 +353,23 @@ drawn geometry is 0.863 mV (1.213 mV at the LEF's maximum sheet resistance;
 `make ground-drop`), and the mux clears the current cell's 99 % step by 110.1 mV
 at its worst cross corner (`make sweep-cross`); both in the block figures below.
 
-**Cost of a sign-off:** `.ci/run` on a clean clone of this tree (`env -i` with an
-empty HOME, `/usr/bin/time -v bash .ci/run`, this 8-core machine, nothing else
-running) exited 0 in 50 min 3 s of wall time with 14019 s user and 270 s system
-CPU: **238 core-minutes, over the 200 the project aims at** (`ci_cost` in
-`signoff/pending`); largest resident set 2.16 GB; txout `SIGNOFF PASS`, lane
-`SIGNOFF OPEN` with the same 37 of 50 rows and six faults as the run that made
-the results above. The machine ran slower than during the tree before's run: the
-same six whole-lane decks took 3802 CPU s against 3338 s (14 % more), bench duty's
-21 runs 141 .. 180 s each against 120 .. 152 s; the tree before took 235
-core-minutes there. Scaled by the lane decks' ratio this run would be about 209
-core-minutes on the earlier speed (an estimate, not a measurement). The run of
-tree b9acf75 (the same benches; the slot detector's chop attempt, a block alone, and docs came after) took 219 core-minutes
-with up to three other jobs on the cores for its first half hour. In this run the
-spec check took 1848 s of wall time and the faults 524 s (905 s in the tree
-before's run). What this tree cut, each figure unchanged to the
+**Cost of a sign-off:** `.ci/run` on a clean clone of this tree (tree of commit
+108acfe; `env -i` with an empty HOME, `/usr/bin/time -v bash .ci/run`, this
+8-core machine, nothing else running) exited 0 in 51 min 42 s of wall time with
+14510 s user and 291 s system CPU: **247 core-minutes, over the 200 the project
+aims at** (`ci_cost` in `signoff/pending`); largest resident set 2.16 GB; txout
+`SIGNOFF PASS`, lane `SIGNOFF OPEN` with 37 of 50 rows and six faults, every
+row's figure the same as in the run before (the results table regenerated from
+it is the same). Its benches are those of the run of tree 03ba818 (238
+core-minutes); between the two trees only the model's DCC range check, tests and
+records changed, and the machine ran slower again: the six whole-lane decks took 3935
+CPU s against 3802 s (3.5 % more) and against 3338 s in the run of tree d61f603
+(235 core-minutes then), bench duty's 21 runs 160 .. 228 s each (3593 s in all,
+3325 s before). Scaled by the lane decks' ratio to the d61f603 run this run would
+be about 210 core-minutes at that speed (an estimate from one ratio, not a
+measurement). The run of tree b9acf75 took 219 core-minutes with up to three
+other jobs on the cores for its first half hour. In this run the spec check took
+1915 s of wall time and the faults 562 s (905 s before the faults were aimed). What this tree cut, each figure unchanged to the
 digit against the tree before's run (the results table above, regenerated from
 this run, is the same): the clock path's block simulations and the output stage's and channels'
 block simulations are computed once for one set of inputs and read back by every
@@ -890,7 +892,7 @@ holding sky130A; ngspice, Magic, Icarus, Verilator, Yosys and the sign-off
 command `signoff` on PATH):
 
     make lane    # draws and extracts the output stage, then the whole lane at the typical corner: block simulations, the logic trains on the model, the transistor lane at the codes found, PRBS7 to the far end, its eye PNG (about 11 min: bench lane's wall time at tt in the CI run, 10 min 27 s)
-    make test    # the unit tests, then the layout and `signoff run` whole on signoff/txout.toml and on signoff/lane.toml (the last clean-clone run took 50 min 3 s on 8 cores, 238 core-minutes)
+    make test    # the unit tests, then the layout and `signoff run` whole on signoff/txout.toml and on signoff/lane.toml (the last clean-clone run took 51 min 42 s on 8 cores, 247 core-minutes)
 
 Each sets up its own Python environment (`build/venv`, from `requirements.txt`)
 on first use. `.ci/run` installs the system packages it needs and calls

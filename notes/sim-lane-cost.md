@@ -513,3 +513,16 @@ more), bench duty's runs 141 .. 180 s against 120 .. 152 s. Scaled by the lane
 decks' ratio the run is about 209 core-minutes at the earlier speed (an estimate
 from one ratio, not a measurement). So the cache and the aimed faults cut the
 cost by about a tenth; 200 needs more than that.
+
+## The clean-clone CI run of tree 108acfe, alone (2026-12-21)
+The same command on a clone of the tree of commit 108acfe (the tree above with
+the model's DCC range check, its test, the session's question fix and records),
+nothing else running: exit 0, 51 min 42 s of wall time, 14510 s user and 291 s
+system: 247 core-minutes. Every row's figure and status the same as in the run
+above (the results table regenerated from it is the same); faults 6 of 6 (562 s
+of wall time); unit tests 478 s. The machine was slower again: the six
+whole-lane decks took 682 / 637 / 635 (lane), 656 (lane12), 642 / 683 (dutylane)
+CPU s, 3935 s in all against 3802 s in the run above and 3338 s in the run of
+tree d61f603; bench duty's 21 runs 160 .. 228 s (3593 s against 3325 s). Scaled
+by the lane decks' ratio to the d61f603 run, about 210 core-minutes (an estimate
+from one ratio). No change to the benches' cost was made between the two runs.
