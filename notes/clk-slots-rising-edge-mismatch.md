@@ -106,3 +106,14 @@ that keeps the middle of the dither's codes, a rising-edge trim for samples
 like 45 % sample 5, and the detectors' chop in the lane. Row
 `slot_skew_mismatch` stays pending with this tree's figure and attempt 3's best
 (10.43 ps at worst).
+
+A finer DCC step, tried since at block level on a tree not merged (branch
+`dccfine`, commit dba4f80; its notes "dcc7" there): the lane's dcc with two more
+bank legs of about a quarter and a half unit (7-bit code) steps at most 0.257 %
+(1.3 ps of handover) at tt, ss_1v71_85C and ff_1v89_0C with the range kept
+(`dcc7_tb`, schematic), but its codes are not monotonic at low codes at all
+three corners (5 / 13 / 3 negative steps, DNL down to -2.3 LSB at ss) and at ss
+under mismatch: the small legs charge through the unit's switch and follow the
+ramp better, so their share of a unit grows at fast ramps and weak switches. Not
+taken further yet: each fine leg's RC made equal to a unit's (a series resistor)
+is the next thing to try.
