@@ -6,10 +6,11 @@
 *   quarter and f1 a half of the dcc's unit capacitor. The 7-bit code
 *     code7 = 4 x code5 + 2 f1 + f0,   code5 = 16 t4 + 8 t3 + 4 t2 + 2 t1 + t0
 *   spans the dcc's range (code7 = 4 x code5 gives the dcc's duty at code5) in
-*   steps of about a quarter of a dcc code: 0.10 .. 0.17 % of the period a step
-*   at tt (a falling-edge step of 1.0 .. 1.7 ps at 1 ns, a handover step, half
-*   of it, of 0.5 .. 0.87 ps), against the dcc's 0.41 .. 0.61 %. A higher code
-*   delays the falling edge; the rising edge does not move with the code.
+*   steps of about a quarter of a dcc code: at most 0.215 % of the period a step
+*   at tt (a falling-edge step of 2.15 ps at 1 ns, a handover step, half of it,
+*   of 1.08 ps), against the dcc's 0.41 .. 0.61 %, but NOT monotonic at low codes
+*   at any corner (Measured). A higher code delays the falling edge (but for
+*   those carries); the rising edge does not move with the code.
 *   Code 64 is the dcc's code 16 (no-correction code). Everything but the two
 *   fine legs is device for device the dcc (same parameters, same cards): the
 *   rising path is the dcc's, and over codes 0 .. 127 its delay moves as the
@@ -51,8 +52,9 @@
 *     2.65 fF (0.175 of the unit's MIM); measured 0.26 .. 0.36 of a unit step
 *     (ff .. ss; 0.28 at tt). The area ratio, 1.225 um, gave 0.37 at tt. A smaller
 *     quarter is not to be had from a MIM square.
-*   Switches of the fine legs: the unit's own, 0.42 / 0.15 um, the kit's smallest
-*     nfet, so a fine leg's switch is not scaled with its capacitor:
+*   Switches of the fine legs: the unit's own, 0.42 / 0.15 um, the smallest the
+*     kit's rules let a core nfet be (width 0.42 um, length 0.15 um), so a fine
+*     leg's switch is not scaled with its capacitor (a surprising choice):
 *     the quarter leg's RC is about a quarter of the unit leg's, the half's a half.
 *     Why not an RC kept as the unit's: a longer switch (0.42 / 0.6 um for f0,
 *     0.42 / 0.3 um for f1, the same MIMs of the area ratio) raised f0 from 0.37 to
@@ -68,43 +70,59 @@
 *     gate), the fine legs more nearly fully, so the fine legs' share of a unit
 *     step grows from ff to ss: f0 + f1 = 0.74 (ff), 0.79 (tt), 0.96 (ss) of a
 *     unit step, and the step into each multiple of 4 (f0, f1 off, a carry into
-*     t0..t4) shrinks to 0.02 % at ss (Measured). The ratios hold at 0.26 / 0.48
-*     of a unit step at ff, the nearest to a quarter and a half.
+*     t0..t4) shrinks to 0.02 % at ss at code 64, and turns negative at low
+*     codes, where the bank is small and a ramps fast (Measured). The ratios
+*     hold at 0.26 / 0.48 of a unit step at ff, code 64, the nearest to a quarter
+*     and a half.
 *   Junctions: each fine switch carries the unit switch's ad/as/pd/ps; its x-side
 *     drain (0.12 um^2) loads node x whatever the code (the falling delay at
 *     code 0 moves by 0.6 ps at tt: 179.0 against the dcc's 178.4 ps).
 *   Mismatch: the kit's MIM mismatch goes as 0.47 % / sqrt(area / um^2): 0.41 %
-*     for the quarter leg (1.15 x 1.15 um drawn-plus-bias area), small against
-*     the switch's; the fine steps over five seeds below.
+*     for the quarter leg (1.15 x 1.15 um drawn-plus-bias area); the quarter
+*     leg's step spread -4 .. +3 % over five seeds (below), so its switch and
+*     the ramp, not its MIM, set most of its mismatch.
 *   Devices: 26 MOSFET cards (the dcc's 24, two fine switches), 7 MIM capacitor
 *     cards (the dcc's 31 units, a quarter and a half).
 *
 * Measured (benches/blocks/dcc7_tb.sp, schematic, 1 GHz, input through a ckbuf,
 * 40 fF load, three dcc7 (45 / 50 / 55 % in) on one dccbias from the lane's bias
-* block at 100 uA; one transient a code). Runs: codes 0, 4, .. 56, every code
-* 60 .. 68, 72, 76, .. 124 and 127 (39 codes) at each corner (the deck with its
-* CODE RANGE lines set to stride 4 and the dense window 60 .. 68). Steps are in
-* % of the period a code7 step (a stride-4 step is the mean over its 4 codes);
-* DNL in LSB of the run's mean step (d50 at 127 less d50 at 0, over 127).
-*   tt_1v80_25C: codes 0 / 64 / 127: 42.91 / 51.84 / 61.24 % (code 64 error
-*     +1.84 %, the dcc's code 16 +1.80 %); mean step 0.144 %; steps 0.102 ..
-*     0.174 % (DNL -0.29 / +0.20 LSB; the low end is the dcc's own smaller steps
-*     at low codes); in the window: fine steps 0.136 .. 0.174 %, carries 0.125 ..
-*     0.130 %; monotonic; rising delay 249.90 .. 248.62 ps over the codes, 1.28
-*     ps (50 % copy), 2.02 ps worst copy; falling 179.0 / 267.9 / 361.0 ps at
-*     codes 0 / 64 / 127; 45 % in -> code 84, 49.82 %; 55 % in -> code 16, 49.80
-*     %; supply 360 uA per dcc7 (code 64, bias apart); input 17.4 fF
-*   ss_1v71_85C: 41.06 / 49.43 / 58.16 % (code 64 error -0.12 %); mean step 0.135
-*     %; steps 0.017 .. 0.209 % (DNL -0.88 / +0.55 LSB); fine steps 0.140 ..
-*     0.209 %, carries 0.017 (at 64) .. 0.023 % (at 68); monotonic; rising
-*     311.61 .. 309.90 ps, 1.71 ps (50 % copy), 3.16 ps worst copy; falling 226.7
-*     / 309.9 / 396.0 ps; 45 % (44.55 % at the pins) -> 108, 50.02 %; 55 %
-*     (54.55 %) -> 32, 49.96 %; 334 uA
-*   ff_1v89_0C: 43.79 / 50.27 / 57.06 % (code 64 error -0.03 %); mean step 0.104
-*     %; steps 0.080 .. 0.114 % (DNL -0.23 / +0.09 LSB); fine steps 0.095 ..
-*     0.114 %, carries 0.108 .. 0.111 %; monotonic; rising 205.07 .. 204.44 ps,
-*     0.63 ps (50 % copy), 0.81 ps worst copy; falling 140.1 / 204.6 / 272.1 ps;
-*     45 % (45.29 %) -> 108, 50.05 %; 55 % (55.29 %) -> 12, 49.84 %; 370 uA
+* block at 100 uA; one transient a code). Steps are in % of the period a code7
+* step; DNL in LSB of the run's mean step (d50 at 127 less d50 at 0, over 127).
+*   NOT MONOTONIC at low codes at all three corners: the step into each multiple of 4 (a
+*   carry: f0, f1 off, one more unit on) is negative at codes 4 .. 20 at tt
+*   (-0.097 % at 4, 0.000 at 20), 4 .. 52 at ss (-0.176 % at 4, -0.008 % at
+*   52) and 4 .. 12 at ff (-0.043 % at 4): the fine legs' share of a unit grows where the bank is small (f0 alone
+*   0.205 % at code 1 against 0.150 % at 125, tt; the unit step 0.41 % at codes
+*   0 .. 4 against 0.61 % at 64 .. 68). The cause and what would fix it are in
+*   the notes ("dcc7: the fine legs' share of a unit step is not their
+*   capacitor ratio, and it grows at ss").
+*   tt_1v80_25C, every code 0 .. 127 (the deck as committed): codes 0 / 64 /
+*     127: 42.91 / 51.84 / 61.24 % (code 64 error +1.84 %, the dcc's code 16
+*     +1.80 %); mean step 0.144 %; steps -0.097 .. 0.215 % (DNL -1.67 / +0.49
+*     LSB); fine steps (into codes not a multiple of 4) 0.094 .. 0.215 %; carries
+*     -0.097 .. 0.154 %; 5 negative steps (into 4, 8, 12, 16, 20); rising delay
+*     249.90 .. 248.62 ps over the codes, 1.28 ps (50 % copy), 2.02 ps worst copy;
+*     falling 179.0 / 267.9 / 361.0 ps at codes 0 / 64 / 127; 45 % in -> code 85,
+*     49.98 %; 55 % in -> code 17, 50.01 %; supply 360 uA per dcc7 (code 64, bias
+*     apart); input 17.4 fF
+*   ss_1v71_85C, every code 0 .. 127: 41.06 / 49.43 / 58.16 % (code 64 error
+*     -0.12 %); mean step 0.135 %; steps -0.176 .. 0.257 % (DNL -2.30 / +0.91
+*     LSB); fine steps 0.073 .. 0.257 %; carries -0.176 .. 0.063 %; 13 negative
+*     steps (into 4, 8, .. 52); rising 311.61 .. 309.90 ps, 1.71 ps (50 % copy),
+*     3.16 ps worst copy; falling 226.7 / 309.9 / 396.0 ps; 45 % (44.55 % at the
+*     pins) -> 108, 50.02 %; 55 % (54.55 %) -> 31, 50.02 %; 334 uA
+*   ff_1v89_0C, codes 0, 4, .. 56, every code 60 .. 68, 72, 76, .. 124, 127 (the
+*     deck with CODE RANGE set to stride 4 and the window 60 .. 68; a stride-4
+*     step is the mean of its four codes, which hides a negative carry): 43.79 /
+*     50.27 / 57.06 % (code 64 error -0.03 %); mean step 0.104 %; steps 0.080 ..
+*     0.114 % (DNL -0.23 / +0.09 LSB); in the window fine steps 0.095 .. 0.114 %,
+*     carries 0.108 .. 0.111 %; rising 205.07 .. 204.44 ps, 0.63 ps (50 % copy),
+*     0.81 ps worst copy; falling 140.1 / 204.6 / 272.1 ps; 45 % (45.29 %) -> 108,
+*     50.05 %; 55 % (55.29 %) -> 12, 49.84 %; 370 uA
+*   ff_1v89_0C, every code 0 .. 32 (CODE RANGE 0 .. 32, stride 1): carries into
+*     4, 8, 12 negative (-0.043 / -0.021 / -0.001 %), then 0.017 (16) .. 0.067 %
+*     (32); fine steps 0.078 .. 0.146 %; f0 alone 0.143 % at code 1 against a
+*     0.321 % unit over codes 0 .. 4.
 *   Unit and fine legs in the window (d50 at 68 less 64; 65 less 64; 66 less 64):
 *     tt 0.608 / 0.172 / 0.308 %, ss 0.572 / 0.206 / 0.345 %, ff 0.431 / 0.113 /
 *     0.207 %.
@@ -114,9 +132,12 @@
 *     alone 0.289 .. 0.319 % (0.308 % nominal); carries (into 64, 68, 72) 0.079
 *     .. 0.244 %, spread by the dcc's own unit legs; every step 0.079 .. 0.244 %,
 *     monotonic in all five; rising delay over the 13 codes within 0.15 .. 0.20 ps.
-*   Not run: every code at ss and ff; mismatch at ss and ff; the
-*   lane's clock path or duty bench with dcc7 (it is not in the lane); jitter,
-*   supply sensitivity.
+*   Mismatch, ss_1v71_85C, seeds 1, 2, 4, codes 60 .. 72: NOT monotonic (2, 2, 1
+*     negative carries, the smallest step -0.065 %, seed 1 into 64); fine steps
+*     0.148 .. 0.218 %; rising delay within 0.26 .. 0.29 ps.
+*   Not run: codes 33 .. 127 at ff but the stride-4 set; mismatch at ff, at ss seeds 3
+*   and 5, at any corner outside codes 60 .. 72; the lane's clock path or duty
+*   bench with dcc7 (it is not in the lane); jitter, supply sensitivity.
 *   Exploration decks (not kept in the tree: this cell with other fine-leg
 *   sizes, codes 64 .. 68 of this bench): MIMs 1.225 / 1.795 um, unit switches:
 *   f0 / f1 0.37 / 0.62 of a unit at tt; the same with 0.42 / 0.6 and 0.42 / 0.3

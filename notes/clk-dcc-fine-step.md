@@ -24,19 +24,29 @@ lane's bias block at 100 uA, 40 fF loads) with the 7-bit code and its CODE
 RANGE lines (first, last, stride, a window run at every code).
 
 ## Figures
-Runs: `build/venv/bin/python3 benches/run_block.py DECK CORNER` on the bench
-with CODE RANGE set to stride 4 and every code 60 .. 68 (codes 0, 4, .. 56,
-60 .. 68, 72, .. 124, 127), schematic, at each corner. Step: duty change a code7
-step, % of the period (a stride-4 step is the mean of its four); falling-edge
-step in ps is ten times it, the handover step five times. DNL: step over the
-run's mean step, less 1. Fine steps: the one-code steps into codes with f0 or
-f1 on (window 60 .. 68); carry: into 64 and 68.
+Runs: `build/venv/bin/python3 benches/run_block.py benches/blocks/dcc7_tb.sp
+CORNER`, schematic: every code 0 .. 127 at tt_1v80_25C and ss_1v71_85C (the
+deck as committed); at ff_1v89_0C the deck with CODE RANGE set to stride 4
+outside a window 60 .. 68 run at every code (codes 0, 4, .. 56, 60 .. 68, 72,
+.. 124, 127; a stride-4 step is the mean of its four codes, which hides a
+negative carry), and every code 0 .. 32 (CODE RANGE 0 .. 32). Step: duty change a code7 step, % of the period;
+the falling-edge step in ps is ten times it, the handover step five times.
+DNL: step over the run's mean step, less 1. Fine steps: into codes with f0 or
+f1 on; carries: into multiples of 4 (f0, f1 off, one more unit on).
 
-| corner | codes 0 / 64 / 127 % | mean step % | steps % (min .. max) | DNL LSB | fine steps % | carry % | monotonic | rise spread ps (50 % / worst copy) | 45 % in -> code | 55 % in -> code | supply uA |
-| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt_1v80_25C | 42.91 / 51.84 / 61.24 | 0.144 | 0.102 .. 0.174 | -0.29 / +0.20 | 0.136 .. 0.174 | 0.125 .. 0.130 | yes | 1.28 / 2.02 | 84 (49.82 %) | 16 (49.80 %) | 360 |
-| ss_1v71_85C | 41.06 / 49.43 / 58.16 | 0.135 | 0.017 .. 0.209 | -0.88 / +0.55 | 0.140 .. 0.209 | 0.017 .. 0.023 | yes | 1.71 / 3.16 | 108 (50.02 %) | 32 (49.96 %) | 334 |
-| ff_1v89_0C | 43.79 / 50.27 / 57.06 | 0.104 | 0.080 .. 0.114 | -0.23 / +0.09 | 0.095 .. 0.114 | 0.108 .. 0.111 | yes | 0.63 / 0.81 | 108 (50.05 %) | 12 (49.84 %) | 370 |
+| corner | codes run | codes 0 / 64 / 127 % | mean step % | steps % (min .. max) | DNL LSB | fine steps % | carries % | negative steps | rise spread ps (50 % / worst copy) | 45 % in -> code | 55 % in -> code | supply uA |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| tt_1v80_25C | all 128 | 42.91 / 51.84 / 61.24 | 0.144 | -0.097 .. 0.215 | -1.67 / +0.49 | 0.094 .. 0.215 | -0.097 .. 0.154 | 5 (into 4 .. 20) | 1.28 / 2.02 | 85 (49.98 %) | 17 (50.01 %) | 360 |
+| ss_1v71_85C | all 128 | 41.06 / 49.43 / 58.16 | 0.135 | -0.176 .. 0.257 | -2.30 / +0.91 | 0.073 .. 0.257 | -0.176 .. 0.063 | 13 (into 4 .. 52) | 1.71 / 3.16 | 108 (50.02 %) | 31 (50.02 %) | 334 |
+| ff_1v89_0C | 39 at stride 4, and 0 .. 32 | 43.79 / 50.27 / 57.06 | 0.104 | -0.043 .. 0.146 | -1.41 / +0.40 (0 .. 32 and stride 4) | 0.078 .. 0.146 (0 .. 32, 60 .. 68) | -0.043 .. 0.111 | 3 (into 4, 8, 12) | 0.63 / 0.81 | 108 (50.05 %) | 12 (49.84 %) | 370 |
+
+ff, codes 0 .. 32: carries -0.043 % into 4, -0.001 into 12, 0.017 into 16,
+0.067 into 32; f0 alone 0.143 % at code 1. Carries against code (tt): -0.097 % into 4, -0.047 into 12, 0.000 into 20,
+0.054 into 32, 0.125 into 64, 0.154 into 124; ss: -0.176 into 4, -0.069 into
+32, -0.008 into 52, 0.017 into 64, 0.063 into 124. f0 alone: 0.205 % at code 1,
+0.172 at 65, 0.150 at 125 (tt); the unit step: 0.41 % over codes 0 .. 4, 0.61
+over 64 .. 68. The stride-4 run at tt and ss (the first runs, same deck) showed
+none of these carries: only the window 60 .. 68 was run at every code there.
 
 The lane's dcc on its bench (its header): rise spread 1.91 / 2.93 / 0.78 ps
 (worst copy) at tt / ss / ff over codes 0 .. 31, steps 0.41 .. 0.61 / 0.37 ..
@@ -54,22 +64,41 @@ codes 60 .. 72 at every code:
 | 4 | 0.139 .. 0.177 | 0.173 .. 0.177 | 0.312 .. 0.318 | 0.172 / 0.106 / 0.180 | 0.106 | yes | 0.16 |
 | 5 | 0.133 .. 0.169 | 0.167 .. 0.169 | 0.300 .. 0.304 | 0.105 / 0.111 / 0.132 | 0.105 | yes | 0.19 |
 
+At ss_1v71_85C, seeds 1, 2, 4 (same codes): carries (64 / 68 / 72) -0.065 /
+0.044 / -0.027, 0.116 / -0.013 / -0.008, 0.086 / -0.021 / 0.110 %; f0 steps
+0.205 .. 0.218 % (0.206 nominal); rise spread 0.26 .. 0.29 ps.
+
 Nominal (tt): f0 0.172 %, f1 0.308 %. The quarter leg's step moves by -0.007 ..
 +0.005 % over the seeds (-4 .. +3 % of its step, 0.05 LSB); the carries spread
 far more (0.079 .. 0.244 %), from the dcc's own unit legs (the carry into 64 is
 t4 against t3 .. t0 and both fine legs).
 
 ## Does a 0.3 % step hold?
-- Nominal: every step is at or under 0.21 % at the three corners (falling edge
-  2.1 ps, handover 1.05 ps), monotonic, in the runs above (stride 4 outside
-  60 .. 68: steps inside the stride-4 spans were not each run).
-- Mismatch at tt, codes 60 .. 72, five seeds: every step 0.079 .. 0.244 %,
-  monotonic.
-- Not shown: mismatch at ss, where the nominal carry step is 0.017 % and a
-  seed could make a carry negative; mismatch at other codes; every code at
-  ss and ff.
-So, at block level: a 0.3 % step holds at the three corners and monotonic under
-mismatch at tt over the runs above; the ss carry is the weak point.
+- Step size: yes at the three corners: at most 0.215 % at tt, 0.257 % at ss
+  (every code), 0.146 % at ff (codes 0 .. 32, stride 4 above), so a falling-edge step
+  of at most 2.6 ps and a handover step of at most 1.3 ps.
+- Monotonic: no. At tt the carries into codes 4 .. 20, at ss into 4 .. 52, at
+  ff into 4 .. 12 are negative (nominal, no mismatch). Codes above 20 (tt) and 56 (ss) are
+  monotonic, and the window 60 .. 72 stayed monotonic in the five mismatch
+  seeds at tt (every step 0.079 .. 0.244 %).
+- Mismatch at ss_1v71_85C (seeds 1, 2, 4, codes 60 .. 72, beyond what was
+  asked; seeds 3 and 5 not run): 2, 2 and 1 negative carries, the smallest
+  step -0.065 % (seed 1, into 64); fine steps 0.148 .. 0.218 %; every step at
+  most 0.218 %. So at ss even the middle codes are not monotonic under
+  mismatch.
+- Cause (note "dcc7: the fine legs' share of a unit step is not their capacitor
+  ratio, and it grows at ss"): the fine legs charge through the same minimum
+  switch as a unit leg but hold a quarter or a half of its charge, so their RC
+  is smaller and they keep up with a fast ramp that the unit legs lag. The
+  faster the ramp (small bank, low codes) and the weaker the switch (ss), the
+  larger the fine legs' share: at ss code 0 f0 alone is 0.63 of a unit, so no
+  size of f1 makes both f1 > f0 and f0 + f1 < unit. A fix needs the fine legs'
+  RC equal to the unit's without their capacitance growing (a series
+  high-resistance poly resistor, or unit switches split into fingers so that
+  the fine legs take fewer), then the figures rerun; not done.
+So, at block level: the step is fine enough at every corner, but this dcc7 is
+not monotonic at low codes at any corner (and at ss under mismatch in the
+middle too), and is not ready to integrate.
 
 ## What integrating it would take (not done)
 - Ports: two more trim lines (f0, f1) to each of the four copies in
