@@ -78,11 +78,11 @@ t4 against t3 .. t0 and both fine legs).
   (every code), 0.146 % at ff (codes 0 .. 32, stride 4 above), so a falling-edge step
   of at most 2.6 ps and a handover step of at most 1.3 ps.
 - Monotonic: no. At tt the carries into codes 4 .. 20, at ss into 4 .. 52, at
-  ff into 4 .. 12 are negative (nominal, no mismatch). Codes above 20 (tt) and 56 (ss) are
-  monotonic, and the window 60 .. 72 stayed monotonic in the five mismatch
+  ff into 4 .. 12 are negative (nominal, no mismatch). Steps into codes above 20 (tt), 12 (ff,
+  run to 32) and 52 (ss) are all positive, and the window 60 .. 72 stayed monotonic in the five mismatch
   seeds at tt (every step 0.079 .. 0.244 %).
-- Mismatch at ss_1v71_85C (seeds 1, 2, 4, codes 60 .. 72, beyond what was
-  asked; seeds 3 and 5 not run): 2, 2 and 1 negative carries, the smallest
+- Mismatch at ss_1v71_85C (seeds 1, 2, 4, codes 60 .. 72; seeds 3 and 5
+  not run): 2, 2 and 1 negative carries, the smallest
   step -0.065 % (seed 1, into 64); fine steps 0.148 .. 0.218 %; every step at
   most 0.218 %. So at ss even the middle codes are not monotonic under
   mismatch.
