@@ -108,7 +108,9 @@ like 45 % sample 5, and the detectors' chop in the lane. Row
 (10.43 ps at worst).
 
 A finer DCC step, tried since at block level on a tree not merged (branch
-`dccfine`, commit dba4f80; its notes "dcc7" there): the lane's dcc with two more
+`dccfine`, commit dba4f80; its notes "dcc7: a DCC with a quarter-code step, at
+block level" and "dcc7: the fine legs' share of a unit step is not their
+capacitor ratio" there): the lane's dcc with two more
 bank legs of about a quarter and a half unit (7-bit code) steps at most 0.257 %
 (1.3 ps of handover) at tt, ss_1v71_85C and ff_1v89_0C with the range kept
 (`dcc7_tb`, schematic), but its codes are not monotonic at low codes at all
