@@ -1004,6 +1004,43 @@ def pulse_bench(run, a, channel_sp):
     report(out, run, "figures_pulse.txt")
 
 
+# The line signoff writes into the header of a run of a row with `at = {duty_in_pct
+# = ...}` (benches duty and dutylane), e.g. '.param duty_in_pct=45.0'.
+DUTY_PARAM_LINE = re.compile(r"^\s*\.param\s+duty_in_pct\s*=\s*[-+0-9.eE]+\s*$", re.I)
+
+
+def block_header(run):
+    """The model header that the block simulations of benches duty and dutylane
+    include: under signoff, $SIGNOFF_HEADER without its one '.param
+    duty_in_pct=N' line, written into the run folder as header_blocks.spice;
+    outside signoff, or when the header holds no such line, the header itself.
+
+    No deck reads that parameter: each bench gives the injected duty to its
+    decks as a number (from $SIGNOFF_DUTY_IN_PCT), so every simulation is the
+    same without it (the clock path's waves at every code and its detector
+    figures at 50 % injected equal, to every digit written, those of bench lane
+    at each corner in the clean-clone CI run of tree 108acfe, whose header has no
+    such line). Without it, and with the header's comment lines left out of the
+    key (benches/simcache.py), the block simulations of a bench duty run at 50 %
+    have the key of bench lane's clock path at that corner, and bench dutylane's
+    output stage and channels that of bench lane's at ss_1v71_85C, so each is
+    computed once. The lane deck of bench dutylane still includes the header
+    itself."""
+    if not run.signoff:
+        return run.header
+    with open(run.header) as f:
+        lines = f.read().splitlines(keepends=True)
+    at = [i for i, ln in enumerate(lines) if DUTY_PARAM_LINE.match(ln)]
+    if len(at) != 1:
+        return run.header
+    path = os.path.join(run.work, "header_blocks.spice")
+    with open(path, "w") as f:
+        f.write(f"* {os.path.basename(run.header)} less its '.param duty_in_pct' line, "
+                "which no deck reads (benches/lane.py block_header())\n")
+        f.write("".join(lines[:at[0]] + lines[at[0] + 1:]))
+    return path
+
+
 def duty_bench(run, a):
     """Bench duty: a bench-injected duty error on the four 1 GHz phases.
 
@@ -1019,6 +1056,9 @@ def duty_bench(run, a):
        sample draws the same devices), and corrected_pct is the duty of the
        corrected phase farthest from 50 %, high time over period at vdd/2 at the
        pulse generator's inputs over 10 periods after settling.
+    Under signoff steps 1 and 3 include block_header(), signoff's header less its
+    '.param duty_in_pct' line (no deck reads it), so that the 50 % run at a
+    corner finds bench lane's clock path there in benches/simcache.py's store.
 
     What it does not run, and why no figure moves: the model's output-stage and
     channel block simulations (model.characterise(): the ac and op run, the
@@ -1048,7 +1088,8 @@ def duty_bench(run, a):
     try:
         say(f"the clock path's block simulations at {run.corner} with {duty_in:g} % duty "
             f"injected (in {mdir})")
-        p = rnm.duty_params(run.header, run.netlist, run.vdd, mdir, duty_in)
+        header = block_header(run)
+        p = rnm.duty_params(header, run.netlist, run.vdd, mdir, duty_in)
         params_path = os.path.join(mdir, "params.txt")
         rnm.write_params(p, params_path, f"duty-loop model parameters of {run.corner}, "
                          f"{duty_in:g} % duty injected (the clock path only), written by "
@@ -1063,9 +1104,10 @@ def duty_bench(run, a):
             sys.exit(training_failed(f"bench duty at {run.corner}, {duty_in:g} % injected",
                                      dict(figs, post_code="not reached")))
         say(f"the transistor clock path at the code the logic found, {code}")
-        chk = clockpath.check(run.header, run.netlist, run.vdd, duty_in, code,
+        chk = clockpath.check(header, run.netlist, run.vdd, duty_in, code,
                               os.path.join(run.work, "check"))
-    except (spicerun.SpiceError, rnm.ModelError, clockpath.MeasureError, ValueError) as e:
+    except (spicerun.SpiceError, rnm.ModelError, clockpath.MeasureError, ValueError,
+            OSError) as e:
         sys.exit(f"lane bench: bench duty failed: {e}")
     pred = duty_in + p[f"dcc_shift_pct_{code}"]
     ch = os.times()
@@ -1288,7 +1330,7 @@ def dutylane_bench(run, a, duty_in):
     mdir = os.path.join(run.work, "model")
     try:
         say(f"block simulations at {run.corner} with {duty_in:g} % duty injected (in {mdir})")
-        p = rnm.all_params(run.header, run.netlist, run.vdd, mdir, duty_in_pct=duty_in)
+        p = rnm.all_params(block_header(run), run.netlist, run.vdd, mdir, duty_in_pct=duty_in)
         params_path = os.path.join(mdir, "params.txt")
         rnm.write_params(p, params_path, f"model parameters of {run.corner}, {duty_in:g} % duty "
                          "injected, written by benches/lane.py dutylane from this run's block "
@@ -1300,7 +1342,7 @@ def dutylane_bench(run, a, duty_in):
                                          run.corner, duty_in)
         tlines += cache_lines(p)
     except (spicerun.SpiceError, rnm.ModelError, eye.EyeError, spicedata.DataError,
-            ValueError) as e:
+            ValueError, OSError) as e:
         sys.exit(f"lane bench: the model stage of bench dutylane failed: {e}")
     if not figs["train_done"]:
         sys.exit(training_failed(f"bench dutylane at {run.corner}, {duty_in:g} % injected", figs))

@@ -156,13 +156,17 @@ def build(root, builddir):
     """Verilate the bench into builddir; return the executable's path."""
     if not shutil.which("verilator"):
         raise LogicBenchError("verilator is not on PATH: the logic bench needs it")
+    builddir = os.path.abspath(builddir)
     os.makedirs(builddir, exist_ok=True)
     args = ["verilator", "--binary", "--timing", "--assert", "-Wno-fatal", "-Wno-lint",
             "-Wno-style", "--top-module", "logic_tb", "-Mdir", builddir, "-o", "logic_tb",
             "-O2", "--build-jobs", "1", "--timescale", "1ps/1ps"]  # the RTL has no timescale
     cache_args, env = vcache.verilator_cache()
-    p = subprocess.run(args + cache_args + sources(root), capture_output=True, text=True,
-                       env=env)
+    # the sources named from the root, verilator run there: the generated C++ is then
+    # the same in every copy of the project, and so are its cache entries (vcache)
+    root = os.path.abspath(root)
+    p = subprocess.run(args + cache_args + vcache.sources_from(root, sources(root)),
+                       capture_output=True, text=True, env=env, cwd=root)
     with open(os.path.join(builddir, "build.log"), "w") as f:
         f.write(p.stdout + p.stderr)
     exe = os.path.join(builddir, "logic_tb")

@@ -1380,6 +1380,7 @@ def build(builddir, with_rtl=True, clock_path_only=False):
     path and the logic without the output stage, the channel and the far end, for
     run(mode='duty') only, on a params file of vdd_v and the clock path's entries
     (duty_params())."""
+    builddir = os.path.abspath(builddir)
     os.makedirs(builddir, exist_ok=True)
     srcs = [os.path.join(MODEL_DIR, b + ".sv") for b in SV_BLOCKS]
     args = ["verilator", "--binary", "--timing", "-Wno-fatal", "-Wno-lint", "-Wno-style",
@@ -1395,7 +1396,10 @@ def build(builddir, with_rtl=True, clock_path_only=False):
         args.append("+define+ADSTEER_RTL")
         srcs = rtl + srcs
     cache_args, env = vcache.verilator_cache()
-    p = subprocess.run(args + cache_args + srcs, capture_output=True, text=True, env=env)
+    # the sources named from the project root, verilator run there: the generated C++
+    # is then the same in every copy of the project, and so are its cache entries
+    p = subprocess.run(args + cache_args + vcache.sources_from(ROOT, srcs), capture_output=True,
+                       text=True, env=env, cwd=ROOT)
     with open(os.path.join(builddir, "build.log"), "w") as f:
         f.write(p.stdout + p.stderr)
     exe = os.path.join(builddir, "tb_rnm")

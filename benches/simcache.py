@@ -14,11 +14,18 @@ compute() once for one set of inputs and keeps its result; another call with
 the same inputs, from the same process or another, gets that result back.
 
 The key is the SHA-256 of everything the result depends on: the name of the
-step, the text of each input file (the model header and the cells, read here,
-so that a changed file is a new key; comment lines are left out of the cells
-only, where signoff writes the bench's name as the first line), the other
-arguments (repr), and the source text of the bench modules that compute it
-(a changed script is a new key too). The entry is a pickle of the result,
+step, the text of each input file (the model header, the cells and any other
+SPICE file the step includes, read here, so that a changed file is a new key),
+the other arguments (repr), and the source text of the bench modules that
+compute it (a changed script is a new key too). Comment lines (a '*' first) are
+left out of the SPICE files: ngspice reads none of them in an included file
+(a deck's title is its own first line, which the bench writes), and signoff
+writes the bench's name into the first line of the cells and the run's corner,
+`at` parameters and sample into the first line of the header, so that two
+benches that include the same devices, models and options differ there alone.
+Every other line counts, a `.param` that no deck reads among them: a bench that
+wants such a header shared writes its block simulations a header without it
+(benches/lane.py block_header()). The entry is a pickle of the result,
 written to a temporary name and renamed, so a reader never sees half of one.
 A process that finds no entry takes the key's lock (fcntl.flock on a lock file
 beside it) before it computes, and one that arrives while another computes
@@ -61,10 +68,11 @@ def _file_text(path, drop_comments):
 
 
 def key(step, files=(), cells=(), args=(), modules=()):
-    """The SHA-256 (hex) of a step: its name, the text of each file in files, the
-    text of each file in cells without its comment lines, repr() of each
-    argument, and the source text of each module (a name under benches/, e.g.
-    'clockpath.py'). Raises CacheError when a file cannot be read."""
+    """The SHA-256 (hex) of a step: its name, the text of each SPICE file in files
+    (the model header, a channel netlist) and in cells (the cell netlist), each
+    without its comment lines and tagged by which of the two it is, repr() of
+    each argument, and the source text of each module (a name under benches/,
+    e.g. 'clockpath.py'). Raises CacheError when a file cannot be read."""
     h = hashlib.sha256()
 
     def add(tag, text):
@@ -74,7 +82,7 @@ def key(step, files=(), cells=(), args=(), modules=()):
 
     add("step", step)
     for p in files:
-        add("file", _file_text(p, False))
+        add("file", _file_text(p, True))
     for p in cells:
         add("cells", _file_text(p, True))
     for a in args:

@@ -267,3 +267,107 @@ def test_duty_bench_prints_the_check_s_worst_not_the_model_s(monkeypatch, tmp_pa
     assert spicerun.figures((tmp_path / "figures.txt").read_text())["corrected_pct"] == \
         pytest.approx(worst, abs=5e-4)
     assert calls["check"] == (45.0, 21)
+
+
+# ---- the header of the block simulations under signoff ---------------------------------
+SIGNOFF_HEADER = ("* tt_1v80_25C duty_in_pct={d}\n.param MC_MM_SWITCH=0\n"
+                  ".include /kit/models_fet.spice\n.temp 25\n.param vdd=1.8\n")
+
+
+def signoff_run(tmp_path, duty):
+    """A run as signoff makes it for a row at duty_in_pct = duty: the header holds
+    the run's corner and duty on its first line and a '.param duty_in_pct' line."""
+    work = tmp_path / f"run{duty:g}"
+    work.mkdir()
+    h = work / "header.spice"
+    h.write_text(SIGNOFF_HEADER.format(d=f"{duty:.1f}") + f".param duty_in_pct={duty:.1f}\n")
+    c = work / "cells.spice"
+    c.write_text("* the cells of bench duty\nX1 a b c ckbuf\n")
+    return lane.Run("tt_1v80_25C", 1.8, str(h), str(c), str(work), True)
+
+
+def test_block_header_drops_signoffs_duty_parameter_alone(tmp_path):
+    run = signoff_run(tmp_path, 45.0)
+    path = lane.block_header(run)
+    assert path == os.path.join(run.work, "header_blocks.spice")
+    text = open(path).read()
+    assert "duty_in_pct=45.0\n" not in text.replace("* tt_1v80_25C duty_in_pct=45.0\n", "")
+    body = [ln for ln in text.splitlines() if not ln.startswith("*")]
+    assert body == [".param MC_MM_SWITCH=0", ".include /kit/models_fet.spice", ".temp 25",
+                    ".param vdd=1.8"]
+    # outside signoff, and for a header with no such line, the header itself
+    out = lane.Run("tt_1v80_25C", 1.8, run.header, run.netlist, run.work, False)
+    assert lane.block_header(out) == run.header
+    plain = tmp_path / "plain.spice"
+    plain.write_text(SIGNOFF_HEADER.format(d="50.0"))
+    assert lane.block_header(lane.Run("tt_1v80_25C", 1.8, str(plain), run.netlist, run.work,
+                                      True)) == str(plain)
+
+
+def test_block_header_leaves_a_line_with_more_than_the_duty_alone(tmp_path):
+    run = signoff_run(tmp_path, 45.0)
+    with open(run.header, "a") as f:
+        f.write(".param duty_in_pct=50.0\n")      # two such lines: which one counts?
+    assert lane.block_header(run) == run.header
+    (tmp_path / "x").mkdir()
+    run = signoff_run(tmp_path / "x", 55.0)
+    with open(run.header) as f:
+        text = f.read().replace(".param duty_in_pct=55.0", ".param duty_in_pct=55.0 k=2")
+    with open(run.header, "w") as f:
+        f.write(text)
+    assert lane.block_header(run) == run.header
+
+
+def test_duty_bench_simulates_on_the_block_header(monkeypatch, tmp_path):
+    seen = {}
+    calls, _ = stub_stages(monkeypatch, tmp_path)
+
+    def duty_params(header, netlist, vdd, workdir, duty_in_pct=50.0):
+        seen["params"] = header
+        os.makedirs(workdir, exist_ok=True)
+        return {"vdd_v": vdd, **{f"dcc_shift_pct_{c}": 0.25 * (c - 16) for c in range(32)},
+                "dutydet_offset_pct": 0.19, "dutydet_tau_s": 28.8e-9, "dutydet_polarity": 1}
+
+    def check(header, netlist, vdd, duty_in_pct, code, workdir):
+        seen["check"] = header
+        return {"worst_pct": 49.5, "duty_pct": [49.5] * 4, "pulse_lines": False}
+    monkeypatch.setattr(model, "duty_params", duty_params)
+    monkeypatch.setattr(clockpath, "check", check)
+    monkeypatch.setenv("SIGNOFF_DUTY_IN_PCT", "45")
+    run = signoff_run(tmp_path, 45.0)
+    lane.duty_bench(run, Args())
+    assert seen["params"] == seen["check"] == os.path.join(run.work, "header_blocks.spice")
+
+
+def test_duty_run_at_50_shares_the_clock_path_of_a_run_without_the_parameter(monkeypatch,
+                                                                              tmp_path):
+    # bench duty's run at 50 % (signoff's header with its duty line) and bench lane's
+    # at the same corner (signoff's header without one): one characterisation
+    import simcache
+    monkeypatch.setenv(simcache.ENV, str(tmp_path / "store"))
+    calls = []
+
+    def characterise(header, netlist, vdd, duty_in_pct, workdir):
+        calls.append((duty_in_pct, open(header).read()))
+        return {"duty": duty_in_pct}
+    monkeypatch.setattr(clockpath, "characterise", characterise)
+    lane_dir = tmp_path / "lane"
+    lane_dir.mkdir()
+    (lane_dir / "header.spice").write_text("* tt_1v80_25C\n" + SIGNOFF_HEADER.split("\n", 1)[1])
+    (lane_dir / "cells.spice").write_text("* the cells of bench lane\nX1 a b c ckbuf\n")
+    r1 = model.characterise_clock_path(str(lane_dir / "header.spice"),
+                                       str(lane_dir / "cells.spice"), 1.8, 50.0,
+                                       str(lane_dir / "cp"))
+    for duty in (50.0, 45.0):
+        run = signoff_run(tmp_path, duty)
+        r = model.characterise_clock_path(lane.block_header(run), run.netlist, 1.8, duty,
+                                          os.path.join(run.work, "cp"))
+        assert r[0] == {"duty": duty}
+    assert [c[0] for c in calls] == [50.0, 45.0]     # 50 % read back, 45 % computed
+    assert r1[2] is False
+    # without the block header the duty line made the 50 % run a key of its own
+    (tmp_path / "y").mkdir()
+    run = signoff_run(tmp_path / "y", 50.0)
+    model.characterise_clock_path(run.header, run.netlist, 1.8, 50.0,
+                                  os.path.join(run.work, "cp"))
+    assert [c[0] for c in calls] == [50.0, 45.0, 50.0]

@@ -139,6 +139,7 @@ def stub_stages(monkeypatch, tmp_path, train_done=1):
 
     def all_params(header, netlist, vdd, workdir, duty_in_pct=50.0, run_clockpath=True):
         calls["all_params"] = duty_in_pct
+        calls["block_header"] = header
         return {"resp_nominal_file": "resp"}
 
     def train_nominal(exe, params_path, workdir, corner, duty_in_pct=50.0):
@@ -182,7 +183,11 @@ def stub_stages(monkeypatch, tmp_path, train_done=1):
         f"setup_margin_ps = {r['setup_margin_ps']:.1f}", f"hold_margin_ps = {r['hold_margin_ps']:.1f}",
         f"model_error_pct = {r['model_error_pct']:.2f}", f"# codes {dcc} {post}",
         r["cpu_line"]])
-    run = lane.Run("ss_1v71_85C", 1.71, "header.spice", "cells.spice", str(tmp_path), True)
+    # signoff's header for a row at duty_in_pct: its '.param duty_in_pct' line
+    header = tmp_path / "header.spice"
+    header.write_text("* ss_1v71_85C duty_in_pct=55.0\n.temp 85\n.param vdd=1.71\n"
+                      ".param duty_in_pct=55.0\n")
+    run = lane.Run("ss_1v71_85C", 1.71, str(header), "cells.spice", str(tmp_path), True)
     return calls, run
 
 
@@ -194,6 +199,13 @@ def test_dutylane_stages_get_the_duty_and_the_codes(monkeypatch, tmp_path, capsy
     # the worst-case eye: the model's own single-symbol run at the same codes and duty
     assert calls["pd_eye_sv"] == (7, 11, "nominal", 55.0)
     assert calls["runs"] == ["lane.sp"]              # one ngspice run: no serpath_tb
+    # the block simulations on the header less its duty line (bench lane's key at the
+    # corner), the lane deck on signoff's header itself
+    assert calls["block_header"] == str(tmp_path / "header_blocks.spice")
+    body = [ln for ln in open(calls["block_header"]).read().splitlines()
+            if not ln.startswith("*")]
+    assert body == [".temp 85", ".param vdd=1.71"]
+    assert f".include {run.header}\n" in calls["lane_deck"]
     src = sources(calls["lane_deck"])
     for p in PH:
         assert high_time(src[p]) == pytest.approx(0.55e-9, abs=1e-15)

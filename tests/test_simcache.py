@@ -31,12 +31,19 @@ def test_key_follows_each_input(tmp_path):
     # the cells' comment lines (signoff writes the bench's name there) do not count ...
     (tmp_path / "cells.spice").write_text("* The cells of bench b\nX1 a b c\n")
     assert k == simcache.key("s", files=[h], cells=[c], args=[1.8, 45.0], modules=["simcache.py"])
-    # ... a device line does, and so does a comment of the header
+    # ... a device line does
     (tmp_path / "cells.spice").write_text("* The cells of bench b\nX1 a b d\n")
     assert k != simcache.key("s", files=[h], cells=[c], args=[1.8, 45.0], modules=["simcache.py"])
     (tmp_path / "cells.spice").write_text("* The cells of bench a\nX1 a b c\n")
-    (tmp_path / "header.spice").write_text("* other corner\n.lib x tt\n")
+    # nor do the header's (signoff writes the run's corner, parameters and sample
+    # there), but each of its other lines does, an unread .param among them
+    (tmp_path / "header.spice").write_text("* tt duty_in_pct=50.0\n.lib x tt\n")
+    assert k == simcache.key("s", files=[h], cells=[c], args=[1.8, 45.0], modules=["simcache.py"])
+    (tmp_path / "header.spice").write_text("* corner\n.lib x tt\n.param duty_in_pct=50.0\n")
     assert k != simcache.key("s", files=[h], cells=[c], args=[1.8, 45.0], modules=["simcache.py"])
+    (tmp_path / "header.spice").write_text("* corner\n.lib x ss\n")
+    assert k != simcache.key("s", files=[h], cells=[c], args=[1.8, 45.0], modules=["simcache.py"])
+    (tmp_path / "header.spice").write_text("* corner\n.lib x tt\n")
     # a file and the same text given as cells are different inputs
     assert simcache.key("s", files=[h]) != simcache.key("s", cells=[h])
 

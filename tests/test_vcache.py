@@ -12,11 +12,27 @@ def test_no_ccache_no_arguments_environment_unchanged():
     assert out == env and "CCACHE_DIR" not in out
 
 
-def test_ccache_found_default_folder_under_build():
-    args, out = vcache.verilator_cache({"PATH": "/bin"}, which=lambda name: "/usr/bin/ccache")
+def test_ccache_found_default_folder_in_the_users_cache():
+    # outside the project, so that every copy of it on the machine (signoff's fault
+    # copies among them) shares the entries
+    args, out = vcache.verilator_cache({"PATH": "/bin", "HOME": "/home/u"},
+                                       which=lambda name: "/usr/bin/ccache")
     assert args == ["-MAKEFLAGS", "OBJCACHE=ccache"]
-    assert out["CCACHE_DIR"] == os.path.join(vcache.ROOT, "build", "ccache")
+    assert out["CCACHE_DIR"] == "/home/u/.cache/adsteer-ccache"
     assert out["PATH"] == "/bin"
+    out = vcache.verilator_cache({"HOME": "/home/u", "XDG_CACHE_HOME": "/c"},
+                                 which=lambda name: "/usr/bin/ccache")[1]
+    assert out["CCACHE_DIR"] == "/c/adsteer-ccache"
+    assert not out["CCACHE_DIR"].startswith(vcache.ROOT)
+
+
+def test_sources_named_from_the_root(tmp_path):
+    root = str(tmp_path / "proj")
+    srcs = [os.path.join(root, "rtl", "a.sv"), os.path.join(root, "model", "b.sv"),
+            "/opt/elsewhere/c.sv", str(tmp_path / "projx" / "d.sv")]
+    assert vcache.sources_from(root, srcs) == [
+        os.path.join("rtl", "a.sv"), os.path.join("model", "b.sv"), "/opt/elsewhere/c.sv",
+        str(tmp_path / "projx" / "d.sv")]
 
 
 def test_ccache_folder_from_the_environment_is_kept():

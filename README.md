@@ -353,9 +353,10 @@ drawn geometry is 0.863 mV (1.213 mV at the LEF's maximum sheet resistance;
 `make ground-drop`), and the mux clears the current cell's 99 % step by 110.1 mV
 at its worst cross corner (`make sweep-cross`); both in the block figures below.
 
-**Cost of a sign-off:** `.ci/run` on a clean clone of this tree (tree of commit
-108acfe; `env -i` with an empty HOME, `/usr/bin/time -v bash .ci/run`, this
-8-core machine, nothing else running) exited 0 in 51 min 42 s of wall time with
+**Cost of a sign-off:** `.ci/run` on a clean clone of tree 108acfe, before the
+cuts of the next paragraph, which no clean-clone run has measured yet (`env -i`
+with an empty HOME, `/usr/bin/time -v bash .ci/run`, this 8-core machine,
+nothing else running), exited 0 in 51 min 42 s of wall time with
 14510 s user and 291 s system CPU: **247 core-minutes, over the 200 the project
 aims at** (`ci_cost` in `signoff/pending`); largest resident set 2.16 GB; txout
 `SIGNOFF PASS`, lane `SIGNOFF OPEN` with 37 of 50 rows and six faults, every
@@ -369,7 +370,7 @@ CPU s against 3802 s (3.5 % more) and against 3338 s in the run of tree d61f603
 be about 210 core-minutes at that speed (an estimate from one ratio, not a
 measurement). The run of tree b9acf75 took 219 core-minutes with up to three
 other jobs on the cores for its first half hour. In this run the spec check took
-1915 s of wall time and the faults 562 s (905 s before the faults were aimed). What this tree cut, each figure unchanged to the
+1915 s of wall time and the faults 562 s (905 s before the faults were aimed). What that tree cut, each figure unchanged to the
 digit against the tree before's run (the results table above, regenerated from
 this run, is the same): the clock path's block simulations and the output stage's and channels'
 block simulations are computed once for one set of inputs and read back by every
@@ -394,6 +395,41 @@ metal 1 derated at global route and no final GDS merge (every flow figure
 unchanged); bench rlm of `signoff/txout.toml` on the extraction with its fingers
 merged (rlm within 0.003 %). Tried and left out: ngspice's HSPICE mode and device
 bypass (`notes/sim-hspice-mode.md`).
+
+**Cut since tree 108acfe, estimated, not measured by a clean-clone run:** that
+run's CPU by step, from its files (the CPU a bench prints, else its run folders'
+wall time; the note "What a lane run and a clock-path run cost", section "Where
+the 247 core-minutes of the run of tree 108acfe went"): the six
+whole-lane decks 66 core-minutes, bench duty's 21 runs 63, the lane benches'
+model stages and the other benches 66, the faults 41, the unit tests 8. The
+duty detector's characterisation is not shared across injected duties: its
+detector run is made at a code chosen from the injected duty and gave offsets of
++0.054 / +0.181 / +0.322 % at 45 / 50 / 55 % in that run (tt_1v80_25C, the same
+cells). What this tree shares instead: bench duty's 50 % run at each corner ran
+the very clock-path simulations of bench lane there (its waves byte-identical),
+and bench dutylane the output stage's and channels' of bench lane at
+ss_1v71_85C; the cache now leaves the header's comment lines out of its key,
+and those benches give their block simulations signoff's header less its
+`.param duty_in_pct` line, which no deck reads, so each is run once (25
+characterisations of the clock path a run where there were 28). Measured here
+with `signoff sim signoff/lane.toml duty --corner tt_1v80_25C --at duty_in_pct=50
+--samples 0 -j 1` (its 50 % run and row duty_hot_fast's 85 C run): 291 and 161
+CPU s where they ran the characterisation (the first with an uncached Verilator
+build), 25 and 24 s when the same command read them back, the figures the same
+to the digit (at 50 %: corrected_pct 49.793, dcc_code 13, model_corrected_pct
+49.808, as in the run of tree 108acfe). Bench duty's runs at 45 % (`--at
+duty_in_pct=45 --samples 2`, four runs) cost the same before and after (860.3
+against 861.0 CPU s side by side), every figure the same: nothing is shared
+there. The Verilator builds now name their sources from
+the project root and keep their compile cache in the user's cache folder, so the
+copies of the project where signoff plants each fault find it: bench logic's
+build took 151 CPU s uncached and 7 s in a copy under another folder (121 s
+before, when two of its eight compiles missed). Estimated from the breakdown:
+about 9 core-minutes (bench duty's 50 % runs), 5 (bench dutylane), 9 (the
+builds of the faults' clean runs and of the duty detector's fault): about 224
+core-minutes for the run of tree 108acfe, still over the 200 aimed at; on 2
+cores at least 112 minutes of wall time with both busy throughout, under CI's
+120 with little room.
 
 ### The four clock phases: mismatch, temperature, the hot fast corner
 

@@ -526,3 +526,184 @@ CPU s, 3935 s in all against 3802 s in the run above and 3338 s in the run of
 tree d61f603; bench duty's 21 runs 160 .. 228 s (3593 s against 3325 s). Scaled
 by the lane decks' ratio to the d61f603 run, about 210 core-minutes (an estimate
 from one ratio). No change to the benches' cost was made between the two runs.
+
+## Where the 247 core-minutes of the run of tree 108acfe went, and what this tree cuts
+
+### The breakdown
+From that run's kept sign-off folder and log (no new whole CI run). Bench duty,
+bench dutytemp and bench flow print their CPU; the lane decks print theirs (`# cpu
+N s for 256 compared bits`); for every other step the figure is the wall time of
+its run folder (its first file to its last; each run is one process at a time on
+one core), which for bench duty's 20 runs with a line gave 3885 s of wall against
+3593 s of CPU. The steps add up to about 14 850 s against the 14 801 s that
+`/usr/bin/time` gave the whole run.
+
+| step | core-seconds | core-minutes | from |
+|---|---|---|---|
+| Python environment (`make setup`) | about 35 | 0.6 | this session's `make setup`: 34 CPU s |
+| unit tests (738, one pytest process) | about 478 | 8.0 | its wall time, 478 s |
+| layout (Magic) | about 10 | 0.2 | wall |
+| `signoff/txout.toml` (pex 18 s, LVS 20 s, DRC 24 s, bench rlm at three corners 53 s, two LVS faults 44 s) | about 160 | 2.7 | its checks' seconds (wall) |
+| bench duty, 21 runs (three corners at 45 / 50 / 55 %, ten mismatch samples at tt, ff at 85 C twice) | 3758 | 62.6 | 3593 printed by 20 runs, 165 s wall of the ff 45 % 85 C run (it exits before its line) |
+| bench lane, 3 runs | 3015 | 50.3 | wall; its lane decks 1954 s printed |
+| bench dutylane, 2 runs (ss, 45 / 55 %) | 1750 | 29.2 | wall; lane decks 1325 s printed |
+| bench lane12 | 720 | 12.0 | wall; lane deck 656 s printed |
+| bench flow | 594 | 9.9 | printed (flow and judge) |
+| bench taps, 3 runs | 496 | 8.3 | wall |
+| bench levels, 8 runs | 380 | 6.3 | wall |
+| bench logic | 346 | 5.8 | wall; its Verilator build 126 s of it (build.log) |
+| bench dutytemp | 339 | 5.7 | printed |
+| bench model, 3 runs (both block simulations read from the cache) | 241 | 4.0 | wall |
+| bench pulsegen, 3 runs | 49 | 0.8 | wall |
+| fault post_unswapped_range (make layout, extraction, bench taps at three corners) | 551 | 9.2 | wall |
+| fault post_unswapped_steps (the same) | 519 | 8.7 | wall |
+| faults logic_duty_step_reversed, _handshake_id_ignored, _post_ovr_range, and their commands' three runs on a clean copy | 428 + 447 | 14.6 | wall |
+| fault dutydet_inputs_swapped, and its command's run on a clean copy | 237 + 260 | 8.3 | wall; the clean run printed 259 CPU s |
+
+So: the six whole-lane decks 3935 s (66 core-minutes), bench duty 63, the rest
+of the lane benches' model stages and the other benches 66, the faults 41, unit
+tests 8, everything else 3.5.
+
+### Is the duty detector's characterisation shared across injected duties? No
+The characterisation (`clockpath.characterise()`) depends on the injected duty
+by construction: the bench's four 1 GHz phases are high `duty_in_pct` of their
+period in every run (`deck()`); the five code runs measure the corrected duties
+at that input; the detector run is made at the code whose interpolated detector
+duty is nearest 49 % (`detector()`: `dm = duty_in + det_shift_pct`), so the code
+and the duty the detector sees move with the injected duty. The run pair that
+shows it is in the same CI run (tree 108acfe, the same header but for its duty
+line and the same cells, tt_1v80_25C, no mismatch): at 45 / 50 / 55 % injected
+the detector run was made at codes 20 / 12 / 2 with Dm 48.920 / 49.193 / 48.637 %
+and gave offsets +0.0544 / +0.1813 / +0.3222 % of duty (bounds -0.10 .. +0.21,
++0.04 .. +0.32, +0.09 .. +0.56 %), comparator levels -4.48 / +0.77 / +5.66 mV,
+time constants 27.83 / 27.94 / 27.73 ns; sample 1 at 45 and 55 %: +0.136 and
++0.421 %. Bench duty prints the offset to three decimals and the model's duty
+loop reads it, so one characterisation a (corner, sample, netlist, temperature)
+for all duties would move printed figures: not done. Only filter_rc (0.6 s, the
+header alone) does not depend on the duty.
+
+What is the same: bench duty's 50 % run at each corner ran the very
+characterisation of bench lane at that corner. In the CI run its five code runs'
+waves and its detector.txt equal bench lane's byte for byte at tt, and its
+detector.txt at ss and ff; the cache missed only because signoff's header for a
+row with `at = {duty_in_pct = ...}` has the run's duty in its first (comment)
+line and a `.param duty_in_pct=50.0` line that no deck reads. Likewise bench
+dutylane's output-stage and channel block simulations at ss (tran.txt, both
+channel responses, pad_y.txt byte-identical to bench lane's at ss).
+
+### What was changed
+- `benches/simcache.py`: the comment lines of every SPICE file of a key are
+  left out (the header's too, not only the cells'); ngspice reads no comment
+  line of an included file.
+- `benches/lane.py` `block_header()`: benches duty and dutylane give their block
+  simulations (and bench duty its check run) signoff's header less its one
+  `.param duty_in_pct=N` line, written to `header_blocks.spice` in the run folder;
+  the decks take the duty as a number from `$SIGNOFF_DUTY_IN_PCT`. Bench
+  dutylane's lane deck keeps the header itself. So bench duty's three 50 % runs
+  read bench lane's clock path (or bench lane reads theirs, whichever runs
+  first; the key's lock makes the other wait), and bench dutylane reads bench
+  lane's output stage and channels at ss besides bench duty's clock path, as
+  before.
+- `benches/vcache.py`, `benches/logic.py` and `benches/model.py` `build()`:
+  verilator runs in the project root with the sources named relative to it, and
+  the compile cache's default folder is the user's cache folder
+  (`~/.cache/adsteer-ccache`), not `build/ccache`. Verilator writes each source's
+  name as given into the generated C++, so with absolute names a build in
+  another copy of the project (signoff plants each fault in a copy under
+  /var/tmp and runs each fault's command once on a clean copy) missed its two
+  largest compiles; and a copy of a large build folder holds no file over 1 MB,
+  so the compiled headers (about 11 MB each) were not there either.
+- Tried and left out: one command for the three logic faults (`benches/logic.py
+  --cases 1,10,15`, the cases that guard any of them), since signoff runs each
+  distinct fault command once on a clean copy (one clean run in place of three).
+  Run here (a copy of the tree, then one with logic_duty_step_reversed.patch,
+  uncached builds): the clean run exited 0 in 177 s of wall (its build 127 s, the
+  three cases about 50 s), the faulty one exited 1 with "failed checks" in 180 s
+  (build 110 s, cases about 70 s, against about 27 s for `--cases 1` alone in the
+  CI run). With the builds from the cache a clean run of the separate commands
+  costs its cases alone (about 25 .. 40 s), so the union saves about 80 s of clean
+  runs and costs about 75 s more in the three faulty runs: no gain, and the
+  commands stay as they were.
+
+Characterisations of the clock path a CI run: before, 28 run (bench duty 21,
+bench lane 3, bench dutytemp at 0 and 85 C, the dutydet fault's clean and
+faulty runs) and 7 read from the cache (bench model 3, lane12, dutytemp's 25 C,
+dutylane 2); after, 25 run and 10 read (bench duty's three 50 % runs).
+
+Not changed, and why:
+- The two post_unswapped faults (18 core-minutes) each simulate bench taps at
+  three corners, because a fault with `fails = "spec:ROW"` simulates that row at
+  its corners, and two rows need two entries. A command at one corner would need
+  a check printed by the bench itself and would catch the bug at one corner in
+  place of three.
+- The faulty runs of the logic faults still build the bench whole: the patched
+  RTL changes the generated C++ (about 115 CPU s each in the CI run).
+- The lane decks (66 core-minutes), bench flow, the unit tests.
+
+### Runs of this tree against the committed tree before it
+Each `signoff sim` below ran with an empty simulation store (`ADSTEER_SIMCACHE`)
+and an empty compile cache (`CCACHE_DIR`) of its own, on this 8-core machine
+shared with other work (load 5 to 10); "before" ran from a copy of the committed
+tree (`git archive HEAD`), "after" from this tree; CPU is user + system of
+`/usr/bin/time` (signoff, its extraction of txout and every run).
+
+`signoff sim signoff/lane.toml duty --corner tt_1v80_25C --at duty_in_pct=45
+--samples 2` (the nominal run, samples 1 and 2, and row duty_hot_fast's 85 C
+combination at that corner):
+
+| pair | before | after |
+|---|---|---|
+| `-j 2`, one after the other (the before run's first half beside two Verilator builds of bench logic) | 997.9 CPU s (968.7 + 29.2), 10 min 52 s; runs 316 / 312 / 185 s | 963.1 (932.4 + 30.7), 9 min 17 s; runs 315 / 305 / 168 s |
+| `-j 1` each, the two side by side | 860.3 (836.1 + 24.3), 14 min 31 s; runs 189 / 305 / 188 s | 861.0 (837.2 + 23.8), 14 min 33 s; runs 317 / 203 / 177 s |
+
+(runs: the nominal run and samples 1 and 2, from their own lines; the first run of
+each command carries the uncached Verilator build, about 120 s; the 85 C run
+prints no line, it exits with train_fail cause 1 at code 31, as in the earlier
+trees.) Every line of every run's log but its paths and CPU is the same in the
+four, and the same as the CI run's; detector.txt byte-identical: corrected_pct
+49.510 / 48.049 / 49.393, dcc_code 21 / 20 / 22, model_corrected_pct 49.518 /
+48.972 / 49.913, slot_skew_ps 0.432 / 10.186 / 10.676, pulse_overlap_ps 27.354 /
+13.485 / 30.689. The cut does not reach these runs (each has a duty, sample or
+temperature of its own), and their cost is the same.
+
+The sharing, on one store: `signoff sim signoff/lane.toml model --corner
+tt_1v80_25C --samples 0 -j 1` and, started 60 s after it, `signoff sim
+signoff/lane.toml duty --corner tt_1v80_25C --at duty_in_pct=50 --samples 0 -j 1`:
+bench duty's 50 % run took the key's lock first and ran the clock path (its
+line 291 CPU s, with the uncached Verilator build; its 85 C run 161 s), and bench
+model read it back ("read from benches/simcache.py's store") where on the
+committed tree the two keys differed (the CI run's bench duty at 50 % ran its
+own, 196 s). The same duty command again on that store: 74.1 CPU s in all (66.1
++ 8.0, with signoff's extraction), the runs' lines 25 and 24 s against 291 and
+161 s. Figures: bench duty at 50 % corrected_pct 49.793, slot_skew_ps 0.351,
+pulse_overlap_ps 30.465, dcc_code 13, model_corrected_pct 49.808, the same in
+both runs and as the CI run's; bench model train_cycles 860, dcc_code 13,
+post_code 11, train_12db_done 1 and every other figure as the CI run's.
+Bench dutylane's output-stage sharing was not run here (its lane deck is 11
+minutes); the CI run's files show the two simulations byte-identical, and the
+keys this tree computes (`simcache.key()` as model.py calls it) from that run's
+own headers and cells, through `block_header()`, are equal: bench duty's 50 %
+clock path and bench lane's at each of the three corners (unequal with the
+header as signoff wrote it), bench dutylane's output stage and channels and
+bench lane's at ss_1v71_85C for both duties, and bench dutylane's clock path and
+bench duty's at ss for both duties (the sharing the committed tree had, kept).
+
+### Estimate for a clean-clone CI run of this tree
+From the breakdown above (not measured by a clean-clone run):
+- bench duty's three 50 % runs no longer run the clock path: their
+  characterisations took 175 / 208 / 174 s of wall in the CI run: about 557 s,
+  9 core-minutes;
+- bench dutylane's two runs no longer run the output stage and channels: 149 and
+  151 s of wall there: about 300 s, 5 core-minutes;
+- the faults: the three clean logic runs' Verilator builds from the cache (each
+  about 110 s: those runs took 144 .. 159 s of wall for about 25 .. 40 s of
+  cases), the dutydet fault's clean and faulty runs' builds from the cache (about
+  100 s each: the clean run took 260 s against 161 s for the same bench at the
+  same corner in the spec check): about 530 s, 9 core-minutes. The faulty logic
+  runs still build their patched RTL uncached.
+About 1390 s, 23 core-minutes: about 224 core-minutes for the run of tree
+108acfe, still over 200; on 2 cores at least 112 minutes of wall time with both
+busy throughout. Beside the 66 core-minutes of lane decks (5 % more is about 3.3),
+the largest items left are bench duty's 18 runs that characterise (about 55), the
+two post_unswapped faults (18), the faulty logic builds (about 6) and bench
+flow (10).
