@@ -28,11 +28,13 @@ a clean copy) find the same cache entries:
   copy's C++ differ and its two largest compiles miss the cache (bench logic's
   build in a copy under another folder: 6 of 8 compiles hit and it took 121 CPU s,
   against 151 s uncached; with the sources named from the root, 8 of 8 and 7 s).
+`make clean` leaves that folder alone (ccache bounds its size itself).
 """
 import os
 import shutil
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+FALLBACK_DIR = os.path.join(ROOT, "build", "ccache")
 
 
 def default_dir(environ=None):
@@ -46,12 +48,19 @@ def default_dir(environ=None):
 
 def verilator_cache(environ=None, which=shutil.which):
     """(extra verilator arguments, environment for the build): OBJCACHE=ccache and
-    CCACHE_DIR (kept when set, else default_dir()) when ccache is on PATH, else no
+    CCACHE_DIR (kept when set, else default_dir(), or build/ccache under the
+    project root when that folder cannot be made) when ccache is on PATH, else no
     arguments and the environment unchanged."""
     env = dict(os.environ if environ is None else environ)
     if not which("ccache"):
         return [], env
-    env.setdefault("CCACHE_DIR", default_dir(env))
+    if "CCACHE_DIR" not in env:
+        d = default_dir(env)
+        try:
+            os.makedirs(d, exist_ok=True)
+        except OSError:
+            d = FALLBACK_DIR
+        env["CCACHE_DIR"] = d
     return ["-MAKEFLAGS", "OBJCACHE=ccache"], env
 
 

@@ -12,18 +12,29 @@ def test_no_ccache_no_arguments_environment_unchanged():
     assert out == env and "CCACHE_DIR" not in out
 
 
-def test_ccache_found_default_folder_in_the_users_cache():
+def test_ccache_found_default_folder_in_the_users_cache(tmp_path):
     # outside the project, so that every copy of it on the machine (signoff's fault
     # copies among them) shares the entries
-    args, out = vcache.verilator_cache({"PATH": "/bin", "HOME": "/home/u"},
+    home = str(tmp_path / "home")
+    args, out = vcache.verilator_cache({"PATH": "/bin", "HOME": home},
                                        which=lambda name: "/usr/bin/ccache")
     assert args == ["-MAKEFLAGS", "OBJCACHE=ccache"]
-    assert out["CCACHE_DIR"] == "/home/u/.cache/adsteer-ccache"
+    assert out["CCACHE_DIR"] == os.path.join(home, ".cache", "adsteer-ccache")
+    assert os.path.isdir(out["CCACHE_DIR"])
     assert out["PATH"] == "/bin"
-    out = vcache.verilator_cache({"HOME": "/home/u", "XDG_CACHE_HOME": "/c"},
+    xdg = str(tmp_path / "xdg")
+    out = vcache.verilator_cache({"HOME": home, "XDG_CACHE_HOME": xdg},
                                  which=lambda name: "/usr/bin/ccache")[1]
-    assert out["CCACHE_DIR"] == "/c/adsteer-ccache"
+    assert out["CCACHE_DIR"] == os.path.join(xdg, "adsteer-ccache")
     assert not out["CCACHE_DIR"].startswith(vcache.ROOT)
+
+
+def test_ccache_folder_that_cannot_be_made_falls_back_under_build(monkeypatch, tmp_path):
+    def refuse(path, exist_ok=False):
+        raise PermissionError(path)
+    monkeypatch.setattr(vcache.os, "makedirs", refuse)
+    out = vcache.verilator_cache({"HOME": str(tmp_path)}, which=lambda name: "/usr/bin/ccache")[1]
+    assert out["CCACHE_DIR"] == os.path.join(vcache.ROOT, "build", "ccache")
 
 
 def test_sources_named_from_the_root(tmp_path):
