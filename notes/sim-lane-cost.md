@@ -688,6 +688,15 @@ header as signoff wrote it), bench dutylane's output stage and channels and
 bench lane's at ss_1v71_85C for both duties, and bench dutylane's clock path and
 bench duty's at ss for both duties (the sharing the committed tree had, kept).
 
+The Verilator builds in signoff's fault copies: `signoff run` on a copy of
+`signoff/lane.toml` that keeps the dutydet_inputs_swapped fault alone (`--only
+faults -j 2`), the compile cache as the unit tests of this tree had left it:
+PASS ("the command exited with 1 and printed 'fail cause 1'"), 324 s of wall,
+288.8 CPU s (278.9 + 9.9) for the copies, the clean run and the faulty run. The
+clean run (bench duty at tt_1v80_25C, 45 %, in a copy under /var/tmp) printed
+`# cpu of this run 116 s` against 259 s in the CI run's; the faulty one ran 200 s
+of wall against 237 s there (the CI run's six faults shared the cores).
+
 ### Estimate for a clean-clone CI run of this tree
 From the breakdown above (not measured by a clean-clone run):
 - bench duty's three 50 % runs no longer run the clock path: their
