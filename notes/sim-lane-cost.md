@@ -638,7 +638,13 @@ Not changed, and why:
   place of three.
 - The faulty runs of the logic faults still build the bench whole: the patched
   RTL changes the generated C++ (about 115 CPU s each in the CI run).
-- The lane decks (66 core-minutes), bench flow, the unit tests.
+- The lane decks (66 core-minutes), bench flow.
+- The unit tests: 744 passed in 268 s of wall, 280 CPU s, on this tree with a
+  warm compile cache (the CI run's 478 s include its first, uncached Verilator
+  builds). The slowest are model runs of the harness (31 s the longest) and the
+  channel family's ngspice decks (18 s); none repeats a bench's simulation, and
+  the builds of the model they make are the benches' own (the same sources and
+  arguments), which the benches then read from the compile cache.
 
 ### Runs of this tree against the committed tree before it
 Each `signoff sim` below ran with an empty simulation store (`ADSTEER_SIMCACHE`)
