@@ -40,7 +40,13 @@ At each corner, one after another, in build/ber/CORNER (one ngspice at a time):
        ideal 250 ps grid (pk = p0 + k x 250 ps), mean over the window; the larger
        of the rising and the falling spreads (max - min over the four pulses);
    (c) supply: the largest change of a pulse edge time between supply - step and
-       + step, per mV, times SUPPLY_NOISE_PP_MV of supply noise peak-to-peak;
+       + step, per mV, times the supply noise peak-to-peak: the ripple on the
+       lane's vdd pin that bench lane measured at this corner, fed through its
+       package with its own decoupling (its `# supply ripple` line, read from
+       --lane-figures DIR/CORNER/figures.txt, by default the last whole signoff
+       run's bench lane, build/signoff/lane/spec/lane; `signoff sim ... lane
+       --out D` leaves D/spec/lane). A corner with no such run or line stops the
+       script before anything runs: no assumed value stands in for it;
    DJ = (a) + (b) + (c), peak-to-peak, dual-Dirac (a linear sum: conservative,
    (a) and (b) overlap where a phase's own duty error moves its pulse's edge);
    RJ = RJ_ASSUMED_S rms, an assumption (see RJ_ASSUMED_S).
@@ -80,7 +86,7 @@ import clockpath  # noqa: E402
 import model as rnm  # noqa: E402
 import noise_deck  # noqa: E402
 from lanemeas import ber as st  # noqa: E402
-from lanemeas import eye, spicedata  # noqa: E402
+from lanemeas import eye, spicedata, supply  # noqa: E402
 from spicerun import SpiceError, run as spice_run  # noqa: E402
 
 CORNER_LIST = ("tt_1v80_25C", "ss_1v71_85C", "ff_1v89_0C")
@@ -94,11 +100,12 @@ RX_FC_HZ = 4e9            # receiver band: first-order, corner at the baud rate
 # which a far end that takes its thresholds from the level means it reads
 # (benches/lanemeas/eye.py; the model's far end) follows.
 SUPPLY_STEP_V = 0.050     # +/- supply step of the jitter runs
-# Supply noise assumed at the clock path, peak-to-peak: the specification gives
-# only the static +/- 5 % (which sets the corner, and does not move an edge from
-# one symbol to the next); 20 mV (about 1 % of vdd) is taken for the dynamic
-# ripple on the lane's supply after its on-chip decoupling. An assumption.
-SUPPLY_NOISE_PP_MV = 20.0
+# Supply noise at the clock path, peak-to-peak: the specification gives only the
+# static +/- 5 % (which sets the corner, and does not move an edge from one
+# symbol to the next); the dynamic part is the ripple bench lane measures on the
+# lane's vdd pin through the package, with the lane's own decoupling, at the
+# same corner (supply_noise()).
+LANE_FIGURES = os.path.join(ROOT, "build", "signoff", "lane", "spec", "lane")
 # Random jitter, rms: an assumption. The lane's 1 GHz phases come from bench
 # sources (a clock generator outside the lane, not simulated); 1 ps rms stands
 # for that source and the thermal jitter of the lane's own clock path together
@@ -228,7 +235,16 @@ def pulse_edges(w, vsup, t1):
     return out
 
 
-def jitter_stage(header, netlist, vdd, work, code):
+def supply_noise(lane_figures, corner):
+    """(pp_mv, rms_mv, path): the supply ripple bench lane printed at corner, from
+    lane_figures/CORNER/figures.txt. Raises supply.SupplyError when that run or
+    its line is missing (lanemeas/supply.py read_ripple())."""
+    path = os.path.join(lane_figures, corner, "figures.txt")
+    pp, rms = supply.read_ripple(path)
+    return pp, rms, path
+
+
+def jitter_stage(header, netlist, vdd, work, code, noise_pp_mv):
     t1 = clockpath.T_SETTLE
     res = {}
     for tag, dv in (("nom", 0.0), ("up", SUPPLY_STEP_V), ("down", -SUPPLY_STEP_V)):
@@ -252,7 +268,7 @@ def jitter_stage(header, netlist, vdd, work, code):
             d = (a - b + 0.5e-9) % 1e-9 - 0.5e-9
             dly.append(abs(d) / (2 * SUPPLY_STEP_V * 1e3))
     per_mv = st.worst(dly)
-    t_c = per_mv * SUPPLY_NOISE_PP_MV
+    t_c = per_mv * noise_pp_mv
     return {"duties": duties, "duty_worst_pct": d_worst, "t_a": t_a, "skew_rise": sk_r,
             "skew_fall": sk_f, "t_b": t_b, "delay_per_mv": per_mv, "t_c": t_c,
             "dj": t_a + t_b + t_c, "rj": RJ_ASSUMED_S}
@@ -309,7 +325,7 @@ def plot(curves, path):
     fig.savefig(path, dpi=110)
 
 
-def corner_run(corner, work, extracted, exe, nsym):
+def corner_run(corner, work, extracted, exe, nsym, noise):
     t_start = time.monotonic()
     header, netlist, vdd, label = rnm.corner_setup(corner, work, extracted)
     print(f"# {corner}: txout netlist: {label}", flush=True)
@@ -317,11 +333,12 @@ def corner_run(corner, work, extracted, exe, nsym):
     say("noise: .noise of the output stage at four levels")
     nz = noise_stage(header, netlist, vdd, work, m["post"])
     say("jitter: the transistor clock path at three supplies")
-    jt = jitter_stage(header, netlist, vdd, work, m["dcc"])
+    jt = jitter_stage(header, netlist, vdd, work, m["dcc"], noise[0])
     s = statistics(m, nz["worst"], jt["dj"], jt["rj"])
     s0 = statistics(m, nz["worst"], 0.0, 0.0)
     s_na = statistics(m, nz["worst"], jt["dj"] - jt["t_a"], jt["rj"])
     return {"corner": corner, "m": m, "noise": nz, "jit": jt, "stat": s, "stat0": s0,
+            "supply": noise,
             "stat_na": s_na,
             "wall_s": time.monotonic() - t_start, "label": label}
 
@@ -352,9 +369,12 @@ def report(r):
               f"skew_fall_ps_{c} = {jt['skew_fall'] * 1e12:.3f}",
               f"dj_skew_ps_{c} = {jt['t_b'] * 1e12:.3f}",
               f"delay_per_mv_ps_{c} = {jt['delay_per_mv'] * 1e12:.4f}",
+              f"supply_noise_pp_mv_{c} = {r['supply'][0]:.3f}",
               f"dj_supply_ps_{c} = {jt['t_c'] * 1e12:.3f}",
               f"# supply: pulse edges at supply -/+ {SUPPLY_STEP_V * 1e3:g} mV, times "
-              f"{SUPPLY_NOISE_PP_MV:g} mV peak-to-peak assumed",
+              f"{r['supply'][0]:.2f} mV peak-to-peak, the ripple on the lane's vdd pin "
+              f"that bench lane measured at {c} through the package ({r['supply'][1]:.2f} mV "
+              f"rms; {os.path.relpath(r['supply'][2], ROOT)})",
               f"dj_ps_{c} = {jt['dj'] * 1e12:.3f}",
               f"rj_ps_{c} = {jt['rj'] * 1e12:.3f}",
               "# DJ dual-Dirac peak-to-peak (duty + skew + supply); RJ rms assumed (benches/ber.py)",
@@ -382,6 +402,9 @@ def main(argv=None):
     ap.add_argument("--symbols", type=int, default=100000)
     ap.add_argument("--dir", default=os.path.join(ROOT, "build", "ber"))
     ap.add_argument("--plot", default=None, help="write the bathtub PNG here")
+    ap.add_argument("--lane-figures", default=LANE_FIGURES, metavar="DIR",
+                    help="bench lane's run folders, DIR/CORNER/figures.txt, whose supply "
+                         "ripple is the supply noise (default: the last whole signoff run's)")
     ap.add_argument("--replot", action="store_true",
                     help="only draw --plot from the bathtub.txt files of an earlier run in --dir")
     a = ap.parse_args(argv)
@@ -402,11 +425,17 @@ def main(argv=None):
     corners_run = a.corner or list(CORNER_LIST)
     results, all_lines = {}, []
     try:
+        # every corner's supply noise before anything runs: a missing one stops here
+        noise = {c: supply_noise(os.path.abspath(a.lane_figures), c) for c in corners_run}
+    except supply.SupplyError as e:
+        print(f"ber bench: the supply noise: {e}", file=sys.stderr)
+        return 1
+    try:
         say("building the model and the logic (Verilator)")
         exe = rnm.build(os.path.join(os.path.abspath(a.dir), "obj"))
         for c in corners_run:
             r = corner_run(c, os.path.join(os.path.abspath(a.dir), c), a.extracted, exe,
-                           a.symbols)
+                           a.symbols, noise[c])
             results[c] = r
             all_lines += report(r)
             with open(os.path.join(os.path.abspath(a.dir), c, "bathtub.txt"), "w") as f:

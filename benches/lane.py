@@ -49,12 +49,14 @@ set, the harness's limit reached with the logic still training) fails the
 bench, as does a crash: no 0 is printed for a training that did not run.
 
 Lane (mode lane). One ngspice deck: models, the cell netlist (txout among its
-cells), spice/lane.sp, the channel and the far end, the bench sources; the lane runs
+cells), spice/lane.sp (with its own decoupling, spice/decap.sp), the channel and
+the far end, the bench sources; the lane's vdd is fed from the corner's supply
+through the package (PACKAGE_L_H in series with PACKAGE_R_OHM); the lane runs
 at the codes the logic found. ngspice runs once with one thread and saves only
 the vectors the measurement reads: the far-end differential voltage, the pads,
-the lane's supply current, the reference pin, dd_up, the eight serialiser
-outputs, the four corrected 1 GHz phases, the eight retimed streams and the
-four pulses. Figures:
+the lane's supply current, the lane's vdd pin, the reference pin, dd_up, the
+eight serialiser outputs, the four corrected 1 GHz phases, the eight retimed
+streams, the four pulses and the main MSB and LSB mux outputs. Figures:
 
     prbs_bits, prbs_errors        PRBS7 bits compared at the far end, and errors
     eye_height_mv, eye_width_ui   smallest of the three eyes at the slicer's phase
@@ -73,6 +75,13 @@ four pulses. Figures:
     model_pd_eye_height_mv        the model's worst-case eye by peak distortion of
                                   its own single-symbol response (a run of the
                                   SystemVerilog model, model.sv_pulse(); no row)
+
+and comment lines (no row): `# supply ripple` (peak-to-peak and rms of the
+lane's vdd pin over the compared window, lanemeas/supply.py), `# supply current
+steps` (the largest change of the 1-ns mean of the package's current: the dI
+of spice/decap.sp's sizing) and `# MSB / LSB skew` (the main MSB mux's zero
+crossings at the DAC cells' gates less the main LSB mux's, on the UI grid,
+lanemeas/timing.py pair_skew()).
 
 Then the model plays the same bits at the same codes on the same channel, and
 its far-end wave is measured by the same eye code. The figures are printed and
@@ -129,7 +138,7 @@ ROOT = os.path.dirname(HERE)
 sys.path.insert(0, HERE)
 
 import corners  # noqa: E402
-from lanemeas import eye, energy, pam4, prbs, spicedata, timing  # noqa: E402
+from lanemeas import eye, energy, pam4, prbs, spicedata, supply, timing  # noqa: E402
 import config  # noqa: E402
 import spicerun  # noqa: E402
 
@@ -170,6 +179,17 @@ TAIL = 3e-9               # s simulated after the compared window
 TSTEP_MAX = 8e-12         # s, largest transient step
 TIMING_FROM = 8e-9        # s, retimer setup / hold measured from here to the end
 R_FAREND = 50.0           # ohm, each far-end termination resistor (benches/farend.sp)
+# The package between the board's 1.8 V and the lane's vdd pin: the bond wire and
+# the package's plane, 1 nH in series with 0.1 ohm (the figures' statement of
+# the supply, "What each locked figure measures", lane). Set once here: every
+# deck that holds the lane (benches lane, lane12, dutylane, pulse) feeds its vdd
+# through it; the far end's and the bench's sources stay ideal. Passive elements
+# of the bench, outside the IP.
+PACKAGE_L_H = 1e-9        # H, series inductance
+PACKAGE_R_OHM = 0.1       # ohm, series resistance
+# The main MSB and main LSB mux outputs at the DAC cells' gates (spice/txout.sp
+# nets mo_p/mo_n, lo_p/lo_n; the extraction keeps their names)
+MUXOUT = ("xtx.mo_p", "xtx.mo_n", "xtx.lo_p", "xtx.lo_n")
 # The 12 dB member of the channel family (benches/channel/channel_gen.py FAMILY, the
 # nominal line 1.5 x as long): bench lane12's channel and bench model's train_12db_done.
 LANE12_CHANNEL = "12db"
@@ -261,7 +281,12 @@ def deck(header, netlist, vdd, tend, symbols, standin=False, post=None, frontend
     """The lane deck at post-tap code post and DCC code dcc (defaults POST_CODE, DCC_CODE),
     on the channel netlist channel_sp (default benches/channel/channel.sp), the bench's
     four 1 GHz phases high duty_pct % of the period at their 50 % crossings (bench
-    dutylane injects 45 or 55; the rising edges stay where they are at 50 %)."""
+    dutylane injects 45 or 55; the rising edges stay where they are at 50 %).
+    With the lane in the deck (not the stand-ins) its vdd pin is fed from the
+    corner's vdd through the package (PACKAGE_R_OHM, PACKAGE_L_H); the source
+    Vdd is the supply, so i(vdd) is the current the package carries and v(vdd)
+    the lane's pin. The front-end stand-in, which holds txout without the lane's
+    decoupling, keeps an ideal supply on its pin."""
     post = POST_CODE if post is None else post
     dcc = DCC_CODE if dcc is None else dcc
     inc = lambda p: f".include {p}\n"   # noqa: E731
@@ -276,7 +301,14 @@ def deck(header, netlist, vdd, tend, symbols, standin=False, post=None, frontend
           inc(os.path.join(HERE, "farend.sp"))]
     s.append(f".param vsup={vdd}\n")
     s.append("* supplies: the lane's own, the far end's, the bench's\n")
-    s.append(f"Vdd vdd 0 {vdd}\nVtt vtt 0 {vdd}\nVbench vbench 0 {vdd}\n")
+    if standin or frontend:
+        s.append(f"Vdd vdd 0 {vdd}\n")
+    else:
+        s.append(f"* the lane's supply through the package: {PACKAGE_R_OHM:g} ohm, "
+                 f"{PACKAGE_L_H * 1e9:g} nH\n"
+                 f"Vdd vsupply 0 {vdd}\nRpkg vsupply vpkg {PACKAGE_R_OHM:g}\n"
+                 f"Lpkg vpkg vdd {PACKAGE_L_H:.4e}\n")
+    s.append(f"Vtt vtt 0 {vdd}\nVbench vbench 0 {vdd}\n")
     words = pam4.bus_words(symbols)
     if frontend:
         s.append(frontend_standin(vdd, symbols, post))
@@ -347,7 +379,8 @@ def deck(header, netlist, vdd, tend, symbols, standin=False, post=None, frontend
     if not standin:
         probes += ["i(vdd)", "v(iref)", "v(dd_up)"]
     if not standin and not frontend:
-        probes += [f"v(xlane.{n})" for n in SER + KPH + RET + PUL]
+        probes += [f"v(xlane.{n})" for n in SER + KPH + RET + PUL + MUXOUT]
+        probes.append("v(vdd)")
     pr = " ".join(probes)
     s.append(f"""* analysis: only the vectors the measurement reads are kept
 .control
@@ -371,7 +404,7 @@ def measure(wavefile, vdd, symbols, standin=False, frontend=False):
         need += ["i(vdd)", "v(iref)", "v(dd_up)"]
     lane_probes = not standin and not frontend
     if lane_probes:
-        need += [f"v(xlane.{n})" for n in SER + KPH + RET + PUL]
+        need += [f"v(xlane.{n})" for n in SER + KPH + RET + PUL + MUXOUT] + ["v(vdd)"]
     w = spicedata.read_wrdata(wavefile, need=need)
     t = w["time"]
     v = w["v(fp)"] - w["v(fn)"]
@@ -428,6 +461,18 @@ def measure(wavefile, vdd, symbols, standin=False, frontend=False):
         # the compared window (timing.slot_skew(): handover midpoints modulo 1 ns)
         r["slot_skew_ps"], r["slot_widths_ps"] = timing.slot_skew(
             t, *(w[f"v(xlane.{n})"] for n in PUL), vdd, t1, t2, T1G)
+        # the supply on the lane's vdd pin (through the package) over the window,
+        # and the steps of the 1-ns mean of the current the package carries
+        r["ripple_pp_v"], r["ripple_rms_v"] = supply.ripple(t, w["v(vdd)"], t1, t2)
+        r["current_step_a"], _ = supply.current_steps(t, -w["i(vdd)"], t1, t2, T1G)
+        # the main MSB against the main LSB mux at the DAC cells' gates: the
+        # phase of their differential zero crossings on the UI grid
+        mux = [w[f"v(xlane.{n})"] for n in MUXOUT]
+        (r["msb_lsb_skew_ps"], r["msb_crossings"], r["lsb_crossings"], sa, sb) = \
+            timing.pair_skew(t, *mux, t1, t2, UI, names=("the main MSB mux",
+                                                          "the main LSB mux"))
+        r["msb_lsb_skew_ps"] *= 1e12
+        r["msb_spread_ps"], r["lsb_spread_ps"] = sa * 1e12, sb * 1e12
     r["t"], r["v"] = t, v
     return r
 
@@ -1414,6 +1459,19 @@ def lane_lines(r, a, corner, dcc, post):
                 "# slot widths at the muxes' pulse inputs (ps; slot k from handover "
                 "p(k-1) -> pk to pk -> p(k+1), midpoints at vdd/2 over the compared window), "
                 "p0 / p1 / p2 / p3: " + " / ".join(f"{x:.2f}" for x in r["slot_widths_ps"])]
+    if "ripple_pp_v" in r:
+        out += [f"# supply ripple on the lane's vdd pin over the compared window (package "
+                f"{PACKAGE_L_H * 1e9:g} nH, {PACKAGE_R_OHM:g} ohm): "
+                f"{1e3 * r['ripple_pp_v']:.2f} mV peak to peak, "
+                f"{1e3 * r['ripple_rms_v']:.2f} mV rms",
+                f"# supply current steps: the largest change of the 1-ns mean of the "
+                f"current through the package, {1e3 * r['current_step_a']:.2f} mA",
+                f"# MSB / LSB skew at the DAC cells' gates (main MSB mux minus main LSB "
+                f"mux, zero crossings of mo_p - mo_n and lo_p - lo_n on the UI grid over "
+                f"the compared window; positive: the MSB later): "
+                f"{r['msb_lsb_skew_ps']:+.2f} ps ({r['msb_crossings']} / "
+                f"{r['lsb_crossings']} crossings, spread {r['msb_spread_ps']:.1f} / "
+                f"{r['lsb_spread_ps']:.1f} ps rms)"]
     if "model_error_pct" in r:
         out += [f"model_eye_height_mv = {1e3 * r['model_eye_height']:.3f}",
                 f"model_error_pct = {r['model_error_pct']:.2f}",

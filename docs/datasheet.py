@@ -33,6 +33,17 @@ sys.path.insert(0, HERE)
 
 import results_table  # noqa: E402
 
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+import lane as lane_bench  # noqa: E402
+from lanemeas import supply  # noqa: E402
+
+# The lane's own decoupling, as spice/decap.sp's header sizes it (its finger
+# figures from benches/decap_char.py at tt); tests/test_datasheet.py holds the
+# two to the same numbers.
+DECAP_C_PF = 120
+DECAP_AREA_MM2 = 0.021
+DECAP_ESR_OHM = 0.14
+
 CORNER_NAMES = ("tt_1v80_25C", "ss_1v71_85C", "ff_1v89_0C")
 
 
@@ -176,6 +187,32 @@ def lane_figures_table(run):
     return "\n".join(out)
 
 
+def supply_section(run):
+    """The package the lane was signed off with, its decoupling, and the ripple
+    each corner's bench lane run printed on the lane's vdd pin."""
+    rip = {}
+    for c in CORNER_NAMES:
+        try:
+            rip[c] = supply.read_ripple(os.path.join(run, "spec", "lane", c, "figures.txt"))
+        except supply.SupplyError as e:
+            raise DatasheetError(f"bench lane at {c}: {e}")
+    lines = [f"Every lane bench (lane, lane12, dutylane) feeds the lane's `vdd` from the",
+             f"corner's supply through the package it was signed off with: "
+             f"{lane_bench.PACKAGE_L_H * 1e9:g} nH in",
+             f"series with {lane_bench.PACKAGE_R_OHM:g} ohm (`benches/lane.py` PACKAGE_L_H, "
+             "PACKAGE_R_OHM). On chip",
+             f"the lane carries its own decoupling, `spice/decap.sp`: {DECAP_C_PF} pF of nfet "
+             "gate oxide",
+             f"from vdd to vss, {DECAP_AREA_MM2} mm2, ESR {DECAP_ESR_OHM} ohm from its "
+             "fingers' own channels. A board",
+             "or package with more inductance than this was not simulated.",
+             "",
+             "| bench lane | " + " | ".join(CORNER_NAMES) + " |", "|---|---|---|---|",
+             "| supply ripple on the lane's vdd pin, compared window: peak-to-peak / rms | "
+             + " | ".join(f"{rip[c][0]:.1f} / {rip[c][1]:.1f} mV" for c in CORNER_NAMES) + " |"]
+    return "\n".join(lines)
+
+
 def flow_section(run):
     """Bench flow's figures and the logic's power (the figure lines of its run's
     command.log)."""
@@ -202,7 +239,9 @@ def ber_table(path):
     rows = [("sigma_n at the far end, worst level (.noise of the output stage)", "sigma_n_mv", "{:.4f} mV rms"),
             ("duty error of the corrected phases, as time", "dj_duty_ps", "{:.2f} ps"),
             ("pulse skew", "dj_skew_ps", "{:.2f} ps"),
-            ("supply: delay per mV x 20 mV peak-to-peak (assumed)", "dj_supply_ps", "{:.2f} ps"),
+            ("supply noise: bench lane's ripple on the lane's vdd pin, peak-to-peak",
+             "supply_noise_pp_mv", "{:.2f} mV"),
+            ("supply: delay per mV x that ripple", "dj_supply_ps", "{:.2f} ps"),
             ("deterministic jitter, dual-Dirac peak-to-peak", "dj_ps", "{:.2f} ps"),
             ("random jitter (assumed)", "rj_ps", "{:.2f} ps rms"),
             ("model symbols in the statistics", "model_symbols", "{:.0f}"),
@@ -241,8 +280,9 @@ PROSE_DIAGRAM = """```
 
 PROSE_NOT_VERIFIED = """- The transistor runs are noiseless and short: 256 PRBS7 bits a corner prove
   that the lane carries data there, not an error rate. The error rates above
-  are estimates from the model with the noise and jitter they state, two of
-  them assumptions (supply noise, random jitter).
+  are estimates from the model with the noise and jitter they state, one of
+  them an assumption (random jitter); the supply noise is bench lane's ripple
+  through the package at each corner.
 - Only the output stage is drawn and extracted, capacitance only; the clock
   path, serialisers, retimers and bias are schematics with estimated wire
   loads. Not checked on the layout: antennas, density, electromigration by a
@@ -270,6 +310,7 @@ def build(args):
     rows = results_table.table(lane_run, limits)
     flow_tab, logic_mw = flow_section(lane_run)
     lane_tab = lane_figures_table(lane_run)
+    supply_tab = supply_section(lane_run)
     tt = figures(os.path.join(lane_run, "spec", "lane", "tt_1v80_25C", "figures.txt"))
     e_lane = need(tt, "energy_pj_per_bit", "lane tt")
     e_fe = need(tt, "energy_farend_pj_per_bit", "lane tt")
@@ -320,6 +361,10 @@ def build(args):
         "",
         corners(limits),
         "",
+        "## Supply and package",
+        "",
+        supply_tab,
+        "",
         "## Specification rows",
         "",
         "Every row of the specification with its limit, its value at each corner, signoff's",
@@ -364,8 +409,9 @@ def build(args):
         "`make ber` (`benches/ber.py`) at each corner: the model with its block",
         "simulations on the extracted output stage, at the codes the logic found on",
         "the nominal channel; noise from a `.noise` run of the extracted stage with",
-        "bias, channel and far end, jitter from the transistor clock path's edges, two",
-        "figures assumed (marked). An estimate, not a measured rate.",
+        "bias, channel and far end, jitter from the transistor clock path's edges and",
+        "bench lane's supply ripple, one figure assumed (marked). An estimate, not a",
+        "measured rate.",
         "",
         ber,
         "",

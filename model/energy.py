@@ -33,6 +33,8 @@ The DAC cells (icell, postcell) have no supply pin: their current comes from the
 pads, partly through the on-chip terminations (term's line, from vdd) and partly
 from the far end through the channel (P_fe). They are printed with their current
 but add no line of their own to P_lane, which would count term's current twice.
+The lane's decoupling (decap, PASSIVE_KINDS) is gate oxide on vdd with no DC
+current: it is counted, stands in no slice and adds no line.
 
 Where the currents come from. Five short ngspice transients at the corner, run
 one after another, each a slice of the lane built at run time from the instance
@@ -137,6 +139,9 @@ LABELS = {
     "bias_iref": "bias, reference current into iref",
 }
 DAC_KINDS = ("icell", "postcell")     # draw from the pads, no supply pin
+# blocks on vdd that draw no DC current: the lane's decoupling (gate oxide, the
+# kit's model has no gate current); counted, in no slice, no line in the sum
+PASSIVE_KINDS = ("decap",)
 
 
 class BudgetError(RuntimeError):
@@ -745,7 +750,7 @@ def budget(figs, vdd, n, corner, iref_a=lanebench.IREF):
             raise BudgetError(f"the figures of slice {WHERE[k]} are missing")
         i_one = figure(sl, f"i_{k}_a") / figure(sl, f"n_{k}")
         lines.append(Line(k, LABELS[k], n[k], vdd, i_one, f"slice {WHERE[k]}, {corner}"))
-    missing = [k for k in n if k not in LABELS and k not in DAC_KINDS]
+    missing = [k for k in n if k not in LABELS and k not in DAC_KINDS and k not in PASSIVE_KINDS]
     if missing:
         raise BudgetError("the lane holds blocks the budget does not know: " + ", ".join(missing))
     dac = {k: figure(out, f"i_{k}_a") for k in DAC_KINDS}

@@ -11,6 +11,7 @@
 *          k90, k270 -> a dummy dutydet (clock held low) for equal phase loads
 *   ck250_k, ld, clkw -> ckbuf
 *   iref -> bias -> vbn, vbc, vbm
+*   vdd -> decap (the lane's own decoupling, 120 pF of nfet gate oxide to vss)
 *
 * Ports (direction, domain, unit):
 *   d0..d31        in   250 MHz CMOS bus tx_data[31:0]: d[s] MSB drive, d[16+s] LSB drive of symbol s
@@ -23,7 +24,10 @@
 *   dd_up          out  duty detector: 1 when corrected phase 0 is high longer than half the period
 *   iref           in   reference current, 100 uA into the pin
 *   padp, padn     out  PAM4 differential output, terminated 50 ohm to vdd on chip
-*   vdd, vss       supply 1.8 V and ground
+*   vdd, vss       supply 1.8 V and ground; the benches feed vdd through the
+*                  package (1 nH in series with 0.1 ohm from the 1.8 V source),
+*                  against which the decap block holds the pin (spice/decap.sp
+*                  gives its sizes; bench lane prints the supply's ripple)
 *
 * Serialiser order (block list): MSB serialiser q takes the MSB drives of symbols
 * q, q+4, q+8, q+12 (d[q], d[q+4], d[q+8], d[q+12]); LSB serialiser q takes
@@ -91,6 +95,9 @@ Xrm3 sm3 k270 m3 m3b vdd vss retime
 Xrl3 sl3 k270 l3 l3b vdd vss retime
 * bias from the reference current
 Xbias iref vbn vbc vbm vdd vss bias
+* the lane's own supply decoupling (spice/decap.sp: 120 pF, ESR 0.14 ohm from
+* the fingers' channels, 0.021 mm2)
+Xdecap vdd vss decap
 * output stage: four CML muxes, current cells, post cell, terminations
 Xtx m0 m0b m1 m1b m2 m2b m3 m3b l0 l0b l1 l1b l2 l2b l3 l3b
 + p0 p1 p2 p3 t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14

@@ -297,3 +297,42 @@ def test_bathtub_file_round_trip_and_garbled(tmp_path):
         ber_bench.read_bathtub(str(p))
     with pytest.raises(ber_bench.BerBenchError):
         ber_bench.read_bathtub(str(tmp_path / "none.txt"))
+
+
+# ---- the supply noise: bench lane's ripple, never a default ------------------------------
+def _lane_figures(tmp_path, corner, line):
+    d = tmp_path / "lane" / corner
+    d.mkdir(parents=True)
+    (d / "figures.txt").write_text("prbs_errors = 0\n" + line)
+    return str(tmp_path / "lane")
+
+
+RIPPLE = ("# supply ripple on the lane's vdd pin over the compared window (package 1 nH, "
+          "0.1 ohm): 21.37 mV peak to peak, 4.02 mV rms\n")
+
+
+def test_supply_noise_is_bench_lane_s_ripple(tmp_path):
+    lf = _lane_figures(tmp_path, "tt_1v80_25C", RIPPLE)
+    pp, rms, path = ber_bench.supply_noise(lf, "tt_1v80_25C")
+    assert (pp, rms) == (21.37, 4.02)
+    assert path.endswith("tt_1v80_25C/figures.txt")
+
+
+@pytest.mark.parametrize("line", ["", "# supply ripple on the lane's vdd pin: lots\n",
+                                  RIPPLE + RIPPLE, RIPPLE.replace("21.37", "0")])
+def test_supply_noise_of_a_run_without_its_line_fails(tmp_path, line):
+    from lanemeas import supply
+    lf = _lane_figures(tmp_path, "tt_1v80_25C", line)
+    with pytest.raises(supply.SupplyError):
+        ber_bench.supply_noise(lf, "tt_1v80_25C")
+
+
+def test_a_missing_lane_run_stops_the_bench_before_it_runs(tmp_path, capsys):
+    lf = _lane_figures(tmp_path, "tt_1v80_25C", RIPPLE)
+    # ss has no run: the script stops at once, with no build and no default
+    rc = ber_bench.main(["--corner", "tt_1v80_25C", "--corner", "ss_1v71_85C",
+                         "--lane-figures", lf, "--dir", str(tmp_path / "ber")])
+    assert rc == 1
+    err = capsys.readouterr().err
+    assert "the supply noise" in err and "ss_1v71_85C" in err
+    assert not (tmp_path / "ber").exists()

@@ -30,7 +30,15 @@ def write(path, text):
         f.write(text)
 
 
-def make_run(tmp_path, lane_figs=LANE_FIGS, flow=True):
+RIPPLE = {"tt_1v80_25C": (21.4, 4.1), "ss_1v71_85C": (19.6, 3.8), "ff_1v89_0C": (24.2, 4.6)}
+
+
+def ripple_line(pp, rms):
+    return (f"# supply ripple on the lane's vdd pin over the compared window (package 1 nH, "
+            f"0.1 ohm): {pp:.2f} mV peak to peak, {rms:.2f} mV rms\n")
+
+
+def make_run(tmp_path, lane_figs=LANE_FIGS, flow=True, ripple=True):
     lane = tmp_path / "lane"
     rows = "row,where,value,unit,netlist\n" + "".join(
         f"rlm,{c},0.97{i},,schematic\n" for i, c in enumerate(CORNERS))
@@ -38,7 +46,8 @@ def make_run(tmp_path, lane_figs=LANE_FIGS, flow=True):
     write(str(lane / "spec" / "table.md"), "| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |\n")
     for c in CORNERS:
         write(str(lane / "spec" / "lane" / c / "figures.txt"),
-              "# a comment\n" + "".join(f"{k} = {v}\n" for k, v in lane_figs.items()))
+              "# a comment\n" + "".join(f"{k} = {v}\n" for k, v in lane_figs.items())
+              + (ripple_line(*RIPPLE[c]) if ripple else ""))
     if flow:
         write(str(lane / "spec" / "flow" / "tt_1v80_25C" / "command.log"),
               "flow bench: the stock flow runs\n"
@@ -52,7 +61,8 @@ def make_run(tmp_path, lane_figs=LANE_FIGS, flow=True):
     write(str(tmp_path / "train.md"), "| channel | corner |\n|---|---|\n| nominal | tt_1v80_25C |\n")
     ber = []
     for c in CORNERS:
-        for k, v in (("sigma_n_mv", 0.17), ("dj_duty_ps", 1.1), ("dj_skew_ps", 3.0), ("dj_supply_ps", 12.0),
+        for k, v in (("sigma_n_mv", 0.17), ("dj_duty_ps", 1.1), ("dj_skew_ps", 3.0),
+                     ("supply_noise_pp_mv", RIPPLE[c][0]), ("dj_supply_ps", 12.0),
                      ("dj_ps", 16.1), ("rj_ps", 1.0), ("model_symbols", 100000),
                      ("ber_estimate_log10", -852.5), ("eye_width_ber1e12_ui", 0.341)):
             ber.append(f"{k}_{c} = {v}\n")
@@ -66,6 +76,7 @@ def test_sections_and_figures(tmp_path):
     assert datasheet.main(args) == 0
     text = (tmp_path / "datasheet.md").read_text()
     for head in ("## What the IP is", "## Pins", "## Register map", "## Operating conditions",
+                 "## Supply and package",
                  "## Specification rows", "## Bench lane at every corner", "## Energy",
                  "## The logic's flow", "## Training across a family of channels",
                  "## Bit-error rate: an estimate from the model", "## Plots", "## What is not verified"):
@@ -81,6 +92,29 @@ def test_sections_and_figures(tmp_path):
     assert "7.03 pJ/bit with both" in text
     assert "| eye width at BER 1e-12 (estimate) | 0.341 UI | 0.341 UI | 0.341 UI |" in text
     assert "| `0x0B` |" not in text and "| 0x0B | ID |" in text      # the register table copied
+    # the package and the decap, and each corner's ripple in corner order
+    assert "1 nH in\nseries with 0.1 ohm" in text
+    assert "120 pF of nfet gate oxide\nfrom vdd to vss, 0.021 mm2" in text
+    assert ("| supply ripple on the lane's vdd pin, compared window: peak-to-peak / rms | "
+            "21.4 / 4.1 mV | 19.6 / 3.8 mV | 24.2 / 4.6 mV |") in text
+    assert ("| supply noise: bench lane's ripple on the lane's vdd pin, peak-to-peak | "
+            "21.40 mV | 19.60 mV | 24.20 mV |") in text
+
+
+def test_a_lane_run_without_its_ripple_fails(tmp_path, capsys):
+    assert datasheet.main(make_run(tmp_path, ripple=False)) == 1
+    assert "no '# supply ripple' line" in capsys.readouterr().err
+    assert not (tmp_path / "datasheet.md").exists()
+
+
+def test_the_decap_figures_are_the_block_s_own():
+    # the datasheet's decap value, area and ESR are those spice/decap.sp's header sizes
+    import re
+    head = open(os.path.join(ROOT, "spice", "decap.sp")).read().split(".subckt")[0]
+    head = re.sub(r"\s*\n\*\s*", " ", head)      # the comment's lines joined
+    assert f"C = {datasheet.DECAP_C_PF} pF" in head
+    assert f"= {datasheet.DECAP_AREA_MM2} mm2" in head
+    assert f"{datasheet.DECAP_ESR_OHM} ohm for the bank" in head
 
 
 def test_missing_inputs_fail(tmp_path, capsys):

@@ -185,6 +185,8 @@ def test_counts_from_the_lane():
     assert n["ckbuf_1g"] + n["ckbuf_250"] + n["ckbuf_ld"] + n["ckbuf_word"] == 10
     assert (n["dcc"], n["ser4"], n["retime"], n["cmlmux4"], n["icell"]) == (4, 8, 8, 4, 3)
     assert n["dutydet"] == n["dutydet_dummy"] == n["postcell"] == n["term"] == 1
+    # the lane's decoupling: counted, no DC current, so no line of the budget
+    assert n["decap"] == 1 and "decap" in energy.PASSIVE_KINDS and "decap" not in energy.LABELS
 
 
 def test_ck250_load_needs_the_pin_charge():

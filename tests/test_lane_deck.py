@@ -134,3 +134,33 @@ def test_spicerun_returns_the_cpu_of_ngspice(tmp_path):
     long_deck = deck.replace("tran 10p 20n", "tran 1p 400n 0 1p")
     log2 = spicerun.run(long_deck, str(tmp_path / "long"))
     assert log2.cpu_s > log.cpu_s + 0.2
+
+
+def test_the_lane_is_fed_through_the_package():
+    import re
+    _, sym = lane.sent_symbols(64)
+    text = lane.deck("h.spice", "c.spice", 1.8, 20e-9, sym, post=11, dcc=13)
+    cards = [l for l in text.splitlines() if l and not l.startswith("*")]
+    # the source, then R and L in series to the lane's vdd pin; the lane on node vdd
+    assert "Vdd vsupply 0 1.8" in cards
+    assert f"Rpkg vsupply vpkg {lane.PACKAGE_R_OHM:g}" in cards
+    assert f"Lpkg vpkg vdd {lane.PACKAGE_L_H:.4e}" in cards
+    assert re.search(r"^\+ dd_up iref padp padn vdd 0 lane$", text, re.M)
+    assert not any(re.match(r"^[CLR]\w* .*\bvdd\b", c) for c in cards
+                   if not c.startswith(("Rpkg", "Lpkg")))
+    # the lane's vdd pin and the main MSB / LSB mux outputs are saved
+    w = [l for l in cards if l.startswith("wrdata")][0].split()
+    for v in ("v(vdd)", "i(vdd)", "v(xlane.xtx.mo_p)", "v(xlane.xtx.mo_n)",
+              "v(xlane.xtx.lo_p)", "v(xlane.xtx.lo_n)"):
+        assert v in w
+    # one constant set for L and R: the package is 1 nH and 0.1 ohm
+    assert (lane.PACKAGE_L_H, lane.PACKAGE_R_OHM) == (1e-9, 0.1)
+    src = open(os.path.join(os.path.dirname(lane.__file__), "lane.py")).read()
+    assert len(re.findall(r"^PACKAGE_L_H = ", src, re.M)) == 1
+
+
+def test_the_stand_ins_keep_an_ideal_supply():
+    _, sym = lane.sent_symbols(64)
+    for kw in ({"standin": True}, {"frontend": True}):
+        text = lane.deck("h.spice", "c.spice", 1.8, 20e-9, sym, post=11, dcc=13, **kw)
+        assert "Vdd vdd 0 1.8" in text.splitlines() and "Lpkg" not in text

@@ -4,10 +4,12 @@ wrdata format (its columns, in the deck's order, parsed from deck()'s own wrdata
 line) carries known answers (tests/cases/lane_measure/known.toml): four pulses of
 unequal slot widths, serialiser outputs and retimed streams with a known setup
 and hold against their own clock, each stream in turn the worst, a far end of
-known latency and eye, a constant supply current. A constant figure, a stream
-paired with another stream's clock or pulse, or the pulses passed in another
-order reads other figures; a vector left out of the file fails with the
-reader's error."""
+known latency and eye, a constant supply current, a sine of known amplitude on
+the lane's vdd pin, and the main MSB and LSB mux outputs with a known skew of
+either sign. A constant figure, a stream paired with another stream's clock or
+pulse, the pulses passed in another order, or the MSB and LSB muxes swapped
+reads other figures; a vector left out of the file fails with the reader's
+error."""
 import os
 import tomllib
 
@@ -15,7 +17,7 @@ import numpy as np
 import pytest
 
 import lane
-from lanemeas import pam4, spicedata
+from lanemeas import pam4, spicedata, supply, timing
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 with open(os.path.join(ROOT, "tests", "cases", "lane_measure", "known.toml"), "rb") as _f:
@@ -138,7 +140,34 @@ def signals(case):
     sig["v(iref)"] = flat(ks["v_iref"])
     sig["v(dd_up)"] = [(0.0, 0.0), (TEND / 2, 0.0), (TEND / 2 + 50 * PS, ks["dd_up_end_v"]),
                        (TEND, ks["dd_up_end_v"])]
+    kv = K["vdd_pin"]
+    per = kv["period_ns"] * 1e-9
+    tk = np.arange(0.0, TEND + per / 400, per / 400)
+    sig["v(vdd)"] = list(zip(tk, VDD + kv["amplitude_mv"] * 1e-3 * np.sin(2 * np.pi * tk / per)))
+    for name, (p, n) in mux_outputs(case).items():
+        sig[f"v(xlane.xtx.{name}_p)"] = p
+        sig[f"v(xlane.xtx.{name}_n)"] = n
     return sig
+
+
+def mux_skew_ps(case):
+    """The known MSB-minus-LSB skew of case: + in even cases, - in odd ones."""
+    return K["muxout"]["skew_ps"] * (1 if case % 2 == 0 else -1)
+
+
+def mux_outputs(case):
+    """{'mo': (p knots, n knots), 'lo': ...}: the main MSB and LSB mux outputs."""
+    km = K["muxout"]
+    sk = mux_skew_ps(case) * PS
+    e = km["edge_ps"] * PS
+    out = {}
+    for name, every, shift in (("mo", km["msb_every"], sk / 2), ("lo", km["lsb_every"], -sk / 2)):
+        ts = [km["grid_ps"] * PS + j * lane.UI + shift
+              for j in range(0, int(TEND / lane.UI), every)]
+        d = edges(ts, e, km["half_swing_v"], -km["half_swing_v"])
+        out[name] = ([(x, km["common_v"] + y) for x, y in d],
+                     [(x, km["common_v"] - y) for x, y in d])
+    return out
 
 
 def write_wave(path, case, drop=()):
@@ -184,6 +213,14 @@ def test_measure_reads_each_vector_for_its_own_figure(tmp_path, case):
     assert r["energy_farend_pj_per_bit"] == pytest.approx(ks["energy_farend_pj_per_bit"],
                                                           rel=1e-9)
     assert r["dd_up"] == 1
+    # the lane's vdd pin and the current the package carries (constant: no step)
+    kv = K["vdd_pin"]
+    assert 1e3 * r["ripple_pp_v"] == pytest.approx(kv["ripple_pp_mv"], rel=1e-4)
+    assert 1e3 * r["ripple_rms_v"] == pytest.approx(kv["ripple_rms_mv"], rel=1e-4)
+    assert r["current_step_a"] == pytest.approx(0.0, abs=1e-12)
+    # the MSB against the LSB mux, either sign: a swapped pair reads the other sign
+    assert r["msb_lsb_skew_ps"] == pytest.approx(mux_skew_ps(case), abs=1e-3)
+    assert r["msb_crossings"] > 0 and r["lsb_crossings"] > r["msb_crossings"]
 
 
 def test_measure_wiring_reaches_the_printed_lines(tmp_path):
@@ -199,10 +236,16 @@ def test_measure_wiring_reaches_the_printed_lines(tmp_path):
     assert figs["post_hold_ps"] == pytest.approx(100.0)
     assert figs["slot_skew_ps"] == pytest.approx(7.0)
     assert figs["prbs_errors"] == 0 and figs["dd_up"] == 1
+    lines = lane.lane_lines(r, types.SimpleNamespace(standin=False), "tt_1v80_25C", 16, 12)
+    rip = [l for l in lines if l.startswith("# supply ripple")]
+    assert len(rip) == 1 and "23.00 mV peak to peak, 8.13 mV rms" in rip[0]
+    sk = [l for l in lines if l.startswith("# MSB / LSB skew")]
+    assert len(sk) == 1 and ": +7.50 ps (" in sk[0]
 
 
 @pytest.mark.parametrize("vec", ["v(xlane.p2)", "v(xlane.k90)", "v(xlane.sl3)", "v(xlane.m0)",
-                                 "v(fp)", "i(vdd)", "v(dd_up)"])
+                                 "v(fp)", "i(vdd)", "v(dd_up)", "v(vdd)", "v(xlane.xtx.mo_p)",
+                                 "v(xlane.xtx.lo_n)"])
 def test_a_vector_missing_from_the_wave_fails(tmp_path, vec):
     path = write_wave(str(tmp_path / "wave.txt"), 0, drop=(vec,))
     with pytest.raises(spicedata.DataError, match="missing"):
@@ -215,3 +258,94 @@ def test_the_synthetic_wave_has_the_deck_s_columns(tmp_path):
     header = open(path).readline().split()
     assert header == ["time"] + deck_columns()
     assert "v(xlane.p0)" in header and "v(xlane.sm0)" in header and "v(xlane.k270)" in header
+
+
+# ---- the measurements themselves, on waves of known answers
+
+def test_ripple_of_a_known_sine_and_square():
+    t = np.linspace(0, 8e-9, 8001)
+    for amp in (0.005, 0.0115):
+        pp, rms = supply.ripple(t, 1.8 + amp * np.sin(2 * np.pi * t / 1e-9), 0.0, 8e-9)
+        assert pp == pytest.approx(2 * amp, rel=1e-5)
+        assert rms == pytest.approx(amp / np.sqrt(2), rel=1e-4)
+    # a square wave of amplitude 10 mV, 1 ps edges: 20 mV p-p, 10 mV rms
+    ts, vs = [0.0], [1.81]
+    for k in range(1, 8):
+        ts += [k * 1e-9 - 0.5e-12, k * 1e-9 + 0.5e-12]
+        vs += [vs[-1], 1.8 + (0.01 if k % 2 == 0 else -0.01)]
+    ts.append(8e-9)
+    vs.append(vs[-1])
+    pp, rms = supply.ripple(ts, vs, 0.0, 8e-9)
+    assert pp == pytest.approx(0.02, rel=1e-9)
+    assert rms == pytest.approx(0.01, rel=1e-3)
+    # a window inside the wave: only its samples count
+    pp, _ = supply.ripple(t, np.where(t < 4e-9, 1.8, 1.9), 0.0, 3.9e-9)
+    assert pp == pytest.approx(0.0, abs=1e-12)
+
+
+@pytest.mark.parametrize("bad", ["none", "empty", "nan", "short", "outside"])
+def test_ripple_of_a_missing_signal_fails(bad):
+    t = np.linspace(0, 1e-9, 11)
+    v = np.full(11, 1.8)
+    args = {"none": (t, None, 0, 1e-9), "empty": ([], [], 0, 1e-9),
+            "nan": (t, np.where(t > 5e-10, np.nan, 1.8), 0, 1e-9),
+            "short": (t[:5], v[:5], 0, 1e-9), "outside": (t, v, 0, 2e-9)}[bad]
+    with pytest.raises(supply.SupplyError):
+        supply.ripple(*args)
+
+
+def test_current_steps_of_a_known_staircase():
+    # 10 mA, then 13.5 mA from the fourth 1-ns period, then 12 mA: the largest step 3.5 mA
+    t = np.linspace(0, 6e-9, 6001)
+    i = np.where(t < 3e-9, 0.010, np.where(t < 5e-9, 0.0135, 0.012))
+    step, means = supply.current_steps(t, i, 0.0, 6e-9, 1e-9)
+    assert step == pytest.approx(0.0035, rel=1e-3)
+    assert len(means) == 6
+    with pytest.raises(supply.SupplyError):
+        supply.current_steps(t, i, 0.0, 1.5e-9, 1e-9)
+
+
+def diff_pair(t, times, swing=0.2, edge=20e-12):
+    """(p, n) of a differential pair toggling at each of times (zero crossings)."""
+    # a running sign: each toggle flips it past its crossing, linearly over the edge
+    sign = np.ones(len(t))
+    for x in sorted(times):
+        sign = np.where(t >= x + edge / 2, -sign, np.where(t <= x - edge / 2, sign,
+                        sign * (1 - 2 * (t - (x - edge / 2)) / edge)))
+    return 1.4 + swing * sign / 2, 1.4 - swing * sign / 2
+
+
+@pytest.mark.parametrize("skew_ps", [6.0, -4.0, 0.0, 120.0, -120.0])
+def test_pair_skew_of_known_sign_and_size(skew_ps):
+    ui = 250e-12
+    t = np.arange(0, 20e-9, 1e-12)
+    grid = 40e-12 + ui * np.arange(80)
+    a = grid[::3] + skew_ps * 1e-12 / 2
+    b = grid[1::2] - skew_ps * 1e-12 / 2
+    ap, an = diff_pair(t, a)
+    bp, bn = diff_pair(t, b)
+    sk, na, nb, sa, sb = timing.pair_skew(t, ap, an, bp, bn, 1e-9, 19e-9, ui)
+    assert sk * 1e12 == pytest.approx(skew_ps, abs=0.05)
+    assert sa < 0.1e-12 and sb < 0.1e-12
+    # the pair swapped reads the other sign: a wiring that swaps MSB and LSB fails
+    sk2 = timing.pair_skew(t, bp, bn, ap, an, 1e-9, 19e-9, ui)[0]
+    if skew_ps != 0:
+        assert sk2 * 1e12 == pytest.approx(-skew_ps, abs=0.05)
+        assert np.sign(sk2) != np.sign(skew_ps)
+    # an inverted pair (p and n swapped) crosses at the same times
+    assert timing.pair_skew(t, an, ap, bp, bn, 1e-9, 19e-9, ui)[0] == pytest.approx(sk)
+
+
+def test_pair_skew_fails_on_a_still_or_off_grid_signal():
+    ui = 250e-12
+    t = np.arange(0, 10e-9, 1e-12)
+    ap, an = diff_pair(t, 40e-12 + ui * np.arange(0, 40, 2))
+    still = np.full(len(t), 1.4)
+    with pytest.raises(timing.TimingError, match="never moved"):
+        timing.pair_skew(t, ap, an, still, still, 1e-9, 9e-9, ui)
+    # one crossing a third of a UI off the grid
+    off = list(40e-12 + ui * np.arange(0, 40, 2))
+    off[10] += ui / 3
+    bp, bn = diff_pair(t, off)
+    with pytest.raises(timing.TimingError, match="off the symbol grid"):
+        timing.pair_skew(t, ap, an, bp, bn, 1e-9, 9e-9, ui)

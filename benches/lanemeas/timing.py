@@ -37,6 +37,14 @@ The overlap of adjacent pulses (pulse_overlaps()), from the same pairs of
 crossings: overlap k is the mean of (falling crossing of p_k - rising crossing
 of p_(k+1)) at vdd/2 over the handovers in the window; positive while both pulses
 are above vdd/2 at once, negative for a gap.
+
+The skew between two differential signals on the same symbol grid
+(pair_skew(), the main MSB and main LSB mux outputs at the DAC cells' gates):
+every crossing of zero of a = a_p - a_n and of b = b_p - b_n in [t1, t2]; each
+signal's crossing phase is the circular mean of its crossing times modulo the
+grid's period (the UI); the skew is a's phase minus b's, wrapped into half a
+period either way (positive: a crosses later). No crossing may stray more than
+a quarter of the period from its signal's phase (a crossing off the grid).
 """
 import numpy as np
 
@@ -184,3 +192,42 @@ def pulse_overlaps(t, p0, p1, p2, p3, vdd, t1, t2, period):
                               f"{1e12 * np.max(np.abs(ov - np.mean(ov))):.0f} ps from its mean")
         out.append(float(np.mean(ov) * 1e12))
     return out
+
+
+def _grid_phase(tc, period, name):
+    """Circular mean of crossing times tc modulo period, in [0, period)."""
+    if len(tc) < 2:
+        raise TimingError(f"fewer than two crossings of {name} in the window: it never moved")
+    ang = 2 * np.pi * np.asarray(tc) / period
+    c, s = np.mean(np.cos(ang)), np.mean(np.sin(ang))
+    if np.hypot(c, s) < 1e-6:
+        raise TimingError(f"the crossings of {name} lie all round the period: no grid")
+    phase = np.mod(np.arctan2(s, c) / (2 * np.pi) * period, period)
+    d = np.mod(np.asarray(tc) - phase + period / 2, period) - period / 2
+    if np.max(np.abs(d)) > period / 4:
+        raise TimingError(f"a crossing of {name} strays {1e12 * np.max(np.abs(d)):.0f} ps "
+                          "from its phase: it is off the symbol grid")
+    return float(phase), float(np.std(d))
+
+
+def pair_skew(t, a_p, a_n, b_p, b_n, t1, t2, period, names=("a", "b")):
+    """(skew_s, n_a, n_b, spread_a_s, spread_b_s): the phase of a = a_p - a_n's
+    zero crossings in [t1, t2] minus that of b = b_p - b_n's, modulo period,
+    wrapped into [-period/2, period/2) (see the module's text), the crossing
+    counts and each signal's spread (standard deviation of its crossing times
+    about its phase). Raises TimingError on a garbled wave, a window the waves do
+    not cover, fewer than two crossings of either, or a crossing off the grid."""
+    if not (np.isfinite(t1) and np.isfinite(t2) and t1 < t2) or not period > 0:
+        raise TimingError("the window must be t1 < t2 and the period positive")
+    tt = np.asarray(t, dtype=float)
+    if tt.ndim != 1 or len(tt) < 2 or not (tt[0] <= t1 and tt[-1] >= t2):
+        raise TimingError("the waves do not cover the window")
+    out = []
+    for name, p, n in ((names[0], a_p, a_n), (names[1], b_p, b_n)):
+        d = np.asarray(p, dtype=float) - np.asarray(n, dtype=float)
+        tc = crossings(tt, d, 0.0)
+        tc = tc[(tc >= t1) & (tc <= t2)]
+        ph, spread = _grid_phase(tc, period, name)
+        out.append((ph, len(tc), spread))
+    skew = np.mod(out[0][0] - out[1][0] + period / 2, period) - period / 2
+    return float(skew), out[0][1], out[1][1], out[0][2], out[1][2]

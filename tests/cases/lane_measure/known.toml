@@ -67,3 +67,27 @@ dd_up_end_v = 1.8
 energy_pj_per_bit = 4.508125
 # 1.5 V x (2 x 1.8 V - 2 x 1.2 V) / 50 ohm / 8 Gb/s
 energy_farend_pj_per_bit = 4.5
+
+# The lane's vdd pin: vdd_v + amplitude x sin(2 pi t / period), knots every
+# period / 400 (a knot on every peak); the compared window (32 ns) holds whole
+# periods, so the ripple is 2 x amplitude peak to peak and amplitude / sqrt(2)
+# rms (to the knots' linear interpolation, within 1e-4 of it).
+[vdd_pin]
+amplitude_mv = 11.5
+period_ns = 4.0
+ripple_pp_mv = 23.0
+ripple_rms_mv = 8.131728
+
+# The main MSB and main LSB mux outputs at the DAC cells' gates: each pair
+# common_v +/- half_swing_v, toggling on the UI grid (grid_ps + n x 250 ps), the
+# MSB on every msb_every-th slot, the LSB on every lsb_every-th, edges edge_ps;
+# the MSB's crossings skew_ps later than the LSB's in even cases, earlier in odd
+# ones (the LSB's half the skew before the grid, the MSB's half after it).
+[muxout]
+common_v = 1.45
+half_swing_v = 0.2
+grid_ps = 110.0
+msb_every = 3
+lsb_every = 2
+edge_ps = 30.0
+skew_ps = 7.5

@@ -1,0 +1,105 @@
+* decap: the lane's own supply decoupling, kit nfet gate-oxide capacitors from vdd to vss
+*
+* What it does
+*   Holds the lane's vdd pin while the package (the bond wire and the package's
+*   plane: about 1 nH in series with 0.1 ohm from the board's 1.8 V) cannot
+*   follow the lane's current steps. Without it, bench lane at tt on that
+*   package swings vdd by about 165 mV peak to peak and the symbol slots move
+*   by 11 ps. The block draws no DC current (gate oxide only).
+*
+* Topology
+*   A bank of nf identical fingers in parallel. A finger is one nfet gate
+*   (poly, on vdd) over a p-well channel, drawn as a stacked pair: two gates of
+*   w x lseg side by side, their shared middle diffusion not contacted, the two
+*   outer diffusions contacted to vss (shared with the next finger). The gate
+*   is above threshold (vgs = vdd), so the channel is inverted: the capacitor is
+*   the gate oxide, the channel is its lower plate, reached through the channel
+*   itself.
+*
+*          vdd ----+--------------------+-------  (poly gates, both halves)
+*                  |                    |
+*               === xa (w/lseg)      === xb (w/lseg)
+*                  |                    |
+*   vss (outer) ---+---- mid (middle ----+--- vss (outer)
+*                        diffusion, uncontacted)
+*
+*   The middle node is why the finger is two devices: the kit's quasi-static
+*   model of one device with source and drain tied hides the channel's own
+*   resistance (its capacitance goes to the shorted pair); two halves in series
+*   put the channel resistance of each half between the middle of the plate and
+*   the contacts, so the block's ESR in every bench comes from the devices, with
+*   no resistor element.
+*
+* Ports
+*   vdd  supply, in: the lane's vdd pin (1.8 V, the corner's vdd); the gates
+*   vss  ground: the outer diffusions and the p-well (body)
+*
+* Sizing (tt, 1.8 V; the finger and bank figures from `python3
+* benches/decap_char.py --corner tt_1v80_25C`: a DC run of one half finger and
+* AC runs of this subcircuit on the kit model, schematic)
+*   Ripple that the capacitance must hold. The package is L = 1 nH with
+*     R = 0.1 ohm; with the decap C the supply is a series resonator,
+*     f0 = 1 / (2 pi sqrt(L C)), Z0 = sqrt(L / C). A step dI of the lane's
+*     current slower than the decap can follow rings at f0 with amplitude
+*     dI x Z0, so the peak-to-peak ripple is about dV = 2 dI Z0 and
+*       C = L (2 dI / dV)^2.
+*     dI: the lane's mean supply current is 20.5 mA (4.61 pJ/bit x 8 Gb/s /
+*     1.8 V, bench lane at tt); what changes from one 1 ns period to the next
+*     is the data-dependent part (serialisers, retimers and the CMOS clock
+*     path switching with the data; the CML stage draws a constant current).
+*     Taken for the sizing: dI = 3.5 mA (a sixth of the mean). For the ripple
+*     aimed at, dV = 20 mV (inside the 20 .. 25 mV that holds slot_skew well
+*     under its 6 ps):
+*       C = 1e-9 x (2 x 3.5e-3 / 0.020)^2 = 122 pF  ->  C = 120 pF,
+*       f0 = 459 MHz, Z0 = 2.9 ohm.
+*     The measured dI is bench lane's `# supply current steps` comment line
+*     (the largest change of the 1-ns mean of the package's current over the
+*     compared window): 3.42 mA at tt, 3.21 mA at ss (runs below), so the
+*     equation gives 2 x 3.42 mA x 2.9 ohm = 19.7 mV at tt against the 18.9 mV
+*     measured.
+*   Finger: w = 5 um, two halves of lseg = 1.5 um (a 3 um gate): 0.121 pF at
+*     tt (8.1 fF/um2 of gate in inversion).
+*       nf = C / C_finger = 120 pF / 0.121 pF = 1000 fingers: C = 121.0 pF
+*       (AC at 100 MHz), f0 = 457.6 MHz.
+*   ESR: the whole 3 um gate at vgs = 1.8 V, vds = 10 mV has Rch = 2189 ohm
+*     (3.6 kohm a square). The two-half netlist puts the middle half-plate
+*     behind Rch / 4, so a finger's ESR is Rch / 16 (a continuous plate
+*     contacted on both sides has Rch / 12): 2189 / 16 / 1000 = 0.137 ohm
+*     for the bank; the AC run reads 0.138 ohm at 100 MHz and at f0, so 0.14
+*     ohm for the bank (0.18 ohm by the continuous estimate). ESR x C = 17 ps;
+*     at f0 the ESR adds to the package's 0.1 ohm and damps the resonance:
+*     Q = Z0 / (R + ESR) = 2.9 / 0.24 = 12.
+*     Why 3 um gates and not shorter ones: the ESR follows the gate length
+*     squared at a given C; 1 um halves would give a third of it and a Q of
+*     about 20, a higher ring at f0, while 3 um still lets the decap take the
+*     lane's edges (17 ps against 250 ps a symbol).
+*   Area: a finger's pitch is 3.8 um along the gate length (two 1.5 um gates,
+*     0.27 um of uncontacted middle diffusion, 0.54 um of contacted diffusion
+*     shared with the next finger) by 5.6 um across (w plus the poly end caps
+*     and the spacing to the next row): 21.3 um2 a finger, 1000 fingers
+*     = 0.021 mm2 (a block of about 146 x 146 um; 5.7 fF/um2 drawn).
+*   Junction areas: outer diffusion 0.29 um deep a side (as the project's other
+*     fingers: ad = 0.29 w, pd = 2 (w + 0.29)); middle diffusion 0.21 um, half
+*     of it to each half (0.525 um2, 5.21 um).
+*   Gate voltage 1.8 V (1.89 V at ff) is the device's own rating. No DC
+*   current: the kit's model has no gate tunnelling current (igcmod = igbmod
+*   = 0), so the lane's energy figure is unchanged by this block.
+*
+* Measured figures: bench lane (`signoff sim signoff/lane.toml lane --corner C`,
+* benches/lane.py lane), output stage extracted (C only), other blocks
+* schematic, the package as above, at the codes the logic found; over the
+* compared window, on the lane's vdd pin:
+*   corner        ripple p-p   rms      dI (1-ns steps)  slot_skew  eye
+*   tt_1v80_25C   18.88 mV     4.29 mV  3.42 mA          1.56 ps    70.9 mV / 0.40 UI
+*   ss_1v71_85C   17.57 mV     3.96 mV  3.21 mA          0.74 ps    72.4 mV / 0.38 UI
+* (0 errors in 256 bits at both; ff not run with this block.) Without this
+* block, on the same package, vdd swung about 165 mV p-p and slot_skew was
+* 11 ps at tt (notes/supply-package-decap.md).
+*
+* Bench: bench lane (and dutylane, lane12, pulse, which share its deck), which
+* feeds the lane's vdd through the package; the finger and bank figures from
+* benches/decap_char.py.
+.subckt decap vdd vss
+xa vss vdd mid vss sky130_fd_pr__nfet_01v8 w=5 l=1.5 ad=0.525 as=1.45 pd=5.21 ps=10.58 m=1000 mult=1000
+xb mid vdd vss vss sky130_fd_pr__nfet_01v8 w=5 l=1.5 ad=1.45 as=0.525 pd=10.58 ps=5.21 m=1000 mult=1000
+.ends decap
