@@ -43,20 +43,25 @@
 *     current slower than the decap can follow rings at f0 with amplitude
 *     dI x Z0, so the peak-to-peak ripple is about dV = 2 dI Z0 and
 *       C = L (2 dI / dV)^2.
-*     dI: the lane's mean supply current is 20.5 mA (4.61 pJ/bit x 8 Gb/s /
-*     1.8 V, bench lane at tt); what changes from one 1 ns period to the next
-*     is the data-dependent part (serialisers, retimers and the CMOS clock
-*     path switching with the data; the CML stage draws a constant current).
+*     dI is an effective step, the one the package sees: the lane's mean
+*     supply current is 20.5 mA (4.61 pJ/bit x 8 Gb/s / 1.8 V, bench lane at
+*     tt); what changes from one 1 ns period to the next is the
+*     data-dependent part (serialisers, retimers, the CMOS clock path; the
+*     CML stage draws a constant current), and the resonator, Q = 12 (below),
+*     builds that part up where the lane's pattern has content near f0.
 *     Taken for the sizing: dI = 3.5 mA (a sixth of the mean). For the ripple
 *     aimed at, dV = 20 mV (inside the 20 .. 25 mV that holds slot_skew well
 *     under its 6 ps):
 *       C = 1e-9 x (2 x 3.5e-3 / 0.020)^2 = 122 pF  ->  C = 120 pF,
 *       f0 = 459 MHz, Z0 = 2.9 ohm.
-*     The measured dI is bench lane's `# supply current steps` comment line
-*     (the largest change of the 1-ns mean of the package's current over the
-*     compared window): 3.42 mA at tt, 3.21 mA at ss (runs below), so the
-*     equation gives 2 x 3.42 mA x 2.9 ohm = 19.7 mV at tt against the 18.9 mV
-*     measured.
+*     Checked in the runs below: the ripple is 18.9 mV at tt, an effective
+*     dI = 18.9 mV / (2 x 2.9 ohm) = 3.3 mA. Bench lane's `# supply current
+*     steps` line (the largest change of the 1-ns mean of the package's
+*     current) reads 3.42 mA at tt, 3.21 mA at ss with this block, the ring
+*     included; on the same package without the block, where the package's
+*     current is the lane's own, it reads 1.17 mA: a single step of the lane
+*     (2 x 1.17 mA x 2.9 ohm = 6.8 mV) is not what sizes the block, the ring
+*     at f0 is, hence the effective dI.
 *   Finger: w = 5 um, two halves of lseg = 1.5 um (a 3 um gate): 0.121 pF at
 *     tt (8.1 fF/um2 of gate in inversion).
 *       nf = C / C_finger = 120 pF / 0.121 pF = 1000 fingers: C = 121.0 pF
@@ -70,9 +75,10 @@
 *     at f0 the ESR adds to the package's 0.1 ohm and damps the resonance:
 *     Q = Z0 / (R + ESR) = 2.9 / 0.24 = 12.
 *     Why 3 um gates and not shorter ones: the ESR follows the gate length
-*     squared at a given C; 1 um halves would give a third of it and a Q of
-*     about 20, a higher ring at f0, while 3 um still lets the decap take the
-*     lane's edges (17 ps against 250 ps a symbol).
+*     squared at a given C; 1 um halves (2 um gates) would give 0.44 of it
+*     (0.06 ohm) and Q = 2.9 / 0.16 = 18, less damping of the ring at f0
+*     (not run), while 3 um still lets the decap take the lane's edges
+*     (ESR x C = 17 ps against 250 ps a symbol).
 *   Area: a finger's pitch is 3.8 um along the gate length (two 1.5 um gates,
 *     0.27 um of uncontacted middle diffusion, 0.54 um of contacted diffusion
 *     shared with the next finger) by 5.6 um across (w plus the poly end caps
@@ -89,12 +95,13 @@
 * benches/lane.py lane), output stage extracted (C only), other blocks
 * schematic, the package as above, at the codes the logic found; over the
 * compared window, on the lane's vdd pin:
-*   corner        ripple p-p   rms      dI (1-ns steps)  slot_skew  eye
+*   corner        ripple p-p   rms      current steps    slot_skew  eye
 *   tt_1v80_25C   18.88 mV     4.29 mV  3.42 mA          1.56 ps    70.9 mV / 0.40 UI
 *   ss_1v71_85C   17.57 mV     3.96 mV  3.21 mA          0.74 ps    72.4 mV / 0.38 UI
 * (0 errors in 256 bits at both; ff not run with this block.) Without this
-* block, on the same package, vdd swung about 165 mV p-p and slot_skew was
-* 11 ps at tt (notes/supply-package-decap.md).
+* block, on the same package (bench lane's deck at tt, DCC 13, post 11, the
+* same extraction), vdd swung 164.95 mV p-p and slot_skew was 11.09 ps, over
+* the row's 6 ps (notes/supply-package-decap.md).
 *
 * Bench: bench lane (and dutylane, lane12, pulse, which share its deck), which
 * feeds the lane's vdd through the package; the finger and bank figures from
