@@ -109,7 +109,7 @@ model: $(PY) $(XDEP)     ## bench model at CORNER: block simulations, then the l
 	$(PY) benches/lane.py model --corner $(CORNER) $(XTX)
 
 .PHONY: ber
-ber: $(PY) $(XDEP)       ## BER ESTIMATE from the model with the noise (.noise of the output stage) and jitter (clock path) it assumes, tt, ss, ff one after another; docs/bathtub.png (about 9 min)
+ber: $(PY) $(XDEP)       ## BER ESTIMATE from the model with the noise (.noise of the output stage) and jitter (clock path; supply noise: bench lane's ripple at each corner from the last whole signoff run, build/signoff/lane, which must exist) it assumes, tt, ss, ff one after another; docs/bathtub.png (about 9 min)
 	$(PY) benches/ber.py $(XTX) --plot docs/bathtub.png
 
 sweep-post: $(PY) ## far-end eye at every post-tap code 0..15, output stage with its front end stood in, at CORNER (16 runs; not timed in this tree)
