@@ -57,7 +57,7 @@
 *     Checked in the runs below: the ripple is 18.9 mV at tt, an effective
 *     dI = 18.9 mV / (2 x 2.9 ohm) = 3.3 mA. Bench lane's `# supply current
 *     steps` line (the largest change of the 1-ns mean of the package's
-*     current) reads 3.42 mA at tt, 3.21 mA at ss with this block, the ring
+*     current) reads 3.42 / 3.21 / 3.47 mA at tt / ss / ff with this block, the ring
 *     included; on the same package without the block, where the package's
 *     current is the lane's own, it reads 1.17 mA: a single step of the lane
 *     (2 x 1.17 mA x 2.9 ohm = 6.8 mV) is not what sizes the block, the ring
@@ -89,7 +89,8 @@
 *     of it to each half (0.525 um2, 5.21 um).
 *   Gate voltage 1.8 V (1.89 V at ff) is the device's own rating. No DC
 *   current: the kit's model has no gate tunnelling current (igcmod = igbmod
-*   = 0), so the lane's energy figure is unchanged by this block.
+*   = 0): it adds nothing to the lane's energy figure (bench lane at tt with
+*   it: 4.602 pJ/bit, run below).
 *
 * Measured figures: bench lane (`signoff sim signoff/lane.toml lane --corner C`,
 * benches/lane.py lane), output stage extracted (C only), other blocks
@@ -98,7 +99,8 @@
 *   corner        ripple p-p   rms      current steps    slot_skew  eye
 *   tt_1v80_25C   18.88 mV     4.29 mV  3.42 mA          1.56 ps    70.9 mV / 0.40 UI
 *   ss_1v71_85C   17.57 mV     3.96 mV  3.21 mA          0.74 ps    72.4 mV / 0.38 UI
-* (0 errors in 256 bits at both; ff not run with this block.) Without this
+*   ff_1v89_0C    20.31 mV     4.58 mV  3.47 mA          1.27 ps    69.3 mV / 0.44 UI
+* (0 errors in 256 bits at each.) Without this
 * block, on the same package (bench lane's deck at tt, DCC 13, post 11, the
 * same extraction), vdd swung 164.95 mV p-p and slot_skew was 11.09 ps, over
 * the row's 6 ps (notes/supply-package-decap.md).

@@ -16,6 +16,7 @@ the compared window; positive: the MSB later; 65 / 65 crossings)
 |---|---|---|---|
 | `signoff sim signoff/lane.toml lane --corner tt_1v80_25C` (codes found: DCC 13, post 11) | extracted (C only) | +16.28 ps | 70.9 mV / 0.40 UI |
 | `signoff sim signoff/lane.toml lane --corner ss_1v71_85C` (DCC 17, post 12) | extracted (C only) | +18.38 ps | 72.4 mV / 0.38 UI |
+| `signoff sim signoff/lane.toml lane --corner ff_1v89_0C` (DCC 15, post 11) | extracted (C only) | +14.05 ps | 69.3 mV / 0.44 UI |
 | `benches/lane.py lane --corner tt_1v80_25C --dcc 13 --post 11` | schematic | +14.47 ps | 76.2 mV / 0.44 UI |
 | the same, the MSB mux split in two (below) | schematic, split copy | +2.31 ps | 77.7 mV / 0.44 UI |
 
