@@ -79,9 +79,9 @@ streams, the four pulses and the main MSB and LSB mux outputs. Figures:
 and comment lines (no row): `# supply ripple` (peak-to-peak and rms of the
 lane's vdd pin over the compared window, lanemeas/supply.py), `# supply current
 steps` (the largest change of the 1-ns mean of the package's current, the
-resonator's ring with the decap included: spice/decap.sp's effective dI) and `# MSB / LSB skew` (the main MSB mux's zero
-crossings at the DAC cells' gates less the main LSB mux's, on the UI grid,
-lanemeas/timing.py pair_skew()).
+resonator's ring with the decap included: spice/decap.sp's effective dI) and
+`# MSB / LSB skew` (the main MSB mux's zero crossings at the DAC cells' gates
+less the main LSB mux's, on the UI grid, lanemeas/timing.py pair_skew()).
 
 Then the model plays the same bits at the same codes on the same channel, and
 its far-end wave is measured by the same eye code. The figures are printed and

@@ -196,8 +196,8 @@ def supply_section(run):
             rip[c] = supply.read_ripple(os.path.join(run, "spec", "lane", c, "figures.txt"))
         except supply.SupplyError as e:
             raise DatasheetError(f"bench lane at {c}: {e}")
-    lines = [f"Every lane bench (lane, lane12, dutylane) feeds the lane's `vdd` from the",
-             f"corner's supply through the package it was signed off with: "
+    lines = ["Every lane bench (lane, lane12, dutylane) feeds the lane's `vdd` from the",
+             "corner's supply through the package it was signed off with: "
              f"{lane_bench.PACKAGE_L_H * 1e9:g} nH in",
              f"series with {lane_bench.PACKAGE_R_OHM:g} ohm (`benches/lane.py` PACKAGE_L_H, "
              "PACKAGE_R_OHM). On chip",
