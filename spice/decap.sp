@@ -3,9 +3,9 @@
 * What it does
 *   Holds the lane's vdd pin while the package (the bond wire and the package's
 *   plane: about 1 nH in series with 0.1 ohm from the board's 1.8 V) cannot
-*   follow the lane's current steps. Without it, bench lane at tt on that
-*   package swings vdd by about 165 mV peak to peak and the symbol slots move
-*   by 11 ps. The block draws no DC current (gate oxide only).
+*   follow the lane's current steps. Without it, bench lane's deck at tt on
+*   that package swings vdd by 165 mV peak to peak and the symbol slots move
+*   by 11 ps (runs below). The block draws no DC current (gate oxide only).
 *
 * Topology
 *   A bank of nf identical fingers in parallel. A finger is one nfet gate
@@ -74,6 +74,8 @@
 *     ohm for the bank (0.18 ohm by the continuous estimate). ESR x C = 17 ps;
 *     at f0 the ESR adds to the package's 0.1 ohm and damps the resonance:
 *     Q = Z0 / (R + ESR) = 2.9 / 0.24 = 12.
+*     At the other corners (benches/decap_char.py --corner C): ss_1v71_85C
+*     119.9 pF, ESR 0.19 ohm; ff_1v89_0C 121.6 pF, ESR 0.11 ohm.
 *     Why 3 um gates and not shorter ones: the ESR follows the gate length
 *     squared at a given C; 1 um halves (2 um gates) would give 0.44 of it
 *     (0.06 ohm) and Q = 2.9 / 0.16 = 18, less damping of the ring at f0
@@ -100,8 +102,10 @@
 *   tt_1v80_25C   18.88 mV     4.29 mV  3.42 mA          1.56 ps    70.9 mV / 0.40 UI
 *   ss_1v71_85C   17.57 mV     3.96 mV  3.21 mA          0.74 ps    72.4 mV / 0.38 UI
 *   ff_1v89_0C    20.31 mV     4.58 mV  3.47 mA          1.27 ps    69.3 mV / 0.44 UI
-* (0 errors in 256 bits at each.) Without this
-* block, on the same package (bench lane's deck at tt, DCC 13, post 11, the
+* (0 errors in 256 bits at each.) These runs had the two halves' outer and
+* middle diffusion areas swapped (1.45 um2 on the middle node); with them as
+* netlisted here decap_char reads the same bank at tt (120.96 against 120.95
+* pF, ESR 0.1384 ohm both), so the runs stand. Without this block, on the same package (bench lane's deck at tt, DCC 13, post 11, the
 * same extraction), vdd swung 164.95 mV p-p and slot_skew was 11.09 ps, over
 * the row's 6 ps (notes/supply-package-decap.md).
 *
@@ -109,6 +113,6 @@
 * feeds the lane's vdd through the package; the finger and bank figures from
 * benches/decap_char.py.
 .subckt decap vdd vss
-xa vss vdd mid vss sky130_fd_pr__nfet_01v8 w=5 l=1.5 ad=0.525 as=1.45 pd=5.21 ps=10.58 m=1000 mult=1000
-xb mid vdd vss vss sky130_fd_pr__nfet_01v8 w=5 l=1.5 ad=1.45 as=0.525 pd=10.58 ps=5.21 m=1000 mult=1000
+xa vss vdd mid vss sky130_fd_pr__nfet_01v8 w=5 l=1.5 ad=1.45 as=0.525 pd=10.58 ps=5.21 m=1000 mult=1000
+xb mid vdd vss vss sky130_fd_pr__nfet_01v8 w=5 l=1.5 ad=0.525 as=1.45 pd=5.21 ps=10.58 m=1000 mult=1000
 .ends decap
