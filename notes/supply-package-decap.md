@@ -48,12 +48,13 @@ UI at its best phase.
 | lane, ss_1v71_85C (DCC 17, post 12) | 17.57 / 3.96 mV | 0.74 ps | 72.4 mV / 0.38 UI | 0 / 256 |
 | lane, ff_1v89_0C (DCC 15, post 11) | 20.31 / 4.58 mV | 1.27 ps | 69.3 mV / 0.44 UI | 0 / 256 |
 | dutylane, ss_1v71_85C, 45 % injected (`--at duty_in_pct=45`; DCC 27, post 13) | 16.93 / 3.90 mV | 0.49 ps | 71.1 mV / 0.38 UI | 0 / 256 |
+| dutylane, ss_1v71_85C, 55 % injected (DCC 8, post 13) | 17.87 / 3.99 mV | 0.72 ps | 70.5 mV / 0.38 UI | 0 / 256 |
 | lane12, tt_1v80_25C (DCC 13, post 15; model_agreement_12db 0.95 %) | 18.81 / 4.29 mV | 1.58 ps | 31.7 mV / 0.30 UI | 0 / 256 |
 
 Every lane row these runs judge is met (signoff sim's lines: prbs, eye,
-energy, model_agreement, slot_skew at tt, ss, ff; duty_lane at ss 45 %;
-lane12 and model_agreement_12db at tt). Not run with the decap: dutylane at
-55 %, lane12 at other corners, nrz, the pulse bench.
+energy, model_agreement, slot_skew at tt, ss, ff; duty_lane at ss 45 % and
+55 %; lane12 and model_agreement_12db at tt). Not run with the decap: lane12 at
+the other corners, the pulse bench, a whole `signoff run`.
 
 ## What is left
 - The ripple is a ring at the package's resonance (f0 = 458 MHz with 121 pF,
