@@ -46,7 +46,7 @@ signoff: $(PY) layout  ## the layout, the pending list, then `signoff run` whole
 	echo "== signoff run signoff/lane.toml"; signoff run signoff/lane.toml || rc=1; \
 	exit $$rc
 
-layout:          ## draw the output stage: Magic runs layout/txout.tcl, writes build/layout/txout.mag, its device subcells and txout.gds (about 10 s)
+layout:          ## draw the output stage: Magic runs layout/txout.tcl, writes build/layout/txout.mag, its device subcells, txout.gds and the DC network txout_pi.txt (about 10 s)
 	@test -f layout/txout.tcl || { echo "make layout: layout/txout.tcl is not written yet" >&2; exit 1; }
 	rm -f build/layout/txout.mag
 	mkdir -p build/layout && cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/txout.tcl < /dev/null > magic.log 2>&1 || { tail -20 magic.log >&2; exit 1; }
@@ -65,12 +65,11 @@ datasheet: $(PY)  ## docs/datasheet.md from the last whole signoff runs (build/s
 layout-png: layout ## docs/layout_txout.png from build/layout/txout.gds (KLayout's Python module, under PYTHON_EXE)
 	$${PYTHON_EXE:?PYTHON_EXE must name the Python that has the KLayout module} docs/plot_layout.py
 
-.PHONY: ground-drop
-TLEF := $$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd
-ground-drop: $(PY) layout ## the layout, then the worst source offset of its supply rails from their drawn coordinates (build/layout/txout_ground.txt) and the technology LEF, nominal and maximum sheet resistances (fails above 3 mV), and with vss tied at its left pin alone (seconds)
-	$(PY) layout/ground_drop.py --lef $(TLEF)__nom.tlef --limit 3
-	$(PY) layout/ground_drop.py --lef $(TLEF)__max.tlef --limit 3
-	$(PY) layout/ground_drop.py --lef $(TLEF)__nom.tlef --tie first
+.PHONY: pi ground-drop
+pi: $(PY) layout  ## the layout, then bench pi outside signoff: the drawn stage's DC network (build/layout/txout_pi.txt) from every layer at the technology LEF's largest resistances, with the currents of one op of the schematic at tt (full scale, post code 15): ground_drop_mv and em_worst_pct with the five worst elements and every via array over 50 % (build/pi/run; about 40 s)
+	$(PY) benches/pi.py
+
+ground-drop: pi   ## the same as pi (its ground_drop_mv line is the supply drop)
 
 lane: $(PY) $(XDEP)      ## at CORNER (default typical): block simulations, training on the model, the whole transistor lane at the codes found, its far-end eye PNG (about 11 min)
 	$(PY) benches/lane.py lane --corner $(CORNER) $(XTX) --plot docs/eye_$(CORNER).png

@@ -91,20 +91,21 @@
 # source takes the same off its Vgs: a leg's current and a mux's current (its
 # swing) fall with it. The first draw's 2 um metal 2 rails, tied only at a
 # 4 um metal 4 spine with one pin at its foot, left a source up to 38.5 mV (a
-# leg) and 49.3 mV (a mux source) above the pin (layout/ground_drop.py on
-# that draw's rails, nominal LEF). Now every tail's vss rail (metal 2) climbs through via2, via3
+# leg) and 49.3 mV (a mux source) above the pin (a solve of metal 2 and
+# above on that draw's rails, nominal LEF). Now every tail's vss rail (metal 2) climbs through via2, via3
 # and via4 arrays, in each gap that the other metal 3 and 4 leave, to a metal 5
 # strap (array rows: 7.2 um over the tails, off the common-source buses; mux
 # row: 17.5 um over its two rails and tails); the straps run from a left metal
 # 5 spine to a right one and both spines are vss pin pieces, so each strap is
-# fed at both ends. Worst source offset from these coordinates (make
-# ground-drop: layout/ground_drop.py, the kit's technology LEF, every current
-# at its largest, post tap at code 15): 0.86 mV (a mux source; legs 0.53 mV)
-# at the nominal sheet resistances, 1.21 mV at the maximum ones, 1.50 mV with
-# vss tied at the left pin alone (nominal). vdd: a metal 5 strap over the mux row's vdd
-# rail, stacked to it, tied at the left edge and at the vdd spine: the mux
-# loads' tops sit at most 1.4 mV under the pins (the first draw: 45.7 mV;
-# both nominal LEF).
+# fed at both ends. Worst tail source above the vss pins (bench pi:
+# layout/pi_net.py on the network this script writes, every layer from each
+# source stripe's licons up, the technology LEF's largest resistances, the
+# currents of the schematic's operating point at tt, full scale, post tap at
+# code 15): 2.047 mV (a unit leg's end stripe; 0.98 mV of it in the stripe's
+# licon row; mux sources up to 1.86 mV). vdd: a metal 5 strap over the mux
+# row's vdd rail, stacked to it, tied at the left edge and at the vdd spine:
+# the mux loads' heads sit at most 4.2 mV under the pins (bench pi; the first
+# draw: 45.7 mV from metal 2 up, nominal LEF).
 #
 # Ties. A substrate tap strip under every array row's vss rail, under both mux
 # tail rows and beside the switch row, each on vss. No n-well (every device is
@@ -127,9 +128,28 @@ drc off
 # ---------------------------------------------------------------- helpers
 proc q {v} { return [expr {round($v * 200.0) / 200.0}] }
 
+# The DC network (benches/pi.py, layout/pi_net.py): while `Rec NET LABEL` has
+# set a net, R writes every li and metal rectangle it paints and V every via
+# region to txout_pi.txt (um), as the same call paints them; `Rec` alone stops.
+# strap with a net, Rhead and Tsegs write a device's own contacts (the
+# generator's licon, li, mcon and metal 1 of each stripe or head) and the
+# device's terminal; Gp the pins. One place of the coordinates.
+set PI [open txout_pi.txt w]
+puts $PI "# txout DC network, written by layout/txout.tcl (make layout), um; read by layout/pi_net.py"
+set RNET ""; set RLABEL "-"
+array set RECLAYER {locali 1 metal1 1 metal2 1 metal3 1 metal4 1 metal5 1}
+proc Rec {{net ""} {label "-"}} {
+    global RNET RLABEL
+    set RNET $net
+    set RLABEL $label
+}
 proc R {layer x1 y1 x2 y2} {
+    global RNET RLABEL RECLAYER PI
     box [q $x1] [q $y1] [q $x2] [q $y2]
     paint $layer
+    if {$RNET ne "" && [info exists RECLAYER($layer)]} {
+        puts $PI "wire $RNET $layer [q $x1] [q $y1] [q $x2] [q $y2] $RLABEL"
+    }
 }
 
 # via between metal n and n+1 over a region, both metals grown around it
@@ -144,6 +164,8 @@ proc V {n x1 y1 x2 y2} {
     R $mb [expr {$x1 - $g}] [expr {$y1 - $g}] [expr {$x2 + $g}] [expr {$y2 + $g}]
     R $mt [expr {$x1 - $g}] [expr {$y1 - $g}] [expr {$x2 + $g}] [expr {$y2 + $g}]
     R $vt $x1 $y1 $x2 $y2
+    global RNET RLABEL PI
+    if {$RNET ne ""} { puts $PI "via $RNET $vt [q $x1] [q $y1] [q $x2] [q $y2] $RLABEL" }
 }
 # a minimum via at a point
 proc Vp {n x y} {
@@ -168,43 +190,32 @@ proc Rr {layer x1 y1 x2 y2} {
 }
 
 # ---------------------------------------------------------------- supply network
-# The supply rails are painted through these calls, which also write each
-# rectangle, via region, source current and pin to txout_ground.txt (um), the
-# network that layout/ground_drop.py solves (make ground-drop): one place of
-# the coordinates. G* paint exactly what R, H, Vt, V and Va paint.
-set GND [open txout_ground.txt w]
-puts $GND "# txout supply network, written by layout/txout.tcl (um); read by layout/ground_drop.py"
+# The supply rails are painted through these calls, which set their net for R
+# and V (above), so each rectangle and via region lands in txout_pi.txt as it
+# is painted. G* paint exactly what R, H, Vt, V and Va paint.
 proc Gw {net layer x1 y1 x2 y2} {
-    global GND
+    global RNET RLABEL
+    set old [list $RNET $RLABEL]
+    if {$RNET ne $net} { Rec $net }
     R $layer $x1 $y1 $x2 $y2
-    puts $GND "wire $net $layer [q $x1] [q $y1] [q $x2] [q $y2]"
+    Rec {*}$old
 }
 proc GH {net layer x1 x2 y w} { Gw $net $layer $x1 [expr {$y - $w / 2.0}] $x2 [expr {$y + $w / 2.0}] }
 proc GVt {net layer x y1 y2 w} { Gw $net $layer [expr {$x - $w / 2.0}] $y1 [expr {$x + $w / 2.0}] $y2 }
 # a via region and the two metals grown around it, as V paints them
 proc GV {net n x1 y1 x2 y2} {
-    global GND
-    set mb [lindex {x metal1 metal2 metal3 metal4} $n]
-    set mt [lindex {x metal2 metal3 metal4 metal5} $n]
-    set g [lindex {0 0.07 0.11 0.09 0.14} $n]
+    global RNET RLABEL
+    set old [list $RNET $RLABEL]
+    if {$RNET ne $net} { Rec $net }
     V $n $x1 $y1 $x2 $y2
-    foreach m [list $mb $mt] {
-        puts $GND "wire $net $m [q [expr {$x1 - $g}]] [q [expr {$y1 - $g}]] [q [expr {$x2 + $g}]] [q [expr {$y2 + $g}]]"
-    }
-    puts $GND "via $net $n [q $x1] [q $y1] [q $x2] [q $y2]"
+    Rec {*}$old
 }
 proc GVa {net n x y w h} {
     GV $net $n [expr {$x - $w / 2.0}] [expr {$y - $h / 2.0}] [expr {$x + $w / 2.0}] [expr {$y + $h / 2.0}]
 }
-# a source's current (KIND: leg, mux, muxload, term; COUNT fingers or loads)
-# where its own strap meets a rail rectangle
-proc Gs {net layer x y kind count} {
-    global GND
-    puts $GND "sink $net $layer [q $x] [q $y] $kind $count"
-}
 proc Gp {net layer x1 y1 x2 y2} {
-    global GND
-    puts $GND "pin $net $layer [q $x1] [q $y1] [q $x2] [q $y2]"
+    global PI
+    puts $PI "pin $net $layer [q $x1] [q $y1] [q $x2] [q $y2]"
 }
 # supply stacks from a metal 2 rail up to a metal 5 strap: via2 over y2a..y2b,
 # via3 over y3a..y3b, via4 over y4a..y4b, in every gap of xlo..xhi at least
@@ -214,7 +225,9 @@ proc Gp {net layer x1 y1 x2 y2} {
 # 0.4 um, met3.3c) and 0.44 um across it (the pads grow 0.14 um at most; 0.3 um
 # spacing)
 proc Stacks {net xlo xhi y2a y2b y3a y3b y4a y4b} {
-    global OBS
+    global OBS RNET RLABEL
+    set old [list $RNET $RLABEL]
+    Rec $net stack
     # metal 3 spans the via2 and via3 bands, metal 4 the via3 and via4 bands
     set band(metal3) [list [expr {min($y2a, $y3a)}] [expr {max($y2b, $y3b)}]]
     set band(metal4) [list [expr {min($y3a, $y4a)}] [expr {max($y3b, $y4b)}]]
@@ -248,6 +261,7 @@ proc Stacks {net xlo xhi y2a y2b y3a y3b y4a y4b} {
         }
         set x [expr {max($x, $b)}]
     }
+    Rec {*}$old
     return $n
 }
 
@@ -291,8 +305,16 @@ proc sx {name i} {
 }
 # the metal 2 strap over the stripes of one parity, low or high in the device;
 # returns {x1 x2 y1 y2} of the strap
-proc strap {name parity where} {
-    global D
+# With NET (and TERM, s or d: the device's source or drain), the strap and
+# each stripe's generated contacts are written to txout_pi.txt: per stripe the
+# licon row on the diffusion (a `term` line: the device's node under it), its
+# li, the mcon row and the generator's metal 1 (sky130 nfet generator, full
+# metal: licon and mcon 0.17 um wide over w - 0.12 um, li w + 0.04 um long,
+# metal 1 0.23 um wide over w), then this strap's via1, metal 1 and metal 2.
+proc strap {name parity where {net ""} {term ""}} {
+    global D RNET RLABEL PI
+    set old [list $RNET $RLABEL]
+    if {$net ne ""} { Rec $net $name }
     set yc $D($name,yc)
     set hw [expr {$D($name,w) / 2.0}]
     if {$where eq "lo"} {
@@ -309,11 +331,58 @@ proc strap {name parity where} {
         # devices put the two stripes 0.44 um apart)
         R metal1 [expr {$x - 0.13}] [expr {$y1 - 0.07}] [expr {$x + 0.13}] [expr {$y2 + 0.07}]
         R via1 [expr {$x - 0.13}] $y1 [expr {$x + 0.13}] $y2
+        if {$net ne ""} {
+            set hc [expr {$D($name,w) / 2.0 - 0.06}]
+            set yc $D($name,yc)
+            set c [list [q [expr {$x - 0.085}]] [q [expr {$yc - $hc}]] [q [expr {$x + 0.085}]] [q [expr {$yc + $hc}]]]
+            puts $PI "term $net $name $term $i $D($name,nf) licon [join $c]"
+            puts $PI "wire $net locali [lindex $c 0] [q [expr {$yc - $hc - 0.08}]] [lindex $c 2] [q [expr {$yc + $hc + 0.08}]] $name"
+            puts $PI "via $net mcon [join $c] $name"
+            puts $PI "wire $net metal1 [q [expr {$x - 0.115}]] [q [expr {$yc - $hc - 0.06}]] [q [expr {$x + 0.115}]] [q [expr {$yc + $hc + 0.06}]] $name"
+            puts $PI "via $net via1 [q [expr {$x - 0.13}]] [q $y1] [q [expr {$x + 0.13}]] [q $y2] $name"
+        }
     }
     set x1 [expr {[lindex $xs 0] - 0.13}]
     set x2 [expr {[lindex $xs end] + 0.13}]
     R metal2 $x1 [expr {$y1 - 0.07}] $x2 [expr {$y2 + 0.07}]
+    Rec {*}$old
     return [list $x1 $x2 [expr {$y1 - 0.07}] [expr {$y2 + 0.07}]]
+}
+# A high-resistance poly load's head (sky130_fd_pr__res_high_po_2p85, w 2.85,
+# the generator's cell centred on (xc, yc)), top (+1) or bottom (-1): its li
+# over the poly contact (a `term` line of kind li: the kit's model of the
+# device holds the head's contact), the mcon region and the generator's metal 1.
+proc Rhead {net name xc yc side} {
+    global PI
+    set s $side
+    set y1 [expr {$yc + $s * 1.225}]; set y2 [expr {$yc + $s * 3.385}]
+    set c [list [q [expr {$xc - 1.425}]] [q [expr {min($y1, $y2)}]] [q [expr {$xc + 1.425}]] [q [expr {max($y1, $y2)}]]]
+    puts $PI "term $net $name r 0 1 li [join $c]"
+    puts $PI "wire $net locali [join $c] $name"
+    set y1 [expr {$yc + $s * 1.31}]; set y2 [expr {$yc + $s * 3.295}]
+    puts $PI "via $net mcon [q [expr {$xc - 1.345}]] [q [expr {min($y1, $y2)}]] [q [expr {$xc + 1.345}]] [q [expr {max($y1, $y2)}]] $name"
+    set y1 [expr {$yc + $s * 1.28}]; set y2 [expr {$yc + $s * 3.325}]
+    puts $PI "wire $net metal1 [q [expr {$xc - 1.405}]] [q [expr {min($y1, $y2)}]] [q [expr {$xc + 1.405}]] [q [expr {max($y1, $y2)}]] $name"
+}
+# The termination's eight segments (sky130_fd_pr__res_generic_po, w 4, l 32.8,
+# nx 8: segment pitch 4.21 um, the cell centred on (xc, yc)) at one end (+1
+# top, -1 bottom): each segment's licon row on the poly (a `term` line of kind
+# licon), the li and mcon region over its head and the generator's metal 1.
+proc Tsegs {net name xc yc side} {
+    global PI
+    set s $side
+    for {set k 0} {$k < 8} {incr k} {
+        set xs [expr {$xc + ($k - 3.5) * 4.21}]
+        set y1 [expr {$yc + $s * 18.30}]; set y2 [expr {$yc + $s * 18.47}]
+        set c [list [q [expr {$xs - 1.92}]] [q [expr {min($y1, $y2)}]] [q [expr {$xs + 1.92}]] [q [expr {max($y1, $y2)}]]]
+        puts $PI "term $net $name r $k 8 pcon [join $c]"
+        set y1 [expr {$yc + $s * 16.485}]
+        set m [list [q [expr {$xs - 1.92}]] [q [expr {min($y1, $y2)}]] [q [expr {$xs + 1.92}]] [q [expr {max($y1, $y2)}]]]
+        puts $PI "wire $net locali [join $m] $name"
+        puts $PI "via $net mcon [join $m] $name"
+        set y1 [expr {$yc + $s * 16.455}]; set y2 [expr {$yc + $s * 18.50}]
+        puts $PI "wire $net metal1 [q [expr {$xs - 1.98}]] [q [expr {min($y1, $y2)}]] [q [expr {$xs + 1.98}]] [q [expr {max($y1, $y2)}]] $name"
+    }
 }
 # gate bars: metal 1 over the gate contacts top and bottom, joined by a side
 # link left (or right) of the device; returns the side link's x
@@ -396,8 +465,10 @@ for {set r 0} {$r < 4} {incr r} {
     }
     # row common-source buses (metal 3), from their spines across the row
     for {set k 0} {$k < 5} {incr k} {
+        Rec cs$k bus
         H metal3 [expr {$XSP_CS($k) - 0.4}] [expr {$XRIGHT - $CP}] [busy $r $k] 0.8
         Va 3 $XSP_CS($k) [busy $r $k] 0.8 0.8
+        Rec
     }
     for {set c 0} {$c < $NCOL} {incr c} {
         set xL [expr {$c * $CP}]
@@ -437,18 +508,19 @@ for {set r 0} {$r < 4} {incr r} {
             dev $t $NF 4 0.5 9 $xm $yt
             dev $k $NF 4 0.15 6 $xm $yk
             # tail: even stripes vss (low), odd stripes mid (high)
-            set sv [strap $t even lo]
+            set sv [strap $t even lo vss s]
             set sm [strap $t odd hi]
             Gw vss metal2 [expr {$xm - 0.4}] [expr {$yB + 0.5}] [expr {$xm + 0.4}] [lindex $sv 3]
-            Gs vss metal2 $xm [expr {([lindex $sv 2] + [lindex $sv 3]) / 2.0}] leg 9
             # cascode: even stripes mid (low), odd stripes cs (high)
             set km [strap $k even lo]
-            set kc [strap $k odd hi]
+            set kc [strap $k odd hi cs$BUSK($u) d]
             R metal2 [expr {$xm - 0.4}] [lindex $sm 2] [expr {$xm + 0.4}] [lindex $km 3]
             # cs riser to the unit's row bus
             set yb [busy $r $BUSK($u)]
+            Rec cs$BUSK($u) riser
             R metal2 [expr {$xm - 0.2}] [lindex $kc 2] [expr {$xm + 0.2}] [expr {$yb + 0.2}]
             Vp 2 $xm $yb
+            Rec
             # tail gate bar is the row's vbn line; cascode bars and side link
             gate $t left top
             gate $k left
@@ -464,14 +536,13 @@ for {set r 0} {$r < 4} {incr r} {
             dev P_cm$j $NF 4 0.15 4 $xa $yk
             dev P_cl$j $NF 4 0.15 2 $xb $yk
             foreach s {m l} x [list $xa $xb] {
-                set sv [strap P_t$s$j even lo]
+                set sv [strap P_t$s$j even lo vss s]
                 set sb [strap P_t$s$j odd hi]
                 Gw vss metal2 [expr {$x - 0.4}] [expr {$yB + 0.5}] [expr {$x + 0.4}] [lindex $sv 3]
-                Gs vss metal2 $x [expr {([lindex $sv 2] + [lindex $sv 3]) / 2.0}] leg $D(P_t$s$j,nf)
                 set eb [strap P_e$s$j even lo]
                 set ea [strap P_e$s$j odd hi]
                 set ka [strap P_c$s$j even lo]
-                set kc [strap P_c$s$j odd hi]
+                set kc [strap P_c$s$j odd hi cs$BUSK(P$s) d]
                 # tail drain -> enable source, enable drain -> cascode source
                 set ex1 [lindex $eb 0]; set ex2 [expr {min([lindex $eb 1], $ex1 + 0.8)}]
                 if {$s eq "m"} { set ex1 [expr {$x - 0.4}]; set ex2 [expr {$x + 0.4}] }
@@ -480,8 +551,10 @@ for {set r 0} {$r < 4} {incr r} {
                 R metal2 $ax1 [lindex $ea 2] $ax2 [lindex $ka 3]
                 set yb [busy $r $BUSK(P$s)]
                 set xr [expr {([lindex $kc 0] + [lindex $kc 1]) / 2.0}]
+                Rec cs$BUSK(P$s) riser
                 R metal2 [expr {$xr - 0.13}] [lindex $kc 2] [expr {$xr + 0.13}] [expr {$yb + 0.2}]
                 Vp 2 $xr $yb
+                Rec
                 gate P_t$s$j left top
                 gate P_c$s$j left
             }
@@ -525,10 +598,13 @@ set YCS(4) 112.0
 proc cslines {} {
     global XSP_CS YCS CSXMAX
     for {set k 0} {$k < 5} {incr k} {
+        Rec cs$k csline
         H metal3 [expr {$XSP_CS($k) - 0.75}] [expr {$CSXMAX($k) + 0.75}] $YCS($k) 1.5
         Va 3 $XSP_CS($k) $YCS($k) 1.2 1.4
         # spine k: metal 4 from row 0's bus to its line
+        Rec cs$k spine
         Vt metal4 $XSP_CS($k) [expr {[busy 0 $k] - 0.5}] [expr {$YCS($k) + 0.8}] 1.2
+        Rec
     }
 }
 # spines of vss, vbn, vbc
@@ -594,17 +670,20 @@ foreach mn $MUXN {
         if {![info exists CSXMAX($k)] || $xc > $CSXMAX($k)} { set CSXMAX($k) $xc }
         dev $nm $NL 3 0.15 $SWNF($u) $xc $YSW
         # sources: even stripes, low; drains: odd stripes, high
-        set ss [strap $nm even lo]
-        set sd2 [strap $nm odd hi]
+        set ss [strap $nm even lo cs$k s]
+        set sd2 [strap $nm odd hi pad$sd d]
         set xg [gate $nm left]
         # source drop (metal 2) to the unit's common-source line
         set k $SWK($u)
+        Rec cs$k $nm
         R metal2 [expr {$xc - 0.4}] [expr {$YCS($k) - 0.6}] [expr {$xc + 0.4}] [lindex $ss 3]
         Va 2 $xc $YCS($k) 0.8 1.2
+        Rec
         # drain: via2 along the strap, metal 3 to the pad line
         set dx1 [lindex $sd2 0]; set dx2 [lindex $sd2 1]
         set dy1 [lindex $sd2 2]; set dy2 [lindex $sd2 3]
         if {$dx2 - $dx1 < 0.42} { set dx1 [expr {$xc - 0.21}]; set dx2 [expr {$xc + 0.21}] }
+        Rec pad$sd $nm
         V 2 [expr {$dx1 + 0.07}] [expr {$dy1 + 0.07}] [expr {$dx2 - 0.07}] [expr {$dy2 - 0.07}]
         # landing on the pad line: 1.2 um of metal 3 with a 3 x 7 via3 array
         # for a half that carries 2 mA (nf 6), 0.6 um and 1 x 7 for the post
@@ -619,6 +698,7 @@ foreach mn $MUXN {
             V 3 [expr {$xc - $hw}] [expr {$YPADN2 - 3.4}] [expr {$xc + $hw}] [expr {$YPADN2 - 0.5}]
             V 4 [expr {$xc - 0.59}] [expr {$YPADN2 - 3.5}] [expr {$xc + 0.59}] [expr {$YPADN2 - 0.4}]
         }
+        Rec
         # gate: up on metal 3 from the side link to its gate line (n halves:
         # the mux's p output, line 0; p halves: its n output, line 1)
         set lv [expr {$sd eq "n" ? 0 : 1}]
@@ -636,8 +716,11 @@ foreach mn $MUXN {
 # the first switch to the terminations
 cslines
 set XPAD1 [expr {$XSWMIN - 3.0}]
+Rec padn padline
 R metal5 $XPAD1 $YPADN1 $XPAD2 $YPADN2
+Rec padp padline
 R metal5 $XPAD1 $YPADP1 $XPAD2 $YPADP2
+Rec
 
 # tap strip beside the switch row, on vss through metal 1 to the spine
 set YSWTAP [expr {$YSW - 1.94 - 0.45 - 0.6}]
@@ -754,16 +837,14 @@ foreach mx $MUXES {
             set xc [expr {$x0 + 18.0 + ($col == 0 ? -6.865 : 6.865)}]
             dev $nm $NF 4 0.5 16 $xc $yy
             if {$row == 1} {
-                set sv [strap $nm even lo]
+                set sv [strap $nm even lo vss s]
                 set sc [strap $nm odd hi]
                 Gw vss metal2 [expr {$xc - 0.5}] $YMV1 [expr {$xc + 0.5}] [lindex $sv 3]
-                Gs vss metal2 $xc [expr {([lindex $sv 2] + [lindex $sv 3]) / 2.0}] mux 16
                 set C1($col) $sc
             } else {
                 set sc [strap $nm even lo]
-                set sv [strap $nm odd hi]
+                set sv [strap $nm odd hi vss s]
                 Gw vss metal2 [expr {$xc - 0.5}] [lindex $sv 2] [expr {$xc + 0.5}] $YMV2
-                Gs vss metal2 $xc [expr {([lindex $sv 2] + [lindex $sv 3]) / 2.0}] mux 16
                 # join the two rows' cs straps, riser to the cs line
                 R metal2 [expr {$xc - 0.5}] [lindex $C1($col) 2] [expr {$xc + 0.5}] [lindex $sc 3]
                 # riser (metal 3, 0.8 um) from row 2's cs strap to the cs line,
@@ -833,9 +914,11 @@ foreach mx $MUXES {
         # bottom contact down on metal 1 to its line, top contact up to vdd
         R metal1 [expr {$rc - 1.0}] [expr {$yl - 0.4}] [expr {$rc + 1.0}] [expr {$ryc - 1.6}]
         V 1 [expr {$rc - 0.9}] [expr {$yl - 0.3}] [expr {$rc + 0.9}] [expr {$yl + 0.3}]
+        Rec vdd mx_${mn}_$rn
         R metal1 [expr {$rc - 1.0}] [expr {$ryc + 1.6}] [expr {$rc + 1.0}] [expr {$YMVDD}]
         V 1 [expr {$rc - 0.9}] [expr {$YMVDD - 1.0}] [expr {$rc + 0.9}] [expr {$YMVDD - 0.4}]
-        Gs vdd metal2 $rc [expr {$YMVDD - 0.7}] muxload 1
+        Rec
+        Rhead vdd mx_${mn}_$rn $rc $ryc 1
     }
     # outputs down to their gate lines
     set xo $XDN($mn,p)
@@ -885,8 +968,16 @@ foreach nm {termp termn} {
     set ytop1 [expr {$tyc + 16.5}]; set ytop2 [expr {$tyc + 18.45}]
     set ybot1 [expr {$tyc - 18.45}]; set ybot2 [expr {$tyc - 16.5}]
     set bx1 [expr {$tx1 + 0.2}]; set bx2 [expr {$tx2 - 0.2}]
+    # the pad's and vdd's ends: termp's vdd end on top, termn's below
+    set pnet [expr {$nm eq "termp" ? "padp" : "padn"}]
+    set pside [expr {$nm eq "termp" ? -1 : 1}]
+    Rec [expr {$pside < 0 ? "vdd" : $pnet}] $nm
     R metal1 $bx1 $ytop1 $bx2 $ytop2
+    Rec [expr {$pside < 0 ? $pnet : "vdd"}] $nm
     R metal1 $bx1 $ybot1 $bx2 $ybot2
+    Rec
+    Tsegs $pnet $nm [expr {($tx1 + $tx2) / 2.0}] $tyc $pside
+    Tsegs vdd $nm [expr {($tx1 + $tx2) / 2.0}] $tyc [expr {-$pside}]
     if {$nm eq "termp"} {
         set padend [list $ybot1 $ybot2]; set vddend [list $ytop1 $ytop2]
     } else {
@@ -894,6 +985,7 @@ foreach nm {termp termn} {
     }
     # pad end: via arrays up to metal 5, which reaches the pad line
     lassign $padend ya yb
+    Rec $pnet ${nm}_pad
     for {set n 1} {$n <= 3} {incr n} {
         V $n [expr {$bx1 + 0.3}] [expr {$ya + 0.3}] [expr {$bx2 - 0.3}] [expr {$yb - 0.3}]
     }
@@ -905,12 +997,13 @@ foreach nm {termp termn} {
     }
     # vdd end: via arrays up to metal 5 and across to the vdd spine
     lassign $vddend ya yb
+    Rec vdd ${nm}_vdd
     for {set n 1} {$n <= 3} {incr n} {
         V $n [expr {$bx1 + 0.3}] [expr {$ya + 0.3}] [expr {$bx2 - 0.3}] [expr {$yb - 0.3}]
     }
     V 4 [expr {$bx1 + 0.4}] [expr {$ya + 0.35}] [expr {$bx2 - 0.4}] [expr {$yb - 0.35}]
     Gw vdd metal5 $bx1 $ya 222.0 $yb
-    Gs vdd metal5 [expr {($bx1 + $bx2) / 2.0}] [expr {($ya + $yb) / 2.0}] term 1
+    Rec
 }
 # vdd spine (metal 5) at the right edge, joined to the mux row's vdd rail
 set XVDD 220.0
@@ -996,9 +1089,11 @@ pin vbc metal4 [expr {$XSP_VBC - 0.5}] -3.0 [expr {$XSP_VBC + 0.5}] -2.0 $n inpu
 pin vbm metal4 $XIN1 [expr {$YI(vbm) - 0.25}] [expr {$XIN1 + 1.0}] [expr {$YI(vbm) + 0.25}] $n input signal; incr n
 pin padp metal5 [expr {$XPAD2 - 1.0}] $YPADP1 $XPAD2 $YPADP2 $n output signal; incr n
 pin padn metal5 [expr {$XPAD2 - 1.0}] $YPADN1 $XPAD2 $YPADN2 $n output signal; incr n
+Gp padp metal5 [expr {$XPAD2 - 1.0}] $YPADP1 $XPAD2 $YPADP2
+Gp padn metal5 [expr {$XPAD2 - 1.0}] $YPADN1 $XPAD2 $YPADN2
 # vdd: the vdd spine and the left end of the mux row's vdd strap; vss: the
 # two metal 5 spines (one port each, in two pieces that the level above joins).
-# Each piece is labelled and written to txout_ground.txt as a pin by the same
+# Each piece is labelled and written to txout_pi.txt as a pin by the same
 # call (Gpin), so the network's pins are the drawn ones.
 proc pin2 {name layer x1 y1 x2 y2 n} {
     box [q $x1] [q $y1] [q $x2] [q $y2]
@@ -1024,8 +1119,8 @@ incr n
 select top cell
 set bb [box values]
 select clear
-puts $GND "end"
-close $GND
+puts $PI "end"
+close $PI
 writeall force
 gds write txout.gds
 puts "txout: written, bounding box $bb (um)"

@@ -148,8 +148,13 @@ stream pair between vss lines, vss shield lines between the four pulse lines
 (adjacent lines couple 0.48 fF in the extraction, 16.2 fF before), and a supply
 mesh: metal 5 vss straps over the array rows and the mux row between two vss
 spines tied at both ends, a metal 5 vdd strap over the mux row, stacked to every
-rail (worst source offset 0.863 mV, `make ground-drop`). What failed on the way
-is in `notes/layout-txout.md` and `notes/layout-ground-drop.md`.
+rail (worst tail source 2.047 mV above the vss pins from every layer, licons
+up, bench pi; its via arrays on the common-source and switch paths are over
+half the LEF's DC limit, up to 95.9 %). What failed on the way is in
+`notes/layout-txout.md` and `notes/layout-ground-drop.md`, and bench pi's in the
+notes "Output stage layout: the common-source and switch paths' vias over the DC
+limit (em_density)" and "Output stage layout: bench pi's first grid did not
+solve (slivers)".
 
 ![output stage layout](docs/layout_txout.png)
 
@@ -348,9 +353,9 @@ apart, so the 8.1 ps is no measure of the shields alone
 the phases at 48 % and at most 60.1 ps at 52 % (pulsegen_tb, the block figures
 below).
 
-**Ground and cross corners:** the worst tail-source offset computed from the
-drawn geometry is 0.863 mV (1.213 mV at the LEF's maximum sheet resistance;
-`make ground-drop`), and the mux clears the current cell's 99 % step by 110.1 mV
+**Ground and cross corners:** the worst tail source sits 2.047 mV above the vss
+pins, every layer of the drawn geometry from its licons up at the LEF's largest
+resistances (bench pi), and the mux clears the current cell's 99 % step by 110.1 mV
 at its worst cross corner (`make sweep-cross`); both in the block figures below.
 
 **Cost of a sign-off:** `.ci/run` on a clean clone of this tree (tree of commit
@@ -792,14 +797,23 @@ cost 0.05 UI; `notes/ber.md`).
   under 60 mV. The data devices went from 5 to 8 um for it; the bias and the
   source are unchanged, but the source's higher Vds gives 2.3 .. 2.5 % more mux
   current at tt and ff (1.245 mA at tt; `notes/cmlmux4-cross-corner.md`).
-- The output stage's ground (`make ground-drop`, `layout/ground_drop.py` on the
-  supply network `layout/txout.tcl` writes beside the drawing, the technology
-  LEF's sheet and via resistances): worst source offset above the vss pins
-  0.863 mV at the nominal LEF and 1.213 mV at the maximum one (a post-LSB mux
-  source; the worst current-cell leg 0.531 / 0.712 mV); it was 38.5 mV (leg) and
-  49.3 mV (mux source) on the drawing before the mesh. The make target fails
-  above 3 mV. vdd: the mux loads sit at most 1.42 / 2.02 mV below the vdd pins
-  (`notes/layout-ground-drop.md`).
+- The output stage's ground and current density (bench pi, `signoff sim
+  signoff/lane.toml pi --corner tt_1v80_25C` on this tree's drawing:
+  `benches/pi.py`, `layout/pi_net.py` on the DC network `layout/txout.tcl`
+  writes as it paints, every layer from each device's licons to the pins at the
+  technology LEF's largest resistances, licon 185 ohm a contact from the kit's
+  Magic tech file, the currents of one operating point of the schematic at tt,
+  full-scale level, post tap at code 15): `ground_drop_mv` 2.047 mV (a unit
+  leg's end source stripe, C_t2; 0.98 mV of it in its licon row; the worst mux
+  source 1.86 mV), met (at most 3 mV); `em_worst_pct` 95.9 % (the via3 array
+  where unit B's row 1 bus joins its spine, 1.841 mA over 4 cuts), missed (at
+  most 50 %): 103 via arrays and 46 wires of the common-source and switch paths
+  are over 50 % (note "Output stage layout: the common-source and switch
+  paths' vias over the DC limit (em_density)"). vdd, not gated: the mux
+  loads sit at most 4.23 mV and the terminations' vdd ends 19.1 mV below the
+  vdd pins (most of it their poly contacts). The earlier metal-2-and-above
+  solve gave 1.213 mV at the maximum LEF (`notes/layout-ground-drop.md`); it was
+  38.5 mV (leg) and 49.3 mV (mux source) on the drawing before the mesh.
 - DCC (`benches/blocks/dcc_tb.sp`, schematic, one dcc on its dccbias): the code
   moves only the falling edge; the rising edge moves 1.22 / 1.62 / 0.61 ps over
   the 32 codes at tt / ss / ff (a 50 % input; 1.91 / 2.93 / 0.78 ps, the worst of
@@ -850,9 +864,9 @@ bench lane's own waves), and the channel's loss (`make channel`):
   estimate, not an extraction of the lane's bus. The load domain's reset register
   still takes the word domain's reset at the aligned edge: a race there would
   misload one edge at reset release only (`notes/flow-spef-serialiser-edge.md`).
-- The supply mesh's drop is computed from the drawn geometry and the LEF's sheet
-  resistances (`make ground-drop`), not simulated: the extraction holds no wire
-  resistance, so no bench sees it.
+- The supply mesh's drop is computed from the drawn geometry and the LEF's
+  resistances (bench pi), not simulated with the stage: the extraction holds no
+  wire resistance, so no transient bench sees it.
 - The pulse overlap under the kit's mismatch is now bench duty's (row
   `overlap_mismatch`, ten samples at tt, the pulses on their lane load); at ff it
   was sampled only for the pulse generator before its resize for the drawn lines
@@ -906,7 +920,7 @@ extracted output stage (`EXTRACTED=` empty runs its schematic); `make layout`,
 | folder | what |
 |---|---|
 | `spice/` | one block a file (`ckbuf dccbias dcc dutydet pulsegen ser4 retime cmlmux4 icell postcell term bias`; `ckdly` and `qdet`, the timing trim and spacing detector, built and characterised alone, not yet in the lane), and the levels above, `txout.sp` (drawn) and `lane.sp` |
-| `layout/` | `txout.tcl`: the output stage drawn in Magic (its header gives the floor plan and the rules used), and the supply network it writes beside the drawing; `ground_drop.py`, the worst source offset from that network (`make ground-drop`); `make layout` writes `build/layout/` |
+| `layout/` | `txout.tcl`: the output stage drawn in Magic (its header gives the floor plan and the rules used), and the DC network it writes as it paints; `pi_net.py`, that network's solver (bench pi, `benches/pi.py`, `make pi`); `make layout` writes `build/layout/` |
 | `rtl/` | the logic: `adsteer_tx` (top), `pam4_map`, `prbs7`, `regs`, `train_seq`; pins, registers and training in `docs/registers.md` |
 | `model/` | one real-number SystemVerilog model a block (`BLOCK_rnm.sv`), `channel_rnm.sv`, `farend_rnm.sv`, the harness `tb_rnm.sv`, the typical-corner parameters `params_tt.txt` (generated by `benches/model.py --write-typical`), the energy budget `energy.py` |
 | `benches/` | `lane.py` (benches model, lane, lane12, duty, dutylane and pulse: the single-symbol response of the transistor lane and of the model, `make pulse-channel`), `model.py` (the model's block simulations and driver), `serpath.py` (serpath_tb's retimer limits at a corner, `make serpath`), `txout_bench.py` (levels, taps, and bench rlm of `signoff/txout.toml`: the deck `txout_rlm.sp`, its generator and its run on the extraction with merged fingers), `clockpath.py` (the duty deck), `logic.py` (bench logic), `spicerun.py` (the one ngspice runner), `config.py` (cells, corners, the netlist a run includes), `mergefingers.py` (the extraction's parallel fingers merged), `channel/` (the channel's generator, netlist, ac deck and pulse check), `farend.sp`, `lanemeas/` (PRBS, PAM4 map, slicer and eye, levels, timing, energy, swing and edges), `blocks/` (a bench deck a block) |

@@ -1,5 +1,14 @@
 # Output stage layout: the tail sources above the vss pin (supply drop)
 
+Since replaced: `layout/ground_drop.py` and its `make ground-drop` solved metal
+2 and above only, a rectangle as a bar along its longer side, with currents
+typed in. Bench pi (`benches/pi.py`, `layout/pi_net.py`; `make ground-drop` now
+runs it) solves every layer from each device's licons to the pins, plates in
+two dimensions, with the currents of the schematic's operating point: 2.047 mV
+on this note's mesh (note "Output stage layout: bench pi's first grid did not
+solve (slivers)" for its solver, and the row em_density's note for the
+current densities). The figures below are the metal-2-and-above solve's.
+
 Checks named here: `make ground-drop` (`layout/ground_drop.py` on the network
 that `layout/txout.tcl` writes beside the drawing, `build/layout/txout_ground.txt`,
 with the sheet and cut resistances of the kit's technology LEF,

@@ -1,0 +1,74 @@
+# Output stage layout: the common-source and switch paths' vias over the DC limit (em_density)
+
+Check named here: bench pi (`benches/pi.py`, row `em_density` of the
+specification: the largest DC current of any wire width or via array of the
+supply, tail and pad paths at most 50 % of the technology LEF's
+DCCURRENTDENSITY AVERAGE), run as
+`signoff sim signoff/lane.toml pi --corner tt_1v80_25C --out build/simpi` on
+this tree's drawing (`make layout`). The network is the one
+`layout/txout.tcl` writes as it paints (`build/layout/txout_pi.txt`), the
+currents those of one operating point of the schematic at tt, full-scale
+level, post tap at code 15, slot 3 opposite to slot 0, so that all 16 mA of
+the DAC run into padn (15.743 mA through the switch drains; 8.024 mA into
+termn, 7.718 mA out of the pad pin to the far end). The opposite symbol puts
+the same on padp, whose drawing is padn's mirror image.
+
+## What failed
+
+`em_worst_pct` = 95.9 % (over 50 %): the worst element is the via3 array
+(2 x 2 cuts, 0.8 x 0.8 um) where row 1's common-source bus of unit B joins its
+metal 4 spine at the left edge, 1.841 mA, 0.460 mA a cut against the LEF's
+0.48 mA. The five worst:
+
+| % of the LEF's limit | element | current |
+|---|---|---|
+| 95.9 | cs1 (unit B) row 1 bus to spine, via3, 4 cuts | 1.841 mA |
+| 91.3 | cs2 (unit C) spine to its common-source line, via3, 9 cuts (1.2 x 1.4 um) | 3.945 mA |
+| 91.3 | cs0 (unit A) spine to its line, via3, 9 cuts | 3.945 mA |
+| 91.3 | cs1 (unit B) spine to its line, via3, 9 cuts | 3.945 mA |
+| 88.0 | cs2 switch half Cn12's source drop, metal 2, 0.8 um wide | 1.972 mA |
+
+103 via arrays are over 50 %, of seven kinds:
+
+- each unit's spine-to-line via3 (9 cuts): 91.3 % for A, B and C (3.945 mA),
+  60.4 % for the post MSB part (2.609 mA);
+- the row buses' via3 into the spines (4 cuts): 95.9 % (B, row 1, seven legs),
+  68.5 % (A row 3, C row 0: five legs), 54.8 % (A rows 0 and 1, C rows 2 and
+  3), 54.4 % (post MSB, row 2);
+- the switch halves' via1 on each source and drain stripe (a 0.26 um strap,
+  3 cuts): 75.5 % for the A, B, C halves, 74.9 % for the post halves that
+  carry current (0.657 and 0.652 mA a stripe), on both the source (cs) and the
+  drain (padn) side of each half: 38 arrays;
+- the switch halves' source via2 onto the common-source line (6 cuts, 0.8 x
+  1.2 um): 68.5 % (1.972 mA), six arrays;
+- the post LSB halves' drain via2 (2 cuts, 0.28 um wide): 67.9 % (0.652 mA);
+- every unit leg's cascode riser via2 onto its row bus, one minimum cut:
+  54.8 % (0.263 mA), 45 arrays.
+
+46 wires are over 50 %: the switch halves' 0.8 um metal 2 source drops
+(88.0 % for the A, B and C halves that carry 1.972 mA, 58.2 % for the post MSB
+ones, 1.304 mA) and the generator's 0.23 um metal 1 on 38 switch stripes
+(56.2 .. 56.7 %, up to 0.365 mA along a stripe). The bench's output lists the
+five worst elements and every via array over 50 %.
+
+## Cause
+
+The drawing sized the common-source paths for half the LEF's limit of the
+metal (3.4 mA/um) and the pad paths' via arrays "at half the cut's limit", but
+the arrays where a unit's whole 4 mA (or a bus's 1 to 2 mA) changes layer are
+2 x 2 and 3 x 3 cuts, and the switch stripes and leg risers take one column of
+via1 or a single via2: nothing checked the cut counts against the currents
+until this bench.
+
+## Fix (not in this tree)
+
+The vias are being widened on another branch. By the figures above, each
+array needs cuts for its current at 0.24 mA a via2 or via3 cut and 0.145 mA a
+via1 cut (50 % of the LEF's limit): the spine-to-line via3 17 cuts (3.945 mA),
+the row buses' via3 8 cuts (1.841 mA), the switch source via2 9 cuts, the post
+LSB drain via2 3 cuts, the leg risers' via2 2 cuts, the switch stripes' via1
+5 cuts a stripe (the strap's half of the stripe holds 3 in one column; a
+second column needs a wider strap, or via1 over the whole stripe, which also
+takes the current off the generator's 0.23 um metal 1 sooner), and the switch
+source drops 1.5 um of metal 2. Then bench pi again: the row stays in
+signoff/pending until it reads at most 50 %.
