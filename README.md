@@ -812,7 +812,8 @@ cost 0.05 UI; `notes/ber.md`).
   paths' vias over the DC limit (em_density)"). vdd, not gated: the mux
   loads sit at most 4.23 mV and the terminations' vdd ends 19.1 mV below the
   vdd pins (most of it their poly contacts). The earlier metal-2-and-above
-  solve gave 1.213 mV at the maximum LEF (`notes/layout-ground-drop.md`); it was
+  solve gave 1.213 mV at the maximum LEF (note "Output stage layout: the tail
+  sources above the vss pin (supply drop)"); it was
   38.5 mV (leg) and 49.3 mV (mux source) on the drawing before the mesh.
 - DCC (`benches/blocks/dcc_tb.sp`, schematic, one dcc on its dccbias): the code
   moves only the falling edge; the rising edge moves 1.22 / 1.62 / 0.61 ps over
