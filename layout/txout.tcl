@@ -24,15 +24,17 @@
 #               vss rails and tails
 #   y 135..137  gate lines, metal 4: each mux's two outputs, over its own width
 #   y 128..134  padp line, metal 5 -----------------------> termp (x 179..213)
-#   y 122..127  switch row: the 20 switch halves of the DAC, under their muxes
+#   y 121..128  switch row: the 20 switch halves of the DAC, under their muxes,
+#               in a p+ tap ring on vss
 #   y 115..121  padn line, metal 5 -----------------------> termn (x 179..213)
 #   y 101..113  common-source lines, metal 3: A, B, C (icell units), post MSB, LSB
 #   y   0..101  current array: 4 rows x 17 columns of unit legs (2 dummy columns);
 #               vss straps, metal 5, over each row's tails (25 r + 3.2 .. 10.4)
 #   x -19..-11  vss spine and pin, metal 5 (y -3..156), over the metal 4 spines:
 #   x -19..-1   spines, metal 4: vss (4 um), vbn, vbc, and the five common sources
-#   x 171..177  right vss spine and pin, metal 5 (y -3..113.4), metal 3 under
-#               the pad lines, metal 5 again from y 135.6 to the mux row's strap
+#   x 171..177  right vss spine and pin, metal 5 (y -3..113.4), metal 3 (6 um)
+#               under the pad lines, metal 5 again from y 135.6 to the mux
+#               row's strap (a third vss pin piece)
 #   x 218..222  vdd spine and pin, metal 5
 #
 # Current array. One leg is a cascode over a tail (4 um fingers: tail 9 x
@@ -64,14 +66,70 @@
 # Pad lines. padp above the switch row and padn below it are mirror images
 # about the switch row's centre line: the same layer (metal 5), width, length
 # and drain connections (10 each), each ending at its termination (termp above,
-# termn below, mirror images too). Width: the kit's technology LEF gives a DC
-# limit of 6.8 mA/um for metal 3 and 4 (Iavg, Tj 90 C) and 0.48 mA a via2 or
-# via3 cut; the rule used here is half of that, 3.4 mA/um, and every via array
-# on a path sized for its current at half the cut's limit. A pad line carries
-# at most 16 mA (code 15, all units steered to one pad): 16 / 3.4 = 4.7 um; the
-# metal 5 lines are 6 um wide (metal 5 is thicker still). The common-source
-# lines (4 mA) are 1.5 um of metal 3; a switch half's drain (up to 2 mA) climbs
-# through a via array along its whole strap.
+# termn below, mirror images too). A pad line carries at most 16 mA (code 15,
+# all units steered to one pad): 6 um of metal 5, 26 % of the LEF's limit.
+#
+# Current density. The kit's technology LEF (sky130_fd_sc_hd__max.tlef,
+# DCCURRENTDENSITY AVERAGE, Tj 90 C) allows mcon 0.36, via1 0.29, via2 and
+# via3 0.48, via4 2.49 mA a cut, and metal 1 and 2 2.8, metal 3 and 4 6.8,
+# metal 5 10.17 mA/um. Every via array and wire on a DC path is held to half of
+# that at the full-scale level with the post tap at code 15:
+#     cuts = ceil(I / (0.5 x limit a cut)),  width = I / (0.5 x limit a um).
+# Currents: a unit leg 266.7 uA (spice/icell.sp; a post slice 2/3 and 1/3 of
+# it), a unit 4 mA, a switch half 2 mA (A, B, C; post MSB 1.33, post LSB
+# 0.67 mA), a mux 1.463 mA (spice/cmlmux4.sp: a held level keeps it on one
+# output line and one load; each pulse switch and data pair carries it one
+# slot in four, 0.366 mA on average, the LEF's limits being on the average), a
+# pad line 16 mA, a termination 8 mA with the far end's 50 ohm at DC and 16 mA
+# without it (sized for 16). Cuts as Magic puts them (counted in txout.gds);
+# first figure of each pair: the draw before this sizing.
+#
+#   via array (current, mA)                     cuts       % of the limit
+#   leg cascode to its row bus, via2 (0.267)     1 -> 2     56 -> 28
+#   row bus to its spine, via3 (B in row 1,
+#     7 legs, 1.87; the others less)             4 -> 9     97 -> 43
+#   spine to its cs line, via3 (4.0)             9 -> 18    93 -> 46
+#   cs line to a switch half's drop, via2 (2.0)  6 -> 9     69 -> 46
+#   drop to the half's source plate, via2 (2.0)     9          46
+#   switch stripe, via1 (0.67, an inner stripe)  3 -> 8, 9  77 -> 29, 26
+#   switch stripe, mcon (0.67)                   8          23
+#   switch half's drain strap, via2 (2.0)        6          69
+#     now a finger to the drain plate (0.67)     3          46
+#   switch finger to the source plate, via2 (0.67)
+#                                                3          46
+#   n half's drain plate to metal 4, via3 (2.0)     9          46
+#   landing on padp: via3, via4 (2.0)            21, 2      20, 40
+#   landing on padn: via4 (2.0)                  2          40
+#   mux load, each end, via1 (1.463)             10 -> 15   50 -> 34
+#   termination head, mcon (2.0 a segment)       66          8
+#   tail and cascode stripes, via1 (at most 0.18: a post enable)
+#                                                4          15
+#   supply mesh (make ground-drop's network, its branch currents at the
+#     nominal LEF): every via4, via3 and via2 array under 19 %
+#
+#   wire (current, mA)                           width um   % of the limit
+#   switch half's source drop, metal 2 (2.0)     0.8 -> 1.5 89 -> 48
+#   p half's drain riser, metal 3 (2.0)          0.6 -> 0.8 49 -> 37
+#   n half's drain, metal 3 -> metal 4 (2.0)     0.6 -> 0.8 49 -> 37
+#   switch stripe, metal 1 and finger (0.39 beside the plates)
+#                                                0.26+0.28  26 (metal 2 alone 50)
+#   spine, metal 4 (4.0)                         1.2        49
+#   cs line, metal 3 (4.0)                       1.5        39
+#   row bus, metal 3 (1.87)                      0.8        34
+#   mux output line, metal 2 (1.463)             0.8 -> 1.1 65 -> 47
+#   mux cs line, metal 2 (1.463 while a slot is on)
+#                                                0.8 -> 1.1 65 -> 47
+#   mux pair's source link and outp drain riser, metal 2 (0.366)
+#                                                0.26 -> 0.4 50 -> 33
+#   termination to the vdd spine, metal 5 (16)   1.95 -> 3.35 80 -> 47
+#   pad line, metal 5 (16)                       6          26
+#   supply mesh (the same network): at most 24 % (a termination's metal 5
+#     at the network's 8 mA)
+#
+# Not held to it: a mux's pulse switch and data device carry its 1.463 mA on
+# one drain stripe of 4 via1 cuts while their slot is on (126 % of the limit
+# then; 32 % on average), which only a clock stopped with that pulse high would
+# hold.
 #
 # Bias and pulses. vbn and vbc run along each array row on metal 1 (the tail
 # and cascode gate bars joined) and up the spines at the left edge, far from
@@ -97,24 +155,31 @@
 # strap (array rows: 7.2 um over the tails, off the common-source buses; mux
 # row: 17.5 um over its two rails and tails); the straps run from a left metal
 # 5 spine to a right one and both spines are vss pin pieces, so each strap is
-# fed at both ends. Worst source offset from these coordinates (make
-# ground-drop: layout/ground_drop.py, the kit's technology LEF, every current
-# at its largest, post tap at code 15): 0.86 mV (a mux source; legs 0.53 mV)
-# at the nominal sheet resistances, 1.21 mV at the maximum ones, 1.50 mV with
-# vss tied at the left pin alone (nominal). vdd: a metal 5 strap over the mux row's vdd
-# rail, stacked to it, tied at the left edge and at the vdd spine: the mux
-# loads' tops sit at most 1.4 mV under the pins (the first draw: 45.7 mV;
-# both nominal LEF).
+# fed at both ends. The right spine's metal 5 above the pad lines (up to the
+# mux row's strap) is a third pin piece, and its metal 3 bridge under the pad
+# lines is as wide as the spine (6 um): with the bridge alone (3 um) the mux
+# row's strap reached the pins at its right end through about 0.68 ohm. Worst
+# source offset from these coordinates (make ground-drop: layout/ground_drop.py,
+# the kit's technology LEF, every current at its largest, post tap at code 15):
+# 0.53 mV (a leg; mux sources 0.43 mV) at the nominal sheet resistances,
+# 0.71 mV at the maximum ones, 1.49 mV with vss tied at the left pin alone
+# (nominal); with the third piece left untied, 0.80 mV (a mux source). vdd: a
+# metal 5 strap over the mux row's vdd rail, stacked to it, tied at the left
+# edge and at the vdd spine: the mux loads' tops sit at most 1.4 mV under the
+# pins (the first draw: 45.7 mV; both nominal LEF).
 #
-# Ties. A substrate tap strip under every array row's vss rail, under both mux
-# tail rows and beside the switch row, each on vss. No n-well (every device is
-# an nfet or a poly resistor).
+# Ties. A substrate tap strip under every array row's vss rail and under both
+# mux tail rows, and a tap ring round the switch row (strips below and above
+# it, between the row and the pad lines, and at its two ends), each on vss. No
+# n-well (every device is an nfet or a poly resistor).
 #
 # Generators: every device comes from magic::gencell sky130::..., guard ring
 # off (the taps above tie the substrate); a MOSFET is one device of nf fingers
 # (the schematic's per-finger w with m), its source/drain stripes strapped here
-# on metal 2 (even stripes low, odd stripes high in the device), its gate
-# contacts joined by metal 1 bars top and bottom and a side link. The mux's
+# on metal 2 (even stripes low, odd stripes high in the device; the switch
+# halves' stripes instead through a via1 column over each whole stripe, proc
+# swcomb), its gate contacts joined by metal 1 bars top and bottom and a side
+# link. The mux's
 # 8 um data devices and tail switches are each drawn as 2 fingers of 4 um
 # (LVS merges the fingers to the schematic's one 8 um device).
 
@@ -260,6 +325,15 @@ proc Tap {x1 x2 y} {
     R mcon $x1 [expr {$y - 0.085}] $x2 [expr {$y + 0.085}]
 }
 
+# the same strip upright, centred on x from y1 to y2
+proc TapV {x y1 y2} {
+    R psd [expr {$x - 0.085}] [expr {$y1 - 0.12}] [expr {$x + 0.085}] [expr {$y2 + 0.12}]
+    R locali [expr {$x - 0.085}] [expr {$y1 - 0.08}] [expr {$x + 0.085}] [expr {$y2 + 0.08}]
+    R psc [expr {$x - 0.085}] $y1 [expr {$x + 0.085}] $y2
+    R metal1 [expr {$x - 0.2}] [expr {$y1 - 0.06}] [expr {$x + 0.2}] [expr {$y2 + 0.06}]
+    R mcon [expr {$x - 0.085}] $y1 [expr {$x + 0.085}] $y2
+}
+
 # ---------------------------------------------------------------- MOSFETs
 # dev NAME TYPE W L NF XC YC: a generated device centred near (XC, YC). Stores
 # its centre, finger pitch and size in D(NAME,...).
@@ -314,6 +388,39 @@ proc strap {name parity where} {
     set x2 [expr {[lindex $xs end] + 0.13}]
     R metal2 $x1 [expr {$y1 - 0.07}] $x2 [expr {$y2 + 0.07}]
     return [list $x1 $x2 [expr {$y1 - 0.07}] [expr {$y2 + 0.07}]]
+}
+# the switch halves' stripes (3 um): a via1 column over the whole of each
+# stripe (9 cuts), a metal 2 finger (0.28 um) over it, and a via2 column on
+# each finger (3 cuts) up to a metal 3 plate: the drains' plate over the
+# device's upper half, the sources' over its lower half (0.37 um apart). A
+# finger so carries its stripe's current (up to 0.67 mA, two fingers of 3 um)
+# only to the plate, half the stripe at most, beside the stripe's own metal 1;
+# two metal 2 straps over the two halves left 4 via1 cuts a stripe at most.
+# Returns {x1 x2} of the drains' plate; the sources' plate spans the device.
+proc swcomb {name {dw 0.0}} {
+    global D
+    set yc $D($name,yc)
+    set hw [expr {$D($name,w) / 2.0}]
+    for {set i 0} {$i <= $D($name,nf)} {incr i} {
+        set x [sx $name $i]
+        # the source stripes stop 0.3 um short of the top: the gate riser's
+        # pads sit beside stripe 0 there (8 cuts)
+        set yt [expr {$i % 2 ? $yc + $hw + 0.01 : $yc + $hw - 0.3}]
+        R metal1 [expr {$x - 0.13}] [expr {$yc - $hw - 0.01}] [expr {$x + 0.13}] $yt
+        R via1 [expr {$x - 0.13}] [expr {$yc - $hw + 0.06}] [expr {$x + 0.13}] [expr {$yt - 0.07}]
+        R metal2 [expr {$x - 0.14}] [expr {$yc - $hw - 0.01}] [expr {$x + 0.14}] $yt
+        if {$i % 2} {
+            R via2 [expr {$x - 0.14}] [expr {$yc + 0.25}] [expr {$x + 0.14}] [expr {$yc + $hw - 0.05}]
+        } else {
+            R via2 [expr {$x - 0.14}] [expr {$yc - $hw + 0.05}] [expr {$x + 0.14}] [expr {$yc - 0.25}]
+        }
+    }
+    set xd1 [expr {min([sx $name 1] - 0.205, $D($name,xc) - $dw)}]
+    set xd2 [expr {max([sx $name [expr {$D($name,nf) - 1}]] + 0.205, $D($name,xc) + $dw)}]
+    R metal3 $xd1 [expr {$yc + 0.185}] $xd2 [expr {$yc + $hw + 0.015}]
+    R metal3 [expr {[sx $name 0] - 0.205}] [expr {$yc - $hw - 0.015}] \
+        [expr {[sx $name $D($name,nf)] + 0.205}] [expr {$yc - 0.185}]
+    return [list $xd1 $xd2]
 }
 # gate bars: metal 1 over the gate contacts top and bottom, joined by a side
 # link left (or right) of the device; returns the side link's x
@@ -397,7 +504,10 @@ for {set r 0} {$r < 4} {incr r} {
     # row common-source buses (metal 3), from their spines across the row
     for {set k 0} {$k < 5} {incr k} {
         H metal3 [expr {$XSP_CS($k) - 0.4}] [expr {$XRIGHT - $CP}] [busy $r $k] 0.8
-        Va 3 $XSP_CS($k) [busy $r $k] 0.8 0.8
+        # the bus's landing on its spine: 3 x 3 via3 (a row's 7 legs of a unit,
+        # 1.87 mA, at most), 1.2 um square, grown up into bus k+1's track, which
+        # starts only 1.6 um right of spine k
+        Va 3 $XSP_CS($k) [expr {[busy $r $k] + 0.2}] 1.2 1.2
     }
     for {set c 0} {$c < $NCOL} {incr c} {
         set xL [expr {$c * $CP}]
@@ -448,7 +558,8 @@ for {set r 0} {$r < 4} {incr r} {
             # cs riser to the unit's row bus
             set yb [busy $r $BUSK($u)]
             R metal2 [expr {$xm - 0.2}] [lindex $kc 2] [expr {$xm + 0.2}] [expr {$yb + 0.2}]
-            Vp 2 $xm $yb
+            # 2 via2 cuts along the bus: the leg's 266.7 uA
+            Va 2 $xm $yb 0.68 0.28
             # tail gate bar is the row's vbn line; cascode bars and side link
             gate $t left top
             gate $k left
@@ -526,9 +637,11 @@ proc cslines {} {
     global XSP_CS YCS CSXMAX
     for {set k 0} {$k < 5} {incr k} {
         H metal3 [expr {$XSP_CS($k) - 0.75}] [expr {$CSXMAX($k) + 0.75}] $YCS($k) 1.5
-        Va 3 $XSP_CS($k) $YCS($k) 1.2 1.4
+        # the line's landing on its spine: 3 x 6 via3 (a unit's 4 mA), 2.4 um
+        # high, up into line k+1's track, which starts 1.25 um right of spine k
+        Va 3 $XSP_CS($k) [expr {$YCS($k) + 0.45}] 1.2 2.4
         # spine k: metal 4 from row 0's bus to its line
-        Vt metal4 $XSP_CS($k) [expr {[busy 0 $k] - 0.5}] [expr {$YCS($k) + 0.8}] 1.2
+        Vt metal4 $XSP_CS($k) [expr {[busy 0 $k] - 0.5}] [expr {$YCS($k) + 1.75}] 1.2
     }
 }
 # spines of vss, vbn, vbc
@@ -594,29 +707,33 @@ foreach mn $MUXN {
         if {![info exists CSXMAX($k)] || $xc > $CSXMAX($k)} { set CSXMAX($k) $xc }
         dev $nm $NL 3 0.15 $SWNF($u) $xc $YSW
         # sources: even stripes, low; drains: odd stripes, high
-        set ss [strap $nm even lo]
-        set sd2 [strap $nm odd hi]
+        # stripes, fingers and the two plates (the post LSB's drain plate
+        # widened to 0.72 um for its via3 column)
+        swcomb $nm [expr {$SWNF($u) >= 4 ? 0.0 : 0.36}]
         set xg [gate $nm left]
-        # source drop (metal 2) to the unit's common-source line
+        # source: the plate grown 1.9 um under the device (1.42 um wide), 3 x 3
+        # via2 there down to a 1.5 um metal 2 drop (a half's 2 mA), and 3 x 3
+        # via2 up to the unit's common-source line
         set k $SWK($u)
-        R metal2 [expr {$xc - 0.4}] [expr {$YCS($k) - 0.6}] [expr {$xc + 0.4}] [lindex $ss 3]
-        Va 2 $xc $YCS($k) 0.8 1.2
-        # drain: via2 along the strap, metal 3 to the pad line
-        set dx1 [lindex $sd2 0]; set dx2 [lindex $sd2 1]
-        set dy1 [lindex $sd2 2]; set dy2 [lindex $sd2 3]
-        if {$dx2 - $dx1 < 0.42} { set dx1 [expr {$xc - 0.21}]; set dx2 [expr {$xc + 0.21}] }
-        V 2 [expr {$dx1 + 0.07}] [expr {$dy1 + 0.07}] [expr {$dx2 - 0.07}] [expr {$dy2 - 0.07}]
-        # landing on the pad line: 1.2 um of metal 3 with a 3 x 7 via3 array
-        # for a half that carries 2 mA (nf 6), 0.6 um and 1 x 7 for the post
-        # LSB halves (0.67 mA), whose gate riser is 1 um away
+        R metal3 [expr {$xc - 0.71}] [expr {$YSW - 3.41}] [expr {$xc + 0.71}] [expr {$YSW - 1.5}]
+        Va 2 $xc [expr {$YSW - 2.675}] 1.2 1.25
+        R metal2 [expr {$xc - 0.75}] [expr {$YCS($k) - 0.75}] [expr {$xc + 0.75}] [expr {$YSW - 2.5}]
+        Va 2 $xc $YCS($k) 1.2 1.2
+        # drain: p halves up on metal 3 from the plate to the padp line (0.8 um,
+        # 2 mA; 0.6 um for the post LSB's 0.67 mA), n halves through a 3 x 3
+        # via3 array on the plate (1 x 3 for the post LSB) down on metal 4 over
+        # the source plate to the padn line; 3 x 7 via3 and 1 x 2 via4 on padp,
+        # 1 x 2 via4 on padn
         set hw [expr {$SWNF($u) >= 4 ? 0.6 : 0.3}]
+        set rw [expr {$SWNF($u) >= 4 ? 0.4 : 0.3}]
         if {$sd eq "p"} {
-            R metal3 [expr {$xc - 0.3}] $dy1 [expr {$xc + 0.3}] [expr {$YPADP1 + 3.6}]
+            R metal3 [expr {$xc - $rw}] [expr {$YSW + 0.5}] [expr {$xc + $rw}] [expr {$YPADP1 + 3.6}]
             V 3 [expr {$xc - $hw}] [expr {$YPADP1 + 0.5}] [expr {$xc + $hw}] [expr {$YPADP1 + 3.4}]
             V 4 [expr {$xc - 0.59}] [expr {$YPADP1 + 0.4}] [expr {$xc + 0.59}] [expr {$YPADP1 + 3.5}]
         } else {
-            R metal3 [expr {$xc - 0.3}] [expr {$YPADN2 - 3.6}] [expr {$xc + 0.3}] $dy2
-            V 3 [expr {$xc - $hw}] [expr {$YPADN2 - 3.4}] [expr {$xc + $hw}] [expr {$YPADN2 - 0.5}]
+            set hv [expr {$SWNF($u) >= 4 ? 0.6 : 0.28}]
+            V 3 [expr {$xc - $hv}] [expr {$YSW + 0.25}] [expr {$xc + $hv}] [expr {$YSW + 1.42}]
+            R metal4 [expr {$xc - $rw}] [expr {$YPADN2 - 3.6}] [expr {$xc + $rw}] [expr {$YSW + 1.0}]
             V 4 [expr {$xc - 0.59}] [expr {$YPADN2 - 3.5}] [expr {$xc + 0.59}] [expr {$YPADN2 - 0.4}]
         }
         # gate: up on metal 3 from the side link to its gate line (n halves:
@@ -639,9 +756,15 @@ set XPAD1 [expr {$XSWMIN - 3.0}]
 R metal5 $XPAD1 $YPADN1 $XPAD2 $YPADN2
 R metal5 $XPAD1 $YPADP1 $XPAD2 $YPADP2
 
-# tap strip beside the switch row, on vss through metal 1 to the spine
+# a guard ring round the switch row: tap strips below and above it (mirror
+# images about its centre line, between the row and the pad lines) and at its
+# two ends, on vss through metal 1 to the spine
 set YSWTAP [expr {$YSW - 1.94 - 0.45 - 0.6}]
+set YSWTAP2 [expr {2 * $YSW - $YSWTAP}]
 Tap [expr {$XSWMIN - 3.0}] [expr {$XSWMAX + 3.0}] $YSWTAP
+Tap [expr {$XSWMIN - 3.0}] [expr {$XSWMAX + 3.0}] $YSWTAP2
+TapV [expr {$XSWMIN - 3.0}] $YSWTAP $YSWTAP2
+TapV [expr {$XSWMAX + 3.0}] $YSWTAP $YSWTAP2
 H metal1 $XSP_VSS [expr {$XSWMIN - 3.0}] $YSWTAP 0.4
 Stack 1 4 $XSP_VSS $YSWTAP
 
@@ -776,8 +899,9 @@ foreach mx $MUXES {
             }
         }
     }
-    # cs line
-    H metal2 [expr {$x0 + 2.0}] [expr {$x0 + 34.0}] $YMCS 0.8
+    # cs line: 1.1 um (up to the mux's 1.463 mA while a slot is on, 0.73 mA
+    # on average), grown upwards: rail 2 is 0.35 um below
+    H metal2 [expr {$x0 + 2.0}] [expr {$x0 + 34.0}] [expr {$YMCS + 0.15}] 1.1
     # the four pairs
     for {set k 0} {$k < 4} {incr k} {
         set xk [expr {$x0 + 2.0 + 8.0 * $k}]
@@ -797,10 +921,11 @@ foreach mx $MUXES {
         set ha [strap $da odd hi]
         set hb [strap $db odd hi]
         R metal2 [lindex $sa 0] [lindex $sa 2] [lindex $sb 1] [lindex $sa 3]
-        R metal2 [expr {$xk + 4.0 - 0.13}] [lindex $pd 2] [expr {$xk + 4.0 + 0.13}] [lindex $sa 3]
+        # (0.4 um: the pair's 0.37 mA on average, one slot in four)
+        R metal2 [expr {$xk + 4.0 - 0.2}] [lindex $pd 2] [expr {$xk + 4.0 + 0.2}] [lindex $sa 3]
         # d_kb drain -> outp (metal 2 straight up); d_k drain -> outn (metal 3)
         set xdb [sx $db 1]
-        R metal2 [expr {$xdb - 0.13}] [lindex $hb 2] [expr {$xdb + 0.13}] [expr {$YOP + 0.4}]
+        R metal2 [expr {$xdb - 0.2}] [lindex $hb 2] [expr {$xdb + 0.2}] [expr {$YOP + 0.4}]
         set xda [sx $da 1]
         Va 2 $xda [expr {[lindex $ha 3] - 0.6}] 0.28 1.0
         Vt metal3 $xda [expr {[lindex $ha 3] - 1.1}] [expr {$YON + 0.35}] 0.3
@@ -818,8 +943,9 @@ foreach mx $MUXES {
         }
     }
     # output lines and loads
-    H metal2 [expr {$x0 + 0.4 - $e}] [expr {$x0 + 35.6 + $e}] $YOP 0.8
-    H metal2 [expr {$x0 + 0.4 - $e}] [expr {$x0 + 35.6 + $e}] $YON 0.8
+    # 1.1 um each: a held level puts the mux's 1.463 mA on one line
+    H metal2 [expr {$x0 + 0.4 - $e}] [expr {$x0 + 35.6 + $e}] $YOP 1.1
+    H metal2 [expr {$x0 + 0.4 - $e}] [expr {$x0 + 35.6 + $e}] $YON 1.1
     box [expr {$x0 + 12.0 - 1.425}] [expr {$YML - 3.385}] [expr {$x0 + 12.0 - 1.425}] [expr {$YML - 3.385}]
     magic::gencell sky130::sky130_fd_pr__res_high_po_2p85 mx_${mn}_rp w 2.85 l 2.61 m 1 nx 1 guard 0
     box [expr {$x0 + 24.0 - 1.425}] [expr {$YML - 3.385}] [expr {$x0 + 24.0 - 1.425}] [expr {$YML - 3.385}]
@@ -831,10 +957,11 @@ foreach mx $MUXES {
         set rc [expr {($rx1 + $rx2) / 2.0}]
         set ryc [expr {($ry1 + $ry2) / 2.0}]
         # bottom contact down on metal 1 to its line, top contact up to vdd
-        R metal1 [expr {$rc - 1.0}] [expr {$yl - 0.4}] [expr {$rc + 1.0}] [expr {$ryc - 1.6}]
-        V 1 [expr {$rc - 0.9}] [expr {$yl - 0.3}] [expr {$rc + 0.9}] [expr {$yl + 0.3}]
+        # (5 x 3 via1 at each end: a held level's 1.463 mA through one load)
+        R metal1 [expr {$rc - 1.0}] [expr {$yl - 0.55}] [expr {$rc + 1.0}] [expr {$ryc - 1.6}]
+        V 1 [expr {$rc - 0.9}] [expr {$yl - 0.45}] [expr {$rc + 0.9}] [expr {$yl + 0.45}]
         R metal1 [expr {$rc - 1.0}] [expr {$ryc + 1.6}] [expr {$rc + 1.0}] [expr {$YMVDD}]
-        V 1 [expr {$rc - 0.9}] [expr {$YMVDD - 1.0}] [expr {$rc + 0.9}] [expr {$YMVDD - 0.4}]
+        V 1 [expr {$rc - 0.9}] [expr {$YMVDD - 1.3}] [expr {$rc + 0.9}] [expr {$YMVDD - 0.4}]
         Gs vdd metal2 $rc [expr {$YMVDD - 0.7}] muxload 1
     }
     # outputs down to their gate lines
@@ -909,7 +1036,13 @@ foreach nm {termp termn} {
         V $n [expr {$bx1 + 0.3}] [expr {$ya + 0.3}] [expr {$bx2 - 0.3}] [expr {$yb - 0.3}]
     }
     V 4 [expr {$bx1 + 0.4}] [expr {$ya + 0.35}] [expr {$bx2 - 0.4}] [expr {$yb - 0.35}]
-    Gw vdd metal5 $bx1 $ya 222.0 $yb
+    # 3.35 um of metal 5 to the spine, grown outwards from the bar: all
+    # 16 mA of code 15 through one termination is 48 % of the LEF's limit
+    if {$nm eq "termp"} {
+        Gw vdd metal5 $bx1 $ya 222.0 [expr {$yb + 1.4}]
+    } else {
+        Gw vdd metal5 $bx1 [expr {$ya - 1.4}] 222.0 $yb
+    }
     Gs vdd metal5 [expr {($bx1 + $bx2) / 2.0}] [expr {($ya + $yb) / 2.0}] term 1
 }
 # vdd spine (metal 5) at the right edge, joined to the mux row's vdd rail
@@ -937,14 +1070,19 @@ set VSS_LEFT [list $XL5 -3.0 $XL5R $YL5TOP]
 set VSS_RIGHT [list $XR5 -3.0 $XR5R $YR5TOP]
 Gw vss metal5 {*}$VSS_LEFT
 Gw vss metal5 {*}$VSS_RIGHT
-# under the pad lines on metal 3 (farther from them than metal 4), 3 um wide
+# under the pad lines on metal 3 (farther from them than metal 4), 6 um wide
+# (the spine's width; 3 um left the mux row's strap 0.68 ohm from the pins)
 set XR3 [expr {($XR5 + $XR5R) / 2.0}]
-GVt vss metal3 $XR3 [expr {$YR5TOP - 5.4}] [expr {$YR5UP + 5.8}] 3.0
+GVt vss metal3 $XR3 [expr {$YR5TOP - 5.4}] [expr {$YR5UP + 5.8}] [expr {$XR5R - $XR5}]
 foreach {ya yb} [list [expr {$YR5TOP - 5.2}] [expr {$YR5TOP - 0.2}] [expr {$YR5UP + 0.6}] [expr {$YR5UP + 5.6}]] {
     GV vss 3 [expr {$XR3 - 2.6}] $ya [expr {$XR3 + 2.6}] $yb
     GV vss 4 [expr {$XR3 - 2.6}] $ya [expr {$XR3 + 2.6}] $yb
 }
-GVt vss metal5 $XR3 $YR5UP $YMX2 [expr {$XR5R - $XR5}]
+# the upper piece, from over padp to the mux row's strap, is a vss pin piece
+# too: the level above ties it, so the strap's right end does not reach the
+# pins only through the bridge
+set VSS_RUP [list $XR5 $YR5UP $XR5R $YMX2]
+Gw vss metal5 {*}$VSS_RUP
 for {set r 0} {$r < 4} {incr r} {
     set yB [expr {$r * $RP}]
     # 7.2 um over the tails; the stacks climb from the rail's upper half (their
@@ -1018,6 +1156,7 @@ Gpin vdd metal5 $XL5 $YV5A $XL5R $YV5B $n
 incr n
 Gpin vss metal5 {*}$VSS_LEFT $n ground
 Gpin vss metal5 {*}$VSS_RIGHT $n
+Gpin vss metal5 {*}$VSS_RUP $n
 incr n
 
 # ================================================================ write

@@ -142,14 +142,19 @@ icell legs and 15 post slices interleaved over a 4 x 15 array (each column one
 leg of every unit; each unit's mean row within 1/30 of the centre row, MSB on
 it exactly), dummies at every row end, each switch pair under its mux with its
 halves on one centroid, the two pad lines mirror images in metal 5 (6 um:
-16 mA at half the kit's DC limit of the technology LEF), taps under every
-device row, the bias lines kept away from the pulse lines, each retimer's
+16 mA at about a quarter of the kit's DC limit of the technology LEF), every via
+array and wire on a DC path at most half that limit at the full-scale level
+(the header's "Current density" table; cut counts by hand, no
+electromigration tool), taps under every device row and a tap ring round the
+switch row, the bias lines kept away from the pulse lines, each retimer's
 stream pair between vss lines, vss shield lines between the four pulse lines
 (adjacent lines couple 0.48 fF in the extraction, 16.2 fF before), and a supply
 mesh: metal 5 vss straps over the array rows and the mux row between two vss
-spines tied at both ends, a metal 5 vdd strap over the mux row, stacked to every
-rail (worst source offset 0.863 mV, `make ground-drop`). What failed on the way
-is in `notes/layout-txout.md` and `notes/layout-ground-drop.md`.
+spines tied at both ends (three vss pin pieces, each to be tied along its
+length by the level above), a metal 5 vdd strap over the mux row, stacked to
+every rail (worst source offset 0.531 mV, `make ground-drop`). What failed on
+the way is in `notes/layout-txout.md`, `notes/layout-ground-drop.md` and
+`notes/layout-txout-vias-half-limit.md`.
 
 ![output stage layout](docs/layout_txout.png)
 

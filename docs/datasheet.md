@@ -60,6 +60,39 @@ The logic `adsteer_tx` (`rtl/`):
 | `train_done` | out | 1 | `clk_word` | training ended with success; held until a restart |
 | `train_fail` | out | 1 | `clk_word` | training ended with a failure; held until a restart |
 
+### Integrating the output stage: supply pins, strapping, pads
+
+The output stage `txout` (`layout/txout.tcl`; coordinates in the cell's own um,
+the cell -19 .. 222 x -3 .. 203.5) leaves to the level above:
+
+- **vss**, one port in three metal 5 pieces: the left spine (x -19 .. -11,
+  y -3 .. 156), the right spine under the pad lines (x 171 .. 177, y -3 ..
+  113.4) and the right spine over them (x 171 .. 177, y 135.6 .. 155.5). Tie
+  every piece to the chip's vss mesh along its whole length (metal 5 straps or
+  a via4 / metal 5 array over each piece, not a single point). The stage's
+  tail sources sit at most 0.53 mV above the pins so tied (`make ground-drop`,
+  nominal LEF; 0.71 mV at the maximum one); with the upper right piece untied,
+  0.80 mV; with the left piece alone, 1.49 mV. The bias (`spice/bias.sp`) must
+  take its reference on the same vss.
+- **vdd**, one port in two metal 5 pieces: the vdd spine (x 218 .. 222, y 70 ..
+  181.25) and the left end of the mux row's vdd strap (x -19 .. -11, y 176.4
+  .. 181.9), each tied along its length.
+- The supply straps of the level above carry the stage's whole current, about
+  22 mA on each supply (16 mA of current cells at code 15, four muxes of
+  1.46 mA), at their own density limit; inside the stage every via array and
+  wire on a DC path is sized at half the technology LEF's limit (the layout
+  script's header, "Current density").
+- **padp, padn** (metal 5, x 213 .. 214 at the end of each pad line): each
+  carries up to 16 mA DC (code 15, every unit on one pad); the route to the
+  bond pad must carry that. The stage has no protection of its own: each pad
+  goes straight to the drains of ten 0.15 um LVT switches (`nfet_01v8_lvt`) and
+  to its 50 ohm termination (poly resistors to vdd); the switch row sits in a
+  p+ tap ring on vss. The pad ring must give each pad a diode to vdd and one to
+  vss with a clamp between vdd and vss, and the diodes' capacitance with the
+  pad's own and its route must stay within the 200 fF a pad that the channel
+  model and row `return_loss` count. No series resistor: it would sit in the
+  50 ohm termination's path.
+
 ## Register map
 
 | addr | name | access | reset | bits |

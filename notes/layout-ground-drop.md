@@ -73,3 +73,26 @@ The DRC and LVS that the mesh cost on the way (stacks against the
 common-source buses and the wide-metal spacing) are in the layout script's
 comments at each array; `signoff run signoff/txout.toml` on commit a5d4a9f's
 drawing ended `SIGNOFF PASS` (`notes/layout-txout.md`, item 10).
+
+## The right end of the mux row's strap
+
+In review of that drawing, the ground solver's figure broke down as: 0.67 mV
+of the worst 0.863 mV in the mux row's metal 5 strap, whose right end reached
+the pins only through about 0.68 ohm, since the right spine's metal 5 above
+the pad lines was no pin and joined the pin piece below them through a 3 um
+metal 3 bridge under the pad lines (1.50 mV with the left pin alone).
+
+Fix (`layout/txout.tcl`): that upper piece (x 171 .. 177, y 135.6 .. 155.5)
+is a third pin piece of the vss port (`Gpin`, the same port number; LVS sees
+one vss net as before, and `spice/txout.sp`'s port list is unchanged), and the
+bridge is 6 um, the spine's width. The datasheet ("Integrating the output
+stage") asks the level above to tie every vss and vdd pin piece along its
+length.
+
+`make ground-drop` on that drawing (nominal / maximum LEF): worst source
+offset 0.531 / 0.712 mV (a leg; mux sources 0.428 / 0.621 mV); with the upper
+piece left untied (its pin line taken out of the network file, the bridge
+6 um) 0.800 / 1.163 mV (a mux source); with vss tied at the left pin alone
+1.491 mV (nominal, a leg). vdd: the terminations' vdd ends 1.504 / 1.890 mV
+under the pin, their metal 5 to the spine now 3.35 um
+(`notes/layout-txout-vias-half-limit.md`); the mux loads 1.417 / 2.015 mV.

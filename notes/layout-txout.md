@@ -96,6 +96,14 @@ failures were DRC, current density and wiring load.
    mo_n 43.4 / 46.1 fF, the other mux outputs 31.6 to 36.7 fF, a stream line
    27.6 to 28.3 fF (the figures of items 5 and 8 were of earlier draws).
 
+11. **Via arrays over half the LEF's limit.** Item 6's arrays, counted against
+   the cuts Magic puts in them, ran up to 97 % of the LEF's limit (the row
+   buses' via3 landings on their spines), and the switch stripes' via1 to 77 %;
+   a switch half's metal 2 drop to 89 %. Cause, the rule now written in the
+   layout script's header (cuts = ceil(I / (0.5 x limit))), each array's
+   cuts before and after, and the switch halves' new stripe comb:
+   `notes/layout-txout-vias-half-limit.md`.
+
 Not an issue here: signoff's LVS merges two resistors meeting at an inner net
 as a series pair without looking at their far ends. txout has no such net:
 each termination is eight segments in parallel between its pad and vdd, and

@@ -1,0 +1,88 @@
+# Output stage layout: via arrays and wires over half the LEF's current limit
+
+Checks named here: the cut counts of `build/layout/txout.gds` (`make layout`,
+counted with KLayout in the regions named), `make ground-drop` (its network
+and, for the branch currents, the same solve read branch by branch), and
+`signoff run signoff/txout.toml`.
+
+## What failed
+
+The layout script's header said that every via array on a path was sized at
+half the cut's DC limit of the kit's technology LEF
+(`sky130_fd_sc_hd__max.tlef`, DCCURRENTDENSITY AVERAGE at Tj 90 C: mcon 0.36,
+via1 0.29, via2 and via3 0.48, via4 2.49 mA a cut; metal 1 and 2 2.8, metal 3
+and 4 6.8, metal 5 10.17 mA/um). Read against the drawing at the full-scale
+level with the post tap at code 15, it was not so:
+
+| array or wire (current) | cuts or width | % of the limit |
+|---|---|---|
+| row bus to its metal 4 spine, via3, 0.8 x 0.8 um (unit B's 7 legs in row 1, 1.87 mA) | 4 | 97 |
+| common-source line to its spine, via3 (a unit's 4 mA) | 9 | 93 |
+| a leg's cascode drain to its row bus, via2 (266.7 uA) | 1 | 56 |
+| a switch half's source drop to its cs line, via2 (2 mA) | 6 | 69 |
+| a switch half's drain strap, via2 (2 mA) | 6 | 69 |
+| a switch stripe, via1 (0.67 mA: two 3 um fingers) | 3 | 77 |
+| a switch half's source drop, metal 2 (2 mA) | 0.8 um | 89 |
+| a mux's output lines and cs line, metal 2 (1.463 mA) | 0.8 um | 65 |
+| a mux load's contacts, via1 (1.463 mA) | 10 | 50.4 |
+| a mux pair's source link and outp drain riser, metal 2 (0.366 mA on average) | 0.26 um | 50.3 |
+| a termination's metal 5 to the vdd spine (16 mA, all of code 15 on one pad) | 1.95 um | 80 |
+
+Cause: the arrays were sized when the paths were laid out, each for a rough
+current, and never counted against what Magic cuts into each region; the
+switch stripes could not be fixed by counting alone, since the two metal 2
+straps over the two halves of a 3 um stripe leave room for 4 via1 cuts at
+most (57 %).
+
+## Fix (`layout/txout.tcl`; its header, "Current density", has the table)
+
+The rule: cuts = ceil(I / (0.5 x the cut's limit)), width = I / (0.5 x the
+layer's limit), with the currents of that level (a leg 266.7 uA, a unit 4 mA,
+a switch half 2 mA, a mux 1.463 mA, a pad line 16 mA).
+
+- Row bus landings: 3 x 3 via3 on a 1.2 um square grown up into the next
+  bus's track, which starts only 1.6 um right of the spine: 9 cuts, 43 %.
+- Common-source line landings: 3 x 6 via3 on 1.2 x 2.4 um, grown up into the
+  next line's track (free there too), the spine's metal 4 lengthened to it:
+  18 cuts, 46 %.
+- A leg's via2 to its bus: 2 cuts along the bus, 28 %.
+- Switch halves: a new proc `swcomb` (the call sites' `strap` calls replaced;
+  `strap` itself unchanged) puts a via1 column over the whole of each stripe
+  (9 cuts on a drain stripe, 8 on a source stripe, which stops short of the
+  gate riser's pads: 26 and 29 %), a 0.28 um metal 2 finger over it and a via2
+  column of 3 cuts on each finger (46 %) up to a metal 3 plate, the drains'
+  over the device's upper half and the sources' over its lower half. The
+  source plate grows 1.9 um under the device to a 3 x 3 via2 array (46 %) on
+  a 1.5 um metal 2 drop (48 %), which meets its cs line through another
+  3 x 3 via2 (46 %). p halves' drains climb on 0.8 um of metal 3 (37 %); n
+  halves' drains go through a 3 x 3 via3 array on the plate (46 %) and down
+  on 0.8 um of metal 4 over the source plate to padn (37 %), since their
+  metal 3 would have crossed the source plate.
+- Mux: the output lines and cs line 1.1 um (47 % with the whole mux current
+  on one of them), the loads' contacts 5 x 3 via1 (34 %), the pair's source
+  link and the outp drain riser 0.4 um (33 %).
+- Terminations: the metal 5 from each vdd bar to the vdd spine 3.35 um
+  (47 % at 16 mA), grown away from the resistor.
+- Checked and left as they were: the tail, cascode and enable stripes (4 via1
+  cuts, at most 15 %), every stripe's mcon (at least 8 a stripe, 23 % on a
+  switch), the termination heads (66 mcon a segment, 8 %), the pad landings
+  (via3 20 %, via4 40 %), the spines (49 %), cs lines (39 %), row buses
+  (34 %), pad lines (26 %), and the supply mesh (every via array under 19 %,
+  every wire under 24 %: the branch currents of `make ground-drop`'s network
+  at the nominal LEF).
+
+Not held to the rule: a mux's pulse switch and data device carry the mux's
+1.463 mA on one drain stripe of 4 via1 cuts while their slot is on (126 %
+then, 32 % on average over the four slots); only a clock stopped with that
+pulse high would hold it there. The LEF's limits are averages.
+
+The cell stays 241.0 x 206.5 um; the rows did not move. In the same draw: the
+right vss spine's metal 5 over the pad lines is a third vss pin piece and its
+metal 3 bridge is 6 um (`notes/layout-ground-drop.md`, "The right end of the
+mux row's strap"), and the switch row sits in a p+ tap ring on vss (strips
+below and above it, between the row and the pad lines, and at its two ends).
+
+Figures after the fix: the run of `signoff run signoff/txout.toml` and bench
+lane at tt are in the commit that adds this note (its message); `make
+ground-drop`: 0.531 mV worst (a leg), mux sources 0.428 mV (nominal LEF),
+0.712 mV at the maximum one.
