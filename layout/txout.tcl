@@ -141,7 +141,7 @@
 # side by side, adjacent pulses coupled 16.2 fF (p0-p1, p1-p2, p2-p3) and p0
 # and p3 had a vss line on one side only, which made the four symbol slots
 # unequal. Extracted (`make extract`, capacitance to every net summed): p0..p3
-# 58.7 / 58.6 / 58.6 / 59.4 fF (1.5 % apart), adjacent pulses 0.48 fF, the
+# 59.2 / 59.0 / 59.0 / 59.9 fF (1.5 % apart), adjacent pulses 0.48 fF, the
 # others 0.27 fF (their gate risers cross under the lower pulse lines).
 #
 # Supply mesh. The tails' gates take their bias from spice/bias.sp, whose

@@ -153,15 +153,19 @@ mesh: metal 5 vss straps over the array rows and the mux row between two vss
 spines tied at both ends (three vss pin pieces, each to be tied along its
 length by the level above), a metal 5 vdd strap over the mux row, stacked to
 every rail (worst source offset 0.531 mV, `make ground-drop`). What failed on
-the way is in `notes/layout-txout.md`, `notes/layout-ground-drop.md` and
-`notes/layout-txout-vias-half-limit.md`.
+the way is in `notes/layout-txout.md` and `notes/layout-ground-drop.md`, and
+the current-density pass in the note "Output stage layout: via arrays and wires over half the LEF's current limit".
 
 ![output stage layout](docs/layout_txout.png)
 
-The extraction (capacitance only) loads each pulse line with 58.6 to 59.4 fF
-(39 fF of it to the vss shields and mesh; the pulse generator was resized for
-it, `notes/pulsegen-line-load.md`), the mux outputs with 43.4 / 46.1 fF and the
-retimers' streams with 27.6 to 28.3 fF inside the stage (`notes/layout-txout.md`).
+The extraction (capacitance only; the pex of `signoff run signoff/txout.toml`
+on this drawing, capacitance to every net summed) loads each pulse line with
+59.0 to 59.9 fF (39 fF of it to the vss shields and mesh; the pulse generator
+was resized for it, `notes/pulsegen-line-load.md`), the mux outputs with
+45.8 / 48.2 fF (mo_p / mo_n), the retimers' streams with 27.8 to 29.6 fF and
+the pads with 117.5 / 116.8 fF inside the stage (`notes/layout-txout.md`;
+before the switch halves' comb and the 1.1 um mux lines of the
+note "Output stage layout: via arrays and wires over half the LEF's current limit": 43.4 / 46.1, 27.6 to 29.5 and 103.3 / 105.9 fF).
 The lane's figures on this extraction are those of bench lane below; the
 schematic-against-extraction comparison of the earlier tree is in the git
 history and was not rerun for this tree.

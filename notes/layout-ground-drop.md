@@ -95,4 +95,4 @@ piece left untied (its pin line taken out of the network file, the bridge
 6 um) 0.800 / 1.163 mV (a mux source); with vss tied at the left pin alone
 1.491 mV (nominal, a leg). vdd: the terminations' vdd ends 1.504 / 1.890 mV
 under the pin, their metal 5 to the spine now 3.35 um
-(`notes/layout-txout-vias-half-limit.md`); the mux loads 1.417 / 2.015 mV.
+(note "Output stage layout: via arrays and wires over half the LEF's current limit"); the mux loads 1.417 / 2.015 mV.

@@ -1,9 +1,11 @@
 # Output stage layout: via arrays and wires over half the LEF's current limit
 
-Checks named here: the cut counts of `build/layout/txout.gds` (`make layout`,
-counted with KLayout in the regions named), `make ground-drop` (its network
-and, for the branch currents, the same solve read branch by branch), and
-`signoff run signoff/txout.toml`.
+Checks named here: the cut counts of `build/layout/txout.gds` (`make layout`;
+counted in the regions named by a one-off KLayout script, not committed),
+`make ground-drop` (its network; the branch currents by a one-off script on
+`layout/ground_drop.py`'s own solve, not committed), and `signoff run
+signoff/txout.toml`. Wire currents off the supply network are by hand, from
+the currents below.
 
 ## What failed
 
@@ -78,11 +80,28 @@ pulse high would hold it there. The LEF's limits are averages.
 
 The cell stays 241.0 x 206.5 um; the rows did not move. In the same draw: the
 right vss spine's metal 5 over the pad lines is a third vss pin piece and its
-metal 3 bridge is 6 um (`notes/layout-ground-drop.md`, "The right end of the
-mux row's strap"), and the switch row sits in a p+ tap ring on vss (strips
+metal 3 bridge is 6 um (note "Output stage layout: the tail sources above the vss pin (supply drop)", section "The right end of the mux row's
+strap"), and the switch row sits in a p+ tap ring on vss (strips
 below and above it, between the row and the pad lines, and at its two ends).
 
-Figures after the fix: the run of `signoff run signoff/txout.toml` and bench
-lane at tt are in the commit that adds this note (its message); `make
-ground-drop`: 0.531 mV worst (a leg), mux sources 0.428 mV (nominal LEF),
-0.712 mV at the maximum one.
+## Figures after the fix
+
+- `signoff run signoff/txout.toml -j 1`: `SIGNOFF PASS` (DRC clean in the
+  KLayout deck and Magic's full rules; LVS 252 devices and 42 ports match;
+  both faults caught; area 49766 um2, unchanged); row rlm 0.9783 / 0.9749 /
+  0.9809 at tt / ss / ff (extracted; 0.9784 / 0.9749 / 0.9810 on the draw
+  with only the arrays and wires widened, before the switch comb, the tap ring
+  and the bridge).
+- Extraction (that run's pex, capacitance to every net summed; the drawing
+  before this fix extracted the same way): padp / padn 117.5 / 116.8 fF (was
+  103.3 / 105.9 fF: the switch halves' interleaved fingers and plates add
+  3 to 4 fF from each pad to each unit's common source), mo_p / mo_n 45.8 /
+  48.2 fF (was 43.4 / 46.1: the 1.1 um output lines), pulse lines 59.0 to
+  59.9 fF (58.6 to 59.4), adjacent pulses 0.48 fF as before.
+- `make ground-drop`: 0.531 mV worst (a leg), mux sources 0.428 mV (nominal
+  LEF; 0.712 / 0.621 mV at the maximum one).
+- Bench lane at tt_1v80_25C on this extraction (`signoff sim
+  signoff/lane.toml lane --corner tt_1v80_25C`, the other blocks schematics):
+  256 bits, 0 errors; eye 71.1 mV / 0.38 UI (0.40 UI in the README's table of
+  the tree before); slot skew 0.13 ps; energy 4.613 pJ/bit; model error
+  6.43 %; codes DCC 13 / post 11, as before. Only tt was run.

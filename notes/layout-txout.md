@@ -101,8 +101,8 @@ failures were DRC, current density and wiring load.
    buses' via3 landings on their spines), and the switch stripes' via1 to 77 %;
    a switch half's metal 2 drop to 89 %. Cause, the rule now written in the
    layout script's header (cuts = ceil(I / (0.5 x limit))), each array's
-   cuts before and after, and the switch halves' new stripe comb:
-   `notes/layout-txout-vias-half-limit.md`.
+   cuts before and after, and the switch halves' new stripe comb: the
+   note "Output stage layout: via arrays and wires over half the LEF's current limit".
 
 Not an issue here: signoff's LVS merges two resistors meeting at an inner net
 as a series pair without looking at their far ends. txout has no such net:
