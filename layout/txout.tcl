@@ -91,7 +91,7 @@
 #   spine to its cs line, via3 (4.0)             9 -> 18    93 -> 46
 #   cs line to a switch half's drop, via2 (2.0)  6 -> 9     69 -> 46
 #   drop to the half's source plate, via2 (2.0)     9          46
-#   switch stripe, via1 (0.67, an inner stripe)  3 -> 8, 9  77 -> 29, 26
+#   switch stripe, via1 (0.67, an inner stripe)  3 -> 5     77 -> 46
 #   switch stripe, mcon (0.67)                   8          23
 #   switch half's drain strap, via2 (2.0)        6          69
 #     now a finger to the drain plate (0.67)     3          46
@@ -111,8 +111,10 @@
 #   switch half's source drop, metal 2 (2.0)     0.8 -> 1.5 89 -> 48
 #   p half's drain riser, metal 3 (2.0)          0.6 -> 0.8 49 -> 37
 #   n half's drain, metal 3 -> metal 4 (2.0)     0.6 -> 0.8 49 -> 37
-#   switch stripe, metal 1 and finger (0.39 beside the plates)
-#                                                0.26+0.28  26 (metal 2 alone 50)
+#   switch stripe's own metal 1, beyond its via1 column (0.27)
+#                                                0.23       41
+#   switch finger, metal 2, to its plate (0.39, beside the stripe's metal 1)
+#                                                0.28+0.26  26 (metal 2 alone 50)
 #   spine, metal 4 (4.0)                         1.2        49
 #   cs line, metal 3 (4.0)                       1.5        39
 #   row bus, metal 3 (1.87)                      0.8        34
@@ -389,13 +391,16 @@ proc strap {name parity where} {
     R metal2 $x1 [expr {$y1 - 0.07}] $x2 [expr {$y2 + 0.07}]
     return [list $x1 $x2 [expr {$y1 - 0.07}] [expr {$y2 + 0.07}]]
 }
-# the switch halves' stripes (3 um): a via1 column over the whole of each
-# stripe (9 cuts), a metal 2 finger (0.28 um) over it, and a via2 column on
-# each finger (3 cuts) up to a metal 3 plate: the drains' plate over the
-# device's upper half, the sources' over its lower half (0.37 um apart). A
-# finger so carries its stripe's current (up to 0.67 mA, two fingers of 3 um)
-# only to the plate, half the stripe at most, beside the stripe's own metal 1;
-# two metal 2 straps over the two halves left 4 via1 cuts a stripe at most.
+# the switch halves' stripes (3 um): a via1 column over 1.72 um of each stripe
+# (5 cuts; a drain stripe's from 0.35 um below the device's centre up, a
+# source stripe's from its foot to 0.35 um above the centre), a metal 2
+# finger (0.28 um) over it, and a via2 column on each finger (3 cuts) up to a
+# metal 3 plate: the drains' plate over the device's upper half, the sources'
+# over its lower half (0.37 um apart). Two metal 2 straps over the two halves
+# left 4 via1 cuts a stripe at most; fingers over whole stripes (9 cuts) ran a
+# pad's finger beside a common source's over 2.9 um, and the pads extracted
+# at 117.5 / 116.8 fF (padp / padn; 103.3 / 105.9 fF with the two straps), with
+# the 0.7 um here at 107.6 / 107.1 fF.
 # Returns {x1 x2} of the drains' plate; the sources' plate spans the device.
 proc swcomb {name {dw 0.0}} {
     global D
@@ -403,12 +408,17 @@ proc swcomb {name {dw 0.0}} {
     set hw [expr {$D($name,w) / 2.0}]
     for {set i 0} {$i <= $D($name,nf)} {incr i} {
         set x [sx $name $i]
-        # the source stripes stop 0.3 um short of the top: the gate riser's
-        # pads sit beside stripe 0 there (8 cuts)
-        set yt [expr {$i % 2 ? $yc + $hw + 0.01 : $yc + $hw - 0.3}]
-        R metal1 [expr {$x - 0.13}] [expr {$yc - $hw - 0.01}] [expr {$x + 0.13}] $yt
-        R via1 [expr {$x - 0.13}] [expr {$yc - $hw + 0.06}] [expr {$x + 0.13}] [expr {$yt - 0.07}]
-        R metal2 [expr {$x - 0.14}] [expr {$yc - $hw - 0.01}] [expr {$x + 0.14}] $yt
+        # a drain stripe's column from 0.35 um below the centre to its top, a
+        # source stripe's from its foot to 0.35 um above the centre (5 cuts
+        # each): the two parities' fingers run side by side over 0.7 um only
+        if {$i % 2} {
+            set yb [expr {$yc - 0.35}]; set yt [expr {$yc + $hw + 0.01}]
+        } else {
+            set yb [expr {$yc - $hw - 0.01}]; set yt [expr {$yc + 0.35}]
+        }
+        R metal1 [expr {$x - 0.13}] $yb [expr {$x + 0.13}] $yt
+        R via1 [expr {$x - 0.13}] [expr {$yb + 0.07}] [expr {$x + 0.13}] [expr {$yt - 0.07}]
+        R metal2 [expr {$x - 0.14}] $yb [expr {$x + 0.14}] $yt
         if {$i % 2} {
             R via2 [expr {$x - 0.14}] [expr {$yc + 0.25}] [expr {$x + 0.14}] [expr {$yc + $hw - 0.05}]
         } else {

@@ -49,11 +49,17 @@ a switch half 2 mA, a mux 1.463 mA, a pad line 16 mA).
   18 cuts, 46 %.
 - A leg's via2 to its bus: 2 cuts along the bus, 28 %.
 - Switch halves: a new proc `swcomb` (the call sites' `strap` calls replaced;
-  `strap` itself unchanged) puts a via1 column over the whole of each stripe
-  (9 cuts on a drain stripe, 8 on a source stripe, which stops short of the
-  gate riser's pads: 26 and 29 %), a 0.28 um metal 2 finger over it and a via2
-  column of 3 cuts on each finger (46 %) up to a metal 3 plate, the drains'
-  over the device's upper half and the sources' over its lower half. The
+  `strap` itself unchanged) puts a via1 column over 1.72 um of each stripe
+  (5 cuts, 46 %: a drain stripe's from 0.35 um below the device's centre up,
+  a source stripe's from its foot to 0.35 um above the centre; the stripe's
+  own metal 1 carries the rest, 0.27 mA on 0.23 um, 41 %), a 0.28 um metal 2
+  finger over it and a via2 column of 3 cuts on each finger (46 %) up to a
+  metal 3 plate, the drains' over the device's upper half and the sources'
+  over its lower half. A first comb with the columns over whole stripes (9
+  cuts) put each pad's fingers beside the common sources' over 2.9 um: the
+  pads extracted at 117.5 / 116.8 fF against 103.3 / 105.9 fF before, and
+  bench lane at tt gave a 0.38 UI eye (0.40 UI in the README's table); the
+  0.7 um overlap kept here gives 107.6 / 107.1 fF. The
   source plate grows 1.9 um under the device to a 3 x 3 via2 array (46 %) on
   a 1.5 um metal 2 drop (48 %), which meets its cs line through another
   3 x 3 via2 (46 %). p halves' drains climb on 0.8 um of metal 3 (37 %); n
@@ -88,20 +94,21 @@ below and above it, between the row and the pad lines, and at its two ends).
 
 - `signoff run signoff/txout.toml -j 1`: `SIGNOFF PASS` (DRC clean in the
   KLayout deck and Magic's full rules; LVS 252 devices and 42 ports match;
-  both faults caught; area 49766 um2, unchanged); row rlm 0.9783 / 0.9749 /
-  0.9809 at tt / ss / ff (extracted; 0.9784 / 0.9749 / 0.9810 on the draw
-  with only the arrays and wires widened, before the switch comb, the tap ring
-  and the bridge).
+  both faults caught; area 49766 um2, unchanged); row rlm 0.9784 / 0.9749 /
+  0.9810 at tt / ss / ff (extracted), the datasheet's figures of the drawing
+  before to the digits printed.
 - Extraction (that run's pex, capacitance to every net summed; the drawing
-  before this fix extracted the same way): padp / padn 117.5 / 116.8 fF (was
-  103.3 / 105.9 fF: the switch halves' interleaved fingers and plates add
-  3 to 4 fF from each pad to each unit's common source), mo_p / mo_n 45.8 /
-  48.2 fF (was 43.4 / 46.1: the 1.1 um output lines), pulse lines 59.0 to
-  59.9 fF (58.6 to 59.4), adjacent pulses 0.48 fF as before.
+  before extracted the same way): padp / padn 107.6 / 107.1 fF (103.3 /
+  105.9 fF), mo_p / mo_n 45.6 / 48.0 fF (43.4 / 46.1: the 1.1 um output
+  lines), pulse lines 59.0 to 59.9 fF (58.6 to 59.4), adjacent pulses 0.48 fF
+  as before, streams 27.8 to 29.6 fF (27.6 to 29.5).
 - `make ground-drop`: 0.531 mV worst (a leg), mux sources 0.428 mV (nominal
   LEF; 0.712 / 0.621 mV at the maximum one).
 - Bench lane at tt_1v80_25C on this extraction (`signoff sim
   signoff/lane.toml lane --corner tt_1v80_25C`, the other blocks schematics):
-  256 bits, 0 errors; eye 71.1 mV / 0.38 UI (0.40 UI in the README's table of
-  the tree before); slot skew 0.13 ps; energy 4.613 pJ/bit; model error
-  6.43 %; codes DCC 13 / post 11, as before. Only tt was run.
+  256 bits, 0 errors; eye 71.1 mV / 0.38 UI; slot skew 0.14 ps; energy
+  4.613 pJ/bit; model error 7.95 %; codes DCC 13 / post 11; retimer setup /
+  hold 82.4 / 139.8 ps, main-mux setup / post-mux hold 250.7 / 164.6 ps. The
+  README's table of the tree before (a whole run): 71.1 mV / 0.40 UI, 0.13 ps,
+  4.61 pJ/bit, 7.6 %. The first comb (whole-stripe fingers, pads at 117.5 fF)
+  gave the same eye, 71.1 mV / 0.38 UI, and 6.43 %. Only tt was run.
