@@ -142,27 +142,40 @@ icell legs and 15 post slices interleaved over a 4 x 15 array (each column one
 leg of every unit; each unit's mean row within 1/30 of the centre row, MSB on
 it exactly), dummies at every row end, each switch pair under its mux with its
 halves on one centroid, the two pad lines mirror images in metal 5 (6 um:
-16 mA at half the kit's DC limit of the technology LEF), taps under every
-device row, the bias lines kept away from the pulse lines, each retimer's
+16 mA at about a quarter of the kit's DC limit of the technology LEF), every via
+array and wire on a DC path at most half that limit at the full-scale level
+(the header's "Current density" table, by hand; bench pi's solve of the
+drawn network reads at most 48.35 %), taps under every device row and a tap ring round the
+switch row, the bias lines kept away from the pulse lines, each retimer's
 stream pair between vss lines, vss shield lines between the four pulse lines
 (adjacent lines couple 0.48 fF in the extraction, 16.2 fF before), and a supply
 mesh: metal 5 vss straps over the array rows and the mux row between two vss
-spines tied at both ends, a metal 5 vdd strap over the mux row, stacked to every
-rail (worst tail source 2.047 mV above the vss pins from every layer, licons
-up, bench pi; its via arrays on the common-source and switch paths are over
-half the LEF's DC limit, up to 95.9 %). What failed on the way is in
-`notes/layout-txout.md` and `notes/layout-ground-drop.md`, and bench pi's in the
-notes "Output stage layout: the common-source and switch paths' vias over the DC
-limit (em_density)" and "Output stage layout: bench pi's first grid did not
-solve (slivers)".
+spines tied at both ends (three vss pin pieces, each to be tied along its
+length by the level above), a metal 5 vdd strap over the mux row, stacked to
+every rail (worst tail source 2.047 mV above the vss pins from every layer,
+licons up, bench pi; its largest current density 48.35 % of the LEF's DC
+limit, the unit spines' metal 4, no via array over half of it). What failed on
+the way is in `notes/layout-txout.md` and `notes/layout-ground-drop.md`, the
+current-density pass in the note "Output stage layout: via arrays and wires
+over half the LEF's current limit", and bench pi's in the notes "Output stage
+layout: the common-source and switch paths' vias over the DC limit
+(em_density)" and "Output stage layout: bench pi's first grid did not solve
+(slivers)".
 
 ![output stage layout](docs/layout_txout.png)
 
-The extraction (capacitance only) loads each pulse line with 58.6 to 59.4 fF
-(39 fF of it to the vss shields and mesh; the pulse generator was resized for
-it, `notes/pulsegen-line-load.md`), the mux outputs with 43.4 / 46.1 fF and the
-retimers' streams with 27.6 to 28.3 fF inside the stage (`notes/layout-txout.md`).
-The lane's figures on this extraction are those of bench lane below; the
+The extraction (capacitance only; the pex of `signoff run signoff/txout.toml`
+on this drawing, capacitance to every net summed) loads each pulse line with
+59.0 to 59.9 fF (39 fF of it to the vss shields and mesh; the pulse generator
+was resized for it, `notes/pulsegen-line-load.md`), the mux outputs with
+45.6 / 48.0 fF (mo_p / mo_n), the retimers' streams with 27.8 to 29.6 fF and
+the pads with 107.6 / 107.1 fF inside the stage (`notes/layout-txout.md`;
+before the switch halves' comb and the 1.1 um mux lines of the
+note "Output stage layout: via arrays and wires over half the LEF's current limit": 43.4 / 46.1, 27.6 to 29.5 and 103.3 / 105.9 fF).
+The lane's figures below are those of the whole run of the tree before the
+current-density pass (pads at 103.3 / 105.9 fF); bench lane at tt on this
+drawing's extraction is in the note "Output stage layout: via arrays and wires
+over half the LEF's current limit" (section "Figures after the fix"). The
 schematic-against-extraction comparison of the earlier tree is in the git
 history and was not rerun for this tree.
 
@@ -798,22 +811,27 @@ cost 0.05 UI; `notes/ber.md`).
   source are unchanged, but the source's higher Vds gives 2.3 .. 2.5 % more mux
   current at tt and ff (1.245 mA at tt; `notes/cmlmux4-cross-corner.md`).
 - The output stage's ground and current density (bench pi, `signoff sim
-  signoff/lane.toml pi --corner tt_1v80_25C` on this tree's drawing:
+  signoff/lane.toml pi --corner tt_1v80_25C --out build/simpi` on this tree's
+  drawing, `make layout`:
   `benches/pi.py`, `layout/pi_net.py` on the DC network `layout/txout.tcl`
   writes as it paints, every layer from each device's licons to the pins at the
   technology LEF's largest resistances, licon 185 ohm a contact from the kit's
   Magic tech file, the currents of one operating point of the schematic at tt,
-  full-scale level, post tap at code 15): `ground_drop_mv` 2.047 mV (a unit
-  leg's end source stripe, C_t2; 0.98 mV of it in its licon row; the worst mux
-  source 1.86 mV), met (at most 3 mV); `em_worst_pct` 95.9 % (the via3 array
-  where unit B's row 1 bus joins its spine, 1.841 mA over 4 cuts), missed (at
-  most 50 %): 103 via arrays and 46 wires of the common-source and switch paths
-  are over 50 % (note "Output stage layout: the common-source and switch
-  paths' vias over the DC limit (em_density)"). vdd, not gated: the mux
-  loads sit at most 4.23 mV and the terminations' vdd ends 19.1 mV below the
-  vdd pins (most of it their poly contacts). The earlier metal-2-and-above
-  solve gave 1.213 mV at the maximum LEF (note "Output stage layout: the tail
-  sources above the vss pin (supply drop)"); it was
+  full-scale level, post tap at code 15): `ground_drop_mv` 2.0467 mV (a unit
+  leg's end source stripe, C_t2; the worst mux source 1.42 mV, 1.86 mV on the
+  drawing before the third vss pin piece), met (at most 3 mV); `em_worst_pct`
+  48.35 % (the unit spines' metal 4, 3.945 mA on 1.2 um), met (at most 50 %):
+  the five worst are the three spines (48.3 %) and two switch halves' 1.5 um
+  metal 2 source drops (46.9 %, 1.972 mA); no via array is over 50 %. The
+  drawing before the current-density pass read 95.9 % (103 via arrays and 46
+  wires over 50 %, note "Output stage layout: the common-source and switch
+  paths' vias over the DC limit (em_density)"). The op puts all 16 mA on padn;
+  the same solve with the opposite symbol (padp, whose switch drains climb on
+  metal 3 where padn's go down on metal 4; a one-off run) reads 48.35 % too.
+  vdd, not gated: the mux loads sit at most 3.57 mV and the terminations' vdd
+  ends 18.2 mV below the vdd pins (most of it their poly contacts). The earlier
+  metal-2-and-above solve gave 1.213 mV at the maximum LEF (note "Output stage
+  layout: the tail sources above the vss pin (supply drop)"); it was
   38.5 mV (leg) and 49.3 mV (mux source) on the drawing before the mesh.
 - DCC (`benches/blocks/dcc_tb.sp`, schematic, one dcc on its dccbias): the code
   moves only the falling edge; the rising edge moves 1.22 / 1.62 / 0.61 ps over

@@ -11,11 +11,14 @@ currents those of one operating point of the schematic at tt, full-scale
 level, post tap at code 15, slot 3 opposite to slot 0, so that all 16 mA of
 the DAC run into padn (15.743 mA through the switch drains; 8.024 mA into
 termn, 7.718 mA out of the pad pin to the far end). The opposite symbol puts
-the same on padp, whose drawing is padn's mirror image.
+the same on padp, whose drawing was padn's mirror image in the drawing
+before the current-density pass (see "Figures after the fix" for the one
+after it).
 
 ## What failed
 
-`em_worst_pct` = 95.9 % (over 50 %): the worst element is the via3 array
+On the drawing before the current-density pass, `em_worst_pct` = 95.9 %
+(over 50 %): the worst element is the via3 array
 (2 x 2 cuts, 0.8 x 0.8 um) where row 1's common-source bus of unit B joins its
 metal 4 spine at the left edge, 1.841 mA, 0.460 mA a cut against the LEF's
 0.48 mA. The five worst:
@@ -60,9 +63,9 @@ the arrays where a unit's whole 4 mA (or a bus's 1 to 2 mA) changes layer are
 via1 or a single via2: nothing checked the cut counts against the currents
 until this bench.
 
-## Fix (not in this tree)
+## Fix
 
-The vias are being widened on another branch. By the figures above, each
+By the figures above, each
 array needs cuts for its current at 0.24 mA a via2 or via3 cut and 0.145 mA a
 via1 cut (50 % of the LEF's limit): the spine-to-line via3 17 cuts (3.945 mA),
 the row buses' via3 8 cuts (1.841 mA), the switch source via2 9 cuts, the post
@@ -70,5 +73,41 @@ LSB drain via2 3 cuts, the leg risers' via2 2 cuts, the switch stripes' via1
 5 cuts a stripe (the strap's half of the stripe holds 3 in one column; a
 second column needs a wider strap, or via1 over the whole stripe, which also
 takes the current off the generator's 0.23 um metal 1 sooner), and the switch
-source drops 1.5 um of metal 2. Then bench pi again: the row stays in
-signoff/pending until it reads at most 50 %.
+source drops 1.5 um of metal 2.
+
+The drawing now has the current-density pass of the note "Output stage
+layout: via arrays and wires over half the LEF's current limit": row bus
+landings 3 x 3 via3 (9 cuts), cs line landings 3 x 6 (18), a leg's riser 2
+via2 cuts, the switch halves as a comb (a 5-cut via1 column on each stripe, a
+metal 2 finger, a 3-cut via2 column up to a metal 3 plate, the sources' plate
+down through 3 x 3 via2 to a 1.5 um drop and 3 x 3 via2 to the cs line), the
+n halves' drains on metal 4. `layout/txout.tcl` records each of these as it
+paints them (proc `swcomb` writes each stripe's licon row as the device's
+terminal, its li, mcon and metal 1, the via1 and via2 columns, the fingers and
+the plates); the recorded via and licon regions were checked against the
+cuts of `build/layout/txout.gds` (a one-off KLayout script, not committed:
+2907 regions, every count equal to `layout/pi_net.py`'s).
+
+## Figures after the fix
+
+`signoff sim signoff/lane.toml pi --corner tt_1v80_25C --out build/simpi` on
+that drawing (`make layout`): `em_worst_pct` 48.35 % (met, at most 50), no
+via array and no wire over 50 %. The five worst:
+
+| % of the LEF's limit | element | current |
+|---|---|---|
+| 48.3 | cs2 (unit C) spine, metal 4, 1.2 um | 3.945 mA |
+| 48.3 | cs0 (unit A) spine, metal 4 | 3.945 mA |
+| 48.3 | cs1 (unit B) spine, metal 4 | 3.945 mA |
+| 46.9 | cs0 switch half An7's source drop, metal 2, 1.5 um | 1.972 mA |
+| 46.9 | cs0 switch half An0's source drop, metal 2 | 1.972 mA |
+
+Then the cs lines' via3 landings (18 cuts, 45.7 %), the switch halves' 3 x 3
+via2 arrays and 3-cut via2 columns (45.3 .. 45.6 %), the n halves' drain via3
+(9 cuts, 45.6 %) and the stripes' via1 columns (45.0 .. 45.3 %); the row
+buses' landings 42.6 % (B, row 1, 1.841 mA over 9 cuts). `ground_drop_mv`
+2.0467 mV in the same run. The operating point puts all 16 mA on padn; the
+p halves' drains are no longer padn's mirror image (metal 3 up to padp, not
+metal 4 down), so the same solve was run once with the opposite symbol (a
+one-off run outside the bench, slot 0 at -3 and slot 3 at +3): 48.35 % as
+well, padp carrying the 15.743 mA. Row em_density has left signoff/pending.
