@@ -118,9 +118,11 @@
 #   spine, metal 4 (4.0)                         1.2        49
 #   cs line, metal 3 (4.0)                       1.5        39
 #   row bus, metal 3 (1.87)                      0.8        34
-#   mux output line, metal 2 (1.463)             0.8 -> 1.1 65 -> 47
-#   mux cs line, metal 2 (1.463 while a slot is on)
-#                                                0.8 -> 1.1 65 -> 47
+#   mux output line, metal 2 (1.097 on average: three slots of a held
+#     level on one side of the load; 1.463 while one is on)
+#                                                0.8        49 (65)
+#   mux cs line, metal 2 (0.73 on average, 1.463 while a slot is on)
+#                                                0.8 -> 1.1 33 -> 24 (65 -> 47)
 #   mux pair's source link and outp drain riser, metal 2 (0.366)
 #                                                0.26 -> 0.4 50 -> 33
 #   termination to the vdd spine, metal 5 (16)   1.95 -> 3.35 80 -> 47
@@ -143,7 +145,7 @@
 # side by side, adjacent pulses coupled 16.2 fF (p0-p1, p1-p2, p2-p3) and p0
 # and p3 had a vss line on one side only, which made the four symbol slots
 # unequal. Extracted (`make extract`, capacitance to every net summed): p0..p3
-# 59.2 / 59.0 / 59.0 / 59.9 fF (1.5 % apart), adjacent pulses 0.48 fF, the
+# 58.9 / 58.8 / 58.8 / 59.6 fF (1.4 % apart), adjacent pulses 0.48 fF, the
 # others 0.27 fF (their gate risers cross under the lower pulse lines).
 #
 # Supply mesh. The tails' gates take their bias from spice/bias.sp, whose
@@ -953,9 +955,13 @@ foreach mx $MUXES {
         }
     }
     # output lines and loads
-    # 1.1 um each: a held level puts the mux's 1.463 mA on one line
-    H metal2 [expr {$x0 + 0.4 - $e}] [expr {$x0 + 35.6 + $e}] $YOP 1.1
-    H metal2 [expr {$x0 + 0.4 - $e}] [expr {$x0 + 35.6 + $e}] $YON 1.1
+    # 0.8 um each: a held level puts the mux's 1.463 mA on one line, and on
+    # average 3/4 of it (three slots' drains on one side of the load's
+    # contact) on its worst segment, 49 % of the LEF's limit (65 % while one
+    # of those slots is on); 1.1 um lines added 2.2 fF to each mux output and
+    # took 0.02 UI off bench lane's eye at tt
+    H metal2 [expr {$x0 + 0.4 - $e}] [expr {$x0 + 35.6 + $e}] $YOP 0.8
+    H metal2 [expr {$x0 + 0.4 - $e}] [expr {$x0 + 35.6 + $e}] $YON 0.8
     box [expr {$x0 + 12.0 - 1.425}] [expr {$YML - 3.385}] [expr {$x0 + 12.0 - 1.425}] [expr {$YML - 3.385}]
     magic::gencell sky130::sky130_fd_pr__res_high_po_2p85 mx_${mn}_rp w 2.85 l 2.61 m 1 nx 1 guard 0
     box [expr {$x0 + 24.0 - 1.425}] [expr {$YML - 3.385}] [expr {$x0 + 24.0 - 1.425}] [expr {$YML - 3.385}]

@@ -160,11 +160,11 @@ the current-density pass in the note "Output stage layout: via arrays and wires 
 
 The extraction (capacitance only; the pex of `signoff run signoff/txout.toml`
 on this drawing, capacitance to every net summed) loads each pulse line with
-59.0 to 59.9 fF (39 fF of it to the vss shields and mesh; the pulse generator
+58.8 to 59.6 fF (39 fF of it to the vss shields and mesh; the pulse generator
 was resized for it, `notes/pulsegen-line-load.md`), the mux outputs with
-45.6 / 48.0 fF (mo_p / mo_n), the retimers' streams with 27.8 to 29.6 fF and
+44.3 / 46.8 fF (mo_p / mo_n), the retimers' streams with 27.7 to 29.5 fF and
 the pads with 107.6 / 107.1 fF inside the stage (`notes/layout-txout.md`;
-before the switch halves' comb and the 1.1 um mux lines of the
+before the switch halves' comb and the wider mux cs lines of the
 note "Output stage layout: via arrays and wires over half the LEF's current limit": 43.4 / 46.1, 27.6 to 29.5 and 103.3 / 105.9 fF).
 The lane's figures on this extraction are those of bench lane below; the
 schematic-against-extraction comparison of the earlier tree is in the git

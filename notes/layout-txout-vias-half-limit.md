@@ -25,7 +25,7 @@ level with the post tap at code 15, it was not so:
 | a switch half's drain strap, via2 (2 mA) | 6 | 69 |
 | a switch stripe, via1 (0.67 mA: two 3 um fingers) | 3 | 77 |
 | a switch half's source drop, metal 2 (2 mA) | 0.8 um | 89 |
-| a mux's output lines and cs line, metal 2 (1.463 mA) | 0.8 um | 65 |
+| a mux's cs line, metal 2 (1.463 mA while a slot is on, 0.73 mA on average) | 0.8 um | 65 (33 on average) |
 | a mux load's contacts, via1 (1.463 mA) | 10 | 50.4 |
 | a mux pair's source link and outp drain riser, metal 2 (0.366 mA on average) | 0.26 um | 50.3 |
 | a termination's metal 5 to the vdd spine (16 mA, all of code 15 on one pad) | 1.95 um | 80 |
@@ -57,8 +57,7 @@ a switch half 2 mA, a mux 1.463 mA, a pad line 16 mA).
   metal 3 plate, the drains' over the device's upper half and the sources'
   over its lower half. A first comb with the columns over whole stripes (9
   cuts) put each pad's fingers beside the common sources' over 2.9 um: the
-  pads extracted at 117.5 / 116.8 fF against 103.3 / 105.9 fF before, and
-  bench lane at tt gave a 0.38 UI eye (0.40 UI in the README's table); the
+  pads extracted at 117.5 / 116.8 fF against 103.3 / 105.9 fF before; the
   0.7 um overlap kept here gives 107.6 / 107.1 fF. The
   source plate grows 1.9 um under the device to a 3 x 3 via2 array (46 %) on
   a 1.5 um metal 2 drop (48 %), which meets its cs line through another
@@ -66,9 +65,14 @@ a switch half 2 mA, a mux 1.463 mA, a pad line 16 mA).
   halves' drains go through a 3 x 3 via3 array on the plate (46 %) and down
   on 0.8 um of metal 4 over the source plate to padn (37 %), since their
   metal 3 would have crossed the source plate.
-- Mux: the output lines and cs line 1.1 um (47 % with the whole mux current
-  on one of them), the loads' contacts 5 x 3 via1 (34 %), the pair's source
-  link and the outp drain riser 0.4 um (33 %).
+- Mux: the cs line 1.1 um (47 % while a slot is on, 24 % on average), the
+  loads' contacts 5 x 3 via1 (34 %), the pair's source link and the outp
+  drain riser 0.4 um (33 %). The output lines stay 0.8 um: a held level puts
+  the mux current on one line, and its worst segment (three slots' drains on
+  one side of the load's contact) carries 3/4 of it on average, 1.10 mA,
+  49 % (65 % while one of those slots is on). Drawn at 1.1 um they added
+  2.2 fF to each mux output (45.6 / 48.0 fF on mo_p / mo_n) and bench lane at
+  tt read a 0.38 UI eye; at 0.8 um, 0.40 UI (below).
 - Terminations: the metal 5 from each vdd bar to the vdd spine 3.35 um
   (47 % at 16 mA), grown away from the resistor.
 - Checked and left as they were: the tail, cascode and enable stripes (4 via1
@@ -99,16 +103,16 @@ below and above it, between the row and the pad lines, and at its two ends).
   before to the digits printed.
 - Extraction (that run's pex, capacitance to every net summed; the drawing
   before extracted the same way): padp / padn 107.6 / 107.1 fF (103.3 /
-  105.9 fF), mo_p / mo_n 45.6 / 48.0 fF (43.4 / 46.1: the 1.1 um output
-  lines), pulse lines 59.0 to 59.9 fF (58.6 to 59.4), adjacent pulses 0.48 fF
-  as before, streams 27.8 to 29.6 fF (27.6 to 29.5).
+  105.9 fF), mo_p / mo_n 44.3 / 46.8 fF (43.4 / 46.1), pulse lines 58.8 to
+  59.6 fF (58.6 to 59.4), adjacent pulses 0.48 fF as before, streams 27.7 to
+  29.5 fF (27.6 to 29.5).
 - `make ground-drop`: 0.531 mV worst (a leg), mux sources 0.428 mV (nominal
   LEF; 0.712 / 0.621 mV at the maximum one).
-- Bench lane at tt_1v80_25C on this extraction (`signoff sim
-  signoff/lane.toml lane --corner tt_1v80_25C`, the other blocks schematics):
-  256 bits, 0 errors; eye 71.1 mV / 0.38 UI; slot skew 0.14 ps; energy
-  4.613 pJ/bit; model error 7.95 %; codes DCC 13 / post 11; retimer setup /
-  hold 82.4 / 139.8 ps, main-mux setup / post-mux hold 250.7 / 164.6 ps. The
-  README's table of the tree before (a whole run): 71.1 mV / 0.40 UI, 0.13 ps,
-  4.61 pJ/bit, 7.6 %. The first comb (whole-stripe fingers, pads at 117.5 fF)
-  gave the same eye, 71.1 mV / 0.38 UI, and 6.43 %. Only tt was run.
+- Bench lane at tt_1v80_25C on this extraction (`signoff sim lane --corner
+  tt_1v80_25C` on a scratch copy of `signoff/lane.toml` naming this drawing,
+  the other blocks schematics), against the drawing before run the same way:
+  256 bits, 0 errors (0); eye 71.06 mV / 0.40 UI (71.07 mV / 0.40 UI); slot
+  skew 0.13 ps (0.13); energy 4.613 pJ/bit (4.612); model error 7.79 %
+  (7.62 %); codes DCC 13 / post 11 (the same). With the 1.1 um output lines
+  (and, before that, whole-stripe fingers with the pads at 117.5 fF): 71.14 mV
+  / 0.38 UI both times. Only tt was run.
