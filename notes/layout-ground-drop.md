@@ -1,5 +1,14 @@
 # Output stage layout: the tail sources above the vss pin (supply drop)
 
+Since replaced: `layout/ground_drop.py` and its `make ground-drop` solved metal
+2 and above only, a rectangle as a bar along its longer side, with currents
+typed in. Bench pi (`benches/pi.py`, `layout/pi_net.py`; `make ground-drop` now
+runs it) solves every layer from each device's licons to the pins, plates in
+two dimensions, with the currents of the schematic's operating point: 2.047 mV
+on this note's mesh (note "Output stage layout: bench pi's first grid did not
+solve (slivers)" for its solver, and the row em_density's note for the
+current densities). The figures below are the metal-2-and-above solve's.
+
 Checks named here: `make ground-drop` (`layout/ground_drop.py` on the network
 that `layout/txout.tcl` writes beside the drawing, `build/layout/txout_ground.txt`,
 with the sheet and cut resistances of the kit's technology LEF,
@@ -73,3 +82,40 @@ The DRC and LVS that the mesh cost on the way (stacks against the
 common-source buses and the wide-metal spacing) are in the layout script's
 comments at each array; `signoff run signoff/txout.toml` on commit a5d4a9f's
 drawing ended `SIGNOFF PASS` (`notes/layout-txout.md`, item 10).
+
+## The right end of the mux row's strap
+
+In review of that drawing, the ground solver's figure broke down as: 0.67 mV
+of the worst 0.863 mV in the mux row's metal 5 strap, whose right end reached
+the pins only through about 0.68 ohm, since the right spine's metal 5 above
+the pad lines was no pin and joined the pin piece below them through a 3 um
+metal 3 bridge under the pad lines (1.50 mV with the left pin alone).
+
+Fix (`layout/txout.tcl`): that upper piece (x 171 .. 177, y 135.6 .. 155.5)
+is a third pin piece of the vss port (`Gpin`, the same port number; LVS sees
+one vss net as before, and `spice/txout.sp`'s port list is unchanged), and the
+bridge is 6 um, the spine's width. The datasheet ("Integrating the output
+stage") asks the level above to tie every vss and vdd pin piece along its
+length.
+
+`make ground-drop` on that drawing, when it still ran `layout/ground_drop.py`
+(nominal / maximum LEF; the figures of that solver, metal 2 up): worst source
+offset 0.531 / 0.712 mV (a leg; mux sources 0.428 / 0.621 mV); with the upper
+piece left untied (its pin line taken out of the network file, the bridge
+6 um) 0.800 / 1.163 mV (a mux source); with vss tied at the left pin alone
+1.491 mV (nominal, a leg). vdd: the terminations' vdd ends 1.504 / 1.890 mV
+under the pin, their metal 5 to the spine now 3.35 um
+(note "Output stage layout: via arrays and wires over half the LEF's current limit"); the mux loads 1.417 / 2.015 mV.
+
+Bench pi on the drawing with that piece and bridge and the current-density
+pass (`signoff sim signoff/lane.toml pi --corner tt_1v80_25C --out
+build/simpi`; every layer from the licons up, the technology LEF's largest
+resistances, the schematic's operating point at tt, full scale, post tap at
+code 15): `ground_drop_mv` 2.0467 mV (a unit leg's end source stripe, C_t2:
+the array's vss paths did not change, and the drawing before read the same);
+the mux sources 1.42 mV (1.86 mV on the drawing before). The same solve with
+a pin taken out of the network (one-off runs, `benches/pi.py --network` on
+an edited copy): the upper piece untied, 2.0467 mV (mux sources 1.81 mV);
+vss at the left piece alone, 3.147 mV (a leg, A_t3), over the
+specification's 3 mV. vdd (not gated): the mux loads' heads 3.57 mV, the
+terminations' vdd ends 18.2 mV below the vdd pins.
