@@ -274,6 +274,22 @@ the output stage's muxes 1.25 pJ/bit and the DAC current from vdd 1.69, the four
 0.22, retimers 0.15, serialisers 0.10, the rest under 0.14; with the logic 5.82
 pJ/bit, and 7.28 pJ/bit with the far end's share too.
 
+The lane is signed off on a package, not an ideal supply: every deck that
+holds the whole lane (benches lane, lane12, dutylane) feeds its `vdd` pin from
+1.8 V through 1 nH and 0.1 ohm (`benches/lane.py`, PACKAGE_L_H and
+PACKAGE_R_OHM), and the lane carries its own decoupling, `spice/decap.sp`:
+1000 nfet gate-oxide fingers, 121 pF with 0.14 ohm of ESR from the fingers' own
+channels at tt (`benches/decap_char.py`, schematic), about 0.021 mm2 (an
+estimate: the block is not drawn), no DC current. Each run prints the ripple
+on the lane's vdd pin over the compared window (`# supply ripple`, the rows
+above) and the skew between the main MSB and LSB muxes' crossings at the DAC
+cells' gates (`# MSB / LSB skew`). Without the decap, on the same package, bench
+lane's tt deck (DCC 13 / post 11, a copy of `spice/lane.sp` without it, run on
+the tree that added it) swings vdd by 164.95 mV peak to peak and the slot skew
+is 11.09 ps, over the 6 ps row; with it, 18.88 mV and 1.56 ps in the same tree's
+`signoff sim` run at tt (`notes/supply-package-decap.md`). `make ber` takes its
+supply noise from each corner's ripple line of the last bench lane run.
+
 The timing margins are measured in the same transient at vdd/2 crossings, the
 worst of eight streams (`benches/lanemeas/timing.py`); the post-mux hold (stream
 k-1 held after pulse k falls) is the tightest margin of the timing plan
@@ -797,8 +813,13 @@ outside signoff and redraws it.
 `make ber` (`benches/ber.py`; the table below is the earlier tree's run in its CI clone: this tree's run, made after its CI run and feeding `docs/bathtub.png` and the datasheet, has its clock-path deck's pulses on the drawn pulse lines, which moved its figures slightly, e.g. the supply term at tt from 12.17 to 12.32 ps; the table was not redone) plays 100000 PRBS7 symbols through the model at each corner, at the codes
 the logic found, and turns the far end's sample distributions into a bathtub
 with the noise and jitter below. It is an ESTIMATE: the transistor runs stay the
-256 bits simulated. Two inputs are assumptions, not simulations: 20 mV
-peak-to-peak supply noise and 1 ps rms random jitter. PRBS7 repeats every 127
+256 bits simulated. Two inputs were assumptions, not simulations, in that run:
+20 mV peak-to-peak supply noise and 1 ps rms random jitter. `benches/ber.py` now
+takes the supply noise from bench lane's ripple at each corner instead (18.88 mV
+at tt on the package with the lane's decap, in one run of the tree that added
+them, giving 11.63 ps of supply jitter and 0.354 UI at 1e-12 at tt; ss and ff
+not run there); the table below was not redone with it, and the random jitter
+stays an assumption. PRBS7 repeats every 127
 symbols, so the ISI has 127 contexts.
 
 | estimate | tt_1v80_25C | ss_1v71_85C | ff_1v89_0C |
@@ -892,9 +913,11 @@ bench lane's own waves), and the channel's loss (`make channel`):
 - Only the output stage is drawn and extracted, capacitance only (no wire
   resistance); the clock path, serialisers, retimers and bias are schematics,
   with estimated wire loads between the blocks (`spice/lane.sp`). Not checked
-  on the layout: antennas, density, electromigration by a tool (the current
-  paths were sized by hand against the kit's technology LEF, in
-  `layout/txout.tcl`), and LVS of the lane above the output stage.
+  on the layout: antennas, density, AC (rms) current density, and LVS of the
+  lane above the output stage. The DC current density of the stage's supply,
+  tail and pad paths is bench pi's solve of the drawn network; the muxes' own
+  common-source lines, pair links and output lines are not in that network
+  (sized by hand in `layout/txout.tcl`; `signoff/pending`, pi_mux_paths).
 - The logic's power is the flow's power report at the activity its script
   sets, not a simulation of the gates.
 - Mismatch is simulated at the typical corner only (the rows' `samples`), five
