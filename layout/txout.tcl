@@ -25,7 +25,8 @@
 #   y 135..137  gate lines, metal 4: each mux's two outputs, over its own width
 #   y 128..134  padp line, metal 5 -----------------------> termp (x 179..213)
 #   y 121..128  switch row: the 20 switch halves of the DAC, under their muxes,
-#               in a p+ tap ring on vss
+#               and the main LSB mux's two dummy gate loads (under it, outside
+#               its four halves), in a p+ tap ring on vss
 #   y 115..121  padn line, metal 5 -----------------------> termn (x 179..213)
 #   y 101..113  common-source lines, metal 3: A, B, C (icell units), post MSB, LSB
 #   y   0..101  current array: 4 rows x 17 columns of unit legs (2 dummy columns);
@@ -58,10 +59,17 @@
 # split in two halves, and each mux's halves sit under it, in an order that
 # gives each unit's n and p halves one centroid: under the main MSB mux
 #   An Bn Ap Bp Bp Ap Bn An   (A and B share that mux's outputs)
-# and Cn Cp Cp Cn, Mn Mp Mp Mn, Ln Lp Lp Ln under the other three. The level
-# weights are set by the current array (the switches only steer its currents
-# and sit under cascodes), so the switch row is ordered for short gate wiring:
-# each mux output runs about 40 um to its switches, not the row's length.
+# and Cn Cp Cp Cn, Mn Mp Mp Mn, Ln Lp Lp Ln under the other three; the main
+# LSB mux's row is Dn . Cn Cp Cp Cn . Dp, with Dn and Dp its dummy gate loads
+# (spice/txout.sp, xdum_n on lo_p and xdum_p on lo_n: 11 fingers of 3 um /
+# 0.15 um LVT each, every stripe on vss; the size equation is in that file's
+# header), so that it drives the gates and the gate wire of two cells as the
+# main MSB mux does. They carry no DC current (gate oxide only, drain = source
+# = bulk = vss), so they have no via sizing.
+# The level weights are set by the current array (the switches only steer its
+# currents and sit under cascodes), so the switch row is ordered for short gate
+# wiring: each mux output runs about 40 um to its switches, not the row's
+# length.
 #
 # Pad lines. padp above the switch row and padn below it are mirror images
 # about the switch row's centre line: the same layer (metal 5), width, length
@@ -779,6 +787,31 @@ TapV [expr {$XSWMIN - 3.0}] $YSWTAP $YSWTAP2
 TapV [expr {$XSWMAX + 3.0}] $YSWTAP $YSWTAP2
 H metal1 $XSP_VSS [expr {$XSWMIN - 3.0}] $YSWTAP 0.4
 Stack 1 4 $XSP_VSS $YSWTAP
+
+# the main LSB mux's dummy gate load (spice/txout.sp, xdum_n and xdum_p): one
+# LVT device of DUMNF fingers of 3 um / 0.15 um on each of lo_p (left, gate
+# line 0) and lo_n (right, line 1), 12.25 um either side of the mux's centre,
+# outside its four C halves and 1.7 um clear of its output risers. Every
+# stripe is on vss: a metal 2 plate over the two stripe straps, dropped onto
+# the switch row's lower tap strip through via1. Its gate joins its line as a
+# switch half's does (side link, metal 3 riser, via3).
+set DUMNF 11
+foreach nm {dum_n dum_p} dx {-12.25 12.25} lv {0 1} {
+    set xc [expr {$MX0(l) + 18.0 + $dx}]
+    dev $nm $NL 3 0.15 $DUMNF $xc $YSW
+    set s1 [strap $nm even lo]
+    set s2 [strap $nm odd hi]
+    R metal2 [lindex $s1 0] [lindex $s1 2] [lindex $s1 1] [lindex $s2 3]
+    R metal2 [expr {$xc - 0.4}] [expr {$YSWTAP - 0.2}] [expr {$xc + 0.4}] [lindex $s1 2]
+    V 1 [expr {$xc - 0.3}] [expr {$YSWTAP - 0.13}] [expr {$xc + 0.3}] [expr {$YSWTAP + 0.13}]
+    set xg [gate $nm left]
+    foreach dn [list $XDN(l,p) $XDN(l,n)] {
+        if {abs($dn - $xg) < 1.5} { error "dummy gate riser at $xg too near a mux output at $dn" }
+    }
+    Stack 1 3 $xg [bary $nm top]
+    Vt metal3 $xg [bary $nm top] [expr {$YG($lv) + 0.2}] 0.3
+    Vp 3 $xg $YG($lv)
+}
 
 # ================================================================ muxes
 # cmlmux4 x 4, each 36 um wide; outputs down on metal 3 at the mux's edges

@@ -34,7 +34,9 @@ pads, partly through the on-chip terminations (term's line, from vdd) and partly
 from the far end through the channel (P_fe). They are printed with their current
 but add no line of their own to P_lane, which would count term's current twice.
 The lane's decoupling (decap, PASSIVE_KINDS) is gate oxide on vdd with no DC
-current: it is counted, stands in no slice and adds no line.
+current: it is counted, stands in no slice and adds no line. So are txout's
+dummy gate loads (kind gate_dummy: kit devices placed in txout itself, not
+subcircuits, their drain, source and bulk on vss).
 
 Where the currents come from. Five short ngspice transients at the corner, run
 one after another, each a slice of the lane built at run time from the instance
@@ -139,9 +141,13 @@ LABELS = {
     "bias_iref": "bias, reference current into iref",
 }
 DAC_KINDS = ("icell", "postcell")     # draw from the pads, no supply pin
-# blocks on vdd that draw no DC current: the lane's decoupling (gate oxide, the
-# kit's model has no gate current); counted, in no slice, no line in the sum
-PASSIVE_KINDS = ("decap",)
+# blocks that draw no DC current: the lane's decoupling on vdd and txout's
+# dummy gate loads on vss (gate oxide, the kit's model has no gate current);
+# counted, in no slice, no line in the sum
+PASSIVE_KINDS = ("decap", "gate_dummy")
+# a kit device placed directly in a netlist (txout's dummy gate loads)
+KIT_PREFIX = "sky130_fd_pr__"
+KIT_PORTS = ["d", "g", "s", "b"]
 
 
 class BudgetError(RuntimeError):
@@ -368,6 +374,8 @@ def instances(body):
 
 
 def cell_ports(cell):
+    if cell.startswith(KIT_PREFIX):
+        return KIT_PORTS
     return subckt(os.path.join(SPICE, cell + ".sp"), cell)[0]
 
 
@@ -406,6 +414,8 @@ def kind_of(x, ports):
         raise BudgetError(f"{x.name}: ckbuf on an unknown clock {src!r}")
     if x.cell == "dutydet":
         return "dutydet_dummy" if x.port(ports, "clk") in ("vss", "0") else "dutydet"
+    if x.cell.startswith(KIT_PREFIX):
+        return "gate_dummy"
     return x.cell
 
 

@@ -187,6 +187,8 @@ def test_counts_from_the_lane():
     assert n["dutydet"] == n["dutydet_dummy"] == n["postcell"] == n["term"] == 1
     # the lane's decoupling: counted, no DC current, so no line of the budget
     assert n["decap"] == 1 and "decap" in energy.PASSIVE_KINDS and "decap" not in energy.LABELS
+    # txout's dummy gate loads on the main LSB mux: kit devices, no DC current
+    assert n["gate_dummy"] == 2 and "gate_dummy" in energy.PASSIVE_KINDS
 
 
 def test_ck250_load_needs_the_pin_charge():
