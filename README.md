@@ -283,7 +283,12 @@ channels at tt (`benches/decap_char.py`, schematic), about 0.021 mm2 (an
 estimate: the block is not drawn), no DC current. Each run prints the ripple
 on the lane's vdd pin over the compared window (`# supply ripple`, the rows
 above) and the skew between the main MSB and LSB muxes' crossings at the DAC
-cells' gates (`# MSB / LSB skew`). Without the decap, on the same package, bench
+cells' gates (`# MSB / LSB skew`): the MSB mux drives two DAC cells' gates and the
+LSB mux one, so the LSB mux carries a dummy gate load (`spice/txout.sp`, two
+11-finger LVT devices on vss, drawn under it), which took that skew from +16.28
+to +0.49 ps in bench lane at tt (`signoff sim`, the trees before and with it;
+`notes/txout-msb-lsb-skew.md`; the post muxes' pair, +5.9 ps on the schematic
+block bench `benches/blocks/muxbal_tb.sp` at tt, is not balanced). Without the decap, on the same package, bench
 lane's tt deck (DCC 13 / post 11, a copy of `spice/lane.sp` without it, run on
 the tree that added it) swings vdd by 164.95 mV peak to peak and the slot skew
 is 11.09 ps, over the 6 ps row; with it, 18.88 mV and 1.56 ps in the same tree's
