@@ -81,20 +81,20 @@ that line).
 | `prbs_tt_bits` | at least 254 bits | 256 | - | - | met on the schematic | transistors, output stage extracted (C only), other blocks schematic |
 | `prbs_errors` | at most 0 bits | 0 | 0 | 0 | met on the schematic | transistors, output stage extracted (C only), other blocks schematic |
 | `prbs_bits` | at least 254 bits | 256 | 256 | 256 | met on the schematic | transistors, output stage extracted (C only), other blocks schematic |
-| `eye_height` | at least 30 mV | - | 72.62 | - | met on the schematic | transistors, output stage extracted (C only), other blocks schematic |
-| `eye_width` | at least 0.3 UI | - | 0.36 | - | met on the schematic | transistors, output stage extracted (C only), other blocks schematic |
-| `eye_height_stretch` (stretch) | at least 45 mV | - | 72.62 | - | met on the schematic (stretch) | transistors, output stage extracted (C only), other blocks schematic |
-| `rlm` | at least 0.92 | 0.9812 | 0.9778 | 0.9835 | met on the schematic | transistors, output stage extracted (C only), other blocks schematic |
-| `rlm_mismatch` | at least 0.92 | 0.9801 .. 0.9846 (5 values) | - | - | met on the schematic | transistors, output stage extracted (C only), other blocks schematic |
-| `deemph_range` | at least 5 dB | 6.051 | 6.152 | 5.808 | met on the schematic | transistors, output stage extracted (C only), other blocks schematic |
+| `eye_height` | at least 30 mV | - | 72.14 | - | met on the schematic | transistors, output stage extracted (C only), other blocks schematic |
+| `eye_width` | at least 0.3 UI | - | 0.38 | - | met on the schematic | transistors, output stage extracted (C only), other blocks schematic |
+| `eye_height_stretch` (stretch) | at least 45 mV | - | 72.14 | - | met on the schematic (stretch) | transistors, output stage extracted (C only), other blocks schematic |
+| `rlm` | at least 0.92 | 0.9806 | 0.9772 | 0.983 | met on the schematic | transistors, output stage extracted (C only), other blocks schematic |
+| `rlm_mismatch` | at least 0.92 | 0.9799 .. 0.985 (5 values) | - | - | met on the schematic | transistors, output stage extracted (C only), other blocks schematic |
+| `deemph_range` | at least 5 dB | 6.03 | 6.221 | 5.844 | met on the schematic | transistors, output stage extracted (C only), other blocks schematic |
 | `deemph_steps` | at least 12 steps | 15 | 15 | 15 | met on the schematic | transistors, output stage extracted (C only), other blocks schematic |
 | `duty` | at least 48 and at most 52 % | 49.51 .. 50.23 (2 values) | 49.68 .. 49.84 (2 values) | 49.73 .. 49.74 (2 values) | met on the schematic | transistors, the clock path (schematic; no drawn block in its deck) |
 | `duty_mismatch` | at least 48 and at most 52 % | 48.05 .. 50.83 (10 values) | - | - | met on the schematic | transistors, the clock path (schematic; no drawn block in its deck) |
-| `energy` | at most 24 pJ/bit | 4.612 | - | - | met on the schematic | transistors, output stage extracted (C only), other blocks schematic |
-| `energy_stretch` (stretch) | at most 12 pJ/bit | 4.612 | - | - | met on the schematic (stretch) | transistors, output stage extracted (C only), other blocks schematic |
-| `train_cycles` | at most 4000 cycles | 860 | 820 | 780 | met on the schematic | model, its block simulations (output stage extracted (C only), other blocks schematic) |
+| `energy` | at most 24 pJ/bit | 4.632 | - | - | met on the schematic | transistors, output stage extracted (C only), other blocks schematic |
+| `energy_stretch` (stretch) | at most 12 pJ/bit | 4.632 | - | - | met on the schematic (stretch) | transistors, output stage extracted (C only), other blocks schematic |
+| `train_cycles` | at most 4000 cycles | 882 | 842 | 780 | met on the schematic | model, its block simulations (output stage extracted (C only), other blocks schematic) |
 | `closed_channel` | at least 1 | 1 | 1 | 1 | met on the schematic | model, its block simulations (output stage extracted (C only), other blocks schematic) |
-| `model_agreement` | at most 20 % | 7.62 | 3.37 | 6.1 | met on the schematic | model against transistors (output stage extracted (C only), other blocks schematic) |
+| `model_agreement` | at most 20 % | 13.2 | 13.83 | 11.22 | met on the schematic | model against transistors (output stage extracted (C only), other blocks schematic) |
 | `logic_failures` | at most 0 | 0 | - | - | met | the RTL on the typical-corner model |
 | `logic_cases` | at least 2 | 21 | - | - | met | the RTL on the typical-corner model |
 | `reset_unknowns` | at most 0 bits | 0 | - | - | met | the RTL on the typical-corner model |
@@ -107,23 +107,23 @@ that line).
 | `duty_nominal` | at least 48 and at most 52 % | 49.79 | 49.78 | 49.6 | met on the schematic | transistors, the clock path (schematic; no drawn block in its deck) |
 | `duty_lane_errors` | at most 0 bits | - | 0 .. 0 (2 values) | - | met on the schematic | transistors, output stage extracted (C only), other blocks schematic |
 | `duty_lane_bits` | at least 254 bits | - | 256 .. 256 (2 values) | - | met on the schematic | transistors, output stage extracted (C only), other blocks schematic |
-| `slot_skew` | at most 6 ps | 0.13 | 0.73 | 0.3 | met on the schematic | transistors, output stage extracted (C only), other blocks schematic |
+| `slot_skew` | at most 6 ps | 1.55 | 0.73 | 1.27 | met on the schematic | transistors, output stage extracted (C only), other blocks schematic |
 | `train_12db` | at least 1 | 1 | 1 | 1 | met on the schematic | model, its block simulations (output stage extracted (C only), other blocks schematic) |
 | `lane12_errors` | at most 0 bits | 0 | - | - | met on the schematic | transistors, output stage extracted (C only), other blocks schematic |
 | `lane12_bits` | at least 254 bits | 256 | - | - | met on the schematic | transistors, output stage extracted (C only), other blocks schematic |
-| `model_agreement_12db` | at most 20 % | 0.41 | - | - | met on the schematic | transistors, output stage extracted (C only), other blocks schematic |
+| `model_agreement_12db` | at most 20 % | 10.26 | - | - | met on the schematic | transistors, output stage extracted (C only), other blocks schematic |
 | `flow_unannotated` | at most 0 | 0 | - | - | met | the logic through the stock OpenROAD flow (sky130hd), timed at its slow and fast Liberty corners |
 | `return_loss` | at least 10 dB | - | - | - | not measured | - |
 | `nrz_errors` | at most 0 bits | - | - | - | not measured | - |
 | `nrz_bits` | at least 254 bits | - | - | - | not measured | - |
 | `nrz_eye_height` | at least 150 mV | - | - | - | not measured | - |
 | `nrz_model_eye` | at least 150 mV | - | - | - | not measured | - |
-| `slot_skew_mismatch` | at most 6 ps | 3.938 .. 17.07 (10 values) | - | - | missed on the schematic | transistors, the clock path (schematic; no drawn block in its deck) |
-| `overlap_mismatch` | at least 10 ps | 13.48 .. 35.66 (10 values) | - | - | met on the schematic | transistors, the clock path (schematic; no drawn block in its deck) |
+| `slot_skew_mismatch` | at most 6 ps | 3.942 .. 17.07 (10 values) | - | - | missed on the schematic | transistors, the clock path (schematic; no drawn block in its deck) |
+| `overlap_mismatch` | at least 10 ps | 13.49 .. 35.67 (10 values) | - | - | met on the schematic | transistors, the clock path (schematic; no drawn block in its deck) |
 | `duty_retemp` | at least 48 and at most 52 % | 49.39 | - | - | met on the schematic | transistors, output stage extracted (C only), other blocks schematic |
 | `duty_hot_fast` | at least 48 and at most 52 % | - | - | - | not measured | - |
-| `ground_drop` | at most 3 mV | - | - | - | not measured | - |
-| `em_density` | at most 50 % | - | - | - | not measured | - |
+| `ground_drop` | at most 3 mV | 2.047 | - | - | met | transistors, configured |
+| `em_density` | at most 50 % | 48.35 | - | - | met | transistors, configured |
 | `lane4_errors` | at most 0 bits | - | - | - | not measured | - |
 | `lane4_bits` | at least 254 bits | - | - | - | not measured | - |
 | `model_agreement_4db` | at most 10 % | - | - | - | not measured | - |
@@ -229,21 +229,34 @@ training on the model at that corner. Same run as above.
 
 | figure (bench lane) | tt_1v80_25C | ss_1v71_85C | ff_1v89_0C |
 |---|---|---|---|
-| codes the logic found on the model: DCC / post tap | 13 / 11 | 17 / 12 | 15 / 11 |
-| margin at the chosen post code (far end, model) | 36 mV | 36 mV | 36 mV |
-| training, word clocks from reset release | 860 | 820 | 780 |
+| codes the logic found on the model: DCC / post tap | 13 / 12 | 17 / 14 | 15 / 11 |
+| margin at the chosen post code (far end, model) | 40 mV | 40 mV | 36 mV |
+| training, word clocks from reset release | 882 | 842 | 780 |
 | PRBS7 bits compared / bit errors | 256 / 0 | 256 / 0 | 256 / 0 |
-| smallest eye height / width, far end | 71.1 mV / 0.40 UI | 72.6 mV / 0.36 UI | 69.6 mV / 0.42 UI |
-| model on the same bits and codes: eye height, error | 76.5 mV, 7.6 % | 75.1 mV, 3.4 % | 73.9 mV, 6.1 % |
-| model's worst-case eye by peak distortion of its own single-symbol run at the same codes | 41.2 mV | 44.3 mV | 39.7 mV |
-| energy: lane supply and reference current / 8 Gb/s | 4.61 pJ/bit | 4.02 pJ/bit | 5.31 pJ/bit |
-| power the far-end termination supply delivers into the pads / 8 Gb/s (estimate) | 1.46 pJ/bit | 1.52 pJ/bit | 1.44 pJ/bit |
-| both together | 6.07 pJ/bit | 5.53 pJ/bit | 6.75 pJ/bit |
-| retimers: worst setup / hold (serialiser output against the corrected phase) | 82.4 / 139.8 ps | 62.0 / 129.7 ps | 82.5 / 146.1 ps |
-| muxes: worst main-mux setup / post-mux hold (stream against its pulse) | 250.9 / 164.6 ps | 264.1 / 145.2 ps | 244.2 / 179.7 ps |
-| symbol slots set by the pulses, p0 / p1 / p2 / p3 (ps) | 250.04 / 250.03 / 250.03 / 249.90 | 250.47 / 250.05 / 249.74 / 249.74 | 249.96 / 250.16 / 249.85 / 250.03 |
-| slot skew, largest minus smallest (row `slot_skew`, at most 6 ps) | 0.13 ps | 0.73 ps | 0.30 ps |
-| ngspice CPU of the lane deck (the `# cpu` line of each run's figures) | 532 s, 2.08 s a compared bit | 606 s, 2.37 s a bit | 586 s, 2.29 s a bit |
+| smallest eye height / width, far end | 71.5 mV / 0.42 UI | 72.1 mV / 0.38 UI | 68.0 mV / 0.42 UI |
+| model on the same bits and codes: eye height, error | 80.9 mV, 13.2 % | 82.1 mV, 13.8 % | 75.6 mV, 11.2 % |
+| model's worst-case eye by peak distortion of its own single-symbol run at the same codes | 46.4 mV | 47.3 mV | 40.2 mV |
+| energy: lane supply and reference current / 8 Gb/s | 4.63 pJ/bit | 4.06 pJ/bit | 5.30 pJ/bit |
+| power the far-end termination supply delivers into the pads / 8 Gb/s (estimate) | 1.49 pJ/bit | 1.57 pJ/bit | 1.45 pJ/bit |
+| both together | 6.12 pJ/bit | 5.63 pJ/bit | 6.74 pJ/bit |
+| retimers: worst setup / hold (serialiser output against the corrected phase) | 81.9 / 141.0 ps | 66.3 / 129.8 ps | 82.0 / 146.9 ps |
+| muxes: worst main-mux setup / post-mux hold (stream against its pulse) | 249.8 / 162.8 ps | 263.5 / 142.6 ps | 242.7 / 177.8 ps |
+| symbol slots set by the pulses, p0 / p1 / p2 / p3 (ps) | 249.22 / 250.20 / 250.77 / 249.80 | 249.88 / 250.20 / 250.32 / 249.60 | 249.33 / 250.03 / 250.60 / 250.04 |
+| slot skew, largest minus smallest (row `slot_skew`, at most 6 ps) | 1.55 ps | 0.73 ps | 1.27 ps |
+| supply ripple on the lane's vdd pin, package 1 nH / 0.1 ohm, lane's own decap: peak to peak / rms | 18.84 / 4.30 mV | 17.47 / 3.95 mV | 20.17 / 4.58 mV |
+| main MSB mux minus main LSB mux, crossings at the DAC cells' gates | +0.49 ps | +1.06 ps | +0.03 ps |
+| ngspice CPU of the lane deck (the `# cpu` line of each run's figures) | 649 s, 2.54 s a compared bit | 635 s, 2.48 s a bit | 659 s, 2.58 s a bit |
+
+The model's error against the transistors rose in this tree, inside its row
+(at most 20 %): 13.2 / 13.8 / 11.2 % at tt / ss / ff, and 10.26 % on the 12 dB
+ladder (`model_agreement_12db`), against 7.6 / 3.4 / 6.1 % and 0.41 % in the
+CI run of the tree before. The step is the LSB mux's dummy gate load: bench
+lane at tt on the package with the decap and without the dummy (`signoff sim`,
+the tree that added the decap) read 7.89 % (0.95 % on the 12 dB ladder), and
+with the dummy 13.20 %; the transistors' eye rose 0.6 mV with it (70.9 to
+71.5 mV) and the model's 4.4 mV (76.5 to 80.9 mV). Why the model gains more from
+the aligned MSB and LSB steps than the lane does is not found yet
+(`notes/model-agreement-msb-lsb-dummy.md`).
 
 The model is the one fitted as the stage is used (`notes/model-transient-fits.md`:
 each mux's own edge fit, the designed pulse overlap, the cells' and the post cell's
@@ -266,7 +279,7 @@ Liberty, with the activity `flow/judge.tcl` sets: the word random at 0.0625
 transitions/ns a bit, the register bus quiet), 1.22 pJ/bit. The energy budget
 block by block (`model/energy.py --corner tt_1v80_25C --dcc 13 --post 11
 --lane-pj 4.612 --flow-power` with the CI run's `logic_power.txt`, the codes of
-bench lane at tt; short ngspice runs of each block with its lane activity and
+bench lane at tt, of the tree before the lane's decap and the LSB mux's dummy, not redone; short ngspice runs of each block with its lane activity and
 load, on the schematic without wire loads inside the output stage; run in the CI
 clone after the CI run) gives 4.60 pJ/bit against the lane's 4.61 (-0.2 %):
 the output stage's muxes 1.25 pJ/bit and the DAC current from vdd 1.69, the four
