@@ -34,7 +34,7 @@ $(PY): requirements.txt
 	$(PY) -m pip install -q --disable-pip-version-check -r requirements.txt
 	touch $(PY)
 
-test: unit signoff   ## unit tests (generated files among them), then the layout and both `signoff run`s, whole (51 min 42 s on 8 cores in the last clean-clone run, 247 core-minutes)
+test: unit signoff   ## unit tests (generated files among them), then the layout and both `signoff run`s, whole (55 min 51 s on 8 cores in the last clean-clone run, 251 core-minutes)
 
 unit: $(PY)      ## unit tests of the measurements, the bench script and the channel (under a minute)
 	$(PY) -m pytest -q tests

@@ -405,26 +405,27 @@ pins, every layer of the drawn geometry from its licons up at the LEF's largest
 resistances (bench pi), and the mux clears the current cell's 99 % step by 110.1 mV
 at its worst cross corner (`make sweep-cross`); both in the block figures below.
 
-**Cost of a sign-off:** `.ci/run` on a clean clone of tree 108acfe, before the
-cuts of the next paragraph, which no clean-clone run has measured yet (`env -i`
+**Cost of a sign-off:** `.ci/run` on a clean clone of this tree (`env -i`
 with an empty HOME, `/usr/bin/time -v bash .ci/run`, this 8-core machine,
-nothing else running), exited 0 in 51 min 42 s of wall time with
-14510 s user and 291 s system CPU: **247 core-minutes, over the 200 the project
-aims at** (`ci_cost` in `signoff/pending`); largest resident set 2.16 GB; txout
-`SIGNOFF PASS`, lane `SIGNOFF OPEN` with 37 of 50 rows and six faults, every
-row's figure the same as in the run before (the results table regenerated from
-it is the same). Its benches are those of the run of tree 03ba818 (238
-core-minutes); between the two trees only the model's DCC range check, tests and
-records changed, and the machine ran slower again: the six whole-lane decks took 3935
-CPU s against 3802 s (3.5 % more) and against 3338 s in the run of tree d61f603
-(235 core-minutes then), bench duty's 21 runs 160 .. 228 s each (3593 s in all,
-3325 s before). Scaled by the lane decks' ratio to the d61f603 run this run would
-be about 210 core-minutes at that speed (an estimate from one ratio, not a
-measurement). The run of tree b9acf75 took 219 core-minutes with up to three
-other jobs on the cores for its first half hour. In this run the spec check took
-1915 s of wall time and the faults 562 s (905 s before the faults were aimed). What that tree cut, each figure unchanged to the
-digit against the tree before's run (the results table above, regenerated from
-this run, is the same): the clock path's block simulations and the output stage's and channels'
+nothing else running) exited 0 in 55 min 51 s of wall time with 14790 s user
+and 280 s system CPU: **251 core-minutes, over the 200 the project aims at**
+(`ci_cost` in `signoff/pending`); largest resident set 2.16 GB; txout `SIGNOFF
+PASS`, lane `SIGNOFF OPEN` with 39 of 50 rows and six faults; the spec check
+took 2016 s of wall time and the faults 605 s, the unit tests 555 s in one
+process. Against the run of tree 108acfe (247 core-minutes, 51 min 42 s): bench
+duty's 21 runs took 2914 CPU s against 3593 s (its 50 % runs now read bench
+lane's clock-path simulations, and the fault copies' Verilator builds hit the
+compile cache; the note "What a lane run and a clock-path run cost"), while the
+six whole-lane decks took 4015 s against 3935 s (the lane's decap is 2000 more
+devices in each deck), and this tree adds bench pi, the package and decap in
+every lane deck and the unit tests of both (555 s against 478 s). A process's
+CPU seconds also move with the machine (the same six decks took 3338 s in the
+run of tree d61f603): the cost is given as measured, not scaled. On 2 cores
+this would be at least 126 minutes of wall time with both cores busy
+throughout, over CI's 120.
+
+Cut in earlier trees, each figure unchanged to the digit against the run
+before: the clock path's block simulations and the output stage's and channels'
 block simulations are computed once for one set of inputs and read back by every
 other bench that runs the same ones (`benches/simcache.py`: the key is the
 header's and the cells' text, the arguments and the scripts' source; benches lane
@@ -447,41 +448,6 @@ metal 1 derated at global route and no final GDS merge (every flow figure
 unchanged); bench rlm of `signoff/txout.toml` on the extraction with its fingers
 merged (rlm within 0.003 %). Tried and left out: ngspice's HSPICE mode and device
 bypass (`notes/sim-hspice-mode.md`).
-
-**Cut since tree 108acfe, estimated, not measured by a clean-clone run:** that
-run's CPU by step, from its files (the CPU a bench prints, else its run folders'
-wall time; the note "What a lane run and a clock-path run cost", section "Where
-the 247 core-minutes of the run of tree 108acfe went"): the six
-whole-lane decks 66 core-minutes, bench duty's 21 runs 63, the lane benches'
-model stages and the other benches 66, the faults 41, the unit tests 8. The
-duty detector's characterisation is not shared across injected duties: its
-detector run is made at a code chosen from the injected duty and gave offsets of
-+0.054 / +0.181 / +0.322 % at 45 / 50 / 55 % in that run (tt_1v80_25C, the same
-cells). What this tree shares instead: bench duty's 50 % run at each corner ran
-the very clock-path simulations of bench lane there (its waves byte-identical),
-and bench dutylane the output stage's and channels' of bench lane at
-ss_1v71_85C; the cache now leaves the header's comment lines out of its key,
-and those benches give their block simulations signoff's header less its
-`.param duty_in_pct` line, which no deck reads, so each is run once (25
-characterisations of the clock path a run where there were 28). Measured here
-with `signoff sim signoff/lane.toml duty --corner tt_1v80_25C --at duty_in_pct=50
---samples 0 -j 1` (its 50 % run and row duty_hot_fast's 85 C run): 291 and 161
-CPU s where they ran the characterisation (the first with an uncached Verilator
-build), 25 and 24 s when the same command read them back, the figures the same
-to the digit (at 50 %: corrected_pct 49.793, dcc_code 13, model_corrected_pct
-49.808, as in the run of tree 108acfe). Bench duty's runs at 45 % (`--at
-duty_in_pct=45 --samples 2`, four runs) cost the same before and after (860.3
-against 861.0 CPU s side by side), every figure the same: nothing is shared
-there. The Verilator builds now name their sources from
-the project root and keep their compile cache in the user's cache folder, so the
-copies of the project where signoff plants each fault find it: bench logic's
-build took 151 CPU s uncached and 7 s in a copy under another folder (121 s
-before, when two of its eight compiles missed). Estimated from the breakdown:
-about 9 core-minutes (bench duty's 50 % runs), 5 (bench dutylane), 9 (the
-builds of the faults' clean runs and of the duty detector's fault): about 224
-core-minutes for the run of tree 108acfe, still over the 200 aimed at; on 2
-cores at least 112 minutes of wall time with both busy throughout, under CI's
-120 with little room.
 
 ### The four clock phases: mismatch, temperature, the hot fast corner
 
@@ -1002,7 +968,7 @@ holding sky130A; ngspice, Magic, Icarus, Verilator, Yosys and the sign-off
 command `signoff` on PATH):
 
     make lane    # draws and extracts the output stage, then the whole lane at the typical corner: block simulations, the logic trains on the model, the transistor lane at the codes found, PRBS7 to the far end, its eye PNG (about 11 min: bench lane's wall time at tt in the CI run, 10 min 27 s)
-    make test    # the unit tests, then the layout and `signoff run` whole on signoff/txout.toml and on signoff/lane.toml (the last clean-clone run took 51 min 42 s on 8 cores, 247 core-minutes)
+    make test    # the unit tests, then the layout and `signoff run` whole on signoff/txout.toml and on signoff/lane.toml (the last clean-clone run took 55 min 51 s on 8 cores, 251 core-minutes)
 
 Each sets up its own Python environment (`build/venv`, from `requirements.txt`)
 on first use. `.ci/run` installs the system packages it needs and calls
