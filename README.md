@@ -40,12 +40,12 @@ whole lane) and `signoff/txout.toml` (kind analog, the drawn output stage alone)
 made by `.ci/run` (`make test`) on a clean clone of this tree (empty HOME,
 nothing beside it), 2026-12-21; it exited 0. `signoff/txout.toml` ended `SIGNOFF
 PASS`: DRC (the kit's KLayout deck and Magic's full rules), LVS, extraction, its
-one row and its two faults. `signoff/lane.toml` ended `SIGNOFF OPEN`: 37 of its
-50 rows met, every row met before still met, its six faults caught; of the 13
-rows not met, 11 are not built yet (return loss, NRZ, the drawn stage's ground
-drop and current density, the 4 dB channel's lane and the post search's eye
-loss) and 2 are built and missed (`slot_skew_mismatch`, the four slots under
-mismatch with one shared DCC code; `duty_hot_fast`, the DCC's range at ff devices,
+one row and its two faults. `signoff/lane.toml` ended `SIGNOFF OPEN`: 39 of its
+50 rows met, every row met before still met, its six faults caught; of the 11
+rows not met, 9 are not built yet (return loss, NRZ, the 4 dB channel's lane and
+the post search's eye loss) and 2 are built and missed (`slot_skew_mismatch`, the
+four slots under mismatch with one shared DCC code; `duty_hot_fast`, the DCC's
+range at ff devices,
 1.89 V, 85 C), each listed in `signoff/pending` with its reason and shown below
 as "not measured" or with its figure. The datasheet,
 `docs/datasheet.md`, is generated from these runs (`make datasheet`).
