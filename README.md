@@ -794,30 +794,27 @@ outside signoff and redraws it.
 
 ### Bit-error rate: an estimate from the model
 
-`make ber` (`benches/ber.py`; the table below is the earlier tree's run in its CI clone: this tree's run, made after its CI run and feeding `docs/bathtub.png` and the datasheet, has its clock-path deck's pulses on the drawn pulse lines, which moved its figures slightly, e.g. the supply term at tt from 12.17 to 12.32 ps; the table was not redone) plays 100000 PRBS7 symbols through the model at each corner, at the codes
+`make ber` (`benches/ber.py`, run in this tree's CI clone after its CI run,
+on that run's bench lane figures) plays 100000 PRBS7 symbols through the model at each corner, at the codes
 the logic found, and turns the far end's sample distributions into a bathtub
 with the noise and jitter below. It is an ESTIMATE: the transistor runs stay the
-256 bits simulated. Two inputs were assumptions, not simulations, in that run:
-20 mV peak-to-peak supply noise and 1 ps rms random jitter. `benches/ber.py` now
-takes the supply noise from bench lane's ripple at each corner instead (18.88 mV
-at tt on the package with the lane's decap, in one run of the tree that added
-them, giving 11.63 ps of supply jitter and 0.354 UI at 1e-12 at tt; ss and ff
-not run there); the table below was not redone with it, and the random jitter
-stays an assumption. PRBS7 repeats every 127
-symbols, so the ISI has 127 contexts.
+256 bits simulated. The supply noise is the ripple bench lane measured on the
+lane's vdd pin at that corner (package 1 nH / 0.1 ohm, the lane's decap); the
+1 ps rms random jitter is an assumption, not a simulation. PRBS7 repeats every
+127 symbols, so the ISI has 127 contexts.
 
 | estimate | tt_1v80_25C | ss_1v71_85C | ff_1v89_0C |
 |---|---|---|---|
-| noise at the far end, worst level (`.noise` of the extracted output stage, 1 MHz .. 100 GHz, first-order 4 GHz band) | 0.1804 mV rms | 0.1889 mV rms | 0.1699 mV rms |
-| duty error of the corrected phases (clock-path deck at the code found), as time | 1.04 ps | 1.10 ps | 2.10 ps |
-| pulse skew against the 250 ps grid | 2.94 ps | 4.64 ps | 1.94 ps |
-| supply: pulse-edge delay per mV x 20 mV | 12.17 ps | 17.46 ps | 8.47 ps |
-| deterministic jitter, dual-Dirac peak-to-peak (sum of the three) | 16.1 ps | 23.2 ps | 12.5 ps |
+| noise at the far end, worst level (`.noise` of the extracted output stage, 1 MHz .. 100 GHz, first-order 4 GHz band) | 0.1766 mV rms | 0.1813 mV rms | 0.1699 mV rms |
+| duty error of the corrected phases (clock-path deck at the code found), as time | 1.04 ps | 1.09 ps | 1.98 ps |
+| pulse skew against the 250 ps grid | 3.03 ps | 4.51 ps | 2.40 ps |
+| supply ripple (bench lane, peak to peak) / pulse-edge delay per mV x that ripple | 18.84 mV / 11.60 ps | 17.47 mV / 15.44 ps | 20.17 mV / 8.55 ps |
+| deterministic jitter, dual-Dirac peak-to-peak (sum of the three) | 15.7 ps | 21.0 ps | 12.9 ps |
 | random jitter (assumed) | 1.0 ps rms | 1.0 ps rms | 1.0 ps rms |
-| eye width at BER 1e-12 | 0.351 UI | 0.294 UI | 0.384 UI |
-| the same with noise only, no jitter | 0.479 UI | 0.457 UI | 0.506 UI |
+| eye width at BER 1e-12 | 0.357 UI | 0.318 UI | 0.380 UI |
+| the same with noise only, no jitter | 0.517 UI | 0.510 UI | 0.524 UI |
 
-The log10 BER at the best phase comes out at -892 / -637 / -1260: the Gaussian
+The log10 BER at the best phase comes out at -904 / -663 / -1183: the Gaussian
 tails this far out say only that these noise and jitter figures do not close
 the eye; the width at 1e-12 is the useful figure. At ss the corrected phases now
 sit at 49.78 % (they sat at 52.16 % with the earlier detector's bad fit, which
@@ -908,12 +905,14 @@ bench lane's own waves), and the channel's loss (`make channel`):
   samples.
 - Noise and jitter are in no transient run. `make ber` gives a bit-error-rate
   estimate from the model with the noise of a `.noise` run and the jitter of the
-  clock path's edges, and two assumptions (supply noise, random jitter); it is
-  not a measured rate (`notes/ber.md`).
-- The model agrees with the transistors within 6.1 / 7.6 / 3.4 % (ff / tt / ss)
-  on the nominal channel and 0.41 % on the 12 dB ladder at tt in the CI run
-  (12.8 and 14.2 % in bench dutylane at ss with 45 and 55 % injected, not a
-  row); its main cursor after the 12 dB
+  clock path's edges, the supply ripple bench lane measured through the
+  package, and one assumption (random jitter); it is not a measured rate
+  (`notes/ber.md`).
+- The model agrees with the transistors within 11.2 / 13.2 / 13.8 % (ff / tt / ss)
+  on the nominal channel and 10.26 % on the 12 dB ladder at tt in the CI run
+  (6.1 / 7.6 / 3.4 % and 0.41 % in the run of the tree before the LSB mux's
+  dummy load; `notes/model-agreement-msb-lsb-dummy.md`), and 13.87 and 14.46 %
+  in bench dutylane at ss with 45 and 55 % injected (not a row); its main cursor after the 12 dB
   line is still 3.7 % above the transistors' (bench pulse), and it read 15.4 % high
   on the 4 dB ladder at tt in one run (DCC 13 / post 5, `benches/lane.py lane
   --channel 4db`; no row covers that channel). Its far end, a model of a receiver

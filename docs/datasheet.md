@@ -128,6 +128,19 @@ specification (`signoff/lane.limits.toml`):
 | `ss_1v71_85C` | ss | 1.71 V | 85 C | high, high |
 | `ff_1v89_0C` | ff | 1.89 V | 0 C | low, low |
 
+## Supply and package
+
+Every lane bench (lane, lane12, dutylane) feeds the lane's `vdd` from the
+corner's supply through the package it was signed off with: 1 nH in
+series with 0.1 ohm (`benches/lane.py` PACKAGE_L_H, PACKAGE_R_OHM). On chip
+the lane carries its own decoupling, `spice/decap.sp`: 120 pF of nfet gate oxide
+from vdd to vss, 0.021 mm2, ESR 0.14 ohm from its fingers' own channels. A board
+or package with more inductance than this was not simulated.
+
+| bench lane | tt_1v80_25C | ss_1v71_85C | ff_1v89_0C |
+|---|---|---|---|
+| supply ripple on the lane's vdd pin, compared window: peak-to-peak / rms | 18.8 / 4.3 mV | 17.5 / 4.0 mV | 20.2 / 4.6 mV |
+
 ## Specification rows
 
 Every row of the specification with its limit, its value at each corner, signoff's
@@ -139,20 +152,20 @@ verdict and the source of the figure:
 | `prbs_tt_bits` | at least 254 bits | 256 | - | - | met on the schematic | transistors, output stage extracted (C only), other blocks schematic |
 | `prbs_errors` | at most 0 bits | 0 | 0 | 0 | met on the schematic | transistors, output stage extracted (C only), other blocks schematic |
 | `prbs_bits` | at least 254 bits | 256 | 256 | 256 | met on the schematic | transistors, output stage extracted (C only), other blocks schematic |
-| `eye_height` | at least 30 mV | - | 72.62 | - | met on the schematic | transistors, output stage extracted (C only), other blocks schematic |
-| `eye_width` | at least 0.3 UI | - | 0.36 | - | met on the schematic | transistors, output stage extracted (C only), other blocks schematic |
-| `eye_height_stretch` (stretch) | at least 45 mV | - | 72.62 | - | met on the schematic (stretch) | transistors, output stage extracted (C only), other blocks schematic |
-| `rlm` | at least 0.92 | 0.9812 | 0.9778 | 0.9835 | met on the schematic | transistors, output stage extracted (C only), other blocks schematic |
-| `rlm_mismatch` | at least 0.92 | 0.9801 .. 0.9846 (5 values) | - | - | met on the schematic | transistors, output stage extracted (C only), other blocks schematic |
-| `deemph_range` | at least 5 dB | 6.051 | 6.152 | 5.808 | met on the schematic | transistors, output stage extracted (C only), other blocks schematic |
+| `eye_height` | at least 30 mV | - | 72.14 | - | met on the schematic | transistors, output stage extracted (C only), other blocks schematic |
+| `eye_width` | at least 0.3 UI | - | 0.38 | - | met on the schematic | transistors, output stage extracted (C only), other blocks schematic |
+| `eye_height_stretch` (stretch) | at least 45 mV | - | 72.14 | - | met on the schematic (stretch) | transistors, output stage extracted (C only), other blocks schematic |
+| `rlm` | at least 0.92 | 0.9806 | 0.9772 | 0.983 | met on the schematic | transistors, output stage extracted (C only), other blocks schematic |
+| `rlm_mismatch` | at least 0.92 | 0.9799 .. 0.985 (5 values) | - | - | met on the schematic | transistors, output stage extracted (C only), other blocks schematic |
+| `deemph_range` | at least 5 dB | 6.03 | 6.221 | 5.844 | met on the schematic | transistors, output stage extracted (C only), other blocks schematic |
 | `deemph_steps` | at least 12 steps | 15 | 15 | 15 | met on the schematic | transistors, output stage extracted (C only), other blocks schematic |
 | `duty` | at least 48 and at most 52 % | 49.51 .. 50.23 (2 values) | 49.68 .. 49.84 (2 values) | 49.73 .. 49.74 (2 values) | met on the schematic | transistors, the clock path (schematic; no drawn block in its deck) |
 | `duty_mismatch` | at least 48 and at most 52 % | 48.05 .. 50.83 (10 values) | - | - | met on the schematic | transistors, the clock path (schematic; no drawn block in its deck) |
-| `energy` | at most 24 pJ/bit | 4.612 | - | - | met on the schematic | transistors, output stage extracted (C only), other blocks schematic |
-| `energy_stretch` (stretch) | at most 12 pJ/bit | 4.612 | - | - | met on the schematic (stretch) | transistors, output stage extracted (C only), other blocks schematic |
-| `train_cycles` | at most 4000 cycles | 860 | 820 | 780 | met on the schematic | model, its block simulations (output stage extracted (C only), other blocks schematic) |
+| `energy` | at most 24 pJ/bit | 4.632 | - | - | met on the schematic | transistors, output stage extracted (C only), other blocks schematic |
+| `energy_stretch` (stretch) | at most 12 pJ/bit | 4.632 | - | - | met on the schematic (stretch) | transistors, output stage extracted (C only), other blocks schematic |
+| `train_cycles` | at most 4000 cycles | 882 | 842 | 780 | met on the schematic | model, its block simulations (output stage extracted (C only), other blocks schematic) |
 | `closed_channel` | at least 1 | 1 | 1 | 1 | met on the schematic | model, its block simulations (output stage extracted (C only), other blocks schematic) |
-| `model_agreement` | at most 20 % | 7.62 | 3.37 | 6.1 | met on the schematic | model against transistors (output stage extracted (C only), other blocks schematic) |
+| `model_agreement` | at most 20 % | 13.2 | 13.83 | 11.22 | met on the schematic | model against transistors (output stage extracted (C only), other blocks schematic) |
 | `logic_failures` | at most 0 | 0 | - | - | met | the RTL on the typical-corner model |
 | `logic_cases` | at least 2 | 21 | - | - | met | the RTL on the typical-corner model |
 | `reset_unknowns` | at most 0 bits | 0 | - | - | met | the RTL on the typical-corner model |
@@ -165,23 +178,23 @@ verdict and the source of the figure:
 | `duty_nominal` | at least 48 and at most 52 % | 49.79 | 49.78 | 49.6 | met on the schematic | transistors, the clock path (schematic; no drawn block in its deck) |
 | `duty_lane_errors` | at most 0 bits | - | 0 .. 0 (2 values) | - | met on the schematic | transistors, output stage extracted (C only), other blocks schematic |
 | `duty_lane_bits` | at least 254 bits | - | 256 .. 256 (2 values) | - | met on the schematic | transistors, output stage extracted (C only), other blocks schematic |
-| `slot_skew` | at most 6 ps | 0.13 | 0.73 | 0.3 | met on the schematic | transistors, output stage extracted (C only), other blocks schematic |
+| `slot_skew` | at most 6 ps | 1.55 | 0.73 | 1.27 | met on the schematic | transistors, output stage extracted (C only), other blocks schematic |
 | `train_12db` | at least 1 | 1 | 1 | 1 | met on the schematic | model, its block simulations (output stage extracted (C only), other blocks schematic) |
 | `lane12_errors` | at most 0 bits | 0 | - | - | met on the schematic | transistors, output stage extracted (C only), other blocks schematic |
 | `lane12_bits` | at least 254 bits | 256 | - | - | met on the schematic | transistors, output stage extracted (C only), other blocks schematic |
-| `model_agreement_12db` | at most 20 % | 0.41 | - | - | met on the schematic | transistors, output stage extracted (C only), other blocks schematic |
+| `model_agreement_12db` | at most 20 % | 10.26 | - | - | met on the schematic | transistors, output stage extracted (C only), other blocks schematic |
 | `flow_unannotated` | at most 0 | 0 | - | - | met | the logic through the stock OpenROAD flow (sky130hd), timed at its slow and fast Liberty corners |
 | `return_loss` | at least 10 dB | - | - | - | not measured | - |
 | `nrz_errors` | at most 0 bits | - | - | - | not measured | - |
 | `nrz_bits` | at least 254 bits | - | - | - | not measured | - |
 | `nrz_eye_height` | at least 150 mV | - | - | - | not measured | - |
 | `nrz_model_eye` | at least 150 mV | - | - | - | not measured | - |
-| `slot_skew_mismatch` | at most 6 ps | 3.938 .. 17.07 (10 values) | - | - | missed on the schematic | transistors, the clock path (schematic; no drawn block in its deck) |
-| `overlap_mismatch` | at least 10 ps | 13.48 .. 35.66 (10 values) | - | - | met on the schematic | transistors, the clock path (schematic; no drawn block in its deck) |
+| `slot_skew_mismatch` | at most 6 ps | 3.942 .. 17.07 (10 values) | - | - | missed on the schematic | transistors, the clock path (schematic; no drawn block in its deck) |
+| `overlap_mismatch` | at least 10 ps | 13.49 .. 35.67 (10 values) | - | - | met on the schematic | transistors, the clock path (schematic; no drawn block in its deck) |
 | `duty_retemp` | at least 48 and at most 52 % | 49.39 | - | - | met on the schematic | transistors, output stage extracted (C only), other blocks schematic |
 | `duty_hot_fast` | at least 48 and at most 52 % | - | - | - | not measured | - |
-| `ground_drop` | at most 3 mV | - | - | - | not measured | - |
-| `em_density` | at most 50 % | - | - | - | not measured | - |
+| `ground_drop` | at most 3 mV | 2.047 | - | - | met | transistors, configured |
+| `em_density` | at most 50 % | 48.35 | - | - | met | transistors, configured |
 | `lane4_errors` | at most 0 bits | - | - | - | not measured | - |
 | `lane4_bits` | at least 254 bits | - | - | - | not measured | - |
 | `model_agreement_4db` | at most 10 % | - | - | - | not measured | - |
@@ -196,7 +209,7 @@ signoff/txout.toml (kind analog), last whole run: `SIGNOFF PASS`.
 - spec: pass, 2 item(s)
 - faults: pass, 2 item(s)
 - area (signoff's `txout.area_um2`): 49766 um2
-- row `rlm` (txout alone, extracted, bench rlm `benches/txout_rlm.sp`): at least 0.92; 0.9784 / 0.9749 / 0.9810 at tt / ss / ff
+- row `rlm` (txout alone, extracted, bench rlm `benches/txout_rlm.sp`): at least 0.92; 0.9783 / 0.9751 / 0.9807 at tt / ss / ff
 
 ## Bench lane at every corner
 
@@ -208,21 +221,21 @@ found on the model; 256 bits a corner, noiseless: no error rate.
 | bench lane | tt_1v80_25C | ss_1v71_85C | ff_1v89_0C |
 |---|---|---|---|
 | PRBS7 bits / errors | 256 / 0 | 256 / 0 | 256 / 0 |
-| codes found on the model: DCC / post | 13 / 11 | 17 / 12 | 15 / 11 |
-| training, word clocks | 860 | 820 | 780 |
-| smallest eye height / width | 71.1 mV / 0.40 UI | 72.6 mV / 0.36 UI | 69.6 mV / 0.42 UI |
-| model eye on the same bits, error | 76.5 mV, 7.62 % | 75.1 mV, 3.37 % | 73.9 mV, 6.10 % |
-| energy, lane supply and reference | 4.61 pJ/bit | 4.02 pJ/bit | 5.31 pJ/bit |
-| far-end termination supply's share (estimate) | 1.46 pJ/bit | 1.51 pJ/bit | 1.44 pJ/bit |
-| retimer setup / hold | 82.4 / 139.8 ps | 62.0 / 129.7 ps | 82.5 / 146.1 ps |
-| main-mux setup / post-mux hold | 250.9 / 164.6 ps | 264.1 / 145.2 ps | 244.2 / 179.7 ps |
+| codes found on the model: DCC / post | 13 / 12 | 17 / 14 | 15 / 11 |
+| training, word clocks | 882 | 842 | 780 |
+| smallest eye height / width | 71.5 mV / 0.42 UI | 72.1 mV / 0.38 UI | 68.0 mV / 0.42 UI |
+| model eye on the same bits, error | 80.9 mV, 13.20 % | 82.1 mV, 13.83 % | 75.6 mV, 11.22 % |
+| energy, lane supply and reference | 4.63 pJ/bit | 4.06 pJ/bit | 5.30 pJ/bit |
+| far-end termination supply's share (estimate) | 1.49 pJ/bit | 1.56 pJ/bit | 1.45 pJ/bit |
+| retimer setup / hold | 81.9 / 141.0 ps | 66.3 / 129.8 ps | 82.0 / 146.9 ps |
+| main-mux setup / post-mux hold | 249.8 / 162.8 ps | 263.5 / 142.6 ps | 242.7 / 177.8 ps |
 
 ## Energy
 
-Lane supply and reference current 4.61 pJ/bit at tt (the row); the far-end
-termination supply's share 1.46 pJ/bit more (an estimate); the logic
-1.21 pJ/bit (9.65 mW at 8 Gb/s, bench flow): 5.82 pJ/bit
-with the logic, 7.27 pJ/bit with both.
+Lane supply and reference current 4.63 pJ/bit at tt (the row); the far-end
+termination supply's share 1.49 pJ/bit more (an estimate); the logic
+1.21 pJ/bit (9.65 mW at 8 Gb/s, bench flow): 5.84 pJ/bit
+with the logic, 7.32 pJ/bit with both.
 
 ## The logic's flow (bench flow, sky130hd, stock OpenROAD flow)
 
@@ -244,43 +257,45 @@ corner on the extracted output stage, on the project's own ladders
 
 | channel | loss at 2 GHz, line / with pads (dB) | corner | training ends | word clocks | DCC | post | search margin (mV) | model eye at the code, PRBS7 (mV, errors / bits) | peak-distortion eye (mV) |
 |---|---|---|---|---|---|---|---|---|---|
-| 4db | 4.00 / 4.04 | tt_1v80_25C | train_done | 1014 | 13 | 5 | 64 | 129.6, 0 / 1016 | 107.7 |
-| 4db | 4.00 / 4.04 | ss_1v71_85C | train_done | 974 | 17 | 6 | 64 | 132.8, 0 / 1016 | 113.4 |
-| 4db | 4.00 / 4.04 | ff_1v89_0C | train_done | 912 | 15 | 5 | 60 | 122.5, 0 / 1016 | 102.5 |
-| nominal | 8.00 / 8.03 | tt_1v80_25C | train_done | 860 | 13 | 11 | 36 | 76.8, 0 / 1016 | 41.2 |
-| nominal | 8.00 / 8.03 | ss_1v71_85C | train_done | 820 | 17 | 12 | 36 | 75.0, 0 / 1016 | 44.3 |
-| nominal | 8.00 / 8.03 | ff_1v89_0C | train_done | 780 | 15 | 11 | 36 | 74.2, 0 / 1016 | 39.7 |
-| 12db | 12.00 / 12.03 | tt_1v80_25C | train_done | 750 | 13 | 15 | 16 | 31.9, 0 / 1016 | -18.8 |
-| 12db | 12.00 / 12.03 | ss_1v71_85C | train_done | 666 | 17 | 15 | 8 | 18.9, 0 / 1016 | -34.0 |
-| 12db | 12.00 / 12.03 | ff_1v89_0C | train_done | 670 | 15 | 15 | 16 | 31.8, 0 / 1016 | -18.7 |
-| step60 | 8.11 / 8.11 | tt_1v80_25C | train_done | 860 | 13 | 11 | 36 | 76.2, 0 / 1016 | 40.2 |
-| step60 | 8.11 / 8.11 | ss_1v71_85C | train_done | 842 | 17 | 13 | 40 | 79.9, 0 / 1016 | 49.9 |
-| step60 | 8.11 / 8.11 | ff_1v89_0C | train_done | 758 | 15 | 10 | 32 | 67.8, 0 / 1016 | 26.9 |
+| 4db | 4.00 / 4.04 | tt_1v80_25C | train_done | 1014 | 13 | 6 | 64 | 130.2, 0 / 1016 | 109.9 |
+| 4db | 4.00 / 4.04 | ss_1v71_85C | train_done | 974 | 17 | 6 | 64 | 131.8, 0 / 1016 | 109.4 |
+| 4db | 4.00 / 4.04 | ff_1v89_0C | train_done | 912 | 15 | 5 | 60 | 123.6, 0 / 1016 | 101.1 |
+| nominal | 8.00 / 8.03 | tt_1v80_25C | train_done | 882 | 13 | 12 | 40 | 81.2, 0 / 1016 | 46.4 |
+| nominal | 8.00 / 8.03 | ss_1v71_85C | train_done | 842 | 17 | 14 | 40 | 82.5, 0 / 1016 | 47.3 |
+| nominal | 8.00 / 8.03 | ff_1v89_0C | train_done | 780 | 15 | 11 | 36 | 76.0, 0 / 1016 | 40.1 |
+| 12db | 12.00 / 12.03 | tt_1v80_25C | train_done | 728 | 13 | 15 | 12 | 32.8, 0 / 1016 | -21.6 |
+| 12db | 12.00 / 12.03 | ss_1v71_85C | train_done | 644 | 17 | 15 | 4 | 18.3, 0 / 1016 | -40.0 |
+| 12db | 12.00 / 12.03 | ff_1v89_0C | train_done | 670 | 15 | 15 | 16 | 35.1, 0 / 1016 | -18.7 |
+| step60 | 8.11 / 8.11 | tt_1v80_25C | train_done | 882 | 13 | 13 | 40 | 82.5, 0 / 1016 | 49.0 |
+| step60 | 8.11 / 8.11 | ss_1v71_85C | train_done | 842 | 17 | 14 | 40 | 81.9, 0 / 1016 | 49.0 |
+| step60 | 8.11 / 8.11 | ff_1v89_0C | train_done | 780 | 15 | 11 | 36 | 73.9, 0 / 1016 | 36.8 |
 | closed | 20.00 / 20.03 | tt_1v80_25C | train_fail, cause 2 (no post code opens the eye) | 618 | 13 | 15 | 0 | - | - |
 | closed | 20.00 / 20.03 | ss_1v71_85C | train_fail, cause 2 (no post code opens the eye) | 578 | 17 | 15 | 0 | - | - |
 | closed | 20.00 / 20.03 | ff_1v89_0C | train_fail, cause 2 (no post code opens the eye) | 538 | 15 | 15 | 0 | - | - |
 
-Training on the real-number model (benches/train_channels.py); output stage: extracted build/extracted/txout.spice; 1513 MOSFET fingers merged into 244 instances (benches/mergefingers.py). Search margin: the MARGIN register, the slicer offset the post search reached with 0 errors at the chosen code. Model eye: PRBS7 played through the model at the codes found, 508 symbols compared (noiseless: no error rate). Codes on a failed training are those the logic left (post 15, the last tried).
+Training on the real-number model (benches/train_channels.py); output stage: extracted build/extracted/txout.spice; 1535 MOSFET fingers merged into 246 instances (benches/mergefingers.py). Search margin: the MARGIN register, the slicer offset the post search reached with 0 errors at the chosen code. Model eye: PRBS7 played through the model at the codes found, 508 symbols compared (noiseless: no error rate). Codes on a failed training are those the logic left (post 15, the last tried).
 
 ## Bit-error rate: an estimate from the model
 
 `make ber` (`benches/ber.py`) at each corner: the model with its block
 simulations on the extracted output stage, at the codes the logic found on
 the nominal channel; noise from a `.noise` run of the extracted stage with
-bias, channel and far end, jitter from the transistor clock path's edges, two
-figures assumed (marked). An estimate, not a measured rate.
+bias, channel and far end, jitter from the transistor clock path's edges and
+bench lane's supply ripple, one figure assumed (marked). An estimate, not a
+measured rate.
 
 | ESTIMATE (`make ber`) | tt_1v80_25C | ss_1v71_85C | ff_1v89_0C |
 |---|---|---|---|
-| sigma_n at the far end, worst level (.noise of the output stage) | 0.1804 mV rms | 0.1889 mV rms | 0.1699 mV rms |
+| sigma_n at the far end, worst level (.noise of the output stage) | 0.1766 mV rms | 0.1813 mV rms | 0.1699 mV rms |
 | duty error of the corrected phases, as time | 1.04 ps | 1.09 ps | 1.98 ps |
-| pulse skew | 3.03 ps | 4.49 ps | 2.35 ps |
-| supply: delay per mV x 20 mV peak-to-peak (assumed) | 12.32 ps | 17.68 ps | 8.48 ps |
-| deterministic jitter, dual-Dirac peak-to-peak | 16.38 ps | 23.26 ps | 12.80 ps |
+| pulse skew | 3.03 ps | 4.51 ps | 2.40 ps |
+| supply noise: bench lane's ripple on the lane's vdd pin, peak-to-peak | 18.84 mV | 17.47 mV | 20.17 mV |
+| supply: delay per mV x that ripple | 11.60 ps | 15.44 ps | 8.55 ps |
+| deterministic jitter, dual-Dirac peak-to-peak | 15.67 ps | 21.04 ps | 12.93 ps |
 | random jitter (assumed) | 1.00 ps rms | 1.00 ps rms | 1.00 ps rms |
 | model symbols in the statistics | 100000 | 100000 | 100000 |
-| log10 BER estimate at the best phase | -885.9 | -635.7 | -1239.0 |
-| eye width at BER 1e-12 (estimate) | 0.350 UI | 0.294 UI | 0.383 UI |
+| log10 BER estimate at the best phase | -904.1 | -662.7 | -1183.2 |
+| eye width at BER 1e-12 (estimate) | 0.357 UI | 0.318 UI | 0.380 UI |
 
 ## Plots
 
@@ -298,8 +313,9 @@ figures assumed (marked). An estimate, not a measured rate.
 
 - The transistor runs are noiseless and short: 256 PRBS7 bits a corner prove
   that the lane carries data there, not an error rate. The error rates above
-  are estimates from the model with the noise and jitter they state, two of
-  them assumptions (supply noise, random jitter).
+  are estimates from the model with the noise and jitter they state, one of
+  them an assumption (random jitter); the supply noise is bench lane's ripple
+  through the package at each corner.
 - Only the output stage is drawn and extracted, capacitance only; the clock
   path, serialisers, retimers and bias are schematics with estimated wire
   loads. Not checked on the layout: antennas, density, electromigration by a
