@@ -735,6 +735,23 @@ def model_lines(figs, lines):
     return out + lines
 
 
+# `at` parameters of the configuration that a mode applies. signoff hands each as
+# SIGNOFF_<NAME>; a mode handed one it does not apply exits with one line naming
+# it, so that no row reads a figure measured without it. SIGNOFF_TEMP is the
+# corner's or the row's temperature, which the header's .temp applies.
+AT_APPLIED = {
+    "lane": (), "lane12": (), "model": (), "pulse": (),
+    "duty": ("DUTY_IN_PCT",), "dutylane": ("DUTY_IN_PCT",), "dutytemp": (),
+}
+AT_KNOWN = ("DUTY_IN_PCT", "QUAD_ERR_PS")
+
+
+def unapplied_at_params(mode, environ):
+    """The SIGNOFF_<NAME> `at` parameters in environ that mode does not apply, by
+    name (a list, empty when none)."""
+    return [n for n in AT_KNOWN if f"SIGNOFF_{n}" in environ and n not in AT_APPLIED[mode]]
+
+
 def main():
     ap = argparse.ArgumentParser()
     ap.add_argument("mode", choices=["lane", "lane12", "model", "duty", "dutytemp", "dutylane",
@@ -768,6 +785,11 @@ def main():
                          "(benches/channel/channel_gen.py FAMILY) in the lane deck and the "
                          "model stage in place of the nominal channel")
     a = ap.parse_args()
+    unapplied = unapplied_at_params(a.mode, os.environ)
+    if unapplied:
+        sys.exit(f"lane bench: bench {a.mode} does not apply the at parameter "
+                 + ", ".join(f"{n.lower()} (SIGNOFF_{n}={os.environ['SIGNOFF_' + n]})"
+                             for n in unapplied))
     if a.mode == "lane12":
         # bench lane12: mode lane on the 12 dB channel, under signoff too
         if a.channel:

@@ -371,3 +371,24 @@ def test_duty_run_at_50_shares_the_clock_path_of_a_run_without_the_parameter(mon
     model.characterise_clock_path(run.header, run.netlist, 1.8, 50.0,
                                   os.path.join(run.work, "cp"))
     assert [c[0] for c in calls] == [50.0, 45.0, 50.0]
+
+
+def test_a_mode_handed_an_at_parameter_it_does_not_apply_names_it():
+    import lane
+    assert lane.unapplied_at_params("duty", {"SIGNOFF_DUTY_IN_PCT": "50"}) == []
+    assert lane.unapplied_at_params("duty", {"SIGNOFF_DUTY_IN_PCT": "50",
+                                             "SIGNOFF_QUAD_ERR_PS": "-5"}) == ["QUAD_ERR_PS"]
+    assert lane.unapplied_at_params("lane", {"SIGNOFF_DUTY_IN_PCT": "45"}) == ["DUTY_IN_PCT"]
+    assert lane.unapplied_at_params("lane", {"SIGNOFF_TEMP": "85"}) == []
+
+
+def test_bench_duty_exits_with_one_line_on_quad_err(tmp_path):
+    import subprocess
+    import sys
+    env = dict(os.environ, SIGNOFF_DUTY_IN_PCT="50", SIGNOFF_QUAD_ERR_PS="5",
+               SIGNOFF_DIR=str(tmp_path))
+    p = subprocess.run([sys.executable, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "benches", "lane.py"), "duty"],
+                       env=env, capture_output=True, text=True, timeout=60)
+    assert p.returncode != 0
+    lines = [ln for ln in p.stderr.splitlines() if ln.strip()]
+    assert len(lines) == 1 and "quad_err_ps" in lines[0] and "SIGNOFF_QUAD_ERR_PS=5" in lines[0]
