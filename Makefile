@@ -65,9 +65,12 @@ datasheet: $(PY)  ## docs/datasheet.md from the last whole signoff runs (build/s
 layout-png: layout ## docs/layout_txout.png from build/layout/txout.gds (KLayout's Python module, under PYTHON_EXE)
 	$${PYTHON_EXE:?PYTHON_EXE must name the Python that has the KLayout module} docs/plot_layout.py
 
-.PHONY: pi ground-drop
-pi: $(PY) layout  ## the layout, then bench pi outside signoff: the drawn stage's DC network (build/layout/txout_pi.txt) from every layer at the technology LEF's largest resistances, with the currents of one op of the schematic at tt (full scale, post code 15): ground_drop_mv and em_worst_pct with the five worst elements and every via array over 50 % (build/pi/run; about 40 s)
+.PHONY: pi ground-drop pi-magic
+pi: $(PY) layout  ## the layout, then bench pi outside signoff: the drawn stage's DC network (build/layout/txout_pi.txt, the muxes' own paths included) from every layer at the technology LEF's largest resistances and licon at the tech file's high variant, with the currents of the schematic's ops at tt, ss and ff (full scale, post code 15; the muxes' slots of a held level): ground_drop_mv and em_worst_pct (average against the LEF's DC limit, rms against its rms limit) with the five worst elements, every via array over 50 % and the Magic cross-check (build/pi/run; about 90 s)
 	$(PY) benches/pi.py
+
+pi-magic: $(PY) layout  ## the Magic cross-check alone: two pieces of the drawing (unit A's common-source spine; row 0's vss rail to the left vss pin piece) through Magic's extresist and through bench pi's solver, both resistances printed; fails more than 5 % apart (build/pi/magic; seconds)
+	$(PY) layout/pi_magic.py
 
 ground-drop: pi   ## the same as pi (its ground_drop_mv line is the supply drop)
 

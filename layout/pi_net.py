@@ -5,7 +5,8 @@ every li and metal rectangle and every via or contact region of the DC paths
 (vss from each tail source to the vss pins, vdd from each mux load and
 termination to the vdd pins, the common-source paths from the legs' cascodes
 to the switch halves, the pad paths from the switch drains to the
-terminations and pads), each device terminal (`term`: the licon row of a
+terminations and pads, and each mux's own common-source line, pair links and
+output lines), each device terminal (`term`: the licon row of a
 source or drain stripe, or a resistor head) and the pins, in um. Lines:
 
     wire NET LAYER x1 y1 x2 y2 LABEL     LAYER locali, metal1 .. metal5
@@ -32,24 +33,33 @@ The solver (Network, solve() and flows()):
   cuts of the LEF's resistance a cut;
 - a terminal of kind licon or pcon joins the device's node of each li cell
   under it through its share of the row's cuts at the tech file's contact
-  resistance (the technology LEF gives none for licon); the device's current
+  resistance (the technology LEF gives none for licon; read_tech_contacts()
+  takes the tech file's high-resistance variant); the device's current
   on that stripe (the current of the device times the fingers the stripe
   serves over all of its stripes on that net) splits over the cells by area;
 - the pins of a net are held at 0 V over their whole drawn extent; a net with
-  no pin (the common-source lines) is held at its largest sink's node, and
-  its currents must balance;
+  no pin (the common-source lines, a mux's own nets) is held at its largest
+  sink's node, and its currents must balance (0.1 % of the largest, or
+  IFLOOR);
 - the linear system is solved by conjugate gradients with a Jacobi
   preconditioner to a relative residual of 1e-12.
 
 Then for every element, its current: a wire's largest current across any
 cross-section of its rectangle (sum of the magnitudes over the cells' faces of
 that section) over the section's length, in mA/um, and a via region's total
-current over its cuts, in mA a cut, each as % of the LEF's DCCURRENTDENSITY
-AVERAGE for that layer. li1 and licon have none in the LEF: they are listed,
-not counted.
+current over its cuts, in mA a cut. A switched path (switched(): one solve
+for each of its states, a period's equal parts) takes each section's and each
+via's average and rms over the states. elements() judges the average against
+the LEF's DCCURRENTDENSITY AVERAGE and the rms against its ACCURRENTDENSITY
+RMS (read_lef_tech(): metals only; the limits' junction temperature read
+from the LEF's comments), the higher share the element's figure; merge()
+keeps each element's worst case. li1 and licon have no limit in the LEF: they
+are listed, not counted. clip() and two_point() give the resistance of a
+window of one net between two probes (layout/pi_magic.py's cross-check).
 """
 import math
 import os
+import re
 
 import numpy as np
 
@@ -68,6 +78,7 @@ TERM_KINDS = ("licon", "pcon", "li")
 HMAX = 1.0          # um, the longest cell side
 SNAP = 0.03         # um: grid lines closer than this are one line
 EPS = 1e-6
+IFLOOR = 1e-8      # A: a pinless net's currents balance within this (leakage) or 0.1 %
 
 
 class NetError(Exception):
@@ -75,16 +86,24 @@ class NetError(Exception):
 
 
 # ---------------------------------------------------------------- technology
-def read_lef(path):
-    """{lef layer: ohm/sq}, {lef cut: ohm}, {lef layer or cut: DC limit} of a
-    technology LEF (mA/um for routing layers, mA a cut for cut layers)."""
+TJ = re.compile(r"\bTj\s*=\s*([-+]?[0-9.]+)\s*o?C\b")
+
+
+def read_lef_tech(path):
+    """The technology LEF's figures: {'sheet': {lef layer: ohm/sq}, 'cut':
+    {lef cut: ohm}, 'dc': {layer or cut: DCCURRENTDENSITY AVERAGE}, 'rms':
+    {layer: ACCURRENTDENSITY RMS}, 'tj': the junction temperature (C) that the
+    comments of those lines state the limits at}; mA/um for routing layers,
+    mA a cut for cut layers. A missing value, a garbled one, or a current
+    limit with no junction temperature (or two) fails."""
     if not os.path.isfile(path):
         raise NetError(f"no technology LEF at {path}")
-    sheet, cut, limit = {}, {}, {}
+    sheet, cut, limit, rms, tjs = {}, {}, {}, {}, set()
     layer, ltype = None, None
     with open(path) as f:
         for line in f:
-            t = line.split("#", 1)[0].split()
+            body, _, comment = line.partition("#")
+            t = body.split()
             if not t:
                 continue
             if t[0] == "LAYER" and len(t) == 2 and layer is None:
@@ -101,28 +120,61 @@ def read_lef(path):
                         cut[layer] = float(t[1])
                 except ValueError:
                     raise NetError(f"{path}: garbled RESISTANCE of {layer}: {line.strip()}")
-            elif layer and t[0] == "DCCURRENTDENSITY" and len(t) >= 3 and t[1] == "AVERAGE":
+            elif layer and t[0] in ("DCCURRENTDENSITY", "ACCURRENTDENSITY"):
+                want = "AVERAGE" if t[0] == "DCCURRENTDENSITY" else "RMS"
+                if len(t) < 2 or t[1] != want:
+                    continue
                 try:
-                    limit[layer] = float(t[2])
-                except ValueError:
-                    raise NetError(f"{path}: garbled DCCURRENTDENSITY of {layer}: {line.strip()}")
+                    v = float(t[2])
+                except (IndexError, ValueError):
+                    raise NetError(f"{path}: garbled {t[0]} of {layer} (a table, or no value): {line.strip()}")
+                (limit if want == "AVERAGE" else rms)[layer] = v
+                m = TJ.search(comment)
+                if not m:
+                    raise NetError(f"{path}: {t[0]} of {layer} names no junction temperature: {line.strip()}")
+                tjs.add(float(m[1]))
     for m in LEF_LAYER.values():
         if not sheet.get(m, 0) > 0:
             raise NetError(f"{path}: no RESISTANCE RPERSQ for {m}")
     for c in LEF_CUT.values():
         if not cut.get(c, 0) > 0:
             raise NetError(f"{path}: no RESISTANCE for cut layer {c}")
-    return sheet, cut, limit
+    for m in list(LEF_LAYER.values())[1:] + list(LEF_CUT.values()):
+        if not limit.get(m, 0) > 0:
+            raise NetError(f"{path}: no DCCURRENTDENSITY AVERAGE for {m}")
+    for m in list(LEF_LAYER.values())[1:]:
+        if not rms.get(m, 0) > 0:
+            raise NetError(f"{path}: no ACCURRENTDENSITY RMS for {m}")
+    if len(tjs) != 1:
+        raise NetError(f"{path}: the current limits state {len(tjs)} junction temperatures ({sorted(tjs)}), not one")
+    return {"sheet": sheet, "cut": cut, "dc": limit, "rms": rms, "tj": tjs.pop()}
 
 
-def read_tech_contacts(path):
-    """Ohm a contact of licon on n diffusion (ndc) and on poly (pc) from Magic's
-    tech file's extract section (milliohm there): the first value given, the
-    nominal variants' (the high and low resistance variants follow it)."""
+def read_lef(path):
+    """{lef layer: ohm/sq}, {lef cut: ohm}, {lef layer or cut: DC limit} of a
+    technology LEF (mA/um for routing layers, mA a cut for cut layers)."""
+    t = read_lef_tech(path)
+    return t["sheet"], t["cut"], t["dc"]
+
+
+# Magic's names in the tech file's extract section: licon on n diffusion
+# (every device of the stage is an nfet) and on poly; the metals' sheets
+TECH_CONTACT = {"licon": "ndc", "pcon": "pc"}
+TECH_SHEET = {"locali": "allli", "metal1": "allm1", "metal2": "allm2", "metal3": "allm3",
+              "metal4": "allm4", "metal5": "allm5"}
+TECH_CUT = {"mcon": "mcon", "via1": "m2c", "via2": "m3c", "via3": "via3", "via4": "via4"}
+HIGH = "hrhc"        # the extract style's high-resistance variant
+
+
+def read_tech_extract(path, variant=HIGH):
+    """The contact (ohm a cut) and sheet (ohm/sq) resistances of one variant
+    of the Magic tech file's extract section (milliohm there): {'contact':
+    {magic name: ohm}, 'sheet': {magic name: ohm/sq}}. A `variants` line
+    names the variants the lines after it hold for; '*' is every one."""
     if not os.path.isfile(path):
         raise NetError(f"no Magic tech file at {path}")
-    out = {}
-    inside = False
+    contact, sheet = {}, {}
+    inside, on, seen = False, True, False
     with open(path) as f:
         for line in f:
             t = line.split("#", 1)[0].split()
@@ -132,16 +184,37 @@ def read_tech_contacts(path):
                 inside = True
             elif inside and t[0] == "end":
                 break
-            elif inside and t[0] == "contact" and len(t) >= 3:
-                for name in t[1].split(","):
-                    if name not in out:
-                        try:
-                            out[name] = float(t[2]) / 1000.0
-                        except ValueError:
-                            raise NetError(f"{path}: garbled contact line: {line.strip()}")
-    if "ndc" not in out or "pc" not in out:
-        raise NetError(f"{path}: no contact resistance of ndc or pc in its extract section")
-    return {"licon": out["ndc"], "pcon": out["pc"]}
+            elif inside and t[0] == "variants":
+                names = "".join(t[1:])
+                on = names == "*" or f"({variant})" in names.split(",")
+                seen = seen or on and names != "*"
+            elif inside and on and t[0] in ("contact", "resist") and len(t) >= 3:
+                try:
+                    v = float(t[2]) / 1000.0
+                except ValueError:
+                    if t[0] == "resist":
+                        continue          # 'None' for the layers that carry no current
+                    raise NetError(f"{path}: garbled contact line: {line.strip()}")
+                key = t[1].split("/")[0].strip("()")
+                for name in key.split(","):
+                    (contact if t[0] == "contact" else sheet).setdefault(name, v)
+    if not seen:
+        raise NetError(f"{path}: its extract section has no variant ({variant})")
+    for name in list(TECH_CONTACT.values()) + list(TECH_CUT.values()):
+        if name not in contact:
+            raise NetError(f"{path}: no contact resistance of {name} in variant ({variant})")
+    for name in TECH_SHEET.values():
+        if name not in sheet:
+            raise NetError(f"{path}: no sheet resistance of {name} in variant ({variant})")
+    return {"contact": contact, "sheet": sheet}
+
+
+def read_tech_contacts(path, variant=HIGH):
+    """Ohm a contact of licon on n diffusion (ndc: the nfets' source and drain
+    stripes) and on poly (pc: the terminations' heads) in one variant of the
+    Magic tech file's extract section: the high-resistance one unless told."""
+    c = read_tech_extract(path, variant)["contact"]
+    return {k: c[v] for k, v in TECH_CONTACT.items()}
 
 
 def ncuts(kind, x1, y1, x2, y2):
@@ -402,8 +475,7 @@ class Network:
             if not ws:
                 continue
             feats = [p["r"] for p in pins if p["layer"] == layer]
-            if layer == "locali":
-                feats += [t["r"] for t in terms]
+            feats += [t["r"] for t in terms if t.get("layer", "locali") == layer]
             for g in _groups([w["r"] for w in ws]):
                 rects = [ws[i]["r"] for i in g]
                 f = [r for r in feats if any(_ov(r, q) for q in rects)]
@@ -468,9 +540,10 @@ class Network:
         self.cur = {}
         self.term_nodes = []
         for t in terms:
-            cl = [c for p in self.plates if p.layer == "locali" for c in p.cells(t["r"])]
+            tl = t.get("layer", "locali")
+            cl = [c for p in self.plates if p.layer == tl for c in p.cells(t["r"])]
             if not cl:
-                raise NetError(f"terminal of {t['dev']} on {net} at {t['r']} on no li rectangle")
+                raise NetError(f"terminal of {t['dev']} on {net} at {t['r']} on no {tl} rectangle")
             tot = sum(c[1] for c in cl)
             if abs(tot - (t["r"][2] - t["r"][0]) * (t["r"][3] - t["r"][1])) > 1e-3 * tot:
                 raise NetError(f"terminal of {t['dev']} on {net} at {t['r']} is not wholly on li")
@@ -522,7 +595,7 @@ class Network:
         if not fixed.any():
             tot = inj.sum()
             big = max(abs(t["i"]) for t in self.terms)
-            if abs(tot) > 1e-3 * big:
+            if abs(tot) > max(1e-3 * big, IFLOOR):
                 raise NetError(f"net {self.net} has no pin and its currents do not balance "
                                f"({tot * 1e3:.4f} mA of {big * 1e3:.4f} mA)")
             t = max(self.terms, key=lambda t: t["i"])
@@ -588,26 +661,69 @@ class Network:
         for w in self.wires:
             p = w["plate"]
             i0, i1, j0, j1 = p.span(w["r"])
-            best, best_i = 0.0, 0.0
-            if i1 - i0 > 1:
-                s = p.Ix[i0:i1 - 1, j0:j1].sum(axis=1)
-                h = w["r"][3] - w["r"][1]
-                if s.max() / h > best:
-                    best, best_i = s.max() / h, s.max()
-            if j1 - j0 > 1:
-                s = p.Iy[i0:i1, j0:j1 - 1].sum(axis=0)
-                h = w["r"][2] - w["r"][0]
-                if s.max() / h > best:
-                    best, best_i = s.max() / h, s.max()
-            w["i"], w["j"] = best_i, best
+            # the current across each of the rectangle's sections, along x
+            # (over its height) and along y (over its width)
+            sx = p.Ix[i0:i1 - 1, j0:j1].sum(axis=1) if i1 - i0 > 1 else np.zeros(0)
+            sy = p.Iy[i0:i1, j0:j1 - 1].sum(axis=0) if j1 - j0 > 1 else np.zeros(0)
+            w["sec"] = (sx, w["r"][3] - w["r"][1], sy, w["r"][2] - w["r"][0])
+            w["i"], w["j"] = section_worst(sx, sy, w["sec"][1], w["sec"][3])
         for v in self.vias:
             k0, k1 = v["edges"]
             v["i"] = float(np.abs(I[k0:k1]).sum())
+        for t in self.terms:
+            t["i_avg"] = t["i_rms"] = t["i_peak"] = abs(t["i"])
+        for e in self.wires + self.vias:
+            e["i_avg"] = e["i_rms"] = e["i_peak"] = e["i"]
+            if "sec" in e:
+                e["j_avg"] = e["j_rms"] = e["j"]
 
     def term_voltage(self, t):
         """The largest magnitude of a terminal's device nodes (V), signed."""
         vs = [self.V[c[0]] for c in t["cells"]]
         return max(vs, key=abs)
+
+
+def section_worst(sx, sy, hx, hy):
+    """(A, A/um) of the worst section of a rectangle: sections along x of
+    height hx, along y of width hy; a rectangle of one cell has none (0)."""
+    best, best_i = 0.0, 0.0
+    for s, h in ((sx, hx), (sy, hy)):
+        if len(s) and s.max() / h > best:
+            best, best_i = s.max() / h, float(s.max())
+    return best_i, best
+
+
+def switched(nw, states):
+    """Solve one net for each state of a switched path (a list of current
+    dicts, each as solve() takes them: the path's states over one period,
+    equally long) and set each element's average, rms and peak current over
+    them: a wire's section by section (the section's current each state,
+    then its average and its rms; the worst section of each), a via's and a
+    terminal's whole. One state is a DC path: the three are its current."""
+    if not states:
+        raise NetError(f"net {nw.net}: no current states")
+    secs, vias, terms = [], [], []
+    for cur in states:
+        nw.solve(cur)
+        nw.flows()
+        secs.append([(w["sec"][0], w["sec"][2]) for w in nw.wires])
+        vias.append([v["i"] for v in nw.vias])
+        terms.append([abs(t["i"]) for t in nw.terms])
+    n = float(len(states))
+    for k, w in enumerate(nw.wires):
+        sx = np.array([s[k][0] for s in secs])
+        sy = np.array([s[k][1] for s in secs])
+        hx, hy = w["sec"][1], w["sec"][3]
+        w["i_avg"], w["j_avg"] = section_worst(sx.sum(0) / n, sy.sum(0) / n, hx, hy)
+        w["i_rms"], w["j_rms"] = section_worst(np.sqrt((sx ** 2).sum(0) / n), np.sqrt((sy ** 2).sum(0) / n), hx, hy)
+        w["i_peak"], w["j_peak"] = section_worst(sx.max(0) if len(sx[0]) else sx[0],
+                                                 sy.max(0) if len(sy[0]) else sy[0], hx, hy)
+    for k, v in enumerate(nw.vias):
+        a = np.array([s[k] for s in vias])
+        v["i_avg"], v["i_rms"], v["i_peak"] = float(a.mean()), float(np.sqrt((a ** 2).mean())), float(a.max())
+    for k, t in enumerate(nw.terms):
+        a = np.array([s[k] for s in terms])
+        t["i_avg"], t["i_rms"], t["i_peak"] = float(a.mean()), float(np.sqrt((a ** 2).mean())), float(a.max())
 
 
 def cg(mul, rhs, minv, tol=1e-12, maxit=200000):
@@ -634,6 +750,38 @@ def cg(mul, rhs, minv, tol=1e-12, maxit=200000):
         p = z + (rz2 / rz) * p
         rz = rz2
     raise NetError(f"the solve did not converge in {maxit} iterations")
+
+
+# ---------------------------------------------------------------- a piece's resistance
+def clip(recs, net, window):
+    """The wires and via regions of one net clipped to a window (x1, y1, x2,
+    y2; um), as records; what lies wholly outside is dropped."""
+    out = {"wire": [], "via": [], "term": [], "pin": []}
+    for kind in ("wire", "via"):
+        for r in recs[kind]:
+            if r["net"] != net:
+                continue
+            c = _ov(r["r"], window)
+            if c:
+                q = dict(r)
+                q["r"] = tuple(round(v, 4) for v in c)
+                out[kind].append(q)
+    if not out["wire"]:
+        raise NetError(f"net {net} has no rectangle in the window {window}")
+    return out
+
+
+def two_point(recs, net, sheet, cut, a, b):
+    """The resistance (ohm) of one net's records between a and b, each
+    (layer, (x1, y1, x2, y2)): 1 A injected over a (shared by area), b held at
+    0 V over its extent."""
+    r = {k: list(v) for k, v in recs.items()}
+    r["pin"] = r["pin"] + [{"net": net, "layer": b[0], "r": b[1]}]
+    r["term"] = [{"net": net, "dev": "probe", "t": "s", "stripe": 0, "nf": 1, "kind": "li",
+                  "layer": a[0], "r": a[1]}]
+    nw = Network(r, net, sheet, cut, {})
+    nw.solve({("probe", "s"): -1.0})
+    return nw.term_voltage(nw.terms[0]) / 1.0
 
 
 # ---------------------------------------------------------------- SPICE of a piece
@@ -664,32 +812,74 @@ def spice_text(netw, currents_note=""):
 
 
 # ---------------------------------------------------------------- figures
-def elements(nets, limit):
-    """[(pct or None, name, layer, current A, value, unit)] of every wire and
-    via of every net, and the licon rows (no LEF limit)."""
+class Element(tuple):
+    """(pct or None, name, layer or cut, current A, value, unit, cuts): the
+    worst share of an element, its average current and that current a um or
+    a cut; .avg, .rms, .peak (A), .pct_dc, .pct_rms (None where the LEF has
+    no such limit), .case (the currents' case) beside."""
+
+
+def _element(pct_dc, pct_rms, name, kind, e, per, unit, cuts, case):
+    pcts = [p for p in (pct_dc, pct_rms) if p is not None]
+    el = Element((max(pcts) if pcts else None, name, kind, e["i_avg"], per, unit, cuts))
+    el.avg, el.rms, el.peak = e["i_avg"], e["i_rms"], e["i_peak"]
+    el.pct_dc, el.pct_rms, el.case = pct_dc, pct_rms, case
+    return el
+
+
+def elements(nets, limit, rms=None, case=""):
+    """[Element] of every wire and via of every net, and the licon rows (no
+    LEF limit): each judged on its average current against the LEF's DC
+    limit and on its rms current against the LEF's rms limit (where the LEF
+    gives one: its metals), the higher share its figure."""
+    rms = rms or {}
     out = []
     for net, nw in nets.items():
         for w in nw.wires:
-            lim = limit.get(LEF_LAYER[w["layer"]])
-            pct = None if lim is None else 100.0 * (w["j"] * 1e3) / lim
+            lay = LEF_LAYER[w["layer"]]
+            lim, rl = limit.get(lay), rms.get(lay)
+            ja = w.get("j_avg", w["j"]) * 1e3
+            jr = w.get("j_rms", w["j"]) * 1e3
             r = w["r"]
-            out.append((pct, f"{net} {w['label']} {w['layer']} ({r[0]:g}, {r[1]:g})..({r[2]:g}, {r[3]:g})",
-                        w["layer"], w["i"], w["j"] * 1e3, "mA/um", None))
+            out.append(_element(None if lim is None else 100.0 * ja / lim,
+                                None if rl is None else 100.0 * jr / rl,
+                                f"{net} {w['label']} {w['layer']} ({r[0]:g}, {r[1]:g})..({r[2]:g}, {r[3]:g})",
+                                w["layer"], w, ja, "mA/um", None, case))
         for v in nw.vias:
-            lim = limit.get(LEF_CUT[v["cut"]])
-            per = v["i"] / v["cuts"] * 1e3
-            pct = None if lim is None else 100.0 * per / lim
+            lay = LEF_CUT[v["cut"]]
+            lim, rl = limit.get(lay), rms.get(lay)
+            pa = v.get("i_avg", v["i"]) / v["cuts"] * 1e3
+            pr = v.get("i_rms", v["i"]) / v["cuts"] * 1e3
             r = v["r"]
-            out.append((pct, f"{net} {v['label']} {v['cut']} ({r[0]:g}, {r[1]:g})..({r[2]:g}, {r[3]:g})",
-                        v["cut"], v["i"], per, "mA/cut", v["cuts"]))
+            out.append(_element(None if lim is None else 100.0 * pa / lim,
+                                None if rl is None else 100.0 * pr / rl,
+                                f"{net} {v['label']} {v['cut']} ({r[0]:g}, {r[1]:g})..({r[2]:g}, {r[3]:g})",
+                                v["cut"], v, pa, "mA/cut", v["cuts"], case))
         for t in nw.terms:
             if t["kind"] == "li":
                 continue
             r = t["r"]
-            out.append((None, f"{net} {t['dev']} {t['t']} stripe {t['stripe']} licon "
-                        f"({r[0]:g}, {r[1]:g})..({r[2]:g}, {r[3]:g})", "licon", abs(t["i"]),
-                        abs(t["i"]) / t["cuts"] * 1e3, "mA/cut", t["cuts"]))
+            t.setdefault("i_avg", abs(t["i"]))
+            t.setdefault("i_rms", abs(t["i"]))
+            t.setdefault("i_peak", abs(t["i"]))
+            out.append(_element(None, None, f"{net} {t['dev']} {t['t']} stripe {t['stripe']} licon "
+                                f"({r[0]:g}, {r[1]:g})..({r[2]:g}, {r[3]:g})", "licon", t,
+                                t["i_avg"] / t["cuts"] * 1e3, "mA/cut", t["cuts"], case))
     return out
+
+
+def merge(*lists):
+    """One Element a name: the worst of each name's (its highest share; with
+    no limit, its largest current) over the lists (the cases); ties keep the
+    first list's."""
+    best = {}
+    for lst in lists:
+        for e in lst:
+            o = best.get(e[1])
+            key = (-1.0 if e[0] is None else e[0], e[3])
+            if o is None or key > (-1.0 if o[0] is None else o[0], o[3]):
+                best[e[1]] = e
+    return list(best.values())
 
 
 def worst(elems):

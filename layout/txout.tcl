@@ -80,8 +80,11 @@
 # Current density. The kit's technology LEF (sky130_fd_sc_hd__max.tlef,
 # DCCURRENTDENSITY AVERAGE, Tj 90 C) allows mcon 0.36, via1 0.29, via2 and
 # via3 0.48, via4 2.49 mA a cut, and metal 1 and 2 2.8, metal 3 and 4 6.8,
-# metal 5 10.17 mA/um. Every via array and wire on a DC path is held to half of
-# that at the full-scale level with the post tap at code 15:
+# metal 5 10.17 mA/um of average current; its ACCURRENTDENSITY RMS (Tj 90 C)
+# allows metal 1 and 2 6.1, metal 3 and 4 14.9, metal 5 22.34 mA/um of rms
+# current (it gives a cut no rms limit). Every via array and wire on a DC path
+# is held to half of that at the full-scale level with the post tap at code
+# 15 (a mux's own paths: a held level, each slot's average and rms):
 #     cuts = ceil(I / (0.5 x limit a cut)),  width = I / (0.5 x limit a um).
 # Currents: a unit leg 266.7 uA (spice/icell.sp; a post slice 2/3 and 1/3 of
 # it), a unit 4 mA, a switch half 2 mA (A, B, C; post MSB 1.33, post LSB
@@ -138,21 +141,23 @@
 #   supply mesh (the same): at most 24 % (a termination's metal 5 to the
 #     vdd spine, 8.0 mA of the operating point)
 #
-# The table's percentages are by hand, at the currents above. Bench pi (the DC network this
-# script writes, the currents of the schematic's operating point at tt, full
-# scale, post tap at code 15, all 16 mA of the DAC on padn; the LEF's limits
-# above) reads em_worst_pct 48.35 %: the unit spines' metal 4 (3.945 mA),
-# then the switch halves' source drops (46.9 %), the cs lines' landings on
-# their spines (45.7 %), the switch halves' via2 arrays and via2 columns
-# (45.3 .. 45.6 %) and their stripes' via1 columns (45.0 .. 45.3 %); no via
-# array or wire over 50 %. The p halves' drains do not mirror the n halves'
-# (metal 3 up, not metal 4 down): the same solve with the opposite symbol (all
-# on padp; a one-off run, not the bench's) read 48.35 % too.
-#
-# Not held to it: a mux's pulse switch and data device carry its 1.463 mA on
-# one drain stripe of 4 via1 cuts while their slot is on (126 % of the limit
-# then; 32 % on average), which only a clock stopped with that pulse high would
-# hold.
+# The table's percentages are by hand, at the currents above. Bench pi
+# (benches/pi.py on the DC network this script writes: the supply, tail,
+# common-source and pad paths and each mux's own common-source line, pair
+# links and output lines; the schematic's operating points at tt, ss and ff,
+# the worst of them, ff's; the LEF's largest resistances and licon at the
+# Magic tech file's high variant, 280 ohm on diffusion) reads em_worst_pct
+# 49.1 %: each mux output line's worst segment, three slots' drains on one
+# side of its load's contact, 1.100 mA on average of ff's 1.467 mA mux
+# current (49.1 % of the DC limit; its rms 1.270 mA, 26.0 % of the rms
+# limit); then the unit spines' metal 4 (3.987 mA at ff, 48.9 %), the switch
+# halves' source drops (47.5 %), the cs lines' landings (46.2 %) and the
+# switch halves' via2 and via3 arrays (46.1 %); no via array or wire over
+# 50 %, so none was widened. A mux's slot devices carry its whole current on
+# one drain stripe while their slot is on (4 via1 cuts, 31.6 % of the DC
+# limit on average), and its outn risers' 2 via2 cuts 38.2 % on average
+# (152.8 % while the slot is on: the LEF's limits are an average and an rms,
+# and the LEF gives a cut no rms limit).
 #
 # Bias and pulses. vbn and vbc run along each array row on metal 1 (the tail
 # and cascode gate bars joined) and up the spines at the left edge, far from
@@ -185,15 +190,16 @@
 # solve of metal 2 and above, nominal LEF). Worst tail source above the vss
 # pins (bench pi: layout/pi_net.py on the network this script writes, every
 # layer from each source stripe's licons up, the technology LEF's largest
-# resistances, the currents of the schematic's operating point at tt, full
-# scale, post tap at code 15): 2.047 mV (a unit leg's end stripe, C_t2; the
-# array's vss paths are those of the drawing before, which read the same);
-# mux sources up to 1.42 mV (1.86 mV on the drawing before, with the upper
-# piece no pin and a 3 um bridge). vdd: a metal 5 strap over the mux row's
-# vdd rail, stacked to it, tied at the left edge and at the vdd spine: the
-# mux loads' heads sit at most 3.6 mV under the pins, the terminations' vdd
-# ends 18.2 mV, most of it in their poly contacts (bench pi; the first draw:
-# 45.7 mV from metal 2 up, nominal LEF).
+# resistances, licon at 280 ohm a cut (the tech file's high variant), the
+# currents of the schematic's operating points at tt, ss and ff, full
+# scale, post tap at code 15): 2.579 mV at ff (a unit leg's end stripe, C_t2;
+# 2.551 mV at tt, 2.541 mV at ss; 2.047 mV at tt with licon at the nominal
+# 185 ohm), mux sources up to 2.07 mV at ff. vdd: a metal 5 strap over the
+# mux row's vdd rail, stacked to it, tied at the left edge and at the vdd
+# spine: the mux loads' heads sit at most 4.2 mV under the pins, the
+# terminations' vdd ends 29.9 mV, most of it in their poly contacts at
+# 252 ohm (bench pi, ff; the first draw: 45.7 mV from metal 2 up, nominal
+# LEF).
 #
 # Ties. A substrate tap strip under every array row's vss rail and under both
 # mux tail rows, and a tap ring round the switch row (strips below and above
@@ -224,6 +230,13 @@ proc q {v} { return [expr {round($v * 200.0) / 200.0}] }
 # The DC network (benches/pi.py, layout/pi_net.py): while `Rec NET LABEL` has
 # set a net, R writes every li and metal rectangle it paints and V every via
 # region to txout_pi.txt (um), as the same call paints them; `Rec` alone stops.
+# The nets recorded: vss, vdd, the five common-source nets cs0..cs4, padp and
+# padn, and each mux M's own: mxcs_M (its tails' drains, their join and
+# riser, its common-source line, its pulse switches' sources and links),
+# mxs_Mk (pulse switch k's drain, pair k's sources and link) and its two
+# outputs (the data drains and their risers, the output line, the load's
+# lower contact and head). Not recorded (no DC current): gate, bias, pulse
+# and stream lines, the gate lines, taps, dummy legs and dummy gate loads.
 # strap with a net, Rhead and Tsegs write a device's own contacts (the
 # generator's licon, li, mcon and metal 1 of each stripe or head) and the
 # device's terminal; Gp the pins. One place of the coordinates.
@@ -1043,14 +1056,15 @@ foreach mx $MUXES {
             dev $nm $NF 4 0.5 16 $xc $yy
             if {$row == 1} {
                 set sv [strap $nm even lo vss s]
-                set sc [strap $nm odd hi]
+                set sc [strap $nm odd hi mxcs_$mn d]
                 Gw vss metal2 [expr {$xc - 0.5}] $YMV1 [expr {$xc + 0.5}] [lindex $sv 3]
                 set C1($col) $sc
             } else {
-                set sc [strap $nm even lo]
+                set sc [strap $nm even lo mxcs_$mn d]
                 set sv [strap $nm odd hi vss s]
                 Gw vss metal2 [expr {$xc - 0.5}] [lindex $sv 2] [expr {$xc + 0.5}] $YMV2
                 # join the two rows' cs straps, riser to the cs line
+                Rec mxcs_$mn tailjoin
                 R metal2 [expr {$xc - 0.5}] [lindex $C1($col) 2] [expr {$xc + 0.5}] [lindex $sc 3]
                 # riser (metal 3, 0.8 um) from row 2's cs strap to the cs line,
                 # 2 x 3 and 2 x 2 via2 arrays: the two tails' 0.95 mA
@@ -1059,12 +1073,16 @@ foreach mx $MUXES {
                 Va 2 $xr $yr 0.8 1.2
                 Vt metal3 $xr [expr {$yr - 0.6}] [expr {$YMCS + 0.45}] 0.8
                 Va 2 $xr $YMCS 0.8 0.7
+                Rec
             }
         }
     }
-    # cs line: 1.1 um (up to the mux's 1.463 mA while a slot is on, 0.73 mA
-    # on average), grown upwards: rail 2 is 0.35 um below
+    # cs line: 1.1 um (up to the mux's current while a slot is on, half of it
+    # on average; bench pi: at most 24 % at ff), grown upwards: rail 2 is
+    # 0.35 um below
+    Rec mxcs_$mn csline
     H metal2 [expr {$x0 + 2.0}] [expr {$x0 + 34.0}] [expr {$YMCS + 0.15}] 1.1
+    Rec
     # the four pairs
     for {set k 0} {$k < 4} {incr k} {
         set xk [expr {$x0 + 2.0 + 8.0 * $k}]
@@ -1075,24 +1093,29 @@ foreach mx $MUXES {
         dev $db $NL 4 0.15 2 [expr {$xk + 6.5}] $YMD
         dev $ps $NL 4 0.15 2 [expr {$xk + 4.0}] $YMP
         # pulse switch: sources (even, low) to the cs line, drain s_k (odd, high)
-        set pc [strap $ps even lo]
-        set pd [strap $ps odd hi]
+        set pc [strap $ps even lo mxcs_$mn s]
+        set pd [strap $ps odd hi mxs_$mn$k d]
+        Rec mxcs_$mn pslink
         R metal2 [expr {$xk + 4.0 - 0.3}] [expr {$YMCS}] [expr {$xk + 4.0 + 0.3}] [lindex $pc 3]
         # data pair: stripe 0 (low) s_k, stripe 1 (high) the drain
-        set sa [strap $da even lo]
-        set sb [strap $db even lo]
-        set ha [strap $da odd hi]
-        set hb [strap $db odd hi]
+        set sa [strap $da even lo mxs_$mn$k s]
+        set sb [strap $db even lo mxs_$mn$k s]
+        set ha [strap $da odd hi $on d]
+        set hb [strap $db odd hi $op d]
+        Rec mxs_$mn$k pairlink
         R metal2 [lindex $sa 0] [lindex $sa 2] [lindex $sb 1] [lindex $sa 3]
         # (0.4 um: the pair's 0.37 mA on average, one slot in four)
         R metal2 [expr {$xk + 4.0 - 0.2}] [lindex $pd 2] [expr {$xk + 4.0 + 0.2}] [lindex $sa 3]
         # d_kb drain -> outp (metal 2 straight up); d_k drain -> outn (metal 3)
         set xdb [sx $db 1]
+        Rec $op riser
         R metal2 [expr {$xdb - 0.2}] [lindex $hb 2] [expr {$xdb + 0.2}] [expr {$YOP + 0.4}]
         set xda [sx $da 1]
+        Rec $on riser
         Va 2 $xda [expr {[lindex $ha 3] - 0.6}] 0.28 1.0
         Vt metal3 $xda [expr {[lindex $ha 3] - 1.1}] [expr {$YON + 0.35}] 0.3
         Va 2 $xda $YON 0.28 0.7
+        Rec
         # gates up to the input lines
         set ga [gate $da left]
         set gb [gate $db left]
@@ -1106,18 +1129,23 @@ foreach mx $MUXES {
         }
     }
     # output lines and loads
-    # 0.8 um each: a held level puts the mux's 1.463 mA on one line, and on
+    # 0.8 um each: a held level puts the mux's current on one line, and on
     # average 3/4 of it (three slots' drains on one side of the load's
-    # contact) on its worst segment, 49 % of the LEF's limit (65 % while one
-    # of those slots is on); 1.1 um lines added 2.2 fF to each mux output and
-    # took 0.02 UI off bench lane's eye at tt
+    # contact) on its worst segment: bench pi at ff (1.467 mA a mux), 1.100 mA
+    # on average, 49.1 % of the LEF's DC limit, rms 1.270 mA, 26.0 % of its
+    # rms limit; 1.1 um lines added 2.2 fF to each mux output and took
+    # 0.02 UI off bench lane's eye at tt
+    Rec $op outline
     H metal2 [expr {$x0 + 0.4 - $e}] [expr {$x0 + 35.6 + $e}] $YOP 0.8
+    Rec $on outline
     H metal2 [expr {$x0 + 0.4 - $e}] [expr {$x0 + 35.6 + $e}] $YON 0.8
+    Rec
     box [expr {$x0 + 12.0 - 1.425}] [expr {$YML - 3.385}] [expr {$x0 + 12.0 - 1.425}] [expr {$YML - 3.385}]
     magic::gencell sky130::sky130_fd_pr__res_high_po_2p85 mx_${mn}_rp w 2.85 l 2.61 m 1 nx 1 guard 0
     box [expr {$x0 + 24.0 - 1.425}] [expr {$YML - 3.385}] [expr {$x0 + 24.0 - 1.425}] [expr {$YML - 3.385}]
     magic::gencell sky130::sky130_fd_pr__res_high_po_2p85 mx_${mn}_rn w 2.85 l 2.61 m 1 nx 1 guard 0
-    foreach rn {rp rn} xr [list [expr {$x0 + 12.0}] [expr {$x0 + 24.0}]] yl [list $YOP $YON] {
+    foreach rn {rp rn} xr [list [expr {$x0 + 12.0}] [expr {$x0 + 24.0}]] yl [list $YOP $YON] \
+            onet [list $op $on] {
         select cell mx_${mn}_$rn
         lassign [box values] rx1 ry1 rx2 ry2
         select clear
@@ -1125,8 +1153,10 @@ foreach mx $MUXES {
         set ryc [expr {($ry1 + $ry2) / 2.0}]
         # bottom contact down on metal 1 to its line, top contact up to vdd
         # (5 x 3 via1 at each end: a held level's 1.463 mA through one load)
+        Rec $onet mx_${mn}_$rn
         R metal1 [expr {$rc - 1.0}] [expr {$yl - 0.55}] [expr {$rc + 1.0}] [expr {$ryc - 1.6}]
         V 1 [expr {$rc - 0.9}] [expr {$yl - 0.45}] [expr {$rc + 0.9}] [expr {$yl + 0.45}]
+        Rhead $onet mx_${mn}_$rn $rc $ryc -1
         Rec vdd mx_${mn}_$rn
         R metal1 [expr {$rc - 1.0}] [expr {$ryc + 1.6}] [expr {$rc + 1.0}] [expr {$YMVDD}]
         V 1 [expr {$rc - 0.9}] [expr {$YMVDD - 1.3}] [expr {$rc + 0.9}] [expr {$YMVDD - 0.4}]

@@ -44,55 +44,101 @@ END li1
 LAYER mcon
   TYPE CUT ;
   RESISTANCE 23.0 ;
-  DCCURRENTDENSITY AVERAGE 0.36 ;
+  DCCURRENTDENSITY AVERAGE 0.36 ; # mA per via Iavg_max at Tj = 90oC
 END mcon
 LAYER met1
   TYPE ROUTING ;
-  DCCURRENTDENSITY AVERAGE 2.8 ;
+  DCCURRENTDENSITY AVERAGE 2.8 ; # mA/um Iavg_max at Tj = 90oC
+  ACCURRENTDENSITY RMS 6.1 ; # mA/um Irms_max at Tj = 90oC
   RESISTANCE RPERSQ 0.145 ;
 END met1
 LAYER via
   TYPE CUT ;
   RESISTANCE 15.0 ;
-  DCCURRENTDENSITY AVERAGE 0.29 ;
+  DCCURRENTDENSITY AVERAGE 0.29 ; # Tj = 90oC
 END via
 LAYER met2
   TYPE ROUTING ;
   RESISTANCE RPERSQ 0.145 ;
-  DCCURRENTDENSITY AVERAGE 2.8 ;
+  DCCURRENTDENSITY AVERAGE 2.8 ; # Tj = 90oC
+  ACCURRENTDENSITY RMS 6.1 ; # Tj = 90oC
 END met2
 LAYER via2
   TYPE CUT ;
   RESISTANCE 8.0 ;   # a comment
-  DCCURRENTDENSITY AVERAGE 0.48 ;
+  DCCURRENTDENSITY AVERAGE 0.48 ; # Tj = 90oC
 END via2
 LAYER met3
   TYPE ROUTING ;
   RESISTANCE RPERSQ 0.056 ;
-  DCCURRENTDENSITY AVERAGE 6.8 ;
+  DCCURRENTDENSITY AVERAGE 6.8 ; # Tj = 90oC
+  ACCURRENTDENSITY RMS 14.9 ; # Tj = 90oC
 END met3
 LAYER via3
   TYPE CUT ;
   RESISTANCE 8.0 ;
-  DCCURRENTDENSITY AVERAGE 0.48 ;
+  DCCURRENTDENSITY AVERAGE 0.48 ; # Tj = 90oC
 END via3
 LAYER met4
   TYPE ROUTING ;
   RESISTANCE RPERSQ 0.056 ;
-  DCCURRENTDENSITY AVERAGE 6.8 ;
+  DCCURRENTDENSITY AVERAGE 6.8 ; # Tj = 90oC
+  ACCURRENTDENSITY RMS 14.9 ; # Tj = 90oC
 END met4
 LAYER via4
   TYPE CUT ;
   RESISTANCE 0.891 ;
-  DCCURRENTDENSITY AVERAGE 2.49 ;
+  DCCURRENTDENSITY AVERAGE 2.49 ; # Tj = 90oC
 END via4
 LAYER met5
   TYPE ROUTING ;
   RESISTANCE RPERSQ 0.0358 ;
-  DCCURRENTDENSITY AVERAGE 10.17 ;
+  DCCURRENTDENSITY AVERAGE 10.17 ; # Tj = 90oC
+  ACCURRENTDENSITY RMS 22.34 ; # Tj = 90oC
 END met5
 """
 CONTACT = {"licon": 185.0, "pcon": 152.0}
+# a tech file's extract section with three variant blocks (milliohm)
+TECH = """tech
+  format 35
+end
+extract
+ style ngspice variants (),(hrhc),(lrhc)
+ variants ()
+ resist (allli)/locali 12800
+ resist (allm1)/metal1 125
+ resist (allm2)/metal2 125
+ resist (allm3)/metal3 47
+ resist (allm4)/metal4 47
+ resist (allm5)/metal5 29
+ contact ndc,nsc 185000
+ contact pc,xpc 152000
+ contact mcon 9300
+ contact m2c 4500
+ contact m3c 3410
+ contact via3 3410
+ contact via4 380
+ variants (hrhc)
+ resist (allli)/locali 17000
+ resist (allm1)/metal1 145
+ resist (allm2)/metal2 145
+ resist (allm3)/metal3 56
+ resist (allm4)/metal4 56
+ resist (allm5)/metal5 36
+ contact ndc,nsc 280000
+ contact pc,xpc 252000
+ contact mcon 23000
+ contact m2c 15000
+ contact m3c 8000
+ contact via3 8000
+ contact via4 891
+ variants (lrhc)
+ contact ndc,nsc 95000
+ contact pc,xpc 52000
+ variants *
+ resist comment None
+end
+"""
 
 
 @pytest.fixture
@@ -342,8 +388,165 @@ def test_kit_values():
     assert sheet["li1"] == 17.0 and sheet["met1"] == 0.145 and sheet["met5"] == 0.0358
     assert cut["mcon"] == 23.0 and cut["via"] == 15.0 and cut["via4"] == 0.891
     assert limit["met3"] == 6.8 and limit["via2"] == 0.48 and "li1" not in limit
+    t = pn.read_lef_tech(os.path.join(KIT, pi.TLEF))
+    assert t["rms"] == {"met1": 6.1, "met2": 6.1, "met3": 14.9, "met4": 14.9, "met5": 22.34}
+    assert t["tj"] == 90.0 and "via" not in t["rms"]
+    # licon at the tech file's high-resistance variant: ndc 280, pc 252
     c = pn.read_tech_contacts(os.path.join(KIT, pi.TECH))
-    assert c == {"licon": 185.0, "pcon": 152.0}
+    assert c == {"licon": 280.0, "pcon": 252.0}
+    assert pn.read_tech_contacts(os.path.join(KIT, pi.TECH), "orig") == {"licon": 185.0, "pcon": 152.0}
+    # that variant's vias are the LEF's largest
+    e = pn.read_tech_extract(os.path.join(KIT, pi.TECH))
+    assert [e["contact"][pn.TECH_CUT[k]] for k in pn.TECH_CUT] == [cut[pn.LEF_CUT[k]] for k in pn.TECH_CUT]
+
+
+# ---------------------------------------------------------------- technology readers
+def test_lef_rms_limits_and_tj(tech, tmp_path):
+    p = tmp_path / "t.lef"
+    p.write_text(LEF)
+    t = pn.read_lef_tech(str(p))
+    assert t["rms"]["met1"] == 6.1 and t["rms"]["met5"] == 22.34 and t["dc"]["via2"] == 0.48
+    assert t["tj"] == 90.0
+    bad = {
+        "no Tj": LEF.replace("Iavg_max at Tj = 90oC\nEND mcon", "Iavg_max\nEND mcon"),
+        "two Tj": LEF.replace("AVERAGE 10.17 ; # Tj = 90oC", "AVERAGE 10.17 ; # Tj = 105oC"),
+        "rms table": LEF.replace("ACCURRENTDENSITY RMS 6.1 ; # mA/um", "ACCURRENTDENSITY RMS ; # mA/um", 1),
+        "no rms": LEF.replace("  ACCURRENTDENSITY RMS 14.9 ; # Tj = 90oC\nEND met4", "END met4"),
+        "garbled dc": LEF.replace("AVERAGE 2.49", "AVERAGE 2.4x"),
+    }
+    for what, text in bad.items():
+        q = tmp_path / "bad.lef"
+        q.write_text(text)
+        with pytest.raises(pn.NetError):
+            pn.read_lef_tech(str(q))
+        assert text != LEF, what
+
+
+def test_tech_variants(tmp_path):
+    p = tmp_path / "t.tech"
+    p.write_text(TECH)
+    assert pn.read_tech_contacts(str(p)) == {"licon": 280.0, "pcon": 252.0}
+    # the nominal block ('()') and the low one differ: the variant is read, not the first value
+    e = pn.read_tech_extract(str(p), "hrhc")
+    assert e["sheet"]["allm5"] == 0.036 and e["contact"]["via4"] == 0.891
+    with pytest.raises(pn.NetError, match="variant"):
+        pn.read_tech_extract(str(p), "hrlc")
+    with pytest.raises(pn.NetError, match="no contact"):
+        pn.read_tech_extract(str(p), "lrhc")       # that block has no vias
+    q = tmp_path / "g.tech"
+    q.write_text(TECH.replace("contact ndc,nsc 280000", "contact ndc,nsc 28O000"))
+    with pytest.raises(pn.NetError, match="garbled"):
+        pn.read_tech_contacts(str(q))
+
+
+# ---------------------------------------------------------------- switched paths
+BAR = """wire mxs_m0 metal2 0 0 10 0.5 bar
+wire mxs_m0 locali 9 0 10 0.5 a
+via mxs_m0 mcon 9 0 10 0.5 a
+wire mxs_m0 metal1 9 0 10 0.5 a
+via mxs_m0 via1 9 0 10 0.5 a
+term mxs_m0 D s 0 1 li 9 0 10 0.5
+pin mxs_m0 metal2 0 0 0.5 0.5
+end
+"""
+
+
+def test_switched_average_and_rms(tech):
+    # 1 mA through a 0.5 um metal 2 bar in one slot of four: average 0.25 mA
+    # (0.5 mA/um, 17.9 % of 2.8), rms 0.5 mA (1 mA/um, 16.4 % of 6.1); peak 1 mA
+    sheet, cut, limit = tech
+    rms = {"met2": 6.1}
+    nw = _net(BAR, tech, "mxs_m0")
+    pn.switched(nw, [{("D", "s"): -1e-3}] + [{("D", "s"): 0.0}] * 3)
+    bar = [w for w in nw.wires if w["label"] == "bar"][0]
+    assert bar["i_avg"] == pytest.approx(0.25e-3, rel=1e-6)
+    assert bar["i_rms"] == pytest.approx(0.5e-3, rel=1e-6)
+    assert bar["i_peak"] == pytest.approx(1e-3, rel=1e-6)
+    e = [x for x in pn.elements({"mxs_m0": nw}, limit, rms, "case") if "bar" in x[1]][0]
+    assert e.pct_dc == pytest.approx(100 * 0.5 / 2.8, rel=1e-6)
+    assert e.pct_rms == pytest.approx(100 * 1.0 / 6.1, rel=1e-6)
+    assert e[0] == e.pct_dc and e.case == "case"
+    # on in two slots of four: the DC share doubles, the rms share grows by sqrt 2
+    pn.switched(nw, [{("D", "s"): -1e-3}] * 2 + [{("D", "s"): 0.0}] * 2)
+    e2 = [x for x in pn.elements({"mxs_m0": nw}, limit, rms) if "bar" in x[1]][0]
+    assert e2.pct_dc == pytest.approx(2 * e.pct_dc, rel=1e-6)
+    assert e2.pct_rms == pytest.approx(2 ** 0.5 * e.pct_rms, rel=1e-6)
+    # a via (no rms limit in the LEF): its average against the DC limit only
+    v = [x for x in pn.elements({"mxs_m0": nw}, limit, rms) if x[2] == "via1"][0]
+    assert v.pct_rms is None and v[0] == pytest.approx(100 * 0.5e-3 / v[6] * 1e3 / 0.29, rel=1e-6)
+    # one state is DC: average = rms = its current
+    pn.switched(nw, [{("D", "s"): -1e-3}])
+    assert bar["i_avg"] == bar["i_rms"] == pytest.approx(1e-3, rel=1e-6)
+    with pytest.raises(pn.NetError):
+        pn.switched(nw, [])
+
+
+def test_rms_share_wins_when_higher(tech):
+    # 1 mA in one slot of 100: average 0.01 mA, rms 0.1 mA: the rms share is the figure
+    sheet, cut, limit = tech
+    nw = _net(BAR, tech, "mxs_m0")
+    pn.switched(nw, [{("D", "s"): -1e-3}] + [{("D", "s"): 0.0}] * 99)
+    e = [x for x in pn.elements({"mxs_m0": nw}, limit, {"met2": 6.1}) if "bar" in x[1]][0]
+    assert e.pct_rms > e.pct_dc and e[0] == e.pct_rms
+    assert e.pct_rms == pytest.approx(100 * 0.1e-3 / 0.5 * 1e3 / 6.1, rel=1e-6)
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_merge_keeps_the_worst_case(tech, order):
+    sheet, cut, limit = tech
+    nw = _net(BAR, tech, "mxs_m0")
+    nw.solve({("D", "s"): -1e-3}); nw.flows()
+    a = pn.elements({"mxs_m0": nw}, limit, {}, "one")
+    nw.solve({("D", "s"): -2e-3}); nw.flows()
+    b = pn.elements({"mxs_m0": nw}, limit, {}, "two")
+    m = pn.merge(*([a, b] if order == 0 else [b, a]))
+    bar = [x for x in m if "bar" in x[1]][0]
+    assert bar.case == "two" and len(m) == len(a)
+
+
+def test_states_and_control():
+    st = pi.states()
+    names = [n for n, _, _ in st]
+    assert names == ["dc", "h+0", "h+1", "h+2", "h+3", "h-0", "h-1", "h-2", "h-3"]
+    v = pi.source_values(1.89, st[0][1], st[0][2])
+    assert v["Vp0"] == 1.89 and v["Vp3"] == 0.0 and v["Vm0"] == 1.89 and v["Vm3"] == 0.0 and v["Vm3b"] == 1.89
+    v = pi.source_values(1.89, st[6][1], st[6][2])      # h-1: p1 high, every stream at 0
+    assert v["Vp1"] == 1.89 and v["Vp0"] == 0.0 and v["Vl2"] == 0.0 and v["Vl2b"] == 1.89
+    c = pi.control(["@a[id]"], 1.89)
+    assert c.count("\nop\n") == 9 and "alter vp1 dc = 1.89" in c and c.count("print @a[id]") == 9
+    log = "\n".join(f"#state {n}\n @a[id] = {k}e-3" for k, n in enumerate(names))
+    got = pi.parse_states(log, ["@a[id]"])
+    assert got["h-3"]["@a[id]"] == pytest.approx(8e-3)
+    with pytest.raises(pi.BenchError, match="no state"):
+        pi.parse_states(log.replace("#state h+2", "#state hx"), ["@a[id]"])
+    with pytest.raises(pi.BenchError, match="garbled"):
+        pi.parse_states(log.replace("2e-3", "2x-3"), ["@a[id]"])
+    with pytest.raises(pi.BenchError, match="printed no"):
+        pi.parse_states(log, ["@a[id]", "@b[id]"])
+
+
+def test_mux_nets_and_devices():
+    assert pi.is_mux_net("mxcs_pl") and pi.is_mux_net("mxs_m3") and pi.is_mux_net("lo_n")
+    assert not pi.is_mux_net("vss") and not pi.is_mux_net("cs0") and not pi.is_mux_net("padn")
+    m = pi.mapping
+    assert m("mx_m_s2", "d", 2) == ("@m.xtx.xmux_m.xs2.msky130_fd_pr__nfet_01v8_lvt[id]", 1.0, 1.0)
+    assert m("mx_pl_d1b", "s", 2) == ("@m.xtx.xmux_pl.xd1b.msky130_fd_pr__nfet_01v8_lvt[id]", 1.0, -1.0)
+    assert m("mx_l_t11", "d", 16) == ("@m.xtx.xmux_l.xcs.msky130_fd_pr__nfet_01v8[id]", 0.25, 1.0)
+    assert m("mx_l_r", "d", 2) is None and m("mx_m_s2", "r", 2) is None
+
+
+def test_two_point_known_answer(tech):
+    # metal 3 bar 10 x 1 um, via3 on 1.2 x 1.2 um (2 x 2 cuts of 8 ohm), metal
+    # 4 bar 10 x 0.5 um: the ends' strips 0.05 um deep
+    sheet, cut, _ = tech
+    text = ("wire p metal3 0 0 11 1 a\nwire p metal3 9.9 -0.1 11.1 1.1 v\nwire p metal4 9.9 -0.1 11.1 1.1 v\n"
+            "via p via3 10 0 11 1 v\nwire p metal4 10.25 0.25 21 0.75 b\n"
+            "term p X s 0 1 li 0 0 0.05 1\npin p locali 0 0 0.05 1\nend\n")
+    recs = pn.parse(text)
+    recs["term"], recs["pin"] = [], []
+    r = pn.two_point(recs, "p", sheet, cut, ("metal3", (0, 0, 0.05, 1)), ("metal4", (20.95, 0.25, 21, 0.75)))
+    hand = 0.056 * 10.5 / 1 + 8.0 / 4 + 0.056 * 10.5 / 0.5
+    assert r == pytest.approx(hand, rel=0.03)
 
 
 if __name__ == "__main__" and sys.argv[1:] == ["cut"]:
