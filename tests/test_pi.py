@@ -552,3 +552,65 @@ def test_two_point_known_answer(tech):
 if __name__ == "__main__" and sys.argv[1:] == ["cut"]:
     cut_piece(os.path.join(ROOT, "build", "layout", "txout_pi.txt"), LEG)
     print(f"wrote {LEG}")
+
+
+# ---------------------------------------------------------------- the bench's report
+def _runs(scale_b):
+    """Two corners' currents for a vss tail (1 mA at corner a, scale_b mA at b)
+    and a mux pair link on in slot 0 of four (2 mA at a, 2 scale_b at b)."""
+    out = {}
+    for c, k in (("a", 1.0), ("b", scale_b)):
+        cur, got = {}, {}
+        for name, pulses, data in pi.states():
+            on = name in ("h+0", "h-0")
+            cur[name] = {("A_t0", "s"): -1e-3 * k, ("mx_m_s0", "d"): 2e-3 * k * on,
+                         ("mx_m_d0", "s"): -2e-3 * k * on}
+            got[name] = {f"@m.xtx.xmux_m.xcs.{pi.NF}[id]": 2e-3 * k,
+                         f"@m.xtx.xcell_m0.xtail0.{pi.NF}[id]": 1e-3 * k}
+        out[c] = (cur, got)
+    return out
+
+
+REPORT_NET = """wire vss locali 0 0 10 1 plate
+term vss A_t0 s 0 1 li 9 0 10 1
+pin vss locali 0 0 0.5 1
+wire mxs_m0 metal2 0 10 10 10.5 bar
+wire mxs_m0 metal2 9 10 10 11 a
+wire mxs_m0 locali 9 10 10 11 a
+via mxs_m0 mcon 9 10 10 11 a
+wire mxs_m0 metal1 9 10 10 11 a
+via mxs_m0 via1 9 10 10 11 a
+term mxs_m0 mx_m_s0 d 1 2 li 9 10 10 11
+wire mxs_m0 metal2 0 10 1 11 b
+wire mxs_m0 locali 0 10 1 11 b
+via mxs_m0 mcon 0 10 1 11 b
+wire mxs_m0 metal1 0 10 1 11 b
+via mxs_m0 via1 0 10 1 11 b
+term mxs_m0 mx_m_d0 s 0 1 li 0 10 1 11
+end
+"""
+
+
+@pytest.mark.parametrize("scale_b", [1.5, 0.5])
+def test_report_takes_the_worst_corner(tmp_path, scale_b):
+    p = tmp_path / "t.lef"
+    p.write_text(LEF)
+    tech = pn.read_lef_tech(str(p))
+    recs = pn.parse(REPORT_NET)
+
+    class A:
+        lef, tech = "t.lef", "t.tech"
+
+    lines = pi.report(recs, _runs(scale_b), tech, CONTACT, A)
+    fig = {l.split(" = ")[0]: float(l.split(" = ")[1]) for l in lines if not l.startswith("#")}
+    k = max(1.0, scale_b)
+    # the tail: 1 mA (at the worse corner) across 9 squares of li at 17 ohm
+    # from the terminal's centre (9.5 um) to the pin's (0.25 um) less half a cell
+    # each side: the plate's cells are 0.5 um and 1 um; solved, known to 1 %
+    assert fig["ground_drop_mv"] == pytest.approx(k * 1e-3 * 17.0 * (9.5 - 0.25) / 1.0 * 1e3, rel=0.01)
+    # the pair link: 2 mA in slot 0 of four: average 0.5 mA over 0.5 um of metal 2, 1 mA/um,
+    # 35.7 % of 2.8 (its rms 1 mA, 2 mA/um, 32.8 % of 6.1)
+    assert fig["em_worst_pct"] == pytest.approx(k * 100 * 1.0 / 2.8, rel=1e-3)
+    assert any("Tj = 90 C" in l for l in lines)
+    worst = [l for l in lines if l.startswith("# worst element")][0]
+    assert "mxs_m0 bar metal2" in worst and ("b," if scale_b > 1 else "a,") in worst

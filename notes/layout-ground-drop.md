@@ -1,5 +1,9 @@
 # Output stage layout: the tail sources above the vss pin (supply drop)
 
+Since: bench pi takes licon at the tech file's high variant (280 ohm) and the
+worst of the three corners' currents: 2.5791 mV (note "Output stage layout:
+bench pi's network left out the muxes' own paths").
+
 Since replaced: `layout/ground_drop.py` and its `make ground-drop` solved metal
 2 and above only, a rectangle as a bar along its longer side, with currents
 typed in. Bench pi (`benches/pi.py`, `layout/pi_net.py`; `make ground-drop` now

@@ -1,5 +1,10 @@
 # Output stage layout: the common-source and switch paths' vias over the DC limit (em_density)
 
+Since: the figures below are of a network without the muxes' own paths, at tt's
+currents, licon at the nominal 185 ohm and the LEF's DC limits alone; note
+"Output stage layout: bench pi's network left out the muxes' own paths" has
+the bench since and its figures (49.105 %, 2.5791 mV).
+
 Check named here: bench pi (`benches/pi.py`, row `em_density` of the
 specification: the largest DC current of any wire width or via array of the
 supply, tail and pad paths at most 50 % of the technology LEF's
