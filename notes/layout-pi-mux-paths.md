@@ -107,11 +107,14 @@ Met on the way:
   device's drain stripe via1 (4 cuts) 31.6 % on average (the hand figure's
   126 % was the current while the slot is on, against the average limit),
   the common-source line 23.8 %.
-- No via array and no wire over 50 %: nothing was widened, and the drawing,
-  its extraction and bench lane's figures are those before (bench lane at
-  tt_1v80_25C, `make lane-dcc CORNER=tt_1v80_25C DCC=16 POST=12` on this
-  extraction: 0 errors in 256 bits, eye 68.30 mV / 0.380 UI, slot skew
-  1.49 ps, mux setup 249.9 ps, post hold 144.6 ps, MSB / LSB skew +0.61 ps).
+- No via array and no wire over 50 %: nothing was widened, and the drawing
+  and its extraction are those before. Bench lane at tt_1v80_25C (`make
+  lane-dcc CORNER=tt_1v80_25C DCC=16 POST=12`, the extraction), run on the
+  extraction before this work and again after it: every figure the same
+  (0 errors in 256 bits, eye 68.30 mV / 0.380 UI, setup / hold margins
+  81.8 / 141.3 ps, mux setup 249.9 ps, post hold 144.6 ps, slot skew
+  1.49 ps, slot widths 249.24 / 250.19 / 250.73 / 249.84 ps, MSB / LSB skew
+  +0.61 ps, 4.647 pJ/bit); only the CPU time differs (533 and 529 s).
 - vdd (not gated): the mux loads' heads 4.20 mV, the terminations' vdd ends
   29.9 mV below the vdd pins (ff; mostly their poly contacts at 252 ohm).
 - The Magic cross-check: the spine, Magic's extresist 5.2746 ohm, the solver
