@@ -71,6 +71,10 @@ pi: $(PY) layout  ## the layout, then bench pi outside signoff: the drawn stage'
 
 ground-drop: pi   ## the same as pi (its ground_drop_mv line is the supply drop)
 
+.PHONY: pdn
+pdn: $(PY)       ## bench pdn at CORNER outside signoff: the lane's supply network (package 1 nH + 0.1 ohm and the lane's decoupling, spice/decap.sp) small signal, peak |Z| from 10 MHz to 4 GHz, and at 0.5 nH and 2 nH (about a second; build/pdn/CORNER)
+	$(PY) benches/pdn.py --corner $(CORNER)
+
 lane: $(PY) $(XDEP)      ## at CORNER (default typical): block simulations, training on the model, the whole transistor lane at the codes found, its far-end eye PNG (about 11 min)
 	$(PY) benches/lane.py lane --corner $(CORNER) $(XTX) --plot docs/eye_$(CORNER).png
 

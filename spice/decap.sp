@@ -113,6 +113,12 @@
 * feeds the lane's vdd through the package; the finger and bank figures from
 * benches/decap_char.py.
 .subckt decap vdd vss
-xa vss vdd mid vss sky130_fd_pr__nfet_01v8 w=5 l=1.5 ad=1.45 as=0.525 pd=10.58 ps=5.21 m=1000 mult=1000
-xb mid vdd vss vss sky130_fd_pr__nfet_01v8 w=5 l=1.5 ad=0.525 as=1.45 pd=5.21 ps=10.58 m=1000 mult=1000
+* bank 1, straight on vdd: n1 fingers (60.5 pF at tt)
+xa vss vdd mid vss sky130_fd_pr__nfet_01v8 w=5 l=1.5 ad=1.45 as=0.525 pd=10.58 ps=5.21 m=500 mult=500
+xb mid vdd vss vss sky130_fd_pr__nfet_01v8 w=5 l=1.5 ad=0.525 as=1.45 pd=5.21 ps=10.58 m=500 mult=500
+* the damping resistance: nr poly segments in parallel from vdd to bank 2's gates
+xr vdd g2 sky130_fd_pr__res_generic_po w=4 l=8.2 m=43 mult=43
+* bank 2, behind it: n2 fingers (242 pF at tt)
+xc vss g2 mid2 vss sky130_fd_pr__nfet_01v8 w=5 l=1.5 ad=1.45 as=0.525 pd=10.58 ps=5.21 m=2000 mult=2000
+xd mid2 g2 vss vss sky130_fd_pr__nfet_01v8 w=5 l=1.5 ad=0.525 as=1.45 pd=5.21 ps=10.58 m=2000 mult=2000
 .ends decap
