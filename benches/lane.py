@@ -133,6 +133,8 @@ import re
 import sys
 import time
 
+import numpy as np
+
 HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.dirname(HERE)
 sys.path.insert(0, HERE)
@@ -194,6 +196,51 @@ MUXOUT = ("xtx.mo_p", "xtx.mo_n", "xtx.lo_p", "xtx.lo_n")
 # nominal line 1.5 x as long): bench lane12's channel and bench model's train_12db_done.
 LANE12_CHANNEL = "12db"
 
+# ---- the supply's windows after the PRBS run (mode lane only) -----------------
+# The PRBS run ends at TEND_PRBS (the compared window and its TAIL). Mode lane
+# then runs on, to TEND_SUPPLY, for two more readings of the supply on the
+# lane's vdd pin; every source and symbol up to TEND_PRBS is the PRBS run's, so
+# nothing the run compares or prints of it moves (its timing windows end where
+# they ended, at TEND_PRBS - T1G; dd_up is read at TEND_PRBS).
+# 1. The square wave: from bus word SQUARE_WORD (the first one the bus applies
+#    after TEND_PRBS) on, the symbols are a square wave of levels +3 / -3 (both
+#    drives toggle), SQUARE_HALF_UI symbols a level. The lane's data-path current
+#    (serialisers, retimers, mux drivers) comes at each transition, so its line
+#    sits at 1 / (SQUARE_HALF_UI x UI) = 363.6 MHz, where bench pdn puts the
+#    damped network's peak at tt (364.1 MHz; 427.8 MHz at ss, 332.1 MHz at ff;
+#    the peak is broad, Q under 1), and the square's own fundamental at half
+#    of it. Read over one square period after half a period of build-up from the
+#    ld edge that loads the word (the word's first symbols leave the serialisers
+#    there).
+# 2. The enable step: the bench's reference current (Iref) falls to 0 with an
+#    EDGE at ENABLE_OFF (the square window's end), the lane's bias, and with it
+#    its current, runs down for ENABLE_OFF_S, then Iref steps back to IREF with
+#    an EDGE at ENABLE_ON: the lane's current switched on. Read from 1 ns before
+#    the step to ENABLE_READ_S after it (the run's end).
+# Every whole-lane deck costs about 8 CPU s a simulated ns at tt: the two
+# windows add 19.5 ns to mode lane's 51 ns (about 40 % more), and nothing to
+# benches lane12, dutylane and pulse.
+TEND_PRBS = SETTLE + NCOMPARE * UI + TAIL
+SQUARE_HALF_UI = 11
+SQUARE_LEVELS = (3, -3)
+SQUARE_WORD = math.ceil((TEND_PRBS - TLD - TDATA) / T250)
+SQUARE_T0 = TLD + (SQUARE_WORD + 1) * T250
+SQUARE_WINDOW = (SQUARE_T0 + SQUARE_HALF_UI * UI, SQUARE_T0 + 3 * SQUARE_HALF_UI * UI)
+ENABLE_OFF = SQUARE_WINDOW[1]
+ENABLE_OFF_S = 3e-9
+ENABLE_ON = ENABLE_OFF + ENABLE_OFF_S
+ENABLE_READ_S = 5e-9
+ENABLE_WINDOW = (ENABLE_ON - 1e-9, ENABLE_ON + ENABLE_READ_S)
+TEND_SUPPLY = ENABLE_WINDOW[1]
+# The decap's two gate nodes (spice/decap.sp): bank 1 on the lane's vdd pin,
+# bank 2 behind the damping resistance; their peak over the run is the oxide's
+DECAP_GATES = ("vdd", "xlane.xdecap.g2")
+# The supply current's spectrum: the window sampled every SPECTRUM_DT, the
+# largest SPECTRUM_LINES lines, and the rms in each band (Hz)
+SPECTRUM_DT = 5e-12
+SPECTRUM_LINES = 5
+SPECTRUM_BANDS = ((0.0, 250e6), (250e6, 1e9), (1e9, 4e9), (4e9, 100e9))
+
 
 def pulse(name, node, v, t0, period, duty=0.5):
     """A bench clock: 0..v pulse through RSRC into node, high 'duty' of the
@@ -218,6 +265,30 @@ def pwl_bits(name, node, v, bits, t_first, period):
 def sent_symbols(nsym):
     bits = prbs.prbs7(2 * nsym)
     return bits, pam4.bits_to_symbols(bits)
+
+
+def lane_symbols(tend, windows):
+    """(symbols, n_prbs): the symbols a lane deck of length tend sends, whole bus
+    words, PRBS7 from the start; with windows (mode lane's supply windows) PRBS7
+    up to bus word SQUARE_WORD and the square wave from there (SQUARE_LEVELS,
+    SQUARE_HALF_UI symbols a level). n_prbs counts the PRBS7 symbols."""
+    nsym = int(tend / UI) + 16
+    nsym += (-nsym) % 16
+    _, symbols = sent_symbols(nsym)
+    if not windows:
+        return symbols, nsym
+    m0 = pam4.SYMBOLS_PER_WORD * SQUARE_WORD
+    if m0 >= nsym:
+        raise ValueError("the square wave starts after the run's last symbol")
+    sq = [pam4.level_bits(SQUARE_LEVELS[(m // SQUARE_HALF_UI) % 2]) for m in range(nsym - m0)]
+    return list(symbols[:m0]) + sq, m0
+
+
+def enable_knots():
+    """The reference current's knots for mode lane's enable step: IREF, to 0
+    with an EDGE at ENABLE_OFF, back to IREF with an EDGE at ENABLE_ON."""
+    return [(0.0, IREF), (ENABLE_OFF, IREF), (ENABLE_OFF + EDGE, 0.0),
+            (ENABLE_ON, 0.0), (ENABLE_ON + EDGE, IREF)]
 
 
 def therm(code):
@@ -277,7 +348,7 @@ PUL = ("p0", "p1", "p2", "p3")                                   # 25 % pulses
 
 
 def deck(header, netlist, vdd, tend, symbols, standin=False, post=None, frontend=False,
-         dcc=None, channel_sp=None, duty_pct=50.0):
+         dcc=None, channel_sp=None, duty_pct=50.0, iref_knots=None):
     """The lane deck at post-tap code post and DCC code dcc (defaults POST_CODE, DCC_CODE),
     on the channel netlist channel_sp (default benches/channel/channel.sp), the bench's
     four 1 GHz phases high duty_pct % of the period at their 50 % crossings (bench
@@ -286,7 +357,9 @@ def deck(header, netlist, vdd, tend, symbols, standin=False, post=None, frontend
     corner's vdd through the package (PACKAGE_R_OHM, PACKAGE_L_H); the source
     Vdd is the supply, so i(vdd) is the current the package carries and v(vdd)
     the lane's pin. The front-end stand-in, which holds txout without the lane's
-    decoupling, keeps an ideal supply on its pin."""
+    decoupling, keeps an ideal supply on its pin. iref_knots, [(t, A)], makes the
+    reference current a PWL through those knots (mode lane's enable step) in
+    place of the constant IREF."""
     post = POST_CODE if post is None else post
     dcc = DCC_CODE if dcc is None else dcc
     inc = lambda p: f".include {p}\n"   # noqa: E731
@@ -364,7 +437,12 @@ def deck(header, netlist, vdd, tend, symbols, standin=False, post=None, frontend
             s.append(f"Vtrim{i} trim{i}_s 0 {vdd * v}\nRtrim{i} trim{i}_s trim{i} {RCTL}\n")
         for i, v in enumerate(therm(post)):
             s.append(f"Vt{i} t{i}_s 0 {vdd * v}\nRt{i} t{i}_s t{i} {RCTL}\n")
-        s.append(f"* reference current into iref\nIref 0 iref {IREF}\n")
+        if iref_knots:
+            knots = " ".join(f"{t:.6e} {x:.4g}" for t, x in iref_knots)
+            s.append(f"* reference current into iref, stepped (the enable step)\n"
+                     f"Iref 0 iref pwl({knots})\n")
+        else:
+            s.append(f"* reference current into iref\nIref 0 iref {IREF}\n")
         s.append("* the logic's input that reads dd_up: one kit inverter on the bench supply\n")
         s.append("XLn ddl dd_up 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42\n")
         s.append("XLp ddl dd_up vbench vbench sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26\n")
@@ -380,7 +458,7 @@ def deck(header, netlist, vdd, tend, symbols, standin=False, post=None, frontend
         probes += ["i(vdd)", "v(iref)", "v(dd_up)"]
     if not standin and not frontend:
         probes += [f"v(xlane.{n})" for n in SER + KPH + RET + PUL + MUXOUT]
-        probes.append("v(vdd)")
+        probes += [f"v({n})" for n in DECAP_GATES]
     pr = " ".join(probes)
     s.append(f"""* analysis: only the vectors the measurement reads are kept
 .control
@@ -404,7 +482,8 @@ def measure(wavefile, vdd, symbols, standin=False, frontend=False):
         need += ["i(vdd)", "v(iref)", "v(dd_up)"]
     lane_probes = not standin and not frontend
     if lane_probes:
-        need += [f"v(xlane.{n})" for n in SER + KPH + RET + PUL + MUXOUT] + ["v(vdd)"]
+        need += [f"v(xlane.{n})" for n in SER + KPH + RET + PUL + MUXOUT]
+        need += [f"v({n})" for n in DECAP_GATES]
     w = spicedata.read_wrdata(wavefile, need=need)
     t = w["time"]
     v = w["v(fp)"] - w["v(fn)"]
@@ -422,17 +501,20 @@ def measure(wavefile, vdd, symbols, standin=False, frontend=False):
         raise SystemExit("lane bench: not enough symbols sent for the compared window")
     r = eye.measure(t, v, ref, SETTLE, UI, NCOMPARE, max_delay, steps=50)
     t1, t2 = SETTLE, SETTLE + NCOMPARE * UI
+    # the PRBS run's end: the wave's, or TEND_PRBS when mode lane ran on past it
+    # for its supply windows (nothing of the PRBS run is read after it)
+    t_end = min(t[-1], TEND_PRBS)
     if not standin:
         # i(vdd) is the current into the source's + node: the lane draws -i(vdd)
         r["energy_pj_per_bit"] = energy.energy_pj_per_bit(
             t, -w["i(vdd)"], vdd, w["v(iref)"], IREF, t1, t2)
         r["energy_farend_pj_per_bit"] = energy.farend_share_pj_per_bit(
             t, w["v(padp)"], w["v(padn)"], w["v(fp)"], w["v(fn)"], vdd, R_FAREND, t1, t2)
-        r["dd_up"] = 1 if w["v(dd_up)"][-1] > vdd / 2 else 0
+        r["dd_up"] = 1 if float(np.interp(t_end, t, w["v(dd_up)"])) > vdd / 2 else 0
     if lane_probes:
         # retimer q (MSB and LSB) samples its serialiser's output on corrected phase q
         su, ho = [], []
-        tw1, tw2 = TIMING_FROM, t[-1] - T1G
+        tw1, tw2 = TIMING_FROM, t_end - T1G
         for n in SER:
             q = int(n[2])
             s_, h_, _ = timing.setup_hold(t, w[f"v(xlane.{n})"], w[f"v(xlane.{KPH[q]})"],
@@ -465,6 +547,7 @@ def measure(wavefile, vdd, symbols, standin=False, frontend=False):
         # and the steps of the 1-ns mean of the current the package carries
         r["ripple_pp_v"], r["ripple_rms_v"] = supply.ripple(t, w["v(vdd)"], t1, t2)
         r["current_step_a"], _ = supply.current_steps(t, -w["i(vdd)"], t1, t2, T1G)
+        r.update(supply_figures(t, w))
         # the main MSB against the main LSB mux at the DAC cells' gates: the
         # phase of their differential zero crossings on the UI grid
         mux = [w[f"v(xlane.{n})"] for n in MUXOUT]
@@ -475,6 +558,82 @@ def measure(wavefile, vdd, symbols, standin=False, frontend=False):
         r["msb_spread_ps"], r["lsb_spread_ps"] = sa * 1e12, sb * 1e12
     r["t"], r["v"] = t, v
     return r
+
+
+def supply_figures(t, w):
+    """The supply's figures beyond the ripple line, from the lane's wave: the
+    spectrum of the package's current over the compared window, the decap's
+    gate voltages' peak over the whole run, and, when the wave runs on to
+    TEND_SUPPLY (mode lane), the square-wave and enable-step windows."""
+    i = -w["i(vdd)"]
+    t1, t2 = SETTLE, SETTLE + NCOMPARE * UI
+    out = {}
+    f, a = supply.spectrum(t, i, t1, t2, SPECTRUM_DT)
+    out["spectrum_mean_a"] = supply.window_mean(t, i, t1, t2)
+    out["spectrum_lines"] = supply.largest_lines(f, a, SPECTRUM_LINES)
+    out["spectrum_bands"] = [(lo, hi, supply.band_rms(f, a, lo, hi)) for lo, hi in SPECTRUM_BANDS]
+    out["gate_peaks"] = []
+    for n in DECAP_GATES:
+        _, _, vmax, tmax = supply.extremes(t, w[f"v({n})"], t[0], t[-1])
+        out["gate_peaks"].append((n, vmax, tmax))
+    out["run_end_s"] = float(t[-1])
+    if t[-1] < TEND_SUPPLY - 1e-3 * UI:
+        return out
+    s1, s2 = SQUARE_WINDOW
+    out["square_pp_v"], out["square_rms_v"] = supply.ripple(t, w["v(vdd)"], s1, s2)
+    f, a = supply.spectrum(t, i, s1, s2, SPECTRUM_DT)
+    out["square_lines"] = supply.largest_lines(f, a, 3)
+    e1, e2 = ENABLE_WINDOW
+    out["enable_pp_v"], _ = supply.ripple(t, w["v(vdd)"], e1, e2)
+    out["enable_extremes"] = supply.extremes(t, w["v(vdd)"], e1, e2)
+    out["off_extremes"] = supply.extremes(t, w["v(vdd)"], ENABLE_OFF, ENABLE_ON)
+    out["enable_currents_a"] = (supply.window_mean(t, i, ENABLE_OFF - T1G, ENABLE_OFF),
+                                supply.window_mean(t, i, ENABLE_ON - T1G, ENABLE_ON),
+                                supply.window_mean(t, i, e2 - T1G, e2))
+    return out
+
+
+def supply_lines(r):
+    """bench lane's comment lines of supply_figures()' figures."""
+    ms = lambda x: f"{1e3 * x:.2f}"   # noqa: E731
+    out = [("# supply current spectrum: the package's current i(vdd) over the compared "
+            f"window ({SETTLE * 1e9:g} .. {(SETTLE + NCOMPARE * UI) * 1e9:g} ns, lines "
+            f"{1e-6 / (NCOMPARE * UI):.2f} MHz apart, its mean {ms(r['spectrum_mean_a'])} mA "
+            "removed), sine amplitudes: largest lines "
+            + ", ".join(f"{fz / 1e6:.1f} MHz {ms(az)} mA" for fz, az in r["spectrum_lines"])
+            + "; rms in bands "
+            + ", ".join(f"{lo / 1e6:g} .. {hi / 1e6:g} MHz {ms(x)} mA"
+                        for lo, hi, x in r["spectrum_bands"]))]
+    if "square_pp_v" in r:
+        s1, s2 = SQUARE_WINDOW
+        out.append(f"# supply, square-wave window (after the PRBS run: levels "
+                   f"{SQUARE_LEVELS[0]:+d} / {SQUARE_LEVELS[1]:+d}, {SQUARE_HALF_UI} symbols a "
+                   f"level from bus word {SQUARE_WORD}, transitions at "
+                   f"{1e-6 / (SQUARE_HALF_UI * UI):.1f} MHz; read {s1 * 1e9:.2f} .. "
+                   f"{s2 * 1e9:.2f} ns): {ms(r['square_pp_v'])} mV peak to peak, "
+                   f"{ms(r['square_rms_v'])} mV rms on the lane's vdd pin; the package's "
+                   "current's largest lines there "
+                   + ", ".join(f"{fz / 1e6:.1f} MHz {ms(az)} mA" for fz, az in r["square_lines"]))
+        e1, e2 = ENABLE_WINDOW
+        vmin, tmin, vmax, tmax = r["enable_extremes"]
+        omin, _, omax, tomax = r["off_extremes"]
+        c_on, c_off, c_back = r["enable_currents_a"]
+        out.append(f"# supply, enable step (Iref {1e6 * IREF:g} uA -> 0 at "
+                   f"{ENABLE_OFF * 1e9:.2f} ns, back to {1e6 * IREF:g} uA at "
+                   f"{ENABLE_ON * 1e9:.2f} ns, {EDGE * 1e12:g} ps edges; read {e1 * 1e9:.2f} .. "
+                   f"{e2 * 1e9:.2f} ns): {ms(r['enable_pp_v'])} mV peak to peak on the lane's "
+                   f"vdd pin, from {vmin:.4f} V at {tmin * 1e9:.2f} ns to {vmax:.4f} V at "
+                   f"{tmax * 1e9:.2f} ns; while Iref was 0 the pin reached {omax:.4f} V "
+                   f"(at {tomax * 1e9:.2f} ns); the package's current, 1-ns means: "
+                   f"{ms(c_on)} mA before Iref fell, {ms(c_off)} mA before the step, "
+                   f"{ms(c_back)} mA at the window's end (a step of {ms(c_back - c_off)} mA)")
+    g = r["gate_peaks"]
+    out.append(f"# decap oxide voltage, peak over the run (0 .. {r['run_end_s'] * 1e9:.2f} ns): "
+               + "; ".join(f"{'bank 1, gates on the lane vdd pin' if n == 'vdd' else 'bank 2, gates behind the damping resistance'} "
+                           f"({n}) {v:.4f} V at {tv * 1e9:.2f} ns" for n, v, tv in g)
+               + " (the channel under each gate at vss); gate leakage not modelled: the kit's "
+               "nfet models set igcmod = igbmod = 0")
+    return out
 
 
 def plot_eye(r, path, title):
@@ -882,11 +1041,10 @@ def main():
         got = figures_of(os.path.join(run.work, "figures.txt"))
         dcc, post = int(got.get("dcc_code", dcc)), int(got.get("post_code", post))
 
-    # ---- lane: deck, simulate, measure
-    tend = SETTLE + NCOMPARE * UI + TAIL
-    nsym = int(tend / UI) + 16
-    nsym += (-nsym) % 16
-    _, symbols = sent_symbols(nsym)
+    # ---- lane: deck, simulate, measure (mode lane runs on for its supply windows)
+    windows = a.mode == "lane" and not stand
+    tend = TEND_SUPPLY if windows else TEND_PRBS
+    symbols, n_prbs = lane_symbols(tend, windows)
     wave = os.path.join(run.work, "wave.txt")
     cpu_s = None
     if a.remeasure:
@@ -894,7 +1052,8 @@ def main():
             sys.exit(f"lane bench: no {wave} to measure")
     else:
         text = deck(run.header, run.netlist, run.vdd, tend, symbols, a.standin, post,
-                    a.frontend_standin, dcc, channel_sp)
+                    a.frontend_standin, dcc, channel_sp,
+                    iref_knots=enable_knots() if windows else None)
         if os.path.exists(wave):
             os.remove(wave)
         say(f"ngspice on the lane deck at {run.corner}, DCC code {dcc}, post-tap code {post} "
@@ -925,7 +1084,8 @@ def main():
         # the same PRBS7 from the same seed, longer than the lane ran, so that the
         # model's own latency search has room; its first symbols are the lane's
         levels = rnm.prbs_levels(first_symbol + NCOMPARE + 3 * 64 + 32)
-        if levels[:len(symbols)] != [pam4.gray_level(x) for x in symbols]:
+        # the lane's PRBS part (its square wave after the PRBS run is not the model's)
+        if levels[:n_prbs] != [pam4.gray_level(x) for x in symbols[:n_prbs]]:
             sys.exit("lane bench: the model's PRBS7 is not the lane's")
         try:
             m = rnm.play_symbols(exe, params_path, os.path.join(run.work, "model", "play"),
@@ -1536,6 +1696,7 @@ def lane_lines(r, a, corner, dcc, post):
                 f"{r['msb_lsb_skew_ps']:+.2f} ps ({r['msb_crossings']} / "
                 f"{r['lsb_crossings']} crossings, spread {r['msb_spread_ps']:.1f} / "
                 f"{r['lsb_spread_ps']:.1f} ps rms)"]
+        out += supply_lines(r)
     if "model_error_pct" in r:
         out += [f"model_eye_height_mv = {1e3 * r['model_eye_height']:.3f}",
                 f"model_error_pct = {r['model_error_pct']:.2f}",

@@ -144,6 +144,12 @@ def signals(case):
     per = kv["period_ns"] * 1e-9
     tk = np.arange(0.0, TEND + per / 400, per / 400)
     sig["v(vdd)"] = list(zip(tk, VDD + kv["amplitude_mv"] * 1e-3 * np.sin(2 * np.pi * tk / per)))
+    # the decap's bank-2 gate: vdd with one 30 mV triangle at a third of the run
+    kg = K["decap_gate"]
+    tg = kg["peak_ns"] * 1e-9
+    sig["v(xlane.xdecap.g2)"] = [(0.0, VDD), (tg - 100 * PS, VDD),
+                                 (tg, VDD + kg["bump_mv"] * 1e-3), (tg + 100 * PS, VDD),
+                                 (TEND, VDD)]
     for name, (p, n) in mux_outputs(case).items():
         sig[f"v(xlane.xtx.{name}_p)"] = p
         sig[f"v(xlane.xtx.{name}_n)"] = n
@@ -218,6 +224,17 @@ def test_measure_reads_each_vector_for_its_own_figure(tmp_path, case):
     assert 1e3 * r["ripple_pp_v"] == pytest.approx(kv["ripple_pp_mv"], rel=1e-4)
     assert 1e3 * r["ripple_rms_v"] == pytest.approx(kv["ripple_rms_mv"], rel=1e-4)
     assert r["current_step_a"] == pytest.approx(0.0, abs=1e-12)
+    # the decap's gates: bank 1 is the pin (its sine's crest), bank 2 its triangle
+    kg = K["decap_gate"]
+    (n1, v1, _), (n2, v2, t2) = r["gate_peaks"]
+    assert (n1, n2) == lane.DECAP_GATES
+    assert v1 == pytest.approx(VDD + kv["amplitude_mv"] * 1e-3, rel=1e-5)
+    assert v2 == pytest.approx(VDD + kg["bump_mv"] * 1e-3, rel=1e-9)
+    assert t2 == pytest.approx(kg["peak_ns"] * 1e-9, abs=1e-15)
+    # a constant current: no line in its spectrum; a run of the PRBS length only
+    # holds no square-wave or enable window
+    assert max(x for _, x in r["spectrum_lines"]) < 1e-9
+    assert "square_pp_v" not in r and "enable_pp_v" not in r
     # the MSB against the LSB mux, either sign: a swapped pair reads the other sign
     assert r["msb_lsb_skew_ps"] == pytest.approx(mux_skew_ps(case), abs=1e-3)
     assert r["msb_crossings"] > 0 and r["lsb_crossings"] > r["msb_crossings"]
@@ -244,7 +261,8 @@ def test_measure_wiring_reaches_the_printed_lines(tmp_path):
 
 
 @pytest.mark.parametrize("vec", ["v(xlane.p2)", "v(xlane.k90)", "v(xlane.sl3)", "v(xlane.m0)",
-                                 "v(fp)", "i(vdd)", "v(dd_up)", "v(vdd)", "v(xlane.xtx.mo_p)",
+                                 "v(fp)", "i(vdd)", "v(dd_up)", "v(vdd)", "v(xlane.xdecap.g2)",
+                                 "v(xlane.xtx.mo_p)",
                                  "v(xlane.xtx.lo_n)"])
 def test_a_vector_missing_from_the_wave_fails(tmp_path, vec):
     path = write_wave(str(tmp_path / "wave.txt"), 0, drop=(vec,))
@@ -349,3 +367,106 @@ def test_pair_skew_fails_on_a_still_or_off_grid_signal():
     bp, bn = diff_pair(t, off)
     with pytest.raises(timing.TimingError, match="off the symbol grid"):
         timing.pair_skew(t, ap, an, bp, bn, 1e-9, 9e-9, ui)
+
+
+# ---- the supply current's spectrum and the supply windows of mode lane
+
+def test_spectrum_of_two_known_lines_in_both_orders():
+    # 20 mA of mean, 3 mA at 250 MHz and 1 mA at 375 MHz over the compared window
+    # (32 ns: lines 31.25 MHz apart), sampled unevenly as ngspice's steps are
+    t1, t2 = lane.SETTLE, lane.SETTLE + lane.NCOMPARE * lane.UI
+    rng = np.random.default_rng(7)
+    t = np.sort(np.concatenate(([0.0, 50e-9], rng.uniform(0, 50e-9, 30000))))
+    for a1, a2 in ((3e-3, 1e-3), (1e-3, 3e-3)):
+        i = 0.02 + a1 * np.sin(2 * np.pi * 250e6 * t) + a2 * np.cos(2 * np.pi * 375e6 * t)
+        f, a = supply.spectrum(t, i, t1, t2, lane.SPECTRUM_DT)
+        assert f[1] - f[0] == pytest.approx(31.25e6)
+        (fa, xa), (fb, xb) = supply.largest_lines(f, a, 2)
+        big, small = (250e6, 375e6) if a1 > a2 else (375e6, 250e6)
+        assert (fa, fb) == (pytest.approx(big), pytest.approx(small))
+        assert xa == pytest.approx(max(a1, a2), rel=2e-3)
+        assert xb == pytest.approx(min(a1, a2), rel=2e-3)
+        assert supply.band_rms(f, a, 0, 300e6) == pytest.approx(a1 / np.sqrt(2), rel=2e-3)
+        assert supply.band_rms(f, a, 300e6, 1e9) == pytest.approx(a2 / np.sqrt(2), rel=2e-3)
+        assert supply.band_rms(f, a, 1e9, 4e9) < 1e-5
+
+
+def test_spectrum_refuses_a_bad_window():
+    t = np.linspace(0, 10e-9, 1001)
+    i = np.sin(2 * np.pi * 1e9 * t)
+    with pytest.raises(supply.SupplyError):
+        supply.spectrum(t, i, 0, 20e-9, 5e-12)
+    with pytest.raises(supply.SupplyError):
+        supply.spectrum(t, i, 0, 10e-9, 0.0)
+    with pytest.raises(supply.SupplyError):
+        supply.spectrum(t, None, 0, 10e-9, 5e-12)
+    f, a = supply.spectrum(t, i, 0, 10e-9, 5e-12)
+    with pytest.raises(supply.SupplyError):
+        supply.band_rms(f, a, 1e15, 2e15)
+
+
+def test_extremes_and_window_mean():
+    t = np.linspace(0, 10e-9, 10001)
+    v = 1.8 + 0.01 * np.sin(2 * np.pi * 1e9 * t)
+    vmin, tmin, vmax, tmax = supply.extremes(t, v, 0, 1e-9)
+    assert vmax == pytest.approx(1.81, rel=1e-7) and tmax == pytest.approx(0.25e-9, abs=2e-12)
+    assert vmin == pytest.approx(1.79, rel=1e-7) and tmin == pytest.approx(0.75e-9, abs=2e-12)
+    assert supply.window_mean(t, np.where(t < 5e-9, 1.0, 3.0), 4e-9, 6e-9) == \
+        pytest.approx(2.0, rel=1e-3)
+
+
+def supply_wave(a_square, a_enable, i_on, i_off, i_back):
+    """A wave of mode lane's length: the pin a sine of a_square in the square
+    window, of a_enable in the enable window, flat elsewhere; the package's
+    current i_on until Iref falls, i_off until the step, i_back after it."""
+    t = np.linspace(0, lane.TEND_SUPPLY, 200001)
+    s1, s2 = lane.SQUARE_WINDOW
+    e1, e2 = lane.ENABLE_WINDOW
+    per = (s2 - s1) / 4
+    v = np.full_like(t, VDD)
+    sq = (t >= s1) & (t <= s2)
+    v[sq] += a_square * np.sin(2 * np.pi * (t[sq] - s1) / per)
+    en = (t >= e1) & (t <= e2)
+    v[en] += a_enable * np.sin(2 * np.pi * (t[en] - e1) / ((e2 - e1) / 3))
+    i = np.where(t < lane.ENABLE_OFF, i_on, np.where(t < lane.ENABLE_ON, i_off, i_back))
+    return t, {"v(vdd)": v, "i(vdd)": -i, "v(xlane.xdecap.g2)": np.full_like(t, VDD)}
+
+
+@pytest.mark.parametrize("a_sq, a_en", [(5e-3, 12e-3), (12e-3, 5e-3)])
+def test_supply_windows_read_their_own_spans(a_sq, a_en):
+    t, w = supply_wave(a_sq, a_en, 0.021, 0.004, 0.020)
+    r = lane.supply_figures(t, w)
+    assert r["square_pp_v"] == pytest.approx(2 * a_sq, rel=1e-3)
+    assert r["enable_pp_v"] == pytest.approx(2 * a_en, rel=1e-3)
+    c_on, c_off, c_back = r["enable_currents_a"]
+    # (the steps fall between samples: the trapezoid's share of one step)
+    assert (c_on, c_off, c_back) == (pytest.approx(0.021, rel=1e-3),
+                                     pytest.approx(0.004, rel=1e-3),
+                                     pytest.approx(0.020, rel=1e-3))
+    lines = lane.supply_lines(r)
+    assert any(l.startswith("# supply, square-wave window") and
+               f"{2e3 * a_sq:.2f} mV peak to peak" in l for l in lines)
+    assert any(l.startswith("# supply, enable step") and
+               f"{2e3 * a_en:.2f} mV peak to peak" in l and "a step of 16.00 mA" in l
+               for l in lines)
+    # none of the new lines is read as the ripple line or a figure
+    assert not any(l.startswith("# supply ripple") for l in lines)
+    assert all(l.startswith("#") for l in lines)
+
+
+def test_supply_windows_lie_after_the_prbs_run():
+    # the square wave's first bus word is applied after the PRBS run's end, and
+    # the windows follow one another to the run's end
+    assert lane.TLD + lane.TDATA + lane.SQUARE_WORD * lane.T250 >= lane.TEND_PRBS
+    assert lane.TEND_PRBS < lane.SQUARE_WINDOW[0] < lane.SQUARE_WINDOW[1] <= lane.ENABLE_OFF
+    assert lane.ENABLE_OFF < lane.ENABLE_WINDOW[0] < lane.ENABLE_ON < lane.ENABLE_WINDOW[1]
+    assert lane.ENABLE_WINDOW[1] == lane.TEND_SUPPLY
+    sym, n = lane.lane_symbols(lane.TEND_SUPPLY, True)
+    old, _ = lane.lane_symbols(lane.TEND_PRBS, False)
+    assert n == 16 * lane.SQUARE_WORD and sym[:n] == old[:n]
+    lv = [pam4.gray_level(x) for x in sym[n:n + 2 * lane.SQUARE_HALF_UI]]
+    assert lv == [3] * lane.SQUARE_HALF_UI + [-3] * lane.SQUARE_HALF_UI
+    # the deck of mode lane steps Iref; the PRBS run's deck keeps it constant
+    d = lane.deck("h", "c", VDD, lane.TEND_SUPPLY, sym, iref_knots=lane.enable_knots())
+    assert "Iref 0 iref pwl(" in d
+    assert f"Iref 0 iref {lane.IREF}" in lane.deck("h", "c", VDD, TEND, old)

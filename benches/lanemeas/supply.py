@@ -16,7 +16,15 @@ consecutive periods' means, in amperes: the effective step dI of the decap's
 size equation (spice/decap.sp), the package's ring included when the current
 is the package's.
 
-Both raise SupplyError on a missing, empty, non-finite or constant-time signal,
+spectrum(t, i, t1, t2, dt): the signal over [t1, t2] sampled on a uniform grid of
+step dt (linear interpolation), its mean removed, as one-sided line amplitudes:
+(frequencies, amplitudes), the k-th line at k / (t2 - t1), the amplitude that of
+a sine (a sine of amplitude A whose whole periods fill the window gives A at its
+frequency, nothing elsewhere). largest_lines(f, a, n) gives the n largest (f, a)
+pairs, largest first; band_rms(f, a, f_lo, f_hi) the rms of the lines with
+f_lo <= f < f_hi (sqrt(sum a^2 / 2)).
+
+All raise SupplyError on a missing, empty, non-finite or constant-time signal,
 or a window the wave does not cover.
 
 read_ripple(path): the ripple a bench lane run printed (its `# supply ripple`
@@ -79,6 +87,55 @@ def current_steps(t, i, t1, t2, period):
         means.append(_mean(tt, y))
     means = np.array(means)
     return float(np.max(np.abs(np.diff(means)))), means
+
+
+def spectrum(t, i, t1, t2, dt):
+    """(frequencies, line amplitudes) of i over [t1, t2] (see the module's text)."""
+    if not dt > 0 or not (t2 - t1) / dt >= 4:
+        raise SupplyError("the spectrum's step must be positive and fit the window 4 times")
+    _checked(t, i, t1, t2)
+    n = int(round((t2 - t1) / dt))
+    tg = t1 + (t2 - t1) * np.arange(n) / n        # n points, the window's end left out
+    y = np.interp(tg, np.asarray(t, dtype=float), np.asarray(i, dtype=float))
+    y = y - np.mean(y)
+    x = np.fft.rfft(y) / n
+    a = 2 * np.abs(x)
+    if n % 2 == 0:
+        a[-1] /= 2                                # the Nyquist line is not doubled
+    f = np.arange(len(a)) / (t2 - t1)
+    return f[1:], a[1:]
+
+
+def largest_lines(f, a, n):
+    """The n largest lines as [(frequency, amplitude)], largest first."""
+    if len(f) != len(a) or len(f) < n or n < 1:
+        raise SupplyError("fewer lines than asked for")
+    k = np.argsort(-np.asarray(a), kind="stable")[:n]
+    return [(float(f[j]), float(a[j])) for j in k]
+
+
+def band_rms(f, a, f_lo, f_hi):
+    """rms of the lines with f_lo <= f < f_hi."""
+    if not f_lo < f_hi:
+        raise SupplyError("the band must be f_lo < f_hi")
+    f, a = np.asarray(f), np.asarray(a)
+    sel = (f >= f_lo) & (f < f_hi)
+    if not np.any(sel):
+        raise SupplyError(f"no line of the spectrum in {f_lo:.4g} .. {f_hi:.4g} Hz")
+    return float(np.sqrt(np.sum(a[sel] ** 2) / 2))
+
+
+def extremes(t, v, t1, t2):
+    """(min, t_min, max, t_max) of v over [t1, t2]."""
+    tt, y = _checked(t, v, t1, t2)
+    kmin, kmax = int(np.argmin(y)), int(np.argmax(y))
+    return float(y[kmin]), float(tt[kmin]), float(y[kmax]), float(tt[kmax])
+
+
+def window_mean(t, v, t1, t2):
+    """The time average of v over [t1, t2] (trapezoid rule)."""
+    tt, y = _checked(t, v, t1, t2)
+    return _mean(tt, y)
 
 
 # bench lane's comment line of the supply's ripple (benches/lane.py lane_lines())

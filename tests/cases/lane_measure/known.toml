@@ -78,6 +78,12 @@ period_ns = 4.0
 ripple_pp_mv = 23.0
 ripple_rms_mv = 8.131728
 
+# The decap's bank-2 gate node: vdd_v with one triangle of bump_mv, 200 ps wide
+# at its foot, its top at peak_ns.
+[decap_gate]
+bump_mv = 30.0
+peak_ns = 17.0
+
 # The main MSB and main LSB mux outputs at the DAC cells' gates: each pair
 # common_v +/- half_swing_v, toggling on the UI grid (grid_ps + n x 250 ps), the
 # MSB on every msb_every-th slot, the LSB on every lsb_every-th, edges edge_ps;
