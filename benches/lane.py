@@ -78,10 +78,18 @@ streams, the four pulses and the main MSB and LSB mux outputs. Figures:
 
 and comment lines (no row): `# supply ripple` (peak-to-peak and rms of the
 lane's vdd pin over the compared window, lanemeas/supply.py), `# supply current
-steps` (the largest change of the 1-ns mean of the package's current, the
-resonator's ring with the decap included: spice/decap.sp's effective dI) and
-`# MSB / LSB skew` (the main MSB mux's zero crossings at the DAC cells' gates
-less the main LSB mux's, on the UI grid, lanemeas/timing.py pair_skew()).
+steps` (the largest change of the 1-ns mean of the package's current), `# MSB /
+LSB skew` (the main MSB mux's zero crossings at the DAC cells' gates less the
+main LSB mux's, on the UI grid, lanemeas/timing.py pair_skew()), `# supply
+current spectrum` (the package's current over the compared window: its largest
+lines and its rms in bands), and `# decap oxide voltage` (the peak of each of
+the decap's gate nodes over the run). Mode lane then runs on after the PRBS run
+(TEND_PRBS) for two more windows of the supply, which no other mode pays for:
+`# supply, square-wave window` (symbols a square wave whose transitions put the
+lane's data-path current at the damped network's peak) and `# supply, enable
+step` (the reference current off, then stepped back on with a real edge); every
+source and symbol up to TEND_PRBS is the PRBS run's, and no figure of the PRBS
+run is read after it.
 
 Then the model plays the same bits at the same codes on the same channel, and
 its far-end wave is measured by the same eye code. The figures are printed and
@@ -284,6 +292,26 @@ def lane_symbols(tend, windows):
     return list(symbols[:m0]) + sq, m0
 
 
+def supply_windows_comment():
+    """The lane deck's comment lines on mode lane's windows, each with its span."""
+    s1, s2 = SQUARE_WINDOW
+    e1, e2 = ENABLE_WINDOW
+    return (f"* the run's windows: the PRBS run to {TEND_PRBS * 1e9:.2f} ns (its compared window "
+            f"{SETTLE * 1e9:g} .. {(SETTLE + NCOMPARE * UI) * 1e9:g} ns:\n"
+            f"* the far end's bits and eye, the supply ripple, the current spectrum and the slot\n"
+            f"* skew are read there), then two windows of the supply on the lane's vdd pin, read\n"
+            f"* by nothing else:\n"
+            f"* square wave: from bus word {SQUARE_WORD} (applied at "
+            f"{(TLD + TDATA + SQUARE_WORD * T250) * 1e9:.2f} ns) the symbols alternate "
+            f"{SQUARE_LEVELS[0]:+d} / {SQUARE_LEVELS[1]:+d},\n"
+            f"*   {SQUARE_HALF_UI} a level: the data path's current at "
+            f"{1e-6 / (SQUARE_HALF_UI * UI):.1f} MHz, the damped network's peak; read "
+            f"{s1 * 1e9:.2f} .. {s2 * 1e9:.2f} ns\n"
+            f"* enable step: Iref to 0 at {ENABLE_OFF * 1e9:.2f} ns, back to {IREF * 1e6:g} uA at "
+            f"{ENABLE_ON * 1e9:.2f} ns ({EDGE * 1e12:g} ps edges); read {e1 * 1e9:.2f} .. "
+            f"{e2 * 1e9:.2f} ns\n")
+
+
 def enable_knots():
     """The reference current's knots for mode lane's enable step: IREF, to 0
     with an EDGE at ENABLE_OFF, back to IREF with an EDGE at ENABLE_ON."""
@@ -439,6 +467,7 @@ def deck(header, netlist, vdd, tend, symbols, standin=False, post=None, frontend
             s.append(f"Vt{i} t{i}_s 0 {vdd * v}\nRt{i} t{i}_s t{i} {RCTL}\n")
         if iref_knots:
             knots = " ".join(f"{t:.6e} {x:.4g}" for t, x in iref_knots)
+            s.append(supply_windows_comment())
             s.append(f"* reference current into iref, stepped (the enable step)\n"
                      f"Iref 0 iref pwl({knots})\n")
         else:

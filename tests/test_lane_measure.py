@@ -469,4 +469,5 @@ def test_supply_windows_lie_after_the_prbs_run():
     # the deck of mode lane steps Iref; the PRBS run's deck keeps it constant
     d = lane.deck("h", "c", VDD, lane.TEND_SUPPLY, sym, iref_knots=lane.enable_knots())
     assert "Iref 0 iref pwl(" in d
+    assert "* square wave: from bus word 12" in d and "* enable step: Iref to 0 at" in d
     assert f"Iref 0 iref {lane.IREF}" in lane.deck("h", "c", VDD, TEND, old)
