@@ -40,9 +40,10 @@ from lanemeas import supply  # noqa: E402
 # The lane's own decoupling, as spice/decap.sp's header sizes it (its finger
 # figures from benches/decap_char.py at tt); tests/test_datasheet.py holds the
 # two to the same numbers.
-DECAP_C_PF = 120
-DECAP_AREA_MM2 = 0.021
-DECAP_ESR_OHM = 0.14
+DECAP_C_PF = 300
+DECAP_DAMPED_PF = 240
+DECAP_R_OHM = 2.3
+DECAP_AREA_MM2 = 0.055
 
 CORNER_NAMES = ("tt_1v80_25C", "ss_1v71_85C", "ff_1v89_0C")
 
@@ -203,9 +204,13 @@ def supply_section(run):
              "PACKAGE_R_OHM). On chip",
              f"the lane carries its own decoupling, `spice/decap.sp`: {DECAP_C_PF} pF of nfet "
              "gate oxide",
-             f"from vdd to vss, {DECAP_AREA_MM2} mm2, ESR {DECAP_ESR_OHM} ohm from its "
-             "fingers' own channels. A board",
-             "or package with more inductance than this was not simulated.",
+             f"from vdd to vss, {DECAP_DAMPED_PF} pF of it behind {DECAP_R_OHM} ohm of poly "
+             f"that damps the package's",
+             f"inductance, about {DECAP_AREA_MM2} mm2; the network's impedance peak at the "
+             "vdd node is row",
+             "pdn_impedance (bench pdn, small signal; it prints the same with the package at "
+             "0.5 nH and 2 nH).",
+             "In transient no board or package other than this one was simulated.",
              "",
              "| bench lane | " + " | ".join(CORNER_NAMES) + " |", "|---|---|---|---|",
              "| supply ripple on the lane's vdd pin, compared window: peak-to-peak / rms | "

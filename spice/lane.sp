@@ -11,7 +11,7 @@
 *          k90, k270 -> a dummy dutydet (clock held low) for equal phase loads
 *   ck250_k, ld, clkw -> ckbuf
 *   iref -> bias -> vbn, vbc, vbm
-*   vdd -> decap (the lane's own decoupling, 120 pF of nfet gate oxide to vss)
+*   vdd -> decap (the lane's own decoupling, 300 pF of nfet gate oxide to vss, damped)
 *
 * Ports (direction, domain, unit):
 *   d0..d31        in   250 MHz CMOS bus tx_data[31:0]: d[s] MSB drive, d[16+s] LSB drive of symbol s
@@ -95,8 +95,8 @@ Xrm3 sm3 k270 m3 m3b vdd vss retime
 Xrl3 sl3 k270 l3 l3b vdd vss retime
 * bias from the reference current
 Xbias iref vbn vbc vbm vdd vss bias
-* the lane's own supply decoupling (spice/decap.sp: 120 pF, ESR 0.14 ohm from
-* the fingers' channels, 0.021 mm2)
+* the lane's own supply decoupling (spice/decap.sp: 60 pF on vdd and 240 pF
+* behind 2.3 ohm of poly, about 0.055 mm2; bench pdn gives its impedance)
 Xdecap vdd vss decap
 * output stage: four CML muxes, current cells, post cell, terminations
 Xtx m0 m0b m1 m1b m2 m2b m3 m3b l0 l0b l1 l1b l2 l2b l3 l3b

@@ -94,7 +94,9 @@ def test_sections_and_figures(tmp_path):
     assert "| `0x0B` |" not in text and "| 0x0B | ID |" in text      # the register table copied
     # the package and the decap, and each corner's ripple in corner order
     assert "1 nH in\nseries with 0.1 ohm" in text
-    assert "120 pF of nfet gate oxide\nfrom vdd to vss, 0.021 mm2" in text
+    assert ("300 pF of nfet gate oxide\nfrom vdd to vss, 240 pF of it behind 2.3 ohm of poly"
+            in text)
+    assert "about 0.055 mm2" in text and "pdn_impedance (bench pdn" in text
     assert ("| supply ripple on the lane's vdd pin, compared window: peak-to-peak / rms | "
             "21.4 / 4.1 mV | 19.6 / 3.8 mV | 24.2 / 4.6 mV |") in text
     assert ("| supply noise: bench lane's ripple on the lane's vdd pin, peak-to-peak | "
@@ -108,13 +110,15 @@ def test_a_lane_run_without_its_ripple_fails(tmp_path, capsys):
 
 
 def test_the_decap_figures_are_the_block_s_own():
-    # the datasheet's decap value, area and ESR are those spice/decap.sp's header sizes
+    # the datasheet's decap value, damped share, resistance and area are those
+    # spice/decap.sp's header sizes
     import re
     head = open(os.path.join(ROOT, "spice", "decap.sp")).read().split(".subckt")[0]
     head = re.sub(r"\s*\n\*\s*", " ", head)      # the comment's lines joined
-    assert f"C = {datasheet.DECAP_C_PF} pF" in head
-    assert f"= {datasheet.DECAP_AREA_MM2} mm2" in head
-    assert f"{datasheet.DECAP_ESR_OHM} ohm for the bank" in head
+    assert f"-> {datasheet.DECAP_C_PF} pF" in head
+    assert f"C2 = {datasheet.DECAP_DAMPED_PF} pF" in head
+    assert f"R2 = {datasheet.DECAP_R_OHM}" in head
+    assert f"about {datasheet.DECAP_AREA_MM2} mm2" in head
 
 
 def test_missing_inputs_fail(tmp_path, capsys):

@@ -116,7 +116,7 @@ cascoded tails (chapter 7).
 | postcell | `mp mn lp ln outp outn t0 ... t14 vbn vbc vss` | post MSB mux (`mp mn`), post LSB mux (`lp ln`), thermometer code | the pads |
 | term | `padp padn vdd` | | 50 ohm from each pad to vdd |
 | bias | `iref vbn vbc vbm vdd vss` | bench reference current into `iref` | gates of all tails and cascodes |
-| decap | `vdd vss` | the lane's vdd pin, fed through the package (1 nH, 0.1 ohm from 1.8 V) | no signal: 120 pF of nfet gate oxide from vdd to vss, ESR 0.14 ohm from the fingers' channels, 0.021 mm2 |
+| decap | `vdd vss` | the lane's vdd pin, fed through the package (1 nH, 0.1 ohm from 1.8 V) | no signal: 300 pF of nfet gate oxide from vdd to vss, 60 pF on vdd and 240 pF behind 2.3 ohm of poly that damps the package's inductance (bench pdn), about 0.055 mm2 |
 
 The duty detector compares the average of corrected phase 0 with the average of the
 complement of corrected phase 180. With all four phases carrying the same duty error
