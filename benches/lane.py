@@ -83,13 +83,15 @@ LSB skew` (the main MSB mux's zero crossings at the DAC cells' gates less the
 main LSB mux's, on the UI grid, lanemeas/timing.py pair_skew()), `# supply
 current spectrum` (the package's current over the compared window: its largest
 lines and its rms in bands), and `# decap oxide voltage` (the peak of each of
-the decap's gate nodes over the run). Mode lane then runs on after the PRBS run
-(TEND_PRBS) for two more windows of the supply, which no other mode pays for:
-`# supply, square-wave window` (symbols a square wave whose transitions put the
-lane's data-path current at the damped network's peak) and `# supply, enable
-step` (the reference current off, then stepped back on with a real edge); every
-source and symbol up to TEND_PRBS is the PRBS run's, and no figure of the PRBS
-run is read after it.
+the decap's gate nodes over the run), `# supply, start-up step` (the first
+STARTUP_WINDOW of every lane run: the supply settled at the op, the lane
+drawing its static current, then the bench's clocks start with their real
+edges and the lane's clock path, serialisers and retimers switch on; no
+simulated time is added for it). Mode lane then runs on after the PRBS run
+(TEND_PRBS) for one more window, which no other mode pays for: `# supply,
+square-wave window` (symbols a square wave whose transitions put the lane's
+data-path current at the damped network's peak); every source and symbol up to
+TEND_PRBS is the PRBS run's, and no figure of the PRBS run is read after it.
 
 Then the model plays the same bits at the same codes on the same channel, and
 its far-end wave is measured by the same eye code. The figures are printed and
@@ -204,42 +206,44 @@ MUXOUT = ("xtx.mo_p", "xtx.mo_n", "xtx.lo_p", "xtx.lo_n")
 # nominal line 1.5 x as long): bench lane12's channel and bench model's train_12db_done.
 LANE12_CHANNEL = "12db"
 
-# ---- the supply's windows after the PRBS run (mode lane only) -----------------
-# The PRBS run ends at TEND_PRBS (the compared window and its TAIL). Mode lane
-# then runs on, to TEND_SUPPLY, for two more readings of the supply on the
-# lane's vdd pin; every source and symbol up to TEND_PRBS is the PRBS run's, so
-# nothing the run compares or prints of it moves (its timing windows end where
-# they ended, at TEND_PRBS - T1G; dd_up is read at TEND_PRBS).
-# 1. The square wave: from bus word SQUARE_WORD (the first one the bus applies
-#    after TEND_PRBS) on, the symbols are a square wave of levels +3 / -3 (both
-#    drives toggle), SQUARE_HALF_UI symbols a level. The lane's data-path current
-#    (serialisers, retimers, mux drivers) comes at each transition, so its line
-#    sits at 1 / (SQUARE_HALF_UI x UI) = 363.6 MHz, where bench pdn puts the
-#    damped network's peak at tt (364.1 MHz; 427.8 MHz at ss, 332.1 MHz at ff;
-#    the peak is broad, Q under 1), and the square's own fundamental at half
-#    of it. Read over one square period after half a period of build-up from the
-#    ld edge that loads the word (the word's first symbols leave the serialisers
-#    there).
-# 2. The enable step: the bench's reference current (Iref) falls to 0 with an
-#    EDGE at ENABLE_OFF (the square window's end), the lane's bias, and with it
-#    its current, runs down for ENABLE_OFF_S, then Iref steps back to IREF with
-#    an EDGE at ENABLE_ON: the lane's current switched on. Read from 1 ns before
-#    the step to ENABLE_READ_S after it (the run's end).
-# Every whole-lane deck costs about 8 CPU s a simulated ns at tt: the two
-# windows add 19.5 ns to mode lane's 51 ns (about 40 % more), and nothing to
-# benches lane12, dutylane and pulse.
+# ---- the supply's windows beyond the PRBS window --------------------------------
+# 1. The start-up step, in every lane run, at no cost: the op settles the supply
+#    with the lane drawing its static current (bias, CML stage: 8.9 mA from the
+#    package, bench lane at tt on the damped decap); the bench's clocks start
+#    with their EDGE edges from CLOCKS_START on (the word clock at TW_0, the
+#    250 MHz phases at T250_0, the 1 GHz phases at T1G_0) and the lane's clock
+#    path, serialisers and retimers switch on (21.1 mA over 7 .. 8 ns, the same
+#    run). The lane has no enable of its own; this is its current switching on.
+#    Read over STARTUP_WINDOW.
+# 2. The square wave, in mode lane only, after the PRBS run, which ends at
+#    TEND_PRBS (the compared window and its TAIL): mode lane runs on to
+#    TEND_SUPPLY; every source and symbol up to TEND_PRBS is the PRBS run's, so
+#    nothing the run compares or prints of it moves (its timing windows end
+#    where they ended, at TEND_PRBS - T1G; dd_up is read at TEND_PRBS). From
+#    bus word SQUARE_WORD (the first one the bus applies after TEND_PRBS) on,
+#    the symbols are a square wave of levels +3 / -3 (both drives toggle),
+#    SQUARE_HALF_UI symbols a level. The lane's data-path current comes at each
+#    transition, so its line sits at 1 / (SQUARE_HALF_UI x UI) = 363.6 MHz,
+#    where bench pdn puts the damped network's peak at tt (364.1 MHz; 427.8 MHz
+#    at ss, 332.1 MHz at ff; the peak is broad, Q under 1), and the square's own
+#    fundamental at half of it. Read over one square period after half a period
+#    of build-up from the ld edge that loads the word (the word's first symbols
+#    leave the serialisers there). Every whole-lane deck costs about 8 CPU s a
+#    simulated ns at tt: this adds 11.5 ns to mode lane's 51 ns (about 23 %),
+#    nothing to benches lane12, dutylane and pulse.
+# (An enable step of the bench's reference current after the PRBS run, Iref to 0
+# for 3 ns and back, was tried and dropped: the lane's bias holds its charge, so
+# its current fell 0.4 mA in the 3 ns; note "decap: the lane's decoupling rang
+# with the package".)
+CLOCKS_START = min(TW_0, T250_0, T1G_0, TLD)
+STARTUP_WINDOW = (0.0, 8e-9)
 TEND_PRBS = SETTLE + NCOMPARE * UI + TAIL
 SQUARE_HALF_UI = 11
 SQUARE_LEVELS = (3, -3)
 SQUARE_WORD = math.ceil((TEND_PRBS - TLD - TDATA) / T250)
 SQUARE_T0 = TLD + (SQUARE_WORD + 1) * T250
 SQUARE_WINDOW = (SQUARE_T0 + SQUARE_HALF_UI * UI, SQUARE_T0 + 3 * SQUARE_HALF_UI * UI)
-ENABLE_OFF = SQUARE_WINDOW[1]
-ENABLE_OFF_S = 3e-9
-ENABLE_ON = ENABLE_OFF + ENABLE_OFF_S
-ENABLE_READ_S = 5e-9
-ENABLE_WINDOW = (ENABLE_ON - 1e-9, ENABLE_ON + ENABLE_READ_S)
-TEND_SUPPLY = ENABLE_WINDOW[1]
+TEND_SUPPLY = SQUARE_WINDOW[1]
 # The decap's two gate nodes (spice/decap.sp): bank 1 on the lane's vdd pin,
 # bank 2 behind the damping resistance; their peak over the run is the oxide's
 DECAP_GATES = ("vdd", "xlane.xdecap.g2")
@@ -292,31 +296,25 @@ def lane_symbols(tend, windows):
     return list(symbols[:m0]) + sq, m0
 
 
-def supply_windows_comment():
-    """The lane deck's comment lines on mode lane's windows, each with its span."""
-    s1, s2 = SQUARE_WINDOW
-    e1, e2 = ENABLE_WINDOW
-    return (f"* the run's windows: the PRBS run to {TEND_PRBS * 1e9:.2f} ns (its compared window "
-            f"{SETTLE * 1e9:g} .. {(SETTLE + NCOMPARE * UI) * 1e9:g} ns:\n"
-            f"* the far end's bits and eye, the supply ripple, the current spectrum and the slot\n"
-            f"* skew are read there), then two windows of the supply on the lane's vdd pin, read\n"
-            f"* by nothing else:\n"
-            f"* square wave: from bus word {SQUARE_WORD} (applied at "
-            f"{(TLD + TDATA + SQUARE_WORD * T250) * 1e9:.2f} ns) the symbols alternate "
-            f"{SQUARE_LEVELS[0]:+d} / {SQUARE_LEVELS[1]:+d},\n"
-            f"*   {SQUARE_HALF_UI} a level: the data path's current at "
-            f"{1e-6 / (SQUARE_HALF_UI * UI):.1f} MHz, the damped network's peak; read "
-            f"{s1 * 1e9:.2f} .. {s2 * 1e9:.2f} ns\n"
-            f"* enable step: Iref to 0 at {ENABLE_OFF * 1e9:.2f} ns, back to {IREF * 1e6:g} uA at "
-            f"{ENABLE_ON * 1e9:.2f} ns ({EDGE * 1e12:g} ps edges); read {e1 * 1e9:.2f} .. "
-            f"{e2 * 1e9:.2f} ns\n")
-
-
-def enable_knots():
-    """The reference current's knots for mode lane's enable step: IREF, to 0
-    with an EDGE at ENABLE_OFF, back to IREF with an EDGE at ENABLE_ON."""
-    return [(0.0, IREF), (ENABLE_OFF, IREF), (ENABLE_OFF + EDGE, 0.0),
-            (ENABLE_ON, 0.0), (ENABLE_ON + EDGE, IREF)]
+def supply_windows_comment(square):
+    """The lane deck's comment lines on its windows, each with its span; the
+    square-wave window with square (mode lane)."""
+    t = (f"* the run's windows: the PRBS run to {TEND_PRBS * 1e9:.2f} ns, its compared window "
+         f"{SETTLE * 1e9:g} .. {(SETTLE + NCOMPARE * UI) * 1e9:g} ns\n"
+         f"* (the far end's bits and eye, the supply ripple, the current spectrum and the slot\n"
+         f"* skew are read there); the start-up step {STARTUP_WINDOW[0] * 1e9:g} .. "
+         f"{STARTUP_WINDOW[1] * 1e9:g} ns: the supply settled at the op,\n"
+         f"* the bench's clocks start at {CLOCKS_START * 1e9:g} ns and the lane's clock path "
+         f"switches on\n")
+    if square:
+        s1, s2 = SQUARE_WINDOW
+        t += (f"* square wave, after the PRBS run: from bus word {SQUARE_WORD} (applied at "
+              f"{(TLD + TDATA + SQUARE_WORD * T250) * 1e9:.2f} ns) the symbols alternate "
+              f"{SQUARE_LEVELS[0]:+d} / {SQUARE_LEVELS[1]:+d},\n"
+              f"*   {SQUARE_HALF_UI} a level: the data path's current at "
+              f"{1e-6 / (SQUARE_HALF_UI * UI):.1f} MHz, the damped network's peak; read "
+              f"{s1 * 1e9:.2f} .. {s2 * 1e9:.2f} ns\n")
+    return t
 
 
 def therm(code):
@@ -376,7 +374,7 @@ PUL = ("p0", "p1", "p2", "p3")                                   # 25 % pulses
 
 
 def deck(header, netlist, vdd, tend, symbols, standin=False, post=None, frontend=False,
-         dcc=None, channel_sp=None, duty_pct=50.0, iref_knots=None):
+         dcc=None, channel_sp=None, duty_pct=50.0, square=False):
     """The lane deck at post-tap code post and DCC code dcc (defaults POST_CODE, DCC_CODE),
     on the channel netlist channel_sp (default benches/channel/channel.sp), the bench's
     four 1 GHz phases high duty_pct % of the period at their 50 % crossings (bench
@@ -385,9 +383,9 @@ def deck(header, netlist, vdd, tend, symbols, standin=False, post=None, frontend
     corner's vdd through the package (PACKAGE_R_OHM, PACKAGE_L_H); the source
     Vdd is the supply, so i(vdd) is the current the package carries and v(vdd)
     the lane's pin. The front-end stand-in, which holds txout without the lane's
-    decoupling, keeps an ideal supply on its pin. iref_knots, [(t, A)], makes the
-    reference current a PWL through those knots (mode lane's enable step) in
-    place of the constant IREF."""
+    decoupling, keeps an ideal supply on its pin. square says that the symbols
+    carry mode lane's square wave after the PRBS run (lane_symbols()), for the
+    deck's comment on its windows."""
     post = POST_CODE if post is None else post
     dcc = DCC_CODE if dcc is None else dcc
     inc = lambda p: f".include {p}\n"   # noqa: E731
@@ -465,13 +463,8 @@ def deck(header, netlist, vdd, tend, symbols, standin=False, post=None, frontend
             s.append(f"Vtrim{i} trim{i}_s 0 {vdd * v}\nRtrim{i} trim{i}_s trim{i} {RCTL}\n")
         for i, v in enumerate(therm(post)):
             s.append(f"Vt{i} t{i}_s 0 {vdd * v}\nRt{i} t{i}_s t{i} {RCTL}\n")
-        if iref_knots:
-            knots = " ".join(f"{t:.6e} {x:.4g}" for t, x in iref_knots)
-            s.append(supply_windows_comment())
-            s.append(f"* reference current into iref, stepped (the enable step)\n"
-                     f"Iref 0 iref pwl({knots})\n")
-        else:
-            s.append(f"* reference current into iref\nIref 0 iref {IREF}\n")
+        s.append(supply_windows_comment(square))
+        s.append(f"* reference current into iref\nIref 0 iref {IREF}\n")
         s.append("* the logic's input that reads dd_up: one kit inverter on the bench supply\n")
         s.append("XLn ddl dd_up 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42\n")
         s.append("XLp ddl dd_up vbench vbench sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26\n")
@@ -591,9 +584,9 @@ def measure(wavefile, vdd, symbols, standin=False, frontend=False):
 
 def supply_figures(t, w):
     """The supply's figures beyond the ripple line, from the lane's wave: the
-    spectrum of the package's current over the compared window, the decap's
-    gate voltages' peak over the whole run, and, when the wave runs on to
-    TEND_SUPPLY (mode lane), the square-wave and enable-step windows."""
+    spectrum of the package's current over the compared window, the start-up
+    step, the decap's gate voltages' peak over the whole run, and, when the wave
+    runs on to TEND_SUPPLY (mode lane), the square-wave window."""
     i = -w["i(vdd)"]
     t1, t2 = SETTLE, SETTLE + NCOMPARE * UI
     out = {}
@@ -601,6 +594,13 @@ def supply_figures(t, w):
     out["spectrum_mean_a"] = supply.window_mean(t, i, t1, t2)
     out["spectrum_lines"] = supply.largest_lines(f, a, SPECTRUM_LINES)
     out["spectrum_bands"] = [(lo, hi, supply.band_rms(f, a, lo, hi)) for lo, hi in SPECTRUM_BANDS]
+    u1, u2 = STARTUP_WINDOW
+    out["startup_pp_v"], _ = supply.ripple(t, w["v(vdd)"], u1, u2)
+    out["startup_extremes"] = supply.extremes(t, w["v(vdd)"], u1, u2)
+    means = [(supply.window_mean(t, i, x, x + T1G), x)
+             for x in np.arange(u1, u2 - T1G / 2, T1G)]
+    out["startup_currents_a"] = (supply.window_mean(t, i, u1, CLOCKS_START), max(means),
+                                 supply.window_mean(t, i, u2 - T1G, u2))
     out["gate_peaks"] = []
     for n in DECAP_GATES:
         _, _, vmax, tmax = supply.extremes(t, w[f"v({n})"], t[0], t[-1])
@@ -612,13 +612,6 @@ def supply_figures(t, w):
     out["square_pp_v"], out["square_rms_v"] = supply.ripple(t, w["v(vdd)"], s1, s2)
     f, a = supply.spectrum(t, i, s1, s2, SPECTRUM_DT)
     out["square_lines"] = supply.largest_lines(f, a, 3)
-    e1, e2 = ENABLE_WINDOW
-    out["enable_pp_v"], _ = supply.ripple(t, w["v(vdd)"], e1, e2)
-    out["enable_extremes"] = supply.extremes(t, w["v(vdd)"], e1, e2)
-    out["off_extremes"] = supply.extremes(t, w["v(vdd)"], ENABLE_OFF, ENABLE_ON)
-    out["enable_currents_a"] = (supply.window_mean(t, i, ENABLE_OFF - T1G, ENABLE_OFF),
-                                supply.window_mean(t, i, ENABLE_ON - T1G, ENABLE_ON),
-                                supply.window_mean(t, i, e2 - T1G, e2))
     return out
 
 
@@ -633,6 +626,17 @@ def supply_lines(r):
             + "; rms in bands "
             + ", ".join(f"{lo / 1e6:g} .. {hi / 1e6:g} MHz {ms(x)} mA"
                         for lo, hi, x in r["spectrum_bands"]))]
+    u1, u2 = STARTUP_WINDOW
+    vmin, tmin, vmax, tmax = r["startup_extremes"]
+    c0, (cmax, tcmax), c1 = r["startup_currents_a"]
+    out.append(f"# supply, start-up step (the supply settled at the op, the bench's clocks "
+               f"start at {CLOCKS_START * 1e9:g} ns with {EDGE * 1e12:g} ps edges and the "
+               f"lane's clock path, serialisers and retimers switch on; read {u1 * 1e9:g} .. "
+               f"{u2 * 1e9:g} ns): {ms(r['startup_pp_v'])} mV peak to peak on the lane's vdd "
+               f"pin, from {vmin:.4f} V at {tmin * 1e9:.2f} ns to {vmax:.4f} V at "
+               f"{tmax * 1e9:.2f} ns; the package's current: {ms(c0)} mA before the clocks, "
+               f"{ms(c1)} mA over the window's last ns (a step of {ms(c1 - c0)} mA), the "
+               f"largest 1-ns mean {ms(cmax)} mA from {tcmax * 1e9:g} ns")
     if "square_pp_v" in r:
         s1, s2 = SQUARE_WINDOW
         out.append(f"# supply, square-wave window (after the PRBS run: levels "
@@ -643,19 +647,6 @@ def supply_lines(r):
                    f"{ms(r['square_rms_v'])} mV rms on the lane's vdd pin; the package's "
                    "current's largest lines there "
                    + ", ".join(f"{fz / 1e6:.1f} MHz {ms(az)} mA" for fz, az in r["square_lines"]))
-        e1, e2 = ENABLE_WINDOW
-        vmin, tmin, vmax, tmax = r["enable_extremes"]
-        omin, _, omax, tomax = r["off_extremes"]
-        c_on, c_off, c_back = r["enable_currents_a"]
-        out.append(f"# supply, enable step (Iref {1e6 * IREF:g} uA -> 0 at "
-                   f"{ENABLE_OFF * 1e9:.2f} ns, back to {1e6 * IREF:g} uA at "
-                   f"{ENABLE_ON * 1e9:.2f} ns, {EDGE * 1e12:g} ps edges; read {e1 * 1e9:.2f} .. "
-                   f"{e2 * 1e9:.2f} ns): {ms(r['enable_pp_v'])} mV peak to peak on the lane's "
-                   f"vdd pin, from {vmin:.4f} V at {tmin * 1e9:.2f} ns to {vmax:.4f} V at "
-                   f"{tmax * 1e9:.2f} ns; while Iref was 0 the pin reached {omax:.4f} V "
-                   f"(at {tomax * 1e9:.2f} ns); the package's current, 1-ns means: "
-                   f"{ms(c_on)} mA before Iref fell, {ms(c_off)} mA before the step, "
-                   f"{ms(c_back)} mA at the window's end (a step of {ms(c_back - c_off)} mA)")
     g = r["gate_peaks"]
     out.append(f"# decap oxide voltage, peak over the run (0 .. {r['run_end_s'] * 1e9:.2f} ns): "
                + "; ".join(f"{'bank 1, gates on the lane vdd pin' if n == 'vdd' else 'bank 2, gates behind the damping resistance'} "
@@ -1081,8 +1072,7 @@ def main():
             sys.exit(f"lane bench: no {wave} to measure")
     else:
         text = deck(run.header, run.netlist, run.vdd, tend, symbols, a.standin, post,
-                    a.frontend_standin, dcc, channel_sp,
-                    iref_knots=enable_knots() if windows else None)
+                    a.frontend_standin, dcc, channel_sp, square=windows)
         if os.path.exists(wave):
             os.remove(wave)
         say(f"ngspice on the lane deck at {run.corner}, DCC code {dcc}, post-tap code {post} "

@@ -94,7 +94,8 @@
 *     a few per cent of R2, not trimmed for.
 *   Oxide voltage: every gate sits at the corner's vdd (bank 2 through R2, which
 *     carries no DC current): 1.8 V, 1.89 V at ff, the device's own rating. Peak
-*     over a bench lane run: see the runs below.
+*     over the bench lane run at tt below: 1.8092 V on bank 1, 1.8020 V on bank
+*     2, both in the start-up step.
 *   Gate leakage: not modelled. The kit's nfet_01v8 models set igcmod = igbmod
 *     = 0, so the simulations carry no gate tunnelling current and the block adds
 *     nothing to the lane's energy figure; no estimate of it is made here.
@@ -121,10 +122,33 @@
 *   ss_1v71_85C   3.358 ohm at 427.8 MHz  2.762 ohm at 761 MHz  4.824 ohm at 241 MHz
 *   ff_1v89_0C    3.340 ohm at 332.1 MHz  2.314 ohm at 605 MHz  5.630 ohm at 214 MHz
 *
+* Measured: bench lane (`signoff sim signoff/lane.toml lane --corner
+* tt_1v80_25C`, run of tree 68bec41, whose decap netlist held these devices
+* unnested; its wave measured again by this tree's benches/lane.py with
+* --remeasure for the start-up step), output stage extracted (C only), other
+* blocks schematic, at the codes the logic found on the model (DCC 13, post 12):
+*   PRBS window (16 .. 48 ns): ripple 12.58 mV p-p, 2.59 mV rms (the former
+*     block: 18.84 / 4.30 mV, bench lane at tt in the last clean-clone CI run,
+*     "Adsteer PAM4 transmitter lane", section "Bench lane at every corner"); largest
+*     change of the package's 1-ns mean current 0.75 mA (3.42 mA before, the
+*     ring in it); the package's current's largest lines 0.46 mA at 500 MHz,
+*     0.33 mA at 1 GHz, 0.15 mA at 343.7 MHz, and 0.44 mA rms in 250 MHz ..
+*     1 GHz (above the network's peak the decap, not the package, carries most
+*     of the lane's current, so this is the package's share, not the lane's own).
+*   Square wave at the network's peak (57.03 .. 62.53 ns, the current's lines
+*     0.69 mA at 545.5 MHz and 0.57 mA at 363.6 MHz): 12.82 mV p-p, 2.99 mV rms.
+*   Start-up step (0 .. 8 ns: the package's current 8.90 mA before the bench's
+*     clocks, 21.05 mA over 7 .. 8 ns, a 12.15 mA step, its largest 1-ns mean
+*     26.82 mA): 34.78 mV p-p, from 1.7744 V at 2.46 ns to 1.8092 V at 3.84 ns.
+*   slot_skew 1.57 ps (row: at most 6 ps), eye 70.58 mV / 0.40 UI, 0 errors in
+*     256 bits, energy 4.631 pJ/bit, model_error_pct 14.68 %.
+*   Not run on this block: bench lane at ss and ff, benches lane12, dutylane
+*     and pulse.
+*
 * Bench: bench pdn (the network, small signal), bench lane (and dutylane,
-* lane12, pulse, which share its deck; mode lane prints the supply's ripple
-* over the PRBS window, a square-wave window at the network's peak and an
-* enable step, the current's spectrum and this block's oxide peak); the finger,
+* lane12, pulse, which share its deck: the supply's ripple over the PRBS
+* window and the start-up step, the current's spectrum and this block's oxide
+* peak; mode lane adds the square-wave window at the network's peak); the finger,
 * segment and bank figures from benches/decap_char.py.
 .subckt decap_bank g vss n=1
 * n fingers: each a stacked pair of w x lseg gates on g, the middle diffusion

@@ -415,59 +415,63 @@ def test_extremes_and_window_mean():
         pytest.approx(2.0, rel=1e-3)
 
 
-def supply_wave(a_square, a_enable, i_on, i_off, i_back):
-    """A wave of mode lane's length: the pin a sine of a_square in the square
-    window, of a_enable in the enable window, flat elsewhere; the package's
-    current i_on until Iref falls, i_off until the step, i_back after it."""
+def supply_wave(a_start, a_square, i_static, i_run):
+    """A wave of mode lane's length: the pin a sine of a_start over the start-up
+    window, of a_square in the square window, flat elsewhere; the package's
+    current i_static until the clocks start, then i_run, with one 1-ns bump of
+    5 mA from 2 ns."""
     t = np.linspace(0, lane.TEND_SUPPLY, 200001)
     s1, s2 = lane.SQUARE_WINDOW
-    e1, e2 = lane.ENABLE_WINDOW
-    per = (s2 - s1) / 4
+    u1, u2 = lane.STARTUP_WINDOW
     v = np.full_like(t, VDD)
     sq = (t >= s1) & (t <= s2)
-    v[sq] += a_square * np.sin(2 * np.pi * (t[sq] - s1) / per)
-    en = (t >= e1) & (t <= e2)
-    v[en] += a_enable * np.sin(2 * np.pi * (t[en] - e1) / ((e2 - e1) / 3))
-    i = np.where(t < lane.ENABLE_OFF, i_on, np.where(t < lane.ENABLE_ON, i_off, i_back))
+    v[sq] += a_square * np.sin(2 * np.pi * (t[sq] - s1) / ((s2 - s1) / 4))
+    up = (t >= u1) & (t <= u2)
+    v[up] += a_start * np.sin(2 * np.pi * (t[up] - u1) / ((u2 - u1) / 4))
+    i = np.where(t < lane.CLOCKS_START, i_static, i_run)
+    i = np.where((t >= 2e-9) & (t < 3e-9), i + 5e-3, i)
     return t, {"v(vdd)": v, "i(vdd)": -i, "v(xlane.xdecap.g2)": np.full_like(t, VDD)}
 
 
-@pytest.mark.parametrize("a_sq, a_en", [(5e-3, 12e-3), (12e-3, 5e-3)])
-def test_supply_windows_read_their_own_spans(a_sq, a_en):
-    t, w = supply_wave(a_sq, a_en, 0.021, 0.004, 0.020)
+@pytest.mark.parametrize("a_up, a_sq", [(5e-3, 12e-3), (12e-3, 5e-3)])
+def test_supply_windows_read_their_own_spans(a_up, a_sq):
+    t, w = supply_wave(a_up, a_sq, 0.009, 0.020)
     r = lane.supply_figures(t, w)
     assert r["square_pp_v"] == pytest.approx(2 * a_sq, rel=1e-3)
-    assert r["enable_pp_v"] == pytest.approx(2 * a_en, rel=1e-3)
-    c_on, c_off, c_back = r["enable_currents_a"]
-    # (the steps fall between samples: the trapezoid's share of one step)
-    assert (c_on, c_off, c_back) == (pytest.approx(0.021, rel=1e-3),
-                                     pytest.approx(0.004, rel=1e-3),
-                                     pytest.approx(0.020, rel=1e-3))
+    assert r["startup_pp_v"] == pytest.approx(2 * a_up, rel=1e-3)
+    c0, (cmax, tmax), c1 = r["startup_currents_a"]
+    # (a step between samples: the trapezoid's share of one interval)
+    assert c0 == pytest.approx(0.009, rel=1e-3) and c1 == pytest.approx(0.020, rel=1e-3)
+    assert cmax == pytest.approx(0.025, rel=1e-3) and tmax == pytest.approx(2e-9)
     lines = lane.supply_lines(r)
     assert any(l.startswith("# supply, square-wave window") and
                f"{2e3 * a_sq:.2f} mV peak to peak" in l for l in lines)
-    assert any(l.startswith("# supply, enable step") and
-               f"{2e3 * a_en:.2f} mV peak to peak" in l and "a step of 16.00 mA" in l
+    assert any(l.startswith("# supply, start-up step") and
+               f"{2e3 * a_up:.2f} mV peak to peak" in l and "a step of 11.00 mA" in l
                for l in lines)
     # none of the new lines is read as the ripple line or a figure
     assert not any(l.startswith("# supply ripple") for l in lines)
     assert all(l.startswith("#") for l in lines)
+    # a wave of the PRBS run's length has the start-up step but no square window
+    keep = t <= lane.TEND_PRBS
+    r = lane.supply_figures(t[keep], {k: x[keep] for k, x in w.items()})
+    assert "startup_pp_v" in r and "square_pp_v" not in r
 
 
-def test_supply_windows_lie_after_the_prbs_run():
-    # the square wave's first bus word is applied after the PRBS run's end, and
-    # the windows follow one another to the run's end
+def test_supply_windows_lie_where_the_prbs_run_reads_nothing_new():
+    # the start-up step is read before the compared window; the square wave's
+    # first bus word is applied after the PRBS run's end
+    assert lane.STARTUP_WINDOW[1] <= lane.SETTLE and lane.CLOCKS_START > 0
     assert lane.TLD + lane.TDATA + lane.SQUARE_WORD * lane.T250 >= lane.TEND_PRBS
-    assert lane.TEND_PRBS < lane.SQUARE_WINDOW[0] < lane.SQUARE_WINDOW[1] <= lane.ENABLE_OFF
-    assert lane.ENABLE_OFF < lane.ENABLE_WINDOW[0] < lane.ENABLE_ON < lane.ENABLE_WINDOW[1]
-    assert lane.ENABLE_WINDOW[1] == lane.TEND_SUPPLY
+    assert lane.TEND_PRBS < lane.SQUARE_WINDOW[0] < lane.SQUARE_WINDOW[1] == lane.TEND_SUPPLY
     sym, n = lane.lane_symbols(lane.TEND_SUPPLY, True)
     old, _ = lane.lane_symbols(lane.TEND_PRBS, False)
     assert n == 16 * lane.SQUARE_WORD and sym[:n] == old[:n]
     lv = [pam4.gray_level(x) for x in sym[n:n + 2 * lane.SQUARE_HALF_UI]]
     assert lv == [3] * lane.SQUARE_HALF_UI + [-3] * lane.SQUARE_HALF_UI
-    # the deck of mode lane steps Iref; the PRBS run's deck keeps it constant
-    d = lane.deck("h", "c", VDD, lane.TEND_SUPPLY, sym, iref_knots=lane.enable_knots())
-    assert "Iref 0 iref pwl(" in d
-    assert "* square wave: from bus word 12" in d and "* enable step: Iref to 0 at" in d
-    assert f"Iref 0 iref {lane.IREF}" in lane.deck("h", "c", VDD, TEND, old)
+    # the deck names its windows; the square wave's only in mode lane's
+    d = lane.deck("h", "c", VDD, lane.TEND_SUPPLY, sym, square=True)
+    assert "* square wave, after the PRBS run: from bus word 12" in d
+    d0 = lane.deck("h", "c", VDD, TEND, old)
+    assert "* square wave" not in d0 and "the start-up step 0 .. 8 ns" in d0
+    assert f"Iref 0 iref {lane.IREF}" in d and f"Iref 0 iref {lane.IREF}" in d0

@@ -59,5 +59,6 @@ the other corners, the pulse bench, a whole `signoff run`.
 ## What is left
 - The ripple is a ring at the package's resonance (f0 = 458 MHz with 121 pF,
   Q about 12): more inductance than 1 nH moves f0 down and raises Z0; it was not
-  simulated.
+  simulated. (Since done: the decap is now damped and bench pdn measures the
+  network, note "decap: the lane's decoupling rang with the package".)
 - The decap is not drawn: its area is the header's estimate.
