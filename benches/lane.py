@@ -82,8 +82,8 @@ steps` (the largest change of the 1-ns mean of the package's current), `# MSB /
 LSB skew` (the main MSB mux's zero crossings at the DAC cells' gates less the
 main LSB mux's, on the UI grid, lanemeas/timing.py pair_skew()), `# supply
 current spectrum` (the package's current over the compared window: its largest
-lines and its rms in bands), and `# decap oxide voltage` (the peak of each of
-the decap's gate nodes over the run), `# supply, start-up step` (the first
+lines and its rms in bands), `# decap oxide voltage` (the peak of each of the
+decap's gate nodes over the run) and `# supply, start-up step` (the first
 STARTUP_WINDOW of every lane run: the supply settled at the op, the lane
 drawing its static current, then the bench's clocks start with their real
 edges and the lane's clock path, serialisers and retimers switch on; no
@@ -463,7 +463,9 @@ def deck(header, netlist, vdd, tend, symbols, standin=False, post=None, frontend
             s.append(f"Vtrim{i} trim{i}_s 0 {vdd * v}\nRtrim{i} trim{i}_s trim{i} {RCTL}\n")
         for i, v in enumerate(therm(post)):
             s.append(f"Vt{i} t{i}_s 0 {vdd * v}\nRt{i} t{i}_s t{i} {RCTL}\n")
-        s.append(supply_windows_comment(square))
+        if tend >= TEND_PRBS:
+            # the decks of the PRBS run (not bench pulse's, which sends no PRBS)
+            s.append(supply_windows_comment(square))
         s.append(f"* reference current into iref\nIref 0 iref {IREF}\n")
         s.append("* the logic's input that reads dd_up: one kit inverter on the bench supply\n")
         s.append("XLn ddl dd_up 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42\n")
