@@ -7,10 +7,11 @@
 *   without making a resonator of it. A plain bank C on that package is a
 *   parallel resonator at f0 = 1 / (2 pi sqrt(L C)) whose peak impedance is
 *   about Z0 Q, Z0 = sqrt(L / C): the former block, one 121 pF bank of these
-*   fingers, peaked at 34.83 ohm at 458.5 MHz (bench pdn at tt on that netlist),
+*   fingers, peaked at 34.83 ohm at 458.5 MHz (benches/pdn.py at tt on that
+*   netlist, run outside signoff),
 *   seven times the specification's 5 ohm, and bench lane's ripple on it was its
-*   ring at f0 (18.88 mV p-p at tt). This block keeps the peak at 3.27 ohm (tt)
-*   .. 3.36 ohm (ss) from 10 MHz to 4 GHz (runs below). It draws no DC current.
+*   ring at f0 (18.84 mV p-p at tt, below). This block keeps the peak at 3.27 ohm
+*   (tt) .. 3.36 ohm (ss) from 10 MHz to 4 GHz (runs below). No DC current.
 *
 * Topology
 *   Bank 1 (n1 fingers) straight on vdd; bank 2 (n2 fingers) behind the damping

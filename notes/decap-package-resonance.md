@@ -3,8 +3,9 @@
 ## What was wrong
 The lane's former decoupling, one bank of 1000 nfet gate-oxide fingers (121 pF,
 ESR 0.14 ohm from the fingers' channels), sat on a package of 1 nH in series
-with 0.1 ohm. Together they are a parallel resonator: bench pdn on that
-netlist at tt_1v80_25C (schematic) reads a peak of 34.83 ohm at 458.5 MHz
+with 0.1 ohm. Together they are a parallel resonator: bench pdn's script on
+that netlist at tt_1v80_25C (benches/pdn.py outside signoff, the netlist given
+as $SIGNOFF_NETLIST, the models of benches/corners.py) reads a peak of 34.83 ohm at 458.5 MHz
 (17.50 ohm with the package at 0.5 nH, 69.29 ohm at 2 nH), seven times the
 specification's 5 ohm (row pdn_impedance). At 500 MHz, the second harmonic of
 the 250 MHz load clock, |Z| was about 15 ohm.
