@@ -12,9 +12,8 @@ rms = A / sqrt(2); a square wave of amplitude A gives pp = 2 A and rms = A.
 current_steps(t, i, t1, t2, period): the supply current averaged over each whole
 period in [t1, t2] (the 1 ns of the 1 GHz phases: what the package must carry,
 the faster content being the decap's), and the largest change between two
-consecutive periods' means, in amperes: the effective step dI of the decap's
-size equation (spice/decap.sp), the package's ring included when the current
-is the package's.
+consecutive periods' means, in amperes (when the current is the package's, any
+ring of the supply network is in it).
 
 spectrum(t, i, t1, t2, dt): the signal over [t1, t2] sampled on a uniform grid of
 step dt (linear interpolation), its mean removed, as one-sided line amplitudes:
