@@ -8,7 +8,7 @@ that netlist at tt_1v80_25C (benches/pdn.py outside signoff, the netlist given
 as $SIGNOFF_NETLIST, the models of benches/corners.py) reads a peak of 34.83 ohm at 458.5 MHz
 (17.50 ohm with the package at 0.5 nH, 69.29 ohm at 2 nH), seven times the
 specification's 5 ohm (row pdn_impedance). At 500 MHz, the second harmonic of
-the 250 MHz load clock, |Z| was about 15 ohm.
+the 250 MHz load clock, |Z| was 15.0 ohm (the same run).
 
 Causes:
 - The block was sized as a capacitance for a ripple, C = L (2 dI / dV)^2, with
@@ -22,8 +22,8 @@ Causes:
   content held at the resonance, and with no enable or code step, so the ring's
   worst case was never driven.
 - The block's "no gate current" was the kit model's igcmod = igbmod = 0, not an
-  estimate, and its 0.021 mm2 was 1.45 x the gate area that 121 pF needs at the
-  kit's oxide (8.32 fF/um2); neither was said.
+  estimate, and its 0.021 mm2 was about 1.45 x the gate area that 121 pF needs
+  at the kit's oxide (8.32 fF/um2: 0.0145 mm2); neither was said.
 
 ## Fix (applied)
 - spice/decap.sp: two banks of the same fingers, bank 1 (500 fingers, 60.5 pF)
@@ -75,7 +75,7 @@ Causes:
 |---|---|---|---|
 | 0 | the former block: 121 pF, one bank | 34.83 ohm at 458.5 MHz (tt) | the row's 5 ohm missed seven times over |
 | 1 | lumped sweep, not netlisted: the whole 121 pF behind its best R (3.3 ohm, the bank's 0.14 ohm beside it) | 3.98 ohm (lumped) | meets the row, but above a few hundred MHz the lane's edges would see 3.4 ohm: no bank takes them |
-| 2 | lumped sweep: the same 121 pF split, 20 / 40 / 60 pF on vdd and the rest behind its best R | 4.97 / 6.31 / 8.25 ohm (lumped) | at the same area a bank on vdd large enough for the lane's edges leaves the row missed or met by nothing |
+| 2 | lumped sweep: the same 121 pF split, 20 / 40 / 60 pF on vdd and the rest behind its best R | 4.97 / 6.31 / 8.25 ohm (lumped) | at the same area the row is missed, or met with no margin with 20 pF on vdd (a third of what this block puts there for the lane's edges) |
 | 3 | this block: 60.5 pF on vdd, 241.9 pF behind 2.33 ohm | 3.266 ohm at 364.1 MHz (tt), 3.358 at 427.8 MHz (ss), 3.340 at 332.1 MHz (ff) | taken |
 
 ## With the fix
@@ -91,8 +91,8 @@ Bench lane at tt_1v80_25C (`signoff sim signoff/lane.toml lane --corner
 tt_1v80_25C`, run of tree 68bec41: output stage extracted, C only; other blocks
 schematic; the codes the logic found on the model, DCC 13, post 12; the
 start-up step from the same wave measured again by this tree's bench), against
-the same bench on the former block in the README's table "Bench lane at every
-corner" (the last clean-clone CI run):
+the same bench on the former block in the table "Bench lane at every corner" of
+"Adsteer PAM4 transmitter lane (SKY130)" (the last clean-clone CI run):
 
 | figure | former block (121 pF) | this block |
 |---|---|---|
