@@ -50,9 +50,10 @@
 *   Aim. The specification's row holds the peak |Z| at the lane's vdd node to
 *   5 ohm from 10 MHz to 4 GHz. Aimed at Zt = 3.3 ohm, so that a package at
 *   2 nH (Z0 up by sqrt 2) stays near 5 ohm, and so that the lane's own largest
-*   1-ns current step on the package, 1.17 mA (bench lane at tt with no
-*   decoupling: notes, "supply: the lane had no decoupling"), moves the pin
-*   about 1.17 mA x 3.3 ohm = 3.9 mV where the former ring made 18.9 mV p-p.
+*   1-ns current step on the package, 1.17 mA (bench lane's deck at tt with no
+*   decoupling, note "supply: the lane had no decoupling, and its benches an
+*   ideal supply"), moves the pin about 1.17 mA x 3.3 ohm = 3.9 mV where the
+*   former ring made 18.8 mV p-p.
 *   The lumped network (L + R in parallel with C1, and with C2 + R2), swept
 *   from 10 MHz to 4 GHz with R2 at the value that makes each peak smallest:
 *     C1 / C2 (pF)   peak (ohm)   best R2 (ohm)   |Z| at 4 GHz (ohm)
@@ -130,7 +131,8 @@
 * blocks schematic, at the codes the logic found on the model (DCC 13, post 12):
 *   PRBS window (16 .. 48 ns): ripple 12.58 mV p-p, 2.59 mV rms (the former
 *     block: 18.84 / 4.30 mV, bench lane at tt in the last clean-clone CI run,
-*     "Adsteer PAM4 transmitter lane", section "Bench lane at every corner"); largest
+*     "Adsteer PAM4 transmitter lane (SKY130)", section "Bench lane at every
+*     corner"); largest
 *     change of the package's 1-ns mean current 0.75 mA (3.42 mA before, the
 *     ring in it); the package's current's largest lines 0.46 mA at 500 MHz,
 *     0.33 mA at 1 GHz, 0.15 mA at 343.7 MHz, and 0.44 mA rms in 250 MHz ..
