@@ -228,9 +228,10 @@ LANE12_CHANNEL = "12db"
 #    at ss, 332.1 MHz at ff; the peak is broad, Q under 1), and the square's own
 #    fundamental at half of it. Read over one square period after half a period
 #    of build-up from the ld edge that loads the word (the word's first symbols
-#    leave the serialisers there). Every whole-lane deck costs about 8 CPU s a
-#    simulated ns at tt: this adds 11.5 ns to mode lane's 51 ns (about 23 %),
-#    nothing to benches lane12, dutylane and pulse.
+#    leave the serialisers there). A whole-lane deck costs about 10 CPU s a
+#    simulated ns at tt (bench lane's run at tt on the damped decap: 729 s of
+#    ngspice for 70.53 ns): this adds 11.5 ns to mode lane's 51 ns (about 23 %,
+#    some 120 CPU s a run), nothing to benches lane12, dutylane and pulse.
 # (An enable step of the bench's reference current after the PRBS run, Iref to 0
 # for 3 ns and back, was tried and dropped: the lane's bias holds its charge, so
 # its current fell 0.4 mA in the 3 ns; note "decap: the lane's decoupling rang

@@ -43,7 +43,7 @@ Causes:
   at the op, then the bench's clocks start and the lane's clock path switches
   on), and in mode lane, after the PRBS run, a square-wave window whose
   transitions put the data path's current at the network's peak (11.5 ns more
-  a run, about 23 %). Nothing before the PRBS run's end (51 ns) changes: the
+  a run, about 23 %, some 120 CPU s at tt). Nothing before the PRBS run's end (51 ns) changes: the
   same sources and symbols, and the figures of the PRBS run read no later than
   it.
 
@@ -57,7 +57,8 @@ Causes:
 - Why: the lane's bias holds its charge: the iref pin fell only from 0.78 to
   0.62 V in the 3 ns, and the lane's current went on falling after Iref came
   back (16.94 mA over 68 .. 69 ns). Running the bias down and up again would
-  cost tens of ns at about 8 CPU s a simulated ns. Starting Iref from 0 in the
+  cost tens of ns at about 10 CPU s a simulated ns (that run: 729 s of ngspice
+  for 70.53 ns). Starting Iref from 0 in the
   preamble instead would charge the tail gates from the bias's 0.27 mA legs
   into the compared window (an estimate, not run: some 6 pF of tail gates to
   0.8 V from 0.27 mA is about 18 ns).
