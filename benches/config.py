@@ -24,7 +24,10 @@ txout`) in its place, never both.
 An extracted txout holds one MOSFET instance a drawn finger (1481 of them);
 benches/mergefingers.py merges parallel fingers into m-multiplied instances,
 which BSIM4 simulates alike (its docstring gives why), at a seventh of the
-cost. write_netlist() does so for an extracted netlist outside signoff, and
+cost. Its res_generic_po segments are bodies only (capacitance-only
+extraction, a body-only kit model): benches/termheads.py gives each the two
+heads measured on the drawn GDS (build/layout/txout.gds), as the kit's corner
+parameters, the same fold in both paths below. write_netlist() does so for an extracted netlist outside signoff, and
 bench_netlist() for $SIGNOFF_NETLIST under signoff: the bench includes the
 merged copy in its own run folder and prints how many fingers it merged.
 """
@@ -33,6 +36,7 @@ import re
 import tomllib
 
 import mergefingers
+import termheads
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 LANE_TOML = os.path.join(ROOT, "signoff", "lane.toml")
@@ -155,18 +159,46 @@ def netlist_text(extracted=None, path=LANE_TOML):
     return text, label or "schematic"
 
 
+def drawn_heads(name="txout", path=LANE_TOML):
+    """{(w, l): heads} of the res_generic_po bodies of a drawn cell, measured on
+    the GDS that make layout writes beside its layout (benches/termheads.py).
+    ConfigError when it is missing, stale or can't be read."""
+    e = _entries(path).get(name, {})
+    if not e.get("layout"):
+        raise ConfigError(f"{path} gives no layout for {name}")
+    try:
+        return termheads.measure(termheads.layout_gds(os.path.join(ROOT, e["layout"])))
+    except ValueError as err:
+        raise ConfigError(f"{name}'s termination heads: {err}")
+
+
 def merge_drawn(text, name="txout"):
     """(text, note): the drawn cell's parallel MOSFET fingers merged
-    (benches/mergefingers.py); note is None when it holds no MOSFET line.
-    ConfigError when its lines can't be read."""
+    (benches/mergefingers.py), and each res_generic_po body given its two drawn
+    heads (r=, benches/termheads.py: the capacitance-only extraction holds the
+    body alone); note is None when it holds neither. ConfigError when its lines
+    or the layout's heads can't be read."""
     try:
         merged, st = mergefingers.merge_text(text, name)
     except ValueError as e:
         raise ConfigError(f"{name}: {e}")
-    if st["fingers"] == 0:
+    notes = []
+    if st["fingers"]:
+        notes.append(f"{st['fingers']} MOSFET fingers merged into {st['instances']} "
+                     f"instances (benches/mergefingers.py)")
+    else:
+        merged = text
+    if termheads.MODEL in merged.lower():
+        try:
+            merged, n = termheads.fold_text(merged, name, drawn_heads(name))
+        except ValueError as e:
+            raise ConfigError(f"{name}: {e}")
+        if n:
+            notes.append(f"{n} {termheads.MODEL} bodies given their drawn heads "
+                         f"(benches/termheads.py)")
+    if not notes:
         return text, None
-    return merged, (f"{st['fingers']} MOSFET fingers merged into {st['instances']} "
-                    f"instances (benches/mergefingers.py)")
+    return merged, "; ".join(notes)
 
 
 def bench_netlist(src, workdir, path=LANE_TOML):

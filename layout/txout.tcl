@@ -466,23 +466,28 @@ proc Rhead {net name xc yc side} {
     set y1 [expr {$yc + $s * 1.28}]; set y2 [expr {$yc + $s * 3.325}]
     puts $PI "wire $net metal1 [q [expr {$xc - 1.405}]] [q [expr {min($y1, $y2)}]] [q [expr {$xc + 1.405}]] [q [expr {max($y1, $y2)}]] $name"
 }
-# The termination's eight segments (sky130_fd_pr__res_generic_po, w 4, l 32.8,
+# The termination's eight segments (sky130_fd_pr__res_generic_po, w 4, l TL,
 # nx 8: segment pitch 4.21 um, the cell centred on (xc, yc)) at one end (+1
 # top, -1 bottom): each segment's licon row on the poly (a `term` line of kind
 # licon), the li and mcon region over its head and the generator's metal 1.
+# The generator puts the licon row's centre 1.985 um beyond the body's end
+# (res_to_endcont), the li and mcon region from 0.085 um beyond it to the
+# row's outer edge.
+set TL 26.68
 proc Tsegs {net name xc yc side} {
-    global PI
+    global PI TL
     set s $side
+    set h [expr {$TL / 2.0}]
     for {set k 0} {$k < 8} {incr k} {
         set xs [expr {$xc + ($k - 3.5) * 4.21}]
-        set y1 [expr {$yc + $s * 18.30}]; set y2 [expr {$yc + $s * 18.47}]
+        set y1 [expr {$yc + $s * ($h + 1.90)}]; set y2 [expr {$yc + $s * ($h + 2.07)}]
         set c [list [q [expr {$xs - 1.92}]] [q [expr {min($y1, $y2)}]] [q [expr {$xs + 1.92}]] [q [expr {max($y1, $y2)}]]]
         puts $PI "term $net $name r $k 8 pcon [join $c]"
-        set y1 [expr {$yc + $s * 16.485}]
+        set y1 [expr {$yc + $s * ($h + 0.085)}]
         set m [list [q [expr {$xs - 1.92}]] [q [expr {min($y1, $y2)}]] [q [expr {$xs + 1.92}]] [q [expr {max($y1, $y2)}]]]
         puts $PI "wire $net locali [join $m] $name"
         puts $PI "via $net mcon [join $m] $name"
-        set y1 [expr {$yc + $s * 16.455}]; set y2 [expr {$yc + $s * 18.50}]
+        set y1 [expr {$yc + $s * ($h + 0.055)}]; set y2 [expr {$yc + $s * ($h + 2.10)}]
         puts $PI "wire $net metal1 [q [expr {$xs - 1.98}]] [q [expr {min($y1, $y2)}]] [q [expr {$xs + 1.98}]] [q [expr {max($y1, $y2)}]] $name"
     }
 }
@@ -1162,10 +1167,11 @@ foreach dx {-1.0 1.0} {
 }
 
 # ================================================================ terminations
-# 8 segments of 4 um x 32.8 um (res_generic_po) a pad, mirror images about the
-# switch row's centre line: termp above padp, termn below padn
+# 8 segments of 4 um x TL (res_generic_po) a pad, mirror images about the
+# switch row's centre line: termp above padp, termn below padn; the cell is
+# the body and 2.15 um of head at each end high
 set XT 196.0
-set TH 37.1
+set TH [expr {$TL + 4.3}]
 foreach nm {termp termn} {
     if {$nm eq "termp"} {
         set yc [expr {$YPADP2 + 1.5 + $TH / 2.0}]
@@ -1173,13 +1179,13 @@ foreach nm {termp termn} {
         set yc [expr {$YPADN1 - 1.5 - $TH / 2.0}]
     }
     box [expr {$XT - 16.84}] [expr {$yc - $TH / 2.0}] [expr {$XT - 16.84}] [expr {$yc - $TH / 2.0}]
-    magic::gencell sky130::sky130_fd_pr__res_generic_po $nm w 4 l 32.8 m 1 nx 8 guard 0
+    magic::gencell sky130::sky130_fd_pr__res_generic_po $nm w 4 l $TL m 1 nx 8 guard 0
     select cell $nm
     lassign [box values] tx1 ty1 tx2 ty2
     select clear
     set tyc [expr {($ty1 + $ty2) / 2.0}]
-    set ytop1 [expr {$tyc + 16.5}]; set ytop2 [expr {$tyc + 18.45}]
-    set ybot1 [expr {$tyc - 18.45}]; set ybot2 [expr {$tyc - 16.5}]
+    set ytop1 [expr {$tyc + $TL / 2.0 + 0.1}]; set ytop2 [expr {$tyc + $TL / 2.0 + 2.05}]
+    set ybot1 [expr {$tyc - $TL / 2.0 - 2.05}]; set ybot2 [expr {$tyc - $TL / 2.0 - 0.1}]
     set bx1 [expr {$tx1 + 0.2}]; set bx2 [expr {$tx2 - 0.2}]
     # the pad's and vdd's ends: termp's vdd end on top, termn's below
     set pnet [expr {$nm eq "termp" ? "padp" : "padn"}]

@@ -45,13 +45,27 @@
 
 .subckt term padp padn vdd
 .param wseg = 4
-.param lseg = 32.8
+.param lseg = 26.68
 .param nseg = 8
+* one head, as the kit's generator draws it at w = 4 (sizing above): poly from
+* the body to its licon row, the licons, the li under the mcons, the mcons
+.param lext = 1.9
+.param nlic = 11
+.param wli = 3.84
+.param lmc = 1.97
+.param nmc = 66
+.param rext = {sw_rp1*lext/(wseg - 1e6*(4*sw_polycd - poly_dw))}
+.param rlic = {sw_rcp1/nlic}
+.param rli = {sw_rl1/wli}
+.param gmc = {nmc/(sw_rcl1*lmc)}
+.param rlm = {sqrt(rli/gmc)/tanh(lmc*sqrt(rli*gmc))}
+.param rhead = {rext + rlic + rlm}
 
 * m puts the segments in parallel; mult = m lets the kit's mismatch term see
-* the whole area of the eight segments
+* the whole area of the eight segments; r (the model's series term, per
+* segment) holds the segment's two heads
 * padp to vdd: eight parallel segments
-xrp padp vdd sky130_fd_pr__res_generic_po w={wseg} l={lseg} m={nseg} mult={nseg}
+xrp padp vdd sky130_fd_pr__res_generic_po w={wseg} l={lseg} r={2*rhead} m={nseg} mult={nseg}
 * padn to vdd: eight parallel segments
-xrn padn vdd sky130_fd_pr__res_generic_po w={wseg} l={lseg} m={nseg} mult={nseg}
+xrn padn vdd sky130_fd_pr__res_generic_po w={wseg} l={lseg} r={2*rhead} m={nseg} mult={nseg}
 .ends term
