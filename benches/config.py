@@ -194,7 +194,7 @@ def merge_drawn(text, name="txout"):
         except ValueError as e:
             raise ConfigError(f"{name}: {e}")
         if n:
-            notes.append(f"{n} {termheads.MODEL} bodies given their drawn heads "
+            notes.append(f"{n} res_generic_po segments given their drawn heads "
                          f"(benches/termheads.py)")
     if not notes:
         return text, None

@@ -34,6 +34,21 @@ FLAT = (".subckt txout " + " ".join(
     ".ends txout\n")
 
 
+# the heads of FLAT's resistor, as benches/termheads.py measures a drawn one
+# (11 licons 1.9 um from the body, 66 mcons over 1.97 um of 3.84 um li)
+HEAD = (11, 1.9, 66, 1.97, 3.84)
+
+
+FOLD = "1 res_generic_po segments given their drawn heads (benches/termheads.py)"
+
+
+@pytest.fixture(autouse=True)
+def drawn_heads(monkeypatch):
+    """FLAT's res_generic_po body as if drawn: no test reads build/layout."""
+    monkeypatch.setattr(config, "drawn_heads", lambda name="txout", path=None:
+                        {(4.0, 4.1): (HEAD, HEAD)})
+
+
 def load(path):
     with open(os.path.join(ROOT, path), "rb") as f:
         return tomllib.load(f)
@@ -93,11 +108,15 @@ def test_txout_toml_corners_are_the_locked_ones():
     assert mine["kind"] == "analog" and mine["kit"] == "sky130"
     assert mine["library"] == {"cells": ["txout"], "layout": "build/layout/{cell}.mag",
                                "schematic": TXOUT_FILES}
-    [bench] = mine["bench"]
+    bench, termr = mine["bench"]
     assert bench["command"] == "python3 benches/txout_bench.py rlm" and bench["cell"] == ["txout"]
-    [row] = mine["spec"]
+    assert termr["command"] == "python3 benches/termr.py" and termr["cell"] == ["txout"]
+    row, tp, tn = mine["spec"]
     assert row["figure"] == f"{bench['name']}.rlm" and row["min"] == 0.92
     assert row["cell"] == "txout" and row["unit"] and row["about"]
+    for r, pad in ((tp, "padp"), (tn, "padn")):
+        assert r["figure"] == f"termr.{pad}_ohm" and (r["min"], r["max"]) == (49.0, 51.0)
+        assert r["corners"] == ["tt_1v80_25C"] and r["reason"] and r["cell"] == "txout"
 
 
 # ---- the netlist outside signoff ---------------------------------------------
@@ -116,10 +135,12 @@ def test_extracted_netlist_replaces_the_schematic(tmp_path):
     ext = tmp_path / "txout.spice"
     ext.write_text(FLAT)
     text, label = config.netlist_text(str(ext))
-    assert label.startswith("extracted ") and label.endswith("txout.spice")
+    assert label.startswith("extracted ") and label.split(";")[0].endswith("txout.spice")
     assert config.subckts(text).count("txout") == 1
     assert "xmux_m" not in text                 # no line of spice/txout.sp
-    assert "sky130_fd_pr__res_generic_po w=4 l=4.1" in text
+    # the body keeps its size and gets its two drawn heads (benches/termheads.py)
+    assert "sky130_fd_pr__res_generic_po w=4 l=4.1 m=8 mult=8 r={sw_rp1*1.9/" in text
+    assert "1 res_generic_po segments given their drawn heads" in label
     assert config.netlist_kind(text) == "extracted"
     out = tmp_path / "cells.spice"
     assert config.write_netlist(str(out), str(ext)) == label
@@ -194,14 +215,17 @@ def test_txout_bench_setup_under_signoff_uses_the_netlist(tmp_path, monkeypatch)
                  ("SIGNOFF_CORNER", "ss_1v71_85C")):
         monkeypatch.setenv(k, v)
     header, netlist, vdd, work, corner, kind = tb.setup("levels", None, None, None)
-    assert netlist == str(cells) and vdd == 1.71 and corner == "ss_1v71_85C"
-    assert kind == "extracted, from $SIGNOFF_NETLIST"
+    # the copy in the run folder, its resistor given the drawn heads
+    assert netlist == str(tmp_path / "cells_merged.spice") and vdd == 1.71
+    assert corner == "ss_1v71_85C" and " r={sw_rp1*1.9/" in open(netlist).read()
+    assert kind == ("extracted; 1 res_generic_po segments given their drawn heads "
+                    "(benches/termheads.py), from $SIGNOFF_NETLIST")
     with pytest.raises(SystemExit):
         tb.setup("levels", None, None, None, extracted=str(cells))
     a = types.SimpleNamespace(corner=None, extracted=None, standin=False,
                               frontend_standin=False, dir=None, remeasure=False)
     run = lane.inputs(a)
-    assert run.signoff and run.netlist == str(cells) and run.txout.startswith("extracted")
+    assert run.signoff and run.netlist == netlist and run.txout.startswith("extracted")
     a.extracted = str(cells)
     with pytest.raises(SystemExit):
         lane.inputs(a)
@@ -218,7 +242,8 @@ def test_scripts_outside_signoff_write_schematic_or_extracted_never_both(tmp_pat
         text = open(netlist).read()
         assert config.subckts(text).count("txout") == 1
         assert ("xmux_m" in text) == (extracted is None)
-        assert kind == ("schematic" if extracted is None else "extracted " + os.path.relpath(ext, ROOT))
+        assert kind == ("schematic" if extracted is None else "extracted " + os.path.relpath(ext, ROOT)
+                        + "; " + FOLD)
         a = types.SimpleNamespace(corner="tt_1v80_25C", extracted=extracted, standin=False,
                                   frontend_standin=False, dir=str(work / "lane"), remeasure=False)
         run = lane.inputs(a)
