@@ -15,12 +15,12 @@ The deck: txout with vdd at the corner's supply and every other port (vss,
 biases, streams, pulses, code inputs) at 0 V, so that the current array and
 the muxes' tails are off and a pad's only DC path is its termination; a bench
 sink of I_PAD (8 mA, a pad's current at full scale with the far end's 50 ohm:
-bench pi's operating point) from each pad to ground. R = (v(vdd) - v(pad)) /
-I_PAD (resistance()). The switch halves' off drains leak pA into the pads,
+bench pi's operating point) from each pad to ground. R = drop / I_PAD, the
+drop v(vdd) - v(pad) printed by the deck itself (resistance()). The switch halves' off drains leak pA into the pads,
 under 1e-6 of I_PAD.
 
-Prints padp_ohm and padn_ohm and '#' lines: the netlist, the two voltages.
-Exits non-zero when ngspice fails or a voltage is missing, garbled or puts
+Prints padp_ohm and padn_ohm and '#' lines: the netlist, the supply and the two drops.
+Exits non-zero when ngspice fails or a drop is missing, garbled or puts
 the pad at or above vdd.
 """
 import argparse
@@ -68,22 +68,23 @@ def deck(header, netlist, vdd, port_list):
     for p in PADS:
         lines.append(f"i{p} {p} 0 {I_PAD:g}")
     lines += [".control", "op"]
-    for n in (SUPPLY,) + PADS:
-        lines.append(f'echo "v_{n} = $&v({n})"')
+    # the drops themselves (echo keeps 6 digits: of a node voltage, 1e-5 V)
+    lines.append(f'echo "v_{SUPPLY} = $&v({SUPPLY})"')
+    for n in PADS:
+        lines.append(f"let drop_{n} = v({SUPPLY}) - v({n})")
+        lines.append(f'echo "drop_{n} = $&drop_{n}"')
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
 
 def resistance(figs, pad, i_pad=I_PAD):
-    """(v(vdd) - v(pad)) / i_pad from the run's figures; TermError when a
-    voltage is missing or the pad is not below vdd."""
-    for n in (SUPPLY, pad):
-        if f"v_{n}" not in figs:
-            raise TermError(f"v_{n} missing from the run")
-    drop = figs[f"v_{SUPPLY}"] - figs[f"v_{pad}"]
+    """drop_PAD (v(vdd) - v(pad), V) / i_pad from the run's figures; TermError
+    when the drop is missing or the pad is not below vdd."""
+    if f"drop_{pad}" not in figs:
+        raise TermError(f"drop_{pad} missing from the run")
+    drop = figs[f"drop_{pad}"]
     if not drop > 0:
-        raise TermError(f"{pad} at {figs[f'v_{pad}']:g} V, not below vdd "
-                        f"({figs[f'v_{SUPPLY}']:g} V)")
+        raise TermError(f"{pad} {drop:g} V below vdd: not a termination to vdd")
     return drop / i_pad
 
 
@@ -91,8 +92,8 @@ def report(log):
     """The printed lines of one run's log."""
     figs = figures(log)
     out = [f"{p}_ohm = {resistance(figs, p):.4f}" for p in PADS]
-    out.append(f"# v(vdd) {figs['v_vdd']:.6f} V, v(padp) {figs['v_padp']:.6f} V, "
-               f"v(padn) {figs['v_padn']:.6f} V at {1e3 * I_PAD:g} mA a pad")
+    out.append(f"# v(vdd) {figs.get('v_vdd', float('nan')):g} V; below it padp "
+               f"{figs['drop_padp']:g} V, padn {figs['drop_padn']:g} V at {1e3 * I_PAD:g} mA a pad")
     return out
 
 
