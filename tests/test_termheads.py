@@ -182,3 +182,18 @@ def test_stale_gds_fails(tmp_path):
         th.layout_gds(str(mag))
     os.utime(g, None)
     assert th.layout_gds(str(mag)) == str(g)
+
+
+def test_schematic_body_and_heads_are_the_drawn_ones():
+    """spice/term.sp's body is layout/txout.tcl's TL, and its head parameters
+    are the generator's drawing at w = 4 (HEAD, as measured on txout.gds)."""
+    import os
+    import re
+    root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+    sp = open(os.path.join(root, "spice", "term.sp")).read()
+    tcl = open(os.path.join(root, "layout", "txout.tcl")).read()
+    par = {k: float(v) for k, v in re.findall(r"(?m)^\.param (\w+) = ([0-9.]+)$", sp)}
+    [tl] = re.findall(r"(?m)^set TL ([0-9.]+)$", tcl)
+    assert par["lseg"] == float(tl)
+    assert re.search(r"generic_po \$nm w 4 l \$TL ", tcl) and par["wseg"] == 4
+    assert (par["nlic"], par["lext"], par["nmc"], par["lmc"], par["wli"]) == HEAD
