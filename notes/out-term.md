@@ -41,6 +41,15 @@
   termr of signoff/txout.toml on the extraction with the drawn heads; term_tb
   on the schematic the same), rows term_padp and term_padn hold it to
   49 .. 51 ohm at tt.
+- The lane after it: the whole transistor lane at tt (`make lane-dcc
+  CORNER=tt_1v80_25C DCC=16 POST=12`, extracted) read the smallest eye
+  68.353 mV (eyes 69.7 / 75.6 / 68.4 mV, widths 0.48 / 0.52 / 0.38 UI, 0 errors
+  in 256 bits) against 68.304 mV (68.9 / 76.3 / 68.3, the same widths) for the
+  tree before, run the same way in the same sitting: at tt the simulated value
+  moved only from 50.0 to 50.0044 ohm, and the shorter body loads the pads
+  less. Bench levels (`signoff sim signoff/lane.toml levels --corner C`,
+  extracted) read rlm 0.98058 / 0.97689 / 0.98344 at tt / ss / ff and bench
+  taps at tt deemph_range_db 6.0296 with 15 monotonic steps.
 - Left as it is: the heads are 19 % of a segment at tt and spread more over
   the corners than the body (a head is 26.1 ohm at ff, 49.1 at ss), so the
   corner spread grew from 42.5 .. 61.3 to 40.9 .. 62.8 ohm. The licon figure
