@@ -25,7 +25,7 @@ MAGICRC = $$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc
 .PHONY: help setup test unit signoff layout extract layout-png datasheet lane lane-dcc model levels taps rtl logic energy channel blocks sweep-post sweep-cross clean
 
 help:            ## this list
-	@grep -E '^[a-z0-9-]+:.*## ' $(MAKEFILE_LIST) | sed -e 's/:.*## /\t/' | expand -t 17
+	@grep -hE '^[a-z0-9-]+:.*## ' $(MAKEFILE_LIST) | sed -e 's/:.*## /\t/' | expand -t 17
 
 setup: $(PY)     ## the Python environment (numpy, matplotlib, pytest), once
 
@@ -171,3 +171,8 @@ pulse-channel: $(PY) $(XDEP) ## bench pulse: the single-symbol response (main, f
 
 clean:           ## remove build/
 	rm -rf build
+
+# The benches' Verilator builds under build/verilator (make verilated; each bench
+# asks for its own through benches/verilated.py). Included last, so that the
+# first target above stays the default.
+include benches/verilator.mk

@@ -431,8 +431,9 @@ def main(argv=None):
         print(f"ber bench: the supply noise: {e}", file=sys.stderr)
         return 1
     try:
-        say("building the model and the logic (Verilator)")
-        exe = rnm.build(os.path.join(os.path.abspath(a.dir), "obj"))
+        say("the model and the logic: their Verilator build "
+            "(make, build/verilator; redone when a source is newer)")
+        exe = rnm.build()
         for c in corners_run:
             r = corner_run(c, os.path.join(os.path.abspath(a.dir), c), a.extracted, exe,
                            a.symbols, noise[c])

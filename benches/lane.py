@@ -644,8 +644,9 @@ def model_stage(run, closed, channel=None, channel_sp=None, train_12db=False):
     rnm.write_params(p, params_path, f"model parameters of {run.corner}"
                      + "".join(f" with channel {n}" for n, _ in extra)
                      + ", written by benches/lane.py from this run's block simulations")
-    say("building the model and the logic (Verilator)")
-    exe = rnm.build(os.path.join(mdir, "obj"))
+    say("the model and the logic: their Verilator build "
+        "(make, build/verilator; redone when a source is newer)")
+    exe = rnm.build()
     if channel:
         # the figures carry train_nominal()'s names, from the run on that channel
         f, lines = train_on_channel(rnm, exe, params_path, mdir, run.corner, channel)
@@ -664,7 +665,7 @@ def model_stage(run, closed, channel=None, channel_sp=None, train_12db=False):
         f, l = train_on_channel(rnm, exe, params_path, mdir, run.corner, LANE12_CHANNEL)
         figs.update(train_12db_figures(f))
         lines += l
-    return rnm, exe, params_path, figs, lines + cache_lines(p), p
+    return rnm, exe, params_path, figs, lines, p
 
 
 def train_on_channel(rnm, exe, params_path, mdir, corner, channel):
@@ -1035,7 +1036,7 @@ def pulse_bench(run, a, channel_sp):
             params_path = os.path.join(mdir, "params.txt")
             rnm.write_params(p, params_path, f"model parameters of {run.corner}, written by "
                              "benches/lane.py pulse from this run's block simulations")
-        exe = rnm.build(os.path.join(mdir, "obj"))
+        exe = rnm.build()
         md = rnm.sv_pulse(exe, params_path, os.path.join(mdir, "pulse"), a.post, a.dcc,
                           channel, n_post_pd=n_pd)
     except (spicerun.SpiceError, rnm.ModelError, spicedata.DataError) as e:
@@ -1071,43 +1072,6 @@ def pulse_bench(run, a, channel_sp):
     report(out, run, "figures_pulse.txt")
 
 
-# The line signoff writes into the header of a run of a row with `at = {duty_in_pct
-# = ...}` (benches duty and dutylane), e.g. '.param duty_in_pct=45.0'.
-DUTY_PARAM_LINE = re.compile(r"^\s*\.param\s+duty_in_pct\s*=\s*[-+0-9.eE]+\s*$", re.I)
-
-
-def block_header(run):
-    """The model header that the block simulations of benches duty and dutylane
-    include: under signoff, $SIGNOFF_HEADER without its one '.param
-    duty_in_pct=N' line, written into the run folder as header_blocks.spice;
-    outside signoff, or when the header holds no such line, the header itself.
-
-    No deck reads that parameter: each bench gives the injected duty to its
-    decks as a number (from $SIGNOFF_DUTY_IN_PCT), so every simulation is the
-    same without it (the clock path's waves at every code and its detector
-    figures at 50 % injected equal, to every digit written, those of bench lane
-    at each corner in the clean-clone CI run of tree 108acfe, whose header has no
-    such line). Without it, and with the header's comment lines left out of the
-    key (benches/simcache.py), the block simulations of a bench duty run at 50 %
-    have the key of bench lane's clock path at that corner, and bench dutylane's
-    output stage and channels that of bench lane's at ss_1v71_85C, so each is
-    computed once. The lane deck of bench dutylane still includes the header
-    itself."""
-    if not run.signoff:
-        return run.header
-    with open(run.header) as f:
-        lines = f.read().splitlines(keepends=True)
-    at = [i for i, ln in enumerate(lines) if DUTY_PARAM_LINE.match(ln)]
-    if len(at) != 1:
-        return run.header
-    path = os.path.join(run.work, "header_blocks.spice")
-    with open(path, "w") as f:
-        f.write(f"* {os.path.basename(run.header)} less its '.param duty_in_pct' line, "
-                "which no deck reads (benches/lane.py block_header())\n")
-        f.write("".join(lines[:at[0]] + lines[at[0] + 1:]))
-    return path
-
-
 def duty_bench(run, a):
     """Bench duty: a bench-injected duty error on the four 1 GHz phases.
 
@@ -1123,9 +1087,9 @@ def duty_bench(run, a):
        sample draws the same devices), and corrected_pct is the duty of the
        corrected phase farthest from 50 %, high time over period at vdd/2 at the
        pulse generator's inputs over 10 periods after settling.
-    Under signoff steps 1 and 3 include block_header(), signoff's header less its
-    '.param duty_in_pct' line (no deck reads it), so that the 50 % run at a
-    corner finds bench lane's clock path there in benches/simcache.py's store.
+    Steps 1 and 3 include the run's header as it is (under signoff,
+    $SIGNOFF_HEADER), and every one of their simulations runs here, in this
+    run's folder.
 
     What it does not run, and why no figure moves: the model's output-stage and
     channel block simulations (model.characterise(): the ac and op run, the
@@ -1155,14 +1119,15 @@ def duty_bench(run, a):
     try:
         say(f"the clock path's block simulations at {run.corner} with {duty_in:g} % duty "
             f"injected (in {mdir})")
-        header = block_header(run)
+        header = run.header
         p = rnm.duty_params(header, run.netlist, run.vdd, mdir, duty_in)
         params_path = os.path.join(mdir, "params.txt")
         rnm.write_params(p, params_path, f"duty-loop model parameters of {run.corner}, "
                          f"{duty_in:g} % duty injected (the clock path only), written by "
                          "benches/lane.py duty from this run's block simulations")
-        say("building the model's duty-loop build and the logic (Verilator)")
-        exe = rnm.build(os.path.join(mdir, "obj"), clock_path_only=True)
+        say("the model's duty-loop build and the logic: their Verilator build "
+            "(make, build/verilator; redone when a source is newer)")
+        exe = rnm.build(clock_path_only=True)
         say("the logic's duty loop runs on the model")
         figs, lines = rnm.train_duty(exe, params_path, os.path.join(mdir, "duty"), run.corner,
                                      duty_in)
@@ -1190,7 +1155,7 @@ def duty_bench(run, a):
            "that code: k0 / k90 / k180 / k270 = "
            + " / ".join(f"{d:.2f}" for d in chk["duty_pct"])
            + f" %; the model's shift table gave {pred:.2f} %"]
-    out += duty_detector_lines(p, run.corner) + cache_lines(p)
+    out += duty_detector_lines(p, run.corner)
     if chk["pulse_lines"]:
         out[1:1] = [f"slot_skew_ps = {chk['slot_skew_ps']:.3f}",
                     f"pulse_overlap_ps = {min(chk['overlaps_ps']):.3f}"]
@@ -1205,25 +1170,9 @@ def duty_bench(run, a):
         out.append("# no slot or overlap figures: the netlist holds no extraction of txout, so "
                    "the pulses do not carry the drawn pulse lines")
     cpu_s = time.process_time() - cpu0 + ch.children_user + ch.children_system
-    lines.append(f"# cpu of this run {cpu_s:.0f} s (this script, ngspice, the Verilator "
-                 "build and the model)")
+    lines.append(f"# cpu of this run {cpu_s:.0f} s (this script, ngspice, make and the Verilator "
+                 "build when it was not current, the model)")
     report(out + lines, run)
-
-
-def cache_lines(p):
-    """A comment line for each block simulation of the model that came from the cache
-    (model.characterise_cached() and characterise_clock_path(), benches/simcache.py):
-    where it was run."""
-    out = []
-    for key, what in (("_char_origin", "the output stage's and the channels' block "
-                                       "simulations"),
-                      ("_clockpath_origin", "the clock path's block simulations")):
-        origin, hit = p.get(key, (None, False))
-        if hit:
-            out.append(f"# {what}: the results of the same simulations (same header, cells, "
-                       f"arguments and scripts) run in {origin}, read from "
-                       "benches/simcache.py's store; not run again here")
-    return out
 
 
 def duty_detector_lines(p, corner):
@@ -1296,9 +1245,9 @@ def dutytemp_bench(run, a):
         pa_path = os.path.join(mdir, "params_trained.txt")
         rnm.write_params(pa, pa_path, f"duty-loop model parameters of {run.corner}, "
                          f"{duty_in:g} % injected, written by benches/lane.py dutytemp")
-        lines += cache_lines(pa)
-        say("building the model's duty-loop build and the logic (Verilator)")
-        exe = rnm.build(os.path.join(mdir, "obj"), clock_path_only=True)
+        say("the model's duty-loop build and the logic: their Verilator build "
+            "(make, build/verilator; redone when a source is newer)")
+        exe = rnm.build(clock_path_only=True)
         per_t = {}
         for temp_c in DUTYTEMP_TEMPS_C:
             tdir = os.path.join(run.work, f"t{temp_c:g}C")
@@ -1342,8 +1291,8 @@ def dutytemp_bench(run, a):
                f"worst of the two temperatures is at {worst_t:g} C")
     ch = os.times()
     cpu_s = time.process_time() - cpu0 + ch.children_user + ch.children_system
-    lines.append(f"# cpu of this run {cpu_s:.0f} s (this script, ngspice, the Verilator "
-                 "build and the model)")
+    lines.append(f"# cpu of this run {cpu_s:.0f} s (this script, ngspice, make and the Verilator "
+                 "build when it was not current, the model)")
     report(out + lines, run)
 
 
@@ -1397,17 +1346,17 @@ def dutylane_bench(run, a, duty_in):
     mdir = os.path.join(run.work, "model")
     try:
         say(f"block simulations at {run.corner} with {duty_in:g} % duty injected (in {mdir})")
-        p = rnm.all_params(block_header(run), run.netlist, run.vdd, mdir, duty_in_pct=duty_in)
+        p = rnm.all_params(run.header, run.netlist, run.vdd, mdir, duty_in_pct=duty_in)
         params_path = os.path.join(mdir, "params.txt")
         rnm.write_params(p, params_path, f"model parameters of {run.corner}, {duty_in:g} % duty "
                          "injected, written by benches/lane.py dutylane from this run's block "
                          "simulations")
-        say("building the model and the logic (Verilator)")
-        exe = rnm.build(os.path.join(mdir, "obj"))
+        say("the model and the logic: their Verilator build "
+            "(make, build/verilator; redone when a source is newer)")
+        exe = rnm.build()
         say(f"the logic trains on the model with {duty_in:g} % injected: nominal channel")
         figs, tlines = rnm.train_nominal(exe, params_path, os.path.join(mdir, "train"),
                                          run.corner, duty_in)
-        tlines += cache_lines(p)
     except (spicerun.SpiceError, rnm.ModelError, eye.EyeError, spicedata.DataError,
             ValueError, OSError) as e:
         sys.exit(f"lane bench: the model stage of bench dutylane failed: {e}")

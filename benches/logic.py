@@ -7,7 +7,9 @@ What it does:
   1. verilates tb/logic_tb.sv with the real RTL (rtl/) and the real-number models
      of the lane (model/*.sv but the harness model/tb_rnm.sv), as benches/model.py
      builds the model harness (Verilator --binary --timing), with --assert: the
-     RTL's assertions (outside synthesis) are compiled in;
+     RTL's assertions (outside synthesis) are compiled in; the build is the make
+     target build/verilator/logic_tb/logic_tb (benches/verilator.mk), redone when
+     a source is newer than it;
   2. runs it three times on model/params_tt.txt (the committed typical params): with
      +channel=nominal (cases 1 nominal, 7 restart, 5 registers, 6 checker, 15 register
      ranges, 14 far end silent, 10 late answer refused, 9 far end never locks, 11 count
@@ -43,7 +45,7 @@ import subprocess
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-import vcache  # noqa: E402
+import verilated  # noqa: E402
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.dirname(HERE)
@@ -135,46 +137,17 @@ def parse_reset(text):
 
 
 # ---- build and run ---------------------------------------------------------------------
-def sources(root):
-    """RTL first, then the model package and blocks (model/*.sv but the harness), then
-    the bench."""
-    rtl = [os.path.join(root, "rtl", f + ".sv") for f in RTL_FILES]
-    mdir = os.path.join(root, "model")
-    blocks = sorted(f for f in os.listdir(mdir) if f.endswith(".sv") and f != HARNESS)
-    if "rnm_pkg.sv" not in blocks:
-        raise LogicBenchError("model/rnm_pkg.sv is missing")
-    blocks.remove("rnm_pkg.sv")
-    model = [os.path.join(mdir, f) for f in ["rnm_pkg.sv"] + blocks]
-    srcs = rtl + model + [os.path.join(root, BENCH)]
-    miss = [s for s in srcs if not os.path.isfile(s)]
-    if miss:
-        raise LogicBenchError("sources missing: " + ", ".join(miss))
-    return srcs
-
-
-def build(root, builddir):
-    """Verilate the bench into builddir; return the executable's path."""
+def build(root):
+    """The bench verilated (the RTL, model/*.sv but the harness, tb/logic_tb.sv, with
+    --assert): the make target build/verilator/logic_tb/logic_tb of
+    benches/verilator.mk under root, redone when a source is newer than it
+    (benches/verilated.py); return the executable's path."""
     if not shutil.which("verilator"):
         raise LogicBenchError("verilator is not on PATH: the logic bench needs it")
-    builddir = os.path.abspath(builddir)
-    os.makedirs(builddir, exist_ok=True)
-    args = ["verilator", "--binary", "--timing", "--assert", "-Wno-fatal", "-Wno-lint",
-            "-Wno-style", "--top-module", "logic_tb", "-Mdir", builddir, "-o", "logic_tb",
-            "-O2", "--build-jobs", "1", "--timescale", "1ps/1ps"]  # the RTL has no timescale
-    cache_args, env = vcache.verilator_cache()
-    # the sources named from the root, verilator run there: the generated C++ is then
-    # the same in every copy of the project, and so are its cache entries (vcache)
-    root = os.path.abspath(root)
-    p = subprocess.run(args + cache_args + vcache.sources_from(root, sources(root)),
-                       capture_output=True, text=True, env=env, cwd=root)
-    with open(os.path.join(builddir, "build.log"), "w") as f:
-        f.write(p.stdout + p.stderr)
-    exe = os.path.join(builddir, "logic_tb")
-    if p.returncode != 0 or not os.path.isfile(exe):
-        err = [l for l in (p.stdout + p.stderr).splitlines() if "%Error" in l][:5]
-        raise LogicBenchError(f"build failed (exit {p.returncode}): " + "; ".join(err)
-                              + f"; log {builddir}/build.log")
-    return exe
+    try:
+        return verilated.build("logic_tb", root)
+    except verilated.BuildError as e:
+        raise LogicBenchError(f"build failed: {e}") from e
 
 
 def resolved_params(root, src, dst):
@@ -279,7 +252,7 @@ def cases_run(work, cases):
     than asked."""
     try:
         os.makedirs(work, exist_ok=True)
-        exe = build(ROOT, os.path.join(work, "obj"))
+        exe = build(ROOT)
         params = resolved_params(ROOT, os.path.join(ROOT, PARAMS),
                                  os.path.join(work, "params_resolved.txt"))
         r = run_bench(exe, params, "nominal", os.path.join(work, "nominal"), cases)
@@ -318,7 +291,7 @@ def main(argv=None):
         return cases_run(work, a.cases)
     try:
         os.makedirs(work, exist_ok=True)
-        exe = build(ROOT, os.path.join(work, "obj"))
+        exe = build(ROOT)
         params = resolved_params(ROOT, os.path.join(ROOT, PARAMS),
                                  os.path.join(work, "params_resolved.txt"))
         pnear = near_params(params, os.path.join(work, "channel_" + NEAR))

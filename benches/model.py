@@ -37,8 +37,9 @@ What it does:
       (fit_main(), fit_post(), on the PRBS7 segments).
   write_params(params, path) / read_params(path)
       the params text file that the SystemVerilog models read (+params=FILE).
-  build(builddir)      verilate the harness (model/tb_rnm.sv) once; with
-      clock_path_only, its duty-loop build (no output stage, channel or far end).
+  build()      the harness (model/tb_rnm.sv) verilated, through make under
+      build/verilator (benches/verilator.mk); with clock_path_only, its
+      duty-loop build (no output stage, channel or far end).
   run(params, mode, workdir, ...)
       mode 'train': reset, the logic trains on the model; returns the figures
       and writes the trace of codes and counts against word clocks.
@@ -82,7 +83,7 @@ sys.path.insert(0, os.path.join(HERE, "channel"))
 
 import channel_gen  # noqa: E402
 import config  # noqa: E402
-import vcache  # noqa: E402
+import verilated  # noqa: E402
 import corners  # noqa: E402
 from lanemeas import eye, pam4, prbs, pulseresp, spicedata  # noqa: E402
 from spicerun import SpiceError, figures, run as spice_run  # noqa: E402,F401
@@ -856,39 +857,16 @@ PLACEHOLDER_DET_TAU_S = 60e-9
 PLACEHOLDER_DET_OFFSET_PCT = 0.05
 
 
-# modules whose source a cached clock-path characterisation depends on (simcache's key)
-CLOCKPATH_MODULES = ("clockpath.py", "spicerun.py", "simcache.py")
-
-
-def characterise_clock_path(header, netlist, vdd, duty_in_pct, workdir):
-    """clockpath.characterise() through benches/simcache.py: (its result, the folder
-    where it was computed, whether it came from the cache). Benches lane, lane12,
-    model and dutytemp run the same characterisation on the same header and cells at
-    a corner, and bench dutylane the same as bench duty at ss_1v71_85C: the first
-    computes it, the others read its result. The key holds the header's text, the
-    cells' text without comment lines, vdd, the injected duty, the codes run and the
-    source of the modules that compute it, so that any change is a new key."""
-    import clockpath
-    import simcache
-    k = simcache.key("clockpath.characterise", files=[header], cells=[netlist],
-                     args=[float(vdd), float(duty_in_pct), tuple(clockpath.CODES)],
-                     modules=CLOCKPATH_MODULES)
-    return simcache.cached(k, lambda: clockpath.characterise(header, netlist, vdd, duty_in_pct,
-                                                             workdir),
-                           origin=os.path.abspath(workdir))
-
-
 def clock_params(header, netlist, vdd, duty_in_pct, workdir, run_clockpath=True):
     """dcc_shift_pct_<c>, dutydet_offset_pct, dutydet_tau_s, dutydet_polarity for the params file."""
     out = {}
     if run_clockpath:
         import clockpath
         try:
-            r, origin, hit = characterise_clock_path(header, netlist, vdd, duty_in_pct, workdir)
+            r = clockpath.characterise(header, netlist, vdd, duty_in_pct, workdir)
         except Exception as e:       # its own MeasureError, SpiceError, ValueError ...
             raise ModelError(f"clock path (benches/clockpath.py) failed: {type(e).__name__}: "
                              f"{e}") from e
-        out["_clockpath_origin"] = (origin, hit)
         shift = r["dcc_shift_pct"]
         if len(shift) != 32:
             raise ModelError("clock path: the DCC shift table has not 32 codes")
@@ -1368,45 +1346,22 @@ def pd_eye_sv(exe, params_path, workdir, post, dcc=16, channel="nominal", duty_i
 
 
 # ---- build and run the SystemVerilog model ------------------------------------------
-SV_BLOCKS = ("rnm_pkg", "ckbuf_rnm", "dcc_rnm", "dutydet_rnm", "pulsegen_rnm", "ser4_rnm",
-             "retime_rnm", "cmlmux4_rnm", "icell_rnm", "postcell_rnm", "term_rnm",
-             "channel_rnm", "farend_rnm", "bias_rnm", "lane_rnm", "tb_rnm")
-RTL_FILES = ("prbs7", "pam4_map", "regs", "train_seq", "adsteer_tx")
-
-
-def build(builddir, with_rtl=True, clock_path_only=False):
-    """Verilate the harness once into builddir; return the executable's path.
+def build(with_rtl=True, clock_path_only=False):
+    """The harness model/tb_rnm.sv verilated (benches/verilated.py, a make target of
+    benches/verilator.mk under build/verilator, redone when a source is newer than
+    it, shared by the benches of a run); return the executable's path. with_rtl:
+    the real RTL compiled in (+define+ADSTEER_RTL; without it, play mode only).
     clock_path_only: the duty loop's build (tb_rnm's CLOCK_PATH_ONLY): the clock
     path and the logic without the output stage, the channel and the far end, for
     run(mode='duty') only, on a params file of vdd_v and the clock path's entries
     (duty_params())."""
-    builddir = os.path.abspath(builddir)
-    os.makedirs(builddir, exist_ok=True)
-    srcs = [os.path.join(MODEL_DIR, b + ".sv") for b in SV_BLOCKS]
-    args = ["verilator", "--binary", "--timing", "-Wno-fatal", "-Wno-lint", "-Wno-style",
-            "--top-module", "tb_rnm", "-Mdir", builddir, "-o", "tb_rnm", "-O2",
-            "--timescale", "1ps/1ps"]   # the RTL carries no timescale of its own
-    if clock_path_only:
-        args.append("-GCLOCK_PATH_ONLY=1")
-    if with_rtl:
-        rtl = [os.path.join(ROOT, "rtl", f + ".sv") for f in RTL_FILES]
-        miss = [f for f in rtl if not os.path.isfile(f)]
-        if miss:
-            raise ModelError("build: RTL missing: " + ", ".join(miss))
-        args.append("+define+ADSTEER_RTL")
-        srcs = rtl + srcs
-    cache_args, env = vcache.verilator_cache()
-    # the sources named from the project root, verilator run there: the generated C++
-    # is then the same in every copy of the project, and so are its cache entries
-    p = subprocess.run(args + cache_args + vcache.sources_from(ROOT, srcs), capture_output=True,
-                       text=True, env=env, cwd=ROOT)
-    with open(os.path.join(builddir, "build.log"), "w") as f:
-        f.write(p.stdout + p.stderr)
-    exe = os.path.join(builddir, "tb_rnm")
-    if p.returncode != 0 or not os.path.isfile(exe):
-        err = [l for l in (p.stdout + p.stderr).splitlines() if "%Error" in l][:5]
-        raise ModelError(f"build failed (exit {p.returncode}): " + "; ".join(err))
-    return exe
+    if clock_path_only and not with_rtl:
+        raise ModelError("build: the duty-loop build needs the RTL")
+    name = "tb_rnm_clock" if clock_path_only else "tb_rnm" if with_rtl else "tb_rnm_play"
+    try:
+        return verilated.build(name)
+    except verilated.BuildError as e:
+        raise ModelError(f"build failed: {e}") from e
 
 
 def _resolved(params_path, workdir, name):
@@ -1565,54 +1520,11 @@ def corner_setup(corner, work, extracted=None):
     return header, netlist, corners.CORNERS[corner][1], label
 
 
-# modules whose source a cached characterise() depends on (simcache's key), besides
-# the channel netlist it reads
-CHAR_MODULES = ("model.py", "channel/channel_gen.py", "spicerun.py", "simcache.py",
-                "lanemeas/spicedata.py", "lanemeas/pam4.py")
-
-
-def characterise_cached(header, netlist, vdd, workdir):
-    """characterise() through benches/simcache.py: (params, origin folder, from the
-    cache). Benches lane, lane12 and model run the same block simulations of the
-    output stage and the channels at a corner on the same header and cells; the
-    first computes them, the others read its result. The response files that the
-    params name (*_file) are kept in the cache entry too and written again into this
-    run's workdir, so no run reads another's folder. The key holds the header's text,
-    the cells' text without comment lines, vdd, the nominal channel's netlist and the
-    source of the modules that compute it."""
-    import simcache
-
-    def compute():
-        p = characterise(header, netlist, vdd, workdir)
-        files = {}
-        for k, v in p.items():
-            if k.endswith("_file"):
-                with open(v) as f:
-                    files[k] = (os.path.basename(v), f.read())
-        return {"p": p, "files": files}
-    try:
-        k = simcache.key("model.characterise", files=[header, os.path.join(HERE, "channel",
-                                                                            "channel.sp")],
-                         cells=[netlist], args=[float(vdd)], modules=CHAR_MODULES)
-    except simcache.CacheError as e:
-        raise ModelError(str(e)) from e
-    e, origin, hit = simcache.cached(k, compute, origin=os.path.abspath(workdir))
-    p = dict(e["p"])
-    if hit:
-        os.makedirs(workdir, exist_ok=True)
-        for key, (name, text) in e["files"].items():
-            path = os.path.join(os.path.abspath(workdir), name)
-            with open(path, "w") as f:
-                f.write(text)
-            p[key] = path
-    return p, origin, hit
-
-
 def all_params(header, netlist, vdd, workdir, duty_in_pct=50.0, run_clockpath=True):
-    """characterise() + the fitted shapes + the clock-path figures, as one dict
-    (each of the two block simulations through the cache, benches/simcache.py)."""
-    p, origin, hit = characterise_cached(header, netlist, vdd, os.path.join(workdir, "char"))
-    p["_char_origin"] = (origin, hit)
+    """characterise() + the fitted shapes + the clock-path figures, as one dict: the
+    block simulations of the output stage and the channels in workdir/char and the
+    clock path's in workdir/clockpath, each run here."""
+    p = characterise(header, netlist, vdd, os.path.join(workdir, "char"))
     p.update(shape_params(p))
     p.pop("_post_wave_v")
     p.pop("_main_wave_v")
@@ -1799,9 +1711,9 @@ def track_duty(exe, params_a, params_b, workdir, corner, duty_in_pct=50.0, cycle
     of mode 'track' (model/tb_rnm.sv). Returns ({figure: value}, comment lines).
 
     What it needs:
-      exe       the harness built by build(builddir, clock_path_only=True) (the duty
+      exe       the harness built by build(clock_path_only=True) (the duty
                 loop's build: no output stage, no far end; training skips the post
-                search, see tb_rnm's header) or build(builddir) (the full build: the
+                search, see tb_rnm's header) or build() (the full build: the
                 post search runs against the far end on the nominal channel).
       params_a  the params file the logic trains on from reset (e.g. duty_params() at
                 25 C written with write_params(); for the full build a full params
@@ -1963,7 +1875,7 @@ def main(argv=None):
             params_path = os.path.join(work, "params.txt")
             write_params(p, params_path, f"model parameters of {corner}, duty in {duty:g} %, "
                          "written by benches/model.py")
-        exe = build(os.path.join(work, "obj"))
+        exe = build()
         figs = {}
         if a.mode in ("model", "train") or (a.mode == "play" and a.post is None):
             f, lines = train_nominal(exe, params_path, os.path.join(work, "train"), corner, duty)

@@ -74,7 +74,7 @@ def main():
     ap.add_argument("--dir", default=os.path.join(ROOT, "build", "plot_training"))
     a = ap.parse_args()
     try:
-        exe = rnm.build(os.path.join(a.dir, "obj"))
+        exe = rnm.build()
         figs, lines = rnm.train_nominal(exe, a.params, os.path.join(a.dir, "train"), "tt_1v80_25C")
         trace = rnm.read_trace(os.path.join(a.dir, "train", "trace.txt"))
         fe = rnm.read_fe_trace(os.path.join(a.dir, "train", "fe_trace.txt"))

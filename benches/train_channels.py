@@ -91,7 +91,7 @@ def run_corner(corner, extracted, base=BASE, channels=CHANNELS):
     rnm.write_params(p, params_path, f"model parameters of {corner} with the channel family, "
                      "written by benches/train_channels.py")
     t_char = time.time() - t0
-    exe = rnm.build(os.path.join(base, "obj"))
+    exe = rnm.build()
     rows = []
     for name in channels:
         r = rnm.train_channel(exe, params_path, os.path.join(work, f"train_{name}"), name)

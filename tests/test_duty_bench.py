@@ -64,11 +64,10 @@ def clock_only_params(tmp_path):
 
 
 @pytest.fixture(scope="module")
-def exes(tmp_path_factory):
+def exes():
     if shutil.which("verilator") is None:
         pytest.fail("verilator is not on PATH: the model cannot be built")
-    d = tmp_path_factory.mktemp("rnm_duty")
-    return (model.build(str(d / "full")), model.build(str(d / "clock"), clock_path_only=True))
+    return (model.build(), model.build(clock_path_only=True))
 
 
 @pytest.mark.parametrize("duty", [45.0, 55.0])
@@ -142,7 +141,7 @@ def stub_stages(monkeypatch, tmp_path, train_duty=None, check=None, checked=None
                 "_det": {"det_rc_ns": 22.2, "det_tau_ratio": 1.30, "det_fit_rms_mv": 0.031,
                          "det_fit_rms_rel": 0.0009}}
 
-    def build(builddir, with_rtl=True, clock_path_only=False):
+    def build(with_rtl=True, clock_path_only=False):
         calls["build"] = clock_path_only
         return "exe"
 
@@ -286,39 +285,9 @@ def signoff_run(tmp_path, duty):
     return lane.Run("tt_1v80_25C", 1.8, str(h), str(c), str(work), True)
 
 
-def test_block_header_drops_signoffs_duty_parameter_alone(tmp_path):
-    run = signoff_run(tmp_path, 45.0)
-    path = lane.block_header(run)
-    assert path == os.path.join(run.work, "header_blocks.spice")
-    text = open(path).read()
-    assert "duty_in_pct=45.0\n" not in text.replace("* tt_1v80_25C duty_in_pct=45.0\n", "")
-    body = [ln for ln in text.splitlines() if not ln.startswith("*")]
-    assert body == [".param MC_MM_SWITCH=0", ".include /kit/models_fet.spice", ".temp 25",
-                    ".param vdd=1.8"]
-    # outside signoff, and for a header with no such line, the header itself
-    out = lane.Run("tt_1v80_25C", 1.8, run.header, run.netlist, run.work, False)
-    assert lane.block_header(out) == run.header
-    plain = tmp_path / "plain.spice"
-    plain.write_text(SIGNOFF_HEADER.format(d="50.0"))
-    assert lane.block_header(lane.Run("tt_1v80_25C", 1.8, str(plain), run.netlist, run.work,
-                                      True)) == str(plain)
-
-
-def test_block_header_leaves_a_line_with_more_than_the_duty_alone(tmp_path):
-    run = signoff_run(tmp_path, 45.0)
-    with open(run.header, "a") as f:
-        f.write(".param duty_in_pct=50.0\n")      # two such lines: which one counts?
-    assert lane.block_header(run) == run.header
-    (tmp_path / "x").mkdir()
-    run = signoff_run(tmp_path / "x", 55.0)
-    with open(run.header) as f:
-        text = f.read().replace(".param duty_in_pct=55.0", ".param duty_in_pct=55.0 k=2")
-    with open(run.header, "w") as f:
-        f.write(text)
-    assert lane.block_header(run) == run.header
-
-
-def test_duty_bench_simulates_on_the_block_header(monkeypatch, tmp_path):
+def test_duty_bench_simulates_on_signoffs_header_as_it_is(monkeypatch, tmp_path):
+    # the clock path's block simulations and the check deck include $SIGNOFF_HEADER
+    # itself, its '.param duty_in_pct' line and all
     seen = {}
     calls, _ = stub_stages(monkeypatch, tmp_path)
 
@@ -336,41 +305,8 @@ def test_duty_bench_simulates_on_the_block_header(monkeypatch, tmp_path):
     monkeypatch.setenv("SIGNOFF_DUTY_IN_PCT", "45")
     run = signoff_run(tmp_path, 45.0)
     lane.duty_bench(run, Args())
-    assert seen["params"] == seen["check"] == os.path.join(run.work, "header_blocks.spice")
-
-
-def test_duty_run_at_50_shares_the_clock_path_of_a_run_without_the_parameter(monkeypatch,
-                                                                              tmp_path):
-    # bench duty's run at 50 % (signoff's header with its duty line) and bench lane's
-    # at the same corner (signoff's header without one): one characterisation
-    import simcache
-    monkeypatch.setenv(simcache.ENV, str(tmp_path / "store"))
-    calls = []
-
-    def characterise(header, netlist, vdd, duty_in_pct, workdir):
-        calls.append((duty_in_pct, open(header).read()))
-        return {"duty": duty_in_pct}
-    monkeypatch.setattr(clockpath, "characterise", characterise)
-    lane_dir = tmp_path / "lane"
-    lane_dir.mkdir()
-    (lane_dir / "header.spice").write_text("* tt_1v80_25C\n" + SIGNOFF_HEADER.split("\n", 1)[1])
-    (lane_dir / "cells.spice").write_text("* the cells of bench lane\nX1 a b c ckbuf\n")
-    r1 = model.characterise_clock_path(str(lane_dir / "header.spice"),
-                                       str(lane_dir / "cells.spice"), 1.8, 50.0,
-                                       str(lane_dir / "cp"))
-    for duty in (50.0, 45.0):
-        run = signoff_run(tmp_path, duty)
-        r = model.characterise_clock_path(lane.block_header(run), run.netlist, 1.8, duty,
-                                          os.path.join(run.work, "cp"))
-        assert r[0] == {"duty": duty}
-    assert [c[0] for c in calls] == [50.0, 45.0]     # 50 % read back, 45 % computed
-    assert r1[2] is False
-    # without the block header the duty line made the 50 % run a key of its own
-    (tmp_path / "y").mkdir()
-    run = signoff_run(tmp_path / "y", 50.0)
-    model.characterise_clock_path(run.header, run.netlist, 1.8, 50.0,
-                                  os.path.join(run.work, "cp"))
-    assert [c[0] for c in calls] == [50.0, 45.0, 50.0]
+    assert seen["params"] == seen["check"] == run.header
+    assert not os.path.exists(os.path.join(run.work, "header_blocks.spice"))
 
 
 def test_a_mode_handed_an_at_parameter_it_does_not_apply_names_it():

@@ -139,7 +139,7 @@ def stub_stages(monkeypatch, tmp_path, train_done=1):
 
     def all_params(header, netlist, vdd, workdir, duty_in_pct=50.0, run_clockpath=True):
         calls["all_params"] = duty_in_pct
-        calls["block_header"] = header
+        calls["header"] = header
         return {"resp_nominal_file": "resp"}
 
     def train_nominal(exe, params_path, workdir, corner, duty_in_pct=50.0):
@@ -167,7 +167,7 @@ def stub_stages(monkeypatch, tmp_path, train_done=1):
 
     monkeypatch.setattr(model, "all_params", all_params)
     monkeypatch.setattr(model, "write_params", lambda p, path, first=None: None)
-    monkeypatch.setattr(model, "build", lambda d: "exe")
+    monkeypatch.setattr(model, "build", lambda: "exe")
     monkeypatch.setattr(model, "train_nominal", train_nominal)
     monkeypatch.setattr(model, "play_symbols", play_symbols)
     def pd_eye_sv(exe, params_path, workdir, post, dcc=16, channel="nominal",
@@ -199,12 +199,9 @@ def test_dutylane_stages_get_the_duty_and_the_codes(monkeypatch, tmp_path, capsy
     # the worst-case eye: the model's own single-symbol run at the same codes and duty
     assert calls["pd_eye_sv"] == (7, 11, "nominal", 55.0)
     assert calls["runs"] == ["lane.sp"]              # one ngspice run: no serpath_tb
-    # the block simulations on the header less its duty line (bench lane's key at the
-    # corner), the lane deck on signoff's header itself
-    assert calls["block_header"] == str(tmp_path / "header_blocks.spice")
-    body = [ln for ln in open(calls["block_header"]).read().splitlines()
-            if not ln.startswith("*")]
-    assert body == [".temp 85", ".param vdd=1.71"]
+    # the block simulations and the lane deck both on signoff's header as it is
+    assert calls["header"] == run.header
+    assert not (tmp_path / "header_blocks.spice").exists()
     assert f".include {run.header}\n" in calls["lane_deck"]
     src = sources(calls["lane_deck"])
     for p in PH:

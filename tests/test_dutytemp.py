@@ -73,7 +73,7 @@ def stub(monkeypatch, tmp_path, worst_by_temp, code_by_temp=None, train_done=1):
         return {"worst_pct": w, "duty_pct": [50.0, w, 50.0, 50.0]}
 
     monkeypatch.setattr(model, "duty_params", duty_params)
-    monkeypatch.setattr(model, "build", lambda d, clock_path_only=False: "exe")
+    monkeypatch.setattr(model, "build", lambda clock_path_only=False: "exe")
     monkeypatch.setattr(model, "track_duty", track_duty, raising=False)
     monkeypatch.setattr(clockpath, "check", check)
     run = lane.Run("tt_1v80_25C", 1.8, str(tmp_path / "header.spice"), "cells.spice",

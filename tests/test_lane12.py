@@ -167,7 +167,7 @@ def stub(monkeypatch, tmp_path, train=None, nominal_post=13):
                                              "resp_closed_file": "response_closed.txt"})
     monkeypatch.setattr(model, "add_channel", add_channel)
     monkeypatch.setattr(model, "write_params", lambda p, path, first=None: None)
-    monkeypatch.setattr(model, "build", lambda d: "exe")
+    monkeypatch.setattr(model, "build", lambda: "exe")
     monkeypatch.setattr(model, "train_channel", train_channel)
     monkeypatch.setattr(model, "train_nominal", train_nominal)
     monkeypatch.setattr(model, "train_closed", train_closed)

@@ -103,15 +103,6 @@ def test_reset_line():
             logic.parse_reset(bad)
 
 
-def test_sources_put_the_package_first_and_leave_the_harness_out():
-    srcs = [os.path.relpath(s, ROOT) for s in logic.sources(ROOT)]
-    models = [s for s in srcs if s.startswith("model" + os.sep)]
-    assert models[0] == os.path.join("model", "rnm_pkg.sv")
-    assert os.path.join("model", "tb_rnm.sv") not in srcs
-    assert srcs[-1] == os.path.join("tb", "logic_tb.sv")
-    assert os.path.join("rtl", "adsteer_tx.sv") in srcs
-
-
 def test_fails_without_verilator(tmp_path):
     env = dict(os.environ, PATH=str(tmp_path / "empty"))
     env.pop("SIGNOFF_DIR", None)
@@ -178,7 +169,7 @@ def _cases_output(ran, failures):
     ([1, 10, 7, 13], 0, 2),  # a case not asked for ran: no verdict
 ])
 def test_cases_run_verdicts(monkeypatch, tmp_path, capsys, ran, failures, rc):
-    monkeypatch.setattr(logic, "build", lambda root, d: "exe")
+    monkeypatch.setattr(logic, "build", lambda root: "exe")
     monkeypatch.setattr(logic, "resolved_params", lambda root, src, dst: dst)
     monkeypatch.setattr(logic, "run_bench", lambda exe, params, channel, workdir, cases:
                         logic.parse_bench(_cases_output(ran, failures)))

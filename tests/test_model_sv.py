@@ -16,10 +16,10 @@ PARAMS = os.path.join(model.MODEL_DIR, "params_tt.txt")
 
 
 @pytest.fixture(scope="module")
-def exe(tmp_path_factory):
+def exe():
     if shutil.which("verilator") is None:
         pytest.fail("verilator is not on PATH: the model cannot be built")
-    return model.build(str(tmp_path_factory.mktemp("rnm_obj")))
+    return model.build()
 
 
 def test_play_eye_in_range_and_post_tap_opens_it(exe, tmp_path):
@@ -166,10 +166,10 @@ def test_channel_tail_brings_the_held_level_to_dc(exe, tmp_path):
 
 # ---- mode track: a change of the clock path's parameters mid-run (track_duty())
 @pytest.fixture(scope="module")
-def exe_cp(tmp_path_factory):
+def exe_cp():
     if not shutil.which("verilator"):
         pytest.fail("verilator is not on PATH: the model cannot be built")
-    return model.build(str(tmp_path_factory.mktemp("rnm_cp_obj")), clock_path_only=True)
+    return model.build(clock_path_only=True)
 
 
 def _shifted(tmp_path, name, d_pct, drop=()):
