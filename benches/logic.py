@@ -49,9 +49,6 @@ import verilated  # noqa: E402
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.dirname(HERE)
-RTL_FILES = ("prbs7", "pam4_map", "regs", "train_seq", "adsteer_tx")
-HARNESS = "tb_rnm.sv"          # the model's own harness: not part of this bench
-BENCH = os.path.join("tb", "logic_tb.sv")
 PARAMS = os.path.join("model", "params_tt.txt")
 RESET_TB = os.path.join("tb", "reset_tb.sh")
 CHANNELS = ("nominal", "closed", "12db")

@@ -37,8 +37,12 @@ VL_HARNESS := $(VL_RNM) model/tb_rnm.sv
 VL_LOGIC := $(VL_RTL) $(addprefix model/,$(addsuffix .sv,rnm_pkg bias_rnm channel_rnm \
   ckbuf_rnm ckdly_rnm cmlmux4_rnm dcc_rnm dutydet_rnm farend_rnm icell_rnm lane_rnm \
   postcell_rnm pulsegen_rnm qdet_rnm retime_rnm ser4_rnm term_rnm)) tb/logic_tb.sv
+# --timescale: the RTL carries no timescale of its own. --no-skip-identical: make
+# has decided that the build is out of date (and removed the executable), so
+# Verilator must not skip it on its own record of the sources, which leaves out
+# this file
 VL_FLAGS := --binary --timing -Wno-fatal -Wno-lint -Wno-style -O2 --build-jobs 1 \
-  --timescale 1ps/1ps
+  --timescale 1ps/1ps --no-skip-identical
 VL_MK := benches/verilator.mk
 
 # $(1): top module, $(2): options of this build, $(3): sources

@@ -20,7 +20,7 @@ ROOT = verilated.ROOT
 
 FAKE_VERILATOR = r"""#!/bin/sh
 # stand-in verilator: -Mdir D -o NAME; writes D/NAME, logs the call
-mdir=; out=; top=
+all="$*"; mdir=; out=; top=
 while [ $# -gt 0 ]; do
   case "$1" in
     -Mdir) mdir=$2; shift;;
@@ -30,7 +30,7 @@ while [ $# -gt 0 ]; do
   shift
 done
 [ -n "$FAKE_SLEEP" ] && sleep "$FAKE_SLEEP"
-echo "$top $mdir OBJCACHE=[$OBJCACHE] TMPDIR=$TMPDIR" >> "$FAKE_LOG"
+echo "$top $mdir OBJCACHE=[$OBJCACHE] TMPDIR=$TMPDIR ARGS=[$all]" >> "$FAKE_LOG"
 if [ -n "$FAKE_FAIL" ]; then echo "%Error: rtl/regs.sv:3:1: syntax error"; exit 1; fi
 printf '#!/bin/sh\necho built\n' > "$mdir/$out"
 chmod +x "$mdir/$out"
@@ -64,7 +64,7 @@ def tree(tmp_path, monkeypatch):
     log = tmp_path / "calls.log"
     monkeypatch.setenv("PATH", f"{bin_dir}:{os.environ['PATH']}")
     monkeypatch.setenv("FAKE_LOG", str(log))
-    monkeypatch.setenv("OBJCACHE", "ccache")       # must not reach the build
+    monkeypatch.setenv("OBJCACHE", "objcache")     # a compiler wrapper: must not reach the build
     return root, log
 
 
@@ -96,6 +96,9 @@ def test_built_once_then_current_then_again_when_a_source_changes(tree):
     # no compiler cache, the compiler's temporary files in the build's own folder
     assert "OBJCACHE=[]" in calls(log)[0]
     assert f"TMPDIR={root}/build/verilator/logic_tb" in calls(log)[0]
+    # make removed the executable: Verilator must not skip the build on its own
+    # record of the sources (which leaves out the rule file)
+    assert " --no-skip-identical " in calls(log)[0]
     assert verilated.build("logic_tb", str(root)) == exe          # unchanged: not rebuilt
     assert len(calls(log)) == 1
     newer(root / "rtl" / "train_seq.sv")
