@@ -22,7 +22,12 @@
 # compile one job (--build-jobs 1) with no compiler cache (OBJCACHE empty) and
 # the compiler's temporary files in the build's own folder (TMPDIR); its output
 # goes to build.log there. A failed build leaves no executable behind and prints
-# one line.
+# one line. The executable is not removed before the run: when only this file
+# changed and the options did not, Verilator finds the sources and its arguments
+# as it recorded them, skips the build and leaves it as it was, and the touch
+# marks it current. When the executable is missing (removed, or left out of a copy
+# of the project), Verilator would skip all the same and write none:
+# --no-skip-identical then makes it build whole.
 
 VL_DIR := build/verilator
 VL_RTL := $(addprefix rtl/,$(addsuffix .sv,prbs7 pam4_map regs train_seq adsteer_tx))
@@ -37,26 +42,22 @@ VL_HARNESS := $(VL_RNM) model/tb_rnm.sv
 VL_LOGIC := $(VL_RTL) $(addprefix model/,$(addsuffix .sv,rnm_pkg bias_rnm channel_rnm \
   ckbuf_rnm ckdly_rnm cmlmux4_rnm dcc_rnm dutydet_rnm farend_rnm icell_rnm lane_rnm \
   postcell_rnm pulsegen_rnm qdet_rnm retime_rnm ser4_rnm term_rnm)) tb/logic_tb.sv
-# --timescale: the RTL carries no timescale of its own. --no-skip-identical: make
-# has decided that the build is out of date (and removed the executable), so
-# Verilator must not skip it on its own record of the sources, which leaves out
-# this file
+# --timescale: the RTL carries no timescale of its own
 VL_FLAGS := --binary --timing -Wno-fatal -Wno-lint -Wno-style -O2 --build-jobs 1 \
-  --timescale 1ps/1ps --no-skip-identical
+  --timescale 1ps/1ps
 VL_MK := benches/verilator.mk
 
 # $(1): top module, $(2): options of this build, $(3): sources
 define VL_BUILD
-@rm -f $@
 @mkdir -p $(@D)
-@OBJCACHE= TMPDIR=$(CURDIR)/$(@D) verilator $(VL_FLAGS) $(2) --top-module $(1) -Mdir $(@D) \
+@OBJCACHE= TMPDIR=$(CURDIR)/$(@D) verilator $(VL_FLAGS) $(if $(wildcard $@),,--no-skip-identical) $(2) --top-module $(1) -Mdir $(@D) \
   -o $(@F) $(3) > $(@D)/build.log 2>&1 && test -x $@ \
   || { echo "$@: verilator failed: $$( (grep '%Error' $(@D)/build.log || tail -n 3 $(@D)/build.log) | head -n 3 | tr '\n' ' ')(log $(@D)/build.log)" >&2; rm -f $@; exit 1; }
 @touch $@
 endef
 
 .PHONY: verilated
-verilated: $(VL_DIR)/tb_rnm/tb_rnm $(VL_DIR)/tb_rnm_play/tb_rnm $(VL_DIR)/tb_rnm_clock/tb_rnm $(VL_DIR)/logic_tb/logic_tb  ## the four Verilator builds of the benches under build/verilator, each redone when a source changes (about a CPU minute each)
+verilated: $(VL_DIR)/tb_rnm/tb_rnm $(VL_DIR)/tb_rnm_play/tb_rnm $(VL_DIR)/tb_rnm_clock/tb_rnm $(VL_DIR)/logic_tb/logic_tb  ## the four Verilator builds of the benches under build/verilator, each redone when a source changes (99 to 135 CPU s each from nothing, measured here 2026-12-21)
 
 $(VL_DIR)/tb_rnm/tb_rnm: $(VL_RTL) $(VL_HARNESS) $(VL_MK)
 	$(call VL_BUILD,tb_rnm,+define+ADSTEER_RTL,$(VL_RTL) $(VL_HARNESS))

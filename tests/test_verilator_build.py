@@ -31,6 +31,10 @@ while [ $# -gt 0 ]; do
 done
 [ -n "$FAKE_SLEEP" ] && sleep "$FAKE_SLEEP"
 echo "$top $mdir OBJCACHE=[$OBJCACHE] TMPDIR=$TMPDIR ARGS=[$all]" >> "$FAKE_LOG"
+# as Verilator does when the sources and arguments are those it recorded
+case " $all " in *" --no-skip-identical "*) ;; *)
+  if [ -n "$FAKE_SKIP" ]; then echo "Built from 0.000 MB sources in 0 modules"; exit 0; fi;;
+esac
 if [ -n "$FAKE_FAIL" ]; then echo "%Error: rtl/regs.sv:3:1: syntax error"; exit 1; fi
 printf '#!/bin/sh\necho built\n' > "$mdir/$out"
 chmod +x "$mdir/$out"
@@ -96,9 +100,6 @@ def test_built_once_then_current_then_again_when_a_source_changes(tree):
     # no compiler cache, the compiler's temporary files in the build's own folder
     assert "OBJCACHE=[]" in calls(log)[0]
     assert f"TMPDIR={root}/build/verilator/logic_tb" in calls(log)[0]
-    # make removed the executable: Verilator must not skip the build on its own
-    # record of the sources (which leaves out the rule file)
-    assert " --no-skip-identical " in calls(log)[0]
     assert verilated.build("logic_tb", str(root)) == exe          # unchanged: not rebuilt
     assert len(calls(log)) == 1
     newer(root / "rtl" / "train_seq.sv")
@@ -147,6 +148,35 @@ def test_a_patched_copy_rebuilds_there_and_a_clean_copy_does_not(tree, tmp_path)
     assert f"TMPDIR={patched}/build/verilator/logic_tb" in calls(log)[1]
     verilated.build("logic_tb", str(root))                        # the original: untouched
     assert len(calls(log)) == 2
+
+
+def test_a_change_of_the_rule_file_alone_that_verilator_skips_keeps_the_build(tree,
+                                                                               monkeypatch):
+    # only the rule file changed, not the options: Verilator finds its record
+    # unchanged and writes nothing; the executable stays and is current again
+    root, log = tree
+    exe = verilated.build("tb_rnm", str(root))
+    newer(root / "benches" / "verilator.mk")
+    monkeypatch.setenv("FAKE_SKIP", "1")
+    assert verilated.build("tb_rnm", str(root)) == exe
+    assert os.access(exe, os.X_OK) and len(calls(log)) == 2
+    assert verilated.build("tb_rnm", str(root)) == exe               # current: no third call
+    assert len(calls(log)) == 2
+
+
+def test_a_missing_executable_is_built_whole_where_verilator_would_skip(tree, monkeypatch):
+    # the executable alone is gone (a copy of a large project lacks it): Verilator's
+    # record of the sources is unchanged, so the rule tells it not to skip
+    root, log = tree
+    exe = verilated.build("logic_tb", str(root))
+    assert "--no-skip-identical" in calls(log)[0]                 # nothing built yet
+    newer(root / "rtl" / "regs.sv")
+    verilated.build("logic_tb", str(root))
+    assert "--no-skip-identical" not in calls(log)[1]             # a rebuild over the old one
+    os.remove(exe)
+    monkeypatch.setenv("FAKE_SKIP", "1")
+    assert verilated.build("logic_tb", str(root)) == exe and os.access(exe, os.X_OK)
+    assert len(calls(log)) == 3 and "--no-skip-identical" in calls(log)[2]
 
 
 def test_a_missing_source_fails_with_one_line_naming_it(tree):

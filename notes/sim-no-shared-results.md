@@ -30,15 +30,19 @@ copy of it.
   so a copy of a project over 3 GB still holds it.
 
 ## A failure met: a rebuild that Verilator skipped
-Cause: the rule removes the executable before it runs Verilator (a failed build
-leaves none behind to pass for current). After an edit of benches/verilator.mk
-alone (the rule file, a prerequisite of every build), make redid the builds, but
-Verilator compared the sources and its arguments with its own record in the
-build folder, found them unchanged, skipped the build and left no executable:
-"Built from 0.000 MB sources in 0 modules", and every test of the model harness
-failed with that line. Fix: `--no-skip-identical` in the rule's options (make
-decides when to build); a test checks that the rule passes it. After a `touch` of
-the rule file the harness built again whole (107 s of wall).
+Cause: the rule first removed the executable (so that a failed build left none
+behind). After an edit of benches/verilator.mk alone (a comment; the rule file is
+a prerequisite of every build), make redid the builds, but Verilator found the
+sources and its arguments as its own record in the build folder had them,
+skipped the build ("Built from 0.000 MB sources in 0 modules") and left no
+executable, and every test of the model harness failed with that line. Fix: the
+rule no longer removes the executable before the run (a failed run still
+removes it); when Verilator skips, the build is the one it recorded for the same
+sources and options, and the touch marks it current. Where the executable is
+missing (removed, or left out of a copy of a project over 3 GB) the rule passes
+`--no-skip-identical`, so that Verilator builds whole rather than skip. Tests
+with a stand-in Verilator that skips check both. (`--no-skip-identical` on every
+run also cured it, but compiled the whole build again for a comment.)
 
 ## Measured here (2026-12-21, this 8-core machine, nothing else of this work beside each)
 `/usr/bin/time -v`, user + system CPU; extracted txout (C only), other blocks
