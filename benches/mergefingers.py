@@ -112,11 +112,9 @@ def merge_lines(lines):
     return result, {"fingers": nin, "instances": len(order)}
 
 
-def merge_text(text, subckt="txout"):
-    """Merge the MOSFET fingers of `.subckt SUBCKT ... .ends` in a netlist text
-    (a subcircuit with none comes back as it was). Raises ValueError when the
-    subcircuit is missing or appears twice, or a MOSFET line can't be read."""
-    lines = text.splitlines(keepends=True)
+def subckt_span(lines, subckt):
+    """(index of the `.subckt SUBCKT` line, index of its `.ends`) in a netlist's lines.
+    Raises ValueError when the subcircuit is missing, appears twice or has no .ends."""
     starts = [i for i, l in enumerate(lines)
               if l.split()[:2] and l.split()[0].lower() == ".subckt" and l.split()[1] == subckt]
     if len(starts) != 1:
@@ -126,6 +124,15 @@ def merge_text(text, subckt="txout"):
                and lines[i].split()[0].lower() == ".ends"), None)
     if i1 is None:
         raise ValueError(f"subcircuit {subckt} has no .ends")
+    return i0, i1
+
+
+def merge_text(text, subckt="txout"):
+    """Merge the MOSFET fingers of `.subckt SUBCKT ... .ends` in a netlist text
+    (a subcircuit with none comes back as it was). Raises ValueError when the
+    subcircuit is missing or appears twice, or a MOSFET line can't be read."""
+    lines = text.splitlines(keepends=True)
+    i0, i1 = subckt_span(lines, subckt)
     body, stats = merge_lines(lines[i0 + 1:i1])
     return "".join(lines[:i0 + 1] + body + lines[i1:]), stats
 

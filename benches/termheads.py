@@ -255,16 +255,9 @@ def fold_lines(lines, heads):
 
 def fold_text(text, subckt, heads):
     """(text, count): fold_lines() inside `.subckt SUBCKT ... .ends`."""
+    import mergefingers
     lines = text.splitlines(keepends=True)
-    starts = [i for i, l in enumerate(lines)
-              if l.split()[:2] and l.split()[0].lower() == ".subckt" and l.split()[1] == subckt]
-    if len(starts) != 1:
-        raise ValueError(f"{len(starts)} definitions of subcircuit {subckt}")
-    i0 = starts[0]
-    i1 = next((i for i in range(i0 + 1, len(lines)) if lines[i].split()[:1]
-               and lines[i].split()[0].lower() == ".ends"), None)
-    if i1 is None:
-        raise ValueError(f"subcircuit {subckt} has no .ends")
+    i0, i1 = mergefingers.subckt_span(lines, subckt)
     if any(l.lstrip().startswith("+") for l in lines[i0 + 1:i1]):
         raise ValueError(f"subcircuit {subckt} has continuation lines")
     body, n = fold_lines(lines[i0 + 1:i1], heads)
