@@ -31,7 +31,7 @@ setup: $(PY)     ## the Python environment (numpy, matplotlib, pytest), once
 
 $(PY): requirements.txt
 	python3 -m venv $(VENV)
-	$(PY) -m pip install -q --disable-pip-version-check -r requirements.txt
+	$(PY) -m pip install -q --disable-pip-version-check --no-cache-dir -r requirements.txt
 	touch $(PY)
 
 test: unit signoff   ## unit tests (generated files among them), then the layout and both `signoff run`s, whole (55 min 51 s on 8 cores in the last clean-clone run, 251 core-minutes)
