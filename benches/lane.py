@@ -490,7 +490,9 @@ def deck(header, netlist, vdd, tend, symbols, standin=False, post=None, frontend
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-option numdgt=7
+* 16 digits: ngspice steps a few fs past a source's breakpoint, which 8 digits
+* print as one time at 55 ns (a repeated time the reader refuses)
+option numdgt=15
 save {pr}
 tran 1p {tend:.6e} 0 {TSTEP_MAX:.3e}
 wrdata wave.txt {pr}

@@ -46,8 +46,11 @@ def read_wrdata(path, need=()):
         rows.append(vals)
     arr = np.array(rows)
     scale = arr[:, 0]
-    if np.any(np.diff(scale) <= 0):
-        raise DataError(f"{path}: the scale column does not increase")
+    bad = np.flatnonzero(np.diff(scale) <= 0)
+    if len(bad):
+        k = int(bad[0])
+        raise DataError(f"{path}: the scale column does not increase (data rows {k + 1} and "
+                        f"{k + 2}: {scale[k]!r} then {scale[k + 1]!r})")
     out = {n: arr[:, k] for k, n in enumerate(names)}
     for n in need:
         if n not in out:

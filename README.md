@@ -144,23 +144,26 @@ it exactly), dummies at every row end, each switch pair under its mux with its
 halves on one centroid, the two pad lines mirror images in metal 5 (6 um:
 16 mA at about a quarter of the kit's DC limit of the technology LEF), every via
 array and wire on a DC path at most half that limit at the full-scale level
-(the header's "Current density" table, by hand; bench pi's solve of the
-drawn network reads at most 48.35 %), taps under every device row and a tap ring round the
+(bench pi's solve of the drawn network, the muxes' own lines included, reads
+at most 49.1 % at ff), taps under every device row and a tap ring round the
 switch row, the bias lines kept away from the pulse lines, each retimer's
 stream pair between vss lines, vss shield lines between the four pulse lines
 (adjacent lines couple 0.48 fF in the extraction, 16.2 fF before), and a supply
 mesh: metal 5 vss straps over the array rows and the mux row between two vss
 spines tied at both ends (three vss pin pieces, each to be tied along its
 length by the level above), a metal 5 vdd strap over the mux row, stacked to
-every rail (worst tail source 2.047 mV above the vss pins from every layer,
-licons up, bench pi; its largest current density 48.35 % of the LEF's DC
-limit, the unit spines' metal 4, no via array over half of it). What failed on
+every rail (worst tail source 2.579 mV above the vss pins at ff from every
+layer, licons up, bench pi; its largest current density 49.1 % of the LEF's
+DC limit, the mux output lines under a held level; the block figures below).
+The terminations are sized with their drawn heads: 26.68 um of body, 50.004 ohm
+a pad at tt (bench termr). What failed on
 the way is in `notes/layout-txout.md` and `notes/layout-ground-drop.md`, the
 current-density pass in the note "Output stage layout: via arrays and wires
 over half the LEF's current limit", and bench pi's in the notes "Output stage
 layout: the common-source and switch paths' vias over the DC limit
 (em_density)" and "Output stage layout: bench pi's first grid did not solve
-(slivers)".
+(slivers)", the muxes' paths in "Output stage layout: bench pi's network left
+out the muxes' own paths", and the terminations' heads in `notes/out-term.md`.
 
 ![output stage layout](docs/layout_txout.png)
 
@@ -400,9 +403,10 @@ apart, so the 8.1 ps is no measure of the shields alone
 the phases at 48 % and at most 60.1 ps at 52 % (pulsegen_tb, the block figures
 below).
 
-**Ground and cross corners:** the worst tail source sits 2.047 mV above the vss
-pins, every layer of the drawn geometry from its licons up at the LEF's largest
-resistances (bench pi), and the mux clears the current cell's 99 % step by 110.1 mV
+**Ground and cross corners:** the worst tail source sits 2.579 mV above the vss
+pins at ff, every layer of the drawn geometry from its licons up at the LEF's
+largest resistances and the tech file's high licon variant, the muxes' own lines
+in the network (bench pi), and the mux clears the current cell's 99 % step by 110.1 mV
 at its worst cross corner (`make sweep-cross`); both in the block figures below.
 
 **Cost of a sign-off:** `.ci/run` on a clean clone of this tree (`env -i`
@@ -849,28 +853,52 @@ cost 0.05 UI; `notes/ber.md`).
   source are unchanged, but the source's higher Vds gives 2.3 .. 2.5 % more mux
   current at tt and ff (1.245 mA at tt; `notes/cmlmux4-cross-corner.md`).
 - The output stage's ground and current density (bench pi, `signoff sim
-  signoff/lane.toml pi --corner tt_1v80_25C --out build/simpi` on this tree's
-  drawing, `make layout`:
-  `benches/pi.py`, `layout/pi_net.py` on the DC network `layout/txout.tcl`
-  writes as it paints, every layer from each device's licons to the pins at the
-  technology LEF's largest resistances, licon 185 ohm a contact from the kit's
-  Magic tech file, the currents of one operating point of the schematic at tt,
-  full-scale level, post tap at code 15): `ground_drop_mv` 2.0467 mV (a unit
-  leg's end source stripe, C_t2; the worst mux source 1.42 mV, 1.86 mV on the
-  drawing before the third vss pin piece), met (at most 3 mV); `em_worst_pct`
-  48.35 % (the unit spines' metal 4, 3.945 mA on 1.2 um), met (at most 50 %):
-  the five worst are the three spines (48.3 %) and two switch halves' 1.5 um
-  metal 2 source drops (46.9 %, 1.972 mA); no via array is over 50 %. The
-  drawing before the current-density pass read 95.9 % (103 via arrays and 46
-  wires over 50 %, note "Output stage layout: the common-source and switch
-  paths' vias over the DC limit (em_density)"). The op puts all 16 mA on padn;
-  the same solve with the opposite symbol (padp, whose switch drains climb on
-  metal 3 where padn's go down on metal 4; a one-off run) reads 48.35 % too.
-  vdd, not gated: the mux loads sit at most 3.57 mV and the terminations' vdd
-  ends 18.2 mV below the vdd pins (most of it their poly contacts). The earlier
-  metal-2-and-above solve gave 1.213 mV at the maximum LEF (note "Output stage
-  layout: the tail sources above the vss pin (supply drop)"); it was
-  38.5 mV (leg) and 49.3 mV (mux source) on the drawing before the mesh.
+  signoff/lane.toml pi --out build/simpi` on this tree's drawing, `make layout`;
+  the bench has no corner of its own and runs its three: `benches/pi.py`,
+  `layout/pi_net.py` on the DC network `layout/txout.tcl` writes as it paints,
+  every layer from each device's licons to the pins at the technology LEF's
+  largest resistances, licon at the Magic tech file's high-resistance variant,
+  280 ohm a contact on n diffusion and 252 ohm on poly; the muxes' own
+  common-source lines, pair links and output lines included, each switched path
+  with its average and rms over the four slots; the currents of nine operating
+  points of the schematic at each of tt, ss and ff, the worst corner taken;
+  the LEF's limits stated at Tj = 90 C): `ground_drop_mv` 2.579 mV at ff (a unit
+  leg's end source stripe, C_t2; 2.551 at tt, 2.541 at ss; the worst mux source
+  2.07 mV), met (at most 3 mV); `em_worst_pct` 49.1 % at ff (each mux output
+  line's 0.8 um segment under a held level: 1.100 mA average, 49.1 % of the DC
+  limit, 1.270 mA rms, 26.0 % of the rms limit), met (at most 50 %, 0.9 points
+  of margin); next the unit spines (48.9 %), the switch halves' source drops
+  (47.5 %) and the cs-line landings (46.2 %). The slot device's drain stripe
+  that the layout header's hand figure put at 126 % carries the whole mux current
+  only while its slot is on: its four via1 cuts are at 31.6 % on the average
+  current the LEF's DC limit is stated for; an outn riser's two via2 cuts carry
+  152.8 % of the DC limit while their slot is on and 38.2 % on average (judged
+  on the average; the LEF gives cuts no rms limit). No path is over half its
+  limit, so nothing was widened; the drawing and its extraction are unchanged
+  by this bench, and bench lane at tt at fixed codes (DCC 16, post 12, `make
+  lane-dcc`) read the same figures before and after (68.30 mV, 0.38 UI). The
+  network's geometry is checked apart from the solver's resistor list: Magic's
+  own `extresist` on two pieces cut out of the drawn cell (`layout/pi_magic.py`,
+  printed by bench pi) reads 5.275 ohm (cs0 spine) and 1.359 ohm (row 0's vss
+  rail to the left pin piece) against the solver's 5.307 and 1.315 ohm (0.6 and
+  3.3 % apart; the bench fails above 5 %). vdd, not gated: the mux loads sit at
+  most 4.20 mV and the terminations' vdd ends 30.4 mV below the vdd pins at ff.
+  Before the muxes' paths, the rms limits, the licon variant and the three
+  corners, the network read 2.047 mV and 48.35 % (tt, licon 185 ohm;
+  `notes/layout-pi-mux-paths.md`).
+- The terminations with their drawn heads (bench termr of
+  `signoff/txout.toml`, rows `term_padp` and `term_padn`, 49 .. 51 ohm at tt;
+  `benches/termr.py`, a DC run of the extracted stage with each
+  `res_generic_po` segment given its drawn heads, `benches/termheads.py`): each
+  segment end is 1.9 um of plain poly beyond the body marker, a row of 11
+  licons and li under 6 x 11 mcons, 37.3 ohm a segment end at tt, carried in
+  the kit model's own series term `r` as expressions of the corner's parameters;
+  the body is 26.68 um so that a pad reads 50.004 ohm at tt, 62.83 ohm at ss
+  and 40.93 ohm at ff (`signoff sim signoff/txout.toml termr --corner C`).
+  The drawing before, 32.8 um of body with its heads unsimulated, read 59.3 /
+  74.3 / 48.9 ohm with them against the 50.0 / 61.3 / 42.5 ohm simulated
+  (`notes/out-term.md`). The heads vary more than the body, so the spread over
+  the corners is wider than before; no row judges it at ss or ff.
 - DCC (`benches/blocks/dcc_tb.sp`, schematic, one dcc on its dccbias): the code
   moves only the falling edge; the rising edge moves 1.22 / 1.62 / 0.61 ps over
   the 32 codes at tt / ss / ff (a 50 % input; 1.91 / 2.93 / 0.78 ps, the worst of
@@ -894,11 +922,12 @@ bench lane's own waves), and the channel's loss (`make channel`):
 - Only the output stage is drawn and extracted, capacitance only (no wire
   resistance); the clock path, serialisers, retimers and bias are schematics,
   with estimated wire loads between the blocks (`spice/lane.sp`). Not checked
-  on the layout: antennas, density, AC (rms) current density, and LVS of the
-  lane above the output stage. The DC current density of the stage's supply,
-  tail and pad paths is bench pi's solve of the drawn network; the muxes' own
-  common-source lines, pair links and output lines are not in that network
-  (sized by hand in `layout/txout.tcl`; `signoff/pending`, pi_mux_paths).
+  on the layout: antennas, density, and LVS of the lane above the output
+  stage. The DC and rms current density of the stage's supply,
+  tail, mux and pad paths is bench pi's solve of the drawn network (its
+  geometry checked against Magic's resistance extraction on two pieces only);
+  the poly of the terminations' heads is in their value (bench termr) but not
+  in bench pi's network, which starts at their licons.
 - The logic's power is the flow's power report at the activity its script
   sets, not a simulation of the gates.
 - Mismatch is simulated at the typical corner only (the rows' `samples`), five
