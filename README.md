@@ -37,16 +37,18 @@ University of Technology, 2021), chapters 5 to 7.
 
 Figures of the last whole `signoff run` of `signoff/lane.toml` (kind models, the
 whole lane) and `signoff/txout.toml` (kind analog, the drawn output stage alone),
-made by `.ci/run` (`make test`) on a clean clone of this tree (empty HOME,
+made by `.ci/run` (`make test`) on a clean clone of tree ded4338 (empty HOME,
 nothing beside it), 2026-12-21; it exited 0. `signoff/txout.toml` ended `SIGNOFF
 PASS`: DRC (the kit's KLayout deck and Magic's full rules), LVS, extraction, its
-one row and its two faults. `signoff/lane.toml` ended `SIGNOFF OPEN`: 39 of its
-50 rows met, every row met before still met, its six faults caught; of the 11
-rows not met, 9 are not built yet (return loss, NRZ, the 4 dB channel's lane and
-the post search's eye loss) and 2 are built and missed (`slot_skew_mismatch`, the
-four slots under mismatch with one shared DCC code; `duty_hot_fast`, the DCC's
-range at ff devices,
-1.89 V, 85 C), each listed in `signoff/pending` with its reason and shown below
+three rows (rlm, and the terminations' `term_padp` and `term_padn`, 50.004 ohm
+at tt) and its two faults. `signoff/lane.toml` ended `SIGNOFF OPEN`: 40 of its
+57 rows met, every row met before still met, its six faults caught; of the 17
+rows not met, 15 are not built yet (return loss, NRZ, the 4 dB channel's lane,
+the post search's eye loss, bench dccstep's three rows, the clock path's node
+peak, mission mode's wander, the slots with a quadrature error) and 2 are built
+and missed (`slot_skew_mismatch`, the four slots under mismatch with one shared
+DCC code; `duty_hot_fast`, the DCC's range at ff devices, 1.89 V, 85 C), each
+listed in `signoff/pending` with its reason and shown below
 as "not measured" or with its figure. The datasheet,
 `docs/datasheet.md`, is generated from these runs (`make datasheet`).
 Every bench that holds the output stage (lane, model, levels, taps) simulated
@@ -81,20 +83,20 @@ that line).
 | `prbs_tt_bits` | at least 254 bits | 256 | - | - | met on the schematic | transistors, output stage extracted (C only), other blocks schematic |
 | `prbs_errors` | at most 0 bits | 0 | 0 | 0 | met on the schematic | transistors, output stage extracted (C only), other blocks schematic |
 | `prbs_bits` | at least 254 bits | 256 | 256 | 256 | met on the schematic | transistors, output stage extracted (C only), other blocks schematic |
-| `eye_height` | at least 30 mV | - | 72.14 | - | met on the schematic | transistors, output stage extracted (C only), other blocks schematic |
-| `eye_width` | at least 0.3 UI | - | 0.38 | - | met on the schematic | transistors, output stage extracted (C only), other blocks schematic |
-| `eye_height_stretch` (stretch) | at least 45 mV | - | 72.14 | - | met on the schematic (stretch) | transistors, output stage extracted (C only), other blocks schematic |
-| `rlm` | at least 0.92 | 0.9806 | 0.9772 | 0.983 | met on the schematic | transistors, output stage extracted (C only), other blocks schematic |
-| `rlm_mismatch` | at least 0.92 | 0.9799 .. 0.985 (5 values) | - | - | met on the schematic | transistors, output stage extracted (C only), other blocks schematic |
-| `deemph_range` | at least 5 dB | 6.03 | 6.221 | 5.844 | met on the schematic | transistors, output stage extracted (C only), other blocks schematic |
+| `eye_height` | at least 30 mV | - | 73.02 | - | met on the schematic | transistors, output stage extracted (C only), other blocks schematic |
+| `eye_width` | at least 0.3 UI | - | 0.4 | - | met on the schematic | transistors, output stage extracted (C only), other blocks schematic |
+| `eye_height_stretch` (stretch) | at least 45 mV | - | 73.02 | - | met on the schematic (stretch) | transistors, output stage extracted (C only), other blocks schematic |
+| `rlm` | at least 0.92 | 0.9806 | 0.9769 | 0.9834 | met on the schematic | transistors, output stage extracted (C only), other blocks schematic |
+| `rlm_mismatch` | at least 0.92 | 0.9772 .. 0.9832 (5 values) | - | - | met on the schematic | transistors, output stage extracted (C only), other blocks schematic |
+| `deemph_range` | at least 5 dB | 6.03 | 6.224 | 5.832 | met on the schematic | transistors, output stage extracted (C only), other blocks schematic |
 | `deemph_steps` | at least 12 steps | 15 | 15 | 15 | met on the schematic | transistors, output stage extracted (C only), other blocks schematic |
 | `duty` | at least 48 and at most 52 % | 49.51 .. 50.23 (2 values) | 49.68 .. 49.84 (2 values) | 49.73 .. 49.74 (2 values) | met on the schematic | transistors, the clock path (schematic; no drawn block in its deck) |
 | `duty_mismatch` | at least 48 and at most 52 % | 48.05 .. 50.83 (10 values) | - | - | met on the schematic | transistors, the clock path (schematic; no drawn block in its deck) |
-| `energy` | at most 24 pJ/bit | 4.632 | - | - | met on the schematic | transistors, output stage extracted (C only), other blocks schematic |
-| `energy_stretch` (stretch) | at most 12 pJ/bit | 4.632 | - | - | met on the schematic (stretch) | transistors, output stage extracted (C only), other blocks schematic |
+| `energy` | at most 24 pJ/bit | 4.631 | - | - | met on the schematic | transistors, output stage extracted (C only), other blocks schematic |
+| `energy_stretch` (stretch) | at most 12 pJ/bit | 4.631 | - | - | met on the schematic (stretch) | transistors, output stage extracted (C only), other blocks schematic |
 | `train_cycles` | at most 4000 cycles | 882 | 842 | 780 | met on the schematic | model, its block simulations (output stage extracted (C only), other blocks schematic) |
 | `closed_channel` | at least 1 | 1 | 1 | 1 | met on the schematic | model, its block simulations (output stage extracted (C only), other blocks schematic) |
-| `model_agreement` | at most 20 % | 13.2 | 13.83 | 11.22 | met on the schematic | model against transistors (output stage extracted (C only), other blocks schematic) |
+| `model_agreement` | at most 20 % | 14.68 | 13.46 | 11.24 | met on the schematic | model against transistors (output stage extracted (C only), other blocks schematic) |
 | `logic_failures` | at most 0 | 0 | - | - | met | the RTL on the typical-corner model |
 | `logic_cases` | at least 2 | 21 | - | - | met | the RTL on the typical-corner model |
 | `reset_unknowns` | at most 0 bits | 0 | - | - | met | the RTL on the typical-corner model |
@@ -107,11 +109,11 @@ that line).
 | `duty_nominal` | at least 48 and at most 52 % | 49.79 | 49.78 | 49.6 | met on the schematic | transistors, the clock path (schematic; no drawn block in its deck) |
 | `duty_lane_errors` | at most 0 bits | - | 0 .. 0 (2 values) | - | met on the schematic | transistors, output stage extracted (C only), other blocks schematic |
 | `duty_lane_bits` | at least 254 bits | - | 256 .. 256 (2 values) | - | met on the schematic | transistors, output stage extracted (C only), other blocks schematic |
-| `slot_skew` | at most 6 ps | 1.55 | 0.73 | 1.27 | met on the schematic | transistors, output stage extracted (C only), other blocks schematic |
+| `slot_skew` | at most 6 ps | 1.57 | 1.5 | 1.12 | met on the schematic | transistors, output stage extracted (C only), other blocks schematic |
 | `train_12db` | at least 1 | 1 | 1 | 1 | met on the schematic | model, its block simulations (output stage extracted (C only), other blocks schematic) |
 | `lane12_errors` | at most 0 bits | 0 | - | - | met on the schematic | transistors, output stage extracted (C only), other blocks schematic |
 | `lane12_bits` | at least 254 bits | 256 | - | - | met on the schematic | transistors, output stage extracted (C only), other blocks schematic |
-| `model_agreement_12db` | at most 20 % | 10.26 | - | - | met on the schematic | transistors, output stage extracted (C only), other blocks schematic |
+| `model_agreement_12db` | at most 20 % | 6.77 | - | - | met on the schematic | transistors, output stage extracted (C only), other blocks schematic |
 | `flow_unannotated` | at most 0 | 0 | - | - | met | the logic through the stock OpenROAD flow (sky130hd), timed at its slow and fast Liberty corners |
 | `return_loss` | at least 10 dB | - | - | - | not measured | - |
 | `nrz_errors` | at most 0 bits | - | - | - | not measured | - |
@@ -122,12 +124,19 @@ that line).
 | `overlap_mismatch` | at least 10 ps | 13.49 .. 35.67 (10 values) | - | - | met on the schematic | transistors, the clock path (schematic; no drawn block in its deck) |
 | `duty_retemp` | at least 48 and at most 52 % | 49.39 | - | - | met on the schematic | transistors, output stage extracted (C only), other blocks schematic |
 | `duty_hot_fast` | at least 48 and at most 52 % | - | - | - | not measured | - |
-| `ground_drop` | at most 3 mV | 2.047 | - | - | met | transistors, configured |
-| `em_density` | at most 50 % | 48.35 | - | - | met | transistors, configured |
+| `ground_drop` | at most 3 mV | 2.579 | - | - | met | transistors, configured |
+| `em_density` | at most 50 % | 49.1 | - | - | met | transistors, configured |
 | `lane4_errors` | at most 0 bits | - | - | - | not measured | - |
 | `lane4_bits` | at least 254 bits | - | - | - | not measured | - |
 | `model_agreement_4db` | at most 10 % | - | - | - | not measured | - |
 | `train_eye_loss` | at most 3 % | - | - | - | not measured | - |
+| `pdn_impedance` | at most 5 ohm | 3.266 | 3.358 | 3.34 | met on the schematic | transistors, schematic with wire loads |
+| `dcc_step` | at most 0.6 % | - | - | - | not measured | - |
+| `dcc_monotonic` | at most 0 codes | - | - | - | not measured | - |
+| `dcc_range` | at least 12 % | - | - | - | not measured | - |
+| `clock_node_peak` | at most 1.95 V | - | - | - | not measured | - |
+| `duty_wander` | at most 2 codes | - | - | - | not measured | - |
+| `slot_skew_quadrature` | at most 6 ps | - | - | - | not measured | - |
 <!-- end of the results table -->
 
 ### The output stage drawn
@@ -236,29 +245,35 @@ training on the model at that corner. Same run as above.
 | margin at the chosen post code (far end, model) | 40 mV | 40 mV | 36 mV |
 | training, word clocks from reset release | 882 | 842 | 780 |
 | PRBS7 bits compared / bit errors | 256 / 0 | 256 / 0 | 256 / 0 |
-| smallest eye height / width, far end | 71.5 mV / 0.42 UI | 72.1 mV / 0.38 UI | 68.0 mV / 0.42 UI |
-| model on the same bits and codes: eye height, error | 80.9 mV, 13.2 % | 82.1 mV, 13.8 % | 75.6 mV, 11.2 % |
-| model's worst-case eye by peak distortion of its own single-symbol run at the same codes | 46.4 mV | 47.3 mV | 40.2 mV |
-| energy: lane supply and reference current / 8 Gb/s | 4.63 pJ/bit | 4.06 pJ/bit | 5.30 pJ/bit |
-| power the far-end termination supply delivers into the pads / 8 Gb/s (estimate) | 1.49 pJ/bit | 1.57 pJ/bit | 1.45 pJ/bit |
-| both together | 6.12 pJ/bit | 5.63 pJ/bit | 6.74 pJ/bit |
-| retimers: worst setup / hold (serialiser output against the corrected phase) | 81.9 / 141.0 ps | 66.3 / 129.8 ps | 82.0 / 146.9 ps |
-| muxes: worst main-mux setup / post-mux hold (stream against its pulse) | 249.8 / 162.8 ps | 263.5 / 142.6 ps | 242.7 / 177.8 ps |
-| symbol slots set by the pulses, p0 / p1 / p2 / p3 (ps) | 249.22 / 250.20 / 250.77 / 249.80 | 249.88 / 250.20 / 250.32 / 249.60 | 249.33 / 250.03 / 250.60 / 250.04 |
-| slot skew, largest minus smallest (row `slot_skew`, at most 6 ps) | 1.55 ps | 0.73 ps | 1.27 ps |
-| supply ripple on the lane's vdd pin, package 1 nH / 0.1 ohm, lane's own decap: peak to peak / rms | 18.84 / 4.30 mV | 17.47 / 3.95 mV | 20.17 / 4.58 mV |
-| main MSB mux minus main LSB mux, crossings at the DAC cells' gates | +0.49 ps | +1.06 ps | +0.03 ps |
-| ngspice CPU of the lane deck (the `# cpu` line of each run's figures) | 649 s, 2.54 s a compared bit | 635 s, 2.48 s a bit | 659 s, 2.58 s a bit |
+| smallest eye height / width, far end | 70.6 mV / 0.40 UI | 73.0 mV / 0.40 UI | 66.7 mV / 0.42 UI |
+| model on the same bits and codes: eye height, error (the model reads high) | 80.9 mV, 14.7 % | 82.8 mV, 13.5 % | 74.2 mV, 11.2 % |
+| model's worst-case eye by peak distortion of its own single-symbol run at the same codes | 46.4 mV | 48.1 mV | 39.0 mV |
+| energy: lane supply and reference current / 8 Gb/s | 4.63 pJ/bit | 4.04 pJ/bit | 5.33 pJ/bit |
+| power the far-end termination supply delivers into the pads / 8 Gb/s (estimate) | 1.49 pJ/bit | 1.58 pJ/bit | 1.42 pJ/bit |
+| both together | 6.12 pJ/bit | 5.62 pJ/bit | 6.75 pJ/bit |
+| retimers: worst setup / hold (serialiser output against the corrected phase) | 82.3 / 140.6 ps | 66.1 / 130.4 ps | 82.0 / 146.9 ps |
+| muxes: worst main-mux setup / post-mux hold (stream against its pulse) | 250.2 / 164.3 ps | 263.6 / 143.8 ps | 243.4 / 179.1 ps |
+| symbol slots set by the pulses, p0 / p1 / p2 / p3 (ps) | 249.40 / 250.80 / 250.57 / 249.23 | 250.29 / 250.52 / 250.18 / 249.02 | 249.52 / 250.57 / 250.46 / 249.45 |
+| slot skew, largest minus smallest (row `slot_skew`, at most 6 ps) | 1.57 ps | 1.50 ps | 1.12 ps |
+| supply ripple on the lane's vdd pin over the compared window, package 1 nH / 0.1 ohm, the lane's damped decap: peak to peak / rms | 12.58 / 2.59 mV | 12.64 / 2.54 mV | 12.70 / 2.48 mV |
+| the same on a square wave at the supply network's peak (+3 / -3, 11 symbols a level, 57.03 .. 62.53 ns, after the PRBS run) | 12.82 / 2.99 mV | 11.97 / 2.76 mV | 12.37 / 2.82 mV |
+| the same through the start-up step (the bench's clocks start at 0.5 ns, the lane's current steps up; 0 .. 8 ns): peak to peak | 34.78 mV | 27.60 mV | 37.43 mV |
+| largest change of the package's 1-ns mean current, compared window | 0.75 mA | 0.82 mA | 0.73 mA |
+| the decap's oxide voltage, peak over the run (bank 1 on vdd, at the start-up step) | 1.809 V | 1.717 V | 1.900 V |
+| main MSB mux minus main LSB mux, crossings at the DAC cells' gates | +0.82 ps | +1.41 ps | +0.29 ps |
+| ngspice CPU of the lane deck (the `# cpu` line of each run's figures) | 590 s, 2.30 s a compared bit | 556 s, 2.17 s a bit | 603 s, 2.36 s a bit |
 
-The model's error against the transistors rose in this tree, inside its row
-(at most 20 %): 13.2 / 13.8 / 11.2 % at tt / ss / ff, and 10.26 % on the 12 dB
-ladder (`model_agreement_12db`), against 7.6 / 3.4 / 6.1 % and 0.41 % in the
-CI run of the tree before. The step is the LSB mux's dummy gate load: bench
-lane at tt on the package with the decap and without the dummy (`signoff sim`,
-the tree that added the decap) read 7.89 % (0.95 % on the 12 dB ladder), and
-with the dummy 13.20 %; the transistors' eye rose 0.6 mV with it (70.9 to
-71.5 mV) and the model's 4.4 mV (76.5 to 80.9 mV). Why the model gains more from
-the aligned MSB and LSB steps than the lane does is not found yet
+The model's error against the transistors is inside its row (at most 20 %):
+14.68 / 13.46 / 11.24 % at tt / ss / ff, and 6.77 % on the 12 dB ladder
+(`model_agreement_12db`), against 13.2 / 13.8 / 11.2 % and 10.26 % in the CI
+run of the tree before, whose lane had the single 121 pF decap and terminations
+simulated without their heads. The model reads above the transistors in every
+one of these runs (its eye 80.9 mV against 70.6 mV at tt): the error is signed,
+and the row takes its absolute value. Both runs are on the channels the
+model's terms were chosen on (the nominal line and the 12 dB ladder); the check
+on a channel it was not fitted on (the 4 dB member, bench lane4) is not built
+yet (`signoff/pending`). Why the model gained more than the lane from the LSB
+mux's dummy gate load, the step of the tree before that, is not found yet
 (`notes/model-agreement-msb-lsb-dummy.md`).
 
 The model is the one fitted as the stage is used (`notes/model-transient-fits.md`:
@@ -293,23 +308,47 @@ pJ/bit, and 7.28 pJ/bit with the far end's share too.
 The lane is signed off on a package, not an ideal supply: every deck that
 holds the whole lane (benches lane, lane12, dutylane) feeds its `vdd` pin from
 1.8 V through 1 nH and 0.1 ohm (`benches/lane.py`, PACKAGE_L_H and
-PACKAGE_R_OHM), and the lane carries its own decoupling, `spice/decap.sp`:
-1000 nfet gate-oxide fingers, 121 pF with 0.14 ohm of ESR from the fingers' own
-channels at tt (`benches/decap_char.py`, schematic), about 0.021 mm2 (an
-estimate: the block is not drawn), no DC current. Each run prints the ripple
-on the lane's vdd pin over the compared window (`# supply ripple`, the rows
-above) and the skew between the main MSB and LSB muxes' crossings at the DAC
-cells' gates (`# MSB / LSB skew`): the MSB mux drives two DAC cells' gates and the
-LSB mux one, so the LSB mux carries a dummy gate load (`spice/txout.sp`, two
-11-finger LVT devices on vss, drawn under it), which took that skew from +16.28
-to +0.49 ps in bench lane at tt (`signoff sim`, the trees before and with it;
+PACKAGE_R_OHM), and the lane carries its own damped decoupling,
+`spice/decap.sp`: bank 1, 500 nfet gate-oxide fingers (60.5 pF) straight on
+vdd for the lane's fast edges, and bank 2, 2000 of the same fingers (241.9 pF)
+behind 2.33 ohm of the kit's generic poly (43 segments of 4 x 8.2 um), which
+looks resistive at the package's resonance and damps it; 302 pF in all at tt
+(`benches/decap_char.py`, schematic), no DC current. Its area is an estimate,
+the block not being drawn: 36 350 um2 of gate at the kit's 8.32 fF/um2
+(nfet_01v8, toxe 4.148 nm), about 0.055 mm2 with its diffusions and the
+resistor. Its gate leakage is not modelled (the kit's nfet models set igcmod =
+igbmod = 0), so no figure here includes it. The network is held to row
+`pdn_impedance` by bench pdn (`benches/pdn.py`: an ac run of the package and
+the decoupling at the corner's devices, biased at its vdd, 1 A into the lane's
+vdd node, 10 MHz to 4 GHz): 3.266 / 3.358 / 3.340 ohm at 364 / 428 / 332 MHz at
+tt / ss / ff (CI run, schematic; at most 5 ohm). Printed beside it and not
+judged: 2.48 / 2.76 / 2.31 ohm with the package at 0.5 nH and 5.19 / 4.82 /
+5.63 ohm at 2 nH (`notes/decap-package-resonance.md`; those two figures from
+the `signoff sim` runs of the same netlist). The single 121 pF bank it replaces
+was a resonator with the package: 34.8 ohm at 458 MHz (Q about 12), 15.0 ohm at
+500 MHz, the load clock's second harmonic. Each lane run prints, besides the
+ripple over the compared window (the table above), the spectrum of the
+package's current there (at tt its largest lines 0.46 mA at 500 MHz, 0.33 mA
+at 1 GHz, 0.15 mA at 343.7 MHz), its largest 1-ns step, the start-up step (the
+supply settled at the operating point, then the bench's clocks start and the
+lane's current steps by about 12 mA: the step the lane takes when its clocks
+are enabled), and the decap's oxide peak; bench lane (mode lane only) runs on
+5.5 ns after the PRBS run with a square wave whose symbols put the data path's
+current at the network's peak. On the former bank the compared window's
+ripple was 18.84 / 17.47 / 20.17 mV peak to peak. With that supply the slot skew is
+1.57 / 1.50 / 1.12 ps (row `slot_skew`, at most 6 ps). vss is ideal in every bench. Each run also prints the skew between
+the main MSB and LSB muxes' crossings at the DAC cells' gates (`# MSB / LSB
+skew`): the MSB mux drives two DAC cells' gates and the LSB mux one, so the LSB
+mux carries a dummy gate load (`spice/txout.sp`, two 11-finger LVT devices on
+vss, drawn under it), which took that skew from +16.28 to +0.49 ps in bench
+lane at tt (`signoff sim`, the trees before and with it;
 `notes/txout-msb-lsb-skew.md`; the post muxes' pair, +5.9 ps on the schematic
-block bench `benches/blocks/muxbal_tb.sp` at tt, is not balanced). Without the decap, on the same package, bench
-lane's tt deck (DCC 13 / post 11, a copy of `spice/lane.sp` without it, run on
-the tree that added it) swings vdd by 164.95 mV peak to peak and the slot skew
-is 11.09 ps, over the 6 ps row; with it, 18.88 mV and 1.56 ps in the same tree's
-`signoff sim` run at tt (`notes/supply-package-decap.md`). `make ber` takes its
-supply noise from each corner's ripple line of the last bench lane run.
+block bench `benches/blocks/muxbal_tb.sp` at tt, is not balanced). Without any
+decoupling, on the same package, bench lane's tt deck (a copy of `spice/lane.sp`
+without it, run on the tree that added the first bank) swung vdd by 164.95 mV
+peak to peak with a slot skew of 11.09 ps (`notes/supply-package-decap.md`).
+`make ber` takes its supply noise from each corner's ripple line of the last
+bench lane run.
 
 The timing margins are measured in the same transient at vdd/2 crossings, the
 worst of eight streams (`benches/lanemeas/timing.py`); the post-mux hold (stream
@@ -409,49 +448,47 @@ largest resistances and the tech file's high licon variant, the muxes' own lines
 in the network (bench pi), and the mux clears the current cell's 99 % step by 110.1 mV
 at its worst cross corner (`make sweep-cross`); both in the block figures below.
 
-**Cost of a sign-off:** `.ci/run` on a clean clone of this tree (`env -i`
+**Cost of a sign-off:** `.ci/run` on a clean clone of tree ded4338 (`env -i`
 with an empty HOME, `/usr/bin/time -v bash .ci/run`, this 8-core machine,
-nothing else running) exited 0 in 55 min 51 s of wall time with 14790 s user
-and 280 s system CPU: **251 core-minutes, over the 200 the project aims at**
-(`ci_cost` in `signoff/pending`); largest resident set 2.16 GB; txout `SIGNOFF
-PASS`, lane `SIGNOFF OPEN` with 39 of 50 rows and six faults; the spec check
-took 2016 s of wall time and the faults 605 s, the unit tests 555 s in one
-process. Against the run of tree 108acfe (247 core-minutes, 51 min 42 s): bench
-duty's 21 runs took 2914 CPU s against 3593 s (its 50 % runs now read bench
-lane's clock-path simulations, and the fault copies' Verilator builds hit the
-compile cache; the note "What a lane run and a clock-path run cost"), while the
-six whole-lane decks took 4015 s against 3935 s (the lane's decap is 2000 more
-devices in each deck), and this tree adds bench pi, the package and decap in
-every lane deck and the unit tests of both (555 s against 478 s). A process's
-CPU seconds also move with the machine (the same six decks took 3338 s in the
-run of tree d61f603): the cost is given as measured, not scaled. On 2 cores
-this would be at least 126 minutes of wall time with both cores busy
-throughout, over CI's 120.
+nothing else running) exited 0 in 43 min 30 s of wall time with 12009 s user
+and 159 s system CPU: **203 core-minutes, over the 200 the project aims at**
+(`ci_cost` in `signoff/pending`); largest resident set 2.17 GB; txout `SIGNOFF
+PASS`, lane `SIGNOFF OPEN` with 40 of 57 rows and six faults; the unit tests
+took 457 s, lane's spec check 1648 s of wall time and its faults 355 s. In this
+tree every bench runs the simulations its figures come from: no bench reads
+another's block simulations, and the Verilator builds are make targets under
+`build/verilator`, remade when a source is newer, with no compiler cache
+(`notes/sim-no-shared-results.md`). Counted from the runs that now simulate
+again (ten clock-path and six output-stage and channel characterisations, about
+120 CPU s each at tt), that adds some 30 to 44 core-minutes against reading
+them back; the damped decap's bench pdn costs seconds and bench lane's square
+wave about 120 CPU s a corner. The run of the tree before (251 core-minutes,
+55 min 51 s, with the shared results) was on a machine of this kind in
+an earlier session, and the same lane deck at tt took 649 s of ngspice there against
+590 s here: CPU seconds move with the machine, so the two totals do not
+measure the change. On 2 cores this run would take at least 101 minutes of
+wall time with both cores busy throughout: under CI's 120, over the 90 aimed
+at.
 
 Cut in earlier trees, each figure unchanged to the digit against the run
-before: the clock path's block simulations and the output stage's and channels'
-block simulations are computed once for one set of inputs and read back by every
-other bench that runs the same ones (`benches/simcache.py`: the key is the
-header's and the cells' text, the arguments and the scripts' source; benches lane
-and lane12 and bench model at a corner, bench dutytemp's 25 C training, and bench
-dutylane and bench duty at ss_1v71_85C share them, and each bench's figures say
-where its results were run); the three logic faults run the cases that guard
-them (about 25 s of simulation each against the whole bench logic's 165 s), and
-the duty detector's by bench duty at one corner (about 200 CPU s, with its
-Verilator build) instead of bench model at three. A process's CPU seconds grow
-when other simulations share the cores, so the figure holds for CI alone on the
-machine. What was cut before, each change compared on one run at tt
-against the run before (`notes/sim-lane-cost.md`): the lane deck on KLU with an
-8 ps step (every figure within 1 %); the Verilator builds through ccache; bench
-duty runs the clock path's block simulations and the duty loop alone; the clock
-path's characterisation in one ngspice process, four periods a code run and a
-detector run of two short settlings from both sides fitted together
-(`notes/clk-dutydet-settling-fit.md`; every code and corrected duty unchanged);
-`serpath_tb` out of bench dutylane (`make serpath`); bench flow's pin access once,
-metal 1 derated at global route and no final GDS merge (every flow figure
-unchanged); bench rlm of `signoff/txout.toml` on the extraction with its fingers
-merged (rlm within 0.003 %). Tried and left out: ngspice's HSPICE mode and device
-bypass (`notes/sim-hspice-mode.md`).
+before: the three logic faults run the cases that guard them (about 25 s of
+simulation each against the whole bench logic's 165 s), and the duty
+detector's by bench duty at one corner (102 CPU s in a run of this tree, the
+Verilator build already made) instead of bench model at three. A process's CPU
+seconds grow when other simulations share the cores, so the figure holds for CI
+alone on the machine. What was cut before, each change compared on one run at
+tt against the run before (`notes/sim-lane-cost.md`): the lane deck on KLU with
+an 8 ps step (every figure within 1 %); bench duty runs the clock path's block
+simulations and the duty loop alone; the clock path's characterisation in one
+ngspice process, four periods a code run and a detector run of two short
+settlings from both sides fitted together (`notes/clk-dutydet-settling-fit.md`;
+every code and corrected duty unchanged); `serpath_tb` out of bench dutylane
+(`make serpath`); bench flow's pin access once, metal 1 derated at global route
+and no final GDS merge (every flow figure unchanged); bench rlm of
+`signoff/txout.toml` on the extraction with its fingers merged (rlm within
+0.003 %). Tried and left out: ngspice's HSPICE mode and device bypass
+(`notes/sim-hspice-mode.md`). The shared block simulations and the compile
+cache of earlier trees are gone (above).
 
 ### The four clock phases: mismatch, temperature, the hot fast corner
 
@@ -995,8 +1032,8 @@ On a fresh machine with the kit and tools of this workplace (`$PDK_ROOT`
 holding sky130A; ngspice, Magic, Icarus, Verilator, Yosys and the sign-off
 command `signoff` on PATH):
 
-    make lane    # draws and extracts the output stage, then the whole lane at the typical corner: block simulations, the logic trains on the model, the transistor lane at the codes found, PRBS7 to the far end, its eye PNG (about 11 min: bench lane's wall time at tt in the CI run, 10 min 27 s)
-    make test    # the unit tests, then the layout and `signoff run` whole on signoff/txout.toml and on signoff/lane.toml (the last clean-clone run took 55 min 51 s on 8 cores, 251 core-minutes)
+    make lane    # draws and extracts the output stage, then the whole lane at the typical corner: block simulations, the logic trains on the model, the transistor lane at the codes found, PRBS7 to the far end, its eye PNG (about 15 min: bench lane's wall time at tt in the CI run of tree ded4338, 14 min 12 s, beside other benches)
+    make test    # the unit tests, then the layout and `signoff run` whole on signoff/txout.toml and on signoff/lane.toml (the last clean-clone run took 43 min 30 s on 8 cores, 203 core-minutes)
 
 Each sets up its own Python environment (`build/venv`, from `requirements.txt`)
 on first use. `.ci/run` installs the system packages it needs and calls
