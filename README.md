@@ -391,8 +391,9 @@ another code and none in train_fail (`notes/logic-duty-loop-noisy-detector.md`).
 **The lane at the codes the loop picks** (rows `duty_lane_errors`,
 `duty_lane_bits`; bench dutylane: the whole transistor lane with 45 % or 55 %
 injected on the bench's 1 GHz phases, at the DCC and post codes the logic found
-on the model of that run; ss in the CI run, tt and ff by `make dutylane
-CORNER=C DUTY=D` in this tree, the same script outside signoff). The DCC moves
+on the model of that run; ss in the CI run of tree ded4338, with the damped decap
+and the terminations' heads; tt and ff by `make dutylane CORNER=C DUTY=D` on an
+earlier tree, before both, not rerun; the same script outside signoff). The DCC moves
 only the falling edge, so the retimers' margins stay where bench lane (50 %,
 codes 13 / 17 / 15) has them. Beside them, in brackets, the limits of
 `serpath_tb` at the same corner, from its own block run (`make serpath
@@ -401,15 +402,15 @@ retime, as in every lane run):
 
 | run | DCC / post code | bits / errors | smallest eye | retimers: setup / hold (serpath_tb still right at, `make serpath`) | muxes: main setup / post hold | slot skew |
 |---|---|---|---|---|---|---|
-| ss_1v71_85C, 45 % (CI run) | 27 / 14 | 256 / 0 | 69.6 mV, 0.42 UI | 66.2 / 129.9 ps (-12.4 / 84.0 ps) | 264.1 / 146.0 ps | 0.69 ps |
-| ss_1v71_85C, 55 % (CI run) | 8 / 15 | 256 / 0 | 69.1 mV, 0.42 UI | 66.6 / 129.6 ps (-12.4 / 84.0 ps) | 264.0 / 144.9 ps | 0.82 ps |
-| ss_1v71_85C, 50 %: bench lane (CI run) | 17 / 14 | 256 / 0 | 69.4 mV, 0.40 UI | 66.5 / 129.7 ps (-12.4 / 84.0 ps) | 264.1 / 145.2 ps | 0.74 ps |
+| ss_1v71_85C, 45 % (CI run of tree ded4338) | 27 / 14 | 256 / 0 | 73.7 mV, 0.40 UI | 65.9 / 130.6 ps (-12.4 / 84.0 ps) | 263.6 / 144.2 ps | 1.22 ps |
+| ss_1v71_85C, 55 % (CI run of tree ded4338) | 8 / 14 | 256 / 0 | 72.7 mV, 0.40 UI | 66.2 / 130.4 ps (-12.4 / 84.0 ps) | 263.6 / 143.9 ps | 1.62 ps |
+| ss_1v71_85C, 50 %: bench lane (CI run of tree ded4338) | 17 / 14 | 256 / 0 | 73.0 mV, 0.40 UI | 66.1 / 130.4 ps (-12.4 / 84.0 ps) | 263.6 / 143.8 ps | 1.50 ps |
 | tt_1v80_25C, 45 % (`make dutylane`) | 21 / 13 | 256 / 0 | 70.6 mV, 0.44 UI | 82.3 / 140.0 ps (-19.1 / 51.0 ps) | 251.2 / 166.9 ps | 0.48 ps |
 | tt_1v80_25C, 55 % (`make dutylane`) | 5 / 13 | 256 / 0 | 69.8 mV, 0.44 UI | 82.5 / 139.7 ps (-19.1 / 51.0 ps) | 251.0 / 160.6 ps | 0.18 ps |
-| tt_1v80_25C, 50 %: bench lane (CI run) | 13 / 13 | 256 / 0 | 70.0 mV, 0.44 UI | 82.4 / 139.8 ps (-19.1 / 51.0 ps) | 250.9 / 164.6 ps | 0.15 ps |
+| tt_1v80_25C, 50 %: bench lane (CI run of tree ded4338) | 13 / 12 | 256 / 0 | 70.6 mV, 0.40 UI | 82.3 / 140.6 ps (-19.1 / 51.0 ps) | 250.2 / 164.3 ps | 1.57 ps |
 | ff_1v89_0C, 45 % (`make dutylane`) | 27 / 13 | 256 / 0 | 68.3 mV, 0.46 UI | 82.3 / 146.4 ps (-17.9 / 35.3 ps) | 244.2 / 178.2 ps | 0.36 ps |
 | ff_1v89_0C, 55 % (`make dutylane`) | 3 / 13 | 256 / 0 | 68.3 mV, 0.46 UI | 82.8 / 145.9 ps (-17.9 / 35.3 ps) | 244.3 / 178.8 ps | 0.27 ps |
-| ff_1v89_0C, 50 %: bench lane (CI run) | 15 / 12 | 256 / 0 | 69.6 mV, 0.44 UI | 82.5 / 146.1 ps (-17.9 / 35.3 ps) | 244.2 / 179.7 ps | 0.31 ps |
+| ff_1v89_0C, 50 %: bench lane (CI run of tree ded4338) | 15 / 11 | 256 / 0 | 66.7 mV, 0.42 UI | 82.0 / 146.9 ps (-17.9 / 35.3 ps) | 243.4 / 179.1 ps | 1.12 ps |
 
 `serpath_tb`'s limits are the smallest setup of retimer 0 and hold of retimer 3
 at the last shift of the 250 MHz side that still gave every bit right (a 4 ps
@@ -432,8 +433,8 @@ ran is the lane's, spice/dcc.sp unchanged since), gave:
 | slacks against retime_tb's tt setup / hold | 73.1 / 72.6 ps | 60.3 / 60.3 ps | 76.7 / 76.6 ps |
 | CPU of the run (two runs side by side on a loaded machine) | 2929 s | 2719 s | 3056 s |
 
-**Slot widths** (row `slot_skew`, bench lane above): 0.15 / 0.74 / 0.31 ps of
-skew at tt / ss / ff, under the 6 ps limit. An earlier tree's bench lane at tt
+**Slot widths** (row `slot_skew`, bench lane above): 1.57 / 1.50 / 1.12 ps of
+skew at tt / ss / ff in the CI run of tree ded4338, under the 6 ps limit. An earlier tree's bench lane at tt
 read 8.1 ps, on the drawn stage before the vss shields between the pulse lines
 (adjacent lines coupled 16.2 fF, now 0.48 fF); the shields came in the same
 tree as the supply mesh and the wider mux data devices, and no run took them
@@ -766,33 +767,34 @@ FAMILY: the nominal line half as long (4 dB at 2 GHz), the nominal (8 dB), 1.5 x
 as long (12 dB), 2.5 x (the closed channel, 20 dB), and the nominal with
 sections 8 to 12 of 20 at 60 ohm (an impedance step 0.14 to 0.24 ns from the
 near end)), at each corner, the model's block simulations on the extracted
-output stage (run in this tree after the CI run above). Search
+output stage (`make train-channels` run in the clone of tree ded4338 after its CI
+run, on the extraction of that tree's drawing). Search
 margin: the MARGIN register; model eye: PRBS7 played through the model at the
 codes found, 508 symbols (the model is noiseless):
 
 | channel | loss at 2 GHz, line / with pads (dB) | corner | training ends | word clocks | DCC | post | search margin (mV) | model eye at the code, PRBS7 (mV, errors / bits) | peak-distortion eye (mV) |
 |---|---|---|---|---|---|---|---|---|---|
-| 4db | 4.00 / 4.04 | tt_1v80_25C | train_done | 1014 | 13 | 5 | 64 | 129.6, 0 / 1016 | 107.7 |
-| 4db | 4.00 / 4.04 | ss_1v71_85C | train_done | 974 | 17 | 6 | 64 | 132.8, 0 / 1016 | 113.4 |
-| 4db | 4.00 / 4.04 | ff_1v89_0C | train_done | 912 | 15 | 5 | 60 | 122.5, 0 / 1016 | 102.5 |
-| nominal | 8.00 / 8.03 | tt_1v80_25C | train_done | 860 | 13 | 11 | 36 | 76.8, 0 / 1016 | 41.2 |
-| nominal | 8.00 / 8.03 | ss_1v71_85C | train_done | 820 | 17 | 12 | 36 | 75.0, 0 / 1016 | 44.3 |
-| nominal | 8.00 / 8.03 | ff_1v89_0C | train_done | 780 | 15 | 11 | 36 | 74.2, 0 / 1016 | 39.7 |
-| 12db | 12.00 / 12.03 | tt_1v80_25C | train_done | 750 | 13 | 15 | 16 | 31.9, 0 / 1016 | -18.8 |
-| 12db | 12.00 / 12.03 | ss_1v71_85C | train_done | 666 | 17 | 15 | 8 | 18.9, 0 / 1016 | -34.0 |
-| 12db | 12.00 / 12.03 | ff_1v89_0C | train_done | 670 | 15 | 15 | 16 | 31.8, 0 / 1016 | -18.7 |
-| step60 | 8.11 / 8.11 | tt_1v80_25C | train_done | 860 | 13 | 11 | 36 | 76.2, 0 / 1016 | 40.2 |
-| step60 | 8.11 / 8.11 | ss_1v71_85C | train_done | 842 | 17 | 13 | 40 | 79.9, 0 / 1016 | 49.9 |
-| step60 | 8.11 / 8.11 | ff_1v89_0C | train_done | 758 | 15 | 10 | 32 | 67.8, 0 / 1016 | 26.9 |
+| 4db | 4.00 / 4.04 | tt_1v80_25C | train_done | 1014 | 13 | 6 | 64 | 130.1, 0 / 1016 | 109.9 |
+| 4db | 4.00 / 4.04 | ss_1v71_85C | train_done | 996 | 17 | 7 | 68 | 135.7, 0 / 1016 | 114.1 |
+| 4db | 4.00 / 4.04 | ff_1v89_0C | train_done | 912 | 15 | 5 | 60 | 121.3, 0 / 1016 | 99.2 |
+| nominal | 8.00 / 8.03 | tt_1v80_25C | train_done | 882 | 13 | 12 | 40 | 81.2, 0 / 1016 | 46.4 |
+| nominal | 8.00 / 8.03 | ss_1v71_85C | train_done | 842 | 17 | 14 | 40 | 83.1, 0 / 1016 | 48.1 |
+| nominal | 8.00 / 8.03 | ff_1v89_0C | train_done | 780 | 15 | 11 | 36 | 74.5, 0 / 1016 | 39.0 |
+| 12db | 12.00 / 12.03 | tt_1v80_25C | train_done | 728 | 13 | 15 | 12 | 32.8, 0 / 1016 | -21.6 |
+| 12db | 12.00 / 12.03 | ss_1v71_85C | train_done | 644 | 17 | 15 | 4 | 18.1, 0 / 1016 | -41.1 |
+| 12db | 12.00 / 12.03 | ff_1v89_0C | train_done | 670 | 15 | 15 | 16 | 34.8, 0 / 1016 | -17.9 |
+| step60 | 8.11 / 8.11 | tt_1v80_25C | train_done | 882 | 13 | 13 | 40 | 82.5, 0 / 1016 | 49.0 |
+| step60 | 8.11 / 8.11 | ss_1v71_85C | train_done | 842 | 17 | 14 | 40 | 83.0, 0 / 1016 | 50.2 |
+| step60 | 8.11 / 8.11 | ff_1v89_0C | train_done | 780 | 15 | 12 | 36 | 73.6, 0 / 1016 | 39.4 |
 | closed | 20.00 / 20.03 | tt_1v80_25C | train_fail, cause 2 (no post code opens the eye) | 618 | 13 | 15 | 0 | - | - |
 | closed | 20.00 / 20.03 | ss_1v71_85C | train_fail, cause 2 (no post code opens the eye) | 578 | 17 | 15 | 0 | - | - |
 | closed | 20.00 / 20.03 | ff_1v89_0C | train_fail, cause 2 (no post code opens the eye) | 538 | 15 | 15 | 0 | - | - |
 
 Every open channel trains at every corner, and the closed channel is flagged at
 every corner (fail cause 2: the far end locked at every code, and no code opens
-the eye). The 12 dB ladder trains to the end of the tap range (post 15; 16 / 8 /
-16 mV of search margin at tt / ss / ff, the final check then at 8 / 0 / 8 mV, the
-margin less the 8 mV guard band). Two changes made this so, each in its note:
+the eye). The 12 dB ladder trains to the end of the tap range (post 15; 12 / 4 /
+16 mV of search margin at tt / ss / ff, the final check then at 4 / 0 / 8 mV, the
+margin less the 8 mV guard band, clamped at 0). Two changes made this so, each in its note:
 - the far end judges each 508-symbol window on its own, each phase on its own
   decisions, and locks on any eye the slicer can open; FE_STAT carries its lock and
   the request's id, and a search whose answers never came locked ends in fail cause
@@ -806,60 +808,59 @@ margin less the 8 mV guard band). Two changes made this so, each in its note:
   itself, after the far end's phase had walked away) and the 12 dB ladder at ss and
   ff (`notes/model-farend-4db-check.md`); with the far end above every one trains.
 
-The nominal channel's post codes moved with the fits (11 / 12 / 11 at tt / ss / ff,
-13 / 14 / 12 before); the DCC codes did not. The trainings are longer than before
-(860 against 723 word clocks on the nominal channel at tt) since each far-end request
-now takes 22 word clocks (a 508-symbol window) instead of about 12. This table is
-from `make train-channels` in this tree (2026-12-20, extracted output stage, the
-model's block simulations at each corner).
+The trainings take 882 / 842 / 780 word clocks on the nominal channel at tt /
+ss / ff: each far-end request takes 22 word clocks (a 508-symbol window). The
+table is from `make train-channels` in the clone of tree ded4338 after its CI
+run (extracted output stage, the model's block simulations at each corner).
 
 Bench model trains on the 12 dB ladder too (`train_12db_done`, row `train_12db` at
 every corner, with the codes and fail cause beside it), and bench lane12 runs the
-whole transistor lane on it at the codes found there (the CI run above, output
-stage extracted, capacitance only, the other blocks schematic; bench model's 12 dB
-training there: post 15 at every corner, DCC 13 / 17 / 15, margin 16 / 8 / 16 mV,
-750 / 666 / 670 word clocks at tt / ss / ff). Bench lane12: train_done in 750 word clocks, DCC
-13 / post 15, margin 16 mV; 256 bits, 0 errors; smallest eye 32.142 mV, 0.32 UI; the
-model on the same bits and codes 32.009 mV, model_error_pct 0.41 (row
-`model_agreement_12db`, at most 20; the earlier model was 26.64 % low there). Bench
-pulse (`make pulse-channel DCC=13 POST=15`, the single-symbol response of the
-transistor lane and of the model on the 12 dB ladder at tt) gives the main cursor
-42.84 mV on transistors, 41.43 mV on the earlier model and 44.42 mV on this one,
-the first post cursor 1.64 / 3.74 / 1.76 mV (`notes/model-transient-fits.md`). The
-eye plot below is of `benches/lane.py lane --channel 12db` at tt at those codes on
-this model (the same transistor eye, 32.14 mV). `make lane12` runs bench lane12
-outside signoff and redraws it.
+whole transistor lane on it at the codes found there (the CI run of tree ded4338,
+output stage extracted, capacitance only, the other blocks schematic; bench model's
+12 dB training there: post 15 at every corner, DCC 13 / 17 / 15, margin 12 / 4 / 16
+mV, 728 / 644 / 670 word clocks at tt / ss / ff). Bench lane12: train_done in 728
+word clocks, DCC 13 / post 15, margin 12 mV; 256 bits, 0 errors; smallest eye
+30.070 mV, 0.30 UI; the model on the same bits and codes 32.106 mV, model_error_pct
+6.77 (row `model_agreement_12db`, at most 20; the model reads high). Bench pulse
+(`make pulse-channel DCC=13 POST=15`, the single-symbol response of the transistor
+lane and of the model on the 12 dB ladder at tt, an earlier tree, not rerun) gave
+the main cursor 42.84 mV on transistors and 44.42 mV on the model, the first post
+cursor 1.64 / 1.76 mV (`notes/model-transient-fits.md`). The eye plot below is
+bench lane12's own wave in that CI run (`benches/lane.py lane12 --remeasure
+--plot`). `make lane12` runs bench lane12 outside signoff and redraws it.
 
 ![training across the channel family, tt](docs/training_channels_tt.png)
 ![far-end eye on the 12 dB ladder, tt](docs/eye_tt_1v80_25C_12db.png)
 
 ### Bit-error rate: an estimate from the model
 
-`make ber` (`benches/ber.py`, run in this tree's CI clone after its CI run,
+`make ber` (`benches/ber.py`, run in the clone of tree ded4338 after its CI run,
 on that run's bench lane figures) plays 100000 PRBS7 symbols through the model at each corner, at the codes
 the logic found, and turns the far end's sample distributions into a bathtub
 with the noise and jitter below. It is an ESTIMATE: the transistor runs stay the
 256 bits simulated. The supply noise is the ripple bench lane measured on the
-lane's vdd pin at that corner (package 1 nH / 0.1 ohm, the lane's decap); the
+lane's vdd pin at that corner (package 1 nH / 0.1 ohm, the lane's damped decap); the
 1 ps rms random jitter is an assumption, not a simulation. PRBS7 repeats every
 127 symbols, so the ISI has 127 contexts.
 
 | estimate | tt_1v80_25C | ss_1v71_85C | ff_1v89_0C |
 |---|---|---|---|
-| noise at the far end, worst level (`.noise` of the extracted output stage, 1 MHz .. 100 GHz, first-order 4 GHz band) | 0.1766 mV rms | 0.1813 mV rms | 0.1699 mV rms |
+| noise at the far end, worst level (`.noise` of the extracted output stage, 1 MHz .. 100 GHz, first-order 4 GHz band) | 0.1766 mV rms | 0.1830 mV rms | 0.1669 mV rms |
 | duty error of the corrected phases (clock-path deck at the code found), as time | 1.04 ps | 1.09 ps | 1.98 ps |
 | pulse skew against the 250 ps grid | 3.03 ps | 4.51 ps | 2.40 ps |
-| supply ripple (bench lane, peak to peak) / pulse-edge delay per mV x that ripple | 18.84 mV / 11.60 ps | 17.47 mV / 15.44 ps | 20.17 mV / 8.55 ps |
-| deterministic jitter, dual-Dirac peak-to-peak (sum of the three) | 15.7 ps | 21.0 ps | 12.9 ps |
+| supply ripple (bench lane, peak to peak) / pulse-edge delay per mV x that ripple | 12.58 mV / 7.75 ps | 12.64 mV / 11.17 ps | 12.70 mV / 5.38 ps |
+| deterministic jitter, dual-Dirac peak-to-peak (sum of the three) | 11.8 ps | 16.8 ps | 9.8 ps |
 | random jitter (assumed) | 1.0 ps rms | 1.0 ps rms | 1.0 ps rms |
-| eye width at BER 1e-12 | 0.357 UI | 0.318 UI | 0.380 UI |
-| the same with noise only, no jitter | 0.517 UI | 0.510 UI | 0.524 UI |
+| eye width at BER 1e-12 | 0.381 UI | 0.342 UI | 0.399 UI |
+| the same with noise only, no jitter | 0.517 UI | 0.512 UI | 0.530 UI |
 
-The log10 BER at the best phase comes out at -904 / -663 / -1183: the Gaussian
+The log10 BER at the best phase comes out at -1014 / -752 / -1351: the Gaussian
 tails this far out say only that these noise and jitter figures do not close
-the eye; the width at 1e-12 is the useful figure. At ss the corrected phases now
-sit at 49.78 % (they sat at 52.16 % with the earlier detector's bad fit, which
-cost 0.05 UI; `notes/ber.md`).
+the eye; the width at 1e-12 is the useful figure. With the damped decap the
+supply term fell (18.84 / 17.47 / 20.17 mV of ripple and 15.7 / 21.0 / 12.9 ps
+of deterministic jitter in the run of the tree before), and the widths at 1e-12
+rose from 0.357 / 0.318 / 0.380 UI. At ss the corrected phases sit at 49.78 %
+(`notes/ber.md`).
 
 ![bathtub estimate, three corners](docs/bathtub.png)
 
@@ -974,14 +975,15 @@ bench lane's own waves), and the channel's loss (`make channel`):
   clock path's edges, the supply ripple bench lane measured through the
   package, and one assumption (random jitter); it is not a measured rate
   (`notes/ber.md`).
-- The model agrees with the transistors within 11.2 / 13.2 / 13.8 % (ff / tt / ss)
-  on the nominal channel and 10.26 % on the 12 dB ladder at tt in the CI run
-  (6.1 / 7.6 / 3.4 % and 0.41 % in the run of the tree before the LSB mux's
-  dummy load; `notes/model-agreement-msb-lsb-dummy.md`), and 13.87 and 14.46 %
-  in bench dutylane at ss with 45 and 55 % injected (not a row); its main cursor after the 12 dB
-  line is still 3.7 % above the transistors' (bench pulse), and it read 15.4 % high
-  on the 4 dB ladder at tt in one run (DCC 13 / post 5, `benches/lane.py lane
-  --channel 4db`; no row covers that channel). Its far end, a model of a receiver
+- The model agrees with the transistors within 11.24 / 14.68 / 13.46 % (ff / tt /
+  ss) on the nominal channel and 6.77 % on the 12 dB ladder at tt in the CI run
+  of tree ded4338, and 13.09 and 14.87 % in bench dutylane at ss with 45 and
+  55 % injected (not a row); it reads above the transistors in each of these
+  runs, all on channels its terms were chosen on. Its main cursor after the 12 dB
+  line was 3.7 % above the transistors' (bench pulse, an earlier tree, not
+  rerun), and it read 15.4 % high on the 4 dB ladder at tt in one run of an
+  earlier tree (DCC 13 / post 5, `benches/lane.py lane --channel 4db`; bench
+  lane4 and its rows are not built yet). Its far end, a model of a receiver
   and not a receiver's design, locks on every channel of the family at every
   corner (the training section above).
 - The logic's timing margins at the slow corner are thin: +0.043 ns on the

@@ -83,9 +83,10 @@ the cell -19 .. 222 x -3 .. 203.5) leaves to the level above:
 - The supply straps of the level above carry the stage's whole current, about
   22 mA on each supply (16 mA of current cells at code 15, four muxes of
   1.46 mA), at their own density limit; inside the stage every via array and
-  wire on a DC path is sized at half the technology LEF's limit (the layout
-  script's header, "Current density"; bench pi reads at most 48.35 % of it,
-  the common-source spines' metal 4).
+  wire on a DC path is sized at half the technology LEF's limit (bench pi,
+  row em_density, in the CI run of tree ded4338: at most 49.1 % of it at ff, the
+  mux output lines under a held level, the muxes' own lines, the LEF's rms
+  limits and the tech file's high licon variant included).
 - **padp, padn** (metal 5, x 213 .. 214 at the end of each pad line): each
   carries up to 16 mA DC (code 15, every unit on one pad); the route to the
   bond pad must carry that. The stage has no protection of its own: each pad
@@ -133,13 +134,15 @@ specification (`signoff/lane.limits.toml`):
 Every lane bench (lane, lane12, dutylane) feeds the lane's `vdd` from the
 corner's supply through the package it was signed off with: 1 nH in
 series with 0.1 ohm (`benches/lane.py` PACKAGE_L_H, PACKAGE_R_OHM). On chip
-the lane carries its own decoupling, `spice/decap.sp`: 120 pF of nfet gate oxide
-from vdd to vss, 0.021 mm2, ESR 0.14 ohm from its fingers' own channels. A board
-or package with more inductance than this was not simulated.
+the lane carries its own decoupling, `spice/decap.sp`: 300 pF of nfet gate oxide
+from vdd to vss, 240 pF of it behind 2.3 ohm of poly that damps the package's
+inductance, about 0.055 mm2; the network's impedance peak at the vdd node is row
+pdn_impedance (bench pdn, small signal; it prints the same with the package at 0.5 nH and 2 nH).
+In transient no board or package other than this one was simulated.
 
 | bench lane | tt_1v80_25C | ss_1v71_85C | ff_1v89_0C |
 |---|---|---|---|
-| supply ripple on the lane's vdd pin, compared window: peak-to-peak / rms | 18.8 / 4.3 mV | 17.5 / 4.0 mV | 20.2 / 4.6 mV |
+| supply ripple on the lane's vdd pin, compared window: peak-to-peak / rms | 12.6 / 2.6 mV | 12.6 / 2.5 mV | 12.7 / 2.5 mV |
 
 ## Specification rows
 
@@ -152,20 +155,20 @@ verdict and the source of the figure:
 | `prbs_tt_bits` | at least 254 bits | 256 | - | - | met on the schematic | transistors, output stage extracted (C only), other blocks schematic |
 | `prbs_errors` | at most 0 bits | 0 | 0 | 0 | met on the schematic | transistors, output stage extracted (C only), other blocks schematic |
 | `prbs_bits` | at least 254 bits | 256 | 256 | 256 | met on the schematic | transistors, output stage extracted (C only), other blocks schematic |
-| `eye_height` | at least 30 mV | - | 72.14 | - | met on the schematic | transistors, output stage extracted (C only), other blocks schematic |
-| `eye_width` | at least 0.3 UI | - | 0.38 | - | met on the schematic | transistors, output stage extracted (C only), other blocks schematic |
-| `eye_height_stretch` (stretch) | at least 45 mV | - | 72.14 | - | met on the schematic (stretch) | transistors, output stage extracted (C only), other blocks schematic |
-| `rlm` | at least 0.92 | 0.9806 | 0.9772 | 0.983 | met on the schematic | transistors, output stage extracted (C only), other blocks schematic |
-| `rlm_mismatch` | at least 0.92 | 0.9799 .. 0.985 (5 values) | - | - | met on the schematic | transistors, output stage extracted (C only), other blocks schematic |
-| `deemph_range` | at least 5 dB | 6.03 | 6.221 | 5.844 | met on the schematic | transistors, output stage extracted (C only), other blocks schematic |
+| `eye_height` | at least 30 mV | - | 73.02 | - | met on the schematic | transistors, output stage extracted (C only), other blocks schematic |
+| `eye_width` | at least 0.3 UI | - | 0.4 | - | met on the schematic | transistors, output stage extracted (C only), other blocks schematic |
+| `eye_height_stretch` (stretch) | at least 45 mV | - | 73.02 | - | met on the schematic (stretch) | transistors, output stage extracted (C only), other blocks schematic |
+| `rlm` | at least 0.92 | 0.9806 | 0.9769 | 0.9834 | met on the schematic | transistors, output stage extracted (C only), other blocks schematic |
+| `rlm_mismatch` | at least 0.92 | 0.9772 .. 0.9832 (5 values) | - | - | met on the schematic | transistors, output stage extracted (C only), other blocks schematic |
+| `deemph_range` | at least 5 dB | 6.03 | 6.224 | 5.832 | met on the schematic | transistors, output stage extracted (C only), other blocks schematic |
 | `deemph_steps` | at least 12 steps | 15 | 15 | 15 | met on the schematic | transistors, output stage extracted (C only), other blocks schematic |
 | `duty` | at least 48 and at most 52 % | 49.51 .. 50.23 (2 values) | 49.68 .. 49.84 (2 values) | 49.73 .. 49.74 (2 values) | met on the schematic | transistors, the clock path (schematic; no drawn block in its deck) |
 | `duty_mismatch` | at least 48 and at most 52 % | 48.05 .. 50.83 (10 values) | - | - | met on the schematic | transistors, the clock path (schematic; no drawn block in its deck) |
-| `energy` | at most 24 pJ/bit | 4.632 | - | - | met on the schematic | transistors, output stage extracted (C only), other blocks schematic |
-| `energy_stretch` (stretch) | at most 12 pJ/bit | 4.632 | - | - | met on the schematic (stretch) | transistors, output stage extracted (C only), other blocks schematic |
+| `energy` | at most 24 pJ/bit | 4.631 | - | - | met on the schematic | transistors, output stage extracted (C only), other blocks schematic |
+| `energy_stretch` (stretch) | at most 12 pJ/bit | 4.631 | - | - | met on the schematic (stretch) | transistors, output stage extracted (C only), other blocks schematic |
 | `train_cycles` | at most 4000 cycles | 882 | 842 | 780 | met on the schematic | model, its block simulations (output stage extracted (C only), other blocks schematic) |
 | `closed_channel` | at least 1 | 1 | 1 | 1 | met on the schematic | model, its block simulations (output stage extracted (C only), other blocks schematic) |
-| `model_agreement` | at most 20 % | 13.2 | 13.83 | 11.22 | met on the schematic | model against transistors (output stage extracted (C only), other blocks schematic) |
+| `model_agreement` | at most 20 % | 14.68 | 13.46 | 11.24 | met on the schematic | model against transistors (output stage extracted (C only), other blocks schematic) |
 | `logic_failures` | at most 0 | 0 | - | - | met | the RTL on the typical-corner model |
 | `logic_cases` | at least 2 | 21 | - | - | met | the RTL on the typical-corner model |
 | `reset_unknowns` | at most 0 bits | 0 | - | - | met | the RTL on the typical-corner model |
@@ -178,11 +181,11 @@ verdict and the source of the figure:
 | `duty_nominal` | at least 48 and at most 52 % | 49.79 | 49.78 | 49.6 | met on the schematic | transistors, the clock path (schematic; no drawn block in its deck) |
 | `duty_lane_errors` | at most 0 bits | - | 0 .. 0 (2 values) | - | met on the schematic | transistors, output stage extracted (C only), other blocks schematic |
 | `duty_lane_bits` | at least 254 bits | - | 256 .. 256 (2 values) | - | met on the schematic | transistors, output stage extracted (C only), other blocks schematic |
-| `slot_skew` | at most 6 ps | 1.55 | 0.73 | 1.27 | met on the schematic | transistors, output stage extracted (C only), other blocks schematic |
+| `slot_skew` | at most 6 ps | 1.57 | 1.5 | 1.12 | met on the schematic | transistors, output stage extracted (C only), other blocks schematic |
 | `train_12db` | at least 1 | 1 | 1 | 1 | met on the schematic | model, its block simulations (output stage extracted (C only), other blocks schematic) |
 | `lane12_errors` | at most 0 bits | 0 | - | - | met on the schematic | transistors, output stage extracted (C only), other blocks schematic |
 | `lane12_bits` | at least 254 bits | 256 | - | - | met on the schematic | transistors, output stage extracted (C only), other blocks schematic |
-| `model_agreement_12db` | at most 20 % | 10.26 | - | - | met on the schematic | transistors, output stage extracted (C only), other blocks schematic |
+| `model_agreement_12db` | at most 20 % | 6.77 | - | - | met on the schematic | transistors, output stage extracted (C only), other blocks schematic |
 | `flow_unannotated` | at most 0 | 0 | - | - | met | the logic through the stock OpenROAD flow (sky130hd), timed at its slow and fast Liberty corners |
 | `return_loss` | at least 10 dB | - | - | - | not measured | - |
 | `nrz_errors` | at most 0 bits | - | - | - | not measured | - |
@@ -193,12 +196,19 @@ verdict and the source of the figure:
 | `overlap_mismatch` | at least 10 ps | 13.49 .. 35.67 (10 values) | - | - | met on the schematic | transistors, the clock path (schematic; no drawn block in its deck) |
 | `duty_retemp` | at least 48 and at most 52 % | 49.39 | - | - | met on the schematic | transistors, output stage extracted (C only), other blocks schematic |
 | `duty_hot_fast` | at least 48 and at most 52 % | - | - | - | not measured | - |
-| `ground_drop` | at most 3 mV | 2.047 | - | - | met | transistors, configured |
-| `em_density` | at most 50 % | 48.35 | - | - | met | transistors, configured |
+| `ground_drop` | at most 3 mV | 2.579 | - | - | met | transistors, configured |
+| `em_density` | at most 50 % | 49.1 | - | - | met | transistors, configured |
 | `lane4_errors` | at most 0 bits | - | - | - | not measured | - |
 | `lane4_bits` | at least 254 bits | - | - | - | not measured | - |
 | `model_agreement_4db` | at most 10 % | - | - | - | not measured | - |
 | `train_eye_loss` | at most 3 % | - | - | - | not measured | - |
+| `pdn_impedance` | at most 5 ohm | 3.266 | 3.358 | 3.34 | met on the schematic | transistors, schematic with wire loads |
+| `dcc_step` | at most 0.6 % | - | - | - | not measured | - |
+| `dcc_monotonic` | at most 0 codes | - | - | - | not measured | - |
+| `dcc_range` | at least 12 % | - | - | - | not measured | - |
+| `clock_node_peak` | at most 1.95 V | - | - | - | not measured | - |
+| `duty_wander` | at most 2 codes | - | - | - | not measured | - |
+| `slot_skew_quadrature` | at most 6 ps | - | - | - | not measured | - |
 
 The drawn output stage on its own:
 
@@ -206,10 +216,10 @@ signoff/txout.toml (kind analog), last whole run: `SIGNOFF PASS`.
 - drc: pass, 1 item(s)
 - lvs: pass, 1 item(s)
 - pex: pass, 1 item(s)
-- spec: pass, 2 item(s)
+- spec: pass, 4 item(s)
 - faults: pass, 2 item(s)
 - area (signoff's `txout.area_um2`): 49766 um2
-- row `rlm` (txout alone, extracted, bench rlm `benches/txout_rlm.sp`): at least 0.92; 0.9783 / 0.9751 / 0.9807 at tt / ss / ff
+- row `rlm` (txout alone, extracted, bench rlm `benches/txout_rlm.sp`): at least 0.92; 0.9783 / 0.9747 / 0.9812 at tt / ss / ff
 
 ## Bench lane at every corner
 
@@ -223,12 +233,12 @@ found on the model; 256 bits a corner, noiseless: no error rate.
 | PRBS7 bits / errors | 256 / 0 | 256 / 0 | 256 / 0 |
 | codes found on the model: DCC / post | 13 / 12 | 17 / 14 | 15 / 11 |
 | training, word clocks | 882 | 842 | 780 |
-| smallest eye height / width | 71.5 mV / 0.42 UI | 72.1 mV / 0.38 UI | 68.0 mV / 0.42 UI |
-| model eye on the same bits, error | 80.9 mV, 13.20 % | 82.1 mV, 13.83 % | 75.6 mV, 11.22 % |
-| energy, lane supply and reference | 4.63 pJ/bit | 4.06 pJ/bit | 5.30 pJ/bit |
-| far-end termination supply's share (estimate) | 1.49 pJ/bit | 1.56 pJ/bit | 1.45 pJ/bit |
-| retimer setup / hold | 81.9 / 141.0 ps | 66.3 / 129.8 ps | 82.0 / 146.9 ps |
-| main-mux setup / post-mux hold | 249.8 / 162.8 ps | 263.5 / 142.6 ps | 242.7 / 177.8 ps |
+| smallest eye height / width | 70.6 mV / 0.40 UI | 73.0 mV / 0.40 UI | 66.7 mV / 0.42 UI |
+| model eye on the same bits, error | 80.9 mV, 14.68 % | 82.8 mV, 13.46 % | 74.2 mV, 11.24 % |
+| energy, lane supply and reference | 4.63 pJ/bit | 4.04 pJ/bit | 5.33 pJ/bit |
+| far-end termination supply's share (estimate) | 1.49 pJ/bit | 1.58 pJ/bit | 1.42 pJ/bit |
+| retimer setup / hold | 82.3 / 140.6 ps | 66.1 / 130.4 ps | 82.0 / 146.9 ps |
+| main-mux setup / post-mux hold | 250.2 / 164.3 ps | 263.6 / 143.8 ps | 243.4 / 179.1 ps |
 
 ## Energy
 
@@ -257,23 +267,23 @@ corner on the extracted output stage, on the project's own ladders
 
 | channel | loss at 2 GHz, line / with pads (dB) | corner | training ends | word clocks | DCC | post | search margin (mV) | model eye at the code, PRBS7 (mV, errors / bits) | peak-distortion eye (mV) |
 |---|---|---|---|---|---|---|---|---|---|
-| 4db | 4.00 / 4.04 | tt_1v80_25C | train_done | 1014 | 13 | 6 | 64 | 130.2, 0 / 1016 | 109.9 |
-| 4db | 4.00 / 4.04 | ss_1v71_85C | train_done | 974 | 17 | 6 | 64 | 131.8, 0 / 1016 | 109.4 |
-| 4db | 4.00 / 4.04 | ff_1v89_0C | train_done | 912 | 15 | 5 | 60 | 123.6, 0 / 1016 | 101.1 |
+| 4db | 4.00 / 4.04 | tt_1v80_25C | train_done | 1014 | 13 | 6 | 64 | 130.1, 0 / 1016 | 109.9 |
+| 4db | 4.00 / 4.04 | ss_1v71_85C | train_done | 996 | 17 | 7 | 68 | 135.7, 0 / 1016 | 114.1 |
+| 4db | 4.00 / 4.04 | ff_1v89_0C | train_done | 912 | 15 | 5 | 60 | 121.3, 0 / 1016 | 99.2 |
 | nominal | 8.00 / 8.03 | tt_1v80_25C | train_done | 882 | 13 | 12 | 40 | 81.2, 0 / 1016 | 46.4 |
-| nominal | 8.00 / 8.03 | ss_1v71_85C | train_done | 842 | 17 | 14 | 40 | 82.5, 0 / 1016 | 47.3 |
-| nominal | 8.00 / 8.03 | ff_1v89_0C | train_done | 780 | 15 | 11 | 36 | 76.0, 0 / 1016 | 40.1 |
+| nominal | 8.00 / 8.03 | ss_1v71_85C | train_done | 842 | 17 | 14 | 40 | 83.1, 0 / 1016 | 48.1 |
+| nominal | 8.00 / 8.03 | ff_1v89_0C | train_done | 780 | 15 | 11 | 36 | 74.5, 0 / 1016 | 39.0 |
 | 12db | 12.00 / 12.03 | tt_1v80_25C | train_done | 728 | 13 | 15 | 12 | 32.8, 0 / 1016 | -21.6 |
-| 12db | 12.00 / 12.03 | ss_1v71_85C | train_done | 644 | 17 | 15 | 4 | 18.3, 0 / 1016 | -40.0 |
-| 12db | 12.00 / 12.03 | ff_1v89_0C | train_done | 670 | 15 | 15 | 16 | 35.1, 0 / 1016 | -18.7 |
+| 12db | 12.00 / 12.03 | ss_1v71_85C | train_done | 644 | 17 | 15 | 4 | 18.1, 0 / 1016 | -41.1 |
+| 12db | 12.00 / 12.03 | ff_1v89_0C | train_done | 670 | 15 | 15 | 16 | 34.8, 0 / 1016 | -17.9 |
 | step60 | 8.11 / 8.11 | tt_1v80_25C | train_done | 882 | 13 | 13 | 40 | 82.5, 0 / 1016 | 49.0 |
-| step60 | 8.11 / 8.11 | ss_1v71_85C | train_done | 842 | 17 | 14 | 40 | 81.9, 0 / 1016 | 49.0 |
-| step60 | 8.11 / 8.11 | ff_1v89_0C | train_done | 780 | 15 | 11 | 36 | 73.9, 0 / 1016 | 36.8 |
+| step60 | 8.11 / 8.11 | ss_1v71_85C | train_done | 842 | 17 | 14 | 40 | 83.0, 0 / 1016 | 50.2 |
+| step60 | 8.11 / 8.11 | ff_1v89_0C | train_done | 780 | 15 | 12 | 36 | 73.6, 0 / 1016 | 39.4 |
 | closed | 20.00 / 20.03 | tt_1v80_25C | train_fail, cause 2 (no post code opens the eye) | 618 | 13 | 15 | 0 | - | - |
 | closed | 20.00 / 20.03 | ss_1v71_85C | train_fail, cause 2 (no post code opens the eye) | 578 | 17 | 15 | 0 | - | - |
 | closed | 20.00 / 20.03 | ff_1v89_0C | train_fail, cause 2 (no post code opens the eye) | 538 | 15 | 15 | 0 | - | - |
 
-Training on the real-number model (benches/train_channels.py); output stage: extracted build/extracted/txout.spice; 1535 MOSFET fingers merged into 246 instances (benches/mergefingers.py). Search margin: the MARGIN register, the slicer offset the post search reached with 0 errors at the chosen code. Model eye: PRBS7 played through the model at the codes found, 508 symbols compared (noiseless: no error rate). Codes on a failed training are those the logic left (post 15, the last tried).
+Training on the real-number model (benches/train_channels.py); output stage: extracted build/extracted/txout.spice; 1535 MOSFET fingers merged into 246 instances (benches/mergefingers.py); 16 res_generic_po segments given their drawn heads (benches/termheads.py). Search margin: the MARGIN register, the slicer offset the post search reached with 0 errors at the chosen code. Model eye: PRBS7 played through the model at the codes found, 508 symbols compared (noiseless: no error rate). Codes on a failed training are those the logic left (post 15, the last tried).
 
 ## Bit-error rate: an estimate from the model
 
@@ -286,16 +296,16 @@ measured rate.
 
 | ESTIMATE (`make ber`) | tt_1v80_25C | ss_1v71_85C | ff_1v89_0C |
 |---|---|---|---|
-| sigma_n at the far end, worst level (.noise of the output stage) | 0.1766 mV rms | 0.1813 mV rms | 0.1699 mV rms |
+| sigma_n at the far end, worst level (.noise of the output stage) | 0.1766 mV rms | 0.1830 mV rms | 0.1669 mV rms |
 | duty error of the corrected phases, as time | 1.04 ps | 1.09 ps | 1.98 ps |
 | pulse skew | 3.03 ps | 4.51 ps | 2.40 ps |
-| supply noise: bench lane's ripple on the lane's vdd pin, peak-to-peak | 18.84 mV | 17.47 mV | 20.17 mV |
-| supply: delay per mV x that ripple | 11.60 ps | 15.44 ps | 8.55 ps |
-| deterministic jitter, dual-Dirac peak-to-peak | 15.67 ps | 21.04 ps | 12.93 ps |
+| supply noise: bench lane's ripple on the lane's vdd pin, peak-to-peak | 12.58 mV | 12.64 mV | 12.70 mV |
+| supply: delay per mV x that ripple | 7.75 ps | 11.17 ps | 5.38 ps |
+| deterministic jitter, dual-Dirac peak-to-peak | 11.81 ps | 16.77 ps | 9.76 ps |
 | random jitter (assumed) | 1.00 ps rms | 1.00 ps rms | 1.00 ps rms |
 | model symbols in the statistics | 100000 | 100000 | 100000 |
-| log10 BER estimate at the best phase | -904.1 | -662.7 | -1183.2 |
-| eye width at BER 1e-12 (estimate) | 0.357 UI | 0.318 UI | 0.380 UI |
+| log10 BER estimate at the best phase | -1014.3 | -751.9 | -1351.2 |
+| eye width at BER 1e-12 (estimate) | 0.381 UI | 0.342 UI | 0.399 UI |
 
 ## Plots
 
