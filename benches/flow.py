@@ -371,27 +371,16 @@ def final_report_target(work):
     return os.path.join(work, "logs", PLATFORM, DESIGN, FLOW_VARIANT, "6_report.log")
 
 
-def flow_tmpdir(work):
-    """The flow's temporary folder, inside its work folder: Yosys keeps the merged
-    Liberty of its ABC runs in TMPDIR (yosys-liberty-scl-cache-UID) and reads it
-    back in a later run that finds it there, so the default, /tmp, would make it a
-    result shared between runs and written outside the project."""
-    path = os.path.join(work, "tmp")
-    os.makedirs(path, exist_ok=True)
-    return path
-
-
 def run_flow(work, log):
     flow_home = _env("FLOW_HOME")
     cmd = ["make", "-f", os.path.join(flow_home, "Makefile"),
            "DESIGN_CONFIG=" + CONFIG, "FLOW_DIR=" + FLOW_DIR, "WORK_HOME=" + work,
            final_report_target(work)]
-    env = dict(os.environ, TMPDIR=flow_tmpdir(work))
     with open(log, "w") as fh:
         fh.write(" ".join(cmd) + "\n")
         fh.flush()
         try:
-            rc = subprocess.call(cmd, stdout=fh, stderr=subprocess.STDOUT, cwd=ROOT, env=env)
+            rc = subprocess.call(cmd, stdout=fh, stderr=subprocess.STDOUT, cwd=ROOT)
         except OSError as exc:
             raise FlowBenchError("the flow cannot run: %s" % exc)
     if rc != 0:
@@ -408,7 +397,7 @@ def run_session(tag, odb, out):
     for path in (lib, rcx, odb, SDC, JUDGE):
         if not os.path.isfile(path):
             raise FlowBenchError("missing: " + path)
-    env = dict(os.environ, TMPDIR=flow_tmpdir(out), ADSTEER_LIB=lib, ADSTEER_ODB=odb, ADSTEER_RCX=rcx,
+    env = dict(os.environ, ADSTEER_LIB=lib, ADSTEER_ODB=odb, ADSTEER_RCX=rcx,
                ADSTEER_SDC=SDC, ADSTEER_OUT=out, ADSTEER_TAG=tag, ADSTEER_MODE=mode)
     log = os.path.join(out, "judge_%s.log" % tag)
     with open(log, "w") as fh:

@@ -368,23 +368,3 @@ def test_judge_sums_unannotated_over_corners():
         "unannotated_drivers"] == 4
     with pytest.raises(flow.FlowBenchError):
         flow.judge(s, {"slow": 0, "fast": 0}, {"slow": 0}, 1e-3)
-
-
-def test_the_flow_runs_with_its_temporary_folder_inside_its_work_folder(tmp_path, monkeypatch):
-    # Yosys keeps a merged Liberty in TMPDIR and reads it back in a later run:
-    # the flow's TMPDIR must be its own work folder's, never the default /tmp
-    seen = {}
-
-    def call(cmd, **kw):
-        seen["env"] = kw.get("env")
-        return 0
-
-    monkeypatch.setenv("FLOW_HOME", str(tmp_path / "flowhome"))
-    monkeypatch.setenv("TMPDIR", "/tmp")
-    monkeypatch.setattr(flow.subprocess, "call", call)
-    work = tmp_path / "work"
-    work.mkdir()
-    flow.run_flow(str(work), str(work / "flow.log"))
-    tmp = seen["env"]["TMPDIR"]
-    assert os.path.isdir(tmp)
-    assert os.path.commonpath([tmp, str(work)]) == str(work)

@@ -968,6 +968,11 @@ bench lane's own waves), and the channel's loss (`make channel`):
   in bench pi's network, which starts at their licons.
 - The logic's power is the flow's power report at the activity its script
   sets, not a simulation of the gates.
+- The stock flow's Yosys keeps the merged Liberty of its ABC runs in /tmp and a
+  later run reads it back (`flow_tmp_liberty` in `signoff/pending`): run with
+  its temporary folder inside the bench's work folder, the flow hung in ABC
+  under signoff, so it runs as before (the note "Bench flow: Yosys keeps a
+  merged Liberty in /tmp and reads it back").
 - Mismatch is simulated at the typical corner only (the rows' `samples`), five
   samples.
 - Noise and jitter are in no transient run. `make ber` gives a bit-error-rate
