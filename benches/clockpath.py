@@ -154,8 +154,10 @@ OP_HOMOTOPY = (r"out of range for \^", r"Dynamic gmin stepping failed")
 # One more for an operating point with the detector's filter nodes forced
 # (force_filters): ngspice's first, direct Newton attempt meets a singular matrix
 # at the preamplifier's drain and dynamic gmin stepping then completes (seen at
-# tt_1v80_25C; an .ic on the same nodes needs gmin stepping too); let through
-# only in the operating point (before a transient's first time point) and only
+# tt_1v80_25C; an .ic on the same nodes needs gmin stepping too). The code runs
+# and the check run meet it now and then too, inside dynamic gmin stepping, with
+# the kit's mismatch on. Let through only in the operating point (before a
+# transient's first time point; in a batch run, singular_in_stepping()) and only
 # when a stepping completed
 FORCED_OP_SINGULAR = (r"singular matrix", )
 TRAN_START = "Initial Transient Solution"
@@ -174,7 +176,7 @@ FORCED_NODES = {"Ifp": "xdd.vp", "Ifn": "xdd.vn"}
 CONTROL_SETUP = """set num_threads=1
 set wr_singlescale
 set wr_vecnames
-option numdgt=7
+option numdgt=15
 * KLU, ngspice's sparse solver for larger circuits: the same duties to 0.0001 %
 option klu
 save {probes}"""
@@ -729,6 +731,29 @@ def _op_converged(log, where):
         raise SpiceError(f"clockpath run in {where}: the operating point did not converge")
 
 
+STEPPING_END = r"stepping (completed|failed)"
+
+
+def singular_in_stepping(stderr, where):
+    """SpiceError unless every FORCED_OP_SINGULAR line of a batch run's stderr
+    (ngspice's standard error alone, in the order it was written) comes before
+    the operating point's last stepping note and that note says the stepping
+    completed: the line belongs to a homotopy of the operating point that a
+    stepping then finished, not to the transient after it. A batch run's log
+    holds the whole of stdout before stderr, so there a line's place against the
+    transient's start cannot be read; inside stderr the stepping notes and the
+    warnings keep their order. (Seen: dynamic gmin stepping met a singular matrix
+    at the detector's preamplifier, gave up, and true gmin stepping completed; the
+    clock path's check run at tt_1v80_25C, mismatch sample 1, 45 % injected.)"""
+    lines = stderr.splitlines()
+    ends = [k for k, l in enumerate(lines) if re.search(STEPPING_END, l)]
+    last_ok = ends[-1] if ends and "completed" in lines[ends[-1]] else -1
+    for k, l in enumerate(lines):
+        if any(re.search(a, l) for a in FORCED_OP_SINGULAR) and k > last_ok:
+            raise SpiceError(f"clockpath run in {where}: a singular matrix that no completed "
+                             f"stepping of the operating point follows: {l.strip()}")
+
+
 def _read_wave(path, where):
     try:
         return spicedata.read_wrdata(path, need=("time",) + PROBES)
@@ -742,8 +767,9 @@ def _simulate(header, netlist, vdd, duty_in_pct, code, tstop, workdir, ic=None, 
     wave = os.path.join(workdir, "wave.txt")
     if os.path.exists(wave):
         os.remove(wave)
-    log = run(text, workdir, allow=OP_HOMOTOPY)
+    log = run(text, workdir, allow=OP_HOMOTOPY + FORCED_OP_SINGULAR)
     _op_converged(log, workdir)
+    singular_in_stepping(log.stderr, workdir)
     return _read_wave(wave, workdir)
 
 
@@ -935,9 +961,10 @@ class _Runner:
         return _read_wave(path, f"{self.workdir} ({name})")
 
     def code(self, code, tstop, name):
-        """A code run: the wave."""
+        """A code run: the wave (its operating point may meet FORCED_OP_SINGULAR in a
+        stepping that a later one completes, as the check run's may)."""
         self.session.send(self._trim(code) + self._force([0.0] * len(FORCED_NODES)))
-        return self._tran(tstop, name)
+        return self._tran(tstop, name, allow_in_op=FORCED_OP_SINGULAR)
 
     def _op_filters(self, currents):
         out = self.session.send(self._force(currents) + ["op", "print " + " ".join(

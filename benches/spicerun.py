@@ -45,8 +45,11 @@ class SpiceError(RuntimeError):
 
 
 class Log(str):
-    """An ngspice log (stdout and stderr) with cpu_s, the CPU seconds of its process."""
+    """An ngspice log (stdout and stderr) with cpu_s, the CPU seconds of its process,
+    and stderr, ngspice's standard error alone (in the order it was written; in
+    the log it follows the whole of stdout)."""
     cpu_s = None
+    stderr = ""
 
 
 def _children_cpu_s():
@@ -100,6 +103,7 @@ def run(text, workdir, name="deck.sp", timeout_s=3600, allow=(), progress_s=None
                   file=sys.stderr, flush=True)
     log = Log(out + err)
     log.cpu_s = _children_cpu_s() - cpu0
+    log.stderr = err
     with open(logpath, "w") as f:
         f.write(log)
     bad = [l for l in bad_lines(log) if not any(re.search(a, l) for a in allow)]

@@ -48,7 +48,7 @@ The deck, one ngspice transient a mode (benches/spicerun.py: one thread):
   212 kit-device instances, more than the 193 of the output stage and bias, all
   switching at 1 GHz, for a pulse shape that pulsegen_tb already measures.
   Code 16 (the reset code, the middle of the range) is no zero-shift code (it
-  moves a 50 % input by +1.80 % on dcc_tb at tt), so the bench pulses, with
+  moves a 50 % input by -0.17 % on dcc_tb at tt), so the bench pulses, with
   pulsegen's measured timing at 50 % phases, stand for corrected phases at
   50 %, where the duty loop aims them, not for the path at code 16 (they follow
   spice/pulsegen.sp only through DP and DF, which are to be renewed when its

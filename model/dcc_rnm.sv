@@ -15,8 +15,10 @@
 //   t_rise_ps = T_BASE_PS - shift_pct / 100 x T_PS / 2
 //   t_fall_ps = T_BASE_PS + shift_pct / 100 x T_PS / 2
 // Hazard: T_BASE_PS must exceed the largest half shift (so a shift stays under
-// 2 x 150 ps / 1 ns = 30 %; 26.2 % at code 31 at ss devices, 1.71 V, 0 C, the
-// largest seen) so that no delay goes negative; checked at start.
+// 2 x 150 ps / 1 ns = 30 %; spice/dcc.sp's shifts stay within 8.7 % at every
+// corner and cross point characterised, the lane's earlier dcc reached 26.2 % at
+// code 31 at ss devices, 1.71 V, 0 C) so that no delay goes negative; checked at
+// start.
 `timescale 1ps/1ps
 module dcc_rnm #(parameter real T_BASE_PS = 150.0, parameter real T_PS = 1000.0,
                  parameter int PHASE = -1) (
@@ -37,8 +39,9 @@ module dcc_rnm #(parameter real T_BASE_PS = 150.0, parameter real T_PS = 1000.0,
     for (int c = 0; c < 32; c++) begin
       shift_pct[c] = (PHASE < 0) ? rnm_pkg::geti("dcc_shift_pct", c)
                                  : rnm_pkg::geti($sformatf("dcc_shift_pct_k%0d", PHASE), c);
-      // a garbled table, not a DCC: no corner's shift reaches 40 % of the period (ss
-      // devices, 1.71 V, 0 C: +26.2 % at code 31); the base delay's bound follows
+      // a garbled table, not a DCC: no corner's shift reaches 40 % of the period
+      // (the largest seen, +26.2 % at code 31, was the lane's earlier dcc's at ss
+      // devices, 1.71 V, 0 C); the base delay's bound follows
       rnm_pkg::check_range($sformatf("dcc_shift_pct_%0d", c), shift_pct[c], -40.0, 40.0);
       if ((shift_pct[c] < 0.0 ? -shift_pct[c] : shift_pct[c]) / 100.0 * T_PS / 2.0 >= T_BASE_PS)
         $fatal(1, "dcc_rnm: shift of code %0d exceeds the base delay", c);

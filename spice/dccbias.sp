@@ -1,11 +1,12 @@
 * dccbias: shared bias of the four dcc, vbn and vbp, decoupled by kit MIM capacitors
 *
 * What it does
-*   One reference current for the starved legs of all four dcc (one a 1 GHz
-*   phase): a copy of the lane's reference current (from the bias block's tail
-*   gate vbn, pin vbi) into a pfet diode gives vbp; a copy of that current into
-*   an nfet diode gives vbn. Every dcc leg unit is a mirror of one diode unit,
-*   so a leg unit carries Iref / nd. A mismatch of this reference
+*   One reference current for the mirrors of all four dcc (one a 1 GHz phase):
+*   a copy of the lane's reference current (from the bias block's tail gate vbn,
+*   pin vbi) into a pfet diode gives vbp; a copy of that current into an nfet
+*   diode gives vbn. Every mirror unit of a dcc (its rising edge's pull-down on
+*   vbn, its falling edge's ramp on vbp) is a mirror of one diode unit, so a unit
+*   carries Iref / nd or Iref / (nd rdp). A mismatch of this reference
 *   moves the four dcc together (a common duty shift that the duty loop takes
 *   out); it no longer gives the four phases different corrections, as a small
 *   reference in each dcc did (3 to 6 % current error between copies by the
@@ -42,38 +43,37 @@
 * Sizing (tt)
 *   Current: mci = 2 tail fingers on vbi; at the diode's drain voltage (about
 *     0.5 V, above the 0.35 V of the tails it copies) they carry Iref = 60.3 uA
-*     (dcc_tb): a saturated leg unit then carries Iref / nd = 10.1 uA (pull-down)
-*     and Iref / (nd rdp) = 10.7 uA (pull-up), nd = 6, rdp = 0.94. rdp is one of
-*     the three numbers (with the dcc's base units an, ap) that put the dcc's
-*     code 16 at no correction in the lane's clock path (it was 1.08, which with
-*     an = 33, ap = 27 left code 16 at +1.38 % at tt; spice/dcc.sp). Why a copy of the
-*     reference current, not a resistor: the trim range in % of the period
-*     follows the ramp time of the dcc's node a, i.e. 1 / leg current; a
-*     resistor reference ((vdd - Vgs) / R) moved 1.66 x between ss and ff and
-*     left the range too short at ff (notes/clk-dcc-range-ff.md); this copy
-*     moves within 5 %.
+*     (dcc_tb): a saturated unit then carries Iref / nd = 10.1 uA (the dcc's
+*     pull-down) and Iref / (nd rdp) = 10.7 uA (its ramp), nd = 6, rdp = 0.94.
+*     Why a copy of the reference current, not a resistor: the dcc's step is one
+*     unit capacitor's charge over its ramp current, so its trim range in % of
+*     the period follows 1 / ramp current; a resistor reference ((vdd - Vgs) / R)
+*     moved 1.66 x between ss and ff (notes/clk-dcc-range-ff.md); this copy moves
+*     within 5 % (58.0 .. 64.0 uA over the three corners and the cross points of
+*     the spice/dcc.sp header).
 *   Matching: the diodes are 6 units each (3 x the 2 units that each dcc had),
 *     and shared: an error of this cell moves the four dcc together (a common
 *     duty shift that the duty loop takes out); the four dcc differ only by
-*     their own leg units.
+*     their own mirror units.
 *   Decoupling: each bias line carries a MIM of 30 x 30 um (about 1.9 pF at tt)
 *     against the diode's small-signal resistance 1 / gm (a few kohm): a time
-*     constant of some ns, longer than the 1 ns period. The leg drains kick the
-*     bias lines through the mirror gate-drain capacitance at every 1 GHz edge
-*     (four dcc, about 60 units a side each); the capacitors hold the lines
-*     over the period instead of letting them follow each edge.
+*     constant of some ns, longer than the 1 ns period. The mirror drains kick
+*     the bias lines through their gate-drain capacitance at every 1 GHz edge
+*     (four dcc, 18 pull-down units on vbn and 56 ramp units on vbp each); the
+*     capacitors hold the lines over the period instead of letting them follow
+*     each edge.
 *   Every multi-finger device carries mult = m (the kit's mismatch scales as
 *     1 / sqrt(l w mult); notes/clk-dcc-mismatch-mult.md).
 *   Devices: 4 MOSFETs (mci, nd, nd, nd fingers), 2 MIM capacitors.
 *
 * Measured (benches/blocks/dcc_tb.sp, schematic, three dcc on this cell, the
 * bias block at 100 uA; DC operating point, and bounce over two periods at code 16):
-*   tt_1v80_25C: Iref 60.3 uA; vbn 0.963 V, vbp 0.482 V; vbn 0.962 .. 0.976 V,
-*     vbp 0.468 .. 0.485 V over a period (a dcc with its own reference and no
-*     capacitor: 0.89 .. 0.97 and 0.51 .. 0.58 V)
-*   ss_1v71_85C: Iref 59.0 uA; vbn 1.008 V, vbp 0.439 V; vbn 1.008 .. 1.020 V,
-*     vbp 0.427 .. 0.442 V
-*   ff_1v89_0C: Iref 61.8 uA; vbn 0.922 V, vbp 0.568 V; vbn 0.921 .. 0.937 V, vbp 0.552 .. 0.572 V
+*   tt_1v80_25C: Iref 60.3 uA; vbn 0.963 V, vbp 0.482 V; vbn 0.964 .. 0.971 V,
+*     vbp 0.460 .. 0.490 V over a period
+*   ss_1v71_85C: Iref 59.0 uA; vbn 1.008 V, vbp 0.439 V; vbn 1.009 .. 1.016 V,
+*     vbp 0.419 .. 0.445 V
+*   ff_1v89_0C: Iref 61.8 uA; vbn 0.922 V, vbp 0.568 V; vbn 0.923 .. 0.931 V,
+*     vbp 0.543 .. 0.578 V
 *   supply: 2 x Iref, 121 uA static at tt (0.22 mW).
 *   Not measured: the mismatch of this cell alone.
 *
@@ -81,7 +81,7 @@
 *   benches/clockpath.py (the lane's clock path: four dcc on this cell).
 
 .subckt dccbias vbi vbn vbp vdd vss
-* mirror units: the same devices as the dcc's leg mirrors
+* mirror units: the same devices as the dcc's mirror units
 .param wmn = 0.42
 .param lmn = 0.6
 .param wmp = 1

@@ -742,6 +742,62 @@ def test_session_lets_a_singular_matrix_through_only_in_a_completed_operating_po
                 s.send(["echo canned"], allow_in_op=cp.FORCED_OP_SINGULAR)
 
 
+
+def test_batch_run_lets_a_singular_matrix_through_only_before_a_completed_stepping():
+    # stderr of a batch run, known text: a singular matrix met inside dynamic gmin
+    # stepping, after which true gmin stepping completed, passes; so does one in
+    # the direct solve before a stepping that completed; one after the last
+    # completed stepping (the transient), one whose last stepping failed, one with
+    # no stepping at all, fail; no singular matrix passes
+    sing = "Warning: singular matrix:  check node m.xdd.xpap.msky130_fd_pr__nfet_01v8#drain"
+    dyn, dyn_f = "Note: Starting dynamic gmin stepping", "Warning: Dynamic gmin stepping failed"
+    dyn_ok = "Note: Dynamic gmin stepping completed"
+    true, true_ok = "Note: Starting true gmin stepping", "Note: True gmin stepping completed"
+    good = ([dyn, sing, "", dyn_f, true, true_ok], [sing, dyn, dyn_ok], [dyn, dyn_ok], [])
+    bad = ([dyn, dyn_ok, sing], [dyn, sing, dyn_f], [sing], [dyn, sing, dyn_f, true, true_ok, sing],
+           [dyn, sing])
+    for lines in good:
+        cp.singular_in_stepping("\n".join(lines) + "\n", "canned")
+    for lines in bad:
+        with pytest.raises(cp.SpiceError, match="singular"):
+            cp.singular_in_stepping("\n".join(lines) + "\n", "canned")
+
+
+def test_the_check_run_applies_the_stepping_rule_to_its_stderr(monkeypatch, tmp_path):
+    # the check's batch run: the runner's log stands in, its stderr holding a
+    # singular matrix in a stepping that failed, with no completed one: the run fails
+    class FakeLog(str):
+        stderr = ("Note: Starting dynamic gmin stepping\nWarning: singular matrix:  check node x\n"
+                  "Warning: Dynamic gmin stepping failed\n")
+    seen = {}
+
+    def fake_run(text, workdir, allow=(), **kw):
+        seen["allow"] = allow
+        return FakeLog("Note: True gmin stepping completed\n")
+    monkeypatch.setattr(cp, "run", fake_run)
+    with pytest.raises(cp.SpiceError, match="singular"):
+        cp._simulate("h.spice", "n.spice", 1.8, 45.0, 20, 1e-9, str(tmp_path))
+    assert any(a in cp.FORCED_OP_SINGULAR for a in seen["allow"])
+
+
+def test_code_runs_let_a_singular_matrix_through_in_their_operating_point(monkeypatch):
+    # a characterisation's code run asks the session to let FORCED_OP_SINGULAR
+    # through in the operating point, as the detector run's settlings do
+    sent = {}
+
+    class FakeSession:
+        def send(self, commands, allow=(), allow_in_op=()):
+            sent.setdefault("allow_in_op", []).append(allow_in_op)
+            return ""
+    r = cp._Runner.__new__(cp._Runner)
+    r.session, r.workdir, r.tmax = FakeSession(), "w", 10e-12
+    monkeypatch.setattr(r, "_trim", lambda code: [], raising=False)
+    monkeypatch.setattr(r, "_force", lambda cur: [], raising=False)
+    monkeypatch.setattr(cp, "_read_wave", lambda path, where: {"time": []})
+    r.code(5, 1e-9, "wave_c5.txt")
+    assert sent["allow_in_op"][-1] == cp.FORCED_OP_SINGULAR
+
+
 # ---- the drawn pulse lines on the pulses, and the check's slot figures ----------
 EXTRACTION = """* cells
 .subckt pulsegen a b

@@ -81,7 +81,8 @@ def _dcc_entry(tmp_path, name, pct):
 
 
 def test_dcc_table_range_holds_the_cross_corner_and_stops_a_garbled_one(exe, tmp_path):
-    # ss devices, 1.71 V, 0 C shift +26.2 % at code 31 (a real table: the model runs);
+    # +26.2 % at code 31, the largest shift a dcc of this lane has shown (the earlier
+    # dcc at ss devices, 1.71 V, 0 C): within the bound, the model runs;
     # 45 % is no DCC's and stops it, as does one the base delay cannot hold (-31 %)
     r = model.play_prbs(exe, _dcc_entry(tmp_path, "ss0.txt", 26.2), str(tmp_path / "ok"),
                         post=12)

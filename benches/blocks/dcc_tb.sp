@@ -1,5 +1,6 @@
 * dcc bench: duty out against trim code for 45, 50 and 55 % input duty at 1 GHz
 * cells: ckbuf bias dccbias dcc
+* op: homotopy allowed
 *
 * Three copies of the lane's phase path run side by side, one per input duty, on
 * one shared bias cell (dccbias, as the lane's four dcc share one), whose vbi
@@ -27,9 +28,18 @@
 *   iref_ua, vbn_v, vbp_v  reference current of the shared dccbias (static supply / 2:
 *                     Iref and its copy into vbp) and bias voltages, at
 *                     the DC operating point (input low)
-*   a_fall/rise_c16_ps  20-80 % ramp of the starved node a (50 % copy, code 16)
-*   vsn/vsp_mid_v, vmn/vmp_mid_v  starved rails sn, sp and the mirror drains
-*                     mn, mp when a crosses vdd/2 (headroom of the mirrors)
+*   tpd_rise_buf_c16_ps  the rising edge from the ckbuf's input (b50) to the dcc
+*                     output at vdd/2, 50 % copy, code 16 (the delay the lane's
+*                     timing plan sees: the ckbuf's delay into the dcc input included)
+*   a_fall/rise_c16_ps  20-80 % ramps of the rising-edge ramp node a (50 % copy, code 16)
+*   aq_rise_c16_ps    20-80 % rise of the falling-edge ramp node aq (50 % copy, code 16)
+*   vsn_mid_v, vmn_mid_v  the pull-down's starved rail sn and mirror drain mn when a
+*                     crosses vdd/2 falling (the pull-down mirror's headroom)
+*   vspq_mid_v        the ramp mirror's drain spq when aq crosses vdd/2 rising
+*                     (vdd - vspq_mid_v is the ramp mirror's headroom)
+*   vnode_max_v, vnode_min_v  the highest and lowest voltage of any node of the
+*                     50 % copy (its pins in and out, and a, b, sp, sn, mn, aq, bq,
+*                     spq, c, nx) over periods 2 to 8, over every code run
 *   vbn_min/max_v, vbp_min/max_v  bias-line bounce over two periods at code 16
 * The measure lines of each run (hi50, pe50, ... with their trig/targ times) are
 * printed too; they are the raw values behind the echo lines.
@@ -120,8 +130,11 @@ let a_f_ps = 0
 let a_r_ps = 0
 let vsn_mid = 0
 let vmn_mid = 0
-let vsp_mid = 0
-let vmp_mid = 0
+let vspq_mid = 0
+let aq_r_ps = 0
+let rbuf_ps = 0
+let vnmax = -1
+let vnmin = 10
 let vbn_min = 0
 let vbn_max = 0
 let vbp_min = 0
@@ -177,6 +190,102 @@ while code < 32
   let d45 = 200*hi45/pe45
   let d55 = 200*hi55/pe55
   echo "d50_pct_c$&code = $&d50"
+  meas tran nmax0 max v(i50) from=2n
+  meas tran nmin0 min v(i50) from=2n
+  if nmax0 > vnmax
+    let vnmax = nmax0
+  end
+  if nmin0 < vnmin
+    let vnmin = nmin0
+  end
+  meas tran nmax1 max v(o50) from=2n
+  meas tran nmin1 min v(o50) from=2n
+  if nmax1 > vnmax
+    let vnmax = nmax1
+  end
+  if nmin1 < vnmin
+    let vnmin = nmin1
+  end
+  meas tran nmax2 max v(xd50.a) from=2n
+  meas tran nmin2 min v(xd50.a) from=2n
+  if nmax2 > vnmax
+    let vnmax = nmax2
+  end
+  if nmin2 < vnmin
+    let vnmin = nmin2
+  end
+  meas tran nmax3 max v(xd50.b) from=2n
+  meas tran nmin3 min v(xd50.b) from=2n
+  if nmax3 > vnmax
+    let vnmax = nmax3
+  end
+  if nmin3 < vnmin
+    let vnmin = nmin3
+  end
+  meas tran nmax4 max v(xd50.sp) from=2n
+  meas tran nmin4 min v(xd50.sp) from=2n
+  if nmax4 > vnmax
+    let vnmax = nmax4
+  end
+  if nmin4 < vnmin
+    let vnmin = nmin4
+  end
+  meas tran nmax5 max v(xd50.sn) from=2n
+  meas tran nmin5 min v(xd50.sn) from=2n
+  if nmax5 > vnmax
+    let vnmax = nmax5
+  end
+  if nmin5 < vnmin
+    let vnmin = nmin5
+  end
+  meas tran nmax6 max v(xd50.mn) from=2n
+  meas tran nmin6 min v(xd50.mn) from=2n
+  if nmax6 > vnmax
+    let vnmax = nmax6
+  end
+  if nmin6 < vnmin
+    let vnmin = nmin6
+  end
+  meas tran nmax7 max v(xd50.aq) from=2n
+  meas tran nmin7 min v(xd50.aq) from=2n
+  if nmax7 > vnmax
+    let vnmax = nmax7
+  end
+  if nmin7 < vnmin
+    let vnmin = nmin7
+  end
+  meas tran nmax8 max v(xd50.bq) from=2n
+  meas tran nmin8 min v(xd50.bq) from=2n
+  if nmax8 > vnmax
+    let vnmax = nmax8
+  end
+  if nmin8 < vnmin
+    let vnmin = nmin8
+  end
+  meas tran nmax9 max v(xd50.spq) from=2n
+  meas tran nmin9 min v(xd50.spq) from=2n
+  if nmax9 > vnmax
+    let vnmax = nmax9
+  end
+  if nmin9 < vnmin
+    let vnmin = nmin9
+  end
+  meas tran nmax10 max v(xd50.c) from=2n
+  meas tran nmin10 min v(xd50.c) from=2n
+  if nmax10 > vnmax
+    let vnmax = nmax10
+  end
+  if nmin10 < vnmin
+    let vnmin = nmin10
+  end
+  meas tran nmax11 max v(xd50.nx) from=2n
+  meas tran nmin11 min v(xd50.nx) from=2n
+  if nmax11 > vnmax
+    let vnmax = nmax11
+  end
+  if nmin11 < vnmin
+    let vnmin = nmin11
+  end
   meas tran tr50 trig v(i50) val=$vh rise=6 targ v(o50) val=$vh rise=6
   meas tran tf50 trig v(i50) val=$vh fall=6 targ v(o50) val=$vh fall=6
   meas tran tr45 trig v(i45) val=$vh rise=6 targ v(o45) val=$vh rise=6
@@ -238,8 +347,9 @@ while code < 32
     meas tran a_r trig v(xd50.a) val=$v20 rise=6 targ v(xd50.a) val=$v80 rise=6
     meas tran vsn_m find v(xd50.sn) when v(xd50.a)=$vh fall=6
     meas tran vmn_m find v(xd50.mn) when v(xd50.a)=$vh fall=6
-    meas tran vsp_m find v(xd50.sp) when v(xd50.a)=$vh rise=6
-    meas tran vmp_m find v(xd50.mp) when v(xd50.a)=$vh rise=6
+    meas tran vspq_m find v(xd50.spq) when v(xd50.aq)=$vh rise=6
+    meas tran aq_r trig v(xd50.aq) val=$v20 rise=6 targ v(xd50.aq) val=$v80 rise=6
+    meas tran tpd_rbuf trig v(b50) val=$vh rise=6 targ v(o50) val=$vh rise=6
     meas tran vbn_lo min v(vbn) from=5.2n to=7.2n
     meas tran vbn_hi max v(vbn) from=5.2n to=7.2n
     meas tran vbp_lo min v(vbp) from=5.2n to=7.2n
@@ -248,8 +358,9 @@ while code < 32
     let a_r_ps = a_r*1e12
     let vsn_mid = vsn_m
     let vmn_mid = vmn_m
-    let vsp_mid = vsp_m
-    let vmp_mid = vmp_m
+    let vspq_mid = vspq_m
+    let aq_r_ps = aq_r*1e12
+    let rbuf_ps = tpd_rbuf*1e12
     let vbn_min = vbn_lo
     let vbn_max = vbn_hi
     let vbp_min = vbp_lo
@@ -321,8 +432,11 @@ echo "a_fall_c16_ps = $&a_f_ps"
 echo "a_rise_c16_ps = $&a_r_ps"
 echo "vsn_mid_v = $&vsn_mid"
 echo "vmn_mid_v = $&vmn_mid"
-echo "vsp_mid_v = $&vsp_mid"
-echo "vmp_mid_v = $&vmp_mid"
+echo "vspq_mid_v = $&vspq_mid"
+echo "aq_rise_c16_ps = $&aq_r_ps"
+echo "tpd_rise_buf_c16_ps = $&rbuf_ps"
+echo "vnode_max_v = $&vnmax"
+echo "vnode_min_v = $&vnmin"
 echo "vbn_min_v = $&vbn_min"
 echo "vbn_max_v = $&vbn_max"
 echo "vbp_min_v = $&vbp_min"

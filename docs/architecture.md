@@ -57,10 +57,13 @@ cascoded tails (chapter 7).
   edges (20-80 %) 34.7 / 32.0 ps rise / fall at tt, 43.3 / 42.8 ps at ss.
 - The dcc moves only the falling edge of each corrected phase with its trim code;
   the rising edges (the retimers' sampling edges and the start of each pulse, Dp
-  from phase k+1 rising) do not move with the code: 1.2 / 1.6 / 0.6 ps over the
+  from phase k+1 rising) do not move with the code: 0.55 / 0.98 / 0.51 ps over the
   32 codes at tt / ss / ff (`benches/blocks/dcc_tb.sp`, 50 % input, schematic;
-  `spice/dcc.sp` header). The duty loop's code therefore moves the end of each
-  pulse (Df) and the overlap, not the retimers' sampling instants.
+  0.76 / 2.74 / 0.54 ps the worst of 45, 50 and 55 % inputs; `spice/dcc.sp`
+  header). The rising edge has its own ramp (node a), the falling edge another
+  (node aq, which carries the trim bank), merged by a NAND. The duty loop's code
+  therefore moves the end of each pulse (Df) and the overlap, not the retimers'
+  sampling instants.
 - `ser4` emits one 1 Gb/s stream; its four 1 ns windows are cut by the edges of the
   250 MHz phases. All eight `ser4` share the windows. The bench places the 250 MHz
   phases so that the `ser4` outputs change between retimer samples 3 and 0, before
@@ -105,7 +108,7 @@ cascoded tails (chapter 7).
 |---|---|---|---|
 | ckbuf | `in out vdd vss` | bench source, 50 ohm, 50 ps edges | largest: a 250 MHz phase net (phase pins of 8 `ser4`) plus 30 fF wire, design for 156 fF |
 | dcc | `in out t0 t1 t2 t3 t4 vbn vbp vdd vss` | ckbuf; `vbn`, `vbp` from dccbias | pulsegen (2 gate inputs), 2 retimer clocks, a dutydet input (the detector or its dummy), wire: design for 40 fF |
-| dccbias | `vbi vbn vbp vdd vss` | `vbi` = bias `vbn` (one gate) | the leg mirror gates of the four dcc, decoupled by two 30 x 30 um MIMs |
+| dccbias | `vbi vbn vbp vdd vss` | `vbi` = bias `vbn` (one gate) | the mirror gates of the four dcc (pull-down and ramp units), decoupled by two 30 x 30 um MIMs |
 | dutydet | `ckp ckn clk up vdd vss` | ckp = corrected phase 0, ckn = corrected phase 180, clk = buffered 125 MHz word clock | `up` to the logic: one CMOS gate (5 fF) |
 | qdet | `a b x vdd vss` | a = corrected phase k, b = corrected phase k+1 (not in the lane yet) | `x` (a XOR b) to one dutydet's two input pins (ckp = ckn = x) |
 | pulsegen | `ck0 ck90 ck180 ck270 p0 p1 p2 p3 vdd vss` | corrected phases | each `pk`: the tail switches of input k of four `cmlmux4` plus wire |

@@ -226,3 +226,9 @@ compresses the low codes or drags the rising edge. Row `duty_hot_fast` stays
 pending after these three attempts, with attempt 3's 50.36 % (45 % half, its
 deck) as the best figure; the next design separates the two edges' paths
 altogether (a falling-edge ramp that no rising-edge node sees).
+
+Since then (a later tree): the two edges' paths are apart in spice/dcc.sp, the
+falling edge on a ramp node that no rising-edge node sees and that carries the
+bank through each leg's own switch; row duty_hot_fast is met there in bench
+duty (note "dcc: the bank's charge went through the join switches, so the reach
+upward fell with temperature; two ramps and a NAND").

@@ -14,15 +14,20 @@ k180 49.61 %), inside the 48 .. 52 % of the duty rows. Both runs gave the same
 figures.
 
 ## Cause
-Not looked into here. The upper end of the range (the DCC's pull-up, which
+Not looked into here (see the Fix section). The upper end of the range (the DCC's pull-up, which
 lengthens the high time) loses more than half its reach between 25 and 85 C at
 tt, while the lower end hardly moves; at ss_1v71_85C the dcc block bench gives
 -13.2 / +12.9 % about code 16 (note "dcc: the trim range is too narrow at
 ff_1v89_0C"), so the temperature alone does not explain it.
 
 ## Fix
-None here. No row runs tt at 85 C; the row at ff and 85 C is pending with the
-DCC's range there (`signoff/pending`, duty_hot_fast), and a pull-up that covers
-45 % at 85 C belongs to that change. A loop that ends at the end of its range
+None in the tree this note was written on: no row ran tt at 85 C, and the row at
+ff and 85 C was pending with the DCC's range there (duty_hot_fast). Since then:
+rows `duty_hot_typical`, `duty_hot_typical_loop` and bench dutylane's
+`duty_lane_hot_typical_*` run typical devices at 85 C, at 1.80 V and 1.89 V, and
+the DCC has its falling edge on a ramp of its own whose step does not follow the
+switches' resistance (note "dcc: the bank's charge went through the join
+switches, so the reach upward fell with temperature; two ramps and a NAND");
+the cause is given there. A loop that ends at the end of its range
 with the duty inside the limits still reports a failure, which is the right
 reading for the logic: it could not find the flip.
