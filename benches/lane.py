@@ -164,8 +164,9 @@ RCTL = 1e3                # ohm, source impedance of the static control inputs
 IREF = 100e-6             # A, reference current into the iref pin
 # Bench clock placement (s, rising edge of phase 0 of each clock). The 1 GHz
 # phases are the time base. The 250 MHz phases are placed so that the serialiser
-# outputs change between the samples of retimers 3 and 0 (margins in
-# docs/architecture.md), and ld so that
+# outputs change between the samples of retimers 3 and 0 (docs/architecture.md,
+# "The clock inputs at the lane's pins": this placement and the range over which
+# the lane's runs found every bit right), and ld so that
 # the serialiser's second rank reads a settled first rank (spice/ser4.sp).
 T1G_0 = 1.0e-9
 T250_0 = 0.975e-9

@@ -134,6 +134,32 @@ def corners(limits_path):
     return "\n".join(rows)
 
 
+# The points at which rows judge the duty correction of a bench-injected 45 / 55 %
+# clock: (row, the file that holds it, the point in words)
+DUTY_POINTS = (("duty", "signoff/lane.limits.toml", "the three corners below"),
+               ("duty_hot_typical", "signoff/lane.toml",
+                "typical devices, 85 C, at 1.80 V and at 1.89 V"),
+               ("duty_hot_fast", "signoff/lane.limits.toml", "fast devices, 1.89 V, 85 C"))
+
+
+def duty_judged(run):
+    """The sentence that says where the rows judge the duty correction of a 45 /
+    55 % clock, each point with signoff's verdict of that run; DatasheetError when
+    a row named in DUTY_POINTS is in neither file."""
+    ver = results_table.verdicts(os.path.join(run, "spec", "table.md"))
+    parts = []
+    for row, rel, where in DUTY_POINTS:
+        with open(os.path.join(ROOT, rel), "rb") as f:
+            about = {x["name"]: x["about"] for x in tomllib.load(f).get("spec", [])}
+        if row not in about:
+            raise DatasheetError(f"{rel} has no row {row}")
+        parts.append(f"at {where} (row `{row}`: {ver.get(about[row], 'not in this run')})")
+    return ("Duty correction of a bench-injected 45 / 55 % clock on the 1 GHz phases is "
+            "judged " + "; ".join(parts) + ". No row judges it at the other crossings of "
+            "process, supply and temperature: slow devices at 0 C are run outside the "
+            "sign-off by `make duty-cross` only, the other crossings not at all.")
+
+
 def txout_section(run):
     """The drawn output stage: signoff/txout.toml's verdict, its checks, area and
     its row."""
@@ -344,6 +370,16 @@ PROSE_NOT_VERIFIED = """- The transistor runs are noiseless and short: 256 PRBS7
   script sets, not from a simulation of the gates."""
 
 
+def missed_bullet(run, limits):
+    """The bullet of "What is not verified" that names every row missed: those the
+    run judged missed, and those it gave no value that signoff/pending lists as
+    missed, with the figure on record (docs/results_table.py missed_rows())."""
+    rows = results_table.missed_rows(run, limits)
+    if not rows:
+        return "- No row of the specification is missed in this run or on record."
+    return "- Rows missed: " + "; ".join(f"`{name}`, {what}" for name, what in rows) + "."
+
+
 def build(args):
     lane_run = args.lane_run
     txout_run = args.txout_run
@@ -362,6 +398,8 @@ def build(args):
     ber = ber_table(args.ber)
     pins_lane = md_table(md_section(os.path.join(ROOT, "docs", "architecture.md"),
                                     "## Levels above: ports"), "level")
+    clock_inputs = md_section(os.path.join(ROOT, "docs", "architecture.md"),
+                              "### The clock inputs at the lane's pins")
     pins_logic = md_table(md_section(os.path.join(ROOT, "docs", "registers.md"),
                                      "## Pins of `adsteer_tx`"), "pin")
     regs = md_table(md_section(os.path.join(ROOT, "docs", "registers.md"),
@@ -373,7 +411,9 @@ def build(args):
         "last whole `signoff run` of `signoff/lane.toml` and `signoff/txout.toml`",
         "(build/signoff/lane, build/signoff/txout), `make train-channels`",
         "(build/train_channels/table.md) and `make ber` (build/ber/figures.txt); do not",
-        "edit. Verdicts are signoff's words; each figure names the bench that made it.",
+        "edit. Verdicts are signoff's words, except that a row the run did not measure",
+        "and `signoff/pending` gives as missed says so in the pending list's words; each",
+        "figure names the bench that made it.",
         "",
         "## What the IP is",
         "",
@@ -386,6 +426,10 @@ def build(args):
         "The lane (`spice/lane.sp`, transistors) and the levels below it:",
         "",
         pins_lane,
+        "",
+        "### The clock inputs: where the 250 MHz phases and `ld` sit against the 1 GHz phases",
+        "",
+        clock_inputs,
         "",
         "The logic `adsteer_tx` (`rtl/`):",
         "",
@@ -401,10 +445,13 @@ def build(args):
         "",
         "## Operating conditions",
         "",
-        "Supply 1.8 V +- 5 %, temperature 0 to 85 C; judged at the corners of the",
-        "specification (`signoff/lane.limits.toml`):",
+        "Supply 1.8 V +- 5 %, temperature 0 to 85 C. The rows below are judged at the",
+        "corners of the specification (`signoff/lane.limits.toml`); a row that names",
+        "other points is judged there only:",
         "",
         corners(limits),
+        "",
+        duty_judged(lane_run),
         "",
         "## Supply and package",
         "",
@@ -475,6 +522,7 @@ def build(args):
         "## What is not verified",
         "",
         PROSE_NOT_VERIFIED,
+        missed_bullet(lane_run, limits),
         "",
     ]
     return "\n".join(parts)

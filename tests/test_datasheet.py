@@ -141,3 +141,40 @@ def test_a_missing_figure_or_garbled_line_fails(tmp_path, capsys):
         f.write("this is not a figure\n")
     assert datasheet.main(args) == 1
     assert "unread line" in capsys.readouterr().err
+
+
+def test_the_duty_sentence_names_each_point_with_its_own_verdict(tmp_path):
+    # three rows, three verdicts, each read by the row's about text from table.md;
+    # a point whose row the run lacks says so, and a row in neither file fails
+    import tomllib
+    about = {}
+    for rel in ("signoff/lane.limits.toml", "signoff/lane.toml"):
+        with open(os.path.join(ROOT, rel), "rb") as f:
+            about.update({x["name"]: x["about"] for x in tomllib.load(f).get("spec", [])})
+    run = tmp_path / "run"
+    write(str(run / "spec" / "table.md"),
+          "| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |\n|---|---|---|---|---|---|---|---|\n"
+          f"| {about['duty']} | x | 1 | % | tt | 1 | 1 | met on the schematic |\n"
+          f"| {about['duty_hot_fast']} | x | 1 | % | ff | 1 | 1 | missed on the schematic |\n")
+    s = datasheet.duty_judged(str(run))
+    assert "at the three corners below (row `duty`: met on the schematic)" in s
+    assert "(row `duty_hot_typical`: not in this run)" in s
+    assert "at fast devices, 1.89 V, 85 C (row `duty_hot_fast`: missed on the schematic)" in s
+    saved = datasheet.DUTY_POINTS
+    try:
+        datasheet.DUTY_POINTS = saved + (("no_such_row", "signoff/lane.toml", "nowhere"),)
+        with pytest.raises(datasheet.DatasheetError, match="no_such_row"):
+            datasheet.duty_judged(str(run))
+    finally:
+        datasheet.DUTY_POINTS = saved
+
+
+def test_the_missed_bullet_lists_the_rows_or_says_there_are_none(monkeypatch):
+    monkeypatch.setattr(datasheet.results_table, "missed_rows",
+                        lambda run, limits: [("a", "missed on the schematic: 1 .. 2 (tt), limit at most 0"),
+                                             ("b", "not measured by this run; missed: 3 V")])
+    assert datasheet.missed_bullet("r", "l") == (
+        "- Rows missed: `a`, missed on the schematic: 1 .. 2 (tt), limit at most 0; `b`, not "
+        "measured by this run; missed: 3 V.")
+    monkeypatch.setattr(datasheet.results_table, "missed_rows", lambda run, limits: [])
+    assert "No row" in datasheet.missed_bullet("r", "l")

@@ -125,3 +125,60 @@ def test_flow_rows_name_the_flow(tmp_path):
     t = results_table.table(str(tmp_path / "run"), str(lim))
     assert ("| `route_violations` | at most 0 | 0 | - | not in this run | the logic through the stock "
             "OpenROAD flow (sky130hd), timed at its slow and fast Liberty corners |") in t
+
+
+TABLE_HEAD = "| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |\n|---|---|---|---|---|---|---|---|\n"
+
+
+def test_a_row_missed_on_record_says_so_and_a_measured_row_keeps_its_verdict(tmp_path):
+    # energy: no value in the run, signoff says not measured, the pending list has
+    # it as missed with a figure: the cell says both; rlm: measured and met, its
+    # pending line (missed) is not read; train_cycles: not measured and pending as
+    # not built: signoff's words stay
+    run, lim = write_run(
+        tmp_path,
+        "row,where,value,unit,netlist\nrlm,tt_1v80_25C,0.98,,schematic\n",
+        TABLE_HEAD
+        + "| ratio of level mismatch | at least 0.92 | 0.98 |  | tt | 0.98 | 0.98 | met on the schematic |\n"
+        + "| lane energy | at most 24 | - | pJ/bit | - | - | - | not measured |\n"
+        + "| word clocks to train_done (model) | at most 4000 | - |  | - | - | - | not measured |\n")
+    pend = tmp_path / "pending"
+    pend.write_text("# comment line\n"
+                    "lane:spec:energy  missed, on a block bench: 31.2 pJ/bit at tt (bench e)\n"
+                    "lane:spec:rlm  missed: not read, the run measured it\n"
+                    "lane:spec:train_cycles  not built yet: bench model comes later\n"
+                    "other:spec:energy  missed: another configuration's, not read\n"
+                    "ci_cost  unmet: a project row\n")
+    t = results_table.table(run, lim, pending=str(pend)).splitlines()
+    assert "| met on the schematic |" in t[2]
+    assert ("| not measured by this run; missed, on a block bench: 31.2 pJ/bit at tt "
+            "(bench e) |") in t[3]
+    assert "| not measured |" in t[4]
+    rows = results_table.missed_rows(run, lim, pending=str(pend))
+    assert rows == [("energy", "not measured by this run; missed, on a block bench: 31.2 pJ/bit "
+                               "at tt (bench e)")]
+
+
+def test_missed_rows_gives_a_run_miss_its_range_in_either_order(tmp_path):
+    # rlm missed at both corners, the larger value first and then second
+    for a, b in (("0.91", "0.85"), ("0.85", "0.91")):
+        run, lim = write_run(
+            tmp_path / f"r{a}",
+            f"row,where,value,unit,netlist\nrlm,tt_1v80_25C,{a},,schematic\nrlm,ss_1v71_85C,{b},,schematic\n",
+            TABLE_HEAD + "| ratio of level mismatch | at least 0.92 | 0.85 |  | ss | 0.85 | 0.91 | "
+            "missed on the schematic |\n")
+        pend = tmp_path / f"r{a}" / "pending"
+        pend.write_text("")
+        assert results_table.missed_rows(run, lim, pending=str(pend)) == [
+            ("rlm", "missed on the schematic: 0.85 .. 0.91 (tt_1v80_25C, ss_1v71_85C), "
+                    "limit at least 0.92")]
+
+
+def test_a_garbled_or_missing_pending_list_fails(tmp_path):
+    run, lim = write_run(tmp_path, "row,where,value,unit,netlist\n", TABLE_HEAD)
+    pend = tmp_path / "pending"
+    pend.write_text("lane:spec:energy\n")
+    with pytest.raises(ValueError, match="no reason"):
+        results_table.table(run, lim, pending=str(pend))
+    with pytest.raises(OSError):
+        results_table.table(run, lim, pending=str(tmp_path / "absent"))

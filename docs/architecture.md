@@ -72,10 +72,12 @@ cascoded tails (chapter 7).
   code 16, tt_1v80_25C; 52 ps at ss_1v71_85C), so even at the balanced point the
   retimers see about 93 ps of setup (stream 0) and 132 ps of hold (stream 3). In the lane, bench lane measures them (`setup_margin_ps`,
   `hold_margin_ps`, serialiser output against the rising corrected phase at vdd/2,
-  worst of eight; the README has the last run's figures). The block benches show the 250 MHz side may move about
+  worst of eight; the README has the last run's figures). The block bench shows the 250 MHz side may move about
   108 ps later and 72 ps earlier than serpath_tb's balanced point before a bit
-  errs (tt), 92 / 32 ps at ss_1v71_85C, 112 / 96 ps at ff_1v89_0C; see
-  `notes/lane-retimer-sampling-collision.md`.
+  errs (tt), 92 / 32 ps at ss_1v71_85C, 112 / 96 ps at ff_1v89_0C (serpath_tb
+  with the lane's earlier dcc, not rerun); the placement at the lane's pins and
+  the range the lane's runs found are in "The clock inputs at the lane's pins"
+  below; see `notes/lane-retimer-sampling-collision.md`.
 - The bus `d0..d31` is launched by the logic on the rising edge of its 250 MHz
   load clock and taken by the serialisers on the rising edge of `ld`, its
   complement, half a load period later. At the lane's pins the input flops need
@@ -102,6 +104,37 @@ cascoded tails (chapter 7).
   eight), beside the main-mux setup (`mux_setup_ps`) and the retimers' setup and
   hold against the corrected phases (`setup_margin_ps`, `hold_margin_ps`); the
   README gives the figures of the last run.
+
+### The clock inputs at the lane's pins
+The integrator supplies the three clocks: the four 1 GHz phases `ck1g_0..270`,
+the four 250 MHz phases `ck250_0..270` and the load clock `ld`. The lane does not
+align them to one another; their phases at its pins are part of the chip's clock
+plan.
+- Bench lane's placement (`benches/lane.py`, `T1G_0`, `T250_0`, `TLD`), at every
+  corner: `ck250_0` rises 25 ps before a rising edge of `ck1g_0`; the 250 MHz
+  phases are 1 ns apart (`ck250_90` rises 1 ns after `ck250_0`, and so on), the
+  1 GHz phases 250 ps apart; `ld` rises 1.305 ns after `ck250_0`. Every bench
+  clock comes through 50 ohm with 50 ps edges.
+- Where the lane's runs found every bit right, in pin terms:
+  - ss_1v71_85C: the whole transistor lane (DCC 17, post 14, nominal channel,
+    264 bits a run; the lane's earlier dcc, whose rising edge this one's matches
+    within 2 ps, not rerun) with `ck250_0` moved against the `ck1g_0` edges from
+    bench lane's placement and `ld` moved with it: every bit right from 60 ps
+    earlier to 60 ps later, that is `ck250_0` rising from 85 ps before to 35 ps
+    after a `ck1g_0` rising edge; 60 ps later leaves about 1 ps of the
+    retimers' setup; 100 ps earlier gave 13 bit errors in 264, 100 ps later 45.
+  - tt_1v80_25C and ff_1v89_0C: bench lane's placement only (every bit right at
+    each sign-off run). Its retimer margins there (`setup_margin_ps`,
+    `hold_margin_ps`, the README's table of the last run) say how far the
+    250 MHz side may move before a retimer samples at its data edge; no lane run
+    has moved it.
+- A 250 MHz set made on the chip by dividing `ck1g_0` lags it by the divider's
+  own delay, and so can land outside that window: the clock plan has to place
+  `ck250_0` and `ld` against `ck1g_0` at these pins, within the range above.
+- The block bench `serpath_tb` (one ser4 into four retimers on the lane's clock
+  buffers and DCCs at code 16) gives its own freedom of the 250 MHz side about
+  its balanced point (the ser4 bullet above); that is a block figure, not a
+  placement at the pins.
 
 ## Blocks: ports, what drives them, what they drive
 | block | ports | driven by | drives (design load) |

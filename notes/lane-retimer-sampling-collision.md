@@ -31,5 +31,8 @@ puts the serialiser edges about 64 ps before the phase-0 sample at tt (setup) an
 167 ps after the phase-270 sample (hold): inside the window, not at its middle;
 the block bench `serpath_tb` finds the balanced point about 35 ps earlier.
 In a product the two clock trees come from one divider on the chip, so this
-offset is a design constant of the clock plan, set once from the block delays;
-it is written in `docs/architecture.md` with the margins.
+offset is a design constant of the clock plan, set once from the block delays.
+The placement at the lane's pins and the range over which the lane's runs found
+every bit right are in `docs/architecture.md` ("The clock inputs at the lane's
+pins", in the timing plan) and in the datasheet's Pins section; the margins at
+the placement are bench lane's retimer setup and hold (the README).
