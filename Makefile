@@ -34,13 +34,13 @@ $(PY): requirements.txt
 	$(PY) -m pip install -q --disable-pip-version-check --no-cache-dir -r requirements.txt
 	touch $(PY)
 
-test: unit signoff   ## unit tests (generated files among them), then the layout and both `signoff run`s, whole (43 min 30 s on 8 cores in the last clean-clone run, 203 core-minutes)
+test: unit signoff   ## unit tests (generated files among them), then the layout and both `signoff run`s, whole (29 min on 8 cores in the last clean-clone run, 166 core-minutes)
 
 unit: $(PY)      ## unit tests of the measurements, the benches' scripts and the channel, their temporary folders under build/tmp (about 8 min of one core)
 	rm -rf build/tmp && mkdir -p build/tmp
 	TMPDIR=$(CURDIR)/build/tmp $(PY) -m pytest -q --basetemp=build/tmp/pytest tests
 
-signoff: $(PY) layout  ## the layout, the pending list, then `signoff run` whole on signoff/txout.toml (DRC, LVS, bench rlm) and on signoff/lane.toml (lane's spec check 27 min and its faults 6 min of wall time on 8 cores in the last clean-clone run); fails if either fails
+signoff: $(PY) layout  ## the layout, the pending list, then `signoff run` whole on signoff/txout.toml (DRC, LVS, bench rlm) and on signoff/lane.toml (lane's spec check 21 min and its faults 3 min of wall time on 8 cores in the last clean-clone run); fails if either fails
 	@echo "== signoff/pending: what is not met yet =="; cat signoff/pending
 	@rc=0; \
 	echo "== signoff run signoff/txout.toml"; signoff run signoff/txout.toml || rc=1; \

@@ -2,8 +2,9 @@
 
     python3 docs/clock_tables.py [--run build/signoff/lane]     # markdown on stdout
 
-For each run folder of bench duty (spec/duty/CORNER_duty_in_pct_D[_temp_T][_sample_N]
-under the run) it reads the bench's own figures.txt: the code found, the four
+For each run folder of bench duty (spec/duty/CORNER_duty_in_pct_D[_quad_err_ps_Q][_temp_T]
+[_vdd_V][_sample_N] under the run; a folder named otherwise stops it) it reads the
+bench's own figures.txt: the code found, the four
 corrected duties (k0 / k90 / k180 / k270), the four slot widths and overlaps at
 the pulse generator's outputs, the slot skew and the smallest overlap; and for
 bench dutytemp (spec/dutytemp/CORNER) the code held and the worst duty at each
@@ -21,7 +22,8 @@ import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 FOLDER = re.compile(r"^(?P<corner>[a-z]{2}_\dv\d\d_\d+C)_duty_in_pct_(?P<duty>[\d.]+)"
-                    r"(?:_temp_(?P<temp>[\d.]+))?(?:_sample_(?P<sample>\d+))?$")
+                    r"(?:_quad_err_ps_(?P<quad>-?[\d.]+))?(?:_temp_(?P<temp>[\d.]+))?"
+                    r"(?:_vdd_(?P<vdd>[\d.]+))?(?:_sample_(?P<sample>\d+))?$")
 NUM = r"([-+]?\d+(?:\.\d*)?)"
 
 
@@ -74,7 +76,10 @@ def duty_run(path):
 
 
 def duty_runs(run):
-    """{(corner, duty, temp, sample): duty_run()} of every bench duty folder."""
+    """{(corner, duty, temp, sample): duty_run()} of every bench duty folder; a run
+    at an `at` supply or quadrature error carries them as 'vdd' and 'quad' (V, ps).
+    A folder whose name FOLDER does not read stops it, so no run is left out
+    unseen."""
     base = os.path.join(run, "spec", "duty")
     if not os.path.isdir(base):
         raise TableError(f"{base}: no bench duty runs")
@@ -82,10 +87,15 @@ def duty_runs(run):
     for name in sorted(os.listdir(base)):
         m = FOLDER.match(name)
         if not m:
-            continue
+            raise TableError(f"{os.path.join(base, name)}: a folder name that is not a bench "
+                             "duty run's")
         key = (m["corner"], float(m["duty"]), float(m["temp"]) if m["temp"] else None,
                int(m["sample"]) if m["sample"] else 0)
-        out[key] = duty_run(os.path.join(base, name))
+        r = duty_run(os.path.join(base, name))
+        r["vdd"] = float(m["vdd"]) if m["vdd"] else None
+        r["quad"] = float(m["quad"]) if m["quad"] else None
+        key += (r["vdd"], r["quad"])
+        out[key] = r
     if not out:
         raise TableError(f"{base}: no bench duty run folder")
     return out
@@ -99,9 +109,9 @@ def mismatch_table(runs):
     rows = ["| injected, sample | code | duties k0 / k90 / k180 / k270 (%) | slot widths p0 / p1 / "
             "p2 / p3 (ps) | slot skew | overlaps p0-p1 / p1-p2 / p2-p3 / p3-p0 (ps) |",
             "|---|---|---|---|---|---|"]
-    for (corner, duty, temp, sample), r in sorted(runs.items(), key=lambda kv: (
+    for (corner, duty, temp, sample, vdd, quad), r in sorted(runs.items(), key=lambda kv: (
             kv[0][0], kv[0][1], kv[0][3])):
-        if sample == 0 or temp is not None:
+        if sample == 0 or temp is not None or vdd is not None or quad is not None:
             continue
         if "failed" in r:
             rows.append(f"| {corner}, {duty:g} %, {sample} | - | the bench exited: {r['failed']} "
@@ -118,11 +128,14 @@ def mismatch_table(runs):
 def corner_table(runs):
     rows = ["| corner, injected | code | worst corrected phase | slot skew | smallest overlap |",
             "|---|---|---|---|---|"]
-    for (corner, duty, temp, sample), r in sorted(runs.items(), key=lambda kv: (
-            kv[0][0], kv[0][2] or -1, kv[0][1])):
+    for (corner, duty, temp, sample, vdd, quad), r in sorted(runs.items(), key=lambda kv: (
+            kv[0][0], kv[0][2] or -1, kv[0][4] or -1, kv[0][5] is not None, kv[0][5] or 0,
+            kv[0][1])):
         if sample:
             continue
-        where = corner + (f" at {temp:g} C" if temp is not None else "")
+        where = corner + (f" at {temp:g} C" if temp is not None else "") + (
+            f", {vdd:g} V" if vdd is not None else "") + (
+            f", 90 / 270 degree phases {quad:+g} ps" if quad is not None else "")
         if "failed" in r:
             rows.append(f"| {where}, {duty:g} % | - | the bench exited: {r['failed']} | - | - |")
             continue

@@ -136,7 +136,7 @@ def corners(limits_path):
 
 # The points at which rows judge the duty correction of a bench-injected 45 / 55 %
 # clock: (row, the file that holds it, the point in words)
-DUTY_POINTS = (("duty", "signoff/lane.limits.toml", "the three corners below"),
+DUTY_POINTS = (("duty", "signoff/lane.limits.toml", "the three corners above"),
                ("duty_hot_typical", "signoff/lane.toml",
                 "typical devices, 85 C, at 1.80 V and at 1.89 V"),
                ("duty_hot_fast", "signoff/lane.limits.toml", "fast devices, 1.89 V, 85 C"))
@@ -365,7 +365,8 @@ PROSE_NOT_VERIFIED = """- The transistor runs are noiseless and short: 256 PRBS7
   12 dB ladder at the typical corner (rows model_agreement and
   model_agreement_12db above); on the 4 dB ladder, which no row judges, it read
   15.4 % high in one run at the typical corner (benches/lane.py lane --channel
-  4db, DCC 13 / post 5, extracted output stage).
+  4db, DCC 13 / post 5, extracted output stage; an earlier tree with the lane's
+  earlier DCC, not rerun).
 - The logic's power comes from the flow's power report at the activity its
   script sets, not from a simulation of the gates."""
 

@@ -29,7 +29,7 @@ def make_run(tmp_path, folders, temp=True):
 def test_a_mismatch_sample_reads_its_four_duties_widths_and_overlaps(tmp_path):
     run = make_run(tmp_path, {"tt_1v80_25C_duty_in_pct_45.0_sample_1": "duty_tt45_sample1.txt"})
     runs = ct.duty_runs(run)
-    r = runs[("tt_1v80_25C", 45.0, None, 1)]
+    r = runs[("tt_1v80_25C", 45.0, None, 1, None, None)]
     assert r["code"] == 21 and r["worst"] == pytest.approx(48.623)
     assert r["duties"] == [50.23, 49.27, 50.19, 48.62]
     assert r["widths"] == [255.13, 246.35, 253.99, 244.54]
@@ -90,4 +90,32 @@ def test_a_run_still_going_is_no_exit(tmp_path):
                                    "lane bench: the transistor clock path at the code the "
                                    "logic found, 20\n")
     with pytest.raises(ct.TableError, match="did not finish"):
+        ct.duty_runs(run)
+
+
+def test_a_run_at_its_own_supply_or_quadrature_error_is_a_corner_row(tmp_path):
+    run = make_run(tmp_path, {"tt_1v80_25C_duty_in_pct_45.0_temp_85.0_vdd_1.89": "duty_tt45_sample1.txt",
+                              "tt_1v80_25C_duty_in_pct_45.0_temp_85.0_vdd_1.8": "duty_tt45_sample1.txt",
+                              "tt_1v80_25C_duty_in_pct_50.0": "duty_tt45_sample1.txt"})
+    d = tmp_path / "spec" / "duty" / "tt_1v80_25C_duty_in_pct_50.0_quad_err_ps_-5.0"
+    d.mkdir()
+    (d / "command.log").write_text("lane bench: bench duty does not apply the at parameter "
+                                   "quad_err_ps (SIGNOFF_QUAD_ERR_PS=-5.0)\n")
+    runs = ct.duty_runs(run)
+    t = ct.corner_table(runs).splitlines()
+    rows = [l for l in t if l.startswith("| tt_1v80_25C")]
+    # 25 C first, then 85 C at 1.80 V before 1.89 V; the supply and the error named
+    assert rows[0].startswith("| tt_1v80_25C, 50 % |")
+    assert rows[1].startswith("| tt_1v80_25C, 90 / 270 degree phases -5 ps, 50 % | - | the bench "
+                              "exited: bench duty does not apply")
+    assert rows[2].startswith("| tt_1v80_25C at 85 C, 1.8 V, 45 % | 21 |")
+    assert rows[3].startswith("| tt_1v80_25C at 85 C, 1.89 V, 45 % | 21 |")
+    # none of them is a mismatch sample
+    assert "| tt_1v80_25C, 45 %" not in ct.mismatch_table(runs)
+
+
+def test_a_folder_it_cannot_read_stops_it(tmp_path):
+    run = make_run(tmp_path, {"tt_1v80_25C_duty_in_pct_45.0": "duty_tt45_sample1.txt"})
+    (tmp_path / "spec" / "duty" / "tt_1v80_25C_duty_in_pct_45.0_speed_2").mkdir()
+    with pytest.raises(ct.TableError, match="folder name"):
         ct.duty_runs(run)

@@ -157,7 +157,7 @@ def test_the_duty_sentence_names_each_point_with_its_own_verdict(tmp_path):
           f"| {about['duty']} | x | 1 | % | tt | 1 | 1 | met on the schematic |\n"
           f"| {about['duty_hot_fast']} | x | 1 | % | ff | 1 | 1 | missed on the schematic |\n")
     s = datasheet.duty_judged(str(run))
-    assert "at the three corners below (row `duty`: met on the schematic)" in s
+    assert "at the three corners above (row `duty`: met on the schematic)" in s
     assert "(row `duty_hot_typical`: not in this run)" in s
     assert "at fast devices, 1.89 V, 85 C (row `duty_hot_fast`: missed on the schematic)" in s
     saved = datasheet.DUTY_POINTS

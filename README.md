@@ -37,19 +37,22 @@ University of Technology, 2021), chapters 5 to 7.
 
 Figures of the last whole `signoff run` of `signoff/lane.toml` (kind models, the
 whole lane) and `signoff/txout.toml` (kind analog, the drawn output stage alone),
-made by `.ci/run` (`make test`) on a clean clone of tree ded4338 (empty HOME,
-nothing beside it), 2026-12-21; it exited 0. `signoff/txout.toml` ended `SIGNOFF
+made by `.ci/run` (`make test`) on a clean clone of tree 5240f62 (empty HOME,
+nothing beside it), 2026-12-22; it exited 0. `signoff/txout.toml` ended `SIGNOFF
 PASS`: DRC (the kit's KLayout deck and Magic's full rules), LVS, extraction, its
 three rows (rlm, and the terminations' `term_padp` and `term_padn`, 50.004 ohm
-at tt) and its two faults. `signoff/lane.toml` ended `SIGNOFF OPEN`: 40 of its
-57 rows met, every row met before still met, its six faults caught; of the 17
-rows not met, 15 are not built yet (return loss, NRZ, the 4 dB channel's lane,
-the post search's eye loss, bench dccstep's three rows, the clock path's node
-peak, mission mode's wander, the slots with a quadrature error) and 2 are built
-and missed (`slot_skew_mismatch`, the four slots under mismatch with one shared
-DCC code; `duty_hot_fast`, the DCC's range at ff devices, 1.89 V, 85 C), each
-listed in `signoff/pending` with its reason and shown below
-as "not measured" or with its figure. The datasheet,
+at tt) and its two faults. `signoff/lane.toml` ended `SIGNOFF OPEN`: 46 of its
+62 rows met (the locked file's 56 besides its two stretch rows, and the
+project's six: `pulse_overlap` and the five at typical devices, 85 C), every row
+met before still met, its six faults caught; of the 16
+rows not met, 14 are not built yet (return loss, NRZ, the 4 dB channel's lane,
+the post search's eye loss, bench dccstep's three rows, mission mode's wander,
+the slots with a quadrature error), one is built and missed
+(`slot_skew_mismatch`, the four slots under mismatch with one shared DCC code)
+and one is missed on the block bench but not measured by the sign-off run
+(`clock_node_peak`: the DCC's nodes reach 2.054 V at ff_1v89_0C on dcc_tb), each
+listed in `signoff/pending` with its reason and shown below with its figure,
+or as "not measured". The datasheet,
 `docs/datasheet.md`, is generated from these runs (`make datasheet`).
 Every bench that holds the output stage (lane, model, levels, taps) simulated
 its extraction (capacitance only) from `$SIGNOFF_NETLIST`, as each run's log
@@ -61,16 +64,19 @@ blocks that are not drawn; the source column says what the benches ran. Model
 figures come from the real-number model with the block simulations of the same
 bench at the same corner; the logic rows from the RTL on the typical-corner
 model; the six flow rows from bench flow (the logic through the stock OpenROAD
-flow). Each row's figure is `BENCH.NAME` in `signoff/lane.limits.toml`.
+flow). Each row's figure is `BENCH.NAME` in `signoff/lane.limits.toml`. The
+project's own rows (`signoff/lane.toml`: `pulse_overlap` and the five
+`duty_hot_typical*` / `duty_lane_hot_typical_*` rows) are not in the table; their
+figures are in the sections below (the clock phases, the margins).
 The planted faults (`tests/faults/`), each caught in that run: in
 `signoff/txout.toml`, the post muxes' input wires drawn unswapped in the layout
 and the current cell's switch gates crossed in its schematic, both by LVS; in
 `signoff/lane.toml`, the same layout slip by bench taps on its extraction
-(`deemph_range` -5.9 to -7.3 dB, `deemph_steps` 0, at every corner); the logic's
+(`deemph_range` -5.9 to -7.6 dB, `deemph_steps` 0, at every corner); the logic's
 duty step reversed, the post search taking any write of FE_STAT as its answer
 without the request id, and POST_OVR's range check taking DCC_OVR's bits, each by
 the cases of bench logic that guard it run alone (`benches/logic.py --cases`:
-case 1, cases 1 and 10, cases 1 and 15, each with the assertions, case 13; 8, 31
+case 1, cases 1 and 10, cases 1 and 15, each with the assertions, case 13; 8, 32
 and 5 failed checks, and the same cases pass on a clean copy); and the duty
 detector's comparator inputs swapped, by bench duty at tt with 45 % injected run
 alone (the duty loop on the model ends in fail cause 1 and the bench exits with
@@ -83,20 +89,20 @@ that line).
 | `prbs_tt_bits` | at least 254 bits | 256 | - | - | met on the schematic | transistors, output stage extracted (C only), other blocks schematic |
 | `prbs_errors` | at most 0 bits | 0 | 0 | 0 | met on the schematic | transistors, output stage extracted (C only), other blocks schematic |
 | `prbs_bits` | at least 254 bits | 256 | 256 | 256 | met on the schematic | transistors, output stage extracted (C only), other blocks schematic |
-| `eye_height` | at least 30 mV | - | 73.02 | - | met on the schematic | transistors, output stage extracted (C only), other blocks schematic |
+| `eye_height` | at least 30 mV | - | 72.99 | - | met on the schematic | transistors, output stage extracted (C only), other blocks schematic |
 | `eye_width` | at least 0.3 UI | - | 0.4 | - | met on the schematic | transistors, output stage extracted (C only), other blocks schematic |
-| `eye_height_stretch` (stretch) | at least 45 mV | - | 73.02 | - | met on the schematic (stretch) | transistors, output stage extracted (C only), other blocks schematic |
+| `eye_height_stretch` (stretch) | at least 45 mV | - | 72.99 | - | met on the schematic (stretch) | transistors, output stage extracted (C only), other blocks schematic |
 | `rlm` | at least 0.92 | 0.9806 | 0.9769 | 0.9834 | met on the schematic | transistors, output stage extracted (C only), other blocks schematic |
 | `rlm_mismatch` | at least 0.92 | 0.9772 .. 0.9832 (5 values) | - | - | met on the schematic | transistors, output stage extracted (C only), other blocks schematic |
 | `deemph_range` | at least 5 dB | 6.03 | 6.224 | 5.832 | met on the schematic | transistors, output stage extracted (C only), other blocks schematic |
 | `deemph_steps` | at least 12 steps | 15 | 15 | 15 | met on the schematic | transistors, output stage extracted (C only), other blocks schematic |
-| `duty` | at least 48 and at most 52 % | 49.51 .. 50.23 (2 values) | 49.68 .. 49.84 (2 values) | 49.73 .. 49.74 (2 values) | met on the schematic | transistors, the clock path (schematic; no drawn block in its deck) |
-| `duty_mismatch` | at least 48 and at most 52 % | 48.05 .. 50.83 (10 values) | - | - | met on the schematic | transistors, the clock path (schematic; no drawn block in its deck) |
-| `energy` | at most 24 pJ/bit | 4.631 | - | - | met on the schematic | transistors, output stage extracted (C only), other blocks schematic |
-| `energy_stretch` (stretch) | at most 12 pJ/bit | 4.631 | - | - | met on the schematic (stretch) | transistors, output stage extracted (C only), other blocks schematic |
-| `train_cycles` | at most 4000 cycles | 882 | 842 | 780 | met on the schematic | model, its block simulations (output stage extracted (C only), other blocks schematic) |
+| `duty` | at least 48 and at most 52 % | 49.76 .. 49.95 (2 values) | 49.85 .. 49.94 (2 values) | 49.86 .. 50.06 (2 values) | met on the schematic | transistors, the clock path (schematic; no drawn block in its deck) |
+| `duty_mismatch` | at least 48 and at most 52 % | 49.15 .. 50.51 (10 values) | - | - | met on the schematic | transistors, the clock path (schematic; no drawn block in its deck) |
+| `energy` | at most 24 pJ/bit | 4.817 | - | - | met on the schematic | transistors, output stage extracted (C only), other blocks schematic |
+| `energy_stretch` (stretch) | at most 12 pJ/bit | 4.817 | - | - | met on the schematic (stretch) | transistors, output stage extracted (C only), other blocks schematic |
+| `train_cycles` | at most 4000 cycles | 802 | 882 | 780 | met on the schematic | model, its block simulations (output stage extracted (C only), other blocks schematic) |
 | `closed_channel` | at least 1 | 1 | 1 | 1 | met on the schematic | model, its block simulations (output stage extracted (C only), other blocks schematic) |
-| `model_agreement` | at most 20 % | 14.68 | 13.46 | 11.24 | met on the schematic | model against transistors (output stage extracted (C only), other blocks schematic) |
+| `model_agreement` | at most 20 % | 14.11 | 13.03 | 11.63 | met on the schematic | model against transistors (output stage extracted (C only), other blocks schematic) |
 | `logic_failures` | at most 0 | 0 | - | - | met | the RTL on the typical-corner model |
 | `logic_cases` | at least 2 | 21 | - | - | met | the RTL on the typical-corner model |
 | `reset_unknowns` | at most 0 bits | 0 | - | - | met | the RTL on the typical-corner model |
@@ -106,24 +112,24 @@ that line).
 | `setup_slack_fast` | at least 0 ns | 1.096 | - | - | met | the logic through the stock OpenROAD flow (sky130hd), timed at its slow and fast Liberty corners |
 | `hold_slack_fast` | at least 0 ns | 0.0538 | - | - | met | the logic through the stock OpenROAD flow (sky130hd), timed at its slow and fast Liberty corners |
 | `flow_derate` | at least 5 % | 5 | - | - | met | the logic through the stock OpenROAD flow (sky130hd), timed at its slow and fast Liberty corners |
-| `duty_nominal` | at least 48 and at most 52 % | 49.79 | 49.78 | 49.6 | met on the schematic | transistors, the clock path (schematic; no drawn block in its deck) |
+| `duty_nominal` | at least 48 and at most 52 % | 49.97 | 49.84 | 49.66 | met on the schematic | transistors, the clock path (schematic; no drawn block in its deck) |
 | `duty_lane_errors` | at most 0 bits | - | 0 .. 0 (2 values) | - | met on the schematic | transistors, output stage extracted (C only), other blocks schematic |
 | `duty_lane_bits` | at least 254 bits | - | 256 .. 256 (2 values) | - | met on the schematic | transistors, output stage extracted (C only), other blocks schematic |
-| `slot_skew` | at most 6 ps | 1.57 | 1.5 | 1.12 | met on the schematic | transistors, output stage extracted (C only), other blocks schematic |
+| `slot_skew` | at most 6 ps | 1.58 | 1.57 | 1.12 | met on the schematic | transistors, output stage extracted (C only), other blocks schematic |
 | `train_12db` | at least 1 | 1 | 1 | 1 | met on the schematic | model, its block simulations (output stage extracted (C only), other blocks schematic) |
 | `lane12_errors` | at most 0 bits | 0 | - | - | met on the schematic | transistors, output stage extracted (C only), other blocks schematic |
 | `lane12_bits` | at least 254 bits | 256 | - | - | met on the schematic | transistors, output stage extracted (C only), other blocks schematic |
-| `model_agreement_12db` | at most 20 % | 6.77 | - | - | met on the schematic | transistors, output stage extracted (C only), other blocks schematic |
+| `model_agreement_12db` | at most 20 % | 7.05 | - | - | met on the schematic | transistors, output stage extracted (C only), other blocks schematic |
 | `flow_unannotated` | at most 0 | 0 | - | - | met | the logic through the stock OpenROAD flow (sky130hd), timed at its slow and fast Liberty corners |
 | `return_loss` | at least 10 dB | - | - | - | not measured | - |
 | `nrz_errors` | at most 0 bits | - | - | - | not measured | - |
 | `nrz_bits` | at least 254 bits | - | - | - | not measured | - |
 | `nrz_eye_height` | at least 150 mV | - | - | - | not measured | - |
 | `nrz_model_eye` | at least 150 mV | - | - | - | not measured | - |
-| `slot_skew_mismatch` | at most 6 ps | 3.942 .. 17.07 (10 values) | - | - | missed on the schematic | transistors, the clock path (schematic; no drawn block in its deck) |
-| `overlap_mismatch` | at least 10 ps | 13.49 .. 35.67 (10 values) | - | - | met on the schematic | transistors, the clock path (schematic; no drawn block in its deck) |
-| `duty_retemp` | at least 48 and at most 52 % | 49.39 | - | - | met on the schematic | transistors, output stage extracted (C only), other blocks schematic |
-| `duty_hot_fast` | at least 48 and at most 52 % | - | - | - | not measured | - |
+| `slot_skew_mismatch` | at most 6 ps | 2.307 .. 10.47 (10 values) | - | - | missed on the schematic | transistors, the clock path (schematic; no drawn block in its deck) |
+| `overlap_mismatch` | at least 10 ps | 23.5 .. 29.59 (10 values) | - | - | met on the schematic | transistors, the clock path (schematic; no drawn block in its deck) |
+| `duty_retemp` | at least 48 and at most 52 % | 50.56 | - | - | met on the schematic | transistors, output stage extracted (C only), other blocks schematic |
+| `duty_hot_fast` | at least 48 and at most 52 % | - | - | 49.48 .. 49.68 (2 values) | met on the schematic | transistors, the clock path (schematic; no drawn block in its deck) |
 | `ground_drop` | at most 3 mV | 2.579 | - | - | met | transistors, configured |
 | `em_density` | at most 50 % | 49.1 | - | - | met | transistors, configured |
 | `lane4_errors` | at most 0 bits | - | - | - | not measured | - |
@@ -134,7 +140,7 @@ that line).
 | `dcc_step` | at most 0.6 % | - | - | - | not measured | - |
 | `dcc_monotonic` | at most 0 codes | - | - | - | not measured | - |
 | `dcc_range` | at least 12 % | - | - | - | not measured | - |
-| `clock_node_peak` | at most 1.95 V | - | - | - | not measured | - |
+| `clock_node_peak` | at most 1.95 V | - | - | - | not measured by this run; missed, on the block bench: the DCC's nodes a and b reach 2.054 V at ff_1v89_0C (benches/blocks/dcc_tb.sp, schematic) and the ckbuf's output, the DCC's input, 1.99 V, over the 1.95 V of the row; bench duty's check prints no node_peak_v yet (the highest node of the clock path), so the sign-off run measures none (row dcc_node_rating below) | - |
 | `duty_wander` | at most 2 codes | - | - | - | not measured | - |
 | `slot_skew_quadrature` | at most 6 ps | - | - | - | not measured | - |
 <!-- end of the results table -->
@@ -241,34 +247,34 @@ training on the model at that corner. Same run as above.
 
 | figure (bench lane) | tt_1v80_25C | ss_1v71_85C | ff_1v89_0C |
 |---|---|---|---|
-| codes the logic found on the model: DCC / post tap | 13 / 12 | 17 / 14 | 15 / 11 |
+| codes the logic found on the model: DCC / post tap | 16 / 12 | 18 / 14 | 15 / 11 |
 | margin at the chosen post code (far end, model) | 40 mV | 40 mV | 36 mV |
-| training, word clocks from reset release | 882 | 842 | 780 |
+| training, word clocks from reset release | 802 | 882 | 780 |
 | PRBS7 bits compared / bit errors | 256 / 0 | 256 / 0 | 256 / 0 |
-| smallest eye height / width, far end | 70.6 mV / 0.40 UI | 73.0 mV / 0.40 UI | 66.7 mV / 0.42 UI |
-| model on the same bits and codes: eye height, error (the model reads high) | 80.9 mV, 14.7 % | 82.8 mV, 13.5 % | 74.2 mV, 11.2 % |
-| model's worst-case eye by peak distortion of its own single-symbol run at the same codes | 46.4 mV | 48.1 mV | 39.0 mV |
-| energy: lane supply and reference current / 8 Gb/s | 4.63 pJ/bit | 4.04 pJ/bit | 5.33 pJ/bit |
+| smallest eye height / width, far end | 70.9 mV / 0.42 UI | 73.0 mV / 0.40 UI | 66.5 mV / 0.42 UI |
+| model on the same bits and codes: eye height, error (the model reads high) | 80.9 mV, 14.1 % | 82.5 mV, 13.0 % | 74.2 mV, 11.6 % |
+| model's worst-case eye by peak distortion of its own single-symbol run at the same codes | 46.4 mV | 48.3 mV | 39.0 mV |
+| energy: lane supply and reference current / 8 Gb/s | 4.82 pJ/bit | 4.21 pJ/bit | 5.53 pJ/bit |
 | power the far-end termination supply delivers into the pads / 8 Gb/s (estimate) | 1.49 pJ/bit | 1.58 pJ/bit | 1.42 pJ/bit |
-| both together | 6.12 pJ/bit | 5.62 pJ/bit | 6.75 pJ/bit |
-| retimers: worst setup / hold (serialiser output against the corrected phase) | 82.3 / 140.6 ps | 66.1 / 130.4 ps | 82.0 / 146.9 ps |
-| muxes: worst main-mux setup / post-mux hold (stream against its pulse) | 250.2 / 164.3 ps | 263.6 / 143.8 ps | 243.4 / 179.1 ps |
-| symbol slots set by the pulses, p0 / p1 / p2 / p3 (ps) | 249.40 / 250.80 / 250.57 / 249.23 | 250.29 / 250.52 / 250.18 / 249.02 | 249.52 / 250.57 / 250.46 / 249.45 |
-| slot skew, largest minus smallest (row `slot_skew`, at most 6 ps) | 1.57 ps | 1.50 ps | 1.12 ps |
-| supply ripple on the lane's vdd pin over the compared window, package 1 nH / 0.1 ohm, the lane's damped decap: peak to peak / rms | 12.58 / 2.59 mV | 12.64 / 2.54 mV | 12.70 / 2.48 mV |
-| the same on a square wave at the supply network's peak (+3 / -3, 11 symbols a level, 57.03 .. 62.53 ns, after the PRBS run) | 12.82 / 2.99 mV | 11.97 / 2.76 mV | 12.37 / 2.82 mV |
-| the same through the start-up step (the bench's clocks start at 0.5 ns, the lane's current steps up; 0 .. 8 ns): peak to peak | 34.78 mV | 27.60 mV | 37.43 mV |
+| both together | 6.30 pJ/bit | 5.79 pJ/bit | 6.95 pJ/bit |
+| retimers: worst setup / hold (serialiser output against the corrected phase) | 82.7 / 140.3 ps | 64.1 / 132.7 ps | 80.3 / 148.8 ps |
+| muxes: worst main-mux setup / post-mux hold (stream against its pulse) | 250.4 / 162.3 ps | 263.6 / 142.8 ps | 243.4 / 178.5 ps |
+| symbol slots set by the pulses, p0 / p1 / p2 / p3 (ps) | 249.46 / 250.88 / 250.36 / 249.30 | 250.36 / 250.59 / 250.02 / 249.02 | 249.57 / 250.58 / 250.39 / 249.46 |
+| slot skew, largest minus smallest (row `slot_skew`, at most 6 ps) | 1.58 ps | 1.57 ps | 1.12 ps |
+| supply ripple on the lane's vdd pin over the compared window, package 1 nH / 0.1 ohm, the lane's damped decap: peak to peak / rms | 12.87 / 2.59 mV | 13.37 / 2.69 mV | 12.79 / 2.51 mV |
+| the same on a square wave at the supply network's peak (+3 / -3, 11 symbols a level, 57.03 .. 62.53 ns, after the PRBS run) | 13.09 / 3.01 mV | 12.72 / 2.89 mV | 12.49 / 2.83 mV |
+| the same through the start-up step (the bench's clocks start at 0.5 ns, the lane's current steps up; 0 .. 8 ns): peak to peak | 33.54 mV | 29.48 mV | 38.14 mV |
 | largest change of the package's 1-ns mean current, compared window | 0.75 mA | 0.82 mA | 0.73 mA |
-| the decap's oxide voltage, peak over the run (bank 1 on vdd, at the start-up step) | 1.809 V | 1.717 V | 1.900 V |
-| main MSB mux minus main LSB mux, crossings at the DAC cells' gates | +0.82 ps | +1.41 ps | +0.29 ps |
-| ngspice CPU of the lane deck (the `# cpu` line of each run's figures) | 590 s, 2.30 s a compared bit | 556 s, 2.17 s a bit | 603 s, 2.36 s a bit |
+| the decap's oxide voltage, peak over the run (bank 1 on vdd, at the start-up step) | 1.8065 V | 1.7174 V | 1.9001 V |
+| main MSB mux minus main LSB mux, crossings at the DAC cells' gates | +0.83 ps | +1.43 ps | +0.29 ps |
+| ngspice CPU of the lane deck (the `# cpu` line of each run's figures) | 392 s, 1.53 s a compared bit | 413 s, 1.61 s a bit | 413 s, 1.61 s a bit |
 
 The model's error against the transistors is inside its row (at most 20 %):
-14.68 / 13.46 / 11.24 % at tt / ss / ff, and 6.77 % on the 12 dB ladder
-(`model_agreement_12db`), against 13.2 / 13.8 / 11.2 % and 10.26 % in the CI
-run of the tree before, whose lane had the single 121 pF decap and terminations
-simulated without their heads. The model reads above the transistors in every
-one of these runs (its eye 80.9 mV against 70.6 mV at tt): the error is signed,
+14.11 / 13.03 / 11.63 % at tt / ss / ff, and 7.05 % on the 12 dB ladder
+(`model_agreement_12db`), against 14.68 / 13.46 / 11.24 % and 6.77 % in the
+clean-clone CI run of tree ded4338, whose lane had the earlier DCC. The model
+reads above the transistors in every one of these runs (its eye 80.9 mV against
+70.9 mV at tt): the error is signed,
 and the row takes its absolute value. Both runs are on the channels the
 model's terms were chosen on (the nominal line and the 12 dB ladder); the check
 on a channel it was not fitted on (the 4 dB member, bench lane4) is not built
@@ -279,8 +285,8 @@ mux's dummy gate load, the step of the tree before that, is not found yet
 The model is the one fitted as the stage is used (`notes/model-transient-fits.md`:
 each mux's own edge fit, the designed pulse overlap, the cells' and the post cell's
 currents as they switch, the channel's response to DC); its post codes on the
-nominal channel are one or two below the earlier model's (13 / 14 / 12), the DCC
-codes the same. Its worst-case eye row is the peak-distortion eye of the model's
+nominal channel are 12 / 14 / 11 at tt / ss / ff (the earlier model's 13 / 14 /
+12). Its worst-case eye row is the peak-distortion eye of the model's
 own single-symbol run (`model.sv_pulse()`), no longer a Python rebuild of the
 pulse.
 
@@ -292,18 +298,19 @@ end or the logic) over the compared window. The far end's share beside it is
 `v(pad) x (vtt - v(far end)) / 50 ohm` on each leg, averaged: in this DC-coupled
 current-mode driver about half of the 15 mA DAC current flows from the far
 end's termination supply. The logic's power is in neither figure: bench flow
-gives it, 9.72 mW (the flow's power report of the routed netlist at the typical
+gives it, 9.65 mW (the flow's power report of the routed netlist at the typical
 Liberty, with the activity `flow/judge.tcl` sets: the word random at 0.0625
-transitions/ns a bit, the register bus quiet), 1.22 pJ/bit. The energy budget
-block by block (`model/energy.py --corner tt_1v80_25C --dcc 13 --post 11
---lane-pj 4.612 --flow-power` with the CI run's `logic_power.txt`, the codes of
-bench lane at tt, of the tree before the lane's decap and the LSB mux's dummy, not redone; short ngspice runs of each block with its lane activity and
-load, on the schematic without wire loads inside the output stage; run in the CI
-clone after the CI run) gives 4.60 pJ/bit against the lane's 4.61 (-0.2 %):
-the output stage's muxes 1.25 pJ/bit and the DAC current from vdd 1.69, the four
-1 GHz clock buffers 0.32, the four DCCs 0.32, the pulse generator 0.31, bias
-0.22, retimers 0.15, serialisers 0.10, the rest under 0.14; with the logic 5.82
-pJ/bit, and 7.28 pJ/bit with the far end's share too.
+transitions/ns a bit, the register bus quiet), 1.21 pJ/bit. The energy budget
+block by block (`model/energy.py --corner tt_1v80_25C --dcc 16 --post 12
+--lane-pj 4.817 --flow-power` with the CI run's `logic_power.txt`, the codes of
+bench lane at tt in that run; short ngspice runs of each block with its lane
+activity and load, on the schematic without wire loads inside the output stage;
+run in the CI clone after the CI run) gives 4.82 pJ/bit against the lane's 4.817
+(+0.1 %): the output stage's muxes 1.25 pJ/bit and the DAC current from vdd
+1.72, the four DCCs 0.49 (their two ramps: 543 uA a DCC at its code), the four
+1 GHz clock buffers 0.34, the pulse generator 0.31, bias 0.22, retimers 0.15,
+serialisers 0.10, the rest under 0.14; with the logic 6.03 pJ/bit, and 7.51
+pJ/bit with the far end's share too.
 
 The lane is signed off on a package, not an ideal supply: every deck that
 holds the whole lane (benches lane, lane12, dutylane) feeds its `vdd` pin from
@@ -336,7 +343,7 @@ are enabled), and the decap's oxide peak; bench lane (mode lane only) runs on
 5.5 ns after the PRBS run with a square wave whose symbols put the data path's
 current at the network's peak. On the former bank the compared window's
 ripple was 18.84 / 17.47 / 20.17 mV peak to peak. With that supply the slot skew is
-1.57 / 1.50 / 1.12 ps (row `slot_skew`, at most 6 ps). vss is ideal in every bench. Each run also prints the skew between
+1.58 / 1.57 / 1.12 ps (row `slot_skew`, at most 6 ps). vss is ideal in every bench. Each run also prints the skew between
 the main MSB and LSB muxes' crossings at the DAC cells' gates (`# MSB / LSB
 skew`): the MSB mux drives two DAC cells' gates and the LSB mux one, so the LSB
 mux carries a dummy gate load (`spice/txout.sp`, two 11-finger LVT devices on
@@ -375,42 +382,53 @@ preamplifier, which cut its kick on the 44 kOhm filters from 71.8 to 5.1 mV at t
 
 | bench duty, 50 % injected | tt_1v80_25C | ss_1v71_85C | ff_1v89_0C |
 |---|---|---|---|
-| code found on the model, worst corrected phase (transistors) | 13, 49.79 % | 17, 49.78 % | 15, 49.58 % |
-| detector offset, time constant (its ratio to the filters' RC), fit residual / step | +0.19 %, 28.8 ns (1.30), 0.09 % | +0.19 %, 36.2 ns (1.26), 0.06 % | -0.10 %, 22.4 ns (1.35), 0.10 % |
+| code found on the model, worst corrected phase (transistors) | 16, 49.97 % | 18, 49.84 % | 15, 49.66 % |
+| detector offset, time constant (its ratio to the filters' RC), fit residual / step | +0.05 %, 27.9 ns (1.26), 0.1 % | +0.21 %, 35.3 ns (1.23), 0.1 % | -0.08 %, 21.6 ns (1.30), 0.3 % |
 
 The ss run that the old three-point fit got wrong (offset 2.61 %, 134 ns, code 19,
 52.16 %) now reads +0.19 % and 36.2 ns. The duty loop takes nine readings a code
 (majority), waits 28 word clocks from a code change to the decision (5.6 time
 constants at the 40 ns it is designed for) and retries a failed check: with the
 model's detector deciding wrong with probability 0.30 within 1 % of its
-threshold, 193 of 200 trainings (bench logic case 8, fixed seed; in the CI run,
-and the same in a run of `python3 benches/logic.py` on this tree) ended at the
-flip (192 at the noiseless code 13, 1 at the other code of the flip), 7 at
-another code and none in train_fail (`notes/logic-duty-loop-noisy-detector.md`).
+threshold, 195 of 200 trainings (bench logic case 8, fixed seed, on
+model/params_tt.txt of this DCC; in the CI run) ended at the flip (193 at the
+noiseless code 16, 2 at the other code of the flip), 5 at another code and none
+in train_fail (`notes/logic-duty-loop-noisy-detector.md`).
 
 **The lane at the codes the loop picks** (rows `duty_lane_errors`,
-`duty_lane_bits`; bench dutylane: the whole transistor lane with 45 % or 55 %
-injected on the bench's 1 GHz phases, at the DCC and post codes the logic found
-on the model of that run; ss in the CI run of tree ded4338, with the damped decap
-and the terminations' heads; tt and ff by `make dutylane CORNER=C DUTY=D` on an
-earlier tree, before both, not rerun; the same script outside signoff). The DCC moves
-only the falling edge, so the retimers' margins stay where bench lane (50 %,
-codes 13 / 17 / 15) has them. Beside them, in brackets, the limits of
-`serpath_tb` at the same corner, from its own block run (`make serpath
-CORNER=C`, this tree, ss, tt and ff one after another; schematics of ser4 and
-retime, as in every lane run):
+`duty_lane_bits`, and the project's `duty_lane_hot_typical_trained`,
+`duty_lane_hot_typical_errors`, `duty_lane_hot_typical_bits` at typical devices,
+85 C; bench dutylane: the whole transistor lane with 45 % or 55 % injected on
+the bench's 1 GHz phases, at the DCC and post codes the logic found on the model
+of that run; ss and typical 85 C in the CI run of tree 5240f62; tt 25 C and ff
+0 C by `make dutylane CORNER=C DUTY=D` on an earlier tree, with the lane's
+earlier DCC and before the damped decap and the terminations' heads, not rerun;
+the same script outside signoff). The DCC moves only the falling edge, so the
+retimers' margins stay where bench lane (50 %, codes 16 / 18 / 15) has them.
+Beside them, in brackets, the limits of `serpath_tb` at the same corner, from its
+own block run (`make serpath CORNER=C` on an earlier tree with the earlier DCC,
+ss, tt and ff one after another; schematics of ser4 and retime, as in every lane
+run; none at 85 C with typical devices):
 
 | run | DCC / post code | bits / errors | smallest eye | retimers: setup / hold (serpath_tb still right at, `make serpath`) | muxes: main setup / post hold | slot skew |
 |---|---|---|---|---|---|---|
-| ss_1v71_85C, 45 % (CI run of tree ded4338) | 27 / 14 | 256 / 0 | 73.7 mV, 0.40 UI | 65.9 / 130.6 ps (-12.4 / 84.0 ps) | 263.6 / 144.2 ps | 1.22 ps |
-| ss_1v71_85C, 55 % (CI run of tree ded4338) | 8 / 14 | 256 / 0 | 72.7 mV, 0.40 UI | 66.2 / 130.4 ps (-12.4 / 84.0 ps) | 263.6 / 143.9 ps | 1.62 ps |
-| ss_1v71_85C, 50 %: bench lane (CI run of tree ded4338) | 17 / 14 | 256 / 0 | 73.0 mV, 0.40 UI | 66.1 / 130.4 ps (-12.4 / 84.0 ps) | 263.6 / 143.8 ps | 1.50 ps |
-| tt_1v80_25C, 45 % (`make dutylane`) | 21 / 13 | 256 / 0 | 70.6 mV, 0.44 UI | 82.3 / 140.0 ps (-19.1 / 51.0 ps) | 251.2 / 166.9 ps | 0.48 ps |
-| tt_1v80_25C, 55 % (`make dutylane`) | 5 / 13 | 256 / 0 | 69.8 mV, 0.44 UI | 82.5 / 139.7 ps (-19.1 / 51.0 ps) | 251.0 / 160.6 ps | 0.18 ps |
-| tt_1v80_25C, 50 %: bench lane (CI run of tree ded4338) | 13 / 12 | 256 / 0 | 70.6 mV, 0.40 UI | 82.3 / 140.6 ps (-19.1 / 51.0 ps) | 250.2 / 164.3 ps | 1.57 ps |
-| ff_1v89_0C, 45 % (`make dutylane`) | 27 / 13 | 256 / 0 | 68.3 mV, 0.46 UI | 82.3 / 146.4 ps (-17.9 / 35.3 ps) | 244.2 / 178.2 ps | 0.36 ps |
-| ff_1v89_0C, 55 % (`make dutylane`) | 3 / 13 | 256 / 0 | 68.3 mV, 0.46 UI | 82.8 / 145.9 ps (-17.9 / 35.3 ps) | 244.3 / 178.8 ps | 0.27 ps |
-| ff_1v89_0C, 50 %: bench lane (CI run of tree ded4338) | 15 / 11 | 256 / 0 | 66.7 mV, 0.42 UI | 82.0 / 146.9 ps (-17.9 / 35.3 ps) | 243.4 / 179.1 ps | 1.12 ps |
+| ss_1v71_85C, 45 % (CI run of tree 5240f62) | 28 / 14 | 256 / 0 | 72.7 mV, 0.40 UI | 64.1 / 132.5 ps (-12.4 / 84.0 ps) | 263.6 / 141.7 ps | 1.57 ps |
+| ss_1v71_85C, 55 % (CI run of tree 5240f62) | 8 / 14 | 256 / 0 | 72.9 mV, 0.40 UI | 62.5 / 132.7 ps (-12.4 / 84.0 ps) | 263.6 / 142.8 ps | 1.61 ps |
+| ss_1v71_85C, 50 %: bench lane (CI run of tree 5240f62) | 18 / 14 | 256 / 0 | 73.0 mV, 0.40 UI | 64.1 / 132.7 ps (-12.4 / 84.0 ps) | 263.6 / 142.8 ps | 1.57 ps |
+| typical devices, 85 C, 1.80 V, 45 % (CI run of tree 5240f62) | 26 / 15 | 256 / 0 | 71.9 mV, 0.44 UI | 64.8 / 148.3 ps | 257.3 / 163.7 ps | 1.52 ps |
+| typical devices, 85 C, 1.80 V, 55 % (CI run of tree 5240f62) | 4 / 15 | 256 / 0 | 72.0 mV, 0.46 UI | 63.6 / 148.1 ps | 257.5 / 169.5 ps | 1.55 ps |
+| typical devices, 85 C, 1.89 V, 45 % (CI run of tree 5240f62) | 25 / 13 | 256 / 0 | 72.2 mV, 0.40 UI | 63.0 / 150.7 ps | 256.1 / 168.5 ps | 1.43 ps |
+| typical devices, 85 C, 1.89 V, 55 % (CI run of tree 5240f62) | 3 / 13 | 256 / 0 | 73.2 mV, 0.42 UI | 63.0 / 150.9 ps | 256.1 / 175.4 ps | 1.46 ps |
+| tt_1v80_25C, 45 % (`make dutylane`, earlier DCC) | 21 / 13 | 256 / 0 | 70.6 mV, 0.44 UI | 82.3 / 140.0 ps (-19.1 / 51.0 ps) | 251.2 / 166.9 ps | 0.48 ps |
+| tt_1v80_25C, 55 % (`make dutylane`, earlier DCC) | 5 / 13 | 256 / 0 | 69.8 mV, 0.44 UI | 82.5 / 139.7 ps (-19.1 / 51.0 ps) | 251.0 / 160.6 ps | 0.18 ps |
+| tt_1v80_25C, 50 %: bench lane (CI run of tree 5240f62) | 16 / 12 | 256 / 0 | 70.9 mV, 0.42 UI | 82.7 / 140.3 ps (-19.1 / 51.0 ps) | 250.4 / 162.3 ps | 1.58 ps |
+| ff_1v89_0C, 45 % (`make dutylane`, earlier DCC) | 27 / 13 | 256 / 0 | 68.3 mV, 0.46 UI | 82.3 / 146.4 ps (-17.9 / 35.3 ps) | 244.2 / 178.2 ps | 0.36 ps |
+| ff_1v89_0C, 55 % (`make dutylane`, earlier DCC) | 3 / 13 | 256 / 0 | 68.3 mV, 0.46 UI | 82.8 / 145.9 ps (-17.9 / 35.3 ps) | 244.3 / 178.8 ps | 0.27 ps |
+| ff_1v89_0C, 50 %: bench lane (CI run of tree 5240f62) | 15 / 11 | 256 / 0 | 66.5 mV, 0.42 UI | 80.3 / 148.8 ps (-17.9 / 35.3 ps) | 243.4 / 178.5 ps | 1.12 ps |
+
+At typical devices and 85 C the retimers' setup is 63.0 .. 64.8 ps, near the
+ss corner's 64.1 ps rather than the tt corner's 82.7 ps at 25 C; no row judges
+the retimer margins, and the lane carried every bit at these four points.
 
 `serpath_tb`'s limits are the smallest setup of retimer 0 and hold of retimer 3
 at the last shift of the 250 MHz side that still gave every bit right (a 4 ps
@@ -422,9 +440,10 @@ bench now runs on the lane's clocks: every bench clock through a ckbuf, the
 1 GHz phases through a dcc at code 16 on dccbias and the bias block, the
 corrected phases loaded by the pulse generator, the detector and its dummy, a
 second retimer's clock gates and the lane's wire, the 250 MHz phases by the
-clock gates of seven more ser4. `make serpath CORNER=C`, run on this tree's sources for ser4, retime and the
-clock path (before the DCC's redesign was merged and taken back out; the DCC it
-ran is the lane's, spice/dcc.sp unchanged since), gave:
+clock gates of seven more ser4. `make serpath CORNER=C`, run on an earlier
+tree's sources for ser4, retime and the clock path with the lane's earlier DCC
+(whose rising edge this DCC's matches within 2 ps on dcc_tb; not rerun on this
+DCC), gave:
 
 | serpath_tb on the lane's clocks (DCC code 16) | tt_1v80_25C | ss_1v71_85C | ff_1v89_0C |
 |---|---|---|---|
@@ -433,8 +452,8 @@ ran is the lane's, spice/dcc.sp unchanged since), gave:
 | slacks against retime_tb's tt setup / hold | 73.1 / 72.6 ps | 60.3 / 60.3 ps | 76.7 / 76.6 ps |
 | CPU of the run (two runs side by side on a loaded machine) | 2929 s | 2719 s | 3056 s |
 
-**Slot widths** (row `slot_skew`, bench lane above): 1.57 / 1.50 / 1.12 ps of
-skew at tt / ss / ff in the CI run of tree ded4338, under the 6 ps limit. An earlier tree's bench lane at tt
+**Slot widths** (row `slot_skew`, bench lane above): 1.58 / 1.57 / 1.12 ps of
+skew at tt / ss / ff in the CI run of tree 5240f62, under the 6 ps limit. An earlier tree's bench lane at tt
 read 8.1 ps, on the drawn stage before the vss shields between the pulse lines
 (adjacent lines coupled 16.2 fF, now 0.48 fF); the shields came in the same
 tree as the supply mesh and the wider mux data devices, and no run took them
@@ -449,27 +468,23 @@ largest resistances and the tech file's high licon variant, the muxes' own lines
 in the network (bench pi), and the mux clears the current cell's 99 % step by 110.1 mV
 at its worst cross corner (`make sweep-cross`); both in the block figures below.
 
-**Cost of a sign-off:** `.ci/run` on a clean clone of tree ded4338 (`env -i`
+**Cost of a sign-off:** `.ci/run` on a clean clone of tree 5240f62 (`env -i`
 with an empty HOME, `/usr/bin/time -v bash .ci/run`, this 8-core machine,
-nothing else running) exited 0 in 43 min 30 s of wall time with 12009 s user
-and 159 s system CPU: **203 core-minutes, over the 200 the project aims at**
-(`ci_cost` in `signoff/pending`); largest resident set 2.17 GB; txout `SIGNOFF
-PASS`, lane `SIGNOFF OPEN` with 40 of 57 rows and six faults; the unit tests
-took 457 s, lane's spec check 1648 s of wall time and its faults 355 s. In this
+nothing else running) exited 0 in 29 min 2 s of wall time with 9764 s user and
+168 s system CPU: 166 core-minutes, under the 200 the project aims at; largest
+resident set 2.26 GB; txout `SIGNOFF PASS`, lane `SIGNOFF OPEN` with 46 of 62
+rows and six faults; the unit tests took 229 s, lane's spec check 1257 s of wall
+time and its faults 194 s. It ran four more whole-lane decks than the run of
+tree ded4338 (bench dutylane at typical devices, 85 C) and four more bench duty
+runs, and each lane deck took 392 .. 413 s of ngspice (509 .. 603 s in that run,
+203 core-minutes on a machine of this kind in an earlier session): CPU seconds
+move with the machine, so the two totals do not measure the change. In this
 tree every bench runs the simulations its figures come from: no bench reads
 another's block simulations, and the Verilator builds are make targets under
 `build/verilator`, remade when a source is newer, with no compiler cache
-(`notes/sim-no-shared-results.md`). Counted from the runs that now simulate
-again (ten clock-path and six output-stage and channel characterisations, about
-120 CPU s each at tt), that adds some 30 to 44 core-minutes against reading
-them back; the damped decap's bench pdn costs seconds and bench lane's square
-wave about 120 CPU s a corner. The run of the tree before (251 core-minutes,
-55 min 51 s, with the shared results) was on a machine of this kind in
-an earlier session, and the same lane deck at tt took 649 s of ngspice there against
-590 s here: CPU seconds move with the machine, so the two totals do not
-measure the change. On 2 cores this run would take at least 101 minutes of
-wall time with both cores busy throughout: under CI's 120, over the 90 aimed
-at.
+(`notes/sim-no-shared-results.md`). On 2 cores this run would take at least 83
+minutes of wall time with both cores busy throughout: under CI's 120 and under
+the 90 aimed at.
 
 Cut in earlier trees, each figure unchanged to the digit against the run
 before: the three logic faults run the cases that guard them (about 25 s of
@@ -505,36 +520,42 @@ settling, beside the four corrected duties. Figures of the CI run above
 
 | injected, sample | code | duties k0 / k90 / k180 / k270 (%) | slot widths p0 / p1 / p2 / p3 (ps) | slot skew | overlaps p0-p1 / p1-p2 / p2-p3 / p3-p0 (ps) |
 |---|---|---|---|---|---|
-| tt_1v80_25C, 45 %, 1 | 20 | 49.61 / 48.69 / 49.58 / 48.05 | 254.90 / 246.48 / 253.91 / 244.72 | 10.19 ps | 37.36 / 13.49 / 26.66 / 21.61 |
-| tt_1v80_25C, 45 %, 2 | 22 | 50.48 / 49.63 / 49.39 / 50.10 | 249.22 / 246.34 / 247.41 / 257.02 | 10.68 ps | 40.70 / 32.22 / 30.69 / 40.71 |
-| tt_1v80_25C, 45 %, 3 | 21 | 50.14 / 49.98 / 49.42 / 50.27 | 249.67 / 243.96 / 253.05 / 253.33 | 9.37 ps | 31.34 / 40.97 / 31.80 / 29.22 |
-| tt_1v80_25C, 45 %, 4 | 21 | 49.52 / 49.26 / 49.72 / 49.38 | 248.16 / 246.34 / 254.69 / 250.81 | 8.35 ps | 32.93 / 29.05 / 31.19 / 27.74 |
-| tt_1v80_25C, 45 %, 5 | 21 | 49.47 / 48.93 / 49.50 / 48.20 | 249.83 / 256.57 / 240.89 / 252.70 | 15.68 ps | 31.58 / 19.84 / 25.61 / 16.94 |
-| tt_1v80_25C, 55 %, 1 | 4 | 50.17 / 49.71 / 50.29 / 49.07 | 252.38 / 249.02 / 252.19 / 246.41 | 5.96 ps | 43.54 / 24.00 / 33.77 / 32.76 |
-| tt_1v80_25C, 55 %, 2 | 5 | 50.35 / 50.00 / 50.04 / 49.91 | 249.51 / 248.96 / 248.80 / 252.74 | 3.94 ps | 39.66 / 35.66 / 37.22 / 39.13 |
-| tt_1v80_25C, 55 %, 3 | 5 | 50.43 / 50.80 / 50.20 / 50.83 | 248.24 / 246.64 / 252.89 / 252.22 | 6.25 ps | 34.28 / 49.11 / 39.84 / 35.05 |
-| tt_1v80_25C, 55 %, 4 | 4 | 49.55 / 49.90 / 49.67 / 49.75 | 246.21 / 249.62 / 251.07 / 253.10 | 6.90 ps | 33.52 / 35.82 / 30.84 / 31.88 |
-| tt_1v80_25C, 55 %, 5 | 4 | 49.83 / 49.27 / 49.67 / 48.47 | 249.88 / 256.83 / 239.77 / 253.52 | 17.07 ps | 35.53 / 23.29 / 27.39 / 19.97 |
+| tt_1v80_25C, 45 %, 1 | 27 | 50.16 / 50.34 / 50.18 / 49.41 | 250.25 / 256.02 / 245.56 / 248.17 | 10.47 ps | 30.43 / 29.59 / 36.25 / 32.89 |
+| tt_1v80_25C, 45 %, 2 | 26 | 49.92 / 50.51 / 49.94 / 49.49 | 249.95 / 254.87 / 244.81 / 250.38 | 10.07 ps | 35.92 / 27.38 / 34.94 / 30.48 |
+| tt_1v80_25C, 45 %, 3 | 25 | 49.99 / 49.93 / 49.82 / 50.03 | 249.99 / 248.72 / 251.92 / 249.37 | 3.20 ps | 39.39 / 40.83 / 28.18 / 27.72 |
+| tt_1v80_25C, 45 %, 4 | 26 | 49.91 / 50.36 / 50.34 / 50.46 | 248.99 / 249.15 / 250.56 / 251.30 | 2.31 ps | 41.99 / 41.34 / 27.01 / 38.49 |
+| tt_1v80_25C, 45 %, 5 | 26 | 50.35 / 49.37 / 49.64 / 49.43 | 253.41 / 249.02 / 245.82 / 251.75 | 7.60 ps | 41.23 / 35.26 / 32.52 / 26.31 |
+| tt_1v80_25C, 55 %, 1 | 5 | 50.09 / 50.01 / 49.71 / 49.15 | 251.21 / 254.73 / 244.84 / 249.22 | 9.89 ps | 29.84 / 26.35 / 31.95 / 30.45 |
+| tt_1v80_25C, 55 %, 2 | 5 | 49.81 / 50.19 / 49.65 / 49.39 | 249.91 / 253.82 / 244.96 / 251.31 | 8.86 ps | 34.93 / 24.34 / 32.52 / 29.46 |
+| tt_1v80_25C, 55 %, 3 | 4 | 49.98 / 49.85 / 49.78 / 50.11 | 249.59 / 248.31 / 252.30 / 249.81 | 3.99 ps | 39.54 / 40.62 / 28.18 / 28.50 |
+| tt_1v80_25C, 55 %, 4 | 5 | 49.47 / 50.09 / 49.98 / 50.20 | 248.26 / 249.84 / 250.30 / 251.61 | 3.35 ps | 37.76 / 38.85 / 23.50 / 35.84 |
+| tt_1v80_25C, 55 %, 5 | 5 | 50.14 / 49.23 / 49.38 / 49.26 | 253.19 / 249.40 / 245.22 / 252.20 | 7.97 ps | 39.30 / 33.90 / 30.26 / 24.83 |
 
 | corner, injected | code | worst corrected phase | slot skew | smallest overlap |
 |---|---|---|---|---|
-| ff_1v89_0C, 45 % | 27 | 49.74 % | 0.04 ps | 31.12 ps |
-| ff_1v89_0C, 50 % | 15 | 49.60 % | 0.25 ps | 29.87 ps |
-| ff_1v89_0C, 55 % | 3 | 49.73 % | 0.09 ps | 30.79 ps |
-| ff_1v89_0C at 85 C, 45 % | - | the bench exited: bench duty at ff_1v89_0C, 45 % injected: training did not end in train_done (train_fail 1, fail cause 1: the duty loop found no flip in the DCC's code range (or its check failed on every retry)); codes left: DCC 31, post not reached | - | - |
-| ff_1v89_0C at 85 C, 55 % | 2 | 49.78 % | 0.07 ps | 28.52 ps |
-| ss_1v71_85C, 45 % | 27 | 49.68 % | 0.78 ps | 30.48 ps |
-| ss_1v71_85C, 50 % | 17 | 49.78 % | 0.82 ps | 31.49 ps |
-| ss_1v71_85C, 55 % | 8 | 49.84 % | 0.85 ps | 32.09 ps |
-| tt_1v80_25C, 45 % | 21 | 49.51 % | 0.43 ps | 27.35 ps |
-| tt_1v80_25C, 50 % | 13 | 49.79 % | 0.35 ps | 30.46 ps |
-| tt_1v80_25C, 55 % | 5 | 50.23 % | 0.31 ps | 34.53 ps |
+| ff_1v89_0C, 45 % | 26 | 50.06 % | 0.12 ps | 33.85 ps |
+| ff_1v89_0C, 50 % | 15 | 49.66 % | 0.08 ps | 29.83 ps |
+| ff_1v89_0C, 55 % | 4 | 49.86 % | 0.13 ps | 31.99 ps |
+| ff_1v89_0C at 85 C, 45 % | 24 | 49.68 % | 0.26 ps | 27.39 ps |
+| ff_1v89_0C at 85 C, 55 % | 1 | 49.48 % | 0.28 ps | 25.34 ps |
+| ss_1v71_85C, 45 % | 28 | 49.85 % | 0.81 ps | 32.53 ps |
+| ss_1v71_85C, 50 % | 18 | 49.84 % | 0.82 ps | 32.32 ps |
+| ss_1v71_85C, 55 % | 8 | 49.94 % | 0.85 ps | 33.40 ps |
+| tt_1v80_25C, 45 % | 26 | 49.95 % | 0.34 ps | 31.92 ps |
+| tt_1v80_25C, 50 % | 16 | 49.97 % | 0.34 ps | 32.30 ps |
+| tt_1v80_25C, 55 % | 5 | 49.76 % | 0.22 ps | 30.14 ps |
+| tt_1v80_25C, 90 / 270 degree phases -5 ps, 50 % | - | the bench exited: bench duty does not apply the at parameter quad_err_ps (SIGNOFF_QUAD_ERR_PS=-5.0) | - | - |
+| tt_1v80_25C, 90 / 270 degree phases +5 ps, 50 % | - | the bench exited: bench duty does not apply the at parameter quad_err_ps (SIGNOFF_QUAD_ERR_PS=5.0) | - | - |
+| tt_1v80_25C at 85 C, 1.8 V, 45 % | 26 | 49.97 % | 0.58 ps | 30.80 ps |
+| tt_1v80_25C at 85 C, 1.8 V, 55 % | 4 | 49.51 % | 0.69 ps | 26.12 ps |
+| tt_1v80_25C at 85 C, 1.89 V, 45 % | 25 | 50.09 % | 0.55 ps | 30.77 ps |
+| tt_1v80_25C at 85 C, 1.89 V, 55 % | 3 | 49.46 % | 0.64 ps | 25.05 ps |
 
-The overlap holds under mismatch (row `overlap_mismatch`, smallest 13.49 ps
-against 10). The slots do not (row `slot_skew_mismatch`, 3.94 .. 17.07 ps over the ten samples, 8 of them over
+The overlap holds under mismatch (row `overlap_mismatch`, smallest 23.50 ps
+against 10). The slots do not (row `slot_skew_mismatch`, 2.31 .. 10.47 ps over the ten samples, 6 of them over
 the 6 ps allowed; pending): one DCC code serves the four copies and no timing trim moves a
 phase, so each copy's own delay through its ckbuf, dcc and the pulse generator
-stays in the slots; the same samples' duties spread over 48.05 .. 50.83 %. The
+stays in the slots; the same samples' duties spread over 49.15 .. 50.51 %. The
 blocks for each phase's own loops are built and characterised alone, not yet in
 the lane, the model's loops or the logic (`signoff/pending`, `clock_phase_loops`):
 - `spice/ckdly.sp`, a timing trim of both edges of one phase (four inverters, two
@@ -554,14 +575,14 @@ the lane, the model's loops or the logic (`signoff/pending`, `clock_phase_loops`
 
 **Where the slots' skew comes from** (`notes/clk-slots-rising-edge-mismatch.md`,
 a scratch reading of the ten mismatch samples' own check waves of the clean-clone
-CI run of the tree before this one, the script not kept): the copies' rising
+CI run of an earlier tree, with the lane's earlier DCC, the script not kept): the copies' rising
 edges, which no DCC code moves, sit 243.1 .. 261.8 ps apart against 250 (ckbuf
 and dcc add about alike: one rerun of sample 5 with the ckbuf outputs saved).
 A handover is the midpoint of the next pulse's start (a rise) and this pulse's
 end (phase k's fall), so phase k's fall moves handover k alone. Moving each
 phase's fall to 50 % duty makes the slots worse (5.1 .. 21.9 ps, over 6 ps in six
 samples); choosing the four falls to equalise the slots leaves every duty within
-48.77 .. 51.22 %, and at the DCC's own step (about 6 ps of fall a code at tt)
+48.77 .. 51.22 %, and at that DCC's own step (about 6 ps of fall a code at tt)
 the best integer codes give 0.66 .. 2.84 ps of slot skew in every sample with
 duties 48.55 .. 51.30 %. So the lane's next clock path keeps the falling edges as
 the handover trims, one DCC code a copy, closed by the logic from detectors on
@@ -606,30 +627,6 @@ Row `slot_skew_mismatch` stays pending after these three attempts: it needs a
 handover step of about 1.5 ps or less (a finer DCC step or a fine edge trim a
 copy) and an end that keeps the middle of the dither.
 
-**The DCC, attempt 2** for row `duty_hot_fast` (`notes/clk-dcc-bank-join-lag.md`;
-its netlist is commit de319d1, merged and taken back out): a saturated pull-up
-with the rising path kept device for device, the rising delay within 2.5 ps of
-the lane's DCC at five corner and temperature points (dcc_tb, schematic). At ff
-devices, 1.89 V, 85 C with 45 % injected it reaches 48.93 % only at code 31, the
-top, without the detector flipping (bench duty's clock-path deck), so the duty
-loop would end there with fail cause 1 as it does now; 55 %: 50.07 % at code 2.
-Its step at ss devices, 1.71 V, 0 C is 0.61 .. 0.69 % a code (the lane's DCC:
-0.61 .. 1.20 %), node a still reaches 2.046 V at ff, its falling edge's mismatch
-is 2.81 against 2.46 ps (standard deviation over 15 seeds at tt), and bench lane
-was not run on it: not taken into the lane.
-
-**The DCC, attempt 3** (`notes/clk-dcc-ramp-node.md`, commit a03bef2, not merged):
-the ramp current into a node of its own that carries the bank (nfet capacitors in
-inversion), node a following it through one switch, the rising path kept. At ff
-devices, 1.89 V, 85 C with 45 % injected bench duty's clock-path deck found code
-26 and 50.36 .. 50.39 % (five codes to spare), and the rising delay stays within
-3 ps of the lane's DCC at five points (dcc_tb, schematic); but its ramp node
-reaches 2.07 V at ff, the supply rises from 360 to 489 uA a copy at tt, the input
-from 17 to 35 fF, the rising edge moves 13 .. 36 ps over the codes at ss devices,
-and the deck's operating point failed at ss devices, 1.71 V, 0 C and in the 55 %
-check at ff 85 C. Not taken into the lane; row `duty_hot_fast` stays pending
-after these three attempts, and so do `dcc_step` and `dcc_node_rating`.
-
 **Temperature after training** (row `duty_retemp`, bench dutytemp: bench duty's
 clock path and duty loop at 25 C with 50 % injected, then at 0 C and at 85 C the
 clock path's block simulations there, 20 000 word clocks of mission mode on that
@@ -638,8 +635,8 @@ holds; same CI run):
 
 | corner | temperature | code at the move / held after 20 000 word clocks | tracking steps | transistor duties k0 / k90 / k180 / k270 (%) |
 |---|---|---|---|---|
-| tt_1v80_25C | 0 C | 13 / 11 | 92 | 49.41 / 49.41 / 49.39 / 49.39 |
-| tt_1v80_25C | 85 C | 13 / 19 | 92 | 50.22 / 50.22 / 50.18 / 50.18 |
+| tt_1v80_25C | 0 C | 16 / 17 | 93 | 50.47 / 50.47 / 50.45 / 50.44 |
+| tt_1v80_25C | 85 C | 16 / 17 | 93 | 50.56 / 50.56 / 50.51 / 50.50 |
 
 The duty loop now goes on in mission mode (`rtl/train_seq.sv`, the registers page's
 "Duty tracking"): after `train_done` it judges the code in use every 64 word
@@ -652,64 +649,50 @@ it alternates between the two codes either side of the detector's flip (one code
 0.4 .. 0.6 % of duty at tt), so the code held after a run is either of them
 (`notes/logic-duty-tracking.md`).
 
-**The hot fast corner** (row `duty_hot_fast`, bench duty at ff devices, 1.89 V,
-85 C; same CI run, in the corner table above): not met, pending after three
-recorded attempts (the first below, the second and third above, after the slot
-detector's paragraphs). The DCC's pull-up is a mirror in triode (0.09 V across it at
-tt), so its step follows the switches' resistance and its range runs out there:
-with 45 % injected the duty loop ends at code 31, the top, in train_fail (cause
-1), and bench duty exits with that line; with 55 % it is met. A redesign (commit
-8ceafd3 in the project's history: saturated mirror currents on both ramps, a bank
-of pfet accumulation capacitors that follow the gate oxide only) met the row in a
-clean-clone CI run of the tree that held it (49.86 % at code 25 with 45 %
-injected, 50.23 % at code 5 with 55 %) and `make duty-cross` on the schematic
-gave, on that design:
-
-| redesigned DCC, `make duty-cross` | temperature | injected | corrected | code | duty loop done |
-|---|---|---|---|---|---|
-| ff_1v89_0C | 85 C | 45 % | 49.876 % | 25 | 1 |
-| ff_1v89_0C | 85 C | 55 % | 50.249 % | 5 | 1 |
-| ss_1v71_85C | 0 C | 45 % | 50.120 % | 23 | 1 |
-| ss_1v71_85C | 0 C | 55 % | 50.119 % | 6 | 1 |
-
-It was taken back out of the lane: its delay is about 50 ps longer at ss than at
-tt, and in that same CI run bench lane at ss_1v71_85C read a main-mux setup of
-121.8 ps (264.1 before), a smallest eye of 50.47 mV and 0.300 UI (72.6 mV,
-0.36 UI before) and a model error of 48.6 %, against the 20 % of row
-`model_agreement` (`notes/clk-dcc-triode-pull-up.md`). The lane's DCC is the
-earlier one; `make duty-cross` on this tree's DCC (schematic, no mismatch
-samples; the ss point at 55 % rerun alone after the model's fix in
-`notes/model-dcc-shift-range.md`, the other three from the same make run):
-
-| this tree's DCC, `make duty-cross` | temperature | injected | corrected (worst phase) | code | duty loop done |
-|---|---|---|---|---|---|
-| ff_1v89_0C | 85 C | 45 % | none: train_fail, cause 1 (no flip in the code range), bench duty exits 1 | - | 0 |
-| ff_1v89_0C | 85 C | 55 % | 49.785 % | 2 | 1 |
-| ss_1v71_85C | 0 C | 45 % | 49.209 % | 14 | 1 |
-| ss_1v71_85C | 0 C | 55 % | 49.311 % | 4 | 1 |
-
-The
-DCC's other aims stay open as the project's own rows in `signoff/pending`: a step
-no coarser than about 0.6 % at every corner (`dcc_step`; about 1 % a code at ss
-devices 0 C) and every node within its devices' rating (`dcc_node_rating`; node a
-about 2.04 V at ff).
+**The hot corners and the DCC** (rows `duty_hot_fast`, ff devices, 1.89 V, 85 C,
+and the project's `duty_hot_typical` and `duty_hot_typical_loop`, typical devices,
+85 C, 1.80 V and 1.89 V; bench duty, same CI run, in the corner table above): met,
+codes 24 and 1 at ff 85 C, 26 / 4 (1.80 V) and 25 / 3 (1.89 V) at typical 85 C,
+with 45 / 55 % injected, each within 48 .. 52 %. The DCC (`spice/dcc.sp`,
+`notes/clk-dcc-two-ramps.md`) makes each output edge on a ramp of its own,
+merged by a NAND: the rising edge on the starved pull-down of the lane's
+earlier DCC, whose delay the timing plan was set on (within 2.0 ps of it at
+seven corner points on dcc_tb), and the falling edge on a node charged by a
+copy of the reference current with the trim bank on it, each leg behind its own
+switch, the bank's units lvt nfet capacitors that follow the gate oxide. Its
+step is 0.29 .. 0.53 % of the period a code over the three corners and five
+cross points of dcc_tb, over a range of 13.1 .. 15.4 %; the earlier DCC's
+bank took its charge through two series switches whose resistance grows with
+temperature, so its step fell to 0.68 of its 25 C value at 85 C, and with
+45 % injected its duty loop ran out of codes at typical devices, 85 C (1.80
+and 1.89 V) and at ff devices, 1.89 V, 85 C (`notes/clk-dcc-range-tt-85c.md`,
+and the three attempts at row `duty_hot_fast` in the notes on the DCC). `make
+duty-cross` runs bench duty at ss devices 1.71 V 0 C and ff devices 1.89 V
+85 C outside the sign-off; on this DCC bench duty under `signoff sim` gave
+codes 27 and 7 at ss devices, 1.71 V, 0 C with 45 / 55 % injected (49.91 /
+49.64 %; the `spice/dcc.sp` header). Its costs: 530 uA a DCC at tt against
+360 uA, 29.2 fF of input against 17.4 fF. The DCC's other aims stay open as the
+project's own row `dcc_node_rating` in `signoff/pending`: its nodes a and b
+reach 2.054 V at ff_1v89_0C on dcc_tb (the earlier DCC's node a 2.039 V), over
+the 1.95 V up to which the kit models its 1.8 V devices, and the ckbuf before
+it 1.99 V.
 
 ### Duty correction, the model and the training
 
 | figure (bench duty; bench model) | tt_1v80_25C | ss_1v71_85C | ff_1v89_0C |
 |---|---|---|---|
-| 45 % injected: code found on the model, worst corrected phase (transistors) | 21, 49.51 % | 27, 49.68 % | 27, 49.74 % |
-| 50 % injected (row `duty_nominal`) | 13, 49.79 % | 17, 49.78 % | 15, 49.60 % |
-| 55 % injected: code found, worst corrected phase | 5, 50.23 % | 8, 49.84 % | 3, 49.73 % |
-| the same, five mismatch samples each of 45 % and 55 % (tt only) | 48.05 .. 50.83 % over the ten | - | - |
-| closed channel (the nominal ladder 2.5 x as long, 20.0 dB at 2 GHz): training ends | train_fail, no code opens, after 618 word clocks | after 578 | after 538 |
+| 45 % injected: code found on the model, worst corrected phase (transistors) | 26, 49.95 % | 28, 49.85 % | 26, 50.06 % |
+| 50 % injected (row `duty_nominal`) | 16, 49.97 % | 18, 49.84 % | 15, 49.66 % |
+| 55 % injected: code found, worst corrected phase | 5, 49.76 % | 8, 49.94 % | 4, 49.86 % |
+| the same, five mismatch samples each of 45 % and 55 % (tt only) | 49.15 .. 50.51 % over the ten | - | - |
+| closed channel (the nominal ladder 2.5 x as long, 20.0 dB at 2 GHz): training ends | train_fail, no code opens, after 538 word clocks | after 618 | after 538 |
 | closed channel: post codes whose PRBS7 run on the model has bit errors | 16 of 16 | 16 of 16 | 16 of 16 |
 
-The lowest mismatch sample (45 % injected, sample 1, code 20) sits at 48.05 %,
-0.05 % inside the row: there the four corrected phases read 49.61 / 48.69 /
-49.58 / 48.05 % (k0 / k90 / k180 / k270), and the detector sees only k0 and k180,
-so the mismatch between the four DCC copies (1.6 % between k0 and k270) is what
-no shared code can correct. No row misses, but the margin is thin.
+The lowest mismatch sample (55 % injected, sample 1, code 5) sits at 49.15 %:
+there the four corrected phases read 50.09 / 50.01 / 49.71 / 49.15 % (k0 / k90 /
+k180 / k270), and the detector sees only k0 and k180, so the mismatch between the
+four DCC copies (0.94 % between k0 and k270) is what no shared code can correct.
+The ten samples stay 0.85 % or more inside the row's 48 .. 52 %.
 
 In bench duty the four 1 GHz bench phases carry the injected duty; the block
 simulations of that run (the transistor clock path of `benches/clockpath.py`:
@@ -723,11 +706,11 @@ the post search never moves the DCC code, so the model runs its duty-loop build
 (the harness's `CLOCK_PATH_ONLY`: the clock path, serialisers, retimers and the
 real logic, no output stage, channel or far end), which ends when the loop has
 ended, and `duty_loop_done` is the loop's own STATUS bit. Under `signoff sim`
-in this tree it printed the CI run's figures to every digit at tt_1v80_25C with
-45 % injected (code 21, 49.508 % corrected, 49.523 % on the model; and both
-mismatch samples run, 1 and 2) and at ss_1v71_85C with 50 % (code 17, 49.780 /
-49.807 %); the two runs at tt with 45 % (25 and 85 C) took 533 CPU s against
-711 before. A run that ends with the loop still running exits without a code. A mismatch sample draws the same devices in the
+on this tree's netlist, before the CI run, it printed the CI run's figures to
+every digit at tt_1v80_25C with 45 % injected (code 26, 49.949 % corrected,
+49.901 % on the model, and the five mismatch samples) and at ss_1v71_85C with
+50 % (code 18, 49.836 %). A run that ends with the loop still running exits
+without a code. A mismatch sample draws the same devices in the
 characterisation and the check (one netlist, the code in one `.param`).
 
 The training trace on the model at tt (`benches/plot_training.py`, the committed
@@ -767,27 +750,27 @@ FAMILY: the nominal line half as long (4 dB at 2 GHz), the nominal (8 dB), 1.5 x
 as long (12 dB), 2.5 x (the closed channel, 20 dB), and the nominal with
 sections 8 to 12 of 20 at 60 ohm (an impedance step 0.14 to 0.24 ns from the
 near end)), at each corner, the model's block simulations on the extracted
-output stage (`make train-channels` run in the clone of tree ded4338 after its CI
+output stage (`make train-channels` run in the clone of tree 5240f62 after its CI
 run, on the extraction of that tree's drawing). Search
 margin: the MARGIN register; model eye: PRBS7 played through the model at the
 codes found, 508 symbols (the model is noiseless):
 
 | channel | loss at 2 GHz, line / with pads (dB) | corner | training ends | word clocks | DCC | post | search margin (mV) | model eye at the code, PRBS7 (mV, errors / bits) | peak-distortion eye (mV) |
 |---|---|---|---|---|---|---|---|---|---|
-| 4db | 4.00 / 4.04 | tt_1v80_25C | train_done | 1014 | 13 | 6 | 64 | 130.1, 0 / 1016 | 109.9 |
-| 4db | 4.00 / 4.04 | ss_1v71_85C | train_done | 996 | 17 | 7 | 68 | 135.7, 0 / 1016 | 114.1 |
+| 4db | 4.00 / 4.04 | tt_1v80_25C | train_done | 934 | 16 | 6 | 64 | 130.1, 0 / 1016 | 109.9 |
+| 4db | 4.00 / 4.04 | ss_1v71_85C | train_done | 1014 | 18 | 6 | 64 | 132.8, 0 / 1016 | 110.2 |
 | 4db | 4.00 / 4.04 | ff_1v89_0C | train_done | 912 | 15 | 5 | 60 | 121.3, 0 / 1016 | 99.2 |
-| nominal | 8.00 / 8.03 | tt_1v80_25C | train_done | 882 | 13 | 12 | 40 | 81.2, 0 / 1016 | 46.4 |
-| nominal | 8.00 / 8.03 | ss_1v71_85C | train_done | 842 | 17 | 14 | 40 | 83.1, 0 / 1016 | 48.1 |
+| nominal | 8.00 / 8.03 | tt_1v80_25C | train_done | 802 | 16 | 12 | 40 | 81.2, 0 / 1016 | 46.4 |
+| nominal | 8.00 / 8.03 | ss_1v71_85C | train_done | 882 | 18 | 14 | 40 | 82.7, 0 / 1016 | 48.2 |
 | nominal | 8.00 / 8.03 | ff_1v89_0C | train_done | 780 | 15 | 11 | 36 | 74.5, 0 / 1016 | 39.0 |
-| 12db | 12.00 / 12.03 | tt_1v80_25C | train_done | 728 | 13 | 15 | 12 | 32.8, 0 / 1016 | -21.6 |
-| 12db | 12.00 / 12.03 | ss_1v71_85C | train_done | 644 | 17 | 15 | 4 | 18.1, 0 / 1016 | -41.1 |
+| 12db | 12.00 / 12.03 | tt_1v80_25C | train_done | 648 | 16 | 15 | 12 | 32.7, 0 / 1016 | -21.7 |
+| 12db | 12.00 / 12.03 | ss_1v71_85C | train_done | 684 | 18 | 15 | 4 | 17.4, 0 / 1016 | -41.2 |
 | 12db | 12.00 / 12.03 | ff_1v89_0C | train_done | 670 | 15 | 15 | 16 | 34.8, 0 / 1016 | -17.9 |
-| step60 | 8.11 / 8.11 | tt_1v80_25C | train_done | 882 | 13 | 13 | 40 | 82.5, 0 / 1016 | 49.0 |
-| step60 | 8.11 / 8.11 | ss_1v71_85C | train_done | 842 | 17 | 14 | 40 | 83.0, 0 / 1016 | 50.2 |
+| step60 | 8.11 / 8.11 | tt_1v80_25C | train_done | 802 | 16 | 13 | 40 | 82.5, 0 / 1016 | 49.0 |
+| step60 | 8.11 / 8.11 | ss_1v71_85C | train_done | 882 | 18 | 14 | 40 | 82.4, 0 / 1016 | 50.4 |
 | step60 | 8.11 / 8.11 | ff_1v89_0C | train_done | 780 | 15 | 12 | 36 | 73.6, 0 / 1016 | 39.4 |
-| closed | 20.00 / 20.03 | tt_1v80_25C | train_fail, cause 2 (no post code opens the eye) | 618 | 13 | 15 | 0 | - | - |
-| closed | 20.00 / 20.03 | ss_1v71_85C | train_fail, cause 2 (no post code opens the eye) | 578 | 17 | 15 | 0 | - | - |
+| closed | 20.00 / 20.03 | tt_1v80_25C | train_fail, cause 2 (no post code opens the eye) | 538 | 16 | 15 | 0 | - | - |
+| closed | 20.00 / 20.03 | ss_1v71_85C | train_fail, cause 2 (no post code opens the eye) | 618 | 18 | 15 | 0 | - | - |
 | closed | 20.00 / 20.03 | ff_1v89_0C | train_fail, cause 2 (no post code opens the eye) | 538 | 15 | 15 | 0 | - | - |
 
 Every open channel trains at every corner, and the closed channel is flagged at
@@ -808,20 +791,21 @@ margin less the 8 mV guard band, clamped at 0). Two changes made this so, each i
   itself, after the far end's phase had walked away) and the 12 dB ladder at ss and
   ff (`notes/model-farend-4db-check.md`); with the far end above every one trains.
 
-The trainings take 882 / 842 / 780 word clocks on the nominal channel at tt /
+The trainings take 802 / 882 / 780 word clocks on the nominal channel at tt /
 ss / ff: each far-end request takes 22 word clocks (a 508-symbol window). The
-table is from `make train-channels` in the clone of tree ded4338 after its CI
+table is from `make train-channels` in the clone of tree 5240f62 after its CI
 run (extracted output stage, the model's block simulations at each corner).
 
 Bench model trains on the 12 dB ladder too (`train_12db_done`, row `train_12db` at
 every corner, with the codes and fail cause beside it), and bench lane12 runs the
-whole transistor lane on it at the codes found there (the CI run of tree ded4338,
+whole transistor lane on it at the codes found there (the CI run of tree 5240f62,
 output stage extracted, capacitance only, the other blocks schematic; bench model's
-12 dB training there: post 15 at every corner, DCC 13 / 17 / 15, margin 12 / 4 / 16
-mV, 728 / 644 / 670 word clocks at tt / ss / ff). Bench lane12: train_done in 728
-word clocks, DCC 13 / post 15, margin 12 mV; 256 bits, 0 errors; smallest eye
-30.070 mV, 0.30 UI; the model on the same bits and codes 32.106 mV, model_error_pct
-6.77 (row `model_agreement_12db`, at most 20; the model reads high). Bench pulse
+12 dB training there: post 15 at every corner, DCC 16 / 18 / 15, margin 12 / 4 / 16
+mV, 648 / 684 / 670 word clocks at tt / ss / ff). Bench lane12: train_done in 648
+word clocks, DCC 16 / post 15, margin 12 mV; 256 bits, 0 errors; smallest eye
+29.874 mV, 0.28 UI (no row holds the 12 dB ladder's eye); the model on the same
+bits and codes 31.980 mV, model_error_pct 7.05 (row `model_agreement_12db`, at
+most 20; the model reads high). Bench pulse
 (`make pulse-channel DCC=13 POST=15`, the single-symbol response of the transistor
 lane and of the model on the 12 dB ladder at tt, an earlier tree, not rerun) gave
 the main cursor 42.84 mV on transistors and 44.42 mV on the model, the first post
@@ -834,7 +818,7 @@ bench lane12's own wave in that CI run (`benches/lane.py lane12 --remeasure
 
 ### Bit-error rate: an estimate from the model
 
-`make ber` (`benches/ber.py`, run in the clone of tree ded4338 after its CI run,
+`make ber` (`benches/ber.py`, run in the clone of tree 5240f62 after its CI run,
 on that run's bench lane figures) plays 100000 PRBS7 symbols through the model at each corner, at the codes
 the logic found, and turns the far end's sample distributions into a bathtub
 with the noise and jitter below. It is an ESTIMATE: the transistor runs stay the
@@ -846,20 +830,19 @@ lane's vdd pin at that corner (package 1 nH / 0.1 ohm, the lane's damped decap);
 | estimate | tt_1v80_25C | ss_1v71_85C | ff_1v89_0C |
 |---|---|---|---|
 | noise at the far end, worst level (`.noise` of the extracted output stage, 1 MHz .. 100 GHz, first-order 4 GHz band) | 0.1766 mV rms | 0.1830 mV rms | 0.1669 mV rms |
-| duty error of the corrected phases (clock-path deck at the code found), as time | 1.04 ps | 1.09 ps | 1.98 ps |
-| pulse skew against the 250 ps grid | 3.03 ps | 4.51 ps | 2.40 ps |
-| supply ripple (bench lane, peak to peak) / pulse-edge delay per mV x that ripple | 12.58 mV / 7.75 ps | 12.64 mV / 11.17 ps | 12.70 mV / 5.38 ps |
-| deterministic jitter, dual-Dirac peak-to-peak (sum of the three) | 11.8 ps | 16.8 ps | 9.8 ps |
+| duty error of the corrected phases (clock-path deck at the code found), as time | 0.15 ps | 0.82 ps | 1.70 ps |
+| pulse skew against the 250 ps grid | 3.07 ps | 4.49 ps | 2.34 ps |
+| supply ripple (bench lane, peak to peak) / pulse-edge delay per mV x that ripple | 12.87 mV / 7.29 ps | 13.37 mV / 11.13 ps | 12.79 mV / 4.70 ps |
+| deterministic jitter, dual-Dirac peak-to-peak (sum of the three) | 10.5 ps | 16.4 ps | 8.7 ps |
 | random jitter (assumed) | 1.0 ps rms | 1.0 ps rms | 1.0 ps rms |
-| eye width at BER 1e-12 | 0.381 UI | 0.342 UI | 0.399 UI |
-| the same with noise only, no jitter | 0.517 UI | 0.512 UI | 0.530 UI |
+| eye width at BER 1e-12 | 0.387 UI | 0.339 UI | 0.404 UI |
+| the same with noise only, no jitter | 0.517 UI | 0.498 UI | 0.530 UI |
 
-The log10 BER at the best phase comes out at -1014 / -752 / -1351: the Gaussian
+The log10 BER at the best phase comes out at -1054 / -736 / -1400: the Gaussian
 tails this far out say only that these noise and jitter figures do not close
-the eye; the width at 1e-12 is the useful figure. With the damped decap the
-supply term fell (18.84 / 17.47 / 20.17 mV of ripple and 15.7 / 21.0 / 12.9 ps
-of deterministic jitter in the run of the tree before), and the widths at 1e-12
-rose from 0.357 / 0.318 / 0.380 UI. At ss the corrected phases sit at 49.78 %
+the eye; the width at 1e-12 is the useful figure. The corrected phases sit at
+49.97 / 49.84 / 49.66 % at the codes found (16 / 18 / 15); the clone of tree
+ded4338, with the earlier DCC, gave widths of 0.381 / 0.342 / 0.399 UI
 (`notes/ber.md`).
 
 ![bathtub estimate, three corners](docs/bathtub.png)
@@ -937,14 +920,16 @@ rose from 0.357 / 0.318 / 0.380 UI. At ss the corrected phases sit at 49.78 %
   74.3 / 48.9 ohm with them against the 50.0 / 61.3 / 42.5 ohm simulated
   (`notes/out-term.md`). The heads vary more than the body, so the spread over
   the corners is wider than before; no row judges it at ss or ff.
-- DCC (`benches/blocks/dcc_tb.sp`, schematic, one dcc on its dccbias): the code
-  moves only the falling edge; the rising edge moves 1.22 / 1.62 / 0.61 ps over
-  the 32 codes at tt / ss / ff (a 50 % input; 1.91 / 2.93 / 0.78 ps, the worst of
-  45, 50 and 55 % inputs); code 16 leaves a 50 % input at +1.80 / -0.16 / -0.06 %
-  (tt / ss / ff: not the no-correction code at tt, `notes/clk-dcc-falling-edge-only.md`);
-  a 50 % input spans 42.85 .. 60.78 % (tt), 40.99 .. 57.67 % (ss), 43.75 ..
-  56.74 % (ff) over the codes, a step 0.41 .. 0.61 %, 0.37 .. 0.57 %, 0.32 ..
-  0.43 %, monotonic at every corner.
+- DCC (`benches/blocks/dcc_tb.sp`, schematic, three dcc on one dccbias): the code
+  moves only the falling edge; the rising edge moves 0.55 / 0.98 / 0.51 ps over
+  the 32 codes at tt / ss / ff (a 50 % input; 0.76 / 2.74 / 0.54 ps, the worst of
+  45, 50 and 55 % inputs); code 16 leaves a 50 % input at -0.17 / -0.77 / -0.36 %
+  (tt / ss / ff); a 50 % input spans 42.91 .. 56.97 % (tt), 41.51 .. 56.23 % (ss),
+  43.62 .. 56.73 % (ff) over the codes, a step 0.35 .. 0.49 %, 0.38 .. 0.51 %,
+  0.29 .. 0.46 %, monotonic at every corner; at the cross points (each corner's
+  devices, supply and resistors / capacitors at the other temperature, and
+  typical devices at 85 C at 1.80 and 1.89 V) the step stays within 0.30 ..
+  0.53 % (the `spice/dcc.sp` header).
 
 ### Plots
 
@@ -957,6 +942,12 @@ bench lane's own waves), and the channel's loss (`make channel`):
 
 ### Not verified here
 
+- Rows missed: `slot_skew_mismatch` (2.31 .. 10.47 ps over the ten mismatch
+  samples at tt, at most 6 ps; the CI run above) and `clock_node_peak` (not
+  measured by the sign-off run, whose bench duty prints no node peak; on the
+  block bench the DCC's nodes a and b reach 2.054 V at ff_1v89_0C, over the
+  row's 1.95 V). The datasheet's "What is not verified" lists the same from the
+  run and `signoff/pending`.
 - Only the output stage is drawn and extracted, capacitance only (no wire
   resistance); the clock path, serialisers, retimers and bias are schematics,
   with estimated wire loads between the blocks (`spice/lane.sp`). Not checked
@@ -980,10 +971,11 @@ bench lane's own waves), and the channel's loss (`make channel`):
   clock path's edges, the supply ripple bench lane measured through the
   package, and one assumption (random jitter); it is not a measured rate
   (`notes/ber.md`).
-- The model agrees with the transistors within 11.24 / 14.68 / 13.46 % (ff / tt /
-  ss) on the nominal channel and 6.77 % on the 12 dB ladder at tt in the CI run
-  of tree ded4338, and 13.09 and 14.87 % in bench dutylane at ss with 45 and
-  55 % injected (not a row); it reads above the transistors in each of these
+- The model agrees with the transistors within 11.63 / 14.11 / 13.03 % (ff / tt /
+  ss) on the nominal channel and 7.05 % on the 12 dB ladder at tt in the CI run
+  of tree 5240f62, and 14.55 and 14.35 % in bench dutylane at ss with 45 and
+  55 % injected, 11.09 .. 14.92 % at typical devices, 85 C (not rows); it reads
+  above the transistors in each of these
   runs, all on channels its terms were chosen on. Its main cursor after the 12 dB
   line was 3.7 % above the transistors' (bench pulse, an earlier tree, not
   rerun), and it read 15.4 % high on the 4 dB ladder at tt in one run of an
@@ -1006,9 +998,11 @@ bench lane's own waves), and the channel's loss (`make channel`):
   was sampled only for the pulse generator before its resize for the drawn lines
   (9.55 ps at worst with the phases at 48 %, `notes/pulsegen-overlap-duty.md`) and
   not rerun.
-- The DCC's code 16 is not the no-correction code: +3.77 / -0.58 / +3.50 % at
-  tt / ss / ff on dcc_tb (schematic); the duty loop corrects it
-  (`notes/clk-dcc-triode-pull-up.md`).
+- The DCC's code 16 is not exactly the no-correction code: -0.17 / -0.77 / -0.36 %
+  at tt / ss / ff on dcc_tb (schematic); the duty loop corrects it. The DCC's
+  jitter and supply sensitivity are not measured on their own; its nodes a and b
+  reach 2.054 V at ff_1v89_0C (row `clock_node_peak`, missed on the block bench,
+  and `dcc_node_rating` in `signoff/pending`).
 - The four phases share one DCC code and have no timing trim in the lane: the
   slots under mismatch miss their row (the clock phases section above); the
   timing trim and the detectors that see every phase are built as blocks only.
@@ -1039,8 +1033,8 @@ On a fresh machine with the kit and tools of this workplace (`$PDK_ROOT`
 holding sky130A; ngspice, Magic, Icarus, Verilator, Yosys and the sign-off
 command `signoff` on PATH):
 
-    make lane    # draws and extracts the output stage, then the whole lane at the typical corner: block simulations, the logic trains on the model, the transistor lane at the codes found, PRBS7 to the far end, its eye PNG (about 15 min: bench lane's wall time at tt in the CI run of tree ded4338, 14 min 12 s, beside other benches)
-    make test    # the unit tests, then the layout and `signoff run` whole on signoff/txout.toml and on signoff/lane.toml (the last clean-clone run took 43 min 30 s on 8 cores, 203 core-minutes)
+    make lane    # draws and extracts the output stage, then the whole lane at the typical corner: block simulations, the logic trains on the model, the transistor lane at the codes found, PRBS7 to the far end, its eye PNG (about 10 min: bench lane's wall time at tt in the CI run of tree 5240f62, 8 min 36 s, beside other benches)
+    make test    # the unit tests, then the layout and `signoff run` whole on signoff/txout.toml and on signoff/lane.toml (the last clean-clone run took 29 min on 8 cores, 166 core-minutes)
 
 Each sets up its own Python environment (`build/venv`, from `requirements.txt`)
 on first use. `.ci/run` installs the system packages it needs and calls

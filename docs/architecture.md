@@ -133,8 +133,8 @@ plan.
   `ck250_0` and `ld` against `ck1g_0` at these pins, within the range above.
 - The block bench `serpath_tb` (one ser4 into four retimers on the lane's clock
   buffers and DCCs at code 16) gives its own freedom of the 250 MHz side about
-  its balanced point (the ser4 bullet above); that is a block figure, not a
-  placement at the pins.
+  its balanced point (the ser4 bullet of the timing plan in
+  `docs/architecture.md`); that is a block figure, not a placement at the pins.
 
 ## Blocks: ports, what drives them, what they drive
 | block | ports | driven by | drives (design load) |

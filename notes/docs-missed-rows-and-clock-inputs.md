@@ -41,3 +41,13 @@
 Unit tests of both generators (a row missed on record, a measured row keeping
 its verdict, a run's miss with its range in either order, a garbled or missing
 pending list, each duty point with its own verdict).
+- `docs/clock_tables.py` read bench duty's run folders by a pattern that knew
+  no `at` supply or quadrature error, and passed over a folder it could not
+  read: the runs at typical devices, 85 C, 1.80 / 1.89 V were missing from the
+  README's corner table. It now reads both parts of the folder name, names them
+  in the row, and stops on a folder it cannot read (tests in
+  `tests/test_clock_tables.py`).
+
+The datasheet, the README's results table and its clock tables were made again
+from the clean-clone CI run of tree 5240f62 (the generators as they are after
+this change; `make unit` passed on the tree with them).
