@@ -118,7 +118,7 @@ the cell -19 .. 222 x -3 .. 203.5) leaves to the level above:
   22 mA on each supply (16 mA of current cells at code 15, four muxes of
   1.46 mA), at their own density limit; inside the stage every via array and
   wire on a DC path is sized at half the technology LEF's limit (bench pi,
-  row em_density, in the CI run of tree ded4338: at most 49.1 % of it at ff, the
+  row em_density, in the CI run of tree 5240f62: at most 49.1 % of it at ff, the
   mux output lines under a held level, the muxes' own lines, the LEF's rms
   limits and the tech file's high licon variant included).
 - **padp, padn** (metal 5, x 213 .. 214 at the end of each pad line): each
