@@ -164,10 +164,10 @@ RCTL = 1e3                # ohm, source impedance of the static control inputs
 IREF = 100e-6             # A, reference current into the iref pin
 # Bench clock placement (s, rising edge of phase 0 of each clock). The 1 GHz
 # phases are the time base. The 250 MHz phases are placed so that the serialiser
-# outputs change between the samples of retimers 3 and 0 (docs/architecture.md,
-# "The clock inputs at the lane's pins": this placement and the range over which
-# the lane's runs found every bit right), and ld so that
-# the serialiser's second rank reads a settled first rank (spice/ser4.sp).
+# outputs change between the samples of retimers 3 and 0, and ld so that the
+# serialiser's second rank reads a settled first rank (spice/ser4.sp). The
+# chip's clock plan has to hold this placement at the lane's pins
+# (docs/architecture.md, "The clock inputs at the lane's pins").
 T1G_0 = 1.0e-9
 T250_0 = 0.975e-9
 TLD = 2.28e-9

@@ -53,23 +53,19 @@ plan.
   corner: `ck250_0` rises 25 ps before a rising edge of `ck1g_0`; the 250 MHz
   phases are 1 ns apart (`ck250_90` rises 1 ns after `ck250_0`, and so on), the
   1 GHz phases 250 ps apart; `ld` rises 1.305 ns after `ck250_0`. Every bench
-  clock comes through 50 ohm with 50 ps edges.
-- Where the lane's runs found every bit right, in pin terms:
-  - ss_1v71_85C: the whole transistor lane (DCC 17, post 14, nominal channel,
-    264 bits a run; the lane's earlier dcc, whose rising edge this one's matches
-    within 2 ps, not rerun) with `ck250_0` moved against the `ck1g_0` edges from
-    bench lane's placement and `ld` moved with it: every bit right from 60 ps
-    earlier to 60 ps later, that is `ck250_0` rising from 85 ps before to 35 ps
-    after a `ck1g_0` rising edge; 60 ps later leaves about 1 ps of the
-    retimers' setup; 100 ps earlier gave 13 bit errors in 264, 100 ps later 45.
-  - tt_1v80_25C and ff_1v89_0C: bench lane's placement only (every bit right at
-    each sign-off run). Its retimer margins there (`setup_margin_ps`,
-    `hold_margin_ps`, the README's table of the last run) say how far the
-    250 MHz side may move before a retimer samples at its data edge; no lane run
-    has moved it.
+  clock comes through 50 ohm with 50 ps edges. Every bit is right at this
+  placement at each sign-off run of bench lane, at each of the three corners
+  (row `prbs_errors`).
+- Off the placement, at ss_1v71_85C: whole transistor lane runs (DCC 18 and
+  post 14, the codes training finds there; the nominal channel with a 50 ohm far
+  end; 264 PRBS7 bits a run; every clock through 50 ohm with 50 ps edges) with
+  `ck250_0` rising 85 ps before or 60 ps after a `ck1g_0` rising edge, `ld`
+  1.305 ns after `ck250_0` in both, gave bit errors (3 and 4 in 264). The clock
+  plan has to hold bench lane's placement; no range around it is claimed. At
+  tt_1v80_25C and ff_1v89_0C no lane run has moved the clocks off it.
 - A 250 MHz set made on the chip by dividing `ck1g_0` lags it by the divider's
-  own delay, and so can land outside that window: the clock plan has to place
-  `ck250_0` and `ld` against `ck1g_0` at these pins, within the range above.
+  own delay, and so moves `ck250_0` and `ld` off that placement: the clock plan
+  has to place them against `ck1g_0` at these pins as bench lane does.
 - The block bench `serpath_tb` (one ser4 into four retimers on the lane's clock
   buffers and DCCs at code 16) gives its own freedom of the 250 MHz side about
   its balanced point (the ser4 bullet of the timing plan in

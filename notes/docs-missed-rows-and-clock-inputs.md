@@ -34,6 +34,8 @@
   whole-lane runs at ss_1v71_85C found every bit right (60 ps either way of that
   placement; errors at 100 ps), that tt and ff were run at the placement only,
   and that a 250 MHz set divided from `ck1g_0` lags it by the divider's delay.
+  (That range was wrong at its early end and is withdrawn:
+  `notes/docs-clock-inputs-range-withdrawn.md`.)
   The datasheet's Pins section takes that subsection as it is; the note's
   sentence now points there.
 

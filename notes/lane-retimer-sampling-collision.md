@@ -32,7 +32,8 @@ puts the serialiser edges about 64 ps before the phase-0 sample at tt (setup) an
 the block bench `serpath_tb` finds the balanced point about 35 ps earlier.
 In a product the two clock trees come from one divider on the chip, so this
 offset is a design constant of the clock plan, set once from the block delays.
-The placement at the lane's pins and the range over which the lane's runs found
-every bit right are in `docs/architecture.md` ("The clock inputs at the lane's
-pins", in the timing plan) and in the datasheet's Pins section; the margins at
-the placement are bench lane's retimer setup and hold (the README).
+The placement at the lane's pins, which the clock plan has to hold (no range
+around it is claimed), is in `docs/architecture.md` ("The clock inputs at the
+lane's pins", in the timing plan) and in the datasheet's Pins section; the
+margins at the placement are bench lane's retimer setup and hold (the README);
+`notes/docs-clock-inputs-range-withdrawn.md` says why no range is claimed.
