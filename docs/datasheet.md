@@ -56,13 +56,20 @@ plan.
   clock comes through 50 ohm with 50 ps edges. Every bit is right at this
   placement at each sign-off run of bench lane, at each of the three corners
   (row `prbs_errors`).
-- Off the placement, at ss_1v71_85C: whole transistor lane runs (DCC 18 and
-  post 14, the codes training finds there; the nominal channel with a 50 ohm far
-  end; 264 PRBS7 bits a run; every clock through 50 ohm with 50 ps edges) with
-  `ck250_0` rising 85 ps before or 60 ps after a `ck1g_0` rising edge, `ld`
-  1.305 ns after `ck250_0` in both, gave bit errors (3 and 4 in 264). The clock
-  plan has to hold bench lane's placement; no range around it is claimed. At
-  tt_1v80_25C and ff_1v89_0C no lane run has moved the clocks off it.
+- Off the placement, at ss_1v71_85C, with `ld` moved with `ck250_0` (1.305 ns
+  after it), `ck250_0` rising 85 ps before or 60 ps after a `ck1g_0` rising edge
+  gives bit errors. Bench lane at ss_1v71_85C under `signoff sim` (txout
+  extracted, the other blocks schematic; DCC 18 and post 14, the codes training
+  finds there; the nominal channel; 256 PRBS7 bits compared), run from a copy
+  with its `T250_0` and `TLD` moved together:
+  - 85 ps before (`T250_0` 0.915 ns, `TLD` 2.22 ns): 3 bit errors, smallest
+    eye -36.16 mV. The bench itself stops at its check that the main MSB mux
+    crosses on the symbol grid (a crossing strays 115 ps); the count is the
+    bench's PRBS compare of that wave, which comes before that check.
+  - 60 ps after (`T250_0` 1.06 ns, `TLD` 2.365 ns): 2 bit errors, smallest eye
+    -44.15 mV, retimers' setup 0.3 ps.
+- The clock plan has to hold bench lane's placement; no range around it is
+  claimed. At tt_1v80_25C and ff_1v89_0C no lane run has moved the clocks off it.
 - A 250 MHz set made on the chip by dividing `ck1g_0` lags it by the divider's
   own delay, and so moves `ck250_0` and `ld` off that placement: the clock plan
   has to place them against `ck1g_0` at these pins as bench lane does.

@@ -18,25 +18,32 @@ Its early end, 85 ps before the `ck1g_0` edge, is 60 ps earlier than the
 placement, where no run had found every bit right.
 
 ## What runs of this tree show
-Whole transistor lane at ss_1v71_85C, DCC 18 and post 14 (the codes training
-finds there), the nominal channel with a 50 ohm far end, 264 PRBS7 bits a run,
-every clock through 50 ohm with 50 ps edges, `ld` 1.305 ns after `ck250_0`:
-- `ck250_0` rising 85 ps before a `ck1g_0` rising edge: 3 bit errors, smallest
-  eye -43.8 mV.
-- 35 ps after: no error, about 4.5 ps of retimer setup left.
-- 60 ps after: 4 bit errors. 100 ps before: 13; 100 ps after: 49.
-No project command makes these runs (bench lane has no option that moves its
-clocks), and they were not rerun for this change. At the placement the
-README's table of the CI run gives the retimers 132.7 ps of hold at ss, so the
-early failure is not the retimers' hold alone; which path errs there was not
-looked into.
+Bench lane at ss_1v71_85C under `signoff sim` (txout extracted, the other
+blocks schematic), each from its own copy of a clean clone with `T250_0` and
+`TLD` moved together (`ld` stays 1.305 ns after `ck250_0`); training on the
+model found DCC 18 and post 14 in both; 256 PRBS7 bits compared:
+- `ck250_0` rising 85 ps before a `ck1g_0` rising edge (60 ps earlier than the
+  placement): the bench stops at its check that the main MSB mux crosses on
+  the symbol grid (a crossing strays 115 ps). Its own `--remeasure` of that
+  wave, in the copy with that one check (`timing.pair_skew`) stubbed, gives 3
+  bit errors, smallest eye -36.16 mV, retimers' setup / hold 124.1 / 66.5 ps,
+  main-mux setup 153.2 ps, post-mux hold 53.7 ps.
+- 60 ps after (85 ps later than the placement): 2 bit errors, smallest eye
+  -44.15 mV, retimers' setup 0.3 ps; signoff refused that run's
+  model_error_pct (-286.87 %) by its sign, as the eye height it divides by is
+  negative.
+Other runs of this tree, with 264 PRBS7 bits a run and not rerun here, gave 3
+errors at 85 ps before, none at 35 ps after (about 4.5 ps of retimer setup),
+4 at 60 ps after, 13 at 100 ps before and 49 at 100 ps after.
+At 85 ps before, the retimers and the muxes keep more than 50 ps of every
+margin bench lane measures; which path errs there was not looked into.
 
 ## Fix
 Documents only. The subsection keeps bench lane's placement and that every bit
 is right there at each sign-off run (row `prbs_errors`, three corners); it
 withdraws the range and its three figures; it says that 85 ps before or 60 ps
-after a `ck1g_0` rising edge gives bit errors at ss_1v71_85C (3 and 4 in 264),
-that the clock plan has to hold bench lane's placement, and that no range
+after a `ck1g_0` rising edge gives bit errors at ss_1v71_85C, with the two bench
+lane runs above (3 and 2 errors in 256), that the clock plan has to hold bench lane's placement, and that no range
 around it is claimed; the warning about a 250 MHz set divided from `ck1g_0`
 now says it moves the clocks off the placement. The bench's comment on its
 placement (`benches/lane.py`) and the retimer note's pointer no longer speak of
